@@ -1,0 +1,63 @@
+# EMILC block interfaces
+
+What each analog block may assume of its neighbours. The ports and their order are those of the
+specification's block list; this page adds levels, loads and budgets. Every block is one
+`.subckt` in `analog/NAME.sp` on kit devices only (sg13_lv_nmos/pmos, sg13_hv_nmos/pmos,
+npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier inside.
+
+## Supplies and corners
+- `vddh` 2.5 V +-5 % (HBT rings, injectors, CML dividers, CML side of the converter, bias).
+- `vdd` 1.2 V +-5 % (pulse generator, converter output, spine, TSPC dividers, logic).
+- Corners: tt (27 C), slow (ss, wcs, 105 C, vdd 1.14, vddh 2.375), fast (ff, bcs, 0 C, vdd 1.26,
+  vddh 2.625). Every block must work at all three.
+
+## Bias
+- The bandgap block `bgr` sources 50 uA from `vddh` out of each of `ib0..ib11`.
+- Each biased block takes its `ib` pin into a diode-connected device to `vss` inside the block
+  (an npn13G2 with emitter degeneration, or an NMOS), and mirrors it. The pin's voltage must lie
+  within 0.4 to 1.8 V at every corner (the bandgap's compliance).
+- Allocation in `emilc_top`: ib0 main ring, ib1 replica ring, ib2 main injector, ib3 replica
+  (idle) injector, ib4/ib5 main-path dividers, ib6/ib7 replica dividers, ib8 main converter,
+  ib9 replica converter, ib10/ib11 spare (each into a diode-connected dummy load).
+
+## Signal levels
+- CML (vddh domain), differential: each side swings between about `vddh - 0.05 V` (high) and
+  `vddh - 0.40 V` (low); common mode about `vddh - 0.2 V`; at least 0.25 V single-ended swing at
+  every corner. The ring's `op/on` and `xp/xn` are of this form; `cmldiv2` accepts it at its
+  input and delivers it at its output (so two dividers chain, and a divider drives `cml2cmos`).
+- Codes (`c0..c2`, `f0..f4`, `en`) and all CMOS signals: 0 / `vdd` levels.
+- `pulsegen` drives `pp/pn` (0 / vdd, complementary) straight into the bases of the injector's
+  steering pair.
+
+## Frequencies
+- Ring 2.4 to 3.2 GHz in use; blocks that see it work from 1.8 to 4.4 GHz (band plan margin).
+- First divider: input up to 4.4 GHz. Second divider: up to 2.2 GHz. Converter, spine and the
+  first TSPC stage: 450 MHz to 1.1 GHz. TSPC chain: each stage from its input down.
+- Reference: 200 MHz, 1.2 V CMOS, fed by the benches through 50 ohm with 50 ps edges.
+
+## Loads (what the next stage presents; benches load each block with it)
+- Ring `op/on`: one `cmldiv2` input each (main: output path; replica: its own divide-by-4).
+- Ring `xp/xn`: one injector's collectors (the replica's is idle).
+- `cmldiv2` out: the next `cmldiv2` or a `cml2cmos` input.
+- `cml2cmos` out: the spine's first repeater and the first `tspc_div2` (main path), or the first
+  `tspc_div2` alone (replica path).
+- `spine` taps: estimated wire and receiver loads inside the spine block.
+- `tspc_div2` q: the next `tspc_div2`, or the logic's counter input (about 5 fF).
+
+## Power budget at typical (both supplies)
+| block | budget |
+|---|---|
+| ring (each of two) | 12 mW |
+| injector (each of two) | 5 mW |
+| cmldiv2 (each of four) | 5 mW |
+| cml2cmos (each of two) | 4 mW |
+| spine with its tap loads | 8 mW |
+| tspc_div2 (each of seven) | 0.3 mW |
+| pulsegen | 1 mW |
+| bgr with its twelve outputs | 3 mW |
+The specification's limit for the whole is 90 mW.
+
+## Wire loads
+Estimated wire loads in schematics use the kit's own wire-parasitic elements, `cparasitic`
+(capacitance, with the kit's corner factor) and `Rparasitic` (resistance, aluminium TC), with
+each estimate's length, layer and origin in a comment beside it.
