@@ -1,0 +1,35 @@
+# EMILC: injection-locked ring clock multiplier on IHP SG13G2.
+# make loop    the main job: the whole transistor loop at typical, lock figures and the lock plot
+# make test    the unit tests of the measurements, then the whole sign-off run
+# make tune    the ring's tuning curves at typical and their plot
+# make unit    the unit tests alone
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/emilc.toml
+SIM := build/signoff/emilc.sim
+
+.PHONY: all test unit signoff loop tune lock check-lock plots clean
+
+all: unit
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+check-lock:
+	$(SIGNOFF) lock
+
+signoff: check-lock
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit signoff
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.csv docs/img/lock_tt.png
+
+tune:
+	$(SIGNOFF) sim $(CONFIG) tune --corner tt
+	$(PYTHON) benches/plot_tune.py $(SIM).tune/spec/tune/tt/tune.csv docs/img/tune_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+* EMILC top level: every analog block wired as the specification's block diagram shows.
+* Included by decks (never listed as a cell); the logic drives the codes and inj_en from outside.
+*
+* Ports: vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4
+*        t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
+*
+* Main path:    ref -> pulsegen (en = inj_en) -> injector -> main ring (codes cm, fm)
+*               ring -> cmldiv2 -> cmldiv2 -> cml2cmos -> spine (t0..t7)
+*                                               cml2cmos -> tspc_div2 x3 -> ckm (ring/32)
+* Replica path: replica ring (codes cr, fr), free-running, with an idle injector (pp low, pn high)
+*               for the same loading and the same current -> cmldiv2 -> cmldiv2 -> cml2cmos
+*               -> tspc_div2 x3 -> ckr (ring/32)
+* Logic clock:  ref -> tspc_div2 -> clk (ref/2)
+* Bias:         bgr ib0 main ring, ib1 replica ring, ib2 main injector, ib3 replica injector,
+*               ib4/ib5 main dividers, ib6/ib7 replica dividers, ib8 main converter,
+*               ib9 replica converter, ib10/ib11 spare into diode-connected dummy loads.
+*
+* Estimated wire loads between blocks (plain capacitors, named Cw...): ring outputs to the first
+* divider, 60 um of Metal3 at about 0.12 fF/um = 7 fF a side; divider to divider and divider to
+* converter, 40 um = 5 fF a side; converter to spine and first TSPC stage, 60 um = 7 fF; pulse
+* generator to injector, 50 um = 6 fF a line; TSPC chain, 20 um = 2.5 fF a link; ckm, ckr and clk
+* to the logic's edge, 100 um of Metal2 at about 0.1 fF/um = 10 fF each.
+*
+.subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 cr0 cr1 cr2
++ fr0 fr1 fr2 fr3 fr4 t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
+xbgr vddh vss vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
+* spare bias outputs: diode-connected hv NMOS dummies, so the bandgap's outputs all carry 50 uA
+xd10 ib10 ib10 vss vss sg13_hv_nmos w=4u l=1u m=10
+xd11 ib11 ib11 vss vss sg13_hv_nmos w=4u l=1u m=10
+*
+* ---- main path
+xpg vdd vss ref inj_en pp pn pulsegen
+Cwpp pp vss 6f
+Cwpn pn vss 6f
+xinjm vddh vss ib2 pp pn xpm xnm injector
+xringm vddh vss ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 xpm xnm opm onm ring
+Cwopm opm vss 7f
+Cwonm onm vss 7f
+xdm1 vddh vss ib4 opm onm d1pm d1nm cmldiv2
+Cwd1pm d1pm vss 5f
+Cwd1nm d1nm vss 5f
+xdm2 vddh vss ib5 d1pm d1nm d2pm d2nm cmldiv2
+Cwd2pm d2pm vss 5f
+Cwd2nm d2nm vss 5f
+xcvm vddh vdd vss ib8 d2pm d2nm ck4m cml2cmos
+Cwck4m ck4m vss 7f
+xspine vdd vss ck4m t0 t1 t2 t3 t4 t5 t6 t7 spine
+xtm1 vdd vss ck4m q1m q1mb tspc_div2
+Cwq1m q1m vss 2.5f
+xtm2 vdd vss q1m q2m q2mb tspc_div2
+Cwq2m q2m vss 2.5f
+xtm3 vdd vss q2m ckm ckmb tspc_div2
+Cwckm ckm vss 10f
+*
+* ---- replica path (free-running; its injector idles with pp low and pn high)
+xinjr vddh vss ib3 vss vdd xpr xnr injector
+xringr vddh vss ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 xpr xnr opr onr ring
+Cwopr opr vss 7f
+Cwonr onr vss 7f
+xdr1 vddh vss ib6 opr onr d1pr d1nr cmldiv2
+Cwd1pr d1pr vss 5f
+Cwd1nr d1nr vss 5f
+xdr2 vddh vss ib7 d1pr d1nr d2pr d2nr cmldiv2
+Cwd2pr d2pr vss 5f
+Cwd2nr d2nr vss 5f
+xcvr vddh vdd vss ib9 d2pr d2nr ck4r cml2cmos
+Cwck4r ck4r vss 7f
+xtr1 vdd vss ck4r q1r q1rb tspc_div2
+Cwq1r q1r vss 2.5f
+xtr2 vdd vss q1r q2r q2rb tspc_div2
+Cwq2r q2r vss 2.5f
+xtr3 vdd vss q2r ckr ckrb tspc_div2
+Cwckr ckr vss 10f
+*
+* ---- logic clock: ref / 2
+xtref vdd vss ref clk clkb tspc_div2
+Cwclk clk vss 10f
+.ends emilc_top

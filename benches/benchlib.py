@@ -1,0 +1,137 @@
+"""What the project's command benches share: the corner that signoff hands them, deck writing and
+running ngspice one thread a run, several runs side by side.
+
+A bench script runs from the project's root with SIGNOFF_HEADER (models, .temp, seed, .param vdd
+and vddh), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (its run folder) and SIGNOFF_CORNER set. Any
+failed simulation raises BenchError, and the script exits non-zero.
+"""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+import emilc_meas as meas  # noqa: E402,F401
+
+
+class BenchError(Exception):
+    """A simulation failed or gave nothing to measure."""
+
+
+class Corner:
+    def __init__(self):
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER") if not os.environ.get(k)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.dir = Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vddh = float(os.environ["SIGNOFF_VDDH"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def deck(self, title, body):
+        """A whole deck: title, the corner's header, the blocks, the top level, then body."""
+        top = ROOT / "analog" / "emilc_top.sp"
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        if top.is_file():
+            lines.append(f".include {top}")
+        return "\n".join(lines + [body, ".end", ""])
+
+
+def jobs():
+    """ngspice runs side by side: EMILC_JOBS, else a third of the cores (three corners share them)."""
+    value = os.environ.get("EMILC_JOBS")
+    if value:
+        return max(1, int(value))
+    return max(1, (os.cpu_count() or 2) // 3)
+
+
+def run_ngspice(folder, deck_text):
+    """Runs one deck in its own folder; returns the log text. Raises BenchError on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck_text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = (folder / "run.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith("error") or "simulation interrupted" in line.lower()
+           or "no simulations run" in line.lower() or "timestep too small" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[:3]}")
+    return text
+
+
+def run_many(items, function):
+    """function(item) for each item, jobs() at a time; the first error is raised once all end."""
+    with ThreadPoolExecutor(jobs()) as pool:
+        futures = [pool.submit(function, item) for item in items]
+    return [future.result() for future in futures]
+
+
+def code_sources(band, fine, c="c", f="f"):
+    """Voltage sources v<c>0..2 and v<f>0..4 that hold a band and a fine code at CMOS levels on the
+    nodes <c>0..2 and <f>0..4."""
+    lines = [f"v{c}{bit} {c}{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(3)]
+    lines += [f"v{f}{bit} {f}{bit} 0 {{vdd*{(fine >> bit) & 1}}}" for bit in range(5)]
+    return "\n".join(lines)
+
+
+# ---- the ring as it sits in the loop, free-running, at a list of codes -------------------------
+
+RING_STOP, RING_SETTLE, RING_STEP = 6e-9, 1.5e-9, 5e-12    # 5 ps: 50 steps a cycle up to 4 GHz
+
+RING_CIRCUIT = """
+vh vddh 0 {vddh}
+vl vdd 0 {vdd}
+xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
+xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 xp xn op on ring
+* the ring's loads in the loop: an idle injector (pp low, pn high) and the first divider, whose
+* outputs carry the 5 fF of wire to the second divider (the second's own input adds about 3 fF,
+* which the ring does not see)
+xinj vddh 0 ib2 0 vdd xp xn injector
+xd1 vddh 0 ib4 op on d1p d1n cmldiv2
+cw1p d1p 0 8f
+cw1n d1n 0 8f
+xl5 ib5 ib5 0 0 sg13_hv_nmos w=4u l=1u m=10
+* the other bias outputs into diode-connected loads, as the top level's spares are
+xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl8 ib8 ib8 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
+* a start: a 0.5 mA, 100 ps current kick out of one side of stage 1
+ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
+"""
+
+
+def ring_frequencies(corner, folder, codes):
+    """{(band, fine): Hz} of the free-running ring in its loop loads, one transient per code, all
+    in one ngspice run (the code sources are altered between transients)."""
+    band0, fine0 = codes[0]
+    runs = []
+    for i, (band, fine) in enumerate(codes):
+        alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(3)]
+        alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(5)]
+        runs.append("\n".join(alters) + f"\ntran {RING_STEP:g} {RING_STOP:g}\nlet ringd = v(op) - v(on)\n"
+                    f"linearize ringd\nwrdata ring_{i:03d}.txt ringd\ndestroy all")
+    body = (RING_CIRCUIT + code_sources(band0, fine0) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+            + "\n".join(runs) + "\n.endc")
+    run_ngspice(folder, corner.deck(f"EMILC free-running ring at {len(codes)} codes", body))
+    table = {}
+    for i, code in enumerate(codes):
+        data = meas.read_wrdata(Path(folder) / f"ring_{i:03d}.txt")
+        table[code] = meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=6)
+    return table

@@ -12,7 +12,10 @@ npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier
   vddh 2.625). Every block must work at all three.
 
 ## Bias
-- The bandgap block `bgr` sources 50 uA from `vddh` out of each of `ib0..ib11`.
+- The bandgap block `bgr` sources 50 uA from `vddh` out of each of `ib0..ib11`. The current is
+  vbg / R on rppd, so it follows the rppd corner (about 45 uA at slow, 56 uA at fast): a block
+  that sets a swing with an rppd load keeps it constant; a block that needs a fixed current must
+  not rely on ib.
 - Each biased block takes its `ib` pin into a diode-connected device to `vss` inside the block
   (an npn13G2 with emitter degeneration, or an NMOS), and mirrors it. The pin's voltage must lie
   within 0.4 to 1.8 V at every corner (the bandgap's compliance).
@@ -58,6 +61,7 @@ npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier
 The specification's limit for the whole is 90 mW.
 
 ## Wire loads
-Estimated wire loads in schematics use the kit's own wire-parasitic elements, `cparasitic`
-(capacitance, with the kit's corner factor) and `Rparasitic` (resistance, aluminium TC), with
-each estimate's length, layer and origin in a comment beside it.
+Estimated wire loads in schematics are plain capacitors (and, on long runs, plain resistors),
+named `Cw...`/`Rw...`, with each estimate's length, layer and origin in a comment beside it. They
+stand for wiring only; every designed resistor and capacitor is a kit device (rppd, rsil,
+cap_cmim). A drawn block loses them, its extraction gives the real ones.

@@ -1,0 +1,86 @@
+# EMILC: injection-locked ring clock multiplier on IHP SG13G2
+
+EMILC multiplies a 200 MHz reference by N = 12 to 16 to 2.4 to 3.2 GHz and drives a 600 to
+800 MHz fabric clock spine, for a network-switch chip on IHP's open SG13G2 process. A four-stage
+differential HBT CML ring is realigned to each reference edge by an HBT current injector (an
+injection-locked ring: no charge pump, no loop filter), so it stays locked while the die heats and
+cools; an identical replica ring runs free and is counted, and its drift moves the main ring's
+band and fine codes while the main ring stays injected.
+
+```
+ ref 200M --> pulsegen --pp/pn--> injector --> ring (main) --> cmldiv2 --> cmldiv2 --> cml2cmos --> spine --> t0..t7
+              (en=inj_en)                      xp/xn  c,f codes     ring/2      ring/4   |
+ ref --> tspc_div2 --> clk (ref/2, logic clock)                                          +--> tspc_div2 x3 --> ckm (ring/32)
+                                 injector (idle, for equal loading)
+                                    |
+                        ring (replica, free) --> cmldiv2 --> cmldiv2 --> cml2cmos --> tspc_div2 x3 --> ckr (ring/32)
+ bgr --> ib0..ib11 to every biased block      emilc_ctrl (logic, clk) <-- ckm, ckr ; --> codes, inj_en, flags
+```
+
+## Results
+
+Every figure is from the schematic (transistor netlists in `analog/`, ngspice 45 with the kit's
+models and estimated wire loads); no layout exists yet, and the model, the logic and its flow are
+not built yet. The run that made each figure is named beside it.
+
+| figure | specification | typical (tt, 27 C) | run |
+|---|---|---|---|
+| lowest free-running frequency, all codes | at most 2.4 GHz | 1.735 GHz | RESULT_TUNE |
+| highest free-running frequency, all codes | at least 3.2 GHz | 4.278 GHz | RESULT_TUNE |
+| least adjacent-band overlap, % of the fine range | at least 50 % | 60.3 % | RESULT_TUNE |
+| whole transistor loop locked at N = 16 | 1 | RESULT_LOCK | RESULT_LOOP |
+| power, both supplies, spine and taps included | at most 90 mW | RESULT_POWER | RESULT_LOOP |
+| reference spur at tap t0 (stretch) | at most -35 dBc | RESULT_SPUR | RESULT_LOOP |
+
+What is not met or not built yet is listed, with its reason, in `signoff/pending`; CI prints it.
+
+Plots (typical corner, schematic): the tuning curves, `docs/img/tune_tt.png`, and the lock
+transient, phase error per reference cycle and ring frequency, `docs/img/lock_tt.png`.
+
+![tuning curves](docs/img/tune_tt.png)
+![lock transient](docs/img/lock_tt.png)
+
+## Set-up and the two commands
+
+The project needs the tools of this kind of machine: ngspice 45 with the kit's OSDI models, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, and **`signoff`**, the project's sign-off
+command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list, which is not a sign-off.
+
+On a fresh machine, each of these does all its own set-up (`.ci/run` installs the Python packages
+the project imports):
+
+    make loop        # the main job: the whole transistor loop at typical; prints locked, power_mw
+                     # and ref_spur_dbc, and writes docs/img/lock_tt.png
+    bash .ci/run     # the tests: installs, runs `make test` (the unit tests of the measurements,
+                     # then `signoff run signoff/emilc.toml` whole) and prints signoff/pending
+
+`make tune` makes the tuning curves and their plot; `make unit` runs the unit tests alone.
+
+## Layout of the project
+
+- `analog/` one block a file, hand-written SPICE subcircuits on kit devices (sg13_lv, sg13_hv,
+  npn13G2, rppd, cap_cmim) whose comments give the topology and the reason for each size;
+  `analog/emilc_top.sp` wires them and is included by the decks. `docs/interfaces.md` gives the
+  levels, bias, loads and power budgets that the blocks share.
+- `benches/tune.py`, `benches/loop.py` the signed-off benches (command benches that build their
+  ngspice decks around the corner's models and netlist that signoff hands them);
+  `benches/benchlib.py` what they share. `benches/blocks/` development decks of each block, run
+  with `scripts/devsim DECK [tt|slow|fast]`; `benches/behavioural/` the behavioural loop that
+  came first (not signed off).
+- `meas/emilc_meas.py` the measurements (edges, frequency, duty, tuning figures, lock, spur),
+  with their tests in `tests/test_meas.py` and test inputs in `tests/cases/`.
+- `signoff/emilc.toml` the sign-off configuration; it includes the specification's locked limits,
+  `signoff/emilc.limits.toml`. `signoff/pending` the open items.
+- `docs/failures/` a note for each design failure met: what failed, its cause, its fix.
+
+## How the loop is started in the bench
+
+The loop bench finds the preset codes the way the logic will: the band nearest 3.2 GHz at fine
+code 16, then a binary search of the fine code, on the free-running ring in its loop loads. A
+short run of the main ring with its injector gives the free-running phase against the reference
+and the phase the loop settles at; the whole-loop run then delays its reference so that the first
+injected edge meets a phase error of about 0.4 ring UI. The lock figure is 1 only when that start
+error is at least 0.25 UI, every one of the last 20 reference periods holds exactly 16 ring
+cycles, and the ring's phase against the reference moves by at most 0.01 UI from one of those
+periods to the next.

@@ -1,0 +1,8 @@
+# Tune bench: too slow for CI at first
+
+- What failed: the first tune bench ran one ngspice process for each of the 256 codes, 10 ns at a
+  4 ps step, and took 27 CPU-minutes at one corner; CI runs it at three.
+- Cause: each run paid its own set-up (about 1.4 s for the models and the operating point), and
+  the run was longer and finer than a frequency needs.
+- Fix: one ngspice run for each band alters the fine code between transients; 6 ns at a 5 ps step
+  (50 steps a cycle up to 4 GHz), frequency from 1.5 ns on over at least six cycles.
