@@ -1,0 +1,8 @@
+# pulsegen: cross-coupled pair ate narrow pulses
+
+- What failed: with a 1/2.5 um cross-coupled pair between the pp and pn drivers, narrow pulses
+  shrank or vanished at the slow corner.
+- Cause: the pair was strong enough to fight the drivers; before a side could flip, its pulse had
+  ended.
+- Fix: the pair is 0.5/1.25 um, a fifth of the drivers: strong enough to pull the two sides'
+  edges together (skew about 1 ps at tt, slow and fast), too weak to hold a side against its driver.

@@ -1,0 +1,8 @@
+# pulsegen: runt pulses at the slow corner
+
+- What failed: at the slow corner the pulse NAND's output did not reach the rail; pp became a
+  runt that was too small to switch the injector pair fully.
+- Cause: the delayed edge reached the pulse NAND straight from the small RC receiver, slow and
+  rounded, so the two NAND inputs overlapped for only part of their swing.
+- Fix: a 1.5/3.75 um inverter after the receiver sharpens dlyb, and the direct path ends in the
+  same inverter, so both NAND inputs have sharp, matched edges (analog/pulsegen.sp, "Sizes").
