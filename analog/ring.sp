@@ -50,6 +50,13 @@
 * - Wire loads: each stage output carries an estimated 8 fF (plain capacitor Cw): about 60 um of Metal2 and
 *   Metal3 between the stage, the next stage's bases and the band bank, at about 0.13 fF/um.
 *
+* Measured (schematic, ngspice, bench tune: the ring in its loop loads, biased by the bandgap;
+* run signoff sim signoff/emilc.toml tune --corner tt, 2026-12-18):
+*   band 0 fine 0 1.673 GHz (lowest), band 7 fine 31 4.212 GHz (highest); each band rises
+*   monotonically with the fine code; adjacent-band overlaps 85.8 84.7 83.0 80.4 76.7 71.0 61.7 %
+*   of the lower band's fine range (bands 0/1 .. 6/7). The loop's preset at N = 16 is band 6,
+*   fine 14, 3.2137 GHz free-running (bench loop, same day).
+*
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 xp xn op on
 .param wu=4u lu=1u cu=4.2u cfx=4.16u
 *

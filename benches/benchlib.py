@@ -47,11 +47,13 @@ class Corner:
 
 
 def jobs():
-    """ngspice runs side by side: EMILC_JOBS, else a third of the cores (three corners share them)."""
+    """ngspice runs side by side: EMILC_JOBS, else half of the cores. In a whole sign-off run the
+    three corners' tune benches (eight bands each) share the cores with the three loop benches,
+    which are one ngspice run at a time; half keeps the tune benches ahead of the loops."""
     value = os.environ.get("EMILC_JOBS")
     if value:
         return max(1, int(value))
-    return max(1, (os.cpu_count() or 2) // 3)
+    return max(1, (os.cpu_count() or 2) // 2)
 
 
 def run_ngspice(folder, deck_text):
@@ -69,6 +71,15 @@ def run_ngspice(folder, deck_text):
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[:3]}")
     return text
+
+
+def bench_main(name, main):
+    """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure."""
+    try:
+        main()
+    except (BenchError, meas.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def run_many(items, function):
@@ -133,5 +144,5 @@ def ring_frequencies(corner, folder, codes):
     table = {}
     for i, code in enumerate(codes):
         data = meas.read_wrdata(Path(folder) / f"ring_{i:03d}.txt")
-        table[code] = meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=6)
+        table[code] = meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=4)
     return table

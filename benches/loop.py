@@ -16,11 +16,10 @@ ref_spur_dbc (at tap t0, 200 MHz from its carrier), and writes loop.csv: per ref
 the ring cycles counted, the ring's phase error against its settled phase and its mean frequency.
 """
 
-import sys
 
 import numpy as np
 
-from benchlib import BenchError, Corner, code_sources, meas, ring_frequencies, run_ngspice
+from benchlib import Corner, bench_main, code_sources, meas, ring_frequencies, run_ngspice
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
@@ -148,8 +147,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, meas.MeasureError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("loop", main)

@@ -7,9 +7,8 @@ crossings of v(op) - v(on) after the start-up. Prints fmin_ghz, fmax_ghz, overla
 (meas.tune_figures) and writes tune.csv in the run folder.
 """
 
-import sys
 
-from benchlib import BenchError, Corner, meas, ring_frequencies, run_many
+from benchlib import Corner, bench_main, meas, ring_frequencies, run_many
 
 
 def measure(corner, band):
@@ -36,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, meas.MeasureError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("tune", main)

@@ -25,12 +25,19 @@ not built yet. The run that made each figure is named beside it.
 
 | figure | specification | typical (tt, 27 C) | run |
 |---|---|---|---|
-| lowest free-running frequency, all codes | at most 2.4 GHz | 1.735 GHz | RESULT_TUNE |
-| highest free-running frequency, all codes | at least 3.2 GHz | 4.278 GHz | RESULT_TUNE |
-| least adjacent-band overlap, % of the fine range | at least 50 % | 60.3 % | RESULT_TUNE |
-| whole transistor loop locked at N = 16 | 1 | RESULT_LOCK | RESULT_LOOP |
-| power, both supplies, spine and taps included | at most 90 mW | RESULT_POWER | RESULT_LOOP |
-| reference spur at tap t0 (stretch) | at most -35 dBc | RESULT_SPUR | RESULT_LOOP |
+| lowest free-running frequency, all codes | at most 2.4 GHz | 1.673 GHz | `signoff sim signoff/emilc.toml tune --corner tt`, 2026-12-18 |
+| highest free-running frequency, all codes | at least 3.2 GHz | 4.212 GHz | `signoff sim signoff/emilc.toml tune --corner tt`, 2026-12-18 |
+| least adjacent-band overlap, % of the fine range | at least 50 % | 61.7 % | `signoff sim signoff/emilc.toml tune --corner tt`, 2026-12-18 |
+| whole transistor loop locked at N = 16 | 1 | 1 (start error 0.402 UI, 16 cycles in each of the last 20 periods, largest phase step 0.0004 UI) | `signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-18 |
+| power, both supplies, spine and taps included | at most 90 mW | 50.7 mW | `signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-18 |
+| reference spur at tap t0 (stretch) | at most -35 dBc | -33.8 dBc, not met (a stretch row: printed, gates nothing) | `signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-18 |
+
+At the other two corners (`signoff sim signoff/emilc.toml tune loop --corner slow,fast`,
+2026-12-18, schematic): the loop locked at both, with start errors of 0.422 UI (slow) and
+0.405 UI (fast), 41.6 mW and 60.7 mW, and a reference spur of -26.4 and -29.0 dBc; the tuning
+curves at fast span 2.024 to 4.948 GHz with a least overlap of 60.4 %. The slow tune run stopped
+on a measurement that asked for more cycles than its lowest code gives (see
+`docs/failures/tune-slow-cycles.md`); the figures of the whole CI run stand for it.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`; CI prints it.
 
