@@ -32,12 +32,18 @@ not built yet. The run that made each figure is named beside it.
 | power, both supplies, spine and taps included | at most 90 mW | 50.7 mW | `signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-18 |
 | reference spur at tap t0 (stretch) | at most -35 dBc | -33.8 dBc, not met (a stretch row: printed, gates nothing) | `signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-18 |
 
-At the other two corners (`signoff sim signoff/emilc.toml tune loop --corner slow,fast`,
-2026-12-18, schematic): the loop locked at both, with start errors of 0.422 UI (slow) and
-0.405 UI (fast), 41.6 mW and 60.7 mW, and a reference spur of -26.4 and -29.0 dBc; the tuning
-curves at fast span 2.024 to 4.948 GHz with a least overlap of 60.4 %. The slow tune run stopped
-on a measurement that asked for more cycles than its lowest code gives (see
-`docs/failures/tune-slow-cycles.md`); the figures of the whole CI run stand for it.
+At the other two corners (schematic; `signoff run signoff/emilc.toml` inside `bash .ci/run` on a
+clean clone, 2026-12-19, the same figures as `signoff sim signoff/emilc.toml tune loop --corner
+slow,fast` of 2026-12-18 where both ran):
+
+| figure | slow | fast |
+|---|---|---|
+| lowest / highest free-running frequency | 1.369 / 3.591 GHz | 2.024 / 4.948 GHz |
+| least adjacent-band overlap | 66.9 % | 60.4 % |
+| preset codes for 3.2 GHz (band, fine) | 7, 18 (3.194 GHz) | 4, 15 (3.204 GHz) |
+| loop locked at N = 16 (start error) | 1 (0.422 UI) | 1 (0.405 UI) |
+| power | 41.6 mW | 60.7 mW |
+| reference spur at t0 (stretch) | -26.4 dBc | -29.0 dBc |
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`; CI prints it.
 

@@ -6,3 +6,9 @@
   the run was longer and finer than a frequency needs.
 - Fix: one ngspice run for each band alters the fine code between transients; 6 ns at a 5 ps step
   (50 steps a cycle up to 4 GHz), frequency from 1.5 ns on over at least six cycles.
+
+Later (2026-12-19), to bring the whole CI run nearer 30 minutes, the same decks were run by hand
+at a 10 ps step (the tt tune deck of band 6, and the tt whole-loop deck): both stopped with
+"Timestep too small", in the whole loop at 1.49 ns on a bandgap HBT (the kit's self-heating
+node, as in docs/failures/cmldiv2-tran-timestep-selfheat.md). The step stays 5 ps; the CI run
+takes about 52 minutes on 8 cores, over its 30-minute aim.
