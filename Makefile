@@ -3,16 +3,21 @@
 # make test    the unit tests of the measurements, then the whole sign-off run
 # make tune    the ring's tuning curves at typical and their plot
 # make unit    the unit tests alone
+# make setup   installs the Python packages that the project imports (every other target needs it)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/emilc.toml
 SIM := build/signoff/emilc.sim
 
-.PHONY: all test unit signoff loop tune lock check-lock plots clean
+.PHONY: all setup test unit signoff loop tune check-lock clean
 
 all: unit
 
-unit:
+# numpy (measurements), pytest (tests), matplotlib (plots), from PyPI
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 check-lock:
@@ -23,11 +28,11 @@ signoff: check-lock
 
 test: unit signoff
 
-loop:
+loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.csv docs/img/lock_tt.png
 
-tune:
+tune: setup
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt
 	$(PYTHON) benches/plot_tune.py $(SIM).tune/spec/tune/tt/tune.csv docs/img/tune_tt.png
 

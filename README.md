@@ -60,8 +60,8 @@ IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, and **`signoff`**, the pr
 command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, which is not a sign-off.
 
-On a fresh machine, each of these does all its own set-up (`.ci/run` installs the Python packages
-the project imports):
+On a fresh machine, each of these does all its own set-up (both install the Python packages the
+project imports, through `make setup`):
 
     make loop        # the main job: the whole transistor loop at typical; prints locked, power_mw
                      # and ref_spur_dbc, and writes docs/img/lock_tt.png
