@@ -11,4 +11,4 @@ Later (2026-12-19), to bring the whole CI run nearer 30 minutes, the same decks 
 at a 10 ps step (the tt tune deck of band 6, and the tt whole-loop deck): both stopped with
 "Timestep too small", in the whole loop at 1.49 ns on a bandgap HBT (the kit's self-heating
 node, as in docs/failures/cmldiv2-tran-timestep-selfheat.md). The step stays 5 ps; the CI run
-takes about 52 minutes on 8 cores, over its 30-minute aim.
+took 52 and 59 minutes on 8 cores in its two runs, over its 30-minute aim.
