@@ -13,7 +13,8 @@ npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier
 
 ## Bias
 - The bandgap block `bgr` sources 50 uA from `vddh` out of each of `ib0..ib11`. The current is
-  vbg / R on rppd, so it follows the rppd corner (about 45 uA at slow, 56 uA at fast): a block
+  vbg / R on rppd, so it follows the rppd corner (45.0 uA at slow, 55.7 uA at fast; schematic,
+  `scripts/devsim benches/blocks/bgr_tb.sp slow|fast`, as the bandgap's header records): a block
   that sets a swing with an rppd load keeps it constant; a block that needs a fixed current must
   not rely on ib.
 - Each biased block takes its `ib` pin into a diode-connected device to `vss` inside the block

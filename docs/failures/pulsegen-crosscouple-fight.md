@@ -5,4 +5,5 @@
 - Cause: the pair was strong enough to fight the drivers; before a side could flip, its pulse had
   ended.
 - Fix: the pair is 0.5/1.25 um, a fifth of the drivers: strong enough to pull the two sides'
-  edges together (skew about 1 ps at tt, slow and fast), too weak to hold a side against its driver.
+  edges together (skew about 1 ps at tt, slow and fast: schematic, `scripts/devsim
+  benches/blocks/pulsegen_tb.sp CORNER`, 2026-12-18), too weak to hold a side against its driver.
