@@ -7,3 +7,5 @@
 - Fix: the pair is 0.5/1.25 um, a fifth of the drivers: strong enough to pull the two sides'
   edges together (skew about 1 ps at tt, slow and fast: schematic, `scripts/devsim
   benches/blocks/pulsegen_tb.sp CORNER`, 2026-12-18), too weak to hold a side against its driver.
+- Source: taken from the block's design comments in analog/pulsegen.sp; the failing sizes were
+  not simulated again for this note.

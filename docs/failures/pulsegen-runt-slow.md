@@ -6,3 +6,5 @@
   rounded, so the two NAND inputs overlapped for only part of their swing.
 - Fix: a 1.5/3.75 um inverter after the receiver sharpens dlyb, and the direct path ends in the
   same inverter, so both NAND inputs have sharp, matched edges (analog/pulsegen.sp, "Sizes").
+- Source: taken from the block's design comments in analog/pulsegen.sp; the failing sizes were
+  not simulated again for this note.
