@@ -1,7 +1,7 @@
 * EMILC top level: every analog block wired as the specification's block diagram shows.
 * Included by decks (never listed as a cell); the logic drives the codes and inj_en from outside.
 *
-* Ports: vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4
+* Ports: vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6
 *        t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
 *
 * Main path:    ref -> pulsegen (en = inj_en) -> injector -> main ring (codes cm, fm)
@@ -10,7 +10,7 @@
 * Replica path: replica ring (codes cr, fr), free-running, with an idle injector (pp low, pn high)
 *               for the same loading and the same current -> cmldiv2 -> cmldiv2 -> cml2cmos
 *               -> tspc_div2 x3 -> ckr (ring/32)
-* Logic clock:  ref -> tspc_div2 -> clk (ref/2)
+* Logic clock:  pulsegen reft (the buffered reference) -> tspc_div2 -> clk (ref/2)
 * Bias:         bgr ib0 main ring, ib1 replica ring, ib2 main injector, ib3 replica injector,
 *               ib4/ib5 main dividers, ib6/ib7 replica dividers, ib8 main converter,
 *               ib9 replica converter, ib10/ib11 spare into diode-connected dummy loads.
@@ -21,19 +21,19 @@
 * generator to injector, 50 um = 6 fF a line; TSPC chain, 20 um = 2.5 fF a link; ckm, ckr and clk
 * to the logic's edge, 100 um of Metal2 at about 0.1 fF/um = 10 fF each.
 *
-.subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 cr0 cr1 cr2
-+ fr0 fr1 fr2 fr3 fr4 t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
+.subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2
++ fr0 fr1 fr2 fr3 fr4 fr5 fr6 t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
 xbgr vddh vss vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 * spare bias outputs: diode-connected hv NMOS dummies, so the bandgap's outputs all carry 50 uA
 xd10 ib10 ib10 vss vss sg13_hv_nmos w=4u l=1u m=10
 xd11 ib11 ib11 vss vss sg13_hv_nmos w=4u l=1u m=10
 *
 * ---- main path
-xpg vdd vss ref inj_en pp pn pulsegen
+xpg vdd vss ref inj_en pp pn reft pulsegen
 Cwpp pp vss 6f
 Cwpn pn vss 6f
 xinjm vddh vss ib2 pp pn xpm xnm injector
-xringm vddh vss ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 xpm xnm opm onm ring
+xringm vddh vss ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
 Cwopm opm vss 7f
 Cwonm onm vss 7f
 xdm1 vddh vss ib4 opm onm d1pm d1nm cmldiv2
@@ -54,7 +54,7 @@ Cwckm ckm vss 10f
 *
 * ---- replica path (free-running; its injector idles with pp low and pn high)
 xinjr vddh vss ib3 vss vdd xpr xnr injector
-xringr vddh vss ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 xpr xnr opr onr ring
+xringr vddh vss ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
 Cwopr opr vss 7f
 Cwonr onr vss 7f
 xdr1 vddh vss ib6 opr onr d1pr d1nr cmldiv2
@@ -73,6 +73,6 @@ xtr3 vdd vss q2r ckr ckrb tspc_div2
 Cwckr ckr vss 10f
 *
 * ---- logic clock: ref / 2
-xtref vdd vss ref clk clkb tspc_div2
+xtref vdd vss reft clk clkb tspc_div2
 Cwclk clk vss 10f
 .ends emilc_top

@@ -1,6 +1,7 @@
 * pulsegen: CMOS reference buffer and edge-to-pulse generator for the HBT injector (sg13_lv, vdd 1.2 V)
 *
-* Ports (order of the specification's block list): vdd vss ref en pp pn
+* Ports (order of the specification's block list): vdd vss ref en pp pn reft
+*   reft the buffered reference (true), which clocks the ref/2 divider of the logic clock
 *   ref  200 MHz CMOS reference (0/vdd) from off-block
 *   en   injection enable from the logic (0/vdd). It passes a latch that is transparent while ref
 *        is low and holds while ref is high, so a change of en just after a ref edge (where the
@@ -79,7 +80,7 @@
 *   pp while en = 0            below 25 uV at every corner (no pulse)
 *   vdd power, en = 1 / 0 (uW) 136/32  122/29  151/34
 *
-.subckt pulsegen vdd vss ref en pp pn
+.subckt pulsegen vdd vss ref en pp pn reft
 * ==== TUNE: pulse width. Delay-resistor length (longer = wider pulse) ====
 .param dl_l=13.3u
 * ==== second knob: delay-cap side (square cap_cmim, 1.5 fF/um2) ====

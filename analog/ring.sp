@@ -1,7 +1,7 @@
 * EMILC ring: four-stage differential HBT CML ring oscillator with a 3-bit switched cap_cmim band
 * bank and a 5-bit current-steering fine DAC. Main ring and replica are two instances.
 *
-* Ports: vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 xp xn op on
+* Ports: vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
 *   ib      50 uA from the bandgap, into the diode-connected hv NMOS mref (V(ib) about 0.9 V)
 *   c0..c2  band code, 1.2 V CMOS, c0 LSB; code 0 = every band capacitor on = lowest frequency
 *   f0..f4  fine code, 1.2 V CMOS, f0 LSB; code 0 = most current in the latch pairs = lowest
@@ -57,7 +57,7 @@
 *   of the lower band's fine range (bands 0/1 .. 6/7). The loop's preset at N = 16 is band 6,
 *   fine 14, 3.2137 GHz free-running (bench loop, same day).
 *
-.subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 xp xn op on
+.subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
 .param wu=4u lu=1u cu=4.2u cfx=4.16u
 *
 * ---- bias: 50 uA reference, vref for the steering pairs, band-bit inverters
@@ -81,21 +81,27 @@ xq1l1 xn xp tl1 vss npn13G2 Nx=1
 xq1l2 xp xn tl1 vss npn13G2 Nx=1
 xm1t tm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
 xm1l tl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm1a0 tm1 f0 u10 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm1b0 tl1 vref u10 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm1u0 u10 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm1a1 tm1 f1 u11 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm1b1 tl1 vref u11 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm1u1 u11 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm1a2 tm1 f2 u12 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm1b2 tl1 vref u12 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm1u2 u12 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm1a3 tm1 f3 u13 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm1b3 tl1 vref u13 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm1u3 u13 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm1a4 tm1 f4 u14 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm1b4 tl1 vref u14 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm1u4 u14 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
+xm1a0 tm1 f0 u10 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm1b0 tl1 vref u10 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm1u0 u10 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
+xm1a1 tm1 f1 u11 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm1b1 tl1 vref u11 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm1u1 u11 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
+xm1a2 tm1 f2 u12 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm1b2 tl1 vref u12 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm1u2 u12 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
+xm1a3 tm1 f3 u13 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm1b3 tl1 vref u13 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm1u3 u13 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
+xm1a4 tm1 f4 u14 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm1b4 tl1 vref u14 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm1u4 u14 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm1a5 tm1 f5 u15 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm1b5 tl1 vref u15 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm1u5 u15 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
+xm1a6 tm1 f6 u16 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm1b6 tl1 vref u16 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm1u6 u16 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
 xc1pf xp vss cap_cmim w={cfx} l={cfx}
 xc1nf xn vss cap_cmim w={cfx} l={cfx}
 xc1p0 xp b1p0 cap_cmim w={cu} l={cu}
@@ -122,21 +128,27 @@ xq2l1 s2n s2p tl2 vss npn13G2 Nx=1
 xq2l2 s2p s2n tl2 vss npn13G2 Nx=1
 xm2t tm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
 xm2l tl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm2a0 tm2 f0 u20 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm2b0 tl2 vref u20 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm2u0 u20 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm2a1 tm2 f1 u21 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm2b1 tl2 vref u21 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm2u1 u21 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm2a2 tm2 f2 u22 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm2b2 tl2 vref u22 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm2u2 u22 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm2a3 tm2 f3 u23 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm2b3 tl2 vref u23 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm2u3 u23 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm2a4 tm2 f4 u24 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm2b4 tl2 vref u24 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm2u4 u24 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
+xm2a0 tm2 f0 u20 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm2b0 tl2 vref u20 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm2u0 u20 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
+xm2a1 tm2 f1 u21 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm2b1 tl2 vref u21 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm2u1 u21 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
+xm2a2 tm2 f2 u22 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm2b2 tl2 vref u22 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm2u2 u22 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
+xm2a3 tm2 f3 u23 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm2b3 tl2 vref u23 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm2u3 u23 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
+xm2a4 tm2 f4 u24 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm2b4 tl2 vref u24 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm2u4 u24 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm2a5 tm2 f5 u25 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm2b5 tl2 vref u25 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm2u5 u25 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
+xm2a6 tm2 f6 u26 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm2b6 tl2 vref u26 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm2u6 u26 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
 xc2pf s2p vss cap_cmim w={cfx} l={cfx}
 xc2nf s2n vss cap_cmim w={cfx} l={cfx}
 xc2p0 s2p b2p0 cap_cmim w={cu} l={cu}
@@ -163,21 +175,27 @@ xq3l1 s3n s3p tl3 vss npn13G2 Nx=1
 xq3l2 s3p s3n tl3 vss npn13G2 Nx=1
 xm3t tm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
 xm3l tl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm3a0 tm3 f0 u30 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm3b0 tl3 vref u30 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm3u0 u30 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm3a1 tm3 f1 u31 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm3b1 tl3 vref u31 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm3u1 u31 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm3a2 tm3 f2 u32 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm3b2 tl3 vref u32 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm3u2 u32 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm3a3 tm3 f3 u33 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm3b3 tl3 vref u33 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm3u3 u33 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm3a4 tm3 f4 u34 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm3b4 tl3 vref u34 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm3u4 u34 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
+xm3a0 tm3 f0 u30 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm3b0 tl3 vref u30 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm3u0 u30 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
+xm3a1 tm3 f1 u31 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm3b1 tl3 vref u31 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm3u1 u31 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
+xm3a2 tm3 f2 u32 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm3b2 tl3 vref u32 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm3u2 u32 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
+xm3a3 tm3 f3 u33 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm3b3 tl3 vref u33 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm3u3 u33 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
+xm3a4 tm3 f4 u34 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm3b4 tl3 vref u34 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm3u4 u34 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm3a5 tm3 f5 u35 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm3b5 tl3 vref u35 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm3u5 u35 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
+xm3a6 tm3 f6 u36 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm3b6 tl3 vref u36 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm3u6 u36 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
 xc3pf s3p vss cap_cmim w={cfx} l={cfx}
 xc3nf s3n vss cap_cmim w={cfx} l={cfx}
 xc3p0 s3p b3p0 cap_cmim w={cu} l={cu}
@@ -204,21 +222,27 @@ xq4l1 on op tl4 vss npn13G2 Nx=1
 xq4l2 op on tl4 vss npn13G2 Nx=1
 xm4t tm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
 xm4l tl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm4a0 tm4 f0 u40 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm4b0 tl4 vref u40 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm4u0 u40 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm4a1 tm4 f1 u41 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm4b1 tl4 vref u41 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm4u1 u41 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm4a2 tm4 f2 u42 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm4b2 tl4 vref u42 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm4u2 u42 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm4a3 tm4 f3 u43 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm4b3 tl4 vref u43 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm4u3 u43 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm4a4 tm4 f4 u44 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm4b4 tl4 vref u44 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm4u4 u44 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
+xm4a0 tm4 f0 u40 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm4b0 tl4 vref u40 vss sg13_lv_nmos w=0.3u l=0.13u m=1
+xm4u0 u40 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
+xm4a1 tm4 f1 u41 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm4b1 tl4 vref u41 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xm4u1 u41 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
+xm4a2 tm4 f2 u42 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm4b2 tl4 vref u42 vss sg13_lv_nmos w=1u l=0.13u m=1
+xm4u2 u42 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
+xm4a3 tm4 f3 u43 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm4b3 tl4 vref u43 vss sg13_lv_nmos w=1u l=0.13u m=2
+xm4u3 u43 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
+xm4a4 tm4 f4 u44 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm4b4 tl4 vref u44 vss sg13_lv_nmos w=1u l=0.13u m=4
+xm4u4 u44 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm4a5 tm4 f5 u45 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm4b5 tl4 vref u45 vss sg13_lv_nmos w=1u l=0.13u m=8
+xm4u5 u45 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
+xm4a6 tm4 f6 u46 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm4b6 tl4 vref u46 vss sg13_lv_nmos w=1u l=0.13u m=16
+xm4u6 u46 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
 xc4pf op vss cap_cmim w={cfx} l={cfx}
 xc4nf on vss cap_cmim w={cfx} l={cfx}
 xc4p0 op b4p0 cap_cmim w={cu} l={cu}

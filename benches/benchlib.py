@@ -6,9 +6,13 @@ and vddh), SIGNOFF_NETLIST (the blocks), SIGNOFF_DIR (its run folder) and SIGNOF
 failed simulation raises BenchError, and the script exits non-zero.
 """
 
+import contextlib
+import fcntl
 import os
+import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -46,22 +50,53 @@ class Corner:
         return "\n".join(lines + [body, ".end", ""])
 
 
-def jobs():
-    """ngspice runs side by side: EMILC_JOBS, else half of the cores. In a whole sign-off run the
-    three corners' tune benches (eight bands each) share the cores with the three loop benches,
-    which are one ngspice run at a time; half keeps the tune benches ahead of the loops."""
+def slots():
+    """How many ngspice runs the whole sign-off runs at once: EMILC_JOBS, else one a core."""
     value = os.environ.get("EMILC_JOBS")
     if value:
         return max(1, int(value))
-    return max(1, (os.cpu_count() or 2) // 2)
+    return max(1, os.cpu_count() or 1)
 
 
-def run_ngspice(folder, deck_text):
-    """Runs one deck in its own folder; returns the log text. Raises BenchError on any failure."""
+# signoff starts every bench of every corner side by side, and a command bench looks like one tool
+# run to it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a
+# slot, in SLOT_DIR. The loop bench's runs are one long chain a corner; they are "critical" and may
+# take any slot, while the other benches' runs leave CRITICAL_SLOTS slots for them.
+SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
+CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
+
+
+@contextlib.contextmanager
+def ngspice_slot(critical=False):
+    """Holds one slot of the machine-wide pool while the block runs (waits for one to be free)."""
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    total = slots()
+    usable = total if critical or total <= CRITICAL_SLOTS else total - CRITICAL_SLOTS
+    order = list(range(total - 1, -1, -1)) if critical else list(range(usable))
+    while True:
+        for index in order:
+            handle = open(SLOT_DIR / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
+def run_ngspice(folder, deck_text, critical=False):
+    """Runs one deck in its own folder, in a slot of the shared pool; returns the log text. Raises
+    BenchError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    with open(folder / "run.log", "w") as log:
+    with ngspice_slot(critical), open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = (folder / "run.log").read_text(errors="replace")
@@ -74,26 +109,35 @@ def run_ngspice(folder, deck_text):
 
 
 def bench_main(name, main):
-    """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure."""
+    """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure.
+    Last, a comment line gives the CPU minutes of the bench's ngspice runs (for the README)."""
     try:
         main()
     except (BenchError, meas.MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"* {name}: ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
 
 
 def run_many(items, function):
-    """function(item) for each item, jobs() at a time; the first error is raised once all end."""
-    with ThreadPoolExecutor(jobs()) as pool:
+    """function(item) for each item, as many at once as the pool has slots (the pool itself holds
+    them back); the first error is raised once all end."""
+    with ThreadPoolExecutor(slots()) as pool:
         futures = [pool.submit(function, item) for item in items]
     return [future.result() for future in futures]
 
 
+BAND_BITS, FINE_BITS = 3, 7
+BANDS, FINES = 1 << BAND_BITS, 1 << FINE_BITS
+FINE_MID = FINES // 2
+
+
 def code_sources(band, fine, c="c", f="f"):
-    """Voltage sources v<c>0..2 and v<f>0..4 that hold a band and a fine code at CMOS levels on the
-    nodes <c>0..2 and <f>0..4."""
-    lines = [f"v{c}{bit} {c}{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(3)]
-    lines += [f"v{f}{bit} {f}{bit} 0 {{vdd*{(fine >> bit) & 1}}}" for bit in range(5)]
+    """Voltage sources v<c>0..2 and v<f>0..6 that hold a band and a fine code at CMOS levels on the
+    nodes <c>0..2 and <f>0..6."""
+    lines = [f"v{c}{bit} {c}{bit} 0 {{vdd*{(band >> bit) & 1}}}" for bit in range(BAND_BITS)]
+    lines += [f"v{f}{bit} {f}{bit} 0 {{vdd*{(fine >> bit) & 1}}}" for bit in range(FINE_BITS)]
     return "\n".join(lines)
 
 
@@ -105,7 +149,7 @@ RING_CIRCUIT = """
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
-xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 xp xn op on ring
+xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 * the ring's loads in the loop: an idle injector (pp low, pn high) and the first divider, whose
 * outputs carry the 5 fF of wire to the second divider (the second's own input adds about 3 fF,
 * which the ring does not see)
@@ -134,8 +178,8 @@ def ring_frequencies(corner, folder, codes):
     band0, fine0 = codes[0]
     runs = []
     for i, (band, fine) in enumerate(codes):
-        alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(3)]
-        alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(5)]
+        alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+        alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
         runs.append("\n".join(alters) + f"\ntran {RING_STEP:g} {RING_STOP:g}\nlet ringd = v(op) - v(on)\n"
                     f"linearize ringd\nwrdata ring_{i:03d}.txt ringd\ndestroy all")
     body = (RING_CIRCUIT + code_sources(band0, fine0) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"

@@ -19,7 +19,7 @@ the ring cycles counted, the ring's phase error against its settled phase and it
 
 import numpy as np
 
-from benchlib import Corner, bench_main, code_sources, meas, ring_frequencies, run_ngspice
+from benchlib import BANDS, FINE_MID, FINES, Corner, bench_main, code_sources, meas, ring_frequencies, run_ngspice
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
@@ -34,12 +34,12 @@ TARGET_START_UI = 0.4
 
 
 def search_codes(corner):
-    """Band search at fine 16, then a binary search of the fine code towards TARGET."""
+    """Band search at the middle fine code, then a binary search of the fine code towards TARGET."""
     folder = corner.dir / "search"
-    bands = ring_frequencies(corner, folder / "bands", [(b, 16) for b in range(8)])
+    bands = ring_frequencies(corner, folder / "bands", [(b, FINE_MID) for b in range(BANDS)])
     (band, _), _ = meas.nearest_code(bands, TARGET)
     tried = {}
-    low, high = 0, 31
+    low, high = 0, FINES - 1
     while low <= high:
         fine = (low + high) // 2
         tried.update(ring_frequencies(corner, folder / f"fine{fine:02d}", [(band, fine)]))
@@ -79,7 +79,7 @@ def whole_loop(corner, band, fine, delay, periods, name):
 vh vddh 0 {{vddh}}
 vl vdd 0 {{vdd}}
 {reference(delay)}{enable()}{codes}
-xtop vddh vdd 0 ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4
+xtop vddh vdd 0 ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6
 + t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg emilc_top
 * the logic's clock and counter inputs: about 5 fF each
 cckm ckm 0 5f
@@ -90,6 +90,7 @@ cclk clk 0 5f
 * not converge. Held low for the operating point only, then released. The rings and dividers leave
 * their balanced operating points by themselves (each ring carries its injector on one side only).
 .ic v(xtop.ck4m)=0 v(xtop.ck4r)=0
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -101,7 +102,7 @@ wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
 .endc
 """
     folder = corner.dir / name
-    run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body))
+    run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body), critical=True)
     return meas.read_wrdata(folder / "loop.txt")
 
 
@@ -109,8 +110,8 @@ def main():
     corner = Corner()
     band, fine, freq, bands = search_codes(corner)
     print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
-          f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine 16: "
-          + " ".join(f"{bands[(b, 16)] / 1e9:.3f}" for b in range(8)))
+          f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID}: "
+          + " ".join(f"{bands[(b, FINE_MID)] / 1e9:.3f}" for b in range(BANDS)))
     # A first, shorter run gives the free-running ring's phase at the first injected edge and the
     # phase it settles at; the rings start the same way in both runs, so delaying the reference
     # by d moves the phase at the first injected edge by -d/T_RING and leaves the settled phase.

@@ -8,19 +8,19 @@ crossings of v(op) - v(on) after the start-up. Prints fmin_ghz, fmax_ghz, overla
 """
 
 
-from benchlib import Corner, bench_main, meas, ring_frequencies, run_many
+from benchlib import BANDS, FINES, Corner, bench_main, meas, ring_frequencies, run_many
 
 
 def measure(corner, band):
     """Every fine code of one band, in one ngspice run."""
     folder = corner.dir / "tune" / f"band{band}"
-    return ring_frequencies(corner, folder, [(band, fine) for fine in range(32)])
+    return ring_frequencies(corner, folder, [(band, fine) for fine in range(FINES)])
 
 
 def main():
     corner = Corner()
     table = {}
-    for part in run_many(range(8), lambda band: measure(corner, band)):
+    for part in run_many(range(BANDS), lambda band: measure(corner, band)):
         table.update(part)
     fig = meas.tune_figures(table)
     with open(corner.dir / "tune.csv", "w") as out:
