@@ -38,3 +38,12 @@ tune: setup
 
 clean:
 	rm -rf build
+
+# ---- logic (rtl/) ----
+# ---- end logic ----
+
+# ---- model (model/) ----
+# ---- end model ----
+
+# ---- model bench ----
+# ---- end model bench ----
