@@ -1,0 +1,128 @@
+# EMILC loop model (C++17, event-driven, around the Verilated controller)
+
+An event-driven simulator of the EMILC loop, written the way event-driven PLL simulators are:
+one class a block, each block's equation in the comment above the line that computes it. It wraps
+the controller `emilc_ctrl` (rtl/, Verilated) and closes its loops around two ring oscillators
+modelled as phase accumulators. Every figure it prints comes from the model (with the parameters
+of the file it is given, which the model bench measures on the schematic at a corner).
+
+## Build and tests
+
+    make model          # build/model/emilc_model, build/model/logic_bench (Verilator + g++)
+    make model-test     # the model's own tests (build/model/test_model), no controller needed
+    make logic-bench    # the self-checking logic bench on tests/cases/model_params_{tt,slow,fast}.txt
+
+Everything is built under `build/model/` (never in the source tree) by `model/model.mk`, with
+g++ at `-O2 -std=c++17` (no `-march=native`) and Verilator 5 (`verilator --cc --build`).
+
+## Command-line interface
+
+    build/model/emilc_model --params FILE --scenario NAME [options]
+
+It prints its figures as `name = number` lines, anything else as lines starting with `* `, and the
+step response as `step K E_UI` lines. It exits non-zero (and prints no figure that was not
+computed) on any error: a parameter file that is garbled, incomplete or has an unknown key, an
+unknown option or scenario, no lock where the scenario needs one.
+
+Options of every scenario:
+
+| option | default | meaning |
+|---|---|---|
+| `--n N` | 16 | the multiplication factor written to the controller's NDIV register (12..16) |
+| `--fref-hz F` | the file's `f_ref_hz` | the reference frequency |
+| `--replica-mismatch-pct X` | 0 | the replica's frequency is the table's times (1 + X/100) |
+| `--phase0-ui X` | 0.3 | the main ring's phase at t = 0, in ring UI, against the first reference edge |
+| `--max-lock-us T` | 400 | the cold start gives up (error) after T us of simulated time without `locked` |
+
+Scenarios:
+
+- `check`: reads and checks the parameter file only; prints `params_ok = 1`, the table's
+  `fmin_hz`, `fmax_hz`, and the lock range the model uses (`lock_range_pct_n16`, absent when the
+  file gives none).
+- `coldstart`: reset released at t = 0.2 us (rst_n low before, at the corner's t0_c, vdd0_v,
+  vddh0_v), the NDIV register written with N right after the release, then the controller's own
+  start-up (it starts by itself). Prints `coldstart_us` (reset release to the rising edge of
+  `locked`), the codes at lock (`band_main`, `fine_main`, `band_replica`, `fine_replica`), the
+  `offset` register, and `f_main_free_hz` (the free-running main ring at its codes).
+- `ramp`: the cold start at 0 C (vdd0_v, vddh0_v), then, once `locked` has risen and
+  `--settle-us` (20) more have passed, the temperature ramps linearly from `--t-start-c` (0) to
+  `--t-end-c` (105) in `--ramp-ms` (10) ms; vdd steps by `--step-pct` (1) % at `--vdd-step-ms`
+  (3) ms into the ramp and vddh at `--vddh-step-ms` (6) ms, each step with a 1 ns edge.
+  `--supply-dir down|up|both` (both): both runs the whole scenario twice, both steps down, then
+  both up, and reports the harder of the two (the larger `ramp_lost_lock`, then the larger peak
+  phase error), so the choice of direction is made by the model, not assumed. Prints
+  `ramp_lost_lock`, `ramp_peak_phase_ui`, `ramp_lol_events`, `ramp_slip_events`,
+  `ramp_tracking_steps` (changes of the main ring's codes during the ramp), `ramp_band_start`,
+  `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_dir` (-1 down, +1 up: the one
+  reported), `coldstart_us`, the same figures of each direction with the suffix `_down` / `_up`,
+  and the speed.
+- `step`: the loop locked at N, then a reference phase step. With `--band B --fine F` the main
+  ring is held at those codes with injection on from t = 0 through the controller's manual mode
+  (as the transistor loop is held at its preset codes), at t0_c, vdd0_v, vddh0_v; without them,
+  the codes are those the controller finds in a cold start. After `--settle-periods` (400)
+  reference periods (the phase must then have settled to within 1e-4 UI a period, else it is an
+  error: no lock), every reference edge from the next one on is delayed by `--step-ui X` ring UI
+  (X / (N f_ref) seconds; |X| < 0.5). Prints one line `step K E_UI` for K = 0 .. `--periods`
+  (20), then `step_e0_ui` and `step_kappa_fit` (a least-squares fit of kappa to the printed
+  response, for the comparison's record).
+
+Speed: every scenario prints `ref_cycles_per_cpu_s` (simulated reference cycles per second of
+CPU time of the process) and `cpu_s`.
+
+## Definitions
+
+- Phase against the reference: theta = phi_main - N rho, in ring UI, where phi_main is the main
+  ring's phase accumulator (ring cycles) and rho the reference's phase (reference cycles, rho = n
+  at the n-th rising edge, linear between edges). It is sampled at each injected reference edge
+  at the instant of injection, just before the realignment (the worst point of the period).
+- Phase error: theta minus its value at the first injected edge of the measured interval (the
+  ramp's start, or the last edge before the step), so a static offset is not an error.
+  `ramp_peak_phase_ui` is the largest |phase error| over the ramp.
+- Step response: E_UI at K is the phase error at the K-th reference edge after the step (K = 0 is
+  the first delayed edge). A delayed reference makes the ring lead it: E_0 = +X, and with a
+  linear realignment E_K = X (1 - kappa)^K.
+- `ramp_lost_lock`: the loss-of-lock events during the ramp: each rise of (lol = 1 or locked = 0
+  or inj_en = 0) plus each cycle slip of the phase (the phase error moves 0.5 UI or more away from
+  the whole number of cycles it was at).
+
+## Model equations (each in the source above the line that computes it)
+
+- Ring oscillator (`RingOscillator`): dphi/dt = f(t),
+  f = f_table(band, fine) (1 + tc1 dT + tc2 dT^2) (1 + kvdd (vdd - vdd0)) (1 + kvddh (vddh - vddh0))
+  (1 + m), dT = T - t0, f_table linear in fine between the sampled codes, m the replica's mismatch
+  (0 for the main ring). Integrated by Simpson's rule between events (exact for the piecewise-
+  linear profiles up to their cubic terms).
+- Injector (`Injector`): on each rising reference edge with inj_en = 1 (as sampled at that edge),
+  after inj_delay = inj_delay_s + inj_delay_per_v (vdd - vdd0) + inj_delay_per_k (T - t0), the
+  main ring's phase error against its nearest edge, e = phi - round(phi), becomes
+  e - kappa clamp(e, -e_b, e_b) (the thesis "A Clock Multiplier Based on an Injection Locked Ring
+  Oscillator", Section 2.4.2, the realignment theta_out = -kappa theta_e of its equation 39).
+  A free-running ring gains (f T_ref - N) UI a period; held, the steady error is that divided by
+  kappa.
+- Lock range: the same thesis, Section 2.4.1 and Section 3.3, say that the ring loses lock when
+  its free-running frequency error exceeds the one-sided lock range. The model bounds the pull:
+  the injection moves the phase by at most kappa e_b a period, e_b = min(0.5, 16 (L/100) / kappa)
+  with L = `lock_range_pct` measured at N = 16. The largest frequency error that a period's pull
+  can cancel is then kappa e_b UI a period, which is L % at N = 16 (the same injected charge a
+  period, so 16 L / N % at another N). Without `lock_range_pct` e_b = 0.5: the linear
+  realignment alone, whose own range is kappa / 2 UI a period.
+- Dividers (`Divider32`): ckm and ckr are ring/32 square waves, a toggle each time the ring's
+  phase passes a further 16 cycles (a backward realignment never untoggles).
+- Reference and logic clock (`Reference`): rising edges every 1/f_ref, phase steps and frequency
+  jumps at given times; clk = ref/2 toggles at every rising reference edge (it rises at every
+  second), after the injector has sampled inj_en.
+- Profiles (`Profile`): T(t), vdd(t), vddh(t) piecewise linear.
+- Event queue (`Loop`): the next of {reference edge, injection, ckm toggle, ckr toggle, profile
+  breakpoint, scenario action}; the Verilated controller is evaluated whenever one of its inputs
+  changes. Ties go in that order.
+
+## Parameter file (written by benches/model.py, read here)
+
+Plain text, one item a line, `#` starts a comment, fields split by blanks, SI units. Keys:
+`corner NAME`, `source NAME`, `f_ref_hz`, `t0_c`, `vdd0_v`, `vddh0_v`, `code BAND FINE F_HZ`
+(bands 0..7, fine 0..127, fine 0 and 127 of every band present, f interpolated linearly in fine
+between samples), `tc1_per_k`, `tc2_per_k2` (optional, 0), `kvdd_per_v`, `kvddh_per_v`, `kappa`
+(0 < kappa <= 1), `inj_delay_s`, `inj_delay_per_v`, `inj_delay_per_k`, `lock_range_pct`
+(optional, > 0). Every key except `code` appears at most once. Unknown keys, a missing required
+key, a repeated code, a field that is not a number, a missing or extra field, a non-positive
+frequency or delay, are errors.
