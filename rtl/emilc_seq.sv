@@ -1,0 +1,507 @@
+// emilc_seq: the controller's start-up sequencer, calibration, lock detection and drift
+// tracking (clk domain). The sequence and its window lengths are in docs/registers.md.
+//
+//   StIdle    one cycle after reset (autostart), or CTRL.start / leaving manual mode: N latched
+//   StWait    WaitCycles for the rings and their ring/32 dividers to start; codes at the search
+//             start (band 4, fine 64), injection off
+//   StBand    binary band search (3 windows of 256 cycles), cr = cm, fine codes at 64: a trial
+//             band stays set when the main count is at or under the target. The search leaves
+//             band b (largest band at or under the target) and has measured b and b + 1 on the
+//             way; the one whose mid-scale count is nearer the target is chosen, so the fine
+//             search starts in the band that holds the target with the most fine range either
+//             side (adjacent bands overlap by at least half a fine range)
+//   StFine    binary fine search of fm on the main ring (injection off) and of fr on the replica
+//             at once, each on its own count: bits 6..2 on 512-cycle windows, bits 1..0 on
+//             1024-cycle windows (one count is 0.10..0.13 % there, under the fine LSB)
+//   StVerify  one 512-cycle window at the searched codes; either ring off its target by more
+//             than target/128 (0.78 %) -> StFail (no band reaches the target, or a ring is
+//             dead); else offset = fm - fr is stored and injection goes on
+//   StLockDet injection on, ready; 256-cycle main windows: K = 4 consecutive ones within +-1 of
+//             the target -> StLocked; LockTries windows without that -> StFail
+//   StLocked  locked; a main window off by more than +-2 raises lol, counts the event and
+//             restarts from StBand
+//   StFail    cal_fail, injection off, until CTRL.start
+//   StManual  CTRL.manual: codes and injection from the MAN registers; no calibration, no
+//             tracking, no lock detection
+// Drift tracking (StLockDet and StLocked, CTRL.track_en): the replica runs 2048-cycle windows
+// back to back; a window more than target/512 (0.2 %) off moves fr one LSB towards the target,
+// and each replica window moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never
+// changes band.
+module emilc_seq
+  import emilc_pkg::*;
+(
+  input  logic            clk_i,
+  input  logic            rst_ni,
+  // from the register block
+  input  logic            start_i,
+  input  logic            manual_i,
+  input  logic            man_inj_en_i,
+  input  logic            track_en_i,
+  input  logic [4:0]      ndiv_i,
+  input  logic [2:0]      man_cm_i,
+  input  logic [6:0]      man_fm_i,
+  input  logic [2:0]      man_cr_i,
+  input  logic [6:0]      man_fr_i,
+  // main ring counter
+  output logic            m_start_o,
+  output logic [1:0]      m_len_o,
+  input  logic            m_done_i,
+  input  logic [CntW-1:0] m_count_i,
+  // replica ring counter
+  output logic            r_start_o,
+  output logic [1:0]      r_len_o,
+  input  logic            r_done_i,
+  input  logic [CntW-1:0] r_count_i,
+  // codes and flags
+  output logic [2:0]      cm_o,
+  output logic [6:0]      fm_o,
+  output logic [2:0]      cr_o,
+  output logic [6:0]      fr_o,
+  output logic            inj_en_o,
+  output logic            locked_o,
+  output logic            lol_o,
+  output logic            cal_fail_o,
+  output logic            ready_o,
+  // status read-back
+  output logic            lol_seen_o,
+  output logic [3:0]      state_o,
+  output logic [7:0]      offset_o,
+  output logic [7:0]      lol_cnt_o,
+  output logic [7:0]      trk_cnt_o
+);
+
+  localparam int unsigned WaitCycles = 128;  // 1.28 us for the rings to start
+  localparam int unsigned LockK      = 4;    // consecutive good windows for lock
+  localparam int unsigned LockTries  = 32;   // lock windows before giving up (81.9 us)
+  localparam int          LockTol    = 1;    // counts, 256-cycle window: 0.39..0.52 %
+  localparam int          LolTol     = 2;    // counts, 256-cycle window: 0.78..1.04 %
+  localparam logic [4:0]  NMin       = 5'd12;
+  localparam logic [4:0]  NMax       = 5'd16;
+  localparam logic [2:0]  BandStart  = 3'd4;   // first band trial (MSB)
+  localparam logic [6:0]  FineMid    = 7'd64;  // mid-scale fine code, first fine trial
+  localparam int          DiffW      = CntW + 1;  // signed count differences
+
+  // ---- state ----
+  seq_state_e       state_q, state_d;
+  logic [7:0]       wait_q, wait_d;
+  logic [4:0]       n_q, n_d;
+  logic [2:0]       bit_q, bit_d;            // search bit index
+  logic [2:0]       cm_q, cm_d, cr_q, cr_d;
+  logic [6:0]       fm_q, fm_d, fr_q, fr_d;
+  logic             inj_q, inj_d;
+  logic             locked_q, locked_d;
+  logic             lol_q, lol_d;
+  logic             cal_fail_q, cal_fail_d;
+  logic             ready_q, ready_d;
+  logic             lol_seen_q, lol_seen_d;
+  logic [7:0]       offset_q, offset_d;
+  logic [7:0]       lol_cnt_q, lol_cnt_d;
+  logic [7:0]       trk_cnt_q, trk_cnt_d;
+  logic [CntW-1:0]  lo_cnt_q, lo_cnt_d, hi_cnt_q, hi_cnt_d;  // band search: counts at b, b + 1
+  logic             lo_ok_q, lo_ok_d, hi_ok_q, hi_ok_d;
+  logic [5:0]       good_q, good_d;          // lock: consecutive good windows
+  logic [5:0]       tries_q, tries_d;        // lock: windows so far
+  logic             m_seen_q, m_seen_d, r_seen_q, r_seen_d;  // window ends seen (search)
+  logic             m_start_q, m_start_d, r_start_q, r_start_d;
+  logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
+
+  // ---- targets and differences ----
+  // target(len) = N << (len + 4); tolerance for the verification = target(512) / 128, dead band
+  // for tracking = target(2048) / 512.
+  logic [CntW-1:0]  tgt_m, tgt_r;            // targets for the windows running now
+  logic signed [DiffW-1:0] err_m, err_r;     // count - target
+  logic signed [DiffW-1:0] tol_v, db_r;
+  logic             n_valid;
+  logic             both_done;
+
+  always_comb begin
+    tgt_m = CntW'({8'd0, n_q} << ({1'b0, m_len_q} + 3'd4));
+    tgt_r = CntW'({8'd0, n_q} << ({1'b0, r_len_q} + 3'd4));
+    err_m = $signed({1'b0, m_count_i}) - $signed({1'b0, tgt_m});
+    err_r = $signed({1'b0, r_count_i}) - $signed({1'b0, tgt_r});
+    tol_v = $signed({1'b0, tgt_m >> 7});
+    db_r  = $signed({1'b0, tgt_r >> 9});
+    n_valid   = (n_q >= NMin) && (n_q <= NMax);
+    both_done = (m_seen_q || m_done_i) && (r_seen_q || r_done_i);
+  end
+
+  // ---- tracking step (used in StLockDet and StLocked) ----
+  logic [6:0]       fr_trk;                  // replica code after this window's step
+  logic signed [8:0] goal_s;                 // fr_trk + offset, before the clamp
+  logic [6:0]       fm_goal;
+
+  always_comb begin
+    fr_trk = fr_q;
+    if (err_r > db_r && fr_q != 7'd0) begin
+      fr_trk = fr_q - 7'd1;
+    end else if (err_r < -db_r && fr_q != 7'd127) begin
+      fr_trk = fr_q + 7'd1;
+    end
+    goal_s = $signed({2'b00, fr_trk}) + $signed({offset_q[7], offset_q});
+    if (goal_s < 0) begin
+      fm_goal = 7'd0;
+    end else if (goal_s > 9'sd127) begin
+      fm_goal = 7'd127;
+    end else begin
+      fm_goal = goal_s[6:0];
+    end
+  end
+
+  // ---- band search step ----
+  // band_high: the trial band's main count is over the target, so its bit is cleared. While
+  // bits remain, band_next is the next trial; after the last bit it is the band chosen: the
+  // search result b, or b + 1 when b + 1 was measured (the last cleared trial is always b + 1)
+  // and its count is nearer the target than b's (b's count is that of the last kept trial).
+  logic            band_high;
+  logic [2:0]      band_kept, band_next;
+  logic            lo_ok_now, hi_ok_now;
+  logic [CntW-1:0] lo_now, hi_now, below, above;
+
+  always_comb begin
+    band_high = m_count_i > tgt_m;
+    band_kept = band_high ? (cm_q & ~(3'd1 << bit_q)) : cm_q;
+    lo_ok_now = lo_ok_q || !band_high;
+    hi_ok_now = hi_ok_q || band_high;
+    lo_now    = band_high ? lo_cnt_q : m_count_i;
+    hi_now    = band_high ? m_count_i : hi_cnt_q;
+    below     = tgt_m - lo_now;
+    above     = hi_now - tgt_m;
+    if (bit_q != 3'd0) begin
+      band_next = band_kept | (3'd1 << (bit_q - 3'd1));
+    end else if (lo_ok_now && hi_ok_now && above < below) begin
+      band_next = band_kept + 3'd1;
+    end else begin
+      band_next = band_kept;
+    end
+  end
+
+  // ---- fine search step ----
+  // Each ring's own binary search: the trial bit is cleared when that ring's count is over its
+  // target, then the next bit is set as the next trial.
+  logic [6:0] fm_kept, fr_kept, fm_next, fr_next;
+
+  always_comb begin
+    fm_kept = (m_count_i > tgt_m) ? (fm_q & ~(7'd1 << bit_q)) : fm_q;
+    fr_kept = (r_count_i > tgt_r) ? (fr_q & ~(7'd1 << bit_q)) : fr_q;
+    if (bit_q != 3'd0) begin
+      fm_next = fm_kept | (7'd1 << (bit_q - 3'd1));
+      fr_next = fr_kept | (7'd1 << (bit_q - 3'd1));
+    end else begin
+      fm_next = fm_kept;
+      fr_next = fr_kept;
+    end
+  end
+
+  // ---- next state ----
+  always_comb begin
+    state_d    = state_q;
+    wait_d     = wait_q;
+    n_d        = n_q;
+    bit_d      = bit_q;
+    cm_d       = cm_q;
+    cr_d       = cr_q;
+    fm_d       = fm_q;
+    fr_d       = fr_q;
+    inj_d      = inj_q;
+    locked_d   = locked_q;
+    lol_d      = lol_q;
+    cal_fail_d = cal_fail_q;
+    ready_d    = ready_q;
+    lol_seen_d = lol_seen_q;
+    offset_d   = offset_q;
+    lol_cnt_d  = lol_cnt_q;
+    trk_cnt_d  = trk_cnt_q;
+    lo_cnt_d   = lo_cnt_q;
+    hi_cnt_d   = hi_cnt_q;
+    lo_ok_d    = lo_ok_q;
+    hi_ok_d    = hi_ok_q;
+    good_d     = good_q;
+    tries_d    = tries_q;
+    m_seen_d   = m_seen_q || m_done_i;
+    r_seen_d   = r_seen_q || r_done_i;
+    m_start_d  = 1'b0;
+    r_start_d  = 1'b0;
+    m_len_d    = m_len_q;
+    r_len_d    = r_len_q;
+
+    if (manual_i) begin
+      // Manual mode overrides everything: codes and injection from the MAN registers.
+      state_d    = StManual;
+      cm_d       = man_cm_i;
+      fm_d       = man_fm_i;
+      cr_d       = man_cr_i;
+      fr_d       = man_fr_i;
+      inj_d      = man_inj_en_i;
+      locked_d   = 1'b0;
+      lol_d      = 1'b0;
+      cal_fail_d = 1'b0;
+      ready_d    = 1'b0;
+    end else if (start_i || state_q == StManual) begin
+      // CTRL.start, or manual mode just left: the whole sequence again.
+      state_d    = StIdle;
+      lol_seen_d = 1'b0;
+      lol_d      = 1'b0;
+      locked_d   = 1'b0;
+      cal_fail_d = 1'b0;
+      ready_d    = 1'b0;
+      inj_d      = 1'b0;
+    end else begin
+      unique case (state_q)
+        StIdle: begin
+          n_d     = ndiv_i;
+          wait_d  = 8'(WaitCycles - 1);
+          cm_d    = BandStart;
+          cr_d    = BandStart;
+          fm_d    = FineMid;
+          fr_d    = FineMid;
+          inj_d   = 1'b0;
+          state_d = StWait;
+        end
+
+        StWait: begin
+          if (wait_q != '0) begin
+            wait_d = wait_q - 8'd1;
+          end else if (!n_valid) begin
+            state_d    = StFail;
+            cal_fail_d = 1'b1;
+          end else begin
+            // First band trial: codes are already at band 4, fine 64.
+            state_d   = StBand;
+            bit_d     = 3'd2;
+            lo_ok_d   = 1'b0;
+            hi_ok_d   = 1'b0;
+            m_start_d = 1'b1;
+            r_start_d = 1'b1;
+            m_len_d   = Win256;
+            r_len_d   = Win256;
+            m_seen_d  = 1'b0;
+            r_seen_d  = 1'b0;
+          end
+        end
+
+        StBand: begin
+          if (m_done_i) begin
+            if (bit_q != 3'd0) begin
+              bit_d     = bit_q - 3'd1;
+              m_start_d = 1'b1;
+              r_start_d = 1'b1;
+            end else begin
+              state_d   = StFine;
+              bit_d     = 3'd6;
+              fm_d      = FineMid;
+              fr_d      = FineMid;
+              m_start_d = 1'b1;
+              r_start_d = 1'b1;
+              m_len_d   = Win512;
+              r_len_d   = Win512;
+            end
+            if (band_high) begin
+              hi_cnt_d = m_count_i;
+              hi_ok_d  = 1'b1;
+            end else begin
+              lo_cnt_d = m_count_i;
+              lo_ok_d  = 1'b1;
+            end
+            cm_d     = band_next;
+            cr_d     = band_next;
+            m_seen_d = 1'b0;
+            r_seen_d = 1'b0;
+          end
+        end
+
+        StFine: begin
+          if (both_done) begin
+            if (bit_q != 3'd0) begin
+              bit_d   = bit_q - 3'd1;
+              m_len_d = (bit_q <= 3'd2) ? Win1024 : Win512;
+              r_len_d = (bit_q <= 3'd2) ? Win1024 : Win512;
+            end else begin
+              state_d = StVerify;
+              m_len_d = Win512;
+              r_len_d = Win512;
+            end
+            fm_d      = fm_next;
+            fr_d      = fr_next;
+            m_start_d = 1'b1;
+            r_start_d = 1'b1;
+            m_seen_d  = 1'b0;
+            r_seen_d  = 1'b0;
+          end
+        end
+
+        StVerify: begin
+          if (both_done) begin
+            m_seen_d = 1'b0;
+            r_seen_d = 1'b0;
+            if (err_m > tol_v || err_m < -tol_v || err_r > tol_v || err_r < -tol_v) begin
+              state_d    = StFail;
+              cal_fail_d = 1'b1;
+            end else begin
+              offset_d  = 8'($signed({1'b0, fm_q}) - $signed({1'b0, fr_q}));
+              inj_d     = 1'b1;
+              ready_d   = 1'b1;
+              state_d   = StLockDet;
+              good_d    = '0;
+              tries_d   = '0;
+              m_start_d = 1'b1;
+              r_start_d = 1'b1;
+              m_len_d   = Win256;
+              r_len_d   = Win2048;
+            end
+          end
+        end
+
+        StLockDet, StLocked: begin
+          if (state_q == StLockDet && m_done_i) begin
+            if (err_m <= DiffW'(LockTol) && err_m >= -DiffW'(LockTol)) begin
+              good_d = good_q + 6'd1;
+            end else begin
+              good_d = '0;
+            end
+            tries_d = tries_q + 6'd1;
+            if (good_q == 6'(LockK - 1) && err_m <= DiffW'(LockTol) &&
+                err_m >= -DiffW'(LockTol)) begin
+              state_d  = StLocked;
+              locked_d = 1'b1;
+              lol_d    = 1'b0;
+            end else if (tries_q == 6'(LockTries - 1)) begin
+              state_d    = StFail;
+              cal_fail_d = 1'b1;
+              inj_d      = 1'b0;
+              ready_d    = 1'b0;
+            end
+          end
+          if (r_done_i && track_en_i) begin
+            fr_d = fr_trk;
+            if (fm_goal > fm_q) begin
+              fm_d = fm_q + 7'd1;
+            end else if (fm_goal < fm_q) begin
+              fm_d = fm_q - 7'd1;
+            end
+            if (fm_goal != fm_q && trk_cnt_q != 8'hFF) begin
+              trk_cnt_d = trk_cnt_q + 8'd1;
+            end
+          end
+          if (state_q == StLocked && m_done_i &&
+              (err_m > DiffW'(LolTol) || err_m < -DiffW'(LolTol))) begin
+            // Loss of lock: flag it, count it, recover from the band search.
+            locked_d   = 1'b0;
+            lol_d      = 1'b1;
+            lol_seen_d = 1'b1;
+            if (lol_cnt_q != 8'hFF) lol_cnt_d = lol_cnt_q + 8'd1;
+            inj_d      = 1'b0;
+            ready_d    = 1'b0;
+            state_d    = StBand;
+            bit_d      = 3'd2;
+            lo_ok_d    = 1'b0;
+            hi_ok_d    = 1'b0;
+            cm_d       = BandStart;
+            cr_d       = BandStart;
+            fm_d       = FineMid;
+            fr_d       = FineMid;
+            m_start_d  = 1'b1;
+            r_start_d  = 1'b1;
+            m_len_d    = Win256;
+            r_len_d    = Win256;
+            m_seen_d   = 1'b0;
+            r_seen_d   = 1'b0;
+          end
+        end
+
+        StFail: begin
+          // Hold: cal_fail, injection off, until CTRL.start.
+          inj_d   = 1'b0;
+          ready_d = 1'b0;
+        end
+
+        default: begin
+          state_d = StIdle;
+        end
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q    <= StIdle;
+      wait_q     <= '0;
+      n_q        <= 5'd16;
+      bit_q      <= '0;
+      cm_q       <= BandStart;
+      cr_q       <= BandStart;
+      fm_q       <= FineMid;
+      fr_q       <= FineMid;
+      inj_q      <= 1'b0;
+      locked_q   <= 1'b0;
+      lol_q      <= 1'b0;
+      cal_fail_q <= 1'b0;
+      ready_q    <= 1'b0;
+      lol_seen_q <= 1'b0;
+      offset_q   <= '0;
+      lol_cnt_q  <= '0;
+      trk_cnt_q  <= '0;
+      lo_cnt_q   <= '0;
+      hi_cnt_q   <= '0;
+      lo_ok_q    <= 1'b0;
+      hi_ok_q    <= 1'b0;
+      good_q     <= '0;
+      tries_q    <= '0;
+      m_seen_q   <= 1'b0;
+      r_seen_q   <= 1'b0;
+      m_start_q  <= 1'b0;
+      r_start_q  <= 1'b0;
+      m_len_q    <= Win256;
+      r_len_q    <= Win256;
+    end else begin
+      state_q    <= state_d;
+      wait_q     <= wait_d;
+      n_q        <= n_d;
+      bit_q      <= bit_d;
+      cm_q       <= cm_d;
+      cr_q       <= cr_d;
+      fm_q       <= fm_d;
+      fr_q       <= fr_d;
+      inj_q      <= inj_d;
+      locked_q   <= locked_d;
+      lol_q      <= lol_d;
+      cal_fail_q <= cal_fail_d;
+      ready_q    <= ready_d;
+      lol_seen_q <= lol_seen_d;
+      offset_q   <= offset_d;
+      lol_cnt_q  <= lol_cnt_d;
+      trk_cnt_q  <= trk_cnt_d;
+      lo_cnt_q   <= lo_cnt_d;
+      hi_cnt_q   <= hi_cnt_d;
+      lo_ok_q    <= lo_ok_d;
+      hi_ok_q    <= hi_ok_d;
+      good_q     <= good_d;
+      tries_q    <= tries_d;
+      m_seen_q   <= m_seen_d;
+      r_seen_q   <= r_seen_d;
+      m_start_q  <= m_start_d;
+      r_start_q  <= r_start_d;
+      m_len_q    <= m_len_d;
+      r_len_q    <= r_len_d;
+    end
+  end
+
+  assign m_start_o  = m_start_q;
+  assign m_len_o    = m_len_q;
+  assign r_start_o  = r_start_q;
+  assign r_len_o    = r_len_q;
+  assign cm_o       = cm_q;
+  assign fm_o       = fm_q;
+  assign cr_o       = cr_q;
+  assign fr_o       = fr_q;
+  assign inj_en_o   = inj_q;
+  assign locked_o   = locked_q;
+  assign lol_o      = lol_q;
+  assign cal_fail_o = cal_fail_q;
+  assign ready_o    = ready_q;
+  assign lol_seen_o = lol_seen_q;
+  assign state_o    = state_q;
+  assign offset_o   = offset_q;
+  assign lol_cnt_o  = lol_cnt_q;
+  assign trk_cnt_o  = trk_cnt_q;
+
+endmodule
