@@ -40,6 +40,32 @@ clean:
 	rm -rf build
 
 # ---- logic (rtl/) ----
+# make rtl-test    Verilator lint, then the RTL's own Icarus benches (counter windows, Gray-code
+#                  crossing, registers, the whole sequence around a behavioural ring model) and
+#                  the reset test, which must report 0 unknown output bits
+# make reset-test  the Icarus reset test alone: prints `reset_unknown_outputs = N`, exits 0 when
+#                  it ran (non-zero, with no figure, when it could not)
+# make rtl-lint    verilator --lint-only -Wall of emilc_ctrl
+# make synth       Yosys (read_slang, synth, sg13g2_stdcell typ): fails on a latch or on any
+#                  Yosys warning but ABC's note that a network it was given is combinational;
+#                  prints latches, flops, cells and area_um2
+.PHONY: rtl-test reset-test rtl-lint synth
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module emilc_ctrl -f rtl/emilc_ctrl.f
+
+reset-test:
+	@bash tests/rtl/run_reset_test.sh
+
+rtl-test: rtl-lint
+	@bash tests/rtl/run_rtl_tests.sh
+
+synth:
+	@mkdir -p build/logic/synth
+	@yosys -q -l build/logic/synth/yosys.log -c rtl/synth.tcl
+	@if grep -E '^Warning:|: warning:|ABC: Warning' build/logic/synth/yosys.log \
+	    | grep -v 'ABC: Warning: The network is combinational'; then \
+	  echo "synth: FAIL (Yosys warnings above, log build/logic/synth/yosys.log)"; exit 1; fi
 # ---- end logic ----
 
 # ---- model (model/) ----

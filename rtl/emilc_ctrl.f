@@ -1,0 +1,9 @@
+rtl/emilc_pkg.sv
+rtl/emilc_rst_sync.sv
+rtl/emilc_sync2.sv
+rtl/emilc_gray_cnt.sv
+rtl/emilc_gray2bin.sv
+rtl/emilc_freq_cnt.sv
+rtl/emilc_regs.sv
+rtl/emilc_seq.sv
+rtl/emilc_ctrl.sv
