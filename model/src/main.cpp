@@ -1,0 +1,220 @@
+// emilc_model: the EMILC loop model's command line (model/README.md).
+//   emilc_model --params FILE --scenario check|coldstart|ramp|step [options]
+// Figures as `name = number`, everything else as `* ` comments, the step response as
+// `step K E_UI`. Any error: a message on stderr and exit status 1, no figure.
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+
+#include "params.hpp"
+#include "scenarios.hpp"
+
+using namespace emilc;
+
+namespace {
+
+struct Args {
+  std::map<std::string, std::string> values;
+  double number(const std::string& key, double fallback) const {
+    auto it = values.find(key);
+    if (it == values.end()) return fallback;
+    errno = 0;
+    char* end = nullptr;
+    const double v = std::strtod(it->second.c_str(), &end);
+    if (it->second.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(v))
+      throw ModelError("--" + key + ": not a number: '" + it->second + "'");
+    return v;
+  }
+  int whole(const std::string& key, int fallback) const {
+    const double v = number(key, fallback);
+    if (v != std::floor(v) || std::fabs(v) > 1e9) throw ModelError("--" + key + ": not a whole number");
+    return int(v);
+  }
+  bool has(const std::string& key) const { return values.count(key) != 0; }
+};
+
+const std::set<std::string> kCommon = {"params", "scenario", "n", "fref-hz", "replica-mismatch-pct", "phase0-ui",
+                                       "max-lock-us", "seed"};
+const std::map<std::string, std::set<std::string>> kScenario = {
+    {"check", {}},
+    {"coldstart", {}},
+    {"ramp", {"t-start-c", "t-end-c", "ramp-ms", "settle-us", "vdd-step-ms", "vddh-step-ms", "step-pct", "supply-dir"}},
+    {"step", {"band", "fine", "step-ui", "periods", "settle-periods"}},
+};
+
+Args parse(int argc, char** argv) {
+  Args a;
+  for (int i = 1; i < argc; ++i) {
+    std::string word = argv[i];
+    if (word.rfind("--", 0) != 0 || word.size() < 3) throw ModelError("unexpected argument '" + word + "'");
+    if (i + 1 >= argc) throw ModelError(word + " needs a value");
+    const std::string key = word.substr(2);
+    if (a.values.count(key)) throw ModelError(word + " given twice");
+    a.values[key] = argv[++i];
+  }
+  if (!a.has("params")) throw ModelError("--params FILE is required");
+  if (!a.has("scenario")) throw ModelError("--scenario NAME is required");
+  auto scenario = kScenario.find(a.values["scenario"]);
+  if (scenario == kScenario.end()) throw ModelError("unknown scenario '" + a.values["scenario"] + "'");
+  for (const auto& [key, value] : a.values)
+    if (!kCommon.count(key) && !scenario->second.count(key))
+      throw ModelError("--" + key + " is not an option of scenario " + scenario->first);
+  return a;
+}
+
+double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
+
+void figure(const std::string& name, double value) {
+  if (!std::isfinite(value)) throw ModelError(name + " is not finite");
+  std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void speed(std::uint64_t ref_cycles) {
+  const double cpu = cpu_seconds();
+  figure("cpu_s", cpu);
+  if (cpu > 0) figure("ref_cycles_per_cpu_s", double(ref_cycles) / cpu);
+  std::printf("* %llu reference cycles simulated in %.3f s of CPU\n", (unsigned long long)ref_cycles, cpu);
+}
+
+void print_ramp(const RampResult& r, const std::string& suffix) {
+  figure("ramp_lost_lock" + suffix, r.figures.lost_lock);
+  figure("ramp_peak_phase_ui" + suffix, r.figures.peak_ui);
+  figure("ramp_lol_events" + suffix, r.lol_events);
+  figure("ramp_flag_events" + suffix, r.flag_events);
+  figure("ramp_slip_events" + suffix, r.slip_events);
+  figure("ramp_tracking_steps" + suffix, r.tracking_steps);
+  figure("ramp_band_start" + suffix, r.band_start);
+  figure("ramp_fine_start" + suffix, r.fine_start);
+  figure("ramp_band_end" + suffix, r.band_end);
+  figure("ramp_fine_end" + suffix, r.fine_end);
+  figure("ramp_fine_min" + suffix, r.fine_min);
+  figure("ramp_fine_max" + suffix, r.fine_max);
+  figure("ramp_peak_error_ui" + suffix, r.peak_error_ui);
+  figure("coldstart_us" + suffix, r.start.us());
+}
+
+int run(int argc, char** argv) {
+  const Args a = parse(argc, argv);
+  const Params p = read_params(a.values.at("params"));
+  RunOptions o;
+  o.n = a.whole("n", 16);
+  if (o.n < 12 || o.n > 16) throw ModelError("--n must lie in 12..16");
+  o.f_ref_hz = a.number("fref-hz", p.f_ref_hz);
+  if (!(o.f_ref_hz > 0)) throw ModelError("--fref-hz must be positive");
+  o.replica_mismatch_pct = a.number("replica-mismatch-pct", 0);
+  o.phase0_ui = a.number("phase0-ui", 0.3);
+  o.max_lock_us = a.number("max-lock-us", 400);
+  if (!(o.max_lock_us > 0)) throw ModelError("--max-lock-us must be positive");
+  const int seed = a.whole("seed", 1);
+  if (seed < 1) throw ModelError("--seed must be positive");
+  o.seed = std::uint32_t(seed);
+  const std::string scenario = a.values.at("scenario");
+
+  std::printf("* EMILC loop model, scenario %s, parameters %s (corner %s, source %s), N = %d, f_ref = %.6g Hz\n",
+              scenario.c_str(), a.values.at("params").c_str(), p.corner.empty() ? "?" : p.corner.c_str(),
+              p.source.empty() ? "?" : p.source.c_str(), o.n, o.f_ref_hz);
+  std::printf("* figures from the model\n");
+
+  if (scenario == "check") {
+    figure("params_ok", 1);
+    figure("code_lines", p.code_lines);
+    figure("fmin_hz", p.table.fmin());
+    figure("fmax_hz", p.table.fmax());
+    if (p.lock_range_pct) figure("lock_range_pct_n16", *p.lock_range_pct);
+    figure("kappa", p.kappa);
+    return 0;
+  }
+
+  if (scenario == "coldstart") {
+    Harness h(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
+    const ColdStart cs = cold_start(h);
+    if (!cs.locked)
+      throw ModelError("coldstart: no lock within " + std::to_string(o.max_lock_us) + " us" +
+                       (cs.cal_fail ? " (cal_fail raised)" : ""));
+    const std::uint8_t offset = h.loop().read_reg(reg::kOffset);
+    figure("coldstart_us", cs.us());
+    figure("band_main", cs.at_lock.cm);
+    figure("fine_main", cs.at_lock.fm);
+    figure("band_replica", cs.at_lock.cr);
+    figure("fine_replica", cs.at_lock.fr);
+    figure("offset", double(std::int8_t(offset)));
+    figure("f_main_free_hz", p.table.at(cs.at_lock.cm, cs.at_lock.fm));
+    speed(h.loop().ref_edges());
+    return 0;
+  }
+
+  if (scenario == "ramp") {
+    RampOptions r;
+    r.t_start_c = a.number("t-start-c", 0);
+    r.t_end_c = a.number("t-end-c", 105);
+    r.ramp_ms = a.number("ramp-ms", 10);
+    r.settle_us = a.number("settle-us", 20);
+    r.vdd_step_ms = a.number("vdd-step-ms", 3);
+    r.vddh_step_ms = a.number("vddh-step-ms", 6);
+    r.step_pct = a.number("step-pct", 1);
+    if (r.settle_us < 0) throw ModelError("--settle-us must not be negative");
+    const std::string dir = a.has("supply-dir") ? a.values.at("supply-dir") : "both";
+    if (dir != "down" && dir != "up" && dir != "both") throw ModelError("--supply-dir is down, up or both");
+    std::printf("* ramp %.6g -> %.6g C in %.6g ms, a %.3g %% step of vdd at %.6g ms and of vddh at %.6g ms (%s)\n",
+                r.t_start_c, r.t_end_c, r.ramp_ms, r.step_pct, r.vdd_step_ms, r.vddh_step_ms,
+                dir == "both" ? "down in one run, up in another" : dir.c_str());
+    if (dir != "both") {
+      const RampResult res = run_ramp(p, o, r, dir == "down" ? -1 : 1);
+      print_ramp(res, "");
+      figure("ramp_dir", dir == "down" ? -1 : 1);
+      speed(res.ref_cycles);
+      return 0;
+    }
+    const RampResult down = run_ramp(p, o, r, -1);
+    const RampResult up = run_ramp(p, o, r, 1);
+    const bool up_harder = harder(down.figures, up.figures) == 1;
+    print_ramp(down, "_down");
+    print_ramp(up, "_up");
+    print_ramp(up_harder ? up : down, "");
+    figure("ramp_dir", up_harder ? 1 : -1);
+    speed(down.ref_cycles + up.ref_cycles);
+    return 0;
+  }
+
+  if (scenario == "step") {
+    StepOptions s;
+    if (a.has("band")) s.band = a.whole("band", 0);
+    if (a.has("fine")) s.fine = a.whole("fine", 0);
+    if (!a.has("step-ui")) throw ModelError("step: --step-ui X is required");
+    s.step_ui = a.number("step-ui", 0);
+    s.periods = a.whole("periods", 20);
+    s.settle_periods = a.whole("settle-periods", 400);
+    const StepResult res = run_step(p, o, s);
+    std::printf("* step of %.6g ring UI at band %d fine %d; e_k in ring UI, k = 0 the first delayed edge\n",
+                s.step_ui, res.band, res.fine);
+    for (std::size_t k = 0; k < res.e.size(); ++k) {
+      if (!std::isfinite(res.e[k])) throw ModelError("step: a response point is not finite");
+      std::printf("step %zu %.6f\n", k, res.e[k]);
+    }
+    figure("step_band", res.band);
+    figure("step_fine", res.fine);
+    figure("step_e0_ui", res.e.front());
+    figure("step_kappa_fit", res.kappa_fit);
+    speed(res.ref_cycles);
+    return 0;
+  }
+  throw ModelError("unknown scenario " + scenario);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    return run(argc, argv);
+  } catch (const std::exception& error) {
+    std::fflush(stdout);
+    std::fprintf(stderr, "emilc_model: %s\n", error.what());
+    return 1;
+  }
+}

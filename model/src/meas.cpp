@@ -1,0 +1,84 @@
+// EMILC loop model: measurements of a run.
+#include "meas.hpp"
+
+#include <cmath>
+
+namespace emilc {
+
+PhaseStats phase_stats(const std::vector<double>& theta) {
+  if (theta.size() < 2) throw ModelError("phase statistics: fewer than two samples");
+  PhaseStats s;
+  s.samples = theta.size();
+  const double theta0 = theta.front();
+  double cycle = 0;   // the whole number of cycles the phase error is held at
+  for (double value : theta) {
+    if (!std::isfinite(value)) throw ModelError("phase statistics: a sample is not finite");
+    const double error = value - theta0;
+    s.peak_ui = std::max(s.peak_ui, std::fabs(error));
+    // a slip: 0.5 UI or more away from the cycle it was held at; it is then held at the nearest
+    if (std::fabs(error - cycle) >= 0.5) {
+      ++s.slips;
+      cycle = std::nearbyint(error);
+    }
+  }
+  return s;
+}
+
+int count_rises(bool initial, const std::vector<bool>& levels) {
+  int rises = 0;
+  bool last = initial;
+  for (bool level : levels) {
+    if (level && !last) ++rises;
+    last = level;
+  }
+  return rises;
+}
+
+namespace {
+double misfit(const std::vector<double>& e, double r) {
+  double sum = 0, power = 1;
+  for (double value : e) {
+    const double d = value - e.front() * power;
+    sum += d * d;
+    power *= r;
+  }
+  return sum;
+}
+}  // namespace
+
+double fit_kappa(const std::vector<double>& response) {
+  if (response.size() < 3) throw ModelError("kappa fit: fewer than three points");
+  for (double value : response)
+    if (!std::isfinite(value)) throw ModelError("kappa fit: a point is not finite");
+  if (std::fabs(response.front()) < 1e-9) throw ModelError("kappa fit: no step at k = 0");
+  // golden-section search of r in [0, 1] for the least squares of e_k - e_0 r^k
+  const double golden = (std::sqrt(5.0) - 1.0) / 2.0;
+  double lo = 0, hi = 1;
+  double x1 = hi - golden * (hi - lo), x2 = lo + golden * (hi - lo);
+  double f1 = misfit(response, x1), f2 = misfit(response, x2);
+  for (int i = 0; i < 200; ++i) {
+    if (f1 < f2) {
+      hi = x2;
+      x2 = x1;
+      f2 = f1;
+      x1 = hi - golden * (hi - lo);
+      f1 = misfit(response, x1);
+    } else {
+      lo = x1;
+      x1 = x2;
+      f1 = f2;
+      x2 = lo + golden * (hi - lo);
+      f2 = misfit(response, x2);
+    }
+  }
+  // kappa = 1 - r
+  return 1.0 - 0.5 * (lo + hi);
+}
+
+int harder(const RampFigures& a, const RampFigures& b) {
+  if (!std::isfinite(a.peak_ui) || !std::isfinite(b.peak_ui)) throw ModelError("ramp figures not finite");
+  if (b.lost_lock != a.lost_lock) return b.lost_lock > a.lost_lock ? 1 : 0;
+  return b.peak_ui > a.peak_ui ? 1 : 0;
+}
+
+}  // namespace emilc

@@ -1,0 +1,38 @@
+// EMILC loop model: the measurements the scenarios make of a run. Each throws ModelError when its
+// input cannot give the figure (empty, not finite, too short); none returns a number it did not
+// compute.
+#pragma once
+
+#include <cstdint>
+#include <utility>
+#include <vector>
+
+#include "params.hpp"
+
+namespace emilc {
+
+// Phase error over an interval, from the phase against the reference sampled at each injection.
+struct PhaseStats {
+  double peak_ui = 0;   // largest |theta - theta_0|
+  int slips = 0;        // cycle slips: the error moved 0.5 UI or more from its whole cycle
+  std::size_t samples = 0;
+};
+PhaseStats phase_stats(const std::vector<double>& theta);
+
+// The number of rises (false -> true) in a sequence of levels, the first level given as the
+// state before the sequence.
+int count_rises(bool initial, const std::vector<bool>& levels);
+
+// A least-squares fit of kappa to a step response e_k = e_0 (1 - kappa)^k, k = 0, 1, ...
+// (golden-section search of r = 1 - kappa on [0, 1], e_0 taken as measured).
+double fit_kappa(const std::vector<double>& response);
+
+// The harder of two ramp runs: more loss-of-lock events, then the larger peak phase error.
+// Returns 0 for a, 1 for b (a on a tie).
+struct RampFigures {
+  int lost_lock = 0;
+  double peak_ui = 0;
+};
+int harder(const RampFigures& a, const RampFigures& b);
+
+}  // namespace emilc

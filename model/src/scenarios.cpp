@@ -1,0 +1,205 @@
+// EMILC loop model: the scenarios.
+#include "scenarios.hpp"
+
+#include <cmath>
+#include <string>
+
+namespace emilc {
+
+void wait_clk_cycles(Loop& loop, int cycles) {
+  const std::uint64_t target = loop.clk_rises() + std::uint64_t(cycles);
+  if (!loop.run_until([&] { return loop.clk_rises() >= target; }, loop.now() + (cycles + 1) * 2.0 * loop.reference().period()))
+    throw ModelError("no clk edges");
+}
+
+Harness::Harness(const Params& p, const RunOptions& o, double temp_c, double vdd, double vddh) : p_(p), opt_(o) {
+  if (o.n < 1 || o.n > 31) throw ModelError("N must lie in 1..31 (the NDIV register is 5 bits)");
+  LoopConfig cfg;
+  cfg.n = o.n;
+  cfg.f_ref_hz = o.f_ref_hz > 0 ? o.f_ref_hz : p.f_ref_hz;
+  cfg.replica_mismatch = o.replica_mismatch_pct / 100.0;
+  cfg.phase0_ui = o.phase0_ui;
+  ctrl_ = make_verilated_controller(o.seed);
+  loop_ = std::make_unique<Loop>(p, *ctrl_, Environment(temp_c, vdd, vddh), cfg);
+  loop_->on_outputs = [this](double t, const CtrlPins& before, const CtrlPins& after) {
+    events_.push_back({t, before, after});
+  };
+  loop_->on_injection = [this](const InjectionSample& s) {
+    if (!recording) return;
+    theta.push_back(s.theta);
+    theta_t.push_back(s.t);
+    theta_n.push_back(s.n);
+    error.push_back(s.e);
+  };
+}
+
+ColdStart cold_start(Harness& h) {
+  Loop& loop = h.loop();
+  const RunOptions& o = h.options();
+  ColdStart result;
+  loop.run_until(o.t_release_s);
+  loop.set_reset(false);
+  result.t_release = loop.now();
+  if (o.n != reg::kNdivReset) {
+    // the autostart after reset latches the reset N: write N, then start again (after the
+    // reset synchroniser has let the registers go, and checked by reading N back)
+    wait_clk_cycles(loop, kResetSyncCycles);
+    loop.write_reg(reg::kNdiv, std::uint8_t(o.n));
+    if (loop.read_reg(reg::kNdiv) != o.n) throw ModelError("cold start: NDIV does not read back as written");
+    loop.write_reg(reg::kCtrl, reg::kStart | reg::kTrack);
+  }
+  loop.run_until([&] { return loop.pins().locked || loop.pins().cal_fail; },
+                 result.t_release + o.max_lock_us * 1e-6);
+  result.locked = loop.pins().locked;
+  result.cal_fail = loop.pins().cal_fail;
+  result.t_lock = loop.now();
+  result.at_lock = loop.pins();
+  return result;
+}
+
+RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, int dir) {
+  if (dir != -1 && dir != 1) throw ModelError("ramp: the supply step direction is -1 or +1");
+  if (!(r.ramp_ms > 0) || !(r.vdd_step_ms > 0 && r.vdd_step_ms < r.ramp_ms) ||
+      !(r.vddh_step_ms > 0 && r.vddh_step_ms < r.ramp_ms))
+    throw ModelError("ramp: the supply steps must fall inside the ramp");
+  Harness h(p, o, r.t_start_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  RampResult result;
+  result.start = cold_start(h);
+  if (!result.start.locked)
+    throw ModelError(std::string("ramp: no lock in the cold start at ") + std::to_string(r.t_start_c) + " C" +
+                     (result.start.cal_fail ? " (cal_fail)" : ""));
+
+  const double t_ramp = loop.now() + r.settle_us * 1e-6;
+  const double ramp = r.ramp_ms * 1e-3;
+  const double edge = 1e-9;   // the supply steps' edge
+  Environment& env = loop.environment();
+  env.temp.add(t_ramp, r.t_start_c);
+  env.temp.add(t_ramp + ramp, r.t_end_c);
+  const double t_vdd = t_ramp + r.vdd_step_ms * 1e-3, t_vddh = t_ramp + r.vddh_step_ms * 1e-3;
+  env.vdd.add(t_vdd, p.vdd0_v);
+  env.vdd.add(t_vdd + edge, p.vdd0_v * (1.0 + dir * r.step_pct / 100.0));
+  env.vddh.add(t_vddh, p.vddh0_v);
+  env.vddh.add(t_vddh + edge, p.vddh0_v * (1.0 + dir * r.step_pct / 100.0));
+
+  loop.run_until(t_ramp);
+  const std::uint64_t edges0 = loop.ref_edges();
+  const std::size_t first_event = h.events().size();
+  const CtrlPins at_start = loop.pins();
+  result.band_start = at_start.cm;
+  result.fine_start = at_start.fm;
+  h.recording = true;
+  loop.run_until(t_ramp + ramp);
+  h.recording = false;
+  result.ref_cycles = loop.ref_edges();
+  (void)edges0;
+  result.band_end = loop.pins().cm;
+  result.fine_end = loop.pins().fm;
+
+  const PhaseStats stats = phase_stats(h.theta);
+  result.figures.peak_ui = stats.peak_ui;
+  result.slip_events = stats.slips;
+  result.peak_error_ui = phase_stats(h.error).peak_ui;
+  result.fine_min = result.fine_max = at_start.fm;
+  // a loss of lock as the controller shows it: lol = 1 or locked = 0 or inj_en = 0
+  auto lost = [](const CtrlPins& q) { return q.lol || !q.locked || !q.inj_en; };
+  std::vector<bool> loss, lol, fail;
+  for (std::size_t i = first_event; i < h.events().size(); ++i) {
+    const OutputEvent& ev = h.events()[i];
+    loss.push_back(lost(ev.after));
+    lol.push_back(ev.after.lol);
+    fail.push_back(ev.after.cal_fail);
+    if (ev.after.cm != ev.before.cm || ev.after.fm != ev.before.fm) ++result.tracking_steps;
+    result.fine_min = std::min<int>(result.fine_min, ev.after.fm);
+    result.fine_max = std::max<int>(result.fine_max, ev.after.fm);
+  }
+  result.flag_events = count_rises(lost(at_start), loss);
+  result.lol_events = count_rises(at_start.lol, lol);
+  result.cal_fail_events = count_rises(at_start.cal_fail, fail);
+  result.figures.lost_lock = result.flag_events + result.slip_events;
+  return result;
+}
+
+StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s) {
+  if (!(std::fabs(s.step_ui) < 0.5) || s.step_ui == 0) throw ModelError("step: --step-ui must be nonzero, |X| < 0.5");
+  if (s.periods < 2) throw ModelError("step: --periods must be at least 2");
+  if (s.settle_periods < 40) throw ModelError("step: --settle-periods must be at least 40");
+  if (s.band.has_value() != s.fine.has_value()) throw ModelError("step: give both --band and --fine, or neither");
+  StepResult result;
+  std::uint64_t edges_first = 0;
+  if (s.band) {
+    if (*s.band < 0 || *s.band >= kBands || *s.fine < 0 || *s.fine >= kFines)
+      throw ModelError("step: code out of range");
+    result.band = *s.band;
+    result.fine = *s.fine;
+  } else {
+    // the codes that the controller finds in a cold start at the file's conditions
+    Harness first(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
+    const ColdStart cs = cold_start(first);
+    if (!cs.locked) throw ModelError("step: no lock in the cold start that finds the codes");
+    result.band = cs.at_lock.cm;
+    result.fine = cs.at_lock.fm;
+    edges_first = first.loop().ref_edges();
+  }
+
+  // The codes held through the controller's manual mode, injection on, as the transistor loop
+  // holds its preset codes.
+  Harness h(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  loop.run_until(o.t_release_s);
+  loop.set_reset(false);
+  wait_clk_cycles(loop, kResetSyncCycles);
+  loop.write_reg(reg::kManCm, std::uint8_t(result.band));
+  loop.write_reg(reg::kManFm, std::uint8_t(result.fine));
+  loop.write_reg(reg::kManCr, std::uint8_t(result.band));
+  loop.write_reg(reg::kManFr, std::uint8_t(result.fine));
+  loop.write_reg(reg::kCtrl, reg::kManual | reg::kManInj);
+  loop.run_until(loop.now() + 4 * loop.reference().period());
+  if (loop.pins().cm != result.band || loop.pins().fm != result.fine || !loop.pins().inj_en)
+    throw ModelError("step: the controller's manual mode did not set the codes and injection");
+
+  const std::uint64_t edges0 = loop.ref_edges();
+  const double period = loop.reference().period();
+  h.recording = true;
+  loop.run_until(loop.now() + s.settle_periods * period);
+  // locked: the phase against the reference settled to within 1e-4 UI a period over 20 periods
+  if (h.theta.size() < 21) throw ModelError("step: too few injections before the step");
+  for (std::size_t i = h.theta.size() - 20; i < h.theta.size(); ++i)
+    if (std::fabs(h.theta[i] - h.theta[i - 1]) > 1e-4)
+      throw ModelError("step: no lock at band " + std::to_string(result.band) + " fine " +
+                       std::to_string(result.fine) + " (the phase moves " +
+                       std::to_string(h.theta[i] - h.theta[i - 1]) + " UI a period)");
+
+  // The step: every reference edge from the next one on, delayed by X / (N f_ref).
+  double t_edge = loop.reference().next_edge();
+  double t_act = t_edge - 0.5 * period;
+  if (t_act < loop.now()) t_act = loop.now();
+  std::int64_t n_step = -1;
+  const double delay = s.step_ui / (o.n * loop.config().f_ref_hz);
+  loop.schedule(t_act, [&] {
+    n_step = loop.reference().next_index();
+    loop.reference().delay(delay);
+  });
+  loop.run_until(t_act + (s.periods + 3) * period);
+  h.recording = false;
+  result.ref_cycles = edges_first + loop.ref_edges();
+  (void)edges0;
+
+  // e_k = theta(n_step + k) - theta(n_step - 1)
+  std::optional<double> before;
+  std::vector<std::optional<double>> after(s.periods + 1);
+  for (std::size_t i = 0; i < h.theta.size(); ++i) {
+    const std::int64_t k = h.theta_n[i] - n_step;
+    if (k == -1) before = h.theta[i];
+    if (k >= 0 && k <= s.periods) after[k] = h.theta[i];
+  }
+  if (!before) throw ModelError("step: no injection just before the step");
+  for (int k = 0; k <= s.periods; ++k) {
+    if (!after[k]) throw ModelError("step: no injection at k = " + std::to_string(k));
+    result.e.push_back(*after[k] - *before);
+  }
+  result.kappa_fit = fit_kappa(result.e);
+  return result;
+}
+
+}  // namespace emilc

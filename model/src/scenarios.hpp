@@ -1,0 +1,112 @@
+// EMILC loop model: the scenarios of the command line and of the logic bench, on the Verilated
+// controller: a harness that owns one loop and records what it does, the cold start, the ramp
+// and the phase step.
+#pragma once
+
+#include <cstdint>
+#include <memory>
+#include <optional>
+#include <vector>
+
+#include "controller.hpp"
+#include "loop.hpp"
+#include "meas.hpp"
+#include "params.hpp"
+
+namespace emilc {
+
+// Register addresses of emilc_ctrl (rtl/emilc_pkg.sv) and the CTRL bits (rtl/emilc_regs.sv).
+namespace reg {
+constexpr std::uint8_t kCtrl = 0x0, kNdiv = 0x1, kStatus = 0x2, kManCm = 0x3, kManFm = 0x4, kManCr = 0x5,
+                       kManFr = 0x6, kCm = 0x7, kFm = 0x8, kCr = 0x9, kFr = 0xA, kOffset = 0xB, kLolCnt = 0xC,
+                       kTrkCnt = 0xD;
+constexpr std::uint8_t kStart = 1 << 0, kManual = 1 << 1, kManInj = 1 << 2, kTrack = 1 << 3;
+constexpr int kNdivReset = 16;
+}  // namespace reg
+
+// The clk domain leaves reset two clk edges after rst_n rises (rtl/emilc_rst_sync.sv): register
+// accesses wait this many clk cycles after the release.
+constexpr int kResetSyncCycles = 4;
+void wait_clk_cycles(Loop& loop, int cycles);
+
+struct RunOptions {
+  int n = 16;
+  double f_ref_hz = 0;                // 0: the file's
+  double replica_mismatch_pct = 0;
+  double phase0_ui = 0.3;
+  double max_lock_us = 400;
+  std::uint32_t seed = 1;             // Verilator's random values before reset
+  double t_release_s = 201.3e-9;      // reset release, between reference edges
+};
+
+// A controller's output change, with the time.
+struct OutputEvent {
+  double t;
+  CtrlPins before, after;
+};
+
+// One loop on the Verilated controller, at a temperature and supplies (profiles added later).
+class Harness {
+ public:
+  Harness(const Params& p, const RunOptions& o, double temp_c, double vdd, double vddh);
+  Loop& loop() { return *loop_; }
+  const RunOptions& options() const { return opt_; }
+  const std::vector<OutputEvent>& events() const { return events_; }
+  // Phase against the reference at each injection while recording.
+  std::vector<double> theta;
+  std::vector<double> theta_t;
+  std::vector<std::int64_t> theta_n;   // the reference edge of each sample
+  std::vector<double> error;           // the error realigned (against the ring's nearest edge)
+  bool recording = false;
+
+ private:
+  const Params& p_;
+  RunOptions opt_;
+  std::unique_ptr<Controller> ctrl_;
+  std::unique_ptr<Loop> loop_;
+  std::vector<OutputEvent> events_;
+};
+
+struct ColdStart {
+  bool locked = false;
+  bool cal_fail = false;
+  double t_release = 0, t_lock = 0;
+  double us() const { return (t_lock - t_release) * 1e6; }
+  CtrlPins at_lock;
+};
+// Releases reset, writes NDIV and CTRL.start when N is not the reset value, and runs until locked
+// or cal_fail, or max_lock_us.
+ColdStart cold_start(Harness& h);
+
+struct RampOptions {
+  double t_start_c = 0, t_end_c = 105, ramp_ms = 10, settle_us = 20;
+  double vdd_step_ms = 3, vddh_step_ms = 6, step_pct = 1;
+};
+struct RampResult {
+  ColdStart start;
+  RampFigures figures;       // lost_lock, peak_ui
+  int lol_events = 0, slip_events = 0, flag_events = 0, tracking_steps = 0;
+  int band_start = 0, fine_start = 0, band_end = 0, fine_end = 0;
+  int fine_min = 0, fine_max = 0;   // the main ring's fine code's extremes during the ramp
+  double peak_error_ui = 0;         // the part of the phase error that the realignment sees
+  int cal_fail_events = 0;
+  std::uint64_t ref_cycles = 0;
+};
+// dir = -1: both supply steps down; +1: both up.
+RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, int dir);
+
+struct StepOptions {
+  std::optional<int> band, fine;
+  double step_ui = 0.25;
+  int periods = 20;
+  int settle_periods = 400;
+};
+struct StepResult {
+  std::vector<double> e;        // e_k, k = 0 .. periods
+  double kappa_fit = 0;
+  int band = 0, fine = 0;
+  std::uint64_t ref_cycles = 0;
+};
+StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s);
+
+}  // namespace emilc

@@ -1,0 +1,329 @@
+// The loop model's own tests: known answers of the blocks and the measurements, both orders
+// wherever a worst is picked, and garbled or incomplete input, which must be refused. No
+// controller: the loop runs on a FixedController. Usage: test_model CASES_DIR (tests/cases).
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "controller.hpp"
+#include "loop.hpp"
+#include "meas.hpp"
+#include "params.hpp"
+
+using namespace emilc;
+
+namespace {
+
+int failures = 0, checks = 0;
+std::string cases;
+
+void check(bool ok, const std::string& what) {
+  ++checks;
+  if (!ok) {
+    ++failures;
+    std::printf("FAIL %s\n", what.c_str());
+  }
+}
+
+void near(double got, double want, double tol, const std::string& what) {
+  const bool ok = std::isfinite(got) && std::fabs(got - want) <= tol;
+  if (!ok) std::printf("     %s: got %.12g, want %.12g +- %.3g\n", what.c_str(), got, want, tol);
+  check(ok, what);
+}
+
+void throws(const std::function<void()>& f, const std::string& what) {
+  bool thrown = false;
+  try {
+    f();
+  } catch (const ModelError&) {
+    thrown = true;
+  }
+  check(thrown, what + " is refused");
+}
+
+// A parameter text with every code at the frequency f_hz (a flat table), so that the ring's
+// frequency is known exactly.
+std::string flat_params(double f_hz, double kappa, double delay_s, const std::string& extra = "") {
+  std::ostringstream s;
+  s << "f_ref_hz 2.0e8\nt0_c 27\nvdd0_v 1.2\nvddh0_v 2.5\n";
+  for (int band = 0; band < kBands; ++band) s << "code " << band << " 0 " << f_hz << "\ncode " << band << " 127 " << f_hz << "\n";
+  s << "tc1_per_k -1.0e-3\nkvdd_per_v 0.02\nkvddh_per_v 0.10\nkappa " << kappa << "\ninj_delay_s " << delay_s
+    << "\ninj_delay_per_v -2.0e-10\ninj_delay_per_k 1.0e-12\n" << extra;
+  return s.str();
+}
+
+Params parse_text(const std::string& text) {
+  std::istringstream in(text);
+  return parse_params(in, "text");
+}
+
+// ---- parameter file ----------------------------------------------------------------------
+
+void test_params_good() {
+  const Params p = read_params(cases + "/logic_model_params_good.txt");
+  check(p.corner == "tt" && p.source == "hand-written", "corner and source read");
+  near(p.kappa, 0.35, 0, "kappa read");
+  near(p.f_ref_hz, 2e8, 0, "f_ref read");
+  near(p.tc2_per_k2, 0.0, 0, "tc2 absent is 0");
+  check(!p.lock_range_pct, "lock range absent is none");
+  near(p.table.at(2, 64), 2.0e9, 1, "a sampled code");
+  // linear between fine 0 (1.8 GHz) and 64 (2.0 GHz): fine 16 is 1.85 GHz; 64..127 (2.3 GHz)
+  near(p.table.at(2, 16), 1.85e9, 1, "interpolated below the middle sample");
+  near(p.table.at(2, 127 - 21), 2.0e9 + 0.3e9 * (127 - 21 - 64) / 63.0, 1, "interpolated above it");
+  near(p.table.at(0, 127), 1.5e9, 1, "fine 127");
+  near(p.table.fmin(), 1.0e9, 1, "fmin");
+  near(p.table.fmax(), 4.3e9, 1, "fmax");
+  throws([&] { p.table.at(8, 0); }, "band 8 of the table");
+  throws([&] { p.table.at(0, 128); }, "fine 128 of the table");
+}
+
+void test_params_bad() {
+  for (const char* name : {"garbled_number", "missing_kappa", "missing_fine127", "unknown_key", "duplicate_code",
+                           "extra_field", "kappa_range", "short_code", "repeated_key", "band_range", "empty",
+                           "truncated"})
+    throws([&] { read_params(cases + "/logic_model_params_" + name + ".txt"); }, std::string("params ") + name);
+  throws([&] { read_params(cases + "/logic_model_params_absent.txt"); }, "a missing parameter file");
+  throws([&] { parse_text(flat_params(3.2e9, 0.35, 5e-10, "lock_range_pct -1\n")); }, "a negative lock range");
+  throws([&] { parse_text(flat_params(3.2e9, 0.35, -5e-10)); }, "a negative injection delay");
+  throws([&] { parse_text(flat_params(-3.2e9, 0.35, 5e-10)); }, "a negative frequency");
+  throws([&] { parse_text(flat_params(3.2e9, 0.0, 5e-10)); }, "kappa 0");
+  throws([&] { parse_text(flat_params(3.2e9, 0.35, 5e-10, "kappa 0.3\n")); }, "kappa given twice");
+  throws([&] { parse_text(flat_params(3.2e9, 0.35, 5e-10, "f_ref_hz nan\n")); }, "a nan");
+  throws([&] { parse_text(flat_params(3.2e9, 0.35, 5e-10, "code 1 2.5 3e9\n")); }, "a fractional fine code");
+}
+
+// ---- blocks ------------------------------------------------------------------------------
+
+void test_profile() {
+  Profile v(1.0);
+  v.add(1.0, 1.0);
+  v.add(3.0, 5.0);
+  near(v.value(0.5), 1.0, 0, "profile before the ramp");
+  near(v.value(2.0), 3.0, 1e-15, "profile mid-ramp");
+  near(v.value(1.5), 2.0, 1e-15, "profile a quarter in");
+  near(v.value(9.0), 5.0, 0, "profile after the ramp");
+  near(v.value(2.5), 4.0, 1e-15, "profile three quarters in (after a later query)");
+  near(v.next_break(1.0), 3.0, 0, "next breakpoint");
+  check(std::isinf(v.next_break(3.0)), "no breakpoint after the last");
+  throws([&] { v.add(2.0, 0.0); }, "a breakpoint out of order");
+}
+
+void test_drift_and_delay() {
+  const Params p = parse_text(flat_params(3.2e9, 0.35, 5e-10, "tc2_per_k2 1e-6\n"));
+  // g = (1 + tc1 dT + tc2 dT^2)(1 + kvdd dv)(1 + kvddh dvh), dT = 50, dv = 0.1, dvh = -0.1
+  const double g = drift_factor(p, {77.0, 1.3, 2.4});
+  near(g, (1 - 0.05 + 1e-6 * 2500) * (1 + 0.002) * (1 - 0.01), 1e-15, "drift factor");
+  near(drift_factor(p, {27.0, 1.2, 2.5}), 1.0, 0, "drift factor at the table's conditions");
+  const Injector inj(p);
+  // d = 5e-10 - 2e-10 (vdd - 1.2) + 1e-12 (T - 27)
+  near(inj.delay({77.0, 1.3, 2.5}), 5e-10 - 2e-11 + 5e-11, 1e-22, "injection delay");
+  throws([&] { inj.delay({27.0, 4.0, 2.5}); }, "a delay that is not positive");
+}
+
+void test_injector_pull() {
+  const Params lin = parse_text(flat_params(3.2e9, 0.4, 5e-10));
+  const Injector a(lin);
+  near(a.error_bound(), 0.5, 0, "no lock range: only the wrap bounds the error");
+  near(a.pull(0.3), 0.12, 1e-15, "pull kappa e");
+  near(a.pull(-0.3), -0.12, 1e-15, "pull of a negative error");
+  // lock range 1 % at N = 16: kappa e_b = 0.16 UI, e_b = 0.4
+  const Params bounded = parse_text(flat_params(3.2e9, 0.4, 5e-10, "lock_range_pct 1.0\n"));
+  const Injector b(bounded);
+  near(b.error_bound(), 0.4, 1e-15, "bound from the lock range");
+  near(b.pull(0.45), 0.16, 1e-15, "pull held at kappa e_b");
+  near(b.pull(-0.45), -0.16, 1e-15, "pull held at -kappa e_b");
+  near(b.pull(0.2), 0.08, 1e-15, "pull inside the bound");
+}
+
+// A loop around fixed controller outputs: codes 3/0, injection as given, N = 16.
+struct FixedLoop {
+  Params p;
+  FixedController ctrl;
+  std::unique_ptr<Loop> loop;
+  std::vector<InjectionSample> samples;
+  std::vector<double> ckm_rises, ckr_rises;
+  FixedLoop(const std::string& text, bool inj, double phase0, double mismatch = 0, double temp = 27) : p(parse_text(text)) {
+    ctrl.outputs.cm = 3;
+    ctrl.outputs.fm = 0;
+    ctrl.outputs.cr = 3;
+    ctrl.outputs.fr = 0;
+    ctrl.outputs.inj_en = inj;
+    LoopConfig cfg;
+    cfg.n = 16;
+    cfg.phase0_ui = phase0;
+    cfg.replica_mismatch = mismatch;
+    loop = std::make_unique<Loop>(p, ctrl, Environment(temp, 1.2, 2.5), cfg);
+    loop->on_injection = [this](const InjectionSample& s) { samples.push_back(s); };
+    loop->on_divider = [this](double t, bool main, bool level) {
+      if (level) (main ? ckm_rises : ckr_rises).push_back(t);
+    };
+  }
+};
+
+void test_kappa_decay() {
+  for (double kappa : {0.35, 0.2}) {
+    // the ring at exactly 16 x 200 MHz; the injection delay 625 ps is two ring cycles, so the
+    // first injected error is the start phase 0.3 UI: e_k = 0.3 (1 - kappa)^k
+    FixedLoop f(flat_params(3.2e9, kappa, 6.25e-10), true, 0.3);
+    f.loop->run_until(20 * 5e-9 + 1e-9);
+    check(f.samples.size() == 21, "one injection a reference edge");
+    for (std::size_t k = 0; k < f.samples.size(); ++k)
+      near(f.samples[k].e, 0.3 * std::pow(1 - kappa, double(k)), 1e-9,
+           "decay (1 - kappa)^k at k = " + std::to_string(k) + ", kappa " + std::to_string(kappa));
+    // theta = phi - N rho at the injection: rho = n + d / T_ref, N d / T_ref = 2 cycles
+    near(f.samples[0].theta, 0.3 + 3.2e9 * 6.25e-10 - 16 * (6.25e-10 / 5e-9), 1e-9, "theta at the first injection");
+  }
+}
+
+void test_free_running_offset() {
+  // f T_ref = 16.02: a held ring's error before realignment settles at 0.02 / kappa
+  FixedLoop f(flat_params(3.204e9, 0.35, 6.25e-10), true, 0.0);
+  f.loop->run_until(400 * 5e-9);
+  const double e_ss = f.samples.back().e;
+  near(e_ss, 0.02 / 0.35, 1e-6, "steady error (f T - N) / kappa");
+  // free-running: theta gains f T_ref - N = 0.02 UI a period (injection off: no samples)
+  FixedLoop g(flat_params(3.204e9, 0.35, 6.25e-10), false, 0.0);
+  g.loop->run_until(100e-9);
+  check(g.samples.empty(), "no injection with inj_en = 0");
+  const double theta0 = g.loop->theta_now();
+  g.loop->run_until(100e-9 + 50 * 5e-9);
+  near(g.loop->theta_now() - theta0, 50 * 0.02, 1e-9, "free-running ring gains (f T_ref - N) UI a period");
+}
+
+void test_phase_step_sign() {
+  // a reference delayed by X ring UI makes the ring lead it by X, which then decays
+  const double kappa = 0.35, x = 0.2;
+  FixedLoop f(flat_params(3.2e9, kappa, 6.25e-10), true, 0.0);
+  f.loop->run_until(100 * 5e-9 + 2.5e-9);
+  const double before = f.samples.back().theta;
+  const std::int64_t n_step = f.loop->reference().next_index();
+  f.loop->reference().delay(x / (16 * 2e8));
+  f.loop->run_until(f.loop->now() + 10 * 5e-9);
+  for (const auto& s : f.samples) {
+    if (s.n < n_step) continue;
+    const int k = int(s.n - n_step);
+    near(s.theta - before, x * std::pow(1 - kappa, k), 1e-9, "step response at k = " + std::to_string(k));
+  }
+}
+
+void test_lock_range() {
+  // lock range 1 % at N = 16, kappa 0.35: the largest pull is 0.16 UI a period
+  const std::string range = "lock_range_pct 1.0\n";
+  for (auto [offset, should_hold] : {std::pair{0.15, true}, std::pair{0.17, false}, std::pair{-0.15, true},
+                                      std::pair{-0.17, false}}) {
+    FixedLoop f(flat_params(2e8 * (16 + offset), 0.35, 5e-10, range), true, 0.0);
+    f.loop->run_until(2000 * 5e-9);
+    std::vector<double> theta;
+    for (std::size_t i = 1000; i < f.samples.size(); ++i) theta.push_back(f.samples[i].theta);
+    const PhaseStats s = phase_stats(theta);
+    check(should_hold ? s.slips == 0 : s.slips >= 8,
+          "lock range: a frequency error of " + std::to_string(offset) + " UI a period " +
+              (should_hold ? "is held" : "slips") + " (" + std::to_string(s.slips) + " slips)");
+  }
+}
+
+void test_ckm_period() {
+  // 3.2 GHz / 32 = 100 MHz: ckm rises every 10 ns; the replica at +1 % every 10 ns / 1.01
+  FixedLoop f(flat_params(3.2e9, 0.35, 5e-10), false, 0.0, 0.01);
+  f.loop->run_until(1e-6);
+  check(f.ckm_rises.size() > 90, "ckm edges seen");
+  for (std::size_t i = 1; i < f.ckm_rises.size(); ++i)
+    near(f.ckm_rises[i] - f.ckm_rises[i - 1], 10e-9, 1e-15, "ckm period " + std::to_string(i));
+  for (std::size_t i = 1; i < f.ckr_rises.size(); ++i)
+    near(f.ckr_rises[i] - f.ckr_rises[i - 1], 10e-9 / 1.01, 1e-15, "ckr period " + std::to_string(i));
+  // at 77 C with tc1 = -1e-3: f = 3.2 GHz x 0.95, ckm period 10 ns / 0.95
+  FixedLoop hot(flat_params(3.2e9, 0.35, 5e-10), false, 0.0, 0.0, 77.0);
+  hot.loop->run_until(1e-6);
+  near(hot.ckm_rises.back() - hot.ckm_rises[hot.ckm_rises.size() - 2], 10e-9 / 0.95, 1e-15, "ckm period at 77 C");
+  // a temperature ramp, 27 -> 127 C in 10 us: the ckm period follows f(T(t)); f is linear in t,
+  // so a period whose middle is at tc is 32 / f(tc) exactly, f(tc) = 3.2 GHz (1 - 1e-3 (T(tc) - 27))
+  FixedLoop ramp(flat_params(3.2e9, 0.35, 5e-10), false, 0.0);
+  ramp.loop->environment().temp.add(10e-6, 127.0);
+  ramp.loop->run_until(10e-6);
+  int seen = 0;
+  for (std::size_t i = 1; i < ramp.ckm_rises.size(); i += 97) {
+    const double tc = 0.5 * (ramp.ckm_rises[i] + ramp.ckm_rises[i - 1]);
+    const double f = 3.2e9 * (1 - 1e-3 * (100.0 * tc / 10e-6));
+    near(ramp.ckm_rises[i] - ramp.ckm_rises[i - 1], 32 / f, 1e-15, "ckm period mid-ramp at " + std::to_string(tc));
+    ++seen;
+  }
+  check(seen > 5, "ckm periods through the ramp");
+}
+
+// ---- measurements ------------------------------------------------------------------------
+
+void test_phase_stats() {
+  const PhaseStats a = phase_stats({0.1, 0.15, -0.2, 0.05});
+  near(a.peak_ui, 0.3, 1e-15, "peak: the largest distance from the first sample, below it");
+  check(a.slips == 0, "no slip");
+  const PhaseStats b = phase_stats({0.1, -0.2, 0.45, 0.05});
+  near(b.peak_ui, 0.35, 1e-15, "peak above the first sample, after a smaller one below");
+  const PhaseStats c = phase_stats({0.0, 0.3, 0.6, 1.0, 1.1, 1.6, 2.0});
+  check(c.slips == 2, "two cycle slips counted once each (" + std::to_string(c.slips) + ")");
+  const PhaseStats d = phase_stats({0.0, -0.3, -0.6, -1.0, -0.9});
+  check(d.slips == 1, "a slip downwards");
+  throws([] { phase_stats({}); }, "phase statistics of nothing");
+  throws([] { phase_stats({0.1}); }, "phase statistics of one sample");
+  throws([] { phase_stats({0.1, NAN, 0.2}); }, "phase statistics with a nan");
+}
+
+void test_rises() {
+  check(count_rises(false, {true, false, true, true, false}) == 2, "two rises");
+  check(count_rises(true, {true, false, true}) == 1, "a level high at the start is no rise");
+  check(count_rises(false, {}) == 0, "no levels, no rise");
+}
+
+void test_fit_kappa() {
+  std::vector<double> e, neg;
+  for (int k = 0; k <= 20; ++k) {
+    e.push_back(0.25 * std::pow(0.7, k));
+    neg.push_back(-0.25 * std::pow(0.45, k));
+  }
+  near(fit_kappa(e), 0.3, 1e-6, "kappa fit of a known decay");
+  near(fit_kappa(neg), 0.55, 1e-6, "kappa fit of a negative step");
+  throws([] { fit_kappa({0.1, 0.05}); }, "a fit on two points");
+  throws([] { fit_kappa({0.0, 0.0, 0.0}); }, "a fit with no step");
+  throws([] { fit_kappa({0.1, INFINITY, 0.02}); }, "a fit with an infinite point");
+}
+
+void test_harder() {
+  check(harder({0, 0.05}, {0, 0.08}) == 1, "larger peak second");
+  check(harder({0, 0.08}, {0, 0.05}) == 0, "larger peak first");
+  check(harder({1, 0.01}, {0, 0.08}) == 0, "a lost lock first outweighs a peak");
+  check(harder({0, 0.08}, {2, 0.01}) == 1, "a lost lock second outweighs a peak");
+  throws([] { harder({0, NAN}, {0, 0.1}); }, "a ramp figure that is nan");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: test_model CASES_DIR\n");
+    return 2;
+  }
+  cases = argv[1];
+  const std::vector<std::pair<const char*, void (*)()>> tests = {
+      {"params_good", test_params_good},   {"params_bad", test_params_bad},
+      {"profile", test_profile},           {"drift_and_delay", test_drift_and_delay},
+      {"injector_pull", test_injector_pull}, {"kappa_decay", test_kappa_decay},
+      {"free_running_offset", test_free_running_offset}, {"phase_step_sign", test_phase_step_sign},
+      {"lock_range", test_lock_range},     {"ckm_period", test_ckm_period},
+      {"phase_stats", test_phase_stats},   {"rises", test_rises},
+      {"fit_kappa", test_fit_kappa},       {"harder", test_harder}};
+  for (const auto& [name, test] : tests) {
+    const int before = failures;
+    try {
+      test();
+    } catch (const std::exception& error) {
+      ++failures;
+      std::printf("FAIL %s: unexpected exception: %s\n", name, error.what());
+    }
+    std::printf("%s %s\n", failures == before ? "ok  " : "FAIL", name);
+  }
+  std::printf("%d checks, %d failed\n", checks, failures);
+  return failures == 0 ? 0 : 1;
+}
