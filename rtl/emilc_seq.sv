@@ -16,8 +16,13 @@
 //   StVerify  one 512-cycle window at the searched codes; either ring off its target by more
 //             than target/128 (0.78 %) -> StFail (no band reaches the target, or a ring is
 //             dead); else offset = fm - fr is stored and injection goes on
-//   StLockDet injection on, ready; 256-cycle main windows: K = 4 consecutive ones within +-1 of
-//             the target -> StLocked; LockTries windows without that -> StFail
+//   StLockDet injection on, ready; 256-cycle main windows: K = 4 consecutive ones, each within
+//             +-1 of the target and together (1024 cycles) within +-1 of 4 x target ->
+//             StLocked; LockTries windows without that -> StFail. A locked ring always passes
+//             (the window errors of a ring at exactly N x 200 MHz telescope to -1..+1); a ring
+//             that is not locked passes only within 1/(64 N) = 0.10..0.13 % of the target: a
+//             count measures frequency, not phase
+
 //   StLocked  locked; a main window off by more than +-2 raises lol, counts the event and
 //             restarts from StBand
 //   StFail    cal_fail, injection off, until CTRL.start
@@ -101,6 +106,7 @@ module emilc_seq
   logic             lo_ok_q, lo_ok_d, hi_ok_q, hi_ok_d;
   logic [5:0]       good_q, good_d;          // lock: consecutive good windows
   logic [5:0]       tries_q, tries_d;        // lock: windows so far
+  logic signed [DiffW+2:0] esum_q, esum_d;   // lock: sum of the good windows' errors
   logic             m_seen_q, m_seen_d, r_seen_q, r_seen_d;  // window ends seen (search)
   logic             m_start_q, m_start_d, r_start_q, r_start_d;
   logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
@@ -123,6 +129,16 @@ module emilc_seq
     db_r  = $signed({1'b0, tgt_r >> 9});
     n_valid   = (n_q >= NMin) && (n_q <= NMax);
     both_done = (m_seen_q || m_done_i) && (r_seen_q || r_done_i);
+  end
+
+  // ---- lock detection ----
+  logic                    win_ok, sum_ok;
+  logic signed [DiffW+2:0] esum_new;
+
+  always_comb begin
+    win_ok   = (err_m <= DiffW'(LockTol)) && (err_m >= -DiffW'(LockTol));
+    esum_new = esum_q + (DiffW+3)'(err_m);
+    sum_ok   = (esum_new <= (DiffW+3)'(LockTol)) && (esum_new >= -(DiffW+3)'(LockTol));
   end
 
   // ---- tracking step (used in StLockDet and StLocked) ----
@@ -217,6 +233,7 @@ module emilc_seq
     hi_ok_d    = hi_ok_q;
     good_d     = good_q;
     tries_d    = tries_q;
+    esum_d     = esum_q;
     m_seen_d   = m_seen_q || m_done_i;
     r_seen_d   = r_seen_q || r_done_i;
     m_start_d  = 1'b0;
@@ -343,6 +360,7 @@ module emilc_seq
               state_d   = StLockDet;
               good_d    = '0;
               tries_d   = '0;
+              esum_d    = '0;
               m_start_d = 1'b1;
               r_start_d = 1'b1;
               m_len_d   = Win256;
@@ -353,18 +371,25 @@ module emilc_seq
 
         StLockDet, StLocked: begin
           if (state_q == StLockDet && m_done_i) begin
-            if (err_m <= DiffW'(LockTol) && err_m >= -DiffW'(LockTol)) begin
+            tries_d = tries_q + 6'd1;
+            if (win_ok) begin
               good_d = good_q + 6'd1;
+              esum_d = esum_new;
             end else begin
               good_d = '0;
+              esum_d = '0;
             end
-            tries_d = tries_q + 6'd1;
-            if (good_q == 6'(LockK - 1) && err_m <= DiffW'(LockTol) &&
-                err_m >= -DiffW'(LockTol)) begin
-              state_d  = StLocked;
-              locked_d = 1'b1;
-              lol_d    = 1'b0;
-            end else if (tries_q == 6'(LockTries - 1)) begin
+            if (win_ok && good_q == 6'(LockK - 1)) begin
+              if (sum_ok) begin
+                state_d  = StLocked;
+                locked_d = 1'b1;
+                lol_d    = 1'b0;
+              end else begin
+                good_d = '0;  // K windows each near the target but not together: start again
+                esum_d = '0;
+              end
+            end
+            if (state_d != StLocked && tries_q == 6'(LockTries - 1)) begin
               state_d    = StFail;
               cal_fail_d = 1'b1;
               inj_d      = 1'b0;
@@ -446,6 +471,7 @@ module emilc_seq
       hi_ok_q    <= 1'b0;
       good_q     <= '0;
       tries_q    <= '0;
+      esum_q     <= '0;
       m_seen_q   <= 1'b0;
       r_seen_q   <= 1'b0;
       m_start_q  <= 1'b0;
@@ -476,6 +502,7 @@ module emilc_seq
       hi_ok_q    <= hi_ok_d;
       good_q     <= good_d;
       tries_q    <= tries_d;
+      esum_q     <= esum_d;
       m_seen_q   <= m_seen_d;
       r_seen_q   <= r_seen_d;
       m_start_q  <= m_start_d;

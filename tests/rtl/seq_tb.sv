@@ -8,7 +8,8 @@
 // pushes it out (kick). ckm and ckr are ring/32 of these frequencies; clk is 100 MHz.
 // Cases: cold start at N = 16 (time to locked under 100 us, codes, offset, band choice), drift
 // tracking down and up, tracking off, loss of lock and recovery, CTRL.start, N = 12, N out of
-// range, targets above and below every band, a dead replica, manual mode and leaving it.
+// range, targets above and below every band, a dead replica, an injection that never locks,
+// manual mode and leaving it.
 // Self-checking: prints each failure, exits non-zero on any.
 `timescale 1ns / 1fs
 module seq_tb;
@@ -40,6 +41,8 @@ module seq_tb;
   real n_ring = 16.0;     // the multiplication the bench expects (for the injection model)
   bit  kick = 1'b0;       // push the main ring out of lock
   bit  replica_dead = 1'b0;
+  bit  no_lock = 1'b0;    // the injection never locks the main ring ...
+  real no_lock_pull = 0.0; // ... and moves its frequency by this factor while inj_en
   int  errors = 0, checks = 0;
   bit  watch_lol = 1'b0;  // count lol rising edges into lol_events
   int  lol_events = 0;
@@ -54,13 +57,13 @@ module seq_tb;
   function automatic bit main_injected();
     real ff;
     ff = f_free(cm, fm, 0.0);
-    return inj_en && !kick && (ff / (n_ring * Fref) - 1.0 < LockRange) &&
+    return inj_en && !kick && !no_lock && (ff / (n_ring * Fref) - 1.0 < LockRange) &&
            (1.0 - ff / (n_ring * Fref) < LockRange);
   endfunction
 
   function automatic real f_main();
     if (main_injected()) return n_ring * Fref;
-    return f_free(cm, fm, 0.0) * (kick ? 1.03 : 1.0);
+    return f_free(cm, fm, 0.0) * (kick ? 1.03 : 1.0) * ((no_lock && inj_en) ? 1.0 + no_lock_pull : 1.0);
   endfunction
 
   always #5.0 clk = ~clk;
@@ -97,7 +100,7 @@ module seq_tb;
 
   task automatic fail(input string msg);
     errors++;
-    $display("FAIL seq: %s (at %0t ns)", msg, $time / 1000000);
+    $display("FAIL seq: %s (at %0.2f us)", msg, $realtime / 1000.0);
   endtask
 
   task automatic expect_true(input bit cond, input string msg);
@@ -162,6 +165,8 @@ module seq_tb;
                 $sformatf("%s: band %0d chosen, band %0d is nearer at mid-scale", tag, cm,
                           nearest));
   endtask
+
+  real pulls[2] = '{0.015, 0.0035};
 
   initial begin
     int cyc, trk0, fm0, fr0;
@@ -329,6 +334,26 @@ module seq_tb;
     wait_calfail(20000, cyc);
     expect_true(cyc > 0, "dead replica: no cal_fail");
     replica_dead = 1'b0;
+
+    // ---------- 10b. injection that never locks: cal_fail after the lock windows ----------
+    // N = 12 here. (a) Pulled 1.5 % off: every window misses. (b) Pulled +0.35 % from a ring
+    // calibrated 0.05 % under the target: single 256-cycle windows pass (0.6 count off), the
+    // 1024-cycle sum of four does not (2.3 counts off).
+    foreach (pulls[k]) begin
+      no_lock = 1'b1;
+      no_lock_pull = pulls[k];
+      wr(AddrCtrl, 8'h09);
+      wait_calfail(30000, cyc);
+      // The lock windows start about 6100 cycles after CTRL.start.
+      expect_true(cyc > 6000 + 32 * 256 && cyc < 6300 + 32 * 256,
+                  $sformatf("no lock, pulled %0.2f %%: cal_fail after %0d cycles, expected after 32 lock windows",
+                            100 * pulls[k], cyc));
+      expect_true(inj_en === 1'b0 && locked === 1'b0 && ready === 1'b0, "no lock: flags");
+      rd(AddrStatus, d);
+      expect_true(d == {StFail, 4'b1000}, $sformatf("no lock: STATUS 0x%h", d));
+    end
+    no_lock = 1'b0;
+    no_lock_pull = 0.0;
 
     // ---------- 11. start after a failure recovers ----------
     wr(AddrCtrl, 8'h09);
