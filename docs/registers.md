@@ -1,0 +1,152 @@
+# EMILC controller: ports, register map and start-up sequence
+
+The controller `emilc_ctrl` (SystemVerilog, `rtl/`, file list `rtl/emilc_ctrl.f`) calibrates the
+two rings, turns injection on, detects lock and loss of lock, and tracks drift through the replica.
+This page is the datasheet's description of it. Every figure marked *(RTL bench)* comes from the
+RTL simulated in Icarus 13 around the behavioural ring model of `tests/rtl/seq_tb.sv` (`make
+rtl-test`, 2026-12-19); it is not from the project's C++ loop model or from transistors.
+
+## Clocks and reset
+
+| signal | what it is |
+|---|---|
+| `clk` | ref/2 = 100 MHz (10 ns, two reference periods): the clock of the sequencer and the registers |
+| `ckm`, `ckr` | main and replica ring/32 (75..100 MHz for a 2.4..3.2 GHz ring), free and asynchronous to `clk` |
+| `rst_n` | asynchronous reset, active low |
+
+Each ring/32 clock drives only a free-running 13-bit Gray-code counter and that counter's own reset
+synchroniser. The Gray word reaches `clk` through a two-flop synchroniser (`emilc_sync2`), is
+turned into binary there, and a window's count is the difference of two samples modulo 2^13 (the
+largest count, a 2048-cycle window at the 4.4 GHz that a block may see, is 2816). `rst_n` resets
+every flop at once, also with a stopped clock; each domain leaves reset two of its own clock edges
+after `rst_n` rises.
+
+## Ports
+
+| port | dir | width | function |
+|---|---|---|---|
+| `clk`, `rst_n`, `ckm`, `ckr` | in | 1 | see above |
+| `reg_we` | in | 1 | write `reg_wdata` into the register at `reg_addr` at this `clk` edge |
+| `reg_addr` | in | 4 | register address (write and read) |
+| `reg_wdata` | in | 8 | write data |
+| `reg_rdata` | out | 8 | read data: the register at `reg_addr`, registered (see below) |
+| `cm`, `cr` | out | 3 | band code of the main and the replica ring (0 lowest, 7 highest) |
+| `fm`, `fr` | out | 7 | fine code of the main and the replica ring (0 lowest, 127 highest) |
+| `inj_en` | out | 1 | injection on (the pulse generator's `en`) |
+| `locked` | out | 1 | the main ring is locked (lock detection passed, no loss since) |
+| `lol` | out | 1 | loss of lock: set when a locked ring loses lock, cleared at the next lock, by CTRL.start or manual mode |
+| `cal_fail` | out | 1 | calibration failed; injection off; held until CTRL.start |
+| `ready` | out | 1 | calibration done and injection on (lock detection running or passed) |
+
+Every output is a flop in the `clk` domain. **Read timing:** `reg_rdata` takes the read mux of
+`reg_addr` at every `clk` edge, so the data of an address appears one `clk` edge after the address
+is presented (a read is: set `reg_addr`, one `clk` edge, take `reg_rdata`). This keeps the output
+known during reset whatever the inputs do, and leaves no combinational path from `reg_addr` to
+`reg_rdata`. A write takes effect at the `clk` edge where `reg_we` is high.
+
+## Register map
+
+| addr | name | access | bits | reset | function |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol and lol_seen cleared); reads 0 |
+| | | | [1] manual | 0 | 1: codes and `inj_en` from the MAN registers and CTRL[2]; no calibration, no tracking, no lock detection. Writing 0 again restarts the sequence |
+| | | | [2] man_inj_en | 0 | `inj_en` in manual mode |
+| | | | [3] track_en | 1 | background drift tracking on |
+| | | | [7:4] | 0 | read 0 |
+| 0x1 | NDIV | rw | [4:0] N | 16 | multiplication factor, latched at each start; outside 12..16 it raises cal_fail at that start |
+| 0x2 | STATUS | ro | [0] ready, [1] locked, [2] lol_seen, [3] cal_fail, [7:4] state | 0 | lol_seen is sticky: set by a loss of lock, cleared by CTRL.start and reset; state as in the table below |
+| 0x3 | MAN_CM | rw | [2:0] | 0 | manual main band |
+| 0x4 | MAN_FM | rw | [6:0] | 64 | manual main fine code |
+| 0x5 | MAN_CR | rw | [2:0] | 0 | manual replica band |
+| 0x6 | MAN_FR | rw | [6:0] | 64 | manual replica fine code |
+| 0x7 | CM | ro | [2:0] | 4 | main band applied now |
+| 0x8 | FM | ro | [6:0] | 64 | main fine code applied now |
+| 0x9 | CR | ro | [2:0] | 4 | replica band applied now |
+| 0xA | FR | ro | [6:0] | 64 | replica fine code applied now |
+| 0xB | OFFSET | ro | [7:0] | 0 | stored fm - fr after the fine search, two's complement (-127..127) |
+| 0xC | LOLCNT | ro | [7:0] | 0 | loss-of-lock events, saturating at 255; cleared by reset only |
+| 0xD | TRKCNT | ro | [7:0] | 0 | tracking steps applied to the main fine code, saturating at 255; cleared by reset only |
+| 0xE, 0xF | | ro | | 0 | read 0 |
+
+Unused bits read 0; writes to read-only addresses and to unused bits are ignored. The map is the
+one planned for the controller, unchanged.
+
+## Sequence
+
+Window arithmetic: a window is W `clk` cycles (W x 10 ns); a ring at N x 200 MHz gives N x W / 16
+ring/32 edges in it, so the target count is N x W / 16 (16 N at W = 256). Each window opens 8
+`clk` cycles after its codes are applied (the synchroniser's 3-cycle pipeline, the ring's transient
+after a band switch and the divider chain), and both samples of a window see the same pipeline
+delay, so a window is exactly W cycles; its count is within +-1 of the true edge count.
+
+| state (STATUS[7:4]) | what it does | windows |
+|---|---|---|
+| 0 Idle | one cycle after reset (autostart), after CTRL.start or leaving manual mode: latches N | |
+| 1 Wait | rings start; codes at the search start (band 4, fine 64), injection off; N outside 12..16 goes to Fail | 128 cycles (1.28 us) |
+| 2 Band | binary band search on the main count, cr = cm, fine codes 64, injection off: a trial band stays set when its count is at or under the target. The search ends at band b (the highest band at or under the target) and has measured b + 1 on the way; of b and b + 1 the one whose mid-scale count is nearer the target is chosen, so the fine search starts with the most fine range on either side (adjacent bands overlap by at least half a fine range) | 3 x 256 (one count 0.39..0.52 %) |
+| 3 Fine | binary fine search of fm on the main ring (injection off) and of fr on the replica, at once, each on its own count; band unchanged | bits 6..2: 5 x 512 (0.20..0.26 % a count); bits 1..0: 2 x 1024 (0.10..0.13 % a count, under the fine LSB of 0.15..0.3 %) |
+| 4 Verify | one window at the searched codes: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range) goes to Fail; otherwise offset = fm - fr is stored, injection goes on | 1 x 512 |
+| 5 LockDet | injection on, `ready` = 1: locked after K = 4 consecutive windows each within +-1 of the target and together within +-1 of 4 x target; 32 windows without that go to Fail | 256 each |
+| 6 Locked | `locked` = 1; a window off by more than +-2 counts (0.78..1.04 %, about the lock range) is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band | 256 each, back to back |
+| 7 Fail | `cal_fail` = 1, injection off, `locked` = `ready` = 0, codes left where the search ended; held until CTRL.start | |
+| 8 Manual | codes from MAN_*, `inj_en` from CTRL[2] | |
+
+**Calibration failure** (state 7) is raised when N is outside 12..16, when after the searches the
+main or the replica count misses its target by more than target/128 (a target above the top of
+band 7 or under the bottom of band 0, where the search runs into fine 127 or 0, or a dead ring),
+or when injection does not bring lock within 32 lock windows.
+
+**Drift tracking** (states 5 and 6, CTRL.track_en = 1): the replica is counted all the time in
+2048-cycle windows (20.48 us, 0.05 % a count). When a window's count is off the target by more than
+target/512 (0.2 %, more than half the largest fine LSB, so a step never overshoots the dead band)
+fr moves one LSB towards the target; at each replica window fm moves one LSB towards
+clamp(fr + offset, 0, 127), and each such step counts in TRKCNT. Tracking never changes band. It
+follows up to one fine LSB (0.15..0.3 %) per 20.48 us.
+
+**Lock detection by counting** measures frequency, not phase: a ring at exactly N x 200 MHz always
+passes (its window errors telescope to -1..+1 over the four windows), and a ring that is not locked
+passes only when it is within 1/(64 N) = 0.10..0.13 % of the target.
+
+### Cold-start time budget
+
+In `clk` cycles from the rise of `rst_n` to `locked`, as the RTL counts them (each window costs W +
+10 cycles: 8 of settling, 2 of start and result registers):
+
+| step | cycles | us |
+|---|---|---|
+| reset synchroniser and Idle | 4 | 0.04 |
+| Wait | 128 | 1.28 |
+| Band, 3 x (256 + 10) | 798 | 7.98 |
+| Fine, 5 x (512 + 10) + 2 x (1024 + 10) | 4678 | 46.78 |
+| Verify, 512 + 10 | 522 | 5.22 |
+| LockDet, 10 + 4 x 256 | 1034 | 10.34 |
+| total | 7164 | 71.64 |
+
+*(RTL bench)* `tests/rtl/seq_tb.sv` measured 7163 `clk` cycles (71.62 us) from the rise of `rst_n`
+to `locked` at N = 16 (the first cycle is counted as 0 there), and 7162 cycles from CTRL.start at
+N = 12: 28 % under the specification's 100 us, in the behavioural ring model, whose injection locks
+at once. The margin is what a real ring's pull-in and the ring start have to fit in; a lock
+detection that needs more windows adds 2.56 us a window.
+
+## Start-up for the user
+
+1. After reset the controller starts by itself with N = 16 (3.2 GHz) and reaches `locked` in
+   about 72 us if the rings behave.
+2. For another N: write NDIV (0x1) with N, then CTRL (0x0) with 0x09 (start, tracking on).
+3. Wait for `locked` (or STATUS[1]); `cal_fail` (STATUS[3]) means that no band reaches the target
+   or that lock was not reached; a new start is the only way out.
+4. For bring-up, CTRL = 0x02 / 0x06 applies MAN_CM, MAN_FM, MAN_CR, MAN_FR with injection off /
+   on; CTRL = 0x08 leaves manual mode and runs the whole sequence again.
+
+## Implementation figures
+
+| figure | value | run |
+|---|---|---|
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 2163 cells, 397 flops, 0 latches, 37253 um2 of cell area (no wiring) | `make synth`, 2026-12-19 |
+| Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-19 |
+| Icarus reset test | `reset_unknown_outputs = 0` | `make reset-test`, 2026-12-19 |
+| unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (74 checks) | all pass | `make rtl-test`, 2026-12-19 |
+
+The RTL needs a SystemVerilog front end that reads packages imported in module headers
+(read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.
+Not done here: timing (the OpenROAD flow), and any run around the project's C++ loop model.
