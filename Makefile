@@ -69,6 +69,25 @@ synth:
 # ---- end logic ----
 
 # ---- model (model/) ----
+# make model        the loop model (build/model/emilc_model) and the logic bench's program
+#                   (build/model/logic_bench): Verilator 5 and g++, everything under build/model/
+# make model-test   the model's own tests (C++, model/tests/test_model.cpp)
+# make logic-bench  the logic bench as signoff runs it (build, cases on the three committed
+#                   parameter files, Icarus reset test), in build/model/logic-bench/
+# make model-sweep  a 1 ms 0 -> 105 C sweep in the model on each corner's parameters; records
+#                   model/results/sweep_1ms_CORNER.txt, failures included
+.PHONY: model model-test logic-bench model-sweep
+model:
+	$(MAKE) -f model/model.mk model
+
+model-test:
+	$(MAKE) -f model/model.mk test
+
+logic-bench:
+	SIGNOFF_DIR=build/model/logic-bench $(PYTHON) benches/logic.py
+
+model-sweep:
+	bash model/sweep.sh
 # ---- end model ----
 
 # ---- model bench ----

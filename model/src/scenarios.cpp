@@ -57,7 +57,8 @@ ColdStart cold_start(Harness& h) {
   return result;
 }
 
-RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, int dir) {
+RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, int dir,
+                    const std::function<void(Harness&, const RampResult&)>& inspect) {
   if (dir != -1 && dir != 1) throw ModelError("ramp: the supply step direction is -1 or +1");
   if (!(r.ramp_ms > 0) || !(r.vdd_step_ms > 0 && r.vdd_step_ms < r.ramp_ms) ||
       !(r.vddh_step_ms > 0 && r.vddh_step_ms < r.ramp_ms))
@@ -117,6 +118,7 @@ RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, 
   result.lol_events = count_rises(at_start.lol, lol);
   result.cal_fail_events = count_rises(at_start.cal_fail, fail);
   result.figures.lost_lock = result.flag_events + result.slip_events;
+  if (inspect) inspect(h, result);
   return result;
 }
 

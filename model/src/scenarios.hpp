@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <functional>
 #include <memory>
 #include <optional>
 #include <vector>
@@ -92,8 +93,10 @@ struct RampResult {
   int cal_fail_events = 0;
   std::uint64_t ref_cycles = 0;
 };
-// dir = -1: both supply steps down; +1: both up.
-RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, int dir);
+// dir = -1: both supply steps down; +1: both up. inspect, if given, sees the harness at the
+// ramp's end (the logic bench reads registers there).
+RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, int dir,
+                    const std::function<void(Harness&, const RampResult&)>& inspect = {});
 
 struct StepOptions {
   std::optional<int> band, fine;

@@ -1,0 +1,414 @@
+// logic_bench: the self-checking bench of the controller (rtl/emilc_ctrl, Verilated), closed
+// around the loop model, on each parameter file given (tests/cases/model_params_{tt,slow,fast}.txt).
+//   logic_bench PARAMS...
+// Cases, on every file:
+//   coldstart_nN  N = 12..16: locked within 100 us, no cal_fail, the band holds the target, each
+//                 ring's fine code within one LSB of its best, registers read back the codes, the
+//                 offset and N, the ring's phase held (no slip) for 20 us after lock
+//   ramp          0 -> 105 C in 10 ms after a cold start at 0 C: no lol, no loss of the lock
+//                 flags, tracking steps taken, TRK_CNT reads them back
+//   supply_step   1 % steps of vdd and of vddh, down then up: no lol, no loss, no slip
+//   lol_jump      a reference frequency jump outside the lock range: lol raised, locked again at
+//                 the new frequency (inside a band), then the jump back: lol, locked again; LOL_CNT
+//   registers     every read-write register written and read back (two patterns), read-only
+//                 ones ignore writes, manual mode drives the codes and injection, leaving it
+//                 restarts the sequence and locks again
+//   out_of_band_high, out_of_band_low   a target above and below every band: cal_fail raised,
+//                 never locked
+// No case but the two out-of-band ones may raise cal_fail.
+// Prints each failed check as a `* FAIL` line, a `* ` summary line a case, then the figures
+// `failures = N` (failed checks), `calfail_raised = 1/0`, `checks = N`, `cases = N`, and the speed.
+// Exits non-zero only when it could not run (no parameter file, a bad one).
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "meas.hpp"
+#include "params.hpp"
+#include "scenarios.hpp"
+
+using namespace emilc;
+
+namespace {
+
+constexpr double kReplicaMismatchPct = 0.4;   // the replica runs 0.4 % fast in every case
+constexpr double kColdStartLimitUs = 100;     // the specification's cold-start limit
+constexpr double kJumpPct = 4.0;              // the reference jump of the loss-of-lock case
+
+struct Bench {
+  int failures = 0, checks = 0, cases = 0;
+  bool calfail_elsewhere = false;   // raised in a case that must not raise it
+  bool calfail_missed = false;      // not raised in an out-of-band case
+  bool calfail_missed_pending = false;
+  std::uint64_t ref_cycles = 0;
+  std::string where;
+  void check(bool ok, const std::string& what) {
+    ++checks;
+    if (!ok) {
+      ++failures;
+      std::printf("* FAIL %s: %s\n", where.c_str(), what.c_str());
+    }
+  }
+};
+
+Bench bench;
+
+std::string fmt(const char* format, double a, double b = 0, double c = 0) {
+  char text[256];
+  std::snprintf(text, sizeof text, format, a, b, c);
+  return text;
+}
+
+std::string hex(unsigned value) {
+  char text[16];
+  std::snprintf(text, sizeof text, "0x%02x", value & 0xffu);
+  return text;
+}
+
+bool raised_cal_fail(Harness& h) {
+  for (const auto& ev : h.events())
+    if (ev.after.cal_fail) return true;
+  return h.loop().pins().cal_fail != 0;
+}
+
+// The fine code of a band whose frequency (times 1 + m) is nearest the target.
+int best_fine(const Params& p, int band, double mismatch, double target) {
+  int best = 0;
+  for (int fine = 1; fine < kFines; ++fine)
+    if (std::fabs(p.table.at(band, fine) * (1 + mismatch) - target) <
+        std::fabs(p.table.at(band, best) * (1 + mismatch) - target))
+      best = fine;
+  return best;
+}
+
+bool inside_band(const Params& p, double target) {
+  for (int band = 0; band < kBands; ++band)
+    if (p.table.at(band, 0) <= target && target <= p.table.at(band, kFines - 1)) return true;
+  return false;
+}
+
+RunOptions options(int n, double f_ref = 0) {
+  RunOptions o;
+  o.n = n;
+  o.f_ref_hz = f_ref;
+  o.replica_mismatch_pct = kReplicaMismatchPct;
+  o.max_lock_us = 400;
+  return o;
+}
+
+// Runs one case; an error inside it is one failed check, and the case ends there.
+void run_case(const std::string& corner, const std::string& name, const std::function<void()>& body) {
+  bench.where = corner + "/" + name;
+  ++bench.cases;
+  const int before = bench.failures;
+  try {
+    body();
+  } catch (const std::exception& error) {
+    bench.check(false, std::string("the case could not finish: ") + error.what());
+  }
+  std::printf("* case %s: %s\n", bench.where.c_str(), bench.failures == before ? "pass" : "FAIL");
+}
+
+// The phase held over `us` from now: no cycle slip.
+void check_phase_held(Harness& h, double us, const std::string& when) {
+  h.theta.clear();
+  h.recording = true;
+  h.loop().run_until(h.loop().now() + us * 1e-6);
+  h.recording = false;
+  const PhaseStats s = phase_stats(h.theta);
+  bench.check(s.slips == 0, "the main ring slips " + std::to_string(s.slips) + " cycles " + when);
+}
+
+void case_coldstart(const Params& p, int n) {
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock within 400 us");
+  bench.check(!cs.cal_fail, "cal_fail raised");
+  if (!cs.locked) return;
+  bench.check(cs.us() < kColdStartLimitUs, fmt("cold start took %.2f us, the specification allows %.0f", cs.us(), kColdStartLimitUs));
+  const double target = n * loop.config().f_ref_hz;
+  const double m = kReplicaMismatchPct / 100;
+  const int band = cs.at_lock.cm, fm = cs.at_lock.fm, cr = cs.at_lock.cr, fr = cs.at_lock.fr;
+  bench.check(p.table.at(band, 0) <= target && target <= p.table.at(band, kFines - 1),
+              fmt("band %.0f does not hold the target %.4g Hz", band, target));
+  bench.check(cr == band, fmt("the replica's band %.0f is not the main's %.0f", cr, band));
+  const int best_m = best_fine(p, band, 0, target), best_r = best_fine(p, cr, m, target);
+  bench.check(std::abs(fm - best_m) <= 1, fmt("main fine %.0f, the best is %.0f", fm, best_m));
+  bench.check(std::abs(fr - best_r) <= 1, fmt("replica fine %.0f, the best is %.0f", fr, best_r));
+  // read-back
+  bench.check(loop.read_reg(reg::kNdiv) == n, "NDIV does not read back N");
+  const std::uint8_t status = loop.read_reg(reg::kStatus);
+  bench.check((status & 0x3) == 0x3, "STATUS " + hex(status) + " does not show locked and ready");
+  bench.check((status >> 4) == 6, "STATUS " + hex(status) + " does not show the locked state");
+  const CtrlPins now = loop.pins();
+  bench.check(loop.read_reg(reg::kCm) == now.cm, "CM does not read back the main band");
+  bench.check(loop.read_reg(reg::kFm) == loop.pins().fm, "FM does not read back the main fine code");
+  bench.check(loop.read_reg(reg::kCr) == loop.pins().cr, "CR does not read back the replica band");
+  bench.check(loop.read_reg(reg::kFr) == loop.pins().fr, "FR does not read back the replica fine code");
+  const int offset = std::int8_t(loop.read_reg(reg::kOffset));
+  bench.check(offset == fm - fr, fmt("OFFSET %.0f is not main minus replica at lock (%.0f)", offset, fm - fr));
+  bench.check(std::abs(offset - (best_m - best_r)) <= 1,
+              fmt("OFFSET %.0f, the table gives %.0f for a %.1f %% replica mismatch", offset, best_m - best_r, kReplicaMismatchPct));
+  // the trimmed main code (replica code plus offset) against the replica: within the
+  // specification's 0.5 % of each other after offset trim
+  const int trimmed = std::clamp(fr + offset, 0, kFines - 1);
+  const double match = p.table.at(band, trimmed) / (p.table.at(cr, fr) * (1 + m)) - 1;
+  bench.check(std::fabs(match) <= 0.005,
+              fmt("the trimmed main code %.0f is %.3f %% off the replica, more than 0.5 %%", trimmed, 100 * match));
+  check_phase_held(h, 20, "in the 20 us after lock");
+  bench.check(loop.pins().locked && !loop.pins().lol, "the lock flag does not hold for 20 us after lock");
+  bench.check(!raised_cal_fail(h), "cal_fail raised");
+  if (raised_cal_fail(h)) bench.calfail_elsewhere = true;
+  bench.ref_cycles += loop.ref_edges();
+  std::printf("* %s: %.2f us, main %d/%d, replica %d/%d, offset %d\n", bench.where.c_str(), cs.us(), band, fm, cr, fr,
+              offset);
+}
+
+void case_ramp(const Params& p) {
+  RampOptions r;   // 0 -> 105 C in 10 ms; the supply steps of the model bench's ramp are in it too
+  bool calfail = false;
+  const RampResult res = run_ramp(p, options(16), r, -1, [&](Harness& h, const RampResult& /*result*/) {
+    // a tracking step: the main fine code moves one LSB, in the same band, with injection on
+    // before and after (the searches run with injection off)
+    int steps = 0;
+    for (const auto& ev : h.events())
+      if (ev.before.inj_en && ev.after.inj_en && ev.after.cm == ev.before.cm &&
+          std::abs(int(ev.after.fm) - int(ev.before.fm)) == 1)
+        ++steps;
+    const int trk = h.loop().read_reg(reg::kTrkCnt);
+    bench.check(trk == std::min(255, steps),
+                fmt("TRK_CNT %.0f, the main fine code took %.0f tracking steps", trk, steps));
+    bench.check(h.loop().read_reg(reg::kLolCnt) == 0, "LOL_CNT is not 0");
+    calfail = raised_cal_fail(h);
+    bench.ref_cycles += h.loop().ref_edges();
+  });
+  bench.check(res.lol_events == 0, fmt("lol raised %.0f times in the ramp", res.lol_events));
+  bench.check(res.flag_events == 0, fmt("the lock flags (locked, inj_en) dropped %.0f times", res.flag_events));
+  bench.check(res.slip_events == 0, fmt("the main ring slipped %.0f cycles", res.slip_events));
+  bench.check(res.tracking_steps > 0, "no tracking step in the ramp");
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+  std::printf("* %s: %d tracking steps, fine %d..%d, peak phase %.4f UI (vdd and vddh steps down)\n",
+              bench.where.c_str(), res.tracking_steps, res.fine_min, res.fine_max, res.figures.peak_ui);
+}
+
+void case_supply_step(const Params& p) {
+  Harness h(p, options(16), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  if (!cs.locked) return;
+  const double t = loop.now(), edge = 1e-9;
+  Environment& env = loop.environment();
+  // vdd down 1 % at +20 us, vddh down at +60 us, vdd back up at +100 us, vddh at +140 us
+  env.vdd.add(t + 20e-6, p.vdd0_v);
+  env.vdd.add(t + 20e-6 + edge, 0.99 * p.vdd0_v);
+  env.vdd.add(t + 100e-6, 0.99 * p.vdd0_v);
+  env.vdd.add(t + 100e-6 + edge, p.vdd0_v);
+  env.vddh.add(t + 60e-6, p.vddh0_v);
+  env.vddh.add(t + 60e-6 + edge, 0.99 * p.vddh0_v);
+  env.vddh.add(t + 140e-6, 0.99 * p.vddh0_v);
+  env.vddh.add(t + 140e-6 + edge, p.vddh0_v);
+  const std::size_t first = h.events().size();
+  check_phase_held(h, 200, "through the supply steps");
+  int lol = 0, lost = 0;
+  for (std::size_t i = first; i < h.events().size(); ++i) {
+    const auto& ev = h.events()[i];
+    if (ev.after.lol && !ev.before.lol) ++lol;
+    if ((!ev.after.locked && ev.before.locked) || (!ev.after.inj_en && ev.before.inj_en)) ++lost;
+  }
+  bench.check(lol == 0, fmt("lol raised %.0f times", lol));
+  bench.check(lost == 0, fmt("locked or inj_en dropped %.0f times", lost));
+  bench.check(loop.pins().locked != 0, "not locked at the end");
+  const bool calfail = raised_cal_fail(h);
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+  bench.ref_cycles += loop.ref_edges();
+}
+
+void case_lol_jump(const Params& p) {
+  const int n = 16;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const double f0 = loop.config().f_ref_hz;
+  // the lock range that the model holds at N, % of the output
+  const double range_pct = 100.0 * p.kappa * loop.injector().error_bound() / n;
+  double jump = kJumpPct;
+  if (!inside_band(p, n * f0 * (1 + jump / 100))) jump = -kJumpPct;
+  bench.check(inside_band(p, n * f0 * (1 + jump / 100)), "neither +4 % nor -4 % of the target lies inside a band");
+  bench.check(std::fabs(jump) > range_pct, fmt("the jump %.1f %% is inside the modelled lock range %.2f %%", jump, range_pct));
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  if (!cs.locked) return;
+
+  for (int leg = 0; leg < 2; ++leg) {
+    const double f_new = leg == 0 ? f0 * (1 + jump / 100) : f0;
+    const double t_jump = loop.now() + 20e-6;
+    loop.schedule(t_jump, [&loop, f_new] { loop.reference().set_frequency(f_new); });
+    loop.run_until(t_jump);
+    const bool saw_lol = loop.run_until([&] { return loop.pins().lol != 0; }, t_jump + 20e-6);
+    bench.check(saw_lol, fmt("leg %.0f: lol not raised within 20 us of the jump to %.6g Hz", leg + 1, f_new));
+    if (!saw_lol) return;
+    const double t_lol = loop.now();
+    const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, t_lol + 150e-6);
+    bench.check(relocked, fmt("leg %.0f: not locked again within 150 us of lol (reference %.6g Hz)", leg + 1, f_new));
+    if (!relocked) return;
+    bench.check(!loop.pins().lol, "lol still set once locked again");
+    std::printf("* %s: leg %d, reference %.6g Hz: lol %.2f us after the jump, locked again %.2f us later\n",
+                bench.where.c_str(), leg + 1, f_new, (t_lol - t_jump) * 1e6, (loop.now() - t_lol) * 1e6);
+    check_phase_held(h, 10, fmt("after locking again (leg %.0f)", leg + 1));
+  }
+  bench.check(loop.read_reg(reg::kLolCnt) == 2, "LOL_CNT does not read 2");
+  bench.check((loop.read_reg(reg::kStatus) & 0x4) != 0, "STATUS does not show the loss of lock seen");
+  const bool calfail = raised_cal_fail(h);
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+  bench.ref_cycles += loop.ref_edges();
+}
+
+void case_registers(const Params& p) {
+  Harness h(p, options(16), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  if (!cs.locked) return;
+  // every read-write register, two patterns each (the register's own width), then restored
+  struct Rw {
+    std::uint8_t addr;
+    std::uint8_t mask;
+    const char* name;
+  };
+  const Rw rw[] = {{reg::kNdiv, 0x1f, "NDIV"}, {reg::kManCm, 0x07, "MAN_CM"}, {reg::kManFm, 0x7f, "MAN_FM"},
+                   {reg::kManCr, 0x07, "MAN_CR"}, {reg::kManFr, 0x7f, "MAN_FR"}};
+  for (const auto& r : rw) {
+    const std::uint8_t old = loop.read_reg(r.addr);
+    for (std::uint8_t pattern : {std::uint8_t(0x55), std::uint8_t(0xaa)}) {
+      loop.write_reg(r.addr, pattern);
+      const std::uint8_t got = loop.read_reg(r.addr);
+      bench.check(got == (pattern & r.mask), std::string(r.name) + " wrote " + hex(pattern) + ", read " + hex(got));
+    }
+    loop.write_reg(r.addr, old);
+    bench.check(loop.read_reg(r.addr) == old, std::string(r.name) + " not restored");
+  }
+  // CTRL: track_en and man_inj_en read back (start reads 0); manual is tried below
+  for (std::uint8_t value : {std::uint8_t(reg::kTrack | reg::kManInj | reg::kStart), std::uint8_t(reg::kTrack)}) {
+    loop.write_reg(reg::kCtrl, value);
+    const std::uint8_t got = loop.read_reg(reg::kCtrl);
+    bench.check(got == (value & 0x0e), "CTRL wrote " + hex(value) + ", read " + hex(got));
+    if (value & reg::kStart) {
+      // a start restarts the sequence: it must lock again
+      const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, loop.now() + 150e-6);
+      bench.check(relocked, "no lock again within 150 us of CTRL.start");
+    }
+  }
+  // read-only registers ignore writes
+  const std::uint8_t ro[] = {reg::kStatus, reg::kCm, reg::kFm, reg::kCr, reg::kFr, reg::kOffset, reg::kLolCnt, reg::kTrkCnt};
+  for (std::uint8_t addr : ro) {
+    const std::uint8_t before = loop.read_reg(addr);
+    loop.write_reg(addr, std::uint8_t(~before));
+    const std::uint8_t after = loop.read_reg(addr);
+    bench.check(after == before, "read-only register " + hex(addr) + " changed on a write (" + hex(before) + " -> " + hex(after) + ")");
+  }
+  bench.check(loop.read_reg(0xE) == 0 && loop.read_reg(0xF) == 0, "unused addresses do not read 0");
+  // manual mode drives the codes and the injection
+  const int mb = (cs.at_lock.cm + 3) % kBands, mf = 17, rb = (cs.at_lock.cm + 5) % kBands, rf = 101;
+  loop.write_reg(reg::kManCm, std::uint8_t(mb));
+  loop.write_reg(reg::kManFm, std::uint8_t(mf));
+  loop.write_reg(reg::kManCr, std::uint8_t(rb));
+  loop.write_reg(reg::kManFr, std::uint8_t(rf));
+  for (bool inj : {true, false}) {
+    loop.write_reg(reg::kCtrl, std::uint8_t(reg::kManual | (inj ? reg::kManInj : 0)));
+    wait_clk_cycles(loop, 3);
+    const CtrlPins q = loop.pins();
+    bench.check(q.cm == mb && q.fm == mf && q.cr == rb && q.fr == rf,
+                fmt("manual mode: codes %.0f/%.0f ..., not the MAN registers' (inj %.0f)", q.cm, q.fm, inj));
+    bench.check(q.inj_en == inj, fmt("manual mode: inj_en %.0f, MAN inj %.0f", q.inj_en, inj));
+    bench.check(!q.locked && !q.ready, "manual mode: locked or ready set");
+    bench.check(loop.read_reg(reg::kCm) == mb && loop.read_reg(reg::kFm) == mf && loop.read_reg(reg::kCr) == rb &&
+                    loop.read_reg(reg::kFr) == rf,
+                "manual mode: CM/FM/CR/FR do not read back the codes");
+    bench.check((loop.read_reg(reg::kStatus) >> 4) == 8, "manual mode: STATUS does not show the manual state");
+    // the rings follow the codes
+    bench.check(loop.main_ring().band() == mb && loop.main_ring().fine() == mf, "manual mode: the main ring's codes");
+    bench.check(loop.replica_ring().band() == rb && loop.replica_ring().fine() == rf, "manual mode: the replica's codes");
+  }
+  // leaving manual mode restarts the sequence, which locks again
+  loop.write_reg(reg::kCtrl, reg::kTrack);
+  const double t_leave = loop.now();
+  const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, t_leave + 150e-6);
+  bench.check(relocked, "no lock within 150 us of leaving manual mode");
+  if (relocked) check_phase_held(h, 10, "after leaving manual mode");
+  const bool calfail = raised_cal_fail(h);
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+  bench.ref_cycles += loop.ref_edges();
+}
+
+void case_out_of_band(const Params& p, bool high) {
+  const int n = 16;
+  // a target 10 % above the highest code (or 10 % below the lowest), and at least 300 MHz x 16
+  const double f_ref = high ? std::max(300e6, 1.1 * p.table.fmax() / n) : 0.9 * p.table.fmin() / n;
+  bench.calfail_missed_pending = true;   // until it is seen raised
+  Harness h(p, options(n, f_ref), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  bench.check(!inside_band(p, n * f_ref), "the target lies inside a band");
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.cal_fail, fmt("cal_fail not raised for a target of %.4g Hz", n * f_ref));
+  bench.check(!cs.locked, "locked to a target outside every band");
+  if (cs.cal_fail) bench.calfail_missed_pending = false;
+  if (cs.cal_fail) {
+    // it holds: cal_fail stays, injection off, no lock
+    loop.run_until(loop.now() + 50e-6);
+    const CtrlPins q = loop.pins();
+    bench.check(q.cal_fail && !q.inj_en && !q.locked && !q.ready, "cal_fail does not hold with injection off");
+    bench.check((loop.read_reg(reg::kStatus) & 0x8) != 0, "STATUS does not show cal_fail");
+    std::printf("* %s: target %.4g Hz, cal_fail %.2f us after reset release\n", bench.where.c_str(), n * f_ref,
+                cs.us());
+  }
+  bench.ref_cycles += loop.ref_edges();
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: logic_bench PARAMS...\n");
+    return 2;
+  }
+  std::vector<Params> files;
+  try {
+    for (int i = 1; i < argc; ++i) files.push_back(read_params(argv[i]));
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "logic_bench: %s\n", error.what());
+    return 1;
+  }
+  std::printf("* EMILC logic bench: emilc_ctrl (Verilated RTL) closed around the loop model, %d parameter files\n", argc - 1);
+  for (std::size_t i = 0; i < files.size(); ++i) {
+    const Params& p = files[i];
+    const std::string corner = p.corner.empty() ? std::string(argv[i + 1]) : p.corner;
+    std::printf("* parameters %s (corner %s, source %s)\n", argv[i + 1], corner.c_str(), p.source.c_str());
+    for (int n = 12; n <= 16; ++n) run_case(corner, "coldstart_n" + std::to_string(n), [&] { case_coldstart(p, n); });
+    run_case(corner, "ramp", [&] { case_ramp(p); });
+    run_case(corner, "supply_step", [&] { case_supply_step(p); });
+    run_case(corner, "lol_jump", [&] { case_lol_jump(p); });
+    run_case(corner, "registers", [&] { case_registers(p); });
+    for (bool high : {true, false}) {
+      run_case(corner, high ? "out_of_band_high" : "out_of_band_low", [&] { case_out_of_band(p, high); });
+      if (bench.calfail_missed_pending) bench.calfail_missed = true;
+      bench.calfail_missed_pending = false;
+    }
+  }
+  const double cpu = double(std::clock()) / CLOCKS_PER_SEC;
+  std::printf("failures = %d\n", bench.failures);
+  std::printf("calfail_raised = %d\n", (!bench.calfail_missed && !bench.calfail_elsewhere) ? 1 : 0);
+  std::printf("checks = %d\n", bench.checks);
+  std::printf("cases = %d\n", bench.cases);
+  std::printf("cpu_s = %.3f\n", cpu);
+  if (cpu > 0) std::printf("ref_cycles_per_cpu_s = %.6g\n", double(bench.ref_cycles) / cpu);
+  return 0;
+}
