@@ -22,7 +22,6 @@
 //             (the window errors of a ring at exactly N x 200 MHz telescope to -1..+1); a ring
 //             that is not locked passes only within 1/(64 N) = 0.10..0.13 % of the target: a
 //             count measures frequency, not phase
-
 //   StLocked  locked; a main window off by more than +-2 raises lol, counts the event and
 //             restarts from StBand
 //   StFail    cal_fail, injection off, until CTRL.start
