@@ -8,6 +8,7 @@ set -u
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 out="${1:-$root/build/logic/reset}"
 mkdir -p "$out" || exit 2
+out="$(cd "$out" && pwd)" || exit 2   # absolute, as the compile runs from the project root
 cd "$root" || exit 2
 for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || { echo "* reset test: $tool not found" >&2; exit 2; }
