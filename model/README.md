@@ -10,10 +10,19 @@ of the file it is given, which the model bench measures on the schematic at a co
 
     make model          # build/model/emilc_model, build/model/logic_bench (Verilator + g++)
     make model-test     # the model's own tests (build/model/test_model), no controller needed
-    make logic-bench    # the self-checking logic bench on tests/cases/model_params_{tt,slow,fast}.txt
+    make logic-bench    # the logic bench as signoff runs it, in build/model/logic-bench/
+    make model-sweep    # the 1 ms 0 -> 105 C sweep on each corner's parameters, recorded in
+                        # model/results/sweep_1ms_CORNER.txt (failures included)
 
-Everything is built under `build/model/` (never in the source tree) by `model/model.mk`, with
-g++ at `-O2 -std=c++17` (no `-march=native`) and Verilator 5 (`verilator --cc --build`).
+Everything is built by `model/model.mk`, with g++ at `-O2 -std=c++17` (no `-march=native`) and
+Verilator 5 (`verilator --cc --build`, the controller's file list `rtl/emilc_ctrl.f`, flops
+started from seeded random values so that the reset is what sets them), under `build/model/` by
+default. A bench builds its own copy in its run folder, so that benches share no build:
+
+    make -s -f model/model.mk B=$SIGNOFF_DIR/model-build $SIGNOFF_DIR/model-build/emilc_model
+
+(the logic bench does the same for `logic_bench`). `tests/test_model.py` runs the C++ tests and
+the command line's own tests from `make unit`.
 
 ## Command-line interface
 
@@ -33,17 +42,19 @@ Options of every scenario:
 | `--replica-mismatch-pct X` | 0 | the replica's frequency is the table's times (1 + X/100) |
 | `--phase0-ui X` | 0.3 | the main ring's phase at t = 0, in ring UI, against the first reference edge |
 | `--max-lock-us T` | 400 | the cold start gives up (error) after T us of simulated time without `locked` |
+| `--seed S` | 1 | the seed of the values the controller's flops hold before their reset |
 
 Scenarios:
 
-- `check`: reads and checks the parameter file only; prints `params_ok = 1`, the table's
-  `fmin_hz`, `fmax_hz`, and the lock range the model uses (`lock_range_pct_n16`, absent when the
+- `check`: reads and checks the parameter file only; prints `params_ok = 1`, `code_lines`, the
+  table's `fmin_hz`, `fmax_hz`, `kappa`, and the file's `lock_range_pct_n16` (absent when the
   file gives none).
-- `coldstart`: reset released at t = 0.2 us (rst_n low before, at the corner's t0_c, vdd0_v,
-  vddh0_v), the NDIV register written with N right after the release, then the controller's own
-  start-up (it starts by itself). Prints `coldstart_us` (reset release to the rising edge of
-  `locked`), the codes at lock (`band_main`, `fine_main`, `band_replica`, `fine_replica`), the
-  `offset` register, and `f_main_free_hz` (the free-running main ring at its codes).
+- `coldstart`: rst_n low from t = 0 and released at 201.3 ns (between reference edges), at the
+  file's t0_c, vdd0_v, vddh0_v; the controller starts by itself after reset with N = 16. For
+  another N, NDIV is written 4 clk cycles after the release, read back, and CTRL.start written
+  (with track_en). Prints `coldstart_us` (reset release to the rising edge of `locked`), the
+  codes at lock (`band_main`, `fine_main`, `band_replica`, `fine_replica`), the `offset`
+  register (signed), and `f_main_free_hz` (the table's frequency of the main ring's codes).
 - `ramp`: the cold start at 0 C (vdd0_v, vddh0_v), then, once `locked` has risen and
   `--settle-us` (20) more have passed, the temperature ramps linearly from `--t-start-c` (0) to
   `--t-end-c` (105) in `--ramp-ms` (10) ms; vdd steps by `--step-pct` (1) % at `--vdd-step-ms`
@@ -53,21 +64,46 @@ Scenarios:
   phase error), so the choice of direction is made by the model, not assumed. Prints
   `ramp_lost_lock`, `ramp_peak_phase_ui`, `ramp_lol_events`, `ramp_slip_events`,
   `ramp_tracking_steps` (changes of the main ring's codes during the ramp), `ramp_band_start`,
-  `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_dir` (-1 down, +1 up: the one
+  `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_fine_min`, `ramp_fine_max`,
+  `ramp_peak_error_ui` (the part of the phase error that the realignment sees: the phase error
+  less the injection delay's drift), `ramp_flag_events`, `ramp_dir` (-1 down, +1 up: the one
   reported), `coldstart_us`, the same figures of each direction with the suffix `_down` / `_up`,
-  and the speed.
-- `step`: the loop locked at N, then a reference phase step. With `--band B --fine F` the main
-  ring is held at those codes with injection on from t = 0 through the controller's manual mode
-  (as the transistor loop is held at its preset codes), at t0_c, vdd0_v, vddh0_v; without them,
-  the codes are those the controller finds in a cold start. After `--settle-periods` (400)
-  reference periods (the phase must then have settled to within 1e-4 UI a period, else it is an
-  error: no lock), every reference edge from the next one on is delayed by `--step-ui X` ring UI
-  (X / (N f_ref) seconds; |X| < 0.5). Prints one line `step K E_UI` for K = 0 .. `--periods`
-  (20), then `step_e0_ui` and `step_kappa_fit` (a least-squares fit of kappa to the printed
-  response, for the comparison's record).
+  and the speed. `--supply-dir down` or `up` runs that direction alone and prints no suffixed
+  figures.
+- `step`: the loop locked at N, then a reference phase step. The main ring is held at the codes
+  `--band B --fine F` (or, without them, at the codes that the controller finds in a cold start
+  of a first run) through the controller's manual mode, with injection on, at t0_c, vdd0_v,
+  vddh0_v, as the transistor loop is held at its preset codes; the manual mode is set 4 clk
+  cycles after the reset release. After `--settle-periods` (400) reference periods the phase
+  must have settled to within 1e-4 UI a period over the last 20 (else it is an error: no lock);
+  then every reference edge from the next one on is delayed by `--step-ui X` ring UI
+  (X / (N f_ref) seconds; 0 < |X| < 0.5). Prints one line `step K E_UI` for K = 0 ..
+  `--periods` (20), then `step_band`, `step_fine`, `step_e0_ui` and `step_kappa_fit` (a
+  least-squares fit of kappa to the printed response, for the comparison's record).
 
 Speed: every scenario prints `ref_cycles_per_cpu_s` (simulated reference cycles per second of
-CPU time of the process) and `cpu_s`.
+CPU time of the process, start-up and cold starts included) and `cpu_s`. The 10 ms ramp, one
+direction, simulated 2.02 million reference cycles in 2.75 s of CPU, 0.73 million a second
+(`--params tests/cases/model_params_tt.txt --scenario ramp --supply-dir down`, 2026-12-19); the
+whole transistor loop simulates about 0.03 reference cycles a second of CPU (6 s per simulated ns,
+README.md's figure for the loop deck), some 2e7 times slower.
+
+## The logic bench
+
+`model/src/logic_bench.cpp` closes the Verilated controller around the model on each parameter
+file it is given; benches/logic.py builds it, runs it on tests/cases/model_params_{tt,slow,fast}.txt
+and runs the logic's Icarus reset test. Its cases (each on every file, the replica 0.4 % fast):
+cold start at N = 12..16 (locked under 100 us, no cal_fail, the band holds the target, each fine
+code within one of its best, CM/FM/CR/FR/OFFSET/NDIV/STATUS read back, the trimmed main within
+0.5 % of the replica, no slip for 20 us), the 10 ms ramp (no lol, no drop of locked or inj_en, no
+slip, tracking steps taken and counted by TRK_CNT), 1 % steps of vdd and vddh down then up, a
+reference jump of 4 % (outside the modelled lock range, checked) and back (lol each time, locked
+again within 150 us, LOL_CNT = 2), register read-back of every read-write register with two
+patterns, read-only registers unchanged by writes, manual mode driving codes and injection and
+its exit locking again, and two targets outside every band (above: the larger of 300 MHz and
+1.1 fmax / 16 as reference; below: 0.9 fmin / 16), which must raise cal_fail; no other case may.
+It prints each failed check as `* FAIL corner/case: what`, then `failures`, `calfail_raised`,
+`checks`, `cases`. A failing check stays in as a listed miss (docs/failures/model-*.md).
 
 ## Definitions
 
