@@ -85,8 +85,8 @@ Speed: every scenario prints `ref_cycles_per_cpu_s` (simulated reference cycles 
 CPU time of the process, start-up and cold starts included) and `cpu_s`. The 10 ms ramp, one
 direction, simulated 2.02 million reference cycles in 2.75 s of CPU, 0.73 million a second
 (`--params tests/cases/model_params_tt.txt --scenario ramp --supply-dir down`, 2026-12-19); the
-whole transistor loop simulates about 0.03 reference cycles a second of CPU (6 s per simulated ns,
-README.md's figure for the loop deck), some 2e7 times slower.
+whole transistor loop deck takes about 6 s of CPU per simulated ns (5 ns a reference cycle), about
+0.03 reference cycles a second, some 2e7 times slower.
 
 ## The logic bench
 
