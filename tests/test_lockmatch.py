@@ -1,0 +1,333 @@
+"""Known-answer, order and garbled-input tests of the lockrange and match measurements
+(meas/lockmatch.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+import emilc_meas as m  # noqa: E402
+import lockmatch as lm  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def curve(code, f0=2.9e9, step=5e6, bend=2e4):
+    """A rising fine curve with some curvature (Hz)."""
+    return f0 + step * code - bend * code * code / 2
+
+
+def run_search(f, target, start=None, slope=None, limit=20):
+    points = {}
+    for _ in range(limit):
+        code = lm.fine_next(points, target, slope=slope, start=start)
+        if code is None:
+            return points, lm.fine_best(points, target)
+        assert code not in points
+        points[code] = f(code)
+    raise AssertionError("the search did not end")
+
+
+# ---- band search ------------------------------------------------------------------------------
+
+BANDS = {b: 2.0e9 + 0.17e9 * b for b in range(8)}   # band 7 = 3.19 GHz, band 6 = 3.02 GHz
+
+
+def sar(table, target):
+    tried = {}
+    while (band := lm.band_next(tried, target)) is not None:
+        tried[band] = table[band]
+    return lm.band_result(tried, target), tried
+
+
+def test_band_search_known_answer():
+    band, tried = sar(BANDS, 3.2e9)
+    assert band == 7 and sorted(tried) == [4, 6, 7]
+    band, tried = sar(BANDS, 3.1e9)
+    assert band == 6 and sorted(tried) == [4, 6, 7]
+    band, tried = sar(BANDS, 2.5e9)            # bands 2 (2.34) and 3 (2.51): 2 is the highest at or below
+    assert band == 2 and sorted(tried) == [2, 3, 4]
+
+
+def test_band_search_ends():
+    assert sar(BANDS, 1.0e9)[0] == 0           # every band above the target
+    assert sar(BANDS, 9.0e9)[0] == 7           # every band below it
+    assert sar(BANDS, BANDS[5])[0] == 5        # at the target counts as at or below
+
+
+def test_band_search_reversed_table_differs():
+    reversed_table = {b: BANDS[7 - b] for b in range(8)}
+    assert sar(reversed_table, 3.1e9)[0] != sar(BANDS, 3.1e9)[0]
+
+
+def test_band_search_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.band_result({4: 3e9}, 3.2e9)        # not finished
+    with pytest.raises(m.MeasureError):
+        lm.band_next({4: float("nan")}, 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.band_next({4: "fast"}, 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.band_next({"4": 3e9}, 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.band_next({}, -1.0)
+
+
+# ---- fine search ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("target", [3.0e9, 3.2e9, 3.3e9, 2.95e9])
+def test_fine_search_finds_nearest(target):
+    points, best = run_search(curve, target)
+    every = {c: curve(c) for c in range(128)}
+    assert best == min(every, key=lambda c: abs(every[c] - target))
+    assert len(points) <= 6
+
+
+def test_fine_search_from_a_start_with_slope_hint():
+    shifted = lambda c: curve(c) * 0.985     # the curve at another temperature  # noqa: E731
+    points, best = run_search(shifted, 3.2e9, start=60, slope=4.5e6)
+    every = {c: shifted(c) for c in range(128)}
+    assert best == min(every, key=lambda c: abs(every[c] - 3.2e9))
+    assert len(points) <= 4
+
+
+def test_fine_search_saturates_at_the_ends():
+    points, best = run_search(curve, 9e9)
+    assert best == 127 and 127 in points
+    points, best = run_search(curve, 1e9)
+    assert best == 0 and 0 in points
+
+
+def test_fine_next_steps():
+    assert lm.fine_next({}, 3.2e9) == 64
+    assert lm.fine_next({}, 3.2e9, start=10) == 10
+    # between 10 (3.0 GHz) and 30 (3.4 GHz): 3.2 GHz is half way
+    assert lm.fine_next({10: 3.0e9, 30: 3.4e9}, 3.2e9) == 20
+    # a quarter of the way, in both orders of the inputs
+    assert lm.fine_next({30: 3.4e9, 10: 3.0e9}, 3.1e9) == 15
+    assert lm.fine_next({10: 3.0e9, 11: 3.02e9}, 3.01e9) is None
+    # one side only: extrapolated with the two nearest, or the hint, or to the end
+    assert lm.fine_next({10: 3.0e9, 20: 3.1e9}, 3.2e9) == 30
+    assert lm.fine_next({10: 3.0e9}, 3.2e9, slope=2e7) == 20
+    assert lm.fine_next({10: 3.0e9}, 3.2e9) == 127
+    assert lm.fine_next({10: 3.4e9}, 3.2e9) == 0
+    assert lm.fine_next({10: 3.4e9, 20: 3.5e9}, 3.2e9) == 0
+    assert lm.fine_next({30: 3.4e9, 40: 3.5e9}, 3.2e9) == 10
+
+
+def test_fine_best_picks_nearest_either_side():
+    assert lm.fine_best({10: 3.19e9, 11: 3.205e9}, 3.2e9) == 11
+    assert lm.fine_best({10: 3.195e9, 11: 3.21e9}, 3.2e9) == 10
+    assert lm.fine_best({11: 3.21e9, 10: 3.195e9}, 3.2e9) == 10
+
+
+def test_fine_search_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.fine_next({10: 3.1e9, 20: 3.0e9}, 3.2e9)          # falling curve
+    with pytest.raises(m.MeasureError):
+        lm.fine_next({10: math.inf}, 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.fine_next({200: 3.1e9}, 3.2e9)                      # outside the codes
+    with pytest.raises(m.MeasureError):
+        lm.fine_next({10.5: 3.1e9}, 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.fine_next([3.1e9], 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.fine_best({}, 3.2e9)
+
+
+def test_local_slope():
+    table = {0: 3.0e9, 10: 3.1e9, 20: 3.3e9}
+    assert lm.local_slope(table, 2) == pytest.approx(1e7)
+    assert lm.local_slope(table, 18) == pytest.approx(2e7)
+    with pytest.raises(m.MeasureError):
+        lm.local_slope({0: 3e9}, 0)
+    with pytest.raises(m.MeasureError):
+        lm.local_slope({0: 3e9, 10: 2.9e9}, 0)
+
+
+# ---- trim and residual ------------------------------------------------------------------------
+
+def test_tracked_code():
+    assert lm.tracked_code(60, 5) == (65, False)
+    assert lm.tracked_code(60, -5) == (55, False)
+    assert lm.tracked_code(125, 5) == (127, True)
+    assert lm.tracked_code(2, -5) == (0, True)
+    with pytest.raises(m.MeasureError):
+        lm.tracked_code(60.0, 5)
+    with pytest.raises(m.MeasureError):
+        lm.tracked_code(130, 0)
+
+
+def test_residual_known_answer_and_order():
+    worst, label, each = lm.residual({0: (3.2e9, 3.2064e9), 105: (3.2e9, 3.1968e9)})
+    assert label == 0 and worst == pytest.approx(0.2)
+    assert each[105] == pytest.approx(0.1)
+    worst, label, _ = lm.residual({0: (3.2e9, 3.1968e9), 105: (3.2e9, 3.2064e9)})
+    assert label == 105 and worst == pytest.approx(0.2)
+    # the main ring's frequency is the reference: not the mean, not the replica's
+    worst, _, _ = lm.residual({27: (3.0e9, 3.3e9)})
+    assert worst == pytest.approx(10.0)
+
+
+def test_residual_bad_input():
+    for bad in ({}, {0: (3.2e9,)}, {0: (3.2e9, float("nan"))}, {0: (0.0, 3.2e9)}, {0: "3.2e9"}, [(3.2e9, 3.2e9)]):
+        with pytest.raises(m.MeasureError):
+            lm.residual(bad)
+
+
+# ---- lock judgement ---------------------------------------------------------------------------
+
+def edges_locked(n=16, periods=10, t_ref=5e-9, phase_ui=0.3, drift_ui=0.0, slip_at=None):
+    """Reference edges and ring edges: n ring cycles a period at a phase (UI) that drifts by
+    drift_ui a period; slip_at puts one ring edge more into that period."""
+    refs = np.arange(periods + 1) * t_ref + 1e-9
+    ring = []
+    for i, r in enumerate(refs[:-1]):
+        ph = phase_ui + drift_ui * i
+        ring += list(r + (np.arange(n) + ph) * t_ref / n)
+        if i == slip_at:
+            ring.append(r + (n - 0.2 + ph) * t_ref / n - t_ref / (4 * n))
+    return refs, np.sort(np.array(ring))
+
+
+def test_judge_lock_known_answers():
+    refs, ring = edges_locked()
+    fig = lm.judge_lock(refs, ring, 16)
+    assert fig["locked"] and fig["counts"] == [16] * 4 and fig["max_step_ui"] < 1e-9
+    refs, ring = edges_locked(drift_ui=0.005)
+    fig = lm.judge_lock(refs, ring, 16)
+    assert fig["locked"] and fig["max_step_ui"] == pytest.approx(0.005, abs=1e-6)
+    refs, ring = edges_locked(drift_ui=0.02)
+    assert not lm.judge_lock(refs, ring, 16)["locked"]
+    refs, ring = edges_locked(slip_at=8)
+    fig = lm.judge_lock(refs, ring, 16)
+    assert not fig["locked"] and 17 in fig["counts"]
+    refs, ring = edges_locked(slip_at=2)      # a slip before the judged periods does not count
+    assert lm.judge_lock(refs, ring, 16)["locked"]
+    refs, ring = edges_locked(n=15)
+    assert not lm.judge_lock(refs, ring, 16)["locked"]
+
+
+def test_judge_lock_bad_input():
+    refs, ring = edges_locked(periods=3)
+    with pytest.raises(m.MeasureError):
+        lm.judge_lock(refs, ring, 16, judged=4)
+    with pytest.raises(m.MeasureError):
+        lm.judge_lock(refs[:1], ring, 16)
+    with pytest.raises(m.MeasureError):
+        lm.judge_lock(refs, ring, 16, judged=1)
+
+
+# ---- bisection and the range figures ----------------------------------------------------------
+
+def bisect(edge, high=3.2, steps=5):
+    results = {}
+    while (x := lm.bisect_next(results, high, steps)) is not None:
+        results[x] = x <= edge
+    return results
+
+
+def test_bisection_known_answers():
+    res = bisect(1.23)
+    assert sorted(res) == pytest.approx([0.8, 1.2, 1.3, 1.4, 1.6])
+    assert lm.bisect_edge(res, 3.2, 5) == pytest.approx((1.2, 1.3))
+    assert lm.bisect_edge(bisect(0.05), 3.2, 5) == pytest.approx((0.0, 0.1))
+    assert lm.bisect_edge(bisect(5.0), 3.2, 5) == pytest.approx((3.1, 3.2))
+
+
+def test_range_figures_pick_the_smaller_side_in_both_orders():
+    fig = lm.range_figures(bisect(1.23), bisect(0.77), 3.2, 5)
+    assert fig["range_pct"] == pytest.approx(0.7) and fig["up_pct"] == pytest.approx(1.2)
+    assert fig["down_unlocked_pct"] == pytest.approx(0.8) and fig["resolution_pct"] == pytest.approx(0.1)
+    fig = lm.range_figures(bisect(0.77), bisect(1.23), 3.2, 5)
+    assert fig["range_pct"] == pytest.approx(0.7) and fig["down_pct"] == pytest.approx(1.2)
+
+
+def test_bisection_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.bisect_edge({1.6: True}, 3.2, 5)                      # not finished
+    with pytest.raises(m.MeasureError):
+        lm.bisect_next({1.6: "yes"}, 3.2, 5)
+    with pytest.raises(m.MeasureError):
+        lm.bisect_next({float("nan"): True}, 3.2, 5)
+    with pytest.raises(m.MeasureError):
+        lm.bisect_next({}, 0.0, 5)
+    with pytest.raises(m.MeasureError):
+        lm.bisect_next({}, 3.2, 0)
+
+
+# ---- reference waveform -----------------------------------------------------------------------
+
+def test_stepped_periods():
+    assert lm.stepped_periods(5.0, 6.0, 2, 3, 2) == pytest.approx([5, 5, 5.25, 5.5, 5.75, 6, 6])
+    assert lm.stepped_periods(6.0, 5.0, 1, 1, 1) == pytest.approx([6, 5.5, 5])
+    with pytest.raises(m.MeasureError):
+        lm.stepped_periods(5.0, 6.0, 2, 3, 0)
+    with pytest.raises(m.MeasureError):
+        lm.stepped_periods(5.0, -6.0, 2, 3, 1)
+
+
+def test_clock_pwl_edges_and_duty():
+    periods = [5e-9, 5e-9, 4.9e-9, 4.9e-9]
+    points = lm.clock_pwl(1e-9, periods, 1.2, 50e-12)
+    t = np.array([p[0] for p in points])
+    v = np.array([p[1] for p in points])
+    assert np.all(np.diff(t) > 0)
+    grid = np.arange(0, t[-1], 1e-12)
+    wave = np.interp(grid, t, v)
+    rises = m.crossings(grid, wave, 0.6, "rise")
+    falls = m.crossings(grid, wave, 0.6, "fall")
+    assert rises == pytest.approx(1e-9 + 25e-12 + np.concatenate(([0], np.cumsum(periods[:-1]))), abs=1e-13)
+    assert falls - rises == pytest.approx(np.array(periods) / 2, abs=1e-13)
+    assert v.max() == pytest.approx(1.2)
+
+
+def test_clock_pwl_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.clock_pwl(1e-9, [], 1.2)
+    with pytest.raises(m.MeasureError):
+        lm.clock_pwl(1e-9, [80e-12], 1.2, 50e-12)
+    with pytest.raises(m.MeasureError):
+        lm.clock_pwl(-1e-9, [5e-9], 1.2)
+    with pytest.raises(m.MeasureError):
+        lm.clock_pwl(1e-9, [5e-9, float("nan")], 1.2)
+
+
+# ---- kappa, charge, pulse width ---------------------------------------------------------------
+
+def test_kappa_estimate_known_answer():
+    # kappa 0.5, n 16: a detuning of 1 % settles at 16 * 0.01 / 0.5 = 0.32 UI
+    assert lm.kappa_estimate(1.0, 0.32, 0.0, 0.0, 16) == pytest.approx(0.5)
+    assert lm.kappa_estimate(0.0, 0.0, 1.0, 0.32, 16) == pytest.approx(0.5)
+    assert lm.kappa_estimate(-0.5, 0.45, 0.5, -0.35, 16) == pytest.approx(0.8)   # across the wrap, 0.2 UI
+    with pytest.raises(m.MeasureError):
+        lm.kappa_estimate(1.0, 0.3, 1.0, 0.1, 16)
+    with pytest.raises(m.MeasureError):
+        lm.kappa_estimate(1.0, float("nan"), 0.0, 0.1, 16)
+
+
+def test_charge_per_period_known_answer():
+    t = np.arange(0, 20e-9, 1e-12)
+    i = np.where((t % 5e-9) < 150e-12, 1e-3, 0.0)          # 1 mA for 150 ps each 5 ns: 150 fC
+    assert lm.charge_per_period(t, i, [0, 5e-9, 10e-9, 15e-9]) == pytest.approx(150e-15, rel=0.01)
+    assert lm.charge_per_period(t, 2 * i, [0, 5e-9, 10e-9]) == pytest.approx(300e-15, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        lm.charge_per_period(t, i, [0])
+    with pytest.raises(m.MeasureError):
+        lm.charge_per_period(t, i, [0, 30e-9])
+    with pytest.raises(m.MeasureError):
+        lm.charge_per_period(t, i[:-1], [0, 5e-9])
+
+
+def test_mean_pulse_width():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.where((t % 5e-9) < 180e-12, 1.2, 0.0)
+    assert lm.mean_pulse_width(t, v, 0.6, after=1e-9) == pytest.approx(180e-12, abs=2e-12)
+    assert lm.mean_pulse_width(t, 1.2 - v, 0.6, after=1e-9) == pytest.approx(5e-9 - 180e-12, abs=2e-12)
+    with pytest.raises(m.MeasureError):
+        lm.mean_pulse_width(t, np.zeros_like(t), 0.6)
