@@ -190,3 +190,93 @@ def ring_frequencies(corner, folder, codes):
         data = meas.read_wrdata(Path(folder) / f"ring_{i:03d}.txt")
         table[code] = meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=4)
     return table
+
+
+# ---- an interactive ngspice run: a search that decides each step from the last result --------
+
+import re  # noqa: E402
+
+
+class NgspiceSession:
+    """One ngspice in pipe mode on one deck, in a slot of the shared pool for as long as it is open.
+
+    The deck (no .control section) is loaded once, so its circuit and, with the kit's mismatch
+    models, its mismatch sample stay the same for every command; the bench sends control commands
+    (alter, option temp, tran, wrdata) with do() and reads the files they write. Every line ngspice
+    prints goes to run.log in the folder. An error line, a failed analysis or an ngspice that ends
+    raises BenchError.
+
+        with NgspiceSession(folder, deck_text) as spice:
+            spice.do("tran 5p 3n", "wrdata out.txt v(a)")
+    """
+
+    BAD = ("simulation interrupted", "no simulations run", "timestep too small", "fatal error",
+           "could not find include file", "unknown subckt", "aborted", "no such command",
+           "undefined parameter", "is not a valid", "unable to open")
+
+    def __init__(self, folder, deck_text, critical=False):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck_text)
+        self.critical = critical
+        self.count = 0
+        self.process = None
+
+    def __enter__(self):
+        self._slot = ngspice_slot(self.critical)
+        self._slot.__enter__()
+        try:
+            self.log = open(self.folder / "run.log", "w")
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.do("set wr_singlescale", "set wr_vecnames")
+        except BaseException:
+            self.__exit__(None, None, None)
+            raise
+        return self
+
+    def do(self, *commands):
+        """Sends the commands, waits until ngspice has done them all; returns what it printed."""
+        self.count += 1
+        marker = f"@@emilc-session-{self.count}@@"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise BenchError(f"ngspice in {self.folder} ended before: {commands[0]!r}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice in {self.folder} ended during {commands[0]!r}: "
+                                 f"{[x.strip() for x in lines[-3:]]}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        bad = [line.strip() for line in lines
+               if re.match(r"^(ngspice \d+ -> )?\s*error", line, re.I) or any(b in line.lower() for b in self.BAD)]
+        if bad:
+            raise BenchError(f"ngspice failed in {self.folder} during {commands[0]!r}: {bad[:3]}")
+        return "".join(lines)
+
+    def __exit__(self, kind, value, trace):
+        try:
+            if self.process is not None:
+                if self.process.poll() is None:
+                    try:
+                        self.process.stdin.write("quit\n")
+                        self.process.stdin.flush()
+                        self.process.stdin.close()
+                    except (BrokenPipeError, OSError):
+                        pass
+                    rest = self.process.stdout.read()
+                    self.log.write(rest)
+                code = self.process.wait()
+                self.log.close()
+                if kind is None and code != 0:
+                    raise BenchError(f"ngspice in {self.folder} exited with {code}")
+        finally:
+            self._slot.__exit__(None, None, None)
+        return False
