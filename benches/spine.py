@@ -1,0 +1,210 @@
+"""Bench spine: duty cycle and skew at the eight spine taps, on the whole output path.
+
+The deck holds the output path as the top level wires it (analog/emilc_top.sp): both CML
+dividers, the CML-to-CMOS converter, the spine with its tap loads, and the first TSPC chain on the
+converter's output, with the same estimated wire loads between them, all biased by the bandgap.
+The first divider is fed at the ring's frequency by a stand-in of the ring's output stage (see
+DRIVER). signoff runs it once per corner and mismatch sample (the header's mismatch sections
+and seed) and once without a seed.
+"""
+
+import os
+import re
+
+import numpy as np
+
+from benchlib import Corner, bench_main, meas, run_many, run_ngspice
+
+import noise  # noqa: E402  (meas/ is on the path through benchlib)
+
+# The ring's two ends of the output range, one transient each (run side by side). The taps' duty
+# is taken over three successive windows of WINDOW_PERIODS tap periods each, after SETTLE, and
+# extrapolated to its settled value (see START).
+FREQUENCIES = [3.2e9, 2.4e9]
+SETTLE, WINDOW_PERIODS = 2.5e-9, 4
+STEP = 5e-12                  # 62 steps a ring cycle at 3.2 GHz
+EDGE = 50e-12                 # the stand-in's base drive edges
+TAPS = [f"t{k}" for k in range(8)]
+TINY = 0.003                  # points: three window means within this of each other count as settled
+LARGEST_CORRECTION = 0.5      # points: a longer extrapolation than this from the last window fails the run
+
+DRIVER = """
+* ---- DRIVER: a stand-in of the ring's output stage (bench, not a block). An npn13G2 Nx=2 pair,
+* as the ring's main pair, with the ring's rppd loads (w=2u l=2.54u, about 365 ohm) to vddh, on a
+* 1.1 mA tail (an rppd from the emitters to vss, about 1.45 kohm), gives the ring's CML levels (high about vddh, 0.40 V swing) through the ring's
+* output impedance; each output carries the ring's fixed and one switched band capacitor
+* (cap_cmim 4.16 and 4.2 um square, about 26 fF each) and its 8 fF of wire. The pair's bases are
+* driven at CML levels by PWL sources with 50 ps edges through 50 ohm. Self-heating is off in
+* this stand-in alone (selft=0): with it, some mismatch samples' operating points failed (NaN in
+* the pair's thermal node); the blocks keep the kit's default.
+xqa rn bp tail 0 npn13G2 Nx=2 selft=0
+xqb rp bn tail 0 npn13G2 Nx=2 selft=0
+xrt tail 0 0 rppd w=2u l=10.5u b=0
+xrp vddh rp 0 rppd w=2u l=2.54u b=0
+xrn vddh rn 0 rppd w=2u l=2.54u b=0
+xcpf rp 0 cap_cmim w=4.16u l=4.16u
+xcnf rn 0 cap_cmim w=4.16u l=4.16u
+xcpu rp 0 cap_cmim w=4.2u l=4.2u
+xcnu rn 0 cap_cmim w=4.2u l=4.2u
+cwrp rp 0 8f
+cwrn rn 0 8f
+rbp bp0 bp 50
+rbn bn0 bn 50
+"""
+
+PATH = """
+vh vddh 0 {vddh}
+vl vdd 0 {vdd}
+xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
+* the bias outputs that the path does not use, into diode-connected loads as the top level's spares
+xl0 ib0 ib0 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl2 ib2 ib2 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
+* ---- the main output path, with the top level's wire loads
+cwrpl rp 0 7f
+cwrnl rn 0 7f
+xd1 vddh 0 ib4 rp rn d1p d1n cmldiv2
+cwd1p d1p 0 5f
+cwd1n d1n 0 5f
+xd2 vddh 0 ib5 d1p d1n d2p d2n cmldiv2
+cwd2p d2p 0 5f
+cwd2n d2n 0 5f
+xcv vddh vdd 0 ib8 d2p d2n ck4 cml2cmos
+cwck4 ck4 0 7f
+xspine vdd 0 ck4 t0 t1 t2 t3 t4 t5 t6 t7 spine
+xt1 vdd 0 ck4 q1 q1b tspc_div2
+cwq1 q1 0 2.5f
+xt2 vdd 0 q1 q2 q2b tspc_div2
+cwq2 q2 0 2.5f
+xt3 vdd 0 q2 ckm ckmb tspc_div2
+cwckm ckm 0 10f
+* the logic's counter input
+cckm ckm 0 5f
+"""
+
+
+def drive(corner, freq, t_stop):
+    """PWL sources at the stand-in pair's bases: complementary CML levels with EDGE edges at
+    freq, a whole number of ring cycles up to at least t_stop. Both bases start at the middle
+    level (the pair balanced at the operating point, which then always converges) and take
+    their first levels in the first edge."""
+    high, low = corner.vddh - 0.05, corner.vddh - 0.45
+    mid = (high + low) / 2
+    p_pts, n_pts = [(0.0, mid), (EDGE, high)], [(0.0, mid), (EDGE, low)]
+    cycles = int(np.ceil(t_stop * freq))
+    for i in range(1, 2 * cycles):
+        t = i * 0.5 / freq
+        p_now, n_now = p_pts[-1][1], n_pts[-1][1]
+        p_pts += [(t, p_now), (t + EDGE, n_now)]
+        n_pts += [(t, n_now), (t + EDGE, p_now)]
+    pwl = lambda points: " ".join(f"{a:.6e} {b:.6g}" for a, b in points)  # noqa: E731
+    return f"vbp bp0 0 pwl({pwl(p_pts)})\nvbn bn0 0 pwl({pwl(n_pts)})\n"
+
+
+# Start. At the operating point both dividers sit at their balanced (metastable) state, near
+# their running waveform's mean, and a 50 ps push on each divider's outputs at t = 0 (bench
+# sources, once) tips them off it. The converter's output is held low for the operating point,
+# where the spine's inverters would otherwise all sit at their trip points. The converter's
+# AC-coupled inputs (analog/cml2cmos.sp: coupling capacitors into self-biased inverters, gate
+# nodes g1p/g1n) start at vdd/2 (the mean of its first inverters' rail-to-rail outputs, which
+# the feedback resistors make the gates' mean) and settle from there as one exponential of about
+# 6.5 to 8.4 ns (tt, slow; 800 and 600 MHz), from up to 1 point of duty away in some mismatch
+# samples, with a duty sensitivity of about 0.15 points per mV of gate bias at slow (scratch runs
+# of this bench, 30 ns long). A faithful settled value would need about 30 ns a frequency, so
+# each tap's duty over three successive windows is extrapolated to its limit instead
+# (noise.geometric_limit); the extrapolation must stay within LARGEST_CORRECTION of the last
+# window, and the three means must shrink towards it with one ratio, or the run fails. The
+# gates' start uses the converter's inner node names and is left out (with a comment) for a
+# converter that has no such nodes.
+START = """
+.ic v(ck4)=0{gates}
+ikd1 d1n d1p pulse(0 0.3m 0 10p 10p 50p 1)
+ikd2 d2n d2p pulse(0 0.3m 0 10p 10p 50p 1)
+"""
+GATES = ["v(xcv.g1p)", "v(xcv.g1n)"]
+
+
+def converter_gates(corner):
+    """True when the converter's netlist has the coupling-capacitor gate nodes g1p and g1n."""
+    text = corner.netlist.read_text(errors="replace")
+    block = re.search(r"(?ims)^\.subckt\s+cml2cmos\b(.*?)^\.ends", text)
+    return bool(block and re.search(r"(?i)\bg1p\b", block[1]) and re.search(r"(?i)\bg1n\b", block[1]))
+
+
+def start_lines(corner, gates):
+    """The START lines, with the converter's gates at vdd/2 when it has them."""
+    return START.format(gates="".join(f" {node}={corner.vdd / 2:.5f}" for node in GATES) if gates else "")
+
+
+SAVED = ["v(ck4)"] + [f"v({tap})" for tap in TAPS]
+
+
+def path_run(corner, freq, gates):
+    """One transient of the output path at one ring frequency; returns its waveforms and the
+    three measurement windows."""
+    length = WINDOW_PERIODS * 4 / freq
+    windows = [(SETTLE + k * length, SETTLE + (k + 1) * length) for k in range(3)]
+    t_stop = windows[-1][1] + 0.1e-9
+    body = (DRIVER + drive(corner, freq, t_stop) + PATH + start_lines(corner, gates)
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            + f"save {' '.join(SAVED)}\ntran {STEP:g} {t_stop:.6e}\nwrdata spine.txt {' '.join(SAVED)}\n.endc\n")
+    folder = corner.dir / f"path_{freq / 1e9:.1f}g"
+    run_ngspice(folder, corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body))
+    return meas.read_wrdata(folder / "spine.txt"), windows
+
+
+def settled_duty(t, v, level, windows):
+    """(settled duty, last window's duty): the three windows' duty cycles extrapolated to their
+    geometric limit."""
+    means = [noise.duty_pct(t, v, level, a, b, WINDOW_PERIODS - 1) for a, b in windows]
+    limit, _ = noise.geometric_limit(*means, tiny=TINY)
+    if abs(limit - means[-1]) > LARGEST_CORRECTION:
+        raise meas.MeasureError(f"duty {means[0]:.3f}, {means[1]:.3f}, {means[2]:.3f} % in three windows: settled "
+                                f"value {limit:.3f} % lies too far beyond them")
+    return limit, means[-1]
+
+
+def main():
+    corner = Corner()
+    half = corner.vdd / 2
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    print(f"* spine at {corner.name}, mismatch seed {seed} (schematic, ngspice): output path fed by a stand-in "
+          "of the ring's output stage; duty and edges at vdd/2")
+    gates = converter_gates(corner)
+    if not gates:
+        print("* the converter has no nodes g1p/g1n: its coupling capacitors start from the operating point")
+    results = run_many(FREQUENCIES, lambda freq: path_run(corner, freq, gates))
+    duties, skews = {}, []
+    for freq, (data, windows) in zip(FREQUENCIES, results):
+        t, tag = data["time"], f"{freq / 1e9:.1f}G"
+        corrections = {}
+        for tap in TAPS:
+            duties[f"{tap}@{tag}"], last = settled_duty(t, data[f"v({tap})"], half, windows)
+            corrections[tap] = duties[f"{tap}@{tag}"] - last
+        largest = max(corrections.values(), key=abs)
+        start, stop = windows[1][0], windows[2][1]
+        edges = [noise.rising_edges(t, data[f"v({tap})"], half, start, stop) for tap in TAPS]
+        skew, offsets = noise.tap_skew(edges, 4 / freq)
+        skews.append(skew)
+        low, low_tap, high, high_tap = noise.duty_extremes({k: v for k, v in duties.items() if k.endswith(tag)})
+        in_duty, _ = settled_duty(t, data["v(ck4)"], half, windows)
+        print(f"* ring {freq / 1e9:.1f} GHz, taps at {freq / 4e6:.0f} MHz, windows from {windows[0][0] * 1e9:.1f} to "
+              f"{stop * 1e9:.2f} ns: settled duty {low:.3f} % ({low_tap.split('@')[0]}) .. {high:.3f} % "
+              f"({high_tap.split('@')[0]}), largest extrapolation beyond the last window {largest:+.3f} points; "
+              f"converter output {in_duty:.3f} %; skew {skew * 1e12:.2f} ps (last two windows); tap offsets from t0 "
+              + " ".join(f"{o * 1e12:+.2f}" for o in offsets) + " ps")
+    low, low_name, high, high_name = noise.duty_extremes(duties)
+    print(f"* lowest duty at {low_name}, highest at {high_name}")
+    print(f"duty_min_pct = {low:.4f}")
+    print(f"duty_max_pct = {high:.4f}")
+    print(f"skew_ps = {max(skews) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    bench_main("spine", main)
