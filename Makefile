@@ -91,4 +91,19 @@ model-sweep:
 # ---- end model ----
 
 # ---- model bench ----
+# make model-cases   the model bench's block measurements (schematic) at MODEL_CASE_CORNERS, side
+#                    by side, each parameter file copied to tests/cases/model_params_CORNER.txt
+#                    (the model's own run may fail here: the cases need only the measurements)
+MODEL_CASE_CORNERS ?= tt slow fast
+MODEL_CASE_OUT := build/model-cases
+model_case_list := $(shell echo $(MODEL_CASE_CORNERS) | tr ' ' ',')
+
+.PHONY: model-cases
+model-cases: setup
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(model_case_list) --out $(MODEL_CASE_OUT)
+	@for c in $(MODEL_CASE_CORNERS); do \
+	  $(PYTHON) benches/model.py --case $(MODEL_CASE_OUT)/spec/model/$$c/model_params.txt \
+	    tests/cases/model_params_$$c.txt "make model-cases ($(SIGNOFF) sim $(CONFIG) model --corner $$c)" \
+	    || exit 1; echo "wrote tests/cases/model_params_$$c.txt"; \
+	done
 # ---- end model bench ----

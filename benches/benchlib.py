@@ -192,6 +192,90 @@ def ring_frequencies(corner, folder, codes):
     return table
 
 
+# ---- the model bench's decks: a corner with another temperature or supply, a reference of
+# ---- listed edges, the main ring with its injector and pulse generator ------------------------
+
+def corner_copy(corner, folder, temp=None, vdd=None, vddh=None):
+    """A copy of the corner whose header (copied into folder) has another .temp, .param vdd or
+    .param vddh; the copy's temp, vdd and vddh follow. Raises BenchError where the header lacks
+    the line to replace."""
+    import copy
+    import re
+    text = corner.header.read_text()
+    new = copy.copy(corner)
+    for value, pattern, name, attribute in ((temp, r"^\.temp\s+\S+\s*$", ".temp {}", "temp"),
+                                            (vdd, r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd={}", "vdd"),
+                                            (vddh, r"^\.param\s+vddh\s*=\s*\S+\s*$", ".param vddh={}", "vddh")):
+        if value is None:
+            continue
+        text, count = re.subn(pattern, name.format(f"{value:.6g}"), text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"{corner.header}: {count} lines of the form {name.format('X')!r}, one expected")
+        setattr(new, attribute, float(value))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    new.header = folder / "header.spice"
+    new.header.write_text(text)
+    return new
+
+
+def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
+    """A PWL voltage source that gives a 0 / high clock with a rising edge at each listed time
+    (each the 0 % point of a linear edge of `edge`), as pulse(0 high t edge edge period/2-edge):
+    high from t + edge to t + period/2, low again at t + period/2 + edge; the edges must lie at
+    least a period apart."""
+    rises = [float(t) for t in rises]
+    if not rises or any(b - a < period * 0.999 for a, b in zip(rises, rises[1:])) or rises[0] < edge:
+        raise BenchError("clock edges must start after one edge time and lie at least a period apart")
+    points = ["0 0"]
+    for t in rises:
+        fall = t + period / 2
+        points += [f"{t:.6e} 0", f"{t + edge:.6e} {high}", f"{fall:.6e} {high}", f"{fall + edge:.6e} 0"]
+    lines, row = [f"{name} {node_p} {node_n} pwl("], []
+    for point in points:
+        row.append(point)
+        if len(row) == 6:
+            lines.append("+ " + " ".join(row))
+            row = []
+    if row:
+        lines.append("+ " + " ".join(row))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+INJECTED_RING_CIRCUIT = """
+vh vddh 0 {vddh}
+vl vdd 0 {vdd}
+xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
+* the main path of analog/emilc_top.sp up to the first divider: pulse generator (en held at vdd,
+* reft into the ref/2 TSPC stage), its 6 fF wires to the injector, the injector, the ring with
+* its output wires (cw_ring_div, the top level's estimate), the first divider, whose outputs
+* carry the 5 fF of wire to the second divider and about 3 fF of the second divider's input
+xpg vdd 0 ref vdd pp pn reft pulsegen
+Cwpp pp 0 6f
+Cwpn pn 0 6f
+xtref vdd 0 reft clk clkb tspc_div2
+Cwclk clk 0 10f
+xinj vddh 0 ib2 pp pn xp xn injector
+xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
+Cwop op 0 {cw_ring_div}
+Cwon on 0 {cw_ring_div}
+xd1 vddh 0 ib4 op on d1p d1n cmldiv2
+cw1p d1p 0 8f
+cw1n d1n 0 8f
+xl5 ib5 ib5 0 0 sg13_hv_nmos w=4u l=1u m=10
+* the other bias outputs into diode-connected loads, as the top level's spares are
+xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl8 ib8 ib8 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
+"""
+
+
 # ---- an interactive ngspice run: a search that decides each step from the last result --------
 
 import re  # noqa: E402

@@ -1,61 +1,106 @@
-"""Bench loop: the whole transistor loop at N = 16 (3.2 GHz), locking from preset codes with a
-phase error.
+"""Bench loop: the model bench's block measurements and model, then the whole transistor loop at
+N = 16 (3.2 GHz) locking from preset codes with a phase error, a reference phase step, and the
+comparison of the model's per-cycle response to that step with the transistors'.
 
-1. Preset codes, as the logic's search finds them: the band nearest 3.2 GHz at fine code 16,
-   then a binary search of the fine code, on the free-running ring in its loop loads.
-2. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
-   loaded taps, the TSPC chains, the bandgap), the reference through 50 ohm with 50 ps edges,
-   codes held at the presets. One reference edge with injection on starts the rings at T_KICK;
-   they then run free until injection is enabled at T_EN. A first run of PROBE_PERIODS injected
-   periods gives the free-running phase at the first injected edge and the settled phase; the
-   second, whole run delays its periodic reference so that the first injected edge meets a phase
-   error of about 0.4 UI, and runs PERIODS injected periods (the last 20 are judged).
+1. The block measurements and the model of bench model (benches/model.py: code table,
+   coefficients, kappa from its own block run, injection delay; parameter file; the C++ loop
+   model), in a thread beside the chain below; nothing is shared with bench model's own run.
+2. Preset codes, as the logic's search finds them: the band nearest 3.2 GHz at the middle fine
+   code, then a binary search of the fine code, on the free-running ring in its loop loads.
+3. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
+   loaded taps, the TSPC chains, the bandgap), the reference a bench source (a PWL of every edge,
+   50 ps edges) through 50 ohm, codes held at the presets. One reference edge with injection on
+   starts the rings at T_KICK; they then run free until injection is enabled at T_EN. A first
+   run of PROBE_PERIODS injected periods gives the free-running phase at the first injected edge
+   and the settled phase; the second, whole run delays its reference so that the first injected
+   edge meets a phase error of about 0.4 UI, runs LOCK_PERIODS injected periods, then delays
+   every later reference edge by model.STEP_UI ring UI (the phase step), and runs STEP_PERIODS
+   more periods before the JUDGED periods on which the lock is judged.
 
-Prints locked (meas.lock_figures), power_mw (both supplies, the last 20 reference periods),
-ref_spur_dbc (at tap t0, 200 MHz from its carrier), and writes loop.csv: per reference period,
-the ring cycles counted, the ring's phase error against its settled phase and its mean frequency.
+Prints locked (meas.lock_figures on the last JUDGED periods), power_mw (both supplies, those
+periods), ref_spur_dbc (at tap t0, 200 MHz from its carrier) and model_error_pct: the largest
+difference, per reference cycle from the step's edge on, between the C++ loop model's response
+(its `step` scenario at the preset codes, on the parameter file of step 1: kappa from the block
+run, not fitted to this run) and the whole loop's, as % of the step. The whole loop's errors are
+taken against its settled phase, a straight line through the 4 periods before the step and the
+judged window (where the response has died out), so that a slow drift of the loop's own phase
+is not read as the response. Writes loop.csv: per reference period the ring cycles counted,
+the phase error against the settled phase, from the step on the step's error and the model's,
+and the ring's mean frequency.
 """
 
+import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benchlib import BANDS, FINE_MID, FINES, Corner, bench_main, code_sources, meas, ring_frequencies, run_ngspice
+import loopfit
+import model
+from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, RING_CIRCUIT, RING_SETTLE, RING_STEP, RING_STOP,
+                      Corner, NgspiceSession, bench_main, clock_pwl, code_sources, meas, run_ngspice)
 
-N, F_REF, TARGET = 16, 200e6, 3.2e9
-T_REF = 1 / F_REF
-T_RING = T_REF / N
+N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
+T_REF, T_RING = model.T_REF, model.T_RING
 T_KICK = 0.5e-9             # one reference edge with injection on: starts the rings the same way in every run
 T_FIRST = 5.5e-9            # the periodic reference from here on, delayed by the run's delay
 T_EN = T_FIRST + 2.5e-9     # injection enabled between two reference edges
-PERIODS = 30                # injected reference periods in the whole run
-PROBE_PERIODS = 10          # in the first, shorter run, which finds the phases
+LOCK_PERIODS = 7            # injected periods from the start error to the phase step
+STEP_PERIODS = 5            # periods from the step to the judged window
+JUDGED = 20                 # the lock row's last 20 periods
+PERIODS = LOCK_PERIODS + STEP_PERIODS + JUDGED
+PROBE_PERIODS = 6           # in the first, shorter run, which finds the phases
 STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
 TARGET_START_UI = 0.4
 
 
 def search_codes(corner):
-    """Band search at the middle fine code, then a binary search of the fine code towards TARGET."""
+    """Band search at the middle fine code, then a binary search of the fine code towards TARGET:
+    one ngspice session (marked critical) on benchlib's RING_CIRCUIT, the deck of
+    benchlib.ring_frequencies, each code one transient of that function's length and step."""
     folder = corner.dir / "search"
-    bands = ring_frequencies(corner, folder / "bands", [(b, FINE_MID) for b in range(BANDS)])
-    (band, _), _ = meas.nearest_code(bands, TARGET)
-    tried = {}
-    low, high = 0, FINES - 1
-    while low <= high:
-        fine = (low + high) // 2
-        tried.update(ring_frequencies(corner, folder / f"fine{fine:02d}", [(band, fine)]))
-        if tried[(band, fine)] < TARGET:
-            low = fine + 1
-        else:
-            high = fine - 1
+    deck = corner.deck("EMILC free-running ring: the preset search", RING_CIRCUIT + code_sources(0, FINE_MID))
+    with NgspiceSession(folder, deck, critical=True) as spice:
+        runs = []
+
+        def frequency(band, fine):
+            name = f"ring_{len(runs):03d}.txt"
+            runs.append((band, fine))
+            alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+            alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
+            spice.do(*alters, f"tran {RING_STEP:g} {RING_STOP:g}", "let ringd = v(op) - v(on)", "linearize ringd",
+                     f"wrdata {name} ringd", "destroy all")
+            data = meas.read_wrdata(folder / name)
+            return meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=4)
+
+        bands = {(b, FINE_MID): frequency(b, FINE_MID) for b in range(BANDS)}
+        (band, _), _ = meas.nearest_code(bands, TARGET)
+        tried = {}
+        low, high = 0, FINES - 1
+        while low <= high:
+            fine = (low + high) // 2
+            tried[(band, fine)] = frequency(band, fine)
+            if tried[(band, fine)] < TARGET:
+                low = fine + 1
+            else:
+                high = fine - 1
     (band, fine), freq = meas.nearest_code(tried, TARGET)
     return band, fine, freq, bands
 
 
-def reference(delay):
-    """The reference pin, through 50 ohm: one kick edge at T_KICK, then 200 MHz from T_FIRST + delay."""
-    return (f"vkick refk 0 pulse(0 {{vdd}} {T_KICK:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} 1)\n"
-            f"vref refs refk pulse(0 {{vdd}} {T_FIRST + delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})\n"
-            "rref refs ref 50\n")
+def reference_edges(delay, t_stop, step_at=None, step_ui=model.STEP_UI):
+    """Rising reference edges: the kick edge at T_KICK, then every T_REF from T_FIRST + delay;
+    with step_at, the injected edges from index step_at on (index 0 the first after T_EN) are
+    step_ui ring UI late."""
+    rises = [T_KICK]
+    k = 0
+    while T_FIRST + delay + k * T_REF < t_stop:
+        t = T_FIRST + delay + k * T_REF
+        injected = math.floor((t - T_EN) / T_REF) if t > T_EN else -1
+        if step_at is not None and injected >= step_at:
+            t += step_ui * T_RING
+        rises.append(t)
+        k += 1
+    return rises
 
 
 def enable():
@@ -72,13 +117,17 @@ def edges(data, corner):
     return refs, ring
 
 
-def whole_loop(corner, band, fine, delay, periods, name):
+def whole_loop(corner, band, fine, delay, periods, name, step_at=None):
     codes = code_sources(band, fine, "cm", "fm") + "\n" + code_sources(band, fine, "cr", "fr")
     t_stop = T_EN + (periods + 1.5) * T_REF
+    ref = clock_pwl("vref", "refs", "0", reference_edges(delay, t_stop, step_at), f"{corner.vdd:g}", T_REF, model.EDGE)
     body = f"""
 vh vddh 0 {{vddh}}
 vl vdd 0 {{vdd}}
-{reference(delay)}{enable()}{codes}
+* the reference: a bench source of every edge, through 50 ohm
+{ref}
+rref refs ref 50
+{enable()}{codes}
 xtop vddh vdd 0 ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6
 + t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg emilc_top
 * the logic's clock and counter inputs: about 5 fF each
@@ -106,45 +155,91 @@ wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
     return meas.read_wrdata(folder / "loop.txt")
 
 
+def model_side(corner):
+    """Step 1: bench model's block measurements, its parameter file and the model's figures."""
+    result = model.block_measurements(corner, corner.dir / "blocks")
+    path = corner.dir / "model_params.txt"
+    model.write_params(path, corner, result, model.run_banner(corner, "loop"))
+    result["figures"] = model.run_model(corner.dir / "model", path)
+    result["path"] = path
+    return result
+
+
+def fail_early(job):
+    """Raises the block side's error as soon as it is known, rather than after the whole run."""
+    if job.done() and job.exception() is not None:
+        raise job.exception()
+
+
 def main():
     corner = Corner()
-    band, fine, freq, bands = search_codes(corner)
-    print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
-          f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID}: "
-          + " ".join(f"{bands[(b, FINE_MID)] / 1e9:.3f}" for b in range(BANDS)))
-    # A first, shorter run gives the free-running ring's phase at the first injected edge and the
-    # phase it settles at; the rings start the same way in both runs, so delaying the reference
-    # by d moves the phase at the first injected edge by -d/T_RING and leaves the settled phase.
-    probe = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
-    refs, ring = edges(probe, corner)
-    fig = meas.lock_figures(refs, ring, N, last=4, settle_ui=1.0, start_ui=0.0)
-    settled = fig["settled_phase_ui"]
-    free = float(meas.wrap(fig["phase_error_ui"][0] + settled))
-    shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
-    delay = shift * T_RING
-    print(f"* probe run: free-running phase {free:+.3f} UI, settled {settled:+.3f} UI; reference delayed "
-          f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
-    data = whole_loop(corner, band, fine, delay, PERIODS, "whole")
+    with ThreadPoolExecutor(1) as side:
+        blocks_job = side.submit(model_side, corner)
+        band, fine, freq, bands = search_codes(corner)
+        print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
+              f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID}: "
+              + " ".join(f"{bands[(b, FINE_MID)] / 1e9:.3f}" for b in range(BANDS)))
+        fail_early(blocks_job)
+        # A first, shorter run gives the free-running ring's phase at the first injected edge and
+        # the phase it settles at; the rings start the same way in both runs, so delaying the
+        # reference by d moves the phase at the first injected edge by -d/T_RING and leaves the
+        # settled phase.
+        probe = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
+        refs, ring = edges(probe, corner)
+        fig = meas.lock_figures(refs, ring, N, last=4, settle_ui=1.0, start_ui=0.0)
+        settled = fig["settled_phase_ui"]
+        free = float(meas.wrap(fig["phase_error_ui"][0] + settled))
+        shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
+        delay = shift * T_RING
+        print(f"* probe run: free-running phase {free:+.3f} UI, settled {settled:+.3f} UI; reference delayed "
+              f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
+        fail_early(blocks_job)
+        data = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
+        blocks = blocks_job.result()
     refs, ring = edges(data, corner)
-    fig = meas.lock_figures(refs, ring, N)
+    if refs.size != PERIODS + 1:
+        raise meas.MeasureError(f"{refs.size} injected reference edges in the whole run, {PERIODS + 1} expected")
+    fig = meas.lock_figures(refs, ring, N, last=JUDGED)
+    # the step response: phases on the nominal ring period, errors against the phase settled
+    # before the step, the model from the step's edge on with the block run's kappa
+    phases = loopfit.cycle_phases(refs, ring, T_RING)
+    errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI, late=JUDGED)
+    kappa = blocks["params"]["kappa"]
+    # the model's own step response at the preset codes, in this bench's sign (ring edge less
+    # reference edge: a delayed reference gives a negative error), from the step's edge on
+    predicted = -model.model_step(corner.dir / "model", blocks["path"], (band, fine), model.STEP_UI, errors.size - 1)
+    comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
     t = data["time"]
-    window = t >= refs[-21]
+    window = t >= refs[-(JUDGED + 1)]
     power_mw = float(np.mean(data["pwr"][window])) * 1e3
     tap_f = meas.frequency(t[window], data["v(t0)"][window], corner.vdd / 2, cycles=20)
-    spur = meas.spur_dbc(t, data["v(t0)"], tap_f, F_REF, after=refs[-21])
+    spur = meas.spur_dbc(t, data["v(t0)"], tap_f, F_REF, after=refs[-(JUDGED + 1)])
     with open(corner.dir / "loop.csv", "w") as out:
-        out.write("period,t_ns,ring_cycles,phase_error_ui,ring_ghz\n")
+        out.write("period,t_ns,ring_cycles,phase_error_ui,step_error_ui,model_step_error_ui,ring_ghz\n")
         for i in range(len(refs) - 1):
             inside = ring[(ring >= refs[i]) & (ring < refs[i + 1])]
             f_ring = (inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else float("nan")
-            out.write(f"{i},{refs[i] * 1e9:.4f},{fig['counts'][i]},{fig['phase_error_ui'][i]:.5f},{f_ring / 1e9:.5f}\n")
+            k = i - LOCK_PERIODS
+            step_cols = f"{errors[k]:.5f},{predicted[k]:.5f}" if k >= 0 else ","
+            out.write(f"{i},{refs[i] * 1e9:.4f},{fig['counts'][i]},{fig['phase_error_ui'][i]:.5f},{step_cols},"
+                      f"{f_ring / 1e9:.5f}\n")
     print(f"* whole loop at {corner.name} (schematic, ngspice): start error {fig['start_error_ui']:.3f} UI, "
-          f"cycles in the last 20 periods {sorted(set(fig['counts'][-20:].tolist()))}, largest phase step "
-          f"there {fig['max_step_ui']:.4f} UI, settled phase {fig['settled_phase_ui']:+.3f} UI; tap t0 at "
+          f"cycles in the last {JUDGED} periods {sorted(set(fig['counts'][-JUDGED:].tolist()))}, largest phase "
+          f"step there {fig['max_step_ui']:.4f} UI, settled phase {fig['settled_phase_ui']:+.3f} UI; tap t0 at "
           f"{tap_f / 1e6:.2f} MHz")
+    print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the step "
+          "on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
+          f"{kappa:.4f} from the block run, C++ loop model) " + " ".join(f"{e:+.4f}" for e in predicted[:8])
+          + f"; worst at cycle {comparison['worst_cycle']}")
+    p = blocks["params"]
+    print(f"* block measurements at {corner.name} (schematic): kappa {kappa:.4f}, injection delay "
+          f"{p['inj_delay_s'] * 1e12:.1f} ps; parameter file {blocks['path']}")
+    print("* the loop model on those parameters (model, not transistors): "
+          + ", ".join(f"{k} {v:g}" for k, v in blocks["figures"].items()))
     print(f"locked = {fig['locked']}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
 
 
 if __name__ == "__main__":

@@ -286,17 +286,23 @@ REQUIRED = ("corner", "source", "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "tc1_pe
             "kvddh_per_v", "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k")
 OPTIONAL = ("tc2_per_k2", "lock_range_pct")
 TEXT_KEYS = ("corner", "source")
+ORDER = ("corner", "source", "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "code", "tc1_per_k", "tc2_per_k2", "kvdd_per_v",
+         "kvddh_per_v", "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct")
 
 
 def format_params(params, table, comments):
-    """The parameter file's text: comment lines first, then every key of REQUIRED (and of
-    OPTIONAL that params holds), then one `code BAND FINE F_HZ` line a sampled code, sorted."""
+    """The parameter file's text: comment lines first, then the keys in ORDER (those of OPTIONAL
+    only where params holds them), with one `code BAND FINE F_HZ` line a sampled code, sorted,
+    after the supplies."""
     missing = [key for key in REQUIRED if key not in params]
     unknown = [key for key in params if key not in REQUIRED + OPTIONAL]
     if missing or unknown:
         raise MeasureError(f"parameters missing {missing}, unknown {unknown}")
     lines = [f"# {line}" if line else "#" for line in comments]
-    for key in REQUIRED + OPTIONAL:
+    for key in ORDER:
+        if key == "code":
+            lines += _code_lines(table)
+            continue
         if key not in params:
             continue
         value = params[key]
@@ -308,11 +314,16 @@ def format_params(params, table, comments):
             if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
                 raise MeasureError(f"{key} must be a finite number, not {value!r}")
             lines.append(f"{key} {float(value):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def _code_lines(table):
+    lines = []
     for (band, fine), freq in sorted(table.items()):
-        if not math.isfinite(freq) or freq <= 0:
+        if not isinstance(freq, (int, float, np.floating)) or not math.isfinite(freq) or freq <= 0:
             raise MeasureError(f"code {band} {fine}: {freq!r} is not a positive frequency")
         lines.append(f"code {band} {fine} {freq:.6e}")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def read_params(text, bands=8, fine_max=127):
