@@ -1,190 +1,237 @@
-* pulsegen: CMOS reference buffer and edge-to-pulse generator for the HBT injector (sg13_lv, vdd 1.2 V)
+* pulsegen: CMOS reference buffer and pulse generator for the HBT injector (sg13_lv, vdd 1.2 V)
 *
 * Ports (order of the specification's block list): vdd vss ref en pp pn reft
-*   reft the buffered reference (true), which clocks the ref/2 divider of the logic clock
 *   ref  200 MHz CMOS reference (0/vdd) from off-block
 *   en   injection enable from the logic (0/vdd). It passes a latch that is transparent while ref
 *        is low and holds while ref is high, so a change of en just after a ref edge (where the
 *        logic's flops switch) never cuts a pulse short or makes a runt: a change takes effect at
 *        the next rising ref edge
-*   pp   high for about half a ring period after each rising ref edge while en = 1, low while en = 0
+*   pp   high for about 40 % of a 3.2 GHz ring period after each rising ref edge while en = 1,
+*        low while en = 0
 *   pn   complement of pp (high while en = 0); pp and pn drive the bases of the injector's pair
+*   reft the buffered reference (true polarity), from its own inverter; it clocks the ref/2
+*        divider of the logic clock
+*
+* Principle: the width is the time shift between two identical RC exponentials, so that every
+* MOS delay appears in both pulse edges and cancels.
+*   One driver dr (NAND of the buffered reference and the latched en) falls on the rising ref edge
+*   and feeds two RC networks built from the same two rppd resistors R1, R2 and the same cap_cmim C:
+*     channel 1: c1 = R1 from dr, R2 to vss, C to vss: rests at a = R2 / (R1 + R2) = 2/3 of dr's
+*                high level and decays to 0
+*     channel 2: c2 = R1 and R2 both from dr, C to vss: rests at dr's high level, decays to 0
+*   Both have the time constant tau = (R1 || R2) C and the same parasitic capacitance (each node
+*   carries one end of R1 and one end of R2), so c1(t) = a c2(t) at every instant, and c2 reaches
+*   any voltage tau ln(1/a) later than c1 does, whatever the voltage. Two identical receiver
+*   chains (inverter, NAND, inverter, buffer) fire when c1 and c2 cross their thresholds; their
+*   delays, thresholds and the slope-dependent lag of the receivers are the same in both channels
+*   (same devices, same slope at the crossing), so the two steps they produce are
+*   width = tau ln((R1 + R2) / R2) apart, to first order independent of MOS corner, supply and
+*   temperature; the RC time moves -17 %..+21 % over the seven combinations (w_rc in Measured:
+*   rppd 234..286 ohm/sq, cap_cmim x0.9..x1.1 on about three quarters of the node capacitance,
+*   rppd TC1 170 ppm/K).
+*   The pulse is formed only at the two output gates; before them every signal is a step held until
+*   ref falls, so slow edges inside the channels cannot shrink the pulse.
+*   Polarity: the two channels give steps of the same sign, and a pulse needs one of them inverted.
+*   Each channel therefore makes both polarities at once: an inverter (y) and an always-on
+*   transmission gate (x) from the same node g, weakly cross-coupled so that their edges coincide,
+*   each followed by an equal inverter (fy falls, fz rises). Then
+*     pp = NOR(fy1, fz2): high from channel 1's step to channel 2's
+*     pn = NAND(fz1, fy2): low over the same time
+*   so each output takes one inverter-path edge and one gate-path edge, of opposite sides. The
+*   remaining MOS terms are the inverter-to-gate mismatch of the pair and the rise/fall asymmetry of
+*   the two output gates; the Measured table gives them (wpp - w_rc, wpn - w_rc).
+*   The stacked inputs are placed so that the node inside each output gate's stack cannot kick a
+*   switching input: the transmission-gate-side input of the NOR is on the PMOS next to vdd (see
+*   docs/failures/pulsegen-nor-stack-kick.md).
+*   Falling ref edge: the channels recharge and channel 2 would return before channel 1 (a wrong
+*   pulse); channel 1's NAND takes the buffered reference as its second input, so channel 1 returns
+*   to rest as soon as ref falls, before either RC node has moved. Channel 2's NAND has the same
+*   device with its gate tied to vdd, so both channels are loaded alike.
+*   en = 0: dr stays high, c1 and c2 stay at rest, pp = 0 and pn = 1. dr is high during every ref
+*   low phase whatever en is, so the RC nodes are always settled at the next rising edge.
 *
 * Topology
-*   ref -> three-inverter buffer (reft true; refb inverted, latch clock only); two paths from reft:
-*     delayed path: inverter -> rppd R -> cap_cmim C -> small inverter -> inverter = dlyb
-*                   (ref inverted, late by the RC)
-*     direct path:  NAND2(reft, latched en) -> four balance inverters -> inverter = dirt
-*                   (ref true, early; forced low while the latched en is 0)
-*   pulb = NAND2(dirt, dlyb) is low from the ref edge to the delayed edge -> buffer -> split: the pn
-*   side through an inverter, the pp side through an always-on transmission gate of matched delay
-*   -> two identical two-inverter drivers -> pp, pn, with a weak cross-coupled inverter pair between
-*   the drivers' middle nodes that pulls the two sides' edges together.
+*   ref -> inverter refi -> inverter rtp (internal true reference) and, from refi, a separate
+*   inverter -> reft (the port, so that the divider's load does not move the pulse timing);
+*   rtp -> inverter refb (latch clock); C2MOS en latch (enl); dr = NAND(rtp, enl);
+*   two RC channels; per channel u = INV(c), g = NAND(u, rtp | vdd), y = INV(g), x = TG(g), y/x
+*   cross-coupled, fy = INV(y), fz = INV(x); outputs pp = NOR(fy1, fz2), pn = NAND(fz1, fy2).
+*   Ref to pp: refi, rtp, dr, the RC, u, g, y or x, fy or fz, the output gate: 8 MOS stages.
 *
-* Pulse width = t(dlyb falls) - t(dirt rises) + (NAND and chain edge asymmetry)
-*            = RC delay (with the receiver's response to the RC ramp)
-*              + (delayed-path MOS delay - direct-path MOS delay).
-*   The RC moves only -19 %..+21 % over the corners (rppd 234..286 ohm/sq, cap_cmim x0.9..x1.1),
-*   MOS delays about -28 %..+50 %. The direct path is made slower in MOS delay than the delayed
-*   path (the four balance inverters, about 120 ps at tt), so the MOS term is negative and cancels
-*   part of the RC's growth at the slow corner. Measured width: tt 152 ps, slow 183 ps (x1.20),
-*   fast 119 ps (x0.78); the fast corner stays near the RC's own x0.81, which no MOS term can beat.
-*   This cancellation relies on MOS and R/C moving together as the three signed-off corners do; a
-*   fast MOS with a slow R/C (not simulated) would give a wider pulse.
+* TUNE (pulse width): ln1 and ln2, the two resistor lengths (first .param below); scale both by the
+*   same factor (the width goes nearly as R; their ratio 1:2 sets a = 2/3). cm, the square cap's
+*   side, is a second knob (C = 1.5 fF/um2 x cm^2 plus about 13 fF of fixed parasitics).
 *
-* TUNE (pulse width): dl_l, the delay resistor's length (first .param below; rppd 0.5 um wide,
-*   about 520 ohm per um). Measured widths with only dl_l changed are in "Measured" below. The
-*   cap side dl_c is a second knob. Fewer balance inverters (remove pairs) widen the pulse by about
-*   60 ps per pair at tt and weaken the corner cancellation.
-*
-* Sizes (all L = 0.13 um, the kit's minimum, for speed; PMOS 2.5 x NMOS for roughly equal edges)
-*   input inverter 0.5/1.25 um: about 2.5 fF on ref, a modest load for the reference net; then
-*     2/5 um (reft drives the delay driver, the direct NAND and the latch, about 25 fF, fan-out 2.5)
-*     and 0.5/1.25 um for refb, which only clocks the en latch.
-*   delay driver 2/5 um: on-resistance well under 1 kohm against the 6.9 kohm rppd (0.5 x 13.3 um,
-*     26.6 squares), so R and C set the delay; C = cap_cmim 3.5 x 3.5 um (18 fF) plus 1 fF of wire
-*     and the receiver's gate.
-*   receiver 0.5/1.25 um: small, so it adds little MOS gate cap to the RC node; then 1.5/3.75 um to
-*     give dlyb a sharp edge into the pulse NAND (the NAND must see sharp edges on both inputs or
-*     its output becomes a runt at the slow corner, see docs/failures/pulsegen-runt-slow.md).
-*   direct path: NAND2 (2 um NMOS stack, 2.5 um PMOS) gating with the latched en, four 1/2.5 um
-*     balance inverters, 1.5/3.75 um into the NAND input (matches the delayed path's last stage).
-*   pulse NAND2 5 um NMOS stack, 4 um PMOS: pulls its output (the 2.4/6 um buffer) down within
-*     about 30 ps at slow; buffer 2.4/6 um drives both sides of the split (about 25 fF).
-*   split: inverter 1.4/3.5 um and transmission gate 1.2/2.4 um (NMOS gate at vdd, PMOS at vss),
-*     sized so the two sides' edges at pp and pn coincide within 1 ps at tt, slow and fast.
-*   drivers 2.5/6.25 um, finals 4/10 um in two fingers: 20-80 % edges about 25 ps at tt into 3 fF
-*     of wire plus the injector base (25 fF in the bench); fan-out about 2 per stage.
-*   cross-coupled pair 0.5/1.25 um, a fifth of the drivers: a stronger pair (1/2.5 um) fought the
-*     drivers and ate narrow pulses at slow (docs/failures/pulsegen-crosscouple-fight.md).
-*   en latch: C2MOS clocked inverter 0.5/0.3 um, output inverter 0.5/0.3 um, clocked keeper
-*     0.3/0.2 um; it is off the pulse path and only has to settle within a half ref period.
+* Sizes (all L = 0.13 um, the kit's minimum, for speed; PMOS about 2 x NMOS)
+*   input inverter 1.5/3 um (about 9 fF on ref); rtp 3/6 um drives dr's NAND (8 um NMOS stack),
+*     refb, the latch and channel 1's NAND; reft 1/2 um drives the divider (about 5 fF) and its
+*     wire (fan-out about 3).
+*   dr: NAND with 8 um NMOS in the stack (2 fingers): its on-resistance (a few hundred ohm, an
+*     estimate) is small against R1 || R2 (5.8 kohm) and common to both channels; PMOS 2 um only
+*     recharge the nodes within the 2.5 ns low phase (8 tau).
+*   R1 = rppd 1 x 33.39 um (about 8.7 kohm), R2 = rppd 1 x 66.79 um (about 17.3 kohm), twice R1, in
+*     both channels; 1 um wide for a small width error; C = cap_cmim 5 x 5 um (37.5 fF). With about
+*     13 fF of rppd end, receiver gate and wire capacitance, tau is about 0.30 ns and
+*     width = 0.405 tau is about 122 ps at tt.
+*   a = 2/3 keeps c1's rest level at least 0.33 V above the level where its receiver switches
+*     at every corner (Measured), and a larger a would need a longer tau (ln(1/a) smaller) for
+*     the same width.
+*   receiver u 1/1.5 um: small, so it adds little MOS capacitance to the RC nodes (about 4 fF);
+*     it sees the RC ramp (about 2 mV/ps at its threshold) and is followed by g, NAND 3/3 um, and
+*     the pair y (inverter 2/4 um) / x (transmission gate 1.7/3.4 um, sized so that the two steps
+*     after fy and fz come within 3 ps of each other at every corner: pair1, pair2 in
+*     pulsegen_tb.sp), cross-coupled by 0.5/1 um inverters; fy, fz 5/10 um drive the output
+*     gates' inputs (about 20 um of gate each, the same on all four).
+*   outputs: NOR NMOS 6 um, PMOS stack 14 um each; NAND NMOS stack 8.5 um each, PMOS 11.5 um:
+*     balanced so that wpp and wpn stay within a few ps of w_rc at every corner, with 20-80 % edges
+*     of 17..47 ps into the injector's bases (Measured).
+*   en latch: C2MOS clocked inverter 0.5/0.3 um, output inverter 0.5/1 um (it drives dr's NAND),
+*     clocked keeper 0.3/0.2 um; it only has to settle within a half ref period.
 * Junction areas: every MOS is the kit subckt with as/ad/ps/pd left 0 and pre_layout=1, so the kit
 *   computes source and drain areas and perimeters from w and ng.
-* Wire loads: plain C and R elements named Cw*/Rw* (estimated wire, not devices), each with its
-*   estimate beside it (Metal1/Metal2 at about 0.1 fF/um; Metal2 about 0.09 ohm/sq); pp and pn
-*   each carry the wire to the injector's base.
-* Devices: 58 MOS, 1 rppd, 1 cap_cmim (plus 14 wire-load elements).
+* Wire loads: plain C elements named Cw* (estimated wire, not devices): refi and rtp about 10 and
+*   20 um of Metal1, dr and each RC node about 10 um (0.1 fF/um). The pp and pn wires to the
+*   injector are emilc_top's (Cwpp, Cwpn), not this block's.
+* Devices: 66 MOS, 4 rppd, 2 cap_cmim (plus 5 wire-load capacitors).
 *
-* Measured (schematic, ngspice, benches/blocks/pulsegen_tb.sp: ref 200 MHz through 50 ohm with
-* 50 ps edges, en toggled; each output into an npn13G2 Nx=4 base with 1 kohm rppd emitter load and
-* 12 fF; widths at vdd/2, edges 20-80 %, delay from ref at vdd/2 to pp at vdd/2):
-*   run scripts/devsim benches/blocks/pulsegen_tb.sp CORNER, 2026-12-18 (signoff's corner headers)
-*                              tt      slow    fast
-*   pp width (ps)              152     181     120
-*   pn width (ps)              153     183     119
-*   delay ref -> pp (ps)       482     674     359
-*   pp/pn edge skew (ps)       1.0     0.9     0.9     (worst of rising and falling)
-*   pp 20-80 % rise/fall (ps)  25/24   37/36   18/18
-*   pulse cut by en change     none (edge 6 width equals edge 4 width at every corner)
-*   pp while en = 0            below 25 uV at every corner (no pulse)
-*   vdd power, en = 1 / 0 (uW) 136/32  122/29  151/34
-*
+* Measured (schematic, ngspice 45, the kit's models; loads as benches/blocks/pulsegen_tb.sp gives
+* them: the injector of analog/injector.sp on pp/pn with emilc_top's 6 fF wires, the ref/2 divider
+* on reft; ref 200 MHz through 50 ohm with 50 ps edges unless named; widths at vdd/2, edges
+* 20-80 %, delays from ref at vdd/2):
+*   run scripts/devsim benches/blocks/pulsegen_tb.sp CORNER, 2026-12-19, for each of the seven
+*   combinations (ss_wcs and ff_bcs have the sections, temperature and supplies of slow and fast,
+*   and gave the same figures):
+*                           tt     slow   fast   ss_bcs ff_wcs   (ss_wcs = slow, ff_bcs = fast)
+*   RC time w_rc (ps)       122.1  147.4  101.8  105.1  143.2
+*   pp width (ps)           121.8  144.3  104.4   97.9  145.5    limit 94..156 (30..50 % of 312.5 ps)
+*   pn width (ps)           123.5  149.8  101.1  104.1  142.3
+*   pp - pn crossings (ps)  122.8  147.4  102.7  101.1  143.9
+*   pp/pn skew rise/fall    2.1/0.5  4.7/-0.7  -1.0/2.2  3.1/-3.1  -0.6/2.6   (ps)
+*   pp 20-80 % rise/fall    30/23  47/32  21/18  42/33  23/19    (ps)
+*   pn 20-80 % rise/fall    26/22  38/31  19/17  35/29  20/18    (ps)
+*   delay ref -> pp (ps)    543    732    411    667    460
+*   delay ref -> reft (ps)  92     125    72     125    72
+*   c1 at rest / c1 where its receiver switches (V)
+*                           0.77/0.40  0.72/0.35  0.81/0.45  0.72/0.32  0.81/0.48
+*   vdd power, en = 1 / 0   240/100  210/86  279/122  202/91  285/116   (uW)
+*   pulse of edge 6, during which en falls: the same width as edge 4 (within 0.01 ps) everywhere;
+*   pp below 31 mV (its low level) and pn above 1.11 V while en = 0 and after each falling ref
+*   edge: no pulse, no runt; the first pulse after en returns has the delay of the others;
+*   reft divided by 2: clk's first four periods 10.000..10.016 ns everywhere.
+*   So the MOS stages add -7.2..+2.6 ps to the RC time on pp and -1.0..+2.3 ps on pn (the worst
+*   is pp at ss MOS with bcs passives: the NOR's PMOS stack is slowest there and the pulse
+*   shortest).
+*   Delay and width coefficients at tt (run scripts/devsim benches/blocks/pulsegen_coef.sp tt,
+*   2026-12-19; five runs in one deck):
+*     vdd +1 % (1.212 V): delay 534.4 ps (-8.9 ps); vdd -1 % (1.188 V): 552.5 ps (+9.3 ps);
+*       about -9.1 ps per +1 % of vdd; pp width 121.7 / 122.0 ps, crossings 122.85 / 122.80 ps.
+*     0 C: delay 544.7 ps, pp width 121.6 ps; 105 C: delay 539.7 ps, pp width 125.2 ps: the delay
+*       falls by 5.0 ps from 0 to 105 C, the width rises by 3.6 ps (the rppd's TC1 and the MOS).
+*   Reference edge rate (run scripts/devsim benches/blocks/pulsegen_edge.sp CORNER, 2026-12-19, at
+*   tt, slow, fast, ss_bcs, ff_wcs; 10-90 % edges of 0.04, 0.5, 1.0, 1.5 and 2.0 ns, the last a
+*   triangle wave, the slowest a 200 MHz reference can have): reft is divided by 2 correctly
+*   (periods 10.000..10.017 ns) and the pulse is whole at every edge time and corner. Up to 1.5 ns
+*   the pp width moves by 0.2 ps at most; at 2.0 ns it grows by up to 3.8 ps (slow: 148.1 ps).
+*   The delay grows with the edge time (tt: 543, 659, 729, 781, 817 ps; slow: 732 .. 1053 ps),
+*   reft's rise (20-80 %) from 52 to 105 ps at tt. The IP therefore needs reference edges of at
+*   most 1.5 ns (10-90 %), steady in time, since the injection delay follows them.
+*   Not simulated: mismatch (the width rests on the R1/R2 ratio, the two capacitors and the two
+*   receivers' thresholds matching: a threshold offset of 5 mV moves it by about 2.5 ps at the
+*   ramp's 2 mV/ps, an estimate), noise and supply ripple on slow reference edges, layout.
 .subckt pulsegen vdd vss ref en pp pn reft
-* ==== TUNE: pulse width. Delay-resistor length (longer = wider pulse) ====
-.param dl_l=13.3u
-* ==== second knob: delay-cap side (square cap_cmim, 1.5 fF/um2) ====
-.param dl_c=3.5u
+.param ln1=33.39u ln2=66.79u rw=1u cm=5u
 
-* ---- input buffer: ref -> refi (inverted) -> reft (true) -> refb (inverted, latch clock)
-xi1n refi ref vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1p refi ref vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-xi2n reft refi vss vss sg13_lv_nmos w=2u l=0.13u
-xi2p reft refi vdd vdd sg13_lv_pmos w=5u l=0.13u
-xi3n refb reft vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi3p refb reft vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-* reft runs to the delay driver, the direct NAND and the latch: about 15 um of Metal1
-Cw_reft reft vss 1.5f
+* ---- input buffer: ref -> refi; refi -> rtp (internal), refi -> reft (port, own inverter)
+xi1n refi ref vss vss sg13_lv_nmos w=1.5u l=0.13u
+xi1p refi ref vdd vdd sg13_lv_pmos w=3u l=0.13u
+xi2n rtp refi vss vss sg13_lv_nmos w=3u l=0.13u
+xi2p rtp refi vdd vdd sg13_lv_pmos w=6u l=0.13u
+xitn reft refi vss vss sg13_lv_nmos w=1u l=0.13u
+xitp reft refi vdd vdd sg13_lv_pmos w=2u l=0.13u
+Cw_refi refi vss 1f
+Cw_rtp rtp vss 2f
+* refb = INV(rtp): the latch clock
+xi3n refb rtp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi3p refb rtp vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* ---- delayed path: reft -> dld -> R -> dlrc (C) -> dly2 -> dlyb (ref inverted, delayed)
-xd1n dld reft vss vss sg13_lv_nmos w=2u l=0.13u
-xd1p dld reft vdd vdd sg13_lv_pmos w=5u l=0.13u
-xrdl dld dlrc vss rppd w=0.5u l={dl_l} b=0
-xcdl dlrc vss cap_cmim w={dl_c} l={dl_c}
-* RC node: about 10 um of Metal1 from the resistor to the cap and the receiver
-Cw_dlrc dlrc vss 1f
-xd2n dly2 dlrc vss vss sg13_lv_nmos w=0.5u l=0.13u
-xd2p dly2 dlrc vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-xd3n dlyb dly2 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xd3p dlyb dly2 vdd vdd sg13_lv_pmos w=3.75u l=0.13u
-* to the pulse NAND: about 10 um of Metal1
-Cw_dlyb dlyb vss 1f
-
-* ---- direct path: dir1 = NAND(reft, enl) -> four balance inverters -> dirt (ref true, gated)
-xx1n dir1 reft dir1m vss sg13_lv_nmos w=2u l=0.13u
-xx1e dir1m enl vss vss sg13_lv_nmos w=2u l=0.13u
-xx1p dir1 reft vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xx1q dir1 enl vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xe0n dire0 dir1 vss vss sg13_lv_nmos w=1u l=0.13u
-xe0p dire0 dir1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xe1n dire1 dire0 vss vss sg13_lv_nmos w=1u l=0.13u
-xe1p dire1 dire0 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xe2n dire2 dire1 vss vss sg13_lv_nmos w=1u l=0.13u
-xe2p dire2 dire1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xe3n dire3 dire2 vss vss sg13_lv_nmos w=1u l=0.13u
-xe3p dire3 dire2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xx2n dirt dire3 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xx2p dirt dire3 vdd vdd sg13_lv_pmos w=3.75u l=0.13u
-* to the pulse NAND: about 10 um of Metal1
-Cw_dirt dirt vss 1f
-
-* ---- en latch (C2MOS): transparent while ref is low (reft = 0, refb = 1), holds while ref is high
-* input clocked inverter: en -> lx (inverted)
+* ---- en latch (C2MOS): transparent while ref is low, holds while ref is high
 xl1p l1s en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xl2p lx reft l1s vdd sg13_lv_pmos w=0.5u l=0.13u
+xl2p lx rtp l1s vdd sg13_lv_pmos w=0.5u l=0.13u
 xl2n lx refb l1t vss sg13_lv_nmos w=0.3u l=0.13u
 xl1n l1t en vss vss sg13_lv_nmos w=0.3u l=0.13u
-* output inverter: lx -> enl (latched en)
-xl3n enl lx vss vss sg13_lv_nmos w=0.3u l=0.13u
-xl3p enl lx vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* keeper clocked inverter: enl -> lx, on while ref is high
+xl3n enl lx vss vss sg13_lv_nmos w=0.5u l=0.13u
+xl3p enl lx vdd vdd sg13_lv_pmos w=1u l=0.13u
 xk1p k1s enl vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xk2p lx refb k1s vdd sg13_lv_pmos w=0.3u l=0.13u
-xk2n lx reft k1t vss sg13_lv_nmos w=0.2u l=0.13u
+xk2n lx rtp k1t vss sg13_lv_nmos w=0.2u l=0.13u
 xk1n k1t enl vss vss sg13_lv_nmos w=0.2u l=0.13u
 
-* ---- pulse gate: pulb = NAND(dirt, dlyb), low from the ref edge until the delayed edge
-xn1 pulb dirt n1m vss sg13_lv_nmos w=5u l=0.13u
-xn2 n1m dlyb vss vss sg13_lv_nmos w=5u l=0.13u
-xp1 pulb dirt vdd vdd sg13_lv_pmos w=4u l=0.13u
-xp2 pulb dlyb vdd vdd sg13_lv_pmos w=4u l=0.13u
-Cw_pulb pulb vss 1f
-* buffer: pul (true pulse); it feeds both sides of the split, about 20 um of Metal1
-xb1n pul pulb vss vss sg13_lv_nmos w=2.4u l=0.13u
-xb1p pul pulb vdd vdd sg13_lv_pmos w=6u l=0.13u
-Cw_pul pul vss 2f
+* ---- common driver dr = NAND(rtp, enl): falls on the rising ref edge when enl = 1
+xdn1 dr rtp drm vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdn2 drm enl vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdp1 dr rtp vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdp2 dr enl vdd vdd sg13_lv_pmos w=2u l=0.13u
+Cw_dr dr vss 2f
 
-* ---- split: pn side through an inverter (spb, pulse inverted); pp side through an always-on
-* transmission gate of matched delay (spt, pulse true)
-xsn spb pul vss vss sg13_lv_nmos w=1.4u l=0.13u
-xsp spb pul vdd vdd sg13_lv_pmos w=3.5u l=0.13u
-xtn pul vdd spt vss sg13_lv_nmos w=1.2u l=0.13u
-xtp pul vss spt vdd sg13_lv_pmos w=2.4u l=0.13u
-Cw_spb spb vss 1f
-Cw_spt spt vss 1f
+* ---- channel 1: c1 = divider R1 (dr) / R2 (vss), C; channel 2: c2 = R1 || R2 from dr, C
+xr1a dr c1 vss rppd w={rw} l={ln1} b=0
+xr2a c1 vss vss rppd w={rw} l={ln2} b=0
+xc1 c1 vss cap_cmim w={cm} l={cm}
+Cw_c1 c1 vss 1f
+xr1b dr c2 vss rppd w={rw} l={ln1} b=0
+xr2b dr c2 vss rppd w={rw} l={ln2} b=0
+xc2 c2 vss cap_cmim w={cm} l={cm}
+Cw_c2 c2 vss 1f
 
-* ---- two identical drivers: spt -> drb -> ppi (pp); spb -> drt -> pni (pn)
-xc1pn drb spt vss vss sg13_lv_nmos w=2.5u l=0.13u
-xc1pp drb spt vdd vdd sg13_lv_pmos w=6.25u l=0.13u
-xc1nn drt spb vss vss sg13_lv_nmos w=2.5u l=0.13u
-xc1np drt spb vdd vdd sg13_lv_pmos w=6.25u l=0.13u
-Cw_drb drb vss 1f
-Cw_drt drt vss 1f
-* weak cross-coupled pair between the complementary middle nodes
-xxan drb drt vss vss sg13_lv_nmos w=0.5u l=0.13u
-xxap drb drt vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-xxbn drt drb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xxbp drt drb vdd vdd sg13_lv_pmos w=1.25u l=0.13u
-* final inverters, two fingers each
-xfpn ppi drb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xfpp ppi drb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xfnn pni drt vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xfnp pni drt vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* ---- each channel (steps only, the pulse is formed at the outputs): u = INV(c),
+*      g = NAND(u, gate) (1 while ref is low), then the pair y = INV(g), x = TG(g),
+*      cross-coupled; then equal buffers fy = INV(y) (falls), fz = INV(x) (rises)
+*      (channel 2's gate input is tied high)
+xu1n u1 c1 vss vss sg13_lv_nmos w=1u l=0.13u
+xu1p u1 c1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xu2n u2 c2 vss vss sg13_lv_nmos w=1u l=0.13u
+xu2p u2 c2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xh1a g1 u1 g1m vss sg13_lv_nmos w=3u l=0.13u
+xh1b g1m rtp vss vss sg13_lv_nmos w=3u l=0.13u
+xh1p g1 u1 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xh1q g1 rtp vdd vdd sg13_lv_pmos w=3u l=0.13u
+xh2a g2 u2 g2m vss sg13_lv_nmos w=3u l=0.13u
+xh2b g2m vdd vss vss sg13_lv_nmos w=3u l=0.13u
+xh2p g2 u2 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xh2q g2 vdd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xy1n y1 g1 vss vss sg13_lv_nmos w=2u l=0.13u
+xy1p y1 g1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xx1n g1 vdd x1 vss sg13_lv_nmos w=1.7u l=0.13u
+xx1p g1 vss x1 vdd sg13_lv_pmos w=3.4u l=0.13u
+xk1an y1 x1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk1ap y1 x1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xk1bn x1 y1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk1bp x1 y1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xy2n y2 g2 vss vss sg13_lv_nmos w=2u l=0.13u
+xy2p y2 g2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xx2n g2 vdd x2 vss sg13_lv_nmos w=1.7u l=0.13u
+xx2p g2 vss x2 vdd sg13_lv_pmos w=3.4u l=0.13u
+xk2an y2 x2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk2ap y2 x2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xk2bn x2 y2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xk2bp x2 y2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfy1n fy1 y1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xfy1p fy1 y1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xfz1n fz1 x1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xfz1p fz1 x1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xfy2n fy2 y2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xfy2p fy2 y2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xfz2n fz2 x2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xfz2p fz2 x2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
-* ---- output wires to the injector's bases, equal on both sides: about 30 um of Metal2, 0.5 um
-* wide (60 squares at about 0.09 ohm/sq, 5 ohm) at about 0.1 fF/um (3 fF)
-Rw_rpp ppi pp 5
-Cw_cpp pp vss 3f
-Rw_rpn pni pn 5
-Cw_cpn pn vss 3f
+* ---- outputs, where the pulse is formed: pp = NOR(fy1, fz2) (high from the first crossing to
+*      the second), pn = NAND(fz1, fy2) (low over the same time)
+xpa pp fy1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xpb pp fz2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xpc ppt fz2 vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4
+xpd pp fy1 ppt vdd sg13_lv_pmos w=14u l=0.13u ng=4
+xna pn fz1 pnm vss sg13_lv_nmos w=8.5u l=0.13u ng=2
+xnb pnm fy2 vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2
+xnc pn fz1 vdd vdd sg13_lv_pmos w=11.5u l=0.13u ng=2
+xnd pn fy2 vdd vdd sg13_lv_pmos w=11.5u l=0.13u ng=2
 .ends pulsegen

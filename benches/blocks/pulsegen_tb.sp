@@ -1,29 +1,72 @@
-pulsegen bench: 200 MHz reference through 50 ohm, en toggled, pp/pn into npn13G2 Nx=4 bases
-* blocks: pulsegen
-* Supplies from the corner header's {vdd} (block) and {vddh} (load collectors only).
+pulsegen bench: 200 MHz reference through 50 ohm, en toggled, pp/pn into the injector, reft into ref/2
+* blocks: pulsegen injector tspc_div2
+*
+* Usage: scripts/devsim benches/blocks/pulsegen_tb.sp CORNER
+*   CORNER: tt, slow, fast (the specification's corners) or one of the cross combinations
+*   ss_wcs, ss_bcs, ff_wcs, ff_bcs (benches/dev/corner_*.spice). ss_wcs and ff_bcs carry the same
+*   model sections, temperature and supplies as slow and fast.
+*
+* Stimulus (sources outside the block only):
+*   ref  0..vdd, 200 MHz, linear edges of tedge (0..100 %, so 10-90 % = 0.8 tedge), through 50 ohm.
+*        Rising edges at 1 ns + k * 5 ns (k = 0..10).
+*   en   as the logic drives it, changing 150..250 ps after a rising ref edge, through 100 ohm:
+*        1 for edges 0..6, falls during the pulse of edge 6 (31 ns), so edges 7 and 8 (36, 41 ns)
+*        must give no pulse; rises again during edge 8 (41.15 ns), so the next pulse is at edge 9.
+* Loads (each block loaded with its next stage):
+*   pp/pn  the injector (analog/injector.sp as it is: steering pair bases), biased with 50 uA into
+*          its ib pin from vddh (the bandgap's nominal), its collectors xp/xn on the ring's stage-1
+*          load (rppd w=2u l=2.54u to vddh, as in analog/ring.sp) and 60 fF each (an estimate of a
+*          ring node: band bank, next stage's bases, wire); plus Cwpp/Cwpn 6 fF, the pulse
+*          generator to injector wire that emilc_top carries (50 um at about 0.12 fF/um).
+*   reft   the ref/2 divider (analog/tspc_div2.sp) and 10 fF of wire (about 100 um of Metal2 at
+*          0.1 fF/um, an estimate; emilc_top carries no wire load on reft); clk carries Cwclk 10 fF
+*          as in emilc_top.
+*
+* Figures (printed after RESULTS), all on the pulse of edge 4 (21 ns) unless named otherwise:
+*   dly_ref_pp  ref at vdd/2 (rising) to pp at vdd/2 (rising)
+*   wpp, wpn    pp high width and pn low width at vdd/2
+*   wdiff       time between the two zero crossings of pp - pn (what the injector pair sees)
+*   w_rc        the RC time alone: from the timing node c1 (inside the block) crossing vdd/2 to c2
+*               crossing it; wpp - w_rc and wpn - w_rc are what the MOS stages add
+*   c1_rest, c2_rest  the RC nodes at rest (20.9 ns); c1_sw the voltage of c1 when its receiver's
+*               output u1 crosses vdd/2 (the receiver's effective threshold on the ramp)
+*   pair1, pair2  in each channel, the gate-path step (fz rising) minus the inverter-path step
+*               (fy falling) at vdd/2
+*   skew_rise/skew_fall  pp rising minus pn falling, pp falling minus pn rising, at vdd/2
+*   tr_pp, tf_pp, tr_pn, tf_pn  20-80 % edges
+*   pp_hi, pn_lo  pp maximum and pn minimum during the pulse
+*   ppmax_fall, pnmin_fall  pp maximum and pn minimum after the falling ref edge (23.5..25.9 ns)
+*   wpp6        width of the pulse of edge 6, during which en falls (must equal wpp)
+*   ppmax_off, pnmin_off  pp maximum and pn minimum while en = 0 (33..45 ns, edges 7 and 8)
+*   dly9        delay of the first pulse after en returns (edge 9)
+*   dly_ref_reft  ref to reft at vdd/2 (rising edge 4)
+*   clk_per_min, clk_per_max  shortest and longest of the four periods between clk's first five
+*               rising edges (10 ns each when reft is divided by 2)
+*   p_on_uw, p_off_uw  vdd power of the block with en = 1 (11..31 ns) and en = 0 (34..44 ns)
+.param tedge=50p
 vdd vdd 0 {vdd}
 vss vss 0 0
 vh vh 0 {vddh}
-* Reference: 200 MHz, 0..vdd, 50 ps edges (0..100 %), through a 50 ohm source resistance.
-* Rising edges at 1 ns + k * 5 ns (k = 0..10).
-vref refs 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+vref refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {2.5n-tedge} 5n)
 rref refs ref 50
-* en (as the logic drives it, changing just after a ref edge, here 150..250 ps after it):
-* 1 for edges 0..6, falls during the pulse of edge 6 (31 ns), so edges 7 and 8 (36, 41 ns) must
-* give no pulse; it rises again during edge 8 (41.15 ns), so the first new pulse is at edge 9.
 ven ens 0 pwl(0 {vdd} 31.15n {vdd} 31.25n 0 41.15n 0 41.25n {vdd})
 ren ens en 100
-xdut vdd vss ref en pp pn pulsegen
-* Loads: each of pp and pn drives the base of an npn13G2 Nx=4 (collector at vddh, emitter through
-* 1 kohm of rppd to ground: its base presents 8..17 fF, measured by .ac at 100 MHz at tt from
-* 0 to 1.2 V of base bias), plus 12 fF cparasitic standing for the injector pair's Miller charge
-* (its collector sits on a ring node, not on a source) and its base wire: about 25 fF in all.
-xqp vh pp ep 0 npn13G2 Nx=4
-xrp ep 0 0 rppd w=1u l=3.85u b=0
-xcp pp 0 cparasitic c=12f
-xqn vh pn en2 0 npn13G2 Nx=4
-xrn en2 0 0 rppd w=1u l=3.85u b=0
-xcn pn 0 cparasitic c=12f
+xdut vdd vss ref en pp pn reft pulsegen
+Cwpp pp vss 6f
+Cwpn pn vss 6f
+* injector load, as in emilc_top's main path
+vhi vhi 0 {vddh}
+iib vhi ib 50u
+xinj vh vss ib pp pn xp xn injector
+xrlp vh xp vss rppd w=2u l=2.54u b=0
+xrln vh xn vss rppd w=2u l=2.54u b=0
+cxp xp vss 60f
+cxn xn vss 60f
+* the ref/2 divider on its own supply source, so that vdd's current is the block's alone
+vdv dvdd 0 {vdd}
+Cw_reft reft vss 10f
+xdiv dvdd vss reft clk clkb tspc_div2
+Cwclk clk vss 10f
 .tran 1p 55n 0 1p
 .control
 run
@@ -31,34 +74,45 @@ meas tran vdv find v(vdd) at=1n
 let hv = vdv/2
 let l20 = 0.2*vdv
 let l80 = 0.8*vdv
-* the pulse of edge 4 (21 ns): width, complement width, delay, edges
 meas tran dly_ref_pp trig v(ref) val=$&hv rise=5 targ v(pp) val=$&hv rise=5
 meas tran wpp trig v(pp) val=$&hv rise=5 targ v(pp) val=$&hv fall=5
 meas tran wpn trig v(pn) val=$&hv fall=5 targ v(pn) val=$&hv rise=5
+meas tran w_rc trig v(xdut.c1) val=$&hv fall=5 targ v(xdut.c2) val=$&hv fall=5
+meas tran c1_rest find v(xdut.c1) at=20.9n
+meas tran c2_rest find v(xdut.c2) at=20.9n
+meas tran c1_sw find v(xdut.c1) when v(xdut.u1)=$&hv rise=5
+meas tran t_fy1 when v(xdut.fy1)=$&hv fall=5
+meas tran t_fz1 when v(xdut.fz1)=$&hv rise=5
+meas tran t_fy2 when v(xdut.fy2)=$&hv fall=5
+meas tran t_fz2 when v(xdut.fz2)=$&hv rise=5
+let pair1 = t_fz1 - t_fy1
+let pair2 = t_fz2 - t_fy2
+let dpn = v(pp)-v(pn)
+meas tran wdiff trig dpn val=0 rise=5 targ dpn val=0 fall=5
 meas tran tppr when v(pp)=$&hv rise=5
 meas tran tpnf when v(pn)=$&hv fall=5
 meas tran tppf when v(pp)=$&hv fall=5
 meas tran tpnr when v(pn)=$&hv rise=5
-let dpn = v(pp)-v(pn)
-meas tran vxr find v(pp) when dpn=0 rise=5
-meas tran vxf find v(pp) when dpn=0 fall=5
 meas tran tr_pp trig v(pp) val=$&l20 rise=5 targ v(pp) val=$&l80 rise=5
 meas tran tf_pp trig v(pp) val=$&l80 fall=5 targ v(pp) val=$&l20 fall=5
 meas tran tr_pn trig v(pn) val=$&l20 rise=5 targ v(pn) val=$&l80 rise=5
 meas tran tf_pn trig v(pn) val=$&l80 fall=5 targ v(pn) val=$&l20 fall=5
-* levels during the pulse, and after the falling ref edge of the same period (23.5 ns): no pulse
-meas tran pp_hi max v(pp) from=21n to=22n
-meas tran pn_lo min v(pn) from=21n to=22n
+meas tran pp_hi max v(pp) from=21n to=22.5n
+meas tran pn_lo min v(pn) from=21n to=22.5n
 meas tran ppmax_fall max v(pp) from=23.4n to=25.9n
 meas tran pnmin_fall min v(pn) from=23.4n to=25.9n
-* the pulse of edge 6 (31 ns), during which en falls: it must be whole
 meas tran wpp6 trig v(pp) val=$&hv rise=7 targ v(pp) val=$&hv fall=7
-* en = 0 over edges 7 and 8: pp stays low, pn high
 meas tran ppmax_off max v(pp) from=33n to=45n
 meas tran pnmin_off min v(pn) from=33n to=45n
-* first pulse after en returns (edge 9, 46 ns)
 meas tran dly9 trig v(ref) val=$&hv rise=10 targ v(pp) val=$&hv rise=8
-* power from vdd over four periods with en = 1 and two with en = 0
+meas tran dly_ref_reft trig v(ref) val=$&hv rise=5 targ v(reft) val=$&hv rise=5
+meas tran tclk1 when v(clk)=$&hv rise=1
+meas tran tclk2 when v(clk)=$&hv rise=2
+meas tran tclk3 when v(clk)=$&hv rise=3
+meas tran tclk4 when v(clk)=$&hv rise=4
+meas tran tclk5 when v(clk)=$&hv rise=5
+let clk_per_min = min(min(tclk2-tclk1, tclk3-tclk2), min(tclk4-tclk3, tclk5-tclk4))
+let clk_per_max = max(max(tclk2-tclk1, tclk3-tclk2), max(tclk4-tclk3, tclk5-tclk4))
 meas tran ion avg i(vdd) from=11n to=31n
 meas tran ioff avg i(vdd) from=34n to=44n
 let skew_rise = tppr - tpnf
@@ -66,6 +120,6 @@ let skew_fall = tppf - tpnr
 let p_on_uw = -ion*vdv*1e6
 let p_off_uw = -ioff*vdv*1e6
 echo "RESULTS"
-print vdv dly_ref_pp wpp wpn skew_rise skew_fall vxr vxf tr_pp tf_pp tr_pn tf_pn pp_hi pn_lo ppmax_fall pnmin_fall wpp6 ppmax_off pnmin_off dly9 p_on_uw p_off_uw
+print vdv dly_ref_pp w_rc c1_rest c2_rest c1_sw pair1 pair2 wpp wpn wdiff skew_rise skew_fall tr_pp tf_pp tr_pn tf_pn pp_hi pn_lo ppmax_fall pnmin_fall wpp6 ppmax_off pnmin_off dly9 dly_ref_reft clk_per_min clk_per_max p_on_uw p_off_uw
 .endc
 .end

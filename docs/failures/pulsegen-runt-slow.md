@@ -8,3 +8,7 @@
   same inverter, so both NAND inputs have sharp, matched edges (analog/pulsegen.sp, "Sizes").
 - Source: taken from the block's design comments in analog/pulsegen.sp; the failing sizes were
   not simulated again for this note.
+- Status: this note belongs to the first design (width from an RC delay and a difference of MOS
+  delays), which was replaced on 2026-12-19 by the two-channel RC design now in
+  analog/pulsegen.sp (docs/failures/pulsegen-width-from-mos-delays.md); the sizes named above
+  are no longer in the netlist.
