@@ -1,6 +1,7 @@
 # EMILC: injection-locked ring clock multiplier on IHP SG13G2.
 # make loop    the main job: the whole transistor loop at typical, lock figures and the lock plot
-# make test    the unit tests of the measurements, then the whole sign-off run
+# make test    the unit tests (measurements, RTL benches and reset test, the model's own tests),
+#              then the whole sign-off run on each configuration in signoff/
 # make tune    the ring's tuning curves at typical and their plot
 # make unit    the unit tests alone
 # make setup   installs the Python packages that the project imports (every other target needs it)
@@ -23,10 +24,12 @@ unit: setup
 check-lock:
 	$(SIGNOFF) lock
 
+# every configuration in signoff/ (the locked *.limits.toml files are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: check-lock
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: unit signoff
+test: unit rtl-test model-test signoff
 
 loop: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
