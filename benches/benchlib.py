@@ -143,17 +143,26 @@ def code_sources(band, fine, c="c", f="f"):
 
 # ---- the ring as it sits in the loop, free-running, at a list of codes -------------------------
 
-RING_STOP, RING_SETTLE, RING_STEP = 6e-9, 1.5e-9, 5e-12    # 5 ps: 50 steps a cycle up to 4 GHz
+# One transient a code: 4.7 ns at a 5 ps step (50 steps a cycle at 4 GHz, 36 at the fast corner's
+# 5.5 GHz top); the frequency from the rising crossings after 1.2 ns, over at least 4 whole
+# cycles. The kicked ring's cycle-to-cycle frequency is within 0.02 % of its later value from the
+# 4th cycle on at its top code (4.7 GHz, 0.85 ns) and from the 2nd at its lowest (1.86 GHz), and
+# the slow corner's lowest code, about 1.6 GHz, leaves 5 whole cycles in 3.5 ns (schematic, tt,
+# per-cycle periods of scratch runs of this deck, 2026-12-19).
+RING_STOP, RING_SETTLE, RING_STEP = 4.7e-9, 1.2e-9, 5e-12
 
 RING_CIRCUIT = """
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-* the ring's loads in the loop: an idle injector (pp low, pn high) and the first divider, whose
-* outputs carry the 5 fF of wire to the second divider (the second's own input adds about 3 fF,
-* which the ring does not see)
+* the ring's loads in the loop: an idle injector (pp low, pn high), the output wire to the first
+* divider (cw_ring_div, the one estimate that analog/emilc_top.sp defines and uses itself), and the
+* first divider, whose outputs carry the 5 fF of wire to the second divider and about 3 fF of the
+* second divider's input
 xinj vddh 0 ib2 0 vdd xp xn injector
+cwop op 0 {cw_ring_div}
+cwon on 0 {cw_ring_div}
 xd1 vddh 0 ib4 op on d1p d1n cmldiv2
 cw1p d1p 0 8f
 cw1n d1n 0 8f
