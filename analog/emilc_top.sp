@@ -16,10 +16,16 @@
 *               ib9 replica converter, ib10/ib11 spare into diode-connected dummy loads.
 *
 * Estimated wire loads between blocks (plain capacitors, named Cw...): ring outputs to the first
-* divider, 60 um of Metal3 at about 0.12 fF/um = 7 fF a side; divider to divider and divider to
+* divider, 60 um of Metal3 at 0.14 fF/um (the wire table of docs/interfaces.md) = 8.4 fF a side,
+* the parameter cw_ring_div below; divider to divider and divider to
 * converter, 40 um = 5 fF a side; converter to spine and first TSPC stage, 60 um = 7 fF; pulse
 * generator to injector, 50 um = 6 fF a line; TSPC chain, 20 um = 2.5 fF a link; ckm, ckr and clk
 * to the logic's edge, 100 um of Metal2 at about 0.1 fF/um = 10 fF each.
+*
+* The ring's output wire is one parameter, defined here outside the subcircuit: every deck that
+* includes this file (benches/benchlib.py RING_CIRCUIT for the tune bench and the loop's code
+* search, and this top level) loads the ring's op/on with the same estimate.
+.param cw_ring_div=8.4f
 *
 .subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2
 + fr0 fr1 fr2 fr3 fr4 fr5 fr6 t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
@@ -34,8 +40,8 @@ Cwpp pp vss 6f
 Cwpn pn vss 6f
 xinjm vddh vss ib2 pp pn xpm xnm injector
 xringm vddh vss ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
-Cwopm opm vss 7f
-Cwonm onm vss 7f
+Cwopm opm vss {cw_ring_div}
+Cwonm onm vss {cw_ring_div}
 xdm1 vddh vss ib4 opm onm d1pm d1nm cmldiv2
 Cwd1pm d1pm vss 5f
 Cwd1nm d1nm vss 5f
@@ -55,8 +61,8 @@ Cwckm ckm vss 10f
 * ---- replica path (free-running; its injector idles with pp low and pn high)
 xinjr vddh vss ib3 vss vdd xpr xnr injector
 xringr vddh vss ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
-Cwopr opr vss 7f
-Cwonr onr vss 7f
+Cwopr opr vss {cw_ring_div}
+Cwonr onr vss {cw_ring_div}
 xdr1 vddh vss ib6 opr onr d1pr d1nr cmldiv2
 Cwd1pr d1pr vss 5f
 Cwd1nr d1nr vss 5f

@@ -1,262 +1,426 @@
-* EMILC ring: four-stage differential HBT CML ring oscillator with a 3-bit switched cap_cmim band
-* bank and a 5-bit current-steering fine DAC. Main ring and replica are two instances.
+* EMILC ring: four-stage differential HBT CML ring oscillator with a band bank of seven switched
+* cap_cmim units (a 3-bit band code, thermometer-decoded) and a 7-bit current-steering fine DAC.
+* Main ring and replica are two instances.
 *
 * Ports: vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
-*   ib      50 uA from the bandgap, into the diode-connected hv NMOS mref (V(ib) about 0.9 V)
-*   c0..c2  band code, 1.2 V CMOS, c0 LSB; code 0 = every band capacitor on = lowest frequency
-*   f0..f4  fine code, 1.2 V CMOS, f0 LSB; code 0 = most current in the latch pairs = lowest
+*   ib      50 uA from the bandgap, into the diode-connected hv NMOS mref (V(ib) 0.758 V at tt,
+*           0.747 V at slow, 0.731 V at fast: inside the bandgap's 0.4 to 1.8 V compliance)
+*   c0..c2  band code, 1.2 V CMOS, c0 LSB; code 0 = all seven band units in = lowest frequency
+*   f0..f6  fine code, 1.2 V CMOS, f0 LSB; code 0 = all DAC current in the latch pairs = lowest
 *   xp/xn   stage-1 outputs (the injection nodes); op/on stage-4 outputs
 *
 * Topology of each stage k (k = 1..4, input a, output s):
-*   qkm1/qkm2  npn13G2 Nx=2 differential pair, collectors on rppd loads rkp/rkn (330 ohm) to vddh,
-*              emitters on the main tail tmk.
+*   qkm1/qkm2  npn13G2 Nx=1 differential pair, collectors on rppd loads rkp/rkn (513 ohm at tt)
+*              to vddh, emitters on the main tail tmk.
 *   qkl1/qkl2  npn13G2 Nx=1 cross-coupled latch pair on the same loads, emitters on tlk. Its
-*              negative conductance slows the stage: the share of the stage current that flows in
+*              positive feedback slows the stage: the share of the stage current that flows in
 *              the latch sets the delay, and the fine DAC moves current between the two tails.
-*   mkt        hv NMOS main tail, 140 units = 0.70 mA; mkl hv NMOS latch tail, 10 units = 50 uA.
-*   fine DAC   for bit j: lv NMOS pair mkaj (gate fj, drain tmk) / mkbj (gate vref 0.8 V, drain tlk)
-*              on a common source ukj, sunk by hv NMOS mkuj of 2^(j+1) units (10 uA x 2^j).
-*              fj = 1 steers its current into the main pair, fj = 0 into the latch. Code 31:
-*              1.01 mA main, 50 uA latch; code 0: 0.70 mA main, 0.36 mA latch. The stage total
-*              stays 1.06 mA, so the swing does not move with the code.
-*   band bank  on each output: cap_cmim of 1, 2, 4 unit capacitors to vss through an hv NMOS
-*              switch of 1, 2, 4 unit widths; the switch gate is the inverted band bit (gj_n).
-* Shared: the 50 uA reference mref (10 units), vref = 0.8 V from an rppd divider on vddh with a
-* cap_cmim to vss, and three band-bit inverters (hv NMOS pull-down, 100 kohm rppd pull-up), which
-* turn a 1.2 V code bit into a 0 / vddh switch gate, so that code 0 switches every capacitor in.
+*   mkt        hv NMOS main tail, 112 units (0.60 mA at tt); mkl latch tail, 7 units (38 uA).
+*   fine DAC   bit j: 2^j unit sinks mkuj (hv NMOS) into the common node ukj of an hv NMOS
+*              steering pair, mkaj (gate fjp) to the main tail tmk and mkbj (gate fjn) to the
+*              latch tail tlk. fjp and fjn are complementary 0 / vddh levels, so the conducting
+*              side always has its gate at vddh and ukj sits 45 to 60 mV under that tail in
+*              either state (op at tt): a unit sink's drain voltage does not depend on
+*              the code, and bit j steers exactly 2^j units wherever it goes. The off
+*              side has its gate at 0 V and its source near 1.4 V: it is off by more than
+*              1 V at every corner. Code 127: all DAC current in the main pair; code 0: all
+*              of it in the latch. The stage current stays 0.84 mA at tt whatever the code,
+*              so the swing hardly moves with it.
+*   band bank  on each output: seven units, cap_cmim ck0..ck6 to vss through hv NMOS switches;
+*              unit i is in while the band code is i or less (band 7 none, band 6 unit 6, ...,
+*              band 0 all seven).
+* Shared by the four stages: the reference mref; the fine-bit drivers (fj -> fjs, an hv NMOS
+* under an rppd pull-up that turns the 1.2 V bit into 0 / vddh, then two hv CMOS inverters for
+* fjp = fj and fjn = not fj, so both gates of a pair switch within an inverter delay); the band
+* decoder (btk = vddh while the code is k or less: hv NMOS pull-down networks that conduct when
+* the code exceeds k, under rppd pull-ups).
 *
 * Sizes and why:
-* - Loads rppd w=2u l=2.54u (1.27 squares: 330 ohm of body, about 365 ohm with the model's two
-*   contact heads): with 1.06 mA the swing seen in benches/blocks/ring_tb.sp at tt is 0.40 to
-*   0.45 V per side (high about vddh-0.01, low about vddh-0.45), enough to switch the next pair
-*   fully (> 8 Vt) and to drive the first divider.
-*   w=2u keeps the rppd's width error small.
-* - Main pair Nx=2: 1.0 mA is 0.5 mA per emitter unit, well under the 3 mA/Nx limit and near
-*   peak fT; latch pair Nx=1 at 0.36 mA at most.
-* - Tail unit: hv NMOS w=4u l=1u (about 5 uA each, Vov about 0.16 V), long L for output resistance
-*   and matching; hv because the tails sit at about 1.45 V. The steering pair of bit j is lv NMOS
-*   w=1u l=0.13u m=2^j, the same current density in every bit: a 0.4 V gate difference (1.2 V code
-*   against 0.8 V vref) then steers each bit completely, and its sources sit at 0.3 V (code 0) or
-*   0.7 V (code 1), above the sinks' saturation voltage. (With one w=2u pair for every bit, the
-*   16-unit bit did not switch off its latch side and the curve fell at the 15-to-16 carry.)
-* - Band unit: cap_cmim 4.2 x 4.2 um (26 fF) through an hv NMOS w=4u l=0.45u (about 150 ohm at
-*   Vgs = 2.5 V, so the switched branch's corner frequency 1/(2 pi R C) is near 40 GHz), plus a
-*   fixed cap_cmim of 4.16 x 4.16 um (26 fF) on each output that sets the top band. The unit sets
-*   the band step (about 8 to 12 % of frequency) against the fine range (about 30 to 45 %), so
-*   adjacent bands overlap by well over half a fine range; the fixed capacitor puts the top of
-*   band 7 near 4.3 GHz and the bottom of band 0 near 1.7 GHz at typical, which leaves room for
-*   the corners (the slow corner runs about 20 % slower, the fast one about 20 % faster).
+* - Loads rppd w=2u l=3.7u (1.85 squares: 481 ohm of body, 513 ohm with the model's contact heads
+*   at tt, op of the resistor alone): with the stage's 0.84 mA the DC swing is about 0.43 V;
+*   oscillating, v(op) swings 0.50 to 0.64 V peak to peak at tt (band 0 to 7), 0.43 to 0.57 V at
+*   slow, 0.54 to 0.68 V at fast (scratch runs of the tune deck), enough for the first divider (at
+*   least 0.25 V a side). The load and the current were set together: 0.84 mA on 513 ohm puts the
+*   tuning range where the band plan below needs it (a scratch variant with 14 % more current on a
+*   12 % smaller load ran 12 % faster at band 7, too fast for the band plan without a fixed
+*   capacitor).
+* - Main and latch pairs npn13G2 Nx=1: at most the main tail's 0.80 mA in one emitter unit (under
+*   the kit's 3 mA per Nx). Against Nx=2 main pairs (the earlier ring), Nx=1 halves the pair's
+*   capacitance on every node, and the fine range becomes nearly the same share of the frequency
+*   in every band (a scratch run with the same currents: Nx=2 gave fine ranges of 40 % at band 7
+*   and 50 % at band 0, Nx=1 49 % and 53 %), which lets the band steps be equal.
+* - Tail unit: hv NMOS w=4u l=1u, 5.4 uA at tt (a mirror of mref, 10 units: 50 uA), hv because the
+*   tails sit at 1.4 to 1.6 V.
+* - DAC unit sink: hv NMOS w=0.85u l=1u, about 1.6 uA (one LSB). Its length is the reference's,
+*   so the DAC's current keeps its ratio to the tails over the MOS corners: with l=2u units the
+*   fine range was 40 % of the frequency at slow and 21 % at fast (one LSB 0.29 % at slow, the
+*   least band overlap 53 % at fast; bench tune, sampled, 2026-12-19); with l=1u it is 36 % and
+*   26 %. Unit mismatch is not simulated here (the kit's mismatch sections are not run).
+* - Steering switches: hv NMOS w=0.5u l=0.45u per unit, m=2^j, the same current density in every
+*   bit, so every uk node sits at the same voltage below its tail.
+* - Fine-bit drivers: rppd w=0.5u l=380u (about 198 kohm, 12.6 uA from vddh while the bit is 1)
+*   and hv NMOS w=1u l=0.45u; the CMOS inverters are PMOS 1u / NMOS 0.5u for bits 0..3 and 2, 4
+*   and 8 times that for bits 4, 5 and 6, whose lines carry 64, 128 and 256 switch gates: with
+*   minimum drivers the bit-6 line settled for about 5 ns after the ring started and so did the
+*   frequency (docs/failures/ring-fine-driver-settling.md).
+* - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
+*   band 7 (docs/failures/ring-latch-floor.md).
+* - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
+*   (26.5, 23.1, 20.9, 16.5, 14.4, 13.0, 9.5 fF at 1.5 fF/um2 plus 40 aF/um of edge), each
+*   through an hv NMOS switch of width wb0..wb6 = 3.9 .. 1.4 um, l=0.45u (the width in proportion
+*   to the unit, so every switched branch has the same R*C: 438 ohm * 26.5 fF for the largest, a
+*   corner near 14 GHz; op of the switch alone at tt with its gate at 2.5 V). The first unit in
+*   below band 7 is the smallest and each further one is larger, so that every band step is
+*   about 10 to 11 % of the frequency at every band: a binary
+*   bank of equal units would step 27 % at the top (docs/failures/ring-band-step-top.md). No
+*   fixed capacitor: the top band runs on the nodes' own capacitance (the earlier ring's 26 fF
+*   fixed capacitor held it to 4.2 GHz at tt). The switch gates btk are 0 / vddh.
+* - Decoder and driver pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down
+*   networks (at most three in series, on at vdd = 1.14 V at slow against 198 kohm). Together the
+*   decoder and the drivers draw at most 14 x 12.6 uA = 0.18 mA.
 * - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
-* - Wire loads: each stage output carries an estimated 8 fF (plain capacitor Cw): about 60 um of Metal2 and
-*   Metal3 between the stage, the next stage's bases and the band bank, at about 0.13 fF/um.
+* - Wire loads: each stage output carries an estimated 8.4 fF (plain capacitor Cw): about 60 um of
+*   Metal3 between the stage, the next stage's bases and the band bank, at 0.14 fF/um (the wire
+*   table of docs/interfaces.md). The wire to the first divider is outside the ring: cw_ring_div
+*   in analog/emilc_top.sp, which the tune bench's deck uses too.
 *
-* Measured (schematic, ngspice, bench tune: the ring in its loop loads, biased by the bandgap;
-* run signoff sim signoff/emilc.toml tune --corner tt, 2026-12-18):
-*   band 0 fine 0 1.673 GHz (lowest), band 7 fine 31 4.212 GHz (highest); each band rises
-*   monotonically with the fine code; adjacent-band overlaps 85.8 84.7 83.0 80.4 76.7 71.0 61.7 %
-*   of the lower band's fine range (bands 0/1 .. 6/7). The loop's preset at N = 16 is band 6,
-*   fine 14, 3.2137 GHz free-running (bench loop, same day).
+* Measured (schematic, ngspice; bench tune, the ring in its loop loads biased by the bandgap, at
+* the sampled codes that bench runs in CI, every band monotonic at them; run signoff sim
+* signoff/emilc.toml tune --corner tt, 2026-12-19):
+*   tt: fmin 1.8183 GHz (band 0 fine 0), fmax 4.7146 GHz (band 7 fine 127); band ends (GHz)
+*   0:1.818..2.382 1:2.008..2.641 2:2.215..2.916 3:2.454..3.227 4:2.696..3.535 5:2.967..3.881
+*   6:3.290..4.300 7:3.613..4.715; adjacent-band overlaps 66.3 67.3 65.9 68.7 67.7 64.7 68.0 %
+*   of the lower band's fine range (bands 0/1 .. 6/7); fine steps at the sampled adjacent codes
+*   0.194 to 0.226 %.
+*   Operating point (op with an ideal 50 uA into ib, tt, band 7): the stage carries 0.84 mA at
+*   every code (main 0.60 mA and latch 0.24 mA at fine 0, 0.80 and 0.04 mA at fine 127: one LSB
+*   is 1.6 uA); the ring draws 3.5 to 3.6 mA from vddh (about 9 mW), decoder and drivers included.
+*   Safe area (bench tune's deck at fast, band 7, fine 0 and 127, scratch run, 2026-12-19): VCE
+*   at most 0.95 V (BVCEO 1.6 V); at the swing's extremes the on-side HBT's base-collector
+*   junction reaches +0.69 V (VCE down to 0.17 V), a soft saturation the model covers.
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
-.param wu=4u lu=1u cu=4.2u cfx=4.16u
+.param wu=4u lu=1u wd=0.85u ld=1u ws=0.5u ls=0.45u
+.param cb0=4.15u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.47u
+.param wb0=3.9u wb1=3.4u wb2=3.1u wb3=2.4u wb4=2.1u wb5=1.9u wb6=1.4u
 *
-* ---- bias: 50 uA reference, vref for the steering pairs, band-bit inverters
+* ---- bias: the 50 uA reference (10 tail units)
 xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xrv1 vddh vref vss rppd w=1u l=180u b=0
-xrv2 vref vss vss rppd w=1u l=85u b=0
-xcv vref vss cap_cmim w=20u l=20u
-xrg0 vddh g0n vss rppd w=0.5u l=190u b=0
-xmg0 g0n c0 vss vss sg13_hv_nmos w=1u l=0.45u
-xrg1 vddh g1n vss rppd w=0.5u l=190u b=0
-xmg1 g1n c1 vss vss sg13_hv_nmos w=1u l=0.45u
-xrg2 vddh g2n vss rppd w=0.5u l=190u b=0
-xmg2 g2n c2 vss vss sg13_hv_nmos w=1u l=0.45u
 *
-* ---- stage 1: input (op, on) crossed, i.e. (on, op); output (xp, xn)
-xr1p vddh xp vss rppd w=2u l=2.54u b=0
-xr1n vddh xn vss rppd w=2u l=2.54u b=0
-xq1m1 xn on tm1 vss npn13G2 Nx=2
-xq1m2 xp op tm1 vss npn13G2 Nx=2
+* ---- fine-bit drivers: fj (1.2 V CMOS) -> fjs (0/vddh, rppd pull-up) -> fjp = fj, fjn = not fj,
+* both 0/vddh from hv CMOS inverters: both gates of a steering pair switch within an inverter delay
+xrf0 vddh f0s vss rppd w=0.5u l=380u b=0
+xmf0 f0s f0 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf0 f0p f0s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf0 f0p f0s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf0 f0n f0p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof0 f0n f0p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf1 vddh f1s vss rppd w=0.5u l=380u b=0
+xmf1 f1s f1 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf1 f1p f1s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf1 f1p f1s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf1 f1n f1p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof1 f1n f1p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf2 vddh f2s vss rppd w=0.5u l=380u b=0
+xmf2 f2s f2 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf2 f2p f2s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf2 f2p f2s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf2 f2n f2p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof2 f2n f2p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf3 vddh f3s vss rppd w=0.5u l=380u b=0
+xmf3 f3s f3 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf3 f3p f3s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf3 f3p f3s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf3 f3n f3p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof3 f3n f3p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf4 vddh f4s vss rppd w=0.5u l=380u b=0
+xmf4 f4s f4 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf4 f4p f4s vddh vddh sg13_hv_pmos w=2u l=0.45u
+xnf4 f4p f4s vss vss sg13_hv_nmos w=1u l=0.45u
+xqf4 f4n f4p vddh vddh sg13_hv_pmos w=2u l=0.45u
+xof4 f4n f4p vss vss sg13_hv_nmos w=1u l=0.45u
+xrf5 vddh f5s vss rppd w=0.5u l=380u b=0
+xmf5 f5s f5 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf5 f5p f5s vddh vddh sg13_hv_pmos w=4u l=0.45u
+xnf5 f5p f5s vss vss sg13_hv_nmos w=2u l=0.45u
+xqf5 f5n f5p vddh vddh sg13_hv_pmos w=4u l=0.45u
+xof5 f5n f5p vss vss sg13_hv_nmos w=2u l=0.45u
+xrf6 vddh f6s vss rppd w=0.5u l=380u b=0
+xmf6 f6s f6 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf6 f6p f6s vddh vddh sg13_hv_pmos w=8u l=0.45u
+xnf6 f6p f6s vss vss sg13_hv_nmos w=4u l=0.45u
+xqf6 f6n f6p vddh vddh sg13_hv_pmos w=8u l=0.45u
+xof6 f6n f6p vss vss sg13_hv_nmos w=4u l=0.45u
+*
+* ---- band decoder: btk = vddh (unit k switched in) while the band code is k or less; each gate is
+* an hv NMOS pull-down network (conducts when the code exceeds k) under an rppd pull-up
+xrt0 vddh bt0 vss rppd w=0.5u l=380u b=0
+xmt0a0 bt0 c0 vss vss sg13_hv_nmos w=1u l=0.45u
+xmt0b0 bt0 c1 vss vss sg13_hv_nmos w=1u l=0.45u
+xmt0c0 bt0 c2 vss vss sg13_hv_nmos w=1u l=0.45u
+xrt1 vddh bt1 vss rppd w=0.5u l=380u b=0
+xmt1a0 bt1 c1 vss vss sg13_hv_nmos w=1u l=0.45u
+xmt1b0 bt1 c2 vss vss sg13_hv_nmos w=1u l=0.45u
+xrt2 vddh bt2 vss rppd w=0.5u l=380u b=0
+xmt2a0 bt2 c2 vss vss sg13_hv_nmos w=1u l=0.45u
+xmt2b0 bt2 c1 bt2b0 vss sg13_hv_nmos w=1u l=0.45u
+xmt2b1 bt2b0 c0 vss vss sg13_hv_nmos w=1u l=0.45u
+xrt3 vddh bt3 vss rppd w=0.5u l=380u b=0
+xmt3a0 bt3 c2 vss vss sg13_hv_nmos w=1u l=0.45u
+xrt4 vddh bt4 vss rppd w=0.5u l=380u b=0
+xmt4a0 bt4 c2 bt4a0 vss sg13_hv_nmos w=1u l=0.45u
+xmt4a1 bt4a0 c1 vss vss sg13_hv_nmos w=1u l=0.45u
+xmt4b0 bt4 c2 bt4b0 vss sg13_hv_nmos w=1u l=0.45u
+xmt4b1 bt4b0 c0 vss vss sg13_hv_nmos w=1u l=0.45u
+xrt5 vddh bt5 vss rppd w=0.5u l=380u b=0
+xmt5a0 bt5 c2 bt5a0 vss sg13_hv_nmos w=1u l=0.45u
+xmt5a1 bt5a0 c1 vss vss sg13_hv_nmos w=1u l=0.45u
+xrt6 vddh bt6 vss rppd w=0.5u l=380u b=0
+xmt6a0 bt6 c2 bt6a0 vss sg13_hv_nmos w=1u l=0.45u
+xmt6a1 bt6a0 c1 bt6a1 vss sg13_hv_nmos w=1u l=0.45u
+xmt6a2 bt6a1 c0 vss vss sg13_hv_nmos w=1u l=0.45u
+*
+* ---- stage 1: input (on, op), crossed; output (xp, xn)
+xr1p vddh xp vss rppd w=2u l=3.7u b=0
+xr1n vddh xn vss rppd w=2u l=3.7u b=0
+xq1m1 xn on tm1 vss npn13G2 Nx=1
+xq1m2 xp op tm1 vss npn13G2 Nx=1
 xq1l1 xn xp tl1 vss npn13G2 Nx=1
 xq1l2 xp xn tl1 vss npn13G2 Nx=1
-xm1t tm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
-xm1l tl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm1a0 tm1 f0 u10 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm1b0 tl1 vref u10 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm1u0 u10 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
-xm1a1 tm1 f1 u11 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm1b1 tl1 vref u11 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm1u1 u11 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
-xm1a2 tm1 f2 u12 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm1b2 tl1 vref u12 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm1u2 u12 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm1a3 tm1 f3 u13 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm1b3 tl1 vref u13 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm1u3 u13 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm1a4 tm1 f4 u14 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm1b4 tl1 vref u14 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm1u4 u14 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm1a5 tm1 f5 u15 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm1b5 tl1 vref u15 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm1u5 u15 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm1a6 tm1 f6 u16 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm1b6 tl1 vref u16 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm1u6 u16 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
-xc1pf xp vss cap_cmim w={cfx} l={cfx}
-xc1nf xn vss cap_cmim w={cfx} l={cfx}
-xc1p0 xp b1p0 cap_cmim w={cu} l={cu}
-xs1p0 b1p0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc1p1 xp b1p1 cap_cmim w={cu} l={cu} m=2
-xs1p1 b1p1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc1p2 xp b1p2 cap_cmim w={cu} l={cu} m=4
-xs1p2 b1p2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-xc1n0 xn b1n0 cap_cmim w={cu} l={cu}
-xs1n0 b1n0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc1n1 xn b1n1 cap_cmim w={cu} l={cu} m=2
-xs1n1 b1n1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc1n2 xn b1n2 cap_cmim w={cu} l={cu} m=4
-xs1n2 b1n2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-Cw1p xp vss 8f
-Cw1n xn vss 8f
+xm1t tm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm1l tl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm1a0 tm1 f0p u10 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm1b0 tl1 f0n u10 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm1u0 u10 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm1a1 tm1 f1p u11 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm1b1 tl1 f1n u11 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm1u1 u11 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm1a2 tm1 f2p u12 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm1b2 tl1 f2n u12 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm1u2 u12 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm1a3 tm1 f3p u13 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm1b3 tl1 f3n u13 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm1u3 u13 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm1a4 tm1 f4p u14 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm1b4 tl1 f4n u14 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm1u4 u14 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm1a5 tm1 f5p u15 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm1b5 tl1 f5n u15 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm1u5 u15 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm1a6 tm1 f6p u16 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm1b6 tl1 f6n u16 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm1u6 u16 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xc1p0 xp b1p0 cap_cmim w={cb0} l={cb0}
+xs1p0 b1p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc1p1 xp b1p1 cap_cmim w={cb1} l={cb1}
+xs1p1 b1p1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc1p2 xp b1p2 cap_cmim w={cb2} l={cb2}
+xs1p2 b1p2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc1p3 xp b1p3 cap_cmim w={cb3} l={cb3}
+xs1p3 b1p3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc1p4 xp b1p4 cap_cmim w={cb4} l={cb4}
+xs1p4 b1p4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc1p5 xp b1p5 cap_cmim w={cb5} l={cb5}
+xs1p5 b1p5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc1p6 xp b1p6 cap_cmim w={cb6} l={cb6}
+xs1p6 b1p6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+xc1n0 xn b1n0 cap_cmim w={cb0} l={cb0}
+xs1n0 b1n0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc1n1 xn b1n1 cap_cmim w={cb1} l={cb1}
+xs1n1 b1n1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc1n2 xn b1n2 cap_cmim w={cb2} l={cb2}
+xs1n2 b1n2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc1n3 xn b1n3 cap_cmim w={cb3} l={cb3}
+xs1n3 b1n3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc1n4 xn b1n4 cap_cmim w={cb4} l={cb4}
+xs1n4 b1n4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc1n5 xn b1n5 cap_cmim w={cb5} l={cb5}
+xs1n5 b1n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc1n6 xn b1n6 cap_cmim w={cb6} l={cb6}
+xs1n6 b1n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+Cw1p xp vss 8.4f
+Cw1n xn vss 8.4f
 *
 * ---- stage 2: input (xp, xn); output (s2p, s2n)
-xr2p vddh s2p vss rppd w=2u l=2.54u b=0
-xr2n vddh s2n vss rppd w=2u l=2.54u b=0
-xq2m1 s2n xp tm2 vss npn13G2 Nx=2
-xq2m2 s2p xn tm2 vss npn13G2 Nx=2
+xr2p vddh s2p vss rppd w=2u l=3.7u b=0
+xr2n vddh s2n vss rppd w=2u l=3.7u b=0
+xq2m1 s2n xp tm2 vss npn13G2 Nx=1
+xq2m2 s2p xn tm2 vss npn13G2 Nx=1
 xq2l1 s2n s2p tl2 vss npn13G2 Nx=1
 xq2l2 s2p s2n tl2 vss npn13G2 Nx=1
-xm2t tm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
-xm2l tl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm2a0 tm2 f0 u20 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm2b0 tl2 vref u20 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm2u0 u20 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
-xm2a1 tm2 f1 u21 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm2b1 tl2 vref u21 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm2u1 u21 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
-xm2a2 tm2 f2 u22 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm2b2 tl2 vref u22 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm2u2 u22 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm2a3 tm2 f3 u23 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm2b3 tl2 vref u23 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm2u3 u23 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm2a4 tm2 f4 u24 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm2b4 tl2 vref u24 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm2u4 u24 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm2a5 tm2 f5 u25 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm2b5 tl2 vref u25 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm2u5 u25 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm2a6 tm2 f6 u26 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm2b6 tl2 vref u26 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm2u6 u26 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
-xc2pf s2p vss cap_cmim w={cfx} l={cfx}
-xc2nf s2n vss cap_cmim w={cfx} l={cfx}
-xc2p0 s2p b2p0 cap_cmim w={cu} l={cu}
-xs2p0 b2p0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc2p1 s2p b2p1 cap_cmim w={cu} l={cu} m=2
-xs2p1 b2p1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc2p2 s2p b2p2 cap_cmim w={cu} l={cu} m=4
-xs2p2 b2p2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-xc2n0 s2n b2n0 cap_cmim w={cu} l={cu}
-xs2n0 b2n0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc2n1 s2n b2n1 cap_cmim w={cu} l={cu} m=2
-xs2n1 b2n1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc2n2 s2n b2n2 cap_cmim w={cu} l={cu} m=4
-xs2n2 b2n2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-Cw2p s2p vss 8f
-Cw2n s2n vss 8f
+xm2t tm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm2l tl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm2a0 tm2 f0p u20 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm2b0 tl2 f0n u20 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm2u0 u20 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm2a1 tm2 f1p u21 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm2b1 tl2 f1n u21 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm2u1 u21 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm2a2 tm2 f2p u22 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm2b2 tl2 f2n u22 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm2u2 u22 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm2a3 tm2 f3p u23 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm2b3 tl2 f3n u23 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm2u3 u23 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm2a4 tm2 f4p u24 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm2b4 tl2 f4n u24 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm2u4 u24 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm2a5 tm2 f5p u25 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm2b5 tl2 f5n u25 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm2u5 u25 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm2a6 tm2 f6p u26 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm2b6 tl2 f6n u26 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm2u6 u26 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xc2p0 s2p b2p0 cap_cmim w={cb0} l={cb0}
+xs2p0 b2p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc2p1 s2p b2p1 cap_cmim w={cb1} l={cb1}
+xs2p1 b2p1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc2p2 s2p b2p2 cap_cmim w={cb2} l={cb2}
+xs2p2 b2p2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc2p3 s2p b2p3 cap_cmim w={cb3} l={cb3}
+xs2p3 b2p3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc2p4 s2p b2p4 cap_cmim w={cb4} l={cb4}
+xs2p4 b2p4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc2p5 s2p b2p5 cap_cmim w={cb5} l={cb5}
+xs2p5 b2p5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc2p6 s2p b2p6 cap_cmim w={cb6} l={cb6}
+xs2p6 b2p6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+xc2n0 s2n b2n0 cap_cmim w={cb0} l={cb0}
+xs2n0 b2n0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc2n1 s2n b2n1 cap_cmim w={cb1} l={cb1}
+xs2n1 b2n1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc2n2 s2n b2n2 cap_cmim w={cb2} l={cb2}
+xs2n2 b2n2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc2n3 s2n b2n3 cap_cmim w={cb3} l={cb3}
+xs2n3 b2n3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc2n4 s2n b2n4 cap_cmim w={cb4} l={cb4}
+xs2n4 b2n4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc2n5 s2n b2n5 cap_cmim w={cb5} l={cb5}
+xs2n5 b2n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc2n6 s2n b2n6 cap_cmim w={cb6} l={cb6}
+xs2n6 b2n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+Cw2p s2p vss 8.4f
+Cw2n s2n vss 8.4f
 *
 * ---- stage 3: input (s2p, s2n); output (s3p, s3n)
-xr3p vddh s3p vss rppd w=2u l=2.54u b=0
-xr3n vddh s3n vss rppd w=2u l=2.54u b=0
-xq3m1 s3n s2p tm3 vss npn13G2 Nx=2
-xq3m2 s3p s2n tm3 vss npn13G2 Nx=2
+xr3p vddh s3p vss rppd w=2u l=3.7u b=0
+xr3n vddh s3n vss rppd w=2u l=3.7u b=0
+xq3m1 s3n s2p tm3 vss npn13G2 Nx=1
+xq3m2 s3p s2n tm3 vss npn13G2 Nx=1
 xq3l1 s3n s3p tl3 vss npn13G2 Nx=1
 xq3l2 s3p s3n tl3 vss npn13G2 Nx=1
-xm3t tm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
-xm3l tl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm3a0 tm3 f0 u30 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm3b0 tl3 vref u30 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm3u0 u30 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
-xm3a1 tm3 f1 u31 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm3b1 tl3 vref u31 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm3u1 u31 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
-xm3a2 tm3 f2 u32 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm3b2 tl3 vref u32 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm3u2 u32 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm3a3 tm3 f3 u33 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm3b3 tl3 vref u33 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm3u3 u33 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm3a4 tm3 f4 u34 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm3b4 tl3 vref u34 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm3u4 u34 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm3a5 tm3 f5 u35 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm3b5 tl3 vref u35 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm3u5 u35 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm3a6 tm3 f6 u36 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm3b6 tl3 vref u36 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm3u6 u36 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
-xc3pf s3p vss cap_cmim w={cfx} l={cfx}
-xc3nf s3n vss cap_cmim w={cfx} l={cfx}
-xc3p0 s3p b3p0 cap_cmim w={cu} l={cu}
-xs3p0 b3p0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc3p1 s3p b3p1 cap_cmim w={cu} l={cu} m=2
-xs3p1 b3p1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc3p2 s3p b3p2 cap_cmim w={cu} l={cu} m=4
-xs3p2 b3p2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-xc3n0 s3n b3n0 cap_cmim w={cu} l={cu}
-xs3n0 b3n0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc3n1 s3n b3n1 cap_cmim w={cu} l={cu} m=2
-xs3n1 b3n1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc3n2 s3n b3n2 cap_cmim w={cu} l={cu} m=4
-xs3n2 b3n2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-Cw3p s3p vss 8f
-Cw3n s3n vss 8f
+xm3t tm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm3l tl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm3a0 tm3 f0p u30 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm3b0 tl3 f0n u30 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm3u0 u30 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm3a1 tm3 f1p u31 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm3b1 tl3 f1n u31 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm3u1 u31 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm3a2 tm3 f2p u32 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm3b2 tl3 f2n u32 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm3u2 u32 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm3a3 tm3 f3p u33 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm3b3 tl3 f3n u33 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm3u3 u33 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm3a4 tm3 f4p u34 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm3b4 tl3 f4n u34 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm3u4 u34 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm3a5 tm3 f5p u35 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm3b5 tl3 f5n u35 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm3u5 u35 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm3a6 tm3 f6p u36 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm3b6 tl3 f6n u36 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm3u6 u36 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xc3p0 s3p b3p0 cap_cmim w={cb0} l={cb0}
+xs3p0 b3p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc3p1 s3p b3p1 cap_cmim w={cb1} l={cb1}
+xs3p1 b3p1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc3p2 s3p b3p2 cap_cmim w={cb2} l={cb2}
+xs3p2 b3p2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc3p3 s3p b3p3 cap_cmim w={cb3} l={cb3}
+xs3p3 b3p3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc3p4 s3p b3p4 cap_cmim w={cb4} l={cb4}
+xs3p4 b3p4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc3p5 s3p b3p5 cap_cmim w={cb5} l={cb5}
+xs3p5 b3p5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc3p6 s3p b3p6 cap_cmim w={cb6} l={cb6}
+xs3p6 b3p6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+xc3n0 s3n b3n0 cap_cmim w={cb0} l={cb0}
+xs3n0 b3n0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc3n1 s3n b3n1 cap_cmim w={cb1} l={cb1}
+xs3n1 b3n1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc3n2 s3n b3n2 cap_cmim w={cb2} l={cb2}
+xs3n2 b3n2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc3n3 s3n b3n3 cap_cmim w={cb3} l={cb3}
+xs3n3 b3n3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc3n4 s3n b3n4 cap_cmim w={cb4} l={cb4}
+xs3n4 b3n4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc3n5 s3n b3n5 cap_cmim w={cb5} l={cb5}
+xs3n5 b3n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc3n6 s3n b3n6 cap_cmim w={cb6} l={cb6}
+xs3n6 b3n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+Cw3p s3p vss 8.4f
+Cw3n s3n vss 8.4f
 *
 * ---- stage 4: input (s3p, s3n); output (op, on)
-xr4p vddh op vss rppd w=2u l=2.54u b=0
-xr4n vddh on vss rppd w=2u l=2.54u b=0
-xq4m1 on s3p tm4 vss npn13G2 Nx=2
-xq4m2 op s3n tm4 vss npn13G2 Nx=2
+xr4p vddh op vss rppd w=2u l=3.7u b=0
+xr4n vddh on vss rppd w=2u l=3.7u b=0
+xq4m1 on s3p tm4 vss npn13G2 Nx=1
+xq4m2 op s3n tm4 vss npn13G2 Nx=1
 xq4l1 on op tl4 vss npn13G2 Nx=1
 xq4l2 op on tl4 vss npn13G2 Nx=1
-xm4t tm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=140
-xm4l tl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
-xm4a0 tm4 f0 u40 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm4b0 tl4 vref u40 vss sg13_lv_nmos w=0.3u l=0.13u m=1
-xm4u0 u40 ib vss vss sg13_hv_nmos w={wu/2} l={lu} m=1
-xm4a1 tm4 f1 u41 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm4b1 tl4 vref u41 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-xm4u1 u41 ib vss vss sg13_hv_nmos w={wu} l={lu} m=1
-xm4a2 tm4 f2 u42 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm4b2 tl4 vref u42 vss sg13_lv_nmos w=1u l=0.13u m=1
-xm4u2 u42 ib vss vss sg13_hv_nmos w={wu} l={lu} m=2
-xm4a3 tm4 f3 u43 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm4b3 tl4 vref u43 vss sg13_lv_nmos w=1u l=0.13u m=2
-xm4u3 u43 ib vss vss sg13_hv_nmos w={wu} l={lu} m=4
-xm4a4 tm4 f4 u44 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm4b4 tl4 vref u44 vss sg13_lv_nmos w=1u l=0.13u m=4
-xm4u4 u44 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
-xm4a5 tm4 f5 u45 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm4b5 tl4 vref u45 vss sg13_lv_nmos w=1u l=0.13u m=8
-xm4u5 u45 ib vss vss sg13_hv_nmos w={wu} l={lu} m=16
-xm4a6 tm4 f6 u46 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm4b6 tl4 vref u46 vss sg13_lv_nmos w=1u l=0.13u m=16
-xm4u6 u46 ib vss vss sg13_hv_nmos w={wu} l={lu} m=32
-xc4pf op vss cap_cmim w={cfx} l={cfx}
-xc4nf on vss cap_cmim w={cfx} l={cfx}
-xc4p0 op b4p0 cap_cmim w={cu} l={cu}
-xs4p0 b4p0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc4p1 op b4p1 cap_cmim w={cu} l={cu} m=2
-xs4p1 b4p1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc4p2 op b4p2 cap_cmim w={cu} l={cu} m=4
-xs4p2 b4p2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-xc4n0 on b4n0 cap_cmim w={cu} l={cu}
-xs4n0 b4n0 g0n vss vss sg13_hv_nmos w=4u l=0.45u
-xc4n1 on b4n1 cap_cmim w={cu} l={cu} m=2
-xs4n1 b4n1 g1n vss vss sg13_hv_nmos w=4u l=0.45u m=2
-xc4n2 on b4n2 cap_cmim w={cu} l={cu} m=4
-xs4n2 b4n2 g2n vss vss sg13_hv_nmos w=4u l=0.45u m=4
-Cw4p op vss 8f
-Cw4n on vss 8f
+xm4t tm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm4l tl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm4a0 tm4 f0p u40 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm4b0 tl4 f0n u40 vss sg13_hv_nmos w={ws} l={ls} m=1
+xm4u0 u40 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm4a1 tm4 f1p u41 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm4b1 tl4 f1n u41 vss sg13_hv_nmos w={ws} l={ls} m=2
+xm4u1 u41 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm4a2 tm4 f2p u42 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm4b2 tl4 f2n u42 vss sg13_hv_nmos w={ws} l={ls} m=4
+xm4u2 u42 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm4a3 tm4 f3p u43 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm4b3 tl4 f3n u43 vss sg13_hv_nmos w={ws} l={ls} m=8
+xm4u3 u43 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm4a4 tm4 f4p u44 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm4b4 tl4 f4n u44 vss sg13_hv_nmos w={ws} l={ls} m=16
+xm4u4 u44 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm4a5 tm4 f5p u45 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm4b5 tl4 f5n u45 vss sg13_hv_nmos w={ws} l={ls} m=32
+xm4u5 u45 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm4a6 tm4 f6p u46 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm4b6 tl4 f6n u46 vss sg13_hv_nmos w={ws} l={ls} m=64
+xm4u6 u46 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xc4p0 op b4p0 cap_cmim w={cb0} l={cb0}
+xs4p0 b4p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc4p1 op b4p1 cap_cmim w={cb1} l={cb1}
+xs4p1 b4p1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc4p2 op b4p2 cap_cmim w={cb2} l={cb2}
+xs4p2 b4p2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc4p3 op b4p3 cap_cmim w={cb3} l={cb3}
+xs4p3 b4p3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc4p4 op b4p4 cap_cmim w={cb4} l={cb4}
+xs4p4 b4p4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc4p5 op b4p5 cap_cmim w={cb5} l={cb5}
+xs4p5 b4p5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc4p6 op b4p6 cap_cmim w={cb6} l={cb6}
+xs4p6 b4p6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+xc4n0 on b4n0 cap_cmim w={cb0} l={cb0}
+xs4n0 b4n0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
+xc4n1 on b4n1 cap_cmim w={cb1} l={cb1}
+xs4n1 b4n1 bt1 vss vss sg13_hv_nmos w={wb1} l={ls}
+xc4n2 on b4n2 cap_cmim w={cb2} l={cb2}
+xs4n2 b4n2 bt2 vss vss sg13_hv_nmos w={wb2} l={ls}
+xc4n3 on b4n3 cap_cmim w={cb3} l={cb3}
+xs4n3 b4n3 bt3 vss vss sg13_hv_nmos w={wb3} l={ls}
+xc4n4 on b4n4 cap_cmim w={cb4} l={cb4}
+xs4n4 b4n4 bt4 vss vss sg13_hv_nmos w={wb4} l={ls}
+xc4n5 on b4n5 cap_cmim w={cb5} l={cb5}
+xs4n5 b4n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
+xc4n6 on b4n6 cap_cmim w={cb6} l={cb6}
+xs4n6 b4n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
+Cw4p op vss 8.4f
+Cw4n on vss 8.4f
 .ends ring

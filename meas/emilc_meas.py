@@ -115,28 +115,93 @@ def duty_cycle(t, v, level, after=0.0):
 
 # ---- tuning curves ----------------------------------------------------------------------------
 
-def tune_figures(table, bands=8, fines=32):
+def fine_curves(table, bands=8, fines=128):
+    """{band: (codes, frequencies)} of a tuning table, each sorted by fine code.
+
+    table maps (band, fine) to a frequency in Hz. A sampled table holds only some fine codes; every
+    band must hold at least its two ends, 0 and fines - 1, and no code outside 0..fines - 1 or
+    outside bands 0..bands - 1. Raises MeasureError otherwise, or for a frequency that is not a
+    positive finite number.
+    """
+    if not table:
+        raise MeasureError("no codes in the tuning table")
+    curves = {b: [] for b in range(bands)}
+    for key, value in table.items():
+        try:
+            band, fine = key
+        except (TypeError, ValueError):
+            raise MeasureError(f"the key {key!r} is not a (band, fine) pair") from None
+        if band not in curves or not isinstance(fine, (int, np.integer)) or not 0 <= fine < fines:
+            raise MeasureError(f"the code {key!r} lies outside {bands} bands of {fines} fine codes")
+        try:
+            f = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"the frequency of {key!r} is not a number: {value!r}") from None
+        if not math.isfinite(f) or f <= 0:
+            raise MeasureError(f"the frequency of {key!r} is not a positive number: {value!r}")
+        curves[band].append((int(fine), f))
+    out = {}
+    for band, points in curves.items():
+        codes = {c for c, _ in points}
+        missing = [c for c in (0, fines - 1) if c not in codes]
+        if missing:
+            raise MeasureError(f"band {band} has no frequency at fine code {missing[0]} (both ends are needed)")
+        points.sort()
+        out[band] = (np.array([c for c, _ in points]), np.array([f for _, f in points]))
+    return out
+
+
+def check_monotonic(curves):
+    """Raises MeasureError unless every band's frequency rises from each sampled fine code to the
+    next (curves as fine_curves gives them). Figures read from the sampled codes (the band ends)
+    stand for the whole curve only when it is monotonic."""
+    for band, (codes, freqs) in sorted(curves.items()):
+        steps = np.diff(freqs)
+        bad = np.nonzero(steps <= 0)[0]
+        if bad.size:
+            i = int(bad[0])
+            raise MeasureError(f"band {band} is not monotonic: {freqs[i] / 1e9:.6f} GHz at fine {codes[i]}, "
+                               f"{freqs[i + 1] / 1e9:.6f} GHz at fine {codes[i + 1]}")
+
+
+def tune_figures(table, bands=8, fines=128):
     """fmin, fmax and the least adjacent-band overlap (% of the lower band's fine range).
 
-    table maps (band, fine) to a frequency in Hz, for every band and fine code. The overlap of
-    bands k and k+1 is f_max(k) - f_min(k+1), as a share of band k's fine range
+    table maps (band, fine) to a frequency in Hz: every fine code, or a sample that holds both ends
+    of each band (fine_curves). Each band must rise monotonically over its sampled codes
+    (check_monotonic), or MeasureError is raised: the figures come from the band ends. The overlap
+    of bands k and k+1 is f_max(k) - f_min(k+1), as a share of band k's fine range
     f_max(k) - f_min(k); the figure is the least over k.
     """
-    missing = [(b, f) for b in range(bands) for f in range(fines) if (b, f) not in table]
-    if missing:
-        raise MeasureError(f"{len(missing)} of {bands * fines} codes have no frequency, first {missing[0]}")
-    values = np.array([[table[(b, f)] for f in range(fines)] for b in range(bands)], float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise MeasureError("a frequency is not a positive number")
-    low, high = values.min(axis=1), values.max(axis=1)
+    curves = fine_curves(table, bands, fines)
+    check_monotonic(curves)
+    low = np.array([curves[b][1][0] for b in range(bands)])
+    high = np.array([curves[b][1][-1] for b in range(bands)])
     overlaps = []
     for k in range(bands - 1):
         span = high[k] - low[k]
-        if span <= 0:
-            raise MeasureError(f"band {k} has no fine range")
         overlaps.append(100.0 * (high[k] - low[k + 1]) / span)
-    return {"fmin_ghz": values.min() / 1e9, "fmax_ghz": values.max() / 1e9,
-            "overlap_pct_of_fine": min(overlaps), "overlaps_pct": overlaps}
+    return {"fmin_ghz": low.min() / 1e9, "fmax_ghz": high.max() / 1e9,
+            "overlap_pct_of_fine": min(overlaps), "overlaps_pct": overlaps,
+            "codes_per_band": [len(curves[b][0]) for b in range(bands)]}
+
+
+def fine_steps(table, bands=8, fines=128):
+    """The fine DAC's steps, % of the frequency at the lower code: for each pair of adjacent
+    sampled codes (c, c + 1) of a band, 100 (f(c + 1) - f(c)) / f(c). Returns the largest and the
+    smallest step with their (band, fine c) and the number of pairs; raises MeasureError when the
+    table holds no adjacent pair or a band is not monotonic."""
+    curves = fine_curves(table, bands, fines)
+    check_monotonic(curves)
+    steps = []
+    for band, (codes, freqs) in sorted(curves.items()):
+        for i in np.nonzero(np.diff(codes) == 1)[0]:
+            steps.append((100.0 * (freqs[i + 1] - freqs[i]) / freqs[i], band, int(codes[i])))
+    if not steps:
+        raise MeasureError("no two adjacent fine codes in the table")
+    worst, best = max(steps), min(steps)
+    return {"lsb_max_pct": worst[0], "lsb_max_at": worst[1:], "lsb_min_pct": best[0],
+            "lsb_min_at": best[1:], "pairs": len(steps)}
 
 
 def nearest_code(table, target):

@@ -81,8 +81,11 @@ def test_duty_cycle_known_answer():
 
 # ---- tuning figures -------------------------------------------------------------------------
 
-def linear_table(step=0.1e9, fine_span=0.25e9, base=2.0e9):
-    return {(b, f): base + b * step + fine_span * f / 31 for b in range(8) for f in range(32)}
+SAMPLED = (0, 1, 31, 32, 63, 64, 95, 96, 126, 127)
+
+
+def linear_table(step=0.1e9, fine_span=0.25e9, base=2.0e9, fines=range(128)):
+    return {(b, f): base + b * step + fine_span * f / 127 for b in range(8) for f in fines}
 
 
 def test_tune_known_answer():
@@ -91,35 +94,112 @@ def test_tune_known_answer():
     assert fig["fmax_ghz"] == pytest.approx(2.0 + 0.7 + 0.25)
     # overlap = (fine_span - step) / fine_span = 60 %
     assert fig["overlap_pct_of_fine"] == pytest.approx(60.0)
+    assert fig["codes_per_band"] == [128] * 8
+
+
+def test_tune_sampled_gives_the_full_figures():
+    full = m.tune_figures(linear_table())
+    for codes in (SAMPLED, (0, 127), (0, 64, 127)):
+        fig = m.tune_figures(linear_table(fines=codes))
+        assert fig["codes_per_band"] == [len(codes)] * 8
+        for name in ("fmin_ghz", "fmax_ghz", "overlap_pct_of_fine"):
+            assert fig[name] == pytest.approx(full[name])
 
 
 def test_tune_picks_the_worst_pair_in_either_order():
-    table = linear_table()
-    for b in range(3, 8):          # a larger step between bands 2 and 3, shifted up
-        for f in range(32):
-            table[(b, f)] += 0.05e9
-    assert m.tune_figures(table)["overlap_pct_of_fine"] == pytest.approx(40.0)
-    table = linear_table()
-    for b in range(6, 8):          # the same step between bands 5 and 6
-        for f in range(32):
-            table[(b, f)] += 0.05e9
-    assert m.tune_figures(table)["overlap_pct_of_fine"] == pytest.approx(40.0)
+    for fines in (range(128), SAMPLED):
+        table = linear_table(fines=fines)
+        for b in range(3, 8):          # a larger step between bands 2 and 3, shifted up
+            for f in fines:
+                table[(b, f)] += 0.05e9
+        assert m.tune_figures(table)["overlap_pct_of_fine"] == pytest.approx(40.0)
+        table = linear_table(fines=fines)
+        for b in range(6, 8):          # the same step between bands 5 and 6
+            for f in fines:
+                table[(b, f)] += 0.05e9
+        assert m.tune_figures(table)["overlap_pct_of_fine"] == pytest.approx(40.0)
 
 
 def test_tune_gap_is_negative():
-    fig = m.tune_figures(linear_table(step=0.3e9))
+    fig = m.tune_figures(linear_table(step=0.3e9, fines=SAMPLED))
     assert fig["overlap_pct_of_fine"] == pytest.approx(-20.0)
 
 
-def test_tune_missing_code():
-    table = linear_table()
-    del table[(4, 17)]
+@pytest.mark.parametrize("band,code", [(5, 64), (2, 32), (0, 1), (7, 127)])
+def test_tune_non_monotonic_raises(band, code):
+    """A curve that falls between two sampled codes, early or late in the code range, in a low or
+    a high band, makes the sampled figures invalid: no figure, an error."""
+    for fines in (range(128), SAMPLED):
+        table = linear_table(fines=fines)
+        table[(band, code)] = table[(band, code - 1)] - 1e6
+        with pytest.raises(m.MeasureError, match="not monotonic"):
+            m.tune_figures(table)
+        table[(band, code)] = table[(band, code - 1)]           # a flat step is not a rise either
+        with pytest.raises(m.MeasureError, match="not monotonic"):
+            m.tune_figures(table)
+
+
+def test_tune_falling_curve_raises():
+    """Codes and frequencies swapped in order: each band falls with its code."""
+    table = {(b, f): 3.0e9 + b * 0.1e9 - 1e6 * f for b in range(8) for f in SAMPLED}
+    with pytest.raises(m.MeasureError, match="not monotonic"):
+        m.tune_figures(table)
+
+
+def test_tune_missing_or_garbled_input():
+    table = linear_table(fines=SAMPLED)
+    del table[(4, 127)]                                          # a band end
+    with pytest.raises(m.MeasureError, match="fine code 127"):
+        m.tune_figures(table)
+    table = linear_table(fines=SAMPLED)
+    del table[(3, 0)]
+    with pytest.raises(m.MeasureError, match="fine code 0"):
+        m.tune_figures(table)
+    table = {k: v for k, v in linear_table(fines=SAMPLED).items() if k[0] != 6}   # a whole band
     with pytest.raises(m.MeasureError):
         m.tune_figures(table)
-    table = linear_table()
-    table[(1, 1)] = float("nan")
+    for bad in (float("nan"), -1.0, 0.0, "3.2e9x", None):
+        table = linear_table(fines=SAMPLED)
+        table[(1, 31)] = bad
+        with pytest.raises(m.MeasureError):
+            m.tune_figures(table)
+    for key in ((1, 128), (8, 0), (1, -1), (1, 2.5), "b1f3", (1,)):
+        table = linear_table(fines=SAMPLED)
+        table[key] = 3.0e9
+        with pytest.raises(m.MeasureError):
+            m.tune_figures(table)
     with pytest.raises(m.MeasureError):
-        m.tune_figures(table)
+        m.tune_figures({})
+    # a 5-bit table (codes 0..31) is not a 7-bit one: code 127 is missing
+    with pytest.raises(m.MeasureError):
+        m.tune_figures({(b, f): 2e9 + b * 1e8 + f * 1e7 for b in range(8) for f in range(32)})
+
+
+def test_fine_steps_known_answer_and_worst_in_either_order():
+    # linear in frequency: the largest step in % is at the lowest frequency (band 0, code 0)
+    table = linear_table()
+    lsb = 100 * (0.25e9 / 127) / 2.0e9
+    fig = m.fine_steps(table)
+    assert fig["lsb_max_pct"] == pytest.approx(lsb) and fig["lsb_max_at"] == (0, 0)
+    assert fig["lsb_min_at"] == (7, 126) and fig["pairs"] == 8 * 127
+    for band, code in ((6, 100), (1, 10)):
+        table = linear_table()
+        for f in range(code + 1, 128):                           # a double step at (band, code)
+            table[(band, f)] += 0.25e9 / 127
+        fig = m.fine_steps(table)
+        assert fig["lsb_max_at"] == (band, code)
+        assert fig["lsb_max_pct"] == pytest.approx(100 * 2 * 0.25e9 / 127 / table[(band, code)])
+
+
+def test_fine_steps_sampled_and_bad_input():
+    fig = m.fine_steps(linear_table(fines=SAMPLED))
+    assert fig["pairs"] == 8 * 5 and fig["lsb_max_at"] == (0, 0)
+    with pytest.raises(m.MeasureError, match="adjacent"):
+        m.fine_steps(linear_table(fines=(0, 64, 127)))
+    table = linear_table(fines=SAMPLED)
+    table[(2, 64)] = table[(2, 63)] * 0.999
+    with pytest.raises(m.MeasureError, match="not monotonic"):
+        m.fine_steps(table)
 
 
 def test_nearest_code():
