@@ -66,3 +66,26 @@ Estimated wire loads in schematics are plain capacitors (and, on long runs, plai
 named `Cw...`/`Rw...`, with each estimate's length, layer and origin in a comment beside it. They
 stand for wiring only; every designed resistor and capacitor is a kit device (rppd, rsil,
 cap_cmim). A drawn block loses them, its extraction gives the real ones.
+
+The one table of wire estimates. Every estimate in a schematic is a length times the figure of
+its layer here; the figures come from the kit's Magic extraction deck
+(`libs.tech/magic/ihp-sg13g2-extract.tech`, its typical style, with its high- and low-end
+resistance styles as the range), for a line over field oxide with a neighbour at minimum spacing
+on each side, the coupling to those neighbours counted as capacitance to ground (quiet
+neighbours, the worse case for delay):
+
+| layer, width | sheet resistance, ohm/sq: typical (low..high end) | area to substrate, aF/um2 | fringe to substrate, aF/um per edge | sidewall to one neighbour at minimum spacing, aF/um | estimate, fF/um |
+|---|---|---|---|---|---|
+| Metal1, 0.5 um | 0.110 (0.085..0.135) | 35.0 | 39.6 | 28.7 | 0.15 |
+| Metal2, 0.5 um | 0.088 (0.073..0.103) | 18.2 | 34.8 | 41.0 | 0.16 |
+| Metal3, 0.5 um | 0.088 (0.073..0.103) | 12.0 | 31.4 | 37.7 | 0.14 |
+| Metal3/Metal4 trunk, 1.0 um (the spine) | 0.088 (0.073..0.103); 0.10 ohm/um used | 12.0 / 8.9, plus 67 to Metal2 under 30 % of it | 31.4 / 29.1 | 37.7 / 49.5 | 0.20 (0.17 rounded up, as the spine derives it) |
+
+The estimate is width x area + 2 x fringe + 2 x sidewall (Metal2: 0.5 x 18.2 + 2 x 34.8 +
+2 x 41.0 = 161 aF/um), rounded to two digits; a resistance is added (`Rw...`) where the line's
+R times its load is not small against an edge (the spine's trunk). The extraction deck's
+sidewall figure is taken as the coupling at minimum spacing. Uses: the ring's stage outputs,
+60 um of Metal3 = 8.4 fF (analog/ring.sp); the ring-to-first-divider wire, 60 um of Metal3 =
+8.4 fF a side, the parameter `cw_ring_div` of analog/emilc_top.sp, which the tune bench's and
+the loop's ring deck (benches/benchlib.py `RING_CIRCUIT`) also use, so the ring sees one load
+everywhere; the spine's feeds, taps and trunk (analog/spine.sp).
