@@ -297,7 +297,9 @@ class NgspiceSession:
     models, its mismatch sample stay the same for every command; the bench sends control commands
     (alter, option temp, tran, wrdata) with do() and reads the files they write. Every line ngspice
     prints goes to run.log in the folder. An error line, a failed analysis or an ngspice that ends
-    raises BenchError.
+    raises BenchError. A transient may be paused at breakpoints and resumed (`stop when time > T`,
+    then `delete all`, `stop when ...`, `resume`): do(..., pause=True) accepts the interruption
+    that a breakpoint reports, and only that.
 
         with NgspiceSession(folder, deck_text) as spice:
             spice.do("tran 5p 3n", "wrdata out.txt v(a)")
@@ -329,8 +331,9 @@ class NgspiceSession:
             raise
         return self
 
-    def do(self, *commands):
-        """Sends the commands, waits until ngspice has done them all; returns what it printed."""
+    def do(self, *commands, pause=False):
+        """Sends the commands, waits until ngspice has done them all; returns what it printed. With
+        pause, a transient stopped by a breakpoint ("condition met") is no error."""
         self.count += 1
         marker = f"@@emilc-session-{self.count}@@"
         try:
@@ -348,8 +351,11 @@ class NgspiceSession:
             if line.strip() == marker:
                 break
             lines.append(line)
+        paused = pause and any("condition met" in line for line in lines)
         bad = [line.strip() for line in lines
-               if re.match(r"^(ngspice \d+ -> )?\s*error", line, re.I) or any(b in line.lower() for b in self.BAD)]
+               if re.match(r"^(ngspice \d+ -> )?\s*error", line, re.I)
+               or any(b in line.lower() for b in self.BAD
+                      if not (paused and b == "simulation interrupted"))]
         if bad:
             raise BenchError(f"ngspice failed in {self.folder} during {commands[0]!r}: {bad[:3]}")
         return "".join(lines)
@@ -373,3 +379,14 @@ class NgspiceSession:
         finally:
             self._slot.__exit__(None, None, None)
         return False
+
+
+def top_wire_load(name):
+    """The value of the top level's wire-load element `name` (a line `name node node value` of
+    analog/emilc_top.sp) as that file writes it, a number or a parameter it defines: for benches
+    that copy a part of the top level and must load it with the same estimate."""
+    top = ROOT / "analog" / "emilc_top.sp"
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s+\S+\s+\S+\s+(\S+)", top.read_text()) if top.is_file() else []
+    if len(found) != 1:
+        raise BenchError(f"{top}: {len(found)} elements named {name}, one expected")
+    return found[0]
