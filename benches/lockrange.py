@@ -2,49 +2,75 @@
 
 The circuit is the main path's front as the top level holds it (analog/emilc_top.sp): the pulse
 generator (en from a bench source, the reference through 50 ohm with 50 ps edges, reft into the
-ref/2 TSPC divider with its 10 fF of wire), its 6 fF of wire on pp and pn, the injector and the
-ring, biased by the bandgap; the ring's outputs carry the top level's 7 fF of wire and the first
-CML divider, whose outputs carry 8 fF (the 5 fF of wire to the second divider and that divider's
-input). The other bias outputs go into diode-connected loads. Every run starts the ring the same
+ref/2 TSPC divider with its 10 fF of wire), the top level's wire on pp and pn, the injector and the
+ring, biased by the bandgap; the ring's outputs carry the top level's wire (its Cwopm/Cwonm, read
+from analog/emilc_top.sp) and the first CML divider, whose outputs carry 8 fF (the 5 fF of wire to
+the second divider and that divider's input). The other bias outputs go into diode-connected loads. Every run starts the ring the same
 way: a 0.5 mA, 100 ps current kick out of one side of stage 1 at time 0.
 
 1. Preset codes, as the logic finds them, on this circuit with injection off (en = 0): binary band
    search at fine code 64, then the fine search to the code nearest 3.2 GHz (lockrange and match
    share the searches of meas/lockmatch.py), one ngspice run in pipe mode, 2.2 ns transients.
-2. A free-running run (en = 0) at the presets, as long as a lock run, with the reference running
-   at 1/16 of the search's frequency: f_free is the ring's mean frequency over the window that the
-   lock runs judge (the ring's bias settles slowly: at slow the free-running frequency rose by
-   about 0.3 % over the first 85 ns in development, so it is taken where the lock is judged).
-3. Lock runs (en = 1 from time 0): the reference at f_free / 16 for BEFORE periods, RAMP periods
-   stepping towards the test frequency f_free (1 +- x / 100) / 16, then HOLD periods at it; the
-   ring stays locked when each of the last JUDGED periods holds exactly 16 ring cycles and its
-   phase against the reference moves by at most 0.01 UI from one of them to the next
-   (lockmatch.judge_lock, the loop's lock criterion). The reference only moves in small steps from
-   a locked start: the range is the range over which the ring stays locked.
-   Search: first the free-running frequency itself (detuning 0); if the ring does not stay locked
-   there, both ranges are 0 and nothing more is run. Else a bisection of 0..HIGH % on each side
-   with a count limit of STEPS runs a side, the two sides side by side; resolution HIGH / 2**STEPS
-   = 0.1 %. A side's range is the last detuning that stayed locked (so the figure errs low by less
-   than the resolution). A ring that locks weakly (a small kappa) needs more reference periods to
-   settle than the 2 + RAMP + BEFORE that a run gives it before its judged periods, and is judged
-   not locked: such a ring's range is below the specification's anyway (the range is about
-   kappa / (2 pi N) for a sinusoidal phase response).
+2. A free-running run (en = 0) at the presets, FREE_PERIODS = 12 reference periods long, with the
+   reference running at 1/16 of the search's frequency: f_free is the ring's mean frequency over
+   its last 4 periods (40 to 60 ns). The ring's bias settles slowly after its start (at slow the
+   free-running frequency rose by about 0.3 % over the first 85 ns, 0.05 % of it after 50 ns:
+   docs/failures/lockrange-free-running-drift.md), so f_free is taken in the middle of the span
+   that the lock runs judge (30 to 75 ns after the start); the drift over that span, about 0.1 %
+   at slow, is of the order of the resolution.
+3. The phase response (en = 1 from time 0): two runs, BEFORE = 3 reference periods at f_free / 16,
+   then PRC_PERIODS = 17 at 1.6 % above and below it. Every period k gives the ring's phase phi_k
+   against the reference (emilc_meas.ring_phase) and one sample of the realignment by one
+   injection, g(phi_k) = phi_k+1 - phi_k + d, where d = f_free T - 16 is the free-running ring's
+   drift in that period (lockmatch.response_samples). A lock at drift d sits where g = d on the
+   part of g that falls with the phase, so the one-sided ranges end at the largest g (reference
+   below f_free) and at the smallest (above): the prediction. Beyond a side's range the phase
+   slips through every phase in the run; within it, it settles at g = d, and that side's
+   prediction is at least 1.6 %.
+4. Lock runs on a 0.1 % grid, one ngspice run each in pipe mode: BEFORE periods at f_free / 16,
+   one period whose length puts the ring at the equilibrium phase that the measured response
+   predicts for the test frequency (lockmatch.equilibrium_offset), then up to MAX_HOLD = 8
+   periods at the test frequency f_free (1 +- x / 100) / 16. The run pauses after each reference
+   period and ends as soon as lockmatch.lock_step decides: not locked as soon as a period after
+   the phase-setting one holds other than 16 ring cycles (the ring slipped); locked once at least
+   MIN_HOLD = 5 periods are complete and in the last JUDGED = 4 each holds exactly 16 ring cycles
+   and the ring's phase against the reference moves by at most 0.01 UI from one period to the
+   next (the loop's lock criterion); not locked when 8 have passed without that. Starting at the
+   equilibrium spares the runs the slow crossing of a flat part of g, which took more than 10
+   periods in development runs started from the centre phase; where g is flat (kappa below about
+   0.1), the slow drift of the free-running frequency alone still moves a locked ring's phase by
+   more than 0.01 UI a period (16 x 0.006 % a period / kappa at slow, 50 to 85 ns after the
+   start), and such a weak lock is judged not locked, as the loop's criterion would judge it.
+   Search, on each side, the two sides side by side (lockmatch.grid_next): first the grid point
+   nearest the prediction, then outwards while locked; after the first unlocked point, one step
+   in, then a bisection of the grid between the largest locked and the smallest unlocked point;
+   until a locked point has an unlocked neighbour 0.1 % further out, or LIMIT = 6 runs; the grid
+   ends at 2.4 %. Where the run at 1.6 % held 16 cycles a period without settling, the range ends
+   below 1.6 % whatever the largest g says (a ring whose phase alternates from period to period,
+   where g falls more steeply than 2 UI per UI, or creeps), and the search starts at 0.8 %. A run
+   whose phase alternates in a two-period orbit that does not shrink (lockmatch.period_two) is
+   ended as not locked after MIN_HOLD periods. Detuning 0 counts as locked. A side's range is the
+   largest locked point below every unlocked one: resolution 0.1 %, and the figure errs low by
+   less than that.
 
 Prints range_pct = the smaller one-sided range, in % of the free-running output frequency, and
-as comments both one-sided ranges with their first unlocked detunings, the presets, f_free, and
-from the locked runs the pulse width on pp, the charge injected per reference edge (collector
-current of the injector's cascode q1c), and kappa estimated from the settled phases of the two
-locked runs nearest the free-running frequency (kappa e = 16 x detuning). The figure is from the
-schematic (ngspice on the kit's models, estimated wire loads) until the ring and injector are
-drawn and extracted. The specification asks for it at the slow corner.
+as comments both one-sided ranges with their first unlocked detunings, the presets, f_free, the
+phase response's largest advance and retard and its slope at the centre (-kappa), the predicted
+ranges, each lock run's decision, and from the injected runs the pulse width on pp and the charge
+injected per reference edge (collector current of the injector's cascode q1c, over the last 4
+periods of each run). The figure is from the schematic (ngspice on the kit's models, estimated
+wire loads) until the ring and injector are drawn and extracted. The specification asks for it
+at the slow corner.
 
-CPU at slow: 1 search run of about 10 short transients and up to 12 runs of 60 ns, about 20 minutes
-of ngspice (the bench prints it; 17.8 minutes with 11 runs, `signoff sim signoff/emilc.toml
-lockrange --corner slow`, 2026-12-19).
+CPU at slow: 1 search run of about 10 short transients, the free run (60 ns), the two phase-response
+runs (100 ns) and 2 to 12 lock runs of 45 to 75 ns: about 15 to 25 minutes of ngspice (the bench
+prints it).
 """
 
+import numpy as np
+
 from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, NgspiceSession, bench_main, code_sources,
-                      meas, run_many, run_ngspice)
+                      meas, run_many, run_ngspice, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
 N, TARGET = 16, 3.2e9
@@ -52,10 +78,16 @@ STEP = 5e-12                        # 62 steps a ring cycle at 3.2 GHz
 SEARCH_STOP, SEARCH_SETTLE = 2.2e-9, 0.7e-9
 MAX_FINE_STEPS = 8                  # count limit of the fine search (transients)
 FIRST = 1e-9                        # first reference edge
-BEFORE, RAMP, HOLD, JUDGED = 3, 2, 6, 4
-HIGH, STEPS = 3.2, 5                # bisection of 0..3.2 % in 5 runs a side: 0.1 % resolution
+BEFORE = 3                          # periods at the free-running frequency at the start of every run
+PRC_PCT, PRC_PERIODS = 1.6, 17      # the two phase-response runs: +-1.6 %, 17 periods
+BIN = 0.02                          # UI, bins of the phase response
+JUDGED, MIN_HOLD, MAX_HOLD = 4, 5, 8
+FREE_PERIODS = 12                   # the free run; f_free over its last JUDGED periods
+RES, HIGH, LIMIT = 0.1, 2.4, 6      # lock runs on a 0.1 % grid up to 2.4 %, at most 6 a side
 SETTLE_UI = 0.01
+PAUSE = 0.2e-9                      # a run pauses this long after a reference edge to judge
 Q1C = "@q.xinj.xq1c.qnpn13g2[ic]"
+SAVED = f"v(ref) v(op) v(on) v(pp) {Q1C}"
 
 CIRCUIT = """
 vh vddh 0 {{vddh}}
@@ -63,12 +95,12 @@ vl vdd 0 {{vdd}}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 ven en 0 {en}
 xpg vdd 0 ref en pp pn reft pulsegen
-cwpp pp 0 6f
-cwpn pn 0 6f
+cwpp pp 0 {cwpp}
+cwpn pn 0 {cwpn}
 xinj vddh 0 ib2 pp pn xp xn injector
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-cwop op 0 7f
-cwon on 0 7f
+cwop op 0 {cwop}
+cwon on 0 {cwon}
 xd1 vddh 0 ib4 op on d1p d1n cmldiv2
 cwd1p d1p 0 8f
 cwd1n d1n 0 8f
@@ -90,7 +122,10 @@ ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
 
 
 def circuit(en):
-    return CIRCUIT.format(en=en)
+    """The circuit with en, and the top level's own estimates of the wire on pp/pn and on the
+    ring's outputs (benchlib.top_wire_load)."""
+    return CIRCUIT.format(en=en, cwpp=top_wire_load("Cwpp"), cwpn=top_wire_load("Cwpn"),
+                          cwop=top_wire_load("Cwopm"), cwon=top_wire_load("Cwonm"))
 
 
 def pwl_source(points):
@@ -139,51 +174,74 @@ def search_codes(corner):
 
 # ---- 2. and 3. free-running and lock runs ------------------------------------------------------
 
-def periods_for(f_centre, x):
-    """Reference periods of a run around the output frequency f_centre at detuning x (% of it; 0:
-    the free run), with one more period at the end so that the last judged period is closed by an
-    edge."""
-    centre = N / f_centre
-    test = N / (f_centre * (1 + x / 100))
-    return lm.stepped_periods(centre, test, BEFORE, RAMP, HOLD + 1)
-
-
-def run(corner, band, fine, f_centre, x, name, en):
-    """One run at the presets, injected (en) or free-running; returns its figures."""
-    periods = periods_for(f_centre, x)
-    points = lm.clock_pwl(FIRST, periods, corner.vdd)
-    last_edge = FIRST + sum(periods[:-1])
-    stop = last_edge + 0.2e-9
-    saves = "v(ref) ringd v(pp)" + (f" {Q1C}" if en else "")
-    body = (circuit("{vdd}" if en else "0") + code_sources(band, fine) + "\n" + pwl_source(points)
+def free_run(corner, band, fine, f_centre):
+    """The ring at the presets with injection off, FREE_PERIODS reference periods at f_centre / N
+    (the reference runs, en = 0 holds pp low); its mean frequency over the last JUDGED periods."""
+    periods = [N / f_centre] * (FREE_PERIODS + 1)
+    edges = FIRST + np.concatenate(([0.0], np.cumsum(periods[:-1])))
+    body = (circuit("0") + code_sources(band, fine) + "\n" + pwl_source(lm.clock_pwl(FIRST, periods, corner.vdd))
             + f""".control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(op) v(on) v(pp) {Q1C if en else ''}
-tran {STEP:g} {stop:.6e}
+save v(op) v(on)
+tran {STEP:g} {edges[-1]:.6e}
 let ringd = v(op) - v(on)
-linearize {saves}
-wrdata run.txt {saves}
+wrdata run.txt ringd
 .endc
 """)
-    folder = corner.dir / name
-    title = f"EMILC lockrange: {'injected' if en else 'free-running'}, detuning {x:+.4f} %"
-    run_ngspice(folder, corner.deck(title, body))
+    folder = corner.dir / "free"
+    run_ngspice(folder, corner.deck("EMILC lockrange: free-running at the presets", body))
     data = meas.read_wrdata(folder / "run.txt")
-    t = data["time"]
-    refs = meas.crossings(t, data["v(ref)"], corner.vdd / 2)
-    ring = meas.crossings(t, data["ringd"], 0.0)
-    if refs.size != len(periods):
-        raise meas.MeasureError(f"{folder}: {refs.size} reference edges where the source has {len(periods)}")
-    window = refs[-JUDGED - 1]
-    if not en:
-        inside = t <= refs[-1]
-        return {"f_free": meas.frequency(t[inside], data["ringd"][inside], 0.0, after=window, cycles=3 * N)}
-    fig = lm.judge_lock(refs, ring, N, JUDGED, SETTLE_UI)
+    return meas.frequency(data["time"], data["ringd"], 0.0, after=edges[-JUDGED - 1], cycles=3 * N)
+
+
+def injected_run(corner, band, fine, periods, name, decide=None):
+    """The ring at the presets, injected from time 0, the reference with the given periods (its
+    last period only closes the one before). With decide (slip_from, hold_start) the run pauses
+    after each reference period from slip_from on and ends as soon as lockmatch.lock_step
+    decides; without, it runs to its end. Returns the run's figures: refs, ring, phases, drifts
+    (of each period, from the measured reference edges), decision, the judged periods' figures,
+    the pulse width and the injected charge over the last JUDGED periods."""
+    edges = FIRST + np.concatenate(([0.0], np.cumsum(periods[:-1])))
+    body = (circuit("{vdd}") + code_sources(band, fine) + "\n"
+            + pwl_source(lm.clock_pwl(FIRST, periods, corner.vdd)))
+    folder = corner.dir / name
+    deck = corner.deck(f"EMILC lockrange: injected run {name}", body)
+    k = (decide[0] + 1) if decide else len(edges) - 1
+    with NgspiceSession(folder, deck) as spice:
+        spice.do(f"save {SAVED}", f"stop when time > {edges[k] + PAUSE:.6e}",
+                 f"tran {STEP:g} {edges[-1] + PAUSE:.6e}", f"wrdata run.txt {SAVED}", pause=True)
+        while True:
+            data = meas.read_wrdata(folder / "run.txt")
+            t = data["time"]
+            refs = meas.crossings(t, data["v(ref)"], corner.vdd / 2)
+            ring = meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0)
+            if refs.size != k + 1:
+                raise meas.MeasureError(f"{folder}: {refs.size} reference edges by {t[-1]:.4g} s where the source "
+                                        f"has {k + 1}")
+            if not decide:
+                decision, fig, complete = None, lm.judge_lock(refs, ring, N, JUDGED, SETTLE_UI), k
+                break
+            decision, fig, complete = lm.lock_step(refs, ring, N, decide[0], decide[1], JUDGED, SETTLE_UI,
+                                                    MIN_HOLD, MAX_HOLD)
+            if decision != "more":
+                break
+            k += 1
+            if k >= len(edges):
+                raise meas.MeasureError(f"{folder}: the run ended undecided")
+            spice.do("delete all", f"stop when time > {edges[k] + PAUSE:.6e}", "resume",
+                     f"wrdata run.txt {SAVED}", pause=True)
+    counts, phases = meas.ring_phase(refs, ring, N)
     judged = refs[-JUDGED - 1:]
-    fig["width"] = lm.mean_pulse_width(t, data["v(pp)"], corner.vdd / 2, after=window)
-    fig["charge"] = lm.charge_per_period(t, data[Q1C], judged)
-    return fig
+    return dict(fig, refs=refs, phases=phases, counts_all=counts, decision=decision, periods=complete,
+                width=lm.mean_pulse_width(t, data["v(pp)"], corner.vdd / 2, after=judged[0]),
+                charge=lm.charge_per_period(t, data[Q1C], judged))
+
+
+def samples_of(run, f_free, skip=2):
+    """Phase-response samples of a run, from its third period on (the ring's start is left out)."""
+    drifts = [lm.drift_ui(f_free, b - a, N) for a, b in zip(run["refs"][:-1], run["refs"][1:])]
+    return lm.response_samples(run["phases"][skip:], drifts[skip:])
 
 
 def main():
@@ -194,57 +252,84 @@ def main():
           + f"; presets band {band}, fine {fine}, {f_search / 1e9:.5f} GHz in a 2.2 ns transient"
           + ("" if ended else f" (the fine search stopped at its limit of {MAX_FINE_STEPS})")
           + f"; {count} transients")
-    free = run(corner, band, fine, f_search, 0.0, "free", en=False)
-    f_free = free["f_free"]
-    print(f"* free-running at the presets over the judged window: {f_free / 1e9:.5f} GHz "
+    f_free = free_run(corner, band, fine, f_search)
+    print(f"* free-running at the presets, {FREE_PERIODS - JUDGED} to {FREE_PERIODS} reference periods after the start: "
+          f"{f_free / 1e9:.5f} GHz "
           f"({100 * (f_free / TARGET - 1):+.2f} % from 3.2 GHz); reference at f_free / {N} = {f_free / N / 1e6:.4f} MHz")
-    figures = {}
+    centre_period = N / f_free
+    # 2. the phase response: the reference 1.6 % above and below, beyond the lock of a ring that
+    # locks weakly, so that its phase passes through every phase; each period is one sample of g
+    prc = dict(zip(("up", "down"), run_many(
+        [1, -1], lambda sign: injected_run(corner, band, fine, [centre_period] * BEFORE
+                                           + [lm.period_for(f_free, sign * PRC_PCT, N)] * (PRC_PERIODS + 1),
+                                           "prc_up" if sign > 0 else "prc_down"))))
+    samples = samples_of(prc["up"], f_free) + samples_of(prc["down"], f_free)
+    phi_b = float(prc["up"]["phases"][BEFORE])
+    g_b = float(np.mean([g for run in prc.values() for phase, g in samples_of(run, f_free, BEFORE)[:1]]))
+    binned = lm.binned_response(samples, phi_b, BIN)
+    g_min, u_min, g_max, u_max = lm.response_extremes(binned)
+    try:
+        kappa = f"{-lm.response_slope(binned, 0.1):.2f}"
+    except meas.MeasureError:
+        kappa = "not known (fewer than two bins within 0.1 UI of the centre)"
+    predicted = {"up": max(lm.detuning_for_drift(min(g_min, 0.0), N), 0.0),
+                 "down": max(-lm.detuning_for_drift(max(g_max, 0.0), N), 0.0)}
+    # a run at +-1.6 % that settled says the range is at least that; one that held 16 cycles in
+    # each of its last 8 periods without settling (a phase that alternates or creeps) says it
+    # ends below, whatever the largest g says, and the search starts half way
+    for side, run in prc.items():
+        if run["locked"]:
+            predicted[side] = max(predicted[side], PRC_PCT)
+        elif np.all(run["counts_all"][-8:] == N):
+            predicted[side] = min(predicted[side], PRC_PCT / 2)
+    print(f"* phase response per reference edge ({len(samples)} samples of runs at +-{PRC_PCT:g} %, in UI of the ring; "
+          f"centre phase {phi_b:+.3f} UI after {BEFORE} periods at f_free): largest advance {g_max:+.4f} UI at "
+          f"{u_max:+.3f} UI from the centre, largest retard {g_min:+.4f} UI at {u_min:+.3f} UI; kappa at the centre "
+          f"{kappa}; predicted one-sided ranges {predicted['up']:.2f} % above and {predicted['down']:.2f} % below")
+    for side, run in prc.items():
+        print(f"* the phase-response run at {'+' if side == 'up' else '-'}{PRC_PCT:g} %: cycles in its last {JUDGED} "
+              f"periods {run['counts']}, {'locked' if run['locked'] else 'not locked'} there")
 
+    # 3. lock runs on the grid, started at the predicted ranges, each from the centre with one
+    # period that sets the ring at its predicted equilibrium phase
     def one(item):
         side, x = item
         signed = x if side == "up" else -x
-        return run(corner, band, fine, f_free, signed, f"{side}_{x:.4f}", en=True)
+        period = lm.period_for(f_free, signed, N)
+        drift = lm.drift_ui(f_free, period, N)
+        u = lm.equilibrium_offset(binned, drift)
+        target = phi_b + (u if u is not None else (u_min if side == "up" else u_max))
+        step = float(meas.wrap(phi_b + g_b - target))
+        periods = [centre_period] * BEFORE + [(N + step) / f_free] + [period] * (MAX_HOLD + 1)
+        run = injected_run(corner, band, fine, periods, f"{side}_{x:.2f}", decide=(BEFORE + 1, BEFORE + 1))
+        run["start_ui"] = target
+        return run
 
-    def show(side, x, fig):
-        sign = "" if x == 0 else ("+" if side == "up" else "-")
-        print(f"* {sign}{x:.2f} %: {'locked' if fig['locked'] else 'not locked'}; cycles in the judged periods "
-              f"{fig['counts']}, largest phase step {fig['max_step_ui']:.4f} UI, last phase {fig['phase_ui'][-1]:+.3f} UI")
+    results = {"up": {}, "down": {}}
+    figures = {}
+    while True:
+        todo = [(side, x) for side in ("up", "down")
+                if (x := lm.grid_next(results[side], predicted[side], RES, HIGH, LIMIT)) is not None]
+        if not todo:
+            break
+        for (side, x), fig in zip(todo, run_many(todo, one)):
+            results[side][x] = fig["decision"] == "locked"
+            figures[(side, x)] = fig
+            print(f"* {'+' if side == 'up' else '-'}{x:.1f} %: {fig['decision']} after {fig['periods']} periods "
+                  f"(started at {fig['start_ui']:+.3f} UI); cycles in the last {JUDGED} {fig['counts']}, largest "
+                  f"phase step there {fig['max_step_ui']:.4f} UI, last phase {fig['phase_ui'][-1]:+.3f} UI")
+    (up, up_off), (down, down_off) = lm.grid_edge(results["up"], RES), lm.grid_edge(results["down"], RES)
+    fig = {"range_pct": min(up, down)}
 
-    # the free-running frequency itself first: if the ring does not stay locked there, both
-    # one-sided ranges are 0 and the bisection is not run
-    figures[("centre", 0.0)] = centre = one(("up", 0.0))
-    show("centre", 0.0, centre)
-    if centre["locked"]:
-        results = {"up": {}, "down": {}}
-        while True:
-            todo = [(side, x) for side in ("up", "down")
-                    if (x := lm.bisect_next(results[side], HIGH, STEPS)) is not None]
-            if not todo:
-                break
-            for (side, x), fig in zip(todo, run_many(todo, one)):
-                results[side][x] = fig["locked"]
-                figures[(side, x)] = fig
-                show(side, x, fig)
-        fig = lm.range_figures(results["up"], results["down"], HIGH, STEPS)
-        print(f"* one-sided ranges: above the free-running frequency {fig['up_pct']:.2f} % (not locked at "
-              f"{fig['up_unlocked_pct']:.2f} %), below {fig['down_pct']:.2f} % (not locked at "
-              f"{fig['down_unlocked_pct']:.2f} %); bisection of 0..{HIGH:g} % in {STEPS} runs a side, resolution "
-              f"{fig['resolution_pct']:.2f} %")
-    else:
-        fig = {"range_pct": 0.0}
-        print("* the ring did not stay locked at its own free-running frequency: both one-sided ranges are 0 "
-              "and no bisection was run")
-    widths = [value["width"] for value in figures.values()]
-    charges = [value["charge"] for value in figures.values()]
+    def beyond(x):
+        return f"not locked at {x:.1f} %" if x is not None else f"locked up to the grid's end, {HIGH:g} %"
+
+    print(f"* one-sided ranges (lock runs on a {RES:g} % grid, at most {LIMIT} a side): above the free-running "
+          f"frequency {up:.1f} % ({beyond(up_off)}), below {down:.1f} % ({beyond(down_off)}); resolution {RES:g} %")
+    runs = list(prc.values()) + list(figures.values())
+    widths, charges = [run["width"] for run in runs], [run["charge"] for run in runs]
     print(f"* injected runs: pulse width on pp {min(widths) * 1e12:.1f} to {max(widths) * 1e12:.1f} ps, charge "
           f"injected per reference edge {min(charges) * 1e15:.1f} to {max(charges) * 1e15:.1f} fC")
-    locked = [key for key, value in figures.items() if value["locked"]]
-    up = [x for side, x in locked if side == "up"]
-    down = [x for side, x in locked if side == "down"]
-    if up and down:
-        a, b = ("up", min(up)), ("down", min(down))
-        kappa = lm.kappa_estimate(a[1], figures[a]["phase_ui"][-1], -b[1], figures[b]["phase_ui"][-1], N)
-        print(f"* kappa from the settled phases at +{a[1]:.2f} % and -{b[1]:.2f} %: {kappa:.2f}")
     print(f"range_pct = {fig['range_pct']:.3f}")
 
 

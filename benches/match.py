@@ -4,8 +4,8 @@ one fixed-seed mismatch sample a run.
 The circuit is the two rings as the top level holds them (analog/emilc_top.sp), with the bandgap:
 each ring biased from its own bandgap output, its stage-1 nodes loaded by its own injector, idle
 (pp low, pn high: the main ring is free-running while it is trimmed and measured), its outputs by
-the top level's 7 fF of wire and by its first CML divider, whose outputs carry 8 fF (the 5 fF of
-wire to the second divider and that divider's input). The other bias outputs go into
+the top level's wire (Cwopm/Cwopr, read from analog/emilc_top.sp) and by its first CML divider,
+whose outputs carry 8 fF (the 5 fF of wire to the second divider and that divider's input). The other bias outputs go into
 diode-connected loads. signoff runs the bench once per corner and sample; $SIGNOFF_HEADER holds
 the kit's mismatch models and the sample's seed.
 
@@ -29,8 +29,9 @@ Trim at the corner's temperature, as the logic does it:
    in the same transients; the nearest code of each; offset = main code - replica code.
 Then, at 0 C and at 105 C, the codes that the drift tracking would apply: the replica retrimmed
 at that temperature (the same fine search, started from its trim code and its slope), the main
-at replica code + offset (held inside 0..127; a held code is printed). Each replica code tried
-is measured with its main code in the same transient. Where the corner's temperature is 0 C or
+at replica code + offset (held inside 0..127; a held code is printed), both in the trim's band (a
+replica code at the end of the fine range is printed as such). Each replica code tried is
+measured with its main code in the same transient. Where the corner's temperature is 0 C or
 105 C (fast, slow), the trim itself is that point.
 
 Why retrimmed and not held: the row is about the frequency the tracking hands to the main ring
@@ -46,15 +47,19 @@ All figures are from the schematic (ngspice on the kit's models, estimated wire 
 search stops at MAX_FINE_STEPS transients; one that has not ended by then says so and goes on
 with its nearest code.
 
-Limits of the method: the frequencies are measured 0.7 to 2.2 ns after the start; the rings' bias
-and self-heating are still settling then (a single ring's frequency rose by about 0.3 % over the
-first 85 ns at slow in the lockrange bench's free-running deck), and both rings settle alike, so
-the residual compares them at the same moment of that transient.
+Limits of the method: the frequencies are measured 0.7 to 2.2 ns after the start, while the rings'
+bias and self-heating are still settling (a single ring's frequency rose by about 0.3 % over the
+first 85 ns at slow in the lockrange circuit, docs/failures/lockrange-free-running-drift.md). Both
+rings settle nearly alike, and the residual compares them at the same moment: in a 40 ns run of
+this circuit at fixed codes (tt, seed 2, development deck, 2026-12-19) the difference of the two
+rings moved from -0.042 % (0.7 to 2.2 ns) to -0.078 % (30 to 40 ns), so the residual of settled
+rings may differ from the printed one by a few hundredths of a per cent.
 """
 
 import os
 
-from benchlib import BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, NgspiceSession, bench_main, code_sources, meas
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, NgspiceSession, bench_main, code_sources,
+                      meas, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
 TARGET = 3.2e9
@@ -64,22 +69,22 @@ MIN_CYCLES = 2              # whole cycles after SETTLE, at least (4 or 5 at 3.2
 MAX_FINE_STEPS = 8          # count limit of each fine search (transients)
 
 CIRCUIT = """
-vh vddh 0 {vddh}
-vl vdd 0 {vdd}
+vh vddh 0 {{vddh}}
+vl vdd 0 {{vdd}}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 * main ring (ib0) with its injector, idle (ib2), and its first divider (ib4)
 xinjm vddh 0 ib2 0 vdd xpm xnm injector
 xringm vddh 0 ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
-cwopm opm 0 7f
-cwonm onm 0 7f
+cwopm opm 0 {cwm}
+cwonm onm 0 {cwm}
 xdm1 vddh 0 ib4 opm onm d1pm d1nm cmldiv2
 cwd1pm d1pm 0 8f
 cwd1nm d1nm 0 8f
 * replica ring (ib1) with its idle injector (ib3) and its first divider (ib6)
 xinjr vddh 0 ib3 0 vdd xpr xnr injector
 xringr vddh 0 ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
-cwopr opr 0 7f
-cwonr onr 0 7f
+cwopr opr 0 {cwr}
+cwonr onr 0 {cwr}
 xdr1 vddh 0 ib6 opr onr d1pr d1nr cmldiv2
 cwd1pr d1pr 0 8f
 cwd1nr d1nr 0 8f
@@ -153,7 +158,8 @@ def main():
     corner = Corner()
     seed = os.environ.get("SIGNOFF_SEED", "none")
     deck = corner.deck("EMILC match: main and replica rings, trim, then 0 C and 105 C",
-                       CIRCUIT + code_sources(0, FINE_MID, "cm", "fm") + "\n" + code_sources(0, FINE_MID, "cr", "fr"))
+                       CIRCUIT.format(cwm=top_wire_load("Cwopm"), cwr=top_wire_load("Cwopr"))
+                       + code_sources(0, FINE_MID, "cm", "fm") + "\n" + code_sources(0, FINE_MID, "cr", "fr"))
     with NgspiceSession(corner.dir / "rings", deck) as spice:
         rings = Rings(corner, spice)
         t0 = corner.temp
@@ -191,7 +197,9 @@ def main():
             code = lm.fine_best(replica_at, TARGET)
             fm, fr, code_m, held = seen[code]
             pairs[temp] = (fm, fr)
-            print(f"* {temp:g} C: replica retrimmed to fine {code} ({fr / 1e9:.5f} GHz), main at fine {code_m} "
+            edge = " (the end of the fine range: the band stays, though the logic would move it)" \
+                if code in (0, FINES - 1) else ""
+            print(f"* {temp:g} C: replica retrimmed to fine {code}{edge} ({fr / 1e9:.5f} GHz), main at fine {code_m} "
                   f"= replica {offset:+d}{' (held at the end of the code range)' if held else ''} "
                   f"({fm / 1e9:.5f} GHz), {100 * abs(fm - fr) / fm:.4f} %; search {steps} transients"
                   + ("" if ended else f", stopped at the limit of {MAX_FINE_STEPS} before it ended"))

@@ -222,6 +222,205 @@ def judge_lock(ref_edges, ring_edges, n, judged=4, settle_ui=0.01):
     return {"locked": locked, "counts": counts.tolist(), "max_step_ui": step, "phase_ui": phases.tolist()}
 
 
+def lock_step(ref_edges, ring_edges, n, slip_from, hold_start, judged=4, settle_ui=0.01, min_hold=5, max_hold=14):
+    """The decision after each reference period of a lock run that stops as soon as it can.
+
+    The periods between consecutive reference edges are counted from 0: the reference reaches its
+    test frequency at period hold_start. "unlocked" as soon as a period from slip_from on holds
+    other than n ring cycles (the ring slipped: it did not stay locked); "locked" once at least
+    min_hold periods at the test frequency are complete and the last `judged` of them pass
+    judge_lock; "unlocked" once max_hold of them have passed without that, or once min_hold have
+    and the last `judged` alternate in a two-period orbit (period_two); else "more".
+    Returns (decision, judge_lock's figures of the last `judged` periods, periods complete).
+    """
+    for value, what in ((slip_from, "slip_from"), (hold_start, "hold_start"), (min_hold, "min_hold"),
+                        (max_hold, "max_hold")):
+        if not isinstance(value, int) or value < 0:
+            raise MeasureError(f"{what} must be a count, not {value!r}")
+    if not slip_from <= hold_start or not judged <= min_hold <= max_hold:
+        raise MeasureError("need slip_from <= hold_start and judged <= min_hold <= max_hold")
+    counts, _ = ring_phase(ref_edges, ring_edges, n)
+    complete = int(counts.size)
+    fig = judge_lock(ref_edges, ring_edges, n, judged, settle_ui) if complete >= judged else None
+    if np.any(counts[slip_from:] != n):
+        return "unlocked", fig, complete
+    held = complete - hold_start
+    if held >= min_hold and fig["locked"]:
+        return "locked", fig, complete
+    if held >= max_hold or (held >= min_hold and period_two(fig["phase_ui"], settle_ui)):
+        return "unlocked", fig, complete
+    return "more", fig, complete
+
+
+def period_two(phases, settle_ui=0.01, keep=0.8):
+    """True when the phases alternate from period to period by more than settle_ui each time,
+    with steps that do not shrink (the smallest at least `keep` of the largest): a ring caught in
+    a two-period orbit, which more periods would not settle."""
+    steps = wrap(np.diff(np.asarray(phases, float)))
+    if steps.size < 2 or not np.all(np.isfinite(steps)):
+        return False
+    size = np.abs(steps)
+    alternate = bool(np.all(np.sign(steps[1:]) == -np.sign(steps[:-1])))
+    return alternate and bool(np.all(size > settle_ui)) and float(size.min()) >= keep * float(size.max())
+
+
+def ramp_count(x, per_step):
+    """Reference periods for a ramp to detuning x (%) in steps of at most per_step (%)."""
+    x, per_step = abs(_finite(x, "the detuning")), _positive(per_step, "the ramp step")
+    return int(math.ceil(x / per_step - 1e-9)) if x > 0 else 0
+
+
+# ---- the ring's phase response to one injection per reference edge -----------------------------
+#
+# With the ring's phase phi_k against reference edge k (emilc_meas.ring_phase, in ring UI) and a
+# reference period T, a free-running ring at f_free would move by -(f_free T - n) UI a period (the
+# drift d). The injection at edge k adds g(phi_k), so phi_k+1 = phi_k - d + g(phi_k): every period
+# of a run gives one sample of g. A lock at drift d sits where g(phi*) = d on the part of g that
+# falls with the phase (a stable point), so the one-sided ranges end at the largest and smallest
+# g: below the free-running frequency (d > 0) at max g, above it (d < 0) at min g.
+
+def drift_ui(f_free, period, n):
+    """The free-running ring's phase drift against the reference per period, in UI: f_free T - n."""
+    return _positive(f_free, "f_free") * _positive(period, "the period") - n
+
+
+def detuning_for_drift(drift, n):
+    """The signed detuning in % (reference above the free-running frequency: positive) at which a
+    free-running ring drifts by `drift` UI a reference period."""
+    drift = _finite(drift, "the drift")
+    if not isinstance(n, int) or n < 1 or n + drift <= 0:
+        raise MeasureError("the ratio must be a positive integer above -drift")
+    return 100.0 * (n / (n + drift) - 1.0)
+
+
+def period_for(f_free, x, n):
+    """The reference period at signed detuning x (%) from f_free / n."""
+    return n / (_positive(f_free, "f_free") * (1 + _finite(x, "the detuning") / 100.0))
+
+
+def response_samples(phases, drifts):
+    """(phi_k, g_k) with g_k = wrap(phi_k+1 - phi_k + d_k), for consecutive periods whose phases
+    are known; drifts[k] is the drift of period k (from edge k to edge k+1)."""
+    phases, drifts = np.asarray(phases, float), np.asarray(drifts, float)
+    if phases.size < 2 or drifts.size < phases.size - 1:
+        raise MeasureError("need the phases of at least two periods and a drift for each step")
+    if not np.all(np.isfinite(drifts[:phases.size - 1])):
+        raise MeasureError("a drift is not finite")
+    out = []
+    for k in range(phases.size - 1):
+        if math.isfinite(phases[k]) and math.isfinite(phases[k + 1]):
+            out.append((float(phases[k]), float(wrap(phases[k + 1] - phases[k] + drifts[k]))))
+    if not out:
+        raise MeasureError("no two consecutive periods with known phases")
+    return out
+
+
+def binned_response(samples, centre, width=0.02):
+    """The samples' mean g in bins of `width` UI of the phase offset u = wrap(phi - centre),
+    sorted by u: [(mean u, mean g, count)]."""
+    if not samples:
+        raise MeasureError("no phase-response samples")
+    centre, width = _finite(centre, "the centre phase"), _positive(width, "the bin width")
+    bins = {}
+    for phase, g in samples:
+        u = float(wrap(_finite(phase, "a sample's phase") - centre))
+        bins.setdefault(int(math.floor(u / width)), []).append((u, _finite(g, "a sample's g")))
+    return [(float(np.mean([u for u, _ in b])), float(np.mean([g for _, g in b])), len(b))
+            for _, b in sorted(bins.items())]
+
+
+def response_extremes(binned):
+    """(g_min, u at g_min, g_max, u at g_max) of a binned response."""
+    if not binned:
+        raise MeasureError("an empty phase response")
+    low = min(binned, key=lambda b: b[1])
+    high = max(binned, key=lambda b: b[1])
+    return low[1], low[0], high[1], high[0]
+
+
+def equilibrium_offset(binned, drift, max_gap=0.1):
+    """The phase offset u* (from the centre of the binned response) of the stable lock at a drift:
+    the crossing g(u*) = drift, between neighbouring bins no more than max_gap apart, where g falls
+    with u, nearest to u = 0. None when the response has no such crossing."""
+    drift = _finite(drift, "the drift")
+    best = None
+    for (u0, g0, _), (u1, g1, _) in zip(binned, binned[1:]):
+        if u1 - u0 > max_gap or not g1 < g0:
+            continue
+        if (g0 - drift) * (g1 - drift) <= 0:
+            u = u0 + (g0 - drift) / (g0 - g1) * (u1 - u0)
+            if best is None or abs(u) < abs(best):
+                best = u
+    return best
+
+
+def response_slope(binned, half=0.05):
+    """The slope dg/du of a binned response at u = 0, by least squares over the bins with
+    |u| <= half (at least two); -slope is kappa at the centre."""
+    half = _positive(half, "the half width")
+    near = [(u, g) for u, g, _ in binned if abs(u) <= half]
+    if len(near) < 2 or len({u for u, _ in near}) < 2:
+        raise MeasureError(f"fewer than two bins within {half:g} UI of the centre")
+    u, g = np.array(near).T
+    return float(np.polyfit(u, g, 1)[0])
+
+
+def grid_next(results, start, step, high, limit):
+    """The next detuning (%) to try on one side in a search of the grid step, 2 step, ... high,
+    started at `start` (a prediction), or None when done. While every tried point is locked it
+    steps outwards; after the first unlocked point it tries the point one step in, then bisects
+    the grid between the largest locked point (0 counts as locked) and the smallest unlocked one.
+    Done when a locked point has its unlocked neighbour one step out, at the grid's end, or after
+    `limit` runs. results maps each tried detuning to True (locked) or False."""
+    step, high = _positive(step, "the grid step"), _positive(high, "the grid's end")
+    if not isinstance(limit, int) or limit < 1:
+        raise MeasureError(f"limit must be a positive integer, not {limit!r}")
+    tried = _grid_results(results, step)
+    end = int(round(high / step))
+    start = min(max(int(round(_finite(start, "the start") / step)), 1), end)
+    if not tried:
+        return start * step
+    if len(tried) >= limit:
+        return None
+    low, top = _grid_bracket(tried)
+    if top is None:
+        nxt = max(tried) + 1
+        return None if nxt > end else nxt * step
+    if low + 1 >= top:
+        return None
+    if not any(tried.values()) and len(tried) == 1:
+        return (top - 1) * step
+    return ((low + top) // 2) * step
+
+
+def grid_edge(results, step):
+    """(range, first unlocked) of a grid search: the range is the largest locked detuning below
+    every unlocked one (0 when none is locked); first unlocked is None when none was unlocked."""
+    low, top = _grid_bracket(_grid_results(results, _positive(step, "the grid step")))
+    return low * step, None if top is None else top * step
+
+
+def _grid_results(results, step):
+    if not isinstance(results, dict):
+        raise MeasureError("results must map a detuning to locked (True) or not (False)")
+    tried = {}
+    for x, locked in results.items():
+        if not isinstance(locked, (bool, np.bool_)):
+            raise MeasureError(f"the result at {x!r} % is not True or False: {locked!r}")
+        k = _finite(x, "a detuning") / step
+        if abs(k - round(k)) > 1e-6 or round(k) < 1:
+            raise MeasureError(f"{x!r} % is not a positive point of the {step:g} % grid")
+        tried[int(round(k))] = bool(locked)
+    return tried
+
+
+def _grid_bracket(tried):
+    unlocked = [k for k, locked in tried.items() if not locked]
+    top = min(unlocked) if unlocked else None
+    locked = [k for k, ok in tried.items() if ok and (top is None or k < top)]
+    return (max(locked) if locked else 0), top
+
+
 def bisect_next(results, high, steps):
     """The next detuning to try on one side of the free-running frequency, or None when done.
 

@@ -331,3 +331,180 @@ def test_mean_pulse_width():
     assert lm.mean_pulse_width(t, 1.2 - v, 0.6, after=1e-9) == pytest.approx(5e-9 - 180e-12, abs=2e-12)
     with pytest.raises(m.MeasureError):
         lm.mean_pulse_width(t, np.zeros_like(t), 0.6)
+
+
+# ---- the stepwise lock decision -----------------------------------------------------------------
+
+def test_lock_step_decisions():
+    # settled from the start: locked once min_hold periods at the test frequency are complete
+    refs, ring = edges_locked(periods=7)
+    assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5)[0] == "more"            # 4 held
+    refs, ring = edges_locked(periods=8)
+    decision, fig, complete = lm.lock_step(refs, ring, 16, 3, 3, min_hold=5)
+    assert decision == "locked" and complete == 8 and fig["locked"]
+    # a slip after slip_from ends the run at once, even before the hold
+    refs, ring = edges_locked(periods=6, slip_at=4)
+    assert lm.lock_step(refs, ring, 16, 3, 3)[0] == "unlocked"
+    # a slip before slip_from (the start) does not count
+    refs, ring = edges_locked(periods=10, slip_at=1)
+    assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5)[0] == "locked"
+    # a phase that keeps moving: more until max_hold, then unlocked
+    refs, ring = edges_locked(periods=10, drift_ui=0.02)
+    assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5, max_hold=8)[0] == "more"
+    refs, ring = edges_locked(periods=11, drift_ui=0.02)
+    assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5, max_hold=8)[0] == "unlocked"
+
+
+def test_lock_step_bad_input():
+    refs, ring = edges_locked(periods=8)
+    with pytest.raises(m.MeasureError):
+        lm.lock_step(refs, ring, 16, 4, 3)                     # slip_from after hold_start
+    with pytest.raises(m.MeasureError):
+        lm.lock_step(refs, ring, 16, 3, 3, min_hold=3)         # fewer than the judged periods
+    with pytest.raises(m.MeasureError):
+        lm.lock_step(refs[:1], ring, 16, 0, 0)
+
+
+def test_ramp_count():
+    assert lm.ramp_count(0.0, 0.2) == 0
+    assert lm.ramp_count(0.2, 0.2) == 1
+    assert lm.ramp_count(0.3, 0.2) == 2
+    assert lm.ramp_count(-1.6, 0.2) == 8
+    with pytest.raises(m.MeasureError):
+        lm.ramp_count(1.0, 0.0)
+
+
+# ---- phase response, equilibrium and the grid search ----------------------------------------------
+
+def prc(phi):
+    """A phase response with a strong side and a weak side: falls through 0 at phi = 0.3."""
+    return 0.12 * np.sin(2 * math.pi * (0.3 - phi)) + 0.04 * np.sin(4 * math.pi * (0.3 - phi))
+
+
+def map_run(drift, phi0=0.3, periods=40):
+    phases = [phi0]
+    for _ in range(periods):
+        phases.append(float(m.wrap(phases[-1] - drift + prc(phases[-1]))))
+    return phases
+
+
+def test_drift_and_detuning_known_answers():
+    # reference 1 % above f_free / 16: the ring falls behind by 16 - 16 / 1.01 = 0.158 UI a period
+    period = lm.period_for(3.2e9, 1.0, 16)
+    assert period == pytest.approx(16 / 3.232e9)
+    assert lm.drift_ui(3.2e9, period, 16) == pytest.approx(16 / 1.01 - 16)
+    assert lm.detuning_for_drift(16 / 1.01 - 16, 16) == pytest.approx(1.0)
+    assert lm.detuning_for_drift(16 / 0.99 - 16, 16) == pytest.approx(-1.0)
+    with pytest.raises(m.MeasureError):
+        lm.detuning_for_drift(float("nan"), 16)
+    with pytest.raises(m.MeasureError):
+        lm.drift_ui(-3.2e9, period, 16)
+
+
+def test_response_samples_recover_the_map():
+    drift = 0.3                                  # beyond the lock: the phase slips through every phase
+    phases = map_run(drift, periods=200)
+    samples = lm.response_samples(phases, [drift] * 200)
+    assert max(abs(g - prc(phi)) for phi, g in samples) < 1e-9
+    # both orders of drift sign give the same curve
+    samples_b = lm.response_samples(map_run(-0.3, periods=200), [-0.3] * 200)
+    assert max(abs(g - prc(phi)) for phi, g in samples_b) < 1e-9
+    with pytest.raises(m.MeasureError):
+        lm.response_samples([0.1], [0.0])
+    with pytest.raises(m.MeasureError):
+        lm.response_samples([0.1, float("nan")], [0.0])
+    with pytest.raises(m.MeasureError):
+        lm.response_samples([0.1, 0.2, 0.3], [0.0, float("inf")])
+
+
+def test_response_extremes_and_equilibrium():
+    samples = lm.response_samples(map_run(0.3, periods=400), [0.3] * 400) \
+        + lm.response_samples(map_run(-0.3, periods=400), [-0.3] * 400)
+    binned = lm.binned_response(samples, 0.3, 0.01)
+    g_min, u_min, g_max, u_max = lm.response_extremes(binned)
+    grid = np.linspace(0, 1, 20001)
+    assert g_max == pytest.approx(prc(grid).max(), abs=0.004)
+    assert g_min == pytest.approx(prc(grid).min(), abs=0.004)
+    assert u_max < 0 < u_min                    # g falls with the phase through the centre
+    # the stable lock at a drift inside the range: where the map settles from the centre
+    for drift in (0.05, -0.05, 0.1):
+        u = lm.equilibrium_offset(binned, drift)
+        settled = map_run(drift, periods=400)[-1]
+        assert float(m.wrap(0.3 + u - settled)) == pytest.approx(0.0, abs=0.01)
+    assert lm.equilibrium_offset(binned, 0.5) is None
+    with pytest.raises(m.MeasureError):
+        lm.binned_response([], 0.0)
+    with pytest.raises(m.MeasureError):
+        lm.response_extremes([])
+
+
+def grid_search(edge, start, step=0.1, high=2.4, limit=6):
+    results = {}
+    while (x := lm.grid_next(results, start, step, high, limit)) is not None:
+        results[x] = x <= edge + 1e-9
+    return results
+
+
+def test_grid_search_known_answers():
+    res = grid_search(0.73, 0.7)                 # prediction right: two runs
+    assert sorted(res) == pytest.approx([0.7, 0.8]) and lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8))
+    res = grid_search(0.73, 0.5)                 # prediction low: outwards
+    assert lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8)) and len(res) == 4
+    res = grid_search(0.73, 0.8)                 # one step high: one step in
+    assert lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8)) and len(res) == 2
+    res = grid_search(0.73, 2.1)                 # far too high: one step in, then bisection
+    assert sorted(res) == pytest.approx([0.5, 0.7, 0.8, 1.0, 2.0, 2.1])
+    assert lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8))
+    res = grid_search(0.03, 0.3)                 # nothing locks: the range is 0
+    assert lm.grid_edge(res, 0.1)[0] == 0.0
+    res = grid_search(5.0, 2.2)                  # locked to the end of the grid
+    assert lm.grid_edge(res, 0.1) == (pytest.approx(2.4), None)
+    res = grid_search(0.73, 2.1, limit=3)        # the count limit ends it unbracketed
+    assert len(res) == 3 and lm.grid_edge(res, 0.1) == pytest.approx((0.0, 1.0))
+
+
+def test_grid_search_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.grid_next({0.15: True}, 0.5, 0.1, 2.4, 5)      # not on the grid
+    with pytest.raises(m.MeasureError):
+        lm.grid_next({0.2: 1}, 0.5, 0.1, 2.4, 5)
+    with pytest.raises(m.MeasureError):
+        lm.grid_next({}, 0.5, 0.1, 2.4, 0)
+    with pytest.raises(m.MeasureError):
+        lm.grid_edge({-0.1: True}, 0.1)
+
+
+def test_response_slope():
+    binned = [(-0.04, 0.08, 1), (0.0, 0.0, 1), (0.04, -0.08, 1), (0.3, 5.0, 1)]
+    assert lm.response_slope(binned) == pytest.approx(-2.0)
+    assert lm.response_slope([(u, -g, c) for u, g, c in binned]) == pytest.approx(2.0)
+    with pytest.raises(m.MeasureError):
+        lm.response_slope([(0.0, 0.0, 1), (0.3, 1.0, 1)])
+
+
+def edges_from_phases(phases, n=16, t_ref=5e-9):
+    """Reference and ring edges whose ring_phase gives the listed phases (UI) in each period."""
+    refs = np.arange(len(phases) + 1) * t_ref + 1e-9
+    ring = []
+    for r, ph in zip(refs[:-1], phases):
+        ring += list(r + (np.arange(n) + ph) * t_ref / n)
+    return refs, np.array(ring)
+
+
+def test_period_two_known_answers():
+    assert lm.period_two([0.30, 0.33, 0.30, 0.33, 0.30])                       # stationary orbit
+    assert not lm.period_two([0.30, 0.305, 0.30, 0.305])                       # inside the settle band
+    assert not lm.period_two([0.30, 0.34, 0.312, 0.332, 0.322])                 # decaying: settles
+    assert not lm.period_two([0.30, 0.32, 0.34, 0.36])                         # a creep, not an orbit
+    assert lm.period_two([0.49, -0.49, 0.49, -0.49])                           # across the wrap
+    assert not lm.period_two([0.3])
+
+
+def test_lock_step_ends_an_orbit_early():
+    orbit = [0.3 + 0.02 * (k % 2) for k in range(10)]
+    refs, ring = edges_from_phases(orbit)
+    decision, fig, complete = lm.lock_step(refs, ring, 16, 3, 3, min_hold=5, max_hold=8)
+    assert decision == "unlocked" and complete == 10 and not fig["locked"]
+    creep = [0.3 + 0.02 * k for k in range(10)]
+    refs, ring = edges_from_phases(creep)
+    assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5, max_hold=8)[0] == "more"
