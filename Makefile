@@ -36,8 +36,14 @@ loop: setup
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.csv docs/img/lock_tt.png
 
 tune: setup
-	$(SIGNOFF) sim $(CONFIG) tune --corner tt
-	$(PYTHON) benches/plot_tune.py $(SIM).tune/spec/tune/tt/tune.csv docs/img/tune_tt.png
+	@mkdir -p docs/sweeps build/tune
+	@sed '/^name = "tune"/,/^minutes/ s/^minutes = .*/minutes = 240/' $(CONFIG) > build/tune/emilc_tune.toml
+	@status=0; for c in $${TUNE_CORNERS:-tt slow fast}; do \
+	  echo "tune: full sweep at $$c (benches/tune.py with EMILC_TUNE_FULL=1; $(CONFIG) with 240 minutes for tune)"; \
+	  EMILC_TUNE_FULL=1 EMILC_TUNE_COMMAND="make tune" $(SIGNOFF) sim build/tune/emilc_tune.toml tune --corner $$c --out build/tune/$$c || status=1; \
+	  cp build/tune/$$c/spec/tune/$$c/tune_record.md docs/sweeps/tune_$$c.md || status=1; \
+	  if [ $$c = tt ]; then $(PYTHON) benches/plot_tune.py build/tune/tt/spec/tune/tt/tune.csv docs/img/tune_tt.png || status=1; fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build

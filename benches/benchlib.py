@@ -181,15 +181,17 @@ ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
 """
 
 
-def ring_frequencies(corner, folder, codes):
+def ring_frequencies(corner, folder, codes, stop=RING_STOP):
     """{(band, fine): Hz} of the free-running ring in its loop loads, one transient per code, all
-    in one ngspice run (the code sources are altered between transients)."""
+    in one ngspice run (the code sources are altered between transients). A shorter stop than
+    RING_STOP serves codes known to run faster than the slow corner's lowest; the frequency is
+    always taken over at least 4 whole cycles after RING_SETTLE, or MeasureError is raised."""
     band0, fine0 = codes[0]
     runs = []
     for i, (band, fine) in enumerate(codes):
         alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
         alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
-        runs.append("\n".join(alters) + f"\ntran {RING_STEP:g} {RING_STOP:g}\nlet ringd = v(op) - v(on)\n"
+        runs.append("\n".join(alters) + f"\ntran {RING_STEP:g} {stop:g}\nlet ringd = v(op) - v(on)\n"
                     f"linearize ringd\nwrdata ring_{i:03d}.txt ringd\ndestroy all")
     body = (RING_CIRCUIT + code_sources(band0, fine0) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(runs) + "\n.endc")

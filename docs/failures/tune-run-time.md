@@ -12,3 +12,11 @@ at a 10 ps step (the tt tune deck of band 6, and the tt whole-loop deck): both s
 "Timestep too small", in the whole loop at 1.49 ns on a bandgap HBT (the kit's self-heating
 node, as in docs/failures/cmldiv2-tran-timestep-selfheat.md). The step stays 5 ps; the CI run
 took 52 and 59 minutes on 8 cores in its two runs, over its 30-minute aim.
+
+Later (2026-12-19), the 7-bit fine code made a full sweep 8 x 128 = 1024 transients, and the
+ring deck grew to 426 kit devices (the ring 296: seven band units, a decoder, drivers, 7-bit DACs),
+about 8 s of CPU a transient at 4.7 ns. The CI bench now runs sampled codes only (40: both ends
+and the top bit's carry in every band, a lower carry in four bands) and checks that each band
+rises at them; the transients are 4.7 ns (frequency after 1.2 ns). `signoff sim
+signoff/emilc.toml tune --corner tt|slow|fast` took 5.7, 7.7 and 8.2 CPU-minutes (the last two
+run side by side with other benches). The full sweep is `make tune`.
