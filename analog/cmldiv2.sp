@@ -1,7 +1,8 @@
 * cmldiv2 -- HBT CML master-slave divide-by-2 (vddh 2.5 V domain), EMILC output path and replica.
 * Ports: vddh vss ib ip in op on
 *   ip/in  differential CML clock (high about vddh-0.05 V, low about vddh-0.40 V)
-*   op/on  differential CML output at ip/in's frequency / 2, same level; slave-latch outputs
+*   op/on  differential CML output at ip/in's frequency / 2; slave-latch outputs, high about
+*          vddh-0.07 V, single-ended swing 0.30..0.41 V (slow..fast)
 *   ib     50 uA bias in (from bgr), into a diode-connected npn13G2 with emitter degeneration
 *
 * Topology
@@ -17,64 +18,81 @@
 *     the ib pin sits at VBE + 0.19 V, about 0.89 to 0.97 V (the bandgap allows 0.4 to 1.8 V).
 *   Latch tails Xqtm/Xqts Nx=4 over 262 ohm: about 0.59 mA each at tt (12x ib; Nx=4 keeps the
 *     emitter current density about 3x the diode's). A tail of 0.6 mA is far below the
-*     npn13G2 peak-fT current, yet the schematic still divides at 14 GHz input (the highest
-*     tried): margin kept for layout parasitics and for the not yet known cml2cmos load.
-*   Loads 584 ohm (rppd w 1 um, l 2 um, including its two heads): 0.59 mA x 584 ohm = 0.34 V
-*     single-ended swing. Common top resistor 45 ohm (w 5 um, l 0.6 um) carries both tails
-*     (1.18 mA): it drops about 0.05 V, so the high level is vddh-0.05 V like the ring's.
-*     Over corners the tail current (ib x resistor ratio, minus base currents) and rppd move in
-*     opposite directions, so the measured swing stays at 0.29 to 0.33 V.
+*     npn13G2 peak-fT current, yet the schematic divided at 14 GHz input with the former 584 ohm
+*     loads (the highest tried) and divides at 5.5 GHz, the bench's highest case, with 680 ohm:
+*     margin kept for layout parasitics.
+*   Loads 680 ohm (rppd w 1 um, l 2.35 um, including its two heads): about 0.57 mA x 680 ohm =
+*     0.38 V single-ended swing at tt. They were 584 ohm: with the bandgap's own current (45 uA at
+*     slow) that gave only 0.26..0.29 V at slow (docs/failures/cmldiv2-swing-slow.md); 680 ohm
+*     keeps at least 0.295 V at slow up to 4.4 GHz input, and 0.41 V at fast stays within the
+*     interface's levels. Common top resistor 45 ohm (w 5 um, l 0.6 um) carries both tails
+*     (1.15 mA): it drops about 0.05 V, so the high level is about vddh-0.07 V like the ring's.
+*     Over corners the tail current (ib x resistor ratio) follows vbg/R and the loads follow R,
+*     so I*R moves only with temperature and the pair's switching: 0.30..0.41 V (slow..fast).
 *   Followers Xqfp/Xqfn Nx=1, current sources Xqsp/Xqsn Nx=2 over 525 ohm: about 0.30 mA
 *     each; estimate: slews a clock-pair base (about 10 fF with wire) by 0.35 V in about 12 ps.
+*     Each source has 1.1 kohm of rppd (w 1 um, l 4 um) in its collector: it drops about 0.33 V,
+*     so the source's VCE stays under 1.45 V at fast (it reached 1.57 V without it, within
+*     0.03 V of BVCEO; docs/failures/cmldiv2-follower-source-vce.md); the follower's output node
+*     and its speed are unchanged (the resistor sits between the node and a current source).
 *   Latch devices Nx=1 (the smallest; least capacitance at 0.3 to 0.6 mA).
-*   Headroom at vddh 2.375 V: clock-pair base high = vddh-0.05-VBE, latch emitters = vddh-0.05-VBE,
+*   Headroom at vddh 2.375 V: clock-pair base high = vddh-0.05-VBE, latch emitters = vddh-0.07-VBE,
 *     so the clock pair's VBC is about 0; the tail's VCE is about 0.6 V at rest, 0.5 V at the
-*     clock edge dip (seen in the transient at tt and slow). The ON hold/data device has
-*     VBC = +0.34 V (the swing), which this HBT tolerates at these currents (not separately
-*     checked for saturation charge; the division speed above is the evidence).
-*   Devices: 19 npn13G2, 10 rppd (b=0), and 12 plain wire capacitors (estimates); no MOS (so no
+*     clock edge dip. The ON hold/data device has VBC up to +0.44 V (the swing, fast corner):
+*     quasi-saturation, VCE down to 0.15..0.3 V during the transitions (below the model's
+*     0.4 V measured range); the division at 5.5 GHz at fast and 1.2 GHz at slow is the evidence
+*     that it does not cost the speed that matters (a level shift of the data pairs' bases would
+*     remove it at the cost of four more followers; not done).
+*   Devices: 19 npn13G2, 12 rppd (b=0), and 12 plain wire capacitors (estimates); no MOS (so no
 *     junction areas to give); npn13G2 keeps the kit default selft=1 (self-heating).
 *
-* Measured (schematic, ngspice, benches/blocks/cmldiv2_tb.sp at tt, slow and fast: two dividers
-* chained behind a CML-buffer stand-in of the ring, the second loaded by an npn13G2 pair)
+* Measured (schematic, ngspice 45, `scripts/devsim benches/blocks/cmldiv2_tb.sp tt|slow|fast`,
+* 2026-12-19: two dividers chained behind a CML-buffer stand-in of the ring, the second loaded by
+* the real cml2cmos; all three biased by the real bandgap, bgr)
 *   corner                                 tt            slow          fast
-*   divides, both stages, all 8 cases      yes           yes           yes
-*     (chain input 4.4, 3.2, 1.8, 0.9 GHz at 0.35 V; 4.4, 1.8 GHz at 0.25 V with 40 ps edges
-*     and with near-triangular edges; so the second stage saw 2.2 down to 0.45 GHz)
-*   op high/low plateau, 1st stage, 4.4 G  2.428/2.120   2.300/2.005   2.560/2.266  V
-*   op high/low plateau, 2nd stage, 4.4 G  2.435/2.113   2.308/1.997   2.566/2.261  V
-*     (vddh-0.065 / vddh-0.39 at tt; single-ended swing 0.29 to 0.33 V; extremes with the
-*     edge overshoot 2.48/2.08 at tt)
+*   divides, both stages, all 9 cases      yes           yes           yes
+*     (chain input 5.5, 4.4, 3.2, 1.8, 1.2 GHz at 0.35 V; 5.5 and 1.2 GHz at 0.25 V with 40 ps
+*     edges and with near-triangular edges; so the second stage saw 2.75 down to 0.6 GHz)
+*   1st stage single-ended plateau swing   0.336..0.383  0.279..0.332  0.365..0.405  V
+*     at 4.4 / 3.2 GHz input               0.349/0.362   0.295/0.309   0.376/0.387  V
+*   2nd stage swing (the converter's input) 0.368..0.390 0.313..0.339  0.392..0.411  V
+*   op high/low plateau, 1st stage, 4.4 G  2.423/2.073   2.303/2.008   2.547/2.171  V
 *   duty of op-on crossings, every case    50.00 +-0.003 %  (all corners)
-*   current from vddh (ib not included)    1.78          1.62          1.82         mA
-*   power from vddh (ib not included)      4.45          3.84          4.78         mW
+*   current from vddh (ib not included)    1.78          1.42          2.05         mA
+*   power from vddh (ib not included)      4.44          3.38          5.37         mW
 *     (the ib source adds 0.125 mW at tt, counted in bgr's budget)
-*   ib pin voltage                         0.957         0.887         0.965        V
-*   input C of ip at 3 GHz (.ac, DC point) 2.5           3.0           2.2          fF
-*     (input R at 3 GHz is negative, about -0.23 to -0.32 Mohm: the follower's; negligible
-*     beside the ring's 0.6 kohm loads)
-*   Copies of the bench with other cases (not kept): division held up to 14 GHz input at slow
-*   and fast with a 0.25 V input (the highest tried); at 4.4 and 1.8 GHz with only 0.12 V
-*   static input swing at slow and fast; and with the input level 0.07 to 0.14 V lower.
+*   ib pin voltage                         0.956         0.863         0.987        V
+*   input C of ip at 3 GHz (.ac, DC point) 2.3           2.7           2.0          fF
+*     (input R at 3 GHz is negative, about -0.6 to -0.8 Mohm: the follower's; negligible
+*     beside the ring's loads)
+*   Safe area (meas/cml_meas.py safe-area, both dividers, cases 5.5 and 1.2 GHz at 0.35 V, from
+*   the third input period): largest HBT VCE 1.29 V (tt), 1.16 V (slow), 1.34 V (fast), at the
+*   second divider's followers (the first divider's outputs swing 0.41 V at fast); the
+*   follower sources 1.22 V at fast; smallest VCE 0.19 / 0.15 / 0.20 V (latch data and hold
+*   devices in transition, see headroom above); largest current 0.96 mA per emitter (fast, latch
+*   devices while switching), against 3 mA. No MOS.
 *
 .subckt cmldiv2 vddh vss ib ip in op on
 * bias: ib into a diode-connected npn13G2 over 3.97 kohm (about 0.19 V); its base line ib
 * drives every mirror device below (each over its own degeneration resistor)
 Xqd ib ib ed vss npn13G2 Nx=1
 Xrd ed vss vss rppd w=1e-6 l=15e-6 b=0
-* clock emitter followers (collectors on vddh) and their 0.30 mA mirror current sources
+* clock emitter followers (collectors on vddh) and their 0.30 mA mirror current sources, each
+* with 1.1 kohm in its collector (drops about 0.33 V, keeps the source's VCE under 1.45 V)
 Xqfp vddh ip cp vss npn13G2 Nx=1
 Xqfn vddh in cn vss npn13G2 Nx=1
-Xqsp cp ib esp vss npn13G2 Nx=2
+Xrcp cp csp vss rppd w=1e-6 l=4e-6 b=0
+Xrcn cn csn vss rppd w=1e-6 l=4e-6 b=0
+Xqsp csp ib esp vss npn13G2 Nx=2
 Xrsp esp vss vss rppd w=1e-6 l=1.75e-6 b=0
-Xqsn cn ib esn vss npn13G2 Nx=2
+Xqsn csn ib esn vss npn13G2 Nx=2
 Xrsn esn vss vss rppd w=1e-6 l=1.75e-6 b=0
 * loads: 45 ohm common top (about 0.05 V), 584 ohm per output node (0.34 V swing)
 Xrc vddh vt vss rppd w=5e-6 l=0.6e-6 b=0
-Xrm1 vt mp vss rppd w=1e-6 l=2e-6 b=0
-Xrm2 vt mn vss rppd w=1e-6 l=2e-6 b=0
-Xrs1 vt op vss rppd w=1e-6 l=2e-6 b=0
-Xrs2 vt on vss rppd w=1e-6 l=2e-6 b=0
+Xrm1 vt mp vss rppd w=1e-6 l=2.35e-6 b=0
+Xrm2 vt mn vss rppd w=1e-6 l=2.35e-6 b=0
+Xrs1 vt op vss rppd w=1e-6 l=2.35e-6 b=0
+Xrs2 vt on vss rppd w=1e-6 l=2.35e-6 b=0
 * master latch: transparent while cp is high; data pair takes op/on crossed (mp = not op),
 * the cross-coupled pair holds mp/mn while cn is high; 0.59 mA tail
 Xqm1 mt cp tm vss npn13G2 Nx=1

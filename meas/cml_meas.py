@@ -8,8 +8,9 @@
 
 Every function raises MeasureError when its input is missing, garbled or too short to answer.
 Command line (prints `name = number` figures, other lines start with `* `):
-    python3 meas/cml_meas.py wander DATA VECTOR LEVEL TONE_PP_V AFTER_S
-    python3 meas/cml_meas.py safe-area DECK DATA AFTER_S INSTANCE [INSTANCE ...]
+    python3 meas/cml_meas.py wander DATA VECTOR LEVEL TONE_PP_V AFTER_S [--tag SUFFIX]
+    python3 meas/cml_meas.py safe-area DECK DATA AFTER_S INSTANCE [INSTANCE ...] [--tag SUFFIX]
+(SUFFIX is appended to every figure name.)
 DATA is an ngspice wrdata file (wr_vecnames, wr_singlescale); DECK the deck that made it.
 """
 
@@ -160,7 +161,7 @@ def safe_area(data, devices, after=0.0):
     """Per device: the extreme voltages from time `after` to the end of the run. HBT: vce_max,
     vce_min, vbc_max and,
     when the data holds @q.NAME.qnpn13g2[ic], ic_per_nx_max; MOS: vmax, the largest of |vgs|,
-    |vgd|, |vds|, |vdb|, |vsb| (and which one). Each row carries "ok" against LIMITS."""
+    |vgd|, |vds|, |vdb|, |vsb|, |vgb| (and which one). Each row carries "ok" against LIMITS."""
     if "time" not in data:
         raise MeasureError("the data has no time column")
     keep = np.asarray(data["time"]) >= after
@@ -181,7 +182,7 @@ def safe_area(data, devices, after=0.0):
                          and row.get("ic_per_nx_max", 0.0) <= LIMITS["hbt_ic_per_nx"])
         else:
             pairs = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vds": ("d", "s"), "vdb": ("d", "b"),
-                     "vsb": ("s", "b")}
+                     "vsb": ("s", "b"), "vgb": ("g", "b")}
             peaks = {k: float(np.max(np.abs(v[a] - v[b]))) for k, (a, b) in pairs.items()}
             which = max(peaks, key=peaks.get)
             row.update(vmax=peaks[which], which=which)
@@ -211,6 +212,13 @@ def worst_rows(rows):
 # ---- command line -----------------------------------------------------------------------------
 
 def _main(argv):
+    tag = ""
+    if "--tag" in argv:
+        at = argv.index("--tag")
+        if at + 1 >= len(argv):
+            raise MeasureError("--tag needs a value")
+        tag = argv[at + 1]
+        argv = argv[:at] + argv[at + 2:]
     if len(argv) >= 1 and argv[0] == "wander" and len(argv) == 6:
         _, path, vector, level, tone, after = argv
         data = read_wrdata(path)
@@ -220,7 +228,7 @@ def _main(argv):
         rise = edge_wander(data["time"], data[vector], float(level), "rise", float(after))
         print(f"* {vector}: {rise['edges']} rising edges, period {rise['period'] * 1e12:.2f} ps, "
               f"worst edge {edge}")
-        print(f"edge_ps_per_mv = {sens:.5f}")
+        print(f"edge_ps_per_mv{tag} = {sens:.5f}")
         return 0
     if len(argv) >= 5 and argv[0] == "safe-area":
         deck, path, after = Path(argv[1]).read_text(), argv[2], float(argv[3])
@@ -240,12 +248,12 @@ def _main(argv):
         for key, unit, scale in (("vce_max", "v", 1), ("vce_min", "v", 1), ("ic_per_nx_max", "ma", 1e3)):
             if key in w:
                 print(f"* worst {key}: {w[key]['name']}")
-                print(f"hbt_{key}_{unit} = {w[key][key] * scale:.4f}")
+                print(f"hbt_{key}_{unit}{tag} = {w[key][key] * scale:.4f}")
         for kind in ("lv", "hv"):
             if kind in w:
                 print(f"* worst {kind} MOS: {w[kind]['name']} ({w[kind]['which']})")
-                print(f"{kind}_mos_vmax_v = {w[kind]['vmax']:.4f}")
-        print(f"out_of_rating = {sum(not r['ok'] for r in rows)}")
+                print(f"{kind}_mos_vmax_v{tag} = {w[kind]['vmax']:.4f}")
+        print(f"out_of_rating{tag} = {sum(not r['ok'] for r in rows)}")
         return 0
     print(__doc__, file=sys.stderr)
     return 2
@@ -255,5 +263,5 @@ if __name__ == "__main__":
     try:
         sys.exit(_main(sys.argv[1:]))
     except (MeasureError, OSError) as error:
-        print(f"cml_meas: {error}", file=sys.stderr)
+        print(f"Error: cml_meas: {error}", file=sys.stderr)
         sys.exit(1)

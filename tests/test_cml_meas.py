@@ -119,6 +119,15 @@ def test_safe_area_worst_both_orders(vce1, vce2, worst):
     assert w["hv"]["which"] == "vgd" and w["hv"]["vmax"] == pytest.approx(2.5) and w["hv"]["ok"]
 
 
+def test_safe_area_gate_to_bulk():
+    deck = (CASES / "cml_safe_deck.sp").read_text()
+    data = _data(1.0, 1.0)
+    data["in"] = 1.4 + 0 * data["time"]          # gate 1.4 V over a bulk at 0, source and drain lower
+    data["out"] = 0.5 + 0 * data["time"]
+    lv = [r for r in c.safe_area(data, c.kit_devices(deck, "X1")) if r["kind"] == "lv"][0]
+    assert lv["vmax"] == pytest.approx(1.4) and not lv["ok"]
+
+
 def test_safe_area_after_window():
     deck = (CASES / "cml_safe_deck.sp").read_text()
     rows = c.safe_area(_data(1.5, 1.0), c.kit_devices(deck, "X1"), after=0.45e-9)
@@ -141,3 +150,14 @@ def test_command_line_fails_on_missing_file(tmp_path):
                            str(tmp_path / "absent.txt"), "v(out)", "0.6", "0.04", "0"],
                           capture_output=True, text=True)
     assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_command_line_tag(tmp_path):
+    t, v = modulated(shift=5e-12, step=2e-12)
+    path = tmp_path / "wave.txt"
+    path.write_text("time outv\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in zip(t, v)) + "\n")
+    done = subprocess.run([sys.executable, str(ROOT / "meas" / "cml_meas.py"), "wander", str(path), "outv",
+                           "0", "0.04", "5e-9", "--tag", "_800_cm37"], capture_output=True, text=True)
+    assert done.returncode == 0
+    line = [x for x in done.stdout.splitlines() if x.startswith("edge_ps_per_mv_800_cm37 = ")]
+    assert len(line) == 1 and float(line[0].split("=")[1]) == pytest.approx(0.25, rel=0.05)
