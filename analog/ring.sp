@@ -84,20 +84,62 @@
 *   table of docs/interfaces.md). The wire to the first divider is outside the ring: cw_ring_div
 *   in analog/emilc_top.sp, which the tune bench's deck uses too.
 *
-* Measured (schematic, ngspice; bench tune, the ring in its loop loads biased by the bandgap, at
-* the sampled codes that bench runs in CI, every band monotonic at them; run signoff sim
-* signoff/emilc.toml tune --corner tt, 2026-12-19):
-*   tt: fmin 1.8183 GHz (band 0 fine 0), fmax 4.7146 GHz (band 7 fine 127); band ends (GHz)
-*   0:1.818..2.382 1:2.008..2.641 2:2.215..2.916 3:2.454..3.227 4:2.696..3.535 5:2.967..3.881
-*   6:3.290..4.300 7:3.613..4.715; adjacent-band overlaps 66.3 67.3 65.9 68.7 67.7 64.7 68.0 %
-*   of the lower band's fine range (bands 0/1 .. 6/7); fine steps at the sampled adjacent codes
-*   0.194 to 0.226 %.
+* Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at
+* the sampled codes that bench runs in CI, every band monotonic at them; runs signoff sim
+* signoff/emilc.toml tune --corner tt, --corner slow, --corner fast, 2026-12-19):
+*   tt:   fmin 1.8183 GHz (band 0 fine 0), fmax 4.7146 GHz (band 7 fine 127); band ends (GHz)
+*         0:1.818..2.382 1:2.008..2.641 2:2.215..2.916 3:2.454..3.227 4:2.696..3.535
+*         5:2.967..3.881 6:3.290..4.300 7:3.613..4.715; adjacent-band overlaps 66.3 67.3 65.9
+*         68.7 67.7 64.7 68.0 % of the lower band's fine range (bands 0/1 .. 6/7).
+*   slow: fmin 1.5797 GHz, fmax 4.1332 GHz (8.8 % over the 3.8 GHz kept for the drawn ring);
+*         overlaps 68.1 69.4 68.4 71.4 70.4 67.2 69.9 %.
+*   fast: fmin 2.1190 GHz (11.7 % under 2.4 GHz), fmax 5.4030 GHz; overlaps 63.1 64.3 63.3
+*         66.9 66.5 64.3 68.7 %.
+*   Fine range of a band: 26 to 36 % of its lowest frequency (fast band 0 to slow band 0).
+*   Fine steps between the sampled adjacent codes (12 of the 1016 pairs): 0.194..0.226 % at
+*   tt, 0.190..0.245 % at slow, 0.184..0.214 % at fast; the curve of each band is slightly
+*   convex, so its largest relative step is near fine 0 of band 0. Every code of every band:
+*   `make tune`, recorded in docs/sweeps/tune_<corner>.md.
+*   Preset codes nearest 3.2 GHz (the band nearest at fine 64, then the fine code nearest;
+*   scratch runs of the tune deck, seven codes around the interpolated one, 2026-12-19): tt band 4
+*   fine 79 (3.1991 GHz), slow band 5 fine 86 (3.1991 GHz), fast band 3 fine 60 (3.1977 GHz);
+*   one step there 6.4, 7.0 and 6.4 MHz (0.20, 0.22 and 0.20 %).
 *   Operating point (op with an ideal 50 uA into ib, tt, band 7): the stage carries 0.84 mA at
 *   every code (main 0.60 mA and latch 0.24 mA at fine 0, 0.80 and 0.04 mA at fine 127: one LSB
 *   is 1.6 uA); the ring draws 3.5 to 3.6 mA from vddh (about 9 mW), decoder and drivers included.
 *   Safe area (bench tune's deck at fast, band 7, fine 0 and 127, scratch run, 2026-12-19): VCE
 *   at most 0.95 V (BVCEO 1.6 V); at the swing's extremes the on-side HBT's base-collector
 *   junction reaches +0.69 V (VCE down to 0.17 V), a soft saturation the model covers.
+*
+* Temperature coefficient (the tune bench's deck, band and fine fixed, at 0, 27 and 105 C with
+* each corner's process and supplies, codes 0, 64 and 127 of every band; scratch runs of that
+* deck, 2026-12-19, and scripts/devsim benches/blocks/ring_tb.sp tt for one code): the ring runs
+* faster when hot, by +50 to +690 ppm/K averaged over 0..105 C (tt +110..+550, slow +50..+480,
+* fast +200..+690; largest at the top codes of the lower bands, smallest at band 7 fine 127).
+* ring_tb at tt, band 4 fine 64: 3.0581, 3.1020, 3.1896 GHz at 0, 27, 105 C (+410 ppm/K).
+* At a fixed code, from the corner's own temperature to the far ends of 0..105 C:
+*   tt (27 C): -0.5..-1.8 % at 0 C, +0.7..+4.1 % at 105 C; slow (105 C): -0.6..-5.0 % at 0 C;
+*   fast (0 C): +2.1..+7.3 % at 105 C.
+* Fine range against that drift: tracking holds the band and moves the fine code, so the band
+* found at the corner's temperature must still hold the target at 0 C and 105 C. The band search
+* (nearest band at fine 64) leaves the target within half a band step of the band's fine-64
+* frequency (band steps at fine 64: 8.6 to 11.4 %, so at most 5.7 %); that frequency lies 13.2 to
+* 16.9 % above the band's fine-0 frequency and 11.6 to 16.7 % below its fine-127 one (the three
+* corners' sampled runs). So a trim point has at least 13.2 - 5.7 = 7.5 % of its band below it,
+* against at most 7.3 % of drift that way (fast, heated to 105 C), and at least 11.6 - 5.7 = 5.9 %
+* above it, against at most 5.0 % (slow, cooled to 0 C; tt needs 4.1 % below and 1.8 % above).
+* The worst drift (the top codes) and the worst position (a target half a step off) do not meet
+* at one code, and measured at the trim points:
+*   tt   3.2 GHz: band 4 fine 78 at 27 C -> fine 85 at 0 C, fine 65 at 105 C;
+*        2.4 GHz: band 1 fine 80 -> 88 at 0 C, 68 at 105 C;
+*   slow 3.2 GHz: band 5 fine 84 at 105 C -> fine 103 at 0 C; 2.4 GHz: band 2 fine 84 -> 102;
+*   fast 3.2 GHz: band 3 fine 60 at 0 C -> fine 35 at 105 C; 2.4 GHz: band 0 fine 64 -> 41;
+*   least margin to a band end over every target from 3.0 to 3.4 GHz and from 2.25 to 2.55 GHz
+*   (5 MHz apart): 24 codes at slow (3.205 GHz, band 5, 0 C), 30 at tt, 11 at fast (2.25 GHz,
+*   band 0, 105 C: the bottom of the lowest band; 16 codes near 3.2 GHz).
+* (Codes from the sampled curves at the corner's temperature and the 0/64/127 curves at the
+* other temperatures, interpolated; the presets above, run code by code, lie 0 to 2 codes above
+* that interpolation.)
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
 .param wu=4u lu=1u wd=0.85u ld=1u ws=0.5u ls=0.45u
