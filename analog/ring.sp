@@ -44,11 +44,12 @@
 *   tuning range where the band plan below needs it (a scratch variant with 14 % more current on a
 *   12 % smaller load ran 12 % faster at band 7, too fast for the band plan without a fixed
 *   capacitor).
-* - Main and latch pairs npn13G2 Nx=1: at most the main tail's 0.80 mA in one emitter unit (under
-*   the kit's 3 mA per Nx). Against Nx=2 main pairs (the earlier ring), Nx=1 halves the pair's
-*   capacitance on every node, and the fine range becomes nearly the same share of the frequency
-*   in every band (a scratch run with the same currents: Nx=2 gave fine ranges of 40 % at band 7
-*   and 50 % at band 0, Nx=1 49 % and 53 %), which lets the band steps be equal.
+* - Main and latch pairs npn13G2 Nx=1: the main tail's 0.80 mA in one emitter unit, 1.63 mA at the
+*   switching peaks (under the kit's 3 mA per Nx; see Safe area below). Against Nx=2 main pairs
+*   (the earlier ring), Nx=1 halves the pair's capacitance on every node, and the fine range
+*   becomes nearly the same share of the frequency in every band (a scratch run with the same
+*   currents: Nx=2 gave fine ranges of 40 % at band 7 and 50 % at band 0, Nx=1 49 % and 53 %),
+*   which lets the band steps be equal.
 * - Tail unit: hv NMOS w=4u l=1u, 5.4 uA at tt (a mirror of mref, 10 units: 50 uA), hv because the
 *   tails sit at 1.4 to 1.6 V.
 * - DAC unit sink: hv NMOS w=0.85u l=1u, about 1.6 uA (one LSB). Its length is the reference's,
@@ -107,9 +108,11 @@
 *   Operating point (op with an ideal 50 uA into ib, tt, band 7): the stage carries 0.84 mA at
 *   every code (main 0.60 mA and latch 0.24 mA at fine 0, 0.80 and 0.04 mA at fine 127: one LSB
 *   is 1.6 uA); the ring draws 3.5 to 3.6 mA from vddh (about 9 mW), decoder and drivers included.
-*   Safe area (bench tune's deck at fast, band 7, fine 0 and 127, scratch run, 2026-12-19): VCE
-*   at most 0.95 V (BVCEO 1.6 V); at the swing's extremes the on-side HBT's base-collector
-*   junction reaches +0.69 V (VCE down to 0.17 V), a soft saturation the model covers.
+*   Safe area (bench tune's deck at fast, band 7, fine 0 and 127, scratch runs, 2026-12-19): VCE
+*   at most 0.95 V (BVCEO 1.6 V); collector current at most 1.63 mA in one Nx=1 HBT (main pair,
+*   fine 127: the tail node's capacitance adds to the tail current at each switching; the kit's
+*   limit 3 mA); at the swing's extremes the on-side HBT's base-collector junction reaches
+*   +0.69 V (VCE down to 0.17 V), a soft saturation the model covers.
 *
 * Temperature coefficient (the tune bench's deck, band and fine fixed, at 0, 27 and 105 C with
 * each corner's process and supplies, codes 0, 64 and 127 of every band; scratch runs of that
