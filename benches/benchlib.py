@@ -8,6 +8,7 @@ failed simulation raises BenchError, and the script exits non-zero.
 
 import contextlib
 import fcntl
+import math
 import os
 import resource
 import subprocess
@@ -186,6 +187,9 @@ def ring_frequencies(corner, folder, codes, stop=RING_STOP):
     in one ngspice run (the code sources are altered between transients). A shorter stop than
     RING_STOP serves codes known to run faster than the slow corner's lowest; the frequency is
     always taken over at least 4 whole cycles after RING_SETTLE, or MeasureError is raised."""
+    # a whole number of steps, so that linearize's last point is the transient's last (a grid point
+    # past the stop is extrapolated and once gave a false last edge)
+    stop = math.ceil(stop / RING_STEP - 1e-6) * RING_STEP
     band0, fine0 = codes[0]
     runs = []
     for i, (band, fine) in enumerate(codes):
@@ -199,7 +203,8 @@ def ring_frequencies(corner, folder, codes, stop=RING_STOP):
     table = {}
     for i, code in enumerate(codes):
         data = meas.read_wrdata(Path(folder) / f"ring_{i:03d}.txt")
-        table[code] = meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=4)
+        inside = data["time"] <= stop * (1 + 1e-9)
+        table[code] = meas.frequency(data["time"][inside], data["ringd"][inside], 0.0, after=RING_SETTLE, cycles=4)
     return table
 
 
@@ -233,11 +238,11 @@ def corner_copy(corner, folder, temp=None, vdd=None, vddh=None):
 def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
     """A PWL voltage source that gives a 0 / high clock with a rising edge at each listed time
     (each the 0 % point of a linear edge of `edge`), as pulse(0 high t edge edge period/2-edge):
-    high from t + edge to t + period/2, low again at t + period/2 + edge; the edges must lie at
-    least a period apart."""
+    high from t + edge to t + period/2, low again at t + period/2 + edge; each rising edge must
+    come after the previous edge's fall has ended (a phase step shortens one period)."""
     rises = [float(t) for t in rises]
-    if not rises or any(b - a < period * 0.999 for a, b in zip(rises, rises[1:])) or rises[0] < edge:
-        raise BenchError("clock edges must start after one edge time and lie at least a period apart")
+    if not rises or any(b - a < period / 2 + 2 * edge for a, b in zip(rises, rises[1:])) or rises[0] < edge:
+        raise BenchError("clock edges must start after one edge time and each come after the previous fall")
     points = ["0 0"]
     for t in rises:
         fall = t + period / 2
