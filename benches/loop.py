@@ -37,15 +37,15 @@ import numpy as np
 import loopfit
 import model
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, RING_CIRCUIT, RING_SETTLE, RING_STEP, RING_STOP,
-                      Corner, NgspiceSession, bench_main, clock_pwl, code_sources, meas, run_ngspice)
+                      BenchError, Corner, NgspiceSession, bench_main, clock_pwl, code_sources, meas, run_ngspice)
 
 N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
 T_REF, T_RING = model.T_REF, model.T_RING
 T_KICK = 0.5e-9             # one reference edge with injection on: starts the rings the same way in every run
 T_FIRST = 5.5e-9            # the periodic reference from here on, delayed by the run's delay
 T_EN = T_FIRST + 2.5e-9     # injection enabled between two reference edges
-LOCK_PERIODS = 7            # injected periods from the start error to the phase step
-STEP_PERIODS = 5            # periods from the step to the judged window
+LOCK_PERIODS = 11           # injected periods from the start error to the phase step
+STEP_PERIODS = 7            # periods from the step to the judged window
 JUDGED = 20                 # the lock row's last 20 periods
 PERIODS = LOCK_PERIODS + STEP_PERIODS + JUDGED
 PROBE_PERIODS = 6           # in the first, shorter run, which finds the phases
@@ -166,8 +166,10 @@ def model_side(corner):
 
 
 def fail_early(job):
-    """Raises the block side's error as soon as it is known, rather than after the whole run."""
-    if job.done() and job.exception() is not None:
+    """Raises the block side's simulation error as soon as it is known, rather than after the whole
+    run. A measurement that fails there (meas.MeasureError) only leaves model_error_pct out: the
+    lock, power and spur figures of the whole loop do not depend on it (see main)."""
+    if job.done() and isinstance(job.exception(), BenchError):
         raise job.exception()
 
 
@@ -195,20 +197,32 @@ def main():
               f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
         fail_early(blocks_job)
         data = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
-        blocks = blocks_job.result()
+        missing = ""
+        try:
+            blocks = blocks_job.result()
+        except meas.MeasureError as error:
+            blocks, missing = None, f"the block measurements for the model failed: {error}"
     refs, ring = edges(data, corner)
     if refs.size != PERIODS + 1:
         raise meas.MeasureError(f"{refs.size} injected reference edges in the whole run, {PERIODS + 1} expected")
     fig = meas.lock_figures(refs, ring, N, last=JUDGED)
     # the step response: phases on the nominal ring period, errors against the phase settled
     # before the step, the model from the step's edge on with the block run's kappa
-    phases = loopfit.cycle_phases(refs, ring, T_RING)
-    errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI, late=JUDGED)
-    kappa = blocks["params"]["kappa"]
-    # the model's own step response at the preset codes, in this bench's sign (ring edge less
-    # reference edge: a delayed reference gives a negative error), from the step's edge on
-    predicted = -model.model_step(corner.dir / "model", blocks["path"], (band, fine), model.STEP_UI, errors.size - 1)
-    comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
+    comparison = None
+    errors = predicted = np.array([])
+    if blocks is not None:
+        try:
+            phases = loopfit.cycle_phases(refs, ring, T_RING)
+            errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI,
+                                                      late=JUDGED)
+            # the model's own step response at the preset codes, in this bench's sign (ring edge
+            # less reference edge: a delayed reference gives a negative error), from the step's edge on
+            predicted = -model.model_step(corner.dir / "model", blocks["path"], (band, fine), model.STEP_UI,
+                                          errors.size - 1)
+            comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
+        except meas.MeasureError as error:
+            missing = f"the step response could not be compared with the model: {error}"
+            errors = predicted = np.array([])
     t = data["time"]
     window = t >= refs[-(JUDGED + 1)]
     power_mw = float(np.mean(data["pwr"][window])) * 1e3
@@ -220,26 +234,31 @@ def main():
             inside = ring[(ring >= refs[i]) & (ring < refs[i + 1])]
             f_ring = (inside.size - 1) / (inside[-1] - inside[0]) if inside.size > 2 else float("nan")
             k = i - LOCK_PERIODS
-            step_cols = f"{errors[k]:.5f},{predicted[k]:.5f}" if k >= 0 else ","
+            step_cols = f"{errors[k]:.5f},{predicted[k]:.5f}" if 0 <= k < min(errors.size, predicted.size) else ","
             out.write(f"{i},{refs[i] * 1e9:.4f},{fig['counts'][i]},{fig['phase_error_ui'][i]:.5f},{step_cols},"
                       f"{f_ring / 1e9:.5f}\n")
     print(f"* whole loop at {corner.name} (schematic, ngspice): start error {fig['start_error_ui']:.3f} UI, "
           f"cycles in the last {JUDGED} periods {sorted(set(fig['counts'][-JUDGED:].tolist()))}, largest phase "
           f"step there {fig['max_step_ui']:.4f} UI, settled phase {fig['settled_phase_ui']:+.3f} UI; tap t0 at "
           f"{tap_f / 1e6:.2f} MHz")
-    print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the step "
-          "on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
-          f"{kappa:.4f} from the block run, C++ loop model) " + " ".join(f"{e:+.4f}" for e in predicted[:8])
-          + f"; worst at cycle {comparison['worst_cycle']}")
-    p = blocks["params"]
-    print(f"* block measurements at {corner.name} (schematic): kappa {kappa:.4f}, injection delay "
-          f"{p['inj_delay_s'] * 1e12:.1f} ps; parameter file {blocks['path']}")
-    print("* the loop model on those parameters (model, not transistors): "
-          + ", ".join(f"{k} {v:g}" for k, v in blocks["figures"].items()))
+    if comparison is not None:
+        kappa = blocks["params"]["kappa"]
+        print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the step "
+              "on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
+              f"{kappa:.4f} from the block run, C++ loop model) " + " ".join(f"{e:+.4f}" for e in predicted[:8])
+              + f"; worst at cycle {comparison['worst_cycle']}")
+        p = blocks["params"]
+        print(f"* block measurements at {corner.name} (schematic): kappa {kappa:.4f}, injection delay "
+              f"{p['inj_delay_s'] * 1e12:.1f} ps; parameter file {blocks['path']}")
+        print("* the loop model on those parameters (model, not transistors): "
+              + ", ".join(f"{k} {v:g}" for k, v in blocks["figures"].items()))
+    else:
+        print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value here")
     print(f"locked = {fig['locked']}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
+    if comparison is not None:
+        print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
 
 
 if __name__ == "__main__":

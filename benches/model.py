@@ -10,16 +10,19 @@ on transistors (schematic):
 3. the coefficients of vdd and vddh: that code with each supply 1 % up (the header's .param
    replaced in a copy; the code levels follow vdd, as the logic's do);
 4. kappa: the pulse generator, injector and ring (bandgap bias, the ring's loop loads, the
-   reference through 50 ohm with 50 ps edges) at that code lock to the reference, which is then
-   delayed by STEP_UI ring UI; the per-cycle phase error after the step is fitted to
-   e0 (1 - kappa)^k (meas/loopfit.py);
+   reference through 50 ohm with 50 ps edges) at that code lock to the reference (the first
+   injected edge starts the ring), which is then delayed by STEP_UI ring UI; the per-cycle phase
+   error after the step, against a settled phase drawn through the 4 periods before the step and
+   the last KAPPA_LATE edges, is fitted to e0 (1 - kappa)^k (meas/loopfit.py);
 5. the injection delay: reference (at the pulse generator's pin) to pp, both at half their
    swing, through the pulse generator alone, loaded by the injector's bases (injector biased by
    a 50 uA bench source, its collectors held at vddh - 0.2 V by bench sources), at 0, 27 and
    105 C and with vdd 1 % up; the reference's level stays at the corner's vdd (it comes from
    off-chip).
-It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md), runs the C++ loop
-model on it (built first with `make model` when the binary is missing) and prints the model's
+It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md), builds the C++ loop
+model in its own run folder (model/model.mk; a failed build fails the bench), runs its `ramp`
+scenario (10 ms, 0 to 105 C, 1 % steps of both supplies, the harder direction reported) and its
+`coldstart` scenario (at the corner's temperature and supplies), and prints the model's
 ramp_lost_lock, ramp_peak_phase_ui and coldstart_us. The same functions serve bench loop.
 """
 
@@ -46,7 +49,7 @@ STEP_UI = 0.2               # the reference phase step: every edge from the step
                             # ring UI late, so the ring's phase error against it jumps by -STEP_UI
 EDGE = 50e-12               # the reference's 0-100 % edges
 KAPPA_FIRST = 1e-9          # the block run's first reference edge (the injection starts the ring)
-KAPPA_PRE, KAPPA_POST = 8, 12   # reference edges before the step (the ring starts on the first), and from the step on
+KAPPA_PRE, KAPPA_POST = 8, 16   # reference edges before the step (the ring starts on the first), and from the step on
 KAPPA_LATE = 6              # the last edges, where the response has died out: the settled phase's drift
 SETTLED_UI = 0.02           # locked before the step: at most this phase move a period there
 KAPPA_STEP = 5e-12          # 62 steps a ring cycle at 3.2 GHz, as the whole loop
