@@ -25,7 +25,7 @@ def make(target):
 
 @pytest.fixture(scope="module")
 def model():
-    make(str(BUILD / "emilc_model"))
+    make("build/model/emilc_model")  # the rule's own (relative) name, as model/model.mk writes it
     return BUILD / "emilc_model"
 
 
