@@ -11,15 +11,15 @@ way: a 0.5 mA, 100 ps current kick out of one side of stage 1 at time 0.
 1. Preset codes, as the logic finds them, on this circuit with injection off (en = 0): binary band
    search at fine code 64, then the fine search to the code nearest 3.2 GHz (lockrange and match
    share the searches of meas/lockmatch.py), one ngspice run in pipe mode, 2.2 ns transients.
-2. A free-running run (en = 0) at the presets, FREE_PERIODS = 12 reference periods long, with the
+2. A free-running run (en = 0) at the presets, FREE_PERIODS = 9 reference periods long, with the
    reference running at 1/16 of the search's frequency: f_free is the ring's mean frequency over
-   its last 4 periods (40 to 60 ns). The ring's bias settles slowly after its start (at slow the
+   its last 4 periods (25 to 45 ns). The ring's bias settles slowly after its start (at slow the
    free-running frequency rose by about 0.3 % over the first 85 ns, 0.05 % of it after 50 ns:
    docs/failures/lockrange-free-running-drift.md), so f_free is taken in the middle of the span
-   that the lock runs judge (30 to 75 ns after the start); the drift over that span, about 0.1 %
+   that the lock runs judge (15 to 50 ns after the start); the drift over that span, about 0.1 %
    at slow, is of the order of the resolution.
-3. The phase response (en = 1 from time 0): two runs, BEFORE = 3 reference periods at f_free / 16,
-   then PRC_PERIODS = 17 at 1.6 % above and below it. Every period k gives the ring's phase phi_k
+3. The phase response (en = 1 from time 0): two runs, BEFORE = 2 reference periods at f_free / 16,
+   then PRC_PERIODS = 12 at 1.6 % above and below it. Every period k gives the ring's phase phi_k
    against the reference (emilc_meas.ring_phase) and one sample of the realignment by one
    injection, g(phi_k) = phi_k+1 - phi_k + d, where d = f_free T - 16 is the free-running ring's
    drift in that period (lockmatch.response_samples). A lock at drift d sits where g = d on the
@@ -28,30 +28,37 @@ way: a 0.5 mA, 100 ps current kick out of one side of stage 1 at time 0.
    slips through every phase in the run; within it, it settles at g = d, and that side's
    prediction is at least 1.6 %.
 4. Lock runs on a 0.1 % grid, one ngspice run each in pipe mode: BEFORE periods at f_free / 16,
-   one period whose length puts the ring at the equilibrium phase that the measured response
-   predicts for the test frequency (lockmatch.equilibrium_offset), then up to MAX_HOLD = 8
+   one period whose length puts the ring PERTURB_UI = 0.02 UI off the equilibrium phase that the
+   measured response predicts for the test frequency (lockmatch.equilibrium_offset; the response is binned again
+   with every lock run's samples, so later runs start from a better one), then up to MAX_HOLD = 7
    periods at the test frequency f_free (1 +- x / 100) / 16. The run pauses after each reference
    period and ends as soon as lockmatch.lock_step decides: not locked as soon as a period after
-   the phase-setting one holds other than 16 ring cycles (the ring slipped); locked once at least
-   MIN_HOLD = 5 periods are complete and in the last JUDGED = 4 each holds exactly 16 ring cycles
+   the phase-setting one and GRACE = 2 more holds other than 16 ring cycles (the ring slipped; the
+   two periods of grace let a ring that a poor phase prediction set off slip once and relock,
+   which the judged periods then show); locked once at least
+   MIN_HOLD = 4 periods are complete and in the last JUDGED = 4 each holds exactly 16 ring cycles
    and the ring's phase against the reference moves by at most 0.01 UI from one period to the
-   next (the loop's lock criterion); not locked when 8 have passed without that. Starting at the
+   next (the loop's lock criterion); not locked when 7 have passed without that. Starting at the
    equilibrium spares the runs the slow crossing of a flat part of g, which took more than 10
-   periods in development runs started from the centre phase; where g is flat (kappa below about
+   periods in development runs started from the centre phase; starting 0.02 UI off it lets an
+   unstable equilibrium show itself (where g falls more steeply than 2 UI per UI, the phase
+   alternates about it with a growing swing: at +1.5 % a ring set within 0.002 UI of it looked
+   settled for 4 periods, and one set 0.03 UI off alternated by 0.03 UI growing to 0.075 UI,
+   development runs at slow, 2026-12-19), and a stable one settle; where g is flat (kappa below about
    0.1), the slow drift of the free-running frequency alone still moves a locked ring's phase by
    more than 0.01 UI a period (16 x 0.006 % a period / kappa at slow, 50 to 85 ns after the
    start), and such a weak lock is judged not locked, as the loop's criterion would judge it.
    Search, on each side, the two sides side by side (lockmatch.grid_next): first the grid point
-   nearest the prediction, then outwards while locked; after the first unlocked point, one step
-   in, then a bisection of the grid between the largest locked and the smallest unlocked point;
-   until a locked point has an unlocked neighbour 0.1 % further out, or LIMIT = 6 runs; the grid
-   ends at 2.4 %. Where the run at 1.6 % held 16 cycles a period without settling, the range ends
-   below 1.6 % whatever the largest g says (a ring whose phase alternates from period to period,
-   where g falls more steeply than 2 UI per UI, or creeps), and the search starts at 0.8 %. A run
-   whose phase alternates in a two-period orbit that does not shrink (lockmatch.period_two) is
-   ended as not locked after MIN_HOLD periods. Detuning 0 counts as locked. A side's range is the
-   largest locked point below every unlocked one: resolution 0.1 %, and the figure errs low by
-   less than that.
+   nearest the prediction, then outwards by 1, 2, 4 ... steps while locked; after an unlocked first
+   point, one step in; then a bisection of the grid between the largest locked and the smallest
+   unlocked point; until a locked point has an unlocked neighbour 0.1 % further out, or LIMIT = 6
+   runs; the grid ends at 2.4 %. Where the run at 1.6 % held 16 cycles in each of its last 5
+   periods without settling, the range ends below 1.6 % whatever the largest g says (a ring whose
+   phase alternates from period to period, where g falls more steeply than 2 UI per UI, or creeps),
+   and the search starts at 0.8 %. A run whose phase alternates in a two-period orbit that does not
+   shrink (lockmatch.period_two) is ended as not locked after MIN_HOLD periods. Detuning 0 counts
+   as locked. A side's range is the largest locked point below every unlocked one: resolution
+   0.1 %, and the figure errs low by less than that.
 
 Prints range_pct = the smaller one-sided range, in % of the free-running output frequency, and
 as comments both one-sided ranges with their first unlocked detunings, the presets, f_free, the
@@ -62,9 +69,12 @@ periods of each run). The figure is from the schematic (ngspice on the kit's mod
 wire loads) until the ring and injector are drawn and extracted. The specification asks for it
 at the slow corner.
 
-CPU at slow: 1 search run of about 10 short transients, the free run (60 ns), the two phase-response
-runs (100 ns) and 2 to 12 lock runs of 45 to 75 ns: about 15 to 25 minutes of ngspice (the bench
-prints it).
+CPU at slow: 1 search run of about 10 short transients, the free run (45 ns), the two phase-response
+runs (70 ns each) and 2 to 12 lock runs of 35 to 50 ns, about 25 minutes of ngspice (the bench
+prints it). Run `signoff sim signoff/emilc.toml lockrange --corner slow` of 2026-12-19 (schematic,
+the ring, injector and pulse generator of the working tree that day: presets band 5, fine 86):
+range_pct = 1.000, above the free-running frequency 1.0 % (not locked at 1.1 %), below 1.5 % (not
+locked at 1.6 %), pulse 144.5 ps on pp, 100.5 fC a reference edge, 25.8 CPU-minutes.
 """
 
 import numpy as np
@@ -78,13 +88,14 @@ STEP = 5e-12                        # 62 steps a ring cycle at 3.2 GHz
 SEARCH_STOP, SEARCH_SETTLE = 2.2e-9, 0.7e-9
 MAX_FINE_STEPS = 8                  # count limit of the fine search (transients)
 FIRST = 1e-9                        # first reference edge
-BEFORE = 3                          # periods at the free-running frequency at the start of every run
-PRC_PCT, PRC_PERIODS = 1.6, 17      # the two phase-response runs: +-1.6 %, 17 periods
+BEFORE = 2                          # periods at the free-running frequency at the start of every run
+PRC_PCT, PRC_PERIODS = 1.6, 12      # the two phase-response runs: +-1.6 %, 12 periods
 BIN = 0.02                          # UI, bins of the phase response
-JUDGED, MIN_HOLD, MAX_HOLD = 4, 5, 8
-FREE_PERIODS = 12                   # the free run; f_free over its last JUDGED periods
+JUDGED, MIN_HOLD, MAX_HOLD, GRACE = 4, 4, 7, 2
+FREE_PERIODS = 9                    # the free run; f_free over its last JUDGED periods
 RES, HIGH, LIMIT = 0.1, 2.4, 6      # lock runs on a 0.1 % grid up to 2.4 %, at most 6 a side
 SETTLE_UI = 0.01
+PERTURB_UI = 0.02                   # lock runs start this far from the predicted equilibrium
 PAUSE = 0.2e-9                      # a run pauses this long after a reference edge to judge
 Q1C = "@q.xinj.xq1c.qnpn13g2[ic]"
 SAVED = f"v(ref) v(op) v(on) v(pp) {Q1C}"
@@ -275,12 +286,12 @@ def main():
     predicted = {"up": max(lm.detuning_for_drift(min(g_min, 0.0), N), 0.0),
                  "down": max(-lm.detuning_for_drift(max(g_max, 0.0), N), 0.0)}
     # a run at +-1.6 % that settled says the range is at least that; one that held 16 cycles in
-    # each of its last 8 periods without settling (a phase that alternates or creeps) says it
+    # each of its last 5 periods without settling (a phase that alternates or creeps) says it
     # ends below, whatever the largest g says, and the search starts half way
     for side, run in prc.items():
         if run["locked"]:
             predicted[side] = max(predicted[side], PRC_PCT)
-        elif np.all(run["counts_all"][-8:] == N):
+        elif np.all(run["counts_all"][-5:] == N):
             predicted[side] = min(predicted[side], PRC_PCT / 2)
     print(f"* phase response per reference edge ({len(samples)} samples of runs at +-{PRC_PCT:g} %, in UI of the ring; "
           f"centre phase {phi_b:+.3f} UI after {BEFORE} periods at f_free): largest advance {g_max:+.4f} UI at "
@@ -294,19 +305,21 @@ def main():
     # period that sets the ring at its predicted equilibrium phase
     def one(item):
         side, x = item
+        binned = state["binned"]
         signed = x if side == "up" else -x
         period = lm.period_for(f_free, signed, N)
         drift = lm.drift_ui(f_free, period, N)
         u = lm.equilibrium_offset(binned, drift)
-        target = phi_b + (u if u is not None else (u_min if side == "up" else u_max))
+        target = phi_b + (u if u is not None else (u_min if side == "up" else u_max)) + PERTURB_UI
         step = float(meas.wrap(phi_b + g_b - target))
         periods = [centre_period] * BEFORE + [(N + step) / f_free] + [period] * (MAX_HOLD + 1)
-        run = injected_run(corner, band, fine, periods, f"{side}_{x:.2f}", decide=(BEFORE + 1, BEFORE + 1))
+        run = injected_run(corner, band, fine, periods, f"{side}_{x:.2f}", decide=(BEFORE + 1 + GRACE, BEFORE + 1))
         run["start_ui"] = target
         return run
 
     results = {"up": {}, "down": {}}
     figures = {}
+    state = {"binned": binned}
     while True:
         todo = [(side, x) for side in ("up", "down")
                 if (x := lm.grid_next(results[side], predicted[side], RES, HIGH, LIMIT)) is not None]
@@ -315,9 +328,11 @@ def main():
         for (side, x), fig in zip(todo, run_many(todo, one)):
             results[side][x] = fig["decision"] == "locked"
             figures[(side, x)] = fig
+            samples += samples_of(fig, f_free, BEFORE + 1)
             print(f"* {'+' if side == 'up' else '-'}{x:.1f} %: {fig['decision']} after {fig['periods']} periods "
                   f"(started at {fig['start_ui']:+.3f} UI); cycles in the last {JUDGED} {fig['counts']}, largest "
                   f"phase step there {fig['max_step_ui']:.4f} UI, last phase {fig['phase_ui'][-1]:+.3f} UI")
+        state["binned"] = lm.binned_response(samples, phi_b, BIN)
     (up, up_off), (down, down_off) = lm.grid_edge(results["up"], RES), lm.grid_edge(results["down"], RES)
     fig = {"range_pct": min(up, down)}
 

@@ -237,8 +237,8 @@ def lock_step(ref_edges, ring_edges, n, slip_from, hold_start, judged=4, settle_
                         (max_hold, "max_hold")):
         if not isinstance(value, int) or value < 0:
             raise MeasureError(f"{what} must be a count, not {value!r}")
-    if not slip_from <= hold_start or not judged <= min_hold <= max_hold:
-        raise MeasureError("need slip_from <= hold_start and judged <= min_hold <= max_hold")
+    if not judged <= min_hold <= max_hold:
+        raise MeasureError("need judged <= min_hold <= max_hold")
     counts, _ = ring_phase(ref_edges, ring_edges, n)
     complete = int(counts.size)
     fig = judge_lock(ref_edges, ring_edges, n, judged, settle_ui) if complete >= judged else None
@@ -368,8 +368,9 @@ def response_slope(binned, half=0.05):
 def grid_next(results, start, step, high, limit):
     """The next detuning (%) to try on one side in a search of the grid step, 2 step, ... high,
     started at `start` (a prediction), or None when done. While every tried point is locked it
-    steps outwards; after the first unlocked point it tries the point one step in, then bisects
-    the grid between the largest locked point (0 counts as locked) and the smallest unlocked one.
+    steps outwards by 1, 2, 4 ... steps (to the grid's end at most); after an unlocked point
+    first met at the start it tries the point one step in; else, and then, it bisects the grid
+    between the largest locked point (0 counts as locked) and the smallest unlocked one.
     Done when a locked point has its unlocked neighbour one step out, at the grid's end, or after
     `limit` runs. results maps each tried detuning to True (locked) or False."""
     step, high = _positive(step, "the grid step"), _positive(high, "the grid's end")
@@ -384,8 +385,11 @@ def grid_next(results, start, step, high, limit):
         return None
     low, top = _grid_bracket(tried)
     if top is None:
-        nxt = max(tried) + 1
-        return None if nxt > end else nxt * step
+        ks = sorted(tried)
+        nxt = ks[-1] + (2 * (ks[-1] - ks[-2]) if len(ks) > 1 else 1)
+        if ks[-1] >= end:
+            return None
+        return min(nxt, end) * step
     if low + 1 >= top:
         return None
     if not any(tried.values()) and len(tried) == 1:

@@ -348,6 +348,12 @@ def test_lock_step_decisions():
     # a slip before slip_from (the start) does not count
     refs, ring = edges_locked(periods=10, slip_at=1)
     assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5)[0] == "locked"
+    # a slip in the grace periods after the hold starts does not end the run; the ring relocks
+    refs, ring = edges_locked(periods=10, slip_at=4)
+    assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5)[0] == "unlocked"
+    assert lm.lock_step(refs, ring, 16, 6, 3, min_hold=5)[0] == "locked"
+    refs, ring = edges_locked(periods=8, slip_at=4)
+    assert lm.lock_step(refs, ring, 16, 6, 3, min_hold=5)[0] == "more"     # the slip is among the judged
     # a phase that keeps moving: more until max_hold, then unlocked
     refs, ring = edges_locked(periods=10, drift_ui=0.02)
     assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5, max_hold=8)[0] == "more"
@@ -358,7 +364,7 @@ def test_lock_step_decisions():
 def test_lock_step_bad_input():
     refs, ring = edges_locked(periods=8)
     with pytest.raises(m.MeasureError):
-        lm.lock_step(refs, ring, 16, 4, 3)                     # slip_from after hold_start
+        lm.lock_step(refs, ring, 16, -1, 3)                    # not a count
     with pytest.raises(m.MeasureError):
         lm.lock_step(refs, ring, 16, 3, 3, min_hold=3)         # fewer than the judged periods
     with pytest.raises(m.MeasureError):
@@ -448,8 +454,11 @@ def grid_search(edge, start, step=0.1, high=2.4, limit=6):
 def test_grid_search_known_answers():
     res = grid_search(0.73, 0.7)                 # prediction right: two runs
     assert sorted(res) == pytest.approx([0.7, 0.8]) and lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8))
-    res = grid_search(0.73, 0.5)                 # prediction low: outwards
-    assert lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8)) and len(res) == 4
+    res = grid_search(0.73, 0.5)                 # prediction low: outwards by 1, 2 steps, then bisection
+    assert sorted(res) == pytest.approx([0.5, 0.6, 0.7, 0.8]) and lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8))
+    res = grid_search(1.43, 0.8)                 # far low: 0.8 0.9 1.1 1.5, then 1.3 1.4
+    assert sorted(res) == pytest.approx([0.8, 0.9, 1.1, 1.3, 1.4, 1.5])
+    assert lm.grid_edge(res, 0.1) == pytest.approx((1.4, 1.5))
     res = grid_search(0.73, 0.8)                 # one step high: one step in
     assert lm.grid_edge(res, 0.1) == pytest.approx((0.7, 0.8)) and len(res) == 2
     res = grid_search(0.73, 2.1)                 # far too high: one step in, then bisection
