@@ -24,10 +24,14 @@ unit: setup
 check-lock:
 	$(SIGNOFF) lock
 
-# every configuration in signoff/ (the locked *.limits.toml files are included by them, not run)
+# every configuration in signoff/ (the locked *.limits.toml files are included by them, not run).
+# signoff starts as many bench runs at once as -j says, in the order of the rows; the loop benches'
+# chains, the critical path, come after some 70 runs of other benches. So every run starts at once
+# (-j SIGNOFF_RUNS), and the ngspice pool of benches/benchlib.py holds the machine to its cores.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS ?= 96
 signoff: check-lock
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_RUNS) || exit 1; done
 
 test: unit rtl-test model-test signoff
 

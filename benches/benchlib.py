@@ -59,12 +59,39 @@ def slots():
     return max(1, os.cpu_count() or 1)
 
 
-# signoff starts every bench of every corner side by side, and a command bench looks like one tool
-# run to it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a
-# slot, in SLOT_DIR. The loop bench's runs are one long chain a corner; they are "critical" and may
-# take any slot, while the other benches' runs leave CRITICAL_SLOTS slots for them.
+# signoff starts the benches' runs side by side, and a command bench looks like one tool run to
+# it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot, in
+# SLOT_DIR. The loop bench's runs are one long chain a corner, the sign-off's critical path: a
+# loop bench registers its chain (critical_chain), its runs are "critical" and may take any slot,
+# and while chains are alive the other runs leave one slot for each (at most CRITICAL_SLOTS).
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
+
+
+def live_chains():
+    """How many critical chains are registered by processes that still run."""
+    count = 0
+    for marker in SLOT_DIR.glob("chain-*"):
+        try:
+            os.kill(int(marker.name.split("-", 1)[1]), 0)
+            count += 1
+        except (ValueError, ProcessLookupError):
+            marker.unlink(missing_ok=True)
+        except PermissionError:
+            count += 1
+    return count
+
+
+@contextlib.contextmanager
+def critical_chain():
+    """Registers this process's runs as a critical chain while the block runs."""
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    marker = SLOT_DIR / f"chain-{os.getpid()}"
+    marker.write_text("")
+    try:
+        yield
+    finally:
+        marker.unlink(missing_ok=True)
 
 
 @contextlib.contextmanager
@@ -72,9 +99,9 @@ def ngspice_slot(critical=False):
     """Holds one slot of the machine-wide pool while the block runs (waits for one to be free)."""
     SLOT_DIR.mkdir(parents=True, exist_ok=True)
     total = slots()
-    usable = total if critical or total <= CRITICAL_SLOTS else total - CRITICAL_SLOTS
-    order = list(range(total - 1, -1, -1)) if critical else list(range(usable))
     while True:
+        kept = 0 if critical else min(CRITICAL_SLOTS, live_chains(), total - 1)
+        order = list(range(total - 1, -1, -1)) if critical else list(range(total - kept))
         for index in order:
             handle = open(SLOT_DIR / f"slot{index}", "a")
             try:

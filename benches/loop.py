@@ -13,9 +13,9 @@ comparison of the model's per-cycle response to that step with the transistors'.
    starts the rings at T_KICK; they then run free until injection is enabled at T_EN. A first
    run of PROBE_PERIODS injected periods gives the free-running phase at the first injected edge
    and the settled phase; the second, whole run delays its reference so that the first injected
-   edge meets a phase error of about 0.4 UI, runs LOCK_PERIODS injected periods, then delays
-   every later reference edge by model.STEP_UI ring UI (the phase step), and runs STEP_PERIODS
-   more periods before the JUDGED periods on which the lock is judged.
+   edge meets a phase error of about -0.4 UI (the ring early), runs LOCK_PERIODS injected
+   periods, then delays every later reference edge by model.STEP_UI ring UI (the phase step),
+   and runs STEP_PERIODS more periods before the JUDGED periods on which the lock is judged.
 
 Prints locked (meas.lock_figures on the last JUDGED periods), power_mw (both supplies, those
 periods), ref_spur_dbc (at tap t0, 200 MHz from its carrier) and model_error_pct: the largest
@@ -37,20 +37,24 @@ import numpy as np
 import loopfit
 import model
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, RING_CIRCUIT, RING_SETTLE, RING_STEP, RING_STOP,
-                      BenchError, Corner, NgspiceSession, bench_main, clock_pwl, code_sources, meas, run_ngspice)
+                      BenchError, Corner, NgspiceSession, bench_main, clock_pwl, code_sources, critical_chain, meas,
+                      run_ngspice)
 
 N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
 T_REF, T_RING = model.T_REF, model.T_RING
 T_KICK = 0.5e-9             # one reference edge with injection on: starts the rings the same way in every run
 T_FIRST = 5.5e-9            # the periodic reference from here on, delayed by the run's delay
 T_EN = T_FIRST + 2.5e-9     # injection enabled between two reference edges
-LOCK_PERIODS = 11           # injected periods from the start error to the phase step
-STEP_PERIODS = 7            # periods from the step to the judged window
+LOCK_PERIODS = 8            # injected periods from the start error to the phase step
+STEP_PERIODS = 6            # periods from the step to the judged window
 JUDGED = 20                 # the lock row's last 20 periods
 PERIODS = LOCK_PERIODS + STEP_PERIODS + JUDGED
-PROBE_PERIODS = 6           # in the first, shorter run, which finds the phases
+PROBE_PERIODS = 9           # in the first, shorter run, which finds the phases
 STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
-TARGET_START_UI = 0.4
+# The start error: the ring 0.4 UI early (leading) at the first injected edge. The realignment is
+# not symmetric: a lagging ring of 0.25 UI or more is pulled in by as little as 0.02 UI a period
+# at tt, a leading one by about half its error a period (docs/failures/loop-start-side.md).
+TARGET_START_UI = -0.4
 
 
 def search_codes(corner):
@@ -262,4 +266,5 @@ def main():
 
 
 if __name__ == "__main__":
-    bench_main("loop", main)
+    with critical_chain():
+        bench_main("loop", main)

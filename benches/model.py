@@ -45,11 +45,12 @@ FINE_TOP = FINES - 1
 TABLE_FINES = (0, FINES // 3, (2 * FINES) // 3, FINE_TOP)   # 0 42 85 127 with 7 bits
 TEMPS = (0.0, 27.0, 105.0)
 SUPPLY_STEP = 0.01          # relative supply step of the coefficients
-STEP_UI = 0.2               # the reference phase step: every edge from the step on is this many
+STEP_UI = 0.1               # the reference phase step: every edge from the step on is this many
                             # ring UI late, so the ring's phase error against it jumps by -STEP_UI
+                            # (0.2 UI left the linear range of the realignment at fast)
 EDGE = 50e-12               # the reference's 0-100 % edges
 KAPPA_FIRST = 1e-9          # the block run's first reference edge (the injection starts the ring)
-KAPPA_PRE, KAPPA_POST = 8, 16   # reference edges before the step (the ring starts on the first), and from the step on
+KAPPA_PRE, KAPPA_POST = 16, 12  # reference edges before the step (the ring starts on the first), and from the step on
 KAPPA_LATE = 6              # the last edges, where the response has died out: the settled phase's drift
 SETTLED_UI = 0.02           # locked before the step: at most this phase move a period there
 KAPPA_STEP = 5e-12          # 62 steps a ring cycle at 3.2 GHz, as the whole loop
