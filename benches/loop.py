@@ -34,11 +34,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import loopfit
-import model
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, RING_CIRCUIT, RING_SETTLE, RING_STEP, RING_STOP,
                       BenchError, Corner, NgspiceSession, bench_main, clock_pwl, code_sources, critical_chain, meas,
                       run_ngspice)
+
+import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
+import model  # noqa: E402
 
 N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
 T_REF, T_RING = model.T_REF, model.T_RING
