@@ -66,9 +66,10 @@ xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
-* ---- the main output path, with the top level's wire loads
-cwrpl rp 0 7f
-cwrnl rn 0 7f
+* ---- the main output path, with the top level's wire loads (the ring-to-divider wire is the
+* top level's parameter cw_ring_div, defined in analog/emilc_top.sp, which every deck includes)
+cwrpl rp 0 {cw_ring_div}
+cwrnl rn 0 {cw_ring_div}
 xd1 vddh 0 ib4 rp rn d1p d1n cmldiv2
 cwd1p d1p 0 5f
 cwd1n d1n 0 5f

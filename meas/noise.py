@@ -190,6 +190,32 @@ def rms_jitter(f, s_phi, f_carrier, f_lo, f_hi):
     return math.sqrt(band_integral(f, s_phi, f_lo, f_hi)) / (2 * math.pi * f_carrier)
 
 
+def edge_jitter(edges, period, start, stop, min_edges=10):
+    """rms random jitter of a clock's edges in [start, stop] (s): their times less the nearest
+    multiple of period from the first, fitted with a slow (quadratic) trend and a period-2
+    alternation (a divide-by-2 load that toggles every cycle moves every other edge), the
+    residual's rms with the fit's degrees of freedom taken off. Returns (rms, alternation
+    amplitude, edges used)."""
+    e = np.asarray(edges, float)
+    if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise MeasureError("edge times must be finite and increasing")
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    e = e[(e >= start) & (e <= stop)]
+    if e.size < min_edges:
+        raise MeasureError(f"{e.size} edges in {start:g} .. {stop:g} s; {min_edges} needed")
+    count = np.round((e - e[0]) / period)
+    if np.any(np.diff(count) != 1):
+        raise MeasureError("an edge is missing or doubled: the edges are not one a period")
+    x = (e - e[0]) / (e[-1] - e[0])
+    a = np.column_stack([np.ones(e.size), count, x ** 2, (-1.0) ** count])
+    solution, _, rank, _ = np.linalg.lstsq(a, e, rcond=None)
+    if rank < 4:
+        raise MeasureError("too few edges to fit a trend and an alternation")
+    residual = e - a @ solution
+    return float(np.sqrt(np.sum(residual ** 2) / (e.size - 4))), float(abs(solution[3])), int(e.size)
+
+
 # ---- impulse sensitivity from charge kicks ----------------------------------------------------
 
 
@@ -214,46 +240,65 @@ def cycle_mean(phase, y):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(x)))
 
 
-def kick_isf(edges, kicks, charge, settle_cycles=2):
+def kick_isf(edges, kicks, charge, settle_cycles=2, phase_edges=None, span=6):
     """Impulse sensitivity of an oscillator from small charge kicks in one free-running transient.
 
-    edges: rising crossings of the kicked node's waveform (s); kicks: the kicks' centre times
-    (s), at least 1.5 periods apart from each other and from both ends; charge: the charge of
-    each kick (C). A joint least-squares fit of edge k = t0 + T k + sum of the shifts of the kicks
-    before it gives the period T and each kick's edge shift d_j (s), ignoring the settle_cycles
-    edges after each kick (amplitude recovery). The kick's phase is its time after the last edge
-    before it, over T, in [0, 1); its phase shift is -2 pi d_j / T (an earlier edge is a phase
-    advance). Returns {"phase", "dphi" (rad), "h" (rad/C), "shift" (s), "period" (s)}."""
+    edges: rising crossings of a node of the oscillator (s), one a period; kicks: the kicks'
+    centre times (s), at least settle_cycles + 3 periods apart and inside the edges; charge: the
+    charge of each kick (C). For each kick, the clean edges on each side of it (as many on each
+    side, at most `span`, none within settle_cycles after a kick, none beyond the neighbouring
+    kicks) are fitted with
+    one local period and a step at the kick: e = a + T n + d [after the kick]. The
+    local period follows a slow drift of the free-running frequency. The kick's phase is its time
+    after the last edge before it, over T, in [0, 1); its phase shift is -2 pi d / T (an earlier
+    edge is a phase advance). phase_edges, when given, are the crossings of another node that
+    the phase is counted from instead (the kicked node, whose own crossings a kick can double);
+    only those before each kick are used. Returns {"phase", "dphi" (rad), "h" (rad/C), "shift"
+    (s), "period" (s, the mean local period)}, in the kicks' time order."""
     e, k = np.asarray(edges, float), np.sort(np.asarray(kicks, float))
-    if e.ndim != 1 or e.size < 8 or np.any(np.diff(e) <= 0):
+    if e.ndim != 1 or e.size < 8 or np.any(np.diff(e) <= 0) or not np.all(np.isfinite(e)):
         raise MeasureError("kick_isf needs at least eight increasing edge times")
-    if k.size < 4:
+    if k.size < 4 or not np.all(np.isfinite(k)):
         raise MeasureError("kick_isf needs at least four kicks")
     if not charge or not math.isfinite(charge):
         raise MeasureError("the kick charge must be a non-zero number")
     period0 = float(np.median(np.diff(e)))
-    if k[0] < e[0] + period0 or k[-1] > e[-1] - (settle_cycles + 1) * period0 or np.any(np.diff(k) < 1.5 * period0):
-        raise MeasureError("kicks must lie inside the edges and at least 1.5 periods apart")
-    # edge number from the first edge, counting through the kicks' shifts (each shift is far
-    # below half a period, so rounding the elapsed time gives the count)
-    count = np.round((e - e[0]) / period0)
-    if np.any(np.diff(count) != 1):
+    if np.any(np.abs(np.diff(e) / period0 - 1) > 0.25):
         raise MeasureError("an edge is missing or doubled: the edges are not one a period")
-    keep = np.ones(e.size, bool)
-    columns = [np.ones(e.size), count]
-    for kick in k:
-        after = e > kick
-        first = int(np.argmax(after))
-        keep[first:first + settle_cycles] = False
-        columns.append(after.astype(float))
-    a = np.column_stack(columns)[keep]
-    solution, _, rank, _ = np.linalg.lstsq(a, e[keep], rcond=None)
-    if rank < a.shape[1]:
-        raise MeasureError("the kicks are too close together to tell their shifts apart")
-    period, shifts = float(solution[1]), solution[2:]
-    phases = np.array([((kick - e[e < kick][-1]) / period) % 1.0 for kick in k])
-    dphi = -2 * math.pi * shifts / period
-    return {"phase": phases, "dphi": dphi, "h": dphi / charge, "shift": shifts, "period": period}
+    count = np.arange(e.size, dtype=float)
+    gap = (settle_cycles + 3) * period0
+    if k[0] < e[0] + gap or k[-1] > e[-1] - gap or np.any(np.diff(k) < gap):
+        raise MeasureError(f"kicks must lie inside the edges and at least {settle_cycles + 3} periods apart")
+    reference = e if phase_edges is None else np.asarray(phase_edges, float)
+    bounds = np.concatenate([[e[0] - 1.0], k, [e[-1] + 1.0]])
+    shifts, periods, phases = [], [], []
+    for j, kick in enumerate(k):
+        low, high = bounds[j], bounds[j + 2]
+        after_low = e[e > low]
+        start = after_low[min(settle_cycles, after_low.size - 1)] if j > 0 else e[0]
+        before_all = np.nonzero((e >= start) & (e < kick))[0]
+        after_all = np.nonzero((e > kick) & (e < high))[0][settle_cycles:]
+        # as many edges on each side (a slow drift of the period then biases the step least)
+        size = min(span, before_all.size, after_all.size)
+        before = np.zeros(e.size, bool)
+        after = np.zeros(e.size, bool)
+        if size:
+            before[before_all[before_all.size - size:]] = True
+            after[after_all[:size]] = True
+        use = before | after
+        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+            raise MeasureError(f"fewer than two clean edges on a side of the kick at {kick:g} s")
+        a = np.column_stack([np.ones(np.count_nonzero(use)), count[use], after[use].astype(float)])
+        solution = np.linalg.lstsq(a, e[use], rcond=None)[0]
+        periods.append(solution[1])
+        shifts.append(solution[2])
+        earlier = reference[reference < kick]
+        if earlier.size == 0:
+            raise MeasureError(f"no phase edge before the kick at {kick:g} s")
+        phases.append(((kick - earlier[-1]) / solution[1]) % 1.0)
+    shifts, periods, phases = np.array(shifts), np.array(periods), np.array(phases)
+    dphi = -2 * math.pi * shifts / periods
+    return {"phase": phases, "dphi": dphi, "h": dphi / charge, "shift": shifts, "period": float(np.mean(periods))}
 
 
 def hajimiri_lee(f, phase, h, white, flicker, sign, nodes=1):
@@ -332,3 +377,40 @@ def fit_kappa(errors):
     _check_kappa(kappa)
     residual = float(np.max(np.abs(e[1:] - ratio * e[:-1])) / abs(e[0]))
     return kappa, residual
+
+
+def fit_realignment(phases):
+    """Realignment factor from a ring's phase (ring UI, just before each reference edge acts) in
+    successive reference periods after a reference phase step, allowing for a slow drift of the
+    locked phase (the free-running frequency still settling) and for what is left of an earlier
+    lock-in (it decays with the same ratio): p[i] = a + b i + c (1 - kappa)^i, least squares,
+    kappa searched in (0, 1) on a grid of 0.001 and refined. The phases are unwrapped first.
+    Returns (kappa, drift b in UI a period, step amplitude c, rms residual in UI)."""
+    p = np.asarray(phases, float)
+    if p.ndim != 1 or p.size < 5 or not np.all(np.isfinite(p)):
+        raise MeasureError("the realignment fit needs at least five finite phases")
+    p = np.unwrap(p * 2 * math.pi) / (2 * math.pi)
+    i = np.arange(p.size, dtype=float)
+
+    def solve(kappa):
+        a = np.column_stack([np.ones(p.size), i, (1 - kappa) ** i])
+        coef, _, _, _ = np.linalg.lstsq(a, p, rcond=None)
+        return float(np.sum((a @ coef - p) ** 2)), coef
+
+    grid = np.arange(0.002, 0.999, 0.001)
+    errors = [solve(k)[0] for k in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(40):       # golden-section refinement inside the best grid cell
+        m1, m2 = low + 0.382 * (high - low), low + 0.618 * (high - low)
+        if solve(m1)[0] < solve(m2)[0]:
+            high = m2
+        else:
+            low = m1
+    kappa = 0.5 * (low + high)
+    error, coef = solve(kappa)
+    if abs(coef[2]) < 1e-6:
+        raise MeasureError("no step in the phases to fit")
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"the best kappa lies at the end of (0, 1): {kappa:.3f}")
+    return kappa, float(coef[1]), float(coef[2]), math.sqrt(error / p.size)

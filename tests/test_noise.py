@@ -196,16 +196,17 @@ def test_noise_file_reads(tmp_path):
 
 # ---- impulse sensitivity -----------------------------------------------------------------------
 
-def synthetic_kicks(isf, period=312.5e-12, kicks=24, spacing=7, charge=2e-15, recover=None, t0=0.1e-9):
+def synthetic_kicks(isf, period=312.5e-12, kicks=24, spacing=7, charge=2e-15, recover=None, t0=0.1e-9, drift=0.0):
     """Edges of an oscillator whose phase jumps by isf(x) * charge at each kick of phase x, the
-    kicks sweeping the cycle; an optional amplitude-recovery wobble on the first edge after a kick."""
+    kicks sweeping the cycle; an optional amplitude-recovery wobble on the first edge after a
+    kick, and an optional drift of the period (s per cycle)."""
     phases = (np.arange(kicks) + 0.37) / kicks
-    kick_cycles = 3 + spacing * np.arange(kicks)
+    kick_cycles = 6 + spacing * np.arange(kicks)
     total = int(kick_cycles[-1] + spacing + 3)
     shift, edges, times = 0.0, [], []
     k = 0
     for cycle in range(total):
-        edge = t0 + cycle * period - shift / (2 * math.pi) * period
+        edge = t0 + cycle * period + 0.5 * drift * cycle ** 2 - shift / (2 * math.pi) * period
         edges.append(edge)
         if k < kicks and cycle == kick_cycles[k]:
             time = edge + phases[k] * period
@@ -230,11 +231,20 @@ def test_kick_isf_known_sine():
     assert np.allclose(out["h"], expected, rtol=1e-6, atol=1e13 * 1e-6)
 
 
+def test_kick_isf_with_a_drifting_period():
+    # the free-running period drifts by 0.2 ps over 16 cycles, as the ring's bias settles
+    isf = lambda x: 1e13 * math.sin(2 * math.pi * x + 0.3)  # noqa: E731
+    edges, times, phases = synthetic_kicks(isf, drift=-0.0125e-12, recover=0.3e-12)
+    out = n.kick_isf(edges, times, 2e-15)
+    expected = np.array([isf(x) for x in np.sort(phases)])
+    assert np.max(np.abs(out["h"] - expected)) < 0.03 * 1e13
+
+
 def test_kick_isf_sign_of_delay():
     # a kick that delays the next edges is a negative phase shift
     edges = 0.1e-9 + np.arange(40) * 312.5e-12
     edges[20:] += 1e-12
-    out = n.kick_isf(edges, [edges[9] + 100e-12, edges[14] + 50e-12, edges[19] + 100e-12, edges[30] + 10e-12],
+    out = n.kick_isf(edges, [edges[6] + 100e-12, edges[12] + 50e-12, edges[19] + 100e-12, edges[30] + 10e-12],
                      1e-15, settle_cycles=0)
     assert out["shift"][2] == pytest.approx(1e-12, abs=1e-18)
     assert out["dphi"][2] == pytest.approx(-2 * math.pi * 1e-12 / 312.5e-12, rel=1e-9)
@@ -246,11 +256,11 @@ def test_kick_isf_bad():
     with pytest.raises(MeasureError):
         n.kick_isf(edges, [1e-9, 2e-9, 3e-9], 1e-15)               # three kicks
     with pytest.raises(MeasureError):
-        n.kick_isf(edges, [1e-9, 1.1e-9, 3e-9, 5e-9], 1e-15)       # two kicks closer than 1.5 periods
+        n.kick_isf(edges, [2e-9, 2.5e-9, 5e-9, 7e-9], 1e-15)       # two kicks closer than settle + 3 periods
     with pytest.raises(MeasureError):
         n.kick_isf(edges, [1e-9, 2e-9, 3e-9, 20e-9], 1e-15)        # a kick after the last edge
     with pytest.raises(MeasureError):
-        n.kick_isf(np.delete(edges, 10), [1e-9, 2e-9, 5e-9, 8e-9], 1e-15)   # a missing edge
+        n.kick_isf(np.delete(edges, 10), [2e-9, 4e-9, 6e-9, 8e-9], 1e-15)   # a missing edge
     with pytest.raises(MeasureError):
         n.kick_isf(edges, [1e-9, 2e-9, 3e-9, 5e-9], 0.0)
 
@@ -377,3 +387,72 @@ def test_geometric_limit_settled_and_bad():
         n.geometric_limit(0.5, 0.6, 0.55)       # ringing
     with pytest.raises(MeasureError):
         n.geometric_limit(0.5, float("nan"), 0.55)
+
+
+def test_kick_isf_phase_from_another_node():
+    # the same kicks, their phase counted from a node whose edges lead by a quarter period
+    isf = lambda x: 1e13 * math.cos(2 * math.pi * x)  # noqa: E731
+    edges, times, phases = synthetic_kicks(isf)
+    period = 312.5e-12
+    lead = edges - period / 4
+    out = n.kick_isf(edges, times, 2e-15, phase_edges=lead)
+    assert np.allclose(out["phase"], (np.sort(phases) + 0.25) % 1.0, atol=5e-3)
+    with pytest.raises(MeasureError):
+        n.kick_isf(edges, times, 2e-15, phase_edges=lead[lead > times[3]])   # none before the first kicks
+
+
+# ---- edge jitter -------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sigma", [0.2e-12, 0.8e-12])
+def test_edge_jitter_known_answer(sigma):
+    rng = np.random.default_rng(7)
+    period = 1.25e-9
+    k = np.arange(400)
+    drift = 3e-12 * (k / 400) ** 2                  # a slow settling trend
+    alternation = 0.4e-12 * (-1.0) ** k             # a divide-by-2 load on every other edge
+    edges = 2e-9 + k * period + drift + alternation + rng.normal(0, sigma, k.size)
+    rms, alt, used = n.edge_jitter(edges, period, 0, 1)
+    assert used == 400
+    assert rms == pytest.approx(sigma, rel=0.1)
+    assert alt == pytest.approx(0.4e-12, abs=0.1e-12)
+
+
+def test_edge_jitter_bad():
+    period = 1.25e-9
+    edges = np.arange(20) * period
+    with pytest.raises(MeasureError):
+        n.edge_jitter(edges, period, 0, 5 * period)              # too few edges
+    with pytest.raises(MeasureError):
+        n.edge_jitter(np.delete(edges, 8), period, 0, 1)         # a missing edge
+    with pytest.raises(MeasureError):
+        n.edge_jitter(edges[::-1], period, 0, 1)
+    with pytest.raises(MeasureError):
+        n.edge_jitter(edges, 0.0, 0, 1)
+
+
+@pytest.mark.parametrize("kappa, drift", [(0.5, 0.003), (0.25, -0.002), (0.8, 0.0)])
+def test_fit_realignment_known(kappa, drift):
+    i = np.arange(8)
+    p = 0.43 + drift * i - 0.05 * (1 - kappa) ** i
+    k, b, c, rms = n.fit_realignment(p)
+    assert k == pytest.approx(kappa, abs=1e-3)
+    assert b == pytest.approx(drift, abs=1e-5)
+    assert c == pytest.approx(-0.05, abs=1e-4)
+    assert rms < 1e-6
+
+
+def test_fit_realignment_unwraps():
+    # a locked phase near the wrap: -0.48 before the step is +0.47 after it
+    i = np.arange(8)
+    p = -0.48 - 0.05 * 0.5 ** i
+    wrapped = (p + 0.5) % 1.0 - 0.5
+    assert n.fit_realignment(wrapped)[0] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_fit_realignment_bad():
+    with pytest.raises(MeasureError):
+        n.fit_realignment([0.1, 0.2, 0.3])
+    with pytest.raises(MeasureError):
+        n.fit_realignment(np.full(8, 0.2))              # no step
+    with pytest.raises(MeasureError):
+        n.fit_realignment([0.1, np.nan, 0.1, 0.1, 0.1])
