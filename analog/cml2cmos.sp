@@ -99,7 +99,16 @@
 *   tail; at most 0.21 mA per emitter (followers while charging, fast), against 3 mA. MOS: no lv
 *   terminal pair over 1.25 V (tt), 1.19 V (slow), 1.311 V (fast, the output driver's transient
 *   overshoot above its 1.26 V supply; the lv rating is 1.32 V). No hv device.
-*   Mismatch: see below.
+*   Mismatch (scratch runs, not a project bench, 2026-12-19: the 800 MHz case of this bench with
+*   the kit's mismatch sections for MOS, resistors, capacitors and HBTs and .option seed=1..10,
+*   as signoff's own header draws a sample; every block of the chain mismatched; duty from 80 ns
+*   to 102 ns): duty of out 49.29..50.27 % at tt (sigma 0.29), 49.31..50.52 % at slow (sigma
+*   0.36; 8 samples: seeds 4 and 9 stopped at the operating point in the bandgap's HBT, seed 4
+*   also with the former converter, docs/failures/cml2cmos-bench-operating-point.md),
+*   49.23..50.04 % at fast (sigma 0.24); at the eight spine taps 48.79..50.69 (tt),
+*   48.56..51.04 (slow), 48.72..50.16 % (fast), against the specification's 47..53 %. The former
+*   converter's sigma was 0.21 % at tt (20 seeds): its inputs came faster from the dividers'
+*   584 ohm than from this pair's 1.24 kohm loads, so the first inverters' offsets cost less.
 *
 * Devices: 4 npn13G2, 22 lv MOS (12 NMOS, 10 PMOS), 10 rppd, 5 cap_cmim; 20 wire elements.
 *

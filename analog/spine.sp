@@ -8,7 +8,11 @@
 *
 * FLOORPLAN ASSUMPTION (an estimate, nothing is drawn): the taps sit 150 um apart on a line,
 * t0 at x = 0 um ... t7 at x = 1050 um. The converter sits at the middle (x = 525 um) and reaches
-* the root through 50 um of feed wire. The clock is distributed by a balanced binary tree (a
+* the root through 50 um of feed wire. Basis: the specification asks for eight taps on estimated
+* wire loads and gives no fabric floorplan; this assumes the fabric takes its clock at eight
+* entry points in a row along one edge of the fabric block, 150 um apart, the converter at the
+* row's middle. A drawn fabric replaces these positions, and with them every Cw/Rw below
+* (docs/interfaces.md, "Spine floorplan", says the same). The clock is distributed by a balanced binary tree (a
 * one-dimensional H-tree) on Metal3/Metal4, so that every tap sees the same wire lengths and
 * the same number and size of repeaters (equal insertion delay; skew is only mismatch):
 *   root (x=525) --300 um--> L1 nodes a0 (x=225), a1 (x=825)
@@ -62,20 +66,26 @@
 *     35 aF/um fringe and 41 aF/um sidewall per edge) and 0.2 ohm/um: 8 fF, 10 ohm.
 *   Receiver output: 20 fF (the fabric buffer's own wire, as given in the block's brief).
 *
-* MEASURED (schematic, ngspice 45, benches/blocks/spine_tb.sp with scripts/devsim, no mismatch;
-* driver: kit inverter pair fed through 50 ohm with 50 ps edges; figures at vdd/2):
+* MEASURED (schematic, ngspice 45, `scripts/devsim benches/blocks/spine_tb.sp tt|slow|fast`,
+* 2026-12-19, no mismatch; driver: kit inverter pair fed through 50 ohm with 50 ps edges; figures
+* at vdd/2):
 *                               tt          slow        fast
-*   duty at `in` / taps, 800M   49.89/49.98 49.62/49.66 49.81/49.69  %  (same at all 8 taps)
-*   tap minus `in`, 450..1100M  +0.05..+0.12 +0.02..+0.06 -0.07..-0.17 points
-*   48 % / 52 % input (800M)    +0.09/+0.09 +0.04/+0.04 -0.12/-0.12 points (passed through)
+*   duty at `in` / taps, 800M   49.89/49.98 49.61/49.62 49.81/49.71  %  (same at all 8 taps)
+*   tap minus `in`, 450..1100M  +0.05..+0.13 +0.00..+0.01 -0.05..-0.14 points
+*   48 % / 52 % input (800M)    +0.09/+0.09 +0.01/+0.01 -0.10/-0.10 points (passed through)
 *   skew (nominal)              0           0           0     ps (balanced tree)
-*   insertion delay in -> tap   342         485         253   ps
-*   20-80 % rise / fall at taps 20.7/20.4   28.8/29.0   15.7/15.6  ps
-*   power from vdd, 800 MHz     2.27        2.06        2.49  mW (1.70/1.55/1.87 at 600 MHz,
-*                                                                3.12/2.84/3.42 at 1.1 GHz)
+*   insertion delay in -> tap   342         477         257   ps
+*   20-80 % rise / fall at taps 20.7/20.4   28.1/28.3   16.1/16.0  ps
+*   power from vdd, 800 MHz     2.27        2.00        2.57  mW (1.70/1.50/1.92 at 600 MHz,
+*                                                                3.12/2.75/3.53 at 1.1 GHz)
 *   Load on `in` (scratch deck, charge drawn by a 0 -> vdd step at tt): 20.7 fF, feed wire included.
-*   Insertion delay moves by about 6.6 ps for -1 % of vdd at tt (scratch probe deck): supply
-*   noise on vdd goes straight into tap timing.
+*   Supply sensitivity (same runs, 800 MHz, the spine's own supply 1 % low and 1 % high, the
+*   driver stand-in at vdd; figures vdd_sens_ps_per_pct, vdd_drop_ps_per_pct): the
+*   insertion delay's slope is 5.4 ps per % of vdd at tt, 8.0 at slow, 3.6 at fast (a 1 % drop
+*   alone: +5.6, +8.2, +3.7 ps; an earlier scratch probe gave 6.6 ps at tt, a design review
+*   6.8 ps, both probably with the driver on the same supply). Supply noise on vdd goes
+*   straight into tap timing: the jitter estimate must count it, together with the converter's
+*   own (analog/cml2cmos.sp: about 5.8 ps per % at tt).
 * MISMATCH (scratch runs only, not a project bench: this file with the header's mos_tt/ss/ff
 * replaced by mos_*_mismatch, ngspice setseed 1..10, 10 samples at 800 MHz, input duty 50.57 %
 * tt / 50.59 % slow / 50.27 % fast): tap duty over all samples and taps 50.21..51.01 (tt),

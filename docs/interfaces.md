@@ -28,15 +28,18 @@ npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier
 - CML (vddh domain), differential: each side swings between about `vddh - 0.05 V` (high) and
   `vddh - 0.40 V` (low); common mode about `vddh - 0.2 V`; at least 0.25 V single-ended swing at
   every corner. The ring's `op/on` and `xp/xn` are of this form; `cmldiv2` accepts it at its
-  input and delivers it at its output (so two dividers chain, and a divider drives `cml2cmos`).
+  input and delivers it at its output (so two dividers chain, and a divider drives `cml2cmos`):
+  high about `vddh - 0.07 V`, single-ended swing 0.30 to 0.41 V (slow to fast), at least 0.295 V
+  at slow up to 4.4 GHz input (see "Output path" below).
 - Codes (`c0..c2`, `f0..f4`, `en`) and all CMOS signals: 0 / `vdd` levels.
 - `pulsegen` drives `pp/pn` (0 / vdd, complementary) straight into the bases of the injector's
   steering pair.
 
 ## Frequencies
 - Ring 2.4 to 3.2 GHz in use; blocks that see it work from 1.8 to 4.4 GHz (band plan margin).
-- First divider: input up to 4.4 GHz. Second divider: up to 2.2 GHz. Converter, spine and the
-  first TSPC stage: 450 MHz to 1.1 GHz. TSPC chain: each stage from its input down.
+- First divider: input up to 4.4 GHz in the band plan; the ring reaches about 5 GHz at fast, so
+  the divider is benched from 1.2 to 5.5 GHz. Second divider: up to 2.75 GHz. Converter, spine and
+  the first TSPC stage: 450 MHz to 1.1 GHz. TSPC chain: each stage from its input down.
 - Reference: 200 MHz, 1.2 V CMOS, fed by the benches through 50 ohm with 50 ps edges.
 
 ## Loads (what the next stage presents; benches load each block with it)
@@ -47,6 +50,45 @@ npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier
   `tspc_div2` alone (replica path).
 - `spine` taps: estimated wire and receiver loads inside the spine block.
 - `tspc_div2` q: the next `tspc_div2`, or the logic's counter input (about 5 fF).
+
+## Output path: dividers, converter, spine
+Figures from the schematic: `scripts/devsim benches/blocks/cmldiv2_tb.sp`, `cml2cmos_tb.sp`,
+`spine_tb.sp` at tt, slow and fast, 2026-12-19 (each block's header gives the full tables).
+- `cmldiv2`: biased by the bandgap's ibK, its tail current follows vbg/R and its loads R, so the
+  swing holds over the resistor corners: 0.30 to 0.41 V single-ended (slow to fast), duty of its
+  op-on crossings 50.00 %, 4.4 mW at tt. It divides 1.2 to 5.5 GHz at every corner at 0.25 and
+  0.35 V input. Every HBT stays at or under 1.34 V VCE at fast (BVCEO 1.6 V; the project keeps
+  0.15 V in hand) and under 1 mA per emitter (3 mA allowed).
+- `cml2cmos`: ip/in drive only the bases of two emitter followers (a few fF). Part of its
+  current comes from `vddh` (the followers, about 0.11 mA), the rest from `vdd`; ib sets its
+  differential pair's tail. Its output edges move by 0.027 ps (tt), 0.031 (slow) and 0.021
+  (fast) per mV (peak to peak) of a 37 MHz common-mode tone on ip/in, 0.04 to 0.07 ps/mV at
+  150 MHz, and about as much for a tone on vddh; a tone on its vdd moves them by 0.30 to 0.78
+  ps/mV (a CMOS chain's delay). Duty of `out` 49.7 to 50.3 % over 450 to 1100 MHz and the three
+  corners; under the kit's mismatch (scratch runs of the converter bench, up to 10 samples a
+  corner) 49.2 to 50.5 % at `out` and 48.6 to 51.0 % at the spine's taps. It is AC-coupled
+  inside: its first inverters' gates (nodes `g1p`, `g1n`) settle with a time constant of about
+  10 ns after the operating point; a bench either waits about 80 ns or starts those gates at
+  `vdd/2`.
+- `spine`: the floorplan its wire loads assume, and its supply sensitivity, are below.
+
+### Spine floorplan (an estimate; nothing is drawn)
+- Basis: the specification names eight taps on estimated wire loads and gives no fabric
+  floorplan. The estimate assumes the fabric takes its clock at eight entry points in a row along
+  one edge, 150 um apart (t0 at x = 0 um, ..., t7 at x = 1050 um), with the converter at the
+  middle (x = 525 um) 50 um from the spine's root. A drawn fabric replaces these numbers.
+- Trunk: a balanced binary tree on Metal3/Metal4, 1 um wide with neighbours or shields at minimum
+  spacing: root to two L1 nodes (300 um each way), each to two L2 nodes (150 um), each to two tap
+  repeaters (75 um); then 50 um of Metal2 (0.5 um) from each tap repeater to its receiver input tK.
+  The feed from the converter is 50 um of Metal2. Every tap sees the same wires and repeaters, so
+  the nominal skew is 0 and the skew comes from mismatch alone.
+- Wire figures (from the kit's extraction data, rounded up): trunk 0.2 fF/um and 0.10 ohm/um;
+  Metal2 0.16 fF/um and 0.2 ohm/um; each tap's receiver an inverter of 2/4 um into 20 fF.
+- Insertion delay from `in` to a tap: 342 ps (tt), 477 ps (slow), 257 ps (fast). Its slope
+  against the spine's own vdd: 5.4 ps per % of vdd at tt, 8.0 at slow, 3.6 at fast (a 1 % drop
+  alone: 5.6, 8.2, 3.7 ps). The converter adds about 5.8 ps per % at tt (8.9 slow, 3.8 fast; its
+  tone run above). The jitter estimate must count both: at tt the path from the converter's
+  input to a tap moves by about 11 ps per % of vdd.
 
 ## Power budget at typical (both supplies)
 | block | budget |

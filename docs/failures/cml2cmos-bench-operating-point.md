@@ -14,3 +14,9 @@ them the same deck converged at once.
 and the TSPC stage's inverters do not sit at their trip points). The divider leaves its balanced
 point by itself, driven by its clock. Scratch decks without the bandgap start instead from 0 V
 with the supplies ramped (`uic`).
+
+**Still open.** In the scratch mismatch runs of the converter bench at slow (kit mismatch
+sections, `.option seed=N`), seeds 4 and 9 of 10 stopped the same way, at the bandgap's Q1
+(`xbgr.xq1_0`). Seed 4 fails with the former converter too; seed 9 passes with it. Those two
+samples give no duty figure; the failure is the kit HBT's, the cure (start values, selft=0 in a
+stand-in) belongs to the bench that meets it.
