@@ -81,7 +81,10 @@
 *   current from vddh / vdd at 800 MHz, uA    114 / 686   100 / 613   134 / 801
 *   power at 800 MHz (ib not counted), mW     1.11        0.94        1.36
 *     (600 MHz: 1.03 / 0.87 / 1.27 mW; 1.1 GHz: 1.23 / 1.04 / 1.50 mW; the former converter drew
-*     0.35 / 0.30 / 0.47 mW at 800 MHz from vdd alone)
+*     0.35 / 0.30 / 0.47 mW at 800 MHz from vdd alone. tt and slow from the bench as it stands;
+*     at fast the bench's first run still took ib's 50 uA off the vddh pin's current, and the
+*     rerun did not run, so the fast vddh current and powers are that run's figures plus
+*     50 uA, 0.131 mW: arithmetic, not a run)
 *   ib pin, V                                 0.819       0.740       0.845
 *   Edge movement under a tone (meas/cml_meas.py wander: peak-to-peak movement of the worse edge
 *   around a straight time grid, per mV of the tone's peak-to-peak amplitude; 20 mV amplitude on

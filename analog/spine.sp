@@ -80,7 +80,7 @@
 *                                                                3.12/2.75/3.53 at 1.1 GHz)
 *   Load on `in` (scratch deck, charge drawn by a 0 -> vdd step at tt): 20.7 fF, feed wire included.
 *   Supply sensitivity (same runs, 800 MHz, the spine's own supply 1 % low and 1 % high, the
-*   driver stand-in at vdd; figures vdd_sens_ps_per_pct, vdd_drop_ps_per_pct): the
+*   driver stand-in at vdd; figure vdd_sens_ps_per_pct, and insertion_ps_8009 minus _800): the
 *   insertion delay's slope is 5.4 ps per % of vdd at tt, 8.0 at slow, 3.6 at fast (a 1 % drop
 *   alone: +5.6, +8.2, +3.7 ps; an earlier scratch probe gave 6.6 ps at tt, a design review
 *   6.8 ps, both probably with the driver on the same supply). Supply noise on vdd goes

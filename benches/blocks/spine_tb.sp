@@ -7,7 +7,11 @@ spine development bench: duty, skew, edges and power at the eight taps
 * loads inside the spine. The spine has its own supply source (Vsp), so power_mw is the spine's
 * with its tap loads; the driver stand-in is fed from Vdr.
 * Runs: 800 MHz and 600 MHz at 50 % input duty, 450 MHz and 1.1 GHz (the band the spine must
-* pass), 800 MHz at 48 % and 52 % input duty (duty error pass-through).
+* pass), 800 MHz at 48 % and 52 % input duty (duty error pass-through), then 800 MHz with the
+* spine's own supply (Vsp) 1 % low and 1 % high (tags 8009 and 8011; the driver stays at vdd):
+* vdd_sens_ps_per_pct = (insertion at -1 %) - (insertion at +1 %), halved: the insertion delay's
+* slope against the spine's vdd (the change for a 1 % drop alone is insertion_ps_8009 minus
+* insertion_ps_800).
 * Every figure is measured at vdd/2 over three periods after two periods of settling:
 *   duty_tK_F (%) , duty_min/max_F , dduty_max_F = largest |tap duty - in duty| (points),
 *   dly_tK_F = rising edge at tap K minus rising edge at `in` (ps), skew_ps_F = max - min,
@@ -18,9 +22,9 @@ spine development bench: duty, skew, edges and power at the eight taps
 * load models itself (spine.sp's header gives the scratch mismatch runs and their figures).
 * Usage: scripts/devsim benches/blocks/spine_tb.sp tt   (also slow, fast)
 
-.param per=1.25n duty=0.5
+.param per=1.25n duty=0.5 vsc=1
 
-Vsp vdd 0 {vdd}
+Vsp vdd 0 {vdd*vsc}
 Vdr vdr 0 {vdd}
 
 * ---- clock source and the converter stand-in (inverter pair)
@@ -64,8 +68,9 @@ XP3DP pe3 pd3 vdr vdr sg13_lv_pmos w=76.8u l=0.13u ng=31
 
 .control
 * run list: frequency (MHz) and input duty
-let flist = vector(6)
-let dlist = vector(6)
+let flist = vector(8)
+let dlist = vector(8)
+let slist = 1 + 0*vector(8)
 let flist[0] = 800
 let dlist[0] = 0.50
 let flist[1] = 600
@@ -78,7 +83,13 @@ let flist[4] = 800
 let dlist[4] = 0.48
 let flist[5] = 800
 let dlist[5] = 0.52
-let nrun = 6
+let flist[6] = 800
+let dlist[6] = 0.50
+let slist[6] = 0.99
+let flist[7] = 800
+let dlist[7] = 0.50
+let slist[7] = 1.01
+let nrun = 8
 let irun = 0
 while irun < nrun
   let fmhz = flist[irun]
@@ -86,11 +97,15 @@ while irun < nrun
   let perv = 1e-6/fmhz
   alterparam per = $&perv
   alterparam duty = $&dut
+  let sc = slist[irun]
+  alterparam vsc = $&sc
   reset
   let tstop = 0.2e-9 + 6*perv
   tran 2p $&tstop
   let vd = v(vdd)[0]
   let h = vd/2
+  * `in` is driven from Vdr, which stays at vdd when the spine's own supply is scaled
+  let hin = v(vdr)[0]/2
   let lo = 0.2*vd
   let hi = 0.8*vd
   let tm = 0.2e-9 + 2*perv - 0.25*perv
@@ -101,14 +116,20 @@ while irun < nrun
   if dut > 0.51
     let tag = fmhz*10 + 52
   end
+  if sc < 0.995
+    let tag = fmhz*10 + 9
+  end
+  if sc > 1.005
+    let tag = fmhz*10 + 11
+  end
   * reference: `in`, three periods
-  meas tran in_r1 when v(in)=$&h rise=1 td=$&tm
-  meas tran in_r4 when v(in)=$&h rise=4 td=$&tm
-  meas tran in_f1 when v(in)=$&h fall=1 td=$&in_r1
-  meas tran in_f2 when v(in)=$&h fall=2 td=$&in_r1
-  meas tran in_f3 when v(in)=$&h fall=3 td=$&in_r1
-  meas tran in_r2 when v(in)=$&h rise=2 td=$&tm
-  meas tran in_r3 when v(in)=$&h rise=3 td=$&tm
+  meas tran in_r1 when v(in)=$&hin rise=1 td=$&tm
+  meas tran in_r4 when v(in)=$&hin rise=4 td=$&tm
+  meas tran in_f1 when v(in)=$&hin fall=1 td=$&in_r1
+  meas tran in_f2 when v(in)=$&hin fall=2 td=$&in_r1
+  meas tran in_f3 when v(in)=$&hin fall=3 td=$&in_r1
+  meas tran in_r2 when v(in)=$&hin rise=2 td=$&tm
+  meas tran in_r3 when v(in)=$&hin rise=3 td=$&tm
   let duty_in = 100*((in_f1-in_r1)+(in_f2-in_r2)+(in_f3-in_r3))/(in_r4-in_r1)
   echo "duty_in_$&tag = $&duty_in"
   let dmin = 100
@@ -195,6 +216,13 @@ while irun < nrun
       echo "pn_chain{$k}_tphl_ps = $&a"
       echo "pn_chain{$k}_tplh_ps = $&b"
     end
+  end
+  if sc < 0.995
+    set ins_lo = "$&dlmin"
+  end
+  if sc > 1.005
+    let sens = ($ins_lo - dlmin)/2
+    echo "vdd_sens_ps_per_pct = $&sens"
   end
   let irun = irun + 1
 end
