@@ -390,6 +390,12 @@ def main():
             box["kappa"] = kappa(corner, *box["codes"])
 
     run_many([ring_chain, path_chain], lambda job: job())
+    estimate(corner, box)
+
+
+def estimate(corner, box):
+    """Combines the simulations' results (box) into the phase-noise parts, prints them and rms_ps,
+    and writes jitter.csv."""
     band, fine, freq = box["codes"]
     print(f"* codes: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz (6 ns runs)")
     sens, isf, path_parts = box["sens"], box["isf"], box["path"]
@@ -443,7 +449,7 @@ def main():
         f"{vd * 1e3:.1f} mV ({kd * 1e3:+.2f} mV): {math.sqrt(w) * 1e12:.2f} pA/rtHz white near {f_ring / 1e9:.2f} GHz, "
         f"flicker corner {kf / w / 1e3:.1f} kHz" for vd, kd, w, kf in points)
         + f"; stage input at the kicks 0 to {np.max(vin) * 1e3:.0f} mV")
-    print(f"* sensitivities: {df_dv_ib / 1e6:.4g} MHz/mV of the ring's ib node (its noise {math.sqrt(s_vib[0]) * 1e9:.3g} "
+    print(f"* sensitivities: {df_dv_ib / 1e9:.4g} MHz/mV of the ring's ib node (its noise {math.sqrt(s_vib[0]) * 1e9:.3g} "
           f"nV/rtHz at 10 kHz, {math.sqrt(s_vib[-1]) * 1e9:.3g} at 100 MHz), {df_dvddh / 1e6:.4g} MHz/V of vddh; "
           f"tap delay {path_parts['dt_dvdd'] * 1e12 * 0.01 * corner.vdd:+.3f} ps per 1 % vdd rise, "
           f"{path_parts['dt_dvddh'] * 1e12 * 0.01 * corner.vddh:+.3f} ps per 1 % vddh rise")

@@ -31,7 +31,7 @@ def main(source, target):
     if missing:
         raise SystemExit(f"{source}: no column {', '.join(missing)}")
     f = [float(row["offset_hz"]) for row in rows]
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     for name, label in COLUMNS:
         ax.semilogx(f, [float(row[name]) for row in rows], label=label,
                     linewidth=2.2 if name == "total_dbc" else 1.2, linestyle="--" if name == "ring_free_dbc" else "-")
