@@ -32,8 +32,8 @@ TOP = FINES - 1
 MSB = FINES // 2
 
 
-# Bands that also run a lower carry of the fine DAC (bit 5 into bit 6's half, 31 to 32 and 95 to
-# 96): the lowest and the highest band and two in between.
+# Bands that also run a lower carry of the fine DAC (31 to 32 or 95 to 96, where bit 5 takes over
+# from bits 0 to 4): the lowest and the highest band and two in between.
 CARRY_BANDS = {0: (31, 32), 3: (95, 96), 4: (31, 32), 7: (95, 96)}
 
 
