@@ -265,11 +265,11 @@ def corner_copy(corner, folder, temp=None, vdd=None, vddh=None):
 def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
     """A PWL voltage source that gives a 0 / high clock with a rising edge at each listed time
     (each the 0 % point of a linear edge of `edge`), as pulse(0 high t edge edge period/2-edge):
-    high from t + edge to t + period/2, low again at t + period/2 + edge; the edges must lie at
-    least a period apart."""
+    high from t + edge to t + period/2, low again at t + period/2 + edge; each rising edge must
+    come after the previous edge's fall has ended (a phase step shortens one period)."""
     rises = [float(t) for t in rises]
-    if not rises or any(b - a < period * 0.999 for a, b in zip(rises, rises[1:])) or rises[0] < edge:
-        raise BenchError("clock edges must start after one edge time and lie at least a period apart")
+    if not rises or any(b - a < period / 2 + 2 * edge for a, b in zip(rises, rises[1:])) or rises[0] < edge:
+        raise BenchError("clock edges must start after one edge time and each come after the previous fall")
     points = ["0 0"]
     for t in rises:
         fall = t + period / 2

@@ -19,5 +19,7 @@
   averages out the alternation; the run has 8 edges before the step (the window starts at the
   fourth) and 12 from it. The settled phase is a straight line through those 4 periods and the
   last 6 edges, where the response has died out, so that the drift is not fitted as part of
-  the response. Then kappa came out at 0.87 (tt), 0.96 (fast), with a fit residual of 1.6 and
-  2.3 % of the step, most of it the alternation.
+  the response. On the blocks of that morning kappa then came out at 0.87 (tt) and 0.96 (fast),
+  with a fit residual of 1.6 and 2.3 % of the step, most of it the alternation. (The pulse
+  generator that followed gives reft its own inverter; with it the alternation fell below
+  0.0005 UI a period. Later sizes of the run: docs/failures/loop-start-side.md.)
