@@ -87,6 +87,7 @@ N, TARGET = 16, 3.2e9
 STEP = 5e-12                        # 62 steps a ring cycle at 3.2 GHz
 SEARCH_STOP, SEARCH_SETTLE = 2.2e-9, 0.7e-9
 MAX_FINE_STEPS = 8                  # count limit of the fine search (transients)
+FINE_SLOPE_HINT = 0.002 * TARGET    # Hz a fine code: a first guess (the block list allows at most 0.3 %)
 FIRST = 1e-9                        # first reference edge
 BEFORE = 2                          # periods at the free-running frequency at the start of every run
 PRC_PCT, PRC_PERIODS = 1.6, 12      # the two phase-response runs: +-1.6 %, 12 periods
@@ -174,7 +175,7 @@ def search_codes(corner):
         fines = {FINE_MID: bands[band]} if band in bands else {}
         ended = False
         for _ in range(MAX_FINE_STEPS):
-            fine = lm.fine_next(fines, TARGET, 0, FINES - 1)
+            fine = lm.fine_next(fines, TARGET, 0, FINES - 1, slope=FINE_SLOPE_HINT)
             if fine is None:
                 ended = True
                 break

@@ -11,10 +11,13 @@ the kit's mismatch models and the sample's seed.
 
 All of it is one ngspice run (benchlib.NgspiceSession, pipe mode): the deck is loaded once, so
 the mismatch sample is the same in every transient; between transients the code sources are
-altered and the temperature set (`option temp`). Each transient is 2.2 ns at a 5 ps step (62
-steps a ring cycle at 3.2 GHz); both rings start from the same 0.5 mA, 100 ps current kick, and
-each frequency comes from all the rising zero crossings of the ring's op - on from 0.7 ns on
-(four or five whole cycles at 3.2 GHz; at least two are required, which holds down to 2 GHz). Checked in development (tt, seed 3): a second ngspice
+altered and the temperature set (`option temp`). Each transient is at a 5 ps step (62 steps a
+ring cycle at 3.2 GHz); both rings start from the same 0.5 mA, 100 ps current kick, and each
+frequency comes from all the rising zero crossings of the ring's op - on from 0.6 ns on (the
+kicked ring's period is within 0.003 % of its later value from its third cycle on, which ends
+before 0.6 ns at 3.2 GHz), 1.6 ns of it in the band search (at least two whole cycles are
+required, which holds down to 1.9 GHz) and 1.2 ns in the fine searches near 3.2 GHz (three or
+four whole cycles; two hold down to 2.5 GHz). Checked in development (tt, seed 3): a second ngspice
 run of the same header and circuit gave the same frequencies to all printed digits, and so did a
 separate run with `.temp 0` or `.temp 105` against `option temp` inside one run; another seed gave
 other frequencies.
@@ -25,8 +28,9 @@ Trim at the corner's temperature, as the logic does it:
    band;
 2. a search of each ring's fine code to 3.2 GHz (lockmatch.fine_next: linear interpolation
    between the measured codes nearest the target on either side, extrapolation with the two
-   nearest when the target lies on one side, until two adjacent codes bracket it), both rings
-   in the same transients; the nearest code of each; offset = main code - replica code.
+   nearest, or with a first guess of 0.2 % of 3.2 GHz a code, when it lies on one side; until
+   two adjacent codes bracket it or a measured code lies within half a code's step of it), both
+   rings in the same transients; the nearest code of each; offset = main code - replica code.
 Then, at 0 C and at 105 C, the codes that the drift tracking would apply: the replica retrimmed
 at that temperature (the same fine search, started from its trim code and its slope), the main
 at replica code + offset (held inside 0..127; a held code is printed), both in the trim's band (a
@@ -64,8 +68,9 @@ import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is impo
 
 TARGET = 3.2e9
 TEMPS = (0.0, 105.0)
-STOP, SETTLE, STEP = 2.2e-9, 0.7e-9, 5e-12
-MIN_CYCLES = 2              # whole cycles after SETTLE, at least (4 or 5 at 3.2 GHz; 2 down to 2 GHz)
+BAND_STOP, FINE_STOP, SETTLE, STEP = 2.2e-9, 1.8e-9, 0.6e-9, 5e-12
+MIN_CYCLES = 2              # whole cycles after SETTLE, at least
+FINE_SLOPE_HINT = 0.002 * TARGET   # Hz a fine code: a first guess (the block list allows at most 0.3 %)
 MAX_FINE_STEPS = 8          # count limit of each fine search (transients)
 
 CIRCUIT = """
@@ -107,7 +112,7 @@ class Rings:
     def __init__(self, corner, spice):
         self.corner, self.spice, self.count = corner, spice, 0
 
-    def measure(self, band, fine_main, fine_replica, temp):
+    def measure(self, band, fine_main, fine_replica, temp, stop=FINE_STOP):
         vdd = self.corner.vdd
         alters = [f"option temp={temp:g}"]
         for ring, fine in (("m", fine_main), ("r", fine_replica)):
@@ -115,7 +120,7 @@ class Rings:
             alters += [f"alter vf{ring}{bit} dc = {vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
         name = f"rings_{self.count:03d}.txt"
         self.count += 1
-        self.spice.do(*alters, f"tran {STEP:g} {STOP:g}", "let dm = v(opm) - v(onm)", "let dr = v(opr) - v(onr)",
+        self.spice.do(*alters, f"tran {STEP:g} {stop:g}", "let dm = v(opm) - v(onm)", "let dr = v(opr) - v(onr)",
                       "linearize dm dr", f"wrdata {name} dm dr", "destroy all")
         data = meas.read_wrdata(self.spice.folder / name)
         return tuple(meas.frequency(data["time"], data[key], 0.0, after=SETTLE, cycles=MIN_CYCLES) for key in ("dm", "dr"))
@@ -126,7 +131,7 @@ def fine_search(rings, band, temp, main, replica, start=None, slope=None):
     in). Returns the number of transients and whether both ended."""
     steps = 0
     while steps < MAX_FINE_STEPS:
-        next_main = lm.fine_next(main, TARGET, 0, FINES - 1, start=start)
+        next_main = lm.fine_next(main, TARGET, 0, FINES - 1, slope=slope, start=start)
         next_replica = lm.fine_next(replica, TARGET, 0, FINES - 1, slope=slope, start=start)
         if next_main is None and next_replica is None:
             return steps, True
@@ -166,7 +171,7 @@ def main():
         # 1. binary band search on the replica at mid-scale fine code
         tried, tried_main = {}, {}
         while (band := lm.band_next(tried, TARGET, BAND_BITS)) is not None:
-            tried_main[band], tried[band] = rings.measure(band, FINE_MID, FINE_MID, t0)
+            tried_main[band], tried[band] = rings.measure(band, FINE_MID, FINE_MID, t0, BAND_STOP)
         band = lm.band_result(tried, TARGET, BAND_BITS)
         print(f"* match at {corner.name}, seed {seed} (schematic, ngspice, mismatch models): band search of the "
               f"replica at fine {FINE_MID}, {t0:g} C: "
@@ -174,7 +179,7 @@ def main():
         # 2. fine search of both rings to 3.2 GHz
         main_pts = {FINE_MID: tried_main[band]} if band in tried_main else {}
         replica_pts = {FINE_MID: tried[band]} if band in tried else {}
-        steps, ended = fine_search(rings, band, t0, main_pts, replica_pts)
+        steps, ended = fine_search(rings, band, t0, main_pts, replica_pts, slope=FINE_SLOPE_HINT)
         code_main, code_replica = lm.fine_best(main_pts, TARGET), lm.fine_best(replica_pts, TARGET)
         offset = code_main - code_replica
         f_main, f_replica = main_pts[code_main], replica_pts[code_replica]

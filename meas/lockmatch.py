@@ -94,8 +94,9 @@ def fine_next(points, target, lo=0, hi=127, slope=None, start=None):
     target, or None when the search is done.
 
     points maps code -> Hz measured so far on one ring at one band and temperature; the curve must
-    rise with the code. Done when two adjacent codes bracket the target, or when the target lies
-    beyond a measured end code (lo or hi). The next code is interpolated linearly between the
+    rise with the code. Done when two adjacent codes bracket the target, when a measured code lies
+    within half a code's step of it (the step from the two measured codes nearest to that code,
+    else `slope`), or when the target lies beyond a measured end code (lo or hi). The next code is interpolated linearly between the
     nearest measured codes on either side of the target; with one side only it is extrapolated
     with the slope of the two nearest codes, else with `slope` (Hz per code), else it is the end
     code. With nothing measured it is `start`, else the middle code.
@@ -115,6 +116,11 @@ def fine_next(points, target, lo=0, hi=127, slope=None, start=None):
     codes = _sorted_rising(table, "fine search")
     below = [code for code in codes if table[code] < target]
     above = [code for code in codes if table[code] >= target]
+    if len(codes) >= 2 or slope is not None:
+        nearest = min(codes, key=lambda code: abs(table[code] - target))
+        local = local_slope(table, nearest) if len(codes) >= 2 else _positive(slope, "the slope hint")
+        if abs(table[nearest] - target) <= 0.5 * local:
+            return None
     if below and above:
         b, a = below[-1], above[0]
         if a - b <= 1:

@@ -517,3 +517,13 @@ def test_lock_step_ends_an_orbit_early():
     creep = [0.3 + 0.02 * k for k in range(10)]
     refs, ring = edges_from_phases(creep)
     assert lm.lock_step(refs, ring, 16, 3, 3, min_hold=5, max_hold=8)[0] == "more"
+
+
+def test_fine_search_ends_within_half_a_step():
+    assert lm.fine_next({10: 3.0e9, 20: 3.205e9}, 3.2e9) is None          # 5 MHz off, steps of 20.5 MHz
+    assert lm.fine_next({10: 3.0e9, 20: 3.215e9}, 3.2e9) == 19             # 15 MHz off: one more code
+    assert lm.fine_next({20: 3.201e9}, 3.2e9, slope=2e7) is None
+    assert lm.fine_next({20: 3.23e9}, 3.2e9, slope=2e7) == 18
+    linear = lambda c: 2.9e9 + 5e6 * c  # noqa: E731
+    points, best = run_search(linear, linear(77) + 1e6)
+    assert best == 77 and sorted(points) == [64, 77, 127]                  # 64, 127, then 77 itself
