@@ -333,6 +333,7 @@ def path_transient(corner, psd):
     sources = noise_sources([("nz1", "d1p", "d1n", psd["d1"]), ("nz2", "d2p", "d2n", psd["d2"])],
                             PATH_SETTLE - 2e-9, t_noise_end)
     body = (sp.DRIVER + sp.drive(corner, TARGET, t_stop) + path + sources + sp.start_lines(corner, sp.converter_gates(corner))
+            + sp.guide_lines(corner)
             + ".control\nset wr_singlescale\nset wr_vecnames\nsave v(t0)\n"
             f"tran 1p {t_stop:.6e} 0 {STEP:g}\nlinearize v(t0)\nwrdata path.txt v(t0)\n.endc\n")
     folder = corner.dir / "path"

@@ -13,7 +13,7 @@ import re
 
 import numpy as np
 
-from benchlib import Corner, bench_main, meas, run_many, run_ngspice
+from benchlib import BenchError, Corner, bench_main, meas, run_many, run_ngspice
 
 import noise  # noqa: E402  (meas/ is on the path through benchlib)
 
@@ -22,6 +22,7 @@ import noise  # noqa: E402  (meas/ is on the path through benchlib)
 # extrapolated to its settled value (see START).
 FREQUENCIES = [3.2e9, 2.4e9]
 SETTLE, WINDOW_PERIODS = 2.5e-9, 4
+SETTLE_PLAIN = 12.5e-9        # without the gates' start (see START)
 STEP = 5e-12                  # 62 steps a ring cycle at 3.2 GHz
 EDGE = 50e-12                 # the stand-in's base drive edges
 TAPS = [f"t{k}" for k in range(8)]
@@ -122,7 +123,9 @@ def drive(corner, freq, t_stop):
 # (noise.geometric_limit); the extrapolation must stay within LARGEST_CORRECTION of the last
 # window, and the three means must shrink towards it with one ratio, or the run fails. The
 # gates' start uses the converter's inner node names and is left out (with a comment) for a
-# converter that has no such nodes.
+# converter that has no such nodes. Where the operating point with the gates held fails (it did
+# in some mismatch samples, see docs/failures/spine-bench-op-start.md), the run is made once
+# more from the plain operating point with SETTLE_PLAIN of settling.
 START = """
 .ic v(ck4)=0{gates}
 ikd1 d1n d1p pulse(0 0.3m 0 10p 10p 50p 1)
@@ -146,18 +149,34 @@ def start_lines(corner, gates):
 SAVED = ["v(ck4)"] + [f"v({tap})" for tap in TAPS]
 
 
-def path_run(corner, freq, gates):
-    """One transient of the output path at one ring frequency; returns its waveforms and the
-    three measurement windows."""
+def guide_lines(corner):
+    """A .nodeset of the stand-in's nodes near their balanced operating point (a guide for
+    Newton)."""
+    mid = corner.vddh - 0.25
+    return f".nodeset v(tail)={mid - 0.85:.3f} v(rp)={corner.vddh - 0.2:.3f} v(rn)={corner.vddh - 0.2:.3f}\n"
+
+
+def path_run(corner, freq, gates, settle=SETTLE):
+    """One transient of the output path at one ring frequency; returns its waveforms, the three
+    measurement windows and a note on the start."""
     length = WINDOW_PERIODS * 4 / freq
-    windows = [(SETTLE + k * length, SETTLE + (k + 1) * length) for k in range(3)]
+    windows = [(settle + k * length, settle + (k + 1) * length) for k in range(3)]
     t_stop = windows[-1][1] + 0.1e-9
-    body = (DRIVER + drive(corner, freq, t_stop) + PATH + start_lines(corner, gates)
+    body = (DRIVER + drive(corner, freq, t_stop) + PATH + start_lines(corner, gates) + guide_lines(corner)
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + f"save {' '.join(SAVED)}\ntran {STEP:g} {t_stop:.6e}\nwrdata spine.txt {' '.join(SAVED)}\n.endc\n")
-    folder = corner.dir / f"path_{freq / 1e9:.1f}g"
-    run_ngspice(folder, corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body))
-    return meas.read_wrdata(folder / "spine.txt"), windows
+    folder = corner.dir / f"path_{freq / 1e9:.1f}g" / ("gates" if gates else "plain")
+    try:
+        run_ngspice(folder, corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body))
+    except BenchError as error:
+        # the gates' .ic has made some operating points fail: the run is made once more from the
+        # plain operating point, with a longer settling time
+        if not gates or "operating point" not in str(error).lower():
+            raise
+        data, windows, _ = path_run(corner, freq, False, SETTLE_PLAIN)
+        return data, windows, f"the operating point with the gates at vdd/2 failed; run again from the plain one ({error})"
+    note = "gates started at vdd/2" if gates else "started from the operating point"
+    return meas.read_wrdata(folder / "spine.txt"), windows, note
 
 
 def settled_duty(t, v, level, windows):
@@ -180,9 +199,10 @@ def main():
     gates = converter_gates(corner)
     if not gates:
         print("* the converter has no nodes g1p/g1n: its coupling capacitors start from the operating point")
-    results = run_many(FREQUENCIES, lambda freq: path_run(corner, freq, gates))
+    results = run_many(FREQUENCIES, lambda freq: path_run(corner, freq, gates, SETTLE if gates else SETTLE_PLAIN))
     duties, skews = {}, []
-    for freq, (data, windows) in zip(FREQUENCIES, results):
+    for freq, (data, windows, note) in zip(FREQUENCIES, results):
+        print(f"* {freq / 1e9:.1f} GHz: {note}")
         t, tag = data["time"], f"{freq / 1e9:.1f}G"
         corrections = {}
         for tap in TAPS:
