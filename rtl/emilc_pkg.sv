@@ -15,11 +15,11 @@ package emilc_pkg;
   // (modulo 2^13) never wraps.
   localparam int unsigned CntW = 13;
 
-  // Window length codes: W = 256 << len clk cycles.
+  // Window length codes: W = 256 << len clk cycles (the counters also take len = 2, 1024
+  // cycles, which the sequencer does not use).
   localparam logic [1:0] Win256  = 2'd0;  // 2.56 us, band search and lock windows
-  localparam logic [1:0] Win512  = 2'd1;  // 5.12 us, fine search (upper bits), verification
-  localparam logic [1:0] Win1024 = 2'd2;  // 10.24 us, fine search (two lowest bits)
-  localparam logic [1:0] Win2048 = 2'd3;  // 20.48 us, replica drift tracking
+  localparam logic [1:0] Win512  = 2'd1;  // 5.12 us, fine search
+  localparam logic [1:0] Win2048 = 2'd3;  // 20.48 us, verification, replica drift tracking
 
   // Sequencer states, as read in STATUS[7:4].
   typedef enum logic [3:0] {

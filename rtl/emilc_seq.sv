@@ -11,11 +11,16 @@
 //             search starts in the band that holds the target with the most fine range either
 //             side (adjacent bands overlap by at least half a fine range)
 //   StFine    binary fine search of fm on the main ring (injection off) and of fr on the replica
-//             at once, each on its own count: bits 6..2 on 512-cycle windows, bits 1..0 on
-//             1024-cycle windows (one count is 0.10..0.13 % there, under the fine LSB)
-//   StVerify  one 512-cycle window at the searched codes; either ring off its target by more
-//             than target/128 (0.78 %) -> StFail (no band reaches the target, or a ring is
-//             dead); else offset = fm - fr is stored and injection goes on
+//             at once, each on its own count, every bit on a 512-cycle window. The counts of
+//             the first two trials (fine 64, then 32 or 96) give each ring's fine step: their
+//             difference over 32 codes
+//   StVerify  one 2048-cycle window at the searched codes (one count is 0.05..0.07 %, under
+//             half the smallest fine LSB); either ring off its target by more than target/128
+//             (0.78 %) -> StFail (no band reaches the target, or a ring is dead). Else each
+//             ring's code moves to the largest code whose frequency, predicted from this
+//             count and the ring's own fine step, is not over the target (-3..+3 codes: a
+//             512-cycle count is known to +-1, 0.2..0.26 %, so the binary search may end a
+//             code or two off), offset = fm - fr is stored and injection goes on
 //   StLockDet injection on, ready; 256-cycle main windows: K = 4 consecutive ones, each within
 //             +-1 of the target and together (1024 cycles) within +-1 of 4 x target ->
 //             StLocked; LockTries windows without that -> StFail. A locked ring always passes
@@ -107,6 +112,10 @@ module emilc_seq
   logic [5:0]       tries_q, tries_d;        // lock: windows so far
   logic signed [DiffW+2:0] esum_q, esum_d;   // lock: sum of the good windows' errors
   logic             m_seen_q, m_seen_d, r_seen_q, r_seen_d;  // window ends seen (search)
+  // fine search: the count of the first trial (fine 64), then each ring's fine step as the
+  // count difference of the first two trials (32 codes apart, 512-cycle windows)
+  logic [9:0]       m_c64_q, m_c64_d, r_c64_q, r_c64_d;   // a 512-cycle count is under 1024
+  logic [7:0]       m_d32_q, m_d32_d, r_d32_q, r_d32_d;   // saturated at 255
   logic             m_start_q, m_start_d, r_start_q, r_start_d;
   logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
 
@@ -207,6 +216,71 @@ module emilc_seq
     end
   end
 
+  // ---- verification: the code correction ----
+  // At StVerify's end each ring's count error e (2048-cycle window, counts) and its fine step
+  // L = d32 / 8 counts a code at 2048 cycles (d32: the count difference of 32 codes at 512
+  // cycles, times 4 for the window, over 32) predict the error of code c + k as e + k L. The
+  // correction is the largest k in -3..+3 with e + k L <= 0, that is 8 e + k d32 <= 0 (the
+  // error grows with k: every k up to the one sought satisfies it); -3 when none does.
+  // A count is known to +-1 (0.05..0.07 %), under half the smallest fine step (0.15 %), so the
+  // code kept is the ring's nearest code or the one under it, and the two rings' codes, each
+  // taken the same way, differ by their nearest codes' difference within one.
+  // The correction is used only when the verification passes (|e| <= target/128, at most 22
+  // counts), so |e| is taken saturated at 63; d32 is stored saturated at 255 (a 32-code
+  // difference is about 30 to 50 counts).
+  logic signed [3:0] fix_m, fix_r;
+  logic [6:0]        fm_fix, fr_fix;
+
+  function automatic logic signed [3:0] code_fix(input logic signed [DiffW-1:0] e,
+                                                 input logic [7:0] d32);
+    // With a = 8 |e| and the multiples j d32 (j = 1..3): for e <= 0 the largest k >= 0 with
+    // k d32 <= a, the number of multiples at or under a; for e > 0 the k < 0 of the smallest
+    // |k| with |k| d32 >= a, one plus the number of the first two multiples under a.
+    logic [6:0]  mag;
+    logic [9:0]  a, d1, d2, d3;
+    logic [1:0]  up, down;
+    if (e > DiffW'(63)) mag = 7'd63;
+    else if (e < -DiffW'(63)) mag = 7'd63;
+    else if (e < 0) mag = 7'(-e);
+    else mag = 7'(e);
+    a  = {mag, 3'b000};
+    d1 = {2'b00, d32};
+    d2 = {1'b0, d32, 1'b0};
+    d3 = d1 + d2;
+    up   = 2'(d1 <= a) + 2'(d2 <= a) + 2'(d3 <= a);
+    down = 2'd1 + 2'(d1 < a) + 2'(d2 < a);
+    return (e <= 0) ? $signed({2'b00, up}) : -$signed({2'b00, down});
+  endfunction
+
+  // The count difference of the first two fine trials, 32 codes apart: the later trial's count
+  // (fine 96 when bit 6 was kept, else 32) against the first's (fine 64), taken in 10 bits (a
+  // 512-cycle count is under 1024: 704 at the fastest ring a block may see), the higher code's
+  // less the lower's, 0 if negative, saturated at 255.
+  function automatic logic [7:0] step32(input logic [9:0] later, input logic [9:0] first,
+                                        input logic later_above);
+    logic signed [10:0] d;
+    d = later_above ? $signed({1'b0, later}) - $signed({1'b0, first})
+                    : $signed({1'b0, first}) - $signed({1'b0, later});
+    if (d < 0) return 8'd0;
+    if (d > 11'sd255) return 8'd255;
+    return d[7:0];
+  endfunction
+
+  function automatic logic [6:0] code_add(input logic [6:0] c, input logic signed [3:0] k);
+    logic signed [8:0] sum;
+    sum = $signed({2'b00, c}) + 9'(k);
+    if (sum < 0) return 7'd0;
+    if (sum > 9'sd127) return 7'd127;
+    return sum[6:0];
+  endfunction
+
+  always_comb begin
+    fix_m  = code_fix(err_m, m_d32_q);
+    fix_r  = code_fix(err_r, r_d32_q);
+    fm_fix = code_add(fm_q, fix_m);
+    fr_fix = code_add(fr_q, fix_r);
+  end
+
   // ---- next state ----
   always_comb begin
     state_d    = state_q;
@@ -235,6 +309,10 @@ module emilc_seq
     esum_d     = esum_q;
     m_seen_d   = m_seen_q || m_done_i;
     r_seen_d   = r_seen_q || r_done_i;
+    m_c64_d    = m_c64_q;
+    r_c64_d    = r_c64_q;
+    m_d32_d    = m_d32_q;
+    r_d32_d    = r_d32_q;
     m_start_d  = 1'b0;
     r_start_d  = 1'b0;
     m_len_d    = m_len_q;
@@ -327,14 +405,21 @@ module emilc_seq
 
         StFine: begin
           if (both_done) begin
+            // the first two trials' counts: fine 64, then 32 or 96 (the ring's fine step)
+            if (bit_q == 3'd6) begin
+              m_c64_d = m_count_i[9:0];
+              r_c64_d = r_count_i[9:0];
+            end
+            if (bit_q == 3'd5) begin
+              m_d32_d = step32(m_count_i[9:0], m_c64_q, fm_q[6]);
+              r_d32_d = step32(r_count_i[9:0], r_c64_q, fr_q[6]);
+            end
             if (bit_q != 3'd0) begin
               bit_d   = bit_q - 3'd1;
-              m_len_d = (bit_q <= 3'd2) ? Win1024 : Win512;
-              r_len_d = (bit_q <= 3'd2) ? Win1024 : Win512;
             end else begin
               state_d = StVerify;
-              m_len_d = Win512;
-              r_len_d = Win512;
+              m_len_d = Win2048;
+              r_len_d = Win2048;
             end
             fm_d      = fm_next;
             fr_d      = fr_next;
@@ -353,7 +438,9 @@ module emilc_seq
               state_d    = StFail;
               cal_fail_d = 1'b1;
             end else begin
-              offset_d  = 8'($signed({1'b0, fm_q}) - $signed({1'b0, fr_q}));
+              fm_d      = fm_fix;
+              fr_d      = fr_fix;
+              offset_d  = 8'($signed({1'b0, fm_fix}) - $signed({1'b0, fr_fix}));
               inj_d     = 1'b1;
               ready_d   = 1'b1;
               state_d   = StLockDet;
@@ -473,6 +560,10 @@ module emilc_seq
       esum_q     <= '0;
       m_seen_q   <= 1'b0;
       r_seen_q   <= 1'b0;
+      m_c64_q    <= '0;
+      r_c64_q    <= '0;
+      m_d32_q    <= '0;
+      r_d32_q    <= '0;
       m_start_q  <= 1'b0;
       r_start_q  <= 1'b0;
       m_len_q    <= Win256;
@@ -504,6 +595,10 @@ module emilc_seq
       esum_q     <= esum_d;
       m_seen_q   <= m_seen_d;
       r_seen_q   <= r_seen_d;
+      m_c64_q    <= m_c64_d;
+      r_c64_q    <= r_c64_d;
+      m_d32_q    <= m_d32_d;
+      r_d32_q    <= r_d32_d;
       m_start_q  <= m_start_d;
       r_start_q  <= r_start_d;
       m_len_q    <= m_len_d;

@@ -13,6 +13,9 @@
 //   registers     every read-write register written and read back (two patterns), read-only
 //                 ones ignore writes, manual mode drives the codes and injection, leaving it
 //                 restarts the sequence and locks again
+//   search_sweep  cold starts at N = 12 and 16 at 12 reference frequencies each, 0.97 to 1.025
+//                 times the file's: each ring's fine code is its nearest code or the one under
+//                 it, and OFFSET within one code of the nearest codes' difference
 //   out_of_band_high, out_of_band_low   a target above and below every band: cal_fail raised,
 //                 never locked
 // No case but the two out-of-band ones may raise cal_fail.
@@ -349,6 +352,39 @@ void case_registers(const Params& p) {
   bench.ref_cycles += loop.ref_edges();
 }
 
+// Cold starts over a sweep of targets: the fine searches' codes against the table.
+void case_search_sweep(const Params& p) {
+  const double m = kReplicaMismatchPct / 100;
+  int starts = 0, misses = 0;
+  for (int n : {12, 16}) {
+    for (int i = 0; i < 12; ++i) {
+      const double f_ref = p.f_ref_hz * (0.97 + 0.005 * i);
+      RunOptions o = options(n, f_ref);
+      o.seed = std::uint32_t(1 + i);
+      o.phase0_ui = 0.05 + 0.075 * i;
+      Harness h(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
+      const ColdStart cs = cold_start(h);
+      const double target = n * f_ref;
+      const std::string at = fmt("N = %.0f, reference %.6g Hz", n, f_ref);
+      bench.check(cs.locked && !cs.cal_fail, at + ": no lock, or cal_fail");
+      if (cs.cal_fail) bench.calfail_elsewhere = true;
+      bench.ref_cycles += h.loop().ref_edges();
+      if (!cs.locked) continue;
+      ++starts;
+      const int band = cs.at_lock.cm, fm = cs.at_lock.fm, fr = cs.at_lock.fr;
+      const int best_m = best_fine(p, band, 0, target), best_r = best_fine(p, band, m, target);
+      const int offset = std::int8_t(h.loop().read_reg(reg::kOffset));
+      const bool ok_m = fm == best_m || fm == best_m - 1, ok_r = fr == best_r || fr == best_r - 1;
+      const bool ok_off = std::abs(offset - (best_m - best_r)) <= 1;
+      bench.check(ok_m, at + fmt(": main fine %.0f, its nearest code is %.0f", fm, best_m));
+      bench.check(ok_r, at + fmt(": replica fine %.0f, its nearest code is %.0f", fr, best_r));
+      bench.check(ok_off, at + fmt(": OFFSET %.0f, the nearest codes differ by %.0f", offset, best_m - best_r));
+      if (!ok_m || !ok_r || !ok_off) ++misses;
+    }
+  }
+  std::printf("* %s: %d cold starts, %d with a code or the offset off\n", bench.where.c_str(), starts, misses);
+}
+
 void case_out_of_band(const Params& p, bool high) {
   const int n = 16;
   // a target 10 % above the highest code (or 10 % below the lowest), and at least 300 MHz x 16
@@ -397,6 +433,7 @@ int main(int argc, char** argv) {
     run_case(corner, "supply_step", [&] { case_supply_step(p); });
     run_case(corner, "lol_jump", [&] { case_lol_jump(p); });
     run_case(corner, "registers", [&] { case_registers(p); });
+    run_case(corner, "search_sweep", [&] { case_search_sweep(p); });
     for (bool high : {true, false}) {
       run_case(corner, high ? "out_of_band_high" : "out_of_band_low", [&] { case_out_of_band(p, high); });
       if (bench.calfail_missed_pending) bench.calfail_missed = true;

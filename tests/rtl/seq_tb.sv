@@ -125,13 +125,34 @@ module seq_tb;
     end
   endtask
 
+  // The fine code of a band whose free-running frequency is nearest a target.
+  function automatic int nearest_fine(int band, real mis, real target);
+    real dm, dbest;
+    int best;
+    best = 0;
+    dbest = 1.0e30;
+    for (int f = 0; f < 128; f++) begin
+      dm = f_free(band, f, mis) - target;
+      if (dm < 0) dm = -dm;
+      if (dm < dbest) begin dbest = dm; best = f; end
+    end
+    return best;
+  endfunction
+
   // After a lock: the codes, offset and flags are those of a good calibration.
   task automatic check_calibrated(input real n, input string tag);
     logic [7:0] d;
     real em, er, dm, dbest;
-    int nearest;
+    int nearest, nm, nr;
     em = f_free(cm, fm, 0.0) / (n * Fref) - 1.0;
     er = f_free(cr, fr, RepMis) / (n * Fref) - 1.0;
+    // each fine search ends at the ring's nearest code or at the one under it
+    nm = nearest_fine(cm, 0.0, n * Fref);
+    nr = nearest_fine(cr, RepMis, n * Fref);
+    expect_true(fm == nm || fm == nm - 1,
+                $sformatf("%s: main fine %0d, the nearest code is %0d", tag, fm, nm));
+    expect_true(fr == nr || fr == nr - 1,
+                $sformatf("%s: replica fine %0d, the nearest code is %0d", tag, fr, nr));
     expect_true(em < 0.005 && em > -0.005,
                 $sformatf("%s: main free-running %0.3f %% off target at band %0d fine %0d", tag,
                           100 * em, cm, fm));
@@ -344,8 +365,8 @@ module seq_tb;
       no_lock_pull = pulls[k];
       wr(AddrCtrl, 8'h09);
       wait_calfail(30000, cyc);
-      // The lock windows start about 6100 cycles after CTRL.start.
-      expect_true(cyc > 6000 + 32 * 256 && cyc < 6300 + 32 * 256,
+      // The lock windows start about 6640 cycles after CTRL.start.
+      expect_true(cyc > 6500 + 32 * 256 && cyc < 6800 + 32 * 256,
                   $sformatf("no lock, pulled %0.2f %%: cal_fail after %0d cycles, expected after 32 lock windows",
                             100 * pulls[k], cyc));
       expect_true(inj_en === 1'b0 && locked === 1'b0 && ready === 1'b0, "no lock: flags");

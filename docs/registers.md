@@ -84,8 +84,8 @@ delay, so a window is exactly W cycles; its count is within +-1 of the true edge
 | 0 Idle | one cycle after reset (autostart), after CTRL.start or leaving manual mode: latches N | |
 | 1 Wait | rings start; codes at the search start (band 4, fine 64), injection off; N outside 12..16 goes to Fail | 128 cycles (1.28 us) |
 | 2 Band | binary band search on the main count, cr = cm, fine codes 64, injection off: a trial band stays set when its count is at or under the target. The search ends at band b (the highest band at or under the target) and has measured b + 1 on the way; of b and b + 1 the one whose mid-scale count is nearer the target is chosen, so the fine search starts with the most fine range on either side (adjacent bands overlap by at least half a fine range) | 3 x 256 (one count 0.39..0.52 %) |
-| 3 Fine | binary fine search of fm on the main ring (injection off) and of fr on the replica, at once, each on its own count; band unchanged | bits 6..2: 5 x 512 (0.20..0.26 % a count); bits 1..0: 2 x 1024 (0.10..0.13 % a count, under the fine LSB of 0.15..0.3 %) |
-| 4 Verify | one window at the searched codes: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range) goes to Fail; otherwise offset = fm - fr is stored, injection goes on | 1 x 512 |
+| 3 Fine | binary fine search of fm on the main ring (injection off) and of fr on the replica, at once, each on its own count; band unchanged. The counts of the first two trials (fine 64, then 32 or 96) give each ring's fine step (their difference over 32 codes) | 7 x 512 (0.20..0.26 % a count) |
+| 4 Verify | one window at the searched codes c: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range) goes to Fail. Otherwise each ring's code moves to c + k, k in -3..+3 the largest whose frequency, predicted from this count error e and the ring's fine step L (e + k L), is not over the target; offset = fm - fr is stored, injection goes on | 1 x 2048 (0.05..0.07 % a count, under half the smallest fine LSB of 0.15 %) |
 | 5 LockDet | injection on, `ready` = 1: locked after K = 4 consecutive windows each within +-1 of the target and together within +-1 of 4 x target; 32 windows without that go to Fail | 256 each |
 | 6 Locked | `locked` = 1; a window off by more than +-2 counts (0.78..1.04 %, about the lock range) is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band | 256 each, back to back |
 | 7 Fail | `cal_fail` = 1, injection off, `locked` = `ready` = 0, codes left where the search ended; held until CTRL.start | |
@@ -95,6 +95,16 @@ delay, so a window is exactly W cycles; its count is within +-1 of the true edge
 main or the replica count misses its target by more than target/128 (a target above the top of
 band 7 or under the bottom of band 0, where the search runs into fine 127 or 0, or a dead ring),
 or when injection does not bring lock within 32 lock windows.
+
+**Fine search precision.** A binary search keeps a trial bit when the trial's count is not over
+the target; a count is known to +-1, 0.20..0.26 % in a 512-cycle window, more than the fine LSB of
+0.15..0.3 %, so a trial within a count of the target may be decided wrongly, and the bits after it
+cannot undo that: the search may end a code or two off the largest code under the target. The
+Verify window (2048 cycles, a count 0.05..0.07 %) measures the searched code's error e, and the
+first two trials, 32 codes apart, give the ring's own fine step L; the code kept is c + k with
+the largest k in -3..+3 for which e + k L is not over the target. A count error of +-1 there is
+under half the smallest fine step, so each ring ends at its nearest code or at the one under it,
+and the stored offset is within one code of the difference of the two rings' nearest codes.
 
 **Drift tracking** (states 5 and 6, CTRL.track_en = 1): the replica is counted all the time in
 2048-cycle windows (20.48 us, 0.05 % a count). When a window's count is off the target by more than
@@ -117,21 +127,21 @@ In `clk` cycles from the rise of `rst_n` to `locked`, as the RTL counts them (ea
 | reset synchroniser and Idle | 4 | 0.04 |
 | Wait | 128 | 1.28 |
 | Band, 3 x (256 + 10) | 798 | 7.98 |
-| Fine, 5 x (512 + 10) + 2 x (1024 + 10) | 4678 | 46.78 |
-| Verify, 512 + 10 | 522 | 5.22 |
+| Fine, 7 x (512 + 10) | 3654 | 36.54 |
+| Verify, 2048 + 10 | 2058 | 20.58 |
 | LockDet, 10 + 4 x 256 | 1034 | 10.34 |
-| total | 7164 | 71.64 |
+| total | 7676 | 76.76 |
 
-*(RTL bench)* `tests/rtl/seq_tb.sv` measured 7163 `clk` cycles (71.62 us) from the rise of `rst_n`
-to `locked` at N = 16 (the first cycle is counted as 0 there), and 7162 cycles from CTRL.start at
-N = 12: 28 % under the specification's 100 us, in the behavioural ring model, whose injection locks
+*(RTL bench)* `tests/rtl/seq_tb.sv` measured 7675 `clk` cycles (76.75 us) from the rise of `rst_n`
+to `locked` at N = 16 (the first cycle is counted as 0 there), and 7674 cycles from CTRL.start at
+N = 12: 23 % under the specification's 100 us, in the behavioural ring model, whose injection locks
 at once. The margin is what a real ring's pull-in and the ring start have to fit in; a lock
 detection that needs more windows adds 2.56 us a window.
 
 ## Start-up for the user
 
 1. After reset the controller starts by itself with N = 16 (3.2 GHz) and reaches `locked` in
-   about 72 us if the rings behave.
+   about 77 us if the rings behave.
 2. For another N: write NDIV (0x1) with N, then CTRL (0x0) with 0x09 (start, tracking on).
 3. Wait for `locked` (or STATUS[1]); `cal_fail` (STATUS[3]) means that no band reaches the target
    or that lock was not reached; a new start is the only way out.
@@ -142,10 +152,10 @@ detection that needs more windows adds 2.56 us a window.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 2163 cells, 397 flops, 0 latches, 37253 um2 of cell area (no wiring) | `make synth`, 2026-12-19 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 2774 cells, 433 flops, 0 latches, 44533 um2 of cell area (no wiring) | `make synth`, 2026-12-19 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-19 |
 | Icarus reset test | `reset_unknown_outputs = 0` | `make reset-test`, 2026-12-19 |
-| unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (74 checks) | all pass | `make rtl-test`, 2026-12-19 |
+| unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (82 checks) | all pass | `make rtl-test`, 2026-12-19 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
 (read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.

@@ -100,7 +100,9 @@ slip, tracking steps taken and counted by TRK_CNT), 1 % steps of vdd and vddh do
 reference jump of 4 % (outside the modelled lock range, checked) and back (lol each time, locked
 again within 150 us, LOL_CNT = 2), register read-back of every read-write register with two
 patterns, read-only registers unchanged by writes, manual mode driving codes and injection and
-its exit locking again, and two targets outside every band (above: the larger of 300 MHz and
+its exit locking again, cold starts at N = 12 and 16 at 12 reference frequencies from 0.97 to
+1.025 times the file's (each fine code its ring's nearest or the one under it, OFFSET within one
+code of the nearest codes' difference), and two targets outside every band (above: the larger of 300 MHz and
 1.1 fmax / 16 as reference; below: 0.9 fmin / 16), which must raise cal_fail; no other case may.
 It prints each failed check as `* FAIL corner/case: what`, then `failures`, `calfail_raised`,
 `checks`, `cases`. A failing check stays in as a listed miss (docs/failures/model-*.md).
