@@ -13,21 +13,24 @@ import re
 
 import numpy as np
 
-from benchlib import BenchError, Corner, bench_main, meas, run_many, run_ngspice
+from benchlib import BenchError, Corner, NgspiceSession, bench_main, meas, run_many
 
 import noise  # noqa: E402  (meas/ is on the path through benchlib)
 
 # The ring's two ends of the output range, one transient each (run side by side). The taps' duty
-# is taken over three successive windows of WINDOW_PERIODS tap periods each, after SETTLE, and
-# extrapolated to its settled value (see START).
+# is taken at the ends of three successive windows of WINDOW_PERIODS tap periods each, after
+# SETTLE, and extrapolated to its settled value (see START).
 FREQUENCIES = [3.2e9, 2.4e9]
 SETTLE, WINDOW_PERIODS = 2.5e-9, 4
+DUTY_PERIODS = 2              # whole periods at each window's end that give its duty (see window_duties)
 SETTLE_PLAIN = 12.5e-9        # without the gates' start (see START)
 STEP = 5e-12                  # 62 steps a ring cycle at 3.2 GHz
 EDGE = 50e-12                 # the stand-in's base drive edges
 TAPS = [f"t{k}" for k in range(8)]
 TINY = 0.003                  # points: three window means within this of each other count as settled
 LARGEST_CORRECTION = 0.5      # points: a longer extrapolation than this from the last window fails the run
+EXTRA_WINDOWS = 3             # windows a run may add where the first three fail the settling test (see START)
+MARGIN = 0.1e-9               # simulated past a window's end
 
 DRIVER = """
 * ---- DRIVER: a stand-in of the ring's output stage (bench, not a block). An npn13G2 Nx=2 pair,
@@ -119,31 +122,64 @@ def drive(corner, freq, t_stop):
 # 6.5 to 8.4 ns (tt, slow; 800 and 600 MHz), from up to 1 point of duty away in some mismatch
 # samples, with a duty sensitivity of about 0.15 points per mV of gate bias at slow (scratch runs
 # of this bench, 30 ns long). A faithful settled value would need about 30 ns a frequency, so
-# each tap's duty over three successive windows is extrapolated to its limit instead
+# each tap's duty at the ends of three successive windows is extrapolated to its limit instead
 # (noise.geometric_limit); the extrapolation must stay within LARGEST_CORRECTION of the last
-# window, and the three means must shrink towards it with one ratio, or the run fails. The
+# window, and the three values must approach it with one ratio. Where the converter's output or
+# a tap fails that test (it did at slow, sample 4, where the duty started within a few hundredths
+# of a point of its settled value and a start-up mode of the first few ns outweighed the gates'
+# slow one: docs/failures/spine-bench-settling.md), the transient, paused at the third window's end,
+# resumes for one window at a time, up to EXTRA_WINDOWS, and the last three windows are judged
+# by the same test; a run still unsettled then fails. The
 # gates' start uses the converter's inner node names and is left out (with a comment) for a
 # converter that has no such nodes. Where the operating point with the gates held fails (it did
 # in some mismatch samples, see docs/failures/spine-bench-op-start.md), the run is made once
 # more from the plain operating point with SETTLE_PLAIN of settling.
+#
+# The TSPC chain. With its clock held low, a TSPC stage's output node z (analog/tspc_div2.sp:
+# the third stage's output, between MP4, off with y precharged high, and MN4, off with the clock
+# low) has no DC path: only the leakage of two off devices sets it, and the operating point's
+# Newton iterates ran away there (nan at every node; docs/failures/spine-bench-tspc-floating-node.md).
+# Each stage's z is therefore held high for the operating point alone, so that its q is low and
+# the next stage's clock low as well: every node of the chain is then driven. The divider has
+# only two states, both on its cycle, and toggles from the first rising clock edge whatever z
+# holds at t = 0. The hold uses the divider's inner node name and is left out (with a comment)
+# for a divider that has no node z.
 START = """
-.ic v(ck4)=0{gates}
+.ic v(ck4)=0{gates}{tspc}
 ikd1 d1n d1p pulse(0 0.3m 0 10p 10p 50p 1)
 ikd2 d2n d2p pulse(0 0.3m 0 10p 10p 50p 1)
 """
 GATES = ["v(xcv.g1p)", "v(xcv.g1n)"]
+TSPC_HOLDS = ["v(xt1.z)", "v(xt2.z)", "v(xt3.z)"]
+
+
+def subckt_nodes(corner, name, nodes):
+    """True when the netlist's subcircuit `name` names every one of `nodes` outside comments."""
+    text = corner.netlist.read_text(errors="replace")
+    block = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", text)
+    if not block:
+        return False
+    body = "\n".join(re.split(r"[;$]", line)[0] for line in block[1].splitlines() if not line.lstrip().startswith("*"))
+    return all(re.search(rf"(?i)(?<![\w.]){node}(?![\w.])", body) for node in nodes)
 
 
 def converter_gates(corner):
     """True when the converter's netlist has the coupling-capacitor gate nodes g1p and g1n."""
-    text = corner.netlist.read_text(errors="replace")
-    block = re.search(r"(?ims)^\.subckt\s+cml2cmos\b(.*?)^\.ends", text)
-    return bool(block and re.search(r"(?i)\bg1p\b", block[1]) and re.search(r"(?i)\bg1n\b", block[1]))
+    return subckt_nodes(corner, "cml2cmos", ["g1p", "g1n"])
 
 
-def start_lines(corner, gates):
-    """The START lines, with the converter's gates at vdd/2 when it has them."""
-    return START.format(gates="".join(f" {node}={corner.vdd / 2:.5f}" for node in GATES) if gates else "")
+def tspc_outputs(corner):
+    """True when the TSPC divider's netlist has the dynamic output node z."""
+    return subckt_nodes(corner, "tspc_div2", ["z"])
+
+
+def start_lines(corner, gates, tspc=None):
+    """The START lines, with the converter's gates at vdd/2 when it has them, and the TSPC
+    stages' z held high when the divider has that node (looked up when tspc is None)."""
+    if tspc is None:
+        tspc = tspc_outputs(corner)
+    return START.format(gates="".join(f" {node}={corner.vdd / 2:.5f}" for node in GATES) if gates else "",
+                        tspc="".join(f" {node}={corner.vdd:.5f}" for node in TSPC_HOLDS) if tspc else "")
 
 
 SAVED = ["v(ck4)"] + [f"v({tap})" for tap in TAPS]
@@ -157,17 +193,38 @@ def guide_lines(corner):
 
 
 def path_run(corner, freq, gates, settle=SETTLE):
-    """One transient of the output path at one ring frequency; returns its waveforms, the three
-    measurement windows and a note on the start."""
+    """One transient of the output path at one ring frequency, paused after three measurement
+    windows from `settle`. Where the converter's output or a tap fails the settling test
+    (settling_problem), the transient resumes for one window more, up to EXTRA_WINDOWS, and the
+    last three windows are judged again. Returns its waveforms, the three judged windows and a
+    note on the start."""
     length = WINDOW_PERIODS * 4 / freq
-    windows = [(settle + k * length, settle + (k + 1) * length) for k in range(3)]
-    t_stop = windows[-1][1] + 0.1e-9
-    body = (DRIVER + drive(corner, freq, t_stop) + PATH + start_lines(corner, gates) + guide_lines(corner)
-            + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + f"save {' '.join(SAVED)}\ntran {STEP:g} {t_stop:.6e}\nwrdata spine.txt {' '.join(SAVED)}\n.endc\n")
+    ends = [settle + (k + 1) * length for k in range(3 + EXTRA_WINDOWS)]
+    t_stop = ends[-1] + MARGIN
+    body = DRIVER + drive(corner, freq, t_stop) + PATH + start_lines(corner, gates) + guide_lines(corner)
     folder = corner.dir / f"path_{freq / 1e9:.1f}g" / ("gates" if gates else "plain")
+    deck = corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body)
+    saved = " ".join(SAVED)
+    k, first = 2, None
     try:
-        run_ngspice(folder, corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body))
+        with NgspiceSession(folder, deck) as spice:
+            spice.do(f"save {saved}", f"stop when time > {ends[k] + MARGIN:.6e}", f"tran {STEP:g} {t_stop:.6e}",
+                     f"wrdata spine.txt {saved}", pause=True)
+            while True:
+                data = meas.read_wrdata(folder / "spine.txt")
+                windows = [(ends[j] - length, ends[j]) for j in (k - 2, k - 1, k)]
+                if data["time"][-1] < windows[-1][1]:
+                    raise meas.MeasureError(f"{folder}: the transient ended at {data['time'][-1]:.4g} s, before "
+                                            f"its window's end at {windows[-1][1]:.4g} s")
+                problem = settling_problem(window_duties(data, corner.vdd / 2, windows, 4 / freq))
+                if problem is None:
+                    break
+                first = first or problem
+                if k + 1 >= len(ends):
+                    raise meas.MeasureError(f"not settled in {k + 1} windows from {settle * 1e9:.1f} ns: {problem}")
+                k += 1
+                spice.do("delete all", f"stop when time > {ends[k] + MARGIN:.6e}", "resume",
+                         f"wrdata spine.txt {saved}", pause=True)
     except BenchError as error:
         # the gates' .ic has made some operating points fail: the run is made once more from the
         # plain operating point, with a longer settling time
@@ -176,18 +233,55 @@ def path_run(corner, freq, gates, settle=SETTLE):
         data, windows, _ = path_run(corner, freq, False, SETTLE_PLAIN)
         return data, windows, f"the operating point with the gates at vdd/2 failed; run again from the plain one ({error})"
     note = "gates started at vdd/2" if gates else "started from the operating point"
-    return meas.read_wrdata(folder / "spine.txt"), windows, note
+    if k > 2:
+        note += f"; windows {k - 1} to {k + 1} judged, {k - 2} more than three (windows 1 to 3: {first})"
+    return data, windows, note
 
 
-def settled_duty(t, v, level, windows):
-    """(settled duty, last window's duty): the three windows' duty cycles extrapolated to their
-    geometric limit."""
-    means = [noise.duty_pct(t, v, level, a, b, WINDOW_PERIODS - 1) for a, b in windows]
+def window_duties(data, level, windows, period):
+    """{node: [duty in each window]} for the converter's output and every tap (period: the tap
+    period). A window's duty is taken over the DUTY_PERIODS whole periods (rising edge to rising
+    edge) that end at its last rising edge: an even count, so that the alternation that the
+    first TSPC stage's toggling load puts on alternate periods (about 0.06 points at the taps,
+    slow) cancels, and the window's latest periods, the furthest from the start. A missing edge
+    or a glitch raises (no more windows mend that)."""
+    t = data["time"]
+    out = {}
+    for node in SAVED:
+        rises = meas.crossings(t, data[node], level, "rise")
+        duties = []
+        for a, b in windows:
+            last = np.nonzero(rises <= b)[0]
+            if last.size == 0 or last[-1] < DUTY_PERIODS or rises[last[-1] - DUTY_PERIODS] < a:
+                raise meas.MeasureError(f"{node}: no {DUTY_PERIODS} whole periods in {a:g} .. {b:g} s")
+            start, end = rises[last[-1] - DUTY_PERIODS], rises[last[-1]]
+            duties.append(noise.duty_pct(t, data[node], level, start - period / 4, end + period / 4, DUTY_PERIODS))
+        out[node] = duties
+    return out
+
+
+def settled_from(means):
+    """(settled duty, last window's duty) from three successive windows' duty cycles: their
+    geometric limit, which must lie within LARGEST_CORRECTION of the last window; raises
+    MeasureError otherwise."""
     limit, _ = noise.geometric_limit(*means, tiny=TINY)
     if abs(limit - means[-1]) > LARGEST_CORRECTION:
         raise meas.MeasureError(f"duty {means[0]:.3f}, {means[1]:.3f}, {means[2]:.3f} % in three windows: settled "
                                 f"value {limit:.3f} % lies too far beyond them")
     return limit, means[-1]
+
+
+def settling_problem(duties):
+    """None when every node's three window duties pass settled_from, else the first failure as
+    text. A duty that is not finite raises."""
+    for node, means in duties.items():
+        if len(means) != 3 or not all(np.isfinite(means)):
+            raise meas.MeasureError(f"{node}: window duties {means}: three finite values needed")
+        try:
+            settled_from(means)
+        except meas.MeasureError as error:
+            return f"{node}: {error}"
+    return None
 
 
 def main():
@@ -199,14 +293,17 @@ def main():
     gates = converter_gates(corner)
     if not gates:
         print("* the converter has no nodes g1p/g1n: its coupling capacitors start from the operating point")
+    if not tspc_outputs(corner):
+        print("* the TSPC divider has no node z: its stages are not held for the operating point")
     results = run_many(FREQUENCIES, lambda freq: path_run(corner, freq, gates, SETTLE if gates else SETTLE_PLAIN))
     duties, skews = {}, []
     for freq, (data, windows, note) in zip(FREQUENCIES, results):
         print(f"* {freq / 1e9:.1f} GHz: {note}")
         t, tag = data["time"], f"{freq / 1e9:.1f}G"
+        in_windows = window_duties(data, half, windows, 4 / freq)
         corrections = {}
         for tap in TAPS:
-            duties[f"{tap}@{tag}"], last = settled_duty(t, data[f"v({tap})"], half, windows)
+            duties[f"{tap}@{tag}"], last = settled_from(in_windows[f"v({tap})"])
             corrections[tap] = duties[f"{tap}@{tag}"] - last
         largest = max(corrections.values(), key=abs)
         start, stop = windows[1][0], windows[2][1]
@@ -214,7 +311,7 @@ def main():
         skew, offsets = noise.tap_skew(edges, 4 / freq)
         skews.append(skew)
         low, low_tap, high, high_tap = noise.duty_extremes({k: v for k, v in duties.items() if k.endswith(tag)})
-        in_duty, _ = settled_duty(t, data["v(ck4)"], half, windows)
+        in_duty, _ = settled_from(in_windows["v(ck4)"])
         print(f"* ring {freq / 1e9:.1f} GHz, taps at {freq / 4e6:.0f} MHz, windows from {windows[0][0] * 1e9:.1f} to "
               f"{stop * 1e9:.2f} ns: settled duty {low:.3f} % ({low_tap.split('@')[0]}) .. {high:.3f} % "
               f"({high_tap.split('@')[0]}), largest extrapolation beyond the last window {largest:+.3f} points; "

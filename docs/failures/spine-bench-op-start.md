@@ -20,3 +20,8 @@ middle level and take their CML levels in the first edge, and self-heating is of
 stand-in's two HBTs only (selft=0; the blocks keep the kit default): the failing sample-8 deck
 converged with selft=0 alone. The dividers get no `.ic`: they start from their balanced
 operating point and a 50 ps push on their outputs at t = 0 tips them into toggling.
+
+**Later.** Two samples at tt (2 and 6) still stopped at the operating point, from the start with
+the converter's gates held and from the plain one alike. The cause was a TSPC node with no DC
+path while the converter's output is held low. Cause and fix are in
+docs/failures/spine-bench-tspc-floating-node.md.
