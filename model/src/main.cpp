@@ -96,6 +96,11 @@ void print_ramp(const RampResult& r, const std::string& suffix) {
   figure("ramp_fine_min" + suffix, r.fine_min);
   figure("ramp_fine_max" + suffix, r.fine_max);
   figure("ramp_peak_error_ui" + suffix, r.peak_error_ui);
+  figure("ramp_peak_t_ms" + suffix, r.peak_t_ms);
+  figure("ramp_peak_signed_ui" + suffix, r.parts.peak_ui);
+  figure("ramp_peak_delay_ui" + suffix, r.parts.delay_ui);
+  figure("ramp_peak_realigned_ui" + suffix, r.parts.realigned_ui);
+  figure("ramp_delay_drift_ui" + suffix, r.parts.delay_max_ui);
   figure("coldstart_us" + suffix, r.start.us());
 }
 

@@ -24,6 +24,30 @@ PhaseStats phase_stats(const std::vector<double>& theta) {
   return s;
 }
 
+PhaseParts phase_parts(const std::vector<double>& theta, const std::vector<double>& realigned) {
+  if (theta.size() < 2) throw ModelError("phase parts: fewer than two samples");
+  if (realigned.size() != theta.size()) throw ModelError("phase parts: the two sequences differ in length");
+  PhaseParts parts;
+  double peak = -1;
+  for (std::size_t i = 0; i < theta.size(); ++i) {
+    if (!std::isfinite(theta[i]) || !std::isfinite(realigned[i])) throw ModelError("phase parts: a sample is not finite");
+    const double phase = theta[i] - theta[0];
+    const double error = realigned[i] - realigned[0];
+    // the delay's drift: what the realigned error leaves of the phase error, less whole cycles
+    const double rest = phase - error;
+    const double delay = rest - std::nearbyint(rest);
+    parts.delay_max_ui = std::max(parts.delay_max_ui, std::fabs(delay));
+    if (std::fabs(phase) > peak) {
+      peak = std::fabs(phase);
+      parts.peak_index = i;
+      parts.peak_ui = phase;
+      parts.delay_ui = delay;
+      parts.realigned_ui = phase - delay;
+    }
+  }
+  return parts;
+}
+
 int count_rises(bool initial, const std::vector<bool>& levels) {
   int rises = 0;
   bool last = initial;

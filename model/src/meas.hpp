@@ -19,6 +19,18 @@ struct PhaseStats {
 };
 PhaseStats phase_stats(const std::vector<double>& theta);
 
+// The phase error's two parts, from the phase against the reference theta and the error that the
+// realignment sees (the ring against its nearest edge), both sampled at each injection: theta -
+// theta_0 = (e - e_0) + the injection delay's drift (-N (d - d_0) / T_ref) + whole cycles (slips).
+struct PhaseParts {
+  std::size_t peak_index = 0;  // the first sample of the largest |theta - theta_0|
+  double peak_ui = 0;          // theta - theta_0 there, signed
+  double delay_ui = 0;         // the delay's drift there: peak_ui - realigned_ui, whole cycles taken off
+  double realigned_ui = 0;     // e - e_0 there
+  double delay_max_ui = 0;     // the largest |delay's drift| over all samples
+};
+PhaseParts phase_parts(const std::vector<double>& theta, const std::vector<double>& realigned);
+
 // The number of rises (false -> true) in a sequence of levels, the first level given as the
 // state before the sequence.
 int count_rises(bool initial, const std::vector<bool>& levels);

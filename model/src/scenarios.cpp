@@ -101,6 +101,8 @@ RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, 
   result.figures.peak_ui = stats.peak_ui;
   result.slip_events = stats.slips;
   result.peak_error_ui = phase_stats(h.error).peak_ui;
+  result.parts = phase_parts(h.theta, h.error);
+  result.peak_t_ms = (h.theta_t[result.parts.peak_index] - t_ramp) * 1e3;
   result.fine_min = result.fine_max = at_start.fm;
   // a loss of lock as the controller shows it: lol = 1 or locked = 0 or inj_en = 0
   auto lost = [](const CtrlPins& q) { return q.lol || !q.locked || !q.inj_en; };

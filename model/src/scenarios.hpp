@@ -90,6 +90,8 @@ struct RampResult {
   int band_start = 0, fine_start = 0, band_end = 0, fine_end = 0;
   int fine_min = 0, fine_max = 0;   // the main ring's fine code's extremes during the ramp
   double peak_error_ui = 0;         // the part of the phase error that the realignment sees
+  PhaseParts parts;                 // the peak's two parts and the largest delay drift
+  double peak_t_ms = 0;             // the peak's time from the ramp's start
   int cal_fail_events = 0;
   std::uint64_t ref_cycles = 0;
 };

@@ -271,6 +271,35 @@ void test_phase_stats() {
   throws([] { phase_stats({0.1, NAN, 0.2}); }, "phase statistics with a nan");
 }
 
+void test_phase_parts() {
+  // phase 0, 0.05, -0.1, 0.12; realigned 0, 0.03, -0.07, 0.05: delay 0, 0.02, -0.03, 0.07
+  const PhaseParts a = phase_parts({0.2, 0.25, 0.1, 0.32}, {0.05, 0.08, -0.02, 0.1});
+  check(a.peak_index == 3, "parts: the peak is the last sample");
+  near(a.peak_ui, 0.12, 1e-12, "parts: the peak, signed");
+  near(a.delay_ui, 0.07, 1e-12, "parts: the delay's drift at the peak");
+  near(a.realigned_ui, 0.05, 1e-12, "parts: the realigned error at the peak");
+  near(a.delay_max_ui, 0.07, 1e-12, "parts: the largest delay drift");
+  // the peak below the first sample, the largest delay drift at another sample, and a whole
+  // cycle (a slip) in theta that the delay's part does not take: phase 0, 0.04, -0.2, 1.02;
+  // realigned 0, -0.05, -0.12, 0.99 -> delay 0, 0.09, -0.08, 0.03 (1.03 less a cycle)
+  const PhaseParts b = phase_parts({0.5, 0.54, 0.3, 1.52}, {0.1, 0.05, -0.02, 1.09});
+  check(b.peak_index == 3, "parts: a slip is the largest phase error");
+  const PhaseParts c = phase_parts({0.5, 0.54, 0.3, 0.45}, {0.1, 0.05, -0.02, 0.1});
+  check(c.peak_index == 2, "parts: the peak below the first sample");
+  near(c.peak_ui, -0.2, 1e-12, "parts: a negative peak keeps its sign");
+  near(c.delay_ui, -0.08, 1e-12, "parts: the delay's drift at a negative peak");
+  near(c.realigned_ui, -0.12, 1e-12, "parts: the realigned error at a negative peak");
+  near(c.delay_max_ui, 0.09, 1e-12, "parts: the largest delay drift lies before the peak");
+  near(b.delay_ui, 0.03, 1e-12, "parts: whole cycles are not the delay's drift");
+  // the same two sequences in the other order: the largest delay drift after the peak
+  const PhaseParts d = phase_parts({0.5, 0.3, 0.54, 0.45}, {0.1, -0.02, 0.05, 0.1});
+  check(d.peak_index == 1, "parts: the peak first");
+  near(d.delay_max_ui, 0.09, 1e-12, "parts: the largest delay drift after the peak");
+  throws([] { phase_parts({0.1, 0.2}, {0.1}); }, "phase parts of sequences of different lengths");
+  throws([] { phase_parts({0.1}, {0.1}); }, "phase parts of one sample");
+  throws([] { phase_parts({0.1, NAN}, {0.1, 0.2}); }, "phase parts with a nan");
+}
+
 void test_rises() {
   check(count_rises(false, {true, false, true, true, false}) == 2, "two rises");
   check(count_rises(true, {true, false, true}) == 1, "a level high at the start is no rise");
@@ -312,7 +341,7 @@ int main(int argc, char** argv) {
       {"injector_pull", test_injector_pull}, {"kappa_decay", test_kappa_decay},
       {"free_running_offset", test_free_running_offset}, {"phase_step_sign", test_phase_step_sign},
       {"lock_range", test_lock_range},     {"ckm_period", test_ckm_period},
-      {"phase_stats", test_phase_stats},   {"rises", test_rises},
+      {"phase_stats", test_phase_stats},   {"phase_parts", test_phase_parts}, {"rises", test_rises},
       {"fit_kappa", test_fit_kappa},       {"harder", test_harder}};
   for (const auto& [name, test] : tests) {
     const int before = failures;

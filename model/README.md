@@ -66,8 +66,12 @@ Scenarios:
   `ramp_tracking_steps` (changes of the main ring's codes during the ramp), `ramp_band_start`,
   `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_fine_min`, `ramp_fine_max`,
   `ramp_peak_error_ui` (the part of the phase error that the realignment sees: the phase error
-  less the injection delay's drift), `ramp_flag_events`, `ramp_dir` (-1 down, +1 up: the one
-  reported), `coldstart_us`, the same figures of each direction with the suffix `_down` / `_up`,
+  less the injection delay's drift), the peak's own split: `ramp_peak_t_ms` (its time from the
+  ramp's start), `ramp_peak_signed_ui` (the phase error there, signed), `ramp_peak_delay_ui` (the
+  injection delay's drift there, -N (d - d0) / T_ref) and `ramp_peak_realigned_ui` (the error
+  that the realignment sees, less its first value; the two add up to the signed peak), and
+  `ramp_delay_drift_ui` (the delay's largest drift over the ramp), `ramp_flag_events`,
+  `ramp_dir` (-1 down, +1 up: the one reported), `coldstart_us`, the same figures of each direction with the suffix `_down` / `_up`,
   and the speed. `--supply-dir down` or `up` runs that direction alone and prints no suffixed
   figures.
 - `step`: the loop locked at N, then a reference phase step. The main ring is held at the codes
