@@ -13,6 +13,8 @@
 #                    drift leaves (its quantisation, its dead band, where it starts)
 #   mismatch_0p4     the replica 0.4 % fast (--replica-mismatch-pct 0.4), as in the logic bench,
 #                    so that the stored offset is not 0
+#   vddh_at_MS       the full scenario with the vddh step at MS = 5.6, 5.7 .. 6.4 ms instead of 6
+#                    (--vddh-step-ms MS): where the step falls against the tracking's steps
 # A parameter file with a coefficient set to 0 is a copy of the committed one with that line
 # changed, written under build/model/ramp-parts/ (never committed). Records each run's command and
 # figures in model/results/ramp_parts_CORNER.txt, failures included; exits non-zero when a run
@@ -61,6 +63,7 @@ for corner in "${corners[@]}"; do
     "tracking_alone|$work/${corner}_no_delay_drift.txt|--step-pct 0"
     "mismatch_0p4|$params|--replica-mismatch-pct 0.4"
   )
+  for ms in 5.6 5.7 5.8 5.9 6.1 6.2 6.3 6.4; do runs+=("vddh_at_$ms|$params|--vddh-step-ms $ms"); done
   {
     echo "* EMILC loop model, the parts of the ramp's peak phase error at corner $corner (model), recorded by model/ramp_parts.sh on $(date -u +%Y-%m-%d) at $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- rtl model || echo ' with changes to rtl/ or model/')"
     echo "* parameters: $(head -n 1 "$params")"
@@ -70,7 +73,7 @@ for corner in "${corners[@]}"; do
       echo "* run $name: $cmd"
       text="$($cmd 2>&1)"
       rc=$?
-      echo "$text" | grep -E "^(ramp_peak_phase_ui_down|ramp_peak_phase_ui_up|$figures) =" | sed "s/^/$name: /"
+      echo "$text" | grep -E "^(ramp_peak_phase_ui_down|ramp_peak_phase_ui_up|ramp_delay_drift_ui_down|ramp_delay_drift_ui_up|$figures) =" | sed "s/^/$name: /"
       echo "* run $name: exit status $rc"
       [ $rc -eq 0 ] || echo "$text" | tail -n 5 | sed 's/^/* /'
     done

@@ -33,8 +33,10 @@
 //   StManual  CTRL.manual: codes and injection from the MAN registers; no calibration, no
 //             tracking, no lock detection
 // Drift tracking (StLockDet and StLocked, CTRL.track_en): the replica runs 2048-cycle windows
-// back to back; a window more than target/512 (0.2 %) off moves fr one LSB towards the target,
-// and each replica window moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never
+// back to back; the sum of the last four counts against its value at the start of tracking says
+// how far the rings have drifted from the frequency that the calibration left them at, and fr
+// steps one LSB to stay at the code nearest that frequency (the rules at the tracking step
+// below). Each replica window moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never
 // changes band.
 module emilc_seq
   import emilc_pkg::*;
@@ -116,15 +118,36 @@ module emilc_seq
   // count difference of the first two trials (32 codes apart, 512-cycle windows)
   logic [9:0]       m_c64_q, m_c64_d, r_c64_q, r_c64_d;   // a 512-cycle count is under 1024
   logic [7:0]       m_d32_q, m_d32_d, r_d32_q, r_d32_d;   // saturated at 255
+  // tracking: the last three replica counts, how many of them are at the present code (0..3),
+  // the lock-time sum of four (cref) and whether it has been taken
+  logic [2:0][CntW-1:0] hist_q, hist_d;
+  logic [1:0]       nwin_q, nwin_d;
+  logic [CntW+1:0]  cref_q, cref_d;
+  logic             cref_ok_q, cref_ok_d;
+  logic             stepped_q, stepped_d, last_up_q, last_up_d;  // a step taken since cref; its direction
+  logic [4:0]       nsince_q, nsince_d;   // windows since the last step (saturating at 31)
+  // the stages of a window's end: A -> B (trk_b), B -> C (trk_c)
+  logic [CntW+1:0]  sum_q, sum_d;         // S
+  logic signed [CntW+4:0] dev1_q, dev1_d; // 4 x count - cref
+  logic             sfull_q, sfull_d;     // S is four windows at the present code
+  logic             trk_b_q, trk_b_d, trk_c_q, trk_c_d;
+  logic             stepdn_q, stepdn_d, stepup_q, stepup_d;
+  logic signed [CntW+4:0] thrdn_q, thrup_q, thr1_q;
+  // verification: its sub-steps, the errors (saturated), the failed tolerance, the corrections
+  logic [1:0]       vstep_q, vstep_d;
+  logic signed [7:0] em_q, em_d, er_q, er_d;
+  logic             vbad_q, vbad_d;
+  logic signed [3:0] fixm_q, fixm_d, fixr_q, fixr_d;
+  logic [4:0]       nlast_q, nlast_d;     // windows between the last two steps in one direction
+  logic             nlast_ok_q, nlast_ok_d;
   logic             m_start_q, m_start_d, r_start_q, r_start_d;
   logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
 
   // ---- targets and differences ----
-  // target(len) = N << (len + 4); tolerance for the verification = target(512) / 128, dead band
-  // for tracking = target(2048) / 512.
+  // target(len) = N << (len + 4); tolerance for the verification = target / 128.
   logic [CntW-1:0]  tgt_m, tgt_r;            // targets for the windows running now
   logic signed [DiffW-1:0] err_m, err_r;     // count - target
-  logic signed [DiffW-1:0] tol_v, db_r;
+  logic signed [DiffW-1:0] tol_v;
   logic             n_valid;
   logic             both_done;
 
@@ -134,7 +157,6 @@ module emilc_seq
     err_m = $signed({1'b0, m_count_i}) - $signed({1'b0, tgt_m});
     err_r = $signed({1'b0, r_count_i}) - $signed({1'b0, tgt_r});
     tol_v = $signed({1'b0, tgt_m >> 7});
-    db_r  = $signed({1'b0, tgt_r >> 9});
     n_valid   = (n_q >= NMin) && (n_q <= NMax);
     both_done = (m_seen_q || m_done_i) && (r_seen_q || r_done_i);
   end
@@ -150,15 +172,104 @@ module emilc_seq
   end
 
   // ---- tracking step (used in StLockDet and StLocked) ----
-  logic [6:0]       fr_trk;                  // replica code after this window's step
-  logic signed [8:0] goal_s;                 // fr_trk + offset, before the clamp
-  logic [6:0]       fm_goal;
+  // The replica's 2048-cycle windows run back to back, so S, the sum of the last four counts
+  // (8192 cycles), is the replica's frequency to within one count of S (0.012 % at N = 16).
+  // The first S after injection goes on (cref) is the frequency that the calibration left the
+  // replica at, and the tracking holds the replica, and with it the main at fr + offset, at that
+  // frequency: S - cref is the two rings' common drift since then, less the steps taken. One fine
+  // step is L_S = d32 / 2 counts of S (d32: the replica's count difference of 32 codes in
+  // 512-cycle windows), and the code kept is the one nearest the lock-time frequency:
+  // - a step in the direction of the last one when |S - cref| > (L_S / 2) (1 - 5 / n), n the
+  //   windows between the last two steps in that direction: S is four windows late (its middle
+  //   two windows back, and a crossing is seen half a window late on average), and a drift of
+  //   L_S / n a window moves 2.5 L_S / n in that time; with no such n, |S - cref| > L_S / 2;
+  // - a first step, with no step since cref, when |S - cref| > L_S / 2;
+  // - a step back when |S - cref| > L_S / 2 + TrkMargin: after a step S moves by L_S, and the
+  //   difference of two sums is under 2 counts, under 2 TrkMargin, so the next step cannot undo
+  //   it;
+  // - after a step S is taken afresh from four windows at the new code;
+  // - a single window further off than 1.5 steps (|4 count - cref| > 3 d32 / 4 + TrkFast) steps
+  //   at once, each window, for drifts faster than a step each four windows.
+  // The work of a window's end is spread over three clk cycles (a window is 2048 cycles):
+  // A (r_done): the counts shift into the history, S and 4 x count - cref are registered;
+  // B: the two are compared with the thresholds (registered from d32, n and the last step);
+  // C: the step and fm's move towards fr + offset are applied.
+  localparam int TrkMargin = 2;    // counts of S
+  localparam int TrkFast   = 8;    // counts of S (4 x one window's count)
+  localparam int SumW      = CntW + 2;
+  localparam int DevW      = SumW + 3;
+  logic [SumW-1:0]       s_now;                // the last four windows' counts, this one included
+  logic signed [DevW-1:0] dev1_now;            // 4 x this window's count - cref
+  logic signed [DevW-1:0] dev_s4;              // 4 (S - cref), from the registered S
+  logic signed [DevW-1:0] thr_dn, thr_up, thr_1;  // the thresholds, to be registered
+  logic signed [DevW-1:0] thr_same, thr_back, thr_first;
+  logic [11:0]           d32_lag;              // d32 x lag_share, 4 fraction bits
+  logic                  unused_lag;           // the fraction bits, dropped
+  logic                  trk_down, trk_up;     // stage B's decision
+  logic [6:0]            fr_trk;               // stage C: replica code after the step
+  logic signed [8:0]     goal_s;               // fr_trk + offset, before the clamp
+  logic [6:0]            fm_goal;
+
+  // 16 (1 - 5 / n), rounded, 0 for n <= 5: the same-direction threshold's share of d32 that
+  // leaves out the sum's lag of 2.5 windows when a step comes every n windows (a drift of
+  // L_S / n a window): L_S / 2 - 2.5 L_S / n = (d32 / 4) (1 - 5 / n)
+  function automatic logic [3:0] lag_share(input logic [4:0] n);
+    unique case (n)
+      5'd6: return 4'd3;
+      5'd7: return 4'd5;
+      5'd8: return 4'd6;
+      5'd9: return 4'd7;
+      5'd10: return 4'd8;
+      5'd11: return 4'd9;
+      5'd12: return 4'd9;
+      5'd13: return 4'd10;
+      5'd14: return 4'd10;
+      5'd15: return 4'd11;
+      5'd16: return 4'd11;
+      5'd17: return 4'd11;
+      5'd18: return 4'd12;
+      5'd19: return 4'd12;
+      5'd20: return 4'd12;
+      5'd21: return 4'd12;
+      5'd22: return 4'd12;
+      5'd23: return 4'd13;
+      5'd24: return 4'd13;
+      5'd25: return 4'd13;
+      5'd26: return 4'd13;
+      5'd27: return 4'd13;
+      5'd28: return 4'd13;
+      5'd29: return 4'd13;
+      5'd30: return 4'd13;
+      5'd31: return 4'd13;
+      default: return 4'd0;
+    endcase
+  endfunction
 
   always_comb begin
+    // stage A
+    s_now    = SumW'(r_count_i) + SumW'(hist_q[0]) + SumW'(hist_q[1]) + SumW'(hist_q[2]);
+    dev1_now = $signed({1'b0, (SumW+2)'(r_count_i) << 2}) - $signed({3'b000, cref_q});
+    // the thresholds, from registers that change only at a step or a start of tracking
+    d32_lag    = 12'(r_d32_q) * 12'(lag_share(nlast_q));
+    unused_lag = ^d32_lag[3:0];
+    thr_same  = $signed({(DevW-8)'(0), nlast_ok_q ? d32_lag[11:4] : r_d32_q});
+    thr_back  = $signed({(DevW-8)'(0), r_d32_q}) + DevW'(4 * TrkMargin);
+    thr_first = $signed({(DevW-8)'(0), r_d32_q});
+    thr_dn = !stepped_q ? thr_first : (last_up_q ? thr_back : thr_same);
+    thr_up = !stepped_q ? thr_first : (last_up_q ? thr_same : thr_back);
+    thr_1  = $signed({(DevW-7)'(0), r_d32_q[7:1]}) + $signed({(DevW-6)'(0), r_d32_q[7:2]}) +
+             DevW'(TrkFast);
+    // stage B
+    dev_s4   = ($signed({3'b000, sum_q}) - $signed({3'b000, cref_q})) <<< 2;
+    trk_down = 1'b0;
+    trk_up   = 1'b0;
+    if (dev1_q > thr1_q || (sfull_q && dev_s4 > thrdn_q)) trk_down = 1'b1;
+    else if (dev1_q < -thr1_q || (sfull_q && dev_s4 < -thrup_q)) trk_up = 1'b1;
+    // stage C
     fr_trk = fr_q;
-    if (err_r > db_r && fr_q != 7'd0) begin
+    if (stepdn_q && fr_q != 7'd0) begin
       fr_trk = fr_q - 7'd1;
-    end else if (err_r < -db_r && fr_q != 7'd127) begin
+    end else if (stepup_q && fr_q != 7'd127) begin
       fr_trk = fr_q + 7'd1;
     end
     goal_s = $signed({2'b00, fr_trk}) + $signed({offset_q[7], offset_q});
@@ -226,12 +337,21 @@ module emilc_seq
   // code kept is the ring's nearest code or the one under it, and the two rings' codes, each
   // taken the same way, differ by their nearest codes' difference within one.
   // The correction is used only when the verification passes (|e| <= target/128, at most 22
-  // counts), so |e| is taken saturated at 63; d32 is stored saturated at 255 (a 32-code
-  // difference is about 30 to 50 counts).
+  // counts), so e is taken saturated at +-63; d32 is stored saturated at 255 (a 32-code
+  // difference is about 30 to 50 counts). The work is spread over StVerify's last clk cycles:
+  // the window's end registers the saturated errors and the tolerance check, the next cycle the
+  // corrections, the next the codes, the last the offset (their difference).
+  logic signed [7:0] em_now, er_now;
   logic signed [3:0] fix_m, fix_r;
   logic [6:0]        fm_fix, fr_fix;
 
-  function automatic logic signed [3:0] code_fix(input logic signed [DiffW-1:0] e,
+  function automatic logic signed [7:0] sat_err(input logic signed [DiffW-1:0] e);
+    if (e > DiffW'(63)) return 8'sd63;
+    if (e < -DiffW'(63)) return -8'sd63;
+    return e[7:0];
+  endfunction
+
+  function automatic logic signed [3:0] code_fix(input logic signed [7:0] e,
                                                  input logic [7:0] d32);
     // With a = 8 |e| and the multiples j d32 (j = 1..3): for e <= 0 the largest k >= 0 with
     // k d32 <= a, the number of multiples at or under a; for e > 0 the k < 0 of the smallest
@@ -239,10 +359,7 @@ module emilc_seq
     logic [6:0]  mag;
     logic [9:0]  a, d1, d2, d3;
     logic [1:0]  up, down;
-    if (e > DiffW'(63)) mag = 7'd63;
-    else if (e < -DiffW'(63)) mag = 7'd63;
-    else if (e < 0) mag = 7'(-e);
-    else mag = 7'(e);
+    mag = (e < 0) ? 7'(-e) : 7'(e);
     a  = {mag, 3'b000};
     d1 = {2'b00, d32};
     d2 = {1'b0, d32, 1'b0};
@@ -275,10 +392,12 @@ module emilc_seq
   endfunction
 
   always_comb begin
-    fix_m  = code_fix(err_m, m_d32_q);
-    fix_r  = code_fix(err_r, r_d32_q);
-    fm_fix = code_add(fm_q, fix_m);
-    fr_fix = code_add(fr_q, fix_r);
+    em_now = sat_err(err_m);
+    er_now = sat_err(err_r);
+    fix_m  = code_fix(em_q, m_d32_q);
+    fix_r  = code_fix(er_q, r_d32_q);
+    fm_fix = code_add(fm_q, fixm_q);
+    fr_fix = code_add(fr_q, fixr_q);
   end
 
   // ---- next state ----
@@ -313,6 +432,28 @@ module emilc_seq
     r_c64_d    = r_c64_q;
     m_d32_d    = m_d32_q;
     r_d32_d    = r_d32_q;
+    hist_d     = hist_q;
+    nwin_d     = nwin_q;
+    cref_d     = cref_q;
+    cref_ok_d  = cref_ok_q;
+    stepped_d  = stepped_q;
+    last_up_d  = last_up_q;
+    nsince_d   = nsince_q;
+    sum_d      = sum_q;
+    dev1_d     = dev1_q;
+    sfull_d    = sfull_q;
+    trk_b_d    = trk_b_q;
+    trk_c_d    = trk_c_q;
+    stepdn_d   = stepdn_q;
+    stepup_d   = stepup_q;
+    vstep_d    = vstep_q;
+    em_d       = em_q;
+    er_d       = er_q;
+    vbad_d     = vbad_q;
+    fixm_d     = fixm_q;
+    fixr_d     = fixr_q;
+    nlast_d    = nlast_q;
+    nlast_ok_d = nlast_ok_q;
     m_start_d  = 1'b0;
     r_start_d  = 1'b0;
     m_len_d    = m_len_q;
@@ -418,6 +559,7 @@ module emilc_seq
               bit_d   = bit_q - 3'd1;
             end else begin
               state_d = StVerify;
+              vstep_d = 2'd0;
               m_len_d = Win2048;
               r_len_d = Win2048;
             end
@@ -431,16 +573,40 @@ module emilc_seq
         end
 
         StVerify: begin
-          if (both_done) begin
-            m_seen_d = 1'b0;
-            r_seen_d = 1'b0;
-            if (err_m > tol_v || err_m < -tol_v || err_r > tol_v || err_r < -tol_v) begin
-              state_d    = StFail;
-              cal_fail_d = 1'b1;
-            end else begin
-              fm_d      = fm_fix;
-              fr_d      = fr_fix;
-              offset_d  = 8'($signed({1'b0, fm_fix}) - $signed({1'b0, fr_fix}));
+          unique case (vstep_q)
+            2'd0: begin
+              if (both_done) begin
+                m_seen_d = 1'b0;
+                r_seen_d = 1'b0;
+                vbad_d   = err_m > tol_v || err_m < -tol_v || err_r > tol_v || err_r < -tol_v;
+                em_d     = em_now;
+                er_d     = er_now;
+                vstep_d  = 2'd1;
+              end
+            end
+            2'd1: begin
+              if (vbad_q) begin
+                state_d    = StFail;
+                cal_fail_d = 1'b1;
+                vstep_d    = 2'd0;
+              end else begin
+                fixm_d  = fix_m;
+                fixr_d  = fix_r;
+                vstep_d = 2'd2;
+              end
+            end
+            2'd2: begin
+              fm_d    = fm_fix;
+              fr_d    = fr_fix;
+              vstep_d = 2'd3;
+            end
+            default: begin
+              offset_d  = 8'($signed({1'b0, fm_q}) - $signed({1'b0, fr_q}));
+              vstep_d   = 2'd0;
+              nwin_d    = 2'd0;
+              cref_ok_d = 1'b0;
+              trk_b_d   = 1'b0;
+              trk_c_d   = 1'b0;
               inj_d     = 1'b1;
               ready_d   = 1'b1;
               state_d   = StLockDet;
@@ -452,7 +618,7 @@ module emilc_seq
               m_len_d   = Win256;
               r_len_d   = Win2048;
             end
-          end
+          endcase
         end
 
         StLockDet, StLocked: begin
@@ -482,7 +648,48 @@ module emilc_seq
               ready_d    = 1'b0;
             end
           end
+          if (r_done_i && !track_en_i) begin
+            // tracking off: a new lock-time sum is taken when it is turned on again
+            nwin_d    = 2'd0;
+            cref_ok_d = 1'b0;
+          end
+          // stage A: the window's count into the history, S and 4 x count - cref registered
           if (r_done_i && track_en_i) begin
+            hist_d[0] = r_count_i;
+            hist_d[1] = hist_q[0];
+            hist_d[2] = hist_q[1];
+            if (nwin_q != 2'd3) nwin_d = nwin_q + 2'd1;
+            sum_d   = s_now;
+            dev1_d  = dev1_now;
+            sfull_d = nwin_q == 2'd3;
+            trk_b_d = cref_ok_q;
+            if (!cref_ok_q && nwin_q == 2'd3) begin
+              cref_d     = s_now;
+              cref_ok_d  = 1'b1;
+              stepped_d  = 1'b0;
+              nlast_ok_d = 1'b0;
+              nsince_d   = 5'd0;
+            end
+          end
+          // stage B: the decision
+          if (trk_b_q) begin
+            trk_b_d  = 1'b0;
+            trk_c_d  = track_en_i;
+            stepdn_d = trk_down;
+            stepup_d = trk_up;
+          end
+          // stage C: the step, and fm one LSB towards fr + offset
+          if (trk_c_q) begin
+            trk_c_d = 1'b0;
+            if (nsince_q != 5'd31) nsince_d = nsince_q + 5'd1;
+            if (fr_trk != fr_q) begin
+              nwin_d     = 2'd0;   // a step: S is taken afresh at the new code
+              stepped_d  = 1'b1;
+              last_up_d  = fr_trk > fr_q;
+              nsince_d   = 5'd0;
+              nlast_d    = (nsince_q == 5'd31) ? 5'd31 : nsince_q + 5'd1;
+              nlast_ok_d = stepped_q && (last_up_q == (fr_trk > fr_q));
+            end
             fr_d = fr_trk;
             if (fm_goal > fm_q) begin
               fm_d = fm_q + 7'd1;
@@ -564,6 +771,31 @@ module emilc_seq
       r_c64_q    <= '0;
       m_d32_q    <= '0;
       r_d32_q    <= '0;
+      hist_q     <= '0;
+      nwin_q     <= '0;
+      cref_q     <= '0;
+      cref_ok_q  <= 1'b0;
+      stepped_q  <= 1'b0;
+      last_up_q  <= 1'b0;
+      nsince_q   <= '0;
+      sum_q      <= '0;
+      dev1_q     <= '0;
+      sfull_q    <= 1'b0;
+      trk_b_q    <= 1'b0;
+      trk_c_q    <= 1'b0;
+      stepdn_q   <= 1'b0;
+      stepup_q   <= 1'b0;
+      thrdn_q    <= '0;
+      thrup_q    <= '0;
+      thr1_q     <= '0;
+      vstep_q    <= '0;
+      em_q       <= '0;
+      er_q       <= '0;
+      vbad_q     <= 1'b0;
+      fixm_q     <= '0;
+      fixr_q     <= '0;
+      nlast_q    <= '0;
+      nlast_ok_q <= 1'b0;
       m_start_q  <= 1'b0;
       r_start_q  <= 1'b0;
       m_len_q    <= Win256;
@@ -599,6 +831,31 @@ module emilc_seq
       r_c64_q    <= r_c64_d;
       m_d32_q    <= m_d32_d;
       r_d32_q    <= r_d32_d;
+      hist_q     <= hist_d;
+      nwin_q     <= nwin_d;
+      cref_q     <= cref_d;
+      cref_ok_q  <= cref_ok_d;
+      stepped_q  <= stepped_d;
+      last_up_q  <= last_up_d;
+      nsince_q   <= nsince_d;
+      sum_q      <= sum_d;
+      dev1_q     <= dev1_d;
+      sfull_q    <= sfull_d;
+      trk_b_q    <= trk_b_d;
+      trk_c_q    <= trk_c_d;
+      stepdn_q   <= stepdn_d;
+      stepup_q   <= stepup_d;
+      thrdn_q    <= thr_dn;
+      thrup_q    <= thr_up;
+      thr1_q     <= thr_1;
+      vstep_q    <= vstep_d;
+      em_q       <= em_d;
+      er_q       <= er_d;
+      vbad_q     <= vbad_d;
+      fixm_q     <= fixm_d;
+      fixr_q     <= fixr_d;
+      nlast_q    <= nlast_d;
+      nlast_ok_q <= nlast_ok_d;
       m_start_q  <= m_start_d;
       r_start_q  <= r_start_d;
       m_len_q    <= m_len_d;

@@ -193,6 +193,7 @@ module seq_tb;
     int cyc, trk0, fm0, fr0;
     logic [7:0] d, lolcnt0;
     realtime t0;
+    real f_main_cal, f_repl_cal, dev, dev_max, dev_min;
 
     // ---------- 1. cold start at N = 16 ----------
     #33 rst_n = 1'b1;
@@ -206,6 +207,11 @@ module seq_tb;
       check_calibrated(16.0, "cold start N = 16");
       $display("seq_tb: N = 16: band %0d, fine main %0d, replica %0d", cm, fm, fr);
     end
+    // the frequencies that the calibration left the rings at (drift 1.0): the tracking holds them,
+    // against the replica's first four windows after injection went on (82 us after it)
+    f_main_cal = f_free(cm, fm, 0.0);
+    f_repl_cal = f_free(cr, fr, RepMis);
+    #100000;
 
     // ---------- 2. drift tracking: -3 % over 600 us, then back ----------
     watch_lol = 1'b1;
@@ -219,19 +225,20 @@ module seq_tb;
         break;
       end
     end
-    #50000;
+    // after a drift of a step each two windows (faster than the averaged steps follow, so
+    // the single-window steps take it), the averaged steps bring the replica back to within
+    // half a step (0.1 %) and its margin of its calibrated frequency
+    #300000;
     rd(AddrTrkCnt, d);
     expect_true(lol_events == 0 && locked === 1'b1, "tracking down: lock lost");
     expect_true(fm > fm0 + 8 && fr > fr0 + 8,
                 $sformatf("tracking down: fine codes %0d/%0d -> %0d/%0d, expected up by 9 or more",
                           fm0, fr0, fm, fr));
     expect_true(d >= trk0 + 9, $sformatf("tracking down: TRKCNT %0d -> %0d", trk0, d));
-    begin
-      real er;
-      er = f_free(cr, fr, RepMis) / (16.0 * Fref) - 1.0;
-      expect_true(er < 0.003 && er > -0.003,
-                  $sformatf("tracking down: replica %0.3f %% off after settling", 100 * er));
-    end
+    dev = f_free(cr, fr, RepMis) / f_repl_cal - 1.0;
+    expect_true(dev < 0.0015 && dev > -0.0015,
+                $sformatf("tracking down: replica %0.3f %% off its calibrated frequency after settling",
+                          100 * dev));
     expect_true(int'(fm) - int'(fr) == int'(fm0) - int'(fr0),
                 "tracking down: fm - fr differs from the stored offset");
     $display("seq_tb: tracking -3 %%: fine main %0d -> %0d, replica %0d -> %0d, TRKCNT %0d -> %0d",
@@ -245,9 +252,37 @@ module seq_tb;
         break;
       end
     end
-    #50000;
+    #300000;
     expect_true(lol_events == 0 && locked === 1'b1, "tracking up: lock lost");
     expect_true(fm + 8 < fm0, $sformatf("tracking up: fine main %0d -> %0d", fm0, fm));
+    dev = f_free(cm, fm, 0.0) / f_main_cal - 1.0;
+    expect_true(dev < 0.0015 && dev > -0.0015,
+                $sformatf("tracking up: main %0.3f %% off its calibrated frequency after settling",
+                          100 * dev));
+
+    // ---------- 2b. a slow drift, as in the 0 to 105 C ramp in 10 ms: -0.8 % in 1.6 ms ----------
+    // The main's free-running frequency stays within half a fine step (0.1 %) of its
+    // calibrated one, with the margin of a step back (2 counts of 8192, 0.024 %; the first step
+    // here reverses the last one of case 2) and the lag of the four-window sum (2.5 windows of
+    // 0.01 %): at most 0.15 % either way (a dead band of +-0.2 % around the target would leave
+    // up to 0.4 %).
+    dev_max = -1.0;
+    dev_min = 1.0;
+    for (int i = 0; i < 1600; i++) begin
+      drift = 1.0 - 0.008 * (i + 1) / 1600.0;
+      #1000;
+      dev = f_free(cm, fm, 0.0) / f_main_cal - 1.0;   // f_free includes the drift
+      if (dev > dev_max) dev_max = dev;
+      if (dev < dev_min) dev_min = dev;
+    end
+    expect_true(lol_events == 0 && locked === 1'b1, "slow drift: lock lost");
+    expect_true(dev_max < 0.0015 && dev_min > -0.0015,
+                $sformatf("slow drift: main %0.3f .. %0.3f %% off its calibrated frequency, more than 0.15 %%",
+                          100 * dev_min, 100 * dev_max));
+    $display("seq_tb: slow drift -0.8 %% in 1.6 ms: main %0.3f .. %0.3f %% off its calibrated frequency",
+             100 * dev_min, 100 * dev_max);
+    drift = 1.0;
+    #300000;
 
     // ---------- 3. tracking off ----------
     wr(AddrCtrl, 8'h00);  // track_en 0, no start, automatic

@@ -79,10 +79,10 @@ moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.
 - The controller `emilc_ctrl` (`rtl/`, SystemVerilog; register map and start-up sequence in
   `docs/registers.md`): start-up sequencer, binary band search with the fine code at mid-scale,
   fine search of the main ring (injection off) and of the replica at once, offset trim (main
-  minus replica), injection, lock detection, background tracking of the replica with the main at
-  the replica's code plus the offset, loss of lock and recovery, calibration failure. Yosys
-  (`read_slang`, `synth`, sg13g2_stdcell typical): 2774 cells, 433 flip-flops, no latch, 44533 um2
-  of cell area (`make synth`, 2026-12-19). Its Icarus benches and the reset test: `make rtl-test`.
+  minus replica), injection, lock detection, background tracking that holds the replica at its
+  calibrated frequency with the main at the replica's code plus the offset, loss of lock and
+  recovery, calibration failure. Yosys (`read_slang`, `synth`, sg13g2_stdcell typical): 3899
+  cells, 588 flip-flops, no latch, 61294 um2 of cell area (`make synth`, 2026-12-19). Its Icarus benches and the reset test: `make rtl-test`.
 - The loop model (`model/`, C++17, `model/README.md`): an event-driven simulator around the
   Verilated controller; each ring a phase accumulator at f(band, fine, T, vdd, vddh) from the
   measured code table and coefficients, realigned by kappa at each injected reference edge

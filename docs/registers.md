@@ -107,11 +107,35 @@ under half the smallest fine step, so each ring ends at its nearest code or at t
 and the stored offset is within one code of the difference of the two rings' nearest codes.
 
 **Drift tracking** (states 5 and 6, CTRL.track_en = 1): the replica is counted all the time in
-2048-cycle windows (20.48 us, 0.05 % a count). When a window's count is off the target by more than
-target/512 (0.2 %, more than half the largest fine LSB, so a step never overshoots the dead band)
-fr moves one LSB towards the target; at each replica window fm moves one LSB towards
+back-to-back 2048-cycle windows (20.48 us, 0.05 % a count). The rings are identical and see the
+same die, so the replica's drift is the main's: the tracking holds the replica at the frequency
+that the calibration left it at, and the main with it at fr + offset. The sum S of the last four
+counts (8192 cycles) is known to one count (0.012 % at N = 16); the first S after injection goes
+on is the reference cref, and S - cref is the rings' drift since then less the steps taken. With
+L_S the replica's fine step in counts of S (from its fine search: the count difference of 32
+codes), fr moves one LSB when
+
+- |S - cref| > (L_S / 2)(1 - 5 / n), for a step in the direction of the last one, n the windows
+  between the last two steps in that direction (S is 2.5 windows late on average, and a drift of
+  a step each n windows moves 2.5 L_S / n in that time); L_S / 2 when there is no such n or no
+  step yet;
+- |S - cref| > L_S / 2 + 2 counts (0.024 %) for a step back, a margin that the next step cannot
+  undo (the difference of two sums is under 2 counts);
+- one window alone is further off than 1.5 steps: a step each window, for drifts faster than a
+  step each four windows (S is taken afresh from four windows at the new code after each step).
+
+So the code kept is the one nearest the calibrated frequency: the main's free-running frequency
+stays within half a fine LSB (0.08..0.15 %) of its calibrated value, plus the step-back margin and
+the sum's lag, through a slow drift. At each replica window fm moves one LSB towards
 clamp(fr + offset, 0, 127), and each such step counts in TRKCNT. Tracking never changes band. It
-follows up to one fine LSB (0.15..0.3 %) per 20.48 us.
+follows up to one fine LSB (0.15..0.3 %) per 20.48 us. A window's end is handled over three clk
+cycles (history and sums, decision, step). With CTRL.track_en = 0 the codes stay, and a new cref
+is taken when tracking is turned on again.
+
+*(RTL bench)* in `tests/rtl/seq_tb.sv`, a drift of -0.8 % in 1.6 ms (the rate of the 0 to 105 C
+ramp in 10 ms) left the main's free-running frequency -0.141 to +0.089 % off its calibrated value,
+in its ring model of 0.2 % fine steps (`make rtl-test`, 2026-12-19). What this does to the output
+phase is in docs/failures/model-ramp-phase.md.
 
 **Lock detection by counting** measures frequency, not phase: a ring at exactly N x 200 MHz always
 passes (its window errors telescope to -1..+1 over the four windows), and a ring that is not locked
@@ -128,12 +152,12 @@ In `clk` cycles from the rise of `rst_n` to `locked`, as the RTL counts them (ea
 | Wait | 128 | 1.28 |
 | Band, 3 x (256 + 10) | 798 | 7.98 |
 | Fine, 7 x (512 + 10) | 3654 | 36.54 |
-| Verify, 2048 + 10 | 2058 | 20.58 |
+| Verify, 2048 + 10, and 3 cycles of correction | 2061 | 20.61 |
 | LockDet, 10 + 4 x 256 | 1034 | 10.34 |
-| total | 7676 | 76.76 |
+| total | 7679 | 76.79 |
 
-*(RTL bench)* `tests/rtl/seq_tb.sv` measured 7675 `clk` cycles (76.75 us) from the rise of `rst_n`
-to `locked` at N = 16 (the first cycle is counted as 0 there), and 7674 cycles from CTRL.start at
+*(RTL bench)* `tests/rtl/seq_tb.sv` measured 7678 `clk` cycles (76.78 us) from the rise of `rst_n`
+to `locked` at N = 16 (the first cycle is counted as 0 there), and 7677 cycles from CTRL.start at
 N = 12: 23 % under the specification's 100 us, in the behavioural ring model, whose injection locks
 at once. The margin is what a real ring's pull-in and the ring start have to fit in; a lock
 detection that needs more windows adds 2.56 us a window.
@@ -152,10 +176,10 @@ detection that needs more windows adds 2.56 us a window.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 2774 cells, 433 flops, 0 latches, 44533 um2 of cell area (no wiring) | `make synth`, 2026-12-19 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 3899 cells, 588 flops, 0 latches, 61294 um2 of cell area (no wiring) | `make synth`, 2026-12-19 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-19 |
 | Icarus reset test | `reset_unknown_outputs = 0` | `make reset-test`, 2026-12-19 |
-| unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (82 checks) | all pass | `make rtl-test`, 2026-12-19 |
+| unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (85 checks) | all pass | `make rtl-test`, 2026-12-19 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
 (read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.
