@@ -65,7 +65,7 @@ for corner in "${corners[@]}"; do
   )
   for ms in 5.6 5.7 5.8 5.9 6.1 6.2 6.3 6.4; do runs+=("vddh_at_$ms|$params|--vddh-step-ms $ms"); done
   {
-    echo "* EMILC loop model, the parts of the ramp's peak phase error at corner $corner (model), recorded by model/ramp_parts.sh on $(date -u +%Y-%m-%d) at $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- rtl model || echo ' with changes to rtl/ or model/')"
+    echo "* EMILC loop model, the parts of the ramp's peak phase error at corner $corner (model), recorded by model/ramp_parts.sh on $(date -u +%Y-%m-%d) at $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- rtl model/src model/tests model/model.mk || echo ' with changes to rtl/ or model/src/, model/tests/, model/model.mk')"
     echo "* parameters: $(head -n 1 "$params")"
     for run in "${runs[@]}"; do
       IFS='|' read -r name file options <<< "$run"

@@ -13,6 +13,9 @@ of the file it is given, which the model bench measures on the schematic at a co
     make logic-bench    # the logic bench as signoff runs it, in build/model/logic-bench/
     make model-sweep    # the 1 ms 0 -> 105 C sweep on each corner's parameters, recorded in
                         # model/results/sweep_1ms_CORNER.txt (failures included)
+    bash model/ramp_parts.sh [CORNER...]
+                        # the 10 ms ramp with one cause at a time left in or taken out, and with
+                        # the vddh step moved, recorded in model/results/ramp_parts_CORNER.txt
 
 Everything is built by `model/model.mk`, with g++ at `-O2 -std=c++17` (no `-march=native`) and
 Verilator 5 (`verilator --cc --build`, the controller's file list `rtl/emilc_ctrl.f`, flops
