@@ -6,10 +6,11 @@
 // near the drawn ring's tuning. The main ring is injection-locked (exactly N x 200 MHz) while
 // inj_en is 1 and its free-running frequency is within +-1 % of N x 200 MHz, unless the bench
 // pushes it out (kick). ckm and ckr are ring/32 of these frequencies; clk is 100 MHz.
-// Cases: cold start at N = 16 (time to locked under 100 us, codes, offset, band choice), drift
-// tracking down and up, tracking off, loss of lock and recovery, CTRL.start, N = 12, N out of
-// range, targets above and below every band, a dead replica, an injection that never locks,
-// manual mode and leaving it.
+// Cases: cold start at N = 16 (time to locked under 100 us, codes each its ring's nearest or the
+// one under it, offset, band choice), drift tracking down and up (back to the calibrated
+// frequencies), a slow drift (the main held within 0.15 % of its calibrated frequency), tracking
+// off, loss of lock and recovery, CTRL.start, N = 12, N out of range, targets above and below
+// every band, a dead replica, an injection that never locks, manual mode and leaving it.
 // Self-checking: prints each failure, exits non-zero on any.
 `timescale 1ns / 1fs
 module seq_tb;
