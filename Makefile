@@ -28,15 +28,10 @@ check-lock:
 # signoff starts as many bench runs at once as -j says, in the order of the rows; the loop benches'
 # chains, the critical path, come after some 70 runs of other benches. So every run starts at once
 # (-j SIGNOFF_RUNS), and the ngspice pool of benches/benchlib.py holds the machine to its cores.
-# Each sign-off starts with an empty run store and block store (benches/benchlib.py, benches/model.py):
-# a deck is run once a sign-off, whichever bench or fault copy asks first, and nothing is taken
-# from an earlier sign-off.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS ?= 96
-STORES := $(CURDIR)/build/stores
 signoff: check-lock
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; rm -rf $(STORES); mkdir -p $(STORES); \
-	  EMILC_RUN_STORE=$(STORES)/runs EMILC_SHARE_DIR=$(STORES)/blocks $(SIGNOFF) run $$config -j $(SIGNOFF_RUNS) || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_RUNS) || exit 1; done
 
 test: unit rtl-test model-test signoff
 
