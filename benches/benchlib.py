@@ -8,11 +8,9 @@ failed simulation raises BenchError, and the script exits non-zero.
 
 import contextlib
 import fcntl
-import hashlib
 import math
 import os
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -120,160 +118,12 @@ def ngspice_slot(critical=False):
         time.sleep(0.5)
 
 
-# ---- one run of a deck a sign-off: the run store -------------------------------------------------
-#
-# Several benches run the same deck at the same corner (the tune bench's sampled codes are the
-# model bench's code table; a fault's copy changes one block, and the runs that do not reach it
-# are the same as the design's). Each deck is therefore run once: run_ngspice names it by a hash
-# of what ngspice reads (run_key), and the first bench to ask runs it under the entry's lock while
-# any other waits on that lock (holding no slot) and then gets a copy of the output files. The
-# hash takes the deck's own lines, the header's lines but its comments (they name the corner's
-# run), only the subcircuits that the deck reaches from the netlist and the top level (a bench's
-# netlist holds the cells it lists, so two benches' netlists differ where their decks do not),
-# and the ngspice start-up file but its source path (the project's root: a patched copy's
-# differs). A run that fails stores nothing.
-RUN_STORE = Path(os.environ.get("EMILC_RUN_STORE", "/tmp/emilc-run-store"))
-STORE_MAX_BYTES = 64 << 20      # larger outputs (the whole loop's waveforms) are not kept
-
-
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined, comments and blank lines left out, lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [" ".join(line.lower().split()) for line in lines]
-
-
-def subcircuits(lines):
-    """{name: [lines]} of every .subckt ... .ends in the lines, and the lines outside them."""
-    defs, outside, current = {}, [], None
-    for line in lines:
-        if line.startswith(".subckt"):
-            words = line.split()
-            if len(words) < 2:
-                raise BenchError(f"a .subckt line without a name: {line!r}")
-            current = words[1]
-            if current in defs:
-                raise BenchError(f"subcircuit {current} is defined twice")
-            defs[current] = [line]
-        elif current is not None:
-            defs[current].append(line)
-            if line.startswith(".ends"):
-                current = None
-        else:
-            outside.append(line)
-    if current is not None:
-        raise BenchError(f"subcircuit {current} has no .ends")
-    return defs, outside
-
-
-def instance_model(line):
-    """The subcircuit that an x line instantiates: its last word that is not a parameter."""
-    words = [w for w in line.split()[1:] if "=" not in w]
-    return words[-1] if words else None
-
-
-def reached(defs, lines):
-    """The names of the subcircuits in defs that the lines reach, through x lines, transitively."""
-    todo = [instance_model(line) for line in lines if line.startswith("x")]
-    seen = set()
-    while todo:
-        name = todo.pop()
-        if name in defs and name not in seen:
-            seen.add(name)
-            todo += [instance_model(line) for line in defs[name] if line.startswith("x")]
-    return seen
-
-
-def run_key(deck_text, spiceinit=None):
-    """The hash of what ngspice reads for this deck (see the run store above). Every .include must
-    be a file that is there. spiceinit: the start-up file (None: the one ngspice will read, from
-    SPICE_USERINIT_DIR; False: none)."""
-    digest = hashlib.sha256()
-    own, defs = [], {}
-    for line in logical_lines(deck_text):
-        if line.startswith(".include"):
-            path = Path(deck_text_path(line))
-            if not path.is_file():
-                raise BenchError(f"the deck includes {path}, which is missing")
-            more_defs, outside = subcircuits(logical_lines(path.read_text(errors="replace")))
-            for name, body in more_defs.items():
-                if name in defs and defs[name] != body:
-                    raise BenchError(f"subcircuit {name} is defined twice, differently")
-                defs[name] = body
-            own += outside
-        else:
-            own.append(line)
-    own_defs, own_outside = subcircuits(own)
-    defs.update(own_defs)
-    for line in own_outside:
-        digest.update(line.encode() + b"\n")
-    for name in sorted(reached(defs, own_outside)):
-        digest.update(("\n".join(defs[name]) + "\n").encode())
-    if spiceinit is None:
-        init_dir = os.environ.get("SPICE_USERINIT_DIR")
-        spiceinit = Path(init_dir) / ".spiceinit" if init_dir else None
-    if spiceinit and Path(spiceinit).is_file():
-        for line in logical_lines(Path(spiceinit).read_text()):
-            if "sourcepath" not in line:
-                digest.update(b"init " + line.encode() + b"\n")
-    return digest.hexdigest()[:40]
-
-
-def deck_text_path(line):
-    """The file of an .include line."""
-    words = line.split(None, 1)
-    if len(words) != 2:
-        raise BenchError(f"an .include without a file: {line!r}")
-    return words[1].strip().strip("'\"")
-
-
-def _copy_outputs(source, target):
-    """The run's output files (all but deck.sp) from one folder into another; their total size."""
-    total = 0
-    for path in Path(source).iterdir():
-        if path.is_file() and path.name != "deck.sp":
-            total += path.stat().st_size
-            shutil.copyfile(path, Path(target) / path.name)
-    return total
-
-
 def run_ngspice(folder, deck_text, critical=False):
     """Runs one deck in its own folder, in a slot of the shared pool; returns the log text. Raises
-    BenchError on any failure. A deck that a bench of this sign-off has already run (the same
-    run_key) is not run again: its output files are copied into the folder."""
+    BenchError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    # the includes are read now, while this run's files are there
-    entry = RUN_STORE / run_key(deck_text)
-    entry.mkdir(parents=True, exist_ok=True)
-    with open(entry / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = entry / "files"
-        if stored.is_dir():
-            _copy_outputs(stored, folder)
-            (folder / "shared_from.txt").write_text(f"{entry}\nmade in {(entry / 'made_in').read_text().strip()}\n")
-            return (folder / "run.log").read_text(errors="replace")
-        text = _run_ngspice_here(folder, critical)
-        partial = entry / "files.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        if _copy_outputs(folder, partial) <= STORE_MAX_BYTES:
-            (entry / "made_in").write_text(f"{folder.resolve()}\n")
-            partial.rename(stored)
-        else:
-            shutil.rmtree(partial, ignore_errors=True)
-        return text
-
-
-def _run_ngspice_here(folder, critical):
     with ngspice_slot(critical), open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
@@ -320,20 +170,6 @@ def code_sources(band, fine, c="c", f="f"):
 
 
 # ---- the ring as it sits in the loop, free-running, at a list of codes -------------------------
-
-# The sampled codes of a band, shared by the tune bench (its CI mode) and the model bench (its
-# code table), so that both ask for the same runs (the run store above): both ends; a third and
-# two thirds of the way (the model's interpolation points); the carry of the fine DAC's top bit
-# (63 to 64); in CARRY_BANDS one more carry (31 to 32 or 95 to 96, where bit 5 takes over from
-# bits 0 to 4): the lowest and the highest band and two in between.
-CARRY_BANDS = {0: (31, 32), 3: (95, 96), 4: (31, 32), 7: (95, 96)}
-
-
-def sampled_fines(band):
-    """The fine codes sampled in one band, rising."""
-    top, msb = (1 << 7) - 1, 1 << 6
-    return sorted({0, (top + 1) // 3, msb - 1, msb, (2 * (top + 1)) // 3, top, *CARRY_BANDS.get(band, ())})
-
 
 # One transient a code: 4.7 ns at a 5 ps step (50 steps a cycle at 4 GHz, 36 at the fast corner's
 # 5.5 GHz top); the frequency from the rising crossings after 1.2 ns, over at least 4 whole

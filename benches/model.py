@@ -2,11 +2,9 @@
 
 Every measurement runs at the corner that signoff hands over (SIGNOFF_HEADER, SIGNOFF_NETLIST),
 on transistors (schematic):
-1. the code table: every band at the tune bench's sampled fine codes (benchlib.sampled_fines: 0,
-   42, 63, 64, 85, 127 and in four bands one more carry; the same runs as the tune bench's, so
-   the run store makes them once), the ring as it sits in the loop (benchlib.ring_frequencies);
-   then the code nearest 3.2 GHz on the interpolated table, measured and refined once by the
-   table's local slope;
+1. the code table: every band at the fine codes TABLE_FINES (0 and the top always), the ring as
+   it sits in the loop (benchlib.ring_frequencies); then the code nearest 3.2 GHz on the
+   interpolated table, measured and refined once by the table's local slope;
 2. the temperature coefficient: that code at 0, 27 and 105 C (the header's .temp replaced in a
    copy), fitted to tc1 (tc2 where a line misses a point by more than 300 ppm);
 3. the coefficients of vdd and vddh: that code with each supply 1 % up (the header's .param
@@ -40,14 +38,14 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import (BANDS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main,
-                      clock_pwl, code_sources, corner_copy, meas, ring_frequencies, run_ngspice, sampled_fines,
-                      slots)
+                      clock_pwl, code_sources, corner_copy, meas, ring_frequencies, run_ngspice, slots)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
 T_RING = T_REF / N
 FINE_TOP = FINES - 1
+TABLE_FINES = (0, FINES // 3, (2 * FINES) // 3, FINE_TOP)   # 0 42 85 127 with 7 bits
 TEMPS = (0.0, 27.0, 105.0)
 SUPPLY_STEP = 0.01          # relative supply step of the coefficients
 STEP_UI = 0.1               # the reference phase step: every edge from the step on is this many
@@ -69,11 +67,10 @@ def pool():
 # ---- 1. code table ---------------------------------------------------------------------------
 
 def code_table(corner, folder):
-    """{(band, fine): Hz} at the sampled fine codes of every band, one ngspice run a band (the
-    tune bench's folder name and runs)."""
+    """{(band, fine): Hz} at TABLE_FINES of every band, one ngspice run a band."""
     with pool() as ex:
         parts = list(ex.map(lambda b: ring_frequencies(corner, Path(folder) / f"band{b}",
-                                                       [(b, f) for f in sampled_fines(b)]), range(BANDS)))
+                                                       [(b, f) for f in TABLE_FINES]), range(BANDS)))
     table = {}
     for part in parts:
         table.update(part)

@@ -6,9 +6,8 @@ estimate and the first CML divider), at the corner that signoff hands over. The 
 from the rising zero crossings of v(op) - v(on) after the start-up.
 
 Two modes:
-- sampled (the default, what signoff runs in CI): in every band the two ends (0, 127), a third
-  and two thirds of the way (42, 85) and the carry of the fine DAC's top bit (63, 64); in four
-  bands one more carry (31, 32 or 95, 96); the model bench's code table is the same runs. The
+- sampled (the default, what signoff runs in CI): in every band the two ends (0, 127) and the
+  carry of the fine DAC's top bit (63, 64); in four bands one more carry (31, 32 or 95, 96). The
   figures come from the band ends, so the bench first checks that each band rises at every
   sampled code (meas.check_monotonic): a curve that falls anywhere between them raises
   MeasureError and the bench exits non-zero with no figure.
@@ -27,17 +26,21 @@ import os
 import time
 
 from benchlib import (BANDS, FINES, RING_SETTLE, RING_STEP, RING_STOP, BenchError, Corner, bench_main, meas,
-                      ring_frequencies, run_many, sampled_fines)
+                      ring_frequencies, run_many)
 
 TOP = FINES - 1
 MSB = FINES // 2
 
 
+# Bands that also run a lower carry of the fine DAC (31 to 32 or 95 to 96, where bit 5 takes over
+# from bits 0 to 4): the lowest and the highest band and two in between.
+CARRY_BANDS = {0: (31, 32), 3: (95, 96), 4: (31, 32), 7: (95, 96)}
+
+
 def sampled_codes(band):
-    """The fine codes the sampled bench runs in one band (benchlib.sampled_fines: both ends, a
-    third and two thirds of the way, the top bit's carry 63 to 64, and in benchlib.CARRY_BANDS one
-    more carry); the model bench's code table runs the same."""
-    return sampled_fines(band)
+    """The fine codes the sampled bench runs in one band: both ends and the top bit's carry (63 to
+    64), and in CARRY_BANDS one more carry."""
+    return sorted({0, MSB - 1, MSB, TOP, *CARRY_BANDS.get(band, ())})
 
 
 def full_mode():
