@@ -4,9 +4,7 @@ comparison of the model's per-cycle response to that step with the transistors'.
 
 1. The block measurements and the model of bench model (benches/model.py: code table,
    coefficients, kappa from its own block run, injection delay; parameter file; the C++ loop
-   model), in a thread beside the chain below. The block runs are made once a corner and
-   netlist: whichever of benches model and loop asks first runs them, the other reads them
-   (model.shared_block_measurements; a patched copy gets runs of its own).
+   model), in a thread beside the chain below; nothing is shared with bench model's own run.
 2. Preset codes, as the logic's search finds them: the band nearest 3.2 GHz at the middle fine
    code, then a binary search of the fine code, on the free-running ring in its loop loads.
 3. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
@@ -164,8 +162,7 @@ wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
 
 def model_side(corner):
     """Step 1: bench model's block measurements, its parameter file and the model's figures."""
-    result, made_in = model.shared_block_measurements(corner, corner.dir / "blocks")
-    print(f"* block measurements (schematic) made in {made_in}")
+    result = model.block_measurements(corner, corner.dir / "blocks")
     path = corner.dir / "model_params.txt"
     model.write_params(path, corner, result, model.run_banner(corner, "loop"))
     result["figures"] = model.run_model(corner.dir / "model", path)

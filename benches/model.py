@@ -27,10 +27,7 @@ ramp_lost_lock, ramp_peak_phase_ui and coldstart_us. The same functions serve be
 """
 
 import datetime
-import fcntl
-import hashlib
 import os
-import pickle
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -249,56 +246,6 @@ def block_measurements(corner, folder):
     return {"params": params, "table": table, "code": code, "f0": f0, "coeff": coeff, "kappa": kap, "delay": dly}
 
 
-# ---- one set of block measurements a corner, shared by benches model and loop -----------------
-#
-# Benches model and loop both need items 1 to 5 at the same corner on the same netlist, and
-# signoff runs them side by side. They are made once: the first bench to ask takes the entry's
-# lock and runs them; the other waits on the lock (holding no ngspice slot) and reads the result.
-# An entry is named by a hash of everything the measurements read: the header and netlist that
-# signoff hands over (their comment lines aside, which name the bench), the top level, the bench
-# and measurement code, and the corner's figures. A patched copy (a fault) or any edit of a block
-# therefore gets an entry of its own. A run that fails leaves no result, so the next asks again.
-SHARE_DIR = Path(os.environ.get("EMILC_SHARE_DIR", "/tmp/emilc-block-share"))
-
-
-def measurement_key(corner):
-    """The hash of every input of block_measurements at this corner."""
-    digest = hashlib.sha256()
-    for path in (corner.header, corner.netlist):
-        for line in Path(path).read_text().splitlines():
-            if not line.lstrip().startswith("*"):
-                digest.update(line.encode() + b"\n")
-    sources = [ROOT / "analog" / "emilc_top.sp", ROOT / "benches" / "model.py", ROOT / "benches" / "benchlib.py"]
-    sources += sorted((ROOT / "meas").glob("*.py"))
-    for path in sources:
-        digest.update(path.name.encode() + b"\0")
-        if path.is_file():
-            digest.update(path.read_bytes())
-    digest.update(f"{corner.name} {corner.vdd!r} {corner.vddh!r} {corner.temp!r}".encode())
-    return digest.hexdigest()[:32]
-
-
-def shared_block_measurements(corner, folder):
-    """block_measurements(corner, folder), or the result that another bench's run made on the
-    same inputs. Returns (result, where it was made)."""
-    entry = SHARE_DIR / measurement_key(corner)
-    entry.mkdir(parents=True, exist_ok=True)
-    stored = entry / "result.pickle"
-    with open(entry / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            made_in = (entry / "made_in").read_text().strip()
-            Path(folder).mkdir(parents=True, exist_ok=True)
-            (Path(folder) / "shared_from.txt").write_text(f"{entry}\nmade in {made_in}\n")
-            return pickle.loads(stored.read_bytes()), made_in
-        result = block_measurements(corner, folder)
-        (entry / "made_in").write_text(f"{Path(folder).resolve()}\n")
-        partial = entry / "result.partial"
-        partial.write_bytes(pickle.dumps(result))
-        partial.replace(stored)
-        return result, str(Path(folder).resolve())
-
-
 def describe(corner, result):
     """Comment lines: what each parameter came from."""
     c, k, d = result["coeff"], result["kappa"], result["delay"]
@@ -385,10 +332,9 @@ def model_step(folder, param_path, code, step_ui, periods):
 
 def main():
     corner = Corner()
-    result, made_in = shared_block_measurements(corner, corner.dir / "blocks")
+    result = block_measurements(corner, corner.dir / "blocks")
     path = corner.dir / "model_params.txt"
     write_params(path, corner, result, run_banner(corner, "model"))
-    print(f"* block measurements (schematic) made in {made_in}")
     for line in describe(corner, result):
         print(f"* {line}")
     p = result["params"]
