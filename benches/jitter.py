@@ -5,15 +5,16 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 here shows random jitter by itself. The estimate is assembled from these simulations (all
 schematic, the corner's models, one ngspice thread a run, no KLU):
 
- codes    the ring in its loop loads (bandgap, idle injector, first divider): band search at the
-          middle fine code, then a secant search of the fine code towards 3.2 GHz.
- sens     the same ring at those codes, free-running: its frequency at the bandgap's bias, with
-          IB_EXTRA more into its ib pin, and with vddh 1 % low (frequency sensitivities); its
-          operating point (the balanced state, every stage at its crossing).
+ ring     the ring in its loop loads (bandgap, idle injector, first divider), free-running, in
+          one ngspice session of CODE_STOP transients: the codes as the logic finds them (binary
+          band search at the middle fine code, then a fine search to 3.2 GHz from a first guess
+          of the slope, lockmatch.band_next / fine_next), then at those codes with IB_EXTRA more
+          into the ring's ib pin and with vddh 1 % low (frequency sensitivities).
  kicks    one free-running transient with KICKS small differential charge kicks into the ring's
-          stage-1 nodes xp/xn, one every SPACING cycles and sweeping the cycle: the impulse
-          sensitivity function (ISF) against the kick's phase (noise.kick_isf; shifts read on
-          the ring's output op/on, phases on xp/xn).
+          stage-1 nodes xp/xn, one every SPACING + 1/KICKS cycles, so that they sweep the cycle:
+          the impulse sensitivity function (ISF) against the kick's phase (noise.kick_isf; shifts
+          read on the ring's output op/on, phases on xp/xn), and the ring's free-running period
+          at each kick (its frequency still rises as its bias and self-heating settle).
  noise    .noise of the ring with stage 1's inputs (the ports op/on) held at AC by bench
           capacitors, at PUSHES operating points along its cycle near the crossing (a DC current
           pushed into stage 1's outputs moves them): the differential noise current at the
@@ -22,17 +23,21 @@ schematic, the corner's models, one ngspice thread a run, no KLU):
           ring's ib node (the bandgap's and the ring's own bias mirror's noise, common to all four
           stages). Points further along the cycle did not converge
           (docs/failures/jitter-bias-points.md).
- kappa    pulse generator, injector and ring with the bandgap, a 200 MHz reference through 50 ohm
-          with 50 ps edges, injection on; after LOCK_PERIODS periods the reference steps by
-          STEP_UI ring UI; kappa from the ring's per-period phase response, allowing for a slow
-          drift of the locked phase (noise.fit_realignment).
+ delay    the pulse generator with its wires and the ref/2 stage, into the injector's bases:
+          the reference-to-pulse delay, which places the kappa runs' first reference edge.
+ kappa    pulse generator, injector, ring and first divider with the bandgap as the top level
+          wires them, the reference through 50 ohm with 50 ps edges, its periods following the
+          free-running ring's (no detuning, as the logic's trim and tracking hold the ring), its
+          first edge where the ring locks at once; two ngspice sessions side by side, alike until
+          the ring has locked, then the second's reference STEP_UI ring UI late: kappa from the
+          difference of the ring's phases (docs/failures/jitter-kappa-settling.md).
  path     the output path of the spine bench (both dividers, converter, spine with its taps, the
           TSPC chain, the bandgap; the ring's output-stage stand-in at 3.2 GHz): .noise at its
           operating point gives the noise current at the dividers' outputs (where the dividers
-          sit balanced, as at a crossing); one transient then carries seeded white noise
+          sit balanced, as at a crossing); one transient then takes a 1 % vdd step and a 1 % vddh
+          step (the tap delay's supply sensitivities) and then carries seeded white noise
           currents of that size (ngspice trrandom, the header's seed) into those outputs: the
-          jitter of tap t0 from them (noise.edge_jitter); then a 1 % vdd step and a 1 % vddh
-          step: the tap delay's supply sensitivities.
+          jitter of tap t0 from them (noise.edge_jitter).
 
 They combine as follows (one-sided phase-noise PSDs S(f) at the ring's carrier, rad^2/Hz):
  ring free    four stages' white and flicker noise through the ISF (Hajimiri-Lee,
@@ -48,8 +53,40 @@ The rms jitter is sqrt(integral of the total from 10 kHz to 100 MHz) / (2 pi f_r
 keeps time jitter, so it is also the jitter at the tap. Not simulated: the converter's and the
 spine's inner inverter noise (fast CMOS edges; ports only are reached), each stage's own tail
 noise apart from the common bias node's, the injector's and the pulse generator's own noise
-(within the assumed reference floor). Prints rms_ps and each part as comments; writes jitter.csv
-(phase noise by source at the tap) for benches/plot_noise.py.
+(within the assumed reference floor). Prints rms_ps and each part as comments, and the ngspice
+CPU minutes; writes jitter.csv (phase noise by source at the tap) for benches/plot_noise.py.
+
+Run length, and what each cut costs (figures from the schematic at tt, 2026-12-19). The bench
+before these cuts stopped in its output-path transient at tt after 10.5 CPU minutes, before its
+kappa run; after them it took 7.3 ngspice CPU minutes at tt, 8.2 at slow and 9.8 at fast (on a
+machine shared with other sign-off runs; its runs go two or three at a time):
+ - ring: 6 transients of 2.5 ns, the frequency from 0.95 ns on (the ring's third cycle), in
+   place of 11 to 12 transients of 4.7 and 6 ns. Over 0.95 to 2.5 ns the frequency reads
+   0.08 % lower than over 1.5 to 6 ns (the bias still settles), less than half a fine code's
+   step, and the frequency shifts for IB_EXTRA and for vddh 1 % low agree with those over 1.5 to
+   6 ns within 0.5 % (the 6 ns runs of the bench before).
+ - kicks: KICKS = 20, the specification's lowest count, SPACING = 4 cycles, SETTLE_CYCLES = 1,
+   SPAN = 3 edges each side in each kick's local fit, in place of 32 kicks 6 cycles apart with 2
+   settling cycles and up to 6 edges: one 28 ns transient in place of 66 ns. On the 32-kick
+   transient the shorter fit moved h_rms by +1.6 %, and 16 of its kicks (every other one) gave
+   h_rms within 2.3 % of all 32; the flicker term's sign-steered mean of the ISF, a cancellation,
+   moved by up to 30 % between those halves.
+ - noise: PUSHES = 3 bias points, in place of 4 (the white level moved from 12.9 to 12.0 pA/rtHz
+   over them; the dropped point lay between two kept ones).
+ - kappa: two sessions side by side of 7 reference edges (31 ns: the ring locks at the first
+   edge after its start, the step comes at the third, 4 edges from the step on) and a 2.7 ns
+   delay run, in place of one run of 13 edges at 200 MHz; the difference of the sessions takes
+   the place of a long lock-in. The realignment steepens as the error shrinks (the step's part
+   fell to 0.47, 0.36 and 0.29 of itself in successive periods after a 0.05 UI step at tt, to
+   0.35, 0.29 and 0.30 after 0.02 UI), so the 0.02 UI step's kappa lies a little below the one
+   for smaller errors, which makes the estimate err high.
+ - path: the supply steps first and the noise last (the noise sources step at every sample to
+   the transient's end, which slows it about threefold), a 15 ns noise window (12 tap edges, the
+   rms from 8 degrees of freedom: about +-25 % statistical error) in place of 22.5 ns, samples
+   every 10 ps in place of 5 ps (the held samples' spectrum falls by 0.14 dB at 10 GHz and
+   0.6 dB at 20 GHz, against 0.04 and 0.14 dB: a few % on that part); the noise runs at both
+   supplies 1 % low. This part, the dividers' device noise, is 0.17 ps at tt, summed in
+   quadrature with the rest.
 """
 
 import math
@@ -57,10 +94,12 @@ import threading
 
 import numpy as np
 
-from benchlib import (BANDS, FINE_MID, FINES, RING_CIRCUIT, Corner, bench_main, code_sources, meas,
-                      ring_frequencies, run_many, run_ngspice)
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, RING_CIRCUIT, Corner,
+                      NgspiceSession, bench_main, code_sources, meas, run_many, run_ngspice)
 
-import noise  # noqa: E402  (meas/ is on the path through benchlib)
+import lockmatch as lm  # noqa: E402  (meas/ is on the path through benchlib)
+import loopfit  # noqa: E402
+import noise  # noqa: E402
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 F_LO, F_HI = 10e3, 100e6
@@ -70,77 +109,117 @@ STEP = 5e-12
 REF_FLOOR_DBC = -150.0        # reference phase noise floor at 200 MHz, dBc/Hz, flat
 SUPPLY_NV = 100.0             # white noise on vdd and on vddh, nV/sqrt(Hz), 10 kHz..100 MHz (1 mV rms each)
 
-# ring sensitivities and the ISF
-SENS_STOP, SENS_SETTLE = 6e-9, 1.5e-9
+# the ring's codes and sensitivities: every transient CODE_STOP long, frequency from the rising
+# crossings after CODE_SETTLE (the ring's third cycle at 3.2 GHz, where its amplitude is within
+# 0.5 % of the next cycles'), over at least CODE_CYCLES cycles
+CODE_STOP, CODE_SETTLE, CODE_CYCLES = 2.5e-9, 0.95e-9, 4
+BAND_CYCLES = 2               # in the band search, which only compares with 3.2 GHz (down to 1.3 GHz)
+FINE_SLOPE_HINT = 0.002 * TARGET   # Hz a fine code: the fine search's first guess
+MAX_FINE_STEPS = 6                 # count limit of the fine search (transients)
 IB_EXTRA = 1e-6               # extra current into the ring's ib pin
 VDDH_STEP = 0.01              # vddh and vdd steps, as a share of the corner's value
-KICKS, SPACING = 32, 6        # kicks, ring cycles between kicks (SPACING + 1/KICKS: they sweep the cycle)
-KICK_START = 3.5e-9           # first kick, after the ring's start-up
+
+# the ISF
+KICKS, SPACING = 20, 4        # kicks, ring cycles between kicks (SPACING + 1/KICKS: they sweep the cycle)
+PRE_CYCLES = 5.5              # clean ring cycles before the first kick
+KICK_START = CODE_SETTLE + PRE_CYCLES / TARGET   # first kick
 KICK_I, KICK_W = 0.25e-3, 1e-12  # kick current and the flat part of its pulse (1 ps ramps): 0.5 fC
-SETTLE_CYCLES = 2             # ring edges after each kick left out of the fit
+SETTLE_CYCLES = 1             # ring edges after each kick left out of the fit
+SPAN = 3                      # clean edges on each side of a kick in its local fit
 
 # stage noise: DC currents pushed into stage 1's outputs to move it along its cycle (see stage_noise)
-PUSHES = [0.0, 40e-6, 80e-6, 160e-6]
+PUSHES = [0.0, 80e-6, 160e-6]
 
-# kappa
-LOCK_PERIODS, STEP_UI, AFTER_PERIODS = 6, 0.05, 7
-T_FIRST = 0.5e-9
+# kappa (see kappa())
+REF_EDGE, PAUSE = 50e-12, 0.2e-9
+DELAY_EDGES = 3               # reference edges of the delay run
+LOCK_BASE = 0.92 + 1.7408     # the first reference edge comes LOCK_BASE - delay / T ring cycles after a
+                              # free-running rising edge (at tt 0.92: delay 544.0 ps is 1.7408 cycles)
+LOCK_FROM, MAX_LOCK = 2, 10   # reference edges: the first at which the lock is judged, the last
+LOCK_UI = 0.01                # locked: the phase moved by at most this from the edge before (the loop's criterion)
+STEP_UI, AFTER_EDGES = 0.02, 4   # the step (small: the realignment steepens as the error shrinks), and the edges from it on
+KAPPA_TAIL = 0.25e-9          # simulated after the last reference edge (its crossing comes 25 ps in)
+SAME_UI = 1e-3                # the sessions agree before the step, and the step is STEP_UI, within this
+FIT_SHARE = 0.05              # largest residual of the geometric decay, as a share of the step
+RING_START = "ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)\n"   # the free-running runs' start (benchlib.RING_CIRCUIT)
 
-# output path
-PATH_SETTLE, PATH_NOISE, PATH_STEP_WINDOW = 7.5e-9, 22.5e-9, 3.2e-9   # the supply steps come PATH_STEP_WINDOW apart
-NOISE_DT = 5e-12              # sample interval of the injected noise currents
-
-
-def secant_codes(corner):
-    """The band nearest 3.2 GHz at the middle fine code, then the fine code by a secant search;
-    returns (band, fine, frequency)."""
-    folder = corner.dir / "codes"
-    bands = ring_frequencies(corner, folder / "bands", [(b, FINE_MID) for b in range(BANDS)])
-    (band, _), _ = meas.nearest_code(bands, TARGET)
-    tried = {(band, FINE_MID): bands[(band, FINE_MID)]}
-    other = FINE_MID + FINES // 4 if tried[(band, FINE_MID)] < TARGET else FINE_MID - FINES // 4
-    tried.update(ring_frequencies(corner, folder / f"fine{other:03d}", [(band, other)]))
-    for _ in range(3):
-        ((_, c1), f1), ((_, c2), f2) = sorted(tried.items(), key=lambda kv: abs(kv[1] - TARGET))[:2]
-        if abs(f1 / TARGET - 1) < 0.0015 or f1 == f2:
-            break
-        guess = int(round(c1 + (TARGET - f1) * (c2 - c1) / (f2 - f1)))
-        guess = min(max(guess, 0), FINES - 1)
-        if (band, guess) in tried:
-            break
-        tried.update(ring_frequencies(corner, folder / f"fine{guess:03d}", [(band, guess)]))
-    (band, fine), freq = meas.nearest_code(tried, TARGET)
-    return band, fine, freq
+# output path: a 1 % vdd step, then a 1 % vddh step, PATH_STEP_WINDOW apart, then the noise
+PATH_FIRST_STEP = 4.4e-9      # the vdd step; the two tap edges before it come 2.7 and 4.0 ns after the start
+PATH_STEP_WINDOW = 3e-9       # two tap periods before a supply step, 0.5 ns, then two tap periods after it
+NOISE_LEAD, PATH_NOISE = 0.5e-9, 15e-9   # the noise window starts NOISE_LEAD after the noise sources
+NOISE_DT = 10e-12             # sample interval of the injected noise currents
+# Every breakpoint of the drive lies on a 1.25 ps grid (the half ring cycle, 156.25 ps, and EDGE,
+# 50 ps, are multiples of it), and so do NOISE_DT and the noise gate's 10 ps ramps; a supply step
+# or a noise sample that met one of them by a rounding error stopped the transient (timestep
+# 6e-24 s, docs/failures/jitter-path-breakpoints.md). Supply steps and the noise grid sit half a
+# grid step, GRID_OFFSET, off that grid, the gate's ramps half a sample after the noise grid.
+DRIVE_GRID = 1.25e-12
+GRID_OFFSET = DRIVE_GRID / 2
 
 
-# ---- the free-running ring: sensitivities, kicks, noise ----------------------------------------
+class RingRuns:
+    """The free-running ring in its loop loads (RING_CIRCUIT with a bench current source iext
+    into its ib pin), one ngspice session: each measure() is one CODE_STOP transient at a code,
+    an extra ib current and a vddh, and gives the frequency after CODE_SETTLE and the ib node's
+    mean voltage."""
+
+    def __init__(self, corner, spice):
+        self.corner, self.spice, self.count = corner, spice, 0
+
+    def measure(self, band, fine, extra_ib=0.0, vddh=None, cycles=CODE_CYCLES):
+        vddh = self.corner.vddh if vddh is None else vddh
+        alters = [f"alter vc{bit} dc = {self.corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+        alters += [f"alter vf{bit} dc = {self.corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
+        alters += [f"alter iext dc = {extra_ib:g}", f"alter vh dc = {vddh:g}"]
+        name = f"ring_{self.count:03d}.txt"
+        self.count += 1
+        self.spice.do(*alters, f"tran {STEP:g} {CODE_STOP:g}", "let ringd = v(op) - v(on)", "linearize ringd v(ib0)",
+                      f"wrdata {name} ringd v(ib0)", "destroy all")
+        data = meas.read_wrdata(self.spice.folder / name)
+        t = data["time"]
+        inside = t <= CODE_STOP * (1 + 1e-9)
+        late = inside & (t >= CODE_SETTLE)
+        return {"f": meas.frequency(t[inside], data["ringd"][inside], 0.0, after=CODE_SETTLE, cycles=cycles),
+                "vib": float(np.mean(data["v(ib0)"][late]))}
+
+
+def codes_and_sensitivities(corner):
+    """The codes as the logic finds them (binary band search at the middle fine code, then a fine
+    search to 3.2 GHz, lockmatch.band_next / fine_next), then at the chosen code the ring with
+    IB_EXTRA more into its ib pin and with vddh VDDH_STEP low. All transients of one length, in one
+    ngspice session. Returns (band, fine, {"nominal", "ib", "vddh": {"f", "vib"}}, the search's
+    transients, whether the fine search ended)."""
+    body = ring_body(0, FINE_MID)
+    deck = corner.deck("EMILC jitter: the free-running ring's codes and sensitivities", body)
+    with NgspiceSession(corner.dir / "ring", deck) as spice:
+        runs = RingRuns(corner, spice)
+        bands, at_band = {}, {}
+        while (band := lm.band_next(bands, TARGET, BAND_BITS)) is not None:
+            at_band[band] = runs.measure(band, FINE_MID, cycles=BAND_CYCLES)
+            bands[band] = at_band[band]["f"]
+        band = lm.band_result(bands, TARGET, BAND_BITS)
+        fines, at_fine = {}, {}
+        if band in at_band:
+            fines[FINE_MID], at_fine[FINE_MID] = bands[band], at_band[band]
+        ended = False
+        for _ in range(MAX_FINE_STEPS):
+            code = lm.fine_next(fines, TARGET, 0, FINES - 1, slope=FINE_SLOPE_HINT)
+            if code is None:
+                ended = True
+                break
+            at_fine[code] = runs.measure(band, code)
+            fines[code] = at_fine[code]["f"]
+        fine = lm.fine_best(fines, TARGET)
+        sens = {"nominal": at_fine[fine], "ib": runs.measure(band, fine, extra_ib=IB_EXTRA),
+                "vddh": runs.measure(band, fine, vddh=corner.vddh * (1 - VDDH_STEP))}
+        searched = {"bands": bands, "fines": fines, "transients": runs.count}
+    return band, fine, sens, searched, ended
+
+
+# ---- the free-running ring: kicks, noise -------------------------------------------------------
 
 def ring_body(band, fine, extra=""):
     return RING_CIRCUIT + code_sources(band, fine) + "\niext 0 ib0 dc 0\n" + extra
-
-
-def sensitivities(corner, band, fine):
-    """Frequencies at the bias, with IB_EXTRA more into ib, and with vddh low; ib node voltages."""
-    runs = [("nominal", ""), ("ib", f"alter iext dc = {IB_EXTRA:g}"),
-            ("vddh", f"alter iext dc = 0\nalter vh dc = {corner.vddh * (1 - VDDH_STEP):g}")]
-    control = []
-    for name, alter in runs:
-        control.append(f"{alter}\ntran {STEP:g} {SENS_STOP:g}\nlet ringd = v(op) - v(on)\n"
-                       f"let cm = (v(op) + v(on)) / 2\nwrdata sens_{name}.txt ringd cm v(ib0) v(xp) v(xn) v(op) v(on)\n"
-                       "destroy all")
-    body = ring_body(band, fine) + ".control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(control) + "\n.endc\n"
-    folder = corner.dir / "sens"
-    run_ngspice(folder, corner.deck("EMILC jitter: free-running ring sensitivities", body))
-    out = {}
-    for name, _ in runs:
-        data = meas.read_wrdata(folder / f"sens_{name}.txt")
-        t = data["time"]
-        late = t >= SENS_SETTLE
-        out[name] = {"f": meas.frequency(t, data["ringd"], 0.0, after=SENS_SETTLE, cycles=8),
-                     "vib": float(np.mean(data["v(ib0)"][late])), "cm": float(np.mean(data["cm"][late])),
-                     "swing": float(np.max(data["ringd"][late])),
-                     "state": {node: float(data[f"v({node})"][0]) for node in ("xp", "xn", "op", "on")}}
-    return out
 
 
 def kick_times(period):
@@ -158,7 +237,7 @@ def kick_source(times):
 
 def kicks(corner, band, fine, period):
     times = kick_times(period)
-    t_stop = times[-1] + (SPACING + 2) * period
+    t_stop = times[-1] + (SETTLE_CYCLES + SPAN + 1.5) * period
     body = (ring_body(band, fine, kick_source(times)) + ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {STEP:g} {t_stop:.6e}\nlet kd = v(xp) - v(xn)\nlet stage = v(on) - v(op)\n"
             "wrdata kicks.txt kd stage\n.endc\n")
@@ -168,13 +247,14 @@ def kicks(corner, band, fine, period):
     t = data["time"]
     # the shifts from the ring's output (stage 4, not kicked), the phase from the kicked node
     edges = meas.crossings(t, -data["stage"], 0.0, "rise")
-    edges = edges[edges > KICK_START - 7 * period]
+    edges = edges[edges >= KICK_START - PRE_CYCLES * period]
     charge = KICK_I * (KICK_W + 1e-12)
-    isf = noise.kick_isf(edges, times, charge, settle_cycles=SETTLE_CYCLES,
+    isf = noise.kick_isf(edges, times, charge, settle_cycles=SETTLE_CYCLES, span=SPAN,
                          phase_edges=meas.crossings(t, data["kd"], 0.0, "rise"))
     # the stage's input at each kick's phase, taken one period before the kick (unperturbed)
     isf["stage"] = np.interp(np.sort(times) - isf["period"], t, data["stage"])
     isf["charge"] = charge
+    isf["edges"] = meas.crossings(t, -data["stage"], 0.0, "rise")   # every rising edge of op - on
     return isf
 
 
@@ -216,65 +296,156 @@ def stage_noise(corner, band, fine, f_ring):
 
 # ---- kappa ------------------------------------------------------------------------------------
 
-KAPPA_CIRCUIT = """
+def reference_source(rises, high):
+    """A 0 / high PWL clock source vrefs with a rising edge at each time (the 0 % point of a
+    REF_EDGE ramp), high for half a period at F_REF, through 50 ohm to the pulse generator's
+    ref pin; and its points as an ngspice vector, for an alter."""
+    points = [(0.0, 0.0)]
+    for t in rises:
+        fall = t + 0.5 / F_REF
+        points += [(t, 0.0), (t + REF_EDGE, high), (fall, high), (fall + REF_EDGE, 0.0)]
+    if any(b[0] <= a[0] for a, b in zip(points[1:], points[2:])):
+        raise meas.MeasureError("reference edges closer than half a period and two edges")
+    words = [f"{t:.9e} {v:g}" for t, v in points]
+    lines = ["vrefs refs 0 pwl("] + ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)] + ["+ )"]
+    return "\n".join(lines) + "\nrref refs ref 50\n", "[ " + " ".join(words) + " ]"
+
+
+DELAY_CIRCUIT = """
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
-xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 xpg vdd 0 ref vdd pp pn reft pulsegen
 cwpp pp 0 6f
 cwpn pn 0 6f
-creft reft 0 5f
-xinj vddh 0 ib2 pp pn xp xn injector
-xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-cwop op 0 7f
-cwon on 0 7f
-xd1 vddh 0 ib4 op on d1p d1n cmldiv2
-cw1p d1p 0 8f
-cw1n d1n 0 8f
-xl5 ib5 ib5 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl8 ib8 ib8 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
+xtref vdd 0 reft clk clkb tspc_div2
+cwclk clk 0 10f
+* the load: the injector's bases (its tail from a 50 uA bench source, its collectors on bench
+* sources at the ring's common mode)
+iib vddh ibi 50u
+xinj vddh 0 ibi pp pn xpi xni injector
+vxp xpi 0 {vddh - 0.2}
+vxn xni 0 {vddh - 0.2}
 """
 
 
-def reference_pwl(edges, vdd_edge=50e-12):
-    """The reference pin through 50 ohm: rising edges at the given times, high for half a period."""
-    points = ["0 0"]
-    for t in edges:
-        points.append(f"{t:.6e} 0 {t + vdd_edge:.6e} {{vdd}} {t + T_REF_HALF:.6e} {{vdd}} {t + T_REF_HALF + vdd_edge:.6e} 0")
-    return "vrefs refs 0 pwl(" + " ".join(points) + ")\nrref refs ref 50\n"
+def injection_delay(corner):
+    """The reference-to-pulse delay (s): the reference at the pulse generator's pin to pp, both at
+    half their swing, the pulse generator with its wires and the ref/2 stage, loaded by the
+    injector's bases, DELAY_EDGES edges at F_REF through 50 ohm; the mean over all but the first
+    (the pulse generator's start)."""
+    rises = 1e-9 + np.arange(DELAY_EDGES) / F_REF
+    source, _ = reference_source(rises, corner.vdd)
+    body = (DELAY_CIRCUIT + source + ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {STEP:g} {rises[-1] + 1.5e-9:.6e}\nlinearize v(ref) v(pp)\nwrdata delay.txt v(ref) v(pp)\n.endc\n")
+    folder = corner.dir / "delay"
+    run_ngspice(folder, corner.deck("EMILC jitter: reference-to-pulse delay", body))
+    data = meas.read_wrdata(folder / "delay.txt")
+    refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+    pulses = meas.crossings(data["time"], data["v(pp)"], corner.vdd / 2)
+    if refs.size != DELAY_EDGES or pulses.size != DELAY_EDGES:
+        raise meas.MeasureError(f"{refs.size} reference edges and {pulses.size} pulses, {DELAY_EDGES} each expected")
+    delays = pulses - refs
+    if np.any(delays <= 0) or np.any(delays > 0.5 / F_REF):
+        raise meas.MeasureError(f"reference-to-pulse delays {delays} s out of (0, half a period)")
+    return float(np.mean(delays[1:]))
 
 
-T_REF_HALF = 0.5 / F_REF - 50e-12
+def kappa(corner, band, fine, isf, delay):
+    """kappa from the locked ring's response to a reference phase step, as the difference of two
+    ngspice sessions that run alike until the ring has locked and then differ in the step alone.
 
+    Both hold the injected ring as the top level wires it (benchlib.INJECTED_RING_CIRCUIT: pulse
+    generator, injector, ring and first divider with their wire loads, the bandgap) at the
+    codes, started by the free-running runs' kick (RING_START), and the reference through 50 ohm
+    with 50 ps edges (reference_source). The injection's realignment is far from linear in the
+    phase (in the lockrange bench at slow it advanced the ring by up to 0.24 UI and retarded it
+    by up to 0.34 UI; parts of it are flat, where the phase creeps by a few hundredths of a UI a
+    period), so kappa is taken where the ring locks. The reference follows the free-running ring
+    (noise.tracking_edges: each period N times the ring's free-running period at that time, from
+    the kick run's local periods; the ring's frequency rises by 0.5 % over the first 25 ns at tt
+    as its bias and self-heating settle): the lock is the one at no detuning, where the logic's
+    trim and tracking hold the ring, within a fine code. The lock's phase follows the injection
+    delay (-0.17 UI at tt, +0.46 at slow, +0.37 at fast, 2026-12-19: the delay's share of a
+    ring cycle plus 0.09 UI within 0.04 UI, with the model bench's delays), and a ring that
+    starts away from it creeps towards it (7 and 8 reference edges at slow and fast from a start
+    at tt's). So the first reference edge comes lock_phase = LOCK_BASE - delay / T ring cycles
+    (modulo 1) after a rising edge of the free-running ring (from the kick run, whose ring has
+    the same start and loads up to the injector's inputs), delay the reference-to-pulse delay
+    (injection_delay): at tt the first injection puts the ring within 0.01 UI of its lock.
 
-def kappa(corner, band, fine, f_ring):
-    step = STEP_UI / f_ring
-    total = LOCK_PERIODS + AFTER_PERIODS + 1
-    edges = T_FIRST + np.arange(total) / F_REF + np.where(np.arange(total) >= LOCK_PERIODS, step, 0.0)
-    t_stop = edges[-1] + 0.6 / F_REF
-    body = (KAPPA_CIRCUIT + code_sources(band, fine) + "\n" + reference_pwl(edges)
-            + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {STEP:g} {t_stop:.6e}\nlet ringd = v(op) - v(on)\nwrdata kappa.txt v(ref) ringd\n.endc\n")
-    folder = corner.dir / "kappa"
-    run_ngspice(folder, corner.deck("EMILC jitter: injection realignment after a reference phase step", body))
-    data = meas.read_wrdata(folder / "kappa.txt")
-    t = data["time"]
-    refs = meas.crossings(t, data["v(ref)"], corner.vdd / 2)
-    ring = meas.crossings(t, data["ringd"], 0.0)
-    if refs.size != total:
-        raise meas.MeasureError(f"{refs.size} reference edges seen, {total} driven")
-    # the ring's phase just before each reference edge acts (edges 1 .. last), against a period
-    # that ends 1/F_REF after it
-    grid = np.concatenate([refs, [refs[-1] + 1 / F_REF]])
-    counts, phases = meas.ring_phase(grid, ring, N)
-    return noise.fit_realignment(phases[LOCK_PERIODS:]) + (phases,)
+    Both sessions pause PAUSE after each reference edge, side by side; the ring's phase against
+    each edge, just before it acts (loopfit.cycle_phases, in UI of the ring period at F_REF),
+    decides: locked at the first edge from LOCK_FROM on whose phase moved by at most LOCK_UI from
+    the edge before (the loop's lock criterion); not locked by MAX_LOCK fails. Then the second
+    session's source is altered so that every later edge comes STEP_UI ring UI late, and both
+    run AFTER_EDGES more edges. Before the step the sessions must agree within SAME_UI, at the
+    step's edge the difference must be the step (the ring has not acted on it yet); the
+    differences from there on give kappa (noise.fit_kappa), whose largest residual must stay
+    within FIT_SHARE of the step. Returns (kappa, the residual share, the differences from the
+    step's edge on, the first session's phases, the reference's periods up to the last edge)."""
+    t_ring = 1 / (N * F_REF)
+    ring = np.asarray(isf["edges"])
+    late = ring[ring >= CODE_SETTLE]
+    if late.size < 2:
+        raise meas.MeasureError("the kick run has no free-running edges after its start")
+    t_free = late[1] - late[0]
+    lock_phase = (LOCK_BASE - delay / t_free) % 1.0
+    edges = noise.tracking_edges(late[0] + lock_phase * t_free, MAX_LOCK + 1 + AFTER_EDGES, N, isf["times"],
+                                 isf["periods"])
+    t_max = edges[-1] + KAPPA_TAIL + STEP_UI * t_ring
+    source, _ = reference_source(edges, corner.vdd)
+    deck = corner.deck("EMILC jitter: injected ring, reference following the free-running ring",
+                       INJECTED_RING_CIRCUIT + RING_START + code_sources(band, fine) + "\n" + source)
+    saved = "v(ref) v(op) v(on)"
+    runs = [{"folder": corner.dir / "kappa_base", "edges": edges.copy()},
+            {"folder": corner.dir / "kappa_step", "edges": edges.copy()}]
+
+    def advance(run, k):
+        """Runs the session on to PAUSE after edge k; returns its phases at edges 0 .. k."""
+        pause = run["edges"][k] + PAUSE
+        if run.get("started"):
+            commands = ["delete all", f"stop when time > {pause:.9e}", "resume", f"wrdata kappa.txt {saved}"]
+        else:
+            commands = [f"save {saved}", f"stop when time > {pause:.9e}", f"tran {STEP:g} {t_max:.9e}",
+                        f"wrdata kappa.txt {saved}"]
+            run["started"] = True
+        run["spice"].do(*commands, pause=True)
+        data = meas.read_wrdata(run["folder"] / "kappa.txt")
+        t = data["time"]
+        refs = meas.crossings(t, data["v(ref)"], corner.vdd / 2)
+        if refs.size != k + 1:
+            raise meas.MeasureError(f"{run['folder']}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
+        return loopfit.cycle_phases(refs, meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0), t_ring)
+
+    with NgspiceSession(runs[0]["folder"], deck) as base, NgspiceSession(runs[1]["folder"], deck) as stepped:
+        runs[0]["spice"], runs[1]["spice"] = base, stepped
+        k = LOCK_FROM
+        while True:
+            phases = run_many(runs, lambda run: advance(run, k))[0]
+            if abs(meas.wrap(phases[-1] - phases[-2])) <= LOCK_UI:
+                break
+            if k >= MAX_LOCK:
+                raise meas.MeasureError(f"the ring did not lock by reference edge {MAX_LOCK}: phases "
+                                        + " ".join(f"{x:+.4f}" for x in phases))
+            k += 1
+        step_at = k + 1
+        if step_at + AFTER_EDGES > edges.size:
+            raise meas.MeasureError("the reference has too few edges left for the step's response")
+        runs[1]["edges"][step_at:] += STEP_UI * t_ring
+        stepped.do(f"alter @vrefs[pwl] = {reference_source(runs[1]['edges'], corner.vdd)[1]}")
+        last = step_at + AFTER_EDGES - 1
+        base_phases, step_phases = run_many(runs, lambda run: advance(run, last))
+    difference = meas.wrap(step_phases - base_phases)
+    before, after = difference[:step_at], difference[step_at:]
+    if np.max(np.abs(before)) > SAME_UI:
+        raise meas.MeasureError("the sessions differ before the step: " + " ".join(f"{x:+.5f}" for x in difference))
+    if abs(after[0] + STEP_UI) > SAME_UI:
+        raise meas.MeasureError(f"the phase moved by {after[0]:+.5f} UI at the step's edge, not {-STEP_UI} UI")
+    k, share = noise.fit_kappa(after)
+    if share > FIT_SHARE:
+        raise meas.MeasureError(f"the realignment is not one geometric decay (largest residual {share:.1%} of the step): "
+                                + " ".join(f"{x:+.5f}" for x in after))
+    return k, share, after, base_phases, np.diff(runs[0]["edges"][:last + 1]), step_at, lock_phase
 
 
 # ---- the output path --------------------------------------------------------------------------
@@ -303,35 +474,45 @@ def path_noise(corner):
     return out
 
 
-def noise_sources(pairs, t_start, t_end):
+def off_grid(t):
+    """t moved to the nearest point of the drive's breakpoint grid, plus GRID_OFFSET."""
+    return round(t / DRIVE_GRID) * DRIVE_GRID + GRID_OFFSET
+
+
+def noise_sources(pairs, t_start):
     """White noise currents, one for each (name, plus, minus, psd) in pairs, of one-sided PSD psd
-    (A^2/Hz), into `plus` and out of `minus`, from t_start to t_end: ngspice's trrandom
-    (Gaussian values held for NOISE_DT each, one-sided PSD 2 sigma^2 dt at low frequency, drawn
-    from the header's fixed seed), smoothed by a 2 ps RC (a corner near 80 GHz, so that no step
-    of the held values meets an edge of the drive: the steps stopped the transient), gated by a
-    10 ps ramp on and off. All bench elements."""
-    lines = [f"vgate ngate 0 pwl(0 0 {t_start:.6e} 0 {t_start + 10e-12:.6e} 1 {t_end:.6e} 1 {t_end + 10e-12:.6e} 0)"]
+    (A^2/Hz), into `plus` and out of `minus`, from t_start on: ngspice's trrandom (Gaussian values
+    held for NOISE_DT each from t_start, one-sided PSD 2 sigma^2 dt at low frequency, drawn from
+    the header's fixed seed), smoothed by a 2 ps RC (a corner near 80 GHz, so that no step of the
+    held values meets an edge of the drive: the steps stopped the transient), switched on by a
+    10 ps ramp that starts half a sample after t_start. All bench elements."""
+    on = t_start + NOISE_DT / 2
+    lines = [f"vgate ngate 0 pwl(0 0 {on:.9e} 0 {on + 10e-12:.9e} 1)"]
     for name, plus, minus, psd in pairs:
         sigma = math.sqrt(psd / (2 * NOISE_DT))
-        lines += [f"v{name} {name}r 0 dc 0 trrandom(2 {NOISE_DT:g} {t_start:.6e} {sigma:.6e} 0)",
+        lines += [f"v{name} {name}r 0 dc 0 trrandom(2 {NOISE_DT:g} {t_start:.9e} {sigma:.6e} 0)",
                   f"r{name} {name}r {name}f 1k", f"c{name} {name}f 0 2f",
                   f"b{name} {minus} {plus} i = v({name}f) * v(ngate)"]
     return "\n".join(lines) + "\n"
 
 
 def path_transient(corner, psd):
+    """One transient of the output path: the tap delay's step after a 1 % vdd drop, then after a
+    1 % vddh drop, then the tap's edge jitter from the dividers' noise (at both supplies 1 % low;
+    a noise source steps at every sample until the transient ends, and the steps slow the
+    transient about threefold, so they come last)."""
     sp = path_circuit()
-    t_noise_end = PATH_SETTLE + PATH_NOISE
-    t_vdd = t_noise_end + PATH_STEP_WINDOW
-    t_vddh = t_vdd + 2 * PATH_STEP_WINDOW
-    t_stop = t_vddh + PATH_STEP_WINDOW + 0.5e-9
-    supplies = (f"vl vdd 0 pwl(0 {{vdd}} {t_vdd:.6e} {{vdd}} {t_vdd + 100e-12:.6e} {{vdd*{1 - VDDH_STEP}}})\n"
-                f"vh vddh 0 pwl(0 {{vddh}} {t_vddh:.6e} {{vddh}} {t_vddh + 100e-12:.6e} {{vddh*{1 - VDDH_STEP}}})\n")
+    t_vdd = off_grid(PATH_FIRST_STEP)
+    t_vddh = off_grid(t_vdd + PATH_STEP_WINDOW)
+    t_noise = off_grid(t_vddh + PATH_STEP_WINDOW)
+    window = (t_noise + NOISE_LEAD, t_noise + NOISE_LEAD + PATH_NOISE)
+    t_stop = window[1] + 0.1e-9
+    supplies = (f"vl vdd 0 pwl(0 {{vdd}} {t_vdd:.9e} {{vdd}} {t_vdd + 100e-12:.9e} {{vdd*{1 - VDDH_STEP}}})\n"
+                f"vh vddh 0 pwl(0 {{vddh}} {t_vddh:.9e} {{vddh}} {t_vddh + 100e-12:.9e} {{vddh*{1 - VDDH_STEP}}})\n")
     path = sp.PATH.replace("vh vddh 0 {vddh}\nvl vdd 0 {vdd}\n", supplies)
     if path == sp.PATH:
         raise meas.MeasureError("the spine bench's path has no plain supply sources to step")
-    sources = noise_sources([("nz1", "d1p", "d1n", psd["d1"]), ("nz2", "d2p", "d2n", psd["d2"])],
-                            PATH_SETTLE - 2e-9, t_noise_end)
+    sources = noise_sources([("nz1", "d1p", "d1n", psd["d1"]), ("nz2", "d2p", "d2n", psd["d2"])], t_noise)
     body = (sp.DRIVER + sp.drive(corner, TARGET, t_stop) + path + sources + sp.start_lines(corner, sp.converter_gates(corner))
             + sp.guide_lines(corner)
             + ".control\nset wr_singlescale\nset wr_vecnames\nsave v(t0)\n"
@@ -349,7 +530,7 @@ def path_transient(corner, psd):
     # jitter from the injected noise: the tap's edges in the noise window, less a slow trend and
     # the period-2 alternation that the first TSPC divider's toggling load puts on the
     # converter's output (deterministic: a tone at half the tap frequency, outside the band)
-    sigma, alternation, used = noise.edge_jitter(edges, t_tap, PATH_SETTLE, t_noise_end)
+    sigma, alternation, used = noise.edge_jitter(edges, t_tap, *window)
 
     def mean_offset(a):
         # two successive edges from a (an even count, so the alternation cancels)
@@ -369,26 +550,33 @@ def main():
     corner = Corner()
     print(f"* jitter at {corner.name}: an ESTIMATE from .noise, charge kicks (ISF), kappa and the realignment "
           "transfer (schematic, ngspice); devices are silent in transient")
-    # two chains side by side (at most two ngspice runs at once): the ring's codes, sensitivities,
-    # kicks and noise; the output path's noise and transient, then kappa at the ring's codes
-    box, codes_found = {}, threading.Event()
+    # two chains side by side, of about equal length: the ring's codes and sensitivities, the
+    # kicks, then the two kappa runs side by side (they need the kicks' local periods); the
+    # output path's noise and transient, then the stage noise at the ring's codes
+    box, codes_found, delay_found = {}, threading.Event(), threading.Event()
 
     def ring_chain():
         try:
-            box["codes"] = secant_codes(corner)
+            band, fine, sens, searched, ended = codes_and_sensitivities(corner)
+            box["codes"], box["sens"], box["search"] = (band, fine, sens["nominal"]["f"]), sens, (searched, ended)
         finally:
             codes_found.set()
-        band, fine, freq = box["codes"]
-        box["sens"] = sensitivities(corner, band, fine)
-        box["isf"] = kicks(corner, band, fine, 1 / freq)
-        box["noise"] = stage_noise(corner, band, fine, box["sens"]["nominal"]["f"])
+        box["isf"] = kicks(corner, band, fine, 1 / box["codes"][2])
+        delay_found.wait()
+        if "delay" in box:
+            box["kappa"] = kappa(corner, band, fine, box["isf"], box["delay"])
 
     def path_chain():
+        try:
+            box["delay"] = injection_delay(corner)
+        finally:
+            delay_found.set()
         psd = path_noise(corner)
         box["path"] = dict(psd, **path_transient(corner, psd))
         codes_found.wait()
         if "codes" in box:
-            box["kappa"] = kappa(corner, *box["codes"])
+            band, fine, freq = box["codes"]
+            box["noise"] = stage_noise(corner, band, fine, freq)
 
     run_many([ring_chain, path_chain], lambda job: job())
     estimate(corner, box)
@@ -398,9 +586,15 @@ def estimate(corner, box):
     """Combines the simulations' results (box) into the phase-noise parts, prints them and rms_ps,
     and writes jitter.csv."""
     band, fine, freq = box["codes"]
-    print(f"* codes: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz (6 ns runs)")
+    searched, ended = box["search"]
+    print(f"* codes: band search at fine {FINE_MID} " + ", ".join(f"band {b} {f / 1e9:.4f}" for b, f in sorted(searched["bands"].items()))
+          + f" GHz; fine search in band {band} " + ", ".join(f"{c} {f / 1e9:.4f}" for c, f in sorted(searched["fines"].items()))
+          + f" GHz ({searched['transients']} transients of {CODE_STOP * 1e9:.1f} ns with the sensitivities"
+          + ("" if ended else f"; the fine search stopped at its limit of {MAX_FINE_STEPS} before it ended")
+          + f"); band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz ({CODE_SETTLE * 1e9:.2f} to "
+          f"{CODE_STOP * 1e9:.1f} ns after the start)")
     sens, isf, path_parts = box["sens"], box["isf"], box["path"]
-    k, k_drift, k_amplitude, k_rms, k_phases = box["kappa"]
+    k, k_share, k_after, k_base, k_periods, k_step, k_phase = box["kappa"]
     points, f_bias, s_bias = box["noise"]
 
     f_ring = sens["nominal"]["f"]
@@ -454,10 +648,12 @@ def estimate(corner, box):
           f"nV/rtHz at 10 kHz, {math.sqrt(s_vib[-1]) * 1e9:.3g} at 100 MHz), {df_dvddh / 1e6:.4g} MHz/V of vddh; "
           f"tap delay {path_parts['dt_dvdd'] * 1e12 * 0.01 * corner.vdd:+.3f} ps per 1 % vdd rise, "
           f"{path_parts['dt_dvddh'] * 1e12 * 0.01 * corner.vddh:+.3f} ps per 1 % vddh rise")
-    print(f"* kappa {k:.4f} from a {STEP_UI} UI reference step after {LOCK_PERIODS} injected periods: fitted step "
-          f"{k_amplitude:+.4f} UI, drift of the locked phase {k_drift * 1e3:+.2f} mUI a period (the ring's bias still "
-          f"settling), rms residual {k_rms * 1e3:.3f} mUI; phase before each reference edge "
-          + " ".join(f"{p:+.4f}" for p in k_phases))
+    print(f"* kappa {k:.4f} from a {STEP_UI} UI reference step at edge {k_step}, once locked (two sessions, with and "
+          f"without the step; reference-to-pulse delay {box['delay'] * 1e12:.1f} ps, the first reference edge "
+          f"{k_phase:.3f} ring cycles after a free-running edge): the step's part of the phase from its edge on "
+          + " ".join(f"{x:+.4f}" for x in k_after) + f" UI, largest residual {k_share:.1%} of the step; the phase "
+          "without the step " + " ".join(f"{x:+.4f}" for x in k_base) + " UI; reference periods following the "
+          "free-running ring " + " ".join(f"{x * 1e9:.4f}" for x in k_periods) + " ns")
     print(f"* dividers' output noise {math.sqrt(path_parts['d1']) * 1e12:.2f} / {math.sqrt(path_parts['d2']) * 1e12:.2f} "
           f"pA/rtHz; tap jitter from it {path_parts['sigma'] * 1e15:.1f} fs rms per edge ({path_parts['edges']} edges; "
           f"deterministic alternation of every other tap edge +-{path_parts['alternation'] * 1e15:.0f} fs, not counted)")

@@ -1,10 +1,11 @@
 """Plot of the jitter bench's phase-noise estimate by source, at a spine tap.
 
-Usage: python3 benches/plot_noise.py JITTER_CSV PNG
+Usage: python3 benches/plot_noise.py JITTER_CSV PNG [NOTE]
   JITTER_CSV  jitter.csv from a run of the jitter bench, e.g. after
               `signoff sim signoff/emilc.toml jitter --corner tt --out build/jitter`:
               build/jitter/spec/jitter/tt/jitter.csv
   PNG         e.g. docs/img/phase_noise_tt.png
+  NOTE        the run that made the CSV (commit, corner, date), written under the plot
 The curves are the bench's estimate (schematic sensitivities and device noise, assumed reference
 and supply noise), SSB phase noise in dBc/Hz referred to the tap's carrier (ring / 4).
 """
@@ -22,7 +23,7 @@ COLUMNS = [("ring_free_dbc", "ring, free-running"), ("ring_locked_dbc", "ring, i
            ("output_path_dbc", "output path (dividers, supplies)"), ("total_dbc", "total (locked)")]
 
 
-def main(source, target):
+def main(source, target, note=""):
     with open(source) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
@@ -39,12 +40,14 @@ def main(source, target):
     ax.set_ylabel("L(f) at a spine tap (dBc/Hz)")
     ax.set_title("EMILC phase noise by source: an estimate (schematic)", fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7, loc="lower left")
-    fig.tight_layout()
+    ax.legend(fontsize=7, loc="upper right")
+    if note:
+        fig.text(0.01, 0.01, note, fontsize=6.5, ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.04 if note else 0, 1, 1))
     fig.savefig(target)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:])

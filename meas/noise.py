@@ -254,7 +254,8 @@ def kick_isf(edges, kicks, charge, settle_cycles=2, phase_edges=None, span=6):
     edge is a phase advance). phase_edges, when given, are the crossings of another node that
     the phase is counted from instead (the kicked node, whose own crossings a kick can double);
     only those before each kick are used. Returns {"phase", "dphi" (rad), "h" (rad/C), "shift"
-    (s), "period" (s, the mean local period)}, in the kicks' time order."""
+    (s), "period" (s, the mean local period), "times" (s, the kicks), "periods" (s, each kick's
+    local period)}, in the kicks' time order."""
     e, k = np.asarray(edges, float), np.sort(np.asarray(kicks, float))
     if e.ndim != 1 or e.size < 8 or np.any(np.diff(e) <= 0) or not np.all(np.isfinite(e)):
         raise MeasureError("kick_isf needs at least eight increasing edge times")
@@ -298,7 +299,8 @@ def kick_isf(edges, kicks, charge, settle_cycles=2, phase_edges=None, span=6):
         phases.append(((kick - earlier[-1]) / solution[1]) % 1.0)
     shifts, periods, phases = np.array(shifts), np.array(periods), np.array(phases)
     dphi = -2 * math.pi * shifts / periods
-    return {"phase": phases, "dphi": dphi, "h": dphi / charge, "shift": shifts, "period": float(np.mean(periods))}
+    return {"phase": phases, "dphi": dphi, "h": dphi / charge, "shift": shifts, "period": float(np.mean(periods)),
+            "times": k, "periods": periods}
 
 
 def hajimiri_lee(f, phase, h, white, flicker, sign, nodes=1):
@@ -361,6 +363,29 @@ def realign_ref(f, kappa, f_ref, n):
         raise MeasureError("the multiplication factor must be at least 1")
     zi = 1 / _z(f, f_ref)
     return np.abs(n * kappa / (1 - (1 - kappa) * zi)) ** 2
+
+
+def tracking_edges(first, count, n, times, periods):
+    """Rising edges of a reference that follows a free-running oscillator's settling: `count`
+    edges from `first` (s), each reference period n times the oscillator's period at that
+    period's middle, interpolated linearly in the (times, periods) samples (s; held at the
+    first and last sample outside them). The middle is found by fixed-point iteration."""
+    t, T = np.asarray(times, float), np.asarray(periods, float)
+    if t.ndim != 1 or t.shape != T.shape or t.size < 2:
+        raise MeasureError("the period samples need two equal-length columns of at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(T))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("the period samples must be finite, at increasing times")
+    if np.any(T <= 0):
+        raise MeasureError("a period sample is not positive")
+    if n < 1 or count < 2 or not math.isfinite(first):
+        raise MeasureError("a reference needs n >= 1, at least two edges and a finite first edge")
+    edges = [float(first)]
+    for _ in range(count - 1):
+        length = n * float(np.interp(edges[-1], t, T))
+        for _ in range(4):
+            length = n * float(np.interp(edges[-1] + length / 2, t, T))
+        edges.append(edges[-1] + length)
+    return np.array(edges)
 
 
 def fit_kappa(errors):

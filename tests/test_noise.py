@@ -456,3 +456,48 @@ def test_fit_realignment_bad():
         n.fit_realignment(np.full(8, 0.2))              # no step
     with pytest.raises(MeasureError):
         n.fit_realignment([0.1, np.nan, 0.1, 0.1, 0.1])
+
+
+# ---- a reference that follows the free-running period ------------------------------------------
+
+def test_kick_isf_local_periods():
+    # a period that drifts by -0.0125 ps a cycle: each kick's local period is that at its time
+    isf = lambda x: 1e13 * math.sin(2 * math.pi * x + 0.3)  # noqa: E731
+    edges, times, phases = synthetic_kicks(isf, drift=-0.0125e-12)
+    out = n.kick_isf(edges, times, 2e-15)
+    assert np.allclose(out["times"], np.sort(times))
+    cycles = (out["times"] - 0.1e-9) / 312.5e-12
+    assert np.allclose(out["periods"], 312.5e-12 - 0.0125e-12 * cycles, atol=0.03e-12)
+    assert out["periods"][0] > out["periods"][-1] + 1e-12
+
+
+def test_tracking_edges_known():
+    # a period falling from 312.5 to 310.5 ps over 20 ns: each period is 16 of the period at its middle
+    t, T = np.array([0.0, 20e-9]), np.array([312.5e-12, 310.5e-12])
+    e = n.tracking_edges(0.1e-9, 5, 16, t, T)
+    middle = e[:-1] + np.diff(e) / 2
+    assert np.allclose(np.diff(e), 16 * np.interp(middle, t, T), rtol=1e-9)
+    # the first period's middle lies 2.6 ns in, where the period is 312.24 ps
+    assert np.diff(e)[0] == pytest.approx(16 * 312.24e-12, rel=2e-5)
+    assert np.all(np.diff(np.diff(e)) < 0)
+    # held outside the samples
+    late = n.tracking_edges(30e-9, 3, 16, t, T)
+    assert np.allclose(np.diff(late), 16 * 310.5e-12)
+    # a flat period gives a plain clock; another n scales it
+    assert np.allclose(np.diff(n.tracking_edges(0.0, 4, 8, t, [312.5e-12] * 2)), 8 * 312.5e-12)
+
+
+def test_tracking_edges_bad():
+    t, T = [0.0, 20e-9], [312.5e-12, 310.5e-12]
+    with pytest.raises(MeasureError):
+        n.tracking_edges(0.0, 5, 16, [0.0], [312.5e-12])
+    with pytest.raises(MeasureError):
+        n.tracking_edges(0.0, 5, 16, [20e-9, 0.0], T)            # times not increasing
+    with pytest.raises(MeasureError):
+        n.tracking_edges(0.0, 5, 16, t, [312.5e-12, -1.0])
+    with pytest.raises(MeasureError):
+        n.tracking_edges(0.0, 5, 16, t, [312.5e-12, float("nan")])
+    with pytest.raises(MeasureError):
+        n.tracking_edges(0.0, 1, 16, t, T)
+    with pytest.raises(MeasureError):
+        n.tracking_edges(0.0, 5, 0, t, T)

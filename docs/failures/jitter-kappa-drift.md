@@ -12,3 +12,6 @@ through the run; what is left of the first lock-in decays with the same ratio as
 step (kappa searched in (0, 1)), which takes a steady drift b and any leftover lock-in into
 account: kappa 0.548 with a drift of -3.5 mUI a period and an rms residual of 0.07 mUI on the same
 run. Seven periods after the step are simulated.
+
+**Later.** That fit was replaced: the locked phase settles in a way a steady drift does not
+describe (docs/failures/jitter-kappa-settling.md).
