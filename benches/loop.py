@@ -182,26 +182,30 @@ def main():
     corner = Corner()
     with ThreadPoolExecutor(1) as side:
         blocks_job = side.submit(model_side, corner)
-        band, fine, freq, bands = search_codes(corner)
-        print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
-              f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID}: "
-              + " ".join(f"{bands[(b, FINE_MID)] / 1e9:.3f}" for b in range(BANDS)))
-        fail_early(blocks_job)
-        # A first, shorter run gives the free-running ring's phase at the first injected edge and
-        # the phase it settles at; the rings start the same way in both runs, so delaying the
-        # reference by d moves the phase at the first injected edge by -d/T_RING and leaves the
-        # settled phase.
-        probe = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
-        refs, ring = edges(probe, corner)
-        fig = meas.lock_figures(refs, ring, N, last=4, settle_ui=1.0, start_ui=0.0)
-        settled = fig["settled_phase_ui"]
-        free = float(meas.wrap(fig["phase_error_ui"][0] + settled))
-        shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
-        delay = shift * T_RING
-        print(f"* probe run: free-running phase {free:+.3f} UI, settled {settled:+.3f} UI; reference delayed "
-              f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
-        fail_early(blocks_job)
-        data = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
+        # the chain (search, probe, whole run) is the sign-off's critical path: registered as such
+        # while it runs, and no longer once the whole run is done, so that the pool then gives
+        # every slot to the other runs (the block side's among them)
+        with critical_chain():
+            band, fine, freq, bands = search_codes(corner)
+            print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
+                  f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID}: "
+                  + " ".join(f"{bands[(b, FINE_MID)] / 1e9:.3f}" for b in range(BANDS)))
+            fail_early(blocks_job)
+            # A first, shorter run gives the free-running ring's phase at the first injected edge and
+            # the phase it settles at; the rings start the same way in both runs, so delaying the
+            # reference by d moves the phase at the first injected edge by -d/T_RING and leaves the
+            # settled phase.
+            probe = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
+            refs, ring = edges(probe, corner)
+            fig = meas.lock_figures(refs, ring, N, last=4, settle_ui=1.0, start_ui=0.0)
+            settled = fig["settled_phase_ui"]
+            free = float(meas.wrap(fig["phase_error_ui"][0] + settled))
+            shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
+            delay = shift * T_RING
+            print(f"* probe run: free-running phase {free:+.3f} UI, settled {settled:+.3f} UI; reference delayed "
+                  f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
+            fail_early(blocks_job)
+            data = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
         missing = ""
         try:
             blocks = blocks_job.result()
@@ -267,5 +271,4 @@ def main():
 
 
 if __name__ == "__main__":
-    with critical_chain():
-        bench_main("loop", main)
+    bench_main("loop", main)
