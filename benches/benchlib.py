@@ -63,8 +63,8 @@ def slots():
 # it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot, in
 # SLOT_DIR. The loop bench's runs are one long chain a corner, the sign-off's critical path: a
 # loop bench registers its chain (critical_chain: the preset search, the probe and the whole run;
-# not its block side, which goes on after the whole run), its runs are "critical" and may take any slot,
-# and while chains are alive the other runs leave one slot for each (at most CRITICAL_SLOTS).
+# not its block side, which goes on after the whole run), its runs are "critical" and may take any
+# slot, and while chains are alive the other runs leave one slot for each (at most CRITICAL_SLOTS).
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
 
