@@ -22,47 +22,57 @@ band and fine codes while the main ring stays injected.
 Every transistor figure is from the schematic (transistor netlists in `analog/`, ngspice 45 with
 the kit's models and estimated wire loads); no layout exists yet. Model figures come from the C++
 loop model (`model/`) on parameters that the model bench measures on the schematic at the same
-corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). The run behind each
-figure is named beside it; "CI of 10c342d" is `bash .ci/run` on a clean clone of that commit
-(with the loop bench's import order mended in b9fa3c7 and its three corners run by
-`signoff sim signoff/emilc.toml loop --corner tt,slow,fast` from the same clone), 2026-12-19.
+corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). Unless a row says
+otherwise, every figure below is from the CI rehearsal of c98431d: `bash .ci/run` on a clean clone
+of that commit with an empty HOME, on this 8-core machine with nothing else running, 2026-12-19.
 What is not met or not built is on `signoff/pending`, with its reason; CI prints it.
-
-| figure (source) | specification | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| lowest free-running frequency, all codes (schematic) | at most 2.4 GHz | 1.818 GHz | 1.580 GHz | 2.119 GHz | tune bench, CI of 10c342d |
-| highest free-running frequency, all codes (schematic) | at least 3.2 GHz | 4.715 GHz | 4.133 GHz | 5.403 GHz | tune bench, CI of 10c342d |
-| least adjacent-band overlap, % of the fine range (schematic) | at least 50 % | 64.7 % | 67.2 % | 63.1 % | tune bench, CI of 10c342d |
-| one fine LSB, at the 12 sampled adjacent-code pairs (schematic) | at most 0.3 % | 0.194 to 0.226 % | 0.190 to 0.245 % | 0.184 to 0.214 % | tune bench sampled, `signoff sim ... tune`, 2026-12-19 (`analog/ring.sp`); every code: `make tune`, not yet recorded |
-| lock range at N = 16, smaller side (schematic) | at least 1.0 % at slow | | 1.0 to 1.4 % (development runs) | | lockrange bench, `signoff sim ... lockrange --corner slow`; not yet in a whole run |
-| replica match after trim, 0 C and 105 C (schematic, 10 seeds) | at most 0.5 % | 0.08, 0.11 % (2 samples) | 0.03 to 0.25 % (6 samples) | 0.03 to 0.33 % (9 samples) | match bench, CI of 10c342d; the other samples were stopped by the bench's hang guard |
-| duty at the eight taps, mismatch (schematic) | 47 to 53 % | 49.1 to 50.4 % (7 samples) | 49.7 to 51.0 % (5 samples) | 48.8 to 50.2 % (8 samples) | spine bench, CI of 10c342d; samples 1 at slow and 2 at tt stopped at the operating point |
-| tap-to-tap skew, stretch (schematic) | at most 15 ps | 0.0 ps (no mismatch), 3.3 to 5.3 ps (samples) | 0.0 ps, 3.9 to 8.4 ps | 0.0 ps, 2.4 to 4.8 ps | spine bench, CI of 10c342d |
-| controller: cold start budget (RTL bench) | at most 100 us | 71.6 us | | | `make rtl-test`, 2026-12-19 |
-| logic bench failures (RTL around the model, hand-written parameters) | 0 | 5 (all at fast) | | | logic bench, CI of 10c342d |
-| out-of-band case raises cal_fail (RTL around the model) | 1 | 1 | | | logic bench, CI of 10c342d |
-| unknown outputs after reset (Icarus) | 0 | 0 | | | logic bench, CI of 10c342d |
-
-Whole transistor loop at N = 16 (schematic, loop bench, `signoff sim signoff/emilc.toml loop
---corner tt,slow,fast` on the clean clone, b9fa3c7, 2026-12-19), and the loop model on the
-parameters that the same bench measured on the blocks (model):
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| preset codes (band, fine) and free-running frequency (schematic) | | 4, 79: 3.1991 GHz | 5, 86 | 3, 60 |
+| lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.818 GHz | 1.580 GHz | 2.119 GHz |
+| highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.715 GHz | 4.133 GHz | 5.403 GHz |
+| least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.7 % | 67.2 % | 63.1 % |
+| one fine LSB, at the 12 sampled adjacent-code pairs (schematic; `signoff sim ... tune`, 2026-12-19; every code: `make tune`, not yet recorded) | at most 0.3 % | 0.194 to 0.226 % | 0.190 to 0.245 % | 0.184 to 0.214 % |
+| lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.0 % (1.0 above, 1.5 below, 0.1 % grid): met with no margin | |
+| replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.049 to 0.230 % | 0.032 to 0.321 % | 0.021 to 0.329 % |
+| duty at the eight taps, 10 fixed seeds and the plain run (schematic, spine bench) | 47 to 53 % | 49.06 to 50.73 % | 49.01 to 50.97 % | 48.84 to 50.24 % |
+| tap-to-tap skew, stretch (schematic, spine bench; the row judges the plain run, 0.0 ps) | at most 15 ps | up to 9.7 ps (samples) | up to 12.6 ps | up to 7.5 ps |
+| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench) | at most 5 ps | 1.88 ps | 2.45 ps | 1.62 ps |
+| logic bench failures (RTL around the model, the three corners' parameter files) | 0 | 0 | | |
+| out-of-band case raises cal_fail (RTL around the model) | 1 | 1 | | |
+| unknown outputs after reset (Icarus) | 0 | 0 | | |
+
+Whole transistor loop at N = 16 (schematic, loop bench), and the loop model on the parameters
+that the same bench measured on the blocks (model); the model bench's own figures are the same:
+
+| figure (source) | specification | tt | slow | fast |
+|---|---|---|---|---|
+| preset codes (band, fine) and free-running frequency (schematic) | | 4, 79: 3.1991 GHz | 5, 86: 3.1991 GHz | 3, 60: 3.1977 GHz |
 | loop locked: start error, cycles in the last 20 periods, largest phase step there (schematic) | 1 | 1: 0.365 UI, 16, 0.0005 UI | 1: 0.323 UI, 16, 0.0013 UI | 1: 0.383 UI, 16, 0.0009 UI |
 | power, both supplies, spine and taps included (schematic) | at most 90 mW at tt | 47.3 mW | 38.0 mW | 57.0 mW |
 | reference spur at tap t0, stretch (schematic) | at most -35 dBc | -31.6 dBc | -30.8 dBc | -32.7 dBc |
 | kappa from the block run (schematic) | | 0.419 | 0.436 | 0.425 |
 | model against transistors, response to a 0.1 UI reference phase step | at most 20 % | 5.11 % | 9.96 % | 2.94 % |
 | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model) | 0 | 0 | 0 | 0 |
-| peak phase error through that ramp (model) | at most 0.1 UI | 0.196 UI, not met | 0.188 UI, not met | 0.121 UI, not met |
-| cold start, reset release to lock (model) | at most 100 us | 71.6 us | 71.6 us | 71.6 us |
-| lock range at N = 16, smaller side (schematic) | at least 1.0 % at slow | | 1.0 % (1.0 above, 1.5 below; 0.1 % grid): met with no margin | |
+| peak phase error through that ramp (model) | at most 0.1 UI | 0.098 UI | 0.145 UI, not met | 0.114 UI, not met |
+| cold start, reset release to lock (model) | at most 100 us | 76.8 us | 76.8 us | 76.8 us |
 
-The lock range is from the CI rehearsal of 10c342d (lockrange bench). The model bench itself gave
-the same model figures at tt and slow in that rehearsal (ramp_lost_lock 0, ramp_peak_phase_ui
-0.196 and 0.188, coldstart_us 71.6); its fast run had not ended when the session closed.
+The ramp's peak phase error is out of the logic's reach (three recorded attempts on the drift
+tracking, `docs/failures/model-ramp-phase.md`): what is left is the injection delay's drift with
+temperature and the vdd step (0.108 UI at slow), the vddh step through the ring (0.053 UI at fast)
+and half a fine LSB; it needs a pulse generator whose delay moves less, a lower vddh sensitivity
+or stronger injection, or a finer main fine step. The jitter estimate's own kappa (0.66 to 0.74,
+from a 0.02 UI step once the ring has locked to a reference that follows its settling) is higher
+than the block run's (0.42 to 0.44, a 0.1 UI step 80 to 140 ns after the start); the estimate
+scales about as one over the square root of kappa, so the block run's kappa would give about
+2.3 ps at tt. Three faults were planted and each turned its row from pass to fail in the
+rehearsal's fault runs: a read-data register left out of reset (logic_reset: 8 unknown output
+bits), a band-decoder gate on the wrong code bit (band_overlap: 29.3 / 35.6 / 28.7 % at tt / slow /
+fast, tune bench on the patched copy) and the ring's band switches drawn at the fine DAC's sink
+length (ramp_lock: 562 loss-of-lock events at tt, model on the patched copy's schematic runs; not
+caught at slow, where the tracking keeps lock). The last is out of the configuration for now: its
+fault run, the model bench at three corners after the spec check, took the rehearsal to about 118
+of the CI's 120 minutes (`signoff/pending`).
 
 
 ## The reference input
@@ -82,7 +92,8 @@ moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.
   minus replica), injection, lock detection, background tracking that holds the replica at its
   calibrated frequency with the main at the replica's code plus the offset, loss of lock and
   recovery, calibration failure. Yosys (`read_slang`, `synth`, sg13g2_stdcell typical): 3899
-  cells, 588 flip-flops, no latch, 61294 um2 of cell area (`make synth`, 2026-12-19). Its Icarus benches and the reset test: `make rtl-test`.
+  cells, 588 flip-flops, no latch, 61294 um2 of cell area (`make synth`, 2026-12-19). Its Icarus
+  benches and the reset test: `make rtl-test`.
 - The loop model (`model/`, C++17, `model/README.md`): an event-driven simulator around the
   Verilated controller; each ring a phase accumulator at f(band, fine, T, vdd, vddh) from the
   measured code table and coefficients, realigned by kappa at each injected reference edge
@@ -95,24 +106,40 @@ moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.
 ## CI time
 
 CPU minutes of each bench's ngspice runs, as the benches print them (schematic; the CI rehearsal
-of 10c342d on this 8-core machine, 2026-12-19, and the loop's three corners from the same clone;
-the rehearsal shared the machine with development runs, so its wall time is not the CI's):
+of c98431d on this 8-core machine with nothing else running, 2026-12-19). Each bench makes all its
+own runs: the specification's table of blocks and benches says that benches share no results and
+keep no cache, so the loop bench repeats the model bench's block measurements
+(`docs/failures/ci-shared-bench-results.md`).
 
-| bench | runs in CI | CPU minutes a run | CPU minutes in all |
-|---|---|---|---|
-| tune (sampled codes) | 3 | 7.7 | 23 |
-| match (10 samples a corner) | 30 | 3.4 | about 100 |
-| spine (10 samples and one plain run a corner) | 33 | 1.1 | about 36 |
-| model | 3 | 14.6 | about 45 |
-| loop (the model bench's block runs, then the whole loop) | 3 | 42.8 (tt) | about 130 |
-| lockrange (slow only) | 1 | about 25 (development runs) | about 25 |
-| logic (no ngspice: Verilator build, cases, Icarus) | 1 | 0.7 | 1 |
+| bench | runs in CI | CPU minutes in all |
+|---|---|---|
+| tune (sampled codes) | 3 | 38 |
+| match (10 samples a corner) | 30 | 101 |
+| spine (10 samples and one plain run a corner) | 33 | 56 |
+| model | 3 | 71 |
+| loop (the model bench's block runs, then the whole loop) | 3 | 198 |
+| lockrange (slow only) | 1 | 38 |
+| jitter | 3 | 34 |
+| logic (no ngspice: Verilator build, cases, Icarus) | 1 | 1 |
+| faults in the rehearsal (the model bench on a patched copy at three corners, the tune bench on another, the logic bench on a third; the first is now out of the configuration) | 7 | about 120 |
 
-That is about 360 CPU-minutes, some 45 minutes of the 8 cores if they were always busy; the
-loop's chain (search, probe, whole run: about 25 minutes a corner) is the critical path, so every
-bench run starts at once (`signoff run -j 96`) and the ngspice pool keeps a slot for each live
-loop chain. The whole CI's wall time on a machine of its own is not measured yet: the aim is 45
-minutes and the limit 120; the rehearsal suggests about 50 to 65 minutes, over the aim.
+The whole rehearsal took about 118 minutes of wall time: the sign-off's spec check 90 minutes
+(5391 s), its fault runs (after the spec check) some 25 minutes, the unit, RTL and model tests
+about 2. That is far over the aim of 45 minutes and just under the limit of 120, so the model-row
+fault is out of the configuration until the CI is faster (some 17 of those minutes were its run).
+The loop's chain (preset search, probe, whole run: 45 minutes a corner in the rehearsal) is the
+critical path, so every bench run starts at once (`signoff run -j 96`) and the ngspice pool keeps
+a slot for each live loop chain. In the rehearsal the chain's registration outlived its whole
+run, and five of the eight slots were busy for the last half hour of the benches; from 7d49a4f on
+a loop bench registers its chain only while it runs (scheduling only: the same decks and figures;
+not yet in a whole run; it should take some 10 to 15 minutes off). CPU minutes here are those of
+a loaded machine: with all eight slots busy each ngspice run takes longer (the loop bench at tt
+read 42.8 CPU minutes in an earlier run of the loop's three corners alone, 63 here). The next
+cuts: a fair pool (first come, first served, the loop's chain first: in the rehearsal the model
+bench's kappa run at fast started last and ran alone for 10 minutes), a shorter kappa run (its
+first 14 periods are the ring's bias settling), fewer sequential transients in the loop's preset
+search, and the jitter bench's pair of sessions, which holds one slot while it waits for the
+second.
 
 ## Set-up and the two commands
 
@@ -146,8 +173,9 @@ model bench).
   levels, bias, loads, the one table of wire estimates and the power budgets that blocks share.
 - `benches/*.py` the signed-off benches (command benches that build their ngspice decks around
   the corner's models and netlist that signoff hands them): tune, lockrange, match, model, loop,
-  spine, logic; `benches/benchlib.py` what they share, among it the machine-wide pool of ngspice
-  runs. `benches/blocks/` development decks of each block, run with
+  spine, jitter, logic; `benches/benchlib.py` the code they have in common, among it the
+  machine-wide pool of ngspice runs (each bench makes all its own runs: benches share no
+  results). `benches/blocks/` development decks of each block, run with
   `scripts/devsim DECK [tt|slow|fast|ss_wcs|ss_bcs|ff_wcs|ff_bcs]`; `benches/behavioural/` the
   behavioural loop that came first (not signed off).
 - `rtl/` the controller; `tests/rtl/` its Icarus benches and reset test.
