@@ -71,7 +71,7 @@ bits), a band-decoder gate on the wrong code bit (band_overlap: 29.3 / 35.6 / 28
 fast, tune bench on the patched copy) and the ring's band switches drawn at the fine DAC's sink
 length (ramp_lock: 562 loss-of-lock events at tt, model on the patched copy's schematic runs; not
 caught at slow, where the tracking keeps lock). The last is out of the configuration for now: its
-fault run, the model bench at three corners after the spec check, took the rehearsal to about 118
+fault run, the model bench at three corners after the spec check, took the rehearsal to 115
 of the CI's 120 minutes (`signoff/pending`).
 
 
@@ -123,9 +123,9 @@ keep no cache, so the loop bench repeats the model bench's block measurements
 | logic (no ngspice: Verilator build, cases, Icarus) | 1 | 1 |
 | faults in the rehearsal (the model bench on a patched copy at three corners, the tune bench on another, the logic bench on a third; the first is now out of the configuration) | 7 | about 120 |
 
-The whole rehearsal took about 118 minutes of wall time: the sign-off's spec check 90 minutes
-(5391 s), its fault runs (after the spec check) some 25 minutes, the unit, RTL and model tests
-about 2. That is far over the aim of 45 minutes and just under the limit of 120, so the model-row
+The whole rehearsal took 115 minutes of wall time (SIGNOFF OPEN): the sign-off's spec check 90
+minutes (5391 s), its fault runs (after the spec check) 23 minutes (1403 s), the unit, RTL and
+model tests about 2. That is far over the aim of 45 minutes and just under the limit of 120, so the model-row
 fault is out of the configuration until the CI is faster (some 17 of those minutes were its run).
 The loop's chain (preset search, probe, whole run: 45 minutes a corner in the rehearsal) is the
 critical path, so every bench run starts at once (`signoff run -j 96`) and the ngspice pool keeps
