@@ -401,7 +401,19 @@ module emilc_seq
   end
 
   // ---- next state ----
+  // Two actions are taken from more than one state; the states set their flags and the actions
+  // are written once, after the state case (so they come last, over that cycle's other
+  // assignments):
+  // - start_codes: the codes at the search start (band BandStart, fine FineMid), injection off
+  //   (StIdle, a loss of lock);
+  // - start_band: the band search's first trial, both counters started on 256-cycle windows
+  //   (StWait's end, a loss of lock).
+  logic start_codes, start_band;
+
   always_comb begin
+    start_codes = 1'b0;
+    start_band  = 1'b0;
+
     state_d    = state_q;
     wait_d     = wait_q;
     n_d        = n_q;
@@ -483,14 +495,10 @@ module emilc_seq
     end else begin
       unique case (state_q)
         StIdle: begin
-          n_d     = ndiv_i;
-          wait_d  = 8'(WaitCycles - 1);
-          cm_d    = BandStart;
-          cr_d    = BandStart;
-          fm_d    = FineMid;
-          fr_d    = FineMid;
-          inj_d   = 1'b0;
-          state_d = StWait;
+          n_d         = ndiv_i;
+          wait_d      = 8'(WaitCycles - 1);
+          start_codes = 1'b1;
+          state_d     = StWait;
         end
 
         StWait: begin
@@ -500,17 +508,7 @@ module emilc_seq
             state_d    = StFail;
             cal_fail_d = 1'b1;
           end else begin
-            // First band trial: codes are already at band 4, fine 64.
-            state_d   = StBand;
-            bit_d     = 3'd2;
-            lo_ok_d   = 1'b0;
-            hi_ok_d   = 1'b0;
-            m_start_d = 1'b1;
-            r_start_d = 1'b1;
-            m_len_d   = Win256;
-            r_len_d   = Win256;
-            m_seen_d  = 1'b0;
-            r_seen_d  = 1'b0;
+            start_band = 1'b1;  // the codes are already at band 4, fine 64 (StIdle)
           end
         end
 
@@ -703,26 +701,13 @@ module emilc_seq
           if (state_q == StLocked && m_done_i &&
               (err_m > DiffW'(LolTol) || err_m < -DiffW'(LolTol))) begin
             // Loss of lock: flag it, count it, recover from the band search.
-            locked_d   = 1'b0;
-            lol_d      = 1'b1;
-            lol_seen_d = 1'b1;
+            locked_d    = 1'b0;
+            lol_d       = 1'b1;
+            lol_seen_d  = 1'b1;
             if (lol_cnt_q != 8'hFF) lol_cnt_d = lol_cnt_q + 8'd1;
-            inj_d      = 1'b0;
-            ready_d    = 1'b0;
-            state_d    = StBand;
-            bit_d      = 3'd2;
-            lo_ok_d    = 1'b0;
-            hi_ok_d    = 1'b0;
-            cm_d       = BandStart;
-            cr_d       = BandStart;
-            fm_d       = FineMid;
-            fr_d       = FineMid;
-            m_start_d  = 1'b1;
-            r_start_d  = 1'b1;
-            m_len_d    = Win256;
-            r_len_d    = Win256;
-            m_seen_d   = 1'b0;
-            r_seen_d   = 1'b0;
+            ready_d     = 1'b0;
+            start_codes = 1'b1;
+            start_band  = 1'b1;
           end
         end
 
@@ -736,6 +721,25 @@ module emilc_seq
           state_d = StIdle;
         end
       endcase
+      if (start_codes) begin
+        cm_d  = BandStart;
+        cr_d  = BandStart;
+        fm_d  = FineMid;
+        fr_d  = FineMid;
+        inj_d = 1'b0;
+      end
+      if (start_band) begin
+        state_d   = StBand;
+        bit_d     = 3'd2;
+        lo_ok_d   = 1'b0;
+        hi_ok_d   = 1'b0;
+        m_start_d = 1'b1;
+        r_start_d = 1'b1;
+        m_len_d   = Win256;
+        r_len_d   = Win256;
+        m_seen_d  = 1'b0;
+        r_seen_d  = 1'b0;
+      end
     end
   end
 
