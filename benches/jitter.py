@@ -8,7 +8,7 @@ schematic, the corner's models, one ngspice thread a run, no KLU):
  ring     the ring in its loop loads (bandgap, idle injector, first divider), free-running, in
           one ngspice session of CODE_STOP transients: the codes as the logic finds them (binary
           band search at the middle fine code, then a fine search to 3.2 GHz from a first guess
-          of the slope, lockmatch.band_next / fine_next), then at those codes with IB_EXTRA more
+          of the slope, lockmatch.code_search), then at those codes with IB_EXTRA more
           into the ring's ib pin and with vddh 1 % low (frequency sensitivities).
  kicks    one free-running transient with KICKS small differential charge kicks into the ring's
           stage-1 nodes xp/xn, one every SPACING + 1/KICKS cycles, so that they sweep the cycle:
@@ -23,14 +23,15 @@ schematic, the corner's models, one ngspice thread a run, no KLU):
           ring's ib node (the bandgap's and the ring's own bias mirror's noise, common to all four
           stages). Points further along the cycle did not converge
           (docs/failures/jitter-bias-points.md).
- delay    the pulse generator with its wires and the ref/2 stage, into the injector's bases:
+ delay    the pulse generator with its wires and the ref/2 stage, into the injector's bases (the
+          model bench's delay run, model.delay_run):
           the reference-to-pulse delay, which places the kappa runs' first reference edge.
  kappa    pulse generator, injector, ring and first divider with the bandgap as the top level
           wires them, the reference through 50 ohm with 50 ps edges, its periods following the
           free-running ring's (no detuning, as the logic's trim and tracking hold the ring), its
-          first edge where the ring locks at once; two ngspice sessions side by side, alike until
-          the ring has locked, then the second's reference STEP_UI ring UI late: kappa from the
-          difference of the ring's phases (docs/failures/jitter-kappa-settling.md).
+          first edge where the ring locks at once; two ngspice sessions, each in its own slot,
+          alike until the ring has locked, then the second's reference STEP_UI ring UI late:
+          kappa from the difference of the ring's phases (docs/failures/jitter-kappa-settling.md).
  path     the output path of the spine bench (both dividers, converter, spine with its taps, the
           TSPC chain, the bandgap; the ring's output-stage stand-in at 3.2 GHz): .noise at its
           operating point gives the noise current at the dividers' outputs (where the dividers
@@ -94,12 +95,13 @@ import threading
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, RING_CIRCUIT, Corner,
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, INJECTED_RING_CIRCUIT, RING_CIRCUIT, Corner,
                       NgspiceSession, bench_main, code_sources, meas, run_many, run_ngspice)
 
 import lockmatch as lm  # noqa: E402  (meas/ is on the path through benchlib)
 import loopfit  # noqa: E402
 import noise  # noqa: E402
+import model  # noqa: E402  (the model bench's injection-delay run, as benches/loop.py uses it)
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 F_LO, F_HI = 10e3, 100e6
@@ -132,7 +134,14 @@ PUSHES = [0.0, 80e-6, 160e-6]
 
 # kappa (see kappa())
 REF_EDGE, PAUSE = 50e-12, 0.2e-9
-DELAY_EDGES = 3               # reference edges of the delay run
+# The delay run is the model bench's (model.delay_run; its reference, benchlib.clock_pwl, is
+# reference_source's waveform: 50 ps edges, high for half a period), with 3 reference edges at
+# this bench's 5 ps step in place of that bench's 4 edges at 2 ps. The delay here only places
+# the kappa runs' first reference edge, and LOCK_BASE below was set from the delay of this run's
+# length and step: a finer step would move the delay, that start, and with it kappa and the
+# estimate a little, for no gain here (the model bench's finer step serves its delay's
+# coefficients of vdd and temperature).
+DELAY_EDGES = 3               # reference edges of the delay run (the first is the pulse generator's start)
 LOCK_BASE = 0.92 + 1.7408     # the first reference edge comes LOCK_BASE - delay / T ring cycles after a
                               # free-running rising edge (at tt 0.92: delay 544.0 ps is 1.7408 cycles)
 LOCK_FROM, MAX_LOCK = 2, 10   # reference edges: the first at which the lock is judged, the last
@@ -185,7 +194,7 @@ class RingRuns:
 
 def codes_and_sensitivities(corner):
     """The codes as the logic finds them (binary band search at the middle fine code, then a fine
-    search to 3.2 GHz, lockmatch.band_next / fine_next), then at the chosen code the ring with
+    search to 3.2 GHz, lockmatch.code_search), then at the chosen code the ring with
     IB_EXTRA more into its ib pin and with vddh VDDH_STEP low. All transients of one length, in one
     ngspice session. Returns (band, fine, {"nominal", "ib", "vddh": {"f", "vib"}}, the search's
     transients, whether the fine search ended)."""
@@ -193,24 +202,15 @@ def codes_and_sensitivities(corner):
     deck = corner.deck("EMILC jitter: the free-running ring's codes and sensitivities", body)
     with NgspiceSession(corner.dir / "ring", deck) as spice:
         runs = RingRuns(corner, spice)
-        bands, at_band = {}, {}
-        while (band := lm.band_next(bands, TARGET, BAND_BITS)) is not None:
-            at_band[band] = runs.measure(band, FINE_MID, cycles=BAND_CYCLES)
-            bands[band] = at_band[band]["f"]
-        band = lm.band_result(bands, TARGET, BAND_BITS)
-        fines, at_fine = {}, {}
-        if band in at_band:
-            fines[FINE_MID], at_fine[FINE_MID] = bands[band], at_band[band]
-        ended = False
-        for _ in range(MAX_FINE_STEPS):
-            code = lm.fine_next(fines, TARGET, 0, FINES - 1, slope=FINE_SLOPE_HINT)
-            if code is None:
-                ended = True
-                break
-            at_fine[code] = runs.measure(band, code)
-            fines[code] = at_fine[code]["f"]
-        fine = lm.fine_best(fines, TARGET)
-        sens = {"nominal": at_fine[fine], "ib": runs.measure(band, fine, extra_ib=IB_EXTRA),
+        at_code = {}
+
+        def measure(band, fine, cycles=CODE_CYCLES):
+            at_code[(band, fine)] = runs.measure(band, fine, cycles=cycles)
+            return at_code[(band, fine)]["f"]
+        band, fine, bands, fines, ended = lm.code_search(
+            measure, TARGET, BAND_BITS, FINE_BITS, slope=FINE_SLOPE_HINT, max_fine=MAX_FINE_STEPS,
+            band_measure=lambda band, fine: measure(band, fine, cycles=BAND_CYCLES))
+        sens = {"nominal": at_code[(band, fine)], "ib": runs.measure(band, fine, extra_ib=IB_EXTRA),
                 "vddh": runs.measure(band, fine, vddh=corner.vddh * (1 - VDDH_STEP))}
         searched = {"bands": bands, "fines": fines, "transients": runs.count}
     return band, fine, sens, searched, ended
@@ -311,43 +311,13 @@ def reference_source(rises, high):
     return "\n".join(lines) + "\nrref refs ref 50\n", "[ " + " ".join(words) + " ]"
 
 
-DELAY_CIRCUIT = """
-vh vddh 0 {vddh}
-vl vdd 0 {vdd}
-xpg vdd 0 ref vdd pp pn reft pulsegen
-cwpp pp 0 6f
-cwpn pn 0 6f
-xtref vdd 0 reft clk clkb tspc_div2
-cwclk clk 0 10f
-* the load: the injector's bases (its tail from a 50 uA bench source, its collectors on bench
-* sources at the ring's common mode)
-iib vddh ibi 50u
-xinj vddh 0 ibi pp pn xpi xni injector
-vxp xpi 0 {vddh - 0.2}
-vxn xni 0 {vddh - 0.2}
-"""
-
-
 def injection_delay(corner):
-    """The reference-to-pulse delay (s): the reference at the pulse generator's pin to pp, both at
-    half their swing, the pulse generator with its wires and the ref/2 stage, loaded by the
-    injector's bases, DELAY_EDGES edges at F_REF through 50 ohm; the mean over all but the first
-    (the pulse generator's start)."""
-    rises = 1e-9 + np.arange(DELAY_EDGES) / F_REF
-    source, _ = reference_source(rises, corner.vdd)
-    body = (DELAY_CIRCUIT + source + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {STEP:g} {rises[-1] + 1.5e-9:.6e}\nlinearize v(ref) v(pp)\nwrdata delay.txt v(ref) v(pp)\n.endc\n")
-    folder = corner.dir / "delay"
-    run_ngspice(folder, corner.deck("EMILC jitter: reference-to-pulse delay", body))
-    data = meas.read_wrdata(folder / "delay.txt")
-    refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
-    pulses = meas.crossings(data["time"], data["v(pp)"], corner.vdd / 2)
-    if refs.size != DELAY_EDGES or pulses.size != DELAY_EDGES:
-        raise meas.MeasureError(f"{refs.size} reference edges and {pulses.size} pulses, {DELAY_EDGES} each expected")
-    delays = pulses - refs
-    if np.any(delays <= 0) or np.any(delays > 0.5 / F_REF):
-        raise meas.MeasureError(f"reference-to-pulse delays {delays} s out of (0, half a period)")
-    return float(np.mean(delays[1:]))
+    """The reference-to-pulse delay (s): the model bench's delay run (model.delay_run: the
+    reference at the pulse generator's pin to pp, both at half their swing, the pulse generator
+    with its wires and the ref/2 stage, loaded by the injector's bases, edges at F_REF through
+    50 ohm with 50 ps edges; the mean over all but the first, the pulse generator's start) at the
+    corner's vdd, with DELAY_EDGES edges at this bench's STEP."""
+    return model.delay_run(corner, corner.dir / "delay", False, edges=DELAY_EDGES, step=STEP)[0]
 
 
 def kappa(corner, band, fine, isf, delay):
@@ -373,15 +343,16 @@ def kappa(corner, band, fine, isf, delay):
     the same start and loads up to the injector's inputs), delay the reference-to-pulse delay
     (injection_delay): at tt the first injection puts the ring within 0.01 UI of its lock.
 
-    Both sessions pause PAUSE after each reference edge, side by side; the ring's phase against
-    each edge, just before it acts (loopfit.cycle_phases, in UI of the ring period at F_REF),
-    decides: locked at the first edge from LOCK_FROM on whose phase moved by at most LOCK_UI from
-    the edge before (the loop's lock criterion); not locked by MAX_LOCK fails. Then the second
-    session's source is altered so that every later edge comes STEP_UI ring UI late, and both
-    run AFTER_EDGES more edges. Before the step the sessions must agree within SAME_UI, at the
-    step's edge the difference must be the step (the ring has not acted on it yet); the
-    differences from there on give kappa (noise.fit_kappa), whose largest residual must stay
-    within FIT_SHARE of the step. Returns (kappa, the residual share, the differences from the
+    Each session (its own slot of the pool, priority "long": the bench waits for them at the end
+    of its chain) pauses PAUSE after each reference edge; the ring's phase against each edge,
+    just before it acts (loopfit.cycle_phases, in UI of the ring period at F_REF), decides:
+    locked at the first edge from LOCK_FROM on whose phase moved by at most LOCK_UI from the edge
+    before (the loop's lock criterion); not locked by MAX_LOCK fails, and so do sessions that
+    lock at different edges. Then the second session's source is altered so that every later
+    edge comes STEP_UI ring UI late, and both run AFTER_EDGES more edges. Before the step the
+    sessions must agree within SAME_UI, at the step's edge the difference must be the step (the
+    ring has not acted on it yet); the differences from there on give kappa (noise.fit_kappa),
+    whose largest residual must stay within FIT_SHARE of the step. Returns (kappa, the residual share, the differences from the
     step's edge on, the first session's phases, the reference's periods up to the last edge)."""
     t_ring = 1 / (N * F_REF)
     ring = np.asarray(isf["edges"])
@@ -397,8 +368,8 @@ def kappa(corner, band, fine, isf, delay):
     deck = corner.deck("EMILC jitter: injected ring, reference following the free-running ring",
                        INJECTED_RING_CIRCUIT + RING_START + code_sources(band, fine) + "\n" + source)
     saved = "v(ref) v(op) v(on)"
-    runs = [{"folder": corner.dir / "kappa_base", "edges": edges.copy()},
-            {"folder": corner.dir / "kappa_step", "edges": edges.copy()}]
+    runs = [{"folder": corner.dir / "kappa_base", "edges": edges.copy(), "stepped": False},
+            {"folder": corner.dir / "kappa_step", "edges": edges.copy(), "stepped": True}]
 
     def advance(run, k):
         """Runs the session on to PAUSE after edge k; returns its phases at edges 0 .. k."""
@@ -417,24 +388,35 @@ def kappa(corner, band, fine, isf, delay):
             raise meas.MeasureError(f"{run['folder']}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
         return loopfit.cycle_phases(refs, meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0), t_ring)
 
-    with NgspiceSession(runs[0]["folder"], deck) as base, NgspiceSession(runs[1]["folder"], deck) as stepped:
-        runs[0]["spice"], runs[1]["spice"] = base, stepped
-        k = LOCK_FROM
-        while True:
-            phases = run_many(runs, lambda run: advance(run, k))[0]
-            if abs(meas.wrap(phases[-1] - phases[-2])) <= LOCK_UI:
-                break
-            if k >= MAX_LOCK:
-                raise meas.MeasureError(f"the ring did not lock by reference edge {MAX_LOCK}: phases "
-                                        + " ".join(f"{x:+.4f}" for x in phases))
-            k += 1
-        step_at = k + 1
-        if step_at + AFTER_EDGES > edges.size:
-            raise meas.MeasureError("the reference has too few edges left for the step's response")
-        runs[1]["edges"][step_at:] += STEP_UI * t_ring
-        stepped.do(f"alter @vrefs[pwl] = {reference_source(runs[1]['edges'], corner.vdd)[1]}")
-        last = step_at + AFTER_EDGES - 1
-        base_phases, step_phases = run_many(runs, lambda run: advance(run, last))
+    def session(run):
+        """One session from its start to the step's response: its lock edge and its phases."""
+        with NgspiceSession(run["folder"], deck, priority="long") as spice:
+            run["spice"] = spice
+            k = LOCK_FROM
+            while True:
+                phases = advance(run, k)
+                if abs(meas.wrap(phases[-1] - phases[-2])) <= LOCK_UI:
+                    break
+                if k >= MAX_LOCK:
+                    raise meas.MeasureError(f"{run['folder']}: the ring did not lock by reference edge {MAX_LOCK}: "
+                                            "phases " + " ".join(f"{x:+.4f}" for x in phases))
+                k += 1
+            step_at = k + 1
+            if step_at + AFTER_EDGES > edges.size:
+                raise meas.MeasureError("the reference has too few edges left for the step's response")
+            if run["stepped"]:
+                run["edges"][step_at:] += STEP_UI * t_ring
+                spice.do(f"alter @vrefs[pwl] = {reference_source(run['edges'], corner.vdd)[1]}")
+            return step_at, advance(run, step_at + AFTER_EDGES - 1)
+
+    # Each session takes its own slot when the pool has one and runs on to its end without waiting
+    # for the other (so that neither holds a slot idle): each judges the lock on its own phases,
+    # which up to the step are the other's (the same deck and the same commands), and both must
+    # have locked at the same edge.
+    (step_at, base_phases), (step_other, step_phases) = run_many(runs, session)
+    if step_other != step_at:
+        raise meas.MeasureError(f"the sessions locked at different edges ({step_at - 1} and {step_other - 1})")
+    last = step_at + AFTER_EDGES - 1
     difference = meas.wrap(step_phases - base_phases)
     before, after = difference[:step_at], difference[step_at:]
     if np.max(np.abs(before)) > SAME_UI:
@@ -551,7 +533,7 @@ def main():
     print(f"* jitter at {corner.name}: an ESTIMATE from .noise, charge kicks (ISF), kappa and the realignment "
           "transfer (schematic, ngspice); devices are silent in transient")
     # two chains side by side, of about equal length: the ring's codes and sensitivities, the
-    # kicks, then the two kappa runs side by side (they need the kicks' local periods); the
+    # kicks, then the two kappa sessions (they need the kicks' local periods); the
     # output path's noise and transient, then the stage noise at the ring's codes
     box, codes_found, delay_found = {}, threading.Event(), threading.Event()
 

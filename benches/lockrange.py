@@ -79,7 +79,7 @@ locked at 1.6 %), pulse 144.5 ps on pp, 100.5 fC a reference edge, 25.8 CPU-minu
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, NgspiceSession, bench_main, code_sources,
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, Corner, NgspiceSession, bench_main, code_sources,
                       meas, run_many, run_ngspice, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
@@ -152,7 +152,8 @@ def pwl_source(points):
 # ---- 1. preset codes --------------------------------------------------------------------------
 
 def search_codes(corner):
-    """Binary band search at fine 64, then the fine search, with injection off, in one session."""
+    """Binary band search at fine 64, then the fine search, with injection off, in one session
+    (lockmatch.code_search)."""
     body = circuit("0") + code_sources(0, FINE_MID) + "\nvref refs 0 0\nrref refs ref 50\n"
     deck = corner.deck("EMILC lockrange: preset search, injection off", body)
     count = [0]
@@ -168,19 +169,9 @@ def search_codes(corner):
         return meas.frequency(data["time"], data["ringd"], 0.0, after=SEARCH_SETTLE, cycles=2)
 
     with NgspiceSession(corner.dir / "search", deck) as spice:
-        bands = {}
-        while (band := lm.band_next(bands, TARGET, BAND_BITS)) is not None:
-            bands[band] = measure(spice, band, FINE_MID)
-        band = lm.band_result(bands, TARGET, BAND_BITS)
-        fines = {FINE_MID: bands[band]} if band in bands else {}
-        ended = False
-        for _ in range(MAX_FINE_STEPS):
-            fine = lm.fine_next(fines, TARGET, 0, FINES - 1, slope=FINE_SLOPE_HINT)
-            if fine is None:
-                ended = True
-                break
-            fines[fine] = measure(spice, band, fine)
-        fine = lm.fine_best(fines, TARGET)
+        band, fine, bands, fines, ended = lm.code_search(lambda band, fine: measure(spice, band, fine), TARGET,
+                                                         BAND_BITS, FINE_BITS, slope=FINE_SLOPE_HINT,
+                                                         max_fine=MAX_FINE_STEPS)
     return band, fine, fines[fine], bands, ended, count[0]
 
 

@@ -5,6 +5,7 @@ reference frequency that a function names, adds the result, and asks again until
 (or the bench's count limit ends the search). Every function raises MeasureError (the one of
 emilc_meas, which the benches catch) when its input is missing, garbled or cannot give an answer;
 a measurement that cannot be made never returns a number.
+code_search runs the band and fine searches together on a bench's measure(band, fine) callable.
 """
 
 import math
@@ -168,6 +169,39 @@ def local_slope(points, code):
     _sorted_rising(table, "slope")
     near = sorted(sorted(table, key=lambda c: (abs(c - code), c))[:2])
     return (table[near[1]] - table[near[0]]) / (near[1] - near[0])
+
+
+def code_search(measure, target, band_bits=3, fine_bits=7, slope=None, max_fine=8, band_measure=None):
+    """The codes as the logic finds them on one ring: the binary band search at the middle fine
+    code (band_next, band_result), then the fine search in that band (fine_next, from the band
+    search's measurement at the middle code where there is one, else from the middle code), at
+    most max_fine fine measurements (the bench's count limit); fine_best picks the code.
+
+    measure(band, fine) returns the ring's frequency (Hz) at a code; band_measure(band, fine), if
+    given, serves the band search in its place (a bench that needs fewer cycles only to compare
+    with the target). Returns (band, fine, bands, fines, ended): the band search's {band: Hz} at
+    the middle fine code, the fine search's {fine: Hz} in the chosen band, and whether the fine
+    search ended by itself (False: it stopped at max_fine)."""
+    if not isinstance(max_fine, int) or isinstance(max_fine, bool) or max_fine < 1:
+        raise MeasureError(f"the fine search's count limit must be a positive integer, not {max_fine!r}")
+    if not isinstance(fine_bits, int) or isinstance(fine_bits, bool) or fine_bits < 1:
+        raise MeasureError(f"fine_bits must be a positive integer, not {fine_bits!r}")
+    top = (1 << fine_bits) - 1
+    middle = (top + 1) // 2
+    band_measure = measure if band_measure is None else band_measure
+    bands = {}
+    while (band := band_next(bands, target, band_bits)) is not None:
+        bands[band] = band_measure(band, middle)
+    band = band_result(bands, target, band_bits)
+    fines = {middle: bands[band]} if band in bands else {}
+    ended = False
+    for _ in range(max_fine):
+        fine = fine_next(fines, target, 0, top, slope=slope)
+        if fine is None:
+            ended = True
+            break
+        fines[fine] = measure(band, fine)
+    return band, fine_best(fines, target), bands, fines, ended
 
 
 # ---- offset trim and tracking -----------------------------------------------------------------

@@ -102,6 +102,57 @@ def test_fine_search_saturates_at_the_ends():
     assert best == 0 and 0 in points
 
 
+# ---- band and fine search together (code_search) ----------------------------------------------
+
+def code_table(band, fine):
+    """A rising table of (band, fine) -> Hz: bands 170 MHz apart, 3 MHz a fine code."""
+    return 2.0e9 + 0.17e9 * band + 3e6 * fine
+
+
+class Counted:
+    def __init__(self, table=code_table):
+        self.table, self.calls = table, []
+
+    def __call__(self, band, fine):
+        self.calls.append((band, fine))
+        return self.table(band, fine)
+
+
+def test_code_search_known_answer():
+    measure = Counted()
+    band, fine, bands, fines, ended = lm.code_search(measure, 3.2e9, slope=6.4e6, max_fine=6)
+    # at fine 64 band 5 runs at 3.042 GHz, band 6 at 3.212: band 5; in it 116 is 3.198, 117 3.201 GHz
+    assert (band, fine, ended) == (5, 117, True)
+    assert sorted(bands) == [4, 5, 6] and all(f == 64 for b, f in measure.calls[:3])
+    assert fines[64] == bands[5] and (5, 64) not in measure.calls[3:]     # the band search's run is reused
+    assert set(fines) == {f for b, f in measure.calls if b == 5}
+    assert len(measure.calls) == len(set(measure.calls))
+
+
+def test_code_search_target_outside_every_band():
+    band, fine, bands, fines, ended = lm.code_search(Counted(), 1.0e9, slope=6.4e6, max_fine=8)
+    assert (band, fine, ended) == (0, 0, True) and 0 not in bands    # band 0 is never measured
+    assert min(fines) == 0 and 64 in fines
+    band, fine, bands, fines, ended = lm.code_search(Counted(), 9.0e9, slope=6.4e6, max_fine=8)
+    assert (band, fine, ended) == (7, 127, True)
+
+
+def test_code_search_count_limit_and_band_measure():
+    measure, coarse = Counted(), Counted()
+    band, fine, bands, fines, ended = lm.code_search(measure, 3.2e9, slope=6.4e6, max_fine=1, band_measure=coarse)
+    assert band == 5 and not ended and len(measure.calls) == 1          # one fine run, then the limit
+    assert sorted(b for b, f in coarse.calls) == [4, 5, 6] and fine in fines and len(fines) == 2
+
+
+def test_code_search_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.code_search(Counted(), 3.2e9, max_fine=0)
+    with pytest.raises(m.MeasureError):
+        lm.code_search(lambda b, f: float("nan"), 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.code_search(Counted(lambda b, f: 4e9 - 3e6 * f), 3.2e9, max_fine=8)   # falling fine curve
+
+
 def test_fine_next_steps():
     assert lm.fine_next({}, 3.2e9) == 64
     assert lm.fine_next({}, 3.2e9, start=10) == 10
