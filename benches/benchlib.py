@@ -13,6 +13,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -61,12 +62,28 @@ def slots():
 
 # signoff starts the benches' runs side by side, and a command bench looks like one tool run to
 # it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot, in
-# SLOT_DIR. The loop bench's runs are one long chain a corner, the sign-off's critical path: a
-# loop bench registers its chain (critical_chain: the preset search, the probe and the whole run;
-# not its block side, which goes on after the whole run), its runs are "critical" and may take any
-# slot, and while chains are alive the other runs leave one slot for each (at most CRITICAL_SLOTS).
+# SLOT_DIR. A run that waits for a slot holds a ticket in SLOT_DIR/queue, and the free slots go to
+# the tickets in order: first the "critical" runs, then the "long" ones, then the rest, each class
+# first come, first served. The loop bench's runs are one long chain a corner, the sign-off's
+# critical path: a loop bench registers its chain (critical_chain: the preset search, the probe
+# and the whole run; not its block side, which goes on after the whole run), its runs are
+# "critical" and may take any slot, and while chains are alive the other runs leave one slot for
+# each (at most CRITICAL_SLOTS), so that a chain's next run never waits for another bench's. A
+# "long" run is one that a bench waits for at the end of its own chain (the kappa runs): started
+# before the short runs that wait beside it, it does not run alone at the end.
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
+PRIORITIES = {"critical": 0, "long": 1, "normal": 2}
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
 
 
 def live_chains():
@@ -74,12 +91,14 @@ def live_chains():
     count = 0
     for marker in SLOT_DIR.glob("chain-*"):
         try:
-            os.kill(int(marker.name.split("-", 1)[1]), 0)
-            count += 1
-        except (ValueError, ProcessLookupError):
+            pid = int(marker.name.split("-", 1)[1])
+        except ValueError:
             marker.unlink(missing_ok=True)
-        except PermissionError:
+            continue
+        if _alive(pid):
             count += 1
+        else:
+            marker.unlink(missing_ok=True)
     return count
 
 
@@ -95,37 +114,76 @@ def critical_chain():
         marker.unlink(missing_ok=True)
 
 
+def queue_order(names):
+    """The tickets' names in the order in which they get slots: class, then arrival. A name is
+    CLASS-ARRIVAL_NS-PID-THREAD; a name of another form raises ValueError."""
+    def key(name):
+        cls, arrival, pid, thread = name.split("-")
+        return int(cls), int(arrival), int(pid), int(thread)
+    return sorted(names, key=key)
+
+
 @contextlib.contextmanager
-def ngspice_slot(critical=False):
-    """Holds one slot of the machine-wide pool while the block runs (waits for one to be free)."""
-    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+def ngspice_slot(priority="normal"):
+    """Holds one slot of the machine-wide pool while the block runs: waits in the queue until its
+    ticket is among the first as many as there are free slots it may take, then takes one."""
+    if priority not in PRIORITIES:
+        raise BenchError(f"unknown run priority {priority!r}")
+    queue = SLOT_DIR / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     total = slots()
-    while True:
-        kept = 0 if critical else min(CRITICAL_SLOTS, live_chains(), total - 1)
-        order = list(range(total - 1, -1, -1)) if critical else list(range(total - kept))
-        for index in order:
-            handle = open(SLOT_DIR / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(0.5)
+    critical = priority == "critical"
+    ticket = queue / f"{PRIORITIES[priority]}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.write_text("")
+    held = None
+    try:
+        while held is None:
+            with open(SLOT_DIR / "queue.lock", "a") as mutex:
+                fcntl.flock(mutex, fcntl.LOCK_EX)
+                try:
+                    live = []
+                    for name in queue_order(path.name for path in queue.iterdir()):
+                        if _alive(int(name.split("-")[2])):
+                            live.append(name)
+                        else:
+                            (queue / name).unlink(missing_ok=True)
+                    kept = 0 if critical else min(CRITICAL_SLOTS, live_chains(), total - 1)
+                    order = list(range(total - 1, -1, -1)) if critical else list(range(total - kept))
+                    free = []
+                    for index in order:
+                        handle = open(SLOT_DIR / f"slot{index}", "a")
+                        try:
+                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        except BlockingIOError:
+                            handle.close()
+                            continue
+                        free.append(handle)
+                    rank = live.index(ticket.name) if ticket.name in live else 0
+                    if rank < len(free):
+                        held = free.pop(0)
+                    for handle in free:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                finally:
+                    fcntl.flock(mutex, fcntl.LOCK_UN)
+            if held is None:
+                time.sleep(0.5)
+        ticket.unlink(missing_ok=True)
+        yield
+    finally:
+        ticket.unlink(missing_ok=True)
+        if held is not None:
+            fcntl.flock(held, fcntl.LOCK_UN)
+            held.close()
 
 
-def run_ngspice(folder, deck_text, critical=False):
-    """Runs one deck in its own folder, in a slot of the shared pool; returns the log text. Raises
-    BenchError on any failure."""
+def run_ngspice(folder, deck_text, priority="normal"):
+    """Runs one deck in its own folder, in a slot of the shared pool (priority: critical, long or
+    normal; see ngspice_slot); returns the log text. Raises BenchError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
-    with ngspice_slot(critical), open(folder / "run.log", "w") as log:
+    with ngspice_slot(priority), open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = (folder / "run.log").read_text(errors="replace")
@@ -177,62 +235,135 @@ def code_sources(band, fine, c="c", f="f"):
 # cycles. The kicked ring's cycle-to-cycle frequency is within 0.02 % of its later value from the
 # 4th cycle on at its top code (4.7 GHz, 0.85 ns) and from the 2nd at its lowest (1.86 GHz), and
 # the slow corner's lowest code, about 1.6 GHz, leaves 5 whole cycles in 3.5 ns (schematic, tt,
-# per-cycle periods of scratch runs of this deck, 2026-12-19).
+# per-cycle periods of scratch runs of this deck, 2026-12-19). The ring goes on speeding up slowly
+# as its bias and self-heating settle (about 0.5 % over the first 25 ns at tt), so the figure is
+# the frequency of a ring started a few nanoseconds before, and it depends a little on the span it
+# is read over: a transient shortened to serve a known lowest frequency (FreeRing, RING_LOW_PERIODS)
+# reads lower, by 0.05 % at band 7 fine 127 at tt (4.7121 GHz over 1.2 to 2.72 ns against
+# 4.7146 GHz over 1.2 to 4.7 ns: bench tune at tt before and after the change, 2026-12-19), a
+# quarter of a fine LSB. So every code of a run is read over the same span (FreeRing).
 RING_STOP, RING_SETTLE, RING_STEP = 4.7e-9, 1.2e-9, 5e-12
+
+
+def diode_loads(outputs):
+    """The bandgap's bias outputs ib<k> for k in outputs, each into a diode-connected hv NMOS as the
+    top level's spares are (10 units w=4u l=1u, the ring's tail unit: about the bias's own load)."""
+    return "".join(f"xl{k} ib{k} ib{k} 0 0 sg13_hv_nmos w=4u l=1u m=10\n" for k in outputs)
+
+
+# The ring's output loads in the loop: the output wire to the first divider (cw_ring_div, the one
+# estimate that analog/emilc_top.sp defines and uses itself) and the first divider (ib4), whose
+# outputs carry the 5 fF of wire to the second divider and about 3 fF of the second divider's input.
+RING_LOADS = """cwop op 0 {cw_ring_div}
+cwon on 0 {cw_ring_div}
+xd1 vddh 0 ib4 op on d1p d1n cmldiv2
+cw1p d1p 0 8f
+cw1n d1n 0 8f
+"""
+# ib5 (the second divider's) and the outputs of the blocks that such a deck leaves out
+SPARE_LOADS = ("* the bias outputs of the blocks not in the deck into diode-connected loads\n"
+               + diode_loads((5, 1, 3, 6, 7, 8, 9, 10, 11)))
 
 RING_CIRCUIT = """
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-* the ring's loads in the loop: an idle injector (pp low, pn high), the output wire to the first
-* divider (cw_ring_div, the one estimate that analog/emilc_top.sp defines and uses itself), and the
-* first divider, whose outputs carry the 5 fF of wire to the second divider and about 3 fF of the
-* second divider's input
+* the ring's loads in the loop: an idle injector (pp low, pn high), then the output wire and the
+* first divider (RING_LOADS)
 xinj vddh 0 ib2 0 vdd xp xn injector
-cwop op 0 {cw_ring_div}
-cwon on 0 {cw_ring_div}
-xd1 vddh 0 ib4 op on d1p d1n cmldiv2
-cw1p d1p 0 8f
-cw1n d1n 0 8f
-xl5 ib5 ib5 0 0 sg13_hv_nmos w=4u l=1u m=10
-* the other bias outputs into diode-connected loads, as the top level's spares are
-xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl8 ib8 ib8 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
-* a start: a 0.5 mA, 100 ps current kick out of one side of stage 1
+""" + RING_LOADS + SPARE_LOADS + """* a start: a 0.5 mA, 100 ps current kick out of one side of stage 1
 ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
 """
 
 
-def ring_frequencies(corner, folder, codes, stop=RING_STOP):
+# A transient that serves codes known to run at low_hz or faster is RING_SETTLE plus
+# RING_LOW_PERIODS periods of low_hz long (never longer than the full stop): at least 4 whole
+# cycles after RING_SETTLE at every such code, with a period to spare.
+RING_LOW_PERIODS = 5.5
+
+
+def whole_steps(stop):
+    """stop rounded up to a whole number of RING_STEP, so that linearize's last point is the
+    transient's last (a grid point past the stop is extrapolated and once gave a false last edge)."""
+    return math.ceil(stop / RING_STEP - 1e-6) * RING_STEP
+
+
+def ring_window(low_hz, stop=RING_STOP):
+    """The transient length that serves codes of low_hz or faster (never more than stop)."""
+    if not low_hz > 0:
+        raise meas.MeasureError(f"no lowest frequency to size a transient by: {low_hz!r}")
+    return whole_steps(min(stop, RING_SETTLE + RING_LOW_PERIODS / low_hz))
+
+
+class FreeRing:
+    """The free-running ring of RING_CIRCUIT in one ngspice session (NgspiceSession on a deck of
+    RING_CIRCUIT and code_sources): each measurement runs one transient at a code, the code
+    sources altered before it, and gives its frequency over at least 4 whole cycles after
+    RING_SETTLE, up to the end of a window.
+
+    measure(band, fine, window): a transient `window` long (ring_window); a code that holds fewer
+    than 4 whole cycles in it all the same (one slower than the window was sized for) runs again
+    at the full stop, so that a wrong window costs time and never a figure. first(band, fine):
+    a full-length transient, whose frequency sizes the window for the codes that run faster; its
+    own frequency is taken over that window too, so that every code of a run is read over the same
+    span after its start (the ring speeds up a little as it settles: see RING_STOP)."""
+
+    def __init__(self, corner, spice):
+        self.corner, self.spice, self.count = corner, spice, 0
+
+    def _run(self, band, fine, stop):
+        name = f"ring_{self.count:03d}.txt"
+        self.count += 1
+        vdd = self.corner.vdd
+        alters = [f"alter vc{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+        alters += [f"alter vf{bit} dc = {vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
+        self.spice.do(*alters, f"tran {RING_STEP:g} {stop:g}", "let ringd = v(op) - v(on)", "linearize ringd",
+                      f"wrdata {name} ringd", "destroy all")
+        return meas.read_wrdata(self.spice.folder / name)
+
+    @staticmethod
+    def _frequency(data, until):
+        inside = data["time"] <= until * (1 + 1e-9)
+        return meas.frequency(data["time"][inside], data["ringd"][inside], 0.0, after=RING_SETTLE, cycles=4)
+
+    def measure(self, band, fine, window=None, stop=RING_STOP):
+        full = whole_steps(stop)
+        if window is None or window >= full:
+            return self._frequency(self._run(band, fine, full), full)
+        try:
+            return self._frequency(self._run(band, fine, window), window)
+        except meas.MeasureError:
+            return self._frequency(self._run(band, fine, full), full)
+
+    def first(self, band, fine, stop=RING_STOP):
+        """(frequency over the window it sizes, that window) of a full-length transient."""
+        full = whole_steps(stop)
+        data = self._run(band, fine, full)
+        window = ring_window(self._frequency(data, full), stop)
+        return self._frequency(data, window), window
+
+
+def ring_session(corner, folder, title, priority="normal"):
+    """An NgspiceSession on the free-running ring of RING_CIRCUIT (codes held by code_sources)."""
+    deck = corner.deck(title, RING_CIRCUIT + code_sources(0, FINE_MID))
+    return NgspiceSession(folder, deck, priority=priority)
+
+
+def ring_frequencies(corner, folder, codes, stop=RING_STOP, low_hz=None):
     """{(band, fine): Hz} of the free-running ring in its loop loads, one transient per code, all
-    in one ngspice run (the code sources are altered between transients). A shorter stop than
-    RING_STOP serves codes known to run faster than the slow corner's lowest; the frequency is
-    always taken over at least 4 whole cycles after RING_SETTLE, or MeasureError is raised."""
-    # a whole number of steps, so that linearize's last point is the transient's last (a grid point
-    # past the stop is extrapolated and once gave a false last edge)
-    stop = math.ceil(stop / RING_STEP - 1e-6) * RING_STEP
-    band0, fine0 = codes[0]
-    runs = []
-    for i, (band, fine) in enumerate(codes):
-        alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
-        alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
-        runs.append("\n".join(alters) + f"\ntran {RING_STEP:g} {stop:g}\nlet ringd = v(op) - v(on)\n"
-                    f"linearize ringd\nwrdata ring_{i:03d}.txt ringd\ndestroy all")
-    body = (RING_CIRCUIT + code_sources(band0, fine0) + "\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            + "\n".join(runs) + "\n.endc")
-    run_ngspice(folder, corner.deck(f"EMILC free-running ring at {len(codes)} codes", body))
+    in one ngspice session (FreeRing), every code read over the same window: without low_hz the
+    first code runs full length (FreeRing.first) and sizes the window for the others, so list a
+    band's codes from its lowest fine code up; with low_hz every code's window serves low_hz."""
     table = {}
-    for i, code in enumerate(codes):
-        data = meas.read_wrdata(Path(folder) / f"ring_{i:03d}.txt")
-        inside = data["time"] <= stop * (1 + 1e-9)
-        table[code] = meas.frequency(data["time"][inside], data["ringd"][inside], 0.0, after=RING_SETTLE, cycles=4)
+    with ring_session(corner, folder, f"EMILC free-running ring at {len(codes)} codes") as spice:
+        ring = FreeRing(corner, spice)
+        window = None if low_hz is None else ring_window(low_hz, stop)
+        for band, fine in codes:
+            if window is None:
+                table[(band, fine)], window = ring.first(band, fine, stop)
+            else:
+                table[(band, fine)] = ring.measure(band, fine, window, stop)
     return table
 
 
@@ -293,8 +424,7 @@ vl vdd 0 {vdd}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 * the main path of analog/emilc_top.sp up to the first divider: pulse generator (en held at vdd,
 * reft into the ref/2 TSPC stage), its 6 fF wires to the injector, the injector, the ring with
-* its output wires (cw_ring_div, the top level's estimate), the first divider, whose outputs
-* carry the 5 fF of wire to the second divider and about 3 fF of the second divider's input
+* its output wire and the first divider (RING_LOADS)
 xpg vdd 0 ref vdd pp pn reft pulsegen
 Cwpp pp 0 6f
 Cwpn pn 0 6f
@@ -302,22 +432,7 @@ xtref vdd 0 reft clk clkb tspc_div2
 Cwclk clk 0 10f
 xinj vddh 0 ib2 pp pn xp xn injector
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-Cwop op 0 {cw_ring_div}
-Cwon on 0 {cw_ring_div}
-xd1 vddh 0 ib4 op on d1p d1n cmldiv2
-cw1p d1p 0 8f
-cw1n d1n 0 8f
-xl5 ib5 ib5 0 0 sg13_hv_nmos w=4u l=1u m=10
-* the other bias outputs into diode-connected loads, as the top level's spares are
-xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl8 ib8 ib8 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
-xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
-"""
+""" + RING_LOADS + SPARE_LOADS
 
 
 # ---- an interactive ngspice run: a search that decides each step from the last result --------
@@ -344,16 +459,16 @@ class NgspiceSession:
            "could not find include file", "unknown subckt", "aborted", "no such command",
            "undefined parameter", "is not a valid", "unable to open")
 
-    def __init__(self, folder, deck_text, critical=False):
+    def __init__(self, folder, deck_text, priority="normal"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck_text)
-        self.critical = critical
+        self.priority = priority
         self.count = 0
         self.process = None
 
     def __enter__(self):
-        self._slot = ngspice_slot(self.critical)
+        self._slot = ngspice_slot(self.priority)
         self._slot.__enter__()
         try:
             self.log = open(self.folder / "run.log", "w")

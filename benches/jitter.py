@@ -74,10 +74,10 @@ machine shared with other sign-off runs; its runs go two or three at a time):
    moved by up to 30 % between those halves.
  - noise: PUSHES = 3 bias points, in place of 4 (the white level moved from 12.9 to 12.0 pA/rtHz
    over them; the dropped point lay between two kept ones).
- - kappa: two sessions side by side of 7 reference edges (31 ns: the ring locks at the first
-   edge after its start, the step comes at the third, 4 edges from the step on) and a 2.7 ns
-   delay run, in place of one run of 13 edges at 200 MHz; the difference of the sessions takes
-   the place of a long lock-in. The realignment steepens as the error shrinks (the step's part
+ - kappa: two sessions of 7 reference edges (31 ns: the ring locks at the first edge after its
+   start, the step comes at the third, 4 edges from the step on), each in a pool slot of its own,
+   and a delay run of 3 reference edges (12.5 ns), in place of one run of 13 edges at 200 MHz; the
+   difference of the sessions takes the place of a long lock-in. The realignment steepens as the error shrinks (the step's part
    fell to 0.47, 0.36 and 0.29 of itself in successive periods after a 0.05 UI step at tt, to
    0.35, 0.29 and 0.30 after 0.02 UI), so the 0.02 UI step's kappa lies a little below the one
    for smaller errors, which makes the estimate err high.

@@ -6,7 +6,8 @@ comparison of the model's per-cycle response to that step with the transistors'.
    coefficients, kappa from its own block run, injection delay; parameter file; the C++ loop
    model), in a thread beside the chain below; nothing is shared with bench model's own run.
 2. Preset codes, as the logic's search finds them: the band nearest 3.2 GHz at the middle fine
-   code, then a binary search of the fine code, on the free-running ring in its loop loads.
+   code (by bisection), then a binary search of the fine code, on the free-running ring in its
+   loop loads.
 3. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
    loaded taps, the TSPC chains, the bandgap), the reference a bench source (a PWL of every edge,
    50 ps edges) through 50 ohm, codes held at the presets. One reference edge with injection on
@@ -34,9 +35,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, RING_CIRCUIT, RING_SETTLE, RING_STEP, RING_STOP,
-                      BenchError, Corner, NgspiceSession, bench_main, clock_pwl, code_sources, critical_chain, meas,
-                      run_ngspice)
+from benchlib import (BANDS, FINE_MID, FINES, BenchError, Corner, FreeRing, bench_main, clock_pwl, code_sources,
+                      critical_chain, meas, ring_session, ring_window, run_ngspice)
 
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import model  # noqa: E402
@@ -58,32 +58,45 @@ STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
 TARGET_START_UI = -0.4
 
 
+# The fine search's transients serve FINE_LOW of the band's fine-64 frequency or faster: a band's
+# fine-0 frequency lies 13 to 17 % under its fine-64 one at every corner (analog/ring.sp).
+FINE_LOW = 0.8
+
+
 def search_codes(corner):
-    """Band search at the middle fine code, then a binary search of the fine code towards TARGET:
-    one ngspice session (marked critical) on benchlib's RING_CIRCUIT, the deck of
-    benchlib.ring_frequencies, each code one transient of that function's length and step."""
-    folder = corner.dir / "search"
-    deck = corner.deck("EMILC free-running ring: the preset search", RING_CIRCUIT + code_sources(0, FINE_MID))
-    with NgspiceSession(folder, deck, critical=True) as spice:
-        runs = []
+    """The preset codes as the logic's search finds them, on benchlib's RING_CIRCUIT in one ngspice
+    session (marked critical; benchlib.FreeRing, each code one transient): the band nearest TARGET
+    at the middle fine code, found by bisection (the bands rise with the band code: the lowest band
+    at or above TARGET and the one under it decide), full-length transients; then a binary search
+    of the fine code towards TARGET in that band, every code read over one window that serves
+    FINE_LOW of the band's fine-64 frequency (benchlib.ring_window)."""
+    with ring_session(corner, corner.dir / "search", "EMILC free-running ring: the preset search",
+                      priority="critical") as spice:
+        ring = FreeRing(corner, spice)
+        bands = {}
 
-        def frequency(band, fine):
-            name = f"ring_{len(runs):03d}.txt"
-            runs.append((band, fine))
-            alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
-            alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
-            spice.do(*alters, f"tran {RING_STEP:g} {RING_STOP:g}", "let ringd = v(op) - v(on)", "linearize ringd",
-                     f"wrdata {name} ringd", "destroy all")
-            data = meas.read_wrdata(folder / name)
-            return meas.frequency(data["time"], data["ringd"], 0.0, after=RING_SETTLE, cycles=4)
+        def at_mid(band):
+            if (band, FINE_MID) not in bands:
+                bands[(band, FINE_MID)] = ring.measure(band, FINE_MID)
+            return bands[(band, FINE_MID)]
 
-        bands = {(b, FINE_MID): frequency(b, FINE_MID) for b in range(BANDS)}
+        low, high = 0, BANDS - 1
+        while low < high:
+            middle = (low + high) // 2
+            if at_mid(middle) < TARGET:
+                low = middle + 1
+            else:
+                high = middle
+        at_mid(low)
+        if low > 0:
+            at_mid(low - 1)
         (band, _), _ = meas.nearest_code(bands, TARGET)
+        window = ring_window(FINE_LOW * bands[(band, FINE_MID)])
         tried = {}
         low, high = 0, FINES - 1
         while low <= high:
             fine = (low + high) // 2
-            tried[(band, fine)] = frequency(band, fine)
+            tried[(band, fine)] = ring.measure(band, fine, window)
             if tried[(band, fine)] < TARGET:
                 low = fine + 1
             else:
@@ -156,13 +169,17 @@ wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
 .endc
 """
     folder = corner.dir / name
-    run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body), critical=True)
+    run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body), priority="critical")
     return meas.read_wrdata(folder / "loop.txt")
 
 
 def model_side(corner):
-    """Step 1: bench model's block measurements, its parameter file and the model's figures."""
-    result = model.block_measurements(corner, corner.dir / "blocks")
+    """Step 1: bench model's block measurements, its parameter file and the model's figures (the
+    model built beside the block runs, as bench model builds it)."""
+    with ThreadPoolExecutor(1) as side:
+        build = side.submit(model.build_model, corner.dir / "model")
+        result = model.block_measurements(corner, corner.dir / "blocks")
+        build.result()
     path = corner.dir / "model_params.txt"
     model.write_params(path, corner, result, model.run_banner(corner, "loop"))
     result["figures"] = model.run_model(corner.dir / "model", path)
@@ -188,8 +205,8 @@ def main():
         with critical_chain():
             band, fine, freq, bands = search_codes(corner)
             print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
-                  f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID}: "
-                  + " ".join(f"{bands[(b, FINE_MID)] / 1e9:.3f}" for b in range(BANDS)))
+                  f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID} (GHz): "
+                  + " ".join(f"{b}:{f / 1e9:.3f}" for (b, _), f in sorted(bands.items())))
             fail_early(blocks_job)
             # A first, shorter run gives the free-running ring's phase at the first injected edge and
             # the phase it settles at; the rings start the same way in both runs, so delaying the

@@ -3,8 +3,9 @@
 Every measurement runs at the corner that signoff hands over (SIGNOFF_HEADER, SIGNOFF_NETLIST),
 on transistors (schematic):
 1. the code table: every band at the fine codes TABLE_FINES (0 and the top always), the ring as
-   it sits in the loop (benchlib.ring_frequencies); then the code nearest 3.2 GHz on the
-   interpolated table, measured and refined once by the table's local slope;
+   it sits in the loop (benchlib.ring_frequencies: a band's codes from fine 0 up in one session,
+   each later transient as long as fine 0's frequency needs); then the code nearest 3.2 GHz on
+   the interpolated table, measured and refined once by the table's local slope;
 2. the temperature coefficient: that code at 0, 27 and 105 C (the header's .temp replaced in a
    copy), fitted to tc1 (tc2 where a line misses a point by more than 300 ppm);
 3. the coefficients of vdd and vddh: that code with each supply 1 % up (the header's .param
@@ -20,7 +21,8 @@ on transistors (schematic):
    105 C and with vdd 1 % up; the reference's level stays at the corner's vdd (it comes from
    off-chip).
 It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md), builds the C++ loop
-model in its own run folder (model/model.mk; a failed build fails the bench), runs its `ramp`
+model in its own run folder beside the block runs (model/model.mk; a failed build fails the
+bench), runs its `ramp`
 scenario (10 ms, 0 to 105 C, 1 % steps of both supplies, the harder direction reported) and its
 `coldstart` scenario (at the corner's temperature and supplies), and prints the model's
 ramp_lost_lock, ramp_peak_phase_ui and coldstart_us. The same functions serve bench loop.
@@ -55,6 +57,10 @@ KAPPA_LATE = 6              # the last edges, where the response has died out: t
 SETTLED_UI = 0.02           # locked before the step: at most this phase move a period there
 KAPPA_STEP = 5e-12          # 62 steps a ring cycle at 3.2 GHz, as the whole loop
 DELAY_EDGES, DELAY_STEP = 4, 2e-12
+# The codes near 3.2 GHz and the coefficient runs at the code nearest it run at NEAR_LOW of that
+# frequency or faster (0 C at slow is 5 % under 105 C, the largest drift of the band plan; see
+# analog/ring.sp), so their transients are shortened to serve that (benchlib.FreeRing).
+NEAR_LOW = 0.8
 
 
 def pool():
@@ -84,7 +90,8 @@ def refine_code(corner, folder, table):
     measured = {}
     for attempt in range(2):
         if (band, fine) not in measured:
-            measured.update(ring_frequencies(corner, Path(folder) / f"near{attempt}", [(band, fine)]))
+            measured.update(ring_frequencies(corner, Path(folder) / f"near{attempt}", [(band, fine)],
+                                             low_hz=NEAR_LOW * TARGET))
         f_here = measured[(band, fine)]
         lo, hi = max(fine - 8, 0), min(fine + 8, FINE_TOP)
         per_lsb = (loopfit.interpolate(curves, band, hi) - loopfit.interpolate(curves, band, lo)) / (hi - lo)
@@ -98,10 +105,11 @@ def refine_code(corner, folder, table):
 
 # ---- 2., 3. temperature and supply coefficients ----------------------------------------------
 
-def ring_at(corner, folder, code, **change):
-    """The free-running ring at one code, with the header's temperature or a supply changed."""
+def ring_at(corner, folder, code, low_hz, **change):
+    """The free-running ring at one code, with the header's temperature or a supply changed; its
+    transient serves low_hz (benchlib.FreeRing)."""
     other = corner_copy(corner, folder, **change) if change else corner
-    return ring_frequencies(other, folder, [code])[code]
+    return ring_frequencies(other, folder, [code], low_hz=low_hz)[code]
 
 
 def coefficients(corner, folder, code, f0):
@@ -114,7 +122,8 @@ def coefficients(corner, folder, code, f0):
     jobs["vdd"] = dict(vdd=corner.vdd * (1 + SUPPLY_STEP))
     jobs["vddh"] = dict(vddh=corner.vddh * (1 + SUPPLY_STEP))
     with pool() as ex:
-        futures = {name: ex.submit(ring_at, corner, folder / name, code, **change) for name, change in jobs.items()}
+        futures = {name: ex.submit(ring_at, corner, folder / name, code, NEAR_LOW * f0, **change)
+                   for name, change in jobs.items()}
     got = {name: future.result() for name, future in futures.items()}
     freqs = [f0 if t == corner.temp else got[f"t{int(t)}"] for t in TEMPS]
     tc = loopfit.temperature_coefficients(TEMPS, freqs, corner.temp)
@@ -150,7 +159,8 @@ linearize v(ref) ringd
 wrdata kappa.txt v(ref) ringd
 .endc
 """)
-    run_ngspice(folder, corner.deck("EMILC kappa: pulse generator, injector and ring, reference phase step", body))
+    run_ngspice(folder, corner.deck("EMILC kappa: pulse generator, injector and ring, reference phase step", body),
+                priority="long")
     data = meas.read_wrdata(Path(folder) / "kappa.txt")
     refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
     ring = meas.crossings(data["time"], data["ringd"], 0.0)
@@ -182,14 +192,15 @@ vxn xn 0 {vddh - 0.2}
 """
 
 
-def delay_run(corner, folder, with_vdd_step):
-    """Reference-to-pp delays (s) at the header's temperature: [nominal vdd] or [nominal, +1 %]."""
-    rises = [1e-9 + k * T_REF for k in range(DELAY_EDGES)]
+def delay_run(corner, folder, with_vdd_step, edges=DELAY_EDGES, step=DELAY_STEP):
+    """Reference-to-pp delays (s) at the header's temperature: [nominal vdd] or [nominal, +1 %];
+    each the mean over `edges` reference edges but the first, in transients of time step `step`."""
+    rises = [1e-9 + k * T_REF for k in range(edges)]
     t_stop = rises[-1] + 1.5e-9
     supplies = [corner.vdd] + ([corner.vdd * (1 + SUPPLY_STEP)] if with_vdd_step else [])
     runs = []
     for i, v in enumerate(supplies):
-        runs.append(f"alter vl dc = {v:.6g}\ntran {DELAY_STEP:g} {t_stop:.6e}\nlinearize v(ref) v(pp)\n"
+        runs.append(f"alter vl dc = {v:.6g}\ntran {step:g} {t_stop:.6e}\nlinearize v(ref) v(pp)\n"
                     f"wrdata delay_{i}.txt v(ref) v(pp)\ndestroy all")
     body = (DELAY_CIRCUIT + clock_pwl("vref", "refs", "0", rises, f"{corner.vdd:g}", T_REF, EDGE)
             + "\nrref refs ref 50\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(runs) + "\n.endc\n")
@@ -199,8 +210,8 @@ def delay_run(corner, folder, with_vdd_step):
         data = meas.read_wrdata(Path(folder) / f"delay_{i}.txt")
         refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
         pps = meas.crossings(data["time"], data["v(pp)"], v / 2)
-        if refs.size != DELAY_EDGES or pps.size != DELAY_EDGES:
-            raise meas.MeasureError(f"{refs.size} reference edges and {pps.size} pulses, {DELAY_EDGES} each expected")
+        if refs.size != edges or pps.size != edges:
+            raise meas.MeasureError(f"{refs.size} reference edges and {pps.size} pulses, {edges} each expected")
         d = pps - refs
         if np.any(d <= 0) or np.any(d > T_REF / 2):
             raise meas.MeasureError(f"reference-to-pulse delays {d} out of (0, T/2)")
@@ -332,7 +343,11 @@ def model_step(folder, param_path, code, step_ui, periods):
 
 def main():
     corner = Corner()
-    result = block_measurements(corner, corner.dir / "blocks")
+    # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs
+    with ThreadPoolExecutor(1) as side:
+        build = side.submit(build_model, corner.dir / "model")
+        result = block_measurements(corner, corner.dir / "blocks")
+        build.result()
     path = corner.dir / "model_params.txt"
     write_params(path, corner, result, run_banner(corner, "model"))
     for line in describe(corner, result):

@@ -3,7 +3,10 @@
 Each code is one transient of the ring as it sits in the loop (benchlib.RING_CIRCUIT: biased by
 the bandgap, its stage-1 nodes loaded by an idle injector, its outputs by the top level's wire
 estimate and the first CML divider), at the corner that signoff hands over. The frequency comes
-from the rising zero crossings of v(op) - v(on) after the start-up.
+from the rising zero crossings of v(op) - v(on) after the start-up, over at least 4 whole cycles.
+A band's codes run from its lowest fine code up in one ngspice session (benchlib.ring_frequencies):
+the first transient is full length, each later one as long as the lowest frequency measured so far
+needs, and a code that turns out slower runs again at full length.
 
 Two modes:
 - sampled (the default, what signoff runs in CI): in every band the two ends (0, 127) and the
@@ -12,8 +15,8 @@ Two modes:
   sampled code (meas.check_monotonic): a curve that falls anywhere between them raises
   MeasureError and the bench exits non-zero with no figure.
 - full (EMILC_TUNE_FULL=1, `make tune`): the sampled codes first, then every code 0..127 of
-  every band (each band's transients as long as 5.5 periods of its lowest frequency need, at most
-  RING_STOP), the same figures from every code, and a report of the fine steps (meas.fine_steps:
+  every band (each band's transients RING_SETTLE plus 5.5 periods of its lowest frequency long, at
+  most RING_STOP), the same figures from every code, and a report of the fine steps (meas.fine_steps:
   the largest and smallest step, % of frequency) and of each band's range; it writes
   tune_record.md in the run folder (also when the sweep fails), which `make tune` copies to
   docs/sweeps/tune_<corner>.md.
@@ -51,23 +54,20 @@ def full_mode():
 
 
 def measure_sampled(corner, band):
-    """The band's sampled codes, in one ngspice run of full-length transients."""
+    """The band's sampled codes, in one ngspice session from fine 0 up: fine 0 full length, and
+    every code read over the window that fine 0's frequency sizes (benchlib.ring_frequencies)."""
     return ring_frequencies(corner, corner.dir / "tune" / f"band{band}",
                             [(band, fine) for fine in sampled_codes(band)])
 
 
-def full_stop(f_low):
-    """Transient length for a band whose lowest frequency (fine 0) is f_low: RING_SETTLE and five
-    and a half periods of f_low (at least 4 whole cycles at every code of a monotonic band), never
-    more than RING_STOP."""
-    return min(RING_STOP, RING_SETTLE + 5.5 / f_low)
-
-
-def measure_full(corner, band, half, stop):
-    """Half of the band's 128 codes (0..63 or 64..127), in one ngspice run."""
+def measure_full(corner, band, half, f_low):
+    """Half of the band's 128 codes (0..63 or 64..127), in one ngspice session, every code read
+    over the window that serves the band's lowest frequency f_low (its fine 0, from the sampled
+    run): RING_SETTLE and 5.5 periods of f_low, at most RING_STOP (benchlib.ring_window), the same
+    window in both halves, so that the carry from 63 to 64 compares like with like."""
     codes = range(half * MSB, (half + 1) * MSB)
     return ring_frequencies(corner, corner.dir / "tune" / f"full_band{band}_{half}",
-                            [(band, fine) for fine in codes], stop=stop)
+                            [(band, fine) for fine in codes], low_hz=f_low)
 
 
 def write_csv(path, table):
@@ -151,7 +151,7 @@ def main():
         command = os.environ.get("EMILC_TUNE_COMMAND", f"make tune (corner {corner.name})")
         try:
             meas.tune_figures(sampled, BANDS, FINES)
-            jobs = [(band, half, full_stop(sampled[(band, 0)])) for band in range(BANDS) for half in (0, 1)]
+            jobs = [(band, half, sampled[(band, 0)]) for band in range(BANDS) for half in (0, 1)]
             table = {}
             for part in run_many(jobs, lambda job: measure_full(corner, *job)):
                 table.update(part)
