@@ -32,7 +32,7 @@ What is not met or not built is on `signoff/pending`, with its reason; CI prints
 | lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.818 GHz | 1.580 GHz | 2.119 GHz |
 | highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.715 GHz | 4.133 GHz | 5.403 GHz |
 | least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.7 % | 67.2 % | 63.1 % |
-| one fine LSB, at the 12 sampled adjacent-code pairs (schematic; `signoff sim ... tune`, 2026-12-19; every code: `make tune`, not yet recorded) | at most 0.3 % | 0.194 to 0.226 % | 0.190 to 0.245 % | 0.184 to 0.214 % |
+| one fine LSB, every code of every band at tt (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md`: monotonic over all 128 codes of every band); at slow and fast the 12 sampled adjacent-code pairs (`signoff sim ... tune`, 2026-12-19; not yet swept code by code) | at most 0.3 % | 0.191 to 0.244 % | 0.190 to 0.245 % (sampled) | 0.184 to 0.214 % (sampled) |
 | lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.0 % (1.0 above, 1.5 below, 0.1 % grid): met with no margin | |
 | replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.049 to 0.230 % | 0.032 to 0.321 % | 0.021 to 0.329 % |
 | duty at the eight taps, 10 fixed seeds and the plain run (schematic, spine bench) | 47 to 53 % | 49.06 to 50.73 % | 49.01 to 50.97 % | 48.84 to 50.24 % |
@@ -91,9 +91,11 @@ moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.
   fine search of the main ring (injection off) and of the replica at once, offset trim (main
   minus replica), injection, lock detection, background tracking that holds the replica at its
   calibrated frequency with the main at the replica's code plus the offset, loss of lock and
-  recovery, calibration failure. Yosys (`read_slang`, `synth`, sg13g2_stdcell typical): 3899
-  cells, 588 flip-flops, no latch, 61294 um2 of cell area (`make synth`, 2026-12-19). Its Icarus
-  benches and the reset test: `make rtl-test`.
+  recovery, calibration failure. Yosys (`read_slang`, `synth`, sg13g2_stdcell typical): 3845
+  cells, 588 flip-flops, no latch, 61203 um2 of cell area (`make synth`, 2026-12-19, after the
+  sequencer's restart actions were written once; a Yosys equivalence proof of the sequencer
+  before and after, `equiv_induct`, held for every register). Its Icarus benches and the reset
+  test: `make rtl-test`.
 - The loop model (`model/`, C++17, `model/README.md`): an event-driven simulator around the
   Verilated controller; each ring a phase accumulator at f(band, fine, T, vdd, vddh) from the
   measured code table and coefficients, realigned by kappa at each injected reference edge
@@ -159,8 +161,9 @@ project imports, through `make setup`):
                      # the RTL benches and reset test, the model's own tests, then `signoff run`
                      # whole on each configuration in signoff/) and prints signoff/pending
 
-Other targets: `make tune` (the full 8 x 128 tuning sweep, recorded in `docs/sweeps/`; CI runs
-sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
+Other targets: `make tune` (the full 8 x 128 tuning sweep, recorded in `docs/sweeps/`: at tt so
+far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
+CI runs sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
 `make model-test`, `make logic-bench`, `make model-sweep` (a 1 ms temperature sweep in the model,
 recorded in `model/results/`), `make model-cases` (the logic bench's parameter files from the
 model bench).
@@ -190,8 +193,8 @@ model bench).
 ## How the loop is started in the bench
 
 The loop bench finds the preset codes the way the logic will: the band nearest 3.2 GHz at the
-middle fine code, then a binary search of the fine code, on the free-running ring in its loop
-loads. A short run of the main ring with its injector gives the free-running phase against the
+middle fine code (found by bisection, as the bands rise with the band code), then a binary search
+of the fine code, on the free-running ring in its loop loads. A short run of the main ring with its injector gives the free-running phase against the
 reference and the phase the loop settles at; the whole-loop run then delays its reference so that
 the first injected edge meets a phase error of 0.4 ring UI with the ring early (the realignment
 pulls a late ring in far more slowly: `docs/failures/loop-start-side.md`), runs 8 periods, steps
