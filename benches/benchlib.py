@@ -68,9 +68,13 @@ def slots():
 # critical path: a loop bench registers its chain (critical_chain: the preset search, the probe
 # and the whole run; not its block side, which goes on after the whole run), its runs are
 # "critical" and may take any slot, and while chains are alive the other runs leave one slot for
-# each (at most CRITICAL_SLOTS), so that a chain's next run never waits for another bench's. A
-# "long" run is one that a bench waits for at the end of its own chain (the kappa runs): started
-# before the short runs that wait beside it, it does not run alone at the end.
+# each (at most CRITICAL_SLOTS), so that a chain's next run never waits for another bench's.
+# "long" runs are those of the benches whose runs follow one another and end on a long run (the
+# model bench's block measurements, which the loop bench repeats, ending on the kappa run; the
+# lockrange and jitter benches): started before the independent runs ("normal": the match and
+# spine samples, the tune bench's bands), they do not end alone after everything else. In the CI
+# rehearsal of 9098fdb, with the kappa runs alone in "long", the model benches' code tables still
+# waited behind some 150 sample runs after 27 minutes.
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
 PRIORITIES = {"critical": 0, "long": 1, "normal": 2}
@@ -350,13 +354,13 @@ def ring_session(corner, folder, title, priority="normal"):
     return NgspiceSession(folder, deck, priority=priority)
 
 
-def ring_frequencies(corner, folder, codes, stop=RING_STOP, low_hz=None):
+def ring_frequencies(corner, folder, codes, stop=RING_STOP, low_hz=None, priority="normal"):
     """{(band, fine): Hz} of the free-running ring in its loop loads, one transient per code, all
     in one ngspice session (FreeRing), every code read over the same window: without low_hz the
     first code runs full length (FreeRing.first) and sizes the window for the others, so list a
     band's codes from its lowest fine code up; with low_hz every code's window serves low_hz."""
     table = {}
-    with ring_session(corner, folder, f"EMILC free-running ring at {len(codes)} codes") as spice:
+    with ring_session(corner, folder, f"EMILC free-running ring at {len(codes)} codes", priority) as spice:
         ring = FreeRing(corner, spice)
         window = None if low_hz is None else ring_window(low_hz, stop)
         for band, fine in codes:

@@ -103,6 +103,11 @@ import loopfit  # noqa: E402
 import noise  # noqa: E402
 import model  # noqa: E402  (the model bench's injection-delay run, as benches/loop.py uses it)
 
+# The bench's runs follow one another (code search, kicks and stage noise, the kappa sessions; the
+# output path beside them): the pool's "long" class (benchlib.ngspice_slot), ahead of the
+# independent sample runs.
+PRIORITY = "long"
+
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 F_LO, F_HI = 10e3, 100e6
 STEP = 5e-12
@@ -200,7 +205,7 @@ def codes_and_sensitivities(corner):
     transients, whether the fine search ended)."""
     body = ring_body(0, FINE_MID)
     deck = corner.deck("EMILC jitter: the free-running ring's codes and sensitivities", body)
-    with NgspiceSession(corner.dir / "ring", deck) as spice:
+    with NgspiceSession(corner.dir / "ring", deck, priority=PRIORITY) as spice:
         runs = RingRuns(corner, spice)
         at_code = {}
 
@@ -242,7 +247,7 @@ def kicks(corner, band, fine, period):
             f"tran {STEP:g} {t_stop:.6e}\nlet kd = v(xp) - v(xn)\nlet stage = v(on) - v(op)\n"
             "wrdata kicks.txt kd stage\n.endc\n")
     folder = corner.dir / "kicks"
-    run_ngspice(folder, corner.deck("EMILC jitter: charge kicks into the free-running ring", body))
+    run_ngspice(folder, corner.deck("EMILC jitter: charge kicks into the free-running ring", body), priority=PRIORITY)
     data = meas.read_wrdata(folder / "kicks.txt")
     t = data["time"]
     # the shifts from the ring's output (stage 4, not kicked), the phase from the kicked node
@@ -279,7 +284,8 @@ def stage_noise(corner, band, fine, f_ring):
                    f"setplot noise{2 * len(PUSHES) + 1}\nwrdata bias.txt onoise_spectrum\n")
     body = ring_body(band, fine, hold) + ".control\nset wr_singlescale\nset wr_vecnames\n" + "".join(control) + ".endc\n"
     folder = corner.dir / "noise"
-    log = run_ngspice(folder, corner.deck("EMILC jitter: stage noise along the cycle near its crossing", body))
+    log = run_ngspice(folder, corner.deck("EMILC jitter: stage noise along the cycle near its crossing", body),
+                      priority=PRIORITY)
     names = [f"{v}{k}" for k in range(len(PUSHES)) for v in ("vd", "kd")]
     found = meas.figures_from_log(log, names)
     points = []
@@ -390,7 +396,7 @@ def kappa(corner, band, fine, isf, delay):
 
     def session(run):
         """One session from its start to the step's response: its lock edge and its phases."""
-        with NgspiceSession(run["folder"], deck, priority="long") as spice:
+        with NgspiceSession(run["folder"], deck, priority=PRIORITY) as spice:
             run["spice"] = spice
             k = LOCK_FROM
             while True:
@@ -448,7 +454,7 @@ def path_noise(corner):
             "noise v(d1p,d1n) iin1 dec 10 1e3 2e10\nsetplot noise1\nwrdata d1.txt inoise_spectrum\n"
             "noise v(d2p,d2n) iin2 dec 10 1e3 2e10\nsetplot noise3\nwrdata d2.txt inoise_spectrum\n.endc\n")
     folder = corner.dir / "pathnoise"
-    run_ngspice(folder, corner.deck("EMILC jitter: noise at the dividers' outputs", body))
+    run_ngspice(folder, corner.deck("EMILC jitter: noise at the dividers' outputs", body), priority=PRIORITY)
     out = {}
     for name, f_node in (("d1", TARGET / 2), ("d2", TARGET / 4)):
         data = meas.read_wrdata(folder / f"{name}.txt")
@@ -500,7 +506,8 @@ def path_transient(corner, psd):
             + ".control\nset wr_singlescale\nset wr_vecnames\nsave v(t0)\n"
             f"tran 1p {t_stop:.6e} 0 {STEP:g}\nlinearize v(t0)\nwrdata path.txt v(t0)\n.endc\n")
     folder = corner.dir / "path"
-    run_ngspice(folder, corner.deck("EMILC jitter: output path with injected divider noise and supply steps", body))
+    run_ngspice(folder, corner.deck("EMILC jitter: output path with injected divider noise and supply steps", body),
+                priority=PRIORITY)
     data = meas.read_wrdata(folder / "path.txt")
     t, v = data["time"], data["v(t0)"]
     t_tap = 4 / TARGET

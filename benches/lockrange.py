@@ -83,6 +83,10 @@ from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, Corner, NgspiceSession, be
                       meas, run_many, run_ngspice, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
+# The bench's runs follow one another (search, free-running run, phase response, lock runs): the
+# pool's "long" class (benchlib.ngspice_slot), ahead of the independent sample runs.
+PRIORITY = "long"
+
 N, TARGET = 16, 3.2e9
 STEP = 5e-12                        # 62 steps a ring cycle at 3.2 GHz
 SEARCH_STOP, SEARCH_SETTLE = 2.2e-9, 0.7e-9
@@ -168,7 +172,7 @@ def search_codes(corner):
         data = meas.read_wrdata(spice.folder / name)
         return meas.frequency(data["time"], data["ringd"], 0.0, after=SEARCH_SETTLE, cycles=2)
 
-    with NgspiceSession(corner.dir / "search", deck) as spice:
+    with NgspiceSession(corner.dir / "search", deck, priority=PRIORITY) as spice:
         band, fine, bands, fines, ended = lm.code_search(lambda band, fine: measure(spice, band, fine), TARGET,
                                                          BAND_BITS, FINE_BITS, slope=FINE_SLOPE_HINT,
                                                          max_fine=MAX_FINE_STEPS)
@@ -193,7 +197,7 @@ wrdata run.txt ringd
 .endc
 """)
     folder = corner.dir / "free"
-    run_ngspice(folder, corner.deck("EMILC lockrange: free-running at the presets", body))
+    run_ngspice(folder, corner.deck("EMILC lockrange: free-running at the presets", body), priority=PRIORITY)
     data = meas.read_wrdata(folder / "run.txt")
     return meas.frequency(data["time"], data["ringd"], 0.0, after=edges[-JUDGED - 1], cycles=3 * N)
 
@@ -211,7 +215,7 @@ def injected_run(corner, band, fine, periods, name, decide=None):
     folder = corner.dir / name
     deck = corner.deck(f"EMILC lockrange: injected run {name}", body)
     k = (decide[0] + 1) if decide else len(edges) - 1
-    with NgspiceSession(folder, deck) as spice:
+    with NgspiceSession(folder, deck, priority=PRIORITY) as spice:
         spice.do(f"save {SAVED}", f"stop when time > {edges[k] + PAUSE:.6e}",
                  f"tran {STEP:g} {edges[-1] + PAUSE:.6e}", f"wrdata run.txt {SAVED}", pause=True)
         while True:

@@ -61,6 +61,9 @@ DELAY_EDGES, DELAY_STEP = 4, 2e-12
 # frequency or faster (0 C at slow is 5 % under 105 C, the largest drift of the band plan; see
 # analog/ring.sp), so their transients are shortened to serve that (benchlib.FreeRing).
 NEAR_LOW = 0.8
+# Every run of the block measurements is in the pool's "long" class (benchlib.ngspice_slot): they
+# follow one another (code table, code near 3.2 GHz, kappa run) and the bench ends on the kappa run.
+BLOCK_PRIORITY = "long"
 
 
 def pool():
@@ -73,7 +76,8 @@ def code_table(corner, folder):
     """{(band, fine): Hz} at TABLE_FINES of every band, one ngspice run a band."""
     with pool() as ex:
         parts = list(ex.map(lambda b: ring_frequencies(corner, Path(folder) / f"band{b}",
-                                                       [(b, f) for f in TABLE_FINES]), range(BANDS)))
+                                                       [(b, f) for f in TABLE_FINES], priority=BLOCK_PRIORITY),
+                            range(BANDS)))
     table = {}
     for part in parts:
         table.update(part)
@@ -91,7 +95,7 @@ def refine_code(corner, folder, table):
     for attempt in range(2):
         if (band, fine) not in measured:
             measured.update(ring_frequencies(corner, Path(folder) / f"near{attempt}", [(band, fine)],
-                                             low_hz=NEAR_LOW * TARGET))
+                                             low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY))
         f_here = measured[(band, fine)]
         lo, hi = max(fine - 8, 0), min(fine + 8, FINE_TOP)
         per_lsb = (loopfit.interpolate(curves, band, hi) - loopfit.interpolate(curves, band, lo)) / (hi - lo)
@@ -109,7 +113,7 @@ def ring_at(corner, folder, code, low_hz, **change):
     """The free-running ring at one code, with the header's temperature or a supply changed; its
     transient serves low_hz (benchlib.FreeRing)."""
     other = corner_copy(corner, folder, **change) if change else corner
-    return ring_frequencies(other, folder, [code], low_hz=low_hz)[code]
+    return ring_frequencies(other, folder, [code], low_hz=low_hz, priority=BLOCK_PRIORITY)[code]
 
 
 def coefficients(corner, folder, code, f0):
@@ -160,7 +164,7 @@ wrdata kappa.txt v(ref) ringd
 .endc
 """)
     run_ngspice(folder, corner.deck("EMILC kappa: pulse generator, injector and ring, reference phase step", body),
-                priority="long")
+                priority=BLOCK_PRIORITY)
     data = meas.read_wrdata(Path(folder) / "kappa.txt")
     refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
     ring = meas.crossings(data["time"], data["ringd"], 0.0)
@@ -204,7 +208,8 @@ def delay_run(corner, folder, with_vdd_step, edges=DELAY_EDGES, step=DELAY_STEP)
                     f"wrdata delay_{i}.txt v(ref) v(pp)\ndestroy all")
     body = (DELAY_CIRCUIT + clock_pwl("vref", "refs", "0", rises, f"{corner.vdd:g}", T_REF, EDGE)
             + "\nrref refs ref 50\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(runs) + "\n.endc\n")
-    run_ngspice(folder, corner.deck("EMILC injection delay: pulse generator into the injector's bases", body))
+    run_ngspice(folder, corner.deck("EMILC injection delay: pulse generator into the injector's bases", body),
+                priority=BLOCK_PRIORITY)
     delays = []
     for i, v in enumerate(supplies):
         data = meas.read_wrdata(Path(folder) / f"delay_{i}.txt")
