@@ -23,14 +23,14 @@ Every transistor figure is from the schematic (transistor netlists in `analog/`,
 the kit's models and estimated wire loads); no layout exists yet. Model figures come from the C++
 loop model (`model/`) on parameters that the model bench measures on the schematic at the same
 corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). Unless a row says
-otherwise, every figure below is from the CI rehearsal of c98431d: `bash .ci/run` on a clean clone
+otherwise, every figure below is from the CI rehearsal of a7bdfe3: `bash .ci/run` on a clean clone
 of that commit with an empty HOME, on this 8-core machine with nothing else running, 2026-12-19.
 What is not met or not built is on `signoff/pending`, with its reason; CI prints it.
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.818 GHz | 1.580 GHz | 2.119 GHz |
-| highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.715 GHz | 4.133 GHz | 5.403 GHz |
+| lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.819 GHz | 1.580 GHz | 2.119 GHz |
+| highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.712 GHz | 4.132 GHz | 5.400 GHz |
 | least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.7 % | 67.2 % | 63.1 % |
 | one fine LSB, every code of every band at tt (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md`: monotonic over all 128 codes of every band); at slow and fast the 12 sampled adjacent-code pairs (`signoff sim ... tune`, 2026-12-19; not yet swept code by code) | at most 0.3 % | 0.191 to 0.244 % | 0.190 to 0.245 % (sampled) | 0.184 to 0.214 % (sampled) |
 | lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.0 % (1.0 above, 1.5 below, 0.1 % grid): met with no margin | |
@@ -47,32 +47,36 @@ that the same bench measured on the blocks (model); the model bench's own figure
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| preset codes (band, fine) and free-running frequency (schematic) | | 4, 79: 3.1991 GHz | 5, 86: 3.1991 GHz | 3, 60: 3.1977 GHz |
+| preset codes (band, fine) and free-running frequency (schematic) | | 4, 79: 3.1983 GHz | 5, 86: 3.1985 GHz | 3, 60: 3.1969 GHz |
 | loop locked: start error, cycles in the last 20 periods, largest phase step there (schematic) | 1 | 1: 0.365 UI, 16, 0.0005 UI | 1: 0.323 UI, 16, 0.0013 UI | 1: 0.383 UI, 16, 0.0009 UI |
 | power, both supplies, spine and taps included (schematic) | at most 90 mW at tt | 47.3 mW | 38.0 mW | 57.0 mW |
 | reference spur at tap t0, stretch (schematic) | at most -35 dBc | -31.6 dBc | -30.8 dBc | -32.7 dBc |
-| kappa from the block run (schematic) | | 0.419 | 0.436 | 0.425 |
-| model against transistors, response to a 0.1 UI reference phase step | at most 20 % | 5.11 % | 9.96 % | 2.94 % |
+| kappa from the block run (schematic; at fast at fine 61, one code above the loop's preset) | | 0.419 | 0.436 | 0.495 |
+| model against transistors, response to a 0.1 UI reference phase step | at most 20 % | 5.11 % | 9.96 % | 8.60 % |
 | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model) | 0 | 0 | 0 | 0 |
-| peak phase error through that ramp (model) | at most 0.1 UI | 0.098 UI | 0.145 UI, not met | 0.114 UI, not met |
+| peak phase error through that ramp (model) | at most 0.1 UI | 0.095 UI | 0.144 UI, not met | 0.097 UI |
 | cold start, reset release to lock (model) | at most 100 us | 76.8 us | 76.8 us | 76.8 us |
 
-The ramp's peak phase error is out of the logic's reach (three recorded attempts on the drift
-tracking, `docs/failures/model-ramp-phase.md`): what is left is the injection delay's drift with
-temperature and the vdd step (0.108 UI at slow), the vddh step through the ring (0.053 UI at fast)
-and half a fine LSB; it needs a pulse generator whose delay moves less, a lower vddh sensitivity
-or stronger injection, or a finer main fine step. The jitter estimate's own kappa (0.66 to 0.74,
+The ramp's peak phase error is met at tt and fast and not at slow, where it is out of the logic's
+reach (three recorded attempts on the drift tracking, `docs/failures/model-ramp-phase.md`): what is
+left is the injection delay's drift with temperature and the vdd step (0.108 UI at slow) and half
+a fine LSB; it needs a pulse generator whose delay moves less, a lower vddh sensitivity or
+stronger injection, or a finer main fine step. At fast it was 0.114 UI in the CI rehearsal of
+c98431d: since the ring runs are read over one shorter window (a65cb00) the model bench's code
+nearest 3.2 GHz at fast is fine 61 (3.2032 GHz) and no longer fine 60 (3.1977 GHz), and the block
+run's kappa there is 0.495 against 0.425, so the fast corner's figure moved with a code, with no
+margin gained in the circuit. The loop bench's preset at fast stays fine 60 (its own search), so
+its comparison runs the model with the kappa of the code next to it: model_error_pct 8.6 % there,
+2.9 % before. The jitter estimate's own kappa (0.66 to 0.74,
 from a 0.02 UI step once the ring has locked to a reference that follows its settling) is higher
 than the block run's (0.42 to 0.44, a 0.1 UI step 80 to 140 ns after the start); the estimate
 scales about as one over the square root of kappa, so the block run's kappa would give about
-2.3 ps at tt. Three faults were planted and each turned its row from pass to fail in the
+2.3 ps at tt. Three faults are planted, and each turned its row from pass to fail in the
 rehearsal's fault runs: a read-data register left out of reset (logic_reset: 8 unknown output
-bits), a band-decoder gate on the wrong code bit (band_overlap: 29.3 / 35.6 / 28.7 % at tt / slow /
+bits), a band-decoder gate on the wrong code bit (band_overlap: 29.2 / 35.5 / 28.5 % at tt / slow /
 fast, tune bench on the patched copy) and the ring's band switches drawn at the fine DAC's sink
-length (ramp_lock: 562 loss-of-lock events at tt, model on the patched copy's schematic runs; not
-caught at slow, where the tracking keeps lock). The last is out of the configuration for now: its
-fault run, the model bench at three corners after the spec check, took the rehearsal to 115
-of the CI's 120 minutes (`signoff/pending`).
+length (ramp_lock: 724 loss-of-lock events at tt and 303 at fast, model on the patched copy's
+schematic runs; not caught at slow, where the tracking keeps lock).
 
 
 ## The reference input
@@ -108,40 +112,43 @@ moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.
 ## CI time
 
 CPU minutes of each bench's ngspice runs, as the benches print them (schematic; the CI rehearsal
-of c98431d on this 8-core machine with nothing else running, 2026-12-19). Each bench makes all its
+of a7bdfe3 on this 8-core machine with nothing else running, 2026-12-19). Each bench makes all its
 own runs: the specification's table of blocks and benches says that benches share no results and
 keep no cache, so the loop bench repeats the model bench's block measurements
 (`docs/failures/ci-shared-bench-results.md`).
 
 | bench | runs in CI | CPU minutes in all |
 |---|---|---|
-| tune (sampled codes) | 3 | 38 |
-| match (10 samples a corner) | 30 | 101 |
-| spine (10 samples and one plain run a corner) | 33 | 56 |
-| model | 3 | 71 |
-| loop (the model bench's block runs, then the whole loop) | 3 | 198 |
+| tune (sampled codes) | 3 | 35 |
+| match (10 samples a corner) | 30 | 115 |
+| spine (10 samples and one plain run a corner) | 33 | 64 |
+| model | 3 | 63 |
+| loop (the model bench's block runs, then the whole loop) | 3 | 192 |
 | lockrange (slow only) | 1 | 38 |
-| jitter | 3 | 34 |
-| logic (no ngspice: Verilator build, cases, Icarus) | 1 | 1 |
-| faults in the rehearsal (the model bench on a patched copy at three corners, the tune bench on another, the logic bench on a third; the first is now out of the configuration) | 7 | about 120 |
+| jitter | 3 | 32 |
+| logic (no ngspice: Verilator build, cases, Icarus) | 1 | 0 |
+| faults (the model bench on a patched copy at three corners, the tune bench on another, the logic bench on a third) | 7 | not printed by signoff |
 
-The whole rehearsal took 115 minutes of wall time (SIGNOFF OPEN): the sign-off's spec check 90
-minutes (5391 s), its fault runs (after the spec check) 23 minutes (1403 s), the unit, RTL and
-model tests about 2. That is far over the aim of 45 minutes and just under the limit of 120, so the model-row
-fault is out of the configuration until the CI is faster (some 17 of those minutes were its run).
-The loop's chain (preset search, probe, whole run: 45 minutes a corner in the rehearsal) is the
-critical path, so every bench run starts at once (`signoff run -j 96`) and the ngspice pool keeps
-a slot for each live loop chain. In the rehearsal the chain's registration outlived its whole
-run, and five of the eight slots were busy for the last half hour of the benches; from 7d49a4f on
-a loop bench registers its chain only while it runs (scheduling only: the same decks and figures;
-not yet in a whole run; it should take some 10 to 15 minutes off). CPU minutes here are those of
-a loaded machine: with all eight slots busy each ngspice run takes longer (the loop bench at tt
-read 42.8 CPU minutes in an earlier run of the loop's three corners alone, 63 here). The next
-cuts: a fair pool (first come, first served, the loop's chain first: in the rehearsal the model
-bench's kappa run at fast started last and ran alone for 10 minutes), a shorter kappa run (its
-first 14 periods are the ring's bias settling), fewer sequential transients in the loop's preset
-search, and the jitter bench's pair of sessions, which holds one slot while it waits for the
-second.
+The whole rehearsal took 97 minutes of wall time (5838 s, SIGNOFF OPEN): the sign-off's spec
+check 75 minutes (4494 s), its fault runs, which signoff starts after the spec check, 20 minutes
+(1207 s), the unit, RTL and model tests and the lock about 2. The CI of c98431d took 115 minutes
+(spec check 5391 s) with the same three faults. That is within the limit of 120 minutes and far
+over the aim of 45, which this machine cannot reach with these benches
+(`docs/failures/ci-time-aim.md`): the loop bench's chain at a corner (preset search, probe, whole
+run) takes 45 to 51 minutes with the machine busy (3, 10 and 32 minutes at tt), the model-row
+fault's model bench some 12 more after the spec check, and the benches' runs add up to about 540
+CPU-minutes of a busy machine, where 8 runs at once each run about 1.5 times slower than one alone.
+CPU minutes here are those of a busy machine (the loop bench at tt read 42.8 CPU minutes in an
+earlier run of the loop's three corners alone, 64 here).
+
+Every bench run starts at once (`signoff run -j 96`) and waits for a slot of one ngspice pool of 8
+(benches/benchlib.py). The free slots go to the waiting runs in classes, each first come, first
+served: the loop's chain first (a slot kept for each live chain), then the runs of the benches whose
+runs follow one another and end on a long run (the model bench's block measurements, repeated by
+the loop bench, ending on its 141 ns kappa run; lockrange; jitter), then the independent runs (the
+match and spine samples, the tune bench's bands). The free-running ring runs are read over one
+window sized by the slowest code of a run, the preset band search is a bisection, and the model is
+built beside the block runs (a65cb00, a7bdfe3).
 
 ## Set-up and the two commands
 

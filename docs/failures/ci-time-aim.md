@@ -1,0 +1,42 @@
+# CI: the 45-minute aim is not reached on this 8-core machine
+
+**What failed.** The whole `.ci/run` is to take at most 45 minutes on 8 cores with every bench of
+the configuration and its faults. The CI rehearsal of c98431d took 115 minutes, the landing CI of
+83405ca 99 minutes (5948 s, one fault fewer), and the rehearsal of a7bdfe3 97 minutes (5838 s:
+spec check 4494 s, fault runs 1207 s), all three faults in.
+
+**Cause.** Two bounds, both measured here (schematic, ngspice 45, 2026-12-19):
+- The loop bench's chain at a corner is three ngspice runs that follow each other: the preset
+  search, the probe and the whole run. At tt, with other runs on the machine, they took 184 s,
+  633 s and 1907 s: 45 minutes (`signoff sim signoff/emilc.toml loop --corner tt`); in the
+  rehearsal of a7bdfe3 163 s, 629 s and 1897 s at tt, and the fast corner's chain ended after
+  55 minutes. The whole run is 186 ns of the whole top level at a 5 ps step: the lock row judges
+  the last 20 reference periods after the start error and the phase step have settled. The sign-off's fault runs start
+  only after its spec check, and the model-row fault's model bench needs some 12 minutes of its
+  own (its kappa run alone is 141 ns of the injected ring), so the CI cannot end before about
+  45 + 12 + 2 (tests) = 59 minutes, whatever else runs.
+- The benches' ngspice runs add up to some 540 CPU-minutes with the machine busy (README, CI
+  time: the rehearsal of a7bdfe3), 68 minutes of the 8 slots at the least, and 8 runs at once
+  each run about 1.5 times slower than one alone (the ring deck: 14.6 s alone, 21.8 s with 2, 4 or
+  8 copies side by side), so the machine gives about 5.4 runs' worth of one run alone.
+Per step, a free-running ring deck (2880 circuit equations: the ring's 296 devices, the bandgap,
+the idle injector and the first divider) spends 11.0 of its 14.0 s in loading the devices'
+models (ngspice `acct`), so neither KLU (7 % faster on that deck) nor the solver helps much; a
+10 ps largest step halves the iterations but moves the frequency by -0.17 %, most of a fine LSB,
+so the step stays 5 ps.
+
+**What was done.** A first-come pool with run classes (the loop's chain first, then the runs of
+the benches whose runs follow one another, then the independent samples), the ring runs read over
+one window sized by the slowest code, the preset band search by bisection, the model built beside
+the block runs (a65cb00, a7bdfe3); the loop bench registers its chain only while it runs
+(7d49a4f). The spec check went from 5391 s (c98431d) to 4494 s with the same benches and faults;
+the benches' CPU minutes hardly moved (535 and 539), so the gain is in how the runs are packed.
+A first try with only the kappa runs ahead of the rest (9098fdb) left the model benches' code
+tables waiting behind some 150 sample runs for more than 27 minutes; that rehearsal was stopped.
+Results that benches share, or a run cache, would save at least the loop bench's repeat of the
+model bench's block measurements (the model bench took 63 CPU-minutes), but the specification
+rules them out (`ci-shared-bench-results.md`).
+
+**Not fixed.** Reaching 45 minutes needs a faster machine or fewer simulated nanoseconds than the
+rows ask for: the 20 judged periods of the whole loop at three corners, the block runs that the
+loop bench repeats, 10 mismatch samples at three corners for match and spine.
