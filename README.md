@@ -69,7 +69,7 @@ margin gained in the circuit. The loop bench's preset at fast stays fine 60 (its
 its comparison runs the model with the kappa of the code next to it: model_error_pct 8.6 % there,
 2.9 % before. The jitter estimate's own kappa (0.66 to 0.74,
 from a 0.02 UI step once the ring has locked to a reference that follows its settling) is higher
-than the block run's (0.42 to 0.44, a 0.1 UI step 80 to 140 ns after the start); the estimate
+than the block run's (0.42 to 0.49, a 0.1 UI step 80 to 140 ns after the start); the estimate
 scales about as one over the square root of kappa, so the block run's kappa would give about
 2.3 ps at tt. Three faults are planted, and each turned its row from pass to fail in the
 rehearsal's fault runs: a read-data register left out of reset (logic_reset: 8 unknown output
