@@ -67,9 +67,10 @@ nearest 3.2 GHz at fast is fine 61 (3.2032 GHz) and no longer fine 60 (3.1977 GH
 run's kappa there is 0.495 against 0.425, so the fast corner's figure moved with a code, with no
 margin gained in the circuit. The loop bench's preset at fast stays fine 60 (its own search), so
 its comparison runs the model with the kappa of the code next to it: model_error_pct 8.6 % there,
-2.9 % before. The jitter estimate's own kappa (0.66 to 0.74,
-from a 0.02 UI step once the ring has locked to a reference that follows its settling) is higher
-than the block run's (0.42 to 0.49, a 0.1 UI step 80 to 140 ns after the start); the estimate
+2.9 % before.
+
+The jitter estimate's own kappa (0.66 to 0.74, from a 0.02 UI step once the ring has locked to a
+reference that follows its settling) is higher than the block run's (0.42 to 0.49, a 0.1 UI step 80 to 140 ns after the start); the estimate
 scales about as one over the square root of kappa, so the block run's kappa would give about
 2.3 ps at tt. Three faults are planted, and each turned its row from pass to fail in the
 rehearsal's fault runs: a read-data register left out of reset (logic_reset: 8 unknown output
@@ -77,7 +78,6 @@ bits), a band-decoder gate on the wrong code bit (band_overlap: 29.2 / 35.5 / 28
 fast, tune bench on the patched copy) and the ring's band switches drawn at the fine DAC's sink
 length (ramp_lock: 724 loss-of-lock events at tt and 303 at fast, model on the patched copy's
 schematic runs; not caught at slow, where the tracking keeps lock).
-
 
 ## The reference input
 
