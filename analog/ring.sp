@@ -99,10 +99,11 @@
 *   Fine range of a band: 26 to 36 % of its lowest frequency (fast band 0 to slow band 0).
 *   Fine steps between the sampled adjacent codes (12 of the 1016 pairs): 0.194..0.226 % at
 *   tt, 0.190..0.245 % at slow, 0.184..0.214 % at fast; the curve of each band is slightly
-*   convex, so its largest relative step is near fine 0 of band 0. Every code of every band at
-*   tt (`make tune`, 2026-12-19, docs/sweeps/tune_tt.md): monotonic over all 128 codes of every
-*   band, one LSB 0.191 % (band 7, fine 98 to 99) to 0.244 % (band 0, fine 0 to 1); slow and fast
-*   have not been swept code by code yet.
+*   convex, so its largest relative step is near fine 0 of band 0. Every code of every band
+*   (`make tune`, 2026-12-19, docs/sweeps/tune_tt.md and tune_slow.md): monotonic over all 128
+*   codes of every band; one LSB 0.191 % (band 7, fine 98 to 99) to 0.244 % (band 0, fine 0 to 1)
+*   at tt, 0.186 % (band 7, fine 75 to 76) to 0.279 % (band 2, fine 126 to 127) at slow, where the
+*   sampled codes had missed the largest step; fast has not been swept code by code yet.
 *   Preset codes nearest 3.2 GHz (the band nearest at fine 64, then the fine code nearest;
 *   scratch runs of the tune deck, seven codes around the interpolated one, 2026-12-19): tt band 4
 *   fine 79 (3.1991 GHz), slow band 5 fine 86 (3.1991 GHz), fast band 3 fine 60 (3.1977 GHz);

@@ -32,7 +32,7 @@ What is not met or not built is on `signoff/pending`, with its reason; CI prints
 | lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.819 GHz | 1.580 GHz | 2.119 GHz |
 | highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.712 GHz | 4.132 GHz | 5.400 GHz |
 | least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.7 % | 67.2 % | 63.1 % |
-| one fine LSB, every code of every band at tt (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md`: monotonic over all 128 codes of every band); at slow and fast the 12 sampled adjacent-code pairs (`signoff sim ... tune`, 2026-12-19; not yet swept code by code) | at most 0.3 % | 0.191 to 0.244 % | 0.190 to 0.245 % (sampled) | 0.184 to 0.214 % (sampled) |
+| one fine LSB, every code of every band at tt and slow (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md` and `tune_slow.md`: monotonic over all 128 codes of every band); at fast the 12 sampled adjacent-code pairs (`signoff sim ... tune`, 2026-12-19; not yet swept code by code) | at most 0.3 % | 0.191 to 0.244 % | 0.186 to 0.279 % | 0.184 to 0.214 % (sampled) |
 | lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.0 % (1.0 above, 1.5 below, 0.1 % grid): met with no margin | |
 | replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.049 to 0.230 % | 0.032 to 0.321 % | 0.021 to 0.329 % |
 | duty at the eight taps, 10 fixed seeds and the plain run (schematic, spine bench) | 47 to 53 % | 49.06 to 50.73 % | 49.01 to 50.97 % | 48.84 to 50.24 % |
@@ -169,7 +169,7 @@ project imports, through `make setup`):
                      # whole on each configuration in signoff/) and prints signoff/pending
 
 Other targets: `make tune` (the full 8 x 128 tuning sweep, recorded in `docs/sweeps/`: at tt so
-far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
+and slow so far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
 CI runs sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
 `make model-test`, `make logic-bench`, `make model-sweep` (a 1 ms temperature sweep in the model,
 recorded in `model/results/`), `make model-cases` (the logic bench's parameter files from the
