@@ -358,8 +358,9 @@ def kappa(corner, band, fine, isf, delay):
     edge comes STEP_UI ring UI late, and both run AFTER_EDGES more edges. Before the step the
     sessions must agree within SAME_UI, at the step's edge the difference must be the step (the
     ring has not acted on it yet); the differences from there on give kappa (noise.fit_kappa),
-    whose largest residual must stay within FIT_SHARE of the step. Returns (kappa, the residual share, the differences from the
-    step's edge on, the first session's phases, the reference's periods up to the last edge)."""
+    whose largest residual must stay within FIT_SHARE of the step. Returns (kappa, the residual
+    share, the differences from the step's edge on, the first session's phases, the reference's
+    periods up to the last edge)."""
     t_ring = 1 / (N * F_REF)
     ring = np.asarray(isf["edges"])
     late = ring[ring >= CODE_SETTLE]
