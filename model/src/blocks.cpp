@@ -60,6 +60,14 @@ Injector::Injector(const Params& p, int n_lock) : kappa_(p.kappa), e_bound_(0.5)
     // output at N = n_lock: kappa e_b = n_lock L / 100 UI a period.
     e_bound_ = std::min(0.5, n_lock * (*p.lock_range_pct / 100.0) / kappa_);
   }
+  if (!p.realign.empty()) {
+    // the measured points and the lock point (0, 0), in increasing e (the parser has checked
+    // the order and the signs, so (0, 0) goes between the last negative and the first positive)
+    for (const auto& point : p.realign) {
+      if (point.first > 0 && (curve_.empty() || curve_.back().first < 0)) curve_.push_back({0.0, 0.0});
+      curve_.push_back(point);
+    }
+  }
   inj_delay_s_ = p.inj_delay_s;
   per_v_ = p.inj_delay_per_v;
   per_k_ = p.inj_delay_per_k;
@@ -76,15 +84,28 @@ double Injector::delay(const Conditions& c) const {
 }
 
 double Injector::pull(double e) const {
-  // pull = kappa clamp(e, -e_b, e_b)
-  return kappa_ * std::clamp(e, -e_bound_, e_bound_);
+  if (curve_.empty()) {
+    // pull = kappa clamp(e, -e_b, e_b)
+    return kappa_ * std::clamp(e, -e_bound_, e_bound_);
+  }
+  // beyond the outermost points the pull is held at its outermost value: g(e) = g(e_1) for
+  // e <= e_1, g(e_n) for e >= e_n
+  if (e <= curve_.front().first) return curve_.front().second;
+  if (e >= curve_.back().first) return curve_.back().second;
+  // between the points around e: g = g_a + (g_b - g_a) (e - e_a) / (e_b - e_a)
+  const auto above = std::upper_bound(curve_.begin(), curve_.end(), e,
+                                      [](double x, const std::pair<double, double>& point) { return x < point.first; });
+  const auto& [ea, ga] = *(above - 1);
+  const auto& [eb, gb] = *above;
+  return ga + (gb - ga) * (e - ea) / (eb - ea);
 }
 
 double Injector::realign(RingOscillator& ring) const {
   // e = phi - round(phi): the ring's error against its nearest edge at the injection instant
   const double phi = ring.phase();
   const double e = phi - std::nearbyint(phi);
-  // e <- e - kappa clamp(e, -e_b, e_b) (thesis Section 2.4.2: theta_out = -kappa theta_e)
+  // e <- e - g(e): g the file's curve, or kappa clamp(e, -e_b, e_b) (thesis Section 2.4.2:
+  // theta_out = -kappa theta_e)
   ring.shift(-pull(e));
   return e;
 }

@@ -79,23 +79,28 @@ class RingOscillator {
   double f_code_ = 0;
 };
 
-// HBT current injector with the pulse generator ahead of it: realignment of the main ring.
+// HBT current injector with the pulse generator ahead of it: realignment of the main ring, by the
+// file's measured phase-transfer curve g(e) when it gives one, else linear in kappa.
 class Injector {
  public:
   // n_lock is the multiplication factor at which lock_range_pct was measured (16).
   explicit Injector(const Params& p, int n_lock = 16);
   // Reference edge to injection: d = inj_delay_s + inj_delay_per_v (vdd - vdd0) + inj_delay_per_k (T - t0)
   double delay(const Conditions& c) const;
-  // The bound of the error the injection pulls on, in ring UI (0.5: none but the wrap).
+  // The bound of the error the linear pull acts on, in ring UI (0.5: none but the wrap; not used
+  // with a curve, whose own saturation is the bound).
   double error_bound() const { return e_bound_; }
+  // Whether the realignment follows the file's curve (else linear in kappa).
+  bool by_curve() const { return !curve_.empty(); }
   // Realigns the ring at the injection instant; returns the error e before it (ring UI).
   double realign(RingOscillator& ring) const;
-  // The pull a period for an error e (ring UI): kappa clamp(e, -e_b, e_b).
+  // The pull a period for an error e (ring UI): g(e), the curve's or kappa clamp(e, -e_b, e_b).
   double pull(double e) const;
 
  private:
   double kappa_;
   double e_bound_;
+  std::vector<std::pair<double, double>> curve_;   // the file's points with (0, 0), e increasing
   double inj_delay_s_, per_v_, per_k_, vdd0_, t0_;
 };
 

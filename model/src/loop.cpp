@@ -90,7 +90,21 @@ void Loop::evaluate() {
 
 void Loop::apply_outputs(const CtrlPins& before) {
   // The codes are 3 and 7 bits wide: cm, cr band; fm, fr fine.
-  if (!forced_codes_ && (pins_.cm != before.cm || pins_.fm != before.fm)) main_.set_code(pins_.cm & 7, pins_.fm & 127);
+  if (!forced_codes_ && (pins_.cm != before.cm || pins_.fm != before.fm)) {
+    const double f_old = main_.code_frequency();
+    main_.set_code(pins_.cm & 7, pins_.fm & 127);
+    // The code kick: a tracking step of the fine code (ready held high across it, injection on)
+    // moves the main ring's phase by an extra X = code_kick_ui in the direction of the step's own
+    // shift: phi += X sign(f_new - f_old) (a faster code makes the ring lead).
+    if (p_.code_kick_ui > 0 && pins_.fm != before.fm && before.ready && pins_.ready && pins_.inj_en) {
+      const double f_new = main_.code_frequency();
+      if (f_new != f_old) {
+        main_.shift(f_new > f_old ? p_.code_kick_ui : -p_.code_kick_ui);
+        ++code_kicks_;
+        predict();
+      }
+    }
+  }
   if (pins_.cr != before.cr || pins_.fr != before.fr) replica_.set_code(pins_.cr & 7, pins_.fr & 127);
   if (on_outputs && (pins_.cm != before.cm || pins_.fm != before.fm || pins_.cr != before.cr ||
                      pins_.fr != before.fr || pins_.inj_en != before.inj_en || pins_.locked != before.locked ||

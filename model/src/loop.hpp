@@ -72,6 +72,8 @@ class Loop {
   std::uint64_t evaluations() const { return evals_; }
   std::uint64_t clk_rises() const { return clk_rises_; }
   std::uint64_t clk_falls() const { return clk_falls_; }
+  // The code kicks applied (model/README.md, code_kick_ui).
+  std::uint64_t code_kicks() const { return code_kicks_; }
   // The main ring's phase against N times the reference now, ring UI.
   double theta_now() const;
 
@@ -114,7 +116,7 @@ class Loop {
   double t_ = 0;
   double g_now_ = 1;
   double t_ckm_ = 0, t_ckr_ = 0;   // predicted divider toggles
-  std::uint64_t events_ = 0, ref_edges_ = 0, evals_ = 0, clk_rises_ = 0, clk_falls_ = 0;
+  std::uint64_t events_ = 0, ref_edges_ = 0, evals_ = 0, clk_rises_ = 0, clk_falls_ = 0, code_kicks_ = 0;
 };
 
 }  // namespace emilc

@@ -1,10 +1,11 @@
 // emilc_model: the EMILC loop model's command line (model/README.md).
-//   emilc_model --params FILE --scenario check|coldstart|ramp|step [options]
-// Figures as `name = number`, everything else as `* ` comments, the step response as
-// `step K E_UI`. Any error: a message on stderr and exit status 1, no figure.
+//   emilc_model --params FILE --scenario check|coldstart|ramp|step|freqstep [options]
+// Figures as `name = number`, everything else as `* ` comments, the step responses as
+// `step K E_UI` and `freqstep K E_UI`. Any error: a message on stderr and exit status 1, no figure.
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
+#include <algorithm>
 #include <cstdlib>
 #include <ctime>
 #include <iostream>
@@ -46,6 +47,7 @@ const std::map<std::string, std::set<std::string>> kScenario = {
     {"coldstart", {}},
     {"ramp", {"t-start-c", "t-end-c", "ramp-ms", "settle-us", "vdd-step-ms", "vddh-step-ms", "step-pct", "supply-dir"}},
     {"step", {"band", "fine", "step-ui", "periods", "settle-periods"}},
+    {"freqstep", {"band", "fine", "fref-step-pct", "periods", "settle-periods"}},
 };
 
 Args parse(int argc, char** argv) {
@@ -89,6 +91,7 @@ void print_ramp(const RampResult& r, const std::string& suffix) {
   figure("ramp_flag_events" + suffix, r.flag_events);
   figure("ramp_slip_events" + suffix, r.slip_events);
   figure("ramp_tracking_steps" + suffix, r.tracking_steps);
+  figure("ramp_code_kicks" + suffix, double(r.code_kicks));
   figure("ramp_band_start" + suffix, r.band_start);
   figure("ramp_fine_start" + suffix, r.fine_start);
   figure("ramp_band_end" + suffix, r.band_end);
@@ -102,6 +105,42 @@ void print_ramp(const RampResult& r, const std::string& suffix) {
   figure("ramp_peak_realigned_ui" + suffix, r.parts.realigned_ui);
   figure("ramp_delay_drift_ui" + suffix, r.parts.delay_max_ui);
   figure("coldstart_us" + suffix, r.start.us());
+}
+
+const char* dir_name(int dir) { return dir < 0 ? "down" : dir > 0 ? "up" : "both alike"; }
+
+// The two directions' figures combined (model/README.md, the ramp scenario): each of
+// ramp_peak_phase_ui and ramp_lost_lock the larger of the two directions, taken on its own, with
+// the direction that gave it; the peak's split from the peak's run, the lost-lock counts from the
+// lost-lock run (on a tie of either, the other's run, then down); the rest the larger (the fine
+// code's minimum the smaller) of the two.
+void print_ramp_both(const RampResult& down, const RampResult& up) {
+  const RampPick pick = pick_ramp(down.figures, up.figures);
+  const RampResult& at_peak = pick.peak_dir > 0 ? up : down;
+  const int lost_run = pick.lost_lock_dir != 0 ? pick.lost_lock_dir : (pick.peak_dir != 0 ? pick.peak_dir : -1);
+  const RampResult& at_lost = lost_run > 0 ? up : down;
+  figure("ramp_lost_lock", pick.lost_lock);
+  figure("ramp_lost_lock_dir", pick.lost_lock_dir);
+  figure("ramp_peak_phase_ui", pick.peak_ui);
+  figure("ramp_peak_dir", pick.peak_dir);
+  figure("ramp_lol_events", at_lost.lol_events);
+  figure("ramp_flag_events", at_lost.flag_events);
+  figure("ramp_slip_events", at_lost.slip_events);
+  figure("ramp_tracking_steps", std::max(down.tracking_steps, up.tracking_steps));
+  figure("ramp_code_kicks", double(std::max(down.code_kicks, up.code_kicks)));
+  figure("ramp_fine_min", std::min(down.fine_min, up.fine_min));
+  figure("ramp_fine_max", std::max(down.fine_max, up.fine_max));
+  figure("ramp_peak_error_ui", std::max(down.peak_error_ui, up.peak_error_ui));
+  figure("ramp_peak_t_ms", at_peak.peak_t_ms);
+  figure("ramp_peak_signed_ui", at_peak.parts.peak_ui);
+  figure("ramp_peak_delay_ui", at_peak.parts.delay_ui);
+  figure("ramp_peak_realigned_ui", at_peak.parts.realigned_ui);
+  figure("ramp_delay_drift_ui", std::max(down.parts.delay_max_ui, up.parts.delay_max_ui));
+  figure("coldstart_us", std::max(down.start.us(), up.start.us()));
+  std::printf("* ramp_peak_phase_ui from the supply steps %s (%.6g down, %.6g up); ramp_lost_lock from %s "
+              "(%d down, %d up)\n",
+              dir_name(pick.peak_dir), down.figures.peak_ui, up.figures.peak_ui, dir_name(pick.lost_lock_dir),
+              down.figures.lost_lock, up.figures.lost_lock);
 }
 
 int run(int argc, char** argv) {
@@ -125,6 +164,13 @@ int run(int argc, char** argv) {
               scenario.c_str(), a.values.at("params").c_str(), p.corner.empty() ? "?" : p.corner.c_str(),
               p.source.empty() ? "?" : p.source.c_str(), o.n, o.f_ref_hz);
   std::printf("* figures from the model\n");
+  if (p.realign.empty())
+    std::printf("* realignment: linear in kappa (the file gives no realign curve)\n");
+  else
+    std::printf("* realignment: by the file's realign curve of %zu points, e from %.6g to %.6g UI, held beyond "
+                "(kappa %.6g for the record; lock_range_pct not applied)\n",
+                p.realign.size(), p.realign.front().first, p.realign.back().first, p.kappa);
+  if (p.code_kick_ui > 0) std::printf("* code kick: %.6g UI at each tracking step of the main fine code\n", p.code_kick_ui);
 
   if (scenario == "check") {
     figure("params_ok", 1);
@@ -133,6 +179,8 @@ int run(int argc, char** argv) {
     figure("fmax_hz", p.table.fmax());
     if (p.lock_range_pct) figure("lock_range_pct_n16", *p.lock_range_pct);
     figure("kappa", p.kappa);
+    figure("realign_points", double(p.realign.size()));
+    figure("code_kick_ui", p.code_kick_ui);
     return 0;
   }
 
@@ -172,17 +220,16 @@ int run(int argc, char** argv) {
     if (dir != "both") {
       const RampResult res = run_ramp(p, o, r, dir == "down" ? -1 : 1);
       print_ramp(res, "");
-      figure("ramp_dir", dir == "down" ? -1 : 1);
+      figure("ramp_lost_lock_dir", dir == "down" ? -1 : 1);
+      figure("ramp_peak_dir", dir == "down" ? -1 : 1);
       speed(res.ref_cycles);
       return 0;
     }
     const RampResult down = run_ramp(p, o, r, -1);
     const RampResult up = run_ramp(p, o, r, 1);
-    const bool up_harder = harder(down.figures, up.figures) == 1;
     print_ramp(down, "_down");
     print_ramp(up, "_up");
-    print_ramp(up_harder ? up : down, "");
-    figure("ramp_dir", up_harder ? 1 : -1);
+    print_ramp_both(down, up);
     speed(down.ref_cycles + up.ref_cycles);
     return 0;
   }
@@ -206,6 +253,30 @@ int run(int argc, char** argv) {
     figure("step_fine", res.fine);
     figure("step_e0_ui", res.e.front());
     figure("step_kappa_fit", res.kappa_fit);
+    speed(res.ref_cycles);
+    return 0;
+  }
+  if (scenario == "freqstep") {
+    FreqStepOptions s;
+    if (a.has("band")) s.band = a.whole("band", 0);
+    if (a.has("fine")) s.fine = a.whole("fine", 0);
+    if (!a.has("fref-step-pct")) throw ModelError("freqstep: --fref-step-pct X is required");
+    s.step_pct = a.number("fref-step-pct", 0);
+    s.periods = a.whole("periods", 20);
+    s.settle_periods = a.whole("settle-periods", 400);
+    const FreqStepResult res = run_freqstep(p, o, s);
+    std::printf("* reference frequency step of %.6g %% at band %d fine %d; E_K in ring UI, K = 0 the first edge a "
+                "new period after the step's edge, against the error at the step's edge (%.6f UI)\n",
+                s.step_pct, res.band, res.fine, res.e_before_ui);
+    for (std::size_t k = 0; k < res.e.size(); ++k) {
+      if (!std::isfinite(res.e[k])) throw ModelError("freqstep: a response point is not finite");
+      std::printf("freqstep %zu %.6f\n", k, res.e[k]);
+    }
+    figure("freqstep_settled_ui", res.settled_ui);
+    figure("freqstep_band", res.band);
+    figure("freqstep_fine", res.fine);
+    figure("freqstep_e_before_ui", res.e_before_ui);
+    figure("freqstep_slips", res.slips);
     speed(res.ref_cycles);
     return 0;
   }

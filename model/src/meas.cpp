@@ -1,6 +1,7 @@
 // EMILC loop model: measurements of a run.
 #include "meas.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace emilc {
@@ -99,10 +100,17 @@ double fit_kappa(const std::vector<double>& response) {
   return 1.0 - 0.5 * (lo + hi);
 }
 
-int harder(const RampFigures& a, const RampFigures& b) {
-  if (!std::isfinite(a.peak_ui) || !std::isfinite(b.peak_ui)) throw ModelError("ramp figures not finite");
-  if (b.lost_lock != a.lost_lock) return b.lost_lock > a.lost_lock ? 1 : 0;
-  return b.peak_ui > a.peak_ui ? 1 : 0;
+RampPick pick_ramp(const RampFigures& down, const RampFigures& up) {
+  if (!std::isfinite(down.peak_ui) || !std::isfinite(up.peak_ui) || down.peak_ui < 0 || up.peak_ui < 0)
+    throw ModelError("ramp figures: a peak phase error is not a finite, non-negative number");
+  if (down.lost_lock < 0 || up.lost_lock < 0) throw ModelError("ramp figures: a negative count of lost locks");
+  RampPick pick;
+  // peak = max(peak_down, peak_up); lost_lock = max(lost_down, lost_up), each on its own
+  pick.peak_ui = std::max(down.peak_ui, up.peak_ui);
+  pick.peak_dir = up.peak_ui > down.peak_ui ? 1 : up.peak_ui < down.peak_ui ? -1 : 0;
+  pick.lost_lock = std::max(down.lost_lock, up.lost_lock);
+  pick.lost_lock_dir = up.lost_lock > down.lost_lock ? 1 : up.lost_lock < down.lost_lock ? -1 : 0;
+  return pick;
 }
 
 }  // namespace emilc

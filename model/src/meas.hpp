@@ -39,12 +39,19 @@ int count_rises(bool initial, const std::vector<bool>& levels);
 // (golden-section search of r = 1 - kappa on [0, 1], e_0 taken as measured).
 double fit_kappa(const std::vector<double>& response);
 
-// The harder of two ramp runs: more loss-of-lock events, then the larger peak phase error.
-// Returns 0 for a, 1 for b (a on a tie).
+// The ramp's two figures over the two supply directions, each taken on its own: the larger peak
+// phase error and the larger count of lost locks, with the direction that gave each (-1 down,
+// +1 up, 0 when both directions give the same value).
 struct RampFigures {
   int lost_lock = 0;
   double peak_ui = 0;
 };
-int harder(const RampFigures& a, const RampFigures& b);
+struct RampPick {
+  double peak_ui = 0;
+  int peak_dir = 0;
+  int lost_lock = 0;
+  int lost_lock_dir = 0;
+};
+RampPick pick_ramp(const RampFigures& down, const RampFigures& up);
 
 }  // namespace emilc

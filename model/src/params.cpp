@@ -73,7 +73,7 @@ Params parse_params(std::istream& in, const std::string& name) {
   Params p;
   static const std::set<std::string> numeric = {
       "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "tc1_per_k", "tc2_per_k2", "kvdd_per_v", "kvddh_per_v",
-      "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct"};
+      "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct", "code_kick_ui"};
   static const std::set<std::string> required = {
       "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "tc1_per_k", "kvdd_per_v", "kvddh_per_v",
       "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k"};
@@ -103,6 +103,20 @@ Params parse_params(std::istream& in, const std::string& name) {
       present[band][fine] = true;
       sampled[band][fine] = f;
       ++p.code_lines;
+      continue;
+    }
+    if (key == "realign") {
+      if (words.size() != 3) throw ModelError(where + ": 'realign' needs E_UI G_UI");
+      const double e = number(words[1], where), g = number(words[2], where);
+      if (!(std::fabs(e) < 0.5)) throw ModelError(where + ": a realign point needs |E| < 0.5 UI");
+      if (!p.realign.empty() && !(e > p.realign.back().first))
+        throw ModelError(where + ": realign points must be given with E strictly increasing");
+      // g of the sign of e: the injection pulls the error towards 0, never past the other way
+      if ((e > 0) != (g > 0) || (e < 0) != (g < 0))
+        throw ModelError(where + ": a realign point's G must have the sign of its E");
+      if (std::fabs(g) > std::fabs(e) + 0.02)
+        throw ModelError(where + ": a realign point's |G| exceeds |E| + 0.02 UI");
+      p.realign.push_back({e, g});
       continue;
     }
     if (seen.count(key)) throw ModelError(where + ": '" + key + "' given twice");
@@ -139,6 +153,7 @@ Params parse_params(std::istream& in, const std::string& name) {
   p.inj_delay_per_v = values["inj_delay_per_v"];
   p.inj_delay_per_k = values["inj_delay_per_k"];
   if (values.count("lock_range_pct")) p.lock_range_pct = values["lock_range_pct"];
+  p.code_kick_ui = values.count("code_kick_ui") ? values["code_kick_ui"] : 0.0;
 
   if (p.f_ref_hz <= 0) throw ModelError(name + ": f_ref_hz must be positive");
   if (p.vdd0_v <= 0 || p.vddh0_v <= 0) throw ModelError(name + ": vdd0_v and vddh0_v must be positive");
@@ -146,6 +161,17 @@ Params parse_params(std::istream& in, const std::string& name) {
   if (!(p.kappa > 0 && p.kappa <= 1)) throw ModelError(name + ": kappa must lie in (0, 1]");
   if (p.inj_delay_s <= 0) throw ModelError(name + ": inj_delay_s must be positive");
   if (p.lock_range_pct && *p.lock_range_pct <= 0) throw ModelError(name + ": lock_range_pct must be positive");
+  if (p.code_kick_ui < 0) throw ModelError(name + ": code_kick_ui must not be negative");
+  if (!p.realign.empty()) {
+    int below = 0, above = 0;
+    for (const auto& point : p.realign) {
+      if (point.first < 0) ++below;
+      if (point.first > 0) ++above;
+    }
+    if (below < 2 || above < 2)
+      throw ModelError(name + ": the realign curve needs at least two points on each side of 0 (it has " +
+                       std::to_string(below) + " below, " + std::to_string(above) + " above)");
+  }
   return p;
 }
 

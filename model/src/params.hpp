@@ -7,6 +7,8 @@
 #include <optional>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace emilc {
 
@@ -51,6 +53,11 @@ struct Params {
   double inj_delay_per_v = 0;
   double inj_delay_per_k = 0;
   std::optional<double> lock_range_pct;  // optional: absent, the lock range is not modelled
+  // The measured phase-transfer curve: (e, g(e)) in ring UI, e strictly increasing, at least two
+  // points on each side of 0, |e| < 0.5, g of the sign of e, |g| <= |e| + 0.02. Empty: the
+  // realignment is linear in kappa.
+  std::vector<std::pair<double, double>> realign;
+  double code_kick_ui = 0;     // optional, >= 0: the phase step at a tracking step of the fine code
   int code_lines = 0;
 };
 

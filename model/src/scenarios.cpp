@@ -1,8 +1,10 @@
 // EMILC loop model: the scenarios.
 #include "scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
+#include <tuple>
 
 namespace emilc {
 
@@ -89,9 +91,11 @@ RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, 
   const CtrlPins at_start = loop.pins();
   result.band_start = at_start.cm;
   result.fine_start = at_start.fm;
+  const std::uint64_t kicks0 = loop.code_kicks();
   h.recording = true;
   loop.run_until(t_ramp + ramp);
   h.recording = false;
+  result.code_kicks = loop.code_kicks() - kicks0;
   result.ref_cycles = loop.ref_edges();
   (void)edges0;
   result.band_end = loop.pins().cm;
@@ -124,55 +128,66 @@ RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, 
   return result;
 }
 
+namespace {
+
+// The codes of a held run: --band B --fine F, or those that the controller finds in a cold start
+// at the file's conditions (the reference cycles of that first run are added to *edges).
+std::pair<int, int> held_codes(const Params& p, const RunOptions& o, std::optional<int> band, std::optional<int> fine,
+                               const std::string& scenario, std::uint64_t* edges) {
+  if (band.has_value() != fine.has_value())
+    throw ModelError(scenario + ": give both --band and --fine, or neither");
+  if (band) {
+    if (*band < 0 || *band >= kBands || *fine < 0 || *fine >= kFines) throw ModelError(scenario + ": code out of range");
+    return {*band, *fine};
+  }
+  Harness first(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
+  const ColdStart cs = cold_start(first);
+  if (!cs.locked) throw ModelError(scenario + ": no lock in the cold start that finds the codes");
+  *edges += first.loop().ref_edges();
+  return {cs.at_lock.cm, cs.at_lock.fm};
+}
+
+// Holds the main ring (and the replica) at the codes through the controller's manual mode,
+// injection on, as the transistor loop holds its preset codes; runs settle_periods reference
+// periods recording, and checks that the phase settled to within 1e-4 UI a period over the last
+// 20 (else: no lock).
+void hold_and_settle(Harness& h, int band, int fine, int settle_periods, const std::string& scenario) {
+  Loop& loop = h.loop();
+  loop.run_until(h.options().t_release_s);
+  loop.set_reset(false);
+  wait_clk_cycles(loop, kResetSyncCycles);
+  loop.write_reg(reg::kManCm, std::uint8_t(band));
+  loop.write_reg(reg::kManFm, std::uint8_t(fine));
+  loop.write_reg(reg::kManCr, std::uint8_t(band));
+  loop.write_reg(reg::kManFr, std::uint8_t(fine));
+  loop.write_reg(reg::kCtrl, reg::kManual | reg::kManInj);
+  loop.run_until(loop.now() + 4 * loop.reference().period());
+  if (loop.pins().cm != band || loop.pins().fm != fine || !loop.pins().inj_en)
+    throw ModelError(scenario + ": the controller's manual mode did not set the codes and injection");
+  const double period = loop.reference().period();
+  h.recording = true;
+  loop.run_until(loop.now() + settle_periods * period);
+  if (h.theta.size() < 21) throw ModelError(scenario + ": too few injections before the step");
+  for (std::size_t i = h.theta.size() - 20; i < h.theta.size(); ++i)
+    if (std::fabs(h.theta[i] - h.theta[i - 1]) > 1e-4)
+      throw ModelError(scenario + ": no lock at band " + std::to_string(band) + " fine " + std::to_string(fine) +
+                       " (the phase moves " + std::to_string(h.theta[i] - h.theta[i - 1]) + " UI a period)");
+}
+
+}  // namespace
+
 StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s) {
   if (!(std::fabs(s.step_ui) < 0.5) || s.step_ui == 0) throw ModelError("step: --step-ui must be nonzero, |X| < 0.5");
   if (s.periods < 2) throw ModelError("step: --periods must be at least 2");
   if (s.settle_periods < 40) throw ModelError("step: --settle-periods must be at least 40");
-  if (s.band.has_value() != s.fine.has_value()) throw ModelError("step: give both --band and --fine, or neither");
   StepResult result;
   std::uint64_t edges_first = 0;
-  if (s.band) {
-    if (*s.band < 0 || *s.band >= kBands || *s.fine < 0 || *s.fine >= kFines)
-      throw ModelError("step: code out of range");
-    result.band = *s.band;
-    result.fine = *s.fine;
-  } else {
-    // the codes that the controller finds in a cold start at the file's conditions
-    Harness first(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
-    const ColdStart cs = cold_start(first);
-    if (!cs.locked) throw ModelError("step: no lock in the cold start that finds the codes");
-    result.band = cs.at_lock.cm;
-    result.fine = cs.at_lock.fm;
-    edges_first = first.loop().ref_edges();
-  }
+  std::tie(result.band, result.fine) = held_codes(p, o, s.band, s.fine, "step", &edges_first);
 
-  // The codes held through the controller's manual mode, injection on, as the transistor loop
-  // holds its preset codes.
   Harness h(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
-  loop.run_until(o.t_release_s);
-  loop.set_reset(false);
-  wait_clk_cycles(loop, kResetSyncCycles);
-  loop.write_reg(reg::kManCm, std::uint8_t(result.band));
-  loop.write_reg(reg::kManFm, std::uint8_t(result.fine));
-  loop.write_reg(reg::kManCr, std::uint8_t(result.band));
-  loop.write_reg(reg::kManFr, std::uint8_t(result.fine));
-  loop.write_reg(reg::kCtrl, reg::kManual | reg::kManInj);
-  loop.run_until(loop.now() + 4 * loop.reference().period());
-  if (loop.pins().cm != result.band || loop.pins().fm != result.fine || !loop.pins().inj_en)
-    throw ModelError("step: the controller's manual mode did not set the codes and injection");
-
-  const std::uint64_t edges0 = loop.ref_edges();
+  hold_and_settle(h, result.band, result.fine, s.settle_periods, "step");
   const double period = loop.reference().period();
-  h.recording = true;
-  loop.run_until(loop.now() + s.settle_periods * period);
-  // locked: the phase against the reference settled to within 1e-4 UI a period over 20 periods
-  if (h.theta.size() < 21) throw ModelError("step: too few injections before the step");
-  for (std::size_t i = h.theta.size() - 20; i < h.theta.size(); ++i)
-    if (std::fabs(h.theta[i] - h.theta[i - 1]) > 1e-4)
-      throw ModelError("step: no lock at band " + std::to_string(result.band) + " fine " +
-                       std::to_string(result.fine) + " (the phase moves " +
-                       std::to_string(h.theta[i] - h.theta[i - 1]) + " UI a period)");
 
   // The step: every reference edge from the next one on, delayed by X / (N f_ref).
   double t_edge = loop.reference().next_edge();
@@ -187,7 +202,6 @@ StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s) 
   loop.run_until(t_act + (s.periods + 3) * period);
   h.recording = false;
   result.ref_cycles = edges_first + loop.ref_edges();
-  (void)edges0;
 
   // e_k = theta(n_step + k) - theta(n_step - 1)
   std::optional<double> before;
@@ -203,6 +217,62 @@ StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s) 
     result.e.push_back(*after[k] - *before);
   }
   result.kappa_fit = fit_kappa(result.e);
+  return result;
+}
+
+FreqStepResult run_freqstep(const Params& p, const RunOptions& o, const FreqStepOptions& s) {
+  if (!(s.step_pct > -2 && s.step_pct < 2) || s.step_pct == 0)
+    throw ModelError("freqstep: --fref-step-pct must be nonzero, -2 < X < 2");
+  if (s.periods < 4) throw ModelError("freqstep: --periods must be at least 4");
+  if (s.settle_periods < 40) throw ModelError("freqstep: --settle-periods must be at least 40");
+  FreqStepResult result;
+  std::uint64_t edges_first = 0;
+  std::tie(result.band, result.fine) = held_codes(p, o, s.band, s.fine, "freqstep", &edges_first);
+
+  Harness h(p, o, p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  hold_and_settle(h, result.band, result.fine, s.settle_periods, "freqstep");
+  const double period = loop.reference().period();
+
+  // The step at the next reference edge n_s: the period from it on is 1 / (f_ref (1 + X / 100)),
+  // so edge n_s keeps its time and edge n_s + 1 is the first one at the new timing.
+  double t_act = loop.reference().next_edge() - 0.5 * period;
+  if (t_act < loop.now()) t_act = loop.now();
+  std::int64_t n_step = -1;
+  const double f_new = loop.config().f_ref_hz * (1.0 + s.step_pct / 100.0);
+  loop.schedule(t_act, [&] {
+    n_step = loop.reference().next_index();
+    loop.reference().set_frequency(f_new);
+  });
+  loop.run_until(t_act + (s.periods + 4) * std::max(period, 1.0 / f_new));
+  h.recording = false;
+  result.ref_cycles = edges_first + loop.ref_edges();
+
+  // E_K = e(n_s + 1 + K) - e(n_s), each continued from E_{K-1} (the nearest of its whole-cycle
+  // images), E_{-1} = 0
+  std::optional<double> before;
+  std::vector<std::optional<double>> after(s.periods + 1);
+  for (std::size_t i = 0; i < h.error.size(); ++i) {
+    const std::int64_t k = h.theta_n[i] - n_step - 1;
+    if (k == -1) before = h.error[i];
+    if (k >= 0 && k <= s.periods) after[k] = h.error[i];
+  }
+  if (!before) throw ModelError("freqstep: no injection at the step's edge");
+  result.e_before_ui = *before;
+  double last = 0;
+  std::vector<double> track = {0.0};
+  for (int k = 0; k <= s.periods; ++k) {
+    if (!after[k]) throw ModelError("freqstep: no injection at k = " + std::to_string(k));
+    const double raw = *after[k] - *before;
+    last = raw - std::nearbyint(raw - last);
+    result.e.push_back(last);
+    track.push_back(last);
+  }
+  result.slips = phase_stats(track).slips;
+  // settled = (E_{P-3} + E_{P-2} + E_{P-1} + E_P) / 4
+  double sum = 0;
+  for (std::size_t k = result.e.size() - 4; k < result.e.size(); ++k) sum += result.e[k];
+  result.settled_ui = sum / 4.0;
   return result;
 }
 

@@ -93,6 +93,7 @@ struct RampResult {
   PhaseParts parts;                 // the peak's two parts and the largest delay drift
   double peak_t_ms = 0;             // the peak's time from the ramp's start
   int cal_fail_events = 0;
+  std::uint64_t code_kicks = 0;     // code kicks during the ramp (code_kick_ui)
   std::uint64_t ref_cycles = 0;
 };
 // dir = -1: both supply steps down; +1: both up. inspect, if given, sees the harness at the
@@ -113,5 +114,26 @@ struct StepResult {
   std::uint64_t ref_cycles = 0;
 };
 StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s);
+
+// The reference frequency step: the loop held as in run_step, settled, then from the next
+// reference edge on the reference runs at f_ref (1 + X / 100) and stays there.
+struct FreqStepOptions {
+  std::optional<int> band, fine;
+  double step_pct = 0;          // X: -2 < X < 2, X != 0
+  int periods = 20;
+  int settle_periods = 400;
+};
+struct FreqStepResult {
+  // E_K, K = 0 .. periods: the error that the realignment sees at the injection of the K-th
+  // reference edge a new period after the step's edge, less its value at the step's edge (the
+  // last edge on the old timing); continued across whole cycles (no wrap)
+  std::vector<double> e;
+  double settled_ui = 0;        // the mean of the last 4 E_K
+  double e_before_ui = 0;       // the error at the step's edge (the settled one of the old frequency)
+  int slips = 0;                // cycle slips of E over K (phase_stats)
+  int band = 0, fine = 0;
+  std::uint64_t ref_cycles = 0;
+};
+FreqStepResult run_freqstep(const Params& p, const RunOptions& o, const FreqStepOptions& s);
 
 }  // namespace emilc

@@ -1,8 +1,11 @@
 // The loop model's own tests: known answers of the blocks and the measurements, both orders
 // wherever a worst is picked, and garbled or incomplete input, which must be refused. No
 // controller: the loop runs on a FixedController. Usage: test_model CASES_DIR (tests/cases).
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <memory>
+#include <optional>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -319,12 +322,158 @@ void test_fit_kappa() {
   throws([] { fit_kappa({0.1, INFINITY, 0.02}); }, "a fit with an infinite point");
 }
 
-void test_harder() {
-  check(harder({0, 0.05}, {0, 0.08}) == 1, "larger peak second");
-  check(harder({0, 0.08}, {0, 0.05}) == 0, "larger peak first");
-  check(harder({1, 0.01}, {0, 0.08}) == 0, "a lost lock first outweighs a peak");
-  check(harder({0, 0.08}, {2, 0.01}) == 1, "a lost lock second outweighs a peak");
-  throws([] { harder({0, NAN}, {0, 0.1}); }, "a ramp figure that is nan");
+void test_pick_ramp() {
+  // each figure the larger of the two directions, taken on its own, in both orders
+  RampPick a = pick_ramp({0, 0.05}, {0, 0.08});
+  near(a.peak_ui, 0.08, 0, "the larger peak, up");
+  check(a.peak_dir == 1, "the peak's direction, up");
+  check(a.lost_lock == 0 && a.lost_lock_dir == 0, "no lost lock either way: a tie");
+  RampPick b = pick_ramp({0, 0.08}, {0, 0.05});
+  near(b.peak_ui, 0.08, 0, "the larger peak, down");
+  check(b.peak_dir == -1, "the peak's direction, down");
+  // the larger count in one direction, the larger peak in the other: each from its own
+  RampPick c = pick_ramp({1, 0.01}, {0, 0.08});
+  check(c.lost_lock == 1 && c.lost_lock_dir == -1, "lost locks down");
+  near(c.peak_ui, 0.08, 0, "the peak up although down lost lock");
+  check(c.peak_dir == 1, "the peak's direction up although down lost lock");
+  RampPick d = pick_ramp({0, 0.08}, {2, 0.01});
+  check(d.lost_lock == 2 && d.lost_lock_dir == 1, "lost locks up");
+  near(d.peak_ui, 0.08, 0, "the peak down although up lost lock");
+  check(d.peak_dir == -1, "the peak's direction down although up lost lock");
+  RampPick e = pick_ramp({3, 0.02}, {3, 0.02});
+  check(e.peak_dir == 0 && e.lost_lock_dir == 0 && e.lost_lock == 3, "a tie of both");
+  throws([] { pick_ramp({0, NAN}, {0, 0.1}); }, "a ramp figure that is nan");
+  throws([] { pick_ramp({0, 0.1}, {0, -0.1}); }, "a negative peak");
+  throws([] { pick_ramp({-1, 0.1}, {0, 0.1}); }, "a negative count");
+}
+
+// ---- the realignment curve ---------------------------------------------------------------
+
+const std::string kCurve =
+    "realign -0.4 -0.2\nrealign -0.1 -0.06\nrealign 0.05 0.03\nrealign 0.2 0.1\nrealign 0.45 0.15\n";
+
+void test_realign_curve() {
+  const Params p = parse_text(flat_params(3.2e9, 0.6, 5e-10, kCurve));
+  check(p.realign.size() == 5, "five realign points read");
+  const Injector inj(p);
+  check(inj.by_curve(), "the injector follows the curve");
+  near(inj.pull(0.0), 0.0, 0, "g through (0, 0)");
+  // between (0, 0) and (0.05, 0.03): slope 0.6; between (-0.1, -0.06) and (0, 0): slope 0.6
+  near(inj.pull(0.02), 0.012, 1e-15, "g between 0 and the first point above");
+  near(inj.pull(-0.05), -0.03, 1e-15, "g between the first point below and 0");
+  // between (0.05, 0.03) and (0.2, 0.1): 0.03 + 0.07 (0.1 / 0.15)
+  near(inj.pull(0.15), 0.03 + 0.07 * 0.1 / 0.15, 1e-15, "g between two points above");
+  near(inj.pull(-0.25), -0.06 - 0.14 * 0.15 / 0.3, 1e-15, "g between two points below");
+  near(inj.pull(0.2), 0.1, 1e-15, "g at a point");
+  // held beyond the outermost points
+  near(inj.pull(0.48), 0.15, 0, "g held above the last point");
+  near(inj.pull(-0.45), -0.2, 0, "g held below the first point");
+  // the lock range is not applied on top of a curve
+  const Params bounded = parse_text(flat_params(3.2e9, 0.6, 5e-10, kCurve + "lock_range_pct 0.1\n"));
+  const Injector b(bounded);
+  near(b.pull(0.3), 0.1 + 0.05 * 0.1 / 0.25, 1e-15, "no lock-range clamp on a curve");
+  // without a curve: linear in kappa
+  const Injector lin(parse_text(flat_params(3.2e9, 0.6, 5e-10)));
+  check(!lin.by_curve(), "no curve: linear");
+  near(lin.pull(0.3), 0.18, 1e-15, "no curve: kappa e");
+  // a point at 0 given with g = 0 is the lock point itself
+  const Params zero = parse_text(flat_params(3.2e9, 0.6, 5e-10, "realign -0.2 -0.1\nrealign -0.1 -0.05\nrealign 0 0\n"
+                                                                 "realign 0.1 0.04\nrealign 0.2 0.08\n"));
+  near(Injector(zero).pull(0.05), 0.02, 1e-15, "a given lock point");
+  near(Injector(zero).pull(-0.15), -0.075, 1e-15, "below a given lock point");
+}
+
+void test_realign_curve_refused() {
+  const std::string two_each = "realign -0.2 -0.1\nrealign -0.1 -0.05\nrealign 0.1 0.05\n";
+  const std::vector<std::pair<std::string, std::string>> bad = {
+      {"realign -0.2 -0.1\nrealign -0.1 -0.05\nrealign 0.1 0.05\n", "one point above 0"},
+      {"realign -0.1 -0.05\nrealign 0.1 0.05\nrealign 0.2 0.1\n", "one point below 0"},
+      {two_each + "realign 0.1 0.06\n", "a repeated E"},
+      {two_each + "realign 0.3 0.1\nrealign 0.2 0.08\n", "E decreasing"},
+      {two_each + "realign 0.5 0.2\n", "E at 0.5"},
+      {"realign -0.5 -0.2\n" + two_each + "realign 0.2 0.1\n", "E at -0.5"},
+      {two_each + "realign 0.2 -0.05\n", "G of the other sign"},
+      {two_each + "realign 0.2 0\n", "G of 0 at E not 0"},
+      {two_each + "realign 0.2 0.23\n", "|G| over |E| + 0.02"},
+      {"realign -0.2 -0.1\nrealign -0.1 -0.05\nrealign 0 0.01\nrealign 0.1 0.05\nrealign 0.2 0.1\n", "G not 0 at E = 0"},
+      {two_each + "realign 0.2\n", "a realign line short of a field"},
+      {two_each + "realign 0.2 0.1 0.3\n", "a realign line with an extra field"},
+      {two_each + "realign 0.2 x\n", "a garbled G"},
+      {"code_kick_ui -0.01\n", "a negative code kick"},
+      {"code_kick_ui 0.01\ncode_kick_ui 0.02\n", "code_kick_ui given twice"},
+      {"code_kick_ui\n", "code_kick_ui without a value"},
+  };
+  for (const auto& [text, what] : bad) throws([&] { parse_text(flat_params(3.2e9, 0.35, 5e-10, text)); }, what);
+  const Params ok = parse_text(flat_params(3.2e9, 0.35, 5e-10, two_each + "realign 0.2 0.1\ncode_kick_ui 0.01\n"));
+  check(ok.realign.size() == 4, "two points on each side read");
+  near(ok.code_kick_ui, 0.01, 0, "code_kick_ui read");
+  near(parse_text(flat_params(3.2e9, 0.35, 5e-10)).code_kick_ui, 0.0, 0, "code_kick_ui absent is 0");
+}
+
+void test_realign_by_curve_in_the_loop() {
+  // the ring at exactly 16 x 200 MHz, the first injected error 0.3 UI (as in kappa_decay):
+  // e_{k+1} = e_k - g(e_k) with the curve's g
+  FixedLoop f(flat_params(3.2e9, 0.6, 6.25e-10, kCurve), true, 0.3);
+  f.loop->run_until(12 * 5e-9 + 1e-9);
+  const Injector inj(f.p);
+  double e = 0.3;
+  check(f.samples.size() == 13, "one injection a reference edge (curve)");
+  for (std::size_t k = 0; k < f.samples.size(); ++k) {
+    near(f.samples[k].e, e, 1e-9, "the curve's recursion at k = " + std::to_string(k));
+    e -= inj.pull(e);
+  }
+  // and not the linear decay with kappa (0.6): after one injection 0.3 - 0.12 = 0.18, not 0.12
+  near(f.samples[1].e, 0.18, 1e-9, "the curve's first realignment");
+}
+
+// ---- the code kick -----------------------------------------------------------------------
+
+// A loop on a fixed controller, injecting, ready and locked as given, at band 3 fine 64 (3.2004
+// GHz: every band runs from 3.15 to 3.25 GHz); after 40 reference periods the fine code steps
+// to `fine`. Returns every injection's sample.
+std::vector<InjectionSample> kick_run(double kick, int fine, bool ready) {
+  std::ostringstream text;
+  text << "f_ref_hz 2.0e8\nt0_c 27\nvdd0_v 1.2\nvddh0_v 2.5\n";
+  for (int band = 0; band < kBands; ++band) text << "code " << band << " 0 3.15e9\ncode " << band << " 127 3.25e9\n";
+  text << "tc1_per_k 0\nkvdd_per_v 0\nkvddh_per_v 0\nkappa 0.4\ninj_delay_s 6.25e-10\ninj_delay_per_v 0\n"
+          "inj_delay_per_k 0\ncode_kick_ui "
+       << kick << "\n";
+  FixedLoop f(text.str(), true, 0.0);
+  f.ctrl.outputs.fm = 64;
+  f.ctrl.outputs.ready = ready;
+  f.ctrl.outputs.locked = ready;
+  f.loop->force_main(std::nullopt, std::nullopt);
+  f.loop->run_until(40 * 5e-9 + 2.5e-9);   // settled within 1e-7 of its steady error
+  f.ctrl.outputs.fm = std::uint8_t(fine);   // taken at the next evaluation (the next event)
+  f.loop->run_until(f.loop->now() + 12 * 5e-9);
+  return f.samples;
+}
+
+void test_code_kick() {
+  const double kick = 0.05, kappa = 0.4;
+  for (int fine : {65, 63}) {
+    const std::vector<InjectionSample> with = kick_run(kick, fine, true), without = kick_run(0.0, fine, true);
+    check(with.size() == without.size() && with.size() > 45, "the same injections with and without the kick");
+    // the difference is the kick, realigned linearly: X s (1 - kappa)^k from the first injection
+    // after the code step, s = +1 for the faster code (65), -1 for the slower (63)
+    const double sign = fine > 64 ? 1.0 : -1.0;
+    int first = -1;
+    for (std::size_t i = 0; i < with.size(); ++i) {
+      const double diff = with[i].theta - without[i].theta;
+      if (first < 0 && std::fabs(diff) > 1e-9) first = int(i);
+      if (first >= 0)
+        near(diff, sign * kick * std::pow(1 - kappa, double(int(i) - first)), 1e-9,
+             "the kick of a step to fine " + std::to_string(fine) + ", injection " + std::to_string(i - first));
+    }
+    check(first == 41, "the kick shows at the first injection after the step to fine " + std::to_string(fine) +
+                           " (" + std::to_string(first) + ")");
+  }
+  // no kick outside tracking (ready low): the same run with and without it
+  const std::vector<InjectionSample> idle = kick_run(kick, 65, false), plain = kick_run(0.0, 65, false);
+  double largest = 0;
+  for (std::size_t i = 0; i < idle.size() && i < plain.size(); ++i)
+    largest = std::max(largest, std::fabs(idle[i].theta - plain[i].theta));
+  check(idle.size() == plain.size() && largest == 0.0, "no kick with ready low");
 }
 
 }  // namespace
@@ -342,7 +491,9 @@ int main(int argc, char** argv) {
       {"free_running_offset", test_free_running_offset}, {"phase_step_sign", test_phase_step_sign},
       {"lock_range", test_lock_range},     {"ckm_period", test_ckm_period},
       {"phase_stats", test_phase_stats},   {"phase_parts", test_phase_parts}, {"rises", test_rises},
-      {"fit_kappa", test_fit_kappa},       {"harder", test_harder}};
+      {"fit_kappa", test_fit_kappa},       {"pick_ramp", test_pick_ramp},
+      {"realign_curve", test_realign_curve}, {"realign_curve_refused", test_realign_curve_refused},
+      {"realign_by_curve_in_the_loop", test_realign_by_curve_in_the_loop}, {"code_kick", test_code_kick}};
   for (const auto& [name, test] : tests) {
     const int before = failures;
     try {
