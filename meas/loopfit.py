@@ -284,16 +284,43 @@ def nearest_code(curves, target, fine_mid):
 
 REQUIRED = ("corner", "source", "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "tc1_per_k", "kvdd_per_v",
             "kvddh_per_v", "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k")
-OPTIONAL = ("tc2_per_k2", "lock_range_pct")
+OPTIONAL = ("tc2_per_k2", "lock_range_pct", "realign", "code_kick_ui")
 TEXT_KEYS = ("corner", "source")
 ORDER = ("corner", "source", "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "code", "tc1_per_k", "tc2_per_k2", "kvdd_per_v",
-         "kvddh_per_v", "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct")
+         "kvddh_per_v", "kappa", "realign", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct",
+         "code_kick_ui")
+
+
+def _check_realign(points):
+    """The realignment curve as the model takes it: (e_ui, g_ui) pairs of finite numbers, e
+    strictly increasing, |e| < 0.5, at least two points on each side of 0, g of the sign of e
+    (0 only at e = 0) and |g| <= |e| + 0.02. Returns the points as a list of float pairs."""
+    try:
+        pairs = [(float(e), float(g)) for e, g in points]
+    except (TypeError, ValueError):
+        raise MeasureError(f"the realign curve must be (e_ui, g_ui) pairs of numbers, not {points!r}") from None
+    for e, g in pairs:
+        if not (math.isfinite(e) and math.isfinite(g)):
+            raise MeasureError(f"realign point ({e}, {g}) is not finite")
+        if not abs(e) < 0.5:
+            raise MeasureError(f"realign point ({e}, {g}): |E| must be under 0.5 UI")
+        if (e > 0) != (g > 0) or (e < 0) != (g < 0):
+            raise MeasureError(f"realign point ({e}, {g}): G must have the sign of E")
+        if abs(g) > abs(e) + 0.02:
+            raise MeasureError(f"realign point ({e}, {g}): |G| exceeds |E| + 0.02 UI")
+    if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
+        raise MeasureError("realign points must have E strictly increasing")
+    below, above = sum(e < 0 for e, _ in pairs), sum(e > 0 for e, _ in pairs)
+    if below < 2 or above < 2:
+        raise MeasureError(f"the realign curve needs at least two points on each side of 0 ({below} below, {above} above)")
+    return pairs
 
 
 def format_params(params, table, comments):
     """The parameter file's text: comment lines first, then the keys in ORDER (those of OPTIONAL
     only where params holds them), with one `code BAND FINE F_HZ` line a sampled code, sorted,
-    after the supplies."""
+    after the supplies, and one `realign E_UI G_UI` line a point of params["realign"] (a list of
+    (e_ui, g_ui), written sorted by e), after kappa. `code_kick_ui` must not be negative."""
     missing = [key for key in REQUIRED if key not in params]
     unknown = [key for key in params if key not in REQUIRED + OPTIONAL]
     if missing or unknown:
@@ -306,6 +333,13 @@ def format_params(params, table, comments):
         if key not in params:
             continue
         value = params[key]
+        if key == "realign":
+            try:
+                ordered = sorted(value)
+            except TypeError:
+                raise MeasureError(f"the realign curve must be (e_ui, g_ui) pairs of numbers, not {value!r}") from None
+            lines += [f"realign {e:.6e} {g:.6e}" for e, g in _check_realign(ordered)]
+            continue
         if key in TEXT_KEYS:
             if not isinstance(value, str) or not value or any(ch.isspace() for ch in value):
                 raise MeasureError(f"{key} must be one word, not {value!r}")
@@ -313,6 +347,8 @@ def format_params(params, table, comments):
         else:
             if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
                 raise MeasureError(f"{key} must be a finite number, not {value!r}")
+            if key == "code_kick_ui" and value < 0:
+                raise MeasureError(f"code_kick_ui must not be negative, not {value!r}")
             lines.append(f"{key} {float(value):.6e}")
     return "\n".join(lines) + "\n"
 
@@ -327,10 +363,13 @@ def _code_lines(table):
 
 
 def read_params(text, bands=8, fine_max=127):
-    """The parameter file read back as the model reads it: {key: value} and the code table.
-    Unknown keys, repeated keys, missing required keys, a code table without both fine ends of
-    every band, and anything that is not a number where one is due raise MeasureError."""
-    params, table = {}, {}
+    """The parameter file read back as the model reads it: {key: value} and the code table, with
+    the `realign` lines (if any) as params["realign"] = [(e_ui, g_ui), ...] in file order and
+    `code_kick_ui` as a number. Unknown keys, repeated keys, missing required keys, a code table
+    without both fine ends of every band, a realign curve that the model refuses (_check_realign),
+    a negative code_kick_ui, and anything that is not a number where one is due raise
+    MeasureError."""
+    params, table, realign = {}, {}, []
     for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -346,6 +385,14 @@ def read_params(text, bands=8, fine_max=127):
             if (band, fine) in table:
                 raise MeasureError(f"line {number}: code {band} {fine} given twice")
             table[(band, fine)] = freq
+            continue
+        if key == "realign":
+            if len(words) != 3:
+                raise MeasureError(f"line {number}: realign needs E_UI G_UI")
+            try:
+                realign.append((float(words[1]), float(words[2])))
+            except ValueError:
+                raise MeasureError(f"line {number}: not a realign line: {raw!r}") from None
             continue
         if key not in REQUIRED + OPTIONAL:
             raise MeasureError(f"line {number}: unknown key {key!r}")
@@ -365,5 +412,9 @@ def read_params(text, bands=8, fine_max=127):
     missing = [key for key in REQUIRED if key not in params]
     if missing:
         raise MeasureError(f"missing required keys: {', '.join(missing)}")
+    if params.get("code_kick_ui", 0.0) < 0:
+        raise MeasureError("code_kick_ui must not be negative")
+    if realign:
+        params["realign"] = _check_realign(realign)
     check_code_table(table, bands, fine_max)
     return params, table

@@ -337,3 +337,75 @@ def test_format_params_refuses_bad_values():
                 {**PARAMS, "corner": "t t"}):
         with pytest.raises(MeasureError):
             loopfit.format_params(bad, table(8), [])
+
+
+# ---- the realignment curve and the code kick in the parameter file ---------------------------
+
+CURVE = [(-0.4, -0.2), (-0.1, -0.06), (0.05, 0.03), (0.2, 0.1), (0.45, 0.15)]
+
+
+def test_params_realign_and_kick_round_trip():
+    # given out of order, written sorted by e after kappa, read back in the same keys
+    shuffled = [CURVE[3], CURVE[0], CURVE[4], CURVE[2], CURVE[1]]
+    text = loopfit.format_params({**PARAMS, "realign": shuffled, "code_kick_ui": 0.012}, table(8), [])
+    lines = text.splitlines()
+    realign = [line for line in lines if line.startswith("realign ")]
+    assert realign[0] == "realign -4.000000e-01 -2.000000e-01"
+    assert realign[-1] == "realign 4.500000e-01 1.500000e-01"
+    assert lines.index(realign[0]) == lines.index("kappa 3.500000e-01") + 1
+    assert "code_kick_ui 1.200000e-02" in lines
+    params, _ = loopfit.read_params(text)
+    np.testing.assert_allclose(np.array(params["realign"]), np.array(CURVE), rtol=1e-6)
+    assert [e for e, _ in params["realign"]] == sorted(e for e, _ in params["realign"])
+    assert params["code_kick_ui"] == pytest.approx(0.012, rel=1e-6)
+
+
+def test_params_without_curve_or_kick():
+    params, _ = loopfit.read_params(loopfit.format_params(PARAMS, table(8), []))
+    assert "realign" not in params and "code_kick_ui" not in params
+    text = loopfit.format_params(PARAMS, table(8), [])
+    assert "realign" not in text and "code_kick_ui" not in text
+
+
+@pytest.mark.parametrize("curve,match", [
+    ([(-0.4, -0.2), (-0.1, -0.06), (0.05, 0.03)], "two points on each side"),
+    ([(-0.1, -0.06), (0.05, 0.03), (0.2, 0.1)], "two points on each side"),
+    (CURVE + [(0.2, 0.12)], "strictly increasing"),
+    (CURVE[:4] + [(0.5, 0.15)], "under 0.5"),
+    ([(-0.5, -0.2)] + CURVE[1:], "under 0.5"),
+    (CURVE[:4] + [(0.45, -0.15)], "sign"),
+    (CURVE[:4] + [(0.45, 0.0)], "sign"),
+    ([(-0.4, -0.2), (-0.1, -0.06), (0.0, 0.01), (0.05, 0.03), (0.2, 0.1)], "sign"),
+    (CURVE[:4] + [(0.45, 0.48)], "exceeds"),
+    (CURVE[:4] + [(0.45, float("nan"))], "finite"),
+    (CURVE[:4] + [(0.45,)], "pairs"),
+    ("curve", "pairs"),
+])
+def test_format_params_refuses_bad_curves(curve, match):
+    with pytest.raises(MeasureError, match=match):
+        loopfit.format_params({**PARAMS, "realign": curve}, table(8), [])
+
+
+@pytest.mark.parametrize("change,match", [
+    (lambda t: t.replace("realign 2.000000e-01 1.000000e-01\n", "").replace("realign 5.000000e-02 3.000000e-02\n", ""),
+     "two points on each side"),
+    (lambda t: t.replace("realign 2.000000e-01 1.000000e-01", "realign 2.000000e-01"), "E_UI G_UI"),
+    (lambda t: t.replace("realign 2.000000e-01 1.000000e-01", "realign 2.000000e-01 1e-1 3"), "E_UI G_UI"),
+    (lambda t: t.replace("realign 2.000000e-01 1.000000e-01", "realign 2.000000e-01 0.1x"), "not a realign line"),
+    (lambda t: t.replace("realign 2.000000e-01 1.000000e-01", "realign 4.000000e-02 3.000000e-02"), "increasing"),
+    (lambda t: t.replace("realign 2.000000e-01 1.000000e-01", "realign 2.000000e-01 -1.000000e-01"), "sign"),
+    (lambda t: t.replace("code_kick_ui 1.000000e-02", "code_kick_ui -1.000000e-02"), "negative"),
+    (lambda t: t + "code_kick_ui 0.02\n", "twice"),
+    (lambda t: t.replace("code_kick_ui 1.000000e-02", "code_kick_ui 1e-2 2"), "one value"),
+])
+def test_read_params_refuses_bad_curves_and_kicks(change, match):
+    text = loopfit.format_params({**PARAMS, "realign": CURVE, "code_kick_ui": 0.01}, table(8), [])
+    np.testing.assert_allclose(np.array(loopfit.read_params(text)[0]["realign"]), np.array(CURVE), rtol=1e-6)
+    with pytest.raises(MeasureError, match=match):
+        loopfit.read_params(change(text))
+
+
+def test_format_params_refuses_a_negative_kick():
+    for bad in (-0.01, float("inf"), "0.01"):
+        with pytest.raises(MeasureError):
+            loopfit.format_params({**PARAMS, "code_kick_ui": bad}, table(8), [])
