@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,3 +105,197 @@ def test_step_without_lock_fails(model):
     assert done.returncode != 0
     assert "no lock" in done.stderr
     assert no_figure(done.stdout)
+
+
+# ---- the realignment's print, the ramp's known answers, the code kick, the frequency step ----
+
+TT = CASES / "model_params_tt.txt"
+SHORT_RAMP = ["--ramp-ms", 1, "--vdd-step-ms", 0.3, "--vddh-step-ms", 0.6]
+
+
+def variant(src, path, changes, extra=""):
+    """A copy of the parameter file src with each key of changes set to its value (the key must
+    be there), and the lines extra appended; written to path."""
+    lines = src.read_text().splitlines()
+    for key, value in changes.items():
+        hits = [i for i, line in enumerate(lines) if line.split()[:1] == [key]]
+        assert len(hits) == 1, f"{src} has {len(hits)} lines of {key}"
+        lines[hits[0]] = f"{key} {value}"
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def figures(stdout, names, prefix):
+    """The `name = number` figures among the output, the response lines (prefix K E) left out."""
+    return lm.parse_figures("\n".join(line for line in stdout.splitlines() if not line.startswith(prefix + " ")), names)
+
+
+def response(stdout, prefix, periods):
+    rows = [line.split() for line in stdout.splitlines() if line.startswith(prefix + " ")]
+    assert [int(k) for _, k, _ in rows] == list(range(periods + 1))
+    return [float(e) for _, _, e in rows]
+
+
+CURVE_LINES = ("realign -0.4 -0.16\nrealign -0.2 -0.12\nrealign -0.05 -0.035\n"
+               "realign 0.05 0.035\nrealign 0.2 0.12\nrealign 0.4 0.16\n")
+CURVE = [(-0.4, -0.16), (-0.2, -0.12), (-0.05, -0.035), (0.0, 0.0), (0.05, 0.035), (0.2, 0.12), (0.4, 0.16)]
+
+
+def curve_g(e):
+    """The curve's g(e): linear between the points and (0, 0), held beyond the outermost."""
+    xs, ys = zip(*CURVE)
+    return float(np.interp(e, xs, ys))  # np.interp holds the end values beyond the ends
+
+
+def test_realignment_printed(model, tmp_path):
+    done = run(model, "--params", GOOD, "--scenario", "check")
+    assert "* realignment: linear in kappa (the file gives no realign curve)" in done.stdout
+    curved = variant(GOOD, tmp_path / "curve.txt", {}, CURVE_LINES + "code_kick_ui 0.01\n")
+    done = run(model, "--params", curved, "--scenario", "check")
+    assert done.returncode == 0, done.stderr
+    assert "linear in kappa" not in done.stdout and "realign curve of 6 points" in done.stdout
+    fig = lm.parse_figures(done.stdout, ["realign_points", "code_kick_ui"])
+    assert fig == {"realign_points": 6, "code_kick_ui": 0.01}
+
+
+@pytest.mark.parametrize("extra", ["realign -0.2 -0.1\nrealign 0.1 0.05\nrealign 0.2 0.1\n",
+                                   CURVE_LINES + "realign 0.3 0.2\n", CURVE_LINES.replace("0.12\n", "-0.12\n"),
+                                   CURVE_LINES + "realign 0.45 0.48\n", "code_kick_ui -0.01\n"])
+def test_bad_curve_or_kick_refused(model, tmp_path, extra):
+    done = run(model, "--params", variant(GOOD, tmp_path / "bad.txt", {}, extra), "--scenario", "check")
+    assert done.returncode != 0
+    assert no_figure(done.stdout)
+
+
+# Every ring coefficient zero: the rings do not drift, so the phase error is the injection delay's
+# drift alone, theta - theta_0 = -N (d - d_0) / T_ref (model/README.md, Definitions).
+STILL = {"tc1_per_k": 0, "tc2_per_k2": 0, "kvdd_per_v": 0, "kvddh_per_v": 0, "inj_delay_per_v": 0,
+         "inj_delay_per_k": 0}
+
+
+def test_ramp_peak_is_the_delay_drift_over_temperature(model, tmp_path):
+    per_k = -2e-13   # s/K: 21 ps over 0 -> 105 C, 16 x 21 ps / 5 ns = 0.0672 UI
+    params = variant(TT, tmp_path / "delay_k.txt", {**STILL, "inj_delay_per_k": per_k})
+    done = run(model, "--params", params, "--scenario", "ramp", *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    names = ["ramp_peak_phase_ui", "ramp_peak_signed_ui", "ramp_peak_delay_ui", "ramp_lost_lock",
+             "ramp_tracking_steps", "ramp_peak_dir", "ramp_peak_t_ms"]
+    fig = lm.parse_figures(done.stdout, names + [f"{n}_{d}" for n in names[:2] for d in ("down", "up")])
+    want = 16 * abs(per_k) * 105 / 5e-9
+    # within 0.5 % (the delay's drift to the last injection of the ramp, the ring's phase
+    # realigned to its settled error at each injection)
+    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=5e-3)
+    # the delay shrinks: the injection comes earlier, the ring is seen later in the reference
+    # period, so it leads: a positive error, all of it the delay's drift, at the ramp's end
+    assert fig["ramp_peak_signed_ui"] == pytest.approx(want, rel=5e-3)
+    assert fig["ramp_peak_delay_ui"] == pytest.approx(want, rel=5e-3)
+    assert fig["ramp_peak_t_ms"] == pytest.approx(1.0, abs=0.01)
+    assert fig["ramp_lost_lock"] == 0 and fig["ramp_tracking_steps"] == 0
+    # no supply coefficient: the two directions are the same run, a tie
+    assert fig["ramp_peak_phase_ui_down"] == fig["ramp_peak_phase_ui_up"] and fig["ramp_peak_dir"] == 0
+
+
+def test_ramp_peak_is_the_delay_step_of_vdd(model, tmp_path):
+    per_v = -6.5e-10   # s/V: a 1 % step of 1.2 V moves the delay by -+7.8 ps: 16 x 7.8 ps / 5 ns
+    params = variant(TT, tmp_path / "delay_v.txt", {**STILL, "inj_delay_per_v": per_v})
+    done = run(model, "--params", params, "--scenario", "ramp", *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    names = ["ramp_peak_phase_ui", "ramp_peak_signed_ui", "ramp_peak_t_ms"]
+    fig = lm.parse_figures(done.stdout, names + [f"{n}_{d}" for n in names for d in ("down", "up")])
+    want = 16 * abs(per_v) * 0.012 / 5e-9
+    for d in ("down", "up"):
+        assert fig[f"ramp_peak_phase_ui_{d}"] == pytest.approx(want, rel=5e-3)
+        assert fig[f"ramp_peak_t_ms_{d}"] > 0.3   # from the vdd step on
+    # vdd down makes the delay longer (per_v < 0): the ring is seen earlier, it lags
+    assert fig["ramp_peak_signed_ui_down"] == pytest.approx(-want, rel=5e-3)
+    assert fig["ramp_peak_signed_ui_up"] == pytest.approx(want, rel=5e-3)
+    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=5e-3)
+
+
+def test_ramp_figures_each_the_larger_direction(model):
+    # on the committed tt parameters the larger peak and the larger count are reported on their
+    # own, each with its direction, and they agree with the suffixed figures
+    done = run(model, "--params", TT, "--scenario", "ramp", *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    names = ["ramp_peak_phase_ui", "ramp_lost_lock"]
+    fig = lm.parse_figures(done.stdout, names + ["ramp_peak_dir", "ramp_lost_lock_dir"] +
+                           [f"{n}_{d}" for n in names for d in ("down", "up")])
+    for name, dir_name in (("ramp_peak_phase_ui", "ramp_peak_dir"), ("ramp_lost_lock", "ramp_lost_lock_dir")):
+        down, up = fig[f"{name}_down"], fig[f"{name}_up"]
+        assert fig[name] == max(down, up)
+        assert fig[dir_name] == (1 if up > down else -1 if down > up else 0)
+
+
+@pytest.mark.parametrize("x", [0.5, -0.8])
+def test_freqstep_linear_closed_form(model, x):
+    # band 5 fine 51 of the test table: f = 3.0 GHz + 0.5 GHz x 51 / 127, held at t0 (no drift).
+    # The ring gains f T - N UI a period: d = f T_new - N after the step, settled before at
+    # (f T_old - N) / kappa; E_K = delta (1 - (1 - kappa)^(K + 1)) / kappa, delta = f (T_new - T_old)
+    f, kappa, periods = 3.0e9 + 0.5e9 * 51 / 127, 0.35, 30
+    done = run(model, "--params", GOOD, "--scenario", "freqstep", "--band", 5, "--fine", 51, "--fref-step-pct", x,
+               "--periods", periods)
+    assert done.returncode == 0, done.stderr
+    e = response(done.stdout, "freqstep", periods)
+    fig = figures(done.stdout, ["freqstep_settled_ui", "freqstep_e_before_ui", "freqstep_slips"], "freqstep")
+    t_old, t_new = 1 / 2e8, 1 / (2e8 * (1 + x / 100))
+    delta = f * (t_new - t_old)
+    assert fig["freqstep_e_before_ui"] == pytest.approx((f * t_old - 16) / kappa, abs=1e-6)
+    want = [delta * (1 - (1 - kappa) ** (k + 1)) / kappa for k in range(periods + 1)]
+    assert e == pytest.approx(want, abs=2e-6)
+    assert fig["freqstep_settled_ui"] == pytest.approx(np.mean(want[-4:]), abs=2e-6)
+    assert fig["freqstep_settled_ui"] == pytest.approx(delta / kappa, rel=1e-3)
+    assert fig["freqstep_slips"] == 0
+    assert (e[0] < 0) == (x > 0)   # a faster reference: the ring falls behind, it lags
+
+
+def test_freqstep_by_the_curve(model, tmp_path):
+    # the same held ring with the curve (slope 0.7 at the lock point, saturating): e_{k+1} = e_k -
+    # g(e_k) + d, the settled error where g(e) = d; the linear path would settle at d / 0.7
+    params = variant(GOOD, tmp_path / "curve.txt", {"kappa": 0.7}, CURVE_LINES)
+    f, x, periods = 3.0e9 + 0.5e9 * 51 / 127, 1.0, 60
+    done = run(model, "--params", params, "--scenario", "freqstep", "--band", 5, "--fine", 51, "--fref-step-pct", x,
+               "--periods", periods)
+    assert done.returncode == 0, done.stderr
+    e = response(done.stdout, "freqstep", periods)
+    fig = figures(done.stdout, ["freqstep_settled_ui", "freqstep_e_before_ui"], "freqstep")
+    d_old, d_new = f / 2e8 - 16, f / (2e8 * (1 + x / 100)) - 16
+    before = fig["freqstep_e_before_ui"]
+    assert curve_g(before) == pytest.approx(d_old, abs=1e-6)    # settled on the curve before the step
+    want, now = [], before
+    for _ in range(periods + 1):
+        now = now - curve_g(now) + d_new
+        want.append(now - before)
+    assert e == pytest.approx(want, abs=2e-5)
+    # settled where g(e) = d_new: on the segment (-0.4, -0.16)..(-0.2, -0.12), slope 0.2
+    settled = -0.2 - (-0.12 - d_new) / 0.2
+    assert e[-1] + before == pytest.approx(settled, abs=2e-3)
+    assert fig["freqstep_settled_ui"] == pytest.approx(np.mean(want[-4:]), abs=2e-5)
+    assert abs(fig["freqstep_settled_ui"] - (d_new / 0.7 - before)) > 0.1   # not the linear answer
+
+
+@pytest.mark.parametrize("args", [["--fref-step-pct", 0], ["--fref-step-pct", 2], ["--fref-step-pct", -2.5],
+                                  ["--fref-step-pct", "1x"], [], ["--fref-step-pct", 0.5, "--periods", 3],
+                                  ["--fref-step-pct", 0.5, "--band", 5], ["--fref-step-pct", 0.5, "--step-ui", 0.1]])
+def test_bad_freqstep_refused(model, args):
+    done = run(model, "--params", GOOD, "--scenario", "freqstep", *args)
+    assert done.returncode != 0
+    assert no_figure(done.stdout)
+
+
+def test_freqstep_without_lock_fails(model):
+    done = run(model, "--params", GOOD, "--scenario", "freqstep", "--band", 0, "--fine", 0, "--fref-step-pct", 0.5)
+    assert done.returncode != 0 and "no lock" in done.stderr
+    assert no_figure(done.stdout)
+
+
+def test_code_kick_in_the_ramp(model, tmp_path):
+    # each tracking step of the ramp's fine code is kicked once with code_kick_ui, never without
+    # it (the kick's size and sign are the C++ test code_kick's known answer)
+    plain = run(model, "--params", TT, "--scenario", "ramp", "--supply-dir", "down", *SHORT_RAMP)
+    kicked = run(model, "--params", variant(TT, tmp_path / "kick.txt", {}, "code_kick_ui 0.05\n"), "--scenario", "ramp",
+                 "--supply-dir", "down", *SHORT_RAMP)
+    assert plain.returncode == 0 and kicked.returncode == 0, plain.stderr + kicked.stderr
+    names = ["ramp_code_kicks", "ramp_tracking_steps"]
+    a, b = lm.parse_figures(plain.stdout, names), lm.parse_figures(kicked.stdout, names)
+    assert a["ramp_code_kicks"] == 0 and a["ramp_tracking_steps"] > 0
+    assert b["ramp_code_kicks"] == b["ramp_tracking_steps"] > 0
