@@ -26,7 +26,7 @@ make -s -f model/model.mk build/model/emilc_model || exit 2
 model=build/model/emilc_model
 work=build/model/ramp-parts
 mkdir -p model/results "$work" || exit 2
-figures='ramp_lost_lock|ramp_peak_phase_ui|ramp_peak_t_ms|ramp_peak_signed_ui|ramp_peak_delay_ui|ramp_peak_realigned_ui|ramp_delay_drift_ui|ramp_dir'
+figures='ramp_lost_lock|ramp_peak_phase_ui|ramp_peak_t_ms|ramp_peak_signed_ui|ramp_peak_delay_ui|ramp_peak_realigned_ui|ramp_delay_drift_ui|ramp_peak_dir|ramp_lost_lock_dir'
 
 # variant FILE OUT KEY=VALUE...: a copy of FILE with each KEY's line set to VALUE (the key must be
 # there)
@@ -73,7 +73,7 @@ for corner in "${corners[@]}"; do
       echo "* run $name: $cmd"
       text="$($cmd 2>&1)"
       rc=$?
-      echo "$text" | grep -E "^(ramp_peak_phase_ui_down|ramp_peak_phase_ui_up|ramp_delay_drift_ui_down|ramp_delay_drift_ui_up|$figures) =" | sed "s/^/$name: /"
+      echo "$text" | grep -E "^(ramp_lost_lock_down|ramp_lost_lock_up|ramp_peak_phase_ui_down|ramp_peak_phase_ui_up|ramp_delay_drift_ui_down|ramp_delay_drift_ui_up|$figures) =" | sed "s/^/$name: /"
       echo "* run $name: exit status $rc"
       [ $rc -eq 0 ] || echo "$text" | tail -n 5 | sed 's/^/* /'
     done

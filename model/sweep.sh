@@ -23,6 +23,6 @@ for corner in tt slow fast; do
     echo "* exit status $rc"
   } > "$out"
   grep -q '^\* exit status 0$' "$out" || status=1
-  grep -E '^(ramp_lost_lock|ramp_peak_phase_ui|ramp_dir) =|^\* exit' "$out" | sed "s/^/$corner: /"
+  grep -E '^(ramp_lost_lock|ramp_peak_phase_ui|ramp_peak_dir|ramp_lost_lock_dir) =|^\* exit' "$out" | sed "s/^/$corner: /"
 done
 exit $status

@@ -182,13 +182,13 @@ def test_ramp_peak_is_the_delay_drift_over_temperature(model, tmp_path):
              "ramp_tracking_steps", "ramp_peak_dir", "ramp_peak_t_ms"]
     fig = lm.parse_figures(done.stdout, names + [f"{n}_{d}" for n in names[:2] for d in ("down", "up")])
     want = 16 * abs(per_k) * 105 / 5e-9
-    # within 0.5 % (the delay's drift to the last injection of the ramp, the ring's phase
+    # within 0.1 % (the delay's drift to the last injection of the ramp, the ring's phase
     # realigned to its settled error at each injection)
-    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=5e-3)
+    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=1e-3)
     # the delay shrinks: the injection comes earlier, the ring is seen later in the reference
     # period, so it leads: a positive error, all of it the delay's drift, at the ramp's end
-    assert fig["ramp_peak_signed_ui"] == pytest.approx(want, rel=5e-3)
-    assert fig["ramp_peak_delay_ui"] == pytest.approx(want, rel=5e-3)
+    assert fig["ramp_peak_signed_ui"] == pytest.approx(want, rel=1e-3)
+    assert fig["ramp_peak_delay_ui"] == pytest.approx(want, rel=1e-3)
     assert fig["ramp_peak_t_ms"] == pytest.approx(1.0, abs=0.01)
     assert fig["ramp_lost_lock"] == 0 and fig["ramp_tracking_steps"] == 0
     # no supply coefficient: the two directions are the same run, a tie
@@ -204,12 +204,12 @@ def test_ramp_peak_is_the_delay_step_of_vdd(model, tmp_path):
     fig = lm.parse_figures(done.stdout, names + [f"{n}_{d}" for n in names for d in ("down", "up")])
     want = 16 * abs(per_v) * 0.012 / 5e-9
     for d in ("down", "up"):
-        assert fig[f"ramp_peak_phase_ui_{d}"] == pytest.approx(want, rel=5e-3)
+        assert fig[f"ramp_peak_phase_ui_{d}"] == pytest.approx(want, rel=1e-3)
         assert fig[f"ramp_peak_t_ms_{d}"] > 0.3   # from the vdd step on
     # vdd down makes the delay longer (per_v < 0): the ring is seen earlier, it lags
-    assert fig["ramp_peak_signed_ui_down"] == pytest.approx(-want, rel=5e-3)
-    assert fig["ramp_peak_signed_ui_up"] == pytest.approx(want, rel=5e-3)
-    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=5e-3)
+    assert fig["ramp_peak_signed_ui_down"] == pytest.approx(-want, rel=1e-3)
+    assert fig["ramp_peak_signed_ui_up"] == pytest.approx(want, rel=1e-3)
+    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=1e-3)
 
 
 def test_ramp_figures_each_the_larger_direction(model):

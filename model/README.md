@@ -32,9 +32,12 @@ the command line's own tests from `make unit`.
     build/model/emilc_model --params FILE --scenario NAME [options]
 
 It prints its figures as `name = number` lines, anything else as lines starting with `* `, and the
-step response as `step K E_UI` lines. It exits non-zero (and prints no figure that was not
-computed) on any error: a parameter file that is garbled, incomplete or has an unknown key, an
-unknown option or scenario, no lock where the scenario needs one.
+step responses as `step K E_UI` and `freqstep K E_UI` lines. It exits non-zero (and prints no
+figure that was not computed) on any error: a parameter file that is garbled, incomplete or has an
+unknown key, an unknown option or scenario, no lock where the scenario needs one. Every scenario
+says first how the realignment is modelled: `* realignment: linear in kappa (the file gives no
+realign curve)`, or `* realignment: by the file's realign curve of P points, ...` (and a line
+with the code kick when the file gives one).
 
 Options of every scenario:
 
@@ -50,8 +53,9 @@ Options of every scenario:
 Scenarios:
 
 - `check`: reads and checks the parameter file only; prints `params_ok = 1`, `code_lines`, the
-  table's `fmin_hz`, `fmax_hz`, `kappa`, and the file's `lock_range_pct_n16` (absent when the
-  file gives none).
+  table's `fmin_hz`, `fmax_hz`, `kappa`, the file's `lock_range_pct_n16` (absent when the
+  file gives none), `realign_points` (the curve's points, 0 without a curve) and `code_kick_ui`
+  (0 when absent).
 - `coldstart`: rst_n low from t = 0 and released at 201.3 ns (between reference edges), at the
   file's t0_c, vdd0_v, vddh0_v; the controller starts by itself after reset with N = 16. For
   another N, NDIV is written 4 clk cycles after the release, read back, and CTRL.start written
@@ -63,20 +67,28 @@ Scenarios:
   `--t-end-c` (105) in `--ramp-ms` (10) ms; vdd steps by `--step-pct` (1) % at `--vdd-step-ms`
   (3) ms into the ramp and vddh at `--vddh-step-ms` (6) ms, each step with a 1 ns edge.
   `--supply-dir down|up|both` (both): both runs the whole scenario twice, both steps down, then
-  both up, and reports the harder of the two (the larger `ramp_lost_lock`, then the larger peak
-  phase error), so the choice of direction is made by the model, not assumed. Prints
-  `ramp_lost_lock`, `ramp_peak_phase_ui`, `ramp_lol_events`, `ramp_slip_events`,
-  `ramp_tracking_steps` (changes of the main ring's codes during the ramp), `ramp_band_start`,
-  `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_fine_min`, `ramp_fine_max`,
-  `ramp_peak_error_ui` (the part of the phase error that the realignment sees: the phase error
-  less the injection delay's drift), the peak's own split: `ramp_peak_t_ms` (its time from the
-  ramp's start), `ramp_peak_signed_ui` (the phase error there, signed), `ramp_peak_delay_ui` (the
-  injection delay's drift there, -N (d - d0) / T_ref) and `ramp_peak_realigned_ui` (the error
-  that the realignment sees, less its first value; the two add up to the signed peak), and
-  `ramp_delay_drift_ui` (the delay's largest drift over the ramp), `ramp_flag_events`,
-  `ramp_dir` (-1 down, +1 up: the one reported), `coldstart_us`, the same figures of each direction with the suffix `_down` / `_up`,
-  and the speed. `--supply-dir down` or `up` runs that direction alone and prints no suffixed
-  figures.
+  both up, so that the choice of direction is made by the model, not assumed. Each direction's
+  figures are printed with the suffix `_down` / `_up`: `ramp_lost_lock`, `ramp_peak_phase_ui`,
+  `ramp_lol_events`, `ramp_flag_events`, `ramp_slip_events`, `ramp_tracking_steps` (changes of
+  the main ring's codes during the ramp), `ramp_code_kicks` (the code kicks among them),
+  `ramp_band_start`, `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_fine_min`,
+  `ramp_fine_max`, `ramp_peak_error_ui` (the largest part of the phase error that the
+  realignment sees: the phase error less the injection delay's drift), the peak's own split:
+  `ramp_peak_t_ms` (its time from the ramp's start), `ramp_peak_signed_ui` (the phase error
+  there, signed), `ramp_peak_delay_ui` (the injection delay's drift there, -N (d - d0) / T_ref)
+  and `ramp_peak_realigned_ui` (the error that the realignment sees, less its first value; the
+  two add up to the signed peak), `ramp_delay_drift_ui` (the delay's largest drift over the
+  ramp) and `coldstart_us`. Then the two directions combined, unsuffixed (the ramp figures,
+  below): `ramp_lost_lock` and `ramp_peak_phase_ui`, each the larger of the two directions
+  taken on its own, with `ramp_lost_lock_dir` and `ramp_peak_dir`, the direction that gave each
+  (-1 down, +1 up, 0 when both give the same value), and a `* ` line naming them; the peak's
+  split (`ramp_peak_t_ms`, `ramp_peak_signed_ui`, `ramp_peak_delay_ui`,
+  `ramp_peak_realigned_ui`) from the run that gave the peak (down on a tie); `ramp_lol_events`,
+  `ramp_flag_events`, `ramp_slip_events` from the run that gave `ramp_lost_lock` (on a tie the
+  peak's run); `ramp_tracking_steps`, `ramp_code_kicks`, `ramp_fine_max`, `ramp_peak_error_ui`,
+  `ramp_delay_drift_ui`, `coldstart_us` the larger of the two, `ramp_fine_min` the smaller; and
+  the speed. `--supply-dir down` or `up` runs that direction alone, prints its figures without a
+  suffix, and `ramp_lost_lock_dir` and `ramp_peak_dir` as that direction.
 - `step`: the loop locked at N, then a reference phase step. The main ring is held at the codes
   `--band B --fine F` (or, without them, at the codes that the controller finds in a cold start
   of a first run) through the controller's manual mode, with injection on, at t0_c, vdd0_v,
@@ -87,6 +99,15 @@ Scenarios:
   (X / (N f_ref) seconds; 0 < |X| < 0.5). Prints one line `step K E_UI` for K = 0 ..
   `--periods` (20), then `step_band`, `step_fine`, `step_e0_ui` and `step_kappa_fit` (a
   least-squares fit of kappa to the printed response, for the comparison's record).
+- `freqstep`: the loop held and settled as in `step` (`--band B --fine F` or the cold start's
+  codes, manual mode, injection on, `--settle-periods` (400), the same lock check); then at the
+  next reference edge, the step's edge, the reference frequency steps by `--fref-step-pct X`
+  (required; -2 < X < 2, X != 0) to f_ref (1 + X/100) and stays: the period from the step's
+  edge on is the new one, so the step's edge keeps its time and the next edge is the first at the
+  new timing. Prints one line `freqstep K E_UI` for K = 0 .. `--periods` (20, at least 4), then
+  `freqstep_settled_ui` (the mean of the last 4 E_K), `freqstep_band`, `freqstep_fine`,
+  `freqstep_e_before_ui` (the error at the step's edge: the old frequency's settled error) and
+  `freqstep_slips` (cycle slips of E_K, counted as in the ramp). E_K is defined below.
 
 Speed: every scenario prints `ref_cycles_per_cpu_s` (simulated reference cycles per second of
 CPU time of the process, start-up and cold starts included) and `cpu_s`. The 10 ms ramp, one
@@ -129,6 +150,21 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
 - `ramp_lost_lock`: the loss-of-lock events during the ramp: each rise of (lol = 1 or locked = 0
   or inj_en = 0) plus each cycle slip of the phase (the phase error moves 0.5 UI or more away from
   the whole number of cycles it was at).
+- The ramp figures of the two supply directions: `ramp_peak_phase_ui` = max(peak_down, peak_up)
+  and `ramp_lost_lock` = max(lost_down, lost_up), each taken on its own, so the peak may come
+  from one direction and the count from the other; `ramp_peak_dir` and `ramp_lost_lock_dir` say
+  which (0: both alike). (Until this definition the model reported the harder direction's
+  figures, the one with more lost locks giving the peak too: docs/failures/model-ramp-direction.md.)
+- Frequency-step response: with e_n the error that the realignment sees at the injection of
+  reference edge n (the ring against its nearest edge, before the realignment) and n_s the step's
+  edge, E_K = e(n_s + 1 + K) - e(n_s), K = 0, 1, .., each continued from E_(K-1) across whole
+  cycles (E_(-1) = 0). It is taken from e and not from theta: theta's reference phase at the
+  injection, rho = n + d / T, measures the fixed injection delay in the new period after the step
+  and would add a constant N d (1/T_new - 1/T_old). Held, a period adds f T_new - N UI: e_(n+1) =
+  e_n - g(e_n) + f T_new - N. With the linear realignment, delta = f (T_new - T_old) (negative
+  for a faster reference: the ring lags):
+  E_K = delta (1 - (1 - kappa)^(K+1)) / kappa, settled delta / kappa; with a curve E settles where
+  g(e) = f T_new - N.
 
 ## Model equations (each in the source above the line that computes it)
 
@@ -139,13 +175,27 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
   linear profiles up to their cubic terms).
 - Injector (`Injector`): on each rising reference edge with inj_en = 1 (as sampled at that edge),
   after inj_delay = inj_delay_s + inj_delay_per_v (vdd - vdd0) + inj_delay_per_k (T - t0), the
-  main ring's phase error against its nearest edge, e = phi - round(phi), becomes
-  e - kappa clamp(e, -e_b, e_b) (the thesis "A Clock Multiplier Based on an Injection Locked Ring
-  Oscillator", Section 2.4.2, the realignment theta_out = -kappa theta_e of its equation 39).
-  A free-running ring gains (f T_ref - N) UI a period; held, the steady error is that divided by
-  kappa.
-- Lock range: the same thesis, Section 2.4.1 and Section 3.3, say that the ring loses lock when
-  its free-running frequency error exceeds the one-sided lock range. The model bounds the pull:
+  main ring's phase error against its nearest edge, e = phi - round(phi), becomes e - g(e).
+  - By the curve: when the file gives `realign E G` lines (a measured phase-transfer curve), g
+    is linear between its points and through (0, 0), and held at its outermost value beyond the
+    outermost points: g(e) = g(E_1) for e <= E_1, g(E_P) for e >= E_P (the pull does not grow
+    past the measured range). The curve's own saturation is the lock-range bound: the largest
+    frequency error that a period's pull can cancel is the curve's largest |g| on that side.
+    `lock_range_pct` is not applied on top of a curve (it stays in the file for the record).
+  - Linear in kappa: without a curve, g(e) = kappa clamp(e, -e_b, e_b) (the thesis "A Clock
+    Multiplier Based on an Injection Locked Ring Oscillator", Section 2.4.2, the realignment
+    theta_out = -kappa theta_e of its equation 39), e_b from the lock range below. The model
+    prints `* realignment: linear in kappa (the file gives no realign curve)`.
+  A free-running ring gains (f T_ref - N) UI a period; held, the steady error is where g(e)
+  equals it: that divided by kappa on the linear path.
+- Code kick: at each change of the main ring's fine code during tracking (the controller's
+  `ready` high before and after the change, injection on), the main ring's phase takes an extra
+  step phi += X sign(f_new - f_old), X = `code_kick_ui` (a faster code makes the ring lead): the
+  worst case of the overshoot measured at a fine-code step. Not applied in the cold start's
+  search, in manual mode, or at a loss of lock (`ready` falls). X = 0 (the default) is no kick.
+- Lock range (the linear path only): the same thesis, Section 2.4.1 and Section 3.3, say that the
+  ring loses lock when its free-running frequency error exceeds the one-sided lock range. The
+  model bounds the pull:
   the injection moves the phase by at most kappa e_b a period, e_b = min(0.5, 16 (L/100) / kappa)
   with L = `lock_range_pct` measured at N = 16. The largest frequency error that a period's pull
   can cancel is then kappa e_b UI a period, which is L % at N = 16 (the same injected charge a
@@ -167,7 +217,15 @@ Plain text, one item a line, `#` starts a comment, fields split by blanks, SI un
 `corner NAME`, `source NAME`, `f_ref_hz`, `t0_c`, `vdd0_v`, `vddh0_v`, `code BAND FINE F_HZ`
 (bands 0..7, fine 0..127, fine 0 and 127 of every band present, f interpolated linearly in fine
 between samples), `tc1_per_k`, `tc2_per_k2` (optional, 0), `kvdd_per_v`, `kvddh_per_v`, `kappa`
-(0 < kappa <= 1), `inj_delay_s`, `inj_delay_per_v`, `inj_delay_per_k`, `lock_range_pct`
-(optional, > 0). Every key except `code` appears at most once. Unknown keys, a missing required
-key, a repeated code, a field that is not a number, a missing or extra field, a non-positive
-frequency or delay, are errors.
+(0 < kappa <= 1: the realignment's slope at the lock point, for the record and the linear path),
+`realign E_UI G_UI` (optional, repeated: the measured phase-transfer curve, e becomes e - g(e);
+E strictly increasing from line to line, at least two points on each side of 0, |E| < 0.5, G of
+the sign of E (0 only at E = 0), |G| <= |E| + 0.02), `inj_delay_s`, `inj_delay_per_v`,
+`inj_delay_per_k`, `lock_range_pct` (optional, > 0; the linear path's bound, not applied with a
+curve), `code_kick_ui` (optional, >= 0, default 0). Every key except `code` and `realign` appears
+at most once. meas/loopfit.py's format_params writes the curve from params["realign"] =
+[(e_ui, g_ui), ...] (sorted by e) and `code_kick_ui` from params["code_kick_ui"]; its
+read_params reads both back into the same keys and refuses what the model refuses. Unknown keys,
+a missing required key, a repeated code, a field that is not a number, a missing or extra field,
+a non-positive frequency or delay, a realign curve outside the rules above, a negative code kick,
+are errors.
