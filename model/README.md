@@ -112,7 +112,11 @@ Scenarios:
 Speed: every scenario prints `ref_cycles_per_cpu_s` (simulated reference cycles per second of
 CPU time of the process, start-up and cold starts included) and `cpu_s`. The 10 ms ramp, one
 direction, simulated 2.02 million reference cycles in 2.75 s of CPU, 0.73 million a second
-(`--params tests/cases/model_params_tt.txt --scenario ramp --supply-dir down`, 2026-12-19); the
+(`--params tests/cases/model_params_tt.txt --scenario ramp --supply-dir down`, 2026-12-19). The
+same command on 2026-12-20, on a machine loaded with about 9 runnable processes on 8 cores, three
+runs each, alternating: 0.26, 0.30, 0.31 million a second before the realign curve, the code kick
+and freqstep were added, 0.31, 0.31, 0.30 million after (the curve and the kick cost nothing on a
+file without them; the load, not the model, halves the figure against the 19th's); the
 whole transistor loop deck takes about 6 s of CPU per simulated ns (5 ns a reference cycle), about
 0.03 reference cycles a second, some 2e7 times slower.
 
