@@ -111,9 +111,9 @@ const char* dir_name(int dir) { return dir < 0 ? "down" : dir > 0 ? "up" : "both
 
 // The two directions' figures combined (model/README.md, the ramp scenario): each of
 // ramp_peak_phase_ui and ramp_lost_lock the larger of the two directions, taken on its own, with
-// the direction that gave it; the peak's split from the peak's run, the lost-lock counts from the
-// lost-lock run (on a tie of either, the other's run, then down); the rest the larger (the fine
-// code's minimum the smaller) of the two.
+// the direction that gave it; the peak's split and the codes at the ramp's start and end from the
+// peak's run, the lost-lock counts from the lost-lock run (on a tie of either, the other's run,
+// then down); the rest the larger (the fine code's minimum the smaller) of the two.
 void print_ramp_both(const RampResult& down, const RampResult& up) {
   const RampPick pick = pick_ramp(down.figures, up.figures);
   const RampResult& at_peak = pick.peak_dir > 0 ? up : down;
@@ -128,6 +128,10 @@ void print_ramp_both(const RampResult& down, const RampResult& up) {
   figure("ramp_slip_events", at_lost.slip_events);
   figure("ramp_tracking_steps", std::max(down.tracking_steps, up.tracking_steps));
   figure("ramp_code_kicks", double(std::max(down.code_kicks, up.code_kicks)));
+  figure("ramp_band_start", at_peak.band_start);
+  figure("ramp_fine_start", at_peak.fine_start);
+  figure("ramp_band_end", at_peak.band_end);
+  figure("ramp_fine_end", at_peak.fine_end);
   figure("ramp_fine_min", std::min(down.fine_min, up.fine_min));
   figure("ramp_fine_max", std::max(down.fine_max, up.fine_max));
   figure("ramp_peak_error_ui", std::max(down.peak_error_ui, up.peak_error_ui));

@@ -83,7 +83,8 @@ Scenarios:
   taken on its own, with `ramp_lost_lock_dir` and `ramp_peak_dir`, the direction that gave each
   (-1 down, +1 up, 0 when both give the same value), and a `* ` line naming them; the peak's
   split (`ramp_peak_t_ms`, `ramp_peak_signed_ui`, `ramp_peak_delay_ui`,
-  `ramp_peak_realigned_ui`) from the run that gave the peak (down on a tie); `ramp_lol_events`,
+  `ramp_peak_realigned_ui`) and the codes (`ramp_band_start`, `ramp_fine_start`,
+  `ramp_band_end`, `ramp_fine_end`) from the run that gave the peak (down on a tie); `ramp_lol_events`,
   `ramp_flag_events`, `ramp_slip_events` from the run that gave `ramp_lost_lock` (on a tie the
   peak's run); `ramp_tracking_steps`, `ramp_code_kicks`, `ramp_fine_max`, `ramp_peak_error_ui`,
   `ramp_delay_drift_ui`, `coldstart_us` the larger of the two, `ramp_fine_min` the smaller; and
