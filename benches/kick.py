@@ -1,0 +1,151 @@
+"""Bench kick: the injected ring's phase kick when its fine code steps across a carry.
+
+At the corner that signoff hands over (SIGNOFF_HEADER, SIGNOFF_NETLIST), on transistors
+(schematic):
+1. the free-running ring (benchlib.ring_frequencies, the ring in its loop loads) at the first
+   code of each step sequence, one ngspice session for all of them: the reference period of
+   that sequence is N ring periods of it, so that the ring locks at its code;
+2. for each sequence, the pulse generator, injector and ring deck with injection on
+   (benchlib.INJECTED_RING_CIRCUIT: bandgap bias, the ring's loop loads), the reference through
+   50 ohm with 50 ps edges as the model bench's kappa run has it; the ring starts on the first
+   reference edge and locks for PRE periods, then the fine code steps to each next code of the
+   sequence and is held HOLD periods. The fine bits come from bench PWL sources with 50 ps edges
+   (about what the logic's flip-flops give) through 1 kohm (about a small flop's output
+   resistance), all bits of a step at once, STEP_AFTER after a reference edge;
+3. per reference period the ring's phase against the reference (loopfit.cycle_phases), and per
+   step its settled shift and its kick (meas/kick.py): the largest excursion of the phase beyond
+   its settled shift, or the other way first, in ring UI.
+It prints code_kick_ui (the largest kick of all steps) and, as comment lines, each step's codes,
+settled shift and kick. Every run is in the pool's "long" class (benchlib.ngspice_slot); the
+sequences' runs go side by side. code_kick() serves other benches too.
+"""
+
+import datetime
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import importlib.util
+
+from benchlib import (BAND_BITS, FINE_BITS, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main, clock_pwl,
+                      meas, ring_frequencies, run_ngspice)
+import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
+
+# meas/kick.py by its path: this script's own name is kick too
+_spec = importlib.util.spec_from_file_location("kick_meas", ROOT / "meas" / "kick.py")
+kickmeas = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(kickmeas)
+
+N = 16
+EDGE = 50e-12          # the reference's and the code bits' 0-100 % edges
+FIRST = 1e-9           # the first reference edge (the injection starts the ring)
+PRE = 10               # reference periods from the ring's start to the first step
+HOLD = 10              # reference periods each code is held
+STEP_AFTER = 1.25e-9   # a step's edges start this long after a reference edge (a quarter period)
+WINDOW = 3             # periods that give a settled phase
+SETTLE_UI = 0.01       # at most this phase move a period in a settled window
+TRAN_STEP = 5e-12      # 62 steps a ring cycle at 3.2 GHz, as the model bench's kappa run
+BIT_R = "1k"
+PRIORITY = "long"
+# The steps: the top carry (63 to 64, all seven bits) and back, and a four-bit carry (79 to 81:
+# bits 1..3 off, bit 4 on) and back, each once the phase has settled.
+SEQUENCES = ((63, 64, 63), (79, 81, 79))
+# The band near 3.2 GHz at fine 63..81 at each corner: the loop bench's presets (tt band 4 fine
+# 79, slow band 5 fine 86, fast band 3 fine 60; README, schematic, loop bench).
+BANDS = {"tt": 4, "slow": 5, "fast": 3}
+
+
+def bit_sources(codes, step_times, vdd):
+    """PWL sources vfj (nodes fjs -> fj through BIT_R) holding the fine code codes[0], then
+    codes[k] from step_times[k-1] on, each change a linear edge of EDGE."""
+    lines = []
+    for bit in range(FINE_BITS):
+        level = [vdd * ((code >> bit) & 1) for code in codes]
+        points = [f"0 {level[0]:g}"]
+        for t, a, b in zip(step_times, level, level[1:]):
+            if a != b:
+                points += [f"{t:.6e} {a:g}", f"{t + EDGE:.6e} {b:g}"]
+        lines.append(f"vfb{bit} fb{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rfb{bit} fb{bit} f{bit} {BIT_R}")
+    return "\n".join(lines)
+
+
+def sequence_run(corner, folder, band, codes, f_ring):
+    """One sequence's transient; returns its steps' figures."""
+    t_ref = N / f_ring
+    t_ring = 1 / f_ring
+    edges = 1 + PRE + HOLD * (len(codes) - 1)
+    rises = [FIRST + k * t_ref for k in range(edges)]
+    # step k (k = 1..) comes STEP_AFTER after reference edge PRE + (k - 1) HOLD
+    step_times = [rises[PRE + HOLD * k] + STEP_AFTER for k in range(len(codes) - 1)]
+    t_stop = rises[-1] + 0.2e-9
+    vdd = corner.vdd
+    band_lines = "\n".join(f"vc{bit} c{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS))
+    body = (INJECTED_RING_CIRCUIT + band_lines + "\n" + bit_sources(codes, step_times, vdd) + "\n"
+            + clock_pwl("vref", "refs", "0", rises, f"{vdd:g}", t_ref, EDGE) + "\nrref refs ref 50\n"
+            + f""".options klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran {TRAN_STEP:g} {t_stop:.6e}
+let ringd = v(op) - v(on)
+linearize v(ref) ringd
+wrdata kick.txt v(ref) ringd
+.endc
+""")
+    title = f"EMILC code kick: injected ring, band {band}, fine " + " -> ".join(str(c) for c in codes)
+    run_ngspice(folder, corner.deck(title, body), priority=PRIORITY)
+    data = meas.read_wrdata(Path(folder) / "kick.txt")
+    refs = meas.crossings(data["time"], data["v(ref)"], vdd / 2)
+    ring = meas.crossings(data["time"], data["ringd"], 0.0)
+    if refs.size != len(rises):
+        raise meas.MeasureError(f"{refs.size} reference edges found, {len(rises)} sent")
+    # the first edge starts the ring: phases from the second edge on
+    refs = refs[1:]
+    phases = loopfit.cycle_phases(refs, ring, t_ring)
+    steps = kickmeas.index_after(refs, step_times)
+    kicks = kickmeas.step_kicks(phases, steps, window=WINDOW, settle_ui=SETTLE_UI)
+    for k, item in enumerate(kicks):
+        item["from"], item["to"] = codes[k], codes[k + 1]
+    return {"codes": codes, "f_ring": f_ring, "phases": phases, "kicks": kicks}
+
+
+def code_kick(corner, folder, band, fine_steps):
+    """The code-kick figures at one band: fine_steps is a list of code sequences, each locked at
+    its first code and stepped through the others. Returns code_kick_ui, every step's figures and
+    each sequence's run."""
+    folder = Path(folder)
+    sequences = [tuple(int(c) for c in seq) for seq in fine_steps]
+    if not sequences or any(len(seq) < 2 for seq in sequences):
+        raise BenchError("each fine-step sequence needs a code to lock at and at least one step")
+    if any(not 0 <= c < (1 << FINE_BITS) for seq in sequences for c in seq):
+        raise BenchError(f"a fine code of {sequences} is outside 0..{(1 << FINE_BITS) - 1}")
+    firsts = sorted({(band, seq[0]) for seq in sequences})
+    free = ring_frequencies(corner, folder / "free", firsts, priority=PRIORITY)
+    with ThreadPoolExecutor(len(sequences)) as pool:
+        futures = [pool.submit(sequence_run, corner, folder / f"seq{k}", band, seq, free[(band, seq[0])])
+                   for k, seq in enumerate(sequences)]
+    runs = [future.result() for future in futures]
+    kicks = [item for run in runs for item in run["kicks"]]
+    return {"code_kick_ui": kickmeas.code_kick_ui(kicks), "kicks": kicks, "runs": runs, "band": band}
+
+
+def main():
+    corner = Corner()
+    if corner.name not in BANDS:
+        raise BenchError(f"no band near 3.2 GHz listed for corner {corner.name}")
+    band = BANDS[corner.name]
+    result = code_kick(corner, corner.dir / "kick", band, SEQUENCES)
+    print(f"* run: bench kick under signoff at corner {corner.name}, {datetime.date.today().isoformat()} (schematic)")
+    for run in result["runs"]:
+        print(f"* band {band} fine {run['codes'][0]}: free-running {run['f_ring'] / 1e9:.5f} GHz, reference "
+              f"{run['f_ring'] / N / 1e6:.4f} MHz; phase per period (UI) "
+              + " ".join(f"{p:+.3f}" for p in run["phases"]))
+    for item in result["kicks"]:
+        print(f"* step fine {item['from']} -> {item['to']}: settled shift {item['shift_ui']:+.4f} UI, "
+              f"overshoot {item['overshoot_ui']:+.4f} UI, wrong way {item['wrong_way_ui']:+.4f} UI, "
+              f"kick {item['kick_ui']:.4f} UI")
+    print(f"code_kick_ui = {result['code_kick_ui']:.5f}")
+
+
+if __name__ == "__main__":
+    bench_main("kick", main)
