@@ -38,8 +38,13 @@ _spec.loader.exec_module(kickmeas)
 N = 16
 EDGE = 50e-12          # the reference's and the code bits' 0-100 % edges
 FIRST = 1e-9           # the first reference edge (the injection starts the ring)
-PRE = 10               # reference periods from the ring's start to the first step
-HOLD = 10              # reference periods each code is held
+# The ring starts on the first injected edge at an arbitrary phase and pulls in slowly: ten
+# periods left it drifting by 0.03 UI a period at fine 79 (docs/failures/kick-lock-settling.md);
+# 16 as the model bench's kappa run. After a two-code step the phase settled by about a factor
+# 0.6 a period on the landed ring at tt (0.388 to 0.367 UI over 8 periods at fine 64), so 8
+# periods leave under 0.005 UI a period in the last WINDOW.
+PRE = 16               # reference periods from the ring's start to the first step
+HOLD = 8               # reference periods each code is held
 STEP_AFTER = 1.25e-9   # a step's edges start this long after a reference edge (a quarter period)
 WINDOW = 3             # periods that give a settled phase
 SETTLE_UI = 0.01       # at most this phase move a period in a settled window
@@ -102,6 +107,8 @@ wrdata kick.txt v(ref) ringd
     # the first edge starts the ring: phases from the second edge on
     refs = refs[1:]
     phases = loopfit.cycle_phases(refs, ring, t_ring)
+    # kept beside the run, so that a run whose figures cannot be made still shows its phases
+    (Path(folder) / "phases.txt").write_text(" ".join(f"{p:+.4f}" for p in phases) + "\n")
     steps = kickmeas.index_after(refs, step_times)
     kicks = kickmeas.step_kicks(phases, steps, window=WINDOW, settle_ui=SETTLE_UI)
     for k, item in enumerate(kicks):
