@@ -41,7 +41,9 @@ def _phases(values):
 
 def unwrap_ui(phases):
     """Phases in UI made continuous: each period's move taken as the wrapped difference (a ring
-    locked to its reference moves by far less than half a UI a period)."""
+    locked to its reference moves by far less than half a UI a period). A phase read once a
+    period cannot tell a move of more than half a UI from the smaller one the other way: such a
+    move (a slip) is read as that smaller one, and a kick that large is read smaller than it is."""
     p = _phases(phases)
     return p[0] + np.concatenate([[0.0], np.cumsum(wrap(np.diff(p)))])
 
