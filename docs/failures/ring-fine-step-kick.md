@@ -1,37 +1,56 @@
-# Ring: a fine-code step across a carry kicks the locked phase
+# Ring: a fine-code step across a carry kicks the locked phase (not mended yet)
 
-- What failed: on the landed ring (fine-bit drivers with a 198 kohm rppd pull-up), a tracking
-  step of the main fine code across a carry kicked the injected ring's phase far beyond its new
-  settled value. Whole transistor loop at tt, locked at band 4 fine 79: stepped up by two codes
-  the phase overshot to -0.28 UI in the first whole period before it settled at -0.18 UI; stepped
-  down it first moved 0.035 UI the wrong way. The kick bench (benches/kick.py, the pulse
-  generator, injector and ring with injection on) on the landed ring at tt: see "Runs" below.
-- Cause: each bit's level shifter pulled its line node up through 198 kohm, so a bit that turns
-  off took up to a nanosecond while one that turns on took tens of picoseconds; across a carry
-  the DAC passed through codes far from both ends (63 to 64: up to 127 for most of a
-  nanosecond), and the ring ran that much faster meanwhile.
+- What failed: on the landed ring (each fine bit's level shifter an hv NMOS under a 198 kohm rppd
+  pull-up), a tracking step of the main fine code across a carry kicks the injected ring's phase
+  beyond its new settled value. Whole transistor loop at tt, locked at band 4 fine 79: stepped up
+  by two codes the phase overshot to -0.28 UI in the first whole period before it settled at
+  -0.18 UI; stepped down it first moved 0.035 UI the wrong way. The kick bench's circuit (pulse
+  generator, injector and ring with injection on, benches/kick.py) on the landed ring at tt, band
+  4, reference 193.46 MHz (the ring free-running at fine 63: 3.0953 GHz), fine 63 -> 64 -> 63:
+  63 -> 64 settled shift -0.087 UI, first period +0.202 UI the other way (a move of -0.80 UI,
+  a slip, reads the same once a period); 64 -> 63 shift +0.070 UI, kick 0.003 UI (the first run of
+  the bench, `signoff sim signoff/emilc.toml kick --corner tt --out build/kick-tt-before`,
+  2026-12-20, its sequence at fine 63 read with meas/kick.py after the run stopped on the other
+  sequence: docs/failures/kick-lock-settling.md).
+- Cause: a bit that turns off waits for its line node to charge through 198 kohm (up to a
+  nanosecond and more), one that turns on is pulled down in tens of picoseconds; across a carry
+  the DAC passes through codes far from both ends (63 to 64: up to 127) for that long, and the
+  ring runs that much faster meanwhile.
+- Size of the problem: a skew of s between the bits that turn on and those that turn off at the
+  63/64 carry kicks the phase by about 64 LSB x 0.2 % x s / ring period: 0.02 UI needs s under
+  about 50 ps at 3.1 GHz, at every corner and for every bit (bit 6 drives 256 switch gates, bit
+  0 four).
 
-## Attempts (schematic)
+## Attempts (schematic; none is in analog/ring.sp)
 
-1. Cross-coupled hv latch as the level shifter, the second side's input device source-driven
-   by the bit (gate at vddh/2), three inverters to each line, the last two scaled with the
-   line's load, trim capacitors for the small bits from estimated gate capacitances. The driver
-   alone (benches/blocks/ring_bitdrv_tb.sp) gave a skew of 61 ps (tt), -8 ps (slow), 67 ps
-   (fast) between a bit turning off and one turning on. In the ring
-   (`scripts/devsim benches/blocks/ring_step_tb.sp tt`, 2026-12-20) the lines of a bit that turns
-   off crossed 94 to 140 ps after those of a bit that turns on (63 to 64: bit 6 on at 873 ps,
-   bits 0..5 off at 1018 to 1100 ps), and the small bits were up to 80 ps slower than bits 5
-   and 6 (their trims too large). Kick at tt on a scratch deck of the kick bench's circuit
-   (fine 63 -> 64 -> 63, reference 193.46 MHz, `scripts/devsim` on it, 2026-12-20): 0.044 UI
-   (overshoot, 63 -> 64) and 0.056 UI (wrong way, 64 -> 63) against 0.02; shifts -0.076 and
-   +0.066 UI. Not met. The kick follows the skew: about 64 LSB x 0.2 % x skew / ring period,
-   0.057 UI for 140 ps. In the ring the skew is larger than alone: the six input devices of
-   the bits that turn off together pull the shared gate bias down through their gate
-   capacitance.
-2. Both latch inputs gate-driven: the bit on one side, its complement from an lv CMOS inverter
-   supplied by vgs = vddh/2 (1 pF of cap_cmim, a divider of 2 x 99 kohm) on the other; equal
-   latch devices (driver alone: skew 23 ps at tt, 9 ps at slow, sizes 2.7u / 2.5u / 0.6u);
-   trims recomputed at 1.5 fF per um of hv gate width. The whole ring deck found no operating
-   point (ngspice: "Transient op failed, timestep too small", at tt; with a 198 kohm rppd from
-   each latch node to vss it converged at tt and still failed at slow and fast). Not usable as
-   it stands: see docs/failures/ring-fine-driver-op.md.
+1. Cross-coupled hv latch as the level shifter (input NMOS 2.5u gate-driven by the bit; the
+   other side's NMOS 3u source-driven by the bit, its gate at vddh/2 from an rppd divider with
+   290 fF of cap_cmim; latch PMOS 0.9u / 0.6u), three hv inverters to each line, the last two
+   scaled with the line's load, trim cap_cmim for the small bits at an estimated 2.3 fF per um
+   of gate width; 16 fF of wire (Cw) on each line. The driver alone
+   (`scripts/devsim benches/blocks/ring_bitdrv_tb.sp`, that version) gave a skew of 61 ps (tt),
+   -8 ps (slow), 67 ps (fast) between a bit turning off and one turning on, and 5.4 to 8.1 uA
+   of static current with the divider. In the ring (`scripts/devsim
+   benches/blocks/ring_step_tb.sp tt`, 2026-12-20, with that driver in a scratch analog/ring.sp)
+   the lines of a bit turning off crossed 94 to 140 ps after those of a bit turning on (63 to
+   64: bit 6 on at 873 ps, bits 0..5 off at 1018 to 1100 ps), and bits 0..3 were 25 to 80 ps
+   slower than bits 5 and 6 (the trims too large). Kick on a scratch deck of the kick bench's
+   circuit at tt (fine 63 -> 64 -> 63, reference 193.46 MHz, through `scripts/devsim`,
+   2026-12-20): 0.044 UI overshoot (63 -> 64) and 0.056 UI the wrong way (64 -> 63) against at
+   most 0.02; settled shifts -0.076 and +0.066 UI. Not met (the skew above gives 0.057 UI).
+2. The same latch with both input NMOS gate-driven: the bit on one side, its complement from an
+   lv CMOS inverter (1u / 0.5u, l=0.13u) supplied by vgs = vddh/2 (2 x 99 kohm, 1 pF of
+   cap_cmim) on the other; latch NMOS 2.7u / 2.5u, PMOS 0.6u both; trims recomputed at 1.5 fF per
+   um of gate width. The driver alone: skew 23 ps at tt and 9 ps at slow (benches/blocks/
+   ring_bitdrv_tb.sp as committed, 2026-12-20), but the whole ring deck had no operating point
+   (docs/failures/ring-fine-driver-op.md); with a 198 kohm rppd from each latch node to vss it
+   converged at tt only, and in the ring at tt (ring_step_tb) a bit turning off then crossed
+   116 ps after one turning on (the same for every bit), bit 6 49 ps after bits 0..4 (63 -> 64:
+   bit 6 on at 1582 ps, bits 0..5 off at 1649 to 1669 ps; 64 -> 63: bits 0..5 on at 1533 to
+   1550 ps, bit 6 off at 1698 ps): some 0.03 and 0.07 UI of kick by the estimate above. Not met,
+   and not usable at slow and fast.
+
+What is left to try: a latch whose operating point is unique without a static path (or a
+static path that does not slow one edge), the trims set from the ring's own line delays bit by
+bit, and the on/off skew measured in the ring at all three corners before the kick bench; or
+the bits retimed by one edge of a clock in the ring's own domain.
