@@ -5,13 +5,19 @@
   beyond its new settled value. Whole transistor loop at tt, locked at band 4 fine 79: stepped up
   by two codes the phase overshot to -0.28 UI in the first whole period before it settled at
   -0.18 UI; stepped down it first moved 0.035 UI the wrong way. The kick bench's circuit (pulse
-  generator, injector and ring with injection on, benches/kick.py) on the landed ring at tt, band
-  4, reference 193.46 MHz (the ring free-running at fine 63: 3.0953 GHz), fine 63 -> 64 -> 63:
-  63 -> 64 settled shift -0.087 UI, first period +0.202 UI the other way (a move of -0.80 UI,
-  a slip, reads the same once a period); 64 -> 63 shift +0.070 UI, kick 0.003 UI (the first run of
-  the bench, `signoff sim signoff/emilc.toml kick --corner tt --out build/kick-tt-before`,
-  2026-12-20, its sequence at fine 63 read with meas/kick.py after the run stopped on the other
-  sequence: docs/failures/kick-lock-settling.md).
+  generator, injector and ring with injection on, benches/kick.py) on the landed ring at tt,
+  band 4 (`signoff sim signoff/emilc.toml kick --corner tt --out build/kick-tt-before2`,
+  schematic, 2026-12-20; 16 periods to lock, 8 a step; per-period phases in UI read from its
+  runs' phases.txt with meas/kick.py):
+  - fine 63 -> 64 -> 63, reference 193.46 MHz: 63 -> 64 settled shift -0.069 UI, first period
+    +0.210 UI the other way (or a slip of -0.79 UI: read once a period the two look the same);
+    64 -> 63 shift +0.071 UI, kick 0.001 UI;
+  - fine 79 -> 81 -> 79, reference 199.88 MHz: 79 -> 81 shift -0.132 UI, overshoot 0.096 UI
+    (the loop's -0.28 against -0.18 UI); 81 -> 79 first 0.211 UI the wrong way, then a move of
+    more than half a UI in one period, and still 0.012 UI a period from settled 8 periods on:
+    the bench stopped there ("not settled after the step at period 24") and printed no figure.
+  So code_kick_ui on the landed ring at tt is at least 0.21 UI (the bound is 0.02). slow and fast
+  were not run on the landed ring.
 - Cause: a bit that turns off waits for its line node to charge through 198 kohm (up to a
   nanosecond and more), one that turns on is pulled down in tens of picoseconds; across a carry
   the DAC passes through codes far from both ends (63 to 64: up to 127) for that long, and the
