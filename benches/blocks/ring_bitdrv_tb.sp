@@ -12,7 +12,8 @@ EMILC ring development bench: a candidate fine-bit driver alone (sizing of the l
 * time by which a bit that turns off moves its current after one that turns on; the lines'
 * crossing for each edge (x_up, x_down) and skew_x_ps = x_down - x_up. Also the vddh current
 * with the bit held at 0 and at 1. Measured (schematic, 2026-12-20), skew_x_ps at tt / slow /
-* fast with the sizes below: 23 / 9 / not recorded; with the latch NMOS both 2.5u: -8 / -69 / 2;
+* fast with the sizes below: 23 / 9 / 19 (vddh current 12.9 / 11.0 / 15.2 uA, the divider in it);
+* with the latch NMOS both 2.5u: -8 / -69 / 2;
 * xmfa 3u: 56 / 91 / 38 (the slow corner follows the latch's NMOS-PMOS contention steeply).
 .param cl=370f wln=2.7u wlnb=2.5u wlp=0.6u wlpa=0.6u wcp=1u wcn=0.5u llp=0.45u w1=2u w2=6u w3=24u
 vh vddh 0 {vddh}

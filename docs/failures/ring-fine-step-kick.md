@@ -47,7 +47,7 @@
 2. The same latch with both input NMOS gate-driven: the bit on one side, its complement from an
    lv CMOS inverter (1u / 0.5u, l=0.13u) supplied by vgs = vddh/2 (2 x 99 kohm, 1 pF of
    cap_cmim) on the other; latch NMOS 2.7u / 2.5u, PMOS 0.6u both; trims recomputed at 1.5 fF per
-   um of gate width. The driver alone: skew 23 ps at tt and 9 ps at slow (benches/blocks/
+   um of gate width. The driver alone: skew 23 ps at tt, 9 ps at slow, 19 ps at fast (benches/blocks/
    ring_bitdrv_tb.sp as committed, 2026-12-20), but the whole ring deck had no operating point
    (docs/failures/ring-fine-driver-op.md); with a 198 kohm rppd from each latch node to vss it
    converged at tt only, and in the ring at tt (ring_step_tb) a bit turning off then crossed
