@@ -49,6 +49,18 @@ tune: setup
 	  if [ $$c = tt ]; then $(PYTHON) benches/plot_tune.py build/tune/tt/spec/tune/tt/tune.csv docs/img/tune_tt.png || status=1; fi; \
 	done; exit $$status
 
+# make kick   the code-kick bench (benches/kick.py) at KICK_CORNERS on a copy of the configuration
+#             with benches/kick.toml.in appended (build/kick/); not in the sign-off until the fine
+#             DAC whose bits switch together is built (signoff/pending)
+KICK_CORNERS ?= tt
+.PHONY: kick
+kick: setup
+	@mkdir -p build/kick
+	@cat $(CONFIG) benches/kick.toml.in > build/kick/emilc_kick.toml
+	@status=0; for c in $(KICK_CORNERS); do \
+	  $(SIGNOFF) sim build/kick/emilc_kick.toml kick --corner $$c --out build/kick/$$c || status=1; \
+	done; exit $$status
+
 clean:
 	rm -rf build
 
