@@ -35,10 +35,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benchlib import (BANDS, FINE_MID, FINES, BenchError, Corner, FreeRing, bench_main, clock_pwl, code_sources,
+from benchlib import (BANDS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, bench_main, clock_pwl, code_sources,
                       critical_chain, meas, ring_session, ring_window, run_ngspice)
 
-import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
+import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
+import loopfit  # noqa: E402
 import model  # noqa: E402
 
 N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
@@ -135,7 +136,31 @@ def edges(data, corner):
     return refs, ring
 
 
+# What the whole run keeps: the vectors that the lock, power and spur figures read, and for the
+# safe-area figures every HBT's collector and emitter and its collector current (cml_meas
+# hbt_peak_saves); ngspice takes the peaks itself, so these waveforms are never written out.
+SAVED = "v(ref) v(xtop.opm) v(xtop.onm) v(t0) v(t7) v(ckm) v(ckr) v(clk) i(vh) i(vl)"
+
+
+def top_hbts(corner, body):
+    """Every HBT of the top level (emilc_top's nested subcircuits: both rings and injectors, the
+    dividers, the converters, the bandgap) as cml_meas.kit_devices gives them."""
+    text = "\n".join([corner.netlist.read_text(), (ROOT / "analog" / "emilc_top.sp").read_text(), body])
+    hbts = [d for d in cml_meas.kit_devices(text, "xtop") if d["kind"] == "hbt"]
+    if not hbts:
+        raise meas.MeasureError("no HBT found in the top level")
+    return hbts
+
+
+def save_lines(vectors, width=8):
+    """A .save card of the vectors, continued over lines of `width` vectors."""
+    rows = [" ".join(vectors[i:i + width]) for i in range(0, len(vectors), width)]
+    return ".save " + "\n+ ".join(rows)
+
+
 def whole_loop(corner, band, fine, delay, periods, name, step_at=None):
+    """The whole loop's run: returns (the data of loop.txt, the safe-area rows of every HBT of the
+    top level over the whole run: cml_meas.read_hbt_peaks)."""
     codes = code_sources(band, fine, "cm", "fm") + "\n" + code_sources(band, fine, "cr", "fr")
     t_stop = T_EN + (periods + 1.5) * T_REF
     ref = clock_pwl("vref", "refs", "0", reference_edges(delay, t_stop, step_at), f"{corner.vdd:g}", T_REF, model.EDGE)
@@ -158,10 +183,17 @@ cclk clk 0 5f
 * their balanced operating points by themselves (each ring carries its injector on one side only).
 .ic v(xtop.ck4m)=0 v(xtop.ck4r)=0
 .options klu
+"""
+    hbts = top_hbts(corner, body)
+    saves = SAVED.split() + [v for v in cml_meas.hbt_peak_saves(hbts) if v not in SAVED.split()]
+    peaks = "\n".join(cml_meas.hbt_peak_commands(hbts))
+    body += f"""{save_lines(saves)}
 .control
 set wr_singlescale
 set wr_vecnames
 tran {STEP:g} {t_stop:.6e}
+rusage totcputime
+{peaks}
 let ringd = v(xtop.opm) - v(xtop.onm)
 let pwr = -i(vh) * {corner.vddh:g} - i(vl) * {corner.vdd:g}
 linearize v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
@@ -169,8 +201,8 @@ wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
 .endc
 """
     folder = corner.dir / name
-    run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body), priority="critical")
-    return meas.read_wrdata(folder / "loop.txt")
+    log = run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body), priority="critical")
+    return meas.read_wrdata(folder / "loop.txt"), cml_meas.read_hbt_peaks(log, hbts)
 
 
 def model_side(corner):
@@ -212,7 +244,7 @@ def main():
             # the phase it settles at; the rings start the same way in both runs, so delaying the
             # reference by d moves the phase at the first injected edge by -d/T_RING and leaves the
             # settled phase.
-            probe = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
+            probe, _ = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
             refs, ring = edges(probe, corner)
             fig = meas.lock_figures(refs, ring, N, last=4, settle_ui=1.0, start_ui=0.0)
             settled = fig["settled_phase_ui"]
@@ -222,7 +254,7 @@ def main():
             print(f"* probe run: free-running phase {free:+.3f} UI, settled {settled:+.3f} UI; reference delayed "
                   f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
             fail_early(blocks_job)
-            data = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
+            data, peaks = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
         missing = ""
         try:
             blocks = blocks_job.result()
@@ -280,11 +312,20 @@ def main():
               + ", ".join(f"{k} {v:g}" for k, v in blocks["figures"].items()))
     else:
         print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value here")
+    worst_vce, worst_ic = cml_meas.peak_worst(peaks)
+    print(f"* safe area over the whole run at {corner.name} (schematic, every HBT of emilc_top, {len(peaks)} "
+          f"devices): largest VCE {worst_vce['vce_max']:.4f} V at {worst_vce['name']}, largest |Ic| per emitter "
+          f"{worst_ic['ic_per_nx_max'] * 1e3:.4f} mA at {worst_ic['name']} (Nx {worst_ic['nx']})")
+    for row in sorted(peaks, key=lambda r: -r["vce_max"]):
+        if row["vce_max"] > cml_meas.LIMITS["hbt_vce_max"] or row["ic_per_nx_max"] > cml_meas.LIMITS["hbt_ic_per_nx"]:
+            print(f"* out of rating: {row['name']} VCE {row['vce_max']:.4f} V, |Ic|/Nx {row['ic_per_nx_max'] * 1e3:.4f} mA")
     print(f"locked = {fig['locked']}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
     if comparison is not None:
         print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
+    print(f"vce_max_v = {worst_vce['vce_max']:.4f}")
+    print(f"ic_max_ma_per_nx = {worst_ic['ic_per_nx_max'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -2,9 +2,11 @@
 
 - edge_wander / edge_sensitivity: how far a clock's edges move from a straight time grid while a
   tone (common mode, supply) is applied, in ps per mV of the tone's peak-to-peak amplitude.
-- kit_devices / safe_area / worst_rows: every kit transistor inside a bench instance, and the
-  largest voltages (and HBT current per emitter) that a transient puts on it, against the
-  device ratings that the project uses.
+- kit_devices / safe_area / worst_rows: every kit transistor inside a bench instance (at any
+  depth of nested subcircuits), and the largest voltages (and HBT current per emitter) that a
+  transient puts on it, against the device ratings that the project uses.
+- hbt_peak_saves / hbt_peak_commands / read_hbt_peaks / peak_worst: the same HBT peaks (VCE,
+  |Ic| per emitter) taken inside ngspice over a long run, whose waveforms are not written out.
 
 Every function raises MeasureError when its input is missing, garbled or too short to answer.
 Command line (prints `name = number` figures, other lines start with `* `):
@@ -90,23 +92,42 @@ def _logical_lines(text):
     return [line.lower() for line in out]
 
 
-def kit_devices(deck_text, instance):
-    """Kit transistors inside the top-level subcircuit instance `instance` of a deck, with their
-    terminals as the data's vector names: [{"name", "kind" (hbt/lv/hv), "nodes", "nx"}]."""
-    lines = _logical_lines(deck_text)
-    subckts, body, current = {}, {}, None
+# Kit subcircuits that are no transistor and hold none: an instance of one is passed over.
+KIT_PASSIVES = ("rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim")
+MAX_DEPTH = 20
+
+
+def _subcircuits(lines):
+    """{name: (ports, body lines as word lists)} of a deck's logical lines; a .subckt without a
+    name or without its .ends raises."""
+    subckts, current = {}, None
     for line in lines:
         words = line.split()
         if words[0] == ".subckt":
             if len(words) < 2:
                 raise MeasureError(f"garbled .subckt line: {line!r}")
+            if current is not None:
+                raise MeasureError(f".subckt {words[1]} inside .subckt {current}: nested definitions are not read")
             current = words[1]
-            subckts[current] = [w for w in words[2:] if "=" not in w]
-            body[current] = []
+            subckts[current] = ([w for w in words[2:] if "=" not in w], [])
         elif words[0] == ".ends":
             current = None
         elif current is not None:
-            body[current].append(words)
+            subckts[current][1].append(words)
+    if current is not None:
+        raise MeasureError(f".subckt {current} has no .ends")
+    return subckts
+
+
+def kit_devices(deck_text, instance):
+    """Kit transistors inside the top-level subcircuit instance `instance` of a deck, at any depth
+    of nested subcircuit instances, with their terminals as the data's vector names (ngspice's:
+    a node `n` inside instance path `xa.xb` is `xa.xb.n`, a port is the node it is wired to):
+    [{"name" (the path, e.g. xtop.xringm.xq1), "kind" (hbt/lv/hv), "model", "nodes", "nx"}].
+    An instance of a subcircuit that is neither in the deck, nor a kit transistor, nor a kit
+    passive (KIT_PASSIVES) raises, as does a port count that does not match."""
+    lines = _logical_lines(deck_text)
+    subckts = _subcircuits(lines)
     inst = instance.lower()
     top = [line.split() for line in lines if line.split()[0] == inst]
     if len(top) != 1:
@@ -114,38 +135,54 @@ def kit_devices(deck_text, instance):
     words = [w for w in top[0][1:] if "=" not in w]
     if not words or words[-1] not in subckts:
         raise MeasureError(f"instance {instance}: its subcircuit is not defined in the deck")
-    name = words[-1]
-    ports = subckts[name]
-    if len(words) - 1 != len(ports):
-        raise MeasureError(f"instance {instance}: {len(words) - 1} nodes for {len(ports)} ports of {name}")
-    mapping = dict(zip(ports, words[:-1]))
+    devices = []
+    _expand(subckts, inst, words[-1], words[:-1], {}, devices, 0)
+    if not devices:
+        raise MeasureError(f"instance {instance}: no kit transistor inside {words[-1]}")
+    return devices
+
+
+def _expand(subckts, path, name, nodes, outer, devices, depth):
+    """Adds the kit transistors of subcircuit `name`, instanced at `path` with its ports on
+    `nodes` (already resolved to the data's names), to devices; follows nested instances."""
+    if depth > MAX_DEPTH:
+        raise MeasureError(f"{path}: subcircuits nested more than {MAX_DEPTH} deep (a loop?)")
+    ports, body = subckts[name]
+    if len(nodes) != len(ports):
+        raise MeasureError(f"instance {path}: {len(nodes)} nodes for {len(ports)} ports of {name}")
+    mapping = dict(zip(ports, nodes))
 
     def node(n):
         if n in ("0", "gnd"):
             return "0"
-        return mapping.get(n, f"{inst}.{n}")
+        return mapping.get(n, f"{path}.{n}")
 
-    devices = []
-    for dev in body[name]:
+    for dev in body:
         if not dev[0].startswith("x"):
             continue
         kind = next((KIT[w] for w in dev[1:] if w in KIT), None)
-        if kind is None:
+        if kind is not None:
+            model_at = next(i for i, w in enumerate(dev) if w in KIT)
+            terminals = dev[1:model_at]
+            if len(terminals) != 4:
+                raise MeasureError(f"{path}.{dev[0]}: {len(terminals)} nodes, a kit transistor has 4")
+            params = dict(w.split("=", 1) for w in dev[model_at + 1:] if "=" in w)
+            try:
+                nx = int(float(params.get("nx", "1")))
+            except ValueError:
+                raise MeasureError(f"{path}.{dev[0]}: Nx is not a number") from None
+            devices.append({"name": f"{path}.{dev[0]}", "kind": kind, "model": dev[model_at],
+                            "nodes": dict(zip(PORTS[kind], (node(n) for n in terminals))), "nx": nx})
             continue
-        model_at = next(i for i, w in enumerate(dev) if w in KIT)
-        nodes = dev[1:model_at]
-        if len(nodes) != 4:
-            raise MeasureError(f"{instance}.{dev[0]}: {len(nodes)} nodes, a kit transistor has 4")
-        params = dict(w.split("=", 1) for w in dev[model_at + 1:] if "=" in w)
-        try:
-            nx = int(float(params.get("nx", "1")))
-        except ValueError:
-            raise MeasureError(f"{instance}.{dev[0]}: Nx is not a number") from None
-        devices.append({"name": f"{inst}.{dev[0]}", "kind": kind, "model": dev[model_at],
-                        "nodes": dict(zip(PORTS[kind], (node(n) for n in nodes))), "nx": nx})
-    if not devices:
-        raise MeasureError(f"instance {instance}: no kit transistor inside {name}")
-    return devices
+        words = [w for w in dev[1:] if "=" not in w]
+        if not words:
+            raise MeasureError(f"{path}.{dev[0]}: an instance with no subcircuit name")
+        sub = words[-1]
+        if sub in KIT_PASSIVES:
+            continue
+        if sub not in subckts:
+            raise MeasureError(f"{path}.{dev[0]}: subcircuit {sub} is not defined in the deck")
+        _expand(subckts, f"{path}.{dev[0]}", sub, [node(n) for n in words[:-1]], mapping, devices, depth + 1)
 
 
 def _wave(data, node):
@@ -207,6 +244,92 @@ def worst_rows(rows):
         if mos:
             out[kind] = max(mos, key=lambda r: r["vmax"])
     return out
+
+
+# ---- HBT peaks computed inside ngspice (a long run whose waveforms are not written out) ------
+
+def _volt(node):
+    return None if node == "0" else f"v({node})"
+
+
+def ic_vector(device):
+    """ngspice's name of an npn13G2 instance's collector current (the kit's subcircuit holds one
+    VBIC transistor, Qnpn13G2)."""
+    return f"@q.{device['name']}.qnpn13g2[ic]"
+
+
+def hbt_peak_saves(devices):
+    """The vectors that hbt_peak_commands reads: each HBT's collector and emitter node and its
+    collector current (a node of 0 needs none)."""
+    out = []
+    for dev in devices:
+        if dev["kind"] != "hbt":
+            continue
+        for port in ("c", "e"):
+            vec = _volt(dev["nodes"][port])
+            if vec is not None:
+                out.append(vec)
+        out.append(ic_vector(dev))
+    return list(dict.fromkeys(out))
+
+
+def hbt_peak_commands(devices, tag="soa"):
+    """ngspice control lines that, after a transient, print for each HBT one line
+    `TAG NAME VCE_MAX IC_ABS_MAX` (V, A) over the whole run; read back by read_hbt_peaks."""
+    lines = []
+    hbts = [d for d in devices if d["kind"] == "hbt"]
+    if not hbts:
+        raise MeasureError("no HBT to take peaks of")
+    for dev in hbts:
+        c, e = _volt(dev["nodes"]["c"]), _volt(dev["nodes"]["e"])
+        if c is None and e is None:
+            vce = "0 * time"
+        elif e is None:
+            vce = c
+        elif c is None:
+            vce = f"-{e}"
+        else:
+            vce = f"{c} - {e}"
+        lines += [f"let soa_v = vecmax({vce})", f"let soa_i = vecmax(abs({ic_vector(dev)}))",
+                  f"echo {tag} {dev['name']} $&soa_v $&soa_i"]
+    return lines
+
+
+def read_hbt_peaks(text, devices, tag="soa"):
+    """Rows {"name", "nx", "vce_max" (V), "ic_per_nx_max" (A)} for every HBT of devices, from the
+    lines that hbt_peak_commands made ngspice print. A device with no line, two lines, or a value
+    that is no finite number raises."""
+    hbts = {d["name"]: d for d in devices if d["kind"] == "hbt"}
+    if not hbts:
+        raise MeasureError("no HBT to read peaks of")
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != tag or words[1] not in hbts:
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"garbled peak line: {line.strip()!r}")
+        try:
+            vce, ic = float(words[2]), float(words[3])
+        except ValueError:
+            raise MeasureError(f"garbled peak line: {line.strip()!r}") from None
+        if not (np.isfinite(vce) and np.isfinite(ic)):
+            raise MeasureError(f"peak line with no finite value: {line.strip()!r}")
+        if words[1] in found:
+            raise MeasureError(f"{words[1]}: two peak lines")
+        found[words[1]] = (vce, ic)
+    missing = sorted(set(hbts) - set(found))
+    if missing:
+        raise MeasureError(f"{len(missing)} HBTs without a peak line, first {missing[0]}")
+    return [{"name": name, "nx": hbts[name]["nx"], "vce_max": found[name][0],
+             "ic_per_nx_max": abs(found[name][1]) / hbts[name]["nx"]} for name in hbts]
+
+
+def peak_worst(rows):
+    """(row of the largest vce_max, row of the largest ic_per_nx_max)."""
+    if not rows:
+        raise MeasureError("no peak rows")
+    return max(rows, key=lambda r: r["vce_max"]), max(rows, key=lambda r: r["ic_per_nx_max"])
 
 
 # ---- command line -----------------------------------------------------------------------------

@@ -161,3 +161,81 @@ def test_command_line_tag(tmp_path):
     assert done.returncode == 0
     line = [x for x in done.stdout.splitlines() if x.startswith("edge_ps_per_mv_800_cm37 = ")]
     assert len(line) == 1 and float(line[0].split("=")[1]) == pytest.approx(0.25, rel=0.05)
+
+
+# ---- nested subcircuits and the HBT peaks taken inside ngspice ---------------------------------
+
+def test_kit_devices_follow_nested_instances():
+    devs = c.kit_devices((CASES / "cml_nested_deck.sp").read_text(), "XT")
+    by = {d["name"]: d for d in devs}
+    assert sorted(by) == ["xt.xi1.xq1", "xt.xi2.xq1", "xt.xqa"]
+    assert by["xt.xqa"]["nodes"] == {"c": "top", "b": "in", "e": "xt.e", "bn": "0"}
+    # XI1's ports: vh -> top, a -> in, o -> x (XT's port mid)
+    assert by["xt.xi1.xq1"]["nodes"] == {"c": "top", "b": "in", "e": "x", "bn": "0"}
+    # XI2's ports: a -> x, o -> XT's inner node deep
+    assert by["xt.xi2.xq1"]["nodes"] == {"c": "top", "b": "x", "e": "xt.deep", "bn": "0"}
+    assert by["xt.xi2.xq1"]["nx"] == 4 and by["xt.xqa"]["nx"] == 1
+
+
+def test_kit_devices_missing_inner_subcircuit_fails():
+    with pytest.raises(MeasureError):
+        c.kit_devices((CASES / "cml_nested_deck_missing.sp").read_text(), "XT")
+    # a subcircuit that instances itself
+    loop = ".subckt a p q\nXq1 p q p 0 npn13G2\nXs p q a\n.ends a\nX1 n1 n2 a\n"
+    with pytest.raises(MeasureError):
+        c.kit_devices(loop, "X1")
+    # an inner instance with a port too many
+    extra = ".subckt b p\nXq1 p p 0 0 npn13G2\n.ends b\n.subckt a p q\nXs p q b\n.ends a\nX1 n1 n2 a\n"
+    with pytest.raises(MeasureError):
+        c.kit_devices(extra, "X1")
+
+
+def _peak_lines(values):
+    return "\n".join(f"soa {name} {v:.6g} {i:.6g}" for name, (v, i) in values.items()) + "\n"
+
+
+def test_hbt_peak_commands_name_the_vectors():
+    devs = c.kit_devices((CASES / "cml_nested_deck.sp").read_text(), "XT")
+    saves = c.hbt_peak_saves(devs)
+    assert "@q.xt.xi2.xq1.qnpn13g2[ic]" in saves and "v(xt.deep)" in saves and "v(top)" in saves
+    assert len(saves) == len(set(saves))
+    lines = c.hbt_peak_commands(devs)
+    assert "let soa_v = vecmax(v(top) - v(xt.deep))" in lines
+    assert sum(line.startswith("echo soa ") for line in lines) == 3
+
+
+@pytest.mark.parametrize("first,second", [((1.2, 2e-3), (1.6, 4e-3)), ((1.6, 4e-3), (1.2, 2e-3))])
+def test_read_hbt_peaks_worst_both_orders(first, second):
+    devs = c.kit_devices((CASES / "cml_nested_deck.sp").read_text(), "XT")
+    # xt.xqa (Nx = 1) and xt.xi2.xq1 (Nx = 4) swap values; xt.xi1.xq1 stays low
+    text = "noise line\n" + _peak_lines({"xt.xqa": first, "xt.xi1.xq1": (0.9, 1e-3), "xt.xi2.xq1": second})
+    rows = c.read_hbt_peaks(text, devs)
+    vce, ic = c.peak_worst(rows)
+    assert vce["vce_max"] == pytest.approx(1.6)
+    assert vce["name"] == ("xt.xi2.xq1" if second[0] > first[0] else "xt.xqa")
+    # per emitter: 4 mA over Nx = 1 is 4 mA; 4 mA over Nx = 4 is 1 mA, under 2 mA over Nx = 1
+    if first[1] > second[1]:
+        assert ic["name"] == "xt.xqa" and ic["ic_per_nx_max"] == pytest.approx(4e-3)
+    else:
+        assert ic["name"] == "xt.xqa" and ic["ic_per_nx_max"] == pytest.approx(2e-3)
+
+
+def test_read_hbt_peaks_negative_current_counts_by_magnitude():
+    devs = c.kit_devices((CASES / "cml_nested_deck.sp").read_text(), "XT")
+    text = _peak_lines({"xt.xqa": (1.0, -3.5e-3), "xt.xi1.xq1": (1.0, 1e-3), "xt.xi2.xq1": (1.0, 1e-3)})
+    assert c.peak_worst(c.read_hbt_peaks(text, devs))[1]["ic_per_nx_max"] == pytest.approx(3.5e-3)
+
+
+def test_read_hbt_peaks_missing_and_garbled_fail():
+    devs = c.kit_devices((CASES / "cml_nested_deck.sp").read_text(), "XT")
+    good = {"xt.xqa": (1.0, 1e-3), "xt.xi1.xq1": (1.0, 1e-3), "xt.xi2.xq1": (1.0, 1e-3)}
+    for bad in (_peak_lines({k: v for k, v in good.items() if k != "xt.xi1.xq1"}),     # one missing
+                _peak_lines(good) + "soa xt.xqa 1.0 1e-3\n",                          # twice
+                _peak_lines(good).replace("soa xt.xqa 1 0.001", "soa xt.xqa 1.0x 0.001"),
+                _peak_lines(good).replace("soa xt.xqa 1 0.001", "soa xt.xqa nan 0.001"),
+                _peak_lines(good).replace("soa xt.xqa 1 0.001", "soa xt.xqa 1"),
+                ""):
+        with pytest.raises(MeasureError):
+            c.read_hbt_peaks(bad, devs)
+    with pytest.raises(MeasureError):
+        c.peak_worst([])
