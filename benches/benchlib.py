@@ -61,23 +61,36 @@ def slots():
 
 
 # signoff starts the benches' runs side by side, and a command bench looks like one tool run to
-# it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot, in
-# SLOT_DIR. A run that waits for a slot holds a ticket in SLOT_DIR/queue, and the free slots go to
-# the tickets in order: first the "critical" runs, then the "long" ones, then the rest, each class
-# first come, first served. The loop bench's runs are one long chain a corner, the sign-off's
-# critical path: a loop bench registers its chain (critical_chain: the preset search, the probe
-# and the whole run; not its block side, which goes on after the whole run), its runs are
-# "critical" and may take any slot, and while chains are alive the other runs leave one slot for
-# each (at most CRITICAL_SLOTS), so that a chain's next run never waits for another bench's.
-# "long" runs are those of the benches whose runs follow one another and end on a long run (the
-# model bench's block measurements, which the loop bench repeats, ending on the kappa run; the
+# it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot
+# (SLOT_DIR/slotK, held with an exclusive flock by the run in it; scripts/devsim takes the same
+# files). The free slots go to the waiting runs in order: first the "critical" runs, then the
+# "long" ones, then the rest, each class first come, first served. The loop bench's runs are one
+# long chain a corner, the sign-off's critical path: a loop bench registers its chain
+# (critical_chain), its runs are "critical" and may take any slot, and while chains are alive the
+# other runs leave one slot for each (at most CRITICAL_SLOTS), so that a chain's next run never
+# waits for another bench's. "long" runs are those of the benches whose runs follow one another
+# and end on a long run (the model bench's block measurements, ending on the kappa run; the
 # lockrange and jitter benches): started before the independent runs ("normal": the match and
 # spine samples, the tune bench's bands), they do not end alone after everything else. In the CI
 # rehearsal of 9098fdb, with the kappa runs alone in "long", the model benches' code tables still
 # waited behind some 150 sample runs after 27 minutes.
+#
+# Waiting costs no CPU: every wait is a blocking flock, and the kernel frees the locks of a process
+# that ends, so a crashed run frees its slot and a crashed waiter its place. A waiting run holds a
+# ticket, SLOT_DIR/waiting/CLASS-ARRIVAL_NS-PID-THREAD, locked exclusively while it waits (a ticket
+# with no lock is a dead waiter's and is removed). A waiter that is not the first of its class
+# blocks on the ticket just before its own until that one has its slot. The first of a class (at
+# most three runs machine-wide) may take a slot once no ticket of a higher class is alive, and
+# takes the first free slot it may use; while it can't, it blocks on what could let it: each slot
+# it may use (a shared lock there is granted the moment the run in it leaves), the newest live
+# ticket of each higher class, and the locks of the live chains (granted when a chain ends and
+# gives its kept slot back). Every decision is taken under SLOT_DIR/pool.lock, held only for it.
+# A first waiter also looks again every GUARD_S seconds whatever happens (a guard, never needed
+# by the protocol itself).
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
 PRIORITIES = {"critical": 0, "long": 1, "normal": 2}
+GUARD_S = 60.0
 
 
 def _alive(pid):
@@ -90,9 +103,24 @@ def _alive(pid):
     return True
 
 
-def live_chains():
-    """How many critical chains are registered by processes that still run."""
-    count = 0
+def _locked(path):
+    """Whether someone holds a lock on the file (an exclusive try fails); False if it is gone."""
+    try:
+        handle = open(path, "r")
+    except FileNotFoundError:
+        return False
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    finally:
+        handle.close()
+    return False
+
+
+def _chains():
+    """The markers of the critical chains whose processes still run (a dead one's is removed)."""
+    live = []
     for marker in SLOT_DIR.glob("chain-*"):
         try:
             pid = int(marker.name.split("-", 1)[1])
@@ -100,22 +128,31 @@ def live_chains():
             marker.unlink(missing_ok=True)
             continue
         if _alive(pid):
-            count += 1
+            live.append(marker)
         else:
             marker.unlink(missing_ok=True)
-    return count
+    return live
+
+
+def live_chains():
+    """How many critical chains are registered by processes that still run."""
+    return len(_chains())
 
 
 @contextlib.contextmanager
 def critical_chain():
-    """Registers this process's runs as a critical chain while the block runs."""
+    """Registers this process's runs as a critical chain while the block runs: a marker file named
+    after the process, held with a shared lock (whose end wakes the waiters that leave it a slot)."""
     SLOT_DIR.mkdir(parents=True, exist_ok=True)
     marker = SLOT_DIR / f"chain-{os.getpid()}"
-    marker.write_text("")
+    handle = open(marker, "a")
+    fcntl.flock(handle, fcntl.LOCK_SH)
     try:
         yield
     finally:
         marker.unlink(missing_ok=True)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def queue_order(names):
@@ -127,58 +164,143 @@ def queue_order(names):
     return sorted(names, key=key)
 
 
+class _Watches:
+    """Threads that each block on one file's lock and set `event` once it is granted (then let it
+    go at once). One thread a file at a time; a thread outlives its waiter until its lock comes,
+    which costs nothing while it blocks."""
+
+    def __init__(self):
+        self.event = threading.Event()
+        self.pending = {}
+        self.guard = threading.Lock()
+
+    def add(self, path, mode):
+        key = str(path)
+        with self.guard:
+            if key in self.pending:
+                return
+            try:
+                handle = open(path, "r")
+            except FileNotFoundError:
+                self.event.set()
+                return
+            self.pending[key] = handle
+
+        def wait():
+            try:
+                fcntl.flock(handle, mode)
+                fcntl.flock(handle, fcntl.LOCK_UN)
+            finally:
+                handle.close()
+                with self.guard:
+                    self.pending.pop(key, None)
+                self.event.set()
+
+        threading.Thread(target=wait, daemon=True).start()
+
+
+def _slot_file(index):
+    """The lock file of slot index (made if missing: scripts/devsim makes them too)."""
+    path = SLOT_DIR / f"slot{index}"
+    path.touch(exist_ok=True)
+    return path
+
+
+def _take(index):
+    handle = open(_slot_file(index), "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _newest_live(waiting, names):
+    """The newest of these tickets whose waiter still holds its lock; dead ones are removed."""
+    for name in reversed(names):
+        if _locked(waiting / name):
+            return name
+        (waiting / name).unlink(missing_ok=True)
+    return None
+
+
 @contextlib.contextmanager
 def ngspice_slot(priority="normal"):
-    """Holds one slot of the machine-wide pool while the block runs: waits in the queue until its
-    ticket is among the first as many as there are free slots it may take, then takes one."""
+    """Holds one slot of the machine-wide pool while the block runs (see the comment above: waits
+    by blocking on locks, its class's first come first served, classes in order)."""
     if priority not in PRIORITIES:
         raise BenchError(f"unknown run priority {priority!r}")
-    queue = SLOT_DIR / "queue"
-    queue.mkdir(parents=True, exist_ok=True)
+    waiting = SLOT_DIR / "waiting"
+    waiting.mkdir(parents=True, exist_ok=True)
     total = slots()
-    critical = priority == "critical"
-    ticket = queue / f"{PRIORITIES[priority]}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
-    ticket.write_text("")
-    held = None
+    cls = PRIORITIES[priority]
+    mutex = open(SLOT_DIR / "pool.lock", "a")
+    ticket = held = None
+    watches = _Watches()
     try:
+        fcntl.flock(mutex, fcntl.LOCK_EX)
+        try:
+            name = f"{cls}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+            ticket = open(waiting / name, "a")
+            fcntl.flock(ticket, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        finally:
+            fcntl.flock(mutex, fcntl.LOCK_UN)
         while held is None:
-            with open(SLOT_DIR / "queue.lock", "a") as mutex:
-                fcntl.flock(mutex, fcntl.LOCK_EX)
-                try:
-                    live = []
-                    for name in queue_order(path.name for path in queue.iterdir()):
-                        if _alive(int(name.split("-")[2])):
-                            live.append(name)
+            watches.event.clear()
+            before = None
+            fcntl.flock(mutex, fcntl.LOCK_EX)
+            try:
+                names = queue_order(n for n in os.listdir(waiting) if not n.startswith("."))
+                mine = [n for n in names if int(n.split("-")[0]) == cls]
+                before = _newest_live(waiting, mine[:mine.index(name)])
+                if before is None:
+                    higher = [_newest_live(waiting, [n for n in names if int(n.split("-")[0]) == c])
+                              for c in range(cls)]
+                    higher = [n for n in higher if n is not None]
+                    chains = _chains() if cls else []
+                    if not higher:
+                        kept = 0 if cls == 0 else min(CRITICAL_SLOTS, len(chains), total - 1)
+                        allowed = list(range(total - 1, -1, -1)) if cls == 0 else list(range(total - kept))
+                        for index in allowed:
+                            held = _take(index)
+                            if held is not None:
+                                (waiting / name).unlink(missing_ok=True)
+                                fcntl.flock(ticket, fcntl.LOCK_UN)
+                                ticket.close()
+                                ticket = None
+                                break
                         else:
-                            (queue / name).unlink(missing_ok=True)
-                    kept = 0 if critical else min(CRITICAL_SLOTS, live_chains(), total - 1)
-                    order = list(range(total - 1, -1, -1)) if critical else list(range(total - kept))
-                    free = []
-                    for index in order:
-                        handle = open(SLOT_DIR / f"slot{index}", "a")
-                        try:
-                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                        except BlockingIOError:
-                            handle.close()
-                            continue
-                        free.append(handle)
-                    rank = live.index(ticket.name) if ticket.name in live else 0
-                    if rank < len(free):
-                        held = free.pop(0)
-                    for handle in free:
-                        fcntl.flock(handle, fcntl.LOCK_UN)
-                        handle.close()
-                finally:
-                    fcntl.flock(mutex, fcntl.LOCK_UN)
-            if held is None:
-                time.sleep(0.5)
-        ticket.unlink(missing_ok=True)
+                            for index in allowed:
+                                watches.add(_slot_file(index), fcntl.LOCK_SH)
+                            for marker in chains:
+                                if kept and _locked(marker):
+                                    watches.add(marker, fcntl.LOCK_EX)
+                    else:
+                        for other in higher:
+                            watches.add(waiting / other, fcntl.LOCK_SH)
+            finally:
+                fcntl.flock(mutex, fcntl.LOCK_UN)
+            if held is not None:
+                break
+            if before is not None:
+                # not the first of the class: wait until the one before has its slot (or is gone)
+                try:
+                    with open(waiting / before, "r") as handle:
+                        fcntl.flock(handle, fcntl.LOCK_SH)
+                except FileNotFoundError:
+                    pass
+                continue
+            watches.event.wait(GUARD_S)
         yield
     finally:
-        ticket.unlink(missing_ok=True)
+        if ticket is not None:
+            (waiting / name).unlink(missing_ok=True)
+            ticket.close()
         if held is not None:
             fcntl.flock(held, fcntl.LOCK_UN)
             held.close()
+        mutex.close()
 
 
 def run_ngspice(folder, deck_text, priority="normal"):

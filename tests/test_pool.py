@@ -1,6 +1,9 @@
 """The shared ngspice pool of benches/benchlib.py: the queue's order, and which waiter gets a slot
 that comes free (one slot, so every run waits for the one before it)."""
 
+import os
+import signal
+import subprocess
 import sys
 import threading
 import time
@@ -76,12 +79,13 @@ def test_pool_critical_then_long_then_normal(tmp_path, monkeypatch):
 
 def test_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
     monkeypatch.setattr(benchlib, "SLOT_DIR", tmp_path)
+    monkeypatch.setattr(benchlib, "GUARD_S", 1000.0)
     monkeypatch.setenv("EMILC_JOBS", "1")
-    queue = tmp_path / "queue"
-    queue.mkdir()
-    # a ticket ahead of everyone from a process that no longer runs (pid 2**22 + 1 is above the
-    # default pid range)
-    (queue / f"0-{0:020d}-{2 ** 22 + 1}-1").write_text("")
+    waiting = tmp_path / "waiting"
+    waiting.mkdir()
+    # a ticket ahead of everyone that nobody holds a lock on: its waiter is gone
+    (waiting / f"0-{0:020d}-{2 ** 22 + 1}-1").write_text("")
+    (waiting / f"2-{1:020d}-{2 ** 22 + 1}-2").write_text("")
     done = threading.Event()
 
     def run():
@@ -92,7 +96,157 @@ def test_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
     thread.start()
     thread.join(10)
     assert done.is_set()
-    assert not list(queue.iterdir())
+    assert not list(waiting.iterdir())
+
+
+def pool(tmp_path, monkeypatch, jobs):
+    monkeypatch.setattr(benchlib, "SLOT_DIR", tmp_path)
+    monkeypatch.setattr(benchlib, "GUARD_S", 1000.0)   # every wake-up below comes from a lock
+    monkeypatch.setenv("EMILC_JOBS", str(jobs))
+
+
+class Run:
+    """A thread that takes a slot of the given priority, records when, and holds it until let go."""
+
+    def __init__(self, priority):
+        self.priority = priority
+        self.got, self.release = threading.Event(), threading.Event()
+        self.thread = threading.Thread(target=self._run, args=(priority,), daemon=True)
+        self.thread.start()
+
+    def _run(self, priority):
+        with benchlib.ngspice_slot(priority):
+            self.got.set()
+            self.release.wait(30)
+
+    def end(self):
+        self.release.set()
+        self.thread.join(10)
+        assert not self.thread.is_alive()
+
+
+def held_slots(tmp_path, jobs):
+    return [i for i in range(jobs) if benchlib._locked(tmp_path / f"slot{i}")]
+
+
+def test_no_slot_stands_idle_while_a_waiter_could_run(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 3)
+    with benchlib.critical_chain():                      # one live chain keeps slot 2 for critical runs
+        a, b = Run("normal"), Run("normal")
+        assert a.got.wait(2) and b.got.wait(2)
+        waiter = Run("normal")                           # may use slots 0 and 1 only: waits
+        time.sleep(0.3)
+        assert not waiter.got.is_set()
+        crit = Run("critical")                           # arrives later, takes the kept slot at once
+        assert crit.got.wait(1)
+        assert sorted(held_slots(tmp_path, 3)) == [0, 1, 2]
+        a.end()                                          # slot 0 comes free: the normal waiter takes it
+        assert waiter.got.wait(1)
+        for run in (b, waiter, crit):
+            run.end()
+
+
+def test_a_chain_that_ends_gives_its_kept_slot_to_a_waiter(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 2)
+    chain_end = threading.Event()
+
+    def chain():
+        with benchlib.critical_chain():
+            chain_end.wait(30)
+
+    thread = threading.Thread(target=chain, daemon=True)
+    thread.start()
+    time.sleep(0.2)
+    a = Run("normal")
+    assert a.got.wait(2)
+    waiter = Run("long")                                # slot 1 is kept for the chain
+    time.sleep(0.3)
+    assert not waiter.got.is_set()
+    chain_end.set()
+    assert waiter.got.wait(1)
+    for run in (a, waiter):
+        run.end()
+    thread.join(5)
+
+
+def test_lower_class_waits_while_a_higher_one_waits(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 2)
+    a, b = Run("normal"), Run("normal")
+    assert a.got.wait(2) and b.got.wait(2)
+    low = Run("normal")
+    time.sleep(0.1)
+    high = Run("long")
+    time.sleep(0.1)
+    a.end()
+    assert high.got.wait(1)
+    time.sleep(0.2)
+    assert not low.got.is_set()
+    b.end()
+    assert low.got.wait(1)
+    for run in (high, low):
+        run.end()
+
+
+def test_crashed_holders_slot_is_freed(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 1)
+    # another process takes the one slot, says so, and is killed while it holds it
+    code = ("import sys, time; sys.path.insert(0, sys.argv[1]); import benchlib; "
+            "from pathlib import Path; benchlib.SLOT_DIR = Path(sys.argv[2]); "
+            "cm = benchlib.ngspice_slot('critical'); cm.__enter__(); print('held', flush=True); time.sleep(60)")
+    holder = subprocess.Popen([sys.executable, "-c", code, str(Path(benchlib.__file__).parent), str(tmp_path)],
+                              stdout=subprocess.PIPE, text=True, env={**os.environ, "EMILC_JOBS": "1"})
+    try:
+        assert holder.stdout.readline().strip() == "held"
+        waiter = Run("normal")
+        time.sleep(0.3)
+        assert not waiter.got.is_set()
+        holder.send_signal(signal.SIGKILL)
+        holder.wait(5)
+        assert waiter.got.wait(1)
+        waiter.end()
+    finally:
+        if holder.poll() is None:
+            holder.kill()
+
+
+def test_slot_taken_by_plain_flock_is_respected_and_freed(tmp_path, monkeypatch):
+    """scripts/devsim holds a slot file with flock(1): the pool waits for it and takes it at once
+    when it is let go."""
+    pool(tmp_path, monkeypatch, 1)
+    (tmp_path / "slot0").touch()
+    outside = subprocess.Popen(["flock", str(tmp_path / "slot0"), "-c", "echo held; sleep 0.8"],
+                               stdout=subprocess.PIPE, text=True)
+    assert outside.stdout.readline().strip() == "held"
+    waiter = Run("normal")
+    time.sleep(0.3)
+    assert not waiter.got.is_set()
+    outside.wait(5)
+    assert waiter.got.wait(1)
+    waiter.end()
+
+
+def test_waiting_costs_no_cpu(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 1)
+    holder = Run("normal")
+    assert holder.got.wait(2)
+    waiters = [Run(p) for p in ["normal", "long", "critical"] * 10]
+    time.sleep(0.5)
+    start = time.process_time()
+    time.sleep(2.0)
+    used = time.process_time() - start
+    assert used < 0.05, f"{used:.3f} s of CPU in 2 s of waiting"
+    holder.end()
+    order = []
+    while waiters:                       # one slot: each run that gets it lets it go in turn
+        deadline = time.time() + 5
+        while not any(run.got.is_set() for run in waiters):
+            assert time.time() < deadline, "no waiter took the slot"
+            time.sleep(0.01)
+        (run,) = [run for run in waiters if run.got.is_set()]
+        order.append(run.priority)
+        waiters.remove(run)
+        run.end()
+    assert order == ["critical"] * 10 + ["long"] * 10 + ["normal"] * 10
 
 
 # ---- benchlib.FreeRing: the shortened transients and their fallback ----------------------------
