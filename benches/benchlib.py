@@ -520,20 +520,32 @@ def corner_copy(corner, folder, temp=None, vdd=None, vddh=None):
     return new
 
 
+def clock_points(rises, high, period, edge=50e-12):
+    """The (time, value) corners of clock_pwl's waveform, from time 0."""
+    rises = [float(t) for t in rises]
+    if not rises or any(b - a < period / 2 + 2 * edge for a, b in zip(rises, rises[1:])) or rises[0] < edge:
+        raise BenchError("clock edges must start after one edge time and each come after the previous fall")
+    points = [(0.0, 0.0)]
+    for t in rises:
+        fall = t + period / 2
+        points += [(t, 0.0), (t + edge, high), (fall, high), (fall + edge, 0.0)]
+    return points
+
+
+def pwl_vector(points):
+    """clock_points as an ngspice vector, for `alter @NAME[pwl] = VECTOR` on a running session."""
+    return "[ " + " ".join(f"{t:.6e} {v:g}" for t, v in points) + " ]"
+
+
 def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
     """A PWL voltage source that gives a 0 / high clock with a rising edge at each listed time
     (each the 0 % point of a linear edge of `edge`), as pulse(0 high t edge edge period/2-edge):
     high from t + edge to t + period/2, low again at t + period/2 + edge; each rising edge must
     come after the previous edge's fall has ended (a phase step shortens one period)."""
-    rises = [float(t) for t in rises]
-    if not rises or any(b - a < period / 2 + 2 * edge for a, b in zip(rises, rises[1:])) or rises[0] < edge:
-        raise BenchError("clock edges must start after one edge time and each come after the previous fall")
-    points = ["0 0"]
-    for t in rises:
-        fall = t + period / 2
-        points += [f"{t:.6e} 0", f"{t + edge:.6e} {high}", f"{fall:.6e} {high}", f"{fall + edge:.6e} 0"]
+    corners = clock_points(rises, 1, period, edge)
+    words = ["0 0"] + [f"{t:.6e} {high if v else 0}" for t, v in corners[1:]]
     lines, row = [f"{name} {node_p} {node_n} pwl("], []
-    for point in points:
+    for point in words:
         row.append(point)
         if len(row) == 6:
             lines.append("+ " + " ".join(row))

@@ -71,11 +71,20 @@ def band_next(tried, target, bits=3):
 
 
 def band_result(tried, target, bits=3):
-    """The band that the binary search ends at: the highest band whose frequency (at the search's
-    fine code) does not exceed the target, or band 0 when every band measured runs above it."""
+    """The band that the logic's binary band search ends on (rtl/emilc_seq.sv, its band search
+    step): the search leaves b, the highest band whose frequency (at the search's fine code) does
+    not exceed the target, or band 0 when every band measured runs above it; where b + 1 was
+    measured on the way (always, when any trial's bit was cleared: the last one cleared is b + 1)
+    and b was measured too, b + 1 is chosen when it lies strictly nearer the target than b
+    (frequency above the target less than the target less b's; a tie keeps b)."""
     band, missing = _band_sar(tried, target, bits)
     if band is None:
         raise MeasureError(f"the band search is not finished: band {missing} was not measured")
+    table = _table(tried, "band search")
+    target = _positive(target, "the target frequency")
+    if band in table and band + 1 in table and table[band] <= target < table[band + 1]:
+        if table[band + 1] - target < target - table[band]:
+            return band + 1
     return band
 
 
@@ -158,6 +167,23 @@ def fine_best(points, target):
     if not table:
         raise MeasureError("no fine code was measured")
     return min(table, key=lambda code: (abs(table[code] - target), code))
+
+
+def fine_confirm_next(points, target, lo=0, hi=127):
+    """After a fine search: the neighbour of the measured code nearest the target (fine_best) on
+    the target's side, when it lies in lo..hi and is not measured yet; else None. Once it answers
+    None on a rising curve, two adjacent measured codes bracket the target (or the best code is
+    an end code, or hits the target), so fine_best is the code nearest the target."""
+    table = _table(points, "fine search")
+    target = _positive(target, "the target frequency")
+    best = fine_best(table, target)
+    _sorted_rising(table, "fine search")
+    if table[best] == target:
+        return None
+    side = best + 1 if table[best] < target else best - 1
+    if side < lo or side > hi or side in table:
+        return None
+    return side
 
 
 def local_slope(points, code):

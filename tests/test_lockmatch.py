@@ -49,8 +49,25 @@ def test_band_search_known_answer():
     assert band == 7 and sorted(tried) == [4, 6, 7]
     band, tried = sar(BANDS, 3.1e9)
     assert band == 6 and sorted(tried) == [4, 6, 7]
-    band, tried = sar(BANDS, 2.5e9)            # bands 2 (2.34) and 3 (2.51): 2 is the highest at or below
-    assert band == 2 and sorted(tried) == [2, 3, 4]
+    # bands 2 (2.34) and 3 (2.51): the search leaves 2, the highest at or below, and has measured
+    # 3 on the way; 3 lies nearer the target (0.01 against 0.16 GHz), so the logic takes 3
+    band, tried = sar(BANDS, 2.5e9)
+    assert band == 3 and sorted(tried) == [2, 3, 4]
+
+
+@pytest.mark.parametrize("target,expected", [(2.40e9, 2), (2.46e9, 3), (2.425e9, 2)])
+def test_band_search_takes_the_nearer_of_b_and_b_plus_1(target, expected):
+    # bands 2 (2.34) and 3 (2.51 GHz): nearer 2, nearer 3, and a tie (0.085 each way), which keeps 2
+    table = {b: 2.0e9 + 0.17e9 * b for b in range(8)}
+    assert sar(table, target)[0] == expected
+
+
+def test_band_search_b_plus_1_only_when_measured():
+    # every band at or below the target: band 7, never 8
+    assert sar(BANDS, 3.5e9)[0] == 7
+    # every band above it: band 0, unmeasured, and band 1 measured is not taken
+    band, tried = sar(BANDS, 1.9e9)
+    assert band == 0 and 0 not in tried and 1 in tried
 
 
 def test_band_search_ends():
@@ -121,11 +138,12 @@ class Counted:
 def test_code_search_known_answer():
     measure = Counted()
     band, fine, bands, fines, ended = lm.code_search(measure, 3.2e9, slope=6.4e6, max_fine=6)
-    # at fine 64 band 5 runs at 3.042 GHz, band 6 at 3.212: band 5; in it 116 is 3.198, 117 3.201 GHz
-    assert (band, fine, ended) == (5, 117, True)
+    # at fine 64 band 5 runs at 3.042 GHz, band 6 at 3.212: the search leaves band 5 and takes 6,
+    # nearer the target (the logic's rule); in band 6 fine 60 runs at 3.200 GHz
+    assert (band, fine, ended) == (6, 60, True)
     assert sorted(bands) == [4, 5, 6] and all(f == 64 for b, f in measure.calls[:3])
-    assert fines[64] == bands[5] and (5, 64) not in measure.calls[3:]     # the band search's run is reused
-    assert set(fines) == {f for b, f in measure.calls if b == 5}
+    assert fines[64] == bands[6] and (6, 64) not in measure.calls[3:]     # the band search's run is reused
+    assert set(fines) == {f for b, f in measure.calls if b == 6 and f != 64} | {64}
     assert len(measure.calls) == len(set(measure.calls))
 
 
@@ -140,7 +158,7 @@ def test_code_search_target_outside_every_band():
 def test_code_search_count_limit_and_band_measure():
     measure, coarse = Counted(), Counted()
     band, fine, bands, fines, ended = lm.code_search(measure, 3.2e9, slope=6.4e6, max_fine=1, band_measure=coarse)
-    assert band == 5 and not ended and len(measure.calls) == 1          # one fine run, then the limit
+    assert band == 6 and not ended and len(measure.calls) == 1          # one fine run, then the limit
     assert sorted(b for b, f in coarse.calls) == [4, 5, 6] and fine in fines and len(fines) == 2
 
 
@@ -578,3 +596,39 @@ def test_fine_search_ends_within_half_a_step():
     linear = lambda c: 2.9e9 + 5e6 * c  # noqa: E731
     points, best = run_search(linear, linear(77) + 1e6)
     assert best == 77 and sorted(points) == [64, 77, 127]                  # 64, 127, then 77 itself
+
+
+# ---- the neighbour check after a fine search ---------------------------------------------------
+
+def test_fine_confirm_next_asks_for_the_neighbour_on_the_targets_side():
+    curve = {c: 3.0e9 + 6e6 * c for c in range(128)}        # 3.2 GHz at 33.3
+    assert lm.fine_confirm_next({33: curve[33]}, 3.2e9) == 34     # 33 under the target: 34
+    assert lm.fine_confirm_next({34: curve[34]}, 3.2e9) == 33     # 34 over it: 33
+    assert lm.fine_confirm_next({33: curve[33], 34: curve[34]}, 3.2e9) is None
+    # the neighbour turns out nearer: it becomes the best and its own neighbour is asked for
+    assert lm.fine_confirm_next({32: curve[32], 33: curve[33]}, 3.2e9) == 34
+    assert lm.fine_confirm_next({127: curve[127]}, 9e9) is None   # an end code
+    assert lm.fine_confirm_next({0: curve[0]}, 1e9) is None
+    assert lm.fine_confirm_next({50: 3.2e9}, 3.2e9) is None       # on the target
+
+
+def test_fine_confirm_loop_ends_on_the_nearest_code():
+    curve = {c: 3.0e9 + 6e6 * c + 2e4 * c * c for c in range(128)}
+    for start in (10, 31, 60, 100):
+        points = {start: curve[start]}
+        for _ in range(128):
+            code = lm.fine_confirm_next(points, 3.2e9)
+            if code is None:
+                break
+            points[code] = curve[code]
+        best = min(curve, key=lambda c: abs(curve[c] - 3.2e9))
+        assert lm.fine_best(points, 3.2e9) == best
+
+
+def test_fine_confirm_next_bad_input():
+    with pytest.raises(m.MeasureError):
+        lm.fine_confirm_next({}, 3.2e9)
+    with pytest.raises(m.MeasureError):
+        lm.fine_confirm_next({3: 3.3e9, 4: 3.1e9}, 3.2e9)         # falling
+    with pytest.raises(m.MeasureError):
+        lm.fine_confirm_next({3: float("nan")}, 3.2e9)
