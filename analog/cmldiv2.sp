@@ -19,12 +19,13 @@
 *   Latch tails Xqtm/Xqts Nx=4 over 262 ohm: about 0.59 mA each at tt (12x ib; Nx=4 keeps the
 *     emitter current density about 3x the diode's). A tail of 0.6 mA is far below the
 *     npn13G2 peak-fT current, yet the schematic divided at 14 GHz input with the former 584 ohm
-*     loads (the highest tried) and divides at 5.5 GHz, the bench's highest case, with 680 ohm:
-*     margin kept for layout parasitics.
-*   Loads 680 ohm (rppd w 1 um, l 2.35 um, including its two heads): about 0.57 mA x 680 ohm =
-*     0.38 V single-ended swing at tt. They were 584 ohm: with the bandgap's own current (45 uA at
-*     slow) that gave only 0.26..0.29 V at slow (docs/failures/cmldiv2-swing-slow.md); 680 ohm
-*     keeps at least 0.295 V at slow up to 4.4 GHz input, and 0.41 V at fast stays within the
+*     loads (the highest tried) and divides at 5.5 GHz, the bench's highest case, with the
+*     present loads: margin kept for layout parasitics.
+*   Loads about 677 ohm each (rppd w 1 um, l 2.35 um: 260 ohm/sq x 2.35 / 1.006 squares plus
+*     its two heads of 35 ohm, the kit's rzspec / w; 680 ohm was the figure aimed at): about
+*     0.57 mA x 677 ohm = 0.38 V single-ended swing at tt. They were 584 ohm: with the
+*     bandgap's own current (45 uA at slow) that gave only 0.26..0.29 V at slow
+*     (docs/failures/cmldiv2-swing-slow.md); 677 ohm keeps at least 0.295 V at slow up to 4.4 GHz input, and 0.41 V at fast stays within the
 *     interface's levels. Common top resistor 45 ohm (w 5 um, l 0.6 um) carries both tails
 *     (1.15 mA): it drops about 0.05 V, so the high level is about vddh-0.07 V like the ring's.
 *     Over corners the tail current (ib x resistor ratio) follows vbg/R and the loads follow R,
@@ -48,7 +49,9 @@
 *
 * Measured (schematic, ngspice 45, `scripts/devsim benches/blocks/cmldiv2_tb.sp tt|slow|fast`,
 * 2026-12-19: two dividers chained behind a CML-buffer stand-in of the ring, the second loaded by
-* the real cml2cmos; all three biased by the real bandgap, bgr)
+* the real cml2cmos; all three biased by the real bandgap, bgr). These runs had the former
+* internal wire estimates (about 0.1 fF/um, now 0.16: see the wire loads at the end); they have
+* not been run again with the present ones, which load each node by 1 to 2 fF more.
 *   corner                                 tt            slow          fast
 *   divides, both stages, all 9 cases      yes           yes           yes
 *     (chain input 5.5, 4.4, 3.2, 1.8, 1.2 GHz at 0.35 V; 5.5 and 1.2 GHz at 0.25 V with 40 ps
@@ -87,7 +90,7 @@ Xqsp csp ib esp vss npn13G2 Nx=2
 Xrsp esp vss vss rppd w=1e-6 l=1.75e-6 b=0
 Xqsn csn ib esn vss npn13G2 Nx=2
 Xrsn esn vss vss rppd w=1e-6 l=1.75e-6 b=0
-* loads: 45 ohm common top (about 0.05 V), 584 ohm per output node (0.34 V swing)
+* loads: 45 ohm common top (about 0.05 V), about 677 ohm per output node (about 0.38 V swing at tt)
 Xrc vddh vt vss rppd w=5e-6 l=0.6e-6 b=0
 Xrm1 vt mp vss rppd w=1e-6 l=2.35e-6 b=0
 Xrm2 vt mn vss rppd w=1e-6 l=2.35e-6 b=0
@@ -113,22 +116,23 @@ Xqs5 op on sh vss npn13G2 Nx=1
 Xqs6 on op sh vss npn13G2 Nx=1
 Xqts ts ib ets vss npn13G2 Nx=4
 Xrts ets vss vss rppd w=2e-6 l=1.75e-6 b=0
-* estimated wire loads (schematic; lengths from a compact floor plan of about 30 x 25 um)
-* master outputs to the slave data pair and the master hold pair: about 25 um of Metal1/Metal2
-* at about 0.1 fF/um (plate plus fringe), each side
-Cwmp mp vss 2.5f
-Cwmn mn vss 2.5f
+* estimated wire loads (schematic; lengths from a compact floor plan of about 30 x 25 um), each
+* length on Metal1/Metal2 at 0.16 fF/um, the larger of the two layers' figures in the wire table
+* of docs/interfaces.md (they were taken at about 0.1 fF/um, a third under the table, before it)
+* master outputs to the slave data pair and the master hold pair: about 25 um, each side
+Cwmp mp vss 4f
+Cwmn mn vss 4f
 * slave outputs to the master data pair, the slave hold pair and the output pins: about 30 um
-Cwop op vss 3f
-Cwon on vss 3f
+Cwop op vss 4.8f
+Cwon on vss 4.8f
 * follower outputs to the two clock pairs: about 20 um
-Cwcp cp vss 2f
-Cwcn cn vss 2f
+Cwcp cp vss 3.2f
+Cwcn cn vss 3.2f
 * tails and clock-pair collectors: about 10 um and 5 um
-Cwtm tm vss 1f
-Cwts ts vss 1f
-Cwmt mt vss 0.5f
-Cwmh mh vss 0.5f
-Cwst st vss 0.5f
-Cwsh sh vss 0.5f
+Cwtm tm vss 1.6f
+Cwts ts vss 1.6f
+Cwmt mt vss 0.8f
+Cwmh mh vss 0.8f
+Cwst st vss 0.8f
+Cwsh sh vss 0.8f
 .ends cmldiv2

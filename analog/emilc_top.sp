@@ -15,16 +15,19 @@
 *               ib4/ib5 main dividers, ib6/ib7 replica dividers, ib8 main converter,
 *               ib9 replica converter, ib10/ib11 spare into diode-connected dummy loads.
 *
-* Estimated wire loads between blocks (plain capacitors, named Cw...): ring outputs to the first
-* divider, 60 um of Metal3 at 0.14 fF/um (the wire table of docs/interfaces.md) = 8.4 fF a side,
-* the parameter cw_ring_div below; divider to divider and divider to
-* converter, 40 um = 5 fF a side; converter to spine and first TSPC stage, 60 um = 7 fF; pulse
-* generator to injector, 50 um = 6 fF a line; TSPC chain, 20 um = 2.5 fF a link; ckm, ckr and clk
-* to the logic's edge, 100 um of Metal2 at about 0.1 fF/um = 10 fF each.
+* Estimated wire loads between blocks (plain capacitors, named Cw...), each a length times its
+* layer's figure in the wire table of docs/interfaces.md (Metal2 0.16 fF/um, Metal3 0.14 fF/um):
+* ring outputs to the first divider, 60 um of Metal3 = 8.4 fF a side, the parameter cw_ring_div
+* below; divider to divider and divider to converter, 40 um of Metal3 = 5.6 fF a side; converter
+* to spine and first TSPC stage, 60 um of Metal3 = 8.4 fF; pulse generator to injector, 50 um of
+* Metal3 = 7 fF a line; TSPC chain, 20 um of Metal2 = 3.2 fF a link; ckm, ckr and clk to the
+* logic's edge, 100 um of Metal2 = 16 fF each. (These were 5, 7, 6, 2.5 and 10 fF, from figures
+* of 0.1 to 0.125 fF/um, 10 to 40 % under the table, before the table was made the one source.)
 *
 * The ring's output wire is one parameter, defined here outside the subcircuit: every deck that
 * includes this file (benches/benchlib.py RING_CIRCUIT for the tune bench and the loop's code
-* search, and this top level) loads the ring's op/on with the same estimate.
+* search, and this top level) loads the ring's op/on with the same estimate. Benches that copy a
+* part of the top level read the other estimates from here (benchlib.top_wire_load).
 .param cw_ring_div=8.4f
 *
 .subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2
@@ -36,27 +39,27 @@ xd11 ib11 ib11 vss vss sg13_hv_nmos w=4u l=1u m=10
 *
 * ---- main path
 xpg vdd vss ref inj_en pp pn reft pulsegen
-Cwpp pp vss 6f
-Cwpn pn vss 6f
+Cwpp pp vss 7f
+Cwpn pn vss 7f
 xinjm vddh vss ib2 pp pn xpm xnm injector
 xringm vddh vss ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
 Cwopm opm vss {cw_ring_div}
 Cwonm onm vss {cw_ring_div}
 xdm1 vddh vss ib4 opm onm d1pm d1nm cmldiv2
-Cwd1pm d1pm vss 5f
-Cwd1nm d1nm vss 5f
+Cwd1pm d1pm vss 5.6f
+Cwd1nm d1nm vss 5.6f
 xdm2 vddh vss ib5 d1pm d1nm d2pm d2nm cmldiv2
-Cwd2pm d2pm vss 5f
-Cwd2nm d2nm vss 5f
+Cwd2pm d2pm vss 5.6f
+Cwd2nm d2nm vss 5.6f
 xcvm vddh vdd vss ib8 d2pm d2nm ck4m cml2cmos
-Cwck4m ck4m vss 7f
+Cwck4m ck4m vss 8.4f
 xspine vdd vss ck4m t0 t1 t2 t3 t4 t5 t6 t7 spine
 xtm1 vdd vss ck4m q1m q1mb tspc_div2
-Cwq1m q1m vss 2.5f
+Cwq1m q1m vss 3.2f
 xtm2 vdd vss q1m q2m q2mb tspc_div2
-Cwq2m q2m vss 2.5f
+Cwq2m q2m vss 3.2f
 xtm3 vdd vss q2m ckm ckmb tspc_div2
-Cwckm ckm vss 10f
+Cwckm ckm vss 16f
 *
 * ---- replica path (free-running; its injector idles with pp low and pn high)
 xinjr vddh vss ib3 vss vdd xpr xnr injector
@@ -64,21 +67,21 @@ xringr vddh vss ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
 Cwopr opr vss {cw_ring_div}
 Cwonr onr vss {cw_ring_div}
 xdr1 vddh vss ib6 opr onr d1pr d1nr cmldiv2
-Cwd1pr d1pr vss 5f
-Cwd1nr d1nr vss 5f
+Cwd1pr d1pr vss 5.6f
+Cwd1nr d1nr vss 5.6f
 xdr2 vddh vss ib7 d1pr d1nr d2pr d2nr cmldiv2
-Cwd2pr d2pr vss 5f
-Cwd2nr d2nr vss 5f
+Cwd2pr d2pr vss 5.6f
+Cwd2nr d2nr vss 5.6f
 xcvr vddh vdd vss ib9 d2pr d2nr ck4r cml2cmos
-Cwck4r ck4r vss 7f
+Cwck4r ck4r vss 8.4f
 xtr1 vdd vss ck4r q1r q1rb tspc_div2
-Cwq1r q1r vss 2.5f
+Cwq1r q1r vss 3.2f
 xtr2 vdd vss q1r q2r q2rb tspc_div2
-Cwq2r q2r vss 2.5f
+Cwq2r q2r vss 3.2f
 xtr3 vdd vss q2r ckr ckrb tspc_div2
-Cwckr ckr vss 10f
+Cwckr ckr vss 16f
 *
 * ---- logic clock: ref / 2
 xtref vdd vss reft clk clkb tspc_div2
-Cwclk clk vss 10f
+Cwclk clk vss 16f
 .ends emilc_top

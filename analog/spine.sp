@@ -21,7 +21,7 @@
 *   tap repeater -- 50 um local wire--> tK = receiver input
 * Parallel branches of the tree share the line as separate tracks.
 *
-* TOPOLOGY: root = four inverters (tapered x2.4 per stage) at the middle; one inverter pair at
+* TOPOLOGY: root = four inverters (tapered x2 per stage) at the middle; one inverter pair at
 * each L1 node, each L2 node and each tap; every path from `in` to a tap has 4+2+2+2 = 10
 * inversions (even, so taps are in phase with `in`). Receiver stand-in at each tap: an inverter
 * Wn=2u/Wp=4u (the fabric's clock buffer input) whose output drives a 20 fF wire estimate.

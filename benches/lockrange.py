@@ -2,11 +2,12 @@
 
 The circuit is the main path's front as the top level holds it (analog/emilc_top.sp): the pulse
 generator (en from a bench source, the reference through 50 ohm with 50 ps edges, reft into the
-ref/2 TSPC divider with its 10 fF of wire), the top level's wire on pp and pn, the injector and the
-ring, biased by the bandgap; the ring's outputs carry the top level's wire (its Cwopm/Cwonm, read
-from analog/emilc_top.sp) and the first CML divider, whose outputs carry 8 fF (the 5 fF of wire to
-the second divider and that divider's input). The other bias outputs go into diode-connected loads. Every run starts the ring the same
-way: a 0.5 mA, 100 ps current kick out of one side of stage 1 at time 0.
+ref/2 TSPC divider with the top level's wire on clk), the top level's wire on pp and pn, the
+injector and the ring, biased by the bandgap; the ring's outputs carry the top level's wire (its
+Cwopm/Cwonm, read from analog/emilc_top.sp) and the first CML divider, whose outputs carry the
+top level's wire to the second divider and about that divider's input (benchlib
+first_divider_load). The other bias outputs go into diode-connected loads. Every run starts the
+ring the same way: a 0.5 mA, 100 ps current kick out of one side of stage 1 at time 0.
 
 1. Preset codes, as the logic finds them, on this circuit with injection off (en = 0): binary band
    search at fine code 64, then the fine search to the code nearest 3.2 GHz (lockrange and match
@@ -80,7 +81,7 @@ locked at 1.6 %), pulse 144.5 ps on pp, 100.5 fC a reference edge, 25.8 CPU-minu
 import numpy as np
 
 from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, Corner, NgspiceSession, bench_main, code_sources,
-                      meas, run_many, run_ngspice, top_wire_load)
+                      first_divider_load, meas, run_many, run_ngspice, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
 # The bench's runs follow one another (search, free-running run, phase response, lock runs): the
@@ -118,11 +119,11 @@ xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 cwop op 0 {cwop}
 cwon on 0 {cwon}
 xd1 vddh 0 ib4 op on d1p d1n cmldiv2
-cwd1p d1p 0 8f
-cwd1n d1n 0 8f
+cwd1p d1p 0 {cwd1}
+cwd1n d1n 0 {cwd1}
 * reft clocks the ref/2 divider of the logic clock, as in the top level
 xtref vdd 0 reft clk clkb tspc_div2
-cwclk clk 0 10f
+cwclk clk 0 {cwclk}
 * the other bias outputs into diode-connected loads
 xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
@@ -138,10 +139,12 @@ ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
 
 
 def circuit(en):
-    """The circuit with en, and the top level's own estimates of the wire on pp/pn and on the
-    ring's outputs (benchlib.top_wire_load)."""
+    """The circuit with en, and the top level's own estimates of the wire on pp/pn, on the ring's
+    outputs and on clk (benchlib.top_wire_load), and the first divider's outputs loaded as the
+    top level loads them (benchlib.first_divider_load)."""
     return CIRCUIT.format(en=en, cwpp=top_wire_load("Cwpp"), cwpn=top_wire_load("Cwpn"),
-                          cwop=top_wire_load("Cwopm"), cwon=top_wire_load("Cwonm"))
+                          cwop=top_wire_load("Cwopm"), cwon=top_wire_load("Cwonm"), cwd1=first_divider_load(),
+                          cwclk=top_wire_load("Cwclk"))
 
 
 def pwl_source(points):

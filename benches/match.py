@@ -5,8 +5,8 @@ The circuit is the two rings as the top level holds them (analog/emilc_top.sp), 
 each ring biased from its own bandgap output, its stage-1 nodes loaded by its own injector, idle
 (pp low, pn high: the main ring is free-running while it is trimmed and measured), its outputs by
 the top level's wire (Cwopm/Cwopr, read from analog/emilc_top.sp) and by its first CML divider,
-whose outputs carry 8 fF (the 5 fF of wire to the second divider and that divider's input). The other bias outputs go into
-diode-connected loads. signoff runs the bench once per corner and sample; $SIGNOFF_HEADER holds
+whose outputs carry the top level's wire to the second divider and about that divider's input
+(benchlib.first_divider_load). The other bias outputs go into diode-connected loads. signoff runs the bench once per corner and sample; $SIGNOFF_HEADER holds
 the kit's mismatch models and the sample's seed.
 
 All of it is one ngspice run (benchlib.NgspiceSession, pipe mode): the deck is loaded once, so
@@ -63,7 +63,7 @@ rings may differ from the printed one by a few hundredths of a per cent.
 import os
 
 from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, NgspiceSession, bench_main, code_sources,
-                      meas, top_wire_load)
+                      first_divider_load, meas, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
 TARGET = 3.2e9
@@ -83,16 +83,16 @@ xringm vddh 0 ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
 cwopm opm 0 {cwm}
 cwonm onm 0 {cwm}
 xdm1 vddh 0 ib4 opm onm d1pm d1nm cmldiv2
-cwd1pm d1pm 0 8f
-cwd1nm d1nm 0 8f
+cwd1pm d1pm 0 {cwd1}
+cwd1nm d1nm 0 {cwd1}
 * replica ring (ib1) with its idle injector (ib3) and its first divider (ib6)
 xinjr vddh 0 ib3 0 vdd xpr xnr injector
 xringr vddh 0 ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
 cwopr opr 0 {cwr}
 cwonr onr 0 {cwr}
 xdr1 vddh 0 ib6 opr onr d1pr d1nr cmldiv2
-cwd1pr d1pr 0 8f
-cwd1nr d1nr 0 8f
+cwd1pr d1pr 0 {cwd1}
+cwd1nr d1nr 0 {cwd1}
 * the other bias outputs (second dividers, converters, spares) into diode-connected loads
 xl5 ib5 ib5 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
@@ -163,7 +163,7 @@ def main():
     corner = Corner()
     seed = os.environ.get("SIGNOFF_SEED", "none")
     deck = corner.deck("EMILC match: main and replica rings, trim, then 0 C and 105 C",
-                       CIRCUIT.format(cwm=top_wire_load("Cwopm"), cwr=top_wire_load("Cwopr"))
+                       CIRCUIT.format(cwm=top_wire_load("Cwopm"), cwr=top_wire_load("Cwopr"), cwd1=first_divider_load())
                        + code_sources(0, FINE_MID, "cm", "fm") + "\n" + code_sources(0, FINE_MID, "cr", "fr"))
     with NgspiceSession(corner.dir / "rings", deck) as spice:
         rings = Rings(corner, spice)

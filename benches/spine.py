@@ -13,7 +13,7 @@ import re
 
 import numpy as np
 
-from benchlib import BenchError, Corner, NgspiceSession, bench_main, meas, run_many
+from benchlib import BenchError, Corner, NgspiceSession, bench_main, meas, run_many, top_wire_load
 
 import noise  # noqa: E402  (meas/ is on the path through benchlib)
 
@@ -75,24 +75,30 @@ xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
 cwrpl rp 0 {cw_ring_div}
 cwrnl rn 0 {cw_ring_div}
 xd1 vddh 0 ib4 rp rn d1p d1n cmldiv2
-cwd1p d1p 0 5f
-cwd1n d1n 0 5f
+cwd1p d1p 0 {Cwd1pm}
+cwd1n d1n 0 {Cwd1nm}
 xd2 vddh 0 ib5 d1p d1n d2p d2n cmldiv2
-cwd2p d2p 0 5f
-cwd2n d2n 0 5f
+cwd2p d2p 0 {Cwd2pm}
+cwd2n d2n 0 {Cwd2nm}
 xcv vddh vdd 0 ib8 d2p d2n ck4 cml2cmos
-cwck4 ck4 0 7f
+cwck4 ck4 0 {Cwck4m}
 xspine vdd 0 ck4 t0 t1 t2 t3 t4 t5 t6 t7 spine
 xt1 vdd 0 ck4 q1 q1b tspc_div2
-cwq1 q1 0 2.5f
+cwq1 q1 0 {Cwq1m}
 xt2 vdd 0 q1 q2 q2b tspc_div2
-cwq2 q2 0 2.5f
+cwq2 q2 0 {Cwq2m}
 xt3 vdd 0 q2 ckm ckmb tspc_div2
-cwckm ckm 0 10f
+cwckm ckm 0 {Cwckm}
 * the logic's counter input
 cckm ckm 0 5f
 """
 
+
+
+def path_circuit():
+    """PATH with the top level's own wire estimates in place of its {CwNAME} marks
+    (benchlib.top_wire_load): the path is loaded as analog/emilc_top.sp loads it."""
+    return re.sub(r"\{(Cw\w+)\}", lambda m: top_wire_load(m.group(1)), PATH)
 
 def drive(corner, freq, t_stop):
     """PWL sources at the stand-in pair's bases: complementary CML levels with EDGE edges at
@@ -201,7 +207,7 @@ def path_run(corner, freq, gates, settle=SETTLE):
     length = WINDOW_PERIODS * 4 / freq
     ends = [settle + (k + 1) * length for k in range(3 + EXTRA_WINDOWS)]
     t_stop = ends[-1] + MARGIN
-    body = DRIVER + drive(corner, freq, t_stop) + PATH + start_lines(corner, gates) + guide_lines(corner)
+    body = DRIVER + drive(corner, freq, t_stop) + path_circuit() + start_lines(corner, gates) + guide_lines(corner)
     folder = corner.dir / f"path_{freq / 1e9:.1f}g" / ("gates" if gates else "plain")
     deck = corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body)
     saved = " ".join(SAVED)

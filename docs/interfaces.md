@@ -31,7 +31,7 @@ npn13G2, rppd, rsil, cap_cmim), with no ideal source, switch, delay or amplifier
   input and delivers it at its output (so two dividers chain, and a divider drives `cml2cmos`):
   high about `vddh - 0.07 V`, single-ended swing 0.30 to 0.41 V (slow to fast), at least 0.295 V
   at slow up to 4.4 GHz input (see "Output path" below).
-- Codes (`c0..c2`, `f0..f4`, `en`) and all CMOS signals: 0 / `vdd` levels.
+- Codes (`c0..c2`, `f0..f6`, `en`) and all CMOS signals: 0 / `vdd` levels.
 - `pulsegen` drives `pp/pn` (0 / vdd, complementary) straight into the bases of the injector's
   steering pair.
 
@@ -130,4 +130,10 @@ sidewall figure is taken as the coupling at minimum spacing. Uses: the ring's st
 60 um of Metal3 = 8.4 fF (analog/ring.sp); the ring-to-first-divider wire, 60 um of Metal3 =
 8.4 fF a side, the parameter `cw_ring_div` of analog/emilc_top.sp, which the tune bench's and
 the loop's ring deck (benches/benchlib.py `RING_CIRCUIT`) also use, so the ring sees one load
-everywhere; the spine's feeds, taps and trunk (analog/spine.sp).
+everywhere; the other links of analog/emilc_top.sp (divider to divider and to the converter,
+40 um of Metal3 = 5.6 fF a side; converter to the spine and the TSPC chain, 60 um of Metal3 =
+8.4 fF; pulse generator to injector, 50 um of Metal3 = 7 fF a line; TSPC links, 20 um of Metal2 =
+3.2 fF; ckm, ckr and clk to the logic, 100 um of Metal2 = 16 fF), which the benches that copy a
+part of the top level read from that file (benches/benchlib.py `top_wire_load`); the divider's
+internal wires (analog/cmldiv2.sp, 5 to 30 um of Metal1/Metal2 at 0.16 fF/um); the spine's
+feeds, taps and trunk (analog/spine.sp).

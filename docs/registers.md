@@ -176,7 +176,7 @@ detection that needs more windows adds 2.56 us a window.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 3899 cells, 588 flops, 0 latches, 61294 um2 of cell area (no wiring) | `make synth`, 2026-12-19 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 3845 cells, 588 flops, 0 latches, 61203 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-19 |
 | Icarus reset test | `reset_unknown_outputs = 0` | `make reset-test`, 2026-12-19 |
 | unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (85 checks) | all pass | `make rtl-test`, 2026-12-19 |
