@@ -10,6 +10,7 @@ import contextlib
 import fcntl
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -303,6 +304,18 @@ def ngspice_slot(priority="normal"):
         mutex.close()
 
 
+def batch_failures(text):
+    """The lines of a batch run's output that say it failed: an error line, an interrupted or
+    aborted simulation, none run, a time step too small, a fatal error (as NgspiceSession)."""
+    bad = []
+    for line in text.splitlines():
+        low = line.lower()
+        if (low.lstrip().startswith("error") or "simulation interrupted" in low or "no simulations run" in low
+                or "timestep too small" in low or "aborted" in low or "fatal" in low):
+            bad.append(line.strip())
+    return bad
+
+
 def run_ngspice(folder, deck_text, priority="normal"):
     """Runs one deck in its own folder, in a slot of the shared pool (priority: critical, long or
     normal; see ngspice_slot); returns the log text. Raises BenchError on any failure."""
@@ -313,9 +326,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "simulation interrupted" in line.lower()
-           or "no simulations run" in line.lower() or "timestep too small" in line.lower()]
+    bad = batch_failures(text)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[:3]}")
     return text
@@ -377,14 +388,40 @@ def diode_loads(outputs):
     return "".join(f"xl{k} ib{k} ib{k} 0 0 sg13_hv_nmos w=4u l=1u m=10\n" for k in outputs)
 
 
+def top_wire_load(name):
+    """The value of the top level's wire-load element `name` (a line `name node node value` of
+    analog/emilc_top.sp) as that file writes it, a number or a parameter it defines: for benches
+    that copy a part of the top level and must load it with the same estimate."""
+    top = ROOT / "analog" / "emilc_top.sp"
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s+\S+\s+\S+\s+(\S+)", top.read_text()) if top.is_file() else []
+    if len(found) != 1:
+        raise BenchError(f"{top}: {len(found)} elements named {name}, one expected")
+    return found[0]
+
+
+SECOND_DIVIDER_INPUT_F = 3e-15      # about the second divider's input (its followers' bases)
+
+
+def first_divider_load():
+    """What a first divider's outputs carry in the top level when the deck leaves the rest of the
+    path out: the top level's wire to the second divider (Cwd1pm) and about the second divider's
+    input (SECOND_DIVIDER_INPUT_F), as one capacitance, e.g. '8.6f'."""
+    text = top_wire_load("Cwd1pm")
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)f", text, re.I)
+    if not match:
+        raise BenchError(f"analog/emilc_top.sp: Cwd1pm is {text!r}, not a number of fF")
+    return f"{float(match.group(1)) + SECOND_DIVIDER_INPUT_F * 1e15:.4g}f"
+
+
 # The ring's output loads in the loop: the output wire to the first divider (cw_ring_div, the one
 # estimate that analog/emilc_top.sp defines and uses itself) and the first divider (ib4), whose
-# outputs carry the 5 fF of wire to the second divider and about 3 fF of the second divider's input.
-RING_LOADS = """cwop op 0 {cw_ring_div}
-cwon on 0 {cw_ring_div}
+# outputs carry the top level's wire to the second divider and about the second divider's input
+# (first_divider_load).
+RING_LOADS = f"""cwop op 0 {{cw_ring_div}}
+cwon on 0 {{cw_ring_div}}
 xd1 vddh 0 ib4 op on d1p d1n cmldiv2
-cw1p d1p 0 8f
-cw1n d1n 0 8f
+cw1p d1p 0 {first_divider_load()}
+cw1n d1n 0 {first_divider_load()}
 """
 # ib5 (the second divider's) and the outputs of the blocks that such a deck leaves out
 SPARE_LOADS = ("* the bias outputs of the blocks not in the deck into diode-connected loads\n"
@@ -462,11 +499,12 @@ class FreeRing:
         except meas.MeasureError:
             return self._frequency(self._run(band, fine, full), full)
 
-    def first(self, band, fine, stop=RING_STOP):
-        """(frequency over the window it sizes, that window) of a full-length transient."""
+    def first(self, band, fine, stop=RING_STOP, low_share=1.0):
+        """(frequency over the window it sizes, that window) of a full-length transient; the
+        window serves low_share of its frequency (codes that run down to that share of it)."""
         full = whole_steps(stop)
         data = self._run(band, fine, full)
-        window = ring_window(self._frequency(data, full), stop)
+        window = ring_window(low_share * self._frequency(data, full), stop)
         return self._frequency(data, window), window
 
 
@@ -556,18 +594,18 @@ def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
     return "\n".join(lines)
 
 
-INJECTED_RING_CIRCUIT = """
-vh vddh 0 {vddh}
-vl vdd 0 {vdd}
+INJECTED_RING_CIRCUIT = f"""
+vh vddh 0 {{vddh}}
+vl vdd 0 {{vdd}}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 * the main path of analog/emilc_top.sp up to the first divider: pulse generator (en held at vdd,
-* reft into the ref/2 TSPC stage), its 6 fF wires to the injector, the injector, the ring with
-* its output wire and the first divider (RING_LOADS)
+* reft into the ref/2 TSPC stage), its wires to the injector (the top level's), the injector,
+* the ring with its output wire and the first divider (RING_LOADS)
 xpg vdd 0 ref vdd pp pn reft pulsegen
-Cwpp pp 0 6f
-Cwpn pn 0 6f
+Cwpp pp 0 {top_wire_load("Cwpp")}
+Cwpn pn 0 {top_wire_load("Cwpn")}
 xtref vdd 0 reft clk clkb tspc_div2
-Cwclk clk 0 10f
+Cwclk clk 0 {top_wire_load("Cwclk")}
 xinj vddh 0 ib2 pp pn xp xn injector
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 """ + RING_LOADS + SPARE_LOADS
@@ -575,7 +613,6 @@ xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 
 # ---- an interactive ngspice run: a search that decides each step from the last result --------
 
-import re  # noqa: E402
 
 
 class NgspiceSession:
@@ -668,13 +705,3 @@ class NgspiceSession:
             self._slot.__exit__(None, None, None)
         return False
 
-
-def top_wire_load(name):
-    """The value of the top level's wire-load element `name` (a line `name node node value` of
-    analog/emilc_top.sp) as that file writes it, a number or a parameter it defines: for benches
-    that copy a part of the top level and must load it with the same estimate."""
-    top = ROOT / "analog" / "emilc_top.sp"
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s+\S+\s+\S+\s+(\S+)", top.read_text()) if top.is_file() else []
-    if len(found) != 1:
-        raise BenchError(f"{top}: {len(found)} elements named {name}, one expected")
-    return found[0]

@@ -304,7 +304,7 @@ def read_hbt_peaks(text, devices, tag="soa"):
         raise MeasureError("no HBT to read peaks of")
     found = {}
     for line in text.splitlines():
-        words = line.split()
+        words = re.sub(r"^\s*ngspice \d+ -> ", "", line).split()
         if len(words) < 2 or words[0] != tag or words[1] not in hbts:
             continue
         if len(words) != 4:
