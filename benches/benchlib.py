@@ -92,6 +92,7 @@ SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
 PRIORITIES = {"critical": 0, "long": 1, "normal": 2}
 GUARD_S = 60.0
+TICKET = re.compile(r"[0-9]-[0-9]{20}-[0-9]+-[0-9]+")    # a ticket's name; other files there are passed over
 
 
 def _alive(pid):
@@ -252,7 +253,7 @@ def ngspice_slot(priority="normal"):
             before = None
             fcntl.flock(mutex, fcntl.LOCK_EX)
             try:
-                names = queue_order(n for n in os.listdir(waiting) if not n.startswith("."))
+                names = queue_order(n for n in os.listdir(waiting) if TICKET.fullmatch(n))
                 mine = [n for n in names if int(n.split("-")[0]) == cls]
                 before = _newest_live(waiting, mine[:mine.index(name)])
                 if before is None:

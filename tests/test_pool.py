@@ -86,6 +86,7 @@ def test_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
     # a ticket ahead of everyone that nobody holds a lock on: its waiter is gone
     (waiting / f"0-{0:020d}-{2 ** 22 + 1}-1").write_text("")
     (waiting / f"2-{1:020d}-{2 ** 22 + 1}-2").write_text("")
+    (waiting / "stray.txt").write_text("")          # not a ticket: passed over, left alone
     done = threading.Event()
 
     def run():
@@ -96,7 +97,7 @@ def test_dead_waiters_ticket_is_dropped(tmp_path, monkeypatch):
     thread.start()
     thread.join(10)
     assert done.is_set()
-    assert not list(waiting.iterdir())
+    assert [p.name for p in waiting.iterdir()] == ["stray.txt"]
 
 
 def pool(tmp_path, monkeypatch, jobs):

@@ -1,0 +1,64 @@
+"""The loop bench's start delay (benches/loop.py start_delay): a known ring and delay give a
+known start error; too little or garbled input fails."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+from benchlib import meas  # noqa: E402
+
+
+def ring_wave(period, phase_s, t_end=loop.T_PAUSE, step=1e-12):
+    """op - on of a free-running ring: rising zero crossings at phase_s + k period."""
+    t = np.arange(0.0, t_end, step)
+    return t, np.sin(2 * math.pi * (t - phase_s) / period)
+
+
+@pytest.mark.parametrize("period_share,phase_s,inj_delay", [(1.0, 37e-12, 544e-12), (1.002, 201e-12, 610e-12),
+                                                            (0.998, 5e-12, 430e-12)])
+def test_start_delay_gives_the_target_start_error(period_share, phase_s, inj_delay):
+    period = loop.T_RING * period_share
+    t, v = ring_wave(period, phase_s)
+    delay, free, settled = loop.start_delay(t, v, inj_delay)
+    assert 0 <= delay < loop.T_RING
+    # the first injected edge's crossing with that delay, against the ring's own edges
+    first = loop.T_FIRST + loop.T_REF + delay + loop.model.EDGE / 2
+    before = phase_s + math.floor((first - phase_s) / period) * period
+    phase = float(meas.wrap((before - first) / loop.T_RING))
+    assert float(meas.wrap(phase - settled)) == pytest.approx(loop.TARGET_START_UI, abs=0.01)
+    assert settled == pytest.approx(float(meas.wrap(inj_delay / loop.T_RING - loop.LOCK_BASE
+                                                     - loop.model.EDGE / (2 * loop.T_RING))))
+
+
+def test_start_delay_moves_with_the_injection_delay():
+    t, v = ring_wave(loop.T_RING, 37e-12)
+    d1 = loop.start_delay(t, v, 544e-12)[0]
+    d2 = loop.start_delay(t, v, 544e-12 + 0.1 * loop.T_RING)[0]
+    # a settled phase 0.1 UI later asks for a reference 0.1 UI earlier
+    assert float(meas.wrap((d2 - d1) / loop.T_RING)) == pytest.approx(-0.1, abs=0.002)
+
+
+def test_start_delay_fails_without_a_ring():
+    t = np.arange(0.0, loop.T_PAUSE, 1e-12)
+    with pytest.raises(meas.MeasureError):
+        loop.start_delay(t, np.ones_like(t), 544e-12)              # no edge
+    t2, v2 = ring_wave(loop.T_RING * 3, 10e-12)
+    with pytest.raises(meas.MeasureError):
+        loop.start_delay(t2, v2, 544e-12)                           # too few edges, too slow
+    t3, v3 = ring_wave(loop.T_RING / 3, 10e-12)
+    with pytest.raises(meas.MeasureError):
+        loop.start_delay(t3, v3, 544e-12)                           # far too fast
+
+
+def test_reference_edges_step():
+    rises = loop.reference_edges(100e-12, 60e-9, step_at=2)
+    assert rises[0] == loop.T_KICK and rises[1] == pytest.approx(loop.T_FIRST + 100e-12)
+    injected = [r for r in rises if r > loop.T_EN]
+    gaps = np.diff(injected)
+    assert gaps[0] == pytest.approx(loop.T_REF) and gaps[1] == pytest.approx(loop.T_REF + loop.model.STEP_UI * loop.T_RING)
+    assert gaps[2] == pytest.approx(loop.T_REF)
