@@ -1,44 +1,60 @@
-"""Bench loop: the model bench's block measurements and model, then the whole transistor loop at
-N = 16 (3.2 GHz) locking from preset codes with a phase error, a reference phase step, and the
-comparison of the model's per-cycle response to that step with the transistors'.
+"""Bench loop: the whole transistor loop at N = 16 (3.2 GHz) locking from preset codes with a
+phase error, a reference phase step, the comparison of the model's per-cycle response to that
+step with the transistors', and the safe-area figures of every HBT of the top level.
 
-1. The block measurements and the model of bench model (benches/model.py: code table,
-   coefficients, kappa from its own block run, injection delay; parameter file; the C++ loop
-   model), in a thread beside the chain below; nothing is shared with bench model's own run.
-2. Preset codes, as the logic's search finds them: the band nearest 3.2 GHz at the middle fine
-   code (by bisection), then a binary search of the fine code, on the free-running ring in its
-   loop loads.
-3. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
+1. Preset codes, as the logic's search finds them (meas/lockmatch.py code_search, the rule of
+   rtl/emilc_seq.sv): the binary band search at the middle fine code, full-length transients,
+   ending on the nearer of b and b + 1; then the fine search in that band by interpolation
+   (lockmatch.fine_next) and a check of the neighbours (lockmatch.fine_confirm_next: the code
+   chosen has its neighbour on the target's other side measured), on the free-running ring in
+   its loop loads (benchlib.RING_CIRCUIT), every fine code read over one window that serves
+   FINE_LOW of the band's fine-64 frequency (benchlib.FreeRing). Beside it, the injection delay
+   (reference to pp through the pulse generator, as bench model's delay run).
+2. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
    loaded taps, the TSPC chains, the bandgap), the reference a bench source (a PWL of every edge,
-   50 ps edges) through 50 ohm, codes held at the presets. One reference edge with injection on
-   starts the rings at T_KICK; they then run free until injection is enabled at T_EN. A first
-   run of PROBE_PERIODS injected periods gives the free-running phase at the first injected edge
-   and the settled phase; the second, whole run delays its reference so that the first injected
-   edge meets a phase error of about -0.4 UI (the ring early), runs LOCK_PERIODS injected
-   periods, then delays every later reference edge by model.STEP_UI ring UI (the phase step),
-   and runs STEP_PERIODS more periods before the JUDGED periods on which the lock is judged.
+   50 ps edges) through 50 ohm, codes held at the presets, in one ngspice session. One reference
+   edge with injection on starts the rings at T_KICK; they then run free until injection is
+   enabled at T_EN. The transient pauses at T_PAUSE, before the periodic reference starts: the
+   ring's free-running edges so far give its phase at the first injected edge, the injection
+   delay gives the phase it will settle at (LOCK_BASE), and the reference is altered so that the
+   first injected edge meets a start error of TARGET_START_UI (the ring early). A wrong guess
+   gives another start error, and a start error under 0.25 UI gives locked = 0 (meas
+   lock_figures), never a false pass. The run then goes on: LOCK_PERIODS injected periods,
+   every later reference edge delayed by model.STEP_UI ring UI (the phase step), STEP_PERIODS
+   more periods and the JUDGED periods on which the lock is judged.
+3. The block side, beside the chain: what the comparison uses and nothing else, as bench model
+   measures it (benches/model.py): the code table (model.code_table), and kappa from the block
+   run at the loop's own preset code (model.kappa_run); with the injection delay of step 1 they
+   make the parameter file of the model's `step` scenario at the preset codes. The scenario holds
+   the temperature and supplies at the file's t0_c, vdd0_v and vddh0_v, where the temperature
+   and supply coefficients drop out: the file gives them as 0 and says that they are not
+   measured here (bench model measures them and runs the model's ramp and cold start). A failed
+   block-side measurement fails the bench.
 
 Prints locked (meas.lock_figures on the last JUDGED periods), power_mw (both supplies, those
-periods), ref_spur_dbc (at tap t0, 200 MHz from its carrier) and model_error_pct: the largest
-difference, per reference cycle from the step's edge on, between the C++ loop model's response
-(its `step` scenario at the preset codes, on the parameter file of step 1: kappa from the block
-run, not fitted to this run) and the whole loop's, as % of the step. The whole loop's errors are
-taken against its settled phase, a straight line through the 4 periods before the step and the
-judged window (where the response has died out), so that a slow drift of the loop's own phase
-is not read as the response. Writes loop.csv: per reference period the ring cycles counted,
-the phase error against the settled phase, from the step on the step's error and the model's,
-and the ring's mean frequency.
+periods), ref_spur_dbc (at tap t0, 200 MHz from its carrier), model_error_pct (the largest
+difference, per reference cycle from the step's edge on, between the model's response and the
+whole loop's, as % of the step; the whole loop's errors against its settled phase, a straight
+line through the 4 periods before the step and the judged window, so that a slow drift of the
+loop's own phase is not read as the response), vce_max_v (the largest collector-emitter voltage
+of any HBT of emilc_top over the whole run) and ic_max_ma_per_nx (the largest |Ic| per emitter),
+each with `* ` lines naming the device. Writes loop.csv: per reference period the ring cycles
+counted, the phase error against the settled phase, from the step on the step's error and the
+model's, and the ring's mean frequency.
 """
 
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from benchlib import (BANDS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, bench_main, clock_pwl, code_sources,
-                      critical_chain, meas, ring_session, ring_window, run_ngspice)
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, NgspiceSession,
+                      bench_main, clock_points, code_sources, critical_chain, meas, pwl_vector, ring_session,
+                      run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
+import lockmatch as lm  # noqa: E402
 import loopfit  # noqa: E402
 import model  # noqa: E402
 
@@ -46,64 +62,87 @@ N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
 T_REF, T_RING = model.T_REF, model.T_RING
 T_KICK = 0.5e-9             # one reference edge with injection on: starts the rings the same way in every run
 T_FIRST = 5.5e-9            # the periodic reference from here on, delayed by the run's delay
+T_PAUSE = 5.2e-9            # the pause that reads the free-running ring, before the periodic reference
 T_EN = T_FIRST + 2.5e-9     # injection enabled between two reference edges
 LOCK_PERIODS = 8            # injected periods from the start error to the phase step
 STEP_PERIODS = 6            # periods from the step to the judged window
 JUDGED = 20                 # the lock row's last 20 periods
 PERIODS = LOCK_PERIODS + STEP_PERIODS + JUDGED
-PROBE_PERIODS = 9           # in the first, shorter run, which finds the phases
 STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
 # The start error: the ring 0.4 UI early (leading) at the first injected edge. The realignment is
 # not symmetric: a lagging ring of 0.25 UI or more is pulled in by as little as 0.02 UI a period
 # at tt, a leading one by about half its error a period (docs/failures/loop-start-side.md).
 TARGET_START_UI = -0.4
-
-
+# The phase the injected ring settles at: a reference edge (the 0 % point of its ramp) comes
+# LOCK_BASE - delay / T ring cycles after a rising edge of the ring, delay the reference-to-pp
+# delay of model.delay_run with DELAY_EDGES edges at a 5 ps step (benches/jitter.py, which set
+# LOCK_BASE from its kappa runs at tt: within 0.01 UI at tt, 0.04 UI at slow and fast). Against
+# the reference's crossing at its pin (half its ramp later), the settled phase is then
+# delay / T - LOCK_BASE - EDGE / (2 T), in the convention of meas.lock_figures.
+LOCK_BASE = 0.92 + 1.7408
+DELAY_EDGES, DELAY_STEP = 3, 5e-12
+FREE_FROM = 2.5e-9          # the ring's free-running edges from here to the pause give its period
 # The fine search's transients serve FINE_LOW of the band's fine-64 frequency or faster: a band's
 # fine-0 frequency lies 13 to 17 % under its fine-64 one at every corner (analog/ring.sp).
 FINE_LOW = 0.8
+FINE_SLOPE_HINT = 0.002 * TARGET   # Hz a fine code: the fine search's first guess (the block list allows 0.3 %)
+MAX_FINE = 8                       # count limit of the fine search and of the neighbour check, each
 
 
 def search_codes(corner):
-    """The preset codes as the logic's search finds them, on benchlib's RING_CIRCUIT in one ngspice
-    session (marked critical; benchlib.FreeRing, each code one transient): the band nearest TARGET
-    at the middle fine code, found by bisection (the bands rise with the band code: the lowest band
-    at or above TARGET and the one under it decide), full-length transients; then a binary search
-    of the fine code towards TARGET in that band, every code read over one window that serves
-    FINE_LOW of the band's fine-64 frequency (benchlib.ring_window)."""
+    """Step 1's codes on benchlib's RING_CIRCUIT in one ngspice session (critical): returns
+    (band, fine, its frequency, the band search's {band: Hz} at fine 64, the fine search's
+    {fine: Hz}, the number of transients, whether the fine search ended by itself)."""
     with ring_session(corner, corner.dir / "search", "EMILC free-running ring: the preset search",
                       priority="critical") as spice:
         ring = FreeRing(corner, spice)
-        bands = {}
+        windows = {}
 
-        def at_mid(band):
-            if (band, FINE_MID) not in bands:
-                bands[(band, FINE_MID)] = ring.measure(band, FINE_MID)
-            return bands[(band, FINE_MID)]
+        def band_measure(band, fine):
+            # full length; read over the window that the band's fine codes will be read over
+            freq, windows[band] = ring.first(band, fine, low_share=FINE_LOW)
+            return freq
 
-        low, high = 0, BANDS - 1
-        while low < high:
-            middle = (low + high) // 2
-            if at_mid(middle) < TARGET:
-                low = middle + 1
-            else:
-                high = middle
-        at_mid(low)
-        if low > 0:
-            at_mid(low - 1)
-        (band, _), _ = meas.nearest_code(bands, TARGET)
-        window = ring_window(FINE_LOW * bands[(band, FINE_MID)])
-        tried = {}
-        low, high = 0, FINES - 1
-        while low <= high:
-            fine = (low + high) // 2
-            tried[(band, fine)] = ring.measure(band, fine, window)
-            if tried[(band, fine)] < TARGET:
-                low = fine + 1
-            else:
-                high = fine - 1
-    (band, fine), freq = meas.nearest_code(tried, TARGET)
-    return band, fine, freq, bands
+        def measure(band, fine):
+            return ring.measure(band, fine, windows.get(band))
+
+        band, fine, bands, fines, ended = lm.code_search(measure, TARGET, BAND_BITS, FINE_BITS, slope=FINE_SLOPE_HINT,
+                                                         max_fine=MAX_FINE, band_measure=band_measure)
+        for _ in range(MAX_FINE):
+            code = lm.fine_confirm_next(fines, TARGET, 0, FINES - 1)
+            if code is None:
+                break
+            fines[code] = measure(band, code)
+        else:
+            raise meas.MeasureError(f"the neighbour check found no bracket of 3.2 GHz in {MAX_FINE} codes")
+        fine = lm.fine_best(fines, TARGET)
+        count = ring.count
+    return band, fine, fines[fine], bands, fines, count, ended
+
+
+def injection_delay(corner):
+    """The reference-to-pp delay (s) of model.delay_run's circuit and measurement (the pulse
+    generator loaded by the injector's bases, the reference through 50 ohm with 50 ps edges, the
+    mean over the edges but the first), DELAY_EDGES edges at DELAY_STEP, in the critical class:
+    the whole run waits for it."""
+    rises = [1e-9 + k * T_REF for k in range(DELAY_EDGES)]
+    t_stop = rises[-1] + 1.5e-9
+    points = clock_points(rises, corner.vdd, T_REF, model.EDGE)
+    body = (model.DELAY_CIRCUIT + "vref refs 0 pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")\n"
+            + f"rref refs ref 50\n.control\nset wr_singlescale\nset wr_vecnames\ntran {DELAY_STEP:g} {t_stop:.6e}\n"
+            "linearize v(ref) v(pp)\nwrdata delay.txt v(ref) v(pp)\n.endc\n")
+    folder = corner.dir / "delay"
+    run_ngspice(folder, corner.deck("EMILC loop: injection delay, pulse generator into the injector's bases", body),
+                priority="critical")
+    data = meas.read_wrdata(folder / "delay.txt")
+    refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+    pps = meas.crossings(data["time"], data["v(pp)"], corner.vdd / 2)
+    if refs.size != DELAY_EDGES or pps.size != DELAY_EDGES:
+        raise meas.MeasureError(f"{refs.size} reference edges and {pps.size} pulses, {DELAY_EDGES} each expected")
+    d = pps - refs
+    if np.any(d <= 0) or np.any(d > T_REF / 2):
+        raise meas.MeasureError(f"reference-to-pulse delays {d} out of (0, T/2)")
+    return float(np.mean(d[1:]))
 
 
 def reference_edges(delay, t_stop, step_at=None, step_ui=model.STEP_UI):
@@ -120,6 +159,28 @@ def reference_edges(delay, t_stop, step_at=None, step_ui=model.STEP_UI):
         rises.append(t)
         k += 1
     return rises
+
+
+def start_delay(t, ringd, inj_delay):
+    """The reference's delay (0 .. T_RING) that gives the first injected edge a start error of
+    TARGET_START_UI: the free-running ring's rising edges from FREE_FROM to the pause, extended
+    at their own period, against the first injected edge's crossing at the pin for no delay
+    (T_FIRST + T_REF + half the edge), and the settled phase that the injection delay predicts.
+    Returns (delay, the free-running phase there, the predicted settled phase)."""
+    ring = meas.crossings(t, ringd, 0.0)
+    ring = ring[ring >= FREE_FROM]
+    if ring.size < 6:
+        raise meas.MeasureError(f"{ring.size} free-running ring edges from {FREE_FROM:g} s to the pause; 6 needed")
+    k = np.arange(ring.size)
+    period, start = np.polyfit(k, ring, 1)
+    if not 0.5 * T_RING < period < 2 * T_RING:
+        raise meas.MeasureError(f"the free-running ring's period {period:.4g} s is not near {T_RING:.4g} s")
+    first = T_FIRST + T_REF + model.EDGE / 2
+    before = start + math.floor((first - start) / period) * period
+    free = float(meas.wrap((before - first) / T_RING))
+    settled = float(meas.wrap(inj_delay / T_RING - LOCK_BASE - model.EDGE / (2 * T_RING)))
+    shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
+    return shift * T_RING, free, settled
 
 
 def enable():
@@ -140,6 +201,8 @@ def edges(data, corner):
 # safe-area figures every HBT's collector and emitter and its collector current (cml_meas
 # hbt_peak_saves); ngspice takes the peaks itself, so these waveforms are never written out.
 SAVED = "v(ref) v(xtop.opm) v(xtop.onm) v(t0) v(t7) v(ckm) v(ckr) v(clk) i(vh) i(vl)"
+TOP = ("xtop vddh vdd 0 ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6\n"
+       "+ t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg emilc_top\n")
 
 
 def top_hbts(corner, body):
@@ -158,22 +221,21 @@ def save_lines(vectors, width=8):
     return ".save " + "\n+ ".join(rows)
 
 
-def whole_loop(corner, band, fine, delay, periods, name, step_at=None):
-    """The whole loop's run: returns (the data of loop.txt, the safe-area rows of every HBT of the
-    top level over the whole run: cml_meas.read_hbt_peaks)."""
+def whole_loop(corner, band, fine, inj_delay):
+    """Step 2. Returns (the data of loop.txt, the safe-area rows of every HBT of the top level
+    over the whole run: cml_meas.read_hbt_peaks, what start_delay returned)."""
     codes = code_sources(band, fine, "cm", "fm") + "\n" + code_sources(band, fine, "cr", "fr")
-    t_stop = T_EN + (periods + 1.5) * T_REF
-    ref = clock_pwl("vref", "refs", "0", reference_edges(delay, t_stop, step_at), f"{corner.vdd:g}", T_REF, model.EDGE)
+    t_stop = T_EN + (PERIODS + 1.5) * T_REF
+    kick = clock_points([T_KICK], corner.vdd, T_REF, model.EDGE)
     body = f"""
 vh vddh 0 {{vddh}}
 vl vdd 0 {{vdd}}
-* the reference: a bench source of every edge, through 50 ohm
-{ref}
+* the reference: a bench source of every edge, through 50 ohm; the kick edge alone until the pause,
+* where the periodic edges are added (alter)
+vref refs 0 pwl({" ".join(f"{t:.6e} {v:g}" for t, v in kick)})
 rref refs ref 50
 {enable()}{codes}
-xtop vddh vdd 0 ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6
-+ t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg emilc_top
-* the logic's clock and counter inputs: about 5 fF each
+{TOP}* the logic's clock and counter inputs: about 5 fF each
 cckm ckm 0 5f
 cckr ckr 0 5f
 cclk clk 0 5f
@@ -186,101 +248,104 @@ cclk clk 0 5f
 """
     hbts = top_hbts(corner, body)
     saves = SAVED.split() + [v for v in cml_meas.hbt_peak_saves(hbts) if v not in SAVED.split()]
-    peaks = "\n".join(cml_meas.hbt_peak_commands(hbts))
-    body += f"""{save_lines(saves)}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {STEP:g} {t_stop:.6e}
-rusage totcputime
-{peaks}
-let ringd = v(xtop.opm) - v(xtop.onm)
-let pwr = -i(vh) * {corner.vddh:g} - i(vl) * {corner.vdd:g}
-linearize v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
-wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr
-.endc
-"""
-    folder = corner.dir / name
-    log = run_ngspice(folder, corner.deck("EMILC loop: the whole transistor loop at N = 16", body), priority="critical")
-    return meas.read_wrdata(folder / "loop.txt"), cml_meas.read_hbt_peaks(log, hbts)
+    body += save_lines(saves) + "\n"
+    folder = corner.dir / "whole"
+    deck = corner.deck("EMILC loop: the whole transistor loop at N = 16", body)
+    with NgspiceSession(folder, deck, priority="critical") as spice:
+        spice.do("set wr_singlescale", "set wr_vecnames", f"stop when time > {T_PAUSE:.6e}",
+                 f"tran {STEP:g} {t_stop:.6e}", "wrdata pause.txt v(xtop.opm) v(xtop.onm)", pause=True)
+        paused = meas.read_wrdata(folder / "pause.txt")
+        if not paused["time"][-1] < T_FIRST:
+            raise BenchError(f"the whole run did not pause before {T_FIRST:g} s")
+        start = start_delay(paused["time"], paused["v(xtop.opm)"] - paused["v(xtop.onm)"], inj_delay)
+        rises = reference_edges(start[0], t_stop, step_at=LOCK_PERIODS)
+        spice.do(f"alter @vref[pwl] = {pwl_vector(clock_points(rises, corner.vdd, T_REF, model.EDGE))}")
+        spice.do("delete all", "resume")
+        commands = cml_meas.hbt_peak_commands(hbts)
+        printed = "".join(spice.do(*commands[i:i + 60]) for i in range(0, len(commands), 60))
+        spice.do("let ringd = v(xtop.opm) - v(xtop.onm)",
+                 f"let pwr = -i(vh) * {corner.vddh:g} - i(vl) * {corner.vdd:g}",
+                 "linearize v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr",
+                 "wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr")
+    data = meas.read_wrdata(folder / "loop.txt")
+    if not data["time"][-1] >= t_stop * (1 - 1e-6):
+        raise BenchError(f"the whole run ended at {data['time'][-1]:g} s, before {t_stop:g} s")
+    return data, cml_meas.read_hbt_peaks(printed, hbts), start
 
 
-def model_side(corner):
-    """Step 1: bench model's block measurements, its parameter file and the model's figures (the
-    model built beside the block runs, as bench model builds it)."""
-    with ThreadPoolExecutor(1) as side:
-        build = side.submit(model.build_model, corner.dir / "model")
-        result = model.block_measurements(corner, corner.dir / "blocks")
-        build.result()
+def block_side(corner, code, inj_delay, table_job, kappa_job):
+    """Step 3's parameter file (code table, kappa at the loop's code, injection delay; the
+    coefficients 0, not measured here). Returns {"path", "kappa", "kappa_run"}."""
+    table = table_job.result()
+    kap = kappa_job.result()
+    params = {"corner": corner.name, "source": "schematic", "f_ref_hz": F_REF, "t0_c": corner.temp,
+              "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": 0.0, "tc2_per_k2": 0.0,
+              "kvdd_per_v": 0.0, "kvddh_per_v": 0.0, "kappa": kap["kappa"], "inj_delay_s": inj_delay,
+              "inj_delay_per_v": 0.0, "inj_delay_per_k": 0.0}
+    band, fine = code
+    head = [f"EMILC loop-model parameters at corner {corner.name}, schematic; written by benches/loop.py "
+            "for the model's step scenario at the loop's preset codes",
+            model.run_banner(corner, "loop"),
+            f"code table (model.code_table) and kappa (model.kappa_run at band {band} fine {fine}, the loop's "
+            f"preset) from ngspice runs of the schematic at this corner; inj_delay_s from the loop's delay run",
+            "tc1_per_k, tc2_per_k2, kvdd_per_v, kvddh_per_v, inj_delay_per_v, inj_delay_per_k: NOT MEASURED by this "
+            "bench, written as 0 (the step scenario holds t0_c, vdd0_v and vddh0_v, where they drop out); "
+            "bench model measures them"]
+    text = loopfit.format_params(params, table, head)
+    loopfit.read_params(text, 1 << BAND_BITS, FINES - 1)
     path = corner.dir / "model_params.txt"
-    model.write_params(path, corner, result, model.run_banner(corner, "loop"))
-    result["figures"] = model.run_model(corner.dir / "model", path)
-    result["path"] = path
-    return result
+    path.write_text(text)
+    return {"path": path, "kappa": kap["kappa"], "kappa_run": kap}
 
 
-def fail_early(job):
-    """Raises the block side's simulation error as soon as it is known, rather than after the whole
-    run. A measurement that fails there (meas.MeasureError) only leaves model_error_pct out: the
-    lock, power and spur figures of the whole loop do not depend on it (see main)."""
-    if job.done() and isinstance(job.exception(), BenchError):
-        raise job.exception()
+def raise_failed(*jobs):
+    """Raises a side job's error as soon as it is known, rather than after the whole run."""
+    for job in jobs:
+        if job is not None and job.done() and job.exception() is not None:
+            raise job.exception()
 
 
 def main():
     corner = Corner()
-    with ThreadPoolExecutor(1) as side:
-        blocks_job = side.submit(model_side, corner)
-        # the chain (search, probe, whole run) is the sign-off's critical path: registered as such
-        # while it runs, and no longer once the whole run is done, so that the pool then gives
-        # every slot to the other runs (the block side's among them)
+    blocks = corner.dir / "blocks"
+    with ThreadPoolExecutor(4) as side:
+        build_job = side.submit(model.build_model, corner.dir / "model")
+        table_job = side.submit(model.code_table, corner, blocks / "table")
+        # the chain (search and delay, whole run) is the sign-off's critical path: registered as
+        # such while it runs, and no longer once the whole run is done, so that the pool then gives
+        # every slot to the other runs (the kappa run's among them)
         with critical_chain():
-            band, fine, freq, bands = search_codes(corner)
+            delay_job = side.submit(injection_delay, corner)
+            band, fine, freq, bands, fines, count, ended = search_codes(corner)
+            kappa_job = side.submit(model.kappa_run, corner, blocks / "kappa", (band, fine))
             print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
-                  f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); band search at fine {FINE_MID} (GHz): "
-                  + " ".join(f"{b}:{f / 1e9:.3f}" for (b, _), f in sorted(bands.items())))
-            fail_early(blocks_job)
-            # A first, shorter run gives the free-running ring's phase at the first injected edge and
-            # the phase it settles at; the rings start the same way in both runs, so delaying the
-            # reference by d moves the phase at the first injected edge by -d/T_RING and leaves the
-            # settled phase.
-            probe, _ = whole_loop(corner, band, fine, 0.0, PROBE_PERIODS, "probe")
-            refs, ring = edges(probe, corner)
-            fig = meas.lock_figures(refs, ring, N, last=4, settle_ui=1.0, start_ui=0.0)
-            settled = fig["settled_phase_ui"]
-            free = float(meas.wrap(fig["phase_error_ui"][0] + settled))
-            shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
-            delay = shift * T_RING
-            print(f"* probe run: free-running phase {free:+.3f} UI, settled {settled:+.3f} UI; reference delayed "
-                  f"{delay * 1e12:.1f} ps for a start error of {TARGET_START_UI} UI")
-            fail_early(blocks_job)
-            data, peaks = whole_loop(corner, band, fine, delay, PERIODS, "whole", step_at=LOCK_PERIODS)
-        missing = ""
-        try:
-            blocks = blocks_job.result()
-        except meas.MeasureError as error:
-            blocks, missing = None, f"the block measurements for the model failed: {error}"
+                  f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); {count} transients; band search at fine "
+                  f"{FINE_MID} (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(bands.items()))
+                  + f"; fine search (GHz): " + " ".join(f"{c}:{f / 1e9:.4f}" for c, f in sorted(fines.items()))
+                  + ("" if ended else f"; the interpolation stopped at its limit of {MAX_FINE}"))
+            raise_failed(build_job, table_job, kappa_job)
+            inj_delay = delay_job.result()
+            data, peaks, (delay, free, settled_guess) = whole_loop(corner, band, fine, inj_delay)
+        raise_failed(build_job, table_job, kappa_job)
+        build_job.result()
+        blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kappa_job)
+    print(f"* start: injection delay {inj_delay * 1e12:.1f} ps (schematic, {DELAY_EDGES} edges at "
+          f"{DELAY_STEP * 1e12:g} ps); at the pause the free-running ring's phase at the first injected edge "
+          f"{free:+.3f} UI, settled phase predicted {settled_guess:+.3f} UI; reference delayed {delay * 1e12:.1f} ps "
+          f"for a start error of {TARGET_START_UI} UI")
     refs, ring = edges(data, corner)
     if refs.size != PERIODS + 1:
         raise meas.MeasureError(f"{refs.size} injected reference edges in the whole run, {PERIODS + 1} expected")
     fig = meas.lock_figures(refs, ring, N, last=JUDGED)
     # the step response: phases on the nominal ring period, errors against the phase settled
-    # before the step, the model from the step's edge on with the block run's kappa
-    comparison = None
-    errors = predicted = np.array([])
-    if blocks is not None:
-        try:
-            phases = loopfit.cycle_phases(refs, ring, T_RING)
-            errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI,
-                                                      late=JUDGED)
-            # the model's own step response at the preset codes, in this bench's sign (ring edge
-            # less reference edge: a delayed reference gives a negative error), from the step's edge on
-            predicted = -model.model_step(corner.dir / "model", blocks["path"], (band, fine), model.STEP_UI,
-                                          errors.size - 1)
-            comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
-        except meas.MeasureError as error:
-            missing = f"the step response could not be compared with the model: {error}"
-            errors = predicted = np.array([])
+    # before the step, the model from the step's edge on with the kappa at the loop's code
+    phases = loopfit.cycle_phases(refs, ring, T_RING)
+    errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI, late=JUDGED)
+    # the model's own step response at the preset codes, in this bench's sign (ring edge less
+    # reference edge: a delayed reference gives a negative error), from the step's edge on
+    predicted = -model.model_step(corner.dir / "model", blocks_result["path"], (band, fine), model.STEP_UI,
+                                  errors.size - 1)
+    comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
     t = data["time"]
     window = t >= refs[-(JUDGED + 1)]
     power_mw = float(np.mean(data["pwr"][window])) * 1e3
@@ -295,35 +360,30 @@ def main():
             step_cols = f"{errors[k]:.5f},{predicted[k]:.5f}" if 0 <= k < min(errors.size, predicted.size) else ","
             out.write(f"{i},{refs[i] * 1e9:.4f},{fig['counts'][i]},{fig['phase_error_ui'][i]:.5f},{step_cols},"
                       f"{f_ring / 1e9:.5f}\n")
-    print(f"* whole loop at {corner.name} (schematic, ngspice): start error {fig['start_error_ui']:.3f} UI, "
-          f"cycles in the last {JUDGED} periods {sorted(set(fig['counts'][-JUDGED:].tolist()))}, largest phase "
-          f"step there {fig['max_step_ui']:.4f} UI, settled phase {fig['settled_phase_ui']:+.3f} UI; tap t0 at "
+    print(f"* whole loop at {corner.name} (schematic, ngspice): start error {fig['start_error_ui']:.3f} UI "
+          f"({fig['phase_error_ui'][0]:+.3f}, aimed at {TARGET_START_UI}), cycles in the last {JUDGED} periods "
+          f"{sorted(set(fig['counts'][-JUDGED:].tolist()))}, largest phase step there {fig['max_step_ui']:.4f} UI, "
+          f"settled phase {fig['settled_phase_ui']:+.3f} UI (predicted {settled_guess:+.3f}); tap t0 at "
           f"{tap_f / 1e6:.2f} MHz")
-    if comparison is not None:
-        kappa = blocks["params"]["kappa"]
-        print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the step "
-              "on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
-              f"{kappa:.4f} from the block run, C++ loop model) " + " ".join(f"{e:+.4f}" for e in predicted[:8])
-              + f"; worst at cycle {comparison['worst_cycle']}")
-        p = blocks["params"]
-        print(f"* block measurements at {corner.name} (schematic): kappa {kappa:.4f}, injection delay "
-              f"{p['inj_delay_s'] * 1e12:.1f} ps; parameter file {blocks['path']}")
-        print("* the loop model on those parameters (model, not transistors): "
-              + ", ".join(f"{k} {v:g}" for k, v in blocks["figures"].items()))
-    else:
-        print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value here")
+    kappa = blocks_result["kappa"]
+    print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the step "
+          "on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
+          f"{kappa:.4f} from the block run at band {band} fine {fine}, C++ loop model) "
+          + " ".join(f"{e:+.4f}" for e in predicted[:8]) + f"; worst at cycle {comparison['worst_cycle']}")
+    print(f"* block side at {corner.name} (schematic): kappa {kappa:.4f} at the loop's preset code, injection delay "
+          f"{inj_delay * 1e12:.1f} ps; parameter file {blocks_result['path']}")
     worst_vce, worst_ic = cml_meas.peak_worst(peaks)
     print(f"* safe area over the whole run at {corner.name} (schematic, every HBT of emilc_top, {len(peaks)} "
           f"devices): largest VCE {worst_vce['vce_max']:.4f} V at {worst_vce['name']}, largest |Ic| per emitter "
           f"{worst_ic['ic_per_nx_max'] * 1e3:.4f} mA at {worst_ic['name']} (Nx {worst_ic['nx']})")
     for row in sorted(peaks, key=lambda r: -r["vce_max"]):
         if row["vce_max"] > cml_meas.LIMITS["hbt_vce_max"] or row["ic_per_nx_max"] > cml_meas.LIMITS["hbt_ic_per_nx"]:
-            print(f"* out of rating: {row['name']} VCE {row['vce_max']:.4f} V, |Ic|/Nx {row['ic_per_nx_max'] * 1e3:.4f} mA")
+            print(f"* out of rating: {row['name']} VCE {row['vce_max']:.4f} V, |Ic|/Nx "
+                  f"{row['ic_per_nx_max'] * 1e3:.4f} mA")
     print(f"locked = {fig['locked']}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
-    if comparison is not None:
-        print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
+    print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
     print(f"vce_max_v = {worst_vce['vce_max']:.4f}")
     print(f"ic_max_ma_per_nx = {worst_ic['ic_per_nx_max'] * 1e3:.4f}")
 
