@@ -16,8 +16,8 @@ step with the transistors', and the safe-area figures of every HBT of the top le
    edge with injection on starts the rings at T_KICK; they then run free until injection is
    enabled at T_EN. The transient pauses at T_PAUSE, before the periodic reference starts: the
    ring's free-running edges so far give its phase at the first injected edge, the injection
-   delay gives the phase it will settle at (LOCK_BASE), and the reference is altered so that the
-   first injected edge meets a start error of TARGET_START_UI (the ring early). A wrong guess
+   delay gives the phase it will settle at (LOCK_OFFSET_UI), and the reference is altered so
+   that the first injected edge meets a start error of TARGET_START_UI (the ring early). A wrong guess
    gives another start error, and a start error under 0.25 UI gives locked = 0 (meas
    lock_figures), never a false pass. The run then goes on: LOCK_PERIODS injected periods,
    every later reference edge delayed by model.STEP_UI ring UI (the phase step), STEP_PERIODS
@@ -73,13 +73,17 @@ STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
 # not symmetric: a lagging ring of 0.25 UI or more is pulled in by as little as 0.02 UI a period
 # at tt, a leading one by about half its error a period (docs/failures/loop-start-side.md).
 TARGET_START_UI = -0.4
-# The phase the injected ring settles at: a reference edge (the 0 % point of its ramp) comes
-# LOCK_BASE - delay / T ring cycles after a rising edge of the ring, delay the reference-to-pp
-# delay of model.delay_run with DELAY_EDGES edges at a 5 ps step (benches/jitter.py, which set
-# LOCK_BASE from its kappa runs at tt: within 0.01 UI at tt, 0.04 UI at slow and fast). Against
-# the reference's crossing at its pin (half its ramp later), the settled phase is then
-# delay / T - LOCK_BASE - EDGE / (2 T), in the convention of meas.lock_figures.
-LOCK_BASE = 0.92 + 1.7408
+# The phase the injected ring settles at, in the convention of meas.lock_figures (the ring's last
+# rising edge before the reference's crossing at its pin, less that crossing, in ring UI): it
+# follows the injection delay, delay / T_RING + LOCK_OFFSET_UI (modulo 1), delay the
+# reference-to-pp delay of model.delay_run's circuit with DELAY_EDGES edges at a 5 ps step. The
+# offset is from this bench's whole run at tt: delay 544.2 ps (1.7414 ring UI), settled phase
+# +0.498 UI (`signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-20, schematic; that run
+# took the offset from benches/jitter.py's LOCK_BASE, which in this bench's convention is half
+# a ring cycle off, and started 0.48 UI off its aim: start error 0.079 UI, locked = 0). That the settled phase moves
+# with the delay's share of a ring cycle, plus one constant, within 0.04 UI over the corners is
+# benches/jitter.py's finding on the injected ring alone (2026-12-19).
+LOCK_OFFSET_UI = -0.243
 DELAY_EDGES, DELAY_STEP = 3, 5e-12
 FREE_FROM = 2.5e-9          # the ring's free-running edges from here to the pause give its period
 # The fine search's transients serve FINE_LOW of the band's fine-64 frequency or faster: a band's
@@ -178,7 +182,7 @@ def start_delay(t, ringd, inj_delay):
     first = T_FIRST + T_REF + model.EDGE / 2
     before = start + math.floor((first - start) / period) * period
     free = float(meas.wrap((before - first) / T_RING))
-    settled = float(meas.wrap(inj_delay / T_RING - LOCK_BASE - model.EDGE / (2 * T_RING)))
+    settled = float(meas.wrap(inj_delay / T_RING + LOCK_OFFSET_UI))
     shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
     return shift * T_RING, free, settled
 

@@ -31,8 +31,13 @@ def test_start_delay_gives_the_target_start_error(period_share, phase_s, inj_del
     before = phase_s + math.floor((first - phase_s) / period) * period
     phase = float(meas.wrap((before - first) / loop.T_RING))
     assert float(meas.wrap(phase - settled)) == pytest.approx(loop.TARGET_START_UI, abs=0.01)
-    assert settled == pytest.approx(float(meas.wrap(inj_delay / loop.T_RING - loop.LOCK_BASE
-                                                     - loop.model.EDGE / (2 * loop.T_RING))))
+    assert settled == pytest.approx(float(meas.wrap(inj_delay / loop.T_RING + loop.LOCK_OFFSET_UI)))
+
+
+def test_start_delay_at_the_tt_run_that_set_the_offset():
+    # the whole run at tt (2026-12-20): delay 544.2 ps, settled +0.498 UI
+    t, v = ring_wave(loop.T_RING, 37e-12)
+    assert loop.start_delay(t, v, 544.2e-12)[2] == pytest.approx(0.498, abs=0.002)
 
 
 def test_start_delay_moves_with_the_injection_delay():
