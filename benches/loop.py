@@ -36,7 +36,8 @@ periods), ref_spur_dbc (at tap t0, 200 MHz from its carrier), model_error_pct (t
 difference, per reference cycle from the step's edge on, between the model's response and the
 whole loop's, as % of the step; the whole loop's errors against its settled phase, a straight
 line through the 4 periods before the step and the judged window, so that a slow drift of the
-loop's own phase is not read as the response), vce_max_v (the largest collector-emitter voltage
+loop's own phase is not read as the response; not printed, and said so, when the whole loop has
+not settled there), vce_max_v (the largest collector-emitter voltage
 of any HBT of emilc_top over the whole run) and ic_max_ma_per_nx (the largest |Ic| per emitter),
 each with `* ` lines naming the device. Writes loop.csv: per reference period the ring cycles
 counted, the phase error against the settled phase, from the step on the step's error and the
@@ -69,10 +70,17 @@ STEP_PERIODS = 6            # periods from the step to the judged window
 JUDGED = 20                 # the lock row's last 20 periods
 PERIODS = LOCK_PERIODS + STEP_PERIODS + JUDGED
 STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
-# The start error: the ring 0.4 UI early (leading) at the first injected edge. The realignment is
+# The start error: the ring 0.35 UI early (leading) at the first injected edge. The realignment is
 # not symmetric: a lagging ring of 0.25 UI or more is pulled in by as little as 0.02 UI a period
-# at tt, a leading one by about half its error a period (docs/failures/loop-start-side.md).
-TARGET_START_UI = -0.4
+# at tt, a leading one by about half its error a period (docs/failures/loop-start-side.md); but a
+# leading start of 0.42 UI at tt was thrown past the lock to 0.23 UI lagging by the first
+# injection and had not settled at the step (0.035 UI a period: `signoff sim signoff/emilc.toml
+# loop --corner tt`, 2026-12-20, schematic), while one aimed at -0.35 (-0.373 reached) settled
+# within 0.01 UI a period by the 5th period (a development run of this whole deck cut to 9
+# periods at tt, 2026-12-20, schematic). The probe runs of the runs recorded in the README
+# started at 0.32 to 0.38 UI. The pause's prediction came out 0.023 to 0.024 UI early in all
+# three runs at tt.
+TARGET_START_UI = -0.35
 # The phase the injected ring settles at, in the convention of meas.lock_figures (the ring's last
 # rising edge before the reference's crossing at its pin, less that crossing, in ring UI): it
 # follows the injection delay, delay / T_RING + LOCK_OFFSET_UI (modulo 1), delay the
@@ -343,13 +351,24 @@ def main():
     fig = meas.lock_figures(refs, ring, N, last=JUDGED)
     # the step response: phases on the nominal ring period, errors against the phase settled
     # before the step, the model from the step's edge on with the kappa at the loop's code
+    # A whole loop that has not settled before the step (or after it) gives no comparison: the
+    # lock, power, spur and safe-area figures are still printed, model_error_pct is not, and the
+    # row model_agreement, with no value, fails. A failure of the block side or of the model
+    # itself fails the bench.
     phases = loopfit.cycle_phases(refs, ring, T_RING)
-    errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI, late=JUDGED)
-    # the model's own step response at the preset codes, in this bench's sign (ring edge less
-    # reference edge: a delayed reference gives a negative error), from the step's edge on
-    predicted = -model.model_step(corner.dir / "model", blocks_result["path"], (band, fine), model.STEP_UI,
-                                  errors.size - 1)
-    comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
+    comparison, missing = None, ""
+    errors = predicted = np.array([])
+    try:
+        errors, settled_pre = loopfit.step_errors(phases, LOCK_PERIODS, pre=4, settle_ui=model.SETTLED_UI,
+                                                  late=JUDGED)
+    except meas.MeasureError as error:
+        missing = f"the whole loop's step response: {error}"
+    if not missing:
+        # the model's own step response at the preset codes, in this bench's sign (ring edge less
+        # reference edge: a delayed reference gives a negative error), from the step's edge on
+        predicted = -model.model_step(corner.dir / "model", blocks_result["path"], (band, fine), model.STEP_UI,
+                                      errors.size - 1)
+        comparison = loopfit.model_error_pct(errors, predicted, model.STEP_UI, first=0)
     t = data["time"]
     window = t >= refs[-(JUDGED + 1)]
     power_mw = float(np.mean(data["pwr"][window])) * 1e3
@@ -370,10 +389,14 @@ def main():
           f"settled phase {fig['settled_phase_ui']:+.3f} UI (predicted {settled_guess:+.3f}); tap t0 at "
           f"{tap_f / 1e6:.2f} MHz")
     kappa = blocks_result["kappa"]
-    print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the step "
-          "on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
-          f"{kappa:.4f} from the block run at band {band} fine {fine}, C++ loop model) "
-          + " ".join(f"{e:+.4f}" for e in predicted[:8]) + f"; worst at cycle {comparison['worst_cycle']}")
+    print("* phases at the injected edges (UI, schematic): " + " ".join(f"{x:+.3f}" for x in phases))
+    if comparison is not None:
+        print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the "
+              "step on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
+              f"{kappa:.4f} from the block run at band {band} fine {fine}, C++ loop model) "
+              + " ".join(f"{e:+.4f}" for e in predicted[:8]) + f"; worst at cycle {comparison['worst_cycle']}")
+    else:
+        print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value")
     print(f"* block side at {corner.name} (schematic): kappa {kappa:.4f} at the loop's preset code, injection delay "
           f"{inj_delay * 1e12:.1f} ps; parameter file {blocks_result['path']}")
     worst_vce, worst_ic = cml_meas.peak_worst(peaks)
@@ -387,7 +410,8 @@ def main():
     print(f"locked = {fig['locked']}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
+    if comparison is not None:
+        print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
     print(f"vce_max_v = {worst_vce['vce_max']:.4f}")
     print(f"ic_max_ma_per_nx = {worst_ic['ic_per_nx_max'] * 1e3:.4f}")
 
