@@ -17,9 +17,9 @@ step with the transistors', and the safe-area figures of every HBT of the top le
    enabled at T_EN. The transient pauses at T_PAUSE, before the periodic reference starts: the
    ring's free-running edges so far give its phase at the first injected edge, the injection
    delay gives the phase it will settle at (LOCK_OFFSET_UI), and the reference is altered so
-   that the first injected edge meets a start error of TARGET_START_UI (the ring early). A wrong guess
-   gives another start error, and a start error under 0.25 UI gives locked = 0 (meas
-   lock_figures), never a false pass. The run then goes on: LOCK_PERIODS injected periods,
+   that the first injected edge meets a start error of TARGET_START_UI (the ring early). A
+   wrong guess gives another start error, and a start error under 0.25 UI gives locked = 0
+   (meas lock_figures), never a false pass. The run then goes on: LOCK_PERIODS injected periods,
    every later reference edge delayed by model.STEP_UI ring UI (the phase step), STEP_PERIODS
    more periods and the JUDGED periods on which the lock is judged.
 3. The block side, beside the chain: what the comparison uses and nothing else, as bench model
@@ -88,9 +88,10 @@ TARGET_START_UI = -0.35
 # offset is from this bench's whole run at tt: delay 544.2 ps (1.7414 ring UI), settled phase
 # +0.498 UI (`signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-20, schematic; that run
 # took the offset from benches/jitter.py's LOCK_BASE, which in this bench's convention is half
-# a ring cycle off, and started 0.48 UI off its aim: start error 0.079 UI, locked = 0). That the settled phase moves
-# with the delay's share of a ring cycle, plus one constant, within 0.04 UI over the corners is
-# benches/jitter.py's finding on the injected ring alone (2026-12-19).
+# a ring cycle off, and started 0.48 UI off its aim: start error 0.079 UI, locked = 0). That the
+# settled phase moves with the delay's share of a ring cycle, plus one constant, within 0.04 UI
+# over the corners is benches/jitter.py's finding on the injected ring alone (2026-12-19); the
+# second run at tt settled at +0.498 UI again.
 LOCK_OFFSET_UI = -0.243
 DELAY_EDGES, DELAY_STEP = 3, 5e-12
 FREE_FROM = 2.5e-9          # the ring's free-running edges from here to the pause give its period
