@@ -10,6 +10,7 @@ import contextlib
 import fcntl
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -61,23 +62,37 @@ def slots():
 
 
 # signoff starts the benches' runs side by side, and a command bench looks like one tool run to
-# it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot, in
-# SLOT_DIR. A run that waits for a slot holds a ticket in SLOT_DIR/queue, and the free slots go to
-# the tickets in order: first the "critical" runs, then the "long" ones, then the rest, each class
-# first come, first served. The loop bench's runs are one long chain a corner, the sign-off's
-# critical path: a loop bench registers its chain (critical_chain: the preset search, the probe
-# and the whole run; not its block side, which goes on after the whole run), its runs are
-# "critical" and may take any slot, and while chains are alive the other runs leave one slot for
-# each (at most CRITICAL_SLOTS), so that a chain's next run never waits for another bench's.
-# "long" runs are those of the benches whose runs follow one another and end on a long run (the
-# model bench's block measurements, which the loop bench repeats, ending on the kappa run; the
+# it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot
+# (SLOT_DIR/slotK, held with an exclusive flock by the run in it; scripts/devsim takes the same
+# files). The free slots go to the waiting runs in order: first the "critical" runs, then the
+# "long" ones, then the rest, each class first come, first served. The loop bench's runs are one
+# long chain a corner, the sign-off's critical path: a loop bench registers its chain
+# (critical_chain), its runs are "critical" and may take any slot, and while chains are alive the
+# other runs leave one slot for each (at most CRITICAL_SLOTS), so that a chain's next run never
+# waits for another bench's. "long" runs are those of the benches whose runs follow one another
+# and end on a long run (the model bench's block measurements, ending on the kappa run; the
 # lockrange and jitter benches): started before the independent runs ("normal": the match and
 # spine samples, the tune bench's bands), they do not end alone after everything else. In the CI
 # rehearsal of 9098fdb, with the kappa runs alone in "long", the model benches' code tables still
 # waited behind some 150 sample runs after 27 minutes.
+#
+# Waiting costs no CPU: every wait is a blocking flock, and the kernel frees the locks of a process
+# that ends, so a crashed run frees its slot and a crashed waiter its place. A waiting run holds a
+# ticket, SLOT_DIR/waiting/CLASS-ARRIVAL_NS-PID-THREAD, locked exclusively while it waits (a ticket
+# with no lock is a dead waiter's and is removed). A waiter that is not the first of its class
+# blocks on the ticket just before its own until that one has its slot. The first of a class (at
+# most three runs machine-wide) may take a slot once no ticket of a higher class is alive, and
+# takes the first free slot it may use; while it can't, it blocks on what could let it: each slot
+# it may use (a shared lock there is granted the moment the run in it leaves), the newest live
+# ticket of each higher class, and the locks of the live chains (granted when a chain ends and
+# gives its kept slot back). Every decision is taken under SLOT_DIR/pool.lock, held only for it.
+# A first waiter also looks again every GUARD_S seconds whatever happens (a guard, never needed
+# by the protocol itself).
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
 PRIORITIES = {"critical": 0, "long": 1, "normal": 2}
+GUARD_S = 60.0
+TICKET = re.compile(r"[0-9]-[0-9]{20}-[0-9]+-[0-9]+")    # a ticket's name; other files there are passed over
 
 
 def _alive(pid):
@@ -90,9 +105,24 @@ def _alive(pid):
     return True
 
 
-def live_chains():
-    """How many critical chains are registered by processes that still run."""
-    count = 0
+def _locked(path):
+    """Whether someone holds a lock on the file (an exclusive try fails); False if it is gone."""
+    try:
+        handle = open(path, "r")
+    except FileNotFoundError:
+        return False
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    finally:
+        handle.close()
+    return False
+
+
+def _chains():
+    """The markers of the critical chains whose processes still run (a dead one's is removed)."""
+    live = []
     for marker in SLOT_DIR.glob("chain-*"):
         try:
             pid = int(marker.name.split("-", 1)[1])
@@ -100,22 +130,31 @@ def live_chains():
             marker.unlink(missing_ok=True)
             continue
         if _alive(pid):
-            count += 1
+            live.append(marker)
         else:
             marker.unlink(missing_ok=True)
-    return count
+    return live
+
+
+def live_chains():
+    """How many critical chains are registered by processes that still run."""
+    return len(_chains())
 
 
 @contextlib.contextmanager
 def critical_chain():
-    """Registers this process's runs as a critical chain while the block runs."""
+    """Registers this process's runs as a critical chain while the block runs: a marker file named
+    after the process, held with a shared lock (whose end wakes the waiters that leave it a slot)."""
     SLOT_DIR.mkdir(parents=True, exist_ok=True)
     marker = SLOT_DIR / f"chain-{os.getpid()}"
-    marker.write_text("")
+    handle = open(marker, "a")
+    fcntl.flock(handle, fcntl.LOCK_SH)
     try:
         yield
     finally:
         marker.unlink(missing_ok=True)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 def queue_order(names):
@@ -127,58 +166,155 @@ def queue_order(names):
     return sorted(names, key=key)
 
 
+class _Watches:
+    """Threads that each block on one file's lock and set `event` once it is granted (then let it
+    go at once). One thread a file at a time; a thread outlives its waiter until its lock comes,
+    which costs nothing while it blocks."""
+
+    def __init__(self):
+        self.event = threading.Event()
+        self.pending = {}
+        self.guard = threading.Lock()
+
+    def add(self, path, mode):
+        key = str(path)
+        with self.guard:
+            if key in self.pending:
+                return
+            try:
+                handle = open(path, "r")
+            except FileNotFoundError:
+                self.event.set()
+                return
+            self.pending[key] = handle
+
+        def wait():
+            try:
+                fcntl.flock(handle, mode)
+                fcntl.flock(handle, fcntl.LOCK_UN)
+            finally:
+                handle.close()
+                with self.guard:
+                    self.pending.pop(key, None)
+                self.event.set()
+
+        threading.Thread(target=wait, daemon=True).start()
+
+
+def _slot_file(index):
+    """The lock file of slot index (made if missing: scripts/devsim makes them too)."""
+    path = SLOT_DIR / f"slot{index}"
+    path.touch(exist_ok=True)
+    return path
+
+
+def _take(index):
+    handle = open(_slot_file(index), "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _newest_live(waiting, names):
+    """The newest of these tickets whose waiter still holds its lock; dead ones are removed."""
+    for name in reversed(names):
+        if _locked(waiting / name):
+            return name
+        (waiting / name).unlink(missing_ok=True)
+    return None
+
+
 @contextlib.contextmanager
 def ngspice_slot(priority="normal"):
-    """Holds one slot of the machine-wide pool while the block runs: waits in the queue until its
-    ticket is among the first as many as there are free slots it may take, then takes one."""
+    """Holds one slot of the machine-wide pool while the block runs (see the comment above: waits
+    by blocking on locks, its class's first come first served, classes in order)."""
     if priority not in PRIORITIES:
         raise BenchError(f"unknown run priority {priority!r}")
-    queue = SLOT_DIR / "queue"
-    queue.mkdir(parents=True, exist_ok=True)
+    waiting = SLOT_DIR / "waiting"
+    waiting.mkdir(parents=True, exist_ok=True)
     total = slots()
-    critical = priority == "critical"
-    ticket = queue / f"{PRIORITIES[priority]}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
-    ticket.write_text("")
-    held = None
+    cls = PRIORITIES[priority]
+    mutex = open(SLOT_DIR / "pool.lock", "a")
+    ticket = held = None
+    watches = _Watches()
     try:
+        fcntl.flock(mutex, fcntl.LOCK_EX)
+        try:
+            name = f"{cls}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+            ticket = open(waiting / name, "a")
+            fcntl.flock(ticket, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        finally:
+            fcntl.flock(mutex, fcntl.LOCK_UN)
         while held is None:
-            with open(SLOT_DIR / "queue.lock", "a") as mutex:
-                fcntl.flock(mutex, fcntl.LOCK_EX)
-                try:
-                    live = []
-                    for name in queue_order(path.name for path in queue.iterdir()):
-                        if _alive(int(name.split("-")[2])):
-                            live.append(name)
+            watches.event.clear()
+            before = None
+            fcntl.flock(mutex, fcntl.LOCK_EX)
+            try:
+                names = queue_order(n for n in os.listdir(waiting) if TICKET.fullmatch(n))
+                mine = [n for n in names if int(n.split("-")[0]) == cls]
+                before = _newest_live(waiting, mine[:mine.index(name)])
+                if before is None:
+                    higher = [_newest_live(waiting, [n for n in names if int(n.split("-")[0]) == c])
+                              for c in range(cls)]
+                    higher = [n for n in higher if n is not None]
+                    chains = _chains() if cls else []
+                    if not higher:
+                        kept = 0 if cls == 0 else min(CRITICAL_SLOTS, len(chains), total - 1)
+                        allowed = list(range(total - 1, -1, -1)) if cls == 0 else list(range(total - kept))
+                        for index in allowed:
+                            held = _take(index)
+                            if held is not None:
+                                (waiting / name).unlink(missing_ok=True)
+                                fcntl.flock(ticket, fcntl.LOCK_UN)
+                                ticket.close()
+                                ticket = None
+                                break
                         else:
-                            (queue / name).unlink(missing_ok=True)
-                    kept = 0 if critical else min(CRITICAL_SLOTS, live_chains(), total - 1)
-                    order = list(range(total - 1, -1, -1)) if critical else list(range(total - kept))
-                    free = []
-                    for index in order:
-                        handle = open(SLOT_DIR / f"slot{index}", "a")
-                        try:
-                            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                        except BlockingIOError:
-                            handle.close()
-                            continue
-                        free.append(handle)
-                    rank = live.index(ticket.name) if ticket.name in live else 0
-                    if rank < len(free):
-                        held = free.pop(0)
-                    for handle in free:
-                        fcntl.flock(handle, fcntl.LOCK_UN)
-                        handle.close()
-                finally:
-                    fcntl.flock(mutex, fcntl.LOCK_UN)
-            if held is None:
-                time.sleep(0.5)
-        ticket.unlink(missing_ok=True)
+                            for index in allowed:
+                                watches.add(_slot_file(index), fcntl.LOCK_SH)
+                            for marker in chains:
+                                if kept and _locked(marker):
+                                    watches.add(marker, fcntl.LOCK_EX)
+                    else:
+                        for other in higher:
+                            watches.add(waiting / other, fcntl.LOCK_SH)
+            finally:
+                fcntl.flock(mutex, fcntl.LOCK_UN)
+            if held is not None:
+                break
+            if before is not None:
+                # not the first of the class: wait until the one before has its slot (or is gone)
+                try:
+                    with open(waiting / before, "r") as handle:
+                        fcntl.flock(handle, fcntl.LOCK_SH)
+                except FileNotFoundError:
+                    pass
+                continue
+            watches.event.wait(GUARD_S)
         yield
     finally:
-        ticket.unlink(missing_ok=True)
+        if ticket is not None:
+            (waiting / name).unlink(missing_ok=True)
+            ticket.close()
         if held is not None:
             fcntl.flock(held, fcntl.LOCK_UN)
             held.close()
+        mutex.close()
+
+
+def batch_failures(text):
+    """The lines of a batch run's output that say it failed: an error line, an interrupted or
+    aborted simulation, none run, a time step too small, a fatal error (as NgspiceSession)."""
+    bad = []
+    for line in text.splitlines():
+        low = line.lower()
+        if (low.lstrip().startswith("error") or "simulation interrupted" in low or "no simulations run" in low
+                or "timestep too small" in low or "aborted" in low or "fatal" in low):
+            bad.append(line.strip())
+    return bad
 
 
 def run_ngspice(folder, deck_text, priority="normal"):
@@ -191,9 +327,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith("error") or "simulation interrupted" in line.lower()
-           or "no simulations run" in line.lower() or "timestep too small" in line.lower()]
+    bad = batch_failures(text)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[:3]}")
     return text
@@ -255,14 +389,40 @@ def diode_loads(outputs):
     return "".join(f"xl{k} ib{k} ib{k} 0 0 sg13_hv_nmos w=4u l=1u m=10\n" for k in outputs)
 
 
+def top_wire_load(name):
+    """The value of the top level's wire-load element `name` (a line `name node node value` of
+    analog/emilc_top.sp) as that file writes it, a number or a parameter it defines: for benches
+    that copy a part of the top level and must load it with the same estimate."""
+    top = ROOT / "analog" / "emilc_top.sp"
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s+\S+\s+\S+\s+(\S+)", top.read_text()) if top.is_file() else []
+    if len(found) != 1:
+        raise BenchError(f"{top}: {len(found)} elements named {name}, one expected")
+    return found[0]
+
+
+SECOND_DIVIDER_INPUT_F = 3e-15      # about the second divider's input (its followers' bases)
+
+
+def first_divider_load():
+    """What a first divider's outputs carry in the top level when the deck leaves the rest of the
+    path out: the top level's wire to the second divider (Cwd1pm) and about the second divider's
+    input (SECOND_DIVIDER_INPUT_F), as one capacitance, e.g. '8.6f'."""
+    text = top_wire_load("Cwd1pm")
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)f", text, re.I)
+    if not match:
+        raise BenchError(f"analog/emilc_top.sp: Cwd1pm is {text!r}, not a number of fF")
+    return f"{float(match.group(1)) + SECOND_DIVIDER_INPUT_F * 1e15:.4g}f"
+
+
 # The ring's output loads in the loop: the output wire to the first divider (cw_ring_div, the one
 # estimate that analog/emilc_top.sp defines and uses itself) and the first divider (ib4), whose
-# outputs carry the 5 fF of wire to the second divider and about 3 fF of the second divider's input.
-RING_LOADS = """cwop op 0 {cw_ring_div}
-cwon on 0 {cw_ring_div}
+# outputs carry the top level's wire to the second divider and about the second divider's input
+# (first_divider_load).
+RING_LOADS = f"""cwop op 0 {{cw_ring_div}}
+cwon on 0 {{cw_ring_div}}
 xd1 vddh 0 ib4 op on d1p d1n cmldiv2
-cw1p d1p 0 8f
-cw1n d1n 0 8f
+cw1p d1p 0 {first_divider_load()}
+cw1n d1n 0 {first_divider_load()}
 """
 # ib5 (the second divider's) and the outputs of the blocks that such a deck leaves out
 SPARE_LOADS = ("* the bias outputs of the blocks not in the deck into diode-connected loads\n"
@@ -340,11 +500,12 @@ class FreeRing:
         except meas.MeasureError:
             return self._frequency(self._run(band, fine, full), full)
 
-    def first(self, band, fine, stop=RING_STOP):
-        """(frequency over the window it sizes, that window) of a full-length transient."""
+    def first(self, band, fine, stop=RING_STOP, low_share=1.0):
+        """(frequency over the window it sizes, that window) of a full-length transient; the
+        window serves low_share of its frequency (codes that run down to that share of it)."""
         full = whole_steps(stop)
         data = self._run(band, fine, full)
-        window = ring_window(self._frequency(data, full), stop)
+        window = ring_window(low_share * self._frequency(data, full), stop)
         return self._frequency(data, window), window
 
 
@@ -398,20 +559,32 @@ def corner_copy(corner, folder, temp=None, vdd=None, vddh=None):
     return new
 
 
+def clock_points(rises, high, period, edge=50e-12):
+    """The (time, value) corners of clock_pwl's waveform, from time 0."""
+    rises = [float(t) for t in rises]
+    if not rises or any(b - a < period / 2 + 2 * edge for a, b in zip(rises, rises[1:])) or rises[0] < edge:
+        raise BenchError("clock edges must start after one edge time and each come after the previous fall")
+    points = [(0.0, 0.0)]
+    for t in rises:
+        fall = t + period / 2
+        points += [(t, 0.0), (t + edge, high), (fall, high), (fall + edge, 0.0)]
+    return points
+
+
+def pwl_vector(points):
+    """clock_points as an ngspice vector, for `alter @NAME[pwl] = VECTOR` on a running session."""
+    return "[ " + " ".join(f"{t:.6e} {v:g}" for t, v in points) + " ]"
+
+
 def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
     """A PWL voltage source that gives a 0 / high clock with a rising edge at each listed time
     (each the 0 % point of a linear edge of `edge`), as pulse(0 high t edge edge period/2-edge):
     high from t + edge to t + period/2, low again at t + period/2 + edge; each rising edge must
     come after the previous edge's fall has ended (a phase step shortens one period)."""
-    rises = [float(t) for t in rises]
-    if not rises or any(b - a < period / 2 + 2 * edge for a, b in zip(rises, rises[1:])) or rises[0] < edge:
-        raise BenchError("clock edges must start after one edge time and each come after the previous fall")
-    points = ["0 0"]
-    for t in rises:
-        fall = t + period / 2
-        points += [f"{t:.6e} 0", f"{t + edge:.6e} {high}", f"{fall:.6e} {high}", f"{fall + edge:.6e} 0"]
+    corners = clock_points(rises, 1, period, edge)
+    words = ["0 0"] + [f"{t:.6e} {high if v else 0}" for t, v in corners[1:]]
     lines, row = [f"{name} {node_p} {node_n} pwl("], []
-    for point in points:
+    for point in words:
         row.append(point)
         if len(row) == 6:
             lines.append("+ " + " ".join(row))
@@ -422,18 +595,18 @@ def clock_pwl(name, node_p, node_n, rises, high, period, edge=50e-12):
     return "\n".join(lines)
 
 
-INJECTED_RING_CIRCUIT = """
-vh vddh 0 {vddh}
-vl vdd 0 {vdd}
+INJECTED_RING_CIRCUIT = f"""
+vh vddh 0 {{vddh}}
+vl vdd 0 {{vdd}}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 * the main path of analog/emilc_top.sp up to the first divider: pulse generator (en held at vdd,
-* reft into the ref/2 TSPC stage), its 6 fF wires to the injector, the injector, the ring with
-* its output wire and the first divider (RING_LOADS)
+* reft into the ref/2 TSPC stage), its wires to the injector (the top level's), the injector,
+* the ring with its output wire and the first divider (RING_LOADS)
 xpg vdd 0 ref vdd pp pn reft pulsegen
-Cwpp pp 0 6f
-Cwpn pn 0 6f
+Cwpp pp 0 {top_wire_load("Cwpp")}
+Cwpn pn 0 {top_wire_load("Cwpn")}
 xtref vdd 0 reft clk clkb tspc_div2
-Cwclk clk 0 10f
+Cwclk clk 0 {top_wire_load("Cwclk")}
 xinj vddh 0 ib2 pp pn xp xn injector
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 """ + RING_LOADS + SPARE_LOADS
@@ -441,7 +614,6 @@ xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 
 # ---- an interactive ngspice run: a search that decides each step from the last result --------
 
-import re  # noqa: E402
 
 
 class NgspiceSession:
@@ -534,13 +706,3 @@ class NgspiceSession:
             self._slot.__exit__(None, None, None)
         return False
 
-
-def top_wire_load(name):
-    """The value of the top level's wire-load element `name` (a line `name node node value` of
-    analog/emilc_top.sp) as that file writes it, a number or a parameter it defines: for benches
-    that copy a part of the top level and must load it with the same estimate."""
-    top = ROOT / "analog" / "emilc_top.sp"
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s+\S+\s+\S+\s+(\S+)", top.read_text()) if top.is_file() else []
-    if len(found) != 1:
-        raise BenchError(f"{top}: {len(found)} elements named {name}, one expected")
-    return found[0]
