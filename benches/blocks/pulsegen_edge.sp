@@ -22,17 +22,17 @@ vref refs 0 pulse(0 {vdd} 1n {tedge} {tedge} {2.5n-tedge} 5n)
 rref refs ref 50
 ven en 0 {vdd}
 xdut vdd vss ref en pp pn reft pulsegen
-Cwpp pp vss 6f
-Cwpn pn vss 6f
+Cwpp pp vss 8f
+Cwpn pn vss 8f
 vhi vhi 0 {vddh}
 iib vhi ib 50u
 xinj vh vss ib pp pn xp xn injector
-xrlp vh xp vss rppd w=2u l=2.54u b=0
-xrln vh xn vss rppd w=2u l=2.54u b=0
+xrlp vh xp vss rppd w=2u l=3.7u b=0
+xrln vh xn vss rppd w=2u l=3.7u b=0
 cxp xp vss 60f
 cxn xn vss 60f
 vdv dvdd 0 {vdd}
-Cw_reft reft vss 10f
+Cw_reft reft vss 16f
 xdiv dvdd vss reft clk clkb tspc_div2
 Cwclk clk vss 10f
 .tran 1p 33n 0 1p
