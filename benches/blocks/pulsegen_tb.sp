@@ -15,23 +15,24 @@ pulsegen bench: 200 MHz reference through 50 ohm, en toggled, pp/pn into the inj
 * Loads (each block loaded with its next stage):
 *   pp/pn  the injector (analog/injector.sp as it is: steering pair bases), biased with 50 uA into
 *          its ib pin from vddh (the bandgap's nominal), its collectors xp/xn on the ring's stage-1
-*          load (rppd w=2u l=2.54u to vddh, as in analog/ring.sp) and 60 fF each (an estimate of a
-*          ring node: band bank, next stage's bases, wire); plus Cwpp/Cwpn 6 fF, the pulse
-*          generator to injector wire that emilc_top carries (50 um at about 0.12 fF/um).
-*   reft   the ref/2 divider (analog/tspc_div2.sp) and 10 fF of wire (about 100 um of Metal2 at
-*          0.1 fF/um, an estimate; emilc_top carries no wire load on reft); clk carries Cwclk 10 fF
-*          as in emilc_top.
+*          load (rppd w=2u l=3.7u to vddh, as in analog/ring.sp) and 60 fF each (an estimate of a
+*          ring node: band bank, next stage's bases, wire); plus Cwpp/Cwpn 8 fF, the pulse
+*          generator to injector wire (50 um of Metal2 at 0.16 fF/um, the wire table of
+*          docs/interfaces.md; emilc_top carries 6 fF there).
+*   reft   the ref/2 divider (analog/tspc_div2.sp) and 16 fF of wire (about 100 um of Metal2 at
+*          0.16 fF/um, the wire table of docs/interfaces.md; emilc_top carries no wire load on
+*          reft); clk carries Cwclk 10 fF as in emilc_top.
 *
 * Figures (printed after RESULTS), all on the pulse of edge 4 (21 ns) unless named otherwise:
 *   dly_ref_pp  ref at vdd/2 (rising) to pp at vdd/2 (rising)
 *   wpp, wpn    pp high width and pn low width at vdd/2
 *   wdiff       time between the two zero crossings of pp - pn (what the injector pair sees)
-*   w_rc        the RC time alone: from the timing node c1 (inside the block) crossing vdd/2 to c2
-*               crossing it; wpp - w_rc and wpn - w_rc are what the MOS stages add
-*   c1_rest, c2_rest  the RC nodes at rest (20.9 ns); c1_sw the voltage of c1 when its receiver's
-*               output u1 crosses vdd/2 (the receiver's effective threshold on the ramp)
-*   pair1, pair2  in each channel, the gate-path step (fz rising) minus the inverter-path step
-*               (fy falling) at vdd/2
+*   t_c         ref at vdd/2 to the width path's RC node c (inside the block) falling through vdd/2
+*   c_sw        the voltage of c when its receiver's output u rises through vdd/2 (the receiver's
+*               effective threshold on the ramp)
+*   pair_lead   in the timing pair, the gate-path step (xi falling) minus the inverter-path step
+*               (rt rising) at vdd/2; pair_trail the same in the width pair (y falling minus x
+*               rising)
 *   skew_rise/skew_fall  pp rising minus pn falling, pp falling minus pn rising, at vdd/2
 *   tr_pp, tf_pp, tr_pn, tf_pn  20-80 % edges
 *   pp_hi, pn_lo  pp maximum and pn minimum during the pulse
@@ -52,19 +53,19 @@ rref refs ref 50
 ven ens 0 pwl(0 {vdd} 31.15n {vdd} 31.25n 0 41.15n 0 41.25n {vdd})
 ren ens en 100
 xdut vdd vss ref en pp pn reft pulsegen
-Cwpp pp vss 6f
-Cwpn pn vss 6f
+Cwpp pp vss 8f
+Cwpn pn vss 8f
 * injector load, as in emilc_top's main path
 vhi vhi 0 {vddh}
 iib vhi ib 50u
 xinj vh vss ib pp pn xp xn injector
-xrlp vh xp vss rppd w=2u l=2.54u b=0
-xrln vh xn vss rppd w=2u l=2.54u b=0
+xrlp vh xp vss rppd w=2u l=3.7u b=0
+xrln vh xn vss rppd w=2u l=3.7u b=0
 cxp xp vss 60f
 cxn xn vss 60f
 * the ref/2 divider on its own supply source, so that vdd's current is the block's alone
 vdv dvdd 0 {vdd}
-Cw_reft reft vss 10f
+Cw_reft reft vss 16f
 xdiv dvdd vss reft clk clkb tspc_div2
 Cwclk clk vss 10f
 .tran 1p 55n 0 1p
@@ -77,16 +78,14 @@ let l80 = 0.8*vdv
 meas tran dly_ref_pp trig v(ref) val=$&hv rise=5 targ v(pp) val=$&hv rise=5
 meas tran wpp trig v(pp) val=$&hv rise=5 targ v(pp) val=$&hv fall=5
 meas tran wpn trig v(pn) val=$&hv fall=5 targ v(pn) val=$&hv rise=5
-meas tran w_rc trig v(xdut.c1) val=$&hv fall=5 targ v(xdut.c2) val=$&hv fall=5
-meas tran c1_rest find v(xdut.c1) at=20.9n
-meas tran c2_rest find v(xdut.c2) at=20.9n
-meas tran c1_sw find v(xdut.c1) when v(xdut.u1)=$&hv rise=5
-meas tran t_fy1 when v(xdut.fy1)=$&hv fall=5
-meas tran t_fz1 when v(xdut.fz1)=$&hv rise=5
-meas tran t_fy2 when v(xdut.fy2)=$&hv fall=5
-meas tran t_fz2 when v(xdut.fz2)=$&hv rise=5
-let pair1 = t_fz1 - t_fy1
-let pair2 = t_fz2 - t_fy2
+meas tran t_c trig v(ref) val=$&hv rise=5 targ v(xdut.c) val=$&hv fall=5
+meas tran c_sw find v(xdut.c) when v(xdut.u)=$&hv rise=5
+meas tran t_rt when v(xdut.rt)=$&hv rise=5
+meas tran t_xi when v(xdut.xi)=$&hv fall=5
+meas tran t_x when v(xdut.x)=$&hv rise=5
+meas tran t_y when v(xdut.y)=$&hv fall=5
+let pair_lead = t_xi - t_rt
+let pair_trail = t_y - t_x
 let dpn = v(pp)-v(pn)
 meas tran wdiff trig dpn val=0 rise=5 targ dpn val=0 fall=5
 meas tran tppr when v(pp)=$&hv rise=5
@@ -120,6 +119,6 @@ let skew_fall = tppf - tpnr
 let p_on_uw = -ion*vdv*1e6
 let p_off_uw = -ioff*vdv*1e6
 echo "RESULTS"
-print vdv dly_ref_pp w_rc c1_rest c2_rest c1_sw pair1 pair2 wpp wpn wdiff skew_rise skew_fall tr_pp tf_pp tr_pn tf_pn pp_hi pn_lo ppmax_fall pnmin_fall wpp6 ppmax_off pnmin_off dly9 dly_ref_reft clk_per_min clk_per_max p_on_uw p_off_uw
+print vdv dly_ref_pp t_c c_sw pair_lead pair_trail wpp wpn wdiff skew_rise skew_fall tr_pp tf_pp tr_pn tf_pn pp_hi pn_lo ppmax_fall pnmin_fall wpp6 ppmax_off pnmin_off dly9 dly_ref_reft clk_per_min clk_per_max p_on_uw p_off_uw
 .endc
 .end
