@@ -34,7 +34,8 @@ pulsegen bench: 200 MHz reference through 50 ohm, en toggled, pp/pn into the inj
 *               (rt rising) at vdd/2; pair_trail the same in the width pair (y falling minus x
 *               rising)
 *   skew_rise/skew_fall  pp rising minus pn falling, pp falling minus pn rising, at vdd/2
-*   tr_pp, tf_pp, tr_pn, tf_pn  20-80 % edges
+*   tr_pp, tf_pp, tr_pn, tf_pn  20-80 % edges: pn's of vdd, pp's of its own peak pp_hi (pp does
+*               not reach 80 % of vdd within the pulse at ss MOS with bcs passives)
 *   pp_hi, pn_lo  pp maximum and pn minimum during the pulse
 *   ppmax_fall, pnmin_fall  pp maximum and pn minimum after the falling ref edge (23.5..25.9 ns)
 *   wpp6        width of the pulse of edge 6, during which en falls (must equal wpp)
@@ -92,12 +93,14 @@ meas tran tppr when v(pp)=$&hv rise=5
 meas tran tpnf when v(pn)=$&hv fall=5
 meas tran tppf when v(pp)=$&hv fall=5
 meas tran tpnr when v(pn)=$&hv rise=5
-meas tran tr_pp trig v(pp) val=$&l20 rise=5 targ v(pp) val=$&l80 rise=5
-meas tran tf_pp trig v(pp) val=$&l80 fall=5 targ v(pp) val=$&l20 fall=5
 meas tran tr_pn trig v(pn) val=$&l20 rise=5 targ v(pn) val=$&l80 rise=5
 meas tran tf_pn trig v(pn) val=$&l80 fall=5 targ v(pn) val=$&l20 fall=5
 meas tran pp_hi max v(pp) from=21n to=22.5n
 meas tran pn_lo min v(pn) from=21n to=22.5n
+let p20 = 0.2*pp_hi
+let p80 = 0.8*pp_hi
+meas tran tr_pp trig v(pp) val=$&p20 rise=5 targ v(pp) val=$&p80 rise=5
+meas tran tf_pp trig v(pp) val=$&p80 fall=5 targ v(pp) val=$&p20 fall=5
 meas tran ppmax_fall max v(pp) from=23.4n to=25.9n
 meas tran pnmin_fall min v(pn) from=23.4n to=25.9n
 meas tran wpp6 trig v(pp) val=$&hv rise=7 targ v(pp) val=$&hv fall=7
