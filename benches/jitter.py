@@ -31,7 +31,12 @@ schematic, the corner's models, one ngspice thread a run, no KLU):
           free-running ring's (no detuning, as the logic's trim and tracking hold the ring), its
           first edge where the ring locks at once; two ngspice sessions, each in its own slot,
           alike until the ring has locked, then the second's reference STEP_UI ring UI late:
-          kappa from the difference of the ring's phases (docs/failures/jitter-kappa-settling.md).
+          kappa from the difference of the ring's phases (docs/failures/jitter-kappa-settling.md):
+          the slope of the phase-transfer curve at this run's own lock point (meas/realign.py
+          decay_slope, the measurement code of the model bench's curve). The model bench's kappa is
+          the slope at the lock point of its code, off the zero-detuning lock by that code's
+          free-running drift, and from steps of 0.42 UI; the noise transfer is set by the slope
+          where the ring is held, which this run measures (printed as "kappa used").
  path     the output path of the spine bench (both dividers, converter, spine with its taps, the
           TSPC chain, the bandgap; the ring's output-stage stand-in at 3.2 GHz): .noise at its
           operating point gives the noise current at the dividers' outputs (where the dividers
@@ -101,6 +106,7 @@ from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, INJECTED_RING_CIRCUIT, RIN
 import lockmatch as lm  # noqa: E402  (meas/ is on the path through benchlib)
 import loopfit  # noqa: E402
 import noise  # noqa: E402
+import realign  # noqa: E402
 import model  # noqa: E402  (the model bench's injection-delay run, as benches/loop.py uses it)
 
 # The bench's runs follow one another (code search, kicks and stage noise, the kappa sessions; the
@@ -154,7 +160,7 @@ LOCK_UI = 0.01                # locked: the phase moved by at most this from the
 STEP_UI, AFTER_EDGES = 0.02, 4   # the step (small: the realignment steepens as the error shrinks), and the edges from it on
 KAPPA_TAIL = 0.25e-9          # simulated after the last reference edge (its crossing comes 25 ps in)
 SAME_UI = 1e-3                # the sessions agree before the step, and the step is STEP_UI, within this
-FIT_SHARE = 0.05              # largest residual of the geometric decay, as a share of the step
+FIT_SHARE = 0.05              # largest miss of one geometric decay at the slope, as a share of the step
 RING_START = "ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)\n"   # the free-running runs' start (benchlib.RING_CIRCUIT)
 
 # output path: a 1 % vdd step, then a 1 % vddh step, PATH_STEP_WINDOW apart, then the noise
@@ -357,8 +363,10 @@ def kappa(corner, band, fine, isf, delay):
     lock at different edges. Then the second session's source is altered so that every later
     edge comes STEP_UI ring UI late, and both run AFTER_EDGES more edges. Before the step the
     sessions must agree within SAME_UI, at the step's edge the difference must be the step (the
-    ring has not acted on it yet); the differences from there on give kappa (noise.fit_kappa),
-    whose largest residual must stay within FIT_SHARE of the step. Returns (kappa, the residual
+    ring has not acted on it yet); the differences from there on give kappa, the slope of the
+    phase-transfer curve at this run's own lock point (meas/realign.py decay_slope: the pull
+    x_k - x_{k+1} against x_k, the measurement code of the model bench's curve), and one geometric
+    decay at that slope must miss the differences by at most FIT_SHARE of the step. Returns (kappa, the miss
     share, the differences from the step's edge on, the first session's phases, the reference's
     periods up to the last edge)."""
     t_ring = 1 / (N * F_REF)
@@ -430,7 +438,8 @@ def kappa(corner, band, fine, isf, delay):
         raise meas.MeasureError("the sessions differ before the step: " + " ".join(f"{x:+.5f}" for x in difference))
     if abs(after[0] + STEP_UI) > SAME_UI:
         raise meas.MeasureError(f"the phase moved by {after[0]:+.5f} UI at the step's edge, not {-STEP_UI} UI")
-    k, share = noise.fit_kappa(after)
+    # in realign's sign (a delayed reference: the ring leads, +STEP_UI), the differences are -after
+    k, share = realign.decay_slope(-after, STEP_UI)
     if share > FIT_SHARE:
         raise meas.MeasureError(f"the realignment is not one geometric decay (largest residual {share:.1%} of the step): "
                                 + " ".join(f"{x:+.5f}" for x in after))
@@ -638,10 +647,15 @@ def estimate(corner, box):
           f"nV/rtHz at 10 kHz, {math.sqrt(s_vib[-1]) * 1e9:.3g} at 100 MHz), {df_dvddh / 1e6:.4g} MHz/V of vddh; "
           f"tap delay {path_parts['dt_dvdd'] * 1e12 * 0.01 * corner.vdd:+.3f} ps per 1 % vdd rise, "
           f"{path_parts['dt_dvddh'] * 1e12 * 0.01 * corner.vddh:+.3f} ps per 1 % vddh rise")
+    print(f"* kappa used: {k:.4f}, the slope of the phase-transfer curve at this bench's own lock point (no "
+          "detuning: the reference follows the free-running ring), from the decay of a small step (meas/realign.py "
+          "decay_slope); not the model bench's kappa, the slope at the lock point of its code, which sits off its "
+          "zero-detuning lock by that code's free-running drift: the noise transfer is set by the slope where this "
+          "ring is held")
     print(f"* kappa {k:.4f} from a {STEP_UI} UI reference step at edge {k_step}, once locked (two sessions, with and "
           f"without the step; reference-to-pulse delay {box['delay'] * 1e12:.1f} ps, the first reference edge "
           f"{k_phase:.3f} ring cycles after a free-running edge): the step's part of the phase from its edge on "
-          + " ".join(f"{x:+.4f}" for x in k_after) + f" UI, largest residual {k_share:.1%} of the step; the phase "
+          + " ".join(f"{x:+.4f}" for x in k_after) + f" UI, largest miss of one geometric decay {k_share:.1%} of the step; the phase "
           "without the step " + " ".join(f"{x:+.4f}" for x in k_base) + " UI; reference periods following the "
           "free-running ring " + " ".join(f"{x * 1e9:.4f}" for x in k_periods) + " ns")
     print(f"* dividers' output noise {math.sqrt(path_parts['d1']) * 1e12:.2f} / {math.sqrt(path_parts['d2']) * 1e12:.2f} "

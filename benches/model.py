@@ -10,11 +10,15 @@ on transistors (schematic):
    copy), fitted to tc1 (tc2 where a line misses a point by more than 300 ppm);
 3. the coefficients of vdd and vddh: that code with each supply 1 % up (the header's .param
    replaced in a copy; the code levels follow vdd, as the logic's do);
-4. kappa: the pulse generator, injector and ring (bandgap bias, the ring's loop loads, the
-   reference through 50 ohm with 50 ps edges) at that code lock to the reference (the first
-   injected edge starts the ring), which is then delayed by STEP_UI ring UI; the per-cycle phase
-   error after the step, against a settled phase drawn through the 4 periods before the step and
-   the last KAPPA_LATE edges, is fitted to e0 (1 - kappa)^k (meas/loopfit.py);
+4. the phase-transfer curve and kappa (kappa_run): the pulse generator, injector and ring
+   (bandgap bias, the ring's loop loads, the reference through 50 ohm with 50 ps edges) at that
+   code in one ngspice session paused after every reference edge: the ring locks (the first
+   injected edge starts it), then reference phase steps of +CURVE_STEP_UI and -CURVE_STEP_UI
+   ring UI, each run edge by edge until the phase has settled; each decay gives the pull of one
+   injection g(e) at a falling series of |e| (meas/realign.py), the free-running drift
+   f0 T_ref - N placing the lock point. kappa is the curve's slope at the lock point; the curve
+   goes to the parameter file as `realign` lines, and the lock range it predicts is printed. A
+   last 0.1 UI step checks the decay's tail against the curve's map;
 5. the injection delay: reference (at the pulse generator's pin) to pp, both at half their
    swing, through the pulse generator alone, loaded by the injector's bases (injector biased by
    a 50 uA bench source, its collectors held at vddh - 0.2 V by bench sources), at 0, 27 and
@@ -25,7 +29,11 @@ model in its own run folder beside the block runs (model/model.mk; a failed buil
 bench), runs its `ramp`
 scenario (10 ms, 0 to 105 C, 1 % steps of both supplies, the harder direction reported) and its
 `coldstart` scenario (at the corner's temperature and supplies), and prints the model's
-ramp_lost_lock, ramp_peak_phase_ui and coldstart_us. The same functions serve bench loop.
+ramp_lost_lock, ramp_peak_phase_ui and coldstart_us. Beside the curve run, two sessions of the
+same deck lock and then take a reference frequency step of +FREQ_STEP_PCT and -FREQ_STEP_PCT
+(freqstep_run); the model's `freqstep` scenario on the bench's parameter file gives its
+response, and model_freq_error_pct is the largest per-period difference as % of the
+transistors' settled shift, the worse step. The same functions serve bench loop.
 """
 
 import datetime
@@ -37,8 +45,10 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import (BANDS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main,
-                      clock_pwl, code_sources, corner_copy, meas, ring_frequencies, run_ngspice, slots)
+                      NgspiceSession, clock_pwl, code_sources, corner_copy, meas, ring_frequencies, run_ngspice,
+                      slots)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
+import realign  # noqa: E402
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
@@ -47,22 +57,31 @@ FINE_TOP = FINES - 1
 TABLE_FINES = (0, FINES // 3, (2 * FINES) // 3, FINE_TOP)   # 0 42 85 127 with 7 bits
 TEMPS = (0.0, 27.0, 105.0)
 SUPPLY_STEP = 0.01          # relative supply step of the coefficients
-STEP_UI = 0.1               # the reference phase step: every edge from the step on is this many
-                            # ring UI late, so the ring's phase error against it jumps by -STEP_UI
-                            # (0.2 UI left the linear range of the realignment at fast)
+STEP_UI = 0.1               # the loop bench's reference phase step (benches/loop.py)
 EDGE = 50e-12               # the reference's 0-100 % edges
 KAPPA_FIRST = 1e-9          # the block run's first reference edge (the injection starts the ring)
-KAPPA_PRE, KAPPA_POST = 16, 12  # reference edges before the step (the ring starts on the first), and from the step on
-KAPPA_LATE = 6              # the last edges, where the response has died out: the settled phase's drift
-SETTLED_UI = 0.02           # locked before the step: at most this phase move a period there
+SETTLED_UI = 0.02           # locked before the loop bench's step: at most this phase move a period there
 KAPPA_STEP = 5e-12          # 62 steps a ring cycle at 3.2 GHz, as the whole loop
+# The phase-transfer curve (kappa_run) and the frequency steps (freqstep_run): one ngspice session
+# each, paused CURVE_PAUSE after every reference edge; counts of reference edges, never seconds.
+CURVE_PAUSE = 0.2e-9        # after an edge: its crossing at the pulse generator's pin lies some 25 ps in
+CURVE_MARGIN = 1e-9         # the transient's end after the last planned edge (edges move by < 0.5 ns)
+LOCK_LEAST, LOCK_MOST = 4, 16   # phases from the start (edge 1 on) before the lock is judged; the limit
+LOCK_RUN, LOCK_TOL = 2, 0.003   # locked: this many moves in a row of at most LOCK_TOL UI a period
+CURVE_STEP_UI = 0.42        # the curve's steps, each way: its outermost points lie beyond 0.4 UI
+DECAY_LEAST, DECAY_MOST = 6, 36  # phases from a step's edge on: before settling is judged; the limit
+DECAY_RUN, DECAY_TOL = 2, 0.0015  # settled: this many moves in a row of at most DECAY_TOL UI a period
+SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9 edges from it on
+FREQ_STEP_PCT = 0.3         # the frequency steps, each way: inside the lock range (1.0 % at slow)
+FREQ_LEAST, FREQ_MOST = 12, 24   # phases from the first period of the new length on: least, limit
+FREQ_PRE = 4                # locked phases before the frequency step: the lock's own drift
 DELAY_EDGES, DELAY_STEP = 4, 2e-12
 # The codes near 3.2 GHz and the coefficient runs at the code nearest it run at NEAR_LOW of that
 # frequency or faster (0 C at slow is 5 % under 105 C, the largest drift of the band plan; see
 # analog/ring.sp), so their transients are shortened to serve that (benchlib.FreeRing).
 NEAR_LOW = 0.8
 # Every run of the block measurements is in the pool's "long" class (benchlib.ngspice_slot): they
-# follow one another (code table, code near 3.2 GHz, kappa run) and the bench ends on the kappa run.
+# follow one another (code table, code near 3.2 GHz, the curve run) and the bench ends on the curve run.
 BLOCK_PRIORITY = "long"
 
 
@@ -137,44 +156,195 @@ def coefficients(corner, folder, code, f0):
             "kvdd": kvdd, "kvddh": kvddh}
 
 
-# ---- 4. kappa --------------------------------------------------------------------------------
+# ---- 4. the phase-transfer curve and kappa ---------------------------------------------------
 
-def step_edges(first, before, after, shift):
-    """Rising reference edges: `before` periods from `first`, then `after` edges each `shift`
-    seconds late (the phase step; the first of them is the step's edge)."""
-    return [first + k * T_REF for k in range(before)] + [first + k * T_REF + shift
-                                                        for k in range(before, before + after)]
+def pwl_vector(rises, high, period=T_REF, edge=EDGE):
+    """The points of benchlib.clock_pwl's waveform as an ngspice vector, for an alter of the
+    reference source's pwl (each rising edge the 0 % point of a linear edge, high to rise +
+    period / 2)."""
+    points = [(0.0, 0.0)]
+    for t in rises:
+        fall = t + period / 2
+        points += [(t, 0.0), (t + edge, high), (fall, high), (fall + edge, 0.0)]
+    if any(b[0] <= a[0] for a, b in zip(points[1:], points[2:])):
+        raise BenchError("reference edges closer than half a period and two edges")
+    return "[ " + " ".join(f"{t:.9e} {v:g}" for t, v in points) + " ]"
 
 
-def kappa_run(corner, folder, code, step_ui=STEP_UI):
-    """The block run of item 4; returns kappa, the fit, the errors and the settled phase."""
-    band, fine = code
-    rises = step_edges(KAPPA_FIRST, KAPPA_PRE, KAPPA_POST, step_ui * T_RING)
-    t_stop = rises[-1] + 0.2e-9
-    body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
-            + clock_pwl("vref", "refs", "0", rises, f"{corner.vdd:g}", T_REF, EDGE) + "\nrref refs ref 50\n"
-            + f""".options klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran {KAPPA_STEP:g} {t_stop:.6e}
-let ringd = v(op) - v(on)
-linearize v(ref) ringd
-wrdata kappa.txt v(ref) ringd
-.endc
-""")
-    run_ngspice(folder, corner.deck("EMILC kappa: pulse generator, injector and ring, reference phase step", body),
-                priority=BLOCK_PRIORITY)
-    data = meas.read_wrdata(Path(folder) / "kappa.txt")
-    refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
-    ring = meas.crossings(data["time"], data["ringd"], 0.0)
-    if refs.size != len(rises):
-        raise meas.MeasureError(f"{refs.size} reference edges found, {len(rises)} sent")
-    # the first edge starts the ring: phases from the second edge on
-    phases = loopfit.cycle_phases(refs[1:], ring, T_RING)
-    errors, settled = loopfit.step_errors(phases, KAPPA_PRE - 1, pre=4, settle_ui=SETTLED_UI, late=KAPPA_LATE)
-    fit = loopfit.fit_kappa(errors)
-    return {"kappa": fit["kappa"], "fit": fit, "errors": errors, "settled_ui": settled, "code": code}
+class InjectedRing:
+    """The pulse generator, injector and ring deck (benchlib.INJECTED_RING_CIRCUIT: bandgap bias,
+    the ring's loop loads) at a code, the reference a PWL source through 50 ohm with EDGE edges,
+    in one ngspice session (benchlib.NgspiceSession, a pool slot while it is open). The first
+    reference edge starts the ring, as in the loop. The transient pauses CURVE_PAUSE after each
+    reference edge; phases() gives the ring's phase against each edge from the second on
+    (loopfit.cycle_phases, ring UI of T_RING; an early ring reads lower), and the edges after
+    the current one can be moved (a phase step, a frequency step) by an alter of the source."""
+
+    def __init__(self, corner, folder, code, edges_max, title):
+        self.corner, self.folder = corner, Path(folder)
+        band, fine = code
+        self.edges = KAPPA_FIRST + T_REF * np.arange(edges_max)
+        self.t_max = self.edges[-1] + CURVE_MARGIN
+        body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
+                + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", T_REF, EDGE)
+                + "\nrref refs ref 50\n.options klu\n")
+        self.spice = NgspiceSession(self.folder, corner.deck(title, body), priority=BLOCK_PRIORITY)
+        self.started, self.at = False, -1
+
+    def __enter__(self):
+        self.spice.__enter__()
+        return self
+
+    def __exit__(self, *exc):
+        return self.spice.__exit__(*exc)
+
+    def advance(self, k):
+        """Runs on to CURVE_PAUSE after edge k; returns the phases at edges 1 .. k."""
+        if k >= self.edges.size:
+            raise meas.MeasureError(f"{self.folder}: edge {k} is past the reference's {self.edges.size} edges")
+        pause = self.edges[k] + CURVE_PAUSE
+        if self.started:
+            commands = ["delete all", f"stop when time > {pause:.9e}", "resume"]
+        else:
+            commands = ["save v(ref) v(op) v(on)", f"stop when time > {pause:.9e}",
+                        f"tran {KAPPA_STEP:g} {self.t_max:.9e}"]
+            self.started = True
+        self.spice.do(*commands, "wrdata curve.txt v(ref) v(op) v(on)", pause=True)
+        self.at = k
+        data = meas.read_wrdata(self.folder / "curve.txt")
+        t = data["time"]
+        refs = meas.crossings(t, data["v(ref)"], self.corner.vdd / 2)
+        if refs.size != k + 1:
+            raise meas.MeasureError(f"{self.folder}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
+        ring = meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0)
+        return loopfit.cycle_phases(refs[1:], ring, T_RING)
+
+    def move(self, first, new_edges):
+        """Edges first .. end replaced (they must all lie after the paused time)."""
+        new_edges = np.asarray(new_edges, float)
+        if first <= self.at or new_edges.size != self.edges.size - first:
+            raise BenchError("only edges after the paused one can move")
+        if new_edges[-1] + CURVE_PAUSE > self.t_max:
+            raise BenchError("a moved edge lies past the transient's end")
+        self.edges[first:] = new_edges
+        self.spice.do(f"alter @vrefs[pwl] = {pwl_vector(self.edges, f'{self.corner.vdd:g}')}")
+
+    def phase_step(self, first, step_ui):
+        """Every edge from `first` on step_ui ring UI late (a delayed reference: the ring leads)."""
+        self.move(first, self.edges[first:] + step_ui * T_RING)
+
+    def frequency_step(self, first, pct):
+        """The reference (1 + pct / 100) times faster from edge `first` on."""
+        period = T_REF / (1 + pct / 100.0)
+        self.move(first, self.edges[first - 1] + period * np.arange(1, self.edges.size - first + 1))
+
+    def run_until_settled(self, first_index, least, most, run, tol, what):
+        """Advances edge by edge from phase index first_index (edge first_index + 1) until `run`
+        moves in a row are within tol UI, after at least `least` edges and at most `most`;
+        returns the phases. Not settled by `most` raises."""
+        k = first_index + least
+        while True:
+            phases = self.advance(k)
+            if realign.settled(phases[first_index:], run=run, tol_ui=tol):
+                return phases
+            if k >= first_index + most:
+                raise meas.MeasureError(f"{self.folder}: {what} not settled within {most} edges (moves within {tol} UI, "
+                                        f"{run} in a row): phases " + " ".join(f"{x:+.4f}" for x in phases[first_index:]))
+            k += 1
+
+
+def lock(ring):
+    """Runs the ring from its start to a lock; returns the phase index of the last locked edge."""
+    phases = ring.run_until_settled(0, LOCK_LEAST, LOCK_MOST, LOCK_RUN, LOCK_TOL, "the lock after the start")
+    return phases.size - 1
+
+
+def free_drift_ui(f_free):
+    """The free-running ring's gain a reference period, f T_ref - N UI, as the loop model's ring
+    gains it at the code table's frequency (model/README.md, Injector)."""
+    return f_free * T_REF - N
+
+
+def kappa_run(corner, folder, code, f0=None):
+    """The block run of item 4: the phase-transfer curve g(e) of the pulse generator, injector and
+    ring (InjectedRing) at the code, and its slope at the lock point, kappa.
+
+    One ngspice session: the ring locks (its phase moves by at most LOCK_TOL a period, LOCK_RUN
+    periods in a row, checked at each pause); then every later reference edge comes CURVE_STEP_UI
+    late (the ring leads by that much), and the session runs edge by edge until the phase has
+    settled (DECAY_TOL, DECAY_RUN in a row; at most DECAY_MOST edges); then every later edge comes
+    CURVE_STEP_UI early again (the ring lags), settled the same way; last, a SMALL_STEP_UI delay
+    with SMALL_AFTER edges after it (the slow-tail check: its error SMALL_AFTER - 1 periods after
+    the step, against what the curve's map predicts). Each decay gives G(x) = x_k - x_{k+1}
+    (meas/realign.py) against the settled phase (a straight line through the 2 phases before its
+    step and the 2 last phases); the free-running drift d = f0 T_ref - N (f0 the code's
+    free-running frequency, as in the code table: measured here when not given) places the lock
+    point, g(e) = G(e - e_s) + d. Returns {"kappa", "curve", "branches", "lock_range_pct",
+    "small", "drifts", "code", "f0"}; "kappa" is the curve's slope at the lock point."""
+    folder = Path(folder)
+    if f0 is None:
+        f0 = ring_frequencies(corner, folder / "free", [code], low_hz=NEAR_LOW * TARGET,
+                              priority=BLOCK_PRIORITY)[code]
+    edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + SMALL_AFTER + 4
+    title = "EMILC phase-transfer curve: pulse generator, injector and ring, reference phase steps once locked"
+    with InjectedRing(corner, folder, code, edges_max, title) as ring:
+        locked = lock(ring)
+        spans = []
+        start = locked + 1                      # phase index of the step's edge
+        for sign in (+1, -1):
+            # phase index i is edge i + 1
+            ring.phase_step(start + 1, sign * CURVE_STEP_UI)
+            phases = ring.run_until_settled(start, DECAY_LEAST, DECAY_MOST, DECAY_RUN, DECAY_TOL,
+                                            f"the decay of the {sign * CURVE_STEP_UI:+g} UI step")
+            spans.append((start, phases.size))
+            start = phases.size
+        ring.phase_step(start + 1, SMALL_STEP_UI)
+        phases = ring.advance(start + SMALL_AFTER)
+    branches, drifts = [], []
+    for (a, b), name in zip(spans, ("lead", "lag")):
+        x, drift = realign.decay_errors(phases[:b], a, end_window=2, pre_window=2)
+        branches.append((name, x))
+        drifts.append(drift)
+    d = free_drift_ui(f0)
+    curve = realign.transfer_curve([x for _, x in branches], [CURVE_STEP_UI, -CURVE_STEP_UI], d)
+    above, below = realign.lock_range_pct(curve["points"], N)
+    # the small step: against the phase before it (the line of the 4 phases before the step)
+    pre = np.arange(start - 4, start)
+    drift_pre, offset = np.polyfit(pre, phases[pre], 1)
+    line = offset + drift_pre * np.arange(phases.size)
+    small = -meas.wrap(phases[start:] - line[start:])
+    raw = curve["raw"]
+    mapped = [float(small[0])]
+    xs, gs = np.array([p[0] for p in raw] + [0.0]), np.array([p[1] for p in raw] + [0.0])
+    order = np.argsort(xs)
+    for _ in range(small.size - 1):
+        mapped.append(mapped[-1] - float(np.interp(mapped[-1], xs[order], gs[order])))
+    return {"kappa": curve["kappa"], "curve": curve, "branches": branches, "drifts": drifts,
+            "lock_range_pct": (above, below), "small": small, "small_mapped": np.array(mapped),
+            "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0}
+
+
+def freqstep_run(corner, folder, code, pct):
+    """The transistors' response to a reference frequency step of pct % while locked, on the deck
+    of the curve (InjectedRing): lock, then from the next edge on the reference runs
+    (1 + pct / 100) times faster; edge by edge until settled (FREQ_LEAST to FREQ_MOST edges).
+    E_K (the model's sign) against the phase at the last edge before the step, less the lock's
+    own drift before the step (a straight line through the FREQ_PRE phases before it: the
+    ring's free-running frequency still settles, which the model's ring does not). Returns
+    {"errors", "raw", "drift"}."""
+    edges_max = LOCK_MOST + FREQ_MOST + 4
+    title = f"EMILC frequency step {pct:+g} %: pulse generator, injector and ring, once locked"
+    with InjectedRing(corner, folder, code, edges_max, title) as ring:
+        locked = lock(ring)
+        step_at = locked + 1                        # phase index of the first edge of a new period
+        ring.frequency_step(step_at + 1, pct)
+        phases = ring.run_until_settled(step_at, FREQ_LEAST, FREQ_MOST, DECAY_RUN, DECAY_TOL,
+                                        f"the response to a {pct:+g} % frequency step")
+    raw = realign.freqstep_errors(phases, step_at)
+    pre = np.arange(max(step_at - FREQ_PRE, 0), step_at)
+    drift = float(np.polyfit(pre, phases[pre], 1)[0]) if pre.size >= 2 else 0.0
+    errors = raw + drift * np.arange(1, raw.size + 1)
+    return {"errors": errors, "raw": raw, "drift": drift, "pct": pct}
 
 
 # ---- 5. injection delay ----------------------------------------------------------------------
@@ -242,50 +412,76 @@ def injection_delay(corner, folder):
 
 # ---- all block measurements, the parameter file ----------------------------------------------
 
-def block_measurements(corner, folder):
-    """Items 1 to 5; returns the model's parameters, the code table and what the comments need."""
+def block_measurements(corner, folder, beside=None):
+    """Items 1 to 5; returns the model's parameters, the code table and what the comments need.
+    beside(code, f0), where given, runs in the pool beside the curve and the coefficients once the
+    code is known (the model bench's frequency steps); its result is under "beside"."""
     folder = Path(folder)
     with pool() as ex:
         delay_job = ex.submit(injection_delay, corner, folder / "delay")
         table = code_table(corner, folder / "table")
         code, f0 = refine_code(corner, folder / "table", table)
-        kappa_job = ex.submit(kappa_run, corner, folder / "kappa", code)
+        kappa_job = ex.submit(kappa_run, corner, folder / "kappa", code, f0)
+        beside_job = ex.submit(beside, code, f0) if beside is not None else None
         coeff = coefficients(corner, folder / "coeff", code, f0)
         kap = kappa_job.result()
         dly = delay_job.result()
+        extra = beside_job.result() if beside_job is not None else None
     params = {"corner": corner.name, "source": "schematic", "f_ref_hz": F_REF, "t0_c": corner.temp,
               "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": coeff["tc"]["tc1"],
               "tc2_per_k2": coeff["tc"]["tc2"], "kvdd_per_v": coeff["kvdd"], "kvddh_per_v": coeff["kvddh"],
               "kappa": kap["kappa"], "inj_delay_s": dly["delay"], "inj_delay_per_v": dly["per_v"],
-              "inj_delay_per_k": dly["per_k"]}
+              "inj_delay_per_k": dly["per_k"], "realign": kap["curve"]["points"]}
     loopfit.check_code_table(table, BANDS, FINE_TOP)
-    return {"params": params, "table": table, "code": code, "f0": f0, "coeff": coeff, "kappa": kap, "delay": dly}
+    return {"params": params, "table": table, "code": code, "f0": f0, "coeff": coeff, "kappa": kap, "delay": dly,
+            "beside": extra}
 
 
 def describe(corner, result):
     """Comment lines: what each parameter came from."""
     c, k, d = result["coeff"], result["kappa"], result["delay"]
     band, fine = result["code"]
+    curve = k["curve"]
+    above, below = k["lock_range_pct"]
     return [
         f"coefficients at band {band} fine {fine} ({result['f0'] / 1e9:.5f} GHz at {corner.temp:g} C): "
         + ", ".join(f"{t:g} C {f / 1e9:.5f} GHz" for t, f in sorted(c["freqs_t"].items()))
         + f"; linear fit misses by {c['tc']['linear_miss_ppm']:.0f} ppm",
         f"vdd {corner.vdd:g} -> {corner.vdd * (1 + SUPPLY_STEP):.5g} V: {c['f_vdd'] / 1e9:.5f} GHz; "
         f"vddh {corner.vddh:g} -> {corner.vddh * (1 + SUPPLY_STEP):.5g} V: {c['f_vddh'] / 1e9:.5f} GHz",
-        f"kappa from a {STEP_UI} UI reference phase step at band {band} fine {fine}: per-cycle errors (UI) "
-        + " ".join(f"{e:+.4f}" for e in k["errors"]) + f"; fit rms residual {100 * k['fit']['rms_residual_of_step']:.2f} % of the step",
+        f"phase-transfer curve at band {band} fine {fine} from reference phase steps of +-{CURVE_STEP_UI} UI once "
+        f"locked (locked at edge {k['lock_edges']}): kappa {k['kappa']:.4f} (the slope at the lock point, points "
+        f"within {realign.SMALL_UI} UI of it); free-running drift {curve['drift_ui']:+.4f} UI a period "
+        f"(f0 T_ref - N), lock point {curve['lock_ui']:+.4f} UI from the zero-drift lock",
+        "curve points (e g, UI): " + " ".join(f"{e:+.4f} {g:+.4f}" for e, g in curve["points"]),
+        f"lock range the curve predicts at N = {N}: {above:.2f} % above, {below:.2f} % below (largest pull "
+        f"within the measured range, each side)",
         "injection delay (reference to pp at half swing) by temperature: "
         + ", ".join(f"{t:g} C {v * 1e12:.1f} ps" for t, v in sorted(d["by_temp"].items())),
     ]
+
+
+def format_params(params, table, comments):
+    """loopfit.format_params with the `realign` lines; where that format does not know the key
+    yet, the file is written without them (the model then takes g(e) = kappa e and says so) and
+    the curve stays in the comment lines. Returns the text and whether the lines are in it."""
+    try:
+        return loopfit.format_params(params, table, comments), True
+    except meas.MeasureError as error:
+        if "realign" not in params or "'realign'" not in str(error):
+            raise
+    rest = {key: value for key, value in params.items() if key != "realign"}
+    return loopfit.format_params(rest, table, comments), False
 
 
 def write_params(path, corner, result, how):
     """Writes the parameter file; `how` says which run and command made it."""
     head = [f"EMILC loop-model parameters at corner {corner.name}, schematic; written by benches/model.py",
             how, "every figure below comes from ngspice runs of the schematic (transistors) at this corner"]
-    text = loopfit.format_params(result["params"], result["table"], head + describe(corner, result))
+    text, with_curve = format_params(result["params"], result["table"], head + describe(corner, result))
     loopfit.read_params(text, BANDS, FINE_TOP)
     Path(path).write_text(text)
+    result["curve_in_file"] = with_curve
     return text
 
 
@@ -346,27 +542,101 @@ def model_step(folder, param_path, code, step_ui, periods):
     return loopfit.read_model_step(text, periods)
 
 
+def freq_steps(corner, folder, code):
+    """freqstep_run at +FREQ_STEP_PCT and -FREQ_STEP_PCT, side by side; {pct: result}."""
+    steps = (FREQ_STEP_PCT, -FREQ_STEP_PCT)
+    with pool() as ex:
+        jobs = {pct: ex.submit(freqstep_run, corner, Path(folder) / f"freq{'up' if pct > 0 else 'down'}", code, pct)
+                for pct in steps}
+    return {pct: job.result() for pct, job in jobs.items()}
+
+
+def model_freqstep(folder, param_path, code, pct, periods):
+    """The loop model's freqstep scenario (E_K, K = 0 .. periods, and its settled shift)."""
+    binary = build_model(folder)
+    band, fine = code
+    text = model_scenario(binary, folder, param_path, "freqstep", "--band", band, "--fine", fine,
+                          "--fref-step-pct", f"{pct:g}", "--periods", periods)
+    return realign.read_model_freqstep(text, periods)
+
+
+def compare_freq(folder, param_path, code, steps):
+    """model_freq_error_pct: the largest per-period difference between the model's and the
+    transistors' responses to the frequency steps, each as % of the transistors' settled shift,
+    the worse of the two steps. Returns (figure, lines to print)."""
+    worst, lines = None, []
+    for pct, run in sorted(steps.items()):
+        periods = run["errors"].size - 1
+        model_e, model_settled = model_freqstep(folder, param_path, code, pct, periods)
+        cmp = realign.freq_error_pct(run["errors"], model_e)
+        lines.append(f"frequency step {pct:+g} % (schematic, the lock's own drift {run['drift']:+.5f} UI a period "
+                     "taken out): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"]) + " UI; model (C++ freqstep "
+                     "on this parameter file) " + " ".join(f"{x:+.4f}" for x in model_e)
+                     + f" UI, settled {model_settled:+.4f}; worst at K = {cmp['worst']}: {cmp['pct']:.2f} % of the "
+                     f"transistors' settled shift {cmp['shift_ui']:+.4f} UI")
+        worst = cmp["pct"] if worst is None else max(worst, cmp["pct"])
+    return worst, lines
+
+
+def curve_lines(corner, result):
+    """What the curve run shows, for the `* ` lines: the decays, the slow-tail check."""
+    k = result["kappa"]
+    lines = []
+    for (name, x), drift in zip(k["branches"], k["drifts"]):
+        lines.append(f"curve run, {name} decay (schematic): x_k " + " ".join(f"{v:+.4f}" for v in x)
+                     + f" UI; settled line's drift {drift:+.5f} UI a period")
+    small, mapped = k["small"], k["small_mapped"]
+    lines.append(f"slow-tail check: a {SMALL_STEP_UI} UI step after the curve's decays (edge "
+                 f"{k['lock_edges'] + sum(len(x) for _, x in k['branches'])} from the start): x_k "
+                 + " ".join(f"{v:+.4f}" for v in small) + " UI; the curve's map from x_0 "
+                 + " ".join(f"{v:+.4f}" for v in mapped) + f" UI; left {SMALL_AFTER - 1} periods after: "
+                 f"{small[-1]:+.4f} UI measured, {mapped[-1]:+.4f} UI mapped; the lock's drift before it "
+                 f"{k['small_drift']:+.5f} UI a period")
+    return lines
+
+
 def main():
     corner = Corner()
     # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs
     with ThreadPoolExecutor(1) as side:
         build = side.submit(build_model, corner.dir / "model")
-        result = block_measurements(corner, corner.dir / "blocks")
+        result = block_measurements(corner, corner.dir / "blocks",
+                                    beside=lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code))
         build.result()
     path = corner.dir / "model_params.txt"
     write_params(path, corner, result, run_banner(corner, "model"))
+    k = result["kappa"]
+    realign.write_csv(corner.dir / "realign.csv", k["branches"], k["curve"],
+                      f"{run_banner(corner, 'model')}: phase-transfer curve (schematic), band {k['code'][0]} "
+                      f"fine {k['code'][1]}")
     for line in describe(corner, result):
         print(f"* {line}")
+    for line in curve_lines(corner, result):
+        print(f"* {line}")
+    if not result["curve_in_file"]:
+        print("* the parameter file's format (meas/loopfit.py) has no realign key in this tree: the curve is in its "
+              "comment lines and realign.csv, and the model takes g(e) = kappa e")
     p = result["params"]
-    print(f"* parameters at {corner.name} (schematic): kappa {p['kappa']:.4f}, tc1 {p['tc1_per_k']:.4e}/K, "
+    above, below = k["lock_range_pct"]
+    print(f"* parameters at {corner.name} (schematic): kappa {p['kappa']:.4f} (curve slope at the lock point), "
+          f"predicted lock range {above:.2f} % above / {below:.2f} % below at N = {N}, tc1 {p['tc1_per_k']:.4e}/K, "
           f"tc2 {p['tc2_per_k2']:.3e}/K2, kvdd {p['kvdd_per_v']:.4e}/V, kvddh {p['kvddh_per_v']:.4e}/V, "
           f"injection delay {p['inj_delay_s'] * 1e12:.1f} ps ({p['inj_delay_per_v'] * 1e12:.1f} ps/V, "
           f"{p['inj_delay_per_k'] * 1e12:.3f} ps/K); written to {path}")
     figures = run_model(corner.dir / "model", path)
     print(f"* the figures below come from the C++ loop model on these parameters (model, not transistors); "
           f"the ramp's own cold start at 0 C took {figures['ramp_coldstart_us_at_0c']:g} us")
+    freq = None
+    try:
+        freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
+        for line in lines:
+            print(f"* {line}")
+    except (BenchError, meas.MeasureError) as error:
+        print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
+    if freq is not None:
+        print(f"model_freq_error_pct = {freq:.2f}")
 
 
 def write_case(source, target, command):

@@ -1,0 +1,433 @@
+"""The injector's phase-transfer curve: the pull g(e) of one injection against the phase error e.
+
+Sign convention (model/README.md, "Definitions"): e in ring UI, the main ring's phase against
+its nearest edge at the instant of injection, positive when the ring leads (is early); a delayed
+reference makes the ring lead. At each injection e becomes e - g(e); g has the sign of e.
+
+A bench measures the curve from the decay of reference phase steps on a locked ring. Its phases
+p_k (loopfit.cycle_phases: the ring's last edge before reference edge k, less that edge, in ring
+UI; an early ring reads lower) are taken against the settled phase of the lock, so that
+
+    x_k = -(p_k - settled_k)        (the error from the lock point, in this module's sign)
+    G(x_k) = x_k - x_{k+1}          (the pull about the lock point: G(0) = 0)
+
+and the free-running drift d (UI a reference period: a free-running ring gains f T_ref - N UI
+a period, as the loop model's ring does at the code table's frequency) places the lock point on
+the curve: the settled ring is pulled by d a period, g(e_s) = d. With e = x + e_s and
+g(e) = G(x) + d, e_s is where G(-e_s) = -d, which puts g(0) = 0 (the model's curve passes
+through (0, 0)).
+
+Every function raises MeasureError when its input is missing, garbled, of the wrong sign or too
+short to answer; a measurement that cannot be made never returns a number.
+"""
+
+import math
+
+import numpy as np
+
+from emilc_meas import MeasureError
+
+LEAST_UI = 0.02         # the smallest |e| kept on the curve
+GROWTH_UI = 0.02        # |g(e)| <= |e| + GROWTH_UI (the interface's bound on a realign point)
+SMALL_UI = 0.1          # the small-signal slope (kappa) from the points with |x| <= this
+STEP_TOL_UI = 0.05      # a decay's first error against its step (what the settling left)
+MERGE_UI = 0.004        # points of one sign closer than this in e are averaged into one
+
+
+def _array(values, name, least=1):
+    try:
+        array = np.asarray(values, float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: not a list of numbers") from None
+    if array.ndim != 1 or array.size < least:
+        raise MeasureError(f"{name}: needs at least {least} numbers in a flat list, has {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: holds nan or inf")
+    return array
+
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+        raise MeasureError(f"{name} must be a finite number, not {value!r}")
+    return float(value)
+
+
+# ---- settling ----------------------------------------------------------------------------------
+
+def settled(phases, run=3, tol_ui=0.0025):
+    """True when the last `run` moves of the phase (from one reference edge to the next, wrapped)
+    are each at most tol_ui."""
+    p = _array(phases, "phases", 1)
+    if run < 1 or not tol_ui > 0:
+        raise MeasureError("settled needs run >= 1 and a positive tolerance")
+    if p.size < run + 1:
+        return False
+    moves = np.abs(_wrap(np.diff(p[-(run + 1):])))
+    return bool(np.all(moves <= tol_ui))
+
+
+def _wrap(x):
+    return (np.asarray(x, float) + 0.5) % 1.0 - 0.5
+
+
+def decay_errors(phases, step_at, end_window=2, pre_window=2):
+    """The error from the lock point, in this module's sign, at edges step_at .. end: phases[k]
+    against a settled phase drawn as a straight line through the `pre_window` phases just before
+    the step and the last `end_window` phases (the decay has settled there; the line takes up a
+    slow drift of the lock point itself, the ring's free-running frequency still settling).
+    Returns x (x[0] at the step's edge) and the settled line's drift per period (bench sign)."""
+    p = _array(phases, "phases", 3)
+    if pre_window < 1 or end_window < 1:
+        raise MeasureError("the settled line needs at least one phase before the step and one at the end")
+    if step_at - pre_window < 0 or step_at >= p.size - end_window - 1:
+        raise MeasureError(f"a step at edge {step_at} of {p.size} leaves too few edges before it ({pre_window}) "
+                           f"or after it ({end_window} settled and one more)")
+    anchor = p[step_at - 1]
+    unwrapped = anchor + _wrap(p - anchor)
+    k = np.arange(p.size)
+    index = np.concatenate([np.arange(step_at - pre_window, step_at), np.arange(p.size - end_window, p.size)])
+    if index.size >= 2 and np.ptp(index) > 0:
+        drift, offset = np.polyfit(index, unwrapped[index], 1)
+    else:
+        drift, offset = 0.0, float(unwrapped[index[0]])
+    line = offset + drift * k
+    x = -_wrap(p[step_at:] - line[step_at:])
+    return x, float(drift)
+
+
+def pull_points(errors):
+    """(x_k, G(x_k) = x_k - x_{k+1}) for k = 0 .. n-2 of one decay's errors."""
+    x = _array(errors, "decay errors", 2)
+    return x[:-1], x[:-1] - x[1:]
+
+
+# ---- the curve -----------------------------------------------------------------------------------
+
+def _lock_offset(x, g, drift):
+    """e_s with G(-e_s) = -drift, by linear interpolation of the measured G through (0, 0)."""
+    order = np.argsort(x)
+    xs, gs = np.concatenate([x[order], [0.0]]), np.concatenate([g[order], [0.0]])
+    order = np.argsort(xs, kind="stable")
+    xs, gs = xs[order], gs[order]
+    target = -drift
+    if target == 0:
+        return 0.0
+    # walk out from 0 on the side of the target's sign
+    side = xs < 0 if target < 0 else xs > 0
+    if not np.any(side):
+        raise MeasureError("no measured pull on the side the drift needs")
+    cand_x = np.concatenate([[0.0], xs[side][::-1] if target < 0 else xs[side]])
+    cand_g = np.concatenate([[0.0], gs[side][::-1] if target < 0 else gs[side]])
+    for a in range(cand_x.size - 1):
+        g0, g1 = cand_g[a], cand_g[a + 1]
+        if (g0 - target) * (g1 - target) <= 0 and g1 != g0:
+            x_at = cand_x[a] + (target - g0) * (cand_x[a + 1] - cand_x[a]) / (g1 - g0)
+            return float(-x_at)
+    raise MeasureError(f"the free-running drift {drift:+.4f} UI a period is beyond the measured pull "
+                       f"({np.min(g):+.4f} to {np.max(g):+.4f} UI): the ring would not lock")
+
+
+def small_signal_slope(x, g, small_ui=SMALL_UI):
+    """The least-squares slope of G through the origin over the points with |x| <= small_ui; at
+    least two points on each side of the lock point."""
+    x = _array(x, "x", 1)
+    g = _array(g, "g", 1)
+    if x.size != g.size:
+        raise MeasureError(f"{x.size} errors against {g.size} pulls")
+    inside = np.abs(x) <= small_ui
+    if np.count_nonzero(inside & (x > 0)) < 2 or np.count_nonzero(inside & (x < 0)) < 2:
+        raise MeasureError(f"fewer than two points within {small_ui} UI on each side of the lock point")
+    xs, gs = x[inside], g[inside]
+    slope = float(np.sum(xs * gs) / np.sum(xs * xs))
+    if not 0 < slope < 2:
+        raise MeasureError(f"the pull's slope at the lock point is {slope:.4f}: not a realignment in (0, 2)")
+    return slope
+
+
+def decay_slope(errors, step, step_tol_ui=None):
+    """The slope of the phase-transfer curve at the lock point from one small step's decay: G(x_k)
+    = x_k - x_{k+1} against x_k, least squares through the origin over every point (a small step
+    stays where the curve is straight). errors: x from the step's edge on (this module's sign);
+    step: the step that made them, which x_0 must match within step_tol_ui (default a quarter of
+    the step). Every pull must point toward the lock point. Returns the slope and the largest
+    miss of x_k against x_0 (1 - slope)^k as a share of the step."""
+    x = _array(errors, "decay errors", 3)
+    step = _number(step, "the step")
+    if step == 0:
+        raise MeasureError("the step must not be zero")
+    tol = abs(step) / 4 if step_tol_ui is None else step_tol_ui
+    if abs(x[0] - step) > tol:
+        raise MeasureError(f"the decay starts at {x[0]:+.5f} UI after a step of {step:+.5f} UI: a swapped sign, or "
+                           "the step did not land")
+    xs, g = pull_points(x)
+    if np.any(np.sign(g) * np.sign(xs) < 0):
+        i = int(np.argmax(np.sign(g) * np.sign(xs) < 0))
+        raise MeasureError(f"the pull {g[i]:+.5f} UI at {xs[i]:+.5f} UI points away from the lock point")
+    slope = float(np.sum(xs * g) / np.sum(xs * xs))
+    if not 0 < slope < 2:
+        raise MeasureError(f"the pull's slope is {slope:.4f}: not a realignment in (0, 2)")
+    k = np.arange(x.size)
+    miss = float(np.max(np.abs(x - x[0] * (1 - slope) ** k)) / abs(step))
+    return slope, miss
+
+
+def transfer_curve(branches, steps, drift_ui, least_ui=LEAST_UI, merge_ui=MERGE_UI, growth_ui=GROWTH_UI,
+                   step_tol_ui=STEP_TOL_UI):
+    """The phase-transfer curve from the decays of phase steps on one locked ring.
+
+    branches: error series x (decay_errors), at least one starting above +least_ui and one below
+    -least_ui; steps: the phase step that made each (UI, this module's sign: a delayed reference
+    +), which its first error must match within step_tol_ui (a ring or reference read with the
+    wrong sign gives a mirrored curve that is otherwise a valid one); drift_ui: the free-running
+    drift a reference period (f T_ref - N). Every point must
+    pull toward the lock point (G of the sign of x) and by at most |x| + growth_ui; a point that
+    pushes away from it beyond growth_ui, anywhere, is a swapped sign or a broken run, and raises.
+
+    Returns a dict: "points" [(e, g)] sorted by e (|e| >= least_ui, |e| < 0.5, points of one sign
+    within merge_ui averaged; at least two on each side of 0), "kappa" (the slope of G at the lock
+    point, small_signal_slope), "lock_ui" (e_s), "raw" (every (x, G) measured), "lock_range_pct"
+    (largest pull above and below, as % of the output at N: see lock_range_pct)."""
+    if not isinstance(branches, (list, tuple)) or not branches:
+        raise MeasureError("no decay given")
+    drift = _number(drift_ui, "the free-running drift")
+    xs, gs = [], []
+    for number, branch in enumerate(branches):
+        x, g = pull_points(branch)
+        xs.append(x)
+        gs.append(g)
+    x, g = np.concatenate(xs), np.concatenate(gs)
+    starts = [float(_array(b, "decay errors", 2)[0]) for b in branches]
+    if not isinstance(steps, (list, tuple)) or len(steps) != len(branches):
+        raise MeasureError("one phase step is needed for each decay")
+    for start, step in zip(starts, steps):
+        if abs(start - _number(step, "a phase step")) > step_tol_ui:
+            raise MeasureError(f"a decay starts at {start:+.4f} UI after a step of {step:+.4f} UI: a swapped sign, or "
+                               "the step did not land")
+    if not any(s >= least_ui for s in starts) or not any(s <= -least_ui for s in starts):
+        raise MeasureError("the decays must start on both sides of the lock point, each beyond "
+                           f"{least_ui} UI: starts " + " ".join(f"{s:+.4f}" for s in starts))
+    # the pull must point toward the lock point (sign), and not overshoot it by more than the bound
+    wrong = (np.sign(g) * np.sign(x) < 0) & (np.abs(g) > growth_ui)
+    if np.any(wrong):
+        i = int(np.argmax(wrong))
+        raise MeasureError(f"the pull {g[i]:+.4f} UI at {x[i]:+.4f} UI points away from the lock point: a swapped "
+                           "sign, or not a lock")
+    if np.any(np.abs(g) > np.abs(x) + growth_ui):
+        i = int(np.argmax(np.abs(g) - np.abs(x)))
+        raise MeasureError(f"the pull {g[i]:+.4f} UI at {x[i]:+.4f} UI is more than the error and {growth_ui} UI")
+    kappa = small_signal_slope(x, g)
+    e_s = _lock_offset(x, g, drift)
+    e, gg = x + e_s, g + drift
+    keep = (np.abs(e) >= least_ui) & (np.abs(e) < 0.5)
+    e, gg = e[keep], gg[keep]
+    bad = (np.sign(gg) != np.sign(e)) | (np.abs(gg) > np.abs(e) + growth_ui)
+    if np.any(bad):
+        i = int(np.argmax(bad))
+        raise MeasureError(f"the pull {gg[i]:+.4f} UI at {e[i]:+.4f} UI from the zero-drift lock is not of the "
+                           f"error's sign or exceeds it by more than {growth_ui} UI")
+    points = _merge(e, gg, merge_ui)
+    if sum(1 for p in points if p[0] > 0) < 2 or sum(1 for p in points if p[0] < 0) < 2:
+        raise MeasureError(f"fewer than two curve points beyond {least_ui} UI on each side of 0")
+    curve = {"points": points, "kappa": kappa, "lock_ui": e_s, "drift_ui": drift,
+             "raw": sorted(zip(x.tolist(), g.tolist()))}
+    return curve
+
+
+def _merge(e, g, merge_ui):
+    order = np.argsort(e)
+    e, g = e[order], g[order]
+    out, group = [], [0]
+    for i in range(1, e.size):
+        if e[i] - e[group[0]] < merge_ui and np.sign(e[i]) == np.sign(e[group[0]]):
+            group.append(i)
+        else:
+            out.append((float(np.mean(e[group])), float(np.mean(g[group]))))
+            group = [i]
+    if e.size:
+        out.append((float(np.mean(e[group])), float(np.mean(g[group]))))
+    return out
+
+
+def lock_range_pct(points, n=16):
+    """The lock range the curve predicts at N = n: the largest pull on each side, a pull of g UI a
+    reference period holding a free-running offset of g / n of the output frequency. Returns
+    (above, below) in % (above: the ring's free-running frequency above n f_ref, held by a
+    leading ring, e > 0). Within the measured range: the pull may grow beyond its outermost point."""
+    pts = check_points(points)
+    if not n > 0:
+        raise MeasureError(f"n must be positive, not {n!r}")
+    above = max(g for e, g in pts if e > 0)
+    below = max(-g for e, g in pts if e < 0)
+    return 100.0 * above / n, 100.0 * below / n
+
+
+def check_points(points):
+    """The interface's rules for `realign` points: E strictly increasing, |E| < 0.5, at least two
+    on each side of 0, g of the sign of e, |g| <= |e| + GROWTH_UI. Returns them as a list of float
+    pairs."""
+    try:
+        pts = [(float(e), float(g)) for e, g in points]
+    except (TypeError, ValueError):
+        raise MeasureError("realign points must be (e, g) pairs of numbers") from None
+    if not all(math.isfinite(e) and math.isfinite(g) for e, g in pts):
+        raise MeasureError("a realign point is not finite")
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise MeasureError("realign points must have strictly increasing e")
+    if sum(1 for e, _ in pts if e > 0) < 2 or sum(1 for e, _ in pts if e < 0) < 2:
+        raise MeasureError("realign needs at least two points on each side of 0")
+    for e, g in pts:
+        if abs(e) >= 0.5 or e == 0:
+            raise MeasureError(f"realign point e = {e} is outside 0 < |e| < 0.5")
+        if g * e <= 0 or abs(g) > abs(e) + GROWTH_UI:
+            raise MeasureError(f"realign point ({e:+.4f}, {g:+.4f}): g must have e's sign and |g| <= |e| + {GROWTH_UI}")
+    return pts
+
+
+def pull(points, e):
+    """g(e) as the loop model interpolates it: linear between the points and through (0, 0), held
+    at the outermost value beyond the outermost points."""
+    pts = check_points(points)
+    e = _number(e, "e")
+    es = np.array([p[0] for p in pts] + [0.0])
+    gs = np.array([p[1] for p in pts] + [0.0])
+    order = np.argsort(es)
+    return float(np.interp(e, es[order], gs[order]))
+
+
+# ---- a stand-in of the loop model on the curve ------------------------------------------------
+
+def iterate(points, e0, drift_ui, periods):
+    """e_0 .. e_periods of e_{k+1} = e_k - g(e_k) + drift (the ring gaining drift_ui a period)."""
+    e = [_number(e0, "e0")]
+    d = _number(drift_ui, "drift")
+    for _ in range(int(periods)):
+        e.append(e[-1] - pull(points, e[-1]) + d)
+    return np.array(e)
+
+
+def lock_point(points, drift_ui, periods=400):
+    """The settled error where g(e) = drift (by iterating from 0)."""
+    e = iterate(points, 0.0, drift_ui, periods)
+    if abs(e[-1] - e[-2]) > 1e-9:
+        raise MeasureError(f"no lock at a drift of {drift_ui:+.4f} UI a period")
+    return float(e[-1])
+
+
+def freqstep_standin(points, f_ring_hz, f_ref_hz, n, step_pct, periods=20):
+    """The loop model's freqstep scenario on the curve, in Python (a stand-in for tests): the ring
+    at f_ring_hz settled at f_ref_hz, then the reference f_ref_hz (1 + step_pct / 100) from the
+    next edge on. E_K for K = 0 .. periods against the error at the last edge before the step."""
+    d0 = f_ring_hz / f_ref_hz - n
+    d1 = f_ring_hz / (f_ref_hz * (1 + step_pct / 100.0)) - n
+    e_s = lock_point(points, d0)
+    e = iterate(points, e_s - pull(points, e_s) + d1, d1, periods)
+    return e - e_s
+
+
+# ---- the frequency step --------------------------------------------------------------------------
+
+def freqstep_errors(phases, step_at):
+    """The transistors' response to a reference frequency step, in the model's sign: E_K =
+    -(p_{step_at+K} - p_{step_at-1}) (wrapped), K = 0 .. end, where step_at is the first edge
+    whose period has the new length."""
+    p = _array(phases, "phases", 3)
+    if not 1 <= step_at < p.size - 1:
+        raise MeasureError(f"a step at edge {step_at} of {p.size} leaves no edge before it or after it")
+    return -_wrap(p[step_at:] - p[step_at - 1])
+
+
+def settled_shift(errors, last=4):
+    e = _array(errors, "errors", last)
+    return float(np.mean(e[-last:]))
+
+
+def freq_error_pct(measured, model, last=4, least_ui=0.005):
+    """The largest per-period |measured_K - model_K| as % of the transistors' settled shift (the
+    mean of their last `last` E_K). The shift must be at least least_ui."""
+    m = _array(measured, "measured errors", last)
+    p = _array(model, "model errors", 1)
+    if m.size != p.size:
+        raise MeasureError(f"{m.size} measured periods against {p.size} of the model")
+    shift = settled_shift(m, last)
+    if abs(shift) < least_ui:
+        raise MeasureError(f"the transistors' settled shift is {shift:+.5f} UI: under {least_ui} UI, no scale")
+    diff = np.abs(m - p)
+    worst = int(np.argmax(diff))
+    return {"pct": float(100.0 * diff[worst] / abs(shift)), "worst": worst, "shift_ui": shift}
+
+
+def read_model_freqstep(text, periods):
+    """The loop model's `freqstep K E_UI` lines for K = 0 .. periods, each once, and its
+    `freqstep_settled_ui X`. Returns (E array, settled)."""
+    values, settled_ui = {}, None
+    for number, line in enumerate(str(text).splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "freqstep_settled_ui" or words[0].startswith("freqstep_settled_ui"):
+            words = line.replace("=", " ").split()
+            if len(words) != 2 or settled_ui is not None:
+                raise MeasureError(f"model output line {number}: {line!r} is not one 'freqstep_settled_ui X'")
+            try:
+                settled_ui = float(words[1])
+            except ValueError:
+                raise MeasureError(f"model output line {number}: {line!r} is not a number") from None
+            continue
+        if words[0] != "freqstep":
+            continue
+        if len(words) != 3:
+            raise MeasureError(f"model output line {number}: {line!r} is not 'freqstep K E_UI'")
+        try:
+            k, e = int(words[1]), float(words[2])
+        except ValueError:
+            raise MeasureError(f"model output line {number}: {line!r} is not 'freqstep K E_UI'") from None
+        if k in values or not math.isfinite(e):
+            raise MeasureError(f"model output line {number}: period {k} given twice or not finite")
+        values[k] = e
+    if sorted(values) != list(range(periods + 1)):
+        raise MeasureError(f"the model gave freqstep periods {sorted(values)[:3]}..; 0..{periods} expected")
+    if settled_ui is None or not math.isfinite(settled_ui):
+        raise MeasureError("the model gave no freqstep_settled_ui")
+    return np.array([values[k] for k in range(periods + 1)]), settled_ui
+
+
+# ---- the run's CSV (benches/plot_realign.py reads it) ---------------------------------------------
+
+CSV_HEAD = "branch,k,x_ui,pull_ui,e_ui,g_ui"
+
+
+def write_csv(path, branches, curve, note):
+    """One row a measured point: the branch's name, its index, x, G(x), and e, g on the
+    zero-drift scale. The first line is a comment naming the run."""
+    lines = [f"# {note}", CSV_HEAD]
+    e_s, d = curve["lock_ui"], curve["drift_ui"]
+    for name, errors in branches:
+        x, g = pull_points(errors)
+        for k, (a, b) in enumerate(zip(x, g)):
+            lines.append(f"{name},{k},{a:.6f},{b:.6f},{a + e_s:.6f},{b + d:.6f}")
+    with open(path, "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+def read_csv(path):
+    """(note, {branch: [(e, g), ...]}) from write_csv's file; a garbled or empty file raises."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    lines = text.splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# ") or lines[1].strip() != CSV_HEAD:
+        raise MeasureError(f"{path}: not a realign CSV (a '# note' line, the head '{CSV_HEAD}', rows)")
+    out = {}
+    for number, line in enumerate(lines[2:], start=3):
+        words = line.split(",")
+        if len(words) != 6:
+            raise MeasureError(f"{path} line {number}: {line!r} has not 6 fields")
+        try:
+            e, g = float(words[4]), float(words[5])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not numbers: {line!r}") from None
+        if not (math.isfinite(e) and math.isfinite(g)):
+            raise MeasureError(f"{path} line {number}: not finite")
+        out.setdefault(words[0], []).append((e, g))
+    return lines[0][2:], out
