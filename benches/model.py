@@ -66,11 +66,12 @@ KAPPA_STEP = 5e-12          # 62 steps a ring cycle at 3.2 GHz, as the whole loo
 # each, paused CURVE_PAUSE after every reference edge; counts of reference edges, never seconds.
 CURVE_PAUSE = 0.2e-9        # after an edge: its crossing at the pulse generator's pin lies some 25 ps in
 CURVE_MARGIN = 1e-9         # the transient's end after the last planned edge (edges move by < 0.5 ns)
-LOCK_LEAST, LOCK_MOST = 4, 16   # phases from the start (edge 1 on) before the lock is judged; the limit
-LOCK_RUN, LOCK_TOL = 2, 0.003   # locked: this many moves in a row of at most LOCK_TOL UI a period
+LOCK_LEAST, LOCK_MOST = 4, 30   # phases from the start (edge 1 on) before the lock is judged; the limit
+LOCK_RUN, LOCK_TOL = 2, 0.004   # locked: this many moves in a row of at most LOCK_TOL UI a period (the
+                                # lock point itself creeps while the ring's bias settles after its start)
 CURVE_STEP_UI = 0.42        # the curve's steps, each way: its outermost points lie beyond 0.4 UI
-DECAY_LEAST, DECAY_MOST = 6, 36  # phases from a step's edge on: before settling is judged; the limit
-DECAY_RUN, DECAY_TOL = 2, 0.0015  # settled: this many moves in a row of at most DECAY_TOL UI a period
+DECAY_LEAST, DECAY_MOST = 6, 30  # phases from a step's edge on: before settling is judged; the limit
+DECAY_RUN, DECAY_TOL = 2, 0.002  # settled: this many moves in a row of at most DECAY_TOL UI a period
 SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9 edges from it on
 FREQ_STEP_PCT = 0.3         # the frequency steps, each way: inside the lock range (1.0 % at slow)
 FREQ_LEAST, FREQ_MOST = 12, 24   # phases from the first period of the new length on: least, limit
@@ -310,7 +311,8 @@ def kappa_run(corner, folder, code, f0=None):
     above, below = realign.lock_range_pct(curve["points"], N)
     # the small step: against the phase before it (the line of the 4 phases before the step)
     pre = np.arange(start - 4, start)
-    drift_pre, offset = np.polyfit(pre, phases[pre], 1)
+    flat = realign.unwrapped(phases, start - 1)
+    drift_pre, offset = np.polyfit(pre, flat[pre], 1)
     line = offset + drift_pre * np.arange(phases.size)
     small = -meas.wrap(phases[start:] - line[start:])
     raw = curve["raw"]
@@ -342,7 +344,8 @@ def freqstep_run(corner, folder, code, pct):
                                         f"the response to a {pct:+g} % frequency step")
     raw = realign.freqstep_errors(phases, step_at)
     pre = np.arange(max(step_at - FREQ_PRE, 0), step_at)
-    drift = float(np.polyfit(pre, phases[pre], 1)[0]) if pre.size >= 2 else 0.0
+    flat = realign.unwrapped(phases, step_at - 1)
+    drift = float(np.polyfit(pre, flat[pre], 1)[0]) if pre.size >= 2 else 0.0
     errors = raw + drift * np.arange(1, raw.size + 1)
     return {"errors": errors, "raw": raw, "drift": drift, "pct": pct}
 

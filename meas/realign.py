@@ -31,6 +31,7 @@ LEAST_UI = 0.02         # the smallest |e| kept on the curve
 GROWTH_UI = 0.02        # |g(e)| <= |e| + GROWTH_UI (the interface's bound on a realign point)
 SMALL_UI = 0.1          # the small-signal slope (kappa) from the points with |x| <= this
 STEP_TOL_UI = 0.05      # a decay's first error against its step (what the settling left)
+NEAR_UI = 0.05          # wrong-sign points nearer 0 than this are dropped, not raised
 MERGE_UI = 0.004        # points of one sign closer than this in e are averaged into one
 
 
@@ -93,6 +94,13 @@ def decay_errors(phases, step_at, end_window=2, pre_window=2):
     line = offset + drift * k
     x = -_wrap(p[step_at:] - line[step_at:])
     return x, float(drift)
+
+
+def unwrapped(phases, anchor_index=-1):
+    """Phases unwrapped about one of them (each within half a UI of it)."""
+    p = _array(phases, "phases", 1)
+    anchor = p[anchor_index]
+    return anchor + _wrap(p - anchor)
 
 
 def pull_points(errors):
@@ -220,6 +228,11 @@ def transfer_curve(branches, steps, drift_ui, least_ui=LEAST_UI, merge_ui=MERGE_
     e, gg = x + e_s, g + drift
     keep = (np.abs(e) >= least_ui) & (np.abs(e) < 0.5)
     e, gg = e[keep], gg[keep]
+    # near the zero-drift lock the pull is a small difference of two measured figures: a point
+    # within NEAR_UI of 0 whose g has the wrong sign is dropped (counted in "dropped"); beyond, it raises
+    near = (np.sign(gg) != np.sign(e)) & (np.abs(e) < NEAR_UI) & (np.abs(gg) <= growth_ui)
+    dropped = int(np.count_nonzero(near))
+    e, gg = e[~near], gg[~near]
     bad = (np.sign(gg) != np.sign(e)) | (np.abs(gg) > np.abs(e) + growth_ui)
     if np.any(bad):
         i = int(np.argmax(bad))
@@ -228,7 +241,7 @@ def transfer_curve(branches, steps, drift_ui, least_ui=LEAST_UI, merge_ui=MERGE_
     points = _merge(e, gg, merge_ui)
     if sum(1 for p in points if p[0] > 0) < 2 or sum(1 for p in points if p[0] < 0) < 2:
         raise MeasureError(f"fewer than two curve points beyond {least_ui} UI on each side of 0")
-    curve = {"points": points, "kappa": kappa, "lock_ui": e_s, "drift_ui": drift,
+    curve = {"points": points, "kappa": kappa, "lock_ui": e_s, "drift_ui": drift, "dropped": dropped,
              "raw": sorted(zip(x.tolist(), g.tolist()))}
     return curve
 
