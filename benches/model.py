@@ -309,6 +309,10 @@ def kappa_run(corner, folder, code, f0=None):
     d = free_drift_ui(f0)
     curve = realign.transfer_curve([x for _, x in branches], [CURVE_STEP_UI, -CURVE_STEP_UI], d)
     above, below = realign.lock_range_pct(curve["points"], N)
+    # the margins from the run's own lock point: the largest pull about it each side, G = g - d
+    raw_x = np.array([p[0] for p in curve["raw"]])
+    raw_g = np.array([p[1] for p in curve["raw"]])
+    margins = (100 * float(np.max(raw_g[raw_x > 0])) / N, 100 * float(-np.min(raw_g[raw_x < 0])) / N)
     # the small step: against the phase before it (the line of the 4 phases before the step)
     pre = np.arange(start - 4, start)
     flat = realign.unwrapped(phases, start - 1)
@@ -322,7 +326,7 @@ def kappa_run(corner, folder, code, f0=None):
     for _ in range(small.size - 1):
         mapped.append(mapped[-1] - float(np.interp(mapped[-1], xs[order], gs[order])))
     return {"kappa": curve["kappa"], "curve": curve, "branches": branches, "drifts": drifts,
-            "lock_range_pct": (above, below), "small": small, "small_mapped": np.array(mapped),
+            "lock_range_pct": (above, below), "margin_pct": margins, "small": small, "small_mapped": np.array(mapped),
             "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0}
 
 
@@ -458,7 +462,8 @@ def describe(corner, result):
         f"(f0 T_ref - N), lock point {curve['lock_ui']:+.4f} UI from the zero-drift lock",
         "curve points (e g, UI): " + " ".join(f"{e:+.4f} {g:+.4f}" for e, g in curve["points"]),
         f"lock range the curve predicts at N = {N}: {above:.2f} % above, {below:.2f} % below (largest pull "
-        f"within the measured range, each side)",
+        f"within the measured range, each side, on the model's scale: g = G + d); from the run's own lock point "
+        f"{k['margin_pct'][0]:.2f} % up, {k['margin_pct'][1]:.2f} % down (largest G each side)",
         "injection delay (reference to pp at half swing) by temperature: "
         + ", ".join(f"{t:g} C {v * 1e12:.1f} ps" for t, v in sorted(d["by_temp"].items())),
     ]

@@ -279,3 +279,23 @@ def test_decay_slope_steepening_curve():
         x.append(x[-1] * (0.4 if x[-1] > 0.01 else 0.25))
     slope, miss = realign.decay_slope(x, 0.02)
     assert 0.6 < slope < 0.75 and miss > 0.001
+
+
+def test_wrong_sign_near_zero_dropped_far_raises():
+    lead, lag = bench_branch(0.42, 0.0), bench_branch(-0.42, 0.0)
+    # a lag point at e = -0.03 whose pull reads +0.001 (the difference of two close phases)
+    i = int(np.argmin(np.abs(lag + 0.03)))
+    noisy = lag.copy()
+    noisy[i + 1] = noisy[i] - 0.001
+    noisy[i + 2:] = noisy[i + 1] * 0.6 ** np.arange(1, noisy.size - i - 1)
+    curve = realign.transfer_curve([lead, noisy], [0.42, -0.42], 0.0)
+    assert curve["dropped"] >= 1
+    far = lag.copy()
+    far[2] = far[1] - 0.03          # a push away at about -0.37 UI, beyond the near zone
+    with pytest.raises(MeasureError, match="points away"):
+        realign.transfer_curve([lead, far], [0.42, -0.42], 0.0)
+
+
+def test_unwrapped_across_the_wrap():
+    got = realign.unwrapped([0.48, 0.495, -0.49, -0.47], 0)
+    assert np.allclose(got, [0.48, 0.495, 0.51, 0.53])
