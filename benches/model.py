@@ -634,6 +634,14 @@ def main():
     figures = run_model(corner.dir / "model", path)
     print(f"* the figures below come from the C++ loop model on these parameters (model, not transistors); "
           f"the ramp's own cold start at 0 C took {figures['ramp_coldstart_us_at_0c']:g} us")
+    for pct, run in sorted(result["beside"].items()):
+        standin = realign.freqstep_standin(k["curve"]["points"], result["f0"], F_REF, N, pct, run["errors"].size - 1)
+        cmp = realign.freq_error_pct(run["errors"], standin)
+        print(f"* frequency step {pct:+g} % (schematic): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
+              + f" UI (the lock's own drift {run['drift']:+.5f} UI a period taken out; as read "
+              + " ".join(f"{x:+.4f}" for x in run["raw"]) + "); a Python stand-in of the model on the curve "
+              "(meas/realign.py freqstep_standin, not the C++ model) " + " ".join(f"{x:+.4f}" for x in standin)
+              + f": {cmp['pct']:.1f} % of the settled shift {cmp['shift_ui']:+.4f} UI")
     freq = None
     try:
         freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
