@@ -228,7 +228,7 @@ class InjectedRing:
         if new_edges[-1] + CURVE_PAUSE > self.t_max:
             raise BenchError("a moved edge lies past the transient's end")
         self.edges[first:] = new_edges
-        self.spice.do(f"alter @vrefs[pwl] = {pwl_vector(self.edges, f'{self.corner.vdd:g}')}")
+        self.spice.do(f"alter @vrefs[pwl] = {pwl_vector(self.edges, self.corner.vdd)}")
 
     def phase_step(self, first, step_ui):
         """Every edge from `first` on step_ui ring UI late (a delayed reference: the ring leads)."""
