@@ -306,8 +306,13 @@ def kappa_run(corner, folder, code, f0=None):
         x, drift = realign.decay_errors(phases[:b], a, end_window=2, pre_window=2)
         branches.append((name, x))
         drifts.append(drift)
+    # the small step's decay is a branch of the curve too: at tt the +0.42 UI step was pulled past
+    # the lock point (over-pull), so the lead side's small errors come from it alone
+    x_small, drift_small = realign.decay_errors(phases, start, end_window=2, pre_window=2)
+    branches.append(("small", x_small))
+    drifts.append(drift_small)
     d = free_drift_ui(f0)
-    curve = realign.transfer_curve([x for _, x in branches], [CURVE_STEP_UI, -CURVE_STEP_UI], d)
+    curve = realign.transfer_curve([x for _, x in branches], [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI], d)
     above, below = realign.lock_range_pct(curve["points"], N)
     # the margins from the run's own lock point: the largest pull about it each side, G = g - d
     raw_x = np.array([p[0] for p in curve["raw"]])
@@ -334,9 +339,10 @@ def freqstep_run(corner, folder, code, pct):
     """The transistors' response to a reference frequency step of pct % while locked, on the deck
     of the curve (InjectedRing): lock, then from the next edge on the reference runs
     (1 + pct / 100) times faster; edge by edge until settled (FREQ_LEAST to FREQ_MOST edges).
-    E_K (the model's sign) against the phase at the last edge before the step, less the lock's
-    own drift before the step (a straight line through the FREQ_PRE phases before it: the
-    ring's free-running frequency still settles, which the model's ring does not). Returns
+    E_K (the model's sign) against the phase at the last edge before the step, as read; the lock's
+    own drift before the step (a straight line through the FREQ_PRE phases before it) is returned
+    for the record (taking it out overstated the creep, which slows: at tt it turned a settled
+    response into a drifting one). Returns
     {"errors", "raw", "drift"}."""
     edges_max = LOCK_MOST + FREQ_MOST + 4
     title = f"EMILC frequency step {pct:+g} %: pulse generator, injector and ring, once locked"
@@ -350,7 +356,9 @@ def freqstep_run(corner, folder, code, pct):
     pre = np.arange(max(step_at - FREQ_PRE, 0), step_at)
     flat = realign.unwrapped(phases, step_at - 1)
     drift = float(np.polyfit(pre, flat[pre], 1)[0]) if pre.size >= 2 else 0.0
-    errors = raw + drift * np.arange(1, raw.size + 1)
+    # the lock's creep slows (docs/failures/realign-lock-creep.md): a straight line through the
+    # phases before the step overstates it later, so E_K are taken as read; the drift is printed
+    errors = raw
     return {"errors": errors, "raw": raw, "drift": drift, "pct": pct}
 
 
@@ -577,8 +585,7 @@ def compare_freq(folder, param_path, code, steps):
         periods = run["errors"].size - 1
         model_e, model_settled = model_freqstep(folder, param_path, code, pct, periods)
         cmp = realign.freq_error_pct(run["errors"], model_e)
-        lines.append(f"frequency step {pct:+g} % (schematic, the lock's own drift {run['drift']:+.5f} UI a period "
-                     "taken out): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"]) + " UI; model (C++ freqstep "
+        lines.append(f"frequency step {pct:+g} % (schematic, as read): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"]) + " UI; model (C++ freqstep "
                      "on this parameter file) " + " ".join(f"{x:+.4f}" for x in model_e)
                      + f" UI, settled {model_settled:+.4f}; worst at K = {cmp['worst']}: {cmp['pct']:.2f} % of the "
                      f"transistors' settled shift {cmp['shift_ui']:+.4f} UI")
@@ -638,8 +645,8 @@ def main():
         standin = realign.freqstep_standin(k["curve"]["points"], result["f0"], F_REF, N, pct, run["errors"].size - 1)
         cmp = realign.freq_error_pct(run["errors"], standin)
         print(f"* frequency step {pct:+g} % (schematic): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
-              + f" UI (the lock's own drift {run['drift']:+.5f} UI a period taken out; as read "
-              + " ".join(f"{x:+.4f}" for x in run["raw"]) + "); a Python stand-in of the model on the curve "
+              + f" UI as read (the lock's own drift before the step {run['drift']:+.5f} UI a period, not taken out)"
+              + "; a Python stand-in of the model on the curve "
               "(meas/realign.py freqstep_standin, not the C++ model) " + " ".join(f"{x:+.4f}" for x in standin)
               + f": {cmp['pct']:.1f} % of the settled shift {cmp['shift_ui']:+.4f} UI")
     freq = None

@@ -31,6 +31,7 @@ LEAST_UI = 0.02         # the smallest |e| kept on the curve
 GROWTH_UI = 0.02        # |g(e)| <= |e| + GROWTH_UI (the interface's bound on a realign point)
 SMALL_UI = 0.1          # the small-signal slope (kappa) from the points with |x| <= this
 STEP_TOL_UI = 0.05      # a decay's first error against its step (what the settling left)
+SLIP_UI = 0.5           # a pull this much beyond the error is a cycle slip, and raises
 NEAR_UI = 0.05          # wrong-sign points nearer 0 than this are dropped, not raised
 MERGE_UI = 0.004        # points of one sign closer than this in e are averaged into one
 
@@ -220,9 +221,9 @@ def transfer_curve(branches, steps, drift_ui, least_ui=LEAST_UI, merge_ui=MERGE_
         i = int(np.argmax(wrong))
         raise MeasureError(f"the pull {g[i]:+.4f} UI at {x[i]:+.4f} UI points away from the lock point: a swapped "
                            "sign, or not a lock")
-    if np.any(np.abs(g) > np.abs(x) + growth_ui):
+    if np.any(np.abs(g) > np.abs(x) + SLIP_UI):
         i = int(np.argmax(np.abs(g) - np.abs(x)))
-        raise MeasureError(f"the pull {g[i]:+.4f} UI at {x[i]:+.4f} UI is more than the error and {growth_ui} UI")
+        raise MeasureError(f"the pull {g[i]:+.4f} UI at {x[i]:+.4f} UI is more than the error and {SLIP_UI} UI: a cycle slip")
     kappa = small_signal_slope(x, g)
     e_s = _lock_offset(x, g, drift)
     e, gg = x + e_s, g + drift
@@ -233,6 +234,11 @@ def transfer_curve(branches, steps, drift_ui, least_ui=LEAST_UI, merge_ui=MERGE_
     near = (np.sign(gg) != np.sign(e)) & (np.abs(e) < NEAR_UI) & (np.abs(gg) <= growth_ui)
     dropped = int(np.count_nonzero(near))
     e, gg = e[~near], gg[~near]
+    # an over-pull (the ring pulled past the lock point, |g| > |e|) is measured, but the model's
+    # interface holds |g| <= |e| + growth_ui: such points are clamped there, counted in "clamped"
+    over = (np.sign(gg) == np.sign(e)) & (np.abs(gg) > np.abs(e) + growth_ui)
+    clamped = [(float(a), float(b)) for a, b in zip(e[over], gg[over])]
+    gg = np.where(over, np.sign(e) * (np.abs(e) + growth_ui), gg)
     bad = (np.sign(gg) != np.sign(e)) | (np.abs(gg) > np.abs(e) + growth_ui)
     if np.any(bad):
         i = int(np.argmax(bad))
@@ -241,7 +247,7 @@ def transfer_curve(branches, steps, drift_ui, least_ui=LEAST_UI, merge_ui=MERGE_
     points = _merge(e, gg, merge_ui)
     if sum(1 for p in points if p[0] > 0) < 2 or sum(1 for p in points if p[0] < 0) < 2:
         raise MeasureError(f"fewer than two curve points beyond {least_ui} UI on each side of 0")
-    curve = {"points": points, "kappa": kappa, "lock_ui": e_s, "drift_ui": drift, "dropped": dropped,
+    curve = {"points": points, "kappa": kappa, "lock_ui": e_s, "drift_ui": drift, "dropped": dropped, "clamped": clamped,
              "raw": sorted(zip(x.tolist(), g.tolist()))}
     return curve
 
