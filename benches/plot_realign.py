@@ -24,7 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
 import realign  # noqa: E402
 from emilc_meas import MeasureError  # noqa: E402
 
-LABELS = {"lead": "decay of a +0.42 UI step (ring leads)", "lag": "decay of a -0.42 UI step (ring lags)"}
+LABELS = {"lead": "decay of a +0.42 UI step (ring leads)", "lag": "decay of a -0.42 UI step (ring lags)",
+          "small": "decay of a +0.1 UI step"}
 
 
 def main(source, target, note=""):
@@ -42,9 +43,10 @@ def main(source, target, note=""):
     ax.set_ylabel("pull g(e) of one injection (UI)")
     ax.grid(True, linewidth=0.3)
     ax.legend(fontsize=7, loc="upper left")
-    text = "\n".join(x for x in (note, csv_note) if x)
+    import textwrap
+    text = "\n".join(textwrap.fill(x, 120) for x in (note, csv_note) if x)
     fig.text(0.01, 0.01, text, fontsize=6.5, va="bottom")
-    fig.tight_layout(rect=(0, 0.08 if text else 0, 1, 1))
+    fig.tight_layout(rect=(0, 0.14 if text else 0, 1, 1))
     fig.savefig(target)
 
 
