@@ -31,7 +31,19 @@
   the lockrange bench records 0.3 % of drift over the first 85 ns), or its settled phase should
   be taken from a run without the step (the jitter bench's two sessions), not from a line.
   benches/loop.py is not changed here.
-- A second mode would show after the creep has settled: the curve run ends on a 0.1 UI step
-  some 60 edges after the start, whose error 8 periods after the step is printed against the
-  curve's own one-dimensional map (`* slow-tail check` line of the model bench). That check has
-  not run to its end yet: see the model bench's next run.
+- The check for a second mode, after the creep had mostly settled: the curve session (a
+  development driver calling benches/model.py kappa_run on signoff's tt header, 2026-12-20,
+  schematic, band 4 fine 79) ended on a +0.1 UI step at reference edge 40 (200 ns after the
+  start). Against a straight line through the 4 phases before that step (slope -0.0013 UI a
+  period, the creep's moves there -0.0020, -0.0013, -0.0007: slowing) its errors read +0.0989
+  +0.0523 +0.0276 +0.0131 +0.0044 -0.0013 -0.0049 -0.0077 -0.0097 UI: a tail of -0.0097 UI 8
+  periods after the step, the size of the loop's. Against a line through the 2 phases before the
+  step and the last 2 (meas/realign.py decay_errors) the same phases read +0.1003 +0.0547 +0.0310
+  +0.0175 +0.0098 +0.0050 +0.0023 +0.0005 -0.0005 UI, and the curve's own one-dimensional map
+  from +0.0989 gives +0.0539 +0.0305 +0.0172 +0.0096 +0.0050 +0.0023 +0.0005 -0.0005 UI: within
+  0.002 UI of each other at every period, with no slow part left. So the tail is the
+  extrapolated line of a creep that slows, not a second mode: nothing to add to the model.
+- Fix (the model bench's curve run): settled lines through phases on both sides of each
+  decay; the lock judged over up to 30 edges. For the loop bench (benches/loop.py, not changed
+  here): judge its step against a settled phase from both sides of the response or from a run
+  without the step, and step later than 75 ns after the start.
