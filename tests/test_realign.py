@@ -299,3 +299,16 @@ def test_wrong_sign_near_zero_dropped_far_raises():
 def test_unwrapped_across_the_wrap():
     got = realign.unwrapped([0.48, 0.495, -0.49, -0.47], 0)
     assert np.allclose(got, [0.48, 0.495, 0.51, 0.53])
+
+
+def test_over_pull_clamped_and_listed():
+    # a lead of 0.42 UI pulled to -0.15 (0.57 UI: past the lock point), then the lag side's decay;
+    # the lead side's small errors from a +0.1 UI step
+    lead = np.concatenate([[0.42], bench_branch(-0.15, 0.0, 30)])
+    small = bench_branch(0.1, 0.0, 30)
+    curve = realign.transfer_curve([lead, bench_branch(-0.42, 0.0), small], [0.42, -0.42, 0.1], 0.0)
+    assert len(curve["clamped"]) == 1
+    e, g = curve["clamped"][0]
+    assert e == pytest.approx(0.42, abs=1e-6) and g == pytest.approx(0.57, abs=1e-6)
+    assert curve["points"][-1] == pytest.approx((0.42, 0.44), abs=1e-6)
+    realign.check_points(curve["points"])      # within the interface's bound
