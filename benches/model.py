@@ -602,7 +602,7 @@ def curve_lines(corner, result):
                      + f" UI; settled line's drift {drift:+.5f} UI a period")
     small, mapped = k["small"], k["small_mapped"]
     lines.append(f"slow-tail check: a {SMALL_STEP_UI} UI step after the curve's decays (edge "
-                 f"{k['lock_edges'] + sum(len(x) for _, x in k['branches'])} from the start): x_k "
+                 f"{k['lock_edges'] + sum(len(x) for _, x in k['branches'][:2])} from the start): x_k "
                  + " ".join(f"{v:+.4f}" for v in small) + " UI; the curve's map from x_0 "
                  + " ".join(f"{v:+.4f}" for v in mapped) + f" UI; left {SMALL_AFTER - 1} periods after: "
                  f"{small[-1]:+.4f} UI measured, {mapped[-1]:+.4f} UI mapped; the lock's drift before it "
