@@ -9,22 +9,25 @@ step with the transistors', and the safe-area figures of every HBT of the top le
    chosen has its neighbour on the target's other side measured), on the free-running ring in
    its loop loads (benchlib.RING_CIRCUIT), every fine code read over one window that serves
    FINE_LOW of the band's fine-64 frequency (benchlib.FreeRing). Beside it, the injection delay
-   (reference to pp through the pulse generator, as bench model's delay run).
+   (reference to pp through the pulse generator, as bench model's delay run). Then, in the chain,
+   the phase-transfer curve run of bench model (model.kappa_run) at these codes: the pulse
+   generator, injector and ring locked to the same 200 MHz reference give the phase the ring
+   settles at (its "lock_phase_ui") and the curve and kappa that the comparison uses.
 2. The whole loop (analog/emilc_top.sp: both rings, both divider paths, the spine with its
    loaded taps, the TSPC chains, the bandgap), the reference a bench source (a PWL of every edge,
    50 ps edges) through 50 ohm, codes held at the presets, in one ngspice session. One reference
    edge with injection on starts the rings at T_KICK; they then run free until injection is
    enabled at T_EN. The transient pauses at T_PAUSE, before the periodic reference starts: the
-   ring's free-running edges so far give its phase at the first injected edge, the injection
-   delay gives the phase it will settle at (LOCK_OFFSET_UI), and the reference is altered so
+   ring's free-running edges so far give its phase at the first injected edge, the curve run's
+   lock phase gives the phase it will settle at, and the reference is altered so
    that the first injected edge meets a start error of TARGET_START_UI (the ring early). A
    wrong guess gives another start error, and a start error under 0.25 UI gives locked = 0
    (meas lock_figures), never a false pass. The run then goes on: LOCK_PERIODS injected periods,
    every later reference edge delayed by model.STEP_UI ring UI (the phase step), STEP_PERIODS
    more periods and the JUDGED periods on which the lock is judged.
-3. The block side, beside the chain: what the comparison uses and nothing else, as bench model
-   measures it (benches/model.py): the code table (model.code_table), and kappa from the block
-   run at the loop's own preset code (model.kappa_run); with the injection delay of step 1 they
+3. The block side: what the comparison uses and nothing else, as bench model measures it
+   (benches/model.py): the code table (model.code_table, beside the chain), and the curve and
+   kappa of step 1's curve run at the loop's own preset code; with the injection delay they
    make the parameter file of the model's `step` scenario at the preset codes. The scenario holds
    the temperature and supplies at the file's t0_c, vdd0_v and vddh0_v, where the temperature
    and supply coefficients drop out: the file gives them as 0 and says that they are not
@@ -82,17 +85,12 @@ STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
 # three runs at tt.
 TARGET_START_UI = -0.35
 # The phase the injected ring settles at, in the convention of meas.lock_figures (the ring's last
-# rising edge before the reference's crossing at its pin, less that crossing, in ring UI): it
-# follows the injection delay, delay / T_RING + LOCK_OFFSET_UI (modulo 1), delay the
-# reference-to-pp delay of model.delay_run's circuit with DELAY_EDGES edges at a 5 ps step. The
-# offset is from this bench's whole run at tt: delay 544.2 ps (1.7414 ring UI), settled phase
-# +0.498 UI (`signoff sim signoff/emilc.toml loop --corner tt`, 2026-12-20, schematic; that run
-# took the offset from benches/jitter.py's LOCK_BASE, which in this bench's convention is half
-# a ring cycle off, and started 0.48 UI off its aim: start error 0.079 UI, locked = 0). That the
-# settled phase moves with the delay's share of a ring cycle, plus one constant, within 0.04 UI
-# over the corners is benches/jitter.py's finding on the injected ring alone (2026-12-19); the
-# second run at tt settled at +0.498 UI again.
-LOCK_OFFSET_UI = -0.243
+# rising edge before the reference's crossing at its pin, less that crossing, in ring UI), comes
+# from the curve run at the loop's own codes (model.kappa_run's lock_phase_ui: loopfit.cycle_phases'
+# convention, the same ring nodes and the same reference pin through 50 ohm). It was a constant
+# offset from the injection delay (-0.243 UI, from a whole run at tt of the earlier injector and
+# pulse generator), which any change of those blocks would have made wrong
+# (docs/failures/loop-start-phase-guess.md).
 DELAY_EDGES, DELAY_STEP = 3, 5e-12
 FREE_FROM = 2.5e-9          # the ring's free-running edges from here to the pause give its period
 # The fine search's transients serve FINE_LOW of the band's fine-64 frequency or faster: a band's
@@ -174,11 +172,11 @@ def reference_edges(delay, t_stop, step_at=None, step_ui=model.STEP_UI):
     return rises
 
 
-def start_delay(t, ringd, inj_delay):
+def start_delay(t, ringd, settled):
     """The reference's delay (0 .. T_RING) that gives the first injected edge a start error of
     TARGET_START_UI: the free-running ring's rising edges from FREE_FROM to the pause, extended
     at their own period, against the first injected edge's crossing at the pin for no delay
-    (T_FIRST + T_REF + half the edge), and the settled phase that the injection delay predicts.
+    (T_FIRST + T_REF + half the edge), and the settled phase (UI) that the curve run measured.
     Returns (delay, the free-running phase there, the predicted settled phase)."""
     ring = meas.crossings(t, ringd, 0.0)
     ring = ring[ring >= FREE_FROM]
@@ -191,7 +189,9 @@ def start_delay(t, ringd, inj_delay):
     first = T_FIRST + T_REF + model.EDGE / 2
     before = start + math.floor((first - start) / period) * period
     free = float(meas.wrap((before - first) / T_RING))
-    settled = float(meas.wrap(inj_delay / T_RING + LOCK_OFFSET_UI))
+    if not math.isfinite(settled):
+        raise meas.MeasureError(f"no settled phase to aim the start from: {settled!r}")
+    settled = float(meas.wrap(settled))
     shift = float(meas.wrap(free - settled - TARGET_START_UI)) % 1.0
     return shift * T_RING, free, settled
 
@@ -234,7 +234,7 @@ def save_lines(vectors, width=8):
     return ".save " + "\n+ ".join(rows)
 
 
-def whole_loop(corner, band, fine, inj_delay):
+def whole_loop(corner, band, fine, settled):
     """Step 2. Returns (the data of loop.txt, the safe-area rows of every HBT of the top level
     over the whole run: cml_meas.read_hbt_peaks, what start_delay returned)."""
     codes = code_sources(band, fine, "cm", "fm") + "\n" + code_sources(band, fine, "cr", "fr")
@@ -270,7 +270,7 @@ cclk clk 0 5f
         paused = meas.read_wrdata(folder / "pause.txt")
         if not paused["time"][-1] < T_FIRST:
             raise BenchError(f"the whole run did not pause before {T_FIRST:g} s")
-        start = start_delay(paused["time"], paused["v(xtop.opm)"] - paused["v(xtop.onm)"], inj_delay)
+        start = start_delay(paused["time"], paused["v(xtop.opm)"] - paused["v(xtop.onm)"], settled)
         rises = reference_edges(start[0], t_stop, step_at=LOCK_PERIODS)
         spice.do(f"alter @vref[pwl] = {pwl_vector(clock_points(rises, corner.vdd, T_REF, model.EDGE))}")
         spice.do("delete all", "resume")
@@ -286,21 +286,20 @@ cclk clk 0 5f
     return data, cml_meas.read_hbt_peaks(printed, hbts), start
 
 
-def block_side(corner, code, inj_delay, table_job, kappa_job):
-    """Step 3's parameter file (code table, kappa at the loop's code, injection delay; the
-    coefficients 0, not measured here). Returns {"path", "kappa", "kappa_run"}."""
+def block_side(corner, code, inj_delay, table_job, kap):
+    """Step 3's parameter file (code table, the curve and kappa at the loop's code, injection
+    delay; the coefficients 0, not measured here). Returns {"path", "kappa", "kappa_run"}."""
     table = table_job.result()
-    kap = kappa_job.result()
     params = {"corner": corner.name, "source": "schematic", "f_ref_hz": F_REF, "t0_c": corner.temp,
               "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": 0.0, "tc2_per_k2": 0.0,
               "kvdd_per_v": 0.0, "kvddh_per_v": 0.0, "kappa": kap["kappa"], "inj_delay_s": inj_delay,
-              "inj_delay_per_v": 0.0, "inj_delay_per_k": 0.0}
+              "inj_delay_per_v": 0.0, "inj_delay_per_k": 0.0, "realign": kap["curve"]["points"]}
     band, fine = code
     head = [f"EMILC loop-model parameters at corner {corner.name}, schematic; written by benches/loop.py "
             "for the model's step scenario at the loop's preset codes",
             model.run_banner(corner, "loop"),
-            f"code table (model.code_table) and kappa (model.kappa_run at band {band} fine {fine}, the loop's "
-            f"preset) from ngspice runs of the schematic at this corner; inj_delay_s from the loop's delay run",
+            f"code table (model.code_table) and the phase-transfer curve and kappa (model.kappa_run at band "
+            f"{band} fine {fine}, the loop's preset) from ngspice runs of the schematic at this corner; inj_delay_s from the loop's delay run",
             "tc1_per_k, tc2_per_k2, kvdd_per_v, kvddh_per_v, inj_delay_per_v, inj_delay_per_k: NOT MEASURED by this "
             "bench, written as 0 (the step scenario holds t0_c, vdd0_v and vddh0_v, where they drop out); "
             "bench model measures them"]
@@ -324,27 +323,28 @@ def main():
     with ThreadPoolExecutor(4) as side:
         build_job = side.submit(model.build_model, corner.dir / "model")
         table_job = side.submit(model.code_table, corner, blocks / "table")
-        # the chain (search and delay, whole run) is the sign-off's critical path: registered as
-        # such while it runs, and no longer once the whole run is done, so that the pool then gives
-        # every slot to the other runs (the kappa run's among them)
+        # the chain (search and delay, the curve run at the loop's codes, whole run) is the
+        # sign-off's critical path: registered as such while it runs, and no longer once the whole
+        # run is done, so that the pool then gives every slot to the other runs
         with critical_chain():
             delay_job = side.submit(injection_delay, corner)
             band, fine, freq, bands, fines, count, ended = search_codes(corner)
-            kappa_job = side.submit(model.kappa_run, corner, blocks / "kappa", (band, fine))
             print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
                   f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); {count} transients; band search at fine "
                   f"{FINE_MID} (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(bands.items()))
                   + f"; fine search (GHz): " + " ".join(f"{c}:{f / 1e9:.4f}" for c, f in sorted(fines.items()))
                   + ("" if ended else f"; the interpolation stopped at its limit of {MAX_FINE}"))
-            raise_failed(build_job, table_job, kappa_job)
+            raise_failed(build_job, table_job)
+            kap = model.kappa_run(corner, blocks / "kappa", (band, fine), f0=freq, priority="critical")
+            raise_failed(build_job, table_job)
             inj_delay = delay_job.result()
-            data, peaks, (delay, free, settled_guess) = whole_loop(corner, band, fine, inj_delay)
-        raise_failed(build_job, table_job, kappa_job)
+            data, peaks, (delay, free, settled_guess) = whole_loop(corner, band, fine, kap["lock_phase_ui"])
+        raise_failed(build_job, table_job)
         build_job.result()
-        blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kappa_job)
+        blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kap)
     print(f"* start: injection delay {inj_delay * 1e12:.1f} ps (schematic, {DELAY_EDGES} edges at "
           f"{DELAY_STEP * 1e12:g} ps); at the pause the free-running ring's phase at the first injected edge "
-          f"{free:+.3f} UI, settled phase predicted {settled_guess:+.3f} UI; reference delayed {delay * 1e12:.1f} ps "
+          f"{free:+.3f} UI, settled phase {settled_guess:+.3f} UI (the curve run's lock phase); reference delayed {delay * 1e12:.1f} ps "
           f"for a start error of {TARGET_START_UI} UI")
     refs, ring = edges(data, corner)
     if refs.size != PERIODS + 1:

@@ -181,7 +181,7 @@ class InjectedRing:
     (loopfit.cycle_phases, ring UI of T_RING; an early ring reads lower), and the edges after
     the current one can be moved (a phase step, a frequency step) by an alter of the source."""
 
-    def __init__(self, corner, folder, code, edges_max, title):
+    def __init__(self, corner, folder, code, edges_max, title, priority=None):
         self.corner, self.folder = corner, Path(folder)
         band, fine = code
         self.edges = KAPPA_FIRST + T_REF * np.arange(edges_max)
@@ -189,7 +189,7 @@ class InjectedRing:
         body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
                 + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", T_REF, EDGE)
                 + "\nrref refs ref 50\n.options klu\n")
-        self.spice = NgspiceSession(self.folder, corner.deck(title, body), priority=BLOCK_PRIORITY)
+        self.spice = NgspiceSession(self.folder, corner.deck(title, body), priority=priority or BLOCK_PRIORITY)
         self.started, self.at = False, -1
 
     def __enter__(self):
@@ -266,7 +266,7 @@ def free_drift_ui(f_free):
     return f_free * T_REF - N
 
 
-def kappa_run(corner, folder, code, f0=None):
+def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     """The block run of item 4: the phase-transfer curve g(e) of the pulse generator, injector and
     ring (InjectedRing) at the code, and its slope at the lock point, kappa.
 
@@ -281,14 +281,18 @@ def kappa_run(corner, folder, code, f0=None):
     step and the 2 last phases); the free-running drift d = f0 T_ref - N (f0 the code's
     free-running frequency, as in the code table: measured here when not given) places the lock
     point, g(e) = G(e - e_s) + d. Returns {"kappa", "curve", "branches", "lock_range_pct",
-    "small", "drifts", "code", "f0"}; "kappa" is the curve's slope at the lock point."""
+    "small", "drifts", "code", "f0", "lock_phase_ui"}; "kappa" is the curve's slope at the lock
+    point, "lock_phase_ui" the ring's settled phase against the reference before the first step
+    (loopfit.cycle_phases' convention, the mean of the last LOCK_RUN + 1 locked phases), which the
+    loop bench aims its start error from. `priority` is the pool class of its runs (the loop
+    bench runs it in its critical chain)."""
     folder = Path(folder)
     if f0 is None:
         f0 = ring_frequencies(corner, folder / "free", [code], low_hz=NEAR_LOW * TARGET,
-                              priority=BLOCK_PRIORITY)[code]
+                              priority=priority)[code]
     edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + SMALL_AFTER + 4
     title = "EMILC phase-transfer curve: pulse generator, injector and ring, reference phase steps once locked"
-    with InjectedRing(corner, folder, code, edges_max, title) as ring:
+    with InjectedRing(corner, folder, code, edges_max, title, priority=priority) as ring:
         locked = lock(ring)
         spans = []
         start = locked + 1                      # phase index of the step's edge
@@ -301,6 +305,8 @@ def kappa_run(corner, folder, code, f0=None):
             start = phases.size
         ring.phase_step(start + 1, SMALL_STEP_UI)
         phases = ring.advance(start + SMALL_AFTER)
+    # the phases before the first step are those the lock was judged on
+    lock_phase = float(meas.wrap(np.mean(realign.unwrapped(phases[:locked + 1], locked)[locked - LOCK_RUN:])))
     branches, drifts = [], []
     for (a, b), name in zip(spans, ("lead", "lag")):
         x, drift = realign.decay_errors(phases[:b], a, end_window=2, pre_window=2)
@@ -332,7 +338,8 @@ def kappa_run(corner, folder, code, f0=None):
         mapped.append(mapped[-1] - float(np.interp(mapped[-1], xs[order], gs[order])))
     return {"kappa": curve["kappa"], "curve": curve, "branches": branches, "drifts": drifts,
             "lock_range_pct": (above, below), "margin_pct": margins, "small": small, "small_mapped": np.array(mapped),
-            "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0}
+            "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0,
+            "lock_phase_ui": lock_phase}
 
 
 def freqstep_run(corner, folder, code, pct):
@@ -613,10 +620,14 @@ def curve_lines(corner, result):
 def main():
     corner = Corner()
     # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs
+    # The frequency steps (two more sessions of the curve's deck, about 22 CPU minutes a corner)
+    # run only with EMILC_FREQ_STEP=1 (make freqstep): in the sign-off they would put the CI over
+    # its time (signoff/pending, model-freq-step).
+    with_freq = os.environ.get("EMILC_FREQ_STEP") == "1"
+    beside = (lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code)) if with_freq else None
     with ThreadPoolExecutor(1) as side:
         build = side.submit(build_model, corner.dir / "model")
-        result = block_measurements(corner, corner.dir / "blocks",
-                                    beside=lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code))
+        result = block_measurements(corner, corner.dir / "blocks", beside=beside)
         build.result()
     path = corner.dir / "model_params.txt"
     write_params(path, corner, result, run_banner(corner, "model"))
@@ -641,7 +652,9 @@ def main():
     figures = run_model(corner.dir / "model", path)
     print(f"* the figures below come from the C++ loop model on these parameters (model, not transistors); "
           f"the ramp's own cold start at 0 C took {figures['ramp_coldstart_us_at_0c']:g} us")
-    for pct, run in sorted(result["beside"].items()):
+    if not with_freq:
+        print("* frequency steps not run (EMILC_FREQ_STEP is not 1): model_freq_error_pct is not measured here")
+    for pct, run in sorted((result["beside"] or {}).items()):
         standin = realign.freqstep_standin(k["curve"]["points"], result["f0"], F_REF, N, pct, run["errors"].size - 1)
         cmp = realign.freq_error_pct(run["errors"], standin)
         print(f"* frequency step {pct:+g} % (schematic): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
@@ -650,12 +663,13 @@ def main():
               "(meas/realign.py freqstep_standin, not the C++ model) " + " ".join(f"{x:+.4f}" for x in standin)
               + f": {cmp['pct']:.1f} % of the settled shift {cmp['shift_ui']:+.4f} UI")
     freq = None
-    try:
-        freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
-        for line in lines:
-            print(f"* {line}")
-    except (BenchError, meas.MeasureError) as error:
-        print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
+    if with_freq:
+        try:
+            freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
+            for line in lines:
+                print(f"* {line}")
+        except (BenchError, meas.MeasureError) as error:
+            print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
     if freq is not None:

@@ -1,4 +1,4 @@
-"""The loop bench's start delay (benches/loop.py start_delay): a known ring and delay give a
+"""The loop bench's start delay (benches/loop.py start_delay): a known ring and settled phase give a
 known start error; too little or garbled input fails."""
 
 import math
@@ -19,45 +19,50 @@ def ring_wave(period, phase_s, t_end=loop.T_PAUSE, step=1e-12):
     return t, np.sin(2 * math.pi * (t - phase_s) / period)
 
 
-@pytest.mark.parametrize("period_share,phase_s,inj_delay", [(1.0, 37e-12, 544e-12), (1.002, 201e-12, 610e-12),
-                                                            (0.998, 5e-12, 430e-12)])
-def test_start_delay_gives_the_target_start_error(period_share, phase_s, inj_delay):
+@pytest.mark.parametrize("period_share,phase_s,lock_phase", [(1.0, 37e-12, 0.498), (1.002, 201e-12, -0.31),
+                                                             (0.998, 5e-12, 0.05)])
+def test_start_delay_gives_the_target_start_error(period_share, phase_s, lock_phase):
     period = loop.T_RING * period_share
     t, v = ring_wave(period, phase_s)
-    delay, free, settled = loop.start_delay(t, v, inj_delay)
+    delay, free, settled = loop.start_delay(t, v, lock_phase)
     assert 0 <= delay < loop.T_RING
     # the first injected edge's crossing with that delay, against the ring's own edges
     first = loop.T_FIRST + loop.T_REF + delay + loop.model.EDGE / 2
     before = phase_s + math.floor((first - phase_s) / period) * period
     phase = float(meas.wrap((before - first) / loop.T_RING))
     assert float(meas.wrap(phase - settled)) == pytest.approx(loop.TARGET_START_UI, abs=0.01)
-    assert settled == pytest.approx(float(meas.wrap(inj_delay / loop.T_RING + loop.LOCK_OFFSET_UI)))
+    assert settled == pytest.approx(lock_phase)
 
 
-def test_start_delay_at_the_tt_run_that_set_the_offset():
-    # the whole run at tt (2026-12-20): delay 544.2 ps, settled +0.498 UI
+def test_start_delay_wraps_the_settled_phase():
     t, v = ring_wave(loop.T_RING, 37e-12)
-    assert loop.start_delay(t, v, 544.2e-12)[2] == pytest.approx(0.498, abs=0.002)
+    assert loop.start_delay(t, v, 0.7)[2] == pytest.approx(-0.3)
+    assert loop.start_delay(t, v, 0.7)[0] == pytest.approx(loop.start_delay(t, v, -0.3)[0])
 
 
-def test_start_delay_moves_with_the_injection_delay():
+def test_start_delay_moves_with_the_settled_phase():
     t, v = ring_wave(loop.T_RING, 37e-12)
-    d1 = loop.start_delay(t, v, 544e-12)[0]
-    d2 = loop.start_delay(t, v, 544e-12 + 0.1 * loop.T_RING)[0]
+    d1 = loop.start_delay(t, v, 0.2)[0]
+    d2 = loop.start_delay(t, v, 0.3)[0]
     # a settled phase 0.1 UI later asks for a reference 0.1 UI earlier
     assert float(meas.wrap((d2 - d1) / loop.T_RING)) == pytest.approx(-0.1, abs=0.002)
+    d3 = loop.start_delay(t, v, 0.1)[0]
+    assert float(meas.wrap((d3 - d1) / loop.T_RING)) == pytest.approx(0.1, abs=0.002)
 
 
 def test_start_delay_fails_without_a_ring():
     t = np.arange(0.0, loop.T_PAUSE, 1e-12)
     with pytest.raises(meas.MeasureError):
-        loop.start_delay(t, np.ones_like(t), 544e-12)              # no edge
+        loop.start_delay(t, np.ones_like(t), 0.2)                  # no edge
     t2, v2 = ring_wave(loop.T_RING * 3, 10e-12)
     with pytest.raises(meas.MeasureError):
-        loop.start_delay(t2, v2, 544e-12)                           # too few edges, too slow
+        loop.start_delay(t2, v2, 0.2)                               # too few edges, too slow
     t3, v3 = ring_wave(loop.T_RING / 3, 10e-12)
     with pytest.raises(meas.MeasureError):
-        loop.start_delay(t3, v3, 544e-12)                           # far too fast
+        loop.start_delay(t3, v3, 0.2)                               # far too fast
+    t4, v4 = ring_wave(loop.T_RING, 37e-12)
+    with pytest.raises(meas.MeasureError):
+        loop.start_delay(t4, v4, float("nan"))                      # no settled phase
 
 
 def test_reference_edges_step():
