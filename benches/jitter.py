@@ -155,7 +155,11 @@ REF_EDGE, PAUSE = 50e-12, 0.2e-9
 DELAY_EDGES = 3               # reference edges of the delay run (the first is the pulse generator's start)
 LOCK_BASE = 0.92 + 1.7408     # the first reference edge comes LOCK_BASE - delay / T ring cycles after a
                               # free-running rising edge (at tt 0.92: delay 544.0 ps is 1.7408 cycles)
-LOCK_FROM, MAX_LOCK = 2, 10   # reference edges: the first at which the lock is judged, the last
+LOCK_FROM, MAX_LOCK = 2, 24   # reference edges: the first at which the lock is judged, the last
+                              # (24, not 10: LOCK_BASE was set on the injector and pulse generator
+                              # of 2026-12-19, and a start away from the lock creeps towards it over
+                              # 7 to 8 edges; the sessions pause at every edge, so the limit costs
+                              # nothing where the ring locks early)
 LOCK_UI = 0.01                # locked: the phase moved by at most this from the edge before (the loop's criterion)
 STEP_UI, AFTER_EDGES = 0.02, 4   # the step (small: the realignment steepens as the error shrinks), and the edges from it on
 KAPPA_TAIL = 0.25e-9          # simulated after the last reference edge (its crossing comes 25 ps in)
