@@ -46,7 +46,7 @@ import numpy as np
 
 from benchlib import (BANDS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main,
                       NgspiceSession, clock_pwl, code_sources, corner_copy, meas, ring_frequencies, run_ngspice,
-                      slots)
+                      slots, top_wire_load)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import realign  # noqa: E402
 
@@ -371,20 +371,21 @@ def freqstep_run(corner, folder, code, pct):
 
 # ---- 5. injection delay ----------------------------------------------------------------------
 
-DELAY_CIRCUIT = """
-vh vddh 0 {vddh}
-vl vdd 0 {vdd}
+# the wires as the top level has them (benchlib.top_wire_load: analog/emilc_top.sp's estimates)
+DELAY_CIRCUIT = f"""
+vh vddh 0 {{vddh}}
+vl vdd 0 {{vdd}}
 xpg vdd 0 ref vdd pp pn reft pulsegen
-Cwpp pp 0 6f
-Cwpn pn 0 6f
+Cwpp pp 0 {top_wire_load("Cwpp")}
+Cwpn pn 0 {top_wire_load("Cwpn")}
 xtref vdd 0 reft clk clkb tspc_div2
-Cwclk clk 0 10f
-* the load: the injector's bases (its tail from a 50 uA bench source, its collectors on bench
+Cwclk clk 0 {top_wire_load("Cwclk")}
+* the load: the injector's inputs (its bias from a 50 uA bench source, its outputs on bench
 * sources at the ring's common mode)
 iib vddh ib 50u
 xinj vddh 0 ib pp pn xp xn injector
-vxp xp 0 {vddh - 0.2}
-vxn xn 0 {vddh - 0.2}
+vxp xp 0 {{vddh - 0.2}}
+vxn xn 0 {{vddh - 0.2}}
 """
 
 
