@@ -1,52 +1,112 @@
 * EMILC injector: HBT current injector that realigns the ring on each reference edge.
 *
 * Ports: vddh vss ib pp pn xp xn
-*   ib     50 uA from the bandgap, through rppd rb into the diode-connected lv NMOS mref
-*          (V(ib) about 0.52 V, inside the bandgap's 0.4 to 1.8 V compliance)
-*   pp/pn  complementary 0 / 1.2 V pulse from the pulse generator, straight onto the bases of the
-*          steering pair
-*   xp/xn  the ring's stage-1 outputs
+*   ib     50 uA from the bandgap into rppd rb and the diode-connected lv NMOS mref (V(ib) about
+*          0.52 V, inside the bandgap's 0.4 to 1.8 V compliance; docs/failures/injector-ib-compliance.md)
+*   pp/pn  complementary 0 / vdd CMOS pulse from the pulse generator (pp high for 0.33 to 0.46 of a
+*          3.2 GHz ring period after each rising ref edge; pp low, pn high while idle), onto the
+*          gates of the predriver pair
+*   xp/xn  the ring's stage-1 outputs: the injector pulls current out of xp during the pulse and
+*          leaves both nodes alone otherwise; xn carries a matched dummy
 *
-* Topology: an npn13G2 steering pair q1 (base pp) / q2 (base pn) on a common emitter node e,
-* sunk by the lv NMOS tail mt, a mirror of ib. While pp is high, q1 takes the tail current and
-* pulls it out of xp through the cascode q1c; otherwise q2 takes it from vddh. Pulling one side of
-* stage 1 down for about half a ring period forces the ring's phase towards the reference edge
-* (realignment by kappa per reference cycle); the ring's own gain does the rest.
-* q3c is a dummy cascode (base-emitter shorted, off) on xn with the same collector-base junction
-* as q1c on xp, so that both injection nodes carry the same capacitance and the ring stays
-* symmetric. The replica ring carries an idle copy of this block (pp held low) for equal loading.
-* The cascode base vcas (about vddh - 0.6 V) comes from an rppd divider with a cap_cmim to vss;
-* it keeps q1's collector-emitter voltage near 0.7 V (the node e sits at about 0.35 V), under
-* the HBT's 1.6 V BVCEO, and screens xp from the pp edges (less kick-back, less spur).
+* Choice of method (Section 3.2.1 of the thesis "A Clock Multiplier Based on an Injection Locked
+* Ring Oscillator" weighs the integer injection methods by spur, power and PVT immunity):
+* - Output shorting (a pass device across xp/xn during a narrow pulse): least power, but its
+*   strength follows the pulse width, which needs calibration; the pulse generator's width moves
+*   from 98 to 156 ps over the corners and cross combinations.
+* - Pulse injection window (the reference drives the stage's nodes during a window): better PVT
+*   immunity for more power. A current pulse of a bandgap-referenced tail is this family: its
+*   charge is I x width with I set by vbg/R, so the realignment follows the width alone.
+* - Edge replacement (a MUX, here: steering stage 1's own tail so that the reference edge replaces
+*   the ring's): independent of the width and PVT-robust, but the thesis gives it high reference
+*   spurs and power, and it changes the ring's stage 1 and its ports (analog/ring.sp). Weighed,
+*   not built here.
+* - Switched capacitors: width-insensitive, spurs from switch mismatch.
+* Taken: the current-pulse window with a bandgap-referenced tail, trading power (2.6 mA from vddh,
+* about 6.5 mW at tt, for each of the two copies) for strength and PVT immunity; the spur is what
+* this trade costs (Measured).
+* A kick without a common-mode step is not possible within these ports: an npn only sinks, so
+* pulling xp and lifting xn at once needs a source above vddh, and a pair that pulls the two
+* nodes apart symmetrically needs a standing current in both while idle (at least the kick's
+* size: 1 mA would move stage 1's levels by 0.5 V and saturate its HBTs, and the block must
+* leave xp and xn alone while idle). The kick therefore stays single-sided on xp, with a
+* matched dummy on xn; what is made cleaner is its timing (a CML predriver switches it in about
+* 40 ps, its idle leak is a few nA) and the devices' safe area.
+*
+* Topology:
+* - Steering pair: npn13G2 q1c (collector xp, base ba) and q2 (collector vddh, base bb) on a
+*   common emitter node e. The tail is the lv NMOS mirror mt (a mirror of ib) under a 400 ohm
+*   rppd rt, which takes up the 0.7 to 1.0 V between e (about vddh - 1.2 V) and the mirror's
+*   drain, so that mt stays an lv device inside its 1.32 V and saturated at every corner.
+*   (q1c keeps the name the lockrange bench reads for the injected current.)
+* - Predriver: an hv NMOS pair mna (gate pn, drain ba) / mnb (gate pp, drain bb) on the lv NMOS
+*   tail mtp (8 units of ib: 0.4 mA), rppd loads rla/rlb from vtop; vtop sits about 0.3 V under
+*   vddh (rcm carries the predriver's 0.4 mA; cap_cmim cv holds it). While idle (pn high) ba is
+*   pulled 0.42 to 0.45 V under vtop and bb sits at vtop, so q2 takes the tail; during the
+*   pulse ba rises to vtop and bb falls, and q1c pulls the tail current out of xp.
+*   The higher base is at vtop in both states, so e does not step between them (the tail's
+*   large drain capacitance is behind rt in any case).
+* - Dummy: q3c, the same HBT on xn with its base and emitter on e (off), so that xn carries the
+*   collector-base and collector-substrate junctions that q1c puts on xp. The replica ring
+*   carries an idle copy of this block (pp = vss, pn = vdd in emilc_top) for equal loading and
+*   equal current.
+* - Safe area: every HBT's collector-emitter voltage is at most vtop - e + (vddh - vtop), about
+*   Vbe + 0.3 V, in both states; no node floats (docs/failures/injector-safe-area.md).
 *
 * Sizes and why:
-* - Tail 1.0 mA (mt: 20 units of the 50 uA reference, ratio 20): sets the injected charge of
-*   about 1.0 mA x 150 ps = 150 fC per reference edge against a stage-1 node swing charge of
-*   roughly 0.15 pC, which gives a strong realignment (kappa of a few tenths) for a lock range of
-*   more than 1 % at N = 16. Retuned from the loop bench.
-* - mt and mref: lv NMOS w=10u l=0.5u per unit (about 50 uA each, Vov about 0.12 V), so that mt
-*   stays saturated with its drain at e = about 0.35 V; long enough L for ratio accuracy.
-* - q1, q2: npn13G2 Nx=4, 0.25 mA per emitter unit at the pulse peak, fast (near peak fT) and
-*   under the 3 mA/Nx limit; q1c, q3c Nx=4 to match q1's collector current density.
-* - rb 3 kohm (rppd w=1u l=11.5u) lifts the ib pin 0.15 V above the mirror's gate: mref must
-*   have a small Vgs (its mirror mt works with its drain at 0.35 V), and the pin must stay above
-*   the bandgap's 0.4 V compliance; the mirror ratio does not depend on rb.
-* - Divider for vcas: rppd 20 kohm over 60 kohm (about 31 uA); cap_cmim 10 x 10 um (150 fF).
+* - Tail 2.0 mA at tt (mt: 40 units of the 50 uA reference): charge per pulse about 1.8 to
+*   2.0 mA x the pulse width, 207 to 229 fC (Measured), against the 122 to 132 fC of the
+*   injector of 2026-12-19, whose lock range at slow was 1.0 % above and 1.5 % below: about 1.7
+*   times the charge for a lock range of at least 2 % on each side.
+* - mt, mref, mtp: lv NMOS w=10u l=0.5u per unit (about 50 uA each): mref's small Vgs (0.37 V)
+*   leaves mtp's drain room under the predriver pair at slow; l=0.5u for ratio accuracy.
+* - rt: rppd w=8u l=11.8u (about 400 ohm; 0.25 mA per um of width at 2 mA): 0.8 V at tt.
+* - q1c, q2, q3c: npn13G2 Nx=2: 1.0 mA per emitter at 2 mA (under the kit's 3 mA per Nx, near
+*   the peak of fT), and half the collector junctions on xp of the earlier Nx=4 cascode (every
+*   fF on xp/xn costs the ring top frequency).
+* - Predriver loads rla, rlb: rppd w=1u l=4.7u (about 1.25 kohm): 0.4 mA x 1.25 kohm gives the
+*   0.45 V swing that keeps q1c's idle leak at a few nA at 105 C (exp(-0.42 V / 32.6 mV) of the
+*   tail) and an RC of about 40 ps on ba.
+* - mna, mnb: hv NMOS (their drains sit near vddh) w=20u l=0.45u, wide so that their Vgs at
+*   0.4 mA leaves mtp some drain voltage at slow (vdd 1.14 V at 105 C; there mtp still runs near
+*   triode, with its drain at 0.11 V: the swing is 0.42 V there, 0.45 V at fast).
+* - rcm: rppd w=2u l=4.4u (about 0.7 kohm): 0.3 V from vddh to vtop, which sets e at about
+*   vddh - 1.2 V and with it the HBTs' VCE (at most 1.30 V, Measured) and the depth of the kick
+*   (q1c saturates once xp is about 0.13 V over e). cv: cap_cmim 12 x 12 um (216 fF).
 * - Junction areas: the kit's MOS subcircuit computes them from w and ng (pre_layout=1).
-* - Wire loads: 10 fF (plain capacitor Cw) on each of xp and xn for the 80 um of Metal3 from the injector
-*   to the ring's first stage, at about 0.12 fF/um.
+* - Wire loads: Cwp/Cwn 11.2 fF, 80 um of Metal3 from the injector to the ring's stage 1 at
+*   0.14 fF/um (the wire table of docs/interfaces.md).
+*
+* Measured (schematic, ngspice 45 with the kit's models and the wire loads above):
+* Safe area (scripts/devsim benches/blocks/injector_soa.sp CORNER, then python3 meas/cml_meas.py
+*   safe-area on its deck and data from 20 ns, instances xinj xinji; 2026-12-20): the injector
+*   pulsing on a locked ring and its idle copy on a free-running ring, every HBT within VCE
+*   1.45 V and 3 mA per Nx at every corner:
+*                          tt      slow    fast
+*   VCE max, pulsing (V)   1.241   1.132   1.301   (q2; q1c 1.091 / 1.016 / 1.117)
+*   VCE max, idle (V)      1.104   1.036   1.133   (q2)
+*   Ic per Nx max (mA)     1.26    1.07    1.51    (q2, pulsing)
+*   q1c saturates softly at the bottom of each kick (VCE down to 0.13 V, VBC up to 0.81 V at
+*   fast). MOS: hv at most 2.59 V (mnb, drain to bulk, fast; rating 3.3 V), lv at most 0.63 V
+*   (mt, drain to source; rating 1.32 V).
 *
 .subckt injector vddh vss ib pp pn xp xn
 xrb ib g vss rppd w=1u l=11.5u b=0
 xmref g g vss vss sg13_lv_nmos w=10u l=0.5u m=1
-xmt e g vss vss sg13_lv_nmos w=10u l=0.5u m=20
-xq1 c1 pp e vss npn13G2 Nx=4
-xq2 vddh pn e vss npn13G2 Nx=4
-xq1c xp vcas c1 vss npn13G2 Nx=4
-xq3c xn vcas vcas vss npn13G2 Nx=4
-xr1 vddh vcas vss rppd w=1u l=77u b=0
-xr2 vcas vss vss rppd w=1u l=230u b=0
-xcc vcas vss cap_cmim w=10u l=10u
-Cwp xp vss 10f
-Cwn xn vss 10f
+* HBT steering pair and its tail
+xmt et g vss vss sg13_lv_nmos w=10u l=0.5u m=40
+xrt e et vss rppd w=8u l=11.8u b=0
+xq1c xp ba e vss npn13G2 Nx=2
+xq2 vddh bb e vss npn13G2 Nx=2
+xq3c xn e e vss npn13G2 Nx=2
+* predriver: hv NMOS pair on pp/pn, rppd loads from vtop
+xrcm vddh vtop vss rppd w=2u l=4.4u b=0
+xcv vtop vss cap_cmim w=12u l=12u
+xrla vtop ba vss rppd w=1u l=4.7u b=0
+xrlb vtop bb vss rppd w=1u l=4.7u b=0
+xmna ba pn sp vss sg13_hv_nmos w=20u l=0.45u
+xmnb bb pp sp vss sg13_hv_nmos w=20u l=0.45u
+xmtp sp g vss vss sg13_lv_nmos w=10u l=0.5u m=8
+Cwp xp vss 11.2f
+Cwn xn vss 11.2f
 .ends injector

@@ -1,0 +1,104 @@
+EMILC injector development bench: the ring's pull-in with the reference detuned by +-2 %
+* (every block of analog/ is read, so the ring-to-divider wire cw_ring_div is emilc_top's)
+*
+* Usage: scripts/devsim benches/blocks/injector_pull.sp CORNER   (tt, slow, fast)
+*
+* An estimate of the lock range before the lockrange bench: the main path's front (pulse generator
+* with en = 1 from the start, the top level's pp/pn wires, the injector, the ring at the corner's
+* preset codes nearest 3.2 GHz, as in injector_soa.sp, its outputs on the top level's wire and two
+* dividers, reft into the ref/2 divider), biased by the bandgap. Three transients, 16 reference
+* periods each: the reference at 200 MHz x (1 + det / 100) for det = 0, +2 and -2 (its 16th
+* multiple at, 2 % above and 2 % below the ring's preset frequency, within 0.05 % of 3.2 GHz).
+* Printed for each reference period k: the number of ring cycles in it (16 while locked) and the
+* phase, the first rising zero crossing of op - on after the reference edge, in ring periods.
+* A side holds at 2 % when the last 8 periods each hold 16 cycles and the phase settles.
+* At det = 0 also: the charge that q1c pulls from xp in the last period, and the harmonics of
+* 200 MHz over the last period of the ring's output and of the ring/4 output, each through a
+* limiter tanh(v / 50 mV) (as in injector_soa.sp): the spur estimate.
+* The ring starts from a 0.5 mA, 100 ps kick out of xp. ref 0..vdd, 50 ps edges, through 50 ohm.
+.param det=0
+.param per={5n / (1 + det / 100)}
+.param band={vddh > 2.55 ? 3 : (vddh < 2.45 ? 5 : 4)}
+.param fine={vddh > 2.55 ? 60 : (vddh < 2.45 ? 86 : 79)}
+.param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
+.param f0={fine-2*floor(fine/2)} f1={floor(fine/2)-2*floor(fine/4)} f2={floor(fine/4)-2*floor(fine/8)}
+.param f3={floor(fine/8)-2*floor(fine/16)} f4={floor(fine/16)-2*floor(fine/32)}
+.param f5={floor(fine/32)-2*floor(fine/64)} f6={floor(fine/64)}
+vh vddh 0 {vddh}
+vl vdd 0 {vdd}
+vc0 c0 0 {b0*vdd}
+vc1 c1 0 {b1*vdd}
+vc2 c2 0 {b2*vdd}
+vf0 f0 0 {f0*vdd}
+vf1 f1 0 {f1*vdd}
+vf2 f2 0 {f2*vdd}
+vf3 f3 0 {f3*vdd}
+vf4 f4 0 {f4*vdd}
+vf5 f5 0 {f5*vdd}
+vf6 f6 0 {f6*vdd}
+vrefs refs 0 pulse(0 {vdd} 1n 50p 50p {per/2 - 50p} {per})
+rref refs ref 50
+xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
+xpg vdd 0 ref vdd pp pn reft pulsegen
+cwpp pp 0 7f
+cwpn pn 0 7f
+xinj vddh 0 ib2 pp pn xp xn injector
+xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
+cwop op 0 {cw_ring_div}
+cwon on 0 {cw_ring_div}
+xd1 vddh 0 ib4 op on d1p d1n cmldiv2
+cwd1p d1p 0 5f
+cwd1n d1n 0 5f
+xd2 vddh 0 ib5 d1p d1n d2p d2n cmldiv2
+cwd2p d2p 0 8f
+cwd2n d2n 0 8f
+xtref vdd 0 reft clk clkb tspc_div2
+cwclk clk 0 10f
+xl1 ib1 ib1 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl3 ib3 ib3 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl6 ib6 ib6 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl7 ib7 ib7 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl8 ib8 ib8 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
+xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
+ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
+.save v(op) v(on) v(ref) v(pp) v(d2p) v(d2n) @q.xinj.xq1c.qnpn13g2[ic]
+.option method=trap
+.control
+set noaskquit
+set nfreqs=18
+set fourgridsize=8000
+foreach dv 0 2 -2
+  alterparam det=$dv
+  reset
+  let perv = 5n / (1 + $dv / 100)
+  let tstop = 1n + 16 * perv
+  tran 5p $&tstop
+  let ringd = v(op) - v(on)
+  let k = 1
+  while k < 17
+    let tr = 1n + (k - 1) * perv
+    let ts = tr + perv
+    meas tran ta when ringd=0 rise=1 td=$&tr
+    meas tran tb when ringd=0 rise=16 td=$&tr
+    meas tran tc when ringd=0 rise=17 td=$&tr
+    let tring = (tc - ta) / 16
+    let phase_ui = (ta - tr) / tring
+    let ncyc = (tb < ts) & (tc >= ts)
+    echo det $dv period $&k: phase $&phase_ui UI, 16 cycles in it (1 = yes): $&ncyc
+    let k = k + 1
+  end
+  if $dv = 0
+    meas tran qinj integ @q.xinj.xq1c.qnpn13g2[ic] from=76n to=81n
+    let q_fc = qinj * 1e15
+    print q_fc
+    let d2 = v(d2p) - v(d2n)
+    let ringl = tanh(ringd / 0.05)
+    let d2l = tanh(d2 / 0.05)
+    fourier 200e6 ringl d2l
+  end
+  destroy all
+end
+.endc
+.end
