@@ -22,8 +22,8 @@
 *   spurs and power, and it changes the ring's stage 1 and its ports (analog/ring.sp). Weighed,
 *   not built here.
 * - Switched capacitors: width-insensitive, spurs from switch mismatch.
-* Taken: the current-pulse window with a bandgap-referenced tail, trading power (2.6 mA from vddh,
-* about 6.5 mW at tt, for each of the two copies) for strength and PVT immunity; the spur is what
+* Taken: the current-pulse window with a bandgap-referenced tail, trading power (2.7 mA from vddh,
+* about 6.7 mW at tt, for each of the two copies) for strength and PVT immunity; the spur is what
 * this trade costs (Measured).
 * A kick without a common-mode step is not possible within these ports: an npn only sinks, so
 * pulling xp and lifting xn at once needs a source above vddh, and a pair that pulls the two
@@ -40,8 +40,8 @@
 *   drain, so that mt stays an lv device inside its 1.32 V and saturated at every corner.
 *   (q1c keeps the name the lockrange bench reads for the injected current.)
 * - Predriver: an hv NMOS pair mna (gate pn, drain ba) / mnb (gate pp, drain bb) on the lv NMOS
-*   tail mtp (8 units of ib: 0.4 mA), rppd loads rla/rlb from vtop; vtop sits about 0.3 V under
-*   vddh (rcm carries the predriver's 0.4 mA; cap_cmim cv holds it). While idle (pn high) ba is
+*   tail mtp (8 units of ib: 0.4 mA), rppd loads rla/rlb from vtop; vtop sits a few tens of mV
+*   under vddh (rcm carries the predriver's 0.4 mA; cap_cmim cv holds it). While idle (pn high) ba is
 *   pulled 0.42 to 0.45 V under vtop and bb sits at vtop, so q2 takes the tail; during the
 *   pulse ba rises to vtop and bb falls, and q1c pulls the tail current out of xp.
 *   The higher base is at vtop in both states, so e does not step between them (the tail's
@@ -50,14 +50,18 @@
 *   collector-base and collector-substrate junctions that q1c puts on xp. The replica ring
 *   carries an idle copy of this block (pp = vss, pn = vdd in emilc_top) for equal loading and
 *   equal current.
-* - Safe area: every HBT's collector-emitter voltage is at most vtop - e + (vddh - vtop), about
-*   Vbe + 0.3 V, in both states; no node floats (docs/failures/injector-safe-area.md).
+* - Safe area: every HBT's collector-emitter voltage is at most vddh - e, about Vbe plus the few
+*   tens of mV across rcm, in both states; no node floats (docs/failures/injector-safe-area.md).
+*   The emitter level also bounds the kick's depth: q1c saturates once xp is about 0.1 V over
+*   e (in the charge run xp's lowest is about 1.0 V under vddh). A draft with vtop 0.3 V lower
+*   let the kick go about 0.1 V deeper for 3 to 5 % more charge; it gave the ring's stage-2 HBTs
+*   the same VCE (1.13 V at fast) and the same spur, and its own HBTs up to 1.30 V.
 *
 * Sizes and why:
-* - Tail 2.0 mA at tt (mt: 40 units of the 50 uA reference): charge per pulse about 1.8 to
-*   2.0 mA x the pulse width, 207 to 229 fC (Measured), against the 122 to 132 fC of the
-*   injector of 2026-12-19, whose lock range at slow was 1.0 % above and 1.5 % below: about 1.7
-*   times the charge for a lock range of at least 2 % on each side.
+* - Tail 2.0 mA at tt (mt: 40 units of the 50 uA reference): 200 to 209 fC a pulse (Measured),
+*   about 1.6 times the 122 to 132 fC of the injector of 2026-12-19, whose lock range at slow was
+*   1.0 % above and 1.5 % below, aimed at a lock range of at least 2 % on each side; the kick's
+*   depth (above) limits how much of the tail's charge reaches xp.
 * - mt, mref, mtp: lv NMOS w=10u l=0.5u per unit (about 50 uA each): mref's small Vgs (0.37 V)
 *   leaves mtp's drain room under the predriver pair at slow; l=0.5u for ratio accuracy.
 * - rt: rppd w=8u l=11.8u (about 400 ohm; 0.25 mA per um of width at 2 mA): 0.8 V at tt.
@@ -70,25 +74,60 @@
 * - mna, mnb: hv NMOS (their drains sit near vddh) w=20u l=0.45u, wide so that their Vgs at
 *   0.4 mA leaves mtp some drain voltage at slow (vdd 1.14 V at 105 C; there mtp still runs near
 *   triode, with its drain at 0.11 V: the swing is 0.42 V there, 0.45 V at fast).
-* - rcm: rppd w=2u l=4.4u (about 0.7 kohm): 0.3 V from vddh to vtop, which sets e at about
-*   vddh - 1.2 V and with it the HBTs' VCE (at most 1.30 V, Measured) and the depth of the kick
-*   (q1c saturates once xp is about 0.13 V over e). cv: cap_cmim 12 x 12 um (216 fF).
+* - rcm: rppd w=4u l=1u (about 0.1 kohm with its heads): a few tens of mV from vddh to vtop, so
+*   that e sits a Vbe under vddh: the kick stops near vddh - 0.8 V (Safe area above) and no HBT
+*   sees more than about 1 V. It is kept (rather than vtop on vddh) so that the predriver's
+*   current has its own path with cv (cap_cmim 12 x 12 um, 216 fF) across it.
 * - Junction areas: the kit's MOS subcircuit computes them from w and ng (pre_layout=1).
 * - Wire loads: Cwp/Cwn 11.2 fF, 80 um of Metal3 from the injector to the ring's stage 1 at
 *   0.14 fF/um (the wire table of docs/interfaces.md).
 *
 * Measured (schematic, ngspice 45 with the kit's models and the wire loads above):
-* Safe area (scripts/devsim benches/blocks/injector_soa.sp CORNER, then python3 meas/cml_meas.py
-*   safe-area on its deck and data from 20 ns, instances xinj xinji; 2026-12-20): the injector
-*   pulsing on a locked ring and its idle copy on a free-running ring, every HBT within VCE
-*   1.45 V and 3 mA per Nx at every corner:
+* Charge per pulse (scripts/devsim benches/blocks/injector_charge.sp CORNER, 2026-12-20; the
+*   locked row's measurement: one pulse of the pulse generator's schematic, xp/xn held near the
+*   stage-1 mid level through the ring's load rppd and 60 fF):
 *                          tt      slow    fast
-*   VCE max, pulsing (V)   1.241   1.132   1.301   (q2; q1c 1.091 / 1.016 / 1.117)
-*   VCE max, idle (V)      1.104   1.036   1.133   (q2)
-*   Ic per Nx max (mA)     1.26    1.07    1.51    (q2, pulsing)
-*   q1c saturates softly at the bottom of each kick (VCE down to 0.13 V, VBC up to 0.81 V at
-*   fast). MOS: hv at most 2.59 V (mnb, drain to bulk, fast; rating 3.3 V), lv at most 0.63 V
-*   (mt, drain to source; rating 1.32 V).
+*   charge out of xp (fC)  208.9   206.1   200.4
+*   pp width (ps)          121.4   144.0   104.2
+*   share of a 3.2 GHz ring period (312.5 ps)
+*                          0.388   0.461   0.334
+*   xp's dip under its rest level (mV)
+*                          810     755     825
+*   vddh current (mA)      2.69    2.48    2.93   (50 uA into ib included): 6.7 mW at tt
+*   The cross combinations were run on the draft with vtop 0.3 V lower (same date): ss_bcs
+*   157.2 fC with a 92.3 ps pulse (0.295 of a ring period), ff_wcs 268.0 fC with 146.4 ps.
+* Pull-in and spur (scripts/devsim benches/blocks/injector_pull.sp slow, 2026-12-20): the ring at
+*   the slow preset codes of the injector of 2026-12-19 (band 5, fine 86) runs free at 3.2401 GHz
+*   with this injector (lighter junctions on xp/xn), so the deck sets the reference from the
+*   free-running frequency. det = 0: locked, 209.9 fC out of xp in the last period; spur estimate
+*   at ring/4 -24.8 dBc (harmonic 5; -25.3 dBc at harmonic 3).
+* det = +2 % (reference above the ring): 16 ring cycles in every period, but the phase
+*   alternates from period to period with a growing swing (0.887 / 0.888 UI in periods 4 and 5,
+*   0.861 / 0.905 UI in periods 14 and 15), which the lockrange bench judges not locked: the +2 %
+*   side is not shown held (docs/failures/injector-lock-range.md). det = -2 %: the run had not
+*   ended when this was written. The lockrange bench has not been run on this design.
+* Ring top frequency (band 7, fine 127 at slow; the circuit of benches/blocks/ring_tb.sp at that
+*   code, a scratch copy of the deck, 2026-12-20, on the draft with vtop 0.3 V lower, whose
+*   junctions on xp/xn are the same): 4.185 GHz at 105 C, against 4.132 GHz with the injector of
+*   2026-12-19.
+* Safe area (scripts/devsim benches/blocks/injector_soa.sp CORNER, then python3 meas/cml_meas.py
+*   safe-area on its deck.sp and injector_soa.txt from 20 ns, instances xinj xinji xring;
+*   2026-12-20): the injector pulsing on the main ring (injected at 200 MHz, which with this
+*   injector is about 1 % under the ring's free-running frequency / 16, so every reference period
+*   realigns it hard) and its idle copy on the free-running replica; out_of_rating 0 at every
+*   corner:
+*                                    tt      slow    fast
+*   injector VCE max, pulsing (V)    1.081   1.001   1.125   (q2; q1c 0.912 / 0.855 / 0.919)
+*   injector VCE max, idle copy (V)  0.921   0.873   0.934   (q2)
+*   injector Ic per Nx max (mA)      1.33    1.12    1.59    (q2, pulsing)
+*   ring VCE max (V)                 1.119   1.078   1.127   (stage 2's q2m1, whose base is xp)
+*   charge out of xp in the last period (fC)
+*                                    228.2   222.6   230.2   (idle copy 0.06 / 0.63 / 0.05)
+*   q1c saturates softly at the bottom of each kick (VCE down to 0.09 V, VBC up to 0.85 V at
+*   fast). MOS: hv at most 2.79 V (mnb, drain to bulk, fast; rating 3.3 V), lv at most 0.77 V (mt,
+*   drain to source, fast; rating 1.32 V). Not met: the ring's own HBTs, at most 0.95 V when it
+*   runs free, reach 1.08 to 1.13 V here: the kick's common-mode step pulls both stage-1 nodes
+*   low at once and stage 2's tail node with them (docs/failures/injector-safe-area.md).
 *
 .subckt injector vddh vss ib pp pn xp xn
 xrb ib g vss rppd w=1u l=11.5u b=0
@@ -100,7 +139,7 @@ xq1c xp ba e vss npn13G2 Nx=2
 xq2 vddh bb e vss npn13G2 Nx=2
 xq3c xn e e vss npn13G2 Nx=2
 * predriver: hv NMOS pair on pp/pn, rppd loads from vtop
-xrcm vddh vtop vss rppd w=2u l=4.4u b=0
+xrcm vddh vtop vss rppd w=4u l=1u b=0
 xcv vtop vss cap_cmim w=12u l=12u
 xrla vtop ba vss rppd w=1u l=4.7u b=0
 xrlb vtop bb vss rppd w=1u l=4.7u b=0

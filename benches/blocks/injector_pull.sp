@@ -9,15 +9,15 @@ EMILC injector development bench: the ring's pull-in with the reference detuned 
 * dividers, reft into the ref/2 divider), biased by the bandgap. Three transients, 16 reference
 * periods each: the reference at 200 MHz x (1 + det / 100) for det = 0, +2 and -2 (its 16th
 * multiple at, 2 % above and 2 % below the ring's preset frequency, within 0.05 % of 3.2 GHz).
-* Printed for each reference period k: the number of ring cycles in it (16 while locked) and the
-* phase, the first rising zero crossing of op - on after the reference edge, in ring periods.
-* A side holds at 2 % when the last 8 periods each hold 16 cycles and the phase settles.
+* Printed for each reference period k: the phase, the first rising zero crossing of op - on
+* after the reference edge, in ring periods, and the times of the 16th and 17th crossings against
+* the next reference edge (16 cycles in the period while the 16th comes before it and the 17th
+* after). A side holds at 2 % when the last 8 periods each hold 16 cycles and the phase settles.
 * At det = 0 also: the charge that q1c pulls from xp in the last period, and the harmonics of
 * 200 MHz over the last period of the ring's output and of the ring/4 output, each through a
 * limiter tanh(v / 50 mV) (as in injector_soa.sp): the spur estimate.
 * The ring starts from a 0.5 mA, 100 ps kick out of xp. ref 0..vdd, 50 ps edges, through 50 ohm.
-.param det=0
-.param per={5n / (1 + det / 100)}
+.param per=5n
 .param band={vddh > 2.55 ? 3 : (vddh < 2.45 ? 5 : 4)}
 .param fine={vddh > 2.55 ? 60 : (vddh < 2.45 ? 86 : 79)}
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
@@ -39,7 +39,8 @@ vf6 f6 0 {f6*vdd}
 vrefs refs 0 pulse(0 {vdd} 1n 50p 50p {per/2 - 50p} {per})
 rref refs ref 50
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
-xpg vdd 0 ref vdd pp pn reft pulsegen
+ven en 0 {vdd}
+xpg vdd 0 ref en pp pn reft pulsegen
 cwpp pp 0 7f
 cwpn pn 0 7f
 xinj vddh 0 ib2 pp pn xp xn injector
@@ -63,16 +64,30 @@ xl9 ib9 ib9 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl10 ib10 ib10 0 0 sg13_hv_nmos w=4u l=1u m=10
 xl11 ib11 ib11 0 0 sg13_hv_nmos w=4u l=1u m=10
 ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
-.save v(op) v(on) v(ref) v(pp) v(d2p) v(d2n) @q.xinj.xq1c.qnpn13g2[ic]
+.save v(op) v(on) v(ref) v(pp) v(vdd) v(d2p) v(d2n) @q.xinj.xq1c.qnpn13g2[ic]
 .option method=trap
 .control
 set noaskquit
 set nfreqs=18
 set fourgridsize=8000
+* the free-running ring (en = 0): its period over 32 cycles after 5 ns
+alter ven dc = 0
+tran 5p 16n
+let ringd = v(op) - v(on)
+meas tran tf0 when ringd=0 rise=1 td=5n
+meas tran tf1 when ringd=0 rise=33 td=5n
+let tfree = (tf1 - tf0) / 32
+let f_free_ghz = 1e-9 / tfree
+print f_free_ghz
+meas tran vdv find v(vdd) at=1n
+set tfs = "$&tfree"
+set vddv = "$&vdv"
+destroy all
 foreach dv 0 2 -2
-  alterparam det=$dv
+  let perv = 16 * $tfs / (1 + $dv / 100)
+  alterparam per=$&perv
   reset
-  let perv = 5n / (1 + $dv / 100)
+  alter ven dc = $vddv
   let tstop = 1n + 16 * perv
   tran 5p $&tstop
   let ringd = v(op) - v(on)
@@ -85,12 +100,12 @@ foreach dv 0 2 -2
     meas tran tc when ringd=0 rise=17 td=$&tr
     let tring = (tc - ta) / 16
     let phase_ui = (ta - tr) / tring
-    let ncyc = (tb < ts) & (tc >= ts)
-    echo det $dv period $&k: phase $&phase_ui UI, 16 cycles in it (1 = yes): $&ncyc
+    echo det $dv period $&k: phase $&phase_ui UI, 16th ring edge at $&tb, 17th at $&tc, next reference edge at $&ts
     let k = k + 1
   end
   if $dv = 0
-    meas tran qinj integ @q.xinj.xq1c.qnpn13g2[ic] from=76n to=81n
+    let tq = 1n + 15 * perv
+    meas tran qinj integ @q.xinj.xq1c.qnpn13g2[ic] from=$&tq to=$&tstop
     let q_fc = qinj * 1e15
     print q_fc
     let d2 = v(d2p) - v(d2n)

@@ -22,3 +22,16 @@
   it, pulsing or idle, and no node floats. The tail under the emitters is the lv NMOS mirror
   behind a 400 ohm rppd that takes up the 0.8 to 1.0 V between the emitters and the mirror's
   drain. The measured VCE of every HBT is in the header of analog/injector.sp.
+
+## What is left: the ring's stage-2 HBTs while injected
+
+- What was seen: with this injector pulsing (injector_soa.sp, 2026-12-20), the ring's stage-2
+  HBT whose base is xp (q2m1) reaches VCE 1.119 V at tt, 1.078 V at slow and 1.127 V at fast,
+  against at most 0.95 V when the ring runs free; the injector's own HBTs stay at or under
+  1.125 V. Every device is within its rating (1.45 V), but the ring's margin is smaller.
+- Cause: the single-sided kick pulls xp about 1 V down while xn is low, so both stage-1 nodes
+  are low at once and stage 2's tail node follows the higher of them down; the stage-2 HBT that
+  is off keeps its collector near vddh. A shallower kick (vtop 0.3 V higher than a draft) did
+  not change it (1.128 V at fast with the draft).
+- Not fixed: it needs a kick without the common-mode step (see injector-spur.md for the ways
+  weighed) or a smaller kick.
