@@ -36,8 +36,8 @@
 * Topology:
 * - Steering pair: npn13G2 q1c (collector xp, base ba) and q2 (collector vddh, base bb) on a
 *   common emitter node e. The tail is the lv NMOS mirror mt (a mirror of ib) under a 400 ohm
-*   rppd rt, which takes up the 0.7 to 1.0 V between e (about vddh - 1.2 V) and the mirror's
-*   drain, so that mt stays an lv device inside its 1.32 V and saturated at every corner.
+*   rppd rt, which takes up about 0.8 V of the 1.5 to 1.7 V at e (a Vbe under vddh), so that
+*   mt stays an lv device inside its 1.32 V (its drain at most 0.77 V, Measured) and saturated.
 *   (q1c keeps the name the lockrange bench reads for the injected current.)
 * - Predriver: an hv NMOS pair mna (gate pn, drain ba) / mnb (gate pp, drain bb) on the lv NMOS
 *   tail mtp (8 units of ib: 0.4 mA), rppd loads rla/rlb from vtop; vtop sits a few tens of mV
@@ -99,8 +99,9 @@
 * Pull-in and spur (scripts/devsim benches/blocks/injector_pull.sp slow, 2026-12-20): the ring at
 *   the slow preset codes of the injector of 2026-12-19 (band 5, fine 86) runs free at 3.2401 GHz
 *   with this injector (lighter junctions on xp/xn), so the deck sets the reference from the
-*   free-running frequency. det = 0: locked, 209.9 fC out of xp in the last period; spur estimate
-*   at ring/4 -24.8 dBc (harmonic 5; -25.3 dBc at harmonic 3).
+*   free-running frequency. det = 0: locked (the phase settles at 0.578 UI); spur estimate at
+*   ring/4 -24.8 dBc (harmonic 5; -25.3 dBc at harmonic 3). (The deck's charge window was
+*   mended after this run; its charge figure is not used.)
 * det = +2 % (reference above the ring): 16 ring cycles in every period, but the phase
 *   alternates from period to period with a growing swing (0.887 / 0.888 UI in periods 4 and 5,
 *   0.861 / 0.905 UI in periods 14 and 15), which the lockrange bench judges not locked: the +2 %

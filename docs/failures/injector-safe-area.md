@@ -17,10 +17,10 @@
   below replaced it.)
 - Fix: the steering pair no longer sits on pp/pn. An hv NMOS predriver (a pair on pp/pn with its
   own tail, rppd loads from a node vtop about 0.3 V under vddh) turns the CMOS pulse into a
-  0.45 V differential swing a few hundred mV under vddh, and the HBT pair's bases sit there: its
-  emitters stay at about vddh - 1.2 V in both states, so no HBT has more than about 1.2 V across
-  it, pulsing or idle, and no node floats. The tail under the emitters is the lv NMOS mirror
-  behind a 400 ohm rppd that takes up the 0.8 to 1.0 V between the emitters and the mirror's
+  0.45 V differential swing just under vddh, and the HBT pair's bases sit there: its emitters
+  stay about a Vbe under vddh in both states, so no HBT of the injector has more than about
+  1.13 V across it, pulsing or idle, and no node floats. The tail under the emitters is the lv NMOS mirror
+  behind a 400 ohm rppd that takes up about 0.8 V between the emitters and the mirror's
   drain. The measured VCE of every HBT is in the header of analog/injector.sp.
 
 ## What is left: the ring's stage-2 HBTs while injected
