@@ -105,8 +105,10 @@
 * det = +2 % (reference above the ring): 16 ring cycles in every period, but the phase
 *   alternates from period to period with a growing swing (0.887 / 0.888 UI in periods 4 and 5,
 *   0.861 / 0.905 UI in periods 14 and 15), which the lockrange bench judges not locked: the +2 %
-*   side is not shown held (docs/failures/injector-lock-range.md). det = -2 %: the run had not
-*   ended when this was written. The lockrange bench has not been run on this design.
+*   side is not shown held (docs/failures/injector-lock-range.md). det = -2 %: locked, 16 cycles
+*   in each of periods 1 to 15 (the 16th is cut by the run's end), the phase settling without
+*   alternation from 0.269 UI in period 2 to 0.137 UI in period 15 (0.0015 UI a period at the
+*   end). The lockrange bench has not been run on this design.
 * Ring top frequency (band 7, fine 127 at slow; the circuit of benches/blocks/ring_tb.sp at that
 *   code, a scratch copy of the deck, 2026-12-20, on the draft with vtop 0.3 V lower, whose
 *   junctions on xp/xn are the same): 4.185 GHz at 105 C, against 4.132 GHz with the injector of

@@ -13,7 +13,8 @@
   but its phase against the reference alternates from period to period with a growing swing
   (0.887 / 0.888 UI in periods 4 and 5, 0.861 / 0.905 UI in periods 14 and 15). The lockrange
   bench judges such an orbit not locked (an equilibrium where the phase response falls more
-  steeply than 2 UI per UI). So +2 % is not shown held at slow.
+  steeply than 2 UI per UI). So +2 % is not shown held at slow. The -2 % side held (16 cycles
+  in every whole period, the phase settling without alternation to 0.137 UI).
 - Cause: at this strength the realignment per reference edge overshoots near the edge of the
   range: the kick of about 210 fC moves the phase by more than the error it corrects there.
   More charge does not widen that side; a phase response that falls less steeply near its end
