@@ -102,7 +102,9 @@
 *   free-running frequency. det = 0: locked (the phase settles at 0.578 UI); spur estimate at
 *   ring/4 -24.8 dBc (harmonic 5; -25.3 dBc at harmonic 3). (The deck's charge window was
 *   mended after this run; its charge figure is not used.)
-* det = +2 % (reference above the ring): 16 ring cycles in every period, but the phase
+* At tt (the same deck, same date; free-running at 3.2308 GHz): det = 0 locked, spur estimate
+*   -26.8 dBc at ring/4 (harmonic 5; -27.2 dBc at harmonic 3).
+* det = +2 % at slow (reference above the ring): 16 ring cycles in every period, but the phase
 *   alternates from period to period with a growing swing (0.887 / 0.888 UI in periods 4 and 5,
 *   0.861 / 0.905 UI in periods 14 and 15), which the lockrange bench judges not locked: the +2 %
 *   side is not shown held (docs/failures/injector-lock-range.md). det = -2 %: locked, 16 cycles

@@ -19,17 +19,22 @@
   frequency, as the loop's code search does.
 - What failed: at zero detuning the stronger kick still gives a larger spur. A draft with vtop
   0.3 V under vddh (a deeper kick, 219 to 234 fC a pulse): -26.9 dBc at tt and -24.7 dBc at slow;
-  this design (vtop a few tens of mV under vddh, 200 to 210 fC): -24.8 dBc at slow
-  (`scripts/devsim benches/blocks/injector_pull.sp CORNER`, 2026-12-20). The shallower kick
-  changed the spur by 0.1 dB.
-- Cause: the spur is set by how far the kick distorts the injected ring cycle, and the lock range
-  by how far it moves the ring's phase: both grow with the kick. Within these ports the kick is
+  this design (vtop a few tens of mV under vddh, 200 to 210 fC): -26.8 dBc at tt and -24.8 dBc
+  at slow; the same with a 1.5 mA tail: -24.8 dBc at slow (`scripts/devsim
+  benches/blocks/injector_pull.sp CORNER`, the 1.5 mA tail on a scratch copy of the tree,
+  2026-12-20). The shallower kick changed the spur by 0.1 dB, the smaller tail by nothing.
+- Cause, as far as these runs show it: the spur is set by how the kick distorts the injected ring
+  cycle, and neither the kick's depth nor a quarter less tail current moved it, so it is the
+  kick's shape (the predriven, single-sided pull of about 0.4 of a ring period), not its size.
+  One more thing these runs cannot separate: 16 periods after the start the phase still moves
+  by about 0.002 UI a period as the bias settles (the landed injector's figure, read the same
+  way, matched the loop bench's). Within these ports the kick is
   single-sided: half of it is a common-mode step on stage 1, which moves stage 2's input level
   and delay; the draft's deeper kick also pulled xp under stage 1's tail node (stage 1's HBT on
   xp saturated, VCE down to -0.09 V at tt), but taking that away did not move the spur.
 - Not fixed; the trade taken is the lock range (the locked row) over the spur (a stretch row).
   What is left to try: a tail between 1.0 and 2.0 mA once the lock range is known with margin
-  (the spur falls with the kick); a narrower pulse (the same charge in a shorter part of the
+  (for the +2 % side, not for the spur); a narrower pulse (the same charge in a shorter part of the
   ring cycle); edge replacement in stage 1 (steering stage 1's own tail keeps stage 1's current
   and common mode constant; a change of analog/ring.sp); or a compensating pull-up of xn during
   the pulse (an hv PMOS from vddh driven by a full-swing level shifter), which would cancel part
