@@ -27,7 +27,7 @@
   cycle, and neither the kick's depth nor a quarter less tail current moved it, so it is the
   kick's shape (the predriven, single-sided pull of about 0.4 of a ring period), not its size.
   One more thing these runs cannot separate: 16 periods after the start the phase still moves
-  by about 0.002 UI a period as the bias settles (the landed injector's figure, read the same
+  by about 0.002 UI a period as the bias settles (the figure of the injector of 2026-12-19, read the same
   way, matched the loop bench's). Within these ports the kick is
   single-sided: half of it is a common-mode step on stage 1, which moves stage 2's input level
   and delay; the draft's deeper kick also pulled xp under stage 1's tail node (stage 1's HBT on
