@@ -18,10 +18,15 @@
 - Cause: at this strength the realignment per reference edge overshoots near the edge of the
   range: the kick of about 210 fC moves the phase by more than the error it corrects there.
   More charge does not widen that side; a phase response that falls less steeply near its end
-  (a kick that saturates more softly with the phase error) would.
+  (a kick that saturates more softly with the phase error) would; the second attempt below
+  shows that a smaller tail alone does not.
 - An earlier pull run of a draft (vtop 0.3 V lower) seemed to hold both +2 % and -2 %, but its
   reference was 200 MHz x (1 +- 0.02) while the ring ran free about 1.3 % above 3.2 GHz with
   this injector, so its true detunings were about +3.3 % and -0.7 %: those runs are not a
   lock-range figure.
+- Second attempt: the same design with a 1.5 mA tail (a scratch copy of the tree, the same deck
+  at slow, 2026-12-20): at +2 % the phase alternates too (0.904 / 0.865 UI in periods 10 and 11,
+  0.901 / 0.860 UI in periods 14 and 15), a swing of about 0.04 UI that does not shrink. A
+  quarter less charge did not remove the orbit at that detuning.
 - Not fixed. Next: the lockrange bench at slow on this design (its grid and criterion give the
-  range to 0.1 %), then a tail between 1.0 and 2.0 mA if the +side is limited by the orbit.
+  range to 0.1 % and show where the +side ends), then the kick's shape rather than its size.
