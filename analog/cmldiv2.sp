@@ -79,8 +79,10 @@ Xqd ib ib ed vss npn13G2 Nx=1
 Xrd ed vss vss rppd w=1e-6 l=15e-6 b=0
 * clock emitter followers (collectors on vddh) and their 0.30 mA mirror current sources, each
 * with 1.1 kohm in its collector (drops about 0.33 V, keeps the source's VCE under 1.45 V)
-Xqfp vddh ip cp vss npn13G2 Nx=1
-Xqfn vddh in cn vss npn13G2 Nx=1
+Xrf vddh fc vss rppd w=2e-6 l=4.2e-6 b=0
+Xcf fc vss cap_cmim w=8.2e-6 l=8.2e-6
+Xqfp fc ip cp vss npn13G2 Nx=1
+Xqfn fc in cn vss npn13G2 Nx=1
 Xrcp cp csp vss rppd w=1e-6 l=4e-6 b=0
 Xrcn cn csn vss rppd w=1e-6 l=4e-6 b=0
 Xqsp csp ib esp vss npn13G2 Nx=2
@@ -124,6 +126,8 @@ Cwon on vss 3f
 * follower outputs to the two clock pairs: about 20 um
 Cwcp cp vss 2f
 Cwcn cn vss 2f
+* followers' common collector node fc to its resistor and capacitor: about 10 um
+Cwfc fc vss 1f
 * tails and clock-pair collectors: about 10 um and 5 um
 Cwtm tm vss 1f
 Cwts ts vss 1f
