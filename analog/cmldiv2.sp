@@ -1,13 +1,15 @@
 * cmldiv2 -- HBT CML master-slave divide-by-2 (vddh 2.5 V domain), EMILC output path and replica.
 * Ports: vddh vss ib ip in op on
-*   ip/in  differential CML clock (high about vddh-0.05 V, low about vddh-0.40 V)
+*   ip/in  differential CML clock (high about vddh-0.05 V, low about vddh-0.40 V; the ring's
+*          deepest swing, at fast, goes down to about vddh-0.75 V)
 *   op/on  differential CML output at ip/in's frequency / 2; slave-latch outputs, high about
 *          vddh-0.07 V, single-ended swing 0.30..0.41 V (slow..fast)
 *   ib     50 uA bias in (from bgr), into a diode-connected npn13G2 with emitter degeneration
 *
 * Topology
 *   ip/in -> emitter followers (one VBE down, so that the clock pair's bases sit below the
-*   latches' emitters) -> the bottom clock pairs of two CML latches (master transparent while ip
+*   latches' emitters; their collectors on one common node fc, a resistor under vddh and a
+*   capacitor to vss) -> the bottom clock pairs of two CML latches (master transparent while ip
 *   is high, slave while in is high), each with its data pair and cross-coupled hold pair on rppd
 *   loads under one common rppd; the slave's outputs are op/on and feed the master's data pair
 *   crossed (toggle). All tails and follower currents mirror the ib diode; degenerated mirrors.
@@ -35,6 +37,16 @@
 *     so the source's VCE stays under 1.45 V at fast (it reached 1.57 V without it, within
 *     0.03 V of BVCEO; docs/failures/cmldiv2-follower-source-vce.md); the follower's output node
 *     and its speed are unchanged (the resistor sits between the node and a current source).
+*   Followers' common collector fc: 580 ohm of rppd (w 2 um, l 4.2 um) from vddh, 100 fF
+*     cap_cmim (8.2 x 8.2 um) to vss. With their collectors on vddh the followers reached VCE
+*     1.50 V in the whole loop at tt (VCE at the input's low = vddh - v(base) + VBE), over the
+*     project's 1.45 V (docs/failures/cmldiv2-follower-vce.md). The two followers' currents sum to
+*     the two sources' 0.6 mA, so fc sits about 0.35 V under vddh (0.6 mA x 580 ohm), taking
+*     that much off VCE at the low; the base-collector forward bias at the input's high level
+*     (vddh-0.05..0.07 V) is then about 0.3 V, under the 0.4 V where the follower would saturate.
+*     The capacitor takes each edge's charge (one follower surges while the other is cut off,
+*     about 3.5 fC, a 35 mV step), so fc does not rise back to vddh at the low of the swing as a
+*     resistor in each follower's own collector did (845 ohm each left 1.59 V at fast).
 *   Latch devices Nx=1 (the smallest; least capacitance at 0.3 to 0.6 mA).
 *   Headroom at vddh 2.375 V: clock-pair base high = vddh-0.05-VBE, latch emitters = vddh-0.07-VBE,
 *     so the clock pair's VBC is about 0; the tail's VCE is about 0.6 V at rest, 0.5 V at the
@@ -43,41 +55,50 @@
 *     0.4 V measured range); the division at 5.5 GHz at fast and 1.2 GHz at slow is the evidence
 *     that it does not cost the speed that matters (a level shift of the data pairs' bases would
 *     remove it at the cost of four more followers; not done).
-*   Devices: 19 npn13G2, 12 rppd (b=0), and 12 plain wire capacitors (estimates); no MOS (so no
-*     junction areas to give); npn13G2 keeps the kit default selft=1 (self-heating).
+*   Devices: 19 npn13G2, 13 rppd (b=0), 1 cap_cmim, and 13 plain wire capacitors (estimates); no
+*     MOS (so no junction areas to give); npn13G2 keeps the kit default selft=1 (self-heating).
 *
 * Measured (schematic, ngspice 45, `scripts/devsim benches/blocks/cmldiv2_tb.sp tt|slow|fast`,
-* 2026-12-19: two dividers chained behind a CML-buffer stand-in of the ring, the second loaded by
-* the real cml2cmos; all three biased by the real bandgap, bgr)
+* 2026-12-20, one run per corner of the deck as committed: two dividers chained behind a CML-buffer stand-in of the ring,
+* the second loaded by the real cml2cmos; all three biased by the real bandgap, bgr)
 *   corner                                 tt            slow          fast
-*   divides, both stages, all 9 cases      yes           yes           yes
+*   divides, both stages, all 10 cases     yes           yes           yes
 *     (chain input 5.5, 4.4, 3.2, 1.8, 1.2 GHz at 0.35 V; 5.5 and 1.2 GHz at 0.25 V with 40 ps
-*     edges and with near-triangular edges; so the second stage saw 2.75 down to 0.6 GHz)
-*   1st stage single-ended plateau swing   0.336..0.383  0.279..0.332  0.365..0.405  V
+*     edges and with near-triangular edges; 3.2 GHz at 0.70 V static, 0.73..0.75 V peak to peak,
+*     the ring's deepest swing; so the second stage saw 2.75 down to 0.6 GHz)
+*   1st stage single-ended plateau swing   0.335..0.383  0.279..0.332  0.365..0.405  V
+*     (cases 0..8; case 9, 0.70 V input:   0.365         0.312         0.389        V)
 *     at 4.4 / 3.2 GHz input               0.349/0.362   0.295/0.309   0.376/0.387  V
-*   2nd stage swing (the converter's input) 0.368..0.390 0.313..0.339  0.392..0.411  V
+*   2nd stage swing (the converter's input) 0.367..0.390 0.313..0.339  0.392..0.411  V
 *   op high/low plateau, 1st stage, 4.4 G  2.423/2.073   2.303/2.008   2.547/2.171  V
-*   duty of op-on crossings, every case    50.00 +-0.003 %  (all corners)
-*   current from vddh (ib not included)    1.78          1.42          2.05         mA
+*   duty of op-on crossings, every case    50.00 +-0.004 %  (all corners)
+*   current from vddh (ib not included)    1.77          1.42          2.05         mA
 *   power from vddh (ib not included)      4.44          3.38          5.37         mW
 *     (the ib source adds 0.125 mW at tt, counted in bgr's budget)
 *   ib pin voltage                         0.956         0.863         0.987        V
-*   input C of ip at 3 GHz (.ac, DC point) 2.3           2.7           2.0          fF
-*     (input R at 3 GHz is negative, about -0.6 to -0.8 Mohm: the follower's; negligible
-*     beside the ring's loads)
-*   Safe area (meas/cml_meas.py safe-area, both dividers, cases 5.5 and 1.2 GHz at 0.35 V, from
-*   the third input period): largest HBT VCE 1.29 V (tt), 1.16 V (slow), 1.34 V (fast), at the
-*   second divider's followers (the first divider's outputs swing 0.41 V at fast); the
-*   follower sources 1.22 V at fast; smallest VCE 0.19 / 0.15 / 0.20 V (latch data and hold
-*   devices in transition, see headroom above); largest current 0.96 mA per emitter (fast, latch
-*   devices while switching), against 3 mA. No MOS.
+*   fc, mean drop under vddh (1st stage)   0.344         0.305         0.358        V
+*   input C of ip at 3 GHz (.ac, DC point) 3.6           4.1           3.2          fF
+*     (input R at 3 GHz +182, +126, +298 kohm; negligible beside the ring's loads)
+*   Safe area (meas/cml_meas.py safe-area, both dividers, from the third input period):
+*     nominal cases 0 and 4 (5.5 and 1.2 GHz at 0.35 V): largest HBT VCE 1.23 V (tt), 1.15 V
+*     (slow), 1.27 V (fast), at the latches' clock-pair devices (the slow corner's at the first
+*     divider's follower source); followers at most 0.95 / 0.87 / 0.98 V.
+*     case 9 (3.2 GHz, 0.70 V static input): largest HBT VCE 1.37 V (tt), 1.31 V (slow), 1.40 V
+*     (fast), at the first divider's clock-pair devices (Xqm2/Xqs1, their off state under the
+*     deeper clock); the first divider's followers 1.29 / 1.25 / 1.30 V; the followers' largest
+*     base-collector forward bias 0.37 / 0.33 / 0.38 V (the second divider's, during its input's
+*     edges); the follower sources' smallest VCE 0.49 V (fast).
+*     Every case: smallest VCE 0.19 / 0.15 / 0.20 V (latch data and hold devices in transition,
+*     see headroom above); largest current 0.99 mA per emitter (fast, case 9, the first
+*     divider's follower while it charges the clock pair), against 3 mA. No MOS.
 *
 .subckt cmldiv2 vddh vss ib ip in op on
 * bias: ib into a diode-connected npn13G2 over 3.97 kohm (about 0.19 V); its base line ib
 * drives every mirror device below (each over its own degeneration resistor)
 Xqd ib ib ed vss npn13G2 Nx=1
 Xrd ed vss vss rppd w=1e-6 l=15e-6 b=0
-* clock emitter followers (collectors on vddh) and their 0.30 mA mirror current sources, each
+* clock emitter followers (collectors on fc, 580 ohm under vddh with 100 fF to vss: about 0.35 V
+* down, keeps the followers' VCE under 1.45 V) and their 0.30 mA mirror current sources, each
 * with 1.1 kohm in its collector (drops about 0.33 V, keeps the source's VCE under 1.45 V)
 Xrf vddh fc vss rppd w=2e-6 l=4.2e-6 b=0
 Xcf fc vss cap_cmim w=8.2e-6 l=8.2e-6
@@ -89,7 +110,7 @@ Xqsp csp ib esp vss npn13G2 Nx=2
 Xrsp esp vss vss rppd w=1e-6 l=1.75e-6 b=0
 Xqsn csn ib esn vss npn13G2 Nx=2
 Xrsn esn vss vss rppd w=1e-6 l=1.75e-6 b=0
-* loads: 45 ohm common top (about 0.05 V), 584 ohm per output node (0.34 V swing)
+* loads: 45 ohm common top (about 0.05 V), 680 ohm per output node (about 0.38 V swing at tt)
 Xrc vddh vt vss rppd w=5e-6 l=0.6e-6 b=0
 Xrm1 vt mp vss rppd w=1e-6 l=2.35e-6 b=0
 Xrm2 vt mn vss rppd w=1e-6 l=2.35e-6 b=0

@@ -20,9 +20,9 @@ rises back to vddh just at the low of the swing (VCE up) and drops at the rising
 
 **Fix.** Both followers' collectors on one node, fc, fed from vddh through one rppd of 580 ohm
 (w 2 um, l 4.2 um) and held by a 100 fF cap_cmim (8.2 x 8.2 um) to vss. The two followers' currents
-sum to the two sources' constant 0.6 mA (one's surge is the other's cut-off), so fc sits about
-0.35 V under vddh at every corner, and the capacitor takes the charge of each edge (about 3.5 fC,
-a 35 mV step). Followers now at VCE at most 1.30 V at fast with the 0.75 V input, 0.93 V with the
+sum to the two sources' constant 0.6 mA (one's surge is the other's cut-off), so fc sits 0.31 to
+0.36 V under vddh (slow to fast), and the capacitor takes the charge of each edge (about 3.5 fC,
+a 35 mV step). Followers now at VCE at most 1.30 V at fast with the 0.75 V input, 0.98 V with the
 nominal input; the divider's largest HBT VCE at fast with the deepest input is 1.40 V (the first
 divider's clock-pair devices, which see the deeper clock); the divider still divides in every case
 of its bench (`scripts/devsim benches/blocks/cmldiv2_tb.sp fast`, 2026-12-20, schematic; tt and
