@@ -41,7 +41,7 @@
 *     cap_cmim (8.2 x 8.2 um) to vss. With their collectors on vddh the followers reached VCE
 *     1.50 V in the whole loop at tt (VCE at the input's low = vddh - v(base) + VBE), over the
 *     project's 1.45 V (docs/failures/cmldiv2-follower-vce.md). The two followers' currents sum to
-*     the two sources' 0.6 mA, so fc sits about 0.35 V under vddh (0.6 mA x 580 ohm), taking
+*     the two sources' 0.6 mA, so fc sits 0.31..0.36 V under vddh (0.6 mA x 580 ohm; slow..fast), taking
 *     that much off VCE at the low; the base-collector forward bias at the input's high level
 *     (vddh-0.05..0.07 V) is then about 0.3 V, under the 0.4 V where the follower would saturate.
 *     The capacitor takes each edge's charge (one follower surges while the other is cut off,
@@ -50,7 +50,8 @@
 *   Latch devices Nx=1 (the smallest; least capacitance at 0.3 to 0.6 mA).
 *   Headroom at vddh 2.375 V: clock-pair base high = vddh-0.05-VBE, latch emitters = vddh-0.07-VBE,
 *     so the clock pair's VBC is about 0; the tail's VCE is about 0.6 V at rest, 0.5 V at the
-*     clock edge dip. The ON hold/data device has VBC up to +0.44 V (the swing, fast corner):
+*     clock edge dip. The ON hold/data device has VBC up to +0.44 V (the swing, fast corner; 0.45 V with
+*     the deepest input):
 *     quasi-saturation, VCE down to 0.15..0.3 V during the transitions (below the model's
 *     0.4 V measured range); the division at 5.5 GHz at fast and 1.2 GHz at slow is the evidence
 *     that it does not cost the speed that matters (a level shift of the data pairs' bases would
@@ -59,8 +60,9 @@
 *     MOS (so no junction areas to give); npn13G2 keeps the kit default selft=1 (self-heating).
 *
 * Measured (schematic, ngspice 45, `scripts/devsim benches/blocks/cmldiv2_tb.sp tt|slow|fast`,
-* 2026-12-20, one run per corner of the deck as committed: two dividers chained behind a CML-buffer stand-in of the ring,
-* the second loaded by the real cml2cmos; all three biased by the real bandgap, bgr)
+* 2026-12-20, one run per corner of the deck as committed: two dividers chained behind a
+* CML-buffer stand-in of the ring, the second loaded by the real cml2cmos; all three biased by the
+* real bandgap, bgr)
 *   corner                                 tt            slow          fast
 *   divides, both stages, all 10 cases     yes           yes           yes
 *     (chain input 5.5, 4.4, 3.2, 1.8, 1.2 GHz at 0.35 V; 5.5 and 1.2 GHz at 0.25 V with 40 ps
