@@ -41,21 +41,20 @@
 *     cap_cmim (8.2 x 8.2 um) to vss. With their collectors on vddh the followers reached VCE
 *     1.50 V in the whole loop at tt (VCE at the input's low = vddh - v(base) + VBE), over the
 *     project's 1.45 V (docs/failures/cmldiv2-follower-vce.md). The two followers' currents sum to
-*     the two sources' 0.6 mA, so fc sits 0.31..0.36 V under vddh (0.6 mA x 580 ohm; slow..fast), taking
-*     that much off VCE at the low; the base-collector forward bias at the input's high level
+*     the two sources' 0.6 mA, so fc sits 0.31..0.36 V under vddh (0.6 mA x 580 ohm; slow..fast),
+*     taking that much off VCE at the low; the base-collector forward bias at the input's high level
 *     (vddh-0.05..0.07 V) is then about 0.3 V, under the 0.4 V where the follower would saturate.
-*     The capacitor takes each edge's charge (one follower surges while the other is cut off,
-*     about 3.5 fC, a 35 mV step), so fc does not rise back to vddh at the low of the swing as a
-*     resistor in each follower's own collector did (845 ohm each left 1.59 V at fast).
+*     The capacitor takes each edge's charge (one follower surges while the other is cut off, about
+*     3.5 fC, a 35 mV step), so fc does not rise back to vddh at the low of the swing as a resistor
+*     in each follower's own collector did (845 ohm each left 1.59 V at fast).
 *   Latch devices Nx=1 (the smallest; least capacitance at 0.3 to 0.6 mA).
 *   Headroom at vddh 2.375 V: clock-pair base high = vddh-0.05-VBE, latch emitters = vddh-0.07-VBE,
 *     so the clock pair's VBC is about 0; the tail's VCE is about 0.6 V at rest, 0.5 V at the
-*     clock edge dip. The ON hold/data device has VBC up to +0.44 V (the swing, fast corner; 0.45 V with
-*     the deepest input):
-*     quasi-saturation, VCE down to 0.15..0.3 V during the transitions (below the model's
-*     0.4 V measured range); the division at 5.5 GHz at fast and 1.2 GHz at slow is the evidence
-*     that it does not cost the speed that matters (a level shift of the data pairs' bases would
-*     remove it at the cost of four more followers; not done).
+*     clock edge dip. The ON hold/data device has VBC up to +0.44 V (the swing, fast corner; 0.45 V
+*     with the deepest input): quasi-saturation, VCE down to 0.15..0.3 V during the transitions
+*     (below the model's 0.4 V measured range); the division at 5.5 GHz at fast and 1.2 GHz at slow
+*     is the evidence that it does not cost the speed that matters (a level shift of the data pairs'
+*     bases would remove it at the cost of four more followers; not done).
 *   Devices: 19 npn13G2, 13 rppd (b=0), 1 cap_cmim, and 13 plain wire capacitors (estimates); no
 *     MOS (so no junction areas to give); npn13G2 keeps the kit default selft=1 (self-heating).
 *
