@@ -97,7 +97,7 @@ Cq1 q1 0 5f
 
 * what the measurements and the safe-area check read (every node of the converter's and the
 * divider's kit transistors, and their HBT currents); nothing else is kept
-.save v(out) v(t0) v(ip) v(in) v(vdd) v(vddh) v(vddhc) v(ib5) v(ib8) v(gp) v(gn) v(d2p) v(d2n)
+.save v(out) v(t0) v(ip) v(in) v(vdd) v(vddh) v(vddhc) v(ib5) v(ib8) v(gp) v(gn) v(d2p) v(d2n) v(x1.fc)
 + i(vhc) i(vl) v(q1)
 + v(x1.cn) v(x1.cp) v(x1.csn) v(x1.csp) v(x1.ed) v(x1.esn) v(x1.esp) v(x1.etm) v(x1.ets) v(x1.mh) v(x1.mn) v(x1.mp)
 + v(x1.mt) v(x1.sh) v(x1.st) v(x1.tm) v(x1.ts) v(xdut.a1n) v(xdut.a1p) v(xdut.a2n) v(xdut.a2p)
