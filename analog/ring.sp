@@ -85,7 +85,7 @@
 *   Bench tune at tt with these drivers (`signoff sim signoff/emilc.toml tune --corner tt --out
 *   build/tune-tt`, schematic, 2026-12-20): fmin 1.8184 GHz, fmax 4.7120 GHz, overlap at least
 *   64.69 %, monotonic at every code run, fine steps 0.193 to 0.226 %; slow and fast were not
-*   rerun with them (the figures below at slow and fast are the earlier drivers').
+*   rerun with them (the figures below, tt included, are the earlier drivers').
 * - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
