@@ -1,4 +1,4 @@
-# Ring: a fine-code step across a carry kicks the locked phase (not mended yet)
+# Ring: a fine-code step across a carry kicks the locked phase (mended at tt by attempt 3; the kick bench not run at slow and fast)
 
 - What failed: on the landed ring (each fine bit's level shifter an hv NMOS under a 198 kohm rppd
   pull-up), a tracking step of the main fine code across a carry kicks the injected ring's phase
@@ -27,7 +27,7 @@
   about 50 ps at 3.1 GHz, at every corner and for every bit (bit 6 drives 256 switch gates, bit
   0 four).
 
-## Attempts (schematic; none is in analog/ring.sp)
+## Attempts (schematic; attempts 1 and 2 are not in analog/ring.sp, attempt 3 is)
 
 1. Cross-coupled hv latch as the level shifter (input NMOS 2.5u gate-driven by the bit; the
    other side's NMOS 3u source-driven by the bit, its gate at vddh/2 from an rppd divider with
@@ -56,7 +56,37 @@
    1550 ps, bit 6 off at 1698 ps): some 0.03 and 0.07 UI of kick by the estimate above. Not met,
    and not usable at slow and fast.
 
-What is left to try: a latch whose operating point is unique without a static path (or a
-static path that does not slow one edge), the trims set from the ring's own line delays bit by
-bit, and the on/off skew measured in the ring at all three corners before the kick bench; or
-the bits retimed by one edge of a clock in the ring's own domain.
+3. No latch: each bit's node fjs is pulled down by an hv NMOS (w=11u, gate at the bit's 1.2 V)
+   and pulled up by an hv PMOS (w=4u), a 2:1 mirror of one shared diode-connected hv PMOS on 198
+   kohm of rppd (decoupled by 1 pF of cap_cmim); the PMOS's gate returns to that bias through
+   about 31 kohm of rppd and is kicked by the bit's own edge through 40 fF of cap_cmim (about 0.9
+   V down when the bit falls: a strong pull-up while the edge lasts; up when it rises: the PMOS
+   off while the NMOS pulls down). No feedback loop, so one operating point. Then hv inverters
+   1u, 5.5u, 24u to fjp and 24u to fjn (PMOS:NMOS 2:1), the same driver for every bit, and on
+   every line its steering gates, 16 fF of Cw and dummy hv NMOS gates (drain, source, body on
+   vss) so that all lines carry the same load. The driver alone
+   (`scripts/devsim benches/blocks/ring_bitcap_tb.sp tt|slow|fast`, 2026-12-20, 370 fF a line):
+   off-crossing minus on-crossing +7 / -23 / +37 ps; without the bias decoupling cap, +75 ps at
+   tt (the kick reached the shared bias). In the ring (`scripts/devsim
+   benches/blocks/ring_step_tb.sp`, 2026-12-20), with 1.0 x (256 - 4 x 2^j) dummies bit 0
+   crossed 73 ps after bit 6 at tt, with 0.8 x 35 ps: a steering gate, whose source follows it,
+   loads its line less than a grounded dummy; with 0.65 x, the latest off-crossing minus the
+   earliest on-crossing over the steps 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79 was +7, +32, -3,
+   +24 ps at tt, -40, +46, -34, +14 ps at slow, +37, +32, +24, +39 ps at fast. The ring deck's
+   operating point converged at all three corners without a `.nodeset`. Bench tune at tt
+   (`signoff sim signoff/emilc.toml tune --corner tt --out build/tune-tt`, 2026-12-20): fmin
+   1.8184 GHz, fmax 4.7120 GHz, overlap 64.69 %, monotonic at every code run, steps 0.193 to
+   0.226 %: the rows hold. This driver is in analog/ring.sp. Kick bench at tt (`make kick KICK_CORNERS=tt`, the
+   bench on a copy of the configuration, band 4, 2026-12-20, schematic, 29.4 ngspice CPU
+   minutes): code_kick_ui 0.0000 UI (at most 0.02): every step moved the phase the right way
+   and without overshoot, 63 -> 64 settled shift -0.0736 UI, 64 -> 63 +0.0662, 79 -> 81
+   -0.1299, 81 -> 79 +0.1203 UI (references 193.4585 and 199.8821 MHz). Met at tt; the kick
+   bench was not run at slow and fast, where the skews above are larger (46 ps at slow, 39 ps
+   at fast, against 32 ps at tt: some 0.018 and 0.015 UI by the rule above).
+
+What is left: the kick bench at slow and fast (`make kick KICK_CORNERS="slow fast"`); bench
+tune at slow and fast, and the benches downstream of the ring (model, loop), on the new drivers;
+the on/off skew at 0 C and 105 C (ring_step_tb runs the corners' own temperatures only). If slow
+needs margin, its skew follows the input NMOS's 1.2 V gate drive (vdd 1.08 V at slow): a wider
+input NMOS or a lower dummy ratio shifts slow and fast in the same direction, so the two corners
+can be centred only within the spread of about 75 ps that the driver alone shows.
