@@ -179,7 +179,7 @@ xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
 * ---- fine-bit drivers: fj (1.2 V CMOS) -> fjs (0/vddh) -> three hv inverters to fjp = fj, one more
 * to fjn = not fj. fjs is pulled down by the hv NMOS xmfj (gate fj) and pulled up by the hv PMOS
-* xkfj, a mirror of the shared diode xpbf (about 16 uA when the bit is 1); xkfj's gate gfj sits at
+* xkfj, a 2:1 mirror of the shared diode xpbf (estimated 16 uA when the bit is 1); its gate gfj sits at
 * gbf through rppd xrgfj and is kicked by the bit itself through cap_cmim xccfj: down by about
 * 0.9 V when the bit falls (a strong pull-up for rg*cc) and up when it rises (xkfj off while xmfj
 * pulls down). No feedback: one operating point. Every bit has the same driver and every line the
