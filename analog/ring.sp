@@ -30,9 +30,8 @@
 *              unit i is in while the band code is i or less (band 7 none, band 6 unit 6, ...,
 *              band 0 all seven).
 * Shared by the four stages: the reference mref; the fine-bit drivers (fj -> fjs, an hv NMOS
-* gated by the 1.2 V bit against a mirrored hv PMOS pull-up whose gate the bit's own edge kicks
-* through a capacitor, then four hv CMOS inverters: fjp = fj, fjn = not fj; one driver and one line
-* load for every bit, so that bits turning on and bits turning off cross together); the band
+* under an rppd pull-up that turns the 1.2 V bit into 0 / vddh, then two hv CMOS inverters for
+* fjp = fj and fjn = not fj, so both gates of a pair switch within an inverter delay); the band
 * decoder (btk = vddh while the code is k or less: hv NMOS pull-down networks that conduct when
 * the code exceeds k, under rppd pull-ups).
 *
@@ -60,32 +59,11 @@
 *   26 %. Unit mismatch is not simulated here (the kit's mismatch sections are not run).
 * - Steering switches: hv NMOS w=0.5u l=0.45u per unit, m=2^j, the same current density in every
 *   bit, so every uk node sits at the same voltage below its tail.
-* - Fine-bit drivers (docs/failures/ring-fine-step-kick.md, attempt 3): at a carry (63 -> 64)
-*   the bits turning off must move their current within about 50 ps of the bit turning on, at
-*   every corner, or the locked phase is kicked. So both edges of fjs are driven: down by xmfj
-*   (hv NMOS w=11u, gate at the bit's 1.2 V), up by xkfj (hv PMOS w=4u, a 2:1 mirror of the diode
-*   xpbf on 198 kohm of rppd, decoupled by 1 pF of cap_cmim), whose gate is kicked about 0.9 V
-*   down by the bit's falling edge through 40 fF of cap_cmim xccfj (rppd xrgfj, about 31 kohm,
-*   returns it to the bias in about 1.5 ns) and up by its rising edge (xkfj off while xmfj pulls
-*   down). The sizes 11u / 4u / 40 fF balance the two edges (driver alone,
-*   benches/blocks/ring_bitcap_tb.sp). No feedback loop: one operating point at every corner
-*   (the latch candidates had none, docs/failures/ring-fine-driver-op.md). Inverters PMOS:NMOS
-*   2:1, 1u, 5.5u, 24u to fjp, 24u from fjp to fjn: about 900 ps from the bit to the lines'
-*   crossing at tt. Every bit has that same driver; each line carries its 4 x 2^j steering gates,
-*   16 fF of wire (Cw) and dummy gates xdpj/xdnj (hv NMOS of the steering size, drain, source and
-*   body on vss): 0.65 x (256 - 4 x 2^j) of them, because a steering gate, whose source follows
-*   it, loads its line less than a grounded one (with 1.0 x, bit 0 crossed 73 ps after bit 6 at
-*   tt; with 0.8 x, 35 ps).
-*   In the ring (ring_step_tb, schematic, 2026-12-20, `scripts/devsim
-*   benches/blocks/ring_step_tb.sp tt|slow|fast`): the latest crossing of a bit turning off minus
-*   the earliest of a bit turning on, over the steps 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79:
-*   tt +7, +32, -3, +24 ps; slow -40, +46, -34, +14 ps; fast +37, +32, +24, +39 ps (largest
-*   magnitude 46 ps, slow 64 -> 63). Static current: the bias branch (about 8 uA at tt) and, by
-*   the 2:1 mirror, about twice that in each driver whose bit is 1 (an estimate, not measured).
-*   Bench tune at tt with these drivers (`signoff sim signoff/emilc.toml tune --corner tt --out
-*   build/tune-tt`, schematic, 2026-12-20): fmin 1.8184 GHz, fmax 4.7120 GHz, overlap at least
-*   64.69 %, monotonic at every code run, fine steps 0.193 to 0.226 %; slow and fast were not
-*   rerun with them (the figures below, tt included, are the earlier drivers').
+* - Fine-bit drivers: rppd w=0.5u l=380u (about 198 kohm, 12.6 uA from vddh while the bit is 1)
+*   and hv NMOS w=1u l=0.45u; the CMOS inverters are PMOS 1u / NMOS 0.5u for bits 0..3 and 2, 4
+*   and 8 times that for bits 4, 5 and 6, whose lines carry 64, 128 and 256 switch gates: with
+*   minimum drivers the bit-6 line settled for about 5 ns after the ring started and so did the
+*   frequency (docs/failures/ring-fine-driver-settling.md).
 * - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
@@ -98,9 +76,9 @@
 *   bank of equal units would step 27 % at the top (docs/failures/ring-band-step-top.md). No
 *   fixed capacitor: the top band runs on the nodes' own capacitance (the earlier ring's 26 fF
 *   fixed capacitor held it to 4.2 GHz at tt). The switch gates btk are 0 / vddh.
-* - Decoder pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down
-*   networks (at most three in series, on at vdd = 1.14 V at slow against 198 kohm). The decoder
-*   draws at most 7 x 12.6 uA = 88 uA.
+* - Decoder and driver pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down
+*   networks (at most three in series, on at vdd = 1.14 V at slow against 198 kohm). Together the
+*   decoder and the drivers draw at most 14 x 12.6 uA = 0.18 mA.
 * - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
 * - Wire loads: each stage output carries an estimated 8.4 fF (plain capacitor Cw): about 60 um of
 *   Metal3 between the stage, the next stage's bases and the band bank, at 0.14 fF/um (the wire
@@ -177,127 +155,50 @@
 * ---- bias: the 50 uA reference (10 tail units)
 xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
-* ---- fine-bit drivers: fj (1.2 V CMOS) -> fjs (0/vddh) -> three hv inverters to fjp = fj, one more
-* to fjn = not fj. fjs is pulled down by the hv NMOS xmfj (gate fj) and pulled up by the hv PMOS
-* xkfj, a 2:1 mirror of the shared diode xpbf (estimated 16 uA when the bit is 1); its gate gfj sits at
-* gbf through rppd xrgfj and is kicked by the bit itself through cap_cmim xccfj: down by about
-* 0.9 V when the bit falls (a strong pull-up for rg*cc) and up when it rises (xkfj off while xmfj
-* pulls down). No feedback: one operating point. Every bit has the same driver and every line the
-* same load (its steering gates plus dummy gates xdpj/xdnj, hv NMOS of the steering size with
-* drain, source and body on vss, to 256 gates), so every bit turns on and off at the same time.
-xpbf gbf gbf vddh vddh sg13_hv_pmos w=2u l=0.45u
-xrbf gbf vss vss rppd w=0.5u l=380u b=0
-xcbf gbf vddh cap_cmim w=26u l=26u
-xmf0 f0s f0 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf0 f0s gf0 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf0 gbf gf0 vss rppd w=0.5u l=60u b=0
-xccf0 f0 gf0 cap_cmim w=5.16u l=5.16u
-xp1f0 f0a f0s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f0 f0a f0s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f0 f0b f0a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f0 f0b f0a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f0 f0p f0b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f0 f0p f0b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f0 f0n f0p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f0 f0n f0p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf0p f0p vss 16f
-Cwf0n f0n vss 16f
-xdp0 vss f0p vss vss sg13_hv_nmos w={ws} l={ls} m=164
-xdn0 vss f0n vss vss sg13_hv_nmos w={ws} l={ls} m=164
-xmf1 f1s f1 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf1 f1s gf1 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf1 gbf gf1 vss rppd w=0.5u l=60u b=0
-xccf1 f1 gf1 cap_cmim w=5.16u l=5.16u
-xp1f1 f1a f1s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f1 f1a f1s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f1 f1b f1a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f1 f1b f1a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f1 f1p f1b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f1 f1p f1b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f1 f1n f1p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f1 f1n f1p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf1p f1p vss 16f
-Cwf1n f1n vss 16f
-xdp1 vss f1p vss vss sg13_hv_nmos w={ws} l={ls} m=161
-xdn1 vss f1n vss vss sg13_hv_nmos w={ws} l={ls} m=161
-xmf2 f2s f2 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf2 f2s gf2 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf2 gbf gf2 vss rppd w=0.5u l=60u b=0
-xccf2 f2 gf2 cap_cmim w=5.16u l=5.16u
-xp1f2 f2a f2s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f2 f2a f2s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f2 f2b f2a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f2 f2b f2a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f2 f2p f2b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f2 f2p f2b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f2 f2n f2p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f2 f2n f2p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf2p f2p vss 16f
-Cwf2n f2n vss 16f
-xdp2 vss f2p vss vss sg13_hv_nmos w={ws} l={ls} m=156
-xdn2 vss f2n vss vss sg13_hv_nmos w={ws} l={ls} m=156
-xmf3 f3s f3 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf3 f3s gf3 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf3 gbf gf3 vss rppd w=0.5u l=60u b=0
-xccf3 f3 gf3 cap_cmim w=5.16u l=5.16u
-xp1f3 f3a f3s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f3 f3a f3s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f3 f3b f3a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f3 f3b f3a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f3 f3p f3b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f3 f3p f3b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f3 f3n f3p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f3 f3n f3p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf3p f3p vss 16f
-Cwf3n f3n vss 16f
-xdp3 vss f3p vss vss sg13_hv_nmos w={ws} l={ls} m=146
-xdn3 vss f3n vss vss sg13_hv_nmos w={ws} l={ls} m=146
-xmf4 f4s f4 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf4 f4s gf4 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf4 gbf gf4 vss rppd w=0.5u l=60u b=0
-xccf4 f4 gf4 cap_cmim w=5.16u l=5.16u
-xp1f4 f4a f4s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f4 f4a f4s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f4 f4b f4a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f4 f4b f4a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f4 f4p f4b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f4 f4p f4b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f4 f4n f4p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f4 f4n f4p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf4p f4p vss 16f
-Cwf4n f4n vss 16f
-xdp4 vss f4p vss vss sg13_hv_nmos w={ws} l={ls} m=125
-xdn4 vss f4n vss vss sg13_hv_nmos w={ws} l={ls} m=125
-xmf5 f5s f5 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf5 f5s gf5 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf5 gbf gf5 vss rppd w=0.5u l=60u b=0
-xccf5 f5 gf5 cap_cmim w=5.16u l=5.16u
-xp1f5 f5a f5s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f5 f5a f5s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f5 f5b f5a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f5 f5b f5a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f5 f5p f5b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f5 f5p f5b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f5 f5n f5p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f5 f5n f5p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf5p f5p vss 16f
-Cwf5n f5n vss 16f
-xdp5 vss f5p vss vss sg13_hv_nmos w={ws} l={ls} m=83
-xdn5 vss f5n vss vss sg13_hv_nmos w={ws} l={ls} m=83
-xmf6 f6s f6 vss vss sg13_hv_nmos w=11u l=0.45u
-xkf6 f6s gf6 vddh vddh sg13_hv_pmos w=4u l=0.45u
-xrgf6 gbf gf6 vss rppd w=0.5u l=60u b=0
-xccf6 f6 gf6 cap_cmim w=5.16u l=5.16u
-xp1f6 f6a f6s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xn1f6 f6a f6s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xp2f6 f6b f6a vddh vddh sg13_hv_pmos w=5.5u l=0.45u
-xn2f6 f6b f6a vss vss sg13_hv_nmos w=2.75u l=0.45u
-xp3f6 f6p f6b vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn3f6 f6p f6b vss vss sg13_hv_nmos w=12u l=0.45u
-xp4f6 f6n f6p vddh vddh sg13_hv_pmos w=24u l=0.45u
-xn4f6 f6n f6p vss vss sg13_hv_nmos w=12u l=0.45u
-Cwf6p f6p vss 16f
-Cwf6n f6n vss 16f
+* ---- fine-bit drivers: fj (1.2 V CMOS) -> fjs (0/vddh, rppd pull-up) -> fjp = fj, fjn = not fj,
+* both 0/vddh from hv CMOS inverters: both gates of a steering pair switch within an inverter delay
+xrf0 vddh f0s vss rppd w=0.5u l=380u b=0
+xmf0 f0s f0 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf0 f0p f0s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf0 f0p f0s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf0 f0n f0p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof0 f0n f0p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf1 vddh f1s vss rppd w=0.5u l=380u b=0
+xmf1 f1s f1 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf1 f1p f1s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf1 f1p f1s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf1 f1n f1p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof1 f1n f1p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf2 vddh f2s vss rppd w=0.5u l=380u b=0
+xmf2 f2s f2 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf2 f2p f2s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf2 f2p f2s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf2 f2n f2p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof2 f2n f2p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf3 vddh f3s vss rppd w=0.5u l=380u b=0
+xmf3 f3s f3 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf3 f3p f3s vddh vddh sg13_hv_pmos w=1u l=0.45u
+xnf3 f3p f3s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqf3 f3n f3p vddh vddh sg13_hv_pmos w=1u l=0.45u
+xof3 f3n f3p vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrf4 vddh f4s vss rppd w=0.5u l=380u b=0
+xmf4 f4s f4 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf4 f4p f4s vddh vddh sg13_hv_pmos w=2u l=0.45u
+xnf4 f4p f4s vss vss sg13_hv_nmos w=1u l=0.45u
+xqf4 f4n f4p vddh vddh sg13_hv_pmos w=2u l=0.45u
+xof4 f4n f4p vss vss sg13_hv_nmos w=1u l=0.45u
+xrf5 vddh f5s vss rppd w=0.5u l=380u b=0
+xmf5 f5s f5 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf5 f5p f5s vddh vddh sg13_hv_pmos w=4u l=0.45u
+xnf5 f5p f5s vss vss sg13_hv_nmos w=2u l=0.45u
+xqf5 f5n f5p vddh vddh sg13_hv_pmos w=4u l=0.45u
+xof5 f5n f5p vss vss sg13_hv_nmos w=2u l=0.45u
+xrf6 vddh f6s vss rppd w=0.5u l=380u b=0
+xmf6 f6s f6 vss vss sg13_hv_nmos w=1u l=0.45u
+xpf6 f6p f6s vddh vddh sg13_hv_pmos w=8u l=0.45u
+xnf6 f6p f6s vss vss sg13_hv_nmos w=4u l=0.45u
+xqf6 f6n f6p vddh vddh sg13_hv_pmos w=8u l=0.45u
+xof6 f6n f6p vss vss sg13_hv_nmos w=4u l=0.45u
 *
 * ---- band decoder: btk = vddh (unit k switched in) while the band code is k or less; each gate is
 * an hv NMOS pull-down network (conducts when the code exceeds k) under an rppd pull-up

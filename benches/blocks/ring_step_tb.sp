@@ -8,15 +8,6 @@ EMILC ring development bench: the fine-bit lines' edges at a code step, free-run
 * bench). Printed: for each bit j and
 * step, the time from the step's start to the crossing of the bit's steering gate lines fjp and
 * fjn (ps); and the vddh current with the code held (the drivers' static current is in it).
-* Measured (schematic, 2026-12-20, with the fine-bit drivers of attempt 3 of
-* docs/failures/ring-fine-step-kick.md; dJsS in ps, S = 2, 4 for bits 0..6, S = 8, 10 for bits 1..4):
-*   tt:   63->64 bits 0..5 off 904 903 903 902 900 896, bit 6 on 897; 64->63 bits 0..5 on 916 915
-*         915 914 911 906, bit 6 off 938; 79->81 bits 1..3 off 909 909 908, bit 4 on 911; 81->79
-*         bits 1..3 on 915 914 914, bit 4 off 939; ivddh 7.52 mA
-*   slow: 63->64 off 1210 1210 1209 1209 1207 1202, on 1242; 64->63 on 1258 1258 1257 1257 1255
-*         1250, off 1296; 79->81 off 1221 1221 1220, on 1254; 81->79 on 1257 1257 1257, off 1271
-*   fast: 63->64 off 754 754 753 753 750 746, on 717; 64->63 on 738 737 737 736 733 728, off
-*         760; 79->81 off 757 756 755, on 733; 81->79 on 737 736 735, off 774
 vh vddh 0 {vddh}
 vl vdd 0 {vdd}
 vc0 c0 0 0

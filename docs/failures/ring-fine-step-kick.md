@@ -76,7 +76,7 @@
    operating point converged at all three corners without a `.nodeset`. Bench tune at tt
    (`signoff sim signoff/emilc.toml tune --corner tt --out build/tune-tt`, 2026-12-20): fmin
    1.8184 GHz, fmax 4.7120 GHz, overlap 64.69 %, monotonic at every code run, steps 0.193 to
-   0.226 %: the rows hold. This driver is in analog/ring.sp. Kick bench at tt (`make kick KICK_CORNERS=tt`, the
+   0.226 %: the rows hold. This driver was analog/ring.sp at commit deac717 (its history is kept). Kick bench at tt (`make kick KICK_CORNERS=tt`, the
    bench on a copy of the configuration, band 4, 2026-12-20, schematic, 29.4 ngspice CPU
    minutes): code_kick_ui 0.0000 UI (at most 0.02): every step moved the phase the right way
    and without overshoot, 63 -> 64 settled shift -0.0736 UI, 64 -> 63 +0.0662, 79 -> 81
@@ -84,7 +84,13 @@
    bench was not run at slow and fast, where the skews above are larger (46 ps at slow, 39 ps
    at fast, against 32 ps at tt: some 0.018 and 0.015 UI by the rule above).
 
-What is left: the kick bench at slow and fast (`make kick KICK_CORNERS="slow fast"`); bench
+Not in the ring yet. The driver adds 57 devices to each ring (296 to 353 instances), and every
+deck that holds a ring (tune, match, model, loop, lockrange, jitter) would run some 14 to 20 %
+longer; the sign-off of the present blocks was estimated at about 105 minutes without it, near
+the CI's limit of 120 (README, CI time), so analog/ring.sp keeps the earlier drivers until the CI
+has room, and the kick bench stays outside the sign-off (signoff/pending, code-kick).
+
+What is left: the driver into analog/ring.sp (from deac717) once the CI has room; the kick bench at slow and fast (`make kick KICK_CORNERS="slow fast"`); bench
 tune at slow and fast, and the benches downstream of the ring (model, loop), on the new drivers;
 the on/off skew at 0 C and 105 C (ring_step_tb runs the corners' own temperatures only). If slow
 needs margin, its skew follows the input NMOS's 1.2 V gate drive (vdd 1.08 V at slow): a wider
