@@ -1,4 +1,4 @@
-# Ring: a fine-code step across a carry kicks the locked phase (mended at tt by attempt 3; the kick bench not run at slow and fast)
+# Ring: a fine-code step across a carry kicks the locked phase (attempt 3 meets the bound at tt; not yet in the ring, the kick bench not run at slow and fast)
 
 - What failed: on the landed ring (each fine bit's level shifter an hv NMOS under a 198 kohm rppd
   pull-up), a tracking step of the main fine code across a carry kicks the injected ring's phase
