@@ -147,6 +147,15 @@
 *   runt; the first pulse after en returns has the delay of the others (within 0.02 ps); reft
 *   divided by 2: clk's first four periods 9.999..10.017 ns everywhere. pp's swing at ss MOS
 *   stays short of vdd (pp high above) because its stacked pull-up is slowest there; pn reaches 0.
+* The same runs with the present injector as the load (its predriver's two hv NMOS gates, w=20u
+*   l=0.45u, in place of the two Nx=4 HBT bases of the table's runs): scripts/devsim
+*   benches/blocks/pulsegen_tb.sp CORNER, 2026-12-20 (tt, slow, fast, ss_bcs, ff_wcs):
+*                           tt     slow   fast   ss_bcs ff_wcs
+*   pp width wpp (ps)       123.8  143.3  99.8   110.5  122.3    limit 94..156 ps
+*   pn width wpn (ps)       115.8  141.3  92.8   116.9  112.9    (pn at fast 1.2 ps under 94)
+*   pp - pn crossings (ps)  119.1  142.0  95.7   114.1  116.9    (what the predriver pair sees)
+*   delay ref -> pp (ps)    174    241    133    243    133
+*   and the drift deck (pulsegen_coef.sp tt, slow, fast, same date): 9.4, 11.2 and 9.1 ps.
 * Injection-timing drift (the 12 ps row: for each sign of the 1 % vdd step, max - min of the
 *   ref to pp delay over {0, 27, 105 C} x {nominal vdd, the step}; the worse sign), run
 *   scripts/devsim benches/blocks/pulsegen_coef.sp CORNER, 2026-12-20 (nine transients a corner,
