@@ -73,6 +73,12 @@ CURVE_STEP_UI = 0.42        # the curve's steps, each way: its outermost points 
 DECAY_LEAST, DECAY_MOST = 6, 30  # phases from a step's edge on: before settling is judged; the limit
 DECAY_RUN, DECAY_TOL = 2, 0.002  # settled: this many moves in a row of at most DECAY_TOL UI a period
 SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9 edges from it on
+# Last, a small step the other way (the reference early: the ring lags), SMALL_AFTER edges: at
+# slow the -0.42 UI step's first injection pulled the ring past its lock point (-0.426 to +0.075
+# UI), so every later error of all three decays lay on the lead side and the lag side had no
+# point within 0.1 UI of the lock (the sign-off run of 781524b, loop and model benches at slow,
+# 2026-12-20, schematic); this step gives the lag side its small errors at every corner.
+SMALL_LAG_UI = 0.08
 FREQ_STEP_PCT = 0.3         # the frequency steps, each way: inside the lock range (1.0 % at slow)
 FREQ_LEAST, FREQ_MOST = 12, 24   # phases from the first period of the new length on: least, limit
 FREQ_PRE = 4                # locked phases before the frequency step: the lock's own drift
@@ -290,7 +296,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     if f0 is None:
         f0 = ring_frequencies(corner, folder / "free", [code], low_hz=NEAR_LOW * TARGET,
                               priority=priority)[code]
-    edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + SMALL_AFTER + 4
+    edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + 2 * SMALL_AFTER + 4
     title = "EMILC phase-transfer curve: pulse generator, injector and ring, reference phase steps once locked"
     with InjectedRing(corner, folder, code, edges_max, title, priority=priority) as ring:
         locked = lock(ring)
@@ -304,7 +310,10 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
             spans.append((start, phases.size))
             start = phases.size
         ring.phase_step(start + 1, SMALL_STEP_UI)
-        phases = ring.advance(start + SMALL_AFTER)
+        ring.advance(start + SMALL_AFTER)
+        lag_start = start + SMALL_AFTER
+        ring.phase_step(lag_start + 1, -SMALL_LAG_UI)
+        phases = ring.advance(lag_start + SMALL_AFTER)
     # the phases before the first step are those the lock was judged on
     lock_phase = float(meas.wrap(np.mean(realign.unwrapped(phases[:locked + 1], locked)[locked - LOCK_RUN:])))
     branches, drifts = [], []
@@ -314,11 +323,15 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
         drifts.append(drift)
     # the small step's decay is a branch of the curve too: at tt the +0.42 UI step was pulled past
     # the lock point (over-pull), so the lead side's small errors come from it alone
-    x_small, drift_small = realign.decay_errors(phases, start, end_window=2, pre_window=2)
+    x_small, drift_small = realign.decay_errors(phases[:lag_start], start, end_window=2, pre_window=2)
     branches.append(("small", x_small))
     drifts.append(drift_small)
+    x_lag, drift_lag = realign.decay_errors(phases, lag_start, end_window=2, pre_window=2)
+    branches.append(("small lag", x_lag))
+    drifts.append(drift_lag)
     d = free_drift_ui(f0)
-    curve = realign.transfer_curve([x for _, x in branches], [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI], d)
+    curve = realign.transfer_curve([x for _, x in branches],
+                                   [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI, -SMALL_LAG_UI], d)
     above, below = realign.lock_range_pct(curve["points"], N)
     # the margins from the run's own lock point: the largest pull about it each side, G = g - d
     raw_x = np.array([p[0] for p in curve["raw"]])
@@ -328,8 +341,8 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     pre = np.arange(start - 4, start)
     flat = realign.unwrapped(phases, start - 1)
     drift_pre, offset = np.polyfit(pre, flat[pre], 1)
-    line = offset + drift_pre * np.arange(phases.size)
-    small = -meas.wrap(phases[start:] - line[start:])
+    line = offset + drift_pre * np.arange(lag_start)
+    small = -meas.wrap(phases[start:lag_start] - line[start:])
     raw = curve["raw"]
     mapped = [float(small[0])]
     xs, gs = np.array([p[0] for p in raw] + [0.0]), np.array([p[1] for p in raw] + [0.0])
