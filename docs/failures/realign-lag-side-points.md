@@ -7,7 +7,7 @@
   after the -0.42 UI step pulled the ring past its lock point, from -0.427 to +0.074 UI (this
   module's sign), so the lag step's later errors, like those of the +0.42 and +0.1 UI steps, all
   lay on the lead side; the lag side had one point, at -0.427 UI. The phases of that run
-  (benches/blocks none: the run folder's curve.txt, read again with meas/loopfit.cycle_phases)
+  (the run folder's curve.txt, read again with meas/loopfit.cycle_phases)
   were the same to every printed digit in a rerun, so the cause is the circuit, not the run.
 - Fix: the curve run ends with a small step the other way (the reference 0.08 UI early, the ring
   lagging, SMALL_AFTER edges). Rerun of kappa_run alone at slow on the sign-off run's header and
