@@ -77,7 +77,9 @@ SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9
 # slow the -0.42 UI step's first injection pulled the ring past its lock point (-0.426 to +0.075
 # UI), so every later error of all three decays lay on the lead side and the lag side had no
 # point within 0.1 UI of the lock (the sign-off run of 781524b, loop and model benches at slow,
-# 2026-12-20, schematic); this step gives the lag side its small errors at every corner.
+# 2026-12-20, schematic); this step gives the lag side its small errors. It runs where the three
+# decays leave fewer than two lag-side errors within realign.SMALL_UI of the lock point (at slow
+# there; at tt and fast in that run they left three or more).
 SMALL_LAG_UI = 0.08
 FREQ_STEP_PCT = 0.3         # the frequency steps, each way: inside the lock range (1.0 % at slow)
 FREQ_LEAST, FREQ_MOST = 12, 24   # phases from the first period of the new length on: least, limit
@@ -310,10 +312,12 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
             spans.append((start, phases.size))
             start = phases.size
         ring.phase_step(start + 1, SMALL_STEP_UI)
-        ring.advance(start + SMALL_AFTER)
-        lag_start = start + SMALL_AFTER
-        ring.phase_step(lag_start + 1, -SMALL_LAG_UI)
-        phases = ring.advance(lag_start + SMALL_AFTER)
+        phases = ring.advance(start + SMALL_AFTER)
+        lag_start = phases.size
+        with_lag = lag_points(phases, spans + [(start, lag_start)]) < 2
+        if with_lag:
+            ring.phase_step(lag_start + 1, -SMALL_LAG_UI)
+            phases = ring.advance(lag_start + SMALL_AFTER)
     # the phases before the first step are those the lock was judged on
     lock_phase = float(meas.wrap(np.mean(realign.unwrapped(phases[:locked + 1], locked)[locked - LOCK_RUN:])))
     branches, drifts = [], []
@@ -326,12 +330,14 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     x_small, drift_small = realign.decay_errors(phases[:lag_start], start, end_window=2, pre_window=2)
     branches.append(("small", x_small))
     drifts.append(drift_small)
-    x_lag, drift_lag = realign.decay_errors(phases, lag_start, end_window=2, pre_window=2)
-    branches.append(("small lag", x_lag))
-    drifts.append(drift_lag)
+    steps = [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI]
+    if with_lag:
+        x_lag, drift_lag = realign.decay_errors(phases, lag_start, end_window=2, pre_window=2)
+        branches.append(("small lag", x_lag))
+        drifts.append(drift_lag)
+        steps.append(-SMALL_LAG_UI)
     d = free_drift_ui(f0)
-    curve = realign.transfer_curve([x for _, x in branches],
-                                   [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI, -SMALL_LAG_UI], d)
+    curve = realign.transfer_curve([x for _, x in branches], steps, d)
     above, below = realign.lock_range_pct(curve["points"], N)
     # the margins from the run's own lock point: the largest pull about it each side, G = g - d
     raw_x = np.array([p[0] for p in curve["raw"]])
@@ -353,6 +359,18 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
             "lock_range_pct": (above, below), "margin_pct": margins, "small": small, "small_mapped": np.array(mapped),
             "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0,
             "lock_phase_ui": lock_phase}
+
+
+def lag_points(phases, spans):
+    """The decays' pull points on the lag side within realign.SMALL_UI of the lock point (x < 0,
+    this module's sign): spans [(step index, end)] of the phases, each decay read as kappa_run reads
+    it (realign.decay_errors against its settled line)."""
+    count = 0
+    for a, b in spans:
+        x, _ = realign.decay_errors(phases[:b], a, end_window=2, pre_window=2)
+        px, _ = realign.pull_points(x)
+        count += int(np.count_nonzero((px < 0) & (px >= -realign.SMALL_UI)))
+    return count
 
 
 def freqstep_run(corner, folder, code, pct):
