@@ -464,7 +464,7 @@ def path_noise(corner):
     high, low = corner.vddh - 0.05, corner.vddh - 0.45
     static = (f"vbp bp0 0 dc {(high + low) / 2:.4f}\nvbn bn0 0 dc {(high + low) / 2:.4f}\n"
               "iin1 d1n d1p dc 0 ac 1\niin2 d2n d2p dc 0 ac 1\n")
-    body = (sp.DRIVER + static + sp.PATH + ".control\nset wr_singlescale\nset wr_vecnames\n"
+    body = (sp.DRIVER + static + sp.path_circuit() + ".control\nset wr_singlescale\nset wr_vecnames\n"
             "noise v(d1p,d1n) iin1 dec 10 1e3 2e10\nsetplot noise1\nwrdata d1.txt inoise_spectrum\n"
             "noise v(d2p,d2n) iin2 dec 10 1e3 2e10\nsetplot noise3\nwrdata d2.txt inoise_spectrum\n.endc\n")
     folder = corner.dir / "pathnoise"
@@ -511,8 +511,10 @@ def path_transient(corner, psd):
     t_stop = window[1] + 0.1e-9
     supplies = (f"vl vdd 0 pwl(0 {{vdd}} {t_vdd:.9e} {{vdd}} {t_vdd + 100e-12:.9e} {{vdd*{1 - VDDH_STEP}}})\n"
                 f"vh vddh 0 pwl(0 {{vddh}} {t_vddh:.9e} {{vddh}} {t_vddh + 100e-12:.9e} {{vddh*{1 - VDDH_STEP}}})\n")
-    path = sp.PATH.replace("vh vddh 0 {vddh}\nvl vdd 0 {vdd}\n", supplies)
-    if path == sp.PATH:
+    # the spine bench's path with the top level's wire estimates in place (spine.path_circuit)
+    plain = sp.path_circuit()
+    path = plain.replace("vh vddh 0 {vddh}\nvl vdd 0 {vdd}\n", supplies)
+    if path == plain:
         raise meas.MeasureError("the spine bench's path has no plain supply sources to step")
     sources = noise_sources([("nz1", "d1p", "d1n", psd["d1"]), ("nz2", "d2p", "d2n", psd["d2"])], t_noise)
     body = (sp.DRIVER + sp.drive(corner, TARGET, t_stop) + path + sources + sp.start_lines(corner, sp.converter_gates(corner))

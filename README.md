@@ -79,14 +79,58 @@ fast, tune bench on the patched copy) and the ring's band switches drawn at the 
 length (ramp_lock: 724 loss-of-lock events at tt and 303 at fast, model on the patched copy's
 schematic runs; not caught at slow, where the tracking keeps lock).
 
+## The realignment: injector, pulse path, phase-transfer curve
+
+- Injector (`analog/injector.sp`): a current-pulse window with a bandgap-referenced 2.0 mA tail,
+  chosen against the injection methods that Section 3.2.1 of the thesis "A Clock Multiplier Based
+  on an Injection Locked Ring Oscillator" weighs (edge replacement in stage 1 was weighed and not
+  built: it changes the ring). A small CML predriver on pp/pn steers an Nx=2 HBT pair whose common
+  emitter sits a base-emitter drop under vddh, so that no HBT of the injector sees more than about
+  1.1 V of VCE, pulsing or idle (the earlier pair's dump transistor sat at 2.1 V, over the
+  npn13G2's BVCEO of 1.6 V). Charge per pulse 208.9 / 206.1 / 200.4 fC at tt / slow / fast, the
+  pulse 0.39 / 0.46 / 0.33 of a ring period (schematic, `scripts/devsim
+  benches/blocks/injector_charge.sp CORNER`, 2026-12-20). With the reference 2 % under the
+  free-running ring at slow the ring held; 2 % over it, its phase alternated from period to period
+  (`injector_pull.sp slow`). The kick stays on xp alone (a kick without a common-mode step needs a
+  source above vddh or a standing current in both nodes), and it distorts the injected cycle: the
+  spur estimate on that deck is worse than the earlier injector's (`docs/failures/injector-spur.md`).
+- Pulse path (`analog/pulsegen.sp`): the timing edge now passes five CMOS stages (two input
+  inverters, one inverter, a transmission gate, the output NOR) and no RC; the width comes from a
+  parallel RC path. Reference to pp 174 / 241 / 133 ps at tt / slow / fast (543 / 732 / 411 ps
+  before), and its drift over 0 to 105 C with a 1 % vdd step 9.4 / 11.2 / 9.1 ps (at most 12 ps at
+  slow; 36.4 ps before on the same deck), pp 99.8 to 143.3 ps wide over the seven combinations
+  (schematic, `scripts/devsim benches/blocks/pulsegen_tb.sp` and `pulsegen_coef.sp`, the present
+  injector as the load, 2026-12-20; pn at fast is 92.8 ps, 1.2 ps under 30 % of a ring period).
+- Safe area: every HBT of the top level over the whole transistor loop, at every corner, is held
+  by two rows of the project's own (`hbt_vce`: VCE at most 1.45 V, BVCEO less 0.15 V; `hbt_ic`: at
+  most 3 mA per emitter), measured by the loop bench (`vce_max_v`, `ic_max_ma_per_nx`, the device
+  named). The CML dividers' clock followers share a collector node 0.3 V under vddh for the same
+  reason (`analog/cmldiv2.sp`).
+- Phase-transfer curve (`meas/realign.py`, benches/model.py `kappa_run`): the pulse generator,
+  injector and ring lock to the reference, then take phase steps of +0.42 and -0.42 UI and a
+  small one (and, where those left too few lag-side errors near the lock point, a small one the
+  other way), each decay read edge by edge in one ngspice session; each decay gives the pull of
+  one injection g(e) against the error. The model realigns by that curve (e becomes e - g(e),
+  interpolated), and kappa is its slope at the lock point; its lock range, the largest pull each
+  side, is printed beside it. `docs/img/realign_tt.png` shows the curve of a development run at
+  tt. The jitter bench takes its kappa from the same module (`realign.decay_slope`) on its own
+  0.02 UI step, the slope at its own lock point, since the estimate needs the small-signal
+  transfer; the model bench's kappa is the curve's slope within 0.1 UI of the lock point.
+- Not built or not met, on `signoff/pending`: the fine DAC whose bits switch together (a third
+  driver met the code-kick bound at tt, `docs/failures/ring-fine-step-kick.md`, but is not in the
+  ring yet: `make kick` runs the kick bench), the model against a frequency step (`make
+  freqstep`), the lock range's 2 % aim and the spur's -40 dBc aim.
+
 ## The reference input
 
 The reference pin takes a 1.2 V CMOS square wave at 200 MHz with 10-90 % edges of 1.5 ns or
-faster, steady from edge to edge: the pulse generator's buffer and the ref/2 divider work with
-edges up to 2.0 ns at every corner and cross combination, but the injection delay follows the
-edge rate (tt: 543 ps at 40 ps edges, 729 ps at 1 ns), so a reference whose edge rate wanders
-moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.sp CORNER`,
-2026-12-19; the figures and the other corners are in `analog/pulsegen.sp`).
+faster, steady from edge to edge. The pulse generator squares the reference with two inverters
+before both of its paths, so a slow edge moves both pulse edges alike: from 40 ps to 1.5 ns edges
+the pulse shrinks by about 6 ps (slow: 144.0 to 138.2 ps), and the injection delay follows the
+edge rate, so a reference whose edge rate wanders moves the output phase (schematic,
+`scripts/devsim benches/blocks/pulsegen_edge.sp CORNER` at tt, slow, fast, ss_bcs and ff_wcs,
+2026-12-20, with the earlier injector's HBT bases as the load; at fast a 2.0 ns triangle
+wave gives a 93.7 ps pulse, just under 30 % of a ring period).
 
 ## The controller and the loop model
 
@@ -102,9 +146,13 @@ moves the output phase (schematic, `scripts/devsim benches/blocks/pulsegen_edge.
   test: `make rtl-test`.
 - The loop model (`model/`, C++17, `model/README.md`): an event-driven simulator around the
   Verilated controller; each ring a phase accumulator at f(band, fine, T, vdd, vddh) from the
-  measured code table and coefficients, realigned by kappa at each injected reference edge
-  (Section 2.4.2 of the thesis "A Clock Multiplier Based on an Injection Locked Ring Oscillator");
-  ckm and ckr are ring/32 edges into the controller. Speed: about 0.73 million simulated reference
+  measured code table and coefficients, realigned at each injected reference edge by the measured
+  phase-transfer curve (e becomes e - g(e); with no curve in its parameter file, by kappa: Section
+  2.4.2 of the thesis "A Clock Multiplier Based on an Injection Locked Ring Oscillator"); ckm and
+  ckr are ring/32 edges into the controller. Its ramp reports the larger peak phase error and the
+  larger count of lost locks of the two supply-step directions, each on its own; a tracking step
+  of the fine code can carry a measured phase kick (`code_kick_ui`); a `freqstep` scenario steps
+  the reference frequency while locked. Speed: about 0.73 million simulated reference
   cycles per CPU second, against about 0.03 for the whole transistor loop in ngspice (model:
   `build/model/emilc_model --scenario ramp` on a placeholder parameter file, 2026-12-19;
   transistors: the loop bench's whole run, about 36 reference periods in some 20 CPU-minutes).
@@ -171,7 +219,9 @@ project imports, through `make setup`):
 Other targets: `make tune` (the full 8 x 128 tuning sweep, recorded in `docs/sweeps/`: at tt so
 and slow so far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
 CI runs sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
-`make model-test`, `make logic-bench`, `make model-sweep` (a 1 ms temperature sweep in the model,
+`make model-test`, `make logic-bench`, `make kick` and `make freqstep` (benches outside the
+sign-off for now: the code kick at KICK_CORNERS, the model bench with its frequency steps at
+FREQ_CORNERS, each on a copy of the configuration with its row), `make model-sweep` (a 1 ms temperature sweep in the model,
 recorded in `model/results/`), `make model-cases` (the logic bench's parameter files from the
 model bench).
 
@@ -183,14 +233,16 @@ model bench).
   levels, bias, loads, the one table of wire estimates and the power budgets that blocks share.
 - `benches/*.py` the signed-off benches (command benches that build their ngspice decks around
   the corner's models and netlist that signoff hands them): tune, lockrange, match, model, loop,
-  spine, jitter, logic; `benches/benchlib.py` the code they have in common, among it the
+  spine, jitter, logic, and kick (the code-kick bench, run by `make kick` on a copy of the
+  configuration until the fine DAC it guards is built); `benches/benchlib.py` the code they have in common, among it the
   machine-wide pool of ngspice runs (each bench makes all its own runs: benches share no
   results). `benches/blocks/` development decks of each block, run with
   `scripts/devsim DECK [tt|slow|fast|ss_wcs|ss_bcs|ff_wcs|ff_bcs]`; `benches/behavioural/` the
   behavioural loop that came first (not signed off).
 - `rtl/` the controller; `tests/rtl/` its Icarus benches and reset test.
 - `model/` the C++ loop model and the logic bench's program, with their own tests.
-- `meas/` the measurements, with their tests in `tests/` and test inputs in `tests/cases/`;
+- `meas/` the measurements (among them `realign.py`, the phase-transfer curve, and `kick.py`,
+  the code kick), with their tests in `tests/` and test inputs in `tests/cases/`;
   `tests/faults/` the planted faults (patches applied to a copy by the sign-off).
 - `signoff/emilc.toml` the sign-off configuration; it includes the specification's locked limits,
   `signoff/emilc.limits.toml` (the locked limits of the drawn ring and injector are copied beside
@@ -199,14 +251,17 @@ model bench).
 
 ## How the loop is started in the bench
 
-The loop bench finds the preset codes the way the logic will: the band nearest 3.2 GHz at the
-middle fine code (found by bisection, as the bands rise with the band code), then a binary search
-of the fine code, on the free-running ring in its loop loads. A short run of the main ring with its injector gives the free-running phase against the
-reference and the phase the loop settles at; the whole-loop run then delays its reference so that
-the first injected edge meets a phase error of 0.4 ring UI with the ring early (the realignment
-pulls a late ring in far more slowly: `docs/failures/loop-start-side.md`), runs 8 periods, steps
-the reference phase by 0.1 UI, runs 6 more, and judges the last 20. The lock figure is 1 only when
-the start error is at least 0.25 UI, every one of the last 20 reference periods holds exactly 16
-ring cycles, and the ring's phase against the reference moves by at most 0.01 UI from one of
-those periods to the next. `model_error_pct` compares the per-cycle response to the step with the
-model's (kappa from the model bench's block run, not fitted to this run).
+The loop bench finds the preset codes the way the logic does (`rtl/emilc_seq.sv`, meas/lockmatch.py
+`code_search`): the binary band search at the middle fine code, ending on the nearer of b and b + 1,
+then the fine code by interpolation and a check of its neighbour on the target's other side, on the
+free-running ring in its loop loads. The phase-transfer curve run at those codes (the pulse
+generator, injector and ring locked to the same 200 MHz reference) gives the phase the ring
+settles at and the curve that the comparison's model uses. The whole-loop run pauses before its
+periodic reference starts, reads the free-running ring's phase, and sets the reference's delay so
+that the first injected edge meets a phase error of 0.35 ring UI with the ring early
+(`docs/failures/loop-start-side.md`, `loop-start-phase-guess.md`), runs 8 periods, steps the
+reference phase by 0.1 UI, runs 6 more, and judges the last 20. The lock figure is 1 only when the
+start error is at least 0.25 UI, every one of the last 20 reference periods holds exactly 16 ring
+cycles, and the ring's phase against the reference moves by at most 0.01 UI from one of those
+periods to the next. `model_error_pct` compares the per-cycle response to the step with the
+model's (the curve and kappa from the curve run at the loop's own codes, not fitted to this run).
