@@ -192,10 +192,15 @@ SAVED = ["v(ck4)"] + [f"v({tap})" for tap in TAPS]
 
 
 def guide_lines(corner):
-    """A .nodeset of the stand-in's nodes near their balanced operating point (a guide for
-    Newton)."""
+    """A .nodeset of the stand-in's nodes near their balanced operating point, and of the two
+    dividers' follower collector node fc about 0.33 V under vddh (analog/cmldiv2.sp): a guide for
+    Newton. Without the fc guess three of the ten tt samples found no operating point in the
+    sign-off run of 781524b (NaN at the stand-in's pair; with it, sample 3's converged at fc =
+    vddh - 0.345 V: ngspice op on that run's deck, 2026-12-20, schematic)."""
     mid = corner.vddh - 0.25
-    return f".nodeset v(tail)={mid - 0.85:.3f} v(rp)={corner.vddh - 0.2:.3f} v(rn)={corner.vddh - 0.2:.3f}\n"
+    fc = corner.vddh - 0.33
+    return (f".nodeset v(tail)={mid - 0.85:.3f} v(rp)={corner.vddh - 0.2:.3f} v(rn)={corner.vddh - 0.2:.3f} "
+            f"v(xd1.fc)={fc:.3f} v(xd2.fc)={fc:.3f}\n")
 
 
 def path_run(corner, freq, gates, settle=SETTLE):
