@@ -464,7 +464,10 @@ def path_noise(corner):
     high, low = corner.vddh - 0.05, corner.vddh - 0.45
     static = (f"vbp bp0 0 dc {(high + low) / 2:.4f}\nvbn bn0 0 dc {(high + low) / 2:.4f}\n"
               "iin1 d1n d1p dc 0 ac 1\niin2 d2n d2p dc 0 ac 1\n")
-    body = (sp.DRIVER + static + sp.path_circuit() + ".control\nset wr_singlescale\nset wr_vecnames\n"
+    # the spine bench's guess of the operating point (the stand-in and the dividers' fc nodes):
+    # without it the noise run's operating point failed at slow (rerun of 754b75d, 2026-12-20)
+    body = (sp.DRIVER + static + sp.path_circuit() + sp.guide_lines(corner)
+            + ".control\nset wr_singlescale\nset wr_vecnames\n"
             "noise v(d1p,d1n) iin1 dec 10 1e3 2e10\nsetplot noise1\nwrdata d1.txt inoise_spectrum\n"
             "noise v(d2p,d2n) iin2 dec 10 1e3 2e10\nsetplot noise3\nwrdata d2.txt inoise_spectrum\n.endc\n")
     folder = corner.dir / "pathnoise"

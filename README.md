@@ -23,61 +23,56 @@ Every transistor figure is from the schematic (transistor netlists in `analog/`,
 the kit's models and estimated wire loads); no layout exists yet. Model figures come from the C++
 loop model (`model/`) on parameters that the model bench measures on the schematic at the same
 corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). Unless a row says
-otherwise, every figure below is from the CI rehearsal of a7bdfe3: `bash .ci/run` on a clean clone
-of that commit with an empty HOME, on this 8-core machine with nothing else running, 2026-12-19.
-What is not met or not built is on `signoff/pending`, with its reason; CI prints it.
+otherwise, every figure below is from the CI rehearsal of 781524b: `bash .ci/run` on a clean clone
+of that commit with an empty HOME, on this 8-core machine, 2026-12-20. That rehearsal ended
+SIGNOFF FAIL: the loop and model benches stopped at slow in the curve run, the jitter bench at
+every corner in its output-path run, and three tt samples of the spine bench found no operating
+point; each was mended after it (af501ab, 754b75d, 4d8a64f) and the
+mended benches were run again alone, from `signoff sim signoff/emilc.toml BENCH --corner C` on
+main, 2026-12-20 (marked "rerun"; the spine samples with the rehearsal's own headers and
+cells). tt and fast of the loop and model benches run the same steps as in the rehearsal (the
+curve's extra small step runs only where it is needed), so their figures stand. What is not met
+or not built is on `signoff/pending`, with its reason; CI prints it.
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.819 GHz | 1.580 GHz | 2.119 GHz |
-| highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.712 GHz | 4.132 GHz | 5.400 GHz |
-| least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.7 % | 67.2 % | 63.1 % |
-| one fine LSB, every code of every band at tt and slow (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md` and `tune_slow.md`: monotonic over all 128 codes of every band); at fast the 12 sampled adjacent-code pairs (`signoff sim ... tune`, 2026-12-19; not yet swept code by code) | at most 0.3 % | 0.191 to 0.244 % | 0.186 to 0.279 % | 0.184 to 0.214 % (sampled) |
-| lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.0 % (1.0 above, 1.5 below, 0.1 % grid): met with no margin | |
-| replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.049 to 0.230 % | 0.032 to 0.321 % | 0.021 to 0.329 % |
-| duty at the eight taps, 10 fixed seeds and the plain run (schematic, spine bench) | 47 to 53 % | 49.06 to 50.73 % | 49.01 to 50.97 % | 48.84 to 50.24 % |
-| tap-to-tap skew, stretch (schematic, spine bench; the row judges the plain run, 0.0 ps) | at most 15 ps | up to 9.7 ps (samples) | up to 12.6 ps | up to 7.5 ps |
-| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench) | at most 5 ps | 1.88 ps | 2.45 ps | 1.62 ps |
-| logic bench failures (RTL around the model, the three corners' parameter files) | 0 | 0 | | |
+| lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.827 GHz | 1.589 GHz | 2.128 GHz |
+| highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.767 GHz | 4.183 GHz | 5.461 GHz |
+| least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.1 % | 66.8 % | 62.9 % |
+| lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.5 % (1.5 above, 1.6 below, 0.1 % grid) | |
+| replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.036 to 0.298 % | 0.057 to 0.275 % | 0.055 to 0.194 % |
+| duty at the eight taps, the samples that ran and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % (7 of 10 samples; 3 rerun: SPINE_RERUN) | 49.19 to 51.18 % | 49.04 to 50.37 % |
+| tap-to-tap skew, stretch (schematic, spine bench; the row judges the plain run, 0.0 ps) | at most 15 ps | up to 7.4 ps (samples) | up to 10.3 ps | up to 5.3 ps |
+| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench, rerun) | at most 5 ps | 1.84 ps | JITTER_SLOW | 1.51 ps |
+| logic bench failures (RTL around the model, the three corners' committed parameter files) | 0 | 0 | | |
 | out-of-band case raises cal_fail (RTL around the model) | 1 | 1 | | |
 | unknown outputs after reset (Icarus) | 0 | 0 | | |
 
-Whole transistor loop at N = 16 (schematic, loop bench), and the loop model on the parameters
-that the same bench measured on the blocks (model); the model bench's own figures are the same:
+Whole transistor loop at N = 16 (schematic, loop bench; slow rerun), and the loop model on the
+parameters that the model bench measured on the blocks (model; slow rerun):
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| preset codes (band, fine) and free-running frequency (schematic) | | 4, 79: 3.1983 GHz | 5, 86: 3.1985 GHz | 3, 60: 3.1969 GHz |
-| loop locked: start error, cycles in the last 20 periods, largest phase step there (schematic) | 1 | 1: 0.365 UI, 16, 0.0005 UI | 1: 0.323 UI, 16, 0.0013 UI | 1: 0.383 UI, 16, 0.0009 UI |
-| power, both supplies, spine and taps included (schematic) | at most 90 mW at tt | 47.3 mW | 38.0 mW | 57.0 mW |
-| reference spur at tap t0, stretch (schematic) | at most -35 dBc | -31.6 dBc | -30.8 dBc | -32.7 dBc |
-| kappa from the block run (schematic; at fast at fine 61, one code above the loop's preset) | | 0.419 | 0.436 | 0.495 |
-| model against transistors, response to a 0.1 UI reference phase step | at most 20 % | 5.11 % | 9.96 % | 8.60 % |
+| preset codes (band, fine), the logic's search (schematic) | | 4, 79 | 5, 81: 3.1987 GHz | 3, 60 |
+| loop locked: start error, cycles in the last 20 periods, largest phase step there (schematic) | 1 | 1: 0.366 UI, 16, 0.0005 UI | 1: 0.351 UI, 16, 0.0012 UI | 1: 0.370 UI, 16, 0.0003 UI |
+| power, both supplies, spine and taps included (schematic) | at most 90 mW at tt | 55.4 mW | 44.4 mW | 67.0 mW |
+| reference spur at tap t0, stretch (schematic) | at most -35 dBc | -31.3 dBc | -30.6 dBc | -31.5 dBc |
+| largest VCE of any HBT over the whole run (schematic; the project's bound) | at most 1.45 V | 1.279 V (xcvr.xqfp) | 1.161 V (xdm1.xqsp) | 1.316 V (xcvr.xqfn) |
+| largest collector current per emitter (schematic; the project's bound) | at most 3 mA | 1.96 mA | 1.58 mA | 2.27 mA |
+| kappa, the curve's slope at the lock point (schematic, model bench) | | 0.633 | 0.663 | 0.699 |
+| lock range that the curve predicts, above / below (schematic, model bench) | | 1.96 / 2.25 % | 1.84 / 2.86 % | 2.07 / 1.62 % |
+| model against transistors, response to a 0.1 UI reference phase step | at most 20 % | 7.47 % | 10.54 % | 5.10 % |
 | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model) | 0 | 0 | 0 | 0 |
-| peak phase error through that ramp (model) | at most 0.1 UI | 0.095 UI | 0.144 UI, not met | 0.097 UI |
+| peak phase error through that ramp, the larger of the two supply directions (model) | at most 0.1 UI | 0.051 UI | 0.058 UI | 0.070 UI |
 | cold start, reset release to lock (model) | at most 100 us | 76.8 us | 76.8 us | 76.8 us |
 
-The ramp's peak phase error is met at tt and fast and not at slow, where it is out of the logic's
-reach (three recorded attempts on the drift tracking, `docs/failures/model-ramp-phase.md`): what is
-left is the injection delay's drift with temperature and the vdd step (0.108 UI at slow) and half
-a fine LSB; it needs a pulse generator whose delay moves less, a lower vddh sensitivity or
-stronger injection, or a finer main fine step. At fast it was 0.114 UI in the CI rehearsal of
-c98431d: since the ring runs are read over one shorter window (a65cb00) the model bench's code
-nearest 3.2 GHz at fast is fine 61 (3.2032 GHz) and no longer fine 60 (3.1977 GHz), and the block
-run's kappa there is 0.495 against 0.425, so the fast corner's figure moved with a code, with no
-margin gained in the circuit. The loop bench's preset at fast stays fine 60 (its own search), so
-its comparison runs the model with the kappa of the code next to it: model_error_pct 8.6 % there,
-2.9 % before.
-
-The jitter estimate's own kappa (0.66 to 0.74, from a 0.02 UI step once the ring has locked to a
-reference that follows its settling) is higher than the block run's (0.42 to 0.49, a 0.1 UI step 80 to 140 ns after the start); the estimate
-scales about as one over the square root of kappa, so the block run's kappa would give about
-2.3 ps at tt. Three faults are planted, and each turned its row from pass to fail in the
-rehearsal's fault runs: a read-data register left out of reset (logic_reset: 8 unknown output
-bits), a band-decoder gate on the wrong code bit (band_overlap: 29.2 / 35.5 / 28.5 % at tt / slow /
-fast, tune bench on the patched copy) and the ring's band switches drawn at the fine DAC's sink
-length (ramp_lock: 724 loss-of-lock events at tt and 303 at fast, model on the patched copy's
-schematic runs; not caught at slow, where the tracking keeps lock).
+The ramp's peak phase error is now met at every corner with 30 % margin or more: the injection
+delay's drift fell from about 34 ps to 11 ps at slow (the pulse path) and the model realigns by
+the measured curve. Three faults are planted; in the rehearsal the logic fault (a read-data
+register left out of reset) gave 8 unknown output bits, the band-decoder fault the least overlap
+28.0 / 34.9 / 27.4 % at tt / slow / fast, and the band-switch fault 881 loss-of-lock events at
+fast (model on the patched copy's schematic runs); signoff did not judge that last fault there,
+since its row had no value at slow without the fault (the curve run's stop, mended since).
 
 ## The realignment: injector, pulse path, phase-transfer curve
 
@@ -160,43 +155,41 @@ wave gives a 93.7 ps pulse, just under 30 % of a ring period).
 ## CI time
 
 CPU minutes of each bench's ngspice runs, as the benches print them (schematic; the CI rehearsal
-of a7bdfe3 on this 8-core machine with nothing else running, 2026-12-19). Each bench makes all its
-own runs: the specification's table of blocks and benches says that benches share no results and
-keep no cache, so the loop bench repeats the model bench's block measurements
-(`docs/failures/ci-shared-bench-results.md`).
+of 781524b on this 8-core machine, 2026-12-20, which shared the machine from about its 40th
+minute with the reruns named under Results, some 170 CPU minutes). Each bench makes all its own
+runs: the specification's table of blocks and benches says that benches share no results and keep
+no cache (`docs/failures/ci-shared-bench-results.md`).
 
 | bench | runs in CI | CPU minutes in all |
 |---|---|---|
-| tune (sampled codes) | 3 | 35 |
-| match (10 samples a corner) | 30 | 115 |
-| spine (10 samples and one plain run a corner) | 33 | 64 |
-| model | 3 | 63 |
-| loop (the model bench's block runs, then the whole loop) | 3 | 192 |
-| lockrange (slow only) | 1 | 38 |
-| jitter | 3 | 32 |
+| tune (sampled codes) | 3 | 34 |
+| match (10 samples a corner) | 30 | 122 |
+| spine (10 samples and one plain run a corner) | 33 | 62 (30 runs; 3 stopped at their operating point) |
+| model (code table, coefficients, the curve run, delay; the model) | 3 | 49 at tt and fast; 25 at slow (rerun) |
+| loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 111 at tt and fast; 57 at slow (rerun) |
+| lockrange (slow only) | 1 | 42 |
+| jitter | 3 | 13 and 12 at tt and fast (rerun) |
 | logic (no ngspice: Verilator build, cases, Icarus) | 1 | 0 |
 | faults (the model bench on a patched copy at three corners, the tune bench on another, the logic bench on a third) | 7 | not printed by signoff |
 
-The whole rehearsal took 97 minutes of wall time (5838 s, SIGNOFF OPEN): the sign-off's spec
-check 75 minutes (4494 s), its fault runs, which signoff starts after the spec check, 20 minutes
-(1207 s), the unit, RTL and model tests and the lock about 2. The CI of c98431d took 115 minutes
-(spec check 5391 s) with the same three faults. That is within the limit of 120 minutes and far
-over the aim of 45, which this machine cannot reach with these benches
-(`docs/failures/ci-time-aim.md`): the loop bench's chain at a corner (preset search, probe, whole
-run) takes 45 to 51 minutes with the machine busy (3, 10 and 32 minutes at tt), the model-row
-fault's model bench some 12 more after the spec check, and the benches' runs add up to about 540
-CPU-minutes of a busy machine, where 8 runs at once each run about 1.5 times slower than one alone.
-CPU minutes here are those of a busy machine (the loop bench at tt read 42.8 CPU minutes in an
-earlier run of the loop's three corners alone, 64 here).
+The rehearsal took 104 minutes of wall time (6246 s, SIGNOFF FAIL for the three stops above):
+its spec check 78 minutes (4676 s), its fault runs 23 minutes (1379 s), the tests and the lock
+about 2. The aim of 80 minutes is not met, and the specification's aim of 30 is far off
+(`docs/failures/ci-time-aim.md`): the benches' runs add up to some 560 CPU minutes of a busy
+machine, 70 minutes of the 8 slots at the least, and the fault phase reruns the model bench, whose
+chain (code table, then the curve run of some 45 reference periods) takes some 20 minutes. The
+probe run of the loop bench is gone (its start is aimed from the curve run's lock phase), the
+pool's waiters block on file locks instead of polling, and the loop bench's block side measures
+only what its comparison uses. The loop bench's chain at tt took about 35 minutes (search, the
+curve run, the whole run). The landing CI runs the slow corner's loop and model benches and the
+jitter bench whole, which the rehearsal did not: expect some 100 to 110 minutes.
 
 Every bench run starts at once (`signoff run -j 96`) and waits for a slot of one ngspice pool of 8
-(benches/benchlib.py). The free slots go to the waiting runs in classes, each first come, first
-served: the loop's chain first (a slot kept for each live chain), then the runs of the benches whose
-runs follow one another and end on a long run (the model bench's block measurements, repeated by
-the loop bench, ending on its 141 ns kappa run; lockrange; jitter), then the independent runs (the
-match and spine samples, the tune bench's bands). The free-running ring runs are read over one
-window sized by the slowest code of a run, the preset band search is a bisection, and the model is
-built beside the block runs (a65cb00, a7bdfe3).
+(benches/benchlib.py): each waiter holds a locked ticket and blocks on the slots of its class, the
+loop's chain first (a slot kept for each live chain), then the runs of the benches whose runs
+follow one another (the model bench's block measurements, lockrange, jitter), then the
+independent runs (the match and spine samples, the tune bench's bands), each class first come,
+first served.
 
 ## Set-up and the two commands
 
