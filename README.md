@@ -39,6 +39,7 @@ or not built is on `signoff/pending`, with its reason; CI prints it.
 | lowest free-running frequency, all codes (schematic, tune bench) | at most 2.4 GHz | 1.827 GHz | 1.589 GHz | 2.128 GHz |
 | highest free-running frequency, all codes (schematic, tune bench) | at least 3.2 GHz | 4.767 GHz | 4.183 GHz | 5.461 GHz |
 | least adjacent-band overlap, % of the fine range (schematic, tune bench) | at least 50 % | 64.1 % | 66.8 % | 62.9 % |
+| one fine LSB, every code of every band at tt and slow (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md` and `tune_slow.md`, on the ring's netlist as it is now and the earlier injector: monotonic over all 128 codes of every band); fast not yet swept code by code | at most 0.3 % | 0.191 to 0.244 % | 0.186 to 0.279 % | |
 | lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.5 % (1.5 above, 1.6 below, 0.1 % grid) | |
 | replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.036 to 0.298 % | 0.057 to 0.275 % | 0.055 to 0.194 % |
 | duty at the eight taps, the samples that ran and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % (7 of 10 samples; 3 rerun: SPINE_RERUN) | 49.19 to 51.18 % | 49.04 to 50.37 % |

@@ -40,3 +40,16 @@ rules them out (`ci-shared-bench-results.md`).
 **Not fixed.** Reaching 45 minutes needs a faster machine or fewer simulated nanoseconds than the
 rows ask for: the 20 judged periods of the whole loop at three corners, the block runs that the
 loop bench repeats, 10 mismatch samples at three corners for match and spine.
+
+**2026-12-20: the aim of 80 minutes, not met either.** The CI rehearsal of 781524b took 104
+minutes (6246 s: spec check 4676 s, fault runs 1379 s), on a machine it shared from about its
+40th minute with some 170 CPU minutes of bench reruns. Cut since a7bdfe3: the loop bench's probe
+run (its start is aimed from the curve run's lock phase), the pool's polling (waiters block on file
+locks), the loop bench's block side down to the code table and the curve run. Added: the
+phase-transfer curve run in the model and loop benches (about 45 reference periods of the pulse
+generator, injector and ring, in place of the 28 of the kappa run), the safe-area saves of the
+whole run (no measurable cost: 142.2 against 145.5 CPU seconds on a 12 ns slice), the new
+injector's and the dividers' few devices. Left out of the sign-off for time: the model's
+frequency-step comparison (two more sessions of the curve's deck, some 22 CPU minutes a corner)
+and the code-kick bench (some 30 CPU minutes a corner). The bound is the same as before: some 560
+CPU minutes of benches on 8 slots, then the fault phase's model bench (about 20 minutes).
