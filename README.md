@@ -89,7 +89,8 @@ since its row had no value at slow without the fault (the curve run's stop, mend
   free-running ring at slow the ring held; 2 % over it, its phase alternated from period to period
   (`injector_pull.sp slow`). The kick stays on xp alone (a kick without a common-mode step needs a
   source above vddh or a standing current in both nodes), and it distorts the injected cycle: the
-  spur estimate on that deck is worse than the earlier injector's (`docs/failures/injector-spur.md`).
+  spur at a tap stays about where it was in the whole loop (-31.3 dBc at tt against -31.6 with the
+  earlier injector; `docs/failures/injector-spur.md`).
 - Pulse path (`analog/pulsegen.sp`): the timing edge now passes five CMOS stages (two input
   inverters, one inverter, a transmission gate, the output NOR) and no RC; the width comes from a
   parallel RC path. Reference to pp 174 / 241 / 133 ps at tt / slow / fast (543 / 732 / 411 ps
