@@ -42,7 +42,7 @@ or not built is on `signoff/pending`, with its reason; CI prints it.
 | one fine LSB, every code of every band at tt and slow (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md` and `tune_slow.md`, on the ring's netlist as it is now and the earlier injector: monotonic over all 128 codes of every band); fast not yet swept code by code | at most 0.3 % | 0.191 to 0.244 % | 0.186 to 0.279 % | |
 | lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.5 % (1.5 above, 1.6 below, 0.1 % grid) | |
 | replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.036 to 0.298 % | 0.057 to 0.275 % | 0.055 to 0.194 % |
-| duty at the eight taps, the samples that ran and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % (7 of 10 samples; 3 rerun: SPINE_RERUN) | 49.19 to 51.18 % | 49.04 to 50.37 % |
+| duty at the eight taps, the samples that ran and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % (7 samples and the plain run in the rehearsal; samples 3, 4, 10 rerun: 49.28 to 50.28 %) | 49.19 to 51.18 % | 49.04 to 50.37 % |
 | tap-to-tap skew, stretch (schematic, spine bench; the row judges the plain run, 0.0 ps) | at most 15 ps | up to 7.4 ps (samples) | up to 10.3 ps | up to 5.3 ps |
 | integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench, rerun) | at most 5 ps | 1.84 ps | JITTER_SLOW | 1.51 ps |
 | logic bench failures (RTL around the model, the three corners' committed parameter files) | 0 | 0 | | |
