@@ -75,9 +75,9 @@ DECAY_RUN, DECAY_TOL = 2, 0.002  # settled: this many moves in a row of at most 
 SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9 edges from it on
 # Last, a small step the other way (the reference early: the ring lags), SMALL_AFTER edges: at
 # slow the -0.42 UI step's first injection pulled the ring past its lock point (-0.426 to +0.075
-# UI), so every later error of all three decays lay on the lead side and the lag side had no
+# UI), so every later error of all three decays lay on the leading side and the lagging side had no
 # point within 0.1 UI of the lock (the sign-off run of 781524b, loop and model benches at slow,
-# 2026-12-20, schematic); this step gives the lag side its small errors. It runs where the three
+# 2026-12-20, schematic); this step gives the lagging side its small errors. It runs where the three
 # decays leave fewer than two lag-side errors within realign.SMALL_UI of the lock point (at slow
 # there; at tt and fast in that run they left three or more).
 SMALL_LAG_UI = 0.08
@@ -326,7 +326,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
         branches.append((name, x))
         drifts.append(drift)
     # the small step's decay is a branch of the curve too: at tt the +0.42 UI step was pulled past
-    # the lock point (over-pull), so the lead side's small errors come from it alone
+    # the lock point (over-pull), so the leading side's small errors come from it alone
     x_small, drift_small = realign.decay_errors(phases[:lag_start], start, end_window=2, pre_window=2)
     branches.append(("small", x_small))
     drifts.append(drift_small)
@@ -362,7 +362,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
 
 
 def lag_points(phases, spans):
-    """The decays' pull points on the lag side within realign.SMALL_UI of the lock point (x < 0,
+    """The decays' pull points on the lagging side within realign.SMALL_UI of the lock point (x < 0,
     this module's sign): spans [(step index, end)] of the phases, each decay read as kappa_run reads
     it (realign.decay_errors against its settled line)."""
     count = 0

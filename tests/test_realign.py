@@ -15,8 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def known_g(e):
-    """A known, asymmetric curve on the zero-drift scale: slope 0.6 on the lead side up to 0.2 UI
-    and flat-ish beyond (0.12 + 0.2 (e - 0.2)), slope 0.4 on the lag side up to 0.1 UI and weak
+    """A known, asymmetric curve on the zero-drift scale: slope 0.6 on the leading side up to 0.2 UI
+    and flat-ish beyond (0.12 + 0.2 (e - 0.2)), slope 0.4 on the lagging side up to 0.1 UI and weak
     beyond (-0.04 - 0.1 (|e| - 0.1))."""
     if e >= 0:
         return 0.6 * e if e <= 0.2 else 0.12 + 0.2 * (e - 0.2)
@@ -302,8 +302,8 @@ def test_unwrapped_across_the_wrap():
 
 
 def test_over_pull_clamped_and_listed():
-    # a lead of 0.42 UI pulled to -0.15 (0.57 UI: past the lock point), then the lag side's decay;
-    # the lead side's small errors from a +0.1 UI step
+    # a lead of 0.42 UI pulled to -0.15 (0.57 UI: past the lock point), then the lagging side's decay;
+    # the leading side's small errors from a +0.1 UI step
     lead = np.concatenate([[0.42], bench_branch(-0.15, 0.0, 30)])
     small = bench_branch(0.1, 0.0, 30)
     curve = realign.transfer_curve([lead, bench_branch(-0.42, 0.0), small], [0.42, -0.42, 0.1], 0.0)
