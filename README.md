@@ -44,7 +44,7 @@ or not built is on `signoff/pending`, with its reason; CI prints it.
 | replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.036 to 0.298 % | 0.057 to 0.275 % | 0.055 to 0.194 % |
 | duty at the eight taps, the samples that ran and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % (7 samples and the plain run in the rehearsal; samples 3, 4, 10 rerun: 49.28 to 50.28 %) | 49.19 to 51.18 % | 49.04 to 50.37 % |
 | tap-to-tap skew, stretch (schematic, spine bench; the row judges the plain run, 0.0 ps) | at most 15 ps | up to 7.4 ps (samples) | up to 10.3 ps | up to 5.3 ps |
-| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench, rerun) | at most 5 ps | 1.84 ps | JITTER_SLOW | 1.51 ps |
+| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench, rerun) | at most 5 ps | 1.84 ps | 2.41 ps | 1.51 ps |
 | logic bench failures (RTL around the model, the three corners' committed parameter files) | 0 | 0 | | |
 | out-of-band case raises cal_fail (RTL around the model) | 1 | 1 | | |
 | unknown outputs after reset (Icarus) | 0 | 0 | | |
