@@ -111,8 +111,10 @@ since its row had no value at slow without the fault (the curve run's stop, mend
   interpolated), and kappa is its slope at the lock point; its lock range, the largest pull each
   side, is printed beside it. `docs/img/realign_tt.png` shows the curve of a development run at
   tt. The jitter bench takes its kappa from the same module (`realign.decay_slope`) on its own
-  0.02 UI step, the slope at its own lock point, since the estimate needs the small-signal
-  transfer; the model bench's kappa is the curve's slope within 0.1 UI of the lock point.
+  0.02 UI step, the slope at its own lock point with no detuning (0.757 at tt, 0.871 at slow:
+  reruns of 754b75d and its successor, 2026-12-20), since the estimate needs the small-signal
+  transfer there; the model bench's kappa is the curve's slope within 0.1 UI of its lock point at
+  the 200 MHz reference (0.633 / 0.663 / 0.699).
 - Not built or not met, on `signoff/pending`: the fine DAC whose bits switch together (a third
   driver met the code-kick bound at tt, `docs/failures/ring-fine-step-kick.md`, but is not in the
   ring yet: `make kick` runs the kick bench), the model against a frequency step (`make
