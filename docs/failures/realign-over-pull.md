@@ -9,6 +9,6 @@
   phases show no cycle slip). The loop model's interface holds |g(e)| <= |e| + 0.02, so this
   part of the curve cannot be given to it as measured.
 - Fix: meas/realign.py clamps such a point to |e| + 0.02 and lists it ("clamped"; a pull beyond
-  the error by 0.5 UI is a cycle slip and still raises); the small-error side of the lead comes
+  the error by 0.5 UI is a cycle slip and still raises); the small errors of the leading side come
   from the +0.1 UI step's decay. The predicted lock range above (2.64 % at tt) rests on the
   clamped point; the lagging side (1.17 %) is measured as it stands.
