@@ -80,9 +80,9 @@ STEP = 5e-12                # 62 steps a ring cycle at 3.2 GHz
 # injection and had not settled at the step (0.035 UI a period: `signoff sim signoff/emilc.toml
 # loop --corner tt`, 2026-12-20, schematic), while one aimed at -0.35 (-0.373 reached) settled
 # within 0.01 UI a period by the 5th period (a development run of this whole deck cut to 9
-# periods at tt, 2026-12-20, schematic). The probe runs of the runs recorded in the README
-# started at 0.32 to 0.38 UI. The pause's prediction came out 0.023 to 0.024 UI early in all
-# three runs at tt.
+# periods at tt, 2026-12-20, schematic). With the settled phase from the curve run the starts
+# came out 0.366 / 0.351 / 0.370 UI at tt / slow / fast, the settled phase 0.009 / 0.018 / 0.010 UI
+# from the curve run's (the CI rehearsal of 781524b at tt and fast, the rerun at slow, 2026-12-20).
 TARGET_START_UI = -0.35
 # The phase the injected ring settles at, in the convention of meas.lock_figures (the ring's last
 # rising edge before the reference's crossing at its pin, less that crossing, in ring UI), comes
