@@ -1,5 +1,5 @@
 """Loop-model measurements: the per-reference-cycle phase response of an injected ring, the fit of
-the realignment factor kappa, the comparison of the model's response with the transistors', the
+the realignment model (kappa) and the comparison of the model's response with the transistors', the
 temperature and supply coefficients, the code table and the model's parameter file.
 
 Every function raises MeasureError when its input is missing, garbled or too short to answer; a
@@ -100,38 +100,6 @@ def model_response(e0, kappa, cycles):
         if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
             raise MeasureError(f"{name} must be a finite number, not {value!r}")
     return e0 * (1.0 - kappa) ** np.arange(cycles)
-
-
-def fit_kappa(errors, least_ui=0.02):
-    """kappa from the errors after a phase step: least squares of errors[k] against
-    errors[0] (1 - kappa)^k over k >= 1, with errors[0] (the step's edge) fixed; kappa in
-    (0, 2), found on a fine grid and then by golden-section search. The step must be at least
-    least_ui. Returns kappa and the fit's rms residual as a share of the step."""
-    e = _finite_array(errors, "step errors", 4)
-    e0 = float(e[0])
-    if abs(e0) < least_ui:
-        raise MeasureError(f"the step is {e0:+.4f} UI; at least {least_ui} UI is needed to fit kappa")
-    k = np.arange(1, e.size)
-
-    def cost(kappa):
-        return float(np.sum((e[1:] - e0 * (1.0 - kappa) ** k) ** 2))
-
-    grid = np.linspace(0.001, 1.999, 1999)
-    costs = np.array([cost(x) for x in grid])
-    best = int(np.argmin(costs))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        a, b = high - ratio * (high - low), low + ratio * (high - low)
-        if cost(a) < cost(b):
-            high = b
-        else:
-            low = a
-    kappa = (low + high) / 2
-    if kappa < 0.002 or kappa > 1.998:
-        raise MeasureError(f"kappa fit ran to the edge of its range ({kappa:.4f}): the errors do not decay")
-    residual = math.sqrt(cost(kappa) / k.size) / abs(e0)
-    return {"kappa": kappa, "rms_residual_of_step": residual}
 
 
 def model_error_pct(measured, model, step, first=1):

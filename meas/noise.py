@@ -388,22 +388,6 @@ def tracking_edges(first, count, n, times, periods):
     return np.array(edges)
 
 
-def fit_kappa(errors):
-    """Realignment factor from a ring's phase errors in successive reference periods after a
-    reference phase step, e[i+1] = (1 - kappa) e[i]: the least-squares kappa over the sequence.
-    Returns (kappa, the largest residual as a share of the first error)."""
-    e = np.asarray(errors, float)
-    if e.ndim != 1 or e.size < 3 or not np.all(np.isfinite(e)):
-        raise MeasureError("kappa needs at least three finite phase errors")
-    if abs(e[0]) <= 0:
-        raise MeasureError("the first phase error is zero: no step to fit")
-    ratio = float(np.dot(e[:-1], e[1:]) / np.dot(e[:-1], e[:-1]))
-    kappa = 1 - ratio
-    _check_kappa(kappa)
-    residual = float(np.max(np.abs(e[1:] - ratio * e[:-1])) / abs(e[0]))
-    return kappa, residual
-
-
 def fit_realignment(phases):
     """Realignment factor from a ring's phase (ring UI, just before each reference edge acts) in
     successive reference periods after a reference phase step, allowing for a slow drift of the

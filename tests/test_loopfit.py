@@ -112,45 +112,6 @@ def test_step_errors_bad_input_raises(phases, index):
 
 # ---- kappa ---------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kappa", [0.15, 0.35, 0.86, 1.3])
-@pytest.mark.parametrize("step", [-0.2, 0.25])
-def test_fit_kappa_known_answer_both_signs(kappa, step):
-    errors = loopfit.model_response(step, kappa, 10)
-    fit = loopfit.fit_kappa(errors)
-    assert fit["kappa"] == pytest.approx(kappa, abs=1e-5)
-    assert fit["rms_residual_of_step"] < 1e-6
-
-
-def test_fit_kappa_known_decay():
-    # kappa 0.5 halves the error each cycle
-    errors = loopfit.model_response(-0.2, 0.5, 5)
-    assert np.allclose(errors, [-0.2, -0.1, -0.05, -0.025, -0.0125])
-    assert loopfit.fit_kappa([0.2, 0.1, 0.05, 0.025, 0.0125])["kappa"] == pytest.approx(0.5, abs=1e-6)
-
-
-def test_fit_kappa_noisy():
-    rng = np.random.default_rng(7)
-    for kappa in (0.3, 0.6):
-        errors = loopfit.model_response(-0.2, kappa, 12) + rng.normal(0, 0.002, 12)
-        errors[0] = -0.2
-        fit = loopfit.fit_kappa(errors)
-        assert fit["kappa"] == pytest.approx(kappa, abs=0.03)
-        assert 0.002 < fit["rms_residual_of_step"] < 0.03
-
-
-def test_fit_kappa_tells_a_half_from_a_quarter():
-    fast = loopfit.fit_kappa(loopfit.model_response(0.2, 0.5, 8))["kappa"]
-    slow = loopfit.fit_kappa(loopfit.model_response(0.2, 0.25, 8))["kappa"]
-    assert fast == pytest.approx(2 * slow, rel=1e-4)
-
-
-@pytest.mark.parametrize("errors", [[], [0.2, 0.1, 0.05], [0.001, 0.0005, 0.0002, 0.0001], [0.2, 0.2, 0.2, 0.2, 0.2],
-                                    [0.2, float("nan"), 0.05, 0.02], ["x", 1, 2, 3], [[0.2, 0.1], [0.05, 0.02]]])
-def test_fit_kappa_bad_input_raises(errors):
-    with pytest.raises(MeasureError):
-        loopfit.fit_kappa(errors)
-
-
 def test_model_response_bad_input_raises():
     for args in ((float("nan"), 0.5, 4), (0.2, None, 4), (0.2, 0.5, 0)):
         with pytest.raises(MeasureError):

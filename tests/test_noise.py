@@ -336,27 +336,6 @@ def test_realignment_bad():
         n.realign_ref([1e6], 0.5, 0.0, 16)
 
 
-@pytest.mark.parametrize("kappa", [0.25, 0.6, 1.3])
-def test_fit_kappa_known(kappa):
-    e = 0.1 * (1 - kappa) ** np.arange(8)
-    fitted, residual = n.fit_kappa(e)
-    assert fitted == pytest.approx(kappa, abs=1e-9)
-    assert residual < 1e-9
-    # the sign of the step does not matter
-    assert n.fit_kappa(-e)[0] == pytest.approx(kappa, abs=1e-9)
-
-
-def test_fit_kappa_bad():
-    with pytest.raises(MeasureError):
-        n.fit_kappa([0.1, 0.05])
-    with pytest.raises(MeasureError):
-        n.fit_kappa([0.0, 0.0, 0.0])
-    with pytest.raises(MeasureError):
-        n.fit_kappa([0.1, 0.2, 0.4, 0.8])          # growing: no realignment
-    with pytest.raises(MeasureError):
-        n.fit_kappa([0.1, float("nan"), 0.02])
-
-
 # ---- settling ----------------------------------------------------------------------------------
 
 def test_window_mean_known_answer():
