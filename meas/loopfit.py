@@ -119,26 +119,31 @@ def model_error_pct(measured, model, step, first=1):
     return {"model_error_pct": float(100.0 * diff[worst] / abs(step)), "worst_cycle": worst + first}
 
 
-def read_model_step(text, periods):
-    """The loop model's step response: its `step K E_UI` lines for K = 0 .. periods, in order,
-    each once. Returns E as an array (the model's sign: a delayed reference gives E_0 > 0)."""
+def read_model_series(text, tag, periods):
+    """The loop model's `TAG K E_UI` lines (tag "step" or "freqstep") for K = 0 .. periods, in
+    order, each once. Returns E as an array (the model's sign: a delayed reference gives E_0 > 0)."""
     values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
+    for number, line in enumerate(str(text).splitlines(), start=1):
         words = line.split()
-        if not words or words[0] != "step":
+        if not words or words[0] != tag:
             continue
         if len(words) != 3:
-            raise MeasureError(f"model output line {number}: {line!r} is not 'step K E_UI'")
+            raise MeasureError(f"model output line {number}: {line!r} is not '{tag} K E_UI'")
         try:
             k, e = int(words[1]), float(words[2])
         except ValueError:
-            raise MeasureError(f"model output line {number}: {line!r} is not 'step K E_UI'") from None
+            raise MeasureError(f"model output line {number}: {line!r} is not '{tag} K E_UI'") from None
         if k in values or not math.isfinite(e):
-            raise MeasureError(f"model output line {number}: cycle {k} given twice or not finite")
+            raise MeasureError(f"model output line {number}: period {k} given twice or not finite")
         values[k] = e
     if sorted(values) != list(range(periods + 1)):
-        raise MeasureError(f"the model gave step cycles {sorted(values)[:3]}..; 0..{periods} expected")
+        raise MeasureError(f"the model gave {tag} periods {sorted(values)[:3]}..; 0..{periods} expected")
     return np.array([values[k] for k in range(periods + 1)])
+
+
+def read_model_step(text, periods):
+    """The loop model's step response: its `step K E_UI` lines (read_model_series)."""
+    return read_model_series(text, "step", periods)
 
 
 # ---- coefficients ----------------------------------------------------------------------------

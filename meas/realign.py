@@ -26,6 +26,7 @@ import math
 import numpy as np
 
 from emilc_meas import MeasureError
+from loopfit import read_model_series
 
 LEAST_UI = 0.02         # the smallest |e| kept on the curve
 GROWTH_UI = 0.02        # |g(e)| <= |e| + GROWTH_UI (the interface's bound on a realign point)
@@ -376,14 +377,12 @@ def freq_error_pct(measured, model, last=4, least_ui=0.005):
 
 
 def read_model_freqstep(text, periods):
-    """The loop model's `freqstep K E_UI` lines for K = 0 .. periods, each once, and its
-    `freqstep_settled_ui X`. Returns (E array, settled)."""
-    values, settled_ui = {}, None
+    """The loop model's `freqstep K E_UI` lines for K = 0 .. periods, each once
+    (loopfit.read_model_series), and its `freqstep_settled_ui X`. Returns (E array, settled)."""
+    settled_ui = None
     for number, line in enumerate(str(text).splitlines(), start=1):
         words = line.split()
-        if not words:
-            continue
-        if words[0] == "freqstep_settled_ui" or words[0].startswith("freqstep_settled_ui"):
+        if words and words[0].startswith("freqstep_settled_ui"):
             words = line.replace("=", " ").split()
             if len(words) != 2 or settled_ui is not None:
                 raise MeasureError(f"model output line {number}: {line!r} is not one 'freqstep_settled_ui X'")
@@ -391,23 +390,10 @@ def read_model_freqstep(text, periods):
                 settled_ui = float(words[1])
             except ValueError:
                 raise MeasureError(f"model output line {number}: {line!r} is not a number") from None
-            continue
-        if words[0] != "freqstep":
-            continue
-        if len(words) != 3:
-            raise MeasureError(f"model output line {number}: {line!r} is not 'freqstep K E_UI'")
-        try:
-            k, e = int(words[1]), float(words[2])
-        except ValueError:
-            raise MeasureError(f"model output line {number}: {line!r} is not 'freqstep K E_UI'") from None
-        if k in values or not math.isfinite(e):
-            raise MeasureError(f"model output line {number}: period {k} given twice or not finite")
-        values[k] = e
-    if sorted(values) != list(range(periods + 1)):
-        raise MeasureError(f"the model gave freqstep periods {sorted(values)[:3]}..; 0..{periods} expected")
+    values = read_model_series(text, "freqstep", periods)
     if settled_ui is None or not math.isfinite(settled_ui):
         raise MeasureError("the model gave no freqstep_settled_ui")
-    return np.array([values[k] for k in range(periods + 1)]), settled_ui
+    return values, settled_ui
 
 
 # ---- the run's CSV (benches/plot_realign.py reads it) ---------------------------------------------
