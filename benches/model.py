@@ -194,10 +194,14 @@ class InjectedRing:
         band, fine = code
         self.edges = KAPPA_FIRST + T_REF * np.arange(edges_max)
         self.t_max = self.edges[-1] + CURVE_MARGIN
-        body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
-                + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", T_REF, EDGE)
-                + "\nrref refs ref 50\n.options klu\n")
-        self.spice = NgspiceSession(self.folder, corner.deck(title, body), priority=priority or BLOCK_PRIORITY)
+        self.body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
+                     + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", T_REF, EDGE)
+                     + "\nrref refs ref 50\n")
+        self.title, self.priority = title, priority or BLOCK_PRIORITY
+        self.run_folder = self.folder
+        self.solver_note = None
+        self.spice = NgspiceSession(self.folder, corner.deck(title, self.body + ".options klu\n"),
+                                    priority=self.priority)
         self.started, self.at = False, -1
 
     def __enter__(self):
@@ -207,20 +211,40 @@ class InjectedRing:
     def __exit__(self, *exc):
         return self.spice.__exit__(*exc)
 
+    def _start(self, commands):
+        """The first transient. KLU runs this deck about 20 % faster than ngspice's own sparse
+        solver (slow, band 5 fine 86, 15 ns: 45 s against 56 s), but at some codes its operating
+        point fails where the sparse solver's converges (slow, band 2 fine 67, the fault runs of the
+        sign-off: gmin and source stepping both failed in the bandgap's HBTs). Then the same deck
+        runs once more, in the folder's sparse/, without KLU; solver_note says so."""
+        try:
+            self.spice.do(*commands, pause=True)
+            return
+        except BenchError as error:
+            if not any(k in str(error).lower() for k in ("operating point", "op failed")):
+                raise
+            first = error
+        self.spice.__exit__(BenchError, first, None)
+        self.run_folder = self.folder / "sparse"
+        self.solver_note = f"KLU found no operating point ({first}); run again with the sparse solver"
+        self.spice = NgspiceSession(self.run_folder, self.corner.deck(self.title, self.body), priority=self.priority)
+        self.spice.__enter__()
+        self.spice.do(*commands, pause=True)
+
     def advance(self, k):
         """Runs on to CURVE_PAUSE after edge k; returns the phases at edges 1 .. k."""
         if k >= self.edges.size:
             raise meas.MeasureError(f"{self.folder}: edge {k} is past the reference's {self.edges.size} edges")
         pause = self.edges[k] + CURVE_PAUSE
+        wrdata = "wrdata curve.txt v(ref) v(op) v(on)"
         if self.started:
-            commands = ["delete all", f"stop when time > {pause:.9e}", "resume"]
+            self.spice.do("delete all", f"stop when time > {pause:.9e}", "resume", wrdata, pause=True)
         else:
-            commands = ["save v(ref) v(op) v(on)", f"stop when time > {pause:.9e}",
-                        f"tran {KAPPA_STEP:g} {self.t_max:.9e}"]
+            self._start(["save v(ref) v(op) v(on)", f"stop when time > {pause:.9e}",
+                         f"tran {KAPPA_STEP:g} {self.t_max:.9e}", wrdata])
             self.started = True
-        self.spice.do(*commands, "wrdata curve.txt v(ref) v(op) v(on)", pause=True)
         self.at = k
-        data = meas.read_wrdata(self.folder / "curve.txt")
+        data = meas.read_wrdata(self.run_folder / "curve.txt")
         t = data["time"]
         refs = meas.crossings(t, data["v(ref)"], self.corner.vdd / 2)
         if refs.size != k + 1:
@@ -358,7 +382,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     return {"kappa": curve["kappa"], "curve": curve, "branches": branches, "drifts": drifts,
             "lock_range_pct": (above, below), "margin_pct": margins, "small": small, "small_mapped": np.array(mapped),
             "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0,
-            "lock_phase_ui": lock_phase}
+            "lock_phase_ui": lock_phase, "solver_note": ring.solver_note}
 
 
 def lag_points(phases, spans):
@@ -513,7 +537,7 @@ def describe(corner, result):
         f"{k['margin_pct'][0]:.2f} % up, {k['margin_pct'][1]:.2f} % down (largest G each side)",
         "injection delay (reference to pp at half swing) by temperature: "
         + ", ".join(f"{t:g} C {v * 1e12:.1f} ps" for t, v in sorted(d["by_temp"].items())),
-    ]
+    ] + ([f"phase-transfer curve run: {k['solver_note']}"] if k.get("solver_note") else [])
 
 
 def format_params(params, table, comments):

@@ -49,3 +49,72 @@ def test_lag_points_fails_on_a_span_with_too_few_edges():
     phases, _ = phases_of(0.0, [[0.2, 0.05]])
     with pytest.raises(meas.MeasureError):
         model.lag_points(phases, [(1, 3)])
+
+
+class FakeSession:
+    """Stands in for benchlib.NgspiceSession: records each deck; the first transient of a deck
+    with KLU fails at its operating point when `klu_fails`, as ngspice reports it."""
+    made = []
+    klu_fails = True
+
+    def __init__(self, folder, deck_text, priority="normal"):
+        self.folder, self.deck = Path(folder), deck_text
+        FakeSession.made.append(self)
+        self.closed_with = "open"
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.closed_with = kind
+        return False
+
+    def do(self, *commands, pause=False):
+        if any(c.startswith("tran") for c in commands) and ".options klu" in self.deck and FakeSession.klu_fails:
+            raise model.BenchError(f"ngspice failed in {self.folder} during 'save': ['Error: Transient op failed, "
+                                   "timestep too small', 'Error: The operating point could not be simulated "
+                                   "successfully.']")
+        if any(c.startswith("tran") for c in commands) and "bad deck" in self.deck:
+            raise model.BenchError("ngspice failed: ['Error: unknown subckt']")
+        return ""
+
+
+class FakeCorner:
+    vdd = 1.2
+
+    def __init__(self, extra=""):
+        self.extra = extra
+
+    def deck(self, title, body):
+        return f"{title}\n{self.extra}{body}"
+
+
+def start(tmp_path, monkeypatch, corner):
+    monkeypatch.setattr(model, "NgspiceSession", FakeSession)
+    FakeSession.made = []
+    ring = model.InjectedRing(corner, tmp_path, (4, 79), 8, "title")
+    with ring:
+        ring._start(["save v(ref)", "stop when time > 1e-9", "tran 5e-12 4e-8", "wrdata curve.txt"])
+    return ring
+
+
+def test_injected_ring_runs_again_without_klu_when_its_operating_point_fails(tmp_path, monkeypatch):
+    FakeSession.klu_fails = True
+    ring = start(tmp_path, monkeypatch, FakeCorner())
+    assert len(FakeSession.made) == 2
+    assert ".options klu" in FakeSession.made[0].deck and ".options klu" not in FakeSession.made[1].deck
+    assert FakeSession.made[0].closed_with is model.BenchError
+    assert ring.run_folder == tmp_path / "sparse" and "KLU found no operating point" in ring.solver_note
+
+
+def test_injected_ring_keeps_klu_when_it_converges(tmp_path, monkeypatch):
+    FakeSession.klu_fails = False
+    ring = start(tmp_path, monkeypatch, FakeCorner())
+    assert len(FakeSession.made) == 1 and ring.run_folder == tmp_path and ring.solver_note is None
+
+
+def test_injected_ring_other_errors_are_not_retried(tmp_path, monkeypatch):
+    FakeSession.klu_fails = False
+    with pytest.raises(model.BenchError, match="unknown subckt"):
+        start(tmp_path, monkeypatch, FakeCorner("* bad deck\n"))
+    assert len(FakeSession.made) == 1
