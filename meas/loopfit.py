@@ -267,7 +267,8 @@ ORDER = ("corner", "source", "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "code", "t
 def _check_realign(points):
     """The realignment curve as the model takes it: (e_ui, g_ui) pairs of finite numbers, e
     strictly increasing, |e| < 0.5, at least two points on each side of 0, g of the sign of e
-    (0 only at e = 0) and |g| <= |e| + 0.02. Returns the points as a list of float pairs."""
+    (0 only at e = 0) and |g| <= 2 |e| + 0.02 (an over-pull, |g| > |e|, is allowed as long as it
+    leaves no larger error than it found). Returns the points as a list of float pairs."""
     try:
         pairs = [(float(e), float(g)) for e, g in points]
     except (TypeError, ValueError):
@@ -279,8 +280,8 @@ def _check_realign(points):
             raise MeasureError(f"realign point ({e}, {g}): |E| must be under 0.5 UI")
         if (e > 0) != (g > 0) or (e < 0) != (g < 0):
             raise MeasureError(f"realign point ({e}, {g}): G must have the sign of E")
-        if abs(g) > abs(e) + 0.02:
-            raise MeasureError(f"realign point ({e}, {g}): |G| exceeds |E| + 0.02 UI")
+        if abs(g) > 2 * abs(e) + 0.02:
+            raise MeasureError(f"realign point ({e}, {g}): |G| exceeds 2 |E| + 0.02 UI")
     if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
         raise MeasureError("realign points must have E strictly increasing")
     below, above = sum(e < 0 for e, _ in pairs), sum(e > 0 for e, _ in pairs)

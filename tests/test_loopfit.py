@@ -337,7 +337,7 @@ def test_params_without_curve_or_kick():
     (CURVE[:4] + [(0.45, -0.15)], "sign"),
     (CURVE[:4] + [(0.45, 0.0)], "sign"),
     ([(-0.4, -0.2), (-0.1, -0.06), (0.0, 0.01), (0.05, 0.03), (0.2, 0.1)], "sign"),
-    (CURVE[:4] + [(0.45, 0.48)], "exceeds"),
+    (CURVE[:4] + [(0.45, 0.93)], "exceeds"),
     (CURVE[:4] + [(0.45, float("nan"))], "finite"),
     (CURVE[:4] + [(0.45,)], "pairs"),
     ("curve", "pairs"),

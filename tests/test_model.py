@@ -160,7 +160,7 @@ def test_realignment_printed(model, tmp_path):
 
 @pytest.mark.parametrize("extra", ["realign -0.2 -0.1\nrealign 0.1 0.05\nrealign 0.2 0.1\n",
                                    CURVE_LINES + "realign 0.3 0.2\n", CURVE_LINES.replace("0.12\n", "-0.12\n"),
-                                   CURVE_LINES + "realign 0.45 0.48\n", "code_kick_ui -0.01\n"])
+                                   CURVE_LINES + "realign 0.45 0.93\n", "code_kick_ui -0.01\n"])
 def test_bad_curve_or_kick_refused(model, tmp_path, extra):
     done = run(model, "--params", variant(GOOD, tmp_path / "bad.txt", {}, extra), "--scenario", "check")
     assert done.returncode != 0

@@ -111,11 +111,13 @@ Params parse_params(std::istream& in, const std::string& name) {
       if (!(std::fabs(e) < 0.5)) throw ModelError(where + ": a realign point needs |E| < 0.5 UI");
       if (!p.realign.empty() && !(e > p.realign.back().first))
         throw ModelError(where + ": realign points must be given with E strictly increasing");
-      // g of the sign of e: the injection pulls the error towards 0, never past the other way
+      // g of the sign of e: the injection pulls the error towards 0; it may pull past 0 (|g| > |e|,
+      // an over-pull: the error changes sign as it shrinks) but never leave a larger error than it
+      // found, |e - g| <= |e| within the measurement's 0.02 UI: |g| <= 2 |e| + 0.02
       if ((e > 0) != (g > 0) || (e < 0) != (g < 0))
         throw ModelError(where + ": a realign point's G must have the sign of its E");
-      if (std::fabs(g) > std::fabs(e) + 0.02)
-        throw ModelError(where + ": a realign point's |G| exceeds |E| + 0.02 UI");
+      if (std::fabs(g) > 2 * std::fabs(e) + 0.02)
+        throw ModelError(where + ": a realign point's |G| exceeds 2 |E| + 0.02 UI");
       p.realign.push_back({e, g});
       continue;
     }
@@ -158,7 +160,8 @@ Params parse_params(std::istream& in, const std::string& name) {
   if (p.f_ref_hz <= 0) throw ModelError(name + ": f_ref_hz must be positive");
   if (p.vdd0_v <= 0 || p.vddh0_v <= 0) throw ModelError(name + ": vdd0_v and vddh0_v must be positive");
   if (p.t0_c < -273.15) throw ModelError(name + ": t0_c below absolute zero");
-  if (!(p.kappa > 0 && p.kappa <= 1)) throw ModelError(name + ": kappa must lie in (0, 1]");
+  // e <- (1 - kappa) e converges for 0 < kappa < 2; above 1 it over-pulls (the sign alternates)
+  if (!(p.kappa > 0 && p.kappa < 2)) throw ModelError(name + ": kappa must lie in (0, 2)");
   if (p.inj_delay_s <= 0) throw ModelError(name + ": inj_delay_s must be positive");
   if (p.lock_range_pct && *p.lock_range_pct <= 0) throw ModelError(name + ": lock_range_pct must be positive");
   if (p.code_kick_ui < 0) throw ModelError(name + ": code_kick_ui must not be negative");

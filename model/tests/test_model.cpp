@@ -394,7 +394,7 @@ void test_realign_curve_refused() {
       {"realign -0.5 -0.2\n" + two_each + "realign 0.2 0.1\n", "E at -0.5"},
       {two_each + "realign 0.2 -0.05\n", "G of the other sign"},
       {two_each + "realign 0.2 0\n", "G of 0 at E not 0"},
-      {two_each + "realign 0.2 0.23\n", "|G| over |E| + 0.02"},
+      {two_each + "realign 0.2 0.43\n", "|G| over 2 |E| + 0.02"},
       {"realign -0.2 -0.1\nrealign -0.1 -0.05\nrealign 0 0.01\nrealign 0.1 0.05\nrealign 0.2 0.1\n", "G not 0 at E = 0"},
       {two_each + "realign 0.2\n", "a realign line short of a field"},
       {two_each + "realign 0.2 0.1 0.3\n", "a realign line with an extra field"},
@@ -408,6 +408,11 @@ void test_realign_curve_refused() {
   check(ok.realign.size() == 4, "two points on each side read");
   near(ok.code_kick_ui, 0.01, 0, "code_kick_ui read");
   near(parse_text(flat_params(3.2e9, 0.35, 5e-10)).code_kick_ui, 0.0, 0, "code_kick_ui absent is 0");
+  // an over-pulling injection (kappa above 1, a curve point with |G| > |E|) converges and is read
+  const Params over = parse_text(flat_params(3.2e9, 1.25, 5e-10, "realign -0.2 -0.1\nrealign -0.03 -0.04\n"
+                                                                  "realign 0.03 0.04\nrealign 0.2 0.1\n"));
+  near(over.kappa, 1.25, 0, "kappa 1.25 read");
+  near(Injector(over).pull(0.03), 0.04, 1e-15, "an over-pull point read");
 }
 
 void test_realign_by_curve_in_the_loop() {

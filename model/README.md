@@ -222,10 +222,12 @@ Plain text, one item a line, `#` starts a comment, fields split by blanks, SI un
 `corner NAME`, `source NAME`, `f_ref_hz`, `t0_c`, `vdd0_v`, `vddh0_v`, `code BAND FINE F_HZ`
 (bands 0..7, fine 0..127, fine 0 and 127 of every band present, f interpolated linearly in fine
 between samples), `tc1_per_k`, `tc2_per_k2` (optional, 0), `kvdd_per_v`, `kvddh_per_v`, `kappa`
-(0 < kappa <= 1: the realignment's slope at the lock point, for the record and the linear path),
+(0 < kappa < 2: the realignment's slope at the lock point, for the record and the linear path;
+above 1 the injection over-pulls and the error alternates in sign as it shrinks),
 `realign E_UI G_UI` (optional, repeated: the measured phase-transfer curve, e becomes e - g(e);
 E strictly increasing from line to line, at least two points on each side of 0, |E| < 0.5, G of
-the sign of E (0 only at E = 0), |G| <= |E| + 0.02), `inj_delay_s`, `inj_delay_per_v`,
+the sign of E (0 only at E = 0), |G| <= 2 |E| + 0.02: an over-pull leaves no larger error than
+it found), `inj_delay_s`, `inj_delay_per_v`,
 `inj_delay_per_k`, `lock_range_pct` (optional, > 0; the linear path's bound, not applied with a
 curve), `code_kick_ui` (optional, >= 0, default 0). Every key except `code` and `realign` appears
 at most once. meas/loopfit.py's format_params writes the curve from params["realign"] =
