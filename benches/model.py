@@ -226,7 +226,10 @@ class InjectedRing:
             first = error
         self.spice.__exit__(BenchError, first, None)
         self.run_folder = self.folder / "sparse"
-        self.solver_note = f"KLU found no operating point ({first}); run again with the sparse solver"
+        # the note is printed as a comment line: it names the log, not ngspice's words (a printed
+        # line with those reads as the bench's own trouble to signoff)
+        self.solver_note = (f"KLU found no operating point at the first transient (its log: {self.folder / 'run.log'}); "
+                            "the session ran again from the start with the sparse solver")
         self.spice = NgspiceSession(self.run_folder, self.corner.deck(self.title, self.body), priority=self.priority)
         self.spice.__enter__()
         self.spice.do(*commands, pause=True)
