@@ -333,14 +333,109 @@ def run_ngspice(folder, deck_text, priority="normal"):
     return text
 
 
+# ---- ngspice's KLU solver, and the sparse solver where KLU finds no operating point -------------
+#
+# `.options klu` runs this project's transients faster than ngspice's default sparse solver (the
+# whole loop deck by about 22 %, the injected ring's by about 20 %), but at some operating points
+# it fails where the sparse solver converges (the curve run at slow, band 2 fine 67: gmin and
+# source stepping both failed in the bandgap's HBTs). A bench that adopts KLU runs its deck with
+# it first; where an operating point fails, the same deck runs once more from its start without
+# KLU (a session: every transient again, so that no figure mixes the two solvers), and a comment
+# line in the bench's output says so (solver_notes, printed by bench_main). KLU breaks .noise: a
+# deck with a noise analysis stays on the sparse solver.
+KLU_OPTION = ".options klu"
+_solver_notes = []
+_notes_guard = threading.Lock()
+
+
+def with_klu(deck_text):
+    """The deck with KLU_OPTION before its closing .end; a deck with no closing .end, or with a
+    noise analysis (which KLU breaks), raises BenchError."""
+    body = deck_text.rstrip()
+    if not re.search(r"(?im)(^|\n)\.end$", body):
+        raise BenchError("a deck for KLU must end with .end")
+    if re.search(r"(?im)^\s*\.?noise\b", body):
+        raise BenchError("KLU breaks .noise: a deck with a noise analysis runs on the sparse solver")
+    return body[:-len(".end")] + KLU_OPTION + "\n.end\n"
+
+
+def solver_of(deck_text):
+    """Which linear solver ngspice uses on the deck: "KLU" or "sparse" (its default)."""
+    return "KLU" if re.search(r"(?im)^\s*\.options?\s+(.*\s)?klu\b", deck_text) else "sparse"
+
+
+def operating_point_failed(error):
+    """Whether an ngspice failure (a BenchError's text) is a failed operating point, as ngspice
+    reports it ("Transient op failed", "The operating point could not be simulated")."""
+    text = str(error).lower()
+    return "operating point" in text or "op failed" in text
+
+
+def note_sparse_rerun(folder, log):
+    """Records (and returns) the comment that bench_main prints for a deck run again without KLU.
+    It names the KLU run's log and quotes none of ngspice's messages: signoff takes a bench's
+    output line with ngspice's error words ("Timestep too small", "simulation(s) aborted") for a
+    failed run."""
+    note = (f"KLU found no operating point in {folder} (ngspice's messages in {log}); the deck ran "
+            "again from its start with ngspice's sparse solver, and its figures are that run's")
+    with _notes_guard:
+        _solver_notes.append(note)
+    return note
+
+
+def solver_notes():
+    """The sparse reruns noted so far in this process, in order."""
+    with _notes_guard:
+        return list(_solver_notes)
+
+
+def run_ngspice_klu(folder, deck_text, priority="normal"):
+    """run_ngspice on the deck with KLU (with_klu); where its operating point fails, the same deck
+    once more without KLU in the same folder (the KLU run's log kept as run_klu.log), noted
+    (note_sparse_rerun). Any other failure raises as run_ngspice does."""
+    folder = Path(folder)
+    try:
+        return run_ngspice(folder, with_klu(deck_text), priority)
+    except BenchError as error:
+        if not operating_point_failed(error):
+            raise
+    os.replace(folder / "run.log", folder / "run_klu.log")
+    note_sparse_rerun(folder, folder / "run_klu.log")
+    return run_ngspice(folder, deck_text, priority)
+
+
+def klu_session(folder, deck_text, body, priority="normal"):
+    """body(spice) on an NgspiceSession of the deck with KLU; returns what body returns. Where an
+    operating point fails anywhere in the session, the whole session runs again from its start
+    without KLU, in folder/sparse (the same deck: the same circuit and mismatch sample), body is
+    called again on it and only that run's result is returned, and the rerun is noted
+    (note_sparse_rerun). body must therefore keep its results to itself until it returns. Any
+    other failure raises."""
+    folder = Path(folder)
+    try:
+        with NgspiceSession(folder, with_klu(deck_text), priority=priority) as spice:
+            return body(spice)
+    except BenchError as error:
+        if not operating_point_failed(error):
+            raise
+    note_sparse_rerun(folder, folder / "run.log")
+    with NgspiceSession(folder / "sparse", deck_text, priority=priority) as spice:
+        return body(spice)
+
+
 def bench_main(name, main):
     """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure.
-    Last, a comment line gives the CPU minutes of the bench's ngspice runs (for the README)."""
+    Last, a comment line for each deck run again without KLU (solver_notes), and one that gives
+    the CPU minutes of the bench's ngspice runs (for the README)."""
     try:
         main()
     except (BenchError, meas.MeasureError) as error:
+        for note in solver_notes():
+            print(f"* {name}: {note}", file=sys.stderr)
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    for note in solver_notes():
+        print(f"* {name}: {note}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"* {name}: ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
 
@@ -515,13 +610,15 @@ def ring_session(corner, folder, title, priority="normal"):
     return NgspiceSession(folder, deck, priority=priority)
 
 
-def ring_frequencies(corner, folder, codes, stop=RING_STOP, low_hz=None, priority="normal"):
+def ring_frequencies(corner, folder, codes, stop=RING_STOP, low_hz=None, priority="normal", klu=False):
     """{(band, fine): Hz} of the free-running ring in its loop loads, one transient per code, all
     in one ngspice session (FreeRing), every code read over the same window: without low_hz the
     first code runs full length (FreeRing.first) and sizes the window for the others, so list a
-    band's codes from its lowest fine code up; with low_hz every code's window serves low_hz."""
-    table = {}
-    with ring_session(corner, folder, f"EMILC free-running ring at {len(codes)} codes", priority) as spice:
+    band's codes from its lowest fine code up; with low_hz every code's window serves low_hz.
+    With klu, the session runs on KLU, and where an operating point fails, all of it again on the
+    sparse solver (klu_session)."""
+    def measure_all(spice):
+        table = {}
         ring = FreeRing(corner, spice)
         window = None if low_hz is None else ring_window(low_hz, stop)
         for band, fine in codes:
@@ -529,7 +626,12 @@ def ring_frequencies(corner, folder, codes, stop=RING_STOP, low_hz=None, priorit
                 table[(band, fine)], window = ring.first(band, fine, stop)
             else:
                 table[(band, fine)] = ring.measure(band, fine, window, stop)
-    return table
+        return table
+    if klu:
+        deck = corner.deck(f"EMILC free-running ring at {len(codes)} codes", RING_CIRCUIT + code_sources(0, FINE_MID))
+        return klu_session(folder, deck, measure_all, priority=priority)
+    with ring_session(corner, folder, f"EMILC free-running ring at {len(codes)} codes", priority) as spice:
+        return measure_all(spice)
 
 
 # ---- the model bench's decks: a corner with another temperature or supply, a reference of
@@ -639,6 +741,7 @@ class NgspiceSession:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck_text)
+        self.solver = solver_of(deck_text)
         self.priority = priority
         self.count = 0
         self.process = None

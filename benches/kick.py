@@ -27,7 +27,7 @@ from pathlib import Path
 import importlib.util
 
 from benchlib import (BAND_BITS, FINE_BITS, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main, clock_pwl,
-                      meas, ring_frequencies, run_ngspice)
+                      meas, ring_frequencies, run_ngspice_klu)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 
 # meas/kick.py by its path: this script's own name is kick too
@@ -87,8 +87,7 @@ def sequence_run(corner, folder, band, codes, f_ring):
     band_lines = "\n".join(f"vc{bit} c{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS))
     body = (INJECTED_RING_CIRCUIT + band_lines + "\n" + bit_sources(codes, step_times, vdd) + "\n"
             + clock_pwl("vref", "refs", "0", rises, f"{vdd:g}", t_ref, EDGE) + "\nrref refs ref 50\n"
-            + f""".options klu
-.control
+            + f""".control
 set wr_singlescale
 set wr_vecnames
 tran {TRAN_STEP:g} {t_stop:.6e}
@@ -98,7 +97,8 @@ wrdata kick.txt v(ref) ringd
 .endc
 """)
     title = f"EMILC code kick: injected ring, band {band}, fine " + " -> ".join(str(c) for c in codes)
-    run_ngspice(folder, corner.deck(title, body), priority=PRIORITY)
+    # on KLU; where its operating point fails, the same deck again on the sparse solver (noted)
+    run_ngspice_klu(folder, corner.deck(title, body), priority=PRIORITY)
     data = meas.read_wrdata(Path(folder) / "kick.txt")
     refs = meas.crossings(data["time"], data["v(ref)"], vdd / 2)
     ring = meas.crossings(data["time"], data["ringd"], 0.0)

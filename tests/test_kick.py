@@ -194,3 +194,37 @@ def test_bit_sources_levels_and_edges():
     lines = {line.split()[0]: line for line in text.splitlines()}
     assert lines["vfb0"] == "vfb0 fb0 0 pwl(0 1.2)"
     assert "1.005000e-08 1.2" in lines["vfb4"] and "1.005000e-08 0" in lines["vfb1"]
+
+
+def test_sequence_run_on_klu_with_the_sparse_solver_where_its_operating_point_fails(monkeypatch, tmp_path):
+    # a stand-in batch run: the KLU deck fails at its operating point, the sparse one writes the
+    # reference and a ring locked at 16 cycles a period; the run's deck is read from the sparse one
+    sys.path.insert(0, str(ROOT / "benches"))
+    import benchlib
+    import kick as bench
+    from types import SimpleNamespace
+    decks = []
+
+    def run(folder, deck_text, priority="normal"):
+        decks.append(deck_text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "run.log").write_text("")
+        if benchlib.solver_of(deck_text) == "KLU":
+            raise benchlib.BenchError("ngspice failed: ['Error: Transient op failed, timestep too small']")
+        t = np.arange(0, t_stop, 1e-12)
+        ref = np.where((t % t_ref) < t_ref / 2, 0.0, 1.2) * (t > bench.FIRST)
+        ring = np.sin(2 * np.pi * f_ring * t + 0.3)
+        np.savetxt(Path(folder) / "kick.txt", np.column_stack([t, ref, ring]), header="time v(ref) ringd", comments="")
+        return ""
+    f_ring = 3.2e9
+    t_ref = bench.N / f_ring
+    t_stop = bench.FIRST + t_ref * (1 + bench.PRE + bench.HOLD) + 0.3e-9
+    monkeypatch.setattr(benchlib, "run_ngspice", run)
+    monkeypatch.setattr(benchlib, "_solver_notes", [])
+    corner = SimpleNamespace(vdd=1.2, deck=lambda title, body: f"{title}\n{body}\n.end\n")
+    try:
+        bench.sequence_run(corner, tmp_path, 4, (64, 65), f_ring)
+    except MeasureError:
+        pass    # the stand-in's waveform need not give a kick's figures: the solvers are the point
+    assert [benchlib.solver_of(d) for d in decks] == ["KLU", "sparse"]
+    assert len(benchlib.solver_notes()) == 1 and (tmp_path / "run_klu.log").is_file()
