@@ -22,6 +22,15 @@ run of the same header and circuit gave the same frequencies to all printed digi
 separate run with `.temp 0` or `.temp 105` against `option temp` inside one run; another seed gave
 other frequencies.
 
+The session runs on ngspice's KLU solver (benchlib.klu_session): at tt, seed 1, its ten
+transients took 2.3 CPU minutes against 3.0 with the default sparse solver, and the twenty
+frequencies agreed within 1e-10 (schematic; `signoff sim signoff/emilc.toml match --corner tt
+--samples 2` on the sparse solver and the same header and cells on KLU, 2026-12-20). KLU finds no
+operating point at some codes where the sparse solver does (slow, seed 2: the fifth transient, gmin
+and source stepping failed); then the whole session runs again from its start on the sparse
+solver, in rings/sparse, so that every transient of the figure has the same solver and the same
+mismatch sample, and the output says so.
+
 Trim at the corner's temperature, as the logic does it:
 1. binary band search on the replica with both rings at fine code 64 (lockmatch.band_next): the
    highest band whose mid-scale frequency does not exceed 3.2 GHz; the main ring takes the same
@@ -62,8 +71,8 @@ rings may differ from the printed one by a few hundredths of a per cent.
 
 import os
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, NgspiceSession, bench_main, code_sources,
-                      first_divider_load, meas, top_wire_load)
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, Corner, bench_main, code_sources, first_divider_load,
+                      klu_session, meas, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
 TARGET = 3.2e9
@@ -159,57 +168,66 @@ def tracked_search(rings, band, temp, offset, start, slope):
     return seen, steps, False
 
 
+def trim_and_track(corner, spice):
+    """The whole measurement on one session: band search, trim, 0 C and 105 C. Returns (comment
+    lines, the largest residual in %); prints nothing itself, so that a session run again from
+    its start without KLU (benchlib.klu_session) leaves no line of the first."""
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    lines = []
+    rings = Rings(corner, spice)
+    t0 = corner.temp
+    # 1. binary band search on the replica at mid-scale fine code
+    tried, tried_main = {}, {}
+    while (band := lm.band_next(tried, TARGET, BAND_BITS)) is not None:
+        tried_main[band], tried[band] = rings.measure(band, FINE_MID, FINE_MID, t0, BAND_STOP)
+    band = lm.band_result(tried, TARGET, BAND_BITS)
+    lines.append(f"* match at {corner.name}, seed {seed} (schematic, ngspice, mismatch models): band search of the "
+                 f"replica at fine {FINE_MID}, {t0:g} C: "
+                 + ", ".join(f"band {b} {tried[b] / 1e9:.4f} GHz" for b in sorted(tried)) + f"; band {band}")
+    # 2. fine search of both rings to 3.2 GHz
+    main_pts = {FINE_MID: tried_main[band]} if band in tried_main else {}
+    replica_pts = {FINE_MID: tried[band]} if band in tried else {}
+    steps, ended = fine_search(rings, band, t0, main_pts, replica_pts, slope=FINE_SLOPE_HINT)
+    code_main, code_replica = lm.fine_best(main_pts, TARGET), lm.fine_best(replica_pts, TARGET)
+    offset = code_main - code_replica
+    f_main, f_replica = main_pts[code_main], replica_pts[code_replica]
+    lines.append(f"* trim at {t0:g} C: main fine {code_main} ({f_main / 1e9:.5f} GHz), replica fine {code_replica} "
+                 f"({f_replica / 1e9:.5f} GHz), offset {offset:+d}; fine search {steps} transients"
+                 + ("" if ended else f", stopped at the limit of {MAX_FINE_STEPS} before it ended"))
+    if not ended:
+        lines.append("* the trim's fine search did not end: the codes are the nearest measured ones")
+    # 3. free-running at 0 C and 105 C with the codes the tracking applies
+    slope = lm.local_slope(replica_pts, code_replica) if len(replica_pts) >= 2 else None
+    pairs = {}
+    for temp in TEMPS:
+        if temp == t0:
+            pairs[temp] = (f_main, f_replica)
+            lines.append(f"* {temp:g} C is the trim temperature: replica fine {code_replica}, main fine {code_main}, "
+                         f"{f_main / 1e9:.5f} / {f_replica / 1e9:.5f} GHz")
+            continue
+        seen, steps, ended = tracked_search(rings, band, temp, offset, code_replica, slope)
+        replica_at = {code: value[1] for code, value in seen.items()}
+        code = lm.fine_best(replica_at, TARGET)
+        fm, fr, code_m, held = seen[code]
+        pairs[temp] = (fm, fr)
+        edge = " (the end of the fine range: the band stays, though the logic would move it)" \
+            if code in (0, FINES - 1) else ""
+        lines.append(f"* {temp:g} C: replica retrimmed to fine {code}{edge} ({fr / 1e9:.5f} GHz), main at fine {code_m} "
+                     f"= replica {offset:+d}{' (held at the end of the code range)' if held else ''} "
+                     f"({fm / 1e9:.5f} GHz), {100 * abs(fm - fr) / fm:.4f} %; search {steps} transients"
+                     + ("" if ended else f", stopped at the limit of {MAX_FINE_STEPS} before it ended"))
+    worst, label, _ = lm.residual(pairs)
+    lines.append(f"* {rings.count} transients in one ngspice run ({spice.solver} solver); the largest residual is at {label:g} C")
+    return lines, worst
+
+
 def main():
     corner = Corner()
-    seed = os.environ.get("SIGNOFF_SEED", "none")
     deck = corner.deck("EMILC match: main and replica rings, trim, then 0 C and 105 C",
                        CIRCUIT.format(cwm=top_wire_load("Cwopm"), cwr=top_wire_load("Cwopr"), cwd1=first_divider_load())
                        + code_sources(0, FINE_MID, "cm", "fm") + "\n" + code_sources(0, FINE_MID, "cr", "fr"))
-    with NgspiceSession(corner.dir / "rings", deck) as spice:
-        rings = Rings(corner, spice)
-        t0 = corner.temp
-        # 1. binary band search on the replica at mid-scale fine code
-        tried, tried_main = {}, {}
-        while (band := lm.band_next(tried, TARGET, BAND_BITS)) is not None:
-            tried_main[band], tried[band] = rings.measure(band, FINE_MID, FINE_MID, t0, BAND_STOP)
-        band = lm.band_result(tried, TARGET, BAND_BITS)
-        print(f"* match at {corner.name}, seed {seed} (schematic, ngspice, mismatch models): band search of the "
-              f"replica at fine {FINE_MID}, {t0:g} C: "
-              + ", ".join(f"band {b} {tried[b] / 1e9:.4f} GHz" for b in sorted(tried)) + f"; band {band}")
-        # 2. fine search of both rings to 3.2 GHz
-        main_pts = {FINE_MID: tried_main[band]} if band in tried_main else {}
-        replica_pts = {FINE_MID: tried[band]} if band in tried else {}
-        steps, ended = fine_search(rings, band, t0, main_pts, replica_pts, slope=FINE_SLOPE_HINT)
-        code_main, code_replica = lm.fine_best(main_pts, TARGET), lm.fine_best(replica_pts, TARGET)
-        offset = code_main - code_replica
-        f_main, f_replica = main_pts[code_main], replica_pts[code_replica]
-        print(f"* trim at {t0:g} C: main fine {code_main} ({f_main / 1e9:.5f} GHz), replica fine {code_replica} "
-              f"({f_replica / 1e9:.5f} GHz), offset {offset:+d}; fine search {steps} transients"
-              + ("" if ended else f", stopped at the limit of {MAX_FINE_STEPS} before it ended"))
-        if not ended:
-            print("* the trim's fine search did not end: the codes are the nearest measured ones")
-        # 3. free-running at 0 C and 105 C with the codes the tracking applies
-        slope = lm.local_slope(replica_pts, code_replica) if len(replica_pts) >= 2 else None
-        pairs = {}
-        for temp in TEMPS:
-            if temp == t0:
-                pairs[temp] = (f_main, f_replica)
-                print(f"* {temp:g} C is the trim temperature: replica fine {code_replica}, main fine {code_main}, "
-                      f"{f_main / 1e9:.5f} / {f_replica / 1e9:.5f} GHz")
-                continue
-            seen, steps, ended = tracked_search(rings, band, temp, offset, code_replica, slope)
-            replica_at = {code: value[1] for code, value in seen.items()}
-            code = lm.fine_best(replica_at, TARGET)
-            fm, fr, code_m, held = seen[code]
-            pairs[temp] = (fm, fr)
-            edge = " (the end of the fine range: the band stays, though the logic would move it)" \
-                if code in (0, FINES - 1) else ""
-            print(f"* {temp:g} C: replica retrimmed to fine {code}{edge} ({fr / 1e9:.5f} GHz), main at fine {code_m} "
-                  f"= replica {offset:+d}{' (held at the end of the code range)' if held else ''} "
-                  f"({fm / 1e9:.5f} GHz), {100 * abs(fm - fr) / fm:.4f} %; search {steps} transients"
-                  + ("" if ended else f", stopped at the limit of {MAX_FINE_STEPS} before it ended"))
-        worst, label, _ = lm.residual(pairs)
-        print(f"* {rings.count} transients in one ngspice run; the largest residual is at {label:g} C")
+    lines, worst = klu_session(corner.dir / "rings", deck, lambda spice: trim_and_track(corner, spice))
+    print("\n".join(lines))
     print(f"residual_pct = {worst:.4f}")
 
 

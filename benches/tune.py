@@ -6,7 +6,10 @@ estimate and the first CML divider), at the corner that signoff hands over. The 
 from the rising zero crossings of v(op) - v(on) after the start-up, over at least 4 whole cycles.
 A band's codes run from its lowest fine code up in one ngspice session (benchlib.ring_frequencies):
 the first transient is full length, each later one as long as the lowest frequency measured so far
-needs, and a code that turns out slower runs again at full length.
+needs, and a code that turns out slower runs again at full length. The sessions run on ngspice's
+KLU solver (band 0 at tt: 48 s of CPU against 70 s with the sparse solver, the six frequencies
+the same within 3e-8); where an operating point fails with KLU, that band's whole session runs
+again on the sparse solver, and the output says so (benchlib.klu_session).
 
 Two modes:
 - sampled (the default, what signoff runs in CI): in every band the two ends (0, 127) and the
@@ -57,7 +60,7 @@ def measure_sampled(corner, band):
     """The band's sampled codes, in one ngspice session from fine 0 up: fine 0 full length, and
     every code read over the window that fine 0's frequency sizes (benchlib.ring_frequencies)."""
     return ring_frequencies(corner, corner.dir / "tune" / f"band{band}",
-                            [(band, fine) for fine in sampled_codes(band)])
+                            [(band, fine) for fine in sampled_codes(band)], klu=True)
 
 
 def measure_full(corner, band, half, f_low):
@@ -67,7 +70,7 @@ def measure_full(corner, band, half, f_low):
     window in both halves, so that the carry from 63 to 64 compares like with like."""
     codes = range(half * MSB, (half + 1) * MSB)
     return ring_frequencies(corner, corner.dir / "tune" / f"full_band{band}_{half}",
-                            [(band, fine) for fine in codes], low_hz=f_low)
+                            [(band, fine) for fine in codes], low_hz=f_low, klu=True)
 
 
 def write_csv(path, table):
