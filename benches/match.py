@@ -26,10 +26,13 @@ The session runs on ngspice's KLU solver (benchlib.klu_session): at tt, seed 1, 
 transients took 2.3 CPU minutes against 3.0 with the default sparse solver, and the twenty
 frequencies agreed within 1e-10 (schematic; `signoff sim signoff/emilc.toml match --corner tt
 --samples 2` on the sparse solver and the same header and cells on KLU, 2026-12-20). KLU finds no
-operating point at some codes where the sparse solver does (slow, seed 2: the fifth transient, gmin
-and source stepping failed); then the whole session runs again from its start on the sparse
-solver, in rings/sparse, so that every transient of the figure has the same solver and the same
-mismatch sample, and the output says so.
+operating point at some codes where the sparse solver does (in `signoff sim signoff/emilc.toml
+match --corner slow --samples 10` and `--corner fast --samples 10`, 2026-12-20: slow seed 2 at its
+fifth transient and fast seed 8 at its eighth, gmin and source stepping failed; the other 18 ran
+on KLU, 1.4 to 2.5 CPU minutes each); then the whole session runs again from its start on the
+sparse solver, in rings/sparse, so that every transient of the figure has the same solver and the
+same mismatch sample, and the output says so. The twenty residuals lay within the rehearsal's
+ranges (slow 0.057 to 0.275 %, fast 0.055 to 0.194 %, its ends the same to all printed digits).
 
 Trim at the corner's temperature, as the logic does it:
 1. binary band search on the replica with both rings at fine code 64 (lockmatch.band_next): the
