@@ -76,12 +76,23 @@ prints it). Run `signoff sim signoff/emilc.toml lockrange --corner slow` of 2026
 the ring, injector and pulse generator of the working tree that day: presets band 5, fine 86):
 range_pct = 1.000, above the free-running frequency 1.0 % (not locked at 1.1 %), below 1.5 % (not
 locked at 1.6 %), pulse 144.5 ps on pp, 100.5 fC a reference edge, 25.8 CPU-minutes.
+
+Every run is on ngspice's KLU solver (benchlib.klu_session, run_ngspice_klu). The search and the
+free run took 141 CPU-seconds on KLU against 183 on the sparse solver at tt, 166 against 220 at
+slow; the phase-response run at +1.6 % at tt 210 against 256 (presets, f_free and the charge agree
+within 2e-7, the 14 phases within 6e-5 UI; schematic, the bench's own functions on the corner's
+header and cells, both solvers side by side, 2026-12-20); the search and the free run at fast
+converged on KLU too. Where KLU finds no operating point, that run (a session: all of it, from its
+start) runs again on the sparse solver, and the output says so. `signoff sim signoff/emilc.toml
+lockrange --corner slow` on KLU (2026-12-20): all 14 runs on KLU (search, free run, both
+phase-response runs, 10 lock runs), range_pct = 1.500 (1.5 % above, 1.6 % below, as in the CI
+rehearsal), 24.8 CPU minutes.
 """
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, Corner, NgspiceSession, bench_main, code_sources,
-                      first_divider_load, meas, run_many, run_ngspice, top_wire_load)
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, Corner, bench_main, code_sources, first_divider_load,
+                      klu_session, meas, run_many, run_ngspice_klu, top_wire_load)
 import lockmatch as lm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 
 # The bench's runs follow one another (search, free-running run, phase response, lock runs): the
@@ -163,23 +174,25 @@ def search_codes(corner):
     (lockmatch.code_search)."""
     body = circuit("0") + code_sources(0, FINE_MID) + "\nvref refs 0 0\nrref refs ref 50\n"
     deck = corner.deck("EMILC lockrange: preset search, injection off", body)
-    count = [0]
 
-    def measure(spice, band, fine):
-        alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
-        alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
-        name = f"ring_{count[0]:03d}.txt"
-        count[0] += 1
-        spice.do(*alters, f"tran {STEP:g} {SEARCH_STOP:g}", "let ringd = v(op) - v(on)", "linearize ringd",
-                 f"wrdata {name} ringd", "destroy all")
-        data = meas.read_wrdata(spice.folder / name)
-        return meas.frequency(data["time"], data["ringd"], 0.0, after=SEARCH_SETTLE, cycles=2)
+    def search(spice):
+        count = [0]
 
-    with NgspiceSession(corner.dir / "search", deck, priority=PRIORITY) as spice:
-        band, fine, bands, fines, ended = lm.code_search(lambda band, fine: measure(spice, band, fine), TARGET,
-                                                         BAND_BITS, FINE_BITS, slope=FINE_SLOPE_HINT,
+        def measure(band, fine):
+            alters = [f"alter vc{bit} dc = {corner.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+            alters += [f"alter vf{bit} dc = {corner.vdd * ((fine >> bit) & 1):g}" for bit in range(FINE_BITS)]
+            name = f"ring_{count[0]:03d}.txt"
+            count[0] += 1
+            spice.do(*alters, f"tran {STEP:g} {SEARCH_STOP:g}", "let ringd = v(op) - v(on)", "linearize ringd",
+                     f"wrdata {name} ringd", "destroy all")
+            data = meas.read_wrdata(spice.folder / name)
+            return meas.frequency(data["time"], data["ringd"], 0.0, after=SEARCH_SETTLE, cycles=2)
+        band, fine, bands, fines, ended = lm.code_search(measure, TARGET, BAND_BITS, FINE_BITS, slope=FINE_SLOPE_HINT,
                                                          max_fine=MAX_FINE_STEPS)
-    return band, fine, fines[fine], bands, ended, count[0]
+        return band, fine, fines[fine], bands, ended, count[0]
+
+    # on KLU; where an operating point fails, the whole search again on the sparse solver
+    return klu_session(corner.dir / "search", deck, search, priority=PRIORITY)
 
 
 # ---- 2. and 3. free-running and lock runs ------------------------------------------------------
@@ -200,7 +213,7 @@ wrdata run.txt ringd
 .endc
 """)
     folder = corner.dir / "free"
-    run_ngspice(folder, corner.deck("EMILC lockrange: free-running at the presets", body), priority=PRIORITY)
+    run_ngspice_klu(folder, corner.deck("EMILC lockrange: free-running at the presets", body), priority=PRIORITY)
     data = meas.read_wrdata(folder / "run.txt")
     return meas.frequency(data["time"], data["ringd"], 0.0, after=edges[-JUDGED - 1], cycles=3 * N)
 
@@ -217,30 +230,34 @@ def injected_run(corner, band, fine, periods, name, decide=None):
             + pwl_source(lm.clock_pwl(FIRST, periods, corner.vdd)))
     folder = corner.dir / name
     deck = corner.deck(f"EMILC lockrange: injected run {name}", body)
-    k = (decide[0] + 1) if decide else len(edges) - 1
-    with NgspiceSession(folder, deck, priority=PRIORITY) as spice:
+
+    def session(spice):
+        k = (decide[0] + 1) if decide else len(edges) - 1
         spice.do(f"save {SAVED}", f"stop when time > {edges[k] + PAUSE:.6e}",
                  f"tran {STEP:g} {edges[-1] + PAUSE:.6e}", f"wrdata run.txt {SAVED}", pause=True)
         while True:
-            data = meas.read_wrdata(folder / "run.txt")
+            data = meas.read_wrdata(spice.folder / "run.txt")
             t = data["time"]
             refs = meas.crossings(t, data["v(ref)"], corner.vdd / 2)
             ring = meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0)
             if refs.size != k + 1:
-                raise meas.MeasureError(f"{folder}: {refs.size} reference edges by {t[-1]:.4g} s where the source "
-                                        f"has {k + 1}")
+                raise meas.MeasureError(f"{spice.folder}: {refs.size} reference edges by {t[-1]:.4g} s where the "
+                                        f"source has {k + 1}")
             if not decide:
-                decision, fig, complete = None, lm.judge_lock(refs, ring, N, JUDGED, SETTLE_UI), k
-                break
+                return data, refs, ring, None, lm.judge_lock(refs, ring, N, JUDGED, SETTLE_UI), k
             decision, fig, complete = lm.lock_step(refs, ring, N, decide[0], decide[1], JUDGED, SETTLE_UI,
                                                     MIN_HOLD, MAX_HOLD)
             if decision != "more":
-                break
+                return data, refs, ring, decision, fig, complete
             k += 1
             if k >= len(edges):
-                raise meas.MeasureError(f"{folder}: the run ended undecided")
+                raise meas.MeasureError(f"{spice.folder}: the run ended undecided")
             spice.do("delete all", f"stop when time > {edges[k] + PAUSE:.6e}", "resume",
                      f"wrdata run.txt {SAVED}", pause=True)
+
+    # on KLU; where an operating point fails, the whole run again on the sparse solver
+    data, refs, ring, decision, fig, complete = klu_session(folder, deck, session, priority=PRIORITY)
+    t = data["time"]
     counts, phases = meas.ring_phase(refs, ring, N)
     judged = refs[-JUDGED - 1:]
     return dict(fig, refs=refs, phases=phases, counts_all=counts, decision=decision, periods=complete,

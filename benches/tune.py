@@ -7,9 +7,14 @@ from the rising zero crossings of v(op) - v(on) after the start-up, over at leas
 A band's codes run from its lowest fine code up in one ngspice session (benchlib.ring_frequencies):
 the first transient is full length, each later one as long as the lowest frequency measured so far
 needs, and a code that turns out slower runs again at full length. The sessions run on ngspice's
-KLU solver (band 0 at tt: 48 s of CPU against 70 s with the sparse solver, the six frequencies
-the same within 3e-8); where an operating point fails with KLU, that band's whole session runs
-again on the sparse solver, and the output says so (benchlib.klu_session).
+KLU solver (band 0 at tt: 48 s of CPU against 70 s with the sparse solver side by side, the six
+frequencies the same within 3e-8; schematic, the bench's own session on the corner's header,
+2026-12-20); where an operating point fails with KLU, that band's whole session runs again on the
+sparse solver, and the output says so (benchlib.klu_session). In `signoff sim signoff/emilc.toml
+tune --corner slow,fast` on KLU (2026-12-20) bands 0 and 4 at slow ran again so (gmin and source
+stepping failed at the third transient of each), the other 14 sessions ran on KLU; 7.5 and
+6.6 CPU minutes at slow and fast, and the figures the CI rehearsal's to the digits that the README
+gives (slow 1.5887 / 4.1828 GHz, 66.818 %; fast 2.1283 / 5.4606 GHz, 62.917 %).
 
 Two modes:
 - sampled (the default, what signoff runs in CI): in every band the two ends (0, 127) and the
