@@ -84,8 +84,8 @@ within 2e-7, the 14 phases within 6e-5 UI; schematic, the bench's own functions 
 header and cells, both solvers side by side, 2026-12-20); the search and the free run at fast
 converged on KLU too. Where KLU finds no operating point, that run (a session: all of it, from its
 start) runs again on the sparse solver, and the output says so. `signoff sim signoff/emilc.toml
-lockrange --corner slow` on KLU (2026-12-20): all 14 runs on KLU (search, free run, both
-phase-response runs, 10 lock runs), range_pct = 1.500 (1.5 % above, 1.6 % below, as in the CI
+lockrange --corner slow` on KLU (2026-12-20): all 12 runs on KLU (search, free run, both
+phase-response runs, 8 lock runs), range_pct = 1.500 (1.5 % above, 1.6 % below, as in the CI
 rehearsal), 24.8 CPU minutes.
 """
 
