@@ -6,6 +6,15 @@ converter's output, with the same estimated wire loads between them, all biased 
 The first divider is fed at the ring's frequency by a stand-in of the ring's output stage (see
 DRIVER). signoff runs it once per corner and mismatch sample (the header's mismatch sections
 and seed) and once without a seed.
+
+Each path run is on ngspice's KLU solver (benchlib.klu_session). Seed 1, both runs, KLU against
+the sparse solver side by side on the same header and cells (schematic, 2026-12-20): 73.6 against
+80.6 CPU-seconds at tt, 53.1 against 64.0 at slow, 59.0 against 69.8 at fast; every duty the same
+within 1e-4 points and the skew within 1 fs. Where KLU finds no operating point, the run starts
+again from its beginning on the sparse solver (the output says so); where the converter's gates'
+start fails on both, the plain start follows as before. `signoff sim signoff/emilc.toml spine
+--corner slow,fast --samples 2` on KLU (2026-12-20): all twelve runs on KLU, 1.0 to 1.2 CPU
+minutes a sample.
 """
 
 import os
@@ -13,7 +22,8 @@ import re
 
 import numpy as np
 
-from benchlib import BenchError, Corner, NgspiceSession, bench_main, meas, run_many, top_wire_load
+from benchlib import (BenchError, Corner, bench_main, klu_session, meas, operating_point_failed, run_many,
+                      top_wire_load)
 
 import noise  # noqa: E402  (meas/ is on the path through benchlib)
 
@@ -216,34 +226,39 @@ def path_run(corner, freq, gates, settle=SETTLE):
     folder = corner.dir / f"path_{freq / 1e9:.1f}g" / ("gates" if gates else "plain")
     deck = corner.deck(f"EMILC spine bench: the output path at {freq / 1e9:.1f} GHz", body)
     saved = " ".join(SAVED)
-    k, first = 2, None
-    try:
-        with NgspiceSession(folder, deck) as spice:
-            spice.do(f"save {saved}", f"stop when time > {ends[k] + MARGIN:.6e}", f"tran {STEP:g} {t_stop:.6e}",
+
+    def session(spice):
+        k, first = 2, None
+        spice.do(f"save {saved}", f"stop when time > {ends[k] + MARGIN:.6e}", f"tran {STEP:g} {t_stop:.6e}",
+                 f"wrdata spine.txt {saved}", pause=True)
+        while True:
+            data = meas.read_wrdata(spice.folder / "spine.txt")
+            windows = [(ends[j] - length, ends[j]) for j in (k - 2, k - 1, k)]
+            if data["time"][-1] < windows[-1][1]:
+                raise meas.MeasureError(f"{spice.folder}: the transient ended at {data['time'][-1]:.4g} s, before "
+                                        f"its window's end at {windows[-1][1]:.4g} s")
+            problem = settling_problem(window_duties(data, corner.vdd / 2, windows, 4 / freq))
+            if problem is None:
+                return data, windows, k, first, spice.solver
+            first = first or problem
+            if k + 1 >= len(ends):
+                raise meas.MeasureError(f"not settled in {k + 1} windows from {settle * 1e9:.1f} ns: {problem}")
+            k += 1
+            spice.do("delete all", f"stop when time > {ends[k] + MARGIN:.6e}", "resume",
                      f"wrdata spine.txt {saved}", pause=True)
-            while True:
-                data = meas.read_wrdata(folder / "spine.txt")
-                windows = [(ends[j] - length, ends[j]) for j in (k - 2, k - 1, k)]
-                if data["time"][-1] < windows[-1][1]:
-                    raise meas.MeasureError(f"{folder}: the transient ended at {data['time'][-1]:.4g} s, before "
-                                            f"its window's end at {windows[-1][1]:.4g} s")
-                problem = settling_problem(window_duties(data, corner.vdd / 2, windows, 4 / freq))
-                if problem is None:
-                    break
-                first = first or problem
-                if k + 1 >= len(ends):
-                    raise meas.MeasureError(f"not settled in {k + 1} windows from {settle * 1e9:.1f} ns: {problem}")
-                k += 1
-                spice.do("delete all", f"stop when time > {ends[k] + MARGIN:.6e}", "resume",
-                         f"wrdata spine.txt {saved}", pause=True)
+
+    try:
+        # on KLU; where its operating point fails, the whole run again on the sparse solver
+        data, windows, k, first, solver = klu_session(folder, deck, session)
     except BenchError as error:
-        # the gates' .ic has made some operating points fail: the run is made once more from the
-        # plain operating point, with a longer settling time
-        if not gates or "operating point" not in str(error).lower():
+        # the gates' .ic has made some operating points fail (on the sparse solver too): the run is
+        # made once more from the plain operating point, with a longer settling time
+        if not gates or not operating_point_failed(error):
             raise
         data, windows, _ = path_run(corner, freq, False, SETTLE_PLAIN)
-        return data, windows, f"the operating point with the gates at vdd/2 failed; run again from the plain one ({error})"
-    note = "gates started at vdd/2" if gates else "started from the operating point"
+        return data, windows, (f"the operating point with the gates at vdd/2 failed on both solvers; run again from the "
+                               f"plain one (its log: {folder / 'sparse' / 'run.log'})")
+    note = ("gates started at vdd/2" if gates else "started from the operating point") + f", {solver} solver"
     if k > 2:
         note += f"; windows {k - 1} to {k + 1} judged, {k - 2} more than three (windows 1 to 3: {first})"
     return data, windows, note

@@ -155,3 +155,84 @@ def test_window_duties_too_little_waveform_raises():
     data = {"time": t, **{node: clock(t, period, 0.5, vdd) for node in spine.SAVED}}
     with pytest.raises(spine.meas.MeasureError):
         spine.window_duties(data, vdd / 2, windows_from(2.5e-9, period), period)    # the last window ends at 17.5 ns
+
+
+# ---- the solver: KLU, and the whole run again on the sparse solver where its operating point fails
+
+import re  # noqa: E402
+
+import benchlib  # noqa: E402
+
+
+class StandInSession:
+    """Stands in for NgspiceSession on a path run: each pause writes spine.txt up to the stop time
+    with every saved node a clock at duty[solver] (a tap's period, 4 ring cycles). A KLU deck
+    fails at its operating point when klu_fails; a deck with `gates_fail` in it fails on any
+    solver while the converter's gates are held (a .ic line with g1p)."""
+    made, klu_fails = [], True
+    duty = {"KLU": 0.48, "sparse": 0.50}
+
+    def __init__(self, folder, deck_text, priority="normal"):
+        self.folder, self.deck, self.solver = Path(folder), deck_text, benchlib.solver_of(deck_text)
+        self.closed_with = "open"
+        StandInSession.made.append(self)
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.closed_with = kind
+        return False
+
+    def do(self, *commands, pause=False):
+        stop = [float(m.group(1)) for c in commands if (m := re.fullmatch(r"stop when time > (\S+)", c))]
+        if any(c.startswith("tran") for c in commands):
+            if self.solver == "KLU" and StandInSession.klu_fails:
+                raise benchlib.BenchError("ngspice failed: ['Error: Transient op failed, timestep too small']")
+            if "gates_fail" in self.deck and "xcv.g1p" in self.deck:
+                raise benchlib.BenchError("ngspice failed: ['Error: The operating point could not be simulated']")
+        freq = float(re.search(r"output path at (\S+) GHz", self.deck).group(1)) * 1e9
+        t = np.arange(0, stop[0], 1e-12)
+        data = [t] + [clock(t, 4 / freq, StandInSession.duty[self.solver], 1.2) for _ in spine.SAVED]
+        np.savetxt(self.folder / "spine.txt", np.column_stack(data), header=" ".join(["time"] + spine.SAVED),
+                   comments="")
+        return ""
+
+
+def path_run(monkeypatch, tmp_path, klu_fails, extra=""):
+    monkeypatch.setattr(benchlib, "NgspiceSession", StandInSession)
+    monkeypatch.setattr(benchlib, "_solver_notes", [])
+    StandInSession.made, StandInSession.klu_fails = [], klu_fails
+    c = SimpleNamespace(vdd=1.2, vddh=2.5, dir=tmp_path, netlist=CASES / "spine_cells_holds.spice",
+                        deck=lambda title, body: f"{title}\n{extra}{body}.end\n")
+    monkeypatch.setattr(spine, "path_circuit", lambda: "* the path\n")
+    data, windows, note = spine.path_run(c, 3.2e9, True)
+    duty = spine.window_duties(data, 0.6, windows, 4 / 3.2e9)["v(t0)"]
+    return duty, note
+
+
+def test_path_run_on_klu(monkeypatch, tmp_path):
+    duty, note = path_run(monkeypatch, tmp_path, False)
+    assert [s.solver for s in StandInSession.made] == ["KLU"] and "KLU solver" in note
+    assert duty == pytest.approx([48.0] * 3, abs=0.01) and benchlib.solver_notes() == []
+
+
+def test_path_run_again_on_the_sparse_solver_when_klu_finds_no_operating_point(monkeypatch, tmp_path):
+    duty, note = path_run(monkeypatch, tmp_path, True)
+    first, second = StandInSession.made
+    assert first.solver == "KLU" and first.closed_with is benchlib.BenchError
+    assert second.solver == "sparse" and second.folder == tmp_path / "path_3.2g" / "gates" / "sparse"
+    assert "sparse solver" in note and duty == pytest.approx([50.0] * 3, abs=0.01)
+    assert len(benchlib.solver_notes()) == 1
+
+
+def test_path_run_from_the_plain_operating_point_after_both_solvers_fail_with_the_gates(monkeypatch, tmp_path):
+    duty, note = path_run(monkeypatch, tmp_path, False, extra="* gates_fail\n")
+    # KLU with the gates held fails at its operating point, so does the sparse solver; then the
+    # plain start on KLU
+    assert [(s.solver, s.folder.relative_to(tmp_path).as_posix()) for s in StandInSession.made] == [
+        ("KLU", "path_3.2g/gates"), ("sparse", "path_3.2g/gates/sparse"), ("KLU", "path_3.2g/plain")]
+    assert note.startswith("the operating point with the gates at vdd/2 failed") and duty == pytest.approx([48.0] * 3, abs=0.01)
+    # the note names the log and quotes none of ngspice's words, which signoff reads as a failed run
+    assert "gates/sparse/run.log" in note and "error" not in note.lower() and "timestep" not in note.lower()
