@@ -13,8 +13,9 @@ the sparse solver side by side on the same header and cells (schematic, 2026-12-
 within 1e-4 points and the skew within 1 fs. Where KLU finds no operating point, the run starts
 again from its beginning on the sparse solver (the output says so); where the converter's gates'
 start fails on both, the plain start follows as before. `signoff sim signoff/emilc.toml spine
---corner slow,fast --samples 2` on KLU (2026-12-20): all twelve runs on KLU, 1.0 to 1.2 CPU
-minutes a sample.
+--corner slow,fast --samples 2` and `--corner tt` (its ten samples and the plain run) on KLU
+(2026-12-20): all 34 runs on KLU, 0.7 to 1.2 CPU minutes a sample (8.4 for the eleven at tt), the
+tt figures the CI rehearsal's (duty 49.26 to 50.88 %, skew up to 7.39 ps).
 """
 
 import os
