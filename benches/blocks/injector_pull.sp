@@ -6,16 +6,23 @@ EMILC injector development bench: the ring's pull-in with the reference detuned 
 * An estimate of the lock range before the lockrange bench: the main path's front (pulse generator
 * with en = 1 from the start, the top level's pp/pn wires, the injector, the ring at the corner's
 * preset codes nearest 3.2 GHz, as in injector_soa.sp, its outputs on the top level's wire and two
-* dividers, reft into the ref/2 divider), biased by the bandgap. Three transients, 16 reference
-* periods each: the reference at 200 MHz x (1 + det / 100) for det = 0, +2 and -2 (its 16th
-* multiple at, 2 % above and 2 % below the ring's preset frequency, within 0.05 % of 3.2 GHz).
+* dividers, reft into the ref/2 divider), biased by the bandgap. First a free-running run
+* (en = 0, 81 ns): f_free, the ring's frequency over 120 cycles from 40 ns, inside the span that
+* the injected runs judge (a reference set from the first 15 ns is 0.45 % off the ring there at
+* slow with analog/injector.sp of 2026-12-20: docs/failures/lockrange-free-running-drift.md,
+* docs/failures/injector-lock-range.md). Then three transients of 16 reference
+* periods and 1 ns: the reference at f_free / 16 x (1 + det / 100) for det = 0, +2 and -2, so the
+* detuning is from the free-running ring, whatever the injector's load does to its frequency.
 * Printed for each reference period k: the phase, the first rising zero crossing of op - on
 * after the reference edge, in ring periods, and the times of the 16th and 17th crossings against
 * the next reference edge (16 cycles in the period while the 16th comes before it and the 17th
-* after). A side holds at 2 % when the last 8 periods each hold 16 cycles and the phase settles.
-* At det = 0 also: the charge that q1c pulls from xp in the last period, and the harmonics of
+* after). A side holds at 2 % as the lockrange bench judges a lock run (meas/lockmatch.py
+* lock_step): the last 4 whole periods each hold 16 cycles and the phase moves by at most 0.01 UI
+* from one to the next; a phase that alternates from period to period (a period-two orbit) is
+* not held. At det = 0 also: the charge that q1c pulls from xp in period 16, and the harmonics of
 * 200 MHz over the last period of the ring's output and of the ring/4 output, each through a
-* limiter tanh(v / 50 mV) (as in injector_soa.sp): the spur estimate.
+* limiter tanh(v / 50 mV) (as in injector_soa.sp): the spur estimate. Its base is 200 MHz, not the
+* reference's f_free / 16, so it is only an estimate where the two are close.
 * The ring starts from a 0.5 mA, 100 ps kick out of xp. ref 0..vdd, 50 ps edges, through 50 ohm.
 .param per=5n
 .param band={vddh > 2.55 ? 3 : (vddh < 2.45 ? 5 : 4)}
@@ -70,15 +77,20 @@ ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
 set noaskquit
 set nfreqs=18
 set fourgridsize=8000
-* the free-running ring (en = 0): its period over 32 cycles after 5 ns
+* the free-running ring (en = 0): its period over 120 cycles from 40 ns, the span whose last
+* periods the injected runs judge (the ring's bias settles slowly after its start:
+* docs/failures/lockrange-free-running-drift.md); over 32 cycles from 5 ns for comparison
 alter ven dc = 0
-tran 5p 16n
+tran 5p 81n
 let ringd = v(op) - v(on)
-meas tran tf0 when ringd=0 rise=1 td=5n
-meas tran tf1 when ringd=0 rise=33 td=5n
-let tfree = (tf1 - tf0) / 32
+meas tran te0 when ringd=0 rise=1 td=5n
+meas tran te1 when ringd=0 rise=33 td=5n
+meas tran tf0 when ringd=0 rise=1 td=40n
+meas tran tf1 when ringd=0 rise=121 td=40n
+let tfree = (tf1 - tf0) / 120
 let f_free_ghz = 1e-9 / tfree
-print f_free_ghz
+let f_free_early_ghz = 32e-9 / (te1 - te0)
+print f_free_ghz f_free_early_ghz
 meas tran vdv find v(vdd) at=1n
 set tfs = "$&tfree"
 set vddv = "$&vdv"
@@ -88,7 +100,7 @@ foreach dv 0 2 -2
   alterparam per=$&perv
   reset
   alter ven dc = $vddv
-  let tstop = 1n + 16 * perv
+  let tstop = 2n + 16 * perv
   tran 5p $&tstop
   let ringd = v(op) - v(on)
   let k = 1
@@ -105,7 +117,8 @@ foreach dv 0 2 -2
   end
   if $dv = 0
     let tq = 1n + 15 * perv
-    meas tran qinj integ @q.xinj.xq1c.qnpn13g2[ic] from=$&tq to=$&tstop
+    let tq1 = tq + perv
+    meas tran qinj integ @q.xinj.xq1c.qnpn13g2[ic] from=$&tq to=$&tq1
     let q_fc = qinj * 1e15
     print q_fc
     let d2 = v(d2p) - v(d2n)
