@@ -37,10 +37,12 @@
   (docs/failures/lockrange-free-running-drift.md). The deck now takes f_free over 120 cycles from
   40 ns and prints the early figure beside it. On this design at slow (`scripts/devsim
   benches/blocks/injector_pull.sp slow`, schematic, 2026-12-20): f_free 3.2556 GHz late, 3.2412 GHz
-  early, 0.45 % apart. So the runs above were at about +1.55 % (the +2 % run) and -2.45 % (the
-  -2 % run) against the ring where they were judged.
-- The same run with the corrected deck (the design of analog/injector.sp, slow), judged as the
-  lockrange bench judges a lock run (meas/lockmatch.py lock_step: the last 4 whole periods hold
+  early, 0.45 % apart. So the runs above, of both attempts, were at about +1.55 % (the +2 % runs)
+  and -2.45 % (the -2 % run) against the ring where they were judged, and the cause given in
+  the first attempt is superseded by the analysis at the end of this note.
+- The same run with the corrected deck (the design of analog/injector.sp, slow), judged by
+  reading the deck's printed phases and crossing times against the criterion that the lockrange
+  bench applies to a lock run (meas/lockmatch.py lock_step: the last 4 whole periods hold
   16 ring cycles each and the phase moves by at most 0.01 UI from one to the next; a period-two
   orbit is not lock):
   - det 0: held, phase 0.0731 UI in period 16, steps of 0.0012 to 0.0022 UI in the last 4.
@@ -89,18 +91,28 @@ dip, and both nodes are left alone while idle.
     0.0018 UI); det +2 % not held: the phase settles without alternation (0.2799 UI, steps of
     0.0013 UI at the end), but the ring holds 15 cycles in every one of the 16 periods: it locked
     at the ratio 15, 4.4 % under its free-running frequency, instead of 2 % over it.
-  - Safe area at fast (`scripts/devsim benches/blocks/injector_soa_doublet.sp fast`, then
+  - Safe area (`scripts/devsim benches/blocks/injector_soa_doublet.sp CORNER`, then
     `python3 meas/cml_meas.py safe-area` on its deck with the variant's text appended, from
-    20 ns, instances xinj xinji xring; schematic, 2026-12-20): every HBT within 1.45 V, the
-    largest VCE 1.338 V (q2 of the pulsing injector; the block's largest is 1.125 V at fast), the
-    ring's largest 1.124 V (stage 2's q2m1, as with the block), Ic per Nx at most 1.80 mA (q2m1);
-    the ring's stage-1 HBT q1m2 is driven into saturation (VCE down to -0.07 V) while xn is pulled.
-    Not met: out_of_rating 4, the lv NMOS mirrors of the fixed levels (mr under vr, mv under
-    vt2) with 2.2 to 2.4 V drain to source, over the lv rating of 1.32 V, in both copies; they
-    would have to be hv devices. The deck's own printout failed at period 16 (its 17th crossing
-    lies past the run's end at 81 ns, so ngspice's measure errs and devsim reports a failure);
-    the data and the check above are from the same run. Charge in its last period: 209.2 fC out
-    of xp, 67.6 fC out of xn. Not run at slow and tt.
+    20 ns, instances xinj xinji xring; schematic, 2026-12-20), fast and slow:
+
+    |                                         | slow  | fast  |
+    |-----------------------------------------|-------|-------|
+    | injector VCE max (V), q2 pulsing        | 1.237 | 1.338 |
+    | the block's, from analog/injector.sp   | 1.001 | 1.125 |
+    | ring VCE max (V), stage 2's q2m1        | 1.135 | 1.124 |
+    | Ic per Nx max (mA), q2m1                | 1.64  | 1.80  |
+    | ring stage-1 q1m2 VCE min (V)           | -0.03 | -0.07 |
+    | charge out of xp, last period (fC)      | 261.7 | 209.2 |
+    | charge out of xn, last period (fC)      | 180.1 | 67.6  |
+    | out_of_rating                           | 4     | 4     |
+
+    Every HBT stays within 1.45 V; the ring's stage-1 HBT q1m2 is driven into saturation while
+    xn is pulled. Not met: out_of_rating 4 at both corners, the lv NMOS mirrors of the fixed
+    levels (mr under vr, mv under vt2) with 2.0 to 2.4 V from drain to source, over the lv
+    rating of 1.32 V, in both copies; they would have to be hv devices. The deck's own printout
+    failed at period 16 at both corners (its 17th crossing lies past the run's end at 81 ns, so
+    ngspice's measure errs and devsim reports a failure); the data and the check above are from
+    the same runs. Not run at tt.
 - Shape 2, "split": xp only for the first part of the pulse, then xn until shortly after it
   (q4c's base from vddh, above ba's high level at vtop, and pulled down by an hv NMOS whose gate
   is pn through a rppd: an RC delay), so that an advance would be shared by both half-cycles
@@ -129,11 +141,13 @@ dip, and both nodes are left alone while idle.
 
 ## What limits the lock range of this ring at slow
 
-- What is seen (a diagnostic transient of the injected ring, the circuit of
-  benches/blocks/injector_pull.sp with analog/injector.sp at slow, the reference at +2 % from
-  that deck's f_free of 3.2556 GHz, 12 periods with every stage's outputs saved; a scratch deck,
-  schematic, 2026-12-20; periods 10 and 11 lie 44 to 54 ns after the start, inside the span
-  that f_free was taken from): in period 10 pp rises 263 ps after the reference edge; stage 1
+- What is seen (`scripts/devsim benches/blocks/injector_stages.sp slow`, schematic, 2026-12-20,
+  run as a scratch copy that differs from the committed deck in its comment lines only: the
+  circuit of injector_pull.sp with analog/injector.sp, the reference at +2 % from that deck's
+  f_free of 3.2556 GHz, 12 periods with every stage's outputs written; the zero crossings of
+  each stage's difference were read from its diag.txt by a one-off script, not by the project's
+  measurement code; periods 10 and 11 lie 44 to 54 ns after the start, inside the span that
+  f_free was taken from): in period 10 pp rises 263 ps after the reference edge; stage 1
   (xp - xn) rises at 307 ps and falls again 50 ps later, at 357 ps, because the kick pulls xp
   down. Stage 2 does not follow that 50 ps high half-cycle: it rises next at 512 ps.
   Stage 1 counts 17 rising crossings in that period and stages 2 to 4 count 15. In period 11
