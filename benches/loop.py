@@ -54,8 +54,8 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, NgspiceSession,
-                      bench_main, clock_points, code_sources, critical_chain, meas, pwl_vector, ring_session,
-                      run_ngspice)
+                      bench_main, clock_points, code_sources, critical_chain, meas, pwl_vector, RING_CIRCUIT,
+                      klu_session, run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
 import lockmatch as lm  # noqa: E402
@@ -101,11 +101,11 @@ MAX_FINE = 8                       # count limit of the fine search and of the n
 
 
 def search_codes(corner):
-    """Step 1's codes on benchlib's RING_CIRCUIT in one ngspice session (critical): returns
-    (band, fine, its frequency, the band search's {band: Hz} at fine 64, the fine search's
+    """Step 1's codes on benchlib's RING_CIRCUIT in one ngspice session (critical) on KLU (all of
+    it again on the sparse solver where an operating point fails there: benchlib.klu_session):
+    returns (band, fine, its frequency, the band search's {band: Hz} at fine 64, the fine search's
     {fine: Hz}, the number of transients, whether the fine search ended by itself)."""
-    with ring_session(corner, corner.dir / "search", "EMILC free-running ring: the preset search",
-                      priority="critical") as spice:
+    def search(spice):
         ring = FreeRing(corner, spice)
         windows = {}
 
@@ -127,8 +127,9 @@ def search_codes(corner):
         else:
             raise meas.MeasureError(f"the neighbour check found no bracket of 3.2 GHz in {MAX_FINE} codes")
         fine = lm.fine_best(fines, TARGET)
-        count = ring.count
-    return band, fine, fines[fine], bands, fines, count, ended
+        return band, fine, fines[fine], bands, fines, ring.count, ended
+    deck = corner.deck("EMILC free-running ring: the preset search", RING_CIRCUIT + code_sources(0, FINE_MID))
+    return klu_session(corner.dir / "search", deck, search, priority="critical")
 
 
 def injection_delay(corner):

@@ -101,10 +101,12 @@ def pool():
 # ---- 1. code table ---------------------------------------------------------------------------
 
 def code_table(corner, folder):
-    """{(band, fine): Hz} at TABLE_FINES of every band, one ngspice run a band."""
+    """{(band, fine): Hz} at TABLE_FINES of every band, one ngspice run a band (on KLU, all of it
+    again on the sparse solver where an operating point fails there: benchlib.ring_frequencies)."""
     with pool() as ex:
         parts = list(ex.map(lambda b: ring_frequencies(corner, Path(folder) / f"band{b}",
-                                                       [(b, f) for f in TABLE_FINES], priority=BLOCK_PRIORITY),
+                                                       [(b, f) for f in TABLE_FINES], priority=BLOCK_PRIORITY,
+                                                       klu=True),
                             range(BANDS)))
     table = {}
     for part in parts:
@@ -123,7 +125,7 @@ def refine_code(corner, folder, table):
     for attempt in range(2):
         if (band, fine) not in measured:
             measured.update(ring_frequencies(corner, Path(folder) / f"near{attempt}", [(band, fine)],
-                                             low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY))
+                                             low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY, klu=True))
         f_here = measured[(band, fine)]
         lo, hi = max(fine - 8, 0), min(fine + 8, FINE_TOP)
         per_lsb = (loopfit.interpolate(curves, band, hi) - loopfit.interpolate(curves, band, lo)) / (hi - lo)
@@ -141,7 +143,7 @@ def ring_at(corner, folder, code, low_hz, **change):
     """The free-running ring at one code, with the header's temperature or a supply changed; its
     transient serves low_hz (benchlib.FreeRing)."""
     other = corner_copy(corner, folder, **change) if change else corner
-    return ring_frequencies(other, folder, [code], low_hz=low_hz, priority=BLOCK_PRIORITY)[code]
+    return ring_frequencies(other, folder, [code], low_hz=low_hz, priority=BLOCK_PRIORITY, klu=True)[code]
 
 
 def coefficients(corner, folder, code, f0):
@@ -324,7 +326,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     folder = Path(folder)
     if f0 is None:
         f0 = ring_frequencies(corner, folder / "free", [code], low_hz=NEAR_LOW * TARGET,
-                              priority=priority)[code]
+                              priority=priority, klu=True)[code]
     edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + 2 * SMALL_AFTER + 4
     title = "EMILC phase-transfer curve: pulse generator, injector and ring, reference phase steps once locked"
     with InjectedRing(corner, folder, code, edges_max, title, priority=priority) as ring:
