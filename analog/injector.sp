@@ -97,20 +97,20 @@
 *   The cross combinations were run on the draft with vtop 0.3 V lower (same date): ss_bcs
 *   157.2 fC with a 92.3 ps pulse (0.295 of a ring period), ff_wcs 268.0 fC with 146.4 ps.
 * Pull-in and spur (scripts/devsim benches/blocks/injector_pull.sp slow, 2026-12-20): the ring at
-*   the slow preset codes of the injector of 2026-12-19 (band 5, fine 86) runs free at 3.2401 GHz
-*   with this injector (lighter junctions on xp/xn), so the deck sets the reference from the
-*   free-running frequency. det = 0: locked (the phase settles at 0.578 UI); spur estimate at
-*   ring/4 -24.8 dBc (harmonic 5; -25.3 dBc at harmonic 3). (The deck's charge window was
-*   mended after this run; its charge figure is not used.)
-* At tt (the same deck, same date; free-running at 3.2308 GHz): det = 0 locked, spur estimate
-*   -26.8 dBc at ring/4 (harmonic 5; -27.2 dBc at harmonic 3).
-* det = +2 % at slow (reference above the ring): 16 ring cycles in every period, but the phase
-*   alternates from period to period with a growing swing (0.887 / 0.888 UI in periods 4 and 5,
-*   0.861 / 0.905 UI in periods 14 and 15), which the lockrange bench judges not locked: the +2 %
-*   side is not shown held (docs/failures/injector-lock-range.md). det = -2 %: locked, 16 cycles
-*   in each of periods 1 to 15 (the 16th is cut by the run's end), the phase settling without
-*   alternation from 0.269 UI in period 2 to 0.137 UI in period 15 (0.0015 UI a period at the
-*   end). The lockrange bench has not been run on this design.
+*   the slow preset codes of the injector of 2026-12-19 (band 5, fine 86). An earlier version of
+*   that deck set the reference from the free-running frequency over 5 to 15 ns (3.2401 GHz), but
+*   the ring runs 0.45 % faster by 40 ns, where lock is judged; its runs below marked "earlier
+*   deck" were therefore detuned by about +1.55 % and -2.45 %, not +-2 %, and its spur estimates
+*   take a 200 MHz base against a reference near 203.5 MHz (rough figures only).
+*   Earlier deck: det = 0 locked; spur estimate at ring/4 -24.8 dBc at slow, -26.8 dBc at tt
+*   (harmonic 5). "+2 %" (+1.55 %): 16 ring cycles in every period, the phase alternating from
+*   period to period (0.861 / 0.905 UI in periods 14 and 15); "-2 %" (-2.45 %): locked.
+*   The deck as it is now (the free-running frequency over 120 cycles from 40 ns, 3.2556 GHz;
+*   same date): det = 0 locked at 0.073 UI; -2 % locked (0.586 UI, 0.0015 to 0.0022 UI a period);
+*   +2 % not held: the phase alternates 0.27 / 0.35 UI and only every other period holds 16
+*   cycles. The lockrange bench at slow: 1.5 % above, 1.6 % below (README). What bounds the side
+*   above (a half-cycle of stage 1 shortened below what stage 2 passes) is in
+*   docs/failures/injector-lock-range.md, with two kick shapes tried on scratch copies.
 * Ring top frequency (band 7, fine 127 at slow; the circuit of benches/blocks/ring_tb.sp at that
 *   code, a scratch copy of the deck, 2026-12-20, on the draft with vtop 0.3 V lower, whose
 *   junctions on xp/xn are the same): 4.185 GHz at 105 C, against 4.132 GHz with the injector of
