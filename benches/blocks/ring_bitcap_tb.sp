@@ -23,7 +23,7 @@ EMILC ring development bench: the third fine-bit driver candidate alone, four si
 *   earlier runs of this deck: wm=8u w2=6u: -43 / -97 / -2; wm=10u: -18 / -60 / +18; wm=8u
 *   wk=3u: -8 / -45 / +24; without xcb (gb kicked through the xrg): +75 at tt.
 *   Crossing delay about 1.06 / 1.47 / 0.84 ns. The slow-to-fast spread (55 to 100 ps) follows the
-*   input NMOS's 1.2 V gate drive (vdd 1.08 V at slow).
+*   input NMOS's 1.2 V gate drive (vdd 1.14 V at slow).
 .param cl6=370f
 .param lk=0.45u wb=2u
 * shared bias of the pull-ups: diode-connected hv PMOS xpb on 198 kohm of rppd to vss

@@ -1,4 +1,4 @@
-# Ring: a fine-code step across a carry kicks the locked phase (attempt 3 meets the bound at tt; not yet in the ring, the kick bench not run at slow and fast)
+# Ring: a fine-code step across a carry kicks the locked phase (attempts 3 and 4 switch the bits together but lose the ring deck's operating point; not in the ring)
 
 - What failed: on the landed ring (each fine bit's level shifter an hv NMOS under a 198 kohm rppd
   pull-up), a tracking step of the main fine code across a carry kicks the injected ring's phase
@@ -27,7 +27,7 @@
   about 50 ps at 3.1 GHz, at every corner and for every bit (bit 6 drives 256 switch gates, bit
   0 four).
 
-## Attempts (schematic; attempts 1 and 2 are not in analog/ring.sp, attempt 3 is)
+## Attempts (schematic; none of them is in analog/ring.sp)
 
 1. Cross-coupled hv latch as the level shifter (input NMOS 2.5u gate-driven by the bit; the
    other side's NMOS 3u source-driven by the bit, its gate at vddh/2 from an rppd divider with
@@ -84,15 +84,58 @@
    bench was not run at slow and fast, where the skews above are larger (46 ps at slow, 39 ps
    at fast, against 32 ps at tt: some 0.018 and 0.015 UI by the rule above).
 
-Not in the ring yet. The driver adds 57 devices to each ring (296 to 353 instances), and every
-deck that holds a ring (tune, match, model, loop, lockrange, jitter) would run some 14 to 20 %
-longer; the sign-off of the present blocks was estimated at about 105 minutes without it, near
-the CI's limit of 120 (README, CI time), so analog/ring.sp keeps the earlier drivers until the CI
-has room, and the kick bench stays outside the sign-off (signoff/pending, code-kick).
+   Its operating point, though, is not sure (docs/failures/ring-fine-driver-chain-op.md): at
+   slow, ngspice found it in 5 of 10 ring decks started from scratch (benches/blocks/ring_op_tb.sp
+   at five codes, each with the sparse solver and with KLU; at tt in 7 of 10) and, with the
+   sparse solver, kept it through only 2 of 8 codes in one session at slow, where the present
+   ring finds every one; tune and the kick bench at tt ran on the side of that edge that
+   converges.
 
-What is left: the driver into analog/ring.sp (from deac717) once the CI has room; the kick bench at slow and fast (`make kick KICK_CORNERS="slow fast"`); bench
-tune at slow and fast, and the benches downstream of the ring (model, loop), on the new drivers;
-the on/off skew at 0 C and 105 C (ring_step_tb runs the corners' own temperatures only). If slow
-needs margin, its skew follows the input NMOS's 1.2 V gate drive (vdd 1.08 V at slow): a wider
-input NMOS or a lower dummy ratio shifts slow and fast in the same direction, so the two corners
-can be centred only within the spread of about 75 ps that the driver alone shows.
+4. Attempt 3 at less simulation cost: its 12 dummy hv NMOS (one a line, m = 0.65 x (256 - 4 x
+   2^j)) replaced by square cap_cmim of the same charge, everything else as at deac717. A
+   grounded dummy gate (w=0.5u l=0.45u) takes 1.151 fF per volt over 0..vddh at tt (1.099 at
+   slow, 1.212 at fast), so a missing steering gate is 0.65 x 1.151 = 0.748 fF; the caps are
+   0.748 fF x (256 - 4 x 2^j) plus 15 fF on bits 0..3 and 3.6 fF on bits 4 and 5 (sides 11.591,
+   11.505, 11.331, 10.975, 9.850, 8.082 um at 1.5 fF/um2 and 40 aF/um of edge). The trims: with
+   the charge alone the largest skews were 42 ps (fast, 81 -> 79) and 41 ps (fast, 64 -> 63),
+   and -35 ps (slow, 79 -> 81); bits 0..3 about 12 ps later and bits 4, 5 about 3 ps later
+   balance them. Linear caps track the corners the other way from gates (cap_cmim +10 % at slow,
+   -10 % at fast; the dummy gate -4.5 % and +5 %). Skew in the ring (`scripts/devsim
+   benches/blocks/ring_step_tb.sp tt|slow|fast`, 2026-12-20; latest off-crossing minus earliest
+   on-crossing, 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79): tt +19, +27, +4, +13 ps; slow +10, +22,
+   -25, -15 ps; fast +31, +39, +28, +35 ps: within 39 ps at every corner (attempt 3: 46).
+   Each ring ran as analog/ring.sp of a scratch copy of the project. Crossings (ps after the
+   step's start; bits 0..5 at 63 <-> 64, bits 1..3 at 79 <-> 81): tt 63 -> 64 off 915 915 914
+   913 904 899, on 897; 64 -> 63 on 932 932 931 930 917 912, off 938; 79 -> 81 off 921 920 919,
+   on 917; 81 -> 79 on 932 931 930, off 943; in the same order, slow 1252 1251 1250 1247 1231
+   1220 / 1242; 1316 1315 1314 1310 1288 1274 / 1296; 1263 1261 1259 / 1288; 1315 1313 1310 /
+   1295; fast 748 748 748 747 742 741 / 717; 730 730 730 730 723 722 / 760; 751 750 750 / 722;
+   730 730 730 / 765. Kit devices: 353 a ring as attempt 3 (296 now), but 238 hv MOS where
+   attempt 3 has 250 (202 now). Cost, benches/blocks/ring_tb.sp at tt (three transients of 5.2
+   ns) with the three rings side by side, four rounds (2026-12-20, 10:53 to 11:05 UTC, the
+   machine busy with other runs; user CPU seconds of the devsim run, /usr/bin/time; the third
+   round's deck printed ngspice's rusage as well): present ring 39.0, 44.6, 40.9, 39.9 (mean
+   41.1); attempt 3 55.9, 61.7, 60.2, 51.4 (mean 57.3, +39 %); attempt 4 39.8, 58.0, 43.6, 45.8
+   (mean 46.8, +14 %). It loses the operating point as attempt 3 does, and more often (ring_op_tb
+   at slow: 2 of 10 found; at tt and fast 9 of 10; the eight-code session at slow: 6 of 8 lost
+   with the sparse solver, 8 of 8 with KLU). Bench tune at slow (`signoff sim
+   signoff/emilc.toml tune --corner slow --out build/tune-slow`) found no operating point for the
+   first transient of band 0 and of band 1 and was stopped; the kick bench at slow (`signoff sim
+   build/kick/emilc_kick.toml kick --corner slow`, on the configuration `make kick` writes) none
+   for its free-running run at band 5 fine 63 and printed no figure; the kick bench at tt and
+   fast and bench tune at tt and fast were not run on it. Not met: not usable in the ring.
+
+Not in the ring: the present drivers stay in analog/ring.sp, and the kick bench stays outside the
+sign-off (signoff/pending, code-kick). Attempt 3 would also add 57 devices to each ring (296 to
+353), and every deck that holds a ring (tune, match, model, loop, lockrange, jitter) would run
+some 14 to 20 % longer (ring_tb at tt: +39 %, attempt 4 +14 %, above).
+
+What is left: a driver whose ring decks keep their operating point at every corner (no more than
+two strong inverters after the level shifter; docs/failures/ring-fine-driver-chain-op.md) with
+the on/off skew of attempt 4 (within about 40 ps at tt, slow and fast); then the kick bench at
+the three corners (`make kick KICK_CORNERS="tt slow fast"`), bench tune at the three corners,
+the benches downstream of the ring (model, loop) and the skew at 0 C and 105 C (ring_step_tb runs
+the corners' own temperatures only). The slow-to-fast spread of the skew follows the input
+NMOS's 1.2 V gate drive (vdd 1.14 V at slow): a wider input NMOS or a lower dummy ratio shifts
+slow and fast in the same direction, so the corners can be centred only within the spread of
+about 75 ps that the driver alone shows.
