@@ -51,7 +51,17 @@ project and run through `scripts/devsim`, unless a bench command is named.
   second stage makes a lost operating point rarer, not impossible. Two inverters driven straight
   from the level shifter (a 12u or 16u kicked pull-up and a 24u pull-down, scratch runs of
   ring_step_tb at tt) had no operating point, or a bit-6 line that took 1.1 ns to turn off. A
-  resistive divider for the pull-ups' bias in place of the diode-connected hv PMOS found band 0
-  fine 0 at slow but lost 6 of the ten decks at slow and 3 at tt.
+  resistive divider for the pull-ups' bias in place of the diode-connected hv PMOS (rppd w=0.5u,
+  l=143u from vddh and 237u to vss, gbf 1.56 V at tt, 1.64 V at slow, 1.48 V at fast) found
+  band 0 fine 0 at slow with the four strong inverters but lost 6 of the ten decks at slow and
+  3 at tt. The two together come nearest: the weak second inverter (2u / 1u) found 8 of
+  ring_op_tb's ten decks at slow (band 0 fine 0 none, with either solver) and all ten at tt and
+  fast; with the divider as well, all ten at slow, but a skew of +218 to +246 ps at slow and +97
+  to +103 ps at fast. With the divider and the second inverter at 2.4u / 0.9u the skew is within
+  40 ps at every corner (tt +13, +8, -5, -3; slow +40, +38, +5, +3; fast -12, -14, -17, -17
+  ps), but ring_op_tb found 9 of 10 at slow (sparse solver at band 0 fine 0, the first
+  transient of bench tune's band 0, none), 9 at tt (KLU at band 0 fine 0 none) and 10 at fast;
+  at 2.5u / 0.8u and 2.6u / 0.7u ring_step_tb had none at slow. That candidate (attempt 4 with
+  these two changes) is the next to make sure of, not yet a driver for the ring.
 - Not fixed: analog/ring.sp keeps the present drivers; the kick bench on the present ring gives
   at least 0.21 UI at tt (docs/failures/ring-fine-step-kick.md).

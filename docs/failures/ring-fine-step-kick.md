@@ -132,7 +132,10 @@ some 14 to 20 % longer (ring_tb at tt: +39 %, attempt 4 +14 %, above).
 
 What is left: a driver whose ring decks keep their operating point at every corner (no more than
 two strong inverters after the level shifter; docs/failures/ring-fine-driver-chain-op.md) with
-the on/off skew of attempt 4 (within about 40 ps at tt, slow and fast); then the kick bench at
+the on/off skew of attempt 4 (within about 40 ps at tt, slow and fast). The nearest so far,
+attempt 4 with a resistive divider for the pull-ups' bias and its second inverter at 2.4u /
+0.9u, has that skew but still lost one of ring_op_tb's ten decks at slow and one at tt (that
+note). Then the kick bench at
 the three corners (`make kick KICK_CORNERS="tt slow fast"`), bench tune at the three corners,
 the benches downstream of the ring (model, loop) and the skew at 0 C and 105 C (ring_step_tb runs
 the corners' own temperatures only). The slow-to-fast spread of the skew follows the input
