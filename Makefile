@@ -49,18 +49,6 @@ tune: setup
 	  if [ $$c = tt ]; then $(PYTHON) benches/plot_tune.py build/tune/tt/spec/tune/tt/tune.csv docs/img/tune_tt.png || status=1; fi; \
 	done; exit $$status
 
-# make freqstep  the model bench with its frequency steps (EMILC_FREQ_STEP=1) at FREQ_CORNERS on a
-#                copy of the configuration with benches/freqstep.toml.in appended (build/freqstep/):
-#                model_freq_error_pct against its bound; not in the sign-off yet (signoff/pending)
-FREQ_CORNERS ?= tt
-.PHONY: freqstep
-freqstep: setup
-	@mkdir -p build/freqstep
-	@cat $(CONFIG) benches/freqstep.toml.in > build/freqstep/emilc_freqstep.toml
-	@status=0; for c in $(FREQ_CORNERS); do \
-	  EMILC_FREQ_STEP=1 $(SIGNOFF) sim build/freqstep/emilc_freqstep.toml model --corner $$c --out build/freqstep/$$c || status=1; \
-	done; exit $$status
-
 # make kick   the code-kick bench (benches/kick.py) at KICK_CORNERS on a copy of the configuration
 #             with benches/kick.toml.in appended (build/kick/); not in the sign-off until the fine
 #             DAC whose bits switch together is built (signoff/pending)

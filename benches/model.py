@@ -37,7 +37,6 @@ transistors' settled shift, the worse step. The same functions serve bench loop.
 """
 
 import datetime
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -77,9 +76,12 @@ SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9
 # slow the -0.42 UI step's first injection pulled the ring past its lock point (-0.426 to +0.075
 # UI), so every later error of all three decays lay on the leading side and the lagging side had no
 # point within 0.1 UI of the lock (the sign-off run of 781524b, loop and model benches at slow,
-# 2026-12-20, schematic); this step gives the lagging side its small errors. It runs where the three
-# decays leave fewer than two lag-side errors within realign.SMALL_UI of the lock point (at slow
-# there; at tt and fast in that run they left three or more).
+# 2026-12-20, schematic); this step gives the lagging side its small errors. It runs at every
+# corner: at fast the -0.42 UI step's decay left lag-side points at -0.16, -0.12, -0.07 and -0.03 UI
+# only, and between them the interpolated curve pulled some 10 % less than the transistors, so the
+# model settled 20 % further out than they did on a +0.3 % frequency step (model bench with the
+# frequency steps at fast, 2026-12-20, schematic: model_freq_error_pct 22.6 %); lag_points, the
+# count of such points, is printed beside it.
 SMALL_LAG_UI = 0.08
 FREQ_STEP_PCT = 0.3         # the frequency steps, each way: inside the lock range (1.0 % at slow)
 FREQ_LEAST, FREQ_MOST = 12, 24   # phases from the first period of the new length on: least, limit
@@ -313,7 +315,9 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     settled (DECAY_TOL, DECAY_RUN in a row; at most DECAY_MOST edges); then every later edge comes
     CURVE_STEP_UI early again (the ring lags), settled the same way; last, a SMALL_STEP_UI delay
     with SMALL_AFTER edges after it (the slow-tail check: its error SMALL_AFTER - 1 periods after
-    the step, against what the curve's map predicts). Each decay gives G(x) = x_k - x_{k+1}
+    the step, against what the curve's map predicts), then a SMALL_LAG_UI advance with as many
+    (the lagging side's small errors; "lag_points_before" counts those the earlier decays left
+    within realign.SMALL_UI of the lock point). Each decay gives G(x) = x_k - x_{k+1}
     (meas/realign.py) against the settled phase (a straight line through the 2 phases before its
     step and the 2 last phases); the free-running drift d = f0 T_ref - N (f0 the code's
     free-running frequency, as in the code table: measured here when not given) places the lock
@@ -343,10 +347,9 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
         ring.phase_step(start + 1, SMALL_STEP_UI)
         phases = ring.advance(start + SMALL_AFTER)
         lag_start = phases.size
-        with_lag = lag_points(phases, spans + [(start, lag_start)]) < 2
-        if with_lag:
-            ring.phase_step(lag_start + 1, -SMALL_LAG_UI)
-            phases = ring.advance(lag_start + SMALL_AFTER)
+        lag_before = lag_points(phases, spans + [(start, lag_start)])
+        ring.phase_step(lag_start + 1, -SMALL_LAG_UI)
+        phases = ring.advance(lag_start + SMALL_AFTER)
     # the phases before the first step are those the lock was judged on
     lock_phase = float(meas.wrap(np.mean(realign.unwrapped(phases[:locked + 1], locked)[locked - LOCK_RUN:])))
     branches, drifts = [], []
@@ -359,12 +362,10 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     x_small, drift_small = realign.decay_errors(phases[:lag_start], start, end_window=2, pre_window=2)
     branches.append(("small", x_small))
     drifts.append(drift_small)
-    steps = [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI]
-    if with_lag:
-        x_lag, drift_lag = realign.decay_errors(phases, lag_start, end_window=2, pre_window=2)
-        branches.append(("small lag", x_lag))
-        drifts.append(drift_lag)
-        steps.append(-SMALL_LAG_UI)
+    x_lag, drift_lag = realign.decay_errors(phases, lag_start, end_window=2, pre_window=2)
+    branches.append(("small lag", x_lag))
+    drifts.append(drift_lag)
+    steps = [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI, -SMALL_LAG_UI]
     d = free_drift_ui(f0)
     curve = realign.transfer_curve([x for _, x in branches], steps, d)
     above, below = realign.lock_range_pct(curve["points"], N)
@@ -387,7 +388,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     return {"kappa": curve["kappa"], "curve": curve, "branches": branches, "drifts": drifts,
             "lock_range_pct": (above, below), "margin_pct": margins, "small": small, "small_mapped": np.array(mapped),
             "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0,
-            "lock_phase_ui": lock_phase, "solver_note": ring.solver_note}
+            "lock_phase_ui": lock_phase, "solver_note": ring.solver_note, "lag_points_before": lag_before}
 
 
 def lag_points(phases, spans):
@@ -675,17 +676,16 @@ def curve_lines(corner, result):
                  + " ".join(f"{v:+.4f}" for v in mapped) + f" UI; left {SMALL_AFTER - 1} periods after: "
                  f"{small[-1]:+.4f} UI measured, {mapped[-1]:+.4f} UI mapped; the lock's drift before it "
                  f"{k['small_drift']:+.5f} UI a period")
+    lines.append(f"the lag-side errors within {realign.SMALL_UI} UI of the lock point that the decays before the "
+                 f"{SMALL_LAG_UI} UI advance left: {k['lag_points_before']}")
     return lines
 
 
 def main():
     corner = Corner()
-    # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs
-    # The frequency steps (two more sessions of the curve's deck, about 22 CPU minutes a corner)
-    # run only with EMILC_FREQ_STEP=1 (make freqstep): in the sign-off they would put the CI over
-    # its time (signoff/pending, model-freq-step).
-    with_freq = os.environ.get("EMILC_FREQ_STEP") == "1"
-    beside = (lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code)) if with_freq else None
+    # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs,
+    # and the frequency steps (two more sessions of the curve's deck) beside the curve run
+    beside = lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code)  # noqa: E731
     with ThreadPoolExecutor(1) as side:
         build = side.submit(build_model, corner.dir / "model")
         result = block_measurements(corner, corner.dir / "blocks", beside=beside)
@@ -713,9 +713,7 @@ def main():
     figures = run_model(corner.dir / "model", path)
     print(f"* the figures below come from the C++ loop model on these parameters (model, not transistors); "
           f"the ramp's own cold start at 0 C took {figures['ramp_coldstart_us_at_0c']:g} us")
-    if not with_freq:
-        print("* frequency steps not run (EMILC_FREQ_STEP is not 1): model_freq_error_pct is not measured here")
-    for pct, run in sorted((result["beside"] or {}).items()):
+    for pct, run in sorted(result["beside"].items()):
         standin = realign.freqstep_standin(k["curve"]["points"], result["f0"], F_REF, N, pct, run["errors"].size - 1)
         cmp = realign.freq_error_pct(run["errors"], standin)
         print(f"* frequency step {pct:+g} % (schematic): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
@@ -724,13 +722,12 @@ def main():
               "(meas/realign.py freqstep_standin, not the C++ model) " + " ".join(f"{x:+.4f}" for x in standin)
               + f": {cmp['pct']:.1f} % of the settled shift {cmp['shift_ui']:+.4f} UI")
     freq = None
-    if with_freq:
-        try:
-            freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
-            for line in lines:
-                print(f"* {line}")
-        except (BenchError, meas.MeasureError) as error:
-            print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
+    try:
+        freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
+        for line in lines:
+            print(f"* {line}")
+    except (BenchError, meas.MeasureError) as error:
+        print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
     if freq is not None:

@@ -118,3 +118,46 @@ def test_injected_ring_other_errors_are_not_retried(tmp_path, monkeypatch):
     with pytest.raises(model.BenchError, match="unknown subckt"):
         start(tmp_path, monkeypatch, FakeCorner("* bad deck\n"))
     assert len(FakeSession.made) == 1
+
+
+class LinearRing(model.InjectedRing):
+    """Stands in for the injected ring in kappa_run: a ring whose phase against the reference is
+    pulled by kappa times its error at each injected edge (e <- (1 - kappa) e), locked at `lock`
+    UI; phase_step moves every later edge, as the reference source's alter does."""
+
+    def __init__(self, corner, folder, code, edges_max, title, priority=None, kappa=0.6, lock=-0.1):
+        self.kappa, self.lock_ui, self.edges_n = kappa, lock, edges_max
+        self.shift = np.zeros(edges_max)           # the reference's shift at each phase index (UI)
+        self.solver_note, self.at = None, -1
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def phase_step(self, first, step_ui):
+        self.shift[first - 1:] += step_ui
+
+    def advance(self, k):
+        ring = self.lock_ui - 0.3                   # the ring's phase on a fixed time base
+        phases = []
+        for i in range(k):
+            phases.append(ring - self.shift[i])
+            ring += self.kappa * (self.shift[i] + self.lock_ui - ring)
+        self.at = k
+        return meas.wrap(np.array(phases))
+
+
+@pytest.mark.parametrize("kappa", [0.45, 0.8])
+def test_kappa_run_on_a_linear_ring(monkeypatch, tmp_path, kappa):
+    monkeypatch.setattr(model, "InjectedRing", lambda *a, **k: LinearRing(*a, kappa=kappa, **k))
+    got = model.kappa_run(FakeCorner(), tmp_path, (4, 79), f0=16 * 200e6)
+    assert got["kappa"] == pytest.approx(kappa, rel=0.02)
+    # locked once the moves are at most LOCK_TOL a period (a move of kappa e): the mean of the
+    # locked phases is within LOCK_TOL / kappa of the lock
+    assert got["lock_phase_ui"] == pytest.approx(-0.1, abs=model.LOCK_TOL / kappa)
+    assert [name for name, _ in got["branches"]] == ["lead", "lag", "small", "small lag"]
+    lag = dict(got["branches"])["small lag"]
+    assert lag[0] == pytest.approx(-model.SMALL_LAG_UI, abs=0.005)      # an advance: the ring lags
+    assert got["lag_points_before"] >= 0

@@ -86,8 +86,11 @@ since its row had no value at slow without the fault (the curve run's stop, mend
   npn13G2's BVCEO of 1.6 V). Charge per pulse 208.9 / 206.1 / 200.4 fC at tt / slow / fast, the
   pulse 0.39 / 0.46 / 0.33 of a ring period (schematic, `scripts/devsim
   benches/blocks/injector_charge.sp CORNER`, 2026-12-20). With the reference 2 % under the
-  free-running ring at slow the ring held; 2 % over it, its phase alternated from period to period
-  (`injector_pull.sp slow`). The kick stays on xp alone (a kick without a common-mode step needs a
+  free-running ring at slow (its frequency read where lock is judged) the ring held; 2 % over it,
+  its phase alternated from period to period (`injector_pull.sp slow`, 2026-12-20). The side
+  above is bounded by the shortest half-cycle of stage 1 that stage 2 passes (about 0.26 UI at
+  slow), not by the injector's strength; three attempts and that analysis are in
+  `docs/failures/injector-lock-range.md`. The kick stays on xp alone (a kick without a common-mode step needs a
   source above vddh or a standing current in both nodes), and it distorts the injected cycle: the
   spur at a tap stays about where it was in the whole loop (-31.3 dBc at tt against -31.6 with the
   earlier injector; `docs/failures/injector-spur.md`).
@@ -115,10 +118,13 @@ since its row had no value at slow without the fault (the curve run's stop, mend
   reruns of 754b75d and its successor, 2026-12-20), since the estimate needs the small-signal
   transfer there; the model bench's kappa is the curve's slope within 0.1 UI of its lock point at
   the 200 MHz reference (0.633 / 0.663 / 0.699).
-- Not built or not met, on `signoff/pending`: the fine DAC whose bits switch together (a third
-  driver met the code-kick bound at tt, `docs/failures/ring-fine-step-kick.md`, but is not in the
-  ring yet: `make kick` runs the kick bench), the model against a frequency step (`make
-  freqstep`), the lock range's 2 % aim and the spur's -40 dBc aim.
+- The model against the transistors on a reference frequency step (+-0.3 % while locked, the
+  pulse generator, injector and ring at the model bench's code, two sessions beside the curve
+  run): `model_freq_error_pct`, bounded at 20 % by the project's row `model_freq`.
+- Not built or not met, on `signoff/pending`: the fine DAC whose bits switch together (four
+  drivers tried, `docs/failures/ring-fine-step-kick.md`: the third met the code-kick bound at tt,
+  but the third and fourth leave the ring deck with no operating point at several codes at slow;
+  `make kick` runs the kick bench), the lock range's 2 % aim and the spur's -40 dBc aim.
 
 ## The reference input
 
@@ -216,9 +222,8 @@ project imports, through `make setup`):
 Other targets: `make tune` (the full 8 x 128 tuning sweep, recorded in `docs/sweeps/`: at tt so
 and slow so far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
 CI runs sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
-`make model-test`, `make logic-bench`, `make kick` and `make freqstep` (benches outside the
-sign-off for now: the code kick at KICK_CORNERS, the model bench with its frequency steps at
-FREQ_CORNERS, each on a copy of the configuration with its row), `make model-sweep` (a 1 ms temperature sweep in the model,
+`make model-test`, `make logic-bench`, `make kick` (the code-kick bench, outside the sign-off for
+now, at KICK_CORNERS on a copy of the configuration with its row), `make model-sweep` (a 1 ms temperature sweep in the model,
 recorded in `model/results/`), `make model-cases` (the logic bench's parameter files from the
 model bench).
 
