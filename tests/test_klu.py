@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from standin import RecordingSession  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import benchlib  # noqa: E402
 
@@ -37,23 +39,14 @@ def test_operating_point_failed_reads_the_error(text, failed):
     assert benchlib.operating_point_failed(benchlib.BenchError(text)) is failed
 
 
-class StandInSession:
+class StandInSession(RecordingSession):
     """Stands in for NgspiceSession: every deck it was given, in order; a deck with KLU fails at
     its operating point in the transient numbered `klu_fails_at` (counted from 1, 0: never)."""
     made = []
     klu_fails_at = 1
 
-    def __init__(self, folder, deck_text, priority="normal"):
-        self.folder, self.deck, self.trans = Path(folder), deck_text, 0
-        self.closed_with = "open"
-        StandInSession.made.append(self)
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        self.closed_with = kind
-        return False
+    def setup(self):
+        self.trans = 0
 
     def do(self, *commands, pause=False):
         if any(c.startswith("tran") for c in commands):

@@ -11,6 +11,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from standin import RecordingSession  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import benchlib  # noqa: E402
 import match  # noqa: E402
@@ -22,7 +24,7 @@ def ring_hz(band, fine, temp, tempco):
     return 2.9e9 * 1.1 ** (band - 4) * (1 + 0.002 * (fine - 64)) * (1 + tempco * (temp - 27))
 
 
-class StandInSession:
+class StandInSession(RecordingSession):
     """Stands in for NgspiceSession on the match deck: each transient writes its wrdata file with
     both rings' differential outputs as sines at ring_hz of their codes and the temperature. A
     KLU deck fails at its operating point in transient `klu_fails_at` (from 1; 0: never) and, up
@@ -31,19 +33,8 @@ class StandInSession:
     made = []
     klu_fails_at = 0
 
-    def __init__(self, folder, deck_text, priority="normal"):
-        self.folder, self.deck = Path(folder), deck_text
-        self.solver = benchlib.solver_of(deck_text)
-        self.codes, self.temp, self.trans, self.closed_with = {}, 27.0, 0, "open"
-        StandInSession.made.append(self)
-
-    def __enter__(self):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        return self
-
-    def __exit__(self, kind, value, trace):
-        self.closed_with = kind
-        return False
+    def setup(self):
+        self.codes, self.temp, self.trans = {}, 27.0, 0
 
     def code(self, ring, kind, bits):
         return sum(int(self.codes.get(f"v{kind}{ring}{bit}", 0) > 0.6) << bit for bit in range(bits))

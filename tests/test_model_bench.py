@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from standin import RecordingSession  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
 from benchlib import meas  # noqa: E402
@@ -51,23 +53,14 @@ def test_lag_points_fails_on_a_span_with_too_few_edges():
         model.lag_points(phases, [(1, 3)])
 
 
-class FakeSession:
+class FakeSession(RecordingSession):
     """Stands in for benchlib.NgspiceSession: records each deck; the first transient of a deck
     with KLU fails at its operating point when `klu_fails`, as ngspice reports it."""
     made = []
     klu_fails = True
 
-    def __init__(self, folder, deck_text, priority="normal"):
-        self.folder, self.deck = Path(folder), deck_text
-        FakeSession.made.append(self)
-        self.closed_with = "open"
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        self.closed_with = kind
-        return False
+    def setup(self):
+        pass
 
     def do(self, *commands, pause=False):
         if any(c.startswith("tran") for c in commands) and ".options klu" in self.deck and FakeSession.klu_fails:

@@ -11,6 +11,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from standin import RecordingSession  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import benchlib  # noqa: E402
 import lockrange  # noqa: E402
@@ -21,24 +23,14 @@ def ring_hz(band, fine):
     return 2.9e9 * 1.1 ** (band - 4) * (1 + 0.002 * (fine - 64))
 
 
-class StandInSession:
+class StandInSession(RecordingSession):
     """Each transient writes its wrdata file (one vector, ringd) with a sine at ring_hz of the
     codes last set by `alter vc<bit>` / `vf<bit>`; on KLU 1 % faster, so that a table mixing the
     solvers shows, and failing at its operating point in transient `klu_fails_at` (0: never)."""
     made, klu_fails_at = [], 0
 
-    def __init__(self, folder, deck_text, priority="normal"):
-        self.folder, self.solver, self.codes, self.trans = Path(folder), benchlib.solver_of(deck_text), {}, 0
-        self.closed_with = "open"
-        StandInSession.made.append(self)
-
-    def __enter__(self):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        return self
-
-    def __exit__(self, kind, value, trace):
-        self.closed_with = kind
-        return False
+    def setup(self):
+        self.codes, self.trans = {}, 0
 
     def do(self, *commands, pause=False):
         stop = name = None

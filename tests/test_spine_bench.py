@@ -10,6 +10,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from standin import RecordingSession  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import spine  # noqa: E402
@@ -164,7 +166,7 @@ import re  # noqa: E402
 import benchlib  # noqa: E402
 
 
-class StandInSession:
+class StandInSession(RecordingSession):
     """Stands in for NgspiceSession on a path run: each pause writes spine.txt up to the stop time
     with every saved node a clock at duty[solver] (a tap's period, 4 ring cycles). A KLU deck
     fails at its operating point when klu_fails; a deck with `gates_fail` in it fails on any
@@ -172,18 +174,8 @@ class StandInSession:
     made, klu_fails = [], True
     duty = {"KLU": 0.48, "sparse": 0.50}
 
-    def __init__(self, folder, deck_text, priority="normal"):
-        self.folder, self.deck, self.solver = Path(folder), deck_text, benchlib.solver_of(deck_text)
-        self.closed_with = "open"
-        StandInSession.made.append(self)
-
-    def __enter__(self):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        return self
-
-    def __exit__(self, kind, value, trace):
-        self.closed_with = kind
-        return False
+    def setup(self):
+        pass
 
     def do(self, *commands, pause=False):
         stop = [float(m.group(1)) for c in commands if (m := re.fullmatch(r"stop when time > (\S+)", c))]
