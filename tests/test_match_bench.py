@@ -40,22 +40,13 @@ class StandInSession(RecordingSession):
         return sum(int(self.codes.get(f"v{kind}{ring}{bit}", 0) > 0.6) << bit for bit in range(bits))
 
     def do(self, *commands, pause=False):
-        stop = name = None
-        for command in commands:
-            if m := re.fullmatch(r"alter (\w+) dc = (\S+)", command):
-                self.codes[m.group(1)] = float(m.group(2))
-            elif m := re.fullmatch(r"option temp=(\S+)", command):
-                self.temp = float(m.group(1))
-            elif m := re.fullmatch(r"tran \S+ (\S+)", command):
-                stop = float(m.group(1))
-            elif m := re.fullmatch(r"wrdata (\S+) dm dr", command):
-                name = m.group(1)
+        alters, temp, stop, name = self.read_commands(commands)
+        self.codes.update(alters)
+        self.temp = self.temp if temp is None else temp
         if stop is None:
             return ""
-        self.trans += 1
+        self.start_transient(StandInSession.klu_fails_at)
         klu = self.solver == "KLU"
-        if klu and self.trans == StandInSession.klu_fails_at:
-            raise benchlib.BenchError(OP_FAILED)
         f_m = ring_hz(self.code("m", "c", 3), self.code("m", "f", 7), self.temp, 3.0e-4)
         f_r = ring_hz(self.code("r", "c", 3), self.code("r", "f", 7), self.temp, 6.0e-4 if klu else 3.3e-4)
         t = np.arange(0.0, stop, 2e-12)

@@ -33,19 +33,11 @@ class StandInSession(RecordingSession):
         self.codes, self.trans = {}, 0
 
     def do(self, *commands, pause=False):
-        stop = name = None
-        for command in commands:
-            if m := re.fullmatch(r"alter (v[cf]\d) dc = (\S+)", command):
-                self.codes[m.group(1)] = float(m.group(2)) > 0.5
-            elif m := re.fullmatch(r"tran \S+ (\S+)", command):
-                stop = float(m.group(1))
-            elif m := re.fullmatch(r"wrdata (\S+) ringd", command):
-                name = m.group(1)
+        alters, _, stop, name = self.read_commands(commands)
+        self.codes.update({k: v > 0.5 for k, v in alters.items() if re.fullmatch(r"v[cf]\d", k)})
         if stop is None:
             return ""
-        self.trans += 1
-        if self.solver == "KLU" and self.trans == StandInSession.klu_fails_at:
-            raise benchlib.BenchError("ngspice failed: ['Error: Transient op failed, timestep too small']")
+        self.start_transient(StandInSession.klu_fails_at)
         band = sum(self.codes.get(f"vc{b}", 0) << b for b in range(3))
         fine = sum(self.codes.get(f"vf{b}", 0) << b for b in range(7))
         f = ring_hz(band, fine) * (1.01 if self.solver == "KLU" else 1.0)
