@@ -91,7 +91,8 @@
 *   dr: NOR with 3 um NMOS (2 fingers) on r1, so its on-resistance (well under 1 kohm, an
 *     estimate) is small against R; PMOS stack 4 um each, only to recharge c within the low
 *     phase; enlb's NMOS 1 um only holds dr low.
-*   R = rppd 1 x 8.0 um (about 2 kohm; 7.75 um left pn at fast 1.2 ps under the window) and C = cap_cmim 2.5 x 2.5 um (9.4 fF) with about 20 fF of
+*   R = rppd 1 x 7.75 um (about 2 kohm; 8.0 um widens pn at fast into the window but costs lock
+*   range: see Measured) and C = cap_cmim 2.5 x 2.5 um (9.4 fF) with about 20 fF of
 *     u's gate, the rppd's end and wire on c. C is kept small so that the RC's own corner spread
 *     (rppd, cap_cmim) and the receiver's slope-dependent delay, both larger at slow than at fast,
 *     do not stretch the width's spread past the window.
@@ -156,19 +157,22 @@
 *   pp - pn crossings (ps)  119.1  142.0  95.7   114.1  116.9    (what the predriver pair sees)
 *   delay ref -> pp (ps)    174    241    133    243    133
 *   and the drift deck (pulsegen_coef.sp tt, slow, fast, same date): 9.4, 11.2 and 9.1 ps.
-*   Those runs had lr 7.75 um, and pn at fast was 1.2 ps under 30 % of a ring period. With lr
-*   8.0 um (the netlist now; the same command, 2026-12-20, each corner and combination rerun):
+*   pn at fast is 1.2 ps under 30 % of a ring period with lr 7.75 um (the netlist). A trial with lr
+*   8.0 um (the same command, 2026-12-20, each corner and combination rerun):
 *                           tt     slow   fast   ss_bcs ff_wcs
 *   pp width wpp (ps)       127.1  147.5  102.4  114.1  125.3    limit 93.75..156.25 ps
 *   pn width wpn (ps)       118.5  144.5  95.0   119.6  115.7
 *   pp - pn crossings (ps)  122.1  145.6  98.1   117.1  119.8
 *   delay ref -> pp (ps)    174    240    133    243    133
-*   drift (pulsegen_coef.sp slow and fast): 11.2 and 9.1 ps (tt not rerun). The window holds at
+*   drift (pulsegen_coef.sp slow and fast): 11.2 and 9.1 ps (tt not rerun). The window held at
 *   every corner and combination, but not at every temperature of the corners' models: slow's
-*   at 0 C give pp 159.8 ps and at 27 C 157.5 ps, fast's at 105 C give pn 91.1 ps (pulsegen_coef,
+*   at 0 C gave pp 159.8 ps and at 27 C 157.5 ps, fast's at 105 C pn 91.1 ps (pulsegen_coef,
 *   nominal vdd). The width spreads over 64 ps across models and temperatures, more than the
-*   window's 62.5 ps, so this width path can't hold the window over the whole range; the corners
-*   (each at its own temperature) set lr.
+*   window's 62.5 ps, so this width path can't hold the window over the whole range. And the
+*   wider pulse narrowed the lock range's side above at slow from 1.5 % to 1.4 % (lockrange bench
+*   in the CI rehearsal of f78a8ef, 2026-12-20, schematic: +1.5 % unlocked, its periods holding
+*   16 and 15 cycles in turn), against the 1.5 % that must be left: so lr stays 7.75 um and pn at
+*   fast 1.2 ps under the window (signoff/pending; docs/failures/pulsegen-width-lock-range.md).
 * Injection-timing drift (the 12 ps row: for each sign of the 1 % vdd step, max - min of the
 *   ref to pp delay over {0, 27, 105 C} x {nominal vdd, the step}; the worse sign), run
 *   scripts/devsim benches/blocks/pulsegen_coef.sp CORNER, 2026-12-20 (nine transients a corner,
@@ -201,7 +205,7 @@
 * Not simulated: mismatch (the width rests on the RC and on i1 against dr and u; the timing edge
 *   on nothing matched), noise and supply ripple on slow reference edges, layout.
 .subckt pulsegen vdd vss ref en pp pn reft
-.param lr=8.0u rw=1u cm=2.5u
+.param lr=7.75u rw=1u cm=2.5u
 
 * ---- input buffer: ref -> i0 -> r0 -> i0b -> r1 (true, sharp edges whatever ref's edge);
 *      i1 (timing path) r1 -> refi; ir (latch clocks, reft) ref -> refr
