@@ -1,4 +1,4 @@
-# CI: the 45-minute aim is not reached on this 8-core machine
+# CI: the 45-minute aim is not reached on this 8-core machine (the 80-minute aim is, since 2026-12-20)
 
 **What failed.** The whole `.ci/run` is to take at most 45 minutes on 8 cores with every bench of
 the configuration and its faults. The CI rehearsal of c98431d took 115 minutes, the landing CI of
@@ -53,3 +53,15 @@ injector's and the dividers' few devices. Left out of the sign-off for time: the
 frequency-step comparison (two more sessions of the curve's deck, some 22 CPU minutes a corner)
 and the code-kick bench (some 30 CPU minutes a corner). The bound is the same as before: some 560
 CPU minutes of benches on 8 slots, then the fault phase's model bench (about 20 minutes).
+
+**2026-12-20, later: 60 minutes, the 80-minute aim met.** The landing CI of f4bb9a9 took 92.5
+minutes (5550 s, fault runs 1119 s). Then every bench's ring decks went to ngspice's KLU solver,
+with a rerun of the whole session on the sparse solver wherever KLU finds no operating point
+(benchlib.klu_session, run_ngspice_klu; measured side by side on the same decks: match 24 %,
+tune 32 %, lockrange about 20 %, spine 9 to 17 % less CPU; the jitter bench's decks gained under
+10 % and stay on the sparse solver). The CI rehearsal of f78a8ef, with the frequency-step
+comparison added to the sign-off and the curve run's small lag-side step at every corner, took
+60.3 minutes (3620 s; the fault runs 820 s), SIGNOFF OPEN; its benches' ngspice runs added up
+to some 340 CPU minutes (match 57, spine 37, loop 110, model 76, lockrange 22, jitter 20, tune 17).
+The 45-minute aim stays out of reach for the reasons above: the loop bench's chain (35 to 39
+CPU minutes a corner in that run) and the fault phase's model bench after the spec check.
