@@ -23,16 +23,11 @@ Every transistor figure is from the schematic (transistor netlists in `analog/`,
 the kit's models and estimated wire loads); no layout exists yet. Model figures come from the C++
 loop model (`model/`) on parameters that the model bench measures on the schematic at the same
 corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). Unless a row says
-otherwise, every figure below is from the CI rehearsal of 781524b: `bash .ci/run` on a clean clone
-of that commit with an empty HOME, on this 8-core machine, 2026-12-20. That rehearsal ended
-SIGNOFF FAIL: the loop and model benches stopped at slow in the curve run, the jitter bench at
-every corner in its output-path run, and three tt samples of the spine bench found no operating
-point; each was mended after it (af501ab, 754b75d, 4d8a64f) and the
-mended benches were run again alone, from `signoff sim signoff/emilc.toml BENCH --corner C` on
-main, 2026-12-20 (marked "rerun"; the spine samples with the rehearsal's own headers and
-cells). tt and fast of the loop and model benches run the same steps as in the rehearsal (the
-curve's extra small step runs only where it is needed), so their figures stand. What is not met
-or not built is on `signoff/pending`, with its reason; CI prints it.
+otherwise, every figure below is from the CI rehearsal of 2fb326b: `bash .ci/run` on a clean clone
+of that commit with an empty HOME, on this 8-core machine, 2026-12-20, which ended SIGNOFF OPEN
+(every failed item on `signoff/pending`). The commits after it change only docs, the pending
+list's reasons and unit tests. What is not met or not built is on `signoff/pending`, with its
+reason; CI prints it.
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
@@ -42,38 +37,40 @@ or not built is on `signoff/pending`, with its reason; CI prints it.
 | one fine LSB, every code of every band at tt and slow (schematic, `make tune`, 2026-12-19, `docs/sweeps/tune_tt.md` and `tune_slow.md`, on the ring's netlist as it is now and the earlier injector: monotonic over all 128 codes of every band); fast not yet swept code by code | at most 0.3 % | 0.191 to 0.244 % | 0.186 to 0.279 % | |
 | lock range at N = 16, smaller side (schematic, lockrange bench) | at least 1.0 % at slow | | 1.5 % (1.5 above, 1.6 below, 0.1 % grid) | |
 | replica match after trim, 0 C and 105 C, 10 fixed seeds (schematic, match bench) | at most 0.5 % | 0.036 to 0.298 % | 0.057 to 0.275 % | 0.055 to 0.194 % |
-| duty at the eight taps, the samples that ran and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % (7 samples and the plain run in the rehearsal; samples 3, 4, 10 rerun: 49.28 to 50.28 %) | 49.19 to 51.18 % | 49.04 to 50.37 % |
+| duty at the eight taps, 10 samples and the plain run (schematic, spine bench) | 47 to 53 % | 49.26 to 50.88 % | 49.19 to 51.18 % | 49.04 to 50.37 % |
 | tap-to-tap skew, stretch (schematic, spine bench; the row judges the plain run, 0.0 ps) | at most 15 ps | up to 7.4 ps (samples) | up to 10.3 ps | up to 5.3 ps |
-| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench, rerun) | at most 5 ps | 1.84 ps | 2.41 ps | 1.51 ps |
+| integrated rms jitter, 10 kHz to 100 MHz at a tap, an estimate (schematic, jitter bench) | at most 5 ps | 1.84 ps | 2.41 ps | 1.51 ps |
 | logic bench failures (RTL around the model, the three corners' committed parameter files) | 0 | 0 | | |
 | out-of-band case raises cal_fail (RTL around the model) | 1 | 1 | | |
 | unknown outputs after reset (Icarus) | 0 | 0 | | |
 
-Whole transistor loop at N = 16 (schematic, loop bench; slow rerun), and the loop model on the
-parameters that the model bench measured on the blocks (model; slow rerun):
+Whole transistor loop at N = 16 (schematic, loop bench), and the loop model on the parameters
+that the model bench measured on the blocks (model):
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| preset codes (band, fine), the logic's search (schematic) | | 4, 79 | 5, 81: 3.1987 GHz | 3, 60 |
+| preset codes (band, fine), the logic's search (schematic) | | 4, 75: 3.1988 GHz | 5, 81: 3.1987 GHz | 3, 57: 3.1993 GHz |
 | loop locked: start error, cycles in the last 20 periods, largest phase step there (schematic) | 1 | 1: 0.366 UI, 16, 0.0005 UI | 1: 0.351 UI, 16, 0.0012 UI | 1: 0.370 UI, 16, 0.0003 UI |
 | power, both supplies, spine and taps included (schematic) | at most 90 mW at tt | 55.4 mW | 44.4 mW | 67.0 mW |
 | reference spur at tap t0, stretch (schematic) | at most -35 dBc | -31.3 dBc | -30.6 dBc | -31.5 dBc |
 | largest VCE of any HBT over the whole run (schematic; the project's bound) | at most 1.45 V | 1.279 V (xcvr.xqfp) | 1.161 V (xdm1.xqsp) | 1.316 V (xcvr.xqfn) |
 | largest collector current per emitter (schematic; the project's bound) | at most 3 mA | 1.96 mA | 1.58 mA | 2.27 mA |
-| kappa, the curve's slope at the lock point (schematic, model bench) | | 0.633 | 0.663 | 0.699 |
+| kappa, the curve's slope at the lock point (schematic, model bench) | | 0.608 | 0.663 | 0.668 |
 | lock range that the curve predicts, above / below (schematic, model bench) | | 1.96 / 2.25 % | 1.84 / 2.86 % | 2.07 / 1.62 % |
-| model against transistors, response to a 0.1 UI reference phase step | at most 20 % | 7.47 % | 10.54 % | 5.10 % |
+| model against transistors, response to a 0.1 UI reference phase step (loop bench) | at most 20 % | 7.47 % | 10.54 % | 5.10 % |
+| model against transistors, response to a +-0.3 % reference frequency step, the worse step (model bench; the project's bound) | at most 20 % | 8.42 % | 19.65 % | 8.11 % |
 | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model) | 0 | 0 | 0 | 0 |
-| peak phase error through that ramp, the larger of the two supply directions (model) | at most 0.1 UI | 0.051 UI | 0.058 UI | 0.070 UI |
+| peak phase error through that ramp, the larger of the two supply directions (model) | at most 0.1 UI | 0.051 UI | 0.060 UI | 0.069 UI |
 | cold start, reset release to lock (model) | at most 100 us | 76.8 us | 76.8 us | 76.8 us |
 
-The ramp's peak phase error is now met at every corner with 30 % margin or more: the injection
+The ramp's peak phase error is met at every corner with 30 % margin or more: the injection
 delay's drift fell from about 34 ps to 11 ps at slow (the pulse path) and the model realigns by
-the measured curve. Three faults are planted; in the rehearsal the logic fault (a read-data
-register left out of reset) gave 8 unknown output bits, the band-decoder fault the least overlap
-28.0 / 34.9 / 27.4 % at tt / slow / fast, and the band-switch fault 881 loss-of-lock events at
-fast (model on the patched copy's schematic runs); signoff did not judge that last fault there,
-since its row had no value at slow without the fault (the curve run's stop, mended since).
+the measured curve. The frequency-step comparison at slow sits 0.35 points under its bound: after
+the +0.3 % step the transistors' phase creeps back by about 0.0005 UI a period once settled (the
+ring's frequency is still settling; `docs/failures/model-freq-step-fast.md`), which the model does
+not have. Three faults are planted, and in the rehearsal each turned its row: the logic fault (a
+read-data register left out of reset) gave 8 unknown output bits, the band-decoder fault the least overlap 27.4 % at fast (27.4 to 34.9 % over the three corners), and the
+band-switch fault 882 loss-of-lock events at fast (model on the patched copy's schematic runs).
 
 ## The realignment: injector, pulse path, phase-transfer curve
 
@@ -114,10 +111,11 @@ since its row had no value at slow without the fault (the curve run's stop, mend
   interpolated), and kappa is its slope at the lock point; its lock range, the largest pull each
   side, is printed beside it. `docs/img/realign_tt.png` shows the curve of a development run at
   tt. The jitter bench takes its kappa from the same module (`realign.decay_slope`) on its own
-  0.02 UI step, the slope at its own lock point with no detuning (0.757 at tt, 0.871 at slow:
-  reruns of 754b75d and its successor, 2026-12-20), since the estimate needs the small-signal
-  transfer there; the model bench's kappa is the curve's slope within 0.1 UI of its lock point at
-  the 200 MHz reference (0.633 / 0.663 / 0.699).
+  0.02 UI step, the slope at its own lock point with no detuning (0.757 / 0.871 / 0.864 at tt /
+  slow / fast), since the estimate needs the small-signal transfer there; the model bench's kappa
+  is the curve's slope within 0.1 UI of its lock point at the 200 MHz reference (0.608 / 0.663 /
+  0.668). The curve takes a small step each way at every corner (+0.1 and -0.08 UI) besides the
+  two of 0.42 UI.
 - The model against the transistors on a reference frequency step (+-0.3 % while locked, the
   pulse generator, injector and ring at the model bench's code, two sessions beside the curve
   run): `model_freq_error_pct`, bounded at 20 % by the project's row `model_freq`.
@@ -165,34 +163,35 @@ wave gives a 93.7 ps pulse, just under 30 % of a ring period).
 ## CI time
 
 CPU minutes of each bench's ngspice runs, as the benches print them (schematic; the CI rehearsal
-of 781524b on this 8-core machine, 2026-12-20, which shared the machine from about its 40th
-minute with the reruns named under Results, some 170 CPU minutes). Each bench makes all its own
-runs: the specification's table of blocks and benches says that benches share no results and keep
-no cache (`docs/failures/ci-shared-bench-results.md`).
+of 2fb326b on this 8-core machine, 2026-12-20, whose first 9 minutes shared the machine with the
+fault runs of the rehearsal of f78a8ef). Each bench makes all its own runs: the specification's
+table of blocks and benches says that benches share no results and keep no cache
+(`docs/failures/ci-shared-bench-results.md`).
 
 | bench | runs in CI | CPU minutes in all |
 |---|---|---|
-| tune (sampled codes) | 3 | 34 |
-| match (10 samples a corner) | 30 | 122 |
-| spine (10 samples and one plain run a corner) | 33 | 62 (30 runs; 3 stopped at their operating point) |
-| model (code table, coefficients, the curve run, delay; the model) | 3 | 49 at tt and fast; 25 at slow (rerun) |
-| loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 111 at tt and fast; 57 at slow (rerun) |
-| lockrange (slow only) | 1 | 42 |
-| jitter | 3 | 13 and 12 at tt and fast (rerun) |
+| tune (sampled codes) | 3 | 17 |
+| match (10 samples a corner) | 30 | 49 |
+| spine (10 samples and one plain run a corner) | 33 | 30 |
+| model (code table, coefficients, the curve run, the two frequency steps, delay; the model) | 3 | 79 |
+| loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 105 |
+| lockrange (slow only) | 1 | 19 |
+| jitter | 3 | 21 |
 | logic (no ngspice: Verilator build, cases, Icarus) | 1 | 0 |
 | faults (the model bench on a patched copy at three corners, the tune bench on another, the logic bench on a third) | 7 | not printed by signoff |
 
-The rehearsal took 104 minutes of wall time (6246 s, SIGNOFF FAIL for the three stops above):
-its spec check 78 minutes (4676 s), its fault runs 23 minutes (1379 s), the tests and the lock
-about 2. The aim of 80 minutes is not met, and the specification's aim of 30 is far off
-(`docs/failures/ci-time-aim.md`): the benches' runs add up to some 560 CPU minutes of a busy
-machine, 70 minutes of the 8 slots at the least, and the fault phase reruns the model bench, whose
-chain (code table, then the curve run of some 45 reference periods) takes some 20 minutes. The
-probe run of the loop bench is gone (its start is aimed from the curve run's lock phase), the
-pool's waiters block on file locks instead of polling, and the loop bench's block side measures
-only what its comparison uses. The loop bench's chain at tt took about 35 minutes (search, the
-curve run, the whole run). The landing CI runs the slow corner's loop and model benches and the
-jitter bench whole, which the rehearsal did not: expect some 100 to 110 minutes.
+The rehearsal took 54.8 minutes of wall time (3290 s, SIGNOFF OPEN): its spec check
+42.7 minutes (2559 s), its fault runs 10.3 minutes (616 s). The rehearsal of
+f78a8ef (the same benches, a wider injection pulse) took 60.3 minutes (3620 s; spec check, then
+fault runs of 820 s), and the landing CI of f4bb9a9 92.5 minutes (5550 s). What took it from 92
+to about 60 minutes: every bench's ring decks run on ngspice's KLU solver, 9 to 32 % less CPU
+than the default sparse solver on the same decks, and where KLU finds no operating point (at some
+codes and samples at slow and fast) the whole session runs again from its start on the sparse
+solver and the bench prints a line that says so (benchlib.klu_session, run_ngspice_klu; the
+jitter bench's decks gained under 10 % and stay on the sparse solver). The project's aim of 80
+minutes is met; the specification's aim of 30 is not (`docs/failures/ci-time-aim.md`): the loop
+bench's chain (some 35 CPU minutes a corner, one run after another) and the fault phase's model
+bench, which starts only after the spec check, bound it.
 
 Every bench run starts at once (`signoff run -j 96`) and waits for a slot of one ngspice pool of 8
 (benches/benchlib.py): each waiter holds a locked ticket and blocks on the slots of its class, the

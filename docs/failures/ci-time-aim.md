@@ -65,3 +65,6 @@ comparison added to the sign-off and the curve run's small lag-side step at ever
 to some 340 CPU minutes (match 57, spine 37, loop 110, model 76, lockrange 22, jitter 20, tune 17).
 The 45-minute aim stays out of reach for the reasons above: the loop bench's chain (35 to 39
 CPU minutes a corner in that run) and the fault phase's model bench after the spec check.
+The rehearsal of 2fb326b (the injection pulse back to its earlier width; otherwise the same
+benches) took 54.8 minutes (3290 s: spec check 2559 s, fault runs 616 s), SIGNOFF OPEN, its first
+9 minutes beside the fault runs of the rehearsal of f78a8ef.

@@ -1,6 +1,6 @@
 # Model against transistors on a frequency step: 22.6 % at fast
 
-- What failed: the model bench with its frequency steps (`make freqstep`, then the same bench on
+- What failed: the model bench with its frequency steps (`make freqstep`, a make target until the steps joined the sign-off, then the same bench on
   a copy of the configuration with the row model_freq, at most 20 %; schematic, 2026-12-20)
   gave model_freq_error_pct 10.74 % at tt, 19.82 % at slow and 22.59 % at fast. At fast the +0.3 %
   step (the reference faster: the ring lags) settled at -0.0825 UI on the transistors, while the
