@@ -25,8 +25,8 @@ loop model (`model/`) on parameters that the model bench measures on the schemat
 corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). Unless a row says
 otherwise, every figure below is from the CI rehearsal of 2fb326b: `bash .ci/run` on a clean clone
 of that commit with an empty HOME, on this 8-core machine, 2026-12-20, which ended SIGNOFF OPEN
-(every failed item on `signoff/pending`). The commits after it change only docs, the pending
-list's reasons and unit tests. What is not met or not built is on `signoff/pending`, with its
+(every failed item on `signoff/pending`). The commits after it change only docs and the
+pending list's reasons. What is not met or not built is on `signoff/pending`, with its
 reason; CI prints it.
 
 | figure (source) | specification | tt | slow | fast |
