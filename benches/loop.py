@@ -401,8 +401,6 @@ def main():
         print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value")
     print(f"* block side at {corner.name} (schematic): kappa {kappa:.4f} at the loop's preset code, injection delay "
           f"{inj_delay * 1e12:.1f} ps; parameter file {blocks_result['path']}")
-    if blocks_result["kappa_run"].get("solver_note"):
-        print(f"* curve run at {corner.name}: {blocks_result['kappa_run']['solver_note']}")
     worst_vce, worst_ic = cml_meas.peak_worst(peaks)
     print(f"* safe area over the whole run at {corner.name} (schematic, every HBT of emilc_top, {len(peaks)} "
           f"devices): largest VCE {worst_vce['vce_max']:.4f} V at {worst_vce['name']}, largest |Ic| per emitter "

@@ -44,8 +44,8 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import (BANDS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main,
-                      NgspiceSession, clock_pwl, code_sources, corner_copy, meas, ring_frequencies, run_ngspice,
-                      slots, top_wire_load)
+                      NgspiceSession, clock_pwl, code_sources, corner_copy, meas, note_sparse_rerun,
+                      operating_point_failed, ring_frequencies, run_ngspice, slots, top_wire_load, with_klu)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import realign  # noqa: E402
 
@@ -204,8 +204,7 @@ class InjectedRing:
         self.title, self.priority = title, priority or BLOCK_PRIORITY
         self.run_folder = self.folder
         self.solver_note = None
-        self.spice = NgspiceSession(self.folder, corner.deck(title, self.body + ".options klu\n"),
-                                    priority=self.priority)
+        self.spice = NgspiceSession(self.folder, with_klu(corner.deck(title, self.body)), priority=self.priority)
         self.started, self.at = False, -1
 
     def __enter__(self):
@@ -220,20 +219,18 @@ class InjectedRing:
         solver (slow, band 5 fine 86, 15 ns: 45 s against 56 s), but at some codes its operating
         point fails where the sparse solver's converges (slow, band 2 fine 67, the fault runs of the
         sign-off: gmin and source stepping both failed in the bandgap's HBTs). Then the same deck
-        runs once more, in the folder's sparse/, without KLU; solver_note says so."""
+        runs once more, in the folder's sparse/, without KLU, and the rerun is noted
+        (benchlib.note_sparse_rerun: bench_main prints it); solver_note holds the note."""
         try:
             self.spice.do(*commands, pause=True)
             return
         except BenchError as error:
-            if not any(k in str(error).lower() for k in ("operating point", "op failed")):
+            if not operating_point_failed(error):
                 raise
             first = error
         self.spice.__exit__(BenchError, first, None)
         self.run_folder = self.folder / "sparse"
-        # the note is printed as a comment line: it names the log, not ngspice's words (a printed
-        # line with those reads as the bench's own trouble to signoff)
-        self.solver_note = (f"KLU found no operating point at the first transient (its log: {self.folder / 'run.log'}); "
-                            "the session ran again from the start with the sparse solver")
+        self.solver_note = note_sparse_rerun(self.folder, self.folder / "run.log")
         self.spice = NgspiceSession(self.run_folder, self.corner.deck(self.title, self.body), priority=self.priority)
         self.spice.__enter__()
         self.spice.do(*commands, pause=True)
@@ -543,7 +540,7 @@ def describe(corner, result):
         f"{k['margin_pct'][0]:.2f} % up, {k['margin_pct'][1]:.2f} % down (largest G each side)",
         "injection delay (reference to pp at half swing) by temperature: "
         + ", ".join(f"{t:g} C {v * 1e12:.1f} ps" for t, v in sorted(d["by_temp"].items())),
-    ] + ([f"phase-transfer curve run: {k['solver_note']}"] if k.get("solver_note") else [])
+    ]
 
 
 def format_params(params, table, comments):

@@ -11,6 +11,7 @@ from standin import RecordingSession  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
+import benchlib  # noqa: E402
 from benchlib import meas  # noqa: E402
 
 
@@ -79,11 +80,12 @@ class FakeCorner:
         self.extra = extra
 
     def deck(self, title, body):
-        return f"{title}\n{self.extra}{body}"
+        return f"{title}\n{self.extra}{body}\n.end\n"
 
 
 def start(tmp_path, monkeypatch, corner):
     monkeypatch.setattr(model, "NgspiceSession", FakeSession)
+    monkeypatch.setattr(benchlib, "_solver_notes", [])
     FakeSession.made = []
     ring = model.InjectedRing(corner, tmp_path, (4, 79), 8, "title")
     with ring:
@@ -98,6 +100,7 @@ def test_injected_ring_runs_again_without_klu_when_its_operating_point_fails(tmp
     assert ".options klu" in FakeSession.made[0].deck and ".options klu" not in FakeSession.made[1].deck
     assert FakeSession.made[0].closed_with is model.BenchError
     assert ring.run_folder == tmp_path / "sparse" and "KLU found no operating point" in ring.solver_note
+    assert benchlib.solver_notes() == [ring.solver_note]          # bench_main prints it
 
 
 def test_injected_ring_keeps_klu_when_it_converges(tmp_path, monkeypatch):

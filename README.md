@@ -25,8 +25,10 @@ loop model (`model/`) on parameters that the model bench measures on the schemat
 corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys). Unless a row says
 otherwise, every figure below is from the CI rehearsal of 2fb326b: `bash .ci/run` on a clean clone
 of that commit with an empty HOME, on this 8-core machine, 2026-12-20, which ended SIGNOFF OPEN
-(every failed item on `signoff/pending`). The commits after it change only docs and the
-pending list's reasons. What is not met or not built is on `signoff/pending`, with its
+(every failed item on `signoff/pending`). The commits after it change docs and the pending
+list's reasons, and move the curve run's KLU fallback onto benchlib's (the same test, the same
+rerun, one note printed by bench_main; run on a real deck at slow, band 2 fine 67, and by the unit
+tests, not in a whole CI). What is not met or not built is on `signoff/pending`, with its
 reason; CI prints it.
 
 | figure (source) | specification | tt | slow | fast |
