@@ -1,0 +1,359 @@
+"""EMILC injector (analog/injector.sp) drawn on KLayout's module with the kit's PCells.
+
+Run with the kit's Python (it has the klayout module):
+    $PYTHON_EXE layout/injector.py [build/gds/injector.gds] [docs/img/injector_layout.png]
+
+Magic's npn13G2 generator gives GDS that the kit's DRC deck refuses, so the block is drawn here:
+every device is a PCell of the kit's SG13_dev library, and the wires are rectangles drawn below.
+
+Floorplan (x to the right, y up; um; the ring's stage 1 lies above the top edge):
+
+    top edge   xn pad   xp pad              vddh rail (Metal2) ----------+
+               q3c      q1c      q2         | vtop bar: rcm  rla  rlb     |
+               === e bar (Metal2, 3 um) === |           rla  rlb          |  cv (cap_cmim,
+               |  e plate (Metal2)          |  bb, ba lines (Metal1)     |  Metal5/TopMetal1)
+               rt (rppd 8 x 11.8)           |  mna  mnb (hv NMOS)        |  over the predriver
+    rb  mref   mt (40 fingers) .......................... mtp (8 fingers)
+    g strap (Metal1) over the gate bars; vss strap (Metal2) over the sources; substrate ties
+
+- The three HBTs sit in one row with their emitters on one Metal2 bar (e), 3 um wide and some
+  20 um long: it carries the tail's 2 mA from q1c or q2 into rt right under q3c, short and wide.
+- Their collectors face the top edge: xp (q1c) and xn (q3c) end in Metal2 pads on that edge, the
+  side that faces the ring's stage 1; q2's collector goes straight up into the vddh rail.
+- The tail: rt right under the e bar, mt right under rt (its drains on a Metal2 strap, et); the
+  mirror's three devices (mref, mt, mtp) share one row, one finger size (10 x 0.5 um) and one gate
+  strap (g), so that their ratios hold; rb at the row's left end feeds g from ib.
+- The predriver (mna, mnb, their loads rla, rlb, rcm) stands in a column right of the HBTs, above
+  mtp: ba and bb run from q1c's and q2's bases to it on Metal1, under the e bar's Metal2.
+- cv (the predriver's supply capacitor, 12 x 12 um) lies over the predriver on Metal5/TopMetal1,
+  its top plate (vtop) dropped to the vtop bar, its bottom plate to the vss strap.
+
+Metal widths: the kit gives no current-density rule in a form read here, so 1 um of Metal1 or
+Metal2 per mA is taken (conservative); the 2 mA tail path (collectors, e bar, rt's heads, et, the
+vss strap) is at least 2 um wide everywhere, the predriver's 0.4 mA paths at least 0.5 um.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+KLAYOUT_PY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path[:0] = [str(KLAYOUT_PY), str(KLAYOUT_PY / "pycell4klayout-api" / "source" / "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ---- sizes, named as in analog/injector.sp -----------------------------------------------------
+FINGER_W = 10.0          # every mirror finger: the schematic's unit w=10u l=0.5u
+MIRROR_L = 0.5
+SIZES = {
+    "xmref": {"w": 10.0, "l": MIRROR_L, "m": 1},
+    "xmt": {"w": 10.0, "l": MIRROR_L, "m": 40},
+    "xmtp": {"w": 10.0, "l": MIRROR_L, "m": 8},
+    "xmna": {"w": 20.0, "l": 0.45},            # hv, drawn as 4 fingers of 5 um
+    "xmnb": {"w": 20.0, "l": 0.45},
+    "xrb": {"w": 1.0, "l": 11.5},
+    "xrt": {"w": 8.0, "l": 11.8},
+    "xrcm": {"w": 4.0, "l": 1.0},
+    "xrla": {"w": 1.0, "l": 4.7},
+    "xrlb": {"w": 1.0, "l": 4.7},
+    "xcv": {"w": 12.0, "l": 12.0},
+    "xq1c": {"Nx": 2}, "xq2": {"Nx": 2}, "xq3c": {"Nx": 2},
+}
+HV_FINGERS = 4
+HV_LOW, HV_HIGH = (0.4, 2.3), (2.7, 4.6)    # the hv pair's source and drain bands
+
+# ---- layers (GDS number, datatype) -------------------------------------------------------------
+ACTIV, GATPOLY, CONT, THICKOX = (1, 0), (5, 0), (6, 0), (44, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5, TV1, TM1 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), \
+    (66, 0), (67, 0), (125, 0), (126, 0)
+METAL_NUMBER = {M1: 8, M2: 10, M3: 30, M4: 50, M5: 67, TM1: 126}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("injector")
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(layer, x0, y0, x1, y1):
+    """A rectangle on a layer, corners in um in any order."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    top.shapes(ly.layer(*layer)).insert(pya.Box(um(x0), um(y0), um(x1), um(y1)))
+
+
+def cuts(layer, x0, y0, x1, y1, size, space, margin):
+    """An array of square cuts (contacts or vias) inside a box, margin from its edges."""
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    sx = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
+    sy = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+
+# via (cut layer, lower metal, upper metal, size, space in arrays, metal enclosure)
+VIAS = [(V1, M1, M2, 0.19, 0.29, 0.06), (V2, M2, M3, 0.19, 0.29, 0.06), (V3, M3, M4, 0.19, 0.29, 0.06),
+        (V4, M4, M5, 0.19, 0.29, 0.06), (TV1, M5, TM1, 0.42, 0.42, 0.45)]
+ORDER = [M1, M2, M3, M4, M5, TM1]
+
+
+def via(lower, upper, x0, y0, x1, y1):
+    """Metal on every level from lower to upper over the box, and the vias between them."""
+    levels = ORDER[ORDER.index(lower):ORDER.index(upper) + 1]
+    for layer in levels:
+        rect(layer, x0, y0, x1, y1)
+    for cut, bottom, upper_metal, size, space, margin in VIAS:
+        if bottom in levels and upper_metal in levels:
+            cuts(cut, x0, y0, x1, y1, size, space, margin)
+
+
+def label(layer, text, x0, y0, x1, y1):
+    """A port: its text on the metal's label purpose, a pin shape over the metal."""
+    number = METAL_NUMBER[layer]
+    rect(layer, x0, y0, x1, y1)
+    rect((number, 2), x0, y0, x1, y1)
+    top.shapes(ly.layer(number, 25)).insert(pya.Text(text, pya.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))))
+
+
+def place(pcell, params, x, y):
+    """A kit PCell, its origin at (x, y) um."""
+    cell = ly.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"the kit has no PCell {pcell}")
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    return cell
+
+
+# ---- MOS: one PCell of ng fingers; its stripes alternate source (even) / drain (odd) ------------
+LV_PITCH, HV_PITCH = 0.88, 0.83     # finger pitch of the kit's PCells at l = 0.5 um and 0.45 um
+STRIPE_X = 0.15                     # a stripe's centre from the device's left edge
+
+
+def mos(pcell, x, y, fingers, width, length, pitch):
+    place(pcell, {"w": f"{fingers * width:g}u", "l": f"{length:g}u", "ng": fingers}, x, y)
+    stripes = [x + STRIPE_X + k * pitch for k in range(fingers + 1)]
+    gates = (x + STRIPE_X + 0.19, x + STRIPE_X + 0.19 + (fingers - 1) * pitch + length)
+    return stripes, gates
+
+
+def stripe_vias(stripes, y0, y1):
+    """Via1 columns on stripes (each widened to 0.29 um of Metal1 there) from y0 to y1."""
+    for sx in stripes:
+        rect(M1, sx - 0.145, y0, sx + 0.145, y1)
+        cuts(V1, sx - 0.145, y0, sx + 0.145, y1, 0.19, 0.29, 0.05)
+
+
+def gate_bar(gates, y_edge, below=True, thick=False):
+    """A poly bar that joins the fingers' ends (below the active or above it), with contacts and a
+    Metal1 strap over them; returns the strap's box."""
+    x0, x1 = gates
+    if below:
+        p0, p1 = y_edge - 0.78, y_edge - 0.18
+    else:
+        p0, p1 = y_edge + 0.18, y_edge + 0.78
+    rect(GATPOLY, x0, p0, x1, p1)
+    cy = (p0 + p1) / 2
+    cuts(CONT, x0, cy - 0.08, x1, cy + 0.08, 0.16, 0.20, 0.07)
+    strap = (x0, cy - 0.13, x1, cy + 0.13)
+    rect(M1, *strap)
+    if thick:
+        rect(THICKOX, x0 - 0.3, min(p0, y_edge) - 0.3, x1 + 0.3, max(p1, y_edge) + 0.3)
+    return strap
+
+
+# ==== bottom row: the mirror (rb, mref, mt, mtp) ================================================
+# Fingers 10 um tall from y = 0; the sources' vias on the lower band, the drains' on the upper.
+ROW_H = FINGER_W
+LOW = (0.4, 4.6)          # vss strap (Metal2) band
+HIGH = (5.4, 9.6)         # drain straps (Metal2) band
+
+RB_X = 0.0
+MREF_X = 3.0
+MT_X = 5.5
+MT_FINGERS = SIZES["xmt"]["m"]
+MTP_X = MT_X + MT_FINGERS * LV_PITCH + 0.30 + 2.0
+MTP_FINGERS = SIZES["xmtp"]["m"]
+
+mref_s, mref_g = mos("nmos", MREF_X, 0, 1, FINGER_W, MIRROR_L, LV_PITCH)
+mt_s, mt_g = mos("nmos", MT_X, 0, MT_FINGERS, FINGER_W, MIRROR_L, LV_PITCH)
+mtp_s, mtp_g = mos("nmos", MTP_X, 0, MTP_FINGERS, FINGER_W, MIRROR_L, LV_PITCH)
+ROW_END = MTP_X + MTP_FINGERS * LV_PITCH + 0.30
+
+# sources (even stripes) on the vss strap; drains (odd) on their own straps
+stripe_vias(mref_s[0::2] + mt_s[0::2] + mtp_s[0::2], *LOW)
+stripe_vias(mt_s[1::2] + mtp_s[1::2], *HIGH)
+VSS_X1 = ROW_END + 4.0
+rect(M2, RB_X, LOW[0], VSS_X1, LOW[1])                    # vss: 4.2 um for the 2.45 mA of the block
+rect(M2, mt_s[1] - 0.145, HIGH[0], mt_s[-2] + 0.145, HIGH[1])     # et
+rect(M2, mtp_s[1] - 0.145, HIGH[0], mtp_s[-2] + 0.145, HIGH[1])   # sp (bottom)
+
+# gate strap g: a poly bar under each device, one Metal1 strap under the whole row
+for gates in (mref_g, mt_g, mtp_g):
+    gate_bar(gates, 0.0)
+G_STRAP = (RB_X, -0.61, ROW_END, -0.35)
+rect(M1, *G_STRAP)
+rect(M1, mref_s[1] - 0.08, G_STRAP[1], mref_s[1] + 0.08, 0.2)       # mref's drain into g (diode)
+
+# rb: from g (its bottom head on the strap) up to the ib port
+place("rppd", {"w": f"{SIZES['xrb']['w']:g}u", "l": f"{SIZES['xrb']['l']:g}u", "b": 0}, RB_X, 0.0)
+rect(M1, RB_X + 0.02, -0.61, RB_X + 0.98, -0.13)
+RB_TOP = SIZES["xrb"]["l"]
+label(M1, "ib", RB_X + 0.02, RB_TOP + 0.13, RB_X + 0.98, RB_TOP + 0.43)
+
+# substrate ties along the bottom edge, on the vss strap through Metal2 drops
+TIE_Y = -2.2
+TIES = [(RB_X, 3.0), (MT_X + 4.0, 10.0), (MT_X + 18.0, 10.0), (MTP_X, 8.0)]
+for x, w in TIES:
+    place("ptap1", {"w": f"{w:g}u", "l": "1u"}, x, TIE_Y)
+    via(M1, M2, x + 0.1, TIE_Y + 0.1, x + w - 0.1, TIE_Y + 0.9)
+    rect(M2, x + 0.1, TIE_Y + 0.1, x + min(w, 3.0) - 0.1, LOW[0] + 0.5)
+label(M2, "vss", RB_X, LOW[0], RB_X + 1.5, LOW[1])
+
+# ==== the tail resistor rt, right above mt ======================================================
+RT_X = 15.0
+RT_Y = 11.5
+RT_W, RT_L = SIZES["xrt"]["w"], SIZES["xrt"]["l"]
+place("rppd", {"w": f"{RT_W:g}u", "l": f"{RT_L:g}u", "b": 0}, RT_X, RT_Y)
+# its lower head onto et: Via1 along the head, Metal2 down to mt's drain strap (8 um wide)
+via(M1, M2, RT_X + 0.02, RT_Y - 0.43, RT_X + RT_W - 0.02, RT_Y - 0.13)
+rect(M2, RT_X + 0.02, HIGH[0], RT_X + RT_W - 0.02, RT_Y - 0.13)
+RT_TOP = RT_Y + RT_L
+
+# ==== HBT row: q3c (xn), q1c (xp), q2 (vddh) =====================================================
+NPN_PITCH = 8.55                    # the Nx=2 PCell's width: the substrate rings side by side
+QX = RT_X + 2.65                    # q3c's origin: its inner ring right over rt
+QY = RT_TOP + 0.61 + 0.6 + 3.33     # the rings' lower edge 0.6 um over rt's implant
+Q = {"xq3c": QX, "xq1c": QX + NPN_PITCH, "xq2": QX + 2 * NPN_PITCH}
+for name, x in Q.items():
+    place("npn13G2", {"Nx": SIZES[name]["Nx"]}, x, QY)
+E_LEFT, E_RIGHT = -0.925, 2.775         # emitter pad's x extent (Metal2) in the PCell
+B_LEFT, B_RIGHT = -0.975, 2.825         # base strip (Metal1), y -1.26 .. -1.02
+C_LEFT, C_RIGHT = -0.925, 2.775         # collector strip (Metal1), y 1.02 .. 1.46
+
+# e: one Metal2 bar over the three emitters, 3 um tall (down over the base strips), and a plate
+# from q3c down to rt's upper head
+rect(M2, QX + E_LEFT, QY - 2.2, Q["xq2"] + E_RIGHT, QY + 0.77)
+rect(M2, RT_X + 0.02, RT_TOP + 0.13, RT_X + RT_W - 0.02, QY)
+via(M1, M2, RT_X + 0.02, RT_TOP + 0.13, RT_X + RT_W - 0.02, RT_TOP + 0.43)
+# q3c's base on e (the dummy is off): Via1 along its base strip
+cuts(V1, QX + B_LEFT, QY - 1.26, QX + B_RIGHT, QY - 1.02, 0.19, 0.29, 0.025)
+
+# collectors up: xp and xn pads on the top edge, q2's into the vddh rail
+PAD_Y = (QY + 4.0, QY + 5.0)
+for name, port in (("xq3c", "xn"), ("xq1c", "xp"), ("xq2", None)):
+    x = Q[name]
+    rect(M1, x + C_LEFT, QY + 1.02, x + C_RIGHT, PAD_Y[1])
+    via(M1, M2, x + C_LEFT, PAD_Y[0], x + C_RIGHT, PAD_Y[1])
+    if port:
+        label(M2, port, x + C_LEFT, PAD_Y[0], x + C_RIGHT, PAD_Y[1])
+
+# bases of q1c (ba) and q2 (bb) down under the e bar, then to the predriver on Metal1
+BA_Y = (QY - 6.0, QY - 5.4)
+BB_Y = (QY - 5.0, QY - 4.4)
+for name, (y0, y1) in (("xq1c", BA_Y), ("xq2", BB_Y)):
+    x = Q[name]
+    rect(M1, x + 0.4, QY - 1.26, x + 1.45, y0)
+
+# ==== predriver column, right of the HBTs and above mtp ==========================================
+HV_Y = 12.6
+MNA_X = Q["xq2"] + 5.2 + 2.0
+MNB_X = MNA_X + 4.0
+HV_W = SIZES["xmna"]["w"] / HV_FINGERS
+mna_s, mna_g = mos("nmosHV", MNA_X, HV_Y, HV_FINGERS, HV_W, SIZES["xmna"]["l"], HV_PITCH)
+mnb_s, mnb_g = mos("nmosHV", MNB_X, HV_Y, HV_FINGERS, HV_W, SIZES["xmnb"]["l"], HV_PITCH)
+stripe_vias(mna_s[0::2] + mnb_s[0::2], HV_Y + HV_LOW[0], HV_Y + HV_LOW[1])
+stripe_vias(mna_s[1::2] + mnb_s[1::2], HV_Y + HV_HIGH[0], HV_Y + HV_HIGH[1])
+# sp: both pairs' sources on one Metal2 strap, down to mtp's drains
+SP = (mna_s[0] - 0.145, HV_Y + HV_LOW[0], mnb_s[-1] + 0.145, HV_Y + HV_LOW[1])
+rect(M2, *SP)
+rect(M2, mtp_s[1] - 0.145, HIGH[0], mtp_s[1] + 1.0, SP[3])
+# gates: mna's (pn) bar below its fingers, mnb's (pp) above; both lines out to the right edge
+RIGHT_EDGE = MNB_X + 10.0
+pn = gate_bar(mna_g, HV_Y, below=True, thick=True)
+pp = gate_bar(mnb_g, HV_Y + HV_W, below=False, thick=True)
+rect(M1, pn[0], pn[1], RIGHT_EDGE, pn[3])
+rect(M1, pp[0], pp[1], RIGHT_EDGE, pp[3])
+label(M1, "pn", RIGHT_EDGE - 1.0, pn[1], RIGHT_EDGE, pn[3])
+label(M1, "pp", RIGHT_EDGE - 1.0, pp[1], RIGHT_EDGE, pp[3])
+
+# loads rla (over mna's drain) and rlb (over mnb's), from the vtop bar down to ba and bb
+RL_L = SIZES["xrla"]["l"]
+VTOP_Y = (QY + 1.6, QY + 2.64)
+RL_Y = VTOP_Y[0] - 0.13 - RL_L
+XA, XB = mna_s[1], mnb_s[1]
+for x, (y0, y1) in ((XA, BA_Y), (XB, BB_Y)):
+    place("rppd", {"w": "1u", "l": f"{RL_L:g}u", "b": 0}, x - 0.5, RL_Y)
+    via(M1, M2, x - 0.48, RL_Y - 0.43, x + 0.48, RL_Y - 0.13)             # lower head
+    rect(M2, x - 0.4, HV_Y + HV_HIGH[0], x + 0.4, RL_Y - 0.13)              # to the drain band
+    rect(M2, x - 0.145, HV_Y + HV_HIGH[0], x + 2 * HV_PITCH + 0.145, HV_Y + HV_HIGH[1])
+    rect(M1, Q["xq1c"] + 0.4 if (y0, y1) == BA_Y else Q["xq2"] + 0.4, y0, x + 0.48, y1)
+    via(M1, M2, x - 0.48, y0, x + 0.48, y1)
+# vtop: the bar over rla's and rlb's upper heads and rcm's lower head
+RCM_X = XB + 2.0
+RCM_W, RCM_L = SIZES["xrcm"]["w"], SIZES["xrcm"]["l"]
+RCM_Y = VTOP_Y[1] + 0.13 - 0.26 + 0.43 - 0.30      # its lower head on the bar
+rect(M1, XA - 0.5, VTOP_Y[0], RCM_X + RCM_W, VTOP_Y[1])
+place("rppd", {"w": f"{RCM_W:g}u", "l": f"{RCM_L:g}u", "b": 0}, RCM_X, RCM_Y)
+# vddh: q2's collector pad and rcm's upper head on one Metal2 rail along the top edge
+VDDH = (Q["xq2"] + C_LEFT, PAD_Y[0], RIGHT_EDGE, PAD_Y[1] + 1.0)
+rect(M2, *VDDH)
+via(M1, M2, RCM_X + 0.02, RCM_Y + RCM_L + 0.13, RCM_X + RCM_W - 0.02, RCM_Y + RCM_L + 0.43)
+rect(M2, RCM_X + 0.02, RCM_Y + RCM_L + 0.13, RCM_X + RCM_W - 0.02, VDDH[1])
+label(M2, "vddh", RIGHT_EDGE - 1.5, VDDH[1], RIGHT_EDGE, VDDH[3])
+
+# ==== cv over the predriver: bottom plate (Metal5) to vss, top plate (TopMetal1) to vtop ========
+CV_X, CV_Y = MNA_X - 1.0, HV_Y
+place("cmim", {"w": f"{SIZES['xcv']['w']:g}u", "l": f"{SIZES['xcv']['l']:g}u"}, CV_X, CV_Y)
+# vss: a Metal5 strip from the plate down to a via stack on the vss strap's right end
+rect(M5, VSS_X1 - 3.0, LOW[0], VSS_X1, CV_Y)
+via(M2, M5, VSS_X1 - 3.0, LOW[0], VSS_X1, LOW[1])
+# vtop: a TopMetal1 strip from the top plate up to a stack down onto the vtop bar
+TV_X = (RCM_X - 1.2, RCM_X + 1.0)
+rect(TM1, TV_X[0], CV_Y + 11.0, TV_X[1], VTOP_Y[1])
+via(M1, TM1, TV_X[0], VTOP_Y[1] - 2.2, TV_X[1], VTOP_Y[1])
+
+
+LAYER_PROPS = KLAYOUT_PY.parent / "tech" / "sg13g2.lyp"
+
+
+def picture(gds, png, pixels=900):
+    """A PNG of the written layout in the kit's layer colours, for the docs (under 150 kB)."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    if LAYER_PROPS.is_file():
+        view.load_layer_props(str(LAYER_PROPS))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    box = top.bbox().to_dtype(ly.dbu)
+    height = int(pixels * box.height() / box.width())
+    view.save_image(str(png), pixels, height)
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "injector.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    box = top.bbox().to_dtype(ly.dbu)
+    print(f"wrote {out}: {box.width():.2f} x {box.height():.2f} um")
+    if len(sys.argv) > 2:
+        png = Path(sys.argv[2])
+        png.parent.mkdir(parents=True, exist_ok=True)
+        picture(out, png)
+        print(f"wrote {png}: {png.stat().st_size / 1000:.0f} kB")
+
+
+if __name__ == "__main__":
+    main()
