@@ -132,3 +132,13 @@ model-cases: setup
 	    || exit 1; echo "wrote tests/cases/model_params_$$c.txt"; \
 	done
 # ---- end model bench ----
+
+# ---- injector layout ----
+# make layout-injector   the injector drawn by layout/injector.py on KLayout's module with the
+#                        kit's PCells: build/gds/injector.gds and docs/img/injector_layout.png;
+#                        then signoff run signoff/injector.toml (drc, lvs, pex, injx at tt, slow, fast)
+INJECTOR_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: layout-injector
+layout-injector:
+	$(INJECTOR_PYTHON) layout/injector.py build/gds/injector.gds docs/img/injector_layout.png
+# ---- end injector layout ----
