@@ -30,7 +30,8 @@ Floorplan (x to the right, y up; um; the ring's stage 1 lies above the top edge)
 
 Metal widths: the kit gives no current-density rule in a form read here, so 1 um of Metal1 or
 Metal2 per mA is taken (conservative); the 2 mA tail path (collectors, e bar, rt's heads, et, the
-vss strap) is at least 2 um wide everywhere, the predriver's 0.4 mA paths at least 0.5 um.
+vss strap) is at least 2 um wide everywhere, the vddh rail 2.6 um (2.4 mA), the predriver's
+0.4 mA paths at least 0.5 um.
 """
 
 import os
@@ -304,8 +305,9 @@ RCM_W, RCM_L = SIZES["xrcm"]["w"], SIZES["xrcm"]["l"]
 RCM_Y = VTOP_Y[1] + 0.13 - 0.26 + 0.43 - 0.30      # its lower head on the bar
 rect(M1, XA - 0.5, VTOP_Y[0], RCM_X + RCM_W, VTOP_Y[1])
 place("rppd", {"w": f"{RCM_W:g}u", "l": f"{RCM_L:g}u", "b": 0}, RCM_X, RCM_Y)
-# vddh: q2's collector pad and rcm's upper head on one Metal2 rail along the top edge
-VDDH = (Q["xq2"] + C_LEFT, PAD_Y[0], RIGHT_EDGE, PAD_Y[1] + 1.0)
+# vddh: q2's collector pad and rcm's upper head on one Metal2 rail along the top edge, 2.6 um
+# tall: between the port (right end) and rcm it carries the tail's 2 mA and the predriver's 0.4 mA
+VDDH = (Q["xq2"] + C_LEFT, PAD_Y[0], RIGHT_EDGE, PAD_Y[1] + 1.6)
 rect(M2, *VDDH)
 via(M1, M2, RCM_X + 0.02, RCM_Y + RCM_L + 0.13, RCM_X + RCM_W - 0.02, RCM_Y + RCM_L + 0.43)
 rect(M2, RCM_X + 0.02, RCM_Y + RCM_L + 0.13, RCM_X + RCM_W - 0.02, VDDH[1])
