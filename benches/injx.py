@@ -32,6 +32,19 @@ capacitance, so the deepest dip and the least charge: the bound's worst band). C
 capacitive part of the current that a 1 V AC source at 3.2 GHz on xp drives, over 2 pi f.
 The top level's wire from the injector to the ring (80 um of Metal3) is left out (more capacitance
 would only deepen the charge).
+
+Measured (ngspice 45, 2026-12-20; the layout of layout/injector.py, 2059 um2, 152.6 fF of wiring):
+                                     tt      slow    fast
+  extracted: charge_fc (fC)          183.94  167.65  169.12   (signoff run signoff/injector.toml)
+             q1c_fc (fC)             189.30  172.53  172.50
+             pp width (ps)           125.7   146.7   100.8
+             xp's dip (mV)           815     698     816
+  schematic: charge_fc (fC)          179.72  163.90  166.64   (signoff sim signoff/injector.toml
+                                                               injx --corner C --schematic)
+  node_cap_ff (band 7)               38.88   41.93   36.40
+The node estimate at tt is 57.7 fF at band 5 and 143.0 fF at band 0 (the same deck at those bands);
+benches/blocks/injector_charge.sp took 60 fF, and the block's own 11.2 fF wire loads, which this
+bench leaves to the top level: 208.9 / 206.1 / 200.4 fC there.
 """
 
 import re

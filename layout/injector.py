@@ -32,6 +32,11 @@ Metal widths: the kit gives no current-density rule in a form read here, so 1 um
 Metal2 per mA is taken (conservative); the 2 mA tail path (collectors, e bar, rt's heads, et, the
 vss strap) is at least 2 um wide everywhere, the vddh rail 2.6 um (2.4 mA), the predriver's
 0.4 mA paths at least 0.5 um.
+
+Signed off (signoff run signoff/injector.toml, 2026-12-20): DRC clean in the kit's KLayout deck,
+LVS 14 devices and 7 ports matched, 56.15 x 36.67 um (injector.area_um2 2059), 152.6 fF of wiring
+(injector.wiring_fF; 1.6 fF of it on each of xp and xn), the row inj_charge_extracted met at tt,
+slow and fast (bench injx, benches/injx.py).
 """
 
 import os
