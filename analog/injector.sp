@@ -79,10 +79,13 @@
 *   sees more than about 1 V. It is kept (rather than vtop on vddh) so that the predriver's
 *   current has its own path with cv (cap_cmim 12 x 12 um, 216 fF) across it.
 * - Junction areas: the kit's MOS subcircuit computes them from w and ng (pre_layout=1).
-* - Wire loads: Cwp/Cwn 11.2 fF, 80 um of Metal3 from the injector to the ring's stage 1 at
-*   0.14 fF/um (the wire table of docs/interfaces.md).
+* - Wire loads: none in the block, which is drawn (layout/injector.py) and extracted: the
+*   estimated wire from the injector to the ring's stage 1 (80 um of Metal3 at 0.14 fF/um, the wire
+*   table of docs/interfaces.md: 11.2 fF on each of xp and xn, Cwp/Cwn until 2026-12-20) lies
+*   between blocks and belongs to the top level.
 *
-* Measured (schematic, ngspice 45 with the kit's models and the wire loads above):
+* Measured (schematic, ngspice 45 with the kit's models and the 11.2 fF wire loads Cwp/Cwn then in
+* the block):
 * Charge per pulse (scripts/devsim benches/blocks/injector_charge.sp CORNER, 2026-12-20; the
 *   locked row's measurement: one pulse of the pulse generator's schematic, xp/xn held near the
 *   stage-1 mid level through the ring's load rppd and 60 fF):
@@ -151,6 +154,4 @@ xrlb vtop bb vss rppd w=1u l=4.7u b=0
 xmna ba pn sp vss sg13_hv_nmos w=20u l=0.45u
 xmnb bb pp sp vss sg13_hv_nmos w=20u l=0.45u
 xmtp sp g vss vss sg13_lv_nmos w=10u l=0.5u m=8
-Cwp xp vss 11.2f
-Cwn xn vss 11.2f
 .ends injector
