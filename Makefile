@@ -5,12 +5,13 @@
 # make tune    the ring's tuning curves at typical and their plot
 # make unit    the unit tests alone
 # make setup   installs the Python packages that the project imports (every other target needs it)
+# make layout  the drawn blocks' GDS under build/gds/ and their PNGs in docs/img/ (layout/*.py)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/emilc.toml
 SIM := build/signoff/emilc.sim
 
-.PHONY: all setup test unit signoff loop tune check-lock clean
+.PHONY: all setup test unit signoff loop tune check-lock clean layout
 
 all: unit
 
@@ -24,13 +25,17 @@ unit: setup
 check-lock:
 	$(SIGNOFF) lock
 
+# the drawn blocks (each its own target at the end of this file); the analog configurations in
+# signoff/ read their GDS, so the sign-off run needs them first
+layout: layout-injector
+
 # every configuration in signoff/ (the locked *.limits.toml files are included by them, not run).
 # signoff starts as many bench runs at once as -j says, in the order of the rows; the loop benches'
 # chains, the critical path, come after some 70 runs of other benches. So every run starts at once
 # (-j SIGNOFF_RUNS), and the ngspice pool of benches/benchlib.py holds the machine to its cores.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS ?= 96
-signoff: check-lock
+signoff: check-lock layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_RUNS) || exit 1; done
 
 test: unit rtl-test model-test signoff

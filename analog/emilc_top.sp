@@ -29,6 +29,11 @@
 * search, and this top level) loads the ring's op/on with the same estimate. Benches that copy a
 * part of the top level read the other estimates from here (benchlib.top_wire_load).
 .param cw_ring_div=8.4f
+* The wire from each injector to its ring's stage 1 (xp, xn), 80 um of Metal3 at 0.14 fF/um =
+* 11.2 fF a side, also one parameter defined here: the injector is drawn and extracted (its own
+* wires are in its extracted netlist), and this wire lies between the two blocks. Every deck that
+* holds an injector and a ring loads xp/xn with it (benches/benchlib.py INJ_RING_WIRE).
+.param cw_inj_ring=11.2f
 *
 .subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2
 + fr0 fr1 fr2 fr3 fr4 fr5 fr6 t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg
@@ -42,6 +47,8 @@ xpg vdd vss ref inj_en pp pn reft pulsegen
 Cwpp pp vss 7f
 Cwpn pn vss 7f
 xinjm vddh vss ib2 pp pn xpm xnm injector
+Cwxpm xpm vss {cw_inj_ring}
+Cwxnm xnm vss {cw_inj_ring}
 xringm vddh vss ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
 Cwopm opm vss {cw_ring_div}
 Cwonm onm vss {cw_ring_div}
@@ -63,6 +70,8 @@ Cwckm ckm vss 16f
 *
 * ---- replica path (free-running; its injector idles with pp low and pn high)
 xinjr vddh vss ib3 vss vdd xpr xnr injector
+Cwxpr xpr vss {cw_inj_ring}
+Cwxnr xnr vss {cw_inj_ring}
 xringr vddh vss ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
 Cwopr opr vss {cw_ring_div}
 Cwonr onr vss {cw_ring_div}

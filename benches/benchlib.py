@@ -531,6 +531,9 @@ xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 * the ring's loads in the loop: an idle injector (pp low, pn high), then the output wire and the
 * first divider (RING_LOADS)
 xinj vddh 0 ib2 0 vdd xp xn injector
+* the wire from the injector to stage 1 (the top level's cw_inj_ring)
+cwxp xp 0 {cw_inj_ring}
+cwxn xn 0 {cw_inj_ring}
 """ + RING_LOADS + SPARE_LOADS + """* a start: a 0.5 mA, 100 ps current kick out of one side of stage 1
 ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)
 """
@@ -710,6 +713,8 @@ Cwpn pn 0 {top_wire_load("Cwpn")}
 xtref vdd 0 reft clk clkb tspc_div2
 Cwclk clk 0 {top_wire_load("Cwclk")}
 xinj vddh 0 ib2 pp pn xp xn injector
+cwxp xp 0 {{cw_inj_ring}}
+cwxn xn 0 {{cw_inj_ring}}
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 """ + RING_LOADS + SPARE_LOADS
 

@@ -126,6 +126,8 @@ xpg vdd 0 ref en pp pn reft pulsegen
 cwpp pp 0 {cwpp}
 cwpn pn 0 {cwpn}
 xinj vddh 0 ib2 pp pn xp xn injector
+cwxp xp 0 {{cw_inj_ring}}
+cwxn xn 0 {{cw_inj_ring}}
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 cwop op 0 {cwop}
 cwon on 0 {cwon}

@@ -91,6 +91,8 @@ vl vdd 0 {{vdd}}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 * main ring (ib0) with its injector, idle (ib2), and its first divider (ib4)
 xinjm vddh 0 ib2 0 vdd xpm xnm injector
+cwxpm xpm 0 {{cw_inj_ring}}
+cwxnm xnm 0 {{cw_inj_ring}}
 xringm vddh 0 ib0 cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 xpm xnm opm onm ring
 cwopm opm 0 {cwm}
 cwonm onm 0 {cwm}
@@ -99,6 +101,8 @@ cwd1pm d1pm 0 {cwd1}
 cwd1nm d1nm 0 {cwd1}
 * replica ring (ib1) with its idle injector (ib3) and its first divider (ib6)
 xinjr vddh 0 ib3 0 vdd xpr xnr injector
+cwxpr xpr 0 {{cw_inj_ring}}
+cwxnr xnr 0 {{cw_inj_ring}}
 xringr vddh 0 ib1 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6 xpr xnr opr onr ring
 cwopr opr 0 {cwr}
 cwonr onr 0 {cwr}

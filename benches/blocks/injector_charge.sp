@@ -28,6 +28,9 @@ xpg vdd 0 ref vdd pp pn reft pulsegen
 cwpp pp 0 7f
 cwpn pn 0 7f
 xinj vddh 0 ib pp pn xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp 0 11.2f
+cwxxn xn 0 11.2f
 xlp mid xp 0 rppd w=2u l=3.7u b=0
 xln mid xn 0 rppd w=2u l=3.7u b=0
 cnp xp 0 60f

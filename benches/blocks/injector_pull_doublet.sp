@@ -59,6 +59,9 @@ cwpn pn 0 7f
 * the variant, read from its file (the run folder is build/dev/NAME.CORNER)
 .include ../../../benches/dev/injector_doublet.sp
 xinj vddh 0 ib2 pp pn xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp 0 11.2f
+cwxxn xn 0 11.2f
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 cwop op 0 {cw_ring_div}
 cwon on 0 {cw_ring_div}

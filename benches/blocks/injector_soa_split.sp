@@ -50,6 +50,9 @@ cwpn pn 0 7f
 * the variant, read from its file (the run folder is build/dev/NAME.CORNER)
 .include ../../../benches/dev/injector_split.sp
 xinj vddh 0 ib2 pp pn xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp 0 11.2f
+cwxxn xn 0 11.2f
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 cwop op 0 {cw_ring_div}
 cwon on 0 {cw_ring_div}
@@ -63,6 +66,9 @@ xtref vdd 0 reft clk clkb tspc_div2
 cwclk clk 0 10f
 * ---- replica ring with the idle injector
 xinji vddh 0 ib3 0 vdd xpr xnr injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxpr xpr 0 11.2f
+cwxxnr xnr 0 11.2f
 xringr vddh 0 ib1 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xpr xnr opr onr ring
 cwopr opr 0 {cw_ring_div}
 cwonr onr 0 {cw_ring_div}

@@ -38,6 +38,9 @@ xpg vdd 0 ref en pp pn reft pulsegen
 cwpp pp 0 7f
 cwpn pn 0 7f
 xinj vddh 0 ib2 pp pn xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp 0 11.2f
+cwxxn xn 0 11.2f
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 cwop op 0 {cw_ring_div}
 cwon on 0 {cw_ring_div}

@@ -27,6 +27,9 @@ Cwpn pn vss 8f
 vhi vhi 0 {vddh}
 iib vhi ib 50u
 xinj vh vss ib pp pn xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp vss 11.2f
+cwxxn xn vss 11.2f
 xrlp vh xp vss rppd w=2u l=3.7u b=0
 xrln vh xn vss rppd w=2u l=3.7u b=0
 cxp xp vss 60f

@@ -27,6 +27,9 @@ Cwpn pn vss 8f
 vhi vhi 0 {vddh}
 iib vhi ib 50u
 xinj vh vss ib pp pn xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp vss 11.2f
+cwxxn xn vss 11.2f
 * the injector's collectors on the ring's stage-1 loads (analog/ring.sp: rppd w=2u l=3.7u) and
 * 60 fF each (an estimate of a ring node: band bank, next stage's bases, wire)
 xrlp vh xp vss rppd w=2u l=3.7u b=0

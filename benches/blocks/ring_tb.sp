@@ -28,6 +28,9 @@ vf6 f6 0 {f6*vdd}
 xbgr vddh 0 vbg ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bgr
 xring vddh 0 ib0 c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
 xinj vddh 0 ib2 0 vdd xp xn injector
+* the wire from the injector to the ring's stage 1 (analog/emilc_top.sp, cw_inj_ring), outside the drawn injector
+cwxxp xp 0 11.2f
+cwxxn xn 0 11.2f
 cwop op 0 {cw_ring_div}
 cwon on 0 {cw_ring_div}
 xd1 vddh 0 ib4 op on d1p d1n cmldiv2
