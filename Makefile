@@ -26,8 +26,17 @@ check-lock:
 	$(SIGNOFF) lock
 
 # the drawn blocks (each its own target at the end of this file); the analog configurations in
-# signoff/ read their GDS, so the sign-off run needs them first
-layout: layout-injector
+# signoff/ read their GDS, so the sign-off run needs them first. Then each block's extraction by
+# Magic (signoff extract on its analog configuration) with its parallel MOS fingers merged into one
+# instance each (layout/merge_parallel.py): the netlist that $(CONFIG)'s benches simulate
+# (its [[cell]] extracted key; signoff checks that it matches the schematic and holds Magic's
+# capacitance)
+DRAWN := injector
+layout: $(addprefix layout-,$(DRAWN))
+	@for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 # every configuration in signoff/ (the locked *.limits.toml files are included by them, not run).
 # signoff starts as many bench runs at once as -j says, in the order of the rows; the loop benches'

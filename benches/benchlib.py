@@ -44,6 +44,12 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
 
+    @property
+    def views(self):
+        """What the blocks of this run are, for the banners: "schematic", or "extracted ring and
+        injector, schematic otherwise" (netlist_views)."""
+        return netlist_views(self.netlist.read_text())
+
     def deck(self, title, body):
         """A whole deck: title, the corner's header, the blocks, the top level, then body."""
         top = ROOT / "analog" / "emilc_top.sp"
@@ -51,6 +57,19 @@ class Corner:
         if top.is_file():
             lines.append(f".include {top}")
         return "\n".join(lines + [body, ".end", ""])
+
+
+def netlist_views(text):
+    """"schematic" when no block of the netlist that signoff hands over is extracted, else
+    "extracted A and B, schematic otherwise": signoff heads each extracted block with a line
+    '* NAME, extracted by Magic' (or 'by the project', a netlist of the project's own from Magic's;
+    layout/merge_parallel.py) and each schematic one with '* NAME'. A netlist with no block raises."""
+    if not re.search(r"(?im)^\s*\.subckt\s", text):
+        raise BenchError("the blocks' netlist holds no .subckt")
+    drawn = sorted(set(m.lower() for m in re.findall(r"(?m)^\*\s*(\w+),\s*extracted by\b", text)))
+    if not drawn:
+        return "schematic"
+    return f"extracted {' and '.join(drawn)}, schematic otherwise"
 
 
 def slots():

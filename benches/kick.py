@@ -142,7 +142,7 @@ def main():
         raise BenchError(f"no band near 3.2 GHz listed for corner {corner.name}")
     band = BANDS[corner.name]
     result = code_kick(corner, corner.dir / "kick", band, SEQUENCES)
-    print(f"* run: bench kick under signoff at corner {corner.name}, {datetime.date.today().isoformat()} (schematic)")
+    print(f"* run: bench kick under signoff at corner {corner.name}, {datetime.date.today().isoformat()} ({corner.views})")
     for run in result["runs"]:
         print(f"* band {band} fine {run['codes'][0]}: free-running {run['f_ring'] / 1e9:.5f} GHz, reference "
               f"{run['f_ring'] / N / 1e6:.4f} MHz; phase per period (UI) "

@@ -276,7 +276,7 @@ def samples_of(run, f_free, skip=2):
 def main():
     corner = Corner()
     band, fine, f_search, bands, ended, count = search_codes(corner)
-    print(f"* lockrange at {corner.name} (schematic, ngspice): band search at fine {FINE_MID}, injection off: "
+    print(f"* lockrange at {corner.name} ({corner.views}, ngspice): band search at fine {FINE_MID}, injection off: "
           + ", ".join(f"band {b} {bands[b] / 1e9:.4f} GHz" for b in sorted(bands))
           + f"; presets band {band}, fine {fine}, {f_search / 1e9:.5f} GHz in a 2.2 ns transient"
           + ("" if ended else f" (the fine search stopped at its limit of {MAX_FINE_STEPS})")

@@ -343,7 +343,7 @@ def main():
         raise_failed(build_job, table_job)
         build_job.result()
         blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kap)
-    print(f"* start: injection delay {inj_delay * 1e12:.1f} ps (schematic, {DELAY_EDGES} edges at "
+    print(f"* start: injection delay {inj_delay * 1e12:.1f} ps ({corner.views}, {DELAY_EDGES} edges at "
           f"{DELAY_STEP * 1e12:g} ps); at the pause the free-running ring's phase at the first injected edge "
           f"{free:+.3f} UI, settled phase {settled_guess:+.3f} UI (the curve run's lock phase); reference delayed {delay * 1e12:.1f} ps "
           f"for a start error of {TARGET_START_UI} UI")
@@ -385,7 +385,7 @@ def main():
             step_cols = f"{errors[k]:.5f},{predicted[k]:.5f}" if 0 <= k < min(errors.size, predicted.size) else ","
             out.write(f"{i},{refs[i] * 1e9:.4f},{fig['counts'][i]},{fig['phase_error_ui'][i]:.5f},{step_cols},"
                       f"{f_ring / 1e9:.5f}\n")
-    print(f"* whole loop at {corner.name} (schematic, ngspice): start error {fig['start_error_ui']:.3f} UI "
+    print(f"* whole loop at {corner.name} ({corner.views}, ngspice): start error {fig['start_error_ui']:.3f} UI "
           f"({fig['phase_error_ui'][0]:+.3f}, aimed at {TARGET_START_UI}), cycles in the last {JUDGED} periods "
           f"{sorted(set(fig['counts'][-JUDGED:].tolist()))}, largest phase step there {fig['max_step_ui']:.4f} UI, "
           f"settled phase {fig['settled_phase_ui']:+.3f} UI (predicted {settled_guess:+.3f}); tap t0 at "
@@ -399,10 +399,10 @@ def main():
               + " ".join(f"{e:+.4f}" for e in predicted[:8]) + f"; worst at cycle {comparison['worst_cycle']}")
     else:
         print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value")
-    print(f"* block side at {corner.name} (schematic): kappa {kappa:.4f} at the loop's preset code, injection delay "
+    print(f"* block side at {corner.name} ({corner.views}): kappa {kappa:.4f} at the loop's preset code, injection delay "
           f"{inj_delay * 1e12:.1f} ps; parameter file {blocks_result['path']}")
     worst_vce, worst_ic = cml_meas.peak_worst(peaks)
-    print(f"* safe area over the whole run at {corner.name} (schematic, every HBT of emilc_top, {len(peaks)} "
+    print(f"* safe area over the whole run at {corner.name} ({corner.views}, every HBT of emilc_top, {len(peaks)} "
           f"devices): largest VCE {worst_vce['vce_max']:.4f} V at {worst_vce['name']}, largest |Ic| per emitter "
           f"{worst_ic['ic_per_nx_max'] * 1e3:.4f} mA at {worst_ic['name']} (Nx {worst_ic['nx']})")
     for row in sorted(peaks, key=lambda r: -r["vce_max"]):

@@ -188,7 +188,7 @@ def trim_and_track(corner, spice):
     while (band := lm.band_next(tried, TARGET, BAND_BITS)) is not None:
         tried_main[band], tried[band] = rings.measure(band, FINE_MID, FINE_MID, t0, BAND_STOP)
     band = lm.band_result(tried, TARGET, BAND_BITS)
-    lines.append(f"* match at {corner.name}, seed {seed} (schematic, ngspice, mismatch models): band search of the "
+    lines.append(f"* match at {corner.name}, seed {seed} ({corner.views}, ngspice, mismatch models): band search of the "
                  f"replica at fine {FINE_MID}, {t0:g} C: "
                  + ", ".join(f"band {b} {tried[b] / 1e9:.4f} GHz" for b in sorted(tried)) + f"; band {band}")
     # 2. fine search of both rings to 3.2 GHz

@@ -702,7 +702,7 @@ def main():
               "comment lines and realign.csv, and the model takes g(e) = kappa e")
     p = result["params"]
     above, below = k["lock_range_pct"]
-    print(f"* parameters at {corner.name} (schematic): kappa {p['kappa']:.4f} (curve slope at the lock point), "
+    print(f"* parameters at {corner.name} ({corner.views}): kappa {p['kappa']:.4f} (curve slope at the lock point), "
           f"predicted lock range {above:.2f} % above / {below:.2f} % below at N = {N}, tc1 {p['tc1_per_k']:.4e}/K, "
           f"tc2 {p['tc2_per_k2']:.3e}/K2, kvdd {p['kvdd_per_v']:.4e}/V, kvddh {p['kvddh_per_v']:.4e}/V, "
           f"injection delay {p['inj_delay_s'] * 1e12:.1f} ps ({p['inj_delay_per_v'] * 1e12:.1f} ps/V, "

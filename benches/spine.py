@@ -315,7 +315,7 @@ def main():
     corner = Corner()
     half = corner.vdd / 2
     seed = os.environ.get("SIGNOFF_SEED") or "none"
-    print(f"* spine at {corner.name}, mismatch seed {seed} (schematic, ngspice): output path fed by a stand-in "
+    print(f"* spine at {corner.name}, mismatch seed {seed} ({corner.views}, ngspice): output path fed by a stand-in "
           "of the ring's output stage; duty and edges at vdd/2")
     gates = converter_gates(corner)
     if not gates:

@@ -132,7 +132,7 @@ def report(corner, table, label):
     fig = meas.tune_figures(table, BANDS, FINES)        # raises if a band is not monotonic
     steps = meas.fine_steps(table, BANDS, FINES)
     curves = meas.fine_curves(table, BANDS, FINES)
-    print(f"* tune at {corner.name}: {len(table)} codes ({label}), schematic, ngspice")
+    print(f"* tune at {corner.name}: {len(table)} codes ({label}), {corner.views}, ngspice")
     print("* monotonic at every code run, in every band")
     print("* overlap of bands k and k+1, % of band k's fine range: "
           + " ".join(f"{v:.1f}" for v in fig["overlaps_pct"]))

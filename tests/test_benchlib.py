@@ -39,3 +39,17 @@ def test_first_divider_load_needs_a_number(monkeypatch):
     monkeypatch.setattr(benchlib, "top_wire_load", lambda name: "{cw_x}")
     with pytest.raises(benchlib.BenchError):
         benchlib.first_divider_load()
+
+
+def test_netlist_views_names_the_extracted_blocks():
+    text = ("* The cells of bench x\n* ring, extracted by Magic\n.subckt ring a b\n.ends ring\n"
+            "* bgr\n.subckt bgr a b\n.ends bgr\n* injector, extracted by the project\n.subckt injector a b\n.ends\n")
+    assert benchlib.netlist_views(text) == "extracted injector and ring, schematic otherwise"
+    assert benchlib.netlist_views("* bgr\n.subckt bgr a b\n.ends bgr\n") == "schematic"
+
+
+def test_netlist_views_refuses_a_netlist_with_no_block():
+    with pytest.raises(benchlib.BenchError):
+        benchlib.netlist_views("* ring, extracted by Magic\n")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.netlist_views("")

@@ -58,7 +58,7 @@ class StandInSession(RecordingSession):
 def run(monkeypatch, tmp_path, capsys, fails_at):
     monkeypatch.setattr(benchlib, "NgspiceSession", StandInSession)
     monkeypatch.setattr(benchlib, "_solver_notes", [])
-    corner = SimpleNamespace(name="tt", temp=27.0, vdd=1.2, dir=tmp_path, deck=lambda title, body: f"{title}\n{body}\n.end\n")
+    corner = SimpleNamespace(name="tt", views="schematic", temp=27.0, vdd=1.2, dir=tmp_path, deck=lambda title, body: f"{title}\n{body}\n.end\n")
     monkeypatch.setattr(match, "Corner", lambda: corner)
     StandInSession.made, StandInSession.klu_fails_at = [], fails_at
     match.main()
