@@ -72,7 +72,7 @@ module emilc_ctrl
   logic [4:0] ndiv;
   logic [2:0] man_cm, man_cr;
   logic [6:0] man_fm, man_fr;
-  logic       lol_seen;
+  logic       lol_seen, trk_fault, trk_step;
   logic [3:0] state;
   logic [7:0] offset, lol_cnt, trk_cnt;
 
@@ -103,7 +103,9 @@ module emilc_ctrl
     .fr_i         (fr),
     .offset_i     (offset),
     .lol_cnt_i    (lol_cnt),
-    .trk_cnt_i    (trk_cnt)
+    .trk_cnt_i    (trk_cnt),
+    .trk_fault_i  (trk_fault),
+    .trk_step_i   (trk_step)
   );
 
   // ---- sequencer ----
@@ -137,6 +139,8 @@ module emilc_ctrl
     .cal_fail_o   (cal_fail),
     .ready_o      (ready),
     .lol_seen_o   (lol_seen),
+    .trk_fault_o  (trk_fault),
+    .trk_step_o   (trk_step),
     .state_o      (state),
     .offset_o     (offset),
     .lol_cnt_o    (lol_cnt),

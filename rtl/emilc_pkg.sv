@@ -49,5 +49,6 @@ package emilc_pkg;
   localparam logic [3:0] AddrOffset = 4'hB;
   localparam logic [3:0] AddrLolCnt = 4'hC;
   localparam logic [3:0] AddrTrkCnt = 4'hD;
+  localparam logic [3:0] AddrFlags  = 4'hE;
 
 endpackage

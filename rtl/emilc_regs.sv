@@ -36,7 +36,9 @@ module emilc_regs
   input  logic [6:0] fr_i,
   input  logic [7:0] offset_i,
   input  logic [7:0] lol_cnt_i,
-  input  logic [7:0] trk_cnt_i
+  input  logic [7:0] trk_cnt_i,
+  input  logic       trk_fault_i,  // tracking refused a replica window (sticky)
+  input  logic       trk_step_i    // tracking re-measured the fine step (sticky)
 );
 
   // Reset values: N = 16 (3.2 GHz from 200 MHz), tracking on, automatic mode, manual codes at
@@ -105,7 +107,8 @@ module emilc_regs
       AddrOffset: rdata_d = offset_i;
       AddrLolCnt: rdata_d = lol_cnt_i;
       AddrTrkCnt: rdata_d = trk_cnt_i;
-      default:    rdata_d = 8'h00;  // 0xE, 0xF
+      AddrFlags:  rdata_d = {6'b0, trk_step_i, trk_fault_i};
+      default:    rdata_d = 8'h00;  // 0xF
     endcase
   end
 

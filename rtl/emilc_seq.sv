@@ -75,6 +75,8 @@ module emilc_seq
   output logic            ready_o,
   // status read-back
   output logic            lol_seen_o,
+  output logic            trk_fault_o,
+  output logic            trk_step_o,
   output logic [3:0]      state_o,
   output logic [7:0]      offset_o,
   output logic [7:0]      lol_cnt_o,
@@ -82,10 +84,8 @@ module emilc_seq
 );
 
   localparam int unsigned WaitCycles = 128;  // 1.28 us for the rings to start
-  localparam int unsigned LockK      = 4;    // consecutive good windows for lock
+  localparam int unsigned LockK      = 8;    // windows in a row with the running count within +-1
   localparam int unsigned LockTries  = 32;   // lock windows before giving up (81.9 us)
-  localparam int          LockTol    = 1;    // counts, 256-cycle window: 0.39..0.52 %
-  localparam int          LolTol     = 2;    // counts, 256-cycle window: 0.78..1.04 %
   localparam logic [4:0]  NMin       = 5'd12;
   localparam logic [4:0]  NMax       = 5'd16;
   localparam logic [2:0]  BandStart  = 3'd4;   // first band trial (MSB)
@@ -105,41 +105,23 @@ module emilc_seq
   logic             cal_fail_q, cal_fail_d;
   logic             ready_q, ready_d;
   logic             lol_seen_q, lol_seen_d;
+  logic             trk_fault_q, trk_fault_d;  // tracking refused a replica window
+  logic             trk_step_q, trk_step_d;    // tracking re-measured the fine step
   logic [7:0]       offset_q, offset_d;
   logic [7:0]       lol_cnt_q, lol_cnt_d;
   logic [7:0]       trk_cnt_q, trk_cnt_d;
   logic [CntW-1:0]  lo_cnt_q, lo_cnt_d, hi_cnt_q, hi_cnt_d;  // band search: counts at b, b + 1
   logic             lo_ok_q, lo_ok_d, hi_ok_q, hi_ok_d;
-  logic [5:0]       good_q, good_d;          // lock: consecutive good windows
-  logic [5:0]       tries_q, tries_d;        // lock: windows so far
-  logic signed [DiffW+2:0] esum_q, esum_d;   // lock: sum of the good windows' errors
   logic             m_seen_q, m_seen_d, r_seen_q, r_seen_d;  // window ends seen (search)
   // fine search: the count of the first trial (fine 64), then each ring's fine step as the
   // count difference of the first two trials (32 codes apart, 512-cycle windows)
   logic [9:0]       m_c64_q, m_c64_d, r_c64_q, r_c64_d;   // a 512-cycle count is under 1024
   logic [7:0]       m_d32_q, m_d32_d, r_d32_q, r_d32_d;   // saturated at 255
-  // tracking: the last three replica counts, how many of them are at the present code (0..3),
-  // the lock-time sum of four (cref) and whether it has been taken
-  logic [2:0][CntW-1:0] hist_q, hist_d;
-  logic [1:0]       nwin_q, nwin_d;
-  logic [CntW+1:0]  cref_q, cref_d;
-  logic             cref_ok_q, cref_ok_d;
-  logic             stepped_q, stepped_d, last_up_q, last_up_d;  // a step taken since cref; its direction
-  logic [4:0]       nsince_q, nsince_d;   // windows since the last step (saturating at 31)
-  // the stages of a window's end: A -> B (trk_b), B -> C (trk_c)
-  logic [CntW+1:0]  sum_q, sum_d;         // S
-  logic signed [CntW+4:0] dev1_q, dev1_d; // 4 x count - cref
-  logic             sfull_q, sfull_d;     // S is four windows at the present code
-  logic             trk_b_q, trk_b_d, trk_c_q, trk_c_d;
-  logic             stepdn_q, stepdn_d, stepup_q, stepup_d;
-  logic signed [CntW+4:0] thrdn_q, thrup_q, thr1_q;
   // verification: its sub-steps, the errors (saturated), the failed tolerance, the corrections
   logic [1:0]       vstep_q, vstep_d;
   logic signed [7:0] em_q, em_d, er_q, er_d;
   logic             vbad_q, vbad_d;
   logic signed [3:0] fixm_q, fixm_d, fixr_q, fixr_d;
-  logic [4:0]       nlast_q, nlast_d;     // windows between the last two steps in one direction
-  logic             nlast_ok_q, nlast_ok_d;
   logic             m_start_q, m_start_d, r_start_q, r_start_d;
   logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
 
@@ -161,126 +143,62 @@ module emilc_seq
     both_done = (m_seen_q || m_done_i) && (r_seen_q || r_done_i);
   end
 
-  // ---- lock detection ----
-  logic                    win_ok, sum_ok;
-  logic signed [DiffW+2:0] esum_new;
+  // ---- lock detection (emilc_lock_det) ----
+  // Both it and the tracking act only in their states, and not in a cycle that manual mode or
+  // CTRL.start overrides.
+  logic in_lockdet, in_locked;
+  logic lock_arm, lock_hit, lock_loss, lock_fail;
 
   always_comb begin
-    win_ok   = (err_m <= DiffW'(LockTol)) && (err_m >= -DiffW'(LockTol));
-    esum_new = esum_q + (DiffW+3)'(err_m);
-    sum_ok   = (esum_new <= (DiffW+3)'(LockTol)) && (esum_new >= -(DiffW+3)'(LockTol));
+    in_lockdet = (state_q == StLockDet) && !manual_i && !start_i;
+    in_locked  = (state_q == StLocked) && !manual_i && !start_i;
   end
+  logic signed [1:0] unused_run_err;
 
-  // ---- tracking step (used in StLockDet and StLocked) ----
-  // The replica's 2048-cycle windows run back to back, so S, the sum of the last four counts
-  // (8192 cycles), is the replica's frequency to within one count of S (0.012 % at N = 16).
-  // The first S after injection goes on (cref) is the frequency that the calibration left the
-  // replica at, and the tracking holds the replica, and with it the main at fr + offset, at that
-  // frequency: S - cref is the two rings' common drift since then, less the steps taken. One fine
-  // step is L_S = d32 / 2 counts of S (d32: the replica's count difference of 32 codes in
-  // 512-cycle windows), and the code kept is the one nearest the lock-time frequency:
-  // - a step in the direction of the last one when |S - cref| > (L_S / 2) (1 - 5 / n), n the
-  //   windows between the last two steps in that direction: S is four windows late (its middle
-  //   two windows back, and a crossing is seen half a window late on average), and a drift of
-  //   L_S / n a window moves 2.5 L_S / n in that time; with no such n, |S - cref| > L_S / 2;
-  // - a first step, with no step since cref, when |S - cref| > L_S / 2;
-  // - a step back when |S - cref| > L_S / 2 + TrkMargin: after a step S moves by L_S, and the
-  //   difference of two sums is under 2 counts, under 2 TrkMargin, so the next step cannot undo
-  //   it;
-  // - after a step S is taken afresh from four windows at the new code;
-  // - a single window further off than 1.5 steps (|4 count - cref| > 3 d32 / 4 + TrkFast) steps
-  //   at once, each window, for drifts faster than a step each four windows.
-  // The work of a window's end is spread over three clk cycles (a window is 2048 cycles):
-  // A (r_done): the counts shift into the history, S and 4 x count - cref are registered;
-  // B: the two are compared with the thresholds (registered from d32, n and the last step);
-  // C: the step and fm's move towards fr + offset are applied.
-  localparam int TrkMargin = 2;    // counts of S
-  localparam int TrkFast   = 8;    // counts of S (4 x one window's count)
-  localparam int SumW      = CntW + 2;
-  localparam int DevW      = SumW + 3;
-  logic [SumW-1:0]       s_now;                // the last four windows' counts, this one included
-  logic signed [DevW-1:0] dev1_now;            // 4 x this window's count - cref
-  logic signed [DevW-1:0] dev_s4;              // 4 (S - cref), from the registered S
-  logic signed [DevW-1:0] thr_dn, thr_up, thr_1;  // the thresholds, to be registered
-  logic signed [DevW-1:0] thr_same, thr_back, thr_first;
-  logic [11:0]           d32_lag;              // d32 x lag_share, 4 fraction bits
-  logic                  unused_lag;           // the fraction bits, dropped
-  logic                  trk_down, trk_up;     // stage B's decision
-  logic [6:0]            fr_trk;               // stage C: replica code after the step
-  logic signed [8:0]     goal_s;               // fr_trk + offset, before the clamp
-  logic [6:0]            fm_goal;
+  emilc_lock_det #(
+    .DiffW     (DiffW),
+    .LockK     (LockK),
+    .LockTries (LockTries)
+  ) u_lock_det (
+    .clk_i     (clk_i),
+    .rst_ni    (rst_ni),
+    .arm_i     (lock_arm),
+    .detect_i  (in_lockdet),
+    .watch_i   (in_locked),
+    .done_i    (m_done_i),
+    .err_i     (err_m),
+    .lock_o    (lock_hit),
+    .loss_o    (lock_loss),
+    .fail_o    (lock_fail),
+    .run_err_o (unused_run_err)
+  );
 
-  // 16 (1 - 5 / n), rounded, 0 for n <= 5: the same-direction threshold's share of d32 that
-  // leaves out the sum's lag of 2.5 windows when a step comes every n windows (a drift of
-  // L_S / n a window): L_S / 2 - 2.5 L_S / n = (d32 / 4) (1 - 5 / n)
-  function automatic logic [3:0] lag_share(input logic [4:0] n);
-    unique case (n)
-      5'd6: return 4'd3;
-      5'd7: return 4'd5;
-      5'd8: return 4'd6;
-      5'd9: return 4'd7;
-      5'd10: return 4'd8;
-      5'd11: return 4'd9;
-      5'd12: return 4'd9;
-      5'd13: return 4'd10;
-      5'd14: return 4'd10;
-      5'd15: return 4'd11;
-      5'd16: return 4'd11;
-      5'd17: return 4'd11;
-      5'd18: return 4'd12;
-      5'd19: return 4'd12;
-      5'd20: return 4'd12;
-      5'd21: return 4'd12;
-      5'd22: return 4'd12;
-      5'd23: return 4'd13;
-      5'd24: return 4'd13;
-      5'd25: return 4'd13;
-      5'd26: return 4'd13;
-      5'd27: return 4'd13;
-      5'd28: return 4'd13;
-      5'd29: return 4'd13;
-      5'd30: return 4'd13;
-      5'd31: return 4'd13;
-      default: return 4'd0;
-    endcase
-  endfunction
+  // ---- drift tracking (emilc_track) ----
+  logic       trk_clear, trk_apply, trk_fm_moved, trk_frozen, trk_relearned;
+  logic [6:0] trk_fr, trk_fm;
+  logic [8:0] unused_hstep;
 
-  always_comb begin
-    // stage A
-    s_now    = SumW'(r_count_i) + SumW'(hist_q[0]) + SumW'(hist_q[1]) + SumW'(hist_q[2]);
-    dev1_now = $signed({1'b0, (SumW+2)'(r_count_i) << 2}) - $signed({3'b000, cref_q});
-    // the thresholds, from registers that change only at a step or a start of tracking
-    d32_lag    = 12'(r_d32_q) * 12'(lag_share(nlast_q));
-    unused_lag = ^d32_lag[3:0];
-    thr_same  = $signed({(DevW-8)'(0), nlast_ok_q ? d32_lag[11:4] : r_d32_q});
-    thr_back  = $signed({(DevW-8)'(0), r_d32_q}) + DevW'(4 * TrkMargin);
-    thr_first = $signed({(DevW-8)'(0), r_d32_q});
-    thr_dn = !stepped_q ? thr_first : (last_up_q ? thr_back : thr_same);
-    thr_up = !stepped_q ? thr_first : (last_up_q ? thr_same : thr_back);
-    thr_1  = $signed({(DevW-7)'(0), r_d32_q[7:1]}) + $signed({(DevW-6)'(0), r_d32_q[7:2]}) +
-             DevW'(TrkFast);
-    // stage B
-    dev_s4   = ($signed({3'b000, sum_q}) - $signed({3'b000, cref_q})) <<< 2;
-    trk_down = 1'b0;
-    trk_up   = 1'b0;
-    if (dev1_q > thr1_q || (sfull_q && dev_s4 > thrdn_q)) trk_down = 1'b1;
-    else if (dev1_q < -thr1_q || (sfull_q && dev_s4 < -thrup_q)) trk_up = 1'b1;
-    // stage C
-    fr_trk = fr_q;
-    if (stepdn_q && fr_q != 7'd0) begin
-      fr_trk = fr_q - 7'd1;
-    end else if (stepup_q && fr_q != 7'd127) begin
-      fr_trk = fr_q + 7'd1;
-    end
-    goal_s = $signed({2'b00, fr_trk}) + $signed({offset_q[7], offset_q});
-    if (goal_s < 0) begin
-      fm_goal = 7'd0;
-    end else if (goal_s > 9'sd127) begin
-      fm_goal = 7'd127;
-    end else begin
-      fm_goal = goal_s[6:0];
-    end
-  end
+  emilc_track u_track (
+    .clk_i       (clk_i),
+    .rst_ni      (rst_ni),
+    .clear_i     (trk_clear),
+    .run_i       (in_lockdet || in_locked),
+    .track_en_i  (track_en_i),
+    .done_i      (r_done_i),
+    .count_i     (r_count_i),
+    .target_i    (tgt_r),
+    .d32_i       (r_d32_q),
+    .fr_i        (fr_q),
+    .fm_i        (fm_q),
+    .offset_i    (offset_q),
+    .apply_o     (trk_apply),
+    .fr_o        (trk_fr),
+    .fm_o        (trk_fm),
+    .fm_moved_o  (trk_fm_moved),
+    .frozen_o    (trk_frozen),
+    .relearned_o (trk_relearned),
+    .hstep_o     (unused_hstep)
+  );
 
   // ---- band search step ----
   // band_high: the trial band's main count is over the target, so its bit is cleared. While
@@ -412,6 +330,8 @@ module emilc_seq
 
   always_comb begin
     start_codes = 1'b0;
+    lock_arm    = 1'b0;
+    trk_clear   = 1'b0;
     start_band  = 1'b0;
 
     state_d    = state_q;
@@ -428,6 +348,8 @@ module emilc_seq
     cal_fail_d = cal_fail_q;
     ready_d    = ready_q;
     lol_seen_d = lol_seen_q;
+    trk_fault_d = trk_fault_q;
+    trk_step_d = trk_step_q;
     offset_d   = offset_q;
     lol_cnt_d  = lol_cnt_q;
     trk_cnt_d  = trk_cnt_q;
@@ -435,37 +357,18 @@ module emilc_seq
     hi_cnt_d   = hi_cnt_q;
     lo_ok_d    = lo_ok_q;
     hi_ok_d    = hi_ok_q;
-    good_d     = good_q;
-    tries_d    = tries_q;
-    esum_d     = esum_q;
     m_seen_d   = m_seen_q || m_done_i;
     r_seen_d   = r_seen_q || r_done_i;
     m_c64_d    = m_c64_q;
     r_c64_d    = r_c64_q;
     m_d32_d    = m_d32_q;
     r_d32_d    = r_d32_q;
-    hist_d     = hist_q;
-    nwin_d     = nwin_q;
-    cref_d     = cref_q;
-    cref_ok_d  = cref_ok_q;
-    stepped_d  = stepped_q;
-    last_up_d  = last_up_q;
-    nsince_d   = nsince_q;
-    sum_d      = sum_q;
-    dev1_d     = dev1_q;
-    sfull_d    = sfull_q;
-    trk_b_d    = trk_b_q;
-    trk_c_d    = trk_c_q;
-    stepdn_d   = stepdn_q;
-    stepup_d   = stepup_q;
     vstep_d    = vstep_q;
     em_d       = em_q;
     er_d       = er_q;
     vbad_d     = vbad_q;
     fixm_d     = fixm_q;
     fixr_d     = fixr_q;
-    nlast_d    = nlast_q;
-    nlast_ok_d = nlast_ok_q;
     m_start_d  = 1'b0;
     r_start_d  = 1'b0;
     m_len_d    = m_len_q;
@@ -487,6 +390,8 @@ module emilc_seq
       // CTRL.start, or manual mode just left: the whole sequence again.
       state_d    = StIdle;
       lol_seen_d = 1'b0;
+      trk_fault_d = 1'b0;
+      trk_step_d = 1'b0;
       lol_d      = 1'b0;
       locked_d   = 1'b0;
       cal_fail_d = 1'b0;
@@ -601,16 +506,11 @@ module emilc_seq
             default: begin
               offset_d  = 8'($signed({1'b0, fm_q}) - $signed({1'b0, fr_q}));
               vstep_d   = 2'd0;
-              nwin_d    = 2'd0;
-              cref_ok_d = 1'b0;
-              trk_b_d   = 1'b0;
-              trk_c_d   = 1'b0;
+              lock_arm  = 1'b1;
+              trk_clear = 1'b1;
               inj_d     = 1'b1;
               ready_d   = 1'b1;
               state_d   = StLockDet;
-              good_d    = '0;
-              tries_d   = '0;
-              esum_d    = '0;
               m_start_d = 1'b1;
               r_start_d = 1'b1;
               m_len_d   = Win256;
@@ -620,86 +520,28 @@ module emilc_seq
         end
 
         StLockDet, StLocked: begin
-          if (state_q == StLockDet && m_done_i) begin
-            tries_d = tries_q + 6'd1;
-            if (win_ok) begin
-              good_d = good_q + 6'd1;
-              esum_d = esum_new;
-            end else begin
-              good_d = '0;
-              esum_d = '0;
-            end
-            if (win_ok && good_q == 6'(LockK - 1)) begin
-              if (sum_ok) begin
-                state_d  = StLocked;
-                locked_d = 1'b1;
-                lol_d    = 1'b0;
-              end else begin
-                good_d = '0;  // K windows each near the target but not together: start again
-                esum_d = '0;
-              end
-            end
-            if (state_d != StLocked && tries_q == 6'(LockTries - 1)) begin
-              state_d    = StFail;
-              cal_fail_d = 1'b1;
-              inj_d      = 1'b0;
-              ready_d    = 1'b0;
-            end
+          if (lock_hit) begin
+            state_d  = StLocked;
+            locked_d = 1'b1;
+            lol_d    = 1'b0;
           end
-          if (r_done_i && !track_en_i) begin
-            // tracking off: a new lock-time sum is taken when it is turned on again
-            nwin_d    = 2'd0;
-            cref_ok_d = 1'b0;
+          if (lock_fail) begin
+            state_d    = StFail;
+            cal_fail_d = 1'b1;
+            inj_d      = 1'b0;
+            ready_d    = 1'b0;
           end
-          // stage A: the window's count into the history, S and 4 x count - cref registered
-          if (r_done_i && track_en_i) begin
-            hist_d[0] = r_count_i;
-            hist_d[1] = hist_q[0];
-            hist_d[2] = hist_q[1];
-            if (nwin_q != 2'd3) nwin_d = nwin_q + 2'd1;
-            sum_d   = s_now;
-            dev1_d  = dev1_now;
-            sfull_d = nwin_q == 2'd3;
-            trk_b_d = cref_ok_q;
-            if (!cref_ok_q && nwin_q == 2'd3) begin
-              cref_d     = s_now;
-              cref_ok_d  = 1'b1;
-              stepped_d  = 1'b0;
-              nlast_ok_d = 1'b0;
-              nsince_d   = 5'd0;
-            end
-          end
-          // stage B: the decision
-          if (trk_b_q) begin
-            trk_b_d  = 1'b0;
-            trk_c_d  = track_en_i;
-            stepdn_d = trk_down;
-            stepup_d = trk_up;
-          end
-          // stage C: the step, and fm one LSB towards fr + offset
-          if (trk_c_q) begin
-            trk_c_d = 1'b0;
-            if (nsince_q != 5'd31) nsince_d = nsince_q + 5'd1;
-            if (fr_trk != fr_q) begin
-              nwin_d     = 2'd0;   // a step: S is taken afresh at the new code
-              stepped_d  = 1'b1;
-              last_up_d  = fr_trk > fr_q;
-              nsince_d   = 5'd0;
-              nlast_d    = (nsince_q == 5'd31) ? 5'd31 : nsince_q + 5'd1;
-              nlast_ok_d = stepped_q && (last_up_q == (fr_trk > fr_q));
-            end
-            fr_d = fr_trk;
-            if (fm_goal > fm_q) begin
-              fm_d = fm_q + 7'd1;
-            end else if (fm_goal < fm_q) begin
-              fm_d = fm_q - 7'd1;
-            end
-            if (fm_goal != fm_q && trk_cnt_q != 8'hFF) begin
+          // tracking: the step, and fm one LSB towards fr + offset
+          if (trk_apply) begin
+            fr_d = trk_fr;
+            fm_d = trk_fm;
+            if (trk_fm_moved && trk_cnt_q != 8'hFF) begin
               trk_cnt_d = trk_cnt_q + 8'd1;
             end
           end
-          if (state_q == StLocked && m_done_i &&
-              (err_m > DiffW'(LolTol) || err_m < -DiffW'(LolTol))) begin
+          if (trk_frozen) trk_fault_d = 1'b1;
+          if (trk_relearned) trk_step_d = 1'b1;
+          if (lock_loss) begin
             // Loss of lock: flag it, count it, recover from the band search.
             locked_d    = 1'b0;
             lol_d       = 1'b1;
@@ -759,6 +601,8 @@ module emilc_seq
       cal_fail_q <= 1'b0;
       ready_q    <= 1'b0;
       lol_seen_q <= 1'b0;
+      trk_fault_q <= 1'b0;
+      trk_step_q <= 1'b0;
       offset_q   <= '0;
       lol_cnt_q  <= '0;
       trk_cnt_q  <= '0;
@@ -766,40 +610,18 @@ module emilc_seq
       hi_cnt_q   <= '0;
       lo_ok_q    <= 1'b0;
       hi_ok_q    <= 1'b0;
-      good_q     <= '0;
-      tries_q    <= '0;
-      esum_q     <= '0;
       m_seen_q   <= 1'b0;
       r_seen_q   <= 1'b0;
       m_c64_q    <= '0;
       r_c64_q    <= '0;
       m_d32_q    <= '0;
       r_d32_q    <= '0;
-      hist_q     <= '0;
-      nwin_q     <= '0;
-      cref_q     <= '0;
-      cref_ok_q  <= 1'b0;
-      stepped_q  <= 1'b0;
-      last_up_q  <= 1'b0;
-      nsince_q   <= '0;
-      sum_q      <= '0;
-      dev1_q     <= '0;
-      sfull_q    <= 1'b0;
-      trk_b_q    <= 1'b0;
-      trk_c_q    <= 1'b0;
-      stepdn_q   <= 1'b0;
-      stepup_q   <= 1'b0;
-      thrdn_q    <= '0;
-      thrup_q    <= '0;
-      thr1_q     <= '0;
       vstep_q    <= '0;
       em_q       <= '0;
       er_q       <= '0;
       vbad_q     <= 1'b0;
       fixm_q     <= '0;
       fixr_q     <= '0;
-      nlast_q    <= '0;
-      nlast_ok_q <= 1'b0;
       m_start_q  <= 1'b0;
       r_start_q  <= 1'b0;
       m_len_q    <= Win256;
@@ -819,6 +641,8 @@ module emilc_seq
       cal_fail_q <= cal_fail_d;
       ready_q    <= ready_d;
       lol_seen_q <= lol_seen_d;
+      trk_fault_q <= trk_fault_d;
+      trk_step_q <= trk_step_d;
       offset_q   <= offset_d;
       lol_cnt_q  <= lol_cnt_d;
       trk_cnt_q  <= trk_cnt_d;
@@ -826,40 +650,18 @@ module emilc_seq
       hi_cnt_q   <= hi_cnt_d;
       lo_ok_q    <= lo_ok_d;
       hi_ok_q    <= hi_ok_d;
-      good_q     <= good_d;
-      tries_q    <= tries_d;
-      esum_q     <= esum_d;
       m_seen_q   <= m_seen_d;
       r_seen_q   <= r_seen_d;
       m_c64_q    <= m_c64_d;
       r_c64_q    <= r_c64_d;
       m_d32_q    <= m_d32_d;
       r_d32_q    <= r_d32_d;
-      hist_q     <= hist_d;
-      nwin_q     <= nwin_d;
-      cref_q     <= cref_d;
-      cref_ok_q  <= cref_ok_d;
-      stepped_q  <= stepped_d;
-      last_up_q  <= last_up_d;
-      nsince_q   <= nsince_d;
-      sum_q      <= sum_d;
-      dev1_q     <= dev1_d;
-      sfull_q    <= sfull_d;
-      trk_b_q    <= trk_b_d;
-      trk_c_q    <= trk_c_d;
-      stepdn_q   <= stepdn_d;
-      stepup_q   <= stepup_d;
-      thrdn_q    <= thr_dn;
-      thrup_q    <= thr_up;
-      thr1_q     <= thr_1;
       vstep_q    <= vstep_d;
       em_q       <= em_d;
       er_q       <= er_d;
       vbad_q     <= vbad_d;
       fixm_q     <= fixm_d;
       fixr_q     <= fixr_d;
-      nlast_q    <= nlast_d;
-      nlast_ok_q <= nlast_ok_d;
       m_start_q  <= m_start_d;
       r_start_q  <= r_start_d;
       m_len_q    <= m_len_d;
@@ -881,6 +683,8 @@ module emilc_seq
   assign cal_fail_o = cal_fail_q;
   assign ready_o    = ready_q;
   assign lol_seen_o = lol_seen_q;
+  assign trk_fault_o = trk_fault_q;
+  assign trk_step_o = trk_step_q;
   assign state_o    = state_q;
   assign offset_o   = offset_q;
   assign lol_cnt_o  = lol_cnt_q;

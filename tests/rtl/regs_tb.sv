@@ -1,7 +1,7 @@
 // regs_tb: unit bench of emilc_regs. Checks the reset values, that every read-write register
 // reads back what was written (two patterns, only its implemented bits), that CTRL.start gives
 // one start pulse and reads 0, that writes to read-only addresses change nothing, that each
-// read-only address shows its input, that 0xE and 0xF read 0, and that reg_rdata follows
+// read-only address shows its input (FLAGS, 0xE, both bits), that 0xF reads 0, and that reg_rdata follows
 // reg_addr one clk edge later. Self-checking: prints each failure, exits non-zero on any.
 `timescale 1ns / 1ps
 module regs_tb;
@@ -21,6 +21,7 @@ module regs_tb;
   logic [2:0] cm = 3'd5, cr = 3'd2;
   logic [6:0] fm = 7'h55, fr = 7'h2A;
   logic [7:0] offset = 8'hF5, lol_cnt = 8'h03, trk_cnt = 8'hC4;
+  logic trk_fault = 1'b1, trk_step = 1'b0;
   int errors = 0, checks = 0, starts = 0;
 
   emilc_regs dut (
@@ -29,7 +30,7 @@ module regs_tb;
     .ndiv_o(ndiv), .man_cm_o(man_cm), .man_fm_o(man_fm), .man_cr_o(man_cr), .man_fr_o(man_fr),
     .ready_i(ready), .locked_i(locked), .lol_seen_i(lol_seen), .cal_fail_i(cal_fail),
     .state_i(state), .cm_i(cm), .fm_i(fm), .cr_i(cr), .fr_i(fr), .offset_i(offset),
-    .lol_cnt_i(lol_cnt), .trk_cnt_i(trk_cnt)
+    .lol_cnt_i(lol_cnt), .trk_cnt_i(trk_cnt), .trk_fault_i(trk_fault), .trk_step_i(trk_step)
   );
 
   always #5 clk = ~clk;
@@ -113,12 +114,14 @@ module regs_tb;
     expect_rd(AddrOffset, 8'hF5, "OFFSET");
     expect_rd(AddrLolCnt, 8'h03, "LOLCNT");
     expect_rd(AddrTrkCnt, 8'hC4, "TRKCNT");
-    expect_rd(4'hE, 8'h00, "0xE");
+    expect_rd(AddrFlags, 8'h01, "FLAGS");
     expect_rd(4'hF, 8'h00, "0xF");
     expect_rd(AddrManFm, 8'h25 ^ 8'h7F, "MAN_FM kept through the read-only writes");
     // STATUS bits in place: change each input and read again.
     ready = 1'b0; locked = 1'b1; lol_seen = 1'b0; cal_fail = 1'b1; state = 4'h9;
     expect_rd(AddrStatus, 8'h9A, "STATUS with the other bits");
+    trk_fault = 1'b0; trk_step = 1'b1;
+    expect_rd(AddrFlags, 8'h02, "FLAGS with the other bit");
     // Read latency: the data of a new address appears at the next clk edge, not before.
     @(negedge clk); addr = AddrCm;
     @(posedge clk); #1;
