@@ -6,15 +6,21 @@ reset test. No ngspice and no corner: the RTL has none.
 2. Runs the logic bench (model/src/logic_bench.cpp) on the committed model parameters of the
    three corners, tests/cases/model_params_{tt,slow,fast}.txt: cold start at N = 12..16, the
    temperature ramp, supply steps, a loss of lock, register read-back, two targets outside every
-   band. Its failed checks are printed as `* FAIL` comment lines.
+   band, a ring that never locks 0.15 % off the target, a ring beating just outside its lock
+   range, a replica that stops after lock. Its failed checks are printed as `* FAIL` comment
+   lines.
 3. Runs the reset test through the logic's own script (tests/rtl/run_reset_test.sh, the one
-   `make reset-test` runs), in the run folder.
-Prints failures, calfail_raised, reset_unknown_outputs (figures from the model and from Icarus),
-then the CPU time of all three as a comment. Any step that cannot run exits non-zero with no
-figure.
+   `make reset-test` runs), in the run folder. The script exits 1 when it ran and found unknown
+   outputs or output bits off their reset values (it still prints its figure), 2 or more when it
+   could not run.
+Prints failures (the logic bench's failed checks, plus one for each output bit that the reset
+test found off its reset value, listed as a `* FAIL reset test` line), calfail_raised,
+reset_unknown_outputs (figures from the model and from Icarus), then the CPU time of all three as
+a comment. Any step that cannot run exits non-zero with no figure.
 """
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -32,15 +38,28 @@ class BenchError(Exception):
     """A step of the bench could not run."""
 
 
-def run(command, log, cwd=ROOT):
-    """Runs a command, its output into log; returns the output. Raises BenchError on a non-zero exit."""
+def run(command, log, cwd=ROOT, ok=(0,)):
+    """Runs a command, its output into log; returns the output. Raises BenchError on an exit status
+    not in ok."""
     done = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           stdin=subprocess.DEVNULL, text=True)
     Path(log).write_text(done.stdout)
-    if done.returncode != 0:
+    if done.returncode not in ok:
         tail = "\n".join(done.stdout.splitlines()[-15:])
         raise BenchError(f"{' '.join(map(str, command))} exited {done.returncode} (log {log}):\n{tail}")
     return done.stdout
+
+
+def reset_wrong_values(text):
+    """M of the reset test's one line `* reset_wrong_values = M`; MeasureError when it is missing,
+    repeated or not a count."""
+    found = [line for line in text.splitlines() if line.startswith("* reset_wrong_values")]
+    if len(found) != 1:
+        raise MeasureError(f"reset test: {len(found)} reset_wrong_values lines, expected 1")
+    match = re.fullmatch(r"\* reset_wrong_values = ([0-9]+)", found[0])
+    if not match:
+        raise MeasureError(f"reset test: garbled line {found[0]!r}")
+    return int(match.group(1))
 
 
 def main():
@@ -56,16 +75,27 @@ def main():
     run(["make", "-s", "-f", "model/model.mk", f"B={build}", f"{build}/logic_bench"], folder / "build.log")
     bench = run([str(build / "logic_bench")] + [str(p) for p in PARAMS], folder / "logic_bench.log")
     fig = logic_meas.logic_figures(bench)
-    reset = run(["bash", "tests/rtl/run_reset_test.sh", str(folder / "reset")], folder / "reset_test.log")
+    # the reset test's output is taken from stdout alone (its messages go to stderr)
+    done = subprocess.run(["bash", "tests/rtl/run_reset_test.sh", str(folder / "reset")], cwd=ROOT,
+                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True)
+    (folder / "reset_test.log").write_text(done.stdout + done.stderr)
+    if done.returncode not in (0, 1):
+        raise BenchError(f"reset test exited {done.returncode} (log {folder / 'reset_test.log'})")
+    reset = done.stdout
     unknown = logic_meas.count_figure(reset, "reset_unknown_outputs", "reset test")
+    wrong = reset_wrong_values(reset)
+    if done.returncode == 1 and unknown == 0 and wrong == 0:
+        raise BenchError("reset test exited 1 with no unknown output and no wrong reset value")
 
     for line in bench.splitlines():
         if line.startswith("* "):
             print(line)
+    if wrong:
+        print(f"* FAIL reset test: {wrong} output bits off their reset values while rst_n is low")
     print(f"* logic bench: {fig['cases']} cases, {fig['checks']} checks, on the parameter files "
           + ", ".join(p.name for p in PARAMS) + " (figures from the model around the Verilated RTL)")
     print("* reset test: Icarus, tests/rtl/reset_tb.sv")
-    print(f"failures = {fig['failures']}")
+    print(f"failures = {fig['failures'] + wrong}")
     print(f"calfail_raised = {fig['calfail_raised']}")
     print(f"reset_unknown_outputs = {unknown}")
 

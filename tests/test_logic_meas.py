@@ -65,3 +65,25 @@ def test_parse_figures_order():
     a = lm.parse_figures("b = 2\na = 1\n", ["a", "b"])
     b = lm.parse_figures("a = 1\nb = 2\n", ["b", "a"])
     assert a == {"a": 1.0, "b": 2.0} and list(b) == ["b", "a"]
+
+
+def _logic_bench_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic  # noqa: E402
+    return logic
+
+
+def test_reset_test_two_lines():
+    # the reset test prints its figure and its reset-value line; the figure reads through both
+    text = "reset_unknown_outputs = 2\n* reset_wrong_values = 5\n"
+    assert lm.count_figure(text, "reset_unknown_outputs") == 2
+    assert _logic_bench_module().reset_wrong_values(text) == 5
+    assert _logic_bench_module().reset_wrong_values("reset_unknown_outputs = 0\n* reset_wrong_values = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = 0\n", "* reset_wrong_values = -1\n",
+                                  "* reset_wrong_values = 1.5\n", "* reset_wrong_values = x\n",
+                                  "* reset_wrong_values = 1\n* reset_wrong_values = 1\n"])
+def test_reset_wrong_values_bad(text):
+    with pytest.raises(MeasureError):
+        _logic_bench_module().reset_wrong_values(text)

@@ -18,7 +18,20 @@
 //                 it, and OFFSET within one code of the nearest codes' difference
 //   out_of_band_high, out_of_band_low   a target above and below every band: cal_fail raised,
 //                 never locked
-// No case but the two out-of-band ones may raise cal_fail.
+//   false_lock_offset   N = 16, injection held off the main ring (the controller's inj_en
+//                 ignored) and the reference moved, when inj_en rises, so that the free-running
+//                 main sits +0.15 % and then -0.15 % off the target: locked never rises, and
+//                 cal_fail comes after the 32 lock windows
+//   lol_beat      N = 16, tracking off after lock, then the reference moved so that the main's
+//                 free-running frequency sits 1.002 times the modelled lock range off the target:
+//                 the ring beats at a mean error e (the injector's own map, iterated), and lol
+//                 must rise within ceil(2 / (T e)) + 2 windows of 256 cycles (T = 256 counts),
+//                 then the sequence must lock again at the new reference
+//   replica_stops_after_lock   N = 16, the replica's phase held still (its ring/32 clock
+//                 stopped) 100 us after lock: for 300 us the main stays locked with no lol, fm and
+//                 fr move by at most one code, and FLAGS[0] (tracking refused a window) is set
+// No case but the two out-of-band ones and false_lock_offset (an injection that never locks)
+// may raise cal_fail.
 // Prints each failed check as a `* FAIL` line, a `* ` summary line a case, then the figures
 // `failures = N` (failed checks), `calfail_raised = 1/0`, `checks = N`, `cases = N`, and the speed.
 // Exits non-zero only when it could not run (no parameter file, a bad one).
@@ -27,6 +40,7 @@
 #include <cstdio>
 #include <ctime>
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -46,7 +60,7 @@ struct Bench {
   int failures = 0, checks = 0, cases = 0;
   bool calfail_elsewhere = false;   // raised in a case that must not raise it
   bool calfail_missed = false;      // not raised in an out-of-band case
-  bool calfail_missed_pending = false;
+  bool calfail_missed_pending = false;   // (set by the cases that must raise it)
   std::uint64_t ref_cycles = 0;
   std::string where;
   void check(bool ok, const std::string& what) {
@@ -310,14 +324,16 @@ void case_registers(const Params& p) {
     }
   }
   // read-only registers ignore writes
-  const std::uint8_t ro[] = {reg::kStatus, reg::kCm, reg::kFm, reg::kCr, reg::kFr, reg::kOffset, reg::kLolCnt, reg::kTrkCnt};
+  const std::uint8_t ro[] = {reg::kStatus, reg::kCm, reg::kFm, reg::kCr, reg::kFr, reg::kOffset, reg::kLolCnt, reg::kTrkCnt,
+                             reg::kFlags};
   for (std::uint8_t addr : ro) {
     const std::uint8_t before = loop.read_reg(addr);
     loop.write_reg(addr, std::uint8_t(~before));
     const std::uint8_t after = loop.read_reg(addr);
     bench.check(after == before, "read-only register " + hex(addr) + " changed on a write (" + hex(before) + " -> " + hex(after) + ")");
   }
-  bench.check(loop.read_reg(0xE) == 0 && loop.read_reg(0xF) == 0, "unused addresses do not read 0");
+  bench.check(loop.read_reg(0xF) == 0, "the unused address 0xF does not read 0");
+  bench.check((loop.read_reg(reg::kFlags) & 0xFC) == 0, "FLAGS bits 7..2 do not read 0");
   // manual mode drives the codes and the injection
   const int mb = (cs.at_lock.cm + 3) % kBands, mf = 17, rb = (cs.at_lock.cm + 5) % kBands, rf = 101;
   loop.write_reg(reg::kManCm, std::uint8_t(mb));
@@ -385,6 +401,148 @@ void case_search_sweep(const Params& p) {
   std::printf("* %s: %d cold starts, %d with a code or the offset off\n", bench.where.c_str(), starts, misses);
 }
 
+// An injection that never locks the main ring, which sits `off` (relative) off the target: the
+// injection is held off the ring (force_main) and, when inj_en rises, the reference moves so that
+// the ring's free-running frequency is (1 + off) N f_ref. Locked must never rise; cal_fail must
+// come after the 32 lock windows (81.92 us, and the 10 cycles of their start).
+void case_false_lock(const Params& p) {
+  const int n = 16;
+  for (double off : {0.0015, -0.0015}) {
+    bench.calfail_missed_pending = true;
+    Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+    Loop& loop = h.loop();
+    loop.force_main(std::nullopt, false);
+    loop.run_until(h.options().t_release_s);
+    loop.set_reset(false);
+    const double t_release = loop.now();
+    const bool injecting = loop.run_until([&] { return loop.pins().inj_en != 0; }, t_release + 200e-6);
+    bench.check(injecting, "inj_en never rose");
+    if (!injecting) return;
+    const double t_inj = loop.now();
+    const double f_main = loop.main_ring().frequency(drift_factor(p, loop.environment().at(t_inj)));
+    const double f_new = f_main / (n * (1 + off));
+    loop.reference().set_frequency(f_new);
+    // locked's rises until cal_fail, within 150 us of inj_en (a bounded number of waits: each
+    // ends at a change of locked, at cal_fail or at the limit)
+    int locked_rises = 0;
+    const double t_limit = t_inj + 150e-6;
+    for (int wait = 0; wait < 1000 && loop.now() < t_limit && !loop.pins().cal_fail; ++wait) {
+      if (!loop.run_until([&] { return loop.pins().locked != 0 || loop.pins().cal_fail != 0; }, t_limit)) break;
+      if (loop.pins().cal_fail) break;
+      ++locked_rises;
+      loop.run_until([&] { return loop.pins().locked == 0 || loop.pins().cal_fail != 0; }, t_limit);
+    }
+    const double after_us = (loop.now() - t_inj) * 1e6;
+    bench.check(locked_rises == 0, fmt("%+.2f %% off: locked rose %.0f times", 100 * off, locked_rises));
+    bench.check(loop.pins().cal_fail != 0, fmt("%+.2f %% off: no cal_fail within 150 us of inj_en", 100 * off));
+    // 32 windows of 256 clk cycles at the new reference (clk = f_ref / 2)
+    const double windows_us = 32 * 256 * 2 / f_new * 1e6;
+    bench.check(after_us > windows_us && after_us < windows_us + 2,
+                fmt("%+.2f %% off: cal_fail %.2f us after inj_en, the 32 lock windows take %.2f us", 100 * off, after_us,
+                    windows_us));
+    if (loop.pins().cal_fail) bench.calfail_missed_pending = false;
+    bench.ref_cycles += loop.ref_edges();
+    std::printf("* %s: %+.2f %% off: locked rose %d times, cal_fail %.2f us after inj_en\n", bench.where.c_str(), 100 * off,
+                locked_rises, after_us);
+  }
+}
+
+// The beat's mean frequency error (relative) of a main ring off by `off` (relative, outside the
+// lock range) under this injector: its realignment map e -> e + N off - pull(e), wrapped to the
+// nearest edge, iterated; the mean advance a period over N.
+double beat_error(const Loop& loop, int n, double off) {
+  double e = 0, total = 0;
+  const int periods = 20000;
+  for (int k = 0; k < periods; ++k) {
+    const double step = n * off - loop.injector().pull(e);
+    total += step;
+    e += step;
+    e -= std::nearbyint(e);
+  }
+  return total / periods / n;
+}
+
+void case_lol_beat(const Params& p) {
+  const int n = 16;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  if (!cs.locked) return;
+  loop.write_reg(reg::kCtrl, 0);   // tracking off: the codes stay
+  loop.run_until(loop.now() + 10e-6);
+  const double range = p.kappa * loop.injector().error_bound() / n;   // relative, the linear pull's
+  const double f_main = loop.main_ring().frequency(drift_factor(p, loop.environment().at(loop.now())));
+  double off = 1.002 * range;
+  if (!inside_band(p, f_main / (1 + off))) off = -off;
+  const double f_new = f_main / (n * (1 + off));
+  const double e = std::fabs(beat_error(loop, n, off));
+  bench.check(e > 0, "the beat's mean error is 0: the ring would stay locked");
+  if (!(e > 0)) return;
+  const int bound = int(std::ceil(2.0 / (256 * e))) + 2;
+  const double t_move = loop.now();
+  loop.reference().set_frequency(f_new);
+  const double bound_s = bound * 256 * 2 / f_new + 2 / f_new;
+  const bool saw_lol = loop.run_until([&] { return loop.pins().lol != 0; }, t_move + bound_s);
+  bench.check(saw_lol, fmt("no lol within %.0f windows (%.2f us) of the move to %+.3f %% off", bound, bound_s * 1e6,
+                           100 * off));
+  std::printf("* %s: ring %+.3f %% off (lock range %.3f %%), beat's mean error %.3f %%: %s %.2f us after the move "
+              "(bound %.2f us)\n",
+              bench.where.c_str(), 100 * off, 100 * range, 100 * e, saw_lol ? "lol" : "no lol by",
+              (loop.now() - t_move) * 1e6, bound_s * 1e6);
+  if (!saw_lol) return;
+  loop.write_reg(reg::kCtrl, reg::kTrack);
+  const double t_lol = loop.now();
+  const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, t_lol + 150e-6);
+  bench.check(relocked, "not locked again within 150 us of lol");
+  if (relocked) check_phase_held(h, 10, "after locking again");
+  const bool calfail = raised_cal_fail(h);
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+  bench.ref_cycles += loop.ref_edges();
+}
+
+void case_replica_stops(const Params& p) {
+  const int n = 16;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  if (!cs.locked) return;
+  loop.run_until(loop.now() + 100e-6);
+  const CtrlPins before = loop.pins();
+  const std::size_t first = h.events().size();
+  // the replica's phase held where it is: an action every 2 ns (under 16 ring cycles at the
+  // fastest ring a block may see) takes back what it advanced
+  const double hold = loop.replica_ring().phase();
+  const double t_stop = loop.now();
+  std::function<void()> freeze;
+  freeze = [&] {
+    loop.replica_ring().shift(hold - loop.replica_ring().phase());
+    if (loop.now() + 2e-9 < t_stop + 300e-6) loop.schedule(loop.now() + 2e-9, freeze);
+  };
+  loop.schedule(t_stop, freeze);
+  loop.run_until(t_stop + 300e-6);
+  int lol = 0, drops = 0;
+  for (std::size_t i = first; i < h.events().size(); ++i) {
+    const auto& ev = h.events()[i];
+    if (ev.after.lol && !ev.before.lol) ++lol;
+    if (!ev.after.locked && ev.before.locked) ++drops;
+  }
+  const CtrlPins q = loop.pins();
+  bench.check(lol == 0 && drops == 0 && q.locked, fmt("lol raised %.0f times, locked dropped %.0f times", lol, drops));
+  bench.check(std::abs(int(q.fm) - int(before.fm)) <= 1 && std::abs(int(q.fr) - int(before.fr)) <= 1,
+              fmt("fm %.0f -> %.0f, fr moved by %.0f codes in 300 us", before.fm, q.fm, int(q.fr) - int(before.fr)));
+  const std::uint8_t flags = loop.read_reg(reg::kFlags);
+  bench.check((flags & reg::kFlagTrkFault) != 0, "FLAGS " + hex(flags) + " does not show the refused window");
+  std::printf("* %s: fm %d -> %d, fr %d -> %d, FLAGS %s\n", bench.where.c_str(), before.fm, q.fm, before.fr, q.fr,
+              hex(flags).c_str());
+  const bool calfail = raised_cal_fail(h);
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+  bench.ref_cycles += loop.ref_edges();
+}
+
 void case_out_of_band(const Params& p, bool high) {
   const int n = 16;
   // a target 10 % above the highest code (or 10 % below the lowest), and at least 300 MHz x 16
@@ -434,6 +592,11 @@ int main(int argc, char** argv) {
     run_case(corner, "lol_jump", [&] { case_lol_jump(p); });
     run_case(corner, "registers", [&] { case_registers(p); });
     run_case(corner, "search_sweep", [&] { case_search_sweep(p); });
+    run_case(corner, "lol_beat", [&] { case_lol_beat(p); });
+    run_case(corner, "replica_stops_after_lock", [&] { case_replica_stops(p); });
+    run_case(corner, "false_lock_offset", [&] { case_false_lock(p); });
+    if (bench.calfail_missed_pending) bench.calfail_missed = true;
+    bench.calfail_missed_pending = false;
     for (bool high : {true, false}) {
       run_case(corner, high ? "out_of_band_high" : "out_of_band_low", [&] { case_out_of_band(p, high); });
       if (bench.calfail_missed_pending) bench.calfail_missed = true;

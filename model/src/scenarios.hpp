@@ -20,7 +20,9 @@ namespace emilc {
 namespace reg {
 constexpr std::uint8_t kCtrl = 0x0, kNdiv = 0x1, kStatus = 0x2, kManCm = 0x3, kManFm = 0x4, kManCr = 0x5,
                        kManFr = 0x6, kCm = 0x7, kFm = 0x8, kCr = 0x9, kFr = 0xA, kOffset = 0xB, kLolCnt = 0xC,
-                       kTrkCnt = 0xD;
+                       kTrkCnt = 0xD, kFlags = 0xE;
+// FLAGS bits: tracking refused a replica window (frozen), tracking re-measured the fine step
+constexpr std::uint8_t kFlagTrkFault = 1 << 0, kFlagTrkStep = 1 << 1;
 constexpr std::uint8_t kStart = 1 << 0, kManual = 1 << 1, kManInj = 1 << 2, kTrack = 1 << 3;
 constexpr int kNdivReset = 16;
 }  // namespace reg

@@ -3,7 +3,8 @@
 // W * 10 ns / P edges within +-1, for every window length and for periods from the fastest
 // ring a block may see (4.4 GHz / 32, 7.27 ns) to the slowest target (N = 12, 13.33 ns) and
 // beyond; back-to-back windows must lose no edge (their sum over many windows stays within +-1
-// of the edges the bench counted). Self-checking: prints each failure, exits non-zero on any.
+// of the edges the bench counted). Every wait for done is bounded by a count of clk cycles.
+// Self-checking: prints each failure, exits non-zero on any.
 `timescale 1ns / 1fs
 module freq_cnt_tb;
   import emilc_pkg::*;
@@ -29,11 +30,23 @@ module freq_cnt_tb;
     if (ring_ck) edges++;
   end
 
+  // Waits for done, at most one window of 2048 cycles and its settling (2100 clk cycles): a
+  // done that never comes is a failure, and the bench ends.
+  task automatic wait_done();
+    for (int i = 0; i < 2100; i++) begin
+      @(posedge clk); #1;
+      if (done === 1'b1) return;
+    end
+    errors++;
+    $display("FAIL freq_cnt: no done within 2100 clk cycles (at %0.2f us)", $realtime / 1000.0);
+    $fatal(1, "freq_cnt_tb failed");
+  endtask
+
   // Open a window of length code l and return the first count.
   task automatic measure(input logic [1:0] l, output int c);
     @(negedge clk); start = 1'b1; len = l;
     @(negedge clk); start = 1'b0;
-    @(posedge done); #1;
+    wait_done();
     c = count;
   endtask
 
@@ -71,11 +84,11 @@ module freq_cnt_tb;
     @(negedge clk); start = 1'b1; len = Win256;
     @(negedge clk); start = 1'b0;
     // The window opens Settle cycles after start; count edges from its first done on.
-    @(posedge done); #1;
+    wait_done();
     e0 = edges;
     sum = 0;
     for (int k = 0; k < 40; k++) begin
-      @(posedge done); #1;
+      wait_done();
       sum += count;
     end
     e1 = edges;

@@ -10,8 +10,14 @@
 // E. rst_n rises; clk (100 MHz), ckm and ckr (two unequal ring/32 rates) run, and the register
 //    port takes random known values (writes included) for 3000 clk cycles; the outputs are
 //    checked every clk cycle.
-// It prints exactly one line, `reset_unknown_outputs = N`, N being the number of output bits
-// (of the 33) that were X or Z at any check, and ends with $finish (exit status 0) when it ran.
+// In B and D (rst_n low) every output must also hold its reset value: reg_rdata 0, cm and cr
+// 4 (the band search's start), fm and fr 64 (mid-scale), inj_en, locked, lol, cal_fail and ready
+// 0; a known bit at the other value counts as a wrong reset value.
+// Every wait is on the bench's own phase variable or a fixed time; nothing waits on the DUT.
+// It prints exactly one figure line, `reset_unknown_outputs = N`, N being the number of output
+// bits (of the 33) that were X or Z at any check, and one comment line `* reset_wrong_values =
+// M`, M the number of output bits that were known but off their reset value at any check in
+// reset, and ends with $finish (exit status 0) when it ran.
 `timescale 1ns / 1ps
 module reset_tb;
 
@@ -30,7 +36,9 @@ module reset_tb;
   );
 
   localparam int NOut = 33;
-  logic [NOut-1:0] outs, bad;
+  logic [NOut-1:0] outs, bad, wrong;
+  // the reset values, in the order of outs
+  localparam logic [NOut-1:0] ResetOuts = {8'h00, 3'd4, 7'd64, 3'd4, 7'd64, 5'b00000};
   int unsigned seed = 32'd19122026;
   // Phases: 0 A and B (X), 1 C (garbage), 2 D (reset with garbage), 3 E (running).
   int phase = 0;
@@ -63,12 +71,21 @@ module reset_tb;
     end
   endtask
 
+  // In reset: unknowns as above, and known bits off their reset values.
+  task automatic check_in_reset();
+    check_outputs();
+    for (int i = 0; i < NOut; i++) begin
+      if ((outs[i] === 1'b0 || outs[i] === 1'b1) && outs[i] !== ResetOuts[i]) wrong[i] = 1'b1;
+    end
+  endtask
+
   // Phase 0: all X. Phases 1 and 2: garbage (rst_n held 0 in phase 2).
   initial begin
     {clk, rst_n, ckm, ckr, reg_we} = 'x;
     reg_addr = 'x;
     reg_wdata = 'x;
     bad = '0;
+    wrong = '0;
     wait (phase == 1);
     while (phase < 3) begin
       #(0.1 + (rnd() % 3000) / 1000.0);
@@ -90,7 +107,7 @@ module reset_tb;
     #100 rst_n = 1'b0;
     #5;
     repeat (98) begin
-      check_outputs();
+      check_in_reset();
       #2;
     end
     // C: garbage.
@@ -101,7 +118,7 @@ module reset_tb;
     rst_n = 1'b0;
     #5;
     repeat (198) begin
-      check_outputs();
+      check_in_reset();
       #2;
     end
     // E: release, with clean clocks and known register traffic from here on.
@@ -122,6 +139,9 @@ module reset_tb;
       n = 0;
       for (int i = 0; i < NOut; i++) if (bad[i]) n++;
       $display("reset_unknown_outputs = %0d", n);
+      n = 0;
+      for (int i = 0; i < NOut; i++) if (wrong[i]) n++;
+      $display("* reset_wrong_values = %0d", n);
     end
     $finish;
   end

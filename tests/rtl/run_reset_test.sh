@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 # Icarus reset test of emilc_ctrl (tests/rtl/reset_tb.sv).
-# Prints exactly one line on stdout, `reset_unknown_outputs = N`, and exits 0 when the test ran
-# (whatever N is: the caller judges N). Exits non-zero, printing no figure, when it could not run:
-# iverilog or vvp missing, a compile error, a crash, or output without exactly one figure line.
-# Compiler and simulator messages go to stderr. Work files: build/logic/reset/ (or $1).
+# Prints the figure line `reset_unknown_outputs = N` and the comment line `* reset_wrong_values =
+# M` on stdout (output bits unknown at any check; known bits off their reset values while rst_n
+# is low). Exit status: 0 when the test ran and N = M = 0; 1 when it ran and N or M is not 0 (both
+# lines printed); 2 or more, printing no figure, when it could not run: iverilog or vvp missing, a
+# compile error, a crash, or output without exactly one of each line. Compiler and simulator
+# messages go to stderr. Work files: build/logic/reset/ (or $1).
 set -u
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)"
 out="${1:-$root/build/logic/reset}"
@@ -25,9 +27,14 @@ if ! vvp -n "$out/reset_tb.vvp" > "$out/run.log" 2>&1; then
   exit 4
 fi
 lines="$(grep -E '^reset_unknown_outputs = [0-9]+$' "$out/run.log")"
-if [ "$(printf '%s\n' "$lines" | grep -c .)" -ne 1 ]; then
+wrong="$(grep -E '^\* reset_wrong_values = [0-9]+$' "$out/run.log")"
+if [ "$(printf '%s\n' "$lines" | grep -c .)" -ne 1 ] || [ "$(printf '%s\n' "$wrong" | grep -c .)" -ne 1 ]; then
   cat "$out/run.log" >&2
-  echo "* reset test: expected exactly one figure line" >&2
+  echo "* reset test: expected exactly one figure line and one reset-value line" >&2
   exit 5
 fi
-printf '%s\n' "$lines"
+printf '%s\n%s\n' "$lines" "$wrong"
+if [ "$lines" != "reset_unknown_outputs = 0" ] || [ "$wrong" != "* reset_wrong_values = 0" ]; then
+  exit 1
+fi
+exit 0

@@ -395,7 +395,8 @@ module seq_tb;
     // ---------- 10b. injection that never locks: cal_fail after the lock windows ----------
     // N = 12 here. (a) Pulled 1.5 % off: every window misses. (b) Pulled +0.35 % from a ring
     // calibrated 0.05 % under the target: single 256-cycle windows pass (0.6 count off), the
-    // 1024-cycle sum of four does not (2.3 counts off).
+    // running count leaves -1..+1 within four windows (2.3 counts off in 1024 cycles). The
+    // rings held 0.12 to 0.17 % off are in lock_cases_tb.sv (false_lock_offset).
     foreach (pulls[k]) begin
       no_lock = 1'b1;
       no_lock_pull = pulls[k];

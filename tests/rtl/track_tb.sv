@@ -1,0 +1,134 @@
+// track_tb: unit bench of emilc_track at N = 16. The replica's 2048-cycle window counts come
+// from its phase in ring/32 counts, advancing each window by 2048 (1 + g (fr - 61) + x), with
+// g the real fine step (0.2 % a code, times a case's scale) and x the drift; the count is the
+// difference of floor(phase) at the window's ends. fm follows fr + offset (offset 6). The
+// calibration's step estimate is d32 = 33 (32 codes of 0.2 % in 512-cycle windows). Checks:
+// - no drift: no step in 60 windows;
+// - a drift of +0.7 % over 40 windows, then held: fr ends at the code nearest the calibrated
+//   frequency, or one off it within the step-back margin (residual within 0.6 step), and makes
+//   no step over the 40 windows after the settling;
+// - the real step 1.5 times the estimate, the drift set half a real step from two codes: at most
+//   three changes of fr in 20 windows (a sum that holds windows of both the old and the new
+//   step can call for one more), none in the 20 after them, relearned_o set;
+// - a window of count 0 (a stopped replica): frozen_o, no step after it; clear_i unfreezes.
+// Every wait is a fixed count of clk cycles. Self-checking: prints each failure, exits non-zero
+// on any.
+`timescale 1ns / 1ps
+module track_tb;
+  import emilc_pkg::*;
+
+  logic clk = 1'b0, rst_n = 1'b0;
+  logic clear = 1'b0, run = 1'b0, track_en = 1'b1, done = 1'b0;
+  logic [CntW-1:0] count = '0;
+  logic [CntW-1:0] target = 13'd2048;
+  logic [7:0] d32 = 8'd33, offset = 8'd6;
+  logic [6:0] fr = 7'd61, fm = 7'd67, fr_new, fm_new;
+  logic apply, fm_moved, frozen, relearned;
+  logic [8:0] hstep;
+  int errors = 0, checks = 0, changes = 0;
+  real phase = 0.0, x = 0.0, scale = 1.0;
+  bit stopped = 1'b0;
+  bit verbose = 1'b0;   // 1: print each step
+
+  emilc_track dut (
+    .clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .run_i(run), .track_en_i(track_en),
+    .done_i(done), .count_i(count), .target_i(target), .d32_i(d32), .fr_i(fr), .fm_i(fm),
+    .offset_i(offset), .apply_o(apply), .fr_o(fr_new), .fm_o(fm_new), .fm_moved_o(fm_moved),
+    .frozen_o(frozen), .relearned_o(relearned), .hstep_o(hstep)
+  );
+
+  always #5 clk = ~clk;
+  always @(posedge clk) if (apply) begin
+    if (fr_new != fr) begin changes++; if (verbose) $display("track_tb: step %0d -> %0d at %0t, H %0d", fr, fr_new, $time, hstep); end
+    fr <= fr_new;
+    fm <= fm_new;
+  end
+
+  task automatic expect_true(input bit cond, input string msg);
+    checks++;
+    if (!cond) begin
+      errors++;
+      $display("FAIL track: %s", msg);
+    end
+  endtask
+
+  function automatic real rel(input int code);
+    return 0.002 * scale * (code - 61);
+  endfunction
+
+  // One window: its count, then 12 cycles (the three stages and the step).
+  task automatic window();
+    real p1;
+    p1 = stopped ? phase : phase + 2048.0 * (1.0 + rel(fr) + x);
+    @(negedge clk);
+    count = CntW'(int'($floor(p1)) - int'($floor(phase)));
+    done = 1'b1;
+    @(negedge clk);
+    done = 1'b0;
+    phase = p1;
+    repeat (12) @(negedge clk);
+  endtask
+
+  task automatic restart();
+    @(negedge clk); clear = 1'b1;
+    @(negedge clk); clear = 1'b0;
+    run = 1'b1;
+  endtask
+
+  initial begin
+    real resid;
+    int fr0;
+    #23 rst_n = 1'b1;
+    // no drift
+    phase = 0.37;
+    restart();
+    changes = 0;
+    repeat (60) window();
+    expect_true(changes == 0, $sformatf("no drift: %0d steps", changes));
+    // a drift of +0.7 % over 40 windows, then held
+    for (int k = 1; k <= 40; k++) begin
+      x = 0.007 * k / 40.0;
+      window();
+    end
+    repeat (20) window();
+    changes = 0;
+    repeat (40) window();
+    resid = (rel(fr) + x) / 0.002;
+    expect_true(resid < 0.6 && resid > -0.6,
+                $sformatf("drift +0.7 %%: fr %0d, residual %0.2f steps", fr, resid));
+    expect_true(changes == 0, $sformatf("drift held: %0d steps in 40 windows", changes));
+    expect_true(int'(fm) == int'(fr) + 6, $sformatf("fm %0d is not fr %0d + offset", fm, fr));
+    // the real step 1.5 times the estimate, half a step from two codes
+    fr = 7'd61; fm = 7'd67; x = 0.0; scale = 1.0;
+    restart();
+    repeat (14) window();
+    scale = 1.5;
+    x = -0.5 * (rel(61) + rel(60));   // 61 half a step fast, 60 half a step slow
+    changes = 0;
+    repeat (20) window();
+    fr0 = changes;
+    changes = 0;
+    repeat (20) window();
+    expect_true(fr0 <= 3 && changes == 0,
+                $sformatf("step x1.5: fr changed %0d times in 20 windows, then %0d times in 20 more", fr0,
+                          changes));
+    expect_true(relearned === 1'b1, "step x1.5: relearned_o not set");
+    $display("track_tb: step x1.5: fr %0d, %0d changes, H %0d (estimate %0d)", fr, changes, hstep, d32);
+    // a stopped replica
+    scale = 1.0; x = 0.0; fr = 7'd61; fm = 7'd67;
+    restart();
+    repeat (8) window();
+    stopped = 1'b1;
+    fr0 = fr;
+    changes = 0;
+    repeat (20) window();
+    expect_true(frozen === 1'b1, "stopped replica: frozen_o not set");
+    expect_true(changes == 0 && fr == fr0, $sformatf("stopped replica: %0d steps", changes));
+    stopped = 1'b0;
+    restart();
+    expect_true(frozen === 1'b0, "clear_i does not unfreeze");
+    $display("track_tb: %0d checks, %0d failures", checks, errors);
+    if (errors != 0) $fatal(1, "track_tb failed");
+    $finish;
+  end
+endmodule
