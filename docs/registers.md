@@ -3,8 +3,16 @@
 The controller `emilc_ctrl` (SystemVerilog, `rtl/`, file list `rtl/emilc_ctrl.f`) calibrates the
 two rings, turns injection on, detects lock and loss of lock, and tracks drift through the replica.
 This page is the datasheet's description of it. Every figure marked *(RTL bench)* comes from the
-RTL simulated in Icarus 13 around the behavioural ring model of `tests/rtl/seq_tb.sv` (`make
-rtl-test`, 2026-12-19); it is not from the project's C++ loop model or from transistors.
+RTL simulated in Icarus 13 around the behavioural ring models of `tests/rtl/seq_tb.sv` and
+`tests/rtl/lock_cases_tb.sv` (`make rtl-test`, 2026-12-19 and 2026-12-20); every figure marked
+*(logic bench)* from the Verilated RTL closed around the project's C++ loop model on the committed
+parameter files `tests/cases/model_params_{tt,slow,fast}.txt` (`make logic-bench`, 2026-12-20);
+none is from transistors.
+
+The sequencer is `emilc_seq` (`rtl/emilc_seq.sv`: the states, the searches and the verification);
+lock and loss-of-lock detection is `emilc_lock_det` (`rtl/emilc_lock_det.sv`), drift tracking
+`emilc_track` (`rtl/emilc_track.sv`), each with its own unit bench (`tests/rtl/lock_det_tb.sv`,
+`tests/rtl/track_tb.sv`).
 
 ## Clocks and reset
 
@@ -38,7 +46,10 @@ after `rst_n` rises.
 | `cal_fail` | out | 1 | calibration failed; injection off; held until CTRL.start |
 | `ready` | out | 1 | calibration done and injection on (lock detection running or passed) |
 
-Every output is a flop in the `clk` domain. **Read timing:** `reg_rdata` takes the read mux of
+Every output is a flop in the `clk` domain. **In reset** (`rst_n` low) every output holds its reset
+value: `reg_rdata` 0, `cm` = `cr` = 4 and `fm` = `fr` = 64 (the band search's start), `inj_en`,
+`locked`, `lol`, `cal_fail` and `ready` 0; the reset test (`make reset-test`) fails on any of them
+unknown or at another value. **Read timing:** `reg_rdata` takes the read mux of
 `reg_addr` at every `clk` edge, so the data of an address appears one `clk` edge after the address
 is presented (a read is: set `reg_addr`, one `clk` edge, take `reg_rdata`). This keeps the output
 known during reset whatever the inputs do, and leaves no combinational path from `reg_addr` to
@@ -48,7 +59,7 @@ known during reset whatever the inputs do, and leaves no combinational path from
 
 | addr | name | access | bits | reset | function |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol and lol_seen cleared); reads 0 |
+| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol, lol_seen and FLAGS cleared); reads 0 |
 | | | | [1] manual | 0 | 1: codes and `inj_en` from the MAN registers and CTRL[2]; no calibration, no tracking, no lock detection. Writing 0 again restarts the sequence |
 | | | | [2] man_inj_en | 0 | `inj_en` in manual mode |
 | | | | [3] track_en | 1 | background drift tracking on |
@@ -66,10 +77,11 @@ known during reset whatever the inputs do, and leaves no combinational path from
 | 0xB | OFFSET | ro | [7:0] | 0 | stored fm - fr after the fine search, two's complement (-127..127) |
 | 0xC | LOLCNT | ro | [7:0] | 0 | loss-of-lock events, saturating at 255; cleared by reset only |
 | 0xD | TRKCNT | ro | [7:0] | 0 | tracking steps applied to the main fine code, saturating at 255; cleared by reset only |
-| 0xE, 0xF | | ro | | 0 | read 0 |
+| 0xE | FLAGS | ro | [0] trk_fault, [1] trk_step, [7:2] 0 | 0 | trk_fault: the tracking refused a replica window (off its target by more than target/64, 1.56 %: a stopped or dead replica) and froze until the next calibration; trk_step: the tracking re-measured the fine step at a quiet reversal (see Drift tracking). Both sticky: set by the event, cleared by CTRL.start, leaving manual mode and reset |
+| 0xF | | ro | | 0 | reads 0 |
 
-Unused bits read 0; writes to read-only addresses and to unused bits are ignored. The map is the
-one planned for the controller, unchanged.
+Unused bits read 0; writes to read-only addresses and to unused bits are ignored. FLAGS (0xE) was
+added to the map planned for the controller; the other addresses are unchanged.
 
 ## Sequence
 
@@ -86,15 +98,15 @@ delay, so a window is exactly W cycles; its count is within +-1 of the true edge
 | 2 Band | binary band search on the main count, cr = cm, fine codes 64, injection off: a trial band stays set when its count is at or under the target. The search ends at band b (the highest band at or under the target) and has measured b + 1 on the way; of b and b + 1 the one whose mid-scale count is nearer the target is chosen, so the fine search starts with the most fine range on either side (adjacent bands overlap by at least half a fine range) | 3 x 256 (one count 0.39..0.52 %) |
 | 3 Fine | binary fine search of fm on the main ring (injection off) and of fr on the replica, at once, each on its own count; band unchanged. The counts of the first two trials (fine 64, then 32 or 96) give each ring's fine step (their difference over 32 codes) | 7 x 512 (0.20..0.26 % a count) |
 | 4 Verify | one window at the searched codes c: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range) goes to Fail. Otherwise each ring's code moves to c + k, k in -3..+3 the largest whose frequency, predicted from this count error e and the ring's fine step L (e + k L), is not over the target; offset = fm - fr is stored, injection goes on | 1 x 2048 (0.05..0.07 % a count, under half the smallest fine LSB of 0.15 %) |
-| 5 LockDet | injection on, `ready` = 1: locked after K = 4 consecutive windows each within +-1 of the target and together within +-1 of 4 x target; 32 windows without that go to Fail | 256 each |
-| 6 Locked | `locked` = 1; a window off by more than +-2 counts (0.78..1.04 %, about the lock range) is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band | 256 each, back to back |
+| 5 LockDet | injection on, `ready` = 1: the running count E (below) from the first window's start; whenever \|E\| > 1 its reference moves to that window's end. Locked after K = 8 windows in a row with \|E\| <= 1; 32 windows without that go to Fail | 256 each, back to back |
+| 6 Locked | `locked` = 1; E goes on from the lock's reference, never reset: \|E\| > 1 is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band | 256 each, back to back |
 | 7 Fail | `cal_fail` = 1, injection off, `locked` = `ready` = 0, codes left where the search ended; held until CTRL.start | |
 | 8 Manual | codes from MAN_*, `inj_en` from CTRL[2] | |
 
 **Calibration failure** (state 7) is raised when N is outside 12..16, when after the searches the
 main or the replica count misses its target by more than target/128 (a target above the top of
 band 7 or under the bottom of band 0, where the search runs into fine 127 or 0, or a dead ring),
-or when injection does not bring lock within 32 lock windows.
+or when injection does not bring lock within 32 lock windows (81.92 us).
 
 **Fine search precision.** A binary search keeps a trial bit when the trial's count is not over
 the target; a count is known to +-1, 0.20..0.26 % in a 512-cycle window, more than the fine LSB of
@@ -106,40 +118,96 @@ the largest k in -3..+3 for which e + k L is not over the target. A count error 
 under half the smallest fine step, so each ring ends at its nearest code or at the one under it,
 and the stored offset is within one code of the difference of the two rings' nearest codes.
 
-**Drift tracking** (states 5 and 6, CTRL.track_en = 1): the replica is counted all the time in
-back-to-back 2048-cycle windows (20.48 us, 0.05 % a count). The rings are identical and see the
-same die, so the replica's drift is the main's: the tracking holds the replica at the frequency
-that the calibration left it at, and the main with it at fr + offset. The sum S of the last four
-counts (8192 cycles) is known to one count (0.012 % at N = 16); the first S after injection goes
-on is the reference cref, and S - cref is the rings' drift since then less the steps taken. With
-L_S the replica's fine step in counts of S (from its fine search: the count difference of 32
-codes), fr moves one LSB when
+**Drift tracking** (states 5 and 6, CTRL.track_en = 1; `emilc_track`): the replica is counted
+all the time in back-to-back 2048-cycle windows (20.48 us, 0.05 % a count). The rings are
+identical and see the same die, so the replica's drift is the main's: the tracking holds the
+replica at the frequency that the calibration left it at, and the main with it at fr + offset.
+The sum S of the last four counts (8192 cycles) is known to one count (0.012 % at N = 16); the
+first S after injection goes on is the reference cref, and S - cref is the rings' drift since
+then less the steps taken. With H half the replica's fine step in counts of S (at the start its
+fine search's estimate: a quarter of the count difference of 32 codes in 512-cycle windows), fr
+moves one LSB when
 
-- |S - cref| > (L_S / 2)(1 - 5 / n), for a step in the direction of the last one, n the windows
-  between the last two steps in that direction (S is 2.5 windows late on average, and a drift of
-  a step each n windows moves 2.5 L_S / n in that time); L_S / 2 when there is no such n or no
-  step yet;
-- |S - cref| > L_S / 2 + 2 counts (0.024 %) for a step back, a margin that the next step cannot
+- |S - cref| > H max(1/4, 1 - 5 / n), for a step in the direction of the last one, n the larger
+  of the windows between the last two steps in that direction and the windows since the last
+  step (S is 2.5 windows late on average, and a drift of a step each n windows moves 2.5 / n of
+  a step in that time; n grows again once a drift slows down or stops, so a fast drift's small
+  threshold does not stay armed after it, and the share never falls under 1/4, so that no count's
+  noise moves the code); H when there is no such pair of steps or no step yet;
+- |S - cref| > H + 2 counts (0.024 %) for a step back, a margin that the next step cannot
   undo (the difference of two sums is under 2 counts);
 - one window alone is further off than 1.5 steps: a step each window, for drifts faster than a
   step each four windows (S is taken afresh from four windows at the new code after each step).
+
+**Quiet reversal: the fine step measured again.** The estimate H comes from one pair of codes,
+32 apart at mid-scale, and a ring's real step at its code can be larger (the tuning's bow, a
+DAC's own error): with a real step 25 % or more over 2 H, both neighbours of the calibrated
+frequency can sit beyond the thresholds and the codes toggle with no drift. So when the first
+full S after a step that the sum rule took after 8 or more windows without a step calls for the
+step back, the two codes have been measured a few windows apart with no drift to speak of: their
+deviations add up to the real step, H becomes half of it (held within 0.5 .. 2 times the
+calibration's estimate), FLAGS[1] is set, and the code kept is the one of the two with the
+smaller deviation (the step back is taken only when it is smaller by more than 2 counts of S).
+
+**Refused windows.** A replica window further than target/64 (1.56 %; 32 counts at N = 16) from
+its target cannot come from a drift that the tracking has followed: the replica is held within a
+step of its calibrated frequency, itself within 0.78 % of the target (Verify), and a drift that
+large in one window would have taken the main out of its +-1 % lock range anyway. Such a window
+(a stopped, dead or glitching replica) freezes the tracking: no more steps, fr and fm stay where
+they are, and FLAGS[0] is set; the next calibration (a loss of lock's restart, CTRL.start)
+unfreezes it, and a dead replica then ends in Fail at Verify.
 
 So the code kept is the one nearest the calibrated frequency: the main's free-running frequency
 stays within half a fine LSB (0.08..0.15 %) of its calibrated value, plus the step-back margin and
 the sum's lag, through a slow drift. At each replica window fm moves one LSB towards
 clamp(fr + offset, 0, 127), and each such step counts in TRKCNT. Tracking never changes band. It
 follows up to one fine LSB (0.15..0.3 %) per 20.48 us. A window's end is handled over three clk
-cycles (history and sums, decision, step). With CTRL.track_en = 0 the codes stay, and a new cref
-is taken when tracking is turned on again.
+cycles (plausibility, history and sums; decision; step). With CTRL.track_en = 0 the codes stay,
+and a new cref is taken when tracking is turned on again.
 
 *(RTL bench)* in `tests/rtl/seq_tb.sv`, a drift of -0.8 % in 1.6 ms (the rate of the 0 to 105 C
-ramp in 10 ms) left the main's free-running frequency -0.141 to +0.089 % off its calibrated value,
-in its ring model of 0.2 % fine steps (`make rtl-test`, 2026-12-19). What this does to the output
-phase is in docs/failures/model-ramp-phase.md.
+ramp in 10 ms) left the main's free-running frequency -0.145 to +0.104 % off its calibrated value,
+in its ring model of 0.2 % fine steps (`make rtl-test`, 2026-12-20; -0.141 to +0.089 % with the
+tracking of commit 3f4bd4c on 2026-12-19). In `tests/rtl/lock_cases_tb.sv`, with the real step
+1.33 and 1.5 times the estimate and the replica half a real step from two codes, fr changed once
+and then held (it toggled 8 and 10 times in 41 windows with the tracking of 3f4bd4c); with the
+replica's clock stopped after lock, fm and fr did not move in 300 us and FLAGS read 0x01 (with
+3f4bd4c fm went 67 -> 64 and the main lost lock). *(logic bench)* the same stop of the replica
+left fm and fr where they were for 300 us at each of the three parameter files, FLAGS 0x01. What
+the tracking does to the output phase is in docs/failures/model-ramp-phase.md.
 
-**Lock detection by counting** measures frequency, not phase: a ring at exactly N x 200 MHz always
-passes (its window errors telescope to -1..+1 over the four windows), and a ring that is not locked
-passes only when it is within 1/(64 N) = 0.10..0.13 % of the target.
+**Lock detection by counting** (`emilc_lock_det`) measures frequency, not phase. The main's
+256-cycle windows run back to back, so the sum of their errors since a reference window end, the
+running count E, is the count since that sample less the target for that time: the difference of
+two samples, each within one count of the true edge count. A locked ring (exactly N x 200 MHz,
+its phase moving by well under one ring/32 cycle) keeps E within -1..+1 for ever. A ring off by a
+fraction d gives E = k T d + (0..1) after k windows of T = 16 N counts, which leaves -1..+1 once
+|k T d| >= 2. Hence:
+
+- **lock**: 8 windows in a row (2048 cycles, 20.48 us) with |E| <= 1. A ring that is not locked
+  passes only when |d| < 2 / (8 T) = 1 / (64 N): 0.098 % at N = 16, 0.130 % at N = 12, whatever
+  the sample phase. (The four-window rule of commit 3f4bd4c, each window within +-1 and the four
+  together within +-1, let a ring pass up to 2 / (4 T), 0.20 to 0.26 %.)
+- **loss of lock**: E from the lock's reference, never reset, out of -1..+1. A ring that leaves
+  lock with a mean frequency error d (a beat, a slip, a free-running drift) is flagged within
+  ceil(2 / (T |d|)) windows of the slip plus the window it happens in, however small d is: 0.6 %
+  at N = 16 in 2 windows, 0.1 % in 9 (23 us), 0.01 % in 79 (202 us). A ring that passed lock
+  detection without being locked (|d| under the bound above) is flagged the same way, so every
+  ring that is not locked ends with lol (or, in LockDet, with cal_fail); only a ring closer than
+  2 / (k T) to the target over all k windows watched so far is not flagged yet, and a ring at
+  exactly the target cannot be told from a locked one by counting. (The one-window rule of
+  3f4bd4c, a window off by more than +-2 counts, needed an error of 0.78 to 1.04 %.)
+
+*(RTL bench)* `tests/rtl/lock_cases_tb.sv`: main rings held +0.12, +0.15 and -0.17 % off at
+N = 16 and +0.15 % at N = 12 never reached `locked` and ended in cal_fail after the 32 lock
+windows (each reached `locked` with the rule of 3f4bd4c); a main ring moved after lock to +0.6 %
+with a lock range of 0.5 % (N = 16) and to -0.9 % with 0.8 % (N = 12), beating at mean errors of
+0.33 and 0.41 %, raised lol 632 clk cycles after the move, under the stated bound of 5 windows
+(1280 cycles) (no lol within the bound with the rule of 3f4bd4c). *(logic bench)* a main ring held
++0.15 % and -0.15 % off never locked and ended in cal_fail 81.9 to 82.2 us after inj_en; a ring
+moved 1.002 times the modelled lock range (1.31 to 1.37 %) off, beating at a mean error of
+0.48 %, raised lol 2.8 to 5.4 us after the move, under its bound of 4 windows
+(ceil(2 / (T e)) + 2, 10.39 us); none of the three cases passed with the RTL of 3f4bd4c.
 
 ### Cold-start time budget
 
@@ -153,22 +221,28 @@ In `clk` cycles from the rise of `rst_n` to `locked`, as the RTL counts them (ea
 | Band, 3 x (256 + 10) | 798 | 7.98 |
 | Fine, 7 x (512 + 10) | 3654 | 36.54 |
 | Verify, 2048 + 10, and 3 cycles of correction | 2061 | 20.61 |
-| LockDet, 10 + 4 x 256 | 1034 | 10.34 |
-| total | 7679 | 76.79 |
+| LockDet, 10 + 8 x 256 | 2058 | 20.58 |
+| total | 8703 | 87.03 |
 
-*(RTL bench)* `tests/rtl/seq_tb.sv` measured 7678 `clk` cycles (76.78 us) from the rise of `rst_n`
-to `locked` at N = 16 (the first cycle is counted as 0 there), and 7677 cycles from CTRL.start at
-N = 12: 23 % under the specification's 100 us, in the behavioural ring model, whose injection locks
-at once. The margin is what a real ring's pull-in and the ring start have to fit in; a lock
-detection that needs more windows adds 2.56 us a window.
+*(RTL bench)* `tests/rtl/seq_tb.sv` measured 8702 `clk` cycles (87.01 us) from the rise of `rst_n`
+to `locked` at N = 16 (the first cycle is counted as 0 there), and 8701 cycles from CTRL.start at
+N = 12: 13 % under the specification's 100 us, in the behavioural ring model, whose injection locks
+at once (`make rtl-test`, 2026-12-20). *(logic bench)* 87.02 us at N = 16 and 87.10 us at N = 12
+to 15 from the release of reset, at each of the three parameter files. The four windows that the
+lock rule adds (against 76.78 us with the rule of commit 3f4bd4c) cost 10.24 us; the margin of
+13 us is what a real ring's pull-in and the ring start have to fit in, and each further lock
+window would add 2.56 us.
 
 ## Start-up for the user
 
 1. After reset the controller starts by itself with N = 16 (3.2 GHz) and reaches `locked` in
-   about 77 us if the rings behave.
+   about 87 us if the rings behave.
 2. For another N: write NDIV (0x1) with N, then CTRL (0x0) with 0x09 (start, tracking on).
 3. Wait for `locked` (or STATUS[1]); `cal_fail` (STATUS[3]) means that no band reaches the target
-   or that lock was not reached; a new start is the only way out.
+   or that lock was not reached; a new start is the only way out. FLAGS[0] (0xE) set while
+   locked means that the tracking has stopped following drift (a replica window was refused):
+   the lock holds until the drift takes the main out of its lock range, then `lol` and a
+   recalibration follow.
 4. For bring-up, CTRL = 0x02 / 0x06 applies MAN_CM, MAN_FM, MAN_CR, MAN_FR with injection off /
    on; CTRL = 0x08 leaves manual mode and runs the whole sequence again.
 
@@ -176,11 +250,12 @@ detection that needs more windows adds 2.56 us a window.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 3845 cells, 588 flops, 0 latches, 61203 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
-| Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-19 |
-| Icarus reset test | `reset_unknown_outputs = 0` | `make reset-test`, 2026-12-19 |
-| unit benches: counter windows, Gray crossing over 11 wraps, register read-back, whole sequence (85 checks) | all pass | `make rtl-test`, 2026-12-19 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4136 cells, 605 flops, 0 latches, 65461 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
+| Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-20 |
+| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0` | `make reset-test`, 2026-12-20 |
+| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back, lock detection (240 checks), tracking (9), whole sequence (85), lock, loss-of-lock and tracking cases (33) | all pass | `make rtl-test`, 2026-12-20 |
+| logic bench around the loop model, three parameter files | 45 cases, 897 checks, 0 failures | `make logic-bench`, 2026-12-20 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
 (read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.
-Not done here: timing (the OpenROAD flow), and any run around the project's C++ loop model.
+Not done here: timing (the OpenROAD flow).
