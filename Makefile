@@ -66,10 +66,11 @@ clean:
 
 # ---- logic (rtl/) ----
 # make rtl-test    Verilator lint, then the RTL's own Icarus benches (counter windows, Gray-code
-#                  crossing, registers, the whole sequence around a behavioural ring model) and
-#                  the reset test, which must report 0 unknown output bits
-# make reset-test  the Icarus reset test alone: prints `reset_unknown_outputs = N`, exits 0 when
-#                  it ran (non-zero, with no figure, when it could not)
+#                  crossing, registers, lock detection, tracking, the whole sequence around a
+#                  behavioural ring model, the lock, loss-of-lock and tracking cases) and the
+#                  reset test, which must report 0 unknown output bits and 0 wrong reset values
+# make reset-test  the Icarus reset test alone: prints `reset_unknown_outputs = N` and
+#                  `* reset_wrong_values = M`; fails when either is not 0 or when it could not run
 # make rtl-lint    verilator --lint-only -Wall of emilc_ctrl
 # make synth       Yosys (read_slang, synth, sg13g2_stdcell typ): fails on a latch or on any
 #                  Yosys warning but ABC's note that a network it was given is combinational;

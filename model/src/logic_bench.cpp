@@ -32,6 +32,11 @@
 //                 fr move by at most one code, and FLAGS[0] (tracking refused a window) is set
 // No case but the two out-of-band ones and false_lock_offset (an injection that never locks)
 // may raise cal_fail.
+// The last three cases were run on the RTL of commit 3f4bd4c (2026-12-20, this bench built with
+// that commit's rtl/): each failed at each of the three files (false_lock_offset: locked rose at
+// +0.15 and -0.15 %; lol_beat: no lol within the bound; replica_stops_after_lock: fr walked to
+// 127, lol, cal_fail, FLAGS read 0). Each passes on the repaired RTL (make logic-bench,
+// 2026-12-20).
 // Prints each failed check as a `* FAIL` line, a `* ` summary line a case, then the figures
 // `failures = N` (failed checks), `calfail_raised = 1/0`, `checks = N`, `cases = N`, and the speed.
 // Exits non-zero only when it could not run (no parameter file, a bad one).

@@ -8,7 +8,9 @@
 //   never lock_o, fail_o at the 32nd window;
 // - locked, then d moves to +-0.02 %: loss_o within ceil(2 / (T |d|)) + 1 windows.
 // Every wait is a fixed count of clk cycles. Self-checking: prints each failure, exits non-zero
-// on any.
+// on any. emilc_lock_det is new with the running-count rule, so this bench has no run on the RTL
+// of commit 3f4bd4c; the rule it checks failed there in lock_cases_tb.sv. It passes on the
+// repaired RTL (make rtl-test, 2026-12-20).
 `timescale 1ns / 1ps
 module lock_det_tb;
 

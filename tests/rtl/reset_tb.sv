@@ -18,6 +18,9 @@
 // bits (of the 33) that were X or Z at any check, and one comment line `* reset_wrong_values =
 // M`, M the number of output bits that were known but off their reset value at any check in
 // reset, and ends with $finish (exit status 0) when it ran.
+// Run on the RTL of commit 3f4bd4c (2026-12-20): 0 unknown, 0 wrong (its reset values were
+// right); on a copy of the repaired RTL with inj_q reset to 1: reset_wrong_values = 1; on the
+// repaired RTL: 0 and 0 (make reset-test, 2026-12-20).
 `timescale 1ns / 1ps
 module reset_tb;
 

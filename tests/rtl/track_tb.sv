@@ -12,7 +12,9 @@
 //   step can call for one more), none in the 20 after them, relearned_o set;
 // - a window of count 0 (a stopped replica): frozen_o, no step after it; clear_i unfreezes.
 // Every wait is a fixed count of clk cycles. Self-checking: prints each failure, exits non-zero
-// on any.
+// on any. emilc_track is new (the tracking was inside emilc_seq in commit 3f4bd4c), so this bench
+// has no run on that RTL; its stopped-replica and step cases failed there in lock_cases_tb.sv. It
+// passes on the repaired RTL (make rtl-test, 2026-12-20).
 `timescale 1ns / 1ps
 module track_tb;
   import emilc_pkg::*;
