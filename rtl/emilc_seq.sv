@@ -1,5 +1,7 @@
-// emilc_seq: the controller's start-up sequencer, calibration, lock detection and drift
-// tracking (clk domain). The sequence and its window lengths are in docs/registers.md.
+// emilc_seq: the controller's start-up sequencer (clk domain): the states, the counters' windows,
+// the codes and the flags. Its datapaths are modules of their own: the searches and the
+// verification's correction (emilc_search), lock and loss-of-lock detection (emilc_lock_det),
+// drift tracking (emilc_track). The sequence and its window lengths are in docs/registers.md.
 //
 //   StIdle    one cycle after reset (autostart), or CTRL.start / leaving manual mode: N latched
 //   StWait    WaitCycles for the rings and their ring/32 dividers to start; codes at the search
@@ -21,23 +23,24 @@
 //             count and the ring's own fine step, is not over the target (-3..+3 codes: a
 //             512-cycle count is known to +-1, 0.2..0.26 %, so the binary search may end a
 //             code or two off), offset = fm - fr is stored and injection goes on
-//   StLockDet injection on, ready; 256-cycle main windows: K = 4 consecutive ones, each within
-//             +-1 of the target and together (1024 cycles) within +-1 of 4 x target ->
-//             StLocked; LockTries windows without that -> StFail. A locked ring always passes
-//             (the window errors of a ring at exactly N x 200 MHz telescope to -1..+1); a ring
-//             that is not locked passes only within 1/(64 N) = 0.10..0.13 % of the target: a
-//             count measures frequency, not phase
-//   StLocked  locked; a main window off by more than +-2 raises lol, counts the event and
-//             restarts from StBand
+//   StLockDet injection on, ready; 256-cycle main windows back to back, judged on their running
+//             count (emilc_lock_det): LockK = 8 windows in a row with it within +-1 ->
+//             StLocked; LockTries windows without that -> StFail. A locked ring always passes;
+//             a ring that is not locked passes only within 1/(64 N) = 0.098..0.13 % of the
+//             target: a count measures frequency, not phase
+//   StLocked  locked; the running count leaving -1..+1 (any mean frequency error, flagged
+//             within ceil(2 / (16 N |d|)) windows) raises lol, counts the event and restarts
+//             from StBand
 //   StFail    cal_fail, injection off, until CTRL.start
 //   StManual  CTRL.manual: codes and injection from the MAN registers; no calibration, no
 //             tracking, no lock detection
-// Drift tracking (StLockDet and StLocked, CTRL.track_en): the replica runs 2048-cycle windows
-// back to back; the sum of the last four counts against its value at the start of tracking says
-// how far the rings have drifted from the frequency that the calibration left them at, and fr
-// steps one LSB to stay at the code nearest that frequency (the rules at the tracking step
-// below). Each replica window moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never
-// changes band.
+// Drift tracking (StLockDet and StLocked, CTRL.track_en; emilc_track): the replica runs
+// 2048-cycle windows back to back; the sum of the last four counts against its value at the start
+// of tracking says how far the rings have drifted from the frequency that the calibration left
+// them at, and fr steps one LSB to stay at the code nearest that frequency. Each replica window
+// moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never changes band. A replica
+// window off its target by more than 1.56 % freezes it (trk_fault_o, FLAGS[0]); a re-measured
+// fine step shows in trk_step_o (FLAGS[1]).
 module emilc_seq
   import emilc_pkg::*;
 (
@@ -96,7 +99,6 @@ module emilc_seq
   seq_state_e       state_q, state_d;
   logic [7:0]       wait_q, wait_d;
   logic [4:0]       n_q, n_d;
-  logic [2:0]       bit_q, bit_d;            // search bit index
   logic [2:0]       cm_q, cm_d, cr_q, cr_d;
   logic [6:0]       fm_q, fm_d, fr_q, fr_d;
   logic             inj_q, inj_d;
@@ -110,18 +112,9 @@ module emilc_seq
   logic [7:0]       offset_q, offset_d;
   logic [7:0]       lol_cnt_q, lol_cnt_d;
   logic [7:0]       trk_cnt_q, trk_cnt_d;
-  logic [CntW-1:0]  lo_cnt_q, lo_cnt_d, hi_cnt_q, hi_cnt_d;  // band search: counts at b, b + 1
-  logic             lo_ok_q, lo_ok_d, hi_ok_q, hi_ok_d;
   logic             m_seen_q, m_seen_d, r_seen_q, r_seen_d;  // window ends seen (search)
-  // fine search: the count of the first trial (fine 64), then each ring's fine step as the
-  // count difference of the first two trials (32 codes apart, 512-cycle windows)
-  logic [9:0]       m_c64_q, m_c64_d, r_c64_q, r_c64_d;   // a 512-cycle count is under 1024
-  logic [7:0]       m_d32_q, m_d32_d, r_d32_q, r_d32_d;   // saturated at 255
-  // verification: its sub-steps, the errors (saturated), the failed tolerance, the corrections
-  logic [1:0]       vstep_q, vstep_d;
-  logic signed [7:0] em_q, em_d, er_q, er_d;
-  logic             vbad_q, vbad_d;
-  logic signed [3:0] fixm_q, fixm_d, fixr_q, fixr_d;
+  logic [1:0]       vstep_q, vstep_d;        // verification: its sub-steps
+  logic [7:0]       r_d32;                   // the replica's fine step (emilc_search)
   logic             m_start_q, m_start_d, r_start_q, r_start_d;
   logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
 
@@ -129,7 +122,6 @@ module emilc_seq
   // target(len) = N << (len + 4); tolerance for the verification = target / 128.
   logic [CntW-1:0]  tgt_m, tgt_r;            // targets for the windows running now
   logic signed [DiffW-1:0] err_m, err_r;     // count - target
-  logic signed [DiffW-1:0] tol_v;
   logic             n_valid;
   logic             both_done;
 
@@ -138,7 +130,6 @@ module emilc_seq
     tgt_r = CntW'({8'd0, n_q} << ({1'b0, r_len_q} + 3'd4));
     err_m = $signed({1'b0, m_count_i}) - $signed({1'b0, tgt_m});
     err_r = $signed({1'b0, r_count_i}) - $signed({1'b0, tgt_r});
-    tol_v = $signed({1'b0, tgt_m >> 7});
     n_valid   = (n_q >= NMin) && (n_q <= NMax);
     both_done = (m_seen_q || m_done_i) && (r_seen_q || r_done_i);
   end
@@ -187,7 +178,7 @@ module emilc_seq
     .done_i      (r_done_i),
     .count_i     (r_count_i),
     .target_i    (tgt_r),
-    .d32_i       (r_d32_q),
+    .d32_i       (r_d32),
     .fr_i        (fr_q),
     .fm_i        (fm_q),
     .offset_i    (offset_q),
@@ -200,123 +191,38 @@ module emilc_seq
     .hstep_o     (unused_hstep)
   );
 
-  // ---- band search step ----
-  // band_high: the trial band's main count is over the target, so its bit is cleared. While
-  // bits remain, band_next is the next trial; after the last bit it is the band chosen: the
-  // search result b, or b + 1 when b + 1 was measured (the last cleared trial is always b + 1)
-  // and its count is nearer the target than b's (b's count is that of the last kept trial).
-  logic            band_high;
-  logic [2:0]      band_kept, band_next;
-  logic            lo_ok_now, hi_ok_now;
-  logic [CntW-1:0] lo_now, hi_now, below, above;
+  // ---- searches and verification (emilc_search) ----
+  logic       srch_band_init, srch_band_win, srch_fine_win, srch_ver_win, srch_ver_fix;
+  logic       srch_last, srch_vbad;
+  logic [2:0] band_next;
+  logic [6:0] fm_next, fr_next, fm_fix, fr_fix;
 
-  always_comb begin
-    band_high = m_count_i > tgt_m;
-    band_kept = band_high ? (cm_q & ~(3'd1 << bit_q)) : cm_q;
-    lo_ok_now = lo_ok_q || !band_high;
-    hi_ok_now = hi_ok_q || band_high;
-    lo_now    = band_high ? lo_cnt_q : m_count_i;
-    hi_now    = band_high ? m_count_i : hi_cnt_q;
-    below     = tgt_m - lo_now;
-    above     = hi_now - tgt_m;
-    if (bit_q != 3'd0) begin
-      band_next = band_kept | (3'd1 << (bit_q - 3'd1));
-    end else if (lo_ok_now && hi_ok_now && above < below) begin
-      band_next = band_kept + 3'd1;
-    end else begin
-      band_next = band_kept;
-    end
-  end
-
-  // ---- fine search step ----
-  // Each ring's own binary search: the trial bit is cleared when that ring's count is over its
-  // target, then the next bit is set as the next trial.
-  logic [6:0] fm_kept, fr_kept, fm_next, fr_next;
-
-  always_comb begin
-    fm_kept = (m_count_i > tgt_m) ? (fm_q & ~(7'd1 << bit_q)) : fm_q;
-    fr_kept = (r_count_i > tgt_r) ? (fr_q & ~(7'd1 << bit_q)) : fr_q;
-    if (bit_q != 3'd0) begin
-      fm_next = fm_kept | (7'd1 << (bit_q - 3'd1));
-      fr_next = fr_kept | (7'd1 << (bit_q - 3'd1));
-    end else begin
-      fm_next = fm_kept;
-      fr_next = fr_kept;
-    end
-  end
-
-  // ---- verification: the code correction ----
-  // At StVerify's end each ring's count error e (2048-cycle window, counts) and its fine step
-  // L = d32 / 8 counts a code at 2048 cycles (d32: the count difference of 32 codes at 512
-  // cycles, times 4 for the window, over 32) predict the error of code c + k as e + k L. The
-  // correction is the largest k in -3..+3 with e + k L <= 0, that is 8 e + k d32 <= 0 (the
-  // error grows with k: every k up to the one sought satisfies it); -3 when none does.
-  // A count is known to +-1 (0.05..0.07 %), under half the smallest fine step (0.15 %), so the
-  // code kept is the ring's nearest code or the one under it, and the two rings' codes, each
-  // taken the same way, differ by their nearest codes' difference within one.
-  // The correction is used only when the verification passes (|e| <= target/128, at most 22
-  // counts), so e is taken saturated at +-63; d32 is stored saturated at 255 (a 32-code
-  // difference is about 30 to 50 counts). The work is spread over StVerify's last clk cycles:
-  // the window's end registers the saturated errors and the tolerance check, the next cycle the
-  // corrections, the next the codes, the last the offset (their difference).
-  logic signed [7:0] em_now, er_now;
-  logic signed [3:0] fix_m, fix_r;
-  logic [6:0]        fm_fix, fr_fix;
-
-  function automatic logic signed [7:0] sat_err(input logic signed [DiffW-1:0] e);
-    if (e > DiffW'(63)) return 8'sd63;
-    if (e < -DiffW'(63)) return -8'sd63;
-    return e[7:0];
-  endfunction
-
-  function automatic logic signed [3:0] code_fix(input logic signed [7:0] e,
-                                                 input logic [7:0] d32);
-    // With a = 8 |e| and the multiples j d32 (j = 1..3): for e <= 0 the largest k >= 0 with
-    // k d32 <= a, the number of multiples at or under a; for e > 0 the k < 0 of the smallest
-    // |k| with |k| d32 >= a, one plus the number of the first two multiples under a.
-    logic [6:0]  mag;
-    logic [9:0]  a, d1, d2, d3;
-    logic [1:0]  up, down;
-    mag = (e < 0) ? 7'(-e) : 7'(e);
-    a  = {mag, 3'b000};
-    d1 = {2'b00, d32};
-    d2 = {1'b0, d32, 1'b0};
-    d3 = d1 + d2;
-    up   = 2'(d1 <= a) + 2'(d2 <= a) + 2'(d3 <= a);
-    down = 2'd1 + 2'(d1 < a) + 2'(d2 < a);
-    return (e <= 0) ? $signed({2'b00, up}) : -$signed({2'b00, down});
-  endfunction
-
-  // The count difference of the first two fine trials, 32 codes apart: the later trial's count
-  // (fine 96 when bit 6 was kept, else 32) against the first's (fine 64), taken in 10 bits (a
-  // 512-cycle count is under 1024: 704 at the fastest ring a block may see), the higher code's
-  // less the lower's, 0 if negative, saturated at 255.
-  function automatic logic [7:0] step32(input logic [9:0] later, input logic [9:0] first,
-                                        input logic later_above);
-    logic signed [10:0] d;
-    d = later_above ? $signed({1'b0, later}) - $signed({1'b0, first})
-                    : $signed({1'b0, first}) - $signed({1'b0, later});
-    if (d < 0) return 8'd0;
-    if (d > 11'sd255) return 8'd255;
-    return d[7:0];
-  endfunction
-
-  function automatic logic [6:0] code_add(input logic [6:0] c, input logic signed [3:0] k);
-    logic signed [8:0] sum;
-    sum = $signed({2'b00, c}) + 9'(k);
-    if (sum < 0) return 7'd0;
-    if (sum > 9'sd127) return 7'd127;
-    return sum[6:0];
-  endfunction
-
-  always_comb begin
-    em_now = sat_err(err_m);
-    er_now = sat_err(err_r);
-    fix_m  = code_fix(em_q, m_d32_q);
-    fix_r  = code_fix(er_q, r_d32_q);
-    fm_fix = code_add(fm_q, fixm_q);
-    fr_fix = code_add(fr_q, fixr_q);
-  end
+  emilc_search #(.DiffW(DiffW)) u_search (
+    .clk_i       (clk_i),
+    .rst_ni      (rst_ni),
+    .band_init_i (srch_band_init),
+    .band_win_i  (srch_band_win),
+    .fine_win_i  (srch_fine_win),
+    .ver_win_i   (srch_ver_win),
+    .ver_fix_i   (srch_ver_fix),
+    .m_count_i   (m_count_i),
+    .r_count_i   (r_count_i),
+    .tgt_m_i     (tgt_m),
+    .tgt_r_i     (tgt_r),
+    .err_m_i     (err_m),
+    .err_r_i     (err_r),
+    .cm_i        (cm_q),
+    .fm_i        (fm_q),
+    .fr_i        (fr_q),
+    .last_o      (srch_last),
+    .band_next_o (band_next),
+    .fm_next_o   (fm_next),
+    .fr_next_o   (fr_next),
+    .vbad_o      (srch_vbad),
+    .fm_fix_o    (fm_fix),
+    .fr_fix_o    (fr_fix),
+    .r_d32_o     (r_d32)
+  );
 
   // ---- next state ----
   // Two actions are taken from more than one state; the states set their flags and the actions
@@ -330,6 +236,11 @@ module emilc_seq
 
   always_comb begin
     start_codes = 1'b0;
+    srch_band_win  = 1'b0;
+    srch_fine_win  = 1'b0;
+    srch_ver_win   = 1'b0;
+    srch_ver_fix   = 1'b0;
+    srch_band_init = 1'b0;
     lock_arm    = 1'b0;
     trk_clear   = 1'b0;
     start_band  = 1'b0;
@@ -337,7 +248,6 @@ module emilc_seq
     state_d    = state_q;
     wait_d     = wait_q;
     n_d        = n_q;
-    bit_d      = bit_q;
     cm_d       = cm_q;
     cr_d       = cr_q;
     fm_d       = fm_q;
@@ -353,22 +263,9 @@ module emilc_seq
     offset_d   = offset_q;
     lol_cnt_d  = lol_cnt_q;
     trk_cnt_d  = trk_cnt_q;
-    lo_cnt_d   = lo_cnt_q;
-    hi_cnt_d   = hi_cnt_q;
-    lo_ok_d    = lo_ok_q;
-    hi_ok_d    = hi_ok_q;
     m_seen_d   = m_seen_q || m_done_i;
     r_seen_d   = r_seen_q || r_done_i;
-    m_c64_d    = m_c64_q;
-    r_c64_d    = r_c64_q;
-    m_d32_d    = m_d32_q;
-    r_d32_d    = r_d32_q;
     vstep_d    = vstep_q;
-    em_d       = em_q;
-    er_d       = er_q;
-    vbad_d     = vbad_q;
-    fixm_d     = fixm_q;
-    fixr_d     = fixr_q;
     m_start_d  = 1'b0;
     r_start_d  = 1'b0;
     m_len_d    = m_len_q;
@@ -419,26 +316,15 @@ module emilc_seq
 
         StBand: begin
           if (m_done_i) begin
-            if (bit_q != 3'd0) begin
-              bit_d     = bit_q - 3'd1;
-              m_start_d = 1'b1;
-              r_start_d = 1'b1;
-            end else begin
-              state_d   = StFine;
-              bit_d     = 3'd6;
-              fm_d      = FineMid;
-              fr_d      = FineMid;
-              m_start_d = 1'b1;
-              r_start_d = 1'b1;
-              m_len_d   = Win512;
-              r_len_d   = Win512;
-            end
-            if (band_high) begin
-              hi_cnt_d = m_count_i;
-              hi_ok_d  = 1'b1;
-            end else begin
-              lo_cnt_d = m_count_i;
-              lo_ok_d  = 1'b1;
+            srch_band_win = 1'b1;
+            m_start_d     = 1'b1;
+            r_start_d     = 1'b1;
+            if (srch_last) begin
+              state_d = StFine;
+              fm_d    = FineMid;
+              fr_d    = FineMid;
+              m_len_d = Win512;
+              r_len_d = Win512;
             end
             cm_d     = band_next;
             cr_d     = band_next;
@@ -449,18 +335,8 @@ module emilc_seq
 
         StFine: begin
           if (both_done) begin
-            // the first two trials' counts: fine 64, then 32 or 96 (the ring's fine step)
-            if (bit_q == 3'd6) begin
-              m_c64_d = m_count_i[9:0];
-              r_c64_d = r_count_i[9:0];
-            end
-            if (bit_q == 3'd5) begin
-              m_d32_d = step32(m_count_i[9:0], m_c64_q, fm_q[6]);
-              r_d32_d = step32(r_count_i[9:0], r_c64_q, fr_q[6]);
-            end
-            if (bit_q != 3'd0) begin
-              bit_d   = bit_q - 3'd1;
-            end else begin
+            srch_fine_win = 1'b1;
+            if (srch_last) begin
               state_d = StVerify;
               vstep_d = 2'd0;
               m_len_d = Win2048;
@@ -481,20 +357,17 @@ module emilc_seq
               if (both_done) begin
                 m_seen_d = 1'b0;
                 r_seen_d = 1'b0;
-                vbad_d   = err_m > tol_v || err_m < -tol_v || err_r > tol_v || err_r < -tol_v;
-                em_d     = em_now;
-                er_d     = er_now;
+                srch_ver_win = 1'b1;
                 vstep_d  = 2'd1;
               end
             end
             2'd1: begin
-              if (vbad_q) begin
+              if (srch_vbad) begin
                 state_d    = StFail;
                 cal_fail_d = 1'b1;
                 vstep_d    = 2'd0;
               end else begin
-                fixm_d  = fix_m;
-                fixr_d  = fix_r;
+                srch_ver_fix = 1'b1;
                 vstep_d = 2'd2;
               end
             end
@@ -572,9 +445,7 @@ module emilc_seq
       end
       if (start_band) begin
         state_d   = StBand;
-        bit_d     = 3'd2;
-        lo_ok_d   = 1'b0;
-        hi_ok_d   = 1'b0;
+        srch_band_init = 1'b1;
         m_start_d = 1'b1;
         r_start_d = 1'b1;
         m_len_d   = Win256;
@@ -590,7 +461,6 @@ module emilc_seq
       state_q    <= StIdle;
       wait_q     <= '0;
       n_q        <= 5'd16;
-      bit_q      <= '0;
       cm_q       <= BandStart;
       cr_q       <= BandStart;
       fm_q       <= FineMid;
@@ -606,22 +476,9 @@ module emilc_seq
       offset_q   <= '0;
       lol_cnt_q  <= '0;
       trk_cnt_q  <= '0;
-      lo_cnt_q   <= '0;
-      hi_cnt_q   <= '0;
-      lo_ok_q    <= 1'b0;
-      hi_ok_q    <= 1'b0;
       m_seen_q   <= 1'b0;
       r_seen_q   <= 1'b0;
-      m_c64_q    <= '0;
-      r_c64_q    <= '0;
-      m_d32_q    <= '0;
-      r_d32_q    <= '0;
       vstep_q    <= '0;
-      em_q       <= '0;
-      er_q       <= '0;
-      vbad_q     <= 1'b0;
-      fixm_q     <= '0;
-      fixr_q     <= '0;
       m_start_q  <= 1'b0;
       r_start_q  <= 1'b0;
       m_len_q    <= Win256;
@@ -630,7 +487,6 @@ module emilc_seq
       state_q    <= state_d;
       wait_q     <= wait_d;
       n_q        <= n_d;
-      bit_q      <= bit_d;
       cm_q       <= cm_d;
       cr_q       <= cr_d;
       fm_q       <= fm_d;
@@ -646,22 +502,9 @@ module emilc_seq
       offset_q   <= offset_d;
       lol_cnt_q  <= lol_cnt_d;
       trk_cnt_q  <= trk_cnt_d;
-      lo_cnt_q   <= lo_cnt_d;
-      hi_cnt_q   <= hi_cnt_d;
-      lo_ok_q    <= lo_ok_d;
-      hi_ok_q    <= hi_ok_d;
       m_seen_q   <= m_seen_d;
       r_seen_q   <= r_seen_d;
-      m_c64_q    <= m_c64_d;
-      r_c64_q    <= r_c64_d;
-      m_d32_q    <= m_d32_d;
-      r_d32_q    <= r_d32_d;
       vstep_q    <= vstep_d;
-      em_q       <= em_d;
-      er_q       <= er_d;
-      vbad_q     <= vbad_d;
-      fixm_q     <= fixm_d;
-      fixr_q     <= fixr_d;
       m_start_q  <= m_start_d;
       r_start_q  <= r_start_d;
       m_len_q    <= m_len_d;

@@ -9,10 +9,11 @@ RTL simulated in Icarus 13 around the behavioural ring models of `tests/rtl/seq_
 parameter files `tests/cases/model_params_{tt,slow,fast}.txt` (`make logic-bench`, 2026-12-20);
 none is from transistors.
 
-The sequencer is `emilc_seq` (`rtl/emilc_seq.sv`: the states, the searches and the verification);
-lock and loss-of-lock detection is `emilc_lock_det` (`rtl/emilc_lock_det.sv`), drift tracking
-`emilc_track` (`rtl/emilc_track.sv`), each with its own unit bench (`tests/rtl/lock_det_tb.sv`,
-`tests/rtl/track_tb.sv`).
+The sequencer is `emilc_seq` (`rtl/emilc_seq.sv`: the states, the windows, the codes and the
+flags); the band and fine searches and the verification's correction are `emilc_search`
+(`rtl/emilc_search.sv`), lock and loss-of-lock detection `emilc_lock_det`
+(`rtl/emilc_lock_det.sv`), drift tracking `emilc_track` (`rtl/emilc_track.sv`), each with its own
+unit bench (`tests/rtl/search_tb.sv`, `tests/rtl/lock_det_tb.sv`, `tests/rtl/track_tb.sv`).
 
 ## Clocks and reset
 
@@ -250,10 +251,10 @@ window would add 2.56 us.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4136 cells, 605 flops, 0 latches, 65461 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4176 cells, 605 flops, 0 latches, 65583 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-20 |
 | Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0` | `make reset-test`, 2026-12-20 |
-| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back, lock detection (240 checks), tracking (9), whole sequence (85), lock, loss-of-lock and tracking cases (33) | all pass | `make rtl-test`, 2026-12-20 |
+| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back, searches (122 checks), lock detection (240), tracking (9), whole sequence (85), lock, loss-of-lock and tracking cases (33) | all pass | `make rtl-test`, 2026-12-20 |
 | logic bench around the loop model, three parameter files | 45 cases, 897 checks, 0 failures | `make logic-bench`, 2026-12-20 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
