@@ -19,12 +19,16 @@
 //   of two sums);
 // - each window, when one window alone is off by more than 1.5 steps (|4 count - cref| >
 //   3 H / 4 + 8), for drifts faster than a step each four windows.
-// Quiet reversal: when the first full S after a step that was taken by the sum rule after at
-// least QuietWin windows without a step calls for the step back, both codes have been measured
-// within a few windows and no drift can explain the difference: the step's real size is the sum
-// of the two deviations, H becomes half of it (within d32 / 2 .. 2 d32), and the code kept is
-// the one of the two whose deviation is smaller (the step back is taken only when it is smaller
-// by more than 8). A real step larger than the estimate by 25 % or more would otherwise let both
+// Quiet reversal: when the first full S after a step that the sum rule took after at least
+// QuietWin windows without a step calls for the step back, both codes have been measured within
+// a few windows and no drift can explain the difference: the step's real size is the sum of the
+// two deviations, H becomes half of it (within d32 / 2 .. 2 d32), and the code kept is the one of
+// the two whose deviation is smaller (the step back is taken only when it is smaller by more than
+// 8). A step back taken at the first full S after a step counts as quiet too, so that a second
+// reversal right after it is judged again from two sums that each hold windows of one code only
+// (the first step's sum may have held windows from before a sudden change). (The step is not
+// measured at steps in one direction: there the drift between the two sums, 2.5 / n of a step
+// and more, would bias it.) A real step larger than the estimate by 25 % or more would otherwise let both
 // codes exceed the thresholds, and the codes would toggle with no drift.
 // Refusal: a replica window further than target / 64 (1.56 %) from its target is implausible:
 // the replica is held within a step of its calibrated frequency, itself within 0.78 % of the
@@ -157,7 +161,7 @@ module emilc_track
   // ---- stage B ----
   logic signed [DevW-1:0] dev_s4;
   logic                   fast_dn, fast_up, sum_dn, sum_up, want_dn, want_up, by_sum;
-  logic                   judge, keep_back, trk_down, trk_up;
+  logic                   reversal, judge, keep_back, trk_down, trk_up;
   logic [DevW-1:0]        mag_now, mag_prev;
   logic [DevW:0]          mag_sum;
   logic                   unused_half;
@@ -173,8 +177,9 @@ module emilc_track
     want_up = !want_dn && (fast_up || sum_up);
     by_sum  = !fast_dn && !fast_up;
     // a quiet reversal: the step back called for by the first full S after a quiet step
-    judge   = by_sum && fresh_q && pquiet_q && stepped_q &&
-              ((want_dn && last_up_q) || (want_up && !last_up_q));
+    reversal = stepped_q && ((want_dn && last_up_q) || (want_up && !last_up_q));
+    // a quiet reversal: the step back called for by the first full S after a quiet step
+    judge    = by_sum && sfull_q && fresh_q && pquiet_q && reversal;
     mag_now  = (dev_s4 < 0) ? DevW'(-dev_s4) : DevW'(dev_s4);
     mag_prev = (pdev_q < 0) ? DevW'(-pdev_q) : DevW'(pdev_q);
     mag_sum  = {1'b0, mag_now} + {1'b0, mag_prev};
@@ -298,7 +303,7 @@ module emilc_track
         end
         if (trk_down || trk_up) begin
           pdev_d   = dev_s4;
-          pquiet_d = by_sum && nsince_q >= 5'(QuietWin);
+          pquiet_d = by_sum && (nsince_q >= 5'(QuietWin) || (fresh_q && reversal));
         end
       end
       // stage C

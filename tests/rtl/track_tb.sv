@@ -6,10 +6,15 @@
 // - no drift: no step in 60 windows;
 // - a drift of +0.7 % over 40 windows, then held: fr ends at the code nearest the calibrated
 //   frequency, or one off it within the step-back margin (residual within 0.6 step), and makes
-//   no step over the 40 windows after the settling;
+//   no step over the 40 windows after the settling; then four fast drifts (+1.2 to +1.35 % in
+//   15 windows) that stop: the same, once each has settled (20 windows);
 // - the real step 1.5 times the estimate, the drift set half a real step from two codes: at most
-//   three changes of fr in 20 windows (a sum that holds windows of both the old and the new
-//   step can call for one more), none in the 20 after them, relearned_o set;
+//   four changes of fr in 20 windows (two reversals: a sum that holds windows of both the old and
+//   the new step gives the first judgement a step too small), none in the 20 after them,
+//   relearned_o set;
+// - a fast drift that goes on slowly: the replica within 0.6 step from the 10th slow window on
+//   (0.85 step with the same-direction threshold of commit 3f4bd4c, taken from n alone with a
+//   share of 0 for n <= 5, tried on a copy of this module);
 // - a window of count 0 (a stopped replica): frozen_o, no step after it; clear_i unfreezes.
 // Every wait is a fixed count of clk cycles. Self-checking: prints each failure, exits non-zero
 // on any. emilc_track is new (the tracking was inside emilc_seq in commit 3f4bd4c), so this bench
@@ -78,7 +83,7 @@ module track_tb;
   endtask
 
   initial begin
-    real resid;
+    real resid, x0, rmax;
     int fr0;
     #23 rst_n = 1'b1;
     // no drift
@@ -100,6 +105,42 @@ module track_tb;
                 $sformatf("drift +0.7 %%: fr %0d, residual %0.2f steps", fr, resid));
     expect_true(changes == 0, $sformatf("drift held: %0d steps in 40 windows", changes));
     expect_true(int'(fm) == int'(fr) + 6, $sformatf("fm %0d is not fr %0d + offset", fm, fr));
+    // fast drifts (+1.2 % in 15 windows, a step every 2.5 windows, and the same ending a quarter,
+    // a half and three quarters of a step further) that stop: no step once each has settled,
+    // and the code nearest (the same-direction threshold does not stay at its fast-drift value)
+    for (int j = 0; j < 4; j++) begin
+      x0 = x;
+      for (int k = 1; k <= 15; k++) begin
+        x = x0 + (0.012 + 0.0005 * j) * k / 15.0;
+        window();
+      end
+      repeat (20) window();
+      changes = 0;
+      repeat (40) window();
+      resid = (rel(fr) + x) / 0.002;
+      expect_true(resid < 0.6 && resid > -0.6,
+                  $sformatf("fast drift %0d: fr %0d, residual %0.2f steps", j, fr, resid));
+      expect_true(changes == 0, $sformatf("fast drift %0d ended: %0d steps in 40 windows", j, changes));
+    end
+    // a fast drift (+1.2 % in 15 windows) that goes on slowly (0.01 % a window, a step each 20
+    // windows) for 100 windows: from the 10th slow window on, the replica within 0.6 step of
+    // its calibrated frequency (the threshold follows the slower drift)
+    x0 = x;
+    for (int k = 1; k <= 15; k++) begin
+      x = x0 + 0.012 * k / 15.0;
+      window();
+    end
+    x0 = x;
+    rmax = 0.0;
+    for (int k = 1; k <= 100; k++) begin
+      x = x0 + 0.0001 * k;
+      window();
+      resid = (rel(fr) + x) / 0.002;
+      if (k >= 10 && resid > rmax) rmax = resid;
+      if (k >= 10 && -resid > rmax) rmax = -resid;
+    end
+    expect_true(rmax < 0.6, $sformatf("fast then slow drift: the replica up to %0.2f steps off", rmax));
+    $display("track_tb: fast then slow drift: the replica within %0.2f steps", rmax);
     // the real step 1.5 times the estimate, half a step from two codes
     fr = 7'd61; fm = 7'd67; x = 0.0; scale = 1.0;
     restart();
@@ -111,7 +152,7 @@ module track_tb;
     fr0 = changes;
     changes = 0;
     repeat (20) window();
-    expect_true(fr0 <= 3 && changes == 0,
+    expect_true(fr0 <= 4 && changes == 0,
                 $sformatf("step x1.5: fr changed %0d times in 20 windows, then %0d times in 20 more", fr0,
                           changes));
     expect_true(relearned === 1'b1, "step x1.5: relearned_o not set");

@@ -149,6 +149,10 @@ step back, the two codes have been measured a few windows apart with no drift to
 deviations add up to the real step, H becomes half of it (held within 0.5 .. 2 times the
 calibration's estimate), FLAGS[1] is set, and the code kept is the one of the two with the
 smaller deviation (the step back is taken only when it is smaller by more than 2 counts of S).
+A step back taken at the first full S after a step counts as quiet too, so that a second reversal
+right after it is judged again from two sums that each hold one code's windows only (after a
+sudden change the first step's sum can hold windows from before it). The step is not measured at
+steps in one direction: there the drift between the two sums would bias it.
 
 **Refused windows.** A replica window further than target/64 (1.56 %; 32 counts at N = 16) from
 its target cannot come from a drift that the tracking has followed: the replica is held within a
@@ -173,7 +177,10 @@ tracking of commit 3f4bd4c on 2026-12-19). In `tests/rtl/lock_cases_tb.sv`, with
 1.33 and 1.5 times the estimate and the replica half a real step from two codes, fr changed once
 and then held (it toggled 8 and 10 times in 41 windows with the tracking of 3f4bd4c); with the
 replica's clock stopped after lock, fm and fr did not move in 300 us and FLAGS read 0x01 (with
-3f4bd4c fm went 67 -> 64 and the main lost lock). *(logic bench)* the same stop of the replica
+3f4bd4c fm went 67 -> 64 and the main lost lock). In `tests/rtl/track_tb.sv` a fast drift (a step
+each 2.5 windows) that goes on slowly left the replica within 0.50 step of its calibrated
+frequency (0.85 step with the same-direction threshold of 3f4bd4c, tried on a copy of the
+module). *(logic bench)* the same stop of the replica
 left fm and fr where they were for 300 us at each of the three parameter files, FLAGS 0x01. What
 the tracking does to the output phase is in docs/failures/model-ramp-phase.md.
 
@@ -251,10 +258,10 @@ window would add 2.56 us.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4176 cells, 605 flops, 0 latches, 65583 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4166 cells, 605 flops, 0 latches, 65455 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-20 |
 | Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0` | `make reset-test`, 2026-12-20 |
-| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back, searches (122 checks), lock detection (240), tracking (9), whole sequence (85), lock, loss-of-lock and tracking cases (33) | all pass | `make rtl-test`, 2026-12-20 |
+| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back, searches (122 checks), lock detection (240), tracking (18), whole sequence (85), lock, loss-of-lock and tracking cases (33) | all pass | `make rtl-test`, 2026-12-20 |
 | logic bench around the loop model, three parameter files | 45 cases, 897 checks, 0 failures | `make logic-bench`, 2026-12-20 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers

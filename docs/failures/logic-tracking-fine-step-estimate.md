@@ -15,7 +15,11 @@
 - Fix: `rtl/emilc_track.sv` measures the step again at a quiet reversal (the first full sum after
   a step taken after 8 windows without a step calls for the step back): the two deviations give
   the real step, H becomes half of it (within 0.5 .. 2 times the estimate), FLAGS[1] is set, and
-  the nearer code of the two is kept. The share uses the larger of n and the windows since the
+  the nearer code of the two is kept; a step back taken that way is judged again at the next
+  reversal, so that a first step whose sum held windows from before a sudden change cannot
+  leave a step estimate too small. The share uses the larger of n and the windows since the
   last step, and never falls under 1/4. The case now changes fr once and then holds (at most
-  three changes allowed in the first 21 windows and none in the 20 after); the slow drift of
-  seq_tb stays within -0.145 .. +0.104 % of the calibrated frequency.
+  three changes allowed in the first 21 windows and none in the 20 after); in
+  `tests/rtl/track_tb.sv` a fast drift that goes on slowly leaves the replica within 0.50 step
+  of its calibrated frequency (0.85 step with the old share, tried on a copy of the module); the
+  slow drift of seq_tb stays within -0.145 .. +0.104 % of the calibrated frequency.
