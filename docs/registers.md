@@ -198,8 +198,9 @@ fraction d gives E = k T d + (0..1) after k windows of T = 16 N counts, which le
   together within +-1, let a ring pass up to 2 / (4 T), 0.20 to 0.26 %.)
 - **loss of lock**: E from the lock's reference, never reset, out of -1..+1. A ring that leaves
   lock with a mean frequency error d (a beat, a slip, a free-running drift) is flagged within
-  ceil(2 / (T |d|)) windows of the slip plus the window it happens in, however small d is: 0.6 %
-  at N = 16 in 2 windows, 0.1 % in 9 (23 us), 0.01 % in 79 (202 us). A ring that passed lock
+  ceil(2 / (T |d|)) windows of the slip plus the window it happens in, however small d is: at
+  N = 16 within 2 windows for 0.6 %, 8 (20.5 us) for 0.1 %, 79 (202 us) for 0.01 %, each plus the
+  window of the slip. A ring that passed lock
   detection without being locked (|d| under the bound above) is flagged the same way, so every
   ring that is not locked ends with lol (or, in LockDet, with cal_fail); only a ring closer than
   2 / (k T) to the target over all k windows watched so far is not flagged yet, and a ring at
