@@ -44,8 +44,20 @@ layout: $(addprefix layout-,$(DRAWN))
 # (-j SIGNOFF_RUNS), and the ngspice pool of benches/benchlib.py holds the machine to its cores.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS ?= 96
+# The configurations run side by side (the drawn blocks' DRC, LVS and benches take minutes, the
+# models configuration most of an hour): $(CONFIG) prints as it goes, each other one into
+# build/signoff-NAME.log, printed when all have ended; any that fails fails the target.
+OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: check-lock layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_RUNS) || exit 1; done
+	@mkdir -p build; pids=""; for config in $(OTHER_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config -j $(SIGNOFF_RUNS) > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; echo "== signoff run $(CONFIG)"; $(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_RUNS) || status=1; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
+	  wait $$pid || status=1; echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	done; exit $$status
 
 test: unit rtl-test model-test signoff
 
