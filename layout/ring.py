@@ -130,6 +130,16 @@ class Draw:
             self.box('Cont', cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
         self.box('M1', x0 + 0.1, yc - 0.25, x1 - 0.1, yc + 0.25)
 
+    def ntap(self, x0, x1, yc):
+        """a horizontal n-well tie (n+ Activ with contacts) under a Metal1 rail at yc"""
+        self.box('Activ', x0, yc - 0.39, x1, yc + 0.39)
+        for i in range(int((x1 - x0 - 0.32) / 0.36) + 1):
+            cx = x0 + 0.24 + i * 0.36
+            if cx + 0.08 > x1 - 0.14:
+                break
+            self.box('Cont', cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+        self.box('M1', x0 + 0.1, yc - 0.25, x1 - 0.1, yc + 0.25)
+
     def vtap(self, xc, y0, y1):
         """a vertical substrate tie under a Metal1 spine at xc"""
         self.box('Activ', xc - 0.39, y0, xc + 0.39, y1)
@@ -203,6 +213,9 @@ X_VN = WT - 1.78           # bank n's down via (TopMetal1 strip on the tile's in
 LANE_N, LANE_P = 0.7, 1.6  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
 
 
+LINES = []                 # (net, layer, y) of the tile's lines that reach its outer edge x = 0
+
+
 def bank_x():
     """right edges of the band units' MIMs, unit 0 (largest) nearest the inner edge"""
     xr, out = WT - 6.6, []
@@ -238,6 +251,7 @@ def draw_bank(d, yb0, tm1_down):
     d.ptap(xr[6] - CB[6] - 0.6, xr[0] + 0.6, yb0 - 1.0)
     for i in range(7):
         d.hline('M2', 0.0, WT, yb0 + 5.3 + 0.42 * i, 0.2)
+        LINES.append(('bt%d' % i, 'M2', yb0 + 5.3 + 0.42 * i))
     tm1_down()
 
 
@@ -370,6 +384,11 @@ def draw_dac(d):
             d.stack(xstrap, yt, 2, 4, skip=(2,))
         for side, yb in bars.items():
             d.hline('M3', 0.0, WT, yb, 0.3)
+            if kind == 'steer':
+                j = int(tr['u'][1][1])
+                LINES.append(('f%d%s' % (j, 'p' if side == 'up' else 'n'), 'M3', yb))
+            else:
+                LINES.append(('ib', 'M3', yb))
         if kind == 'steer':
             j = int(tr['u'][1][1])
             xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
@@ -397,6 +416,213 @@ def steer_row(j, ng, y):
     return ('steer', y, WS, LS, ng, strips, gates, tr, {'up': y + WS + 0.55, 'down': y - 0.55})
 
 
+
+# ---- the top level -----------------------------------------------------------------------------
+TRANS = {1: db.DCplxTrans(1, 0, False, -WT, 0), 2: db.DCplxTrans(1, 180, True, WT, 0),
+         3: db.DCplxTrans(1, 180, False, WT, 0), 4: db.DCplxTrans(1, 0, True, -WT, 0)}
+# stage k's (s_p, s_n) nets
+OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
+XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every 0.7 um to the left
+VNETS = ['ib'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
+        ['bt%d' % i for i in range(7)]
+XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
+Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
+Y_VDDR = -128.2            # drivers' vddh rail (Metal1 on n-taps)
+Y_NTOP = -138.0            # top of the drivers' and decoder's NMOS actives
+Y_PTOP = -129.6            # top of the drivers' PMOS actives
+Y_VSSR = -141.5            # their vss rail
+Y_FP = -140.3              # fine-bit inputs f0..f6 (poly contacts over the vss rail, on Metal1)
+Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the decoder's NMOS
+Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines)
+Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
+DCOL, KCOL = 7.0, 7.0      # column pitch of a driver and of a decoder gate
+XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
+
+
+def hop_h(d):
+    """stage 1 -> 2 and 3 -> 4 (frame of the source): s_p to the next m1, s_n to the next m2,
+    down through the source's row on Metal5, across the centre line in the lane, up into the
+    next row's base strips"""
+    xn, xp = WT - 2.5, WT - 1.7
+    xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[3] + 0.6)
+    d.stack(xn, YBN, 3, 5)
+    d.vline('M5', xn, LANE_N - 0.25, YBN, 0.4)
+    d.hline('M5', xn - 0.2, xm2 + 0.2, LANE_N, 0.5)
+    d.vline('M5', xm2, LANE_N - 0.25, YB, 0.4)
+    d.stack(xm2, YB, 1, 5, flat=True)
+    d.stack(xp, YBP, 4, 5)
+    d.vline('M5', xp, LANE_P - 0.25, YBP, 0.4)
+    d.hline('M5', xp - 0.2, xm1 + 0.2, LANE_P, 0.5)
+    d.vline('M5', xm1, LANE_P - 0.25, YB, 0.4)
+    d.stack(xm1, YB, 1, 5, flat=True)
+
+
+def hop_v(d, crossed):
+    """stage 2 -> 3 and 4 -> 1 (frame of the source): Metal4 straight down across the centre
+    line into the next row (mirrored in y), a short jog onto its base strip. Stage 4 -> 1 is
+    crossed (on to m1, op to m2: the ring's odd inversion)"""
+    xa, xb = HX[0] - 0.6, HX[3] - 0.6
+    ba, bb = HX[0] + 0.6, HX[3] + 0.6
+    for x, net in ((xa, 'n' if crossed else 'p'), (xb, 'p' if crossed else 'n')):
+        if net == 'p':
+            d.vline('M4', x, -YB, YBP, 0.38)
+        else:
+            d.stack(x, YBN, 3, 4)
+            d.vline('M4', x, -YB, YBN, 0.38)
+    for x, b in ((xa, ba), (xb, bb)):
+        d.hline('M4', x - 0.19, b + 0.19, -YB, 0.38)
+        d.stack(b, -YB, 1, 4, flat=True)
+
+
+def draw_top(ly, tile, ytop):
+    top = ly.create_cell('ring')
+    for k, t in TRANS.items():
+        top.insert(db.DCellInstArray(tile.cell_index(), t))
+    for k in (1, 3):
+        hop_h(Draw(ly, top, TRANS[k]))
+    hop_v(Draw(ly, top, TRANS[2]), False)
+    hop_v(Draw(ly, top, TRANS[4]), True)
+    d = Draw(ly, top)
+    # ports on the stage outputs (s_p on its Metal4 bus, s_n on its Metal3 bus)
+    for k in (1, 4):
+        dk = Draw(ly, top, TRANS[k])
+        dk.label('M4', 40.0, YBP, OUTS[k][0])
+        dk.label('M3', 40.0, YBN, OUTS[k][1])
+
+    # ---- strip: vertical lines joining both halves' lines, down to the output bus
+    ybus = {}
+    for m, n in enumerate(VNETS[1:]):
+        ybus[n] = Y_BUS0 - 0.42 * m
+    for n, x in XV.items():
+        ys = [y for (nn, lay, y) in LINES if nn == n]
+        ylo = ybus.get(n, Y_BUS0 + 1.0)
+        d.vline('M4', x, ylo - 0.2, max(ys) + 0.2, 0.3)
+        for (nn, lay, y) in LINES:
+            if nn != n:
+                continue
+            for yy in (y, -y):
+                d.hline(lay, x - 0.2, -WT, yy, 0.3 if lay == 'M3' else 0.2)
+                d.stack(x, yy, 2 if lay == 'M2' else 3, 4, skip=(2,) if lay == 'M2' else ())
+    # ---- reference mref (10 tail units, drain = gate = ib) beside the ib line, under tile 4
+    xm = -WT + 10.0
+    ym = -ytop - 6.0
+    sx, xpc = mosrow(d, xm, ym, WU, LU, 10, [('vss', 'down') if k % 2 == 0 else ('ib', 'up')
+                                              for k in range(11)], ['down'] * 10,
+                     {'vss': ('M1', ym - 1.3), 'ib': ('M2', ym + WU + 0.55)}, {'down': ym - 0.55})
+    d.hline('M1', -WT + X_SPINE, sx[-1] + 0.08, ym - 1.3, 0.6)
+    d.ptap(xm, sx[-1], ym - 1.3)
+    d.hline('M2', XV['ib'] - 0.2, sx[-1] + 0.2, ym + WU + 0.55, 0.2)
+    d.stack(XV['ib'], ym + WU + 0.55, 2, 4, skip=(2,))
+    d.hline('M3', XV['ib'] - 0.2, xpc, ym - 0.55, 0.3)
+    d.stack(XV['ib'], ym - 0.55, 3, 4)
+    d.label('M2', xm + 3.0, ym + WU + 0.55, 'ib')
+    # the tile spines reach down to the reference's rail
+    d.vline('M1', -WT + X_SPINE, Y_VSSR, -ytop + 0.5, 1.0)
+    draw_strip(d, ybus)
+    return top, None
+
+
+def pullup(d, x0, node_y):
+    """one 380 um pull-up: two 190 um rppd in series (joined at the top), the second one's foot
+    on the vddh rail, the first one's foot down on Metal2 to its node at node_y (returned x)"""
+    seg = RP_L / 2
+    for u in (0.5, 2.0):
+        d.place('rppd', x0 + u, Y_RES, w=um(RP_W), l=um(seg), b=0)
+    d.box('M1', x0 + 0.52, Y_RES + seg + 0.13, x0 + 2.48, Y_RES + seg + 0.43)
+    d.vline('M1', x0 + 2.25, Y_VDDR, Y_RES - 0.13, 0.3)
+    d.stack(x0 + 0.75, Y_RES - 0.28, 1, 2)
+    d.vline('M2', x0 + 0.75, node_y, Y_RES - 0.28, 0.3)
+    return x0 + 0.75
+
+
+def bus_out(d, x, y, net, ybus):
+    """a node (Metal1 at (x, y)) to its vertical line: Metal3 down to its bus track, Metal2 east"""
+    d.stack(x, y, 1, 3)
+    d.vline('M3', x, ybus[net], y, 0.3)
+    d.stack(x, ybus[net], 2, 3, skip=(2,))
+    d.hline('M2', x - 0.2, XV[net] + 0.2, ybus[net], 0.2)
+    d.stack(XV[net], ybus[net], 2, 4, skip=(2,))
+
+
+def draw_strip(d, ybus):
+    """pull-ups over their circuits: seven fine-bit drivers, then the band decoder's seven gates"""
+    xe = XD0 + 7 * DCOL + 7 * KCOL
+    d.hline('M1', XD0, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
+    d.ntap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, Y_VDDR)
+    d.box('NW', XD0 - 0.3, Y_PTOP - 4.0 - 0.7, XD0 + 7 * DCOL - 0.1, Y_VDDR + 0.7)
+    d.hline('M1', XD0, -WT + X_SPINE, Y_VSSR, 0.5)
+    d.ptap(XD0 + 0.2, xe - 0.2, Y_VSSR)
+    # one thick-oxide region over every hv device of the strip, one pSD over its PMOS row
+    d.box('TGO', XD0 - 0.6, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
+    d.box('pSD', XD0 + 2.0, Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
+    # vddh: the rail up to the tiles' Metal5 rails
+    xvd = XV[VNETS[-1]] - 1.0
+    d.stack(xvd, Y_VDDR, 1, 5)
+    d.vline('M5', xvd, Y_VDDR, Y_VDD + 0.3, 0.6)
+    for yy in (Y_VDD, -Y_VDD):
+        d.hline('M5', xvd - 0.3, -WT + 0.5, yy, 0.6)
+    d.label('M5', xvd, Y_VDDR + 5.0, 'vddh')
+    d.label('M1', XD0 + 1.0, Y_VSSR, 'vss')
+    # -- fine-bit drivers: fj -> fjs (mf under the pull-up), fjp = inv(fjs), fjn = inv(fjp)
+    for j, (wp, wn) in enumerate(DRV):
+        x0 = XD0 + DCOL * j
+        ng = 2 if wp >= 4 else 1
+        wpf, wnf = wp / ng, wn / ng
+        pullup(d, x0, Y_G1)
+        # mf: drain fjs, gate fj (the port), source vss
+        d.place('nmosHV', x0 + 0.3, Y_NTOP - 1.0, w=um(1.0), l=um(LS), ng=1)
+        d.vline('M1', x0 + 0.45, Y_VSSR, Y_NTOP - 1.0, 0.16)
+        d.vline('M1', x0 + 1.28, Y_NTOP, Y_G1, 0.16)
+        d.stack(x0 + 1.28, Y_G1, 1, 2, skip=(2,))
+        d.box('GatPoly', x0 + 0.64, Y_FP - 0.15, x0 + 1.09, Y_NTOP - 1.0 - 0.1)
+        d.pcont(x0 + 0.865, Y_FP)
+        d.label('M1', x0 + 0.865, Y_FP, 'f%d' % j)
+        d.hline('M2', x0 + 0.6, x0 + 2.3 + 0.565 + 0.2, Y_G1, 0.2)
+        for k, X in enumerate((x0 + 2.3, x0 + 4.8)):
+            d.place('pmosHV', X, Y_PTOP - wpf, w=um(wp), l=um(LS), ng=ng)
+            d.place('nmosHV', X, Y_NTOP - wnf, w=um(wn), l=um(LS), ng=ng)
+            for s in range(0, ng + 1, 2):        # sources: PMOS up to vddh, NMOS down to vss
+                d.vline('M1', X + 0.15 + 0.83 * s, Y_PTOP, Y_VDDR, 0.16)
+                d.vline('M1', X + 0.15 + 0.83 * s, Y_VSSR, Y_NTOP - wnf, 0.16)
+            d.vline('M1', X + 0.98, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
+            for f in range(ng):                  # common gate: poly from NMOS to PMOS
+                gx = X + 0.34 + 0.83 * f
+                d.box('GatPoly', gx, Y_NTOP + 0.1, gx + LS, Y_PTOP - wpf - 0.1)
+            yg = Y_G1 if k == 0 else Y_G2
+            if ng == 2:
+                d.box('GatPoly', X + 0.34, yg - 0.15, X + 1.62, yg + 0.15)
+            d.pcont(X + 0.565, yg)
+        d.via(1, x0 + 2.865, Y_G1)                # fjs onto inverter 1's gate
+        d.hline('M1', x0 + 3.28, x0 + 4.8 + 0.565, Y_G2, 0.2)   # fjp onto inverter 2's gate
+        bus_out(d, x0 + 3.28, Y_O1, 'f%dp' % j, ybus)
+        bus_out(d, x0 + 5.78, Y_O1, 'f%dn' % j, ybus)
+    # -- band decoder: bt_k pulled down while the code exceeds k
+    for m, ci in enumerate(Y_CIN):
+        d.hline('M2', XD0 + 7 * DCOL, xe, ci, 0.2)
+        d.label('M2', XD0 + 7 * DCOL + 1.0, ci, 'c%d' % m)
+    for k in range(7):
+        x0 = XD0 + 7 * DCOL + KCOL * k
+        pullup(d, x0, Y_J)
+        u = x0 + 1.2
+        bts = [x0 + 0.75]
+        for br in DEC[k]:
+            ng = len(br)
+            d.place('nmosHV', u, Y_NTOP - 1.0, w=um(1.0 * ng), l=um(LS), ng=ng)
+            d.vline('M1', u + 0.15, Y_NTOP, Y_J, 0.16)
+            bts.append(u + 0.15)
+            d.vline('M1', u + 0.15 + 0.83 * ng, Y_VSSR, Y_NTOP - 1.0, 0.16)
+            for f, c in enumerate(br):
+                gx = u + 0.34 + 0.83 * f
+                yc = Y_CIN[int(c[1])]
+                d.box('GatPoly', gx, Y_NTOP - 0.1, gx + LS, yc + 0.15)
+                d.pcont(gx + LS / 2, yc)
+                d.via(1, gx + LS / 2, yc)
+            u += 0.3 + 0.83 * ng + 0.6
+        d.hline('M1', min(bts) - 0.08, max(bts) + 0.08, Y_J, 0.2)
+        d.stack(x0 + 0.75, Y_J, 1, 2)
+        bus_out(d, max(bts), Y_J, 'bt%d' % k, ybus)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--tile', action='store_true', help='the stage tile alone (DRC while drawing)')
@@ -405,8 +631,8 @@ def main():
     ly = db.Layout()
     ly.dbu = 0.001
     tile = ly.create_cell('ring_stage')
-    draw_tile(ly, tile)
-    top = tile if a.tile else draw_top(ly, tile)
+    ytop = draw_tile(ly, tile)
+    top = tile if a.tile else draw_top(ly, tile, ytop)[0]
     top.flatten(-1, True)
     for c in list(ly.each_cell()):
         if c.cell_index() != top.cell_index():
