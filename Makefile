@@ -132,3 +132,13 @@ model-cases: setup
 	    || exit 1; echo "wrote tests/cases/model_params_$$c.txt"; \
 	done
 # ---- end model bench ----
+
+# ---- layout: the main ring ----
+# make layout-ring   the drawn ring (layout/ring.py on KLayout's Python module, the kit's PCells):
+#                    build/gds/ring.gds and its picture docs/img/ring_layout.png; then
+#                    signoff run signoff/ring.toml judges it (DRC, LVS, extraction, bench ringx)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: layout-ring
+layout-ring:
+	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
+# ---- end layout: the main ring ----

@@ -627,6 +627,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--tile', action='store_true', help='the stage tile alone (DRC while drawing)')
     ap.add_argument('--out', default='build/gds/ring.gds')
+    ap.add_argument('--png', help='also a picture of the layout (the kit layer colours)')
     a = ap.parse_args()
     ly = db.Layout()
     ly.dbu = 0.001
@@ -640,6 +641,29 @@ def main():
     os.makedirs(os.path.dirname(a.out), exist_ok=True)
     ly.write(a.out, db.SaveLayoutOptions())
     print('wrote', a.out, top.name, top.dbbox())
+    if a.png:
+        picture(a.out, a.png)
+
+
+def picture(gds, png):
+    """a picture of the layout in the kit's layer colours, the PCells' text layer hidden"""
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.load_layout(gds, True)
+    lv.load_layer_props(os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
+    it = lv.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        if node.source_layer in (63, 51, 52):      # TEXT, HeatTrans, HeatRes
+            node.visible = False
+        it.next()
+    lv.max_hier()
+    lv.zoom_fit()
+    lv.set_config('background-color', '#ffffff')
+    lv.set_config('grid-visible', 'false')
+    os.makedirs(os.path.dirname(png) or '.', exist_ok=True)
+    lv.save_image(png, 760, 1000)
+    print('wrote', png, os.path.getsize(png), 'bytes')
 
 
 if __name__ == '__main__':
