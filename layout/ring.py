@@ -201,14 +201,14 @@ X_U = [3.4 + 0.7 * j for j in range(7)]   # Metal4 straps of the DAC's u nodes
 X_ROW = 8.5                # DAC rows start here
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
-YBN, YBP = YH + 2.3, YH + 3.1   # s_n (Metal3) and s_p (Metal4) buses
-Y_TM, Y_TL = YH + 4.2, YH + 4.7  # tm (Metal2) and tl (Metal5) runs to the straps
-HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, l1, l2, m2 from the inner edge
+YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
+Y_TL, Y_TM = YH + 4.9, YH + 5.7  # tl and tm runs (Metal5) to the straps, off the buses
+HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, m2, l1, l2 from the inner edge
 XR_N, XR_P = 25.0, 22.0    # loads (left edge of the body)
 Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads: the vddh Metal5 rail
 YK0 = 14.3                 # band bank p (MIM bottom)
 YKN = YK0 + 9.6            # band bank n
-X_VP = 47.8                # bank p's down via to the s_p bus
+X_VP = 46.0                # bank p's down via to the s_p bus
 X_VN = WT - 1.78           # bank n's down via (TopMetal1 strip on the tile's inner edge)
 LANE_N, LANE_P = 0.7, 1.6  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
 
@@ -257,10 +257,10 @@ def draw_bank(d, yb0, tm1_down):
 
 def draw_tile(ly, cell):
     d = Draw(ly, cell)
-    # ---- HBT row: m1, l1, l2, m2 from the inner edge
+    # ---- HBT row: m1, m2, l1, l2 from the inner edge (the inputs nearest the next tiles)
     for x in HX:
         d.place('npn13G2', x, YH, Nx=1)
-    xm1, xl1, xl2, xm2 = HX
+    xm1, xm2, xl1, xl2 = HX
     # s_n = C(m1), C(l1), B(l2) on the Metal3 bus; s_p = C(m2), C(l2), B(l1) on the Metal4 bus
     for x, y in ((xm1 - 0.75, YC), (xl1 - 0.75, YC), (xl2 - 0.75, YB)):
         d.stack(x, y, 1, 3, flat=True)
@@ -277,17 +277,15 @@ def draw_tile(ly, cell):
         d.stack(xr + 1.0, Y_VDD, 1, 5)
     d.vline('M4', XR_P + 1.0, YBN, YBP, 0.38)
     d.hline('M5', 0.0, WT, Y_VDD, 0.6)
-    # tails: tm = E(m1), E(m2) by Metal2 up to the tm run; tl = E(l1)-E(l2) bar, Metal5 up
-    for x in (xm1, xm2):
-        d.vline('M2', x, YH, Y_TM, 0.3)
-    d.hline('M2', X_TM - 0.2, xm1 + 0.15, Y_TM, 0.4)
-    d.stack(X_TM, Y_TM, 2, 4)
-    d.hline('M2', xl2, xl1, YH, 0.4)
-    xt = (xl1 + xl2) / 2
-    d.stack(xt, YH, 2, 5)
-    d.vline('M5', xt, YH, Y_TL, 0.4)
-    d.hline('M5', X_TL - 0.2, xt + 0.2, Y_TL, 0.4)
-    d.stack(X_TL, Y_TL, 4, 5)
+    # tails: tm = E(m1)-E(m2), tl = E(l1)-E(l2), each a Metal2 bar between the two emitters, up
+    # to Metal5 at its middle and along to its strap (tl lower, so that neither crosses the other)
+    for (xa, xb), xs, yr in (((xm2, xm1), X_TM, Y_TM), ((xl2, xl1), X_TL, Y_TL)):
+        d.hline('M2', xa, xb, YH, 0.4)
+        xt = (xa + xb) / 2
+        d.stack(xt, YH, 2, 5)
+        d.vline('M5', xt, YH, yr, 0.4)
+        d.hline('M5', xs - 0.2, xt + 0.2, yr, 0.4)
+        d.stack(xs, yr, 4, 5)
 
     # ---- band banks
     def down_p():
@@ -444,7 +442,7 @@ def hop_h(d):
     down through the source's row on Metal5, across the centre line in the lane, up into the
     next row's base strips"""
     xn, xp = WT - 2.5, WT - 1.7
-    xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[3] + 0.6)
+    xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[1] + 0.6)
     d.stack(xn, YBN, 3, 5)
     d.vline('M5', xn, LANE_N - 0.25, YBN, 0.4)
     d.hline('M5', xn - 0.2, xm2 + 0.2, LANE_N, 0.5)
@@ -461,8 +459,8 @@ def hop_v(d, crossed):
     """stage 2 -> 3 and 4 -> 1 (frame of the source): Metal4 straight down across the centre
     line into the next row (mirrored in y), a short jog onto its base strip. Stage 4 -> 1 is
     crossed (on to m1, op to m2: the ring's odd inversion)"""
-    xa, xb = HX[0] - 0.6, HX[3] - 0.6
-    ba, bb = HX[0] + 0.6, HX[3] + 0.6
+    xa, xb = HX[0] - 0.6, HX[1] - 0.6
+    ba, bb = HX[0] + 0.6, HX[1] + 0.6
     for x, net in ((xa, 'n' if crossed else 'p'), (xb, 'p' if crossed else 'n')):
         if net == 'p':
             d.vline('M4', x, -YB, YBP, 0.38)
