@@ -210,7 +210,7 @@ YK0 = 14.3                 # band bank p (MIM bottom)
 YKN = YK0 + 9.6            # band bank n
 X_VP = 46.0                # bank p's down via to the s_p bus
 X_VN = WT - 1.78           # bank n's down via (TopMetal1 strip on the tile's inner edge)
-LANE_N, LANE_P = 0.7, 1.6  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
+LANE_N, LANE_P = 0.6, 1.7  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
 
 
 LINES = []                 # (net, layer, y) of the tile's lines that reach its outer edge x = 0
@@ -440,18 +440,19 @@ XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 def hop_h(d):
     """stage 1 -> 2 and 3 -> 4 (frame of the source): s_p to the next m1, s_n to the next m2,
     down through the source's row on Metal5, across the centre line in the lane, up into the
-    next row's base strips"""
-    xn, xp = WT - 2.5, WT - 1.7
+    next row's base strips. The two drops are 1.6 um apart and the wires 0.3 um wide (Metal5 on
+    both outputs side by side: their coupling counts twice between outputs that swing apart)"""
+    xn, xp = WT - 3.0, WT - 1.4
     xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[1] + 0.6)
     d.stack(xn, YBN, 3, 5)
-    d.vline('M5', xn, LANE_N - 0.25, YBN, 0.4)
-    d.hline('M5', xn - 0.2, xm2 + 0.2, LANE_N, 0.5)
-    d.vline('M5', xm2, LANE_N - 0.25, YB, 0.4)
+    d.vline('M5', xn, LANE_N - 0.15, YBN, 0.3)
+    d.hline('M5', xn - 0.15, xm2 + 0.15, LANE_N, 0.3)
+    d.vline('M5', xm2, LANE_N - 0.15, YB, 0.3)
     d.stack(xm2, YB, 1, 5, flat=True)
     d.stack(xp, YBP, 4, 5)
-    d.vline('M5', xp, LANE_P - 0.25, YBP, 0.4)
-    d.hline('M5', xp - 0.2, xm1 + 0.2, LANE_P, 0.5)
-    d.vline('M5', xm1, LANE_P - 0.25, YB, 0.4)
+    d.vline('M5', xp, LANE_P - 0.15, YBP, 0.3)
+    d.hline('M5', xp - 0.15, xm1 + 0.15, LANE_P, 0.3)
+    d.vline('M5', xm1, LANE_P - 0.15, YB, 0.3)
     d.stack(xm1, YB, 1, 5, flat=True)
 
 
