@@ -202,10 +202,11 @@ X_ROW = 8.5                # DAC rows start here
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
 YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
-Y_TL, Y_TM = YH + 4.9, YH + 5.7  # tl and tm runs (Metal5) to the straps, off the buses
+Y_TL, Y_TM = YH + 4.9, YH + 5.7  # tl and tm runs (Metal2) to the straps, off the buses
 HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, m2, l1, l2 from the inner edge
 XR_N, XR_P = 25.0, 22.0    # loads (left edge of the body)
-Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads: the vddh Metal5 rail
+Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
+Y_VDD_LO, Y_VDD_HI = YBP + 1.15, Y_VDD + 0.29   # the rail's edges (1.7 um)
 YK0 = 14.3                 # band bank p (MIM bottom)
 YKN = YK0 + 9.6            # band bank n
 X_VP = 46.0                # bank p's down via to the s_p bus
@@ -273,19 +274,22 @@ def draw_tile(ly, cell):
     # loads: bottom heads on the buses, top heads on the vddh rail
     for xr, hi in ((XR_N, 3), (XR_P, 4)):
         d.place('rppd', xr, YBN + 0.28, w=um(RL_W), l=um(RL_L), b=0)
-        d.stack(xr + 1.0, YBN, 1, hi)
-        d.stack(xr + 1.0, Y_VDD, 1, 5)
+        for dx in (0.7, 1.3):                 # two via stacks a head: 0.42 mA a load
+            d.stack(xr + dx, YBN, 1, hi)
+            d.stack(xr + dx, Y_VDD, 1, 5)
+        d.hline(MET[hi - 1], xr + 0.6, xr + 1.4, YBN, 0.38)
     d.vline('M4', XR_P + 1.0, YBN, YBP, 0.38)
-    d.hline('M5', 0.0, WT, Y_VDD, 0.6)
+    # vddh: a Metal5 rail 1.7 um wide (it carries this tile's and the next tile's 0.84 mA, at an
+    # assumed 1 mA per um of thin metal), 0.95 um above the s_p bus, 0.34 um under the banks' pads
+    d.box('M5', 0.0, Y_VDD_LO, WT, Y_VDD_HI)
     # tails: tm = E(m1)-E(m2), tl = E(l1)-E(l2), each a Metal2 bar between the two emitters, up
-    # to Metal5 at its middle and along to its strap (tl lower, so that neither crosses the other)
+    # its middle and along to its strap on Metal2 (tl lower, so that neither crosses the other)
     for (xa, xb), xs, yr in (((xm2, xm1), X_TM, Y_TM), ((xl2, xl1), X_TL, Y_TL)):
         d.hline('M2', xa, xb, YH, 0.4)
         xt = (xa + xb) / 2
-        d.stack(xt, YH, 2, 5)
-        d.vline('M5', xt, YH, yr, 0.4)
-        d.hline('M5', xs - 0.2, xt + 0.2, yr, 0.4)
-        d.stack(xs, yr, 4, 5)
+        d.vline('M2', xt, YH, yr + 0.2, 0.4)
+        d.hline('M2', xs - 0.2, xt + 0.2, yr, 0.4)
+        d.stack(xs, yr, 2, 4)
 
     # ---- band banks
     def down_p():
@@ -308,7 +312,9 @@ def draw_tile(ly, cell):
 
     # ---- vss spine, straps
     top = draw_dac(d)
-    d.vline('M1', X_SPINE, 0.0, top, 1.0)
+    # vss spine: Metal1 3.3 um wide, grown outward (it carries this tile's and the neighbour's
+    # return, 1.7 mA, at an assumed 1 mA per um)
+    d.box('M1', X_SPINE - 2.8, 0.0, X_SPINE + 0.5, top)
     d.vtap(X_SPINE, 0.6, top - 0.6)
     d.vline('M4', X_TM, Y_TM, top - 0.5, 0.3)
     d.vline('M4', X_TL, Y_TL, top - 0.5, 0.3)
@@ -365,8 +371,8 @@ def draw_dac(d):
         y += 3.8
     top = y - 3.8 + 2.4
     # a last tie row on top (latch-up distance of the top steering rows)
-    d.hline('M1', X_SPINE, X_ROW + 40, top, 0.5)
-    d.ptap(X_ROW, X_ROW + 40, top)
+    d.hline('M1', X_SPINE, WT, top + 0.75, 2.0)    # the top rail joins the next tile's
+    d.ptap(X_ROW, X_ROW + 40, top + 0.75)
     for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
         sx, xpc = mosrow(d, X_ROW, y0, wf, l, ng, strips, gates, tr, bars)
         for net, (lay, yt) in tr.items():
@@ -392,7 +398,7 @@ def draw_dac(d):
             xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
             d.hline('M2', X_U[j] - 0.2, xu[-1] + 0.2, y0 + wf / 2, 0.2)
             d.stack(X_U[j], y0 + wf / 2, 2, 4, skip=(2,))
-    ytop = top + 0.3
+    ytop = top + 2.05
     ybot = 34.8 + 0.0
     for x in X_U:
         d.vline('M4', x, 60.0, ytop - 0.8, 0.3)
@@ -557,11 +563,13 @@ def draw_strip(d, ybus):
     # vddh: the rail up to the tiles' Metal5 rails
     xvd = XV[VNETS[-1]] - 1.0
     d.stack(xvd, Y_VDDR, 1, 5)
-    d.vline('M5', xvd, Y_VDDR, Y_VDD + 0.3, 0.6)
-    for yy in (Y_VDD, -Y_VDD):
-        d.hline('M5', xvd - 0.3, -WT + 0.5, yy, 0.6)
-    d.label('M5', xvd, Y_VDDR + 5.0, 'vddh')
-    d.label('M1', XD0 + 1.0, Y_VSSR, 'vss')
+    d.vline('M5', xvd, Y_VDDR, -Y_VDD_LO, 0.6)
+    # the two halves' vddh rails joined over the strip's lines (1.7 mA a half)
+    d.box('M5', xvd - 1.1, -Y_VDD_HI, xvd + 1.1, Y_VDD_HI)
+    for sgn in (1, -1):
+        d.box('M5', xvd - 1.1, sgn * Y_VDD_LO, -WT + 0.5, sgn * Y_VDD_HI)
+    d.label('M5', xvd, 0.0, 'vddh')
+    d.label('M1', -WT + X_SPINE - 1.0, 0.0, 'vss')
     # -- fine-bit drivers: fj -> fjs (mf under the pull-up), fjp = inv(fjs), fjn = inv(fjp)
     for j, (wp, wn) in enumerate(DRV):
         x0 = XD0 + DCOL * j
