@@ -22,6 +22,29 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   nodes are slow and may be long. Bit lines (Metal3, at each steering row's gate bars) and band
   gates (Metal2, above each bank row) run across both tiles of a half to the driver strip on the
   left, whose vertical Metal4 lines join the upper and the lower half.
+- The HBT row holds m1, m2, l1, l2 from the inner corner: both inputs next to the hop that brings
+  them, each tail (tm, tl) a bar between its pair's emitters. The two output buses lie 1.3 um
+  apart, on different metals, and the two Metal5 drops of a horizontal hop 1.6 um apart: the
+  coupling between a stage's two outputs counts twice, as they swing apart.
+- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them), 127 unit sinks
+  (4 rows; bit j on the drain strips whose index has 6 - j trailing zeros, so each bit's units
+  are spread over the whole array about its middle), one steering row per bit (10 rows), the
+  steering pair's fingers alternating p n n p around the shared u strips.
+- Supplies: vddh on a 1.7 um Metal5 rail in each tile (two loads of 0.42 mA each, and the next
+  tile's), vss on a 3.3 um Metal1 spine at each tile's outer edge, joined by a 2 um Metal1 rail
+  along the top of a half; widths at an assumed 1 mA per um of thin metal.
+
+Measured (signoff 1.4, 2026-12-20, the layout of 7f62813 against analog/ring.sp without its wire
+loads; `signoff run` of a configuration equal to signoff/ring.toml: DRC, LVS (313 devices, 147
+nets), extraction (capacitance only) and bench ringx at each corner; extracted, ngspice):
+- area 64129 um2, wiring 5487 fF (ring.area_um2, ring.wiring_fF);
+- ringx (band 7 fine 127, the ring alone in its loop loads): tt 3.9612 GHz, slow 3.5171 GHz,
+  fast 4.5173 GHz (the row: at least 3.2 GHz at every corner);
+- the extracted netlist's capacitors on each stage output (all of them, couplings included), fF:
+  xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22; of these,
+  between a stage's two outputs 1.85 to 2.35, from a main-pair input to its own output (Miller)
+  0.04 to 0.12; each band unit's bottom plate carries 2.21 fF on average (0.76 to vss, 0.41 to
+  its own output).
 """
 import argparse
 import os
