@@ -80,10 +80,12 @@
 *   networks (at most three in series, on at vdd = 1.14 V at slow against 198 kohm). Together the
 *   decoder and the drivers draw at most 14 x 12.6 uA = 0.18 mA.
 * - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
-* - Wire loads: each stage output carries an estimated 8.4 fF (plain capacitor Cw): about 60 um of
-*   Metal3 between the stage, the next stage's bases and the band bank, at 0.14 fF/um (the wire
-*   table of docs/interfaces.md). The wire to the first divider is outside the ring: cw_ring_div
-*   in analog/emilc_top.sp, which the tune bench's deck uses too.
+* - Wire loads: none here. The ring is drawn (layout/ring.py) and its wiring comes from the
+*   extraction of that layout (signoff/ring.toml, bench ringx); the estimates that stood for it,
+*   8.4 fF (a plain capacitor Cw) on each stage output, left this file, which is the layout's LVS
+*   reference and holds no ideal element. The wire to the first divider is outside the ring:
+*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The figures below
+*   (bench tune, 2026-12-19) were measured with the 8.4 fF estimates in.
 *
 * Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at
 * the sampled codes that bench runs in CI, every band monotonic at them; runs signoff sim
@@ -286,8 +288,6 @@ xc1n5 xn b1n5 cap_cmim w={cb5} l={cb5}
 xs1n5 b1n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
 xc1n6 xn b1n6 cap_cmim w={cb6} l={cb6}
 xs1n6 b1n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
-Cw1p xp vss 8.4f
-Cw1n xn vss 8.4f
 *
 * ---- stage 2: input (xp, xn); output (s2p, s2n)
 xr2p vddh s2p vss rppd w=2u l=3.7u b=0
@@ -347,8 +347,6 @@ xc2n5 s2n b2n5 cap_cmim w={cb5} l={cb5}
 xs2n5 b2n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
 xc2n6 s2n b2n6 cap_cmim w={cb6} l={cb6}
 xs2n6 b2n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
-Cw2p s2p vss 8.4f
-Cw2n s2n vss 8.4f
 *
 * ---- stage 3: input (s2p, s2n); output (s3p, s3n)
 xr3p vddh s3p vss rppd w=2u l=3.7u b=0
@@ -408,8 +406,6 @@ xc3n5 s3n b3n5 cap_cmim w={cb5} l={cb5}
 xs3n5 b3n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
 xc3n6 s3n b3n6 cap_cmim w={cb6} l={cb6}
 xs3n6 b3n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
-Cw3p s3p vss 8.4f
-Cw3n s3n vss 8.4f
 *
 * ---- stage 4: input (s3p, s3n); output (op, on)
 xr4p vddh op vss rppd w=2u l=3.7u b=0
@@ -469,6 +465,4 @@ xc4n5 on b4n5 cap_cmim w={cb5} l={cb5}
 xs4n5 b4n5 bt5 vss vss sg13_hv_nmos w={wb5} l={ls}
 xc4n6 on b4n6 cap_cmim w={cb6} l={cb6}
 xs4n6 b4n6 bt6 vss vss sg13_hv_nmos w={wb6} l={ls}
-Cw4p op vss 8.4f
-Cw4n on vss 8.4f
 .ends ring
