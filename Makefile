@@ -31,7 +31,7 @@ check-lock:
 # instance each (layout/merge_parallel.py): the netlist that $(CONFIG)'s benches simulate
 # (its [[cell]] extracted key; signoff checks that it matches the schematic and holds Magic's
 # capacitance)
-DRAWN := injector
+DRAWN := injector ring
 layout: $(addprefix layout-,$(DRAWN))
 	@for cell in $(DRAWN); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
@@ -169,3 +169,13 @@ INJECTOR_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 layout-injector:
 	$(INJECTOR_PYTHON) layout/injector.py build/gds/injector.gds docs/img/injector_layout.png
 # ---- end injector layout ----
+
+# ---- layout: the main ring ----
+# make layout-ring   the drawn ring (layout/ring.py on KLayout's Python module, the kit's PCells):
+#                    build/gds/ring.gds and its picture docs/img/ring_layout.png; then
+#                    signoff run signoff/ring.toml judges it (DRC, LVS, extraction, bench ringx)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: layout-ring
+layout-ring:
+	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
+# ---- end layout: the main ring ----

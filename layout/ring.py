@@ -1,0 +1,700 @@
+#!/usr/bin/env python3
+"""EMILC ring (analog/ring.sp) drawn on KLayout's module with the kit's PCells.
+
+Run: $PYTHON_EXE layout/ring.py [--png docs/img/ring_layout.png]   (writes build/gds/ring.gds)
+
+Floorplan (um; x to the right, y up; the origin is the centre of the four stage tiles):
+
+    driver strip |  tile 1 (stage 1)      |  tile 2 (stage 2, mirrored in x)
+    (drivers,    |  DAC rows ... (y > 33) |  DAC rows
+     decoder,    |  band banks p, n       |  band banks
+     vertical    |  loads, HBT row  -> lane -> HBT row          (y = 0 is the centre line)
+     bit lines)  |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
+
+- The four stages are equal tiles (one cell, ring_stage) around the centre, so every stage's
+  output wire is the same short hop across one tile edge: stage 1 -> 2 and 3 -> 4 cross the
+  vertical centre line in a Metal5 lane between the HBT rows and the centre line, stage 2 -> 3 and
+  4 -> 1 cross the horizontal centre line on Metal4 straight down (or up) into the next HBT row.
+- In its own frame a tile has its inner corner at (WT, 0): the HBT row sits in that corner, its
+  collectors on two short buses (s_n Metal3, s_p Metal4) right above it, the two loads at the
+  buses' outer end, the band banks (caps on Metal5 / MIM / TopMetal1, their switches under them)
+  above the buses, and the DAC and tails above the banks: the tail nodes tm/tl and the DAC's u
+  nodes are slow and may be long. Bit lines (Metal3, at each steering row's gate bars) and band
+  gates (Metal2, above each bank row) run across both tiles of a half to the driver strip on the
+  left, whose vertical Metal4 lines join the upper and the lower half.
+- The HBT row holds m1, m2, l1, l2 from the inner corner: both inputs next to the hop that brings
+  them, each tail (tm, tl) a bar between its pair's emitters. The two output buses lie 1.3 um
+  apart, on different metals, and the two Metal5 drops of a horizontal hop 1.6 um apart: the
+  coupling between a stage's two outputs counts twice, as they swing apart.
+- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them), 127 unit sinks
+  (4 rows; bit j on the drain strips whose index has 6 - j trailing zeros, so each bit's units
+  are spread over the whole array about its middle), one steering row per bit (10 rows), the
+  steering pair's fingers alternating p n n p around the shared u strips.
+- Supplies: vddh on a 1.7 um Metal5 rail in each tile (two loads of 0.42 mA each, and the next
+  tile's), vss on a 3.3 um Metal1 spine at each tile's outer edge, joined by a 2 um Metal1 rail
+  along the top of a half; widths at an assumed 1 mA per um of thin metal.
+
+Measured (signoff 1.4, 2026-12-20, the layout of 7f62813 against analog/ring.sp without its wire
+loads; `signoff run` of a configuration equal to signoff/ring.toml: DRC, LVS (313 devices, 147
+nets), extraction (capacitance only) and bench ringx at each corner; extracted, ngspice):
+- area 64129 um2, wiring 5487 fF (ring.area_um2, ring.wiring_fF);
+- ringx (band 7 fine 127, the ring alone in its loop loads): tt 3.9612 GHz, slow 3.5171 GHz,
+  fast 4.5173 GHz (the row: at least 3.2 GHz at every corner);
+- the extracted netlist's capacitors on each stage output (all of them, couplings included), fF:
+  xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22; of these,
+  between a stage's two outputs 1.85 to 2.35, from a main-pair input to its own output (Miller)
+  0.04 to 0.12; each band unit's bottom plate carries 2.21 fF on average (0.76 to vss, 0.41 to
+  its own output).
+"""
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+P = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
+sys.path[:0] = [P, P + '/pycell4klayout-api/source/python']
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# ---- sizes, named as in analog/ring.sp ---------------------------------------------------------
+WU, LU = 4.0, 1.0          # tail unit (and mref unit)
+WD, LD = 0.85, 1.0         # DAC unit sink
+WS, LS = 0.5, 0.45         # steering switch per unit
+CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
+WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6 (l = LS)
+M_MAIN, M_LATCH = 112, 7   # tail units of the main and latch tails
+RL_W, RL_L = 2.0, 3.7      # loads rppd
+RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
+NSEG = 4
+# fine-bit drivers: (pmos w, nmos w) of both inverters for bit j
+DRV = [(1, 0.5)] * 4 + [(2, 1), (4, 2), (8, 4)]
+# band decoder: bt_k pull-down networks (each a list of series stacks of code inputs)
+DEC = {0: [['c0'], ['c1'], ['c2']], 1: [['c1'], ['c2']], 2: [['c2'], ['c1', 'c0']], 3: [['c2']],
+       4: [['c2', 'c1'], ['c2', 'c0']], 5: [['c2', 'c1']], 6: [['c2', 'c1', 'c0']]}
+
+# ---- layers ------------------------------------------------------------------------------------
+LAY = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), nSD=(7, 0), M1=(8, 0), M2=(10, 0),
+           pSD=(14, 0), V1=(19, 0), V2=(29, 0), M3=(30, 0), NW=(31, 0), TGO=(44, 0), V3=(49, 0),
+           M4=(50, 0), V4=(66, 0), M5=(67, 0), TV1=(125, 0), TM1=(126, 0))
+TXT = {'M1': (8, 25), 'M2': (10, 25), 'M3': (30, 25), 'M4': (50, 25), 'M5': (67, 25),
+       'TM1': (126, 25)}
+PIN = {'M1': (8, 2), 'M2': (10, 2), 'M3': (30, 2), 'M4': (50, 2), 'M5': (67, 2)}
+MET = ['M1', 'M2', 'M3', 'M4', 'M5']
+
+
+def um(v):
+    return '%gu' % v
+
+
+class Draw:
+    """Shapes into one cell, in um, through an optional transformation (a tile's frame)."""
+
+    def __init__(self, ly, cell, trans=None):
+        self.ly, self.cell = ly, cell
+        self.t = trans or db.DCplxTrans()
+        self.L = {k: ly.layer(*v) for k, v in LAY.items()}
+        self.T = {k: ly.layer(*v) for k, v in TXT.items()}
+        self.Pn = {k: ly.layer(*v) for k, v in PIN.items()}
+
+    def box(self, l, x0, y0, x1, y1):
+        b = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.cell.shapes(self.L[l]).insert(b.transformed(self.t))
+
+    def hline(self, l, x0, x1, y, w):
+        self.box(l, x0, y - w / 2, x1, y + w / 2)
+
+    def vline(self, l, x, y0, y1, w):
+        self.box(l, x - w / 2, y0, x + w / 2, y1)
+
+    def label(self, l, x, y, text):
+        p = self.t * db.DPoint(x, y)
+        self.cell.shapes(self.T[l]).insert(db.DText(text, db.DTrans(db.DVector(p.x, p.y))))
+
+    def place(self, name, x, y, rot=0, **params):
+        c = self.ly.create_cell(name, 'SG13_dev', params)
+        t = self.t * db.DCplxTrans(1, rot, False, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(c.cell_index(), t))
+
+    def via(self, k, x, y):
+        """one via between metal k and k+1 (k = 1..4), or TopVia1 (k = 5)"""
+        h = 0.21 if k == 5 else 0.095
+        self.box('TV1' if k == 5 else 'V%d' % k, x - h, y - h, x + h, y + h)
+
+    def stack(self, x, y, lo, hi, flat=False, skip=()):
+        """vias from metal lo up to metal hi at (x, y), with landing pads. flat: the Metal2 pad is
+        0.72 x 0.20 (on an HBT's collector or base strip, next to its emitter's Metal2)"""
+        for k in range(lo, hi):
+            self.via(k, x, y)
+        for k in range(lo, hi + 1):
+            if k in skip:
+                continue
+            if k == 1:
+                self.box('M1', x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+            elif k == 2 and flat:
+                self.box('M2', x - 0.36, y - 0.10, x + 0.36, y + 0.10)
+            else:
+                self.box(MET[k - 1], x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+    def pcont(self, x, y):
+        """poly contact: poly pad 0.30, contact 0.16, Metal1 pad 0.31 (M1.d area)"""
+        self.box('GatPoly', x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box('Cont', x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box('M1', x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+
+    def ptap(self, x0, x1, yc):
+        """a horizontal substrate tie (p+ Activ with contacts) under a Metal1 rail at yc"""
+        self.box('Activ', x0, yc - 0.39, x1, yc + 0.39)
+        self.box('pSD', x0 - 0.03, yc - 0.42, x1 + 0.03, yc + 0.42)
+        n = int((x1 - x0 - 0.32) / 0.36) + 1
+        for i in range(n):
+            cx = x0 + 0.16 + 0.08 + i * 0.36
+            if cx + 0.08 > x1 - 0.14:
+                break
+            self.box('Cont', cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+        self.box('M1', x0 + 0.1, yc - 0.25, x1 - 0.1, yc + 0.25)
+
+    def ntap(self, x0, x1, yc):
+        """a horizontal n-well tie (n+ Activ with contacts) under a Metal1 rail at yc"""
+        self.box('Activ', x0, yc - 0.39, x1, yc + 0.39)
+        for i in range(int((x1 - x0 - 0.32) / 0.36) + 1):
+            cx = x0 + 0.24 + i * 0.36
+            if cx + 0.08 > x1 - 0.14:
+                break
+            self.box('Cont', cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+        self.box('M1', x0 + 0.1, yc - 0.25, x1 - 0.1, yc + 0.25)
+
+    def vtap(self, xc, y0, y1):
+        """a vertical substrate tie under a Metal1 spine at xc"""
+        self.box('Activ', xc - 0.39, y0, xc + 0.39, y1)
+        self.box('pSD', xc - 0.42, y0 - 0.03, xc + 0.42, y1 + 0.03)
+        n = int((y1 - y0 - 0.32) / 0.36) + 1
+        for i in range(n):
+            cy = y0 + 0.24 + i * 0.36
+            if cy + 0.08 > y1 - 0.14:
+                break
+            self.box('Cont', xc - 0.08, cy - 0.08, xc + 0.08, cy + 0.08)
+        self.box('M1', xc - 0.25, y0 + 0.1, xc + 0.25, y1 - 0.1)
+
+
+# ---- a row of MOS fingers ----------------------------------------------------------------------
+def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
+    """One PCell of ng fingers (wf each) at (x0, y0), wired as the rows of the DAC are:
+    strips[k] = (net, 'up' | 'down' | 'mid'): strip k runs up or down to its net's track (a Metal2
+    line, or a Metal1 rail for vss), or lands in the middle of the active on a Metal2 line;
+    gates[f] = 'up' | 'down': finger f's poly joins the poly bar above or below the active, whose
+    contact at the row's right end lands on a Metal3 line (drawn by the caller).
+    tracks: {net: ('M1' | 'M2', y)}; bars: {'up': y, 'down': y}. Returns the strips' x and the
+    bar contacts' x."""
+    p = l + 0.38
+    d.place(kind, x0, y0, w=um(wf * ng), l=um(l), ng=ng)
+    sx = [x0 + 0.15 + k * p for k in range(ng + 1)]
+    for k, (net, mode) in enumerate(strips):
+        x = sx[k]
+        if mode == 'mid':
+            d.stack(x, y0 + wf / 2, 1, 2)
+            continue
+        lay, yt = tracks[net]
+        ye = y0 + wf if mode == 'up' else y0
+        d.vline('M1', x, ye, yt, 0.16)
+        if lay == 'M2':
+            d.stack(x, yt, 1, 2, skip=(2,))     # the 0.2 um track is the via's Metal2
+    xpc = sx[-1] + 0.6
+    for side in ('up', 'down'):
+        fs = [f for f in range(ng) if gates[f] == side]
+        if not fs:
+            continue
+        yb = bars[side]
+        for f in fs:
+            gx = x0 + 0.34 + f * p
+            if side == 'up':
+                d.box('GatPoly', gx, y0 + wf + 0.1, gx + l, yb + 0.15)
+            else:
+                d.box('GatPoly', gx, yb - 0.15, gx + l, y0 - 0.1)
+        d.box('GatPoly', x0 + 0.34 + fs[0] * p, yb - 0.15, xpc + 0.15, yb + 0.15)
+        d.pcont(xpc, yb)
+        d.stack(xpc, yb, 1, 3)
+    return sx, xpc
+
+
+# ---- the stage tile ----------------------------------------------------------------------------
+WT = 55.0                  # tile width
+X_SPINE = 0.8              # vss Metal1 spine (1.0 wide) at the tile's outer edge
+X_TM, X_TL = 2.0, 2.7      # Metal4 straps of the tail nodes
+X_U = [3.4 + 0.7 * j for j in range(7)]   # Metal4 straps of the DAC's u nodes
+X_ROW = 8.5                # DAC rows start here
+YH = 5.6                   # HBT row centre
+YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
+YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
+Y_TL, Y_TM = YH + 4.9, YH + 5.7  # tl and tm runs (Metal2) to the straps, off the buses
+HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, m2, l1, l2 from the inner edge
+XR_N, XR_P = 25.0, 22.0    # loads (left edge of the body)
+Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
+Y_VDD_LO, Y_VDD_HI = YBP + 1.15, Y_VDD + 0.29   # the rail's edges (1.7 um)
+YK0 = 14.3                 # band bank p (MIM bottom)
+YKN = YK0 + 9.6            # band bank n
+X_VP = 46.0                # bank p's down via to the s_p bus
+X_VN = WT - 1.78           # bank n's down via (TopMetal1 strip on the tile's inner edge)
+LANE_N, LANE_P = 0.6, 1.7  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
+
+
+LINES = []                 # (net, layer, y) of the tile's lines that reach its outer edge x = 0
+
+
+def bank_x():
+    """right edges of the band units' MIMs, unit 0 (largest) nearest the inner edge"""
+    xr, out = WT - 6.6, []
+    for s in CB:
+        out.append(xr)
+        xr -= s + 1.8
+    return out
+
+
+def draw_bank(d, yb0, tm1_down):
+    """seven units on one output: MIMs bottom-aligned at yb0, their TopMetal1 joined by a bar,
+    each switch under its own unit (drain on the bottom plate through a stack in the plate's
+    margin, source to the vss rail below, gate up to its band line above the bank)"""
+    xr = bank_x()
+    for i, s in enumerate(CB):
+        xl = xr[i] - s
+        d.place('cmim', xl, yb0, w=um(s), l=um(s))
+        xs = xl + 0.3
+        d.place('nmosHV', xs, yb0 + 0.3, w=um(WB[i]), l=um(LS), ng=1)
+        xsd, xdd = xs + 0.15, xs + 0.98
+        d.vline('M1', xdd, yb0 - 0.3, yb0 + 0.3, 0.16)       # drain down into the plate margin
+        d.stack(xdd, yb0 - 0.3, 1, 5)
+        d.vline('M1', xsd, yb0 - 1.0, yb0 + 0.3, 0.16)       # source to the vss rail
+        yl = yb0 + 5.3 + 0.42 * i                             # band line bt_i
+        gx = xs + 0.34
+        d.box('GatPoly', gx, yb0 + 0.3 + WB[i] + 0.1, gx + LS, yl + 0.15)
+        d.pcont(gx + LS / 2, yl)
+        d.via(1, gx + LS / 2, yl)
+    # TopMetal1 bar over all seven MIMs
+    d.box('TM1', xr[6] - CB[6] + 0.185, yb0 + 0.2, xr[0] - 0.185, yb0 + 1.84)
+    # vss rail and its tie under the bank, band lines above it (full tile width)
+    d.hline('M1', X_SPINE, WT, yb0 - 1.0, 0.5)
+    d.ptap(xr[6] - CB[6] - 0.6, xr[0] + 0.6, yb0 - 1.0)
+    for i in range(7):
+        d.hline('M2', 0.0, WT, yb0 + 5.3 + 0.42 * i, 0.2)
+        LINES.append(('bt%d' % i, 'M2', yb0 + 5.3 + 0.42 * i))
+    tm1_down()
+
+
+def draw_tile(ly, cell):
+    d = Draw(ly, cell)
+    # ---- HBT row: m1, m2, l1, l2 from the inner edge (the inputs nearest the next tiles)
+    for x in HX:
+        d.place('npn13G2', x, YH, Nx=1)
+    xm1, xm2, xl1, xl2 = HX
+    # s_n = C(m1), C(l1), B(l2) on the Metal3 bus; s_p = C(m2), C(l2), B(l1) on the Metal4 bus
+    for x, y in ((xm1 - 0.75, YC), (xl1 - 0.75, YC), (xl2 - 0.75, YB)):
+        d.stack(x, y, 1, 3, flat=True)
+        d.vline('M3', x, y, YBN, 0.38)
+    for x, y in ((xm2 + 0.75, YC), (xl2 + 0.75, YC), (xl1 + 0.75, YB)):
+        d.stack(x, y, 1, 4, flat=True)
+        d.vline('M4', x, y, YBP, 0.38)
+    d.hline('M3', XR_N + 0.8, WT - 1.0, YBN, 0.4)
+    d.hline('M4', XR_P + 0.8, WT - 1.2, YBP, 0.4)
+    # loads: bottom heads on the buses, top heads on the vddh rail
+    for xr, hi in ((XR_N, 3), (XR_P, 4)):
+        d.place('rppd', xr, YBN + 0.28, w=um(RL_W), l=um(RL_L), b=0)
+        for dx in (0.7, 1.3):                 # two via stacks a head: 0.42 mA a load
+            d.stack(xr + dx, YBN, 1, hi)
+            d.stack(xr + dx, Y_VDD, 1, 5)
+        d.hline(MET[hi - 1], xr + 0.6, xr + 1.4, YBN, 0.38)
+    d.vline('M4', XR_P + 1.0, YBN, YBP, 0.38)
+    # vddh: a Metal5 rail 1.7 um wide (it carries this tile's and the next tile's 0.84 mA, at an
+    # assumed 1 mA per um of thin metal), 0.95 um above the s_p bus, 0.34 um under the banks' pads
+    d.box('M5', 0.0, Y_VDD_LO, WT, Y_VDD_HI)
+    # tails: tm = E(m1)-E(m2), tl = E(l1)-E(l2), each a Metal2 bar between the two emitters, up
+    # its middle and along to its strap on Metal2 (tl lower, so that neither crosses the other)
+    for (xa, xb), xs, yr in (((xm2, xm1), X_TM, Y_TM), ((xl2, xl1), X_TL, Y_TL)):
+        d.hline('M2', xa, xb, YH, 0.4)
+        xt = (xa + xb) / 2
+        d.vline('M2', xt, YH, yr + 0.2, 0.4)
+        d.hline('M2', xs - 0.2, xt + 0.2, yr, 0.4)
+        d.stack(xs, yr, 2, 4)
+
+    # ---- band banks
+    def down_p():
+        d.box('TM1', X_VP - 0.82, YK0 - 1.94, X_VP + 0.82, YK0 + 1.84)
+        d.via(5, X_VP, YK0 - 1.2)
+        d.box('M5', X_VP - 0.31, YK0 - 1.51, X_VP + 0.31, YK0 - 0.89)
+        d.stack(X_VP, YK0 - 1.2, 4, 5)
+        d.vline('M4', X_VP, YBP, YK0 - 1.2, 0.38)
+
+    def down_n():
+        d.box('TM1', X_VN - 0.82, YK0 - 1.94, X_VN + 0.82, YKN + 1.84)
+        d.box('TM1', bank_x()[0] - 1.0, YKN + 0.2, X_VN, YKN + 1.84)
+        d.via(5, X_VN, YK0 - 1.2)
+        d.box('M5', X_VN - 0.31, YK0 - 1.51, X_VN + 0.31, YK0 - 0.89)
+        d.stack(X_VN, YK0 - 1.2, 3, 5)
+        d.vline('M3', X_VN, YBN, YK0 - 1.2, 0.38)
+
+    draw_bank(d, YK0, down_p)
+    draw_bank(d, YKN, down_n)
+
+    # ---- vss spine, straps
+    top = draw_dac(d)
+    # vss spine: Metal1 3.3 um wide, grown outward (it carries this tile's and the neighbour's
+    # return, 1.7 mA, at an assumed 1 mA per um)
+    d.box('M1', X_SPINE - 2.8, 0.0, X_SPINE + 0.5, top)
+    d.vtap(X_SPINE, 0.6, top - 0.6)
+    d.vline('M4', X_TM, Y_TM, top - 0.5, 0.3)
+    d.vline('M4', X_TL, Y_TL, top - 0.5, 0.3)
+    return top
+
+
+def draw_dac(d):
+    """tails, DAC sinks and steering pairs in rows (tile frame); returns the tile's top"""
+    pl, pd = LU + 0.38, LD + 0.38
+    y = 34.8
+    rows = []
+    # -- tails: 119 fingers in rows of 30, 30, 30, 29; tl takes three double strips and the last
+    # single one (7 units), spread over the rows so that both tails see the same gradient
+    tl_strips = {(0, 15), (1, 15), (2, 15), (3, 29)}
+    for r, ng in enumerate((30, 30, 30, 29)):
+        strips = []
+        for k in range(ng + 1):
+            if k % 2 == 0:
+                strips.append(('vss', 'down'))
+            else:
+                strips.append(('tl' if (r, k) in tl_strips else 'tm', 'up'))
+        tr = {'vss': ('M1', y - 1.3), 'tm': ('M2', y + WU + 0.55), 'tl': ('M2', y + WU + 0.97)}
+        rows.append(('tail', y, WU, LU, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
+        y += 7.2
+    # -- steering, bits 6 and 5
+    y = y - 7.2 + 5.2 + 0.25 + 1.45 + 0.9
+    for j, ng in ((6, 44), (6, 44), (6, 40), (5, 32), (5, 32)):
+        rows.append(steer_row(j, ng, y))
+        y += 3.8
+    # -- unit sinks: 127 units in rows of 32, 32, 32, 31, bits interleaved over the 63 double
+    # drain strips (strip i of 1..63 serves bit 6 - trailing zeros of i: bit 6 on every other
+    # strip, bit 5 on every fourth, ..., bit 1 in the middle) and bit 0 on the last single one
+    y = y - 3.8 + 1.95 + 0.25 + 1.75 + 0.2
+    idx = 0
+    for r, ng in enumerate((32, 32, 32, 31)):
+        strips = []
+        for k in range(ng + 1):
+            if k % 2 == 0:
+                strips.append(('vss', 'down'))
+            elif r == 3 and k == ng:
+                strips.append(('u0', 'up'))
+            else:
+                idx += 1
+                tz = (idx & -idx).bit_length() - 1
+                strips.append(('u%d' % (6 - tz), 'up'))
+        tr = {'vss': ('M1', y - 1.3)}
+        for j in range(7):
+            tr['u%d' % j] = ('M2', y + WD + 0.55 + 0.42 * j)
+        rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
+        y += 6.2
+    y = y - 6.2 + 4.2 + 0.25 + 1.45 + 0.2
+    for j, ng in ((4, 32), (3, 16), (2, 8), (1, 4), (0, 2)):
+        rows.append(steer_row(j, ng, y))
+        y += 3.8
+    top = y - 3.8 + 2.4
+    # a last tie row on top (latch-up distance of the top steering rows)
+    d.hline('M1', X_SPINE, WT, top + 0.75, 2.0)    # the top rail joins the next tile's
+    d.ptap(X_ROW, X_ROW + 40, top + 0.75)
+    for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
+        sx, xpc = mosrow(d, X_ROW, y0, wf, l, ng, strips, gates, tr, bars)
+        for net, (lay, yt) in tr.items():
+            xs = [sx[k] for k, (n, m) in enumerate(strips) if n == net]
+            if lay == 'mid' or not xs:
+                continue
+            if lay == 'M1':
+                d.hline('M1', X_SPINE, xs[-1] + 0.08, yt, 0.6)
+                d.ptap(X_ROW, xs[-1], yt)
+                continue
+            xstrap = {'tm': X_TM, 'tl': X_TL}.get(net) or X_U[int(net[1])]
+            d.hline('M2', xstrap - 0.2, xs[-1] + 0.2, yt, 0.2)
+            d.stack(xstrap, yt, 2, 4, skip=(2,))
+        for side, yb in bars.items():
+            d.hline('M3', 0.0, WT, yb, 0.3)
+            if kind == 'steer':
+                j = int(tr['u'][1][1])
+                LINES.append(('f%d%s' % (j, 'p' if side == 'up' else 'n'), 'M3', yb))
+            else:
+                LINES.append(('ib', 'M3', yb))
+        if kind == 'steer':
+            j = int(tr['u'][1][1])
+            xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
+            d.hline('M2', X_U[j] - 0.2, xu[-1] + 0.2, y0 + wf / 2, 0.2)
+            d.stack(X_U[j], y0 + wf / 2, 2, 4, skip=(2,))
+    ytop = top + 2.05
+    ybot = 34.8 + 0.0
+    for x in X_U:
+        d.vline('M4', x, 60.0, ytop - 0.8, 0.3)
+    return ytop
+
+
+def steer_row(j, ng, y):
+    """bit j's steering fingers: strips tm u tl u tm ..., gates p n n p p ..."""
+    strips, gates = [], []
+    for k in range(ng + 1):
+        if k % 2 == 1:
+            strips.append(('u%d' % j, 'mid'))
+        else:
+            strips.append(('tm', 'up') if (k // 2) % 2 == 0 else ('tl', 'down'))
+    for f in range(ng):
+        e = f if f % 2 == 0 else f + 1
+        gates.append('up' if (e // 2) % 2 == 0 else 'down')
+    tr = {'tm': ('M2', y + WS + 1.25), 'tl': ('M2', y - 1.25), 'u': ('mid', 'u%d' % j)}
+    return ('steer', y, WS, LS, ng, strips, gates, tr, {'up': y + WS + 0.55, 'down': y - 0.55})
+
+
+
+# ---- the top level -----------------------------------------------------------------------------
+TRANS = {1: db.DCplxTrans(1, 0, False, -WT, 0), 2: db.DCplxTrans(1, 180, True, WT, 0),
+         3: db.DCplxTrans(1, 180, False, WT, 0), 4: db.DCplxTrans(1, 0, True, -WT, 0)}
+# stage k's (s_p, s_n) nets
+OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
+XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every 0.7 um to the left
+VNETS = ['ib'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
+        ['bt%d' % i for i in range(7)]
+XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
+Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
+Y_VDDR = -128.2            # drivers' vddh rail (Metal1 on n-taps)
+Y_NTOP = -138.0            # top of the drivers' and decoder's NMOS actives
+Y_PTOP = -129.6            # top of the drivers' PMOS actives
+Y_VSSR = -141.5            # their vss rail
+Y_FP = -140.3              # fine-bit inputs f0..f6 (poly contacts over the vss rail, on Metal1)
+Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the decoder's NMOS
+Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines)
+Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
+DCOL, KCOL = 7.0, 7.0      # column pitch of a driver and of a decoder gate
+XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
+
+
+def hop_h(d):
+    """stage 1 -> 2 and 3 -> 4 (frame of the source): s_p to the next m1, s_n to the next m2,
+    down through the source's row on Metal5, across the centre line in the lane, up into the
+    next row's base strips. The two drops are 1.6 um apart and the wires 0.3 um wide (Metal5 on
+    both outputs side by side: their coupling counts twice between outputs that swing apart)"""
+    xn, xp = WT - 3.0, WT - 1.4
+    xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[1] + 0.6)
+    d.stack(xn, YBN, 3, 5)
+    d.vline('M5', xn, LANE_N - 0.15, YBN, 0.3)
+    d.hline('M5', xn - 0.15, xm2 + 0.15, LANE_N, 0.3)
+    d.vline('M5', xm2, LANE_N - 0.15, YB, 0.3)
+    d.stack(xm2, YB, 1, 5, flat=True)
+    d.stack(xp, YBP, 4, 5)
+    d.vline('M5', xp, LANE_P - 0.15, YBP, 0.3)
+    d.hline('M5', xp - 0.15, xm1 + 0.15, LANE_P, 0.3)
+    d.vline('M5', xm1, LANE_P - 0.15, YB, 0.3)
+    d.stack(xm1, YB, 1, 5, flat=True)
+
+
+def hop_v(d, crossed):
+    """stage 2 -> 3 and 4 -> 1 (frame of the source): Metal4 straight down across the centre
+    line into the next row (mirrored in y), a short jog onto its base strip. Stage 4 -> 1 is
+    crossed (on to m1, op to m2: the ring's odd inversion)"""
+    xa, xb = HX[0] - 0.6, HX[1] - 0.6
+    ba, bb = HX[0] + 0.6, HX[1] + 0.6
+    for x, net in ((xa, 'n' if crossed else 'p'), (xb, 'p' if crossed else 'n')):
+        if net == 'p':
+            d.vline('M4', x, -YB, YBP, 0.38)
+        else:
+            d.stack(x, YBN, 3, 4)
+            d.vline('M4', x, -YB, YBN, 0.38)
+    for x, b in ((xa, ba), (xb, bb)):
+        d.hline('M4', x - 0.19, b + 0.19, -YB, 0.38)
+        d.stack(b, -YB, 1, 4, flat=True)
+
+
+def draw_top(ly, tile, ytop):
+    top = ly.create_cell('ring')
+    for k, t in TRANS.items():
+        top.insert(db.DCellInstArray(tile.cell_index(), t))
+    for k in (1, 3):
+        hop_h(Draw(ly, top, TRANS[k]))
+    hop_v(Draw(ly, top, TRANS[2]), False)
+    hop_v(Draw(ly, top, TRANS[4]), True)
+    d = Draw(ly, top)
+    # ports on the stage outputs (s_p on its Metal4 bus, s_n on its Metal3 bus)
+    for k in (1, 4):
+        dk = Draw(ly, top, TRANS[k])
+        dk.label('M4', 40.0, YBP, OUTS[k][0])
+        dk.label('M3', 40.0, YBN, OUTS[k][1])
+
+    # ---- strip: vertical lines joining both halves' lines, down to the output bus
+    ybus = {}
+    for m, n in enumerate(VNETS[1:]):
+        ybus[n] = Y_BUS0 - 0.42 * m
+    for n, x in XV.items():
+        ys = [y for (nn, lay, y) in LINES if nn == n]
+        ylo = ybus.get(n, Y_BUS0 + 1.0)
+        d.vline('M4', x, ylo - 0.2, max(ys) + 0.2, 0.3)
+        for (nn, lay, y) in LINES:
+            if nn != n:
+                continue
+            for yy in (y, -y):
+                d.hline(lay, x - 0.2, -WT, yy, 0.3 if lay == 'M3' else 0.2)
+                d.stack(x, yy, 2 if lay == 'M2' else 3, 4, skip=(2,) if lay == 'M2' else ())
+    # ---- reference mref (10 tail units, drain = gate = ib) beside the ib line, under tile 4
+    xm = -WT + 10.0
+    ym = -ytop - 6.0
+    sx, xpc = mosrow(d, xm, ym, WU, LU, 10, [('vss', 'down') if k % 2 == 0 else ('ib', 'up')
+                                              for k in range(11)], ['down'] * 10,
+                     {'vss': ('M1', ym - 1.3), 'ib': ('M2', ym + WU + 0.55)}, {'down': ym - 0.55})
+    d.hline('M1', -WT + X_SPINE, sx[-1] + 0.08, ym - 1.3, 0.6)
+    d.ptap(xm, sx[-1], ym - 1.3)
+    d.hline('M2', XV['ib'] - 0.2, sx[-1] + 0.2, ym + WU + 0.55, 0.2)
+    d.stack(XV['ib'], ym + WU + 0.55, 2, 4, skip=(2,))
+    d.hline('M3', XV['ib'] - 0.2, xpc, ym - 0.55, 0.3)
+    d.stack(XV['ib'], ym - 0.55, 3, 4)
+    d.label('M2', xm + 3.0, ym + WU + 0.55, 'ib')
+    # the tile spines reach down to the reference's rail
+    d.vline('M1', -WT + X_SPINE, Y_VSSR, -ytop + 0.5, 1.0)
+    draw_strip(d, ybus)
+    return top, None
+
+
+def pullup(d, x0, node_y):
+    """one 380 um pull-up: two 190 um rppd in series (joined at the top), the second one's foot
+    on the vddh rail, the first one's foot down on Metal2 to its node at node_y (returned x)"""
+    seg = RP_L / 2
+    for u in (0.5, 2.0):
+        d.place('rppd', x0 + u, Y_RES, w=um(RP_W), l=um(seg), b=0)
+    d.box('M1', x0 + 0.52, Y_RES + seg + 0.13, x0 + 2.48, Y_RES + seg + 0.43)
+    d.vline('M1', x0 + 2.25, Y_VDDR, Y_RES - 0.13, 0.3)
+    d.stack(x0 + 0.75, Y_RES - 0.28, 1, 2)
+    d.vline('M2', x0 + 0.75, node_y, Y_RES - 0.28, 0.3)
+    return x0 + 0.75
+
+
+def bus_out(d, x, y, net, ybus):
+    """a node (Metal1 at (x, y)) to its vertical line: Metal3 down to its bus track, Metal2 east"""
+    d.stack(x, y, 1, 3)
+    d.vline('M3', x, ybus[net], y, 0.3)
+    d.stack(x, ybus[net], 2, 3, skip=(2,))
+    d.hline('M2', x - 0.2, XV[net] + 0.2, ybus[net], 0.2)
+    d.stack(XV[net], ybus[net], 2, 4, skip=(2,))
+
+
+def draw_strip(d, ybus):
+    """pull-ups over their circuits: seven fine-bit drivers, then the band decoder's seven gates"""
+    xe = XD0 + 7 * DCOL + 7 * KCOL
+    d.hline('M1', XD0, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
+    d.ntap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, Y_VDDR)
+    d.box('NW', XD0 - 0.3, Y_PTOP - 4.0 - 0.7, XD0 + 7 * DCOL - 0.1, Y_VDDR + 0.7)
+    d.hline('M1', XD0, -WT + X_SPINE, Y_VSSR, 0.5)
+    d.ptap(XD0 + 0.2, xe - 0.2, Y_VSSR)
+    # one thick-oxide region over every hv device of the strip, one pSD over its PMOS row
+    d.box('TGO', XD0 - 0.6, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
+    d.box('pSD', XD0 + 2.0, Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
+    # vddh: the rail up to the tiles' Metal5 rails
+    xvd = XV[VNETS[-1]] - 1.0
+    d.stack(xvd, Y_VDDR, 1, 5)
+    d.vline('M5', xvd, Y_VDDR, -Y_VDD_LO, 0.6)
+    # the two halves' vddh rails joined over the strip's lines (1.7 mA a half)
+    d.box('M5', xvd - 1.1, -Y_VDD_HI, xvd + 1.1, Y_VDD_HI)
+    for sgn in (1, -1):
+        d.box('M5', xvd - 1.1, sgn * Y_VDD_LO, -WT + 0.5, sgn * Y_VDD_HI)
+    d.label('M5', xvd, 0.0, 'vddh')
+    d.label('M1', -WT + X_SPINE - 1.0, 0.0, 'vss')
+    # -- fine-bit drivers: fj -> fjs (mf under the pull-up), fjp = inv(fjs), fjn = inv(fjp)
+    for j, (wp, wn) in enumerate(DRV):
+        x0 = XD0 + DCOL * j
+        ng = 2 if wp >= 4 else 1
+        wpf, wnf = wp / ng, wn / ng
+        pullup(d, x0, Y_G1)
+        # mf: drain fjs, gate fj (the port), source vss
+        d.place('nmosHV', x0 + 0.3, Y_NTOP - 1.0, w=um(1.0), l=um(LS), ng=1)
+        d.vline('M1', x0 + 0.45, Y_VSSR, Y_NTOP - 1.0, 0.16)
+        d.vline('M1', x0 + 1.28, Y_NTOP, Y_G1, 0.16)
+        d.stack(x0 + 1.28, Y_G1, 1, 2, skip=(2,))
+        d.box('GatPoly', x0 + 0.64, Y_FP - 0.15, x0 + 1.09, Y_NTOP - 1.0 - 0.1)
+        d.pcont(x0 + 0.865, Y_FP)
+        d.label('M1', x0 + 0.865, Y_FP, 'f%d' % j)
+        d.hline('M2', x0 + 0.6, x0 + 2.3 + 0.565 + 0.2, Y_G1, 0.2)
+        for k, X in enumerate((x0 + 2.3, x0 + 4.8)):
+            d.place('pmosHV', X, Y_PTOP - wpf, w=um(wp), l=um(LS), ng=ng)
+            d.place('nmosHV', X, Y_NTOP - wnf, w=um(wn), l=um(LS), ng=ng)
+            for s in range(0, ng + 1, 2):        # sources: PMOS up to vddh, NMOS down to vss
+                d.vline('M1', X + 0.15 + 0.83 * s, Y_PTOP, Y_VDDR, 0.16)
+                d.vline('M1', X + 0.15 + 0.83 * s, Y_VSSR, Y_NTOP - wnf, 0.16)
+            d.vline('M1', X + 0.98, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
+            for f in range(ng):                  # common gate: poly from NMOS to PMOS
+                gx = X + 0.34 + 0.83 * f
+                d.box('GatPoly', gx, Y_NTOP + 0.1, gx + LS, Y_PTOP - wpf - 0.1)
+            yg = Y_G1 if k == 0 else Y_G2
+            if ng == 2:
+                d.box('GatPoly', X + 0.34, yg - 0.15, X + 1.62, yg + 0.15)
+            d.pcont(X + 0.565, yg)
+        d.via(1, x0 + 2.865, Y_G1)                # fjs onto inverter 1's gate
+        d.hline('M1', x0 + 3.28, x0 + 4.8 + 0.565, Y_G2, 0.2)   # fjp onto inverter 2's gate
+        bus_out(d, x0 + 3.28, Y_O1, 'f%dp' % j, ybus)
+        bus_out(d, x0 + 5.78, Y_O1, 'f%dn' % j, ybus)
+    # -- band decoder: bt_k pulled down while the code exceeds k
+    for m, ci in enumerate(Y_CIN):
+        d.hline('M2', XD0 + 7 * DCOL, xe, ci, 0.2)
+        d.label('M2', XD0 + 7 * DCOL + 1.0, ci, 'c%d' % m)
+    for k in range(7):
+        x0 = XD0 + 7 * DCOL + KCOL * k
+        pullup(d, x0, Y_J)
+        u = x0 + 1.2
+        bts = [x0 + 0.75]
+        for br in DEC[k]:
+            ng = len(br)
+            d.place('nmosHV', u, Y_NTOP - 1.0, w=um(1.0 * ng), l=um(LS), ng=ng)
+            d.vline('M1', u + 0.15, Y_NTOP, Y_J, 0.16)
+            bts.append(u + 0.15)
+            d.vline('M1', u + 0.15 + 0.83 * ng, Y_VSSR, Y_NTOP - 1.0, 0.16)
+            for f, c in enumerate(br):
+                gx = u + 0.34 + 0.83 * f
+                yc = Y_CIN[int(c[1])]
+                d.box('GatPoly', gx, Y_NTOP - 0.1, gx + LS, yc + 0.15)
+                d.pcont(gx + LS / 2, yc)
+                d.via(1, gx + LS / 2, yc)
+            u += 0.3 + 0.83 * ng + 0.6
+        d.hline('M1', min(bts) - 0.08, max(bts) + 0.08, Y_J, 0.2)
+        d.stack(x0 + 0.75, Y_J, 1, 2)
+        bus_out(d, max(bts), Y_J, 'bt%d' % k, ybus)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--tile', action='store_true', help='the stage tile alone (DRC while drawing)')
+    ap.add_argument('--out', default='build/gds/ring.gds')
+    ap.add_argument('--png', help='also a picture of the layout (the kit layer colours)')
+    a = ap.parse_args()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    tile = ly.create_cell('ring_stage')
+    ytop = draw_tile(ly, tile)
+    top = tile if a.tile else draw_top(ly, tile, ytop)[0]
+    top.flatten(-1, True)
+    for c in list(ly.each_cell()):
+        if c.cell_index() != top.cell_index():
+            pass
+    os.makedirs(os.path.dirname(a.out), exist_ok=True)
+    ly.write(a.out, db.SaveLayoutOptions())
+    print('wrote', a.out, top.name, top.dbbox())
+    if a.png:
+        picture(a.out, a.png)
+
+
+def picture(gds, png):
+    """a picture of the layout in the kit's layer colours, the PCells' text layer hidden"""
+    import klayout.lay as lay
+    lv = lay.LayoutView()
+    lv.load_layout(gds, True)
+    lv.load_layer_props(os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
+    it = lv.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        if node.source_layer in (63, 51, 52):      # TEXT, HeatTrans, HeatRes
+            node.visible = False
+        it.next()
+    lv.max_hier()
+    lv.zoom_fit()
+    lv.set_config('background-color', '#ffffff')
+    lv.set_config('grid-visible', 'false')
+    os.makedirs(os.path.dirname(png) or '.', exist_ok=True)
+    lv.save_image(png, 760, 1000)
+    print('wrote', png, os.path.getsize(png), 'bytes')
+
+
+if __name__ == '__main__':
+    main()
