@@ -61,7 +61,8 @@ WU, LU = 4.0, 1.0          # tail unit (and mref unit)
 WD, LD = 0.85, 1.0         # DAC unit sink
 WS, LS = 0.5, 0.45         # steering switch per unit
 CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
-WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6 (l = LS)
+WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
+LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
 M_MAIN, M_LATCH = 112, 7   # tail units of the main and latch tails
 RL_W, RL_L = 2.0, 3.7      # loads rppd
 RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
@@ -258,16 +259,16 @@ def draw_bank(d, yb0, tm1_down):
         xl = xr[i] - s
         d.place('cmim', xl, yb0, w=um(s), l=um(s))
         xs = xl + 0.3
-        d.place('nmosHV', xs, yb0 + 0.3, w=um(WB[i]), l=um(LS), ng=1)
-        xsd, xdd = xs + 0.15, xs + 0.98
+        d.place('nmosHV', xs, yb0 + 0.3, w=um(WB[i]), l=um(LB), ng=1)
+        xsd, xdd = xs + 0.15, xs + 0.53 + LB                   # source and drain strips
         d.vline('M1', xdd, yb0 - 0.3, yb0 + 0.3, 0.16)       # drain down into the plate margin
         d.stack(xdd, yb0 - 0.3, 1, 5)
         d.vline('M1', xsd, yb0 - 1.0, yb0 + 0.3, 0.16)       # source to the vss rail
         yl = yb0 + 5.3 + 0.42 * i                             # band line bt_i
         gx = xs + 0.34
-        d.box('GatPoly', gx, yb0 + 0.3 + WB[i] + 0.1, gx + LS, yl + 0.15)
-        d.pcont(gx + LS / 2, yl)
-        d.via(1, gx + LS / 2, yl)
+        d.box('GatPoly', gx, yb0 + 0.3 + WB[i] + 0.1, gx + LB, yl + 0.15)
+        d.pcont(gx + LB / 2, yl)
+        d.via(1, gx + LB / 2, yl)
     # TopMetal1 bar over all seven MIMs
     d.box('TM1', xr[6] - CB[6] + 0.185, yb0 + 0.2, xr[0] - 0.185, yb0 + 1.84)
     # vss rail and its tie under the bank, band lines above it (full tile width)
