@@ -23,15 +23,18 @@ qn_fc the same port charge on xn (the dummy: about zero).
 
 C_node, the ring's stage-1 node capacitance, is estimated from the ring's schematic at the corner
 by a small-signal run (node_cap_ff): every element of analog/ring.sp on xp but its load (its two
-pair HBTs' collectors, the latch's and stage 2's bases, the band bank, its wire estimate Cw1p),
+pair HBTs' collectors, the latch's and stage 2's bases, the band bank; the drawn ring's schematic
+has no wire estimate since its wiring is in its extraction, which this estimate leaves out),
 with the elements behind the bank's plates (the band switches), copied from the file; the other
 nodes held at the stage's rest: xn, op, on, s2n, s2p at vddh - 0.22 V; the tails tm1, tm2 and tl1
 as DC sinks of the stage's balanced branch currents under 1 nF (a differential kick sees them as
 AC ground); the band switches' gates at the code of band 7, where every unit is out (the least
 capacitance, so the deepest dip and the least charge: the bound's worst band). C_node is the
 capacitive part of the current that a 1 V AC source at 3.2 GHz on xp drives, over 2 pi f.
-The top level's wire from the injector to the ring (80 um of Metal3) is left out (more capacitance
-would only deepen the charge).
+The top level's wire from the injector to the ring (80 um of Metal3, cw_inj_ring) and the drawn
+ring's own wiring on xp (about 14 fF extracted) are left out: more capacitance would only deepen
+the charge, so the estimate errs on the bound's side. The figures below were measured with the
+ring's 8.4 fF estimate Cw1p still in its schematic.
 
 Measured (ngspice 45, 2026-12-20; the layout of layout/injector.py, 2059 um2, 152.6 fF of wiring):
                                      tt      slow    fast

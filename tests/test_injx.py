@@ -101,7 +101,7 @@ def test_node_cap_deck_takes_the_ring_node(tmp_path):
         header = tmp_path / "header.spice"
     deck = injx.node_cap_deck(Stub(), band=7)
     names = {line.split()[0].lower() for line in deck.splitlines() if line[:1].lower() in "xc"}
-    assert {"xq1m2", "xq1l1", "xq1l2", "xq2m1", "cw1p", "xc1p0", "xs1p6"} <= names
+    assert {"xq1m2", "xq1l1", "xq1l2", "xq2m1", "xc1p0", "xs1p6"} <= names
     assert "xr1p" not in names and "xq1m1" not in names and "xc1n0" not in names
     assert "vbt0 bt0 0 {vddh * 0}" in deck
     assert "vbt6 bt6 0 {vddh * 1}" in injx.node_cap_deck(Stub(), band=6)
