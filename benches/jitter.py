@@ -557,7 +557,7 @@ def path_transient(corner, psd):
 def main():
     corner = Corner()
     print(f"* jitter at {corner.name}: an ESTIMATE from .noise, charge kicks (ISF), kappa and the realignment "
-          "transfer (schematic, ngspice); devices are silent in transient")
+          f"transfer ({corner.views}, ngspice); devices are silent in transient")
     # two chains side by side, of about equal length: the ring's codes and sensitivities, the
     # kicks, then the two kappa sessions (they need the kicks' local periods); the
     # output path's noise and transient, then the stage noise at the ring's codes

@@ -296,7 +296,7 @@ def block_side(corner, code, inj_delay, table_job, kap):
               "kvdd_per_v": 0.0, "kvddh_per_v": 0.0, "kappa": kap["kappa"], "inj_delay_s": inj_delay,
               "inj_delay_per_v": 0.0, "inj_delay_per_k": 0.0, "realign": kap["curve"]["points"]}
     band, fine = code
-    head = [f"EMILC loop-model parameters at corner {corner.name}, schematic; written by benches/loop.py "
+    head = [f"EMILC loop-model parameters at corner {corner.name}, {corner.views}; written by benches/loop.py "
             "for the model's step scenario at the loop's preset codes",
             model.run_banner(corner, "loop"),
             f"code table (model.code_table) and the phase-transfer curve and kappa (model.kappa_run at band "
@@ -393,7 +393,7 @@ def main():
     kappa = blocks_result["kappa"]
     print("* phases at the injected edges (UI, schematic): " + " ".join(f"{x:+.3f}" for x in phases))
     if comparison is not None:
-        print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (schematic): errors from the "
+        print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (transistors): errors from the "
               "step on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
               f"{kappa:.4f} from the block run at band {band} fine {fine}, C++ loop model) "
               + " ".join(f"{e:+.4f}" for e in predicted[:8]) + f"; worst at cycle {comparison['worst_cycle']}")

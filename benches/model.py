@@ -558,7 +558,7 @@ def format_params(params, table, comments):
 
 def write_params(path, corner, result, how):
     """Writes the parameter file; `how` says which run and command made it."""
-    head = [f"EMILC loop-model parameters at corner {corner.name}, schematic; written by benches/model.py",
+    head = [f"EMILC loop-model parameters at corner {corner.name}, {corner.views}; written by benches/model.py",
             how, "every figure below comes from ngspice runs of the schematic (transistors) at this corner"]
     text, with_curve = format_params(result["params"], result["table"], head + describe(corner, result))
     loopfit.read_params(text, BANDS, FINE_TOP)
@@ -651,7 +651,7 @@ def compare_freq(folder, param_path, code, steps):
         periods = run["errors"].size - 1
         model_e, model_settled = model_freqstep(folder, param_path, code, pct, periods)
         cmp = realign.freq_error_pct(run["errors"], model_e)
-        lines.append(f"frequency step {pct:+g} % (schematic, as read): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"]) + " UI; model (C++ freqstep "
+        lines.append(f"frequency step {pct:+g} % (transistors, as read): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"]) + " UI; model (C++ freqstep "
                      "on this parameter file) " + " ".join(f"{x:+.4f}" for x in model_e)
                      + f" UI, settled {model_settled:+.4f}; worst at K = {cmp['worst']}: {cmp['pct']:.2f} % of the "
                      f"transistors' settled shift {cmp['shift_ui']:+.4f} UI")
@@ -664,7 +664,7 @@ def curve_lines(corner, result):
     k = result["kappa"]
     lines = []
     for (name, x), drift in zip(k["branches"], k["drifts"]):
-        lines.append(f"curve run, {name} decay (schematic): x_k " + " ".join(f"{v:+.4f}" for v in x)
+        lines.append(f"curve run, {name} decay (transistors): x_k " + " ".join(f"{v:+.4f}" for v in x)
                      + f" UI; settled line's drift {drift:+.5f} UI a period")
     small, mapped = k["small"], k["small_mapped"]
     lines.append(f"slow-tail check: a {SMALL_STEP_UI} UI step after the curve's decays (edge "
@@ -691,7 +691,7 @@ def main():
     write_params(path, corner, result, run_banner(corner, "model"))
     k = result["kappa"]
     realign.write_csv(corner.dir / "realign.csv", k["branches"], k["curve"],
-                      f"{run_banner(corner, 'model')}: phase-transfer curve (schematic), band {k['code'][0]} "
+                      f"{run_banner(corner, 'model')}: phase-transfer curve ({corner.views}), band {k['code'][0]} "
                       f"fine {k['code'][1]}")
     for line in describe(corner, result):
         print(f"* {line}")
@@ -713,7 +713,7 @@ def main():
     for pct, run in sorted(result["beside"].items()):
         standin = realign.freqstep_standin(k["curve"]["points"], result["f0"], F_REF, N, pct, run["errors"].size - 1)
         cmp = realign.freq_error_pct(run["errors"], standin)
-        print(f"* frequency step {pct:+g} % (schematic): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
+        print(f"* frequency step {pct:+g} % ({corner.views}): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
               + f" UI as read (the lock's own drift before the step {run['drift']:+.5f} UI a period, not taken out)"
               + "; a Python stand-in of the model on the curve "
               "(meas/realign.py freqstep_standin, not the C++ model) " + " ".join(f"{x:+.4f}" for x in standin)
