@@ -300,7 +300,7 @@ def block_side(corner, code, inj_delay, table_job, kap):
             "for the model's step scenario at the loop's preset codes",
             model.run_banner(corner, "loop"),
             f"code table (model.code_table) and the phase-transfer curve and kappa (model.kappa_run at band "
-            f"{band} fine {fine}, the loop's preset) from ngspice runs of the schematic at this corner; inj_delay_s from the loop's delay run",
+            f"{band} fine {fine}, the loop's preset) from ngspice runs of the transistors at this corner; inj_delay_s from the loop's delay run",
             "tc1_per_k, tc2_per_k2, kvdd_per_v, kvddh_per_v, inj_delay_per_v, inj_delay_per_k: NOT MEASURED by this "
             "bench, written as 0 (the step scenario holds t0_c, vdd0_v and vddh0_v, where they drop out); "
             "bench model measures them"]

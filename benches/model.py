@@ -559,7 +559,7 @@ def format_params(params, table, comments):
 def write_params(path, corner, result, how):
     """Writes the parameter file; `how` says which run and command made it."""
     head = [f"EMILC loop-model parameters at corner {corner.name}, {corner.views}; written by benches/model.py",
-            how, "every figure below comes from ngspice runs of the schematic (transistors) at this corner"]
+            how, f"every figure below comes from ngspice runs of the transistors ({corner.views}) at this corner"]
     text, with_curve = format_params(result["params"], result["table"], head + describe(corner, result))
     loopfit.read_params(text, BANDS, FINE_TOP)
     Path(path).write_text(text)
