@@ -4,7 +4,7 @@ EMILC ring development bench: the frequency's budget for extracted capacitance o
 * The circuit is ring_tb's and the tune bench's (benchlib.RING_CIRCUIT: bandgap bias, an idle
 * injector on xp/xn, the ring-to-divider wire and the first divider on op/on, the divider's
 * outputs carrying 8.6 fF as benchlib.first_divider_load gives). On top of the schematic's own
-* loads (its Cw estimates included) the deck adds three groups of equal plain capacitors, one
+* loads (its Cw estimates included) the deck adds four groups of equal plain capacitors, one
 * group at a time, each set by `alter` between transients:
 *   out     cxo*: from each of the eight stage outputs (xp, xn, s2p, s2n, s3p, s3n, op, on) to
 *           ground: the extra wire and junction capacitance of a drawn stage output;
@@ -20,14 +20,16 @@ EMILC ring development bench: the frequency's budget for extracted capacitance o
 * The ring's internal nodes are reached by their flattened names (xring.s2p, xring.tm1): ngspice
 * names a subcircuit's internal node <instance>.<node>, and a top-level element on that name is
 * on the node itself (checked against a copy of the ring with the capacitors inside the
-* subcircuit: the same frequency to 5 digits).
+* subcircuit: the same frequency to all six digits printed).
+* Last for each code, the layout estimate's three cases with all four groups at once (RESULT
+* ... estimate NAME out O plate P miller M tail T f_ghz F; capacitances in fF).
 * Codes: band 7 fine 127 (the top of the range: fmax) and band 0 fine 0 (the bottom: fmin), set
 * by `alter` of the code sources. One transient of 6.2 ns at a 5 ps step a point; the frequency
 * over 6 whole cycles (band 7) or 4 (band 0) from the first rising zero crossing of
 * v(op) - v(on) after 1.2 ns (the tune bench reads over 1.2 ns to its window's end: at zero
-* added capacitance the two agree within about 0.1 %, see the budget note). Prints one line
-* RESULT band B fine F group G cx_ff C f_ghz F a point; a failed measurement stops the run
-* (devsim reports the error).
+* added capacitance the two agree within 0.01 % at slow and fast). Prints one line RESULT band B
+* fine F group G cx_ff C f_ghz F a point; a failed measurement leaves an error line, and devsim
+* then exits non-zero.
 * Measured: docs/ring-band-plan-extraction.md.
 .csparam vddc={vdd}
 vh vddh 0 {vddh}
@@ -364,6 +366,361 @@ alter cxp4n3 = $&cval
 alter cxp4n4 = $&cval
 alter cxp4n5 = $&cval
 alter cxp4n6 = $&cval
+* the layout estimate's cases (docs/ring-band-plan-extraction.md): all four groups at once
+let cval = 5e-15
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+let cval = 1.1e-15
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+let cval = 0.3e-15
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+let cval = 5e-15
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
+tran 5p 6.2n
+let ringd = v(op) - v(on)
+meas tran ta when ringd=0 rise=1 td=1.2n
+meas tran tb when ringd=0 rise=7 td=1.2n
+let f_ghz = 6 / (tb - ta) / 1e9
+echo RESULT band 7 fine 127 estimate low out 5 plate 1.1 miller 0.3 tail 5 f_ghz $&f_ghz
+destroy all
+let cval = 8.4e-15
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+let cval = 1.5e-15
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+let cval = 0.4e-15
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+let cval = 10e-15
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
+tran 5p 6.2n
+let ringd = v(op) - v(on)
+meas tran ta when ringd=0 rise=1 td=1.2n
+meas tran tb when ringd=0 rise=7 td=1.2n
+let f_ghz = 6 / (tb - ta) / 1e9
+echo RESULT band 7 fine 127 estimate central out 8.4 plate 1.5 miller 0.4 tail 10 f_ghz $&f_ghz
+destroy all
+let cval = 12e-15
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+let cval = 3.0e-15
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+let cval = 0.5e-15
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+let cval = 20e-15
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
+tran 5p 6.2n
+let ringd = v(op) - v(on)
+meas tran ta when ringd=0 rise=1 td=1.2n
+meas tran tb when ringd=0 rise=7 td=1.2n
+let f_ghz = 6 / (tb - ta) / 1e9
+echo RESULT band 7 fine 127 estimate high out 12 plate 3.0 miller 0.5 tail 20 f_ghz $&f_ghz
+destroy all
+let cval = 0
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
 * ---- band 0 fine 0: 4 cycles after 1.2 ns
 let vb = 0 * vddc
 let vf = 0 * vddc
@@ -581,5 +938,360 @@ alter cxp4n3 = $&cval
 alter cxp4n4 = $&cval
 alter cxp4n5 = $&cval
 alter cxp4n6 = $&cval
+* the layout estimate's cases (docs/ring-band-plan-extraction.md): all four groups at once
+let cval = 5e-15
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+let cval = 1.1e-15
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+let cval = 0.3e-15
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+let cval = 5e-15
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
+tran 5p 6.2n
+let ringd = v(op) - v(on)
+meas tran ta when ringd=0 rise=1 td=1.2n
+meas tran tb when ringd=0 rise=5 td=1.2n
+let f_ghz = 4 / (tb - ta) / 1e9
+echo RESULT band 0 fine 0 estimate low out 5 plate 1.1 miller 0.3 tail 5 f_ghz $&f_ghz
+destroy all
+let cval = 8.4e-15
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+let cval = 1.5e-15
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+let cval = 0.4e-15
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+let cval = 10e-15
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
+tran 5p 6.2n
+let ringd = v(op) - v(on)
+meas tran ta when ringd=0 rise=1 td=1.2n
+meas tran tb when ringd=0 rise=5 td=1.2n
+let f_ghz = 4 / (tb - ta) / 1e9
+echo RESULT band 0 fine 0 estimate central out 8.4 plate 1.5 miller 0.4 tail 10 f_ghz $&f_ghz
+destroy all
+let cval = 12e-15
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+let cval = 3.0e-15
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+let cval = 0.5e-15
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+let cval = 20e-15
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
+tran 5p 6.2n
+let ringd = v(op) - v(on)
+meas tran ta when ringd=0 rise=1 td=1.2n
+meas tran tb when ringd=0 rise=5 td=1.2n
+let f_ghz = 4 / (tb - ta) / 1e9
+echo RESULT band 0 fine 0 estimate high out 12 plate 3.0 miller 0.5 tail 20 f_ghz $&f_ghz
+destroy all
+let cval = 0
+alter cxo1p = $&cval
+alter cxo1n = $&cval
+alter cxo2p = $&cval
+alter cxo2n = $&cval
+alter cxo3p = $&cval
+alter cxo3n = $&cval
+alter cxo4p = $&cval
+alter cxo4n = $&cval
+alter cxp1p0 = $&cval
+alter cxp1p1 = $&cval
+alter cxp1p2 = $&cval
+alter cxp1p3 = $&cval
+alter cxp1p4 = $&cval
+alter cxp1p5 = $&cval
+alter cxp1p6 = $&cval
+alter cxp1n0 = $&cval
+alter cxp1n1 = $&cval
+alter cxp1n2 = $&cval
+alter cxp1n3 = $&cval
+alter cxp1n4 = $&cval
+alter cxp1n5 = $&cval
+alter cxp1n6 = $&cval
+alter cxp2p0 = $&cval
+alter cxp2p1 = $&cval
+alter cxp2p2 = $&cval
+alter cxp2p3 = $&cval
+alter cxp2p4 = $&cval
+alter cxp2p5 = $&cval
+alter cxp2p6 = $&cval
+alter cxp2n0 = $&cval
+alter cxp2n1 = $&cval
+alter cxp2n2 = $&cval
+alter cxp2n3 = $&cval
+alter cxp2n4 = $&cval
+alter cxp2n5 = $&cval
+alter cxp2n6 = $&cval
+alter cxp3p0 = $&cval
+alter cxp3p1 = $&cval
+alter cxp3p2 = $&cval
+alter cxp3p3 = $&cval
+alter cxp3p4 = $&cval
+alter cxp3p5 = $&cval
+alter cxp3p6 = $&cval
+alter cxp3n0 = $&cval
+alter cxp3n1 = $&cval
+alter cxp3n2 = $&cval
+alter cxp3n3 = $&cval
+alter cxp3n4 = $&cval
+alter cxp3n5 = $&cval
+alter cxp3n6 = $&cval
+alter cxp4p0 = $&cval
+alter cxp4p1 = $&cval
+alter cxp4p2 = $&cval
+alter cxp4p3 = $&cval
+alter cxp4p4 = $&cval
+alter cxp4p5 = $&cval
+alter cxp4p6 = $&cval
+alter cxp4n0 = $&cval
+alter cxp4n1 = $&cval
+alter cxp4n2 = $&cval
+alter cxp4n3 = $&cval
+alter cxp4n4 = $&cval
+alter cxp4n5 = $&cval
+alter cxp4n6 = $&cval
+alter cxm1a = $&cval
+alter cxm1b = $&cval
+alter cxm2a = $&cval
+alter cxm2b = $&cval
+alter cxm3a = $&cval
+alter cxm3b = $&cval
+alter cxm4a = $&cval
+alter cxm4b = $&cval
+alter cxt1m = $&cval
+alter cxt1l = $&cval
+alter cxt2m = $&cval
+alter cxt2l = $&cval
+alter cxt3m = $&cval
+alter cxt3l = $&cval
+alter cxt4m = $&cval
+alter cxt4l = $&cval
 .endc
 .end

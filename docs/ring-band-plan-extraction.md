@@ -127,9 +127,9 @@ Tails (tm, tl): the tail bus across the mirror and DAC array, about 40 um of Met
 6 to 7 fF plus the steering switches' wiring: about 10 fF (5 to 20).
 
 ### The estimate in the budget deck
-All four groups at once (scratch deck built from ring_cap_budget_tb.sp, the same circuit,
-`scripts/devsim` at slow for band 7 fine 127 and at fast for band 0 fine 0, 2026-12-20, analog/ring.sp
-of 3f4bd4c):
+All four groups at once (the estimate cases that close each code's part of
+benches/blocks/ring_cap_budget_tb.sp, `scripts/devsim ... slow` and `... fast`, 2026-12-20,
+analog/ring.sp of 3f4bd4c):
 
 | case | out, plate, coupling, tail (fF) | slow fmax (GHz) | share | fast fmin (GHz) |
 |---|---|---|---|---|
@@ -155,8 +155,9 @@ transistors.
 
 The central estimate leaves the slow top 5 % over 3.2 GHz and the high case under it, so the
 ring needs more speed at band 7 without raising band 0 at fast. Candidates, each a scratch copy
-of analog/ring.sp in the worktree (not committed), all four estimate cases in the scratch budget
-deck (`scripts/devsim`, slow band 7 fine 127 and fast band 0 fine 0, 2026-12-20):
+of analog/ring.sp in the worktree (not committed), with the estimate cases of the budget deck's
+circuit on each (scratch decks holding only those cases, `scripts/devsim` at slow for band 7
+fine 127 and at fast for band 0 fine 0, 2026-12-20):
 
 | candidate | slow fmax: schematic / low / central / high (GHz) | fast fmin: schematic / central (GHz) |
 |---|---|---|
@@ -234,7 +235,8 @@ the deck's vddh current 10.64 / 11.07 mA (+0.43 mA, about +1.1 mW a ring at fast
   on the injection's strength against the stage, the side above on the shortest half-cycle a
   stage passes (signoff/pending, lock-range-margin), which a faster stage shortens. The lockrange,
   model, loop, jitter and kick benches have not run on the re-plan.
-- Power: about +0.35 mA from vddh a ring at tt (+0.9 mW, two rings about +1.8 mW), inside the
-  ring's 12 mW budget and the 90 mW row.
+- Power: +0.43 mA from vddh a ring at fast (measured above; +1.1 mW), about +0.37 mA at tt by the
+  stage currents (0.84 to 0.93 mA in four stages; +0.9 mW a ring, +1.9 mW for both rings), inside
+  the ring's 12 mW budget and the 90 mW row (55.4 / 44.4 / 67.0 mW in the README).
 - The header's measured figures (fine steps code by code, presets, temperature coefficients)
   would need new runs.
