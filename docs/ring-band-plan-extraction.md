@@ -229,8 +229,23 @@ the deck's vddh current 10.64 / 11.07 mA (+0.43 mA, about +1.1 mW a ring at fast
   bound in analog/ring.sp's header (a trim point within half a band step of fine 64), the room
   below a trim point at fast is 13.1 - 6.1 = 7.0 % of fine-0 frequency against 7.3 % of drift when
   heated to 105 C, and above it at slow 11.4 - 6.5 = 4.9 % against 5.0 % when cooled to 0 C: the
-  bound alone no longer proves tracking over 0..105 C; the trim points must be run at 0 and 105 C
-  (as the header's table was) before the re-plan is taken.
+  bound alone no longer proves tracking over 0..105 C. A direct check of the band ends at the far
+  temperature (scratch decks of the budget deck's circuit, `scripts/devsim` at fast with
+  `option temp=105` and at slow with `option temp=0`, the corner's process and supplies,
+  2026-12-20): each band serves the targets nearest its fine-64 frequency (between the geometric
+  means with its neighbours' fine-64 frequencies, from the sampled tune runs above), clipped to
+  2.4..3.2 GHz; a target is held when heated at fast if the band's fine 0 at 105 C is still under
+  the band's lowest target, and when cooled at slow if its fine 127 at 0 C is still over the
+  highest:
+
+  | corner, far temperature | band: targets served (GHz), band end there (GHz), room |
+  |---|---|
+  | fast, 105 C, fine 0 | 0: 2.400..2.568, 2.2152, 8.3 %; 1: 2.568..2.851, 2.4736, 3.8 %; 2: 2.851..3.173, 2.7534, 3.6 %; 3: 3.173..3.200, 3.0764, 3.1 % |
+  | slow, 0 C, fine 127 | 2: 2.400..2.499, 2.6183, 4.8 %; 3: 2.499..2.788, 2.9302, 5.1 %; 4: 2.788..3.090, 3.2406, 4.9 %; 5: 3.090..3.200, 3.5929, 12.3 % |
+
+  Every target from 2.4 to 3.2 GHz keeps its band over 0..105 C, with at least 3.1 % to spare
+  (about 15 fine codes of 0.2 %) at the band ends; this is a check at the band ends only (no trim point run
+  code by code, no supply step), and the model bench's ramp has not run on the re-plan.
 - Injection: 11 % more stage current for the same injector; the lock range's side below depends
   on the injection's strength against the stage, the side above on the shortest half-cycle a
   stage passes (signoff/pending, lock-range-margin), which a faster stage shortens. The lockrange,
