@@ -8,6 +8,16 @@ capacitance that buys, an estimate of what a compact layout adds, and a re-plan.
 
 All figures are schematic (ngspice) figures.
 
+In short: the slow top holds 0.80 of its schematic (3.346 GHz) with 19.3 fF added on every stage
+output, and 3.2 GHz with 24.0 fF. A compact 2 x 2 floorplan adds, by estimate, 8.4 fF of wire on
+each output over the schematic's 8.4 fF, 1.5 fF on each band unit's bottom plate (which the kit's
+cap_cmim leaves to extraction and which, at band 7, costs 5.5 times its value), 0.4 fF of
+base-to-collector coupling and 10 fF on each tail: 3.37 GHz at slow (0.806), 3.02 GHz in the
+high case. The proposed re-plan (stage current x 1.11 through the reference mirror, loads 10 %
+smaller, band bank 20 % larger) gives 4.4738 GHz at slow in bench tune and 3.63 GHz with the
+central estimate (3.25 GHz in the high case), with fmin at fast 2.1540 GHz and the least band
+overlap 59.7 %; it is not in analog/ring.sp.
+
 ## 1. Budget
 
 Deck: benches/blocks/ring_cap_budget_tb.sp, the tune bench's ring circuit (benchlib.RING_CIRCUIT:
@@ -148,8 +158,7 @@ How much of band 7's load is the band bank switched off: a scratch copy of the r
 band bank (the 56 cap_cmim units and their switches removed) runs at 5.1355 GHz at slow, band 7
 fine 127 (scratch deck of the same circuit, `scripts/devsim`, 2026-12-20), 23 % over the ring's
 4.1828 GHz: the seven off units (each unit in series with its switch's drain junction and gate
-overlap) weigh about 14 fF a node, the largest single part of the top band's load after the
-transistors.
+overlap) weigh about 14 fF a node at band 7.
 
 ## 3. Re-plan: 11 % more stage current on a 10 % smaller load, band bank 20 % larger
 
@@ -220,7 +229,8 @@ the deck's vddh current 10.64 / 11.07 mA (+0.43 mA, about +1.1 mW a ring at fast
 ### What the re-plan changes elsewhere, not run here
 - KLU: at slow every band's session of the re-plan lost its first operating point on KLU and ran
   again on the sparse solver (the bench's fallback; the figures above are those runs; 7.4 CPU
-  minutes against 7.5): the present ring loses it in bands 0 and 4 only. ring_op_tb with
+  minutes against 7.5): the present ring loses it in bands 0 and 4 only (benches/tune.py's
+  account of its run at slow). ring_op_tb with
   `.options klu` at slow, band 0 fine 0: the present ring and a copy with m=9 alone find it; the
   loads at 3.33, 3.35 and 3.4 um lose it and 3.3 um finds it, so it is the solver's luck at that
   circuit, not a margin. At fast and tt no session fell back.
