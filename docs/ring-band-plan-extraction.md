@@ -56,6 +56,9 @@ The other groups, each on its own (slow, band 7 fine 127; fast, band 0 fine 0):
 | bottom plate of each band unit (56 nodes) to ground | 0.5 / 1 / 2 fF | 4.0291 / 3.8953 / 3.6734 | 0.963 / 0.931 / 0.878 | 2.1276 / 2.1270 / 2.1257 | 1 fF as 5.5 fF |
 
 - Tails: not limiting; a tail node can take some 100 fF of wiring before the top loses 5 %.
+- Bases: every base is on a stage output (the main pair's on the previous stage's, the latch
+  pair's on its own), so a base's capacitance to ground is the first table's; what the bases add
+  besides is their coupling to the collectors, the next row.
 - Base-to-collector coupling (a stage's input wire beside its output wire): 0.80 at 4.9 fF a
   transistor, 3.2 GHz at about 6.0 fF (extrapolated past 5 fF).
 - Bottom plates: at band 7 every switch is off, and each unit's bottom plate with its via stack
