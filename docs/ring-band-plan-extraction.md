@@ -255,9 +255,15 @@ the deck's vddh current 10.64 / 11.07 mA (+0.43 mA, about +1.1 mW a ring at fast
   |---|---|
   | fast, 105 C, fine 0 | 0: 2.400..2.568, 2.2152, 8.3 %; 1: 2.568..2.851, 2.4736, 3.8 %; 2: 2.851..3.173, 2.7534, 3.6 %; 3: 3.173..3.200, 3.0764, 3.1 % |
   | slow, 0 C, fine 127 | 2: 2.400..2.499, 2.6183, 4.8 %; 3: 2.499..2.788, 2.9302, 5.1 %; 4: 2.788..3.090, 3.2406, 4.9 %; 5: 3.090..3.200, 3.5929, 12.3 % |
+  | the present ring, fast, 105 C, fine 0 | 0: 2.400..2.530, 2.2030, 8.9 %; 1: 2.530..2.790, 2.4370, 3.8 %; 2: 2.790..3.082, 2.6905, 3.7 %; 3: 3.082..3.200, 2.9820, 3.4 % |
+  | the present ring, slow, 0 C, fine 127 | 2: 2.400..2.421, 2.5486, 5.3 %; 3: 2.421..2.675, 2.8218, 5.5 %; 4: 2.675..2.939, 3.0931, 5.2 %; 5: 2.939..3.200, 3.3996, 6.2 % |
+
+  (The present ring's fine-64 frequencies from the same circuit's scratch deck at the corner's
+  own temperature, `scripts/devsim`, 2026-12-20, not from a tune run.)
 
   Every target from 2.4 to 3.2 GHz keeps its band over 0..105 C, with at least 3.1 % to spare
-  (about 15 fine codes of 0.2 %) at the band ends; this is a check at the band ends only (no trim point run
+  (about 15 fine codes of 0.2 %) at the band ends, against 3.4 % for the present ring at fast and
+  4.8 % against 5.2 % at slow; this is a check at the band ends only (no trim point run
   code by code, no supply step), and the model bench's ramp has not run on the re-plan.
 - Injection: 11 % more stage current for the same injector; the lock range's side below depends
   on the injection's strength against the stage, the side above on the shortest half-cycle a
