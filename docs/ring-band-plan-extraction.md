@@ -267,8 +267,16 @@ the deck's vddh current 10.64 / 11.07 mA (+0.43 mA, about +1.1 mW a ring at fast
   code by code, no supply step), and the model bench's ramp has not run on the re-plan.
 - Injection: 11 % more stage current for the same injector; the lock range's side below depends
   on the injection's strength against the stage, the side above on the shortest half-cycle a
-  stage passes (signoff/pending, lock-range-margin), which a faster stage shortens. The lockrange,
-  model, loop, jitter and kick benches have not run on the re-plan.
+  stage passes (signoff/pending, lock-range-margin), which a faster stage shortens. An estimate
+  with benches/blocks/injector_pull.sp at slow (scratch copies of it with the detunings +1.5,
+  -1.5, +1 and -1 % in place of 0, +2 and -2, `scripts/devsim`, 2026-12-20; the re-plan at band 5
+  fine 57, free-running 3.2153 GHz, the present ring at its preset band 5 fine 86, 3.2556 GHz):
+  both hold all four detunings by the deck's criterion (16 cycles in each of the last 4 periods,
+  the phase moving by at most 0.002 UI from one to the next); the held phase in the last period
+  is 0.265 / 0.696 / 0.201 / 0.814 UI for the re-plan against 0.294 / 0.710 / 0.214 / 0.836 UI for
+  the present ring (+1.5 / -1.5 / +1 / -1 %), i.e. 0.24 to 0.30 UI from the zero-detuning phase on
+  both, the re-plan's a little nearer on the side above. The lockrange, model, loop, jitter and
+  kick benches have not run on the re-plan.
 - Power: +0.43 mA from vddh a ring at fast (measured above; +1.1 mW), about +0.37 mA at tt by the
   stage currents (0.84 to 0.93 mA in four stages; +0.9 mW a ring, +1.9 mW for both rings), inside
   the ring's 12 mW budget and the 90 mW row (55.4 / 44.4 / 67.0 mW in the README).
