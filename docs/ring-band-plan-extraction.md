@@ -274,9 +274,10 @@ the deck's vddh current 10.64 / 11.07 mA (+0.43 mA, about +1.1 mW a ring at fast
   both hold all four detunings by the deck's criterion (16 cycles in each of the last 4 periods,
   the phase moving by at most 0.002 UI from one to the next); the held phase in the last period
   is 0.265 / 0.696 / 0.201 / 0.814 UI for the re-plan against 0.294 / 0.710 / 0.214 / 0.836 UI for
-  the present ring (+1.5 / -1.5 / +1 / -1 %), i.e. 0.24 to 0.30 UI from the zero-detuning phase on
-  both, the re-plan's a little nearer on the side above. The lockrange, model, loop, jitter and
-  kick benches have not run on the re-plan.
+  the present ring (+1.5 / -1.5 / +1 / -1 %): on the side above the re-plan's phase is 0.013 to
+  0.029 UI lower, on the side below 0.014 to 0.022 UI lower as well (no run at zero detuning, so
+  no distance to the free-running phase is given). Neither limit was searched. The lockrange,
+  model, loop, jitter and kick benches have not run on the re-plan.
 - Power: +0.43 mA from vddh a ring at fast (measured above; +1.1 mW), about +0.37 mA at tt by the
   stage currents (0.84 to 0.93 mA in four stages; +0.9 mW a ring, +1.9 mW for both rings), inside
   the ring's 12 mW budget and the 90 mW row (55.4 / 44.4 / 67.0 mW in the README).
