@@ -6,7 +6,14 @@ An extracted ring on this kit runs at 0.45 to 0.8 of its bare schematic. The dra
 drawn ring must keep 0.765 of its schematic's speed at slow, 0.80 with margin. This note gives the
 capacitance that buys, an estimate of what a compact layout adds, and a re-plan.
 
-All figures are schematic (ngspice) figures.
+All figures are schematic (ngspice) figures, unless marked extracted.
+
+**Outcome, after the ring was drawn (extracted):** the drawn ring (layout/ring.py) keeps more of
+its speed than the central estimate: bench ringx on its extraction gives 3.517 GHz at slow, 0.845
+of the same bench on the schematic with its 8.4 fF estimates (4.163 GHz), 3.961 GHz at tt and
+4.517 GHz at fast (`signoff run signoff/ring.toml`, 2026-12-20); its stage outputs carry 13.9 to
+16.3 fF of extracted capacitance and each band unit's bottom plate 2.2 fF. So the re-plan below
+was not applied: analog/ring.sp keeps its band plan and stage current.
 
 In short: the slow top holds 0.80 of its schematic (3.346 GHz) with 19.3 fF added on every stage
 output, and 3.2 GHz with 24.0 fF. A compact 2 x 2 floorplan adds, by estimate, 8.4 fF of wire on
