@@ -53,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, NgspiceSession,
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
                       bench_main, clock_points, code_sources, critical_chain, meas, pwl_vector, RING_CIRCUIT,
                       klu_session, run_ngspice)
 
@@ -258,17 +258,20 @@ cclk clk 0 5f
 * not converge. Held low for the operating point only, then released. The rings and dividers leave
 * their balanced operating points by themselves (each ring carries its injector on one side only).
 .ic v(xtop.ck4m)=0 v(xtop.ck4r)=0
-.options klu
 """
     hbts = top_hbts(corner, body)
     saves = SAVED.split() + [v for v in cml_meas.hbt_peak_saves(hbts) if v not in SAVED.split()]
     body += save_lines(saves) + "\n"
     folder = corner.dir / "whole"
     deck = corner.deck("EMILC loop: the whole transistor loop at N = 16", body)
-    with NgspiceSession(folder, deck, priority="critical") as spice:
+
+    def session(spice):
+        # on KLU; where its operating point fails, the whole run again from its start on the
+        # sparse solver, in whole/sparse (klu_session): the ring's start grows from the bench's
+        # kick on either solver, and nothing of the first run is kept
         spice.do("set wr_singlescale", "set wr_vecnames", f"stop when time > {T_PAUSE:.6e}",
                  f"tran {STEP:g} {t_stop:.6e}", "wrdata pause.txt v(xtop.opm) v(xtop.onm)", pause=True)
-        paused = meas.read_wrdata(folder / "pause.txt")
+        paused = meas.read_wrdata(spice.folder / "pause.txt")
         if not paused["time"][-1] < T_FIRST:
             raise BenchError(f"the whole run did not pause before {T_FIRST:g} s")
         start = start_delay(paused["time"], paused["v(xtop.opm)"] - paused["v(xtop.onm)"], settled)
@@ -281,7 +284,9 @@ cclk clk 0 5f
                  f"let pwr = -i(vh) * {corner.vddh:g} - i(vl) * {corner.vdd:g}",
                  "linearize v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr",
                  "wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr")
-    data = meas.read_wrdata(folder / "loop.txt")
+        return meas.read_wrdata(spice.folder / "loop.txt"), printed, start
+
+    data, printed, start = klu_session(folder, deck, session, priority="critical")
     if not data["time"][-1] >= t_stop * (1 - 1e-6):
         raise BenchError(f"the whole run ended at {data['time'][-1]:g} s, before {t_stop:g} s")
     return data, cml_meas.read_hbt_peaks(printed, hbts), start
