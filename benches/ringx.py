@@ -89,7 +89,9 @@ def main():
         data = meas.read_wrdata(spice.folder / f"ring_{ring.count - 1:03d}.txt")
         return f, late_frequency(data)
 
-    f, f_late = klu_session(folder, deck(corner), body)
+    # "long": the configurations run side by side, and this bench's one short run must not wait
+    # behind the models configuration's sample runs (benchlib's pool, its classes)
+    f, f_late = klu_session(folder, deck(corner), body, priority="long")
     print(f"* ringx at {corner.name}: the extracted ring at band {BAND} fine {FINE}, ngspice; "
           f"{f / 1e9:.4f} GHz over {RING_SETTLE * 1e9:g} to {RING_STOP * 1e9:g} ns, "
           f"{f_late / 1e9:.4f} GHz over its second half")
