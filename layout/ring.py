@@ -221,8 +221,15 @@ def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
 WT = 55.0                  # tile width
 X_SPINE = 0.8              # vss Metal1 spine (1.0 wide) at the tile's outer edge
 X_TM, X_TL = 2.0, 2.7      # Metal4 straps of the tail nodes
-X_U = [3.4 + 0.7 * j for j in range(7)]   # Metal4 straps of the DAC's u nodes
 X_ROW = 8.5                # DAC rows start here
+X_MID = X_ROW + 0.15 + 16 * (LD + 0.38)   # the sink array's middle (its 17th strip, vss)
+# Metal4 straps of the DAC's u nodes over the middle of the array, 1.0 um apart, bits in x order
+# 6 4 2 3 1 5 0 (bit 0's single strip ends the last row on the right)
+X_U = [X_MID - 3.0 + 1.0 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
+# the sink rows' u tracks (Metal2, 0.45 um apart above each row): slot of bit j, the longest ones
+# (bits 6, 5, 4) three slots apart
+U_SLOT = {6: 0, 3: 1, 5: 3, 1: 4, 2: 4, 0: 5, 4: 6}
+U_PITCH = 0.45
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
 YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
@@ -365,15 +372,25 @@ def draw_dac(d):
         y += 7.2
     # -- steering, bits 6 and 5
     y = y - 7.2 + 5.2 + 0.25 + 1.45 + 0.9
-    for j, ng in ((6, 44), (6, 44), (6, 40), (5, 32), (5, 32)):
-        rows.append(steer_row(j, ng, y))
+    for i, (j, ng) in enumerate(((6, 44), (6, 44), (6, 40), (5, 32), (5, 32))):
+        rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
         y += 3.8
-    # -- unit sinks: 127 units in rows of 32, 32, 32, 31, bits interleaved over the 63 double
-    # drain strips (strip i of 1..63 serves bit 6 - trailing zeros of i: bit 6 on every other
-    # strip, bit 5 on every fourth, ..., bit 1 in the middle) and bit 0 on the last single one
+    # -- unit sinks: 127 units in rows of 32, 32, 32, 31 (16, 16, 16 and 15 double drain strips
+    # and bit 0's single strip at the end of the last row). Every row holds its share of bits 3 to
+    # 6 in the same pattern, symmetric about the array's middle column, where the u straps run:
+    # bit 3 next to the middle, bit 4 on either side of it, bit 5 beyond, bit 6 in the outer
+    # quarters. A bit's tracks reach from the straps only as far as its outermost strips, so their
+    # length goes with its number of units (bit 6 the whole row, bit 5 half of it, bit 4 a
+    # quarter, bits 1 to 3 a strip or two); the two strips of bit 2 and bit 1's take the middle
+    # strip left free in rows 0, 1 and 2 (bit 1 in the row next to bit 0's, both under their
+    # steering rows, so that their straps stay short).
     y = y - 3.8 + 1.95 + 0.25 + 1.75 + 0.2
-    idx = 0
     for r, ng in enumerate((32, 32, 32, 31)):
+        if r < 3:
+            mid = [3, (2, 2, 1)[r]] if r != 1 else [(2, 2, 1)[r], 3]
+            pat = [6] * 4 + [5] * 2 + [4] + mid + [4] + [5] * 2 + [6] * 4
+        else:
+            pat = [6] * 4 + [5] * 2 + [4, 3, 4] + [5] * 2 + [6] * 4
         strips = []
         for k in range(ng + 1):
             if k % 2 == 0:
@@ -381,24 +398,26 @@ def draw_dac(d):
             elif r == 3 and k == ng:
                 strips.append(('u0', 'up'))
             else:
-                idx += 1
-                tz = (idx & -idx).bit_length() - 1
-                strips.append(('u%d' % (6 - tz), 'up'))
+                strips.append(('u%d' % pat[k // 2], 'up'))
         tr = {'vss': ('M1', y - 1.3)}
         for j in range(7):
-            tr['u%d' % j] = ('M2', y + WD + 0.55 + 0.42 * j)
+            tr['u%d' % j] = ('M2', y + WD + 0.55 + U_PITCH * U_SLOT[j])
         rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
         y += 6.2
     y = y - 6.2 + 4.2 + 0.25 + 1.45 + 0.2
-    for j, ng in ((4, 32), (3, 16), (2, 8), (1, 4), (0, 2)):
-        rows.append(steer_row(j, ng, y))
+    # steering of bits 0 to 4 above the sinks, bit 0 nearest (its strap the shortest)
+    for i, (j, ng) in enumerate(((0, 2), (1, 4), (2, 8), (3, 16), (4, 32))):
+        rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
         y += 3.8
     top = y - 3.8 + 2.4
     # a last tie row on top (latch-up distance of the top steering rows)
     d.hline('M1', X_SPINE, WT, top + 0.75, 2.0)    # the top rail joins the next tile's
     d.ptap(X_ROW, X_ROW + 40, top + 0.75)
+    uy = {}                # bit j: the y of its tracks and steering lines on its strap
     for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
-        sx, xpc = mosrow(d, X_ROW, y0, wf, l, ng, strips, gates, tr, bars)
+        # steering rows centred on the u straps (their u lines as short as their rows)
+        x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else X_ROW
+        sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars)
         for net, (lay, yt) in tr.items():
             xs = [sx[k] for k, (n, m) in enumerate(strips) if n == net]
             if lay == 'mid' or not xs:
@@ -408,8 +427,10 @@ def draw_dac(d):
                 d.ptap(X_ROW, xs[-1], yt)
                 continue
             xstrap = {'tm': X_TM, 'tl': X_TL}.get(net) or X_U[int(net[1])]
-            d.hline('M2', xstrap - 0.2, xs[-1] + 0.2, yt, 0.2)
+            d.hline('M2', min(xstrap, xs[0]) - 0.2, max(xstrap, xs[-1]) + 0.2, yt, 0.2)
             d.stack(xstrap, yt, 2, 4, skip=(2,))
+            if net[0] == 'u':
+                uy.setdefault(int(net[1]), []).append(yt)
         for side, yb in bars.items():
             d.hline('M3', 0.0, WT, yb, 0.3)
             if kind == 'steer':
@@ -420,27 +441,32 @@ def draw_dac(d):
         if kind == 'steer':
             j = int(tr['u'][1][1])
             xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
-            d.hline('M2', X_U[j] - 0.2, xu[-1] + 0.2, y0 + wf / 2, 0.2)
+            d.hline('M2', min(X_U[j], xu[0]) - 0.2, max(X_U[j], xu[-1]) + 0.2, y0 + wf / 2, 0.2)
             d.stack(X_U[j], y0 + wf / 2, 2, 4, skip=(2,))
+            uy.setdefault(j, []).append(y0 + wf / 2)
     ytop = top + 2.05
-    ybot = 34.8 + 0.0
-    for x in X_U:
-        d.vline('M4', x, 60.0, ytop - 0.8, 0.3)
+    # each u strap runs only between its own lowest and highest rows
+    for j, ys in uy.items():
+        d.vline('M4', X_U[j], min(ys) - 0.19, max(ys) + 0.19, 0.3)
     return ytop
 
 
-def steer_row(j, ng, y):
-    """bit j's steering fingers: strips tm u tl u tm ..., gates p n n p p ..."""
+def steer_row(j, ng, y, flip=False):
+    """bit j's steering fingers: strips tm u tl u tm ..., gates p n n p p ...; tm's track above
+    the row and tl's below it, or the other way round (flip), so that two rows next to each other
+    face each other with the same tail's tracks"""
     strips, gates = [], []
+    up, down = ('tl', 'tm') if flip else ('tm', 'tl')
     for k in range(ng + 1):
         if k % 2 == 1:
             strips.append(('u%d' % j, 'mid'))
         else:
-            strips.append(('tm', 'up') if (k // 2) % 2 == 0 else ('tl', 'down'))
+            net = 'tm' if (k // 2) % 2 == 0 else 'tl'
+            strips.append((net, 'up' if net == up else 'down'))
     for f in range(ng):
         e = f if f % 2 == 0 else f + 1
         gates.append('up' if (e // 2) % 2 == 0 else 'down')
-    tr = {'tm': ('M2', y + WS + 1.25), 'tl': ('M2', y - 1.25), 'u': ('mid', 'u%d' % j)}
+    tr = {up: ('M2', y + WS + 1.25), down: ('M2', y - 1.25), 'u': ('mid', 'u%d' % j)}
     return ('steer', y, WS, LS, ng, strips, gates, tr, {'up': y + WS + 0.55, 'down': y - 0.55})
 
 
