@@ -27,24 +27,37 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   apart, on different metals, and the two Metal5 drops of a horizontal hop 1.6 um apart: the
   coupling between a stage's two outputs counts twice, as they swing apart.
 - The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them), 127 unit sinks
-  (4 rows; bit j on the drain strips whose index has 6 - j trailing zeros, so each bit's units
-  are spread over the whole array about its middle), one steering row per bit (10 rows), the
-  steering pair's fingers alternating p n n p around the shared u strips.
+  (4 rows, every row the same pattern symmetric about the array's middle: bit 3 and one strip of
+  bit 2 or 1 in the middle, bit 4 beside them, bit 5 beyond, bit 6 in the outer quarters; bit 0's
+  single strip ends the last row), one steering row per bit (10 rows, centred on the middle), the
+  steering pair's fingers alternating p n n p around the shared u strips. A bit's u node hangs on
+  the tail it steers to, so its capacitance moves with its current: it must go with the bit's
+  units, or a major carry steps the frequency by more than one unit's worth
+  (docs/failures/layout-ring-dac-step.md). So the u straps (Metal4) run over the array's middle,
+  each only between its own rows, a bit's sink tracks reach only as far as its outermost strips
+  (the whole row for bit 6, half of it for bit 5, a quarter for bit 4), the long tracks lie three
+  slots apart, bit 0's steering row is next to the sinks, and two facing steering rows face with
+  the same tail's tracks (less tm-tl coupling).
 - Supplies: vddh on a 1.7 um Metal5 rail in each tile (two loads of 0.42 mA each, and the next
   tile's), vss on a 3.3 um Metal1 spine at each tile's outer edge, joined by a 2 um Metal1 rail
   along the top of a half; widths at an assumed 1 mA per um of thin metal.
 
-Measured (signoff 1.4, 2026-12-20, the layout of 7f62813 against analog/ring.sp without its wire
-loads; `signoff run` of a configuration equal to signoff/ring.toml: DRC, LVS (313 devices, 147
-nets), extraction (capacitance only) and bench ringx at each corner; extracted, ngspice):
-- area 64129 um2, wiring 5487 fF (ring.area_um2, ring.wiring_fF);
-- ringx (band 7 fine 127, the ring alone in its loop loads): tt 3.9612 GHz, slow 3.5171 GHz,
-  fast 4.5173 GHz (the row: at least 3.2 GHz at every corner);
+Measured (signoff 1.4, 2026-12-20, the layout of aeb01b4 against analog/ring.sp without its wire
+loads; `signoff run signoff/ring.toml`: DRC, LVS (296 devices and 17 ports match), extraction
+(capacitance only) and bench ringx at each corner, SIGNOFF PASS; extracted, ngspice):
+- area 64129 um2, wiring 4832 fF (ring.area_um2, ring.wiring_fF; 5487 fF before the DAC's
+  u nodes were redrawn);
+- ringx (band 7 fine 127, the ring alone in its loop loads): tt 4.0770 GHz, slow 3.6211 GHz,
+  fast 4.6543 GHz (the row: at least 3.2 GHz at every corner; 3.9612, 3.5171, 4.5173 GHz on the
+  layout of 7f62813, before the DAC's wiring was redrawn);
+- the DAC's u nodes, all extracted capacitors on each (couplings included), stage 1, fF: u10 2.8,
+  u11 3.2, u12 8.0, u13 10.4, u14 17.7, u15 25.5, u16 43.5 (1 to 64 units); the tails tm1 142.2,
+  tl1 104.0; the same in every stage within 0.5 fF;
 - the extracted netlist's capacitors on each stage output (all of them, couplings included), fF:
-  xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22; of these,
-  between a stage's two outputs 1.85 to 2.35, from a main-pair input to its own output (Miller)
-  0.04 to 0.12; each band unit's bottom plate carries 2.21 fF on average (0.76 to vss, 0.41 to
-  its own output).
+  xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22, of these
+  between a stage's two outputs 1.85 to 2.35 (the same as on the layout of 7f62813); from that
+  run: from a main-pair input to its own output (Miller) 0.04 to 0.12, and each band unit's
+  bottom plate carries 2.21 fF on average (0.76 to vss, 0.41 to its own output).
 """
 import argparse
 import os
