@@ -70,19 +70,22 @@ ngspice run at a time), band 0 (the band of the largest step), sampled codes, GH
 | slow, before (987fb89) | 1.5108 | 1.6194 | 1.6243 | 1.7423 | 1.7469 | 2.0824 | 0.307 % | 0.261 % |
 | slow, after (aeb01b4) | 1.5241 | 1.6343 | 1.6380 | 1.7566 | 1.7608 | 2.0871 | 0.227 % | 0.239 % |
 
-- tt before: the whole bench ran (its own lines: fmin 1.7131 GHz, fmax 3.9444 GHz, overlaps 73.9
-  74.6 73.9 76.6 76.6 75.4 78.9 %; largest fine step between adjacent codes run 0.363 % at band 0
-  fine 31, smallest 0.192 % at band 3 fine 95, 12 pairs; monotonic at every code run).
-- The other three runs did not finish: the machine's shared ngspice pool was held by a longer
-  sign-off run, and they were stopped with bands 0 to 2 (tt after, slow after) and 0 to 5 (slow
-  before) done. Their figures above are read from the finished bands' transients
-  (ring_NNN.txt) in the way benchlib.FreeRing reads them (fine 0 full length sizes the window of
-  the band's other codes), by a scratch script; the same script gives the whole tt-before run's
-  figures exactly as the bench printed them. Bands 1 and 2, after: 63 -> 64 0.210 and 0.202 % at
-  tt, 0.234 and 0.228 % at slow (before: 0.211, 0.214 % at tt; 0.265, 0.265 % at slow). So the
-  bench's own `largest fine step` line, fmin, fmax and overlap after the fix are not measured yet.
-- The carry steps after the fix lie with the neighbouring 63 -> 64 steps (0.20 to 0.24 %), under
-  the block table's 0.3 %. The band-0 frequencies rose by 0.2 to 1.1 % (the tails now carry less
+- tt before and tt after: the whole bench ran. Its own lines, before -> after: fmin 1.7131 ->
+  1.7326 GHz, fmax 3.9444 -> 3.9572 GHz, overlaps of bands k and k+1 (% of band k's fine range)
+  73.9 74.6 73.9 76.6 76.6 75.4 78.9 -> 72.9 73.7 73.1 76.0 75.9 74.7 78.3; largest fine step
+  between adjacent codes run 0.363 % at band 0 fine 31 -> 0.227 % at band 3 fine 95; smallest
+  0.192 % at band 3 fine 95 -> 0.181 % at band 6 fine 63 (12 pairs); monotonic at every code run
+  in both.
+- The two slow runs did not finish: the machine's shared ngspice pool was held by a longer
+  sign-off run, and they were stopped with bands 0 to 2 (after) and 0 to 5 (before) done. Their
+  figures above are read from the finished bands' transients (ring_NNN.txt) in the way
+  benchlib.FreeRing reads them (fine 0 full length sizes the window of the band's other codes),
+  by a scratch script, which gives the two whole tt runs' steps exactly as the bench printed
+  them. Bands 1 and 2 at slow, 63 -> 64: 0.265, 0.265 % before, 0.234, 0.228 % after. So at slow
+  the bench's own `largest fine step` line, fmin, fmax and overlap after the fix are not measured.
+- After the fix every step run is under the block table's 0.3 %. The carry into bit 5 still steps
+  a little more than the others: 0.227 % at band 3 fine 95 -> 96 against 0.195 % at 63 -> 64 in
+  that band (tt; before 0.192 and 0.216 %); at band 0, 31 -> 32 now lies with 63 -> 64. The band-0 frequencies rose by 0.2 to 1.1 % (the tails now carry less
   wiring; not separated further).
 - `signoff run signoff/ring.toml` on aeb01b4 (2026-12-20): SIGNOFF PASS; DRC clean, LVS 296
   devices and 17 ports match, area 64129 um2 (unchanged), wiring 4832 fF (5487 before); ringx
