@@ -71,7 +71,7 @@ def band_next(tried, target, bits=3):
 
 
 def band_result(tried, target, bits=3):
-    """The band that the logic's binary band search ends on (rtl/emilc_seq.sv, its band search
+    """The band that the logic's binary band search ends on (rtl/emilc_search.sv, its band search
     step): the search leaves b, the highest band whose frequency (at the search's fine code) does
     not exceed the target, or band 0 when every band measured runs above it; where b + 1 was
     measured on the way (always, when any trial's bit was cleared: the last one cleared is b + 1)

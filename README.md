@@ -254,7 +254,7 @@ model bench).
 
 ## How the loop is started in the bench
 
-The loop bench finds the preset codes the way the logic does (`rtl/emilc_seq.sv`, meas/lockmatch.py
+The loop bench finds the preset codes the way the logic does (`rtl/emilc_search.sv`, meas/lockmatch.py
 `code_search`): the binary band search at the middle fine code, ending on the nearer of b and b + 1,
 then the fine code by interpolation and a check of its neighbour on the target's other side, on the
 free-running ring in its loop loads. The phase-transfer curve run at those codes (the pulse

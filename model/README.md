@@ -135,8 +135,16 @@ again within 150 us, LOL_CNT = 2), register read-back of every read-write regist
 patterns, read-only registers unchanged by writes, manual mode driving codes and injection and
 its exit locking again, cold starts at N = 12 and 16 at 12 reference frequencies from 0.97 to
 1.025 times the file's (each fine code its ring's nearest or the one under it, OFFSET within one
-code of the nearest codes' difference), and two targets outside every band (above: the larger of 300 MHz and
-1.1 fmax / 16 as reference; below: 0.9 fmin / 16), which must raise cal_fail; no other case may.
+code of the nearest codes' difference), two targets outside every band (above: the larger of 300 MHz and
+1.1 fmax / 16 as reference; below: 0.9 fmin / 16), which must raise cal_fail, and three cases of
+the lock detection and tracking: `false_lock_offset` (N = 16, injection held off the main ring and
+the reference moved so that the free-running main sits 0.15 % above and then below the target:
+locked must never rise, and cal_fail comes after the 32 lock windows, since the calibration never
+reaches lock), `lol_beat` (N = 16, tracking off after lock, the reference moved just outside the
+modelled lock range: lol must rise within ceil(2 / (T e)) + 2 windows, then the sequence locks
+again) and `replica_stops_after_lock` (the replica's clock stopped 100 us after lock: for 300 us
+the main stays locked with no lol, fm and fr move by at most one code, and FLAGS bit 0, tracking
+refused a window, is set). No other case may raise cal_fail.
 It prints each failed check as `* FAIL corner/case: what`, then `failures`, `calfail_raised`,
 `checks`, `cases`. A failing check stays in as a listed miss (docs/failures/model-*.md).
 
