@@ -145,6 +145,20 @@ void check_phase_held(Harness& h, double us, const std::string& when) {
   bench.check(s.slips == 0, "the main ring slips " + std::to_string(s.slips) + " cycles " + when);
 }
 
+// A case that must not raise cal_fail: checked, and the bench's calfail_raised figure told.
+void check_no_cal_fail(Harness& h) {
+  const bool calfail = raised_cal_fail(h);
+  bench.check(!calfail, "cal_fail raised");
+  if (calfail) bench.calfail_elsewhere = true;
+}
+
+// Locked again within 150 us of t_from, then the phase held for 10 us.
+void relock_within(Harness& h, double t_from, const std::string& missed, const std::string& after) {
+  const bool relocked = h.loop().run_until([&] { return h.loop().pins().locked != 0; }, t_from + 150e-6);
+  bench.check(relocked, missed);
+  if (relocked) check_phase_held(h, 10, after);
+}
+
 void case_coldstart(const Params& p, int n) {
   Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
@@ -247,9 +261,7 @@ void case_supply_step(const Params& p) {
   bench.check(lol == 0, fmt("lol raised %.0f times", lol));
   bench.check(lost == 0, fmt("locked or inj_en dropped %.0f times", lost));
   bench.check(loop.pins().locked != 0, "not locked at the end");
-  const bool calfail = raised_cal_fail(h);
-  bench.check(!calfail, "cal_fail raised");
-  if (calfail) bench.calfail_elsewhere = true;
+  check_no_cal_fail(h);
   bench.ref_cycles += loop.ref_edges();
 }
 
@@ -287,9 +299,7 @@ void case_lol_jump(const Params& p) {
   }
   bench.check(loop.read_reg(reg::kLolCnt) == 2, "LOL_CNT does not read 2");
   bench.check((loop.read_reg(reg::kStatus) & 0x4) != 0, "STATUS does not show the loss of lock seen");
-  const bool calfail = raised_cal_fail(h);
-  bench.check(!calfail, "cal_fail raised");
-  if (calfail) bench.calfail_elsewhere = true;
+  check_no_cal_fail(h);
   bench.ref_cycles += loop.ref_edges();
 }
 
@@ -364,12 +374,8 @@ void case_registers(const Params& p) {
   // leaving manual mode restarts the sequence, which locks again
   loop.write_reg(reg::kCtrl, reg::kTrack);
   const double t_leave = loop.now();
-  const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, t_leave + 150e-6);
-  bench.check(relocked, "no lock within 150 us of leaving manual mode");
-  if (relocked) check_phase_held(h, 10, "after leaving manual mode");
-  const bool calfail = raised_cal_fail(h);
-  bench.check(!calfail, "cal_fail raised");
-  if (calfail) bench.calfail_elsewhere = true;
+  relock_within(h, t_leave, "no lock within 150 us of leaving manual mode", "after leaving manual mode");
+  check_no_cal_fail(h);
   bench.ref_cycles += loop.ref_edges();
 }
 
@@ -498,12 +504,8 @@ void case_lol_beat(const Params& p) {
   if (!saw_lol) return;
   loop.write_reg(reg::kCtrl, reg::kTrack);
   const double t_lol = loop.now();
-  const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, t_lol + 150e-6);
-  bench.check(relocked, "not locked again within 150 us of lol");
-  if (relocked) check_phase_held(h, 10, "after locking again");
-  const bool calfail = raised_cal_fail(h);
-  bench.check(!calfail, "cal_fail raised");
-  if (calfail) bench.calfail_elsewhere = true;
+  relock_within(h, t_lol, "not locked again within 150 us of lol", "after locking again");
+  check_no_cal_fail(h);
   bench.ref_cycles += loop.ref_edges();
 }
 
@@ -542,9 +544,7 @@ void case_replica_stops(const Params& p) {
   bench.check((flags & reg::kFlagTrkFault) != 0, "FLAGS " + hex(flags) + " does not show the refused window");
   std::printf("* %s: fm %d -> %d, fr %d -> %d, FLAGS %s\n", bench.where.c_str(), before.fm, q.fm, before.fr, q.fr,
               hex(flags).c_str());
-  const bool calfail = raised_cal_fail(h);
-  bench.check(!calfail, "cal_fail raised");
-  if (calfail) bench.calfail_elsewhere = true;
+  check_no_cal_fail(h);
   bench.ref_cycles += loop.ref_edges();
 }
 
