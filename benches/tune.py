@@ -29,7 +29,8 @@ Two modes:
   tune_record.md in the run folder (also when the sweep fails), which `make tune` copies to
   docs/sweeps/tune_<corner>.md.
 
-Prints fmin_ghz, fmax_ghz, overlap_pct_of_fine (meas.tune_figures) and writes tune.csv in the
+Prints fmin_ghz, fmax_ghz, overlap_pct_of_fine (meas.tune_figures), band_step_min_pct (the least
+step of the band bank at fine 0, meas.band_steps) and writes tune.csv in the
 run folder.
 """
 
@@ -141,6 +142,10 @@ def report(corner, table, label):
     print(f"* largest fine step between adjacent codes run {steps['lsb_max_pct']:.3f} % at band "
           f"{steps['lsb_max_at'][0]} fine {steps['lsb_max_at'][1]}; smallest {steps['lsb_min_pct']:.3f} % "
           f"at band {steps['lsb_min_at'][0]} fine {steps['lsb_min_at'][1]} ({steps['pairs']} pairs)")
+    bank = meas.band_steps(table, BANDS, FINES)
+    print("* band steps at fine 0, % of the lower band: " + " ".join(f"{v:.2f}" for v in bank["steps_pct"])
+          + f"; least {bank['least_pct']:.2f} % from band {bank['least_at']}")
+    fig["band_step_min_pct"] = bank["least_pct"]
     return fig, steps
 
 
@@ -172,7 +177,7 @@ def main():
         print(f"* the sampled codes' frequencies agree with the full sweep's to {agreement:.3f} %")
         (corner.dir / "tune_record.md").write_text(record(corner, table, fig, steps, command, agreement))
         print(f"* record written to {corner.dir / 'tune_record.md'}")
-    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct_of_fine"):
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct_of_fine", "band_step_min_pct"):
         print(f"{name} = {fig[name]:.4f}")
 
 

@@ -204,6 +204,18 @@ def fine_steps(table, bands=8, fines=128):
             "lsb_min_at": best[1:], "pairs": len(steps)}
 
 
+def band_steps(table, bands=8, fines=128):
+    """The band bank's steps, % of the lower band's frequency, at the bottom of each band: for
+    each k, 100 (f(k + 1, 0) - f(k, 0)) / f(k, 0) (fine code 0, which every table holds:
+    fine_curves). Returns {"steps_pct": [k = 0 .. bands - 2], "least_pct", "least_at": k}. A band
+    no faster than the one below gives a step of 0 or less. Raises MeasureError as fine_curves."""
+    curves = fine_curves(table, bands, fines)
+    bottom = [curves[b][1][0] for b in range(bands)]
+    steps = [100.0 * (bottom[k + 1] - bottom[k]) / bottom[k] for k in range(bands - 1)]
+    least = min(range(bands - 1), key=lambda k: (steps[k], k))
+    return {"steps_pct": steps, "least_pct": steps[least], "least_at": least}
+
+
 def nearest_code(table, target):
     """The (band, fine) whose frequency lies nearest the target, and that frequency."""
     if not table:

@@ -202,6 +202,38 @@ def test_fine_steps_sampled_and_bad_input():
         m.fine_steps(table)
 
 
+def test_band_steps_known_answer_and_least_in_either_order():
+    # bottoms 2.0, 2.1, ..., 2.7 GHz: steps 100 x 0.1 / (2.0 + 0.1 k) %, the least at the top (k = 6)
+    fig = m.band_steps(linear_table(fines=SAMPLED))
+    assert fig["steps_pct"][0] == pytest.approx(5.0) and fig["least_at"] == 6
+    assert fig["least_pct"] == pytest.approx(100 * 0.1 / 2.6)
+    for k in (1, 5):                                          # a band that runs as the one above it
+        table = linear_table(fines=SAMPLED)
+        for f in SAMPLED:
+            table[(k, f)] = table[(k + 1, f)]
+        fig = m.band_steps(table)
+        assert fig["least_at"] == k and fig["least_pct"] == pytest.approx(0.0)
+        assert fig["steps_pct"][k - 1] == pytest.approx(100 * 0.2 / (2.0 + 0.1 * (k - 1)))
+    # a band slower than the one below gives a negative step
+    table = linear_table(fines=SAMPLED)
+    for f in SAMPLED:
+        table[(3, f)] -= 0.15e9
+    assert m.band_steps(table)["least_pct"] == pytest.approx(100 * (-0.05) / 2.2)   # 2.2 -> 2.15 GHz
+
+
+def test_band_steps_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.band_steps({})
+    table = linear_table(fines=SAMPLED)
+    del table[(4, 0)]
+    with pytest.raises(m.MeasureError):
+        m.band_steps(table)
+    table = linear_table(fines=SAMPLED)
+    table[(2, 0)] = float("nan")
+    with pytest.raises(m.MeasureError):
+        m.band_steps(table)
+
+
 def test_nearest_code():
     table = {(0, 0): 3.0e9, (0, 1): 3.3e9, (1, 0): 3.15e9}
     assert m.nearest_code(table, 3.2e9) == ((1, 0), 3.15e9)
