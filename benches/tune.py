@@ -30,7 +30,9 @@ Two modes:
   docs/sweeps/tune_<corner>.md.
 
 Prints fmin_ghz, fmax_ghz, overlap_pct_of_fine (meas.tune_figures), band_step_min_pct (the least
-step of the band bank at fine 0, meas.band_steps) and writes tune.csv in the
+step of the band bank at fine 0, meas.band_steps), lsb_max_pct (the largest step between adjacent
+codes run, meas.fine_steps: in CI the sampled pairs, which hold the major carries 31/32, 63/64
+and 95/96 in some bands) and writes tune.csv in the
 run folder.
 """
 
@@ -146,6 +148,7 @@ def report(corner, table, label):
     print("* band steps at fine 0, % of the lower band: " + " ".join(f"{v:.2f}" for v in bank["steps_pct"])
           + f"; least {bank['least_pct']:.2f} % from band {bank['least_at']}")
     fig["band_step_min_pct"] = bank["least_pct"]
+    fig["lsb_max_pct"] = steps["lsb_max_pct"]
     return fig, steps
 
 
@@ -177,7 +180,7 @@ def main():
         print(f"* the sampled codes' frequencies agree with the full sweep's to {agreement:.3f} %")
         (corner.dir / "tune_record.md").write_text(record(corner, table, fig, steps, command, agreement))
         print(f"* record written to {corner.dir / 'tune_record.md'}")
-    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct_of_fine", "band_step_min_pct"):
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct_of_fine", "band_step_min_pct", "lsb_max_pct"):
         print(f"{name} = {fig[name]:.4f}")
 
 
