@@ -127,7 +127,11 @@ The estimate is width x area + 2 x fringe + 2 x sidewall (Metal2: 0.5 x 18.2 + 2
 2 x 41.0 = 161 aF/um), rounded to two digits; a resistance is added (`Rw...`) where the line's
 R times its load is not small against an edge (the spine's trunk). The extraction deck's
 sidewall figure is taken as the coupling at minimum spacing. Uses: the ring's stage outputs,
-60 um of Metal3 = 8.4 fF (analog/ring.sp); the ring-to-first-divider wire, 60 um of Metal3 =
+60 um of Metal3 = 8.4 fF (analog/ring.sp until the ring was drawn: its extraction now carries
+13.9 to 16.3 fF on each, all its wiring, layout/ring.py); the injector-to-ring wire, 80 um of
+Metal3 = 11.2 fF a side, the parameter `cw_inj_ring` of analog/emilc_top.sp (in
+analog/injector.sp until the injector was drawn), which every deck that holds an injector and a
+ring also uses; the ring-to-first-divider wire, 60 um of Metal3 =
 8.4 fF a side, the parameter `cw_ring_div` of analog/emilc_top.sp, which the tune bench's and
 the loop's ring deck (benches/benchlib.py `RING_CIRCUIT`) also use, so the ring sees one load
 everywhere; the other links of analog/emilc_top.sp (divider to divider and to the converter,
