@@ -68,3 +68,9 @@ CPU minutes a corner in that run) and the fault phase's model bench after the sp
 The rehearsal of 2fb326b (the injection pulse back to its earlier width; otherwise the same
 benches) took 54.8 minutes (3290 s: spec check 2559 s, fault runs 616 s), SIGNOFF OPEN, its first
 9 minutes beside the fault runs of the rehearsal of f78a8ef.
+
+**With the drawn blocks (2026-12-20).** The CI rehearsal of f4af145, the first with the ring and
+injector simulated extracted and their own analog configurations run side by side, took 85.2
+minutes (5112 s: spec check 3807 s, fault runs 1129 s; SIGNOFF OPEN), inside the 95-minute aim
+of that step: the extracted netlists raised the benches' ngspice CPU from about 320 to 435
+minutes (README, CI time), the loop bench's chain to some 45 CPU minutes a corner.
