@@ -197,7 +197,8 @@ injector and the ring's stage 1 (80 um of Metal3, 11.2 fF a side) stands in the 
   predriver beside, its supply capacitor over it.
 - Before drawing, the band plan was set against extraction (`docs/ring-band-plan-extraction.md`):
   the slow corner's top keeps 0.80 of the schematic's 4.18 GHz with 19.3 fF added on each stage
-  output. The drawn ring keeps more (below), so the band plan was not changed.
+  output. The drawn ring keeps 0.84 to 0.87 of its schematic (Results), so the band plan was not
+  changed.
 
 ## The controller and the loop model
 
