@@ -164,17 +164,16 @@ model-cases: setup
 # make layout-injector   the injector drawn by layout/injector.py on KLayout's module with the
 #                        kit's PCells: build/gds/injector.gds and docs/img/injector_layout.png;
 #                        then signoff run signoff/injector.toml (drc, lvs, pex, injx at tt, slow, fast)
-INJECTOR_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout-injector
 layout-injector:
-	$(INJECTOR_PYTHON) layout/injector.py build/gds/injector.gds docs/img/injector_layout.png
+	$(KLAYOUT_PY) layout/injector.py build/gds/injector.gds docs/img/injector_layout.png
 # ---- end injector layout ----
 
 # ---- layout: the main ring ----
 # make layout-ring   the drawn ring (layout/ring.py on KLayout's Python module, the kit's PCells):
 #                    build/gds/ring.gds and its picture docs/img/ring_layout.png; then
 #                    signoff run signoff/ring.toml judges it (DRC, LVS, extraction, bench ringx)
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout-ring
 layout-ring:
 	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png

@@ -32,7 +32,8 @@
 * The wire from each injector to its ring's stage 1 (xp, xn), 80 um of Metal3 at 0.14 fF/um =
 * 11.2 fF a side, also one parameter defined here: the injector is drawn and extracted (its own
 * wires are in its extracted netlist), and this wire lies between the two blocks. Every deck that
-* holds an injector and a ring loads xp/xn with it (benches/benchlib.py INJ_RING_WIRE).
+* holds an injector and a ring loads xp/xn with it (benches/benchlib.py RING_CIRCUIT and
+* INJECTED_RING_CIRCUIT, the match and lockrange benches' decks, bench ringx).
 .param cw_inj_ring=11.2f
 *
 .subckt emilc_top vddh vdd vss ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2

@@ -24,18 +24,18 @@ BAND, FINE = 7, 127
 BIAS_A = 50e-6
 
 
-def cw_ring_div(top_text):
-    """The value of `.param cw_ring_div=...` in the top level's text (analog/emilc_top.sp), e.g.
-    '8.4f'; exactly one such line and a number of fF, else BenchError."""
-    found = re.findall(r"(?im)^\s*\.param\s+cw_ring_div\s*=\s*(\S+)\s*$", top_text)
+def top_param(top_text, name):
+    """The value of `.param NAME=...` in the top level's text (analog/emilc_top.sp), e.g. '8.4f'
+    for cw_ring_div; exactly one such line and a number of fF, else BenchError."""
+    found = re.findall(rf"(?im)^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", top_text)
     if len(found) != 1:
-        raise BenchError(f"analog/emilc_top.sp: {len(found)} lines '.param cw_ring_div=...', one expected")
+        raise BenchError(f"analog/emilc_top.sp: {len(found)} lines '.param {name}=...', one expected")
     if not re.fullmatch(r"[0-9]+(\.[0-9]*)?f", found[0], re.I):
-        raise BenchError(f"analog/emilc_top.sp: cw_ring_div is {found[0]!r}, not a number of fF")
+        raise BenchError(f"analog/emilc_top.sp: {name} is {found[0]!r}, not a number of fF")
     return found[0]
 
 
-def circuit(cw, divider_load):
+def circuit(cw, divider_load, cw_inj):
     """The deck's circuit: the ring (a subcircuit `ring` from the netlist), its loads and sources,
     at band BAND and fine FINE (code_sources, so that FreeRing's alters find vc*/vf*)."""
     return f"""
@@ -46,8 +46,10 @@ iib vddh ib dc {BIAS_A:g}
 iibi vddh ibi dc {BIAS_A:g}
 iibd vddh ibd dc {BIAS_A:g}
 xring vddh 0 ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-* stage 1's load: the idle injector (pp low, pn high)
+* stage 1's load: the idle injector (pp low, pn high) and the wire to it, as in the top level
 xinj vddh 0 ibi 0 vdd xp xn injector
+cwxp xp 0 {cw_inj}
+cwxn xn 0 {cw_inj}
 * the outputs' load: the wire to the first divider, the divider and what its outputs carry
 cwop op 0 {cw}
 cwon on 0 {cw}
@@ -64,11 +66,12 @@ def deck(corner):
     top = ROOT / "analog" / "emilc_top.sp"
     if not top.is_file():
         raise BenchError(f"{top} is missing")
-    cw = cw_ring_div(top.read_text())
+    text = top.read_text()
+    cw, cw_inj = top_param(text, "cw_ring_div"), top_param(text, "cw_inj_ring")
     lines = ["EMILC ringx: the drawn ring, extracted, band 7 fine 127, in its loop loads",
              f".include {corner.header}", f".include {corner.netlist}",
              f".include {ROOT / 'analog' / 'injector.sp'}", f".include {ROOT / 'analog' / 'cmldiv2.sp'}",
-             circuit(cw, first_divider_load()), ".end", ""]
+             circuit(cw, first_divider_load(), cw_inj), ".end", ""]
     return "\n".join(lines)
 
 

@@ -47,6 +47,8 @@ loads; `signoff run signoff/ring.toml`: DRC, LVS (296 devices and 17 ports match
 (capacitance only) and bench ringx at each corner, SIGNOFF PASS; extracted, ngspice):
 - area 64129 um2, wiring 4832 fF (ring.area_um2, ring.wiring_fF; 5487 fF before the DAC's
   u nodes were redrawn);
+- (bench ringx as it was then, without the injector-to-ring wire that it now adds: 3.9742,
+  3.5269, 4.5303 GHz with it, `signoff sim signoff/ring.toml ringx`, 2026-12-20)
 - ringx (band 7 fine 127, the ring alone in its loop loads): tt 4.0770 GHz, slow 3.6211 GHz,
   fast 4.6543 GHz (the row: at least 3.2 GHz at every corner; 3.9612, 3.5171, 4.5173 GHz on the
   layout of 7f62813, before the DAC's wiring was redrawn);

@@ -16,21 +16,23 @@ import ringx  # noqa: E402
 
 def test_cw_ring_div_known_answer():
     text = "* top\n.param cw_ring_div=8.4f\n.subckt emilc_top a b\n.ends\n"
-    assert ringx.cw_ring_div(text) == "8.4f"
+    assert ringx.top_param(text, "cw_ring_div") == "8.4f"
+    assert ringx.top_param(text + ".param cw_inj_ring=11.2f\n", "cw_inj_ring") == "11.2f"
 
 
 @pytest.mark.parametrize("text", ["* no such line\n", ".param cw_ring_div=8.4f\n.param cw_ring_div=9f\n",
                                   ".param cw_ring_div=8.4x\n", ".param cw_ring_div={cw}\n"])
 def test_cw_ring_div_missing_or_garbled(text):
     with pytest.raises(benchlib.BenchError):
-        ringx.cw_ring_div(text)
+        ringx.top_param(text, "cw_ring_div")
 
 
 def test_circuit_holds_the_loads_and_the_top_code():
-    text = ringx.circuit("8.4f", "8.6f")
+    text = ringx.circuit("8.4f", "8.6f", "11.2f")
     assert "xring vddh 0 ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring" in text
     assert "cwop op 0 8.4f" in text and "cw1n d1n 0 8.6f" in text
     assert "xinj vddh 0 ibi 0 vdd xp xn injector" in text
+    assert "cwxp xp 0 11.2f" in text and "cwxn xn 0 11.2f" in text
     for bit in range(3):
         assert f"vc{bit} c{bit} 0 {{vdd*1}}" in text          # band 7
     for bit in range(7):

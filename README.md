@@ -74,8 +74,9 @@ the extracted block; both SIGNOFF PASS in the rehearsal):
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| drawn ring's top, band 7 fine 127, alone in its loop loads (extracted, bench ringx) | at least 3.2 GHz | 4.077 GHz | 3.621 GHz | 4.654 GHz |
-| the same bench on the schematic with its 8.4 fF wire estimates (`signoff sim` with `--schematic`, 2026-12-20, before they left it), and the share the drawn ring keeps | | 4.770 GHz: 0.855 | 4.163 GHz: 0.870 | 5.515 GHz: 0.844 |
+| drawn ring's top, band 7 fine 127, alone in its loop loads with the injector-to-ring wire (extracted, bench ringx, `signoff sim signoff/ring.toml ringx --corner C` on the commit after f4af145, 2026-12-20) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz |
+| the same bench without that wire (extracted, the CI rehearsal of f4af145, whose ringx left it out) | | 4.077 GHz | 3.621 GHz | 4.654 GHz |
+| the same bench without that wire on the schematic with its 8.4 fF wire estimates (`signoff sim` with `--schematic`, 2026-12-20, before they left it), and the share the drawn ring keeps (both without the wire) | | 4.770 GHz: 0.855 | 4.163 GHz: 0.870 | 5.515 GHz: 0.844 |
 | drawn injector's charge per reference pulse (extracted, bench injx) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC |
 | area (ring.area_um2, injector.area_um2) | | ring 64129 um2 (228 x 281 um), injector 2059 um2 (56.2 x 36.7 um) | | |
 
