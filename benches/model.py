@@ -737,8 +737,13 @@ def write_case(source, target, command):
     back as the model reads it."""
     text = Path(source).read_text()
     loopfit.read_params(text, BANDS, FINE_TOP)
+    # the views the bench simulated, from its own first line ("... at corner C, VIEWS; written by")
+    first = text.splitlines()[0] if text else ""
+    views = first.split(", ", 1)[1].split(";", 1)[0] if ", " in first and ";" in first else ""
+    if not views:
+        raise meas.MeasureError(f"{source}: its first line does not say which views were simulated")
     head = (f"# {Path(target).name}: written by {command} on {datetime.date.today().isoformat()}; "
-            "every figure comes from the schematic (ngspice on transistors)\n")
+            f"every figure comes from ngspice on transistors ({views})\n")
     Path(target).write_text(head + text)
 
 

@@ -23,7 +23,8 @@
 //                 main sits +0.15 % and then -0.15 % off the target: locked never rises, and
 //                 cal_fail comes after the 32 lock windows
 //   lol_beat      N = 16, tracking off after lock, then the reference moved so that the main's
-//                 free-running frequency sits 1.002 times the modelled lock range off the target:
+//                 free-running frequency sits just outside the modelled lock range (1.002 times
+//                 it, widened in 1 % steps until the beat's mean error is at least 1e-4):
 //                 the ring beats at a mean error e (the injector's own map, iterated), and lol
 //                 must rise within ceil(2 / (T e)) + 2 windows of 256 cycles (T = 256 counts),
 //                 then the sequence must lock again at the new reference
@@ -484,12 +485,24 @@ void case_lol_beat(const Params& p) {
   loop.run_until(loop.now() + 10e-6);
   const double range = p.kappa * loop.injector().error_bound() / n;   // relative, the linear pull's
   const double f_main = loop.main_ring().frequency(drift_factor(p, loop.environment().at(loop.now())));
+  // Just outside the lock range: 1.002 times the linear pull's range, widened by 1 % steps (at most
+  // 60) until the injector's map, iterated, beats with a mean error of at least 1e-4 (a slip in at
+  // most 10^4 / n periods). Next to the map's own edge the beat is too slow to tell from a lock in
+  // any run of bounded length: at slow, 1.002 times the range gave a mean error of 1.3e-6, and the
+  // loop held lock for the 15.9 ms that the bound gave (docs/failures/logic-bench-lol-beat-edge.md).
   double off = 1.002 * range;
+  double e = 0;
+  int widened = 0;
+  for (; widened <= 60; ++widened, off *= 1.01) {
+    const double signed_off = inside_band(p, f_main / (1 + off)) ? off : -off;
+    e = std::fabs(beat_error(loop, n, signed_off));
+    if (e >= 1e-4) break;
+  }
   if (!inside_band(p, f_main / (1 + off))) off = -off;
   const double f_new = f_main / (n * (1 + off));
-  const double e = std::fabs(beat_error(loop, n, off));
-  bench.check(e > 0, "the beat's mean error is 0: the ring would stay locked");
-  if (!(e > 0)) return;
+  std::printf("* %s: offset 1.002 x 1.01^%d times the linear lock range\n", bench.where.c_str(), widened);
+  bench.check(e >= 1e-4, "the injector's map beats with a mean error under 1e-4 within 1.002 x 1.01^60 of the range");
+  if (!(e >= 1e-4)) return;
   const int bound = int(std::ceil(2.0 / (256 * e))) + 2;
   const double t_move = loop.now();
   loop.reference().set_frequency(f_new);
