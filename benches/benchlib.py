@@ -72,6 +72,15 @@ def netlist_views(text):
     return f"extracted {' and '.join(drawn)}, schematic otherwise"
 
 
+def views_beside(path):
+    """The views that made a bench's output file: netlist_views of the blocks' netlist that
+    signoff puts in the same run folder (cells.spice). A missing netlist raises."""
+    cells = Path(path).resolve().parent / "cells.spice"
+    if not cells.is_file():
+        raise BenchError(f"no cells.spice beside {path}: the views simulated are unknown")
+    return netlist_views(cells.read_text())
+
+
 def slots():
     """How many ngspice runs the whole sign-off runs at once: EMILC_JOBS, else one a core."""
     value = os.environ.get("EMILC_JOBS")

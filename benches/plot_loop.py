@@ -5,9 +5,13 @@ Usage: python3 benches/plot_loop.py LOOP_CSV OUT_PNG [CORNER]"""
 import csv
 import sys
 
+from pathlib import Path
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from benchlib import BenchError, views_beside  # noqa: E402
 
 COLUMNS = ("period", "t_ns", "ring_cycles", "phase_error_ui", "step_error_ui", "model_step_error_ui", "ring_ghz")
 
@@ -17,6 +21,13 @@ def number(row, key):
         return float(row[key])
     except (KeyError, TypeError, ValueError):
         sys.exit(f"plot_loop: row {row.get('period')!r} has no number in {key}")
+
+
+def views_of(src):
+    try:
+        return views_beside(src)
+    except BenchError as error:
+        sys.exit(f"{Path(sys.argv[0]).name}: {error}")
 
 
 def main(src, out, corner):
@@ -38,10 +49,11 @@ def main(src, out, corner):
     a.axhline(0, color="0.5", lw=0.8)
     a.set_ylabel("phase error (ring UI)")
     a.set_xlabel("time of the reference edge (ns); dashed: the reference phase step")
-    a.set_title(f"Whole transistor loop at N = 16, {corner} corner (schematic, ngspice, bench loop)", fontsize=9)
+    views = views_of(src)
+    a.set_title(f"Whole transistor loop at N = 16, {corner} corner, bench loop\n({views}, ngspice)", fontsize=9)
     a.grid(True, alpha=0.3)
     k = list(range(len(stepped)))
-    s.plot(k, [number(r, "step_error_ui") for r in stepped], marker="o", ms=4, label="transistors (schematic)")
+    s.plot(k, [number(r, "step_error_ui") for r in stepped], marker="o", ms=4, label="transistors")
     s.plot(k, [number(r, "model_step_error_ui") for r in stepped], marker="x", ms=5, ls="--",
            label="loop model (kappa from the block run)")
     s.axhline(0, color="0.5", lw=0.8)

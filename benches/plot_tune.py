@@ -3,9 +3,20 @@ per band. Usage: python3 benches/plot_tune.py TUNE_CSV OUT_PNG"""
 import csv
 import sys
 
+from pathlib import Path
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+from benchlib import BenchError, views_beside  # noqa: E402
+
+
+def views_of(src):
+    try:
+        return views_beside(src)
+    except BenchError as error:
+        sys.exit(f"{Path(sys.argv[0]).name}: {error}")
 
 
 def main(src, out):
@@ -19,7 +30,7 @@ def main(src, out):
     ax.axhspan(2.4, 3.2, color="0.9", zorder=0, label="2.4-3.2 GHz")
     ax.set_xlabel("fine code")
     ax.set_ylabel("free-running frequency (GHz)")
-    ax.set_title("Main ring tuning curves, typical corner (schematic, ngspice, bench tune)", fontsize=9)
+    ax.set_title(f"Main ring tuning curves, typical corner, bench tune\n({views_of(src)}, ngspice)", fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()

@@ -53,3 +53,19 @@ def test_netlist_views_refuses_a_netlist_with_no_block():
         benchlib.netlist_views("* ring, extracted by Magic\n")
     with pytest.raises(benchlib.BenchError):
         benchlib.netlist_views("")
+
+
+def test_views_beside_reads_the_run_folders_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text("* ring, extracted by the project\n.subckt ring a b\n.ends ring\n"
+                                          "* bgr\n.subckt bgr a b\n.ends bgr\n")
+    assert benchlib.views_beside(tmp_path / "loop.csv") == "extracted ring, schematic otherwise"
+    (tmp_path / "cells.spice").write_text("* bgr\n.subckt bgr a b\n.ends bgr\n")
+    assert benchlib.views_beside(tmp_path / "tune.csv") == "schematic"
+
+
+def test_views_beside_fails_without_a_netlist(tmp_path):
+    with pytest.raises(benchlib.BenchError):
+        benchlib.views_beside(tmp_path / "loop.csv")
+    (tmp_path / "cells.spice").write_text("garbled\n")
+    with pytest.raises(benchlib.BenchError):
+        benchlib.views_beside(tmp_path / "loop.csv")

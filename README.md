@@ -143,10 +143,10 @@ in the layout against 14).
   interpolated), and kappa is its slope at the lock point; its lock range, the largest pull each
   side, is printed beside it. `docs/img/realign_tt.png` shows the curve of a development run at
   tt. The jitter bench takes its kappa from the same module (`realign.decay_slope`) on its own
-  0.02 UI step, the slope at its own lock point with no detuning (0.757 / 0.871 / 0.864 at tt /
+  0.02 UI step, the slope at its own lock point with no detuning (0.558 / 0.774 / 0.875 at tt /
   slow / fast), since the estimate needs the small-signal transfer there; the model bench's kappa
-  is the curve's slope within 0.1 UI of its lock point at the 200 MHz reference (0.608 / 0.663 /
-  0.668). The curve takes a small step each way at every corner (+0.1 and -0.08 UI) besides the
+  is the curve's slope within 0.1 UI of its lock point at the 200 MHz reference (0.698 / 0.650 /
+  0.732). Both are from the CI rehearsal of f4af145 (extracted injector and ring). The curve takes a small step each way at every corner (+0.1 and -0.08 UI) besides the
   two of 0.42 UI.
 - The model against the transistors on a reference frequency step (+-0.3 % while locked, the
   pulse generator, injector and ring at the model bench's code, two sessions beside the curve
