@@ -1,0 +1,574 @@
+# EMILC datasheet: injection-locked ring clock multiplier on IHP SG13G2
+
+EMILC takes a 200 MHz reference and multiplies it by N = 12 to 16 to a 2.4 to 3.2 GHz ring
+clock, divides that by 4 to a 600 to 800 MHz fabric clock and drives it onto a repeater spine
+with eight taps, for a network-switch chip on IHP's open SG13G2 process. It holds no charge pump
+and no loop filter: a four-stage differential HBT CML ring is realigned to every reference edge
+by an HBT current injector (an injection-locked ring). A second, identical ring (the replica)
+runs free beside it and is counted all the time; its drift over temperature and supply moves the
+main ring's codes, so that the main ring stays inside its lock range while the die heats and
+cools. A SystemVerilog controller calibrates both rings, turns injection on, judges lock and
+loss of lock, and tracks the drift.
+
+**State of this IP.** The design is signed off in part: the last full sign-off run ended
+SIGNOFF OPEN (every failed item is listed in "What is not met or not simulated" below), and the
+drawn ring's and injector's own configurations ended SIGNOFF PASS. Every transistor figure on
+this page comes from ngspice simulations, of schematics or of extracted layouts as each figure
+says. No silicon exists, and the top level is not drawn.
+
+Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
+[2 Pins and supplies](#2-pins-and-supplies) · [3 Operating conditions](#3-operating-conditions)
+· [4 Modes](#4-modes) · [5 Every N and temperature on transistors](#5-every-n-and-temperature-on-transistors)
+· [6 Register map](#6-register-map) · [7 Start-up sequence and its time](#7-start-up-sequence-and-its-time)
+· [8 Figures of the specification](#8-figures-of-the-specification) ·
+[9 Further figures](#9-further-figures) · [10 Power](#10-power) · [11 Area](#11-area) ·
+[12 Plots](#12-plots) · [13 The 1 ms temperature sweep (model)](#13-the-1-ms-temperature-sweep-model)
+· [14 What is not met or not simulated](#14-what-is-not-met-or-not-simulated)
+
+```
+ ref 200M --> pulsegen --pp/pn--> injector --> ring (main) --> cmldiv2 --> cmldiv2 --> cml2cmos --> spine --> t0..t7
+              (en=inj_en)                      xp/xn  c,f codes     ring/2      ring/4   |
+ pulsegen reft --> tspc_div2 --> clk (ref/2, logic clock)                                +--> tspc_div2 x3 --> ckm (ring/32)
+                                 injector (idle, for equal loading)
+                                    |
+                        ring (replica, free) --> cmldiv2 --> cmldiv2 --> cml2cmos --> tspc_div2 x3 --> ckr (ring/32)
+ bgr --> ib0..ib11 to every biased block      emilc_ctrl (logic, clk) <-- ckm, ckr ; --> codes, inj_en, flags
+```
+
+## 1 Figures, sources and runs
+
+**Sources.** Every figure on this page names its source:
+
+- **extracted**: a transistor bench (ngspice 45 with the kit's models) that holds the drawn ring
+  and injector as their extracted netlists (Magic, capacitance only, parallel fingers merged by
+  `layout/merge_parallel.py`); the other blocks in the same bench are schematics (README, "The
+  drawn blocks: ring and injector").
+- **schematic**: a transistor bench that holds neither drawn block: hand-written netlists in
+  `analog/` on kit devices, with junction areas and the estimated wire loads of
+  [docs/interfaces.md](interfaces.md).
+- **model**: the C++ loop model (`model/`) around the Verilated controller, on the parameters
+  (code table, temperature and supply coefficients, phase-transfer curve, injection delay) that
+  the model bench measured on the transistors at the same corner, the ring and injector extracted.
+- **RTL**: the controller's SystemVerilog in Icarus, Verilator or Yosys.
+
+**What each transistor bench holds** (`signoff/emilc.toml`, `signoff/ring.toml`,
+`signoff/injector.toml`):
+
+| bench | blocks | source of its figures |
+|---|---|---|
+| tune | ring, idle injector, first divider (as load), bandgap | extracted |
+| lockrange | bandgap, ring, injector, pulse generator, divider, TSPC dividers | extracted |
+| match | bandgap, both rings, their idle injectors and first dividers; fixed-seed mismatch | extracted |
+| spine | bandgap, both CML dividers, converter, spine with tap loads, TSPC chain; fixed-seed mismatch | schematic |
+| jitter | every analog block (.noise, charge-kick impulse sensitivity, realignment transfer) | extracted, an estimate |
+| loop | the whole top level `analog/emilc_top.sp`, every analog block | extracted |
+| model | the block measurements of the loop's blocks, then the loop model | model (parameters extracted) |
+| logic | the RTL closed around the loop model; the Icarus reset test | RTL |
+| ringx | the drawn ring alone in its loop loads | extracted |
+| injx | the drawn injector alone, one pulse of the pulse generator's schematic | extracted |
+
+**Runs.** The tables name their runs by these tags:
+
+- **[CI f4af145]**: the CI rehearsal of f4af145: `bash .ci/run` on a clean clone of that commit
+  with an empty HOME, on the project's 8-core machine, 2026-12-20. It ended SIGNOFF OPEN on
+  `signoff/emilc.toml` (every failed item on `signoff/pending`) and SIGNOFF PASS on
+  `signoff/ring.toml` and `signoff/injector.toml` (README, "Results"). Unless a row names another
+  run, its figure comes from this one; the commits after f4af145 change no circuit and no bench
+  but ringx (documents, comments, a Makefile variable, and bench ringx's load).
+- **[ringx 99248ac]**: `signoff sim signoff/ring.toml ringx --corner C` at tt, slow and fast with
+  the bench ringx of 99248ac, which loads stage 1 with the injector-to-ring wire as the top level
+  does, 2026-12-20 (extracted).
+- **[make tune 12-19]**: `make tune`, every code of every band, on the schematic before the ring
+  was drawn, 2026-12-19 ([docs/sweeps/tune_tt.md](sweeps/tune_tt.md),
+  [docs/sweeps/tune_slow.md](sweeps/tune_slow.md)).
+- **[make synth]**, **[make rtl-test]**, **[make reset-test]**, **[make logic-bench]**: those
+  targets, 2026-12-20 ([docs/registers.md](registers.md), "Implementation figures").
+- **[devsim DECK]**: `scripts/devsim benches/blocks/DECK CORNER`, a block's development deck on its
+  schematic, with the date that the block's header gives.
+
+## 2 Pins and supplies
+
+The IP is two parts: the analog top level `emilc_top` (`analog/emilc_top.sp`) and the controller
+`emilc_ctrl` (`rtl/emilc_ctrl.sv`), which drives the analog part's codes and `inj_en` and counts
+its `ckm` and `ckr`. The pins that the IP's user wires are marked "user"; the others join the two
+parts.
+
+### Supplies
+
+| pin | dir | domain | level | what it feeds |
+|---|---|---|---|---|
+| `vddh` | supply in | vddh | 2.5 V +-5 % (2.375 to 2.625 V) | HBT rings, injectors, CML dividers, the CML side of the converters (about 0.11 mA each), the bandgap and bias |
+| `vdd` | supply in | vdd | 1.2 V +-5 % (1.14 to 1.26 V) | pulse generator, converters' CMOS side, spine, TSPC dividers, the controller |
+| `vss` | ground | both | 0 V | every block |
+
+### Analog top level `emilc_top` (ports in its order)
+
+| pin | dir | domain | level | function | wired by |
+|---|---|---|---|---|---|
+| `ref` | in | vdd | 1.2 V CMOS square wave, 200 MHz, 10-90 % edges of 1.5 ns or faster, steady from edge to edge | the reference; the pulse generator squares it with two inverters before both of its paths, so a wandering edge rate moves the output phase (README, "The reference input"); the benches feed it through 50 ohm with 50 ps edges | user |
+| `inj_en` | in | vdd | 0 / vdd | injection on (the pulse generator's `en`; `en` = 0 holds `pp` low) | controller |
+| `cm0..cm2`, `fm0..fm6` | in | vdd | 0 / vdd | the main ring's band code (c0 the LSB; 0 lowest, 7 highest) and fine code (f0 the LSB; 0 lowest, 127 highest) | controller `cm`, `fm` |
+| `cr0..cr2`, `fr0..fr6` | in | vdd | 0 / vdd | the replica ring's band and fine codes | controller `cr`, `fr` |
+| `t0..t7` | out | vdd | rail-to-rail CMOS, ring/4 = 600 to 800 MHz, duty 50 +-3 % under mismatch | the eight spine taps; each drives the estimated wire and receiver load inside the spine block (a 2/4 um inverter into 20 fF, on an assumed floorplan of eight entry points 150 um apart; [docs/interfaces.md](interfaces.md), "Spine floorplan"); no other load on a tap is characterised | user (the fabric) |
+| `ckm` | out | vdd | CMOS, ring/32 = 75 to 100 MHz | the main ring's count clock (16 fF of wire to the logic) | controller `ckm` |
+| `ckr` | out | vdd | CMOS, replica ring/32 | the replica ring's count clock | controller `ckr` |
+| `clk` | out | vdd | CMOS, ref/2 = 100 MHz | the logic's clock, from the pulse generator's buffered reference | controller `clk` |
+| `vbg` | out | vddh | about 1.2 V | the bandgap's voltage, brought out of the top level; the documents give it no load | none |
+| `vddh`, `vdd`, `vss` | supply | | see above | | user |
+
+Inside the top level the bandgap sources 50 uA from `vddh` out of each of `ib0..ib11` (ib0 main
+ring, ib1 replica ring, ib2 main injector, ib3 the replica's idle injector, ib4/ib5 the main
+dividers, ib6/ib7 the replica's, ib8/ib9 the converters, ib10/ib11 spare into diode-connected
+dummies); the current follows the rppd corner (45.0 uA at slow, 55.7 uA at fast; schematic,
+[devsim bgr_tb.sp], [docs/interfaces.md](interfaces.md), "Bias"). Inside, the rings and
+injectors exchange CML levels (each side between about `vddh - 0.05 V` and `vddh - 0.40 V`), and
+the pulse generator drives `pp/pn` at 0 / vdd.
+
+### Controller `emilc_ctrl`
+
+Every output is a flop in the `clk` domain; every pin is a 1.2 V CMOS level (the standard cells
+of sg13g2_stdcell on `vdd`).
+
+| pin | dir | width | function | wired by |
+|---|---|---|---|---|
+| `clk` | in | 1 | ref/2 = 100 MHz, the only clock of the sequencer and the registers | top level `clk` |
+| `rst_n` | in | 1 | asynchronous reset, active low; resets every flop at once, also with a stopped clock; each clock domain leaves reset two of its own edges after `rst_n` rises | user |
+| `ckm`, `ckr` | in | 1 | main and replica ring/32, free and asynchronous to `clk` (each clocks only its own 13-bit Gray-code counter, which reaches `clk` through a two-flop synchroniser) | top level |
+| `reg_we` | in | 1 | write `reg_wdata` into the register at `reg_addr` at this `clk` edge | user |
+| `reg_addr` | in | 4 | register address (write and read) | user |
+| `reg_wdata` | in | 8 | write data | user |
+| `reg_rdata` | out | 8 | read data, registered: the data of an address appears one `clk` edge after the address | user |
+| `cm`, `cr` | out | 3 | band code of the main and the replica ring | top level |
+| `fm`, `fr` | out | 7 | fine code of the main and the replica ring | top level |
+| `inj_en` | out | 1 | injection on | top level |
+| `locked` | out | 1 | the main ring is locked (lock detection passed, no loss since) | user |
+| `lol` | out | 1 | loss of lock: set when a locked ring loses lock, cleared at the next lock, by CTRL.start or by manual mode | user |
+| `cal_fail` | out | 1 | calibration failed; injection off; held until CTRL.start | user |
+| `ready` | out | 1 | calibration done and injection on | user |
+
+In reset every output holds its reset value: `reg_rdata` 0, `cm` = `cr` = 4, `fm` = `fr` = 64,
+`inj_en`, `locked`, `lol`, `cal_fail` and `ready` 0 (the Icarus reset test checks each of them:
+[make reset-test], 0 unknown and 0 wrong outputs; RTL).
+
+## 3 Operating conditions
+
+The three signed corners (`signoff/emilc.limits.toml`); every figure of section 8 is judged at
+those its row names.
+
+| corner | MOS | resistors, capacitors, HBT | vdd | vddh | temperature |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.20 V | 2.500 V | 27 C |
+| slow | ss | wcs | 1.14 V | 2.375 V | 105 C |
+| fast | ff | bcs | 1.26 V | 2.625 V | 0 C |
+
+The pulse generator's width is also run at the cross combinations ss MOS with bcs passives and
+ff MOS with wcs passives in its development deck (schematic), since the width is a difference of
+a MOS delay and an RC. The replica match is measured at 0 C and 105 C at each corner's process and
+supplies; the model's ramp runs from 0 to 105 C.
+
+## 4 Modes
+
+**Multiplication factor.** N = 12 to 16, written into NDIV (0x1) and latched at each start; the
+controller starts by itself after reset with N = 16. An N outside 12 to 16 raises `cal_fail` at
+that start.
+
+| N | ring | spine taps (ring/4) | `ckm`, `ckr` (ring/32) |
+|---|---|---|---|
+| 12 | 2.4 GHz | 600 MHz | 75 MHz |
+| 13 | 2.6 GHz | 650 MHz | 81.25 MHz |
+| 14 | 2.8 GHz | 700 MHz | 87.5 MHz |
+| 15 | 3.0 GHz | 750 MHz | 93.75 MHz |
+| 16 | 3.2 GHz | 800 MHz | 100 MHz |
+
+Fractional injection for non-integer ratios is not in this IP.
+
+**Automatic mode** (CTRL.manual = 0): calibration, injection, lock detection and drift tracking
+run by themselves (section 7). **Manual mode** (CTRL.manual = 1): the codes come from MAN_CM,
+MAN_FM, MAN_CR, MAN_FR and `inj_en` from CTRL[2]; no calibration, no tracking, no lock
+detection (for bring-up).
+
+**What is simulated at which N.**
+
+| what | N | source, run |
+|---|---|---|
+| the whole transistor loop (lock, power, spur, model agreement, safe area) | 16 only | extracted, [CI f4af145] |
+| lock range | 16 | extracted, [CI f4af145] |
+| replica match | the codes for 3.2 GHz (16) | extracted, [CI f4af145] |
+| jitter estimate | 16 (800 MHz tap) | extracted, [CI f4af145] |
+| duty and skew at the taps | ring inputs of 3.2 and 2.4 GHz (16 and 12) | schematic, [CI f4af145] |
+| tuning range, band overlap, fine step | every N: the free-running ring over its bands and codes | extracted (sampled codes), [CI f4af145] |
+| ramp, cold start (model) | 16 | model, [CI f4af145] |
+| cold start of the controller around the model | 12 to 16 | RTL, [make logic-bench] |
+
+Today the whole transistor loop runs at N = 16 only; at 2.4 to 3.0 GHz the lock itself has not
+been simulated on transistors.
+
+## 5 Every N and temperature on transistors
+
+> **To be filled.** The figures of this section come from
+> [docs/sweeps/loops_tt.md](sweeps/loops_tt.md) (the whole transistor loop at further N and
+> temperatures), which is not in the project yet. Until it is, the whole transistor loop has run
+> at N = 16 only, at each corner's own temperature (27 C at tt, 105 C at slow, 0 C at fast;
+> section 8).
+
+| N | temperature | locked | start error | power | reference spur at t0 | source, run |
+|---|---|---|---|---|---|---|
+| to be filled | | | | | | docs/sweeps/loops_tt.md |
+
+## 6 Register map
+
+4-bit address, 8-bit data. A write takes effect at the `clk` edge where `reg_we` is high; a read
+is: set `reg_addr`, one `clk` edge, take `reg_rdata`. Unused bits read 0; writes to read-only
+addresses and to unused bits are ignored. The full description, with the tracking and lock rules,
+is [docs/registers.md](registers.md).
+
+| addr | name | access | bits | reset | function |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again; cal_fail, lol, lol_seen and FLAGS cleared); reads 0 |
+| | | | [1] manual | 0 | 1: codes and `inj_en` from the MAN registers and CTRL[2]; writing 0 again restarts the sequence |
+| | | | [2] man_inj_en | 0 | `inj_en` in manual mode |
+| | | | [3] track_en | 1 | background drift tracking on |
+| | | | [7:4] | 0 | read 0 |
+| 0x1 | NDIV | rw | [4:0] N | 16 | multiplication factor, latched at each start; outside 12..16 raises cal_fail |
+| 0x2 | STATUS | ro | [0] ready, [1] locked, [2] lol_seen, [3] cal_fail, [7:4] state | 0 | lol_seen sticky (set by a loss of lock, cleared by CTRL.start and reset); state as in section 7 |
+| 0x3 | MAN_CM | rw | [2:0] | 0 | manual main band |
+| 0x4 | MAN_FM | rw | [6:0] | 64 | manual main fine code |
+| 0x5 | MAN_CR | rw | [2:0] | 0 | manual replica band |
+| 0x6 | MAN_FR | rw | [6:0] | 64 | manual replica fine code |
+| 0x7 | CM | ro | [2:0] | 4 | main band applied now |
+| 0x8 | FM | ro | [6:0] | 64 | main fine code applied now |
+| 0x9 | CR | ro | [2:0] | 4 | replica band applied now |
+| 0xA | FR | ro | [6:0] | 64 | replica fine code applied now |
+| 0xB | OFFSET | ro | [7:0] | 0 | stored fm - fr after the fine search, two's complement |
+| 0xC | LOLCNT | ro | [7:0] | 0 | loss-of-lock events, saturating at 255; cleared by reset only |
+| 0xD | TRKCNT | ro | [7:0] | 0 | tracking steps applied to the main fine code, saturating at 255; cleared by reset only |
+| 0xE | FLAGS | ro | [0] trk_fault, [1] trk_step | 0 | trk_fault: the tracking refused a replica window more than 1.56 % off its target (a stopped or dead replica) and froze until the next calibration; trk_step: the tracking measured the fine step again at a quiet reversal. Both sticky; cleared by CTRL.start, leaving manual mode and reset |
+| 0xF | | ro | | 0 | reads 0 |
+
+## 7 Start-up sequence and its time
+
+After reset the controller starts by itself with N = 16:
+
+| state (STATUS[7:4]) | what it does | time |
+|---|---|---|
+| 0 Idle | latches N | one cycle |
+| 1 Wait | the rings start at band 4, fine 64, injection off | 128 `clk` cycles |
+| 2 Band | binary band search on the main ring's count (the fine code at mid-scale), ending on the nearer of b and b + 1 | 3 windows of 256 cycles |
+| 3 Fine | binary fine search of the main ring (injection off) and of the replica at once | 7 windows of 512 cycles |
+| 4 Verify | one long window at the searched codes: a ring off its target by more than 0.78 % goes to Fail; else each code is corrected by -3..+3 from the measured error and fine step, the offset fm - fr is stored, and injection goes on | 1 window of 2048 cycles |
+| 5 LockDet | `ready` = 1; locked after 8 windows in a row with the running count within +-1; 32 windows without that go to Fail | windows of 256 cycles |
+| 6 Locked | `locked` = 1; a running count outside +-1 is a loss of lock: `lol`, injection off, the sequence restarts at Band; drift tracking holds the replica at its calibrated frequency and the main at the replica's code plus the offset | |
+| 7 Fail | `cal_fail` = 1, injection off, held until CTRL.start | |
+| 8 Manual | codes from MAN_*, `inj_en` from CTRL[2] | |
+
+For another N: write NDIV with N, then CTRL with 0x09 (start, tracking on), and wait for
+`locked` (STATUS[1]). `cal_fail` (STATUS[3]) means that no band reaches the target or that lock was
+not reached; a new start is the only way out.
+
+**Cold-start time**, from the rise of `rst_n` to `locked`:
+
+| figure | value | source, run |
+|---|---|---|
+| the RTL's own count (reset synchroniser 0.04, Wait 1.28, Band 7.98, Fine 36.54, Verify 20.61, LockDet 20.58 us) | 8703 cycles, 87.03 us | arithmetic on the RTL ([docs/registers.md](registers.md), "Cold-start time budget") |
+| the specification's row cold_start | 87.0 us at tt, slow and fast (limit 100 us) | model, [CI f4af145] |
+| the RTL around behavioural rings, N = 16 (from CTRL.start at N = 12: 8701 cycles) | 8702 cycles, 87.01 us | RTL, [make rtl-test] |
+| the RTL around the loop model, three parameter files | 87.02 us at N = 16, 87.10 us at N = 12 to 15 | RTL, [make logic-bench] |
+
+The lock is judged by counting, so these times do not hold a transistor ring's pull-in: the 13 us
+left under the 100 us limit is what a real ring's pull-in and start must fit in. No cold start
+has been simulated on transistors; the whole transistor loop starts from preset codes near lock.
+
+## 8 Figures of the specification
+
+One row per locked row of `signoff/emilc.limits.toml`, `signoff/emilc_ring.limits.toml` and
+`signoff/emilc_injector.limits.toml`, and per row of the project's own in `signoff/emilc.toml`.
+A limit marked "(the project's)" is a bound that the project set itself; the others are the
+specification's (the customer request, "Binding rows" and "Stretch rows", and the rows for lock,
+model agreement, logic and slack that go with it). "—" marks a corner at which the row is not
+judged. Every value is copied as the README gives it.
+
+| row | figure | limit | tt | slow | fast | source | run | met |
+|---|---|---|---|---|---|---|---|---|
+| range_low | lowest free-running main-ring frequency, all bands and fine codes (tune.fmin_ghz) | at most 2.4 GHz | 1.733 GHz | 1.524 GHz | 1.983 GHz | extracted | [CI f4af145], bench tune | yes |
+| range_high | highest free-running main-ring frequency, all bands and fine codes (tune.fmax_ghz) | at least 3.2 GHz | 3.957 GHz | 3.541 GHz | 4.451 GHz | extracted | [CI f4af145], bench tune | yes |
+| band_overlap | least overlap of two adjacent bands, % of the lower band's fine range (tune.overlap_pct_of_fine) | at least 50 % | 72.9 % | 73.4 % | 71.0 % | extracted | [CI f4af145], bench tune | yes |
+| lock_range | injection lock range at N = 16, the smaller of the two sides (lockrange.range_pct) | at least 1.0 %, at slow | — | 1.2 % (0.1 % grid) | — | extracted | [CI f4af145], bench lockrange | yes |
+| replica_match | after offset trim, largest main-replica difference of the free-running rings at 0 C and 105 C, 10 fixed seeds (match.residual_pct) | at most 0.5 % | 0.040 to 0.362 % | 0.011 to 0.178 % | 0.038 to 0.264 % | extracted | [CI f4af145], bench match | yes |
+| ramp_lock | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model.ramp_lost_lock) | 0 | 0 | 0 | 0 | model | [CI f4af145], bench model | yes |
+| ramp_phase | peak phase error through that ramp, the larger of the two supply-step directions (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.046 UI | 0.060 UI | 0.048 UI | model | [CI f4af145], bench model | yes |
+| cold_start | reset release to lock, searches and offset trim included (model.coldstart_us) | at most 100 us | 87.0 us | 87.0 us | 87.0 us | model | [CI f4af145], bench model | yes |
+| jitter | integrated rms jitter, 10 kHz to 100 MHz at a spine tap, **an estimate** (jitter.rms_ps) | at most 5 ps | 1.98 ps | 2.27 ps | 1.50 ps | extracted, an estimate | [CI f4af145], bench jitter | yes |
+| duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI f4af145], bench spine | yes |
+| duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI f4af145], bench spine | yes |
+| power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.4 mW | 44.6 mW (not judged) | 67.1 mW (not judged) | extracted | [CI f4af145], bench loop | yes |
+| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -31.7 dBc | -30.1 dBc | -31.0 dBc | extracted | [CI f4af145], bench loop | **no** (a stretch row: gates nothing) |
+| tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges); up to 7.4 ps over the samples | 0.0 ps; up to 10.3 ps | 0.0 ps; up to 5.3 ps | schematic | [CI f4af145], bench spine | yes |
+| lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI f4af145], bench loop | yes |
+| lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI f4af145], bench loop | yes |
+| model_agreement | model against transistors, per-cycle response to a 0.1 UI reference phase step, % of the step (loop.model_error_pct) | at most 20 % | 12.06 % | 10.30 % | 6.08 % | extracted and model | [CI f4af145], bench loop | yes |
+| logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI f4af145], bench logic | yes |
+| logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI f4af145], bench logic | yes |
+| logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI f4af145], bench logic | yes |
+| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
+| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
+| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
+| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
+| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | to come (flow bench) | — | — | | | no figure |
+| flow_antenna | antenna violations of the routed logic | 0 | to come (flow bench) | — | — | | | no figure |
+| flow_derate | the early and late derate that the flow applied | at least 5 % | to come (flow bench) | — | — | | | no figure |
+| ring_reach_extracted | the drawn ring alone at band 7, fine 127, in its loop loads with the injector-to-ring wire (ringx.fmax_ghz) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz | extracted | [ringx 99248ac] | yes |
+| inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI f4af145], bench injx | yes |
+| hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.282 V (xcvm.xqfp) | 1.173 V (xdm1.xqsp) | 1.319 V (xcvm.xqfn) | extracted | [CI f4af145], bench loop | yes |
+| hbt_ic | largest collector current per emitter of any HBT of the top level over that run (loop.ic_max_ma_per_nx) | at most 3 mA (the project's: the model's validity) | 2.21 mA | 1.73 mA | 2.43 mA | extracted | [CI f4af145], bench loop | yes |
+| model_freq | model against transistors, response to a +-0.3 % reference frequency step while locked, the worse step (model.model_freq_error_pct) | at most 20 % (the project's) | 12.76 % | 16.33 % | 9.06 % | extracted and model | [CI f4af145], bench model | yes |
+| band_step | least step between adjacent bands at fine 0 (tune.band_step_min_pct) | at least 5 % (the project's) | 6.88 % | 6.87 % | 6.63 % | extracted | [CI f4af145], bench tune | yes |
+| fine_lsb | largest step between adjacent fine codes that the bench runs: the DAC's major carries, 12 pairs of codes (tune.lsb_max_pct) | at most 0.3 % (the project's, from the customer request's block table: one LSB at most 0.3 %) | 0.227 % | 0.262 % | 0.220 % | extracted | [CI f4af145], bench tune | yes |
+
+Notes on the rows:
+
+- **Tuning rows.** In CI the tune bench runs sampled codes (the band ends and the DAC's major
+  carries) and checks that each band is monotonic at them. Every code of every band has been
+  swept only on the schematic, before the ring was drawn, at tt and slow: monotonic over all 128
+  codes of every band, one LSB 0.191 to 0.244 % at tt and 0.186 to 0.279 % at slow (schematic,
+  [make tune 12-19]); the drawn ring and the fast corner have not been swept code by code.
+- **ring_reach_extracted.** In [CI f4af145] bench ringx left the injector-to-ring wire out and
+  gave 4.077 / 3.621 / 4.654 GHz (extracted, SIGNOFF PASS); the figures in the table, with the
+  wire, are from [ringx 99248ac]. On the schematic with its 8.4 fF wire estimates, both without
+  that wire, the same bench gave 4.770 / 4.163 / 5.515 GHz, so the drawn ring keeps 0.855 / 0.870 /
+  0.844 of its schematic's speed (`signoff sim` with `--schematic`, 2026-12-20).
+- **lock_range.** On the schematic the same bench gave 1.5 % above and 1.6 % below (the CI
+  rehearsal of 2fb326b, schematic); on the drawn blocks 1.2 % at slow. The row (1.0 %) is met; the
+  project's aim of 2.0 % is not (section 14).
+- **power** is judged at tt only; the slow and fast figures are the same bench's, printed beside.
+- **Lock rows.** The whole loop starts 0.35 UI early (aimed), runs 8 injected periods, takes a
+  0.1 UI reference phase step, runs 6 more and is judged on its last 20 periods: locked means a
+  start error of at least 0.25 UI, exactly 16 ring cycles in each of the last 20 periods, and a
+  phase that moves by at most 0.01 UI from one of them to the next (README, "How the loop is
+  started in the bench"). Start error, cycles and largest phase step in [CI f4af145]: tt 0.365 UI,
+  16, 0.0005 UI; slow 0.352 UI, 16, 0.0011 UI; fast 0.376 UI, 16, 0.0002 UI (extracted).
+- **jitter** is an estimate: ngspice has no periodic noise analysis and its devices are silent in
+  transient, so the figure is assembled from .noise at the cycle's bias points, the ring's
+  impulse sensitivity from charge kicks, and the realignment transfer.
+- **Logic rows.** The logic bench runs the Verilated RTL around the loop model on the committed
+  parameter files `tests/cases/model_params_{tt,slow,fast}.txt`, whose headers say that they were
+  written from the schematic on 2026-12-19; it has no corner of its own.
+- **Model rows.** The model's figures at each corner use the parameters that the model bench
+  measured in the same run on the transistors (ring and injector extracted). The frequency-step
+  comparison at slow sits 3.7 points under its bound: after the +0.3 % step the transistors'
+  phase creeps back by about 0.0005 UI a period, which the model does not have
+  ([docs/failures/model-freq-step-fast.md](failures/model-freq-step-fast.md)).
+
+## 9 Further figures
+
+Figures that no row judges, each with its source and run.
+
+**The loop at N = 16** (extracted, [CI f4af145], benches loop and model):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| preset codes (band, fine) found by the logic's search rule, and the ring there | 6, 66: 3.1969 GHz | 7, 85: 3.2023 GHz | 4, 82: 3.1974 GHz |
+| kappa, the phase-transfer curve's slope at the lock point (bench model) | 0.698 | 0.651 | 0.732 |
+| lock range that the curve predicts, above / below (bench model) | 2.13 / 1.81 % | 2.18 / 2.00 % | 2.03 / 1.50 % |
+
+On the extracted ring 3.2 GHz lies higher in the band plan than on the schematic (bands 6, 7 and
+5 at tt, slow and fast, against 4, 5 and 3): at slow the loop runs in the top band at fine 85 of
+127, and the model's 0 to 105 C ramp holds there.
+
+**Injector and pulse path** (schematic, the blocks' development decks, 2026-12-20):
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| charge per reference pulse, the injector's schematic | 208.9 fC | 206.1 fC | 200.4 fC | [devsim injector_charge.sp] |
+| the pulse, share of a ring period (3.2 GHz) | 0.39 | 0.46 | 0.33 | [devsim injector_charge.sp] |
+| reference to `pp` delay | 174 ps | 241 ps | 133 ps | [devsim pulsegen_tb.sp] |
+| drift of that delay over 0 to 105 C with a 1 % vdd step (the block table's limit: 12 ps at slow) | 9.4 ps | 11.2 ps | 9.1 ps | [devsim pulsegen_coef.sp] |
+| `pp` width over the seven corner and cross combinations | 99.8 to 143.3 ps | | | [devsim pulsegen_tb.sp] |
+
+No HBT of the injector sees more than about 1.1 V of VCE, pulsing or idle (README, "The
+realignment"). With the reference 2 % under the free-running ring at slow the ring held; 2 % over
+it, its phase alternated from period to period ([devsim injector_pull.sp], slow, schematic,
+2026-12-20).
+
+**Output path** (schematic, [devsim spine_tb.sp], [devsim cmldiv2_tb.sp], 2026-12-19 and
+2026-12-20; [docs/interfaces.md](interfaces.md), "Output path"): insertion delay from the spine's
+input to a tap 342 / 477 / 257 ps at tt / slow / fast; its slope against the spine's own vdd 5.4 /
+8.0 / 3.6 ps per % of vdd; the nominal skew is 0 (a balanced tree) and the skew comes from
+mismatch alone. The CML divider's single-ended swing 0.30 to 0.41 V (slow to fast).
+
+## 10 Power
+
+**Measured on the whole IP.** The loop bench measures only the total: the mean power drawn from
+`vddh` and `vdd` together over the 20 judged reference periods of the locked loop at N = 16, with
+every analog block of the top level in it (both rings, both injectors, the four CML dividers, the
+two converters, the spine with its tap loads, the seven TSPC dividers, the pulse generator and
+the bandgap):
+
+| figure | tt | slow | fast | source, run |
+|---|---|---|---|---|
+| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI f4af145], bench loop |
+
+No bench of the sign-off measures the power of one block in the loop. The blocks' development
+decks give each block's own figure on its schematic, as its header in `analog/` records it; they
+are listed here with the budgets of [docs/interfaces.md](interfaces.md), "Power budget at
+typical":
+
+| block | copies | its own figure, tt / slow / fast | budget (each, tt) | source, run |
+|---|---|---|---|---|
+| ring | 2 | about 9 mW at tt (3.5 to 3.6 mA from vddh, band 7, with 50 uA into ib) | 12 mW | schematic before it was drawn, operating point (`analog/ring.sp` header) |
+| injector | 2 (the replica's idle) | 6.7 mW at tt (2.69 / 2.48 / 2.93 mA from vddh, ib's 50 uA included) | 5 mW | schematic, [devsim injector_charge.sp], 2026-12-20 |
+| cmldiv2 | 4 | 4.44 / 3.38 / 5.37 mW from vddh (ib not included) | 5 mW | schematic, [devsim cmldiv2_tb.sp], 2026-12-20 |
+| cml2cmos | 2 | 1.11 / 0.94 / 1.36 mW at 800 MHz (ib not counted; the fast figure is a run's plus 50 uA, arithmetic) | 4 mW | schematic, [devsim cml2cmos_tb.sp], 2026-12-19 |
+| spine with its tap loads | 1 | 2.27 / 2.00 / 2.57 mW from vdd at 800 MHz (1.70 / 1.50 / 1.92 at 600 MHz) | 8 mW | schematic, [devsim spine_tb.sp], 2026-12-19 |
+| tspc_div2 | 7 | first stage at 800 MHz input 19.7 / 17.4 / 22.4 uW; the reference divider 4.9 / 4.4 / 5.4 uW | 0.3 mW | schematic, [devsim tspc_div2_tb.sp] (no date in the header) |
+| pulsegen | 1 | 158 / 140 / 178 uW from vdd with `en` = 1 (79 / 70 / 92 uW with `en` = 0), loaded by the earlier injector's HBT bases | 1 mW | schematic, [devsim pulsegen_tb.sp], 2026-12-20 |
+| bgr with its twelve outputs | 1 | 1.90 / 1.62 / 2.23 mW | 3 mW | schematic, [devsim bgr_tb.sp] (no date in the header) |
+
+These block figures come from separate decks with their own loads and codes; added up at tt
+(the TSPC dividers at their first stage's figure) they make about 56 mW, near the loop's 55.4 mW,
+but that sum is arithmetic, not a run. Each injector's 6.7 mW is over its 5 mW budget; the whole
+stays under the 90 mW limit.
+
+**The logic's power**: to come from the flow bench (the OpenROAD flow is not built yet). The
+loop bench's figure holds no logic: in the transistor loop the codes are held by bench sources.
+
+## 11 Area
+
+| part | area | source, run |
+|---|---|---|
+| main ring, drawn (`layout/ring.py`) | 64129 um2 (228 x 281 um) | ring.area_um2 of the layout script's GDS, [CI f4af145] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI f4af145] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
+| controller, placed and routed | to come (flow bench) | |
+| pulse generator, dividers, converters, spine, TSPC dividers, bandgap, top level | not drawn: no area | |
+
+The top level holds two rings and two injectors (main and replica); the replica's ring and idle
+injector are instances of the same blocks. The spine's wire loads assume eight fabric entry
+points 150 um apart, over 1050 um ([docs/interfaces.md](interfaces.md), "Spine floorplan"), an
+estimate that a drawn fabric replaces.
+
+## 12 Plots
+
+- [docs/img/tune_tt.png](img/tune_tt.png): the main ring's free-running frequency against the
+  fine code in each of the eight bands at tt, with 2.4 to 3.2 GHz shaded. Schematic, bench tune,
+  the full sweep of [make tune 12-19] at tt, before the ring was drawn: the drawn ring runs slower
+  (1.733 to 3.957 GHz extracted in [CI f4af145], against 1.8185 to 4.7121 GHz here).
+- [docs/img/lock_tt.png](img/lock_tt.png): the whole transistor loop at N = 16 at tt: the phase
+  error at each reference edge, from about +0.4 UI through -0.3 UI to zero by about 30 ns, and the
+  ring's frequency rising from about 3.14 GHz and settling at 3.2 GHz. Its title says schematic, bench loop; the picture in the project
+  was made on 2026-12-19, before the ring and injector were drawn and before the bench's present
+  start and phase step (`make loop` writes it afresh; README names no run for the present one).
+- [docs/img/realign_tt.png](img/realign_tt.png): the phase-transfer curve, the pull g(e) of one
+  injection against the phase error e, from the decays of -0.42, +0.42 and +0.1 UI steps, beside
+  the line of full realignment g = e. Schematic, at tt, band 4 fine 79: the curve session of bench
+  model (`kappa_run`) run by a development driver on the sign-off's tt header, 2026-12-20 (README:
+  "the curve of a development run at tt").
+- [docs/img/phase_noise_tt.png](img/phase_noise_tt.png): the phase noise at a spine tap by
+  source, 10 kHz to 100 MHz: the free-running ring, the injection-locked ring, the reference (an
+  assumed floor times N squared, low-passed), the output path, and the locked total. An estimate
+  on the schematic, from `signoff sim signoff/emilc.toml jitter --corner tt` with the bench of
+  3c5ff76, 2026-12-19 (rms 1.877 ps, as its caption says; the extracted estimate of
+  [CI f4af145] is 1.98 ps). README names no run for this picture; the caption does.
+- [docs/img/ring_layout.png](img/ring_layout.png): the drawn main ring as `make layout` draws it
+  (`layout/ring.py`): the four stage tiles around the centre, mirrored, with the HBT rows at the
+  centre line, the band banks and the DAC rows above and below, and the strip of fine-bit
+  drivers, band decoder and vertical bit lines on the left. The layout of the rehearsal's commit
+  (the script has changed in its comments only since the picture).
+- [docs/img/injector_layout.png](img/injector_layout.png): the drawn injector (`layout/injector.py`):
+  the three HBTs in one row with xp and xn on the edge that faces the ring's stage 1, the tail
+  and mirror in one row below, the predriver beside with its supply capacitor over it.
+
+## 13 The 1 ms temperature sweep (model)
+
+`make model-sweep` runs the loop model through 0 to 105 C in 1 ms (ten times the rate of the
+specification's ramp), with 1 % steps of vdd at 0.3 ms and of vddh at 0.6 ms, down in one run and
+up in another, and records each corner's whole output in `model/results/sweep_1ms_CORNER.txt`,
+failures included. The record in the project (model, `model/sweep.sh`, 2026-12-20) ran on the
+committed parameter files `tests/cases/model_params_{tt,slow,fast}.txt`, measured on the
+schematic on 2026-12-19, with the realignment linear in kappa (those files give no curve), and
+with the controller of that time (its cold start 76.78 us, before the 8-window lock rule):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lost locks | 0 | 0 | 0 |
+| loss-of-lock events | 0 | 0 | 0 |
+| peak phase error, the larger direction | 0.287 UI | 0.313 UI | 0.269 UI |
+
+The lock holds at every corner at ten times the specification's rate; the peak phase error at
+that rate is over the 0.1 UI that the specification asks of its 10 ms ramp (the row ramp_phase,
+met at 0.046 to 0.060 UI in section 8). The record has not been made again on the extracted
+blocks' parameters or with the present controller, and no transistor run of a temperature sweep
+exists.
+
+## 14 What is not met or not simulated
+
+Every open item of the sign-off (`signoff/pending`), in plain words:
+
+- **The logic's timing, routing and antennas** (rows flow_setup_slow, flow_hold_slow,
+  flow_setup_fast, flow_hold_fast, flow_route, flow_antenna, flow_derate, and the item flow): the
+  controller has not yet been through the kit's stock OpenROAD flow, whose script is not built.
+  So there is no setup or hold slack at the kit's slow and fast libraries with a 5 % derate, no
+  count of routing or antenna violations, and no routed area or power of the logic.
+- **The full tuning sweep on the drawn ring** (tune-full-sweep-record): every code of every band
+  has been swept, and found monotonic, only on the schematic at tt and slow; the drawn ring's
+  extraction and the fast corner have not been swept code by code (each corner takes some 45
+  minutes of the whole 8-core machine). CI checks sampled codes, where the largest steps lie.
+- **The temperature sweep** (temp-sweep-target): the 1 ms sweep runs in the model and keeps lock
+  at every corner (section 13); its record is not yet remade on the present parameters, and no
+  transistor run of a temperature sweep exists.
+- **The reference spur, stretch row** (ref-spur-stretch): -31.7 dBc at tt, -30.1 at slow and
+  -31.0 at fast against at most -35 dBc (extracted, [CI f4af145], bench loop). A stretch row gates
+  nothing, so this stands as the project's own open item.
+- **The spur aim** (spine-spur-aim): the project aims at -40 dBc at every corner; the same
+  -31.7 / -30.1 / -31.0 dBc. The injector's kick on one node of stage 1 distorts the injected
+  cycle, and a stronger kick did not lower the spur
+  ([docs/failures/injector-spur.md](failures/injector-spur.md)).
+- **The datasheet** (datasheet): this page. Its flow figures, the logic's routed area and power,
+  and section 5 are still to come.
+- **The fine-code kick** (code-kick): a tracking step of the fine code at a major carry of the
+  DAC kicks the locked phase by at least 0.21 UI (bench kick at tt, `make kick`, schematic,
+  2026-12-20) against the project's bound of 0.02 UI. A DAC whose bits switch together is needed;
+  of the four drivers tried, the third met the bound at tt and the fourth switched its bits within
+  39 ps of each other at tt, slow and fast, but both left the ring deck with no operating point at
+  several codes at slow
+  ([docs/failures/ring-fine-step-kick.md](failures/ring-fine-step-kick.md),
+  [docs/failures/ring-fine-driver-chain-op.md](failures/ring-fine-driver-chain-op.md)). The kick
+  bench is not in the sign-off and has not run at slow and fast on a new driver.
+- **The lock range's margin** (lock-range-margin): the lock range at slow is 1.2 % on the drawn
+  blocks (extracted, [CI f4af145]), which meets the row's 1.0 %, but not the project's aim of
+  2.0 % on the schematic (so that 1.5 % is left after extraction); the schematic gave 1.5 % above
+  and 1.6 % below. Three attempts are recorded
+  ([docs/failures/injector-lock-range.md](failures/injector-lock-range.md)); the side above the
+  free-running frequency is bounded by the shortest half-cycle that stage 2 passes, not by the
+  injector's strength.
+- **The injection pulse's width** (pulse-width-window): the pulse is to be 30 to 50 % of a ring
+  period (93.75 to 156.25 ps) at every corner and cross combination (the customer request's block
+  table, pulse generator); `pn` at fast is 92.8 ps, 1.2 ps under ([devsim pulsegen_tb.sp], fast,
+  schematic, 2026-12-20). A wider width resistor put every corner inside but cut the lock range
+  above the free-running frequency at slow to 1.4 % (bench lockrange, the CI rehearsal of
+  f78a8ef, schematic), so it was not kept
+  ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
+- **CI time** (ci-time): the customer request aims the CI at 30 minutes; [CI f4af145] took 85.2
+  minutes on the 8-core machine, inside the project's own aim of 95
+  ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a property of the checks, not
+  of the IP.
+- **A planted band-decoder slip that one row no longer sees** (fault ring_band6_decoder): with
+  band 6 made to run as band 7, bands 5 and 6 still overlap 51.5 / 54.0 / 51.1 % at tt / slow /
+  fast, so the row band_overlap (at least 50 %) does not fail: the drawn ring's bands overlap 71 to
+  79 %, where the schematic's overlapped 63 to 67 % (the fault run of [CI f4af145]). The same slip
+  is caught by the project's row band_step (least band step -0.0001 / -0.0056 / -0.0025 %).
+- **A planted band-switch slip that the ramp no longer sees** (fault ring_band_switch_length):
+  band switches drawn at l = 1 um give 0 lost locks at every corner in the model's ramp (tc1
+  9.83e-4 / 3.77e-5 / 1.33e-3 per K at tt / slow / fast against the design's 4.45e-4 / 6.94e-5 /
+  7.01e-4), so the row ramp_lock does not fail: on the drawn ring the loop's 3.2 GHz lies in
+  bands 6, 7 and 5, with at most two switched units in, where the switches' resistance weighs
+  little (the fault and spec runs of [CI f4af145]).
+
+**Not simulated**, besides the items above:
+
+- the lock itself at N = 12 to 15 and at temperatures other than each corner's own (section 5),
+  and any cold start, calibration or long run on transistors: those use the model;
+- the top level as a layout: only the ring and the injector are drawn, their extraction holds
+  capacitance only, and the other blocks are schematics with estimated wire loads;
+- the fabric's own load on the taps beyond the spine's estimated receivers, and any reference
+  other than the 1.2 V CMOS square wave described in section 2;
+- random jitter in a transient: the jitter and phase noise figures are estimates.
