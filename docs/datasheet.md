@@ -10,9 +10,10 @@ main ring's codes, so that the main ring stays inside its lock range while the d
 cools. A SystemVerilog controller calibrates both rings, turns injection on, judges lock and
 loss of lock, and tracks the drift.
 
-**State of this IP.** The design is signed off in part: the last full sign-off run ended
-SIGNOFF OPEN (every failed item is listed in "What is not met or not simulated" below), and the
-drawn ring's and injector's own configurations ended SIGNOFF PASS. Every transistor figure on
+**State of this IP.** The design is signed off in part: the CI rehearsal of f4af145
+(2026-12-20, section 1) ended SIGNOFF OPEN on the whole IP's configuration (every failed item is
+listed in "What is not met or not simulated" below), and SIGNOFF PASS on the drawn ring's and
+injector's own configurations. Every transistor figure on
 this page comes from ngspice simulations, of schematics or of extracted layouts as each figure
 says. No silicon exists, and the top level is not drawn.
 
