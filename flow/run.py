@@ -1,0 +1,180 @@
+"""Bench flow: the controller emilc_ctrl through the kit's stock OpenROAD flow, then its slacks.
+
+    python3 flow/run.py          (signoff's `flow` bench; `make flow` by hand)
+
+1. Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` (ORFS, platform ihp-sg13g2,
+   RTL read by read_slang, corners slow and fast repaired together, OR_SEED fixed) with
+   WORK_HOME, and so results/, logs/, reports/ and objects/, in this bench's own folder:
+   $SIGNOFF_DIR/orfs when signoff runs it, else build/flow/orfs; emptied first, so that no run
+   reuses another's results. Never inside $FLOW_HOME or the repository's tracked files.
+2. Reports from its own openroad sessions on the final layout (flow/report.tcl): 6_final.odb with
+   the flow's extraction 6_final.spef and flow/constraint.sdc (clocks propagated, 5 % early and
+   late derate), one session per corner with that corner's Liberty loaded alone: slow
+   (1.08 V, 125 C) and fast (1.32 V, -40 C) for setup, hold, recovery and removal (and antennas,
+   at slow), typical (1.20 V, 25 C) for cells, area and power. The derate printed is read back
+   from the constraints as the timer held them (write_sdc), not typed here. The router's
+   violations come from its metrics (logs/.../5_2_route.json).
+Prints setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
+route_violations, antenna_violations, derate_pct, cells, area_um2, power_mw, as `name = value`
+lines (schematic-level logic: the routed layout with its RC extraction, no silicon), and `* `
+comments for the rest. A step that fails, a report missing or unread: exit 1, and no figure is
+printed for it (the figures are printed only once every one of them has been read).
+
+CPU: the flow's steps run NUM_CORES = FLOW_CORES threads (placement, routing). In CI it runs beside
+some 40 ngspice runs that benches/benchlib.py's pool holds to the machine's cores, so it first
+takes FLOW_CORES slots of that pool ("long" class: one long run) and holds them until its reports
+are read: the machine is never oversubscribed by the flow. On this 8-core machine 4 threads kept
+the run short (flow/README.md has the measured times).
+"""
+
+import contextlib
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+sys.path.insert(0, str(ROOT / "benches"))
+import flow_reports as fr  # noqa: E402
+from emilc_meas import MeasureError  # noqa: E402
+from benchlib import ngspice_slot, slots  # noqa: E402
+
+FLOW_CORES = 4
+DESIGN = "emilc_ctrl"
+PLATFORM = "ihp-sg13g2"
+LIBS = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
+}
+
+
+class FlowError(Exception):
+    """A step of the flow or of its reports could not run."""
+
+
+def run(command, log, env, cwd):
+    """Runs a command, its output into log; returns the output. FlowError on a non-zero exit."""
+    with open(log, "w") as out:
+        done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, env=env, text=True)
+    text = Path(log).read_text()
+    if done.returncode != 0:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise FlowError(f"{' '.join(map(str, command))} exited {done.returncode} (log {log}):\n{tail}")
+    return text
+
+
+def need_env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FlowError(f"{name} is not set")
+    return value
+
+
+def main():
+    flow_home = Path(need_env("FLOW_HOME"))
+    pdk_root = Path(need_env("PDK_ROOT"))
+    if not (flow_home / "Makefile").is_file():
+        raise FlowError(f"no ORFS Makefile in {flow_home}")
+    for tool in ("openroad", "yosys", "make"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    work = folder / "orfs"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    lib_dir = pdk_root / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "lib"
+    for lib in LIBS.values():
+        if not (lib_dir / lib).is_file():
+            raise FlowError(f"no Liberty {lib_dir / lib}")
+
+    cores = min(FLOW_CORES, slots())
+    env = dict(os.environ)
+    # Yosys's abc hangs where TMPDIR is long: a short one.
+    env.update({"TMPDIR": "/tmp", "NUM_CORES": str(cores), "EMILC_ROOT": str(ROOT)})
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+
+    start = time.time()
+    with contextlib.ExitStack() as held:
+        for _ in range(cores):
+            held.enter_context(ngspice_slot("long"))
+        waited = time.time() - start
+        begun = time.time()
+        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+             f"WORK_HOME={work}", "finish"], folder / "orfs.log", env, work)
+        flow_s = time.time() - begun
+        for name in ("6_final.odb", "6_final.spef"):
+            if not (results / name).is_file():
+                raise FlowError(f"the flow left no {results / name}")
+        sessions = {}
+        for corner, lib in LIBS.items():
+            session_env = dict(env)
+            session_env.update({
+                "EMILC_CORNER": corner,
+                "EMILC_LIB": str(lib_dir / lib),
+                "EMILC_RESULTS": str(results),
+                "EMILC_SDC": str(ROOT / "flow" / "constraint.sdc"),
+                "EMILC_SDC_OUT": str(folder / f"report_{corner}.sdc"),
+            })
+            sessions[corner] = run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "report.tcl")],
+                                   folder / f"report_{corner}.log", session_env, folder)
+    wall_s = time.time() - start
+
+    fig = {}
+    comments = []
+    for corner in ("slow", "fast"):
+        text = sessions[corner]
+        source = f"report_{corner}.log"
+        fig[f"setup_slack_{corner}_ns"] = fr.worst_slack(fr.section(text, "setup", source), "max", source)
+        fig[f"hold_slack_{corner}_ns"] = fr.worst_slack(fr.section(text, "hold", source), "min", source)
+        recovery = fr.async_check(fr.section(text, "recovery", source), "recovery", source)
+        removal = fr.async_check(fr.section(text, "removal", source), "removal", source)
+        comments.append(f"{corner}: worst recovery slack {recovery:.4f} ns, worst removal slack {removal:.4f} ns "
+                        "(synchronised resets, included in the setup and hold figures)")
+        derate = fr.derate_pct((folder / f"report_{corner}.sdc").read_text(), f"report_{corner}.sdc")
+        fig.setdefault("derate_pct", derate)
+        if derate != fig["derate_pct"]:
+            raise MeasureError(f"derate {derate} % at {corner}, {fig['derate_pct']} % at slow")
+    metrics = logs / "5_2_route.json"
+    if not metrics.is_file():
+        raise FlowError(f"the flow left no {metrics}")
+    fig["route_violations"] = fr.route_violations(metrics.read_text(), str(metrics))
+    fig["antenna_violations"] = fr.antenna_violations(fr.section(sessions["slow"], "antenna", "report_slow.log"),
+                                                      "report_slow.log")
+    typ = sessions["typ"]
+    fig["cells"] = fr.cell_count(fr.section(typ, "cells", "report_typ.log"), "report_typ.log")
+    fig["area_um2"] = fr.design_area(fr.section(typ, "area", "report_typ.log"), "report_typ.log")
+    fig["power_mw"] = fr.total_power_mw(fr.section(typ, "power", "report_typ.log"), "report_typ.log")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("* flow: ORFS on ihp-sg13g2 (sg13g2_stdcell), routed layout with the flow's RC extraction; "
+          "slacks from openroad sessions on 6_final.odb, each corner's Liberty alone, derate as read back")
+    for line in comments:
+        print(f"* {line}")
+    print("* power at typical (1.20 V, 25 C): clk 100 MHz, ckm and ckr at the SDC's 7.0 ns, inputs' activity 0.1")
+    for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
+        print(f"{name} = {fig[name]:.4f}")
+    print(f"route_violations = {fig['route_violations']}")
+    print(f"antenna_violations = {fig['antenna_violations']}")
+    print(f"derate_pct = {fig['derate_pct']:g}")
+    print(f"cells = {fig['cells']}")
+    print(f"area_um2 = {fig['area_um2']:g}")
+    print(f"power_mw = {fig['power_mw']:.4f}")
+    print(f"* flow: {cores} pool slots and NUM_CORES = {cores}; waited {waited:.0f} s for the slots, "
+          f"flow {flow_s:.0f} s, wall {wall_s:.0f} s in all, CPU {(used.ru_utime + used.ru_stime) / 60:.1f} minutes "
+          f"(work folder {work})")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, MeasureError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,3 @@
+# test case: a garbled derate factor
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.05x0
