@@ -178,3 +178,13 @@ layout-injector:
 layout-ring:
 	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
 # ---- end layout: the main ring ----
+
+# ---- flow ----
+# make flow   the controller emilc_ctrl through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME,
+#             ihp-sg13g2) by flow/run.py, in build/flow/ (the flow's work folder build/flow/orfs),
+#             then its slacks at slow and fast with the 5 % derate, route and antenna violations,
+#             cells, area and power at typical; signoff's `flow` bench runs the same script
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+# ---- end flow ----
