@@ -59,10 +59,12 @@ if {$corner ne "typ"} {
   section removal {
     report_checks -path_delay min -path_group asynchronous -digits 4 -fields {slew cap fanout}
   }
-  section unconstrained {
-    report_checks -unconstrained -path_delay max -group_path_count 1 -format end
+  # Empty when clean: unclocked or unconstrained end points, loops, clocks on one pin.
+  section check_setup {
     check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
   }
+  # Empty when clean: Liberty's slew, capacitance and fanout limits (fanout 8, so the synchronised
+  # reset's buffer tree shows here when it is missing).
   section electrical {
     report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
   }

@@ -43,7 +43,8 @@ import flow_reports as fr  # noqa: E402
 from emilc_meas import MeasureError  # noqa: E402
 from benchlib import ngspice_slot, slots  # noqa: E402
 
-FLOW_CORES = 4
+# Threads of the flow and pool slots it takes; EMILC_FLOW_CORES sets another count (measurements).
+FLOW_CORES = int(os.environ.get("EMILC_FLOW_CORES", "4"))
 DESIGN = "emilc_ctrl"
 PLATFORM = "ihp-sg13g2"
 LIBS = {
@@ -138,6 +139,14 @@ def main():
         removal = fr.async_check(fr.section(text, "removal", source), "removal", source)
         comments.append(f"{corner}: worst recovery slack {recovery:.4f} ns, worst removal slack {removal:.4f} ns "
                         "(synchronised resets, included in the setup and hold figures)")
+        found = fr.sections(text, source)
+        for name, clean in (("check_setup", "no unconstrained end point, loop or unclocked register"),
+                            ("electrical", "no slew, capacitance or fanout violation")):
+            if name not in found:
+                raise MeasureError(f"{source}: no section {name}")
+            lines = [line for line in found[name] if line.strip()]
+            comments.append(f"{corner}: {name}: " + (clean if not lines else
+                            f"{len(lines)} lines, first: {lines[0].strip()} (see {source})"))
         derate = fr.derate_pct((folder / f"report_{corner}.sdc").read_text(), f"report_{corner}.sdc")
         fig.setdefault("derate_pct", derate)
         if derate != fig["derate_pct"]:
