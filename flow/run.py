@@ -20,11 +20,15 @@ lines (schematic-level logic: the routed layout with its RC extraction, no silic
 comments for the rest. A step that fails, a report missing or unread: exit 1, and no figure is
 printed for it (the figures are printed only once every one of them has been read).
 
-CPU: the flow's steps run NUM_CORES = FLOW_CORES threads (placement, routing). In CI it runs beside
-some 40 ngspice runs that benches/benchlib.py's pool holds to the machine's cores, so it first
-takes FLOW_CORES slots of that pool ("long" class: one long run) and holds them until its reports
-are read: the machine is never oversubscribed by the flow. On this 8-core machine 4 threads kept
-the run short (flow/README.md has the measured times).
+CPU: the flow's steps run NUM_CORES = FLOW_CORES threads (placement, global and detailed routing).
+In CI it runs beside some 40 ngspice runs that benches/benchlib.py's pool holds to the machine's
+cores, so it first takes FLOW_CORES slots of that pool ("long" class: one long run) and holds them
+until its reports are read: the flow never oversubscribes the machine. Measured on this 8-core
+machine on 2026-12-20 (python3 flow/run.py, the same figures both times): NUM_CORES = 4 took
+567 s wall and 23.5 CPU-minutes (the router used 2.75 of its 4 threads), NUM_CORES = 2 took
+806 s wall and 23.0 CPU-minutes (1.9 of 2). Two slots give the pool back some 10 slot-minutes
+that four would hold idle, and 13.5 minutes stay far inside the CI's longest chain (the loop
+bench's, some 45 minutes a corner), so FLOW_CORES is 2.
 """
 
 import contextlib
@@ -44,7 +48,7 @@ from emilc_meas import MeasureError  # noqa: E402
 from benchlib import ngspice_slot, slots  # noqa: E402
 
 # Threads of the flow and pool slots it takes; EMILC_FLOW_CORES sets another count (measurements).
-FLOW_CORES = int(os.environ.get("EMILC_FLOW_CORES", "4"))
+FLOW_CORES = int(os.environ.get("EMILC_FLOW_CORES", "2"))
 DESIGN = "emilc_ctrl"
 PLATFORM = "ihp-sg13g2"
 LIBS = {
