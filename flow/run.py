@@ -16,7 +16,7 @@
    violations come from its metrics (logs/.../5_2_route.json).
 Prints setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
 route_violations, antenna_violations, derate_pct, cells, area_um2, power_mw, as `name = value`
-lines (schematic-level logic: the routed layout with its RC extraction, no silicon), and `* `
+lines (OpenSTA on the routed layout with the flow's OpenRCX extraction; no ngspice), and `* `
 comments for the rest. A step that fails, a report missing or unread: exit 1, and no figure is
 printed for it (the figures are printed only once every one of them has been read).
 
