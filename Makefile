@@ -185,6 +185,6 @@ layout-ring:
 #             then its slacks at slow and fast with the 5 % derate, route and antenna violations,
 #             cells, area and power at typical; signoff's `flow` bench runs the same script
 .PHONY: flow
-flow:
+flow: setup
 	$(PYTHON) flow/run.py
 # ---- end flow ----

@@ -24,11 +24,12 @@ CPU: the flow's steps run NUM_CORES = FLOW_CORES threads (placement, global and 
 In CI it runs beside some 40 ngspice runs that benches/benchlib.py's pool holds to the machine's
 cores, so it first takes FLOW_CORES slots of that pool ("long" class: one long run) and holds them
 until its reports are read: the flow never oversubscribes the machine. Measured on this 8-core
-machine on 2026-12-20 (python3 flow/run.py, the same figures both times): NUM_CORES = 4 took
-567 s wall and 23.5 CPU-minutes (the router used 2.75 of its 4 threads), NUM_CORES = 2 took
-806 s wall and 23.0 CPU-minutes (1.9 of 2). Two slots give the pool back some 10 slot-minutes
-that four would hold idle, and 13.5 minutes stay far inside the CI's longest chain (the loop
-bench's, some 45 minutes a corner), so FLOW_CORES is 2.
+machine on 2026-12-20, with other runs on it (the flow bench under signoff sim, and make flow;
+the same figures every time): NUM_CORES = 4 took 567 s wall and 23.5 CPU-minutes (the router
+used 2.75 of its 4 threads), NUM_CORES = 2 took 806 s and 23.0 CPU-minutes in one run, 647 s and
+18.7 in another (1.9 of 2). Two slots give the pool back some 10 slot-minutes that four would
+hold idle, and 11 to 14 minutes stay far inside the CI's longest chain (the loop bench's, some
+45 minutes a corner), so FLOW_CORES is 2.
 """
 
 import contextlib
