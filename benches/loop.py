@@ -45,22 +45,75 @@ of any HBT of emilc_top over the whole run) and ic_max_ma_per_nx (the largest |I
 each with `* ` lines naming the device. Writes loop.csv: per reference period the ring cycles
 counted, the phase error against the settled phase, from the step on the step's error and the
 model's, and the ring's mean frequency.
+
+Other modes and temperatures (`make loops`, benches/loops.py), read from the environment, which
+signoff passes on to the bench; unset, the bench is the sign-off's (N = 16, the corner's
+temperature, its own preset search):
+- EMILC_LOOP_N: N (12 .. 16): the ring's target N x 200 MHz, the preset search's, the curve run's
+  and the whole run's ring UI, the lock's cycle count and the model's --n (model.set_mode);
+- EMILC_LOOP_TEMP_C: the temperature (C): every run of the bench on a copy of the corner's header
+  with that .temp (benchlib.corner_copy), the block side's parameter file at it;
+- EMILC_LOOP_CODES="band,fine": the preset codes, held in place of the preset search.
 """
 
 import math
+import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
-                      bench_main, clock_points, code_sources, critical_chain, meas, pwl_vector, RING_CIRCUIT,
-                      klu_session, run_ngspice)
+from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
+                      bench_main, clock_points, code_sources, corner_copy, critical_chain, meas, pwl_vector,
+                      RING_CIRCUIT, klu_session, ring_window, run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
 import lockmatch as lm  # noqa: E402
 import loopfit  # noqa: E402
 import model  # noqa: E402
+
+
+def loop_settings(environ):
+    """The bench's mode from the environment: {"n", "temp_c", "codes"}, with N = 16, temp_c None
+    (the corner's) and codes None (the preset search) where a variable is unset or empty. A value
+    that is not one of the specification's modes, not a number, or not a band and fine code in
+    range raises BenchError."""
+    def value(name):
+        text = environ.get(name, "").strip()
+        return text or None
+    settings = {"n": 16, "temp_c": None, "codes": None}
+    text = value("EMILC_LOOP_N")
+    if text is not None:
+        if not re.fullmatch(r"[0-9]+", text) or int(text) not in model.MODES:
+            raise BenchError(f"EMILC_LOOP_N={text!r}: not one of N = {model.MODES.start} .. {model.MODES.stop - 1}")
+        settings["n"] = int(text)
+    text = value("EMILC_LOOP_TEMP_C")
+    if text is not None:
+        try:
+            temp = float(text)
+        except ValueError:
+            raise BenchError(f"EMILC_LOOP_TEMP_C={text!r}: not a number") from None
+        if not -60.0 <= temp <= 150.0:
+            raise BenchError(f"EMILC_LOOP_TEMP_C={text!r}: outside -60 .. 150 C")
+        settings["temp_c"] = temp
+    text = value("EMILC_LOOP_CODES")
+    if text is not None:
+        found = re.fullmatch(r"\s*([0-9]+)\s*,\s*([0-9]+)\s*", text)
+        if not found or not (int(found[1]) < BANDS and int(found[2]) < FINES):
+            raise BenchError(f"EMILC_LOOP_CODES={text!r}: not \"band,fine\" with band 0 .. {BANDS - 1} and fine "
+                             f"0 .. {FINES - 1}")
+        settings["codes"] = (int(found[1]), int(found[2]))
+    return settings
+
+
+# Read once, at import, so that the module's constants below follow N; an error is raised by main()
+# (bench_main prints it and exits 1, no figure).
+try:
+    SETTINGS, SETTINGS_ERROR = loop_settings(os.environ), None
+except BenchError as _error:
+    SETTINGS, SETTINGS_ERROR = {"n": 16, "temp_c": None, "codes": None}, _error
+model.set_mode(SETTINGS["n"])
 
 N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
 T_REF, T_RING = model.T_REF, model.T_RING
@@ -125,7 +178,7 @@ def search_codes(corner):
                 break
             fines[code] = measure(band, code)
         else:
-            raise meas.MeasureError(f"the neighbour check found no bracket of 3.2 GHz in {MAX_FINE} codes")
+            raise meas.MeasureError(f"the neighbour check found no bracket of {TARGET / 1e9:g} GHz in {MAX_FINE} codes")
         fine = lm.fine_best(fines, TARGET)
         return band, fine, fines[fine], bands, fines, ring.count, ended
     deck = corner.deck("EMILC free-running ring: the preset search", RING_CIRCUIT + code_sources(0, FINE_MID))
@@ -263,7 +316,7 @@ cclk clk 0 5f
     saves = SAVED.split() + [v for v in cml_meas.hbt_peak_saves(hbts) if v not in SAVED.split()]
     body += save_lines(saves) + "\n"
     folder = corner.dir / "whole"
-    deck = corner.deck("EMILC loop: the whole transistor loop at N = 16", body)
+    deck = corner.deck(f"EMILC loop: the whole transistor loop at N = {N}", body)
 
     def session(spice):
         # on KLU; where its operating point fails, the whole run again from its start on the
@@ -323,9 +376,43 @@ def raise_failed(*jobs):
             raise job.exception()
 
 
+def preset_codes(corner):
+    """Step 1's codes: the preset search (search_codes), or EMILC_LOOP_CODES held, whose free-running
+    frequency is then measured at the corner as the search measures (FreeRing over a window that
+    serves FINE_LOW of the target). Returns (band, fine, Hz) and prints how they were found."""
+    if SETTINGS["codes"] is None:
+        band, fine, freq, bands, fines, count, ended = search_codes(corner)
+        print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
+              f"({100 * (freq / TARGET - 1):+.2f} % from {TARGET / 1e9:g} GHz); {count} transients; band search at fine "
+              f"{FINE_MID} (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(bands.items()))
+              + f"; fine search (GHz): " + " ".join(f"{c}:{f / 1e9:.4f}" for c, f in sorted(fines.items()))
+              + ("" if ended else f"; the interpolation stopped at its limit of {MAX_FINE}"))
+        return band, fine, freq
+    band, fine = SETTINGS["codes"]
+
+    def free(spice):
+        ring = FreeRing(corner, spice)
+        return ring.measure(band, fine, ring_window(FINE_LOW * TARGET))
+    deck = corner.deck("EMILC free-running ring at the held preset codes", RING_CIRCUIT + code_sources(band, fine))
+    freq = klu_session(corner.dir / "search", deck, free, priority="critical")
+    print(f"* preset codes at {corner.name}: band {band}, fine {fine} held (EMILC_LOOP_CODES, no preset search), "
+          f"free-running {freq / 1e9:.4f} GHz ({100 * (freq / TARGET - 1):+.2f} % from {TARGET / 1e9:g} GHz) at "
+          f"{corner.temp:g} C")
+    return band, fine, freq
+
+
 def main():
+    if SETTINGS_ERROR is not None:
+        raise SETTINGS_ERROR
     corner = Corner()
     blocks = corner.dir / "blocks"
+    if SETTINGS["temp_c"] is not None:
+        corner = corner_copy(corner, corner.dir / "temperature", temp=SETTINGS["temp_c"])
+    print(f"* mode: N = {N} (the ring at {TARGET / 1e9:g} GHz, tap t0 at {TARGET / 4e6:g} MHz), "
+          f"{corner.temp:g} C" + (" (EMILC_LOOP_TEMP_C, the corner's header copied with that .temp)"
+                                  if SETTINGS["temp_c"] is not None else " (the corner's)")
+          + (f", codes held at band {SETTINGS['codes'][0]} fine {SETTINGS['codes'][1]} (EMILC_LOOP_CODES)"
+             if SETTINGS["codes"] is not None else ", codes from the preset search"))
     with ThreadPoolExecutor(4) as side:
         build_job = side.submit(model.build_model, corner.dir / "model")
         table_job = side.submit(model.code_table, corner, blocks / "table")
@@ -334,12 +421,7 @@ def main():
         # run is done, so that the pool then gives every slot to the other runs
         with critical_chain():
             delay_job = side.submit(injection_delay, corner)
-            band, fine, freq, bands, fines, count, ended = search_codes(corner)
-            print(f"* preset codes at {corner.name}: band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz "
-                  f"({100 * (freq / TARGET - 1):+.2f} % from 3.2 GHz); {count} transients; band search at fine "
-                  f"{FINE_MID} (GHz): " + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(bands.items()))
-                  + f"; fine search (GHz): " + " ".join(f"{c}:{f / 1e9:.4f}" for c, f in sorted(fines.items()))
-                  + ("" if ended else f"; the interpolation stopped at its limit of {MAX_FINE}"))
+            band, fine, freq = preset_codes(corner)
             raise_failed(build_job, table_job)
             kap = model.kappa_run(corner, blocks / "kappa", (band, fine), f0=freq, priority="critical")
             raise_failed(build_job, table_job)
@@ -396,6 +478,12 @@ def main():
           f"settled phase {fig['settled_phase_ui']:+.3f} UI (predicted {settled_guess:+.3f}); tap t0 at "
           f"{tap_f / 1e6:.2f} MHz")
     kappa = blocks_result["kappa"]
+    curve = kap["curve"]
+    print(f"* static phase at {corner.name} ({corner.views}, ngspice), N = {N}, {corner.temp:g} C, band {band} fine "
+          f"{fine}: the whole loop settled at {fig['settled_phase_ui']:+.4f} UI against the reference (the last "
+          f"judged period); the curve run at these codes locked at {kap['lock_phase_ui']:+.4f} UI, its free-running "
+          f"drift {curve['drift_ui']:+.4f} UI a period, its lock point {curve['lock_ui']:+.4f} UI from the "
+          f"zero-drift lock")
     print("* phases at the injected edges (UI, schematic): " + " ".join(f"{x:+.3f}" for x in phases))
     if comparison is not None:
         print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (transistors): errors from the "

@@ -52,6 +52,7 @@ import realign  # noqa: E402
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
 T_RING = T_REF / N
+MODES = range(12, 17)       # the specification's modes: N = 12 .. 16 (2.4 .. 3.2 GHz)
 FINE_TOP = FINES - 1
 TABLE_FINES = (0, FINES // 3, (2 * FINES) // 3, FINE_TOP)   # 0 42 85 127 with 7 bits
 TEMPS = (0.0, 27.0, 105.0)
@@ -94,6 +95,16 @@ NEAR_LOW = 0.8
 # Every run of the block measurements is in the pool's "long" class (benchlib.ngspice_slot): they
 # follow one another (code table, code near 3.2 GHz, the curve run) and the bench ends on the curve run.
 BLOCK_PRIORITY = "long"
+
+
+def set_mode(n):
+    """Another mode for the benches that reuse this module's runs (bench loop's EMILC_LOOP_N):
+    N, the target N F_REF and the ring UI T_REF / N, read by every function here at its call. This
+    bench itself never calls it and stays at N = 16."""
+    global N, TARGET, T_RING
+    if isinstance(n, bool) or not isinstance(n, int) or n not in MODES:
+        raise BenchError(f"N = {n!r} is not one of the specification's modes {MODES.start} .. {MODES.stop - 1}")
+    N, TARGET, T_RING = n, n * F_REF, T_REF / n
 
 
 def pool():
@@ -619,8 +630,9 @@ def model_step(folder, param_path, code, step_ui, periods):
     periods, in the model's sign (a delayed reference gives E_0 = +step_ui)."""
     binary = build_model(folder)
     band, fine = code
+    mode = [] if N == 16 else ["--n", N]    # the model's default N is 16
     text = model_scenario(binary, folder, param_path, "step", "--band", band, "--fine", fine,
-                          "--step-ui", f"{step_ui:g}", "--periods", periods)
+                          "--step-ui", f"{step_ui:g}", "--periods", periods, *mode)
     return loopfit.read_model_step(text, periods)
 
 
