@@ -178,3 +178,13 @@ layout-injector:
 layout-ring:
 	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
 # ---- end layout: the main ring ----
+
+# ---- loops ----
+# make loops   the whole transistor loop (bench loop) at tt in four runs side by side: N = 12 and
+#              N = 14 from their own preset searches, N = 16 at 0 C and at 105 C on the codes that
+#              the loop model's tracking holds there after a 27 C trim; progress on the terminal,
+#              run folders build/loops/NAME, record docs/sweeps/loops_tt.md (benches/loops.py)
+.PHONY: loops
+loops: setup model
+	$(PYTHON) benches/loops.py --out build/loops --record docs/sweeps/loops_tt.md
+# ---- end loops ----

@@ -1,5 +1,5 @@
 // emilc_model: the EMILC loop model's command line (model/README.md).
-//   emilc_model --params FILE --scenario check|coldstart|ramp|step|freqstep [options]
+//   emilc_model --params FILE --scenario check|coldstart|ramp|step|freqstep|trimhold [options]
 // Figures as `name = number`, everything else as `* ` comments, the step responses as
 // `step K E_UI` and `freqstep K E_UI`. Any error: a message on stderr and exit status 1, no figure.
 #include <cerrno>
@@ -48,6 +48,7 @@ const std::map<std::string, std::set<std::string>> kScenario = {
     {"ramp", {"t-start-c", "t-end-c", "ramp-ms", "settle-us", "vdd-step-ms", "vddh-step-ms", "step-pct", "supply-dir"}},
     {"step", {"band", "fine", "step-ui", "periods", "settle-periods"}},
     {"freqstep", {"band", "fine", "fref-step-pct", "periods", "settle-periods"}},
+    {"trimhold", {"trim-c", "temp-c", "ramp-ms", "settle-us", "hold-us", "settle-periods"}},
 };
 
 Args parse(int argc, char** argv) {
@@ -257,6 +258,8 @@ int run(int argc, char** argv) {
     figure("step_fine", res.fine);
     figure("step_e0_ui", res.e.front());
     figure("step_kappa_fit", res.kappa_fit);
+    figure("step_static_ui", res.static_ui);
+    figure("step_static_error_ui", res.static_error_ui);
     speed(res.ref_cycles);
     return 0;
   }
@@ -281,6 +284,32 @@ int run(int argc, char** argv) {
     figure("freqstep_fine", res.fine);
     figure("freqstep_e_before_ui", res.e_before_ui);
     figure("freqstep_slips", res.slips);
+    speed(res.ref_cycles);
+    return 0;
+  }
+  if (scenario == "trimhold") {
+    TrimHoldOptions t;
+    t.trim_c = a.number("trim-c", 27);
+    if (!a.has("temp-c")) throw ModelError("trimhold: --temp-c T is required");
+    t.temp_c = a.number("temp-c", 27);
+    t.ramp_ms = a.number("ramp-ms", 10);
+    t.settle_us = a.number("settle-us", 20);
+    t.hold_us = a.number("hold-us", 200);
+    t.settle_periods = a.whole("settle-periods", 400);
+    const TrimHoldResult res = run_trimhold(p, o, t);
+    std::printf("* trim (cold start) at %.6g C: band %d fine %d; then %.6g -> %.6g C in %.6g ms, held %.6g us, "
+                "supplies at the file's: band %d fine %d held; the loop then held at those codes at %.6g C\n",
+                t.trim_c, res.band_trim, res.fine_trim, t.trim_c, t.temp_c, t.ramp_ms, t.hold_us, res.band, res.fine,
+                t.temp_c);
+    figure("trimhold_band_trim", res.band_trim);
+    figure("trimhold_fine_trim", res.fine_trim);
+    figure("trimhold_band", res.band);
+    figure("trimhold_fine", res.fine);
+    figure("trimhold_locked", res.locked_end ? 1 : 0);
+    figure("trimhold_tracking_steps", res.tracking_steps);
+    figure("trimhold_flag_events", res.flag_events);
+    figure("trimhold_static_ui", res.static_ui);
+    figure("trimhold_static_error_ui", res.static_error_ui);
     speed(res.ref_cycles);
     return 0;
   }

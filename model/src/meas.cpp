@@ -71,6 +71,24 @@ double misfit(const std::vector<double>& e, double r) {
 }
 }  // namespace
 
+double static_phase(const std::vector<double>& samples, std::size_t last, double tol) {
+  if (last < 2) throw ModelError("static phase: fewer than two samples asked for");
+  if (samples.size() < last) throw ModelError("static phase: fewer samples than asked for");
+  double sum = 0, previous = 0;
+  for (std::size_t i = samples.size() - last; i < samples.size(); ++i) {
+    if (!std::isfinite(samples[i])) throw ModelError("static phase: a sample is not finite");
+    // each sample continued from the one before: x_i - round(x_i - x_(i-1))
+    const double x = i == samples.size() - last ? samples[i] : samples[i] - std::nearbyint(samples[i] - previous);
+    if (i != samples.size() - last && std::fabs(x - previous) > tol)
+      throw ModelError("static phase: not settled (a move of " + std::to_string(x - previous) + " UI a period)");
+    sum += x;
+    previous = x;
+  }
+  // the mean, wrapped: m - floor(m + 0.5), in [-0.5, 0.5)
+  const double mean = sum / double(last);
+  return mean - std::floor(mean + 0.5);
+}
+
 double fit_kappa(const std::vector<double>& response) {
   if (response.size() < 3) throw ModelError("kappa fit: fewer than three points");
   for (double value : response)

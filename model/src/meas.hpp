@@ -31,6 +31,12 @@ struct PhaseParts {
 };
 PhaseParts phase_parts(const std::vector<double>& theta, const std::vector<double>& realigned);
 
+// The static phase of a held loop: the mean of the last `last` samples of a phase (theta, or the
+// error that the realignment sees), each continued from the one before across whole cycles, then
+// wrapped to [-0.5, 0.5) UI. Throws when there are fewer than `last` samples (last >= 2), when one
+// is not finite, or when two neighbours among them differ by more than tol UI (not settled).
+double static_phase(const std::vector<double>& samples, std::size_t last, double tol);
+
 // The number of rises (false -> true) in a sequence of levels, the first level given as the
 // state before the sequence.
 int count_rises(bool initial, const std::vector<bool>& levels);

@@ -188,6 +188,8 @@ StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s) 
   Loop& loop = h.loop();
   hold_and_settle(h, result.band, result.fine, s.settle_periods, "step");
   const double period = loop.reference().period();
+  result.static_ui = static_phase(h.theta, 20, 1e-4);
+  result.static_error_ui = static_phase(h.error, 20, 1e-4);
 
   // The step: every reference edge from the next one on, delayed by X / (N f_ref).
   double t_edge = loop.reference().next_edge();
@@ -217,6 +219,52 @@ StepResult run_step(const Params& p, const RunOptions& o, const StepOptions& s) 
     result.e.push_back(*after[k] - *before);
   }
   result.kappa_fit = fit_kappa(result.e);
+  return result;
+}
+
+TrimHoldResult run_trimhold(const Params& p, const RunOptions& o, const TrimHoldOptions& t) {
+  if (!(t.ramp_ms > 0) || t.settle_us < 0 || t.hold_us < 0)
+    throw ModelError("trimhold: --ramp-ms must be positive, --settle-us and --hold-us not negative");
+  if (t.settle_periods < 40) throw ModelError("trimhold: --settle-periods must be at least 40");
+  TrimHoldResult result;
+  Harness h(p, o, t.trim_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  result.start = cold_start(h);
+  if (!result.start.locked)
+    throw ModelError("trimhold: no lock in the cold start at " + std::to_string(t.trim_c) + " C" +
+                     (result.start.cal_fail ? " (cal_fail)" : ""));
+  result.band_trim = result.start.at_lock.cm;
+  result.fine_trim = result.start.at_lock.fm;
+  // T(t): trim_c until the ramp's start, then linear to temp_c over ramp_ms, then held
+  const double t_ramp = loop.now() + t.settle_us * 1e-6;
+  const double t_end = t_ramp + t.ramp_ms * 1e-3;
+  Environment& env = loop.environment();
+  env.temp.add(t_ramp, t.trim_c);
+  env.temp.add(t_end, t.temp_c);
+  loop.run_until(t_ramp);
+  const std::size_t first_event = h.events().size();
+  const CtrlPins at_start = loop.pins();
+  loop.run_until(t_end + t.hold_us * 1e-6);
+  const CtrlPins end = loop.pins();
+  result.band = end.cm;
+  result.fine = end.fm;
+  result.locked_end = end.locked && !end.lol && end.inj_en;
+  auto lost = [](const CtrlPins& q) { return q.lol || !q.locked || !q.inj_en; };
+  std::vector<bool> loss;
+  for (std::size_t i = first_event; i < h.events().size(); ++i) {
+    const OutputEvent& ev = h.events()[i];
+    loss.push_back(lost(ev.after));
+    if (ev.after.cm != ev.before.cm || ev.after.fm != ev.before.fm) ++result.tracking_steps;
+  }
+  result.flag_events = count_rises(lost(at_start), loss);
+  result.ref_cycles = loop.ref_edges();
+
+  // the loop held at those codes at temp_c, as the transistor loop holds its preset codes
+  Harness held(p, o, t.temp_c, p.vdd0_v, p.vddh0_v);
+  hold_and_settle(held, result.band, result.fine, t.settle_periods, "trimhold");
+  result.static_ui = static_phase(held.theta, 20, 1e-4);
+  result.static_error_ui = static_phase(held.error, 20, 1e-4);
+  result.ref_cycles += held.loop().ref_edges();
   return result;
 }
 

@@ -112,6 +112,8 @@ struct StepOptions {
 struct StepResult {
   std::vector<double> e;        // e_k, k = 0 .. periods
   double kappa_fit = 0;
+  double static_ui = 0;         // the held loop's settled theta before the step (static_phase, last 20)
+  double static_error_ui = 0;   // the settled error that the realignment sees there
   int band = 0, fine = 0;
   std::uint64_t ref_cycles = 0;
 };
@@ -137,5 +139,27 @@ struct FreqStepResult {
   std::uint64_t ref_cycles = 0;
 };
 FreqStepResult run_freqstep(const Params& p, const RunOptions& o, const FreqStepOptions& s);
+
+// The codes that the tracking holds at a temperature after a trim at another: the cold start (the
+// calibration, the trim) at trim_c, vdd0_v, vddh0_v, settle_us, then the temperature ramps linearly
+// to temp_c in ramp_ms with the supplies held and tracking on, and hold_us more at temp_c; the
+// main ring's codes then are the ones held. Last, the loop held at those codes at temp_c (manual
+// mode, injection on, as run_step holds it) for settle_periods: its static phase there.
+struct TrimHoldOptions {
+  double trim_c = 27, temp_c = 27, ramp_ms = 10, settle_us = 20, hold_us = 200;
+  int settle_periods = 400;
+};
+struct TrimHoldResult {
+  ColdStart start;
+  int band_trim = 0, fine_trim = 0;   // the codes after the cold start at trim_c
+  int band = 0, fine = 0;             // the codes held at temp_c
+  bool locked_end = false;            // locked, no lol, inj_en at the end of the hold
+  int tracking_steps = 0;             // changes of the main ring's codes from the ramp's start on
+  int flag_events = 0;                // rises of (lol or not locked or not inj_en) from the ramp's start on
+  double static_ui = 0;               // the held loop's settled theta at temp_c (static_phase, last 20)
+  double static_error_ui = 0;         // the settled error that the realignment sees there
+  std::uint64_t ref_cycles = 0;
+};
+TrimHoldResult run_trimhold(const Params& p, const RunOptions& o, const TrimHoldOptions& t);
 
 }  // namespace emilc

@@ -322,6 +322,20 @@ void test_fit_kappa() {
   throws([] { fit_kappa({0.1, INFINITY, 0.02}); }, "a fit with an infinite point");
 }
 
+void test_static_phase() {
+  // settled at +0.30 UI, whole cycles apart: the mean of the last 3, continued, wrapped
+  near(static_phase({0.9, 5.3, 6.3, 4.3}, 3, 1e-4), 0.3, 1e-12, "static phase across whole cycles");
+  // 0.7 UI wraps to -0.3 (a ring 0.3 UI behind, not 0.7 ahead); the sign is kept
+  near(static_phase({2.7, 2.7, 2.7}, 2, 1e-4), -0.3, 1e-12, "static phase wrapped to [-0.5, 0.5)");
+  near(static_phase({-0.12, -0.12, -1.12}, 3, 1e-4), -0.12, 1e-12, "a negative static phase");
+  // the mean of the last samples, not the last alone: 0.2, 0.2002 within the tolerance
+  near(static_phase({0.2, 0.2002}, 2, 1e-3), 0.2001, 1e-12, "the mean of the settled samples");
+  throws([] { static_phase({0.1, 0.2, 0.3}, 3, 1e-4); }, "a phase still moving");
+  throws([] { static_phase({0.1, 0.1}, 3, 1e-4); }, "fewer samples than asked for");
+  throws([] { static_phase({0.1, NAN, 0.1}, 3, 1e-4); }, "a sample that is not a number");
+  throws([] { static_phase({0.1}, 1, 1e-4); }, "a static phase of one sample");
+}
+
 void test_pick_ramp() {
   // each figure the larger of the two directions, taken on its own, in both orders
   RampPick a = pick_ramp({0, 0.05}, {0, 0.08});
@@ -496,7 +510,7 @@ int main(int argc, char** argv) {
       {"free_running_offset", test_free_running_offset}, {"phase_step_sign", test_phase_step_sign},
       {"lock_range", test_lock_range},     {"ckm_period", test_ckm_period},
       {"phase_stats", test_phase_stats},   {"phase_parts", test_phase_parts}, {"rises", test_rises},
-      {"fit_kappa", test_fit_kappa},       {"pick_ramp", test_pick_ramp},
+      {"fit_kappa", test_fit_kappa},       {"static_phase", test_static_phase}, {"pick_ramp", test_pick_ramp},
       {"realign_curve", test_realign_curve}, {"realign_curve_refused", test_realign_curve_refused},
       {"realign_by_curve_in_the_loop", test_realign_by_curve_in_the_loop}, {"code_kick", test_code_kick}};
   for (const auto& [name, test] : tests) {

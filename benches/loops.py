@@ -1,0 +1,540 @@
+"""`make loops`: the whole transistor loop (bench loop, benches/loop.py) at tt in four runs side by
+side, and their record, docs/sweeps/loops_tt.md.
+
+Runs, each `signoff sim signoff/emilc.toml loop --corner tt --out build/loops/NAME` with the loop
+bench's parameters in the environment (which signoff passes on to the bench):
+- n12, n14: N = 12 and 14 (the ring at 2.4 and 2.8 GHz), each from its own preset search, 27 C;
+- t0, t105: N = 16 at 0 C and at 105 C (tt process and supplies), the codes held at those that the
+  C++ loop model's tracking holds there after a trim at 27 C (its `trimhold` scenario: the cold
+  start at 27 C, the temperature ramped to 0 or 105 C in 10 ms with tracking on, 200 us held).
+
+The model's parameter file for the trim: tests/cases/model_params_tt.txt (tt, 27 C; its
+temperature and supply coefficients, injection delay and kappa) with its code table replaced by
+the drawn ring's at tt, 27 C: the loop bench's own code table of run n12 (bench model's
+code_table on the extracted ring and injector, the same at every N), read from that run's
+transients as benchlib.FreeRing reads them, once all eight bands are there. The committed file's
+table is the schematic ring's (2026-12-19), which runs some 15 % faster than the drawn one at the
+same codes: its own trim codes would leave the drawn ring far outside the lock range. The codes of
+the committed file itself are recorded beside them.
+
+While the runs go, every new `* ` and figure line of each bench's log (signoff writes the bench's
+stdout and stderr to OUT/spec/loop/tt/command.log) is printed with the run's name; when a run
+ends, its figures. Then the model's static phase at each run's codes (the `step` scenario on the
+parameter file that the run's block side wrote, at its N; for t0 and t105 also the trim's own),
+and the record is written. `--record-only` writes the record from the run folders as they are.
+A run already going in its folder (OUT/NAME/run.json with a live process) is followed, not
+started again.
+"""
+
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from benchlib import BANDS, FINES, ROOT, FreeRing, meas, ring_window  # noqa: E402
+import loopfit  # noqa: E402
+
+OUT = ROOT / "build" / "loops"
+RECORD = ROOT / "docs" / "sweeps" / "loops_tt.md"
+MODEL = ROOT / "build" / "model" / "emilc_model"
+COMMITTED = ROOT / "tests" / "cases" / "model_params_tt.txt"
+TABLE_FINES = (0, 42, 85, 127)       # bench model's TABLE_FINES (benches/model.py), in run order
+TRIM_C = 27.0
+JOBS = "4"                            # the pool's slots for these runs: at most 4 ngspice runs at once
+POLL_S = 20
+STEP_UI, STEP_PERIODS = 0.1, 20       # the model's step scenario, as bench loop runs it
+FIGURES = ("locked", "power_mw", "ref_spur_dbc", "model_error_pct", "vce_max_v", "ic_max_ma_per_nx")
+
+
+class LoopsError(Exception):
+    """A run or a record that can't be read."""
+
+
+def runs():
+    """The four runs: name, N, temperature (None: the corner's 27 C), whether the codes come from
+    the model's trim."""
+    return [{"name": "n12", "n": 12, "temp_c": None, "trimmed": False},
+            {"name": "n14", "n": 14, "temp_c": None, "trimmed": False},
+            {"name": "t0", "n": 16, "temp_c": 0.0, "trimmed": True},
+            {"name": "t105", "n": 16, "temp_c": 105.0, "trimmed": True}]
+
+
+def bench_env(run, codes=None):
+    """The loop bench's parameters for a run (benches/loop.py loop_settings)."""
+    env = {"EMILC_LOOP_N": str(run["n"]), "EMILC_JOBS": JOBS, "PYTHONUNBUFFERED": "1"}
+    if run["temp_c"] is not None:
+        env["EMILC_LOOP_TEMP_C"] = f"{run['temp_c']:g}"
+    if codes is not None:
+        env["EMILC_LOOP_CODES"] = f"{codes[0]},{codes[1]}"
+    return env
+
+
+def command(folder):
+    return ["signoff", "sim", "signoff/emilc.toml", "loop", "--corner", "tt", "--out", str(folder)]
+
+
+def bench_log(folder):
+    return Path(folder) / "spec" / "loop" / "tt" / "command.log"
+
+
+def bench_dir(folder):
+    return Path(folder) / "spec" / "loop" / "tt"
+
+
+# ---- the bench's log ---------------------------------------------------------------------------
+
+def parse_bench_log(text):
+    """What a loop bench's log says: {"figures": {name: value}, "codes": (band, fine) or None,
+    "free_ghz", "settled_ui" (the whole loop's settled phase), "curve_lock_ui" (the curve run's
+    lock phase), "drift_ui", "lock_ui" (the curve's lock point from the zero-drift lock), "kappa",
+    "cpu_min", "failures": [lines]}. Absent items are None; a figure line that is not a number
+    raises LoopsError."""
+    out = {"figures": {}, "codes": None, "free_ghz": None, "settled_ui": None, "curve_lock_ui": None,
+           "drift_ui": None, "lock_ui": None, "kappa": None, "cpu_min": None, "failures": []}
+    for line in text.splitlines():
+        figure = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if figure and figure[1] in FIGURES:
+            try:
+                out["figures"][figure[1]] = float(figure[2])
+            except ValueError:
+                raise LoopsError(f"figure line {line.strip()!r}: not a number") from None
+            continue
+        found = re.match(r"\* preset codes at \w+: band (\d+), fine (\d+)\b.*?free-running ([0-9.]+) GHz", line)
+        if found:
+            out["codes"] = (int(found[1]), int(found[2]))
+            out["free_ghz"] = float(found[3])
+        found = re.match(r"\* static phase at .*the whole loop settled at ([-+0-9.]+) UI.*locked at ([-+0-9.]+) UI, "
+                         r"its free-running drift ([-+0-9.]+) UI a period, its lock point ([-+0-9.]+) UI", line)
+        if found:
+            out["settled_ui"], out["curve_lock_ui"], out["drift_ui"], out["lock_ui"] = map(float, found.groups())
+        found = re.match(r"\* block side at .*: kappa ([0-9.]+)", line)
+        if found:
+            out["kappa"] = float(found[1])
+        found = re.match(r"\* loop: ngspice CPU ([0-9.]+) minutes", line)
+        if found:
+            out["cpu_min"] = float(found[1])
+        if (re.match(r"loop: ", line) or "NOT MEASURED" in line or line.startswith("* out of rating")
+                or "sparse solver" in line or "Traceback" in line or re.search(r"\w+Error\b", line)):
+            out["failures"].append(line.strip())
+    return out
+
+
+def progress_lines(text):
+    """The lines of a bench's log worth showing while it runs: its `* ` lines, figures and errors,
+    each cut to 240 characters."""
+    shown = []
+    for line in text.splitlines():
+        if line.startswith("* ") or re.fullmatch(r"\w+ = \S+", line.strip()) or line.startswith("loop: "):
+            shown.append(line if len(line) <= 240 else line[:237] + "...")
+    return shown
+
+
+# ---- the drawn ring's code table from a run's transients ---------------------------------------
+
+def read_band_table(folder, band):
+    """{(band, fine): Hz} of one band's table run (bench model's code_table: ring_frequencies in one
+    session, the codes TABLE_FINES in order, the first full length sizing the window of the others;
+    in the folder's sparse/ where the session ran again on the sparse solver), each frequency read
+    as benchlib.FreeRing reads it. Missing or garbled transients raise MeasureError."""
+    folder = Path(folder)
+    if (folder / "sparse").is_dir():
+        folder = folder / "sparse"
+    files = sorted(folder.glob("ring_*.txt"))
+    if len(files) != len(TABLE_FINES):
+        raise meas.MeasureError(f"{folder}: {len(files)} transients, {len(TABLE_FINES)} expected")
+    first = meas.read_wrdata(files[0])
+    full = float(first["time"][-1])
+    window = ring_window(FreeRing._frequency(first, full))
+    table = {(band, TABLE_FINES[0]): FreeRing._frequency(first, window)}
+    for fine, path in zip(TABLE_FINES[1:], files[1:]):
+        data = meas.read_wrdata(path)
+        table[(band, fine)] = FreeRing._frequency(data, float(data["time"][-1]))
+    freqs = [table[(band, f)] for f in TABLE_FINES]
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise meas.MeasureError(f"{folder}: band {band} does not rise with the fine code: {freqs}")
+    return table
+
+
+def table_ready(run_folder):
+    """Whether all eight bands of a run's code table have their transients."""
+    table = bench_dir(run_folder) / "blocks" / "table"
+    for band in range(BANDS):
+        folder = table / f"band{band}"
+        if (folder / "sparse").is_dir():
+            folder = folder / "sparse"
+        if len(list(folder.glob("ring_*.txt"))) < len(TABLE_FINES):
+            return False
+    return True
+
+
+def read_table(run_folder):
+    table = {}
+    for band in range(BANDS):
+        table.update(read_band_table(bench_dir(run_folder) / "blocks" / "table" / f"band{band}", band))
+    return table
+
+
+def trim_params(committed_text, table, how):
+    """The committed parameter file with its code table replaced by `table`; comment lines say so.
+    The result reads back as the model reads it."""
+    params, _ = loopfit.read_params(committed_text, BANDS, FINES - 1)
+    head = ["model parameters for the 27 C trim of `make loops` (benches/loops.py): "
+            f"{COMMITTED.relative_to(ROOT)} (tt, schematic, 27 C: its coefficients, kappa and injection delay) "
+            "with its code table replaced by the drawn ring's at tt, 27 C",
+            how]
+    text = loopfit.format_params(params, table, head)
+    loopfit.read_params(text, BANDS, FINES - 1)
+    return text
+
+
+# ---- the model ---------------------------------------------------------------------------------
+
+def model(params_path, scenario, *options):
+    """One run of the C++ loop model; its output, or LoopsError with its message."""
+    if not MODEL.is_file():
+        raise LoopsError(f"{MODEL} is missing: `make model` first")
+    done = subprocess.run([str(MODEL), "--params", str(params_path), "--scenario", scenario, *map(str, options)],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise LoopsError(f"model {scenario} on {params_path}: " + " / ".join(done.stdout.strip().splitlines()[-2:]))
+    return done.stdout
+
+
+def model_figures(text, names):
+    try:
+        return meas.figures_from_log(text, list(names))
+    except meas.MeasureError as error:
+        raise LoopsError(f"the model's output: {error}") from None
+
+
+TRIM_FIGURES = ("trimhold_band_trim", "trimhold_fine_trim", "trimhold_band", "trimhold_fine", "trimhold_locked",
+                "trimhold_tracking_steps", "trimhold_flag_events", "trimhold_static_ui", "trimhold_static_error_ui")
+
+
+def trimhold(params_path, temp_c):
+    return model_figures(model(params_path, "trimhold", "--trim-c", f"{TRIM_C:g}", "--temp-c", f"{temp_c:g}"),
+                         TRIM_FIGURES)
+
+
+def model_static(params_path, codes, n):
+    """The model held at the codes (its step scenario, as bench loop runs it) on a parameter file:
+    {"static_ui" (theta, in the loop bench's sign: ring early reads lower), "static_error_ui" (the
+    error that the realignment sees, the model's sign: ring early reads higher)}."""
+    figs = model_figures(model(params_path, "step", "--band", codes[0], "--fine", codes[1], "--step-ui",
+                               f"{STEP_UI:g}", "--periods", STEP_PERIODS, "--n", n),
+                         ("step_static_ui", "step_static_error_ui"))
+    return {"static_ui": -figs["step_static_ui"], "static_error_ui": figs["step_static_error_ui"]}
+
+
+def whole_from_zero_drift(bench):
+    """The whole loop's static error from the zero-drift lock in the model's sign (ring early reads
+    higher): the curve run's lock point e_s, moved by what the whole loop settled at against the
+    curve run's lock phase (both in the bench's sign, which is the model's reversed). None where
+    the log lacks one of them."""
+    if None in (bench["lock_ui"], bench["settled_ui"], bench["curve_lock_ui"]):
+        return None
+    return bench["lock_ui"] - float(meas.wrap(bench["settled_ui"] - bench["curve_lock_ui"]))
+
+
+# ---- running ------------------------------------------------------------------------------------
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except OSError:
+        return False
+    return True
+
+
+class Run:
+    """One signoff sim of the loop bench in OUT/NAME; started, or followed where it is going."""
+
+    def __init__(self, spec, out, codes=None):
+        self.spec, self.folder = spec, Path(out) / spec["name"]
+        self.codes, self.process, self.pid, self.offset = codes, None, None, 0
+        self.info = None
+
+    def start(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        meta = self.folder / "run.json"
+        if meta.is_file():
+            old = json.loads(meta.read_text())
+            where = str(self.folder.relative_to(ROOT)) if self.folder.is_relative_to(ROOT) else str(self.folder)
+            if alive(old["pid"]) and where in Path(f"/proc/{old['pid']}/cmdline").read_text(errors="replace"):
+                self.pid, self.info = old["pid"], old
+                print(f"[loops] {self.spec['name']}: already running since {old['started']} (pid {old['pid']}), "
+                      "followed", flush=True)
+                return
+        env = bench_env(self.spec, self.codes)
+        argv = command(self.folder.relative_to(ROOT) if self.folder.is_relative_to(ROOT) else self.folder)
+        console = open(self.folder.parent / f"{self.spec['name']}.console", "w")
+        self.process = subprocess.Popen(argv, cwd=ROOT, env=os.environ | env, stdout=console,
+                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        self.pid = self.process.pid
+        self.info = {"pid": self.pid, "started": now(), "command": " ".join(f"{k}={v}" for k, v in env.items())
+                     + " " + " ".join(argv)}
+        meta.write_text(json.dumps(self.info))
+        print(f"[loops] {self.spec['name']}: started {self.info['started']}: {self.info['command']}", flush=True)
+
+    def running(self):
+        if self.process is not None:
+            return self.process.poll() is None
+        return self.pid is not None and alive(self.pid)
+
+    def new_lines(self):
+        log = bench_log(self.folder)
+        if not log.is_file():
+            return []
+        text = log.read_text(errors="replace")
+        fresh, self.offset = text[self.offset:], len(text)
+        cut = fresh.rfind("\n") + 1         # whole lines only; the rest waits for the next look
+        self.offset -= len(fresh) - cut
+        return progress_lines(fresh[:cut])
+
+
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def follow(active):
+    """Prints each run's new lines until every run has ended, and each run's figures as it ends."""
+    ended = set()
+    while True:
+        show(active)
+        for run in active:
+            if run.spec["name"] not in ended and not run.running():
+                ended.add(run.spec["name"])
+                show([run])
+                print(f"[loops] {now()}: {run.spec['name']} ended: " + summary(run.folder), flush=True)
+        if len(ended) == len(active):
+            return
+        time.sleep(POLL_S)
+
+
+def show(active):
+    for run in active:
+        for line in run.new_lines():
+            print(f"[{run.spec['name']}] {line}", flush=True)
+
+
+def trim_codes(out, active=(), log=print, tries=6):
+    """Waits for run n12's code table (showing the runs' progress), writes the trim's parameter file
+    and runs the model's trimhold at 0 and 105 C on it and on the committed file. Returns {temp:
+    {"trim", "committed"}}. A table that can't be read after `tries` looks raises."""
+    n12 = Path(out) / "n12"
+    for attempt in range(tries):
+        while not table_ready(n12):
+            if active and not any(run.running() for run in active if run.spec["name"] == "n12"):
+                raise LoopsError("run n12 ended before its code table was complete")
+            show(active)
+            time.sleep(POLL_S)
+        try:
+            table = read_table(n12)
+            break
+        except meas.MeasureError as error:      # a transient still being written: look again
+            if attempt == tries - 1:
+                raise
+            log(f"[loops] run n12's code table not readable yet ({error}); looking again")
+            time.sleep(POLL_S)
+    text = trim_params(COMMITTED.read_text(), table,
+                       f"code table: run n12 of `make loops` ({bench_dir(n12).relative_to(ROOT)}/blocks/table, the "
+                       f"loop bench's code_table at tt, 27 C, extracted ring and injector, ngspice), read {now()}")
+    path = Path(out) / "model_params_trim.txt"
+    path.write_text(text)
+    result = {}
+    for temp in (0.0, 105.0):
+        result[temp] = {"trim": trimhold(path, temp), "committed": trimhold(COMMITTED, temp)}
+        t = result[temp]["trim"]
+        log(f"[loops] model trimhold at {temp:g} C on {path.relative_to(ROOT)}: trim band {t['trimhold_band_trim']:g} "
+            f"fine {t['trimhold_fine_trim']:g}, held band {t['trimhold_band']:g} fine {t['trimhold_fine']:g}, "
+            f"locked {t['trimhold_locked']:g}; (the committed file's own: band "
+            f"{result[temp]['committed']['trimhold_band']:g} fine {result[temp]['committed']['trimhold_fine']:g})")
+    (Path(out) / "trim.json").write_text(json.dumps({f"{k:g}": v for k, v in result.items()}, indent=1))
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--record", default=str(RECORD))
+    parser.add_argument("--record-only", action="store_true")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    specs = runs()
+    if not args.record_only:
+        print(f"[loops] {now()}: four loop bench runs at tt under {out}, at most {JOBS} ngspice runs at once", flush=True)
+        active = [Run(spec, out) for spec in specs if not spec["trimmed"]]
+        for run in active:
+            run.start()
+        print("[loops] waiting for run n12's code table (the drawn ring at 27 C) for the model's trim", flush=True)
+        trim = trim_codes(out, active)
+        for spec in specs:
+            if spec["trimmed"]:
+                t = trim[spec["temp_c"]]["trim"]
+                run = Run(spec, out, (int(t["trimhold_band"]), int(t["trimhold_fine"])))
+                run.start()
+                active.append(run)
+        follow(active)
+    text = record(out, specs)
+    Path(args.record).write_text(text)
+    print(f"[loops] record written: {args.record}", flush=True)
+
+
+def summary(folder):
+    log = bench_log(folder)
+    if not log.is_file():
+        return "no bench log"
+    b = parse_bench_log(log.read_text(errors="replace"))
+    figs = " ".join(f"{k} {v:g}" for k, v in b["figures"].items()) or "no figures"
+    return (f"codes {b['codes']}, {figs}, settled phase {b['settled_ui']} UI"
+            + (f"; failures: {' | '.join(b['failures'])}" if b["failures"] else ""))
+
+
+# ---- the record ---------------------------------------------------------------------------------
+
+def fmt(value, spec="+.4f"):
+    return "-" if value is None or (isinstance(value, float) and math.isnan(value)) else format(value, spec)
+
+
+def run_record(out, spec):
+    """Everything the record says of one run, read from its folder."""
+    folder = Path(out) / spec["name"]
+    row = {"spec": spec, "folder": folder, "info": None, "bench": None, "model": None, "model_error": None,
+           "trim": None, "verdict": None}
+    meta = folder / "run.json"
+    if meta.is_file():
+        row["info"] = json.loads(meta.read_text())
+    log = bench_log(folder)
+    if log.is_file():
+        row["bench"] = parse_bench_log(log.read_text(errors="replace"))
+    console = folder.parent / f"{spec['name']}.console"
+    if console.is_file():
+        lines = [line for line in console.read_text(errors="replace").splitlines() if line.strip()]
+        row["verdict"] = lines[-1] if lines else None
+    params = bench_dir(folder) / "model_params.txt"
+    if row["bench"] and row["bench"]["codes"] and params.is_file():
+        try:
+            row["model"] = model_static(params, row["bench"]["codes"], spec["n"])
+        except LoopsError as error:
+            row["model_error"] = str(error)
+    trim = Path(out) / "trim.json"
+    if spec["trimmed"] and trim.is_file():
+        row["trim"] = json.loads(trim.read_text()).get(f"{spec['temp_c']:g}")
+        if row["trim"] and row["bench"] and row["bench"]["codes"]:
+            t = row["trim"]["trim"]
+            if (int(t["trimhold_band"]), int(t["trimhold_fine"])) != tuple(row["bench"]["codes"]):
+                row["model_error"] = (row["model_error"] or "") + " the run's codes are not the trim's"
+    return row
+
+
+def record(out, specs):
+    rows = [run_record(out, spec) for spec in specs]
+    lines = [
+        "# The whole transistor loop at N = 12, 14 and 16 (0 C, 105 C), tt",
+        "",
+        f"Written by `make loops` (`python3 benches/loops.py`) on {now()} from the run folders under "
+        f"`{Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else out}/`. Transistor figures: "
+        "schematic ngspice with the drawn ring and injector extracted (capacitance only), as the loop bench's "
+        "banner says (`extracted injector and ring, schematic otherwise`), corner tt (process and supplies), "
+        "the bench `signoff sim signoff/emilc.toml loop --corner tt` with the parameters named per run. "
+        "Model figures: the C++ loop model (build/model/emilc_model), not transistors.",
+        "",
+        "| run | N | temperature | codes (band, fine) | locked | power (mW) | spur (dBc) | static phase, transistors (UI) "
+        "| static phase, model (UI) | static error from the zero-drift lock, transistors / model (UI) | model_error_pct "
+        "| failures met |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        spec, b = row["spec"], row["bench"]
+        temp = "27 C" if spec["temp_c"] is None else f"{spec['temp_c']:g} C"
+        if b is None:
+            lines.append(f"| {spec['name']} | {spec['n']} | {temp} | - | not run | - | - | - | - | - | - | no bench log |")
+            continue
+        f = b["figures"]
+        locked = {1.0: "yes", 0.0: "NO"}.get(f.get("locked"), "no figure")
+        codes = "-" if b["codes"] is None else f"{b['codes'][0]}, {b['codes'][1]}"
+        m = row["model"] or {}
+        zero = whole_from_zero_drift(b)
+        fails = list(b["failures"])
+        if row["model_error"]:
+            fails.append("model: " + row["model_error"])
+        if row["verdict"] and "PASS" not in row["verdict"]:
+            fails.append("signoff: " + row["verdict"])
+        lines.append(
+            f"| {spec['name']} | {spec['n']} | {temp} | {codes} | {locked} | {fmt(f.get('power_mw'), '.3f')} | "
+            f"{fmt(f.get('ref_spur_dbc'), '.2f')} | {fmt(b['settled_ui'])} | {fmt(m.get('static_ui'))} | "
+            f"{fmt(zero)} / {fmt(m.get('static_error_ui'))} | {fmt(f.get('model_error_pct'), '.2f')} | "
+            + ("; ".join(x.replace("|", "/") for x in fails) or "none") + " |")
+    lines += [
+        "",
+        "Columns: locked, power (both supplies) and spur (tap t0, 200 MHz from its carrier, which is N x 50 MHz) "
+        "are the loop bench's figures over its last 20 reference periods. Static phase, transistors: the whole "
+        "loop's settled phase against the reference as the bench reads it (meas.lock_figures: the ring's last rising "
+        "edge before the reference's crossing at its pin, less that crossing, in ring UI; a ring early reads lower). "
+        "Static phase, model: the model's step scenario held at the same codes, N and temperature on the parameter "
+        "file that the run's block side wrote (its code table, the curve run's realignment curve and kappa at these "
+        "codes, at this temperature), its settled theta in the same sign. The model's absolute phase sets the ring's "
+        "edge at the injection instant when the drift is zero; the transistors' does not (their pulse lands away "
+        "from the ring's edge), so the two absolute figures differ by that offset. The next column compares what "
+        "the detuning adds: on transistors the curve run's lock point from its zero-drift lock (e_s, "
+        "meas/realign.py) moved by what the whole loop settled at against the curve run's lock phase; in the model "
+        "the settled error that its realignment sees; both with a ring early reading higher.",
+        "",
+    ]
+    for row in rows:
+        spec, b = row["spec"], row["bench"]
+        lines.append(f"## Run {spec['name']}: N = {spec['n']}, "
+                     + ("27 C (the corner's)" if spec["temp_c"] is None else f"{spec['temp_c']:g} C"))
+        lines.append("")
+        if row["info"]:
+            lines.append(f"- command (started {row['info']['started']}): `{row['info']['command']}`"
+                         + (f"; {row['info']['note']}" if row["info"].get("note") else ""))
+        lines.append(f"- folder: `{row['folder'].relative_to(ROOT) if row['folder'].is_relative_to(ROOT) else row['folder']}`"
+                     f" (bench log `spec/loop/tt/command.log`)")
+        if row["verdict"]:
+            lines.append(f"- signoff's last line: `{row['verdict']}`")
+        if b is None:
+            lines += ["- no bench log: not run", ""]
+            continue
+        lines.append(f"- codes: {b['codes']}, free-running {fmt(b['free_ghz'], '.4f')} GHz"
+                     + (" (held: the model's trim, below)" if spec["trimmed"] else " (the bench's preset search)"))
+        lines.append("- figures: " + (", ".join(f"{k} = {v:g}" for k, v in b["figures"].items()) or "none printed"))
+        lines.append(f"- curve run at these codes: lock phase {fmt(b['curve_lock_ui'])} UI, free-running drift "
+                     f"{fmt(b['drift_ui'])} UI a period, lock point {fmt(b['lock_ui'])} UI from the zero-drift lock, "
+                     f"kappa {fmt(b['kappa'], '.4f')}")
+        if row["model"]:
+            lines.append(f"- model held at the codes (step scenario, N = {spec['n']}, the run's parameter file): "
+                         f"static phase {row['model']['static_ui']:+.4f} UI (bench sign), error the realignment sees "
+                         f"{row['model']['static_error_ui']:+.4f} UI")
+        if row["trim"]:
+            t, c = row["trim"]["trim"], row["trim"]["committed"]
+            lines.append(f"- the model's trim (trimhold, 27 C -> {spec['temp_c']:g} C in 10 ms, 200 us held, on "
+                         f"build/loops/model_params_trim.txt): trim band {t['trimhold_band_trim']:g} fine "
+                         f"{t['trimhold_fine_trim']:g}, held band {t['trimhold_band']:g} fine {t['trimhold_fine']:g}, "
+                         f"locked {t['trimhold_locked']:g}, {t['trimhold_tracking_steps']:g} tracking steps; held at those "
+                         f"codes at {spec['temp_c']:g} C: static phase {-t['trimhold_static_ui']:+.4f} UI (bench sign), "
+                         f"error {t['trimhold_static_error_ui']:+.4f} UI. On the committed file itself (the schematic "
+                         f"ring's table): trim band {c['trimhold_band_trim']:g} fine {c['trimhold_fine_trim']:g}, held "
+                         f"band {c['trimhold_band']:g} fine {c['trimhold_fine']:g} (not run on transistors: see the top)")
+        if b["cpu_min"] is not None:
+            lines.append(f"- ngspice CPU: {b['cpu_min']:g} minutes")
+        lines.append("- failures met: " + ("; ".join(b["failures"]) if b["failures"] else "none"))
+        if row["model_error"]:
+            lines.append(f"- model: {row['model_error']}")
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopsError, meas.MeasureError, OSError) as error:
+        sys.exit(f"loops: {error}")

@@ -1,0 +1,146 @@
+"""`make loops` (benches/loops.py) and the loop bench's mode parameters (benches/loop.py
+loop_settings, benches/model.py set_mode): known answers, and garbled or missing input refused."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+import loops  # noqa: E402
+import model  # noqa: E402
+from benchlib import BenchError, meas  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# ---- the loop bench's parameters ----------------------------------------------------------------
+
+def test_settings_default_to_the_signoff_run():
+    assert loop.loop_settings({}) == {"n": 16, "temp_c": None, "codes": None}
+    assert loop.loop_settings({"EMILC_LOOP_N": "", "EMILC_LOOP_CODES": " "}) == {"n": 16, "temp_c": None, "codes": None}
+    # the module itself, imported with none of them set, is the sign-off's N = 16
+    assert loop.N == 16 and loop.TARGET == 3.2e9 and loop.T_RING == pytest.approx(312.5e-12, rel=1e-12)
+
+
+def test_settings_read_n_temperature_and_codes():
+    got = loop.loop_settings({"EMILC_LOOP_N": "12", "EMILC_LOOP_TEMP_C": "-0.5", "EMILC_LOOP_CODES": "5, 97"})
+    assert got == {"n": 12, "temp_c": -0.5, "codes": (5, 97)}
+    assert loop.loop_settings({"EMILC_LOOP_TEMP_C": "105"})["temp_c"] == 105.0
+
+
+@pytest.mark.parametrize("env", [{"EMILC_LOOP_N": "17"}, {"EMILC_LOOP_N": "11"}, {"EMILC_LOOP_N": "1e1"},
+                                 {"EMILC_LOOP_N": "14.0"}, {"EMILC_LOOP_TEMP_C": "hot"},
+                                 {"EMILC_LOOP_TEMP_C": "400"}, {"EMILC_LOOP_CODES": "8,0"},
+                                 {"EMILC_LOOP_CODES": "3"}, {"EMILC_LOOP_CODES": "3,128"},
+                                 {"EMILC_LOOP_CODES": "-1,5"}, {"EMILC_LOOP_CODES": "3;5"}])
+def test_settings_refuse_garbled_values(env):
+    with pytest.raises(BenchError):
+        loop.loop_settings(env)
+
+
+def test_set_mode_moves_target_and_ui_and_refuses_other_modes():
+    try:
+        model.set_mode(12)
+        assert model.TARGET == 2.4e9 and model.T_RING == pytest.approx(1 / 2.4e9, rel=1e-12)
+        assert model.free_drift_ui(2.4e9 * 1.001) == pytest.approx(0.012, rel=1e-9)
+        model.set_mode(14)
+        assert model.TARGET == 2.8e9 and model.N == 14
+        for bad in (11, 17, 16.0, "16", True):
+            with pytest.raises(BenchError):
+                model.set_mode(bad)
+    finally:
+        model.set_mode(16)
+    assert (model.N, model.TARGET, model.T_RING) == (16, 3.2e9, model.T_REF / 16)
+
+
+# ---- the bench's log ------------------------------------------------------------------------------
+
+LOG = """* mode: N = 12 (the ring at 2.4 GHz, tap t0 at 600 MHz), 27 C (the corner's), codes from the preset search
+* preset codes at tt: band 2, fine 76, free-running 2.4005 GHz (+0.02 % from 2.4 GHz); 5 transients
+* static phase at tt (extracted injector and ring, schematic otherwise, ngspice), N = 12, 27 C, band 2 fine 76: the whole loop settled at -0.2431 UI against the reference (the last judged period); the curve run at these codes locked at -0.2502 UI, its free-running drift +0.0025 UI a period, its lock point +0.0061 UI from the zero-drift lock
+* block side at tt (extracted injector and ring, schematic otherwise): kappa 0.4123 at the loop's preset code, injection delay 544.0 ps
+* model_error_pct NOT MEASURED at tt: the whole loop's step response: not settled
+locked = 1
+power_mw = 41.250
+ref_spur_dbc = -38.12
+vce_max_v = 1.3012
+ic_max_ma_per_nx = 1.2000
+* loop: ngspice CPU 61.5 minutes
+"""
+
+
+def test_bench_log_known_answer():
+    b = loops.parse_bench_log(LOG)
+    assert b["codes"] == (2, 76) and b["free_ghz"] == 2.4005
+    assert b["figures"] == {"locked": 1.0, "power_mw": 41.25, "ref_spur_dbc": -38.12, "vce_max_v": 1.3012,
+                            "ic_max_ma_per_nx": 1.2}
+    assert (b["settled_ui"], b["curve_lock_ui"], b["drift_ui"], b["lock_ui"]) == (-0.2431, -0.2502, 0.0025, 0.0061)
+    assert b["kappa"] == 0.4123 and b["cpu_min"] == 61.5
+    assert len(b["failures"]) == 1 and "NOT MEASURED" in b["failures"][0]
+    # e_s moved by what the whole loop settled at against the curve run, in the model's sign
+    assert loops.whole_from_zero_drift(b) == pytest.approx(0.0061 - (-0.2431 + 0.2502), abs=1e-12)
+
+
+def test_bench_log_failures_and_garbled_figures():
+    b = loops.parse_bench_log("* mode: N = 14\nloop: 21 injected reference edges in the whole run, 35 expected\n")
+    assert b["codes"] is None and b["figures"] == {} and b["settled_ui"] is None
+    assert b["failures"] == ["loop: 21 injected reference edges in the whole run, 35 expected"]
+    assert loops.whole_from_zero_drift(b) is None
+    with pytest.raises(loops.LoopsError):
+        loops.parse_bench_log("locked = yes\n")
+
+
+def test_progress_lines_keep_comments_figures_and_errors():
+    shown = loops.progress_lines("ngspice noise\n* a comment\nlocked = 1\nloop: it failed\n" + "* " + "x" * 400 + "\n")
+    assert shown[:3] == ["* a comment", "locked = 1", "loop: it failed"]
+    assert len(shown) == 4 and len(shown[3]) == 240 and shown[3].endswith("...")
+
+
+# ---- the drawn ring's code table from a run's transients -----------------------------------------
+
+def write_ring(path, freq, stop=4.7e-9, step=5e-12):
+    t = np.arange(0.0, stop + step / 2, step)
+    v = np.sin(2 * math.pi * freq * t)
+    path.write_text("time ringd\n" + "".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, v)))
+
+
+def test_band_table_reads_known_frequencies(tmp_path):
+    freqs = (2.0e9, 2.2e9, 2.4e9, 2.7e9)
+    for k, f in enumerate(freqs):
+        write_ring(tmp_path / f"ring_{k:03d}.txt", f, stop=4.7e-9 if k == 0 else 3.7e-9)
+    table = loops.read_band_table(tmp_path, 3)
+    assert sorted(table) == [(3, 0), (3, 42), (3, 85), (3, 127)]
+    for fine, f in zip(loops.TABLE_FINES, freqs):
+        assert table[(3, fine)] == pytest.approx(f, rel=2e-4)
+
+
+def test_band_table_refuses_missing_and_falling(tmp_path):
+    for k, f in enumerate((2.0e9, 2.2e9, 2.4e9)):
+        write_ring(tmp_path / f"ring_{k:03d}.txt", f)
+    with pytest.raises(meas.MeasureError):
+        loops.read_band_table(tmp_path, 0)
+    write_ring(tmp_path / "ring_003.txt", 2.1e9)
+    with pytest.raises(meas.MeasureError):
+        loops.read_band_table(tmp_path, 0)
+    (tmp_path / "ring_003.txt").write_text("time ringd\n1 x\n2 3\n")
+    with pytest.raises(meas.MeasureError):
+        loops.read_band_table(tmp_path, 0)
+
+
+def test_trim_params_replace_the_table_only():
+    committed = (CASES / "model_params_tt.txt").read_text()
+    table = {(b, f): 2.0e9 * (1 + 0.1 * b) * (1 + 0.001 * f) for b in range(8) for f in (0, 64, 127)}
+    text = loops.trim_params(committed, table, "a test table")
+    params, got = loop.loopfit.read_params(text, 8, 127)
+    old, _ = loop.loopfit.read_params(committed, 8, 127)
+    assert got == pytest.approx(table, rel=1e-6)
+    for key in ("kappa", "tc1_per_k", "tc2_per_k2", "inj_delay_s", "inj_delay_per_k", "t0_c"):
+        assert params[key] == old[key]
+    with pytest.raises(meas.MeasureError):
+        loops.trim_params(committed, {(0, 0): 2e9}, "a table without most bands")
+    with pytest.raises(meas.MeasureError):
+        loops.trim_params("kappa x\n", table, "a garbled file")
