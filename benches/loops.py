@@ -22,7 +22,7 @@ stdout and stderr to OUT/spec/loop/tt/command.log) is printed with the run's nam
 ends, its figures. Then the model's static phase at each run's codes (the `step` scenario on the
 parameter file that the run's block side wrote, at its N; for t0 and t105 also the trim's own),
 and the record is written. `--record-only` writes the record from the run folders as they are.
-A run already going in its folder (OUT/NAME/run.json with a live process) is followed, not
+A run already going in its folder (OUT/NAME.json beside it names a live process) is followed, not
 started again.
 """
 
@@ -262,8 +262,8 @@ class Run:
         self.info = None
 
     def start(self):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        meta = self.folder / "run.json"
+        self.folder.parent.mkdir(parents=True, exist_ok=True)
+        meta = self.folder.parent / f"{self.spec['name']}.json"
         if meta.is_file():
             old = json.loads(meta.read_text())
             where = str(self.folder.relative_to(ROOT)) if self.folder.is_relative_to(ROOT) else str(self.folder)
@@ -366,7 +366,7 @@ def main(argv=None):
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--record-only", action="store_true")
     args = parser.parse_args(argv)
-    out = Path(args.out)
+    out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     specs = runs()
     if not args.record_only:
@@ -409,7 +409,7 @@ def run_record(out, spec):
     folder = Path(out) / spec["name"]
     row = {"spec": spec, "folder": folder, "info": None, "bench": None, "model": None, "model_error": None,
            "trim": None, "verdict": None}
-    meta = folder / "run.json"
+    meta = folder.parent / f"{spec['name']}.json"
     if meta.is_file():
         row["info"] = json.loads(meta.read_text())
     log = bench_log(folder)
