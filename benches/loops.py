@@ -97,7 +97,7 @@ def parse_bench_log(text):
     "cpu_min", "failures": [lines]}. Absent items are None; a figure line that is not a number
     raises LoopsError."""
     out = {"figures": {}, "codes": None, "free_ghz": None, "settled_ui": None, "curve_lock_ui": None,
-           "drift_ui": None, "lock_ui": None, "kappa": None, "cpu_min": None, "failures": []}
+           "drift_ui": None, "lock_ui": None, "kappa": None, "cpu_min": None, "views": None, "failures": []}
     for line in text.splitlines():
         figure = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if figure and figure[1] in FIGURES:
@@ -114,6 +114,8 @@ def parse_bench_log(text):
                          r"its free-running drift ([-+0-9.]+) UI a period, its lock point ([-+0-9.]+) UI", line)
         if found:
             out["settled_ui"], out["curve_lock_ui"], out["drift_ui"], out["lock_ui"] = map(float, found.groups())
+            views = re.match(r"\* static phase at \w+ \((.*), ngspice\)", line)
+            out["views"] = views[1] if views else None
         found = re.match(r"\* block side at .*: kappa ([0-9.]+)", line)
         if found:
             out["kappa"] = float(found[1])
@@ -383,7 +385,9 @@ def main(argv=None):
                 run.start()
                 active.append(run)
         follow(active)
-    text = record(out, specs)
+    made_by = ("`python3 benches/loops.py --record-only` (the record alone, from the run folders that `make loops` "
+               "ran)" if args.record_only else "`make loops` (`python3 benches/loops.py`)")
+    text = record(out, specs, made_by)
     Path(args.record).write_text(text)
     print(f"[loops] record written: {args.record}", flush=True)
 
@@ -435,17 +439,31 @@ def run_record(out, spec):
     return row
 
 
-def record(out, specs):
+def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
     rows = [run_record(out, spec) for spec in specs]
+    views = sorted({b["views"] for b in (row["bench"] for row in rows) if b and b["views"]})
+    where = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else out
+    trim = Path(out) / "model_params_trim.txt"
     lines = [
         "# The whole transistor loop at N = 12, 14 and 16 (0 C, 105 C), tt",
         "",
-        f"Written by `make loops` (`python3 benches/loops.py`) on {now()} from the run folders under "
-        f"`{Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else out}/`. Transistor figures: "
-        "schematic ngspice with the drawn ring and injector extracted (capacitance only), as the loop bench's "
-        "banner says (`extracted injector and ring, schematic otherwise`), corner tt (process and supplies), "
-        "the bench `signoff sim signoff/emilc.toml loop --corner tt` with the parameters named per run. "
-        "Model figures: the C++ loop model (build/model/emilc_model), not transistors.",
+        f"Written by {made_by} on {now()} from the run folders under `{where}/`. Transistor figures: ngspice, "
+        "schematic with the drawn blocks extracted (capacitance only); the loop bench's banner: "
+        + (", ".join(f"`{v}`" for v in views) or "(no run printed it)") + "; corner tt (process and supplies), "
+        "each run `signoff sim signoff/emilc.toml loop --corner tt --out DIR` with the loop bench's parameters "
+        "in the environment (named per run; signoff passes its environment on to the bench, and each bench's "
+        "first line says the mode it read). Model figures: the C++ loop model (build/model/emilc_model), not "
+        "transistors.",
+        "",
+        "The codes of t0 and t105: the model's `trimhold` scenario (a cold start, the trim, at 27 C; the "
+        "temperature ramped to 0 or 105 C in 10 ms with tracking on, supplies held; 200 us more; the main "
+        f"ring's codes then) on `{trim.relative_to(ROOT) if trim.is_relative_to(ROOT) else trim}`: "
+        "tests/cases/model_params_tt.txt (its temperature and supply coefficients, injection delay and kappa, "
+        "measured on the schematic on 2026-12-19) with its code table replaced by the drawn ring's at tt, 27 C "
+        "(run n12's code table, read from its transients). The committed file's own table is the schematic "
+        "ring's, which runs some 13 % faster at the same codes (band 4 fine 79: 3.199 GHz there, 2.83 GHz on the drawn ring): its trim holds band 4 (fine 86 at 0 C, 64 at "
+        "105 C), where the drawn ring runs near 2.87 and 2.75 GHz at 27 C (run n12's table), 10 % under 3.2 GHz "
+        "and far outside the lock range; those codes were not run on transistors.",
         "",
         "| run | N | temperature | codes (band, fine) | locked | power (mW) | spur (dBc) | static phase, transistors (UI) "
         "| static phase, model (UI) | static error from the zero-drift lock, transistors / model (UI) | model_error_pct "
@@ -463,6 +481,11 @@ def record(out, specs):
         codes = "-" if b["codes"] is None else f"{b['codes'][0]}, {b['codes'][1]}"
         m = row["model"] or {}
         zero = whole_from_zero_drift(b)
+        static_m, error_m = fmt(m.get("static_ui")), fmt(m.get("static_error_ui"))
+        if row["trim"]:
+            t = row["trim"]["trim"]
+            static_m += f" (trim: {-t['trimhold_static_ui']:+.4f})"
+            error_m += f" (trim: {t['trimhold_static_error_ui']:+.4f})"
         fails = list(b["failures"])
         if row["model_error"]:
             fails.append("model: " + row["model_error"])
@@ -470,8 +493,8 @@ def record(out, specs):
             fails.append("signoff: " + row["verdict"])
         lines.append(
             f"| {spec['name']} | {spec['n']} | {temp} | {codes} | {locked} | {fmt(f.get('power_mw'), '.3f')} | "
-            f"{fmt(f.get('ref_spur_dbc'), '.2f')} | {fmt(b['settled_ui'])} | {fmt(m.get('static_ui'))} | "
-            f"{fmt(zero)} / {fmt(m.get('static_error_ui'))} | {fmt(f.get('model_error_pct'), '.2f')} | "
+            f"{fmt(f.get('ref_spur_dbc'), '.2f')} | {fmt(b['settled_ui'])} | {static_m} | "
+            f"{fmt(zero)} / {error_m} | {fmt(f.get('model_error_pct'), '.2f')} | "
             + ("; ".join(x.replace("|", "/") for x in fails) or "none") + " |")
     lines += [
         "",
@@ -486,7 +509,10 @@ def record(out, specs):
         "from the ring's edge), so the two absolute figures differ by that offset. The next column compares what "
         "the detuning adds: on transistors the curve run's lock point from its zero-drift lock (e_s, "
         "meas/realign.py) moved by what the whole loop settled at against the curve run's lock phase; in the model "
-        "the settled error that its realignment sees; both with a ring early reading higher.",
+        "the settled error that its realignment sees; both with a ring early reading higher. For t0 and t105, `trim:` "
+        "gives the same two model figures held at the trim's codes on the trim's parameter file (27 C, its "
+        "coefficients carrying the ring and the delay to the temperature): the model's own prediction from the "
+        "27 C trim.",
         "",
     ]
     for row in rows:
