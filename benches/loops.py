@@ -6,16 +6,9 @@ bench's parameters in the environment (which signoff passes on to the bench):
 - n12, n14: N = 12 and 14 (the ring at 2.4 and 2.8 GHz), each from its own preset search, 27 C;
 - t0, t105: N = 16 at 0 C and at 105 C (tt process and supplies), the codes held at those that the
   C++ loop model's tracking holds there after a trim at 27 C (its `trimhold` scenario: the cold
-  start at 27 C, the temperature ramped to 0 or 105 C in 10 ms with tracking on, 200 us held).
-
-The model's parameter file for the trim: tests/cases/model_params_tt.txt (tt, 27 C; its
-temperature and supply coefficients, injection delay and kappa) with its code table replaced by
-the drawn ring's at tt, 27 C: the loop bench's own code table of run n12 (bench model's
-code_table on the extracted ring and injector, the same at every N), read from that run's
-transients as benchlib.FreeRing reads them, once all eight bands are there. The committed file's
-table is the schematic ring's (2026-12-19), which runs some 15 % faster than the drawn one at the
-same codes: its own trim codes would leave the drawn ring far outside the lock range. The codes of
-the committed file itself are recorded beside them.
+  start at 27 C, the temperature ramped to 0 or 105 C in 10 ms with tracking on, 200 us held) on
+  the committed parameter file tests/cases/model_params_tt.txt (bench model at tt on the extracted
+  ring and injector).
 
 While the runs go, every new `* ` and figure line of each bench's log (signoff writes the bench's
 stdout and stderr to OUT/spec/loop/tt/command.log) is printed with the run's name; when a run
@@ -38,14 +31,12 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchlib import BANDS, FINES, ROOT, FreeRing, meas, ring_window  # noqa: E402
-import loopfit  # noqa: E402
+from benchlib import ROOT, meas  # noqa: E402
 
 OUT = ROOT / "build" / "loops"
 RECORD = ROOT / "docs" / "sweeps" / "loops_tt.md"
 MODEL = ROOT / "build" / "model" / "emilc_model"
 COMMITTED = ROOT / "tests" / "cases" / "model_params_tt.txt"
-TABLE_FINES = (0, 42, 85, 127)       # bench model's TABLE_FINES (benches/model.py), in run order
 TRIM_C = 27.0
 JOBS = "4"                            # the pool's slots for these runs: at most 4 ngspice runs at once
 POLL_S = 20
@@ -136,64 +127,6 @@ def progress_lines(text):
         if line.startswith("* ") or re.fullmatch(r"\w+ = \S+", line.strip()) or line.startswith("loop: "):
             shown.append(line if len(line) <= 240 else line[:237] + "...")
     return shown
-
-
-# ---- the drawn ring's code table from a run's transients ---------------------------------------
-
-def read_band_table(folder, band):
-    """{(band, fine): Hz} of one band's table run (bench model's code_table: ring_frequencies in one
-    session, the codes TABLE_FINES in order, the first full length sizing the window of the others;
-    in the folder's sparse/ where the session ran again on the sparse solver), each frequency read
-    as benchlib.FreeRing reads it. Missing or garbled transients raise MeasureError."""
-    folder = Path(folder)
-    if (folder / "sparse").is_dir():
-        folder = folder / "sparse"
-    files = sorted(folder.glob("ring_*.txt"))
-    if len(files) != len(TABLE_FINES):
-        raise meas.MeasureError(f"{folder}: {len(files)} transients, {len(TABLE_FINES)} expected")
-    first = meas.read_wrdata(files[0])
-    full = float(first["time"][-1])
-    window = ring_window(FreeRing._frequency(first, full))
-    table = {(band, TABLE_FINES[0]): FreeRing._frequency(first, window)}
-    for fine, path in zip(TABLE_FINES[1:], files[1:]):
-        data = meas.read_wrdata(path)
-        table[(band, fine)] = FreeRing._frequency(data, float(data["time"][-1]))
-    freqs = [table[(band, f)] for f in TABLE_FINES]
-    if any(b <= a for a, b in zip(freqs, freqs[1:])):
-        raise meas.MeasureError(f"{folder}: band {band} does not rise with the fine code: {freqs}")
-    return table
-
-
-def table_ready(run_folder):
-    """Whether all eight bands of a run's code table have their transients."""
-    table = bench_dir(run_folder) / "blocks" / "table"
-    for band in range(BANDS):
-        folder = table / f"band{band}"
-        if (folder / "sparse").is_dir():
-            folder = folder / "sparse"
-        if len(list(folder.glob("ring_*.txt"))) < len(TABLE_FINES):
-            return False
-    return True
-
-
-def read_table(run_folder):
-    table = {}
-    for band in range(BANDS):
-        table.update(read_band_table(bench_dir(run_folder) / "blocks" / "table" / f"band{band}", band))
-    return table
-
-
-def trim_params(committed_text, table, how):
-    """The committed parameter file with its code table replaced by `table`; comment lines say so.
-    The result reads back as the model reads it."""
-    params, _ = loopfit.read_params(committed_text, BANDS, FINES - 1)
-    head = ["model parameters for the 27 C trim of `make loops` (benches/loops.py): "
-            f"{COMMITTED.relative_to(ROOT)} (tt, schematic, 27 C: its coefficients, kappa and injection delay) "
-            "with its code table replaced by the drawn ring's at tt, 27 C",
-            how]
-    text = loopfit.format_params(params, table, head)
-    loopfit.read_params(text, BANDS, FINES - 1)
-    return text
 
 
 # ---- the model ---------------------------------------------------------------------------------
@@ -326,38 +259,16 @@ def show(active):
             print(f"[{run.spec['name']}] {line}", flush=True)
 
 
-def trim_codes(out, active=(), log=print, tries=6):
-    """Waits for run n12's code table (showing the runs' progress), writes the trim's parameter file
-    and runs the model's trimhold at 0 and 105 C on it and on the committed file. Returns {temp:
-    {"trim", "committed"}}. A table that can't be read after `tries` looks raises."""
-    n12 = Path(out) / "n12"
-    for attempt in range(tries):
-        while not table_ready(n12):
-            if active and not any(run.running() for run in active if run.spec["name"] == "n12"):
-                raise LoopsError("run n12 ended before its code table was complete")
-            show(active)
-            time.sleep(POLL_S)
-        try:
-            table = read_table(n12)
-            break
-        except meas.MeasureError as error:      # a transient still being written: look again
-            if attempt == tries - 1:
-                raise
-            log(f"[loops] run n12's code table not readable yet ({error}); looking again")
-            time.sleep(POLL_S)
-    text = trim_params(COMMITTED.read_text(), table,
-                       f"code table: run n12 of `make loops` ({bench_dir(n12).relative_to(ROOT)}/blocks/table, the "
-                       f"loop bench's code_table at tt, 27 C, extracted ring and injector, ngspice), read {now()}")
-    path = Path(out) / "model_params_trim.txt"
-    path.write_text(text)
+def trim_codes(out, log=print):
+    """The model's trimhold at 0 and 105 C on the committed parameter file; {temp: {"trim": figures}},
+    kept in OUT/trim.json."""
     result = {}
     for temp in (0.0, 105.0):
-        result[temp] = {"trim": trimhold(path, temp), "committed": trimhold(COMMITTED, temp)}
+        result[temp] = {"trim": trimhold(COMMITTED, temp)}
         t = result[temp]["trim"]
-        log(f"[loops] model trimhold at {temp:g} C on {path.relative_to(ROOT)}: trim band {t['trimhold_band_trim']:g} "
-            f"fine {t['trimhold_fine_trim']:g}, held band {t['trimhold_band']:g} fine {t['trimhold_fine']:g}, "
-            f"locked {t['trimhold_locked']:g}; (the committed file's own: band "
-            f"{result[temp]['committed']['trimhold_band']:g} fine {result[temp]['committed']['trimhold_fine']:g})")
+        log(f"[loops] model trimhold at {temp:g} C on {COMMITTED.relative_to(ROOT)}: trim band "
+            f"{t['trimhold_band_trim']:g} fine {t['trimhold_fine_trim']:g}, held band {t['trimhold_band']:g} fine "
+            f"{t['trimhold_fine']:g}, locked {t['trimhold_locked']:g}")
     (Path(out) / "trim.json").write_text(json.dumps({f"{k:g}": v for k, v in result.items()}, indent=1))
     return result
 
@@ -376,8 +287,7 @@ def main(argv=None):
         active = [Run(spec, out) for spec in specs if not spec["trimmed"]]
         for run in active:
             run.start()
-        print("[loops] waiting for run n12's code table (the drawn ring at 27 C) for the model's trim", flush=True)
-        trim = trim_codes(out, active)
+        trim = trim_codes(out)
         for spec in specs:
             if spec["trimmed"]:
                 t = trim[spec["temp_c"]]["trim"]
@@ -443,7 +353,6 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
     rows = [run_record(out, spec) for spec in specs]
     views = sorted({b["views"] for b in (row["bench"] for row in rows) if b and b["views"]})
     where = Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else out
-    trim = Path(out) / "model_params_trim.txt"
     lines = [
         "# The whole transistor loop at N = 12, 14 and 16 (0 C, 105 C), tt",
         "",
@@ -457,13 +366,10 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         "",
         "The codes of t0 and t105: the model's `trimhold` scenario (a cold start, the trim, at 27 C; the "
         "temperature ramped to 0 or 105 C in 10 ms with tracking on, supplies held; 200 us more; the main "
-        f"ring's codes then) on `{trim.relative_to(ROOT) if trim.is_relative_to(ROOT) else trim}`: "
-        "tests/cases/model_params_tt.txt (its temperature and supply coefficients, injection delay and kappa, "
-        "measured on the schematic on 2026-12-19) with its code table replaced by the drawn ring's at tt, 27 C "
-        "(run n12's code table, read from its transients). The committed file's own table is the schematic "
-        "ring's, which runs some 13 % faster at the same codes (band 4 fine 79: 3.199 GHz there, 2.83 GHz on the drawn ring): its trim holds band 4 (fine 86 at 0 C, 64 at "
-        "105 C), where the drawn ring runs near 2.87 and 2.75 GHz at 27 C (run n12's table), 10 % under 3.2 GHz "
-        "and far outside the lock range; those codes were not run on transistors.",
+        "ring's codes then) on the committed parameter file tests/cases/model_params_tt.txt (bench model at tt "
+        "on the extracted ring and injector: its code table, temperature and supply coefficients, injection "
+        "delay and realignment curve), run by this target; its figures are in `trim.json` beside the run "
+        "folders.",
         "",
         "| run | N | temperature | codes (band, fine) | locked | power (mW) | spur (dBc) | static phase, transistors (UI) "
         "| static phase, model (UI) | static error from the zero-drift lock, transistors / model (UI) | model_error_pct "
@@ -510,7 +416,7 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         "the detuning adds: on transistors the curve run's lock point from its zero-drift lock (e_s, "
         "meas/realign.py) moved by what the whole loop settled at against the curve run's lock phase; in the model "
         "the settled error that its realignment sees; both with a ring early reading higher. For t0 and t105, `trim:` "
-        "gives the same two model figures held at the trim's codes on the trim's parameter file (27 C, its "
+        "gives the same two model figures held at the trim's codes on the committed parameter file (27 C, its "
         "coefficients carrying the ring and the delay to the temperature): the model's own prediction from the "
         "27 C trim.",
         "",
@@ -541,15 +447,13 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
                          f"static phase {row['model']['static_ui']:+.4f} UI (bench sign), error the realignment sees "
                          f"{row['model']['static_error_ui']:+.4f} UI")
         if row["trim"]:
-            t, c = row["trim"]["trim"], row["trim"]["committed"]
+            t = row["trim"]["trim"]
             lines.append(f"- the model's trim (trimhold, 27 C -> {spec['temp_c']:g} C in 10 ms, 200 us held, on "
-                         f"build/loops/model_params_trim.txt): trim band {t['trimhold_band_trim']:g} fine "
+                         f"{COMMITTED.relative_to(ROOT)}): trim band {t['trimhold_band_trim']:g} fine "
                          f"{t['trimhold_fine_trim']:g}, held band {t['trimhold_band']:g} fine {t['trimhold_fine']:g}, "
                          f"locked {t['trimhold_locked']:g}, {t['trimhold_tracking_steps']:g} tracking steps; held at those "
                          f"codes at {spec['temp_c']:g} C: static phase {-t['trimhold_static_ui']:+.4f} UI (bench sign), "
-                         f"error {t['trimhold_static_error_ui']:+.4f} UI. On the committed file itself (the schematic "
-                         f"ring's table): trim band {c['trimhold_band_trim']:g} fine {c['trimhold_fine_trim']:g}, held "
-                         f"band {c['trimhold_band']:g} fine {c['trimhold_fine']:g} (not run on transistors: see the top)")
+                         f"error {t['trimhold_static_error_ui']:+.4f} UI")
         if b["cpu_min"] is not None:
             lines.append(f"- ngspice CPU: {b['cpu_min']:g} minutes")
         lines.append("- failures met: " + ("; ".join(b["failures"]) if b["failures"] else "none"))

@@ -1,11 +1,9 @@
 """`make loops` (benches/loops.py) and the loop bench's mode parameters (benches/loop.py
 loop_settings, benches/model.py set_mode): known answers, and garbled or missing input refused."""
 
-import math
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -13,8 +11,6 @@ import loop  # noqa: E402
 import loops  # noqa: E402
 import model  # noqa: E402
 from benchlib import BenchError, meas  # noqa: E402
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ---- the loop bench's parameters ----------------------------------------------------------------
@@ -98,49 +94,3 @@ def test_progress_lines_keep_comments_figures_and_errors():
     shown = loops.progress_lines("ngspice noise\n* a comment\nlocked = 1\nloop: it failed\n" + "* " + "x" * 400 + "\n")
     assert shown[:3] == ["* a comment", "locked = 1", "loop: it failed"]
     assert len(shown) == 4 and len(shown[3]) == 240 and shown[3].endswith("...")
-
-
-# ---- the drawn ring's code table from a run's transients -----------------------------------------
-
-def write_ring(path, freq, stop=4.7e-9, step=5e-12):
-    t = np.arange(0.0, stop + step / 2, step)
-    v = np.sin(2 * math.pi * freq * t)
-    path.write_text("time ringd\n" + "".join(f"{a:.6e} {b:.6e}\n" for a, b in zip(t, v)))
-
-
-def test_band_table_reads_known_frequencies(tmp_path):
-    freqs = (2.0e9, 2.2e9, 2.4e9, 2.7e9)
-    for k, f in enumerate(freqs):
-        write_ring(tmp_path / f"ring_{k:03d}.txt", f, stop=4.7e-9 if k == 0 else 3.7e-9)
-    table = loops.read_band_table(tmp_path, 3)
-    assert sorted(table) == [(3, 0), (3, 42), (3, 85), (3, 127)]
-    for fine, f in zip(loops.TABLE_FINES, freqs):
-        assert table[(3, fine)] == pytest.approx(f, rel=2e-4)
-
-
-def test_band_table_refuses_missing_and_falling(tmp_path):
-    for k, f in enumerate((2.0e9, 2.2e9, 2.4e9)):
-        write_ring(tmp_path / f"ring_{k:03d}.txt", f)
-    with pytest.raises(meas.MeasureError):
-        loops.read_band_table(tmp_path, 0)
-    write_ring(tmp_path / "ring_003.txt", 2.1e9)
-    with pytest.raises(meas.MeasureError):
-        loops.read_band_table(tmp_path, 0)
-    (tmp_path / "ring_003.txt").write_text("time ringd\n1 x\n2 3\n")
-    with pytest.raises(meas.MeasureError):
-        loops.read_band_table(tmp_path, 0)
-
-
-def test_trim_params_replace_the_table_only():
-    committed = (CASES / "model_params_tt.txt").read_text()
-    table = {(b, f): 2.0e9 * (1 + 0.1 * b) * (1 + 0.001 * f) for b in range(8) for f in (0, 64, 127)}
-    text = loops.trim_params(committed, table, "a test table")
-    params, got = loop.loopfit.read_params(text, 8, 127)
-    old, _ = loop.loopfit.read_params(committed, 8, 127)
-    assert got == pytest.approx(table, rel=1e-6)
-    for key in ("kappa", "tc1_per_k", "tc2_per_k2", "inj_delay_s", "inj_delay_per_k", "t0_c"):
-        assert params[key] == old[key]
-    with pytest.raises(meas.MeasureError):
-        loops.trim_params(committed, {(0, 0): 2e9}, "a table without most bands")
-    with pytest.raises(meas.MeasureError):
-        loops.trim_params("kappa x\n", table, "a garbled file")
