@@ -53,7 +53,9 @@ temperature, its own preset search):
   and the whole run's ring UI, the lock's cycle count and the model's --n (model.set_mode);
 - EMILC_LOOP_TEMP_C: the temperature (C): every run of the bench on a copy of the corner's header
   with that .temp (benchlib.corner_copy), the block side's parameter file at it;
-- EMILC_LOOP_CODES="band,fine": the preset codes, held in place of the preset search.
+- EMILC_LOOP_CODES="band,fine": the preset codes, held in place of the preset search;
+- EMILC_LOOP_LOCK_PERIODS: the injected periods from the start error to the phase step (4 .. 30;
+  8, LOCK_PERIODS, unset), for a loop whose realignment is slow on the start's side.
 """
 
 import math
@@ -82,7 +84,7 @@ def loop_settings(environ):
     def value(name):
         text = environ.get(name, "").strip()
         return text or None
-    settings = {"n": 16, "temp_c": None, "codes": None}
+    settings = {"n": 16, "temp_c": None, "codes": None, "lock_periods": None}
     text = value("EMILC_LOOP_N")
     if text is not None:
         if not re.fullmatch(r"[0-9]+", text) or int(text) not in model.MODES:
@@ -104,6 +106,11 @@ def loop_settings(environ):
             raise BenchError(f"EMILC_LOOP_CODES={text!r}: not \"band,fine\" with band 0 .. {BANDS - 1} and fine "
                              f"0 .. {FINES - 1}")
         settings["codes"] = (int(found[1]), int(found[2]))
+    text = value("EMILC_LOOP_LOCK_PERIODS")
+    if text is not None:
+        if not re.fullmatch(r"[0-9]+", text) or not 4 <= int(text) <= 30:
+            raise BenchError(f"EMILC_LOOP_LOCK_PERIODS={text!r}: not a whole number of periods from 4 to 30")
+        settings["lock_periods"] = int(text)
     return settings
 
 
@@ -112,7 +119,7 @@ def loop_settings(environ):
 try:
     SETTINGS, SETTINGS_ERROR = loop_settings(os.environ), None
 except BenchError as _error:
-    SETTINGS, SETTINGS_ERROR = {"n": 16, "temp_c": None, "codes": None}, _error
+    SETTINGS, SETTINGS_ERROR = {"n": 16, "temp_c": None, "codes": None, "lock_periods": None}, _error
 model.set_mode(SETTINGS["n"])
 
 N, F_REF, TARGET = model.N, model.F_REF, model.TARGET
@@ -122,6 +129,8 @@ T_FIRST = 5.5e-9            # the periodic reference from here on, delayed by th
 T_PAUSE = 5.2e-9            # the pause that reads the free-running ring, before the periodic reference
 T_EN = T_FIRST + 2.5e-9     # injection enabled between two reference edges
 LOCK_PERIODS = 8            # injected periods from the start error to the phase step
+if SETTINGS["lock_periods"] is not None:
+    LOCK_PERIODS = SETTINGS["lock_periods"]
 STEP_PERIODS = 6            # periods from the step to the judged window
 JUDGED = 20                 # the lock row's last 20 periods
 PERIODS = LOCK_PERIODS + STEP_PERIODS + JUDGED
@@ -412,7 +421,9 @@ def main():
           f"{corner.temp:g} C" + (" (EMILC_LOOP_TEMP_C, the corner's header copied with that .temp)"
                                   if SETTINGS["temp_c"] is not None else " (the corner's)")
           + (f", codes held at band {SETTINGS['codes'][0]} fine {SETTINGS['codes'][1]} (EMILC_LOOP_CODES)"
-             if SETTINGS["codes"] is not None else ", codes from the preset search"))
+             if SETTINGS["codes"] is not None else ", codes from the preset search")
+          + (f", {LOCK_PERIODS} injected periods before the step (EMILC_LOOP_LOCK_PERIODS)"
+             if SETTINGS["lock_periods"] is not None else ""))
     with ThreadPoolExecutor(4) as side:
         build_job = side.submit(model.build_model, corner.dir / "model")
         table_job = side.submit(model.code_table, corner, blocks / "table")

@@ -1,4 +1,4 @@
-"""`make loops`: the whole transistor loop (bench loop, benches/loop.py) at tt in four runs side by
+"""`make loops`: the whole transistor loop (bench loop, benches/loop.py) at tt in five runs side by
 side, and their record, docs/sweeps/loops_tt.md.
 
 Runs, each `signoff sim signoff/emilc.toml loop --corner tt --out build/loops/NAME` with the loop
@@ -8,7 +8,8 @@ bench's parameters in the environment (which signoff passes on to the bench):
   C++ loop model's tracking holds there after a trim at 27 C (its `trimhold` scenario: the cold
   start at 27 C, the temperature ramped to 0 or 105 C in 10 ms with tracking on, 200 us held) on
   the committed parameter file tests/cases/model_params_tt.txt (bench model at tt on the extracted
-  ring and injector).
+  ring and injector);
+- n12l: N = 12 as n12 with 14 injected periods before the phase step in place of 8.
 
 While the runs go, every new `* ` and figure line of each bench's log (signoff writes the bench's
 stdout and stderr to OUT/spec/loop/tt/command.log) is printed with the run's name; when a run
@@ -49,12 +50,15 @@ class LoopsError(Exception):
 
 
 def runs():
-    """The four runs: name, N, temperature (None: the corner's 27 C), whether the codes come from
-    the model's trim."""
-    return [{"name": "n12", "n": 12, "temp_c": None, "trimmed": False},
-            {"name": "n14", "n": 14, "temp_c": None, "trimmed": False},
-            {"name": "t0", "n": 16, "temp_c": 0.0, "trimmed": True},
-            {"name": "t105", "n": 16, "temp_c": 105.0, "trimmed": True}]
+    """The runs: name, N, temperature (None: the corner's 27 C), whether the codes come from the
+    model's trim, the injected periods before the phase step (None: the bench's 8). n12l is N = 12
+    with 14 periods before the step: with 8, run n12 had not settled there (its realignment is slow
+    on the start's side; docs/failures/loop-n12-step-settling.md)."""
+    return [{"name": "n12", "n": 12, "temp_c": None, "trimmed": False, "lock_periods": None},
+            {"name": "n14", "n": 14, "temp_c": None, "trimmed": False, "lock_periods": None},
+            {"name": "t0", "n": 16, "temp_c": 0.0, "trimmed": True, "lock_periods": None},
+            {"name": "t105", "n": 16, "temp_c": 105.0, "trimmed": True, "lock_periods": None},
+            {"name": "n12l", "n": 12, "temp_c": None, "trimmed": False, "lock_periods": 14}]
 
 
 def bench_env(run, codes=None):
@@ -64,6 +68,8 @@ def bench_env(run, codes=None):
         env["EMILC_LOOP_TEMP_C"] = f"{run['temp_c']:g}"
     if codes is not None:
         env["EMILC_LOOP_CODES"] = f"{codes[0]},{codes[1]}"
+    if run.get("lock_periods") is not None:
+        env["EMILC_LOOP_LOCK_PERIODS"] = str(run["lock_periods"])
     return env
 
 
@@ -283,7 +289,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     specs = runs()
     if not args.record_only:
-        print(f"[loops] {now()}: four loop bench runs at tt under {out}, at most {JOBS} ngspice runs at once", flush=True)
+        print(f"[loops] {now()}: {len(specs)} loop bench runs at tt under {out}, at most {JOBS} ngspice runs at once", flush=True)
         active = [Run(spec, out) for spec in specs if not spec["trimmed"]]
         for run in active:
             run.start()
@@ -379,6 +385,8 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
     for row in rows:
         spec, b = row["spec"], row["bench"]
         temp = "27 C" if spec["temp_c"] is None else f"{spec['temp_c']:g} C"
+        if spec.get("lock_periods"):
+            temp += f" ({spec['lock_periods']} periods before the step)"
         if b is None:
             lines.append(f"| {spec['name']} | {spec['n']} | {temp} | - | not run | - | - | - | - | - | - | no bench log |")
             continue
@@ -424,7 +432,9 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
     for row in rows:
         spec, b = row["spec"], row["bench"]
         lines.append(f"## Run {spec['name']}: N = {spec['n']}, "
-                     + ("27 C (the corner's)" if spec["temp_c"] is None else f"{spec['temp_c']:g} C"))
+                     + ("27 C (the corner's)" if spec["temp_c"] is None else f"{spec['temp_c']:g} C")
+                     + (f", {spec['lock_periods']} injected periods before the phase step"
+                        if spec.get("lock_periods") else ""))
         lines.append("")
         if row["info"]:
             lines.append(f"- command (started {row['info']['started']}): `{row['info']['command']}`"

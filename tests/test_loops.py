@@ -16,15 +16,18 @@ from benchlib import BenchError, meas  # noqa: E402
 # ---- the loop bench's parameters ----------------------------------------------------------------
 
 def test_settings_default_to_the_signoff_run():
-    assert loop.loop_settings({}) == {"n": 16, "temp_c": None, "codes": None}
-    assert loop.loop_settings({"EMILC_LOOP_N": "", "EMILC_LOOP_CODES": " "}) == {"n": 16, "temp_c": None, "codes": None}
+    default = {"n": 16, "temp_c": None, "codes": None, "lock_periods": None}
+    assert loop.loop_settings({}) == default
+    assert loop.loop_settings({"EMILC_LOOP_N": "", "EMILC_LOOP_CODES": " "}) == default
+    assert loop.LOCK_PERIODS == 8 and loop.PERIODS == 34
     # the module itself, imported with none of them set, is the sign-off's N = 16
     assert loop.N == 16 and loop.TARGET == 3.2e9 and loop.T_RING == pytest.approx(312.5e-12, rel=1e-12)
 
 
 def test_settings_read_n_temperature_and_codes():
-    got = loop.loop_settings({"EMILC_LOOP_N": "12", "EMILC_LOOP_TEMP_C": "-0.5", "EMILC_LOOP_CODES": "5, 97"})
-    assert got == {"n": 12, "temp_c": -0.5, "codes": (5, 97)}
+    got = loop.loop_settings({"EMILC_LOOP_N": "12", "EMILC_LOOP_TEMP_C": "-0.5", "EMILC_LOOP_CODES": "5, 97",
+                              "EMILC_LOOP_LOCK_PERIODS": "14"})
+    assert got == {"n": 12, "temp_c": -0.5, "codes": (5, 97), "lock_periods": 14}
     assert loop.loop_settings({"EMILC_LOOP_TEMP_C": "105"})["temp_c"] == 105.0
 
 
@@ -32,7 +35,9 @@ def test_settings_read_n_temperature_and_codes():
                                  {"EMILC_LOOP_N": "14.0"}, {"EMILC_LOOP_TEMP_C": "hot"},
                                  {"EMILC_LOOP_TEMP_C": "400"}, {"EMILC_LOOP_CODES": "8,0"},
                                  {"EMILC_LOOP_CODES": "3"}, {"EMILC_LOOP_CODES": "3,128"},
-                                 {"EMILC_LOOP_CODES": "-1,5"}, {"EMILC_LOOP_CODES": "3;5"}])
+                                 {"EMILC_LOOP_CODES": "-1,5"}, {"EMILC_LOOP_CODES": "3;5"},
+                                 {"EMILC_LOOP_LOCK_PERIODS": "3"}, {"EMILC_LOOP_LOCK_PERIODS": "31"},
+                                 {"EMILC_LOOP_LOCK_PERIODS": "ten"}])
 def test_settings_refuse_garbled_values(env):
     with pytest.raises(BenchError):
         loop.loop_settings(env)
