@@ -213,6 +213,12 @@ class Run:
                 print(f"[loops] {self.spec['name']}: already running since {old['started']} (pid {old['pid']}), "
                       "followed", flush=True)
                 return
+            if bench_log(self.folder).is_file():
+                # ended: signoff would empty the folder for a new run
+                self.info = old
+                print(f"[loops] {self.spec['name']}: ended, run {old['started']}; kept (remove {meta.name} and the "
+                      "folder to run it again)", flush=True)
+                return
         env = bench_env(self.spec, self.codes)
         argv = command(self.folder.relative_to(ROOT) if self.folder.is_relative_to(ROOT) else self.folder)
         console = open(self.folder.parent / f"{self.spec['name']}.console", "w")
