@@ -32,7 +32,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from benchlib import ROOT, meas  # noqa: E402
+from benchlib import BANDS, FINES, ROOT, meas  # noqa: E402
+import loopfit  # noqa: E402
 
 OUT = ROOT / "build" / "loops"
 RECORD = ROOT / "docs" / "sweeps" / "loops_tt.md"
@@ -172,6 +173,25 @@ def model_static(params_path, codes, n):
                                f"{STEP_UI:g}", "--periods", STEP_PERIODS, "--n", n),
                          ("step_static_ui", "step_static_error_ui"))
     return {"static_ui": -figs["step_static_ui"], "static_error_ui": figs["step_static_error_ui"]}
+
+
+def with_code_frequency(text, code, hz, note):
+    """A parameter file's text with one more code line: the preset code at its measured
+    free-running frequency (replacing a sampled one there), so that the model's ring runs at the
+    code's own frequency rather than the table's chord between its samples."""
+    params, table = loopfit.read_params(text, BANDS, FINES - 1)
+    if not (hz and hz > 0):
+        raise LoopsError(f"no free-running frequency for code {code}: {hz!r}")
+    table = dict(table)
+    table[tuple(code)] = float(hz)
+    out = loopfit.format_params(params, table, [note])
+    loopfit.read_params(out, BANDS, FINES - 1)
+    return out
+
+
+def console_misses(text):
+    """The rows that signoff sim's console says were missed ("row NAME, missed on ...")."""
+    return [line.strip() for line in text.splitlines() if re.match(r"row \w+, missed\b", line.strip())]
 
 
 def whole_from_zero_drift(bench):
@@ -342,14 +362,24 @@ def run_record(out, spec):
     if log.is_file():
         row["bench"] = parse_bench_log(log.read_text(errors="replace"))
     console = folder.parent / f"{spec['name']}.console"
+    row["misses"] = []
     if console.is_file():
-        lines = [line for line in console.read_text(errors="replace").splitlines() if line.strip()]
+        text = console.read_text(errors="replace")
+        lines = [line for line in text.splitlines() if line.strip()]
         row["verdict"] = lines[-1] if lines else None
+        row["misses"] = console_misses(text)
     params = bench_dir(folder) / "model_params.txt"
+    row["model_f0"] = None
     if row["bench"] and row["bench"]["codes"] and params.is_file():
         try:
             row["model"] = model_static(params, row["bench"]["codes"], spec["n"])
-        except LoopsError as error:
+            f0 = folder.parent / f"{spec['name']}.model_params_f0.txt"
+            f0.write_text(with_code_frequency(
+                params.read_text(), row["bench"]["codes"], (row["bench"]["free_ghz"] or 0) * 1e9,
+                f"{params.relative_to(ROOT) if params.is_relative_to(ROOT) else params} with the preset code at its "
+                "measured free-running frequency (the bench's preset line), written by benches/loops.py"))
+            row["model_f0"] = model_static(f0, row["bench"]["codes"], spec["n"])
+        except (LoopsError, meas.MeasureError) as error:
             row["model_error"] = str(error)
     trim = Path(out) / "trim.json"
     if spec["trimmed"] and trim.is_file():
@@ -402,6 +432,9 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         m = row["model"] or {}
         zero = whole_from_zero_drift(b)
         static_m, error_m = fmt(m.get("static_ui")), fmt(m.get("static_error_ui"))
+        if row["model_f0"]:
+            static_m += f" (code's f: {row['model_f0']['static_ui']:+.4f})"
+            error_m += f" (code's f: {row['model_f0']['static_error_ui']:+.4f})"
         if row["trim"]:
             t = row["trim"]["trim"]
             static_m += f" (trim: {-t['trimhold_static_ui']:+.4f})"
@@ -409,8 +442,7 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         fails = list(b["failures"])
         if row["model_error"]:
             fails.append("model: " + row["model_error"])
-        if row["verdict"] and "PASS" not in row["verdict"]:
-            fails.append("signoff: " + row["verdict"])
+        fails += [f"signoff: {miss}" for miss in row["misses"]]
         lines.append(
             f"| {spec['name']} | {spec['n']} | {temp} | {codes} | {locked} | {fmt(f.get('power_mw'), '.3f')} | "
             f"{fmt(f.get('ref_spur_dbc'), '.2f')} | {fmt(b['settled_ui'])} | {static_m} | "
@@ -429,7 +461,11 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         "from the ring's edge), so the two absolute figures differ by that offset. The next column compares what "
         "the detuning adds: on transistors the curve run's lock point from its zero-drift lock (e_s, "
         "meas/realign.py) moved by what the whole loop settled at against the curve run's lock phase; in the model "
-        "the settled error that its realignment sees; both with a ring early reading higher. For t0 and t105, `trim:` "
+        "the settled error that its realignment sees; both with a ring early reading higher. `code's f:` gives the "
+        "model's two figures on that file with the preset code added at its measured free-running frequency: the "
+        "block side's table samples each band at fine 0, 42, 85 and 127 only, and its straight line between them "
+        "runs some 0.2 % above the ring at codes between (t0, t105), which moves the model's lock point. "
+        "For t0 and t105, `trim:` "
         "gives the same two model figures held at the trim's codes on the committed parameter file (27 C, its "
         "coefficients carrying the ring and the delay to the temperature): the model's own prediction from the "
         "27 C trim.",
@@ -448,7 +484,8 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         lines.append(f"- folder: `{row['folder'].relative_to(ROOT) if row['folder'].is_relative_to(ROOT) else row['folder']}`"
                      f" (bench log `spec/loop/tt/command.log`)")
         if row["verdict"]:
-            lines.append(f"- signoff's last line: `{row['verdict']}`")
+            lines.append(f"- signoff's last line: `{row['verdict']}`; rows missed: "
+                         + ("; ".join(row["misses"]) if row["misses"] else "none"))
         if b is None:
             lines += ["- no bench log: not run", ""]
             continue
@@ -462,6 +499,9 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
             lines.append(f"- model held at the codes (step scenario, N = {spec['n']}, the run's parameter file): "
                          f"static phase {row['model']['static_ui']:+.4f} UI (bench sign), error the realignment sees "
                          f"{row['model']['static_error_ui']:+.4f} UI")
+        if row["model_f0"]:
+            lines.append(f"- the same with the code at its measured frequency ({spec['name']}.model_params_f0.txt): "
+                         f"static phase {row['model_f0']['static_ui']:+.4f} UI, error {row['model_f0']['static_error_ui']:+.4f} UI")
         if row["trim"]:
             t = row["trim"]["trim"]
             lines.append(f"- the model's trim (trimhold, 27 C -> {spec['temp_c']:g} C in 10 ms, 200 us held, on "
