@@ -189,6 +189,52 @@ def with_code_frequency(text, code, hz, note):
     return out
 
 
+def read_step_errors(text):
+    """The whole loop's step errors (UI) from the loop bench's loop.csv: the step_error_ui column,
+    from the step's period on, in order (the bench leaves it empty elsewhere). A missing column, a
+    field that is not a number, a gap inside the filled run or fewer than 3 values raise LoopsError."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise LoopsError("loop.csv is empty")
+    head = lines[0].split(",")
+    if "step_error_ui" not in head:
+        raise LoopsError("loop.csv has no step_error_ui column")
+    col = head.index("step_error_ui")
+    values, ended = [], False
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(head):
+            raise LoopsError(f"loop.csv:{number}: {len(fields)} fields, {len(head)} expected")
+        field = fields[col].strip()
+        if not field:
+            ended = ended or bool(values)
+            continue
+        if ended:
+            raise LoopsError(f"loop.csv:{number}: a step error after a gap")
+        try:
+            value = float(field)
+        except ValueError:
+            raise LoopsError(f"loop.csv:{number}: step error {field!r} is not a number") from None
+        if not math.isfinite(value):
+            raise LoopsError(f"loop.csv:{number}: step error {field!r} is not finite")
+        values.append(value)
+    if len(values) < 3:
+        raise LoopsError(f"loop.csv: {len(values)} step errors, at least 3 needed")
+    return values
+
+
+def model_step_error_pct(params_path, codes, n, errors):
+    """The loop bench's model_error_pct (loopfit.model_error_pct, the model's step response in the
+    bench's sign against the whole loop's errors) on another parameter file."""
+    out = model(params_path, "step", "--band", codes[0], "--fine", codes[1], "--step-ui", f"{STEP_UI:g}",
+                "--periods", len(errors) - 1, "--n", n)
+    try:
+        predicted = -loopfit.read_model_step(out, len(errors) - 1)
+        return loopfit.model_error_pct(errors, predicted, STEP_UI, first=0)["model_error_pct"]
+    except meas.MeasureError as error:
+        raise LoopsError(f"the model's step on {params_path}: {error}") from None
+
+
 def console_misses(text):
     """The rows that signoff sim's console says were missed ("row NAME, missed on ...")."""
     return [line.strip() for line in text.splitlines() if re.match(r"row \w+, missed\b", line.strip())]
@@ -379,6 +425,10 @@ def run_record(out, spec):
                 f"{params.relative_to(ROOT) if params.is_relative_to(ROOT) else params} with the preset code at its "
                 "measured free-running frequency (the bench's preset line), written by benches/loops.py"))
             row["model_f0"] = model_static(f0, row["bench"]["codes"], spec["n"])
+            csv = bench_dir(folder) / "loop.csv"
+            if csv.is_file() and "model_error_pct" in row["bench"]["figures"]:
+                row["model_f0"]["model_error_pct"] = model_step_error_pct(
+                    f0, row["bench"]["codes"], spec["n"], read_step_errors(csv.read_text()))
         except (LoopsError, meas.MeasureError) as error:
             row["model_error"] = str(error)
     trim = Path(out) / "trim.json"
@@ -446,7 +496,9 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         lines.append(
             f"| {spec['name']} | {spec['n']} | {temp} | {codes} | {locked} | {fmt(f.get('power_mw'), '.3f')} | "
             f"{fmt(f.get('ref_spur_dbc'), '.2f')} | {fmt(b['settled_ui'])} | {static_m} | "
-            f"{fmt(zero)} / {error_m} | {fmt(f.get('model_error_pct'), '.2f')} | "
+            f"{fmt(zero)} / {error_m} | {fmt(f.get('model_error_pct'), '.2f')}"
+            + (f" (code's f: {row['model_f0']['model_error_pct']:.2f})"
+               if row["model_f0"] and "model_error_pct" in row["model_f0"] else "") + " | "
             + ("; ".join(x.replace("|", "/") for x in fails) or "none") + " |")
     lines += [
         "",
@@ -464,7 +516,9 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
         "the settled error that its realignment sees; both with a ring early reading higher. `code's f:` gives the "
         "model's two figures on that file with the preset code added at its measured free-running frequency: the "
         "block side's table samples each band at fine 0, 42, 85 and 127 only, and its straight line between them "
-        "runs some 0.2 % above the ring at codes between (t0, t105), which moves the model's lock point. "
+        "runs some 0.2 % above the ring at codes between (t0, t105), which moves the model's lock point; "
+        "model_error_pct beside it (`code's f:`) is the bench's comparison made again, on the whole loop's step "
+        "errors of the run's loop.csv, with the model on that file. "
         "For t0 and t105, `trim:` "
         "gives the same two model figures held at the trim's codes on the committed parameter file (27 C, its "
         "coefficients carrying the ring and the delay to the temperature): the model's own prediction from the "

@@ -99,3 +99,43 @@ def test_progress_lines_keep_comments_figures_and_errors():
     shown = loops.progress_lines("ngspice noise\n* a comment\nlocked = 1\nloop: it failed\n" + "* " + "x" * 400 + "\n")
     assert shown[:3] == ["* a comment", "locked = 1", "loop: it failed"]
     assert len(shown) == 4 and len(shown[3]) == 240 and shown[3].endswith("...")
+
+
+CSV_HEAD = "period,t_ns,ring_cycles,phase_error_ui,step_error_ui,model_step_error_ui,ring_ghz\n"
+
+
+def test_step_errors_from_loop_csv_known_answer():
+    rows = ["0,5.5,12,-0.357,,,2.4", "1,10.5,12,-0.2,,,2.4", "2,15.5,12,-0.1,-0.10000,-0.10020,2.4",
+            "3,20.5,12,0,-0.06910,-0.08780,2.4", "4,25.5,12,0,-0.03950,-0.07420,2.4", "5,30.5,12,0,,,2.4"]
+    assert loops.read_step_errors(CSV_HEAD + "\n".join(rows) + "\n") == [-0.1, -0.0691, -0.0395]
+
+
+@pytest.mark.parametrize("body", ["", "period,t_ns\n0,1\n",
+                                  "2,15.5,12,-0.1,-0.1,-0.1,2.4\n3,20.5,12,0,x,-0.08,2.4\n4,1,12,0,-0.03,0,2.4\n",
+                                  "2,15.5,12,-0.1,-0.1,-0.1,2.4\n3,20.5,12,0,,,2.4\n4,1,12,0,-0.03,0,2.4\n5,1,1,0,-0.02,0,2\n",
+                                  "2,15.5,12,-0.1,-0.1,-0.1,2.4\n3,20.5,12,0,-0.05,-0.08\n",
+                                  "2,15.5,12,-0.1,-0.1,-0.1,2.4\n3,20.5,12,0,nan,0,2.4\n4,1,12,0,-0.03,0,2.4\n",
+                                  "2,15.5,12,-0.1,-0.1,-0.1,2.4\n3,20.5,12,0,-0.05,-0.08,2.4\n"])
+def test_step_errors_refuse_garbled_csv(body):
+    text = body if body.startswith("period") or not body else CSV_HEAD + body
+    with pytest.raises(loops.LoopsError):
+        loops.read_step_errors(text)
+
+
+def test_code_frequency_added_to_a_parameter_file():
+    committed = (Path(__file__).resolve().parent / "cases" / "model_params_tt.txt").read_text()
+    text = loops.with_code_frequency(committed, (6, 72), 3.2330e9, "a test")
+    params, table = loop.loopfit.read_params(text, 8, 127)
+    old, old_table = loop.loopfit.read_params(committed, 8, 127)
+    assert table[(6, 72)] == pytest.approx(3.2330e9, rel=1e-6)
+    assert len(table) == len(old_table) + ((6, 72) not in old_table)
+    assert params["kappa"] == old["kappa"] and params["realign"] == old["realign"]
+    with pytest.raises(loops.LoopsError):
+        loops.with_code_frequency(committed, (6, 72), None, "no frequency")
+
+
+def test_console_misses():
+    text = ("row power, met on the schematic: 56.243 mW (at most 90) at tt\n"
+            "row ref_spur, missed on the schematic: -32.12 dBc (at most -35) at tt\nNot a sign-off.\n")
+    assert loops.console_misses(text) == ["row ref_spur, missed on the schematic: -32.12 dBc (at most -35) at tt"]
+    assert loops.console_misses("row power, met on the schematic: 1 mW\n") == []
