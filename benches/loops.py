@@ -236,8 +236,9 @@ def model_step_error_pct(params_path, codes, n, errors):
 
 
 def console_misses(text):
-    """The rows that signoff sim's console says were missed ("row NAME, missed on ...")."""
-    return [line.strip() for line in text.splitlines() if re.match(r"row \w+, missed\b", line.strip())]
+    """The rows that signoff sim's console says were missed or not measured ("row NAME, missed on ...",
+    "row NAME, not measured: ...")."""
+    return [line.strip() for line in text.splitlines() if re.match(r"row \w+, (missed|not measured)\b", line.strip())]
 
 
 def whole_from_zero_drift(bench):
@@ -566,7 +567,8 @@ def record(out, specs, made_by="`make loops` (`python3 benches/loops.py`)"):
                          f"error {t['trimhold_static_error_ui']:+.4f} UI")
         if b["cpu_min"] is not None:
             lines.append(f"- ngspice CPU: {b['cpu_min']:g} minutes")
-        lines.append("- failures met: " + ("; ".join(b["failures"]) if b["failures"] else "none"))
+        met = b["failures"] + [f"signoff: {miss}" for miss in row["misses"]]
+        lines.append("- failures met: " + ("; ".join(met) if met else "none"))
         if row["model_error"]:
             lines.append(f"- model: {row['model_error']}")
         lines.append("")

@@ -139,3 +139,5 @@ def test_console_misses():
             "row ref_spur, missed on the schematic: -32.12 dBc (at most -35) at tt\nNot a sign-off.\n")
     assert loops.console_misses(text) == ["row ref_spur, missed on the schematic: -32.12 dBc (at most -35) at tt"]
     assert loops.console_misses("row power, met on the schematic: 1 mW\n") == []
+    assert loops.console_misses("row model_agreement, not measured: 1 of 1 runs gave no value\n") == [
+        "row model_agreement, not measured: 1 of 1 runs gave no value"]
