@@ -21,7 +21,22 @@
   the start to the step were too few.
 - Fix: a bench parameter for the periods before the step, EMILC_LOOP_LOCK_PERIODS (unset, the
   sign-off's 8, so the sign-off's N = 16 run is unchanged), and run n12l of `make loops`: N = 12
-  with 14 periods before the step (the phases above were within 0.01 UI of settled from the 8th
-  period on). Its figures are in docs/sweeps/loops_tt.md. The realignment's rate limit on the
-  leading side at 2.4 GHz stays a property of the design (a slower return from a phase error at
-  the lowest mode), recorded, not changed here.
+  with 14 periods before the step (`EMILC_LOOP_N=12 EMILC_LOOP_LOCK_PERIODS=14 signoff sim
+  signoff/emilc.toml loop --corner tt --out build/loops/n12l`, 2026-12-20 21:27 UTC). It settled
+  before the step (+0.488 +0.495 +0.496 +0.497 +0.496 ...) and locked (power 54.43 mW, spur
+  -42.05 dBc), and then the comparison was made, and missed: model_error_pct 43.42 % (row
+  model_agreement, at most 20). The realignment's rate limit on the leading side at 2.4 GHz stays a
+  property of the design (a slower return from a phase error at the lowest mode), recorded, not
+  changed here.
+- The 43 %, its cause: the transistors returned from the -0.1 UI step by -0.1000 -0.0691 -0.0395
+  -0.0172 -0.0057 UI, the model by -0.1002 -0.0878 -0.0742 -0.0606 -0.0467 UI. The model's ring at
+  band 2 fine 76 runs at the block side's table, which samples the band at fine 0, 42, 85 and 127
+  only: its straight line gives 2.4039 GHz where the ring runs free at 2.4005 GHz (+0.14 %), a drift
+  of +0.019 UI a period in place of +0.0025, so the model locks further out on the flat part of the
+  curve (g about 0.03 UI there) and returns by only g less that drift a period. With the preset
+  code's measured frequency added to the run's parameter file (build/loops/n12l.model_params_f0.txt,
+  written by `make loops`), the same comparison on the run's loop.csv gives 0.81 % (n14: 9.14 ->
+  5.21 %, t0: 11.14 -> 7.51 %, t105: 23.65 -> 19.51 %; docs/sweeps/loops_tt.md).
+- What would fix it (not made here, since it changes the sign-off's N = 16 comparison too): the
+  loop bench's block side adds the preset code at its measured free-running frequency (the
+  search's, or the held codes' own run) to the code table of its parameter file.

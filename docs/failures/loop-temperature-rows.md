@@ -27,4 +27,7 @@
   42, 85 and 127 only and its straight line runs 0.20 % (t0) and 0.17 % (t105) above the ring's
   measured frequency at fine 72 and 53; with the code's own frequency added the model's static
   error is -0.0399 and -0.0621 UI against the curve run's -0.0396 and -0.0617 UI
-  (docs/sweeps/loops_tt.md). The sign-off's N = 16 comparison uses the same table (unchanged).
+  (docs/sweeps/loops_tt.md). With it the comparison of the step responses gives 7.51 % at 0 C and
+  19.51 % at 105 C (from 11.14 and 23.65 %), the remaining 105 C difference being the slow tail
+  above (docs/failures/loop-n12-step-settling.md has the table's cause). The sign-off's N = 16
+  comparison uses the same table (unchanged here).
