@@ -26,7 +26,8 @@ step with the transistors', and the safe-area figures of every HBT of the top le
    every later reference edge delayed by model.STEP_UI ring UI (the phase step), STEP_PERIODS
    more periods and the JUDGED periods on which the lock is judged.
 3. The block side: what the comparison uses and nothing else, as bench model measures it
-   (benches/model.py): the code table (model.code_table, beside the chain), and the curve and
+   (benches/model.py): the code table (model.code_table, beside the chain) with the preset
+   code added at the frequency that step 1 measured there, and the curve and
    kappa of step 1's curve run at the loop's own preset code; with the injection delay they
    make the parameter file of the model's `step` scenario at the preset codes. The scenario holds
    the temperature and supplies at the file's t0_c, vdd0_v and vddh0_v, where the temperature
@@ -354,10 +355,15 @@ cclk clk 0 5f
     return data, cml_meas.read_hbt_peaks(printed, hbts), start
 
 
-def block_side(corner, code, inj_delay, table_job, kap):
+def block_side(corner, code, inj_delay, table_job, kap, code_hz):
     """Step 3's parameter file (code table, the curve and kappa at the loop's code, injection
-    delay; the coefficients 0, not measured here). Returns {"path", "kappa", "kappa_run"}."""
-    table = table_job.result()
+    delay; the coefficients 0, not measured here). Returns {"path", "kappa", "kappa_run"}.
+    The table holds TABLE_FINES of every band and, beside them, the preset code at the frequency
+    that the preset search measured there (code_hz): between the table's fine codes its straight
+    line ran 0.14 to 0.20 % above the ring at the loops' codes, which moved the model's lock point
+    and its step response (make loops, tt, 2026-12-20; docs/failures/loop-temperature-rows.md)."""
+    table = dict(table_job.result())
+    table[tuple(code)] = code_hz
     params = {"corner": corner.name, "source": "schematic", "f_ref_hz": F_REF, "t0_c": corner.temp,
               "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": 0.0, "tc2_per_k2": 0.0,
               "kvdd_per_v": 0.0, "kvddh_per_v": 0.0, "kappa": kap["kappa"], "inj_delay_s": inj_delay,
@@ -366,7 +372,8 @@ def block_side(corner, code, inj_delay, table_job, kap):
     head = [f"EMILC loop-model parameters at corner {corner.name}, {corner.views}; written by benches/loop.py "
             "for the model's step scenario at the loop's preset codes",
             model.run_banner(corner, "loop"),
-            f"code table (model.code_table) and the phase-transfer curve and kappa (model.kappa_run at band "
+            f"code table (model.code_table, with band {band} fine {fine} at the preset search's {code_hz / 1e9:.6f} GHz) "
+            f"and the phase-transfer curve and kappa (model.kappa_run at band "
             f"{band} fine {fine}, the loop's preset) from ngspice runs of the transistors at this corner; inj_delay_s from the loop's delay run",
             "tc1_per_k, tc2_per_k2, kvdd_per_v, kvddh_per_v, inj_delay_per_v, inj_delay_per_k: NOT MEASURED by this "
             "bench, written as 0 (the step scenario holds t0_c, vdd0_v and vddh0_v, where they drop out); "
@@ -440,7 +447,7 @@ def main():
             data, peaks, (delay, free, settled_guess) = whole_loop(corner, band, fine, kap["lock_phase_ui"])
         raise_failed(build_job, table_job)
         build_job.result()
-        blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kap)
+        blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kap, freq)
     print(f"* start: injection delay {inj_delay * 1e12:.1f} ps ({corner.views}, {DELAY_EDGES} edges at "
           f"{DELAY_STEP * 1e12:g} ps); at the pause the free-running ring's phase at the first injected edge "
           f"{free:+.3f} UI, settled phase {settled_guess:+.3f} UI (the curve run's lock phase); reference delayed {delay * 1e12:.1f} ps "
