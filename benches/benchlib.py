@@ -324,6 +324,65 @@ def ngspice_slot(priority="normal"):
         mutex.close()
 
 
+# ---- progress lines: what a long bench is doing, as it goes ----------------------------------
+#
+# Under signoff a bench's stdout and stderr both go to its run folder's command.log, written as
+# the bench writes them (scripts/watch follows that file on the terminal). Progress lines go to
+# stderr, flushed, one write a line, as `* ` comments: signoff takes no figure from a line that
+# starts with `*`, and they carry none of ngspice's error words, so the output that signoff parses
+# keeps its figures and its verdict. The bench's own stdout is left as it is.
+_progress_guard = threading.Lock()
+
+
+def progress(text):
+    """Writes the line `* text` to stderr at once (one write, flushed)."""
+    line = "* " + " ".join(str(text).split()) + "\n"
+    with _progress_guard:
+        try:
+            sys.stderr.write(line)
+            sys.stderr.flush()
+        except (OSError, ValueError):
+            pass
+
+
+def _where(folder):
+    """The folder as the progress lines name it: relative to SIGNOFF_DIR where it lies inside."""
+    folder = Path(folder).resolve()
+    base = os.environ.get("SIGNOFF_DIR")
+    if base:
+        try:
+            return str(folder.relative_to(Path(base).resolve())) or "."
+        except ValueError:
+            pass
+    return str(folder)
+
+
+def _title(deck_text):
+    """A deck's title line (its first), shortened for a progress line."""
+    first = deck_text.split("\n", 1)[0].strip()
+    return first[:60] + ("..." if len(first) > 60 else "")
+
+
+def _wait_cpu(process):
+    """Waits for a child process; returns (exit code, its CPU seconds, user and system)."""
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    except ChildProcessError:        # already reaped elsewhere: no CPU figure
+        return process.wait(), math.nan
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def _started(kind, folder, deck_text, waited):
+    progress(f"ngspice {kind} started: {_where(folder)}/deck.sp ({_title(deck_text)}), "
+             f"after {waited:.0f} s for a pool slot")
+
+
+def _ended(kind, folder, code, cpu_s, wall_s):
+    progress(f"ngspice {kind} ended: {_where(folder)}, exit {code}, CPU {cpu_s:.1f} s, "
+             f"{wall_s:.0f} s in its slot")
+
+
 def batch_failures(text):
     """The lines of a batch run's output that say it failed: an error line, an interrupted or
     aborted simulation, none run, a time step too small, a fatal error (as NgspiceSession)."""
@@ -342,13 +401,18 @@ def run_ngspice(folder, deck_text, priority="normal"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
+    asked = time.monotonic()
     with ngspice_slot(priority), open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
+        began = time.monotonic()
+        _started("run", folder, deck_text, began - asked)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        code, cpu_s = _wait_cpu(process)
+        _ended("run", folder, code, cpu_s, time.monotonic() - began)
     text = (folder / "run.log").read_text(errors="replace")
     bad = batch_failures(text)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[:3]}")
+    if code != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder} (exit {code}): {bad[:3]}")
     return text
 
 
@@ -445,18 +509,27 @@ def klu_session(folder, deck_text, body, priority="normal"):
 def bench_main(name, main):
     """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure.
     Last, a comment line for each deck run again without KLU (solver_notes), and one that gives
-    the CPU minutes of the bench's ngspice runs (for the README)."""
+    the CPU minutes of the bench's ngspice runs (for the README). A progress line says when the
+    bench starts and ends (progress)."""
+    began = time.monotonic()
+    seed = os.environ.get("SIGNOFF_SEED") or "none"
+    progress(f"bench {name} started: corner {os.environ.get('SIGNOFF_CORNER', '?')}, mismatch seed {seed}, "
+             f"folder {os.environ.get('SIGNOFF_DIR', '.')}")
     try:
         main()
     except (BenchError, meas.MeasureError) as error:
         for note in solver_notes():
             print(f"* {name}: {note}", file=sys.stderr)
         print(f"{name}: {error}", file=sys.stderr)
+        progress(f"bench {name} ended without its figures after {time.monotonic() - began:.0f} s (the line above says why)")
         sys.exit(1)
     for note in solver_notes():
         print(f"* {name}: {note}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"* {name}: ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
+    sys.stdout.flush()
+    progress(f"bench {name} ended: {time.monotonic() - began:.0f} s, ngspice CPU "
+             f"{(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
 
 
 def run_many(items, function):
@@ -771,8 +844,11 @@ class NgspiceSession:
         self.process = None
 
     def __enter__(self):
+        asked = time.monotonic()
         self._slot = ngspice_slot(self.priority)
         self._slot.__enter__()
+        self._began = time.monotonic()
+        _started("session", self.folder, (self.folder / "deck.sp").read_text(), self._began - asked)
         try:
             self.log = open(self.folder / "run.log", "w")
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.folder,
@@ -825,8 +901,10 @@ class NgspiceSession:
                         pass
                     rest = self.process.stdout.read()
                     self.log.write(rest)
-                code = self.process.wait()
+                code, cpu_s = _wait_cpu(self.process)
                 self.log.close()
+                _ended(f"session ({self.count} commands)", self.folder, code, cpu_s,
+                       time.monotonic() - self._began)
                 if kind is None and code != 0:
                     raise BenchError(f"ngspice in {self.folder} exited with {code}")
         finally:
