@@ -61,8 +61,11 @@ signoff: check-lock layout
 
 test: unit rtl-test model-test signoff
 
+# scripts/watch shows each run's progress lines and figures on the terminal as they come
+WATCH := $(PYTHON) scripts/watch
+
 loop: setup
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(WATCH) $(SIM).loop -- $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(SIM).loop
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.csv docs/img/lock_tt.png
 
 tune: setup
@@ -70,7 +73,7 @@ tune: setup
 	@sed '/^name = "tune"/,/^minutes/ s/^minutes = .*/minutes = 240/' $(CONFIG) > build/tune/emilc_tune.toml
 	@status=0; for c in $${TUNE_CORNERS:-tt slow fast}; do \
 	  echo "tune: full sweep at $$c (benches/tune.py with EMILC_TUNE_FULL=1; $(CONFIG) with 240 minutes for tune)"; \
-	  EMILC_TUNE_FULL=1 EMILC_TUNE_COMMAND="make tune" $(SIGNOFF) sim build/tune/emilc_tune.toml tune --corner $$c --out build/tune/$$c || status=1; \
+	  EMILC_TUNE_FULL=1 EMILC_TUNE_COMMAND="make tune" $(WATCH) build/tune/$$c -- $(SIGNOFF) sim build/tune/emilc_tune.toml tune --corner $$c --out build/tune/$$c || status=1; \
 	  cp build/tune/$$c/spec/tune/$$c/tune_record.md docs/sweeps/tune_$$c.md || status=1; \
 	  if [ $$c = tt ]; then $(PYTHON) benches/plot_tune.py build/tune/tt/spec/tune/tt/tune.csv docs/img/tune_tt.png || status=1; fi; \
 	done; exit $$status
@@ -126,8 +129,7 @@ synth:
 # make model-test   the model's own tests (C++, model/tests/test_model.cpp)
 # make logic-bench  the logic bench as signoff runs it (build, cases on the three committed
 #                   parameter files, Icarus reset test), in build/model/logic-bench/
-# make model-sweep  a 1 ms 0 -> 105 C sweep in the model on each corner's parameters; records
-#                   model/results/sweep_1ms_CORNER.txt, failures included
+# make model-sweep  the same as make sweep (below)
 .PHONY: model model-test logic-bench model-sweep
 model:
 	$(MAKE) -f model/model.mk model
@@ -138,8 +140,7 @@ model-test:
 logic-bench:
 	SIGNOFF_DIR=build/model/logic-bench $(PYTHON) benches/logic.py
 
-model-sweep:
-	bash model/sweep.sh
+model-sweep: sweep
 # ---- end model ----
 
 # ---- model bench ----
@@ -178,3 +179,37 @@ layout-injector:
 layout-ring:
 	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
 # ---- end layout: the main ring ----
+
+# ---- sweep ----
+# make sweep      the model's 1 ms temperature sweeps on each corner's committed parameter file
+#                 (tests/cases/model_params_CORNER.txt): 0 -> 105 C and 105 -> 0 C, each with 1 %
+#                 steps of vdd and vddh (down in one run, up in another), the Verilated controller
+#                 in the loop; raw outputs in model/results/sweep_1ms_CORNER_DIR.txt, the record in
+#                 docs/sweeps/temp_sweep.md (model/sweep_record.py); fails when a run failed, after
+#                 writing the record
+# make mismatch   MISMATCH_SAMPLES (30) fixed-seed mismatch samples (seeds 1..N) of the match and
+#                 spine benches at tt, one bench after the other (2 bench runs at once), in
+#                 build/mismatch/BENCH/; then the record docs/sweeps/mismatch_tt.md
+#                 (benches/mismatch_record.py) against the rows of signoff/emilc.limits.toml;
+#                 fails when a run failed or a sample misses a limit, after writing the record
+MISMATCH_SAMPLES ?= 30
+MISMATCH_BENCHES := match spine
+.PHONY: sweep mismatch mismatch-record
+sweep:
+	bash model/sweep.sh
+
+mismatch: setup
+	@mkdir -p build/mismatch; status=0; for bench in $(MISMATCH_BENCHES); do \
+	  jobs=2; [ $$bench = spine ] && jobs=1; \
+	  { $(WATCH) build/mismatch/$$bench -- $(SIGNOFF) sim $(CONFIG) $$bench --corner tt \
+	      --samples $(MISMATCH_SAMPLES) -j $$jobs --out build/mismatch/$$bench; \
+	    echo $$? > build/mismatch/$$bench.rc; } 2>&1 | tee build/mismatch/$$bench.term; \
+	  [ "$$(cat build/mismatch/$$bench.rc)" = 0 ] || status=1; \
+	done; $(MAKE) --no-print-directory mismatch-record || status=1; exit $$status
+
+# the record alone, from the runs already in build/mismatch/
+mismatch-record:
+	$(PYTHON) benches/mismatch_record.py --limits signoff/emilc.limits.toml --samples $(MISMATCH_SAMPLES) \
+	  --command "make mismatch" --out docs/sweeps/mismatch_tt.md \
+	  match=build/mismatch/match spine=build/mismatch/spine
+# ---- end sweep ----

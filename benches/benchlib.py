@@ -373,6 +373,10 @@ def _wait_cpu(process):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
+def _queued(kind, folder, priority):
+    progress(f"ngspice {kind} waiting for a pool slot ({priority}): {_where(folder)}")
+
+
 def _started(kind, folder, deck_text, waited):
     progress(f"ngspice {kind} started: {_where(folder)}/deck.sp ({_title(deck_text)}), "
              f"after {waited:.0f} s for a pool slot")
@@ -402,6 +406,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
     asked = time.monotonic()
+    _queued("run", folder, priority)
     with ngspice_slot(priority), open(folder / "run.log", "w") as log:
         began = time.monotonic()
         _started("run", folder, deck_text, began - asked)
@@ -845,6 +850,7 @@ class NgspiceSession:
 
     def __enter__(self):
         asked = time.monotonic()
+        _queued("session", self.folder, self.priority)
         self._slot = ngspice_slot(self.priority)
         self._slot.__enter__()
         self._began = time.monotonic()

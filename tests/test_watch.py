@@ -96,12 +96,14 @@ def test_watch_needs_a_command():
 
 def test_progress_lines_are_comments_on_stderr_with_no_error_words(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benchlib._queued("session", tmp_path / "rings", "normal")
     benchlib._started("session", tmp_path / "rings", "* match rings\nr1 a 0 1\n", 2.4)
     benchlib._ended("session (12 commands)", tmp_path / "rings", 0, 93.26, 101)
     captured = capsys.readouterr()
     assert captured.out == ""
     lines = captured.err.splitlines()
-    assert lines == ["* ngspice session started: rings/deck.sp (* match rings), after 2 s for a pool slot",
+    assert lines == ["* ngspice session waiting for a pool slot (normal): rings",
+                     "* ngspice session started: rings/deck.sp (* match rings), after 2 s for a pool slot",
                      "* ngspice session (12 commands) ended: rings, exit 0, CPU 93.3 s, 101 s in its slot"]
     for word in ("error", "timestep too small", "aborted", "fatal", "interrupted"):
         assert word not in captured.err.lower()

@@ -11,8 +11,11 @@ of the file it is given, which the model bench measures on the schematic at a co
     make model          # build/model/emilc_model, build/model/logic_bench (Verilator + g++)
     make model-test     # the model's own tests (build/model/test_model), no controller needed
     make logic-bench    # the logic bench as signoff runs it, in build/model/logic-bench/
-    make model-sweep    # the 1 ms 0 -> 105 C sweep on each corner's parameters, recorded in
-                        # model/results/sweep_1ms_CORNER.txt (failures included)
+    make sweep          # (or make model-sweep) the 1 ms sweeps 0 -> 105 C and 105 -> 0 C on each
+                        # corner's parameters, 1 % vdd and vddh steps down and up, raw outputs in
+                        # model/results/sweep_1ms_CORNER_{up,down}.txt (failures included), the
+                        # record docs/sweeps/temp_sweep.md (model/sweep_record.py); fails when a
+                        # run failed or lost lock, after writing the record
     bash model/ramp_parts.sh [CORNER...]
                         # the 10 ms ramp with one cause at a time left in or taken out, and with
                         # the vddh step moved, recorded in model/results/ramp_parts_CORNER.txt
