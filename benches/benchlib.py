@@ -412,7 +412,12 @@ def run_ngspice(folder, deck_text, priority="normal"):
         _started("run", folder, deck_text, began - asked)
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        code, cpu_s = _wait_cpu(process)
+        try:
+            code, cpu_s = _wait_cpu(process)
+        except BaseException:          # as subprocess.run does: no ngspice is left running
+            process.kill()
+            process.wait()
+            raise
         _ended("run", folder, code, cpu_s, time.monotonic() - began)
     text = (folder / "run.log").read_text(errors="replace")
     bad = batch_failures(text)
