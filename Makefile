@@ -188,7 +188,8 @@ layout-ring:
 #                 docs/sweeps/temp_sweep.md (model/sweep_record.py); fails when a run failed, after
 #                 writing the record
 # make mismatch   MISMATCH_SAMPLES (30) fixed-seed mismatch samples (seeds 1..N) of the match and
-#                 spine benches at tt, one bench after the other (2 bench runs at once), in
+#                 spine benches at tt, one bench after the other (2 ngspice runs at once: match
+#                 -j 2, a session a sample; spine -j 1, two runs a sample), in
 #                 build/mismatch/BENCH/; then the record docs/sweeps/mismatch_tt.md
 #                 (benches/mismatch_record.py) against the rows of signoff/emilc.limits.toml;
 #                 fails when a run failed or a sample misses a limit, after writing the record
@@ -199,17 +200,19 @@ sweep:
 	bash model/sweep.sh
 
 mismatch: setup
-	@mkdir -p build/mismatch; status=0; for bench in $(MISMATCH_BENCHES); do \
+	@mkdir -p build/mismatch; for bench in $(MISMATCH_BENCHES); do \
 	  jobs=2; [ $$bench = spine ] && jobs=1; \
 	  { $(WATCH) build/mismatch/$$bench -- $(SIGNOFF) sim $(CONFIG) $$bench --corner tt \
 	      --samples $(MISMATCH_SAMPLES) -j $$jobs --out build/mismatch/$$bench; \
 	    echo $$? > build/mismatch/$$bench.rc; } 2>&1 | tee build/mismatch/$$bench.term; \
-	  [ "$$(cat build/mismatch/$$bench.rc)" = 0 ] || status=1; \
-	done; $(MAKE) --no-print-directory mismatch-record || status=1; exit $$status
+	done
+	@status=0; $(MISMATCH_RECORD) || status=1; \
+	for bench in $(MISMATCH_BENCHES); do [ "$$(cat build/mismatch/$$bench.rc)" = 0 ] || status=1; done; exit $$status
 
 # the record alone, from the runs already in build/mismatch/
+MISMATCH_RECORD = $(PYTHON) benches/mismatch_record.py --limits signoff/emilc.limits.toml \
+  --samples $(MISMATCH_SAMPLES) --command "make mismatch" --out docs/sweeps/mismatch_tt.md \
+  $(foreach b,$(MISMATCH_BENCHES),$(b)=build/mismatch/$(b))
 mismatch-record:
-	$(PYTHON) benches/mismatch_record.py --limits signoff/emilc.limits.toml --samples $(MISMATCH_SAMPLES) \
-	  --command "make mismatch" --out docs/sweeps/mismatch_tt.md \
-	  match=build/mismatch/match spine=build/mismatch/spine
+	$(MISMATCH_RECORD)
 # ---- end sweep ----
