@@ -68,6 +68,9 @@ def read_run(folder, figures):
         run["seed"] = int(seed[1]) if seed else None
     except OSError:
         run["seed"] = None
+    if not Path(folder).is_dir():
+        run["failures"].append(f"not run: no folder {folder}")
+        return run
     try:
         text = log.read_text(errors="replace")
     except OSError:
@@ -94,6 +97,8 @@ def read_run(folder, figures):
         tail = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("*")][-3:]
         run["failures"].append(f"no {', '.join(absent)} in {log}" + ("; its last lines:" if tail else "; the log has no other line"))
         run["failures"] += tail
+        if re.search(r"(?m)^\* bench \w+ started", text) and not re.search(r"(?m)^\* bench \w+ ended", text):
+            run["failures"].append("the bench started and never ended: the run was stopped, or is still running")
     return run
 
 

@@ -80,6 +80,7 @@ def test_failed_garbled_and_missing_runs_are_recorded_and_fail(tmp_path):
     assert "| 2 (2) | **none** |" in text
     assert "> match: ngspice failed in /x/tt_sample_3/rings during 'tran 5p 2.2n'" in text
     assert "- sample 3:" in text and "no log" in text
+    assert "not run: no folder" in text                                    # spine sample 3
     assert "duty_min_pct is no number: 'duty_min_pct = 4x.26'" in text
     assert "Result: 4 failed runs" in text          # spine has no sample 3 either
     assert "| residual_pct | 0.1080 | 0.1080 | 0.1080 | nan |" in text    # one sample: no sigma
@@ -100,3 +101,11 @@ def test_no_row_or_a_bad_argument_writes_nothing(tmp_path):
     assert mismatch_record.main(["--limits", str(tmp_path / "none.toml"), "--samples", "2", "--out", str(out),
                                  f"match={other}"]) == 2
     assert not out.exists()
+
+
+def test_a_stopped_run_says_so(tmp_path):
+    match = runs_dir(tmp_path, "match", ["mismatch_match_good.txt", "mismatch_match_good.txt"])
+    (match / "spec/match/tt_sample_2/command.log").write_text(
+        "* bench match started: corner tt, mismatch seed 2, folder /x\n* ngspice session waiting for a pool slot (normal): rings\n")
+    code, text = record(tmp_path, [("match", match)], 2)
+    assert code == 1 and "the bench started and never ended" in text
