@@ -84,6 +84,13 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
   [docs/sweeps/tune_slow.md](sweeps/tune_slow.md)).
 - **[make synth]**, **[make rtl-test]**, **[make reset-test]**, **[make logic-bench]**: those
   targets, 2026-12-20 ([docs/registers.md](registers.md), "Implementation figures").
+- **[flow 7b41871]**: `signoff sim signoff/emilc.toml flow` (flow/run.py: the stock OpenROAD
+  flow on ihp-sg13g2, then OpenSTA on the routed layout with the flow's OpenRCX extraction, one
+  session per corner with that corner's Liberty alone and the 5 % early and late derate), at
+  7b41871, 2026-12-20; `make flow` at two threads and a run at four threads gave the same
+  figures.
+- **[make loops 12-20]**: `make loops`, the whole transistor loop at tt at N = 12 and 14 and at
+  N = 16 at 0 C and 105 C, 2026-12-20 ([docs/sweeps/loops_tt.md](sweeps/loops_tt.md), extracted).
 - **[devsim DECK]**: `scripts/devsim benches/blocks/DECK CORNER`, a block's development deck on its
   schematic, with the date that the block's header gives.
 
@@ -201,20 +208,36 @@ detection (for bring-up).
 | ramp, cold start (model) | 16 | model, [CI f4af145] |
 | cold start of the controller around the model | 12 to 16 | RTL, [make logic-bench] |
 
-Today the whole transistor loop runs at N = 16 only; at 2.4 to 3.0 GHz the lock itself has not
-been simulated on transistors.
+The sign-off runs the whole transistor loop at N = 16; `make loops` runs it at N = 12 and 14 and at
+0 C and 105 C (section 5). N = 13 and 15 are not simulated on transistors.
 
 ## 5 Every N and temperature on transistors
 
-> **To be filled.** The figures of this section come from
-> [docs/sweeps/loops_tt.md](sweeps/loops_tt.md) (the whole transistor loop at further N and
-> temperatures), which is not in the project yet. Until it is, the whole transistor loop has run
-> at N = 16 only, at each corner's own temperature (27 C at tt, 105 C at slow, 0 C at fast;
-> section 8).
+The whole transistor loop (every analog block, the drawn ring and injector extracted) at tt,
+outside the sign-off's N = 16 at the corner's own temperature: N = 12 and N = 14 from the bench's
+own preset search, and N = 16 at 0 C and 105 C on the codes that the loop model's tracking holds
+there after a trim at 27 C (the model on the committed tt parameter file: band 6 fine 66 trimmed,
+fine 72 held at 0 C, fine 53 at 105 C). All five runs locked. [make loops 12-20], from
+[docs/sweeps/loops_tt.md](sweeps/loops_tt.md); static phase in ring UI against the reference,
+as the loop bench reads it.
 
-| N | temperature | locked | start error | power | reference spur at t0 | source, run |
-|---|---|---|---|---|---|---|
-| to be filled | | | | | | docs/sweeps/loops_tt.md |
+| N | temperature | codes | free-running | locked | power | spur at t0 | static phase, transistors / model | model_error_pct | source, run |
+|---|---|---|---|---|---|---|---|---|---|
+| 12 | 27 C | 2, 76 | 2.4005 GHz | yes | 54.43 mW | -42.07 dBc | +0.496 / +0.385 UI | not measured: the phase still moved 0.034 UI a period at the step | extracted / model, [make loops 12-20] |
+| 12 (14 periods before the step) | 27 C | 2, 76 | 2.4005 GHz | yes | 54.43 mW | -42.05 dBc | +0.496 / +0.385 UI | **43.42 %** (0.81 % with the code's own frequency in the model's table) | extracted / model, [make loops 12-20] |
+| 14 | 27 C | 4, 74 | 2.7989 GHz | yes | 54.95 mW | -35.32 dBc | +0.401 / +0.454 UI | 9.14 % | extracted / model, [make loops 12-20] |
+| 16 | 0 C | 6, 72 | 3.1941 GHz | yes | 56.24 mW | **-32.12 dBc** | +0.466 / -0.454 UI | 11.14 % | extracted / model, [make loops 12-20] |
+| 16 | 105 C | 6, 53 | 3.1915 GHz | yes | 53.45 mW | -36.92 dBc | -0.469 / -0.408 UI | **23.65 %** (19.51 % with the code's own frequency) | extracted / model, [make loops 12-20] |
+
+The absolute static phases of model and transistors differ by an offset: the model puts the
+ring's edge at the injection instant when nothing is detuned, the transistors' pulse lands away
+from it; the record compares the part that the detuning adds as well. Two runs miss the model
+agreement row's 20 %: the loop bench's model file sampled each band at four fine codes only, and
+its straight line ran 0.14 to 0.20 % above the ring at the codes between; with the preset code's
+measured frequency added, the comparison gives the figures in brackets. The loop bench now adds
+that code to its file (after these runs; `make loops` has not run since). The spur at 0 C misses
+the stretch row's -35 dBc; its cause there is not established
+([docs/failures/loop-temperature-rows.md](failures/loop-temperature-rows.md)).
 
 ## 6 Register map
 
@@ -310,13 +333,13 @@ judged. Every value is copied as the README gives it.
 | logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI f4af145], bench logic | yes |
 | logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI f4af145], bench logic | yes |
 | logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI f4af145], bench logic | yes |
-| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
-| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
-| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
-| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | to come (flow bench) | — | — | | | no figure |
-| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | to come (flow bench) | — | — | | | no figure |
-| flow_antenna | antenna violations of the routed logic | 0 | to come (flow bench) | — | — | | | no figure |
-| flow_derate | the early and late derate that the flow applied | at least 5 % | to come (flow bench) | — | — | | | no figure |
+| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | 0.4987 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | 0.2452 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | 0.7923 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | 0.0948 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| flow_antenna | antenna violations of the routed logic | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| flow_derate | the early and late derate that the flow applied | at least 5 % | 5 % | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
 | ring_reach_extracted | the drawn ring alone at band 7, fine 127, in its loop loads with the injector-to-ring wire (ringx.fmax_ghz) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz | extracted | [ringx 99248ac] | yes |
 | inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI f4af145], bench injx | yes |
 | hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.282 V (xcvm.xqfp) | 1.173 V (xdm1.xqsp) | 1.319 V (xcvm.xqfn) | extracted | [CI f4af145], bench loop | yes |
@@ -429,8 +452,10 @@ These block figures come from separate decks with their own loads and codes; add
 but that sum is arithmetic, not a run. Each injector's 6.7 mW is over its 5 mW budget; the whole
 stays under the 90 mW limit.
 
-**The logic's power**: to come from the flow bench (the OpenROAD flow is not built yet). The
+**The logic's power**: 9.71 mW at the typical library (1.20 V, 25 C), clk at 100 MHz, ckm and ckr
+at the constraints' 7.0 ns, input activity 0.1: OpenSTA on the routed layout, [flow 7b41871]. The
 loop bench's figure holds no logic: in the transistor loop the codes are held by bench sources.
+Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
 
 ## 11 Area
 
@@ -439,7 +464,7 @@ loop bench's figure holds no logic: in the transistor loop the codes are held by
 | main ring, drawn (`layout/ring.py`) | 64129 um2 (228 x 281 um) | ring.area_um2 of the layout script's GDS, [CI f4af145] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI f4af145] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
-| controller, placed and routed | to come (flow bench) | |
+| controller, placed and routed | 83704 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 5697 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted | the stock OpenROAD flow, [flow 7b41871] |
 | pulse generator, dividers, converters, spine, TSPC dividers, bandgap, top level | not drawn: no area | |
 
 The top level holds two rings and two injectors (main and replica); the replica's ring and idle
