@@ -104,6 +104,67 @@ list as misses. The layout fault (the Via1 row that ties the injector's dummy HB
 emitter bar left out of the layout script) is caught by LVS on `signoff/injector.toml` (15 nets
 in the layout against 14).
 
+The logic through the kit's stock OpenROAD flow (`flow/run.py`, the `flow` bench; figures from
+OpenSTA on the routed layout with the flow's OpenRCX extraction, one session per corner with
+that corner's Liberty alone and the 5 % early and late derate; `signoff sim signoff/emilc.toml
+flow` at 7b41871, 2026-12-20, and `make flow` gave the same figures):
+
+| figure (source) | specification | value |
+|---|---|---|
+| worst setup slack, slow library (1.08 V, 125 C) | at least 0 ns | 0.4987 ns |
+| worst hold slack, slow library | at least 0 ns | 0.2452 ns |
+| worst setup slack, fast library (1.32 V, -40 C) | at least 0 ns | 0.7923 ns |
+| worst hold slack, fast library | at least 0 ns | 0.0948 ns |
+| detailed router's violations; antenna violations | 0; 0 | 0; 0 |
+| derate applied, early and late (read back from the timer) | at least 5 % | 5 % |
+| recovery / removal slack of the synchronised resets, slow; fast | | 5.49 / 0.50 ns; 6.36 / 0.20 ns |
+| cells (fill and tap cells not counted), design area at 40 % core utilisation | | 5697 cells, 83704 um2 |
+| the logic's power at the typical library: clk 100 MHz, ckm and ckr at 7.0 ns, input activity 0.1 | | 9.71 mW |
+
+The clocks: `clk` at 10 ns (ref/2); `ckm` and `ckr` at 7.0 ns, under ring/32 at the top of the
+fastest band at the fast corner (4.451 GHz, tune bench, extracted: 7.19 ns). They are asynchronous
+to `clk`; the only paths between the domains are the two 13-bit Gray buses into their two-flop
+synchronisers, each bounded at 6.3 ns of data path (0.9 of a ring/32 period) with no hold check
+on those paths alone; each synchroniser's two stages are held within 1.0 ns. The raw `rst_n`
+reaches only the three reset synchronisers and is the one false path; the synchronised reset of
+the clk domain (some 530 flops) is buffered into a tree by the flow's repair and timed for
+recovery and removal. The flow: CORNERS = slow fast, HOLD_SLACK_MARGIN 0.05 ns, CTS clusters of
+8 and buffer distance 100 um, the tracks and global-route adjustment that `signoff help closing`
+gives for this kit, OR_SEED fixed; some 11 to 14 minutes on two threads, which it takes from the
+benches' ngspice pool (`flow/run.py`). Failures met: `docs/failures/flow-dont-touch.md`,
+`flow-pool-wait.md`.
+
+## Every N, temperature and sample on transistors; the recorded sweeps
+
+Make targets outside CI, each recorded with the command that made it, failures included:
+
+- `make loops` (`docs/sweeps/loops_tt.md`, 2026-12-20, extracted ring and injector): the whole
+  transistor loop at tt at N = 12 (2.4 GHz, band 2 fine 76) and N = 14 (2.8 GHz, band 4 fine
+  74) from their own preset searches, and at N = 16 at 0 C and 105 C on the codes that the
+  model's tracking holds there after a trim at 27 C (band 6 fine 72 and fine 53). All locked;
+  power 53.4 to 56.2 mW; spur at t0 -42.1 dBc (N = 12), -35.3 (N = 14), -32.1 (0 C), -36.9
+  (105 C). The model's step response missed the model-agreement row's 20 % at 105 C (23.65 %)
+  and at N = 12 (43.42 %): the loop bench's model file sampled each band at four fine codes,
+  and its straight line ran 0.14 to 0.20 % above the ring between them; with the preset code's
+  measured frequency added the same comparisons give 19.51 % and 0.81 %, and the loop bench now
+  adds it (`docs/failures/loop-temperature-rows.md`, `loop-n12-step-settling.md`).
+- `make sweep` (`docs/sweeps/temp_sweep.md`, model, on the parameter files of the drawn ring and
+  injector in `tests/cases/`): 1 ms sweeps of 0 to 105 C and of 105 to 0 C at each corner's
+  coefficients, with 1 % steps of vdd and vddh down and up: lock held in all 12 runs, peak phase
+  error 0.067 to 0.258 UI (at ten times the rate of the specification's 10 ms ramp, whose row
+  the model bench judges), 9 to 25 tracking steps, the band unchanged.
+- `make mismatch` (`docs/sweeps/mismatch_tt.md`, tt): 30 fixed-seed samples of the match bench
+  (extracted) and of the spine bench (schematic); the replica's residual after trim 0.040 to 0.471 % (mean 0.180, sigma 0.116;
+  the row asks at most 0.5 %: no sample misses, but the worst, seed 22, leaves 0.03 points, and
+  mean plus three sigma is 0.53 %), the taps' duty 49.02 to 50.95 % (47 to 53 %), skew 2.4 to
+  8.4 ps (at most 15 ps).
+- `make tune` (`docs/sweeps/tune_tt.md`, `tune_slow.md`): every code of every band, on the
+  schematic before the ring was drawn (2026-12-19); not yet on the drawn ring.
+
+Each of these, and `make loop`, shows on the terminal which run it is in and what each finished
+run measured (`scripts/watch` follows the runs' logs; the benches write a progress line when each
+ngspice run starts and ends).
+
 ## The realignment: injector, pulse path, phase-transfer curve
 
 - Injector (`analog/injector.sp`): a current-pulse window with a bandgap-referenced 2.0 mA tail,
@@ -289,7 +350,8 @@ The project needs the tools of this kind of machine: ngspice 45 with the kit's O
 IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys with read_slang, g++
 (the machine's is 12.4; the model is C++17, built without -march=native), Python 3 with NumPy,
 KLayout's Python module in `$PYTHON_EXE` (the layout scripts), Magic and Netgen (the extraction
-and LVS that signoff runs), and **`signoff`**, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
+and LVS that signoff runs), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the controller's
+flow), and **`signoff`**, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not
 a sign-off.
 
@@ -308,9 +370,10 @@ pictures in `docs/img/`, their extractions with the fingers merged under `build/
 and slow so far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
 CI runs sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
 `make model-test`, `make logic-bench`, `make kick` (the code-kick bench, outside the sign-off for
-now, at KICK_CORNERS on a copy of the configuration with its row), `make model-sweep` (a 1 ms temperature sweep in the model,
-recorded in `model/results/`), `make model-cases` (the logic bench's parameter files from the
-model bench).
+now, at KICK_CORNERS on a copy of the configuration with its row), `make flow` (the controller
+through the stock OpenROAD flow, in `build/flow/`), `make loops`, `make sweep` (`make
+model-sweep` is the same), `make mismatch` (the recorded runs above), `make model-cases` (the
+logic bench's parameter files from the model bench).
 
 ## Layout of the project
 
