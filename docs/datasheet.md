@@ -23,7 +23,7 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 · [6 Register map](#6-register-map) · [7 Start-up sequence and its time](#7-start-up-sequence-and-its-time)
 · [8 Figures of the specification](#8-figures-of-the-specification) ·
 [9 Further figures](#9-further-figures) · [10 Power](#10-power) · [11 Area](#11-area) ·
-[12 Plots](#12-plots) · [13 The 1 ms temperature sweep (model)](#13-the-1-ms-temperature-sweep-model)
+[12 Plots](#12-plots) · [13 The recorded sweeps](#13-the-recorded-sweeps-temperature-model-and-mismatch-transistors)
 · [14 What is not met or not simulated](#14-what-is-not-met-or-not-simulated)
 
 ```
@@ -475,14 +475,15 @@ estimate that a drawn fabric replaces.
 ## 12 Plots
 
 - [docs/img/tune_tt.png](img/tune_tt.png): the main ring's free-running frequency against the
-  fine code in each of the eight bands at tt, with 2.4 to 3.2 GHz shaded. Schematic, bench tune,
-  the full sweep of [make tune 12-19] at tt, before the ring was drawn: the drawn ring runs slower
-  (1.733 to 3.957 GHz extracted in [CI f4af145], against 1.8185 to 4.7121 GHz here).
-- [docs/img/lock_tt.png](img/lock_tt.png): the whole transistor loop at N = 16 at tt: the phase
-  error at each reference edge, from about +0.4 UI through -0.3 UI to zero by about 30 ns, and the
-  ring's frequency rising from about 3.14 GHz and settling at 3.2 GHz. Its title says schematic, bench loop; the picture in the project
-  was made on 2026-12-19, before the ring and injector were drawn and before the bench's present
-  start and phase step (`make loop` writes it afresh; README names no run for the present one).
+  fine code in each of the eight bands at tt, with 2.4 to 3.2 GHz shaded: the sampled codes of
+  bench tune in [CI f4af145] (the band ends and the DAC's major carries, 40 codes), the drawn ring
+  extracted, 1.733 to 3.957 GHz (`benches/plot_tune.py` on that run's tune.csv; its title names
+  the views from the run's netlist).
+- [docs/img/lock_tt.png](img/lock_tt.png): the whole transistor loop at N = 16 at tt in
+  [CI f4af145] (extracted ring and injector): the phase error at each reference edge from the
+  start error of -0.365 UI to lock, the 0.1 UI reference phase step at about 51 ns with the
+  transistors' and the model's response to it, and the ring's frequency settling at 3.2 GHz
+  (`benches/plot_loop.py` on that run's loop.csv).
 - [docs/img/realign_tt.png](img/realign_tt.png): the phase-transfer curve, the pull g(e) of one
   injection against the phase error e, from the decays of -0.42, +0.42 and +0.1 UI steps, beside
   the line of full realignment g = e. Schematic, at tt, band 4 fine 79: the curve session of bench
@@ -503,44 +504,50 @@ estimate that a drawn fabric replaces.
   the three HBTs in one row with xp and xn on the edge that faces the ring's stage 1, the tail
   and mirror in one row below, the predriver beside with its supply capacitor over it.
 
-## 13 The 1 ms temperature sweep (model)
+## 13 The recorded sweeps: temperature (model) and mismatch (transistors)
 
-`make model-sweep` runs the loop model through 0 to 105 C in 1 ms (ten times the rate of the
-specification's ramp), with 1 % steps of vdd at 0.3 ms and of vddh at 0.6 ms, down in one run and
-up in another, and records each corner's whole output in `model/results/sweep_1ms_CORNER.txt`,
-failures included. The record in the project (model, `model/sweep.sh`, 2026-12-20) ran on the
-committed parameter files `tests/cases/model_params_{tt,slow,fast}.txt`, measured on the
-schematic on 2026-12-19, with the realignment linear in kappa (those files give no curve), and
-with the controller of that time (its cold start 76.78 us, before the 8-window lock rule):
+**Temperature.** `make sweep` runs the loop model, with the Verilated controller, through 1 ms
+sweeps of 0 to 105 C and of 105 to 0 C (ten times the rate of the specification's 10 ms ramp) on
+each corner's parameter file in `tests/cases/` (the model bench of [CI f4af145], the drawn ring
+and injector extracted), each with 1 % steps of vdd at 0.3 ms and of vddh at 0.6 ms, both down and
+both up. Record: [docs/sweeps/temp_sweep.md](sweeps/temp_sweep.md) (model, 2026-12-20).
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| lost locks | 0 | 0 | 0 |
-| loss-of-lock events | 0 | 0 | 0 |
-| peak phase error, the larger direction | 0.287 UI | 0.313 UI | 0.269 UI |
+| corner | direction | lock | peak phase error, steps down / up | main band; fine range | tracking steps |
+|---|---|---|---|---|---|
+| tt | 0 to 105 C | held in both | 0.127 / 0.128 UI | 6; 55 to 72 | 16 / 17 |
+| tt | 105 to 0 C | held in both | 0.154 / 0.138 UI | 6; 53 to 70 | 17 / 17 |
+| slow | 0 to 105 C | held in both | 0.120 / 0.134 UI | 7; 84 to 95 | 11 / 11 |
+| slow | 105 to 0 C | held in both | 0.093 / 0.067 UI | 7; 84 to 93 | 9 / 9 |
+| fast | 0 to 105 C | held in both | 0.140 / 0.140 UI | 4; 57 to 82 | 25 / 25 |
+| fast | 105 to 0 C | held in both | 0.258 / 0.234 UI | 4; 55 to 80 | 25 / 24 |
 
-The lock holds at every corner at ten times the specification's rate; the peak phase error at
-that rate is over the 0.1 UI that the specification asks of its 10 ms ramp (the row ramp_phase,
-met at 0.046 to 0.060 UI in section 8). The record has not been made again on the extracted
-blocks' parameters or with the present controller, and no transistor run of a temperature sweep
-exists.
+The lock holds at every corner at ten times the specification's rate. The row ramp_phase (at most
+0.1 UI) judges the 10 ms ramp (0.046 to 0.060 UI, section 8), not these sweeps. The model's ramp
+does not print the replica's codes, nor the time of a lost lock (none was lost).
+
+**Mismatch.** `make mismatch`: 30 fixed-seed samples (seeds 1 to 30) of the match bench
+(extracted) and of the spine bench (schematic) at tt. Record:
+[docs/sweeps/mismatch_tt.md](sweeps/mismatch_tt.md) (2026-12-20).
+
+| figure | row's limit | min | max | mean | sigma |
+|---|---|---|---|---|---|
+| replica residual after trim, 0 C and 105 C | at most 0.5 % | 0.040 % | 0.471 % | 0.180 % | 0.116 % |
+| lowest tap duty | at least 47 % | 49.02 % | 50.33 % | 49.75 % | 0.31 % |
+| highest tap duty | at most 53 % | 49.59 % | 50.95 % | 50.25 % | 0.36 % |
+| tap skew (stretch) | at most 15 ps | 2.4 ps | 8.4 ps | 4.9 ps | 1.7 ps |
+
+No sample misses a row. The replica's residual has the thinnest margin: its worst sample (seed 22)
+leaves 0.03 points, and the mean plus three sigma is 0.53 %, over the limit. Which devices'
+mismatch sets it has not been analysed.
 
 ## 14 What is not met or not simulated
 
 Every open item of the sign-off (`signoff/pending`), in plain words:
 
-- **The logic's timing, routing and antennas** (rows flow_setup_slow, flow_hold_slow,
-  flow_setup_fast, flow_hold_fast, flow_route, flow_antenna, flow_derate, and the item flow): the
-  controller has not yet been through the kit's stock OpenROAD flow, whose script is not built.
-  So there is no setup or hold slack at the kit's slow and fast libraries with a 5 % derate, no
-  count of routing or antenna violations, and no routed area or power of the logic.
 - **The full tuning sweep on the drawn ring** (tune-full-sweep-record): every code of every band
   has been swept, and found monotonic, only on the schematic at tt and slow; the drawn ring's
   extraction and the fast corner have not been swept code by code (each corner takes some 45
   minutes of the whole 8-core machine). CI checks sampled codes, where the largest steps lie.
-- **The temperature sweep** (temp-sweep-target): the 1 ms sweep runs in the model and keeps lock
-  at every corner (section 13); its record is not yet remade on the present parameters, and no
-  transistor run of a temperature sweep exists.
 - **The reference spur, stretch row** (ref-spur-stretch): -31.7 dBc at tt, -30.1 at slow and
   -31.0 at fast against at most -35 dBc (extracted, [CI f4af145], bench loop). A stretch row gates
   nothing, so this stands as the project's own open item.
@@ -548,8 +555,13 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   -31.7 / -30.1 / -31.0 dBc. The injector's kick on one node of stage 1 distorts the injected
   cycle, and a stronger kick did not lower the spur
   ([docs/failures/injector-spur.md](failures/injector-spur.md)).
-- **The datasheet** (datasheet): this page. Its flow figures, the logic's routed area and power,
-  and section 5 are still to come.
+- **The model against the transistors away from N = 16 and 27 C** (loops-model-agreement): in
+  the recorded runs of `make loops` every loop locked, but the model's step response missed the
+  model-agreement row's 20 % at N = 16 and 105 C (23.65 %) and at N = 12 (43.42 %, with 14
+  periods before the step; with the standard 8 the phase had not settled). The loop bench's model
+  file sampled each band at four fine codes, and its straight line ran 0.14 to 0.20 % above the
+  ring between them; with the code's measured frequency the comparisons give 19.51 % and 0.81 %.
+  The bench now adds that code; `make loops` has not run again since (section 5).
 - **The fine-code kick** (code-kick): a tracking step of the fine code at a major carry of the
   DAC kicks the locked phase by at least 0.21 UI (bench kick at tt, `make kick`, schematic,
   2026-12-20) against the project's bound of 0.02 UI. A DAC whose bits switch together is needed;
@@ -591,8 +603,9 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
 
 **Not simulated**, besides the items above:
 
-- the lock itself at N = 12 to 15 and at temperatures other than each corner's own (section 5),
-  and any cold start, calibration or long run on transistors: those use the model;
+- the lock itself at N = 13 and 15, at N = 12 and 14 away from tt, and at temperatures other than
+  each corner's own away from tt (section 5), and any cold start, calibration or long run on
+  transistors: those use the model;
 - the top level as a layout: only the ring and the injector are drawn, their extraction holds
   capacitance only, and the other blocks are schematics with estimated wire loads;
 - the fabric's own load on the taps beyond the spine's estimated receivers, and any reference

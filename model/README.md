@@ -103,6 +103,17 @@ Scenarios:
   (X / (N f_ref) seconds; 0 < |X| < 0.5). Prints one line `step K E_UI` for K = 0 ..
   `--periods` (20), then `step_band`, `step_fine`, `step_e0_ui` and `step_kappa_fit` (a
   least-squares fit of kappa to the printed response, for the comparison's record).
+- `trimhold`: what the tracking holds at another temperature after a trim: a cold start (the
+  trim) at `--trim-c` (27 C) with the file's supplies, then, after `--settle-us` (20), the
+  temperature ramps linearly to `--temp-c` (required) in `--ramp-ms` (10) with tracking on and
+  stays there for `--hold-us` (200); the main ring's codes then are held (manual mode) and the
+  loop settled as in `step` (`--settle-periods`, 400). Prints `trimhold_band_trim`,
+  `trimhold_fine_trim` (the trim's codes), `trimhold_band`, `trimhold_fine` (the codes held at
+  the end), `trimhold_locked`, `trimhold_tracking_steps`, `trimhold_flag_events`, and the static
+  phase held at those codes, `trimhold_static_ui` and `trimhold_static_error_ui` (the error that
+  the realignment sees). `make loops` takes the codes of its 0 C and 105 C transistor runs from it.
+  The `step` scenario prints the same two static figures as `step_static_ui` and
+  `step_static_error_ui`.
 - `freqstep`: the loop held and settled as in `step` (`--band B --fine F` or the cold start's
   codes, manual mode, injection on, `--settle-periods` (400), the same lock check); then at the
   next reference edge, the step's edge, the reference frequency steps by `--fref-step-pct X`

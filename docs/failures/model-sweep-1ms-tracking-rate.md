@@ -15,3 +15,9 @@
   3.1e-4 to 7.6e-4 per K) with that logic (`make model-sweep` at 298defb, 2026-12-19, records in
   model/results/sweep_1ms_*.txt): ramp_lost_lock 0 at tt, slow and fast, peak phase error 0.287,
   0.313 and 0.269 UI (the single-window steps hold the main up to 1.5 steps off; not a row).
+- Later record: `make sweep` on the drawn ring's and injector's parameter files (the model bench
+  of the CI rehearsal of f4af145, extracted; tc1 6.9e-5 to 7.0e-4 per K) with the controller of
+  2026-12-20, both directions and both supply-step directions (docs/sweeps/temp_sweep.md,
+  2026-12-20): lock held in every run, peak phase error 0.067 to 0.258 UI. The figures above
+  (0.287 / 0.313 / 0.269 UI) belong to the earlier files and controller, and the model no longer
+  gives them.
