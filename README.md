@@ -26,10 +26,13 @@ A figure marked "extracted" comes from a bench that holds the drawn ring or inje
 "schematic" from a bench that holds neither. Model figures come from the C++ loop model
 (`model/`) on parameters that the model bench measures on the transistors (extracted ring and
 injector) at the same corner. The logic's figures come from its RTL (Icarus, Verilator, Yosys).
-Unless a row says otherwise, every figure below is from the CI rehearsal of f4af145: `bash
+Unless a row says otherwise, every figure below is from the CI rehearsal of 3e4ef7a: `bash
 .ci/run` on a clean clone of that commit with an empty HOME, on this 8-core machine,
-2026-12-20, which ended SIGNOFF OPEN (every failed item on `signoff/pending`). The commits after
-it change docs alone. What is not met or not built is on `signoff/pending`, with its reason; CI
+2026-12-20, which ended SIGNOFF OPEN (every failed item on `signoff/pending`). Every bench of it
+printed the same figures as the rehearsal of f4af145 before it, but the loop bench's model
+comparison (its model file now holds the preset code at its measured frequency: 7.57 / 10.30 /
+6.07 % against 12.06 / 10.30 / 6.08 %) and the flow, which is new. The commits after 3e4ef7a
+change docs alone. What is not met or not built is on `signoff/pending`, with its reason; CI
 prints it.
 
 | figure (source) | specification | tt | slow | fast |
@@ -62,7 +65,7 @@ and the loop model on the parameters that the model bench measured (model):
 | largest collector current per emitter (extracted; the project's bound) | at most 3 mA | 2.21 mA | 1.73 mA | 2.43 mA |
 | kappa, the curve's slope at the lock point (extracted, model bench) | | 0.698 | 0.651 | 0.732 |
 | lock range that the curve predicts, above / below (extracted, model bench) | | 2.13 / 1.81 % | 2.18 / 2.00 % | 2.03 / 1.50 % |
-| model against transistors, response to a 0.1 UI reference phase step (loop bench) | at most 20 % | 12.06 % | 10.30 % | 6.08 % |
+| model against transistors, response to a 0.1 UI reference phase step (loop bench) | at most 20 % | 7.57 % | 10.30 % | 6.07 % |
 | model against transistors, response to a +-0.3 % reference frequency step, the worse step (model bench; the project's bound) | at most 20 % | 12.76 % | 16.33 % | 9.06 % |
 | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model) | 0 | 0 | 0 | 0 |
 | peak phase error through that ramp, the larger of the two supply directions (model) | at most 0.1 UI | 0.046 UI | 0.060 UI | 0.048 UI |
@@ -74,7 +77,7 @@ the extracted block; both SIGNOFF PASS in the rehearsal):
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|
-| drawn ring's top, band 7 fine 127, alone in its loop loads with the injector-to-ring wire (extracted, bench ringx, `signoff sim signoff/ring.toml ringx --corner C` on the commit after f4af145, 2026-12-20) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz |
+| drawn ring's top, band 7 fine 127, alone in its loop loads with the injector-to-ring wire (extracted, bench ringx) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz |
 | the same bench without that wire (extracted, the CI rehearsal of f4af145, whose ringx left it out) | | 4.077 GHz | 3.621 GHz | 4.654 GHz |
 | the same bench without that wire on the schematic with its 8.4 fF wire estimates (`signoff sim` with `--schematic`, 2026-12-20, before they left it), and the share the drawn ring keeps (both without the wire) | | 4.770 GHz: 0.855 | 4.163 GHz: 0.870 | 5.515 GHz: 0.844 |
 | drawn injector's charge per reference pulse (extracted, bench injx) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC |
@@ -301,41 +304,54 @@ injector and the ring's stage 1 (80 um of Metal3, 11.2 fF a side) stands in the 
 ## CI time
 
 CPU minutes of each bench's ngspice runs, as the benches print them (the drawn ring and injector
-extracted; the CI rehearsal of f4af145 on this 8-core machine, 2026-12-20, alone on the
-machine). Each bench makes all its own runs: the specification's table of blocks and benches says
-that benches share no results and keep no cache (`docs/failures/ci-shared-bench-results.md`).
+extracted; the CI rehearsal of 3e4ef7a on this 8-core machine, 2026-12-20, alone on the
+machine; in brackets the rehearsal of f4af145, which had no flow). Each bench makes all its own
+runs: the specification's table of blocks and benches says that benches share no results and
+keep no cache (`docs/failures/ci-shared-bench-results.md`).
 
-| bench | runs in CI | CPU minutes in all (the schematic's, rehearsal of 2fb326b) |
+| bench | runs in CI | CPU minutes in all (f4af145) |
 |---|---|---|
-| tune (sampled codes) | 3 | 19 (17) |
-| match (10 samples a corner) | 30 | 74 (49) |
-| spine (10 samples and one plain run a corner; no drawn block) | 33 | 39 (30) |
-| model (code table, coefficients, the curve run, the two frequency steps, delay; the model) | 3 | 100 (79) |
-| loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 137 (105) |
-| lockrange (slow only) | 1 | 32 (19) |
-| jitter | 3 | 33 (21) |
-| ringx, injx (the drawn blocks' own configurations) | 3 + 3 | 5 + 2 (none) |
-| logic (no ngspice: Verilator build, cases, Icarus) | 1 | 0 |
+| tune (sampled codes) | 3 | 23 (19) |
+| match (10 samples a corner) | 30 | 90 (74) |
+| spine (10 samples and one plain run a corner; no drawn block) | 33 | 40 (39) |
+| model (code table, coefficients, the curve run, the two frequency steps, delay; the model) | 3 | 92 (100) |
+| loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 125 (137) |
+| lockrange (slow only) | 1 | 34 (32) |
+| jitter | 3 | 30 (33) |
+| flow (the stock OpenROAD flow on two threads, then OpenSTA; no ngspice: the CPU of the flow) | 1 | 20 (none) |
+| ringx, injx (the drawn blocks' own configurations) | 3 + 3 | 5 + 2 (5 + 2) |
+| logic (no ngspice: Verilator build, cases, Icarus) | 1 | 1 (0) |
 | faults (the model bench on a patched copy at three corners, the tune bench on two others, the logic bench on a fourth; the layout fault's LVS) | 13 + 1 | not printed by signoff |
 
-The rehearsal took 85.2 minutes of wall time (5112 s, SIGNOFF OPEN on `signoff/emilc.toml`,
-SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`): the models configuration's spec
-check 63.5 minutes (3807 s), its fault runs 18.8 minutes (1129 s), the two drawn blocks'
-configurations (DRC, LVS, extraction and their rows: the injector's 14 minutes, most of it its bench waiting for a slot, the ring's 4) side by side with
-it. Before the blocks were drawn, the rehearsal of 2fb326b took 54.8 minutes (spec check 2559 s,
-fault runs 616 s). The extracted netlists carry some 2300 more capacitors in each ring, and the
-preset codes moved into higher bands; the benches' ngspice CPU rose from about 320 to 435
-minutes. Every bench's ring decks run on ngspice's KLU solver, and where KLU finds no operating
-point the whole session runs again from its start on the sparse solver and the bench prints a
-line that says so (benchlib.klu_session, run_ngspice_klu; the loop bench's whole run too, since
-at fast on the extracted ring KLU found none: `docs/failures/loop-whole-klu-op-fast.md`; the
-jitter bench's decks stay on the sparse solver). The project's aim of 95 minutes is met; the
-specification's aim of 30 is not (`docs/failures/ci-time-aim.md`): the loop bench's chain (some
-45 CPU minutes a corner, one run after another) and the fault phase's model bench, which starts
-only after the spec check, bound it. The drawn blocks' own benches (ringx, injx) run in the pool's
-"long" class, so that they do not wait behind the models configuration's sample runs: in the
-first rehearsal with both configurations side by side (987fb89) they waited and ran out of their
-30 minutes.
+The rehearsal of 3e4ef7a took 87.9 minutes of wall time (5273 s; 604 CPU minutes in all, SIGNOFF
+OPEN on `signoff/emilc.toml`, SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`):
+the models configuration's spec check 67.5 minutes (4050 s), its fault runs 17.6 minutes
+(1053 s), the two drawn blocks' configurations side by side with it (the injector's spec 15
+minutes, most of it its bench waiting for a pool slot, the ring's 4). The flow waited 14 minutes
+for its two pool slots and then ran 12 minutes, inside the loop bench's chains (which ended 34
+to 40 minutes into the spec check). The spec check ended on the last match samples, the pool's
+last class: slow's sample 5 waited 54 minutes for a slot and then ran twice (KLU found no
+operating point; the sparse solver's rerun took 10 minutes). The rehearsal of f4af145 took 85.2 minutes (spec check 3807 s, fault runs 1129 s);
+before the blocks were drawn, the rehearsal of 2fb326b took 54.8 minutes. The extracted netlists
+carry some 2300 more capacitors in each ring, and the preset codes moved into higher bands; the
+benches' ngspice CPU rose from about 320 to 435 minutes. Every bench's ring decks run on ngspice's
+KLU solver, and where KLU finds no operating point the whole session runs again from its start on
+the sparse solver and the bench prints a line that says so (benchlib.klu_session,
+run_ngspice_klu; the loop bench's whole run too, since at fast on the extracted ring KLU found
+none: `docs/failures/loop-whole-klu-op-fast.md`; the jitter bench's decks stay on the sparse
+solver).
+
+The project's aim of 105 minutes is met. The specification's aim of 30 minutes is not
+(`docs/failures/ci-time-aim.md`). What stands in its way:
+- The loop bench's chain: some 40 CPU minutes a corner, one run after another (preset search,
+  curve run, whole loop).
+- Some 455 CPU minutes of ngspice and flow runs on 8 slots: at least 57 minutes of a full machine.
+- The fault phase starts only after the spec check, and its model bench needs some 17 minutes
+  of its own.
+
+The drawn blocks' own benches (ringx, injx) run in the pool's "long" class, so that they do not
+wait behind the models configuration's sample runs: in the first rehearsal with both
+configurations side by side (987fb89) they waited and ran out of their 30 minutes.
 
 Every bench run starts at once (`signoff run -j 96`) and waits for a slot of one ngspice pool of 8
 (benches/benchlib.py): each waiter holds a locked ticket and blocks on the slots of its class, the

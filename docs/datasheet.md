@@ -10,10 +10,10 @@ main ring's codes, so that the main ring stays inside its lock range while the d
 cools. A SystemVerilog controller calibrates both rings, turns injection on, judges lock and
 loss of lock, and tracks the drift.
 
-**State of this IP.** The design is signed off in part: the CI rehearsal of f4af145
-(2026-12-20, section 1) ended SIGNOFF OPEN on the whole IP's configuration (every failed item is
-listed in "What is not met or not simulated" below), and SIGNOFF PASS on the drawn ring's and
-injector's own configurations. Every transistor figure on
+**State of this IP.** The IP is not signed off: the CI rehearsal of 3e4ef7a (2026-12-20,
+section 1) ended SIGNOFF OPEN on the whole IP's configuration (every failed item is listed in
+"What is not met or not simulated" below; only SIGNOFF PASS is a sign-off), and SIGNOFF PASS on
+the drawn ring's and injector's own configurations. Every transistor figure on
 this page comes from ngspice simulations, of schematics or of extracted layouts as each figure
 says. No silicon exists, and the top level is not drawn.
 
@@ -70,12 +70,18 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 
 **Runs.** The tables name their runs by these tags:
 
+- **[CI 3e4ef7a]**: the CI rehearsal of 3e4ef7a: `bash .ci/run` on a clean clone of that commit
+  with an empty HOME, on the project's 8-core machine, 2026-12-20, with the flow bench in the
+  sign-off. It ended SIGNOFF OPEN on `signoff/emilc.toml` and SIGNOFF PASS on `signoff/ring.toml`
+  and `signoff/injector.toml`. Every bench printed the same figures as in [CI f4af145] but two:
+  the loop bench's model comparison (its model file now holds the preset code at its measured
+  frequency) and the flow, which is new. Unless a row names another run, its figure comes from
+  this one. The commits after 3e4ef7a change documents alone.
 - **[CI f4af145]**: the CI rehearsal of f4af145: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, on the project's 8-core machine, 2026-12-20. It ended SIGNOFF OPEN on
   `signoff/emilc.toml` (every failed item on `signoff/pending`) and SIGNOFF PASS on
-  `signoff/ring.toml` and `signoff/injector.toml` (README, "Results"). Unless a row names another
-  run, its figure comes from this one; the commits after f4af145 change no circuit and no bench
-  but ringx (documents, comments, a Makefile variable, and bench ringx's load).
+  `signoff/ring.toml` and `signoff/injector.toml` (README, "Results"). The plots of section 12 and the
+  model's parameter files in `tests/cases/` come from its runs.
 - **[ringx 99248ac]**: `signoff sim signoff/ring.toml ringx --corner C` at tt, slow and fast with
   the bench ringx of 99248ac, which loads stage 1 with the injector-to-ring wire as the top level
   does, 2026-12-20 (extracted).
@@ -313,40 +319,40 @@ judged. Every value is copied as the README gives it.
 
 | row | figure | limit | tt | slow | fast | source | run | met |
 |---|---|---|---|---|---|---|---|---|
-| range_low | lowest free-running main-ring frequency, all bands and fine codes (tune.fmin_ghz) | at most 2.4 GHz | 1.733 GHz | 1.524 GHz | 1.983 GHz | extracted | [CI f4af145], bench tune | yes |
-| range_high | highest free-running main-ring frequency, all bands and fine codes (tune.fmax_ghz) | at least 3.2 GHz | 3.957 GHz | 3.541 GHz | 4.451 GHz | extracted | [CI f4af145], bench tune | yes |
-| band_overlap | least overlap of two adjacent bands, % of the lower band's fine range (tune.overlap_pct_of_fine) | at least 50 % | 72.9 % | 73.4 % | 71.0 % | extracted | [CI f4af145], bench tune | yes |
-| lock_range | injection lock range at N = 16, the smaller of the two sides (lockrange.range_pct) | at least 1.0 %, at slow | — | 1.2 % (0.1 % grid) | — | extracted | [CI f4af145], bench lockrange | yes |
-| replica_match | after offset trim, largest main-replica difference of the free-running rings at 0 C and 105 C, 10 fixed seeds (match.residual_pct) | at most 0.5 % | 0.040 to 0.362 % | 0.011 to 0.178 % | 0.038 to 0.264 % | extracted | [CI f4af145], bench match | yes |
-| ramp_lock | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model.ramp_lost_lock) | 0 | 0 | 0 | 0 | model | [CI f4af145], bench model | yes |
-| ramp_phase | peak phase error through that ramp, the larger of the two supply-step directions (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.046 UI | 0.060 UI | 0.048 UI | model | [CI f4af145], bench model | yes |
-| cold_start | reset release to lock, searches and offset trim included (model.coldstart_us) | at most 100 us | 87.0 us | 87.0 us | 87.0 us | model | [CI f4af145], bench model | yes |
-| jitter | integrated rms jitter, 10 kHz to 100 MHz at a spine tap, **an estimate** (jitter.rms_ps) | at most 5 ps | 1.98 ps | 2.27 ps | 1.50 ps | extracted, an estimate | [CI f4af145], bench jitter | yes |
-| duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI f4af145], bench spine | yes |
-| duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI f4af145], bench spine | yes |
-| power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.4 mW | 44.6 mW (not judged) | 67.1 mW (not judged) | extracted | [CI f4af145], bench loop | yes |
-| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -31.7 dBc | -30.1 dBc | -31.0 dBc | extracted | [CI f4af145], bench loop | **no** (a stretch row: gates nothing) |
-| tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges); up to 7.4 ps over the samples | 0.0 ps; up to 10.3 ps | 0.0 ps; up to 5.3 ps | schematic | [CI f4af145], bench spine | yes |
-| lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI f4af145], bench loop | yes |
-| lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI f4af145], bench loop | yes |
-| model_agreement | model against transistors, per-cycle response to a 0.1 UI reference phase step, % of the step (loop.model_error_pct) | at most 20 % | 12.06 % | 10.30 % | 6.08 % | extracted and model | [CI f4af145], bench loop | yes |
-| logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI f4af145], bench logic | yes |
-| logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI f4af145], bench logic | yes |
-| logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI f4af145], bench logic | yes |
-| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | 0.4987 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
-| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | 0.2452 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
-| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | 0.7923 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
-| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | 0.0948 ns | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
-| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
-| flow_antenna | antenna violations of the routed logic | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
-| flow_derate | the early and late derate that the flow applied | at least 5 % | 5 % | — | — | routed layout (OpenSTA, OpenRCX) | [flow 7b41871], bench flow | yes |
+| range_low | lowest free-running main-ring frequency, all bands and fine codes (tune.fmin_ghz) | at most 2.4 GHz | 1.733 GHz | 1.524 GHz | 1.983 GHz | extracted | [CI 3e4ef7a], bench tune | yes |
+| range_high | highest free-running main-ring frequency, all bands and fine codes (tune.fmax_ghz) | at least 3.2 GHz | 3.957 GHz | 3.541 GHz | 4.451 GHz | extracted | [CI 3e4ef7a], bench tune | yes |
+| band_overlap | least overlap of two adjacent bands, % of the lower band's fine range (tune.overlap_pct_of_fine) | at least 50 % | 72.9 % | 73.4 % | 71.0 % | extracted | [CI 3e4ef7a], bench tune | yes |
+| lock_range | injection lock range at N = 16, the smaller of the two sides (lockrange.range_pct) | at least 1.0 %, at slow | — | 1.2 % (0.1 % grid) | — | extracted | [CI 3e4ef7a], bench lockrange | yes |
+| replica_match | after offset trim, largest main-replica difference of the free-running rings at 0 C and 105 C, 10 fixed seeds (match.residual_pct) | at most 0.5 % | 0.040 to 0.362 % | 0.011 to 0.178 % | 0.038 to 0.264 % | extracted | [CI 3e4ef7a], bench match | yes |
+| ramp_lock | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model.ramp_lost_lock) | 0 | 0 | 0 | 0 | model | [CI 3e4ef7a], bench model | yes |
+| ramp_phase | peak phase error through that ramp, the larger of the two supply-step directions (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.046 UI | 0.060 UI | 0.048 UI | model | [CI 3e4ef7a], bench model | yes |
+| cold_start | reset release to lock, searches and offset trim included (model.coldstart_us) | at most 100 us | 87.0 us | 87.0 us | 87.0 us | model | [CI 3e4ef7a], bench model | yes |
+| jitter | integrated rms jitter, 10 kHz to 100 MHz at a spine tap, **an estimate** (jitter.rms_ps) | at most 5 ps | 1.98 ps | 2.27 ps | 1.50 ps | extracted, an estimate | [CI 3e4ef7a], bench jitter | yes |
+| duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI 3e4ef7a], bench spine | yes |
+| duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI 3e4ef7a], bench spine | yes |
+| power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.4 mW | 44.6 mW (not judged) | 67.1 mW (not judged) | extracted | [CI 3e4ef7a], bench loop | yes |
+| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -31.7 dBc | -30.1 dBc | -31.0 dBc | extracted | [CI 3e4ef7a], bench loop | **no** (a stretch row: gates nothing) |
+| tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges); up to 7.4 ps over the samples | 0.0 ps; up to 10.3 ps | 0.0 ps; up to 5.3 ps | schematic | [CI 3e4ef7a], bench spine | yes |
+| lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI 3e4ef7a], bench loop | yes |
+| lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI 3e4ef7a], bench loop | yes |
+| model_agreement | model against transistors, per-cycle response to a 0.1 UI reference phase step, % of the step (loop.model_error_pct) | at most 20 % | 7.57 % | 10.30 % | 6.07 % | extracted and model | [CI 3e4ef7a], bench loop | yes |
+| logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI 3e4ef7a], bench logic | yes |
+| logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI 3e4ef7a], bench logic | yes |
+| logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI 3e4ef7a], bench logic | yes |
+| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | 0.4987 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
+| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | 0.2452 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
+| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | 0.7923 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
+| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | 0.0948 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
+| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
+| flow_antenna | antenna violations of the routed logic | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
+| flow_derate | the early and late derate that the flow applied | at least 5 % | 5 % | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
 | ring_reach_extracted | the drawn ring alone at band 7, fine 127, in its loop loads with the injector-to-ring wire (ringx.fmax_ghz) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz | extracted | [ringx 99248ac] | yes |
-| inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI f4af145], bench injx | yes |
-| hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.282 V (xcvm.xqfp) | 1.173 V (xdm1.xqsp) | 1.319 V (xcvm.xqfn) | extracted | [CI f4af145], bench loop | yes |
-| hbt_ic | largest collector current per emitter of any HBT of the top level over that run (loop.ic_max_ma_per_nx) | at most 3 mA (the project's: the model's validity) | 2.21 mA | 1.73 mA | 2.43 mA | extracted | [CI f4af145], bench loop | yes |
-| model_freq | model against transistors, response to a +-0.3 % reference frequency step while locked, the worse step (model.model_freq_error_pct) | at most 20 % (the project's) | 12.76 % | 16.33 % | 9.06 % | extracted and model | [CI f4af145], bench model | yes |
-| band_step | least step between adjacent bands at fine 0 (tune.band_step_min_pct) | at least 5 % (the project's) | 6.88 % | 6.87 % | 6.63 % | extracted | [CI f4af145], bench tune | yes |
-| fine_lsb | largest step between adjacent fine codes that the bench runs: the DAC's major carries, 12 pairs of codes (tune.lsb_max_pct) | at most 0.3 % (the project's, from the customer request's block table: one LSB at most 0.3 %) | 0.227 % | 0.262 % | 0.220 % | extracted | [CI f4af145], bench tune | yes |
+| inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI 3e4ef7a], bench injx | yes |
+| hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.282 V (xcvm.xqfp) | 1.173 V (xdm1.xqsp) | 1.319 V (xcvm.xqfn) | extracted | [CI 3e4ef7a], bench loop | yes |
+| hbt_ic | largest collector current per emitter of any HBT of the top level over that run (loop.ic_max_ma_per_nx) | at most 3 mA (the project's: the model's validity) | 2.21 mA | 1.73 mA | 2.43 mA | extracted | [CI 3e4ef7a], bench loop | yes |
+| model_freq | model against transistors, response to a +-0.3 % reference frequency step while locked, the worse step (model.model_freq_error_pct) | at most 20 % (the project's) | 12.76 % | 16.33 % | 9.06 % | extracted and model | [CI 3e4ef7a], bench model | yes |
+| band_step | least step between adjacent bands at fine 0 (tune.band_step_min_pct) | at least 5 % (the project's) | 6.88 % | 6.87 % | 6.63 % | extracted | [CI 3e4ef7a], bench tune | yes |
+| fine_lsb | largest step between adjacent fine codes that the bench runs: the DAC's major carries, 12 pairs of codes (tune.lsb_max_pct) | at most 0.3 % (the project's, from the customer request's block table: one LSB at most 0.3 %) | 0.227 % | 0.262 % | 0.220 % | extracted | [CI 3e4ef7a], bench tune | yes |
 
 Notes on the rows:
 
@@ -355,7 +361,7 @@ Notes on the rows:
   swept only on the schematic, before the ring was drawn, at tt and slow: monotonic over all 128
   codes of every band, one LSB 0.191 to 0.244 % at tt and 0.186 to 0.279 % at slow (schematic,
   [make tune 12-19]); the drawn ring and the fast corner have not been swept code by code.
-- **ring_reach_extracted.** In [CI f4af145] bench ringx left the injector-to-ring wire out and
+- **ring_reach_extracted.** In [CI 3e4ef7a] bench ringx left the injector-to-ring wire out and
   gave 4.077 / 3.621 / 4.654 GHz (extracted, SIGNOFF PASS); the figures in the table, with the
   wire, are from [ringx 99248ac]. On the schematic with its 8.4 fF wire estimates, both without
   that wire, the same bench gave 4.770 / 4.163 / 5.515 GHz, so the drawn ring keeps 0.855 / 0.870 /
@@ -368,7 +374,7 @@ Notes on the rows:
   0.1 UI reference phase step, runs 6 more and is judged on its last 20 periods: locked means a
   start error of at least 0.25 UI, exactly 16 ring cycles in each of the last 20 periods, and a
   phase that moves by at most 0.01 UI from one of them to the next (README, "How the loop is
-  started in the bench"). Start error, cycles and largest phase step in [CI f4af145]: tt 0.365 UI,
+  started in the bench"). Start error, cycles and largest phase step in [CI 3e4ef7a]: tt 0.365 UI,
   16, 0.0005 UI; slow 0.352 UI, 16, 0.0011 UI; fast 0.376 UI, 16, 0.0002 UI (extracted).
 - **jitter** is an estimate: ngspice has no periodic noise analysis and its devices are silent in
   transient, so the figure is assembled from .noise at the cycle's bias points, the ring's
@@ -386,7 +392,7 @@ Notes on the rows:
 
 Figures that no row judges, each with its source and run.
 
-**The loop at N = 16** (extracted, [CI f4af145], benches loop and model):
+**The loop at N = 16** (extracted, [CI 3e4ef7a], benches loop and model):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -429,7 +435,7 @@ the bandgap):
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI f4af145], bench loop |
+| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI 3e4ef7a], bench loop |
 
 No bench of the sign-off measures the power of one block in the loop. The blocks' development
 decks give each block's own figure on its schematic, as its header in `analog/` records it; they
@@ -461,8 +467,8 @@ Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
 
 | part | area | source, run |
 |---|---|---|
-| main ring, drawn (`layout/ring.py`) | 64129 um2 (228 x 281 um) | ring.area_um2 of the layout script's GDS, [CI f4af145] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
-| injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI f4af145] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| main ring, drawn (`layout/ring.py`) | 64129 um2 (228 x 281 um) | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
 | controller, placed and routed | 83704 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 5697 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted | the stock OpenROAD flow, [flow 7b41871] |
 | pulse generator, dividers, converters, spine, TSPC dividers, bandgap, top level | not drawn: no area | |
@@ -549,7 +555,7 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   extraction and the fast corner have not been swept code by code (each corner takes some 45
   minutes of the whole 8-core machine). CI checks sampled codes, where the largest steps lie.
 - **The reference spur, stretch row** (ref-spur-stretch): -31.7 dBc at tt, -30.1 at slow and
-  -31.0 at fast against at most -35 dBc (extracted, [CI f4af145], bench loop). A stretch row gates
+  -31.0 at fast against at most -35 dBc (extracted, [CI 3e4ef7a], bench loop). A stretch row gates
   nothing, so this stands as the project's own open item.
 - **The spur aim** (spine-spur-aim): the project aims at -40 dBc at every corner; the same
   -31.7 / -30.1 / -31.0 dBc. The injector's kick on one node of stage 1 distorts the injected
@@ -572,7 +578,7 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   [docs/failures/ring-fine-driver-chain-op.md](failures/ring-fine-driver-chain-op.md)). The kick
   bench is not in the sign-off and has not run at slow and fast on a new driver.
 - **The lock range's margin** (lock-range-margin): the lock range at slow is 1.2 % on the drawn
-  blocks (extracted, [CI f4af145]), which meets the row's 1.0 %, but not the project's aim of
+  blocks (extracted, [CI 3e4ef7a]), which meets the row's 1.0 %, but not the project's aim of
   2.0 % on the schematic (so that 1.5 % is left after extraction); the schematic gave 1.5 % above
   and 1.6 % below. Three attempts are recorded
   ([docs/failures/injector-lock-range.md](failures/injector-lock-range.md)); the side above the
@@ -585,21 +591,21 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   above the free-running frequency at slow to 1.4 % (bench lockrange, the CI rehearsal of
   f78a8ef, schematic), so it was not kept
   ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
-- **CI time** (ci-time): the customer request aims the CI at 30 minutes; [CI f4af145] took 85.2
+- **CI time** (ci-time): the customer request aims the CI at 30 minutes; [CI 3e4ef7a] took 85.2
   minutes on the 8-core machine, inside the project's own aim of 95
   ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a property of the checks, not
   of the IP.
 - **A planted band-decoder slip that one row no longer sees** (fault ring_band6_decoder): with
   band 6 made to run as band 7, bands 5 and 6 still overlap 51.5 / 54.0 / 51.1 % at tt / slow /
   fast, so the row band_overlap (at least 50 %) does not fail: the drawn ring's bands overlap 71 to
-  79 %, where the schematic's overlapped 63 to 67 % (the fault run of [CI f4af145]). The same slip
+  79 %, where the schematic's overlapped 63 to 67 % (the fault run of [CI 3e4ef7a]). The same slip
   is caught by the project's row band_step (least band step -0.0001 / -0.0056 / -0.0025 %).
 - **A planted band-switch slip that the ramp no longer sees** (fault ring_band_switch_length):
   band switches drawn at l = 1 um give 0 lost locks at every corner in the model's ramp (tc1
   9.83e-4 / 3.77e-5 / 1.33e-3 per K at tt / slow / fast against the design's 4.45e-4 / 6.94e-5 /
   7.01e-4), so the row ramp_lock does not fail: on the drawn ring the loop's 3.2 GHz lies in
   bands 6, 7 and 5, with at most two switched units in, where the switches' resistance weighs
-  little (the fault and spec runs of [CI f4af145]).
+  little (the fault and spec runs of [CI 3e4ef7a]).
 
 **Not simulated**, besides the items above:
 

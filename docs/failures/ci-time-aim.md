@@ -74,3 +74,13 @@ injector simulated extracted and their own analog configurations run side by sid
 minutes (5112 s: spec check 3807 s, fault runs 1129 s; SIGNOFF OPEN), inside the 95-minute aim
 of that step: the extracted netlists raised the benches' ngspice CPU from about 320 to 435
 minutes (README, CI time), the loop bench's chain to some 45 CPU minutes a corner.
+
+**2026-12-20, with the flow: the 105-minute aim met.** The CI rehearsal of 3e4ef7a, the first
+with the controller's OpenROAD flow in the sign-off, took 87.9 minutes (5273 s: spec check
+4050 s, fault runs 1053 s). The flow takes two slots of the ngspice pool for its two threads: it
+waited 14 minutes for them and ran 12, inside the loop bench's chains, which ended 34 to 40
+minutes into the spec check. The spec check then ended on the match samples, the pool's last
+class: one at slow waited 54 minutes for a slot and ran twice (KLU found no operating point, the
+sparse solver's rerun took 10 minutes). Some 455 CPU minutes of ngspice and flow runs remain,
+57 minutes of the 8 slots at the least; the 30-minute aim stays out of reach on this machine for
+the reasons above.
