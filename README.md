@@ -33,7 +33,8 @@ printed the same figures as the rehearsal of f4af145 before it, but the loop ben
 comparison (its model file now holds the preset code at its measured frequency: 7.57 / 10.30 /
 6.07 % against 12.06 / 10.30 / 6.08 %) and the flow, which is new. The commits after 3e4ef7a
 change docs alone. What is not met or not built is on `signoff/pending`, with its reason; CI
-prints it.
+prints it. The datasheet, `docs/datasheet.md`, gives the same figures with each one's source and
+run, the pins, modes, register map, start-up, power by block and areas.
 
 | figure (source) | specification | tt | slow | fast |
 |---|---|---|---|---|

@@ -331,7 +331,7 @@ judged. Every value is copied as the README gives it.
 | duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI 3e4ef7a], bench spine | yes |
 | duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI 3e4ef7a], bench spine | yes |
 | power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.4 mW | 44.6 mW (not judged) | 67.1 mW (not judged) | extracted | [CI 3e4ef7a], bench loop | yes |
-| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -31.7 dBc | -30.1 dBc | -31.0 dBc | extracted | [CI 3e4ef7a], bench loop | **no** (a stretch row: gates nothing) |
+| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -31.7 dBc | -30.1 dBc | -31.0 dBc | extracted | [CI 3e4ef7a], bench loop | **no** (a stretch row: gates nothing); met at tt at N = 12 and 14 and at 105 C (section 5) |
 | tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges); up to 7.4 ps over the samples | 0.0 ps; up to 10.3 ps | 0.0 ps; up to 5.3 ps | schematic | [CI 3e4ef7a], bench spine | yes |
 | lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI 3e4ef7a], bench loop | yes |
 | lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI 3e4ef7a], bench loop | yes |
@@ -591,8 +591,8 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   above the free-running frequency at slow to 1.4 % (bench lockrange, the CI rehearsal of
   f78a8ef, schematic), so it was not kept
   ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
-- **CI time** (ci-time): the customer request aims the CI at 30 minutes; [CI 3e4ef7a] took 85.2
-  minutes on the 8-core machine, inside the project's own aim of 95
+- **CI time** (ci-time): the customer request aims the CI at 30 minutes; [CI 3e4ef7a] took 87.9
+  minutes on the 8-core machine, with the controller's flow, inside the project's own aim of 105
   ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a property of the checks, not
   of the IP.
 - **A planted band-decoder slip that one row no longer sees** (fault ring_band6_decoder): with
