@@ -5,7 +5,8 @@
 # make tune    the ring's tuning curves at typical and their plot
 # make unit    the unit tests alone
 # make setup   installs the Python packages that the project imports (every other target needs it)
-# make layout  the drawn blocks' GDS under build/gds/ and their PNGs in docs/img/ (layout/*.py)
+# make layout  the drawn blocks' GDS under build/gds/ and their PNGs in docs/img/ (layout/*.py,
+#              each with a temp directory of its own under build/tmp/: klayout_run)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/emilc.toml
@@ -161,6 +162,20 @@ model-cases: setup
 	done
 # ---- end model bench ----
 
+# ---- the KLayout scripts' temp directory ----
+# The kit's KLayout PCell library writes its preprocessed modules into the temp directory under
+# fixed names (bondpad_code_pre.py, ...) and removes them again, so two layout runs that share one
+# temp directory (two fault copies' `make layout` at once, or make -j) break each other
+# (FileNotFoundError in sg13g2_pycell_lib). Each KLayout script therefore runs with a temp
+# directory of its own: TMPDIR, TEMP and TMP set to a fresh folder under this copy's build/tmp/,
+# removed when the script ends, whether it passed or failed.
+#   $(call klayout_run,NAME,SCRIPT ARGS...)
+define klayout_run
+@mkdir -p "$(CURDIR)/build/tmp"; tmp=$$(mktemp -d "$(CURDIR)/build/tmp/$(1).XXXXXX") || exit 1; \
+trap 'rm -rf "$$tmp"' EXIT; echo "$(1): $(KLAYOUT_PY) $(2) (temp directory $$tmp)"; \
+TMPDIR=$$tmp TEMP=$$tmp TMP=$$tmp $(KLAYOUT_PY) $(2)
+endef
+
 # ---- injector layout ----
 # make layout-injector   the injector drawn by layout/injector.py on KLayout's module with the
 #                        kit's PCells: build/gds/injector.gds and docs/img/injector_layout.png;
@@ -168,7 +183,7 @@ model-cases: setup
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout-injector
 layout-injector:
-	$(KLAYOUT_PY) layout/injector.py build/gds/injector.gds docs/img/injector_layout.png
+	$(call klayout_run,layout-injector,layout/injector.py build/gds/injector.gds docs/img/injector_layout.png)
 # ---- end injector layout ----
 
 # ---- layout: the main ring ----
@@ -177,7 +192,7 @@ layout-injector:
 #                    signoff run signoff/ring.toml judges it (DRC, LVS, extraction, bench ringx)
 .PHONY: layout-ring
 layout-ring:
-	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
+	$(call klayout_run,layout-ring,layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png)
 # ---- end layout: the main ring ----
 
 # ---- flow ----

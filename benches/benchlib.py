@@ -116,6 +116,13 @@ def slots():
 # gives its kept slot back). Every decision is taken under SLOT_DIR/pool.lock, held only for it.
 # A first waiter also looks again every GUARD_S seconds whatever happens (a guard, never needed
 # by the protocol itself).
+#
+# What a run's time-outs count: a run's wait for its slot is never counted against it. Each ngspice
+# run and session has a hang guard (HangGuard, below) that starts when it holds its slot; signoff's
+# own time-out, a bench's `minutes`, counts the bench's whole wall time, its waits included, and is
+# therefore set in signoff/*.toml at the CI's own limit (120 minutes) for every bench whose runs
+# take slots: it can't trip before the CI's limit, however long the queue. A slower or busier
+# machine makes the CI take longer and never fails a run for waiting.
 SLOT_DIR = Path(os.environ.get("EMILC_SLOT_DIR", "/tmp/emilc-ngspice-slots"))
 CRITICAL_SLOTS = int(os.environ.get("EMILC_CRITICAL_SLOTS", "3"))
 PRIORITIES = {"critical": 0, "long": 1, "normal": 2}
@@ -333,6 +340,64 @@ def ngspice_slot(priority="normal"):
         mutex.close()
 
 
+# ---- a run's hang guard ---------------------------------------------------------------------
+#
+# A hang guard, not a limit: what a run simulates is set by counts (steps, runs, samples), never by
+# seconds, and no figure depends on this guard. Each ngspice run (run_ngspice) and session
+# (NgspiceSession) is stopped, and fails with a line that says so, once it has held its pool slot
+# for run_guard_minutes() (RUN_GUARD_MIN; EMILC_RUN_GUARD_MIN sets another count of minutes),
+# counted from the moment it holds the slot: its wait for the slot is not counted. 90 minutes is
+# about three times the longest single run measured here, the loop bench's whole run (1907 s at tt
+# with other runs on the machine, the CI rehearsal of a7bdfe3, schematic); a run that holds its
+# slot that long has hung, or the machine is too slow for the CI's 120 minutes anyway.
+RUN_GUARD_MIN = 90.0
+
+
+def run_guard_minutes():
+    """The hang guard of one ngspice run, in minutes in its slot: EMILC_RUN_GUARD_MIN, else
+    RUN_GUARD_MIN. A value that is not a positive number raises BenchError."""
+    value = os.environ.get("EMILC_RUN_GUARD_MIN")
+    if value is None:
+        return RUN_GUARD_MIN
+    try:
+        minutes = float(value)
+    except ValueError:
+        raise BenchError(f"EMILC_RUN_GUARD_MIN must be a number of minutes, not {value!r}") from None
+    if not (math.isfinite(minutes) and minutes > 0):
+        raise BenchError(f"EMILC_RUN_GUARD_MIN must be a positive number of minutes, not {value!r}")
+    return minutes
+
+
+class HangGuard:
+    """Kills a running process once `minutes` have passed from its construction (make it when the
+    run holds its slot and has started); stopped(code) tells whether the guard ended the process
+    (it fired and the process died of a signal). cancel() once the process has ended."""
+
+    def __init__(self, process, minutes):
+        self.process, self.minutes = process, minutes
+        self.fired = threading.Event()
+        self._timer = threading.Timer(minutes * 60.0, self._stop)
+        self._timer.daemon = True
+        self._timer.start()
+
+    def _stop(self):
+        self.fired.set()
+        with contextlib.suppress(OSError):
+            self.process.kill()
+
+    def cancel(self):
+        self._timer.cancel()
+
+    def stopped(self, code=None):
+        if code is None:
+            code = self.process.poll()
+        return self.fired.is_set() and code is not None and code < 0
+
+    def message(self):
+        return (f"stopped by its hang guard after {self.minutes:g} minutes in its pool slot (its wait for "
+                "the slot not counted; benchlib.run_guard_minutes)")
+
+
 # ---- progress lines: what a long bench is doing, as it goes ----------------------------------
 #
 # Under signoff a bench's stdout and stderr both go to its run folder's command.log, written as
@@ -414,6 +479,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text)
+    guard_min = run_guard_minutes()
     asked = time.monotonic()
     _queued("run", folder, priority)
     with ngspice_slot(priority), open(folder / "run.log", "w") as log:
@@ -421,13 +487,18 @@ def run_ngspice(folder, deck_text, priority="normal"):
         _started("run", folder, deck_text, began - asked)
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
+        guard = HangGuard(process, guard_min)      # counts from here: the slot is held
         try:
             code, cpu_s = _wait_cpu(process)
         except BaseException:          # as subprocess.run does: no ngspice is left running
             process.kill()
             process.wait()
             raise
+        finally:
+            guard.cancel()
         _ended("run", folder, code, cpu_s, time.monotonic() - began)
+    if guard.stopped(code):
+        raise BenchError(f"ngspice in {folder} {guard.message()}")
     text = (folder / "run.log").read_text(errors="replace")
     bad = batch_failures(text)
     if code != 0 or bad:
@@ -861,8 +932,19 @@ class NgspiceSession:
         self.priority = priority
         self.count = 0
         self.process = None
+        self.guard = None
+
+    def _ended_early(self, during):
+        """The BenchError for an ngspice that ended before it had done a command."""
+        if self.guard is not None:
+            with contextlib.suppress(subprocess.TimeoutExpired):
+                self.process.wait(5)
+            if self.guard.stopped():
+                return BenchError(f"ngspice in {self.folder} {self.guard.message()}, during {during!r}")
+        return None
 
     def __enter__(self):
+        guard_min = run_guard_minutes()
         asked = time.monotonic()
         _queued("session", self.folder, self.priority)
         self._slot = ngspice_slot(self.priority)
@@ -874,6 +956,7 @@ class NgspiceSession:
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.folder,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.guard = HangGuard(self.process, guard_min)     # counts from here: the slot is held
             self.do("set wr_singlescale", "set wr_vecnames")
         except BaseException:
             self.__exit__(None, None, None)
@@ -889,13 +972,15 @@ class NgspiceSession:
             self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
             self.process.stdin.flush()
         except (BrokenPipeError, OSError):
-            raise BenchError(f"ngspice in {self.folder} ended before: {commands[0]!r}") from None
+            raise (self._ended_early(commands[0])
+                   or BenchError(f"ngspice in {self.folder} ended before: {commands[0]!r}")) from None
         lines = []
         while True:
             line = self.process.stdout.readline()
             if not line:
-                raise BenchError(f"ngspice in {self.folder} ended during {commands[0]!r}: "
-                                 f"{[x.strip() for x in lines[-3:]]}")
+                raise (self._ended_early(commands[0])
+                       or BenchError(f"ngspice in {self.folder} ended during {commands[0]!r}: "
+                                     f"{[x.strip() for x in lines[-3:]]}"))
             self.log.write(line)
             if line.strip() == marker:
                 break
@@ -922,9 +1007,13 @@ class NgspiceSession:
                     rest = self.process.stdout.read()
                     self.log.write(rest)
                 code, cpu_s = _wait_cpu(self.process)
+                if self.guard is not None:
+                    self.guard.cancel()
                 self.log.close()
                 _ended(f"session ({self.count} commands)", self.folder, code, cpu_s,
                        time.monotonic() - self._began)
+                if kind is None and self.guard is not None and self.guard.stopped(code):
+                    raise BenchError(f"ngspice in {self.folder} {self.guard.message()}")
                 if kind is None and code != 0:
                     raise BenchError(f"ngspice in {self.folder} exited with {code}")
         finally:

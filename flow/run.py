@@ -30,12 +30,20 @@ used 2.75 of its 4 threads), NUM_CORES = 2 took 806 s and 23.0 CPU-minutes in on
 18.7 in another (1.9 of 2). Two slots give the pool back some 10 slot-minutes that four would
 hold idle, and 11 to 14 minutes stay far inside the CI's longest chain (the loop bench's, some
 45 minutes a corner), so FLOW_CORES is 2.
+
+Hang guard: the flow's steps and report sessions are stopped (with every process they started),
+and the bench fails saying so, once the flow has held its pool slots for FLOW_GUARD_MIN minutes,
+counted from the moment it holds them: its wait for the slots is not counted, so a busy pool
+makes it wait and never fails it (signoff's own time-out, the bench's `minutes`, is the CI's
+limit, which waiting can't reach first). A guard, not a limit: nothing in the flow is sized by
+seconds; 60 minutes is some four times the flow's 11 to 14 minutes measured above.
 """
 
 import contextlib
 import os
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -59,20 +67,86 @@ LIBS = {
 }
 
 
+# the hang guard (see above): minutes in the pool slots, from the moment the flow holds them
+FLOW_GUARD_MIN = 60.0
+
+
 class FlowError(Exception):
     """A step of the flow or of its reports could not run."""
 
 
-def run(command, log, env, cwd):
-    """Runs a command, its output into log; returns the output. FlowError on a non-zero exit."""
+class Guard:
+    """The flow's hang guard: `minutes` from its making (made once the slots are held)."""
+
+    def __init__(self, minutes):
+        self.minutes = minutes
+        self.deadline = time.monotonic() + 60.0 * minutes
+
+    def left_s(self):
+        return max(0.0, self.deadline - time.monotonic())
+
+
+def _descendants(pid):
+    """The processes below pid (children, their children, ...), read from /proc."""
+    children = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        fields = text[text.rfind(")") + 2:].split()
+        children.setdefault(int(fields[1]), []).append(int(stat.parent.name))
+    found, todo = [], [pid]
+    while todo:
+        for child in children.get(todo.pop(), []):
+            found.append(child)
+            todo.append(child)
+    return found
+
+
+def stop_tree(process):
+    """Kills a process and every process below it (SIGKILL), then reaps it."""
+    for pid in reversed(_descendants(process.pid)):
+        with contextlib.suppress(OSError):
+            os.kill(pid, signal.SIGKILL)
+    with contextlib.suppress(OSError):
+        process.kill()
+    process.wait()
+
+
+def run(command, log, env, cwd, guard=None):
+    """Runs a command, its output into log; returns the output. FlowError on a non-zero exit, and
+    when the guard (a Guard) runs out first: then the command and all it started are stopped."""
     with open(log, "w") as out:
-        done = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=env, text=True)
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=env, text=True)
+        try:
+            code = process.wait(None if guard is None else guard.left_s())
+        except subprocess.TimeoutExpired:
+            stop_tree(process)
+            raise FlowError(f"{' '.join(map(str, command))} stopped by the flow's hang guard after "
+                            f"{guard.minutes:g} minutes in its pool slots (its wait for them not counted; "
+                            f"log {log})") from None
+        except BaseException:
+            stop_tree(process)
+            raise
     text = Path(log).read_text()
-    if done.returncode != 0:
+    if code != 0:
         tail = "\n".join(text.splitlines()[-20:])
-        raise FlowError(f"{' '.join(map(str, command))} exited {done.returncode} (log {log}):\n{tail}")
+        raise FlowError(f"{' '.join(map(str, command))} exited {code} (log {log}):\n{tail}")
     return text
+
+
+def in_slots(cores, body, minutes=None):
+    """body(guard) while holding `cores` slots of the ngspice pool ("long" class), the guard (of
+    minutes, FLOW_GUARD_MIN by default) made once they are all held; returns (seconds waited for
+    the slots, what body returned)."""
+    start = time.monotonic()
+    with contextlib.ExitStack() as held:
+        for _ in range(cores):
+            held.enter_context(ngspice_slot("long"))
+        waited = time.monotonic() - start
+        return waited, body(Guard(FLOW_GUARD_MIN if minutes is None else minutes))
 
 
 def need_env(name):
@@ -108,14 +182,13 @@ def main():
     logs = work / "logs" / PLATFORM / DESIGN / "base"
 
     start = time.time()
-    with contextlib.ExitStack() as held:
-        for _ in range(cores):
-            held.enter_context(ngspice_slot("long"))
-        waited = time.time() - start
+    timing = {}
+
+    def flow_and_reports(guard):
         begun = time.time()
         run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-             f"WORK_HOME={work}", "finish"], folder / "orfs.log", env, work)
-        flow_s = time.time() - begun
+             f"WORK_HOME={work}", "finish"], folder / "orfs.log", env, work, guard)
+        timing["flow_s"] = time.time() - begun
         for name in ("6_final.odb", "6_final.spef"):
             if not (results / name).is_file():
                 raise FlowError(f"the flow left no {results / name}")
@@ -130,7 +203,11 @@ def main():
                 "EMILC_SDC_OUT": str(folder / f"report_{corner}.sdc"),
             })
             sessions[corner] = run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "report.tcl")],
-                                   folder / f"report_{corner}.log", session_env, folder)
+                                   folder / f"report_{corner}.log", session_env, folder, guard)
+        return sessions
+
+    waited, sessions = in_slots(cores, flow_and_reports)
+    flow_s = timing["flow_s"]
     wall_s = time.time() - start
 
     fig = {}

@@ -325,3 +325,102 @@ def test_ring_window_needs_a_frequency():
     # a slower floor gives a longer window, never past the stop
     assert benchlib.ring_window(2e9) > benchlib.ring_window(3e9)
     assert benchlib.ring_window(1e8) == pytest.approx(benchlib.RING_STOP, abs=benchlib.RING_STEP)
+
+
+# ---- a run's hang guard: it counts only the run's own time in its slot -------------------------
+# The runs below use tests/cases/fake_ngspice/ngspice on PATH in place of ngspice (no simulation).
+
+FAKE_NGSPICE = Path(__file__).resolve().parent / "cases" / "fake_ngspice"
+GUARD_MIN = 0.02                        # 1.2 s in the slot
+
+
+def fake_pool(tmp_path, monkeypatch, guard_min=GUARD_MIN):
+    pool(tmp_path / "slots", monkeypatch, 1)
+    (tmp_path / "slots").mkdir()
+    monkeypatch.setenv("PATH", f"{FAKE_NGSPICE}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("EMILC_RUN_GUARD_MIN", str(guard_min))
+
+
+def hold_the_slot(seconds):
+    """A thread that holds the pool's one slot for `seconds`; returns once it holds it."""
+    held = threading.Event()
+
+    def run():
+        with benchlib.ngspice_slot("critical"):
+            held.set()
+            time.sleep(seconds)
+
+    thread = threading.Thread(target=run, daemon=True)
+    thread.start()
+    assert held.wait(5)
+    return thread
+
+
+def test_run_that_waits_longer_than_its_guard_passes(tmp_path, monkeypatch):
+    fake_pool(tmp_path, monkeypatch)
+    holder = hold_the_slot(2.5)                     # twice the guard, before the run gets a slot
+    began = time.monotonic()
+    text = benchlib.run_ngspice(tmp_path / "run", "title\n* fake: sleep 0.6\n.end\n")
+    assert time.monotonic() - began > 2.4           # it did wait for the slot, longer than its guard
+    assert "batch run" in text
+    holder.join(5)
+
+
+def test_session_that_waits_longer_than_its_guard_passes(tmp_path, monkeypatch):
+    fake_pool(tmp_path, monkeypatch)
+    holder = hold_the_slot(2.5)
+    began = time.monotonic()
+    with benchlib.NgspiceSession(tmp_path / "session", "title\n.end\n") as spice:
+        assert time.monotonic() - began > 2.4
+        spice.do("nap 0.6")
+        assert "answer" in spice.do("echo answer")
+    holder.join(5)
+
+
+def test_hung_run_is_stopped_by_its_guard(tmp_path, monkeypatch):
+    fake_pool(tmp_path, monkeypatch)
+    began = time.monotonic()
+    with pytest.raises(benchlib.BenchError, match="hang guard after 0.02 minutes in its pool slot"):
+        benchlib.run_ngspice(tmp_path / "run", "title\n* fake: hang\n.end\n")
+    assert 1.1 < time.monotonic() - began < 10
+    assert not benchlib._locked(tmp_path / "slots" / "slot0")     # its slot is free again
+
+
+def test_hung_session_is_stopped_by_its_guard(tmp_path, monkeypatch):
+    fake_pool(tmp_path, monkeypatch)
+    began = time.monotonic()
+    with pytest.raises(benchlib.BenchError, match="hang guard after 0.02 minutes.*during 'hang'"):
+        with benchlib.NgspiceSession(tmp_path / "session", "title\n.end\n") as spice:
+            spice.do("hang")
+    assert 1.1 < time.monotonic() - began < 15
+    assert not benchlib._locked(tmp_path / "slots" / "slot0")
+
+
+def test_guard_counts_the_slot_time_of_the_run_not_of_the_bench(tmp_path, monkeypatch):
+    """Runs that follow each other in a slot, each under its guard, add up to more than one guard."""
+    fake_pool(tmp_path, monkeypatch)
+    began = time.monotonic()
+    for k in range(3):
+        benchlib.run_ngspice(tmp_path / f"run{k}", "title\n* fake: sleep 0.6\n.end\n")
+    assert time.monotonic() - began > 1.5
+
+
+def test_quick_run_is_not_stopped(tmp_path, monkeypatch):
+    fake_pool(tmp_path, monkeypatch, guard_min=1)
+    assert "batch run" in benchlib.run_ngspice(tmp_path / "run", "title\n.end\n")
+
+
+@pytest.mark.parametrize("value", ["", "ninety", "0", "-5", "nan", "inf"])
+def test_guard_needs_a_positive_number_of_minutes(tmp_path, monkeypatch, value):
+    fake_pool(tmp_path, monkeypatch)
+    monkeypatch.setenv("EMILC_RUN_GUARD_MIN", value)
+    with pytest.raises(benchlib.BenchError, match="EMILC_RUN_GUARD_MIN"):
+        benchlib.run_ngspice(tmp_path / "run", "title\n.end\n")
+    with pytest.raises(benchlib.BenchError, match="EMILC_RUN_GUARD_MIN"):
+        with benchlib.NgspiceSession(tmp_path / "session", "title\n.end\n"):
+            pass
+
+
+def test_guard_default_without_the_variable(monkeypatch):
+    monkeypatch.delenv("EMILC_RUN_GUARD_MIN", raising=False)
+    assert benchlib.run_guard_minutes() == benchlib.RUN_GUARD_MIN == 90.0
