@@ -361,6 +361,16 @@ follow one another (the model bench's block measurements, lockrange, jitter), th
 independent runs (the match and spine samples, the tune bench's bands), each class first come,
 first served.
 
+No time-out in the CI counts a run's wait for a slot, so a slower or busier machine makes the CI
+take longer, up to its own limit of 120 minutes, and never fails it for waiting: each ngspice run
+has a hang guard of 90 minutes of its own time in its slot (benches/benchlib.py), the flow one of
+60 minutes in its two slots (`flow/run.py`), and signoff's time-out of each bench run that takes
+slots (its `minutes`, which counts the wait too) is the CI's 120 minutes. In the CI run of
+61ce66c, on a machine shared with other work, two match samples had waited 5093 s and ran out of
+the 110 minutes that the bench had then (`docs/failures/ci-guard-counts-wait.md`). Each layout
+run's KLayout scripts have a temp directory of their own, so that the fault copies' builds run
+side by side (`docs/failures/layout-shared-temp-dir.md`).
+
 ## Set-up and the two commands
 
 The project needs the tools of this kind of machine: ngspice 45 with the kit's OSDI models, the
