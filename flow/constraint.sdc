@@ -83,8 +83,8 @@ foreach {first second} $sync_pairs {
 # time by design, and its release is taken again on each domain's own clock by those two flops,
 # so no clock edge of the raw rst_n has a meaning. That input alone is a false path, with a check
 # that it reaches nothing else. The synchronised resets (each rst_no flop to its domain's reset
-# pins, some 600 flops of clk through the buffer tree that repair_design builds) keep their
-# recovery and removal checks: no exception names them.
+# pins, the 549 flops of clk in make synth's netlist through the buffer tree that repair_design
+# builds) keep their recovery and removal checks: no exception names them.
 set rst_sync_cells [emilc_flops {u_clk_rst_sync.* u_main_cnt.u_ring_rst_sync.* u_repl_cnt.u_ring_rst_sync.*}]
 if {[llength $rst_sync_cells] != 6} {
   error "constraint.sdc: expected the 6 flops of the three reset synchronisers, found [llength $rst_sync_cells]"

@@ -84,13 +84,13 @@ the extracted block; both SIGNOFF PASS in the rehearsal):
 | drawn injector's charge per reference pulse (extracted, bench injx) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC |
 | area (ring.area_um2, injector.area_um2) | | ring 64129 um2 (228 x 281 um), injector 2059 um2 (56.2 x 36.7 um) | | |
 
-The ramp's peak phase error is met at every corner with 40 % margin or more: the injection
-delay's drift fell from about 34 ps to 11 ps at slow (the pulse path) and the model realigns by
-the measured curve. The frequency-step comparison at slow sits 3.7 points under its bound: after
-the +0.3 % step the transistors' phase creeps back by about 0.0005 UI a period once settled (the
-ring's frequency is still settling; `docs/failures/model-freq-step-fast.md`), which the model does
-not have. On the extracted ring 3.2 GHz lies higher in the band plan than on the schematic
-(bands 6, 7 and 5 at tt, slow and fast against 4, 5 and 3): at slow the loop runs in the top band
+In the rehearsal of 3e4ef7a the model's ramp (0 to 105 C in 10 ms with 1 % supply steps) gave a
+peak phase error of 0.046, 0.060 and 0.048 UI at tt, slow and fast, the larger of the two supply
+directions, against at most 0.1 UI. The frequency-step comparison at slow sits 3.7 points under
+its bound: after the +0.3 % step the transistors' phase creeps back by about 0.0005 UI a period
+once settled (the ring's frequency is still settling; `docs/failures/model-freq-step-fast.md`),
+which the model does not have. On the extracted ring 3.2 GHz lies higher in the band plan than on the schematic
+(bands 6, 7 and 4 at tt, slow and fast against 4, 5 and 3): at slow the loop runs in the top band
 at fine 85 of 127, and the 0 to 105 C ramp holds there (the model). The lock range at slow fell
 from 1.5 % on the schematic to 1.2 % on the extracted blocks (the row asks 1.0 %; the 2.0 % aim,
 which would leave 1.5 % after extraction, is on the pending list).
@@ -102,11 +102,13 @@ gave a least band step of -0.0001 to -0.0056 %, caught by the project's row band
 5 %), but no longer turns band_overlap: on the drawn ring bands 5 and 6 still overlap 51.1 to
 54.0 % (the row needs 50 %), as the extracted bands overlap 71 to 79 % where the schematic's
 overlapped 63 to 67 %; the band-switch slip (switches at l = 1 um) no longer turns ramp_lock (0
-lost locks at every corner; tc1 9.8e-4/K at tt against the design's 4.5e-4), since on the
-extracted ring the loop's bands hold at most two switched units. Those two stand on the pending
-list as misses. The layout fault (the Via1 row that ties the injector's dummy HBT base to its
-emitter bar left out of the layout script) is caught by LVS on `signoff/injector.toml` (15 nets
-in the layout against 14).
+lost locks at every corner; tc1 9.8e-4/K at tt against the design's 4.5e-4): on the extracted
+ring the loop's bands (6, 7 and 4) hold one, none and three switched units at tt, slow and fast,
+fewer than the schematic's (three, two and four), and at fast, with three units behind the
+slipped switches, tc1 went to 1.3e-3/K against 7.0e-4 and the ramp still lost no lock (peak
+0.049 UI). Those two stand on the pending list as misses. The layout fault (the Via1 row that
+ties the injector's dummy HBT base to its emitter bar left out of the layout script) is caught by
+LVS on `signoff/injector.toml` (15 nets in the layout against 14).
 
 The logic through the kit's stock OpenROAD flow (`flow/run.py`, the `flow` bench; figures from
 OpenSTA on the routed layout with the flow's OpenRCX extraction, one session per corner with
@@ -131,8 +133,8 @@ to `clk`; the only paths between the domains are the two 13-bit Gray buses into 
 synchronisers, each bounded at 6.3 ns of data path (0.9 of a ring/32 period) with no hold check
 on those paths alone; each synchroniser's two stages are held within 1.0 ns. The raw `rst_n`
 reaches only the three reset synchronisers and is the one false path; the synchronised reset of
-the clk domain (some 530 flops) is buffered into a tree by the flow's repair and timed for
-recovery and removal. The flow: CORNERS = slow fast, HOLD_SLACK_MARGIN 0.05 ns, CTS clusters of
+the clk domain (549 flops in `make synth`'s netlist, 2026-12-21) is buffered into a tree by the
+flow's repair and timed for recovery and removal. The flow: CORNERS = slow fast, HOLD_SLACK_MARGIN 0.05 ns, CTS clusters of
 8 and buffer distance 100 um, the tracks and global-route adjustment that `signoff help closing`
 gives for this kit, OR_SEED fixed; some 11 to 14 minutes on two threads, which it takes from the
 benches' ngspice pool (`flow/run.py`). Failures met: `docs/failures/flow-dont-touch.md`,

@@ -604,8 +604,10 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   band switches drawn at l = 1 um give 0 lost locks at every corner in the model's ramp (tc1
   9.83e-4 / 3.77e-5 / 1.33e-3 per K at tt / slow / fast against the design's 4.45e-4 / 6.94e-5 /
   7.01e-4), so the row ramp_lock does not fail: on the drawn ring the loop's 3.2 GHz lies in
-  bands 6, 7 and 5, with at most two switched units in, where the switches' resistance weighs
-  little (the fault and spec runs of [CI 3e4ef7a]).
+  bands 6, 7 and 4, with one, none and three switched units in, fewer than the schematic's
+  bands 4, 5 and 3 (three, two and four units); at fast, with three units behind the slipped
+  switches, the ramp still lost no lock (peak phase error 0.049 UI) (the fault and spec runs of
+  [CI 3e4ef7a]).
 
 **Not simulated**, besides the items above:
 
