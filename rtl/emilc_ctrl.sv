@@ -44,6 +44,7 @@ module emilc_ctrl
   logic            m_start, r_start, m_done, r_done;
   logic [1:0]      m_len, r_len;
   logic [CntW-1:0] m_count, r_count;
+  logic            unused_m_stall, r_stall;
 
   emilc_freq_cnt #(.Width(CntW)) u_main_cnt (
     .clk_i       (clk),
@@ -53,7 +54,8 @@ module emilc_ctrl
     .start_i     (m_start),
     .len_i       (m_len),
     .done_o      (m_done),
-    .count_o     (m_count)
+    .count_o     (m_count),
+    .stall_o     (unused_m_stall)
   );
 
   emilc_freq_cnt #(.Width(CntW)) u_repl_cnt (
@@ -64,7 +66,8 @@ module emilc_ctrl
     .start_i     (r_start),
     .len_i       (r_len),
     .done_o      (r_done),
-    .count_o     (r_count)
+    .count_o     (r_count),
+    .stall_o     (r_stall)
   );
 
   // ---- registers ----
@@ -72,7 +75,8 @@ module emilc_ctrl
   logic [4:0] ndiv;
   logic [2:0] man_cm, man_cr;
   logic [6:0] man_fm, man_fr;
-  logic       lol_seen, trk_fault, trk_step;
+  logic       lol_seen, trk_fault, trk_step, trk_nomove, code_end, lol_rep, cal_step;
+  logic [3:0] lol_max, lol_win;
   logic [3:0] state;
   logic [7:0] offset, lol_cnt, trk_cnt;
 
@@ -92,6 +96,8 @@ module emilc_ctrl
     .man_fm_o     (man_fm),
     .man_cr_o     (man_cr),
     .man_fr_o     (man_fr),
+    .lol_max_o    (lol_max),
+    .lol_win_o    (lol_win),
     .ready_i      (ready),
     .locked_i     (locked),
     .lol_seen_i   (lol_seen),
@@ -105,7 +111,11 @@ module emilc_ctrl
     .lol_cnt_i    (lol_cnt),
     .trk_cnt_i    (trk_cnt),
     .trk_fault_i  (trk_fault),
-    .trk_step_i   (trk_step)
+    .trk_step_i   (trk_step),
+    .code_end_i   (code_end),
+    .lol_rep_i    (lol_rep),
+    .trk_nomove_i (trk_nomove),
+    .cal_step_i   (cal_step)
   );
 
   // ---- sequencer ----
@@ -121,6 +131,8 @@ module emilc_ctrl
     .man_fm_i     (man_fm),
     .man_cr_i     (man_cr),
     .man_fr_i     (man_fr),
+    .lol_max_i    (lol_max),
+    .lol_win_i    (lol_win),
     .m_start_o    (m_start),
     .m_len_o      (m_len),
     .m_done_i     (m_done),
@@ -129,6 +141,7 @@ module emilc_ctrl
     .r_len_o      (r_len),
     .r_done_i     (r_done),
     .r_count_i    (r_count),
+    .r_stall_i    (r_stall),
     .cm_o         (cm),
     .fm_o         (fm),
     .cr_o         (cr),
@@ -141,6 +154,10 @@ module emilc_ctrl
     .lol_seen_o   (lol_seen),
     .trk_fault_o  (trk_fault),
     .trk_step_o   (trk_step),
+    .trk_nomove_o (trk_nomove),
+    .code_end_o   (code_end),
+    .lol_rep_o    (lol_rep),
+    .cal_step_o   (cal_step),
     .state_o      (state),
     .offset_o     (offset),
     .lol_cnt_o    (lol_cnt),

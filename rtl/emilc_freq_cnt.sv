@@ -13,6 +13,12 @@
 // of a window see the same pipeline delay, so the window is exactly W clk cycles long; the count
 // is the true number of ring/32 edges in it within +-1 (the two sample instants each fall
 // somewhere between two ring edges).
+// Stall: stall_o is high while bin_q has not changed for StallCycles clk cycles in a row (40 ns
+// with no ring/32 edge: a ring under 0.8 GHz, that is a stopped one). A running ring/32 clock
+// of 50 MHz or more (a ring of 1.6 GHz or more; the rings run 2.4 GHz and up in use) has an edge
+// every 20 ns, so bin_q changes at least every second cycle, or every third when the
+// synchroniser resolves an edge one cycle late. A window in which stall_o rose holds a short
+// count (the tracking refuses it).
 module emilc_freq_cnt #(
   parameter int unsigned Width = 13
 ) (
@@ -23,7 +29,8 @@ module emilc_freq_cnt #(
   input  logic             start_i,     // open a new window (restarts any window running)
   input  logic [1:0]       len_i,       // window length code, W = 256 << len_i
   output logic             done_o,      // one-cycle pulse: count_o holds a new window's count
-  output logic [Width-1:0] count_o      // ring/32 edges in the last window
+  output logic [Width-1:0] count_o,     // ring/32 edges in the last window
+  output logic             stall_o      // no ring/32 edge for StallCycles clk cycles (now)
 );
 
   // Settling time after start_i: 2 synchroniser flops and bin_q make 3 clk cycles of pipeline;
@@ -31,6 +38,7 @@ module emilc_freq_cnt #(
   // ring/32 divider chain.
   localparam int unsigned Settle = 8;
   localparam int unsigned TimerW = 11;  // counts W - 1 up to 2047
+  localparam int unsigned StallCycles = 4;  // cycles without a change of bin_q: stopped
 
   // ---- ring clock domain ----
   logic ring_rst_n;
@@ -79,6 +87,17 @@ module emilc_freq_cnt #(
   logic [Width-1:0]  count_q, count_d;
   logic              done_q, done_d;
   logic [TimerW-1:0] win_last;  // W - 1 for the stored length
+  logic [2:0]        still_q, still_d;  // cycles in a row with bin_q unchanged (saturating)
+
+  always_comb begin
+    if (bin_d != bin_q) begin
+      still_d = '0;
+    end else if (still_q != 3'd7) begin
+      still_d = still_q + 3'd1;
+    end else begin
+      still_d = still_q;
+    end
+  end
 
   always_comb begin
     win_last = TimerW'((256 << len_q) - 1);
@@ -125,6 +144,7 @@ module emilc_freq_cnt #(
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       bin_q    <= '0;
+      still_q  <= '0;
       phase_q  <= PhIdle;
       settle_q <= '0;
       timer_q  <= '0;
@@ -134,6 +154,7 @@ module emilc_freq_cnt #(
       done_q   <= 1'b0;
     end else begin
       bin_q    <= bin_d;
+      still_q  <= still_d;
       phase_q  <= phase_d;
       settle_q <= settle_d;
       timer_q  <= timer_d;
@@ -146,5 +167,6 @@ module emilc_freq_cnt #(
 
   assign done_o  = done_q;
   assign count_o = count_q;
+  assign stall_o = still_q >= 3'(StallCycles);
 
 endmodule

@@ -50,5 +50,6 @@ package emilc_pkg;
   localparam logic [3:0] AddrLolCnt = 4'hC;
   localparam logic [3:0] AddrTrkCnt = 4'hD;
   localparam logic [3:0] AddrFlags  = 4'hE;
+  localparam logic [3:0] AddrLolCfg = 4'hF;
 
 endpackage

@@ -24,6 +24,8 @@ module emilc_regs
   output logic [6:0] man_fm_o,
   output logic [2:0] man_cr_o,
   output logic [6:0] man_fr_o,
+  output logic [3:0] lol_max_o,    // LOLCFG[3:0]
+  output logic [3:0] lol_win_o,    // LOLCFG[7:4]
   // read-only values from the sequencer
   input  logic       ready_i,
   input  logic       locked_i,
@@ -38,13 +40,23 @@ module emilc_regs
   input  logic [7:0] lol_cnt_i,
   input  logic [7:0] trk_cnt_i,
   input  logic       trk_fault_i,  // tracking refused a replica window (sticky)
-  input  logic       trk_step_i    // tracking re-measured the fine step (sticky)
+  input  logic       trk_step_i,   // tracking re-measured the fine step (sticky)
+  input  logic       code_end_i,   // a fine code at 0 or 127 while locking or locked (sticky)
+  input  logic       lol_rep_i,    // a loss of lock within T of the one before (sticky)
+  input  logic       trk_nomove_i, // a tracking step did not move the count (sticky)
+  input  logic       cal_step_i    // Verify failed on a fine step estimate (sticky)
 );
 
   // Reset values: N = 16 (3.2 GHz from 200 MHz), tracking on, automatic mode, manual codes at
-  // band 0 and mid-scale fine.
+  // band 0 and mid-scale fine; LOLCFG: the 4th loss of a row of repeats (each within 1024 x
+  // 2^7 cycles, 1.31 ms, of the one before) ends in cal_fail. A recovery (band search to lock)
+  // takes 87 us, so a ring that slips again at once repeats in 0.1 to 0.2 ms, and a row of 4
+  // ends in cal_fail within 1 ms; losses further apart than 1.31 ms (an isolated disturbance,
+  // a reference glitch now and then) each recover on their own.
   localparam logic [4:0] NdivReset  = 5'd16;
   localparam logic [6:0] FineMid    = 7'd64;
+  localparam logic [3:0] LolMaxReset = 4'd4;
+  localparam logic [3:0] LolWinReset = 4'd7;
 
   logic       start_q, start_d;
   logic       manual_q, manual_d;
@@ -55,11 +67,9 @@ module emilc_regs
   logic [6:0] man_fm_q, man_fm_d;
   logic [2:0] man_cr_q, man_cr_d;
   logic [6:0] man_fr_q, man_fr_d;
+  logic [3:0] lol_max_q, lol_max_d;
+  logic [3:0] lol_win_q, lol_win_d;
   logic [7:0] rdata_q, rdata_d;
-
-  // wdata_i[7] is written to no register (every register is 7 bits or less, or read-only).
-  logic unused_wdata;
-  assign unused_wdata = wdata_i[7];
 
   // Write decode.
   always_comb begin
@@ -72,6 +82,8 @@ module emilc_regs
     man_fm_d  = man_fm_q;
     man_cr_d  = man_cr_q;
     man_fr_d  = man_fr_q;
+    lol_max_d = lol_max_q;
+    lol_win_d = lol_win_q;
     if (we_i) begin
       unique case (addr_i)
         AddrCtrl: begin
@@ -85,6 +97,10 @@ module emilc_regs
         AddrManFm: man_fm_d = wdata_i[6:0];
         AddrManCr: man_cr_d = wdata_i[2:0];
         AddrManFr: man_fr_d = wdata_i[6:0];
+        AddrLolCfg: begin
+          lol_max_d = wdata_i[3:0];
+          lol_win_d = wdata_i[7:4];
+        end
         default: ;  // read-only or unused address: the write is ignored
       endcase
     end
@@ -107,8 +123,10 @@ module emilc_regs
       AddrOffset: rdata_d = offset_i;
       AddrLolCnt: rdata_d = lol_cnt_i;
       AddrTrkCnt: rdata_d = trk_cnt_i;
-      AddrFlags:  rdata_d = {6'b0, trk_step_i, trk_fault_i};
-      default:    rdata_d = 8'h00;  // 0xF
+      AddrFlags:  rdata_d = {2'b0, cal_step_i, trk_nomove_i, lol_rep_i, code_end_i, trk_step_i,
+                             trk_fault_i};
+      AddrLolCfg: rdata_d = {lol_win_q, lol_max_q};
+      default:    rdata_d = 8'h00;
     endcase
   end
 
@@ -123,6 +141,8 @@ module emilc_regs
       man_fm_q  <= FineMid;
       man_cr_q  <= 3'd0;
       man_fr_q  <= FineMid;
+      lol_max_q <= LolMaxReset;
+      lol_win_q <= LolWinReset;
       rdata_q   <= 8'h00;
     end else begin
       start_q   <= start_d;
@@ -134,6 +154,8 @@ module emilc_regs
       man_fm_q  <= man_fm_d;
       man_cr_q  <= man_cr_d;
       man_fr_q  <= man_fr_d;
+      lol_max_q <= lol_max_d;
+      lol_win_q <= lol_win_d;
       rdata_q   <= rdata_d;
     end
   end
@@ -148,5 +170,7 @@ module emilc_regs
   assign man_fm_o     = man_fm_q;
   assign man_cr_o     = man_cr_q;
   assign man_fr_o     = man_fr_q;
+  assign lol_max_o    = lol_max_q;
+  assign lol_win_o    = lol_win_q;
 
 endmodule

@@ -10,7 +10,8 @@
 //                give each ring's fine step d32; fm_next_o, fr_next_o are the next trials, or
 //                after the last bit (last_o) the searched codes
 //   ver_win_i    the verification window ended: vbad_o (either ring off its target by more
-//                than target/128) and the saturated errors are registered
+//                than target/128, or either ring's fine step estimate d32 under N: d32_bad_o)
+//                and the saturated errors are registered
 //   ver_fix_i    the corrections are registered; fm_fix_o, fr_fix_o are the corrected codes
 module emilc_search
   import emilc_pkg::*;
@@ -38,6 +39,7 @@ module emilc_search
   output logic [6:0]              fm_next_o,
   output logic [6:0]              fr_next_o,
   output logic                    vbad_o,
+  output logic                    d32_bad_o,  // vbad_o for a fine step estimate too small
   output logic [6:0]              fm_fix_o,
   output logic [6:0]              fr_fix_o,
   output logic [7:0]              r_d32_o     // the replica's fine step (for the tracking)
@@ -53,8 +55,10 @@ module emilc_search
   // verification: the errors (saturated), the failed tolerance, the corrections
   logic signed [7:0] em_q, em_d, er_q, er_d;
   logic              vbad_q, vbad_d;
+  logic              d32_bad_q, d32_bad_d;
   logic signed [3:0] fixm_q, fixm_d, fixr_q, fixr_d;
   logic signed [DiffW-1:0] tol_v;
+  logic [7:0]        d32_min;
   logic [2:0]        band_next;
   logic [6:0]        fm_next, fr_next;
 
@@ -175,9 +179,19 @@ module emilc_search
     fr_fix_o = code_add(fr_i, fixr_q);
   end
 
+  // ---- verification: the fine step estimates' floor ----
+  // d32 is the count difference of 32 codes in 512-cycle windows, whose target is 32 N. The
+  // smallest fine LSB that a ring has is 0.15 % (the largest 0.3 %), so a real d32 is at least
+  // 32 x 0.0015 x 32 N = 1.536 N counts, less 2 for the two counts' +-1: 16.4 at N = 12, 22.6 at
+  // N = 16. An estimate under N (a step under 1/1024 = 0.098 % a code, two thirds of the
+  // smallest LSB) cannot come from a ring whose fine code works: a fine DAC that does not move
+  // the frequency gives 0 +- 2 (step32 returns 0 for a negative difference). Such an estimate
+  // fails the verification (the tracking could not step with it, and the correction would
+  // take 3 codes for any error). N is tgt_m_i >> 7 at the verification's 2048-cycle window.
   // ---- registers ----
   always_comb begin
     tol_v    = $signed({1'b0, tgt_m_i >> 7});
+    d32_min  = 8'(tgt_m_i >> 7);
     bit_d    = bit_q;
     lo_cnt_d = lo_cnt_q;
     hi_cnt_d = hi_cnt_q;
@@ -190,6 +204,7 @@ module emilc_search
     em_d     = em_q;
     er_d     = er_q;
     vbad_d   = vbad_q;
+    d32_bad_d = d32_bad_q;
     fixm_d   = fixm_q;
     fixr_d   = fixr_q;
     if (band_init_i) begin
@@ -220,7 +235,9 @@ module emilc_search
       if (bit_q != 3'd0) bit_d = bit_q - 3'd1;
     end
     if (ver_win_i) begin
-      vbad_d = err_m_i > tol_v || err_m_i < -tol_v || err_r_i > tol_v || err_r_i < -tol_v;
+      d32_bad_d = m_d32_q < d32_min || r_d32_q < d32_min;
+      vbad_d = err_m_i > tol_v || err_m_i < -tol_v || err_r_i > tol_v || err_r_i < -tol_v ||
+               d32_bad_d;
       em_d   = em_now;
       er_d   = er_now;
     end
@@ -244,6 +261,7 @@ module emilc_search
       em_q     <= '0;
       er_q     <= '0;
       vbad_q   <= 1'b0;
+      d32_bad_q <= 1'b0;
       fixm_q   <= '0;
       fixr_q   <= '0;
     end else begin
@@ -259,6 +277,7 @@ module emilc_search
       em_q     <= em_d;
       er_q     <= er_d;
       vbad_q   <= vbad_d;
+      d32_bad_q <= d32_bad_d;
       fixm_q   <= fixm_d;
       fixr_q   <= fixr_d;
     end
@@ -269,6 +288,7 @@ module emilc_search
   assign fm_next_o   = fm_next;
   assign fr_next_o   = fr_next;
   assign vbad_o      = vbad_q;
+  assign d32_bad_o   = d32_bad_q;
   assign r_d32_o     = r_d32_q;
 
 endmodule

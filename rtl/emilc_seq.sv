@@ -30,7 +30,10 @@
 //             target: a count measures frequency, not phase
 //   StLocked  locked; the running count leaving -1..+1 (any mean frequency error, flagged
 //             within ceil(2 / (16 N |d|)) windows) raises lol, counts the event and restarts
-//             from StBand
+//             from StBand. A loss within T = 1024 x 2^LOLCFG.win clk cycles of the one before
+//             is a repeat (FLAGS[3]); the LOLCFG.max-th loss of a row of repeats goes to StFail
+//             instead (LOLCFG.max = 0: never): a ring that locks and slips again and again
+//             (a few 0.01 % off, or a lock range at its edge) ends in cal_fail
 //   StFail    cal_fail, injection off, until CTRL.start
 //   StManual  CTRL.manual: codes and injection from the MAN registers; no calibration, no
 //             tracking, no lock detection
@@ -39,8 +42,12 @@
 // of tracking says how far the rings have drifted from the frequency that the calibration left
 // them at, and fr steps one LSB to stay at the code nearest that frequency. Each replica window
 // moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never changes band. A replica
-// window off its target by more than 1.56 % freezes it (trk_fault_o, FLAGS[0]); a re-measured
-// fine step shows in trk_step_o (FLAGS[1]).
+// window off its target by more than 1.56 %, or a window in which the replica counter stalled,
+// freezes it (trk_fault_o, FLAGS[0]); a re-measured fine step shows in trk_step_o (FLAGS[1]); a
+// step that did not move the replica's count is undone (trk_nomove_o, FLAGS[4]; the second in a
+// row freezes). FLAGS[2] (code_end_o): in StLockDet or StLocked a fine code at 0 or 127, the
+// end of its range, from which a drift on that side can no longer be followed. FLAGS[5]
+// (cal_step_o): the verification failed on a fine step estimate under N (emilc_search).
 module emilc_seq
   import emilc_pkg::*;
 (
@@ -56,6 +63,8 @@ module emilc_seq
   input  logic [6:0]      man_fm_i,
   input  logic [2:0]      man_cr_i,
   input  logic [6:0]      man_fr_i,
+  input  logic [3:0]      lol_max_i,  // LOLCFG: losses in a row of repeats that end in StFail
+  input  logic [3:0]      lol_win_i,  // LOLCFG: a repeat is a loss within 1024 << win cycles
   // main ring counter
   output logic            m_start_o,
   output logic [1:0]      m_len_o,
@@ -66,6 +75,7 @@ module emilc_seq
   output logic [1:0]      r_len_o,
   input  logic            r_done_i,
   input  logic [CntW-1:0] r_count_i,
+  input  logic            r_stall_i,
   // codes and flags
   output logic [2:0]      cm_o,
   output logic [6:0]      fm_o,
@@ -80,6 +90,10 @@ module emilc_seq
   output logic            lol_seen_o,
   output logic            trk_fault_o,
   output logic            trk_step_o,
+  output logic            trk_nomove_o,
+  output logic            code_end_o,
+  output logic            lol_rep_o,
+  output logic            cal_step_o,
   output logic [3:0]      state_o,
   output logic [7:0]      offset_o,
   output logic [7:0]      lol_cnt_o,
@@ -94,6 +108,7 @@ module emilc_seq
   localparam logic [2:0]  BandStart  = 3'd4;   // first band trial (MSB)
   localparam logic [6:0]  FineMid    = 7'd64;  // mid-scale fine code, first fine trial
   localparam int          DiffW      = CntW + 1;  // signed count differences
+  localparam int unsigned LolTW      = 26;    // T = 1024 << 15 at most, 2^25 cycles (335 ms)
 
   // ---- state ----
   seq_state_e       state_q, state_d;
@@ -109,6 +124,12 @@ module emilc_seq
   logic             lol_seen_q, lol_seen_d;
   logic             trk_fault_q, trk_fault_d;  // tracking refused a replica window
   logic             trk_step_q, trk_step_d;    // tracking re-measured the fine step
+  logic             trk_nomove_q, trk_nomove_d;  // a tracking step did not move the count
+  logic             code_end_q, code_end_d;    // a fine code at 0 or 127 while locking or locked
+  logic             lol_rep_q, lol_rep_d;      // a loss of lock within T of the one before
+  logic             cal_step_q, cal_step_d;    // Verify failed on a fine step estimate
+  logic [3:0]       lol_run_q, lol_run_d;      // losses in the present row of repeats
+  logic [LolTW-1:0] lol_t_q, lol_t_d;          // clk cycles since the last loss (saturating)
   logic [7:0]       offset_q, offset_d;
   logic [7:0]       lol_cnt_q, lol_cnt_d;
   logic [7:0]       trk_cnt_q, trk_cnt_d;
@@ -165,7 +186,7 @@ module emilc_seq
   );
 
   // ---- drift tracking (emilc_track) ----
-  logic       trk_clear, trk_apply, trk_fm_moved, trk_frozen, trk_relearned;
+  logic       trk_clear, trk_apply, trk_fm_moved, trk_frozen, trk_relearned, trk_nomove;
   logic [6:0] trk_fr, trk_fm;
   logic [8:0] unused_hstep;
 
@@ -176,6 +197,7 @@ module emilc_seq
     .run_i       (in_lockdet || in_locked),
     .track_en_i  (track_en_i),
     .done_i      (r_done_i),
+    .stall_i     (r_stall_i),
     .count_i     (r_count_i),
     .target_i    (tgt_r),
     .d32_i       (r_d32),
@@ -187,13 +209,14 @@ module emilc_seq
     .fm_o        (trk_fm),
     .fm_moved_o  (trk_fm_moved),
     .frozen_o    (trk_frozen),
+    .nomove_o    (trk_nomove),
     .relearned_o (trk_relearned),
     .hstep_o     (unused_hstep)
   );
 
   // ---- searches and verification (emilc_search) ----
   logic       srch_band_init, srch_band_win, srch_fine_win, srch_ver_win, srch_ver_fix;
-  logic       srch_last, srch_vbad;
+  logic       srch_last, srch_vbad, srch_d32_bad;
   logic [2:0] band_next;
   logic [6:0] fm_next, fr_next, fm_fix, fr_fix;
 
@@ -219,6 +242,7 @@ module emilc_seq
     .fm_next_o   (fm_next),
     .fr_next_o   (fr_next),
     .vbad_o      (srch_vbad),
+    .d32_bad_o   (srch_d32_bad),
     .fm_fix_o    (fm_fix),
     .fr_fix_o    (fr_fix),
     .r_d32_o     (r_d32)
@@ -233,6 +257,7 @@ module emilc_seq
   // - start_band: the band search's first trial, both counters started on 256-cycle windows
   //   (StWait's end, a loss of lock).
   logic start_codes, start_band;
+  logic [LolTW-1:0] lol_win_t;   // T in clk cycles
 
   always_comb begin
     start_codes = 1'b0;
@@ -260,6 +285,13 @@ module emilc_seq
     lol_seen_d = lol_seen_q;
     trk_fault_d = trk_fault_q;
     trk_step_d = trk_step_q;
+    trk_nomove_d = trk_nomove_q;
+    code_end_d = code_end_q;
+    lol_rep_d  = lol_rep_q;
+    cal_step_d = cal_step_q;
+    lol_run_d  = lol_run_q;
+    lol_t_d    = (lol_t_q == {LolTW{1'b1}}) ? lol_t_q : lol_t_q + 1'b1;
+    lol_win_t  = LolTW'(1024) << lol_win_i;
     offset_d   = offset_q;
     lol_cnt_d  = lol_cnt_q;
     trk_cnt_d  = trk_cnt_q;
@@ -289,6 +321,11 @@ module emilc_seq
       lol_seen_d = 1'b0;
       trk_fault_d = 1'b0;
       trk_step_d = 1'b0;
+      trk_nomove_d = 1'b0;
+      code_end_d = 1'b0;
+      lol_rep_d  = 1'b0;
+      cal_step_d = 1'b0;
+      lol_run_d  = '0;
       lol_d      = 1'b0;
       locked_d   = 1'b0;
       cal_fail_d = 1'b0;
@@ -366,6 +403,7 @@ module emilc_seq
                 state_d    = StFail;
                 cal_fail_d = 1'b1;
                 vstep_d    = 2'd0;
+                if (srch_d32_bad) cal_step_d = 1'b1;
               end else begin
                 srch_ver_fix = 1'b1;
                 vstep_d = 2'd2;
@@ -414,15 +452,34 @@ module emilc_seq
           end
           if (trk_frozen) trk_fault_d = 1'b1;
           if (trk_relearned) trk_step_d = 1'b1;
+          if (trk_nomove) trk_nomove_d = 1'b1;
+          if (fm_q == 7'd0 || fm_q == 7'd127 || fr_q == 7'd0 || fr_q == 7'd127) begin
+            code_end_d = 1'b1;
+          end
           if (lock_loss) begin
-            // Loss of lock: flag it, count it, recover from the band search.
+            // Loss of lock: flag it, count it; a repeat within T of the last one continues the
+            // row, else a row starts; the lol_max-th loss of a row ends in StFail, any other
+            // recovers from the band search.
             locked_d    = 1'b0;
             lol_d       = 1'b1;
             lol_seen_d  = 1'b1;
             if (lol_cnt_q != 8'hFF) lol_cnt_d = lol_cnt_q + 8'd1;
             ready_d     = 1'b0;
-            start_codes = 1'b1;
-            start_band  = 1'b1;
+            lol_t_d     = '0;
+            if (lol_run_q != 4'd0 && lol_t_q < lol_win_t) begin
+              lol_rep_d = 1'b1;
+              lol_run_d = (lol_run_q == 4'hF) ? lol_run_q : lol_run_q + 4'd1;
+            end else begin
+              lol_run_d = 4'd1;
+            end
+            if (lol_max_i != 4'd0 && lol_run_d >= lol_max_i) begin
+              state_d    = StFail;
+              cal_fail_d = 1'b1;
+              inj_d      = 1'b0;
+            end else begin
+              start_codes = 1'b1;
+              start_band  = 1'b1;
+            end
           end
         end
 
@@ -473,6 +530,12 @@ module emilc_seq
       lol_seen_q <= 1'b0;
       trk_fault_q <= 1'b0;
       trk_step_q <= 1'b0;
+      trk_nomove_q <= 1'b0;
+      code_end_q <= 1'b0;
+      lol_rep_q  <= 1'b0;
+      cal_step_q <= 1'b0;
+      lol_run_q  <= '0;
+      lol_t_q    <= '0;
       offset_q   <= '0;
       lol_cnt_q  <= '0;
       trk_cnt_q  <= '0;
@@ -499,6 +562,12 @@ module emilc_seq
       lol_seen_q <= lol_seen_d;
       trk_fault_q <= trk_fault_d;
       trk_step_q <= trk_step_d;
+      trk_nomove_q <= trk_nomove_d;
+      code_end_q <= code_end_d;
+      lol_rep_q  <= lol_rep_d;
+      cal_step_q <= cal_step_d;
+      lol_run_q  <= lol_run_d;
+      lol_t_q    <= lol_t_d;
       offset_q   <= offset_d;
       lol_cnt_q  <= lol_cnt_d;
       trk_cnt_q  <= trk_cnt_d;
@@ -528,6 +597,10 @@ module emilc_seq
   assign lol_seen_o = lol_seen_q;
   assign trk_fault_o = trk_fault_q;
   assign trk_step_o = trk_step_q;
+  assign trk_nomove_o = trk_nomove_q;
+  assign code_end_o = code_end_q;
+  assign lol_rep_o  = lol_rep_q;
+  assign cal_step_o = cal_step_q;
   assign state_o    = state_q;
   assign offset_o   = offset_q;
   assign lol_cnt_o  = lol_cnt_q;

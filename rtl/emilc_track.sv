@@ -35,13 +35,39 @@
 // target, and a real drift that large would have taken the main out of its lock range. Such a
 // window freezes the tracking (no more steps, the codes stay) and raises frozen_o until clear_i;
 // a stopped or dead replica is one.
+// Short windows: a window during which the replica counter stalled (stall_i, no ring/32 edge
+// for 4 clk cycles) is refused the same way, whatever its count; and a stall seen at stage B or C
+// freezes the tracking and applies nothing. A replica that stops 4 or more cycles before a
+// window's end is seen before that window's step (its count is short by at most the edges of
+// the synchroniser's 3-cycle pipeline and one cycle, under 1.5 counts; the next window is
+// refused), so no step is taken on the short count of a stopping replica.
+// Step check: a step is kept only when the next window shows that it moved the count. With c1 =
+// H / 8 the count of one 2048-cycle window that one code moves, the next window's count c_new
+// against the deciding window's c_old is expected at c_old + r + s c1 (s = +1 up, -1 down, r the
+// drift a window). The step is kept when s (c_new - c_old) >= c1 / 2 (r taken as 0), or, when
+// the two windows before the step were at one code, when s (c_new - c_old - r) >= c1 / 2 with
+// r = c_old - c_older (a fast drift's share taken out). Else it is undone (the code back, fm
+// with it) and nomove_o is set; a second such step in a row (no kept step between) also
+// freezes the tracking. A count's error telescopes (it is the difference of two sample
+// phases), so c_new - c_old is off by less than 2 counts: at c1 = 4.1 (N = 16, a 0.2 % LSB) a
+// code that moves nothing (0 +- 2, plus the drift against the step that called for it) and a
+// working one (c1 +- 2, less a slow drift) fall on their own sides of c1 / 2. A code that moves
+// nothing fails both forms (with r the drift comes out, leaving 0 +- 4). At smaller c1 (2.3 at
+// N = 12 and a 0.15 % LSB) a working step can fail both now and then on the counts' noise: it
+// is taken again at a later decision, once two windows at the code give the check its r, and it
+// takes two in a row to freeze. A fast run (a step within 3 windows of a kept step in the same
+// direction: only the one-window rule steps that often) is not checked after its first step:
+// with a step every window or two, a working ring in a drift of that rate and a dead code at a
+// constant offset give the same counts, and the drift would undo the run's working steps. The
+// run's first step is checked, and a dead code fails it (its count does not move) unless the
+// replica's own frequency jumps the right way in that very window.
 // Each replica window moves fm one LSB towards clamp(fr + offset, 0, 127). Tracking never
 // changes band. A window's end is handled over three clk cycles:
-//   A (done_i): the plausibility check; the count into the history; S and 4 count - cref
-//     registered;
+//   A (done_i): the plausibility check (and the stall); the last step's check; the count into
+//     the history; S and 4 count - cref registered;
 //   B: the comparisons with the thresholds (registered from H, n and the last step), the
 //     quiet-reversal judgement;
-//   C (apply_o): the step and fm's move; the sequencer takes fr_o and fm_o.
+//   C (apply_o): the step (or the undo) and fm's move; the sequencer takes fr_o and fm_o.
 module emilc_track
   import emilc_pkg::*;
 (
@@ -51,6 +77,7 @@ module emilc_track
   input  logic            run_i,      // in StLockDet or StLocked
   input  logic            track_en_i,
   input  logic            done_i,     // a replica window's end
+  input  logic            stall_i,    // the replica counter has stalled (now)
   input  logic [CntW-1:0] count_i,    // its count
   input  logic [CntW-1:0] target_i,   // its target (N x 128 for 2048 cycles)
   input  logic [7:0]      d32_i,      // the calibration's step estimate
@@ -62,6 +89,7 @@ module emilc_track
   output logic [6:0]      fm_o,
   output logic            fm_moved_o, // fm_o differs from fm_i (a step for TRKCNT)
   output logic            frozen_o,   // a window was refused; tracking frozen until clear_i
+  output logic            nomove_o,   // a step did not move the count and was undone
   output logic            relearned_o,// H was re-measured since clear_i
   output logic [8:0]      hstep_o     // H, for the benches
 );
@@ -93,12 +121,33 @@ module emilc_track
   logic             fresh_q, fresh_d;        // no full-S decision since the last step
   logic             frozen_q, frozen_d;
   logic             relearned_q, relearned_d;
+  logic             stall_win_q, stall_win_d;  // stall_i seen since the last window's end
+  logic             chk_q, chk_d;            // a step waits for its check at the next window
+  logic             chk_up_q, chk_up_d;      // its direction
+  logic             chk_trend_q, chk_trend_d;// its check takes the drift r from two windows
+  logic             undo_b_q, undo_b_d, undo_c_q, undo_c_d;  // the step is being undone
+  logic             unmoved_q, unmoved_d;    // the last checked step was undone
+  logic             nomove_q, nomove_d;
 
   // ---- stage A ----
   logic [SumW-1:0]        s_now;
   logic signed [DevW-1:0] dev1_now;
   logic [CntW-1:0]        off_target;
   logic                   implausible;
+
+  // the step check, in 16ths of a count (16 c1 = 2 H): moved = 16 s (c_new - c_old - r)
+  localparam int ChkW = CntW + 7;   // (the difference of two counts, times 16, signed)
+  logic signed [ChkW-1:0] chk_d1, chk_r, chk_moved0, chk_moved1, chk_half;
+  logic                   chk_ok;
+
+  always_comb begin
+    chk_d1 = ($signed({7'd0, count_i}) - $signed({7'd0, hist_q[0]})) <<< 4;
+    chk_r  = ($signed({7'd0, hist_q[0]}) - $signed({7'd0, hist_q[1]})) <<< 4;
+    chk_moved0 = chk_up_q ? chk_d1 : -chk_d1;                  // r = 0
+    chk_moved1 = chk_up_q ? chk_d1 - chk_r : chk_r - chk_d1;   // r from the two windows before
+    chk_half   = $signed({(ChkW-9)'(0), hstep_q});             // 16 c1 / 2 = H
+    chk_ok     = chk_moved0 >= chk_half || (chk_trend_q && chk_moved1 >= chk_half);
+  end
 
   always_comb begin
     s_now    = SumW'(count_i) + SumW'(hist_q[0]) + SumW'(hist_q[1]) + SumW'(hist_q[2]);
@@ -161,7 +210,7 @@ module emilc_track
   // ---- stage B ----
   logic signed [DevW-1:0] dev_s4;
   logic                   fast_dn, fast_up, sum_dn, sum_up, want_dn, want_up, by_sum;
-  logic                   reversal, judge, keep_back, trk_down, trk_up;
+  logic                   reversal, judge, keep_back, trk_down, trk_up, hold_chk;
   logic [DevW-1:0]        mag_now, mag_prev;
   logic [DevW:0]          mag_sum;
   logic                   unused_half;
@@ -190,8 +239,11 @@ module emilc_track
     h_new     = (h_meas < h_lo) ? h_lo : h_meas;
     unused_half = mag_sum[0];
     keep_back = mag_now > mag_prev + DevW'(JudgeMgn);
-    trk_down  = want_dn && (!judge || keep_back);
-    trk_up    = want_up && (!judge || keep_back);
+    // after an undone step, the next step waits for two windows at the code (its check then
+    // has the drift r)
+    hold_chk  = unmoved_q && nwin_q < 2'd2;
+    trk_down  = want_dn && (!judge || keep_back) && !hold_chk;
+    trk_up    = want_up && (!judge || keep_back) && !hold_chk;
   end
 
   // ---- stage C ----
@@ -201,7 +253,9 @@ module emilc_track
 
   always_comb begin
     fr_trk = fr_i;
-    if (stepdn_q && fr_i != 7'd0) begin
+    if (stall_i) begin
+      fr_trk = fr_i;   // the replica stalls: nothing is applied
+    end else if (stepdn_q && fr_i != 7'd0) begin
       fr_trk = fr_i - 7'd1;
     end else if (stepup_q && fr_i != 7'd127) begin
       fr_trk = fr_i + 7'd1;
@@ -215,14 +269,16 @@ module emilc_track
       fm_goal = goal_s[6:0];
     end
     fm_o = fm_i;
-    if (fm_goal > fm_i) begin
+    if (stall_i) begin
+      fm_o = fm_i;
+    end else if (fm_goal > fm_i) begin
       fm_o = fm_i + 7'd1;
     end else if (fm_goal < fm_i) begin
       fm_o = fm_i - 7'd1;
     end
     fr_o       = fr_trk;
-    fm_moved_o = fm_goal != fm_i;
-    apply_o    = run_i && trk_c_q;
+    fm_moved_o = fm_goal != fm_i && !stall_i;
+    apply_o    = run_i && trk_c_q && !stall_i;
   end
 
   // ---- the stages' registers ----
@@ -249,6 +305,14 @@ module emilc_track
     fresh_d     = fresh_q;
     frozen_d    = frozen_q;
     relearned_d = relearned_q;
+    stall_win_d = stall_win_q || stall_i;
+    chk_d       = chk_q;
+    chk_up_d    = chk_up_q;
+    chk_trend_d = chk_trend_q;
+    undo_b_d    = undo_b_q;
+    undo_c_d    = undo_c_q;
+    unmoved_d   = unmoved_q;
+    nomove_d    = nomove_q;
     if (clear_i) begin
       nwin_d      = 2'd0;
       cref_ok_d   = 1'b0;
@@ -259,15 +323,29 @@ module emilc_track
       relearned_d = 1'b0;
       pquiet_d    = 1'b0;
       fresh_d     = 1'b0;
+      stall_win_d = 1'b0;
+      chk_d       = 1'b0;
+      undo_b_d    = 1'b0;
+      undo_c_d    = 1'b0;
+      unmoved_d   = 1'b0;
+      nomove_d    = 1'b0;
     end else if (run_i) begin
+      if (done_i) stall_win_d = stall_i;
       if (done_i && !track_en_i) begin
         // tracking off: a new cref is taken when it is turned on again
         nwin_d    = 2'd0;
         cref_ok_d = 1'b0;
+        chk_d     = 1'b0;
+      end
+      // a stall while a window's end is handled: freeze, apply nothing
+      if (stall_i && (trk_b_q || trk_c_q)) begin
+        frozen_d = 1'b1;
+        trk_b_d  = 1'b0;
+        trk_c_d  = 1'b0;
       end
       // stage A
       if (done_i && track_en_i && !frozen_q) begin
-        if (implausible) begin
+        if (implausible || stall_win_q || stall_i) begin
           frozen_d = 1'b1;
           trk_b_d  = 1'b0;
         end else begin
@@ -279,6 +357,18 @@ module emilc_track
           dev1_d  = dev1_now;
           sfull_d = nwin_q == 2'd3;
           trk_b_d = cref_ok_q;
+          if (chk_q) begin
+            chk_d = 1'b0;
+            if (chk_ok) begin
+              unmoved_d = 1'b0;
+            end else begin
+              // the step moved nothing: undo it; the second in a row freezes
+              undo_b_d  = 1'b1;
+              nomove_d  = 1'b1;
+              unmoved_d = 1'b1;
+              if (unmoved_q) frozen_d = 1'b1;
+            end
+          end
           if (!cref_ok_q && nwin_q == 2'd3) begin
             cref_d     = s_now;
             cref_ok_d  = 1'b1;
@@ -291,7 +381,15 @@ module emilc_track
         end
       end
       // stage B
-      if (trk_b_q) begin
+      if (trk_b_q && !stall_i && undo_b_q) begin
+        // the undo of the last step (also when this window froze the tracking)
+        trk_b_d  = 1'b0;
+        undo_b_d = 1'b0;
+        undo_c_d = 1'b1;
+        trk_c_d  = track_en_i;
+        stepdn_d = chk_up_q;
+        stepup_d = !chk_up_q;
+      end else if (trk_b_q && !stall_i) begin
         trk_b_d  = 1'b0;
         trk_c_d  = track_en_i && !frozen_q;
         stepdn_d = trk_down;
@@ -307,10 +405,26 @@ module emilc_track
         end
       end
       // stage C
-      if (trk_c_q) begin
+      if (trk_c_q && !stall_i && undo_c_q) begin
+        trk_c_d  = 1'b0;
+        undo_c_d = 1'b0;
+        if (nsince_q != 5'd31) nsince_d = nsince_q + 5'd1;
+        if (fr_trk != fr_i) begin
+          nwin_d   = 2'd0;   // back at the old code: S is taken afresh
+          fresh_d  = 1'b0;   // no quiet-reversal judgement against an undone step
+          pquiet_d = 1'b0;
+        end
+      end else if (trk_c_q && !stall_i) begin
         trk_c_d = 1'b0;
         if (nsince_q != 5'd31) nsince_d = nsince_q + 5'd1;
         if (fr_trk != fr_i) begin
+          // the step waits for its check (unless it continues a fast run: within 3 windows of
+          // a kept step in its direction); a drift r can be taken from the two windows before
+          // it when they were at one code
+          chk_d       = !(stepped_q && !unmoved_q && nsince_q <= 5'd2 &&
+                          (last_up_q == (fr_trk > fr_i)));
+          chk_up_d    = fr_trk > fr_i;
+          chk_trend_d = nwin_q >= 2'd2;
           nwin_d     = 2'd0;   // a step: S is taken afresh at the new code
           stepped_d  = 1'b1;
           last_up_d  = fr_trk > fr_i;
@@ -350,6 +464,14 @@ module emilc_track
       fresh_q     <= 1'b0;
       frozen_q    <= 1'b0;
       relearned_q <= 1'b0;
+      stall_win_q <= 1'b0;
+      chk_q       <= 1'b0;
+      chk_up_q    <= 1'b0;
+      chk_trend_q <= 1'b0;
+      undo_b_q    <= 1'b0;
+      undo_c_q    <= 1'b0;
+      unmoved_q   <= 1'b0;
+      nomove_q    <= 1'b0;
     end else begin
       hist_q      <= hist_d;
       nwin_q      <= nwin_d;
@@ -376,11 +498,20 @@ module emilc_track
       fresh_q     <= fresh_d;
       frozen_q    <= frozen_d;
       relearned_q <= relearned_d;
+      stall_win_q <= stall_win_d;
+      chk_q       <= chk_d;
+      chk_up_q    <= chk_up_d;
+      chk_trend_q <= chk_trend_d;
+      undo_b_q    <= undo_b_d;
+      undo_c_q    <= undo_c_d;
+      unmoved_q   <= unmoved_d;
+      nomove_q    <= nomove_d;
     end
   end
 
   assign frozen_o    = frozen_q;
   assign relearned_o = relearned_q;
+  assign nomove_o    = nomove_q;
   assign hstep_o     = hstep_q;
 
 endmodule

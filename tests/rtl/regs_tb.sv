@@ -1,8 +1,9 @@
 // regs_tb: unit bench of emilc_regs. Checks the reset values, that every read-write register
 // reads back what was written (two patterns, only its implemented bits), that CTRL.start gives
 // one start pulse and reads 0, that writes to read-only addresses change nothing, that each
-// read-only address shows its input (FLAGS, 0xE, both bits), that 0xF reads 0, and that reg_rdata follows
-// reg_addr one clk edge later. Self-checking: prints each failure, exits non-zero on any.
+// read-only address shows its input (FLAGS, 0xE, each of its six bits in its place), that LOLCFG
+// (0xF) resets to 0x74, reads back all 8 bits and drives lol_max and lol_win, and that reg_rdata
+// follows reg_addr one clk edge later. Self-checking: prints each failure, exits non-zero on any.
 `timescale 1ns / 1ps
 module regs_tb;
   import emilc_pkg::*;
@@ -22,6 +23,8 @@ module regs_tb;
   logic [6:0] fm = 7'h55, fr = 7'h2A;
   logic [7:0] offset = 8'hF5, lol_cnt = 8'h03, trk_cnt = 8'hC4;
   logic trk_fault = 1'b1, trk_step = 1'b0;
+  logic code_end = 1'b1, lol_rep = 1'b0, trk_nomove = 1'b1, cal_step = 1'b0;
+  logic [3:0] lol_max, lol_win;
   int errors = 0, checks = 0, starts = 0;
 
   emilc_regs dut (
@@ -30,7 +33,9 @@ module regs_tb;
     .ndiv_o(ndiv), .man_cm_o(man_cm), .man_fm_o(man_fm), .man_cr_o(man_cr), .man_fr_o(man_fr),
     .ready_i(ready), .locked_i(locked), .lol_seen_i(lol_seen), .cal_fail_i(cal_fail),
     .state_i(state), .cm_i(cm), .fm_i(fm), .cr_i(cr), .fr_i(fr), .offset_i(offset),
-    .lol_cnt_i(lol_cnt), .trk_cnt_i(trk_cnt), .trk_fault_i(trk_fault), .trk_step_i(trk_step)
+    .lol_cnt_i(lol_cnt), .trk_cnt_i(trk_cnt), .trk_fault_i(trk_fault), .trk_step_i(trk_step),
+    .code_end_i(code_end), .lol_rep_i(lol_rep), .trk_nomove_i(trk_nomove), .cal_step_i(cal_step),
+    .lol_max_o(lol_max), .lol_win_o(lol_win)
   );
 
   always #5 clk = ~clk;
@@ -67,6 +72,12 @@ module regs_tb;
     expect_rd(AddrManFm, 8'd64, "reset MAN_FM");
     expect_rd(AddrManCr, 8'd0, "reset MAN_CR");
     expect_rd(AddrManFr, 8'd64, "reset MAN_FR");
+    expect_rd(AddrLolCfg, 8'h74, "reset LOLCFG");
+    checks++;
+    if (lol_max !== 4'd4 || lol_win !== 4'd7) begin
+      errors++;
+      $display("FAIL regs: reset lol_max %0d lol_win %0d, expected 4 and 7", lol_max, lol_win);
+    end
     // Read-write registers: two patterns each, only the implemented bits read back.
     for (int p = 0; p < 2; p++) begin
       logic [7:0] v;
@@ -76,6 +87,12 @@ module regs_tb;
       wr(AddrManFm, v); expect_rd(AddrManFm, v & 8'h7F, "MAN_FM read-back");
       wr(AddrManCr, ~v); expect_rd(AddrManCr, ~v & 8'h07, "MAN_CR read-back");
       wr(AddrManFr, ~v); expect_rd(AddrManFr, ~v & 8'h7F, "MAN_FR read-back");
+      wr(AddrLolCfg, ~v); expect_rd(AddrLolCfg, ~v, "LOLCFG read-back");
+    end
+    checks++;
+    if (lol_max !== 4'h5 || lol_win !== 4'hA) begin
+      errors++;
+      $display("FAIL regs: LOLCFG 0xA5 gave lol_max %h lol_win %h", lol_max, lol_win);
     end
     checks++;
     if (ndiv !== 5'h1A || man_cm !== 3'h2 || man_fm !== 7'h5A || man_cr !== 3'h5 ||
@@ -102,7 +119,7 @@ module regs_tb;
                starts, manual, man_inj_en, track_en);
     end
     // Read-only addresses show their inputs, and writes to them change nothing.
-    for (int a = 2; a < 16; a++) begin
+    for (int a = 2; a < 15; a++) begin
       if (a >= 3 && a <= 6) continue;
       wr(4'(a), 8'hA5);
     end
@@ -114,14 +131,15 @@ module regs_tb;
     expect_rd(AddrOffset, 8'hF5, "OFFSET");
     expect_rd(AddrLolCnt, 8'h03, "LOLCNT");
     expect_rd(AddrTrkCnt, 8'hC4, "TRKCNT");
-    expect_rd(AddrFlags, 8'h01, "FLAGS");
-    expect_rd(4'hF, 8'h00, "0xF");
+    expect_rd(AddrFlags, 8'h15, "FLAGS");
+    expect_rd(AddrLolCfg, 8'hA5, "LOLCFG kept through the read-only writes");
     expect_rd(AddrManFm, 8'h25 ^ 8'h7F, "MAN_FM kept through the read-only writes");
     // STATUS bits in place: change each input and read again.
     ready = 1'b0; locked = 1'b1; lol_seen = 1'b0; cal_fail = 1'b1; state = 4'h9;
     expect_rd(AddrStatus, 8'h9A, "STATUS with the other bits");
-    trk_fault = 1'b0; trk_step = 1'b1;
-    expect_rd(AddrFlags, 8'h02, "FLAGS with the other bit");
+    trk_fault = 1'b0; trk_step = 1'b1; code_end = 1'b0; lol_rep = 1'b1; trk_nomove = 1'b0;
+    cal_step = 1'b1;
+    expect_rd(AddrFlags, 8'h2A, "FLAGS with the other bits");
     // Read latency: the data of a new address appears at the next clk edge, not before.
     @(negedge clk); addr = AddrCm;
     @(posedge clk); #1;

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Runs the RTL's own Icarus benches (each self-checking: prints its failures, exits non-zero on
 # any): the counter, the Gray crossing, the registers, the searches, lock detection, tracking, the whole
-# sequence, and the lock, loss-of-lock and tracking cases of the whole controller; then the reset
+# sequence, the lock, loss-of-lock and tracking cases and the faults of the whole controller; then the reset
 # test, which must report 0 unknown output bits and 0 bits off their reset values. Exits non-zero
 # when any bench fails, does not compile or does not run. Work files: build/logic/rtl-test/.
 set -u
@@ -12,7 +12,7 @@ cd "$root" || exit 2
 command -v iverilog > /dev/null && command -v vvp > /dev/null || {
   echo "rtl-test: iverilog or vvp not found" >&2; exit 2; }
 failed=0
-for tb in freq_cnt gray_sync regs search lock_det track seq lock_cases; do
+for tb in freq_cnt gray_sync regs search lock_det track seq lock_cases faults; do
   if ! iverilog -g2012 -o "$out/$tb.vvp" -c rtl/emilc_ctrl.f "tests/rtl/${tb}_tb.sv" \
       2> "$out/$tb.compile.log"; then
     cat "$out/$tb.compile.log" >&2

@@ -5,7 +5,10 @@
 // steps) that moves the target N x 200 MHz against the bands. For N = 12 and 16 at each: the band chosen is the one whose mid-scale frequency is
 // nearest the target, unless two are within one 256-cycle count (0.4 %) of each other; after the
 // correction each ring's fine code is its nearest code or the one under it; vbad_o stays 0. Then
-// a target above every band and one under every band: vbad_o is 1.
+// a target above every band and one under every band: vbad_o is 1. Then the fine step estimates'
+// floor (d32 >= N): at N = 12 and 16, a replica or a main whose fine code moves nothing (LSB 0)
+// or 0.05 % or 0.06 % (d32 0.68 N, over half the floor) sets d32_bad_o and vbad_o; an LSB of 0.15 % (the
+// smallest a ring has) and one of 0.3 % (the largest) do not set d32_bad_o.
 // Every wait is a fixed count of clk cycles. Self-checking: prints each failure, exits non-zero
 // on any. emilc_search is new (the searches were inside emilc_seq in commit 3f4bd4c), so this
 // bench has no run on that RTL. It passes on the repaired RTL (make rtl-test, 2026-12-20).
@@ -26,13 +29,14 @@ module search_tb;
   logic signed [DiffW-1:0] err_m = '0, err_r = '0;
   logic [2:0] cm = 3'd4;
   logic [6:0] fm = 7'd64, fr = 7'd64;
-  logic last, vbad;
+  logic last, vbad, d32_bad;
   logic [2:0] band_next;
   logic [6:0] fm_next, fr_next, fm_fix, fr_fix;
   logic [7:0] r_d32;
   int errors = 0, checks = 0;
   int unsigned seed = 32'd20122026;
   real scale = 1.0;
+  real lsb_m = 1.0, lsb_r = 1.0;   // the main's and the replica's fine step, times the model's
   logic [2:0] cap_band;
   logic [6:0] cap_fm, cap_fr;   // the rings' frequency factor (a case moves the target against the bands)
 
@@ -41,7 +45,7 @@ module search_tb;
     .fine_win_i(fine_win), .ver_win_i(ver_win), .ver_fix_i(ver_fix), .m_count_i(m_count),
     .r_count_i(r_count), .tgt_m_i(tgt_m), .tgt_r_i(tgt_r), .err_m_i(err_m), .err_r_i(err_r),
     .cm_i(cm), .fm_i(fm), .fr_i(fr), .last_o(last), .band_next_o(band_next), .fm_next_o(fm_next),
-    .fr_next_o(fr_next), .vbad_o(vbad), .fm_fix_o(fm_fix), .fr_fix_o(fr_fix), .r_d32_o(r_d32)
+    .fr_next_o(fr_next), .vbad_o(vbad), .d32_bad_o(d32_bad), .fm_fix_o(fm_fix), .fr_fix_o(fr_fix), .r_d32_o(r_d32)
   );
 
   always #5 clk = ~clk;
@@ -57,7 +61,8 @@ module search_tb;
   function automatic real f(int band, int fine, real mis);
     real d;
     d = fine - 64;
-    return Base * (Ratio ** band) * (1.0 + Lsb * d + Bow * d * d) * (1.0 + mis) * scale;
+    return Base * (Ratio ** band) * (1.0 + Lsb * (mis == 0.0 ? lsb_m : lsb_r) * d + Bow * d * d) *
+           (1.0 + mis) * scale;
   endfunction
 
   function automatic int cnt(real freq, int w);
@@ -171,6 +176,27 @@ module search_tb;
     scale = 1.6;   // every band over the target
     search(12, 12 * 200.0e6, bad);
     expect_true(bad, "a target under every band: vbad_o not set");
+    // the step estimates' floor
+    scale = 1.0;
+    for (int n = 12; n <= 16; n += 4) begin
+      real lsbs[6];
+      bit  want[6];
+      // 0.06 %: d32 = (32 x 0.0006 + 0.002 of the bow) 32 N +- 2 = 0.68 N +- 2, under N, over N / 2
+      lsbs = '{0.0, 0.25, 0.3, 0.75, 1.0, 1.5};
+      want = '{1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
+      for (int j = 0; j < 6; j++) begin
+        for (int ring = 0; ring < 2; ring++) begin
+          lsb_m = (ring == 0) ? lsbs[j] : 1.0;
+          lsb_r = (ring == 1) ? lsbs[j] : 1.0;
+          search(n, n * 200.0e6, bad);
+          expect_true(d32_bad === want[j] && (!want[j] || bad),
+                      $sformatf("N = %0d, the %s's LSB %0.2f %%: d32_bad_o %0b, vbad_o %0b", n,
+                                ring == 0 ? "main" : "replica", 0.2 * lsbs[j], d32_bad, bad));
+        end
+      end
+    end
+    lsb_m = 1.0;
+    lsb_r = 1.0;
     $display("search_tb: %0d checks, %0d failures", checks, errors);
     if (errors != 0) $fatal(1, "search_tb failed");
     $finish;

@@ -15,11 +15,17 @@
 // - a fast drift that goes on slowly: the replica within 0.6 step from the 10th slow window on
 //   (0.85 step with the same-direction threshold of commit 3f4bd4c, taken from n alone with a
 //   share of 0 for n <= 5, tried on a copy of this module);
-// - a window of count 0 (a stopped replica): frozen_o, no step after it; clear_i unfreezes.
+// - a window of count 0 (a stopped replica): frozen_o, no step after it; clear_i unfreezes;
+// - a fine code that moves nothing with the replica two steps fast: step, undo, step, undo
+//   (four changes of fr), frozen_o and nomove_o, fr where it was;
+// - a stall_i of 6 cycles inside a window 20 counts short, and a stall_i in the cycle after a
+//   window 20 counts short: no step, frozen_o.
 // Every wait is a fixed count of clk cycles. Self-checking: prints each failure, exits non-zero
 // on any. emilc_track is new (the tracking was inside emilc_seq in commit 3f4bd4c), so this bench
 // has no run on that RTL; its stopped-replica and step cases failed there in lock_cases_tb.sv. It
-// passes on the repaired RTL (make rtl-test, 2026-12-20).
+// passes on the repaired RTL (make rtl-test, 2026-12-20; with the step check, the stall and
+// their cases, 2026-12-21; the module's ports changed, so the new cases have no run on the RTL
+// of commit 7cc673d: their faults failed there in faults_tb.sv).
 `timescale 1ns / 1ps
 module track_tb;
   import emilc_pkg::*;
@@ -30,18 +36,20 @@ module track_tb;
   logic [CntW-1:0] target = 13'd2048;
   logic [7:0] d32 = 8'd33, offset = 8'd6;
   logic [6:0] fr = 7'd61, fm = 7'd67, fr_new, fm_new;
-  logic apply, fm_moved, frozen, relearned;
+  logic apply, fm_moved, frozen, relearned, nomove, stall = 1'b0;
   logic [8:0] hstep;
   int errors = 0, checks = 0, changes = 0;
   real phase = 0.0, x = 0.0, scale = 1.0;
   bit stopped = 1'b0;
   bit verbose = 1'b0;   // 1: print each step
+  bit dead = 1'b0;      // the fine code moves nothing: the replica stays at dead_code's frequency
+  int dead_code = 61;
 
   emilc_track dut (
     .clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .run_i(run), .track_en_i(track_en),
-    .done_i(done), .count_i(count), .target_i(target), .d32_i(d32), .fr_i(fr), .fm_i(fm),
+    .done_i(done), .stall_i(stall), .count_i(count), .target_i(target), .d32_i(d32), .fr_i(fr), .fm_i(fm),
     .offset_i(offset), .apply_o(apply), .fr_o(fr_new), .fm_o(fm_new), .fm_moved_o(fm_moved),
-    .frozen_o(frozen), .relearned_o(relearned), .hstep_o(hstep)
+    .frozen_o(frozen), .nomove_o(nomove), .relearned_o(relearned), .hstep_o(hstep)
   );
 
   always #5 clk = ~clk;
@@ -60,7 +68,7 @@ module track_tb;
   endtask
 
   function automatic real rel(input int code);
-    return 0.002 * scale * (code - 61);
+    return 0.002 * scale * ((dead ? dead_code : code) - 61);
   endfunction
 
   // One window: its count, then 12 cycles (the three stages and the step).
@@ -84,7 +92,7 @@ module track_tb;
 
   initial begin
     real resid, x0, rmax;
-    int fr0;
+    int fr0, fm0;
     #23 rst_n = 1'b1;
     // no drift
     phase = 0.37;
@@ -105,6 +113,7 @@ module track_tb;
                 $sformatf("drift +0.7 %%: fr %0d, residual %0.2f steps", fr, resid));
     expect_true(changes == 0, $sformatf("drift held: %0d steps in 40 windows", changes));
     expect_true(int'(fm) == int'(fr) + 6, $sformatf("fm %0d is not fr %0d + offset", fm, fr));
+    expect_true(nomove === 1'b0, "drift +0.7 %: a working step was undone (nomove_o)");
     // fast drifts (+1.2 % in 15 windows, a step every 2.5 windows, and the same ending a quarter,
     // a half and three quarters of a step further) that stop: no step once each has settled,
     // and the code nearest (the same-direction threshold does not stay at its fast-drift value)
@@ -170,6 +179,60 @@ module track_tb;
     stopped = 1'b0;
     restart();
     expect_true(frozen === 1'b0, "clear_i does not unfreeze");
+    // a fine code that moves nothing, the replica 0.4 % (two steps) fast: each step is undone,
+    // the second freezes; fr ends where it was
+    repeat (8) window();
+    fr0 = fr;
+    dead_code = fr;
+    dead = 1'b1;
+    x = 0.004;
+    changes = 0;
+    repeat (30) window();
+    expect_true(fr == fr0 && int'(fm) == int'(fr) + 6 && frozen === 1'b1 && nomove === 1'b1 &&
+                changes == 4,
+                $sformatf("dead code: fr %0d -> %0d, %0d changes, frozen %0b, nomove %0b", fr0, fr, changes,
+                          frozen, nomove));
+    $display("track_tb: dead code: fr %0d -> %0d, %0d changes of fr", fr0, fr, changes);
+    dead = 1'b0;
+    x = 0.0;
+    restart();
+    expect_true(nomove === 1'b0, "clear_i does not clear nomove_o");
+    // a stall of 6 cycles in a window whose count is 20 short (1.0 %, under the refusal's 1.56 %,
+    // over the one-window rule's 1.5 steps): refused, nothing applied
+    repeat (8) window();
+    fr0 = fr;
+    fm0 = fm;
+    repeat (200) @(negedge clk);
+    stall = 1'b1;
+    repeat (6) @(negedge clk);
+    stall = 1'b0;
+    phase = phase - 20.0;
+    window();
+    repeat (4) window();
+    expect_true(fr == fr0 && fm == fm0 && frozen === 1'b1,
+                $sformatf("stall in a window: fr %0d -> %0d, fm %0d -> %0d, frozen %0b", fr0, fr, fm0, fm,
+                          frozen));
+    // a stall that starts in the cycle after a window's end (stage B): nothing applied
+    restart();
+    repeat (8) window();
+    fr0 = fr;
+    fm0 = fm;
+    begin
+      real p1;
+      p1 = phase + 2048.0 * (1.0 + rel(fr) + x) - 20.0;   // a count 20 short
+      @(negedge clk);
+      count = CntW'(int'($floor(p1)) - int'($floor(phase)));
+      done = 1'b1;
+      @(negedge clk);
+      done = 1'b0;
+      stall = 1'b1;
+      phase = p1;
+      repeat (12) @(negedge clk);
+      stall = 1'b0;
+    end
+    expect_true(fr == fr0 && fm == fm0 && frozen === 1'b1,
+                $sformatf("stall at stage B: fr %0d -> %0d, fm %0d -> %0d, frozen %0b", fr0, fr, fm0, fm,
+                          frozen));
     $display("track_tb: %0d checks, %0d failures", checks, errors);
     if (errors != 0) $fatal(1, "track_tb failed");
     $finish;
