@@ -31,8 +31,25 @@
 //   replica_stops_after_lock   N = 16, the replica's phase held still (its ring/32 clock
 //                 stopped) 100 us after lock: for 300 us the main stays locked with no lol, fm and
 //                 fr move by at most one code, and FLAGS[0] (tracking refused a window) is set
-// No case but the two out-of-band ones and false_lock_offset (an injection that never locks)
-// may raise cal_fail.
+//   dead_fine_step   N = 16, the replica's fine code moves nothing (its ring held at 1.003 times
+//                 the target from reset): cal_fail at the verification, never locked, FLAGS[5]
+//   stuck_after_lock   N = 16, 100 us after lock the replica's fine code sticks and the replica
+//                 runs 0.4 % fast: for 60 replica windows (1.23 ms) the main stays locked, fm and
+//                 fr within one code, FLAGS[4] (a step that moved nothing) and FLAGS[0] set
+//   stop_near_window_end   N = 16, the replica's clock stopped 10, 20 and 30 clk cycles before
+//                 the end of a replica window (the windows counted from inj_en): fm and fr do
+//                 not move in the next 5 windows, FLAGS[0] set
+//   code_end      N = 16, the target at fine 12 of band 0 at 0 C, then the 0 -> 105 C ramp (the
+//                 rings speed up, the codes go down): a fine code reaches 0 with injection on,
+//                 and FLAGS[2] reads set at the ramp's end; the first lol, if any, comes after
+//                 the code reached 0
+//   repeated_lol  N = 16, injection held off the main and, at each rise of inj_en, the reference
+//                 moved so that the free-running main sits 0.03 % fast: it passes lock
+//                 detection and slips again; with LOLCFG at reset (0x74) cal_fail within 2 ms,
+//                 LOLCNT 4, FLAGS[3]
+// No case but the two out-of-band ones, false_lock_offset (an injection that never locks),
+// dead_fine_step, repeated_lol and code_end (once the ring has left band 0, a recalibration finds
+// no code) may raise cal_fail.
 // The last three cases were run on the RTL of commit 3f4bd4c (2026-12-20, this bench built with
 // that commit's rtl/): each failed at each of the three files (false_lock_offset: locked rose at
 // +0.15 and -0.15 %; lol_beat: no lol within the bound; replica_stops_after_lock: fr walked to
@@ -46,6 +63,7 @@
 #include <cstdio>
 #include <ctime>
 #include <functional>
+#include <memory>
 #include <optional>
 #include <string>
 #include <vector>
@@ -61,6 +79,10 @@ namespace {
 constexpr double kReplicaMismatchPct = 0.4;   // the replica runs 0.4 % fast in every case
 constexpr double kColdStartLimitUs = 100;     // the specification's cold-start limit
 constexpr double kJumpPct = 4.0;              // the reference jump of the loss-of-lock case
+// The controller's registers and flags added after scenarios.hpp's list (docs/registers.md)
+constexpr std::uint8_t kRegLolCfg = 0xF;
+constexpr std::uint8_t kFlagCodeEnd = 1 << 2, kFlagLolRep = 1 << 3, kFlagNoMove = 1 << 4,
+                       kFlagCalStep = 1 << 5;
 
 struct Bench {
   int failures = 0, checks = 0, cases = 0;
@@ -317,7 +339,8 @@ void case_registers(const Params& p) {
     const char* name;
   };
   const Rw rw[] = {{reg::kNdiv, 0x1f, "NDIV"}, {reg::kManCm, 0x07, "MAN_CM"}, {reg::kManFm, 0x7f, "MAN_FM"},
-                   {reg::kManCr, 0x07, "MAN_CR"}, {reg::kManFr, 0x7f, "MAN_FR"}};
+                   {reg::kManCr, 0x07, "MAN_CR"}, {reg::kManFr, 0x7f, "MAN_FR"}, {kRegLolCfg, 0xff, "LOLCFG"}};
+  bench.check(loop.read_reg(kRegLolCfg) == 0x74, "LOLCFG does not read its reset value 0x74");
   for (const auto& r : rw) {
     const std::uint8_t old = loop.read_reg(r.addr);
     for (std::uint8_t pattern : {std::uint8_t(0x55), std::uint8_t(0xaa)}) {
@@ -348,8 +371,7 @@ void case_registers(const Params& p) {
     const std::uint8_t after = loop.read_reg(addr);
     bench.check(after == before, "read-only register " + hex(addr) + " changed on a write (" + hex(before) + " -> " + hex(after) + ")");
   }
-  bench.check(loop.read_reg(0xF) == 0, "the unused address 0xF does not read 0");
-  bench.check((loop.read_reg(reg::kFlags) & 0xFC) == 0, "FLAGS bits 7..2 do not read 0");
+  bench.check((loop.read_reg(reg::kFlags) & 0xFC) == 0, "FLAGS bits 7..2 do not read 0 in a healthy lock");
   // manual mode drives the codes and the injection
   const int mb = (cs.at_lock.cm + 3) % kBands, mf = 17, rb = (cs.at_lock.cm + 5) % kBands, rf = 101;
   loop.write_reg(reg::kManCm, std::uint8_t(mb));
@@ -561,6 +583,181 @@ void case_replica_stops(const Params& p) {
   bench.ref_cycles += loop.ref_edges();
 }
 
+// From t_from on, the replica's phase follows phi(t_from) + f_ring (t - t_from) (f_ring = 0: its
+// clock stopped; else a ring whose codes no longer change its frequency) until t_to: an action
+// every 2 ns (under 16 ring cycles at the fastest ring a block may see) takes out what the ring
+// model advanced on its own.
+void hold_replica(Loop& loop, double f_ring, double t_from, double t_to) {
+  const double phi0 = loop.replica_ring().phase();
+  auto act = std::make_shared<std::function<void()>>();
+  *act = [&loop, act, phi0, f_ring, t_from, t_to] {
+    loop.replica_ring().shift(phi0 + f_ring * (loop.now() - t_from) - loop.replica_ring().phase());
+    if (loop.now() + 2e-9 < t_to) loop.schedule(loop.now() + 2e-9, *act);
+  };
+  loop.schedule(t_from, *act);
+}
+
+// The main's and the replica's rises of lol and drops of locked from event `first` on.
+void count_losses(Harness& h, std::size_t first, int& lol, int& drops) {
+  lol = drops = 0;
+  for (std::size_t i = first; i < h.events().size(); ++i) {
+    const auto& ev = h.events()[i];
+    if (ev.after.lol && !ev.before.lol) ++lol;
+    if (!ev.after.locked && ev.before.locked) ++drops;
+  }
+}
+
+void case_dead_fine_step(const Params& p) {
+  const int n = 16;
+  bench.calfail_missed_pending = true;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const double target = n / loop.reference().period();
+  hold_replica(loop, 1.003 * target, 0, 400e-6);
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.cal_fail && !cs.locked, "a replica whose fine code moves nothing: no cal_fail before lock");
+  if (cs.cal_fail) bench.calfail_missed_pending = false;
+  const std::uint8_t flags = loop.read_reg(reg::kFlags);
+  bench.check((flags & kFlagCalStep) != 0, "FLAGS " + hex(flags) + " does not show the step estimate");
+  // the verification's end: Wait, 3 band and 7 fine windows and the 2048-cycle window, about 66 us
+  bench.check(cs.us() > 60 && cs.us() < 70, fmt("cal_fail %.2f us after reset release, expected at Verify (60..70)",
+                                                 cs.us()));
+  std::printf("* %s: cal_fail %.2f us after reset release, locked %d, FLAGS %s\n", bench.where.c_str(), cs.us(),
+              int(cs.locked), hex(flags).c_str());
+  bench.ref_cycles += loop.ref_edges();
+}
+
+void case_stuck_after_lock(const Params& p) {
+  const int n = 16;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  if (!cs.locked) return;
+  loop.run_until(loop.now() + 100e-6);
+  // the replica's frequency now, from its phase over 1 us
+  const double phi_a = loop.replica_ring().phase();
+  loop.run_until(loop.now() + 1e-6);
+  const double f_rep = (loop.replica_ring().phase() - phi_a) / 1e-6;
+  const CtrlPins before = loop.pins();
+  const std::size_t first = h.events().size();
+  const double windows = 60 * 2048 * 2 * loop.reference().period();
+  hold_replica(loop, 1.004 * f_rep, loop.now(), loop.now() + windows);
+  loop.run_until(loop.now() + windows);
+  int lol = 0, drops = 0;
+  count_losses(h, first, lol, drops);
+  const CtrlPins q = loop.pins();
+  bench.check(lol == 0 && drops == 0 && q.locked, fmt("lol raised %.0f times, locked dropped %.0f times", lol, drops));
+  bench.check(std::abs(int(q.fm) - int(before.fm)) <= 1 && std::abs(int(q.fr) - int(before.fr)) <= 1,
+              fmt("fm %.0f -> %.0f, fr moved by %.0f codes in 60 windows", before.fm, q.fm, int(q.fr) - int(before.fr)));
+  const std::uint8_t flags = loop.read_reg(reg::kFlags);
+  bench.check((flags & kFlagNoMove) != 0 && (flags & reg::kFlagTrkFault) != 0,
+              "FLAGS " + hex(flags) + " does not show the undone step and the freeze");
+  std::printf("* %s: fm %d -> %d, fr %d -> %d, FLAGS %s\n", bench.where.c_str(), before.fm, q.fm, before.fr, q.fr,
+              hex(flags).c_str());
+  check_no_cal_fail(h);
+  bench.ref_cycles += loop.ref_edges();
+}
+
+void case_stop_near_window_end(const Params& p) {
+  const int n = 16;
+  for (int before_end : {10, 20, 30}) {
+    Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+    Loop& loop = h.loop();
+    const ColdStart cs = cold_start(h);
+    bench.check(cs.locked, "no lock in the cold start");
+    if (!cs.locked) return;
+    double t_inj = -1;
+    for (const auto& ev : h.events())
+      if (ev.after.inj_en && !ev.before.inj_en) t_inj = ev.t;
+    bench.check(t_inj > 0, "no rise of inj_en in the events");
+    if (t_inj < 0) return;
+    // The replica's windows from inj_en: the counter's start (1 cycle), its 8 cycles of settling
+    // and 2048 cycles a window (rtl/emilc_freq_cnt.sv): the k-th ends 2057 + 2048 k cycles on.
+    const double t_clk = 2 * loop.reference().period();
+    const double t_end = t_inj + (2057 + 2048 * 12) * t_clk;
+    loop.run_until(t_end - before_end * t_clk);
+    const CtrlPins b = loop.pins();
+    hold_replica(loop, 0, loop.now(), loop.now() + 5 * 2048 * t_clk);
+    loop.run_until(loop.now() + 5 * 2048 * t_clk);
+    const CtrlPins q = loop.pins();
+    const std::uint8_t flags = loop.read_reg(reg::kFlags);
+    bench.check(q.fm == b.fm && q.fr == b.fr,
+                fmt("stopped %.0f cycles before a window's end: fm %.0f -> %.0f", before_end, b.fm, q.fm) +
+                    fmt(", fr %.0f -> %.0f", b.fr, q.fr));
+    bench.check((flags & reg::kFlagTrkFault) != 0, "FLAGS " + hex(flags) + " does not show the refused window");
+    std::printf("* %s: stopped %d cycles before a window's end: fm %d -> %d, fr %d -> %d, FLAGS %s\n",
+                bench.where.c_str(), before_end, b.fm, q.fm, b.fr, q.fr, hex(flags).c_str());
+    check_no_cal_fail(h);
+    bench.ref_cycles += loop.ref_edges();
+  }
+}
+
+void case_code_end(const Params& p) {
+  const int n = 16;
+  // the target at band 0, fine 12, at 0 C
+  double g0 = 1;
+  {
+    Harness probe(p, options(n), 0.0, p.vdd0_v, p.vddh0_v);
+    g0 = drift_factor(p, probe.loop().environment().at(0));
+  }
+  const double f_ref = p.table.at(0, 12) * g0 / n;
+  RampOptions r;   // 0 -> 105 C in 10 ms, with the supply steps
+  bool end_first = false, reached = false, flagged = false;
+  run_ramp(p, options(n, f_ref), r, -1, [&](Harness& h, const RampResult& /*result*/) {
+    double t_end = -1, t_lol = -1;
+    for (const auto& ev : h.events()) {
+      if (t_end < 0 && ev.after.inj_en && (ev.after.fm == 0 || ev.after.fr == 0)) t_end = ev.t;
+      if (t_lol < 0 && ev.after.lol && !ev.before.lol) t_lol = ev.t;
+    }
+    reached = t_end > 0;
+    end_first = reached && (t_lol < 0 || t_end < t_lol);
+    const std::uint8_t flags = h.loop().read_reg(reg::kFlags);
+    flagged = (flags & kFlagCodeEnd) != 0;
+    std::printf("* %s: target %.5g Hz; a code at 0 at %.3f ms, first lol at %.3f ms, FLAGS %s\n", bench.where.c_str(),
+                n * f_ref, t_end * 1e3, t_lol * 1e3, hex(flags).c_str());
+    bench.ref_cycles += h.loop().ref_edges();
+  });
+  bench.check(reached, "no fine code reached 0 with injection on in the ramp");
+  bench.check(end_first, "lol came before a fine code reached 0");
+  bench.check(flagged, "FLAGS does not show a code at its end");
+}
+
+void case_repeated_lol(const Params& p) {
+  const int n = 16;
+  bench.calfail_missed_pending = true;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  loop.force_main(std::nullopt, false);
+  loop.run_until(h.options().t_release_s);
+  loop.set_reset(false);
+  const double t_release = loop.now();
+  const double t_limit = t_release + 2.1e-3;
+  int rises = 0;
+  for (int k = 0; k < 40 && loop.now() < t_limit && !loop.pins().cal_fail; ++k) {
+    if (!loop.run_until([&] { return loop.pins().inj_en != 0 || loop.pins().cal_fail != 0; }, t_limit)) break;
+    if (loop.pins().cal_fail) break;
+    ++rises;
+    const double f_main = loop.main_ring().frequency(drift_factor(p, loop.environment().at(loop.now())));
+    loop.reference().set_frequency(f_main / (n * 1.0003));
+    loop.run_until([&] { return loop.pins().inj_en == 0; }, t_limit);
+  }
+  const bool failed = loop.pins().cal_fail != 0;
+  int lol = 0, drops = 0;
+  count_losses(h, 0, lol, drops);
+  const std::uint8_t flags = loop.read_reg(reg::kFlags);
+  const std::uint8_t lolcnt = loop.read_reg(reg::kLolCnt);
+  const std::uint8_t cfg = loop.read_reg(kRegLolCfg);
+  bench.check(failed, fmt("no cal_fail within 2.1 ms (%.0f losses of lock)", lol));
+  if (failed) bench.calfail_missed_pending = false;
+  bench.check(lolcnt == 4 && lol == 4, fmt("LOLCNT %.0f, lol rose %.0f times, expected 4 (LOLCFG.max)", lolcnt, lol));
+  bench.check((flags & kFlagLolRep) != 0, "FLAGS " + hex(flags) + " does not show the repeated loss");
+  bench.check(cfg == 0x74, "LOLCFG reads " + hex(cfg) + ", its reset value is 0x74");
+  std::printf("* %s: %d locks, %d losses, cal_fail %s at %.1f us, LOLCNT %d, FLAGS %s\n", bench.where.c_str(), rises,
+              lol, failed ? "raised" : "not raised", (loop.now() - t_release) * 1e6, lolcnt, hex(flags).c_str());
+  bench.ref_cycles += loop.ref_edges();
+}
+
 void case_out_of_band(const Params& p, bool high) {
   const int n = 16;
   // a target 10 % above the highest code (or 10 % below the lowest), and at least 300 MHz x 16
@@ -613,6 +810,15 @@ int main(int argc, char** argv) {
     run_case(corner, "lol_beat", [&] { case_lol_beat(p); });
     run_case(corner, "replica_stops_after_lock", [&] { case_replica_stops(p); });
     run_case(corner, "false_lock_offset", [&] { case_false_lock(p); });
+    if (bench.calfail_missed_pending) bench.calfail_missed = true;
+    bench.calfail_missed_pending = false;
+    run_case(corner, "dead_fine_step", [&] { case_dead_fine_step(p); });
+    if (bench.calfail_missed_pending) bench.calfail_missed = true;
+    bench.calfail_missed_pending = false;
+    run_case(corner, "stuck_after_lock", [&] { case_stuck_after_lock(p); });
+    run_case(corner, "stop_near_window_end", [&] { case_stop_near_window_end(p); });
+    run_case(corner, "code_end", [&] { case_code_end(p); });
+    run_case(corner, "repeated_lol", [&] { case_repeated_lol(p); });
     if (bench.calfail_missed_pending) bench.calfail_missed = true;
     bench.calfail_missed_pending = false;
     for (bool high : {true, false}) {
