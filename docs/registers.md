@@ -3,10 +3,11 @@
 The controller `emilc_ctrl` (SystemVerilog, `rtl/`, file list `rtl/emilc_ctrl.f`) calibrates the
 two rings, turns injection on, detects lock and loss of lock, and tracks drift through the replica.
 This page is the datasheet's description of it. Every figure marked *(RTL bench)* comes from the
-RTL simulated in Icarus 13 around the behavioural ring models of `tests/rtl/seq_tb.sv` and
-`tests/rtl/lock_cases_tb.sv` (`make rtl-test`, 2026-12-19 and 2026-12-20); every figure marked
-*(logic bench)* from the Verilated RTL closed around the project's C++ loop model on the committed
-parameter files `tests/cases/model_params_{tt,slow,fast}.txt` (`make logic-bench`, 2026-12-20);
+RTL simulated in Icarus 13 around the behavioural ring models of `tests/rtl/seq_tb.sv`,
+`tests/rtl/lock_cases_tb.sv` and `tests/rtl/faults_tb.sv` (`make rtl-test`, 2026-12-19 to
+2026-12-21); every figure marked *(logic bench)* from the Verilated RTL closed around the
+project's C++ loop model on the committed parameter files
+`tests/cases/model_params_{tt,slow,fast}.txt` (`make logic-bench`, 2026-12-20 and 2026-12-21);
 none is from transistors.
 
 The sequencer is `emilc_seq` (`rtl/emilc_seq.sv`: the states, the windows, the codes and the
@@ -78,11 +79,24 @@ known during reset whatever the inputs do, and leaves no combinational path from
 | 0xB | OFFSET | ro | [7:0] | 0 | stored fm - fr after the fine search, two's complement (-127..127) |
 | 0xC | LOLCNT | ro | [7:0] | 0 | loss-of-lock events, saturating at 255; cleared by reset only |
 | 0xD | TRKCNT | ro | [7:0] | 0 | tracking steps applied to the main fine code, saturating at 255; cleared by reset only |
-| 0xE | FLAGS | ro | [0] trk_fault, [1] trk_step, [7:2] 0 | 0 | trk_fault: the tracking refused a replica window (off its target by more than target/64, 1.56 %: a stopped or dead replica) and froze until the next calibration; trk_step: the tracking re-measured the fine step at a quiet reversal (see Drift tracking). Both sticky: set by the event, cleared by CTRL.start, leaving manual mode and reset |
-| 0xF | | ro | | 0 | reads 0 |
+| 0xE | FLAGS | ro | [0] trk_fault | 0 | the tracking froze until the next calibration: it refused a replica window (off its target by more than target/64, 1.56 %, or a window in which the replica's counter stalled: a stopped, dead or glitching replica), or a second step in a row did not move the replica's count |
+| | | | [1] trk_step | 0 | the tracking re-measured the fine step at a quiet reversal (see Drift tracking) |
+| | | | [2] code_end | 0 | in LockDet or Locked a fine code (fm or fr) sat at 0 or 127, the end of its range: a drift further that way can no longer be followed, and the main will lose lock if it goes on (set before that loss) |
+| | | | [3] lol_rep | 0 | a loss of lock came within T (LOLCFG.win) of the one before |
+| | | | [4] trk_nomove | 0 | a tracking step did not move the replica's count and was undone (see Step check); alone (without trk_fault) it can also come from a working step that the counts' noise hid once |
+| | | | [5] cal_step | 0 | the calibration failed (cal_fail) because a ring's fine step estimate was under N, a fine code that does not move its ring (see Sequence, Verify) |
+| | | | [7:6] | 0 | read 0. Every FLAGS bit is sticky: set by its event, cleared by CTRL.start, leaving manual mode and reset (not by the restart after a loss of lock) |
+| 0xF | LOLCFG | rw | [3:0] max | 4 | the count of losses of lock in a row of repeats (each within T of the one before) at which the sequence goes to Fail (cal_fail) instead of recalibrating; 1: every loss ends in Fail; 0: never (lol_rep is still set) |
+| | | | [7:4] win | 7 | T = 1024 x 2^win `clk` cycles: 10.24 us x 2^win, 10.24 us .. 335.5 ms; 7: 1.31 ms |
 
-Unused bits read 0; writes to read-only addresses and to unused bits are ignored. FLAGS (0xE) was
-added to the map planned for the controller; the other addresses are unchanged.
+Unused bits read 0; writes to read-only addresses and to unused bits are ignored. FLAGS (0xE) and
+LOLCFG (0xF) were added to the map planned for the controller; the other addresses are unchanged.
+
+**LOLCFG's reset value.** A recovery from a loss of lock (band search to lock) takes 87 us, so a
+ring that locks and slips again at once repeats within 0.1 to 0.2 ms (a main ring held 0.03 %
+off: losses 0.16 ms apart in `tests/rtl/faults_tb.sv`); with T = 1.31 ms and max = 4 such a ring
+ends in cal_fail within about 0.5 ms of its first loss, while losses more than 1.31 ms apart (an
+occasional disturbance) each recover by themselves, for ever.
 
 ## Sequence
 
@@ -98,16 +112,34 @@ delay, so a window is exactly W cycles; its count is within +-1 of the true edge
 | 1 Wait | rings start; codes at the search start (band 4, fine 64), injection off; N outside 12..16 goes to Fail | 128 cycles (1.28 us) |
 | 2 Band | binary band search on the main count, cr = cm, fine codes 64, injection off: a trial band stays set when its count is at or under the target. The search ends at band b (the highest band at or under the target) and has measured b + 1 on the way; of b and b + 1 the one whose mid-scale count is nearer the target is chosen, so the fine search starts with the most fine range on either side (adjacent bands overlap by at least half a fine range) | 3 x 256 (one count 0.39..0.52 %) |
 | 3 Fine | binary fine search of fm on the main ring (injection off) and of fr on the replica, at once, each on its own count; band unchanged. The counts of the first two trials (fine 64, then 32 or 96) give each ring's fine step (their difference over 32 codes) | 7 x 512 (0.20..0.26 % a count) |
-| 4 Verify | one window at the searched codes c: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range) goes to Fail. Otherwise each ring's code moves to c + k, k in -3..+3 the largest whose frequency, predicted from this count error e and the ring's fine step L (e + k L), is not over the target; offset = fm - fr is stored, injection goes on | 1 x 2048 (0.05..0.07 % a count, under half the smallest fine LSB of 0.15 %) |
+| 4 Verify | one window at the searched codes c: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range), or either ring's fine step estimate d32 under N (below), goes to Fail. Otherwise each ring's code moves to c + k, k in -3..+3 the largest whose frequency, predicted from this count error e and the ring's fine step L (e + k L), is not over the target; offset = fm - fr is stored, injection goes on | 1 x 2048 (0.05..0.07 % a count, under half the smallest fine LSB of 0.15 %) |
 | 5 LockDet | injection on, `ready` = 1: the running count E (below) from the first window's start; whenever \|E\| > 1 its reference moves to that window's end. Locked after K = 8 windows in a row with \|E\| <= 1; 32 windows without that go to Fail | 256 each, back to back |
-| 6 Locked | `locked` = 1; E goes on from the lock's reference, never reset: \|E\| > 1 is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band | 256 each, back to back |
+| 6 Locked | `locked` = 1; E goes on from the lock's reference, never reset: \|E\| > 1 is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band; a loss within T (LOLCFG.win) of the one before sets FLAGS[3], and the LOLCFG.max-th loss of such a row goes to Fail instead | 256 each, back to back |
 | 7 Fail | `cal_fail` = 1, injection off, `locked` = `ready` = 0, codes left where the search ended; held until CTRL.start | |
 | 8 Manual | codes from MAN_*, `inj_en` from CTRL[2] | |
 
 **Calibration failure** (state 7) is raised when N is outside 12..16, when after the searches the
 main or the replica count misses its target by more than target/128 (a target above the top of
 band 7 or under the bottom of band 0, where the search runs into fine 127 or 0, or a dead ring),
-or when injection does not bring lock within 32 lock windows (81.92 us).
+when a ring's fine step estimate is under N (FLAGS[5]), when injection does not bring lock within
+32 lock windows (81.92 us), or at the LOLCFG.max-th loss of lock of a row of repeats (FLAGS[3]).
+
+**The fine step estimate's floor.** d32 is the count difference of the first two fine trials,
+32 codes apart, in 512-cycle windows whose target is 32 N counts. The smallest fine LSB that a
+ring has is 0.15 % (the ring's specification allows at most 0.3 %), so a working fine code gives
+d32 >= 32 x 0.0015 x 32 N - 2 = 1.536 N - 2 counts (the 2 for the two counts' +-1): 16.4 at
+N = 12, 22.6 at N = 16. A fine code that moves nothing gives 0 +- 2 (a negative difference is
+taken as 0). Verify fails when either ring's d32 is under N, a step under 1/1024 (0.098 %) a
+code, two thirds of the smallest LSB: such an estimate would give the tracking a half step H
+of 0 to 2 counts (every count's noise a step) and the correction its largest move for any
+error. *(RTL bench)* `tests/rtl/search_tb.sv`: a main or a replica fine LSB of 0, 0.05 and
+0.06 % sets the failure at N = 12 and 16, one of 0.15, 0.2 and 0.3 % does not;
+`tests/rtl/faults_tb.sv` (case dead_fine_step): a replica whose fine code moves nothing, 0.3 %
+over its target, gives cal_fail 6641 `clk` cycles after CTRL.start with FLAGS 0x20 (the RTL of
+commit 7cc673d locked, and its tracking took fr to 0 within 100 replica windows, fm 67, the main
+still locked) (`make rtl-test`, 2026-12-21). *(logic bench)* the replica held at 1.003 times the
+target from reset: cal_fail 66.42 us after reset release, FLAGS 0x20, at each of the three
+parameter files (with 7cc673d it locked at 87.02 us).
 
 **Fine search precision.** A binary search keeps a trial bit when the trial's count is not over
 the target; a count is known to +-1, 0.20..0.26 % in a 512-cycle window, more than the fine LSB of
@@ -162,6 +194,38 @@ large in one window would have taken the main out of its +-1 % lock range anyway
 they are, and FLAGS[0] is set; the next calibration (a loss of lock's restart, CTRL.start)
 unfreezes it, and a dead replica then ends in Fail at Verify.
 
+**Short windows.** The replica's counter raises a stall when its synchronised count has not
+changed for 4 `clk` cycles (40 ns without a ring/32 edge: a ring under 0.8 GHz, that is a
+stopped one; a running ring/32 clock of 50 MHz or more changes it at least every second or third
+cycle). A window in which the stall rose is refused like an implausible one (freeze, FLAGS[0]),
+whatever its count, and a stall in the two cycles after a window's end, while its step is
+decided, freezes the tracking and applies nothing. A replica that stops 4 or more cycles before
+a window's end is thus seen before that window's step; one that stops later leaves that window
+short by under 1.5 counts (the synchroniser's 3-cycle pipeline still carries its last edges),
+less than the one-window rule needs, and the next window is refused.
+
+**Step check.** A step is kept only when the next window shows that it moved the replica's count.
+With c1 = H / 8 the count one code moves in a 2048-cycle window (4.1 counts at N = 16 and a 0.2 %
+LSB), the step is kept when the count of the window after it differs from that of the window
+that called for it by at least c1 / 2 in the step's direction, or, when the two windows before
+the step were at one code, by at least c1 / 2 after their difference (the drift a window) is
+taken out. Otherwise the step is undone (fr back, fm with it) and FLAGS[4] is set; the next step
+waits until two windows at the code give the check the drift, and a second undone step in a row
+freezes the tracking (FLAGS[0]). A count's error is the difference of two sample phases, so the
+difference of two consecutive counts is off by less than 2: at c1 = 4.1 a code that moves nothing
+(0 +- 2, less the drift that called for the step) and a working one (c1 +- 2) fall on their own
+sides of c1 / 2; at the smallest c1 (2.3 counts, N = 12 and a 0.15 % LSB) a working step fails
+now and then on the counts' noise, is taken again later, and it takes two in a row to freeze.
+Steps of a fast run (a step within 3 windows of a kept step in the same direction, which only the
+one-window rule gives) are not checked after the run's first: with a step every window or two a
+working ring in a drift of that rate and a dead code at a constant offset give the same counts,
+and the drift would undo working steps. A dead code fails the run's first step unless the
+replica's own frequency jumps the right way in that very window.
+
+**Codes at their ends.** FLAGS[2] is set when, in LockDet or Locked, fm or fr sits at 0 or 127:
+from there a drift further that way is not followed (fm is clamped to 0..127 and fr stops), the
+main drifts with it and loses lock once it leaves its lock range; the flag comes first.
+
 So the code kept is the one nearest the calibrated frequency: the main's free-running frequency
 stays within half a fine LSB (0.08..0.15 %) of its calibrated value, plus the step-back margin and
 the sum's lag, through a slow drift. At each replica window fm moves one LSB towards
@@ -171,9 +235,28 @@ cycles (plausibility, history and sums; decision; step). With CTRL.track_en = 0 
 and a new cref is taken when tracking is turned on again.
 
 *(RTL bench)* in `tests/rtl/seq_tb.sv`, a drift of -0.8 % in 1.6 ms (the rate of the 0 to 105 C
-ramp in 10 ms) left the main's free-running frequency -0.145 to +0.104 % off its calibrated value,
-in its ring model of 0.2 % fine steps (`make rtl-test`, 2026-12-20; -0.141 to +0.089 % with the
-tracking of commit 3f4bd4c on 2026-12-19). In `tests/rtl/lock_cases_tb.sv`, with the real step
+ramp in 10 ms) left the main's free-running frequency -0.145 to +0.093 % off its calibrated value,
+in its ring model of 0.2 % fine steps (`make rtl-test`, 2026-12-21, with the step check; -0.145
+to +0.104 % without it on 2026-12-20; -0.141 to +0.089 % with the tracking of commit 3f4bd4c on
+2026-12-19); its -3 % in 600 us (a step each two windows) took fm 67 -> 83 and TRKCNT 0 -> 18,
+of which two moves were a step undone by the check and taken again.
+In `tests/rtl/faults_tb.sv` (`make rtl-test`, 2026-12-21; each case failed on the RTL of commit
+7cc673d, compiled with this bench the same day): a replica whose fine code sticks 10 windows
+after lock, 0.4 % fast: fr and fm stayed at 61 and 67 over 60 windows, the main locked, FLAGS
+0x11 (with 7cc673d fr went 61 -> 0 and the main lost lock); the replica's clock stopped 10, 20
+and 30 cycles before a window's end: fr and fm did not move, FLAGS 0x01 (with 7cc673d the 20 and
+30 cycle stops let fr 61 -> 62 and fm 67 -> 68 through); the target near the top of band 7 (fm
+118, fr 110 at lock) and a drift of -2 % over 40 windows: FLAGS[2] set when fm reached 127, the
+main still locked (FLAGS read 0x00 with 7cc673d). *(logic bench)*, at each of the three
+parameter files (each case failed with the RTL of 7cc673d): the replica's fine code stuck 100 us
+after lock and the replica 0.4 % fast: fm and fr unchanged over 60 windows, FLAGS 0x11 (7cc673d:
+fr went down to 0, by 64, 82 and 80 codes, and lol); the replica's clock stopped 10, 20 and 30 cycles before a window's end
+(the windows counted from inj_en): fm and fr unchanged, FLAGS 0x01 (7cc673d: the 20 and 30 cycle
+stops moved fm and fr by one); the target at fine 12 of band 0 at 0 C and the 0 -> 105 C ramp: a
+fine code reached 0 at 4.49 ms (tt), 7.05 ms (slow), 2.92 ms (fast) with injection on, before
+any lol (none at tt and slow; at 7.07 ms at fast), and FLAGS read 0x04, 0x04, 0x05 at the
+ramp's end (FLAGS[2] clear with 7cc673d). The ramp case itself gave the same figures as with
+7cc673d (19, 13 and 27 tracking steps, peak phase 0.0571, 0.0744, 0.0440 UI). In `tests/rtl/lock_cases_tb.sv`, with the real step
 1.33 and 1.5 times the estimate and the replica half a real step from two codes, fr changed once
 and then held (it toggled 8 and 10 times in 41 windows with the tracking of 3f4bd4c); with the
 replica's clock stopped after lock, fm and fr did not move in 300 us and FLAGS read 0x01 (with
@@ -218,6 +301,20 @@ moved 1.002 times the modelled lock range (1.31 to 1.37 %) off, beating at a mea
 0.48 %, raised lol 2.8 to 5.4 us after the move, under its bound of 4 windows
 (ceil(2 / (T e)) + 2, 10.39 us); none of the three cases passed with the RTL of 3f4bd4c.
 
+**Repeated losses of lock.** A ring a few 0.01 % off its target (under the lock rule's bound of
+1 / (64 N)) passes lock detection, slips some tens of windows later, recalibrates to the same
+codes and does it again. A loss within T = 1024 x 2^LOLCFG.win `clk` cycles of the one before
+is a repeat (FLAGS[3]); the LOLCFG.max-th loss of a row of repeats goes to Fail (cal_fail)
+instead of recalibrating. *(RTL bench)* `tests/rtl/faults_tb.sv` (case repeated_lol, a main held
+0.03 % off at N = 16): with LOLCFG at reset (0x74) cal_fail 41582 `clk` cycles (415.8 us) after
+CTRL.start, LOLCNT 4, FLAGS 0x08; with max = 0, 14 losses in 1.5 ms and no cal_fail, FLAGS 0x08;
+with win = 0 (10.24 us, under a recovery's 87 us) no repeat, 14 losses and no cal_fail, FLAGS
+0x00 (with the RTL of commit 7cc673d: 19 losses in 2 ms, no cal_fail, FLAGS 0x00) (`make
+rtl-test`, 2026-12-21). *(logic bench)* the same with injection held off the main and the
+reference moved at each rise of inj_en so that the main sits 0.03 % fast: cal_fail 450 to 492 us
+after reset release at the 4th loss, LOLCNT 4, FLAGS 0x08, at each of the three parameter files
+(each failed with the RTL of 7cc673d: 18 or 19 losses in 2.1 ms, no cal_fail).
+
 ### Cold-start time budget
 
 In `clk` cycles from the rise of `rst_n` to `locked`, as the RTL counts them (each window costs W +
@@ -247,11 +344,13 @@ window would add 2.56 us.
 1. After reset the controller starts by itself with N = 16 (3.2 GHz) and reaches `locked` in
    about 87 us if the rings behave.
 2. For another N: write NDIV (0x1) with N, then CTRL (0x0) with 0x09 (start, tracking on).
-3. Wait for `locked` (or STATUS[1]); `cal_fail` (STATUS[3]) means that no band reaches the target
-   or that lock was not reached; a new start is the only way out. FLAGS[0] (0xE) set while
-   locked means that the tracking has stopped following drift (a replica window was refused):
-   the lock holds until the drift takes the main out of its lock range, then `lol` and a
-   recalibration follow.
+3. Wait for `locked` (or STATUS[1]); `cal_fail` (STATUS[3]) means that no band reaches the target,
+   that a ring's fine code does not move it (FLAGS[5]), that lock was not reached, or that lock
+   was lost LOLCFG.max times in a row of repeats (FLAGS[3]); a new start is the only way out.
+   FLAGS[0] (0xE) set while locked means that the tracking has stopped following drift (a
+   replica window was refused, or its fine code did not move it): the lock holds until the drift
+   takes the main out of its lock range, then `lol` and a recalibration follow. FLAGS[2] set
+   while locked means that a fine code is at its end: a drift further that way will end in `lol`.
 4. For bring-up, CTRL = 0x02 / 0x06 applies MAN_CM, MAN_FM, MAN_CR, MAN_FR with injection off /
    on; CTRL = 0x08 leaves manual mode and runs the whole sequence again.
 
@@ -259,11 +358,11 @@ window would add 2.56 us.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4166 cells, 605 flops, 0 latches, 65455 um2 of cell area (no wiring) | `make synth`, 2026-12-20 |
-| Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-20 |
-| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0` | `make reset-test`, 2026-12-20 |
-| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back, searches (122 checks), lock detection (240), tracking (18), whole sequence (85), lock, loss-of-lock and tracking cases (33) | all pass | `make rtl-test`, 2026-12-20 |
-| logic bench around the loop model, three parameter files | 45 cases, 897 checks, 0 failures | `make logic-bench`, 2026-12-20 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4879 cells, 658 flops, 0 latches, 74099 um2 of cell area (no wiring); 4166 cells, 605 flops, 65455 um2 before the step check, the stall, FLAGS[5:2] and LOLCFG (2026-12-20) | `make synth`, 2026-12-21 |
+| Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-21 |
+| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0` | `make reset-test`, 2026-12-21 |
+| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back (41 checks), searches (146), lock detection (240), tracking (23), whole sequence (85), lock, loss-of-lock and tracking cases (33), faults (25) | all pass | `make rtl-test`, 2026-12-21 |
+| logic bench around the loop model, three parameter files | 60 cases, 996 checks, 0 failures | `make logic-bench`, 2026-12-21 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
 (read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.
