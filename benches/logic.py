@@ -7,8 +7,11 @@ reset test. No ngspice and no corner: the RTL has none.
    three corners, tests/cases/model_params_{tt,slow,fast}.txt: cold start at N = 12..16, the
    temperature ramp, supply steps, a loss of lock, register read-back, two targets outside every
    band, a ring that never locks 0.15 % off the target, a ring beating just outside its lock
-   range, a replica that stops after lock. Its failed checks are printed as `* FAIL` comment
-   lines.
+   range, a replica that stops after lock, a dead replica fine step at calibration
+   (dead_fine_step), a replica code that stops moving its count after lock (stuck_after_lock), a
+   replica that stops just before a window's end (stop_near_window_end), a fine code driven to
+   its end (code_end) and losses of lock that repeat (repeated_lol). Its failed checks are
+   printed as `* FAIL` comment lines.
 3. Runs the reset test through the logic's own script (tests/rtl/run_reset_test.sh, the one
    `make reset-test` runs), in the run folder. The script exits 1 when it ran and found unknown
    outputs or output bits off their reset values (it still prints its figure), 2 or more when it

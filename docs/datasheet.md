@@ -272,8 +272,16 @@ is [docs/registers.md](registers.md).
 | 0xB | OFFSET | ro | [7:0] | 0 | stored fm - fr after the fine search, two's complement |
 | 0xC | LOLCNT | ro | [7:0] | 0 | loss-of-lock events, saturating at 255; cleared by reset only |
 | 0xD | TRKCNT | ro | [7:0] | 0 | tracking steps applied to the main fine code, saturating at 255; cleared by reset only |
-| 0xE | FLAGS | ro | [0] trk_fault, [1] trk_step | 0 | trk_fault: the tracking refused a replica window more than 1.56 % off its target (a stopped or dead replica) and froze until the next calibration; trk_step: the tracking measured the fine step again at a quiet reversal. Both sticky; cleared by CTRL.start, leaving manual mode and reset |
-| 0xF | | ro | | 0 | reads 0 |
+| 0xE | FLAGS | ro | [0] trk_fault | 0 | the tracking froze until the next calibration: it refused a replica window (off its target by more than target/64, 1.56 %, or a window in which the replica's counter stalled: a stopped, dead or glitching replica), or a second step in a row did not move the replica's count |
+| | | | [1] trk_step | 0 | the tracking re-measured the fine step at a quiet reversal (see Drift tracking) |
+| | | | [2] code_end | 0 | in LockDet or Locked a fine code (fm or fr) sat at 0 or 127, the end of its range: a drift further that way can no longer be followed, and the main will lose lock if it goes on (set before that loss) |
+| | | | [3] lol_rep | 0 | a loss of lock came within T (LOLCFG.win) of the one before |
+| | | | [4] trk_nomove | 0 | a tracking step did not move the replica's count and was undone (see Step check); alone (without trk_fault) it can also come from a working step that the counts' noise hid once |
+| | | | [5] cal_step | 0 | the calibration failed (cal_fail) because a ring's fine step estimate was under N, a fine code that does not move its ring (see Sequence, Verify) |
+| | | | [7:6] | 0 | read 0. Every FLAGS bit is sticky: set by its event, cleared by CTRL.start, leaving manual mode and reset (not by the restart after a loss of lock) |
+| 0xF | LOLCFG | rw | [3:0] max | 4 | the count of losses of lock in a row of repeats (each within T of the one before) at which the sequence goes to Fail (cal_fail) instead of recalibrating; 1: every loss ends in Fail; 0: never (lol_rep is still set) |
+| | | | [7:4] win | 7 | T = 1024 x 2^win `clk` cycles: 10.24 us x 2^win, 10.24 us .. 335.5 ms; 7: 1.31 ms |
+
 
 ## 7 Start-up sequence and its time
 
