@@ -1,0 +1,2 @@
+* garbled
+C0 xp vss twof
