@@ -302,11 +302,53 @@ def draw_bank(d, yb0, tm1_down):
     tm1_down()
 
 
+def cont_line(d, x0, y0, x1, y1):
+    """contacts (0.16 um, 0.36 um pitch) along a line from (x0, y0) to (x1, y1) (horizontal or
+    vertical), 0.12 um in from its ends, with a Metal1 strip 0.26 um wide over them"""
+    if y0 == y1:
+        n = int((x1 - x0 - 0.24 - 0.16) / 0.36) + 1
+        xs = x0 + (x1 - x0 - 0.16 - 0.36 * (n - 1)) / 2 + 0.08
+        for i in range(n):
+            d.box('Cont', xs + 0.36 * i - 0.08, y0 - 0.08, xs + 0.36 * i + 0.08, y0 + 0.08)
+        d.box('M1', x0 + 0.07, y0 - 0.13, x1 - 0.07, y0 + 0.13)
+    else:
+        n = int((y1 - y0 - 0.24 - 0.16) / 0.36) + 1
+        ys = y0 + (y1 - y0 - 0.16 - 0.36 * (n - 1)) / 2 + 0.08
+        for i in range(n):
+            d.box('Cont', x0 - 0.08, ys + 0.36 * i - 0.08, x0 + 0.08, ys + 0.36 * i + 0.08)
+        d.box('M1', x0 - 0.13, y0 + 0.07, x0 + 0.13, y1 - 0.07)
+
+
+# the npn13G2 PCell (Nx=1) draws a p+ substrate ring (Activ 0.5 um wide, x +-2.65..3.15 and y
+# -3.13..-2.63, 3.08..3.58 about its emitter) with no contacts; the rings of the row abut
+HR_X0, HR_X1, HR_YB, HR_YT = 2.65, 3.15, -2.88, 3.33
+
+
+def hbt_ties(d):
+    """the substrate ties of the HBT row: contacts and Metal1 on the PCells' own p+ rings (every
+    HBT inside a contacted ring, its contacts 2.7 um from the emitter's centre), the row's ring
+    tied to the vss spine by a Metal1 strap under the row (no current: 0.5 um)"""
+    xl, xr = min(HX) - HR_X1, max(HX) + HR_X1
+    yb, yt = YH + HR_YB, YH + HR_YT
+    cont_line(d, xl, yb, xr, yb)
+    cont_line(d, xl, yt, xr, yt)
+    for x in HX:
+        for xs in (x - 2.9, x + 2.9):
+            if abs(xs - xl - 0.25) < 0.01 or abs(xs - xr + 0.25) < 0.01:
+                cont_line(d, xs, yb + 0.25, xs, yt - 0.25)   # the row's two outer sides
+                d.box('M1', xs - 0.13, yb, xs + 0.13, yt)
+    for x in sorted(HX)[1:]:                                   # the shared sides (1.0 um)
+        cont_line(d, x - HR_X1, yb + 0.25, x - HR_X1, yt - 0.25)
+        d.box('M1', x - HR_X1 - 0.13, yb, x - HR_X1 + 0.13, yt)
+    d.hline('M1', X_SPINE, xl + 0.4, yb, 0.5)
+
+
 def draw_tile(ly, cell):
     d = Draw(ly, cell)
     # ---- HBT row: m1, m2, l1, l2 from the inner edge (the inputs nearest the next tiles)
     for x in HX:
         d.place('npn13G2', x, YH, Nx=1)
+    hbt_ties(d)
     xm1, xm2, xl1, xl2 = HX
     # s_n = C(m1), C(l1), B(l2) on the Metal3 bus; s_p = C(m2), C(l2), B(l1) on the Metal4 bus
     for x, y in ((xm1 - 0.75, YC), (xl1 - 0.75, YC), (xl2 - 0.75, YB)):
