@@ -235,7 +235,7 @@ def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
 # ---- the stage tile ----------------------------------------------------------------------------
 WT = 55.0                  # tile width
 X_SPINE = 0.8              # vss Metal1 spine (1.0 wide) at the tile's outer edge
-X_TM, X_TL = 2.0, 2.7      # Metal4 straps of the tail nodes
+X_TM, X_TL = 2.0, 3.1      # Metal4 straps of the tail nodes (tm 0.8 um wide, tl 0.4 um)
 X_ROW = 8.5                # DAC rows start here
 X_MID = X_ROW + 0.15 + 16 * (LD + 0.38)   # the sink array's middle (its 17th strip, vss)
 # Metal4 straps of the DAC's u nodes over the middle of the array, 1.0 um apart, bits in x order
@@ -248,7 +248,7 @@ U_PITCH = 0.45
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
 YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
-Y_TL, Y_TM = YH + 4.9, YH + 5.7  # tl and tm runs (Metal2) to the straps, off the buses
+Y_TL, Y_TM = YH + 4.9, YH + 5.73  # tl and tm runs (Metal2) to the straps, off the buses
 HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, m2, l1, l2 from the inner edge
 XR_N, XR_P = 25.0, 22.0    # loads (left edge of the body)
 Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
@@ -343,6 +343,27 @@ def hbt_ties(d):
     d.hline('M1', X_SPINE, xl + 0.4, yb, 0.5)
 
 
+def collector_vias(d, x, side, hi):
+    """an HBT collector strip (YC) up to its riser at x (Metal3 for hi = 3, Metal4 for hi = 4):
+    three Via1 along the strip toward the emitter's centre (side = -1: the riser left of the
+    strip's centre, +1 right of it), then 2 x 2 vias a level beside the riser, 4 x 0.19 um of
+    via for at most 0.40 mA (a main HBT's average collector current)"""
+    for i in range(3):
+        d.via(1, x - side * 0.41 * i, YC)
+    xa, xb = sorted((x - side * 0.82, x))
+    d.box('M1', xa - 0.145, YC - 0.12, xb + 0.145, YC + 0.12)
+    d.box('M2', xa - 0.145, YC - 0.10, xb + 0.145, YC + 0.10)
+    xc = (x, x + side * 0.41)
+    for k in range(2, hi):
+        for xx in xc:
+            for yy in (YC, YC + 0.41):
+                d.via(k, xx, yy)
+    xa, xb = sorted(xc)
+    for m in MET[1:hi]:
+        d.box(m, xa - 0.19, YC - 0.10, xb + 0.145, YC + 0.51)  if side > 0 else \
+            d.box(m, xa - 0.145, YC - 0.10, xb + 0.19, YC + 0.51)
+
+
 def draw_tile(ly, cell):
     d = Draw(ly, cell)
     # ---- HBT row: m1, m2, l1, l2 from the inner edge (the inputs nearest the next tiles)
@@ -351,33 +372,53 @@ def draw_tile(ly, cell):
     hbt_ties(d)
     xm1, xm2, xl1, xl2 = HX
     # s_n = C(m1), C(l1), B(l2) on the Metal3 bus; s_p = C(m2), C(l2), B(l1) on the Metal4 bus
+    # (a collector's average current is half its tail's: at most 0.40 mA in a main HBT, 0.12 mA
+    # in a latch HBT; a base's is under 10 uA, one via a level)
     for x, y in ((xm1 - 0.75, YC), (xl1 - 0.75, YC), (xl2 - 0.75, YB)):
-        d.stack(x, y, 1, 3, flat=True)
+        if y == YC:
+            collector_vias(d, x, -1, 3)
+        else:
+            d.stack(x, y, 1, 3, flat=True)
         d.vline('M3', x, y, YBN, 0.38)
     for x, y in ((xm2 + 0.75, YC), (xl2 + 0.75, YC), (xl1 + 0.75, YB)):
-        d.stack(x, y, 1, 4, flat=True)
+        if y == YC:
+            collector_vias(d, x, 1, 4)
+        else:
+            d.stack(x, y, 1, 4, flat=True)
         d.vline('M4', x, y, YBP, 0.38)
     d.hline('M3', XR_N + 0.8, WT - 1.0, YBN, 0.4)
     d.hline('M4', XR_P + 0.8, WT - 1.2, YBP, 0.4)
     # loads: bottom heads on the buses, top heads on the vddh rail
     for xr, hi in ((XR_N, 3), (XR_P, 4)):
         d.place('rppd', xr, YBN + 0.28, w=um(RL_W), l=um(RL_L), b=0)
-        for dx in (0.7, 1.3):                 # two via stacks a head: 0.42 mA a load
+        for dx in (0.59, 1.0, 1.41):          # three via stacks a head: 0.42 mA a load
             d.stack(xr + dx, YBN, 1, hi)
             d.stack(xr + dx, Y_VDD, 1, 5)
-        d.hline(MET[hi - 1], xr + 0.6, xr + 1.4, YBN, 0.38)
+        for m in MET[:hi]:                    # each head's pads joined into one bar a level
+            d.hline(m, xr + 0.4, xr + 1.6, YBN, 0.38)
+        for m in MET:
+            d.hline(m, xr + 0.4, xr + 1.6, Y_VDD, 0.38)
     d.vline('M4', XR_P + 1.0, YBN, YBP, 0.38)
     # vddh: a Metal5 rail 1.7 um wide (it carries this tile's and the next tile's 0.84 mA, at an
     # assumed 1 mA per um of thin metal), 0.95 um above the s_p bus, 0.34 um under the banks' pads
     d.box('M5', 0.0, Y_VDD_LO, WT, Y_VDD_HI)
     # tails: tm = E(m1)-E(m2), tl = E(l1)-E(l2), each a Metal2 bar between the two emitters, up
     # its middle and along to its strap on Metal2 (tl lower, so that neither crosses the other)
-    for (xa, xb), xs, yr in (((xm2, xm1), X_TM, Y_TM), ((xl2, xl1), X_TL, Y_TL)):
-        d.hline('M2', xa, xb, YH, 0.4)
+    # tm carries the main tail's 0.60 to 0.80 mA (fine 0 to 127): 0.8 um of Metal2 and Metal4 and
+    # six vias a level at its strap's foot; tl the latch tail's 0.04 to 0.24 mA: 0.4 um, two vias
+    for (xa, xb), xs, yr, w, vy in (((xm2, xm1), X_TM, Y_TM, 0.8, (-0.41, 0.0, 0.41)),
+                                    ((xl2, xl1), X_TL, Y_TL, 0.4, (-0.41, 0.0))):
+        d.hline('M2', xa, xb, YH, w)
         xt = (xa + xb) / 2
-        d.vline('M2', xt, YH, yr + 0.2, 0.4)
-        d.hline('M2', xs - 0.2, xt + 0.2, yr, 0.4)
-        d.stack(xs, yr, 2, 4)
+        d.vline('M2', xt, YH, yr + w / 2, w)
+        d.hline('M2', xs - w / 2, xt + w / 2, yr, w)
+        vx = (-0.205, 0.205) if w > 0.5 else (0.0,)
+        for k in (2, 3):
+            for dx in vx:
+                for dy in vy:
+                    d.via(k, xs + dx, yr + dy)
+        for m in ('M2', 'M3', 'M4'):
+            d.box(m, xs - w / 2, yr + vy[0] - 0.19, xs + w / 2, yr + vy[-1] + 0.19)
 
     # ---- band banks
     def down_p():
@@ -404,8 +445,8 @@ def draw_tile(ly, cell):
     # return, 1.7 mA, at an assumed 1 mA per um)
     d.box('M1', X_SPINE - 2.8, 0.0, X_SPINE + 0.5, top)
     d.vtap(X_SPINE, 0.6, top - 0.6)
-    d.vline('M4', X_TM, Y_TM, top - 0.5, 0.3)
-    d.vline('M4', X_TL, Y_TL, top - 0.5, 0.3)
+    d.vline('M4', X_TM, Y_TM - 0.6, top - 0.5, 0.8)
+    d.vline('M4', X_TL, Y_TL - 0.6, top - 0.5, 0.4)
     return top
 
 
