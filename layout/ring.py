@@ -193,14 +193,16 @@ class Draw:
 
 
 # ---- a row of MOS fingers ----------------------------------------------------------------------
-def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
+def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV', dummies=False):
     """One PCell of ng fingers (wf each) at (x0, y0), wired as the rows of the DAC are:
     strips[k] = (net, 'up' | 'down' | 'mid'): strip k runs up or down to its net's track (a Metal2
     line, or a Metal1 rail for vss), or lands in the middle of the active on a Metal2 line;
     gates[f] = 'up' | 'down': finger f's poly joins the poly bar above or below the active, whose
     contact at the row's right end lands on a Metal3 line (drawn by the caller).
     tracks: {net: ('M1' | 'M2', y)}; bars: {'up': y, 'down': y}. Returns the strips' x and the
-    bar contacts' x."""
+    bar contacts' x. dummies: one dummy finger of the row's size at each end (a PCell of its own,
+    0.3 um of Activ space from the row at the left, beyond the bar contact at the right), its
+    gate and both strips on the vss rail (tracks['vss'], Metal1), one ThickGateOx over all."""
     p = l + 0.38
     d.place(kind, x0, y0, w=um(wf * ng), l=um(l), ng=ng)
     sx = [x0 + 0.15 + k * p for k in range(ng + 1)]
@@ -229,6 +231,20 @@ def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
         d.box('GatPoly', x0 + 0.34 + fs[0] * p, yb - 0.15, xpc + 0.15, yb + 0.15)
         d.pcont(xpc, yb)
         d.stack(xpc, yb, 1, 3)
+    if dummies:
+        yv = tracks['vss'][1]
+        xl, xr = x0 - 0.3 - (p + 0.3), xpc + 0.6
+        for xd in (xl, xr):
+            d.place(kind, xd, y0, w=um(wf), l=um(l), ng=1)
+            for xs in (xd + 0.15, xd + 0.15 + p):
+                d.vline('M1', xs, yv, y0, 0.16)
+            yg = y0 + wf + 0.45            # the gate up to a contact, on Metal1 to its left strip
+            d.box('GatPoly', xd + 0.34, y0 + wf, xd + 0.34 + l, yg + 0.15)
+            d.pcont(xd + 0.34 + l / 2, yg)
+            d.vline('M1', xd + 0.15, y0 + wf, yg + 0.1, 0.16)
+            d.hline('M1', xd + 0.07, xd + 0.34 + l / 2, yg, 0.2)
+        d.hline('M1', sx[-1], xr + p + 0.3, yv, 0.6)
+        d.box('TGO', xl - 0.27, y0 - 0.52, xr + p + 0.57, y0 + wf + 0.52)
     return sx, xpc
 
 
@@ -236,7 +252,7 @@ def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
 WT = 55.0                  # tile width
 X_SPINE = 0.8              # vss Metal1 spine (1.0 wide) at the tile's outer edge
 X_TM, X_TL = 2.0, 3.1      # Metal4 straps of the tail nodes (tm 0.8 um wide, tl 0.4 um)
-X_ROW = 8.5                # DAC rows start here
+X_ROW = 6.5                # DAC rows start here (their left dummies left of it)
 X_MID = X_ROW + 0.15 + 16 * (LD + 0.38)   # the sink array's middle (its 17th strip, vss)
 # Metal4 straps of the DAC's u nodes over the middle of the array, 1.0 um apart, bits in x order
 # 6 4 2 3 1 5 0 (bit 0's single strip ends the last row on the right)
@@ -515,7 +531,7 @@ def draw_dac(d):
     for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
         # steering rows centred on the u straps (their u lines as short as their rows)
         x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else X_ROW
-        sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars)
+        sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars, dummies=kind != 'steer')
         for net, (lay, yt) in tr.items():
             xs = [sx[k] for k, (n, m) in enumerate(strips) if n == net]
             if lay == 'mid' or not xs:
@@ -661,7 +677,8 @@ def draw_top(ly, tile, ytop):
     ym = -ytop - 6.0
     sx, xpc = mosrow(d, xm, ym, WU, LU, 10, [('vss', 'down') if k % 2 == 0 else ('ib', 'up')
                                               for k in range(11)], ['down'] * 10,
-                     {'vss': ('M1', ym - 1.3), 'ib': ('M2', ym + WU + 0.55)}, {'down': ym - 0.55})
+                     {'vss': ('M1', ym - 1.3), 'ib': ('M2', ym + WU + 0.55)}, {'down': ym - 0.55},
+                     dummies=True)
     d.hline('M1', -WT + X_SPINE, sx[-1] + 0.08, ym - 1.3, 0.6)
     d.ptap(xm, sx[-1], ym - 1.3)
     d.hline('M2', XV['ib'] - 0.2, sx[-1] + 0.2, ym + WU + 0.55, 0.2)
