@@ -263,17 +263,31 @@ U_SLOT = {6: 0, 3: 1, 5: 3, 1: 4, 2: 4, 0: 5, 4: 6}
 U_PITCH = 0.45
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
-YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
-Y_TL, Y_TM = YH + 4.9, YH + 5.73  # tl and tm runs (Metal2) to the straps, off the buses
-HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, m2, l1, l2 from the inner edge
-XR_N, XR_P = 25.0, 22.0    # loads (left edge of the body)
-Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
-Y_VDD_LO, Y_VDD_HI = YBP + 1.15, Y_VDD + 0.29   # the rail's edges (1.7 um)
-YK0 = 14.3                 # band bank p (MIM bottom)
-YKN = YK0 + 9.6            # band bank n
-X_VP = 46.0                # bank p's down via to the s_p bus
-X_VN = WT - 1.78           # bank n's down via (TopMetal1 strip on the tile's inner edge)
-LANE_N, LANE_P = 0.6, 1.7  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
+# The stage is drawn as two mirror images about the axis XA: the s_n half (x < XA: l1, m1, the
+# s_n bus, load and risers) and the s_p half (x > XA: m2, l2, ...), row l1 m1 | m2 l2
+XA = WT - 13.45
+XL1, XM1, XM2, XL2 = XA - 9.45, XA - 3.15, XA + 3.15, XA + 9.45
+HX = [XL1, XM1, XM2, XL2]
+XB_M1, XB_M2 = XA - 2.4, XA + 2.4   # the inputs: m1's and m2's base contacts (inner side)
+XD_N, XD_P = XA - 3.6, XA + 3.6     # the outputs' drops to the next stage (Metal4)
+YBUS = YH + 2.3            # s_n and s_p buses (Metal3, mirror images)
+Y_C1, Y_C2 = YBUS + 0.8, YBUS + 1.5   # the latch's cross wires (Metal4): B(l1) -> s_p, B(l2) -> s_n
+RL_Y = 10.3                # the loads' body bottom (above the HBTs' substrate rings)
+Y_HB = RL_Y - 0.28         # the loads' bottom heads (Metal3 jogs down to the buses)
+Y_VDD = RL_Y + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
+Y_VDD_LO, Y_VDD_HI = Y_VDD - 0.85, Y_VDD + 0.85   # the rail's edges (1.7 um)
+Y_TL, Y_TM = 10.65, 11.49  # tl and tm runs (Metal2) to the straps, between the loads' heads
+Y_TLB = YH - 2.0           # tl's bar under the row (Metal2), from E(l1) and E(l2)
+X_TLR = XL1 - 3.6          # tl's riser (Metal2) left of the row
+XR_N, XR_P = XA - 7.3, XA + 5.3    # loads (left edge of the 2 um body), mirror images
+YK0 = 16.9                 # band bank n (MIM bottom)
+YKN = YK0 + 9.6            # band bank p
+X_VP = XA + 9.55           # bank p's TopMetal1 strip right of bank n, its riser from s_p
+X_VN = 2 * XA - X_VP       # bank n's riser from s_n (the mirror image of bank p's)
+Y_LV, Y_LP, Y_LN = 0.35, 2.5, 3.7   # lanes (Metal5) under the row: stage 2 -> 3 and 4 -> 1, and
+#                            stage 1 -> 2, 3 -> 4 (s_p, s_n: over the substrate ring and the
+#                            bases' strips, 5 um from the other half's lanes of stage 3 -> 4)
+
 
 
 LINES = []                 # (net, layer, y) of the tile's lines that reach its outer edge x = 0
@@ -281,7 +295,7 @@ LINES = []                 # (net, layer, y) of the tile's lines that reach its 
 
 def bank_x():
     """right edges of the band units' MIMs, unit 0 (largest) nearest the inner edge"""
-    xr, out = WT - 6.6, []
+    xr, out = WT - 9.6, []
     for s in CB:
         out.append(xr)
         xr -= s + 1.8
@@ -382,52 +396,57 @@ def collector_vias(d, x, side, hi):
 
 def draw_tile(ly, cell):
     d = Draw(ly, cell)
-    # ---- HBT row: m1, m2, l1, l2 from the inner edge (the inputs nearest the next tiles)
+    # ---- HBT row l1 m1 | m2 l2, the two halves mirror images about XA
     for x in HX:
         d.place('npn13G2', x, YH, Nx=1)
     hbt_ties(d)
-    xm1, xm2, xl1, xl2 = HX
-    # s_n = C(m1), C(l1), B(l2) on the Metal3 bus; s_p = C(m2), C(l2), B(l1) on the Metal4 bus
-    # (a collector's average current is half its tail's: at most 0.40 mA in a main HBT, 0.12 mA
-    # in a latch HBT; a base's is under 10 uA, one via a level)
-    for x, y in ((xm1 - 0.75, YC), (xl1 - 0.75, YC), (xl2 - 0.75, YB)):
-        if y == YC:
-            collector_vias(d, x, -1, 3)
-        else:
-            d.stack(x, y, 1, 3, flat=True)
-        d.vline('M3', x, y, YBN, 0.38)
-    for x, y in ((xm2 + 0.75, YC), (xl2 + 0.75, YC), (xl1 + 0.75, YB)):
-        if y == YC:
-            collector_vias(d, x, 1, 4)
-        else:
-            d.stack(x, y, 1, 4, flat=True)
-        d.vline('M4', x, y, YBP, 0.38)
-    d.hline('M3', XR_N + 0.8, WT - 1.0, YBN, 0.4)
-    d.hline('M4', XR_P + 0.8, WT - 1.2, YBP, 0.4)
-    # loads: bottom heads on the buses, top heads on the vddh rail
-    for xr, hi in ((XR_N, 3), (XR_P, 4)):
-        d.place('rppd', xr, YBN + 0.28, w=um(RL_W), l=um(RL_L), b=0)
+    # collectors: s_n = C(l1), C(m1) on the left bus, s_p = C(m2), C(l2) on the right bus, each up
+    # a Metal3 riser on the HBT's outer side (a collector's average current is half its tail's: at
+    # most 0.40 mA in a main HBT, 0.12 mA in a latch HBT)
+    for x in (XL1, XM1):
+        collector_vias(d, x - 0.75, -1, 3)
+        d.vline('M3', x - 0.75, YC, YBUS, 0.38)
+    for x in (XM2, XL2):
+        collector_vias(d, x + 0.75, 1, 3)
+        d.vline('M3', x + 0.75, YC, YBUS, 0.38)
+    d.hline('M3', XL1 - 0.94, XA - 1.01, YBUS, 0.4)
+    d.hline('M3', XA + 1.01, XL2 + 0.94, YBUS, 0.4)
+    # the latch's cross wires (a base's current is under 10 uA: one via a level): B(l1) up on
+    # Metal4 to Y_C1, across the axis, down on Metal3 onto s_p; B(l2) the same at Y_C2 onto s_n
+    for xb, yc, xe in ((XL1 + 0.75, Y_C1, XA + 1.2), (XL2 - 0.75, Y_C2, XA - 1.2)):
+        d.stack(xb, YB, 1, 4, flat=True)
+        d.vline('M4', xb, YB, yc, 0.3)
+        d.hline('M4', min(xb, xe) - 0.15, max(xb, xe) + 0.15, yc, 0.3)
+        d.stack(xe, yc, 3, 4)
+        d.vline('M3', xe, YBUS, yc, 0.38)
+    # loads above the row: bottom heads on Metal3 jogs down to the buses, top heads on vddh
+    for xr in (XR_N, XR_P):
+        d.place('rppd', xr, RL_Y, w=um(RL_W), l=um(RL_L), b=0)
         for dx in (0.59, 1.0, 1.41):          # three via stacks a head: 0.42 mA a load
-            d.stack(xr + dx, YBN, 1, hi)
+            d.stack(xr + dx, Y_HB, 1, 3)
             d.stack(xr + dx, Y_VDD, 1, 5)
-        for m in MET[:hi]:                    # each head's pads joined into one bar a level
-            d.hline(m, xr + 0.4, xr + 1.6, YBN, 0.38)
+        for m in MET[:3]:                     # each head's pads joined into one bar a level
+            d.hline(m, xr + 0.4, xr + 1.6, Y_HB, 0.38)
         for m in MET:
             d.hline(m, xr + 0.4, xr + 1.6, Y_VDD, 0.38)
-    d.vline('M4', XR_P + 1.0, YBN, YBP, 0.38)
+        d.vline('M3', xr + 1.0, YBUS, Y_HB, 0.6)
     # vddh: a Metal5 rail 1.7 um wide (it carries this tile's and the next tile's 0.84 mA, at an
-    # assumed 1 mA per um of thin metal), 0.95 um above the s_p bus, 0.34 um under the banks' pads
+    # assumed 1 mA per um of thin metal) over the loads' top heads
     d.box('M5', 0.0, Y_VDD_LO, WT, Y_VDD_HI)
-    # tails: tm = E(m1)-E(m2), tl = E(l1)-E(l2), each a Metal2 bar between the two emitters, up
-    # its middle and along to its strap on Metal2 (tl lower, so that neither crosses the other)
-    # tm carries the main tail's 0.60 to 0.80 mA (fine 0 to 127): 0.8 um of Metal2 and Metal4 and
-    # six vias a level at its strap's foot; tl the latch tail's 0.04 to 0.24 mA: 0.4 um, two vias
-    for (xa, xb), xs, yr, w, vy in (((xm2, xm1), X_TM, Y_TM, 0.8, (-0.41, 0.0, 0.41)),
-                                    ((xl2, xl1), X_TL, Y_TL, 0.4, (-0.41, 0.0))):
-        d.hline('M2', xa, xb, YH, w)
-        xt = (xa + xb) / 2
-        d.vline('M2', xt, YH, yr + w / 2, w)
-        d.hline('M2', xs - w / 2, xt + w / 2, yr, w)
+    # tails: tm = E(m1)-E(m2), a Metal2 bar between the two emitters, up the axis and along to its
+    # strap; tl = E(l1)-E(l2), down from each emitter to a bar under the row, up left of the row
+    # and along to its strap (tl lower, so that neither crosses the other). tm carries the main
+    # tail's 0.60 to 0.80 mA (fine 0 to 127): 0.8 um of Metal2 and Metal4 and six vias a level at
+    # its strap's foot; tl the latch tail's 0.04 to 0.24 mA: 0.3 to 0.4 um, two vias
+    d.hline('M2', XM1, XM2, YH, 0.8)
+    d.vline('M2', XA, YH, Y_TM + 0.4, 0.8)
+    d.hline('M2', X_TM - 0.4, XA + 0.4, Y_TM, 0.8)
+    for x in (XL1, XL2):
+        d.vline('M2', x, Y_TLB - 0.2, YH, 0.3)
+    d.hline('M2', X_TLR - 0.2, XL2 + 0.15, Y_TLB, 0.4)
+    d.vline('M2', X_TLR, Y_TLB - 0.2, Y_TL + 0.2, 0.4)
+    d.hline('M2', X_TL - 0.2, X_TLR + 0.2, Y_TL, 0.4)
+    for xs, yr, w, vy in ((X_TM, Y_TM, 0.8, (-0.41, 0.0, 0.41)), (X_TL, Y_TL, 0.4, (-0.41, 0.0))):
         vx = (-0.205, 0.205) if w > 0.5 else (0.0,)
         for k in (2, 3):
             for dx in vx:
@@ -437,23 +456,26 @@ def draw_tile(ly, cell):
             d.box(m, xs - w / 2, yr + vy[0] - 0.19, xs + w / 2, yr + vy[-1] + 0.19)
 
     # ---- band banks
-    def down_p():
-        d.box('TM1', X_VP - 0.82, YK0 - 1.94, X_VP + 0.82, YK0 + 1.84)
-        d.via(5, X_VP, YK0 - 1.2)
-        d.box('M5', X_VP - 0.31, YK0 - 1.51, X_VP + 0.31, YK0 - 0.89)
-        d.stack(X_VP, YK0 - 1.2, 4, 5)
-        d.vline('M4', X_VP, YBP, YK0 - 1.2, 0.38)
-
+    # bank n (the lower one) comes down under itself to a Metal3 riser from the s_n bus; bank p
+    # (the upper one) on a TopMetal1 strip right of bank n to the mirror image of that riser from
+    # the s_p bus (not on the tile's inner edge: there it faced the next tile's, 1.9 um away)
     def down_n():
-        d.box('TM1', X_VN - 0.82, YK0 - 1.94, X_VN + 0.82, YKN + 1.84)
-        d.box('TM1', bank_x()[0] - 1.0, YKN + 0.2, X_VN, YKN + 1.84)
+        d.box('TM1', X_VN - 0.82, YK0 - 1.94, X_VN + 0.82, YK0 + 1.84)
         d.via(5, X_VN, YK0 - 1.2)
         d.box('M5', X_VN - 0.31, YK0 - 1.51, X_VN + 0.31, YK0 - 0.89)
         d.stack(X_VN, YK0 - 1.2, 3, 5)
-        d.vline('M3', X_VN, YBN, YK0 - 1.2, 0.38)
+        d.vline('M3', X_VN, YBUS, YK0 - 1.2, 0.38)
 
-    draw_bank(d, YK0, down_p)
-    draw_bank(d, YKN, down_n)
+    def down_p():
+        d.box('TM1', X_VP - 0.82, YK0 - 1.94, X_VP + 0.82, YKN + 1.84)
+        d.box('TM1', bank_x()[0] - 1.0, YKN + 0.2, X_VP, YKN + 1.84)
+        d.via(5, X_VP, YK0 - 1.2)
+        d.box('M5', X_VP - 0.31, YK0 - 1.51, X_VP + 0.31, YK0 - 0.89)
+        d.stack(X_VP, YK0 - 1.2, 3, 5)
+        d.vline('M3', X_VP, YBUS, YK0 - 1.2, 0.38)
+
+    draw_bank(d, YK0, down_n)
+    draw_bank(d, YKN, down_p)
 
     # ---- vss spine, straps
     top = draw_dac(d)
@@ -469,7 +491,7 @@ def draw_tile(ly, cell):
 def draw_dac(d):
     """tails, DAC sinks and steering pairs in rows (tile frame); returns the tile's top"""
     pl, pd = LU + 0.38, LD + 0.38
-    y = 34.8
+    y = 37.4
     rows = []
     # -- tails: 119 fingers in rows of 30, 30, 30, 29; tl takes three double strips and the last
     # single one (7 units), spread over the rows so that both tails see the same gradient
@@ -607,40 +629,40 @@ DCOL, KCOL = 7.0, 7.0      # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 
 
+def hop(d, x0, y0, xl, yl, x1, y1):
+    """one output to the next stage's base: from its bus (Metal3 at (x0, y0)) down on Metal4 to a
+    Metal5 lane at yl, along it to xl... x1, and on Metal4 to the base contact at (x1, y1)"""
+    d.stack(x0, y0, 3, 4)
+    d.vline('M4', x0, min(yl, y0), max(yl, y0), 0.38)
+    d.stack(x0, yl, 4, 5)
+    d.hline('M5', min(x0, x1) - 0.15, max(x0, x1) + 0.15, yl, 0.3)
+    d.stack(x1, yl, 4, 5)
+    d.vline('M4', x1, min(yl, y1), max(yl, y1), 0.38)
+    d.stack(x1, y1, 1, 4, flat=True)
+
+
 def hop_h(d):
-    """stage 1 -> 2 and 3 -> 4 (frame of the source): s_p to the next m1, s_n to the next m2,
-    down through the source's row on Metal5, across the centre line in the lane, up into the
-    next row's base strips. The two drops are 1.6 um apart and the wires 0.3 um wide (Metal5 on
-    both outputs side by side: their coupling counts twice between outputs that swing apart)"""
-    xn, xp = WT - 3.0, WT - 1.4
-    xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[1] + 0.6)
-    d.stack(xn, YBN, 3, 5)
-    d.vline('M5', xn, LANE_N - 0.15, YBN, 0.3)
-    d.hline('M5', xn - 0.15, xm2 + 0.15, LANE_N, 0.3)
-    d.vline('M5', xm2, LANE_N - 0.15, YB, 0.3)
-    d.stack(xm2, YB, 1, 5, flat=True)
-    d.stack(xp, YBP, 4, 5)
-    d.vline('M5', xp, LANE_P - 0.15, YBP, 0.3)
-    d.hline('M5', xp - 0.15, xm1 + 0.15, LANE_P, 0.3)
-    d.vline('M5', xm1, LANE_P - 0.15, YB, 0.3)
-    d.stack(xm1, YB, 1, 5, flat=True)
+    """stage 1 -> 2 and 3 -> 4 (frame of the source; the next tile is its mirror image about
+    x = WT): s_p to the next m1, s_n to the next m2, each down its drop to a lane under the row
+    (s_p at Y_LP, s_n at Y_LN), across the centre line and up to the base. s_p's lane is 2.4 um
+    shorter (its drop and base lie 1.2 um nearer the centre line) and 1.2 um lower: its Metal4
+    drops are 2.4 um longer, so both wires are 36.1 um long"""
+    hop(d, XD_P, YBUS, None, Y_LP, 2 * WT - XB_M1, YB)
+    hop(d, XD_N, YBUS, None, Y_LN, 2 * WT - XB_M2, YB)
 
 
 def hop_v(d, crossed):
-    """stage 2 -> 3 and 4 -> 1 (frame of the source): Metal4 straight down across the centre
-    line into the next row (mirrored in y), a short jog onto its base strip. Stage 4 -> 1 is
-    crossed (on to m1, op to m2: the ring's odd inversion)"""
-    xa, xb = HX[0] - 0.6, HX[1] - 0.6
-    ba, bb = HX[0] + 0.6, HX[1] + 0.6
-    for x, net in ((xa, 'n' if crossed else 'p'), (xb, 'p' if crossed else 'n')):
-        if net == 'p':
-            d.vline('M4', x, -YB, YBP, 0.38)
-        else:
-            d.stack(x, YBN, 3, 4)
-            d.vline('M4', x, -YB, YBN, 0.38)
-    for x, b in ((xa, ba), (xb, bb)):
-        d.hline('M4', x - 0.19, b + 0.19, -YB, 0.38)
-        d.stack(b, -YB, 1, 4, flat=True)
+    """stage 2 -> 3 and 4 -> 1 (frame of the source; the next tile is its mirror image in y):
+    Metal4 down across the centre line into the next row. Stage 2 -> 3 goes across the axis
+    (s_p to the next m1, its lane under the source's row; s_n to the next m2, its lane under the
+    next row: the two are the same length); stage 4 -> 1 is crossed (on to m1, op to m2: the
+    ring's odd inversion) and so stays on each side, an exact mirror image"""
+    if crossed:
+        hop(d, XD_P, YBUS, None, Y_LV, XB_M2, -YB)
+        hop(d, XD_N, YBUS, None, Y_LV, XB_M1, -YB)
+    else:
+        hop(d, XD_P, YBUS, None, Y_LV, XB_M1, -YB)
+        hop(d, XD_N, YBUS, None, -Y_LV, XB_M2, -YB)
 
 
 def draw_top(ly, tile, ytop):
@@ -652,11 +674,24 @@ def draw_top(ly, tile, ytop):
     hop_v(Draw(ly, top, TRANS[2]), False)
     hop_v(Draw(ly, top, TRANS[4]), True)
     d = Draw(ly, top)
-    # ports on the stage outputs (s_p on its Metal4 bus, s_n on its Metal3 bus)
-    for k in (1, 4):
-        dk = Draw(ly, top, TRANS[k])
-        dk.label('M4', 40.0, YBP, OUTS[k][0])
-        dk.label('M3', 40.0, YBN, OUTS[k][1])
+    # ports: op/on on stage 4's Metal3 buses; xp/xn (the injection nodes) brought out at the
+    # ring's east edge, the side that faces the injector, on Metal5: xn's lane of stage 1 -> 2
+    # goes on past stage 2's bases to the edge under stage 2's row (y = Y_LN), xp's turns down
+    # across the centre line past the last lane there and runs under stage 3's row (y = -Y_LN),
+    # the mirror image of xn's, 7.4 um from it (45.95 and 47.35 um from the lanes' ends)
+    dk = Draw(ly, top, TRANS[4])
+    dk.label('M3', XM2 + 2.0, YBUS, OUTS[4][0])
+    dk.label('M3', XM1 - 2.0, YBUS, OUTS[4][1])
+    g = Draw(ly, top)
+    x_edge = WT - X_SPINE + 2.8          # the ring's east edge (stage 2's vss spine)
+    x_p, x_n = WT - XB_M1, WT - XB_M2    # where the lanes end (stage 2's bases)
+    x_turn = WT - XD_N + 0.95            # past stage 2 -> 3's s_n drop and stage 3 -> 4's lanes
+    g.hline('M5', x_n - 0.15, x_edge, Y_LN, 0.3)
+    g.hline('M5', x_p - 0.15, x_turn + 0.15, Y_LP, 0.3)
+    g.vline('M5', x_turn, -Y_LN - 0.15, Y_LP + 0.15, 0.3)
+    g.hline('M5', x_turn - 0.15, x_edge, -Y_LN, 0.3)
+    g.label('M5', x_edge - 0.3, Y_LN, 'xn')
+    g.label('M5', x_edge - 0.3, -Y_LN, 'xp')
 
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
