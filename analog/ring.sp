@@ -150,57 +150,104 @@
 * that interpolation.)
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
-.param wu=4u lu=1u wd=0.85u ld=1u ws=0.5u ls=0.45u
+.param wu=4u lu=1u wd=3.4u ld=4u ws=0.3u ls=0.45u
 .param cb0=4.15u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.47u
 .param wb0=3.9u wb1=3.4u wb2=3.1u wb3=2.4u wb4=2.1u wb5=1.9u wb6=1.4u
 *
 * ---- bias: the 50 uA reference (10 tail units)
 xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
-* ---- fine-bit drivers: fj (1.2 V CMOS) -> fjs (0/vddh, rppd pull-up) -> fjp = fj, fjn = not fj,
-* both 0/vddh from hv CMOS inverters: both gates of a steering pair switch within an inverter delay
-xrf0 vddh f0s vss rppd w=0.5u l=380u b=0
-xmf0 f0s f0 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf0 f0p f0s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf0 f0p f0s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf0 f0n f0p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof0 f0n f0p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf1 vddh f1s vss rppd w=0.5u l=380u b=0
-xmf1 f1s f1 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf1 f1p f1s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf1 f1p f1s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf1 f1n f1p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof1 f1n f1p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf2 vddh f2s vss rppd w=0.5u l=380u b=0
-xmf2 f2s f2 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf2 f2p f2s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf2 f2p f2s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf2 f2n f2p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof2 f2n f2p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf3 vddh f3s vss rppd w=0.5u l=380u b=0
-xmf3 f3s f3 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf3 f3p f3s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf3 f3p f3s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf3 f3n f3p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof3 f3n f3p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf4 vddh f4s vss rppd w=0.5u l=380u b=0
-xmf4 f4s f4 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf4 f4p f4s vddh vddh sg13_hv_pmos w=2u l=0.45u
-xnf4 f4p f4s vss vss sg13_hv_nmos w=1u l=0.45u
-xqf4 f4n f4p vddh vddh sg13_hv_pmos w=2u l=0.45u
-xof4 f4n f4p vss vss sg13_hv_nmos w=1u l=0.45u
-xrf5 vddh f5s vss rppd w=0.5u l=380u b=0
-xmf5 f5s f5 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf5 f5p f5s vddh vddh sg13_hv_pmos w=4u l=0.45u
-xnf5 f5p f5s vss vss sg13_hv_nmos w=2u l=0.45u
-xqf5 f5n f5p vddh vddh sg13_hv_pmos w=4u l=0.45u
-xof5 f5n f5p vss vss sg13_hv_nmos w=2u l=0.45u
-xrf6 vddh f6s vss rppd w=0.5u l=380u b=0
-xmf6 f6s f6 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf6 f6p f6s vddh vddh sg13_hv_pmos w=8u l=0.45u
-xnf6 f6p f6s vss vss sg13_hv_nmos w=4u l=0.45u
-xqf6 f6n f6p vddh vddh sg13_hv_pmos w=8u l=0.45u
-xof6 f6n f6p vss vss sg13_hv_nmos w=4u l=0.45u
+* ---- DAC bias and the local 1.2 V rail, from ib: a copy of the tails' reference (3 tail units,
+* 16.3 uA at tt) into an hv PMOS mirror; one output feeds the DAC's reference diode (the units' own
+* geometry, so every unit carries 1/10 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
+* the replica diode mrp gives vgr = 1.2 V + Vgs, and the follower mfl (same current density as mrp,
+* its source biased by mbl) holds vdl at about I*R = 1.2 V, a bandgap voltage over an rppd ratio
+xmcp pd ib vss vss sg13_hv_nmos w={wu} l={lu} m=3
+xpd pd pd vddh vddh sg13_hv_pmos w=16u l=2u
+xpo1 gd pd vddh vddh sg13_hv_pmos w=16u l=2u
+xmdr gd gd vss vss sg13_hv_nmos w={wd} l={ld} m=10
+xcgd gd vss cap_cmim w=10u l=10u
+xpo2 vgr pd vddh vddh sg13_hv_pmos w=16u l=2u
+xmrp vgr vgr nr vss sg13_hv_nmos w=10u l=0.45u m=6
+xrpr nr vss vss rppd w=0.5u l=146u b=0
+xcgr vgr vss cap_cmim w=25u l=25u
+xmfl vddh vgr vdl vss sg13_hv_nmos w=10u l=0.45u m=12
+xmbl vdl ib vss vss sg13_hv_nmos w={wu} l={lu} m=6
+xcdl vdl vss cap_cmim w=40u l=40u m=4
+*
+* ---- fine-bit drivers in the 1.2 V domain (lv CMOS on vdl, no level shifter): fj -> aj (= not fj)
+* -> fjp (= fj); aj -> bj (= fj) -> fjn (= not fj). Every inverter of bit j is k_j times a unit
+* (k = 1, 1, 1, 1, 2, 4, 8), in proportion to the line's load (4 x 2^j steering gates), so every
+* node of every bit has the same fan-out; bits 0..2 carry cap_cmim line loads up to bit 3's, and
+* bits 0..5 cap_cmim on the pin up to bit 6's input load (each pin sees the same RC)
+xi1n0 a0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p0 a0 f0 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n0 b0 a0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p0 b0 a0 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn0 f0p a0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp0 f0p a0 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn0 f0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp0 f0n b0 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xcl0p f0p vss cap_cmim w=2.85u l=2.85u
+xcl0n f0n vss cap_cmim w=2.85u l=2.85u
+xci0 f0 vss cap_cmim w=2.46u l=2.46u
+xi1n1 a1 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p1 a1 f1 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n1 b1 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p1 b1 a1 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn1 f1p a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp1 f1p a1 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn1 f1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp1 f1n b1 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xcl1p f1p vss cap_cmim w=2.63u l=2.63u
+xcl1n f1n vss cap_cmim w=2.63u l=2.63u
+xci1 f1 vss cap_cmim w=2.46u l=2.46u
+xi1n2 a2 f2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p2 a2 f2 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n2 b2 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p2 b2 a2 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn2 f2p a2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp2 f2p a2 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn2 f2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp2 f2n b2 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xcl2p f2p vss cap_cmim w=2.14u l=2.14u
+xcl2n f2n vss cap_cmim w=2.14u l=2.14u
+xci2 f2 vss cap_cmim w=2.46u l=2.46u
+xi1n3 a3 f3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p3 a3 f3 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n3 b3 a3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p3 b3 a3 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn3 f3p a3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp3 f3p a3 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn3 f3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp3 f3n b3 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xci3 f3 vss cap_cmim w=2.46u l=2.46u
+xi1n4 a4 f4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xi1p4 a4 f4 vdl vdl sg13_lv_pmos w=1.2u l=0.13u
+xi2n4 b4 a4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xi2p4 b4 a4 vdl vdl sg13_lv_pmos w=1.2u l=0.13u
+xdpn4 f4p a4 vss vss sg13_lv_nmos w=1u l=0.13u
+xdpp4 f4p a4 vdl vdl sg13_lv_pmos w=2u l=0.13u
+xdnn4 f4n b4 vss vss sg13_lv_nmos w=1u l=0.13u
+xdnp4 f4n b4 vdl vdl sg13_lv_pmos w=2u l=0.13u
+xci4 f4 vss cap_cmim w=2.28u l=2.28u
+xi1n5 a5 f5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi1p5 a5 f5 vdl vdl sg13_lv_pmos w=2.4u l=0.13u
+xi2n5 b5 a5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi2p5 b5 a5 vdl vdl sg13_lv_pmos w=2.4u l=0.13u
+xdpn5 f5p a5 vss vss sg13_lv_nmos w=2u l=0.13u
+xdpp5 f5p a5 vdl vdl sg13_lv_pmos w=4u l=0.13u
+xdnn5 f5n b5 vss vss sg13_lv_nmos w=2u l=0.13u
+xdnp5 f5n b5 vdl vdl sg13_lv_pmos w=4u l=0.13u
+xci5 f5 vss cap_cmim w=1.86u l=1.86u
+xi1n6 a6 f6 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xi1p6 a6 f6 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
+xi2n6 b6 a6 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xi2p6 b6 a6 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
+xdpn6 f6p a6 vss vss sg13_lv_nmos w=4u l=0.13u
+xdpp6 f6p a6 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xdnn6 f6n b6 vss vss sg13_lv_nmos w=4u l=0.13u
+xdnp6 f6n b6 vdl vdl sg13_lv_pmos w=8u l=0.13u
 *
 * ---- band decoder: btk = vddh (unit k switched in) while the band code is k or less; each gate is
 * an hv NMOS pull-down network (conducts when the code exceeds k) under an rppd pull-up
@@ -241,25 +288,25 @@ xm1t tm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm1l tl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm1a0 tm1 f0p u10 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm1b0 tl1 f0n u10 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm1u0 u10 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm1u0 u10 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm1a1 tm1 f1p u11 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm1b1 tl1 f1n u11 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm1u1 u11 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm1u1 u11 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm1a2 tm1 f2p u12 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm1b2 tl1 f2n u12 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm1u2 u12 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm1u2 u12 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm1a3 tm1 f3p u13 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm1b3 tl1 f3n u13 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm1u3 u13 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm1u3 u13 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm1a4 tm1 f4p u14 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm1b4 tl1 f4n u14 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm1u4 u14 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm1u4 u14 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm1a5 tm1 f5p u15 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm1b5 tl1 f5n u15 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm1u5 u15 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm1u5 u15 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm1a6 tm1 f6p u16 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm1b6 tl1 f6n u16 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm1u6 u16 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm1u6 u16 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc1p0 xp b1p0 cap_cmim w={cb0} l={cb0}
 xs1p0 b1p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc1p1 xp b1p1 cap_cmim w={cb1} l={cb1}
@@ -300,25 +347,25 @@ xm2t tm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm2l tl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm2a0 tm2 f0p u20 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm2b0 tl2 f0n u20 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm2u0 u20 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm2u0 u20 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm2a1 tm2 f1p u21 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm2b1 tl2 f1n u21 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm2u1 u21 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm2u1 u21 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm2a2 tm2 f2p u22 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm2b2 tl2 f2n u22 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm2u2 u22 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm2u2 u22 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm2a3 tm2 f3p u23 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm2b3 tl2 f3n u23 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm2u3 u23 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm2u3 u23 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm2a4 tm2 f4p u24 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm2b4 tl2 f4n u24 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm2u4 u24 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm2u4 u24 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm2a5 tm2 f5p u25 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm2b5 tl2 f5n u25 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm2u5 u25 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm2u5 u25 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm2a6 tm2 f6p u26 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm2b6 tl2 f6n u26 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm2u6 u26 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm2u6 u26 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc2p0 s2p b2p0 cap_cmim w={cb0} l={cb0}
 xs2p0 b2p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc2p1 s2p b2p1 cap_cmim w={cb1} l={cb1}
@@ -359,25 +406,25 @@ xm3t tm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm3l tl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm3a0 tm3 f0p u30 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm3b0 tl3 f0n u30 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm3u0 u30 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm3u0 u30 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm3a1 tm3 f1p u31 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm3b1 tl3 f1n u31 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm3u1 u31 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm3u1 u31 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm3a2 tm3 f2p u32 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm3b2 tl3 f2n u32 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm3u2 u32 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm3u2 u32 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm3a3 tm3 f3p u33 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm3b3 tl3 f3n u33 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm3u3 u33 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm3u3 u33 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm3a4 tm3 f4p u34 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm3b4 tl3 f4n u34 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm3u4 u34 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm3u4 u34 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm3a5 tm3 f5p u35 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm3b5 tl3 f5n u35 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm3u5 u35 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm3u5 u35 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm3a6 tm3 f6p u36 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm3b6 tl3 f6n u36 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm3u6 u36 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm3u6 u36 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc3p0 s3p b3p0 cap_cmim w={cb0} l={cb0}
 xs3p0 b3p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc3p1 s3p b3p1 cap_cmim w={cb1} l={cb1}
@@ -418,25 +465,25 @@ xm4t tm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm4l tl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm4a0 tm4 f0p u40 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm4b0 tl4 f0n u40 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm4u0 u40 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm4u0 u40 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm4a1 tm4 f1p u41 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm4b1 tl4 f1n u41 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm4u1 u41 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm4u1 u41 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm4a2 tm4 f2p u42 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm4b2 tl4 f2n u42 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm4u2 u42 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm4u2 u42 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm4a3 tm4 f3p u43 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm4b3 tl4 f3n u43 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm4u3 u43 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm4u3 u43 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm4a4 tm4 f4p u44 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm4b4 tl4 f4n u44 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm4u4 u44 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm4u4 u44 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm4a5 tm4 f5p u45 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm4b5 tl4 f5n u45 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm4u5 u45 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm4u5 u45 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm4a6 tm4 f6p u46 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm4b6 tl4 f6n u46 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm4u6 u46 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm4u6 u46 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc4p0 op b4p0 cap_cmim w={cb0} l={cb0}
 xs4p0 b4p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc4p1 op b4p1 cap_cmim w={cb1} l={cb1}
