@@ -51,12 +51,18 @@ SETTLE_UI = 0.01       # at most this phase move a period in a settled window
 TRAN_STEP = 5e-12      # 62 steps a ring cycle at 3.2 GHz, as the model bench's kappa run
 BIT_R = "1k"
 PRIORITY = "long"
-# The steps: the top carry (63 to 64, all seven bits) and back, and a four-bit carry (79 to 81:
-# bits 1..3 off, bit 4 on) and back, each once the phase has settled.
-SEQUENCES = ((63, 64, 63), (79, 81, 79))
-# The band near 3.2 GHz at fine 63..81 at each corner: the loop bench's presets (tt band 4 fine
-# 79, slow band 5 fine 86, fast band 3 fine 60; README, schematic, loop bench).
-BANDS = {"tt": 4, "slow": 5, "fast": 3}
+# The steps, per corner: the carries that the temperature ramp (0 to 105 C, tracking at a fixed
+# band) crosses on the drawn ring, and 63 <-> 64 at each corner, each in both directions: a
+# sequence locks at its first code, steps one code across the carry and back. tt band 6, fine 72
+# down to 53 (64/63, 56/55); fast band 4, fine 82 down to 55 (80/79, 64/63, 56/55); slow band 7,
+# fine 95 down to 84 (92/91, 88/87). One code either side of a carry is a small phase shift
+# (about 0.07 UI a code at tt), so a locked ring stays locked through it.
+BANDS = {"tt": 6, "slow": 7, "fast": 4}
+SEQUENCES = {
+    "tt": ((64, 63, 64), (56, 55, 56)),
+    "fast": ((80, 79, 80), (64, 63, 64), (56, 55, 56)),
+    "slow": ((92, 91, 92), (88, 87, 88), (64, 63, 64)),
+}
 
 
 def bit_sources(codes, step_times, vdd):
@@ -117,15 +123,33 @@ wrdata kick.txt v(ref) ringd
 
 
 def code_kick(corner, folder, band, fine_steps):
-    """The code-kick figures at one band: fine_steps is a list of code sequences, each locked at
-    its first code and stepped through the others. Returns code_kick_ui, every step's figures and
-    each sequence's run."""
+    """The code-kick figures of the injected ring at one band, for any bench.
+
+    corner: a benchlib.Corner (its header and netlist: the views it names); folder: a run folder
+    (created; free/ and seqK/ go under it); band: the band code 0..7, held; fine_steps: a list of
+    fine-code sequences, each locked at its first code (the reference is N periods of the free
+    ring at that code) and then stepped through the others, HOLD reference periods a code.
+
+    Returns a dict:
+      code_kick_ui  the largest kick of every step (UI, >= 0);
+      kicks         one dict a step, in order: from, to (fine codes), carry_bits (how many bits
+                    change), direction (+1 up, -1 down), shift_ui (settled phase shift, signed),
+                    overshoot_ui, wrong_way_ui, kick_ui (the larger of those two, >= 0) and
+                    signed_kick_ui (the kick as a signed phase: the shift's sign for an
+                    overshoot, the other sign for a wrong-way move), index (its first period);
+      runs          one dict a sequence: codes, f_ring (Hz, free-running at its first code),
+                    phases (UI, one a reference period);
+      band          the band.
+    Raises BenchError on a bad sequence, and MeasureError where a run gives no figure (a phase
+    not settled in its window, a missing reference edge)."""
     folder = Path(folder)
     sequences = [tuple(int(c) for c in seq) for seq in fine_steps]
     if not sequences or any(len(seq) < 2 for seq in sequences):
         raise BenchError("each fine-step sequence needs a code to lock at and at least one step")
     if any(not 0 <= c < (1 << FINE_BITS) for seq in sequences for c in seq):
         raise BenchError(f"a fine code of {sequences} is outside 0..{(1 << FINE_BITS) - 1}")
+    if any(a == b for seq in sequences for a, b in zip(seq, seq[1:])):
+        raise BenchError(f"a step of {sequences} does not change the code")
     firsts = sorted({(band, seq[0]) for seq in sequences})
     free = ring_frequencies(corner, folder / "free", firsts, priority=PRIORITY)
     with ThreadPoolExecutor(len(sequences)) as pool:
@@ -133,24 +157,29 @@ def code_kick(corner, folder, band, fine_steps):
                    for k, seq in enumerate(sequences)]
     runs = [future.result() for future in futures]
     kicks = [item for run in runs for item in run["kicks"]]
+    for item in kicks:
+        item["carry_bits"] = kickmeas.carry_bits(item["from"], item["to"], FINE_BITS)
+        item["direction"] = 1 if item["to"] > item["from"] else -1
+        item["signed_kick_ui"] = kickmeas.signed_kick_ui(item)
     return {"code_kick_ui": kickmeas.code_kick_ui(kicks), "kicks": kicks, "runs": runs, "band": band}
 
 
 def main():
     corner = Corner()
-    if corner.name not in BANDS:
-        raise BenchError(f"no band near 3.2 GHz listed for corner {corner.name}")
+    if corner.name not in BANDS or corner.name not in SEQUENCES:
+        raise BenchError(f"no band and steps listed for corner {corner.name}")
     band = BANDS[corner.name]
-    result = code_kick(corner, corner.dir / "kick", band, SEQUENCES)
+    result = code_kick(corner, corner.dir / "kick", band, SEQUENCES[corner.name])
     print(f"* run: bench kick under signoff at corner {corner.name}, {datetime.date.today().isoformat()} ({corner.views})")
     for run in result["runs"]:
         print(f"* band {band} fine {run['codes'][0]}: free-running {run['f_ring'] / 1e9:.5f} GHz, reference "
               f"{run['f_ring'] / N / 1e6:.4f} MHz; phase per period (UI) "
               + " ".join(f"{p:+.3f}" for p in run["phases"]))
     for item in result["kicks"]:
-        print(f"* step fine {item['from']} -> {item['to']}: settled shift {item['shift_ui']:+.4f} UI, "
+        print(f"* step fine {item['from']} -> {item['to']} ({item['carry_bits']} bits, "
+              f"{'up' if item['direction'] > 0 else 'down'}): settled shift {item['shift_ui']:+.4f} UI, "
               f"overshoot {item['overshoot_ui']:+.4f} UI, wrong way {item['wrong_way_ui']:+.4f} UI, "
-              f"kick {item['kick_ui']:.4f} UI")
+              f"kick {item['kick_ui']:.4f} UI (signed {item['signed_kick_ui']:+.4f})")
     print(f"code_kick_ui = {result['code_kick_ui']:.5f}")
 
 

@@ -133,3 +133,38 @@ def code_kick_ui(kicks):
     if not all(isinstance(v, float) and math.isfinite(v) for v in values):
         raise MeasureError("a kick is not a finite number")
     return max(values)
+
+
+def carry_bits(code_from, code_to, bits=7):
+    """How many bits of a `bits`-bit code change between two codes (1 for a step that moves one
+    bit, 7 for 63 <-> 64 on 7 bits). Raises on codes that are not whole numbers in 0..2^bits - 1
+    or on two equal codes (no step)."""
+    codes = []
+    for code in (code_from, code_to):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+            raise MeasureError(f"a code must be a whole number, not {code!r}")
+        if not 0 <= int(code) < (1 << bits):
+            raise MeasureError(f"code {code} is outside 0..{(1 << bits) - 1}")
+        codes.append(int(code))
+    if codes[0] == codes[1]:
+        raise MeasureError(f"no step: both codes are {codes[0]}")
+    return bin(codes[0] ^ codes[1]).count("1")
+
+
+def signed_kick_ui(item):
+    """A step_kicks result's kick as a signed phase (UI, the sign convention of shift_ui): the
+    overshoot carries the shift's sign, a wrong-way move the opposite sign; whichever of the two
+    is the kick (the larger); 0.0 where the step has none. A step with no direction (|shift| under
+    NO_DIRECTION_UI) keeps no sign of its move: it gives +kick_ui."""
+    try:
+        shift, over, wrong, kick = (float(item[k]) for k in ("shift_ui", "overshoot_ui", "wrong_way_ui", "kick_ui"))
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"not a step_kicks result: {item!r}") from None
+    if not all(math.isfinite(v) for v in (shift, over, wrong, kick)):
+        raise MeasureError("a step's figures are not finite")
+    if kick <= 0.0:
+        return 0.0
+    if abs(shift) < NO_DIRECTION_UI:
+        return kick
+    sign = math.copysign(1.0, shift)
+    return sign * kick if over >= wrong else -sign * kick

@@ -228,3 +228,70 @@ def test_sequence_run_on_klu_with_the_sparse_solver_where_its_operating_point_fa
         pass    # the stand-in's waveform need not give a kick's figures: the solvers are the point
     assert [benchlib.solver_of(d) for d in decks] == ["KLU", "sparse"]
     assert len(benchlib.solver_notes()) == 1 and (tmp_path / "run_klu.log").is_file()
+
+
+# ---- the step's description: carry size and signed kick ----------------------------------------
+
+@pytest.mark.parametrize("a, b, bits", [(63, 64, 7), (64, 63, 7), (79, 80, 5), (80, 79, 5), (56, 55, 4),
+                                        (92, 91, 3), (88, 87, 4), (0, 1, 1), (126, 127, 1)])
+def test_carry_bits_known(a, b, bits):
+    assert kick.carry_bits(a, b) == bits
+
+
+@pytest.mark.parametrize("a, b", [(64, 64), (-1, 3), (3, 128), (1.5, 2), ("63", 64), (None, 1), (True, 0)])
+def test_carry_bits_refuses(a, b):
+    with pytest.raises(MeasureError):
+        kick.carry_bits(a, b)
+
+
+def step(shift, over, wrong):
+    return {"shift_ui": shift, "overshoot_ui": over, "wrong_way_ui": wrong, "kick_ui": max(over, wrong, 0.0)}
+
+
+@pytest.mark.parametrize("sign", [+1.0, -1.0])
+def test_signed_kick_overshoot_takes_the_shift_sign(sign):
+    assert kick.signed_kick_ui(step(0.07 * sign, 0.03, 0.01)) == pytest.approx(0.03 * sign)
+
+
+@pytest.mark.parametrize("sign", [+1.0, -1.0])
+def test_signed_kick_wrong_way_takes_the_other_sign(sign):
+    # unequal moves in both orders: the larger decides
+    assert kick.signed_kick_ui(step(0.07 * sign, 0.01, 0.03)) == pytest.approx(-0.03 * sign)
+    assert kick.signed_kick_ui(step(0.07 * sign, 0.03, 0.01)) == pytest.approx(+0.03 * sign)
+
+
+def test_signed_kick_none_is_zero():
+    assert kick.signed_kick_ui(step(0.07, -0.01, -0.02)) == 0.0
+
+
+def test_signed_kick_from_measured_phases():
+    # settled 0.0, a step of -0.1 that first moves +0.035 the wrong way
+    p = [0.0] * 4 + [0.035, -0.06, -0.09] + [-0.1] * 4
+    (k,) = kick.step_kicks(p, [4])
+    assert kick.signed_kick_ui(k) == pytest.approx(+0.035)
+
+
+@pytest.mark.parametrize("item", [{}, {"shift_ui": 0.1}, None, step(float("nan"), 0.0, 0.0),
+                                  {"shift_ui": "x", "overshoot_ui": 0, "wrong_way_ui": 0, "kick_ui": 0}])
+def test_signed_kick_refuses_garbled(item):
+    with pytest.raises(MeasureError):
+        kick.signed_kick_ui(item)
+
+
+def test_code_kick_refuses_bad_sequences_before_any_run(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import benchlib
+    import kick as bench
+    for steps in ([], [(64,)], [(64, 64, 63)], [(64, 128)], [(-1, 0)]):
+        with pytest.raises(benchlib.BenchError):
+            bench.code_kick(None, tmp_path, 6, steps)
+
+
+def test_every_corner_lists_its_band_and_the_top_carry_both_ways():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import kick as bench
+    for corner in ("tt", "slow", "fast"):
+        assert 0 <= bench.BANDS[corner] <= 7
+        steps = [(a, b) for seq in bench.SEQUENCES[corner] for a, b in zip(seq, seq[1:])]
+        assert (64, 63) in steps and (63, 64) in steps
+        assert all((b, a) in steps for a, b in steps)     # both directions of every carry
