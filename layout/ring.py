@@ -521,7 +521,9 @@ def draw_dac(d):
     # strip left free in rows 0, 1 and 2 (bit 1 in the row next to bit 0's, both under their
     # steering rows, so that their straps stay short).
     y = y - 3.8 + 1.95 + 0.25 + 1.75 + 0.2
-    for r, ng in enumerate((32, 32, 32, 31)):
+    if DAC2:
+        y = sink_rows2(rows, y)
+    for r, ng in enumerate(() if DAC2 else (32, 32, 32, 31)):
         if r < 3:
             mid = [3, (2, 2, 1)[r]] if r != 1 else [(2, 2, 1)[r], 3]
             pat = [6] * 4 + [5] * 2 + [4] + mid + [4] + [5] * 2 + [6] * 4
@@ -540,7 +542,8 @@ def draw_dac(d):
             tr['u%d' % j] = ('M2', y + WD + 0.55 + U_PITCH * U_SLOT[j])
         rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
         y += 6.2
-    y = y - 6.2 + 4.2 + 0.25 + 1.45 + 0.2
+    if not DAC2:
+        y = y - 6.2 + 4.2 + 0.25 + 1.45 + 0.2
     # steering of bits 0 to 4 above the sinks, bit 0 nearest (its strap the shortest)
     for i, (j, ng) in enumerate(((0, 2), (1, 4), (2, 8), (3, 16), (4, 32))):
         rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
@@ -552,7 +555,8 @@ def draw_dac(d):
     uy = {}                # bit j: the y of its tracks and steering lines on its strap
     for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
         # steering rows centred on the u straps (their u lines as short as their rows)
-        x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else X_ROW
+        x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else \
+            (X_SINK2 if DAC2 and kind == 'sink' else X_ROW)
         sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars, dummies=kind != 'steer')
         for net, (lay, yt) in tr.items():
             xs = [sx[k] for k, (n, m) in enumerate(strips) if n == net]
@@ -573,7 +577,7 @@ def draw_dac(d):
                 j = int(tr['u'][1][1])
                 LINES.append(('f%d%s' % (j, 'p' if side == 'up' else 'n'), 'M3', yb))
             else:
-                LINES.append(('ib', 'M3', yb))
+                LINES.append(('gd' if DAC2 and kind == 'sink' else 'ib', 'M3', yb))
         if kind == 'steer':
             j = int(tr['u'][1][1])
             xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
@@ -585,6 +589,42 @@ def draw_dac(d):
     for j, ys in uy.items():
         d.vline('M4', X_U[j], min(ys) - 0.19, max(ys) + 0.19, 0.3)
     return ytop
+
+
+# the fine DAC of analog/ring.sp with matched units (DAC2): unit sinks w=3.4u l=4u (gate gd),
+# steering switches w=0.3u, the bit lines driven in the 1.2 V domain
+WD2, LD2, WS2 = 3.4, 4.0, 0.3
+SINK2_ROWS = 16
+# the inner bit of each sink row (its two middle double strips; the outer two are bit 6's):
+# bits 3 to 5 symmetric about the middle of rows 0..13, bit 2 in row 14, bits 1 and 0 in row 15
+INNER2 = {0: 5, 2: 5, 4: 5, 6: 5, 7: 5, 9: 5, 11: 5, 13: 5, 1: 4, 5: 4, 8: 4, 12: 4, 3: 3, 10: 3,
+          14: 2}
+SINK2_PITCH = 6.4
+X_SINK2 = 10.0             # the sink rows' first strip (their dummies 5.3 um left of it)
+
+
+def sink_rows2(rows, y):
+    """the 127 unit sinks of DAC2 in 16 rows of 8 (the last 7) fingers of w=3.4u l=4u, a dummy at
+    each row's end: a row is vss u6 vss ub vss ub vss u6 vss (ub its inner bit), so bit 6 holds
+    the outer double strips of every row and bits 3 to 5 the inner ones of rows symmetric about
+    the middle of rows 0..13 (the array's common centroid); the last two rows, next to the
+    steering rows of bits 0 to 4, hold bit 2 and bits 1 and 0 (vss u6 vss u1 vss u6 vss u0), so
+    their u straps stay short. Tracks: u6 0.55 um above the row, the inner bit 1.0 um (bit 0's
+    beside bit 1's, past its strap). Returns the y after the rows."""
+    for r in range(SINK2_ROWS):
+        if r == SINK2_ROWS - 1:
+            nets = ['vss', 'u6', 'vss', 'u1', 'vss', 'u6', 'vss', 'u0']
+        else:
+            b = 'u%d' % INNER2[r]
+            nets = ['vss', 'u6', 'vss', b, 'vss', b, 'vss', 'u6', 'vss']
+        ng = len(nets) - 1
+        strips = [(n, 'down' if n == 'vss' else 'up') for n in nets]
+        tr = {'vss': ('M1', y - 1.3)}
+        for n in set(nets) - {'vss'}:
+            tr[n] = ('M2', y + WD + (0.55 if n == 'u6' else 1.0))
+        rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
+        y += SINK2_PITCH
+    return y - SINK2_PITCH + WD + 1.0 + 0.1 + 0.25 + 1.45 + 0.2
 
 
 def steer_row(j, ng, y, flip=False):
@@ -695,11 +735,13 @@ def draw_top(ly, tile, ytop):
 
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
-    for m, n in enumerate(VNETS[1:]):
+    for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd')]):
         ybus[n] = Y_BUS0 - 0.42 * m
     for n, x in XV.items():
         ys = [y for (nn, lay, y) in LINES if nn == n]
-        ylo = ybus.get(n, Y_BUS0 + 1.0)
+        ylo = min(ybus.get(n, Y_BUS0 + 1.0 if n == 'ib' else -max(ys)), -max(ys))
+        if n == 'ib':                    # down to the reference under tile 4
+            ylo = min(ylo, -ytop - 6.0 - 0.75)
         d.vline('M4', x, ylo - 0.2, max(ys) + 0.2, 0.3)
         for (nn, lay, y) in LINES:
             if nn != n:
@@ -722,7 +764,9 @@ def draw_top(ly, tile, ytop):
     d.stack(XV['ib'], ym - 0.55, 3, 4)
     d.label('M2', xm + 3.0, ym + WU + 0.55, 'ib')
     # the tile spines reach down to the reference's rail
-    d.vline('M1', -WT + X_SPINE, Y_VSSR, -ytop + 0.5, 1.0)
+    d.vline('M1', -WT + X_SPINE, min(Y_VSSR, ym - 1.6), -ytop + 0.5, 1.0)
+    global YTOP2
+    YTOP2 = ytop
     draw_strip(d, ybus)
     return top, None
 
@@ -740,6 +784,228 @@ def pullup(d, x0, node_y):
     return x0 + 0.75
 
 
+# DAC2's fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
+K2 = [1, 1, 1, 1, 2, 4, 8]
+# (name, input's y, unit NMOS w, unit PMOS w): i1 fj -> aj, i2 aj -> bj, dp aj -> fjp, dn bj -> fjn
+INV2 = [('i1', -136.9, 0.3, 0.6), ('i2', -136.1, 0.3, 0.6), ('dp', -136.1, 0.5, 1.0),
+        ('dn', -135.3, 0.5, 1.0)]
+Y_A2, Y_B2 = -136.1, -135.3          # the aj and bj lines (Metal2)
+LINE_MIM2 = {0: 2.85, 1: 2.63, 2: 2.14}            # xcljp/xcljn: cap_cmim sides (um)
+PIN_MIM2 = {0: 2.46, 1: 2.46, 2: 2.46, 3: 2.46, 4: 2.28, 5: 1.86}   # xcij
+
+
+def mim(d, x, y, side, ytv):
+    """a cap_cmim of side `side` at (x, y) (MIM's corner): its top plate through TopMetal1 and a
+    TopVia1 below the bottom plate at (x + side / 2, ytv) onto Metal5 and down to Metal4 there;
+    its bottom plate (Metal5, 0.6 um beyond the MIM) through a Via4 in its right margin down to
+    Metal1 at (x + side + 0.3, y + side / 2). Returns the two points."""
+    d.place('cmim', x, y, w=um(side), l=um(side))
+    xc = x + side / 2
+    d.box('TM1', xc - 0.82, ytv - 0.82, xc + 0.82, y + min(side, 1.8))
+    d.via(5, xc, ytv)
+    d.box('M5', xc - 0.31, ytv - 0.31, xc + 0.31, ytv + 0.31)
+    d.stack(xc, ytv, 4, 5)
+    xb, yb = x + side + 0.3, y + side / 2
+    d.stack(xb, yb, 1, 5)
+    return (xc, ytv), (xb, yb)
+
+
+def drivers2(d, ybus):
+    """seven columns: bit j's inverters side by side (NMOS under the vss... vdl rows of the strip),
+    the gates on poly contacts left of each device (lv fingers leave no room between strips), aj
+    and bj on Metal2; above the vdl rail each column's cap_cmim loads: the pin's (fj) and, for bits
+    0 to 2, the lines' (fjp, fjn), their bottom plates on a vss rail above them"""
+    y_mvss = Y_VDDR + 24.0
+    d.hline('M1', XD0, -WT + X_SPINE, y_mvss, 0.6)
+    d.ptap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, y_mvss)
+    for j, k in enumerate(K2):
+        x0 = XD0 + DCOL * j
+        xs = []
+        for i, (name, yg, un, up) in enumerate(INV2):
+            X = x0 + 0.6 + 2.6 * i
+            wn, wp = un * k, up * k
+            ng = 2 if wp >= 4 else 1
+            wnf, wpf = wn / ng, wp / ng
+            pl = 0.13 + 0.38
+            d.place('pmos', X, Y_PTOP - wpf, w=um(wp), l=um(0.13), ng=ng)
+            d.place('nmos', X, Y_NTOP - wnf, w=um(wn), l=um(0.13), ng=ng)
+            for sg in range(0, ng + 1, 2):       # sources: PMOS up to vdl, NMOS down to vss
+                d.vline('M1', X + 0.15 + pl * sg, Y_PTOP, Y_VDDR, 0.16)
+                d.vline('M1', X + 0.15 + pl * sg, Y_VSSR, Y_NTOP - wnf, 0.16)
+            xdr = X + 0.15 + pl
+            d.vline('M1', xdr, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
+            for f in range(ng):
+                gx = X + 0.34 + pl * f
+                d.box('GatPoly', gx, Y_NTOP + 0.1, gx + 0.13, Y_PTOP - wpf - 0.1)
+            d.box('GatPoly', X - 0.35, yg - 0.15, X + 0.34 + pl * (ng - 1) + 0.13, yg + 0.15)
+            d.pcont(X - 0.2, yg)
+            xs.append((X - 0.2, xdr))
+        (g1, a), (g2, b), (g3, fp), (g4, fn) = xs
+        d.label('M1', g1, INV2[0][1], 'f%d' % j)
+        d.stack(a, Y_A2, 1, 2)
+        d.via(1, g2, Y_A2)
+        d.via(1, g3, Y_A2)
+        d.hline('M2', a - 0.19, g3 + 0.19, Y_A2, 0.2)
+        d.stack(b, Y_B2, 1, 2)
+        d.via(1, g4, Y_B2)
+        d.hline('M2', g4 - 0.19, b + 0.19, Y_B2, 0.2) if g4 < b else \
+            d.hline('M2', b - 0.19, g4 + 0.19, Y_B2, 0.2)
+        bus_out(d, fp, Y_O1, 'f%dp' % j, ybus)
+        bus_out(d, fn, Y_O1, 'f%dn' % j, ybus)
+        # loads above the vdl rail, one above the other, each centred on its node's own Metal4
+        # riser: the pin's (fj), then the lines' (fjp, fjn) for bits 0 to 2
+        loads = []
+        if j in PIN_MIM2:
+            loads.append((g1, INV2[0][1], PIN_MIM2[j]))
+        if j in LINE_MIM2:
+            loads.append((fp, Y_O1, LINE_MIM2[j]))
+            loads.append((fn, Y_O1, LINE_MIM2[j]))
+        for n, (xn, yn, side) in enumerate(loads):
+            ym = Y_VDDR + 4.0 + 6.7 * n
+            (xt, yt), (xb, yb) = mim(d, xn - side / 2, ym, side, ym - 1.3)
+            d.vline('M1', xb, yb, y_mvss, 0.3)
+            d.stack(xn, yn, 1, 4)
+            d.vline('M4', xn, yn, yt, 0.3)
+
+
+def free_y(y0, y1, step=0.1, gap=0.7):
+    """a y in [y0, y1] at least `gap` from every line of LINES (either half): for a Metal3 wire
+    across the strip's vertical lines"""
+    used = [abs(y) for (n, lay, y) in LINES] + [-abs(y) for (n, lay, y) in LINES]
+    y = y0
+    while y <= y1:
+        if all(abs(y - u) >= gap for u in used):
+            return y
+        y += step
+    raise SystemExit('no free y for a wire across the strip between %g and %g' % (y0, y1))
+
+
+def bias2(d, xvd, ytop):
+    """DAC2's bias and its 1.2 V rail, above the decoder's pull-ups (the strip's free top-left):
+    row A mdr (the units' reference diode, gd), mcp (pd) and mbl (vdl's bias), gates on ib;
+    row B mrp (vgr over nr) and the follower mfl (vddh -> vdl); row C the hv PMOS mirror pd, po1,
+    po2 (one n-well on vddh); rpr (rppd, 2 x 73 um in series) at the west edge; the cap_cmim
+    decouplings above (cdl 4 x 40 um, cgr 25 um, cgd 10 um). Each net has a Metal4 spine at the
+    block's east side; vdl goes down to the drivers' rail on Metal5 west of the strip, ib and gd
+    across the strip's lines on Metal3 to theirs, vddh on the Metal5 line from the strip's rail,
+    vss on Metal1 rails to the tile's spine"""
+    x_vss = -WT + X_SPINE                        # the tile's vss spine
+    nets = ['ib', 'gd', 'pd', 'vgr', 'nr', 'vdl']
+    xs_ = {n: xvd - 2.0 - 0.8 * i for i, n in enumerate(nets)}
+    y_lo, y_hi = Y_RES + RP_L / 2 + 4.0, ytop - 40.0
+    for n, x in xs_.items():
+        d.vline('M4', x, y_lo, ytop - 1.0, 0.3)
+    # vddh: the strip's Metal5 line on up
+    d.vline('M5', xvd, Y_VDD_HI, ytop - 1.0, 0.6)
+    xb0 = XD0 + 4.5
+
+    def track(net, y, x0):
+        """a Metal2 track at y from x0 east to its net's spine (vddh: to the Metal5 line)"""
+        xe = xvd if net == 'vddh' else xs_[net]
+        d.hline('M2', x0 - 0.2, xe + 0.2, y, 0.2)
+        d.stack(xe, y, 2, 5 if net == 'vddh' else 4, skip=(2,))
+
+    def gate_to(net, xpc, yb, ytr=None):
+        """a row's gate bar contact (Metal3 at (xpc, yb)) to its net: along Metal3 to the spine,
+        or (a diode) on Metal3 to its own track at ytr"""
+        if ytr is None:
+            d.hline('M3', xpc - 0.2, xs_[net] + 0.2, yb, 0.3)
+            d.stack(xs_[net], yb, 3, 4)
+        else:
+            d.vline('M3', xpc, min(yb, ytr), max(yb, ytr), 0.3)
+            d.stack(xpc, ytr, 2, 3, skip=(2,))
+
+    def vss_rail(y, x0, x1):
+        d.hline('M1', x0, x_vss, y, 0.6)
+        d.ptap(xb0 - 0.3, x1, y)           # inside the block's thick-oxide region
+
+    # ---- row A: mdr (gd), mcp (pd), mbl (vdl); sources on the vss rail
+    ya = y_lo + 2.0
+    vss_rail(ya - 1.3, XD0, xb0 + 80.0)
+    rows = [('mdr', xb0, WD2, LD2, 10, ['vss', 'gd'], 'gd', 0.55),
+            ('mcp', xb0 + 47.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
+            ('mbl', xb0 + 54.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
+    for name, x0, wf, l, ng, (sn, dn), gn, dy in rows:
+        strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
+        tr = {sn: ('M1', ya - 1.3), dn: ('M2', ya + wf + dy)}
+        sx, xpc = mosrow(d, x0, ya, wf, l, ng, strips, ['down'] * ng, tr, {'down': ya - 0.55})
+        track(dn, ya + wf + dy, sx[1])
+        gate_to(gn, xpc, ya - 0.55, ya + wf + dy if gn == dn else None)
+    # ---- row B: mrp (vgr = drain = gate, source nr), mfl (drain vddh, source vdl, gate vgr)
+    yb = ya + 10.0
+    vss_rail(yb - 2.6, XD0, xb0 + 40.0)
+    rows = [('mrp', xb0, 10.0, 0.45, 6, ['nr', 'vgr'], 'vgr', -1.3),
+            ('mfl', xb0 + 9.0, 10.0, 0.45, 12, ['vdl', 'vddh'], 'vgr', -1.75)]
+    for name, x0, wf, l, ng, (sn, dn), gn, ys_ in rows:
+        strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
+        tr = {sn: ('M2', yb + ys_), dn: ('M2', yb + wf + (0.55 if name == 'mrp' else 1.0))}
+        sx, xpc = mosrow(d, x0, yb, wf, l, ng, strips, ['down'] * ng, tr, {'down': yb - 0.55})
+        track(sn, yb + ys_, sx[0] if sn != 'nr' else XD0 + 1.05)
+        track(dn, tr[dn][1], sx[1])
+        gate_to(gn, xpc, yb - 0.55, tr[dn][1] if gn == dn else None)
+    # ---- rpr: nr -> 2 x 73 um rppd in series -> vss, west of the rows
+    seg = 73.0
+    for u in (0.5, 2.0):
+        d.place('rppd', XD0 + 0.3 + u, ya, w=um(0.5), l=um(seg), b=0)
+    d.box('M1', XD0 + 0.82, ya + seg + 0.13, XD0 + 2.78, ya + seg + 0.43)
+    d.vline('M1', XD0 + 2.55, ya - 1.3, ya - 0.13, 0.3)          # second foot on the vss rail
+    d.stack(XD0 + 1.05, ya - 0.28, 1, 3)
+    d.vline('M3', XD0 + 1.05, ya - 0.28, yb - 1.3, 0.3)
+    d.stack(XD0 + 1.05, yb - 1.3, 2, 3, skip=(2,))
+    # ---- row C: pd + po1 (one PCell, strips pd vddh gd), po2 (vddh vgr); gates pd; n-well on vddh
+    yc = yb + 16.0
+    x0 = xb0 + 2.0
+    pw, pl_ = 16.0, 2.0
+    sx, xpc = mosrow(d, x0, yc, pw, pl_, 2, [('pd', 'down'), ('vddh', 'up'), ('gd', 'down')],
+                     ['down'] * 2, {'pd': ('M2', yc - 1.3), 'vddh': ('M2', yc + pw + 0.55),
+                                    'gd': ('M2', yc - 1.75)}, {'down': yc - 0.55}, kind='pmosHV')
+    track('pd', yc - 1.3, sx[0])
+    track('vddh', yc + pw + 0.55, sx[1])
+    track('gd', yc - 1.75, sx[2])
+    gate_to('pd', xpc, yc - 0.55, yc - 1.3)
+    x2 = xpc + 2.0
+    sx2, xpc2 = mosrow(d, x2, yc, pw, pl_, 1, [('vddh', 'up'), ('vgr', 'down')], ['down'],
+                       {'vddh': ('M2', yc + pw + 0.55), 'vgr': ('M2', yc - 2.2)},
+                       {'down': yc - 0.55}, kind='pmosHV')
+    track('vgr', yc - 2.2, sx2[1])
+    gate_to('pd', xpc2, yc - 0.55, yc - 1.3)
+    d.hline('M2', xpc - 0.2, xpc2 + 0.2, yc - 1.3, 0.2)
+    xe = xpc2 + 0.8
+    d.box('NW', x0 - 1.2, yc - 0.9, xe + 0.9, yc + pw + 2.7)
+    d.box('pSD', x0 - 0.3, yc - 0.45, xpc2 - 0.2, yc + pw + 0.45)
+    d.ntap(x0 - 0.5, xe, yc + pw + 1.6)
+    d.vline('M1', sx[1], yc + pw + 0.55, yc + pw + 1.6, 0.16)
+    # one thick-oxide region over the block's hv devices
+    d.box('TGO', XD0 + 3.8, ya - 2.0, xb0 + 82.0, yc + pw + 3.1)
+    # ---- decoupling: cdl (4 x 40 um), cgr (25 um), cgd (10 um) above the rows
+    ym0 = yc + pw + 6.0
+    caps = [(XD0 + 4.0, ym0, 40.0, 'vdl'), (XD0 + 46.0, ym0, 40.0, 'vdl'),
+            (XD0 + 4.0, ym0 + 44.5, 40.0, 'vdl'), (XD0 + 46.0, ym0 + 44.5, 40.0, 'vdl'),
+            (XD0 + 91.0, ym0 + 2.0, 25.0, 'vgr'), (XD0 + 91.0, ym0 + 32.0, 10.0, 'gd')]
+    for x, y, side, net in caps:
+        (xt, yt), (xb_, yb_) = mim(d, x, y, side, y - 1.3)
+        d.stack(xt, yt, 3, 4)
+        d.hline('M3', xt - 0.2, xs_[net] + 0.2, yt, 0.3)
+        d.stack(xs_[net], yt, 3, 4)
+        d.hline('M1', xb_ - 0.2, x_vss, yb_, 0.6)
+    # ---- ib and gd across the strip's lines to their own (Metal3, where no line runs)
+    for n in ('ib', 'gd'):
+        y = free_y(ya + 3.0 + (0 if n == 'ib' else 3.0), ytop - 2.0)
+        d.hline('M3', xs_[n] - 0.2, XV[n] + 0.2, y, 0.3)
+        d.stack(xs_[n], y, 3, 4)
+        d.stack(XV[n], y, 3, 4)
+        d.vline('M4', XV[n], 0.0, y + 0.2, 0.3)       # the strip's line on up to it
+    # ---- vdl: Metal5 west of the strip down to the drivers' rail
+    xw = XD0 - 2.5
+    yv = ya + 3.0
+    d.stack(xs_['vdl'], yv, 4, 5)
+    d.hline('M5', xw - 0.5, xs_['vdl'] + 0.2, yv, 0.6)
+    d.vline('M5', xw, Y_VDDR, yv + 0.3, 1.0)
+    d.hline('M1', xw - 0.3, XD0 + 0.5, Y_VDDR, 0.5)
+    d.stack(xw, Y_VDDR, 1, 5)
+    d.label('M5', xw, yv - 10.0, 'vdl')
+
+
 def bus_out(d, x, y, net, ybus):
     """a node (Metal1 at (x, y)) to its vertical line: Metal3 down to its bus track, Metal2 east"""
     d.stack(x, y, 1, 3)
@@ -752,14 +1018,20 @@ def bus_out(d, x, y, net, ybus):
 def draw_strip(d, ybus):
     """pull-ups over their circuits: seven fine-bit drivers, then the band decoder's seven gates"""
     xe = XD0 + 7 * DCOL + 7 * KCOL
-    d.hline('M1', XD0, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
+    xd = XD0 + 7 * DCOL                      # the decoder's first column
+    if DAC2:        # the drivers' rail is vdl (lv CMOS), the decoder's vddh
+        d.hline('M1', XD0, xd - 0.6, Y_VDDR, 0.5)
+        d.hline('M1', xd + 0.2, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
+    else:
+        d.hline('M1', XD0, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
     d.ntap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, Y_VDDR)
     d.box('NW', XD0 - 0.3, Y_PTOP - 4.0 - 0.7, XD0 + 7 * DCOL - 0.1, Y_VDDR + 0.7)
     d.hline('M1', XD0, -WT + X_SPINE, Y_VSSR, 0.5)
     d.ptap(XD0 + 0.2, xe - 0.2, Y_VSSR)
-    # one thick-oxide region over every hv device of the strip, one pSD over its PMOS row
-    d.box('TGO', XD0 - 0.6, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
-    d.box('pSD', XD0 + 2.0, Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
+    # one thick-oxide region over every hv device of the strip (DAC2: the decoder only), one pSD
+    # over its PMOS row
+    d.box('TGO', xd + 0.4 if DAC2 else XD0 - 0.6, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
+    d.box('pSD', XD0 + (0.1 if DAC2 else 2.0), Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
     # vddh: the rail up to the tiles' Metal5 rails
     xvd = XV[VNETS[-1]] - 1.0
     d.stack(xvd, Y_VDDR, 1, 5)
@@ -770,8 +1042,11 @@ def draw_strip(d, ybus):
         d.box('M5', xvd - 1.1, sgn * Y_VDD_LO, -WT + 0.5, sgn * Y_VDD_HI)
     d.label('M5', xvd, 0.0, 'vddh')
     d.label('M1', -WT + X_SPINE - 1.0, 0.0, 'vss')
+    if DAC2:
+        drivers2(d, ybus)
+        bias2(d, xvd, YTOP2)
     # -- fine-bit drivers: fj -> fjs (mf under the pull-up), fjp = inv(fjs), fjn = inv(fjp)
-    for j, (wp, wn) in enumerate(DRV):
+    for j, (wp, wn) in enumerate([] if DAC2 else DRV):
         x0 = XD0 + DCOL * j
         ng = 2 if wp >= 4 else 1
         wpf, wnf = wp / ng, wn / ng
@@ -830,12 +1105,26 @@ def draw_strip(d, ybus):
         bus_out(d, max(bts), Y_J, 'bt%d' % k, ybus)
 
 
+DAC2 = False
+YTOP2 = 0.0
+
+
 def main():
+    global DAC2, WD, LD, WS, X_MID, X_U
     ap = argparse.ArgumentParser()
     ap.add_argument('--tile', action='store_true', help='the stage tile alone (DRC while drawing)')
     ap.add_argument('--out', default='build/gds/ring.gds')
     ap.add_argument('--png', help='also a picture of the layout (the kit layer colours)')
     a = ap.parse_args()
+    if True:        # the fine DAC of analog/ring.sp: matched units, 1.2 V bit lines
+        DAC2, WD, LD, WS = True, WD2, LD2, WS2
+        X_MID = X_SINK2 + 0.15 + 4 * (LD + 0.38)
+        X_U = [X_MID - 3.0 + 1.0 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
+        global VNETS, XV, XD0, DCOL
+        VNETS = ['ib', 'gd'] + VNETS[1:]
+        XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
+        DCOL = 11.0
+        XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
     ly = db.Layout()
     ly.dbu = 0.001
     tile = ly.create_cell('ring_stage')
