@@ -73,8 +73,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 
 # ---- sizes, named as in analog/ring.sp ---------------------------------------------------------
 WU, LU = 4.0, 1.0          # tail unit (and mref unit)
-WD, LD = 0.85, 1.0         # DAC unit sink
-WS, LS = 0.5, 0.45         # steering switch per unit
+WD, LD = 3.4, 4.0          # DAC unit sink (gate gd)
+WS, LS = 0.3, 0.45         # steering switch per unit
 CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
 WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
 LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
@@ -82,8 +82,6 @@ M_MAIN, M_LATCH = 112, 7   # tail units of the main and latch tails
 RL_W, RL_L = 2.0, 3.7      # loads rppd
 RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
 NSEG = 4
-# fine-bit drivers: (pmos w, nmos w) of both inverters for bit j
-DRV = [(1, 0.5)] * 4 + [(2, 1), (4, 2), (8, 4)]
 # band decoder: bt_k pull-down networks (each a list of series stacks of code inputs)
 DEC = {0: [['c0'], ['c1'], ['c2']], 1: [['c1'], ['c2']], 2: [['c2'], ['c1', 'c0']], 3: [['c2']],
        4: [['c2', 'c1'], ['c2', 'c0']], 5: [['c2', 'c1']], 6: [['c2', 'c1', 'c0']]}
@@ -253,14 +251,11 @@ WT = 55.0                  # tile width
 X_SPINE = 0.8              # vss Metal1 spine (1.0 wide) at the tile's outer edge
 X_TM, X_TL = 2.0, 3.1      # Metal4 straps of the tail nodes (tm 0.8 um wide, tl 0.4 um)
 X_ROW = 6.5                # DAC rows start here (their left dummies left of it)
-X_MID = X_ROW + 0.15 + 16 * (LD + 0.38)   # the sink array's middle (its 17th strip, vss)
+X_SINK2 = 10.0             # the sink rows' first strip (their dummies 5.3 um left of it)
+X_MID = X_SINK2 + 0.15 + 4 * (LD + 0.38)   # the sink array's middle (its 5th strip, vss)
 # Metal4 straps of the DAC's u nodes over the middle of the array, 1.0 um apart, bits in x order
 # 6 4 2 3 1 5 0 (bit 0's single strip ends the last row on the right)
 X_U = [X_MID - 3.0 + 1.0 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
-# the sink rows' u tracks (Metal2, 0.45 um apart above each row): slot of bit j, the longest ones
-# (bits 6, 5, 4) three slots apart
-U_SLOT = {6: 0, 3: 1, 5: 3, 1: 4, 2: 4, 0: 5, 4: 6}
-U_PITCH = 0.45
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
 # The stage is drawn as two mirror images about the axis XA: the s_n half (x < XA: l1, m1, the
@@ -511,39 +506,9 @@ def draw_dac(d):
     for i, (j, ng) in enumerate(((6, 44), (6, 44), (6, 40), (5, 32), (5, 32))):
         rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
         y += 3.8
-    # -- unit sinks: 127 units in rows of 32, 32, 32, 31 (16, 16, 16 and 15 double drain strips
-    # and bit 0's single strip at the end of the last row). Every row holds its share of bits 3 to
-    # 6 in the same pattern, symmetric about the array's middle column, where the u straps run:
-    # bit 3 next to the middle, bit 4 on either side of it, bit 5 beyond, bit 6 in the outer
-    # quarters. A bit's tracks reach from the straps only as far as its outermost strips, so their
-    # length goes with its number of units (bit 6 the whole row, bit 5 half of it, bit 4 a
-    # quarter, bits 1 to 3 a strip or two); the two strips of bit 2 and bit 1's take the middle
-    # strip left free in rows 0, 1 and 2 (bit 1 in the row next to bit 0's, both under their
-    # steering rows, so that their straps stay short).
+    # -- unit sinks (sink_rows2)
     y = y - 3.8 + 1.95 + 0.25 + 1.75 + 0.2
-    if DAC2:
-        y = sink_rows2(rows, y)
-    for r, ng in enumerate(() if DAC2 else (32, 32, 32, 31)):
-        if r < 3:
-            mid = [3, (2, 2, 1)[r]] if r != 1 else [(2, 2, 1)[r], 3]
-            pat = [6] * 4 + [5] * 2 + [4] + mid + [4] + [5] * 2 + [6] * 4
-        else:
-            pat = [6] * 4 + [5] * 2 + [4, 3, 4] + [5] * 2 + [6] * 4
-        strips = []
-        for k in range(ng + 1):
-            if k % 2 == 0:
-                strips.append(('vss', 'down'))
-            elif r == 3 and k == ng:
-                strips.append(('u0', 'up'))
-            else:
-                strips.append(('u%d' % pat[k // 2], 'up'))
-        tr = {'vss': ('M1', y - 1.3)}
-        for j in range(7):
-            tr['u%d' % j] = ('M2', y + WD + 0.55 + U_PITCH * U_SLOT[j])
-        rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
-        y += 6.2
-    if not DAC2:
-        y = y - 6.2 + 4.2 + 0.25 + 1.45 + 0.2
+    y = sink_rows2(rows, y)
     # steering of bits 0 to 4 above the sinks, bit 0 nearest (its strap the shortest)
     for i, (j, ng) in enumerate(((0, 2), (1, 4), (2, 8), (3, 16), (4, 32))):
         rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
@@ -556,7 +521,7 @@ def draw_dac(d):
     for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
         # steering rows centred on the u straps (their u lines as short as their rows)
         x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else \
-            (X_SINK2 if DAC2 and kind == 'sink' else X_ROW)
+            (X_SINK2 if kind == 'sink' else X_ROW)
         sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars, dummies=kind != 'steer')
         for net, (lay, yt) in tr.items():
             xs = [sx[k] for k, (n, m) in enumerate(strips) if n == net]
@@ -577,7 +542,7 @@ def draw_dac(d):
                 j = int(tr['u'][1][1])
                 LINES.append(('f%d%s' % (j, 'p' if side == 'up' else 'n'), 'M3', yb))
             else:
-                LINES.append(('gd' if DAC2 and kind == 'sink' else 'ib', 'M3', yb))
+                LINES.append(('gd' if kind == 'sink' else 'ib', 'M3', yb))
         if kind == 'steer':
             j = int(tr['u'][1][1])
             xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
@@ -591,20 +556,16 @@ def draw_dac(d):
     return ytop
 
 
-# the fine DAC of analog/ring.sp with matched units (DAC2): unit sinks w=3.4u l=4u (gate gd),
-# steering switches w=0.3u, the bit lines driven in the 1.2 V domain
-WD2, LD2, WS2 = 3.4, 4.0, 0.3
 SINK2_ROWS = 16
 # the inner bit of each sink row (its two middle double strips; the outer two are bit 6's):
 # bits 3 to 5 symmetric about the middle of rows 0..13, bit 2 in row 14, bits 1 and 0 in row 15
 INNER2 = {0: 5, 2: 5, 4: 5, 6: 5, 7: 5, 9: 5, 11: 5, 13: 5, 1: 4, 5: 4, 8: 4, 12: 4, 3: 3, 10: 3,
           14: 2}
 SINK2_PITCH = 6.4
-X_SINK2 = 10.0             # the sink rows' first strip (their dummies 5.3 um left of it)
 
 
 def sink_rows2(rows, y):
-    """the 127 unit sinks of DAC2 in 16 rows of 8 (the last 7) fingers of w=3.4u l=4u, a dummy at
+    """the 127 unit sinks in 16 rows of 8 (the last 7) fingers of w=3.4u l=4u, a dummy at
     each row's end: a row is vss u6 vss ub vss ub vss u6 vss (ub its inner bit), so bit 6 holds
     the outer double strips of every row and bits 3 to 5 the inner ones of rows symmetric about
     the middle of rows 0..13 (the array's common centroid); the last two rows, next to the
@@ -653,7 +614,7 @@ TRANS = {1: db.DCplxTrans(1, 0, False, -WT, 0), 2: db.DCplxTrans(1, 180, True, W
 # stage k's (s_p, s_n) nets
 OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
 XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every 0.7 um to the left
-VNETS = ['ib'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
+VNETS = ['ib', 'gd'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
         ['bt%d' % i for i in range(7)]
 XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
 Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
@@ -665,7 +626,7 @@ Y_FP = -140.3              # fine-bit inputs f0..f6 (poly contacts over the vss 
 Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the decoder's NMOS
 Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines)
 Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
-DCOL, KCOL = 7.0, 7.0      # column pitch of a driver and of a decoder gate
+DCOL, KCOL = 11.0, 7.0     # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 
 
@@ -784,7 +745,7 @@ def pullup(d, x0, node_y):
     return x0 + 0.75
 
 
-# DAC2's fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
+# the fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
 K2 = [1, 1, 1, 1, 2, 4, 8]
 # (name, input's y, unit NMOS w, unit PMOS w): i1 fj -> aj, i2 aj -> bj, dp aj -> fjp, dn bj -> fjn
 INV2 = [('i1', -136.9, 0.3, 0.6), ('i2', -136.1, 0.3, 0.6), ('dp', -136.1, 0.5, 1.0),
@@ -881,7 +842,7 @@ def free_y(y0, y1, step=0.1, gap=0.7):
 
 
 def bias2(d, xvd, ytop):
-    """DAC2's bias and its 1.2 V rail, above the decoder's pull-ups (the strip's free top-left):
+    """the DAC's bias and its 1.2 V rail, above the decoder's pull-ups (the strip's free top-left):
     row A mdr (the units' reference diode, gd), mcp (pd) and mbl (vdl's bias), gates on ib;
     row B mrp (vgr over nr) and the follower mfl (vddh -> vdl); row C the hv PMOS mirror pd, po1,
     po2 (one n-well on vddh); rpr (rppd, 2 x 73 um in series) at the west edge; the cap_cmim
@@ -922,7 +883,7 @@ def bias2(d, xvd, ytop):
     # ---- row A: mdr (gd), mcp (pd), mbl (vdl); sources on the vss rail
     ya = y_lo + 2.0
     vss_rail(ya - 1.3, XD0, xb0 + 80.0)
-    rows = [('mdr', xb0, WD2, LD2, 10, ['vss', 'gd'], 'gd', 0.55),
+    rows = [('mdr', xb0, WD, LD, 10, ['vss', 'gd'], 'gd', 0.55),
             ('mcp', xb0 + 47.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
             ('mbl', xb0 + 54.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
     for name, x0, wf, l, ng, (sn, dn), gn, dy in rows:
@@ -1019,19 +980,17 @@ def draw_strip(d, ybus):
     """pull-ups over their circuits: seven fine-bit drivers, then the band decoder's seven gates"""
     xe = XD0 + 7 * DCOL + 7 * KCOL
     xd = XD0 + 7 * DCOL                      # the decoder's first column
-    if DAC2:        # the drivers' rail is vdl (lv CMOS), the decoder's vddh
-        d.hline('M1', XD0, xd - 0.6, Y_VDDR, 0.5)
-        d.hline('M1', xd + 0.2, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
-    else:
-        d.hline('M1', XD0, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
+    # the drivers' rail is vdl (lv CMOS), the decoder's vddh
+    d.hline('M1', XD0, xd - 0.6, Y_VDDR, 0.5)
+    d.hline('M1', xd + 0.2, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
     d.ntap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, Y_VDDR)
     d.box('NW', XD0 - 0.3, Y_PTOP - 4.0 - 0.7, XD0 + 7 * DCOL - 0.1, Y_VDDR + 0.7)
     d.hline('M1', XD0, -WT + X_SPINE, Y_VSSR, 0.5)
     d.ptap(XD0 + 0.2, xe - 0.2, Y_VSSR)
-    # one thick-oxide region over every hv device of the strip (DAC2: the decoder only), one pSD
-    # over its PMOS row
-    d.box('TGO', xd + 0.4 if DAC2 else XD0 - 0.6, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
-    d.box('pSD', XD0 + (0.1 if DAC2 else 2.0), Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
+    # one thick-oxide region over the decoder (the strip's hv devices), one pSD over the drivers'
+    # PMOS row
+    d.box('TGO', xd + 0.4, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
+    d.box('pSD', XD0 + 0.1, Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
     # vddh: the rail up to the tiles' Metal5 rails
     xvd = XV[VNETS[-1]] - 1.0
     d.stack(xvd, Y_VDDR, 1, 5)
@@ -1042,42 +1001,8 @@ def draw_strip(d, ybus):
         d.box('M5', xvd - 1.1, sgn * Y_VDD_LO, -WT + 0.5, sgn * Y_VDD_HI)
     d.label('M5', xvd, 0.0, 'vddh')
     d.label('M1', -WT + X_SPINE - 1.0, 0.0, 'vss')
-    if DAC2:
-        drivers2(d, ybus)
-        bias2(d, xvd, YTOP2)
-    # -- fine-bit drivers: fj -> fjs (mf under the pull-up), fjp = inv(fjs), fjn = inv(fjp)
-    for j, (wp, wn) in enumerate([] if DAC2 else DRV):
-        x0 = XD0 + DCOL * j
-        ng = 2 if wp >= 4 else 1
-        wpf, wnf = wp / ng, wn / ng
-        pullup(d, x0, Y_G1)
-        # mf: drain fjs, gate fj (the port), source vss
-        d.place('nmosHV', x0 + 0.3, Y_NTOP - 1.0, w=um(1.0), l=um(LS), ng=1)
-        d.vline('M1', x0 + 0.45, Y_VSSR, Y_NTOP - 1.0, 0.16)
-        d.vline('M1', x0 + 1.28, Y_NTOP, Y_G1, 0.16)
-        d.stack(x0 + 1.28, Y_G1, 1, 2, skip=(2,))
-        d.box('GatPoly', x0 + 0.64, Y_FP - 0.15, x0 + 1.09, Y_NTOP - 1.0 - 0.1)
-        d.pcont(x0 + 0.865, Y_FP)
-        d.label('M1', x0 + 0.865, Y_FP, 'f%d' % j)
-        d.hline('M2', x0 + 0.6, x0 + 2.3 + 0.565 + 0.2, Y_G1, 0.2)
-        for k, X in enumerate((x0 + 2.3, x0 + 4.8)):
-            d.place('pmosHV', X, Y_PTOP - wpf, w=um(wp), l=um(LS), ng=ng)
-            d.place('nmosHV', X, Y_NTOP - wnf, w=um(wn), l=um(LS), ng=ng)
-            for s in range(0, ng + 1, 2):        # sources: PMOS up to vddh, NMOS down to vss
-                d.vline('M1', X + 0.15 + 0.83 * s, Y_PTOP, Y_VDDR, 0.16)
-                d.vline('M1', X + 0.15 + 0.83 * s, Y_VSSR, Y_NTOP - wnf, 0.16)
-            d.vline('M1', X + 0.98, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
-            for f in range(ng):                  # common gate: poly from NMOS to PMOS
-                gx = X + 0.34 + 0.83 * f
-                d.box('GatPoly', gx, Y_NTOP + 0.1, gx + LS, Y_PTOP - wpf - 0.1)
-            yg = Y_G1 if k == 0 else Y_G2
-            if ng == 2:
-                d.box('GatPoly', X + 0.34, yg - 0.15, X + 1.62, yg + 0.15)
-            d.pcont(X + 0.565, yg)
-        d.via(1, x0 + 2.865, Y_G1)                # fjs onto inverter 1's gate
-        d.hline('M1', x0 + 3.28, x0 + 4.8 + 0.565, Y_G2, 0.2)   # fjp onto inverter 2's gate
-        bus_out(d, x0 + 3.28, Y_O1, 'f%dp' % j, ybus)
-        bus_out(d, x0 + 5.78, Y_O1, 'f%dn' % j, ybus)
+    drivers2(d, ybus)
+    bias2(d, xvd, YTOP2)
     # -- band decoder: bt_k pulled down while the code exceeds k
     for m, ci in enumerate(Y_CIN):
         d.hline('M2', XD0 + 7 * DCOL, xe, ci, 0.2)
@@ -1105,26 +1030,15 @@ def draw_strip(d, ybus):
         bus_out(d, max(bts), Y_J, 'bt%d' % k, ybus)
 
 
-DAC2 = False
 YTOP2 = 0.0
 
 
 def main():
-    global DAC2, WD, LD, WS, X_MID, X_U
     ap = argparse.ArgumentParser()
     ap.add_argument('--tile', action='store_true', help='the stage tile alone (DRC while drawing)')
     ap.add_argument('--out', default='build/gds/ring.gds')
     ap.add_argument('--png', help='also a picture of the layout (the kit layer colours)')
     a = ap.parse_args()
-    if True:        # the fine DAC of analog/ring.sp: matched units, 1.2 V bit lines
-        DAC2, WD, LD, WS = True, WD2, LD2, WS2
-        X_MID = X_SINK2 + 0.15 + 4 * (LD + 0.38)
-        X_U = [X_MID - 3.0 + 1.0 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
-        global VNETS, XV, XD0, DCOL
-        VNETS = ['ib', 'gd'] + VNETS[1:]
-        XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
-        DCOL = 11.0
-        XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
     ly = db.Layout()
     ly.dbu = 0.001
     tile = ly.create_cell('ring_stage')
