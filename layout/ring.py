@@ -253,9 +253,9 @@ X_TM, X_TL = 2.0, 3.1      # Metal4 straps of the tail nodes (tm 0.8 um wide, tl
 X_ROW = 6.5                # DAC rows start here (their left dummies left of it)
 X_SINK2 = 10.0             # the sink rows' first strip (their dummies 5.3 um left of it)
 X_MID = X_SINK2 + 0.15 + 4 * (LD + 0.38)   # the sink array's middle (its 5th strip, vss)
-# Metal4 straps of the DAC's u nodes over the middle of the array, 1.0 um apart, bits in x order
-# 6 4 2 3 1 5 0 (bit 0's single strip ends the last row on the right)
-X_U = [X_MID - 3.0 + 1.0 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
+# Metal4 straps of the DAC's u nodes over the middle of the array, 1.4 um apart, bits in x order
+# 6 4 2 3 1 5 0 (bit 0's single strip ends the top sink row on the right)
+X_U = [X_MID - 4.2 + 1.4 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
 # The stage is drawn as two mirror images about the axis XA: the s_n half (x < XA: l1, m1, the
@@ -561,7 +561,7 @@ SINK2_ROWS = 16
 # bits 3 to 5 symmetric about the middle of rows 0..13, bit 2 in row 14, bits 1 and 0 in row 15
 INNER2 = {0: 5, 2: 5, 4: 5, 6: 5, 7: 5, 9: 5, 11: 5, 13: 5, 1: 4, 5: 4, 8: 4, 12: 4, 3: 3, 10: 3,
           14: 2}
-SINK2_PITCH = 6.4
+SINK2_PITCH = 6.6
 
 
 def sink_rows2(rows, y):
@@ -582,10 +582,10 @@ def sink_rows2(rows, y):
         strips = [(n, 'down' if n == 'vss' else 'up') for n in nets]
         tr = {'vss': ('M1', y - 1.3)}
         for n in set(nets) - {'vss'}:
-            tr[n] = ('M2', y + WD + (0.55 if n == 'u6' else 1.0))
+            tr[n] = ('M2', y + WD + (0.55 if n == 'u6' else 1.2))
         rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
         y += SINK2_PITCH
-    return y - SINK2_PITCH + WD + 1.0 + 0.1 + 0.25 + 1.45 + 0.2
+    return y - SINK2_PITCH + WD + 1.2 + 0.1 + 0.25 + 1.45 + 0.2
 
 
 def steer_row(j, ng, y, flip=False):
