@@ -5,61 +5,84 @@ Run: $PYTHON_EXE layout/ring.py [--png docs/img/ring_layout.png]   (writes build
 
 Floorplan (um; x to the right, y up; the origin is the centre of the four stage tiles):
 
-    driver strip |  tile 1 (stage 1)      |  tile 2 (stage 2, mirrored in x)
-    (drivers,    |  DAC rows ... (y > 33) |  DAC rows
-     decoder,    |  band banks p, n       |  band banks
-     vertical    |  loads, HBT row  -> lane -> HBT row          (y = 0 is the centre line)
-     bit lines)  |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
+    strip: bias and |  tile 1 (stage 1)          |  tile 2 (stage 2, mirrored in x)
+    1.2 V rail block|  DAC: steering 0..4 rows,  |  DAC rows
+    (y > 68), band  |  16 sink rows, steering    |
+    decoder and its |  6/5 rows, 4 tail rows     |
+    pull-ups, fine- |  band banks n (lower), p   |  band banks
+    bit drivers     |  loads, l1 m1 | m2 l2 row -> lanes -> row       (y = 0 is the centre line)
+    (y < -126),     |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
+    vertical lines  |                                    xp, xn out on Metal5 at the east edge
 
 - The four stages are equal tiles (one cell, ring_stage) around the centre, so every stage's
-  output wire is the same short hop across one tile edge: stage 1 -> 2 and 3 -> 4 cross the
-  vertical centre line in a Metal5 lane between the HBT rows and the centre line, stage 2 -> 3 and
-  4 -> 1 cross the horizontal centre line on Metal4 straight down (or up) into the next HBT row.
-- In its own frame a tile has its inner corner at (WT, 0): the HBT row sits in that corner, its
-  collectors on two short buses (s_n Metal3, s_p Metal4) right above it, the two loads at the
-  buses' outer end, the band banks (caps on Metal5 / MIM / TopMetal1, their switches under them)
-  above the buses, and the DAC and tails above the banks: the tail nodes tm/tl and the DAC's u
-  nodes are slow and may be long. Bit lines (Metal3, at each steering row's gate bars) and band
-  gates (Metal2, above each bank row) run across both tiles of a half to the driver strip on the
-  left, whose vertical Metal4 lines join the upper and the lower half.
-- The HBT row holds m1, m2, l1, l2 from the inner corner: both inputs next to the hop that brings
-  them, each tail (tm, tl) a bar between its pair's emitters. The two output buses lie 1.3 um
-  apart, on different metals, and the two Metal5 drops of a horizontal hop 1.6 um apart: the
-  coupling between a stage's two outputs counts twice, as they swing apart.
-- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them), 127 unit sinks
-  (4 rows, every row the same pattern symmetric about the array's middle: bit 3 and one strip of
-  bit 2 or 1 in the middle, bit 4 beside them, bit 5 beyond, bit 6 in the outer quarters; bit 0's
-  single strip ends the last row), one steering row per bit (10 rows, centred on the middle), the
-  steering pair's fingers alternating p n n p around the shared u strips. A bit's u node hangs on
-  the tail it steers to, so its capacitance moves with its current: it must go with the bit's
-  units, or a major carry steps the frequency by more than one unit's worth
-  (docs/failures/layout-ring-dac-step.md). So the u straps (Metal4) run over the array's middle,
-  each only between its own rows, a bit's sink tracks reach only as far as its outermost strips
-  (the whole row for bit 6, half of it for bit 5, a quarter for bit 4), the long tracks lie three
-  slots apart, bit 0's steering row is next to the sinks, and two facing steering rows face with
-  the same tail's tracks (less tm-tl coupling).
-- Supplies: vddh on a 1.7 um Metal5 rail in each tile (two loads of 0.42 mA each, and the next
-  tile's), vss on a 3.3 um Metal1 spine at each tile's outer edge, joined by a 2 um Metal1 rail
-  along the top of a half; widths at an assumed 1 mA per um of thin metal.
+  output wire is the same kind of hop across one tile edge: stage 1 -> 2 and 3 -> 4 cross the
+  vertical centre line on Metal5 lanes under the HBT rows, stage 2 -> 3 and 4 -> 1 cross the
+  horizontal centre line on Metal4 into the next row (the hop functions give their lengths).
+- Each stage is two mirror images about its axis XA (docs/failures/layout-ring-output-balance.md):
+  the row l1 m1 | m2 l2, the s_n half left of the axis and the s_p half right of it; each
+  collector up a Metal3 riser on its HBT's outer side to its half's Metal3 bus, the loads above
+  the row with Metal3 jogs down to the buses, the latch's cross wires (B(l1) -> s_p, B(l2) ->
+  s_n) on Metal4 over the buses, crossing once; tm a bar between the main pair's emitters and up
+  the axis, tl a bar under the row from the latch's emitters. The two band banks lie one above
+  the other (n next to the buses, p above it, reached by a TopMetal1 strip beside bank n), which
+  leaves s_p about 1 fF heavier than s_n.
+- The substrate ties: contacts and Metal1 on the npn13G2 PCells' own p+ rings (2.7 um from each
+  emitter's centre line), strapped to the vss spine.
+- Currents at the project's 1 mA per um of thin metal (a via counted as its 0.19 um side): tm
+  (0.60 to 0.80 mA) 0.8 um of Metal2 and Metal4 with six vias a level at its strap's foot, tl
+  (up to 0.24 mA) 0.3 to 0.4 um, each collector three Via1 and 2 x 2 vias a level (a main HBT's
+  average 0.40 mA), each load head three via stacks (0.42 mA), vddh a 1.7 um Metal5 rail in
+  each tile, vss a 3.3 um Metal1 spine at each tile's outer edge.
+- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them); 127 unit sinks
+  (w=3.4u l=4u, gate gd) in 16 rows of 8 (the top one 7): a row is vss u6 vss ub vss ub vss u6 vss,
+  bit 6 in every row's outer double strips, bits 3 to 5 in the inner ones of rows symmetric about
+  the middle of rows 0..13 (rows {3, 10}, {1, 5, 8, 12} and the other eight), bit 2 in row 14
+  and bits 1 and 0 in row 15, next to the steering rows of bits 0 to 4, so that their u straps
+  stay short; the steering pairs (w=0.3u) in 10 rows centred on the array's middle: bits 6 and 5
+  (three rows and two) between the tails and the sinks, bits 4 to 0 above the sinks.
+  A bit's u node hangs on the tail it steers to (docs/failures/layout-ring-dac-step.md): the u
+  straps (Metal4, 1.4 um apart) run over the array's middle, each only between its own rows, and
+  a row's inner-bit track reaches only its two middle strips. A dummy finger of the row's size at
+  each end of every sink and tail row and of the reference row (gate and strips on vss).
+- The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
+  j's four inverters k_j = 1, 1, 1, 1, 2, 4, 8 times a unit, each column with its cap_cmim pin
+  load and, for bits 0 to 2, its two line loads) at the bottom; the bias block (mcp, the hv
+  PMOS mirror pd/po1/po2, mdr, mrp over rpr, the follower mfl and its bias mbl) with the
+  decouplings cdl (4 x 40 um), cgr (25 um) and cgd (10 um) at the top, vdl down to the drivers
+  on Metal5 west of the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6) join both
+  halves' lines.
+- xp/xn (the injection nodes) are brought out at the ring's east edge, the side that faces the
+  injector, on Metal5: xn's lane of stage 1 -> 2 goes on under stage 2's row (3.7 um above the
+  centre line), xp's turns across the centre line and runs under stage 3's row (3.7 um below):
+  45.95 and 47.35 um beyond the lanes' ends, 78.3 and 78.5 um from stage 1's buses, 7.4 um apart,
+  crossing stage 2 -> 3's Metal4 drops and the rows' substrate rings and tl bars. Extracted, the
+  extension adds 2.84 (xn) and 2.99 fF (xp): 0.062 fF/um, where the injector-to-ring wire is
+  estimated at 80 um of Metal3 = 11.2 fF a side (cw_inj_ring in analog/emilc_top.sp, which bench
+  ringx still adds at xp/xn).
+- Fill: none drawn (the kit's density rules are a chip-level matter; signoff runs them only on
+  cells with density = true).
 
-Measured (signoff 1.4, 2026-12-20, the layout of aeb01b4 against analog/ring.sp without its wire
-loads; `signoff run signoff/ring.toml`: DRC, LVS (296 devices and 17 ports match), extraction
-(capacitance only) and bench ringx at each corner, SIGNOFF PASS; extracted, ngspice):
-- area 64129 um2, wiring 4832 fF (ring.area_um2, ring.wiring_fF; 5487 fF before the DAC's
-  u nodes were redrawn);
-- (bench ringx as it was then, without the injector-to-ring wire that it now adds: 3.9742,
-  3.5269, 4.5303 GHz with it, `signoff sim signoff/ring.toml ringx`, 2026-12-20)
-- ringx (band 7 fine 127, the ring alone in its loop loads): tt 4.0770 GHz, slow 3.6211 GHz,
-  fast 4.6543 GHz (the row: at least 3.2 GHz at every corner; 3.9612, 3.5171, 4.5173 GHz on the
-  layout of 7f62813, before the DAC's wiring was redrawn);
-- the DAC's u nodes, all extracted capacitors on each (couplings included), stage 1, fF: u10 2.8,
-  u11 3.2, u12 8.0, u13 10.4, u14 17.7, u15 25.5, u16 43.5 (1 to 64 units); the tails tm1 142.2,
-  tl1 104.0; the same in every stage within 0.5 fF;
-- the extracted netlist's capacitors on each stage output (all of them, couplings included), fF:
-  xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22, of these
-  between a stage's two outputs 1.85 to 2.35 (the same as on the layout of 7f62813); from that
-  run: from a main-pair input to its own output (Miller) 0.04 to 0.12, and each band unit's
-  bottom plate carries 2.21 fF on average (0.76 to vss, 0.41 to its own output).
+Measured (signoff 1.4, 2026-12-21, the layout of d20621d against analog/ring.sp of ad20e57;
+`signoff run signoff/ring.toml --only drc,lvs,pex`: DRC clean, LVS matched, extraction
+capacitance only; the capacitances by layout/netcap.py on that run's netlist, every capacitor on
+the net, couplings included; extracted):
+- area 111680 um2 (ring.area_um2; 64129 before the new DAC), wiring 6544 fF (ring.wiring_fF);
+- stage outputs, fF: xp 20.08, xn 18.87 (with the edge route), s2p 16.23, s2n 15.20, s3p 17.05,
+  s3n 16.09, op 15.29, on 14.07; between a stage's two outputs 2.12 to 4.11 (before the mirror
+  images, on the layout of 7cc673d: xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n
+  16.32, op 13.88, on 15.22);
+- the DAC's u nodes, stage 1 (every stage the same within 0.01 fF), fF: u10 2.22, u11 3.08,
+  u12 5.86, u13 15.15, u14 25.80, u15 37.74, u16 84.22 (1 to 64 units: 2.22 to 1.18 fF a unit);
+  the largest coupling between two of them u14-u16 8.58; the tails tm1 150.13, tl1 111.39;
+- the bit lines (wiring only; their cap_cmim loads are devices), fF: f0p/f0n 156.8/154.1, f1p
+  179.9/176.7, f2p 179.7/175.8, f3p 180.5/176.4, f4p 175.0/167.8, f5p 183.1/180.0, f6p
+  246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7, vdl 161.5;
+- ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
+  `signoff sim signoff/ring.toml ringx --corner C`, 2026-12-21; the row: at least 3.2 GHz):
+  layout of 1b393df (these stage tiles and hops, the old DAC): tt 3.7918, slow 3.3819 GHz, fast
+  not finished (stopped in the shared ngspice pool's queue); layout of df4f7b1 (before the mirror
+  images and the edge route): tt 3.9237 GHz; layout of aeb01b4: tt 3.9742, slow 3.5269, fast
+  4.5303 GHz. This layout (d20621d): not measured yet.
 """
 import argparse
 import os
@@ -630,9 +653,9 @@ DCOL, KCOL = 11.0, 7.0     # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 
 
-def hop(d, x0, y0, xl, yl, x1, y1):
+def hop(d, x0, y0, yl, x1, y1):
     """one output to the next stage's base: from its bus (Metal3 at (x0, y0)) down on Metal4 to a
-    Metal5 lane at yl, along it to xl... x1, and on Metal4 to the base contact at (x1, y1)"""
+    Metal5 lane at yl, along it to x1, and on Metal4 to the base contact at (x1, y1)"""
     d.stack(x0, y0, 3, 4)
     d.vline('M4', x0, min(yl, y0), max(yl, y0), 0.38)
     d.stack(x0, yl, 4, 5)
@@ -647,9 +670,9 @@ def hop_h(d):
     x = WT): s_p to the next m1, s_n to the next m2, each down its drop to a lane under the row
     (s_p at Y_LP, s_n at Y_LN), across the centre line and up to the base. s_p's lane is 2.4 um
     shorter (its drop and base lie 1.2 um nearer the centre line) and 1.2 um lower: its Metal4
-    drops are 2.4 um longer, so both wires are 36.1 um long"""
-    hop(d, XD_P, YBUS, None, Y_LP, 2 * WT - XB_M1, YB)
-    hop(d, XD_N, YBUS, None, Y_LN, 2 * WT - XB_M2, YB)
+    drops are 2.4 um longer, so both wires are 33.1 um long"""
+    hop(d, XD_P, YBUS, Y_LP, 2 * WT - XB_M1, YB)
+    hop(d, XD_N, YBUS, Y_LN, 2 * WT - XB_M2, YB)
 
 
 def hop_v(d, crossed):
@@ -659,11 +682,11 @@ def hop_v(d, crossed):
     next row: the two are the same length); stage 4 -> 1 is crossed (on to m1, op to m2: the
     ring's odd inversion) and so stays on each side, an exact mirror image"""
     if crossed:
-        hop(d, XD_P, YBUS, None, Y_LV, XB_M2, -YB)
-        hop(d, XD_N, YBUS, None, Y_LV, XB_M1, -YB)
+        hop(d, XD_P, YBUS, Y_LV, XB_M2, -YB)
+        hop(d, XD_N, YBUS, Y_LV, XB_M1, -YB)
     else:
-        hop(d, XD_P, YBUS, None, Y_LV, XB_M1, -YB)
-        hop(d, XD_N, YBUS, None, -Y_LV, XB_M2, -YB)
+        hop(d, XD_P, YBUS, Y_LV, XB_M1, -YB)
+        hop(d, XD_N, YBUS, -Y_LV, XB_M2, -YB)
 
 
 def draw_top(ly, tile, ytop):

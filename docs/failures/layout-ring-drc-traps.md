@@ -35,3 +35,21 @@ way, its cause and its fix:
   bottom plates (0.21 um from them).
 
 None of these reached a committed layout: the first commit of each part passed the kit's deck.
+
+## Met on 2026-12-21 (ties, mirror images, the new DAC; `signoff run signoff/ring.toml --only
+drc,lvs,pex` on each draw, none reached a commit)
+- M1.b: the Metal1 of the HBT rings' side contacts stopped 0.07 um short of the 0.5 um vss strap
+  under the row (a notch); the sides' Metal1 now runs the ring's full height.
+- M2.b: tl's second via at its strap's foot lay 0.035 um under tm's 0.8 um run; tl's two vias
+  sit one above the other below its run. Three via stacks a load head at 0.41 um pitch left
+  0.03 um between their pads (M1.b to M4.b): each level's pads are one bar.
+- TM1.b: a bank's TopMetal1 drop box in the 1.8 um gap between two units lay 0.66 um from the
+  next unit's plate; drop boxes lie under a unit.
+- LVS, the new DAC: with the tiles 80 um taller the strip's vertical lines, which ran from the
+  drivers' bus up, no longer reached the lower half's lines (every f and gd line and the tails'
+  ib of tiles 3 and 4 unmatched); they now run over both halves. The reference row under tile 4
+  moved below the end of the tile's vss spine: its rail reached vss only through the substrate
+  ("reaches the rest of its net only through the well or substrate"); the spine runs down to it.
+- DRC, the bias block: an n-tap in a thick-oxide n-well needs 0.62 um of well around it (NW.e1);
+  the block's substrate ties first ran under the rppd bodies (Sal.e, pSD.b) and out of the
+  thick-oxide region (TGO.b); they start inside the region, east of the resistors.

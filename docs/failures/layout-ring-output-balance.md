@@ -21,7 +21,7 @@ the tile's inner edge, which faced the next tile's strip 1.9 um away (xn-s2n 1.1
   cross), the banks' risers at mirror positions.
 - The hops: a Metal4 drop from each bus, a Metal5 lane under the row, Metal4 up to the next base.
   Stage 1 -> 2 and 3 -> 4: s_p's lane is 2.4 um shorter and 1.2 um lower, so both wires are
-  36.1 um long; stage 2 -> 3: the same length by construction; stage 4 -> 1: exact mirror images.
+  33.1 um long; stage 2 -> 3: the same length by construction; stage 4 -> 1: exact mirror images.
   The lanes of stage 1 -> 2 lie 2.5 and 3.7 um from the centre line, 5 um from stage 3 -> 4's:
   at 1.0 and 2.2 um (first try, same command) xp-s3p was 0.60 and xp-s2p 1.09 fF.
 - Bank p's TopMetal1 strip lies 3.9 um from the tile's inner edge (7.8 um from the next tile's):
