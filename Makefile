@@ -80,14 +80,16 @@ tune: setup
 
 # make kick   the code-kick bench (benches/kick.py) at KICK_CORNERS on a copy of the configuration
 #             with benches/kick.toml.in appended (build/kick/); not in the sign-off until the fine
-#             DAC whose bits switch together is built (signoff/pending)
+#             DAC whose bits switch together is built (signoff/pending); KICK_FLAGS=--schematic
+#             runs the ring's schematic where the configuration names its layout
 KICK_CORNERS ?= tt
+KICK_FLAGS ?=
 .PHONY: kick
 kick: setup
 	@mkdir -p build/kick
 	@cat $(CONFIG) benches/kick.toml.in > build/kick/emilc_kick.toml
 	@status=0; for c in $(KICK_CORNERS); do \
-	  $(SIGNOFF) sim build/kick/emilc_kick.toml kick --corner $$c --out build/kick/$$c || status=1; \
+	  $(SIGNOFF) sim build/kick/emilc_kick.toml kick --corner $$c $(KICK_FLAGS) --out build/kick/$$c || status=1; \
 	done; exit $$status
 
 clean:

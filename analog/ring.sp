@@ -16,24 +16,34 @@
 *              positive feedback slows the stage: the share of the stage current that flows in
 *              the latch sets the delay, and the fine DAC moves current between the two tails.
 *   mkt        hv NMOS main tail, 112 units (0.60 mA at tt); mkl latch tail, 7 units (38 uA).
-*   fine DAC   bit j: 2^j unit sinks mkuj (hv NMOS) into the common node ukj of an hv NMOS
-*              steering pair, mkaj (gate fjp) to the main tail tmk and mkbj (gate fjn) to the
-*              latch tail tlk. fjp and fjn are complementary 0 / vddh levels, so the conducting
-*              side always has its gate at vddh and ukj sits 45 to 60 mV under that tail in
-*              either state (op at tt): a unit sink's drain voltage does not depend on
-*              the code, and bit j steers exactly 2^j units wherever it goes. The off
-*              side has its gate at 0 V and its source near 1.4 V: it is off by more than
-*              1 V at every corner. Code 127: all DAC current in the main pair; code 0: all
-*              of it in the latch. The stage current stays 0.84 mA at tt whatever the code,
-*              so the swing hardly moves with it.
+*   fine DAC   bit j: 2^j unit sinks mkuj (hv NMOS, gates on the DAC's own reference gd) into
+*              the common node ukj of an hv NMOS steering pair, mkaj (gate fjp) to the main tail
+*              tmk and mkbj (gate fjn) to the latch tail tlk. fjp and fjn are complementary
+*              0 / vdl levels (vdl, a local rail of about 1.2 V), so the conducting side always
+*              has its gate at vdl and, in saturation, holds ukj at vdl - Vgs (0.36 V at tt, op)
+*              in either state: a unit's drain voltage does not depend on the code, and bit j
+*              steers exactly 2^j units wherever it goes. The off side has its gate at 0 V and
+*              its source at ukj: off by some 0.35 V more than it needs. The tails see the
+*              steering drains (saturated, fixed capacitance), no longer the u nodes. Code 127:
+*              all DAC current in the main pair; code 0: all of it in the latch.
 *   band bank  on each output: seven units, cap_cmim ck0..ck6 to vss through hv NMOS switches;
 *              unit i is in while the band code is i or less (band 7 none, band 6 unit 6, ...,
 *              band 0 all seven).
-* Shared by the four stages: the reference mref; the fine-bit drivers (fj -> fjs, an hv NMOS
-* under an rppd pull-up that turns the 1.2 V bit into 0 / vddh, then two hv CMOS inverters for
-* fjp = fj and fjn = not fj, so both gates of a pair switch within an inverter delay); the band
-* decoder (btk = vddh while the code is k or less: hv NMOS pull-down networks that conduct when
-* the code exceeds k, under rppd pull-ups).
+* Shared by the four stages: the reference mref; the DAC's bias and its rail (mcp, a copy of three
+* tail units, 16.3 uA at tt, into the hv PMOS mirror pd / po1 / po2: po1 feeds the DAC reference
+* diode mdr, ten units of the sinks' own geometry; po2 feeds the replica mrp on rppd rpr, whose
+* gate vgr is the gate of the follower mfl, biased by mbl: vdl = the replica's I*R, about 1.2 V,
+* a bandgap voltage over an rppd ratio, since ib is one); the fine-bit drivers, lv CMOS on vdl
+* with no level shifter (fj -> aj = not fj -> fjp; aj -> bj -> fjn = not fj), whose inverters
+* scale with each line's load; the band decoder (btk = vddh while the code is k or less: hv NMOS
+* pull-down networks that conduct when the code exceeds k, under rppd pull-ups).
+*
+* Why this DAC (docs/failures/ring-fine-dac-local-domain.md): a DAC with one line a bit (the pin
+* itself) and a fixed vr on the other gate of each pair needs vr near vdd/2 for its rising and
+* falling lines to cross vr together, and vr at 0.75 V (lv switches) or over 1 V (hv) to keep a
+* unit's drain at 0.3 V while its bit is 0 (lv Vgs at 1.6 uA 0.44 to 0.56 V over the corners, hv
+* 0.64 to 0.83 V): not both. Complementary lines from a local 1.2 V domain hold the drain at
+* vdl - Vgs in both states and cross at the middle of their swing whatever the logic's vdd.
 *
 * Sizes and why:
 * - Loads rppd w=2u l=3.7u (1.85 squares: 481 ohm of body, 513 ohm with the model's contact heads
@@ -52,18 +62,33 @@
 *   which lets the band steps be equal.
 * - Tail unit: hv NMOS w=4u l=1u, 5.4 uA at tt (a mirror of mref, 10 units: 50 uA), hv because the
 *   tails sit at 1.4 to 1.6 V.
-* - DAC unit sink: hv NMOS w=0.85u l=1u, about 1.6 uA (one LSB). Its length is the reference's,
-*   so the DAC's current keeps its ratio to the tails over the MOS corners: with l=2u units the
-*   fine range was 40 % of the frequency at slow and 21 % at fast (one LSB 0.29 % at slow, the
-*   least band overlap 53 % at fast; bench tune, sampled, 2026-12-19); with l=1u it is 36 % and
-*   26 %. Unit mismatch is not simulated here (the kit's mismatch sections are not run).
-* - Steering switches: hv NMOS w=0.5u l=0.45u per unit, m=2^j, the same current density in every
-*   bit, so every uk node sits at the same voltage below its tail.
-* - Fine-bit drivers: rppd w=0.5u l=380u (about 198 kohm, 12.6 uA from vddh while the bit is 1)
-*   and hv NMOS w=1u l=0.45u; the CMOS inverters are PMOS 1u / NMOS 0.5u for bits 0..3 and 2, 4
-*   and 8 times that for bits 4, 5 and 6, whose lines carry 64, 128 and 256 switch gates: with
-*   minimum drivers the bit-6 line settled for about 5 ns after the ring started and so did the
-*   frequency (docs/failures/ring-fine-driver-settling.md).
+* - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.6 uA (one LSB), for matching: 100 copies with the
+*   kit's mismatch models (tt, DC) gave a current sigma of 1.72 % (the landed w=0.85u l=1u unit:
+*   7.97 %), so the step at the 63/64 carry has a sigma of about 0.10 LSB over the four stages
+*   (estimate, not a mismatch run of the ring). Its current is a copy of the tails' (mcp: three
+*   tail units, the tails' geometry, through a 1:1 hv PMOS mirror into ten units of its own
+*   geometry), so the DAC keeps its ratio to the tails over the MOS corners: with l=2u units
+*   mirrored from the l=1u reference the fine range was 40 % of the frequency at slow and 21 % at
+*   fast (docs/failures/ring-dac-unit-length.md). It needs its drain at 0.3 V or more (1.2 %
+*   less current at 0.3 V than at 0.5 V, 3.5 % at 0.2 V).
+* - Steering switches: hv NMOS w=0.3u l=0.45u per unit, m=2^j, the same current density in every
+*   bit, so every uk node sits at the same voltage (Vgs 0.78 V at tt, 0.83 V at slow at 1.6 uA);
+*   w=0.3u, not 0.5u, for less charge on the lines.
+* - Fine-bit drivers: lv, l=0.13u, PMOS bodies on vdl; in bit j every inverter is k_j times a unit
+*   (k = 1, 1, 1, 1, 2, 4, 8): input inverter and second inverter NMOS 0.3u / PMOS 0.6u, line
+*   drivers NMOS 0.5u / PMOS 1u, so bit 6's line drivers are 4u / 8u for 256 steering gates. Bits
+*   0..2 carry square cap_cmim line loads (2.85u, 2.63u, 2.14u, on fjp and fjn each) up to bit 3's
+*   32 gates (0.45 fF a gate: 0.65 of a grounded gate, since a conducting switch's source follows
+*   it); bits 0..5 carry a square cap_cmim on the pin (2.46u for bits 0..3, 2.28u, 1.86u) so that
+*   every pin sees about the input load of bit 6 and crosses the input threshold at the same time
+*   (35 ps after its edge starts, tt, with the bench's 1 kohm). No dummies on the inner nodes: they
+*   held most of a step's charge (docs/failures/ring-fine-dac-local-domain.md, 3a).
+* - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
+*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=10 with 150 fF on gd; mrp and mfl hv NMOS
+*   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
+*   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
+*   9.6 pF of cap_cmim on vdl (four 40u x 40u: a 63 -> 64 step draws about 0.45 pC and the rail
+*   drops 45 mV, tt; the follower is weak to source fast, so the decoupling carries the step).
 * - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
@@ -76,17 +101,33 @@
 *   bank of equal units would step 27 % at the top (docs/failures/ring-band-step-top.md). No
 *   fixed capacitor: the top band runs on the nodes' own capacitance (the earlier ring's 26 fF
 *   fixed capacitor held it to 4.2 GHz at tt). The switch gates btk are 0 / vddh.
-* - Decoder and driver pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down
-*   networks (at most three in series, on at vdd = 1.14 V at slow against 198 kohm). Together the
-*   decoder and the drivers draw at most 14 x 12.6 uA = 0.18 mA.
+* - Decoder pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down networks (at most
+*   three in series, on at vdd = 1.14 V at slow against 198 kohm). The decoder draws at most 7 x
+*   12.6 uA = 88 uA; the DAC's bias and rail about 65 uA (mcp 16.3, mbl 32.6, po outputs).
 * - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
 * - Wire loads: none here. The ring is drawn (layout/ring.py) and its wiring comes from the
 *   extraction of that layout (signoff/ring.toml, bench ringx); the estimates that stood for it,
 *   8.4 fF (a plain capacitor Cw) on each stage output, left this file, which is the layout's LVS
 *   reference and holds no ideal element. The wire to the first divider is outside the ring:
-*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The figures below
-*   (bench tune, 2026-12-19) were measured with the 8.4 fF estimates in.
+*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The drawn ring still
+*   holds the fine DAC of 61ce66c (rppd level shifters, w=0.85u l=1u units) until it is redrawn
+*   from this schematic: until then its LVS against this file fails, and every figure of the DAC
+*   below is of the schematic (--schematic), with no wire on the new lines or on vdl.
 *
+* Measured with this fine DAC (schematic, ngspice, 2026-12-21; no wire on its lines):
+*   Operating point with no .nodeset: scripts/devsim benches/blocks/ring_op_tb.sp at band/fine
+*   0/0, 4/63, 5/86, 3/60, 7/127, sparse and KLU: 10 of 10 decks at each of tt, slow, fast;
+*   benches/blocks/ring_session_tb.sp (eight codes in one session): 8 of 8 at each corner,
+*   sparse and KLU. Op at band 4 fine 63 (ring_op_tb's circuit): vdl 1.202 V at tt; ukj 0.36 V
+*   at tt (the rail 1.27 V then: 0.42 V), 0.21 V at slow and 0.40 V at fast with the first rail
+*   (1.01 V at slow: replica and follower at other current densities, since corrected).
+*   Line crossings at a code step (scripts/devsim benches/blocks/ring_step_tb.sp CORNER; latest
+*   off-crossing minus earliest on-crossing, ps; 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79): tt +5,
+*   +6, +10, +7; slow +9, -0, +14, +2 (at 64 -> 63 the on-crossings spread 232 to 244 ps and bit
+*   6 turned off at 232); fast +2, +11, +6, +10. The crossings come 145 to 260 ps after the
+*   step's edge starts (pin RC, two inverters and the line).
+*
+* Measured with the fine DAC of 61ce66c (rppd level shifters), kept for the band plan:
 * Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at
 * the sampled codes that bench runs in CI, every band monotonic at them; runs signoff sim
 * signoff/emilc.toml tune --corner tt, --corner slow, --corner fast, 2026-12-19):

@@ -6,11 +6,12 @@ EMILC ring development bench: does the ring deck find its operating point from s
 * its operating point is the one the tune and kick benches need before every code. Fails
 * ("Transient op failed, timestep too small") where ngspice finds none; no .nodeset.
 * Measured (schematic, 2026-12-20, codes band/fine 0/0, 4/63, 5/86, 3/60, 7/127, each with the
-* sparse solver and with KLU, 10 decks a ring and corner): the ring of analog/ring.sp found all 10
-* at slow and at tt; with the four-inverter fine-bit drivers of docs/failures/ring-fine-step-kick.md
-* 5 (attempt 3) and 2 (attempt 4) at slow, 7 and 9 at tt, 9 (attempt 4) at fast; the present
-* ring all 10 at fast too
-* (docs/failures/ring-fine-driver-chain-op.md).
+* sparse solver and with KLU, 10 decks a ring and corner): the ring of 61ce66c (rppd level
+* shifters) found all 10 at slow, tt and fast; with the four-inverter fine-bit drivers of
+* docs/failures/ring-fine-step-kick.md 5 (attempt 3) and 2 (attempt 4) at slow, 7 and 9 at tt, 9
+* (attempt 4) at fast (docs/failures/ring-fine-driver-chain-op.md). The ring with its fine DAC
+* in the local 1.2 V domain (lv drivers on vdl, 2026-12-21, the same ten decks a corner through
+* scripts/devsim): 10 of 10 at tt, slow and fast.
 .param band=0 fine=0
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
 .param f0={fine-2*floor(fine/2)} f1={floor(fine/2)-2*floor(fine/4)} f2={floor(fine/4)-2*floor(fine/8)}
