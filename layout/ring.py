@@ -78,11 +78,12 @@ the net, couplings included; extracted):
   179.9/176.7, f2p 179.7/175.8, f3p 180.5/176.4, f4p 175.0/167.8, f5p 183.1/180.0, f6p
   246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7, vdl 161.5;
 - ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
-  `signoff sim signoff/ring.toml ringx --corner C`, 2026-12-21; the row: at least 3.2 GHz):
-  layout of 1b393df (these stage tiles and hops, the old DAC): tt 3.7918, slow 3.3819 GHz, fast
-  not finished (stopped in the shared ngspice pool's queue); layout of df4f7b1 (before the mirror
-  images and the edge route): tt 3.9237 GHz; layout of aeb01b4: tt 3.9742, slow 3.5269, fast
-  4.5303 GHz. This layout (d20621d): not measured yet.
+  `signoff sim signoff/ring.toml ringx --corner C`; the row: at least 3.2 GHz): this layout
+  (d20621d; 2026-12-21): tt 3.8143, slow 3.3951, fast 4.3642 GHz (over its window's second half
+  3.8167, 3.3951, 4.3674); the layout of 1b393df (these stage tiles and hops, the old DAC;
+  2026-12-21): tt 3.7918, slow 3.3819 GHz; of df4f7b1 (before the mirror images and the edge
+  route; 2026-12-21): tt 3.9237 GHz; of aeb01b4 (2026-12-20): tt 3.9742, slow 3.5269, fast
+  4.5303 GHz.
 """
 import argparse
 import os
