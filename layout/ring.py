@@ -80,7 +80,9 @@ the net, couplings included; extracted):
 - ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
   `signoff sim signoff/ring.toml ringx --corner C`; the row: at least 3.2 GHz): this layout
   (d20621d; 2026-12-21): tt 3.8143, slow 3.3951, fast 4.3642 GHz (over its window's second half
-  3.8167, 3.3951, 4.3674); the layout of 1b393df (these stage tiles and hops, the old DAC;
+  3.8167, 3.3951, 4.3674), the same in `signoff run signoff/ring.toml -j 1` on 8789fc9 (the same
+  GDS; 2026-12-21: lock, DRC, LVS, extraction and ringx at the three corners, SIGNOFF PASS);
+  the layout of 1b393df (these stage tiles and hops, the old DAC;
   2026-12-21): tt 3.7918, slow 3.3819 GHz; of df4f7b1 (before the mirror images and the edge
   route; 2026-12-21): tt 3.9237 GHz; of aeb01b4 (2026-12-20): tt 3.9742, slow 3.5269, fast
   4.5303 GHz.
