@@ -16,24 +16,34 @@
 *              positive feedback slows the stage: the share of the stage current that flows in
 *              the latch sets the delay, and the fine DAC moves current between the two tails.
 *   mkt        hv NMOS main tail, 112 units (0.60 mA at tt); mkl latch tail, 7 units (38 uA).
-*   fine DAC   bit j: 2^j unit sinks mkuj (hv NMOS) into the common node ukj of an hv NMOS
-*              steering pair, mkaj (gate fjp) to the main tail tmk and mkbj (gate fjn) to the
-*              latch tail tlk. fjp and fjn are complementary 0 / vddh levels, so the conducting
-*              side always has its gate at vddh and ukj sits 45 to 60 mV under that tail in
-*              either state (op at tt): a unit sink's drain voltage does not depend on
-*              the code, and bit j steers exactly 2^j units wherever it goes. The off
-*              side has its gate at 0 V and its source near 1.4 V: it is off by more than
-*              1 V at every corner. Code 127: all DAC current in the main pair; code 0: all
-*              of it in the latch. The stage current stays 0.84 mA at tt whatever the code,
-*              so the swing hardly moves with it.
+*   fine DAC   bit j: 2^j unit sinks mkuj (hv NMOS, gates on the DAC's own reference gd) into
+*              the common node ukj of an hv NMOS steering pair, mkaj (gate fjp) to the main tail
+*              tmk and mkbj (gate fjn) to the latch tail tlk. fjp and fjn are complementary
+*              0 / vdl levels (vdl, a local rail of about 1.2 V), so the conducting side always
+*              has its gate at vdl and, in saturation, holds ukj at vdl - Vgs (0.36 V at tt, op)
+*              in either state: a unit's drain voltage does not depend on the code, and bit j
+*              steers exactly 2^j units wherever it goes. The off side has its gate at 0 V and
+*              its source at ukj: off by some 0.35 V more than it needs. The tails see the
+*              steering drains (saturated, fixed capacitance), no longer the u nodes. Code 127:
+*              all DAC current in the main pair; code 0: all of it in the latch.
 *   band bank  on each output: seven units, cap_cmim ck0..ck6 to vss through hv NMOS switches;
 *              unit i is in while the band code is i or less (band 7 none, band 6 unit 6, ...,
 *              band 0 all seven).
-* Shared by the four stages: the reference mref; the fine-bit drivers (fj -> fjs, an hv NMOS
-* under an rppd pull-up that turns the 1.2 V bit into 0 / vddh, then two hv CMOS inverters for
-* fjp = fj and fjn = not fj, so both gates of a pair switch within an inverter delay); the band
-* decoder (btk = vddh while the code is k or less: hv NMOS pull-down networks that conduct when
-* the code exceeds k, under rppd pull-ups).
+* Shared by the four stages: the reference mref; the DAC's bias and its rail (mcp, a copy of three
+* tail units, 16.3 uA at tt, into the hv PMOS mirror pd / po1 / po2: po1 feeds the DAC reference
+* diode mdr, ten units of the sinks' own geometry; po2 feeds the replica mrp on rppd rpr, whose
+* gate vgr is the gate of the follower mfl, biased by mbl: vdl = the replica's I*R, about 1.2 V,
+* a bandgap voltage over an rppd ratio, since ib is one); the fine-bit drivers, lv CMOS on vdl
+* with no level shifter (fj -> aj = not fj -> fjp; aj -> bj -> fjn = not fj), whose inverters
+* scale with each line's load; the band decoder (btk = vddh while the code is k or less: hv NMOS
+* pull-down networks that conduct when the code exceeds k, under rppd pull-ups).
+*
+* Why this DAC (docs/failures/ring-fine-dac-local-domain.md): a DAC with one line a bit (the pin
+* itself) and a fixed vr on the other gate of each pair needs vr near vdd/2 for its rising and
+* falling lines to cross vr together, and vr at 0.75 V (lv switches) or over 1 V (hv) to keep a
+* unit's drain at 0.3 V while its bit is 0 (lv Vgs at 1.6 uA 0.44 to 0.56 V over the corners, hv
+* 0.64 to 0.83 V): not both. Complementary lines from a local 1.2 V domain hold the drain at
+* vdl - Vgs in both states and cross at the middle of their swing whatever the logic's vdd.
 *
 * Sizes and why:
 * - Loads rppd w=2u l=3.7u (1.85 squares: 481 ohm of body, 513 ohm with the model's contact heads
@@ -52,18 +62,33 @@
 *   which lets the band steps be equal.
 * - Tail unit: hv NMOS w=4u l=1u, 5.4 uA at tt (a mirror of mref, 10 units: 50 uA), hv because the
 *   tails sit at 1.4 to 1.6 V.
-* - DAC unit sink: hv NMOS w=0.85u l=1u, about 1.6 uA (one LSB). Its length is the reference's,
-*   so the DAC's current keeps its ratio to the tails over the MOS corners: with l=2u units the
-*   fine range was 40 % of the frequency at slow and 21 % at fast (one LSB 0.29 % at slow, the
-*   least band overlap 53 % at fast; bench tune, sampled, 2026-12-19); with l=1u it is 36 % and
-*   26 %. Unit mismatch is not simulated here (the kit's mismatch sections are not run).
-* - Steering switches: hv NMOS w=0.5u l=0.45u per unit, m=2^j, the same current density in every
-*   bit, so every uk node sits at the same voltage below its tail.
-* - Fine-bit drivers: rppd w=0.5u l=380u (about 198 kohm, 12.6 uA from vddh while the bit is 1)
-*   and hv NMOS w=1u l=0.45u; the CMOS inverters are PMOS 1u / NMOS 0.5u for bits 0..3 and 2, 4
-*   and 8 times that for bits 4, 5 and 6, whose lines carry 64, 128 and 256 switch gates: with
-*   minimum drivers the bit-6 line settled for about 5 ns after the ring started and so did the
-*   frequency (docs/failures/ring-fine-driver-settling.md).
+* - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.6 uA (one LSB), for matching: 100 copies with the
+*   kit's mismatch models (tt, DC) gave a current sigma of 1.72 % (the landed w=0.85u l=1u unit:
+*   7.97 %), so the step at the 63/64 carry has a sigma of about 0.10 LSB over the four stages
+*   (estimate, not a mismatch run of the ring). Its current is a copy of the tails' (mcp: three
+*   tail units, the tails' geometry, through a 1:1 hv PMOS mirror into ten units of its own
+*   geometry), so the DAC keeps its ratio to the tails over the MOS corners: with l=2u units
+*   mirrored from the l=1u reference the fine range was 40 % of the frequency at slow and 21 % at
+*   fast (docs/failures/ring-dac-unit-length.md). It needs its drain at 0.3 V or more (1.2 %
+*   less current at 0.3 V than at 0.5 V, 3.5 % at 0.2 V).
+* - Steering switches: hv NMOS w=0.3u l=0.45u per unit, m=2^j, the same current density in every
+*   bit, so every uk node sits at the same voltage (Vgs 0.78 V at tt, 0.83 V at slow at 1.6 uA);
+*   w=0.3u, not 0.5u, for less charge on the lines.
+* - Fine-bit drivers: lv, l=0.13u, PMOS bodies on vdl; in bit j every inverter is k_j times a unit
+*   (k = 1, 1, 1, 1, 2, 4, 8): input inverter and second inverter NMOS 0.3u / PMOS 0.6u, line
+*   drivers NMOS 0.5u / PMOS 1u, so bit 6's line drivers are 4u / 8u for 256 steering gates. Bits
+*   0..2 carry square cap_cmim line loads (2.85u, 2.63u, 2.14u, on fjp and fjn each) up to bit 3's
+*   32 gates (0.45 fF a gate: 0.65 of a grounded gate, since a conducting switch's source follows
+*   it); bits 0..5 carry a square cap_cmim on the pin (2.46u for bits 0..3, 2.28u, 1.86u) so that
+*   every pin sees about the input load of bit 6 and crosses the input threshold at the same time
+*   (35 ps after its edge starts, tt, with the bench's 1 kohm). No dummies on the inner nodes: they
+*   held most of a step's charge (docs/failures/ring-fine-dac-local-domain.md, 3a).
+* - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
+*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=10 with 150 fF on gd; mrp and mfl hv NMOS
+*   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
+*   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
+*   9.6 pF of cap_cmim on vdl (four 40u x 40u: a 63 -> 64 step draws about 0.45 pC and the rail
+*   drops 45 mV, tt; the follower is weak to source fast, so the decoupling carries the step).
 * - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
@@ -76,17 +101,33 @@
 *   bank of equal units would step 27 % at the top (docs/failures/ring-band-step-top.md). No
 *   fixed capacitor: the top band runs on the nodes' own capacitance (the earlier ring's 26 fF
 *   fixed capacitor held it to 4.2 GHz at tt). The switch gates btk are 0 / vddh.
-* - Decoder and driver pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down
-*   networks (at most three in series, on at vdd = 1.14 V at slow against 198 kohm). Together the
-*   decoder and the drivers draw at most 14 x 12.6 uA = 0.18 mA.
+* - Decoder pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down networks (at most
+*   three in series, on at vdd = 1.14 V at slow against 198 kohm). The decoder draws at most 7 x
+*   12.6 uA = 88 uA; the DAC's bias and rail about 65 uA (mcp 16.3, mbl 32.6, po outputs).
 * - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
 * - Wire loads: none here. The ring is drawn (layout/ring.py) and its wiring comes from the
 *   extraction of that layout (signoff/ring.toml, bench ringx); the estimates that stood for it,
 *   8.4 fF (a plain capacitor Cw) on each stage output, left this file, which is the layout's LVS
 *   reference and holds no ideal element. The wire to the first divider is outside the ring:
-*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The figures below
-*   (bench tune, 2026-12-19) were measured with the 8.4 fF estimates in.
+*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The drawn ring still
+*   holds the fine DAC of 61ce66c (rppd level shifters, w=0.85u l=1u units) until it is redrawn
+*   from this schematic: until then its LVS against this file fails, and every figure of the DAC
+*   below is of the schematic (--schematic), with no wire on the new lines or on vdl.
 *
+* Measured with this fine DAC (schematic, ngspice, 2026-12-21; no wire on its lines):
+*   Operating point with no .nodeset: scripts/devsim benches/blocks/ring_op_tb.sp at band/fine
+*   0/0, 4/63, 5/86, 3/60, 7/127, sparse and KLU: 10 of 10 decks at each of tt, slow, fast;
+*   benches/blocks/ring_session_tb.sp (eight codes in one session): 8 of 8 at each corner,
+*   sparse and KLU. Op at band 4 fine 63 (ring_op_tb's circuit): vdl 1.202 V at tt; ukj 0.36 V
+*   at tt (the rail 1.27 V then: 0.42 V), 0.21 V at slow and 0.40 V at fast with the first rail
+*   (1.01 V at slow: replica and follower at other current densities, since corrected).
+*   Line crossings at a code step (scripts/devsim benches/blocks/ring_step_tb.sp CORNER; latest
+*   off-crossing minus earliest on-crossing, ps; 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79): tt +5,
+*   +6, +10, +7; slow +9, -0, +14, +2 (at 64 -> 63 the on-crossings spread 232 to 244 ps and bit
+*   6 turned off at 232); fast +2, +11, +6, +10. The crossings come 145 to 260 ps after the
+*   step's edge starts (pin RC, two inverters and the line).
+*
+* Measured with the fine DAC of 61ce66c (rppd level shifters), kept for the band plan:
 * Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at
 * the sampled codes that bench runs in CI, every band monotonic at them; runs signoff sim
 * signoff/emilc.toml tune --corner tt, --corner slow, --corner fast, 2026-12-19):
@@ -150,57 +191,104 @@
 * that interpolation.)
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
-.param wu=4u lu=1u wd=0.85u ld=1u ws=0.5u ls=0.45u
+.param wu=4u lu=1u wd=3.4u ld=4u ws=0.3u ls=0.45u
 .param cb0=4.15u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.47u
 .param wb0=3.9u wb1=3.4u wb2=3.1u wb3=2.4u wb4=2.1u wb5=1.9u wb6=1.4u
 *
 * ---- bias: the 50 uA reference (10 tail units)
 xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
-* ---- fine-bit drivers: fj (1.2 V CMOS) -> fjs (0/vddh, rppd pull-up) -> fjp = fj, fjn = not fj,
-* both 0/vddh from hv CMOS inverters: both gates of a steering pair switch within an inverter delay
-xrf0 vddh f0s vss rppd w=0.5u l=380u b=0
-xmf0 f0s f0 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf0 f0p f0s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf0 f0p f0s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf0 f0n f0p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof0 f0n f0p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf1 vddh f1s vss rppd w=0.5u l=380u b=0
-xmf1 f1s f1 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf1 f1p f1s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf1 f1p f1s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf1 f1n f1p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof1 f1n f1p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf2 vddh f2s vss rppd w=0.5u l=380u b=0
-xmf2 f2s f2 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf2 f2p f2s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf2 f2p f2s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf2 f2n f2p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof2 f2n f2p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf3 vddh f3s vss rppd w=0.5u l=380u b=0
-xmf3 f3s f3 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf3 f3p f3s vddh vddh sg13_hv_pmos w=1u l=0.45u
-xnf3 f3p f3s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xqf3 f3n f3p vddh vddh sg13_hv_pmos w=1u l=0.45u
-xof3 f3n f3p vss vss sg13_hv_nmos w=0.5u l=0.45u
-xrf4 vddh f4s vss rppd w=0.5u l=380u b=0
-xmf4 f4s f4 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf4 f4p f4s vddh vddh sg13_hv_pmos w=2u l=0.45u
-xnf4 f4p f4s vss vss sg13_hv_nmos w=1u l=0.45u
-xqf4 f4n f4p vddh vddh sg13_hv_pmos w=2u l=0.45u
-xof4 f4n f4p vss vss sg13_hv_nmos w=1u l=0.45u
-xrf5 vddh f5s vss rppd w=0.5u l=380u b=0
-xmf5 f5s f5 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf5 f5p f5s vddh vddh sg13_hv_pmos w=4u l=0.45u
-xnf5 f5p f5s vss vss sg13_hv_nmos w=2u l=0.45u
-xqf5 f5n f5p vddh vddh sg13_hv_pmos w=4u l=0.45u
-xof5 f5n f5p vss vss sg13_hv_nmos w=2u l=0.45u
-xrf6 vddh f6s vss rppd w=0.5u l=380u b=0
-xmf6 f6s f6 vss vss sg13_hv_nmos w=1u l=0.45u
-xpf6 f6p f6s vddh vddh sg13_hv_pmos w=8u l=0.45u
-xnf6 f6p f6s vss vss sg13_hv_nmos w=4u l=0.45u
-xqf6 f6n f6p vddh vddh sg13_hv_pmos w=8u l=0.45u
-xof6 f6n f6p vss vss sg13_hv_nmos w=4u l=0.45u
+* ---- DAC bias and the local 1.2 V rail, from ib: a copy of the tails' reference (3 tail units,
+* 16.3 uA at tt) into an hv PMOS mirror; one output feeds the DAC's reference diode (the units' own
+* geometry, so every unit carries 1/10 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
+* the replica diode mrp gives vgr = 1.2 V + Vgs, and the follower mfl (same current density as mrp,
+* its source biased by mbl) holds vdl at about I*R = 1.2 V, a bandgap voltage over an rppd ratio
+xmcp pd ib vss vss sg13_hv_nmos w={wu} l={lu} m=3
+xpd pd pd vddh vddh sg13_hv_pmos w=16u l=2u
+xpo1 gd pd vddh vddh sg13_hv_pmos w=16u l=2u
+xmdr gd gd vss vss sg13_hv_nmos w={wd} l={ld} m=10
+xcgd gd vss cap_cmim w=10u l=10u
+xpo2 vgr pd vddh vddh sg13_hv_pmos w=16u l=2u
+xmrp vgr vgr nr vss sg13_hv_nmos w=10u l=0.45u m=6
+xrpr nr vss vss rppd w=0.5u l=146u b=0
+xcgr vgr vss cap_cmim w=25u l=25u
+xmfl vddh vgr vdl vss sg13_hv_nmos w=10u l=0.45u m=12
+xmbl vdl ib vss vss sg13_hv_nmos w={wu} l={lu} m=6
+xcdl vdl vss cap_cmim w=40u l=40u m=4
+*
+* ---- fine-bit drivers in the 1.2 V domain (lv CMOS on vdl, no level shifter): fj -> aj (= not fj)
+* -> fjp (= fj); aj -> bj (= fj) -> fjn (= not fj). Every inverter of bit j is k_j times a unit
+* (k = 1, 1, 1, 1, 2, 4, 8), in proportion to the line's load (4 x 2^j steering gates), so every
+* node of every bit has the same fan-out; bits 0..2 carry cap_cmim line loads up to bit 3's, and
+* bits 0..5 cap_cmim on the pin up to bit 6's input load (each pin sees the same RC)
+xi1n0 a0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p0 a0 f0 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n0 b0 a0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p0 b0 a0 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn0 f0p a0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp0 f0p a0 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn0 f0n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp0 f0n b0 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xcl0p f0p vss cap_cmim w=2.85u l=2.85u
+xcl0n f0n vss cap_cmim w=2.85u l=2.85u
+xci0 f0 vss cap_cmim w=2.46u l=2.46u
+xi1n1 a1 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p1 a1 f1 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n1 b1 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p1 b1 a1 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn1 f1p a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp1 f1p a1 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn1 f1n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp1 f1n b1 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xcl1p f1p vss cap_cmim w=2.63u l=2.63u
+xcl1n f1n vss cap_cmim w=2.63u l=2.63u
+xci1 f1 vss cap_cmim w=2.46u l=2.46u
+xi1n2 a2 f2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p2 a2 f2 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n2 b2 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p2 b2 a2 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn2 f2p a2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp2 f2p a2 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn2 f2n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp2 f2n b2 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xcl2p f2p vss cap_cmim w=2.14u l=2.14u
+xcl2n f2n vss cap_cmim w=2.14u l=2.14u
+xci2 f2 vss cap_cmim w=2.46u l=2.46u
+xi1n3 a3 f3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p3 a3 f3 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xi2n3 b3 a3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi2p3 b3 a3 vdl vdl sg13_lv_pmos w=0.6u l=0.13u
+xdpn3 f3p a3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdpp3 f3p a3 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xdnn3 f3n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdnp3 f3n b3 vdl vdl sg13_lv_pmos w=1u l=0.13u
+xci3 f3 vss cap_cmim w=2.46u l=2.46u
+xi1n4 a4 f4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xi1p4 a4 f4 vdl vdl sg13_lv_pmos w=1.2u l=0.13u
+xi2n4 b4 a4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xi2p4 b4 a4 vdl vdl sg13_lv_pmos w=1.2u l=0.13u
+xdpn4 f4p a4 vss vss sg13_lv_nmos w=1u l=0.13u
+xdpp4 f4p a4 vdl vdl sg13_lv_pmos w=2u l=0.13u
+xdnn4 f4n b4 vss vss sg13_lv_nmos w=1u l=0.13u
+xdnp4 f4n b4 vdl vdl sg13_lv_pmos w=2u l=0.13u
+xci4 f4 vss cap_cmim w=2.28u l=2.28u
+xi1n5 a5 f5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi1p5 a5 f5 vdl vdl sg13_lv_pmos w=2.4u l=0.13u
+xi2n5 b5 a5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xi2p5 b5 a5 vdl vdl sg13_lv_pmos w=2.4u l=0.13u
+xdpn5 f5p a5 vss vss sg13_lv_nmos w=2u l=0.13u
+xdpp5 f5p a5 vdl vdl sg13_lv_pmos w=4u l=0.13u
+xdnn5 f5n b5 vss vss sg13_lv_nmos w=2u l=0.13u
+xdnp5 f5n b5 vdl vdl sg13_lv_pmos w=4u l=0.13u
+xci5 f5 vss cap_cmim w=1.86u l=1.86u
+xi1n6 a6 f6 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xi1p6 a6 f6 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
+xi2n6 b6 a6 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xi2p6 b6 a6 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
+xdpn6 f6p a6 vss vss sg13_lv_nmos w=4u l=0.13u
+xdpp6 f6p a6 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xdnn6 f6n b6 vss vss sg13_lv_nmos w=4u l=0.13u
+xdnp6 f6n b6 vdl vdl sg13_lv_pmos w=8u l=0.13u
 *
 * ---- band decoder: btk = vddh (unit k switched in) while the band code is k or less; each gate is
 * an hv NMOS pull-down network (conducts when the code exceeds k) under an rppd pull-up
@@ -241,25 +329,25 @@ xm1t tm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm1l tl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm1a0 tm1 f0p u10 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm1b0 tl1 f0n u10 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm1u0 u10 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm1u0 u10 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm1a1 tm1 f1p u11 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm1b1 tl1 f1n u11 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm1u1 u11 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm1u1 u11 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm1a2 tm1 f2p u12 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm1b2 tl1 f2n u12 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm1u2 u12 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm1u2 u12 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm1a3 tm1 f3p u13 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm1b3 tl1 f3n u13 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm1u3 u13 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm1u3 u13 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm1a4 tm1 f4p u14 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm1b4 tl1 f4n u14 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm1u4 u14 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm1u4 u14 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm1a5 tm1 f5p u15 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm1b5 tl1 f5n u15 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm1u5 u15 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm1u5 u15 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm1a6 tm1 f6p u16 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm1b6 tl1 f6n u16 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm1u6 u16 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm1u6 u16 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc1p0 xp b1p0 cap_cmim w={cb0} l={cb0}
 xs1p0 b1p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc1p1 xp b1p1 cap_cmim w={cb1} l={cb1}
@@ -300,25 +388,25 @@ xm2t tm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm2l tl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm2a0 tm2 f0p u20 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm2b0 tl2 f0n u20 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm2u0 u20 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm2u0 u20 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm2a1 tm2 f1p u21 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm2b1 tl2 f1n u21 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm2u1 u21 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm2u1 u21 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm2a2 tm2 f2p u22 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm2b2 tl2 f2n u22 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm2u2 u22 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm2u2 u22 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm2a3 tm2 f3p u23 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm2b3 tl2 f3n u23 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm2u3 u23 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm2u3 u23 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm2a4 tm2 f4p u24 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm2b4 tl2 f4n u24 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm2u4 u24 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm2u4 u24 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm2a5 tm2 f5p u25 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm2b5 tl2 f5n u25 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm2u5 u25 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm2u5 u25 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm2a6 tm2 f6p u26 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm2b6 tl2 f6n u26 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm2u6 u26 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm2u6 u26 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc2p0 s2p b2p0 cap_cmim w={cb0} l={cb0}
 xs2p0 b2p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc2p1 s2p b2p1 cap_cmim w={cb1} l={cb1}
@@ -359,25 +447,25 @@ xm3t tm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm3l tl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm3a0 tm3 f0p u30 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm3b0 tl3 f0n u30 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm3u0 u30 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm3u0 u30 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm3a1 tm3 f1p u31 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm3b1 tl3 f1n u31 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm3u1 u31 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm3u1 u31 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm3a2 tm3 f2p u32 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm3b2 tl3 f2n u32 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm3u2 u32 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm3u2 u32 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm3a3 tm3 f3p u33 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm3b3 tl3 f3n u33 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm3u3 u33 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm3u3 u33 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm3a4 tm3 f4p u34 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm3b4 tl3 f4n u34 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm3u4 u34 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm3u4 u34 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm3a5 tm3 f5p u35 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm3b5 tl3 f5n u35 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm3u5 u35 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm3u5 u35 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm3a6 tm3 f6p u36 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm3b6 tl3 f6n u36 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm3u6 u36 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm3u6 u36 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc3p0 s3p b3p0 cap_cmim w={cb0} l={cb0}
 xs3p0 b3p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc3p1 s3p b3p1 cap_cmim w={cb1} l={cb1}
@@ -418,25 +506,25 @@ xm4t tm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
 xm4l tl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
 xm4a0 tm4 f0p u40 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm4b0 tl4 f0n u40 vss sg13_hv_nmos w={ws} l={ls} m=1
-xm4u0 u40 ib vss vss sg13_hv_nmos w={wd} l={ld} m=1
+xm4u0 u40 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
 xm4a1 tm4 f1p u41 vss sg13_hv_nmos w={ws} l={ls} m=2
 xm4b1 tl4 f1n u41 vss sg13_hv_nmos w={ws} l={ls} m=2
-xm4u1 u41 ib vss vss sg13_hv_nmos w={wd} l={ld} m=2
+xm4u1 u41 gd vss vss sg13_hv_nmos w={wd} l={ld} m=2
 xm4a2 tm4 f2p u42 vss sg13_hv_nmos w={ws} l={ls} m=4
 xm4b2 tl4 f2n u42 vss sg13_hv_nmos w={ws} l={ls} m=4
-xm4u2 u42 ib vss vss sg13_hv_nmos w={wd} l={ld} m=4
+xm4u2 u42 gd vss vss sg13_hv_nmos w={wd} l={ld} m=4
 xm4a3 tm4 f3p u43 vss sg13_hv_nmos w={ws} l={ls} m=8
 xm4b3 tl4 f3n u43 vss sg13_hv_nmos w={ws} l={ls} m=8
-xm4u3 u43 ib vss vss sg13_hv_nmos w={wd} l={ld} m=8
+xm4u3 u43 gd vss vss sg13_hv_nmos w={wd} l={ld} m=8
 xm4a4 tm4 f4p u44 vss sg13_hv_nmos w={ws} l={ls} m=16
 xm4b4 tl4 f4n u44 vss sg13_hv_nmos w={ws} l={ls} m=16
-xm4u4 u44 ib vss vss sg13_hv_nmos w={wd} l={ld} m=16
+xm4u4 u44 gd vss vss sg13_hv_nmos w={wd} l={ld} m=16
 xm4a5 tm4 f5p u45 vss sg13_hv_nmos w={ws} l={ls} m=32
 xm4b5 tl4 f5n u45 vss sg13_hv_nmos w={ws} l={ls} m=32
-xm4u5 u45 ib vss vss sg13_hv_nmos w={wd} l={ld} m=32
+xm4u5 u45 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32
 xm4a6 tm4 f6p u46 vss sg13_hv_nmos w={ws} l={ls} m=64
 xm4b6 tl4 f6n u46 vss sg13_hv_nmos w={ws} l={ls} m=64
-xm4u6 u46 ib vss vss sg13_hv_nmos w={wd} l={ld} m=64
+xm4u6 u46 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64
 xc4p0 op b4p0 cap_cmim w={cb0} l={cb0}
 xs4p0 b4p0 bt0 vss vss sg13_hv_nmos w={wb0} l={ls}
 xc4p1 op b4p1 cap_cmim w={cb1} l={cb1}
