@@ -87,8 +87,14 @@
 *   pd stays high at slow); mdr hv NMOS 3.4u/4u m=10 with 150 fF on gd; mrp and mfl hv NMOS
 *   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
 *   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
-*   9.6 pF of cap_cmim on vdl (four 40u x 40u: a 63 -> 64 step draws about 0.45 pC and the rail
-*   drops 45 mV, tt; the follower is weak to source fast, so the decoupling carries the step).
+*   some 36 pF on vdl (from the droop against 9.6 pF's) from one lv NMOS gate (w=10u l=2u m=150,
+*   3000 um2; drain, source and body on vss; 1.2 V on a thin oxide, the kit's lv rating), where
+*   the same from cap_cmim would take 24000 um2: a 63 -> 64 step draws about 0.45 pC
+*   and the rail drops 12 mV (tt). The follower sources little more than its bias quickly, so
+*   the decoupling carries the step: with 9.6 pF of cap_cmim the rail dropped 45 mV, every unit's
+*   drain followed it down and back over some ns, and the free ring's phase moved 3.5 to 6.5 ps
+*   beyond its settled shift at 63 <-> 64 (1.6 ps and less with the lv gate; with an ideal rail
+*   0.2 to 1.5 ps; docs/failures/ring-fine-dac-local-domain.md).
 * - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
@@ -118,13 +124,14 @@
 *   Operating point with no .nodeset: scripts/devsim benches/blocks/ring_op_tb.sp at band/fine
 *   0/0, 4/63, 5/86, 3/60, 7/127, sparse and KLU: 10 of 10 decks at each of tt, slow, fast;
 *   benches/blocks/ring_session_tb.sp (eight codes in one session): 8 of 8 at each corner,
-*   sparse and KLU. Op at band 4 fine 63 (ring_op_tb's circuit): vdl 1.202 V at tt; ukj 0.36 V
-*   at tt (the rail 1.27 V then: 0.42 V), 0.21 V at slow and 0.40 V at fast with the first rail
-*   (1.01 V at slow: replica and follower at other current densities, since corrected).
+*   sparse and KLU. Op at band 4 fine 63 (ring_op_tb's circuit, the 9.6 pF rail decoupling of
+*   then): vdl 1.202 / 1.174 / 1.231 V and ukj 0.36 / 0.30 / 0.44 V at tt / slow / fast; one unit
+*   1.59 / 1.40 / 1.81 uA (ib, a bandgap voltage over rppd, is 50 / 45 / 55.7 uA there).
 *   Line crossings at a code step (scripts/devsim benches/blocks/ring_step_tb.sp CORNER; latest
-*   off-crossing minus earliest on-crossing, ps; 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79): tt +5,
-*   +6, +10, +7; slow +9, -0, +14, +2 (at 64 -> 63 the on-crossings spread 232 to 244 ps and bit
-*   6 turned off at 232); fast +2, +11, +6, +10. The crossings come 145 to 260 ps after the
+*   off-crossing minus earliest on-crossing, and earliest off minus latest on, ps; 63 -> 64,
+*   64 -> 63, 79 -> 81, 81 -> 79): tt +5/+3, +2/-1, +5/+4, +4/+3; slow +8/-1, -4/-15, +5/+1,
+*   -4/-6; fast +2/-2, +8/+4, +4/+1, +8/+5 (with the 9.6 pF rail decoupling of before, within
+*   16 ps at ss/bcs and 7 ps at ff/wcs as well). The crossings come 142 to 240 ps after the
 *   step's edge starts (pin RC, two inverters and the line).
 *
 * Measured with the fine DAC of 61ce66c (rppd level shifters), kept for the band plan:
@@ -214,7 +221,7 @@ xrpr nr vss vss rppd w=0.5u l=146u b=0
 xcgr vgr vss cap_cmim w=25u l=25u
 xmfl vddh vgr vdl vss sg13_hv_nmos w=10u l=0.45u m=12
 xmbl vdl ib vss vss sg13_hv_nmos w={wu} l={lu} m=6
-xcdl vdl vss cap_cmim w=40u l=40u m=4
+xcdl vss vdl vss vss sg13_lv_nmos w=10u l=2u m=150
 *
 * ---- fine-bit drivers in the 1.2 V domain (lv CMOS on vdl, no level shifter): fj -> aj (= not fj)
 * -> fjp (= fj); aj -> bj (= fj) -> fjn (= not fj). Every inverter of bit j is k_j times a unit

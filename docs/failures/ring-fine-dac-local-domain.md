@@ -65,3 +65,29 @@ tt +5, +6, +10, +7; slow +9, -0 (bits 0..5 on 232 to 244 ps, bit 6 off 232), +14
 4/63, 5/86, 3/60, 7/127 with the sparse solver and with KLU, 30 of 30 decks found (tt, slow,
 fast); benches/blocks/ring_session_tb.sp (eight codes in one session, sparse) 8 of 8 at each
 corner.
+
+## 4. The rail's droop kicked the phase (3c as it was), fixed by an lv gate decoupling
+- What failed: the kick bench at tt (`make kick KICK_CORNERS=tt KICK_FLAGS=--schematic`, band 6,
+  free ring 4.358 GHz at fine 64, reference 272.37 MHz) gave code_kick_ui 0.0172 UI (at most
+  0.02): 63 -> 64 overshoot 0.0172, 64 -> 63 0.0135 UI the wrong way, 56 <-> 55 0.0019 and 0;
+  both 7-bit steps moved the phase the way of a faster ring first. The free ring at a step
+  (scratch copy of ring_step_tb writing v(op) - v(on), tt, period by period): one period 10 ps
+  short, then longer ones, and 3.5 ps (63 -> 64) and 6.5 ps (64 -> 63) of time left beyond the
+  settled shift 2 ns later, where one LSB moves a period by 0.54 ps.
+- Cause: the 9.6 pF rail dropped 45 mV at the step and recovered over some ns (the follower at
+  32 uA: gm about 1 mS); every unit's drain ukj follows its conducting gate, i.e. vdl, so the
+  drains of all units (some 0.5 pF a stage) sagged and recharged over those ns, and the tails
+  gave the difference. With the rail held by an ideal source (diagnosis only) 1.5 ps and 0.2 ps
+  were left; with the follower at five times the current (163 uA, m=60) still 3.9 and 6.0 ps
+  (its recovery is set by the decoupling over its gm, and the first ns counts).
+- Fix: some 36 pF on vdl from one lv NMOS gate (w=10u l=2u m=150, 3000 um2, less area than the
+  9.6 pF of cap_cmim it replaces): the rail drops 12 mV and 0.3 / 1.6 ps are left (the same
+  scratch deck, tt).
+- Fault check (tests/faults/ring_dac_bit6_driver.patch, on 3c as it was, kick bench at tt, same
+  command in a scratch copy of the project with the patch applied): code_kick_ui 0.1648 UI, at
+  64 -> 63 (the wrong way); 63 -> 64 0.0028; 56 <-> 55 0.0018 and 0.
+- Skews with the lv gate decoupling (ring_step_tb; latest off minus earliest on, and earliest off
+  minus latest on, ps; 63 -> 64, 64 -> 63, 79 -> 81, 81 -> 79): tt +5/+3, +2/-1, +5/+4, +4/+3;
+  slow +8/-1, -4/-15, +5/+1, -4/-6; fast +2/-2, +8/+4, +4/+1, +8/+5. With the 9.6 pF decoupling
+  the cross corners gave ss/bcs +7, +8, +16, +15 and ff/wcs +4, +3, +7, +5 (latest off minus
+  earliest on); the cross corners were not rerun with the lv gate.
