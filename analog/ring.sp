@@ -130,9 +130,16 @@
 *   Line crossings at a code step (scripts/devsim benches/blocks/ring_step_tb.sp CORNER; latest
 *   off-crossing minus earliest on-crossing, and earliest off minus latest on, ps; 63 -> 64,
 *   64 -> 63, 79 -> 81, 81 -> 79): tt +5/+3, +2/-1, +5/+4, +4/+3; slow +8/-1, -4/-15, +5/+1,
-*   -4/-6; fast +2/-2, +8/+4, +4/+1, +8/+5 (with the 9.6 pF rail decoupling of before, within
-*   16 ps at ss/bcs and 7 ps at ff/wcs as well). The crossings come 142 to 240 ps after the
-*   step's edge starts (pin RC, two inverters and the line).
+*   -4/-6; fast +2/-2, +8/+4, +4/+1, +8/+5; ss MOS with bcs res/cap +6/-1, +3/-6, +5/-2, +8/+1;
+*   ff MOS with wcs res/cap +5/+1, +1/-2, +4/+2, +3/+1 (the line and pin loads are cap_cmim, the
+*   loads they stand for gates). The crossings come 142 to 240 ps after the step's edge starts
+*   (pin RC, two inverters and the line).
+*   Code kick (kick bench, `signoff sim build/kick/emilc_kick.toml kick --corner C --schematic`,
+*   the configuration `make kick` writes; injected ring, pulse generator, injector, bandgap):
+*   fast, band 4 (free ring 4.224 / 4.102 / 4.041 GHz at fine 80 / 64 / 56): code_kick_ui 0.0032
+*   UI (80 <-> 79: 0.0014, 0; 64 <-> 63: 0.0015, 0.0005; 56 <-> 55: 0.0032, 0); settled shifts
+*   0.024 to 0.040 UI a code. tt, band 6, run on the 9.6 pF rail decoupling of before (free ring
+*   4.358 GHz at fine 64): 0.0172 UI (63 -> 64), 0.0135 (64 -> 63), 56 <-> 55: 0.0019, 0.
 *
 * Measured with the fine DAC of 61ce66c (rppd level shifters), kept for the band plan:
 * Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at
