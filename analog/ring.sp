@@ -134,12 +134,23 @@
 *   ff MOS with wcs res/cap +5/+1, +1/-2, +4/+2, +3/+1 (the line and pin loads are cap_cmim, the
 *   loads they stand for gates). The crossings come 142 to 240 ps after the step's edge starts
 *   (pin RC, two inverters and the line).
+*   Bench tune at tt (`signoff sim signoff/emilc.toml tune --corner tt --schematic --out
+*   build/tune-tt`, the 40 sampled codes, every band monotonic at them): fmin 1.9944 GHz, fmax
+*   5.4885 GHz, least overlap 57.3 % (bands 5/6; 69.2 68.1 64.4 65.6 62.8 57.3 58.5), least band
+*   step 10.84 %, largest fine step 0.262 % (band 0, 31 -> 32; 0.192 to 0.230 % at 63 -> 64):
+*   every row met. Against the DAC of 61ce66c the ring runs 10 to 16 % faster and its fine range
+*   is 28.1 to 37.2 % of a band's lowest frequency (31.0 % at band 0 before): the tails no longer
+*   carry the u nodes. The band ends (GHz): 0:1.994..2.736 1:2.223..3.010 2:2.474..3.303
+*   3:2.769..3.643 4:3.069..3.989 5:3.411..4.396 6:3.831..4.924 7:4.285..5.489.
 *   Code kick (kick bench, `signoff sim build/kick/emilc_kick.toml kick --corner C --schematic`,
 *   the configuration `make kick` writes; injected ring, pulse generator, injector, bandgap):
 *   fast, band 4 (free ring 4.224 / 4.102 / 4.041 GHz at fine 80 / 64 / 56): code_kick_ui 0.0032
 *   UI (80 <-> 79: 0.0014, 0; 64 <-> 63: 0.0015, 0.0005; 56 <-> 55: 0.0032, 0); settled shifts
-*   0.024 to 0.040 UI a code. tt, band 6, run on the 9.6 pF rail decoupling of before (free ring
-*   4.358 GHz at fine 64): 0.0172 UI (63 -> 64), 0.0135 (64 -> 63), 56 <-> 55: 0.0019, 0.
+*   0.024 to 0.040 UI a code. slow, band 7 (4.451 / 4.416 / 4.211 GHz at fine 92 / 88 / 64):
+*   0.0029 UI (92 <-> 91: 0.0029, 0; 88 <-> 87: 0.0029, 0; 64 <-> 63: 0.0008, 0). tt, band 6
+*   (4.358 / 4.291 GHz at fine 64 / 56): 0.0021 UI (64 <-> 63: 0.0006, 0.0001; 56 <-> 55: 0.0021,
+*   0); on the 9.6 pF rail decoupling of before it was 0.0172 UI (63 -> 64). The bound is 0.02.
+*   With tests/faults/ring_dac_bit6_driver.patch (on that earlier rail, tt): 0.1648 UI.
 *
 * Measured with the fine DAC of 61ce66c (rppd level shifters), kept for the band plan:
 * Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at

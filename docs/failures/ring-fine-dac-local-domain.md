@@ -91,3 +91,10 @@ corner.
   slow +8/-1, -4/-15, +5/+1, -4/-6; fast +2/-2, +8/+4, +4/+1, +8/+5. With the 9.6 pF decoupling
   the cross corners gave ss/bcs +7, +8, +16, +15 and ff/wcs +4, +3, +7, +5 (latest off minus
   earliest on); the cross corners were not rerun with the lv gate.
+
+## 5. Kick bench with the lv gate decoupling (schematic, `signoff sim build/kick/emilc_kick.toml
+kick --corner C --schematic --out build/kick/C`, the configuration `make kick` writes)
+- tt, band 6: code_kick_ui 0.0021 UI (64 -> 63 0.0006, 63 -> 64 0.0001, 56 -> 55 0.0021, 55 -> 56
+  0); fast, band 4: 0.0032 UI (80/79, 64/63, 56/55 both ways); slow, band 7: 0.0029 UI (92/91,
+  88/87, 64/63 both ways). Every bound of 0.02 met; the 0.0172 UI of the 9.6 pF rail is gone.
+- Not run: the kick at 0 C and 105 C, with mismatch, and on the extracted ring (not drawn yet).
