@@ -98,3 +98,16 @@ kick --corner C --schematic --out build/kick/C`, the configuration `make kick` w
   0); fast, band 4: 0.0032 UI (80/79, 64/63, 56/55 both ways); slow, band 7: 0.0029 UI (92/91,
   88/87, 64/63 both ways). Every bound of 0.02 met; the 0.0172 UI of the 9.6 pF rail is gone.
 - Not run: the kick at 0 C and 105 C, with mismatch, and on the extracted ring (not drawn yet).
+
+## 6. Open: the fine range grew with this DAC
+- Bench tune at tt (`signoff sim signoff/emilc.toml tune --corner tt --schematic --out
+  build/tune-tt`): every row met (fmin 1.9944 GHz, fmax 5.4885 GHz, overlap 57.3 %, band step
+  10.84 %, largest fine step 0.262 % at band 0 fine 31 -> 32), but the ring runs 10 to 16 %
+  faster than with the DAC of 61ce66c and its fine range is 28.1 to 37.2 % (31.0 % at band 0
+  before): the u nodes no longer load the tails.
+- At slow, band 0 (its transients of the same bench at --corner slow, read by a scratch script
+  as the bench reads them; the run did not finish in the session): a fine range of 43.7 %, 31 ->
+  32 0.289 % and 63 -> 64 0.254 %, against 0.3 %. The full sweep (make tune) and mismatch will
+  likely find steps over 0.3 % near fine 0 of band 0 at slow. What would fix it, not done: a
+  unit some 10 % smaller (mdr m=11 in place of 10), checked against the least overlap (57.3 % at
+  tt, bands 5/6), on the drawn ring once it is redrawn.
