@@ -142,11 +142,12 @@
 *   is 28.1 to 37.2 % of a band's lowest frequency (31.0 % at band 0 before): the tails no longer
 *   carry the u nodes. The band ends (GHz): 0:1.994..2.736 1:2.223..3.010 2:2.474..3.303
 *   3:2.769..3.643 4:3.069..3.989 5:3.411..4.396 6:3.831..4.924 7:4.285..5.489.
-*   At slow, band 0 only (the same bench at --corner slow, band 0's transients read the way the
-*   bench reads them by a scratch script; the rest of that run not finished): 1.6682 GHz at fine
-*   0, 2.3970 GHz at 127 (a fine range of 43.7 %), 31 -> 32 0.289 %, 63 -> 64 0.254 %: under
-*   0.3 % at the codes run, but with little margin for the steps between the sampled codes and
-*   for mismatch; a smaller unit (fewer units in mdr's place) trades that against the overlap.
+*   At slow, bands 0 and 1 only (the same bench at --corner slow, their transients read the way
+*   the bench reads them by a scratch script; the rest of that run did not finish): band 0
+*   1.6682 .. 2.3970 GHz (a fine range of 43.7 %), 31 -> 32 0.289 %, 63 -> 64 0.254 %; band 1
+*   1.8759 .. 2.6839 GHz (43.1 %), 63 -> 64 0.271 %: under 0.3 % at the codes run, with little
+*   margin for the steps between them and for mismatch. A smaller unit current (mdr m=11 in
+*   place of 10) would trade that margin against the least overlap (57.3 % at tt).
 *   Code kick (kick bench, `signoff sim build/kick/emilc_kick.toml kick --corner C --schematic`,
 *   the configuration `make kick` writes; injected ring, pulse generator, injector, bandgap):
 *   fast, band 4 (free ring 4.224 / 4.102 / 4.041 GHz at fine 80 / 64 / 56): code_kick_ui 0.0032

@@ -107,7 +107,7 @@ kick --corner C --schematic --out build/kick/C`, the configuration `make kick` w
   before): the u nodes no longer load the tails.
 - At slow, band 0 (its transients of the same bench at --corner slow, read by a scratch script
   as the bench reads them; the run did not finish in the session): a fine range of 43.7 %, 31 ->
-  32 0.289 % and 63 -> 64 0.254 %, against 0.3 %. The full sweep (make tune) and mismatch will
+  32 0.289 % and 63 -> 64 0.254 % (band 1: 43.1 %, 63 -> 64 0.271 %), against 0.3 %. The full sweep (make tune) and mismatch will
   likely find steps over 0.3 % near fine 0 of band 0 at slow. What would fix it, not done: a
   unit some 10 % smaller (mdr m=11 in place of 10), checked against the least overlap (57.3 % at
   tt, bands 5/6), on the drawn ring once it is redrawn.
