@@ -48,8 +48,11 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   j's four inverters k_j = 1, 1, 1, 1, 2, 4, 8 times a unit, each column with its cap_cmim pin
   load and, for bits 0 to 2, its two line loads) at the bottom; the bias block (mcp, the hv
   PMOS mirror pd/po1/po2, mdr, mrp over rpr, the follower mfl and its bias mbl) with the
-  decouplings cdl (4 x 40 um), cgr (25 um) and cgd (10 um) at the top, vdl down to the drivers
-  on Metal5 west of the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6) join both
+  decouplings at the top: cdl, vdl's lv NMOS gate (150 fingers of 10 x 2 um in 5 rows of 30,
+  72 x 65 um; drain, source and body on vss, each row's strips up to a vss rail on its substrate
+  tie, each finger's gate contacted on a poly bar under its row with a Metal1 strap over it),
+  and cgr (cap_cmim 25 um) and cgd (10 um) east of it; vdl down to the drivers on Metal5 west of
+  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6) join both
   halves' lines.
 - xp/xn (the injection nodes) are brought out at the ring's east edge, the side that faces the
   injector, on Metal5: xn's lane of stage 1 -> 2 goes on under stage 2's row (3.7 um above the
@@ -867,12 +870,51 @@ def free_y(y0, y1, step=0.1, gap=0.7):
     raise SystemExit('no free y for a wire across the strip between %g and %g' % (y0, y1))
 
 
+# vdl's decoupling xcdl: one lv NMOS gate, w=10u l=2u m=150 (drain, source and body on vss)
+CDL_W, CDL_L, CDL_M, CDL_ROWS = 10.0, 2.0, 150, 5
+CDL_PITCH = 13.0           # row pitch (um): active, vss rail with its tie, the next gate bar
+
+
+def decap(d, x0, y0, x_vss, x_vdl):
+    """xcdl in CDL_ROWS rows of CDL_M / CDL_ROWS fingers from (x0, y0) up: every strip up to its
+    row's vss rail (Metal1 on a substrate tie, east to the tile's spine), every finger's gate down
+    to a poly bar under the row with a contact under each finger and a Metal1 strap over them, the
+    straps joined by a Metal3 bar at the rows' east end and on Metal3 to vdl's spine at x_vdl"""
+    ng = CDL_M // CDL_ROWS
+    p = CDL_L + 0.38
+    ybars = []
+    for r in range(CDL_ROWS):
+        y = y0 + CDL_PITCH * r
+        yv, yg = y + CDL_W + 1.3, y - 0.55
+        d.place('nmos', x0, y, w=um(CDL_W * ng), l=um(CDL_L), ng=ng)
+        for k in range(ng + 1):
+            d.vline('M1', x0 + 0.15 + k * p, y + CDL_W, yv, 0.16)
+        d.hline('M1', x0 - 0.3, x_vss, yv, 0.6)
+        d.ptap(x0 - 0.3, x0 + 0.3 + ng * p + 0.38, yv)
+        for f in range(ng):
+            gx = x0 + 0.34 + f * p
+            d.box('GatPoly', gx, yg - 0.15, gx + CDL_L, y - 0.1)
+            d.pcont(gx + CDL_L / 2, yg)
+        xe = x0 + 0.34 + ng * p + 0.4
+        d.box('GatPoly', x0 + 0.34, yg - 0.15, xe + 0.15, yg + 0.15)
+        d.pcont(xe, yg)
+        d.hline('M1', x0 + 0.34 + CDL_L / 2 - 0.155, xe + 0.155, yg, 0.31)
+        d.stack(xe, yg, 1, 3)
+        ybars.append((xe, yg))
+    xe = ybars[0][0]
+    d.vline('M3', xe, ybars[0][1] - 0.2, ybars[-1][1] + 0.2, 0.6)
+    for r in (1, 3):                           # two Metal3 wires on to vdl's spine
+        yg = ybars[r][1]
+        d.hline('M3', xe, x_vdl + 0.2, yg, 0.3)
+        d.stack(x_vdl, yg, 3, 4)
+
+
 def bias2(d, xvd, ytop):
     """the DAC's bias and its 1.2 V rail, above the decoder's pull-ups (the strip's free top-left):
     row A mdr (the units' reference diode, gd), mcp (pd) and mbl (vdl's bias), gates on ib;
     row B mrp (vgr over nr) and the follower mfl (vddh -> vdl); row C the hv PMOS mirror pd, po1,
-    po2 (one n-well on vddh); rpr (rppd, 2 x 73 um in series) at the west edge; the cap_cmim
-    decouplings above (cdl 4 x 40 um, cgr 25 um, cgd 10 um). Each net has a Metal4 spine at the
+    po2 (one n-well on vddh); rpr (rppd, 2 x 73 um in series) at the west edge; the decouplings
+    above (cdl the lv NMOS gate, cgr 25 um and cgd 10 um of cap_cmim). Each net has a Metal4 spine at the
     block's east side; vdl goes down to the drivers' rail on Metal5 west of the strip, ib and gd
     across the strip's lines on Metal3 to theirs, vddh on the Metal5 line from the strip's rail,
     vss on Metal1 rails to the tile's spine"""
@@ -964,11 +1006,11 @@ def bias2(d, xvd, ytop):
     d.vline('M1', sx[1], yc + pw + 0.55, yc + pw + 1.6, 0.16)
     # one thick-oxide region over the block's hv devices
     d.box('TGO', XD0 + 3.8, ya - 2.0, xb0 + 82.0, yc + pw + 3.1)
-    # ---- decoupling: cdl (4 x 40 um), cgr (25 um), cgd (10 um) above the rows
+    # ---- decoupling above the rows: cdl, the lv NMOS gate on vdl, then cgr (25 um) and cgd
+    # (10 um) of cap_cmim east of it
     ym0 = yc + pw + 6.0
-    caps = [(XD0 + 4.0, ym0, 40.0, 'vdl'), (XD0 + 46.0, ym0, 40.0, 'vdl'),
-            (XD0 + 4.0, ym0 + 44.5, 40.0, 'vdl'), (XD0 + 46.0, ym0 + 44.5, 40.0, 'vdl'),
-            (XD0 + 91.0, ym0 + 2.0, 25.0, 'vgr'), (XD0 + 91.0, ym0 + 32.0, 10.0, 'gd')]
+    decap(d, XD0 + 4.0, ym0 + 1.0, x_vss, xs_['vdl'])
+    caps = [(XD0 + 91.0, ym0 + 2.0, 25.0, 'vgr'), (XD0 + 91.0, ym0 + 32.0, 10.0, 'gd')]
     for x, y, side, net in caps:
         (xt, yt), (xb_, yb_) = mim(d, x, y, side, y - 1.3)
         d.stack(xt, yt, 3, 4)
