@@ -65,30 +65,40 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
 - Fill: none drawn (the kit's density rules are a chip-level matter; signoff runs them only on
   cells with density = true).
 
-Measured (signoff 1.4, 2026-12-21, the layout of d20621d against analog/ring.sp of ad20e57;
-`signoff run signoff/ring.toml --only drc,lvs,pex`: DRC clean, LVS matched, extraction
-capacitance only; the capacitances by layout/netcap.py on that run's netlist, every capacitor on
-the net, couplings included; extracted):
-- area 111680 um2 (ring.area_um2; 64129 before the new DAC), wiring 6544 fF (ring.wiring_fF);
+Measured (signoff 1.4, 2026-12-21, the layout of d2d2ca4 (vdl's decoupling the lv NMOS gate)
+against analog/ring.sp of 07700a9 (the same devices as the schematic of c2b4bf3, whose changes
+are comments); `signoff run signoff/ring.toml -j 1`: lock, DRC clean, LVS matched, extraction
+capacitance only, ringx at the three corners, SIGNOFF PASS; the capacitances by layout/netcap.py
+on that run's netlist, every capacitor on the net, couplings included; extracted):
+- area 111677 um2 (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
+  64129 before the new DAC), wiring 6972 fF (ring.wiring_fF; 6544 on d20621d: the gate array's
+  straps and rails add 427 fF on vdl);
 - stage outputs, fF: xp 20.08, xn 18.87 (with the edge route), s2p 16.23, s2n 15.20, s3p 17.05,
-  s3n 16.09, op 15.29, on 14.07; between a stage's two outputs 2.12 to 4.11 (before the mirror
-  images, on the layout of 7cc673d: xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n
-  16.32, op 13.88, on 15.22);
+  s3n 16.09, op 15.29, on 14.07 (the same on d20621d); between a stage's two outputs 2.12 to
+  4.11 (before the mirror images, on the layout of 7cc673d: xp 14.32, xn 16.32, s2p 14.25, s2n
+  15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22);
 - the DAC's u nodes, stage 1 (every stage the same within 0.01 fF), fF: u10 2.22, u11 3.08,
   u12 5.86, u13 15.15, u14 25.80, u15 37.74, u16 84.22 (1 to 64 units: 2.22 to 1.18 fF a unit);
-  the largest coupling between two of them u14-u16 8.58; the tails tm1 150.13, tl1 111.39;
+  the largest coupling between two of them u14-u16 8.58; the tails tm1 150.13, tl1 111.39 (all
+  the same on d20621d);
 - the bit lines (wiring only; their cap_cmim loads are devices), fF: f0p/f0n 156.8/154.1, f1p
   179.9/176.7, f2p 179.7/175.8, f3p 180.5/176.4, f4p 175.0/167.8, f5p 183.1/180.0, f6p
-  246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7, vdl 161.5;
+  246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7 (all the same on d20621d); vdl 588.3
+  (wiring only, the gate's own capacitance is the device's; 161.5 on d20621d);
 - ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
-  `signoff sim signoff/ring.toml ringx --corner C`; the row: at least 3.2 GHz): this layout
-  (d20621d; 2026-12-21): tt 3.8143, slow 3.3951, fast 4.3642 GHz (over its window's second half
-  3.8167, 3.3951, 4.3674), the same in `signoff run signoff/ring.toml -j 1` on 8789fc9 (the same
-  GDS; 2026-12-21: lock, DRC, LVS, extraction and ringx at the three corners, SIGNOFF PASS);
+  bench ringx of `signoff run signoff/ring.toml`, or `signoff sim signoff/ring.toml ringx
+  --corner C`; the row: at least 3.2 GHz): this layout (d2d2ca4, in the run above; 2026-12-21):
+  tt 3.8144, slow 3.3951, fast 4.3642 GHz (over its window's second half 3.8167, 3.3952,
+  4.3674); the layout of d20621d (vdl on the four cap_cmim; 2026-12-21): tt 3.8143, slow
+  3.3951, fast 4.3642 GHz, the same in `signoff run signoff/ring.toml -j 1` on 8789fc9;
   the layout of 1b393df (these stage tiles and hops, the old DAC;
   2026-12-21): tt 3.7918, slow 3.3819 GHz; of df4f7b1 (before the mirror images and the edge
   route; 2026-12-21): tt 3.9237 GHz; of aeb01b4 (2026-12-20): tt 3.9742, slow 3.5269, fast
   4.5303 GHz.
+- The fault patches that touch this script (tests/faults/ring_band_switch_length.patch,
+  ring_band6_decoder.patch, ring_dac_bit6_driver.patch), each on a clean copy of the tree with
+  the patch applied: DRC clean and LVS matched against the patched schematic (`signoff run
+  signoff/ring.toml --only drc,lvs`, 2026-12-21, on d2d2ca4's layout).
 """
 import argparse
 import os
