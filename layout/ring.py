@@ -98,7 +98,10 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
 - The fault patches that touch this script (tests/faults/ring_band_switch_length.patch,
   ring_band6_decoder.patch, ring_dac_bit6_driver.patch), each on a clean copy of the tree with
   the patch applied: DRC clean and LVS matched against the patched schematic (`signoff run
-  signoff/ring.toml --only drc,lvs`, 2026-12-21, on d2d2ca4's layout).
+  signoff/ring.toml --only drc,lvs`, 2026-12-21, on d2d2ca4's layout and again on 54ef72e's).
+- The same GDS in `signoff run signoff/ring.toml -j 1` on 54ef72e (analog/ring.sp of ee2ef9c,
+  the same devices; 2026-12-21): SIGNOFF PASS, ringx tt 3.8144, slow 3.3951, fast 4.3642 GHz,
+  area and every capacitance above the same.
 """
 import argparse
 import os
