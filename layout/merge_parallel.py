@@ -15,8 +15,14 @@ with m = their number:
   passes m to the model as mult, which multiplies the junction figures it is given, so the merged
   figures are the fingers' mean: for each node, sum over the fingers of the area (or perimeter)
   on that node, divided by m. The junction charge on every node is the fingers' sum, unchanged;
-- a finger whose source and drain are one net (a shorted dummy), every other device and every
-  capacitor pass unchanged, in their order.
+- a MOS whose four terminals are one net (a dummy with gate, source, drain and bulk on vss) is
+  left out: it carries no current, and every charge it holds lies between that net and itself;
+- MOS whose source, drain and bulk are one net (a gate used as a capacitor, a dummy with its
+  gate on another net) merge by model, gate, that net and their other parameters whatever their
+  junction figures: every junction they have lies between that net and itself, so the figures
+  change nothing; the merged instance keeps the fingers' mean;
+- any other finger whose source and drain are one net, every other device and every capacitor
+  pass unchanged, in their order.
 
 The output says that it is generated and from which file. Raises MergeError on a missing or empty
 file, a netlist with no .subckt, a MOS line without w or l, a number it cannot read, and two
@@ -78,6 +84,7 @@ def merge(text, source="the input"):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError(f"{source} has no .subckt")
     names = set()
+    dropped = 0          # MOS with all four terminals on one net, left out
     groups = {}          # key -> index in out of the merged instance's record
     out = []             # each a str, or a dict for a merged MOS
     for line in lines:
@@ -94,7 +101,10 @@ def merge(text, source="the input"):
             out.append(line)
             continue
         inst, (d, g, s, b), model, params = mos
-        if d == s:
+        if d == s == b == g:
+            dropped += 1
+            continue
+        if d == s and s != b:
             out.append(line)
             continue
         mult = spice_number(params.get("m", "1"))
@@ -102,6 +112,8 @@ def merge(text, source="the input"):
         spice_number(params["w"]), spice_number(params["l"])     # both must read as numbers
         rest = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION and k != "m"))
         key = (model, g, b, tuple(sorted((d, s))), rest)
+        if d == s == b:
+            key = key + ("one-net",)
         if key in groups:
             rec = out[groups[key]]
             same = (d, s) == (rec["d"], rec["s"])
@@ -132,6 +144,8 @@ def merge(text, source="the input"):
         m = f" m={item['m']:.6g}" if item["m"] != 1 else ""
         text_out.append(f"{item['name']} {item['d']} {item['g']} {item['s']} {item['b']} {item['model']} "
                         f"{junction} {rest}{m}".replace("  ", " "))
+    if dropped:
+        text_out.insert(0, f"* {dropped} MOS with all four terminals on one net left out (no current, no charge)")
     return "\n".join(text_out) + "\n"
 
 

@@ -68,3 +68,29 @@ def test_garbled_and_missing_input_fail(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_parallel.py"), str(tmp_path / "none.spice"),
                           str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert run.returncode != 0 and not (tmp_path / "out.spice").exists()
+
+
+ONE_NET = ROOT / "tests" / "cases" / "merge_one_net.spice"
+
+
+def test_one_net_dummies_left_out_and_gate_capacitors_merged():
+    text = mp.merge(ONE_NET.read_text())
+    out = instances(text)
+    # X10, X11 (all four terminals on vss) are gone and counted; X21..X23 went into X20
+    assert set(out) == {"X20", "X30", "X40"}
+    assert "* 2 MOS with all four terminals on one net left out" in text
+    p = params(out["X20"])
+    assert p["m"] == 4 and p["w"] == pytest.approx(10e-6) and p["l"] == pytest.approx(2e-6)
+    assert out["X20"].split()[1:6] == ["vss", "vdl", "vss", "vss", "sg13_lv_nmos"]
+    # a finger whose source and drain are one net but whose bulk is another passes as it was
+    assert out["X30"].startswith("X30 d g d vdl sg13_lv_pmos")
+    assert "m=" not in out["X40"]
+    assert "C0 d vss 1f" in text
+
+
+def test_one_net_rule_needs_the_bulk_on_that_net_too():
+    # the same gate capacitors with their bulk on another net keep every finger: their junctions
+    # lie between vss and that net, where the figures count
+    text = ONE_NET.read_text().replace("X21 vss vdl vss vss", "X21 vss vdl vss vdl")
+    out = instances(mp.merge(text))
+    assert "X21" in out and params(out["X20"])["m"] == 3
