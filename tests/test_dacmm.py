@@ -1,0 +1,212 @@
+"""Tests of the dacmm bench's measurements (meas/dacmm_meas.py) and its header and code-source writing
+(benches/dacmm.py): known steps at known carries, the four stages' mean, the worst carry picked in
+either order, the sign of a step, the ring's LSB from three frequencies, and missing or garbled
+ngspice output."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import dacmm as bench  # noqa: E402  (benches/dacmm.py; it puts meas/ on the path)
+import dacmm_meas as m  # noqa: E402  (meas/ is on the path through benchlib)
+import emilc_meas  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LSB = 1.6e-6
+BASE = 0.6e-3
+
+
+CARRIES = m.carry_codes()
+CODES = m.measured_codes(CARRIES)
+Error = emilc_meas.MeasureError
+
+
+def ideal(extra=None):
+    """[stage, code index] of an ideal DAC (BASE + code LSB), with extra {(stage, carry): LSB} added
+    to every code above that carry."""
+    codes = np.array(CODES, dtype=float)
+    table = np.array([BASE + codes * LSB for _ in range(4)])
+    for (stage, carry), value in (extra or {}).items():
+        table[stage, codes > carry] += value * LSB
+    return table
+
+
+# ---- codes and carries ---------------------------------------------------------------------------
+
+def test_carries_of_three_bits_or_more():
+    assert CARRIES == [7, 15, 23, 31, 39, 47, 55, 63, 71, 79, 87, 95, 103, 111, 119]
+    assert m.carry_codes(7, 6) == [63]
+    assert [m.carry_size(c) for c in (7, 15, 31, 63, 8, 0)] == [3, 4, 5, 6, 0, 0]
+    assert CODES[:3] == [0, 7, 8] and CODES[-3:] == [119, 120, 127] and len(CODES) == 32
+
+
+def test_carry_out_of_range_fails():
+    with pytest.raises(Error):
+        m.measured_codes([127])
+    with pytest.raises(Error):
+        m.carry_codes(7, 7)
+
+
+# ---- steps, the stages' mean, statistics ------------------------------------------------------------
+
+def test_nominal_lsb_known_answer():
+    lsb, per_stage = m.nominal_lsb(ideal(), CODES)
+    assert lsb == pytest.approx(LSB, rel=1e-9)
+    assert np.allclose(per_stage, LSB)
+
+
+def test_nominal_lsb_falling_dac_fails():
+    with pytest.raises(Error):
+        m.nominal_lsb(ideal()[:, ::-1], CODES)
+
+
+def test_ring_step_is_the_mean_of_the_four_stages():
+    # stage 0 steps 2 LSB at 63/64 (1 LSB extra), the others 1: the ring steps 1.25 LSB there
+    ring = m.ring_steps_lsb(np.array([ideal({(0, 63): 1.0})]), CODES, CARRIES, LSB)
+    k = CARRIES.index(63)
+    assert ring[0, k] == pytest.approx(1.25)
+    others = np.delete(ring[0], k)
+    assert np.allclose(others, 1.0)
+
+
+def test_step_sign_follows_the_code():
+    # a stage that loses 3 LSB above 31 steps -2 LSB there: the ring's step is (1+1+1-2)/4 = 0.25
+    ring = m.ring_steps_lsb(np.array([ideal({(2, 31): -3.0})]), CODES, CARRIES, LSB)
+    assert ring[0, CARRIES.index(31)] == pytest.approx(0.25)
+
+
+def sample_set(first, second):
+    """Three samples: carry 31/32 steps 1 + first[i], carry 95/96 steps 1 + second[i] (every stage)."""
+    tables = []
+    for a, b in zip(first, second):
+        extra = {}
+        for stage in range(4):
+            extra[(stage, 31)] = a
+            extra[(stage, 95)] = b
+        tables.append(ideal(extra))
+    return np.array(tables)
+
+
+def test_statistics_known_answer():
+    ring = m.ring_steps_lsb(sample_set([0.0, 0.5, 1.0], [0.0, 0.0, 0.0]), CODES, CARRIES, LSB)
+    mean, sigma = m.carry_statistics(ring)
+    k = CARRIES.index(31)
+    assert mean[k] == pytest.approx(1.5)
+    assert sigma[k] == pytest.approx(0.5)            # sample standard deviation of 1, 1.5, 2
+    assert np.allclose(np.delete(sigma, k), 0.0)
+
+
+def test_worst_carry_picked_in_both_orders():
+    wide = [0.0, 0.6, 1.2]      # mean 1.6, sigma 0.6: 3.4 LSB
+    narrow = [0.5, 0.6, 0.7]    # mean 1.6, sigma 0.1: 1.9 LSB
+    ring = m.ring_steps_lsb(sample_set(wide, narrow), CODES, CARRIES, LSB)
+    value, carry = m.worst_carry_m3s(ring, CARRIES)
+    assert (value, carry) == (pytest.approx(3.4), 31)
+    ring = m.ring_steps_lsb(sample_set(narrow, wide), CODES, CARRIES, LSB)
+    value, carry = m.worst_carry_m3s(ring, CARRIES)
+    assert (value, carry) == (pytest.approx(3.4), 95)
+
+
+def test_one_sample_has_no_sigma():
+    ring = m.ring_steps_lsb(np.array([ideal()]), CODES, CARRIES, LSB)
+    with pytest.raises(Error):
+        m.carry_statistics(ring)
+
+
+def test_nonmonotonic_counts_the_rings_negative_steps():
+    tables = np.array([
+        ideal(),                                                   # monotonic
+        ideal({(s, 63): -1.5 for s in range(4)}),                  # ring steps -0.5 at 63/64
+        ideal({(1, 63): -3.0}),                                    # one stage -2, ring +0.25: monotonic
+        ideal({(s, 119): -1.2 for s in range(4)}),                 # ring steps -0.2 at 119/120
+    ])
+    ring = m.ring_steps_lsb(tables, CODES, CARRIES, LSB)
+    assert m.nonmonotonic_samples(ring) == 2
+
+
+def test_missing_carry_code_fails():
+    with pytest.raises(Error):
+        m.steps(ideal()[:, 1:], CODES[1:], [0] + CARRIES)
+
+
+def test_nonpositive_lsb_fails():
+    with pytest.raises(Error):
+        m.ring_steps_lsb(np.array([ideal()]), CODES, CARRIES, 0.0)
+
+
+# ---- the ring's LSB in % of the frequency ---------------------------------------------------------
+
+def test_lsb_pct_known_answer():
+    f0 = 2.8e9
+    f64 = f0 * (1 + 64 * 0.002)                  # 0.2 % a code from 0 to 64
+    f127 = f64 * (1 + 63 * 0.0015)               # 0.15 % a code above
+    assert m.lsb_pct(f0, f64, f127) == pytest.approx(0.2)
+    f127 = f64 * (1 + 63 * 0.0025)               # now the upper chord is the larger
+    assert m.lsb_pct(f0, f64, f127) == pytest.approx(0.25)
+
+
+def test_lsb_pct_frequencies_out_of_order_fail():
+    with pytest.raises(Error):
+        m.lsb_pct(3.2e9, 3.0e9, 3.4e9)
+    with pytest.raises(Error):
+        m.lsb_pct(0.0, 3.0e9, 3.4e9)
+
+
+# ---- ngspice's output -----------------------------------------------------------------------------
+
+def test_sweep_read_at_whole_indices():
+    table = m.read_sweep(CASES / "dacmm_sweep_good.txt", 3)
+    assert table.shape == (4, 3)
+    assert np.allclose(table[0], [6.0e-4, 6.1e-4, 6.3e-4])
+    assert np.allclose(table[3], [6.0e-4, 6.1e-4, 6.3e-4])
+    assert np.allclose(table[1], [6.1e-4, 6.2e-4, 6.4e-4])
+
+
+@pytest.mark.parametrize("name, count", [
+    ("dacmm_sweep_no_column.txt", 3),     # im3 missing
+    ("dacmm_sweep_garbled.txt", 3),       # a garbled number
+    ("dacmm_sweep_short.txt", 3),         # ends before the last code
+    ("dacmm_sweep_good.txt", 4),          # fewer codes than the sweep should hold
+    ("dacmm_sweep_sign.txt", 3),          # currents of the wrong sign
+    ("dacmm_no_such_file.txt", 3),        # missing
+])
+def test_bad_sweep_fails(name, count):
+    with pytest.raises(Error):
+        m.read_sweep(CASES / name, count)
+
+
+# ---- the bench's header and code sources ------------------------------------------------------------
+
+def test_mismatch_header_from_the_plain_one():
+    text = bench.mismatch_header((CASES / "dacmm_header_tt.spice").read_text())
+    assert "cornerMOShv.lib mos_tt_mismatch" in text and "cornerMOSlv.lib mos_tt_mismatch" in text
+    assert "cornerRES.lib res_typ_mismatch" in text and "cornerCAP.lib cap_typ_mismatch" in text
+    assert "cornerHBT.lib hbt_typ_mismatch" in text
+    assert "cornerDIO.lib dio_tt\n" in text and ".param vddh=2.5" in text
+
+
+def test_headers_from_a_sample_header():
+    sample = (CASES / "dacmm_header_sample.spice").read_text()
+    text = bench.mismatch_header(sample)
+    assert "seed" not in text and text.count("_mismatch") == 5 and "mismatch_mismatch" not in text
+    plain = bench.plain_header(sample)
+    assert "mismatch" not in plain and "seed" not in plain
+    assert "cornerMOShv.lib mos_ss\n" in plain and "cornerHBT.lib hbt_wcs\n" in plain
+
+
+def test_header_without_a_kit_library_fails():
+    with pytest.raises(bench.BenchError):
+        bench.mismatch_header((CASES / "dacmm_header_no_hbt.spice").read_text())
+
+
+def test_bit_sources_hold_each_code_at_its_index():
+    codes = [0, 7, 8, 127]
+    lines = bench.bit_sources(codes).splitlines()
+    assert len(lines) == 7
+    assert lines[0] == "bf0 f0 0 v = {vdd}*pwl(v(idx), 0, 0, 1, 1, 2, 0, 3, 1)"
+    assert lines[3] == "bf3 f3 0 v = {vdd}*pwl(v(idx), 0, 0, 1, 0, 2, 1, 3, 1)"
+    assert lines[6] == "bf6 f6 0 v = {vdd}*pwl(v(idx), 0, 0, 1, 0, 2, 0, 3, 1)"

@@ -1,0 +1,41 @@
+# Bench dacmm: the ring's DC operating points cost seconds, not milliseconds
+
+## What failed
+The fine DAC's mismatch bench was planned as DC operating points of the ring at the codes on
+both sides of every carry, for 100 mismatch samples in seconds of CPU. Development runs (ring
+schematic alone, 50 uA into ib, the kit's tt mismatch sections, plain ngspice in a slot of the
+pool, 2026-12-21):
+- 100 copies of the ring in one deck, one `op`: not done after 10 CPU minutes (stopped).
+- One ring, `dc` sweep of a code index whose fine bits jump from code to code (B sources):
+  every point needed dynamic gmin stepping, 3.5 s a point (8 codes: 27.7 s; with itl2=500,
+  102.6 s); 128 codes: 600 s for three sweeps.
+- One ring, the bits moved linearly from one measured code to the next over 8 sweep points (a
+  pwl of the index) over the 32 codes the bench measures: 35 to 53 s a sweep (itl2 = 50: 46 gmin
+  steppings in three sweeps; itl2 = 200: none, 35.7 s). With 4, 2 or 1 points a code: 37.0, 41.6
+  and 59.8 s; with 16: 86.7 s. The currents agreed within 1.3e-6 LSB across all of these.
+
+- The same sweep on the nominal ring (the kit's plain sections): 7.8 CPU seconds with the deck's
+  loading (the bench's nominal session, 2026-12-21); with the mismatch sections 35 to 54 s a
+  sample (the bench by hand, 3 samples: 161.6 CPU seconds for the samples' session).
+- The ring held in one state (op and on pulled by 100 ohm to vddh and vddh - 0.45 V, so that no
+  stage sits near its balanced point): 128 to 142 s a sweep, 107 gmin steppings in three; the
+  steps agreed with the free ring's within 0.02 LSB. Not kept.
+
+## Cause
+Not the linear solver, and not gmin stepping alone: once gmin stepping was gone (itl2 = 200) a
+mismatch sample's sweep still took about 1 s a code, where the nominal ring's takes some 0.03 s.
+Each code step flips bit drivers (rppd pull-up, hv CMOS inverters) and moves current between the
+main and latch pairs; with mismatch every point needs many Newton iterations of the whole ring
+(about 290 kit devices at some 2 ms an iteration). Why the mismatch sections cost so much more
+was not found. The HBTs' self-heating nodes (selft = 1, the kit's default, kept) printed "The
+temperature limiting function received NaN" at the first operating point from 0 V, as in
+docs/failures/cmldiv2-dc-selfheat-nan.md; a `.nodeset` of ib is in the deck.
+
+## What the bench does
+One session: `setseed N` and `mc_source` a sample (verified: seed 1 twice gave the same currents
+to all digits, seed 2 others), the 8-point pwl sweep with itl2 = 200 and a `.nodeset` of ib, 32
+codes (both sides of the 15 carries of 3 bits or more and the ends 0 and 127), not all 128. 100
+samples take about 90 CPU minutes: the bench runs at tt only, in the pool's "long" class, with a
+hang guard of 150 minutes, and it is the longest single run of the sign-off. What might cut it:
+fewer Newton iterations at each code step (a start from the previous sample's solution at the
+same code, or finding what in the mismatch sections slows Newton down), not tried.
