@@ -22,16 +22,17 @@ the mean of the four stages.
 
 Steps: a sample's ring step at carry c is the mean over the four stages of I(c + 1) - I(c), in
 nominal LSB (meas/dacmm_meas.py says why the stages combine by their mean). Per carry, the mean and the
-sigma over the samples; the figure carry_step_m3s_pct is the largest mean + 3 sigma over the carries,
-times one LSB in % of the frequency. nonmonotonic_samples counts the samples with a negative ring
+sigma over the samples; the figure carry_step_m3s_pct is the largest over the carries of mean + 3
+sigma times that carry's LSB in % of the frequency. nonmonotonic_samples counts the samples with a negative ring
 step at any measured carry.
 
 LSB in % of the frequency (nominal, measured, not argued): the free-running ring in its loop loads
 (benchlib.RING_CIRCUIT: bandgap, idle injector, output wire, first divider), nominal header, one
 transient a code (benchlib.FreeRing, 4.7 ns at 5 ps, the frequency after 1.2 ns): the binary band
 search at fine 64 that the logic runs (meas/lockmatch.py) for the band nearest 3.2 GHz, then fine 0
-and 127 of that band; one LSB = the larger of the chords 0..64 and 64..127, relative to the lower
-end (meas/dacmm_meas.lsb_pct).
+and 127 of that band; one LSB at carry c = the slope at c + 0.5 of the parabola through the three
+frequencies over its frequency at c (meas/dacmm_meas.lsb_pct_at: the fine curve is slightly
+convex; the figure weighs each carry's mean + 3 sigma by its own LSB).
 """
 
 import re
@@ -136,8 +137,8 @@ def dc_deck(corner, header_text, title):
 
 
 def ring_lsb_pct(corner):
-    """One LSB in % of the frequency in the band nearest 3.2 GHz (nominal, free-running ring in its
-    loop loads). Returns (lsb %, band, {fine: Hz}, transients)."""
+    """One LSB in % of the frequency at each carry in the band nearest 3.2 GHz (nominal, free-running
+    ring in its loop loads). Returns (lsb % per carry, band, {fine: Hz}, transients)."""
     with ring_session(corner, corner.dir / "ring", "EMILC dacmm: the nominal ring's LSB near 3.2 GHz",
                       PRIORITY) as spice:
         ring = FreeRing(corner, spice)
@@ -149,7 +150,7 @@ def ring_lsb_pct(corner):
         fine[0] = ring.measure(band, 0)
         fine[FINES - 1] = ring.measure(band, FINES - 1)
         count = ring.count
-    return dacmm.lsb_pct(fine[0], fine[FINE_MID], fine[FINES - 1], FINE_MID, FINES - 1), band, fine, count
+    return dacmm.lsb_pct_at(CARRIES, fine[0], fine[FINE_MID], fine[FINES - 1], FINE_MID, FINES - 1), band, fine, count
 
 
 def main():
@@ -176,7 +177,8 @@ def main():
     ring = dacmm.ring_steps_lsb(tables, CODES, CARRIES, lsb)
     mean, sigma = dacmm.carry_statistics(ring)
     stage_lsb = dacmm.steps(tables, CODES, CARRIES) / lsb        # [sample, stage, carry]
-    worst, at = dacmm.worst_carry_m3s(ring, CARRIES)
+    worst, at = dacmm.worst_carry_pct(ring, CARRIES, lsb_pct)
+    worst_lsb, at_lsb = dacmm.worst_carry_m3s(ring, CARRIES)
     nonmono = dacmm.nonmonotonic_samples(ring)
     stage_nonmono = int(np.sum(np.any(stage_lsb < 0, axis=(1, 2))))
     views = corner.views
@@ -187,19 +189,21 @@ def main():
                  + f"); main-pair current at code 0 {nominal[:, 0].mean() * 1e3:.4f} mA, at 127 {nominal[:, -1].mean() * 1e3:.4f} mA")
     lines.append(f"* ring LSB: band {band} (binary band search at fine {FINE_MID} to {TARGET / 1e9:g} GHz), fine 0 / "
                  f"{FINE_MID} / {FINES - 1}: " + " / ".join(f"{fine[c] / 1e9:.5f}" for c in (0, FINE_MID, FINES - 1))
-                 + f" GHz, one LSB {lsb_pct:.4f} % (the larger chord; {count} transients, nominal)")
+                 + f" GHz; one LSB at a carry from the parabola through them, {lsb_pct.min():.4f} to "
+                 f"{lsb_pct.max():.4f} % ({count} transients, nominal)")
     lines.append("* carry: nominal step, ring step mean and sigma over the samples (LSB; ring = mean of the four "
-                 "stages), per-stage sigma, mean + 3 sigma (%)")
+                 "stages), per-stage sigma, one LSB there, mean + 3 sigma (%)")
     stage_sigma = stage_lsb.std(axis=0, ddof=1)      # [stage, carry]
     for k, c in enumerate(CARRIES):
         lines.append(f"* {c}/{c + 1} ({dacmm.carry_size(c)} bits): nominal {nominal_steps[:, k].mean():.4f}, mean "
                      f"{mean[k]:.4f}, sigma {sigma[k]:.4f}; stages' sigma "
                      + " ".join(f"{stage_sigma[s, k]:.4f}" for s in range(STAGES))
-                     + f"; mean + 3 sigma {(mean[k] + 3 * sigma[k]) * lsb_pct:.4f} %")
-    lines.append(f"* largest mean + 3 sigma at {at}/{at + 1}: {worst:.4f} LSB; samples with a negative step of one "
+                     + f"; LSB {lsb_pct[k]:.4f} %; mean + 3 sigma {(mean[k] + 3 * sigma[k]) * lsb_pct[k]:.4f} %")
+    lines.append(f"* largest mean + 3 sigma at {at}/{at + 1}: {worst:.4f} %; in LSB at {at_lsb}/{at_lsb + 1}: {worst_lsb:.4f}; "
+                 f"samples with a negative step of one "
                  f"stage at a carry: {stage_nonmono} (the ring's mean steps are the figure)")
     print("\n".join(lines))
-    print(f"carry_step_m3s_pct = {worst * lsb_pct:.4f}")
+    print(f"carry_step_m3s_pct = {worst:.4f}")
     print(f"nonmonotonic_samples = {nonmono}")
 
 

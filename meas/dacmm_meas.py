@@ -144,13 +144,28 @@ def nonmonotonic_samples(ring_lsb):
     return int(np.sum(np.any(ring_lsb < 0, axis=-1)))
 
 
-def lsb_pct(f_low, f_mid, f_high, mid=64, top=(1 << FINE_BITS) - 1):
-    """One fine LSB in % of the frequency from a band's free-running frequencies at fine codes 0,
-    mid and top: the larger of the two chords' mean step, each relative to its lower end's
-    frequency (the fine curve is slightly convex, so the chord's mean step stands for the
-    steps near its middle). Frequencies that do not rise with the code raise."""
+def lsb_pct_at(carries, f_low, f_mid, f_high, mid=64, top=(1 << FINE_BITS) - 1):
+    """One fine LSB in % of the frequency at each carry c -> c + 1, from a band's free-running
+    frequencies at fine codes 0, mid and top: the parabola through the three points (the fine
+    curve is slightly convex), its slope at c + 0.5 over its frequency at c. Frequencies that do
+    not rise with the code, or a parabola that does not rise at a carry, raise."""
     if not (0 < f_low < f_mid < f_high):
         raise MeasureError(f"the band's frequencies do not rise with the code: {f_low!r}, {f_mid!r}, {f_high!r}")
-    low = (f_mid - f_low) / mid / f_low
-    high = (f_high - f_mid) / (top - mid) / f_mid
-    return 100 * max(low, high)
+    a, b, c = np.polyfit([0.0, float(mid), float(top)], [f_low, f_mid, f_high], 2)
+    out = []
+    for code in carries:
+        slope = 2 * a * (code + 0.5) + b
+        value = (a * code + b) * code + c
+        if not slope > 0:
+            raise MeasureError(f"the band's curve does not rise at {code}/{code + 1}")
+        out.append(100 * slope / value)
+    return np.array(out)
+
+
+def worst_carry_pct(ring_lsb, carries, lsb_pcts):
+    """The largest (mean + 3 sigma) x one LSB in % over the carries, each carry with its own LSB
+    (lsb_pct_at), and its carry c."""
+    mean, sigma = carry_statistics(ring_lsb)
+    pct = (mean + 3 * sigma) * np.asarray(lsb_pcts, dtype=float)
+    k = int(np.argmax(pct))
+    return float(pct[k]), carries[k]

@@ -140,20 +140,33 @@ def test_nonpositive_lsb_fails():
 
 # ---- the ring's LSB in % of the frequency ---------------------------------------------------------
 
-def test_lsb_pct_known_answer():
-    f0 = 2.8e9
-    f64 = f0 * (1 + 64 * 0.002)                  # 0.2 % a code from 0 to 64
-    f127 = f64 * (1 + 63 * 0.0015)               # 0.15 % a code above
-    assert m.lsb_pct(f0, f64, f127) == pytest.approx(0.2)
-    f127 = f64 * (1 + 63 * 0.0025)               # now the upper chord is the larger
-    assert m.lsb_pct(f0, f64, f127) == pytest.approx(0.25)
+def test_lsb_at_each_carry_known_answer():
+    f = lambda c: 2.6e9 + 6.0e6 * c + 5.0e3 * c * c     # a convex curve: exact on the parabola
+    pcts = m.lsb_pct_at([7, 63, 119], f(0), f(64), f(127))
+    for pct, c in zip(pcts, [7, 63, 119]):
+        assert pct == pytest.approx(100 * (6.0e6 + 1.0e4 * (c + 0.5)) / f(c), rel=1e-6)
+    assert pcts[0] > pcts[2]                              # relative steps shrink up the curve here
 
 
-def test_lsb_pct_frequencies_out_of_order_fail():
+def test_worst_carry_pct_weights_each_carry_by_its_lsb():
+    ring = m.ring_steps_lsb(sample_set([0.0, 0.6, 1.2], [0.0, 0.6, 1.2]), CODES, CARRIES, LSB)   # 3.4 LSB at both
+    lsbs = np.full(len(CARRIES), 0.2)
+    lsbs[CARRIES.index(95)] = 0.25
+    assert m.worst_carry_pct(ring, CARRIES, lsbs) == (pytest.approx(0.85), 95)
+    lsbs[CARRIES.index(31)] = 0.3
+    assert m.worst_carry_pct(ring, CARRIES, lsbs) == (pytest.approx(1.02), 31)
+
+
+def test_lsb_at_carries_falling_curve_fails():
     with pytest.raises(Error):
-        m.lsb_pct(3.2e9, 3.0e9, 3.4e9)
+        m.lsb_pct_at([63], 3.0e9, 2.9e9, 3.4e9)
+
+
+def test_lsb_frequencies_out_of_order_fail():
     with pytest.raises(Error):
-        m.lsb_pct(0.0, 3.0e9, 3.4e9)
+        m.lsb_pct_at([63], 3.2e9, 3.0e9, 3.4e9)
+    with pytest.raises(Error):
+        m.lsb_pct_at([63], 0.0, 3.0e9, 3.4e9)
 
 
 # ---- ngspice's output -----------------------------------------------------------------------------

@@ -319,6 +319,7 @@ keep no cache (`docs/failures/ci-shared-bench-results.md`).
 | loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 125 (137) |
 | lockrange (slow only) | 1 | 34 (32) |
 | jitter | 3 | 30 (33) |
+| dacmm (tt only, 100 mismatch samples in one session; not in those rehearsals: about 54 CPU seconds a sample by hand, docs/failures/dacmm-dc-cost.md) | 1 | about 90, estimated |
 | flow (the stock OpenROAD flow on two threads, then OpenSTA; no ngspice: the CPU of the flow) | 1 | 20 (none) |
 | ringx, injx (the drawn blocks' own configurations) | 3 + 3 | 5 + 2 (5 + 2) |
 | logic (no ngspice: Verilator build, cases, Icarus) | 1 | 1 (0) |
@@ -400,7 +401,8 @@ logic bench's parameter files from the model bench).
   levels, bias, loads, the one table of wire estimates and the power budgets that blocks share.
 - `benches/*.py` the signed-off benches (command benches that build their ngspice decks around
   the corner's models and netlist that signoff hands them): tune, lockrange, match, model, loop,
-  spine, jitter, logic, and kick (the code-kick bench, run by `make kick` on a copy of the
+  spine, jitter, logic, dacmm (the fine DAC's mismatch at its carries, DC, 100 samples in one
+  session, tt), and kick (the code-kick bench, run by `make kick` on a copy of the
   configuration until the fine DAC it guards is built); `benches/benchlib.py` the code they have in common, among it the
   machine-wide pool of ngspice runs (each bench makes all its own runs: benches share no
   results). `benches/blocks/` development decks of each block, run with
