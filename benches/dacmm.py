@@ -7,9 +7,12 @@ fed 50 uA from vddh by a bench current source (the bandgap's mirror output, as t
 operating point is taken), the band code at 0 (the band bank holds no DC current) and the fine
 code set by seven bench sources. The fine code follows a swept index: the index runs over the
 measured codes (both sides of every carry of 3 bits or more, 7/8 ... 119/120, and the ends 0
-and 127), and between two measured codes each bit's level moves linearly from one code's to the
-next's (a B source's pwl of the index), so that the DC sweep, at INDEX_STEP a point, reaches every
-code from the last solution; only the points at whole indices are read. Each stage's main-pair
+and 127), and between two measured codes the bits that change flip one at a time, each in its
+own eighth of the interval (a B source's pwl of the index), so that the DC sweep, at INDEX_STEP a
+point, reaches every code from the last solution through single-bit steps; only the points at
+whole indices are read. (Bits moved together and linearly, as first written, left the local-domain
+DAC of the ring's next design with no operating point at index 1.5 of its first sample:
+docs/failures/dacmm-dc-cost.md.) Each stage's main-pair
 current, the two emitter currents of qkm1 and qkm2, is what the stage's main tail carries at DC:
 the tail's fixed units and the DAC units that the code steers there.
 
@@ -25,6 +28,14 @@ nominal LSB (meas/dacmm_meas.py says why the stages combine by their mean). Per 
 sigma over the samples; the figure carry_step_m3s_pct is the largest over the carries of mean + 3
 sigma times that carry's LSB in % of the frequency. nonmonotonic_samples counts the samples with a negative ring
 step at any measured carry.
+
+How signoff judges it: a [[spec]] row with `samples = N` would have signoff run the bench once a
+sample with that sample's header (mismatch sections, `.option seed`) and judge every sample, or
+a statistic of the samples' figures; here the bench draws its own samples in one session, so its
+rows (dac_match, dac_monotonic) carry no `samples` key, run at tt (`corners`, with the reason),
+and judge one figure each that is already the statistic over the bench's samples. A sample's
+header handed over all the same (`signoff sim ... --samples N`) is turned back into the plain one
+(plain_header) and the bench still draws its own SEEDS.
 
 LSB in % of the frequency (nominal, measured, not argued): the free-running ring in its loop loads
 (benchlib.RING_CIRCUIT: bandgap, idle injector, output wire, first divider), nominal header, one
@@ -87,12 +98,20 @@ def plain_header(text):
 
 
 def bit_sources(codes, bits=FINE_BITS):
-    """B sources bf0..bf6 on nodes f0..f6: bit j of codes[i] at index i (0 or vdd), linear in
-    between, as a pwl of v(idx)."""
+    """B sources bf0..bf6 on nodes f0..f6: bit j of codes[i] (0 or vdd) at index i; between i and
+    i + 1 a bit that changes flips within 0.001 at i + (j + 0.5) / 8, each bit in its own eighth,
+    so that a sweep at INDEX_STEP flips one bit a point and no bit ever sits between levels (a pwl
+    of v(idx))."""
     lines = []
     for bit in range(bits):
-        points = ", ".join(f"{i}, {(code >> bit) & 1}" for i, code in enumerate(codes))
-        lines.append(f"bf{bit} f{bit} 0 v = {{vdd}}*pwl(v(idx), {points})")
+        points = [(0.0, (codes[0] >> bit) & 1)]
+        for i in range(len(codes) - 1):
+            old, new = (codes[i] >> bit) & 1, (codes[i + 1] >> bit) & 1
+            if old != new:
+                x = i + (bit + 0.5) / 8
+                points += [(x, old), (x + 1e-3, new)]
+        points.append((len(codes) - 1.0, (codes[-1] >> bit) & 1))
+        lines.append(f"bf{bit} f{bit} 0 v = {{vdd}}*pwl(v(idx), " + ", ".join(f"{x:g}, {y}" for x, y in points) + ")")
     return "\n".join(lines)
 
 

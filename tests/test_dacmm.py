@@ -220,6 +220,17 @@ def test_bit_sources_hold_each_code_at_its_index():
     codes = [0, 7, 8, 127]
     lines = bench.bit_sources(codes).splitlines()
     assert len(lines) == 7
-    assert lines[0] == "bf0 f0 0 v = {vdd}*pwl(v(idx), 0, 0, 1, 1, 2, 0, 3, 1)"
-    assert lines[3] == "bf3 f3 0 v = {vdd}*pwl(v(idx), 0, 0, 1, 0, 2, 1, 3, 1)"
-    assert lines[6] == "bf6 f6 0 v = {vdd}*pwl(v(idx), 0, 0, 1, 0, 2, 0, 3, 1)"
+    # bit 0: 0 at index 0, flips up in the first eighth of 0..1, down in the first eighth of 1..2, ...
+    assert lines[0] == "bf0 f0 0 v = {vdd}*pwl(v(idx), 0, 0, 0.0625, 0, 0.0635, 1, 1.0625, 1, 1.0635, 0, 2.0625, 0, 2.0635, 1, 3, 1)"
+    assert lines[3] == "bf3 f3 0 v = {vdd}*pwl(v(idx), 0, 0, 1.4375, 0, 1.4385, 1, 3, 1)"
+    assert lines[6] == "bf6 f6 0 v = {vdd}*pwl(v(idx), 0, 0, 2.8125, 0, 2.8135, 1, 3, 1)"
+
+
+def test_bit_sources_at_whole_indices_are_the_codes():
+    codes = [0, 7, 8, 15, 16, 127]
+    for bit, line in enumerate(bench.bit_sources(codes).splitlines()):
+        words = line.split("pwl(v(idx), ")[1].rstrip(")").split(", ")
+        xs, ys = [float(w) for w in words[::2]], [int(w) for w in words[1::2]]
+        assert all(b > a for a, b in zip(xs, xs[1:]))
+        for i, code in enumerate(codes):
+            assert np.interp(i, xs, ys) == (code >> bit) & 1

@@ -31,11 +31,22 @@ was not found. The HBTs' self-heating nodes (selft = 1, the kit's default, kept)
 temperature limiting function received NaN" at the first operating point from 0 V, as in
 docs/failures/cmldiv2-dc-selfheat-nan.md; a `.nodeset` of ib is in the deck.
 
+## The next ring's DAC: no operating point between codes
+On the ring with the fine DAC in a local 1.2 V domain (lv CMOS bit drivers on a follower rail), the
+sweep above (every bit's level moved linearly and together between two codes) found no operating
+point in the first mismatch sample at index 1.5, half-way from code 7 to 8 (gmin and source
+stepping failed: "Timestep too small ... trouble with xring.xq1m1"; the bench by hand, seed 1,
+2026-12-21), while its nominal sweep ran (19.5 CPU seconds). Likely cause: four bits half-way
+between levels at once, every driver of those lines conducting from the follower rail. Fix: the
+bits that change between two codes flip one at a time, each in its own eighth of the interval, so
+no bit ever sits between levels; seeds 1 and 2 then swept in 43.5 and 40.5 s (scratch deck, the
+same ring, header and codes).
+
 ## What the bench does
 One session: `setseed N` and `mc_source` a sample (verified: seed 1 twice gave the same currents
-to all digits, seed 2 others), the 8-point pwl sweep with itl2 = 200 and a `.nodeset` of ib, 32
+to all digits, seed 2 others), the 8-point sweep (one bit flip a point) with itl2 = 200 and a `.nodeset` of ib, 32
 codes (both sides of the 15 carries of 3 bits or more and the ends 0 and 127), not all 128. 100
-samples take about 90 CPU minutes: the bench runs at tt only, in the pool's "long" class, with a
+samples take about 90 CPU minutes (the landed ring by hand: 28 samples in 1436.7 CPU seconds): the bench runs at tt only, in the pool's "long" class, with a
 hang guard of 150 minutes, and it is the longest single run of the sign-off. What might cut it:
 fewer Newton iterations at each code step (a start from the previous sample's solution at the
 same code, or finding what in the mismatch sections slows Newton down), not tried.
