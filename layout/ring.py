@@ -5,61 +5,87 @@ Run: $PYTHON_EXE layout/ring.py [--png docs/img/ring_layout.png]   (writes build
 
 Floorplan (um; x to the right, y up; the origin is the centre of the four stage tiles):
 
-    driver strip |  tile 1 (stage 1)      |  tile 2 (stage 2, mirrored in x)
-    (drivers,    |  DAC rows ... (y > 33) |  DAC rows
-     decoder,    |  band banks p, n       |  band banks
-     vertical    |  loads, HBT row  -> lane -> HBT row          (y = 0 is the centre line)
-     bit lines)  |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
+    strip: bias and |  tile 1 (stage 1)          |  tile 2 (stage 2, mirrored in x)
+    1.2 V rail block|  DAC: steering 0..4 rows,  |  DAC rows
+    (y > 68), band  |  16 sink rows, steering    |
+    decoder and its |  6/5 rows, 4 tail rows     |
+    pull-ups, fine- |  band banks n (lower), p   |  band banks
+    bit drivers     |  loads, l1 m1 | m2 l2 row -> lanes -> row       (y = 0 is the centre line)
+    (y < -126),     |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
+    vertical lines  |                                    xp, xn out on Metal5 at the east edge
 
 - The four stages are equal tiles (one cell, ring_stage) around the centre, so every stage's
-  output wire is the same short hop across one tile edge: stage 1 -> 2 and 3 -> 4 cross the
-  vertical centre line in a Metal5 lane between the HBT rows and the centre line, stage 2 -> 3 and
-  4 -> 1 cross the horizontal centre line on Metal4 straight down (or up) into the next HBT row.
-- In its own frame a tile has its inner corner at (WT, 0): the HBT row sits in that corner, its
-  collectors on two short buses (s_n Metal3, s_p Metal4) right above it, the two loads at the
-  buses' outer end, the band banks (caps on Metal5 / MIM / TopMetal1, their switches under them)
-  above the buses, and the DAC and tails above the banks: the tail nodes tm/tl and the DAC's u
-  nodes are slow and may be long. Bit lines (Metal3, at each steering row's gate bars) and band
-  gates (Metal2, above each bank row) run across both tiles of a half to the driver strip on the
-  left, whose vertical Metal4 lines join the upper and the lower half.
-- The HBT row holds m1, m2, l1, l2 from the inner corner: both inputs next to the hop that brings
-  them, each tail (tm, tl) a bar between its pair's emitters. The two output buses lie 1.3 um
-  apart, on different metals, and the two Metal5 drops of a horizontal hop 1.6 um apart: the
-  coupling between a stage's two outputs counts twice, as they swing apart.
-- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them), 127 unit sinks
-  (4 rows, every row the same pattern symmetric about the array's middle: bit 3 and one strip of
-  bit 2 or 1 in the middle, bit 4 beside them, bit 5 beyond, bit 6 in the outer quarters; bit 0's
-  single strip ends the last row), one steering row per bit (10 rows, centred on the middle), the
-  steering pair's fingers alternating p n n p around the shared u strips. A bit's u node hangs on
-  the tail it steers to, so its capacitance moves with its current: it must go with the bit's
-  units, or a major carry steps the frequency by more than one unit's worth
-  (docs/failures/layout-ring-dac-step.md). So the u straps (Metal4) run over the array's middle,
-  each only between its own rows, a bit's sink tracks reach only as far as its outermost strips
-  (the whole row for bit 6, half of it for bit 5, a quarter for bit 4), the long tracks lie three
-  slots apart, bit 0's steering row is next to the sinks, and two facing steering rows face with
-  the same tail's tracks (less tm-tl coupling).
-- Supplies: vddh on a 1.7 um Metal5 rail in each tile (two loads of 0.42 mA each, and the next
-  tile's), vss on a 3.3 um Metal1 spine at each tile's outer edge, joined by a 2 um Metal1 rail
-  along the top of a half; widths at an assumed 1 mA per um of thin metal.
+  output wire is the same kind of hop across one tile edge: stage 1 -> 2 and 3 -> 4 cross the
+  vertical centre line on Metal5 lanes under the HBT rows, stage 2 -> 3 and 4 -> 1 cross the
+  horizontal centre line on Metal4 into the next row (the hop functions give their lengths).
+- Each stage is two mirror images about its axis XA (docs/failures/layout-ring-output-balance.md):
+  the row l1 m1 | m2 l2, the s_n half left of the axis and the s_p half right of it; each
+  collector up a Metal3 riser on its HBT's outer side to its half's Metal3 bus, the loads above
+  the row with Metal3 jogs down to the buses, the latch's cross wires (B(l1) -> s_p, B(l2) ->
+  s_n) on Metal4 over the buses, crossing once; tm a bar between the main pair's emitters and up
+  the axis, tl a bar under the row from the latch's emitters. The two band banks lie one above
+  the other (n next to the buses, p above it, reached by a TopMetal1 strip beside bank n), which
+  leaves s_p about 1 fF heavier than s_n.
+- The substrate ties: contacts and Metal1 on the npn13G2 PCells' own p+ rings (2.7 um from each
+  emitter's centre line), strapped to the vss spine.
+- Currents at the project's 1 mA per um of thin metal (a via counted as its 0.19 um side): tm
+  (0.60 to 0.80 mA) 0.8 um of Metal2 and Metal4 with six vias a level at its strap's foot, tl
+  (up to 0.24 mA) 0.3 to 0.4 um, each collector three Via1 and 2 x 2 vias a level (a main HBT's
+  average 0.40 mA), each load head three via stacks (0.42 mA), vddh a 1.7 um Metal5 rail in
+  each tile, vss a 3.3 um Metal1 spine at each tile's outer edge.
+- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them); 127 unit sinks
+  (w=3.4u l=4u, gate gd) in 16 rows of 8 (the top one 7): a row is vss u6 vss ub vss ub vss u6 vss,
+  bit 6 in every row's outer double strips, bits 3 to 5 in the inner ones of rows symmetric about
+  the middle of rows 0..13 (rows {3, 10}, {1, 5, 8, 12} and the other eight), bit 2 in row 14
+  and bits 1 and 0 in row 15, next to the steering rows of bits 0 to 4, so that their u straps
+  stay short; the steering pairs (w=0.3u) in 10 rows centred on the array's middle: bits 6 and 5
+  (three rows and two) between the tails and the sinks, bits 4 to 0 above the sinks.
+  A bit's u node hangs on the tail it steers to (docs/failures/layout-ring-dac-step.md): the u
+  straps (Metal4, 1.4 um apart) run over the array's middle, each only between its own rows, and
+  a row's inner-bit track reaches only its two middle strips. A dummy finger of the row's size at
+  each end of every sink and tail row and of the reference row (gate and strips on vss).
+- The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
+  j's four inverters k_j = 1, 1, 1, 1, 2, 4, 8 times a unit, each column with its cap_cmim pin
+  load and, for bits 0 to 2, its two line loads) at the bottom; the bias block (mcp, the hv
+  PMOS mirror pd/po1/po2, mdr, mrp over rpr, the follower mfl and its bias mbl) with the
+  decouplings cdl (4 x 40 um), cgr (25 um) and cgd (10 um) at the top, vdl down to the drivers
+  on Metal5 west of the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6) join both
+  halves' lines.
+- xp/xn (the injection nodes) are brought out at the ring's east edge, the side that faces the
+  injector, on Metal5: xn's lane of stage 1 -> 2 goes on under stage 2's row (3.7 um above the
+  centre line), xp's turns across the centre line and runs under stage 3's row (3.7 um below):
+  45.95 and 47.35 um beyond the lanes' ends, 78.3 and 78.5 um from stage 1's buses, 7.4 um apart,
+  crossing stage 2 -> 3's Metal4 drops and the rows' substrate rings and tl bars. Extracted, the
+  extension adds 2.84 (xn) and 2.99 fF (xp): 0.062 fF/um, where the injector-to-ring wire is
+  estimated at 80 um of Metal3 = 11.2 fF a side (cw_inj_ring in analog/emilc_top.sp, which bench
+  ringx still adds at xp/xn).
+- Fill: none drawn (the kit's density rules are a chip-level matter; signoff runs them only on
+  cells with density = true).
 
-Measured (signoff 1.4, 2026-12-20, the layout of aeb01b4 against analog/ring.sp without its wire
-loads; `signoff run signoff/ring.toml`: DRC, LVS (296 devices and 17 ports match), extraction
-(capacitance only) and bench ringx at each corner, SIGNOFF PASS; extracted, ngspice):
-- area 64129 um2, wiring 4832 fF (ring.area_um2, ring.wiring_fF; 5487 fF before the DAC's
-  u nodes were redrawn);
-- (bench ringx as it was then, without the injector-to-ring wire that it now adds: 3.9742,
-  3.5269, 4.5303 GHz with it, `signoff sim signoff/ring.toml ringx`, 2026-12-20)
-- ringx (band 7 fine 127, the ring alone in its loop loads): tt 4.0770 GHz, slow 3.6211 GHz,
-  fast 4.6543 GHz (the row: at least 3.2 GHz at every corner; 3.9612, 3.5171, 4.5173 GHz on the
-  layout of 7f62813, before the DAC's wiring was redrawn);
-- the DAC's u nodes, all extracted capacitors on each (couplings included), stage 1, fF: u10 2.8,
-  u11 3.2, u12 8.0, u13 10.4, u14 17.7, u15 25.5, u16 43.5 (1 to 64 units); the tails tm1 142.2,
-  tl1 104.0; the same in every stage within 0.5 fF;
-- the extracted netlist's capacitors on each stage output (all of them, couplings included), fF:
-  xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n 16.32, op 13.88, on 15.22, of these
-  between a stage's two outputs 1.85 to 2.35 (the same as on the layout of 7f62813); from that
-  run: from a main-pair input to its own output (Miller) 0.04 to 0.12, and each band unit's
-  bottom plate carries 2.21 fF on average (0.76 to vss, 0.41 to its own output).
+Measured (signoff 1.4, 2026-12-21, the layout of d20621d against analog/ring.sp of ad20e57;
+`signoff run signoff/ring.toml --only drc,lvs,pex`: DRC clean, LVS matched, extraction
+capacitance only; the capacitances by layout/netcap.py on that run's netlist, every capacitor on
+the net, couplings included; extracted):
+- area 111680 um2 (ring.area_um2; 64129 before the new DAC), wiring 6544 fF (ring.wiring_fF);
+- stage outputs, fF: xp 20.08, xn 18.87 (with the edge route), s2p 16.23, s2n 15.20, s3p 17.05,
+  s3n 16.09, op 15.29, on 14.07; between a stage's two outputs 2.12 to 4.11 (before the mirror
+  images, on the layout of 7cc673d: xp 14.32, xn 16.32, s2p 14.25, s2n 15.21, s3p 14.32, s3n
+  16.32, op 13.88, on 15.22);
+- the DAC's u nodes, stage 1 (every stage the same within 0.01 fF), fF: u10 2.22, u11 3.08,
+  u12 5.86, u13 15.15, u14 25.80, u15 37.74, u16 84.22 (1 to 64 units: 2.22 to 1.18 fF a unit);
+  the largest coupling between two of them u14-u16 8.58; the tails tm1 150.13, tl1 111.39;
+- the bit lines (wiring only; their cap_cmim loads are devices), fF: f0p/f0n 156.8/154.1, f1p
+  179.9/176.7, f2p 179.7/175.8, f3p 180.5/176.4, f4p 175.0/167.8, f5p 183.1/180.0, f6p
+  246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7, vdl 161.5;
+- ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
+  `signoff sim signoff/ring.toml ringx --corner C`; the row: at least 3.2 GHz): this layout
+  (d20621d; 2026-12-21): tt 3.8143, slow 3.3951, fast 4.3642 GHz (over its window's second half
+  3.8167, 3.3951, 4.3674), the same in `signoff run signoff/ring.toml -j 1` on 8789fc9 (the same
+  GDS; 2026-12-21: lock, DRC, LVS, extraction and ringx at the three corners, SIGNOFF PASS);
+  the layout of 1b393df (these stage tiles and hops, the old DAC;
+  2026-12-21): tt 3.7918, slow 3.3819 GHz; of df4f7b1 (before the mirror images and the edge
+  route; 2026-12-21): tt 3.9237 GHz; of aeb01b4 (2026-12-20): tt 3.9742, slow 3.5269, fast
+  4.5303 GHz.
 """
 import argparse
 import os
@@ -73,8 +99,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 
 # ---- sizes, named as in analog/ring.sp ---------------------------------------------------------
 WU, LU = 4.0, 1.0          # tail unit (and mref unit)
-WD, LD = 0.85, 1.0         # DAC unit sink
-WS, LS = 0.5, 0.45         # steering switch per unit
+WD, LD = 3.4, 4.0          # DAC unit sink (gate gd)
+WS, LS = 0.3, 0.45         # steering switch per unit
 CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
 WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
 LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
@@ -82,8 +108,6 @@ M_MAIN, M_LATCH = 112, 7   # tail units of the main and latch tails
 RL_W, RL_L = 2.0, 3.7      # loads rppd
 RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
 NSEG = 4
-# fine-bit drivers: (pmos w, nmos w) of both inverters for bit j
-DRV = [(1, 0.5)] * 4 + [(2, 1), (4, 2), (8, 4)]
 # band decoder: bt_k pull-down networks (each a list of series stacks of code inputs)
 DEC = {0: [['c0'], ['c1'], ['c2']], 1: [['c1'], ['c2']], 2: [['c2'], ['c1', 'c0']], 3: [['c2']],
        4: [['c2', 'c1'], ['c2', 'c0']], 5: [['c2', 'c1']], 6: [['c2', 'c1', 'c0']]}
@@ -193,14 +217,16 @@ class Draw:
 
 
 # ---- a row of MOS fingers ----------------------------------------------------------------------
-def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
+def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV', dummies=False):
     """One PCell of ng fingers (wf each) at (x0, y0), wired as the rows of the DAC are:
     strips[k] = (net, 'up' | 'down' | 'mid'): strip k runs up or down to its net's track (a Metal2
     line, or a Metal1 rail for vss), or lands in the middle of the active on a Metal2 line;
     gates[f] = 'up' | 'down': finger f's poly joins the poly bar above or below the active, whose
     contact at the row's right end lands on a Metal3 line (drawn by the caller).
     tracks: {net: ('M1' | 'M2', y)}; bars: {'up': y, 'down': y}. Returns the strips' x and the
-    bar contacts' x."""
+    bar contacts' x. dummies: one dummy finger of the row's size at each end (a PCell of its own,
+    0.3 um of Activ space from the row at the left, beyond the bar contact at the right), its
+    gate and both strips on the vss rail (tracks['vss'], Metal1), one ThickGateOx over all."""
     p = l + 0.38
     d.place(kind, x0, y0, w=um(wf * ng), l=um(l), ng=ng)
     sx = [x0 + 0.15 + k * p for k in range(ng + 1)]
@@ -229,35 +255,60 @@ def mosrow(d, x0, y0, wf, l, ng, strips, gates, tracks, bars, kind='nmosHV'):
         d.box('GatPoly', x0 + 0.34 + fs[0] * p, yb - 0.15, xpc + 0.15, yb + 0.15)
         d.pcont(xpc, yb)
         d.stack(xpc, yb, 1, 3)
+    if dummies:
+        yv = tracks['vss'][1]
+        xl, xr = x0 - 0.3 - (p + 0.3), xpc + 0.6
+        for xd in (xl, xr):
+            d.place(kind, xd, y0, w=um(wf), l=um(l), ng=1)
+            for xs in (xd + 0.15, xd + 0.15 + p):
+                d.vline('M1', xs, yv, y0, 0.16)
+            yg = y0 + wf + 0.45            # the gate up to a contact, on Metal1 to its left strip
+            d.box('GatPoly', xd + 0.34, y0 + wf, xd + 0.34 + l, yg + 0.15)
+            d.pcont(xd + 0.34 + l / 2, yg)
+            d.vline('M1', xd + 0.15, y0 + wf, yg + 0.1, 0.16)
+            d.hline('M1', xd + 0.07, xd + 0.34 + l / 2, yg, 0.2)
+        d.hline('M1', sx[-1], xr + p + 0.3, yv, 0.6)
+        d.box('TGO', xl - 0.27, y0 - 0.52, xr + p + 0.57, y0 + wf + 0.52)
     return sx, xpc
 
 
 # ---- the stage tile ----------------------------------------------------------------------------
 WT = 55.0                  # tile width
 X_SPINE = 0.8              # vss Metal1 spine (1.0 wide) at the tile's outer edge
-X_TM, X_TL = 2.0, 2.7      # Metal4 straps of the tail nodes
-X_ROW = 8.5                # DAC rows start here
-X_MID = X_ROW + 0.15 + 16 * (LD + 0.38)   # the sink array's middle (its 17th strip, vss)
-# Metal4 straps of the DAC's u nodes over the middle of the array, 1.0 um apart, bits in x order
-# 6 4 2 3 1 5 0 (bit 0's single strip ends the last row on the right)
-X_U = [X_MID - 3.0 + 1.0 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
-# the sink rows' u tracks (Metal2, 0.45 um apart above each row): slot of bit j, the longest ones
-# (bits 6, 5, 4) three slots apart
-U_SLOT = {6: 0, 3: 1, 5: 3, 1: 4, 2: 4, 0: 5, 4: 6}
-U_PITCH = 0.45
+X_TM, X_TL = 2.0, 3.1      # Metal4 straps of the tail nodes (tm 0.8 um wide, tl 0.4 um)
+X_ROW = 6.5                # DAC rows start here (their left dummies left of it)
+X_SINK2 = 10.0             # the sink rows' first strip (their dummies 5.3 um left of it)
+X_MID = X_SINK2 + 0.15 + 4 * (LD + 0.38)   # the sink array's middle (its 5th strip, vss)
+# Metal4 straps of the DAC's u nodes over the middle of the array, 1.4 um apart, bits in x order
+# 6 4 2 3 1 5 0 (bit 0's single strip ends the top sink row on the right)
+X_U = [X_MID - 4.2 + 1.4 * [6, 4, 2, 3, 1, 5, 0].index(j) for j in range(7)]
 YH = 5.6                   # HBT row centre
 YC, YB = YH + 1.13, YH - 1.14   # collector and base strips
-YBN, YBP = YH + 2.3, YH + 4.0   # s_n (Metal3) and s_p (Metal4) buses, 1.3 um apart (p-n coupling)
-Y_TL, Y_TM = YH + 4.9, YH + 5.7  # tl and tm runs (Metal2) to the straps, off the buses
-HX = [WT - 4.0, WT - 10.3, WT - 16.6, WT - 22.9]   # HBTs m1, m2, l1, l2 from the inner edge
-XR_N, XR_P = 25.0, 22.0    # loads (left edge of the body)
-Y_VDD = YBN + 0.28 + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
-Y_VDD_LO, Y_VDD_HI = YBP + 1.15, Y_VDD + 0.29   # the rail's edges (1.7 um)
-YK0 = 14.3                 # band bank p (MIM bottom)
-YKN = YK0 + 9.6            # band bank n
-X_VP = 46.0                # bank p's down via to the s_p bus
-X_VN = WT - 1.78           # bank n's down via (TopMetal1 strip on the tile's inner edge)
-LANE_N, LANE_P = 0.6, 1.7  # Metal5 lane tracks (stage 1 -> 2, 3 -> 4)
+# The stage is drawn as two mirror images about the axis XA: the s_n half (x < XA: l1, m1, the
+# s_n bus, load and risers) and the s_p half (x > XA: m2, l2, ...), row l1 m1 | m2 l2
+XA = WT - 13.45
+XL1, XM1, XM2, XL2 = XA - 9.45, XA - 3.15, XA + 3.15, XA + 9.45
+HX = [XL1, XM1, XM2, XL2]
+XB_M1, XB_M2 = XA - 2.4, XA + 2.4   # the inputs: m1's and m2's base contacts (inner side)
+XD_N, XD_P = XA - 3.6, XA + 3.6     # the outputs' drops to the next stage (Metal4)
+YBUS = YH + 2.3            # s_n and s_p buses (Metal3, mirror images)
+Y_C1, Y_C2 = YBUS + 0.8, YBUS + 1.5   # the latch's cross wires (Metal4): B(l1) -> s_p, B(l2) -> s_n
+RL_Y = 10.3                # the loads' body bottom (above the HBTs' substrate rings)
+Y_HB = RL_Y - 0.28         # the loads' bottom heads (Metal3 jogs down to the buses)
+Y_VDD = RL_Y + RL_L + 0.28   # the loads' top heads, on the vddh Metal5 rail
+Y_VDD_LO, Y_VDD_HI = Y_VDD - 0.85, Y_VDD + 0.85   # the rail's edges (1.7 um)
+Y_TL, Y_TM = 10.65, 11.49  # tl and tm runs (Metal2) to the straps, between the loads' heads
+Y_TLB = YH - 2.0           # tl's bar under the row (Metal2), from E(l1) and E(l2)
+X_TLR = XL1 - 3.6          # tl's riser (Metal2) left of the row
+XR_N, XR_P = XA - 7.3, XA + 5.3    # loads (left edge of the 2 um body), mirror images
+YK0 = 16.9                 # band bank n (MIM bottom)
+YKN = YK0 + 9.6            # band bank p
+X_VP = XA + 9.55           # bank p's TopMetal1 strip right of bank n, its riser from s_p
+X_VN = 2 * XA - X_VP       # bank n's riser from s_n (the mirror image of bank p's)
+Y_LV, Y_LP, Y_LN = 0.35, 2.5, 3.7   # lanes (Metal5) under the row: stage 2 -> 3 and 4 -> 1, and
+#                            stage 1 -> 2, 3 -> 4 (s_p, s_n: over the substrate ring and the
+#                            bases' strips, 5 um from the other half's lanes of stage 3 -> 4)
+
 
 
 LINES = []                 # (net, layer, y) of the tile's lines that reach its outer edge x = 0
@@ -265,7 +316,7 @@ LINES = []                 # (net, layer, y) of the tile's lines that reach its 
 
 def bank_x():
     """right edges of the band units' MIMs, unit 0 (largest) nearest the inner edge"""
-    xr, out = WT - 6.6, []
+    xr, out = WT - 9.6, []
     for s in CB:
         out.append(xr)
         xr -= s + 1.8
@@ -302,59 +353,150 @@ def draw_bank(d, yb0, tm1_down):
     tm1_down()
 
 
+def cont_line(d, x0, y0, x1, y1):
+    """contacts (0.16 um, 0.36 um pitch) along a line from (x0, y0) to (x1, y1) (horizontal or
+    vertical), 0.12 um in from its ends, with a Metal1 strip 0.26 um wide over them"""
+    if y0 == y1:
+        n = int((x1 - x0 - 0.24 - 0.16) / 0.36) + 1
+        xs = x0 + (x1 - x0 - 0.16 - 0.36 * (n - 1)) / 2 + 0.08
+        for i in range(n):
+            d.box('Cont', xs + 0.36 * i - 0.08, y0 - 0.08, xs + 0.36 * i + 0.08, y0 + 0.08)
+        d.box('M1', x0 + 0.07, y0 - 0.13, x1 - 0.07, y0 + 0.13)
+    else:
+        n = int((y1 - y0 - 0.24 - 0.16) / 0.36) + 1
+        ys = y0 + (y1 - y0 - 0.16 - 0.36 * (n - 1)) / 2 + 0.08
+        for i in range(n):
+            d.box('Cont', x0 - 0.08, ys + 0.36 * i - 0.08, x0 + 0.08, ys + 0.36 * i + 0.08)
+        d.box('M1', x0 - 0.13, y0 + 0.07, x0 + 0.13, y1 - 0.07)
+
+
+# the npn13G2 PCell (Nx=1) draws a p+ substrate ring (Activ 0.5 um wide, x +-2.65..3.15 and y
+# -3.13..-2.63, 3.08..3.58 about its emitter) with no contacts; the rings of the row abut
+HR_X0, HR_X1, HR_YB, HR_YT = 2.65, 3.15, -2.88, 3.33
+
+
+def hbt_ties(d):
+    """the substrate ties of the HBT row: contacts and Metal1 on the PCells' own p+ rings (every
+    HBT inside a contacted ring, its contacts 2.7 um from the emitter's centre), the row's ring
+    tied to the vss spine by a Metal1 strap under the row (no current: 0.5 um)"""
+    xl, xr = min(HX) - HR_X1, max(HX) + HR_X1
+    yb, yt = YH + HR_YB, YH + HR_YT
+    cont_line(d, xl, yb, xr, yb)
+    cont_line(d, xl, yt, xr, yt)
+    for x in HX:
+        for xs in (x - 2.9, x + 2.9):
+            if abs(xs - xl - 0.25) < 0.01 or abs(xs - xr + 0.25) < 0.01:
+                cont_line(d, xs, yb + 0.25, xs, yt - 0.25)   # the row's two outer sides
+                d.box('M1', xs - 0.13, yb, xs + 0.13, yt)
+    for x in sorted(HX)[1:]:                                   # the shared sides (1.0 um)
+        cont_line(d, x - HR_X1, yb + 0.25, x - HR_X1, yt - 0.25)
+        d.box('M1', x - HR_X1 - 0.13, yb, x - HR_X1 + 0.13, yt)
+    d.hline('M1', X_SPINE, xl + 0.4, yb, 0.5)
+
+
+def collector_vias(d, x, side, hi):
+    """an HBT collector strip (YC) up to its riser at x (Metal3 for hi = 3, Metal4 for hi = 4):
+    three Via1 along the strip toward the emitter's centre (side = -1: the riser left of the
+    strip's centre, +1 right of it), then 2 x 2 vias a level beside the riser, 4 x 0.19 um of
+    via for at most 0.40 mA (a main HBT's average collector current)"""
+    for i in range(3):
+        d.via(1, x - side * 0.41 * i, YC)
+    xa, xb = sorted((x - side * 0.82, x))
+    d.box('M1', xa - 0.145, YC - 0.12, xb + 0.145, YC + 0.12)
+    d.box('M2', xa - 0.145, YC - 0.10, xb + 0.145, YC + 0.10)
+    xc = (x, x + side * 0.41)
+    for k in range(2, hi):
+        for xx in xc:
+            for yy in (YC, YC + 0.41):
+                d.via(k, xx, yy)
+    xa, xb = sorted(xc)
+    for m in MET[1:hi]:
+        d.box(m, xa - 0.19, YC - 0.10, xb + 0.145, YC + 0.51)  if side > 0 else \
+            d.box(m, xa - 0.145, YC - 0.10, xb + 0.19, YC + 0.51)
+
+
 def draw_tile(ly, cell):
     d = Draw(ly, cell)
-    # ---- HBT row: m1, m2, l1, l2 from the inner edge (the inputs nearest the next tiles)
+    # ---- HBT row l1 m1 | m2 l2, the two halves mirror images about XA
     for x in HX:
         d.place('npn13G2', x, YH, Nx=1)
-    xm1, xm2, xl1, xl2 = HX
-    # s_n = C(m1), C(l1), B(l2) on the Metal3 bus; s_p = C(m2), C(l2), B(l1) on the Metal4 bus
-    for x, y in ((xm1 - 0.75, YC), (xl1 - 0.75, YC), (xl2 - 0.75, YB)):
-        d.stack(x, y, 1, 3, flat=True)
-        d.vline('M3', x, y, YBN, 0.38)
-    for x, y in ((xm2 + 0.75, YC), (xl2 + 0.75, YC), (xl1 + 0.75, YB)):
-        d.stack(x, y, 1, 4, flat=True)
-        d.vline('M4', x, y, YBP, 0.38)
-    d.hline('M3', XR_N + 0.8, WT - 1.0, YBN, 0.4)
-    d.hline('M4', XR_P + 0.8, WT - 1.2, YBP, 0.4)
-    # loads: bottom heads on the buses, top heads on the vddh rail
-    for xr, hi in ((XR_N, 3), (XR_P, 4)):
-        d.place('rppd', xr, YBN + 0.28, w=um(RL_W), l=um(RL_L), b=0)
-        for dx in (0.7, 1.3):                 # two via stacks a head: 0.42 mA a load
-            d.stack(xr + dx, YBN, 1, hi)
+    hbt_ties(d)
+    # collectors: s_n = C(l1), C(m1) on the left bus, s_p = C(m2), C(l2) on the right bus, each up
+    # a Metal3 riser on the HBT's outer side (a collector's average current is half its tail's: at
+    # most 0.40 mA in a main HBT, 0.12 mA in a latch HBT)
+    for x in (XL1, XM1):
+        collector_vias(d, x - 0.75, -1, 3)
+        d.vline('M3', x - 0.75, YC, YBUS, 0.38)
+    for x in (XM2, XL2):
+        collector_vias(d, x + 0.75, 1, 3)
+        d.vline('M3', x + 0.75, YC, YBUS, 0.38)
+    d.hline('M3', XL1 - 0.94, XA - 1.01, YBUS, 0.4)
+    d.hline('M3', XA + 1.01, XL2 + 0.94, YBUS, 0.4)
+    # the latch's cross wires (a base's current is under 10 uA: one via a level): B(l1) up on
+    # Metal4 to Y_C1, across the axis, down on Metal3 onto s_p; B(l2) the same at Y_C2 onto s_n
+    for xb, yc, xe in ((XL1 + 0.75, Y_C1, XA + 1.2), (XL2 - 0.75, Y_C2, XA - 1.2)):
+        d.stack(xb, YB, 1, 4, flat=True)
+        d.vline('M4', xb, YB, yc, 0.3)
+        d.hline('M4', min(xb, xe) - 0.15, max(xb, xe) + 0.15, yc, 0.3)
+        d.stack(xe, yc, 3, 4)
+        d.vline('M3', xe, YBUS, yc, 0.38)
+    # loads above the row: bottom heads on Metal3 jogs down to the buses, top heads on vddh
+    for xr in (XR_N, XR_P):
+        d.place('rppd', xr, RL_Y, w=um(RL_W), l=um(RL_L), b=0)
+        for dx in (0.59, 1.0, 1.41):          # three via stacks a head: 0.42 mA a load
+            d.stack(xr + dx, Y_HB, 1, 3)
             d.stack(xr + dx, Y_VDD, 1, 5)
-        d.hline(MET[hi - 1], xr + 0.6, xr + 1.4, YBN, 0.38)
-    d.vline('M4', XR_P + 1.0, YBN, YBP, 0.38)
+        for m in MET[:3]:                     # each head's pads joined into one bar a level
+            d.hline(m, xr + 0.4, xr + 1.6, Y_HB, 0.38)
+        for m in MET:
+            d.hline(m, xr + 0.4, xr + 1.6, Y_VDD, 0.38)
+        d.vline('M3', xr + 1.0, YBUS, Y_HB, 0.6)
     # vddh: a Metal5 rail 1.7 um wide (it carries this tile's and the next tile's 0.84 mA, at an
-    # assumed 1 mA per um of thin metal), 0.95 um above the s_p bus, 0.34 um under the banks' pads
+    # assumed 1 mA per um of thin metal) over the loads' top heads
     d.box('M5', 0.0, Y_VDD_LO, WT, Y_VDD_HI)
-    # tails: tm = E(m1)-E(m2), tl = E(l1)-E(l2), each a Metal2 bar between the two emitters, up
-    # its middle and along to its strap on Metal2 (tl lower, so that neither crosses the other)
-    for (xa, xb), xs, yr in (((xm2, xm1), X_TM, Y_TM), ((xl2, xl1), X_TL, Y_TL)):
-        d.hline('M2', xa, xb, YH, 0.4)
-        xt = (xa + xb) / 2
-        d.vline('M2', xt, YH, yr + 0.2, 0.4)
-        d.hline('M2', xs - 0.2, xt + 0.2, yr, 0.4)
-        d.stack(xs, yr, 2, 4)
+    # tails: tm = E(m1)-E(m2), a Metal2 bar between the two emitters, up the axis and along to its
+    # strap; tl = E(l1)-E(l2), down from each emitter to a bar under the row, up left of the row
+    # and along to its strap (tl lower, so that neither crosses the other). tm carries the main
+    # tail's 0.60 to 0.80 mA (fine 0 to 127): 0.8 um of Metal2 and Metal4 and six vias a level at
+    # its strap's foot; tl the latch tail's 0.04 to 0.24 mA: 0.3 to 0.4 um, two vias
+    d.hline('M2', XM1, XM2, YH, 0.8)
+    d.vline('M2', XA, YH, Y_TM + 0.4, 0.8)
+    d.hline('M2', X_TM - 0.4, XA + 0.4, Y_TM, 0.8)
+    for x in (XL1, XL2):
+        d.vline('M2', x, Y_TLB - 0.2, YH, 0.3)
+    d.hline('M2', X_TLR - 0.2, XL2 + 0.15, Y_TLB, 0.4)
+    d.vline('M2', X_TLR, Y_TLB - 0.2, Y_TL + 0.2, 0.4)
+    d.hline('M2', X_TL - 0.2, X_TLR + 0.2, Y_TL, 0.4)
+    for xs, yr, w, vy in ((X_TM, Y_TM, 0.8, (-0.41, 0.0, 0.41)), (X_TL, Y_TL, 0.4, (-0.41, 0.0))):
+        vx = (-0.205, 0.205) if w > 0.5 else (0.0,)
+        for k in (2, 3):
+            for dx in vx:
+                for dy in vy:
+                    d.via(k, xs + dx, yr + dy)
+        for m in ('M2', 'M3', 'M4'):
+            d.box(m, xs - w / 2, yr + vy[0] - 0.19, xs + w / 2, yr + vy[-1] + 0.19)
 
     # ---- band banks
-    def down_p():
-        d.box('TM1', X_VP - 0.82, YK0 - 1.94, X_VP + 0.82, YK0 + 1.84)
-        d.via(5, X_VP, YK0 - 1.2)
-        d.box('M5', X_VP - 0.31, YK0 - 1.51, X_VP + 0.31, YK0 - 0.89)
-        d.stack(X_VP, YK0 - 1.2, 4, 5)
-        d.vline('M4', X_VP, YBP, YK0 - 1.2, 0.38)
-
+    # bank n (the lower one) comes down under itself to a Metal3 riser from the s_n bus; bank p
+    # (the upper one) on a TopMetal1 strip right of bank n to the mirror image of that riser from
+    # the s_p bus (not on the tile's inner edge: there it faced the next tile's, 1.9 um away)
     def down_n():
-        d.box('TM1', X_VN - 0.82, YK0 - 1.94, X_VN + 0.82, YKN + 1.84)
-        d.box('TM1', bank_x()[0] - 1.0, YKN + 0.2, X_VN, YKN + 1.84)
+        d.box('TM1', X_VN - 0.82, YK0 - 1.94, X_VN + 0.82, YK0 + 1.84)
         d.via(5, X_VN, YK0 - 1.2)
         d.box('M5', X_VN - 0.31, YK0 - 1.51, X_VN + 0.31, YK0 - 0.89)
         d.stack(X_VN, YK0 - 1.2, 3, 5)
-        d.vline('M3', X_VN, YBN, YK0 - 1.2, 0.38)
+        d.vline('M3', X_VN, YBUS, YK0 - 1.2, 0.38)
 
-    draw_bank(d, YK0, down_p)
-    draw_bank(d, YKN, down_n)
+    def down_p():
+        d.box('TM1', X_VP - 0.82, YK0 - 1.94, X_VP + 0.82, YKN + 1.84)
+        d.box('TM1', bank_x()[0] - 1.0, YKN + 0.2, X_VP, YKN + 1.84)
+        d.via(5, X_VP, YK0 - 1.2)
+        d.box('M5', X_VP - 0.31, YK0 - 1.51, X_VP + 0.31, YK0 - 0.89)
+        d.stack(X_VP, YK0 - 1.2, 3, 5)
+        d.vline('M3', X_VP, YBUS, YK0 - 1.2, 0.38)
+
+    draw_bank(d, YK0, down_n)
+    draw_bank(d, YKN, down_p)
 
     # ---- vss spine, straps
     top = draw_dac(d)
@@ -362,15 +504,15 @@ def draw_tile(ly, cell):
     # return, 1.7 mA, at an assumed 1 mA per um)
     d.box('M1', X_SPINE - 2.8, 0.0, X_SPINE + 0.5, top)
     d.vtap(X_SPINE, 0.6, top - 0.6)
-    d.vline('M4', X_TM, Y_TM, top - 0.5, 0.3)
-    d.vline('M4', X_TL, Y_TL, top - 0.5, 0.3)
+    d.vline('M4', X_TM, Y_TM - 0.6, top - 0.5, 0.8)
+    d.vline('M4', X_TL, Y_TL - 0.6, top - 0.5, 0.4)
     return top
 
 
 def draw_dac(d):
     """tails, DAC sinks and steering pairs in rows (tile frame); returns the tile's top"""
     pl, pd = LU + 0.38, LD + 0.38
-    y = 34.8
+    y = 37.4
     rows = []
     # -- tails: 119 fingers in rows of 30, 30, 30, 29; tl takes three double strips and the last
     # single one (7 units), spread over the rows so that both tails see the same gradient
@@ -390,36 +532,9 @@ def draw_dac(d):
     for i, (j, ng) in enumerate(((6, 44), (6, 44), (6, 40), (5, 32), (5, 32))):
         rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
         y += 3.8
-    # -- unit sinks: 127 units in rows of 32, 32, 32, 31 (16, 16, 16 and 15 double drain strips
-    # and bit 0's single strip at the end of the last row). Every row holds its share of bits 3 to
-    # 6 in the same pattern, symmetric about the array's middle column, where the u straps run:
-    # bit 3 next to the middle, bit 4 on either side of it, bit 5 beyond, bit 6 in the outer
-    # quarters. A bit's tracks reach from the straps only as far as its outermost strips, so their
-    # length goes with its number of units (bit 6 the whole row, bit 5 half of it, bit 4 a
-    # quarter, bits 1 to 3 a strip or two); the two strips of bit 2 and bit 1's take the middle
-    # strip left free in rows 0, 1 and 2 (bit 1 in the row next to bit 0's, both under their
-    # steering rows, so that their straps stay short).
+    # -- unit sinks (sink_rows2)
     y = y - 3.8 + 1.95 + 0.25 + 1.75 + 0.2
-    for r, ng in enumerate((32, 32, 32, 31)):
-        if r < 3:
-            mid = [3, (2, 2, 1)[r]] if r != 1 else [(2, 2, 1)[r], 3]
-            pat = [6] * 4 + [5] * 2 + [4] + mid + [4] + [5] * 2 + [6] * 4
-        else:
-            pat = [6] * 4 + [5] * 2 + [4, 3, 4] + [5] * 2 + [6] * 4
-        strips = []
-        for k in range(ng + 1):
-            if k % 2 == 0:
-                strips.append(('vss', 'down'))
-            elif r == 3 and k == ng:
-                strips.append(('u0', 'up'))
-            else:
-                strips.append(('u%d' % pat[k // 2], 'up'))
-        tr = {'vss': ('M1', y - 1.3)}
-        for j in range(7):
-            tr['u%d' % j] = ('M2', y + WD + 0.55 + U_PITCH * U_SLOT[j])
-        rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
-        y += 6.2
-    y = y - 6.2 + 4.2 + 0.25 + 1.45 + 0.2
+    y = sink_rows2(rows, y)
     # steering of bits 0 to 4 above the sinks, bit 0 nearest (its strap the shortest)
     for i, (j, ng) in enumerate(((0, 2), (1, 4), (2, 8), (3, 16), (4, 32))):
         rows.append(steer_row(j, ng, y, flip=i % 2 == 1))
@@ -431,8 +546,9 @@ def draw_dac(d):
     uy = {}                # bit j: the y of its tracks and steering lines on its strap
     for kind, y0, wf, l, ng, strips, gates, tr, bars in rows:
         # steering rows centred on the u straps (their u lines as short as their rows)
-        x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else X_ROW
-        sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars)
+        x0 = X_MID - ng * (l + 0.38) / 2 if kind == 'steer' else \
+            (X_SINK2 if kind == 'sink' else X_ROW)
+        sx, xpc = mosrow(d, x0, y0, wf, l, ng, strips, gates, tr, bars, dummies=kind != 'steer')
         for net, (lay, yt) in tr.items():
             xs = [sx[k] for k, (n, m) in enumerate(strips) if n == net]
             if lay == 'mid' or not xs:
@@ -452,7 +568,7 @@ def draw_dac(d):
                 j = int(tr['u'][1][1])
                 LINES.append(('f%d%s' % (j, 'p' if side == 'up' else 'n'), 'M3', yb))
             else:
-                LINES.append(('ib', 'M3', yb))
+                LINES.append(('gd' if kind == 'sink' else 'ib', 'M3', yb))
         if kind == 'steer':
             j = int(tr['u'][1][1])
             xu = [sx[k] for k, (n, m) in enumerate(strips) if m == 'mid']
@@ -464,6 +580,38 @@ def draw_dac(d):
     for j, ys in uy.items():
         d.vline('M4', X_U[j], min(ys) - 0.19, max(ys) + 0.19, 0.3)
     return ytop
+
+
+SINK2_ROWS = 16
+# the inner bit of each sink row (its two middle double strips; the outer two are bit 6's):
+# bits 3 to 5 symmetric about the middle of rows 0..13, bit 2 in row 14, bits 1 and 0 in row 15
+INNER2 = {0: 5, 2: 5, 4: 5, 6: 5, 7: 5, 9: 5, 11: 5, 13: 5, 1: 4, 5: 4, 8: 4, 12: 4, 3: 3, 10: 3,
+          14: 2}
+SINK2_PITCH = 6.6
+
+
+def sink_rows2(rows, y):
+    """the 127 unit sinks in 16 rows of 8 (the last 7) fingers of w=3.4u l=4u, a dummy at
+    each row's end: a row is vss u6 vss ub vss ub vss u6 vss (ub its inner bit), so bit 6 holds
+    the outer double strips of every row and bits 3 to 5 the inner ones of rows symmetric about
+    the middle of rows 0..13 (the array's common centroid); the last two rows, next to the
+    steering rows of bits 0 to 4, hold bit 2 and bits 1 and 0 (vss u6 vss u1 vss u6 vss u0), so
+    their u straps stay short. Tracks: u6 0.55 um above the row, the inner bit 1.0 um (bit 0's
+    beside bit 1's, past its strap). Returns the y after the rows."""
+    for r in range(SINK2_ROWS):
+        if r == SINK2_ROWS - 1:
+            nets = ['vss', 'u6', 'vss', 'u1', 'vss', 'u6', 'vss', 'u0']
+        else:
+            b = 'u%d' % INNER2[r]
+            nets = ['vss', 'u6', 'vss', b, 'vss', b, 'vss', 'u6', 'vss']
+        ng = len(nets) - 1
+        strips = [(n, 'down' if n == 'vss' else 'up') for n in nets]
+        tr = {'vss': ('M1', y - 1.3)}
+        for n in set(nets) - {'vss'}:
+            tr[n] = ('M2', y + WD + (0.55 if n == 'u6' else 1.2))
+        rows.append(('sink', y, WD, LD, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
+        y += SINK2_PITCH
+    return y - SINK2_PITCH + WD + 1.2 + 0.1 + 0.25 + 1.45 + 0.2
 
 
 def steer_row(j, ng, y, flip=False):
@@ -492,7 +640,7 @@ TRANS = {1: db.DCplxTrans(1, 0, False, -WT, 0), 2: db.DCplxTrans(1, 180, True, W
 # stage k's (s_p, s_n) nets
 OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
 XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every 0.7 um to the left
-VNETS = ['ib'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
+VNETS = ['ib', 'gd'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
         ['bt%d' % i for i in range(7)]
 XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
 Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
@@ -504,44 +652,44 @@ Y_FP = -140.3              # fine-bit inputs f0..f6 (poly contacts over the vss 
 Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the decoder's NMOS
 Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines)
 Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
-DCOL, KCOL = 7.0, 7.0      # column pitch of a driver and of a decoder gate
+DCOL, KCOL = 11.0, 7.0     # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 
 
+def hop(d, x0, y0, yl, x1, y1):
+    """one output to the next stage's base: from its bus (Metal3 at (x0, y0)) down on Metal4 to a
+    Metal5 lane at yl, along it to x1, and on Metal4 to the base contact at (x1, y1)"""
+    d.stack(x0, y0, 3, 4)
+    d.vline('M4', x0, min(yl, y0), max(yl, y0), 0.38)
+    d.stack(x0, yl, 4, 5)
+    d.hline('M5', min(x0, x1) - 0.15, max(x0, x1) + 0.15, yl, 0.3)
+    d.stack(x1, yl, 4, 5)
+    d.vline('M4', x1, min(yl, y1), max(yl, y1), 0.38)
+    d.stack(x1, y1, 1, 4, flat=True)
+
+
 def hop_h(d):
-    """stage 1 -> 2 and 3 -> 4 (frame of the source): s_p to the next m1, s_n to the next m2,
-    down through the source's row on Metal5, across the centre line in the lane, up into the
-    next row's base strips. The two drops are 1.6 um apart and the wires 0.3 um wide (Metal5 on
-    both outputs side by side: their coupling counts twice between outputs that swing apart)"""
-    xn, xp = WT - 3.0, WT - 1.4
-    xm1, xm2 = 2 * WT - (HX[0] + 0.6), 2 * WT - (HX[1] + 0.6)
-    d.stack(xn, YBN, 3, 5)
-    d.vline('M5', xn, LANE_N - 0.15, YBN, 0.3)
-    d.hline('M5', xn - 0.15, xm2 + 0.15, LANE_N, 0.3)
-    d.vline('M5', xm2, LANE_N - 0.15, YB, 0.3)
-    d.stack(xm2, YB, 1, 5, flat=True)
-    d.stack(xp, YBP, 4, 5)
-    d.vline('M5', xp, LANE_P - 0.15, YBP, 0.3)
-    d.hline('M5', xp - 0.15, xm1 + 0.15, LANE_P, 0.3)
-    d.vline('M5', xm1, LANE_P - 0.15, YB, 0.3)
-    d.stack(xm1, YB, 1, 5, flat=True)
+    """stage 1 -> 2 and 3 -> 4 (frame of the source; the next tile is its mirror image about
+    x = WT): s_p to the next m1, s_n to the next m2, each down its drop to a lane under the row
+    (s_p at Y_LP, s_n at Y_LN), across the centre line and up to the base. s_p's lane is 2.4 um
+    shorter (its drop and base lie 1.2 um nearer the centre line) and 1.2 um lower: its Metal4
+    drops are 2.4 um longer, so both wires are 33.1 um long"""
+    hop(d, XD_P, YBUS, Y_LP, 2 * WT - XB_M1, YB)
+    hop(d, XD_N, YBUS, Y_LN, 2 * WT - XB_M2, YB)
 
 
 def hop_v(d, crossed):
-    """stage 2 -> 3 and 4 -> 1 (frame of the source): Metal4 straight down across the centre
-    line into the next row (mirrored in y), a short jog onto its base strip. Stage 4 -> 1 is
-    crossed (on to m1, op to m2: the ring's odd inversion)"""
-    xa, xb = HX[0] - 0.6, HX[1] - 0.6
-    ba, bb = HX[0] + 0.6, HX[1] + 0.6
-    for x, net in ((xa, 'n' if crossed else 'p'), (xb, 'p' if crossed else 'n')):
-        if net == 'p':
-            d.vline('M4', x, -YB, YBP, 0.38)
-        else:
-            d.stack(x, YBN, 3, 4)
-            d.vline('M4', x, -YB, YBN, 0.38)
-    for x, b in ((xa, ba), (xb, bb)):
-        d.hline('M4', x - 0.19, b + 0.19, -YB, 0.38)
-        d.stack(b, -YB, 1, 4, flat=True)
+    """stage 2 -> 3 and 4 -> 1 (frame of the source; the next tile is its mirror image in y):
+    Metal4 down across the centre line into the next row. Stage 2 -> 3 goes across the axis
+    (s_p to the next m1, its lane under the source's row; s_n to the next m2, its lane under the
+    next row: the two are the same length); stage 4 -> 1 is crossed (on to m1, op to m2: the
+    ring's odd inversion) and so stays on each side, an exact mirror image"""
+    if crossed:
+        hop(d, XD_P, YBUS, Y_LV, XB_M2, -YB)
+        hop(d, XD_N, YBUS, Y_LV, XB_M1, -YB)
+    else:
+        hop(d, XD_P, YBUS, Y_LV, XB_M1, -YB)
+        hop(d, XD_N, YBUS, -Y_LV, XB_M2, -YB)
 
 
 def draw_top(ly, tile, ytop):
@@ -553,19 +701,34 @@ def draw_top(ly, tile, ytop):
     hop_v(Draw(ly, top, TRANS[2]), False)
     hop_v(Draw(ly, top, TRANS[4]), True)
     d = Draw(ly, top)
-    # ports on the stage outputs (s_p on its Metal4 bus, s_n on its Metal3 bus)
-    for k in (1, 4):
-        dk = Draw(ly, top, TRANS[k])
-        dk.label('M4', 40.0, YBP, OUTS[k][0])
-        dk.label('M3', 40.0, YBN, OUTS[k][1])
+    # ports: op/on on stage 4's Metal3 buses; xp/xn (the injection nodes) brought out at the
+    # ring's east edge, the side that faces the injector, on Metal5: xn's lane of stage 1 -> 2
+    # goes on past stage 2's bases to the edge under stage 2's row (y = Y_LN), xp's turns down
+    # across the centre line past the last lane there and runs under stage 3's row (y = -Y_LN),
+    # the mirror image of xn's, 7.4 um from it (45.95 and 47.35 um from the lanes' ends)
+    dk = Draw(ly, top, TRANS[4])
+    dk.label('M3', XM2 + 2.0, YBUS, OUTS[4][0])
+    dk.label('M3', XM1 - 2.0, YBUS, OUTS[4][1])
+    g = Draw(ly, top)
+    x_edge = WT - X_SPINE + 2.8          # the ring's east edge (stage 2's vss spine)
+    x_p, x_n = WT - XB_M1, WT - XB_M2    # where the lanes end (stage 2's bases)
+    x_turn = WT - XD_N + 0.95            # past stage 2 -> 3's s_n drop and stage 3 -> 4's lanes
+    g.hline('M5', x_n - 0.15, x_edge, Y_LN, 0.3)
+    g.hline('M5', x_p - 0.15, x_turn + 0.15, Y_LP, 0.3)
+    g.vline('M5', x_turn, -Y_LN - 0.15, Y_LP + 0.15, 0.3)
+    g.hline('M5', x_turn - 0.15, x_edge, -Y_LN, 0.3)
+    g.label('M5', x_edge - 0.3, Y_LN, 'xn')
+    g.label('M5', x_edge - 0.3, -Y_LN, 'xp')
 
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
-    for m, n in enumerate(VNETS[1:]):
+    for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd')]):
         ybus[n] = Y_BUS0 - 0.42 * m
     for n, x in XV.items():
         ys = [y for (nn, lay, y) in LINES if nn == n]
-        ylo = ybus.get(n, Y_BUS0 + 1.0)
+        ylo = min(ybus.get(n, Y_BUS0 + 1.0 if n == 'ib' else -max(ys)), -max(ys))
+        if n == 'ib':                    # down to the reference under tile 4
+            ylo = min(ylo, -ytop - 6.0 - 0.75)
         d.vline('M4', x, ylo - 0.2, max(ys) + 0.2, 0.3)
         for (nn, lay, y) in LINES:
             if nn != n:
@@ -578,7 +741,8 @@ def draw_top(ly, tile, ytop):
     ym = -ytop - 6.0
     sx, xpc = mosrow(d, xm, ym, WU, LU, 10, [('vss', 'down') if k % 2 == 0 else ('ib', 'up')
                                               for k in range(11)], ['down'] * 10,
-                     {'vss': ('M1', ym - 1.3), 'ib': ('M2', ym + WU + 0.55)}, {'down': ym - 0.55})
+                     {'vss': ('M1', ym - 1.3), 'ib': ('M2', ym + WU + 0.55)}, {'down': ym - 0.55},
+                     dummies=True)
     d.hline('M1', -WT + X_SPINE, sx[-1] + 0.08, ym - 1.3, 0.6)
     d.ptap(xm, sx[-1], ym - 1.3)
     d.hline('M2', XV['ib'] - 0.2, sx[-1] + 0.2, ym + WU + 0.55, 0.2)
@@ -587,7 +751,9 @@ def draw_top(ly, tile, ytop):
     d.stack(XV['ib'], ym - 0.55, 3, 4)
     d.label('M2', xm + 3.0, ym + WU + 0.55, 'ib')
     # the tile spines reach down to the reference's rail
-    d.vline('M1', -WT + X_SPINE, Y_VSSR, -ytop + 0.5, 1.0)
+    d.vline('M1', -WT + X_SPINE, min(Y_VSSR, ym - 1.6), -ytop + 0.5, 1.0)
+    global YTOP2
+    YTOP2 = ytop
     draw_strip(d, ybus)
     return top, None
 
@@ -605,6 +771,228 @@ def pullup(d, x0, node_y):
     return x0 + 0.75
 
 
+# the fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
+K2 = [1, 1, 1, 1, 2, 4, 8]
+# (name, input's y, unit NMOS w, unit PMOS w): i1 fj -> aj, i2 aj -> bj, dp aj -> fjp, dn bj -> fjn
+INV2 = [('i1', -136.9, 0.3, 0.6), ('i2', -136.1, 0.3, 0.6), ('dp', -136.1, 0.5, 1.0),
+        ('dn', -135.3, 0.5, 1.0)]
+Y_A2, Y_B2 = -136.1, -135.3          # the aj and bj lines (Metal2)
+LINE_MIM2 = {0: 2.85, 1: 2.63, 2: 2.14}            # xcljp/xcljn: cap_cmim sides (um)
+PIN_MIM2 = {0: 2.46, 1: 2.46, 2: 2.46, 3: 2.46, 4: 2.28, 5: 1.86}   # xcij
+
+
+def mim(d, x, y, side, ytv):
+    """a cap_cmim of side `side` at (x, y) (MIM's corner): its top plate through TopMetal1 and a
+    TopVia1 below the bottom plate at (x + side / 2, ytv) onto Metal5 and down to Metal4 there;
+    its bottom plate (Metal5, 0.6 um beyond the MIM) through a Via4 in its right margin down to
+    Metal1 at (x + side + 0.3, y + side / 2). Returns the two points."""
+    d.place('cmim', x, y, w=um(side), l=um(side))
+    xc = x + side / 2
+    d.box('TM1', xc - 0.82, ytv - 0.82, xc + 0.82, y + min(side, 1.8))
+    d.via(5, xc, ytv)
+    d.box('M5', xc - 0.31, ytv - 0.31, xc + 0.31, ytv + 0.31)
+    d.stack(xc, ytv, 4, 5)
+    xb, yb = x + side + 0.3, y + side / 2
+    d.stack(xb, yb, 1, 5)
+    return (xc, ytv), (xb, yb)
+
+
+def drivers2(d, ybus):
+    """seven columns: bit j's inverters side by side (NMOS under the vss... vdl rows of the strip),
+    the gates on poly contacts left of each device (lv fingers leave no room between strips), aj
+    and bj on Metal2; above the vdl rail each column's cap_cmim loads: the pin's (fj) and, for bits
+    0 to 2, the lines' (fjp, fjn), their bottom plates on a vss rail above them"""
+    y_mvss = Y_VDDR + 24.0
+    d.hline('M1', XD0, -WT + X_SPINE, y_mvss, 0.6)
+    d.ptap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, y_mvss)
+    for j, k in enumerate(K2):
+        x0 = XD0 + DCOL * j
+        xs = []
+        for i, (name, yg, un, up) in enumerate(INV2):
+            X = x0 + 0.6 + 2.6 * i
+            wn, wp = un * k, up * k
+            ng = 2 if wp >= 4 else 1
+            wnf, wpf = wn / ng, wp / ng
+            pl = 0.13 + 0.38
+            d.place('pmos', X, Y_PTOP - wpf, w=um(wp), l=um(0.13), ng=ng)
+            d.place('nmos', X, Y_NTOP - wnf, w=um(wn), l=um(0.13), ng=ng)
+            for sg in range(0, ng + 1, 2):       # sources: PMOS up to vdl, NMOS down to vss
+                d.vline('M1', X + 0.15 + pl * sg, Y_PTOP, Y_VDDR, 0.16)
+                d.vline('M1', X + 0.15 + pl * sg, Y_VSSR, Y_NTOP - wnf, 0.16)
+            xdr = X + 0.15 + pl
+            d.vline('M1', xdr, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
+            for f in range(ng):
+                gx = X + 0.34 + pl * f
+                d.box('GatPoly', gx, Y_NTOP + 0.1, gx + 0.13, Y_PTOP - wpf - 0.1)
+            d.box('GatPoly', X - 0.35, yg - 0.15, X + 0.34 + pl * (ng - 1) + 0.13, yg + 0.15)
+            d.pcont(X - 0.2, yg)
+            xs.append((X - 0.2, xdr))
+        (g1, a), (g2, b), (g3, fp), (g4, fn) = xs
+        d.label('M1', g1, INV2[0][1], 'f%d' % j)
+        d.stack(a, Y_A2, 1, 2)
+        d.via(1, g2, Y_A2)
+        d.via(1, g3, Y_A2)
+        d.hline('M2', a - 0.19, g3 + 0.19, Y_A2, 0.2)
+        d.stack(b, Y_B2, 1, 2)
+        d.via(1, g4, Y_B2)
+        d.hline('M2', g4 - 0.19, b + 0.19, Y_B2, 0.2) if g4 < b else \
+            d.hline('M2', b - 0.19, g4 + 0.19, Y_B2, 0.2)
+        bus_out(d, fp, Y_O1, 'f%dp' % j, ybus)
+        bus_out(d, fn, Y_O1, 'f%dn' % j, ybus)
+        # loads above the vdl rail, one above the other, each centred on its node's own Metal4
+        # riser: the pin's (fj), then the lines' (fjp, fjn) for bits 0 to 2
+        loads = []
+        if j in PIN_MIM2:
+            loads.append((g1, INV2[0][1], PIN_MIM2[j]))
+        if j in LINE_MIM2:
+            loads.append((fp, Y_O1, LINE_MIM2[j]))
+            loads.append((fn, Y_O1, LINE_MIM2[j]))
+        for n, (xn, yn, side) in enumerate(loads):
+            ym = Y_VDDR + 4.0 + 6.7 * n
+            (xt, yt), (xb, yb) = mim(d, xn - side / 2, ym, side, ym - 1.3)
+            d.vline('M1', xb, yb, y_mvss, 0.3)
+            d.stack(xn, yn, 1, 4)
+            d.vline('M4', xn, yn, yt, 0.3)
+
+
+def free_y(y0, y1, step=0.1, gap=0.7):
+    """a y in [y0, y1] at least `gap` from every line of LINES (either half): for a Metal3 wire
+    across the strip's vertical lines"""
+    used = [abs(y) for (n, lay, y) in LINES] + [-abs(y) for (n, lay, y) in LINES]
+    y = y0
+    while y <= y1:
+        if all(abs(y - u) >= gap for u in used):
+            return y
+        y += step
+    raise SystemExit('no free y for a wire across the strip between %g and %g' % (y0, y1))
+
+
+def bias2(d, xvd, ytop):
+    """the DAC's bias and its 1.2 V rail, above the decoder's pull-ups (the strip's free top-left):
+    row A mdr (the units' reference diode, gd), mcp (pd) and mbl (vdl's bias), gates on ib;
+    row B mrp (vgr over nr) and the follower mfl (vddh -> vdl); row C the hv PMOS mirror pd, po1,
+    po2 (one n-well on vddh); rpr (rppd, 2 x 73 um in series) at the west edge; the cap_cmim
+    decouplings above (cdl 4 x 40 um, cgr 25 um, cgd 10 um). Each net has a Metal4 spine at the
+    block's east side; vdl goes down to the drivers' rail on Metal5 west of the strip, ib and gd
+    across the strip's lines on Metal3 to theirs, vddh on the Metal5 line from the strip's rail,
+    vss on Metal1 rails to the tile's spine"""
+    x_vss = -WT + X_SPINE                        # the tile's vss spine
+    nets = ['ib', 'gd', 'pd', 'vgr', 'nr', 'vdl']
+    xs_ = {n: xvd - 2.0 - 0.8 * i for i, n in enumerate(nets)}
+    y_lo, y_hi = Y_RES + RP_L / 2 + 4.0, ytop - 40.0
+    for n, x in xs_.items():
+        d.vline('M4', x, y_lo, ytop - 1.0, 0.3)
+    # vddh: the strip's Metal5 line on up
+    d.vline('M5', xvd, Y_VDD_HI, ytop - 1.0, 0.6)
+    xb0 = XD0 + 4.5
+
+    def track(net, y, x0):
+        """a Metal2 track at y from x0 east to its net's spine (vddh: to the Metal5 line)"""
+        xe = xvd if net == 'vddh' else xs_[net]
+        d.hline('M2', x0 - 0.2, xe + 0.2, y, 0.2)
+        d.stack(xe, y, 2, 5 if net == 'vddh' else 4, skip=(2,))
+
+    def gate_to(net, xpc, yb, ytr=None):
+        """a row's gate bar contact (Metal3 at (xpc, yb)) to its net: along Metal3 to the spine,
+        or (a diode) on Metal3 to its own track at ytr"""
+        if ytr is None:
+            d.hline('M3', xpc - 0.2, xs_[net] + 0.2, yb, 0.3)
+            d.stack(xs_[net], yb, 3, 4)
+        else:
+            d.vline('M3', xpc, min(yb, ytr), max(yb, ytr), 0.3)
+            d.stack(xpc, ytr, 2, 3, skip=(2,))
+
+    def vss_rail(y, x0, x1):
+        d.hline('M1', x0, x_vss, y, 0.6)
+        d.ptap(xb0 - 0.3, x1, y)           # inside the block's thick-oxide region
+
+    # ---- row A: mdr (gd), mcp (pd), mbl (vdl); sources on the vss rail
+    ya = y_lo + 2.0
+    vss_rail(ya - 1.3, XD0, xb0 + 80.0)
+    rows = [('mdr', xb0, WD, LD, 10, ['vss', 'gd'], 'gd', 0.55),
+            ('mcp', xb0 + 47.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
+            ('mbl', xb0 + 54.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
+    for name, x0, wf, l, ng, (sn, dn), gn, dy in rows:
+        strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
+        tr = {sn: ('M1', ya - 1.3), dn: ('M2', ya + wf + dy)}
+        sx, xpc = mosrow(d, x0, ya, wf, l, ng, strips, ['down'] * ng, tr, {'down': ya - 0.55})
+        track(dn, ya + wf + dy, sx[1])
+        gate_to(gn, xpc, ya - 0.55, ya + wf + dy if gn == dn else None)
+    # ---- row B: mrp (vgr = drain = gate, source nr), mfl (drain vddh, source vdl, gate vgr)
+    yb = ya + 10.0
+    vss_rail(yb - 2.6, XD0, xb0 + 40.0)
+    rows = [('mrp', xb0, 10.0, 0.45, 6, ['nr', 'vgr'], 'vgr', -1.3),
+            ('mfl', xb0 + 9.0, 10.0, 0.45, 12, ['vdl', 'vddh'], 'vgr', -1.75)]
+    for name, x0, wf, l, ng, (sn, dn), gn, ys_ in rows:
+        strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
+        tr = {sn: ('M2', yb + ys_), dn: ('M2', yb + wf + (0.55 if name == 'mrp' else 1.0))}
+        sx, xpc = mosrow(d, x0, yb, wf, l, ng, strips, ['down'] * ng, tr, {'down': yb - 0.55})
+        track(sn, yb + ys_, sx[0] if sn != 'nr' else XD0 + 1.05)
+        track(dn, tr[dn][1], sx[1])
+        gate_to(gn, xpc, yb - 0.55, tr[dn][1] if gn == dn else None)
+    # ---- rpr: nr -> 2 x 73 um rppd in series -> vss, west of the rows
+    seg = 73.0
+    for u in (0.5, 2.0):
+        d.place('rppd', XD0 + 0.3 + u, ya, w=um(0.5), l=um(seg), b=0)
+    d.box('M1', XD0 + 0.82, ya + seg + 0.13, XD0 + 2.78, ya + seg + 0.43)
+    d.vline('M1', XD0 + 2.55, ya - 1.3, ya - 0.13, 0.3)          # second foot on the vss rail
+    d.stack(XD0 + 1.05, ya - 0.28, 1, 3)
+    d.vline('M3', XD0 + 1.05, ya - 0.28, yb - 1.3, 0.3)
+    d.stack(XD0 + 1.05, yb - 1.3, 2, 3, skip=(2,))
+    # ---- row C: pd + po1 (one PCell, strips pd vddh gd), po2 (vddh vgr); gates pd; n-well on vddh
+    yc = yb + 16.0
+    x0 = xb0 + 2.0
+    pw, pl_ = 16.0, 2.0
+    sx, xpc = mosrow(d, x0, yc, pw, pl_, 2, [('pd', 'down'), ('vddh', 'up'), ('gd', 'down')],
+                     ['down'] * 2, {'pd': ('M2', yc - 1.3), 'vddh': ('M2', yc + pw + 0.55),
+                                    'gd': ('M2', yc - 1.75)}, {'down': yc - 0.55}, kind='pmosHV')
+    track('pd', yc - 1.3, sx[0])
+    track('vddh', yc + pw + 0.55, sx[1])
+    track('gd', yc - 1.75, sx[2])
+    gate_to('pd', xpc, yc - 0.55, yc - 1.3)
+    x2 = xpc + 2.0
+    sx2, xpc2 = mosrow(d, x2, yc, pw, pl_, 1, [('vddh', 'up'), ('vgr', 'down')], ['down'],
+                       {'vddh': ('M2', yc + pw + 0.55), 'vgr': ('M2', yc - 2.2)},
+                       {'down': yc - 0.55}, kind='pmosHV')
+    track('vgr', yc - 2.2, sx2[1])
+    gate_to('pd', xpc2, yc - 0.55, yc - 1.3)
+    d.hline('M2', xpc - 0.2, xpc2 + 0.2, yc - 1.3, 0.2)
+    xe = xpc2 + 0.8
+    d.box('NW', x0 - 1.2, yc - 0.9, xe + 0.9, yc + pw + 2.7)
+    d.box('pSD', x0 - 0.3, yc - 0.45, xpc2 - 0.2, yc + pw + 0.45)
+    d.ntap(x0 - 0.5, xe, yc + pw + 1.6)
+    d.vline('M1', sx[1], yc + pw + 0.55, yc + pw + 1.6, 0.16)
+    # one thick-oxide region over the block's hv devices
+    d.box('TGO', XD0 + 3.8, ya - 2.0, xb0 + 82.0, yc + pw + 3.1)
+    # ---- decoupling: cdl (4 x 40 um), cgr (25 um), cgd (10 um) above the rows
+    ym0 = yc + pw + 6.0
+    caps = [(XD0 + 4.0, ym0, 40.0, 'vdl'), (XD0 + 46.0, ym0, 40.0, 'vdl'),
+            (XD0 + 4.0, ym0 + 44.5, 40.0, 'vdl'), (XD0 + 46.0, ym0 + 44.5, 40.0, 'vdl'),
+            (XD0 + 91.0, ym0 + 2.0, 25.0, 'vgr'), (XD0 + 91.0, ym0 + 32.0, 10.0, 'gd')]
+    for x, y, side, net in caps:
+        (xt, yt), (xb_, yb_) = mim(d, x, y, side, y - 1.3)
+        d.stack(xt, yt, 3, 4)
+        d.hline('M3', xt - 0.2, xs_[net] + 0.2, yt, 0.3)
+        d.stack(xs_[net], yt, 3, 4)
+        d.hline('M1', xb_ - 0.2, x_vss, yb_, 0.6)
+    # ---- ib and gd across the strip's lines to their own (Metal3, where no line runs)
+    for n in ('ib', 'gd'):
+        y = free_y(ya + 3.0 + (0 if n == 'ib' else 3.0), ytop - 2.0)
+        d.hline('M3', xs_[n] - 0.2, XV[n] + 0.2, y, 0.3)
+        d.stack(xs_[n], y, 3, 4)
+        d.stack(XV[n], y, 3, 4)
+        d.vline('M4', XV[n], 0.0, y + 0.2, 0.3)       # the strip's line on up to it
+    # ---- vdl: Metal5 west of the strip down to the drivers' rail
+    xw = XD0 - 2.5
+    yv = ya + 3.0
+    d.stack(xs_['vdl'], yv, 4, 5)
+    d.hline('M5', xw - 0.5, xs_['vdl'] + 0.2, yv, 0.6)
+    d.vline('M5', xw, Y_VDDR, yv + 0.3, 1.0)
+    d.hline('M1', xw - 0.3, XD0 + 0.5, Y_VDDR, 0.5)
+    d.stack(xw, Y_VDDR, 1, 5)
+    d.label('M5', xw, yv - 10.0, 'vdl')
+
+
 def bus_out(d, x, y, net, ybus):
     """a node (Metal1 at (x, y)) to its vertical line: Metal3 down to its bus track, Metal2 east"""
     d.stack(x, y, 1, 3)
@@ -617,14 +1005,18 @@ def bus_out(d, x, y, net, ybus):
 def draw_strip(d, ybus):
     """pull-ups over their circuits: seven fine-bit drivers, then the band decoder's seven gates"""
     xe = XD0 + 7 * DCOL + 7 * KCOL
-    d.hline('M1', XD0, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
+    xd = XD0 + 7 * DCOL                      # the decoder's first column
+    # the drivers' rail is vdl (lv CMOS), the decoder's vddh
+    d.hline('M1', XD0, xd - 0.6, Y_VDDR, 0.5)
+    d.hline('M1', xd + 0.2, XV[VNETS[-1]] - 0.6, Y_VDDR, 0.5)
     d.ntap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, Y_VDDR)
     d.box('NW', XD0 - 0.3, Y_PTOP - 4.0 - 0.7, XD0 + 7 * DCOL - 0.1, Y_VDDR + 0.7)
     d.hline('M1', XD0, -WT + X_SPINE, Y_VSSR, 0.5)
     d.ptap(XD0 + 0.2, xe - 0.2, Y_VSSR)
-    # one thick-oxide region over every hv device of the strip, one pSD over its PMOS row
-    d.box('TGO', XD0 - 0.6, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
-    d.box('pSD', XD0 + 2.0, Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
+    # one thick-oxide region over the decoder (the strip's hv devices), one pSD over the drivers'
+    # PMOS row
+    d.box('TGO', xd + 0.4, Y_VSSR + 0.75, xe + 0.6, Y_PTOP + 0.62)
+    d.box('pSD', XD0 + 0.1, Y_PTOP - 4.4, XD0 + 7 * DCOL - 0.5, Y_PTOP + 0.4)
     # vddh: the rail up to the tiles' Metal5 rails
     xvd = XV[VNETS[-1]] - 1.0
     d.stack(xvd, Y_VDDR, 1, 5)
@@ -635,39 +1027,8 @@ def draw_strip(d, ybus):
         d.box('M5', xvd - 1.1, sgn * Y_VDD_LO, -WT + 0.5, sgn * Y_VDD_HI)
     d.label('M5', xvd, 0.0, 'vddh')
     d.label('M1', -WT + X_SPINE - 1.0, 0.0, 'vss')
-    # -- fine-bit drivers: fj -> fjs (mf under the pull-up), fjp = inv(fjs), fjn = inv(fjp)
-    for j, (wp, wn) in enumerate(DRV):
-        x0 = XD0 + DCOL * j
-        ng = 2 if wp >= 4 else 1
-        wpf, wnf = wp / ng, wn / ng
-        pullup(d, x0, Y_G1)
-        # mf: drain fjs, gate fj (the port), source vss
-        d.place('nmosHV', x0 + 0.3, Y_NTOP - 1.0, w=um(1.0), l=um(LS), ng=1)
-        d.vline('M1', x0 + 0.45, Y_VSSR, Y_NTOP - 1.0, 0.16)
-        d.vline('M1', x0 + 1.28, Y_NTOP, Y_G1, 0.16)
-        d.stack(x0 + 1.28, Y_G1, 1, 2, skip=(2,))
-        d.box('GatPoly', x0 + 0.64, Y_FP - 0.15, x0 + 1.09, Y_NTOP - 1.0 - 0.1)
-        d.pcont(x0 + 0.865, Y_FP)
-        d.label('M1', x0 + 0.865, Y_FP, 'f%d' % j)
-        d.hline('M2', x0 + 0.6, x0 + 2.3 + 0.565 + 0.2, Y_G1, 0.2)
-        for k, X in enumerate((x0 + 2.3, x0 + 4.8)):
-            d.place('pmosHV', X, Y_PTOP - wpf, w=um(wp), l=um(LS), ng=ng)
-            d.place('nmosHV', X, Y_NTOP - wnf, w=um(wn), l=um(LS), ng=ng)
-            for s in range(0, ng + 1, 2):        # sources: PMOS up to vddh, NMOS down to vss
-                d.vline('M1', X + 0.15 + 0.83 * s, Y_PTOP, Y_VDDR, 0.16)
-                d.vline('M1', X + 0.15 + 0.83 * s, Y_VSSR, Y_NTOP - wnf, 0.16)
-            d.vline('M1', X + 0.98, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
-            for f in range(ng):                  # common gate: poly from NMOS to PMOS
-                gx = X + 0.34 + 0.83 * f
-                d.box('GatPoly', gx, Y_NTOP + 0.1, gx + LS, Y_PTOP - wpf - 0.1)
-            yg = Y_G1 if k == 0 else Y_G2
-            if ng == 2:
-                d.box('GatPoly', X + 0.34, yg - 0.15, X + 1.62, yg + 0.15)
-            d.pcont(X + 0.565, yg)
-        d.via(1, x0 + 2.865, Y_G1)                # fjs onto inverter 1's gate
-        d.hline('M1', x0 + 3.28, x0 + 4.8 + 0.565, Y_G2, 0.2)   # fjp onto inverter 2's gate
-        bus_out(d, x0 + 3.28, Y_O1, 'f%dp' % j, ybus)
-        bus_out(d, x0 + 5.78, Y_O1, 'f%dn' % j, ybus)
+    drivers2(d, ybus)
+    bias2(d, xvd, YTOP2)
     # -- band decoder: bt_k pulled down while the code exceeds k
     for m, ci in enumerate(Y_CIN):
         d.hline('M2', XD0 + 7 * DCOL, xe, ci, 0.2)
@@ -693,6 +1054,9 @@ def draw_strip(d, ybus):
         d.hline('M1', min(bts) - 0.08, max(bts) + 0.08, Y_J, 0.2)
         d.stack(x0 + 0.75, Y_J, 1, 2)
         bus_out(d, max(bts), Y_J, 'bt%d' % k, ybus)
+
+
+YTOP2 = 0.0
 
 
 def main():
