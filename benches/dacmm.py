@@ -1,27 +1,42 @@
 """Bench dacmm: the fine DAC's current steps at its major carries over fixed-seed mismatch
 samples of the ring, at DC, and the ring's own LSB near 3.2 GHz to give them in % of the frequency.
 
-Circuit (DC): the ring alone (the netlist that signoff hands over for cell ring: the extraction
-where the ring is drawn, which holds the schematic's devices, or the schematic), its reference
-fed 50 uA from vddh by a bench current source (the bandgap's mirror output, as the ring's own
-operating point is taken), the band code at 0 (the band bank holds no DC current) and the fine
-code set by seven bench sources. The fine code follows a swept index: the index runs over the
-measured codes (both sides of every carry of 3 bits or more, 7/8 ... 119/120, and the ends 0
-and 127), and between two measured codes the bits that change flip one at a time, each in its
-own eighth of the interval (a B source's pwl of the index), so that the DC sweep, at INDEX_STEP a
-point, reaches every code from the last solution through single-bit steps; only the points at
-whole indices are read. (Bits moved together and linearly, as first written, left the local-domain
-DAC of the ring's next design with no operating point at index 1.5 of its first sample:
-docs/failures/dacmm-dc-cost.md.) Each stage's main-pair
-current, the two emitter currents of qkm1 and qkm2, is what the stage's main tail carries at DC:
-the tail's fixed units and the DAC units that the code steers there.
-
+Circuit (DC): the fine DAC and its bias alone, a deck the bench cuts from the text of the ring's
+subcircuit in analog/ring.sp (dac_subckt; so a fault's patch or an edit of the ring flows through):
+every device of the ring but the HBTs, the stage loads, the band bank and the band decoder, i.e.
+every device joined to the tail nodes tm1..tm4, tl1..tl4 through nodes other than the supplies:
+the reference mref, the tails' mirrors, the steering pairs, the unit sinks, their reference gd and
+its bias, the bit drivers with their local rail vdl and their line and pin loads. Each tail node is
+held by a voltage source at the whole nominal ring's operating voltage (one op of the schematic
+ring, corner's plain header, 50 uA into ib, band 0, fine FINE_MID, in this bench: tail_voltages);
+a main tail's source current is the readout: what the stage's main pair carries at DC, the tail's
+fixed units and the DAC units that the code steers there. The held voltage hardly matters: every
+tail 0.1 V off moves the nominal LSB by 0.02 % and no carry's step by 1e-5 LSB (by hand, tt,
+schematic, 2026-12-21: the failure note). The reference gets 50 uA from vddh by a
+bench current source (the bandgap's mirror output), and seven bench sources set the fine code.
+At DC an extraction adds only capacitance (the project extracts capacitance only),
+so the schematic's devices give the extracted ring's DC currents: the DC part runs on the
+schematic whatever signoff hands over; the LSB in % below runs on the netlist signoff hands over
+(the extraction where the ring is drawn). The whole ring's DC point took 40 to 51 CPU seconds a
+mismatch sample (the HBTs' balanced point and self-heating nodes); this deck takes 1.2 (`signoff
+sim signoff/emilc.toml dacmm --corner tt --schematic`, 2026-12-21: 120 CPU s for the 100 samples,
+3.4 CPU minutes for the bench; docs/failures/dacmm-dc-cost.md). The two agree sample by sample where their mismatch draws are
+the same: with the dropped devices parked on vss in their places (dac_subckt(park=True); the kit
+draws each device's mismatch in netlist order, so dropping devices gives the kept ones other
+draws, other but equally valid samples), 32 samples' carry steps matched the whole ring's within
+0.0005 LSB (the failure note gives the run).
+The code index runs over the measured codes (both sides of every carry of 3 bits or more, 7/8 ...
+119/120, and the ends 0 and 127), and between two measured codes the bits that change flip one at a
+time, each in its own eighth of the interval (a B source's pwl of the index), so that a DC sweep at
+1/8 a point reaches every code from the last solution through single-bit steps (the whole ring
+needed that: docs/failures/dacmm-dc-cost.md); the DAC's deck sweeps at INDEX_STEP = 1, one point
+a code, which gave the same currents. Only the points at whole indices are read.
 Mismatch: one ngspice session (pipe mode) holds the deck with the corner's header turned into the
 kit's mismatch sections (mos_*_mismatch, res_*_mismatch, cap_*_mismatch, hbt_*_mismatch); for each
 sample, `setseed SEED` and `mc_source` load the circuit again and draw every agauss of the kit's
 devices anew, then the sweep runs. Seeds are fixed: SEEDS. A nominal session (the corner's own
-header, no mismatch) runs the same sweep once and gives one nominal LSB, (I(127) - I(0)) / 127,
-the mean of the four stages.
+header, no mismatch) runs the same sweep once on the same deck and gives one nominal LSB,
+(I(127) - I(0)) / 127, the mean of the four stages.
 
 Steps: a sample's ring step at carry c is the mean over the four stages of I(c + 1) - I(c), in
 nominal LSB (meas/dacmm_meas.py says why the stages combine by their mean). Per carry, the mean and the
@@ -50,17 +65,20 @@ import re
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, BenchError, Corner, FreeRing, NgspiceSession, bench_main,
-                      progress, ring_session)
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, NgspiceSession,
+                      bench_main, code_sources, progress, ring_session)
+import emilc_meas as meas  # noqa: E402
 import dacmm_meas as dacmm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 import lockmatch as lm  # noqa: E402
 
 TARGET = 3.2e9
 SEEDS = list(range(1, 101))     # one sample a seed
-INDEX_STEP = 0.125              # sweep points a measured code: 8
-# The three sessions follow one another and end on the long one (the samples: about 54 CPU seconds a
-# sample, docs/failures/dacmm-dc-cost.md), the pool's "long" class (benchlib.ngspice_slot)
-PRIORITY = "long"
+# one sweep point a measured code: with the tails held, the deck finds each code from the last one
+# with every changed bit flipped at once (100 samples at tt, 2026-12-21: the same currents within
+# 0.0006 uA as at 0.125, the single-flip walk that the whole ring needed, in 116 against 320 CPU s)
+INDEX_STEP = 1.0
+# The sessions follow one another (tails, nominal DAC, the ring's LSB, the samples)
+PRIORITY = "normal"
 STAGES = dacmm.STAGES
 CARRIES = dacmm.carry_codes(FINE_BITS, 3)
 CODES = dacmm.measured_codes(CARRIES, FINE_BITS)
@@ -100,7 +118,7 @@ def plain_header(text):
 def bit_sources(codes, bits=FINE_BITS):
     """B sources bf0..bf6 on nodes f0..f6: bit j of codes[i] (0 or vdd) at index i; between i and
     i + 1 a bit that changes flips within 0.001 at i + (j + 0.5) / 8, each bit in its own eighth,
-    so that a sweep at INDEX_STEP flips one bit a point and no bit ever sits between levels (a pwl
+    so that a sweep at 1/8 a point flips one bit a point and no bit ever sits between levels (a pwl
     of v(idx))."""
     lines = []
     for bit in range(bits):
@@ -115,44 +133,229 @@ def bit_sources(codes, bits=FINE_BITS):
     return "\n".join(lines)
 
 
+# ---- the DC deck: the fine DAC and its bias alone, cut from the ring's subcircuit text -----------
+
+RING_SP = ROOT / "analog" / "ring.sp"
+SUPPLIES = ("vddh", "vss", "0")
+# nodes a kit device has, by model (the kit's subcircuits); a model not listed raises
+KIT_NODES = {"npn13g2": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4,
+             "rppd": 3, "rsil": 3, "cap_cmim": 2}
+TAILS = [f"tm{k}" for k in range(1, STAGES + 1)] + [f"tl{k}" for k in range(1, STAGES + 1)]
+DAC_PORTS = ["vddh", "vss", "ib"] + [f"f{j}" for j in range(FINE_BITS)]
+
+
+def subckt_lines(text, name="ring"):
+    """The ports and the body lines of subcircuit `name` in a netlist's text (continuation lines
+    joined, comments and blank lines left out). No such subcircuit, or no .ends, raises."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    head = None
+    for i, line in enumerate(joined):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            head = i
+            break
+    if head is None:
+        raise BenchError(f"no .subckt {name} in the ring's netlist")
+    ports = [w for w in joined[head].split()[2:] if "=" not in w]
+    body = []
+    for line in joined[head + 1:]:
+        words = line.split()
+        if words and words[0].lower() == ".ends":
+            return ports, body
+        if words and not line.lstrip().startswith("*"):
+            body.append(line.strip())
+    raise BenchError(f".subckt {name} has no .ends")
+
+
+def instance(line):
+    """(name, nodes, model) of a kit device's instance line 'xNAME n1 .. nk MODEL key=value ...'.
+    A line that is no x instance, a model not in KIT_NODES or the wrong number of nodes raises."""
+    words = line.split()
+    if not words[0].lower().startswith("x"):
+        raise BenchError(f"the ring holds a line the DAC deck does not read: {line!r}")
+    plain = [w for w in words[1:] if "=" not in w]
+    if not plain or "=" in " ".join(words[1:len(plain) + 1]):
+        raise BenchError(f"garbled instance line in the ring: {line!r}")
+    model = plain[-1]
+    count = KIT_NODES.get(model.lower())
+    if count is None:
+        raise BenchError(f"{words[0]}: model {model!r} is no kit device the DAC deck knows")
+    if len(plain) - 1 != count:
+        raise BenchError(f"{words[0]}: {len(plain) - 1} nodes, a {model} has {count}: {line!r}")
+    return words[0], [n.lower() for n in plain[:-1]], model
+
+
+def _check_dac(kept):
+    """Each stage's tails and DAC complete among the kept devices: tmk and tlk each fed by a mirror
+    on ib, and for every bit j a steering pair (tmk / tlk) of m = 2^j on one node that a sink of
+    m = 2^j on gd pulls down. Anything missing raises."""
+    def mult(line):
+        found = re.search(r"(?i)\bm\s*=\s*(\d+)", line)
+        return int(found.group(1)) if found else 1
+    devices = [(instance(line), line) for line in kept]
+    for k in range(1, STAGES + 1):
+        tm, tl = f"tm{k}", f"tl{k}"
+        for tail in (tm, tl):
+            if not any(nodes[0] == tail and nodes[1] == "ib" for (_, nodes, _), _ in devices):
+                raise BenchError(f"no tail mirror on ib drives {tail}")
+        for j in range(FINE_BITS):
+            want = 1 << j
+            sides = {}
+            for (_, nodes, _), line in devices:
+                if nodes[0] in (tm, tl) and nodes[1] == (f"f{j}p" if nodes[0] == tm else f"f{j}n") and mult(line) == want:
+                    sides.setdefault(nodes[2], set()).add(nodes[0])
+            common = [u for u, seen in sides.items() if seen == {tm, tl}]
+            if len(common) != 1:
+                raise BenchError(f"stage {k}, bit {j}: no steering pair of m={want} to {tm} and {tl}")
+            sink = [1 for (_, nodes, _), line in devices if nodes[0] == common[0] and nodes[1] == "gd" and mult(line) == want]
+            if len(sink) != 1:
+                raise BenchError(f"stage {k}, bit {j}: no unit sink of m={want} on gd under node {common[0]}")
+
+
+def dac_subckt(text, name="ring", new="ring_dac", park=False):
+    """The fine DAC and its bias alone, as subcircuit `new`, from the text of the ring's subcircuit:
+    every device of the ring except the HBTs (npn13G2) and whatever hangs on them outside the
+    tails, i.e. every device connected to the tail nodes tm1..tm4, tl1..tl4 through nodes other
+    than the supplies (vddh, vss): the tail mirrors, the steering pairs, the unit sinks, the DAC's
+    reference and its bias, the bit drivers with their local rail and loads, the reference mref.
+    Dropped: the HBTs, the stage loads and band bank (on the HBTs' collectors and bases) and the
+    band decoder (which drives only the band switches). Ports: vddh vss ib f0..f6 (the ring's own)
+    and tm1..tm4 tl1..tl4 (the tails, the ring's internal nodes, held by the deck). Kept lines are
+    the ring's own, word for word, in their order, as are its .param lines.
+    park=True keeps every dropped device in its place with all its nodes on vss (no current, and
+    the same mismatch draws in the same order as the whole ring's, for a sample-by-sample
+    comparison). Returns (text, kept names, dropped names). A missing tail, an HBT on another
+    emitter node, a kept device on an HBT's collector or base, an incomplete DAC, or a garbled
+    line raises BenchError."""
+    ports, body = subckt_lines(text, name)
+    lowered = [p.lower() for p in ports]
+    missing = [p for p in DAC_PORTS if p not in lowered]
+    if missing:
+        raise BenchError(f".subckt {name} has no port {', '.join(missing)}")
+    devices, params = [], []
+    for line in body:
+        if line.lower().startswith(".param"):
+            params.append(line)
+        elif line.startswith("."):
+            raise BenchError(f"the ring holds a line the DAC deck does not read: {line!r}")
+        else:
+            devices.append((instance(line), line))
+    hbts = [(n, nodes) for (n, nodes, model), _ in devices if model.lower() == "npn13g2"]
+    emitters = {}
+    for n, nodes in hbts:
+        emitters.setdefault(nodes[2], []).append(n)
+    for tail in TAILS:
+        if len(emitters.get(tail, [])) != 2:
+            raise BenchError(f"tail {tail} is the emitter node of {len(emitters.get(tail, []))} HBTs, not 2")
+    strange = sorted(set(emitters) - set(TAILS))
+    if strange:
+        raise BenchError(f"HBT emitters on nodes other than the tails: {', '.join(strange)}")
+    hbt_nodes = {x for _, nodes in hbts for x in (nodes[0], nodes[1])} - set(SUPPLIES)
+    others = [(n, nodes, line) for (n, nodes, model), line in devices if model.lower() != "npn13g2"]
+    reached, grow = set(TAILS), True
+    keep = set()
+    while grow:
+        grow = False
+        for n, nodes, _ in others:
+            if n not in keep and any(x in reached for x in nodes):
+                keep.add(n)
+                new_nodes = {x for x in nodes if x not in SUPPLIES} - reached
+                if new_nodes:
+                    reached |= new_nodes
+                    grow = True
+    touching = sorted(n for n, nodes, _ in others if n in keep and set(nodes) & hbt_nodes)
+    if touching:
+        raise BenchError(f"kept devices touch an HBT's collector or base: {', '.join(touching)}")
+    kept_lines, lines, dropped = [], [], []
+    for (n, nodes, model), line in devices:
+        if n in keep:
+            kept_lines.append(line)
+            lines.append(line)
+        else:
+            dropped.append(n)
+            if park:
+                words = line.split()
+                lines.append(" ".join([words[0]] + ["vss"] * len(nodes) + words[len(nodes) + 1:]))
+    _check_dac(kept_lines)
+    head = f".subckt {new} " + " ".join(DAC_PORTS + TAILS)
+    out = "\n".join([head] + params + lines + [f".ends {new}", ""])
+    return out, [n for (n, _, _), _ in devices if n in keep], dropped
+
+
 DC_CIRCUIT = """
 vh vddh 0 {{vddh}}
 vl vdd 0 {{vdd}}
 * the reference: 50 uA from vddh (the bandgap's mirror output)
 iib vddh ib 50u
-xring vddh 0 ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
+xdac vddh 0 ib f0 f1 f2 f3 f4 f5 f6 tm1 tm2 tm3 tm4 tl1 tl2 tl3 tl4 ring_dac
+* the tails held at the nominal ring's operating voltages: the main ones' currents are the readout
+{tails}
 * the code index and the fine bits that follow it
 vidx idx 0 0
 {bits}
-* a start value for the reference node (its diode at 0 V sent the HBTs' self-heating node to NaN in
-* the first Newton steps), and room for Newton's steps at each sweep point
 .nodeset v(ib)=0.76
 .options itl2=200
 """
 
+OP_CIRCUIT = """
+vh vddh 0 {vddh}
+vl vdd 0 {vdd}
+iib vddh ib 50u
+xring vddh 0 ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on ring
+""" + code_sources(0, FINE_MID) + """
+* a start value for the reference node (its diode at 0 V sent the HBTs' self-heating node to NaN in
+* the first Newton steps)
+.nodeset v(ib)=0.76
+"""
 
-def emitters(stage):
-    return (f"@q.xring.xq{stage}m1.qnpn13g2[ie]", f"@q.xring.xq{stage}m2.qnpn13g2[ie]")
+
+def tail_voltages(corner, header_text, ring_text, folder):
+    """The tails' voltages {node: V} of the whole nominal ring (the schematic's subcircuit text, no
+    mismatch) at band 0, fine FINE_MID, one op."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "ring.spice").write_text(ring_text)
+    deck = "\n".join(["EMILC dacmm: the nominal ring's tail voltages", f".include {folder / 'header.spice'}",
+                      f".include {folder / 'ring.spice'}", OP_CIRCUIT, ".end", ""])
+    with NgspiceSession(folder, deck, PRIORITY) as spice:
+        printed = spice.do("op", "print " + " ".join(f"v(xring.{t})" for t in TAILS), "destroy all")
+    out = {}
+    for t in TAILS:
+        found = re.search(rf"(?im)^\s*v\(xring\.{t}\)\s*=\s*(\S+)", printed)
+        if not found:
+            raise BenchError(f"{folder}: the op printed no v(xring.{t})")
+        out[t] = float(found.group(1))
+    if not all(0.3 < v < corner.vddh for v in out.values()):
+        raise BenchError(f"tail voltages out of reason: {out}")
+    return out
+
+
+def tail_sources(volts):
+    return "\n".join(f"v{t} {t} 0 {volts[t]:.6f}" for t in TAILS)
 
 
 def sweep(spice, name):
-    """One DC sweep over the index on the loaded circuit; returns [stage, code index] (A)."""
-    saved = " ".join(e for k in range(1, STAGES + 1) for e in emitters(k))
-    lets = [f"let im{k} = -({emitters(k)[0]} + {emitters(k)[1]})" for k in range(1, STAGES + 1)]
-    spice.do(f"save {saved}", f"dc vidx 0 {len(CODES) - 1} {INDEX_STEP:g}", *lets,
+    """One DC sweep over the index on the loaded circuit; returns [stage, code index] (A): each
+    stage's main-tail current, the current that its held source gives the node tmk."""
+    lets = [f"let im{k} = -i(vtm{k})" for k in range(1, STAGES + 1)]
+    spice.do(f"dc vidx 0 {len(CODES) - 1} {INDEX_STEP:g}", *lets,
              f"wrdata {name} " + " ".join(f"im{k}" for k in range(1, STAGES + 1)), "destroy all")
     return dacmm.read_sweep(spice.folder / name, len(CODES), STAGES)
 
 
-def dc_deck(corner, header_text, title):
-    folder = corner.dir
+def dc_deck(folder, header_text, dac_text, volts, title):
     path = folder / f"{title}_header.spice"
     path.write_text(header_text)
+    cells = folder / "dac.spice"
+    cells.write_text(dac_text)
     return "\n".join([f"EMILC dacmm: {title}, the ring's fine DAC at DC", f".include {path}",
-                      f".include {corner.netlist}", DC_CIRCUIT.format(bits=bit_sources(CODES)), ".end", ""])
+                      f".include {cells}", DC_CIRCUIT.format(bits=bit_sources(CODES), tails=tail_sources(volts)),
+                      ".end", ""])
 
 
 def ring_lsb_pct(corner):
@@ -178,8 +381,13 @@ def main():
     corner.header = corner.dir / "plain_header.spice"
     corner.header.write_text(plain_header(header))
     lines = []
+    ring_text = RING_SP.read_text()
+    dac_text, kept, dropped = dac_subckt(ring_text)
+    # the tails' voltages: the whole nominal ring's op (schematic subcircuit)
+    volts = tail_voltages(corner, plain_header(header), ring_text, corner.dir / "tails")
     # nominal DAC
-    with NgspiceSession(corner.dir / "nominal", dc_deck(corner, plain_header(header), "nominal"), PRIORITY) as spice:
+    with NgspiceSession(corner.dir / "nominal", dc_deck(corner.dir, plain_header(header), dac_text, volts, "nominal"),
+                        PRIORITY) as spice:
         nominal = sweep(spice, "nominal.txt")
     lsb, per_stage = dacmm.nominal_lsb(nominal, CODES, FINE_BITS)
     nominal_steps = dacmm.steps(nominal, CODES, CARRIES) / lsb
@@ -187,7 +395,8 @@ def main():
     lsb_pct, band, fine, count = ring_lsb_pct(corner)
     # mismatch samples, one session
     tables = []
-    with NgspiceSession(corner.dir / "samples", dc_deck(corner, mismatch_header(header), "mismatch"), PRIORITY) as spice:
+    with NgspiceSession(corner.dir / "samples", dc_deck(corner.dir, mismatch_header(header), dac_text, volts, "mismatch"),
+                        PRIORITY) as spice:
         for seed in SEEDS:
             spice.do(f"setseed {seed}", "mc_source")
             tables.append(sweep(spice, f"sample_{seed:03d}.txt"))
@@ -201,7 +410,11 @@ def main():
     nonmono = dacmm.nonmonotonic_samples(ring)
     stage_nonmono = int(np.sum(np.any(stage_lsb < 0, axis=(1, 2))))
     views = corner.views
-    lines.append(f"* dacmm at {corner.name} ({views}, ngspice): {len(SEEDS)} mismatch samples (seeds {SEEDS[0]}.."
+    lines.append(f"* DC deck: the fine DAC and its bias cut from {RING_SP.relative_to(ROOT)} (schematic devices; "
+                 f"{len(kept)} kept, {len(dropped)} dropped: HBTs, stage loads, band bank and decoder), tails held at "
+                 "the nominal ring's op at band 0 fine " + str(FINE_MID) + ": "
+                 + " ".join(f"{t} {volts[t]:.4f}" for t in TAILS) + " V")
+    lines.append(f"* dacmm at {corner.name} (LSB in %: {views}; DC: schematic, ngspice): {len(SEEDS)} mismatch samples (seeds {SEEDS[0]}.."
                  f"{SEEDS[-1]}, the kit's mismatch sections, one session, setseed and mc_source a sample), DC sweep "
                  f"over {len(CODES)} codes")
     lines.append(f"* nominal LSB {lsb * 1e6:.4f} uA (stages " + ", ".join(f"{x * 1e6:.4f}" for x in per_stage)

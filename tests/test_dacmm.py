@@ -234,3 +234,108 @@ def test_bit_sources_at_whole_indices_are_the_codes():
         assert all(b > a for a, b in zip(xs, xs[1:]))
         for i, code in enumerate(codes):
             assert np.interp(i, xs, ys) == (code >> bit) & 1
+
+
+# ---- the DC deck: the fine DAC and its bias cut from the ring's subcircuit text ---------------------
+
+RING = (CASES / "dacmm_ring.sp").read_text()
+
+
+def kept_lines(text):
+    return [line for line in text.splitlines() if line.startswith("x")]
+
+
+def test_dac_deck_keeps_the_dac_and_drops_the_core():
+    text, kept, dropped = bench.dac_subckt(RING)
+    assert text.splitlines()[0] == (".subckt ring_dac vddh vss ib f0 f1 f2 f3 f4 f5 f6 "
+                                    "tm1 tm2 tm3 tm4 tl1 tl2 tl3 tl4")
+    assert text.rstrip().endswith(".ends ring_dac")
+    # kept: the reference, the DAC's bias and rail, the drivers with their loads, tails, pairs, sinks
+    for name in ("xmref", "xmcp", "xpd", "xpo1", "xmdr", "xcgd", "xpo2", "xmrp", "xrpr", "xmfl", "xmbl", "xcdl",
+                 "xi1n0", "xdpp6", "xdnn6", "xcl0p", "xci5", "xm1t", "xm4l", "xm2a6", "xm3b0", "xm4u6"):
+        assert name in kept
+    # dropped: the 16 HBTs, the 8 stage loads, the 112 band units and switches, the decoder's 25
+    assert sum(n.startswith("xq") for n in dropped) == 16
+    assert {f"xr{k}{s}" for k in range(1, 5) for s in "pn"} <= set(dropped)
+    assert sum(n.startswith(("xc1", "xc2", "xc3", "xc4", "xs")) for n in dropped) == 112
+    assert {"xrt0", "xrt6", "xmt0a0", "xmt6a2"} <= set(dropped)
+    assert len(kept) + len(dropped) == len(kept_lines(RING))
+    assert len(kept) == 173 and len(dropped) == 161
+    assert not set(kept) & set(dropped)
+    # the kept lines word for word, and no node of the ring's core or band code left
+    source = {line.split()[0]: line for line in kept_lines(RING)}
+    body = kept_lines(text)
+    assert body == [source[n] for n in kept]
+    nodes = {w for line in body for w in line.split()[1:] if "=" not in w}
+    for gone in ("xp", "xn", "op", "on", "s2p", "s3n", "c0", "c2", "bt0", "b1p0"):
+        assert gone not in nodes
+    assert sum(line.startswith(".param") for line in text.splitlines()) == 3
+
+
+def test_parked_deck_keeps_every_device_in_its_place_on_vss():
+    text, kept, dropped = bench.dac_subckt(RING, park=True)
+    body = kept_lines(text)
+    assert [line.split()[0] for line in body] == [line.split()[0] for line in kept_lines(RING)]
+    parked = {line.split()[0]: line for line in body}
+    assert parked["xq1m1"] == "xq1m1 vss vss vss vss npn13G2 Nx=1"
+    assert parked["xr2p"] == "xr2p vss vss vss rppd w=2u l=3.7u b=0"
+    assert parked["xc3n6"] == "xc3n6 vss vss cap_cmim w={cb6} l={cb6}"
+    assert parked["xm1u0"] == "xm1u0 u10 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1"
+
+
+def test_missing_unit_sink_fails():
+    with pytest.raises(bench.BenchError, match="unit sink"):
+        bench.dac_subckt("\n".join(line for line in RING.splitlines() if not line.startswith("xm2u3 ")))
+
+
+def test_missing_steering_switch_fails():
+    with pytest.raises(bench.BenchError, match="steering pair"):
+        bench.dac_subckt("\n".join(line for line in RING.splitlines() if not line.startswith("xm4b5 ")))
+
+
+def test_missing_tail_mirror_fails():
+    with pytest.raises(bench.BenchError, match="tail mirror"):
+        bench.dac_subckt("\n".join(line for line in RING.splitlines() if not line.startswith("xm3l ")))
+
+
+def test_sink_of_the_wrong_size_fails():
+    with pytest.raises(bench.BenchError, match="unit sink"):
+        bench.dac_subckt(RING.replace("xm1u6 u16 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64",
+                                      "xm1u6 u16 gd vss vss sg13_hv_nmos w={wd} l={ld} m=32"))
+
+
+def test_missing_hbt_on_a_tail_fails():
+    with pytest.raises(bench.BenchError, match="tl2"):
+        bench.dac_subckt("\n".join(line for line in RING.splitlines() if not line.startswith("xq2l1 ")))
+
+
+def test_kept_device_on_the_core_fails():
+    # a tail node tied to a stage output: the DAC no longer separates from the HBTs' nodes
+    with pytest.raises(bench.BenchError, match="collector or base"):
+        bench.dac_subckt(RING.replace(".ends ring", "xbad tm1 xp vss vss sg13_hv_nmos w=1u l=1u\n.ends ring"))
+
+
+def test_garbled_ring_fails():
+    with pytest.raises(bench.BenchError, match="xm3a4"):
+        bench.dac_subckt((CASES / "dacmm_ring_garbled.sp").read_text())
+    with pytest.raises(bench.BenchError, match="no .subckt ring"):
+        bench.dac_subckt(RING.replace(".subckt ring ", ".subckt rung "))
+    with pytest.raises(bench.BenchError, match=".ends"):
+        bench.dac_subckt(RING.replace(".ends ring", ""))
+    with pytest.raises(bench.BenchError, match="model"):
+        bench.dac_subckt(RING.replace("xmcp pd ib vss vss sg13_hv_nmos", "xmcp pd ib vss vss nmos4"))
+    with pytest.raises(bench.BenchError, match="does not read"):
+        bench.dac_subckt(RING.replace("xmref ib ib", "mref ib ib"))
+
+
+def test_continuation_lines_are_joined():
+    text = RING.replace("xm1u0 u10 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1",
+                        "xm1u0 u10 gd vss vss sg13_hv_nmos\n+ w={wd} l={ld} m=1")
+    out, kept, _ = bench.dac_subckt(text)
+    assert "xm1u0 u10 gd vss vss sg13_hv_nmos  w={wd} l={ld} m=1" in out and "xm1u0" in kept
+
+
+def test_tail_sources_hold_each_tail():
+    volts = {t: 1.4 + 0.01 * i for i, t in enumerate(bench.TAILS)}
+    lines = bench.tail_sources(volts).splitlines()
+    assert lines[0] == "vtm1 tm1 0 1.400000" and lines[-1] == "vtl4 tl4 0 1.470000" and len(lines) == 8

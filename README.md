@@ -321,7 +321,7 @@ keep no cache (`docs/failures/ci-shared-bench-results.md`).
 | loop (search, the curve run at the loop's codes, the whole loop; code table beside it) | 3 | 125 (137) |
 | lockrange (slow only) | 1 | 34 (32) |
 | jitter | 3 | 30 (33) |
-| dacmm (tt only, 100 mismatch samples in one session; not in those rehearsals: 51 CPU seconds a sample on the landed DAC, 39 on the local-domain one, by hand, docs/failures/dacmm-dc-cost.md) | 1 | 65 to 90, estimated |
+| dacmm (tt only, 100 mismatch samples in one session on a deck of the fine DAC and its bias alone, tails held; 2.0 of its CPU minutes the samples, 1.3 the nominal ring's LSB; not in those rehearsals: `signoff sim signoff/emilc.toml dacmm --corner tt --schematic`, 2026-12-21; docs/failures/dacmm-dc-cost.md) | 1 | 3.4 |
 | flow (the stock OpenROAD flow on two threads, then OpenSTA; no ngspice: the CPU of the flow) | 1 | 20 (none) |
 | ringx, injx (the drawn blocks' own configurations) | 3 + 3 | 5 + 2 (5 + 2) |
 | logic (no ngspice: Verilator build, cases, Icarus) | 1 | 1 (0) |

@@ -42,11 +42,34 @@ bits that change between two codes flip one at a time, each in its own eighth of
 no bit ever sits between levels; seeds 1 and 2 then swept in 43.5 and 40.5 s (scratch deck, the
 same ring, header and codes).
 
+## Fix: the fine DAC and its bias alone, tails held
+The bench now cuts a deck of the DAC from the ring's subcircuit text (benches/dacmm.py,
+dac_subckt): every device joined to the tail nodes through nodes other than the supplies (the
+reference, the tails' mirrors, the steering pairs, the unit sinks with their reference and bias,
+the bit drivers with their rail vdl and loads: 173 of the 334 devices), no HBT, stage load, band
+unit or decoder, and each tail node held by a voltage source at the whole nominal ring's operating
+voltage (one op in the same bench: tm 1.4537 V, tl 1.5053 V at tt, band 0 fine 64, schematic).
+The main tails' source currents are the readout. Measured (ngspice by hand, schematic ring of the
+local-domain DAC, tt, 2026-12-21):
+- Held tail voltage: all eight tails moved by -0.1, -0.05, +0.05, +0.1 V on the nominal deck change
+  the LSB by -0.022, -0.011, +0.011, +0.021 % and no carry's step by more than 0.00022 LSB before
+  normalising (under 1e-5 LSB after); the main tail mirror's fixed current moves 2.7 uA per 50 mV,
+  which does not enter a step.
+- Same samples as the whole ring: the kit draws each device's mismatch in netlist order, so the
+  deck with devices dropped gives the kept ones other draws (other, equally valid samples: seeds 1
+  and 2 then differ from the whole ring's by up to 0.12 LSB at a carry). With the dropped devices
+  parked in their places on vss (dac_subckt park=True; the same draws), seeds 1..32 on the ring
+  text of the whole-ring run of 32 samples (its vdl decoupling still cap_cmim) gave every ring step
+  within 0.00047 LSB of the whole ring's, every stage's within 0.0011 LSB; at 63/64 mean 0.98598
+  against 0.98597 LSB, sigma 0.103827 against 0.103821, mean + 3 sigma 1.29746 against 1.29744 LSB;
+  0 of 32 non-monotonic in both. 188.8 CPU seconds for the 32 parked samples (5.9 s a sample).
+- The deck the bench runs (devices dropped): about 2.5 CPU seconds a sample at the 8-point sweep.
+
 ## What the bench does
-One session: `setseed N` and `mc_source` a sample (verified: seed 1 twice gave the same currents
-to all digits, seed 2 others), the 8-point sweep (one bit flip a point) with itl2 = 200 and a `.nodeset` of ib, 32
-codes (both sides of the 15 carries of 3 bits or more and the ends 0 and 127), not all 128. 100
-samples take about 90 CPU minutes (the landed ring by hand: 28 samples in 1436.7 CPU seconds): the bench runs at tt only, in the pool's "long" class, with a
-hang guard of 150 minutes, and it is the longest single run of the sign-off. What might cut it:
-fewer Newton iterations at each code step (a start from the previous sample's solution at the
-same code, or finding what in the mismatch sections slows Newton down), not tried.
+One session on the DAC's deck: `setseed N` and `mc_source` a sample (verified on the whole ring:
+seed 1 twice gave the same currents to all digits, seed 2 others), one DC point a code (every
+changed bit flipped at once: at 100 samples the same currents within 0.0006 uA as the 8-point
+single-flip walk, 116 against 320 CPU seconds, by hand and `signoff sim signoff/emilc.toml dacmm
+--corner tt --schematic --out build/dacmm-tt-sch`, 2026-12-21), 32 codes (both sides of the 15
+carries of 3 bits or more and the ends 0 and 127). The bench's time-out is the other benches' 120
+minutes; its longest part is now the nominal ring's five transients that give the LSB in %.
