@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # EMILC loop model: the parts of the ramp's peak phase error. On each corner's committed model
-# parameters (tests/cases/model_params_CORNER.txt) it runs the model's ramp scenario (0 -> 105 C
+# parameters (tests/cases/model_params_CORNER.txt) it runs the model's ramp scenario heating only (--temp-dir heat: 0 -> 105 C
 # in 10 ms, 1 % steps of vdd at 3 ms and vddh at 6 ms, down in one run and up in another) as the
-# model bench does, then the same with one cause at a time left in or taken out:
+# heating runs of the model bench, then the same with one cause at a time left in or taken out:
 #   full             the scenario as the model bench runs it
 #   ramp_alone       no supply step (--step-pct 0)
 #   vdd_step_alone   no temperature ramp (--t-end-c 0), the ring's vddh coefficient set to 0
@@ -69,7 +69,7 @@ for corner in "${corners[@]}"; do
     echo "* parameters: $(head -n 1 "$params")"
     for run in "${runs[@]}"; do
       IFS='|' read -r name file options <<< "$run"
-      cmd="$model --params $file --scenario ramp $options"
+      cmd="$model --params $file --scenario ramp --temp-dir heat $options"
       echo "* run $name: $cmd"
       text="$($cmd 2>&1)"
       rc=$?

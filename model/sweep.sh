@@ -19,7 +19,7 @@ for corner in tt slow fast; do
   for dir in up down; do
     if [ $dir = up ]; then t0=0; t1=105; else t0=105; t1=0; fi
     out="model/results/sweep_1ms_${corner}_$dir.txt"
-    cmd="build/model/emilc_model --params $params --scenario ramp --ramp-ms 1 --vdd-step-ms 0.3 --vddh-step-ms 0.6 --t-start-c $t0 --t-end-c $t1"
+    cmd="build/model/emilc_model --params $params --scenario ramp --temp-dir heat --ramp-ms 1 --vdd-step-ms 0.3 --vddh-step-ms 0.6 --t-start-c $t0 --t-end-c $t1"
     echo "sweep: corner $corner, $t0 -> $t1 C: $cmd"
     {
       echo "* EMILC loop model, 1 ms temperature sweep at corner $corner (model), recorded by model/sweep.sh on $(date -u '+%Y-%m-%d %H:%M UTC')"

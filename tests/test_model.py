@@ -173,32 +173,58 @@ STILL = {"tc1_per_k": 0, "tc2_per_k2": 0, "kvdd_per_v": 0, "kvddh_per_v": 0, "in
          "inj_delay_per_k": 0}
 
 
+RUNS = [f"{t}_{d}" for t in ("heat", "cool") for d in ("down", "up")]
+
+
 def test_ramp_peak_is_the_delay_drift_over_temperature(model, tmp_path):
+    # both temperature directions (heating 0 -> 105 C, cooling 105 -> 0 C), each with both supply
+    # steps: the peak is N times the delay's drift over T_ref in all four runs
     per_k = -2e-13   # s/K: 21 ps over 0 -> 105 C, 16 x 21 ps / 5 ns = 0.0672 UI
     params = variant(TT, tmp_path / "delay_k.txt", {**STILL, "inj_delay_per_k": per_k})
     done = run(model, "--params", params, "--scenario", "ramp", *SHORT_RAMP)
     assert done.returncode == 0, done.stderr
     names = ["ramp_peak_phase_ui", "ramp_peak_signed_ui", "ramp_peak_delay_ui", "ramp_lost_lock",
-             "ramp_tracking_steps", "ramp_peak_dir", "ramp_peak_t_ms"]
-    fig = lm.parse_figures(done.stdout, names + [f"{n}_{d}" for n in names[:2] for d in ("down", "up")])
+             "ramp_tracking_steps", "ramp_peak_t_ms"]
+    fig = lm.parse_figures(done.stdout, names + ["ramp_peak_dir", "ramp_peak_temp_dir"] +
+                           [f"{n}_{r}" for n in names for r in RUNS])
     want = 16 * abs(per_k) * 105 / 5e-9
     # within 0.1 % (the delay's drift to the last injection of the ramp, the ring's phase
     # realigned to its settled error at each injection)
     assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=1e-3)
-    # the delay shrinks: the injection comes earlier, the ring is seen later in the reference
-    # period, so it leads: a positive error, all of it the delay's drift, at the ramp's end
-    assert fig["ramp_peak_signed_ui"] == pytest.approx(want, rel=1e-3)
-    assert fig["ramp_peak_delay_ui"] == pytest.approx(want, rel=1e-3)
-    assert fig["ramp_peak_t_ms"] == pytest.approx(1.0, abs=0.01)
-    assert fig["ramp_lost_lock"] == 0 and fig["ramp_tracking_steps"] == 0
-    # no supply coefficient: the two directions are the same run, a tie
-    assert fig["ramp_peak_phase_ui_down"] == fig["ramp_peak_phase_ui_up"] and fig["ramp_peak_dir"] == 0
+    for r in RUNS:
+        assert fig[f"ramp_peak_phase_ui_{r}"] == pytest.approx(want, rel=1e-3)
+        assert fig[f"ramp_peak_delay_ui_{r}"] == pytest.approx(want if r.startswith("heat") else -want, rel=1e-3)
+        assert fig[f"ramp_peak_t_ms_{r}"] == pytest.approx(1.0, abs=0.01)
+        assert fig[f"ramp_lost_lock_{r}"] == 0 and fig[f"ramp_tracking_steps_{r}"] == 0
+    # heating, the delay shrinks: the injection comes earlier, the ring is seen later in the
+    # reference period, so it leads: a positive error at the ramp's end; cooling the other sign
+    for d in ("down", "up"):
+        assert fig[f"ramp_peak_signed_ui_heat_{d}"] == pytest.approx(want, rel=1e-3)
+        assert fig[f"ramp_peak_signed_ui_cool_{d}"] == pytest.approx(-want, rel=1e-3)
+    # no supply coefficient: the two supply directions are the same run, a tie
+    assert fig["ramp_peak_phase_ui_heat_down"] == fig["ramp_peak_phase_ui_heat_up"] and fig["ramp_peak_dir"] == 0
+
+
+def test_ramp_cooling_alone_is_the_reverse(model, tmp_path):
+    # --temp-dir cool runs 105 -> 0 C alone (the suffixes of the supply directions only): the
+    # delay's drift of the heating ramp with the other sign
+    per_k = 3e-13
+    params = variant(TT, tmp_path / "delay_k.txt", {**STILL, "inj_delay_per_k": per_k})
+    done = run(model, "--params", params, "--scenario", "ramp", "--temp-dir", "cool", *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    fig = lm.parse_figures(done.stdout, ["ramp_peak_signed_ui_down", "ramp_peak_signed_ui_up", "ramp_peak_temp_dir",
+                                         "ramp_peak_phase_ui"])
+    want = 16 * per_k * 105 / 5e-9     # cooling, the delay shrinks by per_k x 105: the ring leads
+    assert fig["ramp_peak_signed_ui_down"] == pytest.approx(want, rel=1e-3)
+    assert fig["ramp_peak_signed_ui_up"] == pytest.approx(want, rel=1e-3)
+    assert fig["ramp_peak_temp_dir"] == -1
+    assert "_heat_" not in done.stdout
 
 
 def test_ramp_peak_is_the_delay_step_of_vdd(model, tmp_path):
     per_v = -6.5e-10   # s/V: a 1 % step of 1.2 V moves the delay by -+7.8 ps: 16 x 7.8 ps / 5 ns
     params = variant(TT, tmp_path / "delay_v.txt", {**STILL, "inj_delay_per_v": per_v})
-    done = run(model, "--params", params, "--scenario", "ramp", *SHORT_RAMP)
+    done = run(model, "--params", params, "--scenario", "ramp", "--temp-dir", "heat", *SHORT_RAMP)
     assert done.returncode == 0, done.stderr
     names = ["ramp_peak_phase_ui", "ramp_peak_signed_ui", "ramp_peak_t_ms"]
     fig = lm.parse_figures(done.stdout, names + [f"{n}_{d}" for n in names for d in ("down", "up")])
@@ -212,18 +238,101 @@ def test_ramp_peak_is_the_delay_step_of_vdd(model, tmp_path):
     assert fig["ramp_peak_phase_ui"] == pytest.approx(want, rel=1e-3)
 
 
-def test_ramp_figures_each_the_larger_direction(model):
-    # on the committed tt parameters the larger peak and the larger count are reported on their
-    # own, each with its direction, and they agree with the suffixed figures
+def test_ramp_figures_each_the_largest_run(model):
+    # on the committed tt parameters the largest peak and the largest count of the four runs are
+    # reported on their own, each with its directions, and they agree with the suffixed figures
     done = run(model, "--params", TT, "--scenario", "ramp", *SHORT_RAMP)
     assert done.returncode == 0, done.stderr
     names = ["ramp_peak_phase_ui", "ramp_lost_lock"]
-    fig = lm.parse_figures(done.stdout, names + ["ramp_peak_dir", "ramp_lost_lock_dir"] +
-                           [f"{n}_{d}" for n in names for d in ("down", "up")])
-    for name, dir_name in (("ramp_peak_phase_ui", "ramp_peak_dir"), ("ramp_lost_lock", "ramp_lost_lock_dir")):
-        down, up = fig[f"{name}_down"], fig[f"{name}_up"]
-        assert fig[name] == max(down, up)
-        assert fig[dir_name] == (1 if up > down else -1 if down > up else 0)
+    dirs = ["ramp_peak_dir", "ramp_lost_lock_dir", "ramp_peak_temp_dir", "ramp_lost_lock_temp_dir"]
+    fig = lm.parse_figures(done.stdout, names + dirs + [f"{n}_{r}" for n in names for r in RUNS])
+    for name, supply, temp in (("ramp_peak_phase_ui", "ramp_peak_dir", "ramp_peak_temp_dir"),
+                               ("ramp_lost_lock", "ramp_lost_lock_dir", "ramp_lost_lock_temp_dir")):
+        values = {r: fig[f"{name}_{r}"] for r in RUNS}
+        top = max(values.values())
+        assert fig[name] == top
+        best = [r for r in RUNS if values[r] == top]
+        temps = {1 if r.startswith("heat") else -1 for r in best}
+        supplies = {1 if r.endswith("up") else -1 for r in best}
+        assert fig[temp] == (temps.pop() if len(temps) == 1 else 0)
+        assert fig[supply] == (supplies.pop() if len(supplies) == 1 else 0)
+
+
+def test_ramp_lists_the_fine_steps(model):
+    # the `* fine_step` lines: every tracking step of the four runs, one code each, counted
+    done = run(model, "--params", TT, "--scenario", "ramp", *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    steps = [list(map(int, line.split()[2:])) for line in done.stdout.splitlines() if line.startswith("* fine_step ")]
+    fig = lm.parse_figures(done.stdout, [f"ramp_tracking_steps_{r}" for r in RUNS])
+    assert steps and all(abs(a - b) == 1 for _, a, b, _ in steps)
+    assert sum(c for *_, c in steps) == sum(fig[f"ramp_tracking_steps_{r}"] for r in RUNS)
+    # heating tracks the fine code down, cooling up: steps both ways
+    assert any(b < a for _, a, b, _ in steps) and any(b > a for _, a, b, _ in steps)
+
+
+# The replica's drift difference, on the hand-written table (127 codes of 0.126 % in band 5) with
+# every coefficient zero: only the replica drifts, X (T - t0); the tracking follows it, so the main
+# ring ends some X 105 off its target, and the linear realignment holds 16 X 105 / kappa UI.
+def drift_params(tmp_path):
+    return variant(GOOD, tmp_path / "drift.txt", {"tc1_per_k": 0, "kvdd_per_v": 0, "kvddh_per_v": 0,
+                                                   "inj_delay_per_v": 0, "inj_delay_per_k": 0})
+
+
+@pytest.mark.parametrize("pct", [0.5, -0.5])
+def test_ramp_with_a_replica_drift_difference(model, tmp_path, pct):
+    per_k = pct / 100 / 105
+    done = run(model, "--params", drift_params(tmp_path), "--scenario", "ramp", "--temp-dir", "heat",
+               "--supply-dir", "down", "--replica-drift-per-k", per_k, *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    fig = lm.parse_figures(done.stdout, ["ramp_peak_phase_ui", "ramp_peak_signed_ui", "ramp_lost_lock",
+                                         "ramp_tracking_steps"])
+    want = 16 * abs(pct) / 100 / 0.35     # 0.229 UI; half a code (0.063 %) of quantisation: 0.029 UI
+    assert fig["ramp_peak_phase_ui"] == pytest.approx(want, abs=0.04)
+    # a replica drifting faster than the main: the tracking slows both, the main lags (negative)
+    assert (fig["ramp_peak_signed_ui"] < 0) == (pct > 0)
+    assert fig["ramp_lost_lock"] == 0 and fig["ramp_tracking_steps"] >= 3
+    # without the difference: no tracking, no error
+    plain = run(model, "--params", drift_params(tmp_path), "--scenario", "ramp", "--temp-dir", "heat",
+                "--supply-dir", "down", *SHORT_RAMP)
+    assert lm.parse_figures(plain.stdout, ["ramp_peak_phase_ui"])["ramp_peak_phase_ui"] < 0.01
+
+
+@pytest.mark.parametrize("bad", ["2e-3", "x", "-1.5e-3"])
+def test_bad_replica_drift_refused(model, bad):
+    done = run(model, "--params", GOOD, "--scenario", "ramp", "--replica-drift-per-k", bad)
+    assert done.returncode != 0 and no_figure(done.stdout)
+
+
+def test_kick_table_in_the_ramp(model, tmp_path):
+    # every tracking step is kicked by the table; a table with no size at or above a crossed
+    # carry's (the ramp crosses 7- and 4-bit carries at tt) fails, with no figure
+    table = "kick 2 up -0.02\nkick 2 down -0.03\nkick 7 up -0.05\nkick 7 down -0.04\n"
+    done = run(model, "--params", variant(TT, tmp_path / "kick.txt", {}, table), "--scenario", "ramp",
+               "--temp-dir", "heat", "--supply-dir", "down", *SHORT_RAMP)
+    assert done.returncode == 0, done.stderr
+    fig = lm.parse_figures(done.stdout, ["ramp_code_kicks", "ramp_tracking_steps", "ramp_peak_phase_ui"])
+    assert fig["ramp_code_kicks"] == fig["ramp_tracking_steps"] > 0
+    assert "by the file's kick table" in done.stdout
+    short = run(model, "--params", variant(TT, tmp_path / "short.txt", {}, "kick 2 up -0.02\nkick 2 down -0.03\n"),
+                "--scenario", "ramp", "--temp-dir", "heat", "--supply-dir", "down", *SHORT_RAMP)
+    assert short.returncode != 0 and "no kick measured" in short.stderr
+    assert no_figure(short.stdout)
+
+
+@pytest.mark.parametrize("extra", ["kick 8 up 0.1\n", "kick 2 left 0.1\n", "kick 2 up\n", "kick 2 up 0.1x\n",
+                                   "kick 3 down 0.1\nkick 3 down 0.2\n", "kick 2 up 0.1\ncode_kick_ui 0.1\n",
+                                   "lock_phase_per_k\n"])
+def test_bad_kick_table_refused(model, tmp_path, extra):
+    done = run(model, "--params", variant(GOOD, tmp_path / "bad.txt", {}, extra), "--scenario", "check")
+    assert done.returncode != 0 and no_figure(done.stdout)
+
+
+def test_check_reads_the_kick_table(model, tmp_path):
+    extra = "kick 2 up -0.02\nkick 7 down 0.05\nlock_phase_per_k -3e-4\n"
+    done = run(model, "--params", variant(GOOD, tmp_path / "k.txt", {}, extra), "--scenario", "check")
+    assert done.returncode == 0, done.stderr
+    assert lm.parse_figures(done.stdout, ["kick_entries", "lock_phase_per_k"]) == {"kick_entries": 2,
+                                                                                    "lock_phase_per_k": -3e-4}
 
 
 @pytest.mark.parametrize("x", [0.5, -0.8])

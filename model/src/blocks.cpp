@@ -73,6 +73,12 @@ Injector::Injector(const Params& p, int n_lock) : kappa_(p.kappa), e_bound_(0.5)
   per_k_ = p.inj_delay_per_k;
   vdd0_ = p.vdd0_v;
   t0_ = p.t0_c;
+  lock_per_k_ = p.lock_phase_per_k;
+}
+
+double Injector::lock_shift(const Conditions& c) const {
+  // delta = lock_phase_per_k (T - t0)
+  return lock_per_k_ * (c.temp_c - t0_);
 }
 
 double Injector::delay(const Conditions& c) const {
@@ -100,13 +106,15 @@ double Injector::pull(double e) const {
   return ga + (gb - ga) * (e - ea) / (eb - ea);
 }
 
-double Injector::realign(RingOscillator& ring) const {
+double Injector::realign(RingOscillator& ring, const Conditions& c) const {
   // e = phi - round(phi): the ring's error against its nearest edge at the injection instant
   const double phi = ring.phase();
   const double e = phi - std::nearbyint(phi);
-  // e <- e - g(e): g the file's curve, or kappa clamp(e, -e_b, e_b) (thesis Section 2.4.2:
-  // theta_out = -kappa theta_e)
-  ring.shift(-pull(e));
+  // e <- e - g(e - delta): g the file's curve, or kappa clamp(e, -e_b, e_b) (thesis Section 2.4.2:
+  // theta_out = -kappa theta_e), about the lock point delta = lock_phase_per_k (T - t0), which
+  // the curve measured at t0 puts at 0; the difference taken to the nearest whole cycle
+  const double x = e - lock_shift(c);
+  ring.shift(-pull(x - std::nearbyint(x)));
   return e;
 }
 

@@ -92,8 +92,11 @@ class Injector {
   double error_bound() const { return e_bound_; }
   // Whether the realignment follows the file's curve (else linear in kappa).
   bool by_curve() const { return !curve_.empty(); }
-  // Realigns the ring at the injection instant; returns the error e before it (ring UI).
-  double realign(RingOscillator& ring) const;
+  // The lock point's drift with temperature: delta = lock_phase_per_k (T - t0), ring UI.
+  double lock_shift(const Conditions& c) const;
+  // Realigns the ring at the injection instant (conditions c there); returns the error e before
+  // it (ring UI).
+  double realign(RingOscillator& ring, const Conditions& c) const;
   // The pull a period for an error e (ring UI): g(e), the curve's or kappa clamp(e, -e_b, e_b).
   double pull(double e) const;
 
@@ -102,6 +105,7 @@ class Injector {
   double e_bound_;
   std::vector<std::pair<double, double>> curve_;   // the file's points with (0, 0), e increasing
   double inj_delay_s_, per_v_, per_k_, vdd0_, t0_;
+  double lock_per_k_;
 };
 
 // A ring/32 divider (three TSPC divide-by-2 after the CML divide-by-4): its output toggles each

@@ -9,6 +9,7 @@
 #include "loop.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <limits>
 
 namespace emilc {
@@ -32,11 +33,13 @@ Loop::Loop(const Params& p, Controller& ctrl, Environment env, const LoopConfig&
   if (cfg_.n < 1) throw ModelError("N must be positive");
   if (!(cfg_.replica_mismatch > -0.5 && cfg_.replica_mismatch < 0.5))
     throw ModelError("replica mismatch out of range");
+  if (!(std::fabs(cfg_.replica_drift_per_k) < 1e-3)) throw ModelError("replica drift difference out of range");
   pins_.rst_n = 0;
   evaluate();
   main_.set_code(pins_.cm & 7, pins_.fm & 127);
   replica_.set_code(pins_.cr & 7, pins_.fr & 127);
   g_now_ = g(0.0);
+  g_replica_now_ = g_replica(0.0);
   predict();
 }
 
@@ -69,7 +72,14 @@ void Loop::advance_to(double t) {
   const double dt = t - t_;
   const double gm = g(t_ + 0.5 * dt), g1 = g(t);
   main_.advance(dt, g_now_, gm, g1);
-  replica_.advance(dt, g_now_, gm, g1);
+  if (cfg_.replica_drift_per_k == 0) {
+    replica_.advance(dt, g_now_, gm, g1);
+    g_replica_now_ = g1;
+  } else {
+    const double rm = g_replica(t_ + 0.5 * dt), r1 = g_replica(t);
+    replica_.advance(dt, g_replica_now_, rm, r1);
+    g_replica_now_ = r1;
+  }
   t_ = t;
   g_now_ = g1;
   if (!(g_now_ > 0)) throw ModelError("the rings' frequency factor is not positive: check the coefficients");
@@ -77,8 +87,10 @@ void Loop::advance_to(double t) {
 
 void Loop::predict() {
   auto g_of = [this](double t) { return g(t); };
+  auto g_rep = [this](double t) { return g_replica(t); };
   t_ckm_ = time_to_phase(main_, t_, div_main_.threshold(), g_of);
-  t_ckr_ = time_to_phase(replica_, t_, div_replica_.threshold(), g_of);
+  t_ckr_ = cfg_.replica_drift_per_k == 0 ? time_to_phase(replica_, t_, div_replica_.threshold(), g_of)
+                                          : time_to_phase(replica_, t_, div_replica_.threshold(), g_rep);
 }
 
 void Loop::evaluate() {
@@ -94,12 +106,26 @@ void Loop::apply_outputs(const CtrlPins& before) {
     const double f_old = main_.code_frequency();
     main_.set_code(pins_.cm & 7, pins_.fm & 127);
     // The code kick: a tracking step of the fine code (ready held high across it, injection on)
-    // moves the main ring's phase by an extra X = code_kick_ui in the direction of the step's own
-    // shift: phi += X sign(f_new - f_old) (a faster code makes the ring lead).
-    if (p_.code_kick_ui > 0 && pins_.fm != before.fm && before.ready && pins_.ready && pins_.inj_en) {
+    // moves the main ring's phase by an extra K in the direction of the step's own shift:
+    // phi += K s, s = sign(f_new - f_old) (a faster code makes the ring lead; s = the code's
+    // direction where the two frequencies are equal). K = code_kick_ui (>= 0), or, with a kick
+    // table, K = the table's signed kick of the step's carry size b = popcount(fm_old xor fm_new)
+    // and direction (fine up or down), the nearest measured size above b where b is not measured.
+    const bool tracking = pins_.fm != before.fm && before.ready && pins_.ready && pins_.inj_en;
+    if (tracking && (p_.code_kick_ui > 0 || !p_.kick_table.empty())) {
       const double f_new = main_.code_frequency();
-      if (f_new != f_old) {
-        main_.shift(f_new > f_old ? p_.code_kick_ui : -p_.code_kick_ui);
+      const int old_fm = before.fm & 127, new_fm = pins_.fm & 127;
+      const int code_dir = new_fm > old_fm ? 1 : -1;
+      const double s = f_new > f_old ? 1.0 : f_new < f_old ? -1.0 : double(code_dir);
+      double kick = 0;
+      if (!p_.kick_table.empty()) {
+        const int bits = __builtin_popcount(unsigned(old_fm ^ new_fm));
+        kick = p_.kick_for(bits, code_dir);
+      } else if (f_new != f_old) {
+        kick = p_.code_kick_ui;
+      }
+      if (kick != 0) {
+        main_.shift(kick * s);
         ++code_kicks_;
         predict();
       }
@@ -158,7 +184,7 @@ void Loop::step(double t_limit) {
       const Pending item = pending_.front();
       pending_.pop_front();
       const double theta = main_.phase() - item.n_rho;
-      const double e = inj_.realign(main_);
+      const double e = inj_.realign(main_, env_.at(t_));
       if (on_injection) on_injection({t_, item.n, theta, e});
       break;
     }

@@ -18,6 +18,9 @@ struct LoopConfig {
   int n = 16;                    // the multiplication factor the phase is measured against
   double f_ref_hz = 0;           // 0: the file's f_ref_hz
   double replica_mismatch = 0;   // relative: the replica runs at (1 + m) times the table
+  // the main-to-replica drift difference, per K: the replica's drift factor is the main's times
+  // (1 + replica_drift_per_k (T - t0))
+  double replica_drift_per_k = 0;
   double phase0_ui = 0.3;        // the main ring's phase at t = 0, the first reference edge at 0
   std::uint64_t max_events = 4000000000ULL;  // a count limit on events, an error when passed
 };
@@ -91,6 +94,11 @@ class Loop {
   };
 
   double g(double t) const { return drift_factor(p_, env_.at(t)); }
+  // the replica's drift factor: g_r = g (1 + replica_drift_per_k (T - t0))
+  double g_replica(double t) const {
+    const Conditions c = env_.at(t);
+    return drift_factor(p_, c) * (1.0 + cfg_.replica_drift_per_k * (c.temp_c - p_.t0_c));
+  }
   void advance_to(double t);
   void step(double t_limit);
   void evaluate();
@@ -114,7 +122,7 @@ class Loop {
   std::optional<bool> forced_inj_;
 
   double t_ = 0;
-  double g_now_ = 1;
+  double g_now_ = 1, g_replica_now_ = 1;
   double t_ckm_ = 0, t_ckr_ = 0;   // predicted divider toggles
   std::uint64_t events_ = 0, ref_edges_ = 0, evals_ = 0, clk_rises_ = 0, clk_falls_ = 0, code_kicks_ = 0;
 };

@@ -12,6 +12,8 @@
 #include <map>
 #include <set>
 #include <string>
+#include <tuple>
+#include <vector>
 
 #include "params.hpp"
 #include "scenarios.hpp"
@@ -40,12 +42,13 @@ struct Args {
   bool has(const std::string& key) const { return values.count(key) != 0; }
 };
 
-const std::set<std::string> kCommon = {"params", "scenario", "n", "fref-hz", "replica-mismatch-pct", "phase0-ui",
-                                       "max-lock-us", "seed"};
+const std::set<std::string> kCommon = {"params", "scenario", "n", "fref-hz", "replica-mismatch-pct",
+                                       "replica-drift-per-k", "phase0-ui", "max-lock-us", "seed"};
 const std::map<std::string, std::set<std::string>> kScenario = {
     {"check", {}},
     {"coldstart", {}},
-    {"ramp", {"t-start-c", "t-end-c", "ramp-ms", "settle-us", "vdd-step-ms", "vddh-step-ms", "step-pct", "supply-dir"}},
+    {"ramp", {"t-start-c", "t-end-c", "ramp-ms", "settle-us", "vdd-step-ms", "vddh-step-ms", "step-pct", "supply-dir",
+              "temp-dir"}},
     {"step", {"band", "fine", "step-ui", "periods", "settle-periods"}},
     {"freqstep", {"band", "fine", "fref-step-pct", "periods", "settle-periods"}},
     {"trimhold", {"trim-c", "temp-c", "ramp-ms", "settle-us", "hold-us", "settle-periods"}},
@@ -109,43 +112,95 @@ void print_ramp(const RampResult& r, const std::string& suffix) {
 }
 
 const char* dir_name(int dir) { return dir < 0 ? "down" : dir > 0 ? "up" : "both alike"; }
+const char* temp_name(int dir) { return dir < 0 ? "cooling" : dir > 0 ? "heating" : "both alike"; }
 
-// The two directions' figures combined (model/README.md, the ramp scenario): each of
-// ramp_peak_phase_ui and ramp_lost_lock the larger of the two directions, taken on its own, with
-// the direction that gave it; the peak's split and the codes at the ramp's start and end from the
-// peak's run, the lost-lock counts from the lost-lock run (on a tie of either, the other's run,
-// then down); the rest the larger (the fine code's minimum the smaller) of the two.
-void print_ramp_both(const RampResult& down, const RampResult& up) {
-  const RampPick pick = pick_ramp(down.figures, up.figures);
-  const RampResult& at_peak = pick.peak_dir > 0 ? up : down;
-  const int lost_run = pick.lost_lock_dir != 0 ? pick.lost_lock_dir : (pick.peak_dir != 0 ? pick.peak_dir : -1);
-  const RampResult& at_lost = lost_run > 0 ? up : down;
-  figure("ramp_lost_lock", pick.lost_lock);
-  figure("ramp_lost_lock_dir", pick.lost_lock_dir);
-  figure("ramp_peak_phase_ui", pick.peak_ui);
-  figure("ramp_peak_dir", pick.peak_dir);
-  figure("ramp_lol_events", at_lost.lol_events);
-  figure("ramp_flag_events", at_lost.flag_events);
-  figure("ramp_slip_events", at_lost.slip_events);
-  figure("ramp_tracking_steps", std::max(down.tracking_steps, up.tracking_steps));
-  figure("ramp_code_kicks", double(std::max(down.code_kicks, up.code_kicks)));
-  figure("ramp_band_start", at_peak.band_start);
-  figure("ramp_fine_start", at_peak.fine_start);
-  figure("ramp_band_end", at_peak.band_end);
-  figure("ramp_fine_end", at_peak.fine_end);
-  figure("ramp_fine_min", std::min(down.fine_min, up.fine_min));
-  figure("ramp_fine_max", std::max(down.fine_max, up.fine_max));
-  figure("ramp_peak_error_ui", std::max(down.peak_error_ui, up.peak_error_ui));
-  figure("ramp_peak_t_ms", at_peak.peak_t_ms);
-  figure("ramp_peak_signed_ui", at_peak.parts.peak_ui);
-  figure("ramp_peak_delay_ui", at_peak.parts.delay_ui);
-  figure("ramp_peak_realigned_ui", at_peak.parts.realigned_ui);
-  figure("ramp_delay_drift_ui", std::max(down.parts.delay_max_ui, up.parts.delay_max_ui));
-  figure("coldstart_us", std::max(down.start.us(), up.start.us()));
-  std::printf("* ramp_peak_phase_ui from the supply steps %s (%.6g down, %.6g up); ramp_lost_lock from %s "
-              "(%d down, %d up)\n",
-              dir_name(pick.peak_dir), down.figures.peak_ui, up.figures.peak_ui, dir_name(pick.lost_lock_dir),
-              down.figures.lost_lock, up.figures.lost_lock);
+// One ramp run: its temperature direction (+1 heating t_start -> t_end, -1 cooling the other
+// way), its supply steps' direction (-1 down, +1 up), the suffix of its own figures.
+struct RampRun {
+  std::string suffix;
+  int temp_dir, supply_dir;
+  const RampResult* r;
+};
+
+// The runs' figures combined (model/README.md, the ramp scenario): ramp_peak_phase_ui and
+// ramp_lost_lock each the largest of all runs, taken on its own, with the supply direction
+// (ramp_peak_dir, ramp_lost_lock_dir) and the temperature direction (ramp_peak_temp_dir,
+// ramp_lost_lock_temp_dir) of the run that gave it, 0 where a run of the other direction gives the
+// same value; the peak's split and the codes from the peak's run (the first listed on a tie), the
+// lost-lock counts from the lost-lock run (the peak's run when all counts tie); the rest the
+// largest (the fine code's minimum the smallest) of all.
+void print_ramp_runs(const std::vector<RampRun>& runs) {
+  std::size_t at_peak = 0, at_lost = 0;
+  for (std::size_t i = 0; i < runs.size(); ++i) {
+    const RampFigures& f = runs[i].r->figures;
+    if (!std::isfinite(f.peak_ui) || f.peak_ui < 0 || f.lost_lock < 0)
+      throw ModelError("ramp figures: a peak or a count is not a finite, non-negative number");
+    if (f.peak_ui > runs[at_peak].r->figures.peak_ui) at_peak = i;
+    if (f.lost_lock > runs[at_lost].r->figures.lost_lock) at_lost = i;
+  }
+  bool lost_tie = true;
+  for (const RampRun& run : runs) lost_tie = lost_tie && run.r->figures.lost_lock == runs[0].r->figures.lost_lock;
+  if (lost_tie) at_lost = at_peak;
+  // the direction of the chosen run, 0 where a run of the other direction reaches the same value
+  auto direction = [&](std::size_t chosen, bool supply, bool peak) {
+    const int dir = supply ? runs[chosen].supply_dir : runs[chosen].temp_dir;
+    for (const RampRun& run : runs) {
+      const int other = supply ? run.supply_dir : run.temp_dir;
+      const bool same = peak ? run.r->figures.peak_ui == runs[chosen].r->figures.peak_ui
+                             : run.r->figures.lost_lock == runs[chosen].r->figures.lost_lock;
+      if (other != dir && same) return 0;
+    }
+    return dir;
+  };
+  const RampResult& p = *runs[at_peak].r;
+  const RampResult& l = *runs[at_lost].r;
+  auto largest = [&](auto get) {
+    double v = get(*runs[0].r);
+    for (const RampRun& run : runs) v = std::max(v, double(get(*run.r)));
+    return v;
+  };
+  figure("ramp_lost_lock", l.figures.lost_lock);
+  figure("ramp_lost_lock_dir", direction(at_lost, true, false));
+  figure("ramp_lost_lock_temp_dir", direction(at_lost, false, false));
+  figure("ramp_peak_phase_ui", p.figures.peak_ui);
+  figure("ramp_peak_dir", direction(at_peak, true, true));
+  figure("ramp_peak_temp_dir", direction(at_peak, false, true));
+  figure("ramp_lol_events", l.lol_events);
+  figure("ramp_flag_events", l.flag_events);
+  figure("ramp_slip_events", l.slip_events);
+  figure("ramp_tracking_steps", largest([](const RampResult& r) { return r.tracking_steps; }));
+  figure("ramp_code_kicks", largest([](const RampResult& r) { return double(r.code_kicks); }));
+  figure("ramp_band_start", p.band_start);
+  figure("ramp_fine_start", p.fine_start);
+  figure("ramp_band_end", p.band_end);
+  figure("ramp_fine_end", p.fine_end);
+  figure("ramp_fine_min", -largest([](const RampResult& r) { return -r.fine_min; }));
+  figure("ramp_fine_max", largest([](const RampResult& r) { return r.fine_max; }));
+  figure("ramp_peak_error_ui", largest([](const RampResult& r) { return r.peak_error_ui; }));
+  figure("ramp_peak_t_ms", p.peak_t_ms);
+  figure("ramp_peak_signed_ui", p.parts.peak_ui);
+  figure("ramp_peak_delay_ui", p.parts.delay_ui);
+  figure("ramp_peak_realigned_ui", p.parts.realigned_ui);
+  figure("ramp_delay_drift_ui", largest([](const RampResult& r) { return r.parts.delay_max_ui; }));
+  figure("coldstart_us", largest([](const RampResult& r) { return r.start.us(); }));
+  std::string each;
+  for (const RampRun& run : runs) {
+    char part[160];
+    std::snprintf(part, sizeof part, "%s%s %.6g UI / %d", each.empty() ? "" : ", ", run.suffix.c_str() + 1,
+                  run.r->figures.peak_ui, run.r->figures.lost_lock);
+    each += part;
+  }
+  std::printf("* ramp_peak_phase_ui from the run %s (%s, supply steps %s); ramp_lost_lock from %s (%s, supply steps "
+              "%s); each run's peak / lost locks: %s\n",
+              runs[at_peak].suffix.c_str() + 1, temp_name(direction(at_peak, false, true)),
+              dir_name(direction(at_peak, true, true)), runs[at_lost].suffix.c_str() + 1,
+              temp_name(direction(at_lost, false, false)), dir_name(direction(at_lost, true, false)), each.c_str());
+  // the fine-code steps that the runs crossed, each with its count over all runs
+  std::map<std::tuple<int, int, int>, int> steps;
+  for (const RampRun& run : runs)
+    for (const auto& [key, count] : run.r->fine_steps) steps[key] += count;
+  for (const auto& [key, count] : steps)
+    std::printf("* fine_step %d %d %d %d\n", std::get<0>(key), std::get<1>(key), std::get<2>(key), count);
 }
 
 int run(int argc, char** argv) {
@@ -157,6 +212,8 @@ int run(int argc, char** argv) {
   o.f_ref_hz = a.number("fref-hz", p.f_ref_hz);
   if (!(o.f_ref_hz > 0)) throw ModelError("--fref-hz must be positive");
   o.replica_mismatch_pct = a.number("replica-mismatch-pct", 0);
+  o.replica_drift_per_k = a.number("replica-drift-per-k", 0);
+  if (!(std::fabs(o.replica_drift_per_k) < 1e-3)) throw ModelError("--replica-drift-per-k must lie within +-1e-3 per K");
   o.phase0_ui = a.number("phase0-ui", 0.3);
   o.max_lock_us = a.number("max-lock-us", 400);
   if (!(o.max_lock_us > 0)) throw ModelError("--max-lock-us must be positive");
@@ -176,6 +233,13 @@ int run(int argc, char** argv) {
                 "(kappa %.6g for the record; lock_range_pct not applied)\n",
                 p.realign.size(), p.realign.front().first, p.realign.back().first, p.kappa);
   if (p.code_kick_ui > 0) std::printf("* code kick: %.6g UI at each tracking step of the main fine code\n", p.code_kick_ui);
+  if (!p.kick_table.empty()) {
+    std::printf("* code kick: by the file's kick table (bits, direction: UI against the step's own direction):");
+    for (const auto& [key, value] : p.kick_table)
+      std::printf(" %d %s %+.4g", key.first, key.second > 0 ? "up" : "down", value);
+    std::printf("; a size not measured takes the nearest measured size above it\n");
+  }
+  if (p.lock_phase_per_k != 0) std::printf("* lock point drift: %.6g UI/K from t0\n", p.lock_phase_per_k);
 
   if (scenario == "check") {
     figure("params_ok", 1);
@@ -186,6 +250,8 @@ int run(int argc, char** argv) {
     figure("kappa", p.kappa);
     figure("realign_points", double(p.realign.size()));
     figure("code_kick_ui", p.code_kick_ui);
+    figure("kick_entries", double(p.kick_table.size()));
+    figure("lock_phase_per_k", p.lock_phase_per_k);
     return 0;
   }
 
@@ -219,23 +285,42 @@ int run(int argc, char** argv) {
     if (r.settle_us < 0) throw ModelError("--settle-us must not be negative");
     const std::string dir = a.has("supply-dir") ? a.values.at("supply-dir") : "both";
     if (dir != "down" && dir != "up" && dir != "both") throw ModelError("--supply-dir is down, up or both");
-    std::printf("* ramp %.6g -> %.6g C in %.6g ms, a %.3g %% step of vdd at %.6g ms and of vddh at %.6g ms (%s)\n",
-                r.t_start_c, r.t_end_c, r.ramp_ms, r.step_pct, r.vdd_step_ms, r.vddh_step_ms,
+    const std::string temp = a.has("temp-dir") ? a.values.at("temp-dir") : "both";
+    if (temp != "heat" && temp != "cool" && temp != "both") throw ModelError("--temp-dir is heat, cool or both");
+    std::printf("* ramp %.6g -> %.6g C in %.6g ms (%s), a %.3g %% step of vdd at %.6g ms and of vddh at %.6g ms (%s)\n",
+                r.t_start_c, r.t_end_c, r.ramp_ms,
+                temp == "both" ? "heating, and cooling the other way in other runs" : temp == "heat" ? "heating"
+                                                                                     : "cooling: the other way",
+                r.step_pct, r.vdd_step_ms, r.vddh_step_ms,
                 dir == "both" ? "down in one run, up in another" : dir.c_str());
-    if (dir != "both") {
-      const RampResult res = run_ramp(p, o, r, dir == "down" ? -1 : 1);
-      print_ramp(res, "");
-      figure("ramp_lost_lock_dir", dir == "down" ? -1 : 1);
-      figure("ramp_peak_dir", dir == "down" ? -1 : 1);
-      speed(res.ref_cycles);
-      return 0;
-    }
-    const RampResult down = run_ramp(p, o, r, -1);
-    const RampResult up = run_ramp(p, o, r, 1);
-    print_ramp(down, "_down");
-    print_ramp(up, "_up");
-    print_ramp_both(down, up);
-    speed(down.ref_cycles + up.ref_cycles);
+    if (o.replica_drift_per_k != 0)
+      std::printf("* the replica drifts %.6g per K apart from the main ring (from t0 = %.6g C)\n",
+                  o.replica_drift_per_k, p.t0_c);
+    std::vector<std::pair<int, std::string>> temps;   // (+1 heating, -1 cooling), suffix part
+    if (temp != "cool") temps.push_back({1, "heat"});
+    if (temp != "heat") temps.push_back({-1, "cool"});
+    std::vector<std::pair<int, std::string>> supplies;
+    if (dir != "up") supplies.push_back({-1, "down"});
+    if (dir != "down") supplies.push_back({1, "up"});
+    std::vector<RampResult> results;
+    results.reserve(temps.size() * supplies.size());
+    std::vector<RampRun> runs;
+    std::uint64_t cycles = 0;
+    for (const auto& [tdir, tname] : temps)
+      for (const auto& [sdir, sname] : supplies) {
+        RampOptions rr = r;
+        if (tdir < 0) std::swap(rr.t_start_c, rr.t_end_c);
+        results.push_back(run_ramp(p, o, rr, sdir));
+        cycles += results.back().ref_cycles;
+        std::string suffix;
+        if (temps.size() > 1) suffix += "_" + tname;
+        if (supplies.size() > 1) suffix += "_" + sname;
+        runs.push_back({suffix.empty() ? "_" + tname + "_" + sname : suffix, tdir, sdir, nullptr});
+        if (!suffix.empty()) print_ramp(results.back(), suffix);
+      }
+    for (std::size_t i = 0; i < runs.size(); ++i) runs[i].r = &results[i];
+    print_ramp_runs(runs);
+    speed(cycles);
     return 0;
   }
 

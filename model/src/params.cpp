@@ -73,7 +73,8 @@ Params parse_params(std::istream& in, const std::string& name) {
   Params p;
   static const std::set<std::string> numeric = {
       "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "tc1_per_k", "tc2_per_k2", "kvdd_per_v", "kvddh_per_v",
-      "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct", "code_kick_ui"};
+      "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k", "lock_range_pct", "code_kick_ui",
+      "lock_phase_per_k"};
   static const std::set<std::string> required = {
       "f_ref_hz", "t0_c", "vdd0_v", "vddh0_v", "tc1_per_k", "kvdd_per_v", "kvddh_per_v",
       "kappa", "inj_delay_s", "inj_delay_per_v", "inj_delay_per_k"};
@@ -121,6 +122,18 @@ Params parse_params(std::istream& in, const std::string& name) {
       p.realign.push_back({e, g});
       continue;
     }
+    if (key == "kick") {
+      if (words.size() != 4) throw ModelError(where + ": 'kick' needs BITS DIR KICK_UI");
+      const int bits = integer(words[1], where, 1, 7);
+      if (words[2] != "up" && words[2] != "down") throw ModelError(where + ": a kick's direction is up or down");
+      const int dir = words[2] == "up" ? 1 : -1;
+      const double kick = number(words[3], where);
+      if (!(std::fabs(kick) < 0.5)) throw ModelError(where + ": a kick needs |KICK_UI| < 0.5 UI");
+      if (p.kick_table.count({bits, dir}))
+        throw ModelError(where + ": the kick of " + words[1] + " bits " + words[2] + " given twice");
+      p.kick_table[{bits, dir}] = kick;
+      continue;
+    }
     if (seen.count(key)) throw ModelError(where + ": '" + key + "' given twice");
     seen.insert(key);
     if (key == "corner" || key == "source") {
@@ -156,6 +169,9 @@ Params parse_params(std::istream& in, const std::string& name) {
   p.inj_delay_per_k = values["inj_delay_per_k"];
   if (values.count("lock_range_pct")) p.lock_range_pct = values["lock_range_pct"];
   p.code_kick_ui = values.count("code_kick_ui") ? values["code_kick_ui"] : 0.0;
+  p.lock_phase_per_k = values.count("lock_phase_per_k") ? values["lock_phase_per_k"] : 0.0;
+  if (values.count("code_kick_ui") && !p.kick_table.empty())
+    throw ModelError(name + ": code_kick_ui and kick lines are two kick models; give one");
 
   if (p.f_ref_hz <= 0) throw ModelError(name + ": f_ref_hz must be positive");
   if (p.vdd0_v <= 0 || p.vddh0_v <= 0) throw ModelError(name + ": vdd0_v and vddh0_v must be positive");
@@ -176,6 +192,17 @@ Params parse_params(std::istream& in, const std::string& name) {
                        std::to_string(below) + " below, " + std::to_string(above) + " above)");
   }
   return p;
+}
+
+double Params::kick_for(int bits, int dir) const {
+  // the entry of this size and direction, else the nearest measured size above it (the kick grows
+  // with the highest bit that changes: a step of more bits is the larger carry)
+  for (int size = bits; size <= 7; ++size) {
+    const auto it = kick_table.find({size, dir});
+    if (it != kick_table.end()) return it->second;
+  }
+  throw ModelError("no kick measured for a fine step of " + std::to_string(bits) + " bits " +
+                   (dir > 0 ? "up" : "down") + " or of more bits the same way");
 }
 
 Params read_params(const std::string& path) {

@@ -4,6 +4,7 @@
 
 #include <array>
 #include <istream>
+#include <map>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -58,6 +59,17 @@ struct Params {
   // realignment is linear in kappa.
   std::vector<std::pair<double, double>> realign;
   double code_kick_ui = 0;     // optional, >= 0: the phase step at a tracking step of the fine code
+  // The measured kick table: `kick BITS DIR KICK_UI` lines, by carry size (the number of fine-code
+  // bits that change, 1..7) and direction (the fine code up or down). KICK_UI is signed against
+  // the step's own direction: > 0 the ring's phase moves further the way the step moves it
+  // (an overshoot), < 0 first the wrong way. Empty: no table (code_kick_ui, if given, applies).
+  std::map<std::pair<int, int>, double> kick_table;   // (bits, +1 up / -1 down) -> kick, UI
+  // The kick of a fine step of `bits` changed bits in direction dir (+1 up, -1 down): the table's
+  // entry of that size, else of the nearest measured size above it; none: ModelError.
+  double kick_for(int bits, int dir) const;
+  // optional, UI/K: the injection's lock point moves by lock_phase_per_k (T - t0) (the phase-transfer
+  // curve's lock point measured at two temperatures, less the pulse path's delay drift)
+  double lock_phase_per_k = 0;
   int code_lines = 0;
 };
 

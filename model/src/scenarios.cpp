@@ -20,6 +20,7 @@ Harness::Harness(const Params& p, const RunOptions& o, double temp_c, double vdd
   cfg.n = o.n;
   cfg.f_ref_hz = o.f_ref_hz > 0 ? o.f_ref_hz : p.f_ref_hz;
   cfg.replica_mismatch = o.replica_mismatch_pct / 100.0;
+  cfg.replica_drift_per_k = o.replica_drift_per_k;
   cfg.phase0_ui = o.phase0_ui;
   ctrl_ = make_verilated_controller(o.seed);
   loop_ = std::make_unique<Loop>(p, *ctrl_, Environment(temp_c, vdd, vddh), cfg);
@@ -117,6 +118,8 @@ RampResult run_ramp(const Params& p, const RunOptions& o, const RampOptions& r, 
     lol.push_back(ev.after.lol);
     fail.push_back(ev.after.cal_fail);
     if (ev.after.cm != ev.before.cm || ev.after.fm != ev.before.fm) ++result.tracking_steps;
+    if (ev.after.fm != ev.before.fm && ev.after.cm == ev.before.cm)
+      ++result.fine_steps[{int(ev.after.cm), int(ev.before.fm), int(ev.after.fm)}];
     result.fine_min = std::min<int>(result.fine_min, ev.after.fm);
     result.fine_max = std::max<int>(result.fine_max, ev.after.fm);
   }

@@ -5,6 +5,8 @@
 
 #include <cstdint>
 #include <functional>
+#include <map>
+#include <tuple>
 #include <memory>
 #include <optional>
 #include <vector>
@@ -36,6 +38,7 @@ struct RunOptions {
   int n = 16;
   double f_ref_hz = 0;                // 0: the file's
   double replica_mismatch_pct = 0;
+  double replica_drift_per_k = 0;     // the main-to-replica drift difference, per K (LoopConfig)
   double phase0_ui = 0.3;
   double max_lock_us = 400;
   std::uint32_t seed = 1;             // Verilator's random values before reset
@@ -95,8 +98,10 @@ struct RampResult {
   PhaseParts parts;                 // the peak's two parts and the largest delay drift
   double peak_t_ms = 0;             // the peak's time from the ramp's start
   int cal_fail_events = 0;
-  std::uint64_t code_kicks = 0;     // code kicks during the ramp (code_kick_ui)
+  std::uint64_t code_kicks = 0;     // code kicks during the ramp (code_kick_ui or the kick table)
   std::uint64_t ref_cycles = 0;
+  // the main ring's fine-code changes during the ramp: (band, fine before, fine after) -> count
+  std::map<std::tuple<int, int, int>, int> fine_steps;
 };
 // dir = -1: both supply steps down; +1: both up. inspect, if given, sees the harness at the
 // ramp's end (the logic bench reads registers there).

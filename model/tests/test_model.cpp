@@ -149,7 +149,9 @@ struct FixedLoop {
   std::unique_ptr<Loop> loop;
   std::vector<InjectionSample> samples;
   std::vector<double> ckm_rises, ckr_rises;
-  FixedLoop(const std::string& text, bool inj, double phase0, double mismatch = 0, double temp = 27) : p(parse_text(text)) {
+  FixedLoop(const std::string& text, bool inj, double phase0, double mismatch = 0, double temp = 27,
+            double replica_drift_per_k = 0)
+      : p(parse_text(text)) {
     ctrl.outputs.cm = 3;
     ctrl.outputs.fm = 0;
     ctrl.outputs.cr = 3;
@@ -159,6 +161,7 @@ struct FixedLoop {
     cfg.n = 16;
     cfg.phase0_ui = phase0;
     cfg.replica_mismatch = mismatch;
+    cfg.replica_drift_per_k = replica_drift_per_k;
     loop = std::make_unique<Loop>(p, ctrl, Environment(temp, 1.2, 2.5), cfg);
     loop->on_injection = [this](const InjectionSample& s) { samples.push_back(s); };
     loop->on_divider = [this](double t, bool main, bool level) {
@@ -450,13 +453,14 @@ void test_realign_by_curve_in_the_loop() {
 // A loop on a fixed controller, injecting, ready and locked as given, at band 3 fine 64 (3.2004
 // GHz: every band runs from 3.15 to 3.25 GHz); after 40 reference periods the fine code steps
 // to `fine`. Returns every injection's sample.
-std::vector<InjectionSample> kick_run(double kick, int fine, bool ready) {
+std::vector<InjectionSample> kick_run(double kick, int fine, bool ready, const std::string& table = "") {
   std::ostringstream text;
   text << "f_ref_hz 2.0e8\nt0_c 27\nvdd0_v 1.2\nvddh0_v 2.5\n";
   for (int band = 0; band < kBands; ++band) text << "code " << band << " 0 3.15e9\ncode " << band << " 127 3.25e9\n";
   text << "tc1_per_k 0\nkvdd_per_v 0\nkvddh_per_v 0\nkappa 0.4\ninj_delay_s 6.25e-10\ninj_delay_per_v 0\n"
-          "inj_delay_per_k 0\ncode_kick_ui "
-       << kick << "\n";
+          "inj_delay_per_k 0\n";
+  if (table.empty()) text << "code_kick_ui " << kick << "\n";
+  else text << table;
   FixedLoop f(text.str(), true, 0.0);
   f.ctrl.outputs.fm = 64;
   f.ctrl.outputs.ready = ready;
@@ -495,6 +499,107 @@ void test_code_kick() {
   check(idle.size() == plain.size() && largest == 0.0, "no kick with ready low");
 }
 
+// ---- the kick table, the lock point's drift, the replica's drift difference ----------------
+
+void test_kick_table_parsing() {
+  const std::string table = "kick 2 up -0.03\nkick 2 down -0.04\nkick 4 down +0.06\nkick 7 up -0.12\nkick 7 down -0.09\n";
+  const Params p = parse_text(flat_params(3.2e9, 0.35, 5e-10, table));
+  check(p.kick_table.size() == 5, "five kick entries read");
+  near(p.kick_for(2, 1), -0.03, 0, "a measured size up");
+  near(p.kick_for(2, -1), -0.04, 0, "the same size down");
+  // a size not measured takes the nearest measured size above it, in its own direction
+  near(p.kick_for(1, 1), -0.03, 0, "1 bit up takes 2 bits up");
+  near(p.kick_for(3, -1), 0.06, 0, "3 bits down takes 4 bits down");
+  near(p.kick_for(3, 1), -0.12, 0, "3 bits up takes 7 bits up (no 4 up)");
+  near(p.kick_for(5, -1), -0.09, 0, "5 bits down takes 7 bits down");
+  const Params small = parse_text(flat_params(3.2e9, 0.35, 5e-10, "kick 2 up 0.01\nkick 4 down 0.02\n"));
+  throws([&] { small.kick_for(5, -1); }, "a step larger than every measured size");
+  near(small.kick_for(1, -1), 0.02, 0, "1 bit down takes 4 bits down");
+  throws([&] { small.kick_for(3, 1); }, "a step up larger than every measured size up");
+  const std::vector<std::pair<std::string, std::string>> bad = {
+      {"kick 2 up\n", "a kick line short of a field"},
+      {"kick 2 up 0.1 0.2\n", "a kick line with an extra field"},
+      {"kick 2 up x\n", "a garbled kick"},
+      {"kick 2.5 up 0.1\n", "a size that is not whole"},
+      {"kick 0 up 0.1\n", "a size of 0 bits"},
+      {"kick 8 up 0.1\n", "a size of 8 bits (the fine code has 7)"},
+      {"kick 2 sideways 0.1\n", "a direction that is neither up nor down"},
+      {"kick 2 up 0.5\n", "a kick of 0.5 UI"},
+      {"kick 2 up 0.1\nkick 2 up 0.2\n", "a kick given twice"},
+      {"kick 2 up 0.1\ncode_kick_ui 0.05\n", "a kick table beside code_kick_ui"},
+      {"lock_phase_per_k x\n", "a garbled lock_phase_per_k"},
+      {"lock_phase_per_k 1e-4\nlock_phase_per_k 2e-4\n", "lock_phase_per_k given twice"},
+  };
+  for (const auto& [text, what] : bad) throws([&] { parse_text(flat_params(3.2e9, 0.35, 5e-10, text)); }, what);
+}
+
+void test_kick_table_in_the_loop() {
+  // unequal kicks for the two steps, each with its own sign: 64 -> 65 is 1 bit up (the faster
+  // code), kicked -0.05 against its direction: the ring first lags by 0.05; 64 -> 63 is 7 bits
+  // down (the slower code), kicked -0.03 against its own direction (down): the ring leads by 0.03
+  const std::string table = "kick 1 up -0.05\nkick 7 down -0.03\nkick 7 up 0.2\nkick 1 down 0.2\n";
+  const double kappa = 0.4;
+  for (auto [fine, want] : {std::pair{65, -0.05}, std::pair{63, 0.03}}) {
+    const std::vector<InjectionSample> with = kick_run(0, fine, true, table), without = kick_run(0.0, fine, true);
+    check(with.size() == without.size() && with.size() > 45, "the same injections with and without the table");
+    int first = -1;
+    for (std::size_t i = 0; i < with.size(); ++i) {
+      const double diff = with[i].theta - without[i].theta;
+      if (first < 0 && std::fabs(diff) > 1e-9) first = int(i);
+      if (first >= 0)
+        near(diff, want * std::pow(1 - kappa, double(int(i) - first)), 1e-9,
+             "the table's kick of a step to fine " + std::to_string(fine) + ", injection " + std::to_string(i - first));
+    }
+    check(first == 41, "the table's kick shows at the first injection after the step to fine " + std::to_string(fine));
+  }
+  // 64 -> 67 is 2 bits up: the table has no 2 up and nothing larger up but 7: 0.2
+  const std::vector<InjectionSample> two = kick_run(0, 67, true, table), plain = kick_run(0.0, 67, true);
+  near(two[41].theta - plain[41].theta, 0.2, 1e-9, "a 2-bit step up takes the 7-bit entry up");
+  // a table without any size at or above the step's: the run fails
+  throws([&] { kick_run(0, 63, true, "kick 2 down 0.01\nkick 2 up 0.01\n"); }, "a 7-bit step with a table up to 2 bits");
+}
+
+void test_lock_point_drift() {
+  // held at 3.2 GHz (no drift) at 77 C with lock_phase_per_k 4e-4 UI/K: the injection pulls the
+  // error to the lock point delta = 4e-4 x 50 = 0.02 UI (not 0), from either side
+  for (double per_k : {4e-4, -6e-4}) {
+    const std::string extra = "lock_phase_per_k " + std::to_string(per_k) + "\n";
+    for (double start : {0.3, -0.2}) {
+      std::string text = flat_params(3.2e9, 0.35, 6.25e-10, extra);
+      // no ring drift with temperature, so that only the lock point moves
+      text.replace(text.find("tc1_per_k -1.0e-3"), 17, "tc1_per_k 0");
+      FixedLoop f(text, true, start, 0, 77.0);
+      f.loop->run_until(200 * 5e-9);
+      near(f.samples.back().e, per_k * 50, 1e-6,
+           "the lock point at 77 C, " + std::to_string(per_k) + " UI/K, from " + std::to_string(start));
+      // at t0 the lock point is 0
+      FixedLoop g(text, true, start, 0, 27.0);
+      g.loop->run_until(200 * 5e-9);
+      near(g.samples.back().e, 0.0, 1e-6, "the lock point at t0");
+    }
+  }
+}
+
+void test_replica_drift_difference() {
+  // free-running rings (tc1 -1e-3/K), at 77 C: the main at 3.2 GHz (1 - 0.05), the replica
+  // with a drift difference of +2e-4/K: 3.2 GHz (1 - 0.05)(1 + 0.01). ckm and ckr rise every
+  // 32 ring cycles.
+  for (double diff : {2e-4, -3e-4}) {
+    FixedLoop f(flat_params(3.2e9, 0.35, 5e-10), false, 0.0, 0, 77.0, diff);
+    f.loop->run_until(2e-6);
+    const double f_main = 3.2e9 * 0.95, f_rep = f_main * (1 + diff * 50);
+    check(f.ckm_rises.size() > 100 && f.ckr_rises.size() > 100, "the dividers toggle");
+    const double pm = (f.ckm_rises.back() - f.ckm_rises[10]) / double(f.ckm_rises.size() - 11);
+    const double pr = (f.ckr_rises.back() - f.ckr_rises[10]) / double(f.ckr_rises.size() - 11);
+    near(pm, 32 / f_main, 1e-15, "the main ring's ckm period with a drift difference");
+    near(pr, 32 / f_rep, 1e-15, "the replica's ckr period with a drift difference " + std::to_string(diff));
+  }
+  // at t0 the difference is 0
+  FixedLoop g(flat_params(3.2e9, 0.35, 5e-10), false, 0.0, 0, 27.0, 2e-4);
+  g.loop->run_until(1e-6);
+  near((g.ckr_rises.back() - g.ckr_rises[5]) / double(g.ckr_rises.size() - 6), 1e-8, 1e-16, "no difference at t0");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -512,7 +617,9 @@ int main(int argc, char** argv) {
       {"phase_stats", test_phase_stats},   {"phase_parts", test_phase_parts}, {"rises", test_rises},
       {"fit_kappa", test_fit_kappa},       {"static_phase", test_static_phase}, {"pick_ramp", test_pick_ramp},
       {"realign_curve", test_realign_curve}, {"realign_curve_refused", test_realign_curve_refused},
-      {"realign_by_curve_in_the_loop", test_realign_by_curve_in_the_loop}, {"code_kick", test_code_kick}};
+      {"realign_by_curve_in_the_loop", test_realign_by_curve_in_the_loop}, {"code_kick", test_code_kick},
+      {"kick_table_parsing", test_kick_table_parsing}, {"kick_table_in_the_loop", test_kick_table_in_the_loop},
+      {"lock_point_drift", test_lock_point_drift}, {"replica_drift_difference", test_replica_drift_difference}};
   for (const auto& [name, test] : tests) {
     const int before = failures;
     try {

@@ -49,6 +49,7 @@ Options of every scenario:
 | `--n N` | 16 | the multiplication factor written to the controller's NDIV register (12..16) |
 | `--fref-hz F` | the file's `f_ref_hz` | the reference frequency |
 | `--replica-mismatch-pct X` | 0 | the replica's frequency is the table's times (1 + X/100) |
+| `--replica-drift-per-k X` | 0 | the main-to-replica drift difference: the replica's drift factor is the main's times (1 + X (T - t0)), \|X\| < 1e-3 |
 | `--phase0-ui X` | 0.3 | the main ring's phase at t = 0, in ring UI, against the first reference edge |
 | `--max-lock-us T` | 400 | the cold start gives up (error) after T us of simulated time without `locked` |
 | `--seed S` | 1 | the seed of the values the controller's flops hold before their reset |
@@ -57,7 +58,8 @@ Scenarios:
 
 - `check`: reads and checks the parameter file only; prints `params_ok = 1`, `code_lines`, the
   table's `fmin_hz`, `fmax_hz`, `kappa`, the file's `lock_range_pct_n16` (absent when the
-  file gives none), `realign_points` (the curve's points, 0 without a curve) and `code_kick_ui`
+  file gives none), `realign_points` (the curve's points, 0 without a curve), `code_kick_ui`
+  (0 when absent), `kick_entries` (the kick table's lines, 0 without one) and `lock_phase_per_k`
   (0 when absent).
 - `coldstart`: rst_n low from t = 0 and released at 201.3 ns (between reference edges), at the
   file's t0_c, vdd0_v, vddh0_v; the controller starts by itself after reset with N = 16. For
@@ -69,9 +71,13 @@ Scenarios:
   `--settle-us` (20) more have passed, the temperature ramps linearly from `--t-start-c` (0) to
   `--t-end-c` (105) in `--ramp-ms` (10) ms; vdd steps by `--step-pct` (1) % at `--vdd-step-ms`
   (3) ms into the ramp and vddh at `--vddh-step-ms` (6) ms, each step with a 1 ns edge.
-  `--supply-dir down|up|both` (both): both runs the whole scenario twice, both steps down, then
-  both up, so that the choice of direction is made by the model, not assumed. Each direction's
-  figures are printed with the suffix `_down` / `_up`: `ramp_lost_lock`, `ramp_peak_phase_ui`,
+  `--temp-dir heat|cool|both` (both): `heat` runs the ramp from `--t-start-c` to `--t-end-c` as
+  given (heating with the defaults), `cool` the other way (the cold start at `--t-end-c`, then
+  the ramp to `--t-start-c`), `both` each of them. `--supply-dir down|up|both` (both): both runs
+  each temperature direction twice, both steps down, then both up, so that the choice of
+  direction is made by the model, not assumed. Each run's figures are printed with a suffix:
+  `_heat_down`, `_heat_up`, `_cool_down`, `_cool_up` when both temperature directions run, `_down`
+  / `_up` when one does (and none when one run alone is asked for): `ramp_lost_lock`, `ramp_peak_phase_ui`,
   `ramp_lol_events`, `ramp_flag_events`, `ramp_slip_events`, `ramp_tracking_steps` (changes of
   the main ring's codes during the ramp), `ramp_code_kicks` (the code kicks among them),
   `ramp_band_start`, `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`, `ramp_fine_min`,
@@ -81,18 +87,22 @@ Scenarios:
   there, signed), `ramp_peak_delay_ui` (the injection delay's drift there, -N (d - d0) / T_ref)
   and `ramp_peak_realigned_ui` (the error that the realignment sees, less its first value; the
   two add up to the signed peak), `ramp_delay_drift_ui` (the delay's largest drift over the
-  ramp) and `coldstart_us`. Then the two directions combined, unsuffixed (the ramp figures,
-  below): `ramp_lost_lock` and `ramp_peak_phase_ui`, each the larger of the two directions
-  taken on its own, with `ramp_lost_lock_dir` and `ramp_peak_dir`, the direction that gave each
-  (-1 down, +1 up, 0 when both give the same value), and a `* ` line naming them; the peak's
-  split (`ramp_peak_t_ms`, `ramp_peak_signed_ui`, `ramp_peak_delay_ui`,
-  `ramp_peak_realigned_ui`) and the codes (`ramp_band_start`, `ramp_fine_start`,
-  `ramp_band_end`, `ramp_fine_end`) from the run that gave the peak (down on a tie); `ramp_lol_events`,
-  `ramp_flag_events`, `ramp_slip_events` from the run that gave `ramp_lost_lock` (on a tie the
-  peak's run); `ramp_tracking_steps`, `ramp_code_kicks`, `ramp_fine_max`, `ramp_peak_error_ui`,
-  `ramp_delay_drift_ui`, `coldstart_us` the larger of the two, `ramp_fine_min` the smaller; and
-  the speed. `--supply-dir down` or `up` runs that direction alone, prints its figures without a
-  suffix, and `ramp_lost_lock_dir` and `ramp_peak_dir` as that direction.
+  ramp) and `coldstart_us`. Then all runs combined, unsuffixed (the ramp figures, below):
+  `ramp_lost_lock` and `ramp_peak_phase_ui`, each the largest of the runs taken on its own, with
+  the supply direction (`ramp_lost_lock_dir`, `ramp_peak_dir`: -1 down, +1 up) and the
+  temperature direction (`ramp_lost_lock_temp_dir`, `ramp_peak_temp_dir`: +1 heat, -1 cool) of
+  the run that gave each, 0 where a run of the other direction gives the same value, and a `* `
+  line naming them with every run's peak and count; the peak's split (`ramp_peak_t_ms`,
+  `ramp_peak_signed_ui`, `ramp_peak_delay_ui`, `ramp_peak_realigned_ui`) and the codes
+  (`ramp_band_start`, `ramp_fine_start`, `ramp_band_end`, `ramp_fine_end`) from the run that gave
+  the peak (the first in the order heat down, heat up, cool down, cool up on a tie);
+  `ramp_lol_events`, `ramp_flag_events`, `ramp_slip_events` from the run that gave
+  `ramp_lost_lock` (the peak's run when every count ties); `ramp_tracking_steps`,
+  `ramp_code_kicks`, `ramp_fine_max`, `ramp_peak_error_ui`, `ramp_delay_drift_ui`,
+  `coldstart_us` the largest of the runs, `ramp_fine_min` the smallest; then one line
+  `* fine_step BAND FROM TO COUNT` for each change of the main ring's fine code (band held) that
+  the runs made, with its count over all runs (the model bench finds the carries that the ramp
+  crosses from them); and the speed.
 - `step`: the loop locked at N, then a reference phase step. The main ring is held at the codes
   `--band B --fine F` (or, without them, at the codes that the controller finds in a cold start
   of a first run) through the controller's manual mode, with injection on, at t0_c, vdd0_v,
@@ -174,13 +184,20 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
 - Step response: E_UI at K is the phase error at the K-th reference edge after the step (K = 0 is
   the first delayed edge). A delayed reference makes the ring lead it: E_0 = +X, and with a
   linear realignment E_K = X (1 - kappa)^K.
+- The ramp's temperature directions: the locked rows ramp_phase and ramp_lock take the model
+  bench's `ramp` with its defaults, so both directions, heating 0 to 105 C and cooling 105 to
+  0 C, each with both supply directions: the larger peak and the larger lost-lock count of the
+  four runs. (Until this definition the ramp heated only. On the parameter files of 61ce66c,
+  model view, `build/model/emilc_model --params tests/cases/model_params_CORNER.txt --scenario
+  ramp`, 2026-12-21: heating 0.046 / 0.060 / 0.048 UI, cooling 0.054 / 0.064 / 0.052 UI at tt /
+  slow / fast, no lost lock.)
 - `ramp_lost_lock`: the loss-of-lock events during the ramp: each rise of (lol = 1 or locked = 0
   or inj_en = 0) plus each cycle slip of the phase (the phase error moves 0.5 UI or more away from
   the whole number of cycles it was at).
-- The ramp figures of the two supply directions: `ramp_peak_phase_ui` = max(peak_down, peak_up)
-  and `ramp_lost_lock` = max(lost_down, lost_up), each taken on its own, so the peak may come
-  from one direction and the count from the other; `ramp_peak_dir` and `ramp_lost_lock_dir` say
-  which (0: both alike). (Until this definition the model reported the harder direction's
+- The ramp figures of the runs: `ramp_peak_phase_ui` = the largest peak of the runs and
+  `ramp_lost_lock` = the largest count, each taken on its own, so the peak may come from one run
+  and the count from another; `ramp_peak_dir`, `ramp_peak_temp_dir`, `ramp_lost_lock_dir` and
+  `ramp_lost_lock_temp_dir` say which (0: a run of the other direction gives the same). (Until this definition the model reported the harder direction's
   figures, the one with more lost locks giving the peak too: docs/failures/model-ramp-direction.md.)
 - Frequency-step response: with e_n the error that the realignment sees at the injection of
   reference edge n (the ring against its nearest edge, before the realignment) and n_s the step's
@@ -197,12 +214,20 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
 
 - Ring oscillator (`RingOscillator`): dphi/dt = f(t),
   f = f_table(band, fine) (1 + tc1 dT + tc2 dT^2) (1 + kvdd (vdd - vdd0)) (1 + kvddh (vddh - vddh0))
-  (1 + m), dT = T - t0, f_table linear in fine between the sampled codes, m the replica's mismatch
-  (0 for the main ring). Integrated by Simpson's rule between events (exact for the piecewise-
+  (1 + m) (1 + r dT), dT = T - t0, f_table linear in fine between the sampled codes, m the
+  replica's mismatch and r its drift difference `--replica-drift-per-k` (both 0 for the main
+  ring). The code table is measured at 0, 42, 85 and 127 of every band, at the codes nearest
+  3.2 GHz, and (model bench) at both sides of every carry that the ramp's tracking crosses and
+  at 63 and 64 of the band in use: the DAC's own steps at those carries are in the table, and
+  between measured codes it is a straight line. Integrated by Simpson's rule between events (exact for the piecewise-
   linear profiles up to their cubic terms).
 - Injector (`Injector`): on each rising reference edge with inj_en = 1 (as sampled at that edge),
   after inj_delay = inj_delay_s + inj_delay_per_v (vdd - vdd0) + inj_delay_per_k (T - t0), the
-  main ring's phase error against its nearest edge, e = phi - round(phi), becomes e - g(e).
+  main ring's phase error against its nearest edge, e = phi - round(phi), becomes e - g(e - delta),
+  delta = `lock_phase_per_k` (T - t0) (0 when the file gives none): the lock point's drift with
+  temperature, beside the delay's drift below. The model bench measures it as the locked phase
+  at the curve's code at 0 C and at 105 C, each with the reference at the ring's free-running
+  frequency there over N (no drift, so no pull), less the pulse path's delay d f in ring UI.
   - By the curve: when the file gives `realign E G` lines (a measured phase-transfer curve), g
     is linear between its points and through (0, 0), and held at its outermost value beyond the
     outermost points: g(e) = g(E_1) for e <= E_1, g(E_P) for e >= E_P (the pull does not grow
@@ -217,9 +242,17 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
   equals it: that divided by kappa on the linear path.
 - Code kick: at each change of the main ring's fine code during tracking (the controller's
   `ready` high before and after the change, injection on), the main ring's phase takes an extra
-  step phi += X sign(f_new - f_old), X = `code_kick_ui` (a faster code makes the ring lead): the
-  worst case of the overshoot measured at a fine-code step. Not applied in the cold start's
-  search, in manual mode, or at a loss of lock (`ready` falls). X = 0 (the default) is no kick.
+  step phi += K s, s = sign(f_new - f_old) (a faster code makes the ring lead; the code's own
+  direction where the two frequencies are equal). With a kick table (`kick` lines), K is the
+  table's signed kick for the step's carry size b = popcount(fine_old xor fine_new) (the bits
+  that change: 7 from 63 to 64) and direction (fine up or down): K > 0 moves the ring further
+  the way the step moves it (an overshoot), K < 0 first the wrong way, as measured. A size with no
+  entry in that direction takes the nearest measured size above it (the kick grows with the
+  highest bit that changes); a step larger than every measured size of its direction is an error
+  (the scenario fails: "no kick measured for a fine step of B bits"). Without a table, K =
+  `code_kick_ui` >= 0, the overshoot's worst case, in the step's own direction (and no kick where
+  the frequencies are equal). Not applied in the cold start's search, in manual mode, or at a loss
+  of lock (`ready` falls). No table and no `code_kick_ui` is no kick.
 - Lock range (the linear path only): the same thesis, Section 2.4.1 and Section 3.3, say that the
   ring loses lock when its free-running frequency error exceeds the one-sided lock range. The
   model bounds the pull:
@@ -251,8 +284,14 @@ E strictly increasing from line to line, at least two points on each side of 0, 
 the sign of E (0 only at E = 0), |G| <= 2 |E| + 0.02: an over-pull leaves no larger error than
 it found), `inj_delay_s`, `inj_delay_per_v`,
 `inj_delay_per_k`, `lock_range_pct` (optional, > 0; the linear path's bound, not applied with a
-curve), `code_kick_ui` (optional, >= 0, default 0). Every key except `code` and `realign` appears
-at most once. meas/loopfit.py's format_params writes the curve from params["realign"] =
+curve), `code_kick_ui` (optional, >= 0, default 0), `kick BITS DIR KICK_UI` (optional, repeated:
+BITS 1..7, DIR `up` or `down`, |KICK_UI| < 0.5, each BITS and DIR once; not beside
+`code_kick_ui`), `lock_phase_per_k` (optional, UI/K, default 0). Every key except `code`,
+`realign` and `kick` appears at most once. `source` is one word: the views that the bench
+simulated, read from the blocks' netlist beside the file as benchlib.views_beside reads it
+(`schematic`, or for example `extracted_injector_and_ring,schematic_otherwise`). meas/loopfit.py
+writes and reads every key but `kick` and `lock_phase_per_k`, which benches/model.py appends
+(extra_lines) and leaves out before loopfit reads a file back (without_extra). meas/loopfit.py's format_params writes the curve from params["realign"] =
 [(e_ui, g_ui), ...] (sorted by e) and `code_kick_ui` from params["code_kick_ui"]; its
 read_params reads both back into the same keys and refuses what the model refuses. Unknown keys,
 a missing required key, a repeated code, a field that is not a number, a missing or extra field,
