@@ -24,12 +24,28 @@ on transistors (schematic):
    a 50 uA bench source, its collectors held at vddh - 0.2 V by bench sources), at 0, 27 and
    105 C and with vdd 1 % up; the reference's level stays at the corner's vdd (it comes from
    off-chip).
-It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md), builds the C++ loop
-model in its own run folder beside the block runs (model/model.mk; a failed build fails the
-bench), runs its `ramp`
-scenario (10 ms, 0 to 105 C, 1 % steps of both supplies, the harder direction reported) and its
+6. the carries: the C++ loop model (built in its own run folder beside the block runs,
+   model/model.mk; a failed build fails the bench) runs its `ramp` once on a file of items 1 to
+   5 (model_params_nokick.txt: no kick table); its `* fine_step` lines give the fine codes that
+   the tracking passes (heating and cooling, both supply steps), so the carries it crosses (a
+   step in which more than one bit changes). Then, side by side: the free-running ring at both
+   sides of every carry crossed and at 63 and 64 of each band in use (one ngspice session a
+   band, benchlib.ring_frequencies: these codes join the code table); the kick of one carry of
+   each size crossed (the one nearest the middle of the ramp's fine range) both ways and of 63 <->
+   64, on the pulse generator, injector and ring deck with injection on (code_kick() of
+   benches/kick.py in that band, the carries within KICK_SPAN codes in one sequence, locked at
+   its middle code), read as a signed kick against the step's direction (signed_kick) into the
+   kick table by carry size and direction (kick_table); and the lock point at 0 and 105 C
+   (lock_point_run at the curve's code, the reference at the ring's free-running frequency there
+   over N) less the pulse path's delay: lock_phase_per_k.
+It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md; `source` and the first
+line name the views of the blocks' netlist beside it), runs the model's `ramp` scenario on it
+(10 ms, 0 to 105 C and 105 to 0 C, 1 % steps of both supplies down and up: the largest peak and
+count of the four runs), the same with a main-to-replica drift difference of +-DRIFT_DIFF_PCT
+over 0 to 105 C (drift_lost_lock, drift_peak_phase_ui: the larger of the two) and its
 `coldstart` scenario (at the corner's temperature and supplies), and prints the model's
-ramp_lost_lock, ramp_peak_phase_ui and coldstart_us. Beside the curve run, two sessions of the
+ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui, and
+code_kick_ui (the largest |kick| of the measured steps of one code, transistors). Beside the curve run, two sessions of the
 same deck lock and then take a reference frequency step of +FREQ_STEP_PCT and -FREQ_STEP_PCT
 (freqstep_run); the model's `freqstep` scenario on the bench's parameter file gives its
 response, and model_freq_error_pct is the largest per-period difference as % of the
@@ -37,6 +53,7 @@ transistors' settled shift, the worse step. The same functions serve bench loop.
 """
 
 import datetime
+import math
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -45,9 +62,16 @@ import numpy as np
 
 from benchlib import (BANDS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main,
                       NgspiceSession, clock_pwl, code_sources, corner_copy, meas, note_sparse_rerun,
-                      operating_point_failed, ring_frequencies, run_ngspice, slots, top_wire_load, with_klu)
+                      operating_point_failed, ring_frequencies, run_ngspice, run_ngspice_klu, slots, top_wire_load,
+                      views_beside, with_klu)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import realign  # noqa: E402
+import importlib.util  # noqa: E402
+
+# benches/kick.py (its code_kick(), the DAC designer's) by its path: meas/kick.py has the same name
+_kick_spec = importlib.util.spec_from_file_location("kick_bench", ROOT / "benches" / "kick.py")
+kickbench = importlib.util.module_from_spec(_kick_spec)
+_kick_spec.loader.exec_module(kickbench)
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
@@ -567,12 +591,30 @@ def format_params(params, table, comments):
     return loopfit.format_params(rest, table, comments), False
 
 
-def write_params(path, corner, result, how):
-    """Writes the parameter file; `how` says which run and command made it."""
-    head = [f"EMILC loop-model parameters at corner {corner.name}, {corner.views}; written by benches/model.py",
-            how, f"every figure below comes from ngspice runs of the transistors ({corner.views}) at this corner"]
-    text, with_curve = format_params(result["params"], result["table"], head + describe(corner, result))
+def source_word(views):
+    """The views as the parameter file's one-word `source`: "schematic", or for example
+    "extracted_injector_and_ring,schematic_otherwise"."""
+    return views.replace(", ", ",").replace(" ", "_")
+
+
+def write_params(path, corner, result, how, carry=None):
+    """Writes the parameter file; `how` says which run and command made it. Its views are those of
+    the blocks' netlist beside it (benchlib.views_beside), as `source` and in the first line. With
+    carry (carry_measurements), the carries' frequencies join the code table, and the kick table
+    and the lock point's drift are written after loopfit's lines (extra_lines)."""
+    views = views_beside(path)
+    head = [f"EMILC loop-model parameters at corner {corner.name}, {views}; written by benches/model.py",
+            how, f"every figure below comes from ngspice runs of the transistors ({views}) at this corner"]
+    params = dict(result["params"], source=source_word(views))
+    table = dict(result["table"])
+    comments = head + describe(corner, result)
+    if carry is not None:
+        table.update(carry["freqs"])
+        comments += describe_carries(carry)
+    text, with_curve = format_params(params, table, comments)
     loopfit.read_params(text, BANDS, FINE_TOP)
+    if carry is not None:
+        text += "\n".join(extra_lines(carry["table"], carry["lock_phase_per_k"])) + "\n"
     Path(path).write_text(text)
     result["curve_in_file"] = with_curve
     return text
@@ -581,6 +623,254 @@ def write_params(path, corner, result, how):
 def run_banner(corner, bench):
     return (f"run: bench {bench} under signoff at corner {corner.name}, "
             f"{datetime.date.today().isoformat()}")
+
+
+# ---- 6. the carries the ramp crosses, their kicks and frequencies; the lock point's drift ------
+
+# A carry: a fine-code step in which more than one bit changes (63 to 64 changes all seven). The
+# kick table is by carry size (bits changed) and direction; the sequences of code_kick() lock at
+# their first code, so the carries measured in one sequence lie within KICK_SPAN codes (about
+# 2 % of the frequency at 0.2 % a code, inside the lock range) and the sequence starts at their
+# middle code, so that no code lies more than about 1 % from the reference's.
+KICK_SPAN = 10
+TOP_CARRY = (63, 64)        # measured at every corner in the band in use, crossed or not
+LOCK_POINT_TEMPS = (0.0, 105.0)
+LOCK_POINT_EDGES = 24       # reference edges after the first (which starts the ring) in a lock-point run
+DRIFT_DIFF_PCT = 0.5        # the match row's whole allowance over 0 to 105 C, each sign
+
+
+def bits_changed(a, b):
+    """The number of fine-code bits that differ between codes a and b."""
+    return bin(int(a) ^ int(b)).count("1")
+
+
+def parse_fine_steps(text):
+    """The model ramp's `* fine_step BAND FROM TO COUNT` lines: [(band, from, to, count)]. A
+    garbled line or none at all raises MeasureError."""
+    steps = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] != ["*", "fine_step"]:
+            continue
+        words = words[1:]
+        try:
+            band, a, b, count = (int(w) for w in words[1:])
+        except ValueError:
+            raise meas.MeasureError(f"not a fine_step line: {line!r}") from None
+        if not (0 <= band < BANDS and 0 <= a < FINES and 0 <= b < FINES and a != b and count > 0):
+            raise meas.MeasureError(f"fine_step out of range: {line!r}")
+        steps.append((band, a, b, count))
+    if not steps:
+        raise meas.MeasureError("the ramp's output lists no fine_step: no tracking step to find carries in")
+    return steps
+
+
+def crossed_carries(steps):
+    """{band: sorted [(lo, hi)]}: the carries (more than one bit changed) that the steps cross,
+    either way; and {band: (lowest, highest)} fine code the steps touch."""
+    carries, ranges = {}, {}
+    for band, a, b, _ in steps:
+        lo, hi = min(a, b), max(a, b)
+        r = ranges.get(band, (lo, hi))
+        ranges[band] = (min(r[0], lo), max(r[1], hi))
+        if bits_changed(a, b) > 1:
+            carries.setdefault(band, set()).add((lo, hi))
+    for band in ranges:
+        carries.setdefault(band, set())
+    return {band: sorted(c) for band, c in carries.items()}, ranges
+
+
+def kick_plan(carries, fine_range):
+    """The carries to measure in one band: for each carry size the ramp crosses, the carry of
+    that size nearest the middle of the ramp's fine range (the lower one on a tie), and 63 <-> 64;
+    grouped into code_kick() sequences of at most KICK_SPAN codes, each locked at its middle code,
+    then each carry's upper code, its lower code and its upper code again. Returns (chosen
+    carries, sequences)."""
+    middle = 0.5 * (fine_range[0] + fine_range[1])
+    chosen = {}
+    for lo, hi in carries:
+        size = bits_changed(lo, hi)
+        best = chosen.get(size)
+        if best is None or (abs(0.5 * (lo + hi) - middle), lo) < (abs(0.5 * sum(best) - middle), best[0]):
+            chosen[size] = (lo, hi)
+    picked = sorted(set(chosen.values()) | {TOP_CARRY})
+    groups = []
+    for carry in picked:
+        if groups and carry[1] - groups[-1][0][0] <= KICK_SPAN:
+            groups[-1].append(carry)
+        else:
+            groups.append([carry])
+    sequences = []
+    for group in groups:
+        start = (group[0][0] + group[-1][1]) // 2
+        seq = [start]
+        for lo, hi in group:
+            if seq[-1] == lo:
+                seq += [hi, lo]
+                continue
+            if seq[-1] != hi:
+                seq.append(hi)
+            seq += [lo, hi]
+        sequences.append(tuple(seq))
+    return picked, sequences
+
+
+def signed_kick(item):
+    """A step's kick with its sign against the step's own direction (meas/kick.py's step_kicks
+    item): +overshoot where the overshoot is the larger, -wrong way where the wrong-way move is;
+    0 where neither is positive."""
+    over, wrong = float(item["overshoot_ui"]), float(item["wrong_way_ui"])
+    if not (math.isfinite(over) and math.isfinite(wrong)):
+        raise meas.MeasureError(f"a kick is not finite: {item!r}")
+    if max(over, wrong) <= 0:
+        return 0.0
+    return over if over >= wrong else -wrong
+
+
+def kick_table(kicks):
+    """{(bits, dir): signed kick} from the measured steps of one code each way (dir +1 up, -1
+    down; the sequences' jumps between carries are left out), the largest |kick| where a key has
+    several; and the steps used. No step of one code raises."""
+    table, used = {}, []
+    for item in kicks:
+        a, b = int(item["from"]), int(item["to"])
+        if abs(a - b) != 1:
+            continue
+        key = (bits_changed(a, b), 1 if b > a else -1)
+        value = signed_kick(item)
+        used.append((a, b, value))
+        if key not in table or abs(value) > abs(table[key]):
+            table[key] = value
+    if not table:
+        raise meas.MeasureError("no step of one code among the measured kicks")
+    return table, used
+
+
+def extra_lines(kicks, lock_phase_per_k):
+    """The parameter file's lines that meas/loopfit.py does not write: `kick BITS DIR KICK_UI`
+    (model/README.md) and `lock_phase_per_k`."""
+    lines = [f"kick {bits} {'up' if d > 0 else 'down'} {v:+.6e}" for (bits, d), v in sorted(kicks.items())]
+    if lock_phase_per_k is not None:
+        if not math.isfinite(lock_phase_per_k):
+            raise meas.MeasureError("lock_phase_per_k is not finite")
+        lines.append(f"lock_phase_per_k {lock_phase_per_k:.6e}")
+    return lines
+
+
+EXTRA_KEYS = ("kick", "lock_phase_per_k")
+
+
+def without_extra(text):
+    """The parameter file's text less the lines of EXTRA_KEYS (for meas/loopfit.py's reader)."""
+    return "\n".join(line for line in text.splitlines() if line.split("#", 1)[0].split()[:1] not in
+                     [[key] for key in EXTRA_KEYS]) + "\n"
+
+
+def lock_point_shift(p, d, f):
+    """The lock point in the model's sign at each temperature: delta(T) = -(p(T) - d(T) f(T)),
+    p the locked ring's phase against the reference edge (loopfit.cycle_phases, ring UI of
+    1 / f(T)), d the reference-to-pp delay, f the free-running frequency at which the run's
+    reference was set (zero drift). Returns delta_per_k = wrap(delta(105) - delta(0)) / 105."""
+    t0, t1 = LOCK_POINT_TEMPS
+    delta = {t: -(p[t] - d[t] * f[t]) for t in (t0, t1)}
+    return float(meas.wrap(delta[t1] - delta[t0])) / (t1 - t0), delta
+
+
+def lock_point_run(corner, folder, code, f_ring):
+    """The locked ring's phase against the reference (loopfit.cycle_phases, ring UI of 1 / f_ring)
+    on the pulse generator, injector and ring deck with the reference at f_ring / N (the ring's
+    free-running frequency at this temperature: no drift), LOCK_POINT_EDGES edges after the
+    first: the mean of the last LOCK_RUN + 1 phases, which must move by at most LOCK_TOL a period."""
+    band, fine = code
+    t_ref, t_ring = N / f_ring, 1 / f_ring
+    rises = [KAPPA_FIRST + k * t_ref for k in range(LOCK_POINT_EDGES + 1)]
+    body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
+            + clock_pwl("vrefs", "refs", "0", rises, f"{corner.vdd:g}", t_ref, EDGE) + "\nrref refs ref 50\n"
+            + f""".control
+set wr_singlescale
+set wr_vecnames
+tran {KAPPA_STEP:g} {rises[-1] + CURVE_PAUSE:.9e}
+let ringd = v(op) - v(on)
+linearize v(ref) ringd
+wrdata lock.txt v(ref) ringd
+.endc
+""")
+    title = f"EMILC lock point at {corner.temp:g} C: pulse generator, injector and ring, band {band} fine {fine}"
+    run_ngspice_klu(folder, corner.deck(title, body), priority=BLOCK_PRIORITY)
+    data = meas.read_wrdata(Path(folder) / "lock.txt")
+    refs = meas.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+    if refs.size != len(rises):
+        raise meas.MeasureError(f"{folder}: {refs.size} reference edges, {len(rises)} sent")
+    ring = meas.crossings(data["time"], data["ringd"], 0.0)
+    phases = loopfit.cycle_phases(refs[1:], ring, t_ring)
+    flat = realign.unwrapped(phases, phases.size - 1)
+    tail = flat[-(LOCK_RUN + 1):]
+    moves = np.abs(np.diff(tail))
+    if np.any(moves > LOCK_TOL):
+        raise meas.MeasureError(f"{folder}: not locked at the end: the last moves " + " ".join(f"{m:.4f}" for m in moves)
+                                + f" UI (at most {LOCK_TOL}); phases " + " ".join(f"{x:+.4f}" for x in phases))
+    return {"phase": float(meas.wrap(np.mean(tail))), "phases": phases}
+
+
+def carry_measurements(corner, folder, result, steps):
+    """Item 6: from the no-kick ramp's fine steps, the carries crossed in each band; their kicks
+    both ways and 63 <-> 64 (code_kick() of benches/kick.py, in that band); the free-running
+    frequencies at both sides of every carry crossed and at 63 and 64 (one ngspice session a band);
+    the lock point at 0 and 105 C at the trim code (lock_point_run). Returns what the file and the
+    comments need."""
+    folder = Path(folder)
+    carries, ranges = crossed_carries(steps)
+    code = result["code"]
+    freqs_t = result["coeff"]["freqs_t"]
+    with pool() as ex:
+        jobs_f, jobs_k, plans = {}, {}, {}
+        for band in sorted(ranges):
+            codes = sorted({(band, f) for pair in carries[band] + [TOP_CARRY] for f in pair})
+            jobs_f[band] = ex.submit(ring_frequencies, corner, folder / f"carries{band}", codes,
+                                     low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY, klu=True)
+            plans[band] = kick_plan(carries[band], ranges[band])
+            jobs_k[band] = ex.submit(kickbench.code_kick, corner, folder / f"kick{band}", band, plans[band][1])
+        jobs_l = {t: ex.submit(lambda t=t: lock_point_run(corner_copy(corner, folder / f"lock{int(t)}", temp=t),
+                                                          folder / f"lock{int(t)}", code, freqs_t[t]))
+                  for t in LOCK_POINT_TEMPS}
+        freqs = {}
+        for band, job in jobs_f.items():
+            freqs.update(job.result())
+        kicks = {band: job.result() for band, job in jobs_k.items()}
+        locks = {t: job.result() for t, job in jobs_l.items()}
+    all_kicks = [item for band in kicks for item in kicks[band]["kicks"]]
+    table, used = kick_table(all_kicks)
+    delays = result["delay"]["by_temp"]
+    per_k, delta = lock_point_shift({t: locks[t]["phase"] for t in LOCK_POINT_TEMPS}, delays, freqs_t)
+    return {"carries": carries, "ranges": ranges, "plans": plans, "freqs": freqs, "kicks": kicks,
+            "table": table, "used": used, "code_kick_ui": max(abs(v) for _, _, v in used),
+            "locks": locks, "lock_phase_per_k": per_k, "delta": delta}
+
+
+def describe_carries(carry):
+    """Comment lines for the parameter file and the bench's output."""
+    lines = []
+    for band in sorted(carry["ranges"]):
+        lo, hi = carry["ranges"][band]
+        lines.append(f"band {band}: the no-kick ramps (heating and cooling, both supply steps) tracked fine {lo} .. {hi}, "
+                     "crossing the carries " + (" ".join(f"{a}/{b} ({bits_changed(a, b)} bits)"
+                                                         for a, b in carry["carries"][band]) or "none")
+                     + "; kicks measured at " + " ".join(f"{a}/{b}" for a, b in carry["plans"][band][0])
+                     + " in the sequences " + "; ".join(" ".join(map(str, q)) for q in carry["plans"][band][1]))
+        for item in carry["kicks"][band]["kicks"]:
+            lines.append(f"band {band} fine {item['from']} -> {item['to']}: settled shift {item['shift_ui']:+.4f} UI, "
+                         f"overshoot {item['overshoot_ui']:+.4f}, wrong way {item['wrong_way_ui']:+.4f} UI"
+                         + ("" if abs(item["from"] - item["to"]) == 1 else " (a jump between carries, not in the table)"))
+    lines.append("kick table (bits, direction: signed kick against the step's own direction, UI): "
+                 + ", ".join(f"{b} {'up' if d > 0 else 'down'} {v:+.4f}" for (b, d), v in sorted(carry["table"].items())))
+    lines.append("free-running frequencies at the carries (this corner's temperature): "
+                 + " ".join(f"{b}/{f} {v / 1e9:.5f}" for (b, f), v in sorted(carry["freqs"].items())) + " GHz")
+    p = carry["locks"]
+    lines.append("lock point at the trim code, reference at the free-running frequency / N: phase "
+                 + ", ".join(f"{t:g} C {p[t]['phase']:+.4f} UI" for t in LOCK_POINT_TEMPS)
+                 + "; less the pulse path's delay: " + ", ".join(f"{t:g} C {v:+.4f} UI" for t, v in carry["delta"].items())
+                 + f" (model sign): lock_phase_per_k {carry['lock_phase_per_k']:+.4e} UI/K")
+    return lines
 
 
 # ---- the model -------------------------------------------------------------------------------
@@ -611,18 +901,33 @@ def model_scenario(binary, folder, param_path, scenario, *options):
     return done.stdout
 
 
-MODEL_FIGURES = ("ramp_lost_lock", "ramp_peak_phase_ui", "coldstart_us")
+MODEL_FIGURES = ("ramp_lost_lock", "ramp_peak_phase_ui", "coldstart_us", "drift_lost_lock", "drift_peak_phase_ui")
 
 
 def run_model(folder, param_path):
-    """The model's ramp (10 ms, 0 to 105 C, 1 % supply steps, both directions; the harder one
-    reported) and its cold start at the file's t0, vdd0, vddh0. Returns {figure: value}."""
+    """The model's ramp (10 ms, 0 to 105 C heating and 105 to 0 C cooling, each with 1 % supply
+    steps down and up: the largest peak and the largest lost-lock count of the four), the same
+    ramps with a main-to-replica drift difference of +DRIFT_DIFF_PCT and -DRIFT_DIFF_PCT over 0 to
+    105 C (drift_*: the larger of the two), and its cold start at the file's t0, vdd0, vddh0.
+    Returns {figure: value}."""
     binary = build_model(folder)
+    folder = Path(folder)
     ramp = meas.figures_from_log(model_scenario(binary, folder, param_path, "ramp"),
                                  ["ramp_lost_lock", "ramp_peak_phase_ui", "coldstart_us"])
+    drift = {}
+    for sign in (+1, -1):
+        sub = folder / f"drift{'plus' if sign > 0 else 'minus'}"
+        sub.mkdir(parents=True, exist_ok=True)
+        per_k = sign * DRIFT_DIFF_PCT / 100 / (LOCK_POINT_TEMPS[1] - LOCK_POINT_TEMPS[0])
+        drift[sign] = meas.figures_from_log(
+            model_scenario(binary, sub, param_path, "ramp", "--replica-drift-per-k", f"{per_k:.6e}"),
+            ["ramp_lost_lock", "ramp_peak_phase_ui"])
     cold = meas.figures_from_log(model_scenario(binary, folder, param_path, "coldstart"), ["coldstart_us"])
     return {"ramp_lost_lock": ramp["ramp_lost_lock"], "ramp_peak_phase_ui": ramp["ramp_peak_phase_ui"],
-            "coldstart_us": cold["coldstart_us"], "ramp_coldstart_us_at_0c": ramp["coldstart_us"]}
+            "coldstart_us": cold["coldstart_us"], "ramp_coldstart_us_at_0c": ramp["coldstart_us"],
+            "drift_lost_lock": max(d["ramp_lost_lock"] for d in drift.values()),
+            "drift_peak_phase_ui": max(d["ramp_peak_phase_ui"] for d in drift.values()),
+            "drift": drift}
 
 
 def model_step(folder, param_path, code, step_ui, periods):
@@ -699,13 +1004,20 @@ def main():
         build = side.submit(build_model, corner.dir / "model")
         result = block_measurements(corner, corner.dir / "blocks", beside=beside)
         build.result()
+    # the ramp once without kicks, on the file of items 1 to 5: the fine codes its tracking passes
+    plain = corner.dir / "model_params_nokick.txt"
+    write_params(plain, corner, result, run_banner(corner, "model") + " (items 1 to 5 only: no kick table)")
+    binary = build_model(corner.dir / "model")
+    (corner.dir / "model" / "nokick").mkdir(parents=True, exist_ok=True)
+    steps = parse_fine_steps(model_scenario(binary, corner.dir / "model" / "nokick", plain, "ramp"))
+    carry = carry_measurements(corner, corner.dir / "blocks" / "carry", result, steps)
     path = corner.dir / "model_params.txt"
-    write_params(path, corner, result, run_banner(corner, "model"))
+    write_params(path, corner, result, run_banner(corner, "model"), carry)
     k = result["kappa"]
     realign.write_csv(corner.dir / "realign.csv", k["branches"], k["curve"],
                       f"{run_banner(corner, 'model')}: phase-transfer curve ({corner.views}), band {k['code'][0]} "
                       f"fine {k['code'][1]}")
-    for line in describe(corner, result):
+    for line in describe(corner, result) + describe_carries(carry):
         print(f"* {line}")
     for line in curve_lines(corner, result):
         print(f"* {line}")
@@ -737,8 +1049,12 @@ def main():
             print(f"* {line}")
     except (BenchError, meas.MeasureError) as error:
         print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
+    for sign, d in sorted(figures["drift"].items()):
+        print(f"* a main-to-replica drift difference of {sign * DRIFT_DIFF_PCT:+g} % over 0 to 105 C (model): "
+              f"peak {d['ramp_peak_phase_ui']:g} UI, lost lock {d['ramp_lost_lock']:g}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
+    print(f"code_kick_ui = {carry['code_kick_ui']:.4f}")
     if freq is not None:
         print(f"model_freq_error_pct = {freq:.2f}")
 
@@ -748,7 +1064,7 @@ def write_case(source, target, command):
     first comment line giving the command, the date and the figures' source; the copy must read
     back as the model reads it."""
     text = Path(source).read_text()
-    loopfit.read_params(text, BANDS, FINE_TOP)
+    loopfit.read_params(without_extra(text), BANDS, FINE_TOP)
     # the views the bench simulated, from its own first line ("... at corner C, VIEWS; written by")
     first = text.splitlines()[0] if text else ""
     views = first.split(", ", 1)[1].split(";", 1)[0] if ", " in first and ";" in first else ""

@@ -157,3 +157,111 @@ def test_kappa_run_on_a_linear_ring(monkeypatch, tmp_path, kappa):
     lag = dict(got["branches"])["small lag"]
     assert lag[0] == pytest.approx(-model.SMALL_LAG_UI, abs=0.005)      # an advance: the ring lags
     assert got["lag_points_before"] >= 0
+
+
+# ---- the carries the ramp crosses, the kick table, the lock point's drift (benches/model.py) ----
+
+FINE_STEPS = """* ramp 0 -> 105 C
+ramp_lost_lock = 0
+* fine_step 6 64 63 2
+* fine_step 6 63 64 2
+* fine_step 6 63 62 1
+* fine_step 6 56 55 1
+* fine_step 6 55 56 1
+* fine_step 6 60 59 3
+* fine_step 6 62 61 1
+"""
+
+
+def test_fine_steps_and_the_carries_crossed():
+    steps = model.parse_fine_steps(FINE_STEPS)
+    assert steps[0] == (6, 64, 63, 2) and len(steps) == 7
+    carries, ranges = model.crossed_carries(steps)
+    # 63/62 changes one bit: not a carry; 62/61 two, 60/59 three, 56/55 four, 64/63 seven
+    assert carries == {6: [(55, 56), (59, 60), (61, 62), (63, 64)]}
+    assert ranges == {6: (55, 64)}
+    assert [model.bits_changed(a, b) for a, b in carries[6]] == [4, 3, 2, 7]
+
+
+@pytest.mark.parametrize("text", ["ramp_lost_lock = 0\n", "* fine_step 6 64 x 2\n", "* fine_step 6 64 63\n",
+                                  "* fine_step 9 64 63 2\n", "* fine_step 6 64 64 2\n", ""])
+def test_fine_steps_missing_or_garbled_fail(text):
+    with pytest.raises(meas.MeasureError):
+        model.parse_fine_steps(text)
+
+
+def test_kick_plan_one_carry_a_size_and_the_top_carry():
+    # tt's ramp range 53..72: one carry of each size nearest the middle, 62.5 (the lower on a tie)
+    carries = [(53, 54), (55, 56), (57, 58), (59, 60), (61, 62), (63, 64), (65, 66), (67, 68), (69, 70), (71, 72)]
+    picked, sequences = model.kick_plan(carries, (53, 72))
+    assert picked == [(55, 56), (59, 60), (61, 62), (63, 64)]
+    # one sequence (55 .. 64 spans 9 codes), locked at its middle code 59, each carry both ways
+    # (the moves between carries, 59 -> 56, 56 -> 60, are jumps that the table leaves out)
+    assert sequences == [(59, 56, 55, 56, 60, 59, 60, 62, 61, 62, 64, 63, 64)]
+    # a range far from 63/64 (slow: 84..95): 63/64 in its own sequence
+    picked, sequences = model.kick_plan([(85, 86), (87, 88), (89, 90), (91, 92), (93, 94)], (84, 95))
+    assert picked == [(63, 64), (87, 88), (89, 90), (91, 92)]
+    assert sequences == [(63, 64, 63), (89, 88, 87, 88, 90, 89, 90, 92, 91, 92)]
+    assert all(max(q) - min(q) <= model.KICK_SPAN for q in sequences)
+
+
+def kick_item(a, b, over, wrong):
+    return {"from": a, "to": b, "shift_ui": 0.1, "overshoot_ui": over, "wrong_way_ui": wrong,
+            "kick_ui": max(over, wrong, 0.0)}
+
+
+@pytest.mark.parametrize("over, wrong, want", [(0.03, 0.12, -0.12), (0.12, 0.03, 0.12), (-0.01, -0.02, 0.0),
+                                               (0.05, -0.01, 0.05), (-0.01, 0.05, -0.05)])
+def test_signed_kick_takes_the_larger_with_its_sign(over, wrong, want):
+    assert model.signed_kick(kick_item(64, 63, over, wrong)) == pytest.approx(want)
+
+
+def test_kick_table_by_size_and_direction():
+    items = [kick_item(60, 64, 0.4, 0.0),          # a jump between carries: not in the table
+             kick_item(64, 63, 0.01, 0.15), kick_item(63, 64, 0.02, 0.11),
+             kick_item(56, 55, 0.03, 0.01), kick_item(55, 56, 0.0, 0.04),
+             kick_item(72, 71, 0.0, 0.07), kick_item(71, 72, 0.0, 0.02)]
+    table, used = model.kick_table(items)
+    # 4 bits down: 56 -> 55 (+0.03) and 72 -> 71 (-0.07): the larger |kick|, with its sign
+    assert table == {(7, -1): -0.15, (7, 1): -0.11, (4, -1): -0.07, (4, 1): -0.04}
+    assert len(used) == 6
+    # the larger |kick| of two steps of one size and direction, in either order
+    for order in (items[3:], items[3:][::-1]):
+        t, _ = model.kick_table(order)
+        assert t[(4, -1)] == pytest.approx(-0.07) and t[(4, 1)] == pytest.approx(-0.04)
+    with pytest.raises(meas.MeasureError):
+        model.kick_table([kick_item(60, 64, 0.4, 0.0)])
+    with pytest.raises(meas.MeasureError):
+        model.kick_table([kick_item(64, 63, float("nan"), 0.1)])
+
+
+def test_extra_lines_read_by_the_model_and_left_out_for_loopfit():
+    lines = model.extra_lines({(7, -1): -0.15, (2, 1): 0.03}, -2.5e-4)
+    assert lines == ["kick 2 up +3.000000e-02", "kick 7 down -1.500000e-01", "lock_phase_per_k -2.500000e-04"]
+    text = "corner tt\n# kick 9 in a comment\n" + "\n".join(lines) + "\n"
+    assert model.without_extra(text) == "corner tt\n# kick 9 in a comment\n"
+    with pytest.raises(meas.MeasureError):
+        model.extra_lines({}, float("nan"))
+
+
+def test_lock_point_shift_known_answer():
+    # the pulse path's delay alone moves the phase: p = d f (+ a fixed lock point): no drift left
+    f = {0.0: 3.15e9, 105.0: 3.27e9}
+    d = {0.0: 171e-12, 105.0: 178e-12}
+    lam = 0.12
+    p = {t: d[t] * f[t] + lam for t in f}
+    per_k, _ = model.lock_point_shift({t: float(meas.wrap(v)) for t, v in p.items()}, d, f)
+    assert per_k == pytest.approx(0.0, abs=1e-12)
+    # a lock point 0.021 UI later in the ring's cycle at 105 C: the model's delta falls by 0.021
+    p2 = {**p, 105.0: p[105.0] + 0.021}
+    per_k, delta = model.lock_point_shift(p2, d, f)
+    assert per_k == pytest.approx(-0.021 / 105, rel=1e-9)
+    # and the other way, across the wrap
+    p3 = {**p, 105.0: p[105.0] - 0.03 + 1.0}
+    assert model.lock_point_shift(p3, d, f)[0] == pytest.approx(0.03 / 105, rel=1e-9)
+
+
+def test_source_word():
+    assert model.source_word("schematic") == "schematic"
+    assert model.source_word("extracted injector and ring, schematic otherwise") == \
+        "extracted_injector_and_ring,schematic_otherwise"
