@@ -143,7 +143,10 @@ runs each, alternating: 0.26, 0.30, 0.31 million a second before the realign cur
 and freqstep were added, 0.31, 0.31, 0.30 million after (the curve and the kick cost nothing on a
 file without them; the load, not the model, halves the figure against the 19th's); the
 whole transistor loop deck takes about 6 s of CPU per simulated ns (5 ns a reference cycle), about
-0.03 reference cycles a second, some 2e7 times slower.
+0.03 reference cycles a second, some 2e7 times slower. The ramp's default of four runs (heating and
+cooling, each with both supply steps) simulated 8.09 million reference cycles in 19.0 s of CPU,
+0.43 million a second (`--params tests/cases/model_params_tt.txt --scenario ramp`, 2026-12-21,
+the machine loaded by the sign-off benches of other work).
 
 ## The logic bench
 
