@@ -72,3 +72,9 @@ frequency over the same window, lock_point_shift), not printed by the bench:
   with a main-to-replica drift difference of +0.5 % over 0 to 105 C 0.232 UI, of -0.5 % 0.133 UI,
   no lost lock (`build/model/emilc_model --params FILE --scenario ramp [--replica-drift-per-k
   +-4.761905e-05]`, 2026-12-21, the file assembled by hand from the run folder; no kick in it).
+
+CI time of that tt run (its command.log, the CPU of every ngspice run): 107.4 CPU minutes, 65.4
+of them the carry part (the kick sequence 41.1, the two lock points 19.6, the carry frequencies
+and the sequence's free-running start 3.1) and 41.9 the block measurements of items 1 to 5; the
+pool's waits stretched it to 84 minutes of wall time. The lock-point runs read a lock within 0.004
+UI a period by their tenth edge: 12 edges in place of 24 would halve them.
