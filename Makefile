@@ -5,7 +5,8 @@
 # make tune    the ring's tuning curves at typical and their plot
 # make unit    the unit tests alone
 # make setup   installs the Python packages that the project imports (every other target needs it)
-# make layout  the drawn blocks' GDS under build/gds/ and their PNGs in docs/img/ (layout/*.py)
+# make layout  the drawn blocks' GDS under build/gds/ and their PNGs in docs/img/ (layout/*.py,
+#              each with a temp directory of its own under build/tmp/: klayout_run)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/emilc.toml
@@ -80,14 +81,16 @@ tune: setup
 
 # make kick   the code-kick bench (benches/kick.py) at KICK_CORNERS on a copy of the configuration
 #             with benches/kick.toml.in appended (build/kick/); not in the sign-off until the fine
-#             DAC whose bits switch together is built (signoff/pending)
+#             DAC whose bits switch together is built (signoff/pending); KICK_FLAGS=--schematic
+#             runs the ring's schematic where the configuration names its layout
 KICK_CORNERS ?= tt
+KICK_FLAGS ?=
 .PHONY: kick
 kick: setup
 	@mkdir -p build/kick
 	@cat $(CONFIG) benches/kick.toml.in > build/kick/emilc_kick.toml
 	@status=0; for c in $(KICK_CORNERS); do \
-	  $(SIGNOFF) sim build/kick/emilc_kick.toml kick --corner $$c --out build/kick/$$c || status=1; \
+	  $(SIGNOFF) sim build/kick/emilc_kick.toml kick --corner $$c $(KICK_FLAGS) --out build/kick/$$c || status=1; \
 	done; exit $$status
 
 clean:
@@ -161,6 +164,20 @@ model-cases: setup
 	done
 # ---- end model bench ----
 
+# ---- the KLayout scripts' temp directory ----
+# The kit's KLayout PCell library writes its preprocessed modules into the temp directory under
+# fixed names (bondpad_code_pre.py, ...) and removes them again, so two layout runs that share one
+# temp directory (two fault copies' `make layout` at once, or make -j) break each other
+# (FileNotFoundError in sg13g2_pycell_lib). Each KLayout script therefore runs with a temp
+# directory of its own: TMPDIR, TEMP and TMP set to a fresh folder under this copy's build/tmp/,
+# removed when the script ends, whether it passed or failed.
+#   $(call klayout_run,NAME,SCRIPT ARGS...)
+define klayout_run
+@mkdir -p "$(CURDIR)/build/tmp"; tmp=$$(mktemp -d "$(CURDIR)/build/tmp/$(1).XXXXXX") || exit 1; \
+trap 'rm -rf "$$tmp"' EXIT; echo "$(1): $(KLAYOUT_PY) $(2) (temp directory $$tmp)"; \
+TMPDIR=$$tmp TEMP=$$tmp TMP=$$tmp $(KLAYOUT_PY) $(2)
+endef
+
 # ---- injector layout ----
 # make layout-injector   the injector drawn by layout/injector.py on KLayout's module with the
 #                        kit's PCells: build/gds/injector.gds and docs/img/injector_layout.png;
@@ -168,7 +185,7 @@ model-cases: setup
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout-injector
 layout-injector:
-	$(KLAYOUT_PY) layout/injector.py build/gds/injector.gds docs/img/injector_layout.png
+	$(call klayout_run,layout-injector,layout/injector.py build/gds/injector.gds docs/img/injector_layout.png)
 # ---- end injector layout ----
 
 # ---- layout: the main ring ----
@@ -177,7 +194,7 @@ layout-injector:
 #                    signoff run signoff/ring.toml judges it (DRC, LVS, extraction, bench ringx)
 .PHONY: layout-ring
 layout-ring:
-	$(KLAYOUT_PY) layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png
+	$(call klayout_run,layout-ring,layout/ring.py --out build/gds/ring.gds --png docs/img/ring_layout.png)
 # ---- end layout: the main ring ----
 
 # ---- flow ----
