@@ -30,22 +30,34 @@ on transistors (schematic):
    the tracking passes (heating and cooling, both supply steps), so the carries it crosses (a
    step in which more than one bit changes). Then, side by side: the free-running ring at both
    sides of every carry crossed and at 63 and 64 of each band in use (one ngspice session a
-   band, benchlib.ring_frequencies: these codes join the code table); the kick of one carry of
-   each size crossed (the one nearest the middle of the ramp's fine range) both ways and of 63 <->
-   64, on the pulse generator, injector and ring deck with injection on (code_kick() of
-   benches/kick.py in that band, the carries within KICK_SPAN codes in one sequence, locked at
-   its middle code), read as a signed kick against the step's direction (signed_kick) into the
-   kick table by carry size and direction (kick_table); and the lock point at 0 and 105 C
+   band, benchlib.ring_frequencies: these codes join the code table); the kick table
+   (free_kicks): one carry of each size crossed (the one nearest the middle of the ramp's fine
+   range), 63 <-> 64 and one step of one bit, each both ways, on the free-running ring in its
+   loop loads (one session a band; the bits from PWL sources with 50 ps edges through 1 kohm, as
+   the kick bench's), each read as the ring's phase excess beyond an ideal instantaneous step to
+   the new settled frequency (meas/freekick.py: each side's settled phase line extrapolated to
+   the step time), with the sign of the step's direction; and the lock point at 0 and 105 C
    (lock_point_run at the curve's code, the reference at the ring's free-running frequency there
-   over N) less the pulse path's delay: lock_phase_per_k.
+   over N, 12 edges) less the pulse path's delay: lock_phase_per_k.
+   Why the free ring's excess is the kick that the locked ring meets: in the loop the injection
+   acts only at the reference edges (one pulse a reference period, 5 ns), and the logic steps the
+   code a quarter of a period after an edge; between the pulses the injected ring runs free, so
+   the phase it gains or loses in the step's transient is that of the free ring, as long as the
+   transient has ended before the next edge. free_kicks checks that it has: the excesses read
+   from 1.5 ns and from 2.75 ns after the step agree within FREE_SETTLE_UI. At the next edge the
+   ring then meets the injection with its phase off by the settled frequency's shift plus that
+   excess, and the injection realigns it by the phase-transfer curve, period by period: what the
+   loop model does with a kick (model/README.md, Tracking: the extra step K s, then the curve).
+   The kick bench (benches/kick.py) measures the same steps on the injected ring as the largest
+   excursion beyond the settled shift; row code_kick is its figure.
 It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md; `source` and the first
 line name the views of the blocks' netlist beside it), runs the model's `ramp` scenario on it
 (10 ms, 0 to 105 C and 105 to 0 C, 1 % steps of both supplies down and up: the largest peak and
 count of the four runs), the same with a main-to-replica drift difference of +-DRIFT_DIFF_PCT
 over 0 to 105 C (drift_lost_lock, drift_peak_phase_ui: the larger of the two) and its
 `coldstart` scenario (at the corner's temperature and supplies), and prints the model's
-ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui, and
-code_kick_ui (the largest |kick| of the measured steps of one code, transistors). Beside the curve run, two sessions of the
+ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui, and as a
+comment line the largest |kick| of the kick table (free-running ring, transistors). Beside the curve run, two sessions of the
 same deck lock and then take a reference frequency step of +FREQ_STEP_PCT and -FREQ_STEP_PCT
 (freqstep_run); the model's `freqstep` scenario on the bench's parameter file gives its
 response, and model_freq_error_pct is the largest per-period difference as % of the
@@ -60,18 +72,13 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import (BANDS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, ROOT, BenchError, Corner, bench_main,
-                      NgspiceSession, clock_pwl, code_sources, corner_copy, meas, note_sparse_rerun,
-                      operating_point_failed, ring_frequencies, run_ngspice, run_ngspice_klu, slots, top_wire_load,
-                      views_beside, with_klu)
+from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, RING_CIRCUIT, RING_STEP,
+                      ROOT, BenchError, Corner, bench_main, NgspiceSession, clock_pwl, code_sources, corner_copy,
+                      klu_session, meas, note_sparse_rerun, operating_point_failed, ring_frequencies, run_ngspice,
+                      run_ngspice_klu, slots, top_wire_load, views_beside, with_klu)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import realign  # noqa: E402
-import importlib.util  # noqa: E402
-
-# benches/kick.py (its code_kick(), the DAC designer's) by its path: meas/kick.py has the same name
-_kick_spec = importlib.util.spec_from_file_location("kick_bench", ROOT / "benches" / "kick.py")
-kickbench = importlib.util.module_from_spec(_kick_spec)
-_kick_spec.loader.exec_module(kickbench)
+import freekick  # noqa: E402
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
@@ -628,16 +635,17 @@ def run_banner(corner, bench):
 # ---- 6. the carries the ramp crosses, their kicks and frequencies; the lock point's drift ------
 
 # A carry: a fine-code step in which more than one bit changes (63 to 64 changes all seven). The
-# kick table is by carry size (bits changed) and direction; the sequences of code_kick() lock at
-# their first code, so the carries measured in one sequence lie within KICK_SPAN codes (about
-# 2 % of the frequency at 0.2 % a code, inside the lock range) and the sequence starts at their
-# middle code, so that no code lies more than about 1 % from the reference's.
-KICK_SPAN = 10
+# kick table is by carry size (bits changed) and direction, measured on the free-running ring
+# (free_kicks): one carry of each size that the no-kick ramp crosses, 63 <-> 64, and one step of
+# one bit, each both ways.
 TOP_CARRY = (63, 64)        # measured at every corner in the band in use, crossed or not
 LOCK_POINT_TEMPS = (0.0, 105.0)
-LOCK_POINT_EDGES = 24       # reference edges after the first (which starts the ring) in a lock-point run
+# Reference edges after the first (which starts the ring) in a lock-point run: the tt run of
+# 2026-12-21 (24 edges, extracted ring and injector, the landed DAC) read a lock within 0.004 UI a
+# period by its tenth edge at both temperatures (docs/failures/model-kick-settling.md), so 12
+# leave two edges to spare; lock_point_run still refuses a lock that has not settled by then.
+LOCK_POINT_EDGES = 12
 DRIFT_DIFF_PCT = 0.5        # the match row's whole allowance over 0 to 105 C, each sign
-
 
 def bits_changed(a, b):
     """The number of fine-code bits that differ between codes a and b."""
@@ -681,11 +689,11 @@ def crossed_carries(steps):
 
 
 def kick_plan(carries, fine_range):
-    """The carries to measure in one band: for each carry size the ramp crosses, the carry of
-    that size nearest the middle of the ramp's fine range (the lower one on a tie), and 63 <-> 64;
-    grouped into code_kick() sequences of at most KICK_SPAN codes, each locked at its middle code,
-    then each carry's upper code, its lower code and its upper code again. Returns (chosen
-    carries, sequences)."""
+    """The steps to measure in one band: for each carry size the ramp crosses, the carry of that
+    size nearest the middle of the ramp's fine range (the lower one on a tie), 63 <-> 64, and one
+    step of one bit (the even code nearest that middle and the code above it: a step that every
+    tracking run takes between carries); returns the sorted (lo, hi) pairs, each to be stepped
+    both ways."""
     middle = 0.5 * (fine_range[0] + fine_range[1])
     chosen = {}
     for lo, hi in carries:
@@ -693,51 +701,24 @@ def kick_plan(carries, fine_range):
         best = chosen.get(size)
         if best is None or (abs(0.5 * (lo + hi) - middle), lo) < (abs(0.5 * sum(best) - middle), best[0]):
             chosen[size] = (lo, hi)
-    picked = sorted(set(chosen.values()) | {TOP_CARRY})
-    groups = []
-    for carry in picked:
-        if groups and carry[1] - groups[-1][0][0] <= KICK_SPAN:
-            groups[-1].append(carry)
-        else:
-            groups.append([carry])
-    sequences = []
-    for group in groups:
-        start = (group[0][0] + group[-1][1]) // 2
-        seq = [start]
-        for lo, hi in group:
-            if seq[-1] == lo:
-                seq += [hi, lo]
-                continue
-            if seq[-1] != hi:
-                seq.append(hi)
-            seq += [lo, hi]
-        sequences.append(tuple(seq))
-    return picked, sequences
-
-
-def signed_kick(item):
-    """A step's kick with its sign against the step's own direction (meas/kick.py's step_kicks
-    item): +overshoot where the overshoot is the larger, -wrong way where the wrong-way move is;
-    0 where neither is positive."""
-    over, wrong = float(item["overshoot_ui"]), float(item["wrong_way_ui"])
-    if not (math.isfinite(over) and math.isfinite(wrong)):
-        raise meas.MeasureError(f"a kick is not finite: {item!r}")
-    if max(over, wrong) <= 0:
-        return 0.0
-    return over if over >= wrong else -wrong
+    even = int(min(max(2 * math.floor(middle / 2), 0), FINES - 2))
+    chosen.setdefault(1, (even, even + 1))
+    return sorted(set(chosen.values()) | {TOP_CARRY})
 
 
 def kick_table(kicks):
-    """{(bits, dir): signed kick} from the measured steps of one code each way (dir +1 up, -1
-    down; the sequences' jumps between carries are left out), the largest |kick| where a key has
-    several; and the steps used. No step of one code raises."""
+    """{(bits, dir): signed kick} from the measured steps of one code (dir +1 up, -1 down; each
+    item's from, to and signed_kick_ui), the largest |kick| where a key has several; and the
+    steps used, (from, to, kick). No step of one code, or a kick that is not finite, raises."""
     table, used = {}, []
     for item in kicks:
         a, b = int(item["from"]), int(item["to"])
         if abs(a - b) != 1:
             continue
+        value = float(item["signed_kick_ui"])
+        if not math.isfinite(value):
+            raise meas.MeasureError(f"a kick is not finite: {item!r}")
         key = (bits_changed(a, b), 1 if b > a else -1)
-        value = signed_kick(item)
         used.append((a, b, value))
         if key not in table or abs(value) > abs(table[key]):
             table[key] = value
@@ -774,6 +755,94 @@ def lock_point_shift(p, d, f):
     t0, t1 = LOCK_POINT_TEMPS
     delta = {t: -(p[t] - d[t] * f[t]) for t in (t0, t1)}
     return float(meas.wrap(delta[t1] - delta[t0])) / (t1 - t0), delta
+
+
+# The kick table from the free-running ring (free_kicks). Each step one transient of the ring
+# deck (benchlib.RING_CIRCUIT: the ring in its loop loads, started by its kick at t = 0), the fine
+# bits from PWL sources with FREE_EDGE edges through FREE_BIT_R (as the kick bench's: about the
+# logic's flip-flops), all bits of the step at once at FREE_STEP_AT (the step time is the edges'
+# middle). The phase lines (meas/freekick.py): before the step over FREE_BEFORE, after it over
+# each of FREE_AFTER, all in seconds from the step. One more transient at the first step's code
+# with no step at all gives the method's own reading (the free ring still speeds up as its bias
+# and self-heating settle, so two straight lines extrapolated to one time differ a little): every
+# step's excess is read less that control's, window by window. The two after-windows must give
+# excesses within FREE_SETTLE_UI of each other (the transient has ended by the first's start,
+# 1.5 ns after the step, well inside the 3.75 ns from a step to the next reference edge in the
+# loop: the logic steps the code a quarter of a reference period after an edge, as the kick
+# bench does); the later window's is the kick.
+FREE_STEP_AT = 6e-9
+FREE_EDGE = 50e-12
+FREE_BIT_R = "1k"
+FREE_BEFORE = (-2.0e-9, -0.05e-9)
+FREE_AFTER = ((1.5e-9, 2.75e-9), (2.75e-9, 4.0e-9))
+FREE_STOP = FREE_STEP_AT + 4.05e-9
+FREE_SETTLE_UI = 0.003
+FREE_RESIDUAL_UI = 0.005
+
+
+def free_bit_vector(a, b, bit, vdd):
+    """The PWL points of fine bit `bit` for a step from code a to code b at FREE_STEP_AT (always
+    four points, so that every alter gives the source a vector of one length)."""
+    la, lb = vdd * ((a >> bit) & 1), vdd * ((b >> bit) & 1)
+    t = FREE_STEP_AT
+    return [(0.0, la), (t, la), (t + FREE_EDGE, lb), (FREE_STOP + 1e-9, lb)]
+
+
+def free_kick_reading(crossings, t_step):
+    """The excesses of one transient (meas/freekick.py step_excess), one per FREE_AFTER window:
+    [{excess_ui, f_before_hz, f_after_hz, residual_ui}]."""
+    return [freekick.step_excess(crossings, t_step, FREE_BEFORE, after, FREE_RESIDUAL_UI) for after in FREE_AFTER]
+
+
+def free_kick_result(a, b, reading, control):
+    """One step's kick from its reading and the control's (free_kick_reading each): the excess of
+    every window less the control's, which must agree within FREE_SETTLE_UI; the later window's
+    as the signed kick (meas/freekick.py signed_kick). Raises where they do not agree."""
+    if len(reading) != len(FREE_AFTER) or len(control) != len(FREE_AFTER):
+        raise meas.MeasureError("a step's reading needs one excess a window")
+    net = [r["excess_ui"] - c["excess_ui"] for r, c in zip(reading, control)]
+    spread = max(net) - min(net)
+    if spread > FREE_SETTLE_UI:
+        raise meas.MeasureError(f"step {a} -> {b}: the windows after it read excesses " + " ".join(f"{v:+.4f}" for v in net)
+                                + f" UI (at most {FREE_SETTLE_UI} UI apart): the step's transient has not ended")
+    last = reading[-1]
+    direction = 1 if b > a else -1
+    kick = freekick.signed_kick(net[-1], last["f_before_hz"], last["f_after_hz"], direction)
+    return {"from": a, "to": b, "carry_bits": bits_changed(a, b), "direction": direction, "excess_ui": net[-1],
+            "excesses_ui": net, "raw_ui": last["excess_ui"], "f_before_hz": last["f_before_hz"],
+            "f_after_hz": last["f_after_hz"], "signed_kick_ui": kick}
+
+
+def free_kicks(corner, folder, band, pairs):
+    """The kick of each pair (lo, hi) both ways on the free-running ring at one band, one ngspice
+    session (KLU, all of it again on the sparse solver where an operating point fails:
+    benchlib.klu_session): a control transient at the first pair's lower code with no step, then
+    a transient a step. Returns {"band", "control", "kicks"} (free_kick_result each)."""
+    vdd = corner.vdd
+    runs = [(pairs[0][0], pairs[0][0])] + [step for lo, hi in pairs for step in ((lo, hi), (hi, lo))]
+    lines = [f"vc{bit} c{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+    for bit in range(FINE_BITS):
+        points = " ".join(f"{t:.6e} {v:g}" for t, v in free_bit_vector(runs[0][0], runs[0][0], bit, vdd))
+        lines += [f"vfb{bit} fb{bit} 0 pwl({points})", f"rfb{bit} fb{bit} f{bit} {FREE_BIT_R}"]
+    deck = corner.deck(f"EMILC fine-code steps of the free-running ring, band {band}", RING_CIRCUIT + "\n".join(lines))
+    t_step = FREE_STEP_AT + FREE_EDGE / 2
+
+    def measure_all(spice):
+        readings = []
+        for k, (a, b) in enumerate(runs):
+            alters = [f"alter @vfb{bit}[pwl] = [ " + " ".join(f"{t:.6e} {v:g}" for t, v in free_bit_vector(a, b, bit, vdd))
+                      + " ]" for bit in range(FINE_BITS)]
+            name = f"step_{k:02d}_{a}_{b}.txt"
+            spice.do(*alters, f"tran {RING_STEP:g} {FREE_STOP:.6e}", "let ringd = v(op) - v(on)", "linearize ringd",
+                     f"wrdata {name} ringd", "destroy all")
+            data = meas.read_wrdata(spice.folder / name)
+            readings.append(free_kick_reading(meas.crossings(data["time"], data["ringd"], 0.0), t_step))
+        return readings
+
+    readings = klu_session(folder, deck, measure_all, priority=BLOCK_PRIORITY)
+    control = readings[0]
+    kicks = [free_kick_result(a, b, r, control) for (a, b), r in zip(runs[1:], readings[1:])]
+    return {"band": band, "control": control, "control_code": runs[0][0], "kicks": kicks}
 
 
 def lock_point_run(corner, folder, code, f_ring):
@@ -813,11 +882,11 @@ wrdata lock.txt v(ref) ringd
 
 
 def carry_measurements(corner, folder, result, steps):
-    """Item 6: from the no-kick ramp's fine steps, the carries crossed in each band; their kicks
-    both ways and 63 <-> 64 (code_kick() of benches/kick.py, in that band); the free-running
-    frequencies at both sides of every carry crossed and at 63 and 64 (one ngspice session a band);
-    the lock point at 0 and 105 C at the trim code (lock_point_run). Returns what the file and the
-    comments need."""
+    """Item 6: from the no-kick ramp's fine steps, the carries crossed in each band; the kick of
+    one carry of each size crossed, of 63 <-> 64 and of a one-bit step, both ways, on the
+    free-running ring (free_kicks, in that band); the free-running frequencies at both sides of
+    every carry crossed and at 63 and 64 (one ngspice session a band); the lock point at 0 and
+    105 C at the trim code (lock_point_run). Returns what the file and the comments need."""
     folder = Path(folder)
     carries, ranges = crossed_carries(steps)
     code = result["code"]
@@ -829,7 +898,7 @@ def carry_measurements(corner, folder, result, steps):
             jobs_f[band] = ex.submit(ring_frequencies, corner, folder / f"carries{band}", codes,
                                      low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY, klu=True)
             plans[band] = kick_plan(carries[band], ranges[band])
-            jobs_k[band] = ex.submit(kickbench.code_kick, corner, folder / f"kick{band}", band, plans[band][1])
+            jobs_k[band] = ex.submit(free_kicks, corner, folder / f"kick{band}", band, plans[band])
         jobs_l = {t: ex.submit(lambda t=t: lock_point_run(corner_copy(corner, folder / f"lock{int(t)}", temp=t),
                                                           folder / f"lock{int(t)}", code, freqs_t[t]))
                   for t in LOCK_POINT_TEMPS}
@@ -843,7 +912,7 @@ def carry_measurements(corner, folder, result, steps):
     delays = result["delay"]["by_temp"]
     per_k, delta = lock_point_shift({t: locks[t]["phase"] for t in LOCK_POINT_TEMPS}, delays, freqs_t)
     return {"carries": carries, "ranges": ranges, "plans": plans, "freqs": freqs, "kicks": kicks,
-            "table": table, "used": used, "code_kick_ui": max(abs(v) for _, _, v in used),
+            "table": table, "used": used, "free_kick_ui": max(abs(v) for _, _, v in used),
             "locks": locks, "lock_phase_per_k": per_k, "delta": delta}
 
 
@@ -852,16 +921,20 @@ def describe_carries(carry):
     lines = []
     for band in sorted(carry["ranges"]):
         lo, hi = carry["ranges"][band]
+        k = carry["kicks"][band]
         lines.append(f"band {band}: the no-kick ramps (heating and cooling, both supply steps) tracked fine {lo} .. {hi}, "
                      "crossing the carries " + (" ".join(f"{a}/{b} ({bits_changed(a, b)} bits)"
                                                          for a, b in carry["carries"][band]) or "none")
-                     + "; kicks measured at " + " ".join(f"{a}/{b}" for a, b in carry["plans"][band][0])
-                     + " in the sequences " + "; ".join(" ".join(map(str, q)) for q in carry["plans"][band][1]))
-        for item in carry["kicks"][band]["kicks"]:
-            lines.append(f"band {band} fine {item['from']} -> {item['to']}: settled shift {item['shift_ui']:+.4f} UI, "
-                         f"overshoot {item['overshoot_ui']:+.4f}, wrong way {item['wrong_way_ui']:+.4f} UI"
-                         + ("" if abs(item["from"] - item["to"]) == 1 else " (a jump between carries, not in the table)"))
-    lines.append("kick table (bits, direction: signed kick against the step's own direction, UI): "
+                     + "; kicks measured on the free-running ring at " + " ".join(f"{a}/{b}" for a, b in carry["plans"][band])
+                     + f", each both ways; the control (fine {k['control_code']}, no step) read "
+                     + " / ".join(f"{c['excess_ui']:+.4f}" for c in k["control"]) + " UI in the two windows")
+        for item in k["kicks"]:
+            lines.append(f"band {band} fine {item['from']} -> {item['to']} ({item['carry_bits']} bits), free-running: "
+                         f"{item['f_before_hz'] / 1e9:.5f} -> {item['f_after_hz'] / 1e9:.5f} GHz, phase excess "
+                         + " / ".join(f"{v:+.4f}" for v in item["excesses_ui"])
+                         + f" UI (windows {FREE_AFTER[0][0] * 1e9:g} and {FREE_AFTER[1][0] * 1e9:g} ns after the step, "
+                         f"less the control's), signed kick {item['signed_kick_ui']:+.4f} UI")
+    lines.append("kick table (bits, direction: signed kick against the step's own direction, UI, free-running ring): "
                  + ", ".join(f"{b} {'up' if d > 0 else 'down'} {v:+.4f}" for (b, d), v in sorted(carry["table"].items())))
     lines.append("free-running frequencies at the carries (this corner's temperature): "
                  + " ".join(f"{b}/{f} {v / 1e9:.5f}" for (b, f), v in sorted(carry["freqs"].items())) + " GHz")
@@ -1054,7 +1127,8 @@ def main():
               f"peak {d['ramp_peak_phase_ui']:g} UI, lost lock {d['ramp_lost_lock']:g}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
-    print(f"code_kick_ui = {carry['code_kick_ui']:.4f}")
+    print(f"* the largest |kick| of the free-running ring's steps (the kick table's, transistors): "
+          f"{carry['free_kick_ui']:.4f} UI; row code_kick is the kick bench's, on the injected ring")
     if freq is not None:
         print(f"model_freq_error_pct = {freq:.2f}")
 

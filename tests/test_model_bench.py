@@ -190,49 +190,7 @@ def test_fine_steps_missing_or_garbled_fail(text):
         model.parse_fine_steps(text)
 
 
-def test_kick_plan_one_carry_a_size_and_the_top_carry():
-    # tt's ramp range 53..72: one carry of each size nearest the middle, 62.5 (the lower on a tie)
-    carries = [(53, 54), (55, 56), (57, 58), (59, 60), (61, 62), (63, 64), (65, 66), (67, 68), (69, 70), (71, 72)]
-    picked, sequences = model.kick_plan(carries, (53, 72))
-    assert picked == [(55, 56), (59, 60), (61, 62), (63, 64)]
-    # one sequence (55 .. 64 spans 9 codes), locked at its middle code 59, each carry both ways
-    # (the moves between carries, 59 -> 56, 56 -> 60, are jumps that the table leaves out)
-    assert sequences == [(59, 56, 55, 56, 60, 59, 60, 62, 61, 62, 64, 63, 64)]
-    # a range far from 63/64 (slow: 84..95): 63/64 in its own sequence
-    picked, sequences = model.kick_plan([(85, 86), (87, 88), (89, 90), (91, 92), (93, 94)], (84, 95))
-    assert picked == [(63, 64), (87, 88), (89, 90), (91, 92)]
-    assert sequences == [(63, 64, 63), (89, 88, 87, 88, 90, 89, 90, 92, 91, 92)]
-    assert all(max(q) - min(q) <= model.KICK_SPAN for q in sequences)
-
-
-def kick_item(a, b, over, wrong):
-    return {"from": a, "to": b, "shift_ui": 0.1, "overshoot_ui": over, "wrong_way_ui": wrong,
-            "kick_ui": max(over, wrong, 0.0)}
-
-
-@pytest.mark.parametrize("over, wrong, want", [(0.03, 0.12, -0.12), (0.12, 0.03, 0.12), (-0.01, -0.02, 0.0),
-                                               (0.05, -0.01, 0.05), (-0.01, 0.05, -0.05)])
-def test_signed_kick_takes_the_larger_with_its_sign(over, wrong, want):
-    assert model.signed_kick(kick_item(64, 63, over, wrong)) == pytest.approx(want)
-
-
-def test_kick_table_by_size_and_direction():
-    items = [kick_item(60, 64, 0.4, 0.0),          # a jump between carries: not in the table
-             kick_item(64, 63, 0.01, 0.15), kick_item(63, 64, 0.02, 0.11),
-             kick_item(56, 55, 0.03, 0.01), kick_item(55, 56, 0.0, 0.04),
-             kick_item(72, 71, 0.0, 0.07), kick_item(71, 72, 0.0, 0.02)]
-    table, used = model.kick_table(items)
-    # 4 bits down: 56 -> 55 (+0.03) and 72 -> 71 (-0.07): the larger |kick|, with its sign
-    assert table == {(7, -1): -0.15, (7, 1): -0.11, (4, -1): -0.07, (4, 1): -0.04}
-    assert len(used) == 6
-    # the larger |kick| of two steps of one size and direction, in either order
-    for order in (items[3:], items[3:][::-1]):
-        t, _ = model.kick_table(order)
-        assert t[(4, -1)] == pytest.approx(-0.07) and t[(4, 1)] == pytest.approx(-0.04)
-    with pytest.raises(meas.MeasureError):
-        model.kick_table([kick_item(60, 64, 0.4, 0.0)])
-    with pytest.raises(meas.MeasureError):
-        model.kick_table([kick_item(64, 63, float("nan"), 0.1)])
+# kick_plan and kick_table: tests/test_model_freekick.py
 
 
 def test_extra_lines_read_by_the_model_and_left_out_for_loopfit():
