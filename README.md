@@ -398,8 +398,8 @@ pictures in `docs/img/`, their extractions with the fingers merged under `build/
 `make test` runs it before the sign-off), `make tune` (the full 8 x 128 tuning sweep, recorded in `docs/sweeps/`: at tt so
 and slow so far, some 45 minutes of the whole machine a corner; `TUNE_CORNERS=tt make tune` runs one corner;
 CI runs sampled codes), `make unit`, `make rtl-test`, `make reset-test`, `make synth`, `make model`,
-`make model-test`, `make logic-bench`, `make kick` (the code-kick bench, outside the sign-off for
-now, at KICK_CORNERS on a copy of the configuration with its row), `make flow` (the controller
+`make model-test`, `make logic-bench`, `make kick` (the sign-off's code-kick bench at
+KICK_CORNERS, in build/kick/), `make flow` (the controller
 through the stock OpenROAD flow, in `build/flow/`), `make loops`, `make sweep` (`make
 model-sweep` is the same), `make mismatch` (the recorded runs above), `make model-cases` (the
 logic bench's parameter files from the model bench).
@@ -412,8 +412,8 @@ logic bench's parameter files from the model bench).
   levels, bias, loads, the one table of wire estimates and the power budgets that blocks share.
 - `benches/*.py` the signed-off benches (command benches that build their ngspice decks around
   the corner's models and netlist that signoff hands them): tune, lockrange, match, model, loop,
-  spine, jitter, logic, and kick (the code-kick bench, run by `make kick` on a copy of the
-  configuration until the fine DAC it guards is built); `benches/benchlib.py` the code they have in common, among it the
+  spine, jitter, logic, and kick (the injected ring's code kick at the carries of each corner,
+  row code_kick; `make kick` runs it alone); `benches/benchlib.py` the code they have in common, among it the
   machine-wide pool of ngspice runs (each bench makes all its own runs: benches share no
   results). `benches/blocks/` development decks of each block, run with
   `scripts/devsim DECK [tt|slow|fast|ss_wcs|ss_bcs|ff_wcs|ff_bcs]`; `benches/behavioural/` the
