@@ -805,9 +805,13 @@ def free_kick_result(a, b, reading, control):
     if spread > FREE_SETTLE_UI:
         raise meas.MeasureError(f"step {a} -> {b}: the windows after it read excesses " + " ".join(f"{v:+.4f}" for v in net)
                                 + f" UI (at most {FREE_SETTLE_UI} UI apart): the step's transient has not ended")
-    last = reading[-1]
+    last, still = reading[-1], control[-1]
     direction = 1 if b > a else -1
-    kick = freekick.signed_kick(net[-1], last["f_before_hz"], last["f_after_hz"], direction)
+    # the step's own frequency change: the control's drift between the same windows taken out
+    # (the free ring still creeps: at tt band 7 fine 45 it slowed 0.1 % over the 6 ns between
+    # them, more than a one-bit step there)
+    f_after = last["f_before_hz"] + (last["f_after_hz"] - last["f_before_hz"]) - (still["f_after_hz"] - still["f_before_hz"])
+    kick = freekick.signed_kick(net[-1], last["f_before_hz"], f_after, direction)
     return {"from": a, "to": b, "carry_bits": bits_changed(a, b), "direction": direction, "excess_ui": net[-1],
             "excesses_ui": net, "raw_ui": last["excess_ui"], "f_before_hz": last["f_before_hz"],
             "f_after_hz": last["f_after_hz"], "signed_kick_ui": kick}

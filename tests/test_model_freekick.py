@@ -226,3 +226,13 @@ def test_free_kicks_clean_and_with_a_late_bit(tmp_path, monkeypatch):
     assert up["signed_kick_ui"] < -0.03 and down["signed_kick_ui"] < -0.03
     table, _ = model.kick_table(got["kicks"])
     assert set(table) == {(7, 1), (7, -1)}
+
+
+def test_free_kick_result_takes_the_direction_from_the_step_less_the_control_drift():
+    # the control slows by 0.1 %; the step's windows read 3.200 -> 3.199 GHz: the step itself +0.03 %,
+    # so a phase gained is an overshoot (+), not a wrong-way move
+    control = reading([0.0, 0.0], 3.2e9, 3.1968e9)
+    r = model.free_kick_result(46, 47, reading([0.01, 0.01], 3.2e9, 3.199e9), control)
+    assert r["signed_kick_ui"] == pytest.approx(+0.01)
+    r = model.free_kick_result(47, 46, reading([0.01, 0.01], 3.2e9, 3.195e9), control)
+    assert r["signed_kick_ui"] == pytest.approx(-0.01)
