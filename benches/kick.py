@@ -38,13 +38,21 @@ _spec.loader.exec_module(kickmeas)
 N = 16
 EDGE = 50e-12          # the reference's and the code bits' 0-100 % edges
 FIRST = 1e-9           # the first reference edge (the injection starts the ring)
-# The ring starts on the first injected edge at an arbitrary phase and pulls in slowly: ten
-# periods left it drifting by 0.03 UI a period at fine 79 (docs/failures/kick-lock-settling.md);
-# 16 as the model bench's kappa run. After a two-code step the phase settled by about a factor
-# 0.6 a period on the landed ring at tt (0.388 to 0.367 UI over 8 periods at fine 64), so 8
-# periods leave under 0.005 UI a period in the last WINDOW.
-PRE = 16               # reference periods from the ring's start to the first step
-HOLD = 8               # reference periods each code is held
+# PRE: reference periods from the ring's start to the first step; HOLD: periods each code is
+# held; both per corner. At tt on the drawn ring (local-domain DAC, extracted; this bench at tt,
+# 2026-12-21, PRE 16, HOLD 8) the lock from the start moved at most 0.002 UI a period from its
+# 8th phase on at fine 64 and 56, and after every step of 64/63 and 56/55 the phase moved at most
+# 0.004 UI a period from its 4th period on (the slowest, 63 -> 64 with its 0.0816 UI kick, moved
+# 0.034 0.029 0.013 0.004 0.001): PRE 12 leaves four periods to spare, HOLD 7 puts the 3-period
+# window where the moves were 0.004 and less. Fast as tt (the DAC's designer measured it settled
+# with PRE 16 and HOLD 8, schematic).
+# At slow the injected ring pulls in by only 0.82 to 0.87 of its error a period (the model
+# bench's kick run at slow on the landed DAC, docs/failures/model-kick-settling.md): from a start
+# error of 0.5 UI, 0.5 x 0.15 x 0.85^k is under 0.01 UI a period from k = 13 on, so PRE 16;
+# after a step plus its kick (about 0.16 UI), from k = 6 on, so HOLD 9 (with the window).
+PRE_BY_CORNER = {"tt": 12, "fast": 12, "slow": 16}
+HOLD_BY_CORNER = {"tt": 7, "fast": 7, "slow": 9}
+PRE, HOLD = 16, 8      # for a corner not listed: the earlier lengths
 STEP_AFTER = 1.25e-9   # a step's edges start this long after a reference edge (a quarter period)
 WINDOW = 3             # periods that give a settled phase
 SETTLE_UI = 0.01       # at most this phase move a period in a settled window
@@ -80,14 +88,15 @@ def bit_sources(codes, step_times, vdd):
     return "\n".join(lines)
 
 
-def sequence_run(corner, folder, band, codes, f_ring):
-    """One sequence's transient; returns its steps' figures."""
+def sequence_run(corner, folder, band, codes, f_ring, pre=PRE, hold=HOLD):
+    """One sequence's transient (pre periods to the first step, hold periods a code); returns its
+    steps' figures."""
     t_ref = N / f_ring
     t_ring = 1 / f_ring
-    edges = 1 + PRE + HOLD * (len(codes) - 1)
+    edges = 1 + pre + hold * (len(codes) - 1)
     rises = [FIRST + k * t_ref for k in range(edges)]
-    # step k (k = 1..) comes STEP_AFTER after reference edge PRE + (k - 1) HOLD
-    step_times = [rises[PRE + HOLD * k] + STEP_AFTER for k in range(len(codes) - 1)]
+    # step k (k = 1..) comes STEP_AFTER after reference edge pre + (k - 1) hold
+    step_times = [rises[pre + hold * k] + STEP_AFTER for k in range(len(codes) - 1)]
     t_stop = rises[-1] + 0.2e-9
     vdd = corner.vdd
     band_lines = "\n".join(f"vc{bit} c{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS))
@@ -122,13 +131,14 @@ wrdata kick.txt v(ref) ringd
     return {"codes": codes, "f_ring": f_ring, "phases": phases, "kicks": kicks}
 
 
-def code_kick(corner, folder, band, fine_steps):
+def code_kick(corner, folder, band, fine_steps, pre=None, hold=None):
     """The code-kick figures of the injected ring at one band, for any bench.
 
     corner: a benchlib.Corner (its header and netlist: the views it names); folder: a run folder
     (created; free/ and seqK/ go under it); band: the band code 0..7, held; fine_steps: a list of
     fine-code sequences, each locked at its first code (the reference is N periods of the free
-    ring at that code) and then stepped through the others, HOLD reference periods a code.
+    ring at that code) for pre reference periods and then stepped through the others, hold
+    periods a code (pre and hold: the corner's PRE_BY_CORNER and HOLD_BY_CORNER where not given).
 
     Returns a dict:
       code_kick_ui  the largest kick of every step (UI, >= 0);
@@ -150,10 +160,14 @@ def code_kick(corner, folder, band, fine_steps):
         raise BenchError(f"a fine code of {sequences} is outside 0..{(1 << FINE_BITS) - 1}")
     if any(a == b for seq in sequences for a, b in zip(seq, seq[1:])):
         raise BenchError(f"a step of {sequences} does not change the code")
+    pre = PRE_BY_CORNER.get(corner.name, PRE) if pre is None else pre
+    hold = HOLD_BY_CORNER.get(corner.name, HOLD) if hold is None else hold
+    if not (isinstance(pre, int) and isinstance(hold, int) and pre > WINDOW and hold > WINDOW):
+        raise BenchError(f"no PRE and HOLD of more than {WINDOW} periods for corner {corner.name}: {pre!r}, {hold!r}")
     firsts = sorted({(band, seq[0]) for seq in sequences})
     free = ring_frequencies(corner, folder / "free", firsts, priority=PRIORITY)
     with ThreadPoolExecutor(len(sequences)) as pool:
-        futures = [pool.submit(sequence_run, corner, folder / f"seq{k}", band, seq, free[(band, seq[0])])
+        futures = [pool.submit(sequence_run, corner, folder / f"seq{k}", band, seq, free[(band, seq[0])], pre, hold)
                    for k, seq in enumerate(sequences)]
     runs = [future.result() for future in futures]
     kicks = [item for run in runs for item in run["kicks"]]
@@ -161,7 +175,8 @@ def code_kick(corner, folder, band, fine_steps):
         item["carry_bits"] = kickmeas.carry_bits(item["from"], item["to"], FINE_BITS)
         item["direction"] = 1 if item["to"] > item["from"] else -1
         item["signed_kick_ui"] = kickmeas.signed_kick_ui(item)
-    return {"code_kick_ui": kickmeas.code_kick_ui(kicks), "kicks": kicks, "runs": runs, "band": band}
+    return {"code_kick_ui": kickmeas.code_kick_ui(kicks), "kicks": kicks, "runs": runs, "band": band,
+            "pre": pre, "hold": hold}
 
 
 def main():
@@ -170,7 +185,8 @@ def main():
         raise BenchError(f"no band and steps listed for corner {corner.name}")
     band = BANDS[corner.name]
     result = code_kick(corner, corner.dir / "kick", band, SEQUENCES[corner.name])
-    print(f"* run: bench kick under signoff at corner {corner.name}, {datetime.date.today().isoformat()} ({corner.views})")
+    print(f"* run: bench kick under signoff at corner {corner.name}, {datetime.date.today().isoformat()} ({corner.views}); "
+          f"{result['pre']} reference periods to the first step, {result['hold']} a code")
     for run in result["runs"]:
         print(f"* band {band} fine {run['codes'][0]}: free-running {run['f_ring'] / 1e9:.5f} GHz, reference "
               f"{run['f_ring'] / N / 1e6:.4f} MHz; phase per period (UI) "
