@@ -44,7 +44,7 @@ FIRST = 1e-9           # the first reference edge (the injection starts the ring
 # 8th phase on at fine 64 and 56, and after every step of 64/63 and 56/55 the phase moved at most
 # 0.004 UI a period from its 4th period on (the slowest, 63 -> 64 with its 0.0816 UI kick, moved
 # 0.034 0.029 0.013 0.004 0.001): PRE 12 leaves four periods to spare, HOLD 7 puts the 3-period
-# window where the moves were 0.004 and less. Fast as tt (the DAC's designer measured it settled
+# window where the moves were 0.004 and less. Fast as tt (the ring's header records it settled
 # with PRE 16 and HOLD 8, schematic).
 # At slow the injected ring pulls in by only 0.82 to 0.87 of its error a period (the model
 # bench's kick run at slow on the landed DAC, docs/failures/model-kick-settling.md): from a start
