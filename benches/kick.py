@@ -50,6 +50,8 @@ FIRST = 1e-9           # the first reference edge (the injection starts the ring
 # bench's kick run at slow on the landed DAC, docs/failures/model-kick-settling.md): from a start
 # error of 0.5 UI, 0.5 x 0.15 x 0.85^k is under 0.01 UI a period from k = 13 on, so PRE 16;
 # after a step plus its kick (about 0.16 UI), from k = 6 on, so HOLD 9 (with the window).
+# Slow on the drawn ring (extracted, 2026-12-21, PRE 16, HOLD 9): every step settled, the lock
+# within 0.002 UI a period from its 10th phase; runs of 788 to 813 s, 41.1 CPU minutes in all.
 PRE_BY_CORNER = {"tt": 12, "fast": 12, "slow": 16}
 HOLD_BY_CORNER = {"tt": 7, "fast": 7, "slow": 9}
 PRE, HOLD = 16, 8      # for a corner not listed: the earlier lengths
