@@ -157,3 +157,69 @@ def test_kappa_run_on_a_linear_ring(monkeypatch, tmp_path, kappa):
     lag = dict(got["branches"])["small lag"]
     assert lag[0] == pytest.approx(-model.SMALL_LAG_UI, abs=0.005)      # an advance: the ring lags
     assert got["lag_points_before"] >= 0
+
+
+# ---- the carries the ramp crosses, the kick table, the lock point's drift (benches/model.py) ----
+
+FINE_STEPS = """* ramp 0 -> 105 C
+ramp_lost_lock = 0
+* fine_step 6 64 63 2
+* fine_step 6 63 64 2
+* fine_step 6 63 62 1
+* fine_step 6 56 55 1
+* fine_step 6 55 56 1
+* fine_step 6 60 59 3
+* fine_step 6 62 61 1
+"""
+
+
+def test_fine_steps_and_the_carries_crossed():
+    steps = model.parse_fine_steps(FINE_STEPS)
+    assert steps[0] == (6, 64, 63, 2) and len(steps) == 7
+    carries, ranges = model.crossed_carries(steps)
+    # 63/62 changes one bit: not a carry; 62/61 two, 60/59 three, 56/55 four, 64/63 seven
+    assert carries == {6: [(55, 56), (59, 60), (61, 62), (63, 64)]}
+    assert ranges == {6: (55, 64)}
+    assert [model.bits_changed(a, b) for a, b in carries[6]] == [4, 3, 2, 7]
+
+
+@pytest.mark.parametrize("text", ["ramp_lost_lock = 0\n", "* fine_step 6 64 x 2\n", "* fine_step 6 64 63\n",
+                                  "* fine_step 9 64 63 2\n", "* fine_step 6 64 64 2\n", ""])
+def test_fine_steps_missing_or_garbled_fail(text):
+    with pytest.raises(meas.MeasureError):
+        model.parse_fine_steps(text)
+
+
+# kick_plan and kick_table: tests/test_model_freekick.py
+
+
+def test_extra_lines_read_by_the_model_and_left_out_for_loopfit():
+    lines = model.extra_lines({(7, -1): -0.15, (2, 1): 0.03}, -2.5e-4)
+    assert lines == ["kick 2 up +3.000000e-02", "kick 7 down -1.500000e-01", "lock_phase_per_k -2.500000e-04"]
+    text = "corner tt\n# kick 9 in a comment\n" + "\n".join(lines) + "\n"
+    assert model.without_extra(text) == "corner tt\n# kick 9 in a comment\n"
+    with pytest.raises(meas.MeasureError):
+        model.extra_lines({}, float("nan"))
+
+
+def test_lock_point_shift_known_answer():
+    # the pulse path's delay alone moves the phase: p = d f (+ a fixed lock point): no drift left
+    f = {0.0: 3.15e9, 105.0: 3.27e9}
+    d = {0.0: 171e-12, 105.0: 178e-12}
+    lam = 0.12
+    p = {t: d[t] * f[t] + lam for t in f}
+    per_k, _ = model.lock_point_shift({t: float(meas.wrap(v)) for t, v in p.items()}, d, f)
+    assert per_k == pytest.approx(0.0, abs=1e-12)
+    # a lock point 0.021 UI later in the ring's cycle at 105 C: the model's delta falls by 0.021
+    p2 = {**p, 105.0: p[105.0] + 0.021}
+    per_k, delta = model.lock_point_shift(p2, d, f)
+    assert per_k == pytest.approx(-0.021 / 105, rel=1e-9)
+    # and the other way, across the wrap
+    p3 = {**p, 105.0: p[105.0] - 0.03 + 1.0}
+    assert model.lock_point_shift(p3, d, f)[0] == pytest.approx(0.03 / 105, rel=1e-9)
+
+
+def test_source_word():
+    assert model.source_word("schematic") == "schematic"
+    assert model.source_word("extracted injector and ring, schematic otherwise") == \
+        "extracted_injector_and_ring,schematic_otherwise"
