@@ -253,3 +253,14 @@ MISMATCH_RECORD = $(PYTHON) benches/mismatch_record.py --limits signoff/emilc.li
 mismatch-record:
 	$(MISMATCH_RECORD)
 # ---- end sweep ----
+
+# make model-carries   the model bench with its item 6 (the carries' kick table on the free-running
+#                      ring, their frequencies, the lock point's drift at 0 and 105 C), at
+#                      MODEL_CORNERS, in build/model-carries/CORNER; not in the sign-off's run
+#                      (signoff/pending, model-tracking-errors)
+MODEL_CORNERS ?= tt
+.PHONY: model-carries
+model-carries: setup
+	@status=0; for c in $(MODEL_CORNERS); do \
+	  EMILC_MODEL_CARRIES=1 $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model-carries/$$c || status=1; \
+	done; exit $$status

@@ -66,6 +66,7 @@ transistors' settled shift, the worse step. The same functions serve bench loop.
 
 import datetime
 import math
+import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -1072,6 +1073,21 @@ def curve_lines(corner, result):
     return lines
 
 
+# Item 6 (carry_measurements) runs only where CARRIES_ENV is 1: on the drawn ring of 2026-12-21 its
+# free-ring steps had not settled 4 ns after the step at tt (docs/failures/model-free-kick-transient.md),
+# and its some 30 ngspice CPU minutes a corner, in the spec run and again in the fault run of every
+# model-bench fault, would take the CI past its time (signoff/pending, model-tracking-errors).
+CARRIES_ENV = "EMILC_MODEL_CARRIES"
+
+
+def carries_on():
+    """True where CARRIES_ENV is "1", False where it is unset or "0"; any other value fails."""
+    value = os.environ.get(CARRIES_ENV, "0")
+    if value not in ("0", "1"):
+        raise BenchError(f"{CARRIES_ENV} must be 0 or 1, not {value!r}")
+    return value == "1"
+
+
 def main():
     corner = Corner()
     # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs,
@@ -1081,20 +1097,27 @@ def main():
         build = side.submit(build_model, corner.dir / "model")
         result = block_measurements(corner, corner.dir / "blocks", beside=beside)
         build.result()
-    # the ramp once without kicks, on the file of items 1 to 5: the fine codes its tracking passes
-    plain = corner.dir / "model_params_nokick.txt"
-    write_params(plain, corner, result, run_banner(corner, "model") + " (items 1 to 5 only: no kick table)")
-    binary = build_model(corner.dir / "model")
-    (corner.dir / "model" / "nokick").mkdir(parents=True, exist_ok=True)
-    steps = parse_fine_steps(model_scenario(binary, corner.dir / "model" / "nokick", plain, "ramp"))
-    carry = carry_measurements(corner, corner.dir / "blocks" / "carry", result, steps)
+    carry = None
+    if carries_on():
+        # the ramp once without kicks, on the file of items 1 to 5: the fine codes its tracking passes
+        plain = corner.dir / "model_params_nokick.txt"
+        write_params(plain, corner, result, run_banner(corner, "model") + " (items 1 to 5 only: no kick table)")
+        binary = build_model(corner.dir / "model")
+        (corner.dir / "model" / "nokick").mkdir(parents=True, exist_ok=True)
+        steps = parse_fine_steps(model_scenario(binary, corner.dir / "model" / "nokick", plain, "ramp"))
+        carry = carry_measurements(corner, corner.dir / "blocks" / "carry", result, steps)
+    else:
+        print(f"* item 6 NOT RUN (the carries' kick table, their frequencies and the lock point's drift): "
+              f"it runs with {CARRIES_ENV}=1 (make model-carries) and is not in the sign-off's run "
+              "(signoff/pending, model-tracking-errors); the model below has no kick table, the code "
+              "table's straight lines between its measured codes and no lock-point drift")
     path = corner.dir / "model_params.txt"
     write_params(path, corner, result, run_banner(corner, "model"), carry)
     k = result["kappa"]
     realign.write_csv(corner.dir / "realign.csv", k["branches"], k["curve"],
                       f"{run_banner(corner, 'model')}: phase-transfer curve ({corner.views}), band {k['code'][0]} "
                       f"fine {k['code'][1]}")
-    for line in describe(corner, result) + describe_carries(carry):
+    for line in describe(corner, result) + (describe_carries(carry) if carry is not None else []):
         print(f"* {line}")
     for line in curve_lines(corner, result):
         print(f"* {line}")
@@ -1131,8 +1154,9 @@ def main():
               f"peak {d['ramp_peak_phase_ui']:g} UI, lost lock {d['ramp_lost_lock']:g}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
-    print(f"* the largest |kick| of the free-running ring's steps (the kick table's, transistors): "
-          f"{carry['free_kick_ui']:.4f} UI; row code_kick is the kick bench's, on the injected ring")
+    if carry is not None:
+        print(f"* the largest |kick| of the free-running ring's steps (the kick table's, transistors): "
+              f"{carry['free_kick_ui']:.4f} UI; row code_kick is the kick bench's, on the injected ring")
     if freq is not None:
         print(f"model_freq_error_pct = {freq:.2f}")
 

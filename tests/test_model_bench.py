@@ -223,3 +223,17 @@ def test_source_word():
     assert model.source_word("schematic") == "schematic"
     assert model.source_word("extracted injector and ring, schematic otherwise") == \
         "extracted_injector_and_ring,schematic_otherwise"
+
+
+def test_carries_switch_reads_only_0_or_1(monkeypatch):
+    import model as model_bench
+    monkeypatch.delenv(model_bench.CARRIES_ENV, raising=False)
+    assert model_bench.carries_on() is False
+    monkeypatch.setenv(model_bench.CARRIES_ENV, "1")
+    assert model_bench.carries_on() is True
+    monkeypatch.setenv(model_bench.CARRIES_ENV, "0")
+    assert model_bench.carries_on() is False
+    for bad in ("yes", "", "2"):
+        monkeypatch.setenv(model_bench.CARRIES_ENV, bad)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.carries_on()
