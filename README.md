@@ -17,6 +17,56 @@ band and fine codes while the main ring stays injected.
  bgr --> ib0..ib11 to every biased block      emilc_ctrl (logic, clk) <-- ckm, ckr ; --> codes, inj_en, flags
 ```
 
+## The fine DAC switched in a local 1.2 V domain (after 3e4ef7a)
+
+After the rehearsal of 3e4ef7a the ring's fine DAC was redesigned and the ring redrawn; the tables
+under Results below are that rehearsal's, on the earlier ring, unless a row names a later run.
+What changed, and what was measured (2026-12-21):
+
+- **The DAC** (`analog/ring.sp`, its header gives every size and its reason): the seven fine-bit
+  level shifters (rppd pull-ups of 198 kohm and hv inverters) are gone. A local 1.2 V rail `vdl`
+  inside the ring (an hv NMOS follower set by a copy of the tails' reference current into an
+  rppd, 1.17 to 1.23 V over the corners, decoupled by an lv NMOS gate of some 36 pF) feeds lv
+  CMOS drivers that take each pin straight to complementary 0 / vdl lines; hv steering pairs
+  (w = 0.3 um a unit) keep their drains on the tails; the unit sinks are hv w = 3.4 um l = 4 um
+  (current sigma 1.72 % against 7.97 %, 100-copy DC run, tt) on their own reference of the units'
+  geometry, fed by a copy of three tail units. The ring's ports are unchanged. On the schematic:
+  every operating point found with no `.nodeset` (ring_op_tb 30 of 30 decks, eight codes in one
+  session 8 of 8, tt / slow / fast), line skews within 15 ps (ring_step_tb), code_kick_ui 0.0021 /
+  0.0029 / 0.0032 UI at tt / slow / fast (kick bench, `--schematic`)
+  (`docs/failures/ring-fine-dac-local-domain.md`).
+- **The drawn ring** (`layout/ring.py`): the new DAC in a common-centroid array of 16 rows of 8
+  sinks with dummies at every row's ends, contacted substrate ties on every HBT's p+ ring, tails
+  and vias at 1 mA per um, each stage drawn as two mirror halves (the worst output imbalance 2.0
+  -> 1.2 fF), xp / xn at the ring's east edge; 111677 um2 (64129 before); `signoff run
+  signoff/ring.toml` SIGNOFF PASS on 4ca2f60 (DRC, LVS, extraction, ringx 3.8144 / 3.3951 /
+  4.3642 GHz at tt / slow / fast, extracted). The extraction's dummies and gate capacitors
+  merge exactly (`layout/merge_parallel.py`): 2614 instances -> 350.
+- **The kick bench** is in the sign-off (row `code_kick`, at most 0.02 UI, the injected extracted
+  ring at the carries that each corner's ramp crosses and 63 <-> 64). In the CI rehearsal of
+  50d886f (2026-12-21, extracted) it gave 0.0479 UI at tt and 0.0294 UI at fast, both at 63 -> 64
+  (every other step at most 0.0083 UI): the extraction puts 240 to 247 fF of wire on bit 6's
+  lines and 154 to 183 fF on the others', which the schematic's line loads do not balance; on
+  `signoff/pending` (code_kick).
+- **The DAC's mismatch** (bench `dacmm`, DC, a deck of the DAC and its bias cut from the ring's
+  subcircuit, 100 fixed-seed samples at tt): rows `dac_match` (the step at a carry, mean + 3
+  sigma, at most 0.3 %) and `dac_monotonic`.
+- **The model** carries a kick table by carry size and direction, the code table's carry steps,
+  the lock point's drift with temperature and a main-to-replica drift difference; the ramp runs
+  both ways (heating and cooling, each with both supply steps). The model bench's item 6 measures
+  the kicks on the free-running ring (`meas/freekick.py`, refusing a step whose transient has not
+  ended), the carries' frequencies and the lock point at 0 and 105 C; it runs with `make
+  model-carries` and not yet in the sign-off (on the drawn ring at tt 8 of 18 free-ring steps had
+  not settled, and its CPU would take the CI past its time; `signoff/pending`,
+  model-tracking-errors), so the sign-off's ramp rows judge the model without them.
+- **The controller**: Verify bounds the step estimate from below, a tracking step is undone when
+  it did not move the count, FLAGS says when a code reaches its end, a stopped replica lets no
+  step through, repeated losses of lock end in cal_fail (register LOLCFG); each with an Icarus
+  case that failed on the earlier RTL (`docs/registers.md`).
+- **CI**: every ngspice run and the flow have a hang guard that counts only their time in a pool
+  slot, the benches' time-out is the CI's 120 minutes, and every KLayout script of `make layout`
+  runs with a temp directory of its own.
+
 ## Results
 
 The main ring and the injector are drawn (`layout/`), and every bench of `signoff/emilc.toml`
@@ -82,7 +132,7 @@ the extracted block; both SIGNOFF PASS in the rehearsal):
 | the same bench without that wire (extracted, the CI rehearsal of f4af145, whose ringx left it out) | | 4.077 GHz | 3.621 GHz | 4.654 GHz |
 | the same bench without that wire on the schematic with its 8.4 fF wire estimates (`signoff sim` with `--schematic`, 2026-12-20, before they left it), and the share the drawn ring keeps (both without the wire) | | 4.770 GHz: 0.855 | 4.163 GHz: 0.870 | 5.515 GHz: 0.844 |
 | drawn injector's charge per reference pulse (extracted, bench injx) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC |
-| area (ring.area_um2, injector.area_um2) | | ring 64129 um2 (228 x 281 um), injector 2059 um2 (56.2 x 36.7 um) | | |
+| area (ring.area_um2, injector.area_um2) | | ring 64129 um2 (228 x 281 um) in 3e4ef7a, 111677 um2 with the local-domain DAC (`signoff run signoff/ring.toml` on 4ca2f60, 2026-12-21); injector 2059 um2 (56.2 x 36.7 um) | | |
 
 In the rehearsal of 3e4ef7a the model's ramp (0 to 105 C in 10 ms with 1 % supply steps) gave a
 peak phase error of 0.046, 0.060 and 0.048 UI at tt, slow and fast, the larger of the two supply
@@ -218,10 +268,9 @@ ngspice run starts and ends).
 - The model against the transistors on a reference frequency step (+-0.3 % while locked, the
   pulse generator, injector and ring at the model bench's code, two sessions beside the curve
   run): `model_freq_error_pct`, bounded at 20 % by the project's row `model_freq`.
-- Not built or not met, on `signoff/pending`: the fine DAC whose bits switch together (four
-  drivers tried, `docs/failures/ring-fine-step-kick.md`: the third met the code-kick bound at tt,
-  but the third and fourth leave the ring deck with no operating point at several codes at slow;
-  `make kick` runs the kick bench), the lock range's 2 % aim and the spur's -40 dBc aim.
+- Not met, on `signoff/pending`: the code kick on the drawn ring (the local-domain DAC meets it on
+  the schematic, 0.0021 to 0.0032 UI, and misses it extracted at the 7-bit carry up, 0.0479 UI at
+  tt; see the fine DAC above), the lock range's 2 % aim and the spur's -40 dBc aim.
 
 ## The reference input
 

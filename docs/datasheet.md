@@ -475,7 +475,7 @@ Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
 
 | part | area | source, run |
 |---|---|---|
-| main ring, drawn (`layout/ring.py`) | 64129 um2 (228 x 281 um) | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| main ring, drawn (`layout/ring.py`) | 111677 um2 with the local-domain DAC (`signoff run signoff/ring.toml` on 4ca2f60, 2026-12-21); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
 | controller, placed and routed | 83704 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 5697 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted | the stock OpenROAD flow, [flow 7b41871] |
@@ -576,15 +576,17 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   file sampled each band at four fine codes, and its straight line ran 0.14 to 0.20 % above the
   ring between them; with the code's measured frequency the comparisons give 19.51 % and 0.81 %.
   The bench now adds that code; `make loops` has not run again since (section 5).
-- **The fine-code kick** (code-kick): a tracking step of the fine code at a major carry of the
-  DAC kicks the locked phase by at least 0.21 UI (bench kick at tt, `make kick`, schematic,
-  2026-12-20) against the project's bound of 0.02 UI. A DAC whose bits switch together is needed;
-  of the four drivers tried, the third met the bound at tt and the fourth switched its bits within
-  39 ps of each other at tt, slow and fast, but both left the ring deck with no operating point at
-  several codes at slow
-  ([docs/failures/ring-fine-step-kick.md](failures/ring-fine-step-kick.md),
-  [docs/failures/ring-fine-driver-chain-op.md](failures/ring-fine-driver-chain-op.md)). The kick
-  bench is not in the sign-off and has not run at slow and fast on a new driver.
+- **The fine-code kick** (code_kick): the fine DAC now switches in a local 1.2 V domain inside
+  the ring (lv CMOS line drivers on a follower rail, no level shifter; `analog/ring.sp`). On the
+  schematic the kick bench gives 0.0021 / 0.0029 / 0.0032 UI at tt / slow / fast (`--schematic`,
+  2026-12-21); on the drawn ring, extracted, the CI rehearsal of 50d886f gave 0.0479 UI at tt and
+  0.0294 UI at fast, both at 63 -> 64, against the project's bound of 0.02 UI: bit 6's lines carry
+  some 65 to 90 fF more wire than the others', which the line loads sized on the schematic do not
+  balance ([docs/failures/ring-fine-dac-local-domain.md](failures/ring-fine-dac-local-domain.md)).
+- **The model's tracking errors** (model-tracking-errors): the kick table, the code table's carry
+  steps and the lock point's drift are built into the model and its bench (`make
+  model-carries`), but not in the sign-off's run; the ramp rows are judged without them
+  ([docs/failures/model-free-kick-transient.md](failures/model-free-kick-transient.md)).
 - **The lock range's margin** (lock-range-margin): the lock range at slow is 1.2 % on the drawn
   blocks (extracted, [CI 3e4ef7a]), which meets the row's 1.0 %, but not the project's aim of
   2.0 % on the schematic (so that 1.5 % is left after extraction); the schematic gave 1.5 % above

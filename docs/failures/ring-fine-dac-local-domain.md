@@ -111,3 +111,21 @@ kick --corner C --schematic --out build/kick/C`, the configuration `make kick` w
   likely find steps over 0.3 % near fine 0 of band 0 at slow. What would fix it, not done: a
   unit some 10 % smaller (mdr m=11 in place of 10), checked against the least overlap (57.3 % at
   tt, bands 5/6), on the drawn ring once it is redrawn.
+
+## On the drawn ring, extracted (attempt 1 of the drawn DAC)
+
+- What failed: the kick bench in the CI rehearsal of 50d886f (`bash .ci/run` on a clean clone,
+  2026-12-21; extracted ring and injector, the drawn ring with vdl on the NMOS gate) gave
+  code_kick_ui 0.0479 UI at tt and 0.0294 UI at fast, both at 63 -> 64 (an overshoot: the phase
+  went past its settled shift the way a ring that slowed during the step goes), against at most
+  0.02 UI; every other step at those corners kicked at most 0.0083 UI (64 -> 63 0.0083 at tt,
+  80 <-> 79 and 56 <-> 55 at most 0.0057 at fast).
+- Cause (from the extraction, not yet shown by a run): on the drawn ring every bit line carries
+  about 150 fF of wire whatever its gate count, bit 6's 240 to 247 fF and the others' 154 to 183 fF
+  (layout/netcap.py on that layout). The line loads of bits 0..2 and the pin loads were sized on
+  the schematic, where the lines carried gates alone, so on the drawn ring bit 6's lines cross
+  later than the others': at 63 -> 64 bits 0..5 leave the main tails before bit 6 arrives and
+  the DAC passes near code 0 for that skew.
+- Fix, not made: trim the line loads on the extraction (bit 6's driver stronger, or the other
+  lines loaded to bit 6's wire), then ring_step_tb on the extracted ring and the kick bench at the
+  three corners.
