@@ -80,8 +80,8 @@ tune: setup
 	done; exit $$status
 
 # make kick   the code-kick bench (benches/kick.py) at KICK_CORNERS on a copy of the configuration
-#             with benches/kick.toml.in appended (build/kick/); not in the sign-off until the fine
-#             DAC whose bits switch together is built (signoff/pending); KICK_FLAGS=--schematic
+#             with benches/kick.toml.in appended (build/kick/); not in the sign-off's run while
+#             the drawn DAC misses its bound (signoff/pending, code-kick); KICK_FLAGS=--schematic
 #             runs the ring's schematic where the configuration names its layout
 KICK_CORNERS ?= tt
 KICK_FLAGS ?=
