@@ -60,6 +60,19 @@ What changed, and what was measured (2026-12-21):
   model-carries` and not yet in the sign-off (on the drawn ring at tt 8 of 18 free-ring steps had
   not settled, and its CPU would take the CI past its time; `signoff/pending`,
   model-tracking-errors), so the sign-off's ramp rows judge the model without them.
+- **Figures of the CI rehearsal of 50d886f** (2026-12-21, a clean clone, extracted ring and
+  injector; that rehearsal ran the kick bench and the model bench's item 6, since left out, and
+  did not reach its fault phase inside the session): the whole loop locked at every corner (tt
+  band 7 fine 49, slow band 7 fine 104, fast band 4 fine 79), 55.6 / 45.1 / 66.8 mW, spur at t0
+  -38.48 / -37.04 / -41.68 dBc (the stretch row's -35 met at every corner), the model comparison
+  8.93 / 2.86 % at tt / slow and none at fast (the phase still moving before the step), largest VCE
+  1.285 / 1.215 / 1.319 V, collector current at most 1.91 mA per emitter; jitter 2.15 / 2.23 /
+  1.47 ps; lock range at slow 1.2 %; spine duty 49.66 to 50.11 % in the plain runs. The model on
+  that rehearsal's items 1 to 5 parameter files (run by hand with the bench's own functions):
+  ramp peak 0.1012 / 0.0687 / 0.0405 UI (tt misses the 0.1 UI, in the cooling ramp), no lost lock,
+  cold start 87.0 us, the frequency-step comparison 29.89 / 25.67 / 5.12 % (tt and slow miss 20 %):
+  the ring with the new DAC realigns more weakly at the model's tt code (kappa 0.339 against
+  0.698). All on `signoff/pending` with their figures.
 - **The controller**: Verify bounds the step estimate from below, a tracking step is undone when
   it did not move the count, FLAGS says when a code reaches its end, a stopped replica lets no
   step through, repeated losses of lock end in cal_fail (register LOLCFG); each with an Icarus
