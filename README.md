@@ -51,7 +51,13 @@ What changed, and what was measured (2026-12-21):
   ngspice CPU minutes a corner would take the CI to its 120-minute limit.
 - **The DAC's mismatch** (bench `dacmm`, DC, a deck of the DAC and its bias cut from the ring's
   subcircuit, 100 fixed-seed samples at tt): rows `dac_match` (the step at a carry, mean + 3
-  sigma, at most 0.3 %) and `dac_monotonic`.
+  sigma, at most 0.3 %) and `dac_monotonic`: 0.2794 % and 0 of 100 samples (`signoff sim
+  signoff/emilc.toml dacmm --corner tt` on bada07d, 2026-12-21: the DC steps from the schematic's
+  devices, one LSB in % on the extracted ring; 4.0 ngspice CPU minutes).
+- **Tune on the drawn ring** (`signoff sim signoff/emilc.toml tune` on 56e7a09 and bada07d,
+  2026-12-21, extracted): fmin 1.7488 / 1.4834 / 2.0533 GHz, fmax 3.8006 / 3.4012 / 4.2893 GHz,
+  least overlap 75.9 / 77.6 / 75.8 %, least band step 6.24 / 6.45 / 5.83 %, largest fine step
+  0.2533 / 0.2895 / 0.2402 % at tt / slow / fast: every row met, fine_lsb at slow by 3.5 %.
 - **The model** carries a kick table by carry size and direction, the code table's carry steps,
   the lock point's drift with temperature and a main-to-replica drift difference; the ramp runs
   both ways (heating and cooling, each with both supply steps). The model bench's item 6 measures
