@@ -1,7 +1,7 @@
 # EMILC: injection-locked ring clock multiplier on IHP SG13G2.
 # make loop    the main job: the whole transistor loop at typical, lock figures and the lock plot
-# make test    the unit tests (measurements, RTL benches and reset test, the model's own tests),
-#              then the whole sign-off run on each configuration in signoff/
+# make test    the unit tests (measurements, RTL benches and reset test, the model's own tests)
+#              beside the whole sign-off run on each configuration in signoff/
 # make tune    the ring's tuning curves at typical and their plot
 # make unit    the unit tests alone
 # make setup   installs the Python packages that the project imports (every other target needs it)
@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/emilc.toml
 SIM := build/signoff/emilc.sim
 
-.PHONY: all setup test unit signoff loop tune check-lock clean layout
+.PHONY: all setup test own-tests unit signoff loop tune check-lock clean layout
 
 all: unit
 
@@ -60,7 +60,21 @@ signoff: check-lock layout
 	  wait $$pid || status=1; echo "== signoff run $$config"; cat build/signoff-$$name.log; \
 	done; exit $$status
 
-test: unit rtl-test model-test signoff
+# make test: the project's own tests (unit, RTL, model: some 5 minutes of one core, one after another,
+# since unit and model-test both build build/model/) run beside the sign-off, which starts at once:
+# its first minutes leave cores idle while the benches' first runs start (CI rehearsal of 50d886f:
+# 5.2 of 8 slots busy in its first 5 minutes). The tests' output goes to build/own-tests.log and is
+# printed when both have ended; either failing fails the target.
+test:
+	@mkdir -p build; $(MAKE) --no-print-directory own-tests > build/own-tests.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	if wait $$tests; then own=pass; else own=FAIL; status=1; fi; \
+	echo "== own tests (make unit, rtl-test, model-test): $$own"; cat build/own-tests.log; exit $$status
+
+own-tests:
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory rtl-test
+	$(MAKE) --no-print-directory model-test
 
 # scripts/watch shows each run's progress lines and figures on the terminal as they come
 WATCH := $(PYTHON) scripts/watch

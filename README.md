@@ -460,7 +460,7 @@ project imports, through `make setup`):
     make loop        # the main job: the whole transistor loop at typical; prints locked, power_mw,
                      # ref_spur_dbc and model_error_pct, and writes docs/img/lock_tt.png
     bash .ci/run     # the tests: installs, runs `make test` (the unit tests of the measurements,
-                     # the RTL benches and reset test, the model's own tests, then `signoff run`
+                     # the RTL benches and reset test, the model's own tests, beside `signoff run`
                      # whole on each configuration in signoff/) and prints signoff/pending
 
 Other targets: `make layout` (the drawn ring and injector: GDS under `build/gds/`, their
