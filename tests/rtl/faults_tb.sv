@@ -1,9 +1,10 @@
 // faults_tb: emilc_ctrl around a behavioural model of the two rings, in Icarus: the faults of a
 // replica or a main ring that the calibration and the tracking must catch rather than follow.
-// Ring model (this bench only, as in lock_cases_tb.sv): free-running f(band, fine) = Base *
-// Ratio^band * (1 + Lsb (fine - 64) + Bow (fine - 64)^2) times a common drift factor and, for the
-// replica, (1 + RepMis). With inj_en the main is locked (exactly N x 200 MHz) when its free-running
-// frequency is within 1 % of N x 200 MHz; in a case that holds it (hold_on) it runs at N x 200 MHz
+// Ring model: the free-running f(band, fine) = Base * Ratio^band * (1 + Lsb (fine - 64) + Bow
+// (fine - 64)^2) times a common drift factor and, for the replica, (1 + RepMis), of tb_rings.svh
+// (shared with seq_tb.sv and lock_cases_tb.sv; the fine step unscaled here). With inj_en the
+// main is locked (exactly N x 200 MHz) when its free-running frequency is within 1 % of N x 200
+// MHz; in a case that holds it (hold_on) it runs at N x 200 MHz
 // x (1 + hold_off) and never locks. A replica whose fine code is dead (rep_dead) runs at N x 200
 // MHz x (1 + rep_dead_off) whatever its codes; one whose fine code sticks (rep_stuck) keeps the
 // frequency of its code at the moment it stuck, times (1 + rep_stuck_off) and the drift. ckm, ckr
@@ -39,32 +40,15 @@
 module faults_tb;
   import emilc_pkg::*;
 
-  localparam real Base   = 1.95e9;
-  localparam real Ratio  = 1.13;
-  localparam real Lsb    = 0.002;
-  localparam real Bow    = -2.0e-6;
-  localparam real RepMis = 0.012;
-  localparam real Fref   = 200.0e6;
+`define TB_NAME "faults"
+`define TB_FAIL_AT
+`include "tb_rings.svh"
+`include "tb_check.svh"
+
   localparam logic [3:0] AddrFlagsTb  = 4'hE;   // (addresses written out: older RTL lacks some)
   localparam logic [3:0] AddrLolCfgTb = 4'hF;
   localparam logic [3:0] AddrLolCntTb = 4'hC;
 
-  logic       clk = 1'b0, rst_n = 1'b0, ckm = 1'b0, ckr = 1'b0;
-  logic       reg_we = 1'b0;
-  logic [3:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0, reg_rdata;
-  logic [2:0] cm, cr;
-  logic [6:0] fm, fr;
-  logic       inj_en, locked, lol, cal_fail, ready;
-
-  emilc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ckm(ckm), .ckr(ckr), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .cm(cm), .fm(fm), .cr(cr), .fr(fr),
-    .inj_en(inj_en), .locked(locked), .lol(lol), .cal_fail(cal_fail), .ready(ready)
-  );
-
-  real drift = 1.0;
-  real n_ring = 16.0;
   bit  hold_on = 1'b0;
   real hold_off = 0.0;
   bit  rep_dead = 1'b0;
@@ -72,14 +56,7 @@ module faults_tb;
   bit  rep_stuck = 1'b0;
   real rep_stuck_f = 0.0, rep_stuck_off = 0.0;
   bit  replica_stop = 1'b0;
-  int  errors = 0, checks = 0, case_errors = 0;
   int  locked_rises = 0, lol_rises = 0;
-
-  function automatic real f_free(int band, int fine, real mis);
-    real d;
-    d = fine - 64;
-    return Base * (Ratio ** band) * (1.0 + Lsb * d + Bow * d * d) * drift * (1.0 + mis);
-  endfunction
 
   function automatic real f_main();
     real target, off;
@@ -96,7 +73,6 @@ module faults_tb;
     return f_free(cr, fr, RepMis);
   endfunction
 
-  always #5.0 clk = ~clk;
   always #(16.0e9 / f_main()) ckm = ~ckm;
   always begin
     if (replica_stop) #1;
@@ -104,53 +80,6 @@ module faults_tb;
   end
   always @(posedge locked) locked_rises++;
   always @(posedge lol) lol_rises++;
-
-  function automatic int absdiff(input int a, input int b);
-    return (a > b) ? a - b : b - a;
-  endfunction
-
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge clk); reg_we = 1'b1; reg_addr = a; reg_wdata = d;
-    @(negedge clk); reg_we = 1'b0;
-  endtask
-
-  task automatic rd(input logic [3:0] a, output logic [7:0] d);
-    @(negedge clk); reg_addr = a;
-    @(posedge clk); #1;
-    d = reg_rdata;
-  endtask
-
-  task automatic expect_true(input bit cond, input string msg);
-    checks++;
-    if (!cond) begin
-      errors++;
-      case_errors++;
-      $display("FAIL faults: %s (at %0.2f us)", msg, $realtime / 1000.0);
-    end
-  endtask
-
-  task automatic case_end(input string name);
-    $display("faults_tb: case %s: %s", name, case_errors == 0 ? "pass" : "FAIL");
-    case_errors = 0;
-  endtask
-
-  // Waits up to max_cycles clk cycles for locked (what = 0), cal_fail (1) or lol (2); returns
-  // the cycles waited, or -1 at the time-out.
-  task automatic wait_for(input int what, input int max_cycles, output int cycles);
-    cycles = -1;
-    for (int i = 0; i < max_cycles; i++) begin
-      @(posedge clk); #1;
-      if ((what == 0 && locked === 1'b1) || (what == 1 && cal_fail === 1'b1) ||
-          (what == 2 && lol === 1'b1)) begin
-        cycles = i + 1;
-        return;
-      end
-    end
-  endtask
-
-  task automatic cycles_of(input int n);
-    repeat (n) @(posedge clk);
-  endtask
 
   // every condition of the ring model back to normal, LOLCFG at its reset value, a start at N
   task automatic normal(input int n);
@@ -305,8 +234,6 @@ module faults_tb;
     expect_true(d == 8'h74, $sformatf("LOLCFG reads 0x%h after reset, expected 0x74", d));
     case_end("repeated_lol");
 
-    $display("faults_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "faults_tb failed");
-    $finish;
+    tb_done();
   end
 endmodule

@@ -9,14 +9,15 @@
 module freq_cnt_tb;
   import emilc_pkg::*;
 
+`define TB_NAME "freq_cnt"
+`include "tb_check.svh"
+
   logic clk = 1'b0, rst_n = 1'b0, ring_ck = 1'b0;
   logic start = 1'b0;
   logic [1:0] len = 2'd0;
   logic done;
   logic [CntW-1:0] count;
   real half_ns = 5.0;   // half period of the ring clock
-  int  errors = 0;
-  int  checks = 0;
   longint edges = 0;    // rising ring_ck edges counted by the bench
 
   emilc_freq_cnt #(.Width(CntW)) dut (
@@ -37,8 +38,7 @@ module freq_cnt_tb;
       @(posedge clk); #1;
       if (done === 1'b1) return;
     end
-    errors++;
-    $display("FAIL freq_cnt: no done within 2100 clk cycles (at %0.2f us)", $realtime / 1000.0);
+    fail($sformatf("no done within 2100 clk cycles (at %0.2f us)", $realtime / 1000.0));
     $fatal(1, "freq_cnt_tb failed");
   endtask
 
@@ -58,12 +58,9 @@ module freq_cnt_tb;
       #(phase_ns);
       measure(2'(l), c);
       expect_c = (256.0 * (2 ** l)) * 10.0 / period_ns;
-      checks++;
-      if ((c - expect_c) > 1.0 || (expect_c - c) > 1.0) begin
-        errors++;
-        $display("FAIL freq_cnt: period %0.4f ns W %0d: count %0d, expected %0.2f +-1",
-                 period_ns, 256 << l, c, expect_c);
-      end
+      expect_true((c - expect_c) <= 1.0 && (expect_c - c) <= 1.0,
+                  $sformatf("period %0.4f ns W %0d: count %0d, expected %0.2f +-1", period_ns,
+                            256 << l, c, expect_c));
     end
   endtask
 
@@ -92,25 +89,16 @@ module freq_cnt_tb;
       sum += count;
     end
     e1 = edges;
-    checks++;
-    if (sum - (e1 - e0) > 1 || (e1 - e0) - sum > 1) begin
-      errors++;
-      $display("FAIL freq_cnt: 40 back-to-back windows counted %0d, the bench saw %0d edges",
-               sum, e1 - e0);
-    end
+    expect_true(sum - (e1 - e0) <= 1 && (e1 - e0) - sum <= 1,
+                $sformatf("40 back-to-back windows counted %0d, the bench saw %0d edges", sum,
+                          e1 - e0));
 
     // A stopped ring counts 0.
     half_ns = 1.0e6;
     #2000;
     measure(Win256, c);
-    checks++;
-    if (c != 0) begin
-      errors++;
-      $display("FAIL freq_cnt: stopped ring counted %0d, expected 0", c);
-    end
+    expect_true(c == 0, $sformatf("stopped ring counted %0d, expected 0", c));
 
-    $display("freq_cnt_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "freq_cnt_tb failed");
-    $finish;
+    tb_done();
   end
 endmodule

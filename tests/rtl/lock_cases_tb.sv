@@ -1,10 +1,11 @@
 // lock_cases_tb: emilc_ctrl around a behavioural model of the two rings, in Icarus: the cases of
 // lock detection, loss of lock and tracking that a ring can fail in.
-// Ring model (this bench only): free-running f(band, fine) = Base * Ratio^band * (1 + Lsb * s *
-// (fine - 64) + Bow * (fine - 64)^2) times a common drift factor and, for the replica, (1 +
-// RepMis); s (lsb_scale) is the fine step's scale, 1 unless a case changes it, and the main
-// alone can be shifted by main_shift. With inj_en the main is locked (exactly N x 200 MHz) when
-// its free-running frequency is within lock_range of N x 200 MHz; outside it beats, at the
+// Ring model: the free-running f(band, fine) = Base * Ratio^band * (1 + Lsb * s * (fine - 64) +
+// Bow * (fine - 64)^2) times a common drift factor and, for the replica, (1 + RepMis), of
+// tb_rings.svh (shared with seq_tb.sv and faults_tb.sv); s (lsb_scale) is the fine step's scale,
+// 1 unless a case changes it, and the main alone can be shifted by main_shift (this bench
+// only). With inj_en the main is locked (exactly N x 200 MHz) when its free-running frequency
+// is within lock_range of N x 200 MHz; outside it beats, at the
 // mean frequency N x 200 MHz x (1 + sgn(d) sqrt(d^2 - r^2)) (d its free-running offset, r the
 // lock range; Adler's beat); in a case that holds it (hold_on), it runs at N x 200 MHz x
 // (1 + hold_off) and never locks. ckm and ckr are ring/32; clk is 100 MHz.
@@ -39,44 +40,19 @@
 module lock_cases_tb;
   import emilc_pkg::*;
 
-  localparam real Base   = 1.95e9;
-  localparam real Ratio  = 1.13;
-  localparam real Lsb    = 0.002;
-  localparam real Bow    = -2.0e-6;
-  localparam real RepMis = 0.012;
-  localparam real Fref   = 200.0e6;
+`define TB_NAME "lock_cases"
+`define TB_FAIL_AT
+`include "tb_rings.svh"
+`include "tb_check.svh"
+
   localparam logic [3:0] AddrFlagsTb = 4'hE;   // FLAGS (not in the package of older RTL)
 
-  logic       clk = 1'b0, rst_n = 1'b0, ckm = 1'b0, ckr = 1'b0;
-  logic       reg_we = 1'b0;
-  logic [3:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0, reg_rdata;
-  logic [2:0] cm, cr;
-  logic [6:0] fm, fr;
-  logic       inj_en, locked, lol, cal_fail, ready;
-
-  emilc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ckm(ckm), .ckr(ckr), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .cm(cm), .fm(fm), .cr(cr), .fr(fr),
-    .inj_en(inj_en), .locked(locked), .lol(lol), .cal_fail(cal_fail), .ready(ready)
-  );
-
-  real drift = 1.0;
-  real n_ring = 16.0;
   real lock_range = 0.01;
   real main_shift = 1.0;
-  real lsb_scale = 1.0;
   bit  hold_on = 1'b0;
   real hold_off = 0.0;
   bit  replica_stop = 1'b0;
-  int  errors = 0, checks = 0, case_errors = 0;
   int  locked_rises = 0, lol_rises = 0, fr_changes = 0;
-
-  function automatic real f_free(int band, int fine, real mis);
-    real d;
-    d = fine - 64;
-    return Base * (Ratio ** band) * (1.0 + Lsb * lsb_scale * d + Bow * d * d) * drift * (1.0 + mis);
-  endfunction
 
   function automatic real f_main();
     real target, off, beat;
@@ -91,7 +67,6 @@ module lock_cases_tb;
     return f_free(cm, fm, 0.0) * main_shift;
   endfunction
 
-  always #5.0 clk = ~clk;
   always #(16.0e9 / f_main()) ckm = ~ckm;
   always begin
     if (replica_stop) #100;
@@ -100,53 +75,6 @@ module lock_cases_tb;
   always @(posedge locked) locked_rises++;
   always @(posedge lol) lol_rises++;
   always @(fr) fr_changes++;
-
-  function automatic int absdiff(input int a, input int b);
-    return (a > b) ? a - b : b - a;
-  endfunction
-
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge clk); reg_we = 1'b1; reg_addr = a; reg_wdata = d;
-    @(negedge clk); reg_we = 1'b0;
-  endtask
-
-  task automatic rd(input logic [3:0] a, output logic [7:0] d);
-    @(negedge clk); reg_addr = a;
-    @(posedge clk); #1;
-    d = reg_rdata;
-  endtask
-
-  task automatic expect_true(input bit cond, input string msg);
-    checks++;
-    if (!cond) begin
-      errors++;
-      case_errors++;
-      $display("FAIL lock_cases: %s (at %0.2f us)", msg, $realtime / 1000.0);
-    end
-  endtask
-
-  task automatic case_end(input string name);
-    $display("lock_cases_tb: case %s: %s", name, case_errors == 0 ? "pass" : "FAIL");
-    case_errors = 0;
-  endtask
-
-  // Waits up to max_cycles clk cycles for locked (what = 0), cal_fail (1) or lol (2); returns
-  // the cycles waited, or -1 at the time-out.
-  task automatic wait_for(input int what, input int max_cycles, output int cycles);
-    cycles = -1;
-    for (int i = 0; i < max_cycles; i++) begin
-      @(posedge clk); #1;
-      if ((what == 0 && locked === 1'b1) || (what == 1 && cal_fail === 1'b1) ||
-          (what == 2 && lol === 1'b1)) begin
-        cycles = i + 1;
-        return;
-      end
-    end
-  endtask
-
-  task automatic cycles_of(input int n);
-    repeat (n) @(posedge clk);
-  endtask
 
   // A start at N with every condition of the ring model back to normal; returns the cycles to
   // locked (-1: none within 20000).
@@ -277,8 +205,6 @@ module lock_cases_tb;
     end
     case_end("fine_step_mismatch");
 
-    $display("lock_cases_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "lock_cases_tb failed");
-    $finish;
+    tb_done();
   end
 endmodule

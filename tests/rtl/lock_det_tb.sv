@@ -14,30 +14,24 @@
 `timescale 1ns / 1ps
 module lock_det_tb;
 
+`define TB_NAME "lock_det"
+`include "tb_check.svh"
+
   localparam int DiffW = 14;
 
   logic clk = 1'b0, rst_n = 1'b0;
   logic arm = 1'b0, detect = 1'b0, watch = 1'b0, done = 1'b0;
   logic signed [DiffW-1:0] err = '0;
-  logic lock, loss, fail;
+  logic lock, loss, lock_fail;
   logic signed [1:0] run_err;
-  int errors = 0, checks = 0;
 
   emilc_lock_det #(.DiffW(DiffW), .LockK(8), .LockTries(32)) dut (
     .clk_i(clk), .rst_ni(rst_n), .arm_i(arm), .detect_i(detect), .watch_i(watch),
-    .done_i(done), .err_i(err), .lock_o(lock), .loss_o(loss), .fail_o(fail),
+    .done_i(done), .err_i(err), .lock_o(lock), .loss_o(loss), .fail_o(lock_fail),
     .run_err_o(run_err)
   );
 
   always #5 clk = ~clk;
-
-  task automatic expect_true(input bit cond, input string msg);
-    checks++;
-    if (!cond) begin
-      errors++;
-      $display("FAIL lock_det: %s", msg);
-    end
-  endtask
 
   real p;   // the ring's phase, counts
   real dd[6] = '{1.02, -1.02, 1.5, -1.5, 3.0, -8.0};   // offsets, in units of 2 / (8 T)
@@ -52,7 +46,7 @@ module lock_det_tb;
     err = DiffW'(int'($floor(p1)) - int'($floor(p)) - t);
     done = 1'b1;
     #1;
-    l = lock; s = loss; f = fail;
+    l = lock; s = loss; f = lock_fail;
     @(negedge clk);
     done = 1'b0;
     p = p1 - wobble;
@@ -123,9 +117,7 @@ module lock_det_tb;
         detect = 1'b0;
       end
     end
-    $display("lock_det_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "lock_det_tb failed");
-    $finish;
+    tb_done();
   end
 
 endmodule

@@ -8,10 +8,13 @@
 module regs_tb;
   import emilc_pkg::*;
 
+`define TB_NAME "regs"
+`include "tb_check.svh"
+
   logic clk = 1'b0, rst_n = 1'b0;
-  logic we = 1'b0;
-  logic [3:0] addr = '0;
-  logic [7:0] wdata = '0, rdata;
+  logic reg_we = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0, reg_rdata;
   logic start, manual, man_inj_en, track_en;
   logic [4:0] ndiv;
   logic [2:0] man_cm, man_cr;
@@ -25,10 +28,11 @@ module regs_tb;
   logic trk_fault = 1'b1, trk_step = 1'b0;
   logic code_end = 1'b1, lol_rep = 1'b0, trk_nomove = 1'b1, cal_step = 1'b0;
   logic [3:0] lol_max, lol_win;
-  int errors = 0, checks = 0, starts = 0;
+  int starts = 0;
 
   emilc_regs dut (
-    .clk_i(clk), .rst_ni(rst_n), .we_i(we), .addr_i(addr), .wdata_i(wdata), .rdata_o(rdata),
+    .clk_i(clk), .rst_ni(rst_n), .we_i(reg_we), .addr_i(reg_addr), .wdata_i(reg_wdata),
+    .rdata_o(reg_rdata),
     .start_o(start), .manual_o(manual), .man_inj_en_o(man_inj_en), .track_en_o(track_en),
     .ndiv_o(ndiv), .man_cm_o(man_cm), .man_fm_o(man_fm), .man_cr_o(man_cr), .man_fr_o(man_fr),
     .ready_i(ready), .locked_i(locked), .lol_seen_i(lol_seen), .cal_fail_i(cal_fail),
@@ -41,25 +45,12 @@ module regs_tb;
   always #5 clk = ~clk;
   always @(posedge clk) if (start) starts++;
 
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge clk); we = 1'b1; addr = a; wdata = d;
-    @(negedge clk); we = 1'b0;
-  endtask
-
-  task automatic rd(input logic [3:0] a, output logic [7:0] d);
-    @(negedge clk); addr = a;
-    @(posedge clk); #1;
-    d = rdata;
-  endtask
+`include "tb_bus.svh"
 
   task automatic expect_rd(input logic [3:0] a, input logic [7:0] exp, input string what);
     logic [7:0] d;
     rd(a, d);
-    checks++;
-    if (d !== exp) begin
-      errors++;
-      $display("FAIL regs: %s: address 0x%h read 0x%h, expected 0x%h", what, a, d, exp);
-    end
+    expect_true(d === exp, $sformatf("%s: address 0x%h read 0x%h, expected 0x%h", what, a, d, exp));
   endtask
 
   initial begin
@@ -73,11 +64,8 @@ module regs_tb;
     expect_rd(AddrManCr, 8'd0, "reset MAN_CR");
     expect_rd(AddrManFr, 8'd64, "reset MAN_FR");
     expect_rd(AddrLolCfg, 8'h74, "reset LOLCFG");
-    checks++;
-    if (lol_max !== 4'd4 || lol_win !== 4'd7) begin
-      errors++;
-      $display("FAIL regs: reset lol_max %0d lol_win %0d, expected 4 and 7", lol_max, lol_win);
-    end
+    expect_true(lol_max === 4'd4 && lol_win === 4'd7,
+                $sformatf("reset lol_max %0d lol_win %0d, expected 4 and 7", lol_max, lol_win));
     // Read-write registers: two patterns each, only the implemented bits read back.
     for (int p = 0; p < 2; p++) begin
       logic [7:0] v;
@@ -89,35 +77,23 @@ module regs_tb;
       wr(AddrManFr, ~v); expect_rd(AddrManFr, ~v & 8'h7F, "MAN_FR read-back");
       wr(AddrLolCfg, ~v); expect_rd(AddrLolCfg, ~v, "LOLCFG read-back");
     end
-    checks++;
-    if (lol_max !== 4'h5 || lol_win !== 4'hA) begin
-      errors++;
-      $display("FAIL regs: LOLCFG 0xA5 gave lol_max %h lol_win %h", lol_max, lol_win);
-    end
-    checks++;
-    if (ndiv !== 5'h1A || man_cm !== 3'h2 || man_fm !== 7'h5A || man_cr !== 3'h5 ||
-        man_fr !== 7'h25) begin
-      errors++;
-      $display("FAIL regs: outputs ndiv %h man %h %h %h %h", ndiv, man_cm, man_fm, man_cr, man_fr);
-    end
+    expect_true(lol_max === 4'h5 && lol_win === 4'hA,
+                $sformatf("LOLCFG 0xA5 gave lol_max %h lol_win %h", lol_max, lol_win));
+    expect_true(ndiv === 5'h1A && man_cm === 3'h2 && man_fm === 7'h5A && man_cr === 3'h5 &&
+                man_fr === 7'h25,
+                $sformatf("outputs ndiv %h man %h %h %h %h", ndiv, man_cm, man_fm, man_cr, man_fr));
     // CTRL: start pulses once and reads 0; the other bits read back and drive their outputs.
     starts = 0;
     wr(AddrCtrl, 8'h07);
     expect_rd(AddrCtrl, 8'h06, "CTRL after 0x07 (start reads 0, track_en written 0)");
-    checks++;
-    if (starts != 1 || manual !== 1'b1 || man_inj_en !== 1'b1 || track_en !== 1'b0) begin
-      errors++;
-      $display("FAIL regs: CTRL 0x07 gave %0d start pulses, manual %b inj %b track %b",
-               starts, manual, man_inj_en, track_en);
-    end
+    expect_true(starts == 1 && manual === 1'b1 && man_inj_en === 1'b1 && track_en === 1'b0,
+                $sformatf("CTRL 0x07 gave %0d start pulses, manual %b inj %b track %b",
+                          starts, manual, man_inj_en, track_en));
     wr(AddrCtrl, 8'h08);
     expect_rd(AddrCtrl, 8'h08, "CTRL after 0x08");
-    checks++;
-    if (starts != 1 || manual !== 1'b0 || man_inj_en !== 1'b0 || track_en !== 1'b1) begin
-      errors++;
-      $display("FAIL regs: CTRL 0x08 gave %0d start pulses in all, manual %b inj %b track %b",
-               starts, manual, man_inj_en, track_en);
-    end
+    expect_true(starts == 1 && manual === 1'b0 && man_inj_en === 1'b0 && track_en === 1'b1,
+                $sformatf("CTRL 0x08 gave %0d start pulses in all, manual %b inj %b track %b",
+                          starts, manual, man_inj_en, track_en));
     // Read-only addresses show their inputs, and writes to them change nothing.
     for (int a = 2; a < 15; a++) begin
       if (a >= 3 && a <= 6) continue;
@@ -141,23 +117,15 @@ module regs_tb;
     cal_step = 1'b1;
     expect_rd(AddrFlags, 8'h2A, "FLAGS with the other bits");
     // Read latency: the data of a new address appears at the next clk edge, not before.
-    @(negedge clk); addr = AddrCm;
+    @(negedge clk); reg_addr = AddrCm;
     @(posedge clk); #1;
-    @(negedge clk); addr = AddrFm;
+    @(negedge clk); reg_addr = AddrFm;
     #1;
-    checks++;
-    if (rdata !== 8'h05) begin
-      errors++;
-      $display("FAIL regs: reg_rdata changed before the clk edge (0x%h)", rdata);
-    end
+    expect_true(reg_rdata === 8'h05,
+                $sformatf("reg_rdata changed before the clk edge (0x%h)", reg_rdata));
     @(posedge clk); #1;
-    checks++;
-    if (rdata !== 8'h55) begin
-      errors++;
-      $display("FAIL regs: reg_rdata 0x%h one edge after the address, expected 0x55", rdata);
-    end
-    $display("regs_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "regs_tb failed");
-    $finish;
+    expect_true(reg_rdata === 8'h55,
+                $sformatf("reg_rdata 0x%h one edge after the address, expected 0x55", reg_rdata));
+    tb_done();
   end
 endmodule

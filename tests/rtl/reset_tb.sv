@@ -24,19 +24,11 @@
 `timescale 1ns / 1ps
 module reset_tb;
 
+  // the inputs with no initial value: unknown from time 0
   logic       clk, rst_n, ckm, ckr, reg_we;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
-  logic [7:0] reg_rdata;
-  logic [2:0] cm, cr;
-  logic [6:0] fm, fr;
-  logic       inj_en, locked, lol, cal_fail, ready;
-
-  emilc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ckm(ckm), .ckr(ckr), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .cm(cm), .fm(fm), .cr(cr), .fr(fr),
-    .inj_en(inj_en), .locked(locked), .lol(lol), .cal_fail(cal_fail), .ready(ready)
-  );
+`include "tb_ctrl_dut.svh"
 
   localparam int NOut = 33;
   logic [NOut-1:0] outs, bad, wrong;

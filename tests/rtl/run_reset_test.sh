@@ -15,7 +15,7 @@ cd "$root" || exit 2
 for tool in iverilog vvp; do
   command -v "$tool" > /dev/null || { echo "* reset test: $tool not found" >&2; exit 2; }
 done
-if ! iverilog -g2012 -o "$out/reset_tb.vvp" -c rtl/emilc_ctrl.f tests/rtl/reset_tb.sv \
+if ! iverilog -g2012 -I tests/rtl -o "$out/reset_tb.vvp" -c rtl/emilc_ctrl.f tests/rtl/reset_tb.sv \
     2> "$out/compile.log"; then
   cat "$out/compile.log" >&2
   echo "* reset test: compile failed" >&2

@@ -13,7 +13,7 @@ command -v iverilog > /dev/null && command -v vvp > /dev/null || {
   echo "rtl-test: iverilog or vvp not found" >&2; exit 2; }
 failed=0
 for tb in freq_cnt gray_sync regs search lock_det track seq lock_cases faults; do
-  if ! iverilog -g2012 -o "$out/$tb.vvp" -c rtl/emilc_ctrl.f "tests/rtl/${tb}_tb.sv" \
+  if ! iverilog -g2012 -I tests/rtl -o "$out/$tb.vvp" -c rtl/emilc_ctrl.f "tests/rtl/${tb}_tb.sv" \
       2> "$out/$tb.compile.log"; then
     cat "$out/$tb.compile.log" >&2
     echo "rtl-test: ${tb}_tb: FAIL (compile)"

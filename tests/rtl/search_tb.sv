@@ -16,6 +16,9 @@
 module search_tb;
   import emilc_pkg::*;
 
+`define TB_NAME "search"
+`include "tb_check.svh"
+
   localparam int  DiffW  = CntW + 1;
   localparam real Base   = 1.95e9;
   localparam real Ratio  = 1.13;
@@ -33,7 +36,6 @@ module search_tb;
   logic [2:0] band_next;
   logic [6:0] fm_next, fr_next, fm_fix, fr_fix;
   logic [7:0] r_d32;
-  int errors = 0, checks = 0;
   int unsigned seed = 32'd20122026;
   real scale = 1.0;
   real lsb_m = 1.0, lsb_r = 1.0;   // the main's and the replica's fine step, times the model's
@@ -49,14 +51,6 @@ module search_tb;
   );
 
   always #5 clk = ~clk;
-
-  task automatic expect_true(input bit cond, input string msg);
-    checks++;
-    if (!cond) begin
-      errors++;
-      $display("FAIL search: %s", msg);
-    end
-  endtask
 
   function automatic real f(int band, int fine, real mis);
     real d;
@@ -197,8 +191,6 @@ module search_tb;
     end
     lsb_m = 1.0;
     lsb_r = 1.0;
-    $display("search_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "search_tb failed");
-    $finish;
+    tb_done();
   end
 endmodule

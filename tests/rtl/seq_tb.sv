@@ -1,9 +1,10 @@
 // seq_tb: the whole emilc_ctrl around a behavioural model of the two rings, in Icarus.
-// Ring model (this bench only; the project's loop model is the C++ one): free-running
-// frequency f(band, fine) = Base * Ratio^band * (1 + Lsb * (fine - 64) + Bow * (fine - 64)^2)
-// times a common drift factor (temperature) and, for the replica, (1 + RepMis). Base 1.95 GHz,
-// Ratio 1.13 and Lsb 0.2 % give bands 1.70..5.2 GHz that overlap by about half a fine range,
-// near the drawn ring's tuning. The main ring is injection-locked (exactly N x 200 MHz) while
+// Ring model (the project's loop model is the C++ one): the free-running frequency f(band,
+// fine) = Base * Ratio^band * (1 + Lsb * (fine - 64) + Bow * (fine - 64)^2) times a common drift
+// factor (temperature) and, for the replica, (1 + RepMis), of tb_rings.svh (shared with
+// lock_cases_tb.sv and faults_tb.sv; the fine step unscaled here). Base 1.95 GHz, Ratio 1.13 and
+// Lsb 0.2 % give bands 1.70..5.2 GHz that overlap by about half a fine range, near the drawn
+// ring's tuning. The main ring is injection-locked (exactly N x 200 MHz) while
 // inj_en is 1 and its free-running frequency is within +-1 % of N x 200 MHz, unless the bench
 // pushes it out (kick). ckm and ckr are ring/32 of these frequencies; clk is 100 MHz.
 // Cases: cold start at N = 16 (time to locked under 100 us, codes each its ring's nearest or the
@@ -16,44 +17,20 @@
 module seq_tb;
   import emilc_pkg::*;
 
-  localparam real Base   = 1.95e9;
-  localparam real Ratio  = 1.13;
-  localparam real Lsb    = 0.002;
-  localparam real Bow    = -2.0e-6;
-  localparam real RepMis = 0.012;
-  localparam real Fref   = 200.0e6;
+`define TB_NAME "seq"
+`define TB_FAIL_AT
+`include "tb_rings.svh"
+`include "tb_check.svh"
+
   localparam real LockRange = 0.01;
 
-  logic       clk = 1'b0, rst_n = 1'b0, ckm = 1'b0, ckr = 1'b0;
-  logic       reg_we = 1'b0;
-  logic [3:0] reg_addr = '0;
-  logic [7:0] reg_wdata = '0, reg_rdata;
-  logic [2:0] cm, cr;
-  logic [6:0] fm, fr;
-  logic       inj_en, locked, lol, cal_fail, ready;
-
-  emilc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ckm(ckm), .ckr(ckr), .reg_we(reg_we), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .cm(cm), .fm(fm), .cr(cr), .fr(fr),
-    .inj_en(inj_en), .locked(locked), .lol(lol), .cal_fail(cal_fail), .ready(ready)
-  );
-
-  real drift = 1.0;       // common factor on both rings
-  real n_ring = 16.0;     // the multiplication the bench expects (for the injection model)
   bit  kick = 1'b0;       // push the main ring out of lock
   bit  replica_dead = 1'b0;
   bit  no_lock = 1'b0;    // the injection never locks the main ring ...
   real no_lock_pull = 0.0; // ... and moves its frequency by this factor while inj_en
-  int  errors = 0, checks = 0;
   bit  watch_lol = 1'b0;  // count lol rising edges into lol_events
   int  lol_events = 0;
   bit  watch_cr = 1'b1;   // check cr == cm outside manual mode
-
-  function automatic real f_free(int band, int fine, real mis);
-    real d;
-    d = fine - 64;
-    return Base * (Ratio ** band) * (1.0 + Lsb * d + Bow * d * d) * drift * (1.0 + mis);
-  endfunction
 
   function automatic bit main_injected();
     real ff;
@@ -67,7 +44,6 @@ module seq_tb;
     return f_free(cm, fm, 0.0) * (kick ? 1.03 : 1.0) * ((no_lock && inj_en) ? 1.0 + no_lock_pull : 1.0);
   endfunction
 
-  always #5.0 clk = ~clk;
   always #(16.0e9 / f_main()) ckm = ~ckm;
   always begin
     if (replica_dead) begin
@@ -86,45 +62,6 @@ module seq_tb;
       if (errors < 20) $display("FAIL seq: cr %0d differs from cm %0d at %0t", cr, cm, $time);
     end
   end
-
-  // ---- register access ----
-  task automatic wr(input logic [3:0] a, input logic [7:0] d);
-    @(negedge clk); reg_we = 1'b1; reg_addr = a; reg_wdata = d;
-    @(negedge clk); reg_we = 1'b0;
-  endtask
-
-  task automatic rd(input logic [3:0] a, output logic [7:0] d);
-    @(negedge clk); reg_addr = a;
-    @(posedge clk); #1;
-    d = reg_rdata;
-  endtask
-
-  task automatic fail(input string msg);
-    errors++;
-    $display("FAIL seq: %s (at %0.2f us)", msg, $realtime / 1000.0);
-  endtask
-
-  task automatic expect_true(input bit cond, input string msg);
-    checks++;
-    if (!cond) fail(msg);
-  endtask
-
-  // Wait for a signal's value, up to a number of clk cycles; returns the cycles waited or -1.
-  task automatic wait_locked(input int max_cycles, output int cycles);
-    cycles = -1;
-    for (int i = 0; i < max_cycles; i++) begin
-      @(posedge clk); #1;
-      if (locked === 1'b1) begin cycles = i + 1; return; end
-    end
-  endtask
-
-  task automatic wait_calfail(input int max_cycles, output int cycles);
-    cycles = -1;
-    for (int i = 0; i < max_cycles; i++) begin
-      @(posedge clk); #1;
-      if (cal_fail === 1'b1) begin cycles = i + 1; return; end
-    end
-  endtask
 
   // The fine code of a band whose free-running frequency is nearest a target.
   function automatic int nearest_fine(int band, real mis, real target);
@@ -199,7 +136,7 @@ module seq_tb;
     // ---------- 1. cold start at N = 16 ----------
     #33 rst_n = 1'b1;
     t0 = $realtime;
-    wait_locked(20000, cyc);
+    wait_for(0, 20000, cyc);
     expect_true(cyc > 0, "cold start N = 16: no lock within 200 us");
     if (cyc > 0) begin
       $display("seq_tb: cold start N = 16: locked %0d clk cycles (%0.2f us) after reset release",
@@ -313,7 +250,7 @@ module seq_tb;
     expect_true(d == lolcnt0 + 1, $sformatf("loss of lock: LOLCNT %0d -> %0d", lolcnt0, d));
     rd(AddrStatus, d);
     expect_true(d[2] === 1'b1, "loss of lock: STATUS.lol_seen not set");
-    wait_locked(20000, cyc);
+    wait_for(0, 20000, cyc);
     expect_true(cyc > 0 && cyc < 10000, $sformatf("loss of lock: relock after %0d cycles", cyc));
     expect_true(lol === 1'b0, "loss of lock: lol still high after relock");
     rd(AddrStatus, d);
@@ -329,14 +266,14 @@ module seq_tb;
     expect_true(d[2] === 1'b0, "start: lol_seen not cleared");
     rd(AddrLolCnt, d);
     expect_true(d == lolcnt0 + 1, "start: LOLCNT changed");
-    wait_locked(20000, cyc);
+    wait_for(0, 20000, cyc);
     expect_true(cyc > 0 && cyc < 10000, $sformatf("start: relock after %0d cycles", cyc));
 
     // ---------- 6. N = 12 ----------
     wr(AddrNdiv, 8'd12);
     n_ring = 12.0;
     wr(AddrCtrl, 8'h09);
-    wait_locked(20000, cyc);
+    wait_for(0, 20000, cyc);
     expect_true(cyc > 0 && cyc < 10000, $sformatf("N = 12: lock after %0d cycles", cyc));
     if (cyc > 0) begin
       check_calibrated(12.0, "N = 12");
@@ -348,7 +285,7 @@ module seq_tb;
     wr(AddrNdiv, 8'd20);
     n_ring = 20.0;
     wr(AddrCtrl, 8'h09);
-    wait_calfail(1000, cyc);
+    wait_for(1, 1000, cyc);
     expect_true(cyc > 0, "N = 20: no cal_fail");
     #20000;
     expect_true(cal_fail === 1'b1 && inj_en === 1'b0 && locked === 1'b0 && ready === 1'b0,
@@ -356,7 +293,7 @@ module seq_tb;
     wr(AddrNdiv, 8'd11);
     n_ring = 11.0;
     wr(AddrCtrl, 8'h09);
-    wait_calfail(1000, cyc);
+    wait_for(1, 1000, cyc);
     expect_true(cyc > 0, "N = 11: no cal_fail");
 
     // ---------- 8. target above every band ----------
@@ -364,7 +301,7 @@ module seq_tb;
     n_ring = 16.0;
     drift = 0.6;   // highest band tops out near 3.1 GHz
     wr(AddrCtrl, 8'h09);
-    wait_calfail(20000, cyc);
+    wait_for(1, 20000, cyc);
     expect_true(cyc > 0, "above every band: no cal_fail");
     if (cyc > 0) $display("seq_tb: above every band: cal_fail %0d clk cycles after start (band %0d, fine %0d)", cyc, cm, fm);
     #200000;
@@ -378,7 +315,7 @@ module seq_tb;
     n_ring = 12.0;
     drift = 1.5;   // lowest band starts near 2.55 GHz
     wr(AddrCtrl, 8'h09);
-    wait_calfail(20000, cyc);
+    wait_for(1, 20000, cyc);
     expect_true(cyc > 0, "below every band: no cal_fail");
     #10000;
     expect_true(cal_fail === 1'b1 && inj_en === 1'b0 && locked === 1'b0,
@@ -388,7 +325,7 @@ module seq_tb;
     drift = 1.0;
     replica_dead = 1'b1;
     wr(AddrCtrl, 8'h09);
-    wait_calfail(20000, cyc);
+    wait_for(1, 20000, cyc);
     expect_true(cyc > 0, "dead replica: no cal_fail");
     replica_dead = 1'b0;
 
@@ -401,7 +338,7 @@ module seq_tb;
       no_lock = 1'b1;
       no_lock_pull = pulls[k];
       wr(AddrCtrl, 8'h09);
-      wait_calfail(30000, cyc);
+      wait_for(1, 30000, cyc);
       // The lock windows start about 6640 cycles after CTRL.start.
       expect_true(cyc > 6500 + 32 * 256 && cyc < 6800 + 32 * 256,
                   $sformatf("no lock, pulled %0.2f %%: cal_fail after %0d cycles, expected after 32 lock windows",
@@ -417,7 +354,7 @@ module seq_tb;
     wr(AddrCtrl, 8'h09);
     #100;
     expect_true(cal_fail === 1'b0, "start after cal_fail: cal_fail not cleared");
-    wait_locked(20000, cyc);
+    wait_for(0, 20000, cyc);
     expect_true(cyc > 0 && cyc < 10000, $sformatf("start after cal_fail: lock after %0d", cyc));
 
     // ---------- 12. manual mode ----------
@@ -444,12 +381,10 @@ module seq_tb;
     expect_true(cm == 3 && fm == 100 && fr == 7, "manual: codes moved (tracking in manual)");
     wr(AddrCtrl, 8'h08);   // back to automatic: the sequence runs again
     watch_cr = 1'b1;
-    wait_locked(20000, cyc);
+    wait_for(0, 20000, cyc);
     expect_true(cyc > 0 && cyc < 10000, $sformatf("leaving manual: lock after %0d", cyc));
     check_calibrated(12.0, "leaving manual");
 
-    $display("seq_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "seq_tb failed");
-    $finish;
+    tb_done();
   end
 endmodule

@@ -30,6 +30,9 @@
 module track_tb;
   import emilc_pkg::*;
 
+`define TB_NAME "track"
+`include "tb_check.svh"
+
   logic clk = 1'b0, rst_n = 1'b0;
   logic clear = 1'b0, run = 1'b0, track_en = 1'b1, done = 1'b0;
   logic [CntW-1:0] count = '0;
@@ -38,7 +41,7 @@ module track_tb;
   logic [6:0] fr = 7'd61, fm = 7'd67, fr_new, fm_new;
   logic apply, fm_moved, frozen, relearned, nomove, stall = 1'b0;
   logic [8:0] hstep;
-  int errors = 0, checks = 0, changes = 0;
+  int changes = 0;
   real phase = 0.0, x = 0.0, scale = 1.0;
   bit stopped = 1'b0;
   bit verbose = 1'b0;   // 1: print each step
@@ -59,14 +62,6 @@ module track_tb;
     fm <= fm_new;
   end
 
-  task automatic expect_true(input bit cond, input string msg);
-    checks++;
-    if (!cond) begin
-      errors++;
-      $display("FAIL track: %s", msg);
-    end
-  endtask
-
   function automatic real rel(input int code);
     return 0.002 * scale * ((dead ? dead_code : code) - 61);
   endfunction
@@ -82,6 +77,15 @@ module track_tb;
     done = 1'b0;
     phase = p1;
     repeat (12) @(negedge clk);
+  endtask
+
+  // After a drift has stopped: 20 windows to settle, then 40 whose steps count in changes;
+  // resid is the replica's residual off its calibrated frequency, in steps of 0.2 %.
+  task automatic settle(output real resid);
+    repeat (20) window();
+    changes = 0;
+    repeat (40) window();
+    resid = (rel(fr) + x) / 0.002;
   endtask
 
   task automatic restart();
@@ -105,10 +109,7 @@ module track_tb;
       x = 0.007 * k / 40.0;
       window();
     end
-    repeat (20) window();
-    changes = 0;
-    repeat (40) window();
-    resid = (rel(fr) + x) / 0.002;
+    settle(resid);
     expect_true(resid < 0.6 && resid > -0.6,
                 $sformatf("drift +0.7 %%: fr %0d, residual %0.2f steps", fr, resid));
     expect_true(changes == 0, $sformatf("drift held: %0d steps in 40 windows", changes));
@@ -123,10 +124,7 @@ module track_tb;
         x = x0 + (0.012 + 0.0005 * j) * k / 15.0;
         window();
       end
-      repeat (20) window();
-      changes = 0;
-      repeat (40) window();
-      resid = (rel(fr) + x) / 0.002;
+      settle(resid);
       expect_true(resid < 0.6 && resid > -0.6,
                   $sformatf("fast drift %0d: fr %0d, residual %0.2f steps", j, fr, resid));
       expect_true(changes == 0, $sformatf("fast drift %0d ended: %0d steps in 40 windows", j, changes));
@@ -233,8 +231,6 @@ module track_tb;
     expect_true(fr == fr0 && fm == fm0 && frozen === 1'b1,
                 $sformatf("stall at stage B: fr %0d -> %0d, fm %0d -> %0d, frozen %0b", fr0, fr, fm0, fm,
                           frozen));
-    $display("track_tb: %0d checks, %0d failures", checks, errors);
-    if (errors != 0) $fatal(1, "track_tb failed");
-    $finish;
+    tb_done();
   end
 endmodule

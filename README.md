@@ -493,7 +493,11 @@ logic bench's parameter files from the model bench).
   module with the kit's PCells) and `merge_parallel.py`, which merges an extraction's parallel
   MOS fingers for simulation; `benches/ringx.py` and `benches/injx.py` the drawn blocks' own
   benches.
-- `rtl/` the controller; `tests/rtl/` its Icarus benches and reset test.
+- `rtl/` the controller; `tests/rtl/` its Icarus benches and reset test, with what they share in
+  `tests/rtl/*.svh`: the checks and verdict lines (`tb_check.svh`, its own test
+  `tests/test_tb_check.py`), the register port's write and read (`tb_bus.svh`), the controller's
+  instance (`tb_ctrl_dut.svh`) and the behavioural ring model of the whole-controller benches
+  (`tb_rings.svh`).
 - `model/` the C++ loop model and the logic bench's program, with their own tests.
 - `meas/` the measurements (among them `realign.py`, the phase-transfer curve, and `kick.py`,
   the code kick), with their tests in `tests/` and test inputs in `tests/cases/`;
