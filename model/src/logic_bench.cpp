@@ -182,6 +182,13 @@ void relock_within(Harness& h, double t_from, const std::string& missed, const s
   if (relocked) check_phase_held(h, 10, after);
 }
 
+// A cold start that must lock: "no lock in the cold start" is a failed check.
+ColdStart cold_start_locked(Harness& h) {
+  const ColdStart cs = cold_start(h);
+  bench.check(cs.locked, "no lock in the cold start");
+  return cs;
+}
+
 void case_coldstart(const Params& p, int n) {
   Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
@@ -259,8 +266,7 @@ void case_ramp(const Params& p) {
 void case_supply_step(const Params& p) {
   Harness h(p, options(16), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
-  const ColdStart cs = cold_start(h);
-  bench.check(cs.locked, "no lock in the cold start");
+  const ColdStart cs = cold_start_locked(h);
   if (!cs.locked) return;
   const double t = loop.now(), edge = 1e-9;
   Environment& env = loop.environment();
@@ -299,8 +305,7 @@ void case_lol_jump(const Params& p) {
   if (!inside_band(p, n * f0 * (1 + jump / 100))) jump = -kJumpPct;
   bench.check(inside_band(p, n * f0 * (1 + jump / 100)), "neither +4 % nor -4 % of the target lies inside a band");
   bench.check(std::fabs(jump) > range_pct, fmt("the jump %.1f %% is inside the modelled lock range %.2f %%", jump, range_pct));
-  const ColdStart cs = cold_start(h);
-  bench.check(cs.locked, "no lock in the cold start");
+  const ColdStart cs = cold_start_locked(h);
   if (!cs.locked) return;
 
   for (int leg = 0; leg < 2; ++leg) {
@@ -329,8 +334,7 @@ void case_lol_jump(const Params& p) {
 void case_registers(const Params& p) {
   Harness h(p, options(16), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
-  const ColdStart cs = cold_start(h);
-  bench.check(cs.locked, "no lock in the cold start");
+  const ColdStart cs = cold_start_locked(h);
   if (!cs.locked) return;
   // every read-write register, two patterns each (the register's own width), then restored
   struct Rw {
@@ -435,6 +439,16 @@ void case_search_sweep(const Params& p) {
   std::printf("* %s: %d cold starts, %d with a code or the offset off\n", bench.where.c_str(), starts, misses);
 }
 
+// A start with the injection held off the main ring (force_main: the controller's inj_en reaches
+// no ring): reset released at the harness's release time, which it returns.
+double release_without_injection(Harness& h) {
+  Loop& loop = h.loop();
+  loop.force_main(std::nullopt, false);
+  loop.run_until(h.options().t_release_s);
+  loop.set_reset(false);
+  return loop.now();
+}
+
 // An injection that never locks the main ring, which sits `off` (relative) off the target: the
 // injection is held off the ring (force_main) and, when inj_en rises, the reference moves so that
 // the ring's free-running frequency is (1 + off) N f_ref. Locked must never rise; cal_fail must
@@ -445,10 +459,7 @@ void case_false_lock(const Params& p) {
     bench.calfail_missed_pending = true;
     Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
     Loop& loop = h.loop();
-    loop.force_main(std::nullopt, false);
-    loop.run_until(h.options().t_release_s);
-    loop.set_reset(false);
-    const double t_release = loop.now();
+    const double t_release = release_without_injection(h);
     const bool injecting = loop.run_until([&] { return loop.pins().inj_en != 0; }, t_release + 200e-6);
     bench.check(injecting, "inj_en never rose");
     if (!injecting) return;
@@ -500,8 +511,7 @@ void case_lol_beat(const Params& p) {
   const int n = 16;
   Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
-  const ColdStart cs = cold_start(h);
-  bench.check(cs.locked, "no lock in the cold start");
+  const ColdStart cs = cold_start_locked(h);
   if (!cs.locked) return;
   loop.write_reg(reg::kCtrl, 0);   // tracking off: the codes stay
   loop.run_until(loop.now() + 10e-6);
@@ -544,45 +554,6 @@ void case_lol_beat(const Params& p) {
   bench.ref_cycles += loop.ref_edges();
 }
 
-void case_replica_stops(const Params& p) {
-  const int n = 16;
-  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
-  Loop& loop = h.loop();
-  const ColdStart cs = cold_start(h);
-  bench.check(cs.locked, "no lock in the cold start");
-  if (!cs.locked) return;
-  loop.run_until(loop.now() + 100e-6);
-  const CtrlPins before = loop.pins();
-  const std::size_t first = h.events().size();
-  // the replica's phase held where it is: an action every 2 ns (under 16 ring cycles at the
-  // fastest ring a block may see) takes back what it advanced
-  const double hold = loop.replica_ring().phase();
-  const double t_stop = loop.now();
-  std::function<void()> freeze;
-  freeze = [&] {
-    loop.replica_ring().shift(hold - loop.replica_ring().phase());
-    if (loop.now() + 2e-9 < t_stop + 300e-6) loop.schedule(loop.now() + 2e-9, freeze);
-  };
-  loop.schedule(t_stop, freeze);
-  loop.run_until(t_stop + 300e-6);
-  int lol = 0, drops = 0;
-  for (std::size_t i = first; i < h.events().size(); ++i) {
-    const auto& ev = h.events()[i];
-    if (ev.after.lol && !ev.before.lol) ++lol;
-    if (!ev.after.locked && ev.before.locked) ++drops;
-  }
-  const CtrlPins q = loop.pins();
-  bench.check(lol == 0 && drops == 0 && q.locked, fmt("lol raised %.0f times, locked dropped %.0f times", lol, drops));
-  bench.check(std::abs(int(q.fm) - int(before.fm)) <= 1 && std::abs(int(q.fr) - int(before.fr)) <= 1,
-              fmt("fm %.0f -> %.0f, fr moved by %.0f codes in 300 us", before.fm, q.fm, int(q.fr) - int(before.fr)));
-  const std::uint8_t flags = loop.read_reg(reg::kFlags);
-  bench.check((flags & reg::kFlagTrkFault) != 0, "FLAGS " + hex(flags) + " does not show the refused window");
-  std::printf("* %s: fm %d -> %d, fr %d -> %d, FLAGS %s\n", bench.where.c_str(), before.fm, q.fm, before.fr, q.fr,
-              hex(flags).c_str());
-  check_no_cal_fail(h);
-  bench.ref_cycles += loop.ref_edges();
-}
-
 // From t_from on, the replica's phase follows phi(t_from) + f_ring (t - t_from) (f_ring = 0: its
 // clock stopped; else a ring whose codes no longer change its frequency) until t_to: an action
 // every 2 ns (under 16 ring cycles at the fastest ring a block may see) takes out what the ring
@@ -607,6 +578,50 @@ void count_losses(Harness& h, std::size_t first, int& lol, int& drops) {
   }
 }
 
+// How a case holds the replica: the frequency its phase follows (0: its clock stopped) and for
+// how long, from the time `held` returns (it may run the loop first).
+struct ReplicaHold {
+  double f_ring, seconds;
+};
+
+// N = 16: a cold start that locks, then 100 us; the replica held as `held` says: over that time
+// the main stays locked with no lol, fm and fr move by at most one code (`span` names the time),
+// and FLAGS shows every bit of `flags_set` (`shown` says what they tell); prints the codes and
+// FLAGS; no cal_fail.
+void case_replica_held(const Params& p, const std::function<ReplicaHold(Loop&)>& held, const std::string& span,
+                       std::uint8_t flags_set, const std::string& shown) {
+  const int n = 16;
+  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start_locked(h);
+  if (!cs.locked) return;
+  loop.run_until(loop.now() + 100e-6);
+  const ReplicaHold hold = held(loop);
+  const CtrlPins before = loop.pins();
+  const std::size_t first = h.events().size();
+  const double t_hold = loop.now();
+  hold_replica(loop, hold.f_ring, t_hold, t_hold + hold.seconds);
+  loop.run_until(t_hold + hold.seconds);
+  int lol = 0, drops = 0;
+  count_losses(h, first, lol, drops);
+  const CtrlPins q = loop.pins();
+  bench.check(lol == 0 && drops == 0 && q.locked, fmt("lol raised %.0f times, locked dropped %.0f times", lol, drops));
+  bench.check(std::abs(int(q.fm) - int(before.fm)) <= 1 && std::abs(int(q.fr) - int(before.fr)) <= 1,
+              fmt("fm %.0f -> %.0f, fr moved by %.0f codes in ", before.fm, q.fm, int(q.fr) - int(before.fr)) + span);
+  const std::uint8_t flags = loop.read_reg(reg::kFlags);
+  bench.check((flags & flags_set) == flags_set, "FLAGS " + hex(flags) + " does not show " + shown);
+  std::printf("* %s: fm %d -> %d, fr %d -> %d, FLAGS %s\n", bench.where.c_str(), before.fm, q.fm, before.fr, q.fr,
+              hex(flags).c_str());
+  check_no_cal_fail(h);
+  bench.ref_cycles += loop.ref_edges();
+}
+
+// The replica's clock stopped (its phase held still) 100 us after lock, for 300 us.
+void case_replica_stops(const Params& p) {
+  case_replica_held(
+      p, [](Loop&) { return ReplicaHold{0, 300e-6}; }, "300 us", reg::kFlagTrkFault, "the refused window");
+}
+
 void case_dead_fine_step(const Params& p) {
   const int n = 16;
   bench.calfail_missed_pending = true;
@@ -627,36 +642,16 @@ void case_dead_fine_step(const Params& p) {
   bench.ref_cycles += loop.ref_edges();
 }
 
+// 100 us after lock the replica's fine code sticks and it runs 0.4 % fast (its frequency then,
+// from its phase over 1 us), for 60 replica windows.
 void case_stuck_after_lock(const Params& p) {
-  const int n = 16;
-  Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
-  Loop& loop = h.loop();
-  const ColdStart cs = cold_start(h);
-  bench.check(cs.locked, "no lock in the cold start");
-  if (!cs.locked) return;
-  loop.run_until(loop.now() + 100e-6);
-  // the replica's frequency now, from its phase over 1 us
-  const double phi_a = loop.replica_ring().phase();
-  loop.run_until(loop.now() + 1e-6);
-  const double f_rep = (loop.replica_ring().phase() - phi_a) / 1e-6;
-  const CtrlPins before = loop.pins();
-  const std::size_t first = h.events().size();
-  const double windows = 60 * 2048 * 2 * loop.reference().period();
-  hold_replica(loop, 1.004 * f_rep, loop.now(), loop.now() + windows);
-  loop.run_until(loop.now() + windows);
-  int lol = 0, drops = 0;
-  count_losses(h, first, lol, drops);
-  const CtrlPins q = loop.pins();
-  bench.check(lol == 0 && drops == 0 && q.locked, fmt("lol raised %.0f times, locked dropped %.0f times", lol, drops));
-  bench.check(std::abs(int(q.fm) - int(before.fm)) <= 1 && std::abs(int(q.fr) - int(before.fr)) <= 1,
-              fmt("fm %.0f -> %.0f, fr moved by %.0f codes in 60 windows", before.fm, q.fm, int(q.fr) - int(before.fr)));
-  const std::uint8_t flags = loop.read_reg(reg::kFlags);
-  bench.check((flags & kFlagNoMove) != 0 && (flags & reg::kFlagTrkFault) != 0,
-              "FLAGS " + hex(flags) + " does not show the undone step and the freeze");
-  std::printf("* %s: fm %d -> %d, fr %d -> %d, FLAGS %s\n", bench.where.c_str(), before.fm, q.fm, before.fr, q.fr,
-              hex(flags).c_str());
-  check_no_cal_fail(h);
-  bench.ref_cycles += loop.ref_edges();
+  const auto stuck = [](Loop& loop) {
+    const double phi_a = loop.replica_ring().phase();
+    loop.run_until(loop.now() + 1e-6);
+    const double f_rep = (loop.replica_ring().phase() - phi_a) / 1e-6;
+    return ReplicaHold{1.004 * f_rep, 60 * 2048 * 2 * loop.reference().period()};
+  };
+  case_replica_held(p, stuck, "60 windows", kFlagNoMove | reg::kFlagTrkFault, "the undone step and the freeze");
 }
 
 void case_stop_near_window_end(const Params& p) {
@@ -664,8 +659,7 @@ void case_stop_near_window_end(const Params& p) {
   for (int before_end : {10, 20, 30}) {
     Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
     Loop& loop = h.loop();
-    const ColdStart cs = cold_start(h);
-    bench.check(cs.locked, "no lock in the cold start");
+    const ColdStart cs = cold_start_locked(h);
     if (!cs.locked) return;
     double t_inj = -1;
     for (const auto& ev : h.events())
@@ -728,10 +722,7 @@ void case_repeated_lol(const Params& p) {
   bench.calfail_missed_pending = true;
   Harness h(p, options(n), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
-  loop.force_main(std::nullopt, false);
-  loop.run_until(h.options().t_release_s);
-  loop.set_reset(false);
-  const double t_release = loop.now();
+  const double t_release = release_without_injection(h);
   const double t_limit = t_release + 2.1e-3;
   int rises = 0;
   for (int k = 0; k < 40 && loop.now() < t_limit && !loop.pins().cal_fail; ++k) {

@@ -100,6 +100,13 @@ void Loop::evaluate() {
   apply_outputs(before);
 }
 
+void Loop::divider_toggle(Divider32& div, std::uint8_t& pin, bool main) {
+  div.toggle();
+  pin = div.output();
+  if (on_divider) on_divider(t_, main, pin);
+  evaluate();
+}
+
 void Loop::apply_outputs(const CtrlPins& before) {
   // The codes are 3 and 7 bits wide: cm, cr band; fm, fr fine.
   if (!forced_codes_ && (pins_.cm != before.cm || pins_.fm != before.fm)) {
@@ -189,16 +196,10 @@ void Loop::step(double t_limit) {
       break;
     }
     case Kind::Ckm:
-      div_main_.toggle();
-      pins_.ckm = div_main_.output();
-      if (on_divider) on_divider(t_, true, pins_.ckm);
-      evaluate();
+      divider_toggle(div_main_, pins_.ckm, true);
       break;
     case Kind::Ckr:
-      div_replica_.toggle();
-      pins_.ckr = div_replica_.output();
-      if (on_divider) on_divider(t_, false, pins_.ckr);
-      evaluate();
+      divider_toggle(div_replica_, pins_.ckr, false);
       break;
     case Kind::Profile:
       break;
@@ -214,15 +215,19 @@ void Loop::step(double t_limit) {
   predict();
 }
 
+double Loop::next_event_time() const {
+  const double t_ref = ref_.next_edge();
+  const double t_inj = pending_.empty() ? kInf : pending_.front().t;
+  const double t_prof = env_.next_break(t_);
+  const double t_act = actions_.empty() ? kInf : actions_.back().t;
+  return std::min({t_ref, t_inj, t_ckm_, t_ckr_, t_prof, t_act});
+}
+
 void Loop::run_until(double t_end) {
   if (t_end < t_) return;
   // every event at or before t_end; then the phases are brought to t_end
   for (;;) {
-    const double t_ref = ref_.next_edge();
-    const double t_inj = pending_.empty() ? kInf : pending_.front().t;
-    const double t_prof = env_.next_break(t_);
-    const double t_act = actions_.empty() ? kInf : actions_.back().t;
-    const double earliest = std::min({t_ref, t_inj, t_ckm_, t_ckr_, t_prof, t_act});
+    const double earliest = next_event_time();
     if (earliest > t_end) break;
     step(t_end);
   }
@@ -233,11 +238,7 @@ void Loop::run_until(double t_end) {
 bool Loop::run_until(const std::function<bool()>& done, double t_max) {
   if (done()) return true;
   for (;;) {
-    const double t_ref = ref_.next_edge();
-    const double t_inj = pending_.empty() ? kInf : pending_.front().t;
-    const double t_prof = env_.next_break(t_);
-    const double t_act = actions_.empty() ? kInf : actions_.back().t;
-    const double earliest = std::min({t_ref, t_inj, t_ckm_, t_ckr_, t_prof, t_act});
+    const double earliest = next_event_time();
     if (earliest > t_max) {
       advance_to(t_max);
       predict();

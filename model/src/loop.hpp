@@ -100,8 +100,14 @@ class Loop {
     return drift_factor(p_, c) * (1.0 + cfg_.replica_drift_per_k * (c.temp_c - p_.t0_c));
   }
   void advance_to(double t);
+  // the time of the next event: a reference edge, an injection, a divider toggle, a break of the
+  // environment's profiles or a scheduled action, whichever comes first
+  double next_event_time() const;
   void step(double t_limit);
   void evaluate();
+  // A divider's toggle (the main's, main = true, or the replica's): its pin follows, on_divider
+  // is told, the controller evaluated.
+  void divider_toggle(Divider32& div, std::uint8_t& pin, bool main);
   void apply_outputs(const CtrlPins& before);
   void predict();
   void wait_clk(bool rising, std::uint64_t max_cycles);

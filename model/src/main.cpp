@@ -76,6 +76,27 @@ Args parse(int argc, char** argv) {
 
 double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
 
+// The options of a step on the held codes (step, freqstep): --band and --fine (the codes held),
+// --periods and --settle-periods into s; returns the step's size, the required option `key`.
+template <class StepOpts>
+double read_held_step(const Args& a, StepOpts& s, const std::string& scenario, const std::string& key) {
+  if (a.has("band")) s.band = a.whole("band", 0);
+  if (a.has("fine")) s.fine = a.whole("fine", 0);
+  if (!a.has(key)) throw ModelError(scenario + ": --" + key + " X is required");
+  const double size = a.number(key, 0);
+  s.periods = a.whole("periods", 20);
+  s.settle_periods = a.whole("settle-periods", 400);
+  return size;
+}
+
+// A step response, one line `NAME K E_UI` a point; a point that is not finite is an error.
+void print_response(const std::string& name, const std::vector<double>& e) {
+  for (std::size_t k = 0; k < e.size(); ++k) {
+    if (!std::isfinite(e[k])) throw ModelError(name + ": a response point is not finite");
+    std::printf("%s %zu %.6f\n", name.c_str(), k, e[k]);
+  }
+}
+
 void figure(const std::string& name, double value) {
   if (!std::isfinite(value)) throw ModelError(name + " is not finite");
   std::printf("%s = %.6g\n", name.c_str(), value);
@@ -326,19 +347,11 @@ int run(int argc, char** argv) {
 
   if (scenario == "step") {
     StepOptions s;
-    if (a.has("band")) s.band = a.whole("band", 0);
-    if (a.has("fine")) s.fine = a.whole("fine", 0);
-    if (!a.has("step-ui")) throw ModelError("step: --step-ui X is required");
-    s.step_ui = a.number("step-ui", 0);
-    s.periods = a.whole("periods", 20);
-    s.settle_periods = a.whole("settle-periods", 400);
+    s.step_ui = read_held_step(a, s, "step", "step-ui");
     const StepResult res = run_step(p, o, s);
     std::printf("* step of %.6g ring UI at band %d fine %d; e_k in ring UI, k = 0 the first delayed edge\n",
                 s.step_ui, res.band, res.fine);
-    for (std::size_t k = 0; k < res.e.size(); ++k) {
-      if (!std::isfinite(res.e[k])) throw ModelError("step: a response point is not finite");
-      std::printf("step %zu %.6f\n", k, res.e[k]);
-    }
+    print_response("step", res.e);
     figure("step_band", res.band);
     figure("step_fine", res.fine);
     figure("step_e0_ui", res.e.front());
@@ -350,20 +363,12 @@ int run(int argc, char** argv) {
   }
   if (scenario == "freqstep") {
     FreqStepOptions s;
-    if (a.has("band")) s.band = a.whole("band", 0);
-    if (a.has("fine")) s.fine = a.whole("fine", 0);
-    if (!a.has("fref-step-pct")) throw ModelError("freqstep: --fref-step-pct X is required");
-    s.step_pct = a.number("fref-step-pct", 0);
-    s.periods = a.whole("periods", 20);
-    s.settle_periods = a.whole("settle-periods", 400);
+    s.step_pct = read_held_step(a, s, "freqstep", "fref-step-pct");
     const FreqStepResult res = run_freqstep(p, o, s);
     std::printf("* reference frequency step of %.6g %% at band %d fine %d; E_K in ring UI, K = 0 the first edge a "
                 "new period after the step's edge, against the error at the step's edge (%.6f UI)\n",
                 s.step_pct, res.band, res.fine, res.e_before_ui);
-    for (std::size_t k = 0; k < res.e.size(); ++k) {
-      if (!std::isfinite(res.e[k])) throw ModelError("freqstep: a response point is not finite");
-      std::printf("freqstep %zu %.6f\n", k, res.e[k]);
-    }
+    print_response("freqstep", res.e);
     figure("freqstep_settled_ui", res.settled_ui);
     figure("freqstep_band", res.band);
     figure("freqstep_fine", res.fine);
