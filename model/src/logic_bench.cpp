@@ -158,6 +158,14 @@ void run_case(const std::string& corner, const std::string& name, const std::fun
   std::printf("* case %s: %s\n", bench.where.c_str(), bench.failures == before ? "pass" : "FAIL");
 }
 
+// A case that must raise cal_fail (it sets calfail_missed_pending until it sees it raised): run
+// as run_case, then a cal_fail it did not see counts in calfail_missed.
+void run_calfail_case(const std::string& corner, const std::string& name, const std::function<void()>& body) {
+  run_case(corner, name, body);
+  if (bench.calfail_missed_pending) bench.calfail_missed = true;
+  bench.calfail_missed_pending = false;
+}
+
 // The phase held over `us` from now: no cycle slip.
 void check_phase_held(Harness& h, double us, const std::string& when) {
   h.theta.clear();
@@ -800,23 +808,14 @@ int main(int argc, char** argv) {
     run_case(corner, "search_sweep", [&] { case_search_sweep(p); });
     run_case(corner, "lol_beat", [&] { case_lol_beat(p); });
     run_case(corner, "replica_stops_after_lock", [&] { case_replica_stops(p); });
-    run_case(corner, "false_lock_offset", [&] { case_false_lock(p); });
-    if (bench.calfail_missed_pending) bench.calfail_missed = true;
-    bench.calfail_missed_pending = false;
-    run_case(corner, "dead_fine_step", [&] { case_dead_fine_step(p); });
-    if (bench.calfail_missed_pending) bench.calfail_missed = true;
-    bench.calfail_missed_pending = false;
+    run_calfail_case(corner, "false_lock_offset", [&] { case_false_lock(p); });
+    run_calfail_case(corner, "dead_fine_step", [&] { case_dead_fine_step(p); });
     run_case(corner, "stuck_after_lock", [&] { case_stuck_after_lock(p); });
     run_case(corner, "stop_near_window_end", [&] { case_stop_near_window_end(p); });
     run_case(corner, "code_end", [&] { case_code_end(p); });
-    run_case(corner, "repeated_lol", [&] { case_repeated_lol(p); });
-    if (bench.calfail_missed_pending) bench.calfail_missed = true;
-    bench.calfail_missed_pending = false;
-    for (bool high : {true, false}) {
-      run_case(corner, high ? "out_of_band_high" : "out_of_band_low", [&] { case_out_of_band(p, high); });
-      if (bench.calfail_missed_pending) bench.calfail_missed = true;
-      bench.calfail_missed_pending = false;
-    }
+    run_calfail_case(corner, "repeated_lol", [&] { case_repeated_lol(p); });
+    for (bool high : {true, false})
+      run_calfail_case(corner, high ? "out_of_band_high" : "out_of_band_low", [&] { case_out_of_band(p, high); });
   }
   const double cpu = double(std::clock()) / CLOCKS_PER_SEC;
   std::printf("failures = %d\n", bench.failures);
