@@ -116,6 +116,17 @@ SMALL_STEP_UI, SMALL_AFTER = 0.1, 9   # the slow-tail check: a 0.1 UI step and 9
 # frequency steps at fast, 2026-12-20, schematic: model_freq_error_pct 22.6 %); lag_points, the
 # count of such points, is printed beside it.
 SMALL_LAG_UI = 0.08
+# Then two wider lag steps (WIDE_LAG_UI, WIDE_AFTER edges each): the decays above leave the lagging
+# side between -0.08 and -0.4 UI unmeasured at tt (the -0.42 UI step is pulled past the lock point
+# in one injection), where a +0.3 % frequency step settles the transistor ring (-0.086 UI from its
+# lock, curve run and frequency steps of the rehearsal of 50d886f, tt, 2026-12-21, extracted
+# injector and ring); the model's straight line across the gap settled it at -0.105 UI
+# (docs/failures/model-freq-step-creep.md). The map fit (realign.map_fit) needs no settled decay.
+WIDE_LAG_UI, WIDE_AFTER = (0.2, 0.12), 6
+# The map fit starts at this phase (edge MAP_FIRST + 1): the ring's first edges after its start
+# move by 0.03 to 0.1 UI a period while its swing still grows (the curve runs of the rehearsal of
+# 50d886f at tt, slow and fast).
+MAP_FIRST = 6
 FREQ_STEP_PCT = 0.3         # the frequency steps, each way: inside the lock range (1.0 % at slow)
 FREQ_LEAST, FREQ_MOST = 12, 24   # phases from the first period of the new length on: least, limit
 FREQ_PRE = 4                # locked phases before the frequency step: the lock's own drift
@@ -371,7 +382,7 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     if f0 is None:
         f0 = ring_frequencies(corner, folder / "free", [code], low_hz=NEAR_LOW * TARGET,
                               priority=priority, klu=True)[code]
-    edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + 2 * SMALL_AFTER + 4
+    edges_max = LOCK_MOST + 2 * (DECAY_MOST + 1) + 2 * SMALL_AFTER + len(WIDE_LAG_UI) * WIDE_AFTER + 4
     title = "EMILC phase-transfer curve: pulse generator, injector and ring, reference phase steps once locked"
     with InjectedRing(corner, folder, code, edges_max, title, priority=priority) as ring:
         locked = lock(ring)
@@ -390,6 +401,13 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
         lag_before = lag_points(phases, spans + [(start, lag_start)])
         ring.phase_step(lag_start + 1, -SMALL_LAG_UI)
         phases = ring.advance(lag_start + SMALL_AFTER)
+        wide = []                               # (phase index of the step's edge, step in UI, model sign)
+        for size in WIDE_LAG_UI:
+            at = phases.size
+            ring.phase_step(at + 1, -size)
+            phases = ring.advance(at + WIDE_AFTER)
+            wide.append((at, -size))
+        lag_end = lag_start + SMALL_AFTER
     # the phases before the first step are those the lock was judged on
     lock_phase = float(meas.wrap(np.mean(realign.unwrapped(phases[:locked + 1], locked)[locked - LOCK_RUN:])))
     branches, drifts = [], []
@@ -402,12 +420,22 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     x_small, drift_small = realign.decay_errors(phases[:lag_start], start, end_window=2, pre_window=2)
     branches.append(("small", x_small))
     drifts.append(drift_small)
-    x_lag, drift_lag = realign.decay_errors(phases, lag_start, end_window=2, pre_window=2)
+    x_lag, drift_lag = realign.decay_errors(phases[:lag_end], lag_start, end_window=2, pre_window=2)
     branches.append(("small lag", x_lag))
     drifts.append(drift_lag)
     steps = [CURVE_STEP_UI, -CURVE_STEP_UI, SMALL_STEP_UI, -SMALL_LAG_UI]
     d = free_drift_ui(f0)
-    curve = realign.transfer_curve([x for _, x in branches], steps, d)
+    decays = realign.transfer_curve([x for _, x in branches], steps, d)
+    # the curve for the model: the whole run read as one map with the ring's creep (realign.map_fit,
+    # docs/failures/model-freq-step-creep.md), placed at the lock before the first step; the
+    # decays' own curve above stays for the record
+    map_steps = {spans[0][0]: CURVE_STEP_UI, spans[1][0]: -CURVE_STEP_UI, spans[1][1]: SMALL_STEP_UI,
+                 lag_start: -SMALL_LAG_UI}
+    map_steps.update({at: size for at, size in wide})
+    fit = realign.map_fit(phases, map_steps, min(MAP_FIRST, locked - 1))   # (an early lock: from before it)
+    placed = realign.map_curve(fit, d, locked)
+    curve = dict(decays, points=placed["points"], kappa=placed["kappa"], lock_ui=placed["lock_ui"],
+                 clamped=placed["clamped"], drift_ui=d)
     above, below = realign.lock_range_pct(curve["points"], N)
     # the margins from the run's own lock point: the largest pull about it each side, G = g - d
     raw_x = np.array([p[0] for p in curve["raw"]])
@@ -425,7 +453,8 @@ def kappa_run(corner, folder, code, f0=None, priority=BLOCK_PRIORITY):
     order = np.argsort(xs)
     for _ in range(small.size - 1):
         mapped.append(mapped[-1] - float(np.interp(mapped[-1], xs[order], gs[order])))
-    return {"kappa": curve["kappa"], "curve": curve, "branches": branches, "drifts": drifts,
+    return {"kappa": curve["kappa"], "curve": curve, "decay_curve": decays, "map": fit, "map_curve": placed,
+            "branches": branches, "drifts": drifts,
             "lock_range_pct": (above, below), "margin_pct": margins, "small": small, "small_mapped": np.array(mapped),
             "small_drift": float(drift_pre), "lock_edges": locked + 2, "phases": phases, "code": code, "f0": f0,
             "lock_phase_ui": lock_phase, "solver_note": ring.solver_note, "lag_points_before": lag_before}
@@ -467,7 +496,7 @@ def freqstep_run(corner, folder, code, pct):
     # the lock's creep slows (docs/failures/realign-lock-creep.md): a straight line through the
     # phases before the step overstates it later, so E_K are taken as read; the drift is printed
     errors = raw
-    return {"errors": errors, "raw": raw, "drift": drift, "pct": pct}
+    return {"errors": errors, "raw": raw, "drift": drift, "pct": pct, "step_at": step_at}
 
 
 # ---- 5. injection delay ----------------------------------------------------------------------
@@ -573,9 +602,14 @@ def describe(corner, result):
         + f"; linear fit misses by {c['tc']['linear_miss_ppm']:.0f} ppm",
         f"vdd {corner.vdd:g} -> {corner.vdd * (1 + SUPPLY_STEP):.5g} V: {c['f_vdd'] / 1e9:.5f} GHz; "
         f"vddh {corner.vddh:g} -> {corner.vddh * (1 + SUPPLY_STEP):.5g} V: {c['f_vddh'] / 1e9:.5f} GHz",
-        f"phase-transfer curve at band {band} fine {fine} from reference phase steps of +-{CURVE_STEP_UI} UI once "
-        f"locked (locked at edge {k['lock_edges']}): kappa {k['kappa']:.4f} (the slope at the lock point, points "
-        f"within {realign.SMALL_UI} UI of it); free-running drift {curve['drift_ui']:+.4f} UI a period "
+        f"phase-transfer curve at band {band} fine {fine} from reference phase steps of +-{CURVE_STEP_UI}, "
+        f"+{SMALL_STEP_UI}, -{SMALL_LAG_UI} and " + ", ".join(f"-{w:g}" for w in WIDE_LAG_UI) + " UI once "
+        f"locked (locked at edge {k['lock_edges']}), the whole run read as one map with the ring's creep (meas/realign.py "
+        f"map_fit: {k['map']['creep_ui']:+.4f} UI a period more with time constant {k['map']['creep_periods'] or 0:g} "
+        f"periods from edge {k['map']['first'] + 1}, residual {k['map']['rms_ui']:.5f} UI rms, "
+        f"{k['map']['rms_no_creep_ui']:.5f} without the creep): kappa {k['kappa']:.4f} (the map's slope at the lock "
+        f"point, knots within {realign.SMALL_UI} UI of it; the decays' own curve gave "
+        f"{k['decay_curve']['kappa']:.4f}); free-running drift {curve['drift_ui']:+.4f} UI a period "
         f"(f0 T_ref - N), lock point {curve['lock_ui']:+.4f} UI from the zero-drift lock",
         "curve points (e g, UI): " + " ".join(f"{e:+.4f} {g:+.4f}" for e, g in curve["points"]),
         f"lock range the curve predicts at N = {N}: {above:.2f} % above, {below:.2f} % below (largest pull "
@@ -1028,23 +1062,35 @@ def freq_steps(corner, folder, code):
     return {pct: job.result() for pct, job in jobs.items()}
 
 
-def model_freqstep(folder, param_path, code, pct, periods):
-    """The loop model's freqstep scenario (E_K, K = 0 .. periods, and its settled shift)."""
+def model_freqstep(folder, param_path, code, pct, periods, creep=None):
+    """The loop model's freqstep scenario (E_K, K = 0 .. periods, and its settled shift); creep
+    (A UI a period, tau periods), where given, is the ring's start-up settling still to come after
+    the step's edge (--creep-ui, --creep-periods)."""
     binary = build_model(folder)
     band, fine = code
+    extra = [] if not creep or creep[0] == 0 else ["--creep-ui", f"{creep[0]:.6e}", "--creep-periods", f"{creep[1]:g}"]
     text = model_scenario(binary, folder, param_path, "freqstep", "--band", band, "--fine", fine,
-                          "--fref-step-pct", f"{pct:g}", "--periods", periods)
+                          "--fref-step-pct", f"{pct:g}", "--periods", periods, *extra)
     return realign.read_model_freqstep(text, periods)
 
 
-def compare_freq(folder, param_path, code, steps):
+def compare_freq(folder, param_path, code, steps, fit=None):
     """model_freq_error_pct: the largest per-period difference between the model's and the
     transistors' responses to the frequency steps, each as % of the transistors' settled shift,
-    the worse of the two steps. Returns (figure, lines to print)."""
+    the worse of the two steps. fit (the curve run's realign.map_fit), where given, gives the
+    ring's start-up settling still to come after each run's step's edge, which the model's
+    freqstep then carries as the transistor ring does (the same deck, locked at the same edge).
+    Returns (figure, lines to print)."""
     worst, lines = None, []
     for pct, run in sorted(steps.items()):
         periods = run["errors"].size - 1
-        model_e, model_settled = model_freqstep(folder, param_path, code, pct, periods)
+        creep = None
+        if fit is not None:
+            creep = (realign.creep_left(fit, run["step_at"] - 1), fit["creep_periods"] or 0)
+            lines.append(f"frequency step {pct:+g} %: the ring's start-up settling after the step's edge (the curve "
+                         f"run's map, edge {run['step_at']}): {creep[0]:+.5f} UI a period more, time constant "
+                         f"{creep[1]:g} periods")
+        model_e, model_settled = model_freqstep(folder, param_path, code, pct, periods, creep)
         cmp = realign.freq_error_pct(run["errors"], model_e)
         lines.append(f"frequency step {pct:+g} % (transistors, as read): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"]) + " UI; model (C++ freqstep "
                      "on this parameter file) " + " ".join(f"{x:+.4f}" for x in model_e)
@@ -1144,7 +1190,7 @@ def main():
               + f": {cmp['pct']:.1f} % of the settled shift {cmp['shift_ui']:+.4f} UI")
     freq = None
     try:
-        freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"])
+        freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"], k["map"])
         for line in lines:
             print(f"* {line}")
     except (BenchError, meas.MeasureError) as error:

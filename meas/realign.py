@@ -314,6 +314,210 @@ def pull(points, e):
     return float(np.interp(e, es[order], gs[order]))
 
 
+# ---- the whole run's phase map, with the ring's creep -------------------------------------------
+#
+# A locked ring whose free-running frequency is still settling after its start (its bias and the
+# HBTs' self-heating: docs/failures/realign-lock-creep.md) gains a drift d(k) a period that rises
+# with time. Where its lock point sits on a flat part of the curve (tt: G/x about 0.2 to 0.25 over
+# 0.08 UI about the lock), that rise moves the lock point by d's change over the slope: 0.05 UI
+# over the curve run of the rehearsal of 50d886f at tt. Each decay against a settled straight line
+# then puts its points on the curve off by what the line misses, each decay differently
+# (docs/failures/model-freq-step-creep.md). map_fit reads the whole run as one map instead,
+#
+#     e_(k+1) = e_k - G(e_k) + c (1 - exp(-(k + 1/2 - first) / tau)) + s_(k+1),
+#
+# e_k the ring's absolute error against the reference grid at edge k (model sign), G piecewise
+# linear in e between knots at the errors the run visited, s the reference phase steps, and the
+# creep's size c and time constant tau (reference periods) least squares over every period from
+# `first` on (tau from CREEP_TAUS, the best). The map needs no settled decay.
+
+MAP_KNOT_UI = 0.02       # knots of G at the visited errors, grouped within this
+CREEP_TAUS = (10.0, 15.0, 20.0, 30.0, 40.0, 60.0, 80.0, 120.0, 160.0)
+MAP_LEAST_ROWS = 8       # periods the fit needs at least
+
+
+def _hat(e, knots):
+    """Piecewise-linear basis at e (extrapolated linearly beyond the outer knots)."""
+    e = np.asarray(e, float)
+    j = np.clip(np.searchsorted(knots, e) - 1, 0, knots.size - 2)
+    w = (e - knots[j]) / (knots[j + 1] - knots[j])
+    a = np.zeros((e.size, knots.size))
+    a[np.arange(e.size), j] = 1 - w
+    a[np.arange(e.size), j + 1] += w
+    return a
+
+
+def _knots(e, knot_ui):
+    s = np.sort(np.asarray(e, float))
+    groups, current = [], [s[0]]
+    for x in s[1:]:
+        if x - current[0] < knot_ui:
+            current.append(x)
+        else:
+            groups.append(current)
+            current = [x]
+    groups.append(current)
+    knots = np.array([float(np.mean(g)) for g in groups])
+    if knots.size < 3:
+        raise MeasureError(f"the run visited fewer than three errors {knot_ui} UI apart: no curve")
+    return knots
+
+
+def creep(k, first, c, tau):
+    """The creep's part of the drift for the period from edge k to k + 1."""
+    if tau is None or c == 0:
+        return np.zeros_like(np.asarray(k, float))
+    return c * (1.0 - np.exp(-(np.asarray(k, float) + 0.5 - first) / tau))
+
+
+def map_fit(phases, steps, first, knot_ui=MAP_KNOT_UI, taus=CREEP_TAUS):
+    """The map above fitted to one run's phases (loopfit.cycle_phases, bench sign: an early ring
+    reads lower), `steps` {phase index of the first moved edge: step in UI, model sign (a delayed
+    reference +)}, from phase index `first` on. Returns {"knots", "pull" (G at the knots),
+    "creep_ui" c, "creep_periods" tau, "rms_ui", "max_ui" (the periods' residuals), "rms_no_creep_ui"
+    (the same map with c = 0), "e" (the absolute errors), "first"}."""
+    p = _array(phases, "phases", MAP_LEAST_ROWS + 2)
+    if isinstance(first, bool) or not isinstance(first, int) or not 0 <= first < p.size - MAP_LEAST_ROWS - 1:
+        raise MeasureError(f"the fit's first phase {first!r} leaves fewer than {MAP_LEAST_ROWS} periods of {p.size}")
+    if not isinstance(steps, dict):
+        raise MeasureError("steps must be {phase index: step in UI}")
+    step = np.zeros(p.size)
+    for index, size in steps.items():
+        if isinstance(index, bool) or not isinstance(index, int) or not first < index < p.size:
+            raise MeasureError(f"a step at phase {index!r} lies outside the fitted phases {first + 1} .. {p.size - 1}")
+        size = _number(size, "a phase step")
+        if not 0 < abs(size) < 0.5:
+            raise MeasureError(f"a phase step of {size} UI is not within 0 < |s| < 0.5")
+        step[index] = size
+    if not all(_number(t, "a creep time constant") > 0 for t in taus) or not taus:
+        raise MeasureError("the creep's time constants must be positive")
+    # every phase within half a cycle of the first fitted one (the lock point), as the decays read
+    # theirs against their settled lines (decay_errors): a pull past the lock point (over-pull) is
+    # a move of more than half a cycle toward it, not a slip the other way
+    e = -unwrapped(p, first)
+    k = np.arange(first, p.size - 1)
+    # the edge a step moves is read before the ring has answered it: it moves by the step
+    for index, size in steps.items():
+        if abs(_wrap(e[index] - e[index - 1] - size)) > STEP_TOL_UI:
+            raise MeasureError(f"the phase at the step's edge {index} moved {_wrap(e[index] - e[index - 1]):+.4f} UI for a "
+                               f"step of {size:+.4f} UI: a swapped sign, or the step did not land")
+    move = e[k + 1] - e[k] - step[k + 1]
+    knots = _knots(e[k], knot_ui)
+    base = -_hat(e[k], knots)
+    best = None
+    for tau in [None] + [float(t) for t in taus]:
+        a = base if tau is None else np.hstack([base, creep(k, first, 1.0, tau)[:, None]])
+        sol, *_ = np.linalg.lstsq(a, move, rcond=None)
+        r = move - a @ sol
+        rms = float(np.sqrt(np.mean(r ** 2)))
+        fit = {"tau": tau, "sol": sol, "rms": rms, "max": float(np.max(np.abs(r)))}
+        if tau is None:
+            plain = fit
+        elif best is None or rms < best["rms"]:
+            best = fit
+    c = float(best["sol"][-1])
+    return {"knots": knots, "pull": best["sol"][:-1], "creep_ui": c, "creep_periods": best["tau"],
+            "rms_ui": best["rms"], "max_ui": best["max"], "rms_no_creep_ui": plain["rms"], "e": e, "first": first}
+
+
+def creep_left(fit, at):
+    """The creep still to come after edge `at` of a map_fit's run, c exp(-(at - first) / tau) UI a
+    period: what a frequency step from a lock at that edge meets on top of the step (the loop
+    model's freqstep --creep-ui, with --creep-periods tau)."""
+    if isinstance(at, bool) or not isinstance(at, int) or at < fit["first"]:
+        raise MeasureError(f"edge {at!r} is before the fit's first phase {fit['first']}")
+    tau = fit["creep_periods"]
+    return 0.0 if tau is None else float(fit["creep_ui"] * math.exp(-(at - fit["first"]) / tau))
+
+
+def map_pull(fit, e):
+    """G(e) of a map_fit, linear between its knots and beyond them."""
+    return float(_hat(np.array([_number(e, "e")]), fit["knots"])[0] @ fit["pull"])
+
+
+def map_curve(fit, drift_ui, at, least_ui=LEAST_UI, growth_ui=GROWTH_UI, small_ui=SMALL_UI):
+    """The map's curve on the loop model's scale at phase index `at` (the lock the frequency steps
+    start from): the ring there is pulled by the code table's drift d = drift_ui where its
+    fixed point is, g(e) = G(e_z + e) - G(e_L) + d, e_L the fixed point G(e_L) = creep(at) nearest
+    the run's phase at `at`, e_z the zero of g (g(0) = 0) on the side d points to. Returns
+    {"points" [(e, g)] by the interface's rules (|e| >= least_ui, |e| < 0.5, over-pulls clamped to
+    |e| + growth_ui and listed in "clamped"), "kappa" (g's least-squares slope about the lock point
+    over the knots within small_ui of it, at least one each side), "lock_ui" (e_L - e_z),
+    "creep_left_ui" (the creep still to come after edge `at`: c exp(-(at + 1/2 - first) / tau)),
+    "creep_periods"}."""
+    d = _number(drift_ui, "the free-running drift")
+    knots, pull_at = fit["knots"], np.asarray(fit["pull"], float)
+    first, c, tau = fit["first"], fit["creep_ui"], fit["creep_periods"]
+    if isinstance(at, bool) or not isinstance(at, int) or not first <= at < fit["e"].size:
+        raise MeasureError(f"the lock's phase index {at!r} is outside the fitted run")
+    level = float(creep(at, first, c, tau))
+    # the fixed point nearest the run's own phase there: h(e) = level - G(e) changes sign
+    h = level - pull_at
+    crossings = [knots[i] + h[i] * (knots[i + 1] - knots[i]) / (h[i] - h[i + 1])
+                 for i in range(knots.size - 1) if h[i] > 0 >= h[i + 1]]
+    if not crossings:
+        raise MeasureError("the map has no stable fixed point: no lock")
+    here = fit["e"][at]
+    e_lock = float(min(crossings, key=lambda x: abs(x - here)))
+    g_lock = map_pull(fit, e_lock)
+    target = g_lock - d
+    side = -1.0 if d > 0 else 1.0
+    # walk from the lock point the way d points, to where G = G(e_L) - d
+    grid = np.concatenate([[e_lock], knots[knots < e_lock][::-1] if side < 0 else knots[knots > e_lock]])
+    values = np.array([map_pull(fit, x) for x in grid])
+    e_zero = None
+    for i in range(grid.size - 1):
+        if (values[i] - target) * (values[i + 1] - target) <= 0 and values[i + 1] != values[i]:
+            e_zero = float(grid[i] + (target - values[i]) * (grid[i + 1] - grid[i]) / (values[i + 1] - values[i]))
+            break
+    if e_zero is None:
+        raise MeasureError(f"the code table's drift {d:+.4f} UI a period is beyond the map's measured pull")
+    x = knots - e_zero
+    g = pull_at - g_lock + d
+    keep = (np.abs(x) >= least_ui) & (np.abs(x) < 0.5)
+    x, g = x[keep], g[keep]
+    near = (np.sign(g) != np.sign(x)) & (np.abs(x) < NEAR_UI) & (np.abs(g) <= growth_ui)
+    x, g = x[~near], g[~near]
+    over = (np.sign(g) == np.sign(x)) & (np.abs(g) > np.abs(x) + growth_ui)
+    clamped = [(float(a), float(b)) for a, b in zip(x[over], g[over])]
+    g = np.where(over, np.sign(x) * (np.abs(x) + growth_ui), g)
+    bad = (np.sign(g) != np.sign(x))
+    if np.any(bad):
+        i = int(np.argmax(bad))
+        raise MeasureError(f"the map's pull {g[i]:+.4f} UI at {x[i]:+.4f} UI from the zero-drift lock is not of the "
+                           "error's sign")
+    points = _merge(x, g, MERGE_UI)
+    check_points(points)
+    lock = e_lock - e_zero
+    near_lock = np.abs(knots - e_lock) <= small_ui
+    dx, dg = knots[near_lock] - e_lock, pull_at[near_lock] - g_lock
+    if np.count_nonzero(dx > 0) < 1 or np.count_nonzero(dx < 0) < 1:
+        raise MeasureError(f"no knot of the map within {small_ui} UI on each side of the lock point")
+    kappa = float(np.sum(dx * dg) / np.sum(dx * dx))
+    if not 0 < kappa < 2:
+        raise MeasureError(f"the map's slope at the lock point is {kappa:.4f}: not a realignment in (0, 2)")
+    left = creep_left(fit, at)
+    return {"points": points, "kappa": kappa, "lock_ui": lock, "clamped": clamped, "creep_left_ui": left,
+            "creep_periods": tau, "e_zero": e_zero, "e_lock": e_lock}
+
+
+def map_freqstep(fit, drift_ui, at, f_ring_hz, f_ref_hz, n, step_pct, periods, with_creep=True):
+    """A Python stand-in of the loop model's freqstep on map_curve's points, from the model's own
+    fixed point (as the C++ model starts), with the creep left after edge `at` when with_creep:
+    E_K for K = 0 .. periods."""
+    mc = map_curve(fit, drift_ui, at)
+    d0 = f_ring_hz / f_ref_hz - n
+    d1 = f_ring_hz / (f_ref_hz * (1 + step_pct / 100.0)) - n
+    tau = mc["creep_periods"]
+    e_s = lock_point(mc["points"], d0)
+    e, out = e_s, []
+    for j in range(int(periods) + 1):
+        extra = mc["creep_left_ui"] * (1 - math.exp(-(j + 0.5) / tau)) if with_creep and tau else 0.0
+        e = e - pull(mc["points"], e) + d1 + extra
+        out.append(e - e_s)
+    return np.array(out)
+
+
 # ---- a stand-in of the loop model on the curve ------------------------------------------------
 
 def iterate(points, e0, drift_ui, periods):

@@ -382,6 +382,44 @@ def test_freqstep_by_the_curve(model, tmp_path):
     assert abs(fig["freqstep_settled_ui"] - (d_new / 0.7 - before)) > 0.1   # not the linear answer
 
 
+@pytest.mark.parametrize("a", [0.004, -0.01])
+def test_freqstep_with_the_ring_settling(model, a):
+    # the linear ring of test_freqstep_linear_closed_form, its gain a period rising by
+    # a (1 - exp(-j / tau)) from the step's edge: on top of the step, the difference follows
+    # D_K = (1 - kappa) D_(K-1) + a m_K, m_K the mean of 1 - exp(-j / tau) over the K-th period
+    # between injections (from u = K + d' to K + 1 + d', d' the file's injection delay of 0.48 ns
+    # in reference periods: m_K = 1 - tau exp(-u / tau) (1 - exp(-1 / tau))), and settles at a / kappa
+    kappa, periods, tau, x = 0.35, 60, 3.0, 0.5
+    lag = 0.48e-9 * 2e8
+    r = 1 / (1 + x / 100)
+    common = ["--params", GOOD, "--scenario", "freqstep", "--band", 5, "--fine", 51, "--fref-step-pct", x,
+              "--periods", periods]
+    plain = run(model, *common)
+    done = run(model, *common, "--creep-ui", a, "--creep-periods", tau)
+    assert plain.returncode == 0 and done.returncode == 0, done.stderr
+    diff = np.array(response(done.stdout, "freqstep", periods)) - np.array(response(plain.stdout, "freqstep", periods))
+    want, now = [], 0.0
+    for k in range(periods + 1):
+        # in periods of the new length r T_old (the settling runs in time, its a given a period T_old)
+        u = (k + lag / r) * r
+        now = (1 - kappa) * now + a * r * (1 - tau / r * np.exp(-u / tau) * (1 - np.exp(-r / tau)))
+        want.append(now)
+    assert diff == pytest.approx(want, abs=0.005 * abs(a))
+    assert diff[-1] == pytest.approx(a * r / kappa, rel=0.002)
+    assert (diff[-1] > 0) == (a > 0)            # a ring that speeds up leads more
+    assert "start-up settling" in done.stdout
+
+
+@pytest.mark.parametrize("args", [["--creep-ui", 0.01], ["--creep-ui", 0.01, "--creep-periods", 0],
+                                  ["--creep-ui", 0.2, "--creep-periods", 5], ["--creep-periods", 5],
+                                  ["--creep-ui", "x", "--creep-periods", 5], ["--creep-ui", 0.01, "--creep-periods", "nan"]])
+def test_bad_ring_settling_refused(model, args):
+    done = run(model, "--params", GOOD, "--scenario", "freqstep", "--band", 5, "--fine", 51, "--fref-step-pct", 0.5,
+               *args)
+    assert done.returncode != 0
+    assert no_figure(done.stdout)
+
+
 @pytest.mark.parametrize("args", [["--fref-step-pct", 0], ["--fref-step-pct", 2], ["--fref-step-pct", -2.5],
                                   ["--fref-step-pct", "1x"], [], ["--fref-step-pct", 0.5, "--periods", 3],
                                   ["--fref-step-pct", 0.5, "--band", 5], ["--fref-step-pct", 0.5, "--step-ui", 0.1]])

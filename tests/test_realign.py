@@ -312,3 +312,88 @@ def test_over_pull_clamped_and_listed():
     assert e == pytest.approx(0.42, abs=1e-6) and g == pytest.approx(0.57, abs=1e-6)
     assert curve["points"][-1] == pytest.approx((0.42, 0.44), abs=1e-6)
     realign.check_points(curve["points"])      # within the interface's bound
+
+
+# ---- the whole run's map with the ring's creep (map_fit, map_curve, creep_left) ----------------
+
+MAP_STEPS = {14: 0.42, 30: -0.42, 44: 0.1, 54: -0.08, 64: -0.2, 70: -0.12}
+
+
+def creeping_run(c, tau, drift=0.02, z=0.3, first=4, n=78, steps=MAP_STEPS, g=None):
+    """A ring on the zero-drift curve known_g placed at z on the reference grid: e_(k+1) = e_k -
+    g(e_k - z) + drift + c (1 - exp(-(k + 1/2 - first) / tau)) + s_(k+1), started 0.15 UI off its
+    lock; returned as the bench reads it (p = -e, wrapped)."""
+    g = g or known_g
+    e = [z + lock_of(drift) + 0.15]
+    for k in range(n - 1):
+        cr = c * (1 - np.exp(-(k + 0.5 - first) / tau)) if k >= first else 0.0
+        e.append(e[-1] - g(e[-1] - z) + drift + cr + steps.get(k + 1, 0.0))
+    return realign._wrap(-np.array(e))
+
+
+@pytest.mark.parametrize("c,tau", [(0.02, 40.0), (-0.01, 20.0)])
+def test_map_fit_known_curve_and_creep(c, tau):
+    phases = creeping_run(c, tau)
+    fit = realign.map_fit(phases, MAP_STEPS, 4)
+    assert fit["creep_ui"] == pytest.approx(c, rel=0.15)            # a factor of 2 or a sign fails
+    assert fit["creep_periods"] == pytest.approx(tau, rel=0.5)
+    assert fit["rms_ui"] < 0.2 * fit["rms_no_creep_ui"]
+    # on the model's scale at the lock before the first step, with the run's drift there
+    at = 13
+    drift_at = 0.02 + c * (1 - np.exp(-(at - 0.5 - 4) / tau))
+    curve = realign.map_curve(fit, drift_at, at)
+    for e, g in curve["points"]:
+        assert g == pytest.approx(known_g(e), abs=0.004), (e, g)
+    assert any(e < -0.1 for e, _ in curve["points"])                 # the wide lag steps reached the weak side
+    assert curve["creep_left_ui"] == pytest.approx(realign.creep_left(fit, at))
+    assert realign.creep_left(fit, at) == pytest.approx(fit["creep_ui"] * np.exp(-(at - 4) / fit["creep_periods"]))
+
+
+def test_map_fit_without_creep_finds_none_to_speak_of():
+    fit = realign.map_fit(creeping_run(0.0, 40.0), MAP_STEPS, 4)
+    assert abs(fit["creep_ui"]) < 1e-3
+    curve = realign.map_curve(fit, 0.02, 13)
+    assert curve["kappa"] == pytest.approx(0.6, abs=0.1)        # the lock at +0.033 UI: the 0.6 side
+
+
+def test_map_curve_of_a_swapped_sign_fails():
+    # the ring's phase read with the wrong sign: every pull points away from the lock point
+    phases = -creeping_run(0.01, 40.0)
+    with pytest.raises(MeasureError, match="swapped sign"):
+        realign.map_fit(phases, MAP_STEPS, 4)
+
+
+def test_map_curve_without_lag_points_fails():
+    # steps to the leading side only: no curve on the lagging side, which must not be made up
+    steps = {14: 0.42, 30: 0.1}
+    phases = creeping_run(0.0, 40.0, steps=steps, n=44)
+    with pytest.raises(MeasureError):
+        realign.map_curve(realign.map_fit(phases, steps, 4), 0.02, 13)
+
+
+@pytest.mark.parametrize("phases,steps,first", [
+    (np.zeros(5), {}, 0),                                       # too short
+    (np.r_[np.zeros(30), np.nan], {}, 2),                       # not finite
+    (np.zeros(40), {50: 0.1}, 2),                               # a step outside the run
+    (np.zeros(40), {10: 0.6}, 2),                               # a step over half a cycle
+    (np.zeros(40), {10: 0.0}, 2),                               # a zero step
+    (np.zeros(40), [(10, 0.1)], 2),                             # steps not a dict
+    (np.zeros(40), {}, 35),                                     # too few periods after first
+    ("garbled", {}, 0),
+])
+def test_map_fit_missing_or_garbled_fails(phases, steps, first):
+    with pytest.raises(MeasureError):
+        realign.map_fit(phases, steps, first)
+
+
+def test_map_freqstep_stand_in_with_and_without_creep():
+    c, tau = 0.02, 40.0
+    fit = realign.map_fit(creeping_run(c, tau), MAP_STEPS, 4)
+    at = 13
+    drift_at = 0.02 + c * (1 - np.exp(-(at - 0.5 - 4) / tau))
+    f_ring = (16 + drift_at) * 2e8
+    with_creep = realign.map_freqstep(fit, drift_at, at, f_ring, 2e8, 16, 0.3, 40)
+    without = realign.map_freqstep(fit, drift_at, at, f_ring, 2e8, 16, 0.3, 40)
+    without = realign.map_freqstep(fit, drift_at, at, f_ring, 2e8, 16, 0.3, 40, with_creep=False)
+    assert with_creep[0] < 0 and without[0] < 0                  # a faster reference: the ring lags
+    assert with_creep[-1] > without[-1]                          # the creep speeds the ring up: less lag

@@ -79,6 +79,24 @@ class RingOscillator {
   double f_code_ = 0;
 };
 
+// The ring's own frequency settling after its start (its bias and the HBTs' self-heating), as the
+// transistor ring of the model bench's curve deck still shows it 50 to 250 ns after its start
+// (docs/failures/model-freq-step-creep.md): from t0 on the ring runs at (1 + s(t)) times its
+// frequency, s(t) = a (1 - exp(-(t - t0) / tau)), 0 before t0 and when not set. Only the freqstep
+// scenario sets it (--creep-ui, --creep-periods), to compare with those transistor runs; the other
+// scenarios judge nothing within microseconds of a start, so they leave it off.
+class RingSettling {
+ public:
+  RingSettling() = default;
+  RingSettling(double t0, double a, double tau) : t0_(t0), a_(a), tau_(tau) {}
+  bool active() const { return a_ != 0; }
+  // s(t) = a (1 - exp(-(t - t0) / tau)) for t > t0
+  double value(double t) const { return (a_ == 0 || t <= t0_) ? 0.0 : a_ * (1.0 - std::exp(-(t - t0_) / tau_)); }
+
+ private:
+  double t0_ = 0, a_ = 0, tau_ = 1;
+};
+
 // HBT current injector with the pulse generator ahead of it: realignment of the main ring, by the
 // file's measured phase-transfer curve g(e) when it gives one, else linear in kappa.
 class Injector {

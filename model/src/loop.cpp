@@ -39,6 +39,7 @@ Loop::Loop(const Params& p, Controller& ctrl, Environment env, const LoopConfig&
   main_.set_code(pins_.cm & 7, pins_.fm & 127);
   replica_.set_code(pins_.cr & 7, pins_.fr & 127);
   g_now_ = g(0.0);
+  g_main_now_ = g_now_;
   g_replica_now_ = g_replica(0.0);
   predict();
 }
@@ -71,7 +72,14 @@ void Loop::advance_to(double t) {
   if (t <= t_) return;
   const double dt = t - t_;
   const double gm = g(t_ + 0.5 * dt), g1 = g(t);
-  main_.advance(dt, g_now_, gm, g1);
+  if (settling_.active()) {
+    const double mm = g_main(t_ + 0.5 * dt), m1 = g_main(t);
+    main_.advance(dt, g_main_now_, mm, m1);
+    g_main_now_ = m1;
+  } else {
+    main_.advance(dt, g_now_, gm, g1);
+    g_main_now_ = g1;
+  }
   if (cfg_.replica_drift_per_k == 0) {
     replica_.advance(dt, g_now_, gm, g1);
     g_replica_now_ = g1;
@@ -85,10 +93,17 @@ void Loop::advance_to(double t) {
   if (!(g_now_ > 0)) throw ModelError("the rings' frequency factor is not positive: check the coefficients");
 }
 
+void Loop::set_main_settling(const RingSettling& s) {
+  settling_ = s;
+  g_main_now_ = g_main(t_);
+  predict();
+}
+
 void Loop::predict() {
   auto g_of = [this](double t) { return g(t); };
+  auto g_m = [this](double t) { return g_main(t); };
   auto g_rep = [this](double t) { return g_replica(t); };
-  t_ckm_ = time_to_phase(main_, t_, div_main_.threshold(), g_of);
+  t_ckm_ = time_to_phase(main_, t_, div_main_.threshold(), g_m);
   t_ckr_ = cfg_.replica_drift_per_k == 0 ? time_to_phase(replica_, t_, div_replica_.threshold(), g_of)
                                           : time_to_phase(replica_, t_, div_replica_.threshold(), g_rep);
 }

@@ -77,6 +77,8 @@ class Loop {
   std::uint64_t clk_falls() const { return clk_falls_; }
   // The code kicks applied (model/README.md, code_kick_ui).
   std::uint64_t code_kicks() const { return code_kicks_; }
+  // The main ring's start-up settling from now on (RingSettling): its frequency (1 + s(t)) times.
+  void set_main_settling(const RingSettling& s);
   // The main ring's phase against N times the reference now, ring UI.
   double theta_now() const;
 
@@ -94,6 +96,8 @@ class Loop {
   };
 
   double g(double t) const { return drift_factor(p_, env_.at(t)); }
+  // the main ring's factor: g (1 + s(t)), s its start-up settling (0 unless set)
+  double g_main(double t) const { return settling_.active() ? g(t) * (1.0 + settling_.value(t)) : g(t); }
   // the replica's drift factor: g_r = g (1 + replica_drift_per_k (T - t0))
   double g_replica(double t) const {
     const Conditions c = env_.at(t);
@@ -122,7 +126,8 @@ class Loop {
   std::optional<bool> forced_inj_;
 
   double t_ = 0;
-  double g_now_ = 1, g_replica_now_ = 1;
+  double g_now_ = 1, g_replica_now_ = 1, g_main_now_ = 1;
+  RingSettling settling_;
   double t_ckm_ = 0, t_ckr_ = 0;   // predicted divider toggles
   std::uint64_t events_ = 0, ref_edges_ = 0, evals_ = 0, clk_rises_ = 0, clk_falls_ = 0, code_kicks_ = 0;
 };

@@ -50,7 +50,7 @@ const std::map<std::string, std::set<std::string>> kScenario = {
     {"ramp", {"t-start-c", "t-end-c", "ramp-ms", "settle-us", "vdd-step-ms", "vddh-step-ms", "step-pct", "supply-dir",
               "temp-dir"}},
     {"step", {"band", "fine", "step-ui", "periods", "settle-periods"}},
-    {"freqstep", {"band", "fine", "fref-step-pct", "periods", "settle-periods"}},
+    {"freqstep", {"band", "fine", "fref-step-pct", "periods", "settle-periods", "creep-ui", "creep-periods"}},
     {"trimhold", {"trim-c", "temp-c", "ramp-ms", "settle-us", "hold-us", "settle-periods"}},
 };
 
@@ -356,7 +356,13 @@ int run(int argc, char** argv) {
     s.step_pct = a.number("fref-step-pct", 0);
     s.periods = a.whole("periods", 20);
     s.settle_periods = a.whole("settle-periods", 400);
+    if (a.has("creep-ui")) s.creep_ui = a.number("creep-ui", 0);
+    if (a.has("creep-periods")) s.creep_periods = a.number("creep-periods", 0);
+    if (a.has("creep-periods") && !a.has("creep-ui")) throw ModelError("freqstep: --creep-periods needs --creep-ui");
     const FreqStepResult res = run_freqstep(p, o, s);
+    if (s.creep_ui != 0)
+      std::printf("* the main ring's start-up settling from the step's edge: its gain a period rises by A (1 - "
+                  "exp(-j / tau)), A = %.6g UI, tau = %.6g periods\n", s.creep_ui, s.creep_periods);
     std::printf("* reference frequency step of %.6g %% at band %d fine %d; E_K in ring UI, K = 0 the first edge a "
                 "new period after the step's edge, against the error at the step's edge (%.6f UI)\n",
                 s.step_pct, res.band, res.fine, res.e_before_ui);

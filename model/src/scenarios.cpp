@@ -276,6 +276,10 @@ FreqStepResult run_freqstep(const Params& p, const RunOptions& o, const FreqStep
     throw ModelError("freqstep: --fref-step-pct must be nonzero, -2 < X < 2");
   if (s.periods < 4) throw ModelError("freqstep: --periods must be at least 4");
   if (s.settle_periods < 40) throw ModelError("freqstep: --settle-periods must be at least 40");
+  if (!std::isfinite(s.creep_ui) || !(std::fabs(s.creep_ui) < 0.1))
+    throw ModelError("freqstep: --creep-ui must be a number with |A| < 0.1");
+  if (s.creep_ui != 0 && !(s.creep_periods > 0 && std::isfinite(s.creep_periods)))
+    throw ModelError("freqstep: --creep-ui needs --creep-periods TAU > 0");
   FreqStepResult result;
   std::uint64_t edges_first = 0;
   std::tie(result.band, result.fine) = held_codes(p, o, s.band, s.fine, "freqstep", &edges_first);
@@ -293,6 +297,13 @@ FreqStepResult run_freqstep(const Params& p, const RunOptions& o, const FreqStep
   const double f_new = loop.config().f_ref_hz * (1.0 + s.step_pct / 100.0);
   loop.schedule(t_act, [&] {
     n_step = loop.reference().next_index();
+    // the start-up settling from the step's edge t_s on: a gain of A (1 - exp(-j / tau)) UI a
+    // period j periods on is a frequency factor 1 + s(t), s = A / (f T) (1 - exp(-(t - t_s) / (tau T)))
+    if (s.creep_ui != 0) {
+      const double t_s = loop.reference().next_edge();
+      const double f_t = loop.main_ring().code_frequency() * period;
+      loop.set_main_settling(RingSettling(t_s, s.creep_ui / f_t, s.creep_periods * period));
+    }
     loop.reference().set_frequency(f_new);
   });
   loop.run_until(t_act + (s.periods + 4) * std::max(period, 1.0 / f_new));

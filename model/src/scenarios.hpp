@@ -131,6 +131,11 @@ struct FreqStepOptions {
   double step_pct = 0;          // X: -2 < X < 2, X != 0
   int periods = 20;
   int settle_periods = 400;
+  // the main ring's start-up settling from the step's edge on (RingSettling): its free-running
+  // gain a period rises by creep_ui (1 - exp(-j / creep_periods)) UI, j reference periods after
+  // the step's edge, as the transistor ring of the comparison does (0: none)
+  double creep_ui = 0;          // |A| < 0.1 UI a period
+  double creep_periods = 0;     // > 0 where creep_ui is given
 };
 struct FreqStepResult {
   // E_K, K = 0 .. periods: the error that the realignment sees at the injection of the K-th

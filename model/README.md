@@ -133,6 +133,10 @@ Scenarios:
   `freqstep_settled_ui` (the mean of the last 4 E_K), `freqstep_band`, `freqstep_fine`,
   `freqstep_e_before_ui` (the error at the step's edge: the old frequency's settled error) and
   `freqstep_slips` (cycle slips of E_K, counted as in the ramp). E_K is defined below.
+  `--creep-ui A --creep-periods TAU` (optional, |A| < 0.1, TAU > 0, both or neither): the main
+  ring's start-up settling from the step's edge on (Ring start-up settling, below), as the
+  transistor ring of the model bench's frequency steps still settles 50 to 120 ns after its
+  start; the bench takes A and TAU from its curve run (meas/realign.py map_fit, creep_left).
 
 Speed: every scenario prints `ref_cycles_per_cpu_s` (simulated reference cycles per second of
 CPU time of the process, start-up and cold starts included) and `cpu_s`. The 10 ms ramp, one
@@ -224,6 +228,12 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
   at 63 and 64 of the band in use: the DAC's own steps at those carries are in the table, and
   between measured codes it is a straight line. Integrated by Simpson's rule between events (exact for the piecewise-
   linear profiles up to their cubic terms).
+- Ring start-up settling (`RingSettling`, the freqstep scenario only): from t_s (the step's edge)
+  on, the main ring runs at (1 + s(t)) times the frequency above, s(t) = A / (f T_ref) (1 -
+  exp(-(t - t_s) / (TAU T_ref))): its gain a period rises by A (1 - exp(-j / TAU)) UI, j periods
+  on. The ring's bias and the HBTs' self-heating still settle for some 100 ns after its start
+  (docs/failures/realign-lock-creep.md, model-freq-step-creep.md); the ramp, cold start, step and
+  trimhold scenarios judge nothing within microseconds of a start and leave it off.
 - Injector (`Injector`): on each rising reference edge with inj_en = 1 (as sampled at that edge),
   after inj_delay = inj_delay_s + inj_delay_per_v (vdd - vdd0) + inj_delay_per_k (T - t0), the
   main ring's phase error against its nearest edge, e = phi - round(phi), becomes e - g(e - delta),
