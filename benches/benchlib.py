@@ -922,7 +922,10 @@ class NgspiceSession:
 
     BAD = ("simulation interrupted", "no simulations run", "timestep too small", "fatal error",
            "could not find include file", "unknown subckt", "aborted", "no such command",
-           "undefined parameter", "is not a valid", "unable to open")
+           "undefined parameter", "is not a valid", "unable to open",
+           # ngspice's alter refuses a vector of some 1000 words or more and goes on with the
+           # old one (a curve run of 126 reference edges, 2026-12-21: its phase steps never landed)
+           "too many args")
 
     def __init__(self, folder, deck_text, priority="normal"):
         self.folder = Path(folder)

@@ -225,10 +225,18 @@ def coefficients(corner, folder, code, f0):
 
 # ---- 4. the phase-transfer curve and kappa ---------------------------------------------------
 
+# ngspice's alter takes a vector of fewer than some 1000 words (996 numbers passed, 1000 failed:
+# "alter: too many args", ngspice-45, a development session on a resistor deck, 2026-12-21): a
+# moved reference lists its edges from the paused one on, the paused transient's past needing none
+ALTER_MOST_NUMBERS = 990
+
+
 def pwl_vector(rises, high, period=T_REF, edge=EDGE):
     """The points of benchlib.clock_pwl's waveform as an ngspice vector, for an alter of the
     reference source's pwl (each rising edge the 0 % point of a linear edge, high to rise +
-    period / 2)."""
+    period / 2). More than ALTER_MOST_NUMBERS numbers raise."""
+    if 2 + 8 * len(rises) > ALTER_MOST_NUMBERS:
+        raise BenchError(f"a reference of {len(rises)} edges is more than ngspice's alter takes")
     points = [(0.0, 0.0)]
     for t in rises:
         fall = t + period / 2
@@ -318,7 +326,9 @@ class InjectedRing:
         if new_edges[-1] + CURVE_PAUSE > self.t_max:
             raise BenchError("a moved edge lies past the transient's end")
         self.edges[first:] = new_edges
-        self.spice.do(f"alter @vrefs[pwl] = {pwl_vector(self.edges, self.corner.vdd)}")
+        # the edges from the paused one on (it rose before the pause and falls after it): the
+        # waveform from now on is the whole one's
+        self.spice.do(f"alter @vrefs[pwl] = {pwl_vector(self.edges[max(self.at, 0):], self.corner.vdd)}")
 
     def phase_step(self, first, step_ui):
         """Every edge from `first` on step_ui ring UI late (a delayed reference: the ring leads)."""

@@ -237,3 +237,19 @@ def test_carries_switch_reads_only_0_or_1(monkeypatch):
         monkeypatch.setenv(model_bench.CARRIES_ENV, bad)
         with pytest.raises(model_bench.BenchError):
             model_bench.carries_on()
+
+
+def test_pwl_vector_within_what_alter_takes():
+    # the curve run's plan, moved at its earliest possible lock (edge LOCK_LEAST): within the limit
+    edges_max = (model.LOCK_MOST + 2 * (model.DECAY_MOST + 1) + 2 * model.SMALL_AFTER
+                 + len(model.WIDE_LAG_UI) * model.WIDE_AFTER + 4)
+    rises = 1e-9 + model.T_REF * np.arange(edges_max)
+    text = model.pwl_vector(rises[model.LOCK_LEAST:], 1.2)
+    assert len(text.split()) - 2 <= model.ALTER_MOST_NUMBERS
+    assert text.split()[1:3] == ["0.000000000e+00", "0"]          # low before the first listed edge
+    with pytest.raises(model.BenchError, match="alter"):
+        model.pwl_vector(1e-9 + model.T_REF * np.arange(200), 1.2)
+
+
+def test_session_fails_on_an_alter_refused():
+    assert "too many args" in benchlib.NgspiceSession.BAD
