@@ -14,11 +14,14 @@ on transistors (schematic):
    (bandgap bias, the ring's loop loads, the reference through 50 ohm with 50 ps edges) at that
    code in one ngspice session paused after every reference edge: the ring locks (the first
    injected edge starts it), then reference phase steps of +CURVE_STEP_UI and -CURVE_STEP_UI
-   ring UI, each run edge by edge until the phase has settled; each decay gives the pull of one
-   injection g(e) at a falling series of |e| (meas/realign.py), the free-running drift
-   f0 T_ref - N placing the lock point. kappa is the curve's slope at the lock point; the curve
-   goes to the parameter file as `realign` lines, and the lock range it predicts is printed. A
-   last 0.1 UI step checks the decay's tail against the curve's map;
+   ring UI, each run edge by edge until the phase has settled, then steps of +0.1, -0.08 and the
+   wider lag steps WIDE_LAG_UI; the whole run is read as one map e_(k+1) = e_k - G(e_k) + d(k)
+   with the ring's creeping free-running drift d(k) (meas/realign.py map_fit: its bias and
+   self-heating still settle after its start), placed on the model's scale at the lock before
+   the first step by the free-running drift f0 T_ref - N (map_curve). kappa is the map's slope at
+   the lock point; its curve goes to the parameter file as `realign` lines, and the lock range it
+   predicts is printed; each decay's own curve (against a settled straight line) is printed for
+   the record, and the 0.1 UI step's decay is checked against that curve's map;
 5. the injection delay: reference (at the pulse generator's pin) to pp, both at half their
    swing, through the pulse generator alone, loaded by the injector's bases (injector biased by
    a 50 uA bench source, its collectors held at vddh - 0.2 V by bench sources), at 0, 27 and
@@ -59,8 +62,10 @@ over 0 to 105 C (drift_lost_lock, drift_peak_phase_ui: the larger of the two) an
 ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui, and as a
 comment line the largest |kick| of the kick table (free-running ring, transistors). Beside the curve run, two sessions of the
 same deck lock and then take a reference frequency step of +FREQ_STEP_PCT and -FREQ_STEP_PCT
-(freqstep_run); the model's `freqstep` scenario on the bench's parameter file gives its
-response, and model_freq_error_pct is the largest per-period difference as % of the
+(freqstep_run); the model's `freqstep` scenario on the bench's parameter file, with the ring's
+start-up settling still to come after the step's edge (the curve run's map at the same lock edge:
+--creep-ui, --creep-periods), gives its response, and model_freq_error_pct is the largest
+per-period difference as % of the
 transistors' settled shift, the worse step. The same functions serve bench loop.
 """
 

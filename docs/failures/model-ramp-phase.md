@@ -108,3 +108,38 @@ injection (every frequency-caused part, the LSB's and vddh's, scales with 1 / ka
 with the same delay; at every corner, a finer fine step on the main ring (a quarter of 0.2 %
 leaves 0.01 UI of quantisation). These are changes to the pulse generator, the injector and the
 ring. The row stays unmet with best figures of 0.098 / 0.145 / 0.114 UI.
+
+## On the drawn ring: 0.1012 UI at tt (files of the CI rehearsal of 50d886f)
+
+The sign-off's model bench runs without item 6 (no kick table, no lock-point drift). On the
+rehearsal's tt file (model_params_nokick.txt; extracted injector and ring, schematic otherwise),
+`build/model/emilc_model --params FILE --scenario ramp`, 2026-12-21, model view: 0.1012 UI,
+on the cooling ramp with the supplies stepped up, 8.79 ms in (12.7 C), band 6, fine 75 -> 81 in
+6 tracking steps. Its parts, the same scenario (cool, up) with one cause taken out at a time
+(copies of the file with a coefficient set to 0, under build/):
+
+| run (cooling, supplies up) | peak, UI | pulse-path delay's drift there | realigned |
+|---|---|---|---|
+| full | 0.1012 | 0.0271 | 0.0742 |
+| no supply step | 0.0893 | 0.0190 | 0.0703 |
+| no delay drift | 0.0742 | 0 | 0.0742 |
+| tracking alone (neither) | 0.0703 | 0 | 0.0703 |
+| vdd step 0.4 ms earlier / later | 0.0973 / 0.1034 | | |
+
+- The pulse path's delay: +0.0649 ps/K over the 92 K cooled by then is 6.0 ps (0.019 UI), and
+  -205 ps/V on the +12 mV vdd step 2.5 ps (0.008 UI), of one sign on this run.
+- The tracking: one fine code of band 6 is 0.204 to 0.209 % (the table's 79/80 and 80/85), 0.033
+  UI a period of free-running drift at N = 16; with the lock point on the flat part of the curve
+  (0.16 to 0.25 of the error removed a period near the lock at tt) the tracking's sawtooth of
+  about one code moves the realigned error by 0.070 UI. The supply steps' own frequency change
+  adds 0.004.
+- With the curve measured as one map with the ring's creep and the wider lag steps
+  (docs/failures/model-freq-step-creep.md; the rehearsal's tt file with that curve, the new tt
+  curve run): 0.0847 UI, the same run and time (cooling, supplies up, 8.79 ms): 0.0271 of delay
+  drift and 0.0576 realigned (tracking alone 0.0521). slow and fast on the map curves of their
+  rehearsal curve runs: 0.0669 and 0.0405 UI (were 0.0687 and 0.0405).
+- What would give margin (arithmetic on these parts, not run): the delay's drift is 0.027 UI of
+  it; a pulse path whose delay moves under 3 ps over 0 to 105 C and a 1 % vdd step leaves about
+  0.065 UI; a finer fine step (half the LSB) roughly halves the realigned part, about 0.03 UI.
+  Both are changes to the pulse generator or the DAC; the tracking (rtl/emilc_track) is not
+  changed.
