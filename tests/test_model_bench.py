@@ -253,3 +253,19 @@ def test_pwl_vector_within_what_alter_takes():
 
 def test_session_fails_on_an_alter_refused():
     assert "too many args" in benchlib.NgspiceSession.BAD
+
+
+def test_describe_names_the_map_and_its_creep(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "InjectedRing", lambda *a, **k: LinearRing(*a, kappa=0.6, **k))
+    kap = model.kappa_run(FakeCorner(), tmp_path, (4, 79), f0=16 * 200e6)
+    assert kap["map"]["creep_ui"] == pytest.approx(0.0, abs=1e-3)       # a linear ring that does not creep
+    assert kap["kappa"] == pytest.approx(0.6, rel=0.02)
+
+    class Corner:
+        temp, vdd, vddh = 27.0, 1.2, 2.5
+    coeff = {"freqs_t": {0.0: 3.19e9, 27.0: 3.2e9, 105.0: 3.23e9}, "tc": {"linear_miss_ppm": 10.0},
+             "f_vdd": 3.2e9, "f_vddh": 3.201e9}
+    result = {"coeff": coeff, "kappa": kap, "delay": {"by_temp": {27.0: 172e-12}}, "code": (4, 79), "f0": 3.2e9}
+    text = "\n".join(model.describe(Corner(), result))
+    assert "one map with the ring's creep" in text and "-0.2, -0.12 UI" in text
+    assert f"kappa {kap['kappa']:.4f}" in text
