@@ -65,10 +65,19 @@
     rehearsal's curve and frequency-step runs' to every digit (the same deck and state). The
     -0.2 and -0.12 UI steps measured the lagging side at -0.120 and -0.057 UI (pulls -0.101 and
     -0.040 UI a period). Without the creep in the model: 8.58 %.
-  - slow: 8.36 % (+0.3 %, K = 4; -0.3 %: 5.17 %); fast: 2.52 % (+0.3 %; -0.3 %: 2.22 %), both on
-    the rehearsal's own curve runs (without the wider lag steps; their lag sides had points at
-    -0.075 and -0.067 UI). Without the creep in the model: slow 22.08 %, fast 6.05 %.
+  - slow: 6.47 % (+0.3 %, K = 4; -0.3 %: 3.66 %), kappa 0.735, creep +0.0196 UI a period to
+    come, time constant 30 periods, on a new curve run with the wider lag steps made the same way
+    (build/curve-slow, band 7 fine 104, 2026-12-21; phases up to the first step equal the
+    rehearsal's); without the creep in the model 19.58 %. On the rehearsal's own curve run
+    (without the wider lag steps): 8.36 %, and 22.08 % without the creep.
+  - fast: 5.97 % (-0.3 %, K = 11; +0.3 %: 2.66 %), kappa 1.059, creep +0.0180 UI a period to
+    come, time constant 60 periods, on a new curve run with the wider lag steps (build/curve-fast,
+    band 4 fine 79, 2026-12-21; phases up to the first step equal the rehearsal's); without the
+    creep in the model 11.72 %. On the rehearsal's own curve run: 2.52 %, and 6.05 % without the
+    creep.
   - The rehearsal's tt curve run alone gives no figure: map_curve refuses a curve with one
     lag-side point ("realign needs at least two points on each side of 0").
-  Not run: the model bench itself (`signoff sim ... model`) on this tree at any corner; the slow
-  and fast curve runs with the wider lag steps.
+  The three new curve runs took 1106 s (tt), 964 s (slow) and 1107 s (fast) of ngspice CPU, the
+  rehearsal's without the wider steps 1107, 901 and 1002 s (other loads on the machine differ). Not run: the model
+  bench itself (`signoff sim ... model`) on this tree at any corner, and the loop bench, whose
+  parameter file now takes the map curve too.

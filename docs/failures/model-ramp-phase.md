@@ -136,8 +136,9 @@ on the cooling ramp with the supplies stepped up, 8.79 ms in (12.7 C), band 6, f
 - With the curve measured as one map with the ring's creep and the wider lag steps
   (docs/failures/model-freq-step-creep.md; the rehearsal's tt file with that curve, the new tt
   curve run): 0.0847 UI, the same run and time (cooling, supplies up, 8.79 ms): 0.0271 of delay
-  drift and 0.0576 realigned (tracking alone 0.0521). slow and fast on the map curves of their
-  rehearsal curve runs: 0.0669 and 0.0405 UI (were 0.0687 and 0.0405).
+  drift and 0.0576 realigned (tracking alone 0.0521). slow on the map curve of its new curve run
+  with the wider lag steps: 0.0692 UI (0.0669 on its rehearsal curve run's map; was 0.0687); fast
+  on the map of its new curve run: 0.0405 UI (was 0.0405).
 - What would give margin (arithmetic on these parts, not run): the delay's drift is 0.027 UI of
   it; a pulse path whose delay moves under 3 ps over 0 to 105 C and a 1 % vdd step leaves about
   0.065 UI; a finer fine step (half the LSB) roughly halves the realigned part, about 0.03 UI.
