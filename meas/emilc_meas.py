@@ -97,6 +97,44 @@ def frequency(t, v, level=0.0, after=0.0, cycles=8):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def window_frequencies(t, v, windows, level=0.0, cycles=4):
+    """[Hz] of v in each (start, stop) window: whole cycles between its first and last rising
+    crossing of level inside the window, at least `cycles` of them. Windows must have start < stop
+    and lie inside the waveform; raises MeasureError otherwise, or when a window holds too few."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t.size != v.size or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform empty, of unequal lengths, or holding nan or inf")
+    edges = crossings(t, v, level)
+    out = []
+    for start, stop in windows:
+        if not start < stop or start < t[0] or stop > t[-1] * (1 + 1e-9):
+            raise MeasureError(f"window {start:g} .. {stop:g} s empty or outside {t[0]:g} .. {t[-1]:g} s")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < cycles + 1:
+            raise MeasureError(f"only {max(inside.size - 1, 0)} whole cycles in {start:g} .. {stop:g} s; "
+                               f"{cycles} needed")
+        out.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return out
+
+
+def window_means(t, x, windows):
+    """[time-weighted mean] of x over each (start, stop) window (trapezoids on the samples inside;
+    at least two samples a window). Raises MeasureError as window_frequencies does."""
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    if t.size < 2 or t.size != x.size or not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("waveform empty, of unequal lengths, or holding nan or inf")
+    out = []
+    for start, stop in windows:
+        if not start < stop or start < t[0] or stop > t[-1] * (1 + 1e-9):
+            raise MeasureError(f"window {start:g} .. {stop:g} s empty or outside {t[0]:g} .. {t[-1]:g} s")
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two samples in {start:g} .. {stop:g} s")
+        ti, xi = t[inside], x[inside]
+        out.append(float(np.sum((xi[1:] + xi[:-1]) * np.diff(ti)) / 2 / (ti[-1] - ti[0])))
+    return out
+
+
 def duty_cycle(t, v, level, after=0.0):
     """Mean high time over period, from rising and falling crossings of level after `after`."""
     rises = crossings(t, v, level, "rise")

@@ -321,3 +321,60 @@ def test_spur_bad_input():
         m.spur_dbc(t, np.sin(t), 800e6, 200e6)             # under four offset periods
     with pytest.raises(m.MeasureError):
         m.spur_dbc(t, np.sin(t), 200e6, 800e6)
+
+
+# ---- frequency and mean per window (benches/dev/ring_settle.py) ------------------------------
+
+def chirp(f1, f2, t_switch, t_end, step=1e-12):
+    """A sine at f1 up to t_switch and f2 after it, its phase continuous."""
+    t = np.arange(0.0, t_end, step)
+    phase = np.where(t < t_switch, f1 * t, f1 * t_switch + f2 * (t - t_switch))
+    return t, np.sin(2 * math.pi * phase)
+
+
+def test_window_frequencies_known_answer_both_orders():
+    t, v = chirp(3.0e9, 3.3e9, 10e-9, 20e-9)
+    early, late = m.window_frequencies(t, v, [(1e-9, 9e-9), (11e-9, 19e-9)])
+    assert early == pytest.approx(3.0e9, rel=2e-4)
+    assert late == pytest.approx(3.3e9, rel=2e-4)
+    t, v = chirp(3.3e9, 3.0e9, 10e-9, 20e-9)
+    assert m.window_frequencies(t, v, [(11e-9, 19e-9), (1e-9, 9e-9)]) == pytest.approx([3.0e9, 3.3e9], rel=2e-4)
+
+
+def test_window_frequencies_rising_edges_only():
+    # the falling crossings of -v are the rising ones of v: the same frequency, never twice it
+    t, v = sine(2.5e9, 10e-9)
+    assert m.window_frequencies(t, -v, [(1e-9, 9e-9)])[0] == pytest.approx(2.5e9, rel=2e-4)
+
+
+@pytest.mark.parametrize("windows", [[(5e-9, 5e-9)], [(6e-9, 5e-9)], [(1e-9, 30e-9)], [(-1e-9, 2e-9)],
+                                     [(1e-9, 2.2e-9)]])
+def test_window_frequencies_bad_windows(windows):
+    t, v = sine(3e9, 10e-9)
+    with pytest.raises(m.MeasureError):
+        m.window_frequencies(t, v, windows)
+
+
+def test_window_frequencies_garbled():
+    t, v = sine(3e9, 10e-9)
+    v[100] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.window_frequencies(t, v, [(1e-9, 9e-9)])
+    with pytest.raises(m.MeasureError):
+        m.window_frequencies(t[:10], v[:5], [(0.0, 1e-12)])
+    with pytest.raises(m.MeasureError):
+        m.window_frequencies([], [], [(0.0, 1e-9)])
+
+
+def test_window_means_known_answer_and_errors():
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    x = np.array([0.0, 2.0, 2.0, 6.0])
+    # 0..2: (1 + 2) / 2 = 1.5; 2..4: 4; unequal windows in both orders
+    assert m.window_means(t, x, [(0.0, 2.0), (2.0, 4.0)]) == pytest.approx([1.5, 4.0])
+    assert m.window_means(t, x, [(2.0, 4.0), (0.0, 2.0)]) == pytest.approx([4.0, 1.5])
+    with pytest.raises(m.MeasureError):
+        m.window_means(t, x, [(2.5, 3.5)])          # one sample inside
+    with pytest.raises(m.MeasureError):
+        m.window_means(t, x, [(0.0, 5.0)])          # past the end
+    with pytest.raises(m.MeasureError):
+        m.window_means(t, np.array([0.0, np.inf, 1.0, 2.0]), [(0.0, 4.0)])
