@@ -109,7 +109,8 @@ def deck(args):
     holds = []
     for k, (node, volts) in enumerate(args.holds):
         holds.append(f"vhold{k} {node} 0 {volts:.6f}")
-    saves = " ".join(f"v({n})" for n in ["op", "on"] + NODES + [f"xring.{h}.t" for h in HBTS])
+    extra = [f"xring.c{t}1" for t in ("tm", "tl")] if getattr(args, "cascode", False) else []
+    saves = " ".join(f"v({n})" for n in ["op", "on"] + NODES + extra + [f"xring.{h}.t" for h in HBTS])
     body = (bl.RING_CIRCUIT + bl.code_sources(args.band, args.fine) + "\n"
             + ("* diagnostic holds (bench sources)\n" + "\n".join(holds) + "\n" if holds else "")
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -156,7 +157,7 @@ def report(folder, window):
     # the first window holds the start: from RING_SETTLE on
     windows[0] = (bl.RING_SETTLE, window)
     freqs = em.window_frequencies(t, v, windows)
-    nodes = [n for n in NODES if f"v({n})" in bias]
+    nodes = [n for n in NODES + ["xring.ctm1", "xring.ctl1"] if f"v({n})" in bias]
     means = {n: em.window_means(bias["time"], bias[f"v({n})"], windows) for n in nodes}
     heat = [h for h in HBTS if f"v(xring.{h}.t)" in bias]
     rise = {h: em.window_means(bias["time"], bias[f"v(xring.{h}.t)"], windows) for h in heat[:1] + heat[2:3]}

@@ -1,0 +1,61 @@
+# Ring: the free-running frequency drifts for hundreds of ns after the start (the start's charge kick on ib, carried on by the DAC reference gd)
+
+Runs: `python3 benches/dev/ring_settle.py --out build/settle/NAME [options]`, 2026-12-21, the drawn
+ring and injector extracted (`make layout` of bf0e951), the bandgap and first divider schematic,
+the development corner headers (benches/dev/corner_tt.spice, corner_slow.spice), injection off,
+one transient from the operating point at a 5 ps step. The tt runs at band 6 fine 66 were made by
+the script's scratch predecessor, whose deck held the same circuit (diffed; only the saved vectors
+differ).
+
+- What failed: the free ring reads different frequencies depending on when after its start it is
+  read, and it is still moving after 400 ns. tt, band 6 fine 66 (`--stop-ns 400`): 3.11388 GHz
+  over 1.2 to 4.7 ns (the window of benchlib.FreeRing: the preset search and the code tables),
+  3.11074 over 10 to 20 ns, 3.10832 over 40 to 50 (the least), 3.10855 over 60 to 100, 3.10901
+  over 100 to 120, 3.11124 over 380 to 400 ns, still rising by 0.002 % every 20 ns there. An
+  exponential through the 20 ns windows from 260 to 400 ns (time constant 170 to 190 ns) puts the
+  settled ring at about 3.1117 to 3.1118 GHz: the 4.7 ns window reads about +0.07 % from it, 60 to
+  100 ns about -0.10 %, and neither is within 0.05 %. slow, band 7 fine 85 (`--corner slow
+  --band 7 --fine 85`): 3.05662 (1.2 to 4.7 ns), 3.05688 (10 to 20), 3.05809 (60 to 100), 3.05853
+  GHz (100 to 120 ns), still rising by 0.007 % in the last 15 ns.
+- Cause, with each node held at its operating-point value by a bench source in a copy of the deck
+  (`--hold NODE=VOLTS`, a diagnostic; tt, band 6 fine 66, 120 ns):
+  1. A charge kick on ib at the start. When the pairs start to switch, the mean of every tail node
+     rises by about 0.13 V (tm1 1.453 V at the operating point, 1.585 V over 0 to 5 ns, 1.592 V
+     settled), and the gate-drain capacitance of the 476 tail units carries that step onto their
+     common gate ib: +9 mV within 0.5 ns (0.7669 against 0.7579 V), decaying with about 13 ns (ib's
+     gate load, some 6 pF by the gate areas, on the 1/gm of mref at 50 uA): +6.2 mV at 5 ns, +2.0
+     at 20, +0.2 at 50.
+     With ib held at 0.75794 V the ring reads 3.11089 (1.2 to 4.7 ns), 3.11048 (10 to 20), 3.11054
+     (60 to 100) and 3.11066 GHz (100 to 120): nearly all of the drift is gone.
+  2. The fine DAC's reference gd carries the kick on for hundreds of ns. mcp copies ib into the
+     pd / po1 mirror, and gd (the gates of the 508 sinks and of mdr, 3.4u x 4u each, some 23 pF by
+     the gate areas with its 1.3 pF of cap_cmim and wire, on the 1/gm of mdr at 16.3 uA) settles with some 180 ns:
+     +0.94 mV at 45 ns, +0.65 mV at 120 ns, +0.07 mV at 400 ns. More DAC current slows the ring at
+     this code by about 0.08 % per mV of gd. With gd held (ib free): 3.11444, 3.11237, 3.11089 and
+     3.11095 GHz over the same windows: the long tail is gone; what is left is ib acting on the
+     tails directly (about +0.017 % per mV of ib), over in some 50 ns.
+  3. The replica rail (vgr on the replica diode over 76 kohm of rpr with 0.94 pF; vdl on the
+     follower with 36 pF) follows the same kick through po2: vdl +7.3 mV at 80 to 90 ns. With vgr held
+     the ring moved by +0.011 % over 115 to 120 ns and by less earlier: a small share.
+  4. HBT self-heating (time constant 4.9 ns in the kit's model: rth 11.3 K/mW, cth 0.43 pJ/K at
+     Nx=1): a main-pair HBT sits 3.33 K above ambient at the operating point and 2.28 K once
+     oscillating (latch 0.59 -> 0.33 K). With ib held, holding every HBT's rise at its settled
+     value as well (`--heat-from`) moved the 1.2 to 4.7 ns reading by -0.011 % and the 10 to 20 ns
+     one by +0.005 %: small, and physics the die has too.
+  With ib held at slow (band 7 fine 85, `--hold ib0=op`, 60 ns): 3.05973 (1.2 to 4.7 ns), 3.05903
+  (10 to 20), 3.05923 GHz (40 to 60 ns), against the free ring's 3.05853 at 100 to 120 ns.
+- Fix (proposed, measured on a scratch variant of the extracted netlist, not drawn and not in
+  analog/ring.sp: `--cascode`): an hv NMOS cascode on every tail, gate on vdl (main w=10u l=0.45u
+  m=20, latch w=2u l=0.45u), so that the tail node's step at the start no longer reaches ib
+  through the tails' gate-drain capacitance. tt, band 6 fine 66, 120 ns: the ib kick at most +1.8 mV in
+  place of +9; 3.17641 (1.2 to 4.7 ns), 3.17487 (10 to 20), 3.17396 (40 to 50), 3.17403 (60 to
+  100), 3.17418 GHz (100 to 120 ns): within 0.01 % from 40 ns on, +0.07 % in the 4.7 ns window
+  (self-heating and the rest of the kick). The ring runs 2.0 % faster at this code (the tails'
+  drains leave the tail node), the main tails' drains sit at 0.389 V, the latch tails' at 0.254 V
+  (tt, 100 to 120 ns). Still to do before it is the ring's: the drawing (layout/ring.py) with DRC and LVS, the
+  tune rows at the three corners, the headroom at slow and fast, the kick and model benches.
+- Meanwhile, what a bench may read: with ib held at its own operating-point voltage, the 4.7 ns
+  window reads 3.11089 GHz at tt, about -0.03 % from the extrapolated settled ring (the hold also
+  removes ib's ripple, so it is not the free ring exactly); the free ring read at 60 to 100 ns is
+  -0.10 % off. A start from the oscillating steady state (an .ic of every node from one long run
+  a band) was not tried.
