@@ -16,7 +16,11 @@ differ).
   settled ring at about 3.1117 to 3.1118 GHz: the 4.7 ns window reads about +0.07 % from it, 60 to
   100 ns about -0.10 %, and neither is within 0.05 %. slow, band 7 fine 85 (`--corner slow
   --band 7 --fine 85`): 3.05662 (1.2 to 4.7 ns), 3.05688 (10 to 20), 3.05809 (60 to 100), 3.05853
-  GHz (100 to 120 ns), still rising by 0.007 % in the last 15 ns.
+  GHz (100 to 120 ns), still rising by 0.007 % in the last 15 ns; 300 ns (`--stop-ns 300`):
+  3.06053 GHz over 280 to 300 ns, still rising by 0.005 % every 20 ns, vgr 1.1 mV and vdl 1.7 mV
+  above the ib-held run's. fast, band 4 fine 82 (60 ns):
+  3.22107 (1.2 to 4.7 ns), 3.21837 (10 to 20), 3.21654 GHz (40 to 60 ns), gd still 0.6 mV above
+  its value at the start.
 - Cause, with each node held at its operating-point value by a bench source in a copy of the deck
   (`--hold NODE=VOLTS`, a diagnostic; tt, band 6 fine 66, 120 ns):
   1. A charge kick on ib at the start. When the pairs start to switch, the mean of every tail node
@@ -52,10 +56,17 @@ differ).
   100), 3.17418 GHz (100 to 120 ns): within 0.01 % from 40 ns on, +0.07 % in the 4.7 ns window
   (self-heating and the rest of the kick). The ring runs 2.0 % faster at this code (the tails'
   drains leave the tail node), the main tails' drains sit at 0.389 V, the latch tails' at 0.254 V
-  (tt, 100 to 120 ns). Still to do before it is the ring's: the drawing (layout/ring.py) with DRC and LVS, the
+  (tt, 100 to 120 ns). slow, band 7 fine 85, 60 ns: 3.12789 (1.2 to 4.7 ns), 3.12718 (10 to 20),
+  3.12711 GHz (40 to 60): +0.025 % and +0.002 % of the last 20 ns, the ring 2.2 % faster than the
+  uncascoded ring's 3.0592 with ib held; but the latch tails' drains sit at 0.173 V there (main 0.338 V):
+  the latch cascode needs more width. fast, band 4 fine 82, 60 ns: 3.30264, 3.30131, 3.30063 GHz:
+  +0.061 % and +0.021 % (the uncascoded ring +0.141 % and +0.057 %) (self-heating is larger at 0 C: 3.40 -> 2.65 K), drains 0.460 / 0.335 V.
+  Still to do before it is the ring's: the drawing (layout/ring.py) with DRC and LVS, the
   tune rows at the three corners, the headroom at slow and fast, the kick and model benches.
-- Meanwhile, what a bench may read: with ib held at its own operating-point voltage, the 4.7 ns
-  window reads 3.11089 GHz at tt, about -0.03 % from the extrapolated settled ring (the hold also
-  removes ib's ripple, so it is not the free ring exactly); the free ring read at 60 to 100 ns is
-  -0.10 % off. A start from the oscillating steady state (an .ic of every node from one long run
-  a band) was not tried.
+- What a bench may not read meanwhile: the ring with ib held at its own operating-point voltage
+  is not the settled free ring. At tt its 4.7 ns window reads 3.11089 GHz, about -0.03 % from the
+  extrapolated settled ring, but at slow it settles at 3.0592 GHz while the free ring is already
+  at 3.06053 after 300 ns and still rising (-0.04 % and more). The free ring read at 60 to 100 ns
+  is -0.10 % off at tt. A start from the oscillating steady state (an .ic of every node from one
+  long run a band) was not tried. Until the tails are cascoded, no window of 100 ns or less read
+  here is within 0.05 % of the settled ring at tt or slow.
