@@ -2,7 +2,7 @@
 
 Runs: `python3 benches/dev/ring_settle.py --out build/settle/NAME [options]`, 2026-12-21, the drawn
 ring and injector extracted (`make layout` of bf0e951), the bandgap and first divider schematic,
-the development corner headers (benches/dev/corner_tt.spice, corner_slow.spice), injection off,
+the development corner headers (benches/dev/corner_tt, _slow, _fast.spice), injection off,
 one transient from the operating point at a 5 ps step. The tt runs at band 6 fine 66 were made by
 the script's scratch predecessor, whose deck held the same circuit (diffed; only the saved vectors
 differ).
