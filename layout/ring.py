@@ -655,10 +655,11 @@ TRANS = {1: db.DCplxTrans(1, 0, False, -WT, 0), 2: db.DCplxTrans(1, 180, True, W
          3: db.DCplxTrans(1, 180, False, WT, 0), 4: db.DCplxTrans(1, 0, True, -WT, 0)}
 # stage k's (s_p, s_n) nets
 OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
-XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every 0.7 um to the left
+XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every XVP um to the left
+XVP = 2.0
 VNETS = ['ib', 'gd'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
         ['bt%d' % i for i in range(7)]
-XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
+XV = {n: XV0 - XVP * k for k, n in enumerate(VNETS)}
 Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
 Y_VDDR = -128.2            # drivers' vddh rail (Metal1 on n-taps)
 Y_NTOP = -138.0            # top of the drivers' and decoder's NMOS actives
@@ -666,7 +667,8 @@ Y_PTOP = -129.6            # top of the drivers' PMOS actives
 Y_VSSR = -141.5            # their vss rail
 Y_FP = -140.3              # fine-bit inputs f0..f6 (poly contacts over the vss rail, on Metal1)
 Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the decoder's NMOS
-Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines)
+Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines), a track every
+YBP = 2.5                 # YBP um down
 Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
 DCOL, KCOL = 11.0, 7.0     # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
@@ -739,7 +741,7 @@ def draw_top(ly, tile, ytop):
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
     for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd')]):
-        ybus[n] = Y_BUS0 - 0.42 * m
+        ybus[n] = Y_BUS0 - YBP * m
     for n, x in XV.items():
         ys = [y for (nn, lay, y) in LINES if nn == n]
         ylo = min(ybus.get(n, Y_BUS0 + 1.0 if n == 'ib' else -max(ys)), -max(ys))
@@ -752,6 +754,24 @@ def draw_top(ly, tile, ytop):
             for yy in (y, -y):
                 d.hline(lay, x - 0.2, -WT, yy, 0.3 if lay == 'M3' else 0.2)
                 d.stack(x, yy, 2 if lay == 'M2' else 3, 4, skip=(2,) if lay == 'M2' else ())
+    # ---- shields on vss between the strip's lines: a Metal4 line between every two vertical
+    # lines, over their whole height, its ends down to Metal1 rails to the tile spine; a Metal2
+    # track between every two bus tracks (and beyond the outer ones), its east end down on the
+    # spine. Without them a fine line's load depended on what its neighbours did at a step
+    # (up to 75 fF between two lines next to each other), so no trim of the lines could hold at
+    # every carry (docs/failures/ring-fine-line-coupling.md)
+    ysh = max(abs(y) for (n, lay, y) in LINES) + 1.2
+    xsh = [XV0 - XVP * (k + 0.5) for k in range(len(VNETS) - 1)]
+    for x in xsh:
+        d.vline('M4', x, -ysh - 0.19, ysh + 0.19, 0.3)
+        for s in (1, -1):
+            d.stack(x, s * ysh, 1, 4)
+    for s in (1, -1):
+        d.hline('M1', min(xsh) - 0.3, -WT + X_SPINE, s * ysh, 0.5)
+    for m in range(len(ybus) + 1):
+        y = Y_BUS0 + YBP / 2 - YBP * m
+        d.hline('M2', XD0, -WT + X_SPINE + 0.19, y, 0.2)
+        d.stack(-WT + X_SPINE, y, 1, 2)
     # ---- reference mref (10 tail units, drain = gate = ib) beside the ib line, under tile 4
     xm = -WT + 10.0
     ym = -ytop - 6.0
@@ -788,27 +808,29 @@ def pullup(d, x0, node_y):
 
 
 # the fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
-K2 = [1, 1, 1, 1, 2, 4, 8]
+K2 = [3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8]
 # (name, input's y, unit NMOS w, unit PMOS w): i1 fj -> aj, i2 aj -> bj, dp aj -> fjp, dn bj -> fjn
 INV2 = [('i1', -136.9, 0.3, 0.6), ('i2', -136.1, 0.3, 0.6), ('dp', -136.1, 0.5, 1.0),
         ('dn', -135.3, 0.5, 1.0)]
 Y_A2, Y_B2 = -136.1, -135.3          # the aj and bj lines (Metal2)
-LINE_MIM2 = {0: 2.85, 1: 2.63, 2: 2.14}            # xcljp/xcljn: cap_cmim sides (um)
-PIN_MIM2 = {0: 2.46, 1: 2.46, 2: 2.46, 3: 2.46, 4: 2.28, 5: 1.86}   # xcij
+LINE_MIM2 = {0: (3.4, 4.43), 1: (3.4, 3.71), 2: (2.75, 2.75)}   # xcljp/xcljn: cap_cmim w x l (um)
+MIM_PITCH = 8.4                      # the loads' pitch up a column (TopMetal1 space)
+PIN_MIM2 = {0: 1.62, 1: 1.62, 2: 1.62, 3: 1.62, 4: 1.48, 5: 1.3}   # xcij
 
 
-def mim(d, x, y, side, ytv):
-    """a cap_cmim of side `side` at (x, y) (MIM's corner): its top plate through TopMetal1 and a
+def mim(d, x, y, side, ytv, l=None):
+    """a cap_cmim of side `side` (x) by l (y; l=None: square) at (x, y) (MIM's corner): its top plate through TopMetal1 and a
     TopVia1 below the bottom plate at (x + side / 2, ytv) onto Metal5 and down to Metal4 there;
     its bottom plate (Metal5, 0.6 um beyond the MIM) through a Via4 in its right margin down to
     Metal1 at (x + side + 0.3, y + side / 2). Returns the two points."""
-    d.place('cmim', x, y, w=um(side), l=um(side))
+    l = side if l is None else l
+    d.place('cmim', x, y, w=um(side), l=um(l))
     xc = x + side / 2
-    d.box('TM1', xc - 0.82, ytv - 0.82, xc + 0.82, y + min(side, 1.8))
+    d.box('TM1', xc - 0.82, ytv - 0.82, xc + 0.82, y + min(l, 1.8))
     d.via(5, xc, ytv)
     d.box('M5', xc - 0.31, ytv - 0.31, xc + 0.31, ytv + 0.31)
     d.stack(xc, ytv, 4, 5)
-    xb, yb = x + side + 0.3, y + side / 2
+    xb, yb = x + side + 0.3, y + l / 2
     d.stack(xb, yb, 1, 5)
     return (xc, ytv), (xb, yb)
 
@@ -818,7 +840,7 @@ def drivers2(d, ybus):
     the gates on poly contacts left of each device (lv fingers leave no room between strips), aj
     and bj on Metal2; above the vdl rail each column's cap_cmim loads: the pin's (fj) and, for bits
     0 to 2, the lines' (fjp, fjn), their bottom plates on a vss rail above them"""
-    y_mvss = Y_VDDR + 24.0
+    y_mvss = Y_VDDR + 28.0
     d.hline('M1', XD0, -WT + X_SPINE, y_mvss, 0.6)
     d.ptap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, y_mvss)
     for j, k in enumerate(K2):
@@ -859,13 +881,13 @@ def drivers2(d, ybus):
         # riser: the pin's (fj), then the lines' (fjp, fjn) for bits 0 to 2
         loads = []
         if j in PIN_MIM2:
-            loads.append((g1, INV2[0][1], PIN_MIM2[j]))
+            loads.append((g1, INV2[0][1], (PIN_MIM2[j], PIN_MIM2[j])))
         if j in LINE_MIM2:
             loads.append((fp, Y_O1, LINE_MIM2[j]))
             loads.append((fn, Y_O1, LINE_MIM2[j]))
-        for n, (xn, yn, side) in enumerate(loads):
-            ym = Y_VDDR + 4.0 + 6.7 * n
-            (xt, yt), (xb, yb) = mim(d, xn - side / 2, ym, side, ym - 1.3)
+        for n, (xn, yn, (side, ll)) in enumerate(loads):
+            ym = Y_VDDR + 4.0 + MIM_PITCH * n
+            (xt, yt), (xb, yb) = mim(d, xn - side / 2, ym, side, ym - 1.3, ll)
             d.vline('M1', xb, yb, y_mvss, 0.3)
             d.stack(xn, yn, 1, 4)
             d.vline('M4', xn, yn, yt, 0.3)
