@@ -75,22 +75,38 @@
 *   bit, so every uk node sits at the same voltage (Vgs 0.78 V at tt, 0.83 V at slow at 1.6 uA);
 *   w=0.3u, not 0.5u, for less charge on the lines.
 * - Fine-bit drivers: lv, l=0.13u, PMOS bodies on vdl; in bit j every inverter is k_j times a unit
-*   (k = 1, 1, 1, 1, 2, 4, 8): input inverter and second inverter NMOS 0.3u / PMOS 0.6u, line
-*   drivers NMOS 0.5u / PMOS 1u, so bit 6's line drivers are 4u / 8u for 256 steering gates. Bits
-*   0..2 carry square cap_cmim line loads (2.85u, 2.63u, 2.14u, on fjp and fjn each) up to bit 3's
-*   32 gates (0.45 fF a gate: 0.65 of a grounded gate, since a conducting switch's source follows
-*   it); bits 0..5 carry a square cap_cmim on the pin (2.46u for bits 0..3, 2.28u, 1.86u) so that
-*   every pin sees about the input load of bit 6 and crosses the input threshold at the same time
-*   (35 ps after its edge starts, tt, with the bench's 1 kohm). No dummies on the inner nodes: they
-*   held most of a step's charge (docs/failures/ring-fine-dac-local-domain.md, 3a).
+*   (input inverter and second inverter NMOS 0.3u / PMOS 0.6u, line drivers NMOS 0.5u / PMOS 1u),
+*   k = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 for bits 0..6: k_j in proportion to the whole load of the
+*   drawn line (docs/failures/ring-fine-line-coupling.md), so that every line of the drawn ring
+*   crosses at the same time. Estimated loads a line (the drawn ring's extraction, fF, p / n;
+*   not in this file, which holds no wire): wire 103 / 105 (bit 0), 104 / 106, 108 / 109, 112 /
+*   112, 127 / 125, 144 / 149, 214 / 221 (bit 6), of which the line's coupling to its own
+*   complement (9 fF at bit 0 to 58 fF at bit 6) counts twice at each step; the steering gates
+*   about 0.45 fF each (0.65 of a grounded gate, since a conducting switch's source follows it),
+*   4 x 2^j of them; the line loads below. With the wire, a line carries 42 to 47 fF a unit of
+*   its driver. The wire of bits 0..3 is nearly the same (every line runs the strip's whole
+*   height and across all four tiles), so their drivers are equal and bits 0..2 carry square or
+*   near-square cap_cmim line loads (3.4u x 4.43u, 3.4u x 3.71u, 2.75u x 2.75u, on fjp and fjn
+*   each: about 23, 20 and 12 fF) up to bit 3's 32 gates. Bits 0..5 carry a cap_cmim on the pin
+*   (1.62u for bits 0..3, 1.48u, 1.3u: the kit's least MIM area) so that every pin sees about
+*   the input load of bit 6 (its pin wire 1.4 fF, the others' 2.5 fF) and crosses vdd/2 at the
+*   same time (33 to 35 ps after its edge starts with the bench's 1 kohm, extracted). No dummies
+*   on the inner nodes: they held most of a step's charge
+*   (docs/failures/ring-fine-dac-local-domain.md, 3a). Before these sizes (k = 1, 1, 1, 1, 2, 4, 8,
+*   sized on the gates alone), the drawn ring's bit 6 crossed 50 to 180 ps before the others and
+*   the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast (63 -> 64).
 * - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
 *   pd stays high at slow); mdr hv NMOS 3.4u/4u m=10 with 150 fF on gd; mrp and mfl hv NMOS
 *   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
 *   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
-*   some 36 pF on vdl (from the droop against 9.6 pF's) from one lv NMOS gate (w=10u l=2u m=150,
-*   3000 um2; drain, source and body on vss; 1.2 V on a thin oxide, the kit's lv rating), where
-*   the same from cap_cmim would take 24000 um2: a 63 -> 64 step draws about 0.45 pC
-*   and the rail drops 12 mV (tt). The follower sources little more than its bias quickly, so
+*   some 108 pF on vdl from one lv NMOS gate (w=10u l=2u m=450, 9000 um2; drain, source and body
+*   on vss; 1.2 V on a thin oxide, the kit's lv rating), where the same from cap_cmim would take
+*   72000 um2. On the drawn ring a 63 -> 64 step draws about 1.6 pC from vdl (the rising lines'
+*   wire, some 1.1 pF, their gates, loads and drivers): with m=150 (36 pF, sized on the
+*   schematic's 0.45 pC, 12 mV at tt) the extracted rail fell 47 mV a step at slow (1.175 ->
+*   1.129 V, and 1.087 V after the next step: the follower recovers over some 40 ns), with m=450
+*   16 mV (1.174 -> 1.157 -> 1.142 V; scripts/devsim of ring_step_x_tb with vdl measured, slow,
+*   extracted, 2026-12-21). The follower sources little more than its bias quickly, so
 *   the decoupling carries the step: with 9.6 pF of cap_cmim the rail dropped 45 mV, every unit's
 *   drain followed it down and back over some ns, and the free ring's phase moved 3.5 to 6.5 ps
 *   beyond its settled shift at 63 <-> 64 (1.6 ps and less with the lv gate; with an ideal rail
@@ -111,16 +127,19 @@
 *   three in series, on at vdd = 1.14 V at slow against 198 kohm). The decoder draws at most 7 x
 *   12.6 uA = 88 uA; the DAC's bias and rail about 65 uA (mcp 16.3, mbl 32.6, po outputs).
 * - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
-* - Wire loads: none here. The ring is drawn (layout/ring.py) and its wiring comes from the
+* - Wire loads: none here (the fine lines' estimates are above, in the drivers' item). The ring is
+*   drawn (layout/ring.py) and its wiring comes from the
 *   extraction of that layout (signoff/ring.toml, bench ringx); the estimates that stood for it,
 *   8.4 fF (a plain capacitor Cw) on each stage output, left this file, which is the layout's LVS
 *   reference and holds no ideal element. The wire to the first divider is outside the ring:
-*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The drawn ring still
-*   holds the fine DAC of 61ce66c (rppd level shifters, w=0.85u l=1u units) until it is redrawn
-*   from this schematic: until then its LVS against this file fails, and every figure of the DAC
-*   below is of the schematic (--schematic), with no wire on the new lines or on vdl.
+*   cw_ring_div in analog/emilc_top.sp, which the tune bench's deck uses too. The drawn ring holds
+*   this DAC (LVS matched against this file); a figure below is of the schematic (--schematic, no
+*   wire on the lines or on vdl) unless it says extracted.
 *
-* Measured with this fine DAC (schematic, ngspice, 2026-12-21; no wire on its lines):
+* Measured with this fine DAC at its first driver sizes (k = 1, 1, 1, 1, 2, 4, 8; line loads 2.85u,
+* 2.63u, 2.14u square, pin loads 2.46u, 2.28u, 1.86u; schematic, ngspice, 2026-12-21; no wire on
+* its lines; the operating points and DC figures hold for the present sizes, which change only
+* the drivers' widths and the cap_cmim loads; the present sizes' figures follow this block):
 *   Operating point with no .nodeset: scripts/devsim benches/blocks/ring_op_tb.sp at band/fine
 *   0/0, 4/63, 5/86, 3/60, 7/127, sparse and KLU: 10 of 10 decks at each of tt, slow, fast;
 *   benches/blocks/ring_session_tb.sp (eight codes in one session): 8 of 8 at each corner,
@@ -245,13 +264,14 @@ xrpr nr vss vss rppd w=0.5u l=146u b=0
 xcgr vgr vss cap_cmim w=25u l=25u
 xmfl vddh vgr vdl vss sg13_hv_nmos w=10u l=0.45u m=12
 xmbl vdl ib vss vss sg13_hv_nmos w={wu} l={lu} m=6
-xcdl vss vdl vss vss sg13_lv_nmos w=10u l=2u m=150
+xcdl vss vdl vss vss sg13_lv_nmos w=10u l=2u m=450
 *
 * ---- fine-bit drivers in the 1.2 V domain (lv CMOS on vdl, no level shifter): fj -> aj (= not fj)
 * -> fjp (= fj); aj -> bj (= fj) -> fjn (= not fj). Every inverter of bit j is k_j times a unit
-* (k = 1, 1, 1, 1, 2, 4, 8), in proportion to the line's load (4 x 2^j steering gates), so every
-* node of every bit has the same fan-out; bits 0..2 carry cap_cmim line loads up to bit 3's, and
-* bits 0..5 cap_cmim on the pin up to bit 6's input load (each pin sees the same RC)
+* (k = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8), in proportion to the drawn line's load (its wire and
+* 4 x 2^j steering gates), so every node of every bit has about the same fan-out; bits 0..2
+* carry cap_cmim line loads up to bit 3's, and bits 0..5 cap_cmim on the pin up to bit 6's input
+* load (each pin sees the same RC)
 xi1n0 a0 f0 vss vss sg13_lv_nmos w=0.96u l=0.13u
 xi1p0 a0 f0 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
 xi2n0 b0 a0 vss vss sg13_lv_nmos w=0.96u l=0.13u

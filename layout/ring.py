@@ -45,15 +45,20 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   a row's inner-bit track reaches only its two middle strips. A dummy finger of the row's size at
   each end of every sink and tail row and of the reference row (gate and strips on vss).
 - The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
-  j's four inverters k_j = 1, 1, 1, 1, 2, 4, 8 times a unit, each column with its cap_cmim pin
-  load and, for bits 0 to 2, its two line loads) at the bottom; the bias block (mcp, the hv
+  j's four inverters k_j = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 times a unit, in proportion to each
+  drawn line's whole load, each column with its cap_cmim pin load and, for bits 0 to 2, its two
+  line loads, 8.4 um apart up the column) at the bottom; the bias block (mcp, the hv
   PMOS mirror pd/po1/po2, mdr, mrp over rpr, the follower mfl and its bias mbl) with the
   decouplings at the top: cdl, vdl's lv NMOS gate (150 fingers of 10 x 2 um in 5 rows of 30,
   72 x 65 um; drain, source and body on vss, each row's strips up to a vss rail on its substrate
   tie, each finger's gate contacted on a poly bar under its row with a Metal1 strap over it),
   and cgr (cap_cmim 25 um) and cgd (10 um) east of it; vdl down to the drivers on Metal5 west of
-  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6) join both
-  halves' lines.
+  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, 2.0 um apart) join both
+  halves' lines, with a vss Metal4 shield between every two of them over their whole height
+  (both ends on Metal1 rails to the tile spine), and the drivers' Metal2 bus to them has its
+  tracks 1.26 um apart with a vss track between every two: a fine line's load no longer depends
+  on what its neighbours do at a step (docs/failures/ring-fine-line-coupling.md; before, the
+  lines lay 0.7 um apart, 0.42 um on the bus, with up to 75 fF between two of them).
 - xp/xn (the injection nodes) are brought out at the ring's east edge, the side that faces the
   injector, on Metal5: xn's lane of stage 1 -> 2 goes on under stage 2's row (3.7 um above the
   centre line), xp's turns across the centre line and runs under stage 3's row (3.7 um below):
@@ -70,7 +75,8 @@ against analog/ring.sp of 07700a9 (the same devices as the schematic of c2b4bf3,
 are comments); `signoff run signoff/ring.toml -j 1`: lock, DRC clean, LVS matched, extraction
 capacitance only, ringx at the three corners, SIGNOFF PASS; the capacitances by layout/netcap.py
 on that run's netlist, every capacitor on the net, couplings included; extracted):
-- area 111677 um2 (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
+- area 111677 um2 (123990 with the strip's lines 2.0 um apart and shielded, c4aa8a8: `signoff run
+  signoff/ring.toml --only drc,lvs`, 2026-12-21, DRC clean, LVS matched) (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
   64129 before the new DAC), wiring 6972 fF (ring.wiring_fF; 6544 on d20621d: the gate array's
   straps and rails add 427 fF on vdl);
 - stage outputs, fF: xp 20.08, xn 18.87 (with the edge route), s2p 16.23, s2n 15.20, s3p 17.05,
@@ -83,7 +89,12 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
   the same on d20621d);
 - the bit lines (wiring only; their cap_cmim loads are devices), fF: f0p/f0n 156.8/154.1, f1p
   179.9/176.7, f2p 179.7/175.8, f3p 180.5/176.4, f4p 175.0/167.8, f5p 183.1/180.0, f6p
-  246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7 (all the same on d20621d); vdl 588.3
+  246.8/239.3 (up to 75 fF of it to the next bit's line); with the shields of c4aa8a8 (the
+  same netcap on `make layout`'s extraction, 2026-12-21): 103.0/105.0, 104.3/106.2, 107.7/108.6,
+  111.5/112.2, 126.9/124.6, 143.9/149.3, 213.7/220.9, of which 4.3 to 5.1 fF to another bit's
+  line (the steering rows' facing bars in the tiles, f_jp to f_(j+1)n) and the rest to vss and
+  to the bit's own complement; the pins f0..f6 1.4 to 2.9; gd 1668.7, 1647.4 with the shields
+  (all the same on d20621d); vdl 588.3
   (wiring only, the gate's own capacitance is the device's; 161.5 on d20621d);
 - ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
   bench ringx of `signoff run signoff/ring.toml`, or `signoff sim signoff/ring.toml ringx
@@ -910,7 +921,7 @@ CDL_W, CDL_L, CDL_M, CDL_ROWS = 10.0, 2.0, 150, 5
 CDL_PITCH = 13.0           # row pitch (um): active, vss rail with its tie, the next gate bar
 
 
-def decap(d, x0, y0, x_vss, x_vdl):
+def decap(d, x0, y0, x_vss, x_vdl, to_vdl=True):
     """xcdl in CDL_ROWS rows of CDL_M / CDL_ROWS fingers from (x0, y0) up: every strip up to its
     row's vss rail (Metal1 on a substrate tie, east to the tile's spine), every finger's gate down
     to a poly bar under the row with a contact under each finger and a Metal1 strap over them, the
@@ -938,10 +949,20 @@ def decap(d, x0, y0, x_vss, x_vdl):
         ybars.append((xe, yg))
     xe = ybars[0][0]
     d.vline('M3', xe, ybars[0][1] - 0.2, ybars[-1][1] + 0.2, 0.6)
-    for r in (1, 3):                           # two Metal3 wires on to vdl's spine
+    for r in ((1, 3) if to_vdl else ()):       # two Metal3 wires on to vdl's spine
         yg = ybars[r][1]
         d.hline('M3', xe, x_vdl + 0.2, yg, 0.3)
         d.stack(x_vdl, yg, 3, 4)
+    return xe, ybars[0][1], ybars[-1][1]
+
+
+# more of xcdl west of the strip: CDL_WEST blocks of CDL_M fingers, one above the other from the
+# main block's rows down (each its own CDL_ROWS rows), their vss rails on a Metal1 bar at their
+# west end down to the drivers' load rail, their gate bars on one Metal3 bar at their east end,
+# which the top block's two Metal3 wires take to vdl's spine over the main block
+CDL_WEST = 2
+X_CDLW = -80.0             # the west blocks' x0 from XD0
+CDL_BLOCK = CDL_PITCH * CDL_ROWS + 1.0
 
 
 def bias2(d, xvd, ytop):
@@ -1045,6 +1066,16 @@ def bias2(d, xvd, ytop):
     # (10 um) of cap_cmim east of it
     ym0 = yc + pw + 6.0
     decap(d, XD0 + 4.0, ym0 + 1.0, x_vss, xs_['vdl'])
+    if CDL_WEST:
+        xw0 = XD0 + X_CDLW
+        tops = []
+        for b in range(CDL_WEST):
+            tops.append(decap(d, xw0, ym0 + 1.0 - CDL_BLOCK * b, xw0 + 0.5, xs_['vdl'], to_vdl=b == 0))
+        xe_w = tops[0][0]
+        d.vline('M3', xe_w, tops[-1][1] - 0.2, tops[0][2] + 0.2, 0.6)
+        y_mvss = Y_VDDR + 28.0
+        d.vline('M1', xw0 - 0.45, y_mvss - 0.3, ym0 + 1.0 + CDL_PITCH * (CDL_ROWS - 1) + CDL_W + 1.6, 0.6)
+        d.hline('M1', xw0 - 0.75, XD0 + 0.3, y_mvss, 0.6)
     caps = [(XD0 + 91.0, ym0 + 2.0, 25.0, 'vgr'), (XD0 + 91.0, ym0 + 32.0, 10.0, 'gd')]
     for x, y, side, net in caps:
         (xt, yt), (xb_, yb_) = mim(d, x, y, side, y - 1.3)
