@@ -272,74 +272,74 @@ xcdl vss vdl vss vss sg13_lv_nmos w=10u l=2u m=450
 * 4 x 2^j steering gates), so every node of every bit has about the same fan-out; bits 0..2
 * carry cap_cmim line loads up to bit 3's, and bits 0..5 cap_cmim on the pin up to bit 6's input
 * load (each pin sees the same RC)
-xi1n0 a0 f0 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi1p0 a0 f0 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xi2n0 b0 a0 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi2p0 b0 a0 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xdpn0 f0p a0 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdpp0 f0p a0 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
-xdnn0 f0n b0 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdnp0 f0n b0 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
+xi1n0 a0 f0 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi1p0 a0 f0 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xi2n0 b0 a0 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi2p0 b0 a0 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xdpn0 f0p a0 vss vss sg13_lv_nmos w=4u l=0.13u
+xdpp0 f0p a0 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xdnn0 f0n b0 vss vss sg13_lv_nmos w=4u l=0.13u
+xdnp0 f0n b0 vdl vdl sg13_lv_pmos w=8u l=0.13u
 xcl0p f0p vss cap_cmim w=3.4u l=4.43u
 xcl0n f0n vss cap_cmim w=3.4u l=4.43u
-xci0 f0 vss cap_cmim w=1.62u l=1.62u
-xi1n1 a1 f1 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi1p1 a1 f1 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xi2n1 b1 a1 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi2p1 b1 a1 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xdpn1 f1p a1 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdpp1 f1p a1 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
-xdnn1 f1n b1 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdnp1 f1n b1 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
+xci0 f0 vss cap_cmim w=2.41u l=2.41u
+xi1n1 a1 f1 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi1p1 a1 f1 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xi2n1 b1 a1 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi2p1 b1 a1 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xdpn1 f1p a1 vss vss sg13_lv_nmos w=4u l=0.13u
+xdpp1 f1p a1 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xdnn1 f1n b1 vss vss sg13_lv_nmos w=4u l=0.13u
+xdnp1 f1n b1 vdl vdl sg13_lv_pmos w=8u l=0.13u
 xcl1p f1p vss cap_cmim w=3.4u l=3.71u
 xcl1n f1n vss cap_cmim w=3.4u l=3.71u
-xci1 f1 vss cap_cmim w=1.62u l=1.62u
-xi1n2 a2 f2 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi1p2 a2 f2 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xi2n2 b2 a2 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi2p2 b2 a2 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xdpn2 f2p a2 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdpp2 f2p a2 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
-xdnn2 f2n b2 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdnp2 f2n b2 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
+xci1 f1 vss cap_cmim w=2.41u l=2.41u
+xi1n2 a2 f2 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi1p2 a2 f2 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xi2n2 b2 a2 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi2p2 b2 a2 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xdpn2 f2p a2 vss vss sg13_lv_nmos w=4u l=0.13u
+xdpp2 f2p a2 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xdnn2 f2n b2 vss vss sg13_lv_nmos w=4u l=0.13u
+xdnp2 f2n b2 vdl vdl sg13_lv_pmos w=8u l=0.13u
 xcl2p f2p vss cap_cmim w=2.75u l=2.75u
 xcl2n f2n vss cap_cmim w=2.75u l=2.75u
-xci2 f2 vss cap_cmim w=1.62u l=1.62u
-xi1n3 a3 f3 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi1p3 a3 f3 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xi2n3 b3 a3 vss vss sg13_lv_nmos w=0.96u l=0.13u
-xi2p3 b3 a3 vdl vdl sg13_lv_pmos w=1.92u l=0.13u
-xdpn3 f3p a3 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdpp3 f3p a3 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
-xdnn3 f3n b3 vss vss sg13_lv_nmos w=1.6u l=0.13u
-xdnp3 f3n b3 vdl vdl sg13_lv_pmos w=3.2u l=0.13u
-xci3 f3 vss cap_cmim w=1.62u l=1.62u
-xi1n4 a4 f4 vss vss sg13_lv_nmos w=1.11u l=0.13u
-xi1p4 a4 f4 vdl vdl sg13_lv_pmos w=2.22u l=0.13u
-xi2n4 b4 a4 vss vss sg13_lv_nmos w=1.11u l=0.13u
-xi2p4 b4 a4 vdl vdl sg13_lv_pmos w=2.22u l=0.13u
-xdpn4 f4p a4 vss vss sg13_lv_nmos w=1.85u l=0.13u
-xdpp4 f4p a4 vdl vdl sg13_lv_pmos w=3.7u l=0.13u
-xdnn4 f4n b4 vss vss sg13_lv_nmos w=1.85u l=0.13u
-xdnp4 f4n b4 vdl vdl sg13_lv_pmos w=3.7u l=0.13u
-xci4 f4 vss cap_cmim w=1.48u l=1.48u
-xi1n5 a5 f5 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xi1p5 a5 f5 vdl vdl sg13_lv_pmos w=3u l=0.13u
-xi2n5 b5 a5 vss vss sg13_lv_nmos w=1.5u l=0.13u
-xi2p5 b5 a5 vdl vdl sg13_lv_pmos w=3u l=0.13u
-xdpn5 f5p a5 vss vss sg13_lv_nmos w=2.5u l=0.13u
-xdpp5 f5p a5 vdl vdl sg13_lv_pmos w=5u l=0.13u
-xdnn5 f5n b5 vss vss sg13_lv_nmos w=2.5u l=0.13u
-xdnp5 f5n b5 vdl vdl sg13_lv_pmos w=5u l=0.13u
-xci5 f5 vss cap_cmim w=1.3u l=1.3u
-xi1n6 a6 f6 vss vss sg13_lv_nmos w=2.4u l=0.13u
-xi1p6 a6 f6 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
-xi2n6 b6 a6 vss vss sg13_lv_nmos w=2.4u l=0.13u
-xi2p6 b6 a6 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
-xdpn6 f6p a6 vss vss sg13_lv_nmos w=4u l=0.13u
-xdpp6 f6p a6 vdl vdl sg13_lv_pmos w=8u l=0.13u
-xdnn6 f6n b6 vss vss sg13_lv_nmos w=4u l=0.13u
-xdnp6 f6n b6 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xci2 f2 vss cap_cmim w=2.41u l=2.41u
+xi1n3 a3 f3 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi1p3 a3 f3 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xi2n3 b3 a3 vss vss sg13_lv_nmos w=1.54u l=0.13u
+xi2p3 b3 a3 vdl vdl sg13_lv_pmos w=3.07u l=0.13u
+xdpn3 f3p a3 vss vss sg13_lv_nmos w=4u l=0.13u
+xdpp3 f3p a3 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xdnn3 f3n b3 vss vss sg13_lv_nmos w=4u l=0.13u
+xdnp3 f3n b3 vdl vdl sg13_lv_pmos w=8u l=0.13u
+xci3 f3 vss cap_cmim w=2.41u l=2.41u
+xi1n4 a4 f4 vss vss sg13_lv_nmos w=1.78u l=0.13u
+xi1p4 a4 f4 vdl vdl sg13_lv_pmos w=3.55u l=0.13u
+xi2n4 b4 a4 vss vss sg13_lv_nmos w=1.78u l=0.13u
+xi2p4 b4 a4 vdl vdl sg13_lv_pmos w=3.55u l=0.13u
+xdpn4 f4p a4 vss vss sg13_lv_nmos w=4.62u l=0.13u
+xdpp4 f4p a4 vdl vdl sg13_lv_pmos w=9.24u l=0.13u
+xdnn4 f4n b4 vss vss sg13_lv_nmos w=4.62u l=0.13u
+xdnp4 f4n b4 vdl vdl sg13_lv_pmos w=9.24u l=0.13u
+xci4 f4 vss cap_cmim w=2.26u l=2.26u
+xi1n5 a5 f5 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xi1p5 a5 f5 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
+xi2n5 b5 a5 vss vss sg13_lv_nmos w=2.4u l=0.13u
+xi2p5 b5 a5 vdl vdl sg13_lv_pmos w=4.8u l=0.13u
+xdpn5 f5p a5 vss vss sg13_lv_nmos w=6.24u l=0.13u
+xdpp5 f5p a5 vdl vdl sg13_lv_pmos w=12.48u l=0.13u
+xdnn5 f5n b5 vss vss sg13_lv_nmos w=6.24u l=0.13u
+xdnp5 f5n b5 vdl vdl sg13_lv_pmos w=12.48u l=0.13u
+xci5 f5 vss cap_cmim w=1.84u l=1.84u
+xi1n6 a6 f6 vss vss sg13_lv_nmos w=3.84u l=0.13u
+xi1p6 a6 f6 vdl vdl sg13_lv_pmos w=7.68u l=0.13u
+xi2n6 b6 a6 vss vss sg13_lv_nmos w=3.84u l=0.13u
+xi2p6 b6 a6 vdl vdl sg13_lv_pmos w=7.68u l=0.13u
+xdpn6 f6p a6 vss vss sg13_lv_nmos w=10u l=0.13u
+xdpp6 f6p a6 vdl vdl sg13_lv_pmos w=20u l=0.13u
+xdnn6 f6n b6 vss vss sg13_lv_nmos w=10u l=0.13u
+xdnp6 f6n b6 vdl vdl sg13_lv_pmos w=20u l=0.13u
 *
 * ---- band decoder: btk = vddh (unit k switched in) while the band code is k or less; each gate is
 * an hv NMOS pull-down network (conducts when the code exceeds k) under an rppd pull-up

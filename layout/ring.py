@@ -115,6 +115,7 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
   area and every capacitance above the same.
 """
 import argparse
+import math
 import os
 import sys
 
@@ -681,7 +682,7 @@ Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the 
 Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines), a track every
 YBP = 2.5                 # YBP um down
 Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
-DCOL, KCOL = 11.0, 7.0     # column pitch of a driver and of a decoder gate
+DCOL, KCOL = 14.5, 7.0     # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 
 
@@ -821,12 +822,12 @@ def pullup(d, x0, node_y):
 # the fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
 K2 = [3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8]
 # (name, input's y, unit NMOS w, unit PMOS w): i1 fj -> aj, i2 aj -> bj, dp aj -> fjp, dn bj -> fjn
-INV2 = [('i1', -136.9, 0.3, 0.6), ('i2', -136.1, 0.3, 0.6), ('dp', -136.1, 0.5, 1.0),
-        ('dn', -135.3, 0.5, 1.0)]
+INV2 = [('i1', -136.9, 0.48, 0.96), ('i2', -136.1, 0.48, 0.96), ('dp', -136.1, 1.25, 2.5),
+        ('dn', -135.3, 1.25, 2.5)]
 Y_A2, Y_B2 = -136.1, -135.3          # the aj and bj lines (Metal2)
 LINE_MIM2 = {0: (3.4, 4.43), 1: (3.4, 3.71), 2: (2.75, 2.75)}   # xcljp/xcljn: cap_cmim w x l (um)
 MIM_PITCH = 8.4                      # the loads' pitch up a column (TopMetal1 space)
-PIN_MIM2 = {0: 1.62, 1: 1.62, 2: 1.62, 3: 1.62, 4: 1.48, 5: 1.3}   # xcij
+PIN_MIM2 = {0: 2.41, 1: 2.41, 2: 2.41, 3: 2.41, 4: 2.26, 5: 1.84}   # xcij
 
 
 def mim(d, x, y, side, ytv, l=None):
@@ -857,11 +858,13 @@ def drivers2(d, ybus):
     for j, k in enumerate(K2):
         x0 = XD0 + DCOL * j
         xs = []
+        X = x0 + 0.6
         for i, (name, yg, un, up) in enumerate(INV2):
-            X = x0 + 0.6 + 2.6 * i
             wn, wp = un * k, up * k
-            ng = 2 if wp >= 4 else 1
-            wnf, wpf = wn / ng, wp / ng
+            # fingers: PMOS at most 4 um, NMOS at most 2 um a finger (the rows' heights)
+            ng = max(1, math.ceil(wp / 4.0 - 1e-9), math.ceil(wn / 2.0 - 1e-9))
+            wnf, wpf = round(wn / ng, 2), round(wp / ng, 2)      # a finger on the 10 nm grid
+            wn, wp = wnf * ng, wpf * ng                          # (analog/ring.sp the same)
             pl = 0.13 + 0.38
             d.place('pmos', X, Y_PTOP - wpf, w=um(wp), l=um(0.13), ng=ng)
             d.place('nmos', X, Y_NTOP - wnf, w=um(wn), l=um(0.13), ng=ng)
@@ -869,13 +872,17 @@ def drivers2(d, ybus):
                 d.vline('M1', X + 0.15 + pl * sg, Y_PTOP, Y_VDDR, 0.16)
                 d.vline('M1', X + 0.15 + pl * sg, Y_VSSR, Y_NTOP - wnf, 0.16)
             xdr = X + 0.15 + pl
-            d.vline('M1', xdr, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
+            for sg in range(1, ng + 1, 2):       # the drains (the inverter's output), joined
+                d.vline('M1', X + 0.15 + pl * sg, Y_NTOP, Y_PTOP - wpf, 0.16)
+            if ng > 2:
+                d.hline('M1', xdr - 0.08, X + 0.15 + pl * (ng if ng % 2 else ng - 1) + 0.08, Y_O1, 0.2)
             for f in range(ng):
                 gx = X + 0.34 + pl * f
                 d.box('GatPoly', gx, Y_NTOP + 0.1, gx + 0.13, Y_PTOP - wpf - 0.1)
             d.box('GatPoly', X - 0.35, yg - 0.15, X + 0.34 + pl * (ng - 1) + 0.13, yg + 0.15)
             d.pcont(X - 0.2, yg)
             xs.append((X - 0.2, xdr))
+            X += max(2.6, pl * ng + 1.6)
         (g1, a), (g2, b), (g3, fp), (g4, fn) = xs
         d.label('M1', g1, INV2[0][1], 'f%d' % j)
         d.stack(a, Y_A2, 1, 2)
