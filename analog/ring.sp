@@ -75,26 +75,36 @@
 *   bit, so every uk node sits at the same voltage (Vgs 0.78 V at tt, 0.83 V at slow at 1.6 uA);
 *   w=0.3u, not 0.5u, for less charge on the lines.
 * - Fine-bit drivers: lv, l=0.13u, PMOS bodies on vdl; in bit j every inverter is k_j times a unit
-*   (input inverter and second inverter NMOS 0.3u / PMOS 0.6u, line drivers NMOS 0.5u / PMOS 1u),
-*   k = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 for bits 0..6: k_j in proportion to the whole load of the
-*   drawn line (docs/failures/ring-fine-line-coupling.md), so that every line of the drawn ring
-*   crosses at the same time. Estimated loads a line (the drawn ring's extraction, fF, p / n;
-*   not in this file, which holds no wire): wire 103 / 105 (bit 0), 104 / 106, 108 / 109, 112 /
-*   112, 127 / 125, 144 / 149, 214 / 221 (bit 6), of which the line's coupling to its own
-*   complement (9 fF at bit 0 to 58 fF at bit 6) counts twice at each step; the steering gates
-*   about 0.45 fF each (0.65 of a grounded gate, since a conducting switch's source follows it),
-*   4 x 2^j of them; the line loads below. With the wire, a line carries 42 to 47 fF a unit of
-*   its driver. The wire of bits 0..3 is nearly the same (every line runs the strip's whole
-*   height and across all four tiles), so their drivers are equal and bits 0..2 carry square or
-*   near-square cap_cmim line loads (3.4u x 4.43u, 3.4u x 3.71u, 2.75u x 2.75u, on fjp and fjn
-*   each: about 23, 20 and 12 fF) up to bit 3's 32 gates. Bits 0..5 carry a cap_cmim on the pin
-*   (1.62u for bits 0..3, 1.48u, 1.3u: the kit's least MIM area) so that every pin sees about
-*   the input load of bit 6 (its pin wire 1.4 fF, the others' 2.5 fF) and crosses vdd/2 at the
-*   same time (33 to 35 ps after its edge starts with the bench's 1 kohm, extracted). No dummies
-*   on the inner nodes: they held most of a step's charge
-*   (docs/failures/ring-fine-dac-local-domain.md, 3a). Before these sizes (k = 1, 1, 1, 1, 2, 4, 8,
-*   sized on the gates alone), the drawn ring's bit 6 crossed 50 to 180 ps before the others and
-*   the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast (63 -> 64).
+*   (input inverter and second inverter NMOS 0.48u / PMOS 0.96u, line drivers NMOS 1.25u / PMOS
+*   2.5u; each width rounded to a 10 nm finger as the layout draws it), k = 3.2, 3.2, 3.2, 3.2,
+*   3.7, 5.0, 8 for bits 0..6.
+*   Why k: k_j in proportion to the whole load of the drawn line
+*   (docs/failures/ring-fine-line-coupling.md), so that every line of the drawn ring crosses at
+*   the same time. Estimated loads a line (the drawn ring's extraction, fF, p / n; not in this
+*   file, which holds no wire): wire 103 / 105 (bit 0), 104 / 106, 108 / 109, 112 / 112, 127 /
+*   125, 144 / 149, 214 / 221 (bit 6), of which the line's coupling to its own complement (9 fF
+*   at bit 0 to 58 fF at bit 6) counts twice at each step; the steering gates about 0.45 fF each
+*   (0.65 of a grounded gate, since a conducting switch's source follows it), 4 x 2^j of them; the
+*   line loads below. With the wire, a line carries 42 to 47 fF a unit of k. The wire of bits
+*   0..3 is nearly the same (every line runs the strip's whole height and across all four
+*   tiles), so their drivers are equal and bits 0..2 carry square or near-square cap_cmim line
+*   loads (3.4u x 4.43u, 3.4u x 3.71u, 2.75u x 2.75u, on fjp and fjn each: about 23, 20 and 12
+*   fF) up to bit 3's 32 gates.
+*   Why the unit: at a crossing both gates of a pair sit near vdl / 2, the unit's drain falls
+*   (the pair cannot hold it at vdl - Vgs) and the tails lose the DAC's current for as long as the
+*   lines take; with the first unit (line driver 0.5u / 1u) the drawn lines took about three
+*   times the schematic's edge, the drains of the units fell from 0.31 to 0.18 V at slow and the
+*   kick bench gave 0.035 UI at slow even with vdl held by an ideal source (diagnosis). At 2.5
+*   times that unit (the input and second inverters 1.6 times, so the inner nodes keep a fan-out
+*   of about 3) the drains dip to 0.24 V (the schematic's 0.25 V with the first unit).
+*   Bits 0..5 carry a cap_cmim on the pin (2.41u for bits 0..3, 2.26u, 1.84u) so that every pin
+*   sees about the input load of bit 6 (its pin wire 1.4 fF, the others' 2.5 fF; one input unit
+*   about 2.1 fF) and crosses vdd/2 at the same time (37 to 40 ps after its edge starts with the
+*   bench's 1 kohm, extracted). No dummies on the inner nodes: they held most of a step's charge
+*   (docs/failures/ring-fine-dac-local-domain.md, 3a). Before these sizes (k = 1, 1, 1, 1, 2, 4, 8
+*   of the first unit, sized on the gates alone), the drawn ring's bit 6 crossed 50 to 180 ps
+*   before the others and the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast
+*   (63 -> 64).
 * - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
 *   pd stays high at slow); mdr hv NMOS 3.4u/4u m=10 with 150 fF on gd; mrp and mfl hv NMOS
 *   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the

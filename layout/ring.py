@@ -46,12 +46,17 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   each end of every sink and tail row and of the reference row (gate and strips on vss).
 - The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
   j's four inverters k_j = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 times a unit, in proportion to each
-  drawn line's whole load, each column with its cap_cmim pin load and, for bits 0 to 2, its two
-  line loads, 8.4 um apart up the column) at the bottom; the bias block (mcp, the hv
+  drawn line's whole load, side by side in a 14.5 um column, each in as many fingers as its
+  widths need (PMOS at most 4 um, NMOS 2 um a finger; bit 6's line drivers 5), its drains joined
+  on Metal1; each column with its cap_cmim pin load and, for bits 0 to 2, its two line loads,
+  8.4 um apart up the column) at the bottom; the bias block (mcp, the hv
   PMOS mirror pd/po1/po2, mdr, mrp over rpr, the follower mfl and its bias mbl) with the
-  decouplings at the top: cdl, vdl's lv NMOS gate (150 fingers of 10 x 2 um in 5 rows of 30,
-  72 x 65 um; drain, source and body on vss, each row's strips up to a vss rail on its substrate
-  tie, each finger's gate contacted on a poly bar under its row with a Metal1 strap over it),
+  decouplings at the top: cdl, vdl's lv NMOS gate (450 fingers of 10 x 2 um: a block of 150 in
+  5 rows of 30, 72 x 65 um, and two more blocks west of it, one above the other (CDL_WEST); drain,
+  source and body on vss, each row's strips up to a vss rail on its substrate tie, the west
+  blocks' rails on a Metal1 bar down to the drivers' load rail, each finger's gate contacted on a
+  poly bar under its row with a Metal1 strap over it, the west blocks' gate bars on one Metal3
+  bar),
   and cgr (cap_cmim 25 um) and cgd (10 um) east of it; vdl down to the drivers on Metal5 west of
   the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, 2.0 um apart) join both
   halves' lines, with a vss Metal4 shield between every two of them over their whole height
@@ -75,8 +80,9 @@ against analog/ring.sp of 07700a9 (the same devices as the schematic of c2b4bf3,
 are comments); `signoff run signoff/ring.toml -j 1`: lock, DRC clean, LVS matched, extraction
 capacitance only, ringx at the three corners, SIGNOFF PASS; the capacitances by layout/netcap.py
 on that run's netlist, every capacitor on the net, couplings included; extracted):
-- area 111677 um2 (123990 with the strip's lines 2.0 um apart and shielded, c4aa8a8: `signoff run
-  signoff/ring.toml --only drc,lvs`, 2026-12-21, DRC clean, LVS matched) (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
+- area 111677 um2 (123990 with the strip's lines 2.0 um apart and shielded, c4aa8a8; 157460 with
+  the two west blocks of cdl, 5203d67; 168010 with the 14.5 um driver columns, b9f7ec5; each
+  `signoff run signoff/ring.toml --only drc,lvs`, 2026-12-21, DRC clean, LVS matched) (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
   64129 before the new DAC), wiring 6972 fF (ring.wiring_fF; 6544 on d20621d: the gate array's
   straps and rails add 427 fF on vdl);
 - stage outputs, fF: xp 20.08, xn 18.87 (with the edge route), s2p 16.23, s2n 15.20, s3p 17.05,
@@ -967,7 +973,7 @@ def decap(d, x0, y0, x_vss, x_vdl, to_vdl=True):
 # main block's rows down (each its own CDL_ROWS rows), their vss rails on a Metal1 bar at their
 # west end down to the drivers' load rail, their gate bars on one Metal3 bar at their east end,
 # which the top block's two Metal3 wires take to vdl's spine over the main block
-CDL_WEST = 2
+CDL_WEST = 2               # 2 x 150 more fingers: 108 pF in all (analog/ring.sp says why)
 X_CDLW = -80.0             # the west blocks' x0 from XD0
 CDL_BLOCK = CDL_PITCH * CDL_ROWS + 1.0
 

@@ -45,34 +45,57 @@ unless a run says schematic.
    28 ps early at tt, 38 at slow. From that run's slope (about 4.2 ps per fF a unit) k = 3.2 for
    bits 0..3, 3.7 for bit 4, 5.0 for bit 5.
 
-## The fix (analog/ring.sp and layout/ring.py alike; DRC clean, LVS matched:
-`signoff run signoff/ring.toml --only drc,lvs`)
-- Shields as in 2.
-- k = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 (input and second inverter NMOS 0.3u k / PMOS 0.6u k, line
-  drivers 0.5u k / 1u k): bits 0..3 NMOS 0.96u / 1.6u, PMOS 1.92u / 3.2u; bit 4 1.11u / 1.85u,
-  2.22u / 3.7u; bit 5 1.5u / 2.5u, 3u / 5u; bit 6 unchanged.
-- Line loads (cap_cmim, on fjp and fjn each): bit 0 3.4u x 4.43u, bit 1 3.4u x 3.71u, bit 2 2.75u
-  square, bits 3..6 none (bits 0..2 up to bit 3's line: about 23, 20 and 12 fF). The loads of a
-  column stand 8.4 um apart (TopMetal1 space) and are 3.4 um wide at most (the Metal4 riser of
-  the next line beside them).
-- Pin loads (cap_cmim, square): 1.62u (bits 0..3), 1.48u (bit 4), 1.3u (bit 5; the kit's least
-  MIM is 1.3 um2), so each pin's whole load stays near bit 6's input (the inverters' inputs grew).
-- Extracted lines after, fF (p / n): bit 0 103.0 / 105.0, bit 1 104.3 / 106.2, bit 2 107.7 / 108.6,
-  bit 3 111.5 / 112.2, bit 4 126.9 / 124.6, bit 5 143.9 / 149.3, bit 6 213.7 / 220.9 (wiring only;
-  the cap_cmim loads are devices); pins 1.4 to 2.6; gd 1647.4 (its coupling to the lines 2.5 fF
-  at most, from f0n, and 4.3 from f5p in the tiles).
-- Crossings after (ring_step_x_tb; ps; bits 0..6 at 63 -> 64 and at 64 -> 63; bits 1..4 at
-  79 -> 81 and 81 -> 79):
+## The lines lined up (c4aa8a8), and the kick still missed
+State of c4aa8a8: the shields as in 2; k = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 of the first unit
+(line driver NMOS 0.5u / PMOS 1u, inverters 0.3u / 0.6u); line loads (cap_cmim, fjp and fjn each)
+bit 0 3.4u x 4.43u, bit 1 3.4u x 3.71u, bit 2 2.75u square (bits 0..2 up to bit 3's line, about 23,
+20 and 12 fF); pin loads 1.62u (bits 0..3), 1.48u, 1.3u (the kit's least MIM, 1.3 um2). Lines,
+fF (p / n): 103.0 / 105.0, 104.3 / 106.2, 107.7 / 108.6, 111.5 / 112.2, 126.9 / 124.6, 143.9 /
+149.3, 213.7 / 220.9 (bits 0..6, wiring only); pins 1.4 to 2.6; gd 1647.4. Crossings (ps; bits
+0..6 at 63 -> 64 and 64 -> 63, bits 1..4 at 79 -> 81 and 81 -> 79):
   tt 263 264 263 262 263 263 259; 274 276 275 274 274 274 275; 297 299 293 280; 287 289 283 297
   slow 343 345 343 340 341 341 340; 366 368 366 362 364 362 359; 396 397 387 375; 388 390 380 395
   fast 209 210 210 210 211 211 207; 214 216 216 216 217 217 220; 231 233 229 220; 222 224 221 232
-  Every line within 5 ps at 63 -> 64, 9 ps at 64 -> 63; at 79 <-> 81 bit 4 leads by up to 19 ps
-  (79 -> 81) and lags by up to 15 ps (81 -> 79): the facing bars in the tiles (f3p-f4n 4.8 fF)
-  still couple, not shielded. Pins 33 to 35 ps.
-- The schematic (no wire) with these sizes (`scripts/devsim benches/blocks/ring_step_tb.sp tt`):
-  bits 0..3 142 to 153 ps, bit 4 153, bit 5 166, bit 6 175 (63 -> 64) and 181 (64 -> 63): on the
-  schematic bit 6 now crosses 22 to 35 ps after the small bits, since its wire (about 100 fF more
-  than bits 0..3's a line) is not there.
+The kick bench at slow (`make kick KICK_CORNERS=slow`): code_kick_ui 0.0688 UI, 64 -> 63 0.0664
+(the wrong way) and 63 -> 64 0.0688 (overshoot); 92 <-> 91 and 88 <-> 87 at most 0.0017. Both
+7-bit steps moved the phase the way of a faster ring first: not a skew (that would push the two
+directions opposite ways). Two causes, told apart by hand runs of that bench's 64 -> 63 -> 64
+deck (its cells.spice edited in a scratch copy; phases and kicks by the bench's own functions):
+- The rail: on the drawn ring a 7-bit step draws about 1.6 pC from vdl (the rising lines' wire,
+  some 1.1 pF, with gates, loads and drivers), where the schematic's 0.45 pC sized the 36 pF of
+  lv gate: the extracted rail fell 47 mV a step at slow (1.175 -> 1.129 V, 1.087 V after the next;
+  ring_step_x_tb with vdl measured). With vdl held by an ideal source (diagnosis only): 0.035 UI;
+  with 72 pF more on vdl (an ideal capacitor, diagnosis): 0.045 UI.
+- The crossing: at a crossing both gates of a pair sit near vdl / 2 and the unit's drain falls:
+  u16 0.307 -> 0.175 V at slow on the drawn ring, 0.305 -> 0.248 V on the schematic; the tails lose
+  the DAC current while the lines cross, and the drawn lines, at 42 to 47 fF a unit of driver
+  where the schematic's carried 14 fF, cross about three times as slowly.
 
-## Kick bench on the extraction (`make kick KICK_CORNERS=C`)
-(figures below)
+## The fix (analog/ring.sp and layout/ring.py alike; DRC clean, LVS matched at each commit:
+`signoff run signoff/ring.toml --only drc,lvs`)
+- Shields as in 2 (c4aa8a8).
+- vdl's lv NMOS gate 36 -> 108 pF (m = 150 -> 450: two more blocks of 150 fingers west of the
+  bias block; 5203d67): the rail falls 16 mV a step at slow (1.174 -> 1.157 V). Kick at slow on
+  5203d67: 0.0454 UI (64 -> 63 0.0454, 63 -> 64 0.0444; the other steps at most 0.0011).
+- The drivers' unit 2.5 times (line drivers NMOS 1.25u / PMOS 2.5u, the input and second
+  inverters 1.6 times, 0.48u / 0.96u, so that the inner nodes keep a fan-out of about 3), k as in
+  c4aa8a8; up to 5 fingers a device, driver columns 14.5 um (b9f7ec5). The same scaled into the
+  extracted netlist by hand (diagnosis, with the 108 pF): 64 -> 63 0.0000, 63 -> 64 0.0005 UI at
+  slow. Pin loads 2.41u (bits 0..3), 2.26u, 1.84u for the larger inputs.
+- Crossings of b9f7ec5 (ring_step_x_tb; as above):
+  tt 198 198 198 197 200 197 191; 198 199 198 198 200 199 197; 208 209 207 200; 201 202 200 211
+  slow 247 248 247 246 249 244 241; 254 255 254 253 255 253 244; 262 262 259 256; 258 259 256 265
+  fast 163 164 164 164 166 164 158; 161 162 162 162 163 163 165; 171 171 170 163; 163 164 163 173
+  within 6 ps at 63 -> 64 and 11 ps at 64 -> 63 at every corner (bit 6 the earliest but at fast
+  64 -> 63); 79 <-> 81 bit 4 up to 9 ps early and 10 ps late (the tiles' facing bars, f3p-f4n
+  4.8 fF, not shielded). Pins 37 to 40 ps. u16 dips to 0.239 V at slow (0.306 before the step),
+  vdl falls 18 mV.
+- Area: 111677 um2 before, 168010 um2 now (shields and 2.0 um line pitch 123990, the decoupling
+  157460, the driver columns 168010).
+- The schematic (no wire) with the sizes of c4aa8a8 (`scripts/devsim benches/blocks/ring_step_tb.sp
+  tt`): bits 0..3 142 to 153 ps, bit 4 153, bit 5 166, bit 6 175 (63 -> 64) and 181 (64 -> 63):
+  on the schematic bit 6 crosses 22 to 35 ps after the small bits, since its wire (about 100 fF
+  more than bits 0..3's a line) is not there. Not rerun with b9f7ec5's sizes; the kick bench was
+  not run on the schematic with the new sizes.
+
+## Kick bench on the extraction (`make kick KICK_CORNERS=C`, b9f7ec5)
