@@ -187,6 +187,26 @@
 *   0); on the 9.6 pF rail decoupling of before it was 0.0172 UI (63 -> 64). The bound is 0.02.
 *   With tests/faults/ring_dac_bit6_driver.patch (on that earlier rail, tt): 0.1648 UI.
 *
+* Measured with the present sizes on the drawn ring (extracted: `make layout` of b9f7ec5, Magic,
+* capacitance only, parallel fingers merged; ngspice, 2026-12-21):
+*   Line crossings (`scripts/devsim benches/blocks/ring_step_x_tb.sp CORNER`, ps after the step's
+*   start; 63 -> 64 and 64 -> 63, bits 0..6): tt 197..200 and 191 (bit 6), 198..200 and 197;
+*   slow 244..249 and 241, 253..255 and 244; fast 163..166 and 158, 161..163 and 165; at 79 <-> 81
+*   bit 4 up to 9 ps before and 10 ps after bits 1..3. Pins cross vdd/2 37 to 40 ps after the edge.
+*   Rail and drains at slow (the same deck with vdl and u16 measured): vdl 1.174 V, 18 mV less
+*   after a 7-bit step; u16 0.306 V, 0.239 V at its lowest during the crossing.
+*   Code kick (`make kick KICK_CORNERS=C`, the kick bench on the configuration `make kick` writes;
+*   extracted ring and injector): slow, band 7: code_kick_ui 0.0011 UI (92 <-> 91: 0.0011, 0;
+*   88 <-> 87: 0.0010, 0; 64 <-> 63: 0, 0.0005); fast, band 4: 0.0012 UI (80 <-> 79: 0.0012,
+*   0.0007; 64 <-> 63: 0, 0; 56 <-> 55: 0.0004, 0.0009); tt, band 6: 0.0004 UI (64 <-> 63: 0,
+*   0; 56 <-> 55: 0.0004, 0). The bound is 0.02.
+*   The DAC's mismatch (`signoff sim signoff/emilc.toml dacmm --corner tt`, its DC part on this
+*   schematic): dac_match 0.2793 %, 0 of 100 samples non-monotonic. ringx (`signoff sim
+*   signoff/ring.toml ringx --corner C`): slow 3.395 GHz (this layout), tt 3.8143 and fast 4.3642
+*   GHz (the layout of c4aa8a8, the same stages; fine 127 holds the lines still).
+*   Not run with these sizes: the kick bench on the schematic, the kick at 0 C and 105 C and with
+*   mismatch, bench tune (the stages, their loads and the DAC's DC currents did not change).
+*
 * Measured with the fine DAC of 61ce66c (rppd level shifters), kept for the band plan:
 * Measured (schematic, ngspice; bench tune: the ring in its loop loads, biased by the bandgap, at
 * the sampled codes that bench runs in CI, every band monotonic at them; runs signoff sim

@@ -99,3 +99,18 @@ deck (its cells.spice edited in a scratch copy; phases and kicks by the bench's 
   not run on the schematic with the new sizes.
 
 ## Kick bench on the extraction (`make kick KICK_CORNERS=C`, b9f7ec5)
+Each step's kick (UI; the larger of overshoot and wrong-way move):
+- slow, band 7 (PRE 16, HOLD 9): 92 -> 91 0.0011, 91 -> 92 0, 88 -> 87 0.0010, 87 -> 88 0,
+  64 -> 63 0, 63 -> 64 0.0005; code_kick_ui 0.0011 (0.0688 on c4aa8a8, 0.0454 on 5203d67).
+- fast, band 4 (PRE 12, HOLD 7): 80 -> 79 0.0012, 79 -> 80 0.0007, 64 -> 63 0, 63 -> 64 0,
+  56 -> 55 0.0004, 55 -> 56 0.0009; code_kick_ui 0.0012.
+- tt, band 6 (PRE 12, HOLD 7): 64 -> 63 0, 63 -> 64 0, 56 -> 55 0.0004, 55 -> 56 0;
+  code_kick_ui 0.0004.
+Bound 0.02 UI: met at the three corners on the drawn ring. Not run: the kick on the schematic
+with these sizes, at 0 C and 105 C, with mismatch; bench tune (nothing that sets a frequency
+changed: ringx at slow 3.395 GHz before and after, the DAC's DC currents the same, dacmm 0.2793 %
+and 0 of 100 non-monotonic at tt).
+
+The fault tests/faults/ring_dac_bit6_driver.patch (bit 6's line drivers at one unit) on a copy
+of the tree: DRC clean, LVS matched, bit 6's lines 367 / 380 ps after the others' at 63 <-> 64
+(ring_step_x_tb, tt, extracted); the kick bench was not run with it.
