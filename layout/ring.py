@@ -45,15 +45,25 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   a row's inner-bit track reaches only its two middle strips. A dummy finger of the row's size at
   each end of every sink and tail row and of the reference row (gate and strips on vss).
 - The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
-  j's four inverters k_j = 1, 1, 1, 1, 2, 4, 8 times a unit, each column with its cap_cmim pin
-  load and, for bits 0 to 2, its two line loads) at the bottom; the bias block (mcp, the hv
+  j's four inverters k_j = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 times a unit, in proportion to each
+  drawn line's whole load, side by side in a 14.5 um column, each in as many fingers as its
+  widths need (PMOS at most 4 um, NMOS 2 um a finger; bit 6's line drivers 5), its drains joined
+  on Metal1; each column with its cap_cmim pin load and, for bits 0 to 2, its two line loads,
+  8.4 um apart up the column) at the bottom; the bias block (mcp, the hv
   PMOS mirror pd/po1/po2, mdr, mrp over rpr, the follower mfl and its bias mbl) with the
-  decouplings at the top: cdl, vdl's lv NMOS gate (150 fingers of 10 x 2 um in 5 rows of 30,
-  72 x 65 um; drain, source and body on vss, each row's strips up to a vss rail on its substrate
-  tie, each finger's gate contacted on a poly bar under its row with a Metal1 strap over it),
+  decouplings at the top: cdl, vdl's lv NMOS gate (450 fingers of 10 x 2 um: a block of 150 in
+  5 rows of 30, 72 x 65 um, and two more blocks west of it, one above the other (CDL_WEST); drain,
+  source and body on vss, each row's strips up to a vss rail on its substrate tie, the west
+  blocks' rails on a Metal1 bar down to the drivers' load rail, each finger's gate contacted on a
+  poly bar under its row with a Metal1 strap over it, the west blocks' gate bars on one Metal3
+  bar),
   and cgr (cap_cmim 25 um) and cgd (10 um) east of it; vdl down to the drivers on Metal5 west of
-  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6) join both
-  halves' lines.
+  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, 2.0 um apart) join both
+  halves' lines, with a vss Metal4 shield between every two of them over their whole height
+  (both ends on Metal1 rails to the tile spine), and the drivers' Metal2 bus to them has its
+  tracks 1.26 um apart with a vss track between every two: a fine line's load no longer depends
+  on what its neighbours do at a step (docs/failures/ring-fine-line-coupling.md; before, the
+  lines lay 0.7 um apart, 0.42 um on the bus, with up to 75 fF between two of them).
 - xp/xn (the injection nodes) are brought out at the ring's east edge, the side that faces the
   injector, on Metal5: xn's lane of stage 1 -> 2 goes on under stage 2's row (3.7 um above the
   centre line), xp's turns across the centre line and runs under stage 3's row (3.7 um below):
@@ -70,7 +80,9 @@ against analog/ring.sp of 07700a9 (the same devices as the schematic of c2b4bf3,
 are comments); `signoff run signoff/ring.toml -j 1`: lock, DRC clean, LVS matched, extraction
 capacitance only, ringx at the three corners, SIGNOFF PASS; the capacitances by layout/netcap.py
 on that run's netlist, every capacitor on the net, couplings included; extracted):
-- area 111677 um2 (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
+- area 111677 um2 (123990 with the strip's lines 2.0 um apart and shielded, c4aa8a8; 157460 with
+  the two west blocks of cdl, 5203d67; 168010 with the 14.5 um driver columns, b9f7ec5; each
+  `signoff run signoff/ring.toml --only drc,lvs`, 2026-12-21, DRC clean, LVS matched) (ring.area_um2; the same with the four 40 um cap_cmim on vdl of d20621d,
   64129 before the new DAC), wiring 6972 fF (ring.wiring_fF; 6544 on d20621d: the gate array's
   straps and rails add 427 fF on vdl);
 - stage outputs, fF: xp 20.08, xn 18.87 (with the edge route), s2p 16.23, s2n 15.20, s3p 17.05,
@@ -83,7 +95,12 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
   the same on d20621d);
 - the bit lines (wiring only; their cap_cmim loads are devices), fF: f0p/f0n 156.8/154.1, f1p
   179.9/176.7, f2p 179.7/175.8, f3p 180.5/176.4, f4p 175.0/167.8, f5p 183.1/180.0, f6p
-  246.8/239.3; the pins f0..f6 1.4 to 2.9; gd 1668.7 (all the same on d20621d); vdl 588.3
+  246.8/239.3 (up to 75 fF of it to the next bit's line); with the shields of c4aa8a8 (the
+  same netcap on `make layout`'s extraction, 2026-12-21): 103.0/105.0, 104.3/106.2, 107.7/108.6,
+  111.5/112.2, 126.9/124.6, 143.9/149.3, 213.7/220.9, of which 4.3 to 5.1 fF to another bit's
+  line (the steering rows' facing bars in the tiles, f_jp to f_(j+1)n) and the rest to vss and
+  to the bit's own complement; the pins f0..f6 1.4 to 2.9; gd 1668.7, 1647.4 with the shields
+  (all the same on d20621d); vdl 588.3
   (wiring only, the gate's own capacitance is the device's; 161.5 on d20621d);
 - ringx (band 7 fine 127, the ring alone in its loop loads, the extraction of the layout named;
   bench ringx of `signoff run signoff/ring.toml`, or `signoff sim signoff/ring.toml ringx
@@ -95,6 +112,13 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
   2026-12-21): tt 3.7918, slow 3.3819 GHz; of df4f7b1 (before the mirror images and the edge
   route; 2026-12-21): tt 3.9237 GHz; of aeb01b4 (2026-12-20): tt 3.9742, slow 3.5269, fast
   4.5303 GHz.
+- The fine lines on this layout (b9f7ec5; extracted; 2026-12-21): every line of every bit crosses
+  within 6 ps of the others at 63 -> 64 and 11 ps at 64 -> 63 at tt, slow and fast
+  (`scripts/devsim benches/blocks/ring_step_x_tb.sp C`); ringx slow 3.395 GHz (`signoff sim
+  signoff/ring.toml ringx --corner slow`); the kick bench (`make kick KICK_CORNERS=C`) 0.0004 UI at tt,
+  0.0011 UI at slow and 0.0012 UI at fast (docs/failures/ring-fine-line-coupling.md). With
+  tests/faults/ring_dac_bit6_driver.patch on a copy of the tree: DRC clean, LVS matched, bit 6's
+  lines 367 / 380 ps after the others' (tt).
 - The fault patches that touch this script (tests/faults/ring_band_switch_length.patch,
   ring_band6_decoder.patch, ring_dac_bit6_driver.patch), each on a clean copy of the tree with
   the patch applied: DRC clean and LVS matched against the patched schematic (`signoff run
@@ -104,6 +128,7 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
   area and every capacitance above the same.
 """
 import argparse
+import math
 import os
 import sys
 
@@ -655,10 +680,11 @@ TRANS = {1: db.DCplxTrans(1, 0, False, -WT, 0), 2: db.DCplxTrans(1, 180, True, W
          3: db.DCplxTrans(1, 180, False, WT, 0), 4: db.DCplxTrans(1, 0, True, -WT, 0)}
 # stage k's (s_p, s_n) nets
 OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
-XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every 0.7 um to the left
+XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every XVP um to the left
+XVP = 2.0
 VNETS = ['ib', 'gd'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
         ['bt%d' % i for i in range(7)]
-XV = {n: XV0 - 0.7 * k for k, n in enumerate(VNETS)}
+XV = {n: XV0 - XVP * k for k, n in enumerate(VNETS)}
 Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
 Y_VDDR = -128.2            # drivers' vddh rail (Metal1 on n-taps)
 Y_NTOP = -138.0            # top of the drivers' and decoder's NMOS actives
@@ -666,9 +692,10 @@ Y_PTOP = -129.6            # top of the drivers' PMOS actives
 Y_VSSR = -141.5            # their vss rail
 Y_FP = -140.3              # fine-bit inputs f0..f6 (poly contacts over the vss rail, on Metal1)
 Y_CIN = [-137.6, -137.15, -136.7]   # c0, c1, c2 input tracks (Metal2) over the decoder's NMOS
-Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines)
+Y_BUS0 = -144.4            # output bus (Metal2, east to the strip's vertical lines), a track every
+YBP = 2.5                 # YBP um down
 Y_G1, Y_G2, Y_O1, Y_J = -136.9, -135.3, -134.2, -135.6
-DCOL, KCOL = 11.0, 7.0     # column pitch of a driver and of a decoder gate
+DCOL, KCOL = 14.5, 7.0     # column pitch of a driver and of a decoder gate
 XD0 = XV[VNETS[-1]] - 2.0 - 7 * DCOL - 7 * KCOL
 
 
@@ -739,7 +766,7 @@ def draw_top(ly, tile, ytop):
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
     for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd')]):
-        ybus[n] = Y_BUS0 - 0.42 * m
+        ybus[n] = Y_BUS0 - YBP * m
     for n, x in XV.items():
         ys = [y for (nn, lay, y) in LINES if nn == n]
         ylo = min(ybus.get(n, Y_BUS0 + 1.0 if n == 'ib' else -max(ys)), -max(ys))
@@ -752,6 +779,24 @@ def draw_top(ly, tile, ytop):
             for yy in (y, -y):
                 d.hline(lay, x - 0.2, -WT, yy, 0.3 if lay == 'M3' else 0.2)
                 d.stack(x, yy, 2 if lay == 'M2' else 3, 4, skip=(2,) if lay == 'M2' else ())
+    # ---- shields on vss between the strip's lines: a Metal4 line between every two vertical
+    # lines, over their whole height, its ends down to Metal1 rails to the tile spine; a Metal2
+    # track between every two bus tracks (and beyond the outer ones), its east end down on the
+    # spine. Without them a fine line's load depended on what its neighbours did at a step
+    # (up to 75 fF between two lines next to each other), so no trim of the lines could hold at
+    # every carry (docs/failures/ring-fine-line-coupling.md)
+    ysh = max(abs(y) for (n, lay, y) in LINES) + 1.2
+    xsh = [XV0 - XVP * (k + 0.5) for k in range(len(VNETS) - 1)]
+    for x in xsh:
+        d.vline('M4', x, -ysh - 0.19, ysh + 0.19, 0.3)
+        for s in (1, -1):
+            d.stack(x, s * ysh, 1, 4)
+    for s in (1, -1):
+        d.hline('M1', min(xsh) - 0.3, -WT + X_SPINE, s * ysh, 0.5)
+    for m in range(len(ybus) + 1):
+        y = Y_BUS0 + YBP / 2 - YBP * m
+        d.hline('M2', XD0, -WT + X_SPINE + 0.19, y, 0.2)
+        d.stack(-WT + X_SPINE, y, 1, 2)
     # ---- reference mref (10 tail units, drain = gate = ib) beside the ib line, under tile 4
     xm = -WT + 10.0
     ym = -ytop - 6.0
@@ -788,27 +833,29 @@ def pullup(d, x0, node_y):
 
 
 # the fine-bit drivers: lv CMOS on vdl, bit j's four inverters k_j times a unit
-K2 = [1, 1, 1, 1, 2, 4, 8]
+K2 = [3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8]
 # (name, input's y, unit NMOS w, unit PMOS w): i1 fj -> aj, i2 aj -> bj, dp aj -> fjp, dn bj -> fjn
-INV2 = [('i1', -136.9, 0.3, 0.6), ('i2', -136.1, 0.3, 0.6), ('dp', -136.1, 0.5, 1.0),
-        ('dn', -135.3, 0.5, 1.0)]
+INV2 = [('i1', -136.9, 0.48, 0.96), ('i2', -136.1, 0.48, 0.96), ('dp', -136.1, 1.25, 2.5),
+        ('dn', -135.3, 1.25, 2.5)]
 Y_A2, Y_B2 = -136.1, -135.3          # the aj and bj lines (Metal2)
-LINE_MIM2 = {0: 2.85, 1: 2.63, 2: 2.14}            # xcljp/xcljn: cap_cmim sides (um)
-PIN_MIM2 = {0: 2.46, 1: 2.46, 2: 2.46, 3: 2.46, 4: 2.28, 5: 1.86}   # xcij
+LINE_MIM2 = {0: (3.4, 4.43), 1: (3.4, 3.71), 2: (2.75, 2.75)}   # xcljp/xcljn: cap_cmim w x l (um)
+MIM_PITCH = 8.4                      # the loads' pitch up a column (TopMetal1 space)
+PIN_MIM2 = {0: 2.41, 1: 2.41, 2: 2.41, 3: 2.41, 4: 2.26, 5: 1.84}   # xcij
 
 
-def mim(d, x, y, side, ytv):
-    """a cap_cmim of side `side` at (x, y) (MIM's corner): its top plate through TopMetal1 and a
+def mim(d, x, y, side, ytv, l=None):
+    """a cap_cmim of side `side` (x) by l (y; l=None: square) at (x, y) (MIM's corner): its top plate through TopMetal1 and a
     TopVia1 below the bottom plate at (x + side / 2, ytv) onto Metal5 and down to Metal4 there;
     its bottom plate (Metal5, 0.6 um beyond the MIM) through a Via4 in its right margin down to
     Metal1 at (x + side + 0.3, y + side / 2). Returns the two points."""
-    d.place('cmim', x, y, w=um(side), l=um(side))
+    l = side if l is None else l
+    d.place('cmim', x, y, w=um(side), l=um(l))
     xc = x + side / 2
-    d.box('TM1', xc - 0.82, ytv - 0.82, xc + 0.82, y + min(side, 1.8))
+    d.box('TM1', xc - 0.82, ytv - 0.82, xc + 0.82, y + min(l, 1.8))
     d.via(5, xc, ytv)
     d.box('M5', xc - 0.31, ytv - 0.31, xc + 0.31, ytv + 0.31)
     d.stack(xc, ytv, 4, 5)
-    xb, yb = x + side + 0.3, y + side / 2
+    xb, yb = x + side + 0.3, y + l / 2
     d.stack(xb, yb, 1, 5)
     return (xc, ytv), (xb, yb)
 
@@ -818,17 +865,19 @@ def drivers2(d, ybus):
     the gates on poly contacts left of each device (lv fingers leave no room between strips), aj
     and bj on Metal2; above the vdl rail each column's cap_cmim loads: the pin's (fj) and, for bits
     0 to 2, the lines' (fjp, fjn), their bottom plates on a vss rail above them"""
-    y_mvss = Y_VDDR + 24.0
+    y_mvss = Y_VDDR + 28.0
     d.hline('M1', XD0, -WT + X_SPINE, y_mvss, 0.6)
     d.ptap(XD0 + 0.2, XD0 + 7 * DCOL - 0.4, y_mvss)
     for j, k in enumerate(K2):
         x0 = XD0 + DCOL * j
         xs = []
+        X = x0 + 0.6
         for i, (name, yg, un, up) in enumerate(INV2):
-            X = x0 + 0.6 + 2.6 * i
             wn, wp = un * k, up * k
-            ng = 2 if wp >= 4 else 1
-            wnf, wpf = wn / ng, wp / ng
+            # fingers: PMOS at most 4 um, NMOS at most 2 um a finger (the rows' heights)
+            ng = max(1, math.ceil(wp / 4.0 - 1e-9), math.ceil(wn / 2.0 - 1e-9))
+            wnf, wpf = round(wn / ng, 2), round(wp / ng, 2)      # a finger on the 10 nm grid
+            wn, wp = wnf * ng, wpf * ng                          # (analog/ring.sp the same)
             pl = 0.13 + 0.38
             d.place('pmos', X, Y_PTOP - wpf, w=um(wp), l=um(0.13), ng=ng)
             d.place('nmos', X, Y_NTOP - wnf, w=um(wn), l=um(0.13), ng=ng)
@@ -836,13 +885,17 @@ def drivers2(d, ybus):
                 d.vline('M1', X + 0.15 + pl * sg, Y_PTOP, Y_VDDR, 0.16)
                 d.vline('M1', X + 0.15 + pl * sg, Y_VSSR, Y_NTOP - wnf, 0.16)
             xdr = X + 0.15 + pl
-            d.vline('M1', xdr, Y_NTOP, Y_PTOP - wpf, 0.16)   # the inverter's output
+            for sg in range(1, ng + 1, 2):       # the drains (the inverter's output), joined
+                d.vline('M1', X + 0.15 + pl * sg, Y_NTOP, Y_PTOP - wpf, 0.16)
+            if ng > 2:
+                d.hline('M1', xdr - 0.08, X + 0.15 + pl * (ng if ng % 2 else ng - 1) + 0.08, Y_O1, 0.2)
             for f in range(ng):
                 gx = X + 0.34 + pl * f
                 d.box('GatPoly', gx, Y_NTOP + 0.1, gx + 0.13, Y_PTOP - wpf - 0.1)
             d.box('GatPoly', X - 0.35, yg - 0.15, X + 0.34 + pl * (ng - 1) + 0.13, yg + 0.15)
             d.pcont(X - 0.2, yg)
             xs.append((X - 0.2, xdr))
+            X += max(2.6, pl * ng + 1.6)
         (g1, a), (g2, b), (g3, fp), (g4, fn) = xs
         d.label('M1', g1, INV2[0][1], 'f%d' % j)
         d.stack(a, Y_A2, 1, 2)
@@ -859,13 +912,13 @@ def drivers2(d, ybus):
         # riser: the pin's (fj), then the lines' (fjp, fjn) for bits 0 to 2
         loads = []
         if j in PIN_MIM2:
-            loads.append((g1, INV2[0][1], PIN_MIM2[j]))
+            loads.append((g1, INV2[0][1], (PIN_MIM2[j], PIN_MIM2[j])))
         if j in LINE_MIM2:
             loads.append((fp, Y_O1, LINE_MIM2[j]))
             loads.append((fn, Y_O1, LINE_MIM2[j]))
-        for n, (xn, yn, side) in enumerate(loads):
-            ym = Y_VDDR + 4.0 + 6.7 * n
-            (xt, yt), (xb, yb) = mim(d, xn - side / 2, ym, side, ym - 1.3)
+        for n, (xn, yn, (side, ll)) in enumerate(loads):
+            ym = Y_VDDR + 4.0 + MIM_PITCH * n
+            (xt, yt), (xb, yb) = mim(d, xn - side / 2, ym, side, ym - 1.3, ll)
             d.vline('M1', xb, yb, y_mvss, 0.3)
             d.stack(xn, yn, 1, 4)
             d.vline('M4', xn, yn, yt, 0.3)
@@ -888,7 +941,7 @@ CDL_W, CDL_L, CDL_M, CDL_ROWS = 10.0, 2.0, 150, 5
 CDL_PITCH = 13.0           # row pitch (um): active, vss rail with its tie, the next gate bar
 
 
-def decap(d, x0, y0, x_vss, x_vdl):
+def decap(d, x0, y0, x_vss, x_vdl, to_vdl=True):
     """xcdl in CDL_ROWS rows of CDL_M / CDL_ROWS fingers from (x0, y0) up: every strip up to its
     row's vss rail (Metal1 on a substrate tie, east to the tile's spine), every finger's gate down
     to a poly bar under the row with a contact under each finger and a Metal1 strap over them, the
@@ -916,10 +969,20 @@ def decap(d, x0, y0, x_vss, x_vdl):
         ybars.append((xe, yg))
     xe = ybars[0][0]
     d.vline('M3', xe, ybars[0][1] - 0.2, ybars[-1][1] + 0.2, 0.6)
-    for r in (1, 3):                           # two Metal3 wires on to vdl's spine
+    for r in ((1, 3) if to_vdl else ()):       # two Metal3 wires on to vdl's spine
         yg = ybars[r][1]
         d.hline('M3', xe, x_vdl + 0.2, yg, 0.3)
         d.stack(x_vdl, yg, 3, 4)
+    return xe, ybars[0][1], ybars[-1][1]
+
+
+# more of xcdl west of the strip: CDL_WEST blocks of CDL_M fingers, one above the other from the
+# main block's rows down (each its own CDL_ROWS rows), their vss rails on a Metal1 bar at their
+# west end down to the drivers' load rail, their gate bars on one Metal3 bar at their east end,
+# which the top block's two Metal3 wires take to vdl's spine over the main block
+CDL_WEST = 2               # 2 x 150 more fingers: 108 pF in all (analog/ring.sp says why)
+X_CDLW = -80.0             # the west blocks' x0 from XD0
+CDL_BLOCK = CDL_PITCH * CDL_ROWS + 1.0
 
 
 def bias2(d, xvd, ytop):
@@ -1023,6 +1086,16 @@ def bias2(d, xvd, ytop):
     # (10 um) of cap_cmim east of it
     ym0 = yc + pw + 6.0
     decap(d, XD0 + 4.0, ym0 + 1.0, x_vss, xs_['vdl'])
+    if CDL_WEST:
+        xw0 = XD0 + X_CDLW
+        tops = []
+        for b in range(CDL_WEST):
+            tops.append(decap(d, xw0, ym0 + 1.0 - CDL_BLOCK * b, xw0 + 0.5, xs_['vdl'], to_vdl=b == 0))
+        xe_w = tops[0][0]
+        d.vline('M3', xe_w, tops[-1][1] - 0.2, tops[0][2] + 0.2, 0.6)
+        y_mvss = Y_VDDR + 28.0
+        d.vline('M1', xw0 - 0.45, y_mvss - 0.3, ym0 + 1.0 + CDL_PITCH * (CDL_ROWS - 1) + CDL_W + 1.6, 0.6)
+        d.hline('M1', xw0 - 0.75, XD0 + 0.3, y_mvss, 0.6)
     caps = [(XD0 + 91.0, ym0 + 2.0, 25.0, 'vgr'), (XD0 + 91.0, ym0 + 32.0, 10.0, 'gd')]
     for x, y, side, net in caps:
         (xt, yt), (xb_, yb_) = mim(d, x, y, side, y - 1.3)
