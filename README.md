@@ -33,22 +33,34 @@ What changed, and what was measured (2026-12-21):
   geometry, fed by a copy of three tail units. The ring's ports are unchanged. On the schematic:
   every operating point found with no `.nodeset` (ring_op_tb 30 of 30 decks, eight codes in one
   session 8 of 8, tt / slow / fast), line skews within 15 ps (ring_step_tb), code_kick_ui 0.0021 /
-  0.0029 / 0.0032 UI at tt / slow / fast (kick bench, `--schematic`)
-  (`docs/failures/ring-fine-dac-local-domain.md`).
+  0.0029 / 0.0032 UI at tt / slow / fast (kick bench, `--schematic`, with the drivers and the 36 pF
+  rail before the retrim below) (`docs/failures/ring-fine-dac-local-domain.md`).
 - **The drawn ring** (`layout/ring.py`): the new DAC in a common-centroid array of 16 rows of 8
   sinks with dummies at every row's ends, contacted substrate ties on every HBT's p+ ring, tails
   and vias at 1 mA per um, each stage drawn as two mirror halves (the worst output imbalance 2.0
-  -> 1.2 fF), xp / xn at the ring's east edge; 111677 um2 (64129 before); `signoff run
+  -> 1.2 fF), xp / xn at the ring's east edge; 111677 um2 as first drawn (64129 before), 168010 um2
+  with the shielded lines, the larger drivers and vdl's 108 pF (b9f7ec5); `signoff run
   signoff/ring.toml` SIGNOFF PASS on 4ca2f60 (DRC, LVS, extraction, ringx 3.8144 / 3.3951 /
   4.3642 GHz at tt / slow / fast, extracted). The extraction's dummies and gate capacitors
   merge exactly (`layout/merge_parallel.py`): 2614 instances -> 350.
 - **The kick bench** (`make kick`; row `code_kick`, at most 0.02 UI, the injected extracted
-  ring at the carries that each corner's ramp crosses and 63 <-> 64). In the CI rehearsal of
-  50d886f (2026-12-21, extracted) it gave 0.0479 UI at tt and 0.0294 UI at fast, both at 63 -> 64
-  (every other step at most 0.0083 UI): the extraction puts 240 to 247 fF of wire on bit 6's
-  lines and 154 to 183 fF on the others', which the schematic's line loads do not balance; on
-  `signoff/pending` (code-kick). While it misses it stays out of the sign-off's run: its 30 to 40
-  ngspice CPU minutes a corner would take the CI to its 120-minute limit.
+  ring at the carries that each corner's ramp crosses and 63 <-> 64, both directions). On the
+  ring as first drawn (CI rehearsal of 50d886f, 2026-12-21, extracted) it gave 0.0479 / 0.0862 /
+  0.0294 UI at tt / slow / fast, all at 63 -> 64. Three causes, one under the next
+  (`docs/failures/ring-fine-line-coupling.md`): the fine lines ran 0.7 um apart, so that up to 75
+  fF between neighbouring bits' lines made a line's load depend on what its neighbours did; a
+  7-bit step drew some 1.6 pC from vdl (the schematic had sized its decoupling for 0.45 pC), and
+  the rail fell 47 mV; and the lines crossed three times as slowly as on the schematic, while the
+  units' drains dip as both gates of a pair sit near half swing. Fixed, schematic and layout
+  script alike: a vss shield between every two fine lines and bus tracks (lines 103 to 221 fF,
+  4.3 to 5.1 fF left between bits), every bit's drivers sized to its drawn line's whole load (k =
+  3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 of a unit 2.5 times the former), 108 pF of lv gate on vdl (was
+  36). Extracted crossings within 6 ps at 63 -> 64 and 11 ps at 64 -> 63 at every corner. The
+  kick bench on the drawn ring (`make kick KICK_CORNERS=C` on b9f7ec5, 2026-12-21, extracted ring
+  and injector): code_kick_ui 0.0004 / 0.0011 / 0.0012 UI at tt / slow / fast, every step at
+  most 0.0012 UI. It stays out of the sign-off's run for the CI's time (CI time, below; its 78
+  ngspice CPU minutes over the three corners); `signoff/pending`, code-kick. Not run: the kick on
+  the schematic with these sizes, at 0 C and 105 C, and with mismatch.
 - **The DAC's mismatch** (bench `dacmm`, DC, a deck of the DAC and its bias cut from the ring's
   subcircuit, 100 fixed-seed samples at tt): rows `dac_match` (the step at a carry, mean + 3
   sigma, at most 0.3 %) and `dac_monotonic`: 0.2794 % and 0 of 100 samples (`signoff sim
