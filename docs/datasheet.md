@@ -10,8 +10,8 @@ main ring's codes, so that the main ring stays inside its lock range while the d
 cools. A SystemVerilog controller calibrates both rings, turns injection on, judges lock and
 loss of lock, and tracks the drift.
 
-**State of this IP.** The IP is not signed off: the CI rehearsal of 3e4ef7a (2026-12-20,
-section 1) ended SIGNOFF OPEN on the whole IP's configuration (every failed item is listed in
+**State of this IP.** The IP is not signed off: the CI rehearsal of 946e6a0 (2026-12-21,
+section 1) ended SIGNOFF OPEN once its two met pending rows came off the list on the whole IP's configuration (every failed item is listed in
 "What is not met or not simulated" below; only SIGNOFF PASS is a sign-off), and SIGNOFF PASS on
 the drawn ring's and injector's own configurations. Every transistor figure on
 this page comes from ngspice simulations, of schematics or of extracted layouts as each figure
@@ -70,6 +70,13 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 
 **Runs.** The tables name their runs by these tags:
 
+- **[CI 946e6a0]**: the CI rehearsal of 946e6a0: `bash .ci/run` on a clean clone of that commit
+  with an empty HOME, alone on the project's 8-core machine, 2026-12-21, 99.0 minutes; the drawn ring
+  with the retrimmed fine DAC, the curve run read as one map. Its models configuration ended
+  SIGNOFF FAIL on two pending rows that it met (ramp_phase, model_freq), since taken off, and
+  SIGNOFF OPEN otherwise; SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`. The
+  commits after it change the pending list, documents, and the parameter files' `source` word.
+  Where a row of section 8 names it, its figure comes from this run.
 - **[CI 3e4ef7a]**: the CI rehearsal of 3e4ef7a: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, on the project's 8-core machine, 2026-12-20, with the flow bench in the
   sign-off. It ended SIGNOFF OPEN on `signoff/emilc.toml` and SIGNOFF PASS on `signoff/ring.toml`
@@ -327,40 +334,40 @@ judged. Every value is copied as the README gives it.
 
 | row | figure | limit | tt | slow | fast | source | run | met |
 |---|---|---|---|---|---|---|---|---|
-| range_low | lowest free-running main-ring frequency, all bands and fine codes (tune.fmin_ghz) | at most 2.4 GHz | 1.733 GHz | 1.524 GHz | 1.983 GHz | extracted | [CI 3e4ef7a], bench tune | yes |
-| range_high | highest free-running main-ring frequency, all bands and fine codes (tune.fmax_ghz) | at least 3.2 GHz | 3.957 GHz | 3.541 GHz | 4.451 GHz | extracted | [CI 3e4ef7a], bench tune | yes |
-| band_overlap | least overlap of two adjacent bands, % of the lower band's fine range (tune.overlap_pct_of_fine) | at least 50 % | 72.9 % | 73.4 % | 71.0 % | extracted | [CI 3e4ef7a], bench tune | yes |
-| lock_range | injection lock range at N = 16, the smaller of the two sides (lockrange.range_pct) | at least 1.0 %, at slow | — | 1.2 % (0.1 % grid) | — | extracted | [CI 3e4ef7a], bench lockrange | yes |
-| replica_match | after offset trim, largest main-replica difference of the free-running rings at 0 C and 105 C, 10 fixed seeds (match.residual_pct) | at most 0.5 % | 0.040 to 0.362 % | 0.011 to 0.178 % | 0.038 to 0.264 % | extracted | [CI 3e4ef7a], bench match | yes |
-| ramp_lock | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model.ramp_lost_lock) | 0 | 0 | 0 | 0 | model | [CI 3e4ef7a], bench model | yes |
-| ramp_phase | peak phase error through that ramp, the larger of the two supply-step directions (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.046 UI | 0.060 UI | 0.048 UI | model | [CI 3e4ef7a], bench model | yes |
-| cold_start | reset release to lock, searches and offset trim included (model.coldstart_us) | at most 100 us | 87.0 us | 87.0 us | 87.0 us | model | [CI 3e4ef7a], bench model | yes |
-| jitter | integrated rms jitter, 10 kHz to 100 MHz at a spine tap, **an estimate** (jitter.rms_ps) | at most 5 ps | 1.98 ps | 2.27 ps | 1.50 ps | extracted, an estimate | [CI 3e4ef7a], bench jitter | yes |
-| duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI 3e4ef7a], bench spine | yes |
-| duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI 3e4ef7a], bench spine | yes |
-| power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.4 mW | 44.6 mW (not judged) | 67.1 mW (not judged) | extracted | [CI 3e4ef7a], bench loop | yes |
-| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -31.7 dBc | -30.1 dBc | -31.0 dBc | extracted | [CI 3e4ef7a], bench loop | **no** (a stretch row: gates nothing); met at tt at N = 12 and 14 and at 105 C (section 5) |
-| tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges); up to 7.4 ps over the samples | 0.0 ps; up to 10.3 ps | 0.0 ps; up to 5.3 ps | schematic | [CI 3e4ef7a], bench spine | yes |
-| lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI 3e4ef7a], bench loop | yes |
-| lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI 3e4ef7a], bench loop | yes |
-| model_agreement | model against transistors, per-cycle response to a 0.1 UI reference phase step, % of the step (loop.model_error_pct) | at most 20 % | 7.57 % | 10.30 % | 6.07 % | extracted and model | [CI 3e4ef7a], bench loop | yes |
-| logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI 3e4ef7a], bench logic | yes |
-| logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI 3e4ef7a], bench logic | yes |
-| logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI 3e4ef7a], bench logic | yes |
-| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | 0.4987 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | 0.2452 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | 0.7923 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | 0.0948 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| flow_antenna | antenna violations of the routed logic | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| flow_derate | the early and late derate that the flow applied | at least 5 % | 5 % | — | — | routed layout (OpenSTA, OpenRCX) | [CI 3e4ef7a] and [flow 7b41871], bench flow | yes |
-| ring_reach_extracted | the drawn ring alone at band 7, fine 127, in its loop loads with the injector-to-ring wire (ringx.fmax_ghz) | at least 3.2 GHz | 3.974 GHz | 3.527 GHz | 4.530 GHz | extracted | [ringx 99248ac] | yes |
-| inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI 3e4ef7a], bench injx | yes |
-| hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.282 V (xcvm.xqfp) | 1.173 V (xdm1.xqsp) | 1.319 V (xcvm.xqfn) | extracted | [CI 3e4ef7a], bench loop | yes |
-| hbt_ic | largest collector current per emitter of any HBT of the top level over that run (loop.ic_max_ma_per_nx) | at most 3 mA (the project's: the model's validity) | 2.21 mA | 1.73 mA | 2.43 mA | extracted | [CI 3e4ef7a], bench loop | yes |
-| model_freq | model against transistors, response to a +-0.3 % reference frequency step while locked, the worse step (model.model_freq_error_pct) | at most 20 % (the project's) | 12.76 % | 16.33 % | 9.06 % | extracted and model | [CI 3e4ef7a], bench model | yes |
-| band_step | least step between adjacent bands at fine 0 (tune.band_step_min_pct) | at least 5 % (the project's) | 6.88 % | 6.87 % | 6.63 % | extracted | [CI 3e4ef7a], bench tune | yes |
-| fine_lsb | largest step between adjacent fine codes that the bench runs: the DAC's major carries, 12 pairs of codes (tune.lsb_max_pct) | at most 0.3 % (the project's, from the customer request's block table: one LSB at most 0.3 %) | 0.227 % | 0.262 % | 0.220 % | extracted | [CI 3e4ef7a], bench tune | yes |
+| range_low | lowest free-running main-ring frequency, all bands and fine codes (tune.fmin_ghz) | at most 2.4 GHz | 1.7489 GHz | 1.4834 GHz | 2.0535 GHz | extracted | [CI 946e6a0], bench tune | yes |
+| range_high | highest free-running main-ring frequency, all bands and fine codes (tune.fmax_ghz) | at least 3.2 GHz | 3.8006 GHz | 3.4011 GHz | 4.2892 GHz | extracted | [CI 946e6a0], bench tune | yes |
+| band_overlap | least overlap of two adjacent bands, % of the lower band's fine range (tune.overlap_pct_of_fine) | at least 50 % | 75.9 % | 77.5 % | 75.8 % | extracted | [CI 946e6a0], bench tune | yes |
+| lock_range | injection lock range at N = 16, the smaller of the two sides (lockrange.range_pct) | at least 1.0 %, at slow | — | 1.2 % (0.1 % grid) | — | extracted | [CI 946e6a0], bench lockrange | yes |
+| replica_match | after offset trim, largest main-replica difference of the free-running rings at 0 C and 105 C, 10 fixed seeds (match.residual_pct) | at most 0.5 % | 0.083 to 0.226 % | 0.023 to 0.289 % | 0.017 to 0.190 % | extracted | [CI 946e6a0], bench match | yes |
+| ramp_lock | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model.ramp_lost_lock) | 0 | 0 | 0 | 0 | model | [CI 946e6a0], bench model | yes |
+| ramp_phase | peak phase error through that ramp, the larger of the two supply-step directions (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.0693 UI | 0.0693 UI | 0.0417 UI | model | [CI 946e6a0], bench model | yes |
+| cold_start | reset release to lock, searches and offset trim included (model.coldstart_us) | at most 100 us | 87.0 us | 87.0 us | 87.0 us | model | [CI 946e6a0], bench model | yes |
+| jitter | integrated rms jitter, 10 kHz to 100 MHz at a spine tap, **an estimate** (jitter.rms_ps) | at most 5 ps | 2.15 ps | 2.22 ps | 1.47 ps | extracted, an estimate | [CI 946e6a0], bench jitter | yes |
+| duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI 946e6a0], bench spine | yes |
+| duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI 946e6a0], bench spine | yes |
+| power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.7 mW | 45.1 mW (not judged) | 66.8 mW (not judged) | extracted | [CI 946e6a0], bench loop | yes |
+| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -39.81 dBc | -36.99 dBc | -41.34 dBc | extracted | [CI 946e6a0], bench loop | **no** (a stretch row: gates nothing); met at tt at N = 12 and 14 and at 105 C (section 5) |
+| tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges) | 0.0 ps | 0.0 ps | schematic | [CI 946e6a0], bench spine | yes |
+| lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI 946e6a0], bench loop | yes |
+| lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI 946e6a0], bench loop | yes |
+| model_agreement | model against transistors, per-cycle response to a 0.1 UI reference phase step, % of the step (loop.model_error_pct) | at most 20 % | 6.90 % | 3.28 % | no figure: before the step the phase still moved 0.0651 UI a period (at most 0.02) | extracted and model | [CI 946e6a0], bench loop | no (fast; `signoff/pending`) |
+| logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI 946e6a0], bench logic | yes |
+| logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI 946e6a0], bench logic | yes |
+| logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI 946e6a0], bench logic | yes |
+| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | 0.5139 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | 0.1694 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | 0.7995 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | 0.0680 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| flow_antenna | antenna violations of the routed logic | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| flow_derate | the early and late derate that the flow applied | at least 5 % | 5 % | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
+| ring_reach_extracted | the drawn ring alone at band 7, fine 127, in its loop loads with the injector-to-ring wire (ringx.fmax_ghz) | at least 3.2 GHz | 3.8143 GHz | 3.3950 GHz | 4.3642 GHz | extracted | [CI 946e6a0], `signoff/ring.toml` | yes |
+| inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI 946e6a0] and [CI 3e4ef7a], bench injx | yes |
+| hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.276 V | 1.172 V | 1.319 V | extracted | [CI 946e6a0], bench loop | yes |
+| hbt_ic | largest collector current per emitter of any HBT of the top level over that run (loop.ic_max_ma_per_nx) | at most 3 mA (the project's: the model's validity) | 2.02 mA | 1.75 mA | 1.96 mA | extracted | [CI 946e6a0], bench loop | yes |
+| model_freq | model against transistors, response to a +-0.3 % reference frequency step while locked, the worse step (model.model_freq_error_pct) | at most 20 % (the project's) | 8.17 % | 7.18 % | 3.19 % | extracted and model | [CI 946e6a0], bench model | yes |
+| band_step | least step between adjacent bands at fine 0 (tune.band_step_min_pct) | at least 5 % (the project's) | 6.24 % | 6.45 % | 5.83 % | extracted | [CI 946e6a0], bench tune | yes |
+| fine_lsb | largest step between adjacent fine codes that the bench runs: the DAC's major carries, 12 pairs of codes (tune.lsb_max_pct) | at most 0.3 % (the project's, from the customer request's block table: one LSB at most 0.3 %) | 0.2531 % | 0.2892 % | 0.2401 % | extracted | [CI 946e6a0], bench tune | yes |
 
 Notes on the rows:
 
@@ -475,7 +482,7 @@ Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
 
 | part | area | source, run |
 |---|---|---|
-| main ring, drawn (`layout/ring.py`) | 111677 um2 with the local-domain DAC (`signoff run signoff/ring.toml` on 4ca2f60, 2026-12-21); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| main ring, drawn (`layout/ring.py`) | 168010 um2 with the fine lines shielded, the larger line drivers and 108 pF on vdl (b9f7ec5, the bounding box of `layout/ring.py`'s GDS, 2026-12-21); 111677 um2 as the local-domain DAC was first drawn (4ca2f60); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
 | controller, placed and routed | 83704 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 5697 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted | the stock OpenROAD flow, [flow 7b41871] |
@@ -576,13 +583,15 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   file sampled each band at four fine codes, and its straight line ran 0.14 to 0.20 % above the
   ring between them; with the code's measured frequency the comparisons give 19.51 % and 0.81 %.
   The bench now adds that code; `make loops` has not run again since (section 5).
-- **The fine-code kick** (code_kick): the fine DAC now switches in a local 1.2 V domain inside
-  the ring (lv CMOS line drivers on a follower rail, no level shifter; `analog/ring.sp`). On the
-  schematic the kick bench gives 0.0021 / 0.0029 / 0.0032 UI at tt / slow / fast (`--schematic`,
-  2026-12-21); on the drawn ring, extracted, the CI rehearsal of 50d886f gave 0.0479 UI at tt and
-  0.0294 UI at fast, both at 63 -> 64, against the project's bound of 0.02 UI: bit 6's lines carry
-  some 65 to 90 fF more wire than the others', which the line loads sized on the schematic do not
-  balance ([docs/failures/ring-fine-dac-local-domain.md](failures/ring-fine-dac-local-domain.md)).
+- **The fine-code kick** (code_kick): the fine DAC switches in a local 1.2 V domain inside the
+  ring (lv CMOS line drivers on a follower rail, no level shifter; `analog/ring.sp`). On the ring
+  as first drawn the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast (extracted,
+  CI rehearsal of 50d886f): the lines coupled to one another, a step's charge pulled the rail
+  down, and the drawn lines crossed slowly. With the lines shielded, every bit's drivers sized to
+  its drawn line and 108 pF on vdl the kick bench gives 0.0004 / 0.0011 / 0.0012 UI (`make kick`
+  on b9f7ec5, 2026-12-21, extracted ring and injector; bound 0.02 UI), the ring of [CI 946e6a0];
+  the bench stays out of the sign-off's run for the CI's time
+  ([docs/failures/ring-fine-line-coupling.md](failures/ring-fine-line-coupling.md)).
 - **The model's tracking errors** (model-tracking-errors): the kick table, the code table's carry
   steps and the lock point's drift are built into the model and its bench (`make
   model-carries`), but not in the sign-off's run; the ramp rows are judged without them

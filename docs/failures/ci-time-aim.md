@@ -84,3 +84,26 @@ class: one at slow waited 54 minutes for a slot and ran twice (KLU found no oper
 sparse solver's rerun took 10 minutes). Some 455 CPU minutes of ngspice and flow runs remain,
 57 minutes of the 8 slots at the least; the 30-minute aim stays out of reach on this machine for
 the reasons above.
+
+**2026-12-21: the aim of 95 minutes alone (105 at most), not met.** The landing CI of dca600a
+took 112 minutes (6735 s), with neither the kick bench nor the model bench's item 6 in the
+sign-off (the rehearsal of 50d886f, with both, had not ended its spec check after 100 minutes).
+Done since: the project's own tests run beside the sign-off in place of before it (`make test`;
+some 5 minutes of one core that the sign-off's first minutes leave idle). The CI rehearsal of
+946e6a0 (a clean clone, empty HOME, alone on the machine) took 99.0 minutes (5938 s: spec check
+4474 s, fault runs 1446 s), SIGNOFF OPEN with the two model rows it met off the pending list.
+The pool was full (7 to 8 of 8 slots) from the first minutes to the spec check's end, so the time
+is the CPU's: some 490 ngspice CPU minutes of benches and the flow's two threads in the spec check,
+then the fault runs (the model bench at three corners for the band-switch fault, the tune bench
+at three corners for each of the two band-decoder faults). What the rest of the tracking work
+would add, from the CPU minutes its benches printed (kick bench on b9f7ec5, `make kick`; item 6 in
+the rehearsal of 50d886f):
+- the kick bench in the spec check: 78 CPU minutes, about 10 minutes of the full pool, so some
+  109 minutes in all;
+- item 6 in the model bench: some 27 CPU minutes a corner in the spec check and again in the
+  band-switch fault's model bench;
+- the DAC fault against ramp_phase: a model-bench fault run at three corners with item 6, some
+  70 CPU minutes a corner.
+Together about 1100 CPU minutes against the 8 x 95 = 760 slot minutes that 95 minutes give, the
+fault runs starting only after the spec check: out of reach on this machine while benches share
+no results. They stay `make kick` and `make model-carries`, on `signoff/pending`.
