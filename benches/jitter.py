@@ -627,7 +627,7 @@ def estimate(corner, box):
 
     # ---- locked, reference, output path
     s_locked = s_free * noise.realign_free(f, k, F_REF)
-    s_ref_in = 2 * 10 ** (REF_FLOOR_DBC / 10)
+    s_ref_in = noise.s_phi_from_l(REF_FLOOR_DBC)
     s_ref = s_ref_in * noise.realign_ref(f, k, F_REF, N)
     f_tap = f_ring / 4
     s_dev_t = 2 * path_parts["sigma"] ** 2 / f_tap      # white timing noise over 0 .. f_tap / 2, s^2/Hz

@@ -182,6 +182,16 @@ def band_integral(f, psd, f_lo, f_hi):
     return total
 
 
+def s_phi_from_l(l_dbc_hz):
+    """One-sided phase-noise PSD S_phi (rad^2/Hz) from the single-sideband level L (dBc/Hz) for
+    small phase deviations: L = S_phi / 2, so S_phi = 2 * 10^(L / 10). Refuses a level that is not
+    finite or not under 0 dBc/Hz (no small-deviation phase noise)."""
+    l_dbc_hz = np.asarray(l_dbc_hz, float)
+    if not np.all(np.isfinite(l_dbc_hz)) or np.any(l_dbc_hz >= 0):
+        raise MeasureError("L must be finite and under 0 dBc/Hz")
+    return 2.0 * 10.0 ** (l_dbc_hz / 10.0)
+
+
 def rms_jitter(f, s_phi, f_carrier, f_lo, f_hi):
     """rms jitter in seconds of a carrier at f_carrier whose one-sided phase-noise PSD is s_phi
     (rad^2/Hz), integrated from f_lo to f_hi."""

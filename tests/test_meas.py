@@ -315,6 +315,27 @@ def test_spur_known_answer():
     assert m.spur_dbc(t, v, fc, fo) == pytest.approx(-30.0 + 20 * math.log10(2), abs=0.3)
 
 
+def test_spur_larger_sideband_on_either_side():
+    # unequal sidebands, the larger one above the carrier and then below it: the figure is the
+    # larger (-26 dBc) both times, never the lower alone nor the upper alone
+    t = np.arange(0, 100e-9, 2e-12)
+    fc, fo = 800e6, 200e6
+    big, small = 10 ** (-26 / 20), 10 ** (-40 / 20)
+    carrier = np.sin(2 * math.pi * fc * t)
+    above = carrier + big * np.sin(2 * math.pi * (fc + fo) * t) + small * np.sin(2 * math.pi * (fc - fo) * t)
+    below = carrier + small * np.sin(2 * math.pi * (fc + fo) * t) + big * np.sin(2 * math.pi * (fc - fo) * t)
+    assert m.spur_dbc(t, above, fc, fo) == pytest.approx(-26.0, abs=0.3)
+    assert m.spur_dbc(t, below, fc, fo) == pytest.approx(-26.0, abs=0.3)
+
+
+def test_spur_garbled_waveform_fails():
+    t = np.arange(0, 100e-9, 2e-12)
+    with pytest.raises(m.MeasureError):
+        m.spur_dbc(t, np.sin(t)[:-1], 800e6, 200e6)        # columns of unequal length
+    with pytest.raises(m.MeasureError):
+        m.spur_dbc(t[:8], np.sin(t[:8]), 800e6, 200e6)      # a few points only
+
+
 def test_spur_bad_input():
     t = np.arange(0, 8e-9, 2e-12)
     with pytest.raises(m.MeasureError):

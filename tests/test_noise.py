@@ -153,6 +153,27 @@ def test_rms_jitter_known_answer():
     assert n.rms_jitter(f, s_phi, 0.8e9, 1e4, 1e8) == pytest.approx(4 * expected, rel=1e-6)
 
 
+def test_rms_jitter_from_l_known_answer():
+    # a flat L of -150 dBc/Hz at a 200 MHz carrier: S_phi = 2e-15 rad^2/Hz over 10 kHz to 100 MHz
+    # gives 2e-15 * (1e8 - 1e4) rad^2, 0.3559 ps; a lost factor of 2 between L and S_phi (0.2517
+    # or 0.5033 ps) fails
+    f = np.logspace(3, 9, 31)
+    s_phi = n.s_phi_from_l(np.full(f.size, -150.0))
+    assert s_phi == pytest.approx(np.full(f.size, 2e-15), rel=1e-12)
+    expected = math.sqrt(2e-15 * (1e8 - 1e4)) / (2 * math.pi * 2e8)
+    assert expected == pytest.approx(0.3559e-12, rel=1e-3)
+    assert n.rms_jitter(f, s_phi, 2e8, 1e4, 1e8) == pytest.approx(expected, rel=1e-6)
+    # -147 dBc/Hz is twice the power: sqrt(2) times the jitter
+    assert n.rms_jitter(f, n.s_phi_from_l(np.full(f.size, -150.0 + 10 * math.log10(2))), 2e8, 1e4, 1e8) == \
+        pytest.approx(math.sqrt(2) * expected, rel=1e-6)
+
+
+def test_s_phi_from_l_bad():
+    for bad in (float("nan"), float("inf"), 0.0, 3.0):
+        with pytest.raises(MeasureError):
+            n.s_phi_from_l(bad)
+
+
 def test_integration_bad():
     f = np.logspace(3, 9, 31)
     with pytest.raises(MeasureError):
