@@ -72,18 +72,6 @@ def netlist_views(text):
     return f"extracted {' and '.join(drawn)}, schematic otherwise"
 
 
-def source_word(views):
-    """The parameter files' one-word `source` for views as netlist_views gives them: "schematic",
-    or "extracted:" and the extracted blocks joined by "+" ("extracted:injector+ring" for
-    "extracted injector and ring, schematic otherwise"). Anything else raises."""
-    if views == "schematic":
-        return "schematic"
-    m = re.fullmatch(r"extracted (\w+(?: and \w+)*), schematic otherwise", views)
-    if not m:
-        raise BenchError(f"views {views!r}: not as netlist_views writes them")
-    return "extracted:" + "+".join(m.group(1).split(" and "))
-
-
 def views_beside(path):
     """The views that made a bench's output file: netlist_views of the blocks' netlist that
     signoff puts in the same run folder (cells.spice). A missing netlist raises."""

@@ -69,7 +69,7 @@ import numpy as np
 
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
                       bench_main, clock_points, code_sources, corner_copy, critical_chain, meas, pwl_vector,
-                      RING_CIRCUIT, klu_session, ring_window, run_ngspice, source_word)
+                      RING_CIRCUIT, klu_session, ring_window, run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
 import lockmatch as lm  # noqa: E402
@@ -364,7 +364,7 @@ def block_side(corner, code, inj_delay, table_job, kap, code_hz):
     and its step response (make loops, tt, 2026-12-20; docs/failures/loop-temperature-rows.md)."""
     table = dict(table_job.result())
     table[tuple(code)] = code_hz
-    params = {"corner": corner.name, "source": source_word(corner.views), "f_ref_hz": F_REF, "t0_c": corner.temp,
+    params = {"corner": corner.name, "source": model.source_word(corner.views), "f_ref_hz": F_REF, "t0_c": corner.temp,
               "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": 0.0, "tc2_per_k2": 0.0,
               "kvdd_per_v": 0.0, "kvddh_per_v": 0.0, "kappa": kap["kappa"], "inj_delay_s": inj_delay,
               "inj_delay_per_v": 0.0, "inj_delay_per_k": 0.0, "realign": kap["curve"]["points"]}

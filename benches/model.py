@@ -81,7 +81,7 @@ import numpy as np
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, INJECTED_RING_CIRCUIT, RING_CIRCUIT, RING_STEP,
                       ROOT, BenchError, Corner, bench_main, NgspiceSession, clock_pwl, code_sources, corner_copy,
                       klu_session, meas, note_sparse_rerun, operating_point_failed, ring_frequencies, run_ngspice,
-                      run_ngspice_klu, slots, source_word, top_wire_load, views_beside, with_klu)
+                      run_ngspice_klu, slots, top_wire_load, views_beside, with_klu)
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import realign  # noqa: E402
 import freekick  # noqa: E402
@@ -595,7 +595,7 @@ def block_measurements(corner, folder, beside=None):
         kap = kappa_job.result()
         dly = delay_job.result()
         extra = beside_job.result() if beside_job is not None else None
-    params = {"corner": corner.name, "source": source_word(corner.views), "f_ref_hz": F_REF, "t0_c": corner.temp,
+    params = {"corner": corner.name, "source": "schematic", "f_ref_hz": F_REF, "t0_c": corner.temp,
               "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": coeff["tc"]["tc1"],
               "tc2_per_k2": coeff["tc"]["tc2"], "kvdd_per_v": coeff["kvdd"], "kvddh_per_v": coeff["kvddh"],
               "kappa": kap["kappa"], "inj_delay_s": dly["delay"], "inj_delay_per_v": dly["per_v"],

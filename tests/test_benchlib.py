@@ -69,12 +69,3 @@ def test_views_beside_fails_without_a_netlist(tmp_path):
     (tmp_path / "cells.spice").write_text("garbled\n")
     with pytest.raises(benchlib.BenchError):
         benchlib.views_beside(tmp_path / "loop.csv")
-
-
-def test_source_word_names_the_views_in_one_word():
-    assert benchlib.source_word("schematic") == "schematic"
-    assert benchlib.source_word("extracted injector and ring, schematic otherwise") == "extracted:injector+ring"
-    assert benchlib.source_word("extracted ring, schematic otherwise") == "extracted:ring"
-    for garbled in ("", "extracted", "extracted ring", "layout ring, schematic otherwise"):
-        with pytest.raises(benchlib.BenchError):
-            benchlib.source_word(garbled)
