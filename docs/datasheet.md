@@ -75,7 +75,8 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
   with the retrimmed fine DAC, the curve run read as one map. Its models configuration ended
   SIGNOFF FAIL on two pending rows that it met (ramp_phase, model_freq), since taken off, and
   SIGNOFF OPEN otherwise; SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`. The
-  commits after it change the pending list, documents, and the parameter files' `source` word.
+  commits after it change the pending list, documents, tests, the loop bench's parameter file's
+  `source` word and the jitter bench's L to S_phi step (the same value).
   Where a row of section 8 names it, its figure comes from this run.
 - **[CI 3e4ef7a]**: the CI rehearsal of 3e4ef7a: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, on the project's 8-core machine, 2026-12-20, with the flow bench in the
