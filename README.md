@@ -85,12 +85,15 @@ What changed, and what was measured (2026-12-21):
   been read against its own straight line; at tt the lagging side between -0.08 and -0.4 UI had
   no point at all. Now the whole run is fitted as one map e(k+1) = e(k) - G(e(k)) + d(k) with a
   creeping drift d(k) (residual 0.0003 to 0.0005 UI rms, against 0.0021 to 0.0038 without the
-  creep), two wider lag steps (-0.2, -0.12 UI) end the curve run, and the model's freqstep carries
+  creep; the curve runs of the CI rehearsal of 50d886f, extracted ring and injector, refitted), two wider lag steps (-0.2, -0.12 UI) end the curve run, and the model's freqstep carries
   the creep still to come after the step's edge, taken from the curve run at the same lock edge
   (the ramp and cold start leave it off: it has gone some 100 ns after a start). No memory over
-  more than one period was found.
+  more than one period was found. At slow the creep term is what meets the row: without it the
+  comparison gives 19.58 % on a curve run with the wider steps (model on that rehearsal's slow
+  frequency steps), 0.42 under the bound.
 - **Figures of the CI rehearsal of 946e6a0** (2026-12-21, a clean clone, empty HOME, alone on
-  this 8-core machine; SIGNOFF OPEN once the two model rows it met came off `signoff/pending`,
+  this 8-core machine; transistor figures on the extracted ring and injector, schematic
+  otherwise; the ramp, cold-start and drift figures from the model on that run's parameter files; SIGNOFF OPEN once the two model rows it met came off `signoff/pending`,
   99.0 minutes): the whole loop locked at every corner (tt band 7 fine 49, slow band 7 fine
   104, fast band 4 fine 79), 55.66 / 45.15 / 66.84 mW, spur at t0 -39.81 / -36.99 / -41.34 dBc
   (the stretch row's -35 met at every corner, the project's -40 aim at fast only), the loop's
