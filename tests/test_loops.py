@@ -124,10 +124,10 @@ def test_step_errors_refuse_garbled_csv(body):
 
 def test_code_frequency_added_to_a_parameter_file():
     committed = (Path(__file__).resolve().parent / "cases" / "model_params_tt.txt").read_text()
-    text = loops.with_code_frequency(committed, (6, 72), 3.2330e9, "a test")
+    text = loops.with_code_frequency(committed, (6, 72), 3.1545e9, "a test")
     params, table = loop.loopfit.read_params(text, 8, 127)
     old, old_table = loop.loopfit.read_params(committed, 8, 127)
-    assert table[(6, 72)] == pytest.approx(3.2330e9, rel=1e-6)
+    assert table[(6, 72)] == pytest.approx(3.1545e9, rel=1e-6)
     assert len(table) == len(old_table) + ((6, 72) not in old_table)
     assert params["kappa"] == old["kappa"] and params["realign"] == old["realign"]
     with pytest.raises(loops.LoopsError):

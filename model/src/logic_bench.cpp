@@ -39,7 +39,8 @@
 //   stop_near_window_end   N = 16, the replica's clock stopped 10, 20 and 30 clk cycles before
 //                 the end of a replica window (the windows counted from inj_en): fm and fr do
 //                 not move in the next 5 windows, FLAGS[0] set
-//   code_end      N = 16, the target at fine 12 of band 0 at 0 C, then the 0 -> 105 C ramp (the
+//   code_end      N = 16, the target at band 0 at 0 C, half of the codes that the ramp's drift walks
+//                 (from the parameter file) above fine 0, then the 0 -> 105 C ramp (the
 //                 rings speed up, the codes go down): a fine code reaches 0 with injection on,
 //                 and FLAGS[2] reads set at the ramp's end; the first lol, if any, comes after
 //                 the code reached 0
@@ -697,14 +698,21 @@ void case_stop_near_window_end(const Params& p) {
 
 void case_code_end(const Params& p) {
   const int n = 16;
-  // the target at band 0, fine 12, at 0 C
+  RampOptions r;   // 0 -> 105 C in 10 ms, with the supply steps
   double g0 = 1;
   {
     Harness probe(p, options(n), 0.0, p.vdd0_v, p.vddh0_v);
     g0 = drift_factor(p, probe.loop().environment().at(0));
   }
-  const double f_ref = p.table.at(0, 12) * g0 / n;
-  RampOptions r;   // 0 -> 105 C in 10 ms, with the supply steps
+  // The codes the ramp's drift walks through at band 0: codes = ln(g(105 C) / g(0 C)) / ln(f(0, 1)
+  // / f(0, 0)), the supplies at their starting values. The target sits half of that above fine 0
+  // (at least one code), so the ramp takes a code to 0 whatever the parameter file's drift.
+  const double g_end = drift_factor(p, Conditions{r.t_end_c, p.vdd0_v, p.vddh0_v});
+  const double g_start = drift_factor(p, Conditions{r.t_start_c, p.vdd0_v, p.vddh0_v});
+  const double codes = std::log(g_end / g_start) / std::log(p.table.at(0, 1) / p.table.at(0, 0));
+  const int fine = std::max(1, static_cast<int>(codes / 2));
+  // the target at band 0, that fine code, at 0 C
+  const double f_ref = p.table.at(0, fine) * g0 / n;
   bool end_first = false, reached = false, flagged = false;
   run_ramp(p, options(n, f_ref), r, -1, [&](Harness& h, const RampResult& /*result*/) {
     double t_end = -1, t_lol = -1;
@@ -716,8 +724,8 @@ void case_code_end(const Params& p) {
     end_first = reached && (t_lol < 0 || t_end < t_lol);
     const std::uint8_t flags = h.loop().read_reg(reg::kFlags);
     flagged = (flags & kFlagCodeEnd) != 0;
-    std::printf("* %s: target %.5g Hz; a code at 0 at %.3f ms, first lol at %.3f ms, FLAGS %s\n", bench.where.c_str(),
-                n * f_ref, t_end * 1e3, t_lol * 1e3, hex(flags).c_str());
+    std::printf("* %s: target %.5g Hz (band 0 fine %d); a code at 0 at %.3f ms, first lol at %.3f ms, FLAGS %s\n", bench.where.c_str(),
+                n * f_ref, fine, t_end * 1e3, t_lol * 1e3, hex(flags).c_str());
     bench.ref_cycles += h.loop().ref_edges();
   });
   bench.check(reached, "no fine code reached 0 with injection on in the ramp");
