@@ -396,8 +396,9 @@ Notes on the rows:
   transient, so the figure is assembled from .noise at the cycle's bias points, the ring's
   impulse sensitivity from charge kicks, and the realignment transfer.
 - **Logic rows.** The logic bench runs the Verilated RTL around the loop model on the committed
-  parameter files `tests/cases/model_params_{tt,slow,fast}.txt`, whose headers say that they were
-  written from the schematic on 2026-12-19; it has no corner of its own.
+  parameter files `tests/cases/model_params_{tt,slow,fast}.txt`, written by the model bench of the
+  CI rehearsal of 946e6a0 (2026-12-21, extracted injector and ring, schematic otherwise, as their
+  headers and source lines say); it has no corner of its own.
 - **Model rows.** The model's figures at each corner use the parameters that the model bench
   measured in the same run on the transistors (ring and injector extracted). The frequency-step
   comparison at slow sits 3.7 points under its bound: after the +0.3 % step the transistors'
