@@ -17,7 +17,7 @@ module emilc_ctrl
   input  logic       ckm,        // main ring / 32
   input  logic       ckr,        // replica ring / 32
   input  logic       reg_we,     // write reg_wdata at reg_addr on this clk edge
-  input  logic [3:0] reg_addr,
+  input  logic [AddrW-1:0] reg_addr,
   input  logic [7:0] reg_wdata,
   output logic [7:0] reg_rdata,  // register at reg_addr, one clk edge after the address
   output logic [2:0] cm,         // main ring band code
@@ -45,6 +45,7 @@ module emilc_ctrl
   logic [1:0]      m_len, r_len;
   logic [CntW-1:0] m_count, r_count;
   logic            unused_m_stall, r_stall;
+  cfg_t            cfg;
 
   emilc_freq_cnt #(.Width(CntW)) u_main_cnt (
     .clk_i       (clk),
@@ -53,6 +54,7 @@ module emilc_ctrl
     .ring_rst_ni (rst_n),
     .start_i     (m_start),
     .len_i       (m_len),
+    .settle_i    (cfg.settle),
     .done_o      (m_done),
     .count_o     (m_count),
     .stall_o     (unused_m_stall)
@@ -65,6 +67,7 @@ module emilc_ctrl
     .ring_rst_ni (rst_n),
     .start_i     (r_start),
     .len_i       (r_len),
+    .settle_i    (cfg.settle),
     .done_o      (r_done),
     .count_o     (r_count),
     .stall_o     (r_stall)
@@ -79,6 +82,8 @@ module emilc_ctrl
   logic [3:0] lol_max, lol_win;
   logic [3:0] state;
   logic [7:0] offset, lol_cnt, trk_cnt;
+  logic [7:0] m_d32, r_d32;
+  logic [8:0] hstep;
 
   emilc_regs u_regs (
     .clk_i        (clk),
@@ -98,6 +103,7 @@ module emilc_ctrl
     .man_fr_o     (man_fr),
     .lol_max_o    (lol_max),
     .lol_win_o    (lol_win),
+    .cfg_o        (cfg),
     .ready_i      (ready),
     .locked_i     (locked),
     .lol_seen_i   (lol_seen),
@@ -115,7 +121,12 @@ module emilc_ctrl
     .code_end_i   (code_end),
     .lol_rep_i    (lol_rep),
     .trk_nomove_i (trk_nomove),
-    .cal_step_i   (cal_step)
+    .cal_step_i   (cal_step),
+    .m_count_i    (m_count),
+    .r_count_i    (r_count),
+    .m_d32_i      (m_d32),
+    .r_d32_i      (r_d32),
+    .hstep_i      (hstep)
   );
 
   // ---- sequencer ----
@@ -133,6 +144,7 @@ module emilc_ctrl
     .man_fr_i     (man_fr),
     .lol_max_i    (lol_max),
     .lol_win_i    (lol_win),
+    .cfg_i        (cfg),
     .m_start_o    (m_start),
     .m_len_o      (m_len),
     .m_done_i     (m_done),
@@ -161,7 +173,10 @@ module emilc_ctrl
     .state_o      (state),
     .offset_o     (offset),
     .lol_cnt_o    (lol_cnt),
-    .trk_cnt_o    (trk_cnt)
+    .trk_cnt_o    (trk_cnt),
+    .m_d32_o      (m_d32),
+    .r_d32_o      (r_d32),
+    .hstep_o      (hstep)
   );
 
 endmodule

@@ -4,8 +4,8 @@
 // cleanly on the ring's clock) and a free-running Gray-code counter of every ring_ck_i edge.
 // Crossing: a two-flop synchroniser of the Gray word into clk_i, then Gray to binary and one
 // register (bin_q), all in the clk domain.
-// Window: start_i (a one-cycle pulse) opens a measurement. The counter first waits Settle clk
-// cycles, so that a code change made with start_i has reached the ring and the synchroniser's
+// Window: start_i (a one-cycle pulse) opens a measurement. The counter first waits settle_i clk
+// cycles (WINCFG[3:0], 8 at reset; 0 acts as 1), so that a code change made with start_i has reached the ring and the synchroniser's
 // pipeline before the window opens; it then takes a reference sample of bin_q and, every W clk
 // cycles after it (W = 256 << len_i, len_i taken at start_i), gives count_o = bin_q - reference
 // (modulo 2^Width) with a one-cycle done_o pulse, and takes that sample as the next reference.
@@ -28,15 +28,15 @@ module emilc_freq_cnt #(
   input  logic             ring_rst_ni, // asynchronous chip reset, synchronised here to ring_ck_i
   input  logic             start_i,     // open a new window (restarts any window running)
   input  logic [1:0]       len_i,       // window length code, W = 256 << len_i
+  input  logic [3:0]       settle_i,    // clk cycles from start_i to the window's opening
   output logic             done_o,      // one-cycle pulse: count_o holds a new window's count
   output logic [Width-1:0] count_o,     // ring/32 edges in the last window
   output logic             stall_o      // no ring/32 edge for StallCycles clk cycles (now)
 );
 
-  // Settling time after start_i: 2 synchroniser flops and bin_q make 3 clk cycles of pipeline;
-  // 8 cycles also cover the ring's transient after a band switch (a few ring periods) and the
-  // ring/32 divider chain.
-  localparam int unsigned Settle = 8;
+  // Settling time after start_i (settle_i): 2 synchroniser flops and bin_q make 3 clk cycles of
+  // pipeline; the reset value of 8 cycles also covers the ring's transient after a band switch
+  // (a few ring periods) and the ring/32 divider chain.
   localparam int unsigned TimerW = 11;  // counts W - 1 up to 2047
   localparam int unsigned StallCycles = 4;  // cycles without a change of bin_q: stopped
 
@@ -113,7 +113,7 @@ module emilc_freq_cnt #(
     done_d   = 1'b0;
     if (start_i) begin
       phase_d  = PhSettle;
-      settle_d = 4'(Settle - 1);
+      settle_d = (settle_i == '0) ? '0 : settle_i - 4'd1;
       len_d    = len_i;
     end else begin
       unique case (phase_q)

@@ -34,22 +34,76 @@ package emilc_pkg;
     StManual  = 4'd8   // codes and injection from the MAN registers
   } seq_state_e;
 
-  // Register addresses (reg_addr).
-  localparam logic [3:0] AddrCtrl   = 4'h0;
-  localparam logic [3:0] AddrNdiv   = 4'h1;
-  localparam logic [3:0] AddrStatus = 4'h2;
-  localparam logic [3:0] AddrManCm  = 4'h3;
-  localparam logic [3:0] AddrManFm  = 4'h4;
-  localparam logic [3:0] AddrManCr  = 4'h5;
-  localparam logic [3:0] AddrManFr  = 4'h6;
-  localparam logic [3:0] AddrCm     = 4'h7;
-  localparam logic [3:0] AddrFm     = 4'h8;
-  localparam logic [3:0] AddrCr     = 4'h9;
-  localparam logic [3:0] AddrFr     = 4'hA;
-  localparam logic [3:0] AddrOffset = 4'hB;
-  localparam logic [3:0] AddrLolCnt = 4'hC;
-  localparam logic [3:0] AddrTrkCnt = 4'hD;
-  localparam logic [3:0] AddrFlags  = 4'hE;
-  localparam logic [3:0] AddrLolCfg = 4'hF;
+  // Register addresses (reg_addr, 5 bits). 0x00..0x0F: control, status and codes; 0x10..0x17:
+  // the sequence's settings (their reset values are the settings the sequence was designed
+  // with); 0x18..0x1F: read-back of the raw counts, the fine step estimates and H.
+  localparam int unsigned AddrW = 5;
+  localparam logic [AddrW-1:0] AddrCtrl    = 5'h00;
+  localparam logic [AddrW-1:0] AddrNdiv    = 5'h01;
+  localparam logic [AddrW-1:0] AddrStatus  = 5'h02;
+  localparam logic [AddrW-1:0] AddrManCm   = 5'h03;
+  localparam logic [AddrW-1:0] AddrManFm   = 5'h04;
+  localparam logic [AddrW-1:0] AddrManCr   = 5'h05;
+  localparam logic [AddrW-1:0] AddrManFr   = 5'h06;
+  localparam logic [AddrW-1:0] AddrCm      = 5'h07;
+  localparam logic [AddrW-1:0] AddrFm      = 5'h08;
+  localparam logic [AddrW-1:0] AddrCr      = 5'h09;
+  localparam logic [AddrW-1:0] AddrFr      = 5'h0A;
+  localparam logic [AddrW-1:0] AddrOffset  = 5'h0B;
+  localparam logic [AddrW-1:0] AddrLolCnt  = 5'h0C;
+  localparam logic [AddrW-1:0] AddrTrkCnt  = 5'h0D;
+  localparam logic [AddrW-1:0] AddrFlags   = 5'h0E;
+  localparam logic [AddrW-1:0] AddrLolCfg  = 5'h0F;
+  localparam logic [AddrW-1:0] AddrLockK   = 5'h10;
+  localparam logic [AddrW-1:0] AddrLockTry = 5'h11;
+  localparam logic [AddrW-1:0] AddrLockThr = 5'h12;
+  localparam logic [AddrW-1:0] AddrWait    = 5'h13;
+  localparam logic [AddrW-1:0] AddrWinCfg  = 5'h14;
+  localparam logic [AddrW-1:0] AddrTrkMgn  = 5'h15;
+  localparam logic [AddrW-1:0] AddrTrkFast = 5'h16;
+  localparam logic [AddrW-1:0] AddrTrkQuiet = 5'h17;
+  localparam logic [AddrW-1:0] AddrMcntLo  = 5'h18;
+  localparam logic [AddrW-1:0] AddrMcntHi  = 5'h19;
+  localparam logic [AddrW-1:0] AddrRcntLo  = 5'h1A;
+  localparam logic [AddrW-1:0] AddrRcntHi  = 5'h1B;
+  localparam logic [AddrW-1:0] AddrMd32    = 5'h1C;
+  localparam logic [AddrW-1:0] AddrRd32    = 5'h1D;
+  localparam logic [AddrW-1:0] AddrHstepLo = 5'h1E;
+  localparam logic [AddrW-1:0] AddrHstepHi = 5'h1F;
+
+  // The sequence's settings (registers 0x10..0x17), as the register block gives them to the
+  // sequencer, the counters, lock detection and tracking. docs/registers.md gives each one's
+  // meaning and the reason for its reset value.
+  typedef struct packed {
+    logic [4:0] lock_k;      // LOCKK: windows in a row with |E| <= lock_band for lock (0: 1)
+    logic [6:0] lock_tries;  // LOCKTRY: lock windows before Fail (0: 1)
+    logic [3:0] lock_band;   // LOCKTHR[3:0]: |E| <= lock_band counts as a window at the target
+    logic [3:0] loss_thr;    // LOCKTHR[7:4]: |E| > loss_thr in Locked is a loss of lock
+    logic [7:0] wait_cyc;    // WAIT: clk cycles of the rings' start-up wait (0: 1)
+    logic [3:0] settle;      // WINCFG[3:0]: clk cycles from a window's start to its opening (0: 1)
+    logic [3:0] vtol_sh;     // WINCFG[7:4]: Verify tolerance, target >> vtol_sh
+    logic [3:0] trk_back;    // TRKMGN[3:0]: step-back margin over H, counts of S
+    logic [3:0] trk_judge;   // TRKMGN[7:4]: quiet-reversal margin, counts of S
+    logic [3:0] trk_fast;    // TRKFAST[3:0]: one-window rule margin over 1.5 steps, counts of S
+    logic [3:0] trk_ref_sh;  // TRKFAST[7:4]: a replica window further than target >> this is refused
+    logic [4:0] trk_quiet;   // TRKQUIET: windows without a step before a step whose reversal is judged
+  } cfg_t;
+
+  // The reset values: the constants that the sequence was designed and measured with, in the
+  // order of cfg_t's fields (a concatenation: Icarus reads no named assignment pattern here).
+  localparam cfg_t CfgReset = {
+    5'd8,    // lock_k
+    7'd32,   // lock_tries
+    4'd1,    // lock_band
+    4'd1,    // loss_thr
+    8'd128,  // wait_cyc
+    4'd8,    // settle
+    4'd7,    // vtol_sh
+    4'd2,    // trk_back
+    4'd2,    // trk_judge
+    4'd8,    // trk_fast
+    4'd6,    // trk_ref_sh
+    5'd8     // trk_quiet
+  };
 
 endpackage

@@ -1,9 +1,15 @@
-// emilc_regs: the controller's register block (16 addresses of 8 bits, see docs/registers.md).
+// emilc_regs: the controller's register block (32 addresses of 8 bits, see docs/registers.md).
 // Writes: reg_we high at a clk edge writes reg_wdata into the register at reg_addr (read-only
-// addresses ignore it). Reads: reg_rdata is a clk-domain flop that takes the read mux of
+// addresses ignore it). A CTRL write with bit 0 set is a start and nothing else: it gives the
+// one-cycle start pulse and leaves manual, man_inj_en and track_en as they were, so that a
+// start never changes the mode. Reads: reg_rdata is a clk-domain flop that takes the read mux of
 // reg_addr at every clk edge, so a read gives the register's value one clk cycle after the
 // address is presented, and the output is a flop (known during reset, whatever the inputs do,
 // and with no combinational path from reg_addr to reg_rdata for the flow to time).
+// Wide read-back values (the two 13-bit window counts, the 9-bit H) are read low byte first: the
+// clk edge that takes the low byte into reg_rdata also takes the value's high bits into a
+// holding register, which the high byte's address reads, so that the two bytes are of one value
+// even when a window ends between the two reads.
 module emilc_regs
   import emilc_pkg::*;
 (
@@ -11,7 +17,7 @@ module emilc_regs
   input  logic       rst_ni,
   // register port
   input  logic       we_i,
-  input  logic [3:0] addr_i,
+  input  logic [AddrW-1:0] addr_i,
   input  logic [7:0] wdata_i,
   output logic [7:0] rdata_o,
   // to the sequencer
@@ -26,6 +32,7 @@ module emilc_regs
   output logic [6:0] man_fr_o,
   output logic [3:0] lol_max_o,    // LOLCFG[3:0]
   output logic [3:0] lol_win_o,    // LOLCFG[7:4]
+  output cfg_t       cfg_o,        // the sequence's settings, 0x10..0x17
   // read-only values from the sequencer
   input  logic       ready_i,
   input  logic       locked_i,
@@ -44,7 +51,13 @@ module emilc_regs
   input  logic       code_end_i,   // a fine code at 0 or 127 while locking or locked (sticky)
   input  logic       lol_rep_i,    // a loss of lock within T of the one before (sticky)
   input  logic       trk_nomove_i, // a tracking step did not move the count (sticky)
-  input  logic       cal_step_i    // Verify failed on a fine step estimate (sticky)
+  input  logic       cal_step_i,   // Verify failed on a fine step estimate (sticky)
+  // read-back of the measurement
+  input  logic [CntW-1:0] m_count_i, // the main counter's last window count
+  input  logic [CntW-1:0] r_count_i, // the replica counter's last window count
+  input  logic [7:0] m_d32_i,      // the main ring's fine step estimate d32
+  input  logic [7:0] r_d32_i,      // the replica's fine step estimate d32
+  input  logic [8:0] hstep_i       // the tracking's H
 );
 
   // Reset values: N = 16 (3.2 GHz from 200 MHz), tracking on, automatic mode, manual codes at
@@ -70,6 +83,9 @@ module emilc_regs
   logic [3:0] lol_max_q, lol_max_d;
   logic [3:0] lol_win_q, lol_win_d;
   logic [7:0] rdata_q, rdata_d;
+  cfg_t       cfg_q, cfg_d;
+  logic [CntW-9:0] mcnt_hi_q, mcnt_hi_d, rcnt_hi_q, rcnt_hi_d;  // high bits held at the low read
+  logic       hstep_hi_q, hstep_hi_d;
 
   // Write decode.
   always_comb begin
@@ -84,13 +100,17 @@ module emilc_regs
     man_fr_d  = man_fr_q;
     lol_max_d = lol_max_q;
     lol_win_d = lol_win_q;
+    cfg_d     = cfg_q;
     if (we_i) begin
       unique case (addr_i)
         AddrCtrl: begin
-          start_d   = wdata_i[0];
-          manual_d  = wdata_i[1];
-          man_inj_d = wdata_i[2];
-          track_d   = wdata_i[3];
+          if (wdata_i[0]) begin
+            start_d   = 1'b1;  // a start alone: the mode bits stay
+          end else begin
+            manual_d  = wdata_i[1];
+            man_inj_d = wdata_i[2];
+            track_d   = wdata_i[3];
+          end
         end
         AddrNdiv:  ndiv_d   = wdata_i[4:0];
         AddrManCm: man_cm_d = wdata_i[2:0];
@@ -101,13 +121,36 @@ module emilc_regs
           lol_max_d = wdata_i[3:0];
           lol_win_d = wdata_i[7:4];
         end
+        AddrLockK:   cfg_d.lock_k     = wdata_i[4:0];
+        AddrLockTry: cfg_d.lock_tries = wdata_i[6:0];
+        AddrLockThr: begin
+          cfg_d.lock_band = wdata_i[3:0];
+          cfg_d.loss_thr  = wdata_i[7:4];
+        end
+        AddrWait:    cfg_d.wait_cyc   = wdata_i;
+        AddrWinCfg: begin
+          cfg_d.settle  = wdata_i[3:0];
+          cfg_d.vtol_sh = wdata_i[7:4];
+        end
+        AddrTrkMgn: begin
+          cfg_d.trk_back  = wdata_i[3:0];
+          cfg_d.trk_judge = wdata_i[7:4];
+        end
+        AddrTrkFast: begin
+          cfg_d.trk_fast   = wdata_i[3:0];
+          cfg_d.trk_ref_sh = wdata_i[7:4];
+        end
+        AddrTrkQuiet: cfg_d.trk_quiet = wdata_i[4:0];
         default: ;  // read-only or unused address: the write is ignored
       endcase
     end
   end
 
-  // Read mux (registered below).
+  // Read mux (registered below), and the high bits held at a low byte's read.
   always_comb begin
+    mcnt_hi_d  = (addr_i == AddrMcntLo) ? m_count_i[CntW-1:8] : mcnt_hi_q;
+    rcnt_hi_d  = (addr_i == AddrRcntLo) ? r_count_i[CntW-1:8] : rcnt_hi_q;
+    hstep_hi_d = (addr_i == AddrHstepLo) ? hstep_i[8] : hstep_hi_q;
     unique case (addr_i)
       AddrCtrl:   rdata_d = {4'b0, track_q, man_inj_q, manual_q, 1'b0};
       AddrNdiv:   rdata_d = {3'b0, ndiv_q};
@@ -126,6 +169,22 @@ module emilc_regs
       AddrFlags:  rdata_d = {2'b0, cal_step_i, trk_nomove_i, lol_rep_i, code_end_i, trk_step_i,
                              trk_fault_i};
       AddrLolCfg: rdata_d = {lol_win_q, lol_max_q};
+      AddrLockK:   rdata_d = {3'b0, cfg_q.lock_k};
+      AddrLockTry: rdata_d = {1'b0, cfg_q.lock_tries};
+      AddrLockThr: rdata_d = {cfg_q.loss_thr, cfg_q.lock_band};
+      AddrWait:    rdata_d = cfg_q.wait_cyc;
+      AddrWinCfg:  rdata_d = {cfg_q.vtol_sh, cfg_q.settle};
+      AddrTrkMgn:  rdata_d = {cfg_q.trk_judge, cfg_q.trk_back};
+      AddrTrkFast: rdata_d = {cfg_q.trk_ref_sh, cfg_q.trk_fast};
+      AddrTrkQuiet: rdata_d = {3'b0, cfg_q.trk_quiet};
+      AddrMcntLo:  rdata_d = m_count_i[7:0];
+      AddrMcntHi:  rdata_d = 8'(mcnt_hi_q);
+      AddrRcntLo:  rdata_d = r_count_i[7:0];
+      AddrRcntHi:  rdata_d = 8'(rcnt_hi_q);
+      AddrMd32:    rdata_d = m_d32_i;
+      AddrRd32:    rdata_d = r_d32_i;
+      AddrHstepLo: rdata_d = hstep_i[7:0];
+      AddrHstepHi: rdata_d = {7'b0, hstep_hi_q};
       default:    rdata_d = 8'h00;
     endcase
   end
@@ -144,6 +203,10 @@ module emilc_regs
       lol_max_q <= LolMaxReset;
       lol_win_q <= LolWinReset;
       rdata_q   <= 8'h00;
+      cfg_q     <= CfgReset;
+      mcnt_hi_q <= '0;
+      rcnt_hi_q <= '0;
+      hstep_hi_q <= 1'b0;
     end else begin
       start_q   <= start_d;
       manual_q  <= manual_d;
@@ -157,6 +220,10 @@ module emilc_regs
       lol_max_q <= lol_max_d;
       lol_win_q <= lol_win_d;
       rdata_q   <= rdata_d;
+      cfg_q     <= cfg_d;
+      mcnt_hi_q <= mcnt_hi_d;
+      rcnt_hi_q <= rcnt_hi_d;
+      hstep_hi_q <= hstep_hi_d;
     end
   end
 
@@ -172,5 +239,6 @@ module emilc_regs
   assign man_fr_o     = man_fr_q;
   assign lol_max_o    = lol_max_q;
   assign lol_win_o    = lol_win_q;
+  assign cfg_o        = cfg_q;
 
 endmodule

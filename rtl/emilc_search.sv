@@ -10,7 +10,8 @@
 //                give each ring's fine step d32; fm_next_o, fr_next_o are the next trials, or
 //                after the last bit (last_o) the searched codes
 //   ver_win_i    the verification window ended: vbad_o (either ring off its target by more
-//                than target/128, or either ring's fine step estimate d32 under N: d32_bad_o)
+//                than target >> vtol_sh_i, target/128 at reset (WINCFG[7:4] = 7), or either
+//                ring's fine step estimate d32 under N: d32_bad_o)
 //                and the saturated errors are registered
 //   ver_fix_i    the corrections are registered; fm_fix_o, fr_fix_o are the corrected codes
 module emilc_search
@@ -34,6 +35,7 @@ module emilc_search
   input  logic [2:0]              cm_i,       // the codes applied now
   input  logic [6:0]              fm_i,
   input  logic [6:0]              fr_i,
+  input  logic [3:0]              vtol_sh_i,  // Verify tolerance: target >> vtol_sh_i
   output logic                    last_o,     // the trial running now is the search's last bit
   output logic [2:0]              band_next_o,
   output logic [6:0]              fm_next_o,
@@ -42,6 +44,7 @@ module emilc_search
   output logic                    d32_bad_o,  // vbad_o for a fine step estimate too small
   output logic [6:0]              fm_fix_o,
   output logic [6:0]              fr_fix_o,
+  output logic [7:0]              m_d32_o,    // the main ring's fine step (read-back)
   output logic [7:0]              r_d32_o     // the replica's fine step (for the tracking)
 );
 
@@ -116,8 +119,9 @@ module emilc_search
   // A count is known to +-1 (0.05..0.07 %), under half the smallest fine step (0.15 %), so the
   // code kept is the ring's nearest code or the one under it, and the two rings' codes, each
   // taken the same way, differ by their nearest codes' difference within one.
-  // The correction is used only when the verification passes (|e| <= target/128, at most 22
-  // counts), so e is taken saturated at +-63; d32 is stored saturated at 255 (a 32-code
+  // The correction is used only when the verification passes (|e| <= target/128 at reset, at
+  // most 22 counts; a wider WINCFG tolerance gives the largest move, 3 codes, to any error over
+  // 63 counts, which is 3 or more codes), so e is taken saturated at +-63; d32 is stored saturated at 255 (a 32-code
   // difference is about 30 to 50 counts). The work is spread over StVerify's last clk cycles:
   // the window's end registers the saturated errors and the tolerance check, the next cycle the
   // corrections, the next the codes, the last the offset (their difference).
@@ -190,7 +194,7 @@ module emilc_search
   // take 3 codes for any error). N is tgt_m_i >> 7 at the verification's 2048-cycle window.
   // ---- registers ----
   always_comb begin
-    tol_v    = $signed({1'b0, tgt_m_i >> 7});
+    tol_v    = $signed({1'b0, tgt_m_i >> vtol_sh_i});
     d32_min  = 8'(tgt_m_i >> 7);
     bit_d    = bit_q;
     lo_cnt_d = lo_cnt_q;
@@ -289,6 +293,7 @@ module emilc_search
   assign fr_next_o   = fr_next;
   assign vbad_o      = vbad_q;
   assign d32_bad_o   = d32_bad_q;
+  assign m_d32_o     = m_d32_q;
   assign r_d32_o     = r_d32_q;
 
 endmodule

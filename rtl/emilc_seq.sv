@@ -4,7 +4,7 @@
 // drift tracking (emilc_track). The sequence and its window lengths are in docs/registers.md.
 //
 //   StIdle    one cycle after reset (autostart), or CTRL.start / leaving manual mode: N latched
-//   StWait    WaitCycles for the rings and their ring/32 dividers to start; codes at the search
+//   StWait    WAIT clk cycles (128 at reset) for the rings and their ring/32 dividers to start; codes at the search
 //             start (band 4, fine 64), injection off
 //   StBand    binary band search (3 windows of 256 cycles), cr = cm, fine codes at 64: a trial
 //             band stays set when the main count is at or under the target. The search leaves
@@ -18,14 +18,14 @@
 //             difference over 32 codes
 //   StVerify  one 2048-cycle window at the searched codes (one count is 0.05..0.07 %, under
 //             half the smallest fine LSB); either ring off its target by more than target/128
-//             (0.78 %) -> StFail (no band reaches the target, or a ring is dead). Else each
+//             (0.78 %; target >> WINCFG[7:4]) -> StFail (no band reaches the target, or a ring is dead). Else each
 //             ring's code moves to the largest code whose frequency, predicted from this
 //             count and the ring's own fine step, is not over the target (-3..+3 codes: a
 //             512-cycle count is known to +-1, 0.2..0.26 %, so the binary search may end a
 //             code or two off), offset = fm - fr is stored and injection goes on
 //   StLockDet injection on, ready; 256-cycle main windows back to back, judged on their running
-//             count (emilc_lock_det): LockK = 8 windows in a row with it within +-1 ->
-//             StLocked; LockTries windows without that -> StFail. A locked ring always passes;
+//             count (emilc_lock_det): LOCKK = 8 windows in a row with it within +-1 ->
+//             StLocked; LOCKTRY = 32 windows without that -> StFail (reset values). A locked ring always passes;
 //             a ring that is not locked passes only within 1/(64 N) = 0.098..0.13 % of the
 //             target: a count measures frequency, not phase
 //   StLocked  locked; the running count leaving -1..+1 (any mean frequency error, flagged
@@ -65,6 +65,7 @@ module emilc_seq
   input  logic [6:0]      man_fr_i,
   input  logic [3:0]      lol_max_i,  // LOLCFG: losses in a row of repeats that end in StFail
   input  logic [3:0]      lol_win_i,  // LOLCFG: a repeat is a loss within 1024 << win cycles
+  input  cfg_t            cfg_i,      // the sequence's settings (0x10..0x17)
   // main ring counter
   output logic            m_start_o,
   output logic [1:0]      m_len_o,
@@ -97,12 +98,16 @@ module emilc_seq
   output logic [3:0]      state_o,
   output logic [7:0]      offset_o,
   output logic [7:0]      lol_cnt_o,
-  output logic [7:0]      trk_cnt_o
+  output logic [7:0]      trk_cnt_o,
+  output logic [7:0]      m_d32_o,    // the fine step estimates (read-back)
+  output logic [7:0]      r_d32_o,
+  output logic [8:0]      hstep_o     // the tracking's H (read-back)
 );
 
-  localparam int unsigned WaitCycles = 128;  // 1.28 us for the rings to start
-  localparam int unsigned LockK      = 8;    // windows in a row with the running count within +-1
-  localparam int unsigned LockTries  = 32;   // lock windows before giving up (81.9 us)
+  // The start-up wait (WAIT, 128 cycles, 1.28 us for the rings to start, at reset), the lock
+  // rule's numbers (LOCKK 8 windows in a row within +-LOCKTHR[3:0] = 1, LOCKTRY 32 windows
+  // before giving up, 81.9 us; loss beyond +-LOCKTHR[7:4] = 1) and the tracking's margins are
+  // settings (cfg_i), with the constants the sequence was designed with as their reset values.
   localparam logic [4:0]  NMin       = 5'd12;
   localparam logic [4:0]  NMax       = 5'd16;
   localparam logic [2:0]  BandStart  = 3'd4;   // first band trial (MSB)
@@ -139,6 +144,10 @@ module emilc_seq
   logic             m_start_q, m_start_d, r_start_q, r_start_d;
   logic [1:0]       m_len_q, m_len_d, r_len_q, r_len_d;
 
+  // the window's settling time is the counters' setting (emilc_ctrl wires it to them)
+  logic unused_settle;
+  assign unused_settle = ^cfg_i.settle;
+
   // ---- targets and differences ----
   // target(len) = N << (len + 4); tolerance for the verification = target / 128.
   logic [CntW-1:0]  tgt_m, tgt_r;            // targets for the windows running now
@@ -165,15 +174,17 @@ module emilc_seq
     in_lockdet = (state_q == StLockDet) && !manual_i && !start_i;
     in_locked  = (state_q == StLocked) && !manual_i && !start_i;
   end
-  logic signed [1:0] unused_run_err;
+  logic signed [4:0] unused_run_err;
 
   emilc_lock_det #(
-    .DiffW     (DiffW),
-    .LockK     (LockK),
-    .LockTries (LockTries)
+    .DiffW     (DiffW)
   ) u_lock_det (
     .clk_i     (clk_i),
     .rst_ni    (rst_ni),
+    .lock_k_i     (cfg_i.lock_k),
+    .lock_tries_i (cfg_i.lock_tries),
+    .lock_band_i  (cfg_i.lock_band),
+    .loss_thr_i   (cfg_i.loss_thr),
     .arm_i     (lock_arm),
     .detect_i  (in_lockdet),
     .watch_i   (in_locked),
@@ -188,7 +199,6 @@ module emilc_seq
   // ---- drift tracking (emilc_track) ----
   logic       trk_clear, trk_apply, trk_fm_moved, trk_frozen, trk_relearned, trk_nomove;
   logic [6:0] trk_fr, trk_fm;
-  logic [8:0] unused_hstep;
 
   emilc_track u_track (
     .clk_i       (clk_i),
@@ -204,6 +214,11 @@ module emilc_seq
     .fr_i        (fr_q),
     .fm_i        (fm_q),
     .offset_i    (offset_q),
+    .back_mgn_i  (cfg_i.trk_back),
+    .judge_mgn_i (cfg_i.trk_judge),
+    .fast_mgn_i  (cfg_i.trk_fast),
+    .ref_sh_i    (cfg_i.trk_ref_sh),
+    .quiet_win_i (cfg_i.trk_quiet),
     .apply_o     (trk_apply),
     .fr_o        (trk_fr),
     .fm_o        (trk_fm),
@@ -211,7 +226,7 @@ module emilc_seq
     .frozen_o    (trk_frozen),
     .nomove_o    (trk_nomove),
     .relearned_o (trk_relearned),
-    .hstep_o     (unused_hstep)
+    .hstep_o     (hstep_o)
   );
 
   // ---- searches and verification (emilc_search) ----
@@ -237,6 +252,7 @@ module emilc_seq
     .cm_i        (cm_q),
     .fm_i        (fm_q),
     .fr_i        (fr_q),
+    .vtol_sh_i   (cfg_i.vtol_sh),
     .last_o      (srch_last),
     .band_next_o (band_next),
     .fm_next_o   (fm_next),
@@ -245,6 +261,7 @@ module emilc_seq
     .d32_bad_o   (srch_d32_bad),
     .fm_fix_o    (fm_fix),
     .fr_fix_o    (fr_fix),
+    .m_d32_o     (m_d32_o),
     .r_d32_o     (r_d32)
   );
 
@@ -335,7 +352,7 @@ module emilc_seq
       unique case (state_q)
         StIdle: begin
           n_d         = ndiv_i;
-          wait_d      = 8'(WaitCycles - 1);
+          wait_d      = (cfg_i.wait_cyc == '0) ? '0 : cfg_i.wait_cyc - 8'd1;
           start_codes = 1'b1;
           state_d     = StWait;
         end
@@ -605,5 +622,6 @@ module emilc_seq
   assign offset_o   = offset_q;
   assign lol_cnt_o  = lol_cnt_q;
   assign trk_cnt_o  = trk_cnt_q;
+  assign r_d32_o    = r_d32;
 
 endmodule

@@ -20,8 +20,8 @@
 // - each window, when one window alone is off by more than 1.5 steps (|4 count - cref| >
 //   3 H / 4 + 8), for drifts faster than a step each four windows.
 // Quiet reversal: when the first full S after a step that the sum rule took after at least
-// QuietWin windows without a step calls for the step back, both codes have been measured within
-// a few windows and no drift can explain the difference: the step's real size is the sum of the
+// quiet_win_i windows (TRKQUIET, 8 at reset) without a step calls for the step back, both codes
+// have been measured within a few windows and no drift can explain the difference: the step's real size is the sum of the
 // two deviations, H becomes half of it (within d32 / 2 .. 2 d32), and the code kept is the one of
 // the two whose deviation is smaller (the step back is taken only when it is smaller by more than
 // 8). A step back taken at the first full S after a step counts as quiet too, so that a second
@@ -30,8 +30,8 @@
 // measured at steps in one direction: there the drift between the two sums, 2.5 / n of a step
 // and more, would bias it.) A real step larger than the estimate by 25 % or more would otherwise let both
 // codes exceed the thresholds, and the codes would toggle with no drift.
-// Refusal: a replica window further than target / 64 (1.56 %) from its target is implausible:
-// the replica is held within a step of its calibrated frequency, itself within 0.78 % of the
+// Refusal: a replica window further than target / 64 (1.56 %; target >> TRKFAST[7:4]) from its
+// target is implausible: the replica is held within a step of its calibrated frequency, itself within 0.78 % of the
 // target, and a real drift that large would have taken the main out of its lock range. Such a
 // window freezes the tracking (no more steps, the codes stay) and raises frozen_o until clear_i;
 // a stopped or dead replica is one.
@@ -84,6 +84,12 @@ module emilc_track
   input  logic [6:0]      fr_i,
   input  logic [6:0]      fm_i,
   input  logic [7:0]      offset_i,   // fm - fr at calibration, two's complement
+  // settings (TRKMGN, TRKFAST, TRKQUIET; reset values in brackets)
+  input  logic [3:0]      back_mgn_i, // step-back margin over H, counts of S [2]
+  input  logic [3:0]      judge_mgn_i,// quiet-reversal margin, counts of S [2]
+  input  logic [3:0]      fast_mgn_i, // one-window rule margin over 1.5 steps, counts of S [8]
+  input  logic [3:0]      ref_sh_i,   // refusal: a window further than target >> ref_sh_i [6]
+  input  logic [4:0]      quiet_win_i,// windows without a step before a judged step [8]
   output logic            apply_o,    // stage C: take fr_o and fm_o
   output logic [6:0]      fr_o,
   output logic [6:0]      fm_o,
@@ -94,10 +100,8 @@ module emilc_track
   output logic [8:0]      hstep_o     // H, for the benches
 );
 
-  localparam int TrkMargin = 2;    // counts of S
-  localparam int TrkFast   = 8;    // counts of S (4 x one window's count)
-  localparam int JudgeMgn  = 8;    // dev units: 2 counts of S
-  localparam int unsigned QuietWin = 8;  // windows without a step before a step whose reversal is judged
+  // The margins are settings (back_mgn_i, fast_mgn_i, judge_mgn_i, quiet_win_i, ref_sh_i); at
+  // their reset values the rules are those given above.
   localparam int SumW      = CntW + 2;
   localparam int DevW      = SumW + 3;
 
@@ -117,7 +121,7 @@ module emilc_track
   logic signed [DevW-1:0] thrdn_q, thrup_q, thr1_q;
   logic [8:0]       hstep_q, hstep_d;        // H
   logic signed [DevW-1:0] pdev_q, pdev_d;    // dev at the last step's decision
-  logic             pquiet_q, pquiet_d;      // that step: by the sum rule, after QuietWin quiet windows
+  logic             pquiet_q, pquiet_d;      // that step: by the sum rule, after quiet_win_i quiet windows
   logic             fresh_q, fresh_d;        // no full-S decision since the last step
   logic             frozen_q, frozen_d;
   logic             relearned_q, relearned_d;
@@ -153,7 +157,7 @@ module emilc_track
     s_now    = SumW'(count_i) + SumW'(hist_q[0]) + SumW'(hist_q[1]) + SumW'(hist_q[2]);
     dev1_now = $signed({1'b0, (SumW+2)'(count_i) << 2}) - $signed({3'b000, cref_q});
     off_target  = (count_i > target_i) ? count_i - target_i : target_i - count_i;
-    implausible = off_target > (target_i >> 6);
+    implausible = off_target > (target_i >> ref_sh_i);
   end
 
   // ---- thresholds (registered every cycle from registers that change only at a step) ----
@@ -199,12 +203,12 @@ module emilc_track
     h_lag      = 13'(hstep_q) * 13'(lag_share(n_eff));
     unused_lag = ^h_lag[3:0];
     thr_same   = $signed({(DevW-9)'(0), nlast_ok_q ? h_lag[12:4] : hstep_q});
-    thr_back   = $signed({(DevW-9)'(0), hstep_q}) + DevW'(4 * TrkMargin);
+    thr_back   = $signed({(DevW-9)'(0), hstep_q}) + $signed({(DevW-6)'(0), back_mgn_i, 2'b00});
     thr_first  = $signed({(DevW-9)'(0), hstep_q});
     thr_dn = !stepped_q ? thr_first : (last_up_q ? thr_back : thr_same);
     thr_up = !stepped_q ? thr_first : (last_up_q ? thr_same : thr_back);
     thr_1  = $signed({(DevW-8)'(0), hstep_q[8:1]}) + $signed({(DevW-7)'(0), hstep_q[8:2]}) +
-             DevW'(TrkFast);
+             $signed({(DevW-4)'(0), fast_mgn_i});
   end
 
   // ---- stage B ----
@@ -238,7 +242,7 @@ module emilc_track
     else h_meas = mag_sum[9:1];
     h_new     = (h_meas < h_lo) ? h_lo : h_meas;
     unused_half = mag_sum[0];
-    keep_back = mag_now > mag_prev + DevW'(JudgeMgn);
+    keep_back = mag_now > mag_prev + DevW'({judge_mgn_i, 2'b00});
     // after an undone step, the next step waits for two windows at the code (its check then
     // has the drift r)
     hold_chk  = unmoved_q && nwin_q < 2'd2;
@@ -401,7 +405,7 @@ module emilc_track
         end
         if (trk_down || trk_up) begin
           pdev_d   = dev_s4;
-          pquiet_d = by_sum && (nsince_q >= 5'(QuietWin) || (fresh_q && reversal));
+          pquiet_d = by_sum && (nsince_q >= quiet_win_i || (fresh_q && reversal));
         end
       end
       // stage C

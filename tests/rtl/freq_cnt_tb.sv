@@ -20,9 +20,12 @@ module freq_cnt_tb;
   real half_ns = 5.0;   // half period of the ring clock
   longint edges = 0;    // rising ring_ck edges counted by the bench
 
+  // the settings at their reset values (a variable: Icarus selects no member of a parameter)
+  cfg_t cfg_rst = CfgReset;
+
   emilc_freq_cnt #(.Width(CntW)) dut (
     .clk_i(clk), .rst_ni(rst_n), .ring_ck_i(ring_ck), .ring_rst_ni(rst_n),
-    .start_i(start), .len_i(len), .done_o(done), .count_o(count)
+    .start_i(start), .len_i(len), .settle_i(cfg_rst.settle), .done_o(done), .count_o(count)
   );
 
   always #5.0 clk = ~clk;

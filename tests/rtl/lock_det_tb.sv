@@ -23,10 +23,11 @@ module lock_det_tb;
   logic arm = 1'b0, detect = 1'b0, watch = 1'b0, done = 1'b0;
   logic signed [DiffW-1:0] err = '0;
   logic lock, loss, lock_fail;
-  logic signed [1:0] run_err;
+  logic signed [4:0] run_err;
 
-  emilc_lock_det #(.DiffW(DiffW), .LockK(8), .LockTries(32)) dut (
-    .clk_i(clk), .rst_ni(rst_n), .arm_i(arm), .detect_i(detect), .watch_i(watch),
+  emilc_lock_det #(.DiffW(DiffW)) dut (
+    .clk_i(clk), .rst_ni(rst_n), .lock_k_i(5'd8), .lock_tries_i(7'd32), .lock_band_i(4'd1),
+    .loss_thr_i(4'd1), .arm_i(arm), .detect_i(detect), .watch_i(watch),
     .done_i(done), .err_i(err), .lock_o(lock), .loss_o(loss), .fail_o(lock_fail),
     .run_err_o(run_err)
   );

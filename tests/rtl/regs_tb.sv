@@ -1,6 +1,9 @@
 // regs_tb: unit bench of emilc_regs. Checks the reset values, that every read-write register
 // reads back what was written (two patterns, only its implemented bits), that CTRL.start gives
-// one start pulse and reads 0, that writes to read-only addresses change nothing, that each
+// one start pulse, reads 0 and leaves the other CTRL bits as they were (case ctrl_start), that
+// the settings 0x10..0x17 reset to CfgReset, read back and drive cfg_o (case settings), that
+// the read-back addresses 0x18..0x1F show their inputs, a wide value's high bits held from the
+// low byte's read (case readback), that writes to read-only addresses change nothing, that each
 // read-only address shows its input (FLAGS, 0xE, each of its six bits in its place), that LOLCFG
 // (0xF) resets to 0x74, reads back all 8 bits and drives lol_max and lol_win, and that reg_rdata
 // follows reg_addr one clk edge later. Self-checking: prints each failure, exits non-zero on any.
@@ -13,7 +16,7 @@ module regs_tb;
 
   logic clk = 1'b0, rst_n = 1'b0;
   logic reg_we = 1'b0;
-  logic [3:0] reg_addr = '0;
+  logic [4:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0, reg_rdata;
   logic start, manual, man_inj_en, track_en;
   logic [4:0] ndiv;
@@ -28,6 +31,10 @@ module regs_tb;
   logic trk_fault = 1'b1, trk_step = 1'b0;
   logic code_end = 1'b1, lol_rep = 1'b0, trk_nomove = 1'b1, cal_step = 1'b0;
   logic [3:0] lol_max, lol_win;
+  cfg_t cfg;
+  logic [CntW-1:0] m_count = 13'h1ABC, r_count = 13'h0123;
+  logic [7:0] m_d32 = 8'd37, r_d32 = 8'd41;
+  logic [8:0] hstep = 9'h1C5;
   int starts = 0;
 
   emilc_regs dut (
@@ -39,7 +46,8 @@ module regs_tb;
     .state_i(state), .cm_i(cm), .fm_i(fm), .cr_i(cr), .fr_i(fr), .offset_i(offset),
     .lol_cnt_i(lol_cnt), .trk_cnt_i(trk_cnt), .trk_fault_i(trk_fault), .trk_step_i(trk_step),
     .code_end_i(code_end), .lol_rep_i(lol_rep), .trk_nomove_i(trk_nomove), .cal_step_i(cal_step),
-    .lol_max_o(lol_max), .lol_win_o(lol_win)
+    .lol_max_o(lol_max), .lol_win_o(lol_win), .cfg_o(cfg),
+    .m_count_i(m_count), .r_count_i(r_count), .m_d32_i(m_d32), .r_d32_i(r_d32), .hstep_i(hstep)
   );
 
   always #5 clk = ~clk;
@@ -47,10 +55,72 @@ module regs_tb;
 
 `include "tb_bus.svh"
 
-  task automatic expect_rd(input logic [3:0] a, input logic [7:0] exp, input string what);
+  task automatic expect_rd(input logic [4:0] a, input logic [7:0] exp, input string what);
     logic [7:0] d;
     rd(a, d);
     expect_true(d === exp, $sformatf("%s: address 0x%h read 0x%h, expected 0x%h", what, a, d, exp));
+  endtask
+
+  // The settings 0x10..0x17: address, implemented bits, reset value, in the map's order.
+  task automatic check_settings();
+    logic [AddrW-1:0] addr [8];
+    logic [7:0] mask [8], rst [8];
+    addr = '{AddrLockK, AddrLockTry, AddrLockThr, AddrWait, AddrWinCfg, AddrTrkMgn, AddrTrkFast,
+             AddrTrkQuiet};
+    mask = '{8'h1F, 8'h7F, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'h1F};
+    rst  = '{8'h08, 8'h20, 8'h11, 8'h80, 8'h78, 8'h22, 8'h68, 8'h08};
+    expect_true(cfg === CfgReset, $sformatf("cfg_o after reset %h, CfgReset %h", cfg, CfgReset));
+    for (int i = 0; i < 8; i++) expect_rd(addr[i], rst[i], $sformatf("reset of setting %0d", i));
+    for (int p = 0; p < 2; p++) begin
+      for (int i = 0; i < 8; i++) begin
+        logic [7:0] v;
+        v = 8'((p == 0) ? 8'hA5 : 8'h5A) ^ 8'(i * 17);
+        wr(addr[i], v);
+        expect_rd(addr[i], v & mask[i], $sformatf("setting %0d read-back", i));
+      end
+    end
+    // the last pattern's fields on cfg_o
+    expect_true(cfg.lock_k == 5'((8'h5A ^ 8'd0) & 8'h1F) &&
+                cfg.lock_tries == 7'((8'h5A ^ 8'd17) & 8'h7F) &&
+                {cfg.loss_thr, cfg.lock_band} == (8'h5A ^ 8'd34) &&
+                cfg.wait_cyc == (8'h5A ^ 8'd51) &&
+                {cfg.vtol_sh, cfg.settle} == (8'h5A ^ 8'd68) &&
+                {cfg.trk_judge, cfg.trk_back} == (8'h5A ^ 8'd85) &&
+                {cfg.trk_ref_sh, cfg.trk_fast} == (8'h5A ^ 8'd102) &&
+                cfg.trk_quiet == 5'((8'h5A ^ 8'd119) & 8'h1F),
+                $sformatf("cfg_o %h does not carry the settings written", cfg));
+    // back to the reset values
+    for (int i = 0; i < 8; i++) wr(addr[i], rst[i]);
+    expect_true(cfg === CfgReset, $sformatf("cfg_o %h after the reset values were written", cfg));
+  endtask
+
+  // Read-back 0x18..0x1F: each low byte and the high bits held at its read, while the value
+  // changes between the two reads.
+  task automatic check_readback();
+    logic [7:0] lo, hi;
+    expect_rd(AddrMd32, 8'd37, "MD32");
+    expect_rd(AddrRd32, 8'd41, "RD32");
+    rd(AddrMcntLo, lo);
+    m_count = 13'h0A77;       // a window ends between the two reads
+    rd(AddrMcntHi, hi);
+    expect_true({hi, lo} === 16'h1ABC,
+                $sformatf("MCNT read 0x%h%h, expected 0x1ABC (the value at the low read)", hi, lo));
+    rd(AddrMcntLo, lo);
+    rd(AddrMcntHi, hi);
+    expect_true({hi, lo} === 16'h0A77, $sformatf("MCNT read 0x%h%h, expected 0x0A77", hi, lo));
+    rd(AddrRcntLo, lo);
+    r_count = 13'h1F00;
+    rd(AddrRcntHi, hi);
+    expect_true({hi, lo} === 16'h0123,
+                $sformatf("RCNT read 0x%h%h, expected 0x0123 (the value at the low read)", hi, lo));
+    rd(AddrHstepLo, lo);
+    hstep = 9'h03A;
+    rd(AddrHstepHi, hi);
+    expect_true({hi, lo} === 16'h01C5,
+                $sformatf("HSTEP read 0x%h%h, expected 0x01C5 (the value at the low read)", hi, lo));
+    rd(AddrHstepLo, lo);
+    rd(AddrHstepHi, hi);
+    expect_true({hi, lo} === 16'h003A, $sformatf("HSTEP read 0x%h%h, expected 0x003A", hi, lo));
   endtask
 
   initial begin
@@ -82,22 +152,44 @@ module regs_tb;
     expect_true(ndiv === 5'h1A && man_cm === 3'h2 && man_fm === 7'h5A && man_cr === 3'h5 &&
                 man_fr === 7'h25,
                 $sformatf("outputs ndiv %h man %h %h %h %h", ndiv, man_cm, man_fm, man_cr, man_fr));
-    // CTRL: start pulses once and reads 0; the other bits read back and drive their outputs.
+    case_end("read_write");
+    // CTRL: a write without bit 0 writes the mode bits; a write with bit 0 is a start alone: one
+    // pulse, reads 0, and the mode bits stay as they were, whatever the write's other bits.
     starts = 0;
-    wr(AddrCtrl, 8'h07);
-    expect_rd(AddrCtrl, 8'h06, "CTRL after 0x07 (start reads 0, track_en written 0)");
-    expect_true(starts == 1 && manual === 1'b1 && man_inj_en === 1'b1 && track_en === 1'b0,
-                $sformatf("CTRL 0x07 gave %0d start pulses, manual %b inj %b track %b",
+    wr(AddrCtrl, 8'h06);
+    expect_rd(AddrCtrl, 8'h06, "CTRL after 0x06 (manual, injection, track_en written 0)");
+    expect_true(starts == 0 && manual === 1'b1 && man_inj_en === 1'b1 && track_en === 1'b0,
+                $sformatf("CTRL 0x06 gave %0d start pulses, manual %b inj %b track %b",
                           starts, manual, man_inj_en, track_en));
     wr(AddrCtrl, 8'h08);
     expect_rd(AddrCtrl, 8'h08, "CTRL after 0x08");
-    expect_true(starts == 1 && manual === 1'b0 && man_inj_en === 1'b0 && track_en === 1'b1,
-                $sformatf("CTRL 0x08 gave %0d start pulses in all, manual %b inj %b track %b",
+    expect_true(starts == 0 && manual === 1'b0 && man_inj_en === 1'b0 && track_en === 1'b1,
+                $sformatf("CTRL 0x08 gave %0d start pulses, manual %b inj %b track %b",
                           starts, manual, man_inj_en, track_en));
+    wr(AddrCtrl, 8'h01);
+    expect_rd(AddrCtrl, 8'h08, "CTRL after a start (0x01) with tracking on: tracking stays on");
+    expect_true(starts == 1 && manual === 1'b0 && man_inj_en === 1'b0 && track_en === 1'b1,
+                $sformatf("CTRL 0x01 gave %0d start pulses, manual %b inj %b track %b",
+                          starts, manual, man_inj_en, track_en));
+    wr(AddrCtrl, 8'h07);
+    expect_rd(AddrCtrl, 8'h08, "CTRL after a start written as 0x07: the mode bits stay");
+    expect_true(starts == 2 && manual === 1'b0 && man_inj_en === 1'b0 && track_en === 1'b1,
+                $sformatf("CTRL 0x07 gave %0d start pulses in all, manual %b inj %b track %b",
+                          starts, manual, man_inj_en, track_en));
+    wr(AddrCtrl, 8'h00);
+    wr(AddrCtrl, 8'h09);
+    expect_rd(AddrCtrl, 8'h00, "CTRL after a start written as 0x09 with tracking off: it stays off");
+    expect_true(starts == 3 && track_en === 1'b0,
+                $sformatf("CTRL 0x09 gave %0d start pulses in all, track %b", starts, track_en));
+    wr(AddrCtrl, 8'h08);
+    case_end("ctrl_start");
+    // The settings: reset values, read-back of their implemented bits, and cfg_o.
+    check_settings();
+    case_end("settings");
     // Read-only addresses show their inputs, and writes to them change nothing.
-    for (int a = 2; a < 15; a++) begin
-      if (a >= 3 && a <= 6) continue;
-      wr(4'(a), 8'hA5);
+    for (int a = 2; a < 32; a++) begin
+      if ((a >= 3 && a <= 6) || (a >= 15 && a <= 23)) continue;
+      wr(5'(a), 8'hA5);
     end
     expect_rd(AddrStatus, 8'h65, "STATUS");
     expect_rd(AddrCm, 8'h05, "CM");
@@ -116,6 +208,9 @@ module regs_tb;
     trk_fault = 1'b0; trk_step = 1'b1; code_end = 1'b0; lol_rep = 1'b1; trk_nomove = 1'b0;
     cal_step = 1'b1;
     expect_rd(AddrFlags, 8'h2A, "FLAGS with the other bits");
+    case_end("read_only");
+    check_readback();
+    case_end("readback");
     // Read latency: the data of a new address appears at the next clk edge, not before.
     @(negedge clk); reg_addr = AddrCm;
     @(posedge clk); #1;
@@ -126,6 +221,7 @@ module regs_tb;
     @(posedge clk); #1;
     expect_true(reg_rdata === 8'h55,
                 $sformatf("reg_rdata 0x%h one edge after the address, expected 0x55", reg_rdata));
+    case_end("latency");
     tb_done();
   end
 endmodule

@@ -13,22 +13,32 @@
 // In B and D (rst_n low) every output must also hold its reset value: reg_rdata 0, cm and cr
 // 4 (the band search's start), fm and fr 64 (mid-scale), inj_en, locked, lol, cal_fail and ready
 // 0; a known bit at the other value counts as a wrong reset value.
+// Internal state: at every check (B, D and E) every flop of the design, by hierarchical name
+// (reset_flops.svh, written by tests/rtl/reset_flops.py from the RTL: each variable that an
+// always_ff block assigns), must hold no unknown bit. Through B no clock has an edge, so only
+// the reset can make a flop known: a flop left out of the reset stays X there even when no
+// output shows it (a state register whose X takes a case's default branch in Icarus).
 // Every wait is on the bench's own phase variable or a fixed time; nothing waits on the DUT.
 // It prints exactly one figure line, `reset_unknown_outputs = N`, N being the number of output
-// bits (of the 33) that were X or Z at any check, and one comment line `* reset_wrong_values =
+// bits (of the 33) that were X or Z at any check, one comment line `* reset_wrong_values =
 // M`, M the number of output bits that were known but off their reset value at any check in
-// reset, and ends with $finish (exit status 0) when it ran.
+// reset, and one comment line `* reset_unknown_flops = K`, K the number of flops (variables)
+// that held an unknown bit at any check, each named on a line `* unknown flop: NAME` before it;
+// it ends with $finish (exit status 0) when it ran.
 // Run on the RTL of commit 3f4bd4c (2026-12-20): 0 unknown, 0 wrong (its reset values were
 // right); on a copy of the repaired RTL with inj_q reset to 1: reset_wrong_values = 1; on the
-// repaired RTL: 0 and 0 (make reset-test, 2026-12-20).
+// repaired RTL: 0 and 0 (make reset-test, 2026-12-20). The check of internal flops was added
+// because removing the reset of state_q, wait_q or tries_q left the outputs' check at 0 and 0
+// (tests/faults/logic_*_no_reset.patch; see docs/failures/logic-reset-test-internal-state.md).
 `timescale 1ns / 1ps
 module reset_tb;
 
   // the inputs with no initial value: unknown from time 0
   logic       clk, rst_n, ckm, ckr, reg_we;
-  logic [3:0] reg_addr;
+  logic [4:0] reg_addr;
   logic [7:0] reg_wdata;
 `include "tb_ctrl_dut.svh"
+`include "reset_flops.svh"
 
   localparam int NOut = 33;
   logic [NOut-1:0] outs, bad, wrong;
@@ -61,6 +71,7 @@ module reset_tb;
 
   task automatic check_outputs();
     checks++;
+    check_flops();
     for (int i = 0; i < NOut; i++) begin
       if (outs[i] !== 1'b0 && outs[i] !== 1'b1) bad[i] = 1'b1;
     end
@@ -84,12 +95,13 @@ module reset_tb;
     wait (phase == 1);
     while (phase < 3) begin
       #(0.1 + (rnd() % 3000) / 1000.0);
+      if (phase >= 3) break;  // E has begun during the wait: no garbage on its clean inputs
       case (rnd() % 7)
         0: clk = rbit4();
         1: ckm = rbit4();
         2: ckr = rbit4();
         3: reg_we = rbit4();
-        4: for (int i = 0; i < 4; i++) reg_addr[i] = rbit4();
+        4: for (int i = 0; i < 5; i++) reg_addr[i] = rbit4();
         5: for (int i = 0; i < 8; i++) reg_wdata[i] = rbit4();
         default: if (phase == 1) rst_n = rbit4();
       endcase
@@ -125,7 +137,7 @@ module reset_tb;
     repeat (3000) begin
       @(negedge clk);
       check_outputs();
-      reg_addr  = 4'(rnd());
+      reg_addr  = 5'(rnd());
       reg_wdata = 8'(rnd());
       reg_we    = (rnd() % 16) == 0;
     end
@@ -137,6 +149,14 @@ module reset_tb;
       n = 0;
       for (int i = 0; i < NOut; i++) if (wrong[i]) n++;
       $display("* reset_wrong_values = %0d", n);
+      n = 0;
+      for (int i = 0; i < NFlops; i++) begin
+        if (unk_flop[i]) begin
+          n++;
+          $display("* unknown flop: %s", flop_name(i));
+        end
+      end
+      $display("* reset_unknown_flops = %0d", n);
     end
     $finish;
   end

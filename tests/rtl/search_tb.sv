@@ -42,12 +42,16 @@ module search_tb;
   logic [2:0] cap_band;
   logic [6:0] cap_fm, cap_fr;   // the rings' frequency factor (a case moves the target against the bands)
 
+  // the settings at their reset values (a variable: Icarus selects no member of a parameter)
+  cfg_t cfg_rst = CfgReset;
+
   emilc_search #(.DiffW(DiffW)) dut (
     .clk_i(clk), .rst_ni(rst_n), .band_init_i(band_init), .band_win_i(band_win),
     .fine_win_i(fine_win), .ver_win_i(ver_win), .ver_fix_i(ver_fix), .m_count_i(m_count),
     .r_count_i(r_count), .tgt_m_i(tgt_m), .tgt_r_i(tgt_r), .err_m_i(err_m), .err_r_i(err_r),
-    .cm_i(cm), .fm_i(fm), .fr_i(fr), .last_o(last), .band_next_o(band_next), .fm_next_o(fm_next),
-    .fr_next_o(fr_next), .vbad_o(vbad), .d32_bad_o(d32_bad), .fm_fix_o(fm_fix), .fr_fix_o(fr_fix), .r_d32_o(r_d32)
+    .cm_i(cm), .fm_i(fm), .fr_i(fr), .vtol_sh_i(cfg_rst.vtol_sh), .last_o(last), .band_next_o(band_next), .fm_next_o(fm_next),
+    .fr_next_o(fr_next), .vbad_o(vbad), .d32_bad_o(d32_bad), .fm_fix_o(fm_fix), .fr_fix_o(fr_fix), .m_d32_o(),
+    .r_d32_o(r_d32)
   );
 
   always #5 clk = ~clk;

@@ -48,10 +48,15 @@ module track_tb;
   bit dead = 1'b0;      // the fine code moves nothing: the replica stays at dead_code's frequency
   int dead_code = 61;
 
+  // the settings at their reset values (a variable: Icarus selects no member of a parameter)
+  cfg_t cfg_rst = CfgReset;
+
   emilc_track dut (
     .clk_i(clk), .rst_ni(rst_n), .clear_i(clear), .run_i(run), .track_en_i(track_en),
     .done_i(done), .stall_i(stall), .count_i(count), .target_i(target), .d32_i(d32), .fr_i(fr), .fm_i(fm),
-    .offset_i(offset), .apply_o(apply), .fr_o(fr_new), .fm_o(fm_new), .fm_moved_o(fm_moved),
+    .offset_i(offset), .back_mgn_i(cfg_rst.trk_back), .judge_mgn_i(cfg_rst.trk_judge),
+    .fast_mgn_i(cfg_rst.trk_fast), .ref_sh_i(cfg_rst.trk_ref_sh),
+    .quiet_win_i(cfg_rst.trk_quiet), .apply_o(apply), .fr_o(fr_new), .fm_o(fm_new), .fm_moved_o(fm_moved),
     .frozen_o(frozen), .nomove_o(nomove), .relearned_o(relearned), .hstep_o(hstep)
   );
 
