@@ -14,10 +14,12 @@ reset test. No ngspice and no corner: the RTL has none.
    printed as `* FAIL` comment lines.
 3. Runs the reset test through the logic's own script (tests/rtl/run_reset_test.sh, the one
    `make reset-test` runs), in the run folder. The script exits 1 when it ran and found unknown
-   outputs or output bits off their reset values (it still prints its figure), 2 or more when it
+   outputs, output bits off their reset values or flops holding an unknown bit (every flop of
+   the design by name; it still prints its figure), 2 or more when it
    could not run.
 Prints failures (the logic bench's failed checks, plus one for each output bit that the reset
-test found off its reset value, listed as a `* FAIL reset test` line), calfail_raised,
+test found off its reset value and one for each flop of the design that it found holding an
+unknown bit, each listed as a `* FAIL reset test` line), calfail_raised,
 reset_unknown_outputs (figures from the model and from Icarus), then the CPU time of all three as
 a comment. Any step that cannot run exits non-zero with no figure.
 """
@@ -53,16 +55,33 @@ def run(command, log, cwd=ROOT, ok=(0,)):
     return done.stdout
 
 
-def reset_wrong_values(text):
-    """M of the reset test's one line `* reset_wrong_values = M`; MeasureError when it is missing,
+def reset_comment_count(text, name):
+    """N of the reset test's one comment line `* NAME = N`; MeasureError when it is missing,
     repeated or not a count."""
-    found = [line for line in text.splitlines() if line.startswith("* reset_wrong_values")]
+    found = [line for line in text.splitlines() if line.startswith(f"* {name}")]
     if len(found) != 1:
-        raise MeasureError(f"reset test: {len(found)} reset_wrong_values lines, expected 1")
-    match = re.fullmatch(r"\* reset_wrong_values = ([0-9]+)", found[0])
+        raise MeasureError(f"reset test: {len(found)} {name} lines, expected 1")
+    match = re.fullmatch(rf"\* {name} = ([0-9]+)", found[0])
     if not match:
         raise MeasureError(f"reset test: garbled line {found[0]!r}")
     return int(match.group(1))
+
+
+def reset_wrong_values(text):
+    """M of the reset test's line `* reset_wrong_values = M` (output bits off their reset values
+    while rst_n is low)."""
+    return reset_comment_count(text, "reset_wrong_values")
+
+
+def reset_unknown_flops(text):
+    """K of the reset test's line `* reset_unknown_flops = K` (flops of the design holding an
+    unknown bit at any check), and the names of its `* unknown flop: NAME` lines; MeasureError
+    when their number is not K."""
+    count = reset_comment_count(text, "reset_unknown_flops")
+    names = [line[len("* unknown flop: "):] for line in text.splitlines() if line.startswith("* unknown flop: ")]
+    if len(names) != count:
+        raise MeasureError(f"reset test: {count} unknown flops counted, {len(names)} named")
+    return count, names
 
 
 def main():
@@ -87,18 +106,23 @@ def main():
     reset = done.stdout
     unknown = logic_meas.count_figure(reset, "reset_unknown_outputs", "reset test")
     wrong = reset_wrong_values(reset)
-    if done.returncode == 1 and unknown == 0 and wrong == 0:
-        raise BenchError("reset test exited 1 with no unknown output and no wrong reset value")
+    flops, flop_names = reset_unknown_flops(reset)
+    if done.returncode == 1 and unknown == 0 and wrong == 0 and flops == 0:
+        raise BenchError("reset test exited 1 with no unknown output, wrong reset value or unknown flop")
+    if done.returncode == 0 and (unknown or wrong or flops):
+        raise BenchError("reset test exited 0 with unknown outputs, wrong reset values or unknown flops")
 
     for line in bench.splitlines():
         if line.startswith("* "):
             print(line)
     if wrong:
         print(f"* FAIL reset test: {wrong} output bits off their reset values while rst_n is low")
+    for name in flop_names:
+        print(f"* FAIL reset test: flop {name} held an unknown bit (in reset or running)")
     print(f"* logic bench: {fig['cases']} cases, {fig['checks']} checks, on the parameter files "
           + ", ".join(p.name for p in PARAMS) + " (figures from the model around the Verilated RTL)")
     print("* reset test: Icarus, tests/rtl/reset_tb.sv")
-    print(f"failures = {fig['failures'] + wrong}")
+    print(f"failures = {fig['failures'] + wrong + flops}")
     print(f"calfail_raised = {fig['calfail_raised']}")
     print(f"reset_unknown_outputs = {unknown}")
 

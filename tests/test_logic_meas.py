@@ -87,3 +87,21 @@ def test_reset_test_two_lines():
 def test_reset_wrong_values_bad(text):
     with pytest.raises(MeasureError):
         _logic_bench_module().reset_wrong_values(text)
+
+
+def test_reset_unknown_flops():
+    # the count and the names, which must agree; a clean run gives 0 and no name
+    text = ("reset_unknown_outputs = 0\n* reset_wrong_values = 0\n* unknown flop: dut.u_seq.state_q\n"
+            "* unknown flop: dut.u_seq.u_lock_det.tries_q\n* reset_unknown_flops = 2\n")
+    assert _logic_bench_module().reset_unknown_flops(text) == (2, ["dut.u_seq.state_q", "dut.u_seq.u_lock_det.tries_q"])
+    assert _logic_bench_module().reset_unknown_flops("* reset_unknown_flops = 0\n") == (0, [])
+
+
+@pytest.mark.parametrize("text", ["", "* reset_wrong_values = 0\n", "* reset_unknown_flops = 1\n",
+                                  "* unknown flop: dut.a_q\n* reset_unknown_flops = 0\n",
+                                  "* reset_unknown_flops = x\n",
+                                  "* reset_unknown_flops = 0\n* reset_unknown_flops = 0\n"])
+def test_reset_unknown_flops_bad(text):
+    # missing, garbled, repeated, or a count that the names do not match
+    with pytest.raises(MeasureError):
+        _logic_bench_module().reset_unknown_flops(text)

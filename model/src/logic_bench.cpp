@@ -363,11 +363,15 @@ void case_registers(const Params& p) {
     loop.write_reg(r.addr, old);
     bench.check(loop.read_reg(r.addr) == old, std::string(r.name) + " not restored");
   }
-  // CTRL: track_en and man_inj_en read back (start reads 0); manual is tried below
-  for (std::uint8_t value : {std::uint8_t(reg::kTrack | reg::kManInj | reg::kStart), std::uint8_t(reg::kTrack)}) {
+  // CTRL: track_en and man_inj_en read back (start reads 0); a write with start set is a start
+  // alone and leaves the mode bits as they were; manual is tried below
+  for (std::uint8_t value : {std::uint8_t(reg::kTrack | reg::kManInj), std::uint8_t(reg::kStart | reg::kManInj),
+                             std::uint8_t(reg::kTrack)}) {
+    const std::uint8_t before = loop.read_reg(reg::kCtrl);
     loop.write_reg(reg::kCtrl, value);
     const std::uint8_t got = loop.read_reg(reg::kCtrl);
-    bench.check(got == (value & 0x0e), "CTRL wrote " + hex(value) + ", read " + hex(got));
+    const std::uint8_t want = (value & reg::kStart) ? before : std::uint8_t(value & 0x0e);
+    bench.check(got == want, "CTRL wrote " + hex(value) + " over " + hex(before) + ", read " + hex(got));
     if (value & reg::kStart) {
       // a start restarts the sequence: it must lock again
       const bool relocked = loop.run_until([&] { return loop.pins().locked != 0; }, loop.now() + 150e-6);

@@ -38,20 +38,14 @@ def strip_comments(text):
 
 
 def always_ff_blocks(text):
-    """The text of each always_ff block, from its keyword to the `end` that closes its first
-    `begin`."""
+    """The text of each always_ff block: from its keyword to the next module item (another
+    always block, an assign, an instance or endmodule), so that a block with or without
+    begin/end is whole."""
+    items = re.compile(r"\b(?:always_ff|always_comb|always_latch|always|assign|endmodule)\b|^\s*emilc_\w+\b", re.M)
     blocks = []
-    for start in [m.start() for m in re.finditer(r"\balways_ff\b", text)]:
-        depth = 0
-        opened = False
-        for token in re.finditer(r"\b(begin|end)\b", text[start:]):
-            depth += 1 if token.group(1) == "begin" else -1
-            opened = True
-            if opened and depth == 0:
-                blocks.append(text[start:start + token.end()])
-                break
-        else:
-            raise FlopListError("an always_ff block with no closing end")
+    for match in re.finditer(r"\balways_ff\b", text):
+        following = items.search(text, match.end())
+        blocks.append(text[match.start():following.start() if following else len(text)])
     return blocks
 
 

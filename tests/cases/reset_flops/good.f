@@ -1,0 +1,2 @@
+tests/cases/reset_flops/leaf.sv
+tests/cases/reset_flops/top.sv

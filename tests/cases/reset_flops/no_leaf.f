@@ -1,0 +1,1 @@
+tests/cases/reset_flops/top.sv

@@ -31,13 +31,29 @@ largest count, a 2048-cycle window at the 4.4 GHz that a block may see, is 2816)
 every flop at once, also with a stopped clock; each domain leaves reset two of its own clock edges
 after `rst_n` rises.
 
+**A Gray word taken mid-change.** The Gray code keeps a sample to the old or the new count only
+when the bits of one count reach the first synchroniser stage less than one ring/32 period
+apart; the RTL's benches run at zero delay, and on the chip the bound is the flow's (a maximum
+delay of 6.3 ns on each bus bit from its ring/32 clock, 0.9 of the 7.0 ns timed period).
+*(RTL bench)* `tests/rtl/gray_skew_tb.sv` (`make rtl-test`, 2026-12-21) holds bit 1 of the
+main's bus and bit 0 of the replica's 6.3 ns late at the first stage, through a cold start and
+40 replica windows after lock at N = 16: of 90622 samples, 972 (main) and 28599 (replica) took
+the word before the last change and none a mix of two counts; every main window from LockDet
+on counted 256 +-1 (328 windows) and every replica window within 2 of f x 20.48 us / 32 (41);
+it locked 8702 cycles after reset at codes 4/67 4/61 with FLAGS 0x00, TRKCNT 0 and no code
+step, as the same run at zero delay did. A locked main keeps one phase to `clk`, so its late
+bit is caught mostly during the searches. With the counters crossing in binary (the planted
+patch `tests/faults/logic_binary_crossing.patch`), 1947 main and 28593 replica samples were a
+mix of two counts and 6 of 41 replica windows were 2 or more off; the zero-delay benches do not
+see it.
+
 ## Ports
 
 | port | dir | width | function |
 |---|---|---|---|
 | `clk`, `rst_n`, `ckm`, `ckr` | in | 1 | see above |
 | `reg_we` | in | 1 | write `reg_wdata` into the register at `reg_addr` at this `clk` edge |
-| `reg_addr` | in | 4 | register address (write and read) |
+| `reg_addr` | in | 5 | register address (write and read) |
 | `reg_wdata` | in | 8 | write data |
 | `reg_rdata` | out | 8 | read data: the register at `reg_addr`, registered (see below) |
 | `cm`, `cr` | out | 3 | band code of the main and the replica ring (0 lowest, 7 highest) |
@@ -51,7 +67,9 @@ after `rst_n` rises.
 Every output is a flop in the `clk` domain. **In reset** (`rst_n` low) every output holds its reset
 value: `reg_rdata` 0, `cm` = `cr` = 4 and `fm` = `fr` = 64 (the band search's start), `inj_en`,
 `locked`, `lol`, `cal_fail` and `ready` 0; the reset test (`make reset-test`) fails on any of them
-unknown or at another value. **Read timing:** `reg_rdata` takes the read mux of
+unknown or at another value, and on any flop of the design (each variable that an `always_ff`
+assigns, 130 of them, listed from the RTL by `tests/rtl/reset_flops.py`) holding an unknown bit
+in reset or while running. **Read timing:** `reg_rdata` takes the read mux of
 `reg_addr` at every `clk` edge, so the data of an address appears one `clk` edge after the address
 is presented (a read is: set `reg_addr`, one `clk` edge, take `reg_rdata`). This keeps the output
 known during reset whatever the inputs do, and leaves no combinational path from `reg_addr` to
@@ -61,7 +79,7 @@ known during reset whatever the inputs do, and leaves no combinational path from
 
 | addr | name | access | bits | reset | function |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol, lol_seen and FLAGS cleared); reads 0 |
+| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol, lol_seen and FLAGS cleared); reads 0. A write with bit 0 set is a start and nothing else: bits [3:1] keep their values whatever the write holds there (a start written as 0x01 leaves tracking on). A write with bit 0 clear writes bits [3:1] |
 | | | | [1] manual | 0 | 1: codes and `inj_en` from the MAN registers and CTRL[2]; no calibration, no tracking, no lock detection. Writing 0 again restarts the sequence |
 | | | | [2] man_inj_en | 0 | `inj_en` in manual mode |
 | | | | [3] track_en | 1 | background drift tracking on |
@@ -87,10 +105,58 @@ known during reset whatever the inputs do, and leaves no combinational path from
 | | | | [5] cal_step | 0 | the calibration failed (cal_fail) because a ring's fine step estimate was under N, a fine code that does not move its ring (see Sequence, Verify) |
 | | | | [7:6] | 0 | read 0. Every FLAGS bit is sticky: set by its event, cleared by CTRL.start, leaving manual mode and reset (not by the restart after a loss of lock) |
 | 0xF | LOLCFG | rw | [3:0] max | 4 | the count of losses of lock in a row of repeats (each within T of the one before) at which the sequence goes to Fail (cal_fail) instead of recalibrating; 1: every loss ends in Fail; 0: never (lol_rep is still set) |
+| 0x10 | LOCKK | rw | [4:0] K | 8 | lock windows in a row with \|E\| <= LOCKTHR.band for lock (0 acts as 1). Each window costs 2.56 us of lock time; a ring that is not locked passes only when \|d\| < (band + 1) / (K x 16 N) |
+| 0x11 | LOCKTRY | rw | [6:0] | 32 | lock windows (256 cycles each) of LockDet before Fail (0 acts as 1; under K the lock cannot be reached) |
+| 0x12 | LOCKTHR | rw | [3:0] band | 1 | LockDet: a window with \|E\| <= band keeps the running count's reference |
+| | | | [7:4] loss | 1 | Locked: \|E\| > loss is a loss of lock (flagged within ceil((loss + 1) / (16 N \|d\|)) windows of a slip) |
+| 0x13 | WAIT | rw | [7:0] | 128 | clk cycles of the Wait state (1.28 us at reset; 0 acts as 1) |
+| 0x14 | WINCFG | rw | [3:0] settle | 8 | clk cycles from a window's start to its opening, both counters (0 acts as 1; under 3 a window opens before a code change made at its start has passed the synchroniser's 3-cycle pipeline) |
+| | | | [7:4] vtol | 7 | Verify's tolerance: either ring's count off its target by more than target >> vtol goes to Fail (7: target/128, 0.78 %) |
+| 0x15 | TRKMGN | rw | [3:0] back | 2 | the tracking's step-back margin over H, in counts of S (2: 0.024 % at N = 16) |
+| | | | [7:4] judge | 2 | the quiet reversal's margin, in counts of S: the step back is kept only when its deviation is smaller by more than this |
+| 0x16 | TRKFAST | rw | [3:0] fast | 8 | the one-window rule's margin over 1.5 steps, in counts of S (two counts of one window) |
+| | | | [7:4] refuse | 6 | a replica window further than target >> refuse from its target is refused and freezes the tracking (6: target/64, 1.56 %) |
+| 0x17 | TRKQUIET | rw | [4:0] | 8 | windows without a step before a step whose reversal is judged (the fine step measured again) |
+| 0x18 | MCNT_LO | ro | [7:0] | 0 | the main counter's last window count, bits [7:0]; reading it holds bits [12:8] for MCNT_HI |
+| 0x19 | MCNT_HI | ro | [4:0] | 0 | bits [12:8] of the count held at the last read of MCNT_LO |
+| 0x1A | RCNT_LO | ro | [7:0] | 0 | the replica counter's last window count, bits [7:0]; reading it holds bits [12:8] for RCNT_HI |
+| 0x1B | RCNT_HI | ro | [4:0] | 0 | bits [12:8] of the count held at the last read of RCNT_LO |
+| 0x1C | MD32 | ro | [7:0] | 0 | the main ring's fine step estimate d32 (the count difference of 32 codes in 512-cycle windows, saturated at 255) |
+| 0x1D | RD32 | ro | [7:0] | 0 | the replica's fine step estimate d32 |
+| 0x1E | HSTEP_LO | ro | [7:0] | 0 | the tracking's H (half the replica's fine step, in quarter counts of S), bits [7:0]; reading it holds bit 8 for HSTEP_HI |
+| 0x1F | HSTEP_HI | ro | [0] | 0 | bit 8 of H held at the last read of HSTEP_LO |
 | | | | [7:4] win | 7 | T = 1024 x 2^win `clk` cycles: 10.24 us x 2^win, 10.24 us .. 335.5 ms; 7: 1.31 ms |
 
 Unused bits read 0; writes to read-only addresses and to unused bits are ignored. FLAGS (0xE) and
-LOLCFG (0xF) were added to the map planned for the controller; the other addresses are unchanged.
+LOLCFG (0xF) were added to the map planned for the controller, and 0x10..0x1F (with the fifth
+address bit) after it; the other addresses are unchanged.
+
+**The settings (0x10..0x17).** Their reset values are the constants with which the sequence was
+designed and every figure on this page was measured; the figures hold at those values only. The
+registers are for bring-up and characterisation: a ring whose lock range, pull-in or drift needs
+another window count, threshold or margin can be run with it, and the figures re-measured. They
+are read by the sequencer at every use (no latching at CTRL.start), so they are written before a
+start. *(RTL bench)* `tests/rtl/settings_tb.sv` (`make rtl-test`, 2026-12-21), each from
+CTRL.start at N = 16: at the reset values locked after 8701 cycles; LOCKK = 4: 1024 cycles
+sooner; WAIT = 28: 100 sooner; WINCFG settle 4: 48 sooner (12 window starts before the lock
+windows); WINCFG vtol 12 (0 counts): cal_fail 6641 cycles after the start, at the end of
+Verify; a main held 0.5 % off: cal_fail 14845 cycles after the start with LOCKTRY 32, 8701
+with 8 (6144, 24 windows, sooner); a main held 0.15 % off: no lock and cal_fail at LOCKTHR band
+1, locked at band 4; a locked main pushed 0.1 % off: lol 6.0 windows after the push at LOCKTHR
+loss 1, 35.0 at loss 8; TRKFAST refuse 12: FLAGS 0x01 four replica windows after lock, 0x00 at
+6; TRKFAST fast 3 and TRKMGN back 5 gave the tracking's thresholds 3 H / 4 + 3 and H + 20
+(read inside `emilc_track`). The quiet-reversal margin and TRKQUIET are checked for read-back
+and for reaching `cfg_o` only (`tests/rtl/regs_tb.sv`), not for their effect.
+
+**Read-back (0x18..0x1F).** A 13-bit count or the 9-bit H is read low byte first: the `clk`
+edge that takes the low byte into `reg_rdata` also holds the value's high bits, which the high
+address reads, so the two bytes are of one value even when a window ends between the two reads
+(a main window ends every 2.56 us in LockDet and Locked, a replica window every 20.48 us).
+MCNT and RCNT are the counts of the last window of whatever length the sequence runs (256, 512
+or 2048 cycles, STATUS[7:4] says which state). *(RTL bench)* `tests/rtl/settings_tb.sv` after
+lock at N = 16: MCNT read 256 three times (the counter's count at the low read), RCNT 2047 (the
+ring model's replica: 2046.9), MD32 31, RD32 34, HSTEP 34 (H = d32 at injection's start), each
+equal to the register inside the design.
 
 **LOLCFG's reset value.** A recovery from a loss of lock (band search to lock) takes 87 us, so a
 ring that locks and slips again at once repeats within 0.1 to 0.2 ms (a main ring held 0.03 %
@@ -109,11 +175,11 @@ delay, so a window is exactly W cycles; its count is within +-1 of the true edge
 | state (STATUS[7:4]) | what it does | windows |
 |---|---|---|
 | 0 Idle | one cycle after reset (autostart), after CTRL.start or leaving manual mode: latches N | |
-| 1 Wait | rings start; codes at the search start (band 4, fine 64), injection off; N outside 12..16 goes to Fail | 128 cycles (1.28 us) |
+| 1 Wait | rings start; codes at the search start (band 4, fine 64), injection off; N outside 12..16 goes to Fail | WAIT, 128 cycles (1.28 us) at reset |
 | 2 Band | binary band search on the main count, cr = cm, fine codes 64, injection off: a trial band stays set when its count is at or under the target. The search ends at band b (the highest band at or under the target) and has measured b + 1 on the way; of b and b + 1 the one whose mid-scale count is nearer the target is chosen, so the fine search starts with the most fine range on either side (adjacent bands overlap by at least half a fine range) | 3 x 256 (one count 0.39..0.52 %) |
 | 3 Fine | binary fine search of fm on the main ring (injection off) and of fr on the replica, at once, each on its own count; band unchanged. The counts of the first two trials (fine 64, then 32 or 96) give each ring's fine step (their difference over 32 codes) | 7 x 512 (0.20..0.26 % a count) |
-| 4 Verify | one window at the searched codes c: either ring off its target by more than target/128 (0.78 %, inside the +-1 % lock range), or either ring's fine step estimate d32 under N (below), goes to Fail. Otherwise each ring's code moves to c + k, k in -3..+3 the largest whose frequency, predicted from this count error e and the ring's fine step L (e + k L), is not over the target; offset = fm - fr is stored, injection goes on | 1 x 2048 (0.05..0.07 % a count, under half the smallest fine LSB of 0.15 %) |
-| 5 LockDet | injection on, `ready` = 1: the running count E (below) from the first window's start; whenever \|E\| > 1 its reference moves to that window's end. Locked after K = 8 windows in a row with \|E\| <= 1; 32 windows without that go to Fail | 256 each, back to back |
+| 4 Verify | one window at the searched codes c: either ring off its target by more than target/128 (WINCFG vtol 7; 0.78 %, inside the +-1 % lock range), or either ring's fine step estimate d32 under N (below), goes to Fail. Otherwise each ring's code moves to c + k, k in -3..+3 the largest whose frequency, predicted from this count error e and the ring's fine step L (e + k L), is not over the target; offset = fm - fr is stored, injection goes on | 1 x 2048 (0.05..0.07 % a count, under half the smallest fine LSB of 0.15 %) |
+| 5 LockDet | injection on, `ready` = 1: the running count E (below) from the first window's start; whenever \|E\| > 1 its reference moves to that window's end. Locked after K = 8 windows in a row (LOCKK) with \|E\| <= 1 (LOCKTHR band); 32 windows (LOCKTRY) without that go to Fail | 256 each, back to back |
 | 6 Locked | `locked` = 1; E goes on from the lock's reference, never reset: \|E\| > 1 is a loss of lock: `lol` = 1, lol_seen = 1, LOLCNT + 1, injection off, and the sequence restarts by itself at Band; a loss within T (LOLCFG.win) of the one before sets FLAGS[3], and the LOLCFG.max-th loss of such a row goes to Fail instead | 256 each, back to back |
 | 7 Fail | `cal_fail` = 1, injection off, `locked` = `ready` = 0, codes left where the search ended; held until CTRL.start | |
 | 8 Manual | codes from MAN_*, `inj_en` from CTRL[2] | |
@@ -343,7 +409,9 @@ window would add 2.56 us.
 
 1. After reset the controller starts by itself with N = 16 (3.2 GHz) and reaches `locked` in
    about 87 us if the rings behave.
-2. For another N: write NDIV (0x1) with N, then CTRL (0x0) with 0x09 (start, tracking on).
+2. For another N: write NDIV (0x1) with N, then CTRL (0x0) with 0x01 (start). A start leaves
+   the mode bits as they were: tracking stays on (its reset value) unless CTRL was written with
+   bit 3 clear; write CTRL with 0x08 first to turn it on again.
 3. Wait for `locked` (or STATUS[1]); `cal_fail` (STATUS[3]) means that no band reaches the target,
    that a ring's fine code does not move it (FLAGS[5]), that lock was not reached, or that lock
    was lost LOLCFG.max times in a row of repeats (FLAGS[3]); a new start is the only way out.
@@ -358,11 +426,12 @@ window would add 2.56 us.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 4879 cells, 658 flops, 0 latches, 74099 um2 of cell area (no wiring); 4166 cells, 605 flops, 65455 um2 before the step check, the stall, FLAGS[5:2] and LOLCFG (2026-12-20) | `make synth`, 2026-12-21 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 5591 cells, 731 flops (675 of them on the synchronised `clk` reset), 0 latches, 84128 um2 of cell area (no wiring); 4879 cells, 658 flops (602), 74099 um2 before the settings registers and the read-back (the RTL of commit d164dca, the same run) | `make synth`, 2026-12-21 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-21 |
-| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0` | `make reset-test`, 2026-12-21 |
-| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back (41 checks), searches (146), lock detection (240), tracking (23), whole sequence (85), lock, loss-of-lock and tracking cases (33), faults (25) | all pass | `make rtl-test`, 2026-12-21 |
-| logic bench around the loop model, three parameter files | 60 cases, 996 checks, 0 failures | `make logic-bench`, 2026-12-21 |
+| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0`, `reset_unknown_flops = 0` (130 flop variables) | `make reset-test`, 2026-12-21 |
+| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back (81 checks), searches (146), lock detection (240), tracking (23), whole sequence (85), lock, loss-of-lock and tracking cases (33), faults (25), settings (30), a Gray word taken mid-change (12) | all pass | `make rtl-test`, 2026-12-21 |
+| planted-bug patches of the logic's own cases (`tests/rtl/run_fault_cases.sh`): a start that writes the mode bits, the reset of `state_q`, `wait_q`, `tries_q` left out, the settings unwired, a binary crossing | each caught by its case on a copy of the RTL (the outputs' check alone gave 0 and 0 on each of the three resets) | `make rtl-test`, 2026-12-21 |
+| logic bench around the loop model, three parameter files | 60 cases, 999 checks, 0 failures | `signoff sim signoff/emilc.toml logic`, 2026-12-21 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
 (read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.
