@@ -74,18 +74,15 @@ _END_POINT = re.compile(rf"^(\S+)(?: \(\S+\))?\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VI
 _GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (.+)$")
 
 
-def worst_slack(lines, side, source="report"):
-    """The worst (least) slack in ns among the `worst slack max|min X` line and the end points of
-    `report_checks -format end` in a section's lines. side is "max" (setup, recovery, max delay)
-    or "min" (hold, removal). Needs the worst-slack line, at least one path group, and each end
-    point's MET/VIOLATED tag to agree with its slack's sign; any other line under a group's table
-    that is not an end point raises MeasureError."""
+def _slack_tables(lines, side, source):
+    """(the `worst slack` line's value, {group: [end point slacks]}) of a setup or hold section:
+    the checks that worst_slack and group_slacks describe."""
     if side not in ("max", "min"):
         raise MeasureError(f"{source}: unknown side {side!r}")
     group_tag = "max_delay/setup" if side == "max" else "min_delay/hold"
-    slacks = []
+    groups = {}
     worst_line = None
-    groups = 0
+    current = None
     in_table = False
     for line in lines:
         stripped = line.strip()
@@ -98,16 +95,20 @@ def worst_slack(lines, side, source="report"):
             if worst_line is not None:
                 raise MeasureError(f"{source}: two worst slack {side} lines")
             worst_line = _number(match.group(2), source)
-            slacks.append(worst_line)
             continue
         group = _GROUP.match(stripped)
         if group:
             if group.group(1) != group_tag:
                 raise MeasureError(f"{source}: {group.group(1)} group in the {side} section")
-            groups += 1
+            current = group.group(2).strip()
+            if current in groups:
+                raise MeasureError(f"{source}: path group {current} printed twice")
+            groups[current] = []
             in_table = False
             continue
         if re.match(r"^-{10,}$", stripped):
+            if current is None:
+                raise MeasureError(f"{source}: a table outside any path group")
             in_table = True
             continue
         if stripped.startswith(("Required", "Endpoint", "Delay")) and not in_table:
@@ -121,14 +122,181 @@ def worst_slack(lines, side, source="report"):
             _number(point.group(3), source)
             if (point.group(5) == "MET") != (slack >= 0):
                 raise MeasureError(f"{source}: slack {slack} tagged {point.group(5)}: {stripped!r}")
-            slacks.append(slack)
+            groups[current].append(slack)
             continue
         raise MeasureError(f"{source}: unread line: {stripped!r}")
     if worst_line is None:
         raise MeasureError(f"{source}: no `worst slack {side}` line")
-    if groups == 0 or len(slacks) < 2:
+    if not any(groups.values()):
         raise MeasureError(f"{source}: no path group with an end point")
-    return min(slacks)
+    empty = [name for name, slacks in groups.items() if not slacks]
+    if empty:
+        raise MeasureError(f"{source}: path group {empty[0]} with no end point")
+    return worst_line, groups
+
+
+def worst_slack(lines, side, source="report"):
+    """The worst (least) slack in ns among the `worst slack max|min X` line and the end points of
+    `report_checks -format end` in a section's lines. side is "max" (setup, recovery, max delay)
+    or "min" (hold, removal). Needs the worst-slack line, at least one path group, and each end
+    point's MET/VIOLATED tag to agree with its slack's sign; any other line under a group's table
+    that is not an end point raises MeasureError."""
+    worst_line, groups = _slack_tables(lines, side, source)
+    return min([worst_line] + [slack for slacks in groups.values() for slack in slacks])
+
+
+def group_slacks(lines, side, source="report"):
+    """{path group: its worst (least) end point slack in ns} from the same section as
+    worst_slack (report_checks -format end, one table a group); the same checks. A group printed
+    twice or with no end point raises MeasureError."""
+    _, groups = _slack_tables(lines, side, source)
+    return {name: min(slacks) for name, slacks in groups.items()}
+
+
+def slack_by_part(group_slack, parts, source="report"):
+    """{part: worst slack} over named sets of path groups, parts being {part: (group, ...)}:
+    each part's least slack over its groups. Every group of every part must be there, and every
+    group found must belong to a part (a group that no part names would go unjudged): otherwise
+    MeasureError."""
+    known = {group for groups in parts.values() for group in groups}
+    unknown = sorted(set(group_slack) - known)
+    if unknown:
+        raise MeasureError(f"{source}: path group {unknown[0]} belongs to no part of the report")
+    result = {}
+    for part, groups in parts.items():
+        missing = [group for group in groups if group not in group_slack]
+        if missing:
+            raise MeasureError(f"{source}: no path group {missing[0]} (part {part})")
+        result[part] = min(group_slack[group] for group in groups)
+    return result
+
+
+_SETUP_WARNING = re.compile(r"^Warning: There (?:is|are) (\d+) (.+?)\.\s*$")
+_SETUP_PIN = re.compile(r"^  (\S+)\s*$")
+
+
+def check_setup_counts(lines, source="report"):
+    """{kind: count} from `check_setup -verbose` and the line `check_setup done` after it
+    (flow/report.tcl): each kind is a `Warning: There are N KIND.` line (unconstrained
+    endpoints, unclocked register/latch pins, combinational loops, ...), its N pins listed below
+    it, indented. The counts of kinds found, 0 for none; the key "unconstrained_endpoints" is always
+    there, and "other" sums every other kind. A line of another form, a count that does not match
+    the pins listed, or no `check_setup done` line (a report cut off) raises MeasureError."""
+    kinds = {}
+    current = None
+    done = False
+    for line in lines:
+        if not line.strip():
+            continue
+        if done:
+            raise MeasureError(f"{source}: a line after `check_setup done`: {line.strip()!r}")
+        if line.strip() == "check_setup done":
+            done = True
+            continue
+        warning = _SETUP_WARNING.match(line.strip()) if not line.startswith(" ") else None
+        if warning:
+            kind = warning.group(2).strip()
+            if kind in kinds:
+                raise MeasureError(f"{source}: check_setup kind {kind!r} printed twice")
+            kinds[kind] = [int(warning.group(1)), 0]
+            current = kind
+            continue
+        pin = _SETUP_PIN.match(line)
+        if pin and current is not None:
+            kinds[current][1] += 1
+            continue
+        raise MeasureError(f"{source}: unread check_setup line: {line.strip()!r}")
+    if not done:
+        raise MeasureError(f"{source}: no `check_setup done` line (the report was cut off?)")
+    counts = {"unconstrained_endpoints": 0, "other": 0}
+    for kind, (count, pins) in kinds.items():
+        if count != pins:
+            raise MeasureError(f"{source}: check_setup says {count} {kind}, lists {pins}")
+        if count == 0:
+            raise MeasureError(f"{source}: check_setup warning with a count of 0: {kind!r}")
+        if re.fullmatch(r"unconstrained endpoints?", kind):
+            counts["unconstrained_endpoints"] += count
+        else:
+            counts["other"] += count
+            counts[kind] = count
+    return counts
+
+
+_ELECTRICAL_KINDS = {"max slew": "max_slew", "max capacitance": "max_capacitance", "max fanout": "max_fanout"}
+_VIOLATOR = re.compile(rf"^(\S+)\s+({_NUMBER})\s+({_NUMBER})\s+(?:({_NUMBER})\s+)?\(VIOLATED\)\s*$")
+_VIOLATION_COUNT = re.compile(r"^violation_count (max_slew|max_capacitance|max_fanout) (\S+)\s*$")
+
+
+def electrical_counts(lines, source="report"):
+    """{"max_slew": N, "max_capacitance": N, "max_fanout": N}: the pins over Liberty's limits,
+    from `report_check_types -violators` (a `max slew`, `max capacitance` or `max fanout` title,
+    a `Pin Limit ...` header, dashes, then a row `PIN LIMIT VALUE SLACK (VIOLATED)` for each
+    violator) and the timer's own count of each kind after it (`violation_count KIND N`, each
+    printed once). The rows of each kind must number its count; a kind's count missing, a table
+    of a kind with no count, a row that does not read, or any other line raises MeasureError."""
+    rows = {}
+    counts = {}
+    current = None
+    header = False
+    for line in lines:
+        stripped = line.strip()
+        if not stripped:
+            continue
+        count = _VIOLATION_COUNT.match(stripped)
+        if count:
+            kind = count.group(1)
+            if kind in counts:
+                raise MeasureError(f"{source}: violation_count {kind} printed twice")
+            if not re.fullmatch(r"\d+", count.group(2)):
+                raise MeasureError(f"{source}: violation_count {kind} is not a count: {count.group(2)!r}")
+            counts[kind] = int(count.group(2))
+            current = None
+            continue
+        if stripped in _ELECTRICAL_KINDS:
+            current = _ELECTRICAL_KINDS[stripped]
+            if current in rows:
+                raise MeasureError(f"{source}: {stripped} table printed twice")
+            rows[current] = 0
+            header = False
+            continue
+        if current is not None and stripped.startswith("Pin ") and not header:
+            header = True
+            continue
+        if current is not None and header and re.fullmatch(r"-{10,}", stripped):
+            continue
+        violator = _VIOLATOR.match(stripped)
+        if violator and current is not None and header:
+            for index in (2, 3, 4):
+                if violator.group(index) is not None:
+                    _number(violator.group(index), source)
+            rows[current] += 1
+            continue
+        raise MeasureError(f"{source}: unread line in the electrical report: {stripped!r}")
+    result = {}
+    for kind in _ELECTRICAL_KINDS.values():
+        if kind not in counts:
+            raise MeasureError(f"{source}: no violation_count {kind}")
+        if rows.get(kind, 0) != counts[kind]:
+            raise MeasureError(f"{source}: {rows.get(kind, 0)} {kind} violators listed, the timer counts {counts[kind]}")
+        result[kind] = counts[kind]
+    return result
+
+
+def most(by_corner, source="report"):
+    """{kind: the largest count over the corners} of {corner: {kind: count}}: every corner must
+    give every kind that any corner gives."""
+    if not by_corner:
+        raise MeasureError(f"{source}: no corner")
+    kinds = set()
+    for counts in by_corner.values():
+        kinds |= set(counts)
+    result = {}
+    for kind in sorted(kinds):
+        missing = [corner for corner, counts in by_corner.items() if kind not in counts]
+        if missing:
+            raise MeasureError(f"{source}: no {kind} count at {missing[0]}")
+        result[kind] = max(counts[kind] for counts in by_corner.values())
+    return result
 
 
 _CHECK = re.compile(r"^\s*(-?\d+\.\d+|-?\d+)\s+(\S+)\s+library (recovery|removal) time\s*$")
@@ -179,10 +347,12 @@ def antenna_violations(lines, source="report"):
 _DERATE = re.compile(r"^set_timing_derate\s+(.*)$")
 
 
-def derate_pct(sdc_text, source="sdc"):
-    """The derate in % that the timer held, from write_sdc's set_timing_derate lines: the least of
-    (1 - early) and (late - 1) over cell and net delays, each of the four needed. A line without
-    -cell_delay or -net_delay covers both."""
+def derates(sdc_text, source="sdc"):
+    """{"data": %, "clock": %}: the derate that the timer held on data paths and on clock paths,
+    from write_sdc's set_timing_derate lines; each the least of (1 - early) and (late - 1) over
+    cell and net delays, all four of (early, late) x (cell, net) needed for each path type. A line
+    without -cell_delay or -net_delay covers both, one without -data or -clock covers both path
+    types; a data-only derate leaves the clock's missing (MeasureError), never counted as both."""
     if not sdc_text:
         raise MeasureError(f"{source}: no constraints written")
     factors = {}
@@ -193,22 +363,34 @@ def derate_pct(sdc_text, source="sdc"):
         words = match.group(1).replace("\\", " ").split()
         sides = [w[1:] for w in words if w in ("-early", "-late")]
         kinds = [w[1:] for w in words if w in ("-cell_delay", "-net_delay")]
-        other = [w for w in words if w.startswith("-") and w[1:] not in ("early", "late", "cell_delay", "net_delay", "rise", "fall", "data", "clock")]
+        paths = [w[1:] for w in words if w in ("-data", "-clock")]
+        other = [w for w in words if w.startswith("-") and not re.fullmatch(_NUMBER, w)
+                 and w[1:] not in ("early", "late", "cell_delay", "net_delay", "rise", "fall", "data", "clock")]
         values = [w for w in words if not w.startswith("-") or re.fullmatch(_NUMBER, w)]
         if len(sides) != 1 or other or len(values) != 1:
             raise MeasureError(f"{source}: unread derate line: {line.strip()!r}")
         value = _number(values[0], source)
-        for kind in kinds or ["cell_delay", "net_delay"]:
-            factors.setdefault((sides[0], kind), []).append(value)
-    needed = [(side, kind) for side in ("early", "late") for kind in ("cell_delay", "net_delay")]
-    missing = [f"-{s} {k}" for s, k in needed if (s, k) not in factors]
-    if missing:
-        raise MeasureError(f"{source}: no derate {', '.join(missing)}")
-    margins = []
-    for (side, kind), values in factors.items():
-        for value in values:
-            margins.append((1.0 - value) if side == "early" else (value - 1.0))
-    return round(100.0 * min(margins), 6)
+        for path in paths or ["data", "clock"]:
+            for kind in kinds or ["cell_delay", "net_delay"]:
+                factors.setdefault((path, sides[0], kind), []).append(value)
+    result = {}
+    for path in ("data", "clock"):
+        needed = [(side, kind) for side in ("early", "late") for kind in ("cell_delay", "net_delay")]
+        missing = [f"-{s} -{k}" for s, k in needed if (path, s, k) not in factors]
+        if missing:
+            raise MeasureError(f"{source}: no {path} derate {', '.join(missing)}")
+        margins = []
+        for side, kind in needed:
+            for value in factors[(path, side, kind)]:
+                margins.append((1.0 - value) if side == "early" else (value - 1.0))
+        result[path] = round(100.0 * min(margins), 6)
+    return result
+
+
+def derate_pct(sdc_text, source="sdc"):
+    """The derate in % that the timer held over data and clock paths alike: the lesser of
+    derates()'s two figures (the same checks)."""
+    return min(derates(sdc_text, source).values())
 
 
 def route_violations(metrics_text, source="route metrics"):

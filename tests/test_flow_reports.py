@@ -107,7 +107,7 @@ def test_derate_read_back():
     assert fr.derate_pct(read("flow_sdc_derate.sdc")) == pytest.approx(5.0)
     # The least of the four margins, here the nets' late 3 %.
     assert fr.derate_pct(read("flow_sdc_derate_split.sdc")) == pytest.approx(3.0)
-    with pytest.raises(MeasureError, match="no derate"):
+    with pytest.raises(MeasureError, match="no data derate -late"):
         fr.derate_pct(read("flow_sdc_no_late.sdc"))
     with pytest.raises(MeasureError):
         fr.derate_pct(read("flow_sdc_garbled.sdc"))
@@ -144,3 +144,131 @@ def test_typical_garbled_fails():
         fr.total_power_mw([line for line in power if not line.startswith("Total")])
     with pytest.raises(MeasureError):
         fr.design_area(["Design area  um^2 41% utilization."])
+
+
+# ---- derate on data and on clock paths apart ----
+
+def test_derates_apart_known_answers_both_ways():
+    # A line with neither -data nor -clock covers both path types.
+    assert fr.derates(read("flow_sdc_derate.sdc")) == {"data": pytest.approx(5.0), "clock": pytest.approx(5.0)}
+    # The clock's late net derate 2 %: the clock figure alone drops, and so does derate_pct.
+    assert fr.derates(read("flow_sdc_derate_clock_less.sdc")) == {"data": pytest.approx(5.0), "clock": pytest.approx(2.0)}
+    assert fr.derate_pct(read("flow_sdc_derate_clock_less.sdc")) == pytest.approx(2.0)
+    # The other way round: the data's early cell derate 4 %.
+    assert fr.derates(read("flow_sdc_derate_data_less.sdc")) == {"data": pytest.approx(4.0), "clock": pytest.approx(5.0)}
+    assert fr.derate_pct(read("flow_sdc_derate_data_less.sdc")) == pytest.approx(4.0)
+
+
+def test_data_only_derate_is_not_counted_for_the_clock():
+    with pytest.raises(MeasureError, match="no clock derate"):
+        fr.derates(read("flow_sdc_derate_data_only.sdc"))
+    with pytest.raises(MeasureError, match="no clock derate"):
+        fr.derate_pct(read("flow_sdc_derate_data_only.sdc"))
+
+
+def test_derate_on_objects_or_garbled_fails():
+    with pytest.raises(MeasureError, match="unread derate"):
+        fr.derates("set_timing_derate -late -cell_delay 1.05 [get_cells u1]\nset_timing_derate -early 0.95\n")
+    with pytest.raises(MeasureError):
+        fr.derates(read("flow_sdc_garbled.sdc"))
+    with pytest.raises(MeasureError):
+        fr.derates(None)
+
+
+# ---- slack per path group ----
+
+PARTS = {"logic": ("clk", "ckm", "ckr"), "sync": ("sync_pairs",), "gray": ("gray_bus",), "reset": ("asynchronous",)}
+HOLD_PARTS = {"logic": ("clk", "ckm", "ckr"), "sync": ("sync_pairs",), "reset": ("asynchronous",)}
+
+
+def test_group_slacks_known_answers():
+    text = read("flow_report_groups.txt")
+    setup = fr.group_slacks(fr.section(text, "setup"), "max")
+    assert setup == {"sync_pairs": pytest.approx(0.7581), "gray_bus": pytest.approx(5.12),
+                     "asynchronous": pytest.approx(1.5196), "ckm": pytest.approx(0.41),
+                     "ckr": pytest.approx(5.912), "clk": pytest.approx(0.7211)}
+    parts = fr.slack_by_part(setup, PARTS)
+    # the logic's worst is ckm's here, not clk's (the group printed last)
+    assert parts == {"logic": pytest.approx(0.41), "sync": pytest.approx(0.7581), "gray": pytest.approx(5.12),
+                     "reset": pytest.approx(1.5196)}
+    hold = fr.slack_by_part(fr.group_slacks(fr.section(text, "hold"), "min"), HOLD_PARTS)
+    # the logic's worst hold is ckr's, the fourth of five groups
+    assert hold == {"logic": pytest.approx(0.018), "sync": pytest.approx(0.0602), "reset": pytest.approx(0.3606)}
+
+
+def test_group_worst_in_both_orders():
+    # the same two groups, the worse one first and then last: the logic part takes it either way
+    for name in ("flow_setup_order_a.txt", "flow_setup_order_b.txt"):
+        groups = fr.group_slacks(read(name).splitlines(), "max")
+        assert groups == {"ckm": pytest.approx(-0.12), "clk": pytest.approx(0.4321)}
+        assert fr.slack_by_part(groups, {"logic": ("clk", "ckm")}) == {"logic": pytest.approx(-0.12)}
+
+
+def test_missing_or_unknown_group_fails():
+    text = read("flow_report_groups.txt")
+    setup = fr.group_slacks(fr.section(text, "setup"), "max")
+    with pytest.raises(MeasureError, match="no path group gray_bus"):
+        fr.slack_by_part({k: v for k, v in setup.items() if k != "gray_bus"}, PARTS)
+    with pytest.raises(MeasureError, match="path delay belongs to no part"):
+        fr.slack_by_part(dict(setup, **{"path delay": 0.3}), PARTS)
+    lines = fr.section(text, "setup")
+    twice = lines + [line for line in lines if "group clk" in line]
+    with pytest.raises(MeasureError, match="printed twice"):
+        fr.group_slacks(twice, "max")
+    with pytest.raises(MeasureError):
+        fr.group_slacks([line.replace("0.7581 (MET)", "0.75x1 (MET)") for line in lines], "max")
+
+
+# ---- check_setup and the electrical checks ----
+
+def test_check_setup_counts_known_answers():
+    text = read("flow_report_groups.txt")
+    counts = fr.check_setup_counts(fr.section(text, "check_setup"))
+    assert counts["unconstrained_endpoints"] == 3
+    assert counts["other"] == 1
+    clean = fr.check_setup_counts(fr.section(read("flow_report_clean_checks.txt"), "check_setup"))
+    assert clean == {"unconstrained_endpoints": 0, "other": 0}
+
+
+def test_check_setup_garbled_or_cut_fails():
+    lines = fr.section(read("flow_report_groups.txt"), "check_setup")
+    with pytest.raises(MeasureError, match="check_setup done"):
+        fr.check_setup_counts([line for line in lines if line != "check_setup done"])
+    with pytest.raises(MeasureError, match="lists 2"):
+        fr.check_setup_counts([line for line in lines if line != "  cm[1]"])
+    with pytest.raises(MeasureError, match="unread check_setup line"):
+        fr.check_setup_counts(["Warning: 3 endpoints without constraints."] + lines)
+    with pytest.raises(MeasureError, match="no section check_setup"):
+        fr.section(read("flow_report_slow.txt"), "check_setup")
+
+
+def test_electrical_counts_known_answers():
+    text = read("flow_report_groups.txt")
+    assert fr.electrical_counts(fr.section(text, "electrical")) == {"max_slew": 2, "max_capacitance": 1, "max_fanout": 3}
+    clean = fr.section(read("flow_report_clean_checks.txt"), "electrical")
+    assert fr.electrical_counts(clean) == {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0}
+
+
+def test_electrical_garbled_or_missing_fails():
+    lines = fr.section(read("flow_report_groups.txt"), "electrical")
+    with pytest.raises(MeasureError, match="no violation_count max_fanout"):
+        fr.electrical_counts([line for line in lines if "count max_fanout" not in line])
+    with pytest.raises(MeasureError, match="2 max_fanout violators listed, the timer counts 3"):
+        fr.electrical_counts([line for line in lines if not line.startswith("_4108_")])
+    with pytest.raises(MeasureError, match="unread line"):
+        fr.electrical_counts([line.replace("9.9949   -7.4875", "9.99x9   -7.4875") for line in lines])
+    with pytest.raises(MeasureError, match="not a count"):
+        fr.electrical_counts([line.replace("max_slew 2", "max_slew 2.5") for line in lines])
+    with pytest.raises(MeasureError, match="empty"):
+        fr.section("=== emilc begin electrical\n=== emilc end electrical\n", "electrical")
+
+
+def test_most_over_corners_both_orders():
+    slow = {"max_slew": 0, "max_fanout": 4}
+    fast = {"max_slew": 2, "max_fanout": 1}
+    assert fr.most({"slow": slow, "fast": fast}) == {"max_slew": 2, "max_fanout": 4}
+    assert fr.most({"fast": fast, "slow": slow}) == {"max_slew": 2, "max_fanout": 4}
+    with pytest.raises(MeasureError, match="no max_fanout count at fast"):
+        fr.most({"slow": slow, "fast": {"max_slew": 0}})
+    with pytest.raises(MeasureError):
+        fr.most({})
