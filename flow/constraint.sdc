@@ -17,6 +17,33 @@ set ring_period 7.0
 create_clock -name ckm -period $ring_period [get_ports ckm]
 create_clock -name ckr -period $ring_period [get_ports ckr]
 
+# ---- clock uncertainty ----
+# Every clock gets an uncertainty for setup and one for hold, in ns:
+# - ckm, ckr, setup: the ring's jitter over one period. Integrated rms jitter at a spine tap,
+#   10 kHz to 100 MHz, an estimate from the jitter bench on the extracted ring (README, table of
+#   figures, CI rehearsal of 946e6a0, 2026-12-21): 1.98 / 2.27 / 1.50 ps at tt / slow / fast;
+#   taken as 2.3 ps rms (the largest, rounded up) for the ring/32 clocks too. A period has two
+#   edges, each taken at 7 rms (a Gaussian's 1e-12 tail), so 14 x 2.3 ps = 32.2 ps, plus a margin
+#   of 50 ps for what that figure does not hold: the TSPC dividers' own jitter, supply noise in
+#   this block's tree, and the replica ring's accumulated jitter over a ring/32 period (it runs
+#   free; not measured): 82.2 ps.
+# - clk, setup: the reference's own jitter. The jitter bench's reference floor is -150 dBc/Hz
+#   flat over 10 kHz to 100 MHz, 0.356 ps rms at 200 MHz (tests of meas/noise.py, known answer);
+#   taken as 1.0 ps rms at this block's clk pin (the ref/2 divider and its buffer lie outside the
+#   block), 14 x 1.0 ps = 14 ps, plus the same 50 ps margin: 64 ps.
+# - every clock, hold: launch and capture are the same edge, so the source's period jitter does
+#   not enter; what does is the jitter between branches of the tree (supply noise on different
+#   buffers), which is the 50 ps margin alone.
+set jitter_peak_per_period 14.0
+set clock_margin 0.050
+set ring_jitter_rms 0.0023
+set ref_jitter_rms 0.0010
+set ring_setup_uncertainty [expr {$jitter_peak_per_period * $ring_jitter_rms + $clock_margin}]
+set ref_setup_uncertainty [expr {$jitter_peak_per_period * $ref_jitter_rms + $clock_margin}]
+set_clock_uncertainty -setup $ring_setup_uncertainty [get_clocks {ckm ckr}]
+set_clock_uncertainty -setup $ref_setup_uncertainty [get_clocks clk]
+set_clock_uncertainty -hold $clock_margin [get_clocks {clk ckm ckr}]
+
 # Once the tree is built (flow/post_cts.tcl, flow/report.tcl), every clock is propagated.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
@@ -42,6 +69,7 @@ proc emilc_flops {pattern} {
 # the first synchroniser stage less than one ring/32 period apart, so a sample is never a mix of
 # two counts. Hold between asynchronous clocks has no meaning: removed on these paths alone.
 set gray_max_delay [expr {0.9 * $ring_period}]
+set gray_sync1_d {}
 foreach {src cnt} {ckm u_main_cnt ckr u_repl_cnt} {
   set sync1_d [get_pins ${cnt}.u_gray_sync.sync_q1*/D]
   if {[llength $sync1_d] != 13} {
@@ -51,7 +79,11 @@ foreach {src cnt} {ckm u_main_cnt ckr u_repl_cnt} {
   set_max_delay $gray_max_delay -ignore_clock_latency -from [get_clocks $src] -to $sync1_d
   # No hold check across the asynchronous crossing (the bound above stays).
   set_false_path -hold -from [get_clocks $src] -to $sync1_d
+  lappend gray_sync1_d {*}$sync1_d
 }
+# The Gray buses' paths in a path group of their own (gray_bus), so that their slack against
+# the bound is reported apart from the logic's (flow/report.tcl, meas/flow_reports.py).
+group_path -name gray_bus -from [get_clocks {ckm ckr}] -to $gray_sync1_d
 
 # ---- synchronisers kept together ----
 # Each two-flop synchroniser (the Gray buses' and the three reset synchronisers, rtl/emilc_sync2.sv,
@@ -67,6 +99,8 @@ set sync_pairs {
   u_main_cnt.u_ring_rst_sync.sync_q1* u_main_cnt.u_ring_rst_sync.rst_no*
   u_repl_cnt.u_ring_rst_sync.sync_q1* u_repl_cnt.u_ring_rst_sync.rst_no*
 }
+set sync_first_cells {}
+set sync_second_d {}
 foreach {first second} $sync_pairs {
   set first_cells [emilc_flops $first]
   set second_d [get_pins -of_objects [emilc_flops $second] -filter "name == D"]
@@ -75,7 +109,13 @@ foreach {first second} $sync_pairs {
   }
   # Synchroniser stage 1 to stage 2: short wire, so the first stage keeps its settling time.
   set_max_delay 1.0 -from $first_cells -to $second_d
+  lappend sync_first_cells {*}$first_cells
+  lappend sync_second_d {*}$second_d
 }
+# The pairs in a path group of their own (sync_pairs): their setup slack is the slack against
+# the 1.0 ns bound, reported apart from the logic's (a path from one pair's first stage to
+# another pair's second stage does not exist, so one -from/-to list holds the five pairs).
+group_path -name sync_pairs -from $sync_first_cells -to $sync_second_d
 
 # ---- reset ----
 # rst_n is asynchronous. It reaches only the asynchronous reset pins of the three reset

@@ -42,8 +42,9 @@ section constraints { puts "corner $corner lib [file tail $::env(EMILC_LIB)]" }
 
 if {$corner ne "typ"} {
   # Worst slack over every max check (setup, recovery, max delay) and every min check (hold,
-  # removal), then the worst path of each path group (clocks, asynchronous, path delay) as end
-  # points, so that the parser takes the worst of all of them.
+  # removal), then the worst path of each path group as end points, so that the parser takes the
+  # worst of all of them and each group's own: the clocks clk, ckm and ckr (the logic),
+  # asynchronous (recovery, removal), sync_pairs and gray_bus (the SDC's max-delay bounds).
   section setup {
     report_worst_slack -max -digits 4
     report_checks -path_delay max -group_path_count 1 -format end -digits 4
@@ -59,14 +60,21 @@ if {$corner ne "typ"} {
   section removal {
     report_checks -path_delay min -path_group asynchronous -digits 4 -fields {slew cap fanout}
   }
-  # Empty when clean: unclocked or unconstrained end points, loops, clocks on one pin.
+  # Unclocked or unconstrained end points, loops, clocks on one pin: one `Warning: There are N
+  # ...` line for each kind found, each followed by its N pins (-verbose), then the line
+  # `check_setup done`, so that a clean report (no warning) is told from a report cut off.
   section check_setup {
     check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
+    puts "check_setup done"
   }
-  # Empty when clean: Liberty's slew, capacitance and fanout limits (fanout 8, so the synchronised
-  # reset's buffer tree shows here when it is missing).
+  # Liberty's slew, capacitance and fanout limits (fanout 8, so the synchronised reset's buffer
+  # tree shows here when it is missing): the violators' tables, then the timer's own count of
+  # each kind (`violation_count KIND N`), which must agree with the tables' rows.
   section electrical {
     report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4
+    puts "violation_count max_slew [sta::max_slew_violation_count]"
+    puts "violation_count max_capacitance [sta::max_capacitance_violation_count]"
+    puts "violation_count max_fanout [sta::max_fanout_violation_count]"
   }
   if {$corner eq "slow"} {
     section antenna { check_antennas -verbose }

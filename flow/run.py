@@ -8,17 +8,37 @@
    $SIGNOFF_DIR/orfs when signoff runs it, else build/flow/orfs; emptied first, so that no run
    reuses another's results. Never inside $FLOW_HOME or the repository's tracked files.
 2. Reports from its own openroad sessions on the final layout (flow/report.tcl): 6_final.odb with
-   the flow's extraction 6_final.spef and flow/constraint.sdc (clocks propagated, 5 % early and
-   late derate), one session per corner with that corner's Liberty loaded alone: slow
-   (1.08 V, 125 C) and fast (1.32 V, -40 C) for setup, hold, recovery and removal (and antennas,
-   at slow), typical (1.20 V, 25 C) for cells, area and power. The derate printed is read back
-   from the constraints as the timer held them (write_sdc), not typed here. The router's
-   violations come from its metrics (logs/.../5_2_route.json).
-Prints setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
-route_violations, antenna_violations, derate_pct, cells, area_um2, power_mw, as `name = value`
-lines (OpenSTA on the routed layout with the flow's OpenRCX extraction; no ngspice), and `* `
-comments for the rest. A step that fails, a report missing or unread: exit 1, and no figure is
-printed for it (the figures are printed only once every one of them has been read).
+   the flow's extraction 6_final.spef and flow/constraint.sdc (clocks propagated, each clock's
+   uncertainty for setup and hold, 5 % early and late derate), one session per corner with that
+   corner's Liberty loaded alone: slow (1.08 V, 125 C) and fast (1.32 V, -40 C) for setup, hold,
+   recovery and removal, check_setup and Liberty's slew, capacitance and fanout limits (and
+   antennas, at slow), typical (1.20 V, 25 C) for cells, area and power. The derates printed are
+   read back from the constraints as the timer held them (write_sdc), not typed here: on data
+   paths and on clock paths apart. The router's violations come from its metrics
+   (logs/.../5_2_route.json).
+3. Checks the flow's synthesised netlist (results/.../1_2_yosys.v) against the typical Liberty:
+   every flop has its reset (meas/reset_check.py).
+Prints, as `name = value` lines (OpenSTA on the routed layout with the flow's OpenRCX extraction;
+no ngspice):
+   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns  the worst
+       over every check;
+   setup_slack_PART_CORNER_ns for PART logic (the groups of clk, ckm and ckr), sync (the
+       synchronisers' stage-to-stage paths against their 1.0 ns bound, group sync_pairs) and gray
+       (the Gray buses against their bound under one ring/32 period, group gray_bus);
+       hold_slack_PART_CORNER_ns for logic and sync; recovery_slack_CORNER_ns and
+       removal_slack_CORNER_ns (the synchronised resets, group asynchronous);
+   route_violations, antenna_violations;
+   unconstrained_endpoints and timing_check_warnings (check_setup's other kinds: unclocked
+       registers, loops, clocks on one pin, ...), slew_violations, cap_violations,
+       fanout_violations: each the larger count of the two corners;
+   non_reset_flops (flops of the synthesised netlist without their reset);
+   derate_pct (the lesser of the two), derate_data_pct, derate_clock_pct;
+   cells, area_um2, power_mw;
+and `* ` comments for the rest (each group's slack, each corner's counts). A step that fails, a
+report or section missing, a line that does not read, or a path group that no part names: exit
+1, and no figure is printed (the figures are printed only once every one of them has been read;
+a count is never 0 for a report that was not read). Each count and slack is held by a row of
+signoff/emilc.toml or of the locked limits.
 
 CPU: the flow's steps run NUM_CORES = FLOW_CORES threads (placement, global and detailed routing).
 In CI it runs beside some 40 ngspice runs that benches/benchlib.py's pool holds to the machine's
@@ -55,6 +75,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import flow_reports as fr  # noqa: E402
 from emilc_meas import MeasureError  # noqa: E402
 from benchlib import ngspice_slot, slots  # noqa: E402
+import reset_check  # noqa: E402
 
 # Threads of the flow and pool slots it takes; EMILC_FLOW_CORES sets another count (measurements).
 FLOW_CORES = int(os.environ.get("EMILC_FLOW_CORES", "2"))
@@ -65,6 +86,23 @@ LIBS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
+
+# The path groups of flow/constraint.sdc, in the parts whose slacks are printed apart: the logic
+# (the three clocks' own groups), the synchronisers' stage-to-stage bound of 1.0 ns (sync_pairs),
+# the Gray buses' bound under one ring/32 period (gray_bus, setup alone: its hold is a false
+# path), and the synchronised resets' recovery and removal (asynchronous). A group that no part
+# names fails the bench.
+SETUP_PARTS = {"logic": ("clk", "ckm", "ckr"), "sync": ("sync_pairs",), "gray": ("gray_bus",),
+               "reset": ("asynchronous",)}
+HOLD_PARTS = {"logic": ("clk", "ckm", "ckr"), "sync": ("sync_pairs",), "reset": ("asynchronous",)}
+
+
+def part_figure(side, part, corner):
+    """The printed name of a part's slack: setup_slack_PART_CORNER_ns or hold_slack_..., and for
+    the resets' group recovery_slack_CORNER_ns and removal_slack_CORNER_ns."""
+    if part == "reset":
+        return f"{'recovery' if side == 'setup' else 'removal'}_slack_{corner}_ns"
+    return f"{side}_slack_{part}_{corner}_ns"
 
 
 # the hang guard (see above): minutes in the pool slots, from the moment the flow holds them
@@ -156,6 +194,81 @@ def need_env(name):
     return value
 
 
+def read_figures(sessions, folder, results, logs, lib_dir):
+    """(figures, comments) from the report sessions' output ({corner: text}), the written-back
+    constraints in folder, the flow's results and logs: everything that the bench prints."""
+    fig = {}
+    comments = []
+    checks, electrical, derates = {}, {}, {}
+    for corner in ("slow", "fast"):
+        text = sessions[corner]
+        source = f"report_{corner}.log"
+        setup_lines = fr.section(text, "setup", source)
+        hold_lines = fr.section(text, "hold", source)
+        fig[f"setup_slack_{corner}_ns"] = fr.worst_slack(setup_lines, "max", source)
+        fig[f"hold_slack_{corner}_ns"] = fr.worst_slack(hold_lines, "min", source)
+        setup_groups = fr.group_slacks(setup_lines, "max", source)
+        hold_groups = fr.group_slacks(hold_lines, "min", source)
+        for part, slack in fr.slack_by_part(setup_groups, SETUP_PARTS, source).items():
+            fig[part_figure("setup", part, corner)] = slack
+        for part, slack in fr.slack_by_part(hold_groups, HOLD_PARTS, source).items():
+            fig[part_figure("hold", part, corner)] = slack
+        comments.append(f"{corner}: setup slack per path group: " +
+                        ", ".join(f"{group} {slack:.4f}" for group, slack in setup_groups.items()) + " ns")
+        comments.append(f"{corner}: hold slack per path group: " +
+                        ", ".join(f"{group} {slack:.4f}" for group, slack in hold_groups.items()) + " ns")
+        recovery = fr.async_check(fr.section(text, "recovery", source), "recovery", source)
+        removal = fr.async_check(fr.section(text, "removal", source), "removal", source)
+        comments.append(f"{corner}: worst recovery slack {recovery:.4f} ns, worst removal slack {removal:.4f} ns "
+                        "(synchronised resets, the asynchronous group, included in the setup and hold figures)")
+        checks[corner] = fr.check_setup_counts(fr.section(text, "check_setup", source), source)
+        electrical[corner] = fr.electrical_counts(fr.section(text, "electrical", source), source)
+        kinds = [f"{count} {kind}" for kind, count in checks[corner].items()
+                 if kind not in ("unconstrained_endpoints", "other")]
+        comments.append(f"{corner}: check_setup: {checks[corner]['unconstrained_endpoints']} unconstrained end points, "
+                        f"{checks[corner]['other']} other warnings" + (f" ({', '.join(kinds)})" if kinds else "") +
+                        f"; electrical: {electrical[corner]['max_slew']} slew, {electrical[corner]['max_capacitance']} "
+                        f"capacitance, {electrical[corner]['max_fanout']} fanout violators (see {source})")
+        derates[corner] = fr.derates((folder / f"report_{corner}.sdc").read_text(), f"report_{corner}.sdc")
+    if derates["slow"] != derates["fast"]:
+        raise MeasureError(f"derates {derates['fast']} % at fast, {derates['slow']} % at slow")
+    fig["derate_data_pct"] = derates["slow"]["data"]
+    fig["derate_clock_pct"] = derates["slow"]["clock"]
+    fig["derate_pct"] = min(derates["slow"].values())
+    check_most = fr.most({corner: {k: checks[corner][k] for k in ("unconstrained_endpoints", "other")}
+                          for corner in checks}, "check_setup")
+    fig["unconstrained_endpoints"] = check_most["unconstrained_endpoints"]
+    fig["timing_check_warnings"] = check_most["other"]
+    electrical_most = fr.most(electrical, "electrical")
+    fig["slew_violations"] = electrical_most["max_slew"]
+    fig["cap_violations"] = electrical_most["max_capacitance"]
+    fig["fanout_violations"] = electrical_most["max_fanout"]
+    metrics = logs / "5_2_route.json"
+    if not metrics.is_file():
+        raise FlowError(f"the flow left no {metrics}")
+    fig["route_violations"] = fr.route_violations(metrics.read_text(), str(metrics))
+    fig["antenna_violations"] = fr.antenna_violations(fr.section(sessions["slow"], "antenna", "report_slow.log"),
+                                                      "report_slow.log")
+    typ = sessions["typ"]
+    fig["cells"] = fr.cell_count(fr.section(typ, "cells", "report_typ.log"), "report_typ.log")
+    fig["area_um2"] = fr.design_area(fr.section(typ, "area", "report_typ.log"), "report_typ.log")
+    fig["power_mw"] = fr.total_power_mw(fr.section(typ, "power", "report_typ.log"), "report_typ.log")
+    # every flop of the flow's synthesised netlist has its reset (meas/reset_check.py)
+    netlist = results / "1_2_yosys.v"
+    if not netlist.is_file():
+        raise FlowError(f"the flow left no {netlist}")
+    resets = reset_check.reset_report(netlist.read_text(), (lib_dir / LIBS["typ"]).read_text(),
+                                      netlist_source=str(netlist), liberty_source=LIBS["typ"])
+    fig["non_reset_flops"] = len(resets["non_reset"])
+    comments.append(f"reset check of {netlist.name}: {resets['flops']} flops, {len(resets['non_reset'])} without "
+                    f"their reset, {len(resets['excepted'])} excepted (meas/reset_check.py's EXCEPTIONS)")
+    for name, q_net, reason in resets["non_reset"][:20]:
+        comments.append(f"non-reset flop {name} (Q {q_net}): {reason}")
+    for name, reason in resets["excepted"]:
+        comments.append(f"excepted flop {name}: {reason}")
+    return fig, comments
+
+
 def main():
     flow_home = Path(need_env("FLOW_HOME"))
     pdk_root = Path(need_env("PDK_ROOT"))
@@ -210,39 +323,7 @@ def main():
     flow_s = timing["flow_s"]
     wall_s = time.time() - start
 
-    fig = {}
-    comments = []
-    for corner in ("slow", "fast"):
-        text = sessions[corner]
-        source = f"report_{corner}.log"
-        fig[f"setup_slack_{corner}_ns"] = fr.worst_slack(fr.section(text, "setup", source), "max", source)
-        fig[f"hold_slack_{corner}_ns"] = fr.worst_slack(fr.section(text, "hold", source), "min", source)
-        recovery = fr.async_check(fr.section(text, "recovery", source), "recovery", source)
-        removal = fr.async_check(fr.section(text, "removal", source), "removal", source)
-        comments.append(f"{corner}: worst recovery slack {recovery:.4f} ns, worst removal slack {removal:.4f} ns "
-                        "(synchronised resets, included in the setup and hold figures)")
-        found = fr.sections(text, source)
-        for name, clean in (("check_setup", "no unconstrained end point, loop or unclocked register"),
-                            ("electrical", "no slew, capacitance or fanout violation")):
-            if name not in found:
-                raise MeasureError(f"{source}: no section {name}")
-            lines = [line for line in found[name] if line.strip()]
-            comments.append(f"{corner}: {name}: " + (clean if not lines else
-                            f"{len(lines)} lines, first: {lines[0].strip()} (see {source})"))
-        derate = fr.derate_pct((folder / f"report_{corner}.sdc").read_text(), f"report_{corner}.sdc")
-        fig.setdefault("derate_pct", derate)
-        if derate != fig["derate_pct"]:
-            raise MeasureError(f"derate {derate} % at {corner}, {fig['derate_pct']} % at slow")
-    metrics = logs / "5_2_route.json"
-    if not metrics.is_file():
-        raise FlowError(f"the flow left no {metrics}")
-    fig["route_violations"] = fr.route_violations(metrics.read_text(), str(metrics))
-    fig["antenna_violations"] = fr.antenna_violations(fr.section(sessions["slow"], "antenna", "report_slow.log"),
-                                                      "report_slow.log")
-    typ = sessions["typ"]
-    fig["cells"] = fr.cell_count(fr.section(typ, "cells", "report_typ.log"), "report_typ.log")
-    fig["area_um2"] = fr.design_area(fr.section(typ, "area", "report_typ.log"), "report_typ.log")
-    fig["power_mw"] = fr.total_power_mw(fr.section(typ, "power", "report_typ.log"), "report_typ.log")
+    fig, comments = read_figures(sessions, folder, results, logs, lib_dir)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("* flow: ORFS on ihp-sg13g2 (sg13g2_stdcell), routed layout with the flow's RC extraction; "
@@ -252,9 +333,17 @@ def main():
     print("* power at typical (1.20 V, 25 C): clk 100 MHz, ckm and ckr at the SDC's 7.0 ns, inputs' activity 0.1")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {fig[name]:.4f}")
-    print(f"route_violations = {fig['route_violations']}")
-    print(f"antenna_violations = {fig['antenna_violations']}")
+    for corner in ("slow", "fast"):
+        for side, parts in (("setup", SETUP_PARTS), ("hold", HOLD_PARTS)):
+            for part in parts:
+                name = part_figure(side, part, corner)
+                print(f"{name} = {fig[name]:.4f}")
+    for name in ("route_violations", "antenna_violations", "unconstrained_endpoints", "timing_check_warnings",
+                 "slew_violations", "cap_violations", "fanout_violations", "non_reset_flops"):
+        print(f"{name} = {fig[name]}")
     print(f"derate_pct = {fig['derate_pct']:g}")
+    print(f"derate_data_pct = {fig['derate_data_pct']:g}")
+    print(f"derate_clock_pct = {fig['derate_clock_pct']:g}")
     print(f"cells = {fig['cells']}")
     print(f"area_um2 = {fig['area_um2']:g}")
     print(f"power_mw = {fig['power_mw']:.4f}")
