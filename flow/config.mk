@@ -28,7 +28,10 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
 # Hold repair aims 50 ps above zero, so that the sign-off-style report of each corner alone
-# (flow/report.tcl) keeps hold >= 0 with the derate.
+# (flow/report.tcl) keeps hold >= 0 with the derate. With the SDC's 50 ps hold uncertainty it falls
+# short of that aim on one Gray synchroniser's second stage (RSZ-0064): 0.0185 ns left at fast,
+# `signoff sim signoff/emilc.toml flow` at 1f3c3a0, 2026-12-21, routed layout
+# (docs/failures/flow-hold-sync-pair-margin.md).
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
