@@ -34,44 +34,56 @@ package emilc_pkg;
     StManual  = 4'd8   // codes and injection from the MAN registers
   } seq_state_e;
 
-  // Register addresses (reg_addr, 5 bits). 0x00..0x0F: control, status and codes; 0x10..0x17:
-  // the sequence's settings (their reset values are the settings the sequence was designed
-  // with); 0x18..0x1F: read-back of the raw counts, the fine step estimates and H.
-  localparam int unsigned AddrW = 5;
-  localparam logic [AddrW-1:0] AddrCtrl    = 5'h00;
-  localparam logic [AddrW-1:0] AddrNdiv    = 5'h01;
-  localparam logic [AddrW-1:0] AddrStatus  = 5'h02;
-  localparam logic [AddrW-1:0] AddrManCm   = 5'h03;
-  localparam logic [AddrW-1:0] AddrManFm   = 5'h04;
-  localparam logic [AddrW-1:0] AddrManCr   = 5'h05;
-  localparam logic [AddrW-1:0] AddrManFr   = 5'h06;
-  localparam logic [AddrW-1:0] AddrCm      = 5'h07;
-  localparam logic [AddrW-1:0] AddrFm      = 5'h08;
-  localparam logic [AddrW-1:0] AddrCr      = 5'h09;
-  localparam logic [AddrW-1:0] AddrFr      = 5'h0A;
-  localparam logic [AddrW-1:0] AddrOffset  = 5'h0B;
-  localparam logic [AddrW-1:0] AddrLolCnt  = 5'h0C;
-  localparam logic [AddrW-1:0] AddrTrkCnt  = 5'h0D;
-  localparam logic [AddrW-1:0] AddrFlags   = 5'h0E;
-  localparam logic [AddrW-1:0] AddrLolCfg  = 5'h0F;
-  localparam logic [AddrW-1:0] AddrLockK   = 5'h10;
-  localparam logic [AddrW-1:0] AddrLockTry = 5'h11;
-  localparam logic [AddrW-1:0] AddrLockThr = 5'h12;
-  localparam logic [AddrW-1:0] AddrWait    = 5'h13;
-  localparam logic [AddrW-1:0] AddrWinCfg  = 5'h14;
-  localparam logic [AddrW-1:0] AddrTrkMgn  = 5'h15;
-  localparam logic [AddrW-1:0] AddrTrkFast = 5'h16;
-  localparam logic [AddrW-1:0] AddrTrkQuiet = 5'h17;
-  localparam logic [AddrW-1:0] AddrMcntLo  = 5'h18;
-  localparam logic [AddrW-1:0] AddrMcntHi  = 5'h19;
-  localparam logic [AddrW-1:0] AddrRcntLo  = 5'h1A;
-  localparam logic [AddrW-1:0] AddrRcntHi  = 5'h1B;
-  localparam logic [AddrW-1:0] AddrMd32    = 5'h1C;
-  localparam logic [AddrW-1:0] AddrRd32    = 5'h1D;
-  localparam logic [AddrW-1:0] AddrHstepLo = 5'h1E;
-  localparam logic [AddrW-1:0] AddrHstepHi = 5'h1F;
+  // Register addresses: reg_addr is 4 bits (the table of blocks of the specification fixes the
+  // port), and the 16 addresses of page 0 hold the controller's planned map. The settings and
+  // the read-back are reached through a page field, CTRL[7:6] (CTRL sits at 0x0 on every page,
+  // so that the page can always be set back): page 0 the map below (the page at reset, so that
+  // software that never sets a page sees that map alone), page 1 the sequence's eight settings
+  // at 0x1..0x8, page 2 the eight read-back registers at 0x1..0x8; every other address of pages
+  // 1..3 reads 0 and ignores writes.
+  localparam int unsigned AddrW = 4;
+  localparam int unsigned PageW = 2;
+  localparam int unsigned CtrlPageLsb = 6;   // CTRL[7:6]: the page
+  localparam logic [PageW-1:0] Page0        = 2'd0;  // control, status and codes
+  localparam logic [PageW-1:0] PageSettings = 2'd1;  // the sequence's settings
+  localparam logic [PageW-1:0] PageReadback = 2'd2;  // counts, fine step estimates and H
+  // page 0
+  localparam logic [AddrW-1:0] AddrCtrl    = 4'h0;  // every page
+  localparam logic [AddrW-1:0] AddrNdiv    = 4'h1;
+  localparam logic [AddrW-1:0] AddrStatus  = 4'h2;
+  localparam logic [AddrW-1:0] AddrManCm   = 4'h3;
+  localparam logic [AddrW-1:0] AddrManFm   = 4'h4;
+  localparam logic [AddrW-1:0] AddrManCr   = 4'h5;
+  localparam logic [AddrW-1:0] AddrManFr   = 4'h6;
+  localparam logic [AddrW-1:0] AddrCm      = 4'h7;
+  localparam logic [AddrW-1:0] AddrFm      = 4'h8;
+  localparam logic [AddrW-1:0] AddrCr      = 4'h9;
+  localparam logic [AddrW-1:0] AddrFr      = 4'hA;
+  localparam logic [AddrW-1:0] AddrOffset  = 4'hB;
+  localparam logic [AddrW-1:0] AddrLolCnt  = 4'hC;
+  localparam logic [AddrW-1:0] AddrTrkCnt  = 4'hD;
+  localparam logic [AddrW-1:0] AddrFlags   = 4'hE;
+  localparam logic [AddrW-1:0] AddrLolCfg  = 4'hF;
+  // page 1 (PageSettings)
+  localparam logic [AddrW-1:0] AddrLockK   = 4'h1;
+  localparam logic [AddrW-1:0] AddrLockTry = 4'h2;
+  localparam logic [AddrW-1:0] AddrLockThr = 4'h3;
+  localparam logic [AddrW-1:0] AddrWait    = 4'h4;
+  localparam logic [AddrW-1:0] AddrWinCfg  = 4'h5;
+  localparam logic [AddrW-1:0] AddrTrkMgn  = 4'h6;
+  localparam logic [AddrW-1:0] AddrTrkFast = 4'h7;
+  localparam logic [AddrW-1:0] AddrTrkQuiet = 4'h8;
+  // page 2 (PageReadback)
+  localparam logic [AddrW-1:0] AddrMcntLo  = 4'h1;
+  localparam logic [AddrW-1:0] AddrMcntHi  = 4'h2;
+  localparam logic [AddrW-1:0] AddrRcntLo  = 4'h3;
+  localparam logic [AddrW-1:0] AddrRcntHi  = 4'h4;
+  localparam logic [AddrW-1:0] AddrMd32    = 4'h5;
+  localparam logic [AddrW-1:0] AddrRd32    = 4'h6;
+  localparam logic [AddrW-1:0] AddrHstepLo = 4'h7;
+  localparam logic [AddrW-1:0] AddrHstepHi = 4'h8;
 
-  // The sequence's settings (registers 0x10..0x17), as the register block gives them to the
+  // The sequence's settings (page 1, registers 0x1..0x8), as the register block gives them to the
   // sequencer, the counters, lock detection and tracking. docs/registers.md gives each one's
   // meaning and the reason for its reset value.
   typedef struct packed {

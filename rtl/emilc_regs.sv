@@ -1,11 +1,19 @@
-// emilc_regs: the controller's register block (32 addresses of 8 bits, see docs/registers.md).
-// Writes: reg_we high at a clk edge writes reg_wdata into the register at reg_addr (read-only
-// addresses ignore it). A CTRL write with bit 0 set is a start and nothing else: it gives the
-// one-cycle start pulse and leaves manual, man_inj_en and track_en as they were, so that a
-// start never changes the mode. Reads: reg_rdata is a clk-domain flop that takes the read mux of
-// reg_addr at every clk edge, so a read gives the register's value one clk cycle after the
-// address is presented, and the output is a flop (known during reset, whatever the inputs do,
-// and with no combinational path from reg_addr to reg_rdata for the flow to time).
+// emilc_regs: the controller's register block (a 4-bit address, three pages of 8-bit registers,
+// see docs/registers.md). Pages: CTRL[7:6] selects the page that addresses 0x1..0xF reach; CTRL
+// itself is at 0x0 on every page, so that the page can always be set back. Page 0 (the page at
+// reset) is the controller's planned map of 16 addresses, page 1 the sequence's eight settings
+// at 0x1..0x8, page 2 the eight read-back registers at 0x1..0x8; the other addresses of pages 1
+// to 3 read 0 and ignore writes.
+// Writes: reg_we high at a clk edge writes reg_wdata into the register at reg_addr on the page
+// (read-only addresses ignore it). A CTRL write with bit 0 set is a start and nothing else: it
+// gives the one-cycle start pulse and leaves manual, man_inj_en, track_en and the page as they
+// were, so that a start never changes the mode or the page. A CTRL write with bit 0 clear writes
+// the mode bits [3:1] and the page [7:6] together (software sets a page by writing CTRL back
+// with its mode bits as read).
+// Reads: reg_rdata is a clk-domain flop that takes the read mux of the page and reg_addr at
+// every clk edge, so a read gives the register's value one clk cycle after the address is
+// presented, and the output is a flop (known during reset, whatever the inputs do, and with no
+// combinational path from reg_addr to reg_rdata for the flow to time).
 // Wide read-back values (the two 13-bit window counts, the 9-bit H) are read low byte first: the
 // clk edge that takes the low byte into reg_rdata also takes the value's high bits into a
 // holding register, which the high byte's address reads, so that the two bytes are of one value
@@ -32,7 +40,7 @@ module emilc_regs
   output logic [6:0] man_fr_o,
   output logic [3:0] lol_max_o,    // LOLCFG[3:0]
   output logic [3:0] lol_win_o,    // LOLCFG[7:4]
-  output cfg_t       cfg_o,        // the sequence's settings, 0x10..0x17
+  output cfg_t       cfg_o,        // the sequence's settings, page 1
   // read-only values from the sequencer
   input  logic       ready_i,
   input  logic       locked_i,
@@ -75,6 +83,7 @@ module emilc_regs
   logic       manual_q, manual_d;
   logic       man_inj_q, man_inj_d;
   logic       track_q, track_d;
+  logic [PageW-1:0] page_q, page_d;  // CTRL[7:6]
   logic [4:0] ndiv_q, ndiv_d;
   logic [2:0] man_cm_q, man_cm_d;
   logic [6:0] man_fm_q, man_fm_d;
@@ -87,12 +96,13 @@ module emilc_regs
   logic [CntW-9:0] mcnt_hi_q, mcnt_hi_d, rcnt_hi_q, rcnt_hi_d;  // high bits held at the low read
   logic       hstep_hi_q, hstep_hi_d;
 
-  // Write decode.
+  // Write decode: CTRL on every page, then the page's own addresses.
   always_comb begin
     start_d   = 1'b0;
     manual_d  = manual_q;
     man_inj_d = man_inj_q;
     track_d   = track_q;
+    page_d    = page_q;
     ndiv_d    = ndiv_q;
     man_cm_d  = man_cm_q;
     man_fm_d  = man_fm_q;
@@ -101,17 +111,17 @@ module emilc_regs
     lol_max_d = lol_max_q;
     lol_win_d = lol_win_q;
     cfg_d     = cfg_q;
-    if (we_i) begin
+    if (we_i && addr_i == AddrCtrl) begin
+      if (wdata_i[0]) begin
+        start_d   = 1'b1;  // a start alone: the mode bits and the page stay
+      end else begin
+        manual_d  = wdata_i[1];
+        man_inj_d = wdata_i[2];
+        track_d   = wdata_i[3];
+        page_d    = wdata_i[CtrlPageLsb +: PageW];
+      end
+    end else if (we_i && page_q == Page0) begin
       unique case (addr_i)
-        AddrCtrl: begin
-          if (wdata_i[0]) begin
-            start_d   = 1'b1;  // a start alone: the mode bits stay
-          end else begin
-            manual_d  = wdata_i[1];
-            man_inj_d = wdata_i[2];
-            track_d   = wdata_i[3];
-          end
-        end
         AddrNdiv:  ndiv_d   = wdata_i[4:0];
         AddrManCm: man_cm_d = wdata_i[2:0];
         AddrManFm: man_fm_d = wdata_i[6:0];
@@ -121,6 +131,10 @@ module emilc_regs
           lol_max_d = wdata_i[3:0];
           lol_win_d = wdata_i[7:4];
         end
+        default: ;  // read-only address: the write is ignored
+      endcase
+    end else if (we_i && page_q == PageSettings) begin
+      unique case (addr_i)
         AddrLockK:   cfg_d.lock_k     = wdata_i[4:0];
         AddrLockTry: cfg_d.lock_tries = wdata_i[6:0];
         AddrLockThr: begin
@@ -141,52 +155,67 @@ module emilc_regs
           cfg_d.trk_ref_sh = wdata_i[7:4];
         end
         AddrTrkQuiet: cfg_d.trk_quiet = wdata_i[4:0];
-        default: ;  // read-only or unused address: the write is ignored
+        default: ;  // unused address: the write is ignored
       endcase
     end
+    // page 2 is read-only, page 3 unused: writes there are ignored
   end
 
   // Read mux (registered below), and the high bits held at a low byte's read.
+  logic rb_page;  // page 2 selected
+  assign rb_page = (page_q == PageReadback);
   always_comb begin
-    mcnt_hi_d  = (addr_i == AddrMcntLo) ? m_count_i[CntW-1:8] : mcnt_hi_q;
-    rcnt_hi_d  = (addr_i == AddrRcntLo) ? r_count_i[CntW-1:8] : rcnt_hi_q;
-    hstep_hi_d = (addr_i == AddrHstepLo) ? hstep_i[8] : hstep_hi_q;
-    unique case (addr_i)
-      AddrCtrl:   rdata_d = {4'b0, track_q, man_inj_q, manual_q, 1'b0};
-      AddrNdiv:   rdata_d = {3'b0, ndiv_q};
-      AddrStatus: rdata_d = {state_i, cal_fail_i, lol_seen_i, locked_i, ready_i};
-      AddrManCm:  rdata_d = {5'b0, man_cm_q};
-      AddrManFm:  rdata_d = {1'b0, man_fm_q};
-      AddrManCr:  rdata_d = {5'b0, man_cr_q};
-      AddrManFr:  rdata_d = {1'b0, man_fr_q};
-      AddrCm:     rdata_d = {5'b0, cm_i};
-      AddrFm:     rdata_d = {1'b0, fm_i};
-      AddrCr:     rdata_d = {5'b0, cr_i};
-      AddrFr:     rdata_d = {1'b0, fr_i};
-      AddrOffset: rdata_d = offset_i;
-      AddrLolCnt: rdata_d = lol_cnt_i;
-      AddrTrkCnt: rdata_d = trk_cnt_i;
-      AddrFlags:  rdata_d = {2'b0, cal_step_i, trk_nomove_i, lol_rep_i, code_end_i, trk_step_i,
-                             trk_fault_i};
-      AddrLolCfg: rdata_d = {lol_win_q, lol_max_q};
-      AddrLockK:   rdata_d = {3'b0, cfg_q.lock_k};
-      AddrLockTry: rdata_d = {1'b0, cfg_q.lock_tries};
-      AddrLockThr: rdata_d = {cfg_q.loss_thr, cfg_q.lock_band};
-      AddrWait:    rdata_d = cfg_q.wait_cyc;
-      AddrWinCfg:  rdata_d = {cfg_q.vtol_sh, cfg_q.settle};
-      AddrTrkMgn:  rdata_d = {cfg_q.trk_judge, cfg_q.trk_back};
-      AddrTrkFast: rdata_d = {cfg_q.trk_ref_sh, cfg_q.trk_fast};
-      AddrTrkQuiet: rdata_d = {3'b0, cfg_q.trk_quiet};
-      AddrMcntLo:  rdata_d = m_count_i[7:0];
-      AddrMcntHi:  rdata_d = 8'(mcnt_hi_q);
-      AddrRcntLo:  rdata_d = r_count_i[7:0];
-      AddrRcntHi:  rdata_d = 8'(rcnt_hi_q);
-      AddrMd32:    rdata_d = m_d32_i;
-      AddrRd32:    rdata_d = r_d32_i;
-      AddrHstepLo: rdata_d = hstep_i[7:0];
-      AddrHstepHi: rdata_d = {7'b0, hstep_hi_q};
-      default:    rdata_d = 8'h00;
-    endcase
+    mcnt_hi_d  = (rb_page && addr_i == AddrMcntLo) ? m_count_i[CntW-1:8] : mcnt_hi_q;
+    rcnt_hi_d  = (rb_page && addr_i == AddrRcntLo) ? r_count_i[CntW-1:8] : rcnt_hi_q;
+    hstep_hi_d = (rb_page && addr_i == AddrHstepLo) ? hstep_i[8] : hstep_hi_q;
+    rdata_d    = 8'h00;  // unused addresses read 0
+    if (addr_i == AddrCtrl) begin
+      rdata_d = {page_q, 2'b0, track_q, man_inj_q, manual_q, 1'b0};
+    end else if (page_q == Page0) begin
+      unique case (addr_i)
+        AddrNdiv:   rdata_d = {3'b0, ndiv_q};
+        AddrStatus: rdata_d = {state_i, cal_fail_i, lol_seen_i, locked_i, ready_i};
+        AddrManCm:  rdata_d = {5'b0, man_cm_q};
+        AddrManFm:  rdata_d = {1'b0, man_fm_q};
+        AddrManCr:  rdata_d = {5'b0, man_cr_q};
+        AddrManFr:  rdata_d = {1'b0, man_fr_q};
+        AddrCm:     rdata_d = {5'b0, cm_i};
+        AddrFm:     rdata_d = {1'b0, fm_i};
+        AddrCr:     rdata_d = {5'b0, cr_i};
+        AddrFr:     rdata_d = {1'b0, fr_i};
+        AddrOffset: rdata_d = offset_i;
+        AddrLolCnt: rdata_d = lol_cnt_i;
+        AddrTrkCnt: rdata_d = trk_cnt_i;
+        AddrFlags:  rdata_d = {2'b0, cal_step_i, trk_nomove_i, lol_rep_i, code_end_i, trk_step_i,
+                               trk_fault_i};
+        AddrLolCfg: rdata_d = {lol_win_q, lol_max_q};
+        default:    rdata_d = 8'h00;
+      endcase
+    end else if (page_q == PageSettings) begin
+      unique case (addr_i)
+        AddrLockK:    rdata_d = {3'b0, cfg_q.lock_k};
+        AddrLockTry:  rdata_d = {1'b0, cfg_q.lock_tries};
+        AddrLockThr:  rdata_d = {cfg_q.loss_thr, cfg_q.lock_band};
+        AddrWait:     rdata_d = cfg_q.wait_cyc;
+        AddrWinCfg:   rdata_d = {cfg_q.vtol_sh, cfg_q.settle};
+        AddrTrkMgn:   rdata_d = {cfg_q.trk_judge, cfg_q.trk_back};
+        AddrTrkFast:  rdata_d = {cfg_q.trk_ref_sh, cfg_q.trk_fast};
+        AddrTrkQuiet: rdata_d = {3'b0, cfg_q.trk_quiet};
+        default:      rdata_d = 8'h00;
+      endcase
+    end else if (rb_page) begin
+      unique case (addr_i)
+        AddrMcntLo:  rdata_d = m_count_i[7:0];
+        AddrMcntHi:  rdata_d = 8'(mcnt_hi_q);
+        AddrRcntLo:  rdata_d = r_count_i[7:0];
+        AddrRcntHi:  rdata_d = 8'(rcnt_hi_q);
+        AddrMd32:    rdata_d = m_d32_i;
+        AddrRd32:    rdata_d = r_d32_i;
+        AddrHstepLo: rdata_d = hstep_i[7:0];
+        AddrHstepHi: rdata_d = {7'b0, hstep_hi_q};
+        default:     rdata_d = 8'h00;
+      endcase
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -195,6 +224,7 @@ module emilc_regs
       manual_q  <= 1'b0;
       man_inj_q <= 1'b0;
       track_q   <= 1'b1;
+      page_q    <= Page0;
       ndiv_q    <= NdivReset;
       man_cm_q  <= 3'd0;
       man_fm_q  <= FineMid;
@@ -212,6 +242,7 @@ module emilc_regs
       manual_q  <= manual_d;
       man_inj_q <= man_inj_d;
       track_q   <= track_d;
+      page_q    <= page_d;
       ndiv_q    <= ndiv_d;
       man_cm_q  <= man_cm_d;
       man_fm_q  <= man_fm_d;

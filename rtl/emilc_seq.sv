@@ -65,7 +65,7 @@ module emilc_seq
   input  logic [6:0]      man_fr_i,
   input  logic [3:0]      lol_max_i,  // LOLCFG: losses in a row of repeats that end in StFail
   input  logic [3:0]      lol_win_i,  // LOLCFG: a repeat is a loss within 1024 << win cycles
-  input  cfg_t            cfg_i,      // the sequence's settings (0x10..0x17)
+  input  cfg_t            cfg_i,      // the sequence's settings (page 1, 0x1..0x8)
   // main ring counter
   output logic            m_start_o,
   output logic [1:0]      m_len_o,

@@ -1,12 +1,17 @@
 // regs_tb: unit bench of emilc_regs. Checks the reset values, that every read-write register
 // reads back what was written (two patterns, only its implemented bits), that CTRL.start gives
-// one start pulse, reads 0 and leaves the other CTRL bits as they were (case ctrl_start), that
-// the settings 0x10..0x17 reset to CfgReset, read back and drive cfg_o (case settings), that
-// the read-back addresses 0x18..0x1F show their inputs, a wide value's high bits held from the
-// low byte's read (case readback), that writes to read-only addresses change nothing, that each
-// read-only address shows its input (FLAGS, 0xE, each of its six bits in its place), that LOLCFG
-// (0xF) resets to 0x74, reads back all 8 bits and drives lol_max and lol_win, and that reg_rdata
-// follows reg_addr one clk edge later. Self-checking: prints each failure, exits non-zero on any.
+// one start pulse, reads 0 and leaves the other CTRL bits (mode and page) as they were (case
+// ctrl_start), that the page field CTRL[7:6] resets to 0, reads back, is kept by a start, that
+// CTRL reads and writes at 0x0 on every page, that each page's address 0x1 reaches its own
+// register only, and that the unused addresses of pages 1..3 read 0 and ignore writes (case
+// pages), that the settings (page 1, 0x1..0x8) reset to CfgReset, read back and drive cfg_o
+// (case settings), that the read-back addresses (page 2, 0x1..0x8) show their inputs, a wide
+// value's high bits held from the low byte's read (case readback), that writes to read-only
+// addresses change nothing, that each read-only address shows its input (FLAGS, 0xE, each of its
+// six bits in its place), that LOLCFG (0xF) resets to 0x74, reads back all 8 bits and drives
+// lol_max and lol_win, and that reg_rdata follows reg_addr one clk edge later. Addresses are
+// {page, reg_addr}, the page set through CTRL as software does it (tb_bus.svh). Self-checking:
+// prints each failure, exits non-zero on any.
 `timescale 1ns / 1ps
 module regs_tb;
   import emilc_pkg::*;
@@ -16,7 +21,7 @@ module regs_tb;
 
   logic clk = 1'b0, rst_n = 1'b0;
   logic reg_we = 1'b0;
-  logic [4:0] reg_addr = '0;
+  logic [3:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0, reg_rdata;
   logic start, manual, man_inj_en, track_en;
   logic [4:0] ndiv;
@@ -55,18 +60,19 @@ module regs_tb;
 
 `include "tb_bus.svh"
 
-  task automatic expect_rd(input logic [4:0] a, input logic [7:0] exp, input string what);
+  task automatic expect_rd(input logic [5:0] a, input logic [7:0] exp, input string what);
     logic [7:0] d;
     rd(a, d);
     expect_true(d === exp, $sformatf("%s: address 0x%h read 0x%h, expected 0x%h", what, a, d, exp));
   endtask
 
-  // The settings 0x10..0x17: address, implemented bits, reset value, in the map's order.
+  // The settings (page 1, 0x1..0x8): address, implemented bits, reset value, in the map's order.
   task automatic check_settings();
-    logic [AddrW-1:0] addr [8];
+    logic [5:0] addr [8];
     logic [7:0] mask [8], rst [8];
-    addr = '{AddrLockK, AddrLockTry, AddrLockThr, AddrWait, AddrWinCfg, AddrTrkMgn, AddrTrkFast,
-             AddrTrkQuiet};
+    addr = '{{PageSettings, AddrLockK}, {PageSettings, AddrLockTry}, {PageSettings, AddrLockThr},
+             {PageSettings, AddrWait}, {PageSettings, AddrWinCfg}, {PageSettings, AddrTrkMgn},
+             {PageSettings, AddrTrkFast}, {PageSettings, AddrTrkQuiet}};
     mask = '{8'h1F, 8'h7F, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'hFF, 8'h1F};
     rst  = '{8'h08, 8'h20, 8'h11, 8'h80, 8'h78, 8'h22, 8'h68, 8'h08};
     expect_true(cfg === CfgReset, $sformatf("cfg_o after reset %h, CfgReset %h", cfg, CfgReset));
@@ -94,32 +100,32 @@ module regs_tb;
     expect_true(cfg === CfgReset, $sformatf("cfg_o %h after the reset values were written", cfg));
   endtask
 
-  // Read-back 0x18..0x1F: each low byte and the high bits held at its read, while the value
+  // Read-back (page 2, 0x1..0x8): each low byte and the high bits held at its read, while the value
   // changes between the two reads.
   task automatic check_readback();
     logic [7:0] lo, hi;
-    expect_rd(AddrMd32, 8'd37, "MD32");
-    expect_rd(AddrRd32, 8'd41, "RD32");
-    rd(AddrMcntLo, lo);
+    expect_rd({PageReadback, AddrMd32}, 8'd37, "MD32");
+    expect_rd({PageReadback, AddrRd32}, 8'd41, "RD32");
+    rd({PageReadback, AddrMcntLo}, lo);
     m_count = 13'h0A77;       // a window ends between the two reads
-    rd(AddrMcntHi, hi);
+    rd({PageReadback, AddrMcntHi}, hi);
     expect_true({hi, lo} === 16'h1ABC,
                 $sformatf("MCNT read 0x%h%h, expected 0x1ABC (the value at the low read)", hi, lo));
-    rd(AddrMcntLo, lo);
-    rd(AddrMcntHi, hi);
+    rd({PageReadback, AddrMcntLo}, lo);
+    rd({PageReadback, AddrMcntHi}, hi);
     expect_true({hi, lo} === 16'h0A77, $sformatf("MCNT read 0x%h%h, expected 0x0A77", hi, lo));
-    rd(AddrRcntLo, lo);
+    rd({PageReadback, AddrRcntLo}, lo);
     r_count = 13'h1F00;
-    rd(AddrRcntHi, hi);
+    rd({PageReadback, AddrRcntHi}, hi);
     expect_true({hi, lo} === 16'h0123,
                 $sformatf("RCNT read 0x%h%h, expected 0x0123 (the value at the low read)", hi, lo));
-    rd(AddrHstepLo, lo);
+    rd({PageReadback, AddrHstepLo}, lo);
     hstep = 9'h03A;
-    rd(AddrHstepHi, hi);
+    rd({PageReadback, AddrHstepHi}, hi);
     expect_true({hi, lo} === 16'h01C5,
                 $sformatf("HSTEP read 0x%h%h, expected 0x01C5 (the value at the low read)", hi, lo));
-    rd(AddrHstepLo, lo);
-    rd(AddrHstepHi, hi);
+    rd({PageReadback, AddrHstepLo}, lo);
+    rd({PageReadback, AddrHstepHi}, hi);
     expect_true({hi, lo} === 16'h003A, $sformatf("HSTEP read 0x%h%h, expected 0x003A", hi, lo));
   endtask
 
@@ -182,15 +188,67 @@ module regs_tb;
     expect_true(starts == 3 && track_en === 1'b0,
                 $sformatf("CTRL 0x09 gave %0d start pulses in all, track %b", starts, track_en));
     wr(AddrCtrl, 8'h08);
+    // a start leaves the page too
+    wr(AddrCtrl, 8'h88);
+    wr(AddrCtrl, 8'h01);
+    expect_rd(AddrCtrl, 8'h88, "CTRL after a start (0x01) on page 2: the page stays");
+    wr(AddrCtrl, 8'h41);
+    expect_rd(AddrCtrl, 8'h88, "CTRL after a start written as 0x41 on page 2: the page stays");
+    expect_true(starts == 5 && track_en === 1'b1,
+                $sformatf("starts on page 2: %0d start pulses in all, track %b", starts, track_en));
+    wr(AddrCtrl, 8'h08);
     case_end("ctrl_start");
+    // Pages: CTRL[7:6] at reset 0 (checked above: CTRL read 0x08), read back on every page; each
+    // page's 0x1 its own register; unused addresses of pages 1..3 read 0 and ignore writes.
+    for (int p = 0; p < 4; p++) begin
+      wr(AddrCtrl, 8'(p << 6) | 8'h08);
+      expect_rd(AddrCtrl, 8'(p << 6) | 8'h08, $sformatf("CTRL read on page %0d", p));
+      expect_true(manual === 1'b0 && man_inj_en === 1'b0 && track_en === 1'b1 && starts == 5,
+                  $sformatf("page %0d set: manual %b inj %b track %b, %0d starts", p, manual,
+                            man_inj_en, track_en, starts));
+    end
+    // page 3 (CTRL[7:6] = 3, set just above): every address but CTRL reads 0, writes change nothing
+    for (int a = 1; a < 16; a++) begin
+      wr_port(4'(a), 8'hFF);
+      rd_port(4'(a), d);
+      expect_true(d === 8'h00, $sformatf("page 3 address 0x%h read 0x%h, expected 0", a, d));
+    end
+    expect_true(cfg === CfgReset && ndiv === 5'h1A && lol_max === 4'h5 && lol_win === 4'hA &&
+                man_cm === 3'h2 && man_fm === 7'h5A && man_cr === 3'h5 && man_fr === 7'h25,
+                "writes on page 3 changed a register");
+    // pages 1 and 2: the addresses past 0x8 read 0 and ignore writes
+    for (int p = 1; p < 3; p++) begin
+      for (int a = 9; a < 16; a++) begin
+        wr({2'(p), 4'(a)}, 8'hFF);
+        expect_rd({2'(p), 4'(a)}, 8'h00, $sformatf("page %0d unused address 0x%h", p, a));
+      end
+    end
+    expect_true(cfg === CfgReset && ndiv === 5'h1A && lol_max === 4'h5 && lol_win === 4'hA &&
+                man_cm === 3'h2 && man_fm === 7'h5A && man_cr === 3'h5 && man_fr === 7'h25,
+                "writes to unused addresses of pages 1 and 2 changed a register");
+    // 0x1 of each page: NDIV, LOCKK, MCNT_LO, none changed through another page
+    wr(6'h01, 8'd13);
+    wr({PageSettings, AddrLockK}, 8'd3);
+    expect_rd(6'h01, 8'd13, "NDIV after LOCKK (page 1, 0x1) was written");
+    expect_rd({PageSettings, AddrLockK}, 8'd3, "LOCKK after its write");
+    wr({PageReadback, AddrMcntLo}, 8'd0);
+    expect_rd({PageReadback, AddrMcntLo}, 8'hBC, "MCNT_LO (page 2, 0x1)");
+    expect_true(ndiv === 5'd13 && cfg.lock_k === 5'd3,
+                $sformatf("NDIV %0d, LOCKK %0d after page 2's 0x1 was written", ndiv, cfg.lock_k));
+    wr(6'h01, 8'h1A);
+    wr({PageSettings, AddrLockK}, 8'd8);
+    expect_rd(AddrCtrl, 8'h48, "CTRL on page 1 after set_page (mode bits as read)");
+    wr(AddrCtrl, 8'h08);
+    case_end("pages");
     // The settings: reset values, read-back of their implemented bits, and cfg_o.
     check_settings();
     case_end("settings");
     // Read-only addresses show their inputs, and writes to them change nothing.
-    for (int a = 2; a < 32; a++) begin
-      if ((a >= 3 && a <= 6) || (a >= 15 && a <= 23)) continue;
-      wr(5'(a), 8'hA5);
+    for (int a = 2; a < 15; a++) begin
+      if (a >= 3 && a <= 6) continue;
+      wr(6'(a), 8'hA5);
     end
+    for (int a = 1; a < 16; a++) wr({PageReadback, 4'(a)}, 8'hA5);
     expect_rd(AddrStatus, 8'h65, "STATUS");
     expect_rd(AddrCm, 8'h05, "CM");
     expect_rd(AddrFm, 8'h55, "FM");
@@ -212,6 +270,7 @@ module regs_tb;
     check_readback();
     case_end("readback");
     // Read latency: the data of a new address appears at the next clk edge, not before.
+    set_page(Page0);
     @(negedge clk); reg_addr = AddrCm;
     @(posedge clk); #1;
     @(negedge clk); reg_addr = AddrFm;

@@ -35,7 +35,7 @@ module reset_tb;
 
   // the inputs with no initial value: unknown from time 0
   logic       clk, rst_n, ckm, ckr, reg_we;
-  logic [4:0] reg_addr;
+  logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
 `include "tb_ctrl_dut.svh"
 `include "reset_flops.svh"
@@ -101,7 +101,7 @@ module reset_tb;
         1: ckm = rbit4();
         2: ckr = rbit4();
         3: reg_we = rbit4();
-        4: for (int i = 0; i < 5; i++) reg_addr[i] = rbit4();
+        4: for (int i = 0; i < 4; i++) reg_addr[i] = rbit4();
         5: for (int i = 0; i < 8; i++) reg_wdata[i] = rbit4();
         default: if (phase == 1) rst_n = rbit4();
       endcase
@@ -137,7 +137,7 @@ module reset_tb;
     repeat (3000) begin
       @(negedge clk);
       check_outputs();
-      reg_addr  = 5'(rnd());
+      reg_addr  = 4'(rnd());
       reg_wdata = 8'(rnd());
       reg_we    = (rnd() % 16) == 0;
     end

@@ -1,6 +1,7 @@
 // settings_tb: emilc_ctrl around the behavioural ring model of tb_rings.svh, in Icarus: the
-// sequence's settings (registers 0x10..0x17) reach the rules they set, and the read-back
-// addresses (0x18..0x1F) show the counts, the fine step estimates and H.
+// sequence's settings (page 1, registers 0x1..0x8) reach the rules they set, and the read-back
+// addresses (page 2, 0x1..0x8) show the counts, the fine step estimates and H. The pages are set
+// through CTRL[7:6] by tb_bus.svh's set_page, as software does it.
 // Ring model (as in faults_tb.sv): with inj_en the main is locked (exactly N x 200 MHz) when its
 // free-running frequency is within 1 % of N x 200 MHz; while hold_on it runs at N x 200 MHz x
 // (1 + hold_off) instead (with inj_en) and does not lock. The replica runs free (RepMis). ckm, ckr
@@ -67,7 +68,7 @@ module settings_tb;
     end
   endtask
 
-  task automatic expect_rd(input logic [4:0] a, input logic [7:0] exp, input string what);
+  task automatic expect_rd(input logic [5:0] a, input logic [7:0] exp, input string what);
     logic [7:0] d;
     rd(a, d);
     expect_true(d === exp, $sformatf("%s: address 0x%h read 0x%h, expected 0x%h", what, a, d, exp));
@@ -81,14 +82,14 @@ module settings_tb;
     cycles_of(20);
 
     // reset_values
-    expect_rd(AddrLockK, 8'h08, "LOCKK reset");
-    expect_rd(AddrLockTry, 8'h20, "LOCKTRY reset");
-    expect_rd(AddrLockThr, 8'h11, "LOCKTHR reset");
-    expect_rd(AddrWait, 8'h80, "WAIT reset");
-    expect_rd(AddrWinCfg, 8'h78, "WINCFG reset");
-    expect_rd(AddrTrkMgn, 8'h22, "TRKMGN reset");
-    expect_rd(AddrTrkFast, 8'h68, "TRKFAST reset");
-    expect_rd(AddrTrkQuiet, 8'h08, "TRKQUIET reset");
+    expect_rd({PageSettings, AddrLockK}, 8'h08, "LOCKK reset");
+    expect_rd({PageSettings, AddrLockTry}, 8'h20, "LOCKTRY reset");
+    expect_rd({PageSettings, AddrLockThr}, 8'h11, "LOCKTHR reset");
+    expect_rd({PageSettings, AddrWait}, 8'h80, "WAIT reset");
+    expect_rd({PageSettings, AddrWinCfg}, 8'h78, "WINCFG reset");
+    expect_rd({PageSettings, AddrTrkMgn}, 8'h22, "TRKMGN reset");
+    expect_rd({PageSettings, AddrTrkFast}, 8'h68, "TRKFAST reset");
+    expect_rd({PageSettings, AddrTrkQuiet}, 8'h08, "TRKQUIET reset");
     case_end("reset_values");
 
     // the time to lock at the reset settings
@@ -98,40 +99,40 @@ module settings_tb;
                 $sformatf("reset settings: locked after %0d cycles, cal_fail %0d", base, t_fail));
 
     // lock_k
-    wr(AddrLockK, 8'd4);
+    wr({PageSettings, AddrLockK}, 8'd4);
     run_start(20000, t_lock, t_fail);
     $display("settings_tb: lock_k 4: locked after %0d cycles (%0d sooner)", t_lock, base - t_lock);
     expect_true(absdiff(base - t_lock, 1024) <= 1,
                 $sformatf("LOCKK 4: locked %0d cycles sooner, expected 1024", base - t_lock));
-    wr(AddrLockK, 8'd8);
+    wr({PageSettings, AddrLockK}, 8'd8);
     case_end("lock_k");
 
     // wait
-    wr(AddrWait, 8'd28);
+    wr({PageSettings, AddrWait}, 8'd28);
     run_start(20000, t_lock, t_fail);
     $display("settings_tb: wait 28: locked after %0d cycles (%0d sooner)", t_lock, base - t_lock);
     expect_true(absdiff(base - t_lock, 100) <= 1,
                 $sformatf("WAIT 28: locked %0d cycles sooner, expected 100", base - t_lock));
-    wr(AddrWait, 8'd128);
+    wr({PageSettings, AddrWait}, 8'd128);
     case_end("wait");
 
     // settle
-    wr(AddrWinCfg, 8'h74);
+    wr({PageSettings, AddrWinCfg}, 8'h74);
     run_start(20000, t_lock, t_fail);
     $display("settings_tb: settle 4: locked after %0d cycles (%0d sooner)", t_lock, base - t_lock);
     expect_true(absdiff(base - t_lock, 48) <= 1,
                 $sformatf("WINCFG settle 4: locked %0d cycles sooner, expected 48", base - t_lock));
-    wr(AddrWinCfg, 8'h78);
+    wr({PageSettings, AddrWinCfg}, 8'h78);
     case_end("settle");
 
     // vtol
-    wr(AddrWinCfg, 8'hC8);
+    wr({PageSettings, AddrWinCfg}, 8'hC8);
     run_start(20000, t_lock, t_fail);
     $display("settings_tb: vtol 12: locked %0d, cal_fail %0d cycles after start", t_lock, t_fail);
     expect_true(t_lock < 0 && t_fail > 6000 && t_fail < 7000,
                 $sformatf("WINCFG tolerance 12: locked %0d, cal_fail %0d (expected at Verify's end)",
                           t_lock, t_fail));
-    wr(AddrWinCfg, 8'h78);
+    wr({PageSettings, AddrWinCfg}, 8'h78);
     run_start(20000, t_lock, t_fail);
     expect_true(t_lock > 0 && t_fail < 0,
                 $sformatf("WINCFG tolerance 7 again: locked %0d, cal_fail %0d", t_lock, t_fail));
@@ -141,14 +142,14 @@ module settings_tb;
     hold_on = 1'b1;
     hold_off = 0.005;
     run_start(30000, t_lock, t_fail32);
-    wr(AddrLockTry, 8'd8);
+    wr({PageSettings, AddrLockTry}, 8'd8);
     run_start(30000, t_lock, t_fail);
     $display("settings_tb: lock_tries: cal_fail %0d cycles after start at 32, %0d at 8", t_fail32,
              t_fail);
     expect_true(t_fail32 > 0 && t_fail > 0 && absdiff(t_fail32 - t_fail, 6144) <= 1,
                 $sformatf("LOCKTRY 8: cal_fail %0d cycles sooner than at 32 (%0d, %0d), expected 6144",
                           t_fail32 - t_fail, t_fail32, t_fail));
-    wr(AddrLockTry, 8'd32);
+    wr({PageSettings, AddrLockTry}, 8'd32);
     case_end("lock_tries");
 
     // lock_band: a main 0.15 % off
@@ -157,19 +158,19 @@ module settings_tb;
     $display("settings_tb: lock_band 1: locked %0d, cal_fail %0d", t_lock, t_fail);
     expect_true(t_lock < 0 && t_fail > 0,
                 $sformatf("LOCKTHR band 1, a main 0.15 %% off: locked %0d, cal_fail %0d", t_lock, t_fail));
-    wr(AddrLockThr, 8'h14);
+    wr({PageSettings, AddrLockThr}, 8'h14);
     run_start(30000, t_lock, t_fail);
     $display("settings_tb: lock_band 4: locked %0d, cal_fail %0d", t_lock, t_fail);
     expect_true(t_lock > 0 && t_fail < 0,
                 $sformatf("LOCKTHR band 4, a main 0.15 %% off: locked %0d, cal_fail %0d", t_lock, t_fail));
-    wr(AddrLockThr, 8'h11);
+    wr({PageSettings, AddrLockThr}, 8'h11);
     hold_on = 1'b0;
     case_end("lock_band");
 
     // loss_thr: a locked main pushed 0.1 % off
     for (int k = 0; k < 2; k++) begin
       int t_lol;
-      wr(AddrLockThr, (k == 0) ? 8'h11 : 8'h81);
+      wr({PageSettings, AddrLockThr}, (k == 0) ? 8'h11 : 8'h81);
       run_start(20000, t_lock, t_fail);
       hold_off = 0.001;
       hold_on = 1'b1;
@@ -182,12 +183,12 @@ module settings_tb;
       else expect_true(t_lol > 30 * 256 && t_lol < 40 * 256,
                        $sformatf("LOCKTHR loss 8: lol %0d cycles after the push", t_lol));
     end
-    wr(AddrLockThr, 8'h11);
+    wr({PageSettings, AddrLockThr}, 8'h11);
     case_end("loss_thr");
 
     // trk_refuse
     for (int k = 0; k < 2; k++) begin
-      wr(AddrTrkFast, (k == 0) ? 8'h68 : 8'hC8);
+      wr({PageSettings, AddrTrkFast}, (k == 0) ? 8'h68 : 8'hC8);
       run_start(20000, t_lock, t_fail);
       // injection went on 2048 cycles before lock; four replica windows from there
       cycles_of(4 * 2058);
@@ -196,13 +197,13 @@ module settings_tb;
       if (k == 0) expect_true(d === 8'h00, $sformatf("TRKFAST shift 6: FLAGS 0x%h", d));
       else expect_true(d[0] === 1'b1, $sformatf("TRKFAST shift 12: FLAGS 0x%h, no freeze", d));
     end
-    wr(AddrTrkFast, 8'h68);
+    wr({PageSettings, AddrTrkFast}, 8'h68);
     case_end("trk_refuse");
 
     // trk_margins (white box)
     run_start(20000, t_lock, t_fail);
-    wr(AddrTrkFast, 8'h63);
-    wr(AddrTrkMgn, 8'h25);
+    wr({PageSettings, AddrTrkFast}, 8'h63);
+    wr({PageSettings, AddrTrkMgn}, 8'h25);
     cycles_of(3);
     begin
       int h, thr1, thrb;
@@ -215,38 +216,40 @@ module settings_tb;
                   $sformatf("TRKFAST fast 3: one-window threshold %0d, H %0d", thr1, h));
       expect_true(thrb == h + 20, $sformatf("TRKMGN back 5: step-back threshold %0d, H %0d", thrb, h));
     end
-    wr(AddrTrkFast, 8'h68);
-    wr(AddrTrkMgn, 8'h22);
+    wr({PageSettings, AddrTrkFast}, 8'h68);
+    wr({PageSettings, AddrTrkMgn}, 8'h22);
     case_end("trk_margins");
 
     // readback
     run_start(20000, t_lock, t_fail);
     cycles_of(2 * 2058);
     for (int k = 0; k < 3; k++) begin
+      set_page(PageReadback);
       @(negedge clk); reg_addr = AddrMcntLo;
       @(posedge clk); cnt_at_read = dut.u_main_cnt.count_q; #1; lo = reg_rdata;
-      rd(AddrMcntHi, hi);
+      rd({PageReadback, AddrMcntHi}, hi);
       $display("settings_tb: readback MCNT %0d (counter %0d)", {hi[4:0], lo}, cnt_at_read);
       expect_true({hi[4:0], lo} == cnt_at_read && absdiff({hi[4:0], lo}, 256) <= 1,
                   $sformatf("MCNT read %0d, counter %0d, expected 256 +-1", {hi[4:0], lo}, cnt_at_read));
       cycles_of(100);
     end
+    set_page(PageReadback);
     @(negedge clk); reg_addr = AddrRcntLo;
     @(posedge clk); cnt_at_read = dut.u_repl_cnt.count_q; #1; lo = reg_rdata;
-    rd(AddrRcntHi, hi);
+    rd({PageReadback, AddrRcntHi}, hi);
     $display("settings_tb: readback RCNT %0d (counter %0d, replica %0.1f expected)", {hi[4:0], lo},
              cnt_at_read, f_free(cr, fr, RepMis) / 32.0 * 20.48e-6);
     expect_true({hi[4:0], lo} == cnt_at_read &&
                 absdiff({hi[4:0], lo}, int'(f_free(cr, fr, RepMis) / 32.0 * 20.48e-6)) <= 2,
                 $sformatf("RCNT read %0d, counter %0d", {hi[4:0], lo}, cnt_at_read));
-    rd(AddrMd32, d);
+    rd({PageReadback, AddrMd32}, d);
     expect_true(d == dut.u_seq.u_search.m_d32_q && d > 20 && d < 50,
                 $sformatf("MD32 read %0d, search %0d", d, dut.u_seq.u_search.m_d32_q));
-    rd(AddrRd32, d);
+    rd({PageReadback, AddrRd32}, d);
     expect_true(d == dut.u_seq.u_search.r_d32_q && d > 20 && d < 50,
                 $sformatf("RD32 read %0d, search %0d", d, dut.u_seq.u_search.r_d32_q));
-    rd(AddrHstepLo, lo);
-    rd(AddrHstepHi, hi);
+    rd({PageReadback, AddrHstepLo}, lo);
+    rd({PageReadback, AddrHstepHi}, hi);
     $display("settings_tb: readback MD32 %0d, RD32 %0d, HSTEP %0d", dut.u_seq.u_search.m_d32_q,
              d, {hi[0], lo});
     expect_true({hi[0], lo} == dut.u_seq.u_track.hstep_q && {hi[0], lo} > 0,

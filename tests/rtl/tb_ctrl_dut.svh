@@ -1,6 +1,6 @@
 // tb_ctrl_dut.svh: emilc_ctrl as the benches of the whole controller instantiate it (dut), with
 // its outputs declared here. Included inside a bench's module that declares the inputs clk,
-// rst_n, ckm, ckr, reg_we, reg_addr [4:0] and reg_wdata [7:0] (each bench gives them its own
+// rst_n, ckm, ckr, reg_we, reg_addr [3:0] and reg_wdata [7:0] (each bench gives them its own
 // start: a known level, or unknown in the reset test).
   logic [7:0] reg_rdata;
   logic [2:0] cm, cr;

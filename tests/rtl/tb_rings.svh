@@ -22,7 +22,7 @@
 
   logic       clk = 1'b0, rst_n = 1'b0, ckm = 1'b0, ckr = 1'b0;
   logic       reg_we = 1'b0;
-  logic [4:0] reg_addr = '0;
+  logic [3:0] reg_addr = '0;
   logic [7:0] reg_wdata = '0;
 `include "tb_ctrl_dut.svh"
 
