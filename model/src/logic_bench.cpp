@@ -10,9 +10,13 @@
 //   supply_step   1 % steps of vdd and of vddh, down then up: no lol, no loss, no slip
 //   lol_jump      a reference frequency jump outside the lock range: lol raised, locked again at
 //                 the new frequency (inside a band), then the jump back: lol, locked again; LOL_CNT
-//   registers     every read-write register written and read back (two patterns), read-only
-//                 ones ignore writes, manual mode drives the codes and injection, leaving it
-//                 restarts the sequence and locks again
+//   registers     every read-write register of page 0 written and read back (two patterns),
+//                 read-only ones ignore writes, manual mode drives the codes and injection,
+//                 leaving it restarts the sequence and locks again
+//   settings_page N = 16: the page field CTRL[7:6] set as software does it; each page-1 setting
+//                 reads its reset value; LOCKK = 4 locks 10.24 us (4 windows) +-1.28 us sooner
+//                 from CTRL.start than LOCKK = 8, a start keeps the page; page 2's MCNT reads
+//                 256 +-1 after lock; page 0 reads NDIV 16 and locked again
 //   search_sweep  cold starts at N = 12 and 16 at 12 reference frequencies each, 0.97 to 1.025
 //                 times the file's: each ring's fine code is its nearest code or the one under
 //                 it, and OFFSET within one code of the nearest codes' difference
@@ -82,6 +86,11 @@ constexpr double kColdStartLimitUs = 100;     // the specification's cold-start 
 constexpr double kJumpPct = 4.0;              // the reference jump of the loss-of-lock case
 // The controller's registers and flags added after scenarios.hpp's list (docs/registers.md)
 constexpr std::uint8_t kRegLolCfg = 0xF;
+// Pages (CTRL[7:6], reg_addr stays 4 bits): page 1 the sequence's settings at 0x1..0x8, page 2
+// the read-back at 0x1..0x8; CTRL is at 0x0 on every page
+constexpr std::uint8_t kPageShift = 6, kPageMask = 0xC0;
+constexpr std::uint8_t kPageSettings = 1, kPageReadback = 2;
+constexpr std::uint8_t kRegLockK = 0x1, kRegMcntLo = 0x1, kRegMcntHi = 0x2;
 constexpr std::uint8_t kFlagCodeEnd = 1 << 2, kFlagLolRep = 1 << 3, kFlagNoMove = 1 << 4,
                        kFlagCalStep = 1 << 5;
 
@@ -340,6 +349,77 @@ void case_lol_jump(const Params& p) {
   bench.ref_cycles += loop.ref_edges();
 }
 
+// Sets the register page as software does: reads CTRL and writes it back with start clear, its
+// mode bits as read and the page; the page is read back.
+void set_page(Loop& loop, std::uint8_t page) {
+  const std::uint8_t ctrl = loop.read_reg(reg::kCtrl);
+  loop.write_reg(reg::kCtrl, std::uint8_t((ctrl & 0x0e) | (page << kPageShift)));
+  const std::uint8_t got = loop.read_reg(reg::kCtrl);
+  if ((got & kPageMask) >> kPageShift != page || (got & 0x0e) != (ctrl & 0x0e))
+    throw ModelError("CTRL read " + hex(got) + " after the page " + std::to_string(page) + " was set over " + hex(ctrl));
+}
+
+// The settings through the page field: after a cold start at N = 16 each page-1 register reads
+// its reset value; with LOCKK = 4 a CTRL.start locks 4 lock windows (1024 clk cycles, 10.24 us)
+// sooner than a start at LOCKK = 8 (within half a window, 1.28 us), a start keeps the page,
+// page 2 reads a main count of 256 +-1 after lock, and page 0 reads the old map again (NDIV 16).
+void case_settings_page(const Params& p) {
+  Harness h(p, options(16), p.t0_c, p.vdd0_v, p.vddh0_v);
+  Loop& loop = h.loop();
+  const ColdStart cs = cold_start_locked(h);
+  if (!cs.locked) return;
+  bench.check((loop.read_reg(reg::kCtrl) & kPageMask) == 0, "CTRL does not read page 0 after reset");
+  set_page(loop, kPageSettings);
+  struct Setting {
+    std::uint8_t addr, reset;
+    const char* name;
+  };
+  const Setting settings[] = {{0x1, 0x08, "LOCKK"},  {0x2, 0x20, "LOCKTRY"}, {0x3, 0x11, "LOCKTHR"},
+                              {0x4, 0x80, "WAIT"},   {0x5, 0x78, "WINCFG"},  {0x6, 0x22, "TRKMGN"},
+                              {0x7, 0x68, "TRKFAST"}, {0x8, 0x08, "TRKQUIET"}};
+  for (const auto& st : settings) {
+    const std::uint8_t got = loop.read_reg(st.addr);
+    bench.check(got == st.reset, std::string(st.name) + " (page 1, " + hex(st.addr) + ") read " + hex(got) + ", reset " +
+                                     hex(st.reset));
+  }
+  // the time from CTRL.start to lock at LOCKK 8, then 4
+  double lock_us[2] = {0, 0};
+  for (int k = 0; k < 2; ++k) {
+    const std::uint8_t lock_k = k == 0 ? 8 : 4;
+    loop.write_reg(kRegLockK, lock_k);
+    bench.check(loop.read_reg(kRegLockK) == lock_k, "LOCKK does not read back " + std::to_string(lock_k));
+    loop.write_reg(reg::kCtrl, reg::kStart);
+    const double t_start = loop.now();
+    // the start clears locked within a few clk cycles (the write returns at the falling edge
+    // after the one that took it): wait for that, then for the lock
+    const bool cleared = loop.run_until([&] { return loop.pins().locked == 0; }, t_start + 1e-6);
+    bench.check(cleared, fmt("locked still set 1 us after CTRL.start at LOCKK %.0f", lock_k));
+    const bool locked = loop.run_until([&] { return loop.pins().locked != 0 || loop.pins().cal_fail != 0; },
+                                       t_start + 150e-6);
+    bench.check(locked && loop.pins().locked != 0, fmt("no lock within 150 us of CTRL.start at LOCKK %.0f", lock_k));
+    lock_us[k] = (loop.now() - t_start) * 1e6;
+    bench.check((loop.read_reg(reg::kCtrl) & kPageMask) == (kPageSettings << kPageShift),
+                "CTRL.start did not keep the page");
+  }
+  const double sooner = lock_us[0] - lock_us[1];
+  std::printf("* %s: CTRL.start to lock %.2f us at LOCKK 8, %.2f us at LOCKK 4 (%.2f us sooner)\n",
+              bench.where.c_str(), lock_us[0], lock_us[1], sooner);
+  bench.check(std::fabs(sooner - 10.24) <= 1.28,
+              fmt("LOCKK 4 locked %.2f us sooner than LOCKK 8, expected 10.24 +-1.28", sooner));
+  loop.write_reg(kRegLockK, 8);
+  // page 2: the main counter's last window (256 cycles in Locked) low byte first
+  set_page(loop, kPageReadback);
+  const int lo = loop.read_reg(kRegMcntLo), hi = loop.read_reg(kRegMcntHi);
+  const int mcnt = (hi & 0x1f) << 8 | lo;
+  bench.check(std::abs(mcnt - 256) <= 1, fmt("MCNT (page 2) read %.0f after lock, expected 256 +-1", mcnt));
+  // page 0 again: the old map
+  set_page(loop, 0);
+  bench.check(loop.read_reg(reg::kNdiv) == 16, "NDIV does not read 16 on page 0 again");
+  bench.check((loop.read_reg(reg::kStatus) & 0x2) != 0, "STATUS does not read locked on page 0 again");
+  check_no_cal_fail(h);
+  bench.ref_cycles += loop.ref_edges();
+}
+
 void case_registers(const Params& p) {
   Harness h(p, options(16), p.t0_c, p.vdd0_v, p.vddh0_v);
   Loop& loop = h.loop();
@@ -371,7 +451,7 @@ void case_registers(const Params& p) {
     const std::uint8_t before = loop.read_reg(reg::kCtrl);
     loop.write_reg(reg::kCtrl, value);
     const std::uint8_t got = loop.read_reg(reg::kCtrl);
-    const std::uint8_t want = (value & reg::kStart) ? before : std::uint8_t(value & 0x0e);
+    const std::uint8_t want = (value & reg::kStart) ? before : std::uint8_t(value & 0xce);
     bench.check(got == want, "CTRL wrote " + hex(value) + " over " + hex(before) + ", read " + hex(got));
     if (value & reg::kStart) {
       // a start restarts the sequence: it must lock again
@@ -817,6 +897,7 @@ int main(int argc, char** argv) {
     run_case(corner, "supply_step", [&] { case_supply_step(p); });
     run_case(corner, "lol_jump", [&] { case_lol_jump(p); });
     run_case(corner, "registers", [&] { case_registers(p); });
+    run_case(corner, "settings_page", [&] { case_settings_page(p); });
     run_case(corner, "search_sweep", [&] { case_search_sweep(p); });
     run_case(corner, "lol_beat", [&] { case_lol_beat(p); });
     run_case(corner, "replica_stops_after_lock", [&] { case_replica_stops(p); });
