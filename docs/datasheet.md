@@ -157,7 +157,7 @@ of sg13g2_stdcell on `vdd`).
 | `rst_n` | in | 1 | asynchronous reset, active low; resets every flop at once, also with a stopped clock; each clock domain leaves reset two of its own edges after `rst_n` rises | user |
 | `ckm`, `ckr` | in | 1 | main and replica ring/32, free and asynchronous to `clk` (each clocks only its own 13-bit Gray-code counter, which reaches `clk` through a two-flop synchroniser) | top level |
 | `reg_we` | in | 1 | write `reg_wdata` into the register at `reg_addr` at this `clk` edge | user |
-| `reg_addr` | in | 4 | register address (write and read) | user |
+| `reg_addr` | in | 4 | `reg_addr[3:0]`, register address (write and read) on the page set in CTRL[7:6]: page 0 (at reset) the map of section 6, page 1 the sequence's settings, page 2 the read-back; CTRL at 0x0 on every page | user |
 | `reg_wdata` | in | 8 | write data | user |
 | `reg_rdata` | out | 8 | read data, registered: the data of an address appears one `clk` edge after the address | user |
 | `cm`, `cr` | out | 3 | band code of the main and the replica ring | top level |
@@ -167,6 +167,11 @@ of sg13g2_stdcell on `vdd`).
 | `lol` | out | 1 | loss of lock: set when a locked ring loses lock, cleared at the next lock, by CTRL.start or by manual mode | user |
 | `cal_fail` | out | 1 | calibration failed; injection off; held until CTRL.start | user |
 | `ready` | out | 1 | calibration done and injection on | user |
+
+**Pages and CTRL.start.** A CTRL write with bit 0 clear writes the mode bits [3:1] and the page
+[7:6]; a write with bit 0 set is a start and nothing else (the mode bits and the page stay). The
+page is 0 at reset, so software that never sets it sees section 6's map alone; the settings and
+the read-back on pages 1 and 2 are in [docs/registers.md](registers.md), "Register map".
 
 In reset every output holds its reset value: `reg_rdata` 0, `cm` = `cr` = 4, `fm` = `fr` = 64,
 `inj_en`, `locked`, `lol`, `cal_fail` and `ready` 0 (the Icarus reset test checks each of them:
@@ -262,11 +267,12 @@ is [docs/registers.md](registers.md).
 
 | addr | name | access | bits | reset | function |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again; cal_fail, lol, lol_seen and FLAGS cleared); reads 0 |
+| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again; cal_fail, lol, lol_seen and FLAGS cleared); reads 0. A write with bit 0 set is a start and nothing else: bits [3:1] and [7:6] keep their values; a write with bit 0 clear writes them. At 0x0 on every page |
 | | | | [1] manual | 0 | 1: codes and `inj_en` from the MAN registers and CTRL[2]; writing 0 again restarts the sequence |
 | | | | [2] man_inj_en | 0 | `inj_en` in manual mode |
 | | | | [3] track_en | 1 | background drift tracking on |
-| | | | [7:4] | 0 | read 0 |
+| | | | [5:4] | 0 | read 0 |
+| | | | [7:6] page | 0 | the page that 0x1..0xF reach: 0 this map, 1 the settings, 2 the read-back ([docs/registers.md](registers.md)); 3 reads 0 |
 | 0x1 | NDIV | rw | [4:0] N | 16 | multiplication factor, latched at each start; outside 12..16 raises cal_fail |
 | 0x2 | STATUS | ro | [0] ready, [1] locked, [2] lol_seen, [3] cal_fail, [7:4] state | 0 | lol_seen sticky (set by a loss of lock, cleared by CTRL.start and reset); state as in section 7 |
 | 0x3 | MAN_CM | rw | [2:0] | 0 | manual main band |
@@ -307,7 +313,7 @@ After reset the controller starts by itself with N = 16:
 | 7 Fail | `cal_fail` = 1, injection off, held until CTRL.start | |
 | 8 Manual | codes from MAN_*, `inj_en` from CTRL[2] | |
 
-For another N: write NDIV with N, then CTRL with 0x09 (start, tracking on), and wait for
+For another N: write NDIV with N, then CTRL with 0x01 (a start alone: the mode bits and the page stay), and wait for
 `locked` (STATUS[1]). `cal_fail` (STATUS[3]) means that no band reaches the target or that lock was
 not reached; a new start is the only way out.
 

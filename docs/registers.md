@@ -37,7 +37,7 @@ apart; the RTL's benches run at zero delay, and on the chip the bound is the flo
 delay of 6.3 ns on each bus bit from its ring/32 clock, 0.9 of the 7.0 ns timed period).
 *(RTL bench)* `tests/rtl/gray_skew_tb.sv` (`make rtl-test`, 2026-12-21) holds bit 1 of the
 main's bus and bit 0 of the replica's 6.3 ns late at the first stage, through a cold start and
-40 replica windows after lock at N = 16: of 90622 samples, 972 (main) and 28599 (replica) took
+40 replica windows after lock at N = 16: of 90622 samples, 972 (main) and 28595 (replica) took
 the word before the last change and none a mix of two counts; every main window from LockDet
 on counted 256 +-1 (328 windows) and every replica window within 2 of f x 20.48 us / 32 (41);
 it locked 8702 cycles after reset at codes 4/67 4/61 with FLAGS 0x00, TRKCNT 0 and no code
@@ -53,7 +53,7 @@ see it.
 |---|---|---|---|
 | `clk`, `rst_n`, `ckm`, `ckr` | in | 1 | see above |
 | `reg_we` | in | 1 | write `reg_wdata` into the register at `reg_addr` at this `clk` edge |
-| `reg_addr` | in | 5 | register address (write and read) |
+| `reg_addr` | in | 4 | register address (write and read) on the page set in CTRL[7:6] (CTRL itself at 0x0 on every page; see Register map) |
 | `reg_wdata` | in | 8 | write data |
 | `reg_rdata` | out | 8 | read data: the register at `reg_addr`, registered (see below) |
 | `cm`, `cr` | out | 3 | band code of the main and the replica ring (0 lowest, 7 highest) |
@@ -68,22 +68,47 @@ Every output is a flop in the `clk` domain. **In reset** (`rst_n` low) every out
 value: `reg_rdata` 0, `cm` = `cr` = 4 and `fm` = `fr` = 64 (the band search's start), `inj_en`,
 `locked`, `lol`, `cal_fail` and `ready` 0; the reset test (`make reset-test`) fails on any of them
 unknown or at another value, and on any flop of the design (each variable that an `always_ff`
-assigns, 130 of them, listed from the RTL by `tests/rtl/reset_flops.py`) holding an unknown bit
+assigns, 131 of them, listed from the RTL by `tests/rtl/reset_flops.py`) holding an unknown bit
 in reset or while running. **Read timing:** `reg_rdata` takes the read mux of
-`reg_addr` at every `clk` edge, so the data of an address appears one `clk` edge after the address
+the page and `reg_addr` at every `clk` edge, so the data of an address appears one `clk` edge after the address
 is presented (a read is: set `reg_addr`, one `clk` edge, take `reg_rdata`). This keeps the output
 known during reset whatever the inputs do, and leaves no combinational path from `reg_addr` to
 `reg_rdata`. A write takes effect at the `clk` edge where `reg_we` is high.
 
 ## Register map
 
+`reg_addr` is 4 bits, as the specification's table of blocks gives the controller's port; the 16
+addresses of page 0 are the map planned for the controller, and the sequence's settings and the
+read-back are reached through a **page** field, CTRL[7:6]:
+
+| page (CTRL[7:6]) | 0x0 | 0x1..0x8 | 0x9..0xF |
+|---|---|---|---|
+| 0 (reset) | CTRL | NDIV .. FM, as below | CR .. LOLCFG, as below |
+| 1 settings | CTRL | LOCKK, LOCKTRY, LOCKTHR, WAIT, WINCFG, TRKMGN, TRKFAST, TRKQUIET | read 0, writes ignored |
+| 2 read-back | CTRL | MCNT_LO, MCNT_HI, RCNT_LO, RCNT_HI, MD32, RD32, HSTEP_LO, HSTEP_HI (read-only) | read 0, writes ignored |
+| 3 | CTRL | read 0, writes ignored | read 0, writes ignored |
+
+**Reaching a page.** CTRL sits at 0x0 on every page, so the page can always be set back. The
+page is written with the same rule as the mode bits: a CTRL write with bit 0 clear writes bits
+[3:1] and the page [7:6] together; a write with bit 0 set is a start and nothing else (the mode
+bits and the page keep their values). Software sets a page by reading CTRL and writing it back
+with bit 0 clear, its mode bits as read and the page in [7:6] (for example, with tracking on
+and automatic mode: 0x48 for page 1, 0x88 for page 2, 0x08 for page 0 again). The page is 0 at
+reset, so software that never writes CTRL[7:6] sees page 0's map alone, exactly as before the
+pages; every start (CTRL.start, the autostart after reset, the restart after a loss of lock)
+leaves the page as it is. A read of a register on page 1 or 2 is: set the page, set `reg_addr`,
+one `clk` edge, take `reg_rdata`.
+
+**Page 0** (the page at reset):
+
 | addr | name | access | bits | reset | function |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol, lol_seen and FLAGS cleared); reads 0. A write with bit 0 set is a start and nothing else: bits [3:1] keep their values whatever the write holds there (a start written as 0x01 leaves tracking on). A write with bit 0 clear writes bits [3:1] |
+| 0x0 | CTRL | rw | [0] start | 0 | write 1: restart the whole sequence (N latched again, cal_fail, lol, lol_seen and FLAGS cleared); reads 0. A write with bit 0 set is a start and nothing else: bits [3:1] and [7:6] keep their values whatever the write holds there (a start written as 0x01 leaves tracking on and the page as it was). A write with bit 0 clear writes bits [3:1] and [7:6]. CTRL is at 0x0 on every page |
 | | | | [1] manual | 0 | 1: codes and `inj_en` from the MAN registers and CTRL[2]; no calibration, no tracking, no lock detection. Writing 0 again restarts the sequence |
 | | | | [2] man_inj_en | 0 | `inj_en` in manual mode |
 | | | | [3] track_en | 1 | background drift tracking on |
-| | | | [7:4] | 0 | read 0 |
+| | | | [5:4] | 0 | read 0 |
+| | | | [7:6] page | 0 | the page that addresses 0x1..0xF reach (0, 1, 2; 3 reads 0); written only by a write with bit 0 clear |
 | 0x1 | NDIV | rw | [4:0] N | 16 | multiplication factor, latched at each start; outside 12..16 it raises cal_fail at that start |
 | 0x2 | STATUS | ro | [0] ready, [1] locked, [2] lol_seen, [3] cal_fail, [7:4] state | 0 | lol_seen is sticky: set by a loss of lock, cleared by CTRL.start and reset; state as in the table below |
 | 0x3 | MAN_CM | rw | [2:0] | 0 | manual main band |
@@ -105,33 +130,45 @@ known during reset whatever the inputs do, and leaves no combinational path from
 | | | | [5] cal_step | 0 | the calibration failed (cal_fail) because a ring's fine step estimate was under N, a fine code that does not move its ring (see Sequence, Verify) |
 | | | | [7:6] | 0 | read 0. Every FLAGS bit is sticky: set by its event, cleared by CTRL.start, leaving manual mode and reset (not by the restart after a loss of lock) |
 | 0xF | LOLCFG | rw | [3:0] max | 4 | the count of losses of lock in a row of repeats (each within T of the one before) at which the sequence goes to Fail (cal_fail) instead of recalibrating; 1: every loss ends in Fail; 0: never (lol_rep is still set) |
-| 0x10 | LOCKK | rw | [4:0] K | 8 | lock windows in a row with \|E\| <= LOCKTHR.band for lock (0 acts as 1). Each window costs 2.56 us of lock time; a ring that is not locked passes only when \|d\| < (band + 1) / (K x 16 N) |
-| 0x11 | LOCKTRY | rw | [6:0] | 32 | lock windows (256 cycles each) of LockDet before Fail (0 acts as 1; under K the lock cannot be reached) |
-| 0x12 | LOCKTHR | rw | [3:0] band | 1 | LockDet: a window with \|E\| <= band keeps the running count's reference |
-| | | | [7:4] loss | 1 | Locked: \|E\| > loss is a loss of lock (flagged within ceil((loss + 1) / (16 N \|d\|)) windows of a slip) |
-| 0x13 | WAIT | rw | [7:0] | 128 | clk cycles of the Wait state (1.28 us at reset; 0 acts as 1) |
-| 0x14 | WINCFG | rw | [3:0] settle | 8 | clk cycles from a window's start to its opening, both counters (0 acts as 1; under 3 a window opens before a code change made at its start has passed the synchroniser's 3-cycle pipeline) |
-| | | | [7:4] vtol | 7 | Verify's tolerance: either ring's count off its target by more than target >> vtol goes to Fail (7: target/128, 0.78 %) |
-| 0x15 | TRKMGN | rw | [3:0] back | 2 | the tracking's step-back margin over H, in counts of S (2: 0.024 % at N = 16) |
-| | | | [7:4] judge | 2 | the quiet reversal's margin, in counts of S: the step back is kept only when its deviation is smaller by more than this |
-| 0x16 | TRKFAST | rw | [3:0] fast | 8 | the one-window rule's margin over 1.5 steps, in counts of S (two counts of one window) |
-| | | | [7:4] refuse | 6 | a replica window further than target >> refuse from its target is refused and freezes the tracking (6: target/64, 1.56 %) |
-| 0x17 | TRKQUIET | rw | [4:0] | 8 | windows without a step before a step whose reversal is judged (the fine step measured again) |
-| 0x18 | MCNT_LO | ro | [7:0] | 0 | the main counter's last window count, bits [7:0]; reading it holds bits [12:8] for MCNT_HI |
-| 0x19 | MCNT_HI | ro | [4:0] | 0 | bits [12:8] of the count held at the last read of MCNT_LO |
-| 0x1A | RCNT_LO | ro | [7:0] | 0 | the replica counter's last window count, bits [7:0]; reading it holds bits [12:8] for RCNT_HI |
-| 0x1B | RCNT_HI | ro | [4:0] | 0 | bits [12:8] of the count held at the last read of RCNT_LO |
-| 0x1C | MD32 | ro | [7:0] | 0 | the main ring's fine step estimate d32 (the count difference of 32 codes in 512-cycle windows, saturated at 255) |
-| 0x1D | RD32 | ro | [7:0] | 0 | the replica's fine step estimate d32 |
-| 0x1E | HSTEP_LO | ro | [7:0] | 0 | the tracking's H (half the replica's fine step, in quarter counts of S), bits [7:0]; reading it holds bit 8 for HSTEP_HI |
-| 0x1F | HSTEP_HI | ro | [0] | 0 | bit 8 of H held at the last read of HSTEP_LO |
 | | | | [7:4] win | 7 | T = 1024 x 2^win `clk` cycles: 10.24 us x 2^win, 10.24 us .. 335.5 ms; 7: 1.31 ms |
 
-Unused bits read 0; writes to read-only addresses and to unused bits are ignored. FLAGS (0xE) and
-LOLCFG (0xF) were added to the map planned for the controller, and 0x10..0x1F (with the fifth
-address bit) after it; the other addresses are unchanged.
+**Page 1, the sequence's settings** (CTRL[7:6] = 1; 0x9..0xF read 0):
 
-**The settings (0x10..0x17).** Their reset values are the constants with which the sequence was
+| addr | name | access | bits | reset | function |
+|---|---|---|---|---|---|
+| 0x1 | LOCKK | rw | [4:0] K | 8 | lock windows in a row with \|E\| <= LOCKTHR.band for lock (0 acts as 1). Each window costs 2.56 us of lock time; a ring that is not locked passes only when \|d\| < (band + 1) / (K x 16 N) |
+| 0x2 | LOCKTRY | rw | [6:0] | 32 | lock windows (256 cycles each) of LockDet before Fail (0 acts as 1; under K the lock cannot be reached) |
+| 0x3 | LOCKTHR | rw | [3:0] band | 1 | LockDet: a window with \|E\| <= band keeps the running count's reference |
+| | | | [7:4] loss | 1 | Locked: \|E\| > loss is a loss of lock (flagged within ceil((loss + 1) / (16 N \|d\|)) windows of a slip) |
+| 0x4 | WAIT | rw | [7:0] | 128 | clk cycles of the Wait state (1.28 us at reset; 0 acts as 1) |
+| 0x5 | WINCFG | rw | [3:0] settle | 8 | clk cycles from a window's start to its opening, both counters (0 acts as 1; under 3 a window opens before a code change made at its start has passed the synchroniser's 3-cycle pipeline) |
+| | | | [7:4] vtol | 7 | Verify's tolerance: either ring's count off its target by more than target >> vtol goes to Fail (7: target/128, 0.78 %) |
+| 0x6 | TRKMGN | rw | [3:0] back | 2 | the tracking's step-back margin over H, in counts of S (2: 0.024 % at N = 16) |
+| | | | [7:4] judge | 2 | the quiet reversal's margin, in counts of S: the step back is kept only when its deviation is smaller by more than this |
+| 0x7 | TRKFAST | rw | [3:0] fast | 8 | the one-window rule's margin over 1.5 steps, in counts of S (two counts of one window) |
+| | | | [7:4] refuse | 6 | a replica window further than target >> refuse from its target is refused and freezes the tracking (6: target/64, 1.56 %) |
+| 0x8 | TRKQUIET | rw | [4:0] | 8 | windows without a step before a step whose reversal is judged (the fine step measured again) |
+
+**Page 2, read-back** (CTRL[7:6] = 2, read-only; 0x9..0xF read 0):
+
+| addr | name | access | bits | reset | function |
+|---|---|---|---|---|---|
+| 0x1 | MCNT_LO | ro | [7:0] | 0 | the main counter's last window count, bits [7:0]; reading it holds bits [12:8] for MCNT_HI |
+| 0x2 | MCNT_HI | ro | [4:0] | 0 | bits [12:8] of the count held at the last read of MCNT_LO |
+| 0x3 | RCNT_LO | ro | [7:0] | 0 | the replica counter's last window count, bits [7:0]; reading it holds bits [12:8] for RCNT_HI |
+| 0x4 | RCNT_HI | ro | [4:0] | 0 | bits [12:8] of the count held at the last read of RCNT_LO |
+| 0x5 | MD32 | ro | [7:0] | 0 | the main ring's fine step estimate d32 (the count difference of 32 codes in 512-cycle windows, saturated at 255) |
+| 0x6 | RD32 | ro | [7:0] | 0 | the replica's fine step estimate d32 |
+| 0x7 | HSTEP_LO | ro | [7:0] | 0 | the tracking's H (half the replica's fine step, in quarter counts of S), bits [7:0]; reading it holds bit 8 for HSTEP_HI |
+| 0x8 | HSTEP_HI | ro | [0] | 0 | bit 8 of H held at the last read of HSTEP_LO |
+
+Unused bits read 0; writes to read-only addresses and to unused bits are ignored. FLAGS (0xE) and
+LOLCFG (0xF) were added to the map planned for the controller, and pages 1 and 2 after it;
+page 0's addresses are unchanged. (The settings and the read-back were first placed at
+0x10..0x1F behind a fifth address bit, which changed the port that the table of blocks fixes;
+they moved to pages 1 and 2, the same registers, each whole, in the same order.)
+
+**The settings (page 1, 0x1..0x8).** Their reset values are the constants with which the sequence was
 designed and every figure on this page was measured; the figures hold at those values only. The
 registers are for bring-up and characterisation: a ring whose lock range, pull-in or drift needs
 another window count, threshold or margin can be run with it, and the figures re-measured. They
@@ -146,9 +183,14 @@ with 8 (6144, 24 windows, sooner); a main held 0.15 % off: no lock and cal_fail 
 loss 1, 35.0 at loss 8; TRKFAST refuse 12: FLAGS 0x01 four replica windows after lock, 0x00 at
 6; TRKFAST fast 3 and TRKMGN back 5 gave the tracking's thresholds 3 H / 4 + 3 and H + 20
 (read inside `emilc_track`). The quiet-reversal margin and TRKQUIET are checked for read-back
-and for reaching `cfg_o` only (`tests/rtl/regs_tb.sv`), not for their effect.
+and for reaching `cfg_o` only (`tests/rtl/regs_tb.sv`), not for their effect. *(logic bench)*
+case settings_page, through the page field with the 4-bit address as software reaches it: each
+page-1 register read its reset value, and from CTRL.start the ring locked after 87.00 us at
+LOCKK 8 and 76.76 us at LOCKK 4 (10.24 us, four lock windows, sooner) at each of the three
+parameter files; page 2's MCNT read 256 +-1 after lock (`signoff sim signoff/emilc.toml logic`,
+2026-12-21).
 
-**Read-back (0x18..0x1F).** A 13-bit count or the 9-bit H is read low byte first: the `clk`
+**Read-back (page 2, 0x1..0x8).** A 13-bit count or the 9-bit H is read low byte first: the `clk`
 edge that takes the low byte into `reg_rdata` also holds the value's high bits, which the high
 address reads, so the two bytes are of one value even when a window ends between the two reads
 (a main window ends every 2.56 us in LockDet and Locked, a replica window every 20.48 us).
@@ -372,11 +414,15 @@ moved 1.002 times the modelled lock range (1.31 to 1.37 %) off, beating at a mea
 codes and does it again. A loss within T = 1024 x 2^LOLCFG.win `clk` cycles of the one before
 is a repeat (FLAGS[3]); the LOLCFG.max-th loss of a row of repeats goes to Fail (cal_fail)
 instead of recalibrating. *(RTL bench)* `tests/rtl/faults_tb.sv` (case repeated_lol, a main held
-0.03 % off at N = 16): with LOLCFG at reset (0x74) cal_fail 41582 `clk` cycles (415.8 us) after
+0.03 % off at N = 16): with LOLCFG at reset (0x74) cal_fail 42094 `clk` cycles (420.9 us) after
 CTRL.start, LOLCNT 4, FLAGS 0x08; with max = 0, 14 losses in 1.5 ms and no cal_fail, FLAGS 0x08;
 with win = 0 (10.24 us, under a recovery's 87 us) no repeat, 14 losses and no cal_fail, FLAGS
 0x00 (with the RTL of commit 7cc673d: 19 losses in 2 ms, no cal_fail, FLAGS 0x00) (`make
-rtl-test`, 2026-12-21). *(logic bench)* the same with injection held off the main and the
+rtl-test`, 2026-12-21). The 42094 cycles were 41582 before the pages: the benches now read CTRL
+before each access to set the page, which moves the free-running ring models' phase at the
+case's start; the paged RTL with the former access timing (a copy of the bench whose page-0
+accesses skip that read, 2026-12-21) gave 41582 again, and 28599 late replica samples in
+`tests/rtl/gray_skew_tb.sv` (28595 with the page read). *(logic bench)* the same with injection held off the main and the
 reference moved at each rise of inj_en so that the main sits 0.03 % fast: cal_fail 450 to 492 us
 after reset release at the 4th loss, LOLCNT 4, FLAGS 0x08, at each of the three parameter files
 (each failed with the RTL of 7cc673d: 18 or 19 losses in 2.1 ms, no cal_fail).
@@ -426,12 +472,12 @@ window would add 2.56 us.
 
 | figure | value | run |
 |---|---|---|
-| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 5591 cells, 731 flops (675 of them on the synchronised `clk` reset), 0 latches, 84128 um2 of cell area (no wiring); 4879 cells, 658 flops (602), 74099 um2 before the settings registers and the read-back (the RTL of commit d164dca, the same run) | `make synth`, 2026-12-21 |
+| Yosys, read_slang, synth -flatten, dfflibmap and abc on sg13g2_stdcell typ (1.20 V, 25 C) | 5611 cells, 733 flops (677 of them on the synchronised `clk` reset, counted by their RESET_B net in the written netlist), 0 latches, 84502 um2 of cell area (no wiring); the 5-bit address of commit 8745ded gave 5591 cells, 731 flops (675), 84128 um2 (`make synth` of the same day): the page field is the 2 flops more; 4879 cells, 658 flops (602), 74099 um2 before the settings registers and the read-back (the RTL of commit d164dca) | `make synth`, 2026-12-21 |
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make rtl-lint`, 2026-12-21 |
-| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0`, `reset_unknown_flops = 0` (130 flop variables) | `make reset-test`, 2026-12-21 |
-| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back (81 checks), searches (146), lock detection (240), tracking (23), whole sequence (85), lock, loss-of-lock and tracking cases (33), faults (25), settings (30), a Gray word taken mid-change (12) | all pass | `make rtl-test`, 2026-12-21 |
-| planted-bug patches of the logic's own cases (`tests/rtl/run_fault_cases.sh`): a start that writes the mode bits, the reset of `state_q`, `wait_q`, `tries_q` left out, the settings unwired, a binary crossing | each caught by its case on a copy of the RTL (the outputs' check alone gave 0 and 0 on each of the three resets) | `make rtl-test`, 2026-12-21 |
-| logic bench around the loop model, three parameter files | 60 cases, 999 checks, 0 failures | `signoff sim signoff/emilc.toml logic`, 2026-12-21 |
+| Icarus reset test | `reset_unknown_outputs = 0`, `reset_wrong_values = 0`, `reset_unknown_flops = 0` (131 flop variables) | `make reset-test`, 2026-12-21 |
+| Icarus benches: counter windows, Gray crossing over 11 wraps, register read-back and pages (128 checks), searches (146), lock detection (240), tracking (23), whole sequence (85), lock, loss-of-lock and tracking cases (33), faults (25), settings (30), a Gray word taken mid-change (12) | all pass | `make rtl-test`, 2026-12-21 |
+| planted-bug patches of the logic's own cases (`tests/rtl/run_fault_cases.sh`): a start that writes the mode bits and the page, the reset of `state_q`, `wait_q`, `tries_q` left out, the settings unwired, a binary crossing | each caught by its case on a copy of the RTL (the outputs' check alone gave 0 and 0 on each of the three resets) | `make rtl-test`, 2026-12-21 |
+| logic bench around the loop model, three parameter files | 63 cases, 1068 checks, 0 failures; reset test 0 / 0 / 0 | `signoff sim signoff/emilc.toml logic --out build/logic_p`, 2026-12-21 |
 
 The RTL needs a SystemVerilog front end that reads packages imported in module headers
 (read_slang in Yosys, Verilator, Icarus); Yosys's own `read_verilog -sv` does not read it.
