@@ -16,7 +16,10 @@
 //   settings_page N = 16: the page field CTRL[7:6] set as software does it; each page-1 setting
 //                 reads its reset value; LOCKK = 4 locks 10.24 us (4 windows) +-1.28 us sooner
 //                 from CTRL.start than LOCKK = 8, a start keeps the page; page 2's MCNT reads
-//                 256 +-1 after lock; page 0 reads NDIV 16 and locked again
+//                 256 +-1 after lock; page 0 reads NDIV 16 and locked again. On the RTL with
+//                 tests/faults/logic_settings_unwired.patch it fails at each file (LOCKK 4
+//                 0.00 us sooner, MCNT read 0; a bench of the registers and settings_page
+//                 cases alone, 2026-12-21)
 //   search_sweep  cold starts at N = 12 and 16 at 12 reference frequencies each, 0.97 to 1.025
 //                 times the file's: each ring's fine code is its nearest code or the one under
 //                 it, and OFFSET within one code of the nearest codes' difference

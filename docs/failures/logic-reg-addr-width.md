@@ -17,3 +17,5 @@
   case settings_page reaches the settings through the model with the 4-bit mask (LOCKK 4 locks
   10.24 us sooner than LOCKK 8 at tt, slow and fast; `signoff sim signoff/emilc.toml logic`,
   2026-12-21). `make synth`: 733 flops, the page field's 2 more than the 5-bit port's 731.
+  On the RTL with `tests/faults/logic_settings_unwired.patch` that case fails at each file
+  (LOCKK 4 locks 0.00 us sooner, MCNT reads 0; a bench of that case alone, 2026-12-21).
