@@ -123,7 +123,7 @@ group_path -name sync_pairs -from $sync_first_cells -to $sync_second_d
 # time by design, and its release is taken again on each domain's own clock by those two flops,
 # so no clock edge of the raw rst_n has a meaning. That input alone is a false path, with a check
 # that it reaches nothing else. The synchronised resets (each rst_no flop to its domain's reset
-# pins, the 549 flops of clk in make synth's netlist through the buffer tree that repair_design
+# pins, the 677 flops of clk in make synth's netlist (2026-12-21) through the buffer tree that repair_design
 # builds) keep their recovery and removal checks: no exception names them.
 set rst_sync_cells [emilc_flops {u_clk_rst_sync.* u_main_cnt.u_ring_rst_sync.* u_repl_cnt.u_ring_rst_sync.*}]
 if {[llength $rst_sync_cells] != 6} {
