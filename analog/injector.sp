@@ -154,4 +154,13 @@ xrlb vtop bb vss rppd w=1u l=4.7u b=0
 xmna ba pn sp vss sg13_hv_nmos w=20u l=0.45u
 xmnb bb pp sp vss sg13_hv_nmos w=20u l=0.45u
 xmtp sp g vss vss sg13_lv_nmos w=10u l=0.5u m=8
+* the mirror row's dummies (layout/injector.py): one finger at each end of the row and one left of
+* mref, gate, source, drain and body on vss; one right of mref, which shares mref's drain stripe
+* (g), its gate, source and body on vss. All are off (gate at vss) and carry no current but the
+* last one's leak out of g: 3.9 nA at tt, 23.9 nA at slow, 4.6 nA at fast with 0.4 V on its drain,
+* at most 0.05 % of ib (scripts/devsim on a scratch deck of that device alone, 2026-12-21, model).
+* Why dummies: every finger of the mirror then has a gate finger on both sides (the same
+* surroundings), so that the 1:40:8 ratios do not depend on where a finger sits in the row.
+xmdum vss vss vss vss sg13_lv_nmos w=10u l=0.5u m=3
+xmdg g vss vss vss sg13_lv_nmos w=10u l=0.5u m=1
 .ends injector

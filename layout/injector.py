@@ -9,34 +9,54 @@ every device is a PCell of the kit's SG13_dev library, and the wires are rectang
 Floorplan (x to the right, y up; um; the ring's stage 1 lies above the top edge):
 
     top edge   xn pad   xp pad              vddh rail (Metal2) ----------+
-               q3c      q1c      q2         | vtop bar: rcm  rla  rlb     |
+             [ q3c ]  [ q1c ]  [ q2 ]       | vtop bar: rcm  rla  rlb     |
                === e bar (Metal2, 3 um) === |           rla  rlb          |  cv (cap_cmim,
-               |  e plate (Metal2)          |  bb, ba lines (Metal1)     |  Metal5/TopMetal1)
-               rt (rppd 8 x 11.8)           |  mna  mnb (hv NMOS)        |  over the predriver
-    rb  mref   mt (40 fingers) .......................... mtp (8 fingers)
+             | |  e plate (Metal2)          |  bb, ba lines (Metal1)     |  Metal5/TopMetal1)
+             | rt (rppd 8 x 11.8)           |  mna  mnb (hv NMOS)        |  over the predriver
+             +-- vss rail (Metal1) over the row's top: the dummies' gates, the HBTs' ties --------
+    rb  D mt x20 mtp x4 D mref D mtp x4 mt x20 D      (one row of 53 fingers, D: dummy)
     g strap (Metal1) over the gate bars; vss strap (Metal2) over the sources; substrate ties
+    ([ ]: each HBT inside its contacted p+ ring)
 
 - The three HBTs sit in one row with their emitters on one Metal2 bar (e), 3 um wide and some
   20 um long: it carries the tail's 2 mA from q1c or q2 into rt right under q3c, short and wide.
+- Substrate ties of the HBTs: contacts and Metal1 on each npn13G2 PCell's own p+ ring (the
+  PCell draws it without contacts), tied to vss down the left of rt. Each emitter's nearest tie
+  contact is 2.88 um away (below it; 2.9 um to the ring's sides, 3.33 um above), where the ties
+  along the bottom edge were 29.2 um away (the GDS, 2026-12-21).
 - Their collectors face the top edge: xp (q1c) and xn (q3c) end in Metal2 pads on that edge, the
-  side that faces the ring's stage 1; q2's collector goes straight up into the vddh rail.
-- The tail: rt right under the e bar, mt right under rt (its drains on a Metal2 strap, et); the
-  mirror's three devices (mref, mt, mtp) share one row, one finger size (10 x 0.5 um) and one gate
-  strap (g), so that their ratios hold; rb at the row's left end feeds g from ib.
+  side that faces the ring's stage 1; q2's collector goes straight up into the vddh rail. The
+  collectors leave their strips by Via1 and cross the rings' contacted top sides on Metal2; q1c's
+  and q2's bases go down across the rings' bottom sides on Metal1, where those sides' contacts
+  and Metal1 leave a gap.
+- The tail: rt right under the e bar, mt under rt (its drains on two Metal2 straps, et, one for
+  each half, joined on Metal3 over sp's strap). The mirror's three devices (mref, mt, mtp) share
+  one row (one active), one finger size (10 x 0.5 um) and one gate strap (g), so that their ratios
+  hold. Their order, left to right: dummy, mt x20, mtp x4, dummy, mref, dummy, mtp x4, mt x20,
+  dummy: the reference in the middle and each output in two halves mirror-symmetric about it, so
+  that all three share one centroid (a linear gradient along the row leaves the 1:40:8 ratios),
+  and every finger has a gate beside it on both sides (the end dummies). The dummies' gates are on
+  vss (the vss rail over the row); the dummy right of mref shares mref's drain stripe (g). rb at
+  the row's left end feeds g from ib.
 - The predriver (mna, mnb, their loads rla, rlb, rcm) stands in a column right of the HBTs, above
-  mtp: ba and bb run from q1c's and q2's bases to it on Metal1, under the e bar's Metal2.
+  the right half of the row: ba and bb run from q1c's and q2's bases to it on Metal1, under the e
+  bar's Metal2; sp goes from mtp's strap in the middle of the row up and right to it on Metal2.
 - cv (the predriver's supply capacitor, 12 x 12 um) lies over the predriver on Metal5/TopMetal1,
   its top plate (vtop) dropped to the vtop bar, its bottom plate to the vss strap.
+- Fill: none drawn (the kit's density rules are a chip-level matter; signoff runs them only on
+  cells with density = true).
 
 Metal widths: the kit gives no current-density rule in a form read here, so 1 um of Metal1 or
 Metal2 per mA is taken (conservative); the 2 mA tail path (collectors, e bar, rt's heads, et, the
 vss strap) is at least 2 um wide everywhere, the vddh rail 2.6 um (2.4 mA), the predriver's
 0.4 mA paths at least 0.5 um.
 
-Signed off (signoff run signoff/injector.toml, 2026-12-20): DRC clean in the kit's KLayout deck,
-LVS 14 devices and 7 ports matched, 56.15 x 36.67 um (injector.area_um2 2059), 152.6 fF of wiring
-(injector.wiring_fF; 1.6 fF of it on each of xp and xn), the row inj_charge_extracted met at tt,
-slow and fast (bench injx, benches/injx.py).
+Judged (signoff run signoff/injector.toml --only drc,lvs,pex, 2026-12-21, this layout): DRC clean
+in the kit's KLayout deck, LVS 16 devices and 7 ports matched (the schematic's 14 and its two lines
+of mirror dummies), 56.15 x 36.67 um (injector.area_um2 2059, as before the ties and the row),
+167.1 fF of wiring (injector.wiring_fF; 1.73 fF of it on xp, 1.74 fF on xn), where the layout
+signed off on 2026-12-20 had 152.6 fF and 1.64 / 1.65 fF. The row inj_charge_extracted on this
+layout: not yet run.
 """
 
 import os
@@ -177,38 +197,99 @@ def gate_bar(gates, y_edge, below=True, thick=False):
     return strap
 
 
-# ==== bottom row: the mirror (rb, mref, mt, mtp) ================================================
+# ==== bottom row: the mirror (rb, then one row of 53 fingers) ===================================
 # Fingers 10 um tall from y = 0; the sources' vias on the lower band, the drains' on the upper.
+# One PCell of 53 fingers (one active, so that every finger sees the same surroundings), in the
+# order (left to right; D: a dummy, gate on vss):
+#     D  mt x20  mtp x4  D  mref  D  mtp x4  mt x20  D
+# mref in the middle, mtp's two halves and mt's two halves mirror images about it: each device's
+# centroid on mref's, so that a gradient along the row moves the three alike (common centroid),
+# and each device's end fingers see a neighbour finger, never the active's edge (the row's end
+# dummies). The dummy right of mref shares mref's drain stripe (g): it is the one dummy not shorted
+# (drain g, gate, source and body vss). Off, it takes 3.9 nA out of g at tt, 23.9 nA at slow and
+# 4.6 nA at fast with 0.4 V on its drain, at most 0.05 % of ib's 50 uA (scripts/devsim on a scratch
+# deck of that one device, its drain swept 0.3 to 0.6 V, 2026-12-21; model).
 ROW_H = FINGER_W
 LOW = (0.4, 4.6)          # vss strap (Metal2) band
 HIGH = (5.4, 9.6)         # drain straps (Metal2) band
 
 RB_X = 0.0
-MREF_X = 3.0
-MT_X = 5.5
-MT_FINGERS = SIZES["xmt"]["m"]
-MTP_X = MT_X + MT_FINGERS * LV_PITCH + 0.30 + 2.0
-MTP_FINGERS = SIZES["xmtp"]["m"]
+ROW_X = 3.0
+HALF_MT, HALF_MTP = SIZES["xmt"]["m"] // 2, SIZES["xmtp"]["m"] // 2
+ROW_ORDER = (["dummy"] + ["xmt"] * HALF_MT + ["xmtp"] * HALF_MTP + ["dummy", "xmref", "dummy"]
+             + ["xmtp"] * HALF_MTP + ["xmt"] * HALF_MT + ["dummy"])
+DRAIN = {"xmt": "et", "xmtp": "sp", "xmref": "g"}
+row_s, _ = mos("nmos", ROW_X, 0, len(ROW_ORDER), FINGER_W, MIRROR_L, LV_PITCH)
+ROW_END = ROW_X + len(ROW_ORDER) * LV_PITCH + 0.30
 
-mref_s, mref_g = mos("nmos", MREF_X, 0, 1, FINGER_W, MIRROR_L, LV_PITCH)
-mt_s, mt_g = mos("nmos", MT_X, 0, MT_FINGERS, FINGER_W, MIRROR_L, LV_PITCH)
-mtp_s, mtp_g = mos("nmos", MTP_X, 0, MTP_FINGERS, FINGER_W, MIRROR_L, LV_PITCH)
-ROW_END = MTP_X + MTP_FINGERS * LV_PITCH + 0.30
 
-# sources (even stripes) on the vss strap; drains (odd) on their own straps
-stripe_vias(mref_s[0::2] + mt_s[0::2] + mtp_s[0::2], *LOW)
-stripe_vias(mt_s[1::2] + mtp_s[1::2], *HIGH)
+def finger_x(k):
+    """Finger k's gate (poly) extent in x."""
+    x0 = ROW_X + STRIPE_X + 0.19 + k * LV_PITCH
+    return x0, x0 + MIRROR_L
+
+
+# each stripe's net: walking the row, a finger between vss and its drain; a dummy next to vss has
+# vss on both sides, the one after mref's drain has g on its left
+STRIPE_NET = ["vss"]
+for k, dev in enumerate(ROW_ORDER):
+    left = STRIPE_NET[-1]
+    if dev == "dummy":
+        STRIPE_NET.append("vss")
+    elif left == "vss":
+        STRIPE_NET.append(DRAIN[dev])
+    else:
+        if left != DRAIN[dev]:
+            raise SystemExit(f"mirror row: finger {k} ({dev}) between {left} and vss")
+        STRIPE_NET.append("vss")
+assert STRIPE_NET[-1] == "vss" and STRIPE_NET.count("g") == 1
+
+
+def stripes_on(net, lo=0, hi=len(ROW_ORDER)):
+    return [row_s[k] for k in range(lo, hi + 1) if STRIPE_NET[k] == net]
+
+
+MID = ROW_ORDER.index("xmref")
+stripe_vias(stripes_on("vss"), *LOW)
+stripe_vias(stripes_on("et") + stripes_on("sp"), *HIGH)
 VSS_X1 = ROW_END + 4.0
 rect(M2, RB_X, LOW[0], VSS_X1, LOW[1])                    # vss: 4.2 um for the 2.45 mA of the block
-rect(M2, mt_s[1] - 0.145, HIGH[0], mt_s[-2] + 0.145, HIGH[1])     # et
-rect(M2, mtp_s[1] - 0.145, HIGH[0], mtp_s[-2] + 0.145, HIGH[1])   # sp (bottom)
+ET_L = (stripes_on("et", 0, MID)[0] - 0.145, HIGH[0], stripes_on("et", 0, MID)[-1] + 0.145, HIGH[1])
+ET_R = (stripes_on("et", MID)[0] - 0.145, HIGH[0], stripes_on("et", MID)[-1] + 0.145, HIGH[1])
+SP_ROW = (stripes_on("sp")[0] - 0.145, HIGH[0], stripes_on("sp")[-1] + 0.145, HIGH[1])
+rect(M2, *SP_ROW)          # sp (bottom): across mref's stripes, which have no via in this band
+# et: the two halves' drain straps (1 mA each), joined on Metal3 over sp's strap
+via(M2, M3, *ET_L)
+via(M2, M3, *ET_R)
+rect(M3, ET_L[2] - 1.0, HIGH[0] + 1.1, ET_R[0] + 1.0, HIGH[1] - 1.1)
 
-# gate strap g: a poly bar under each device, one Metal1 strap under the whole row
-for gates in (mref_g, mt_g, mtp_g):
-    gate_bar(gates, 0.0)
+# gate strap g: a poly bar under each run of the mirror's fingers (the dummies' gates left out),
+# one Metal1 strap under the whole row
+runs, start = [], None
+for k, dev in enumerate(ROW_ORDER + ["dummy"]):
+    if dev != "dummy" and start is None:
+        start = k
+    elif dev == "dummy" and start is not None:
+        runs.append((start, k - 1))
+        start = None
+for k0, k1 in runs:
+    gate_bar((finger_x(k0)[0], finger_x(k1)[1]), 0.0)
 G_STRAP = (RB_X, -0.61, ROW_END, -0.35)
 rect(M1, *G_STRAP)
-rect(M1, mref_s[1] - 0.08, G_STRAP[1], mref_s[1] + 0.08, 0.2)       # mref's drain into g (diode)
+XG = stripes_on("g")[0]
+rect(M1, XG - 0.08, G_STRAP[1], XG + 0.08, 0.2)       # mref's drain into g (diode)
+
+# vss rail over the row's top (Metal1): every vss stripe up into it, the dummies' gates (poly
+# carried up past the active to a contact under it), and the HBTs' substrate ties (below)
+VSS_TOP = (ROW_X, 10.25, ROW_END, 10.75)
+rect(M1, *VSS_TOP)
+for sx in stripes_on("vss"):
+    rect(M1, sx - 0.08, 9.9, sx + 0.08, VSS_TOP[1] + 0.05)
+for k, dev in enumerate(ROW_ORDER):
+    if dev == "dummy":
+        x0, x1 = finger_x(k)
+        rect(GATPOLY, x0, 10.0, x1, 10.78)
+        cuts(CONT, x0, 10.42, x1, 10.58, 0.16, 0.20, 0.07)
 
 # rb: from g (its bottom head on the strap) up to the ib port
 place("rppd", {"w": f"{SIZES['xrb']['w']:g}u", "l": f"{SIZES['xrb']['l']:g}u", "b": 0}, RB_X, 0.0)
@@ -218,7 +299,7 @@ label(M1, "ib", RB_X + 0.02, RB_TOP + 0.13, RB_X + 0.98, RB_TOP + 0.43)
 
 # substrate ties along the bottom edge, on the vss strap through Metal2 drops
 TIE_Y = -2.2
-TIES = [(RB_X, 3.0), (MT_X + 4.0, 10.0), (MT_X + 18.0, 10.0), (MTP_X, 8.0)]
+TIES = [(RB_X, 3.0), (ROW_X + 6.5, 10.0), (ROW_X + 20.5, 10.0), (ROW_X + 40.0, 8.0)]
 for x, w in TIES:
     place("ptap1", {"w": f"{w:g}u", "l": "1u"}, x, TIE_Y)
     via(M1, M2, x + 0.1, TIE_Y + 0.1, x + w - 0.1, TIE_Y + 0.9)
@@ -230,9 +311,11 @@ RT_X = 15.0
 RT_Y = 11.5
 RT_W, RT_L = SIZES["xrt"]["w"], SIZES["xrt"]["l"]
 place("rppd", {"w": f"{RT_W:g}u", "l": f"{RT_L:g}u", "b": 0}, RT_X, RT_Y)
-# its lower head onto et: Via1 along the head, Metal2 down to mt's drain strap (8 um wide)
+# its lower head onto et: Via1 along the head, Metal2 down to the left half of mt's drain strap
+# (8 um wide above the row, 5.9 um where it meets the strap, left of sp's)
 via(M1, M2, RT_X + 0.02, RT_Y - 0.43, RT_X + RT_W - 0.02, RT_Y - 0.13)
-rect(M2, RT_X + 0.02, HIGH[0], RT_X + RT_W - 0.02, RT_Y - 0.13)
+rect(M2, RT_X + 0.02, HIGH[1] + 0.25, RT_X + RT_W - 0.02, RT_Y - 0.13)
+rect(M2, RT_X + 0.02, HIGH[0], ET_L[2], RT_Y - 0.13)
 RT_TOP = RT_Y + RT_L
 
 # ==== HBT row: q3c (xn), q1c (xp), q2 (vddh) =====================================================
@@ -258,8 +341,11 @@ cuts(V1, QX + B_LEFT, QY - 1.26, QX + B_RIGHT, QY - 1.02, 0.19, 0.29, 0.025)
 PAD_Y = (QY + 4.0, QY + 5.0)
 for name, port in (("xq3c", "xn"), ("xq1c", "xp"), ("xq2", None)):
     x = Q[name]
-    rect(M1, x + C_LEFT, QY + 1.02, x + C_RIGHT, PAD_Y[1])
-    via(M1, M2, x + C_LEFT, PAD_Y[0], x + C_RIGHT, PAD_Y[1])
+    # the collector strip up on Metal1 to a row of Via1 1.2 um over the e bar (Metal2 right above
+    # the bar put 0.5 fF more between xp and e), then Metal2 up over the ring's contacted top side
+    rect(M1, x + C_LEFT, QY + 1.02, x + C_RIGHT, QY + 2.55)
+    cuts(V1, x + C_LEFT, QY + 2.0, x + C_RIGHT, QY + 2.55, 0.19, 0.29, 0.05)
+    rect(M2, x + C_LEFT, QY + 2.0, x + C_RIGHT, PAD_Y[1])
     if port:
         label(M2, port, x + C_LEFT, PAD_Y[0], x + C_RIGHT, PAD_Y[1])
 
@@ -269,6 +355,49 @@ BB_Y = (QY - 5.0, QY - 4.4)
 for name, (y0, y1) in (("xq1c", BA_Y), ("xq2", BB_Y)):
     x = Q[name]
     rect(M1, x + 0.4, QY - 1.26, x + 1.45, y0)
+BASE_LINES = {"xq1c": (0.4, 1.45), "xq2": (0.4, 1.45)}
+
+# substrate ties of the HBTs: contacts and Metal1 on each npn13G2 PCell's own p+ ring (Activ 0.5 um
+# wide, x -3.15 .. 5.0, y -3.13 .. 3.58 about the first emitter; the two emitters' centres at x 0
+# and 1.85), so that each HBT is ringed by a contacted tie at the PCell's own distance: 2.9 um from
+# the outer emitters' centres in x, 2.88 um below them and 3.33 um above. The bottom sides of q1c
+# and q2 leave a gap (0.2 um each side) where their base lines cross on Metal1. The ring's Metal1
+# goes to vss by a 1 um Metal1 line left of rt down to the vss rail over the mirror row. No current
+# but the substrate's: the widths are the contacts' own.
+RING_X, RING_Y = (-3.15, 5.0), (-3.13, 3.58)
+RING_W = 0.5
+
+
+def cont_row(x0, y0, x1, y1):
+    """contacts (0.16 um, 0.36 um pitch) along a horizontal or vertical line of the ring, 0.12 um
+    in from its ends, under a Metal1 strip 0.26 um wide"""
+    if abs(y1 - y0) < 1e-9:
+        rect(M1, x0 + 0.07, y0 - 0.13, x1 - 0.07, y0 + 0.13)
+        cuts(CONT, x0 + 0.04, y0 - 0.08, x1 - 0.04, y0 + 0.08, 0.16, 0.20, 0.08)
+    else:
+        rect(M1, x0 - 0.13, y0 + 0.07, x0 + 0.13, y1 - 0.07)
+        cuts(CONT, x0 - 0.08, y0 + 0.04, x0 + 0.08, y1 - 0.04, 0.16, 0.20, 0.08)
+
+
+yb, yt = QY + RING_Y[0] + RING_W / 2, QY + RING_Y[1] - RING_W / 2
+for name, x in Q.items():
+    xl, xr = x + RING_X[0] + RING_W / 2, x + RING_X[1] - RING_W / 2
+    cont_row(x + RING_X[0], yt, x + RING_X[1], yt)                      # top side
+    pieces = [(x + RING_X[0], x + RING_X[1])]
+    if name in BASE_LINES:
+        b0, b1 = BASE_LINES[name]
+        pieces = [(x + RING_X[0], x + b0 - 0.2), (x + b1 + 0.2, x + RING_X[1])]
+    for p0, p1 in pieces:
+        cont_row(p0, yb, p1, yb)                                           # bottom side
+    for xs in (xl, xr):                                                    # left and right sides
+        cont_row(xs, yb + 0.25, xs, yt - 0.25)
+        rect(M1, xs - 0.13, yb - 0.13, xs + 0.13, yt + 0.13)
+# the top sides joined across the 0.4 um gaps between the rings
+rect(M1, QX + RING_X[0] + 0.07, yt - 0.13, Q["xq2"] + RING_X[1] - 0.07, yt + 0.13)
+# to vss: a Metal1 line from q3c's ring down the left of rt (0.3 um off its heads) to the vss rail
+HBT_TIE_X = (RT_X - 1.3, RT_X - 0.3)
+rect(M1, HBT_TIE_X[0], VSS_TOP[1], HBT_TIE_X[1], yt + 0.13)
+rect(M1, HBT_TIE_X[0], yb - 0.13, QX + RING_X[0] + RING_W / 2 + 0.13, yt + 0.13)
 
 # ==== predriver column, right of the HBTs and above mtp ==========================================
 HV_Y = 12.6
@@ -282,7 +411,9 @@ stripe_vias(mna_s[1::2] + mnb_s[1::2], HV_Y + HV_HIGH[0], HV_Y + HV_HIGH[1])
 # sp: both pairs' sources on one Metal2 strap, down to mtp's drains
 SP = (mna_s[0] - 0.145, HV_Y + HV_LOW[0], mnb_s[-1] + 0.145, HV_Y + HV_LOW[1])
 rect(M2, *SP)
-rect(M2, mtp_s[1] - 0.145, HIGH[0], mtp_s[1] + 1.0, SP[3])
+SP_UP = stripes_on("sp", MID)            # up from the right half of mtp's strap, then right
+rect(M2, SP_UP[0] - 0.145, HIGH[0], SP_UP[-1] + 0.145, SP[3])
+rect(M2, SP_UP[0] - 0.145, SP[1], SP[0], SP[3])
 # gates: mna's (pn) bar below its fingers, mnb's (pp) above; both lines out to the right edge
 RIGHT_EDGE = MNB_X + 10.0
 pn = gate_bar(mna_g, HV_Y, below=True, thick=True)
