@@ -55,8 +55,19 @@ Judged (signoff run signoff/injector.toml --only drc,lvs,pex, 2026-12-21, this l
 in the kit's KLayout deck, LVS 16 devices and 7 ports matched (the schematic's 14 and its two lines
 of mirror dummies), 56.15 x 36.67 um (injector.area_um2 2059, as before the ties and the row),
 167.1 fF of wiring (injector.wiring_fF; 1.73 fF of it on xp, 1.74 fF on xn), where the layout
-signed off on 2026-12-20 had 152.6 fF and 1.64 / 1.65 fF. The row inj_charge_extracted on this
-layout: not yet run.
+signed off on 2026-12-20 had 152.6 fF and 1.64 / 1.65 fF.
+Bench injx (benches/injx.py, unchanged) on the extraction of this layout and of the layout of
+d164dca, run by hand with the environment that `signoff sim signoff/injector.toml injx --corner C`
+gives it, one ngspice run at a time in the machine-wide pool (2026-12-21; extracted; the row
+inj_charge_extracted, charge_fc, min 100 fC):
+                                   tt      slow    fast
+  charge_fc (fC), this layout      181.06  164.95  166.20
+  charge_fc (fC), d164dca          182.07  165.38  167.56
+  q1c_fc (fC), this layout         186.67  169.93  169.79   (d164dca 187.74 / 170.40 / 171.20)
+  vddh current (mA), this layout   2.702   2.489   2.945    (d164dca 2.702 / 2.489 / 2.945)
+  node_cap_ff 30.48 / 33.53 / 28.00 in both (the ring's stage-1 node, analog/ring.sp of the day).
+The charge is 0.3 to 0.8 % lower with the same tail current; the layout adds 1.8 fF on e, 7.7 fF
+on et and 4.7 fF on sp (the Metal3 join, the longer sp route): not separated run by run.
 """
 
 import os
