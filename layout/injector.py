@@ -66,6 +66,9 @@ inj_charge_extracted, charge_fc, min 100 fC):
   q1c_fc (fC), this layout         186.67  169.93  169.79   (d164dca 187.74 / 170.40 / 171.20)
   vddh current (mA), this layout   2.702   2.489   2.945    (d164dca 2.702 / 2.489 / 2.945)
   node_cap_ff 30.48 / 33.53 / 28.00 in both (the ring's stage-1 node, analog/ring.sp of the day).
+`signoff run signoff/injector.toml -j 1` on the layout of 7cc4d46 (2026-12-21): SIGNOFF PASS
+(DRC, LVS, extraction, the row at tt, slow and fast with the same charge_fc as above to the last
+digit, the fault injector_dummy_base_via caught by LVS).
 The charge is 0.3 to 0.8 % lower with the same tail current; the layout adds 1.8 fF on e, 7.7 fF
 on et and 4.7 fF on sp (the Metal3 join, the longer sp route): not separated run by run.
 """
