@@ -61,8 +61,12 @@ ring the same way: a 0.5 mA, 100 ps current kick out of one side of stage 1 at t
    as locked. A side's range is the largest locked point below every unlocked one: resolution
    0.1 %, and the figure errs low by less than that.
 
-Prints range_pct = the smaller one-sided range, in % of the free-running output frequency, and
-as comments both one-sided ranges with their first unlocked detunings, the presets, f_free, the
+Prints range_pct = the smaller one-sided range, in % of the free-running output frequency, beside
+it each side apart, at every corner it runs, in the sense of the lock range that the phase-transfer
+curve predicts (benches/model.py, benches/jitter.py): range_above_pct, the ring's free-running
+frequency above 16 times the reference (the reference below f_free / 16, this bench's "down"
+side), and range_below_pct (its "up" side); and as comments both one-sided
+ranges with their first unlocked detunings, the presets, f_free, the
 phase response's largest advance and retard and its slope at the centre (-kappa), the predicted
 ranges, each lock run's decision, and from the injected runs the pulse width on pp and the charge
 injected per reference edge (collector current of the injector's cascode q1c, over the last 4
@@ -364,6 +368,14 @@ def main():
     print(f"* injected runs: pulse width on pp {min(widths) * 1e12:.1f} to {max(widths) * 1e12:.1f} ps, charge "
           f"injected per reference edge {min(charges) * 1e15:.1f} to {max(charges) * 1e15:.1f} fC")
     print(f"range_pct = {fig['range_pct']:.3f}")
+    # each side apart, beside it, in the sense of the curve's predicted lock range (benches/model.py,
+    # benches/jitter.py, realign.lock_range_pct): above = the ring's free-running frequency above
+    # 16 times the reference, the reference below f_free / 16 (this bench's "down" side)
+    print(f"* each side in the curve's sense (the ring's free-running frequency above / below 16 times the "
+          f"reference, as the model and jitter benches print the lock range their curve predicts): above {down:.1f} %, "
+          f"below {up:.1f} % (lock runs, {corner.name}, {corner.views})")
+    print(f"range_above_pct = {down:.3f}")
+    print(f"range_below_pct = {up:.3f}")
 
 
 if __name__ == "__main__":
