@@ -3,7 +3,7 @@ N = 16 (3.2 GHz ring, 800 MHz tap), from simulated sensitivities and device nois
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so no transient
 here shows random jitter by itself. The estimate is assembled from these simulations (all
-schematic, the corner's models, one ngspice thread a run, no KLU):
+schematic, the corner's models, one ngspice thread a run, no KLU but in the curve run):
 
  ring     the ring in its loop loads (bandgap, idle injector, first divider), free-running, in
           one ngspice session of CODE_STOP transients: the codes as the logic finds them (binary
@@ -23,20 +23,20 @@ schematic, the corner's models, one ngspice thread a run, no KLU):
           ring's ib node (the bandgap's and the ring's own bias mirror's noise, common to all four
           stages). Points further along the cycle did not converge
           (docs/failures/jitter-bias-points.md).
- delay    the pulse generator with its wires and the ref/2 stage, into the injector's bases (the
-          model bench's delay run, model.delay_run):
-          the reference-to-pulse delay, which places the kappa runs' first reference edge.
- kappa    pulse generator, injector, ring and first divider with the bandgap as the top level
-          wires them, the reference through 50 ohm with 50 ps edges, its periods following the
-          free-running ring's (no detuning, as the logic's trim and tracking hold the ring), its
-          first edge where the ring locks at once; two ngspice sessions, each in its own slot,
-          alike until the ring has locked, then the second's reference STEP_UI ring UI late:
-          kappa from the difference of the ring's phases (docs/failures/jitter-kappa-settling.md):
-          the slope of the phase-transfer curve at this run's own lock point (meas/realign.py
-          decay_slope, the measurement code of the model bench's curve). The model bench's kappa is
-          the slope at the lock point of its code, off the zero-detuning lock by that code's
-          free-running drift, and from steps of 0.42 UI; the noise transfer is set by the slope
-          where the ring is held, which this run measures (printed as "kappa used").
+ kappa    the phase-transfer curve at the loop's operating point (curve_run): the model bench's
+          curve run (benches/model.py InjectedRing and lock: pulse generator, injector, ring and
+          first divider with the bandgap as the top level wires them, the reference at 200 MHz
+          through 50 ohm with 50 ps edges, its first edge starting the ring, on KLU) at the codes
+          of the search above, so that the ring locks where those codes put it: detuned from
+          16 x 200 MHz by the code's free-running offset, as the loop's preset codes put the
+          loop's ring (some 0.1 to 0.6 % off zero detuning). Once locked, reference phase steps of
+          +0.42, -0.42, +0.1, -0.08 and -0.2 UI, each followed by a count of edges (CURVE_PLAN), and the
+          whole run read as one map with the ring's creep, placed on the model's scale by the
+          free-running drift f0 T_ref - N (meas/realign.py map_fit, map_curve: the model bench's
+          code and method). kappa is the map's slope at the run's lock point (printed as "kappa
+          used"), with the operating point (detuning, drift, lock point) and the lock range the
+          curve predicts above and below (realign.lock_range_pct). The noise transfer is set by
+          the slope where the ring is held, and the loop holds it at that detuning.
  path     the output path of the spine bench (both dividers, converter, spine with its taps, the
           TSPC chain, the bandgap; the ring's output-stage stand-in at 3.2 GHz): .noise at its
           operating point gives the noise current at the dividers' outputs (where the dividers
@@ -79,13 +79,11 @@ machine shared with other sign-off runs; its runs go two or three at a time):
    moved by up to 30 % between those halves.
  - noise: PUSHES = 3 bias points, in place of 4 (the white level moved from 12.9 to 12.0 pA/rtHz
    over them; the dropped point lay between two kept ones).
- - kappa: two sessions of 7 reference edges (31 ns: the ring locks at the first edge after its
-   start, the step comes at the third, 4 edges from the step on), each in a pool slot of its own,
-   and a delay run of 3 reference edges (12.5 ns), in place of one run of 13 edges at 200 MHz; the
-   difference of the sessions takes the place of a long lock-in. The realignment steepens as the error shrinks (the step's part
-   fell to 0.47, 0.36 and 0.29 of itself in successive periods after a 0.05 UI step at tt, to
-   0.35, 0.29 and 0.30 after 0.02 UI), so the 0.02 UI step's kappa lies a little below the one
-   for smaller errors, which makes the estimate err high.
+ - kappa: one curve run of the model bench's steps, each followed by a count of edges (5, 5, 4,
+   4, 4) in place of that bench's settling edge by edge and without its last lag step, on KLU;
+   it replaced two sessions of 7 reference edges with a 0.02 UI step at zero detuning (the
+   reference following the free-running ring) and the delay run that placed their first edge
+   (docs/failures/jitter-kappa-settling.md, "The loop's operating point").
  - path: the supply steps first and the noise last (the noise sources step at every sample to
    the transient's end, which slows it about threefold), a 15 ns noise window (12 tap edges, the
    rms from 8 degrees of freedom: about +-25 % statistical error) in place of 22.5 ns, samples
@@ -100,17 +98,16 @@ import threading
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, INJECTED_RING_CIRCUIT, RING_CIRCUIT, Corner,
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, RING_CIRCUIT, Corner,
                       NgspiceSession, bench_main, code_sources, meas, run_many, run_ngspice)
 
 import lockmatch as lm  # noqa: E402  (meas/ is on the path through benchlib)
-import loopfit  # noqa: E402
 import noise  # noqa: E402
 import realign  # noqa: E402
-import model  # noqa: E402  (the model bench's injection-delay run, as benches/loop.py uses it)
+import model  # noqa: E402  (the model bench's curve run, as benches/loop.py uses it)
 
-# The bench's runs follow one another (code search, kicks and stage noise, the kappa sessions; the
-# output path beside them): the pool's "long" class (benchlib.ngspice_slot), ahead of the
+# The bench's runs follow one another (code search, then the curve run; beside it the output path,
+# the kicks and the stage noise): the pool's "long" class (benchlib.ngspice_slot), ahead of the
 # independent sample runs.
 PRIORITY = "long"
 
@@ -143,29 +140,18 @@ SPAN = 3                      # clean edges on each side of a kick in its local 
 # stage noise: DC currents pushed into stage 1's outputs to move it along its cycle (see stage_noise)
 PUSHES = [0.0, 80e-6, 160e-6]
 
-# kappa (see kappa())
-REF_EDGE, PAUSE = 50e-12, 0.2e-9
-# The delay run is the model bench's (model.delay_run; its reference, benchlib.clock_pwl, is
-# reference_source's waveform: 50 ps edges, high for half a period), with 3 reference edges at
-# this bench's 5 ps step in place of that bench's 4 edges at 2 ps. The delay here only places
-# the kappa runs' first reference edge, and LOCK_BASE below was set from the delay of this run's
-# length and step: a finer step would move the delay, that start, and with it kappa and the
-# estimate a little, for no gain here (the model bench's finer step serves its delay's
-# coefficients of vdd and temperature).
-DELAY_EDGES = 3               # reference edges of the delay run (the first is the pulse generator's start)
-LOCK_BASE = 0.92 + 1.7408     # the first reference edge comes LOCK_BASE - delay / T ring cycles after a
-                              # free-running rising edge (at tt 0.92: delay 544.0 ps is 1.7408 cycles)
-LOCK_FROM, MAX_LOCK = 2, 24   # reference edges: the first at which the lock is judged, the last
-                              # (24, not 10: LOCK_BASE was set on the injector and pulse generator
-                              # of 2026-12-19, and a start away from the lock creeps towards it over
-                              # 7 to 8 edges; the sessions pause at every edge, so the limit costs
-                              # nothing where the ring locks early)
-LOCK_UI = 0.01                # locked: the phase moved by at most this from the edge before (the loop's criterion)
-STEP_UI, AFTER_EDGES = 0.02, 4   # the step (small: the realignment steepens as the error shrinks), and the edges from it on
-KAPPA_TAIL = 0.25e-9          # simulated after the last reference edge (its crossing comes 25 ps in)
-SAME_UI = 1e-3                # the sessions agree before the step, and the step is STEP_UI, within this
-FIT_SHARE = 0.05              # largest miss of one geometric decay at the slope, as a share of the step
-RING_START = "ikick xp 0 pulse(0 0.5m 10p 10p 10p 100p 1)\n"   # the free-running runs' start (benchlib.RING_CIRCUIT)
+# kappa: the phase-transfer curve at the loop's operating point (see curve_run()). The model
+# bench's curve run (model.InjectedRing, model.lock) with its steps (+-0.42 UI, then +0.1 and
+# -0.08 UI, then the first of its wider lag steps, -0.2 UI), each followed by a count of reference
+# edges in place of that bench's edge-by-edge settling: the whole run is read as one map with the
+# ring's creep (realign.map_fit), which needs no settled decay. The -0.2 UI step gives the
+# lagging side a third point: at tt the -0.42 UI step is pulled past the lock point in one
+# injection, and without the wider lag steps the model bench's tt curve run of the rehearsal of
+# 946e6a0 (band 6 fine 80, read again by curve_figures) kept fewer than two curve points on that
+# side and gave no curve; the second wide step (-0.12 UI) serves that bench's frequency steps.
+# (step in ring UI, model sign: a delayed reference +; reference edges from the step's on)
+CURVE_PLAN = ((model.CURVE_STEP_UI, 5), (-model.CURVE_STEP_UI, 5), (model.SMALL_STEP_UI, 4), (-model.SMALL_LAG_UI, 4),
+              (-model.WIDE_LAG_UI[0], 4))
 
 # output path: a 1 % vdd step, then a 1 % vddh step, PATH_STEP_WINDOW apart, then the noise
 PATH_FIRST_STEP = 4.4e-9      # the vdd step; the two tap edges before it come 2.7 and 4.0 ns after the start
@@ -269,7 +255,6 @@ def kicks(corner, band, fine, period):
     # the stage's input at each kick's phase, taken one period before the kick (unperturbed)
     isf["stage"] = np.interp(np.sort(times) - isf["period"], t, data["stage"])
     isf["charge"] = charge
-    isf["edges"] = meas.crossings(t, -data["stage"], 0.0, "rise")   # every rising edge of op - on
     return isf
 
 
@@ -310,144 +295,63 @@ def stage_noise(corner, band, fine, f_ring):
     return points, bias["frequency"], bias["onoise_spectrum"] ** 2
 
 
-# ---- kappa ------------------------------------------------------------------------------------
+# ---- kappa: the phase-transfer curve at the loop's operating point -----------------------------
 
-def reference_source(rises, high):
-    """A 0 / high PWL clock source vrefs with a rising edge at each time (the 0 % point of a
-    REF_EDGE ramp), high for half a period at F_REF, through 50 ohm to the pulse generator's
-    ref pin; and its points as an ngspice vector, for an alter."""
-    points = [(0.0, 0.0)]
-    for t in rises:
-        fall = t + 0.5 / F_REF
-        points += [(t, 0.0), (t + REF_EDGE, high), (fall, high), (fall + REF_EDGE, 0.0)]
-    if any(b[0] <= a[0] for a, b in zip(points[1:], points[2:])):
-        raise meas.MeasureError("reference edges closer than half a period and two edges")
-    words = [f"{t:.9e} {v:g}" for t, v in points]
-    lines = ["vrefs refs 0 pwl("] + ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)] + ["+ )"]
-    return "\n".join(lines) + "\nrref refs ref 50\n", "[ " + " ".join(words) + " ]"
+def curve_figures(phases, steps, locked, f0, n=N, f_ref=F_REF):
+    """kappa and the lock range from one curve run's phases, as the model bench reads its curve
+    run (benches/model.py kappa_run): the whole run as one map with the ring's creep
+    (realign.map_fit, from phase min(model.MAP_FIRST, locked - 1) on), placed on the model's scale
+    at the lock (phase index `locked`) by the free-running drift d = f0 / f_ref - n UI a reference
+    period (realign.map_curve; f0 the ring's free-running frequency at the codes), and the lock
+    range its points predict (realign.lock_range_pct). phases: loopfit.cycle_phases of edges 1 on
+    (bench sign); steps: {phase index of the step's edge: step in UI, model sign}. The operating
+    point is the run's own lock: the ring at the codes, held by the reference at f_ref, detuned by
+    detuning_pct; kappa is the map's slope there (its knots within realign.SMALL_UI of the lock
+    point). Returns {"kappa", "detuning_pct", "drift_ui", "lock_ui" (the lock point from the
+    zero-drift lock, model scale), "above_pct", "below_pct", "points", "fit", "placed"}; raises
+    MeasureError where the run gives no curve (realign's checks)."""
+    if isinstance(locked, bool) or not isinstance(locked, int) or locked < 1:
+        raise meas.MeasureError(f"the lock's phase index must be a whole number of at least 1, not {locked!r}")
+    try:
+        f0 = float(f0)
+    except (TypeError, ValueError):
+        raise meas.MeasureError(f"the free-running frequency must be a number, not {f0!r}") from None
+    if not (math.isfinite(f0) and f0 > 0):
+        raise meas.MeasureError(f"the free-running frequency must be positive and finite, not {f0!r}")
+    drift = f0 / f_ref - n
+    if abs(drift) >= 0.5:
+        raise meas.MeasureError(f"the free-running ring is {drift:+.3f} UI a period off N = {n}: not near a lock")
+    fit = realign.map_fit(phases, steps, min(model.MAP_FIRST, locked - 1))
+    placed = realign.map_curve(fit, drift, locked)
+    above, below = realign.lock_range_pct(placed["points"], n)
+    return {"kappa": placed["kappa"], "detuning_pct": 100.0 * drift / n, "drift_ui": drift, "lock_ui": placed["lock_ui"],
+            "above_pct": above, "below_pct": below, "points": placed["points"], "fit": fit, "placed": placed}
 
 
-def injection_delay(corner):
-    """The reference-to-pulse delay (s): the model bench's delay run (model.delay_run: the
-    reference at the pulse generator's pin to pp, both at half their swing, the pulse generator
-    with its wires and the ref/2 stage, loaded by the injector's bases, edges at F_REF through
-    50 ohm with 50 ps edges; the mean over all but the first, the pulse generator's start) at the
-    corner's vdd, with DELAY_EDGES edges at this bench's STEP."""
-    return model.delay_run(corner, corner.dir / "delay", False, edges=DELAY_EDGES, step=STEP)[0]
-
-
-def kappa(corner, band, fine, isf, delay):
-    """kappa from the locked ring's response to a reference phase step, as the difference of two
-    ngspice sessions that run alike until the ring has locked and then differ in the step alone.
-
-    Both hold the injected ring as the top level wires it (benchlib.INJECTED_RING_CIRCUIT: pulse
-    generator, injector, ring and first divider with their wire loads, the bandgap) at the
-    codes, started by the free-running runs' kick (RING_START), and the reference through 50 ohm
-    with 50 ps edges (reference_source). The injection's realignment is far from linear in the
-    phase (in the lockrange bench at slow it advanced the ring by up to 0.24 UI and retarded it
-    by up to 0.34 UI; parts of it are flat, where the phase creeps by a few hundredths of a UI a
-    period), so kappa is taken where the ring locks. The reference follows the free-running ring
-    (noise.tracking_edges: each period N times the ring's free-running period at that time, from
-    the kick run's local periods; the ring's frequency rises by 0.5 % over the first 25 ns at tt
-    as its bias and self-heating settle): the lock is the one at no detuning, where the logic's
-    trim and tracking hold the ring, within a fine code. The lock's phase follows the injection
-    delay (-0.17 UI at tt, +0.46 at slow, +0.37 at fast, 2026-12-19: the delay's share of a
-    ring cycle plus 0.09 UI within 0.04 UI, with the model bench's delays), and a ring that
-    starts away from it creeps towards it (7 and 8 reference edges at slow and fast from a start
-    at tt's). So the first reference edge comes lock_phase = LOCK_BASE - delay / T ring cycles
-    (modulo 1) after a rising edge of the free-running ring (from the kick run, whose ring has
-    the same start and loads up to the injector's inputs), delay the reference-to-pulse delay
-    (injection_delay): at tt the first injection puts the ring within 0.01 UI of its lock.
-
-    Each session (its own slot of the pool, priority "long": the bench waits for them at the end
-    of its chain) pauses PAUSE after each reference edge; the ring's phase against each edge,
-    just before it acts (loopfit.cycle_phases, in UI of the ring period at F_REF), decides:
-    locked at the first edge from LOCK_FROM on whose phase moved by at most LOCK_UI from the edge
-    before (the loop's lock criterion); not locked by MAX_LOCK fails, and so do sessions that
-    lock at different edges. Then the second session's source is altered so that every later
-    edge comes STEP_UI ring UI late, and both run AFTER_EDGES more edges. Before the step the
-    sessions must agree within SAME_UI, at the step's edge the difference must be the step (the
-    ring has not acted on it yet); the differences from there on give kappa, the slope of the
-    phase-transfer curve at this run's own lock point (meas/realign.py decay_slope: the pull
-    x_k - x_{k+1} against x_k, the measurement code of the model bench's curve), and one geometric
-    decay at that slope must miss the differences by at most FIT_SHARE of the step. Returns (kappa, the miss
-    share, the differences from the step's edge on, the first session's phases, the reference's
-    periods up to the last edge)."""
-    t_ring = 1 / (N * F_REF)
-    ring = np.asarray(isf["edges"])
-    late = ring[ring >= CODE_SETTLE]
-    if late.size < 2:
-        raise meas.MeasureError("the kick run has no free-running edges after its start")
-    t_free = late[1] - late[0]
-    lock_phase = (LOCK_BASE - delay / t_free) % 1.0
-    edges = noise.tracking_edges(late[0] + lock_phase * t_free, MAX_LOCK + 1 + AFTER_EDGES, N, isf["times"],
-                                 isf["periods"])
-    t_max = edges[-1] + KAPPA_TAIL + STEP_UI * t_ring
-    source, _ = reference_source(edges, corner.vdd)
-    deck = corner.deck("EMILC jitter: injected ring, reference following the free-running ring",
-                       INJECTED_RING_CIRCUIT + RING_START + code_sources(band, fine) + "\n" + source)
-    saved = "v(ref) v(op) v(on)"
-    runs = [{"folder": corner.dir / "kappa_base", "edges": edges.copy(), "stepped": False},
-            {"folder": corner.dir / "kappa_step", "edges": edges.copy(), "stepped": True}]
-
-    def advance(run, k):
-        """Runs the session on to PAUSE after edge k; returns its phases at edges 0 .. k."""
-        pause = run["edges"][k] + PAUSE
-        if run.get("started"):
-            commands = ["delete all", f"stop when time > {pause:.9e}", "resume", f"wrdata kappa.txt {saved}"]
-        else:
-            commands = [f"save {saved}", f"stop when time > {pause:.9e}", f"tran {STEP:g} {t_max:.9e}",
-                        f"wrdata kappa.txt {saved}"]
-            run["started"] = True
-        run["spice"].do(*commands, pause=True)
-        data = meas.read_wrdata(run["folder"] / "kappa.txt")
-        t = data["time"]
-        refs = meas.crossings(t, data["v(ref)"], corner.vdd / 2)
-        if refs.size != k + 1:
-            raise meas.MeasureError(f"{run['folder']}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
-        return loopfit.cycle_phases(refs, meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0), t_ring)
-
-    def session(run):
-        """One session from its start to the step's response: its lock edge and its phases."""
-        with NgspiceSession(run["folder"], deck, priority=PRIORITY) as spice:
-            run["spice"] = spice
-            k = LOCK_FROM
-            while True:
-                phases = advance(run, k)
-                if abs(meas.wrap(phases[-1] - phases[-2])) <= LOCK_UI:
-                    break
-                if k >= MAX_LOCK:
-                    raise meas.MeasureError(f"{run['folder']}: the ring did not lock by reference edge {MAX_LOCK}: "
-                                            "phases " + " ".join(f"{x:+.4f}" for x in phases))
-                k += 1
-            step_at = k + 1
-            if step_at + AFTER_EDGES > edges.size:
-                raise meas.MeasureError("the reference has too few edges left for the step's response")
-            if run["stepped"]:
-                run["edges"][step_at:] += STEP_UI * t_ring
-                spice.do(f"alter @vrefs[pwl] = {reference_source(run['edges'], corner.vdd)[1]}")
-            return step_at, advance(run, step_at + AFTER_EDGES - 1)
-
-    # Each session takes its own slot when the pool has one and runs on to its end without waiting
-    # for the other (so that neither holds a slot idle): each judges the lock on its own phases,
-    # which up to the step are the other's (the same deck and the same commands), and both must
-    # have locked at the same edge.
-    (step_at, base_phases), (step_other, step_phases) = run_many(runs, session)
-    if step_other != step_at:
-        raise meas.MeasureError(f"the sessions locked at different edges ({step_at - 1} and {step_other - 1})")
-    last = step_at + AFTER_EDGES - 1
-    difference = meas.wrap(step_phases - base_phases)
-    before, after = difference[:step_at], difference[step_at:]
-    if np.max(np.abs(before)) > SAME_UI:
-        raise meas.MeasureError("the sessions differ before the step: " + " ".join(f"{x:+.5f}" for x in difference))
-    if abs(after[0] + STEP_UI) > SAME_UI:
-        raise meas.MeasureError(f"the phase moved by {after[0]:+.5f} UI at the step's edge, not {-STEP_UI} UI")
-    # in realign's sign (a delayed reference: the ring leads, +STEP_UI), the differences are -after
-    k, share = realign.decay_slope(-after, STEP_UI)
-    if share > FIT_SHARE:
-        raise meas.MeasureError(f"the realignment is not one geometric decay (largest residual {share:.1%} of the step): "
-                                + " ".join(f"{x:+.5f}" for x in after))
-    return k, share, after, base_phases, np.diff(runs[0]["edges"][:last + 1]), step_at, lock_phase
+def curve_run(corner, band, fine, f0):
+    """The phase-transfer curve at the loop's operating point: the model bench's curve run
+    (model.InjectedRing: pulse generator, injector, ring and first divider with the bandgap, as the
+    top level wires them, on KLU with the sparse solver's rerun where an operating point fails;
+    the reference at F_REF through 50 ohm with 50 ps edges, its first edge starting the ring, as
+    in the loop) at the codes that the logic's search finds (codes_and_sensitivities), so that the
+    ring locks at the detuning at which those codes put it, as the loop's preset codes put the
+    loop's ring. One ngspice session paused after each reference edge: the lock (model.lock: its
+    phase moves by at most model.LOCK_TOL a period, model.LOCK_RUN periods in a row, at most
+    model.LOCK_MOST edges), then each step of CURVE_PLAN with its count of edges; curve_figures
+    reads the run. Returns its figures with "locked" (the lock's edge), "phases" and "steps"."""
+    edges_max = model.LOCK_MOST + sum(count for _, count in CURVE_PLAN) + 4
+    title = "EMILC jitter: phase-transfer curve at the preset codes, reference phase steps once locked"
+    with model.InjectedRing(corner, corner.dir / "curve", (band, fine), edges_max, title, priority=PRIORITY) as ring:
+        locked = model.lock(ring)
+        steps, at = {}, locked + 1              # phase index of the step's edge (phase index i is edge i + 1)
+        for size, count in CURVE_PLAN:
+            ring.phase_step(at + 1, size)
+            phases = ring.advance(at + count)
+            steps[at] = size
+            at = phases.size
+        note = ring.solver_note
+    fig = curve_figures(phases, steps, locked, f0)
+    return dict(fig, locked=locked, phases=phases, steps=steps, solver_note=note)
 
 
 # ---- the output path --------------------------------------------------------------------------
@@ -558,10 +462,10 @@ def main():
     corner = Corner()
     print(f"* jitter at {corner.name}: an ESTIMATE from .noise, charge kicks (ISF), kappa and the realignment "
           f"transfer ({corner.views}, ngspice); devices are silent in transient")
-    # two chains side by side, of about equal length: the ring's codes and sensitivities, the
-    # kicks, then the two kappa sessions (they need the kicks' local periods); the
-    # output path's noise and transient, then the stage noise at the ring's codes
-    box, codes_found, delay_found = {}, threading.Event(), threading.Event()
+    # two chains side by side, of about equal length, both after the ring's codes and
+    # sensitivities: the curve run at those codes; the output path's noise and transient, then the
+    # kicks and the stage noise at the codes
+    box, codes_found = {}, threading.Event()
 
     def ring_chain():
         try:
@@ -569,21 +473,15 @@ def main():
             box["codes"], box["sens"], box["search"] = (band, fine, sens["nominal"]["f"]), sens, (searched, ended)
         finally:
             codes_found.set()
-        box["isf"] = kicks(corner, band, fine, 1 / box["codes"][2])
-        delay_found.wait()
-        if "delay" in box:
-            box["kappa"] = kappa(corner, band, fine, box["isf"], box["delay"])
+        box["kappa"] = curve_run(corner, band, fine, sens["nominal"]["f"])
 
     def path_chain():
-        try:
-            box["delay"] = injection_delay(corner)
-        finally:
-            delay_found.set()
         psd = path_noise(corner)
         box["path"] = dict(psd, **path_transient(corner, psd))
         codes_found.wait()
         if "codes" in box:
             band, fine, freq = box["codes"]
+            box["isf"] = kicks(corner, band, fine, 1 / freq)
             box["noise"] = stage_noise(corner, band, fine, freq)
 
     run_many([ring_chain, path_chain], lambda job: job())
@@ -602,7 +500,8 @@ def estimate(corner, box):
           + f"); band {band}, fine {fine}, free-running {freq / 1e9:.4f} GHz ({CODE_SETTLE * 1e9:.2f} to "
           f"{CODE_STOP * 1e9:.1f} ns after the start)")
     sens, isf, path_parts = box["sens"], box["isf"], box["path"]
-    k, k_share, k_after, k_base, k_periods, k_step, k_phase = box["kappa"]
+    curve = box["kappa"]
+    k = curve["kappa"]
     points, f_bias, s_bias = box["noise"]
 
     f_ring = sens["nominal"]["f"]
@@ -656,17 +555,24 @@ def estimate(corner, box):
           f"nV/rtHz at 10 kHz, {math.sqrt(s_vib[-1]) * 1e9:.3g} at 100 MHz), {df_dvddh / 1e6:.4g} MHz/V of vddh; "
           f"tap delay {path_parts['dt_dvdd'] * 1e12 * 0.01 * corner.vdd:+.3f} ps per 1 % vdd rise, "
           f"{path_parts['dt_dvddh'] * 1e12 * 0.01 * corner.vddh:+.3f} ps per 1 % vddh rise")
-    print(f"* kappa used: {k:.4f}, the slope of the phase-transfer curve at this bench's own lock point (no "
-          "detuning: the reference follows the free-running ring), from the decay of a small step (meas/realign.py "
-          "decay_slope); not the model bench's kappa, the slope at the lock point of its code, which sits off its "
-          "zero-detuning lock by that code's free-running drift: the noise transfer is set by the slope where this "
-          "ring is held")
-    print(f"* kappa {k:.4f} from a {STEP_UI} UI reference step at edge {k_step}, once locked (two sessions, with and "
-          f"without the step; reference-to-pulse delay {box['delay'] * 1e12:.1f} ps, the first reference edge "
-          f"{k_phase:.3f} ring cycles after a free-running edge): the step's part of the phase from its edge on "
-          + " ".join(f"{x:+.4f}" for x in k_after) + f" UI, largest miss of one geometric decay {k_share:.1%} of the step; the phase "
-          "without the step " + " ".join(f"{x:+.4f}" for x in k_base) + " UI; reference periods following the "
-          "free-running ring " + " ".join(f"{x * 1e9:.4f}" for x in k_periods) + " ns")
+    fit, placed = curve["fit"], curve["placed"]
+    print(f"* operating point: band {band}, fine {fine}, the codes the logic's search finds (as the loop's preset "
+          f"codes), free-running {freq / 1e9:.4f} GHz: detuning {curve['detuning_pct']:+.3f} % from {N} x "
+          f"{F_REF / 1e6:g} MHz (free-running drift {curve['drift_ui']:+.4f} UI a reference period); the curve run "
+          f"locked at reference edge {curve['locked'] + 1}, its lock point {curve['lock_ui']:+.4f} UI from the "
+          "zero-drift lock")
+    print(f"* kappa used: {k:.4f}, the phase-transfer curve's slope at that lock point (the model bench's method "
+          f"and code: the whole curve run read as one map with the ring's creep, meas/realign.py map_fit and "
+          f"map_curve, knots within {realign.SMALL_UI} UI of the lock point); steps "
+          + ", ".join(f"{size:+g} UI ({count} edges)" for size, count in CURVE_PLAN)
+          + f" once locked; creep {fit['creep_ui']:+.4f} UI a period with time constant {fit['creep_periods'] or 0:g} "
+          f"periods from edge {fit['first'] + 1}, residual {fit['rms_ui']:.5f} UI rms ({fit['rms_no_creep_ui']:.5f} "
+          "without the creep)")
+    print("* curve points (e g, UI, model scale): " + " ".join(f"{e:+.4f} {g:+.4f}" for e, g in curve["points"]))
+    print(f"* lock range the curve predicts at N = {N}: {curve['above_pct']:.2f} % above, {curve['below_pct']:.2f} % "
+          "below (largest pull within the measured range, each side, on the model's scale)")
+    if curve["solver_note"]:
+        print(f"* curve run: {curve['solver_note']}")
     print(f"* dividers' output noise {math.sqrt(path_parts['d1']) * 1e12:.2f} / {math.sqrt(path_parts['d2']) * 1e12:.2f} "
           f"pA/rtHz; tap jitter from it {path_parts['sigma'] * 1e15:.1f} fs rms per edge ({path_parts['edges']} edges; "
           f"deterministic alternation of every other tap edge +-{path_parts['alternation'] * 1e15:.0f} fs, not counted)")
@@ -679,6 +585,10 @@ def estimate(corner, box):
           f"{1e12 * math.sqrt(s_dev_t * (F_HI - F_LO)):.3f}, supplies {1e12 * math.sqrt(s_sup_t * (F_HI - F_LO)):.3f})")
     print(f"* rms_ps is an ESTIMATE: {rms:.3f} ps rms at a spine tap, 10 kHz to 100 MHz")
     print(f"rms_ps = {rms:.4f}")
+    print(f"kappa_used = {k:.4f}")
+    print(f"detuning_pct = {curve['detuning_pct']:.4f}")
+    print(f"curve_above_pct = {curve['above_pct']:.3f}")
+    print(f"curve_below_pct = {curve['below_pct']:.3f}")
 
 
 if __name__ == "__main__":
