@@ -44,3 +44,53 @@ and pause after each reference edge; once the ring's phase moves by at most 0.01
 from the next edge on, and kappa comes from the difference of the two sessions' phases: 0.661
 at tt, 0.741 at slow and 0.683 at fast (largest residual of one geometric decay 1.5, 0.9 and
 0.5 % of the step). A ring that has not locked by the tenth edge fails the bench.
+
+## The loop's operating point
+
+**What failed.** The jitter bench's kappa, the decay slope of a 0.02 UI step at zero detuning
+(the reference following the free-running ring), and the model bench's, the phase-transfer
+curve's slope at its lock point, still differed: 0.419 / 0.777 / 0.909 against 0.338 / 0.735 /
+0.999 at tt / slow / fast in the CI rehearsal of 946e6a0 (2026-12-21, extracted injector and ring),
+where the loop bench's curve run at the loop's own preset codes gave 0.833 / 0.735 / 0.999. The
+estimate took the realignment transfer at a lock that the loop never holds: the preset codes
+leave the ring off 16 x 200 MHz by their code's offset (+0.04 / -0.05 / +0.05 % in that
+rehearsal), and the lock point, with the slope there, moves along the curve with that detuning
+and with the ring's creep after its start.
+
+**Fix.** The jitter bench measures the curve itself (benches share no results), at the codes that
+its own search finds (the logic's search: in that rehearsal it gave the loop's presets at every
+corner, band 7 fine 49, band 7 fine 104, band 4 fine 79), the reference at 200 MHz, with the
+model bench's code (model.InjectedRing and lock, realign.map_fit, map_curve, lock_range_pct): the
+same steps but a count of edges after each (5, 5, 4, 4, 4) in place of settling edge by edge, and
+only the first of the two wider lag steps. It prints the kappa used, the operating point and the
+lock range the curve predicts. At tt (`signoff sim signoff/emilc.toml jitter --corner tt --out
+build/jit_tt`, 2026-12-21, extracted injector and ring, schematic otherwise): band 7 fine 49,
+detuning +0.054 %, locked at edge 8, lock point +0.010 UI from the zero-drift lock, kappa 0.8328
+(the loop bench's whole curve run at the same codes in the rehearsal: 0.8332), predicted lock
+range 1.58 % above / 2.67 % below; rms_ps 1.806 (2.150 in the rehearsal with kappa 0.419). The
+curve session took 543 CPU seconds where the two step sessions and the delay run took 357 in the
+rehearsal. Read again by the bench's curve_figures, the rehearsal's loop curve runs give their
+own kappas exactly (0.8332 / 0.7346 / 0.9992), and 0.832 / 0.674 / 1.002 without their two wider
+lag steps: the map's slope moves by up to 8 % with the steps it is fitted on.
+
+**Why the model bench's kappa still differs at tt.** Its code is the one nearest 3.2 GHz on its
+interpolated code table (band 6 fine 80 at tt in the rehearsal), not the logic's search's (band 7
+fine 49). At band 6 fine 80 the ring locks on a flat part of the curve (its phase crept from
+0.32 to 0.43 UI through the curve run, G under 0.06 UI from 0.36 to 0.52 UI: kappa 0.338); at the
+loop's code the part is steep (0.833). At slow and fast the codes agree, and so do the kappas
+within what the step plan moves. The estimate's transfer is the one at the loop's codes.
+
+**The curve's predicted lock range against the lock runs (slow).** In the rehearsal the lockrange
+bench's lock runs (the bench's own presets, band 7 fine 104) held the ring 2.4 % or more above
+16 x 200 MHz (locked to the grid's end; its "below the free-running frequency" side) and 1.2 %
+below (not locked at 1.4 %), where the curves at the same codes predicted 1.67 % above and
+2.80 % below: the opposite asymmetry. Likely causes, not checked by a run of their own: above,
+the curve is measured only out to the +0.42 UI step, while the lock runs at 1.9 to 2.4 % settled
+0.44 to 0.50 UI from the bench's centre phase (last phases +0.48, +0.42, +0.41 UI against a centre
+of -0.078 UI), at or beyond the curve's outermost point, where the pull may go on growing
+(lock_range_pct reads the measured range only); below, lock_range_pct takes the largest pull, not
+the largest stable one: on the lagging side the pull rises from 0.165 UI at -0.20 UI to 0.527 UI
+at -0.42 UI (the -0.42 UI step was pulled to +0.10 UI in one injection), and a lock where the
+curve falls more steeply than 2 UI per UI alternates (the lock runs at 1.4 and 1.7 % counted 15
+and 16 cycles in turn; docs/failures/injector-lock-range.md). The lockrange bench now prints each
+side apart (range_above_pct, range_below_pct) in the curve's sense; it was not run here.
