@@ -30,7 +30,8 @@ schematic, the corner's models, one ngspice thread a run, no KLU but in the curv
           of the search above, so that the ring locks where those codes put it: detuned from
           16 x 200 MHz by the code's free-running offset, as the loop's preset codes put the
           loop's ring (some 0.1 to 0.6 % off zero detuning). Once locked, reference phase steps of
-          +0.42, -0.42, +0.1, -0.08 and -0.2 UI, each followed by a count of edges (CURVE_PLAN), and the
+          +0.42, -0.42, +0.1, -0.08 and -0.2 UI, each followed by a count of edges (CURVE_PLAN) and
+          on until the phase's last move is within CURVE_MOVE_UI, and the
           whole run read as one map with the ring's creep, placed on the model's scale by the
           free-running drift f0 T_ref - N (meas/realign.py map_fit, map_curve: the model bench's
           code and method). kappa is the map's slope at the run's lock point (printed as "kappa
@@ -80,7 +81,8 @@ machine shared with other sign-off runs; its runs go two or three at a time):
  - noise: PUSHES = 3 bias points, in place of 4 (the white level moved from 12.9 to 12.0 pA/rtHz
    over them; the dropped point lay between two kept ones).
  - kappa: one curve run of the model bench's steps, each followed by a count of edges (5, 5, 4,
-   4, 4) in place of that bench's settling edge by edge and without its last lag step, on KLU;
+   4, 4) and then edge by edge until the phase's last move is within 0.025 UI, in place of that
+   bench's settling to 0.002 UI twice in a row, and without its last lag step, on KLU;
    it replaced two sessions of 7 reference edges with a 0.02 UI step at zero detuning (the
    reference following the free-running ring) and the delay run that placed their first edge
    (docs/failures/jitter-kappa-settling.md, "The loop's operating point").
@@ -152,6 +154,14 @@ PUSHES = [0.0, 80e-6, 160e-6]
 # (step in ring UI, model sign: a delayed reference +; reference edges from the step's on)
 CURVE_PLAN = ((model.CURVE_STEP_UI, 5), (-model.CURVE_STEP_UI, 5), (model.SMALL_STEP_UI, 4), (-model.SMALL_LAG_UI, 4),
               (-model.WIDE_LAG_UI[0], 4))
+# After its count of edges a step's decay goes on edge by edge (model.InjectedRing.run_until_settled)
+# until the phase moved by at most CURVE_MOVE_UI in the last period, at most CURVE_EXTRA edges more:
+# the next step's edge must move by that step within realign.STEP_TOL_UI (0.05 UI; map_fit checks
+# it, the ring's own pull from the decay before adds to it). At fast the +0.42 UI step's decay is
+# slow near 0.1 UI from the lock (pulls of 0.05 to 0.07 UI a period 2 to 4 edges after the step),
+# and with 5 edges alone the -0.42 UI step's edge moved -0.478 UI, so map_fit refused the run
+# (signoff sim jitter --corner fast, 2026-12-21, extracted).
+CURVE_MOVE_UI, CURVE_EXTRA = 0.025, 6
 
 # output path: a 1 % vdd step, then a 1 % vddh step, PATH_STEP_WINDOW apart, then the noise
 PATH_FIRST_STEP = 4.4e-9      # the vdd step; the two tap edges before it come 2.7 and 4.0 ns after the start
@@ -337,7 +347,8 @@ def curve_run(corner, band, fine, f0):
     ring locks at the detuning at which those codes put it, as the loop's preset codes put the
     loop's ring. One ngspice session paused after each reference edge: the lock (model.lock: its
     phase moves by at most model.LOCK_TOL a period, model.LOCK_RUN periods in a row, at most
-    model.LOCK_MOST edges), then each step of CURVE_PLAN with its count of edges; curve_figures
+    model.LOCK_MOST edges), then each step of CURVE_PLAN with its count of edges and on until its
+    last move is within CURVE_MOVE_UI (at most CURVE_EXTRA edges more, else it fails); curve_figures
     reads the run. Returns its figures with "locked" (the lock's edge), "phases" and "steps"."""
     edges_max = model.LOCK_MOST + sum(count for _, count in CURVE_PLAN) + 4
     title = "EMILC jitter: phase-transfer curve at the preset codes, reference phase steps once locked"
@@ -346,7 +357,8 @@ def curve_run(corner, band, fine, f0):
         steps, at = {}, locked + 1              # phase index of the step's edge (phase index i is edge i + 1)
         for size, count in CURVE_PLAN:
             ring.phase_step(at + 1, size)
-            phases = ring.advance(at + count)
+            phases = ring.run_until_settled(at, count, count + CURVE_EXTRA, 1, CURVE_MOVE_UI,
+                                            f"the decay of the {size:+g} UI step")
             steps[at] = size
             at = phases.size
         note = ring.solver_note
