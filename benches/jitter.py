@@ -82,7 +82,12 @@ machine shared with other sign-off runs; its runs go two or three at a time):
    over them; the dropped point lay between two kept ones).
  - kappa: one curve run of the model bench's steps, each followed by a count of edges (5, 5, 4,
    4, 4) and then edge by edge until the phase's last move is within 0.025 UI, in place of that
-   bench's settling to 0.002 UI twice in a row, and without its last lag step, on KLU;
+   bench's settling to 0.002 UI twice in a row, and without its last lag step, on KLU: 543 / 622 /
+   634 ngspice CPU seconds at tt / slow / fast (30 / 31 / 36 reference edges after the first;
+   `signoff sim signoff/emilc.toml jitter --corner C`, 2026-12-21, extracted injector and ring, the
+   tt run before the edge-by-edge part, which at tt adds an edge or two at each 0.42 UI step), the
+   bench 15.9 / 15.8 / 15.6 CPU minutes, where the two step sessions and the delay run below took
+   357 / 317 / 522 s and the bench 11.4 / 10.6 / 14.7 minutes in the CI rehearsal of 946e6a0;
    it replaced two sessions of 7 reference edges with a 0.02 UI step at zero detuning (the
    reference following the free-running ring) and the delay run that placed their first edge
    (docs/failures/jitter-kappa-settling.md, "The loop's operating point").
@@ -567,7 +572,9 @@ def estimate(corner, box):
           f"nV/rtHz at 10 kHz, {math.sqrt(s_vib[-1]) * 1e9:.3g} at 100 MHz), {df_dvddh / 1e6:.4g} MHz/V of vddh; "
           f"tap delay {path_parts['dt_dvdd'] * 1e12 * 0.01 * corner.vdd:+.3f} ps per 1 % vdd rise, "
           f"{path_parts['dt_dvddh'] * 1e12 * 0.01 * corner.vddh:+.3f} ps per 1 % vddh rise")
-    fit, placed = curve["fit"], curve["placed"]
+    fit = curve["fit"]
+    at = sorted(curve["steps"]) + [len(curve["phases"])]
+    edge_counts = [b - a for a, b in zip(at[:-1], at[1:])]
     print(f"* operating point: band {band}, fine {fine}, the codes the logic's search finds (as the loop's preset "
           f"codes), free-running {freq / 1e9:.4f} GHz: detuning {curve['detuning_pct']:+.3f} % from {N} x "
           f"{F_REF / 1e6:g} MHz (free-running drift {curve['drift_ui']:+.4f} UI a reference period); the curve run "
@@ -576,8 +583,9 @@ def estimate(corner, box):
     print(f"* kappa used: {k:.4f}, the phase-transfer curve's slope at that lock point (the model bench's method "
           f"and code: the whole curve run read as one map with the ring's creep, meas/realign.py map_fit and "
           f"map_curve, knots within {realign.SMALL_UI} UI of the lock point); steps "
-          + ", ".join(f"{size:+g} UI ({count} edges)" for size, count in CURVE_PLAN)
-          + f" once locked; creep {fit['creep_ui']:+.4f} UI a period with time constant {fit['creep_periods'] or 0:g} "
+          + ", ".join(f"{size:+g} UI ({n} edges)" for size, n in zip(curve["steps"].values(), edge_counts))
+          + f" once locked (at least {', '.join(str(n) for _, n in CURVE_PLAN)}, then on until the last move is within "
+          f"{CURVE_MOVE_UI} UI); {len(curve['phases'])} reference edges after the first; creep {fit['creep_ui']:+.4f} UI a period with time constant {fit['creep_periods'] or 0:g} "
           f"periods from edge {fit['first'] + 1}, residual {fit['rms_ui']:.5f} UI rms ({fit['rms_no_creep_ui']:.5f} "
           "without the creep)")
     print("* curve points (e g, UI, model scale): " + " ".join(f"{e:+.4f} {g:+.4f}" for e, g in curve["points"]))

@@ -73,6 +73,20 @@ rehearsal. Read again by the bench's curve_figures, the rehearsal's loop curve r
 own kappas exactly (0.8332 / 0.7346 / 0.9992), and 0.832 / 0.674 / 1.002 without their two wider
 lag steps: the map's slope moves by up to 8 % with the steps it is fitted on.
 
+**At fast the first plan failed.** With a fixed count of edges after each step (5, 5, 4, 4, 4)
+the fast run (`signoff sim signoff/emilc.toml jitter --corner fast`, 2026-12-21, extracted) was
+refused by map_fit: the -0.42 UI step's edge moved -0.478 UI, not -0.42 within 0.05, because the
++0.42 UI step's decay was still pulling 0.05 to 0.07 UI a period after 5 edges (the ring locks at
+0.44 UI against the reference grid there, and the pull is flat from 0.07 to 0.23 UI from the
+lock). Now each step's decay goes on edge by edge after its count until the phase's last move is
+within 0.025 UI (at most 6 edges more): at fast the two 0.42 UI steps took 7 and 8 edges, kappa
+0.9999 (the loop bench's full curve run at the same codes in the rehearsal: 0.9992), detuning
++0.051 %, predicted 1.20 % above / 2.70 % below, rms_ps 1.453 (1.467 in the rehearsal), curve
+session 634 CPU seconds. The slow run of the same day met the criterion at every count, so it
+is the run the present bench makes: kappa 0.6805 (loop bench: 0.7346 with its two wider lag
+steps), detuning -0.056 %, predicted 1.67 % above / 2.78 % below, rms_ps 2.268 (2.224),
+curve session 622 CPU seconds.
+
 **Why the model bench's kappa still differs at tt.** Its code is the one nearest 3.2 GHz on its
 interpolated code table (band 6 fine 80 at tt in the rehearsal), not the logic's search's (band 7
 fine 49). At band 6 fine 80 the ring locks on a flat part of the curve (its phase crept from
