@@ -82,12 +82,12 @@ machine shared with other sign-off runs; its runs go two or three at a time):
    over them; the dropped point lay between two kept ones).
  - kappa: one curve run of the model bench's steps, each followed by a count of edges (5, 5, 4,
    4, 4) and then edge by edge until the phase's last move is within 0.025 UI, in place of that
-   bench's settling to 0.002 UI twice in a row, and without its last lag step, on KLU: 543 / 622 /
-   634 ngspice CPU seconds at tt / slow / fast (30 / 31 / 36 reference edges after the first;
-   `signoff sim signoff/emilc.toml jitter --corner C`, 2026-12-21, extracted injector and ring, the
-   tt run before the edge-by-edge part, which at tt adds an edge or two at each 0.42 UI step), the
-   bench 15.9 / 15.8 / 15.6 CPU minutes, where the two step sessions and the delay run below took
-   357 / 317 / 522 s and the bench 11.4 / 10.6 / 14.7 minutes in the CI rehearsal of 946e6a0;
+   bench's settling to 0.002 UI twice in a row, and without its last lag step, on KLU: 557 / 622 /
+   634 ngspice CPU seconds at tt / slow / fast (32 / 31 / 36 reference edges after the first;
+   `signoff sim signoff/emilc.toml jitter --corner C`, 2026-12-21, extracted injector and ring),
+   the bench 14.4 / 15.8 / 15.6 CPU minutes, where the two step sessions and the delay run below
+   took 357 / 317 / 522 s and the bench 11.4 / 10.6 / 14.7 minutes in the CI rehearsal of 946e6a0
+   (the bench's other runs took 306 / 327 / 303 s here against 326 / 317 / 359 s there);
    it replaced two sessions of 7 reference edges with a 0.02 UI step at zero detuning (the
    reference following the free-running ring) and the delay run that placed their first edge
    (docs/failures/jitter-kappa-settling.md, "The loop's operating point").

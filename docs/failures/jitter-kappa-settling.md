@@ -64,12 +64,13 @@ model bench's code (model.InjectedRing and lock, realign.map_fit, map_curve, loc
 same steps but a count of edges after each (5, 5, 4, 4, 4) in place of settling edge by edge, and
 only the first of the two wider lag steps. It prints the kappa used, the operating point and the
 lock range the curve predicts. At tt (`signoff sim signoff/emilc.toml jitter --corner tt --out
-build/jit_tt`, 2026-12-21, extracted injector and ring, schematic otherwise): band 7 fine 49,
-detuning +0.054 %, locked at edge 8, lock point +0.010 UI from the zero-drift lock, kappa 0.8328
-(the loop bench's whole curve run at the same codes in the rehearsal: 0.8332), predicted lock
-range 1.58 % above / 2.67 % below; rms_ps 1.806 (2.150 in the rehearsal with kappa 0.419). The
-curve session took 543 CPU seconds where the two step sessions and the delay run took 357 in the
-rehearsal. Read again by the bench's curve_figures, the rehearsal's loop curve runs give their
+build/jit_tt`, 2026-12-21, extracted injector and ring, schematic otherwise; the bench with the
+edge-by-edge part below): band 7 fine 49, detuning +0.054 %, locked at edge 8, lock point
++0.010 UI from the zero-drift lock, kappa 0.8326 (the loop bench's whole curve run at the same
+codes in the rehearsal: 0.8332), predicted lock range 1.58 % above / 2.67 % below; rms_ps 1.806
+(2.150 in the rehearsal with kappa 0.419). The curve session took 557 CPU seconds where the two
+step sessions and the delay run took 357 in the rehearsal; the bench 14.4 CPU minutes against
+11.4 (its other runs 306 s here, 326 s there). Read again by the bench's curve_figures, the rehearsal's loop curve runs give their
 own kappas exactly (0.8332 / 0.7346 / 0.9992), and 0.832 / 0.674 / 1.002 without their two wider
 lag steps: the map's slope moves by up to 8 % with the steps it is fitted on.
 
