@@ -70,7 +70,9 @@ edge-by-edge part below): band 7 fine 49, detuning +0.054 %, locked at edge 8, l
 codes in the rehearsal: 0.8332), predicted lock range 1.58 % above / 2.67 % below; rms_ps 1.806
 (2.150 in the rehearsal with kappa 0.419). The curve session took 557 CPU seconds where the two
 step sessions and the delay run took 357 in the rehearsal; the bench 14.4 CPU minutes against
-11.4 (its other runs 306 s here, 326 s there). Read again by the bench's curve_figures, the rehearsal's loop curve runs give their
+11.4 (its other runs 306 s here, 326 s there). The bench before this change, run the same way on
+the same day (a copy of d164dca, extracted): kappa 0.4186, rms_ps 2.1495, 11.3 CPU minutes (its
+step sessions and delay run 351 s). Read again by the bench's curve_figures, the rehearsal's loop curve runs give their
 own kappas exactly (0.8332 / 0.7346 / 0.9992), and 0.832 / 0.674 / 1.002 without their two wider
 lag steps: the map's slope moves by up to 8 % with the steps it is fitted on.
 
