@@ -277,7 +277,8 @@ def edges(data, corner):
 # What the whole run keeps: the vectors that the lock, power and spur figures read, and for the
 # safe-area figures every HBT's collector and emitter and its collector current (cml_meas
 # hbt_peak_saves); ngspice takes the peaks itself, so these waveforms are never written out.
-SAVED = "v(ref) v(xtop.opm) v(xtop.onm) v(t0) v(t7) v(ckm) v(ckr) v(clk) i(vh) i(vl)"
+SAVED = ("v(ref) v(xtop.opm) v(xtop.onm) v(t0) v(t7) v(ckm) v(ckr) v(clk) i(vh) i(vl) "
+         "v(xtop.d1pm) v(xtop.d1nm) v(xtop.d2pm) v(xtop.d2nm) v(xtop.ck4m)")
 TOP = ("xtop vddh vdd 0 ref inj_en cm0 cm1 cm2 fm0 fm1 fm2 fm3 fm4 fm5 fm6 cr0 cr1 cr2 fr0 fr1 fr2 fr3 fr4 fr5 fr6\n"
        "+ t0 t1 t2 t3 t4 t5 t6 t7 ckm ckr clk vbg emilc_top\n")
 
@@ -343,10 +344,14 @@ cclk clk 0 5f
         spice.do("delete all", "resume")
         commands = cml_meas.hbt_peak_commands(hbts)
         printed = "".join(spice.do(*commands[i:i + 60]) for i in range(0, len(commands), 60))
+        # ringd: the main ring's stage-4 outputs; div1d, div2d: the main path's dividers' outputs;
+        # v(xtop.ck4m): its converter's output (the spur split, meas/spur_split.py, reads their edges)
         spice.do("let ringd = v(xtop.opm) - v(xtop.onm)",
+                 "let div1d = v(xtop.d1pm) - v(xtop.d1nm)",
+                 "let div2d = v(xtop.d2pm) - v(xtop.d2nm)",
                  f"let pwr = -i(vh) * {corner.vddh:g} - i(vl) * {corner.vdd:g}",
-                 "linearize v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr",
-                 "wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr")
+                 "linearize v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr div1d div2d v(xtop.ck4m)",
+                 "wrdata loop.txt v(ref) ringd v(t0) v(t7) v(ckm) v(ckr) v(clk) pwr div1d div2d v(xtop.ck4m)")
         return meas.read_wrdata(spice.folder / "loop.txt"), printed, start
 
     data, printed, start = klu_session(folder, deck, session, priority="critical")
@@ -383,6 +388,24 @@ def block_side(corner, code, inj_delay, table_job, kap, code_hz):
     path = corner.dir / "model_params.txt"
     path.write_text(text)
     return {"path": path, "kappa": kap["kappa"], "kappa_run": kap}
+
+
+def spur_split_lines(data, refs, corner, spur):
+    """The reference spur by mechanism (meas/spur_split.py, imported here, when the whole run is
+    done): prints its `* ` lines and returns its figures [(name, dBc)]. Where the split can't be
+    made, it says so and returns no figure (no row judges these figures; ref_spur_dbc is printed
+    either way)."""
+    try:
+        import spur_split
+        split = spur_split.loop_split(data, refs[-(JUDGED + 1):], N, corner.vdd, F_REF)
+    except Exception as error:  # noqa: BLE001  (the split is a diagnosis; its failure is printed, never a figure)
+        print(f"* spur split NOT MEASURED at {corner.name}: {type(error).__name__}: {error}")
+        return []
+    for line in spur_split.report_lines(split, f"{corner.name} ({corner.views}, ngspice, the last {JUDGED} "
+                                               "periods of the whole run)", spur):
+        print(f"* {line}")
+    (corner.dir / "spur_split.txt").write_text("\n".join(spur_split.report_lines(split, corner.name, spur)) + "\n")
+    return spur_split.figures(split)
 
 
 def raise_failed(*jobs):
@@ -520,9 +543,12 @@ def main():
         if row["vce_max"] > cml_meas.LIMITS["hbt_vce_max"] or row["ic_per_nx_max"] > cml_meas.LIMITS["hbt_ic_per_nx"]:
             print(f"* out of rating: {row['name']} VCE {row['vce_max']:.4f} V, |Ic|/Nx "
                   f"{row['ic_per_nx_max'] * 1e3:.4f} mA")
+    split_figures = spur_split_lines(data, refs, corner, spur)
     print(f"locked = {fig['locked']}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
+    for name, value in split_figures:
+        print(f"{name} = {value:.2f}")
     if comparison is not None:
         print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
     print(f"vce_max_v = {worst_vce['vce_max']:.4f}")
