@@ -43,7 +43,15 @@ line through the 4 periods before the step and the judged window, so that a slow
 loop's own phase is not read as the response; not printed, and said so, when the whole loop has
 not settled there), vce_max_v (the largest collector-emitter voltage
 of any HBT of emilc_top over the whole run) and ic_max_ma_per_nx (the largest |Ic| per emitter),
-each with `* ` lines naming the device. Writes loop.csv: per reference period the ring cycles
+each with `* ` lines naming the device. Beside ref_spur_dbc, the spur by mechanism
+(meas/spur_split.py, from the same judged periods of the same whole run, no further simulation):
+spur_ring_dbc, spur_div1_dbc, spur_div2_dbc, spur_conv_dbc, spur_tap_dbc (the f_ref sideband that
+the edge-time pattern within a reference period makes at the ring's stage 4, after each divider,
+at the converter's output and at tap t0: timing alone, against each point's carrier) and
+spur_detune_dbc, spur_inject_dbc, spur_relax_dbc, spur_path_dbc (the tap's pattern split: the
+ring's detuning sawtooth, the injected cycles' own shape, the later cycles' relaxation, and what
+the output path adds, each as a sideband at the tap), with `* ` lines of every point's edge errors
+and spur_split.txt; no row judges these (row tap_spur judges ref_spur_dbc). Writes loop.csv: per reference period the ring cycles
 counted, the phase error against the settled phase, from the step on the step's error and the
 model's, and the ring's mean frequency.
 

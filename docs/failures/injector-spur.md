@@ -39,3 +39,45 @@
   and common mode constant; a change of analog/ring.sp); or a compensating pull-up of xn during
   the pulse (an hv PMOS from vddh driven by a full-swing level shifter), which would cancel part
   of the common-mode step.
+
+## The tap spur by mechanism on the whole loop: the detuning's sawtooth, not the injected cycle
+
+Runs: `signoff sim signoff/emilc.toml loop --corner tt --out build/loop_tt` and the same at slow,
+2026-12-21, on the tree that adds the spur split to the loop bench (the whole run is that of the CI
+rehearsal of 946e6a0: ref_spur_dbc -39.81 / -36.99 dBc again), extracted ring and injector, the
+other blocks schematic, ngspice, the last 20 judged periods; the split is meas/spur_split.py's
+(method in its docstring), read from each run's whole/loop.txt. Presets from the bench's search:
+band 7 fine 49 (tt, 3.2013 GHz in its 4.7 ns window), band 7 fine 104 (slow, 3.1983 GHz).
+
+- What fails: the project's row tap_spur (at most -40 dBc at every corner) at tt and at slow.
+- The edge pattern and its f_ref sideband at each point of the main path, timing alone (dBc, tt /
+  slow): ring stage 4 -27.69 / -25.63, first divider -32.59 / -31.25, second divider -38.99 /
+  -36.06, converter -38.70 / -35.74, tap t0 -38.71 / -35.76 (the waveform's own FFT at the tap:
+  -39.81 / -36.99, the row's figure). Each divider takes 4.8 to 6.4 dB off (the carrier halves
+  while the time pattern stays, sampled at every other edge); converter and spine change it by
+  0.3 dB.
+- The ring's pattern (its falling edges, the ones the dividers follow): between injections every
+  cycle is +0.80 ps long at tt (the free ring 0.255 % under 16 f_ref) and 1.02 ps short at slow
+  (0.327 % over); the injected interval absorbs the rest (-15.7 ps at tt, +16.5 ps at slow), the
+  next one is still +4.7 ps off at tt.
+- The split at the tap (dBc, they add as phasors; tt / slow): detuning sawtooth -38.89 / -36.78,
+  injected cycles' own shape -77.6 / -59.9, relaxation of the later cycles -75.4 / -70.8, output
+  path (divider, divider, converter, spine together) -69.1 / -58.4. Without the detuning the tap's
+  pattern would give -71.7 / -54.1 dBc. The largest mechanism at both corners is the detuning; the
+  injected cycle's shape is hardly seen at the tap, whose edges follow ring edges 0, 4, 8, 12 (tt)
+  and 1, 5, 9, 13 (slow) of the period, outside the injected cycles. The earlier reading of this
+  note (the kick's shape sets the spur) does not hold for the whole loop.
+- Why the ring is so far off: not the preset search's reading alone. In the whole run the ring
+  reads 3.2015 GHz over 1.2 to 4.7 ns (as the search: the same loads), but once injection is on
+  its cycles between injections run at -0.20 % (16 ns), -0.29 % (46 ns) and -0.24 % (151 ns) from
+  16 f_ref at tt, and +0.15 %, +0.28 %, +0.34 % at slow (the mean of the later cycles of each
+  period; the curve run of the same bench at the same codes, ring, injector and pulse generator
+  alone, gives the same figures to 0.01 % and goes on to -0.20 % at tt and +0.37 % at slow at
+  256 to 271 ns). That is the ring's bias settling after its start (docs/failures/ring-start-bias-kick.md:
+  the kick on ib and the DAC reference gd, some 180 ns) read 150 to 186 ns after the start, plus
+  whatever the injection itself shifts (not separated here: no long free run at these codes was made).
+- Fix, at the source: a ring that settles within tens of ns (the tail cascode proposed in
+  ring-start-bias-kick.md, a change of analog/ring.sp and layout/ring.py, not made here) and a
+  preset search that reads the ring where the loop will run it. Measured on the bench side with
+  the codes held one fine step off the search's (EMILC_LOOP_CODES, to null the detuning that the
+  split measured): see the next item.
