@@ -72,3 +72,19 @@ def test_reference_edges_step():
     gaps = np.diff(injected)
     assert gaps[0] == pytest.approx(loop.T_REF) and gaps[1] == pytest.approx(loop.T_REF + loop.model.STEP_UI * loop.T_RING)
     assert gaps[2] == pytest.approx(loop.T_REF)
+
+
+def test_spur_split_lines_print_the_split_or_say_it_is_not_measured(tmp_path, capsys):
+    """The bench's spur split: on a synthetic whole run of the split's own tests, its figures and a
+    spur_split.txt; with a vector missing, NOT MEASURED and no figure (never a value)."""
+    import types
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import test_spur_split as synth
+    data, refs = synth.whole_run()
+    corner = types.SimpleNamespace(name="tt", views="synthetic", vdd=synth.VDD, dir=tmp_path)
+    figures = dict(loop.spur_split_lines(data, refs, corner, -40.0))
+    assert set(figures) >= {"spur_ring_dbc", "spur_tap_dbc", "spur_detune_dbc", "spur_path_dbc"}
+    assert (tmp_path / "spur_split.txt").read_text().startswith("spur split at tt")
+    lost = {k: v for k, v in data.items() if k != "div2d"}
+    assert loop.spur_split_lines(lost, refs, corner, -40.0) == []
+    assert "spur split NOT MEASURED at tt" in capsys.readouterr().out
