@@ -79,5 +79,21 @@ band 7 fine 49 (tt, 3.2013 GHz in its 4.7 ns window), band 7 fine 104 (slow, 3.1
 - Fix, at the source: a ring that settles within tens of ns (the tail cascode proposed in
   ring-start-bias-kick.md, a change of analog/ring.sp and layout/ring.py, not made here) and a
   preset search that reads the ring where the loop will run it. Measured on the bench side with
-  the codes held one fine step off the search's (EMILC_LOOP_CODES, to null the detuning that the
-  split measured): see the next item.
+  the codes held one fine step off the search's, chosen from the detuning that the split
+  measured (`EMILC_LOOP_CODES=7,50 signoff sim signoff/emilc.toml loop --corner tt --out
+  build/loop_tt_fine50`, and `7,103` at slow into build/loop_slow_fine103, 2026-12-21, same
+  views): the ring then runs -0.062 % (tt) and +0.063 % (slow) from 16 f_ref between injections,
+  and the tap's spur (the waveform's FFT, the row's measure, read from those runs' whole/loop.txt)
+  is -52.79 dBc at tt and -50.25 dBc at slow (pattern -51.33 / -49.93; detuning -51.24 / -51.12,
+  injected shape -79.0 / under -200, relaxation -76.8 / -73.3, path -85.2 / -74.1). That is a
+  demonstration, not a fix: those codes were picked from the whole loop's own reading, which no
+  search of the logic makes. A fine step is 0.18 % (tt) and 0.25 % (slow) here, so even a
+  settled reading leaves up to half a step (0.09 / 0.13 %): about -47 / -44 dBc at the tap by
+  the detuning alone (scaled from the split's -38.89 at 0.255 % and -36.78 at 0.327 %).
+- A risk the split shows: the injected cycles' shape is large at the ring (-48.0 / -43.3 dBc at
+  the ring at the search's codes, -51.7 / -37.5 at the held ones) and reaches the tap only if the
+  dividers follow a ring edge inside the injected cycles. Which ring edges they follow is set by
+  the dividers' state at the start; in these runs it kept them outside. With the other divider
+  phases this part would reach the tap at some 12 dB under its ring figure (the two divisions),
+  up to about -49 dBc at slow at the held codes: not measured, since the bench has no control of
+  the dividers' start.
