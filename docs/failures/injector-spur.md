@@ -88,7 +88,7 @@ band 7 fine 49 (tt, 3.2013 GHz in its 4.7 ns window), band 7 fine 104 (slow, 3.1
   injected shape -79.0 / under -200, relaxation -76.8 / -73.3, path -85.2 / -74.1). That is a
   demonstration, not a fix: those codes were picked from the whole loop's own reading, which no
   search of the logic makes. A fine step is 0.18 % (tt) and 0.25 % (slow) here, so even a
-  settled reading leaves up to half a step (0.09 / 0.13 %): about -47 / -44 dBc at the tap by
+  settled reading leaves up to half a step (0.09 / 0.13 %): about -48 / -45 dBc at the tap by
   the detuning alone (scaled from the split's -38.89 at 0.255 % and -36.78 at 0.327 %).
 - A risk the split shows: the injected cycles' shape is large at the ring (-48.0 / -43.3 dBc at
   the ring at the search's codes, -51.7 / -37.5 at the held ones) and reaches the tap only if the
