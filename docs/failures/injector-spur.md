@@ -87,7 +87,9 @@ band 7 fine 49 (tt, 3.2013 GHz in its 4.7 ns window), band 7 fine 104 (slow, 3.1
   is -52.79 dBc at tt and -50.25 dBc at slow (pattern -51.33 / -49.93; detuning -51.24 / -51.12,
   injected shape -79.0 / under -200, relaxation -76.8 / -73.3, path -85.2 / -74.1). That is a
   demonstration, not a fix: those codes were picked from the whole loop's own reading, which no
-  search of the logic makes. A fine step is 0.18 % (tt) and 0.25 % (slow) here, so even a
+  search of the logic makes. Both held-code runs locked (locked = 1); at tt the model
+  comparison was not made (the phase still moved 0.0306 UI a period before the step, 0.02
+  allowed), at slow it gave 3.09 %. A fine step is 0.18 % (tt) and 0.25 % (slow) here, so even a
   settled reading leaves up to half a step (0.09 / 0.13 %): about -48 / -45 dBc at the tap by
   the detuning alone (scaled from the split's -38.89 at 0.255 % and -36.78 at 0.327 %).
 - A risk the split shows: the injected cycles' shape is large at the ring (-48.0 / -43.3 dBc at
