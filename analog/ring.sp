@@ -271,7 +271,7 @@
 * that interpolation.)
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
-.param wu=4u lu=1u wd=3.4u ld=4u ws=0.3u ls=0.45u
+.param wu=4u lu=1u wc=4u lc=0.45u wd=3.4u ld=4u ws=0.3u ls=0.45u
 .param cb0=4.15u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.47u
 .param wb0=3.9u wb1=3.4u wb2=3.1u wb3=2.4u wb4=2.1u wb5=1.9u wb6=1.4u
 *
@@ -406,8 +406,10 @@ xq1m1 xn on tm1 vss npn13G2 Nx=1
 xq1m2 xp op tm1 vss npn13G2 Nx=1
 xq1l1 xn xp tl1 vss npn13G2 Nx=1
 xq1l2 xp xn tl1 vss npn13G2 Nx=1
-xm1t tm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm1l tl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm1t ctm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm1l ctl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm1tc tm1 vdl ctm1 vss sg13_hv_nmos w={wc} l={lc} m=50
+xm1lc tl1 vdl ctl1 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm1a0 tm1 f0p u10 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm1b0 tl1 f0n u10 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm1u0 u10 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
@@ -465,8 +467,10 @@ xq2m1 s2n xp tm2 vss npn13G2 Nx=1
 xq2m2 s2p xn tm2 vss npn13G2 Nx=1
 xq2l1 s2n s2p tl2 vss npn13G2 Nx=1
 xq2l2 s2p s2n tl2 vss npn13G2 Nx=1
-xm2t tm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm2l tl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm2t ctm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm2l ctl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm2tc tm2 vdl ctm2 vss sg13_hv_nmos w={wc} l={lc} m=50
+xm2lc tl2 vdl ctl2 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm2a0 tm2 f0p u20 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm2b0 tl2 f0n u20 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm2u0 u20 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
@@ -524,8 +528,10 @@ xq3m1 s3n s2p tm3 vss npn13G2 Nx=1
 xq3m2 s3p s2n tm3 vss npn13G2 Nx=1
 xq3l1 s3n s3p tl3 vss npn13G2 Nx=1
 xq3l2 s3p s3n tl3 vss npn13G2 Nx=1
-xm3t tm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm3l tl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm3t ctm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm3l ctl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm3tc tm3 vdl ctm3 vss sg13_hv_nmos w={wc} l={lc} m=50
+xm3lc tl3 vdl ctl3 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm3a0 tm3 f0p u30 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm3b0 tl3 f0n u30 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm3u0 u30 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1
@@ -583,8 +589,10 @@ xq4m1 on s3p tm4 vss npn13G2 Nx=1
 xq4m2 op s3n tm4 vss npn13G2 Nx=1
 xq4l1 on op tl4 vss npn13G2 Nx=1
 xq4l2 op on tl4 vss npn13G2 Nx=1
-xm4t tm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm4l tl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm4t ctm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
+xm4l ctl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm4tc tm4 vdl ctm4 vss sg13_hv_nmos w={wc} l={lc} m=50
+xm4lc tl4 vdl ctl4 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm4a0 tm4 f0p u40 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm4b0 tl4 f0n u40 vss sg13_hv_nmos w={ws} l={ls} m=1
 xm4u0 u40 gd vss vss sg13_hv_nmos w={wd} l={ld} m=1

@@ -564,10 +564,16 @@ def draw_dac(d):
             if k % 2 == 0:
                 strips.append(('vss', 'down'))
             else:
-                strips.append(('tl' if (r, k) in tl_strips else 'tm', 'up'))
-        tr = {'vss': ('M1', y - 1.3), 'tm': ('M2', y + WU + 0.55), 'tl': ('M2', y + WU + 0.97)}
+                strips.append(('ctl' if (r, k) in tl_strips else 'ctm', 'up'))
+        tr = {'vss': ('M1', y - 1.3), 'ctm': ('M2', y + WU + 0.55), 'ctl': ('M2', y + WU + 0.97)}
         rows.append(('tail', y, WU, LU, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
         y += 7.2
+    # -- the cascodes over the tails (gate vdl), one row: the main one's 50 fingers from X_ROW
+    # (strips ctm tm ctm ..., ctm down to its track under the row, tm up to the tm strap), the
+    # latch one's 4 east of it (ctl tl ctl tl ctl); drawn by draw_cascodes
+    y = y - 7.2 + Y_CASC
+    CASC.append(y)
+    y += 8.2 - 0.6          # the first steering row 8.2 um above (the formula below adds 0.6)
     # -- steering, bits 6 and 5
     y = y - 7.2 + 5.2 + 0.25 + 1.45 + 0.9
     for i, (j, ng) in enumerate(((6, 44), (6, 44), (6, 40), (5, 32), (5, 32))):
@@ -598,7 +604,7 @@ def draw_dac(d):
                 d.hline('M1', X_SPINE, xs[-1] + 0.08, yt, 0.6)
                 d.ptap(X_ROW, xs[-1], yt)
                 continue
-            xstrap = {'tm': X_TM, 'tl': X_TL}.get(net) or X_U[int(net[1])]
+            xstrap = {'tm': X_TM, 'tl': X_TL, 'ctm': X_CTM, 'ctl': X_CTL}.get(net) or X_U[int(net[1])]
             d.hline('M2', min(xstrap, xs[0]) - 0.2, max(xstrap, xs[-1]) + 0.2, yt, 0.2)
             d.stack(xstrap, yt, 2, 4, skip=(2,))
             if net[0] == 'u':
@@ -617,10 +623,61 @@ def draw_dac(d):
             d.stack(X_U[j], y0 + wf / 2, 2, 4, skip=(2,))
             uy.setdefault(j, []).append(y0 + wf / 2)
     ytop = top + 2.05
+    draw_cascodes(d, CASC[-1], rows[0][1] + WU + 0.55)
     # each u strap runs only between its own lowest and highest rows
     for j, ys in uy.items():
         d.vline('M4', X_U[j], min(ys) - 0.19, max(ys) + 0.19, 0.3)
     return ytop
+
+
+# the cascodes (analog/ring.sp: w={wc} l={lc}, m=50 main and m=4 latch a stage)
+WC, LC, M_CMAIN, M_CLATCH = 4.0, 0.45, 50, 4
+Y_CASC = 7.8               # the cascode row's y above the last tail row's
+X_CTM, X_CTL = 52.6, 53.6  # Metal4 straps of the tails' drains (ctm 0.8 um wide, ctl 0.4 um)
+X_CL = 49.7                # the latch cascode's x
+CASC = []                  # the cascode row's y (draw_dac)
+
+
+def fat_stack(d, x, y, lo, hi, w=0.8):
+    """2 x 2 vias a level from metal lo to hi at (x, y) on pads w wide (0.6 mA: four vias of
+    0.19 um at 1 mA per um)"""
+    for k in range(lo, hi):
+        for dx in (-0.205, 0.205):
+            for dy in (-0.205, 0.205):
+                d.via(k, x + dx, y + dy)
+    for k in range(lo, hi + 1):
+        d.box(MET[k - 1], x - w / 2, y - 0.41, x + w / 2, y + 0.41)
+
+
+def draw_cascodes(d, y, yctm0):
+    """the cascode row at y: the main cascode (M_CMAIN fingers from X_ROW: strips ctm tm ctm ...,
+    ctm down to a 0.8 um Metal2 track under the row, tm up to a 0.8 um track above it, each with
+    2 x 2 vias a level at its strap: they carry the main tail's 0.60 mA) and the latch cascode
+    (M_CLATCH fingers at X_CL: ctl tl ctl tl ctl, 0.2 um tracks, 38 uA); both gates on a poly bar
+    under the row, contacted at each PCell's east end on the Metal3 line across the tile (vdl, to
+    the strip's vdl line). The straps of the tails' drains (ctm at X_CTM, 0.8 um of Metal4; ctl at
+    X_CTL) run from the first tail row's tracks (yctm0) to this row's."""
+    y_tm, y_tl = y + WC + 0.95, y + WC + 1.8       # tracks above the row (tm 0.8 um, tl 0.2 um)
+    y_ctm, y_ctl = y - 1.45, y - 2.3               # and under it, below the gate bar at y - 0.55
+    sx, xpc = mosrow(d, X_ROW, y, WC, LC, M_CMAIN,
+                     [('ctm', 'down') if k % 2 == 0 else ('tm', 'up') for k in range(M_CMAIN + 1)],
+                     ['down'] * M_CMAIN, {'ctm': ('M2', y_ctm), 'tm': ('M2', y_tm)}, {'down': y - 0.55})
+    d.hline('M2', sx[0] - 0.2, X_CTM + 0.4, y_ctm, 0.8)
+    d.hline('M2', X_TM - 0.4, sx[-2] + 0.2, y_tm, 0.8)
+    fat_stack(d, X_CTM, y_ctm, 2, 4)
+    fat_stack(d, X_TM, y_tm, 2, 4)
+    sxl, xpcl = mosrow(d, X_CL, y, WC, LC, M_CLATCH,
+                       [('ctl', 'down') if k % 2 == 0 else ('tl', 'up') for k in range(M_CLATCH + 1)],
+                       ['down'] * M_CLATCH, {'ctl': ('M2', y_ctl), 'tl': ('M2', y_tl)}, {'down': y - 0.55})
+    d.hline('M2', sxl[0] - 0.2, X_CTL + 0.2, y_ctl, 0.2)
+    d.hline('M2', X_TL - 0.2, sxl[-2] + 0.2, y_tl, 0.2)
+    d.stack(X_CTL, y_ctl, 2, 4, skip=(2,))
+    d.vline('M3', X_CTL, y - 2.3 - 0.53 - 0.19, y_ctl + 0.19, 0.38)   # onto the last tail row's pad
+    d.stack(X_TL, y_tl, 2, 4, skip=(2,))
+    d.hline('M3', 0.0, WT, y - 0.55, 0.3)
+    LINES.append(('vdl', 'M3', y - 0.55))
+    d.vline('M4', X_CTM, yctm0 - 0.6, y_ctm + 0.41, 0.8)
+    d.vline('M4', X_CTL, yctm0 + 0.42 - 0.6, y_ctl + 0.19, 0.4)
 
 
 SINK2_ROWS = 16
@@ -683,7 +740,7 @@ OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
 XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every XVP um to the left
 XVP = 2.0
 VNETS = ['ib', 'gd'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
-        ['bt%d' % i for i in range(7)]
+        ['bt%d' % i for i in range(7)] + ['vdl']
 XV = {n: XV0 - XVP * k for k, n in enumerate(VNETS)}
 Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
 Y_VDDR = -128.2            # drivers' vddh rail (Metal1 on n-taps)
@@ -765,7 +822,7 @@ def draw_top(ly, tile, ytop):
 
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
-    for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd')]):
+    for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd', 'vdl')]):
         ybus[n] = Y_BUS0 - YBP * m
     for n, x in XV.items():
         ys = [y for (nn, lay, y) in LINES if nn == n]
@@ -1104,8 +1161,8 @@ def bias2(d, xvd, ytop):
         d.stack(xs_[net], yt, 3, 4)
         d.hline('M1', xb_ - 0.2, x_vss, yb_, 0.6)
     # ---- ib and gd across the strip's lines to their own (Metal3, where no line runs)
-    for n in ('ib', 'gd'):
-        y = free_y(ya + 3.0 + (0 if n == 'ib' else 3.0), ytop - 2.0)
+    for n in ('ib', 'gd', 'vdl'):
+        y = free_y(ya + 3.0 + 3.0 * ('ib', 'gd', 'vdl').index(n), ytop - 2.0)
         d.hline('M3', xs_[n] - 0.2, XV[n] + 0.2, y, 0.3)
         d.stack(xs_[n], y, 3, 4)
         d.stack(XV[n], y, 3, 4)

@@ -109,15 +109,20 @@ def deck(args):
     holds = []
     for k, (node, volts) in enumerate(args.holds):
         holds.append(f"vhold{k} {node} 0 {volts:.6f}")
-    extra = [f"xring.c{t}1" for t in ("tm", "tl")] if getattr(args, "cascode", False) else []
+    extra = [f"xring.c{t}1" for t in ("tm", "tl")] if getattr(args, "cascode", False) or "ctm1" in ring_text else []
     saves = " ".join(f"v({n})" for n in ["op", "on"] + NODES + extra + [f"xring.{h}.t" for h in HBTS])
     body = (bl.RING_CIRCUIT + bl.code_sources(args.band, args.fine) + "\n"
             + ("* diagnostic holds (bench sources)\n" + "\n".join(holds) + "\n" if holds else "")
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + f"save {saves}\ntran {bl.RING_STEP:g} {args.stop_ns:g}n\nwrdata bias.txt {saves}\n"
             + "let ringd = v(op) - v(on)\nlinearize ringd\nwrdata ring.txt ringd\n.endc\n")
+    header_text = header.read_text()
+    if getattr(args, "temp", None) is not None:
+        header_text, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {args.temp:g}", header_text)
+        if count != 1:
+            raise em.MeasureError(f"{header}: no single .temp line to set")
     parts = [f"EMILC free-running ring settling, band {args.band} fine {args.fine}, {args.corner}",
-             header.read_text(), block_text(ROOT / "analog" / "bgr.sp"), block_text(ROOT / "analog" / "cmldiv2.sp"),
+             header_text, block_text(ROOT / "analog" / "bgr.sp"), block_text(ROOT / "analog" / "cmldiv2.sp"),
              "\n".join(line for line in ring_text.splitlines() if line.strip().lower() != ".end"),
              block_text(injector), block_text(ROOT / "analog" / "emilc_top.sp"), body, ".end", ""]
     return "\n".join(parts)
@@ -145,6 +150,54 @@ def operating_point(args, folder):
         values[n] = float(found[0])
         print(f"* held at its operating point: {n} = {values[n]:.6f} V")
     args.holds = [(n, values[n] if v is None else v) for n, v in args.holds]
+
+
+TAILS = [(f"xm{k}{s}", f"c{n}{k}", f"{n}{k}") for k in range(1, 5) for s, n in (("t", "tm"), ("l", "tl"))]
+
+
+def headroom(args, folder):
+    """The operating point of the tails and their cascodes (--op, on the schematic, analog/ring.sp,
+    whose instance names it reads: xmKt / xmKl the tails, xmKtc / xmKlc their cascodes): each
+    device's drain-source voltage, its saturation voltage (the PSP model's vdss) and the margin
+    between them; returns the least margin of the tails and of the cascodes."""
+    text = deck(args)
+    prints = []
+    for tail, mid, top in TAILS:
+        prints += [f"print v(xring.{mid}) v(xring.{top})",
+                   f"print @n.xring.{tail}.nsg13_hv_nmos[vdss] @n.xring.{tail}c.nsg13_hv_nmos[vdss]",
+                   f"print @n.xring.{tail}.nsg13_hv_nmos[ids] @n.xring.{tail}c.nsg13_hv_nmos[ids]"]
+    text = re.sub(r"(?s)\.control\n.*?\.endc\n", ".control\nop\nprint v(xring.vdl) v(ib0)\n" + "\n".join(prints)
+                  + "\n.endc\n", text)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "benches" / "dev" / "spiceinit", folder / ".spiceinit")
+    os.environ.update(PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
+    log = bl.run_ngspice(folder, text, priority="normal")
+    return headroom_table(log)
+
+
+def headroom_table(log):
+    """The table of headroom() from an op run's log (print lines `name = value`)."""
+    def value(name):
+        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise em.MeasureError(f"no single value of {name} in the op run's log")
+        return float(found[0])
+    print(f"* vdl {value('v(xring.vdl)'):.4f} V, ib {value('v(ib0)'):.4f} V")
+    print("* device   Id_uA   Vds_V  Vdsat_V margin_V | cascode Id_uA   Vds_V  Vdsat_V margin_V")
+    least = {"tail": None, "cascode": None}
+    for tail, mid, top in TAILS:
+        vm, vt = value(f"v(xring.{mid})"), value(f"v(xring.{top})")
+        rows = []
+        for name, vds, kind in ((tail, vm, "tail"), (tail + "c", vt - vm, "cascode")):
+            sat = value(f"@n.xring.{name}.nsg13_hv_nmos[vdss]")
+            ids = value(f"@n.xring.{name}.nsg13_hv_nmos[ids]")
+            margin = vds - sat
+            least[kind] = margin if least[kind] is None else min(least[kind], margin)
+            rows.append(f"{name:7s} {ids * 1e6:7.2f} {vds:7.4f} {sat:7.4f} {margin:7.4f}")
+        print("* " + " | ".join(rows))
+    print(f"tail_margin_min_v = {least['tail']:.4f}")
+    print(f"cascode_margin_min_v = {least['cascode']:.4f}")
+    return least
 
 
 def report(folder, window):
@@ -186,8 +239,14 @@ def main():
     parser.add_argument("--ring")
     parser.add_argument("--cascode", action="store_true", help="the scratch variant with cascoded tails")
     parser.add_argument("--report-only", action="store_true", help="read an earlier run's files")
+    parser.add_argument("--op", action="store_true", help="the tails' and cascodes' headroom at the operating point")
+    parser.add_argument("--temp", type=float, help="another temperature than the corner's (C)")
     args = parser.parse_args()
     folder = (ROOT / args.out).resolve() if not os.path.isabs(args.out) else Path(args.out)
+    if args.op:
+        args.holds = []
+        headroom(args, folder)
+        return
     if not args.report_only:
         args.holds = []
         for item in args.hold:
