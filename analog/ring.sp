@@ -406,8 +406,8 @@ xq1m1 xn on tm1 vss npn13G2 Nx=1
 xq1m2 xp op tm1 vss npn13G2 Nx=1
 xq1l1 xn xp tl1 vss npn13G2 Nx=1
 xq1l2 xp xn tl1 vss npn13G2 Nx=1
-xm1t ctm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm1l ctl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm1t ctm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
+xm1l ctl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
 xm1tc tm1 vdl ctm1 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm1lc tl1 vdl ctl1 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm1a0 tm1 f0p u10 vss sg13_hv_nmos w={ws} l={ls} m=1
@@ -467,8 +467,8 @@ xq2m1 s2n xp tm2 vss npn13G2 Nx=1
 xq2m2 s2p xn tm2 vss npn13G2 Nx=1
 xq2l1 s2n s2p tl2 vss npn13G2 Nx=1
 xq2l2 s2p s2n tl2 vss npn13G2 Nx=1
-xm2t ctm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm2l ctl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm2t ctm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
+xm2l ctl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
 xm2tc tm2 vdl ctm2 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm2lc tl2 vdl ctl2 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm2a0 tm2 f0p u20 vss sg13_hv_nmos w={ws} l={ls} m=1
@@ -528,8 +528,8 @@ xq3m1 s3n s2p tm3 vss npn13G2 Nx=1
 xq3m2 s3p s2n tm3 vss npn13G2 Nx=1
 xq3l1 s3n s3p tl3 vss npn13G2 Nx=1
 xq3l2 s3p s3n tl3 vss npn13G2 Nx=1
-xm3t ctm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm3l ctl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm3t ctm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
+xm3l ctl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
 xm3tc tm3 vdl ctm3 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm3lc tl3 vdl ctl3 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm3a0 tm3 f0p u30 vss sg13_hv_nmos w={ws} l={ls} m=1
@@ -589,8 +589,8 @@ xq4m1 on s3p tm4 vss npn13G2 Nx=1
 xq4m2 op s3n tm4 vss npn13G2 Nx=1
 xq4l1 on op tl4 vss npn13G2 Nx=1
 xq4l2 op on tl4 vss npn13G2 Nx=1
-xm4t ctm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=112
-xm4l ctl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=7
+xm4t ctm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
+xm4l ctl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
 xm4tc tm4 vdl ctm4 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm4lc tl4 vdl ctl4 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm4a0 tm4 f0p u40 vss sg13_hv_nmos w={ws} l={ls} m=1

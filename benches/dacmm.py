@@ -192,7 +192,8 @@ def instance(line):
 
 def _check_dac(kept):
     """Each stage's tails and DAC complete among the kept devices: tmk and tlk each fed by a mirror
-    on ib, and for every bit j a steering pair (tmk / tlk) of m = 2^j on one node that a sink of
+    on ib, directly (drain on the tail node, gate ib) or through a cascode (a device with its drain
+    on the tail node whose source is the drain of a mirror on ib), and for every bit j a steering pair (tmk / tlk) of m = 2^j on one node that a sink of
     m = 2^j on gd pulls down. Anything missing raises."""
     def mult(line):
         found = re.search(r"(?i)\bm\s*=\s*(\d+)", line)
@@ -200,8 +201,12 @@ def _check_dac(kept):
     devices = [(instance(line), line) for line in kept]
     for k in range(1, STAGES + 1):
         tm, tl = f"tm{k}", f"tl{k}"
+        mirrors = {nodes[0] for (_, nodes, _), _ in devices if nodes[1] == "ib"}
         for tail in (tm, tl):
-            if not any(nodes[0] == tail and nodes[1] == "ib" for (_, nodes, _), _ in devices):
+            direct = tail in mirrors
+            cascoded = any(nodes[0] == tail and nodes[2] in mirrors - set(SUPPLIES) - {"ib"}
+                           for (_, nodes, _), _ in devices)
+            if not (direct or cascoded):
                 raise BenchError(f"no tail mirror on ib drives {tail}")
         for j in range(FINE_BITS):
             want = 1 << j

@@ -145,7 +145,8 @@ WS, LS = 0.3, 0.45         # steering switch per unit
 CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
 WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
 LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
-M_MAIN, M_LATCH = 112, 7   # tail units of the main and latch tails
+M_MAIN, M_LATCH = 126, 8   # tail units of the main and latch tails
+TAIL_ROWS = (27, 27, 27, 27, 26)   # their fingers a row
 RL_W, RL_L = 2.0, 3.7      # loads rppd
 RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
 NSEG = 4
@@ -557,8 +558,8 @@ def draw_dac(d):
     rows = []
     # -- tails: 119 fingers in rows of 30, 30, 30, 29; tl takes three double strips and the last
     # single one (7 units), spread over the rows so that both tails see the same gradient
-    tl_strips = {(0, 15), (1, 15), (2, 15), (3, 29)}
-    for r, ng in enumerate((30, 30, 30, 29)):
+    tl_strips = {(0, 13), (1, 13), (3, 13), (4, 13)}
+    for r, ng in enumerate(TAIL_ROWS):
         strips = []
         for k in range(ng + 1):
             if k % 2 == 0:
@@ -1160,9 +1161,10 @@ def bias2(d, xvd, ytop):
         d.hline('M3', xt - 0.2, xs_[net] + 0.2, yt, 0.3)
         d.stack(xs_[net], yt, 3, 4)
         d.hline('M1', xb_ - 0.2, x_vss, yb_, 0.6)
-    # ---- ib and gd across the strip's lines to their own (Metal3, where no line runs)
+    # ---- ib, gd and vdl across the strip's lines to their own (Metal3, where no line runs)
     for n in ('ib', 'gd', 'vdl'):
-        y = free_y(ya + 3.0 + 3.0 * ('ib', 'gd', 'vdl').index(n), ytop - 2.0)
+        # (vdl's at ya + 15, clear of the bias block's Metal3 between its spine and its line)
+        y = free_y(ya + 3.0 + {'ib': 0.0, 'gd': 3.0, 'vdl': 12.0}[n], ytop - 2.0)
         d.hline('M3', xs_[n] - 0.2, XV[n] + 0.2, y, 0.3)
         d.stack(xs_[n], y, 3, 4)
         d.stack(XV[n], y, 3, 4)

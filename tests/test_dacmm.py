@@ -298,6 +298,30 @@ def test_missing_tail_mirror_fails():
         bench.dac_subckt("\n".join(line for line in RING.splitlines() if not line.startswith("xm3l ")))
 
 
+def cascoded_ring(text, gate="ib"):
+    """RING with every tail cascoded as analog/ring.sp draws it: the mirror's drain on ctmK / ctlK,
+    a cascode (gate vdl) from there to the tail node"""
+    for k in range(1, 5):
+        for name, node, m in ((f"xm{k}t", f"tm{k}", 50), (f"xm{k}l", f"tl{k}", 4)):
+            old = f"{name} {node} ib vss vss"
+            assert old in text
+            text = text.replace(old, f"{name} c{node} {gate} vss vss").replace(
+                ".ends ring", f"{name}c {node} vdl c{node} vss sg13_hv_nmos w=4u l=0.45u m={m}\n.ends ring")
+    return text
+
+
+def test_cascoded_tails_are_kept_with_their_mirrors():
+    text, kept, dropped = bench.dac_subckt(cascoded_ring(RING))
+    for name in ("xm1t", "xm1tc", "xm4l", "xm4lc"):
+        assert name in kept
+    assert len(kept) == 181 and len(dropped) == 161
+
+
+def test_cascode_on_no_mirror_fails():
+    with pytest.raises(bench.BenchError, match="tail mirror"):
+        bench.dac_subckt(cascoded_ring(RING).replace("xm2l ctl2 ib vss vss", "xm2l ctl2 gd vss vss"))
+
+
 def test_sink_of_the_wrong_size_fails():
     with pytest.raises(bench.BenchError, match="unit sink"):
         bench.dac_subckt(RING.replace("xm1u6 u16 gd vss vss sg13_hv_nmos w={wd} l={ld} m=64",

@@ -57,3 +57,29 @@ def test_heat_held_fails_on_a_missing_thermal_node(tmp_path):
         rs.heat_held(CASE, tmp_path)
     with pytest.raises(rs.em.MeasureError):
         rs.heat_held(CASE, tmp_path / "absent")
+
+
+def op_log(drop=None):
+    """an op run's print lines: ctm 0.40 / tm 1.50 V, ctl 0.35 / tl 1.45 V in every stage, except
+    stage 3's latch tail, whose drain sits at 0.20 V (so its margin is the least)"""
+    lines = ["v(xring.vdl) = 1.2", "v(ib0) = 0.76"]
+    for tail, mid, top in rs.TAILS:
+        low = 0.20 if tail == "xm3l" else (0.40 if mid.startswith("ctm") else 0.35)
+        lines += [f"v(xring.{mid}) = {low}", f"v(xring.{top}) = {low + 1.1}",
+                  f"@n.xring.{tail}.nsg13_hv_nmos[vdss] = 0.15", f"@n.xring.{tail}c.nsg13_hv_nmos[vdss] = 0.30",
+                  f"@n.xring.{tail}.nsg13_hv_nmos[ids] = 6e-4", f"@n.xring.{tail}c.nsg13_hv_nmos[ids] = 6e-4"]
+    return "\n".join(line for line in lines if drop is None or not line.startswith(drop)) + "\n"
+
+
+def test_headroom_known_answer_picks_the_least_of_each_kind():
+    least = rs.headroom_table(op_log())
+    assert least["tail"] == pytest.approx(0.05)             # stage 3's latch tail, 0.20 - 0.15
+    assert least["cascode"] == pytest.approx(0.80)          # 1.1 - 0.30 in every stage
+    assert len(rs.TAILS) == 8
+
+
+def test_headroom_fails_on_a_missing_value():
+    with pytest.raises(rs.em.MeasureError):
+        rs.headroom_table(op_log(drop="@n.xring.xm2tc.nsg13_hv_nmos[vdss]"))
+    with pytest.raises(rs.em.MeasureError):
+        rs.headroom_table("garbled\n")

@@ -12,20 +12,27 @@ xring.gd) with a plain voltage source, to see that node's share of the drift; NO
 its own voltage at the operating point without holds (an op run first, in the folder's op/); --heat-from RUN holds every ring HBT's temperature rise at its mean over RUN's last 20 ns
 (selft=0, dtemp = that rise; RUN a folder of this script with the thermal nodes saved); --ring
 NETLIST runs another netlist of the ring; --cascode runs the scratch variant with cascoded tails
-(cascoded(): a proposal measured here, not the drawn ring).
+(cascoded(): the proposal as first measured, on an extraction of the ring from before its tails
+were cascoded, given by --ring; the ring of analog/ring.sp and its drawing now hold cascodes).
+--op prints the tails' and cascodes' headroom at the operating point instead (headroom(); with
+--ring analog/ring.sp, whose instance names it reads), --temp sets another temperature than the
+corner's.
 
 Usage: python3 benches/dev/ring_settle.py --out build/settle/NAME [--corner tt] [--band 6]
            [--fine 66] [--stop-ns 120] [--window-ns 5] [--hold NODE=V ...] [--heat-from RUN]
-           [--ring NETLIST] [--cascode]
+           [--ring NETLIST] [--cascode] [--op] [--temp C]
 The run folder holds deck.sp, run.log, ring.txt (op - on) and bias.txt (the saved nodes).
-One ngspice run, in a slot of the shared pool (benchlib.run_ngspice).
+One ngspice run, in a slot of the shared pool taken as scripts/devsim takes it (dev_slot).
 """
 
 import argparse
+import contextlib
+import fcntl
 import os
 import re
 import shutil
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -37,7 +44,39 @@ import emilc_meas as em  # noqa: E402
 HBTS = [f"xq{k}{pair}{i}" for k in range(1, 5) for pair in "ml" for i in (1, 2)]
 NODES = ["ib0", "vbg", "ib2", "ib4", "xring.gd", "xring.vdl", "xring.vgr", "xring.nr", "xring.pd",
          "xring.tm1", "xring.tl1", "xring.tm3", "xring.u10", "xring.u14", "xring.u16"]
-READ_WINDOWS = [(1.2e-9, 4.7e-9), (10e-9, 20e-9), (40e-9, 50e-9), (60e-9, 100e-9)]
+READ_WINDOWS = [(1.2e-9, 4.7e-9), (10e-9, 20e-9), (40e-9, 50e-9), (40e-9, 60e-9), (60e-9, 100e-9)]
+
+
+@contextlib.contextmanager
+def dev_slot():
+    """One slot of the shared pool taken the way scripts/devsim takes it for a development run: the
+    first free slot file, looked for again every 0.5 s (no class queue: a development run waits for
+    a free slot, never for queued bench runs that can't use the free ones)."""
+    while True:
+        for index in range(bl.slots()):
+            handle = open(bl._slot_file(index), "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
+def run_dev(folder, text):
+    """bl.run_ngspice (its hang guard and failure checks) in a slot taken by dev_slot."""
+    saved = bl.ngspice_slot
+    bl.ngspice_slot = lambda priority="normal": dev_slot()
+    try:
+        return bl.run_ngspice(folder, text, priority="normal")
+    finally:
+        bl.ngspice_slot = saved
 
 
 def block_text(path):
@@ -141,7 +180,7 @@ def operating_point(args, folder):
     op_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "benches" / "dev" / "spiceinit", op_dir / ".spiceinit")
     os.environ.update(PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(op_dir))
-    log = bl.run_ngspice(op_dir, text, priority="normal")
+    log = run_dev(op_dir, text)
     values = {}
     for n in nodes:
         found = re.findall(rf"(?im)^\s*v\({re.escape(n)}\)\s*=\s*(\S+)", log)
@@ -171,7 +210,7 @@ def headroom(args, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / "benches" / "dev" / "spiceinit", folder / ".spiceinit")
     os.environ.update(PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    log = bl.run_ngspice(folder, text, priority="normal")
+    log = run_dev(folder, text)
     return headroom_table(log)
 
 
@@ -258,7 +297,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / "benches" / "dev" / "spiceinit", folder / ".spiceinit")
         os.environ.update(PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-        bl.run_ngspice(folder, text, priority="normal")
+        run_dev(folder, text)
     report(folder, args.window_ns * 1e-9)
 
 
