@@ -15,7 +15,10 @@
 *   qkl1/qkl2  npn13G2 Nx=1 cross-coupled latch pair on the same loads, emitters on tlk. Its
 *              positive feedback slows the stage: the share of the stage current that flows in
 *              the latch sets the delay, and the fine DAC moves current between the two tails.
-*   mkt        hv NMOS main tail, 112 units (0.60 mA at tt); mkl latch tail, 7 units (38 uA).
+*   mkt        hv NMOS main tail, 126 units (0.60 mA at tt); mkl latch tail, 8 units (38 uA);
+*              each under an hv NMOS cascode, gate on vdl: mktc (drain tmk, source ctmk, the
+*              tail's drain) and mklc (tlk over ctlk). The DAC's steering drains stay on tmk
+*              and tlk.
 *   fine DAC   bit j: 2^j unit sinks mkuj (hv NMOS, gates on the DAC's own reference gd) into
 *              the common node ukj of an hv NMOS steering pair, mkaj (gate fjp) to the main tail
 *              tmk and mkbj (gate fjn) to the latch tail tlk. fjp and fjn are complementary
@@ -31,7 +34,7 @@
 *              band 0 all seven).
 * Shared by the four stages: the reference mref; the DAC's bias and its rail (mcp, a copy of three
 * tail units, 16.3 uA at tt, into the hv PMOS mirror pd / po1 / po2: po1 feeds the DAC reference
-* diode mdr, ten units of the sinks' own geometry; po2 feeds the replica mrp on rppd rpr, whose
+* diode mdr, eleven units of the sinks' own geometry; po2 feeds the replica mrp on rppd rpr, whose
 * gate vgr is the gate of the follower mfl, biased by mbl: vdl = the replica's I*R, about 1.2 V,
 * a bandgap voltage over an rppd ratio, since ib is one); the fine-bit drivers, lv CMOS on vdl
 * with no level shifter (fj -> aj = not fj -> fjp; aj -> bj -> fjn = not fj), whose inverters
@@ -60,13 +63,42 @@
 *   becomes nearly the same share of the frequency in every band (a scratch run with the same
 *   currents: Nx=2 gave fine ranges of 40 % at band 7 and 50 % at band 0, Nx=1 49 % and 53 %),
 *   which lets the band steps be equal.
-* - Tail unit: hv NMOS w=4u l=1u, 5.4 uA at tt (a mirror of mref, 10 units: 50 uA), hv because the
-*   tails sit at 1.4 to 1.6 V.
+* - Tail unit: hv NMOS w=4u l=1u, 4.7 uA at tt (a mirror of mref, 10 units: 50 uA, at a drain of
+*   0.39 V against mref's 0.76 V), hv as every device on ib. 126 and 8 units (112 and 7 before
+*   the cascodes): with its drain at 0.39 V in place of 1.45 V a unit carries 11 % less (112
+*   units: 532.1 uA at tt, 476.9 at slow, 600.6 at fast, against 600.1, 532.6, 678.9 uncascoded;
+*   op, `python3 benches/dev/ring_settle.py --op --ring analog/ring.sp --corner C`, and the
+*   same circuit on the uncascoded ring of d164dca, 2026-12-21), and the units are counted up so
+*   that both tails keep their currents, the band plan and the DAC's share: 597.7 and 38.06 uA
+*   at tt, 535.5 and 34.13 at slow (0.60 mA and 37.7 uA uncascoded at tt).
+* - Cascodes (the start's bias kick, docs/failures/ring-start-bias-kick.md): hv NMOS w=4u
+*   l=0.45u, m=50 on the main tail and m=4 on the latch tail (0.60 mA on 200 um, 38 uA on 16 um:
+*   3.0 and 2.4 uA/um), gate on vdl. Why: when the pairs start to switch, the tail node's mean
+*   rises by some 0.13 V; through the gate-drain capacitance of 476 tail units it kicked ib by
+*   +9 mV, which the fine DAC's reference gd carried on for some 180 ns, so the free ring's
+*   frequency moved by up to 0.17 % over 400 ns. The cascode holds the tails' drains at
+*   vdl - Vgs, so the step no longer reaches ib (the scratch variant: +1.8 mV). Why vdl: a
+*   stiff 1.2 V node already there (108 pF, a bandgap voltage over an rppd ratio); the step now
+*   reaches vdl through the cascodes' own gate-drain capacitance (about 0.2 pF a stage), on its
+*   108 pF. Why these widths: the tails' drains must stay above their saturation voltage at
+*   every corner and temperature, which sets the cascode's Vgs (a wider one has a lower Vgs but
+*   more capacitance on tmk, where the ring switches); l=0.45u, the hv minimum, for the least
+*   gate. The latch cascode at about the main one's current density (at w=2u, 19 uA/um, the
+*   latch tails' drains sat at 0.173 V at slow). Headroom at the operating point (op of
+*   ring_settle's circuit, band 6 fine 66, the PSP model's vdss; `--op --temp T`, 2026-12-21,
+*   schematic): Vds - Vdsat of the tails / of the cascodes, least over the eight:
+*     tt 27 C 0.222 / 0.906 V (main tail's drain 0.389 V, Vdsat 0.167 V); slow 0 C 0.149 /
+*     0.857, slow 105 C 0.141 / 0.871 (drain 0.334 V, Vdsat 0.193 V); fast 0 C 0.297 / 0.946,
+*     fast 105 C 0.264 / 0.989 V. The latch tails sit 15 to 19 mV higher than the main ones. The
+*     least, 0.14 V, is the slow corner hot: the cascodes have some 0.86 V to spare and the tails
+*     0.14 V, so a wider cascode (lower Vgs) is where more tail headroom would come from.
+*     Oscillating, the main tail's drain sits within 5 mV of its op (ctm1 0.393 / 0.338 /
+*     0.462 V at tt / slow / fast over the last 20 ns of the settling runs below, extracted).
 * - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.6 uA (one LSB), for matching: 100 copies with the
 *   kit's mismatch models (tt, DC) gave a current sigma of 1.72 % (the landed w=0.85u l=1u unit:
 *   7.97 %), so the step at the 63/64 carry has a sigma of about 0.10 LSB over the four stages
 *   (estimate, not a mismatch run of the ring). Its current is a copy of the tails' (mcp: three
-*   tail units, the tails' geometry, through a 1:1 hv PMOS mirror into ten units of its own
+*   tail units, the tails' geometry, through a 1:1 hv PMOS mirror into eleven units of its own
 *   geometry), so the DAC keeps its ratio to the tails over the MOS corners: with l=2u units
 *   mirrored from the l=1u reference the fine range was 40 % of the frequency at slow and 21 % at
 *   fast (docs/failures/ring-dac-unit-length.md). It needs its drain at 0.3 V or more (1.2 %
@@ -106,7 +138,7 @@
 *   before the others and the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast
 *   (63 -> 64).
 * - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
-*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=10 with 150 fF on gd; mrp and mfl hv NMOS
+*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=11 (10 before the cascodes: docs/failures/ring-start-bias-kick.md) with 150 fF on gd; mrp and mfl hv NMOS
 *   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
 *   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
 *   some 108 pF on vdl from one lv NMOS gate (w=10u l=2u m=450, 9000 um2; drain, source and body
@@ -121,7 +153,7 @@
 *   drain followed it down and back over some ns, and the free ring's phase moved 3.5 to 6.5 ps
 *   beyond its settled shift at 63 <-> 64 (1.6 ps and less with the lv gate; with an ideal rail
 *   0.2 to 1.5 ps; docs/failures/ring-fine-dac-local-domain.md).
-* - Latch floor (7 units at every code): with none, the ring ran in a fast spurious mode at
+* - Latch floor (8 units at every code, 7 before the cascodes): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
 *   (26.5, 23.1, 20.9, 16.5, 14.4, 13.0, 9.5 fF at 1.5 fF/um2 plus 40 aF/um of edge), each
@@ -136,7 +168,8 @@
 * - Decoder pull-ups: rppd w=0.5u l=380u, hv NMOS w=1u l=0.45u in the pull-down networks (at most
 *   three in series, on at vdd = 1.14 V at slow against 198 kohm). The decoder draws at most 7 x
 *   12.6 uA = 88 uA; the DAC's bias and rail about 65 uA (mcp 16.3, mbl 32.6, po outputs).
-* - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1).
+* - Junction areas: the kit's MOS subcircuit computes as/ad/ps/pd from w and ng (pre_layout=1),
+*   the cascodes' as every other device's (one finger a unit, m fingers).
 * - Wire loads: none here (the fine lines' estimates are above, in the drivers' item). The ring is
 *   drawn (layout/ring.py) and its wiring comes from the
 *   extraction of that layout (signoff/ring.toml, bench ringx); the estimates that stood for it,
@@ -272,7 +305,7 @@
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
 .param wu=4u lu=1u wc=4u lc=0.45u wd=3.4u ld=4u ws=0.3u ls=0.45u
-.param cb0=4.15u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.47u
+.param cb0=5.3u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.7u
 .param wb0=3.9u wb1=3.4u wb2=3.1u wb3=2.4u wb4=2.1u wb5=1.9u wb6=1.4u
 *
 * ---- bias: the 50 uA reference (10 tail units)
@@ -280,13 +313,13 @@ xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
 * ---- DAC bias and the local 1.2 V rail, from ib: a copy of the tails' reference (3 tail units,
 * 16.3 uA at tt) into an hv PMOS mirror; one output feeds the DAC's reference diode (the units' own
-* geometry, so every unit carries 1/10 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
+* geometry, so every unit carries 1/11 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
 * the replica diode mrp gives vgr = 1.2 V + Vgs, and the follower mfl (same current density as mrp,
 * its source biased by mbl) holds vdl at about I*R = 1.2 V, a bandgap voltage over an rppd ratio
 xmcp pd ib vss vss sg13_hv_nmos w={wu} l={lu} m=3
 xpd pd pd vddh vddh sg13_hv_pmos w=16u l=2u
 xpo1 gd pd vddh vddh sg13_hv_pmos w=16u l=2u
-xmdr gd gd vss vss sg13_hv_nmos w={wd} l={ld} m=10
+xmdr gd gd vss vss sg13_hv_nmos w={wd} l={ld} m=11
 xcgd gd vss cap_cmim w=10u l=10u
 xpo2 vgr pd vddh vddh sg13_hv_pmos w=16u l=2u
 xmrp vgr vgr nr vss sg13_hv_nmos w=10u l=0.45u m=6

@@ -8,7 +8,8 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
     strip: bias and |  tile 1 (stage 1)          |  tile 2 (stage 2, mirrored in x)
     1.2 V rail block|  DAC: steering 0..4 rows,  |  DAC rows
     (y > 68), band  |  16 sink rows, steering    |
-    decoder and its |  6/5 rows, 4 tail rows     |
+    decoder and its |  6/5 rows, cascode row,    |
+                    |  5 tail rows               |
     pull-ups, fine- |  band banks n (lower), p   |  band banks
     bit drivers     |  loads, l1 m1 | m2 l2 row -> lanes -> row       (y = 0 is the centre line)
     (y < -126),     |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
@@ -33,17 +34,28 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   (up to 0.24 mA) 0.3 to 0.4 um, each collector three Via1 and 2 x 2 vias a level (a main HBT's
   average 0.40 mA), each load head three via stacks (0.42 mA), vddh a 1.7 um Metal5 rail in
   each tile, vss a 3.3 um Metal1 spine at each tile's outer edge.
-- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them); 127 unit sinks
+- The tails: 134 fingers (5 rows of 27, 27, 27, 27, 26; the latch tail's 8 units as one double
+  strip in the middle of rows 0, 1, 3 and 4, symmetric about the middle row, so that both tails
+  see the same gradient), their drains on Metal2 tracks to two Metal4 straps at the tile's inner
+  side (ctm 0.8 um, ctl 0.4 um); above them one row of cascodes (gate vdl): the main tail's 50
+  fingers of w=4u l=0.45u from the rows' west end (strips ctm tm ctm ..., ctm down to a 0.8 um
+  Metal2 track under the row and tm up to a 0.8 um track above it, each with 2 x 2 vias a level
+  at its strap: they carry the main tail's 0.60 mA) and the latch tail's 4 east of them (0.2 um
+  tracks, 38 uA); their gate bar on a Metal3 line across the tile, which joins the strip's vdl
+  line (Metal4, the last of the strip's vertical lines, with a vss shield beside it like every
+  other; vdl reaches it on Metal3 from the bias block's vdl spine).
+- The DAC: 127 unit sinks
   (w=3.4u l=4u, gate gd) in 16 rows of 8 (the top one 7): a row is vss u6 vss ub vss ub vss u6 vss,
   bit 6 in every row's outer double strips, bits 3 to 5 in the inner ones of rows symmetric about
   the middle of rows 0..13 (rows {3, 10}, {1, 5, 8, 12} and the other eight), bit 2 in row 14
   and bits 1 and 0 in row 15, next to the steering rows of bits 0 to 4, so that their u straps
   stay short; the steering pairs (w=0.3u) in 10 rows centred on the array's middle: bits 6 and 5
-  (three rows and two) between the tails and the sinks, bits 4 to 0 above the sinks.
+  (three rows and two) between the cascodes and the sinks, bits 4 to 0 above the sinks.
   A bit's u node hangs on the tail it steers to (docs/failures/layout-ring-dac-step.md): the u
   straps (Metal4, 1.4 um apart) run over the array's middle, each only between its own rows, and
   a row's inner-bit track reaches only its two middle strips. A dummy finger of the row's size at
-  each end of every sink and tail row and of the reference row (gate and strips on vss).
+  each end of every sink and tail row and of the reference row (gate and strips on vss); none on
+  the cascode row (its devices are not matched to others).
 - The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
   j's four inverters k_j = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 times a unit, in proportion to each
   drawn line's whole load, side by side in a 14.5 um column, each in as many fingers as its
@@ -58,7 +70,7 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   poly bar under its row with a Metal1 strap over it, the west blocks' gate bars on one Metal3
   bar),
   and cgr (cap_cmim 25 um) and cgd (10 um) east of it; vdl down to the drivers on Metal5 west of
-  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, 2.0 um apart) join both
+  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, vdl, 2.0 um apart) join both
   halves' lines, with a vss Metal4 shield between every two of them over their whole height
   (both ends on Metal1 rails to the tile spine), and the drivers' Metal2 bus to them has its
   tracks 1.26 um apart with a vss track between every two: a fine line's load no longer depends
@@ -142,7 +154,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 WU, LU = 4.0, 1.0          # tail unit (and mref unit)
 WD, LD = 3.4, 4.0          # DAC unit sink (gate gd)
 WS, LS = 0.3, 0.45         # steering switch per unit
-CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
+CB = [5.3, 3.87, 3.68, 3.26, 3.04, 2.88, 2.7]   # band units cb0..cb6 (square cap_cmim sides)
 WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
 LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
 M_MAIN, M_LATCH = 126, 8   # tail units of the main and latch tails
@@ -1085,9 +1097,9 @@ def bias2(d, xvd, ytop):
     # ---- row A: mdr (gd), mcp (pd), mbl (vdl); sources on the vss rail
     ya = y_lo + 2.0
     vss_rail(ya - 1.3, XD0, xb0 + 80.0)
-    rows = [('mdr', xb0, WD, LD, 10, ['vss', 'gd'], 'gd', 0.55),
-            ('mcp', xb0 + 47.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
-            ('mbl', xb0 + 54.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
+    rows = [('mdr', xb0, WD, LD, 11, ['vss', 'gd'], 'gd', 0.55),
+            ('mcp', xb0 + 51.5, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
+            ('mbl', xb0 + 58.5, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
     for name, x0, wf, l, ng, (sn, dn), gn, dy in rows:
         strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
         tr = {sn: ('M1', ya - 1.3), dn: ('M2', ya + wf + dy)}

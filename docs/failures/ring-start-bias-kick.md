@@ -1,5 +1,8 @@
 # Ring: the free-running frequency drifts for hundreds of ns after the start (the start's charge kick on ib, carried on by the DAC reference gd)
 
+Fixed in analog/ring.sp and layout/ring.py (section "The fix, drawn" at the end): every tail
+cascoded, gate on vdl. The sections before it are of the uncascoded ring.
+
 Runs: `python3 benches/dev/ring_settle.py --out build/settle/NAME [options]`, 2026-12-21, the drawn
 ring and injector extracted (`make layout` of bf0e951), the bandgap and first divider schematic,
 the development corner headers (benches/dev/corner_tt, _slow, _fast.spice), injection off,
@@ -70,3 +73,50 @@ differ).
   is -0.10 % off at tt. A start from the oscillating steady state (an .ic of every node from one
   long run a band) was not tried. Until the tails are cascoded, no window of 100 ns or less read
   here is within 0.05 % of the settled ring at tt or slow.
+
+## The fix, drawn (analog/ring.sp, layout/ring.py; the extracted ring unless a figure says schematic)
+
+- Cascodes: hv NMOS w=4u l=0.45u, m=50 on each main tail (0.60 mA on 200 um) and m=4 on each
+  latch tail (38 uA on 16 um), gate on vdl, drain on tmk / tlk, source on the tail's drain
+  ctmk / ctlk. The DAC's steering drains stay on tmk and tlk. Drawn as one row over the tails
+  (the main cascode's 50 fingers and the latch one's 4), the tails' drains on two new Metal4
+  straps, vdl brought to the tiles as a new line of the strip (shielded like the others).
+- The tails counted up, 112 -> 126 units (main) and 7 -> 8 (latch): with their drains at
+  0.39 V in place of 1.45 V a unit carries 11 % less (op of the settling deck, schematic:
+  112 units gave 532.1 / 476.9 / 600.6 uA at tt / slow / fast against 600.1 / 532.6 / 678.9
+  uncascoded), which cut the main tail's current by 11 % where the band plan was set for 0.60
+  mA; with 126 units 597.7 uA at tt, 535.5 at slow (latch 38.06 / 34.13 uA).
+- Headroom at the operating point (`python3 benches/dev/ring_settle.py --op --ring
+  analog/ring.sp --corner C --temp T --out build/hr2/C_T`, schematic, band 6 fine 66, the PSP
+  model's vdss; Vds - Vdsat, least over the eight tails / the eight cascodes): tt 27 C 0.222 /
+  0.906 V; slow 0 C 0.149 / 0.857; slow 105 C 0.141 / 0.871; fast 0 C 0.297 / 0.946; fast 105 C
+  0.264 / 0.989 V. The main tails' drains 0.389 V at tt, 0.334 V at slow 105 C (Vdsat 0.193),
+  the latch tails' 15 to 19 mV higher. Oscillating, within 5 mV of the op (ctm1 over the last 20
+  ns of the runs below: 0.393 / 0.338 / 0.462 V).
+- Settling (`python3 benches/dev/ring_settle.py --out build/settle/C --corner C --band B --fine F
+  --stop-ns S`, 2026-12-21, the extraction of `make layout` on b8a9963: cascodes, 126 + 8 tail
+  units, mdr m=10 and the band units of before; injection off, 5 ps step). Frequency (GHz) and
+  its offset from the run's last 20 ns:
+
+  | corner, code, run | 1.2-4.7 ns | 10-20 ns | 40-60 ns | 60-100 ns | last 20 ns |
+  |---|---|---|---|---|---|
+  | tt, band 6 fine 66, 120 ns | 3.59343 (+0.018 %) | 3.59289 (+0.003 %) | 3.59261 (-0.005 %) | 3.59269 (-0.002 %) | 3.59277 |
+  | fast, band 4 fine 82, 120 ns | 3.84510 (+0.014 %) | 3.84465 (+0.003 %) | 3.84443 (-0.003 %) | 3.84449 (-0.002 %) | 3.84455 |
+  | slow, band 7 fine 85, 300 ns | 3.41165 (-0.018 %) | 3.41102 (-0.036 %) | 3.41110 (-0.034 %) | 3.41129 (-0.028 %) | 3.41225 |
+
+  ib's kick: +0.3 mV at tt over 1.2 to 5 ns (0.75825 against 0.75794 V settled; +9 mV
+  uncascoded). Every window read here is within 0.05 % of the run's last 20 ns at every corner,
+  the 4.7 ns window of benchlib.FreeRing included (+0.018, -0.018, +0.014 %), so FreeRing's
+  window stays where it is (no CPU added). What is left: at tt and fast the HBTs' self-heating
+  (the main HBT 3.11 K above ambient over 1.2 to 5 ns, 2.39 K settled, tt) makes the first
+  nanoseconds read about 0.02 % fast; at slow a creep of +0.003 % every 30 ns is still there at
+  300 ns (gd 0.14 mV down from 50 to 300 ns, vdl and vgr with it): the slow corner's ring has
+  not settled within 0.001 % by 300 ns, and its 280 to 300 ns reading is the reference above,
+  not an extrapolated end (the uncascoded ring rose 0.13 % over the same span).
+- The ring with cascodes runs some 13 to 18 % faster than before at the same code (band 6 fine
+  66 at tt: 3.5928 GHz against 3.1117 extrapolated uncascoded): the tail node no longer carries
+  the tails' drains (tm1 150 fF before, extracted), so the tail current reaches the pairs with
+  less of it spent on that node at each switching. That moved the tune rows (bench tune on the
+  extraction of b8a9963, `signoff sim signoff/emilc.toml tune --corner C`, 2026-12-21):
+  TUNE_TABLE
+
