@@ -15,7 +15,7 @@
 *   qkl1/qkl2  npn13G2 Nx=1 cross-coupled latch pair on the same loads, emitters on tlk. Its
 *              positive feedback slows the stage: the share of the stage current that flows in
 *              the latch sets the delay, and the fine DAC moves current between the two tails.
-*   mkt        hv NMOS main tail, 126 units (0.60 mA at tt); mkl latch tail, 8 units (38 uA);
+*   mkt        hv NMOS main tail, 126 units (0.60 mA at tt); mkl latch tail, 10 units (48 uA);
 *              each under an hv NMOS cascode, gate on vdl: mktc (drain tmk, source ctmk, the
 *              tail's drain) and mklc (tlk over ctlk). The DAC's steering drains stay on tmk
 *              and tlk.
@@ -34,7 +34,7 @@
 *              band 0 all seven).
 * Shared by the four stages: the reference mref; the DAC's bias and its rail (mcp, a copy of three
 * tail units, 16.3 uA at tt, into the hv PMOS mirror pd / po1 / po2: po1 feeds the DAC reference
-* diode mdr, eleven units of the sinks' own geometry; po2 feeds the replica mrp on rppd rpr, whose
+* diode mdr, twelve units of the sinks' own geometry; po2 feeds the replica mrp on rppd rpr, whose
 * gate vgr is the gate of the follower mfl, biased by mbl: vdl = the replica's I*R, about 1.2 V,
 * a bandgap voltage over an rppd ratio, since ib is one); the fine-bit drivers, lv CMOS on vdl
 * with no level shifter (fj -> aj = not fj -> fjp; aj -> bj -> fjn = not fj), whose inverters
@@ -64,16 +64,16 @@
 *   currents: Nx=2 gave fine ranges of 40 % at band 7 and 50 % at band 0, Nx=1 49 % and 53 %),
 *   which lets the band steps be equal.
 * - Tail unit: hv NMOS w=4u l=1u, 4.7 uA at tt (a mirror of mref, 10 units: 50 uA, at a drain of
-*   0.39 V against mref's 0.76 V), hv as every device on ib. 126 and 8 units (112 and 7 before
-*   the cascodes): with its drain at 0.39 V in place of 1.45 V a unit carries 11 % less (112
+*   0.39 V against mref's 0.76 V), hv as every device on ib. 126 and 10 units (112 and 7 before
+*   the cascodes; the latch's 10 for the band plan, see Latch floor): with its drain at 0.39 V in place of 1.45 V a unit carries 11 % less (112
 *   units: 532.1 uA at tt, 476.9 at slow, 600.6 at fast, against 600.1, 532.6, 678.9 uncascoded;
 *   op, `python3 benches/dev/ring_settle.py --op --ring analog/ring.sp --corner C`, and the
 *   same circuit on the uncascoded ring of d164dca, 2026-12-21), and the units are counted up so
-*   that both tails keep their currents, the band plan and the DAC's share: 597.7 and 38.06 uA
-*   at tt, 535.5 and 34.13 at slow (0.60 mA and 37.7 uA uncascoded at tt).
+*   that the main tail keeps its current: 597.7 uA at tt, 535.5 at slow (0.60 mA uncascoded at
+*   tt; the latch at 8 units 38.06 and 34.13 uA).
 * - Cascodes (the start's bias kick, docs/failures/ring-start-bias-kick.md): hv NMOS w=4u
-*   l=0.45u, m=50 on the main tail and m=4 on the latch tail (0.60 mA on 200 um, 38 uA on 16 um:
-*   3.0 and 2.4 uA/um), gate on vdl. Why: when the pairs start to switch, the tail node's mean
+*   l=0.45u, m=50 on the main tail and m=4 on the latch tail (0.60 mA on 200 um, 48 uA on 16 um:
+*   3.0 uA/um each), gate on vdl. Why: when the pairs start to switch, the tail node's mean
 *   rises by some 0.13 V; through the gate-drain capacitance of 476 tail units it kicked ib by
 *   +9 mV, which the fine DAC's reference gd carried on for some 180 ns, so the free ring's
 *   frequency moved by up to 0.17 % over 400 ns. The cascode holds the tails' drains at
@@ -93,12 +93,13 @@
 *     least, 0.14 V, is the slow corner hot: the cascodes have some 0.86 V to spare and the tails
 *     0.14 V, so a wider cascode (lower Vgs) is where more tail headroom would come from.
 *     Oscillating, the main tail's drain sits within 5 mV of its op (ctm1 0.393 / 0.338 /
-*     0.462 V at tt / slow / fast over the last 20 ns of the settling runs below, extracted).
+*     0.462 V at tt / slow / fast over the last 20 ns of the settling runs of the failure note
+*     above, extracted).
 * - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.6 uA (one LSB), for matching: 100 copies with the
 *   kit's mismatch models (tt, DC) gave a current sigma of 1.72 % (the landed w=0.85u l=1u unit:
 *   7.97 %), so the step at the 63/64 carry has a sigma of about 0.10 LSB over the four stages
 *   (estimate, not a mismatch run of the ring). Its current is a copy of the tails' (mcp: three
-*   tail units, the tails' geometry, through a 1:1 hv PMOS mirror into eleven units of its own
+*   tail units, the tails' geometry, through a 1:1 hv PMOS mirror into twelve units of its own
 *   geometry), so the DAC keeps its ratio to the tails over the MOS corners: with l=2u units
 *   mirrored from the l=1u reference the fine range was 40 % of the frequency at slow and 21 % at
 *   fast (docs/failures/ring-dac-unit-length.md). It needs its drain at 0.3 V or more (1.2 %
@@ -138,7 +139,8 @@
 *   before the others and the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast
 *   (63 -> 64).
 * - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
-*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=11 (10 before the cascodes: docs/failures/ring-start-bias-kick.md) with 150 fF on gd; mrp and mfl hv NMOS
+*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=12 (10 before the cascodes: one LSB 1/12 of po1's current, so that
+*   the cascoded ring's fine step stays under 0.3 %: docs/failures/ring-start-bias-kick.md) with 150 fF on gd; mrp and mfl hv NMOS
 *   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
 *   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
 *   some 108 pF on vdl from one lv NMOS gate (w=10u l=2u m=450, 9000 um2; drain, source and body
@@ -153,13 +155,20 @@
 *   drain followed it down and back over some ns, and the free ring's phase moved 3.5 to 6.5 ps
 *   beyond its settled shift at 63 <-> 64 (1.6 ps and less with the lv gate; with an ideal rail
 *   0.2 to 1.5 ps; docs/failures/ring-fine-dac-local-domain.md).
-* - Latch floor (8 units at every code, 7 before the cascodes): with none, the ring ran in a fast spurious mode at
+* - Latch floor (10 units at every code, 7 before the cascodes; 10 so that the cascoded ring's
+*   lowest code stays under 2.4 GHz at fast with the smaller DAC unit): with none, the ring ran in a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
-* - Band units: square cap_cmim of side cb0..cb6 = 4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47 um
-*   (26.5, 23.1, 20.9, 16.5, 14.4, 13.0, 9.5 fF at 1.5 fF/um2 plus 40 aF/um of edge), each
+* - Band units: square cap_cmim of side cb0..cb6 = 5.3, 3.87, 3.68, 3.26, 3.04, 2.88, 2.85 um
+*   (43.0, 23.1, 20.9, 16.5, 14.4, 13.0, 12.6 fF at 1.5 fF/um2 plus 40 aF/um of edge), each
 *   through an hv NMOS switch of width wb0..wb6 = 3.9 .. 1.4 um, l=0.45u (the width in proportion
-*   to the unit, so every switched branch has the same R*C: 438 ohm * 26.5 fF for the largest, a
-*   corner near 14 GHz; op of the switch alone at tt with its gate at 2.5 V). The first unit in
+*   to the unit, so every switched branch has the same R*C: 438 ohm * 26.5 fF for a 4.15 um unit,
+*   a corner near 14 GHz; op of the switch alone at tt with its gate at 2.5 V; unit 0 at 5.3 um
+*   keeps the 3.9 um switch, a corner near 8.5 GHz at band 0's 2.4 GHz and less: the bank's
+*   layout has no room for a wider switch under it). cb0 and cb6 were 4.15 and 2.47 um before
+*   the tails were cascoded: the cascoded ring ran 13 to 18 % faster, its lowest code at fast
+*   reached 2.425 GHz (over the 2.4 GHz of the range row) and its top band step (6 -> 7) fell
+*   to 4.93 / 5.13 / 4.96 % at slow / tt / fast (the row needs 5): cb0 lowers band 0 only, cb6
+*   widens the step into band 7 (docs/failures/ring-start-bias-kick.md). The first unit in
 *   below band 7 is the smallest and each further one is larger, so that every band step is
 *   about 10 to 11 % of the frequency at every band: a binary
 *   bank of equal units would step 27 % at the top (docs/failures/ring-band-step-top.md). No
@@ -305,7 +314,7 @@
 *
 .subckt ring vddh vss ib c0 c1 c2 f0 f1 f2 f3 f4 f5 f6 xp xn op on
 .param wu=4u lu=1u wc=4u lc=0.45u wd=3.4u ld=4u ws=0.3u ls=0.45u
-.param cb0=5.3u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.7u
+.param cb0=5.3u cb1=3.87u cb2=3.68u cb3=3.26u cb4=3.04u cb5=2.88u cb6=2.85u
 .param wb0=3.9u wb1=3.4u wb2=3.1u wb3=2.4u wb4=2.1u wb5=1.9u wb6=1.4u
 *
 * ---- bias: the 50 uA reference (10 tail units)
@@ -313,13 +322,13 @@ xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
 * ---- DAC bias and the local 1.2 V rail, from ib: a copy of the tails' reference (3 tail units,
 * 16.3 uA at tt) into an hv PMOS mirror; one output feeds the DAC's reference diode (the units' own
-* geometry, so every unit carries 1/11 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
+* geometry, so every unit carries 1/12 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
 * the replica diode mrp gives vgr = 1.2 V + Vgs, and the follower mfl (same current density as mrp,
 * its source biased by mbl) holds vdl at about I*R = 1.2 V, a bandgap voltage over an rppd ratio
 xmcp pd ib vss vss sg13_hv_nmos w={wu} l={lu} m=3
 xpd pd pd vddh vddh sg13_hv_pmos w=16u l=2u
 xpo1 gd pd vddh vddh sg13_hv_pmos w=16u l=2u
-xmdr gd gd vss vss sg13_hv_nmos w={wd} l={ld} m=11
+xmdr gd gd vss vss sg13_hv_nmos w={wd} l={ld} m=12
 xcgd gd vss cap_cmim w=10u l=10u
 xpo2 vgr pd vddh vddh sg13_hv_pmos w=16u l=2u
 xmrp vgr vgr nr vss sg13_hv_nmos w=10u l=0.45u m=6
@@ -440,7 +449,7 @@ xq1m2 xp op tm1 vss npn13G2 Nx=1
 xq1l1 xn xp tl1 vss npn13G2 Nx=1
 xq1l2 xp xn tl1 vss npn13G2 Nx=1
 xm1t ctm1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
-xm1l ctl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm1l ctl1 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 xm1tc tm1 vdl ctm1 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm1lc tl1 vdl ctl1 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm1a0 tm1 f0p u10 vss sg13_hv_nmos w={ws} l={ls} m=1
@@ -501,7 +510,7 @@ xq2m2 s2p xn tm2 vss npn13G2 Nx=1
 xq2l1 s2n s2p tl2 vss npn13G2 Nx=1
 xq2l2 s2p s2n tl2 vss npn13G2 Nx=1
 xm2t ctm2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
-xm2l ctl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm2l ctl2 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 xm2tc tm2 vdl ctm2 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm2lc tl2 vdl ctl2 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm2a0 tm2 f0p u20 vss sg13_hv_nmos w={ws} l={ls} m=1
@@ -562,7 +571,7 @@ xq3m2 s3p s2n tm3 vss npn13G2 Nx=1
 xq3l1 s3n s3p tl3 vss npn13G2 Nx=1
 xq3l2 s3p s3n tl3 vss npn13G2 Nx=1
 xm3t ctm3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
-xm3l ctl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm3l ctl3 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 xm3tc tm3 vdl ctm3 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm3lc tl3 vdl ctl3 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm3a0 tm3 f0p u30 vss sg13_hv_nmos w={ws} l={ls} m=1
@@ -623,7 +632,7 @@ xq4m2 op s3n tm4 vss npn13G2 Nx=1
 xq4l1 on op tl4 vss npn13G2 Nx=1
 xq4l2 op on tl4 vss npn13G2 Nx=1
 xm4t ctm4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=126
-xm4l ctl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=8
+xm4l ctl4 ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 xm4tc tm4 vdl ctm4 vss sg13_hv_nmos w={wc} l={lc} m=50
 xm4lc tl4 vdl ctl4 vss sg13_hv_nmos w={wc} l={lc} m=4
 xm4a0 tm4 f0p u40 vss sg13_hv_nmos w={ws} l={ls} m=1

@@ -34,9 +34,8 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   (up to 0.24 mA) 0.3 to 0.4 um, each collector three Via1 and 2 x 2 vias a level (a main HBT's
   average 0.40 mA), each load head three via stacks (0.42 mA), vddh a 1.7 um Metal5 rail in
   each tile, vss a 3.3 um Metal1 spine at each tile's outer edge.
-- The tails: 134 fingers (5 rows of 27, 27, 27, 27, 26; the latch tail's 8 units as one double
-  strip in the middle of rows 0, 1, 3 and 4, symmetric about the middle row, so that both tails
-  see the same gradient), their drains on Metal2 tracks to two Metal4 straps at the tile's inner
+- The tails: 136 fingers (5 rows of 27, 27, 27, 27, 28; the latch tail's 10 units as one double
+  strip in the middle of every row, so that both tails see the same gradient), their drains on Metal2 tracks to two Metal4 straps at the tile's inner
   side (ctm 0.8 um, ctl 0.4 um); above them one row of cascodes (gate vdl): the main tail's 50
   fingers of w=4u l=0.45u from the rows' west end (strips ctm tm ctm ..., ctm down to a 0.8 um
   Metal2 track under the row and tm up to a 0.8 um track above it, each with 2 x 2 vias a level
@@ -154,11 +153,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 WU, LU = 4.0, 1.0          # tail unit (and mref unit)
 WD, LD = 3.4, 4.0          # DAC unit sink (gate gd)
 WS, LS = 0.3, 0.45         # steering switch per unit
-CB = [5.3, 3.87, 3.68, 3.26, 3.04, 2.88, 2.7]   # band units cb0..cb6 (square cap_cmim sides)
+CB = [5.3, 3.87, 3.68, 3.26, 3.04, 2.88, 2.85]   # band units cb0..cb6 (square cap_cmim sides)
 WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
 LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
-M_MAIN, M_LATCH = 126, 8   # tail units of the main and latch tails
-TAIL_ROWS = (27, 27, 27, 27, 26)   # their fingers a row
+M_MAIN, M_LATCH = 126, 10  # tail units of the main and latch tails
+TAIL_ROWS = (27, 27, 27, 27, 28)   # their fingers a row
 RL_W, RL_L = 2.0, 3.7      # loads rppd
 RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
 NSEG = 4
@@ -568,9 +567,9 @@ def draw_dac(d):
     pl, pd = LU + 0.38, LD + 0.38
     y = 37.4
     rows = []
-    # -- tails: 119 fingers in rows of 30, 30, 30, 29; tl takes three double strips and the last
-    # single one (7 units), spread over the rows so that both tails see the same gradient
-    tl_strips = {(0, 13), (1, 13), (3, 13), (4, 13)}
+    # -- tails: 136 fingers in rows of 27, 27, 27, 27, 28; tl takes the middle double strip of
+    # every row (10 units), so that both tails see the same gradient
+    tl_strips = {(0, 13), (1, 13), (2, 13), (3, 13), (4, 13)}
     for r, ng in enumerate(TAIL_ROWS):
         strips = []
         for k in range(ng + 1):
@@ -1097,9 +1096,9 @@ def bias2(d, xvd, ytop):
     # ---- row A: mdr (gd), mcp (pd), mbl (vdl); sources on the vss rail
     ya = y_lo + 2.0
     vss_rail(ya - 1.3, XD0, xb0 + 80.0)
-    rows = [('mdr', xb0, WD, LD, 11, ['vss', 'gd'], 'gd', 0.55),
-            ('mcp', xb0 + 51.5, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
-            ('mbl', xb0 + 58.5, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
+    rows = [('mdr', xb0, WD, LD, 12, ['vss', 'gd'], 'gd', 0.55),
+            ('mcp', xb0 + 56.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
+            ('mbl', xb0 + 63.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
     for name, x0, wf, l, ng, (sn, dn), gn, dy in rows:
         strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
         tr = {sn: ('M1', ya - 1.3), dn: ('M2', ya + wf + dy)}
