@@ -86,16 +86,17 @@
 *   gate. The latch cascode at about the main one's current density (at w=2u, 19 uA/um, the
 *   latch tails' drains sat at 0.173 V at slow). Headroom at the operating point (op of
 *   ring_settle's circuit, band 6 fine 66, the PSP model's vdss; `--op --temp T`, 2026-12-21,
-*   schematic): Vds - Vdsat of the tails / of the cascodes, least over the eight:
-*     tt 27 C 0.222 / 0.906 V (main tail's drain 0.389 V, Vdsat 0.167 V); slow 0 C 0.149 /
-*     0.857, slow 105 C 0.141 / 0.871 (drain 0.334 V, Vdsat 0.193 V); fast 0 C 0.297 / 0.946,
-*     fast 105 C 0.264 / 0.989 V. The latch tails sit 15 to 19 mV higher than the main ones. The
-*     least, 0.14 V, is the slow corner hot: the cascodes have some 0.86 V to spare and the tails
-*     0.14 V, so a wider cascode (lower Vgs) is where more tail headroom would come from.
+*   schematic, 8eb280a): Vds - Vdsat of the tails / of the cascodes, least over the eight:
+*     tt 27 C 0.222 / 0.913 V (main tail's drain 0.389 V, Vdsat 0.167 V); slow 0 C 0.149 /
+*     0.864, slow 105 C 0.141 / 0.878 (drain 0.334 V, Vdsat 0.193 V); fast 0 C 0.297 / 0.953,
+*     fast 105 C 0.264 / 0.996 V. The latch tails (the same current density) sit 1.5 to 2 mV
+*     higher. The least, 0.14 V, is the slow corner hot: the cascodes have some 0.86 V to spare
+*     and the tails 0.14 V, so a wider cascode (lower Vgs) is where more tail headroom would come
+*     from.
 *     Oscillating, the main tail's drain sits within 5 mV of its op (ctm1 0.393 / 0.338 /
 *     0.462 V at tt / slow / fast over the last 20 ns of the settling runs of the failure note
 *     above, extracted).
-* - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.6 uA (one LSB), for matching: 100 copies with the
+* - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.35 uA (one LSB; 1.6 uA with mdr m=10), for matching: 100 copies with the
 *   kit's mismatch models (tt, DC) gave a current sigma of 1.72 % (the landed w=0.85u l=1u unit:
 *   7.97 %), so the step at the 63/64 carry has a sigma of about 0.10 LSB over the four stages
 *   (estimate, not a mismatch run of the ring). Its current is a copy of the tails' (mcp: three

@@ -77,22 +77,22 @@ differ).
 ## The fix, drawn (analog/ring.sp, layout/ring.py; the extracted ring unless a figure says schematic)
 
 - Cascodes: hv NMOS w=4u l=0.45u, m=50 on each main tail (0.60 mA on 200 um) and m=4 on each
-  latch tail (38 uA on 16 um), gate on vdl, drain on tmk / tlk, source on the tail's drain
+  latch tail (48 uA on 16 um), gate on vdl, drain on tmk / tlk, source on the tail's drain
   ctmk / ctlk. The DAC's steering drains stay on tmk and tlk. Drawn as one row over the tails
   (the main cascode's 50 fingers and the latch one's 4), the tails' drains on two new Metal4
   straps, vdl brought to the tiles as a new line of the strip (shielded like the others).
-- The tails counted up, 112 -> 126 units (main) and 7 -> 8 (latch): with their drains at
+- The tails counted up, 112 -> 126 units (main) and 7 -> 8 (latch; 10 in the band plan below): with their drains at
   0.39 V in place of 1.45 V a unit carries 11 % less (op of the settling deck, schematic:
   112 units gave 532.1 / 476.9 / 600.6 uA at tt / slow / fast against 600.1 / 532.6 / 678.9
   uncascoded), which cut the main tail's current by 11 % where the band plan was set for 0.60
   mA; with 126 units 597.7 uA at tt, 535.5 at slow (latch 38.06 / 34.13 uA).
 - Headroom at the operating point (`python3 benches/dev/ring_settle.py --op --ring
-  analog/ring.sp --corner C --temp T --out build/hr2/C_T`, schematic, band 6 fine 66, the PSP
-  model's vdss; Vds - Vdsat, least over the eight tails / the eight cascodes): tt 27 C 0.222 /
-  0.906 V; slow 0 C 0.149 / 0.857; slow 105 C 0.141 / 0.871; fast 0 C 0.297 / 0.946; fast 105 C
-  0.264 / 0.989 V. The main tails' drains 0.389 V at tt, 0.334 V at slow 105 C (Vdsat 0.193),
-  the latch tails' 15 to 19 mV higher. Oscillating, within 5 mV of the op (ctm1 over the last 20
-  ns of the runs below: 0.393 / 0.338 / 0.462 V).
+  analog/ring.sp --corner C --temp T --out build/hr3/C_T`, schematic of 8eb280a, band 6 fine 66,
+  the PSP model's vdss; Vds - Vdsat, least over the eight tails / the eight cascodes): tt 27 C
+  0.222 / 0.913 V; slow 0 C 0.149 / 0.864; slow 105 C 0.141 / 0.878; fast 0 C 0.297 / 0.953;
+  fast 105 C 0.264 / 0.996 V. The main tails' drains 0.389 V at tt, 0.334 V at slow 105 C
+  (Vdsat 0.193), the latch tails' (the same current density) 1.5 to 2 mV higher. Oscillating,
+  within 5 mV of the op (ctm1 over the last 20 ns of the runs below: 0.393 / 0.338 / 0.462 V).
 - Settling (`python3 benches/dev/ring_settle.py --out build/settle/C --corner C --band B --fine F
   --stop-ns S`, 2026-12-21, the extraction of `make layout` on b8a9963: cascodes, 126 + 8 tail
   units, mdr m=10 and the band units of before; injection off, 5 ps step). Frequency (GHz) and
@@ -118,5 +118,29 @@ differ).
   the tails' drains (tm1 150 fF before, extracted), so the tail current reaches the pairs with
   less of it spent on that node at each switching. That moved the tune rows (bench tune on the
   extraction of b8a9963, `signoff sim signoff/emilc.toml tune --corner C`, 2026-12-21):
-  TUNE_TABLE
+fmin / fmax GHz, least overlap %, least band step %, largest fine step % (the rows: fmin at
+  most 2.4, fmax at least 3.2, overlap at least 50, band step at least 5, fine step at most 0.3):
+
+  | ring | tt | slow | fast |
+  |---|---|---|---|
+  | uncascoded (README's tune on the drawn ring, 56e7a09 / bada07d) | 1.7488 / 3.8006 / 75.9 / 6.24 / 0.2533 | 1.4834 / 3.4012 / 77.6 / 6.45 / 0.2895 | 2.0533 / 4.2893 / 75.8 / 5.83 / 0.2402 |
+  | cascoded, the band plan of before (b8a9963) | 2.0292 / 4.3509 / 77.02 / 5.13 / 0.2902 | 1.6809 / 3.7976 / 75.12 / **4.93** / **0.3163** | **2.425** / 4.967 / 80.50 / **4.96** / 0.285 |
+  | mdr m=11, cb0 5.3u, cb6 2.7u (8b92b17) | 1.9549 / 4.3062 / 63.96 / 5.67 / 0.2744 | 1.617 / 3.7588 / 63.72 / 5.18 / **0.3005** | 2.354 / 4.9146 / 69.44 / 5.56 / 0.2674 |
+  | mdr m=12, latch floor 10 units, cb0 5.3u, cb6 2.85u (8eb280a) | 1.9582 / 4.2288 / 59.37 / 6.01 / 0.2478 | 1.6195 / 3.6922 / 59.07 / 5.27 / 0.2754 | 2.3598 / 4.8258 / 65.54 / 5.73 / 0.2407 |
+
+  The band steps at fine 0 (b8a9963, slow): 11.62 9.92 8.94 7.00 6.39 6.21 4.93 %: the top step
+  is the one that fell. The largest sampled fine step is 95 -> 96 of band 3 at every corner; the
+  mean step over band 0 at slow was 0.3019 % on b8a9963 (so unsampled steps there exceeded 0.3 %)
+  and is 0.2746 % on 8eb280a. Each change and why:
+  1. mdr m=10 -> 12: one LSB is 1/12 of po1's current in place of 1/10 (-17 %), for the fine
+     step at slow (0.3163 %); it shrinks the fine range, so the overlap falls (77 -> 59 % at slow).
+  2. cb0 4.15 -> 5.3 um (26.5 -> 43 fF): band 0's lowest code at fast ran at 2.425 GHz, over the
+     range row's 2.4; unit 0 is in at band 0 only. 5.8 um was tried: TM1.b (TopMetal1 notch,
+     1.64 um) against bank n's riser strip, since the bank's units then shift west by 0.5 um.
+  3. cb6 2.47 -> 2.85 um (9.5 -> 12.6 fF): the step into band 7 (4.93 % at slow).
+  4. Latch floor 7 (8 with the cascodes) -> 10 units: the smaller DAC unit left more of the
+     stage's current in the main pair at fine 0, and the lowest code ran faster (fast 2.354 GHz
+     with mdr m=11): two more units, one double strip in the middle tail row.
+  The tails' 126 units, the cascodes and the fine lines' drivers and shields are the same in
+  every row of the table.
 
