@@ -86,6 +86,12 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
 - Fill: none drawn (the kit's density rules are a chip-level matter; signoff runs them only on
   cells with density = true).
 
+Measured with the cascoded tails (8eb280a, 2026-12-21): `signoff run signoff/ring.toml --only
+drc,lvs` DRC clean, LVS matched; area 180950 um2 (ring.area_um2; 168010 before the cascodes: the
+cascode row and a fifth tail row in each tile, and vdl's line in the strip);
+RINGX_LINE
+The figures below are of the layouts before the cascodes.
+
 Measured (signoff 1.4, 2026-12-21, the layout of d2d2ca4 (vdl's decoupling the lv NMOS gate)
 against analog/ring.sp of 07700a9 (the same devices as the schematic of c2b4bf3, whose changes
 are comments); `signoff run signoff/ring.toml -j 1`: lock, DRC clean, LVS matched, extraction

@@ -143,4 +143,17 @@ fmin / fmax GHz, least overlap %, least band step %, largest fine step % (the ro
      with mdr m=11): two more units, one double strip in the middle tail row.
   The tails' 126 units, the cascodes and the fine lines' drivers and shields are the same in
   every row of the table.
+- The DAC's mismatch (`signoff sim signoff/emilc.toml dacmm --corner tt`, 8eb280a, 2026-12-21):
+  dac_match 0.2967 % (0.2794 % before, bada07d), 0 of 100 samples non-monotonic: met, with 1 %
+  to spare. The smaller unit (1.35 uA in place of 1.6) matches less well at the same area.
+- LOCKRANGE_LINE
+- RINGTOML_LINE
+- Not run on the cascoded ring: the kick bench (`make kick`), the model, loop, jitter and match
+  benches, `make tune` (every code; the CI's sampled codes only here), the fault benches of the
+  patched copies (only their DRC and LVS), and any run at 0 C or 105 C other than the headroom's
+  op. The settling runs above are of b8a9963 (mdr m=10, latch floor 8, the band units of before);
+  on 8eb280a's extraction only tt was run again (`--out build/settle2/tt`, band 6 fine 66, 120
+  ns): 3.55316 (1.2 to 4.7 ns, +0.015 %), 3.55274 (10 to 20, +0.003 %), 3.55250 (40 to 60,
+  -0.004 %), 3.55256 (60 to 100, -0.002 %), 3.55263 GHz (100 to 120 ns); slow and fast were not
+  run again on it.
 
