@@ -89,7 +89,8 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
 Measured with the cascoded tails (8eb280a, 2026-12-21): `signoff run signoff/ring.toml --only
 drc,lvs` DRC clean, LVS matched; area 180950 um2 (ring.area_um2; 168010 before the cascodes: the
 cascode row and a fifth tail row in each tile, and vdl's line in the strip);
-RINGX_LINE
+`signoff run signoff/ring.toml -j 1` SIGNOFF PASS, ringx 4.2406 / 3.6834 / 4.8833 GHz at tt /
+slow / fast (extracted).
 The figures below are of the layouts before the cascodes.
 
 Measured (signoff 1.4, 2026-12-21, the layout of d2d2ca4 (vdl's decoupling the lv NMOS gate)

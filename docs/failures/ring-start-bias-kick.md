@@ -147,7 +147,9 @@ fmin / fmax GHz, least overlap %, least band step %, largest fine step % (the ro
   dac_match 0.2967 % (0.2794 % before, bada07d), 0 of 100 samples non-monotonic: met, with 1 %
   to spare. The smaller unit (1.35 uA in place of 1.6) matches less well at the same area.
 - LOCKRANGE_LINE
-- RINGTOML_LINE
+- The ring's configuration (`signoff run signoff/ring.toml -j 1`, 8eb280a, 2026-12-21): SIGNOFF
+  PASS (lock, DRC, LVS, extraction, spec); ringx (band 7 fine 127, extracted) 4.2406 / 3.6834 /
+  4.8833 GHz at tt / slow / fast (3.8144 / 3.3951 / 4.3642 before); area 180950 um2 (168010).
 - Not run on the cascoded ring: the kick bench (`make kick`), the model, loop, jitter and match
   benches, `make tune` (every code; the CI's sampled codes only here), the fault benches of the
   patched copies (only their DRC and LVS), and any run at 0 C or 105 C other than the headroom's
