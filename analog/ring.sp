@@ -65,7 +65,8 @@
 *   which lets the band steps be equal.
 * - Tail unit: hv NMOS w=4u l=1u, 4.7 uA at tt (a mirror of mref, 10 units: 50 uA, at a drain of
 *   0.39 V against mref's 0.76 V), hv as every device on ib. 126 and 10 units (112 and 7 before
-*   the cascodes; the latch's 10 for the band plan, see Latch floor): with its drain at 0.39 V in place of 1.45 V a unit carries 11 % less (112
+*   the cascodes; the latch's 10 for the band plan, see Latch floor): with its drain at 0.39 V in
+*   place of 1.45 V a unit carries 11 % less (112
 *   units: 532.1 uA at tt, 476.9 at slow, 600.6 at fast, against 600.1, 532.6, 678.9 uncascoded;
 *   op, `python3 benches/dev/ring_settle.py --op --ring analog/ring.sp --corner C`, and the
 *   same circuit on the uncascoded ring of d164dca, 2026-12-21), and the units are counted up so
@@ -96,7 +97,8 @@
 *     Oscillating, the main tail's drain sits within 5 mV of its op (ctm1 0.393 / 0.338 /
 *     0.462 V at tt / slow / fast over the last 20 ns of the settling runs of the failure note
 *     above, extracted).
-* - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.35 uA (one LSB; 1.6 uA with mdr m=10), for matching: 100 copies with the
+* - DAC unit sink: hv NMOS w=3.4u l=4u, about 1.35 uA (one LSB; 1.6 uA with mdr m=10), for
+* matching: 100 copies with the
 *   kit's mismatch models (tt, DC) gave a current sigma of 1.72 % (the landed w=0.85u l=1u unit:
 *   7.97 %), so the step at the 63/64 carry has a sigma of about 0.10 LSB over the four stages
 *   (estimate, not a mismatch run of the ring). Its current is a copy of the tails' (mcp: three
@@ -140,8 +142,10 @@
 *   before the others and the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast
 *   (63 -> 64).
 * - DAC bias and rail: mcp hv NMOS 4u/1u m=3; mirror pd, po1, po2 hv PMOS w=16u l=2u (wide, so that
-*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=12 (10 before the cascodes: one LSB 1/12 of po1's current, so that
-*   the cascoded ring's fine step stays under 0.3 %: docs/failures/ring-start-bias-kick.md) with 150 fF on gd; mrp and mfl hv NMOS
+*   pd stays high at slow); mdr hv NMOS 3.4u/4u m=12 (10 before the cascodes: one LSB 1/12 of po1's
+*   current, so that
+*   the cascoded ring's fine step stays under 0.3 %: docs/failures/ring-start-bias-kick.md) with
+*   150 fF on gd; mrp and mfl hv NMOS
 *   w=10u l=0.45u, m=6 and m=12, at 16.3 and 32.6 uA (the same current density, so vdl = the
 *   voltage on rpr); rpr rppd w=0.5u l=146u (vdl 1.20 V at tt, op); 0.94 pF of cap_cmim on vgr;
 *   some 108 pF on vdl from one lv NMOS gate (w=10u l=2u m=450, 9000 um2; drain, source and body
@@ -157,7 +161,8 @@
 *   beyond its settled shift at 63 <-> 64 (1.6 ps and less with the lv gate; with an ideal rail
 *   0.2 to 1.5 ps; docs/failures/ring-fine-dac-local-domain.md).
 * - Latch floor (10 units at every code, 7 before the cascodes; 10 so that the cascoded ring's
-*   lowest code stays under 2.4 GHz at fast with the smaller DAC unit): with none, the ring ran in a fast spurious mode at
+*   lowest code stays under 2.4 GHz at fast with the smaller DAC unit): with none, the ring ran in
+*   a fast spurious mode at
 *   band 7 (docs/failures/ring-latch-floor.md).
 * - Band units: square cap_cmim of side cb0..cb6 = 5.3, 3.87, 3.68, 3.26, 3.04, 2.88, 2.85 um
 *   (43.0, 23.1, 20.9, 16.5, 14.4, 13.0, 12.6 fF at 1.5 fF/um2 plus 40 aF/um of edge), each
@@ -323,7 +328,8 @@ xmref ib ib vss vss sg13_hv_nmos w={wu} l={lu} m=10
 *
 * ---- DAC bias and the local 1.2 V rail, from ib: a copy of the tails' reference (3 tail units,
 * 16.3 uA at tt) into an hv PMOS mirror; one output feeds the DAC's reference diode (the units' own
-* geometry, so every unit carries 1/12 of it); the other sets the rail: 16.3 uA into rpr (rppd) under
+* geometry, so every unit carries 1/12 of it); the other sets the rail: 16.3 uA into rpr (rppd)
+* under
 * the replica diode mrp gives vgr = 1.2 V + Vgs, and the follower mfl (same current density as mrp,
 * its source biased by mbl) holds vdl at about I*R = 1.2 V, a bandgap voltage over an rppd ratio
 xmcp pd ib vss vss sg13_hv_nmos w={wu} l={lu} m=3
