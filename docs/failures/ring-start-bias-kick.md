@@ -146,7 +146,9 @@ fmin / fmax GHz, least overlap %, least band step %, largest fine step % (the ro
 - The DAC's mismatch (`signoff sim signoff/emilc.toml dacmm --corner tt`, 8eb280a, 2026-12-21):
   dac_match 0.2967 % (0.2794 % before, bada07d), 0 of 100 samples non-monotonic: met, with 1 %
   to spare. The smaller unit (1.35 uA in place of 1.6) matches less well at the same area.
-- LOCKRANGE_LINE
+- Lock range at slow (`signoff sim signoff/emilc.toml lockrange --corner slow`, on the extraction
+  of 8b92b17: mdr m=11, latch floor 8, cb6 2.7u; not rerun on 8eb280a): 1.5 % (row lock_range,
+  at least 1 %; 1.2 % before, README).
 - The ring's configuration (`signoff run signoff/ring.toml -j 1`, 8eb280a, 2026-12-21): SIGNOFF
   PASS (lock, DRC, LVS, extraction, spec); ringx (band 7 fine 127, extracted) 4.2406 / 3.6834 /
   4.8833 GHz at tt / slow / fast (3.8144 / 3.3951 / 4.3642 before); area 180950 um2 (168010).
@@ -156,6 +158,7 @@ fmin / fmax GHz, least overlap %, least band step %, largest fine step % (the ro
   op. The settling runs above are of b8a9963 (mdr m=10, latch floor 8, the band units of before);
   on 8eb280a's extraction only tt was run again (`--out build/settle2/tt`, band 6 fine 66, 120
   ns): 3.55316 (1.2 to 4.7 ns, +0.015 %), 3.55274 (10 to 20, +0.003 %), 3.55250 (40 to 60,
-  -0.004 %), 3.55256 (60 to 100, -0.002 %), 3.55263 GHz (100 to 120 ns); slow and fast were not
-  run again on it.
+  -0.004 %), 3.55256 (60 to 100, -0.002 %), 3.55263 GHz (100 to 120 ns); slow, band 7 fine 85,
+  60 ns (`--out build/settle2/slow60`): 3.37375 (1.2 to 4.7 ns, +0.021 % of 40 to 60 ns),
+  3.37298 (10 to 20, -0.002 %), 3.37306 GHz (40 to 60 ns). No 300 ns run on it.
 
