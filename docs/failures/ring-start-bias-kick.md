@@ -160,5 +160,7 @@ fmin / fmax GHz, least overlap %, least band step %, largest fine step % (the ro
   ns): 3.55316 (1.2 to 4.7 ns, +0.015 %), 3.55274 (10 to 20, +0.003 %), 3.55250 (40 to 60,
   -0.004 %), 3.55256 (60 to 100, -0.002 %), 3.55263 GHz (100 to 120 ns); slow, band 7 fine 85,
   60 ns (`--out build/settle2/slow60`): 3.37375 (1.2 to 4.7 ns, +0.021 % of 40 to 60 ns),
-  3.37298 (10 to 20, -0.002 %), 3.37306 GHz (40 to 60 ns). No 300 ns run on it.
+  3.37298 (10 to 20, -0.002 %), 3.37306 GHz (40 to 60 ns); fast, band 4 fine 82, 120 ns
+  (`--out build/settle2/fast`): 3.79068 (+0.010 %), 3.79036 (+0.001 %), 3.79023 (-0.002 %),
+  3.79026 (-0.001 %), 3.79031 GHz over the same windows as tt. No 300 ns run on it.
 
