@@ -8,7 +8,8 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
     strip: bias and |  tile 1 (stage 1)          |  tile 2 (stage 2, mirrored in x)
     1.2 V rail block|  DAC: steering 0..4 rows,  |  DAC rows
     (y > 68), band  |  16 sink rows, steering    |
-    decoder and its |  6/5 rows, 4 tail rows     |
+    decoder and its |  6/5 rows, cascode row,    |
+                    |  5 tail rows               |
     pull-ups, fine- |  band banks n (lower), p   |  band banks
     bit drivers     |  loads, l1 m1 | m2 l2 row -> lanes -> row       (y = 0 is the centre line)
     (y < -126),     |  tile 4 (stage 4, mirrored in y) | tile 3 (stage 3, turned by 180 degrees)
@@ -33,17 +34,27 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   (up to 0.24 mA) 0.3 to 0.4 um, each collector three Via1 and 2 x 2 vias a level (a main HBT's
   average 0.40 mA), each load head three via stacks (0.42 mA), vddh a 1.7 um Metal5 rail in
   each tile, vss a 3.3 um Metal1 spine at each tile's outer edge.
-- The DAC: 119 tail fingers (4 rows; the latch tail's 7 units spread over them); 127 unit sinks
+- The tails: 136 fingers (5 rows of 27, 27, 27, 27, 28; the latch tail's 10 units as one double
+  strip in the middle of every row, so that both tails see the same gradient), their drains on Metal2 tracks to two Metal4 straps at the tile's inner
+  side (ctm 0.8 um, ctl 0.4 um); above them one row of cascodes (gate vdl): the main tail's 50
+  fingers of w=4u l=0.45u from the rows' west end (strips ctm tm ctm ..., ctm down to a 0.8 um
+  Metal2 track under the row and tm up to a 0.8 um track above it, each with 2 x 2 vias a level
+  at its strap: they carry the main tail's 0.60 mA) and the latch tail's 4 east of them (0.2 um
+  tracks, 38 uA); their gate bar on a Metal3 line across the tile, which joins the strip's vdl
+  line (Metal4, the last of the strip's vertical lines, with a vss shield beside it like every
+  other; vdl reaches it on Metal3 from the bias block's vdl spine).
+- The DAC: 127 unit sinks
   (w=3.4u l=4u, gate gd) in 16 rows of 8 (the top one 7): a row is vss u6 vss ub vss ub vss u6 vss,
   bit 6 in every row's outer double strips, bits 3 to 5 in the inner ones of rows symmetric about
   the middle of rows 0..13 (rows {3, 10}, {1, 5, 8, 12} and the other eight), bit 2 in row 14
   and bits 1 and 0 in row 15, next to the steering rows of bits 0 to 4, so that their u straps
   stay short; the steering pairs (w=0.3u) in 10 rows centred on the array's middle: bits 6 and 5
-  (three rows and two) between the tails and the sinks, bits 4 to 0 above the sinks.
+  (three rows and two) between the cascodes and the sinks, bits 4 to 0 above the sinks.
   A bit's u node hangs on the tail it steers to (docs/failures/layout-ring-dac-step.md): the u
   straps (Metal4, 1.4 um apart) run over the array's middle, each only between its own rows, and
   a row's inner-bit track reaches only its two middle strips. A dummy finger of the row's size at
-  each end of every sink and tail row and of the reference row (gate and strips on vss).
+  each end of every sink and tail row and of the reference row (gate and strips on vss); none on
+  the cascode row (its devices are not matched to others).
 - The strip: the band decoder (hv, rppd pull-ups) and the fine-bit drivers (lv CMOS on vdl, bit
   j's four inverters k_j = 3.2, 3.2, 3.2, 3.2, 3.7, 5.0, 8 times a unit, in proportion to each
   drawn line's whole load, side by side in a 14.5 um column, each in as many fingers as its
@@ -58,7 +69,7 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   poly bar under its row with a Metal1 strap over it, the west blocks' gate bars on one Metal3
   bar),
   and cgr (cap_cmim 25 um) and cgd (10 um) east of it; vdl down to the drivers on Metal5 west of
-  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, 2.0 um apart) join both
+  the strip; the vertical Metal4 lines (ib, gd, f0p..f6n, bt0..bt6, vdl, 2.0 um apart) join both
   halves' lines, with a vss Metal4 shield between every two of them over their whole height
   (both ends on Metal1 rails to the tile spine), and the drivers' Metal2 bus to them has its
   tracks 1.26 um apart with a vss track between every two: a fine line's load no longer depends
@@ -74,6 +85,13 @@ Floorplan (um; x to the right, y up; the origin is the centre of the four stage 
   ringx still adds at xp/xn).
 - Fill: none drawn (the kit's density rules are a chip-level matter; signoff runs them only on
   cells with density = true).
+
+Measured with the cascoded tails (8eb280a, 2026-12-21): `signoff run signoff/ring.toml --only
+drc,lvs` DRC clean, LVS matched; area 180950 um2 (ring.area_um2; 168010 before the cascodes: the
+cascode row and a fifth tail row in each tile, and vdl's line in the strip);
+`signoff run signoff/ring.toml -j 1` SIGNOFF PASS, ringx 4.2406 / 3.6834 / 4.8833 GHz at tt /
+slow / fast (extracted).
+The figures below are of the layouts before the cascodes.
 
 Measured (signoff 1.4, 2026-12-21, the layout of d2d2ca4 (vdl's decoupling the lv NMOS gate)
 against analog/ring.sp of 07700a9 (the same devices as the schematic of c2b4bf3, whose changes
@@ -142,10 +160,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 WU, LU = 4.0, 1.0          # tail unit (and mref unit)
 WD, LD = 3.4, 4.0          # DAC unit sink (gate gd)
 WS, LS = 0.3, 0.45         # steering switch per unit
-CB = [4.15, 3.87, 3.68, 3.26, 3.04, 2.88, 2.47]   # band units cb0..cb6 (square cap_cmim sides)
+CB = [5.3, 3.87, 3.68, 3.26, 3.04, 2.88, 2.85]   # band units cb0..cb6 (square cap_cmim sides)
 WB = [3.9, 3.4, 3.1, 2.4, 2.1, 1.9, 1.4]          # band switches wb0..wb6
 LB = LS                    # the band switches' length (l={ls} in analog/ring.sp)
-M_MAIN, M_LATCH = 112, 7   # tail units of the main and latch tails
+M_MAIN, M_LATCH = 126, 10  # tail units of the main and latch tails
+TAIL_ROWS = (27, 27, 27, 27, 28)   # their fingers a row
 RL_W, RL_L = 2.0, 3.7      # loads rppd
 RP_W, RP_L = 0.5, 380.0    # pull-ups of drivers and decoder (drawn as 4 x 95 um in series)
 NSEG = 4
@@ -555,19 +574,25 @@ def draw_dac(d):
     pl, pd = LU + 0.38, LD + 0.38
     y = 37.4
     rows = []
-    # -- tails: 119 fingers in rows of 30, 30, 30, 29; tl takes three double strips and the last
-    # single one (7 units), spread over the rows so that both tails see the same gradient
-    tl_strips = {(0, 15), (1, 15), (2, 15), (3, 29)}
-    for r, ng in enumerate((30, 30, 30, 29)):
+    # -- tails: 136 fingers in rows of 27, 27, 27, 27, 28; tl takes the middle double strip of
+    # every row (10 units), so that both tails see the same gradient
+    tl_strips = {(0, 13), (1, 13), (2, 13), (3, 13), (4, 13)}
+    for r, ng in enumerate(TAIL_ROWS):
         strips = []
         for k in range(ng + 1):
             if k % 2 == 0:
                 strips.append(('vss', 'down'))
             else:
-                strips.append(('tl' if (r, k) in tl_strips else 'tm', 'up'))
-        tr = {'vss': ('M1', y - 1.3), 'tm': ('M2', y + WU + 0.55), 'tl': ('M2', y + WU + 0.97)}
+                strips.append(('ctl' if (r, k) in tl_strips else 'ctm', 'up'))
+        tr = {'vss': ('M1', y - 1.3), 'ctm': ('M2', y + WU + 0.55), 'ctl': ('M2', y + WU + 0.97)}
         rows.append(('tail', y, WU, LU, ng, strips, ['down'] * ng, tr, {'down': y - 0.55}))
         y += 7.2
+    # -- the cascodes over the tails (gate vdl), one row: the main one's 50 fingers from X_ROW
+    # (strips ctm tm ctm ..., ctm down to its track under the row, tm up to the tm strap), the
+    # latch one's 4 east of it (ctl tl ctl tl ctl); drawn by draw_cascodes
+    y = y - 7.2 + Y_CASC
+    CASC.append(y)
+    y += 8.2 - 0.6          # the first steering row 8.2 um above (the formula below adds 0.6)
     # -- steering, bits 6 and 5
     y = y - 7.2 + 5.2 + 0.25 + 1.45 + 0.9
     for i, (j, ng) in enumerate(((6, 44), (6, 44), (6, 40), (5, 32), (5, 32))):
@@ -598,7 +623,7 @@ def draw_dac(d):
                 d.hline('M1', X_SPINE, xs[-1] + 0.08, yt, 0.6)
                 d.ptap(X_ROW, xs[-1], yt)
                 continue
-            xstrap = {'tm': X_TM, 'tl': X_TL}.get(net) or X_U[int(net[1])]
+            xstrap = {'tm': X_TM, 'tl': X_TL, 'ctm': X_CTM, 'ctl': X_CTL}.get(net) or X_U[int(net[1])]
             d.hline('M2', min(xstrap, xs[0]) - 0.2, max(xstrap, xs[-1]) + 0.2, yt, 0.2)
             d.stack(xstrap, yt, 2, 4, skip=(2,))
             if net[0] == 'u':
@@ -617,10 +642,61 @@ def draw_dac(d):
             d.stack(X_U[j], y0 + wf / 2, 2, 4, skip=(2,))
             uy.setdefault(j, []).append(y0 + wf / 2)
     ytop = top + 2.05
+    draw_cascodes(d, CASC[-1], rows[0][1] + WU + 0.55)
     # each u strap runs only between its own lowest and highest rows
     for j, ys in uy.items():
         d.vline('M4', X_U[j], min(ys) - 0.19, max(ys) + 0.19, 0.3)
     return ytop
+
+
+# the cascodes (analog/ring.sp: w={wc} l={lc}, m=50 main and m=4 latch a stage)
+WC, LC, M_CMAIN, M_CLATCH = 4.0, 0.45, 50, 4
+Y_CASC = 7.8               # the cascode row's y above the last tail row's
+X_CTM, X_CTL = 52.6, 53.6  # Metal4 straps of the tails' drains (ctm 0.8 um wide, ctl 0.4 um)
+X_CL = 49.7                # the latch cascode's x
+CASC = []                  # the cascode row's y (draw_dac)
+
+
+def fat_stack(d, x, y, lo, hi, w=0.8):
+    """2 x 2 vias a level from metal lo to hi at (x, y) on pads w wide (0.6 mA: four vias of
+    0.19 um at 1 mA per um)"""
+    for k in range(lo, hi):
+        for dx in (-0.205, 0.205):
+            for dy in (-0.205, 0.205):
+                d.via(k, x + dx, y + dy)
+    for k in range(lo, hi + 1):
+        d.box(MET[k - 1], x - w / 2, y - 0.41, x + w / 2, y + 0.41)
+
+
+def draw_cascodes(d, y, yctm0):
+    """the cascode row at y: the main cascode (M_CMAIN fingers from X_ROW: strips ctm tm ctm ...,
+    ctm down to a 0.8 um Metal2 track under the row, tm up to a 0.8 um track above it, each with
+    2 x 2 vias a level at its strap: they carry the main tail's 0.60 mA) and the latch cascode
+    (M_CLATCH fingers at X_CL: ctl tl ctl tl ctl, 0.2 um tracks, 38 uA); both gates on a poly bar
+    under the row, contacted at each PCell's east end on the Metal3 line across the tile (vdl, to
+    the strip's vdl line). The straps of the tails' drains (ctm at X_CTM, 0.8 um of Metal4; ctl at
+    X_CTL) run from the first tail row's tracks (yctm0) to this row's."""
+    y_tm, y_tl = y + WC + 0.95, y + WC + 1.8       # tracks above the row (tm 0.8 um, tl 0.2 um)
+    y_ctm, y_ctl = y - 1.45, y - 2.3               # and under it, below the gate bar at y - 0.55
+    sx, xpc = mosrow(d, X_ROW, y, WC, LC, M_CMAIN,
+                     [('ctm', 'down') if k % 2 == 0 else ('tm', 'up') for k in range(M_CMAIN + 1)],
+                     ['down'] * M_CMAIN, {'ctm': ('M2', y_ctm), 'tm': ('M2', y_tm)}, {'down': y - 0.55})
+    d.hline('M2', sx[0] - 0.2, X_CTM + 0.4, y_ctm, 0.8)
+    d.hline('M2', X_TM - 0.4, sx[-2] + 0.2, y_tm, 0.8)
+    fat_stack(d, X_CTM, y_ctm, 2, 4)
+    fat_stack(d, X_TM, y_tm, 2, 4)
+    sxl, xpcl = mosrow(d, X_CL, y, WC, LC, M_CLATCH,
+                       [('ctl', 'down') if k % 2 == 0 else ('tl', 'up') for k in range(M_CLATCH + 1)],
+                       ['down'] * M_CLATCH, {'ctl': ('M2', y_ctl), 'tl': ('M2', y_tl)}, {'down': y - 0.55})
+    d.hline('M2', sxl[0] - 0.2, X_CTL + 0.2, y_ctl, 0.2)
+    d.hline('M2', X_TL - 0.2, sxl[-2] + 0.2, y_tl, 0.2)
+    d.stack(X_CTL, y_ctl, 2, 4, skip=(2,))
+    d.vline('M3', X_CTL, y - 2.3 - 0.53 - 0.19, y_ctl + 0.19, 0.38)   # onto the last tail row's pad
+    d.stack(X_TL, y_tl, 2, 4, skip=(2,))
+    d.hline('M3', 0.0, WT, y - 0.55, 0.3)
+    LINES.append(('vdl', 'M3', y - 0.55))
+    d.vline('M4', X_CTM, yctm0 - 0.6, y_ctm + 0.41, 0.8)
+    d.vline('M4', X_CTL, yctm0 + 0.42 - 0.6, y_ctl + 0.19, 0.4)
 
 
 SINK2_ROWS = 16
@@ -683,7 +759,7 @@ OUTS = {1: ('xp', 'xn'), 2: ('s2p', 's2n'), 3: ('s3p', 's3n'), 4: ('op', 'on')}
 XV0 = -WT - 1.0            # strip: first vertical line (Metal4), then every XVP um to the left
 XVP = 2.0
 VNETS = ['ib', 'gd'] + ['f%dp' % j for j in range(7)] + ['f%dn' % j for j in range(7)] + \
-        ['bt%d' % i for i in range(7)]
+        ['bt%d' % i for i in range(7)] + ['vdl']
 XV = {n: XV0 - XVP * k for k, n in enumerate(VNETS)}
 Y_RES = -126.0             # pull-ups: bodies from here up (2 x 190 um in series each)
 Y_VDDR = -128.2            # drivers' vddh rail (Metal1 on n-taps)
@@ -765,7 +841,7 @@ def draw_top(ly, tile, ytop):
 
     # ---- strip: vertical lines joining both halves' lines, down to the output bus
     ybus = {}
-    for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd')]):
+    for m, n in enumerate([n for n in VNETS if n not in ('ib', 'gd', 'vdl')]):
         ybus[n] = Y_BUS0 - YBP * m
     for n, x in XV.items():
         ys = [y for (nn, lay, y) in LINES if nn == n]
@@ -1027,9 +1103,9 @@ def bias2(d, xvd, ytop):
     # ---- row A: mdr (gd), mcp (pd), mbl (vdl); sources on the vss rail
     ya = y_lo + 2.0
     vss_rail(ya - 1.3, XD0, xb0 + 80.0)
-    rows = [('mdr', xb0, WD, LD, 10, ['vss', 'gd'], 'gd', 0.55),
-            ('mcp', xb0 + 47.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
-            ('mbl', xb0 + 54.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
+    rows = [('mdr', xb0, WD, LD, 12, ['vss', 'gd'], 'gd', 0.55),
+            ('mcp', xb0 + 56.0, WU, LU, 3, ['vss', 'pd'], 'ib', 0.55),
+            ('mbl', xb0 + 63.0, WU, LU, 6, ['vss', 'vdl'], 'ib', 1.0)]
     for name, x0, wf, l, ng, (sn, dn), gn, dy in rows:
         strips = [(sn if k % 2 == 0 else dn, 'down' if k % 2 == 0 else 'up') for k in range(ng + 1)]
         tr = {sn: ('M1', ya - 1.3), dn: ('M2', ya + wf + dy)}
@@ -1103,9 +1179,10 @@ def bias2(d, xvd, ytop):
         d.hline('M3', xt - 0.2, xs_[net] + 0.2, yt, 0.3)
         d.stack(xs_[net], yt, 3, 4)
         d.hline('M1', xb_ - 0.2, x_vss, yb_, 0.6)
-    # ---- ib and gd across the strip's lines to their own (Metal3, where no line runs)
-    for n in ('ib', 'gd'):
-        y = free_y(ya + 3.0 + (0 if n == 'ib' else 3.0), ytop - 2.0)
+    # ---- ib, gd and vdl across the strip's lines to their own (Metal3, where no line runs)
+    for n in ('ib', 'gd', 'vdl'):
+        # (vdl's at ya + 15, clear of the bias block's Metal3 between its spine and its line)
+        y = free_y(ya + 3.0 + {'ib': 0.0, 'gd': 3.0, 'vdl': 12.0}[n], ytop - 2.0)
         d.hline('M3', xs_[n] - 0.2, XV[n] + 0.2, y, 0.3)
         d.stack(xs_[n], y, 3, 4)
         d.stack(XV[n], y, 3, 4)
