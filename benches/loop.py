@@ -533,7 +533,7 @@ def main():
           f"judged period); the curve run at these codes locked at {kap['lock_phase_ui']:+.4f} UI, its free-running "
           f"drift {curve['drift_ui']:+.4f} UI a period, its lock point {curve['lock_ui']:+.4f} UI from the "
           f"zero-drift lock")
-    print("* phases at the injected edges (UI, schematic): " + " ".join(f"{x:+.3f}" for x in phases))
+    print(f"* phases at the injected edges (UI, {corner.views}): " + " ".join(f"{x:+.3f}" for x in phases))
     if comparison is not None:
         print(f"* phase step of -{model.STEP_UI} UI at injected edge {LOCK_PERIODS} (transistors): errors from the "
               "step on (UI) " + " ".join(f"{e:+.4f}" for e in errors[:8]) + "; model (kappa "
