@@ -36,7 +36,10 @@ ring's own wiring on xp (about 14 fF extracted) are left out: more capacitance w
 the charge, so the estimate errs on the bound's side. The figures below were measured with the
 ring's 8.4 fF estimate Cw1p still in its schematic.
 
-Measured (ngspice 45, 2026-12-20; the layout of layout/injector.py, 2059 um2, 152.6 fF of wiring):
+Measured (ngspice 45, 2026-12-21; the layout of layout/injector.py with its substrate ties and mirror-row
+dummies, 2059 um2, 167.1 fF of wiring; signoff run signoff/injector.toml, SIGNOFF PASS):
+  extracted: charge_fc (fC)          181.06  164.95  166.20
+Measured before those repairs (ngspice 45, 2026-12-20; 2059 um2, 152.6 fF of wiring):
                                      tt      slow    fast
   extracted: charge_fc (fC)          183.94  167.65  169.12   (signoff run signoff/injector.toml)
              q1c_fc (fC)             189.30  172.53  172.50
