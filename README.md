@@ -17,6 +17,64 @@ band and fine codes while the main ring stays injected.
  bgr --> ib0..ib11 to every biased block      emilc_ctrl (logic, clk) <-- ckm, ckr ; --> codes, inj_en, flags
 ```
 
+## After 946e6a0: the ring's tails cascoded, the spur by mechanism, the controller's pages
+
+What changed after the CI rehearsal of 946e6a0, and what was measured (2026-12-21; "dev" marks a
+single bench at one corner, `signoff sim`, not a CI run):
+
+- **The ring's tails cascoded** (`analog/ring.sp`, `layout/ring.py`;
+  `docs/failures/ring-start-bias-kick.md`). The free ring's frequency moved by up to 0.17 % over
+  its first 400 ns: the start's step on the tail nodes reached the tails' common gate ib through
+  the 476 tail units' gate-drain capacitance (+9 mV), and the fine DAC's reference gd carried it
+  on for some 180 ns. Every tail now has an hv NMOS cascode, gate on vdl (w = 4 um l = 0.45 um,
+  m = 50 on each main tail, m = 4 on each latch tail); the tails went from 112 to 126 units so
+  that they keep their 0.60 mA with the drain at 0.39 V, and the band plan was retrimmed for the
+  faster ring (mdr m = 12, latch floor 10 units, cb0 5.3 um, cb6 2.85 um). Headroom (schematic
+  op): the tails at least 0.141 V over Vdsat (slow, 105 C), the cascodes 0.864 V. ib's kick is
+  now +0.3 mV. Extracted (dev, `benches/dev/ring_settle.py` on 8eb280a): the 1.2 to 4.7 ns window
+  of the preset search and the code tables reads +0.015 % (tt) and +0.010 % (fast) from the last
+  20 ns of a 120 ns run, and +0.021 % from 40 to 60 ns at slow (60 ns run): within 0.05 % of the
+  settled ring at every corner, so no bench's window moved. Tune (dev, extracted, 8eb280a): fmin
+  1.9582 / 1.6195 / 2.3598 GHz, fmax 4.2288 / 3.6922 / 4.8258 GHz, overlap 59.37 / 59.07 /
+  65.54 %, band step 6.01 / 5.27 / 5.73 %, largest fine step 0.2478 / 0.2754 / 0.2407 % at tt /
+  slow / fast; dacmm 0.2967 %, 0 of 100 non-monotonic; `signoff run signoff/ring.toml` SIGNOFF
+  PASS (ringx 4.2406 / 3.6834 / 4.8833 GHz); area 180950 um2 (168010 before). Lock range at
+  slow (dev, lockrange bench on 8b92b17, a step before the final band plan): 1.5 % (1.2 % before).
+- **The spur by mechanism** (`meas/spur_split.py`, printed by the loop bench beside ref_spur;
+  `docs/failures/injector-spur.md`; the pattern at tt in `docs/img/spur_pattern_tt.png`). On the
+  uncascoded ring (dev, loop bench at tt and slow on 1c75210, the same waveforms as the rehearsal
+  of 946e6a0) the detuning's sawtooth set the tap spur: -38.89 / -36.78 dBc of the tap's -38.71 /
+  -35.76 (edge timing alone), the injected cycles' own shape -77.6 / -59.9, the later cycles'
+  relaxation -75.4 / -70.8, the output path -69.1 / -58.4 dBc. The ring ran -0.255 % (tt) and
+  +0.327 % (slow) from 16 f_ref between injections, still settling from its start inside the
+  judged periods. Held one fine code nearer (dev, `EMILC_LOOP_CODES=7,50` and `7,103`) the same
+  loop gave -52.79 / -50.25 dBc. New project row `tap_spur`: at most -40 dBc at every corner.
+- **The jitter bench's kappa** now comes from its own phase-transfer curve at the loop's preset
+  codes (the model bench's method and code, `meas/realign.py`), and the bench prints the curve's
+  predicted lock range; the lockrange bench prints each side apart. Dev runs on the uncascoded
+  ring: kappa 0.8326 / 0.6805 / 0.9999, rms jitter 1.8057 / 2.2679 / 1.4531 ps at tt / slow /
+  fast (0.4186 / 0.777 / 0.909 and 2.1495 / 2.2236 / 1.4673 ps with the earlier step sessions),
+  some 3 to 5 ngspice CPU minutes a corner more (`docs/failures/jitter-kappa-settling.md`).
+- **The injector's layout**: contacted substrate ties on all three HBTs' p+ rings (the nearest
+  tie 2.88 um from each emitter, 29.2 um before), the mirror row in common centroid about its
+  reference with dummies at its ends (`dummy mt x20 mtp x4 dummy mref dummy mtp x4 mt x20
+  dummy`); `signoff run signoff/injector.toml` SIGNOFF PASS, charge 181.06 / 164.95 / 166.20 fC
+  (`docs/failures/layout-injector-ties-mirror-row.md`).
+- **The controller** (`docs/registers.md`): CTRL.start is a start alone (a write with bit 0 set
+  keeps the mode bits and the page); the sequence's settings (lock windows, loss-of-lock and band
+  thresholds, waits, Verify tolerance, tracking margins) are registers on page 1 whose reset
+  values are the former constants, and the raw counts, the step estimates d32 and H read back on
+  page 2, through CTRL[7:6], on the specification's reg_addr[3:0]; the reset test checks every
+  one of the 131 flops by name; an Icarus case takes the Gray words with one bit 6.3 ns late (no
+  sample mixed two counts). Each case fails on its planted bug (tests/faults/logic_*.patch).
+  The flow bench now gates what it prints: unconstrained end points, check_setup warnings, slew,
+  cap and fanout violators, non-reset flops of the synthesised netlist (`meas/reset_check.py`)
+  each held at 0 by a project row; the derate read for data and clock apart; a clock uncertainty
+  on every clock (ckm, ckr setup 82.2 ps: 14 x 2.3 ps rms + 50 ps; clk 64 ps; hold 50 ps); slack
+  per path group. Dev run on 0ad20d1 (the paged register block; routed, both corners' libraries): setup 0.3934 / 0.7024 ns,
+  hold 0.1615 / 0.0414 ns at slow / fast, the synchroniser pairs the worst group
+  (`docs/failures/flow-hold-sync-pair-margin.md`).
+
 ## The fine DAC switched in a local 1.2 V domain (after 3e4ef7a)
 
 After the rehearsal of 3e4ef7a the ring's fine DAC was redesigned and the ring redrawn; the tables
