@@ -482,10 +482,15 @@ def run_ngspice(folder, deck_text, priority="normal"):
     guard_min = run_guard_minutes()
     asked = time.monotonic()
     _queued("run", folder, priority)
-    with ngspice_slot(priority), open(folder / "run.log", "w") as log:
+    # ngspice's stdout goes to a file and is block-buffered there, while its stderr ("Note: Starting
+    # dynamic gmin stepping", "Warning: ...") is written at once: on one file the notes landed inside
+    # a printed value (the jitter bench at slow, 2026-12-21: "kd1 = 1.5017016430Note: ..." with the
+    # "e-07" lines later, so no value was read). So stderr gets a file of its own, run.err, and is
+    # appended to run.log after the run: the values' lines stay whole and the log keeps everything.
+    with ngspice_slot(priority), open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
         began = time.monotonic()
         _started("run", folder, deck_text, began - asked)
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err,
                                    stdin=subprocess.DEVNULL)
         guard = HangGuard(process, guard_min)      # counts from here: the slot is held
         try:
@@ -497,6 +502,11 @@ def run_ngspice(folder, deck_text, priority="normal"):
         finally:
             guard.cancel()
         _ended("run", folder, code, cpu_s, time.monotonic() - began)
+    errors = (folder / "run.err").read_text(errors="replace")
+    if errors:
+        with open(folder / "run.log", "a") as log:
+            log.write("\n* ngspice's stderr:\n" + errors)
+    (folder / "run.err").unlink()
     if guard.stopped(code):
         raise BenchError(f"ngspice in {folder} {guard.message()}")
     text = (folder / "run.log").read_text(errors="replace")

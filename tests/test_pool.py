@@ -12,7 +12,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "meas"))
 import benchlib  # noqa: E402
+import emilc_meas as meas  # noqa: E402
 
 
 def test_queue_order_class_first_then_arrival():
@@ -424,3 +426,16 @@ def test_guard_needs_a_positive_number_of_minutes(tmp_path, monkeypatch, value):
 def test_guard_default_without_the_variable(monkeypatch):
     monkeypatch.delenv("EMILC_RUN_GUARD_MIN", raising=False)
     assert benchlib.run_guard_minutes() == benchlib.RUN_GUARD_MIN == 90.0
+
+
+def test_run_keeps_a_printed_value_whole_when_stderr_writes_inside_it(tmp_path, monkeypatch):
+    # ngspice's notes on stderr came inside a printed value's line when both streams shared run.log
+    fake_pool(tmp_path, monkeypatch)
+    text = benchlib.run_ngspice(tmp_path / "run", "title\n* fake: split\n.end\n")
+    values = meas.figures_from_log(text, ["kd1", "vd1"])
+    assert values["kd1"] == pytest.approx(1.5e-07, rel=1e-9)     # not 1.50, nor missing
+    assert values["vd1"] == pytest.approx(-2.5e-02, rel=1e-9)
+    log = (tmp_path / "run" / "run.log").read_text()
+    assert "Note: Starting dynamic gmin stepping" in log          # the log keeps the note, after the values
+    assert log.index("kd1 = 1.50e-07") < log.index("Note:")
+    assert not (tmp_path / "run" / "run.err").exists()
