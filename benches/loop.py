@@ -77,7 +77,7 @@ import numpy as np
 
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
                       bench_main, clock_points, code_sources, corner_copy, critical_chain, meas, pwl_vector,
-                      RING_CIRCUIT, klu_session, ring_window, run_ngspice)
+                      RING_CIRCUIT, klu_session, operating_point_failed, ring_window, run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
 import lockmatch as lm  # noqa: E402
@@ -307,10 +307,36 @@ def save_lines(vectors, width=8):
     return ".save " + "\n+ ".join(rows)
 
 
+# The replica ring's codes in the whole run: the main's (the replica is calibrated to the main's
+# frequency), or, where the whole top level's operating point is found with neither solver at those
+# codes, the controller's reset codes (CR = 4, FR = 64, docs/registers.md): the replica runs free in
+# the whole run, where only its load on the supplies and the bandgap reaches the main path. Fast
+# corner, the cascoded ring, both rings at band 2 fine 56 (or both at band 4 fine 79): gmin,
+# source stepping and the transient operating point all failed on either solver; with the replica at
+# band 4 fine 64 the same deck found its operating point (docs/failures/loop-whole-op-replica-codes.md).
+REPLICA_RESET = (4, FINE_MID)
+
+
 def whole_loop(corner, band, fine, settled):
     """Step 2. Returns (the data of loop.txt, the safe-area rows of every HBT of the top level
-    over the whole run: cml_meas.read_hbt_peaks, what start_delay returned)."""
-    codes = code_sources(band, fine, "cm", "fm") + "\n" + code_sources(band, fine, "cr", "fr")
+    over the whole run: cml_meas.read_hbt_peaks, what start_delay returned). Where no operating
+    point is found with the replica at the main's codes, the whole run once more from its start with
+    the replica at REPLICA_RESET, in whole/replica_reset, with a comment line that says so."""
+    try:
+        return whole_run(corner, band, fine, settled, (band, fine), corner.dir / "whole")
+    except BenchError as error:
+        if not operating_point_failed(error):
+            raise
+    print(f"* the whole run's operating point was found with neither solver with the replica at the main's "
+          f"codes (band {band} fine {fine}; ngspice's messages in {corner.dir / 'whole'}); the run went again "
+          f"from its start with the replica at the controller's reset codes (band {REPLICA_RESET[0]} fine "
+          f"{REPLICA_RESET[1]}), and its figures are that run's")
+    return whole_run(corner, band, fine, settled, REPLICA_RESET, corner.dir / "whole" / "replica_reset")
+
+
+def whole_run(corner, band, fine, settled, replica, folder):
+    """One whole run with the main at (band, fine) and the replica at `replica`, in folder."""
+    codes = code_sources(band, fine, "cm", "fm") + "\n" + code_sources(replica[0], replica[1], "cr", "fr")
     t_stop = T_EN + (PERIODS + 1.5) * T_REF
     kick = clock_points([T_KICK], corner.vdd, T_REF, model.EDGE)
     body = f"""
@@ -334,7 +360,6 @@ cclk clk 0 5f
     hbts = top_hbts(corner, body)
     saves = SAVED.split() + [v for v in cml_meas.hbt_peak_saves(hbts) if v not in SAVED.split()]
     body += save_lines(saves) + "\n"
-    folder = corner.dir / "whole"
     deck = corner.deck(f"EMILC loop: the whole transistor loop at N = {N}", body)
 
     def session(spice):

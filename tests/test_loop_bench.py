@@ -88,3 +88,38 @@ def test_spur_split_lines_print_the_split_or_say_it_is_not_measured(tmp_path, ca
     lost = {k: v for k, v in data.items() if k != "div2d"}
     assert loop.spur_split_lines(lost, refs, corner, -40.0) == []
     assert "spur split NOT MEASURED at tt" in capsys.readouterr().out
+
+
+class _Corner:
+    def __init__(self, folder):
+        self.dir = folder
+
+
+def test_whole_loop_reruns_with_the_replica_at_reset_codes_only_where_the_operating_point_fails(
+        tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def failing_then_good(corner, band, fine, settled, replica, folder):
+        calls.append((replica, folder))
+        if len(calls) == 1:
+            raise loop.BenchError("ngspice failed in x: ['Error: The operating point could not be simulated "
+                                  "successfully.']")
+        return "data", "peaks", "start"
+
+    monkeypatch.setattr(loop, "whole_run", failing_then_good)
+    assert loop.whole_loop(_Corner(tmp_path), 2, 56, 0.1) == ("data", "peaks", "start")
+    assert calls == [((2, 56), tmp_path / "whole"), ((4, 64), tmp_path / "whole" / "replica_reset")]
+    note = capsys.readouterr().out
+    assert "reset codes (band 4 fine 64)" in note and "error" not in note.lower()
+
+    calls.clear()
+    monkeypatch.setattr(loop, "whole_run", lambda *a: calls.append(a[4]) or ("d", "p", "s"))
+    assert loop.whole_loop(_Corner(tmp_path), 2, 56, 0.1) == ("d", "p", "s")
+    assert calls == [(2, 56)]                  # converged at the main's codes: one run, no rerun
+
+    def other_failure(*args):
+        raise loop.BenchError("ngspice in x ran past its guard")
+
+    monkeypatch.setattr(loop, "whole_run", other_failure)
+    with pytest.raises(loop.BenchError):
+        loop.whole_loop(_Corner(tmp_path), 2, 56, 0.1)

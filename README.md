@@ -75,6 +75,26 @@ single bench at one corner, `signoff sim`, not a CI run):
   hold 0.1615 / 0.0414 ns at slow / fast, the synchroniser pairs the worst group
   (`docs/failures/flow-hold-sync-pair-margin.md`).
 
+- **The CI rehearsal of a1a2420** (`bash .ci/run` on a clean clone, empty HOME, 2026-12-21,
+  the cascoded ring; extracted ring and injector, schematic otherwise; the first 25 minutes of
+  its fault runs shared the machine with some 15 CPU minutes of the runs above and below): the
+  preset codes band 4 fine 66 / band 7 fine 57 / band 2 fine 56 at tt / slow / fast, the free ring
+  -0.10 / -0.04 / +0.07 % from 16 f_ref by the search's window, and between injections in the
+  locked whole loop -0.086 % (tt) and -0.021 % (slow); ref_spur -48.89 / -64.23 dBc at tt / slow
+  (the detuning's sawtooth still the largest part: -48.32 / -60.75 dBc at the tap), power 54.77 mW
+  (tt), model_agreement 0.73 / 1.09 %; lock range 1.5 % at slow; tune fmin 1.9579 / 1.6193 /
+  2.3595, fmax 4.2284 / 3.6917 / 4.8253 GHz, overlap 59.36 / 59.07 / 65.53 %, band step 6.01 /
+  5.27 / 5.73 %, largest fine step 0.2482 / 0.2754 / 0.2396 %; dacmm 0.2967 %, 0 of 100
+  non-monotonic; ramp_phase 0.0411 / 0.0515 / 0.0405 UI, model_freq 7.51 / 2.61 / 2.34 %, no lock
+  lost in the ramp or with the drift difference (peak 0.179 / 0.154 / 0.143 UI); jitter 1.667 ps
+  (tt) and 1.387 ps (fast), kappa 1.196 / 1.211 from the curve; match residual at most 0.266 %
+  (30 samples); spine duty 49.66 to 50.11 %; the flow's figures as above. Two benches gave no
+  figure: the jitter bench at slow (a note on ngspice's stderr landed inside a printed value:
+  `docs/failures/ngspice-stderr-inside-a-value.md`; the batch runs now write stderr apart, and
+  the jitter bench at slow then ran past that step) and the loop bench at fast (the whole top
+  level's operating point with both rings at band 2 fine 56: `docs/failures/loop-whole-op-replica-codes.md`;
+  the bench now falls back to the replica at its reset codes).
+
 ## The fine DAC switched in a local 1.2 V domain (after 3e4ef7a)
 
 After the rehearsal of 3e4ef7a the ring's fine DAC was redesigned and the ring redrawn; the tables
