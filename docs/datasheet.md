@@ -70,6 +70,13 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 
 **Runs.** The tables name their runs by these tags:
 
+- **[CI a1a2420]**: the CI rehearsal of a1a2420: `bash .ci/run` on a clean clone of that commit
+  with an empty HOME, 2026-12-21, the ring with its tails cascoded (the README, "After 946e6a0",
+  gives its figures: ref_spur -48.89 / -64.23 dBc at tt / slow, lock range 1.5 % at slow, tune,
+  dacmm, model, jitter and flow figures). The tables below still give the figures of [CI 946e6a0]
+  and earlier, on the ring before its tails were cascoded, unless a row names this run. In it the
+  jitter bench at slow and the loop bench at fast gave no figure (the README says why; both
+  benches were repaired after it).
 - **[CI 946e6a0]**: the CI rehearsal of 946e6a0: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, alone on the project's 8-core machine, 2026-12-21, 99.0 minutes; the drawn ring
   with the retrimmed fine DAC, the curve run read as one map. Its models configuration ended
