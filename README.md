@@ -91,9 +91,14 @@ single bench at one corner, `signoff sim`, not a CI run):
   (30 samples); spine duty 49.66 to 50.11 %; the flow's figures as above. Two benches gave no
   figure: the jitter bench at slow (a note on ngspice's stderr landed inside a printed value:
   `docs/failures/ngspice-stderr-inside-a-value.md`; the batch runs now write stderr apart, and
-  the jitter bench at slow then ran past that step) and the loop bench at fast (the whole top
+  the jitter bench at slow then gave 2.108 ps, kappa 0.743, the curve's predicted lock range 1.98 /
+  2.77 %: `signoff sim signoff/emilc.toml jitter --corner slow` on a4018a5, extracted) and the loop bench at fast (the whole top
   level's operating point with both rings at band 2 fine 56: `docs/failures/loop-whole-op-replica-codes.md`;
-  the bench now falls back to the replica at its reset codes).
+  the bench now falls back to the replica at its reset codes; on d16c154 that fallback found the
+  whole run's operating point at fast, `signoff sim signoff/emilc.toml loop --corner fast`, whose
+  whole run had not ended when this was written). The rehearsal took 114.7 minutes (6879 s: spec
+  check 4495 s, fault runs 2362 s), over the project's 95-minute aim and its 105 at most; with the
+  loop bench's whole run at fast in, the CI will take longer still (`signoff/pending`, ci-time).
 
 ## The fine DAC switched in a local 1.2 V domain (after 3e4ef7a)
 
