@@ -95,8 +95,8 @@ single bench at one corner, `signoff sim`, not a CI run):
   2.77 %: `signoff sim signoff/emilc.toml jitter --corner slow` on a4018a5, extracted) and the loop bench at fast (the whole top
   level's operating point with both rings at band 2 fine 56: `docs/failures/loop-whole-op-replica-codes.md`;
   the bench now falls back to the replica at its reset codes; on d16c154 that fallback found the
-  whole run's operating point at fast, `signoff sim signoff/emilc.toml loop --corner fast`, whose
-  whole run had not ended when this was written). The rehearsal took 114.7 minutes (6879 s: spec
+  whole run's operating point at fast, `signoff sim signoff/emilc.toml loop --corner fast`: locked,
+  ref_spur -51.83 dBc, model_agreement 1.47 %, VCE at most 1.3328 V, power 65.98 mW). The rehearsal took 114.7 minutes (6879 s: spec
   check 4495 s, fault runs 2362 s), over the project's 95-minute aim and its 105 at most; with the
   loop bench's whole run at fast in, the CI will take longer still (`signoff/pending`, ci-time).
 
