@@ -91,31 +91,50 @@ def slots():
 
 # signoff starts the benches' runs side by side, and a command bench looks like one tool run to
 # it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot
-# (SLOT_DIR/slotK, held with an exclusive flock by the run in it; scripts/devsim takes the same
-# files). The free slots go to the waiting runs in order: first the "critical" runs, then the
-# "long" ones, then the rest, each class first come, first served. The loop bench's runs are one
-# long chain a corner, the sign-off's critical path: a loop bench registers its chain
-# (critical_chain), its runs are "critical" and may take any slot, and while chains are alive the
-# other runs leave one slot for each (at most CRITICAL_SLOTS), so that a chain's next run never
-# waits for another bench's. "long" runs are those of the benches whose runs follow one another
-# and end on a long run (the model bench's block measurements, ending on the kappa run; the
-# lockrange and jitter benches): started before the independent runs ("normal": the match and
-# spine samples, the tune bench's bands), they do not end alone after everything else. In the CI
-# rehearsal of 9098fdb, with the kappa runs alone in "long", the model benches' code tables still
-# waited behind some 150 sample runs after 27 minutes.
+# (SLOT_DIR/slotK, held with an exclusive flock by the run in it, which writes "PID CLASS" into the
+# file while it holds it; scripts/devsim takes the same files with flock(1) and writes nothing). A
+# run takes one slot; the flow (flow/run.py) takes its two in one step (ngspice_slot's count), so
+# that it never holds one while it waits for the other.
+#
+# Who gets a free slot. The waiting runs are served in order: first the "critical" runs, then the
+# "long" ones, then the rest, each class first come, first served. Going down that order, each
+# waiter gets its count of the free slots that it may use (0 .. its own slots() - 1, EMILC_JOBS),
+# the highest first, so that the low slots stay for runs of a narrower pool. A waiter that can't
+# have its count keeps the free slots that it may use, up to its count: later runs do not take them
+# one by one before it, so a waiter of count 2 waits for a second slot to come free, holding none,
+# and no later run starts in the first. A waiter that may use none of the free slots (a narrower
+# EMILC_JOBS) keeps none: a later waiter that may use a free slot takes it.
+#
+# Chains. The loop bench's runs are one long chain a corner, the sign-off's critical path: a loop
+# bench registers its chain (critical_chain); its chain's runs are "critical", its side runs (the
+# code table) of other classes. A chain's runs follow one another, so between two of them it holds
+# no slot, and its next run must find one free. So a waiter of another class takes its slots only
+# if, after it, at least as many free slots stay (among those it may use) as there are live chains
+# with no critical run of their own in a slot right now (at most CRITICAL_SLOTS, and at most its
+# pool less its count): a chain whose run is in a slot keeps none, whichever slot that is, and no
+# slot index is set aside (with chain slots kept by index, one slot stood free for 13 minutes while
+# 26 or more runs queued: docs/failures/pool-idle-slots.md). Critical runs keep nothing for others.
+# "long" runs are those of the benches whose runs follow one another and end on a long run (the
+# model bench's block measurements, ending on the kappa run; the lockrange and jitter benches) and
+# of short chains that would otherwise end the sign-off's run alone (the dacmm bench's): started
+# before the independent runs ("normal": the match and spine samples, the tune bench's bands), they
+# do not end alone after everything else. In the CI rehearsal of 9098fdb, with the kappa runs alone
+# in "long", the model benches' code tables still waited behind some 150 sample runs after 27
+# minutes.
 #
 # Waiting costs no CPU: every wait is a blocking flock, and the kernel frees the locks of a process
 # that ends, so a crashed run frees its slot and a crashed waiter its place. A waiting run holds a
-# ticket, SLOT_DIR/waiting/CLASS-ARRIVAL_NS-PID-THREAD, locked exclusively while it waits (a ticket
-# with no lock is a dead waiter's and is removed). A waiter that is not the first of its class
-# blocks on the ticket just before its own until that one has its slot. The first of a class (at
-# most three runs machine-wide) may take a slot once no ticket of a higher class is alive, and
-# takes the first free slot it may use; while it can't, it blocks on what could let it: each slot
-# it may use (a shared lock there is granted the moment the run in it leaves), the newest live
-# ticket of each higher class, and the locks of the live chains (granted when a chain ends and
-# gives its kept slot back). Every decision is taken under SLOT_DIR/pool.lock, held only for it.
-# A first waiter also looks again every GUARD_S seconds whatever happens (a guard, never needed
-# by the protocol itself).
+# ticket, SLOT_DIR/waiting/CLASS-ARRIVAL_NS-PID-THREAD with "JOBS COUNT" in it, locked exclusively
+# while it waits (a ticket with no lock is a dead waiter's and is removed). Waiters of one kind (one
+# class, one EMILC_JOBS, one count) are served in their order: one that is not the first of its
+# kind blocks on the ticket just before its own until that one has its slots. The first of each
+# kind (a few runs machine-wide) decides under SLOT_DIR/pool.lock, held only for the decision, as
+# the order above says, taking the first waiters of the other kinds before it as served first; and
+# while it can't take its slots, it blocks on what could let it: each busy slot (a shared lock
+# there is granted the moment the run in it leaves), the tickets of those first waiters before it
+# (granted when they have their slots or are gone), and the locks of the live chains (granted when
+# a chain ends). A first waiter also looks again every GUARD_S seconds whatever happens (a guard,
+# never needed by the protocol itself).
 #
 # What a run's time-outs count: a run's wait for its slot is never counted against it. Each ngspice
 # run and session has a hang guard (HangGuard, below) that starts when it holds its slot; signoff's
@@ -156,8 +175,8 @@ def _locked(path):
 
 
 def _chains():
-    """The markers of the critical chains whose processes still run (a dead one's is removed)."""
-    live = []
+    """{pid: marker} of the critical chains whose processes still run (a dead one's is removed)."""
+    live = {}
     for marker in SLOT_DIR.glob("chain-*"):
         try:
             pid = int(marker.name.split("-", 1)[1])
@@ -165,7 +184,7 @@ def _chains():
             marker.unlink(missing_ok=True)
             continue
         if _alive(pid):
-            live.append(marker)
+            live[pid] = marker
         else:
             marker.unlink(missing_ok=True)
     return live
@@ -243,14 +262,48 @@ def _slot_file(index):
     return path
 
 
-def _take(index):
+def _take(index, cls):
+    """The slot's file, locked and holding "PID CLASS", or None where someone holds it."""
     handle = open(_slot_file(index), "a")
     try:
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
         handle.close()
         return None
+    os.ftruncate(handle.fileno(), 0)
+    handle.write(f"{os.getpid()} {cls}\n")
+    handle.flush()
     return handle
+
+
+def _give_back(handle):
+    """Empties a held slot's file and lets the slot go."""
+    with contextlib.suppress(OSError):
+        os.ftruncate(handle.fileno(), 0)
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+def _holder(path):
+    """(pid, class) that a held slot's file names; None where it names none (scripts/devsim's)."""
+    try:
+        pid, cls = path.read_text().split()
+        return int(pid), int(cls)
+    except (OSError, ValueError):
+        return None
+
+
+def _ticket_kind(path, cls, jobs):
+    """(class, EMILC_JOBS, count) of a waiter from its ticket; (class, jobs, 1) where the ticket
+    holds no such line; None where the ticket is gone."""
+    try:
+        words = path.read_text().split()
+    except FileNotFoundError:
+        return None
+    try:
+        return cls, max(1, int(words[0])), max(1, int(words[1]))
+    except (IndexError, ValueError):
+        return cls, jobs, 1
 
 
 def _newest_live(waiting, names):
@@ -262,18 +315,86 @@ def _newest_live(waiting, names):
     return None
 
 
+def _allot(free, idle, kind, pid):
+    """The slots (highest first) that a waiter of kind (class, EMILC_JOBS, count) and process pid
+    gets from the set `free`, which loses them; None where it gets none, and then `free` loses the
+    free slots it may use, up to its count (it keeps them). idle: the pids of the live chains with
+    no critical run in a slot (at least that many free slots, at most CRITICAL_SLOTS, stay after a
+    run of another class); a critical run of a chain leaves it in a slot."""
+    cls, jobs, count = kind
+    usable = sorted((index for index in free if index < jobs), reverse=True)
+    kept = 0 if cls == 0 else max(0, min(CRITICAL_SLOTS, len(idle), jobs - count))
+    if len(usable) >= count + kept:
+        got = usable[:count]
+        free.difference_update(got)
+        if cls == 0:
+            idle.discard(pid)
+        return got
+    free.difference_update(usable[:count])
+    return None
+
+
+def _decide(waiting, name, kind):
+    """Under pool.lock: ("before", TICKET) for a waiter that is not the first of its kind (it waits
+    for that ticket), ("take", [slot indices]) for one that may take its slots now, else ("wait",
+    [(path, lock mode)]): what could let it, to block on."""
+    cls, jobs, count = kind
+    names = queue_order(n for n in os.listdir(waiting) if TICKET.fullmatch(n))
+    same, firsts = [], []
+    for other in names[:names.index(name)]:
+        other_kind = _ticket_kind(waiting / other, int(other.split("-")[0]), jobs)
+        if other_kind is None:
+            continue
+        if other_kind == kind:
+            same.append(other)
+        elif other_kind not in (k for _, k in firsts):
+            if _locked(waiting / other):
+                firsts.append((other, other_kind))
+            else:
+                (waiting / other).unlink(missing_ok=True)
+    before = _newest_live(waiting, same)
+    if before is not None:
+        return "before", before
+    free, busy, in_slot = set(), [], set()
+    for index in range(max([jobs] + [k[1] for _, k in firsts])):
+        path = _slot_file(index)
+        if _locked(path):
+            busy.append(path)
+            holder = _holder(path)
+            if holder is not None and holder[1] == PRIORITIES["critical"]:
+                in_slot.add(holder[0])
+        else:
+            free.add(index)
+    chains = _chains()
+    idle = set(chains) - in_slot
+    for other, other_kind in firsts:
+        _allot(free, idle, other_kind, int(other.split("-")[2]))
+    got = _allot(free, idle, kind, os.getpid())
+    if got is not None:
+        return "take", got
+    watch = [(path, fcntl.LOCK_SH) for path in busy]
+    watch += [(waiting / other, fcntl.LOCK_SH) for other, _ in firsts]
+    if cls != PRIORITIES["critical"]:
+        watch += [(marker, fcntl.LOCK_EX) for marker in chains.values() if _locked(marker)]
+    return "wait", watch
+
+
 @contextlib.contextmanager
-def ngspice_slot(priority="normal"):
-    """Holds one slot of the machine-wide pool while the block runs (see the comment above: waits
-    by blocking on locks, its class's first come first served, classes in order)."""
+def ngspice_slot(priority="normal", count=1):
+    """Holds `count` slots of the machine-wide pool while the block runs, all taken in one step
+    under pool.lock, none held while it waits (see the comment above: waits by blocking on locks,
+    its class's first come first served, classes in order)."""
     if priority not in PRIORITIES:
         raise BenchError(f"unknown run priority {priority!r}")
+    total = slots()
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= total:
+        raise BenchError(f"a run takes 1 to {total} slots of the pool (slots()), not {count!r}")
     waiting = SLOT_DIR / "waiting"
     waiting.mkdir(parents=True, exist_ok=True)
-    total = slots()
     cls = PRIORITIES[priority]
+    kind = (cls, total, count)
     mutex = open(SLOT_DIR / "pool.lock", "a")
-    ticket = held = None
+    ticket, held = None, []
     watches = _Watches()
     try:
         fcntl.flock(mutex, fcntl.LOCK_EX)
@@ -281,49 +402,41 @@ def ngspice_slot(priority="normal"):
             name = f"{cls}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
             ticket = open(waiting / name, "a")
             fcntl.flock(ticket, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            ticket.write(f"{total} {count}\n")
+            ticket.flush()
         finally:
             fcntl.flock(mutex, fcntl.LOCK_UN)
-        while held is None:
+        while not held:
             watches.event.clear()
-            before = None
             fcntl.flock(mutex, fcntl.LOCK_EX)
             try:
-                names = queue_order(n for n in os.listdir(waiting) if TICKET.fullmatch(n))
-                mine = [n for n in names if int(n.split("-")[0]) == cls]
-                before = _newest_live(waiting, mine[:mine.index(name)])
-                if before is None:
-                    higher = [_newest_live(waiting, [n for n in names if int(n.split("-")[0]) == c])
-                              for c in range(cls)]
-                    higher = [n for n in higher if n is not None]
-                    chains = _chains() if cls else []
-                    if not higher:
-                        kept = 0 if cls == 0 else min(CRITICAL_SLOTS, len(chains), total - 1)
-                        allowed = list(range(total - 1, -1, -1)) if cls == 0 else list(range(total - kept))
-                        for index in allowed:
-                            held = _take(index)
-                            if held is not None:
-                                (waiting / name).unlink(missing_ok=True)
-                                fcntl.flock(ticket, fcntl.LOCK_UN)
-                                ticket.close()
-                                ticket = None
-                                break
-                        else:
-                            for index in allowed:
-                                watches.add(_slot_file(index), fcntl.LOCK_SH)
-                            for marker in chains:
-                                if kept and _locked(marker):
-                                    watches.add(marker, fcntl.LOCK_EX)
-                    else:
-                        for other in higher:
-                            watches.add(waiting / other, fcntl.LOCK_SH)
+                what, detail = _decide(waiting, name, kind)
+                if what == "take":
+                    for index in detail:
+                        handle = _take(index, cls)
+                        if handle is None:          # taken outside the pool (scripts/devsim): decide again
+                            break
+                        held.append(handle)
+                    if len(held) < count:
+                        for handle in held:
+                            _give_back(handle)
+                        held = []
+                        continue
+                    (waiting / name).unlink(missing_ok=True)
+                    fcntl.flock(ticket, fcntl.LOCK_UN)
+                    ticket.close()
+                    ticket = None
+                elif what == "wait":
+                    for path, mode in detail:
+                        watches.add(path, mode)
             finally:
                 fcntl.flock(mutex, fcntl.LOCK_UN)
-            if held is not None:
+            if held:
                 break
-            if before is not None:
-                # not the first of the class: wait until the one before has its slot (or is gone)
+            if what == "before":
+                # not the first of its kind: wait until the one before has its slots (or is gone)
                 try:
-                    with open(waiting / before, "r") as handle:
+                    with open(waiting / detail, "r") as handle:
                         fcntl.flock(handle, fcntl.LOCK_SH)
                 except FileNotFoundError:
                     pass
@@ -334,9 +447,8 @@ def ngspice_slot(priority="normal"):
         if ticket is not None:
             (waiting / name).unlink(missing_ok=True)
             ticket.close()
-        if held is not None:
-            fcntl.flock(held, fcntl.LOCK_UN)
-            held.close()
+        for handle in held:
+            _give_back(handle)
         mutex.close()
 
 

@@ -42,7 +42,9 @@ signoff/emilc.toml or of the locked limits.
 
 CPU: the flow's steps run NUM_CORES = FLOW_CORES threads (placement, global and detailed routing).
 In CI it runs beside some 40 ngspice runs that benches/benchlib.py's pool holds to the machine's
-cores, so it first takes FLOW_CORES slots of that pool ("long" class: one long run) and holds them
+cores, so it first takes FLOW_CORES slots of that pool ("long" class: one long run), all in one
+step (it holds none while it waits: taken one after the other, the first was held idle for 595 to
+786 s while the second was waited for, in the CI run of 590ff5f, 2026-12-22), and holds them
 until its reports are read: the flow never oversubscribes the machine. Measured on this 8-core
 machine on 2026-12-20, with other runs on it (the flow bench under signoff sim, and make flow;
 the same figures every time): NUM_CORES = 4 took 567 s wall and 23.5 CPU-minutes (the router
@@ -176,13 +178,12 @@ def run(command, log, env, cwd, guard=None):
 
 
 def in_slots(cores, body, minutes=None):
-    """body(guard) while holding `cores` slots of the ngspice pool ("long" class), the guard (of
-    minutes, FLOW_GUARD_MIN by default) made once they are all held; returns (seconds waited for
-    the slots, what body returned)."""
+    """body(guard) while holding `cores` slots of the ngspice pool ("long" class), all taken in one
+    step (ngspice_slot's count: none is held while the flow waits for the others), the guard (of
+    minutes, FLOW_GUARD_MIN by default) made once they are held; returns (seconds waited for the
+    slots, what body returned)."""
     start = time.monotonic()
-    with contextlib.ExitStack() as held:
-        for _ in range(cores):
-            held.enter_context(ngspice_slot("long"))
+    with ngspice_slot("long", cores):
         waited = time.monotonic() - start
         return waited, body(Guard(FLOW_GUARD_MIN if minutes is None else minutes))
 

@@ -109,16 +109,17 @@ def pool(tmp_path, monkeypatch, jobs):
 
 
 class Run:
-    """A thread that takes a slot of the given priority, records when, and holds it until let go."""
+    """A thread that takes `count` slots of the given priority, records when, and holds them until
+    let go."""
 
-    def __init__(self, priority):
-        self.priority = priority
+    def __init__(self, priority, count=1):
+        self.priority, self.count = priority, count
         self.got, self.release = threading.Event(), threading.Event()
         self.thread = threading.Thread(target=self._run, args=(priority,), daemon=True)
         self.thread.start()
 
     def _run(self, priority):
-        with benchlib.ngspice_slot(priority):
+        with benchlib.ngspice_slot(priority, self.count) if self.count != 1 else benchlib.ngspice_slot(priority):
             self.got.set()
             self.release.wait(30)
 
@@ -147,6 +148,99 @@ def test_no_slot_stands_idle_while_a_waiter_could_run(tmp_path, monkeypatch):
         assert waiter.got.wait(1)
         for run in (b, waiter, crit):
             run.end()
+
+
+def test_several_slots_are_taken_in_one_step_and_none_is_held_while_waiting(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 3)
+    a, b = Run("normal"), Run("normal")
+    assert a.got.wait(2) and b.got.wait(2)
+    flow = Run("long", count=2)                       # one slot free, two needed: waits holding none
+    time.sleep(0.3)
+    assert not flow.got.is_set()
+    assert len(held_slots(tmp_path, 3)) == 2
+    later = Run("normal")                             # the free slot is kept for the flow
+    time.sleep(0.3)
+    assert not later.got.is_set()
+    a.end()
+    assert flow.got.wait(1)
+    assert sorted(held_slots(tmp_path, 3)) == [0, 1, 2]
+    assert not later.got.is_set()
+    flow.end()
+    assert later.got.wait(1)
+    for run in (b, later):
+        run.end()
+
+
+def test_more_slots_than_the_pool_fails(tmp_path, monkeypatch):
+    pool(tmp_path, monkeypatch, 2)
+    for count in (0, 3, 1.5, True):
+        with pytest.raises(benchlib.BenchError, match="slots of the pool"):
+            with benchlib.ngspice_slot("long", count):
+                pass
+
+
+def test_a_free_high_slot_is_taken_while_the_chain_is_in_a_slot(tmp_path, monkeypatch):
+    """Reservation counts free slots, not indices: a live chain whose run is in a slot keeps none,
+    and a free last slot goes to a waiting run of another class."""
+    pool(tmp_path, monkeypatch, 2)
+    with benchlib.critical_chain():
+        first, second = Run("critical"), Run("critical")
+        assert first.got.wait(2) and second.got.wait(2)   # critical runs take from the top: slots 1, 0
+        waiter = Run("normal")
+        time.sleep(0.3)
+        assert not waiter.got.is_set()
+        first.end()                                   # slot 1 comes free; the chain is still in slot 0
+        assert waiter.got.wait(1)
+        assert benchlib._holder(tmp_path / "slot0") == (os.getpid(), 0)
+        assert benchlib._holder(tmp_path / "slot1") == (os.getpid(), 2)
+        second.end()                                  # now the chain holds no slot: one stays free for it
+        late = Run("normal")
+        time.sleep(0.3)
+        assert not late.got.is_set()
+        crit = Run("critical")
+        assert crit.got.wait(1)
+        for run in (waiter, crit):
+            run.end()
+        assert late.got.wait(1)                       # the chain is in no slot, but two are free
+        late.end()
+    assert benchlib._holder(tmp_path / "slot0") is None                    # a slot let go names no holder
+
+
+NARROW = ("import sys; sys.path.insert(0, sys.argv[1]); import benchlib; from pathlib import Path; "
+          "benchlib.SLOT_DIR = Path(sys.argv[2]); benchlib.GUARD_S = 1000.0\n"
+          "with benchlib.ngspice_slot('normal'):\n    print('held', flush=True); sys.stdin.read()\n")
+
+
+def test_a_narrow_head_of_the_queue_does_not_stall_the_others(tmp_path, monkeypatch):
+    """A waiter whose EMILC_JOBS lets it use slot 0 only, first in the queue: a later waiter takes a
+    free slot that the first may not use, and the first takes slot 0 when it comes free."""
+    pool(tmp_path, monkeypatch, 3)
+    top, middle, bottom = Run("normal"), Run("normal"), Run("normal")
+    for run in (top, middle, bottom):
+        assert run.got.wait(2)
+        time.sleep(0.05)                              # taken in turn: slots 2, 1, 0
+    narrow = subprocess.Popen([sys.executable, "-c", NARROW, str(Path(benchlib.__file__).parent), str(tmp_path)],
+                              stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True,
+                              env={**os.environ, "EMILC_JOBS": "1"})
+    try:
+        deadline = time.time() + 5
+        while not [p for p in (tmp_path / "waiting").iterdir() if str(narrow.pid) in p.name]:
+            assert time.time() < deadline, "the narrow waiter queued no ticket"
+            time.sleep(0.02)
+        wide = Run("normal")
+        time.sleep(0.3)
+        assert not wide.got.is_set()
+        top.end()                                     # slot 2: the narrow waiter may not use it
+        assert wide.got.wait(1)
+        bottom.end()                                  # slot 0: the narrow waiter's
+        assert narrow.stdout.readline().strip() == "held"
+        narrow.stdin.close()
+        assert narrow.wait(5) == 0
+        for run in (middle, wide):
+            run.end()
+    finally:
+        if narrow.poll() is None:
+            narrow.kill()
 
 
 def test_a_chain_that_ends_gives_its_kept_slot_to_a_waiter(tmp_path, monkeypatch):
