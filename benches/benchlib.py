@@ -16,6 +16,7 @@ import subprocess
 import sys
 import threading
 import time
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -604,6 +605,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
         _started("run", folder, deck_text, began - asked)
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err,
                                    stdin=subprocess.DEVNULL)
+        _register(process)
         guard = HangGuard(process, guard_min)      # counts from here: the slot is held
         try:
             code, cpu_s = _wait_cpu(process)
@@ -613,6 +615,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
             raise
         finally:
             guard.cancel()
+            _unregister(process)
         _ended("run", folder, code, cpu_s, time.monotonic() - began)
     errors = (folder / "run.err").read_text(errors="replace")
     if errors:
@@ -718,23 +721,140 @@ def klu_session(folder, deck_text, body, priority="normal"):
         return body(spice)
 
 
+# ---- a bench ends at its first failed run ------------------------------------------------------
+#
+# A bench's side jobs run in threads of a BenchPool (in place of a ThreadPoolExecutor). In a bench
+# run by bench_main, an exception that escapes a side job ends the bench at once, with no figure,
+# as a crash does: the error line that bench_main prints, every ngspice process of the bench that
+# still runs stopped (run_ngspice and NgspiceSession register each one while it runs), exit 1. It
+# no longer waits for the chain that the main thread is in: in the CI run of 590ff5f (2026-12-22)
+# the band-switch fault's model bench at fast had its frequency step fail at 01:29:56 ("not settled
+# within 24 edges") and read it only when its curve run ended 12.2 minutes later, with 6 to 7 of
+# the 8 slots idle. An error that a job catches itself keeps its meaning (klu_session's rerun on
+# the sparse solver after a failed operating point, a NOT MEASURED line): only what escapes the
+# job ends the bench. An error that ends the main thread while side jobs run likewise stops their
+# runs rather than waiting for them. Outside bench_main (the tests, an import) a BenchPool is a
+# ThreadPoolExecutor: a job's error is raised by its result().
+_live = set()                           # the ngspice processes of this bench that run
+_live_guard = threading.Lock()          # guards _live and _state
+_ending = threading.Event()             # set once the bench ends at once: a new ngspice is stopped
+_end_guard = threading.Lock()           # held by the failure that ends the bench
+_state = {"bench": None, "began": None, "side_jobs": 0, "closing": False}
+
+
+def _register(process):
+    with _live_guard:
+        _live.add(process)
+        ending = _ending.is_set()
+    if ending:
+        with contextlib.suppress(OSError):
+            process.kill()
+
+
+def _unregister(process):
+    with _live_guard:
+        _live.discard(process)
+
+
+def stop_ngspice():
+    """Stops every ngspice process of this bench that still runs (and any that starts after)."""
+    with _live_guard:
+        _ending.set()
+        running = list(_live)
+    for process in running:
+        with contextlib.suppress(OSError):
+            process.kill()
+    for process in running:
+        with contextlib.suppress(Exception):
+            process.wait(5)
+
+
+def _say_failed(name, error):
+    """What bench_main prints for a bench that ends without its figures."""
+    for note in solver_notes():
+        print(f"* {name}: {note}", file=sys.stderr)
+    if not isinstance(error, (BenchError, meas.MeasureError)):
+        traceback.print_exception(type(error), error, error.__traceback__, file=sys.stderr)
+    print(f"{name}: {error}", file=sys.stderr)
+    progress(f"bench {name} ended without its figures after {time.monotonic() - _state['began']:.0f} s "
+             "(the line above says why)")
+
+
+def _end_at_once(error, on_failure=None):
+    """Ends the bench process now, exit 1: its ngspice runs stopped, on_failure(error) (where given),
+    the failure printed. A second failure meanwhile waits here for the exit."""
+    _end_guard.acquire()
+    stop_ngspice()
+    if on_failure is not None:
+        with contextlib.suppress(Exception):
+            on_failure(error)
+    with contextlib.suppress(Exception):
+        _say_failed(_state["bench"], error)
+    with contextlib.suppress(Exception):
+        sys.stdout.flush()
+        sys.stderr.flush()
+    os._exit(1)
+
+
+class BenchPool(ThreadPoolExecutor):
+    """A ThreadPoolExecutor whose jobs, in a bench run by bench_main, end the bench at once on an
+    exception that escapes them (see above); on_failure(error), where given, runs first (a record
+    of the failure). Leaving its `with` block on an error does not wait for the jobs there."""
+
+    def __init__(self, workers, on_failure=None):
+        super().__init__(max(1, workers))
+        self.on_failure = on_failure
+
+    def submit(self, fn, /, *args, **kwargs):
+        def job():
+            with _live_guard:
+                if _state["closing"]:
+                    raise BenchError("the bench is ending: its side jobs are not started")
+                _state["side_jobs"] += 1
+            try:
+                return fn(*args, **kwargs)
+            except Exception as error:
+                if _state["bench"] is not None:
+                    _end_at_once(error, self.on_failure)
+                raise
+            finally:
+                with _live_guard:
+                    _state["side_jobs"] -= 1
+        return super().submit(job)
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None and _state["bench"] is not None:
+            self.shutdown(wait=False, cancel_futures=True)
+            return False
+        return super().__exit__(kind, value, trace)
+
+
 def bench_main(name, main):
     """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure.
     Last, a comment line for each deck run again without KLU (solver_notes), and one that gives
     the CPU minutes of the bench's ngspice runs (for the README). A progress line says when the
-    bench starts and ends (progress)."""
+    bench starts and ends (progress). Side jobs (BenchPool) end the bench at once on an error that
+    escapes them; an error of main() while side jobs run stops them and ends the bench at once."""
     began = time.monotonic()
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     progress(f"bench {name} started: corner {os.environ.get('SIGNOFF_CORNER', '?')}, mismatch seed {seed}, "
              f"folder {os.environ.get('SIGNOFF_DIR', '.')}")
+    _state.update(bench=name, began=began, closing=False)
     try:
-        main()
-    except (BenchError, meas.MeasureError) as error:
-        for note in solver_notes():
-            print(f"* {name}: {note}", file=sys.stderr)
-        print(f"{name}: {error}", file=sys.stderr)
-        progress(f"bench {name} ended without its figures after {time.monotonic() - began:.0f} s (the line above says why)")
-        sys.exit(1)
+        try:
+            main()
+        except Exception as error:
+            with _live_guard:
+                _state["closing"] = True
+                side = _state["side_jobs"]
+            if side:
+                _end_at_once(error)
+            if not isinstance(error, (BenchError, meas.MeasureError)):
+                raise
+            _say_failed(name, error)
+            sys.exit(1)
+    finally:
+        _state.update(bench=None, closing=False)
     for note in solver_notes():
         print(f"* {name}: {note}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -744,10 +864,11 @@ def bench_main(name, main):
              f"{(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
 
 
-def run_many(items, function):
+def run_many(items, function, on_failure=None):
     """function(item) for each item, as many at once as the pool has slots (the pool itself holds
-    them back); the first error is raised once all end."""
-    with ThreadPoolExecutor(slots()) as pool:
+    them back), in a BenchPool: in a bench, the first error that escapes one ends the bench at once
+    (on_failure(error) first, where given); elsewhere the first error is raised once all end."""
+    with BenchPool(slots(), on_failure) as pool:
         futures = [pool.submit(function, item) for item in items]
     return [future.result() for future in futures]
 
@@ -1081,6 +1202,7 @@ class NgspiceSession:
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.folder,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT, text=True, bufsize=1)
+            _register(self.process)
             self.guard = HangGuard(self.process, guard_min)     # counts from here: the slot is held
             self.do("set wr_singlescale", "set wr_vecnames")
         except BaseException:
@@ -1132,6 +1254,7 @@ class NgspiceSession:
                     rest = self.process.stdout.read()
                     self.log.write(rest)
                 code, cpu_s = _wait_cpu(self.process)
+                _unregister(self.process)
                 if self.guard is not None:
                     self.guard.cancel()
                 self.log.close()

@@ -65,8 +65,8 @@ import re
 
 import numpy as np
 
-from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing, NgspiceSession,
-                      bench_main, code_sources, progress, ring_session)
+from benchlib import (BAND_BITS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, BenchPool, Corner, FreeRing,
+                      NgspiceSession, bench_main, code_sources, progress, ring_session)
 import emilc_meas as meas  # noqa: E402
 import dacmm_meas as dacmm  # noqa: E402 (meas/ is on the path once benchlib is imported)
 import lockmatch as lm  # noqa: E402
@@ -77,8 +77,12 @@ SEEDS = list(range(1, 101))     # one sample a seed
 # with every changed bit flipped at once (100 samples at tt, 2026-12-21: the same currents within
 # 0.0006 uA as at 0.125, the single-flip walk that the whole ring needed, in 116 against 320 CPU s)
 INDEX_STEP = 1.0
-# The sessions follow one another (tails, nominal DAC, the ring's LSB, the samples)
-PRIORITY = "normal"
+# The sessions: the tails' op, then the nominal DAC (in the main thread) and the samples side by
+# side; the ring's LSB beside all three from the start. All in the pool's "long" class
+# (benchlib.ngspice_slot): a short chain, which in the "normal" class, its runs one after another,
+# came last in the CI run of 590ff5f (2026-12-22), the sign-off's spec check ending on it with at
+# most 3 of 8 slots busy.
+PRIORITY = "long"
 STAGES = dacmm.STAGES
 CARRIES = dacmm.carry_codes(FINE_BITS, 3)
 CODES = dacmm.measured_codes(CARRIES, FINE_BITS)
@@ -380,6 +384,17 @@ def ring_lsb_pct(corner):
     return dacmm.lsb_pct_at(CARRIES, fine[0], fine[FINE_MID], fine[FINES - 1], FINE_MID, FINES - 1), band, fine, count
 
 
+def sample_tables(folder, deck):
+    """[sample, stage, code index] of the mismatch session: one sweep a seed of SEEDS."""
+    tables = []
+    with NgspiceSession(folder, deck, PRIORITY) as spice:
+        for seed in SEEDS:
+            spice.do(f"setseed {seed}", "mc_source")
+            tables.append(sweep(spice, f"sample_{seed:03d}.txt"))
+            progress(f"dacmm sample {seed} of {len(SEEDS)} swept")
+    return np.array(tables)
+
+
 def main():
     corner = Corner()
     header = corner.header.read_text()
@@ -388,25 +403,22 @@ def main():
     lines = []
     ring_text = RING_SP.read_text()
     dac_text, kept, dropped = dac_subckt(ring_text)
-    # the tails' voltages: the whole nominal ring's op (schematic subcircuit)
-    volts = tail_voltages(corner, plain_header(header), ring_text, corner.dir / "tails")
-    # nominal DAC
-    with NgspiceSession(corner.dir / "nominal", dc_deck(corner.dir, plain_header(header), dac_text, volts, "nominal"),
-                        PRIORITY) as spice:
-        nominal = sweep(spice, "nominal.txt")
+    with BenchPool(2) as side:
+        # the ring's LSB in % of the frequency: needs nothing of the DC runs
+        ring_job = side.submit(ring_lsb_pct, corner)
+        # the tails' voltages: the whole nominal ring's op (schematic subcircuit)
+        volts = tail_voltages(corner, plain_header(header), ring_text, corner.dir / "tails")
+        # both DC decks written before either session starts (they share dac.spice)
+        nominal_deck = dc_deck(corner.dir, plain_header(header), dac_text, volts, "nominal")
+        samples_deck = dc_deck(corner.dir, mismatch_header(header), dac_text, volts, "mismatch")
+        # mismatch samples, one session, beside the nominal DAC's
+        samples_job = side.submit(sample_tables, corner.dir / "samples", samples_deck)
+        with NgspiceSession(corner.dir / "nominal", nominal_deck, PRIORITY) as spice:
+            nominal = sweep(spice, "nominal.txt")
+        lsb_pct, band, fine, count = ring_job.result()
+        tables = samples_job.result()
     lsb, per_stage = dacmm.nominal_lsb(nominal, CODES, FINE_BITS)
     nominal_steps = dacmm.steps(nominal, CODES, CARRIES) / lsb
-    # the ring's LSB in % of the frequency
-    lsb_pct, band, fine, count = ring_lsb_pct(corner)
-    # mismatch samples, one session
-    tables = []
-    with NgspiceSession(corner.dir / "samples", dc_deck(corner.dir, mismatch_header(header), dac_text, volts, "mismatch"),
-                        PRIORITY) as spice:
-        for seed in SEEDS:
-            spice.do(f"setseed {seed}", "mc_source")
-            tables.append(sweep(spice, f"sample_{seed:03d}.txt"))
-            progress(f"dacmm sample {seed} of {len(SEEDS)} swept")
-    tables = np.array(tables)
     ring = dacmm.ring_steps_lsb(tables, CODES, CARRIES, lsb)
     mean, sigma = dacmm.carry_statistics(ring)
     stage_lsb = dacmm.steps(tables, CODES, CARRIES) / lsb        # [sample, stage, carry]

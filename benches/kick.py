@@ -21,7 +21,7 @@ sequences' runs go side by side. code_kick() serves other benches too.
 """
 
 import datetime
-from concurrent.futures import ThreadPoolExecutor
+from benchlib import BenchPool  # side jobs: one that fails ends the bench at once
 from pathlib import Path
 
 import importlib.util
@@ -168,7 +168,7 @@ def code_kick(corner, folder, band, fine_steps, pre=None, hold=None):
         raise BenchError(f"no PRE and HOLD of more than {WINDOW} periods for corner {corner.name}: {pre!r}, {hold!r}")
     firsts = sorted({(band, seq[0]) for seq in sequences})
     free = ring_frequencies(corner, folder / "free", firsts, priority=PRIORITY)
-    with ThreadPoolExecutor(len(sequences)) as pool:
+    with BenchPool(len(sequences)) as pool:
         futures = [pool.submit(sequence_run, corner, folder / f"seq{k}", band, seq, free[(band, seq[0])], pre, hold)
                    for k, seq in enumerate(sequences)]
     runs = [future.result() for future in futures]

@@ -70,7 +70,7 @@ temperature, its own preset search):
 import math
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
+from benchlib import BenchPool  # side jobs: one that fails ends the bench at once
 from pathlib import Path
 
 import numpy as np
@@ -487,7 +487,7 @@ def main():
              if SETTINGS["codes"] is not None else ", codes from the preset search")
           + (f", {LOCK_PERIODS} injected periods before the step (EMILC_LOOP_LOCK_PERIODS)"
              if SETTINGS["lock_periods"] is not None else ""))
-    with ThreadPoolExecutor(4) as side:
+    with BenchPool(4) as side:
         build_job = side.submit(model.build_model, corner.dir / "model")
         table_job = side.submit(model.code_table, corner, blocks / "table")
         # the chain (search and delay, the curve run at the loop's codes, whole run) is the

@@ -73,7 +73,7 @@ import datetime
 import math
 import os
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from benchlib import BenchPool  # side jobs: one that fails ends the bench at once
 from pathlib import Path
 
 import numpy as np
@@ -156,7 +156,7 @@ def set_mode(n):
 
 
 def pool():
-    return ThreadPoolExecutor(max(slots(), 2))
+    return BenchPool(max(slots(), 2))
 
 
 # ---- 1. code table ---------------------------------------------------------------------------
@@ -1154,7 +1154,7 @@ def main():
     # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs,
     # and the frequency steps (two more sessions of the curve's deck) beside the curve run
     beside = lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code)  # noqa: E731
-    with ThreadPoolExecutor(1) as side:
+    with BenchPool(1) as side:
         build = side.submit(build_model, corner.dir / "model")
         result = block_measurements(corner, corner.dir / "blocks", beside=beside)
         build.result()

@@ -165,16 +165,20 @@ def main():
         fig, _ = report(corner, sampled, label)
     else:
         command = os.environ.get("EMILC_TUNE_COMMAND", f"make tune (corner {corner.name})")
+
+        def record_failure(error):          # also where a band's run ends the bench at once (run_many)
+            if isinstance(error, (meas.MeasureError, BenchError)):
+                (corner.dir / "tune_record.md").write_text(failure_record(corner, command, error))
         try:
             meas.tune_figures(sampled, BANDS, FINES)
             jobs = [(band, half, sampled[(band, 0)]) for band in range(BANDS) for half in (0, 1)]
             table = {}
-            for part in run_many(jobs, lambda job: measure_full(corner, *job)):
+            for part in run_many(jobs, lambda job: measure_full(corner, *job), on_failure=record_failure):
                 table.update(part)
             write_csv(corner.dir / "tune.csv", table)
             fig, steps = report(corner, table, "full sweep")
         except (meas.MeasureError, BenchError) as error:
-            (corner.dir / "tune_record.md").write_text(failure_record(corner, command, error))
+            record_failure(error)
             raise
         agreement = max(100 * abs(table[code] / value - 1) for code, value in sampled.items())
         print(f"* the sampled codes' frequencies agree with the full sweep's to {agreement:.3f} %")
