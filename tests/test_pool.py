@@ -184,8 +184,10 @@ def test_a_free_high_slot_is_taken_while_the_chain_is_in_a_slot(tmp_path, monkey
     and a free last slot goes to a waiting run of another class."""
     pool(tmp_path, monkeypatch, 2)
     with benchlib.critical_chain():
-        first, second = Run("critical"), Run("critical")
-        assert first.got.wait(2) and second.got.wait(2)   # critical runs take from the top: slots 1, 0
+        first = Run("critical")                       # runs take the highest free slot: 1, then 0
+        assert first.got.wait(2)
+        second = Run("critical")
+        assert second.got.wait(2)
         waiter = Run("normal")
         time.sleep(0.3)
         assert not waiter.got.is_set()
@@ -215,10 +217,12 @@ def test_a_narrow_head_of_the_queue_does_not_stall_the_others(tmp_path, monkeypa
     """A waiter whose EMILC_JOBS lets it use slot 0 only, first in the queue: a later waiter takes a
     free slot that the first may not use, and the first takes slot 0 when it comes free."""
     pool(tmp_path, monkeypatch, 3)
-    top, middle, bottom = Run("normal"), Run("normal"), Run("normal")
-    for run in (top, middle, bottom):
-        assert run.got.wait(2)
-        time.sleep(0.05)                              # taken in turn: slots 2, 1, 0
+    top = Run("normal")                               # taken in turn, the highest first: slots 2, 1, 0
+    assert top.got.wait(2)
+    middle = Run("normal")
+    assert middle.got.wait(2)
+    bottom = Run("normal")
+    assert bottom.got.wait(2)
     narrow = subprocess.Popen([sys.executable, "-c", NARROW, str(Path(benchlib.__file__).parent), str(tmp_path)],
                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, text=True,
                               env={**os.environ, "EMILC_JOBS": "1"})

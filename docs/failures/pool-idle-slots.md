@@ -24,8 +24,9 @@ take while six slots stood free (2026-12-21).
   lower one, and a top slot that came free stood idle while the queue waited.
 - The pool served each class strictly first come, first served: a waiter that could not use a
   free slot (its own narrower EMILC_JOBS) blocked every later waiter of its class.
-- The dacmm bench's four sessions (the tails' op, the nominal DAC, the ring's LSB, the samples)
-  ran one after another in the "normal" class, behind every independent sample run.
+- The dacmm bench's four sessions (the tails' op, the nominal DAC, the ring's LSB, the samples;
+  the first two last about a second each) ran one after another in the "normal" class, each
+  queued behind the independent sample runs.
 - A bench's side jobs ran in ThreadPoolExecutors, whose errors are seen only when the main thread
   asks for the job's result: a side run that failed while the main thread waited on a long run of
   its chain was read at the end of that run.
@@ -57,4 +58,8 @@ by a normal run while a chain's run is in another; a narrow head of the queue pa
 waiter; a bench whose side job fails while its main thread waits on a run that never ends ends
 within seconds with exit 1, its run's process gone and its slot free; a KLU operating-point failure
 caught inside a job still gives the sparse rerun and the figure. The pool tests of the first three
-fail on 590ff5f's pool. The whole CI was not run again for this change.
+fail on 590ff5f's pool. One bench run: `signoff sim signoff/emilc.toml dacmm --corner tt --out
+build/dev/dacmm` on 25c09db (2026-12-22; the ring's LSB on the extracted ring and injector, the DC
+deck on the schematic's devices) gave dac_match 0.2967 % and 0 of 100 non-monotonic, as before the
+change, in 75 s of wall time (the ring's LSB and the samples side by side) and 2.5 ngspice CPU
+minutes. The whole CI was not run again for this change.
