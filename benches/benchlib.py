@@ -16,6 +16,7 @@ import subprocess
 import sys
 import threading
 import time
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -91,31 +92,50 @@ def slots():
 
 # signoff starts the benches' runs side by side, and a command bench looks like one tool run to
 # it: the ngspice runs of all benches therefore share one pool of slots(), a lock file a slot
-# (SLOT_DIR/slotK, held with an exclusive flock by the run in it; scripts/devsim takes the same
-# files). The free slots go to the waiting runs in order: first the "critical" runs, then the
-# "long" ones, then the rest, each class first come, first served. The loop bench's runs are one
-# long chain a corner, the sign-off's critical path: a loop bench registers its chain
-# (critical_chain), its runs are "critical" and may take any slot, and while chains are alive the
-# other runs leave one slot for each (at most CRITICAL_SLOTS), so that a chain's next run never
-# waits for another bench's. "long" runs are those of the benches whose runs follow one another
-# and end on a long run (the model bench's block measurements, ending on the kappa run; the
-# lockrange and jitter benches): started before the independent runs ("normal": the match and
-# spine samples, the tune bench's bands), they do not end alone after everything else. In the CI
-# rehearsal of 9098fdb, with the kappa runs alone in "long", the model benches' code tables still
-# waited behind some 150 sample runs after 27 minutes.
+# (SLOT_DIR/slotK, held with an exclusive flock by the run in it, which writes "PID CLASS" into the
+# file while it holds it; scripts/devsim takes the same files with flock(1) and writes nothing). A
+# run takes one slot; the flow (flow/run.py) takes its two in one step (ngspice_slot's count), so
+# that it never holds one while it waits for the other.
+#
+# Who gets a free slot. The waiting runs are served in order: first the "critical" runs, then the
+# "long" ones, then the rest, each class first come, first served. Going down that order, each
+# waiter gets its count of the free slots that it may use (0 .. its own slots() - 1, EMILC_JOBS),
+# the highest first, so that the low slots stay for runs of a narrower pool. A waiter that can't
+# have its count keeps the free slots that it may use, up to its count: later runs do not take them
+# one by one before it, so a waiter of count 2 waits for a second slot to come free, holding none,
+# and no later run starts in the first. A waiter that may use none of the free slots (a narrower
+# EMILC_JOBS) keeps none: a later waiter that may use a free slot takes it.
+#
+# Chains. The loop bench's runs are one long chain a corner, the sign-off's critical path: a loop
+# bench registers its chain (critical_chain); its chain's runs are "critical", its side runs (the
+# code table) of other classes. A chain's runs follow one another, so between two of them it holds
+# no slot, and its next run must find one free. So a waiter of another class takes its slots only
+# if, after it, at least as many free slots stay (among those it may use) as there are live chains
+# with no critical run of their own in a slot right now (at most CRITICAL_SLOTS, and at most its
+# pool less its count): a chain whose run is in a slot keeps none, whichever slot that is, and no
+# slot index is set aside (with chain slots kept by index, one slot stood free for 13 minutes while
+# 26 or more runs queued: docs/failures/pool-idle-slots.md). Critical runs keep nothing for others.
+# "long" runs are those of the benches whose runs follow one another and end on a long run (the
+# model bench's block measurements, ending on the kappa run; the lockrange and jitter benches) and
+# of short chains that would otherwise end the sign-off's run alone (the dacmm bench's): started
+# before the independent runs ("normal": the match and spine samples, the tune bench's bands), they
+# do not end alone after everything else. In the CI rehearsal of 9098fdb, with the kappa runs alone
+# in "long", the model benches' code tables still waited behind some 150 sample runs after 27
+# minutes.
 #
 # Waiting costs no CPU: every wait is a blocking flock, and the kernel frees the locks of a process
 # that ends, so a crashed run frees its slot and a crashed waiter its place. A waiting run holds a
-# ticket, SLOT_DIR/waiting/CLASS-ARRIVAL_NS-PID-THREAD, locked exclusively while it waits (a ticket
-# with no lock is a dead waiter's and is removed). A waiter that is not the first of its class
-# blocks on the ticket just before its own until that one has its slot. The first of a class (at
-# most three runs machine-wide) may take a slot once no ticket of a higher class is alive, and
-# takes the first free slot it may use; while it can't, it blocks on what could let it: each slot
-# it may use (a shared lock there is granted the moment the run in it leaves), the newest live
-# ticket of each higher class, and the locks of the live chains (granted when a chain ends and
-# gives its kept slot back). Every decision is taken under SLOT_DIR/pool.lock, held only for it.
-# A first waiter also looks again every GUARD_S seconds whatever happens (a guard, never needed
-# by the protocol itself).
+# ticket, SLOT_DIR/waiting/CLASS-ARRIVAL_NS-PID-THREAD with "JOBS COUNT" in it, locked exclusively
+# while it waits (a ticket with no lock is a dead waiter's and is removed). Waiters of one kind (one
+# class, one EMILC_JOBS, one count) are served in their order: one that is not the first of its
+# kind blocks on the ticket just before its own until that one has its slots. The first of each
+# kind (a few runs machine-wide) decides under SLOT_DIR/pool.lock, held only for the decision, as
+# the order above says, taking the first waiters of the other kinds before it as served first; and
+# while it can't take its slots, it blocks on what could let it: each busy slot (a shared lock
+# there is granted the moment the run in it leaves), the tickets of those first waiters before it
+# (granted when they have their slots or are gone), and the locks of the live chains (granted when
+# a chain ends). A first waiter also looks again every GUARD_S seconds whatever happens (a guard,
+# never needed by the protocol itself).
 #
 # What a run's time-outs count: a run's wait for its slot is never counted against it. Each ngspice
 # run and session has a hang guard (HangGuard, below) that starts when it holds its slot; signoff's
@@ -156,8 +176,8 @@ def _locked(path):
 
 
 def _chains():
-    """The markers of the critical chains whose processes still run (a dead one's is removed)."""
-    live = []
+    """{pid: marker} of the critical chains whose processes still run (a dead one's is removed)."""
+    live = {}
     for marker in SLOT_DIR.glob("chain-*"):
         try:
             pid = int(marker.name.split("-", 1)[1])
@@ -165,7 +185,7 @@ def _chains():
             marker.unlink(missing_ok=True)
             continue
         if _alive(pid):
-            live.append(marker)
+            live[pid] = marker
         else:
             marker.unlink(missing_ok=True)
     return live
@@ -243,14 +263,48 @@ def _slot_file(index):
     return path
 
 
-def _take(index):
+def _take(index, cls):
+    """The slot's file, locked and holding "PID CLASS", or None where someone holds it."""
     handle = open(_slot_file(index), "a")
     try:
         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
     except BlockingIOError:
         handle.close()
         return None
+    os.ftruncate(handle.fileno(), 0)
+    handle.write(f"{os.getpid()} {cls}\n")
+    handle.flush()
     return handle
+
+
+def _give_back(handle):
+    """Empties a held slot's file and lets the slot go."""
+    with contextlib.suppress(OSError):
+        os.ftruncate(handle.fileno(), 0)
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
+def _holder(path):
+    """(pid, class) that a held slot's file names; None where it names none (scripts/devsim's)."""
+    try:
+        pid, cls = path.read_text().split()
+        return int(pid), int(cls)
+    except (OSError, ValueError):
+        return None
+
+
+def _ticket_kind(path, cls, jobs):
+    """(class, EMILC_JOBS, count) of a waiter from its ticket; (class, jobs, 1) where the ticket
+    holds no such line; None where the ticket is gone."""
+    try:
+        words = path.read_text().split()
+    except FileNotFoundError:
+        return None
+    try:
+        return cls, max(1, int(words[0])), max(1, int(words[1]))
+    except (IndexError, ValueError):
+        return cls, jobs, 1
 
 
 def _newest_live(waiting, names):
@@ -262,18 +316,86 @@ def _newest_live(waiting, names):
     return None
 
 
+def _allot(free, idle, kind, pid):
+    """The slots (highest first) that a waiter of kind (class, EMILC_JOBS, count) and process pid
+    gets from the set `free`, which loses them; None where it gets none, and then `free` loses the
+    free slots it may use, up to its count (it keeps them). idle: the pids of the live chains with
+    no critical run in a slot (at least that many free slots, at most CRITICAL_SLOTS, stay after a
+    run of another class); a critical run of a chain leaves it in a slot."""
+    cls, jobs, count = kind
+    usable = sorted((index for index in free if index < jobs), reverse=True)
+    kept = 0 if cls == 0 else max(0, min(CRITICAL_SLOTS, len(idle), jobs - count))
+    if len(usable) >= count + kept:
+        got = usable[:count]
+        free.difference_update(got)
+        if cls == 0:
+            idle.discard(pid)
+        return got
+    free.difference_update(usable[:count])
+    return None
+
+
+def _decide(waiting, name, kind):
+    """Under pool.lock: ("before", TICKET) for a waiter that is not the first of its kind (it waits
+    for that ticket), ("take", [slot indices]) for one that may take its slots now, else ("wait",
+    [(path, lock mode)]): what could let it, to block on."""
+    cls, jobs, count = kind
+    names = queue_order(n for n in os.listdir(waiting) if TICKET.fullmatch(n))
+    same, firsts = [], []
+    for other in names[:names.index(name)]:
+        other_kind = _ticket_kind(waiting / other, int(other.split("-")[0]), jobs)
+        if other_kind is None:
+            continue
+        if other_kind == kind:
+            same.append(other)
+        elif other_kind not in (k for _, k in firsts):
+            if _locked(waiting / other):
+                firsts.append((other, other_kind))
+            else:
+                (waiting / other).unlink(missing_ok=True)
+    before = _newest_live(waiting, same)
+    if before is not None:
+        return "before", before
+    free, busy, in_slot = set(), [], set()
+    for index in range(max([jobs] + [k[1] for _, k in firsts])):
+        path = _slot_file(index)
+        if _locked(path):
+            busy.append(path)
+            holder = _holder(path)
+            if holder is not None and holder[1] == PRIORITIES["critical"]:
+                in_slot.add(holder[0])
+        else:
+            free.add(index)
+    chains = _chains()
+    idle = set(chains) - in_slot
+    for other, other_kind in firsts:
+        _allot(free, idle, other_kind, int(other.split("-")[2]))
+    got = _allot(free, idle, kind, os.getpid())
+    if got is not None:
+        return "take", got
+    watch = [(path, fcntl.LOCK_SH) for path in busy]
+    watch += [(waiting / other, fcntl.LOCK_SH) for other, _ in firsts]
+    if cls != PRIORITIES["critical"]:
+        watch += [(marker, fcntl.LOCK_EX) for marker in chains.values() if _locked(marker)]
+    return "wait", watch
+
+
 @contextlib.contextmanager
-def ngspice_slot(priority="normal"):
-    """Holds one slot of the machine-wide pool while the block runs (see the comment above: waits
-    by blocking on locks, its class's first come first served, classes in order)."""
+def ngspice_slot(priority="normal", count=1):
+    """Holds `count` slots of the machine-wide pool while the block runs, all taken in one step
+    under pool.lock, none held while it waits (see the comment above: waits by blocking on locks,
+    its class's first come first served, classes in order)."""
     if priority not in PRIORITIES:
         raise BenchError(f"unknown run priority {priority!r}")
+    total = slots()
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= total:
+        raise BenchError(f"a run takes 1 to {total} slots of the pool (slots()), not {count!r}")
     waiting = SLOT_DIR / "waiting"
     waiting.mkdir(parents=True, exist_ok=True)
-    total = slots()
     cls = PRIORITIES[priority]
+    kind = (cls, total, count)
     mutex = open(SLOT_DIR / "pool.lock", "a")
-    ticket = held = None
+    ticket, held = None, []
     watches = _Watches()
     try:
         fcntl.flock(mutex, fcntl.LOCK_EX)
@@ -281,49 +403,41 @@ def ngspice_slot(priority="normal"):
             name = f"{cls}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
             ticket = open(waiting / name, "a")
             fcntl.flock(ticket, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            ticket.write(f"{total} {count}\n")
+            ticket.flush()
         finally:
             fcntl.flock(mutex, fcntl.LOCK_UN)
-        while held is None:
+        while not held:
             watches.event.clear()
-            before = None
             fcntl.flock(mutex, fcntl.LOCK_EX)
             try:
-                names = queue_order(n for n in os.listdir(waiting) if TICKET.fullmatch(n))
-                mine = [n for n in names if int(n.split("-")[0]) == cls]
-                before = _newest_live(waiting, mine[:mine.index(name)])
-                if before is None:
-                    higher = [_newest_live(waiting, [n for n in names if int(n.split("-")[0]) == c])
-                              for c in range(cls)]
-                    higher = [n for n in higher if n is not None]
-                    chains = _chains() if cls else []
-                    if not higher:
-                        kept = 0 if cls == 0 else min(CRITICAL_SLOTS, len(chains), total - 1)
-                        allowed = list(range(total - 1, -1, -1)) if cls == 0 else list(range(total - kept))
-                        for index in allowed:
-                            held = _take(index)
-                            if held is not None:
-                                (waiting / name).unlink(missing_ok=True)
-                                fcntl.flock(ticket, fcntl.LOCK_UN)
-                                ticket.close()
-                                ticket = None
-                                break
-                        else:
-                            for index in allowed:
-                                watches.add(_slot_file(index), fcntl.LOCK_SH)
-                            for marker in chains:
-                                if kept and _locked(marker):
-                                    watches.add(marker, fcntl.LOCK_EX)
-                    else:
-                        for other in higher:
-                            watches.add(waiting / other, fcntl.LOCK_SH)
+                what, detail = _decide(waiting, name, kind)
+                if what == "take":
+                    for index in detail:
+                        handle = _take(index, cls)
+                        if handle is None:          # taken outside the pool (scripts/devsim): decide again
+                            break
+                        held.append(handle)
+                    if len(held) < count:
+                        for handle in held:
+                            _give_back(handle)
+                        held = []
+                        continue
+                    (waiting / name).unlink(missing_ok=True)
+                    fcntl.flock(ticket, fcntl.LOCK_UN)
+                    ticket.close()
+                    ticket = None
+                elif what == "wait":
+                    for path, mode in detail:
+                        watches.add(path, mode)
             finally:
                 fcntl.flock(mutex, fcntl.LOCK_UN)
-            if held is not None:
+            if held:
                 break
-            if before is not None:
-                # not the first of the class: wait until the one before has its slot (or is gone)
+            if what == "before":
+                # not the first of its kind: wait until the one before has its slots (or is gone)
                 try:
-                    with open(waiting / before, "r") as handle:
+                    with open(waiting / detail, "r") as handle:
                         fcntl.flock(handle, fcntl.LOCK_SH)
                 except FileNotFoundError:
                     pass
@@ -334,9 +448,8 @@ def ngspice_slot(priority="normal"):
         if ticket is not None:
             (waiting / name).unlink(missing_ok=True)
             ticket.close()
-        if held is not None:
-            fcntl.flock(held, fcntl.LOCK_UN)
-            held.close()
+        for handle in held:
+            _give_back(handle)
         mutex.close()
 
 
@@ -492,6 +605,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
         _started("run", folder, deck_text, began - asked)
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err,
                                    stdin=subprocess.DEVNULL)
+        _register(process)
         guard = HangGuard(process, guard_min)      # counts from here: the slot is held
         try:
             code, cpu_s = _wait_cpu(process)
@@ -501,6 +615,7 @@ def run_ngspice(folder, deck_text, priority="normal"):
             raise
         finally:
             guard.cancel()
+            _unregister(process)
         _ended("run", folder, code, cpu_s, time.monotonic() - began)
     errors = (folder / "run.err").read_text(errors="replace")
     if errors:
@@ -606,23 +721,140 @@ def klu_session(folder, deck_text, body, priority="normal"):
         return body(spice)
 
 
+# ---- a bench ends at its first failed run ------------------------------------------------------
+#
+# A bench's side jobs run in threads of a BenchPool (in place of a ThreadPoolExecutor). In a bench
+# run by bench_main, an exception that escapes a side job ends the bench at once, with no figure,
+# as a crash does: the error line that bench_main prints, every ngspice process of the bench that
+# still runs stopped (run_ngspice and NgspiceSession register each one while it runs), exit 1. It
+# no longer waits for the chain that the main thread is in: in the CI run of 590ff5f (2026-12-22)
+# the band-switch fault's model bench at fast had its frequency step fail at 01:29:56 ("not settled
+# within 24 edges") and read it only when its curve run ended 12.2 minutes later, with 6 to 7 of
+# the 8 slots idle. An error that a job catches itself keeps its meaning (klu_session's rerun on
+# the sparse solver after a failed operating point, a NOT MEASURED line): only what escapes the
+# job ends the bench. An error that ends the main thread while side jobs run likewise stops their
+# runs rather than waiting for them. Outside bench_main (the tests, an import) a BenchPool is a
+# ThreadPoolExecutor: a job's error is raised by its result().
+_live = set()                           # the ngspice processes of this bench that run
+_live_guard = threading.Lock()          # guards _live and _state
+_ending = threading.Event()             # set once the bench ends at once: a new ngspice is stopped
+_end_guard = threading.Lock()           # held by the failure that ends the bench
+_state = {"bench": None, "began": None, "side_jobs": 0, "closing": False}
+
+
+def _register(process):
+    with _live_guard:
+        _live.add(process)
+        ending = _ending.is_set()
+    if ending:
+        with contextlib.suppress(OSError):
+            process.kill()
+
+
+def _unregister(process):
+    with _live_guard:
+        _live.discard(process)
+
+
+def stop_ngspice():
+    """Stops every ngspice process of this bench that still runs (and any that starts after)."""
+    with _live_guard:
+        _ending.set()
+        running = list(_live)
+    for process in running:
+        with contextlib.suppress(OSError):
+            process.kill()
+    for process in running:
+        with contextlib.suppress(Exception):
+            process.wait(5)
+
+
+def _say_failed(name, error):
+    """What bench_main prints for a bench that ends without its figures."""
+    for note in solver_notes():
+        print(f"* {name}: {note}", file=sys.stderr)
+    if not isinstance(error, (BenchError, meas.MeasureError)):
+        traceback.print_exception(type(error), error, error.__traceback__, file=sys.stderr)
+    print(f"{name}: {error}", file=sys.stderr)
+    progress(f"bench {name} ended without its figures after {time.monotonic() - _state['began']:.0f} s "
+             "(the line above says why)")
+
+
+def _end_at_once(error, on_failure=None):
+    """Ends the bench process now, exit 1: its ngspice runs stopped, on_failure(error) (where given),
+    the failure printed. A second failure meanwhile waits here for the exit."""
+    _end_guard.acquire()
+    stop_ngspice()
+    if on_failure is not None:
+        with contextlib.suppress(Exception):
+            on_failure(error)
+    with contextlib.suppress(Exception):
+        _say_failed(_state["bench"], error)
+    with contextlib.suppress(Exception):
+        sys.stdout.flush()
+        sys.stderr.flush()
+    os._exit(1)
+
+
+class BenchPool(ThreadPoolExecutor):
+    """A ThreadPoolExecutor whose jobs, in a bench run by bench_main, end the bench at once on an
+    exception that escapes them (see above); on_failure(error), where given, runs first (a record
+    of the failure). Leaving its `with` block on an error does not wait for the jobs there."""
+
+    def __init__(self, workers, on_failure=None):
+        super().__init__(max(1, workers))
+        self.on_failure = on_failure
+
+    def submit(self, fn, /, *args, **kwargs):
+        def job():
+            with _live_guard:
+                if _state["closing"]:
+                    raise BenchError("the bench is ending: its side jobs are not started")
+                _state["side_jobs"] += 1
+            try:
+                return fn(*args, **kwargs)
+            except Exception as error:
+                if _state["bench"] is not None:
+                    _end_at_once(error, self.on_failure)
+                raise
+            finally:
+                with _live_guard:
+                    _state["side_jobs"] -= 1
+        return super().submit(job)
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None and _state["bench"] is not None:
+            self.shutdown(wait=False, cancel_futures=True)
+            return False
+        return super().__exit__(kind, value, trace)
+
+
 def bench_main(name, main):
     """Runs a bench's main(); a bench or measurement error is printed and exits 1, never a figure.
     Last, a comment line for each deck run again without KLU (solver_notes), and one that gives
     the CPU minutes of the bench's ngspice runs (for the README). A progress line says when the
-    bench starts and ends (progress)."""
+    bench starts and ends (progress). Side jobs (BenchPool) end the bench at once on an error that
+    escapes them; an error of main() while side jobs run stops them and ends the bench at once."""
     began = time.monotonic()
     seed = os.environ.get("SIGNOFF_SEED") or "none"
     progress(f"bench {name} started: corner {os.environ.get('SIGNOFF_CORNER', '?')}, mismatch seed {seed}, "
              f"folder {os.environ.get('SIGNOFF_DIR', '.')}")
+    _state.update(bench=name, began=began, closing=False)
     try:
-        main()
-    except (BenchError, meas.MeasureError) as error:
-        for note in solver_notes():
-            print(f"* {name}: {note}", file=sys.stderr)
-        print(f"{name}: {error}", file=sys.stderr)
-        progress(f"bench {name} ended without its figures after {time.monotonic() - began:.0f} s (the line above says why)")
-        sys.exit(1)
+        try:
+            main()
+        except Exception as error:
+            with _live_guard:
+                _state["closing"] = True
+                side = _state["side_jobs"]
+            if side:
+                _end_at_once(error)
+            if not isinstance(error, (BenchError, meas.MeasureError)):
+                raise
+            _say_failed(name, error)
+            sys.exit(1)
+    finally:
+        _state.update(bench=None, closing=False)
     for note in solver_notes():
         print(f"* {name}: {note}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -632,10 +864,11 @@ def bench_main(name, main):
              f"{(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
 
 
-def run_many(items, function):
+def run_many(items, function, on_failure=None):
     """function(item) for each item, as many at once as the pool has slots (the pool itself holds
-    them back); the first error is raised once all end."""
-    with ThreadPoolExecutor(slots()) as pool:
+    them back), in a BenchPool: in a bench, the first error that escapes one ends the bench at once
+    (on_failure(error) first, where given); elsewhere the first error is raised once all end."""
+    with BenchPool(slots(), on_failure) as pool:
         futures = [pool.submit(function, item) for item in items]
     return [future.result() for future in futures]
 
@@ -969,6 +1202,7 @@ class NgspiceSession:
             self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", "deck.sp"], cwd=self.folder,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                             stderr=subprocess.STDOUT, text=True, bufsize=1)
+            _register(self.process)
             self.guard = HangGuard(self.process, guard_min)     # counts from here: the slot is held
             self.do("set wr_singlescale", "set wr_vecnames")
         except BaseException:
@@ -1020,6 +1254,7 @@ class NgspiceSession:
                     rest = self.process.stdout.read()
                     self.log.write(rest)
                 code, cpu_s = _wait_cpu(self.process)
+                _unregister(self.process)
                 if self.guard is not None:
                     self.guard.cancel()
                 self.log.close()
