@@ -11,9 +11,33 @@ set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # ckm, ckr: main and replica ring/32, asynchronous to clk and to each other. Timed at their
-# fastest: the top of the fastest band at the fast corner is 4.451 GHz (tune bench, drawn ring,
-# extracted), so ring/32 = 139 MHz, a period of 7.19 ns; 7.0 ns leaves 2.7 % above that.
-set ring_period 7.0
+# fastest with a margin. The tune bench's highest frequency (band 7, fine 127) at the fast corner
+# (ff, res/cap/hbt bcs, vdd 1.26 V, vddh 2.625 V, 0 C), the cascoded ring, extracted ring and
+# injector, schematic otherwise: 4.8258 GHz (signoff sim signoff/emilc.toml tune --corner fast on
+# 8eb280a, 2026-12-21) and 4.8253 GHz (the CI rehearsal of a1a2420, 2026-12-21); ring/32 =
+# 150.8 MHz, a period of 6.631 ns. The period is that frequency raised by 5 %, rounded down:
+# 32 / (1.05 x 4.8258 GHz) = 6.315 ns, so 6.3 ns (5.3 % over 4.8258 GHz).
+# What the 5 % is for, which the tune bench's corner does not hold:
+# - Not temperature or supply: the corner is already the specification's fastest operating
+#   point (0 C its coldest, both supplies 5 % high). The cascoded ring at fast slows as it warms
+#   (-1.28 % over 0 to 105 C, the model bench's coefficients in the CI rehearsal of a1a2420), and
+#   vddh +5 % is in the corner (some +0.14 % on the ring before the cascodes: kvddh 1.1e-2 / V in
+#   the model bench's parameter file at fast of the CI rehearsal of 946e6a0; not measured on the
+#   cascoded ring).
+# - The bias: the same drawn ring alone, its ib pin fed by an ideal current (bench ringx of
+#   signoff/ring.toml: signoff run signoff/ring.toml on 590ff5f, 2026-12-22, extracted), runs
+#   4.8833 GHz at fast, 1.2 % above the tune bench's ring on the bandgap's mirrors: a spread of
+#   the bias reference moves the top frequency by about that much.
+# - Mismatch: the kit's mismatch sections are not in the corner, and the replica's top codes are
+#   never trimmed; the spread of a ring's frequency at band 7 fine 127 is not measured.
+# - The extraction is capacitance only: wire resistance would slow the ring, so that part errs
+#   on the fast side and needs no margin.
+# So 5 % is a judgement over these (1.2 % measured for the bias, the mismatch not measured), not
+# a measured bound. The flow bench prints the period as ring_period_ns (ckm's and ckr's, read back
+# from the constraints as the timer held them), and the goal ring_clock_period_margin_ns of
+# signoff/emilc.toml fails the sign-off when it is looser than 32 / (1.05 x the tune bench's
+# greatest fmax over the corners) of the same run.
+set ring_period 6.3
 create_clock -name ckm -period $ring_period [get_ports ckm]
 create_clock -name ckr -period $ring_period [get_ports ckr]
 

@@ -33,6 +33,8 @@ no ngspice):
        fanout_violations: each the larger count of the two corners;
    non_reset_flops (flops of the synthesised netlist without their reset);
    derate_pct (the lesser of the two), derate_data_pct, derate_clock_pct;
+   ring_period_ns (the period of ckm and ckr, the looser of the two, read back from the
+       constraints as the timer held them at both corners, which must agree);
    cells, area_um2, power_mw;
 and `* ` comments for the rest (each group's slack, each corner's counts). A step that fails, a
 report or section missing, a line that does not read, or a path group that no part names: exit
@@ -95,6 +97,8 @@ LIBS = {
 SETUP_PARTS = {"logic": ("clk", "ckm", "ckr"), "sync": ("sync_pairs",), "gray": ("gray_bus",),
                "reset": ("asynchronous",)}
 HOLD_PARTS = {"logic": ("clk", "ckm", "ckr"), "sync": ("sync_pairs",), "reset": ("asynchronous",)}
+# the ring/32 clocks, whose period (the looser of the two) is printed as ring_period_ns
+RING_CLOCKS = ("ckm", "ckr")
 
 
 def part_figure(side, part, corner):
@@ -199,7 +203,7 @@ def read_figures(sessions, folder, results, logs, lib_dir):
     constraints in folder, the flow's results and logs: everything that the bench prints."""
     fig = {}
     comments = []
-    checks, electrical, derates = {}, {}, {}
+    checks, electrical, derates, periods = {}, {}, {}, {}
     for corner in ("slow", "fast"):
         text = sessions[corner]
         source = f"report_{corner}.log"
@@ -229,9 +233,18 @@ def read_figures(sessions, folder, results, logs, lib_dir):
                         f"{checks[corner]['other']} other warnings" + (f" ({', '.join(kinds)})" if kinds else "") +
                         f"; electrical: {electrical[corner]['max_slew']} slew, {electrical[corner]['max_capacitance']} "
                         f"capacitance, {electrical[corner]['max_fanout']} fanout violators (see {source})")
-        derates[corner] = fr.derates((folder / f"report_{corner}.sdc").read_text(), f"report_{corner}.sdc")
+        sdc_text = (folder / f"report_{corner}.sdc").read_text()
+        derates[corner] = fr.derates(sdc_text, f"report_{corner}.sdc")
+        periods[corner] = fr.clock_periods(sdc_text, f"report_{corner}.sdc")
     if derates["slow"] != derates["fast"]:
         raise MeasureError(f"derates {derates['fast']} % at fast, {derates['slow']} % at slow")
+    if periods["slow"] != periods["fast"]:
+        raise MeasureError(f"clock periods {periods['fast']} ns at fast, {periods['slow']} ns at slow")
+    # the ring clocks' period as the timer held it, the looser of ckm and ckr: the goal
+    # ring_clock_period_margin_ns of signoff/emilc.toml bounds it by the tune bench's fastest ring
+    fig["ring_period_ns"] = fr.loosest_period(periods["slow"], RING_CLOCKS, "report_slow.sdc")
+    comments.append("clock periods as the timer held them (write_sdc, both corners): " +
+                    ", ".join(f"{clock} {period:g} ns" for clock, period in sorted(periods["slow"].items())))
     fig["derate_data_pct"] = derates["slow"]["data"]
     fig["derate_clock_pct"] = derates["slow"]["clock"]
     fig["derate_pct"] = min(derates["slow"].values())
@@ -330,7 +343,8 @@ def main():
           "slacks from openroad sessions on 6_final.odb, each corner's Liberty alone, derate as read back")
     for line in comments:
         print(f"* {line}")
-    print("* power at typical (1.20 V, 25 C): clk 100 MHz, ckm and ckr at the SDC's 7.0 ns, inputs' activity 0.1")
+    print(f"* power at typical (1.20 V, 25 C): clk 100 MHz, ckm and ckr at the SDC's {fig['ring_period_ns']:g} ns, "
+          "inputs' activity 0.1")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {fig[name]:.4f}")
     for corner in ("slow", "fast"):
@@ -341,6 +355,7 @@ def main():
     for name in ("route_violations", "antenna_violations", "unconstrained_endpoints", "timing_check_warnings",
                  "slew_violations", "cap_violations", "fanout_violations", "non_reset_flops"):
         print(f"{name} = {fig[name]}")
+    print(f"ring_period_ns = {fig['ring_period_ns']:.4f}")
     print(f"derate_pct = {fig['derate_pct']:g}")
     print(f"derate_data_pct = {fig['derate_data_pct']:g}")
     print(f"derate_clock_pct = {fig['derate_clock_pct']:g}")

@@ -387,6 +387,51 @@ def derates(sdc_text, source="sdc"):
     return result
 
 
+_CLOCK = re.compile(r"^create_clock\s+(.*)$")
+_CLOCK_WAVEFORM = re.compile(r"-waveform\s+\{[^{}]*\}")
+_CLOCK_SOURCES = re.compile(r"\[get_ports\s+\{?[^\[\]]*\}?\]\s*$")
+
+
+def clock_periods(sdc_text, source="sdc"):
+    """{clock: period in ns} from write_sdc's create_clock lines (`create_clock -name ckm -period
+    6.3000 [get_ports {ckm}]`, a -waveform {...} beside them or not). A create_clock line without
+    exactly one -name and one -period and its port, with any other option, or whose period is no
+    positive number, a clock defined twice, or no create_clock at all: MeasureError."""
+    if not sdc_text:
+        raise MeasureError(f"{source}: no constraints written")
+    periods = {}
+    for line in sdc_text.splitlines():
+        match = _CLOCK.match(line.strip())
+        if not match:
+            continue
+        rest = _CLOCK_SOURCES.sub("", _CLOCK_WAVEFORM.sub("", match.group(1).replace("\\", " ")))
+        words = rest.split()
+        names = [words[i + 1] for i, w in enumerate(words[:-1]) if w == "-name"]
+        values = [words[i + 1] for i, w in enumerate(words[:-1]) if w == "-period"]
+        options = [w for w in words if w.startswith("-") and not re.fullmatch(_NUMBER, w)]
+        if len(names) != 1 or len(values) != 1 or sorted(options) != ["-name", "-period"] or len(words) != 4:
+            raise MeasureError(f"{source}: unread create_clock line: {line.strip()!r}")
+        period = _number(values[0], source)
+        if period <= 0:
+            raise MeasureError(f"{source}: clock {names[0]}: period {period} ns is not positive")
+        if names[0] in periods:
+            raise MeasureError(f"{source}: clock {names[0]} is defined twice")
+        periods[names[0]] = period
+    if not periods:
+        raise MeasureError(f"{source}: no create_clock line")
+    return periods
+
+
+def loosest_period(periods, clocks, source="sdc"):
+    """The greatest period (ns) among the named clocks of clock_periods' {clock: period}: the
+    loosest of them, which a bound on how fast they may run judges. A clock that is missing:
+    MeasureError."""
+    missing = [clock for clock in clocks if clock not in periods]
+    if missing:
+        raise MeasureError(f"{source}: no clock {', '.join(missing)}")
+    return max(periods[clock] for clock in clocks)
+
+
 def derate_pct(sdc_text, source="sdc"):
     """The derate in % that the timer held over data and clock paths alike: the lesser of
     derates()'s two figures (the same checks)."""

@@ -43,7 +43,7 @@ def reports(tmp_path):
     results.mkdir()
     logs.mkdir()
     for corner in ("slow", "fast"):
-        shutil.copy(CASES / "flow_sdc_derate.sdc", tmp_path / f"report_{corner}.sdc")
+        shutil.copy(CASES / "flow_sdc_clocks.sdc", tmp_path / f"report_{corner}.sdc")
     shutil.copy(CASES / "flow_route_metrics.json", logs / "5_2_route.json")
     shutil.copy(CASES / "reset_good.v", results / "1_2_yosys.v")
     sessions = {"slow": corner_session("slow"), "fast": corner_session("fast"),
@@ -65,6 +65,8 @@ def test_figures_known_answers(reports):
     assert fig["non_reset_flops"] == 0
     assert fig["derate_data_pct"] == pytest.approx(5) and fig["derate_clock_pct"] == pytest.approx(5)
     assert fig["route_violations"] == 3
+    # the looser ring clock (ckr 6.5 ns against ckm 6.3 ns in the case)
+    assert fig["ring_period_ns"] == pytest.approx(6.5)
     assert any("4 flops, 0 without their reset" in line for line in comments)
 
 
@@ -93,10 +95,29 @@ def test_a_missing_netlist_or_sdc_fails(reports):
     (folder / "report_fast.sdc").write_text("# no derate\n")
     with pytest.raises(MeasureError, match="no data derate"):
         flow_run.read_figures(*reports)
-    shutil.copy(CASES / "flow_sdc_derate.sdc", folder / "report_fast.sdc")
+    shutil.copy(CASES / "flow_sdc_clocks.sdc", folder / "report_fast.sdc")
     (results / "1_2_yosys.v").unlink()
     with pytest.raises(flow_run.FlowError, match="1_2_yosys.v"):
         flow_run.read_figures(*reports)
     shutil.copy(CASES / "reset_four_bad.v", results / "1_2_yosys.v")
     fig, _ = flow_run.read_figures(*reports)
     assert fig["non_reset_flops"] == 4
+
+
+def test_ring_period_the_looser_clock_and_corners_that_disagree_fail(reports):
+    folder = reports[1]
+    for corner in ("slow", "fast"):
+        shutil.copy(CASES / "flow_sdc_clocks_swapped.sdc", folder / f"report_{corner}.sdc")
+        with open(folder / f"report_{corner}.sdc", "a") as sdc:
+            sdc.write("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
+    fig, _ = flow_run.read_figures(*reports)
+    assert fig["ring_period_ns"] == pytest.approx(6.5)
+    shutil.copy(CASES / "flow_sdc_clocks.sdc", folder / "report_fast.sdc")
+    with pytest.raises(MeasureError, match="clock periods"):
+        flow_run.read_figures(*reports)
+    shutil.copy(CASES / "flow_sdc_clocks_no_ckr.sdc", folder / "report_fast.sdc")
+    with open(folder / "report_fast.sdc", "a") as sdc:
+        sdc.write("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
+    shutil.copy(folder / "report_fast.sdc", folder / "report_slow.sdc")
+    with pytest.raises(MeasureError, match="no clock ckr"):
+        flow_run.read_figures(*reports)

@@ -272,3 +272,35 @@ def test_most_over_corners_both_orders():
         fr.most({"slow": slow, "fast": {"max_slew": 0}})
     with pytest.raises(MeasureError):
         fr.most({})
+
+
+# ---- the clocks' periods as the timer held them (the ring clocks' bound) ----
+
+def test_clock_periods_known_answer_and_loosest_both_orders():
+    periods = fr.clock_periods(read("flow_sdc_clocks.sdc"))
+    assert periods == {"clk": pytest.approx(10.0), "ckm": pytest.approx(6.3), "ckr": pytest.approx(6.5)}
+    # the looser (greater) period of the two ring clocks, whichever of them it is
+    assert fr.loosest_period(periods, ("ckm", "ckr")) == pytest.approx(6.5)
+    swapped = fr.clock_periods(read("flow_sdc_clocks_swapped.sdc"))
+    assert swapped["ckm"] == pytest.approx(6.5) and swapped["ckr"] == pytest.approx(6.3)
+    assert fr.loosest_period(swapped, ("ckm", "ckr")) == pytest.approx(6.5)
+    # the derate file's single clock reads too (and has no ring clock)
+    assert fr.clock_periods(read("flow_sdc_derate.sdc")) == {"clk": pytest.approx(10.0)}
+
+
+def test_clock_periods_missing_and_garbled_fail():
+    with pytest.raises(MeasureError, match="no clock ckr"):
+        fr.loosest_period(fr.clock_periods(read("flow_sdc_clocks_no_ckr.sdc")), ("ckm", "ckr"))
+    with pytest.raises(MeasureError, match="not a number"):
+        fr.clock_periods(read("flow_sdc_clocks_garbled.sdc"))
+    with pytest.raises(MeasureError, match="unread create_clock"):
+        fr.clock_periods(read("flow_sdc_clocks_no_period.sdc"))
+    with pytest.raises(MeasureError, match="no create_clock"):
+        fr.clock_periods("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
+    with pytest.raises(MeasureError, match="no constraints"):
+        fr.clock_periods("")
+    with pytest.raises(MeasureError, match="defined twice"):
+        fr.clock_periods("create_clock -name ckm -period 6.3 [get_ports {ckm}]\n"
+                         "create_clock -name ckm -period 6.5 [get_ports {ckm}]\n")
+    with pytest.raises(MeasureError, match="not positive"):
+        fr.clock_periods("create_clock -name ckm -period 0 [get_ports {ckm}]\n")
