@@ -1,5 +1,6 @@
 # EMILC: injection-locked ring clock multiplier on IHP SG13G2.
 # make loop    the main job: the whole transistor loop at typical, lock figures and the lock plot
+#              (after make setup and make layout, as every target below that runs a bench)
 # make test    the unit tests (measurements, RTL benches and reset test, the model's own tests)
 #              beside the whole sign-off run on each configuration in signoff/
 # make tune    the ring's tuning curves at typical and their plot
@@ -79,11 +80,17 @@ own-tests:
 # scripts/watch shows each run's progress lines and figures on the terminal as they come
 WATCH := $(PYTHON) scripts/watch
 
-loop: setup
+# Every target that runs a bench of $(CONFIG) needs the Python packages (setup) and the drawn
+# blocks' GDS and extractions (layout: build/extracted/*.merged.spice, which the configuration's
+# [[cell]] entries name); layout is remade each time (about a minute), so that a bench never
+# simulates an extraction older than the layout scripts.
+BENCH_NEEDS := setup layout
+
+loop: $(BENCH_NEEDS)
 	$(WATCH) $(SIM).loop -- $(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(SIM).loop
 	$(PYTHON) benches/plot_loop.py $(SIM).loop/spec/loop/tt/loop.csv docs/img/lock_tt.png
 
-tune: setup
+tune: $(BENCH_NEEDS)
 	@mkdir -p docs/sweeps build/tune
 	@sed '/^name = "tune"/,/^minutes/ s/^minutes = .*/minutes = 240/' $(CONFIG) > build/tune/emilc_tune.toml
 	@status=0; for c in $${TUNE_CORNERS:-tt slow fast}; do \
@@ -154,7 +161,7 @@ model:
 model-test:
 	$(MAKE) -f model/model.mk test
 
-logic-bench:
+logic-bench: setup
 	SIGNOFF_DIR=build/model/logic-bench $(PYTHON) benches/logic.py
 
 model-sweep: sweep
@@ -169,7 +176,7 @@ MODEL_CASE_OUT := build/model-cases
 model_case_list := $(shell echo $(MODEL_CASE_CORNERS) | tr ' ' ',')
 
 .PHONY: model-cases
-model-cases: setup
+model-cases: $(BENCH_NEEDS)
 	-$(SIGNOFF) sim $(CONFIG) model --corner $(model_case_list) --out $(MODEL_CASE_OUT)
 	@for c in $(MODEL_CASE_CORNERS); do \
 	  $(PYTHON) benches/model.py --case $(MODEL_CASE_OUT)/spec/model/$$c/model_params.txt \
@@ -227,7 +234,7 @@ flow: setup
 #              the loop model's tracking holds there after a 27 C trim; progress on the terminal,
 #              run folders build/loops/NAME, record docs/sweeps/loops_tt.md (benches/loops.py)
 .PHONY: loops
-loops: setup model
+loops: $(BENCH_NEEDS) model
 	$(PYTHON) benches/loops.py --out build/loops --record docs/sweeps/loops_tt.md
 # ---- end loops ----
 
@@ -247,10 +254,10 @@ loops: setup model
 MISMATCH_SAMPLES ?= 30
 MISMATCH_BENCHES := match spine
 .PHONY: sweep mismatch mismatch-record
-sweep:
+sweep: setup
 	bash model/sweep.sh
 
-mismatch: setup
+mismatch: $(BENCH_NEEDS)
 	@mkdir -p build/mismatch; for bench in $(MISMATCH_BENCHES); do \
 	  jobs=2; [ $$bench = spine ] && jobs=1; \
 	  { $(WATCH) build/mismatch/$$bench -- $(SIGNOFF) sim $(CONFIG) $$bench --corner tt \
@@ -264,7 +271,7 @@ mismatch: setup
 MISMATCH_RECORD = $(PYTHON) benches/mismatch_record.py --limits signoff/emilc.limits.toml \
   --samples $(MISMATCH_SAMPLES) --command "make mismatch" --out docs/sweeps/mismatch_tt.md \
   $(foreach b,$(MISMATCH_BENCHES),$(b)=build/mismatch/$(b))
-mismatch-record:
+mismatch-record: setup
 	$(MISMATCH_RECORD)
 # ---- end sweep ----
 
@@ -274,7 +281,7 @@ mismatch-record:
 #                      (signoff/pending, model-tracking-errors)
 MODEL_CORNERS ?= tt
 .PHONY: model-carries
-model-carries: setup
+model-carries: $(BENCH_NEEDS)
 	@status=0; for c in $(MODEL_CORNERS); do \
 	  EMILC_MODEL_CARRIES=1 $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model-carries/$$c || status=1; \
 	done; exit $$status
