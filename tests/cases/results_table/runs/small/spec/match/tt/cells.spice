@@ -1,0 +1,4 @@
+* The cells of bench match
+* ring
+.subckt ring a b
+.ends
