@@ -44,11 +44,13 @@ create_clock -name ckr -period $ring_period [get_ports ckr]
 # ---- clock uncertainty ----
 # Every clock gets an uncertainty for setup and one for hold, in ns:
 # - ckm, ckr, setup: the ring's jitter over one period. Integrated rms jitter at a spine tap,
-#   10 kHz to 100 MHz, an estimate from the jitter bench on the extracted ring (README, table of
-#   figures, CI rehearsal of 946e6a0, 2026-12-21): 1.98 / 2.27 / 1.50 ps at tt / slow / fast;
-#   taken as 2.3 ps rms (the largest, rounded up) for the ring/32 clocks too. A period has two
-#   edges, each taken at 7 rms (a Gaussian's 1e-12 tail), so 14 x 2.3 ps = 32.2 ps, plus a margin
-#   of 50 ps for what that figure does not hold: the TSPC dividers' own jitter, supply noise in
+#   10 kHz to 100 MHz, an estimate from the jitter bench on the extracted ring (CI rehearsal of
+#   3e4ef7a, 2026-12-20): 1.98 / 2.27 / 1.50 ps at tt / slow / fast (the cascoded ring: 1.667 and
+#   1.387 ps at tt and fast in the CI rehearsal of a1a2420, 2.108 ps at slow by `signoff sim
+#   signoff/emilc.toml jitter --corner slow` on a4018a5, extracted); taken as 2.3 ps rms (the
+#   largest, rounded up) for the ring/32 clocks too. A period has two edges, each taken at 7 rms
+#   (a Gaussian's 1e-12 tail), so 14 x 2.3 ps = 32.2 ps, plus a margin of 50 ps for what that
+#   figure does not hold: the TSPC dividers' own jitter, supply noise in
 #   this block's tree, and the replica ring's accumulated jitter over a ring/32 period (it runs
 #   free; not measured): 82.2 ps.
 # - clk, setup: the reference's own jitter. The jitter bench's reference floor is -150 dBc/Hz

@@ -2,9 +2,10 @@
 // bit of each Gray-code bus arriving late at its synchroniser: the word is sampled mid-change.
 // The RTL's other benches run at zero delay, where a Gray word is never taken mid-change; on the
 // chip only the SDC's bound on the buses (flow/constraint.sdc: each bit's data path under 0.9 x
-// 7.0 ns = 6.3 ns from its ring/32 clock, under one ring/32 period) keeps the bits of one count
+// 6.3 ns = 5.67 ns from its ring/32 clock, under one ring/32 period) keeps the bits of one count
 // together. Here the bench holds the first synchroniser stage's input (force) at the ring
-// counter's Gray word with one bit delayed by LateNs = 6.3 ns, the SDC's bound: bit LateBitM = 1
+// counter's Gray word with one bit delayed by LateNs = 6.3 ns, more than the SDC's bound (it
+// was the bound when the ring clocks were timed at 7.0 ns): bit LateBitM = 1
 // of the main's bus and bit LateBitR = 0 of the replica's. A ring/32 period is 10 ns at 3.2 GHz
 // (7.0 ns at the top of band 7 in this model's band search), so that bit is still old in about a
 // third (bit 0) or a sixth (bit 1) of the samples taken after it changed.
@@ -36,7 +37,7 @@ module gray_skew_tb;
 `include "tb_rings.svh"
 `include "tb_check.svh"
 
-  localparam real LateNs = 6.3;   // the SDC's bound on a Gray bus bit's data path
+  localparam real LateNs = 6.3;   // over the SDC's bound on a Gray bus bit's data path (5.67 ns)
   localparam int  LateBitM = 1;
   localparam int  LateBitR = 0;
 

@@ -10,12 +10,11 @@ main ring's codes, so that the main ring stays inside its lock range while the d
 cools. A SystemVerilog controller calibrates both rings, turns injection on, judges lock and
 loss of lock, and tracks the drift.
 
-**State of this IP.** The IP is not signed off: the CI rehearsal of 946e6a0 (2026-12-21,
-section 1) ended SIGNOFF OPEN once its two met pending rows came off the list on the whole IP's configuration (every failed item is listed in
-"What is not met or not simulated" below; only SIGNOFF PASS is a sign-off), and SIGNOFF PASS on
-the drawn ring's and injector's own configurations. Every transistor figure on
-this page comes from ngspice simulations, of schematics or of extracted layouts as each figure
-says. No silicon exists, and the top level is not drawn.
+**State of this IP.** The IP is not signed off. The figures of section 8 are those of one CI
+run, [CI final] (section 1), made into a table by `scripts/results_table.py` as in the README;
+every item that run did not meet is on `signoff/pending` and in section 14 (only SIGNOFF PASS is
+a sign-off). Every transistor figure on this page comes from ngspice simulations, of schematics
+or of extracted layouts as each figure says. No silicon exists, and the top level is not drawn.
 
 Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 [2 Pins and supplies](#2-pins-and-supplies) · [3 Operating conditions](#3-operating-conditions)
@@ -43,7 +42,7 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 - **extracted**: a transistor bench (ngspice 45 with the kit's models) that holds the drawn ring
   and injector as their extracted netlists (Magic, capacitance only, parallel fingers merged by
   `layout/merge_parallel.py`); the other blocks in the same bench are schematics (README, "The
-  drawn blocks: ring and injector").
+  design in brief").
 - **schematic**: a transistor bench that holds neither drawn block: hand-written netlists in
   `analog/` on kit devices, with junction areas and the estimated wire loads of
   [docs/interfaces.md](interfaces.md).
@@ -70,13 +69,25 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 
 **Runs.** The tables name their runs by these tags:
 
+- **[CI final]**: <!-- the final CI run: `bash .ci/run` on a clean clone of COMMIT with an empty
+  HOME, DATE, alone on the project's 8-core machine, WALL minutes, its verdicts --> The README's
+  table of results and section 8 are this run's.
+- **[CI 590ff5f]**: `bash .ci/run` on a clean clone of 590ff5f with an empty HOME, 2026-12-22,
+  with about two cores of other work beside it: 6137 s, the spec check 4323 s with 56 of 56 items
+  passed, the fault runs 1803 s, SIGNOFF OPEN.
+- **[flow e4efde3]**: `signoff sim signoff/emilc.toml flow --out build/dev/flow` on e4efde3,
+  2026-12-22 (the stock OpenROAD flow on ihp-sg13g2, then OpenSTA on the routed layout with the
+  flow's OpenRCX extraction, one session per corner with that corner's Liberty alone and the 5 %
+  early and late derate), with ckm and ckr timed at 6.3 ns.
+- **[ring 590ff5f]**: `signoff run signoff/ring.toml -j 8` on 590ff5f, 2026-12-22 (DRC, LVS,
+  extraction, bench ringx on the extracted ring): SIGNOFF PASS.
 - **[CI a1a2420]**: the CI rehearsal of a1a2420: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, 2026-12-21, the ring with its tails cascoded (the README, "After 946e6a0",
-  gives its figures: ref_spur -48.89 / -64.23 dBc at tt / slow, lock range 1.5 % at slow, tune,
-  dacmm, model, jitter and flow figures). The tables below still give the figures of [CI 946e6a0]
-  and earlier, on the ring before its tails were cascoded, unless a row names this run. In it the
-  jitter bench at slow and the loop bench at fast gave no figure (the README says why; both
-  benches were repaired after it).
+  with an empty HOME, 2026-12-21, the ring with its tails cascoded (the README, "History", gives
+  some of its figures: ref_spur -48.89 / -64.23 dBc at tt / slow, lock range 1.5 % at slow, tune,
+  dacmm, model, jitter and flow figures). Sections 9 to 13 still give figures of [CI 946e6a0]
+  and earlier, on the ring before its tails were cascoded, where a table names that run. In it the
+  jitter bench at slow and the loop bench at fast gave no figure (both benches were repaired
+  after it: docs/failures/ngspice-stderr-inside-a-value.md, loop-whole-op-replica-codes.md).
 - **[CI 946e6a0]**: the CI rehearsal of 946e6a0: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, alone on the project's 8-core machine, 2026-12-21, 99.0 minutes; the drawn ring
   with the retrimmed fine DAC, the curve run read as one map. Its models configuration ended
@@ -84,14 +95,12 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
   SIGNOFF OPEN otherwise; SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`. The
   commits after it change the pending list, documents, tests, the loop bench's parameter file's
   `source` word and the jitter bench's L to S_phi step (the same value).
-  Where a row of section 8 names it, its figure comes from this run.
 - **[CI 3e4ef7a]**: the CI rehearsal of 3e4ef7a: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, on the project's 8-core machine, 2026-12-20, with the flow bench in the
   sign-off. It ended SIGNOFF OPEN on `signoff/emilc.toml` and SIGNOFF PASS on `signoff/ring.toml`
   and `signoff/injector.toml`. Every bench printed the same figures as in [CI f4af145] but two:
   the loop bench's model comparison (its model file now holds the preset code at its measured
-  frequency) and the flow, which is new. Unless a row names another run, its figure comes from
-  this one. The commits after 3e4ef7a change documents alone.
+  frequency) and the flow, which is new. The commits after 3e4ef7a change documents alone.
 - **[CI f4af145]**: the CI rehearsal of f4af145: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, on the project's 8-core machine, 2026-12-20. It ended SIGNOFF OPEN on
   `signoff/emilc.toml` (every failed item on `signoff/pending`) and SIGNOFF PASS on
@@ -134,7 +143,7 @@ parts.
 
 | pin | dir | domain | level | function | wired by |
 |---|---|---|---|---|---|
-| `ref` | in | vdd | 1.2 V CMOS square wave, 200 MHz, 10-90 % edges of 1.5 ns or faster, steady from edge to edge | the reference; the pulse generator squares it with two inverters before both of its paths, so a wandering edge rate moves the output phase (README, "The reference input"); the benches feed it through 50 ohm with 50 ps edges | user |
+| `ref` | in | vdd | 1.2 V CMOS square wave, 200 MHz, 10-90 % edges of 1.5 ns or faster, steady from edge to edge | the reference; the pulse generator squares it with two inverters before both of its paths, so a wandering edge rate moves the output phase (README, "The design in brief", pulse path); the benches feed it through 50 ohm with 50 ps edges | user |
 | `inj_en` | in | vdd | 0 / vdd | injection on (the pulse generator's `en`; `en` = 0 holds `pp` low) | controller |
 | `cm0..cm2`, `fm0..fm6` | in | vdd | 0 / vdd | the main ring's band code (c0 the LSB; 0 lowest, 7 highest) and fine code (f0 the LSB; 0 lowest, 127 highest) | controller `cm`, `fm` |
 | `cr0..cr2`, `fr0..fr6` | in | vdd | 0 / vdd | the replica ring's band and fine codes | controller `cr`, `fr` |
@@ -340,48 +349,15 @@ has been simulated on transistors; the whole transistor loop starts from preset 
 ## 8 Figures of the specification
 
 One row per locked row of `signoff/emilc.limits.toml`, `signoff/emilc_ring.limits.toml` and
-`signoff/emilc_injector.limits.toml`, and per row of the project's own in `signoff/emilc.toml`.
-A limit marked "(the project's)" is a bound that the project set itself; the others are the
-specification's (the customer request, "Binding rows" and "Stretch rows", and the rows for lock,
-model agreement, logic and slack that go with it). "—" marks a corner at which the row is not
-judged. Every value is copied as the README gives it.
+`signoff/emilc_injector.limits.toml`, per row of the project's own in `signoff/emilc.toml`, and the
+goal that relates two of them, all from [CI final]: the README's table, made by
+`scripts/results_table.py` from that run's report.json and spec/values.csv (its line above the
+table names the run; its View column says how each row's view is decided). Rows of the project's
+own are bounds that the project set itself; the others are the specification's (the customer
+request, "Binding rows" and "Stretch rows", and the rows for lock, model agreement, logic and
+slack that go with it). "-" marks a corner at which the row is not judged.
 
-| row | figure | limit | tt | slow | fast | source | run | met |
-|---|---|---|---|---|---|---|---|---|
-| range_low | lowest free-running main-ring frequency, all bands and fine codes (tune.fmin_ghz) | at most 2.4 GHz | 1.7489 GHz | 1.4834 GHz | 2.0535 GHz | extracted | [CI 946e6a0], bench tune | yes |
-| range_high | highest free-running main-ring frequency, all bands and fine codes (tune.fmax_ghz) | at least 3.2 GHz | 3.8006 GHz | 3.4011 GHz | 4.2892 GHz | extracted | [CI 946e6a0], bench tune | yes |
-| band_overlap | least overlap of two adjacent bands, % of the lower band's fine range (tune.overlap_pct_of_fine) | at least 50 % | 75.9 % | 77.5 % | 75.8 % | extracted | [CI 946e6a0], bench tune | yes |
-| lock_range | injection lock range at N = 16, the smaller of the two sides (lockrange.range_pct) | at least 1.0 %, at slow | — | 1.2 % (0.1 % grid) | — | extracted | [CI 946e6a0], bench lockrange | yes |
-| replica_match | after offset trim, largest main-replica difference of the free-running rings at 0 C and 105 C, 10 fixed seeds (match.residual_pct) | at most 0.5 % | 0.083 to 0.226 % | 0.023 to 0.289 % | 0.017 to 0.190 % | extracted | [CI 946e6a0], bench match | yes |
-| ramp_lock | loss-of-lock events, 0 to 105 C in 10 ms with 1 % supply steps (model.ramp_lost_lock) | 0 | 0 | 0 | 0 | model | [CI 946e6a0], bench model | yes |
-| ramp_phase | peak phase error through that ramp, the larger of the two supply-step directions (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.0693 UI | 0.0693 UI | 0.0417 UI | model | [CI 946e6a0], bench model | yes |
-| cold_start | reset release to lock, searches and offset trim included (model.coldstart_us) | at most 100 us | 87.0 us | 87.0 us | 87.0 us | model | [CI 946e6a0], bench model | yes |
-| jitter | integrated rms jitter, 10 kHz to 100 MHz at a spine tap, **an estimate** (jitter.rms_ps) | at most 5 ps | 2.15 ps | 2.22 ps | 1.47 ps | extracted, an estimate | [CI 946e6a0], bench jitter | yes |
-| duty_low | lowest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_min_pct) | at least 47 % | 49.26 % | 49.19 % | 49.04 % | schematic | [CI 946e6a0], bench spine | yes |
-| duty_high | highest duty over the eight taps, 10 samples and the plain run, no trim (spine.duty_max_pct) | at most 53 % | 50.88 % | 51.18 % | 50.37 % | schematic | [CI 946e6a0], bench spine | yes |
-| power | both supplies of every analog block in the locked loop, spine and taps included (loop.power_mw) | at most 90 mW, at tt | 55.7 mW | 45.1 mW (not judged) | 66.8 mW (not judged) | extracted | [CI 946e6a0], bench loop | yes |
-| ref_spur (stretch) | reference spur at tap t0, 200 MHz from the carrier (loop.ref_spur_dbc) | at most -35 dBc | -39.81 dBc | -36.99 dBc | -41.34 dBc | extracted | [CI 946e6a0], bench loop | **no** (a stretch row: gates nothing); met at tt at N = 12 and 14 and at 105 C (section 5) |
-| tap_skew (stretch) | largest difference of the rising edges at the eight taps (spine.skew_ps) | at most 15 ps | 0.0 ps (the plain run, which the row judges) | 0.0 ps | 0.0 ps | schematic | [CI 946e6a0], bench spine | yes |
-| lock_typical | the whole transistor loop locked at N = 16 from preset codes and a start error of at least 0.25 UI (loop.locked) | 1, at tt | 1 | — | — | extracted | [CI 946e6a0], bench loop | yes |
-| lock_corners | the same lock at every corner (loop.locked) | 1 | 1 | 1 | 1 | extracted | [CI 946e6a0], bench loop | yes |
-| model_agreement | model against transistors, per-cycle response to a 0.1 UI reference phase step, % of the step (loop.model_error_pct) | at most 20 % | 6.90 % | 3.28 % | no figure: before the step the phase still moved 0.0651 UI a period (at most 0.02) | extracted and model | [CI 946e6a0], bench loop | no (fast; `signoff/pending`) |
-| logic_bench | failed checks of the self-checking logic bench around the model (logic.failures) | 0 | 0 | — | — | RTL | [CI 946e6a0], bench logic | yes |
-| logic_calfail | the out-of-band case raises cal_fail, and no other case does (logic.calfail_raised) | 1 | 1 | — | — | RTL | [CI 946e6a0], bench logic | yes |
-| logic_reset | unknown outputs after reset, Icarus (logic.reset_unknown_outputs) | 0 | 0 | — | — | RTL | [CI 946e6a0], bench logic | yes |
-| flow_setup_slow | worst setup slack of the routed logic, kit's slow library, 5 % derate | at least 0 ns | 0.5139 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| flow_hold_slow | worst hold slack, slow library, 5 % derate | at least 0 ns | 0.1694 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| flow_setup_fast | worst setup slack, fast library, 5 % derate | at least 0 ns | 0.7995 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| flow_hold_fast | worst hold slack, fast library, 5 % derate | at least 0 ns | 0.0680 ns | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| flow_route | violations left by the detailed router of the stock OpenROAD flow | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| flow_antenna | antenna violations of the routed logic | 0 | 0 | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| flow_derate | the early and late derate that the flow applied | at least 5 % | 5 % | — | — | routed layout (OpenSTA, OpenRCX) | [CI 946e6a0] and [flow 7b41871], bench flow | yes |
-| ring_reach_extracted | the drawn ring alone at band 7, fine 127, in its loop loads with the injector-to-ring wire (ringx.fmax_ghz) | at least 3.2 GHz | 3.8143 GHz | 3.3950 GHz | 4.3642 GHz | extracted | [CI 946e6a0], `signoff/ring.toml` | yes |
-| inj_charge_extracted | charge that the drawn injector pulls from xp for one reference pulse (injx.charge_fc) | at least 100 fC | 182.1 fC | 165.4 fC | 167.6 fC | extracted | [CI 946e6a0] and [CI 3e4ef7a], bench injx | yes |
-| hbt_vce | largest VCE of any HBT of the top level over the whole loop run (loop.vce_max_v) | at most 1.45 V (the project's: BVCEO 1.6 V less 0.15 V) | 1.276 V | 1.172 V | 1.319 V | extracted | [CI 946e6a0], bench loop | yes |
-| hbt_ic | largest collector current per emitter of any HBT of the top level over that run (loop.ic_max_ma_per_nx) | at most 3 mA (the project's: the model's validity) | 2.02 mA | 1.75 mA | 1.96 mA | extracted | [CI 946e6a0], bench loop | yes |
-| model_freq | model against transistors, response to a +-0.3 % reference frequency step while locked, the worse step (model.model_freq_error_pct) | at most 20 % (the project's) | 8.17 % | 7.18 % | 3.19 % | extracted and model | [CI 946e6a0], bench model | yes |
-| band_step | least step between adjacent bands at fine 0 (tune.band_step_min_pct) | at least 5 % (the project's) | 6.24 % | 6.45 % | 5.83 % | extracted | [CI 946e6a0], bench tune | yes |
-| fine_lsb | largest step between adjacent fine codes that the bench runs: the DAC's major carries, 12 pairs of codes (tune.lsb_max_pct) | at most 0.3 % (the project's, from the customer request's block table: one LSB at most 0.3 %) | 0.2531 % | 0.2892 % | 0.2401 % | extracted | [CI 946e6a0], bench tune | yes |
+<!-- results table: scripts/results_table.py -->
 
 Notes on the rows:
 
@@ -390,15 +366,24 @@ Notes on the rows:
   swept only on the schematic, before the ring was drawn, at tt and slow: monotonic over all 128
   codes of every band, one LSB 0.191 to 0.244 % at tt and 0.186 to 0.279 % at slow (schematic,
   [make tune 12-19]); the drawn ring and the fast corner have not been swept code by code.
-- **ring_reach_extracted.** In [CI 3e4ef7a] bench ringx left the injector-to-ring wire out and
-  gave 4.077 / 3.621 / 4.654 GHz (extracted, SIGNOFF PASS); the figures in the table, with the
-  wire, are from [ringx 99248ac]. On the schematic with its 8.4 fF wire estimates, both without
+- **ring_reach_extracted.** On the cascoded ring, with the injector-to-ring wire: 4.2406 /
+  3.6834 / 4.8833 GHz at tt / slow / fast ([ring 590ff5f], extracted). In [CI 3e4ef7a] bench ringx
+  left the wire out and gave 4.077 / 3.621 / 4.654 GHz on the ring of then (extracted). On the schematic with its 8.4 fF wire estimates, both without
   that wire, the same bench gave 4.770 / 4.163 / 5.515 GHz, so the drawn ring keeps 0.855 / 0.870 /
   0.844 of its schematic's speed (`signoff sim` with `--schematic`, 2026-12-20).
 - **lock_range.** On the schematic the same bench gave 1.5 % above and 1.6 % below (the CI
-  rehearsal of 2fb326b, schematic); on the drawn blocks 1.2 % at slow. The row (1.0 %) is met; the
+  rehearsal of 2fb326b, schematic); on the drawn blocks 1.2 % at slow ([CI 3e4ef7a]) and 1.5 % with
+  the cascoded ring ([CI a1a2420]). The row (1.0 %) is met; the
   project's aim of 2.0 % is not (section 14).
 - **power** is judged at tt only; the slow and fast figures are the same bench's, printed beside.
+- **flow_ring_period and the goal ring_clock_period_margin_ns.** The controller's constraints
+  time ckm and ckr at 6.3 ns: the tune bench's highest frequency at fast, 4.8258 GHz (extracted,
+  `signoff sim signoff/emilc.toml tune --corner fast` on 8eb280a, 2026-12-21; 4.8253 GHz in
+  [CI a1a2420]), raised by a 5 % margin whose basis `flow/constraint.sdc` states (the bias
+  reference's spread, 1.2 % between the ring alone on an ideal bias and on the bandgap, [ring
+  590ff5f]; mismatch of a top code that is never trimmed, not measured). The goal fails the
+  sign-off when the period that the flow bench read back from the timer exceeds 32 / (1.05 x the
+  tune bench's greatest fmax) of the same run.
 - **Lock rows.** The whole loop starts 0.35 UI early (aimed), runs 8 injected periods, takes a
   0.1 UI reference phase step, runs 6 more and is judged on its last 20 periods: locked means a
   start error of at least 0.25 UI, exactly 16 ring cycles in each of the last 20 periods, and a
@@ -422,7 +407,9 @@ Notes on the rows:
 
 Figures that no row judges, each with its source and run.
 
-**The loop at N = 16** (extracted, [CI 3e4ef7a], benches loop and model):
+**The loop at N = 16** (extracted, benches loop and model). [CI final]'s figures:
+<!-- [CI final]: the loop bench's preset codes and their frequency, the model bench's kappa and
+the curve's predicted lock range at tt / slow / fast -->. The ring before the cascodes, [CI 3e4ef7a]:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -430,9 +417,11 @@ Figures that no row judges, each with its source and run.
 | kappa, the phase-transfer curve's slope at the lock point (bench model) | 0.698 | 0.651 | 0.732 |
 | lock range that the curve predicts, above / below (bench model) | 2.13 / 1.81 % | 2.18 / 2.00 % | 2.03 / 1.50 % |
 
-On the extracted ring 3.2 GHz lies higher in the band plan than on the schematic (bands 6, 7 and
-5 at tt, slow and fast, against 4, 5 and 3): at slow the loop runs in the top band at fine 85 of
-127, and the model's 0 to 105 C ramp holds there.
+On that extracted ring 3.2 GHz lay higher in the band plan than on the schematic (bands 6, 7 and
+4 at tt, slow and fast, against 4, 5 and 3): at slow the loop ran in the top band at fine 85 of
+127, and the model's 0 to 105 C ramp held there. On the cascoded ring the loop's 3.2 GHz lies in
+bands 4, 7 and 2 at tt / slow / fast ([CI a1a2420]: band 4 fine 66, band 7 fine 57, band 2 fine
+56).
 
 **Injector and pulse path** (schematic, the blocks' development decks, 2026-12-20):
 
@@ -445,7 +434,7 @@ On the extracted ring 3.2 GHz lies higher in the band plan than on the schematic
 | `pp` width over the seven corner and cross combinations | 99.8 to 143.3 ps | | | [devsim pulsegen_tb.sp] |
 
 No HBT of the injector sees more than about 1.1 V of VCE, pulsing or idle (README, "The
-realignment"). With the reference 2 % under the free-running ring at slow the ring held; 2 % over
+design in brief"). With the reference 2 % under the free-running ring at slow the ring held; 2 % over
 it, its phase alternated from period to period ([devsim injector_pull.sp], slow, schematic,
 2026-12-20).
 
@@ -465,7 +454,9 @@ the bandgap):
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI 3e4ef7a], bench loop |
+| analog power, both supplies (the row power, judged at tt: at most 90 mW) | <!-- [CI final] tt --> | <!-- slow --> | <!-- fast --> | extracted, [CI final], bench loop |
+| the same, the ring before the cascodes | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI 3e4ef7a], bench loop |
+| the same, the cascoded ring | 54.77 mW | | 65.98 mW | extracted: tt [CI a1a2420]; fast `signoff sim signoff/emilc.toml loop --corner fast` on d16c154, 2026-12-21 |
 
 No bench of the sign-off measures the power of one block in the loop. The blocks' development
 decks give each block's own figure on its schematic, as its header in `analog/` records it; they
@@ -497,7 +488,7 @@ Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
 
 | part | area | source, run |
 |---|---|---|
-| main ring, drawn (`layout/ring.py`) | 168010 um2 with the fine lines shielded, the larger line drivers and 108 pF on vdl (b9f7ec5, the bounding box of `layout/ring.py`'s GDS, 2026-12-21); 111677 um2 as the local-domain DAC was first drawn (4ca2f60); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| main ring, drawn (`layout/ring.py`) | 180953 um2 with its tails cascoded ([ring 590ff5f]: ring.area_um2, DRC clean, LVS 342 devices and 17 ports match, SIGNOFF PASS); 168010 um2 with the fine lines shielded, the larger line drivers and 108 pF on vdl (b9f7ec5, the bounding box of `layout/ring.py`'s GDS, 2026-12-21); 111677 um2 as the local-domain DAC was first drawn (4ca2f60); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
 | controller, placed and routed | 83704 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 5697 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted | the stock OpenROAD flow, [flow 7b41871] |
@@ -509,6 +500,12 @@ points 150 um apart, over 1050 um ([docs/interfaces.md](interfaces.md), "Spine f
 estimate that a drawn fabric replaces.
 
 ## 12 Plots
+
+None of these pictures is yet of [CI final]: each caption names its own run. `tune_tt.png` and
+`lock_tt.png` show the ring of [CI f4af145] (before the local-domain DAC and the cascodes; band 0
+from 1.73 GHz, where the cascoded ring's band 0 starts at 1.96 GHz at tt, [CI a1a2420]), and
+`docs/img/spur_pattern_tt.png` the spur split at tt on the uncascoded ring (the loop bench at tt
+on 1c75210, extracted).
 
 - [docs/img/tune_tt.png](img/tune_tt.png): the main ring's free-running frequency against the
   fine code in each of the eight bands at tt, with 2.4 to 3.2 GHz shaded: the sampled codes of
@@ -523,14 +520,13 @@ estimate that a drawn fabric replaces.
 - [docs/img/realign_tt.png](img/realign_tt.png): the phase-transfer curve, the pull g(e) of one
   injection against the phase error e, from the decays of -0.42, +0.42 and +0.1 UI steps, beside
   the line of full realignment g = e. Schematic, at tt, band 4 fine 79: the curve session of bench
-  model (`kappa_run`) run by a development driver on the sign-off's tt header, 2026-12-20 (README:
-  "the curve of a development run at tt").
+  model (`kappa_run`) run by a development driver on the sign-off's tt header, 2026-12-20.
 - [docs/img/phase_noise_tt.png](img/phase_noise_tt.png): the phase noise at a spine tap by
   source, 10 kHz to 100 MHz: the free-running ring, the injection-locked ring, the reference (an
   assumed floor times N squared, low-passed), the output path, and the locked total. An estimate
   on the schematic, from `signoff sim signoff/emilc.toml jitter --corner tt` with the bench of
   3c5ff76, 2026-12-19 (rms 1.877 ps, as its caption says; the extracted estimate of
-  [CI f4af145] is 1.98 ps). README names no run for this picture; the caption does.
+  [CI f4af145] is 1.98 ps).
 - [docs/img/ring_layout.png](img/ring_layout.png): the drawn main ring as `make layout` draws it
   (`layout/ring.py`): the four stage tiles around the centre, mirrored, with the HBT rows at the
   centre line, the band banks and the DAC rows above and below, and the strip of fine-bit
@@ -584,12 +580,12 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   has been swept, and found monotonic, only on the schematic at tt and slow; the drawn ring's
   extraction and the fast corner have not been swept code by code (each corner takes some 45
   minutes of the whole 8-core machine). CI checks sampled codes, where the largest steps lie.
-- **The reference spur, stretch row** (ref-spur-stretch): -31.7 dBc at tt, -30.1 at slow and
-  -31.0 at fast against at most -35 dBc (extracted, [CI 3e4ef7a], bench loop). A stretch row gates
-  nothing, so this stands as the project's own open item.
-- **The spur aim** (spine-spur-aim): the project aims at -40 dBc at every corner; the same
-  -31.7 / -30.1 / -31.0 dBc. The injector's kick on one node of stage 1 distorts the injected
-  cycle, and a stronger kick did not lower the spur
+- **The spur aim** (spine-spur-aim): the project's row tap_spur holds the spur at a tap at
+  -40 dBc at every corner, and aims at -45 dBc. On the cascoded ring: -48.89 / -64.23 dBc at tt /
+  slow ([CI a1a2420], extracted) and -51.83 dBc at fast (`signoff sim signoff/emilc.toml loop
+  --corner fast` on d16c154, 2026-12-21, through the bench's fallback to the replica's reset
+  codes); the ring before the cascodes gave -31.7 / -30.1 / -31.0 dBc ([CI 3e4ef7a]). The split by
+  mechanism still puts the detuning's sawtooth first
   ([docs/failures/injector-spur.md](failures/injector-spur.md)).
 - **The model against the transistors away from N = 16 and 27 C** (loops-model-agreement): in
   the recorded runs of `make loops` every loop locked, but the model's step response missed the
@@ -611,9 +607,9 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   steps and the lock point's drift are built into the model and its bench (`make
   model-carries`), but not in the sign-off's run; the ramp rows are judged without them
   ([docs/failures/model-free-kick-transient.md](failures/model-free-kick-transient.md)).
-- **The lock range's margin** (lock-range-margin): the lock range at slow is 1.2 % on the drawn
-  blocks (extracted, [CI 3e4ef7a]), which meets the row's 1.0 %, but not the project's aim of
-  2.0 % on the schematic (so that 1.5 % is left after extraction); the schematic gave 1.5 % above
+- **The lock range's margin** (lock-range-margin): the lock range at slow is 1.5 % on the drawn
+  blocks with the cascoded ring (extracted, [CI a1a2420]; 1.2 % before the cascodes, [CI
+  3e4ef7a]), which meets the row's 1.0 %, but not the project's aim of 2.0 %; the schematic gave 1.5 % above
   and 1.6 % below. Three attempts are recorded
   ([docs/failures/injector-lock-range.md](failures/injector-lock-range.md)); the side above the
   free-running frequency is bounded by the shortest half-cycle that stage 2 passes, not by the
@@ -625,15 +621,17 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   above the free-running frequency at slow to 1.4 % (bench lockrange, the CI rehearsal of
   f78a8ef, schematic), so it was not kept
   ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
-- **CI time** (ci-time): the customer request aims the CI at 30 minutes; [CI 3e4ef7a] took 87.9
-  minutes on the 8-core machine, with the controller's flow, inside the project's own aim of 105
+- **CI time** (ci-time): the customer request aims the CI at 30 minutes, the project at 95
+  alone on the 8-core machine and never over 105; [CI 590ff5f] took 102 minutes with about two
+  cores of other work beside it; [CI final] took <!-- WALL --> minutes
   ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a property of the checks, not
   of the IP.
 - **A planted band-decoder slip that one row no longer sees** (fault ring_band6_decoder): with
-  band 6 made to run as band 7, bands 5 and 6 still overlap 51.5 / 54.0 / 51.1 % at tt / slow /
-  fast, so the row band_overlap (at least 50 %) does not fail: the drawn ring's bands overlap 71 to
-  79 %, where the schematic's overlapped 63 to 67 % (the fault run of [CI 3e4ef7a]). The same slip
-  is caught by the project's row band_step (least band step -0.0001 / -0.0056 / -0.0025 %).
+  band 6 made to run as band 7, the least overlap stays 58.84 / 59.07 / 58.06 % at tt / slow /
+  fast on the cascoded ring (the fault run of [CI a1a2420], extracted; 51.5 / 54.0 / 51.1 % on the
+  ring of [CI 3e4ef7a]), so the row band_overlap (at least 50 %) does not fail, as the extracted
+  bands overlap more than the schematic's. The same slip is caught by the project's row band_step
+  (least band step 0.0027 / 0.0005 / 0.0022 %, [CI a1a2420]).
 - **A planted band-switch slip that the ramp no longer sees** (fault ring_band_switch_length):
   band switches drawn at l = 1 um give 0 lost locks at every corner in the model's ramp (tc1
   9.83e-4 / 3.77e-5 / 1.33e-3 per K at tt / slow / fast against the design's 4.45e-4 / 6.94e-5 /
@@ -641,7 +639,9 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   bands 6, 7 and 4, with one, none and three switched units in, fewer than the schematic's
   bands 4, 5 and 3 (three, two and four units); at fast, with three units behind the slipped
   switches, the ramp still lost no lock (peak phase error 0.049 UI) (the fault and spec runs of
-  [CI 3e4ef7a]).
+  [CI 3e4ef7a]). On the cascoded ring the loop's 3.2 GHz lies in bands 4, 7 and 2, and the slip
+  again lost no lock at tt and slow (peak 0.0608 / 0.0561 UI); at fast its model bench gave no
+  figure (the fault run of [CI a1a2420]).
 
 **Not simulated**, besides the items above:
 

@@ -34,7 +34,8 @@ after `rst_n` rises.
 **A Gray word taken mid-change.** The Gray code keeps a sample to the old or the new count only
 when the bits of one count reach the first synchroniser stage less than one ring/32 period
 apart; the RTL's benches run at zero delay, and on the chip the bound is the flow's (a maximum
-delay of 6.3 ns on each bus bit from its ring/32 clock, 0.9 of the 7.0 ns timed period).
+delay of 5.67 ns on each bus bit from its ring/32 clock, 0.9 of the 6.3 ns timed period; 6.3 ns
+of 7.0 ns before the ring clocks were timed at the cascoded ring's fastest).
 *(RTL bench)* `tests/rtl/gray_skew_tb.sv` (`make rtl-test`, 2026-12-21) holds bit 1 of the
 main's bus and bit 0 of the replica's 6.3 ns late at the first stage, through a cold start and
 40 replica windows after lock at N = 16: of 90622 samples, 972 (main) and 28595 (replica) took
