@@ -166,7 +166,8 @@ the loop bench's whole run, some 36 reference periods in 20 CPU minutes).
   around a centre, the DAC a common-centroid array with a vss shield between every two fine lines
   (`docs/failures/ring-fine-line-coupling.md`, `ring-start-bias-kick.md`).
 - **Injector** (`analog/injector.sp`, `layout/injector.py`): a current-pulse window with a
-  bandgap-referenced 2.0 mA tail; no HBT above about 1.1 V of VCE, pulsing or idle; contacted
+  bandgap-referenced 2.0 mA tail; no HBT above about 1.1 V of VCE, pulsing or idle (schematic,
+  `scripts/devsim benches/blocks/injector_charge.sp`, 2026-12-20); contacted
   substrate ties on every HBT and the mirror row in common centroid
   (`docs/failures/injector-lock-range.md`, `layout-injector-ties-mirror-row.md`).
 - **Pulse path** (`analog/pulsegen.sp`): the timing edge through five CMOS stages and no RC; the
