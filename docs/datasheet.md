@@ -78,7 +78,11 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 - **[flow e4efde3]**: `signoff sim signoff/emilc.toml flow --out build/dev/flow` on e4efde3,
   2026-12-22 (the stock OpenROAD flow on ihp-sg13g2, then OpenSTA on the routed layout with the
   flow's OpenRCX extraction, one session per corner with that corner's Liberty alone and the 5 %
-  early and late derate), with ckm and ckr timed at 6.3 ns.
+  early and late derate), with ckm and ckr timed at 6.3 ns (read back: ckm 6.3, ckr 6.3, clk 10
+  ns). Worst setup slack 0.3934 / 0.7024 ns and hold 0.1615 / 0.0414 ns at slow / fast, the
+  synchroniser pairs the worst group at both, as at 7.0 ns on 0ad20d1; 957 s wall, 28.2 CPU
+  minutes on two pool slots. (The SDC's comments were edited during the run; its commands were
+  e4efde3's.)
 - **[ring 590ff5f]**: `signoff run signoff/ring.toml -j 8` on 590ff5f, 2026-12-22 (DRC, LVS,
   extraction, bench ringx on the extracted ring): SIGNOFF PASS.
 - **[CI a1a2420]**: the CI rehearsal of a1a2420: `bash .ci/run` on a clean clone of that commit
@@ -479,10 +483,12 @@ These block figures come from separate decks with their own loads and codes; add
 but that sum is arithmetic, not a run. Each injector's 6.7 mW is over its 5 mW budget; the whole
 stays under the 90 mW limit.
 
-**The logic's power**: 9.71 mW at the typical library (1.20 V, 25 C), clk at 100 MHz, ckm and ckr
-at the constraints' 7.0 ns, input activity 0.1: OpenSTA on the routed layout, [flow 7b41871]. The
-loop bench's figure holds no logic: in the transistor loop the codes are held by bench sources.
-Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
+**The logic's power**: 12.66 mW at the typical library (1.20 V, 25 C), clk at 100 MHz, ckm and ckr
+at the constraints' 6.3 ns, input activity 0.1: OpenSTA on the routed layout, [flow e4efde3]
+(9.71 mW with ckm and ckr at 7.0 ns on the smaller controller of [flow 7b41871]). The loop
+bench's figure holds no logic: in the transistor loop the codes are held by bench sources.
+Analog and logic together: about 67 mW at tt (54.77 mW of [CI a1a2420] + 12.66 mW of [flow
+e4efde3], a sum of two runs).
 
 ## 11 Area
 
@@ -491,7 +497,7 @@ Analog and logic together: about 65 mW at tt (55.4 + 9.7, a sum of two runs).
 | main ring, drawn (`layout/ring.py`) | 180953 um2 with its tails cascoded ([ring 590ff5f]: ring.area_um2, DRC clean, LVS 342 devices and 17 ports match, SIGNOFF PASS); 168010 um2 with the fine lines shielded, the larger line drivers and 108 pF on vdl (b9f7ec5, the bounding box of `layout/ring.py`'s GDS, 2026-12-21); 111677 um2 as the local-domain DAC was first drawn (4ca2f60); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
-| controller, placed and routed | 83704 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 5697 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted | the stock OpenROAD flow, [flow 7b41871] |
+| controller, placed and routed | 109887 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 7763 cells, 733 flops: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted (83704 um2 and 5697 cells in [flow 7b41871], before the register pages) | the stock OpenROAD flow, [flow e4efde3] |
 | pulse generator, dividers, converters, spine, TSPC dividers, bandgap, top level | not drawn: no area | |
 
 The top level holds two rings and two injectors (main and replica); the replica's ring and idle
