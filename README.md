@@ -45,8 +45,9 @@ schematics (`analog/`, ngspice 45 with the kit's models and estimated wire loads
 exists, and the top level is not drawn.
 
 Pictures (`docs/img/`), each of the run its caption in the datasheet names, not of the run
-above unless that caption says so: `tune_tt.png` (the tuning curves at tt; still the ring of
-3e4ef7a, before the local-domain DAC and the cascodes, band 0 from 1.73 GHz), `lock_tt.png`
+above unless that caption says so: `tune_tt.png` (the tuning curves at tt; still the ring of the
+CI rehearsal of f4af145, whose tune figures 3e4ef7a's repeated: before the local-domain DAC and
+the cascodes, band 0 from 1.73 GHz), `lock_tt.png`
 (`make loop` writes it; the committed one is of the CI rehearsal of f4af145), `realign_tt.png` (a phase-transfer curve), `spur_pattern_tt.png` (the spur split at
 tt, the uncascoded ring of 1c75210), `phase_noise_tt.png`, `ring_layout.png` and
 `injector_layout.png` (`make layout`, of the present layout scripts).
