@@ -85,6 +85,9 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
   e4efde3's.)
 - **[ring 590ff5f]**: `signoff run signoff/ring.toml -j 8` on 590ff5f, 2026-12-22 (DRC, LVS,
   extraction, bench ringx on the extracted ring): SIGNOFF PASS.
+- **[injector ca6e9a5]**: `signoff run signoff/injector.toml -j 8` on ca6e9a5 (the injector's
+  files as in 590ff5f), 2026-12-22: SIGNOFF PASS; inj_charge_extracted 181.09 / 164.98 / 166.23 fC
+  at tt / slow / fast (extracted), the layout fault injector_dummy_base_via caught by LVS.
 - **[CI a1a2420]**: the CI rehearsal of a1a2420: `bash .ci/run` on a clean clone of that commit
   with an empty HOME, 2026-12-21, the ring with its tails cascoded (the README, "History", gives
   some of its figures: ref_spur -48.89 / -64.23 dBc at tt / slow, lock range 1.5 % at slow, tune,
@@ -495,7 +498,7 @@ e4efde3], a sum of two runs).
 | part | area | source, run |
 |---|---|---|
 | main ring, drawn (`layout/ring.py`) | 180953 um2 with its tails cascoded ([ring 590ff5f]: ring.area_um2, DRC clean, LVS 342 devices and 17 ports match, SIGNOFF PASS); 168010 um2 with the fine lines shielded, the larger line drivers and 108 pF on vdl (b9f7ec5, the bounding box of `layout/ring.py`'s GDS, 2026-12-21); 111677 um2 as the local-domain DAC was first drawn (4ca2f60); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
-| injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um) | injector.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/injector.toml`: DRC clean, LVS match, SIGNOFF PASS) |
+| injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um), with its substrate ties and mirror-row dummies as in [CI 3e4ef7a] before them | injector.area_um2 of the layout script's GDS, [injector ca6e9a5] (`signoff/injector.toml`: DRC clean, LVS 16 devices and 7 ports match, SIGNOFF PASS) |
 | controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
 | controller, placed and routed | 109887 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 7763 cells, 733 flops: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted (83704 um2 and 5697 cells in [flow 7b41871], before the register pages) | the stock OpenROAD flow, [flow e4efde3] |
 | pulse generator, dividers, converters, spine, TSPC dividers, bandgap, top level | not drawn: no area | |
