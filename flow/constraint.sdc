@@ -11,20 +11,46 @@ set clk_period 10.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # ckm, ckr: main and replica ring/32, asynchronous to clk and to each other. Timed at their
-# fastest: the top of the fastest band at the fast corner is 4.451 GHz (tune bench, drawn ring,
-# extracted), so ring/32 = 139 MHz, a period of 7.19 ns; 7.0 ns leaves 2.7 % above that.
-set ring_period 7.0
+# fastest with a margin. The tune bench's highest frequency (band 7, fine 127) at the fast corner
+# (ff, res/cap/hbt bcs, vdd 1.26 V, vddh 2.625 V, 0 C), the cascoded ring, extracted ring and
+# injector, schematic otherwise: 4.8258 GHz (signoff sim signoff/emilc.toml tune --corner fast on
+# 8eb280a, 2026-12-21) and 4.8253 GHz (the CI rehearsal of a1a2420, 2026-12-21); ring/32 =
+# 150.8 MHz, a period of 6.631 ns. The period is that frequency raised by 5 %, rounded down:
+# 32 / (1.05 x 4.8258 GHz) = 6.315 ns, so 6.3 ns (5.3 % over 4.8258 GHz).
+# What the 5 % is for, which the tune bench's corner does not hold:
+# - Not temperature or supply: the corner is already the specification's fastest operating
+#   point (0 C its coldest, both supplies 5 % high). The cascoded ring at fast slows as it warms
+#   (-1.28 % over 0 to 105 C, the model bench's coefficients in the CI rehearsal of a1a2420), and
+#   vddh +5 % is in the corner (some +0.14 % on the ring before the cascodes: kvddh 1.1e-2 / V in
+#   the model bench's parameter file at fast of the CI rehearsal of 946e6a0; not measured on the
+#   cascoded ring).
+# - The bias: the same drawn ring alone, its ib pin fed by an ideal current (bench ringx of
+#   signoff/ring.toml: signoff run signoff/ring.toml on 590ff5f, 2026-12-22, extracted), runs
+#   4.8833 GHz at fast, 1.2 % above the tune bench's ring on the bandgap's mirrors: a spread of
+#   the bias reference moves the top frequency by about that much.
+# - Mismatch: the kit's mismatch sections are not in the corner, and the replica's top codes are
+#   never trimmed; the spread of a ring's frequency at band 7 fine 127 is not measured.
+# - The extraction is capacitance only: wire resistance would slow the ring, so that part errs
+#   on the fast side and needs no margin.
+# So 5 % is a judgement over these (1.2 % measured for the bias, the mismatch not measured), not
+# a measured bound. The flow bench prints the period as ring_period_ns (ckm's and ckr's, read back
+# from the constraints as the timer held them), and the goal ring_clock_period_margin_ns of
+# signoff/emilc.toml fails the sign-off when it is looser than 32 / (1.05 x the tune bench's
+# greatest fmax over the corners) of the same run.
+set ring_period 6.3
 create_clock -name ckm -period $ring_period [get_ports ckm]
 create_clock -name ckr -period $ring_period [get_ports ckr]
 
 # ---- clock uncertainty ----
 # Every clock gets an uncertainty for setup and one for hold, in ns:
 # - ckm, ckr, setup: the ring's jitter over one period. Integrated rms jitter at a spine tap,
-#   10 kHz to 100 MHz, an estimate from the jitter bench on the extracted ring (README, table of
-#   figures, CI rehearsal of 946e6a0, 2026-12-21): 1.98 / 2.27 / 1.50 ps at tt / slow / fast;
-#   taken as 2.3 ps rms (the largest, rounded up) for the ring/32 clocks too. A period has two
-#   edges, each taken at 7 rms (a Gaussian's 1e-12 tail), so 14 x 2.3 ps = 32.2 ps, plus a margin
-#   of 50 ps for what that figure does not hold: the TSPC dividers' own jitter, supply noise in
+#   10 kHz to 100 MHz, an estimate from the jitter bench on the extracted ring (CI rehearsal of
+#   3e4ef7a, 2026-12-20): 1.98 / 2.27 / 1.50 ps at tt / slow / fast (the cascoded ring: 1.667 and
+#   1.387 ps at tt and fast in the CI rehearsal of a1a2420, 2.108 ps at slow by `signoff sim
+#   signoff/emilc.toml jitter --corner slow` on a4018a5, extracted); taken as 2.3 ps rms (the
+#   largest, rounded up) for the ring/32 clocks too. A period has two edges, each taken at 7 rms
+#   (a Gaussian's 1e-12 tail), so 14 x 2.3 ps = 32.2 ps, plus a margin of 50 ps for what that
+#   figure does not hold: the TSPC dividers' own jitter, supply noise in
 #   this block's tree, and the replica ring's accumulated jitter over a ring/32 period (it runs
 #   free; not measured): 82.2 ps.
 # - clk, setup: the reference's own jitter. The jitter bench's reference floor is -150 dBc/Hz
