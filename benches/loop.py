@@ -25,15 +25,28 @@ step with the transistors', and the safe-area figures of every HBT of the top le
    (meas lock_figures), never a false pass. The run then goes on: LOCK_PERIODS injected periods,
    every later reference edge delayed by model.STEP_UI ring UI (the phase step), STEP_PERIODS
    more periods and the JUDGED periods on which the lock is judged.
-3. The block side: what the comparison uses and nothing else, as bench model measures it
-   (benches/model.py): the code table (model.code_table, beside the chain) with the preset
-   code added at the frequency that step 1 measured there, and the curve and
-   kappa of step 1's curve run at the loop's own preset code; with the injection delay they
-   make the parameter file of the model's `step` scenario at the preset codes. The scenario holds
-   the temperature and supplies at the file's t0_c, vdd0_v and vddh0_v, where the temperature
-   and supply coefficients drop out: the file gives them as 0 and says that they are not
-   measured here (bench model measures them and runs the model's ramp and cold start). A failed
+3. The block side: what the comparisons use and nothing else: the code table as far as the
+   model reads it (table_ends, beside the chain: fine 0 and 127 of every band, with the preset
+   code added at the frequency that step 1 measured there), and the curve and kappa of step 1's
+   curve run at the loop's own preset code; with the injection delay they make the parameter
+   file of the model's `step` and `freqstep` scenarios at the preset codes. Both scenarios hold
+   the main ring and the replica at those codes (the controller's manual mode) and the
+   temperature and supplies at the file's t0_c, vdd0_v and vddh0_v, where the temperature and
+   supply coefficients drop out: the file gives them as 0 and says that they are not measured
+   here (bench model measures them and runs the model's ramp and cold start). A failed
    block-side measurement fails the bench.
+4. The frequency steps (row model_freq): once step 1 has the codes, two sessions of the curve
+   run's deck (model.freqstep_run: pulse generator, injector and ring locked to the 200 MHz
+   reference, then a reference frequency step of +model.FREQ_STEP_PCT and -model.FREQ_STEP_PCT
+   %) run beside the curve run and the whole run, in the pool's "long" class: they are off the
+   critical chain (nothing of the chain waits for them) and take some 7 CPU minutes each against
+   the curve run's and the whole run's some 30, so they end long before the whole run does. The
+   C++ model's `freqstep` scenario on step 3's parameter file, with the ring's start-up settling
+   still to come after the step's edge taken from step 1's curve run (its map and creep at the
+   same lock edge: model.compare_freq), gives the model's response; model_freq_error_pct is the
+   largest per-period difference as % of the transistors' settled shift, the worse step. They run
+   in the sign-off's mode only (N = 16, the corner's temperature, the bench's own preset search,
+   LOCK_PERIODS): no row reads them in the other modes of `make loops`.
 
 Prints locked (meas.lock_figures on the last JUDGED periods), power_mw (both supplies, those
 periods), ref_spur_dbc (at tap t0, 200 MHz from its carrier), model_error_pct (the largest
@@ -41,7 +54,8 @@ difference, per reference cycle from the step's edge on, between the model's res
 whole loop's, as % of the step; the whole loop's errors against its settled phase, a straight
 line through the 4 periods before the step and the judged window, so that a slow drift of the
 loop's own phase is not read as the response; not printed, and said so, when the whole loop has
-not settled there), vce_max_v (the largest collector-emitter voltage
+not settled there), model_freq_error_pct (step 4; not printed, and said so, where the model's
+comparison fails), vce_max_v (the largest collector-emitter voltage
 of any HBT of emilc_top over the whole run) and ic_max_ma_per_nx (the largest |Ic| per emitter),
 each with `* ` lines naming the device. Beside ref_spur_dbc, the spur by mechanism
 (meas/spur_split.py, from the same judged periods of the same whole run, no further simulation):
@@ -77,12 +91,13 @@ import numpy as np
 
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
                       bench_main, clock_points, code_sources, corner_copy, critical_chain, meas, pwl_vector,
-                      RING_CIRCUIT, klu_session, operating_point_failed, ring_window, run_ngspice)
+                      RING_CIRCUIT, klu_session, operating_point_failed, ring_frequencies, ring_window, run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
 import lockmatch as lm  # noqa: E402
 import loopfit  # noqa: E402
 import model  # noqa: E402
+import realign  # noqa: E402
 
 
 def loop_settings(environ):
@@ -393,14 +408,51 @@ cclk clk 0 5f
     return data, cml_meas.read_hbt_peaks(printed, hbts), start
 
 
+# The code table's fine codes that the parameter file's format asks of every band (model/src/params.cpp:
+# "band B lacks fine code 0 or 127"; meas/loopfit.py check_code_table).
+TABLE_ENDS = (0, FINES - 1)
+
+
+def table_ends(corner, folder):
+    """The code table of step 3's parameter file as far as the model reads it: {(band, fine): Hz}
+    of the free-running ring in its loop loads at fine 0 and 127 of every band (TABLE_ENDS), one
+    ngspice session a band (benchlib.ring_frequencies: fine 0 at full length, which sizes 127's
+    window; on KLU, all of it again on the sparse solver where an operating point fails there), in
+    the pool's "long" class beside the chain.
+
+    What it is for: rows model_agreement and model_freq read the C++ model's `step` and
+    `freqstep` scenarios at the preset codes (block_side's file). Both hold the main ring and the
+    replica at those codes through the controller's manual mode (model/src/scenarios.cpp
+    hold_and_settle), so the only frequency of the table that their responses read is the preset
+    code's, f = f_table(band, fine), which block_side adds as the preset search measured it; the
+    codes that the rings pass in the few reference periods between the reset's release and the
+    manual mode are read while injection is still off, and 400 injected periods (the scenario's
+    settling, checked to 1e-4 UI a period) lie between them and the step. The file's format asks
+    for fine 0 and 127 of every band (model/src/params.cpp, meas/loopfit.py check_code_table): these
+    16 codes, against the 32 of the model bench's table (model.code_table, 0 42 85 127 of every
+    band)."""
+    with model.pool() as ex:
+        parts = list(ex.map(lambda b: ring_frequencies(corner, Path(folder) / f"band{b}",
+                                                       [(b, f) for f in TABLE_ENDS], priority=model.BLOCK_PRIORITY,
+                                                       klu=True),
+                            range(BANDS)))
+    table = {}
+    for part in parts:
+        table.update(part)
+    return table
+
+
 def block_side(corner, code, inj_delay, table_job, kap, code_hz):
     """Step 3's parameter file (code table, the curve and kappa at the loop's code, injection
-    delay; the coefficients 0, not measured here). Returns {"path", "kappa", "kappa_run"}.
-    The table holds TABLE_FINES of every band and, beside them, the preset code at the frequency
-    that the preset search measured there (code_hz): between the table's fine codes its straight
-    line ran 0.14 to 0.20 % above the ring at the loops' codes, which moved the model's lock point
-    and its step response (make loops, tt, 2026-12-20; docs/failures/loop-temperature-rows.md)."""
+    delay; the coefficients 0, not measured here), which rows model_agreement (the model's step
+    scenario) and model_freq (its freqstep scenario) read. Returns {"path", "kappa", "kappa_run"}.
+    The table holds fine 0 and 127 of every band (table_ends) and, beside them, the preset code at
+    the frequency that the preset search measured there (code_hz), the one frequency of the table
+    that both scenarios read: a straight line between table codes ran 0.14 to 0.20 % above the
+    ring at the loops' codes, which moved the model's lock point and its step response (make
+    loops, tt, 2026-12-20; docs/failures/loop-temperature-rows.md)."""
     table = dict(table_job.result())
+    # (a preset code at a table end: the preset search's frequency there, the one the scenarios read)
     table[tuple(code)] = code_hz
     params = {"corner": corner.name, "source": model.source_word(corner.views), "f_ref_hz": F_REF, "t0_c": corner.temp,
               "vdd0_v": corner.vdd, "vddh0_v": corner.vddh, "tc1_per_k": 0.0, "tc2_per_k2": 0.0,
@@ -408,13 +460,15 @@ def block_side(corner, code, inj_delay, table_job, kap, code_hz):
               "inj_delay_per_v": 0.0, "inj_delay_per_k": 0.0, "realign": kap["curve"]["points"]}
     band, fine = code
     head = [f"EMILC loop-model parameters at corner {corner.name}, {corner.views}; written by benches/loop.py "
-            "for the model's step scenario at the loop's preset codes",
+            "for the model's step and freqstep scenarios at the loop's preset codes",
             model.run_banner(corner, "loop"),
-            f"code table (model.code_table, with band {band} fine {fine} at the preset search's {code_hz / 1e9:.6f} GHz) "
+            f"code table (fine {TABLE_ENDS[0]} and {TABLE_ENDS[1]} of every band, the format's least, with band {band} "
+            f"fine {fine} at the preset search's {code_hz / 1e9:.6f} GHz, the one code that the step and freqstep "
+            "scenarios read: both hold the rings at it) "
             f"and the phase-transfer curve and kappa (model.kappa_run at band "
             f"{band} fine {fine}, the loop's preset) from ngspice runs of the transistors at this corner; inj_delay_s from the loop's delay run",
             "tc1_per_k, tc2_per_k2, kvdd_per_v, kvddh_per_v, inj_delay_per_v, inj_delay_per_k: NOT MEASURED by this "
-            "bench, written as 0 (the step scenario holds t0_c, vdd0_v and vddh0_v, where they drop out); "
+            "bench, written as 0 (the step and freqstep scenarios hold t0_c, vdd0_v and vddh0_v, where they drop out); "
             "bench model measures them"]
     text = loopfit.format_params(params, table, head)
     loopfit.read_params(text, 1 << BAND_BITS, FINES - 1)
@@ -473,6 +527,48 @@ def preset_codes(corner):
     return band, fine, freq
 
 
+def freq_steps_wanted(settings):
+    """Step 4 runs in the sign-off's mode alone (N = 16, the corner's temperature, the bench's own
+    preset search, LOCK_PERIODS), where row model_freq reads it; `make loops` (benches/loops.py)
+    reads no model_freq_error_pct."""
+    return (settings["n"] == 16 and settings["temp_c"] is None and settings["codes"] is None
+            and settings["lock_periods"] is None)
+
+
+def freq_comparison(corner, blocks_result, code, f0, kap, runs):
+    """Step 4's figure, model_freq_error_pct (row model_freq), from the two frequency steps' runs
+    (model.freq_steps, {pct: model.freqstep_run's result}) and the C++ model's freqstep scenario on
+    step 3's parameter file at the preset codes, with the creep still to come after each run's
+    step edge from this bench's own curve run (kap["map"], realign.map_fit: model.compare_freq).
+    Prints each step's `* ` lines (the transistors' E_K as read, the lock's own drift before the
+    step, a Python stand-in of the model on the curve for the record, then the C++ model's). Returns
+    the figure, or None where the comparison fails (said so; the row then has no value) or where
+    the steps did not run (runs None: another mode than the sign-off's, said so)."""
+    if runs is None:
+        print(f"* model_freq_error_pct NOT RUN at {corner.name}: the frequency steps run in the sign-off's mode "
+              "alone (N = 16, the corner's temperature, the bench's own preset search); row model_freq reads them "
+              "there")
+        return None
+    curve = kap["curve"]
+    for pct, run in sorted(runs.items()):
+        standin = realign.freqstep_standin(curve["points"], f0, F_REF, N, pct, run["errors"].size - 1)
+        cmp = realign.freq_error_pct(run["errors"], standin)
+        print(f"* frequency step {pct:+g} % at band {code[0]} fine {code[1]} ({corner.views}): E_K "
+              + " ".join(f"{x:+.4f}" for x in run["errors"])
+              + f" UI as read (the lock's own drift before the step {run['drift']:+.5f} UI a period, not taken out)"
+              "; a Python stand-in of the model on the curve (meas/realign.py freqstep_standin, not the C++ model) "
+              + " ".join(f"{x:+.4f}" for x in standin) + f": {cmp['pct']:.1f} % of the settled shift "
+              f"{cmp['shift_ui']:+.4f} UI")
+    try:
+        figure, lines = model.compare_freq(corner.dir / "model", blocks_result["path"], code, runs, kap["map"])
+    except (BenchError, meas.MeasureError) as error:
+        print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
+        return None
+    for line in lines:
+        print(f"* {line}")
+    return figure
+
+
 def main():
     if SETTINGS_ERROR is not None:
         raise SETTINGS_ERROR
@@ -487,9 +583,11 @@ def main():
              if SETTINGS["codes"] is not None else ", codes from the preset search")
           + (f", {LOCK_PERIODS} injected periods before the step (EMILC_LOOP_LOCK_PERIODS)"
              if SETTINGS["lock_periods"] is not None else ""))
+    freq_wanted = freq_steps_wanted(SETTINGS)
     with ThreadPoolExecutor(4) as side:
         build_job = side.submit(model.build_model, corner.dir / "model")
-        table_job = side.submit(model.code_table, corner, blocks / "table")
+        table_job = side.submit(table_ends, corner, blocks / "table")
+        freq_job = None
         # the chain (search and delay, the curve run at the loop's codes, whole run) is the
         # sign-off's critical path: registered as such while it runs, and no longer once the whole
         # run is done, so that the pool then gives every slot to the other runs
@@ -497,13 +595,17 @@ def main():
             delay_job = side.submit(injection_delay, corner)
             band, fine, freq = preset_codes(corner)
             raise_failed(build_job, table_job)
+            # step 4 beside the curve run and the whole run, off the chain (the "long" class)
+            if freq_wanted:
+                freq_job = side.submit(model.freq_steps, corner, blocks / "freq", (band, fine))
             kap = model.kappa_run(corner, blocks / "kappa", (band, fine), f0=freq, priority="critical")
-            raise_failed(build_job, table_job)
+            raise_failed(build_job, table_job, freq_job)
             inj_delay = delay_job.result()
             data, peaks, (delay, free, settled_guess) = whole_loop(corner, band, fine, kap["lock_phase_ui"])
-        raise_failed(build_job, table_job)
+        raise_failed(build_job, table_job, freq_job)
         build_job.result()
         blocks_result = block_side(corner, (band, fine), inj_delay, table_job, kap, freq)
+        freq_runs = freq_job.result() if freq_job is not None else None
     print(f"* start: injection delay {inj_delay * 1e12:.1f} ps ({corner.views}, {DELAY_EDGES} edges at "
           f"{DELAY_STEP * 1e12:g} ps); at the pause the free-running ring's phase at the first injected edge "
           f"{free:+.3f} UI, settled phase {settled_guess:+.3f} UI (the curve run's lock phase); reference delayed {delay * 1e12:.1f} ps "
@@ -568,6 +670,7 @@ def main():
         print(f"* model_error_pct NOT MEASURED at {corner.name}: {missing}; the row model_agreement has no value")
     print(f"* block side at {corner.name} ({corner.views}): kappa {kappa:.4f} at the loop's preset code, injection delay "
           f"{inj_delay * 1e12:.1f} ps; parameter file {blocks_result['path']}")
+    freq_figure = freq_comparison(corner, blocks_result, (band, fine), freq, kap, freq_runs)
     worst_vce, worst_ic = cml_meas.peak_worst(peaks)
     print(f"* safe area over the whole run at {corner.name} ({corner.views}, every HBT of emilc_top, {len(peaks)} "
           f"devices): largest VCE {worst_vce['vce_max']:.4f} V at {worst_vce['name']}, largest |Ic| per emitter "
@@ -584,6 +687,8 @@ def main():
         print(f"{name} = {value:.2f}")
     if comparison is not None:
         print(f"model_error_pct = {comparison['model_error_pct']:.2f}")
+    if freq_figure is not None:
+        print(f"model_freq_error_pct = {freq_figure:.2f}")
     print(f"vce_max_v = {worst_vce['vce_max']:.4f}")
     print(f"ic_max_ma_per_nx = {worst_ic['ic_per_nx_max'] * 1e3:.4f}")
 

@@ -60,13 +60,10 @@ count of the four runs), the same with a main-to-replica drift difference of +-D
 over 0 to 105 C (drift_lost_lock, drift_peak_phase_ui: the larger of the two) and its
 `coldstart` scenario (at the corner's temperature and supplies), and prints the model's
 ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui, and as a
-comment line the largest |kick| of the kick table (free-running ring, transistors). Beside the curve run, two sessions of the
-same deck lock and then take a reference frequency step of +FREQ_STEP_PCT and -FREQ_STEP_PCT
-(freqstep_run); the model's `freqstep` scenario on the bench's parameter file, with the ring's
-start-up settling still to come after the step's edge (the curve run's map at the same lock edge:
---creep-ui, --creep-periods), gives its response, and model_freq_error_pct is the largest
-per-period difference as % of the
-transistors' settled shift, the worse step. The same functions serve bench loop.
+comment line the largest |kick| of the kick table (free-running ring, transistors). The frequency
+steps of row model_freq (freq_steps, freqstep_run, model_freqstep, compare_freq) are run by bench
+loop, at its preset codes beside its own curve run of the same deck (benches/loop.py, step 4): this
+bench runs none of them, so that a fault run of it reruns only what its own rows read.
 """
 
 import datetime
@@ -1069,7 +1066,8 @@ def model_step(folder, param_path, code, step_ui, periods):
 
 
 def freq_steps(corner, folder, code):
-    """freqstep_run at +FREQ_STEP_PCT and -FREQ_STEP_PCT, side by side; {pct: result}."""
+    """freqstep_run at +FREQ_STEP_PCT and -FREQ_STEP_PCT, side by side; {pct: result}. Bench loop
+    runs them at its preset codes for row model_freq (compare_freq); this bench runs none."""
     steps = (FREQ_STEP_PCT, -FREQ_STEP_PCT)
     with pool() as ex:
         jobs = {pct: ex.submit(freqstep_run, corner, Path(folder) / f"freq{'up' if pct > 0 else 'down'}", code, pct)
@@ -1084,8 +1082,9 @@ def model_freqstep(folder, param_path, code, pct, periods, creep=None):
     binary = build_model(folder)
     band, fine = code
     extra = [] if not creep or creep[0] == 0 else ["--creep-ui", f"{creep[0]:.6e}", "--creep-periods", f"{creep[1]:g}"]
+    mode = [] if N == 16 else ["--n", N]    # the model's default N is 16
     text = model_scenario(binary, folder, param_path, "freqstep", "--band", band, "--fine", fine,
-                          "--fref-step-pct", f"{pct:g}", "--periods", periods, *extra)
+                          "--fref-step-pct", f"{pct:g}", "--periods", periods, *extra, *mode)
     return realign.read_model_freqstep(text, periods)
 
 
@@ -1151,12 +1150,11 @@ def carries_on():
 
 def main():
     corner = Corner()
-    # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs,
-    # and the frequency steps (two more sessions of the curve's deck) beside the curve run
-    beside = lambda code, f0: freq_steps(corner, corner.dir / "blocks" / "freq", code)  # noqa: E731
+    # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs
+    # (the frequency steps of row model_freq are bench loop's)
     with ThreadPoolExecutor(1) as side:
         build = side.submit(build_model, corner.dir / "model")
-        result = block_measurements(corner, corner.dir / "blocks", beside=beside)
+        result = block_measurements(corner, corner.dir / "blocks")
         build.result()
     carry = None
     if carries_on():
@@ -1195,21 +1193,6 @@ def main():
     figures = run_model(corner.dir / "model", path)
     print(f"* the figures below come from the C++ loop model on these parameters (model, not transistors); "
           f"the ramp's own cold start at 0 C took {figures['ramp_coldstart_us_at_0c']:g} us")
-    for pct, run in sorted(result["beside"].items()):
-        standin = realign.freqstep_standin(k["curve"]["points"], result["f0"], F_REF, N, pct, run["errors"].size - 1)
-        cmp = realign.freq_error_pct(run["errors"], standin)
-        print(f"* frequency step {pct:+g} % ({corner.views}): E_K " + " ".join(f"{x:+.4f}" for x in run["errors"])
-              + f" UI as read (the lock's own drift before the step {run['drift']:+.5f} UI a period, not taken out)"
-              + "; a Python stand-in of the model on the curve "
-              "(meas/realign.py freqstep_standin, not the C++ model) " + " ".join(f"{x:+.4f}" for x in standin)
-              + f": {cmp['pct']:.1f} % of the settled shift {cmp['shift_ui']:+.4f} UI")
-    freq = None
-    try:
-        freq, lines = compare_freq(corner.dir / "model", path, result["code"], result["beside"], k["map"])
-        for line in lines:
-            print(f"* {line}")
-    except (BenchError, meas.MeasureError) as error:
-        print(f"* model_freq_error_pct NOT MEASURED at {corner.name}: {error}")
     for sign, d in sorted(figures["drift"].items()):
         print(f"* a main-to-replica drift difference of {sign * DRIFT_DIFF_PCT:+g} % over 0 to 105 C (model): "
               f"peak {d['ramp_peak_phase_ui']:g} UI, lost lock {d['ramp_lost_lock']:g}")
@@ -1218,8 +1201,6 @@ def main():
     if carry is not None:
         print(f"* the largest |kick| of the free-running ring's steps (the kick table's, transistors): "
               f"{carry['free_kick_ui']:.4f} UI; row code_kick is the kick bench's, on the injected ring")
-    if freq is not None:
-        print(f"model_freq_error_pct = {freq:.2f}")
 
 
 def write_case(source, target, command):

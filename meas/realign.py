@@ -447,19 +447,9 @@ def map_curve(fit, drift_ui, at, least_ui=LEAST_UI, growth_ui=GROWTH_UI, small_u
     "creep_periods"}."""
     d = _number(drift_ui, "the free-running drift")
     knots, pull_at = fit["knots"], np.asarray(fit["pull"], float)
-    first, c, tau = fit["first"], fit["creep_ui"], fit["creep_periods"]
-    if isinstance(at, bool) or not isinstance(at, int) or not first <= at < fit["e"].size:
-        raise MeasureError(f"the lock's phase index {at!r} is outside the fitted run")
-    level = float(creep(at, first, c, tau))
-    # the fixed point nearest the run's own phase there: h(e) = level - G(e) changes sign
-    h = level - pull_at
-    crossings = [knots[i] + h[i] * (knots[i + 1] - knots[i]) / (h[i] - h[i + 1])
-                 for i in range(knots.size - 1) if h[i] > 0 >= h[i + 1]]
-    if not crossings:
-        raise MeasureError("the map has no stable fixed point: no lock")
-    here = fit["e"][at]
-    e_lock = float(min(crossings, key=lambda x: abs(x - here)))
-    g_lock = map_pull(fit, e_lock)
+    tau = fit["creep_periods"]
+    slope = map_lock_slope(fit, at, small_ui)
+    e_lock, g_lock, kappa = slope["e_lock"], slope["g_lock"], slope["kappa"]
     target = g_lock - d
     side = -1.0 if d > 0 else 1.0
     # walk from the lock point the way d points, to where G = G(e_L) - d
@@ -489,16 +479,41 @@ def map_curve(fit, drift_ui, at, least_ui=LEAST_UI, growth_ui=GROWTH_UI, small_u
     points = _merge(x, g, MERGE_UI)
     check_points(points)
     lock = e_lock - e_zero
+    left = creep_left(fit, at)
+    return {"points": points, "kappa": kappa, "lock_ui": lock, "clamped": clamped, "creep_left_ui": left,
+            "creep_periods": tau, "e_zero": e_zero, "e_lock": e_lock}
+
+
+def map_lock_slope(fit, at, small_ui=SMALL_UI):
+    """The map's slope at the run's own lock point, kappa, with no placement on the model's scale
+    (map_curve places the curve; its kappa is this one): e_L the stable fixed point G(e_L) =
+    creep(at) nearest the run's phase at phase index `at`, kappa = G's least-squares slope about
+    e_L over the knots within small_ui of it (at least one on each side). Returns {"kappa",
+    "e_lock", "g_lock" (G(e_L)), "knots_near" (the knots used, less e_L)}. No fixed point, no
+    knot on a side, or a slope outside (0, 2) raises."""
+    knots, pull_at = fit["knots"], np.asarray(fit["pull"], float)
+    first, c, tau = fit["first"], fit["creep_ui"], fit["creep_periods"]
+    if isinstance(at, bool) or not isinstance(at, int) or not first <= at < fit["e"].size:
+        raise MeasureError(f"the lock's phase index {at!r} is outside the fitted run")
+    level = float(creep(at, first, c, tau))
+    # the fixed point nearest the run's own phase there: h(e) = level - G(e) changes sign
+    h = level - pull_at
+    crossings = [knots[i] + h[i] * (knots[i + 1] - knots[i]) / (h[i] - h[i + 1])
+                 for i in range(knots.size - 1) if h[i] > 0 >= h[i + 1]]
+    if not crossings:
+        raise MeasureError("the map has no stable fixed point: no lock")
+    here = fit["e"][at]
+    e_lock = float(min(crossings, key=lambda x: abs(x - here)))
+    g_lock = map_pull(fit, e_lock)
     near_lock = np.abs(knots - e_lock) <= small_ui
     dx, dg = knots[near_lock] - e_lock, pull_at[near_lock] - g_lock
     if np.count_nonzero(dx > 0) < 1 or np.count_nonzero(dx < 0) < 1:
         raise MeasureError(f"no knot of the map within {small_ui} UI on each side of the lock point")
+    # kappa = sum(dx dG) / sum(dx^2) over those knots
     kappa = float(np.sum(dx * dg) / np.sum(dx * dx))
     if not 0 < kappa < 2:
         raise MeasureError(f"the map's slope at the lock point is {kappa:.4f}: not a realignment in (0, 2)")
-    left = creep_left(fit, at)
-    return {"points": points, "kappa": kappa, "lock_ui": lock, "clamped": clamped, "creep_left_ui": left,
-            "creep_periods": tau, "e_zero": e_zero, "e_lock": e_lock}
+    return {"kappa": kappa, "e_lock": e_lock, "g_lock": g_lock, "knots_near": dx}
 
 
 def map_freqstep(fit, drift_ui, at, f_ring_hz, f_ref_hz, n, step_pct, periods, with_creep=True):
