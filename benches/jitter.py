@@ -29,15 +29,18 @@ schematic, the corner's models, one ngspice thread a run, no KLU but in the curv
           through 50 ohm with 50 ps edges, its first edge starting the ring, on KLU) at the codes
           of the search above, so that the ring locks where those codes put it: detuned from
           16 x 200 MHz by the code's free-running offset, as the loop's preset codes put the
-          loop's ring (some 0.1 to 0.6 % off zero detuning). Once locked, reference phase steps of
-          +0.42, -0.42, +0.1, -0.08 and -0.2 UI, each followed by a count of edges (CURVE_PLAN) and
-          on until the phase's last move is within CURVE_MOVE_UI, and the
-          whole run read as one map with the ring's creep, placed on the model's scale by the
-          free-running drift f0 T_ref - N (meas/realign.py map_fit, map_curve: the model bench's
-          code and method). kappa is the map's slope at the run's lock point (printed as "kappa
-          used"), with the operating point (detuning, drift, lock point) and the lock range the
-          curve predicts above and below (realign.lock_range_pct). The noise transfer is set by
-          the slope where the ring is held, and the loop holds it at that detuning.
+          loop's ring (some 0.1 to 0.6 % off zero detuning). Once locked, the small reference
+          phase steps of the model bench's curve, +0.1 and -0.08 UI, each followed by a count of
+          edges (CURVE_PLAN) and on until the phase's last move is within CURVE_MOVE_UI, and the
+          whole run read as one map with the ring's creep (meas/realign.py map_fit: the model
+          bench's code and method). kappa is the map's slope at the run's own lock point over
+          its knots within realign.SMALL_UI (0.1 UI) of it (realign.map_lock_slope, the kappa of
+          map_curve; printed as "kappa used"), with the operating point (detuning and drift from
+          the free-running frequency). The noise transfer is set by the slope where the ring is
+          held, and the loop holds it at that detuning. The curve's outer points (the +-0.42 and
+          -0.2 UI steps, whose errors start beyond 0.1 UI of the lock and serve the lock range
+          that the curve predicts) are not run: row jitter reads kappa alone, and the lockrange
+          bench measures the lock range.
  path     the output path of the spine bench (both dividers, converter, spine with its taps, the
           TSPC chain, the bandgap; the ring's output-stage stand-in at 3.2 GHz): .noise at its
           operating point gives the noise current at the dividers' outputs (where the dividers
@@ -80,7 +83,12 @@ machine shared with other sign-off runs; its runs go two or three at a time):
    moved by up to 30 % between those halves.
  - noise: PUSHES = 3 bias points, in place of 4 (the white level moved from 12.9 to 12.0 pA/rtHz
    over them; the dropped point lay between two kept ones).
- - kappa: one curve run of the model bench's steps, each followed by a count of edges (5, 5, 4,
+ - kappa: one curve run of the model bench's small steps alone (+0.1 and -0.08 UI), each followed
+   by a count of edges (4, 4) and then edge by edge until the phase's last move is within 0.025
+   UI, the map's slope at the lock point read without the curve's outer points (the +-0.42 UI and
+   -0.2 UI steps, 5, 5 and 4 edges and more, that the run had before: 32 / 31 / 36 reference edges
+   at tt / slow / fast in the runs named next); before that, one curve run of the model bench's
+   steps, each followed by a count of edges (5, 5, 4,
    4, 4) and then edge by edge until the phase's last move is within 0.025 UI, in place of that
    bench's settling to 0.002 UI twice in a row, and without its last lag step, on KLU: 557 / 622 /
    634 ngspice CPU seconds at tt / slow / fast (32 / 31 / 36 reference edges after the first;
@@ -147,25 +155,24 @@ SPAN = 3                      # clean edges on each side of a kick in its local 
 # stage noise: DC currents pushed into stage 1's outputs to move it along its cycle (see stage_noise)
 PUSHES = [0.0, 80e-6, 160e-6]
 
-# kappa: the phase-transfer curve at the loop's operating point (see curve_run()). The model
-# bench's curve run (model.InjectedRing, model.lock) with its steps (+-0.42 UI, then +0.1 and
-# -0.08 UI, then the first of its wider lag steps, -0.2 UI), each followed by a count of reference
-# edges in place of that bench's edge-by-edge settling: the whole run is read as one map with the
-# ring's creep (realign.map_fit), which needs no settled decay. The -0.2 UI step gives the
-# lagging side a third point: at tt the -0.42 UI step is pulled past the lock point in one
-# injection, and without the wider lag steps the model bench's tt curve run of the rehearsal of
-# 946e6a0 (band 6 fine 80, read again by curve_figures) kept fewer than two curve points on that
-# side and gave no curve; the second wide step (-0.12 UI) serves that bench's frequency steps.
+# kappa: the phase-transfer curve's slope at the loop's operating point (see curve_run()). The model
+# bench's curve run (model.InjectedRing, model.lock) with its small steps alone (+0.1 UI, then
+# -0.08 UI), each followed by a count of reference edges in place of that bench's edge-by-edge
+# settling: the whole run is read as one map with the ring's creep (realign.map_fit), which needs
+# no settled decay, and kappa is its slope over the knots within realign.SMALL_UI (0.1 UI) of the
+# run's lock point, at least one each side (realign.map_lock_slope). Those two steps start their
+# decays within that window on each side; the curve's outer steps (+-0.42 UI, -0.2 UI), which the
+# bench ran before for the lock range that the curve predicts, start beyond it, and no row of
+# this bench reads that range (row jitter reads rms_ps, which reads kappa).
 # (step in ring UI, model sign: a delayed reference +; reference edges from the step's on)
-CURVE_PLAN = ((model.CURVE_STEP_UI, 5), (-model.CURVE_STEP_UI, 5), (model.SMALL_STEP_UI, 4), (-model.SMALL_LAG_UI, 4),
-              (-model.WIDE_LAG_UI[0], 4))
+CURVE_PLAN = ((model.SMALL_STEP_UI, 4), (-model.SMALL_LAG_UI, 4))
 # After its count of edges a step's decay goes on edge by edge (model.InjectedRing.run_until_settled)
 # until the phase moved by at most CURVE_MOVE_UI in the last period, at most CURVE_EXTRA edges more:
 # the next step's edge must move by that step within realign.STEP_TOL_UI (0.05 UI; map_fit checks
-# it, the ring's own pull from the decay before adds to it). At fast the +0.42 UI step's decay is
-# slow near 0.1 UI from the lock (pulls of 0.05 to 0.07 UI a period 2 to 4 edges after the step),
-# and with 5 edges alone the -0.42 UI step's edge moved -0.478 UI, so map_fit refused the run
-# (signoff sim jitter --corner fast, 2026-12-21, extracted).
+# it, the ring's own pull from the decay before adds to it). At fast the +0.42 UI step's decay
+# (run before the plan above) was slow near 0.1 UI from the lock (pulls of 0.05 to 0.07 UI a period 2
+# to 4 edges after the step), and with 5 edges alone the -0.42 UI step's edge moved -0.478 UI, so
+# map_fit refused the run (signoff sim jitter --corner fast, 2026-12-21, extracted).
 CURVE_MOVE_UI, CURVE_EXTRA = 0.025, 6
 
 # output path: a 1 % vdd step, then a 1 % vddh step, PATH_STEP_WINDOW apart, then the noise
@@ -312,19 +319,24 @@ def stage_noise(corner, band, fine, f_ring):
 
 # ---- kappa: the phase-transfer curve at the loop's operating point -----------------------------
 
+def _positive(x):
+    """True for a finite number above 0 (False for anything else, text included)."""
+    return isinstance(x, (int, float, np.floating)) and not isinstance(x, bool) and math.isfinite(x) and x > 0
+
+
 def curve_figures(phases, steps, locked, f0, n=N, f_ref=F_REF):
-    """kappa and the lock range from one curve run's phases, as the model bench reads its curve
-    run (benches/model.py kappa_run): the whole run as one map with the ring's creep
-    (realign.map_fit, from phase min(model.MAP_FIRST, locked - 1) on), placed on the model's scale
-    at the lock (phase index `locked`) by the free-running drift d = f0 / f_ref - n UI a reference
-    period (realign.map_curve; f0 the ring's free-running frequency at the codes), and the lock
-    range its points predict (realign.lock_range_pct). phases: loopfit.cycle_phases of edges 1 on
-    (bench sign); steps: {phase index of the step's edge: step in UI, model sign}. The operating
-    point is the run's own lock: the ring at the codes, held by the reference at f_ref, detuned by
-    detuning_pct; kappa is the map's slope there (its knots within realign.SMALL_UI of the lock
-    point). Returns {"kappa", "detuning_pct", "drift_ui", "lock_ui" (the lock point from the
-    zero-drift lock, model scale), "above_pct", "below_pct", "points", "fit", "placed"}; raises
-    MeasureError where the run gives no curve (realign's checks)."""
+    """kappa from one curve run's phases, as the model bench reads its curve run (benches/model.py
+    kappa_run): the whole run as one map with the ring's creep (realign.map_fit, from phase
+    min(model.MAP_FIRST, locked - 1) on), and the map's slope at the run's own lock point (phase
+    index `locked`) over its knots within realign.SMALL_UI of it (realign.map_lock_slope: the
+    kappa of realign.map_curve, with no placement on the model's scale). phases:
+    loopfit.cycle_phases of edges 1 on (bench sign); steps: {phase index of the step's edge: step
+    in UI, model sign}; f0 the ring's free-running frequency at the codes, which gives the
+    operating point's detuning from n f_ref and the free-running drift d = f0 / f_ref - n UI a
+    reference period (it must lie within half a UI: near a lock). Row jitter reads rms_ps, which
+    reads kappa. Returns {"kappa", "detuning_pct", "drift_ui", "lock_e_ui" (the run's lock point,
+    the map's fixed point, model sign), "fit", "slope"}; raises MeasureError where the run gives
+    no slope (realign's checks)."""
     if isinstance(locked, bool) or not isinstance(locked, int) or locked < 1:
         raise meas.MeasureError(f"the lock's phase index must be a whole number of at least 1, not {locked!r}")
     try:
@@ -336,11 +348,15 @@ def curve_figures(phases, steps, locked, f0, n=N, f_ref=F_REF):
     drift = f0 / f_ref - n
     if abs(drift) >= 0.5:
         raise meas.MeasureError(f"the free-running ring is {drift:+.3f} UI a period off N = {n}: not near a lock")
+    # the run's steps, one each way at least (the plan's +0.1 and -0.08 UI): an unlisted step would
+    # be read as the ring's own pull
+    sizes = list(steps.values()) if isinstance(steps, dict) else []
+    if not (any(_positive(x) for x in sizes) and any(_positive(-x) for x in sizes)):
+        raise meas.MeasureError(f"the curve run's steps {steps!r} do not hold a step each way")
     fit = realign.map_fit(phases, steps, min(model.MAP_FIRST, locked - 1))
-    placed = realign.map_curve(fit, drift, locked)
-    above, below = realign.lock_range_pct(placed["points"], n)
-    return {"kappa": placed["kappa"], "detuning_pct": 100.0 * drift / n, "drift_ui": drift, "lock_ui": placed["lock_ui"],
-            "above_pct": above, "below_pct": below, "points": placed["points"], "fit": fit, "placed": placed}
+    slope = realign.map_lock_slope(fit, locked)
+    return {"kappa": slope["kappa"], "detuning_pct": 100.0 * drift / n, "drift_ui": drift,
+            "lock_e_ui": slope["e_lock"], "fit": fit, "slope": slope}
 
 
 def curve_run(corner, band, fine, f0):
@@ -354,8 +370,10 @@ def curve_run(corner, band, fine, f0):
     phase moves by at most model.LOCK_TOL a period, model.LOCK_RUN periods in a row, at most
     model.LOCK_MOST edges), then each step of CURVE_PLAN with its count of edges and on until its
     last move is within CURVE_MOVE_UI (at most CURVE_EXTRA edges more, else it fails); curve_figures
-    reads the run. Returns its figures with "locked" (the lock's edge), "phases" and "steps"."""
-    edges_max = model.LOCK_MOST + sum(count for _, count in CURVE_PLAN) + 4
+    reads the run. What it is for: kappa, which rms_ps (row jitter) reads; the run ends once the
+    two small steps that kappa's window sees have decayed. Returns its figures with "locked" (the
+    lock's edge), "phases" and "steps"."""
+    edges_max = model.LOCK_MOST + sum(count + CURVE_EXTRA for _, count in CURVE_PLAN) + 4
     title = "EMILC jitter: phase-transfer curve at the preset codes, reference phase steps once locked"
     with model.InjectedRing(corner, corner.dir / "curve", (band, fine), edges_max, title, priority=PRIORITY) as ring:
         locked = model.lock(ring)
@@ -578,19 +596,20 @@ def estimate(corner, box):
     print(f"* operating point: band {band}, fine {fine}, the codes the logic's search finds (as the loop's preset "
           f"codes), free-running {freq / 1e9:.4f} GHz: detuning {curve['detuning_pct']:+.3f} % from {N} x "
           f"{F_REF / 1e6:g} MHz (free-running drift {curve['drift_ui']:+.4f} UI a reference period); the curve run "
-          f"locked at reference edge {curve['locked'] + 1}, its lock point {curve['lock_ui']:+.4f} UI from the "
-          "zero-drift lock")
+          f"locked at reference edge {curve['locked'] + 1}, its lock point (the map's fixed point) at "
+          f"{curve['lock_e_ui']:+.4f} UI (model sign)")
+    near = curve["slope"]["knots_near"]
     print(f"* kappa used: {k:.4f}, the phase-transfer curve's slope at that lock point (the model bench's method "
           f"and code: the whole curve run read as one map with the ring's creep, meas/realign.py map_fit and "
-          f"map_curve, knots within {realign.SMALL_UI} UI of the lock point); steps "
+          f"map_lock_slope, over {near.size} knots within {realign.SMALL_UI} UI of the lock point, at "
+          + " ".join(f"{x:+.3f}" for x in near) + " UI from it); steps "
           + ", ".join(f"{size:+g} UI ({n} edges)" for size, n in zip(curve["steps"].values(), edge_counts))
           + f" once locked (at least {', '.join(str(n) for _, n in CURVE_PLAN)}, then on until the last move is within "
           f"{CURVE_MOVE_UI} UI); {len(curve['phases'])} reference edges after the first; creep {fit['creep_ui']:+.4f} UI a period with time constant {fit['creep_periods'] or 0:g} "
           f"periods from edge {fit['first'] + 1}, residual {fit['rms_ui']:.5f} UI rms ({fit['rms_no_creep_ui']:.5f} "
           "without the creep)")
-    print("* curve points (e g, UI, model scale): " + " ".join(f"{e:+.4f} {g:+.4f}" for e, g in curve["points"]))
-    print(f"* lock range the curve predicts at N = {N}: {curve['above_pct']:.2f} % above, {curve['below_pct']:.2f} % "
-          "below (largest pull within the measured range, each side, on the model's scale)")
+    print("* the curve's outer points and the lock range they predict are not run here (no row of this bench reads "
+          "them; the lockrange bench measures the lock range)")
     if curve["solver_note"]:
         print(f"* curve run: {curve['solver_note']}")
     print(f"* dividers' output noise {math.sqrt(path_parts['d1']) * 1e12:.2f} / {math.sqrt(path_parts['d2']) * 1e12:.2f} "
@@ -607,8 +626,6 @@ def estimate(corner, box):
     print(f"rms_ps = {rms:.4f}")
     print(f"kappa_used = {k:.4f}")
     print(f"detuning_pct = {curve['detuning_pct']:.4f}")
-    print(f"curve_above_pct = {curve['above_pct']:.3f}")
-    print(f"curve_below_pct = {curve['below_pct']:.3f}")
 
 
 if __name__ == "__main__":

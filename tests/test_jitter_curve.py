@@ -1,7 +1,7 @@
 """The jitter bench's kappa at the loop's operating point (benches/jitter.py curve_figures): a
-synthetic curve run with the bench's own step plan on known phase-transfer curves, the lock on
-either side of the zero-drift lock, a ring read with the wrong sign, and missing or garbled
-input."""
+synthetic curve run with the bench's own step plan (the small steps alone) on known
+phase-transfer curves, the lock on either side of the zero-drift lock, a ring read with the wrong
+sign, and missing or garbled input."""
 
 import sys
 from pathlib import Path
@@ -56,37 +56,39 @@ def f0_for(drift):
     return (N + drift) * F_REF
 
 
-def test_known_slope_and_lock_range_on_a_straight_curve():
+def test_the_plan_is_the_small_steps_alone():
+    # what kappa's window (realign.SMALL_UI of the lock point) sees: +0.1 and -0.08 UI, each within it
+    assert [size for size, _ in jitter.CURVE_PLAN] == [jitter.model.SMALL_STEP_UI, -jitter.model.SMALL_LAG_UI]
+    assert all(abs(size) <= realign.SMALL_UI for size, _ in jitter.CURVE_PLAN)
+
+
+def test_known_slope_on_a_straight_curve():
     phases, steps, e_lock = curve_run(g_straight, 0.01)
     fig = jitter.curve_figures(phases, steps, LOCKED, f0_for(0.01))
     assert fig["kappa"] == pytest.approx(0.6, abs=0.02)              # a factor of 2 fails
     assert fig["drift_ui"] == pytest.approx(0.01, abs=1e-9)
     assert fig["detuning_pct"] == pytest.approx(100 * 0.01 / N, abs=1e-9)
-    assert fig["lock_ui"] == pytest.approx(e_lock, abs=2e-3)
-    # the largest pull each side: at the steps' edges, e_lock +- 0.42
-    assert fig["above_pct"] == pytest.approx(100 * g_straight(e_lock + 0.42) / N, rel=0.03)
-    assert fig["below_pct"] == pytest.approx(-100 * g_straight(e_lock - 0.42) / N, rel=0.03)
+    assert fig["lock_e_ui"] == pytest.approx(e_lock, abs=3e-3)
+    assert set(fig) >= {"kappa", "fit", "slope"} and not {"above_pct", "below_pct"} & set(fig)
 
 
-@pytest.mark.parametrize("drift,low,high", [(0.03, 0.55, 0.62), (-0.015, 0.3, 0.36)])
-def test_the_operating_point_picks_the_side(drift, low, high):
-    # a ring above N f_ref locks on the leading side (slope 0.6), one below on the lagging (0.3):
+@pytest.mark.parametrize("drift,slope", [(0.09, 0.6), (-0.045, 0.3)])
+def test_the_operating_point_picks_the_side(drift, slope):
+    # a ring above N f_ref locks on the leading side (slope 0.6), one below on the lagging (0.3),
+    # here 0.15 UI from the kink, so that the window of 0.1 UI about the lock sees one side only:
     # kappa is the slope where the ring is held, not at the zero-drift lock
     phases, steps, e_lock = curve_run(g_split, drift)
     fig = jitter.curve_figures(phases, steps, LOCKED, f0_for(drift))
-    assert low <= fig["kappa"] <= high
-    assert np.sign(fig["lock_ui"]) == np.sign(drift) and fig["lock_ui"] == pytest.approx(e_lock, abs=6e-3)   # (the kink at 0 lies between two knots)
+    assert fig["kappa"] == pytest.approx(slope, abs=0.02)
+    assert np.sign(fig["lock_e_ui"]) == np.sign(drift) and fig["lock_e_ui"] == pytest.approx(e_lock, abs=3e-3)
     assert np.sign(fig["detuning_pct"]) == np.sign(drift)
 
 
-def test_lock_range_sides_unequal_both_ways():
-    # the split curve pulls twice as hard on the leading side: above > below, whichever the lock
-    for drift in (0.03, -0.015):
-        phases, steps, e_lock = curve_run(g_split, drift)
-        fig = jitter.curve_figures(phases, steps, LOCKED, f0_for(drift))
-        assert fig["above_pct"] == pytest.approx(100 * g_split(e_lock + 0.42) / N, rel=0.03)
-        assert fig["below_pct"] == pytest.approx(-100 * g_split(e_lock - 0.42) / N, rel=0.07)   # (the outer knot is a group mean)
-        assert fig["above_pct"] > 1.4 * fig["below_pct"]
+def test_unequal_sides_give_unequal_slopes_both_ways():
+    # the same curve, the lock moved across the kink: the slope follows it, whichever way
+    up = jitter.curve_figures(*curve_run(g_split, 0.09)[:2], LOCKED, f0_for(0.09))["kappa"]
+    down = jitter.curve_figures(*curve_run(g_split, -0.045)[:2], LOCKED, f0_for(-0.045))["kappa"]
+    assert up > 1.6 * down
 
 
 def test_creep_is_taken_up():
@@ -115,7 +117,8 @@ def test_a_free_running_frequency_off_by_a_factor_or_garbled_fails(f0):
         jitter.curve_figures(phases, steps, LOCKED, f0)
 
 
-@pytest.mark.parametrize("change", ["short", "nan", "text", "locked0", "lockedfloat", "nosteps"])
+@pytest.mark.parametrize("change", ["short", "nan", "text", "locked0", "lockedfloat", "nosteps", "onesided",
+                                    "stepstext"])
 def test_missing_or_garbled_run_fails(change):
     phases, steps, _ = curve_run(g_straight, 0.01)
     locked = LOCKED
@@ -123,7 +126,7 @@ def test_missing_or_garbled_run_fails(change):
         phases = phases[:6]
     elif change == "nan":
         phases = phases.copy()
-        phases[20] = np.nan
+        phases[LOCKED + 3] = np.nan
     elif change == "text":
         phases = "garbled"
     elif change == "locked0":
@@ -132,5 +135,23 @@ def test_missing_or_garbled_run_fails(change):
         locked = 9.0
     elif change == "nosteps":
         steps = {}
+    elif change == "onesided":
+        steps = {k: v for k, v in steps.items() if v > 0}
+    elif change == "stepstext":
+        steps = {k: "0.1" for k in steps}
     with pytest.raises(meas.MeasureError):
         jitter.curve_figures(phases, steps, locked, f0_for(0.01))
+
+
+def test_map_lock_slope_is_map_curves_kappa_and_refuses_a_lock_outside_the_run():
+    # the plan that the bench ran before (with the curve's outer steps): map_curve places the curve
+    # and its kappa is map_lock_slope's, which needs no placement
+    plan = ((0.42, 5), (-0.42, 5), (0.1, 4), (-0.08, 4), (-0.2, 4))
+    phases, steps, _ = curve_run(g_straight, 0.01, plan=plan)
+    fit = realign.map_fit(phases, steps, 6)
+    slope = realign.map_lock_slope(fit, LOCKED)
+    assert slope["kappa"] == pytest.approx(realign.map_curve(fit, 0.01, LOCKED)["kappa"], abs=1e-12)
+    assert slope["kappa"] == pytest.approx(0.6, abs=0.02)
+    for at in (5, phases.size, 9.0, True):
+        with pytest.raises(meas.MeasureError):
+            realign.map_lock_slope(fit, at)
