@@ -1,6 +1,8 @@
 """Bench loop: the whole transistor loop at N = 16 (3.2 GHz) locking from preset codes with a
 phase error, a reference phase step, the comparison of the model's per-cycle response to that
-step with the transistors', and the safe-area figures of every HBT of the top level.
+step with the transistors', the same comparison on reference frequency steps of the pulse
+generator, injector and ring at those codes, and the safe-area figures of every HBT of the top
+level.
 
 1. Preset codes, as the logic's search finds them (meas/lockmatch.py code_search, the rule of
    rtl/emilc_seq.sv): the binary band search at the middle fine code, full-length transients,

@@ -123,3 +123,103 @@ def test_whole_loop_reruns_with_the_replica_at_reset_codes_only_where_the_operat
     monkeypatch.setattr(loop, "whole_run", other_failure)
     with pytest.raises(loop.BenchError):
         loop.whole_loop(_Corner(tmp_path), 2, 56, 0.1)
+
+
+# ---- the code table's ends, the parameter file, the frequency steps (row model_freq) -------------
+
+def test_table_ends_asks_fine_0_and_127_of_every_band_once(tmp_path, monkeypatch):
+    asked = []
+
+    def frequencies(corner, folder, codes, **kw):
+        asked.append((Path(folder).name, tuple(codes), kw.get("klu")))
+        return {(b, f): 2.0e9 + 0.3e9 * b + 4e6 * f for b, f in codes}
+
+    monkeypatch.setattr(loop, "ring_frequencies", frequencies)
+    table = loop.table_ends(None, tmp_path)
+    assert sorted(asked) == [(f"band{b}", ((b, 0), (b, 127)), True) for b in range(loop.BANDS)]
+    assert sorted(table) == sorted((b, f) for b in range(loop.BANDS) for f in (0, 127))
+    assert table[(3, 127)] == pytest.approx(2.0e9 + 0.9e9 + 4e6 * 127)
+
+
+def fake_corner(folder):
+    import types
+    return types.SimpleNamespace(name="tt", views="extracted ring and injector, schematic otherwise", temp=27.0,
+                                 vdd=1.2, vddh=2.5, dir=folder)
+
+
+def fake_kap():
+    points = [(-0.4, -0.3), (-0.2, -0.15), (-0.05, -0.04), (0.05, 0.04), (0.2, 0.15), (0.4, 0.3)]
+    return {"kappa": 0.75, "curve": {"points": points}}
+
+
+def done(value):
+    from concurrent.futures import Future
+    job = Future()
+    job.set_result(value)
+    return job
+
+
+def ends(f_of):
+    return {(b, f): f_of(b, f) for b in range(loop.BANDS) for f in (0, 127)}
+
+
+def test_block_side_file_holds_the_ends_and_the_preset_code_the_model_reads(tmp_path):
+    import loopfit
+    table = ends(lambda b, f: 2.6e9 + 0.1e9 * b + 4e6 * f)     # band 4: 3.0 .. 3.508 GHz
+    result = loop.block_side(fake_corner(tmp_path), (4, 70), 60e-12, done(table), fake_kap(), 3.2e9)
+    text = result["path"].read_text()
+    _, got = loopfit.read_params(text, loop.BANDS, loop.FINES - 1)
+    assert got[(4, 70)] == pytest.approx(3.2e9)
+    assert len(got) == 2 * loop.BANDS + 1
+    assert "step and freqstep scenarios" in text and "NOT MEASURED" in text
+
+
+def test_block_side_refuses_a_preset_code_off_its_band(tmp_path):
+    table = ends(lambda b, f: 2.6e9 + 0.1e9 * b + 4e6 * f)     # band 4: 3.0 .. 3.508 GHz
+    # a preset frequency above its band's fine 127 (a code of another band, or a garbled one) fails
+    with pytest.raises(meas.MeasureError):
+        loop.block_side(fake_corner(tmp_path), (4, 70), 60e-12, done(table), fake_kap(), 4.0e9)
+    with pytest.raises(meas.MeasureError):
+        loop.block_side(fake_corner(tmp_path), (4, 70), 60e-12, done(table), fake_kap(), float("nan"))
+
+
+def test_freq_steps_run_in_the_signoff_mode_alone():
+    plain = {"n": 16, "temp_c": None, "codes": None, "lock_periods": None}
+    assert loop.freq_steps_wanted(plain)
+    for key, value in (("n", 12), ("temp_c", 0.0), ("codes", (4, 64)), ("lock_periods", 12)):
+        assert not loop.freq_steps_wanted(dict(plain, **{key: value}))
+
+
+def freq_runs(f0, points):
+    import realign
+    runs = {}
+    for pct in (0.3, -0.3):
+        e = realign.freqstep_standin(points, f0, loop.F_REF, loop.N, pct, 14)
+        runs[pct] = {"errors": e, "drift": 0.0, "step_at": 10, "pct": pct}
+    return runs
+
+
+def test_freq_comparison_prints_the_figure_or_says_why_not(tmp_path, monkeypatch, capsys):
+    corner, kap = fake_corner(tmp_path), fake_kap()
+    kap["map"] = {"fit": "the curve run's"}
+    runs = freq_runs(3.2064e9, kap["curve"]["points"])
+    seen = []
+
+    def compare(folder, path, code, steps, fit):
+        seen.append((path, code, sorted(steps), fit))
+        return 4.25, ["frequency step +0.3 %: model line"]
+
+    monkeypatch.setattr(loop.model, "compare_freq", compare)
+    assert loop.freq_comparison(corner, {"path": tmp_path / "p.txt"}, (4, 70), 3.2064e9, kap, runs) == 4.25
+    assert seen == [(tmp_path / "p.txt", (4, 70), [-0.3, 0.3], {"fit": "the curve run's"})]
+    out = capsys.readouterr().out
+    assert "* frequency step +0.3 %: model line" in out and "0.0 % of the settled shift" in out
+
+    def broken(*args):
+        raise meas.MeasureError("the model gave no freqstep_settled_ui")
+
+    monkeypatch.setattr(loop.model, "compare_freq", broken)
+    assert loop.freq_comparison(corner, {"path": tmp_path / "p.txt"}, (4, 70), 3.2064e9, kap, runs) is None
+    assert "model_freq_error_pct NOT MEASURED at tt: the model gave no" in capsys.readouterr().out
+    assert loop.freq_comparison(corner, {"path": tmp_path / "p.txt"}, (4, 70), 3.2064e9, kap, None) is None
+    assert "model_freq_error_pct NOT RUN at tt" in capsys.readouterr().out

@@ -269,3 +269,68 @@ def test_describe_names_the_map_and_its_creep(monkeypatch, tmp_path):
     text = "\n".join(model.describe(Corner(), result))
     assert "one map with the ring's creep" in text and "-0.2, -0.12 UI" in text
     assert f"kappa {kap['kappa']:.4f}" in text
+
+
+# ---- the frequency steps' comparison (row model_freq, run by bench loop) ---------------------------
+
+def freq_run(errors, step_at=12):
+    return {"errors": np.array(errors, float), "step_at": step_at, "drift": 0.0}
+
+
+@pytest.mark.parametrize("worse", [0.3, -0.3])
+def test_compare_freq_takes_the_worse_step_either_way(monkeypatch, worse):
+    # transistors settle at -0.1 UI (+0.3 %) and +0.1 UI (-0.3 %); the model misses one step by
+    # 0.02 UI (20 %) and the other by 0.005 UI (5 %), in both orders
+    measured = {0.3: [-0.05, -0.08, -0.1, -0.1, -0.1, -0.1], -0.3: [0.05, 0.08, 0.1, 0.1, 0.1, 0.1]}
+    miss = {worse: 0.02, -worse: 0.005}
+    seen = []
+
+    def fake(folder, path, code, pct, periods, creep=None):
+        seen.append((pct, periods, creep))
+        e = np.array(measured[pct]) + np.sign(pct) * np.array([0, miss[pct], 0, 0, 0, 0])
+        return e, float(e[-1])
+
+    monkeypatch.setattr(model, "model_freqstep", fake)
+    runs = {pct: freq_run(e) for pct, e in measured.items()}
+    figure, lines = model.compare_freq("f", "p", (4, 70), runs)
+    assert figure == pytest.approx(20.0)
+    assert sorted(p for p, _, _ in seen) == [-0.3, 0.3] and all(n == 5 and c is None for _, n, c in seen)
+    assert len(lines) == 2
+
+
+def test_compare_freq_passes_the_creep_left_at_each_run_s_lock_edge(monkeypatch):
+    seen = {}
+
+    def fake(folder, path, code, pct, periods, creep=None):
+        seen[pct] = creep
+        return np.full(periods + 1, -0.1 * np.sign(pct)), -0.1 * np.sign(pct)
+
+    monkeypatch.setattr(model, "model_freqstep", fake)
+    fit = {"first": 6, "creep_ui": 0.02, "creep_periods": 20.0}
+    runs = {0.3: freq_run([-0.1] * 6, step_at=11), -0.3: freq_run([0.1] * 6, step_at=16)}
+    figure, lines = model.compare_freq("f", "p", (4, 70), runs, fit)
+    assert figure == pytest.approx(0.0)
+    assert seen[0.3] == pytest.approx((0.02 * np.exp(-(10 - 6) / 20.0), 20.0))
+    assert seen[-0.3] == pytest.approx((0.02 * np.exp(-(15 - 6) / 20.0), 20.0))
+
+
+def test_compare_freq_fails_on_a_step_with_no_settled_shift(monkeypatch):
+    monkeypatch.setattr(model, "model_freqstep", lambda *a, **k: (np.zeros(6), 0.0))
+    with pytest.raises(meas.MeasureError):
+        model.compare_freq("f", "p", (4, 70), {0.3: freq_run([0.0, 0.001, 0.0, 0.0, 0.0, 0.0])})
+
+
+def test_model_freqstep_gives_the_mode_s_n_to_the_model(monkeypatch, tmp_path):
+    calls = []
+    text = "".join(f"freqstep {k} {-0.01 * k:.3f}\n" for k in range(5)) + "freqstep_settled_ui = -0.03\n"
+    monkeypatch.setattr(model, "build_model", lambda folder: "bin")
+    monkeypatch.setattr(model, "model_scenario", lambda binary, folder, path, scenario, *opts: calls.append(opts) or text)
+    try:
+        e, settled = model.model_freqstep(tmp_path, "p", (4, 70), 0.3, 4)
+        assert "--n" not in calls[-1] and settled == pytest.approx(-0.03) and e[4] == pytest.approx(-0.04)
+        model.set_mode(12)
+        model.model_freqstep(tmp_path, "p", (4, 70), 0.3, 4, creep=(0.01, 20.0))
+        opts = list(calls[-1])
+        assert opts[opts.index("--n") + 1] == 12 and "--creep-ui" in opts
+    finally:
+        model.set_mode(16)
