@@ -41,8 +41,10 @@ level.
    run's deck (model.freqstep_run: pulse generator, injector and ring locked to the 200 MHz
    reference, then a reference frequency step of +model.FREQ_STEP_PCT and -model.FREQ_STEP_PCT
    %) run beside the curve run and the whole run, in the pool's "long" class: they are off the
-   critical chain (nothing of the chain waits for them) and take some 7 CPU minutes each against
-   the curve run's and the whole run's some 30, so they end long before the whole run does. The
+   critical chain (nothing of the chain waits for them), and at tt they took 188 and 192 ngspice
+   CPU seconds against the curve run's 495 and the whole run's 1170 (`signoff sim
+   signoff/emilc.toml loop --corner tt` on 51984a4, 2026-12-22, extracted ring and injector), so
+   they end long before the whole run does. The
    C++ model's `freqstep` scenario on step 3's parameter file, with the ring's start-up settling
    still to come after the step's edge taken from step 1's curve run (its map and creep at the
    same lock edge: model.compare_freq), gives the model's response; model_freq_error_pct is the
