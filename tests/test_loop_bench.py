@@ -223,3 +223,46 @@ def test_freq_comparison_prints_the_figure_or_says_why_not(tmp_path, monkeypatch
     assert "model_freq_error_pct NOT MEASURED at tt: the model gave no" in capsys.readouterr().out
     assert loop.freq_comparison(corner, {"path": tmp_path / "p.txt"}, (4, 70), 3.2064e9, kap, None) is None
     assert "model_freq_error_pct NOT RUN at tt" in capsys.readouterr().out
+
+
+def test_the_model_s_step_and_freqstep_read_only_the_held_code_of_the_table(tmp_path):
+    """What table_ends rests on: the C++ model's step and freqstep scenarios, the rings held at a
+    code of the table, give the same response when every other code of the table moves (each band
+    apart from the held code scaled, rising still), and another response when the held code moves."""
+    import re
+    import subprocess
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run(["make", "-s", "-f", "model/model.mk", "build/model/emilc_model"], cwd=root,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    binary = root / "build" / "model" / "emilc_model"
+    text = (root / "tests" / "cases" / "model_params_tt.txt").read_text()
+    held = ("6", "80")
+
+    def moved(factor_other, factor_held):
+        def line(row):
+            m = re.match(r"code (\d) (\d+) (\S+)\s*$", row)
+            if not m:
+                return row
+            if (m[1], m[2]) == held:
+                return f"code {m[1]} {m[2]} {float(m[3]) * factor_held:.6e}"
+            side = 1 if (m[1], int(m[2])) > (held[0], int(held[1])) else -1
+            return f"code {m[1]} {m[2]} {float(m[3]) * factor_other ** side:.6e}"
+        return "\n".join(line(row) for row in text.splitlines()) + "\n"
+
+    def responses(params):
+        path = tmp_path / f"p{len(list(tmp_path.iterdir()))}.txt"
+        path.write_text(params)
+        out = []
+        for scenario, extra in (("step", ["--step-ui", "0.1"]), ("freqstep", ["--fref-step-pct", "0.3"])):
+            run = subprocess.run([str(binary), "--params", str(path), "--scenario", scenario, "--band", held[0],
+                                  "--fine", held[1], "--periods", "6", *extra], capture_output=True, text=True)
+            assert run.returncode == 0, run.stdout + run.stderr
+            rows = [row for row in run.stdout.splitlines() if row.startswith(f"{scenario} ")]
+            assert len(rows) == 7
+            out.append(rows)
+        return out
+
+    plain = responses(text)
+    assert responses(moved(1.03, 1.0)) == plain
+    assert responses(moved(1.0, 1.0005)) != plain
