@@ -1,0 +1,1 @@
+cd /tmp/d && bash -e -o pipefail -c 'python3 benches/logic.py'

@@ -1,0 +1,1 @@
+cd /tmp/c && signoff run signoff/emilc.toml --only =spec --out /x/run -j 24

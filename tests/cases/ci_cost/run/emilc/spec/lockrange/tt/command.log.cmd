@@ -1,0 +1,1 @@
+cd /x && bash -e -o pipefail -c 'python3 benches/lockrange.py'
