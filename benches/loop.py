@@ -95,7 +95,7 @@ import numpy as np
 
 from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, ROOT, BenchError, Corner, FreeRing,
                       bench_main, clock_points, code_sources, corner_copy, critical_chain, meas, pwl_vector,
-                      RING_CIRCUIT, klu_session, operating_point_failed, ring_frequencies, ring_window, run_ngspice)
+                      RING_CIRCUIT, klu_session, operating_point_failed, ring_window, run_ngspice)
 
 import cml_meas  # noqa: E402  (meas/ is on the path through benchlib)
 import lockmatch as lm  # noqa: E402
@@ -435,15 +435,7 @@ def table_ends(corner, folder):
     for fine 0 and 127 of every band (model/src/params.cpp, meas/loopfit.py check_code_table): these
     16 codes, against the 32 of the model bench's table (model.code_table, 0 42 85 127 of every
     band)."""
-    with model.pool() as ex:
-        parts = list(ex.map(lambda b: ring_frequencies(corner, Path(folder) / f"band{b}",
-                                                       [(b, f) for f in TABLE_ENDS], priority=model.BLOCK_PRIORITY,
-                                                       klu=True),
-                            range(BANDS)))
-    table = {}
-    for part in parts:
-        table.update(part)
-    return table
+    return model.code_table(corner, folder, fines=TABLE_ENDS)
 
 
 def block_side(corner, code, inj_delay, table_job, kap, code_hz):

@@ -158,12 +158,13 @@ def pool():
 
 # ---- 1. code table ---------------------------------------------------------------------------
 
-def code_table(corner, folder):
-    """{(band, fine): Hz} at TABLE_FINES of every band, one ngspice run a band (on KLU, all of it
-    again on the sparse solver where an operating point fails there: benchlib.ring_frequencies)."""
+def code_table(corner, folder, fines=TABLE_FINES):
+    """{(band, fine): Hz} at `fines` of every band (TABLE_FINES unless told), one ngspice run a band
+    (on KLU, all of it again on the sparse solver where an operating point fails there:
+    benchlib.ring_frequencies)."""
     with pool() as ex:
         parts = list(ex.map(lambda b: ring_frequencies(corner, Path(folder) / f"band{b}",
-                                                       [(b, f) for f in TABLE_FINES], priority=BLOCK_PRIORITY,
+                                                       [(b, f) for f in fines], priority=BLOCK_PRIORITY,
                                                        klu=True),
                             range(BANDS)))
     table = {}

@@ -134,7 +134,7 @@ def test_table_ends_asks_fine_0_and_127_of_every_band_once(tmp_path, monkeypatch
         asked.append((Path(folder).name, tuple(codes), kw.get("klu")))
         return {(b, f): 2.0e9 + 0.3e9 * b + 4e6 * f for b, f in codes}
 
-    monkeypatch.setattr(loop, "ring_frequencies", frequencies)
+    monkeypatch.setattr(loop.model, "ring_frequencies", frequencies)
     table = loop.table_ends(None, tmp_path)
     assert sorted(asked) == [(f"band{b}", ((b, 0), (b, 127)), True) for b in range(loop.BANDS)]
     assert sorted(table) == sorted((b, f) for b in range(loop.BANDS) for f in (0, 127))
