@@ -93,20 +93,6 @@ tune: setup
 	  if [ $$c = tt ]; then $(PYTHON) benches/plot_tune.py build/tune/tt/spec/tune/tt/tune.csv docs/img/tune_tt.png || status=1; fi; \
 	done; exit $$status
 
-# make kick   the code-kick bench (benches/kick.py) at KICK_CORNERS on a copy of the configuration
-#             with benches/kick.toml.in appended (build/kick/); not in the sign-off's run while
-#             the drawn DAC misses its bound (signoff/pending, code-kick); KICK_FLAGS=--schematic
-#             runs the ring's schematic where the configuration names its layout
-KICK_CORNERS ?= tt
-KICK_FLAGS ?=
-.PHONY: kick
-kick: setup
-	@mkdir -p build/kick
-	@cat $(CONFIG) benches/kick.toml.in > build/kick/emilc_kick.toml
-	@status=0; for c in $(KICK_CORNERS); do \
-	  $(SIGNOFF) sim build/kick/emilc_kick.toml kick --corner $$c $(KICK_FLAGS) --out build/kick/$$c || status=1; \
-	done; exit $$status
-
 clean:
 	rm -rf build
 
@@ -268,13 +254,12 @@ mismatch-record:
 	$(MISMATCH_RECORD)
 # ---- end sweep ----
 
-# make model-carries   the model bench with its item 6 (the carries' kick table on the free-running
-#                      ring, their frequencies, the lock point's drift at 0 and 105 C), at
-#                      MODEL_CORNERS, in build/model-carries/CORNER; not in the sign-off's run
-#                      (signoff/pending, model-tracking-errors)
+# make model-carries   the model bench (items 1 to 6: item 6, the carries on the injected ring, is
+#                      always in it, as in the sign-off's run) at MODEL_CORNERS, in
+#                      build/model-carries/CORNER
 MODEL_CORNERS ?= tt
 .PHONY: model-carries
-model-carries: setup
+model-carries: setup layout
 	@status=0; for c in $(MODEL_CORNERS); do \
-	  EMILC_MODEL_CARRIES=1 $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model-carries/$$c || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model-carries/$$c || status=1; \
 	done; exit $$status

@@ -71,7 +71,6 @@ transistors' settled shift, the worse step. The same functions serve bench loop.
 
 import datetime
 import math
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -85,6 +84,7 @@ from benchlib import (BAND_BITS, BANDS, FINE_BITS, FINE_MID, FINES, INJECTED_RIN
 import loopfit  # noqa: E402  (meas/ is on the path through benchlib)
 import realign  # noqa: E402
 import freekick  # noqa: E402
+import kick as kickmeas  # noqa: E402  (meas/kick.py)
 
 N, F_REF, TARGET = 16, 200e6, 3.2e9
 T_REF = 1 / F_REF
@@ -689,6 +689,7 @@ def run_banner(corner, bench):
 # (free_kicks): one carry of each size that the no-kick ramp crosses, 63 <-> 64, and one step of
 # one bit, each both ways.
 TOP_CARRY = (63, 64)        # measured at every corner in the band in use, crossed or not
+ONE_BIT = (64, 65)          # the kick table's one-bit step, walked in TOP_CARRY's run
 LOCK_POINT_TEMPS = (0.0, 105.0)
 # Reference edges after the first (which starts the ring) in a lock-point run: the tt run of
 # 2026-12-21 (24 edges, extracted ring and injector, the landed DAC) read a lock within 0.004 UI a
@@ -741,9 +742,8 @@ def crossed_carries(steps):
 def kick_plan(carries, fine_range):
     """The steps to measure in one band: for each carry size the ramp crosses, the carry of that
     size nearest the middle of the ramp's fine range (the lower one on a tie), 63 <-> 64, and one
-    step of one bit (the even code nearest that middle and the code above it: a step that every
-    tracking run takes between carries); returns the sorted (lo, hi) pairs, each to be stepped
-    both ways."""
+    step of one bit, ONE_BIT (64 <-> 65: it is walked in the 63 <-> 64 run, so it costs no lock of
+    its own); returns the sorted (lo, hi) pairs, each to be stepped both ways."""
     middle = 0.5 * (fine_range[0] + fine_range[1])
     chosen = {}
     for lo, hi in carries:
@@ -751,9 +751,24 @@ def kick_plan(carries, fine_range):
         best = chosen.get(size)
         if best is None or (abs(0.5 * (lo + hi) - middle), lo) < (abs(0.5 * sum(best) - middle), best[0]):
             chosen[size] = (lo, hi)
-    even = int(min(max(2 * math.floor(middle / 2), 0), FINES - 2))
-    chosen.setdefault(1, (even, even + 1))
-    return sorted(set(chosen.values()) | {TOP_CARRY})
+    chosen.pop(1, None)
+    return sorted(set(chosen.values()) | {TOP_CARRY, ONE_BIT})
+
+
+def carry_sequences(pairs):
+    """The code sequences of the injected carry runs (carry_run), one a run: each pair (lo, hi)
+    as lo -> hi -> lo, and pairs that share a code walked in one run (63 -> 64 -> 65 -> 64 -> 63:
+    each step of one code, both ways, one lock for both pairs). Raises on a pair that is not two
+    codes one apart."""
+    runs = []
+    for lo, hi in sorted(set(pairs)):
+        if not (isinstance(lo, int) and isinstance(hi, int) and hi == lo + 1 and 0 <= lo and hi < FINES):
+            raise BenchError(f"a carry pair must be two fine codes one apart, not {(lo, hi)!r}")
+        if runs and runs[-1][-1] == lo:
+            runs[-1].append(hi)
+        else:
+            runs.append([lo, hi])
+    return [tuple(up) + tuple(up[-2::-1]) for up in runs]
 
 
 def kick_table(kicks):
@@ -935,38 +950,223 @@ wrdata lock.txt v(ref) ringd
     return {"phase": float(meas.wrap(np.mean(tail))), "phases": phases}
 
 
+# The carries on the injected ring (carry_run): the pulse generator, injector and ring deck of the
+# curve (InjectedRing), its reference at N periods of the free-running ring at the run's first code
+# (no drift there: the ring locks at its code, as the tracking holds it), the fine bits from PWL
+# sources with CARRY_EDGE edges through CARRY_BIT_R (about the logic's flip-flops: a small flop's
+# output resistance), all bits of a step at once, CARRY_STEP_AFTER after a reference edge (the logic
+# steps the code a quarter of a reference period after an edge). One ngspice session a run, paused
+# after every reference edge: the lock from the start (lock(): LOCK_TOL), then each step held edge
+# by edge until CARRY_RUN moves in a row are within CARRY_TOL UI (at least CARRY_LEAST edges, the
+# window of meas/kick.py step_kicks and one more; at most CARRY_MOST): counts of edges, never
+# seconds, each run as short as its settling allows. The kick bench's fixed holds of 7 (tt, fast)
+# and 9 (slow) periods a code, sized on the ring before its tails were cascoded, are where this
+# ends at the latest in most steps. From each run, two readings of each step (meas/kick.py):
+#   row code_kick: step_kicks, the phase's largest excursion beyond its settled shift (the
+#     injected ring as the loop meets it: the realignment's own response to the step included);
+#   the kick table: dac_kick, the first phase after the step less the ideal step's own part
+#     (f_after - f_before) (T_ref - CARRY_STEP_AFTER), the model's response at that edge: the
+#     DAC's kick K s, which the loop model adds at a code step.
+CARRY_STEP_AFTER = 1.25e-9
+CARRY_EDGE = 50e-12
+CARRY_BIT_R = "1k"
+CARRY_WINDOW = 3
+CARRY_LEAST, CARRY_MOST = CARRY_WINDOW + 1, 16
+CARRY_RUN, CARRY_TOL = 2, LOCK_TOL
+# the stand-in model's periods after a step (kickmeas.model_step_kick): past every settling above
+CARRY_MODEL_PERIODS = 24
+
+
+def carry_bit_vector(old, new, t_step, t_end):
+    """A fine bit's PWL points: `old` until t_step, a CARRY_EDGE edge to `new`, held to t_end;
+    always four points (a level held: old == new), so every alter gives the source one length."""
+    if not 0 < t_step < t_end - CARRY_EDGE:
+        raise BenchError(f"a code step at {t_step!r} s lies outside the transient")
+    return [(0.0, old), (t_step, old), (t_step + CARRY_EDGE, new), (t_end, new)]
+
+
+def _pwl_words(points):
+    return " ".join(f"{t:.9e} {v:g}" for t, v in points)
+
+
+class CarryRing(InjectedRing):
+    """InjectedRing with the fine bits from PWL sources (CARRY_BIT_R, CARRY_EDGE edges) and the
+    reference at N periods of f_ring (t_ref, t_ring its own); step_code() steps the fine code
+    CARRY_STEP_AFTER after the edge the session is paused at."""
+
+    def __init__(self, corner, folder, band, fine, f_ring, edges_max, title, priority=None):
+        self.corner, self.folder = corner, Path(folder)
+        self.t_ref, self.t_ring = N / f_ring, 1 / f_ring
+        self.edges = KAPPA_FIRST + self.t_ref * np.arange(edges_max)
+        self.t_max = self.edges[-1] + CURVE_MARGIN
+        self.fine, self.vdd = int(fine), corner.vdd
+        lines = [f"vc{bit} c{bit} 0 {self.vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
+        for bit in range(FINE_BITS):
+            level = self.vdd * ((self.fine >> bit) & 1)
+            points = carry_bit_vector(level, level, self.t_max, self.t_max + 2e-9)
+            lines += [f"vfb{bit} fb{bit} 0 pwl({_pwl_words(points)})", f"rfb{bit} fb{bit} f{bit} {CARRY_BIT_R}"]
+        self.body = (INJECTED_RING_CIRCUIT + "\n".join(lines) + "\n"
+                     + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", self.t_ref, EDGE)
+                     + "\nrref refs ref 50\n")
+        self.title, self.priority = title, priority or BLOCK_PRIORITY
+        self.run_folder = self.folder
+        self.solver_note = None
+        self.spice = NgspiceSession(self.folder, with_klu(corner.deck(title, self.body)), priority=self.priority)
+        self.started, self.at = False, -1
+
+    def advance(self, k):
+        """Runs on to CURVE_PAUSE after edge k; returns the phases at edges 1 .. k (ring UI of
+        t_ring)."""
+        if k >= self.edges.size:
+            raise meas.MeasureError(f"{self.folder}: edge {k} is past the reference's {self.edges.size} edges")
+        pause = self.edges[k] + CURVE_PAUSE
+        wrdata = "wrdata curve.txt v(ref) v(op) v(on)"
+        if self.started:
+            self.spice.do("delete all", f"stop when time > {pause:.9e}", "resume", wrdata, pause=True)
+        else:
+            self._start(["save v(ref) v(op) v(on)", f"stop when time > {pause:.9e}",
+                         f"tran {KAPPA_STEP:g} {self.t_max:.9e}", wrdata])
+            self.started = True
+        self.at = k
+        data = meas.read_wrdata(self.run_folder / "curve.txt")
+        t = data["time"]
+        refs = meas.crossings(t, data["v(ref)"], self.corner.vdd / 2)
+        if refs.size != k + 1:
+            raise meas.MeasureError(f"{self.folder}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
+        ring = meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0)
+        return loopfit.cycle_phases(refs[1:], ring, self.t_ring)
+
+    def step_code(self, new):
+        """The fine code to `new` CARRY_STEP_AFTER after the paused edge (the bits that change, by
+        an alter of their sources); returns the step's time (its edges' middle) and the span from
+        it to the next reference edge."""
+        if not self.started or self.at + 1 >= self.edges.size:
+            raise BenchError("a code step needs a paused transient with an edge after it")
+        t = self.edges[self.at] + CARRY_STEP_AFTER
+        for bit in range(FINE_BITS):
+            old, level = self.vdd * ((self.fine >> bit) & 1), self.vdd * ((new >> bit) & 1)
+            if old != level:
+                self.spice.do(f"alter @vfb{bit}[pwl] = [ {_pwl_words(carry_bit_vector(old, level, t, self.t_max + 2e-9))} ]")
+        self.fine = int(new)
+        middle = t + CARRY_EDGE / 2
+        return middle, float(self.edges[self.at + 1] - middle)
+
+
+def carry_run(corner, folder, band, codes, freqs):
+    """One injected carry run: locked at codes[0] (the reference N periods of its free-running
+    frequency, freqs[(band, codes[0])]), then stepped to each next code (CarryRing), each held
+    until settled. Returns {"band", "codes", "f_ring", "phases", "steps"}, a step each: from, to,
+    carry_bits, direction, index, span_s, f_before_hz, f_after_hz, meas/kick.py step_kicks'
+    shift_ui, overshoot_ui, wrong_way_ui, kick_ui (the row's reading), and dac_kick's excess_ui,
+    ideal_ui, moved_ui, signed_kick_ui (the kick table's reading)."""
+    codes = [int(c) for c in codes]
+    if len(codes) < 2 or any(abs(a - b) != 1 for a, b in zip(codes, codes[1:])):
+        raise BenchError(f"a carry run steps one code at a time, not {codes}")
+    f_ring = freqs[(band, codes[0])]
+    edges_max = LOCK_MOST + (len(codes) - 1) * (CARRY_MOST + 1) + 4
+    title = (f"EMILC code steps on the injected ring: pulse generator, injector and ring, band {band}, fine "
+             + " -> ".join(map(str, codes)))
+    steps = []
+    with CarryRing(corner, folder, band, codes[0], f_ring, edges_max, title) as ring:
+        lock(ring)
+        for a, b in zip(codes, codes[1:]):
+            at = ring.at                      # the first phase the step moves: edge at + 1
+            _, span = ring.step_code(b)
+            phases = ring.run_until_settled(at, CARRY_LEAST, CARRY_MOST, CARRY_RUN, CARRY_TOL,
+                                            f"the phase after the step {a} -> {b}")
+            steps.append({"from": a, "to": b, "index": at, "span_s": span})
+        t_ref = ring.t_ref
+    (Path(folder) / "phases.txt").write_text(" ".join(f"{p:+.5f}" for p in phases) + "\n")
+    rows = kickmeas.step_kicks(phases, [s["index"] for s in steps], window=CARRY_WINDOW, settle_ui=CARRY_TOL)
+    for s, row in zip(steps, rows):
+        s.update(row)
+        s["carry_bits"] = bits_changed(s["from"], s["to"])
+        s["direction"] = 1 if s["to"] > s["from"] else -1
+        s["f_before_hz"], s["f_after_hz"] = freqs[(band, s["from"])], freqs[(band, s["to"])]
+        s.update(kickmeas.dac_kick(phases, s["index"], s["f_before_hz"], s["f_after_hz"], s["span_s"],
+                                   s["direction"], window=CARRY_WINDOW))
+    return {"band": band, "codes": codes, "f_ring": f_ring, "t_ref": t_ref, "phases": phases, "steps": steps}
+
+
+def drift_at(f_code, f_lock):
+    """The free-running gain a reference period (UI) of a ring at f_code against a reference of N
+    periods of f_lock: N (f_code / f_lock - 1)."""
+    return N * (f_code / f_lock - 1.0)
+
+
+def model_reading(points, run, step):
+    """The stand-in loop model's row figure for one measured step (kickmeas.model_step_kick on the
+    curve, from the lock at the step's old code, the measured kick in the first period): (kick_ui,
+    the curve's frequency step for the transistors' settled shift, relative)."""
+    f_lock = run["f_ring"]
+    d0, d1 = drift_at(step["f_before_hz"], f_lock), drift_at(step["f_after_hz"], f_lock)
+    s = 1 if step["f_after_hz"] > step["f_before_hz"] else -1
+    got, _ = kickmeas.model_step_kick(points, d0, d1, step["ideal_ui"], step["signed_kick_ui"], s,
+                                      periods=CARRY_MODEL_PERIODS, window=CARRY_WINDOW)
+    # the settled shift over the curve: the drift that holds the lock moved by it (model sign -shift)
+    e0 = realign.lock_point(points, d0)
+    curve_step = (realign.pull(points, e0 - step["shift_ui"]) - realign.pull(points, e0)) / N
+    return got, curve_step
+
+
 def carry_measurements(corner, folder, result, steps):
-    """Item 6: from the no-kick ramp's fine steps, the carries crossed in each band; the kick of
-    one carry of each size crossed, of 63 <-> 64 and of a one-bit step, both ways, on the
-    free-running ring (free_kicks, in that band); the free-running frequencies at both sides of
-    every carry crossed and at 63 and 64 (one ngspice session a band); the lock point at 0 and
-    105 C at the trim code (lock_point_run). Returns what the file and the comments need."""
+    """Item 6: from the no-kick ramp's fine steps, the carries crossed in each band; the free-
+    running frequencies at both sides of every carry crossed and at every code the runs below use
+    (one ngspice session a band); then, side by side, the injected carry runs (carry_run: one
+    carry of each size crossed and 63 <-> 64 <-> 65, both ways, in each band), the lock point at 0
+    and 105 C at the trim code (lock_point_run) and the free-ring reading of 63 <-> 64 in the
+    trim code's band (free_comparison). Returns what the file, the comments and the figure need."""
     folder = Path(folder)
     carries, ranges = crossed_carries(steps)
     code = result["code"]
     freqs_t = result["coeff"]["freqs_t"]
+    points = result["kappa"]["curve"]["points"]
+    plans = {band: kick_plan(carries[band], ranges[band]) for band in sorted(ranges)}
+    sequences = {band: carry_sequences(plans[band]) for band in plans}
+    free_band = code[0] if code[0] in plans else min(plans)
     with pool() as ex:
-        jobs_f, jobs_k, plans = {}, {}, {}
-        for band in sorted(ranges):
-            codes = sorted({(band, f) for pair in carries[band] + [TOP_CARRY] for f in pair})
-            jobs_f[band] = ex.submit(ring_frequencies, corner, folder / f"carries{band}", codes,
-                                     low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY, klu=True)
-            plans[band] = kick_plan(carries[band], ranges[band])
-            jobs_k[band] = ex.submit(free_kicks, corner, folder / f"kick{band}", band, plans[band])
         jobs_l = {t: ex.submit(lambda t=t: lock_point_run(corner_copy(corner, folder / f"lock{int(t)}", temp=t),
                                                           folder / f"lock{int(t)}", code, freqs_t[t]))
                   for t in LOCK_POINT_TEMPS}
+        free_job = ex.submit(free_kicks, corner, folder / f"free{free_band}", free_band, [TOP_CARRY])
+        jobs_f = {}
+        for band in plans:
+            codes = sorted({(band, f) for pair in carries[band] + plans[band] for f in pair})
+            jobs_f[band] = ex.submit(ring_frequencies, corner, folder / f"carries{band}", codes,
+                                     low_hz=NEAR_LOW * TARGET, priority=BLOCK_PRIORITY, klu=True)
         freqs = {}
+        jobs_r = []
         for band, job in jobs_f.items():
-            freqs.update(job.result())
-        kicks = {band: job.result() for band, job in jobs_k.items()}
+            part = job.result()
+            freqs.update(part)
+            jobs_r += [ex.submit(carry_run, corner, folder / f"run{band}_{k}", band, seq, part)
+                       for k, seq in enumerate(sequences[band])]
+        runs = [job.result() for job in jobs_r]
         locks = {t: job.result() for t, job in jobs_l.items()}
-    all_kicks = [item for band in kicks for item in kicks[band]["kicks"]]
-    table, used = kick_table(all_kicks)
+        try:
+            free = free_job.result()
+            free_error = None
+        except meas.MeasureError as error:
+            free, free_error = None, str(error)
+    all_steps = [s for run in runs for s in run["steps"]]
+    for run in runs:
+        for s in run["steps"]:
+            got, s["curve_step_rel"] = model_reading(points, run, s)
+            s["model_kick_ui"] = got["kick_ui"]
+    table, used = kick_table(all_steps)
+    comparison = []
+    if free is not None:
+        injected = {(s["from"], s["to"]): (run, s) for run in runs if run["band"] == free_band for s in run["steps"]}
+        for item in free["kicks"]:
+            run, s = injected[(item["from"], item["to"])]
+            got, _ = model_reading(points, run, dict(s, signed_kick_ui=item["signed_kick_ui"]))
+            comparison.append((s, item, got["kick_ui"]))
     delays = result["delay"]["by_temp"]
     per_k, delta = lock_point_shift({t: locks[t]["phase"] for t in LOCK_POINT_TEMPS}, delays, freqs_t)
-    return {"carries": carries, "ranges": ranges, "plans": plans, "freqs": freqs, "kicks": kicks,
-            "table": table, "used": used, "free_kick_ui": max(abs(v) for _, _, v in used),
+    return {"carries": carries, "ranges": ranges, "plans": plans, "sequences": sequences, "freqs": freqs,
+            "runs": runs, "table": table, "used": used, "code_kick_ui": kickmeas.code_kick_ui(all_steps),
+            "table_kick_ui": max(abs(v) for _, _, v in used), "free_band": free_band, "free": free,
+            "free_error": free_error, "comparison": comparison,
             "locks": locks, "lock_phase_per_k": per_k, "delta": delta}
 
 
@@ -975,21 +1175,38 @@ def describe_carries(carry):
     lines = []
     for band in sorted(carry["ranges"]):
         lo, hi = carry["ranges"][band]
-        k = carry["kicks"][band]
         lines.append(f"band {band}: the no-kick ramps (heating and cooling, both supply steps) tracked fine {lo} .. {hi}, "
                      "crossing the carries " + (" ".join(f"{a}/{b} ({bits_changed(a, b)} bits)"
                                                          for a, b in carry["carries"][band]) or "none")
-                     + "; kicks measured on the free-running ring at " + " ".join(f"{a}/{b}" for a, b in carry["plans"][band])
-                     + f", each both ways; the control (fine {k['control_code']}, no step) read "
-                     + " / ".join(f"{c['excess_ui']:+.4f}" for c in k["control"]) + " UI in the two windows")
-        for item in k["kicks"]:
-            lines.append(f"band {band} fine {item['from']} -> {item['to']} ({item['carry_bits']} bits), free-running: "
-                         f"{item['f_before_hz'] / 1e9:.5f} -> {item['f_after_hz'] / 1e9:.5f} GHz, phase excess "
-                         + " / ".join(f"{v:+.4f}" for v in item["excesses_ui"])
-                         + f" UI (windows {FREE_AFTER[0][0] * 1e9:g} and {FREE_AFTER[1][0] * 1e9:g} ns after the step, "
-                         f"less the control's), signed kick {item['signed_kick_ui']:+.4f} UI")
-    lines.append("kick table (bits, direction: signed kick against the step's own direction, UI, free-running ring): "
+                     + "; measured on the injected ring (one carry of each size crossed, 63/64 and the one-bit 64/65, "
+                     "each both ways): runs " + ", ".join(" -> ".join(map(str, seq)) for seq in carry["sequences"][band]))
+    for run in carry["runs"]:
+        lines.append(f"injected run band {run['band']} fine " + " -> ".join(map(str, run["codes"]))
+                     + f": reference {run['f_ring'] / N / 1e6:.4f} MHz (N periods of the free ring at fine "
+                     f"{run['codes'][0]}); phases " + " ".join(f"{p:+.4f}" for p in run["phases"]) + " UI")
+        for s in run["steps"]:
+            lines.append(
+                f"band {run['band']} fine {s['from']} -> {s['to']} ({s['carry_bits']} bits), injected: free-running "
+                f"{s['f_before_hz'] / 1e9:.5f} -> {s['f_after_hz'] / 1e9:.5f} GHz; settled shift {s['shift_ui']:+.4f} UI "
+                f"(the curve maps it to a frequency step of {100 * s['curve_step_rel']:+.3f} %, the free ring's "
+                f"{100 * (s['f_after_hz'] / s['f_before_hz'] - 1):+.3f} %); row reading: overshoot {s['overshoot_ui']:+.4f}, "
+                f"wrong way {s['wrong_way_ui']:+.4f}, kick {s['kick_ui']:.4f} UI; table reading: first error moved "
+                f"{s['moved_ui']:+.4f} UI less the ideal step's {s['ideal_ui']:+.4f} UI ({s['span_s'] * 1e9:.3f} ns "
+                f"from the step to the edge) = {s['excess_ui']:+.4f} UI, signed kick {s['signed_kick_ui']:+.4f} UI; "
+                f"the stand-in model (the curve's map) with that kick gives the row's reading {s['model_kick_ui']:.4f} UI")
+    lines.append("kick table (bits, direction: the DAC's signed kick against the step's own direction, UI, from the "
+                 "injected ring's first phase after each step less the ideal step's part): "
                  + ", ".join(f"{b} {'up' if d > 0 else 'down'} {v:+.4f}" for (b, d), v in sorted(carry["table"].items())))
+    if carry["free"] is None:
+        lines.append(f"free-running reading of {TOP_CARRY[0]} <-> {TOP_CARRY[1]} in band {carry['free_band']} NOT MADE: "
+                     f"{carry['free_error']}")
+    for s, item, model_kick in carry["comparison"]:
+        lines.append(f"band {carry['free_band']} fine {s['from']} -> {s['to']} both ways read: the DAC's signed kick "
+                     f"{s['signed_kick_ui']:+.4f} UI from the injected ring, {item['signed_kick_ui']:+.4f} UI from the "
+                     f"free-running ring (meas/freekick.py, windows " + " / ".join(f"{v:+.4f}" for v in item["excesses_ui"])
+                     + f" UI), difference {s['signed_kick_ui'] - item['signed_kick_ui']:+.4f} UI; the row's reading "
+                     f"{s['kick_ui']:.4f} UI on the injected ring, {model_kick:.4f} UI from the stand-in model with the "
+                     "free ring's kick")
     lines.append("free-running frequencies at the carries (this corner's temperature): "
                  + " ".join(f"{b}/{f} {v / 1e9:.5f}" for (b, f), v in sorted(carry["freqs"].items())) + " GHz")
     p = carry["locks"]
@@ -1134,21 +1351,6 @@ def curve_lines(corner, result):
     return lines
 
 
-# Item 6 (carry_measurements) runs only where CARRIES_ENV is 1: on the drawn ring of 2026-12-21 its
-# free-ring steps had not settled 4 ns after the step at tt (docs/failures/model-free-kick-transient.md),
-# and its some 30 ngspice CPU minutes a corner, in the spec run and again in the fault run of every
-# model-bench fault, would take the CI past its time (signoff/pending, model-tracking-errors).
-CARRIES_ENV = "EMILC_MODEL_CARRIES"
-
-
-def carries_on():
-    """True where CARRIES_ENV is "1", False where it is unset or "0"; any other value fails."""
-    value = os.environ.get(CARRIES_ENV, "0")
-    if value not in ("0", "1"):
-        raise BenchError(f"{CARRIES_ENV} must be 0 or 1, not {value!r}")
-    return value == "1"
-
-
 def main():
     corner = Corner()
     # the model's build (g++ and Verilator, outside the ngspice pool) goes on beside the block runs,
@@ -1158,27 +1360,21 @@ def main():
         build = side.submit(build_model, corner.dir / "model")
         result = block_measurements(corner, corner.dir / "blocks", beside=beside)
         build.result()
-    carry = None
-    if carries_on():
-        # the ramp once without kicks, on the file of items 1 to 5: the fine codes its tracking passes
-        plain = corner.dir / "model_params_nokick.txt"
-        write_params(plain, corner, result, run_banner(corner, "model") + " (items 1 to 5 only: no kick table)")
-        binary = build_model(corner.dir / "model")
-        (corner.dir / "model" / "nokick").mkdir(parents=True, exist_ok=True)
-        steps = parse_fine_steps(model_scenario(binary, corner.dir / "model" / "nokick", plain, "ramp"))
-        carry = carry_measurements(corner, corner.dir / "blocks" / "carry", result, steps)
-    else:
-        print(f"* item 6 NOT RUN (the carries' kick table, their frequencies and the lock point's drift): "
-              f"it runs with {CARRIES_ENV}=1 (make model-carries) and is not in the sign-off's run "
-              "(signoff/pending, model-tracking-errors); the model below has no kick table, the code "
-              "table's straight lines between its measured codes and no lock-point drift")
+    # item 6: the ramp once without kicks, on the file of items 1 to 5: the fine codes its tracking
+    # passes, so the carries it crosses; then the carries on the injected ring and the lock points
+    plain = corner.dir / "model_params_nokick.txt"
+    write_params(plain, corner, result, run_banner(corner, "model") + " (items 1 to 5 only: no kick table)")
+    binary = build_model(corner.dir / "model")
+    (corner.dir / "model" / "nokick").mkdir(parents=True, exist_ok=True)
+    steps = parse_fine_steps(model_scenario(binary, corner.dir / "model" / "nokick", plain, "ramp"))
+    carry = carry_measurements(corner, corner.dir / "blocks" / "carry", result, steps)
     path = corner.dir / "model_params.txt"
     write_params(path, corner, result, run_banner(corner, "model"), carry)
     k = result["kappa"]
     realign.write_csv(corner.dir / "realign.csv", k["branches"], k["curve"],
                       f"{run_banner(corner, 'model')}: phase-transfer curve ({corner.views}), band {k['code'][0]} "
                       f"fine {k['code'][1]}")
-    for line in describe(corner, result) + (describe_carries(carry) if carry is not None else []):
+    for line in describe(corner, result) + describe_carries(carry):
         print(f"* {line}")
     for line in curve_lines(corner, result):
         print(f"* {line}")
@@ -1215,9 +1411,10 @@ def main():
               f"peak {d['ramp_peak_phase_ui']:g} UI, lost lock {d['ramp_lost_lock']:g}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:g}")
-    if carry is not None:
-        print(f"* the largest |kick| of the free-running ring's steps (the kick table's, transistors): "
-              f"{carry['free_kick_ui']:.4f} UI; row code_kick is the kick bench's, on the injected ring")
+    print(f"* row code_kick: the injected ring's largest phase excursion beyond its settled shift over every "
+          f"measured step (transistors, {corner.views}); the kick table's largest |kick| (the DAC's, that "
+          f"reading less the ideal step's part at the first edge): {carry['table_kick_ui']:.4f} UI")
+    print(f"code_kick_ui = {carry['code_kick_ui']:.5f}")
     if freq is not None:
         print(f"model_freq_error_pct = {freq:.2f}")
 

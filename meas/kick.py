@@ -13,6 +13,21 @@ each step's settled shift and its kick:
     overshoot = the largest move beyond p1 (away from p0), wrong way = the largest move from p0
     away from p1; kick = max(overshoot, wrong way, 0).
 
+The same runs give the DAC's own kick, the phase step K s that the loop model adds at a code
+step (model/README.md, Tracking; the free-running ring's excess of meas/freekick.py is the same
+quantity): between two injections the locked ring runs free, and the phase read at a reference
+edge is the one just before that edge's injection acts, so the first edge after a step made a
+time span after the previous edge (whose injection had already acted on the settled ring) reads
+
+    e_first - e_before = (f_after - f_before) span + K s        (model sign: e = -p, ring leads > 0)
+
+span the time from the step (its bits' edge middle) to that edge. The ideal step's own part,
+(f_after - f_before) span, is the model's response to the same step at that edge (no injection
+has acted yet on the new code: the curve enters only from the next edge on); what is left is the
+DAC's kick (dac_kick). The other way round, the row's figure for a given kick is the model's
+response to it (model_step_kick: the curve's map from the settled lock, the kick in the first
+period, then the new code's drift), read as step_kicks reads the transistors.
+
 Every function raises MeasureError on missing, garbled or too short input; it never returns a
 number that was not measured.
 """
@@ -22,6 +37,8 @@ import math
 import numpy as np
 
 from emilc_meas import MeasureError, wrap
+import freekick
+import realign
 
 # a settled shift smaller than this (UI) has no direction: every move from p0 counts as a kick
 NO_DIRECTION_UI = 1e-4
@@ -168,3 +185,68 @@ def signed_kick_ui(item):
         return kick
     sign = math.copysign(1.0, shift)
     return sign * kick if over >= wrong else -sign * kick
+
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise MeasureError(f"{name} must be a number, not {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def dac_kick(phases, index, f_before, f_after, span_s, direction, window=3):
+    """The DAC's own kick of one step on the injected ring, from the first phase after it.
+
+    phases: the ring's phase at each reference edge (UI, loopfit.cycle_phases' sign: an early
+    ring reads lower); index: the first phase the step can move; f_before, f_after: the
+    free-running frequencies (Hz) of the codes before and after the step; span_s: from the step
+    to that edge (s); direction: the code's direction (+1 up, -1 down). The settled phase before
+    is the mean of the `window` phases before index. Returns {excess_ui (model sign: the first
+    error's move less the ideal step's), ideal_ui ((f_after - f_before) span, model sign),
+    moved_ui (the first error's move, model sign), signed_kick_ui (excess times the step's
+    direction, meas/freekick.py signed_kick: the loop model's K)}."""
+    u = unwrap_ui(phases)
+    try:
+        i = int(index)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the step's index must be a whole number, not {index!r}") from None
+    if i != index or not max(window, 3) <= i < u.size:
+        raise MeasureError(f"the step at phase {index!r} leaves fewer than {window} phases before it or none after")
+    f0, f1 = _finite(f_before, "f_before"), _finite(f_after, "f_after")
+    span = _finite(span_s, "span")
+    if not (f0 > 0 and f1 > 0 and span > 0):
+        raise MeasureError("the frequencies and the span must be positive")
+    if span * max(f0, f1) > 64:
+        raise MeasureError(f"a span of {span:.4g} s is more than a reference period's cycles")
+    m1, m2 = float(u[i - 2] - u[i - 3]), float(u[i - 1] - u[i - 2])
+    ratio = min(max(m2 / m1, -1.0), 1.0) if m1 != 0.0 else 0.0
+    before = float(u[i - 1]) + ratio * m2
+    moved = -(float(u[i]) - before)
+    ideal = (f1 - f0) * span
+    excess = moved - ideal
+    return {"excess_ui": excess, "ideal_ui": ideal, "moved_ui": moved,
+            "signed_kick_ui": freekick.signed_kick(excess, f0, f1, direction)}
+
+
+def model_step_kick(points, d_before, d_after, ideal_ui, signed_kick, direction_sign, periods=16, window=3):
+    """The row's figure that the loop model gives for a code step with a kick: the curve's map
+    (meas/realign.py pull: linear between the points and through (0, 0), held beyond them) from
+    the lock at a drift of d_before UI a period, the first period gaining ideal_ui (the ideal
+    step's part up to the first edge after it) plus the kick K s (signed_kick times
+    direction_sign, the sign of f_after - f_before), then d_after a period; read as step_kicks
+    reads the transistors (window phases before, `periods` after). Returns (step_kicks' result,
+    the model's errors e_1 .. e_periods)."""
+    d0, d1 = _finite(d_before, "d_before"), _finite(d_after, "d_after")
+    ideal, kick = _finite(ideal_ui, "ideal_ui"), _finite(signed_kick, "signed_kick")
+    if direction_sign not in (1, -1):
+        raise MeasureError(f"direction_sign must be +1 or -1, not {direction_sign!r}")
+    if int(periods) < window + 1:
+        raise MeasureError(f"at least {window + 1} periods after the step are needed")
+    e_s = realign.lock_point(points, d0)
+    first = e_s + ideal + kick * direction_sign
+    e = realign.iterate(points, first, d1, int(periods) - 1)
+    p = -np.concatenate([[e_s] * window, e])
+    (result,) = step_kicks(p, [window], window=window, settle_ui=1.0)
+    return result, e

@@ -1,4 +1,4 @@
-"""Tests of meas/kick.py and benches/kick.py's pure parts: known-answer phase sequences, both
+"""Tests of meas/kick.py (the model bench's carries on the injected ring read it): known-answer phase sequences, both
 signs, overshoot and wrong-way cases, unequal kicks in both orders, missing and garbled input."""
 
 import importlib.util
@@ -175,61 +175,6 @@ def test_index_after_and_empty_kicks_raise():
         kick.code_kick_ui([{"kick_ui": float("nan")}])
 
 
-# ---- the bench's code sources ----------------------------------------------------------------
-
-def test_bit_sources_levels_and_edges():
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("kick_bench", ROOT / "benches" / "kick.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    text = bench.bit_sources((63, 64, 63), [10e-9, 20e-9], 1.2)
-    lines = {line.split()[0]: line for line in text.splitlines()}
-    # bit 0: 1 -> 0 at 10 ns -> 1 at 20 ns; bit 6: 0 -> 1 -> 0
-    assert lines["vfb0"] == ("vfb0 fb0 0 pwl(0 1.2 1.000000e-08 1.2 1.005000e-08 0 "
-                             "2.000000e-08 0 2.005000e-08 1.2)")
-    assert lines["vfb6"] == ("vfb6 fb6 0 pwl(0 0 1.000000e-08 0 1.005000e-08 1.2 "
-                             "2.000000e-08 1.2 2.005000e-08 0)")
-    # 79 -> 81: bit 0 stays 1 and has no edge
-    text = bench.bit_sources((79, 81), [10e-9], 1.2)
-    lines = {line.split()[0]: line for line in text.splitlines()}
-    assert lines["vfb0"] == "vfb0 fb0 0 pwl(0 1.2)"
-    assert "1.005000e-08 1.2" in lines["vfb4"] and "1.005000e-08 0" in lines["vfb1"]
-
-
-def test_sequence_run_on_klu_with_the_sparse_solver_where_its_operating_point_fails(monkeypatch, tmp_path):
-    # a stand-in batch run: the KLU deck fails at its operating point, the sparse one writes the
-    # reference and a ring locked at 16 cycles a period; the run's deck is read from the sparse one
-    sys.path.insert(0, str(ROOT / "benches"))
-    import benchlib
-    import kick as bench
-    from types import SimpleNamespace
-    decks = []
-
-    def run(folder, deck_text, priority="normal"):
-        decks.append(deck_text)
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "run.log").write_text("")
-        if benchlib.solver_of(deck_text) == "KLU":
-            raise benchlib.BenchError("ngspice failed: ['Error: Transient op failed, timestep too small']")
-        t = np.arange(0, t_stop, 1e-12)
-        ref = np.where((t % t_ref) < t_ref / 2, 0.0, 1.2) * (t > bench.FIRST)
-        ring = np.sin(2 * np.pi * f_ring * t + 0.3)
-        np.savetxt(Path(folder) / "kick.txt", np.column_stack([t, ref, ring]), header="time v(ref) ringd", comments="")
-        return ""
-    f_ring = 3.2e9
-    t_ref = bench.N / f_ring
-    t_stop = bench.FIRST + t_ref * (1 + bench.PRE + bench.HOLD) + 0.3e-9
-    monkeypatch.setattr(benchlib, "run_ngspice", run)
-    monkeypatch.setattr(benchlib, "_solver_notes", [])
-    corner = SimpleNamespace(vdd=1.2, deck=lambda title, body: f"{title}\n{body}\n.end\n")
-    try:
-        bench.sequence_run(corner, tmp_path, 4, (64, 65), f_ring)
-    except MeasureError:
-        pass    # the stand-in's waveform need not give a kick's figures: the solvers are the point
-    assert [benchlib.solver_of(d) for d in decks] == ["KLU", "sparse"]
-    assert len(benchlib.solver_notes()) == 1 and (tmp_path / "run_klu.log").is_file()
-
-
 # ---- the step's description: carry size and signed kick ----------------------------------------
 
 @pytest.mark.parametrize("a, b, bits", [(63, 64, 7), (64, 63, 7), (79, 80, 5), (80, 79, 5), (56, 55, 4),
@@ -276,22 +221,3 @@ def test_signed_kick_from_measured_phases():
 def test_signed_kick_refuses_garbled(item):
     with pytest.raises(MeasureError):
         kick.signed_kick_ui(item)
-
-
-def test_code_kick_refuses_bad_sequences_before_any_run(tmp_path):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import benchlib
-    import kick as bench
-    for steps in ([], [(64,)], [(64, 64, 63)], [(64, 128)], [(-1, 0)]):
-        with pytest.raises(benchlib.BenchError):
-            bench.code_kick(None, tmp_path, 6, steps)
-
-
-def test_every_corner_lists_its_band_and_the_top_carry_both_ways():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import kick as bench
-    for corner in ("tt", "slow", "fast"):
-        assert 0 <= bench.BANDS[corner] <= 7
-        steps = [(a, b) for seq in bench.SEQUENCES[corner] for a, b in zip(seq, seq[1:])]
-        assert (64, 63) in steps and (63, 64) in steps
-        assert all((b, a) in steps for a, b in steps)     # both directions of every carry

@@ -225,20 +225,6 @@ def test_source_word():
         "extracted_injector_and_ring,schematic_otherwise"
 
 
-def test_carries_switch_reads_only_0_or_1(monkeypatch):
-    import model as model_bench
-    monkeypatch.delenv(model_bench.CARRIES_ENV, raising=False)
-    assert model_bench.carries_on() is False
-    monkeypatch.setenv(model_bench.CARRIES_ENV, "1")
-    assert model_bench.carries_on() is True
-    monkeypatch.setenv(model_bench.CARRIES_ENV, "0")
-    assert model_bench.carries_on() is False
-    for bad in ("yes", "", "2"):
-        monkeypatch.setenv(model_bench.CARRIES_ENV, bad)
-        with pytest.raises(model_bench.BenchError):
-            model_bench.carries_on()
-
-
 def test_pwl_vector_within_what_alter_takes():
     # the curve run's plan, moved at its earliest possible lock (edge LOCK_LEAST): within the limit
     edges_max = (model.LOCK_MOST + 2 * (model.DECAY_MOST + 1) + 2 * model.SMALL_AFTER

@@ -121,13 +121,14 @@ def test_free_kick_result_takes_out_the_control_and_checks_the_windows_agree():
 
 
 def test_kick_plan_one_carry_a_size_the_top_carry_and_one_bit():
-    # tt's ramp range 53..72: one carry of each size nearest the middle, 62.5 (the lower on a tie)
+    # tt's ramp range 53..72: one carry of each size nearest the middle, 62.5 (the lower on a tie),
+    # 63/64 and the one-bit 64/65 (walked in 63/64's run)
     carries = [(53, 54), (55, 56), (57, 58), (59, 60), (61, 62), (63, 64), (65, 66), (67, 68), (69, 70), (71, 72)]
-    assert model.kick_plan(carries, (53, 72)) == [(55, 56), (59, 60), (61, 62), (62, 63), (63, 64)]
-    # a range far from 63/64 (slow: 84..95): 63/64 all the same, the one-bit step 88/89
+    assert model.kick_plan(carries, (53, 72)) == [(55, 56), (59, 60), (61, 62), (63, 64), (64, 65)]
+    # a range far from 63/64 (slow: 84..95): 63/64 and 64/65 all the same
     assert model.kick_plan([(85, 86), (87, 88), (89, 90), (91, 92), (93, 94)], (84, 95)) == \
-        [(63, 64), (87, 88), (88, 89), (89, 90), (91, 92)]
-    assert all(model.bits_changed(a, b) == 1 for a, b in [(62, 63), (88, 89)])
+        [(63, 64), (64, 65), (87, 88), (89, 90), (91, 92)]
+    assert model.bits_changed(*model.ONE_BIT) == 1
 
 
 def item(a, b, k):

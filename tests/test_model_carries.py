@@ -1,0 +1,223 @@
+"""The model bench's carries on the injected ring (benches/model.py item 6: carry_run, the kick
+table's reading, carry_sequences, CarryRing.step_code) and meas/kick.py's dac_kick and
+model_step_kick: known answers on a stand-in injected ring (a linear map with a planted kick),
+both signs and directions, a swapped sign caught, missing and garbled input refused."""
+
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+import model  # noqa: E402
+from benchlib import meas  # noqa: E402
+from emilc_meas import MeasureError  # noqa: E402
+from standin import RecordingSession  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("kick_meas", ROOT / "meas" / "kick.py")
+kick = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(kick)
+
+N = model.N
+F_LOCK = 3.2e9
+T_REF = N / F_LOCK
+SPAN = T_REF - model.CARRY_STEP_AFTER - model.CARRY_EDGE / 2
+
+
+def ring_hz(code):
+    return F_LOCK * (1 + 0.002 * (code - 63))
+
+
+# ---- meas/kick.py dac_kick: the first phase after the step less the ideal step ---------------
+
+@pytest.mark.parametrize("direction", [+1, -1])
+@pytest.mark.parametrize("kick_k", [+0.012, -0.02])
+def test_dac_kick_known_answer_both_ways(direction, kick_k):
+    f0, f1 = ring_hz(63), ring_hz(63 + direction)
+    s = 1 if f1 > f0 else -1
+    ideal = (f1 - f0) * SPAN
+    # model sign e: settled at 0.05, the first edge after the step moved by the ideal step plus K s
+    e = [0.05] * 4 + [0.05 + ideal + kick_k * s, 0.06, 0.07]
+    got = kick.dac_kick(-np.array(e), 4, f0, f1, SPAN, direction)
+    assert got["ideal_ui"] == pytest.approx(ideal)
+    assert got["signed_kick_ui"] == pytest.approx(kick_k, abs=1e-12)
+    # the ideal step's part is not small against the kick: leaving it in is a factor-of-2 miss
+    assert abs(ideal) > abs(kick_k)
+
+
+def test_dac_kick_sign_swapped_is_caught():
+    f0, f1 = ring_hz(63), ring_hz(64)
+    ideal = (f1 - f0) * SPAN
+    e = [0.0] * 4 + [ideal + 0.01, 0.0]
+    # phases in the model's sign (not cycle_phases' sign) read the opposite kick
+    right = kick.dac_kick(-np.array(e), 4, f0, f1, SPAN, +1)["signed_kick_ui"]
+    wrong = kick.dac_kick(np.array(e), 4, f0, f1, SPAN, +1)["signed_kick_ui"]
+    assert right == pytest.approx(0.01) and abs(wrong - 0.01) > 0.05
+
+
+@pytest.mark.parametrize("args", [
+    ([0.0, 0.0], 2, 3.2e9, 3.21e9, SPAN, 1),           # no phase after the step
+    ([0.0] * 5, 1, 3.2e9, 3.21e9, SPAN, 1),            # fewer than the window before
+    ([0.0] * 5, 3, -3.2e9, 3.21e9, SPAN, 1),           # a negative frequency
+    ([0.0] * 5, 3, 3.2e9, 3.21e9, 1e-6, 1),            # a span of many periods
+    ([0.0] * 5, 3, 3.2e9, float("nan"), SPAN, 1),
+    ([0.0] * 5, 3.5, 3.2e9, 3.21e9, SPAN, 1),
+    ([0.0] * 5, 3, 3.2e9, 3.21e9, SPAN, 0),            # no direction
+    (["x"] * 5, 3, 3.2e9, 3.21e9, SPAN, 1),
+])
+def test_dac_kick_refuses(args):
+    with pytest.raises(MeasureError):
+        kick.dac_kick(*args)
+
+
+LINEAR = [(-0.4, -0.2), (-0.2, -0.1), (0.2, 0.1), (0.4, 0.2)]     # g = 0.5 e
+CURVE = [(-0.4, -0.3), (-0.2, -0.12), (-0.05, -0.03), (0.05, 0.03), (0.2, 0.12), (0.4, 0.3)]
+
+
+def test_model_step_kick_no_kick_settles_without_excursion_and_a_kick_shows():
+    # kappa 0.6 about the lock: an ideal step approaches its settled shift from one side
+    dd = 0.01
+    got, e = kick.model_step_kick(CURVE, 0.0, dd, 0.75 * dd, 0.0, +1)
+    assert got["kick_ui"] == pytest.approx(0.0, abs=1e-6)
+    assert got["shift_ui"] == pytest.approx(-dd / 0.6, rel=1e-3)       # measured sign: the ring leads
+    # an overshoot K = +0.02 shows about as itself, the wrong way (K = -0.02) as a wrong-way move
+    over, _ = kick.model_step_kick(CURVE, 0.0, dd, 0.75 * dd, +0.02, +1)
+    wrong, _ = kick.model_step_kick(CURVE, 0.0, dd, 0.75 * dd, -0.02, +1)
+    assert over["overshoot_ui"] > 0.005 and over["kick_ui"] == pytest.approx(over["overshoot_ui"])
+    assert wrong["wrong_way_ui"] > 0.005 and wrong["kick_ui"] == pytest.approx(wrong["wrong_way_ui"])
+    with pytest.raises(MeasureError):
+        kick.model_step_kick(CURVE, 0.0, dd, 0.75 * dd, 0.01, 0)
+    with pytest.raises(MeasureError):
+        kick.model_step_kick([(0.1, 0.05)], 0.0, dd, 0.75 * dd, 0.01, 1)
+
+
+# ---- the bench: sequences, the bit sources, carry_run on a stand-in injected ring -------------
+
+def test_carry_sequences_walk_shared_codes_and_refuse_bad_pairs():
+    assert model.carry_sequences([(63, 64), (64, 65), (55, 56)]) == [(55, 56, 55), (63, 64, 65, 64, 63)]
+    assert model.kick_plan([(55, 56), (59, 60), (61, 62), (63, 64), (65, 66)], (55, 66)) == \
+        [(55, 56), (59, 60), (61, 62), (63, 64), (64, 65)]
+    for bad in ([(63, 65)], [(64, 63)], [(127, 128)]):
+        with pytest.raises(model.BenchError):
+            model.carry_sequences(bad)
+
+
+class MapCarryRing(model.InjectedRing):
+    """The injected ring as a linear map: the error e (model sign) at each edge before its
+    injection, e <- e - kappa e + gain - N a period, gain the ring's cycles over the period (the
+    old code up to the step, the new one after it) plus a planted kick K s at each step."""
+    kicks = {}
+    kappa = 0.5
+
+    def __init__(self, corner, folder, band, fine, f_ring, edges_max, title, priority=None):
+        self.folder = Path(folder)
+        self.t_ref, self.t_ring = N / f_ring, 1 / f_ring
+        self.edges = model.KAPPA_FIRST + self.t_ref * np.arange(edges_max)
+        self.fine, self.at, self.started, self.solver_note = fine, -1, True, None
+        self.plan = []                              # (phase index first moved, old, new, time)
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def step_code(self, new):
+        t = self.edges[self.at] + model.CARRY_STEP_AFTER + model.CARRY_EDGE / 2
+        self.plan.append((self.at, self.fine, new, t))
+        self.fine = new
+        return t, float(self.edges[self.at + 1] - t)
+
+    def advance(self, k):
+        e, code, out = 0.3, self.plan[0][1] if self.plan else self.fine, []
+        steps = {i: (a, b, t) for i, a, b, t in self.plan}
+        for i in range(k):
+            out.append(e)
+            e = e - self.kappa * e
+            j = i + 1                               # the next phase index
+            if j in steps:
+                a, b, t = steps[j]
+                gain = ring_hz(a) * (t - self.edges[j]) + ring_hz(b) * (self.edges[j + 1] - t)
+                s = 1 if ring_hz(b) > ring_hz(a) else -1
+                e += gain - N + self.kicks.get((a, b), 0.0) * s
+                code = b
+            else:
+                e += ring_hz(code) * self.t_ref - N
+        self.at = k
+        return meas.wrap(-np.array(out))
+
+
+def test_carry_run_reads_the_planted_kicks_and_the_rows_excursion(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "CarryRing", MapCarryRing)
+    MapCarryRing.kicks = {(63, 64): +0.05, (64, 65): 0.0, (65, 64): -0.004, (64, 63): -0.05}
+    freqs = {(6, c): ring_hz(c) for c in (63, 64, 65)}
+    run = model.carry_run(None, tmp_path, 6, (63, 64, 65, 64, 63), freqs)
+    got = {(s["from"], s["to"]): s for s in run["steps"]}
+    for pair, k in MapCarryRing.kicks.items():
+        assert got[pair]["signed_kick_ui"] == pytest.approx(k, abs=2e-4), pair
+        assert got[pair]["carry_bits"] == model.bits_changed(*pair)
+    # the row's reading on a map of kappa 0.5: a settled shift of 0.032 / 0.5 UI up, first 0.75 of
+    # 0.032 plus the kick: 0.074 UI, an overshoot of 0.010; down, 0.05 - 0.024 the wrong way (within
+    # the settling criterion: the window before and after each step still moves up to CARRY_TOL)
+    assert got[(63, 64)]["overshoot_ui"] == pytest.approx(0.010, abs=model.CARRY_TOL)
+    assert got[(64, 63)]["wrong_way_ui"] == pytest.approx(0.026, abs=model.CARRY_TOL)
+    assert got[(64, 65)]["kick_ui"] == pytest.approx(0.0, abs=1e-3)
+    # and the stand-in model (the curve's map) given the measured kick reads the same row figure
+    for s in run["steps"]:
+        row, _ = model.model_reading(LINEAR, run, s)
+        assert row["kick_ui"] == pytest.approx(s["kick_ui"], abs=model.CARRY_TOL)
+    table, used = model.kick_table(run["steps"])
+    assert table[(7, 1)] == pytest.approx(0.05, abs=2e-4) and table[(7, -1)] == pytest.approx(-0.05, abs=2e-4)
+    assert table[(1, -1)] == pytest.approx(-0.004, abs=2e-4)
+    assert (tmp_path / "phases.txt").is_file()
+
+
+def test_carry_run_refuses_a_jump_and_a_missing_frequency(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "CarryRing", MapCarryRing)
+    MapCarryRing.kicks = {}
+    with pytest.raises(model.BenchError):
+        model.carry_run(None, tmp_path, 6, (63, 65), {(6, 63): 3.2e9, (6, 65): 3.21e9})
+    with pytest.raises(KeyError):
+        model.carry_run(None, tmp_path, 6, (63, 64, 63), {(6, 64): 3.2e9})
+
+
+class AlterSession(RecordingSession):
+    made = []
+
+    def setup(self):
+        self.commands = []
+
+    def do(self, *commands, pause=False):
+        self.commands += commands
+        return ""
+
+
+def test_carry_ring_steps_only_the_changed_bits_after_the_paused_edge(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "NgspiceSession", AlterSession)
+
+    class Corner:
+        vdd = 1.2
+
+        def deck(self, title, body):
+            return f"{title}\n{body}\n.end\n"
+    ring = model.CarryRing(Corner(), tmp_path, 6, 63, 3.2e9, 20, "t")
+    assert "vfb6 fb6 0 pwl(" in ring.body and "rfb6 fb6 f6 1k" in ring.body and "vf6 " not in ring.body
+    with pytest.raises(model.BenchError):
+        ring.step_code(64)                           # not paused yet
+    ring.started, ring.at = True, 5
+    middle, span = ring.step_code(64)
+    alters = [c for c in ring.spice.commands if c.startswith("alter")]
+    assert len(alters) == 7                          # 63 -> 64 changes every bit
+    bit6 = [float(w) for w in re.fullmatch(r"alter @vfb6\[pwl\] = \[ (.*) \]", alters[-1]).group(1).split()]
+    assert bit6[1] == 0 and bit6[3] == 0 and bit6[5] == pytest.approx(1.2) and len(bit6) == 8
+    assert bit6[2] == pytest.approx(ring.edges[5] + model.CARRY_STEP_AFTER)
+    assert span == pytest.approx(ring.t_ref - model.CARRY_STEP_AFTER - model.CARRY_EDGE / 2)
+    ring.spice.commands.clear()
+    ring.step_code(65)
+    assert [c.split()[1] for c in ring.spice.commands] == ["@vfb0[pwl]"]
