@@ -31,36 +31,46 @@ on transistors (schematic):
    model/model.mk; a failed build fails the bench) runs its `ramp` once on a file of items 1 to
    5 (model_params_nokick.txt: no kick table); its `* fine_step` lines give the fine codes that
    the tracking passes (heating and cooling, both supply steps), so the carries it crosses (a
-   step in which more than one bit changes). Then, side by side: the free-running ring at both
-   sides of every carry crossed and at 63 and 64 of each band in use (one ngspice session a
-   band, benchlib.ring_frequencies: these codes join the code table); the kick table
-   (free_kicks): one carry of each size crossed (the one nearest the middle of the ramp's fine
-   range), 63 <-> 64 and one step of one bit, each both ways, on the free-running ring in its
-   loop loads (one session a band; the bits from PWL sources with 50 ps edges through 1 kohm, as
-   the kick bench's), each read as the ring's phase excess beyond an ideal instantaneous step to
-   the new settled frequency (meas/freekick.py: each side's settled phase line extrapolated to
-   the step time), with the sign of the step's direction; and the lock point at 0 and 105 C
-   (lock_point_run at the curve's code, the reference at the ring's free-running frequency there
-   over N, 12 edges) less the pulse path's delay: lock_phase_per_k.
-   Why the free ring's excess is the kick that the locked ring meets: in the loop the injection
-   acts only at the reference edges (one pulse a reference period, 5 ns), and the logic steps the
-   code a quarter of a period after an edge; between the pulses the injected ring runs free, so
-   the phase it gains or loses in the step's transient is that of the free ring, as long as the
-   transient has ended before the next edge. free_kicks checks that it has: the excesses read
-   from 1.5 ns and from 2.75 ns after the step agree within FREE_SETTLE_UI. At the next edge the
-   ring then meets the injection with its phase off by the settled frequency's shift plus that
-   excess, and the injection realigns it by the phase-transfer curve, period by period: what the
-   loop model does with a kick (model/README.md, Tracking: the extra step K s, then the curve).
-   The kick bench (benches/kick.py) measures the same steps on the injected ring as the largest
-   excursion beyond the settled shift; row code_kick is its figure.
+   step in which more than one bit changes). Then the free-running ring at both sides of every
+   carry crossed and at every code the carry runs use (one ngspice session a band,
+   benchlib.ring_frequencies: these codes join the code table, and give each run's reference and
+   each step's ideal part); then, side by side: the carry runs on the injected ring (carry_run:
+   the pulse generator, injector and ring of the curve's deck, locked at the run's first code
+   with the reference at N periods of its free-running frequency, the fine bits from PWL sources
+   with 50 ps edges through 1 kohm, each step a quarter of a reference period after an edge and
+   held edge by edge until settled): one carry of each size crossed (the one nearest the middle
+   of the ramp's fine range) lo -> hi -> lo, and 63 -> 64 -> 65 -> 64 -> 63 (63/64 and the
+   one-bit step) in each band in use; the lock point at 0 and 105 C (lock_point_run at the
+   curve's code, the reference at the ring's free-running frequency there over N, 12 edges) less
+   the pulse path's delay: lock_phase_per_k; and 63 <-> 64 on the free-running ring in its loop
+   loads (free_kicks, the reading this item used before the injected runs), for the comparison.
+   Each injected step gives two readings (meas/kick.py):
+   - row code_kick (code_kick_ui, the largest of all steps): step_kicks, the phase's largest
+     excursion beyond its settled shift, the realignment's own response to the step included, as
+     the loop meets it;
+   - the kick table (the DAC's kick K, as the loop model adds it: model/README.md, Tracking):
+     dac_kick, the first phase after the step less the model's response at that edge to the same
+     step without a kick. Between two injections the ring runs free, and a phase is read just
+     before its edge's injection acts, so that response is the ideal step's (f_after - f_before)
+     times the time from the step to the edge (3.725 ns of a 5 ns period); the curve acts only
+     from the next edge on. What is left is the phase that the step's transient gained or lost,
+     which is what the free-running ring's excess measures (meas/freekick.py): the free-ring
+     reading of 63 <-> 64 is printed beside the injected one.
+   The other way round, the row's figure for a kick is the model's response to it: the curve's
+   map (meas/kick.py model_step_kick, a Python stand-in of the model's injector on the measured
+   curve) from the lock at the old code with the kick in the first period, read as step_kicks
+   reads the transistors; printed for every step (from the injected ring's kick) and for 63 <->
+   64 from the free ring's kick. The settled shift over the curve gives a frequency step too,
+   printed beside the free ring's for the record; the code table takes the free ring's.
 It writes model_params.txt in $SIGNOFF_DIR (the format of model/README.md; `source` and the first
 line name the views of the blocks' netlist beside it), runs the model's `ramp` scenario on it
 (10 ms, 0 to 105 C and 105 to 0 C, 1 % steps of both supplies down and up: the largest peak and
 count of the four runs), the same with a main-to-replica drift difference of +-DRIFT_DIFF_PCT
 over 0 to 105 C (drift_lost_lock, drift_peak_phase_ui: the larger of the two) and its
 `coldstart` scenario (at the corner's temperature and supplies), and prints the model's
-ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui, and as a
-comment line the largest |kick| of the kick table (free-running ring, transistors). Beside the curve run, two sessions of the
+ramp_lost_lock, ramp_peak_phase_ui, coldstart_us, drift_lost_lock, drift_peak_phase_ui (judged with
+the kick table, the carries' frequencies and the lock point's drift of item 6) and code_kick_ui
+(item 6, transistors). Beside the curve run, two sessions of the
 same deck lock and then take a reference frequency step of +FREQ_STEP_PCT and -FREQ_STEP_PCT
 (freqstep_run); the model's `freqstep` scenario on the bench's parameter file, with the ring's
 start-up settling still to come after the step's edge (the curve run's map at the same lock edge:
@@ -685,8 +695,8 @@ def run_banner(corner, bench):
 # ---- 6. the carries the ramp crosses, their kicks and frequencies; the lock point's drift ------
 
 # A carry: a fine-code step in which more than one bit changes (63 to 64 changes all seven). The
-# kick table is by carry size (bits changed) and direction, measured on the free-running ring
-# (free_kicks): one carry of each size that the no-kick ramp crosses, 63 <-> 64, and one step of
+# kick table is by carry size (bits changed) and direction, measured on the injected ring
+# (carry_run): one carry of each size that the no-kick ramp crosses, 63 <-> 64, and one step of
 # one bit, each both ways.
 TOP_CARRY = (63, 64)        # measured at every corner in the band in use, crossed or not
 ONE_BIT = (64, 65)          # the kick table's one-bit step, walked in TOP_CARRY's run
@@ -822,9 +832,10 @@ def lock_point_shift(p, d, f):
     return float(meas.wrap(delta[t1] - delta[t0])) / (t1 - t0), delta
 
 
-# The kick table from the free-running ring (free_kicks). Each step one transient of the ring
+# The free-running ring's reading of a kick (free_kicks), which gave the kick table before the
+# injected carry runs and now reads 63 <-> 64 beside them, for the comparison. Each step one transient of the ring
 # deck (benchlib.RING_CIRCUIT: the ring in its loop loads, started by its kick at t = 0), the fine
-# bits from PWL sources with FREE_EDGE edges through FREE_BIT_R (as the kick bench's: about the
+# bits from PWL sources with FREE_EDGE edges through FREE_BIT_R (as the carry runs': about the
 # logic's flip-flops), all bits of the step at once at FREE_STEP_AT (the step time is the edges'
 # middle). The phase lines (meas/freekick.py): before the step over FREE_BEFORE, after it over
 # each of FREE_AFTER, all in seconds from the step. One more transient at the first step's code
@@ -959,9 +970,9 @@ wrdata lock.txt v(ref) ringd
 # after every reference edge: the lock from the start (lock(): LOCK_TOL), then each step held edge
 # by edge until CARRY_RUN moves in a row are within CARRY_TOL UI (at least CARRY_LEAST edges, the
 # window of meas/kick.py step_kicks and one more; at most CARRY_MOST): counts of edges, never
-# seconds, each run as short as its settling allows. The kick bench's fixed holds of 7 (tt, fast)
-# and 9 (slow) periods a code, sized on the ring before its tails were cascoded, are where this
-# ends at the latest in most steps. From each run, two readings of each step (meas/kick.py):
+# seconds, each run as short as its settling allows (the former kick bench held each code a fixed 7
+# (tt, fast) or 9 (slow) periods, sized on the ring before its tails were cascoded, and locked for
+# a fixed 12 or 16). From each run, two readings of each step (meas/kick.py):
 #   row code_kick: step_kicks, the phase's largest excursion beyond its settled shift (the
 #     injected ring as the loop meets it: the realignment's own response to the step included);
 #   the kick table: dac_kick, the first phase after the step less the ideal step's own part
@@ -1149,18 +1160,26 @@ def carry_measurements(corner, folder, result, steps):
         except meas.MeasureError as error:
             free, free_error = None, str(error)
     all_steps = [s for run in runs for s in run["steps"]]
+    # the stand-in model's readings are for the record (no row reads them): one that cannot be made
+    # is printed as not made, with its reason
     for run in runs:
         for s in run["steps"]:
-            got, s["curve_step_rel"] = model_reading(points, run, s)
-            s["model_kick_ui"] = got["kick_ui"]
+            try:
+                got, s["curve_step_rel"] = model_reading(points, run, s)
+                s["model_kick_ui"], s["model_error"] = got["kick_ui"], None
+            except meas.MeasureError as error:
+                s["model_kick_ui"], s["curve_step_rel"], s["model_error"] = None, None, str(error)
     table, used = kick_table(all_steps)
     comparison = []
     if free is not None:
         injected = {(s["from"], s["to"]): (run, s) for run in runs if run["band"] == free_band for s in run["steps"]}
         for item in free["kicks"]:
             run, s = injected[(item["from"], item["to"])]
-            got, _ = model_reading(points, run, dict(s, signed_kick_ui=item["signed_kick_ui"]))
-            comparison.append((s, item, got["kick_ui"]))
+            try:
+                got, _ = model_reading(points, run, dict(s, signed_kick_ui=item["signed_kick_ui"]))
+                comparison.append((s, item, got["kick_ui"]))
+            except meas.MeasureError as error:
+                comparison.append((s, item, f"not made ({error})"))
     delays = result["delay"]["by_temp"]
     per_k, delta = lock_point_shift({t: locks[t]["phase"] for t in LOCK_POINT_TEMPS}, delays, freqs_t)
     return {"carries": carries, "ranges": ranges, "plans": plans, "sequences": sequences, "freqs": freqs,
@@ -1185,15 +1204,17 @@ def describe_carries(carry):
                      + f": reference {run['f_ring'] / N / 1e6:.4f} MHz (N periods of the free ring at fine "
                      f"{run['codes'][0]}); phases " + " ".join(f"{p:+.4f}" for p in run["phases"]) + " UI")
         for s in run["steps"]:
+            curve = ("not made" if s["curve_step_rel"] is None else f"{100 * s['curve_step_rel']:+.3f} %")
+            standin = (f"not made ({s['model_error']})" if s["model_kick_ui"] is None else f"{s['model_kick_ui']:.4f} UI")
             lines.append(
                 f"band {run['band']} fine {s['from']} -> {s['to']} ({s['carry_bits']} bits), injected: free-running "
                 f"{s['f_before_hz'] / 1e9:.5f} -> {s['f_after_hz'] / 1e9:.5f} GHz; settled shift {s['shift_ui']:+.4f} UI "
-                f"(the curve maps it to a frequency step of {100 * s['curve_step_rel']:+.3f} %, the free ring's "
+                f"(the curve maps it to a frequency step of {curve}, the free ring's "
                 f"{100 * (s['f_after_hz'] / s['f_before_hz'] - 1):+.3f} %); row reading: overshoot {s['overshoot_ui']:+.4f}, "
                 f"wrong way {s['wrong_way_ui']:+.4f}, kick {s['kick_ui']:.4f} UI; table reading: first error moved "
                 f"{s['moved_ui']:+.4f} UI less the ideal step's {s['ideal_ui']:+.4f} UI ({s['span_s'] * 1e9:.3f} ns "
                 f"from the step to the edge) = {s['excess_ui']:+.4f} UI, signed kick {s['signed_kick_ui']:+.4f} UI; "
-                f"the stand-in model (the curve's map) with that kick gives the row's reading {s['model_kick_ui']:.4f} UI")
+                f"the stand-in model (the curve's map) with that kick gives the row's reading {standin}")
     lines.append("kick table (bits, direction: the DAC's signed kick against the step's own direction, UI, from the "
                  "injected ring's first phase after each step less the ideal step's part): "
                  + ", ".join(f"{b} {'up' if d > 0 else 'down'} {v:+.4f}" for (b, d), v in sorted(carry["table"].items())))
@@ -1205,8 +1226,9 @@ def describe_carries(carry):
                      f"{s['signed_kick_ui']:+.4f} UI from the injected ring, {item['signed_kick_ui']:+.4f} UI from the "
                      f"free-running ring (meas/freekick.py, windows " + " / ".join(f"{v:+.4f}" for v in item["excesses_ui"])
                      + f" UI), difference {s['signed_kick_ui'] - item['signed_kick_ui']:+.4f} UI; the row's reading "
-                     f"{s['kick_ui']:.4f} UI on the injected ring, {model_kick:.4f} UI from the stand-in model with the "
-                     "free ring's kick")
+                     f"{s['kick_ui']:.4f} UI on the injected ring, "
+                     + (f"{model_kick:.4f} UI" if isinstance(model_kick, float) else model_kick)
+                     + " from the stand-in model with the free ring's kick")
     lines.append("free-running frequencies at the carries (this corner's temperature): "
                  + " ".join(f"{b}/{f} {v / 1e9:.5f}" for (b, f), v in sorted(carry["freqs"].items())) + " GHz")
     p = carry["locks"]

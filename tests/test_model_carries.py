@@ -221,3 +221,35 @@ def test_carry_ring_steps_only_the_changed_bits_after_the_paused_edge(monkeypatc
     ring.spice.commands.clear()
     ring.step_code(65)
     assert [c.split()[1] for c in ring.spice.commands] == ["@vfb0[pwl]"]
+
+
+def test_carry_measurements_and_their_lines_on_stand_ins(monkeypatch, tmp_path):
+    # every run of item 6 stood in: the frequencies, the injected runs (MapCarryRing), the lock
+    # points, the free ring's reading; the kick table, the figure and every printed line are made
+    monkeypatch.setattr(model, "CarryRing", MapCarryRing)
+    MapCarryRing.kicks = {(63, 64): +0.02, (64, 63): -0.03}
+    monkeypatch.setattr(model, "ring_frequencies", lambda corner, folder, codes, **k: {c: ring_hz(c[1]) for c in codes})
+    monkeypatch.setattr(model, "corner_copy", lambda corner, folder, **k: corner)
+    monkeypatch.setattr(model, "lock_point_run", lambda corner, folder, code, f: {"phase": 0.1 + 1e-12 * f})
+
+    def free(corner, folder, band, pairs):
+        kicks = [{"from": 63, "to": 64, "signed_kick_ui": 0.018, "excesses_ui": [0.018, 0.018]},
+                 {"from": 64, "to": 63, "signed_kick_ui": -0.028, "excesses_ui": [0.028, 0.028]}]
+        return {"band": band, "kicks": kicks}
+    monkeypatch.setattr(model, "free_kicks", free)
+    steps = [(6, 56, 55, 2), (6, 55, 56, 2), (6, 59, 60, 1), (6, 60, 59, 1)]
+    result = {"code": (6, 58), "coeff": {"freqs_t": {0.0: 3.1e9, 27.0: 3.2e9, 105.0: 3.3e9}},
+              "kappa": {"curve": {"points": LINEAR}}, "delay": {"by_temp": {0.0: 170e-12, 27.0: 172e-12, 105.0: 178e-12}}}
+    carry = model.carry_measurements(None, tmp_path, result, steps)
+    assert carry["sequences"][6] == [(55, 56, 55), (59, 60, 59), (63, 64, 65, 64, 63)]
+    assert carry["table"][(7, 1)] == pytest.approx(0.02, abs=2e-4)
+    assert carry["table"][(7, -1)] == pytest.approx(-0.03, abs=2e-4)
+    assert carry["code_kick_ui"] == max(s["kick_ui"] for run in carry["runs"] for s in run["steps"])
+    lines = model.describe_carries(carry)
+    text = "\n".join(lines)
+    assert "difference +0.0020 UI" in text and "difference -0.0020 UI" in text
+    assert "kick table" in text and "lock_phase_per_k" in text and "NOT MADE" not in text
+    # the free ring's reading refused: said so, the rest stands
+    monkeypatch.setattr(model, "free_kicks", lambda *a: (_ for _ in ()).throw(meas.MeasureError("not ended")))
+    carry = model.carry_measurements(None, tmp_path / "b", result, steps)
+    assert "NOT MADE: not ended" in "\n".join(model.describe_carries(carry))
