@@ -976,8 +976,9 @@ wrdata lock.txt v(ref) ringd
 #   row code_kick: step_kicks, the phase's largest excursion beyond its settled shift (the
 #     injected ring as the loop meets it: the realignment's own response to the step included);
 #   the kick table: dac_kick, the first phase after the step less the ideal step's own part
-#     (f_after - f_before) (T_ref - CARRY_STEP_AFTER), the model's response at that edge: the
-#     DAC's kick K s, which the loop model adds at a code step.
+#     (f_after - f_before) times the time from the step to the ring edge that phase reads (the
+#     last before the reference edge: some T_ref - CARRY_STEP_AFTER), the model's response at
+#     that edge: the DAC's kick K s, which the loop model adds at a code step.
 CARRY_STEP_AFTER = 1.25e-9
 CARRY_EDGE = 50e-12
 CARRY_BIT_R = "1k"
@@ -1086,11 +1087,17 @@ def carry_run(corner, folder, band, codes, freqs):
             phases = ring.run_until_settled(at, CARRY_LEAST, CARRY_MOST, CARRY_RUN, CARRY_TOL,
                                             f"the phase after the step {a} -> {b}")
             steps.append({"from": a, "to": b, "index": at, "span_s": span})
-        t_ref = ring.t_ref
+        t_ref, ring_t = ring.t_ref, ring.t_ring
     (Path(folder) / "phases.txt").write_text(" ".join(f"{p:+.5f}" for p in phases) + "\n")
     rows = kickmeas.step_kicks(phases, [s["index"] for s in steps], window=CARRY_WINDOW, settle_ui=CARRY_TOL)
     for s, row in zip(steps, rows):
         s.update(row)
+        # the phase a reference edge reads is that of the ring's last edge before it
+        # (loopfit.cycle_phases): the ideal step's part runs up to that ring edge, p t_ring before
+        # the reference edge (p in -1 .. 0; cycle_phases wraps it into -0.5 .. 0.5)
+        p = float(phases[s["index"]])
+        s["span_s"] += (p if p <= 0 else p - 1.0) * ring_t
+
         s["carry_bits"] = bits_changed(s["from"], s["to"])
         s["direction"] = 1 if s["to"] > s["from"] else -1
         s["f_before_hz"], s["f_after_hz"] = freqs[(band, s["from"])], freqs[(band, s["to"])]
