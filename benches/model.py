@@ -893,11 +893,13 @@ def free_kick_result(a, b, reading, control):
             "f_after_hz": last["f_after_hz"], "signed_kick_ui": kick}
 
 
-def free_kicks(corner, folder, band, pairs):
+def free_kicks(corner, folder, band, pairs, at_s=None):
     """The kick of each pair (lo, hi) both ways on the free-running ring at one band, one ngspice
     session (KLU, all of it again on the sparse solver where an operating point fails:
     benchlib.klu_session): a control transient at the first pair's lower code with no step, then
-    a transient a step. Returns {"band", "control", "kicks"} (free_kick_result each)."""
+    a transient a step. Returns {"band", "control", "kicks"} (free_kick_result each); with at_s
+    (s after the step), each kick's "move_ui" and the control's "control_move_ui" too: the phase
+    gained beyond the old frequency's line by then (meas/freekick.py move_at)."""
     vdd = corner.vdd
     runs = [(pairs[0][0], pairs[0][0])] + [step for lo, hi in pairs for step in ((lo, hi), (hi, lo))]
     lines = [f"vc{bit} c{bit} 0 {vdd * ((band >> bit) & 1):g}" for bit in range(BAND_BITS)]
@@ -916,13 +918,19 @@ def free_kicks(corner, folder, band, pairs):
             spice.do(*alters, f"tran {RING_STEP:g} {FREE_STOP:.6e}", "let ringd = v(op) - v(on)", "linearize ringd",
                      f"wrdata {name} ringd", "destroy all")
             data = meas.read_wrdata(spice.folder / name)
-            readings.append(free_kick_reading(meas.crossings(data["time"], data["ringd"], 0.0), t_step))
+            crossings = meas.crossings(data["time"], data["ringd"], 0.0)
+            moved = (None if at_s is None else
+                     freekick.move_at(crossings, t_step, FREE_BEFORE, at_s, FREE_RESIDUAL_UI)["move_ui"])
+            readings.append((free_kick_reading(crossings, t_step), moved))
         return readings
 
     readings = klu_session(folder, deck, measure_all, priority=BLOCK_PRIORITY)
-    control = readings[0]
-    kicks = [free_kick_result(a, b, r, control) for (a, b), r in zip(runs[1:], readings[1:])]
-    return {"band": band, "control": control, "control_code": runs[0][0], "kicks": kicks}
+    control, control_move = readings[0]
+    kicks = []
+    for (a, b), (r, moved) in zip(runs[1:], readings[1:]):
+        kicks.append(dict(free_kick_result(a, b, r, control), move_ui=moved))
+    return {"band": band, "control": control, "control_code": runs[0][0], "kicks": kicks,
+            "control_move_ui": control_move}
 
 
 def lock_point_run(corner, folder, code, f_ring):
@@ -987,6 +995,11 @@ CARRY_LEAST, CARRY_MOST = CARRY_WINDOW + 1, 16
 CARRY_RUN, CARRY_TOL = 2, LOCK_TOL
 # the stand-in model's periods after a step (kickmeas.model_step_kick): past every settling above
 CARRY_MODEL_PERIODS = 24
+# The free ring's phase is read for the comparison this long after its step: the nominal time from
+# an injected run's step to its next reference edge at 200 MHz (the injected runs' own spans, to
+# the ring edge that the phase reads, are some 0.1 ns shorter; at tt the free ring's excess moved
+# some 0.003 UI a ns there: the hand runs of docs/failures/model-kick-slow-tail.md)
+FREE_EDGE_AT = T_REF - CARRY_STEP_AFTER - CARRY_EDGE / 2
 
 
 def carry_bit_vector(old, new, t_step, t_end):
@@ -1146,7 +1159,7 @@ def carry_measurements(corner, folder, result, steps):
         jobs_l = {t: ex.submit(lambda t=t: lock_point_run(corner_copy(corner, folder / f"lock{int(t)}", temp=t),
                                                           folder / f"lock{int(t)}", code, freqs_t[t]))
                   for t in LOCK_POINT_TEMPS}
-        free_job = ex.submit(free_kicks, corner, folder / f"free{free_band}", free_band, [TOP_CARRY])
+        free_job = ex.submit(free_kicks, corner, folder / f"free{free_band}", free_band, [TOP_CARRY], FREE_EDGE_AT)
         jobs_f = {}
         for band in plans:
             codes = sorted({(band, f) for pair in carries[band] + plans[band] for f in pair})
@@ -1182,6 +1195,11 @@ def carry_measurements(corner, folder, result, steps):
         injected = {(s["from"], s["to"]): (run, s) for run in runs if run["band"] == free_band for s in run["steps"]}
         for item in free["kicks"]:
             run, s = injected[(item["from"], item["to"])]
+            # the free ring read as the injected ring is: its move by the first reference edge's
+            # time less the control's and the ideal step's part (the carry sessions' frequencies)
+            excess = item["move_ui"] - free["control_move_ui"] - (s["f_after_hz"] - s["f_before_hz"]) * FREE_EDGE_AT
+            item["edge_excess_ui"] = excess
+            item["edge_kick_ui"] = freekick.signed_kick(excess, s["f_before_hz"], s["f_after_hz"], s["direction"])
             try:
                 got, _ = model_reading(points, run, dict(s, signed_kick_ui=item["signed_kick_ui"]))
                 comparison.append((s, item, got["kick_ui"]))
@@ -1230,8 +1248,13 @@ def describe_carries(carry):
                      f"{carry['free_error']}")
     for s, item, model_kick in carry["comparison"]:
         lines.append(f"band {carry['free_band']} fine {s['from']} -> {s['to']} both ways read: the DAC's signed kick "
-                     f"{s['signed_kick_ui']:+.4f} UI from the injected ring, {item['signed_kick_ui']:+.4f} UI from the "
-                     f"free-running ring (meas/freekick.py, windows " + " / ".join(f"{v:+.4f}" for v in item["excesses_ui"])
+                     f"{s['signed_kick_ui']:+.4f} UI from the injected ring (its first edge after the step), "
+                     f"{item['edge_kick_ui']:+.4f} UI from the free-running ring read at the same time after its step "
+                     f"({FREE_EDGE_AT * 1e9:.3f} ns: its move less the control's and the ideal step's "
+                     f"{(s['f_after_hz'] - s['f_before_hz']) * FREE_EDGE_AT:+.4f} UI), difference "
+                     f"{s['signed_kick_ui'] - item['edge_kick_ui']:+.4f} UI; the free ring's windows' reading (item 6's "
+                     f"before the injected runs: lines 1.5 .. 4 ns after the step extrapolated back to it) "
+                     f"{item['signed_kick_ui']:+.4f} UI (windows " + " / ".join(f"{v:+.4f}" for v in item["excesses_ui"])
                      + f" UI), difference {s['signed_kick_ui'] - item['signed_kick_ui']:+.4f} UI; the row's reading "
                      f"{s['kick_ui']:.4f} UI on the injected ring, "
                      + (f"{model_kick:.4f} UI" if isinstance(model_kick, float) else model_kick)

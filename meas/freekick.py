@@ -93,3 +93,30 @@ def signed_kick(excess_ui, f_before, f_after, direction):
     if abs(f1 - f0) < NO_STEP_REL * f0:
         return excess * direction
     return excess * (1.0 if f1 > f0 else -1.0)
+
+
+def move_at(crossings, t_step, before, at_s, max_residual_ui=0.005):
+    """The phase the ring has gained (> 0) or lost (< 0) by t_step + at_s beyond the line of its
+    settled phase before the step (the before window's line, as step_excess draws it, continued
+    at the old frequency), in ring UI; the phase at that time from the crossings by linear
+    interpolation of their count. Returns {move_ui, f_before_hz}. The bench takes out the ideal
+    step's own part, (f_after - f_before) at_s, and the control's move, to read the excess at that
+    time (the injected ring's first reference edge after a step reads the same: meas/kick.py)."""
+    if not math.isfinite(t_step):
+        raise MeasureError("the step time is not a number")
+    b0, b1 = before
+    if not b0 < b1 <= 0:
+        raise MeasureError(f"window {before} must lie before the step")
+    try:
+        at = float(at_s)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the time after the step must be a number, not {at_s!r}") from None
+    if not (math.isfinite(at) and at > 0):
+        raise MeasureError(f"the time after the step must be positive, not {at_s!r}")
+    t = _times(crossings, "crossings")
+    p0, f0, _ = phase_line(t, t_step + b0, t_step + b1, t_step, max_residual_ui)
+    when = t_step + at
+    if not t[0] < when < t[-1]:
+        raise MeasureError(f"no crossings on both sides of {when:.4g} s")
+    phase = float(np.interp(when, t, np.arange(t.size, dtype=float)))
+    return {"move_ui": phase - (p0 + f0 * at), "f_before_hz": f0}

@@ -234,11 +234,16 @@ def test_carry_measurements_and_their_lines_on_stand_ins(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "corner_copy", lambda corner, folder, **k: corner)
     monkeypatch.setattr(model, "lock_point_run", lambda corner, folder, code, f: {"phase": 0.1 + 1e-12 * f})
 
-    def free(corner, folder, band, pairs):
-        kicks = [{"from": 63, "to": 64, "signed_kick_ui": 0.018, "excesses_ui": [0.018, 0.018]},
-                 {"from": 64, "to": 63, "signed_kick_ui": -0.028, "excesses_ui": [0.028, 0.028]}]
-        return {"band": band, "kicks": kicks}
-    monkeypatch.setattr(model, "free_kicks", free)
+    def free_reading(band, at_s):
+        # the windows' reading 0.018 / -0.028; moved by the first edge's time: the ideal step plus 0.019
+        # (up, K = +0.019) and the ideal step (down) plus 0.029 (K = -0.029)
+        ideal = (ring_hz(64) - ring_hz(63)) * at_s
+        kicks = [{"from": 63, "to": 64, "signed_kick_ui": 0.018, "excesses_ui": [0.018, 0.018],
+                  "move_ui": 0.001 + ideal + 0.019},
+                 {"from": 64, "to": 63, "signed_kick_ui": -0.028, "excesses_ui": [0.028, 0.028],
+                  "move_ui": 0.001 - ideal + 0.029}]
+        return {"band": band, "kicks": kicks, "control_move_ui": 0.001}
+    monkeypatch.setattr(model, "free_kicks", lambda corner, folder, band, pairs, at_s: free_reading(band, at_s))
     steps = [(6, 56, 55, 2), (6, 55, 56, 2), (6, 59, 60, 1), (6, 60, 59, 1)]
     result = {"code": (6, 58), "coeff": {"freqs_t": {0.0: 3.1e9, 27.0: 3.2e9, 105.0: 3.3e9}},
               "kappa": {"curve": {"points": LINEAR}}, "delay": {"by_temp": {0.0: 170e-12, 27.0: 172e-12, 105.0: 178e-12}}}
@@ -250,8 +255,35 @@ def test_carry_measurements_and_their_lines_on_stand_ins(monkeypatch, tmp_path):
     lines = model.describe_carries(carry)
     text = "\n".join(lines)
     assert re.search(r"difference [+-]0\.00[0-3]\d UI", text)
+    assert "+0.0190 UI from the free-running ring read at the same time" in text
+    assert "-0.0290 UI from the free-running ring read at the same time" in text
     assert "kick table" in text and "lock_phase_per_k" in text and "NOT MADE" not in text
     # the free ring's reading refused: said so, the rest stands
     monkeypatch.setattr(model, "free_kicks", lambda *a: (_ for _ in ()).throw(meas.MeasureError("not ended")))
     carry = model.carry_measurements(None, tmp_path / "b", result, steps)
     assert "NOT MADE: not ended" in "\n".join(model.describe_carries(carry))
+
+
+# ---- meas/freekick.py move_at: the free ring read at the injected ring's first edge -------------
+
+def test_move_at_known_answer_and_refusals():
+    import freekick
+    f0, f1, t_s = 3.2e9, 3.21e9, 6e-9
+    # a ring that loses 0.03 UI over the 2 ns after its step (a slow tail), at the new frequency
+    t = np.linspace(0, 12e-9, 200001)
+    lost = -0.03 * np.clip((t - t_s) / 2e-9, 0, 1)
+    phase = f0 * t + (f1 - f0) * np.clip(t - t_s, 0, None) + lost + 0.3
+    k = np.arange(np.ceil(phase[0]), np.floor(phase[-1]))
+    crossings = np.interp(k, phase, t)
+    for at, want in ((1e-9, -0.015), (3.7e-9, -0.03)):
+        got = freekick.move_at(crossings, t_s, (-2e-9, -0.05e-9), at)
+        # the move less the ideal step's part is the loss by then
+        assert got["move_ui"] - (f1 - f0) * at == pytest.approx(want, abs=5e-4)
+    with pytest.raises(MeasureError):
+        freekick.move_at(crossings, t_s, (-2e-9, -0.05e-9), 20e-9)      # past the last crossing
+    with pytest.raises(MeasureError):
+        freekick.move_at(crossings, t_s, (-2e-9, -0.05e-9), -1e-9)
+    with pytest.raises(MeasureError):
+        freekick.move_at(crossings, t_s, (0.1e-9, 1e-9), 1e-9)
+    with pytest.raises(MeasureError):
+        freekick.move_at(["x", "y"], t_s, (-2e-9, -0.05e-9), 1e-9)

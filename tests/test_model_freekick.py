@@ -227,6 +227,11 @@ def test_free_kicks_clean_and_with_a_late_bit(tmp_path, monkeypatch):
     assert up["signed_kick_ui"] < -0.03 and down["signed_kick_ui"] < -0.03
     table, _ = model.kick_table(got["kicks"])
     assert set(table) == {(7, 1), (7, -1)}
+    # read at a time after the step (the injected ring's first edge): the same late bit's loss
+    got = model.free_kicks(Corner6(), tmp_path / "late_at", 6, [(63, 64)], at_s=3.7e-9)
+    up = got["kicks"][0]
+    excess = up["move_ui"] - got["control_move_ui"] - (ring_hz(64) - ring_hz(63)) * 3.7e-9
+    assert excess == pytest.approx((ring_hz(0) - ring_hz(64)) * 100e-12, abs=5e-4)
 
 
 def test_free_kick_result_takes_the_direction_from_the_step_less_the_control_drift():

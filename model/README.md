@@ -225,7 +225,7 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
   replica's mismatch and r its drift difference `--replica-drift-per-k` (both 0 for the main
   ring). The code table is measured at 0, 42, 85 and 127 of every band, at the codes nearest
   3.2 GHz, and (model bench) at both sides of every carry that the ramp's tracking crosses and
-  at 63 and 64 of the band in use: the DAC's own steps at those carries are in the table, and
+  at 63, 64 and 65 of the band in use: the DAC's own steps at those carries are in the table, and
   between measured codes it is a straight line. Integrated by Simpson's rule between events (exact for the piecewise-
   linear profiles up to their cubic terms).
 - Ring start-up settling (`RingSettling`, the freqstep scenario only): from t_s (the step's edge)
@@ -259,7 +259,10 @@ It prints each failed check as `* FAIL corner/case: what`, then `failures`, `cal
   direction where the two frequencies are equal). With a kick table (`kick` lines), K is the
   table's signed kick for the step's carry size b = popcount(fine_old xor fine_new) (the bits
   that change: 7 from 63 to 64) and direction (fine up or down): K > 0 moves the ring further
-  the way the step moves it (an overshoot), K < 0 first the wrong way, as measured. A size with no
+  the way the step moves it (an overshoot), K < 0 first the wrong way, as measured (the model
+  bench, item 6: on the injected ring, the first phase after a step less the ideal step's own
+  part, (f_new - f_old) times the time from the step to that edge, since no injection has acted
+  on the new code yet). A size with no
   entry in that direction takes the nearest measured size above it (the kick grows with the
   highest bit that changes); a step larger than every measured size of its direction is an error
   (the scenario fails: "no kick measured for a fine step of B bits"). Without a table, K =
