@@ -1201,7 +1201,7 @@ def carry_measurements(corner, folder, result, steps):
             item["edge_excess_ui"] = excess
             item["edge_kick_ui"] = freekick.signed_kick(excess, s["f_before_hz"], s["f_after_hz"], s["direction"])
             try:
-                got, _ = model_reading(points, run, dict(s, signed_kick_ui=item["signed_kick_ui"]))
+                got, _ = model_reading(points, run, dict(s, signed_kick_ui=item["edge_kick_ui"]))
                 comparison.append((s, item, got["kick_ui"]))
             except meas.MeasureError as error:
                 comparison.append((s, item, f"not made ({error})"))
@@ -1258,7 +1258,7 @@ def describe_carries(carry):
                      + f" UI), difference {s['signed_kick_ui'] - item['signed_kick_ui']:+.4f} UI; the row's reading "
                      f"{s['kick_ui']:.4f} UI on the injected ring, "
                      + (f"{model_kick:.4f} UI" if isinstance(model_kick, float) else model_kick)
-                     + " from the stand-in model with the free ring's kick")
+                     + " from the stand-in model with the free ring's kick read at that time")
     lines.append("free-running frequencies at the carries (this corner's temperature): "
                  + " ".join(f"{b}/{f} {v / 1e9:.5f}" for (b, f), v in sorted(carry["freqs"].items())) + " GHz")
     p = carry["locks"]
