@@ -1,4 +1,5 @@
-"""Tests of meas/kick.py (the model bench's carries on the injected ring read it): known-answer phase sequences, both
+"""Tests of meas/kick.py's step readings (the model bench's carries on the injected ring read them;
+its dac_kick and model_step_kick: tests/test_model_carries.py): known-answer phase sequences, both
 signs, overshoot and wrong-way cases, unequal kicks in both orders, missing and garbled input."""
 
 import importlib.util
