@@ -95,7 +95,7 @@ band, `docs/sweeps/`; some 45 minutes of the whole machine a corner, `TUNE_CORNE
 `make loops` (the whole loop at N = 12, 14 and at 0 / 105 C), `make mismatch` (30 fixed-seed
 samples of the match and spine benches at tt), `make sweep` (the model's 1 ms temperature
 sweeps), `make model-cases` (the logic bench's parameter files from the model bench), `make
-model-carries` (the model bench with its free-ring kicks), `make kick`, `make flow` (the
+model-carries` (the model bench at MODEL_CORNERS, carries included, as the sign-off runs it), `make flow` (the
 controller through the stock OpenROAD flow), `make synth`, `make rtl-test`, `make reset-test`,
 `make model`, `make model-test`, `make logic-bench`. Each records what it ran in `docs/sweeps/`
 or its run folder, with its command; `scripts/watch` shows each run's progress on the terminal.
@@ -107,7 +107,7 @@ or its run folder, with its command; `scripts/watch` shows each run's progress o
   them. `docs/interfaces.md` gives the levels, bias, loads, wire estimates and power budgets.
 - `benches/*.py` the signed-off benches (command benches that build their ngspice decks around
   the corner's models and netlist that signoff hands them): tune, lockrange, match, model, loop,
-  spine, jitter, logic, dacmm, ringx, injx, kick; `benches/benchlib.py` what they share, among it
+  spine, jitter, logic, dacmm, ringx, injx; `benches/benchlib.py` what they share, among it
   the machine-wide pool of ngspice runs. Benches share no results and keep no cache.
   `benches/blocks/` development decks (`scripts/devsim DECK CORNER`).
 - `layout/` the drawn blocks' scripts (`ring.py`, `injector.py`) and `merge_parallel.py`, which
@@ -152,9 +152,10 @@ Injection Locked Ring Oscillator"); ckm and ckr are ring/32 edges into the contr
 the specification's ramp (0 to 105 C in 10 ms, 1 % supply steps down and up, heating and cooling),
 the cold start, a reference frequency step while locked (`freqstep`, compared with the transistors
 by row `model_freq`) and the replica drifting 0.5 % either way against the main (rows
-`drift_lost_lock`, `drift_peak_phase_ui`). A tracking step of the fine code can carry a measured
-kick table by carry size and direction, the code table's carry steps and the lock point's drift
-with temperature (the model bench's item 6, `make model-carries`). Speed: about 0.73 million
+`drift_lost_lock`, `drift_peak_phase_ui`). A tracking step of the fine code carries the kick table by carry size and direction that the
+model bench measures on the injected ring (the same runs give row `code_kick`), the code table's
+carry steps and the lock point's drift with temperature (the model bench's item 6, always in the
+sign-off's run). Speed: about 0.73 million
 simulated reference cycles per CPU second against about 0.03 for the whole transistor loop in
 ngspice (`build/model/emilc_model --scenario ramp` on a placeholder parameter file, 2026-12-19;
 the loop bench's whole run, some 36 reference periods in 20 CPU minutes).
@@ -214,10 +215,69 @@ ci-time; `docs/failures/ci-time-aim.md`).
 | the fault phase (wall; its longest fault run) | | | |
 | the whole run (wall) | | | |
 
-Every bench run starts at once (`signoff run -j 96`) and waits for a slot of one machine-wide pool
-of ngspice runs (`benches/benchlib.py`), the loop bench's chains first. No time-out counts a
-run's wait for a slot: each ngspice run has a hang guard of its own time in its slot, the flow
-one of its time in its slots (`flow/run.py`), and each bench's `minutes` is the CI's own 120.
+The table is printed by `python3 scripts/ci_cost.py --runs build/signoff --ci-log CI_LOG` from
+the run's folders and its console output (`bash .ci/run 2>&1 | tee CI_LOG`): runs and CPU from
+benchlib's progress lines, a chain from signoff's `command.log.cmd` to its `command.log`, the
+phases from `report.json`, the whole run from the CI's own wall-time line.
+
+Every bench run starts at once (`signoff run -j 96`) and waits for slots of one ngspice pool of 8
+(`benches/benchlib.py`), holding a locked ticket and blocking on locks, never polling. Waiters are
+served in order: the loop benches' critical chains, then the benches whose runs follow one another
+(the model bench's block measurements, lockrange, jitter, dacmm, the flow), then the independent
+runs (match and spine samples, tune's bands), each class first come, first served. Each waiter
+takes the highest free slots that its own EMILC_JOBS allows, and one that may use none of them
+stalls nobody. The flow takes its two slots in one step and holds none while it waits; a waiter
+that needs several keeps the free ones until it has them all. A run of a lower class leaves free as
+many slots as there are live chains with no run in a slot right now (at most 3); no slot index is
+set aside (`docs/failures/pool-idle-slots.md`). An error that escapes a bench's side job ends the
+bench at once, its ngspice runs stopped and no figure printed, so that a fault run that fails
+early does not wait for the chain beside it. No time-out counts a run's wait for a slot: each
+ngspice run has a hang guard of its own time in its slot, the flow one of its time in its slots
+(`flow/run.py`), and each bench's `minutes` is the CI's own 120.
+
+### What each bench runs, and what for
+
+Each bench makes every run its own rows read and no other (benches share no results and keep no
+cache). ngspice CPU seconds of single runs below are from development runs at tt (`signoff sim
+signoff/emilc.toml BENCH --corner tt`, 2026-12-22, extracted ring and injector, schematic
+otherwise); the bench totals of the CI run are in the table above.
+- **loop** (rows locked, power, ref_spur, tap_spur, model_agreement, model_freq, hbt_vce,
+  hbt_ic): the preset search on the free ring (39 s), the injection delay (4 s), the code table
+  at fine 0 and 127 of each band, the least that the model's parameter file takes (the model's
+  step and freqstep scenarios read only the preset code, which the search measured; 129 s), the
+  curve run at the preset codes on the critical chain (495 s: the lock phase that the start is
+  aimed at, the curve and creep of both comparisons), the two +-0.3 % frequency steps beside it
+  in the "long" class (192 + 188 s: row model_freq), and the whole top level's run on the chain
+  (1170 s). 37.3 CPU minutes and 29 minutes of wall time at tt, all of it the chain (on 51984a4).
+- **model** (rows ramp_lock, ramp_phase, cold_start, drift_lost_lock, code_kick): the code table
+  at fine 0, 42, 85 and 127 of every band and the code nearest 3.2 GHz (3.8 CPU minutes at tt),
+  its temperature and supply coefficients (0.5), the injection delay at 0, 27 and 105 C (0.7),
+  the phase-transfer curve at that code (7.1); then item 6: the C++ ramp once without kicks (the
+  carries it crosses), the carries' free-running frequencies (0.6), the injected carry runs, one
+  carry of each size crossed and 63 -> 64 -> 65 -> 64 -> 63 in each band in use, each code held
+  until settled (8.5: row code_kick and the kick table), the lock point at 0 and 105 C (4.6:
+  lock_phase_per_k) and the free ring's 63 <-> 64 for the comparison of the two readings (0.9);
+  then the model's ramps and cold start. No frequency steps: a fault run of this bench reruns only
+  what its own rows read. 33.0 / 60.3 / 41.4 CPU minutes at tt / slow / fast with the frequency
+  steps still in (5.2 / 6.7 / 6.2 of them; 6b784ac to 3477c49).
+- **jitter** (row jitter): the ring session for the codes and sensitivities (64 s), charge kicks
+  for the ISF (91 s), stage and bias noise (13 s), path noise and the path transient (6 + 47 s),
+  and the curve run only to its kappa (+0.1 and -0.08 UI steps, 13 edges, 138 s; 325 s with the
+  outer steps it ran before, which no row read: `docs/failures/jitter-kappa-window-edge.md`).
+  6.0 CPU minutes at tt (on 0abf6d4).
+- **tune** (range_low, range_high, band_overlap, band_step, fine_lsb): one session a band at the
+  sampled codes (ends, 63/64, and one lower carry in four bands).
+- **match** (replica_match): one session a mismatch sample with both rings, band and fine
+  searches and the offset trim at 0 and 105 C; 10 samples a corner.
+- **spine** (duty_low, duty_high, tap_skew): one output-path run a sample, 10 samples and a plain
+  run a corner.
+- **lockrange** (lock_range, slow only): the preset search, a free run and the two phase-response
+  runs.
+- **dacmm** (dac_match, dac_monotonic, tt only): the tails' operating point, then 100 DC mismatch
+  samples of the DAC beside the ring's LSB session (2.5 CPU minutes, 75 s of wall time at tt on
+  25c09db).
+- **flow** (the flow rows and the ring clocks' period): the stock OpenROAD flow on two threads,
+  then OpenSTA at the slow and fast libraries (28 CPU minutes, 957 s, on e4efde3).
 
 ## History
 
