@@ -133,7 +133,7 @@ on that run's netlist, every capacitor on the net, couplings included; extracted
 - The fine lines on this layout (b9f7ec5; extracted; 2026-12-21): every line of every bit crosses
   within 6 ps of the others at 63 -> 64 and 11 ps at 64 -> 63 at tt, slow and fast
   (`scripts/devsim benches/blocks/ring_step_x_tb.sp C`); ringx slow 3.395 GHz (`signoff sim
-  signoff/ring.toml ringx --corner slow`); the kick bench (`make kick KICK_CORNERS=C`) 0.0004 UI at tt,
+  signoff/ring.toml ringx --corner slow`); the kick bench of then (`make kick`, since folded into the model bench) 0.0004 UI at tt,
   0.0011 UI at slow and 0.0012 UI at fast (docs/failures/ring-fine-line-coupling.md). With
   tests/faults/ring_dac_bit6_driver.patch on a copy of the tree: DRC clean, LVS matched, bit 6's
   lines 367 / 380 ps after the others' (tt).
