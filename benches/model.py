@@ -271,6 +271,7 @@ class InjectedRing:
     def __init__(self, corner, folder, code, edges_max, title, priority=None):
         self.corner, self.folder = corner, Path(folder)
         band, fine = code
+        self.t_ring = T_RING
         self.edges = KAPPA_FIRST + T_REF * np.arange(edges_max)
         self.t_max = self.edges[-1] + CURVE_MARGIN
         self.body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
@@ -311,7 +312,8 @@ class InjectedRing:
         self.spice.do(*commands, pause=True)
 
     def advance(self, k):
-        """Runs on to CURVE_PAUSE after edge k; returns the phases at edges 1 .. k."""
+        """Runs on to CURVE_PAUSE after edge k; returns the phases at edges 1 .. k (ring UI of
+        t_ring: T_RING here, a carry run's own in CarryRing)."""
         if k >= self.edges.size:
             raise meas.MeasureError(f"{self.folder}: edge {k} is past the reference's {self.edges.size} edges")
         pause = self.edges[k] + CURVE_PAUSE
@@ -329,7 +331,7 @@ class InjectedRing:
         if refs.size != k + 1:
             raise meas.MeasureError(f"{self.folder}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
         ring = meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0)
-        return loopfit.cycle_phases(refs[1:], ring, T_RING)
+        return loopfit.cycle_phases(refs[1:], ring, self.t_ring)
 
     def move(self, first, new_edges):
         """Edges first .. end replaced (they must all lie after the paused time)."""
@@ -1036,28 +1038,6 @@ class CarryRing(InjectedRing):
         self.solver_note = None
         self.spice = NgspiceSession(self.folder, with_klu(corner.deck(title, self.body)), priority=self.priority)
         self.started, self.at = False, -1
-
-    def advance(self, k):
-        """Runs on to CURVE_PAUSE after edge k; returns the phases at edges 1 .. k (ring UI of
-        t_ring)."""
-        if k >= self.edges.size:
-            raise meas.MeasureError(f"{self.folder}: edge {k} is past the reference's {self.edges.size} edges")
-        pause = self.edges[k] + CURVE_PAUSE
-        wrdata = "wrdata curve.txt v(ref) v(op) v(on)"
-        if self.started:
-            self.spice.do("delete all", f"stop when time > {pause:.9e}", "resume", wrdata, pause=True)
-        else:
-            self._start(["save v(ref) v(op) v(on)", f"stop when time > {pause:.9e}",
-                         f"tran {KAPPA_STEP:g} {self.t_max:.9e}", wrdata])
-            self.started = True
-        self.at = k
-        data = meas.read_wrdata(self.run_folder / "curve.txt")
-        t = data["time"]
-        refs = meas.crossings(t, data["v(ref)"], self.corner.vdd / 2)
-        if refs.size != k + 1:
-            raise meas.MeasureError(f"{self.folder}: {refs.size} reference edges by {t[-1]:.4g} s, {k + 1} sent")
-        ring = meas.crossings(t, data["v(op)"] - data["v(on)"], 0.0)
-        return loopfit.cycle_phases(refs[1:], ring, self.t_ring)
 
     def step_code(self, new):
         """The fine code to `new` CARRY_STEP_AFTER after the paused edge (the bits that change, by
