@@ -1118,6 +1118,15 @@ def model_reading(points, run, step):
     return got, curve_step
 
 
+def _free_or_error(corner, folder, band):
+    """(free_kicks of 63 <-> 64 read at FREE_EDGE_AT, None), or (None, the reason) where the free
+    ring's reading can't be made (meas.MeasureError); any other error is raised."""
+    try:
+        return free_kicks(corner, folder, band, [TOP_CARRY], FREE_EDGE_AT), None
+    except meas.MeasureError as error:
+        return None, str(error)
+
+
 def carry_measurements(corner, folder, result, steps):
     """Item 6: from the no-kick ramp's fine steps, the carries crossed in each band; the free-
     running frequencies at both sides of every carry crossed and at every code the runs below use
@@ -1137,7 +1146,10 @@ def carry_measurements(corner, folder, result, steps):
         jobs_l = {t: ex.submit(lambda t=t: lock_point_run(corner_copy(corner, folder / f"lock{int(t)}", temp=t),
                                                           folder / f"lock{int(t)}", code, freqs_t[t]))
                   for t in LOCK_POINT_TEMPS}
-        free_job = ex.submit(free_kicks, corner, folder / f"free{free_band}", free_band, [TOP_CARRY], FREE_EDGE_AT)
+        # the free ring's reading is for the comparison only (no row reads it): one that can't be read
+        # (a ring that has not settled, as with a slipped DAC driver) is printed as not made, so its
+        # error is caught inside the job (an error that escapes a side job ends the bench: BenchPool)
+        free_job = ex.submit(_free_or_error, corner, folder / f"free{free_band}", free_band)
         jobs_f = {}
         for band in plans:
             codes = sorted({(band, f) for pair in carries[band] + plans[band] for f in pair})
@@ -1152,11 +1164,7 @@ def carry_measurements(corner, folder, result, steps):
                        for k, seq in enumerate(sequences[band])]
         runs = [job.result() for job in jobs_r]
         locks = {t: job.result() for t, job in jobs_l.items()}
-        try:
-            free = free_job.result()
-            free_error = None
-        except meas.MeasureError as error:
-            free, free_error = None, str(error)
+        free, free_error = free_job.result()
     all_steps = [s for run in runs for s in run["steps"]]
     # the stand-in model's readings are for the record (no row reads them): one that cannot be made
     # is printed as not made, with its reason

@@ -264,6 +264,19 @@ def test_carry_measurements_and_their_lines_on_stand_ins(monkeypatch, tmp_path):
     assert "NOT MADE: not ended" in "\n".join(model.describe_carries(carry))
 
 
+def test_free_reading_refused_inside_its_job_other_errors_raised(monkeypatch):
+    # the comparison's free-ring reading runs as a side job: a refused reading must come back as
+    # its reason from inside the job (an error that escapes a side job ends a bench: BenchPool),
+    # and any other error must still escape
+    monkeypatch.setattr(model, "free_kicks", lambda *a: (_ for _ in ()).throw(meas.MeasureError("not settled")))
+    assert model._free_or_error(None, "f", 4) == (None, "not settled")
+    monkeypatch.setattr(model, "free_kicks", lambda *a: (_ for _ in ()).throw(model.BenchError("ngspice failed")))
+    with pytest.raises(model.BenchError):
+        model._free_or_error(None, "f", 4)
+    monkeypatch.setattr(model, "free_kicks", lambda corner, folder, band, pairs, at_s: {"band": band, "at": at_s})
+    assert model._free_or_error(None, "f", 4) == ({"band": 4, "at": model.FREE_EDGE_AT}, None)
+
+
 # ---- meas/freekick.py move_at: the free ring read at the injected ring's first edge -------------
 
 def test_move_at_known_answer_and_refusals():
