@@ -39,7 +39,8 @@ check's status line with its seconds ("OPEN  spec  56 of 56 items passed, 4323 s
 Makefile's "== signoff run CONFIG" lines, and .ci/run its wall time; the bench rows are not in it.
 
 Fails (exit 1, a message on stderr, no table) on a missing folder, report.json or command log, a
-progress line that it can't parse (a CPU of nan included), a spec bench with no ended ngspice run
+progress line that it can't parse (a CPU of nan with an exit code of 0 or more included; a run stopped by
+a signal, exit below 0 and CPU nan, counts as started and not ended), a spec bench with no ended ngspice run
 (the flow and logic benches: no line of their own CPU), a bench of the table with no run folder,
 file times that can't be the run's, or a console log without the lines it needs.
 """
@@ -72,7 +73,7 @@ OWN_CPU = ("flow", "logic")        # benches that run no ngspice and print their
 NUM = r"\d+(?:\.\d+)?"
 WAITING = re.compile(r"\* ngspice (?:run|session) waiting for a pool slot \((?:critical|long|normal)\): \S.*")
 STARTED = re.compile(rf"\* ngspice (?:run|session) started: \S.*/deck\.sp \(.*\), after {NUM} s for a pool slot")
-ENDED = re.compile(rf"\* ngspice (?:run|session \(\d+ commands?\)) ended: (\S.*), exit (-?\d+), CPU ({NUM}) s, "
+ENDED = re.compile(rf"\* ngspice (?:run|session \(\d+ commands?\)) ended: (\S.*), exit (-?\d+), CPU ({NUM}|nan) s, "
                    rf"({NUM}) s in its slot")
 BENCH_STARTED = re.compile(r"\* bench (\w+) started: corner \S+, mismatch seed \S+, folder \S.*")
 BENCH_ENDED = re.compile(rf"\* bench (\w+) ended: ({NUM}) s, ngspice CPU ({NUM}) minutes")
@@ -122,6 +123,12 @@ def read_log(bench, path):
             match = ENDED.fullmatch(line)
             if not match:
                 raise CostError(f"{where}: a progress line that does not read: {line!r}")
+            if match[3] == "nan":
+                # a run stopped by a signal (a bench that ended at its first failed run stops the rest:
+                # benchlib's BenchPool) has no CPU figure: it counts as started and not ended
+                if int(match[2]) >= 0:
+                    raise CostError(f"{where}: a run that exited {match[2]} with no CPU figure: {line!r}")
+                continue
             runs += 1
             cpu_s += float(match[3])
         elif line.startswith("* bench "):

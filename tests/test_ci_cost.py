@@ -159,7 +159,7 @@ def fails(capsys, words, *argv):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("garbled_nan.log", "a progress line that does not read"),
+    ("garbled_nan.log", "a run that exited 0 with no CPU figure"),
     ("garbled_unit.log", "a progress line that does not read"),
     ("garbled_cut.log", "a progress line that does not read"),
     ("none_ended.log", "has no ended ngspice run"),
@@ -170,6 +170,22 @@ def test_garbled_or_empty_log_fails(run, capsys, case, words):
     shutil.copy(CASES / case, log)
     os.utime(log, (T0 + 220, T0 + 220))
     fails(capsys, words, "--runs", base)
+
+
+def test_run_stopped_by_a_signal_counts_as_started_not_ended(tmp_path):
+    # a bench that ends at its first failed run stops its other ngspice runs (exit -9, CPU nan):
+    # they are started and not ended, their CPU not counted; the others' CPU still is
+    log = tmp_path / "command.log"
+    log.write_text(
+        "* bench model started: corner tt, mismatch seed none, folder /x/emilc/spec/model/tt\n"
+        "* ngspice run started: a/deck.sp (EMILC made-up deck (a test)), after 0 s for a pool slot\n"
+        "* ngspice session started: b/deck.sp (EMILC made-up deck (a test)), after 2 s for a pool slot\n"
+        "* ngspice run ended: a, exit 0, CPU 90.0 s, 91 s in its slot\n"
+        "* ngspice session (7 commands) ended: b, exit -9, CPU nan s, 142 s in its slot\n"
+        "* bench model ended without its figures after 150 s (the line above says why)\n")
+    runs, cpu_s, started, own_cpu, own_wall = cc.read_log("model", log)
+    assert (runs, cpu_s, started, own_wall) == (1, 90.0, 2, 150.0)
+    assert own_cpu is None
 
 
 @pytest.mark.parametrize("rel, words", [
