@@ -185,15 +185,22 @@ def bench_views(folder, bench, corners):
     """The views of a bench's blocks over the corners it ran, from each run's cells.spice."""
     views = []
     for corner in corners:
-        cells = folder / "spec" / bench / corner / "cells.spice"
-        if not cells.is_file():
-            raise TableError(f"there is no {cells}: the view of bench {bench} at {corner} is unknown")
-        try:
-            view = netlist_views(cells.read_text())
-        except BenchError as error:
-            raise TableError(f"{cells}: {error}") from None
-        if view not in views:
-            views.append(view)
+        base = folder / "spec" / bench
+        # a bench that runs mismatch samples only (match) has a folder a sample, CORNER_sample_K,
+        # and no plain CORNER folder: every sample's netlist is read
+        points = [base / corner] if (base / corner).is_dir() else sorted(base.glob(f"{corner}_sample_*"))
+        if not points:
+            raise TableError(f"there is no {base / corner}/cells.spice: the view of bench {bench} at {corner} is unknown")
+        for point in points:
+            cells = point / "cells.spice"
+            if not cells.is_file():
+                raise TableError(f"there is no {cells}: the view of bench {bench} at {corner} is unknown")
+            try:
+                view = netlist_views(cells.read_text())
+            except BenchError as error:
+                raise TableError(f"{cells}: {error}") from None
+            if view not in views:
+                views.append(view)
     return "; ".join(views)
 
 

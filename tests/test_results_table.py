@@ -138,6 +138,15 @@ def test_unknown_view_fails(case):
     fails(case, "holds no .subckt")
 
 
+def test_sample_folders_give_the_view_where_no_plain_run_is(case):
+    # a bench that runs mismatch samples only has CORNER_sample_K folders and no CORNER folder
+    spec = case / "runs" / "small" / "spec" / "match"
+    (spec / "tt").rename(spec / "tt_sample_1")
+    assert make(case) == EXPECTED
+    (spec / "tt_sample_1").rename(spec / "other")
+    fails(case, "view of bench match at tt is unknown")
+
+
 def test_missing_configuration_fails(case):
     (case / "signoff" / "small.limits.toml").unlink()
     fails(case, "small.limits.toml")
