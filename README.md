@@ -23,6 +23,105 @@ the drift. Pins, modes, registers, start-up and power by block: the datasheet (`
 
 <!-- results table: scripts/results_table.py -->
 
+The CI rehearsal of 2362894 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-22, on this
+8-core machine: 84.8 minutes, its first 40 and its last 10 minutes beside development runs of the model bench;
+SIGNOFF OPEN on `signoff/emilc.toml`, 58 of 58 spec items passed, the two listed fault misses
+open; SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`). The commits after it add
+the DAC-driver fault (below), two fixes of the run-folder scripts and documents; they were not
+run through a whole CI.
+
+Sign-off run of 2362894 (`signoff run`, report.json of 2026-12-22 06:54 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
+
+| Row (figure) | Limit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| **emilc** | | | | | | |
+| `range_low` (tune.fmin_ghz) | at most 2.4 GHz | 1.9579 | 1.6193 | 2.3595 | extracted injector and ring, schematic otherwise | met |
+| `range_high` (tune.fmax_ghz) | at least 3.2 GHz | 4.2284 | 3.6917 | 4.8253 | extracted injector and ring, schematic otherwise | met |
+| `band_overlap` (tune.overlap_pct_of_fine) | at least 50 % | 59.3608 | 59.0664 | 65.5341 | extracted injector and ring, schematic otherwise | met |
+| `lock_range` (lockrange.range_pct) | at least 1 % | - | 1.5 | - | extracted injector and ring, schematic otherwise | met |
+| `replica_match` (match.residual_pct) | at most 0.5 %, 10 mismatch samples | 0.266 (greatest of 10 samples) | 0.1726 (greatest of 10 samples) | 0.2369 (greatest of 10 samples) | extracted injector and ring, schematic otherwise | met |
+| `ramp_lock` (model.ramp_lost_lock) | at most 0 | 0.0 | 0.0 | 0.0 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `ramp_phase` (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.0366568 | 0.0430181 | 0.038155 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `cold_start` (model.coldstart_us) | at most 100 us | 87.0187 | 87.0187 | 87.0187 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `jitter` (jitter.rms_ps) | at most 5 ps | 1.6648 | 2.1068 | 1.4093 | extracted injector and ring, schematic otherwise | met |
+| `duty_low` (spine.duty_min_pct) | at least 47 %, 10 mismatch samples | 49.2599 (least of 10 samples) | 49.1929 (least of 10 samples) | 49.039 (least of 10 samples) | schematic | met |
+| `duty_high` (spine.duty_max_pct) | at most 53 %, 10 mismatch samples | 50.8822 (greatest of 10 samples) | 51.1821 (greatest of 10 samples) | 50.3707 (greatest of 10 samples) | schematic | met |
+| `power` (loop.power_mw) | at most 90 mW | 54.769 | - | - | extracted injector and ring, schematic otherwise | met |
+| `ref_spur` (loop.ref_spur_dbc) | at most -35 dBc (stretch: gates nothing) | -48.89 | -64.23 | -51.83 | extracted injector and ring, schematic otherwise | stretch: met on the schematic |
+| `tap_skew` (spine.skew_ps) | at most 15 ps (stretch: gates nothing) | 0.0 | 0.0 | 0.0 | schematic | stretch: met on the schematic |
+| `lock_typical` (loop.locked) | at least 1 | 1.0 | - | - | extracted injector and ring, schematic otherwise | met |
+| `lock_corners` (loop.locked) | at least 1 | 1.0 | 1.0 | 1.0 | extracted injector and ring, schematic otherwise | met |
+| `model_agreement` (loop.model_error_pct) | at most 20 % | 0.73 | 1.09 | 1.47 | model against extracted injector and ring, schematic otherwise | met |
+| `logic_bench` (logic.failures) | at most 0 | one run: 0.0 | - | - | model (RTL around the C++ loop model) | met |
+| `logic_calfail` (logic.calfail_raised) | at least 1 | one run: 1.0 | - | - | model (RTL around the C++ loop model) | met |
+| `logic_reset` (logic.reset_unknown_outputs) | at most 0 | one run: 0.0 | - | - | model (RTL around the C++ loop model) | met |
+| `flow_setup_slow` (flow.setup_slack_slow_ns) | at least 0 ns | one run: 0.3934 | - | - | routed layout | met |
+| `flow_hold_slow` (flow.hold_slack_slow_ns) | at least 0 ns | one run: 0.1615 | - | - | routed layout | met |
+| `flow_setup_fast` (flow.setup_slack_fast_ns) | at least 0 ns | one run: 0.7024 | - | - | routed layout | met |
+| `flow_hold_fast` (flow.hold_slack_fast_ns) | at least 0 ns | one run: 0.0414 | - | - | routed layout | met |
+| `flow_route` (flow.route_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_antenna` (flow.antenna_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_derate` (flow.derate_pct) | at least 5 % | one run: 5.0 | - | - | routed layout | met |
+| `hbt_vce` (loop.vce_max_v) | at most 1.45 V | 1.279 | 1.1924 | 1.3328 | extracted injector and ring, schematic otherwise | met |
+| `hbt_ic` (loop.ic_max_ma_per_nx) | at most 3 mA | 1.3745 | 1.3864 | 1.5008 | extracted injector and ring, schematic otherwise | met |
+| `model_freq` (loop.model_freq_error_pct) | at most 20 % | 7.51 | 2.64 | 2.34 | extracted injector and ring, schematic otherwise | met |
+| `code_kick` (model.code_kick_ui) | at most 0.02 UI | 0.00753 | 0.0 | 0.01416 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `drift_lost_lock` (model.drift_lost_lock) | at most 0 | 0.0 | 0.0 | 0.0 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `drift_peak_phase_ui` (model.drift_peak_phase_ui) | at most 0.1 UI (stretch: gates nothing) | 0.170356 | 0.164317 | 0.104479 | model (parameters measured on extracted injector and ring, schematic otherwise) | stretch: missed on the schematic |
+| `band_step` (tune.band_step_min_pct) | at least 5 % | 6.0098 | 5.2658 | 5.7343 | extracted injector and ring, schematic otherwise | met |
+| `fine_lsb` (tune.lsb_max_pct) | at most 0.3 % | 0.2482 | 0.2754 | 0.2396 | extracted injector and ring, schematic otherwise | met |
+| `dac_match` (dacmm.carry_step_m3s_pct) | at most 0.3 % | 0.2967 | - | - | extracted injector and ring, schematic otherwise | met |
+| `dac_monotonic` (dacmm.nonmonotonic_samples) | at most 0 | 0.0 | - | - | extracted injector and ring, schematic otherwise | met |
+| `flow_sync_setup_slow` (flow.setup_slack_sync_slow_ns) | at least 0 ns | one run: 0.3934 | - | - | routed layout | met |
+| `flow_gray_setup_slow` (flow.setup_slack_gray_slow_ns) | at least 0 ns | one run: 5.1048 | - | - | routed layout | met |
+| `flow_logic_setup_slow` (flow.setup_slack_logic_slow_ns) | at least 0 ns | one run: 1.3459 | - | - | routed layout | met |
+| `flow_logic_hold_slow` (flow.hold_slack_logic_slow_ns) | at least 0 ns | one run: 0.2402 | - | - | routed layout | met |
+| `flow_sync_hold_slow` (flow.hold_slack_sync_slow_ns) | at least 0 ns | one run: 0.1615 | - | - | routed layout | met |
+| `flow_reset_recovery_slow` (flow.recovery_slack_slow_ns) | at least 0 ns | one run: 4.2492 | - | - | routed layout | met |
+| `flow_reset_removal_slow` (flow.removal_slack_slow_ns) | at least 0 ns | one run: 0.4843 | - | - | routed layout | met |
+| `flow_sync_setup_fast` (flow.setup_slack_sync_fast_ns) | at least 0 ns | one run: 0.7024 | - | - | routed layout | met |
+| `flow_gray_setup_fast` (flow.setup_slack_gray_fast_ns) | at least 0 ns | one run: 5.4409 | - | - | routed layout | met |
+| `flow_logic_setup_fast` (flow.setup_slack_logic_fast_ns) | at least 0 ns | one run: 4.9502 | - | - | routed layout | met |
+| `flow_logic_hold_fast` (flow.hold_slack_logic_fast_ns) | at least 0 ns | one run: 0.056 | - | - | routed layout | met |
+| `flow_sync_hold_fast` (flow.hold_slack_sync_fast_ns) | at least 0 ns | one run: 0.0414 | - | - | routed layout | met |
+| `flow_reset_recovery_fast` (flow.recovery_slack_fast_ns) | at least 0 ns | one run: 5.3741 | - | - | routed layout | met |
+| `flow_reset_removal_fast` (flow.removal_slack_fast_ns) | at least 0 ns | one run: 0.1599 | - | - | routed layout | met |
+| `flow_unconstrained` (flow.unconstrained_endpoints) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_timing_checks` (flow.timing_check_warnings) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_slew` (flow.slew_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_cap` (flow.cap_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_fanout` (flow.fanout_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_reset_flops` (flow.non_reset_flops) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_derate_data` (flow.derate_data_pct) | at least 5 % | one run: 5.0 | - | - | routed layout | met |
+| `flow_derate_clock` (flow.derate_clock_pct) | at least 5 % | one run: 5.0 | - | - | routed layout | met |
+| `flow_ring_period` (flow.ring_period_ns) | at most 10 ns | one run: 6.3 | - | - | routed layout | met |
+| `ring_fmax_greatest` (tune.fmax_ghz) | at most 4.837 GHz (stretch: gates nothing) | 4.2284 | 3.6917 | 4.8253 | extracted injector and ring, schematic otherwise | stretch: met on the schematic |
+| `tap_spur` (loop.ref_spur_dbc) | at most -40 dBc | -48.89 | -64.23 | -51.83 | extracted injector and ring, schematic otherwise | met |
+| goal `ring_clock_period_margin_ns` | at least 0 | 0.0159162 (over the corners) |  |  | formula of rows: 32 / (1.05 * spec.ring_fmax_greatest) - spec.flow_ring_period | met |
+| **emilc_ring** | | | | | | |
+| `ring_reach_extracted` (ringx.fmax_ghz) | at least 3.2 GHz | 4.2406 | 3.6834 | 4.8833 | extracted ring, schematic otherwise | met |
+| DRC of `ring` | no violation | no violation |  |  | layout | met |
+| LVS of `ring` | matches the schematic | 342 devices and 17 ports match |  |  | layout | met |
+| **injector** | | | | | | |
+| `inj_charge_extracted` (injx.charge_fc) | at least 100 fC | 181.0903 | 164.9801 | 166.2255 | extracted injector, schematic otherwise | met |
+| DRC of `injector` | no violation | no violation |  |  | layout | met |
+| LVS of `injector` | matches the schematic | 16 devices and 7 ports match |  |  | layout | met |
+
+Faults (each a slip planted in a copy of the project; the sign-off must see it turn its row), in
+that rehearsal: the logic fault (a read-data register left out of reset) gave 8 unknown output
+bits (row logic_reset); the band-decoder slip (band 6 runs as band 7) turned band_step (least step
+0.0027 / 0.0005 / 0.0022 % at tt / slow / fast) but not band_overlap (58.84 / 59.07 / 58.06 %,
+a listed miss); the band switches drawn at l = 1 um gave no figure at tt and fast (the lock point
+at 0 C, resp. 105 C, still alternating by 0.004 to 0.006 UI a period after its 12 edges, so the
+model bench ended without figures: a crash is no catch) and no lost lock at slow, a listed miss;
+the layout fault of the injector (a Via1 row left out) was caught by LVS. The DAC-driver slip (bit
+6's line drivers at one unit in place of eight, schematic and layout script alike) is a `[[fault]]`
+on row code_kick since that rehearsal: on patched copies the model bench gave code_kick_ui 0.0966 /
+0.1792 / 0.0473 UI at tt / slow / fast against 0.0075 / 0 / 0.0142 without it (`signoff sim
+signoff/emilc.toml model` on patched copies of 2362894, 2026-12-22, extracted ring and injector;
+ramp_phase does not move: no corner's ramp crosses 63/64), not yet through a whole CI.
+
+
 The table above is made by `python3 scripts/results_table.py` from one sign-off run's folders
 (`build/signoff/emilc`, `build/signoff/emilc_ring`, `build/signoff/injector`: each `report.json`
 and the `spec/values.csv` beside it), and the line above it names that run. It holds every row of
@@ -198,22 +297,32 @@ ci-time; `docs/failures/ci-time-aim.md`).
 
 <!-- CI time: the run named above the results table -->
 
+The CI rehearsal of 2362894 (2026-12-22; above), without the DAC-driver fault, which it did not yet
+hold: each of the faults' model benches costs some 28 / 54 / 35 ngspice CPU minutes at tt / slow / fast,
+so that fault adds some 118 CPU minutes to a fault phase that ran 141 in 24.9 minutes of the 8 slots
+(an estimate: some 10 minutes more, about 95 minutes in all).
+
 | bench | runs | ngspice CPU minutes | its longest chain (minutes) |
 |---|---|---|---|
-| loop | | | |
-| model | | | |
-| match | | | |
-| jitter | | | |
-| spine | | | |
-| lockrange | | | |
-| tune | | | |
-| dacmm | | | |
-| flow (OpenROAD on two pool slots; its CPU) | | | |
-| logic (Verilator, Icarus; no ngspice) | | | |
-| ringx, injx (the drawn blocks' configurations) | | | |
-| the spec check in all (wall) | | | |
-| the fault phase (wall; its longest fault run) | | | |
-| the whole run (wall) | | | |
+| loop | 45 | 118.8 | 35.4 (slow) |
+| model | 83 | 114.4 | 53.9 (fast) |
+| match | 31 | 39.9 | 59.3 (fast_sample_9) |
+| jitter | 18 | 17.9 | 34.6 (slow) |
+| spine | 68 | 23.4 | 57.5 (fast_sample_7) |
+| lockrange | 11 | 17.4 | 41.6 (slow) |
+| tune | 24 | 15.6 | 57.1 (slow) |
+| dacmm | 4 | 2.9 | 26.7 (tt) |
+| flow (OpenROAD on two pool slots; its CPU) | 1 flow run | 26.4 | 17.9 (tt) |
+| logic (Verilator, Icarus; no ngspice) | no ngspice | 0.8 | 1.6 (tt) |
+| ringx, injx (the drawn blocks' configurations) | 9 | 6.6 | 21.6 (injx slow) |
+| the spec check in all (wall) | 293 | 356.7 | 59.7 (emilc) |
+| the fault phase (wall; its longest fault run) | 121 | 141.3 | 24.9 (emilc); longest fault run 24.8 (emilc ring_band_switch_length) |
+| the whole run (wall) | 414 | 498.1 | 84.8 (bash .ci/run, its own line) |
+
+- runs: ngspice runs and sessions ended (benchlib's progress lines in each run folder's command.log), CPU their CPU summed; a chain: one bench at one corner point, from signoff's command.log.cmd (its start) to its command.log's last line; the spec check: the runs of every folder's spec check, its wall the longest folder's (report.json); a fault run: from its patch to its run's end (the project's copy before the patch is not recorded)
+- the spec check's and the whole run's CPU are ngspice's alone; the flow's and the logic's own CPU (27.2 minutes in all) stand in their rows
+- build/signoff/emilc/faults/ring_band_switch_length/run/spec/model/fast/command.log: 1 ngspice runs started and did not end (their CPU is not counted)
+- build/signoff/emilc/faults/ring_band_switch_length/run/spec/model/tt/command.log: 2 ngspice runs started and did not end (their CPU is not counted)
 
 The table is printed by `python3 scripts/ci_cost.py --runs build/signoff --ci-log CI_LOG` from
 the run's folders and its console output (`bash .ci/run 2>&1 | tee CI_LOG`): runs and CPU from
