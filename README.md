@@ -143,13 +143,13 @@ extractions (Magic, capacitance only). The other blocks are
 schematics (`analog/`, ngspice 45 with the kit's models and estimated wire loads). No silicon
 exists, and the top level is not drawn.
 
-Pictures (`docs/img/`), each of the run its caption in the datasheet names, not of the run
-above unless that caption says so: `tune_tt.png` (the tuning curves at tt; still the ring of the
-CI rehearsal of f4af145, whose tune figures 3e4ef7a's repeated: before the local-domain DAC and
-the cascodes, band 0 from 1.73 GHz), `lock_tt.png`
-(`make loop` writes it; the committed one is of the CI rehearsal of f4af145), `realign_tt.png` (a phase-transfer curve), `spur_pattern_tt.png` (the spur split at
-tt, the uncascoded ring of 1c75210), `phase_noise_tt.png`, `ring_layout.png` and
-`injector_layout.png` (`make layout`, of the present layout scripts).
+Pictures (`docs/img/`): `tune_tt.png` (the tuning curves at tt, sampled codes), `lock_tt.png` (the
+whole transistor loop at tt) and `spur_pattern_tt.png` (the spur split at tt) are of the CI
+rehearsal of 2362894 (extracted ring and injector; made from its run folders by
+`benches/plot_tune.py`, `benches/plot_loop.py` and `scripts/plot_spur_pattern.py`);
+`realign_tt.png` (a phase-transfer curve) and `phase_noise_tt.png` are of earlier runs, each named
+in the datasheet's caption; `ring_layout.png` and `injector_layout.png` come from `make layout`, of
+the present layout scripts.
 
 ## Set-up and the two commands
 
