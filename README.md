@@ -428,3 +428,11 @@ otherwise); the bench totals of the CI run are in the table above.
   extractions first (a new user's `make loop` on a fresh clone of 590ff5f had stopped within
   seconds, "there is no file build/extracted/ring.merged.spice"); the results table made from the
   run's report by `scripts/results_table.py`.
+- **2362894** (2026-12-22): the kick measured once, on the injected ring inside the model bench
+  (row `code_kick`: 0.0075 / 0 / 0.0142 UI at tt / slow / fast, and the model's kick table from the
+  same runs; the separate kick bench gone); item 6 (kicks, carry steps, the lock point's drift) in
+  the sign-off's run; row model_freq from the loop bench, the model bench running no frequency
+  steps; the loop's code table at the band ends; the jitter bench's curve only to its kappa; the
+  pool taking several slots at once and counting free slots, and benches ending at their first
+  failed run. The CI rehearsal: 84.8 minutes (99 to 115 before), SIGNOFF OPEN. The DAC-driver slip
+  then became a `[[fault]]` on row code_kick.

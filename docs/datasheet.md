@@ -11,7 +11,7 @@ cools. A SystemVerilog controller calibrates both rings, turns injection on, jud
 loss of lock, and tracks the drift.
 
 **State of this IP.** The IP is not signed off. The figures of section 8 are those of one CI
-run, [CI final] (section 1), made into a table by `scripts/results_table.py` as in the README;
+run, [CI 2362894] (section 1), made into a table by `scripts/results_table.py` as in the README;
 every item that run did not meet is on `signoff/pending` and in section 14 (only SIGNOFF PASS is
 a sign-off). Every transistor figure on this page comes from ngspice simulations, of schematics
 or of extracted layouts as each figure says. No silicon exists, and the top level is not drawn.
@@ -69,9 +69,14 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 
 **Runs.** The tables name their runs by these tags:
 
-- **[CI final]**: <!-- the final CI run: `bash .ci/run` on a clean clone of COMMIT with an empty
-  HOME, DATE, alone on the project's 8-core machine, WALL minutes, its verdicts --> The README's
-  table of results and section 8 are this run's.
+- **[CI 2362894]**: the CI rehearsal of 2362894: `bash .ci/run` on a clean clone of that commit
+  with an empty HOME, 2026-12-22, on the project's 8-core machine (its first 40 and its last 10
+  minutes beside development runs of the model bench), 84.8 minutes (5090 s: the spec check
+  3580 s, 58 of 58 items passed; the fault runs 1493 s, the two listed misses open): SIGNOFF OPEN
+  on `signoff/emilc.toml`, SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`. The
+  README's table of results and section 8 are this run's. The commits after it add the
+  DAC-driver fault as a `[[fault]]` (on patched copies it turned row code_kick at every corner:
+  0.0966 / 0.1792 / 0.0473 UI), two fixes of the run-folder scripts and documents.
 - **[CI 590ff5f]**: `bash .ci/run` on a clean clone of 590ff5f with an empty HOME, 2026-12-22,
   with about two cores of other work beside it: 6137 s, the spec check 4323 s with 56 of 56 items
   passed, the fault runs 1803 s, SIGNOFF OPEN.
@@ -357,7 +362,7 @@ has been simulated on transistors; the whole transistor loop starts from preset 
 
 One row per locked row of `signoff/emilc.limits.toml`, `signoff/emilc_ring.limits.toml` and
 `signoff/emilc_injector.limits.toml`, per row of the project's own in `signoff/emilc.toml`, and the
-goal that relates two of them, all from [CI final]: the README's table, made by
+goal that relates two of them, all from [CI 2362894]: the README's table, made by
 `scripts/results_table.py` from that run's report.json and spec/values.csv (its line above the
 table names the run; its View column says how each row's view is decided). Rows of the project's
 own are bounds that the project set itself; the others are the specification's (the customer
@@ -365,6 +370,84 @@ request, "Binding rows" and "Stretch rows", and the rows for lock, model agreeme
 slack that go with it). "-" marks a corner at which the row is not judged.
 
 <!-- results table: scripts/results_table.py -->
+
+Sign-off run of 2362894 (`signoff run`, report.json of 2026-12-22 06:54 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
+
+| Row (figure) | Limit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|
+| **emilc** | | | | | | |
+| `range_low` (tune.fmin_ghz) | at most 2.4 GHz | 1.9579 | 1.6193 | 2.3595 | extracted injector and ring, schematic otherwise | met |
+| `range_high` (tune.fmax_ghz) | at least 3.2 GHz | 4.2284 | 3.6917 | 4.8253 | extracted injector and ring, schematic otherwise | met |
+| `band_overlap` (tune.overlap_pct_of_fine) | at least 50 % | 59.3608 | 59.0664 | 65.5341 | extracted injector and ring, schematic otherwise | met |
+| `lock_range` (lockrange.range_pct) | at least 1 % | - | 1.5 | - | extracted injector and ring, schematic otherwise | met |
+| `replica_match` (match.residual_pct) | at most 0.5 %, 10 mismatch samples | 0.266 (greatest of 10 samples) | 0.1726 (greatest of 10 samples) | 0.2369 (greatest of 10 samples) | extracted injector and ring, schematic otherwise | met |
+| `ramp_lock` (model.ramp_lost_lock) | at most 0 | 0.0 | 0.0 | 0.0 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `ramp_phase` (model.ramp_peak_phase_ui) | at most 0.1 UI | 0.0366568 | 0.0430181 | 0.038155 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `cold_start` (model.coldstart_us) | at most 100 us | 87.0187 | 87.0187 | 87.0187 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `jitter` (jitter.rms_ps) | at most 5 ps | 1.6648 | 2.1068 | 1.4093 | extracted injector and ring, schematic otherwise | met |
+| `duty_low` (spine.duty_min_pct) | at least 47 %, 10 mismatch samples | 49.2599 (least of 10 samples) | 49.1929 (least of 10 samples) | 49.039 (least of 10 samples) | schematic | met |
+| `duty_high` (spine.duty_max_pct) | at most 53 %, 10 mismatch samples | 50.8822 (greatest of 10 samples) | 51.1821 (greatest of 10 samples) | 50.3707 (greatest of 10 samples) | schematic | met |
+| `power` (loop.power_mw) | at most 90 mW | 54.769 | - | - | extracted injector and ring, schematic otherwise | met |
+| `ref_spur` (loop.ref_spur_dbc) | at most -35 dBc (stretch: gates nothing) | -48.89 | -64.23 | -51.83 | extracted injector and ring, schematic otherwise | stretch: met on the schematic |
+| `tap_skew` (spine.skew_ps) | at most 15 ps (stretch: gates nothing) | 0.0 | 0.0 | 0.0 | schematic | stretch: met on the schematic |
+| `lock_typical` (loop.locked) | at least 1 | 1.0 | - | - | extracted injector and ring, schematic otherwise | met |
+| `lock_corners` (loop.locked) | at least 1 | 1.0 | 1.0 | 1.0 | extracted injector and ring, schematic otherwise | met |
+| `model_agreement` (loop.model_error_pct) | at most 20 % | 0.73 | 1.09 | 1.47 | model against extracted injector and ring, schematic otherwise | met |
+| `logic_bench` (logic.failures) | at most 0 | one run: 0.0 | - | - | model (RTL around the C++ loop model) | met |
+| `logic_calfail` (logic.calfail_raised) | at least 1 | one run: 1.0 | - | - | model (RTL around the C++ loop model) | met |
+| `logic_reset` (logic.reset_unknown_outputs) | at most 0 | one run: 0.0 | - | - | model (RTL around the C++ loop model) | met |
+| `flow_setup_slow` (flow.setup_slack_slow_ns) | at least 0 ns | one run: 0.3934 | - | - | routed layout | met |
+| `flow_hold_slow` (flow.hold_slack_slow_ns) | at least 0 ns | one run: 0.1615 | - | - | routed layout | met |
+| `flow_setup_fast` (flow.setup_slack_fast_ns) | at least 0 ns | one run: 0.7024 | - | - | routed layout | met |
+| `flow_hold_fast` (flow.hold_slack_fast_ns) | at least 0 ns | one run: 0.0414 | - | - | routed layout | met |
+| `flow_route` (flow.route_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_antenna` (flow.antenna_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_derate` (flow.derate_pct) | at least 5 % | one run: 5.0 | - | - | routed layout | met |
+| `hbt_vce` (loop.vce_max_v) | at most 1.45 V | 1.279 | 1.1924 | 1.3328 | extracted injector and ring, schematic otherwise | met |
+| `hbt_ic` (loop.ic_max_ma_per_nx) | at most 3 mA | 1.3745 | 1.3864 | 1.5008 | extracted injector and ring, schematic otherwise | met |
+| `model_freq` (loop.model_freq_error_pct) | at most 20 % | 7.51 | 2.64 | 2.34 | extracted injector and ring, schematic otherwise | met |
+| `code_kick` (model.code_kick_ui) | at most 0.02 UI | 0.00753 | 0.0 | 0.01416 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `drift_lost_lock` (model.drift_lost_lock) | at most 0 | 0.0 | 0.0 | 0.0 | model (parameters measured on extracted injector and ring, schematic otherwise) | met |
+| `drift_peak_phase_ui` (model.drift_peak_phase_ui) | at most 0.1 UI (stretch: gates nothing) | 0.170356 | 0.164317 | 0.104479 | model (parameters measured on extracted injector and ring, schematic otherwise) | stretch: missed on the schematic |
+| `band_step` (tune.band_step_min_pct) | at least 5 % | 6.0098 | 5.2658 | 5.7343 | extracted injector and ring, schematic otherwise | met |
+| `fine_lsb` (tune.lsb_max_pct) | at most 0.3 % | 0.2482 | 0.2754 | 0.2396 | extracted injector and ring, schematic otherwise | met |
+| `dac_match` (dacmm.carry_step_m3s_pct) | at most 0.3 % | 0.2967 | - | - | extracted injector and ring, schematic otherwise | met |
+| `dac_monotonic` (dacmm.nonmonotonic_samples) | at most 0 | 0.0 | - | - | extracted injector and ring, schematic otherwise | met |
+| `flow_sync_setup_slow` (flow.setup_slack_sync_slow_ns) | at least 0 ns | one run: 0.3934 | - | - | routed layout | met |
+| `flow_gray_setup_slow` (flow.setup_slack_gray_slow_ns) | at least 0 ns | one run: 5.1048 | - | - | routed layout | met |
+| `flow_logic_setup_slow` (flow.setup_slack_logic_slow_ns) | at least 0 ns | one run: 1.3459 | - | - | routed layout | met |
+| `flow_logic_hold_slow` (flow.hold_slack_logic_slow_ns) | at least 0 ns | one run: 0.2402 | - | - | routed layout | met |
+| `flow_sync_hold_slow` (flow.hold_slack_sync_slow_ns) | at least 0 ns | one run: 0.1615 | - | - | routed layout | met |
+| `flow_reset_recovery_slow` (flow.recovery_slack_slow_ns) | at least 0 ns | one run: 4.2492 | - | - | routed layout | met |
+| `flow_reset_removal_slow` (flow.removal_slack_slow_ns) | at least 0 ns | one run: 0.4843 | - | - | routed layout | met |
+| `flow_sync_setup_fast` (flow.setup_slack_sync_fast_ns) | at least 0 ns | one run: 0.7024 | - | - | routed layout | met |
+| `flow_gray_setup_fast` (flow.setup_slack_gray_fast_ns) | at least 0 ns | one run: 5.4409 | - | - | routed layout | met |
+| `flow_logic_setup_fast` (flow.setup_slack_logic_fast_ns) | at least 0 ns | one run: 4.9502 | - | - | routed layout | met |
+| `flow_logic_hold_fast` (flow.hold_slack_logic_fast_ns) | at least 0 ns | one run: 0.056 | - | - | routed layout | met |
+| `flow_sync_hold_fast` (flow.hold_slack_sync_fast_ns) | at least 0 ns | one run: 0.0414 | - | - | routed layout | met |
+| `flow_reset_recovery_fast` (flow.recovery_slack_fast_ns) | at least 0 ns | one run: 5.3741 | - | - | routed layout | met |
+| `flow_reset_removal_fast` (flow.removal_slack_fast_ns) | at least 0 ns | one run: 0.1599 | - | - | routed layout | met |
+| `flow_unconstrained` (flow.unconstrained_endpoints) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_timing_checks` (flow.timing_check_warnings) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_slew` (flow.slew_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_cap` (flow.cap_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_fanout` (flow.fanout_violations) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_reset_flops` (flow.non_reset_flops) | at most 0 | one run: 0.0 | - | - | routed layout | met |
+| `flow_derate_data` (flow.derate_data_pct) | at least 5 % | one run: 5.0 | - | - | routed layout | met |
+| `flow_derate_clock` (flow.derate_clock_pct) | at least 5 % | one run: 5.0 | - | - | routed layout | met |
+| `flow_ring_period` (flow.ring_period_ns) | at most 10 ns | one run: 6.3 | - | - | routed layout | met |
+| `ring_fmax_greatest` (tune.fmax_ghz) | at most 4.837 GHz (stretch: gates nothing) | 4.2284 | 3.6917 | 4.8253 | extracted injector and ring, schematic otherwise | stretch: met on the schematic |
+| `tap_spur` (loop.ref_spur_dbc) | at most -40 dBc | -48.89 | -64.23 | -51.83 | extracted injector and ring, schematic otherwise | met |
+| goal `ring_clock_period_margin_ns` | at least 0 | 0.0159162 (over the corners) |  |  | formula of rows: 32 / (1.05 * spec.ring_fmax_greatest) - spec.flow_ring_period | met |
+| **emilc_ring** | | | | | | |
+| `ring_reach_extracted` (ringx.fmax_ghz) | at least 3.2 GHz | 4.2406 | 3.6834 | 4.8833 | extracted ring, schematic otherwise | met |
+| DRC of `ring` | no violation | no violation |  |  | layout | met |
+| LVS of `ring` | matches the schematic | 342 devices and 17 ports match |  |  | layout | met |
+| **injector** | | | | | | |
+| `inj_charge_extracted` (injx.charge_fc) | at least 100 fC | 181.0903 | 164.9801 | 166.2255 | extracted injector, schematic otherwise | met |
+| DRC of `injector` | no violation | no violation |  |  | layout | met |
+| LVS of `injector` | matches the schematic | 16 devices and 7 ports match |  |  | layout | met |
+
 
 Notes on the rows:
 
@@ -414,9 +497,10 @@ Notes on the rows:
 
 Figures that no row judges, each with its source and run.
 
-**The loop at N = 16** (extracted, benches loop and model). [CI final]'s figures:
-<!-- [CI final]: the loop bench's preset codes and their frequency, the model bench's kappa and
-the curve's predicted lock range at tt / slow / fast -->. The ring before the cascodes, [CI 3e4ef7a]:
+**The loop at N = 16** (extracted, benches loop and model). [CI 2362894]'s figures: preset codes band 4 fine 66
+(3.1969 GHz), band 7 fine 57 (3.1988 GHz), band 2 fine 56 (3.2021 GHz) at tt / slow / fast, the loop
+bench's search on the free ring; the model bench's kappa 1.2089 / 0.7387 / 1.2090 and the lock range
+that its curve predicts, above / below, 1.64 / 2.83 %, 1.97 / 2.78 %, 1.49 / 2.70 % (extracted). The ring before the cascodes, [CI 3e4ef7a]:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -461,7 +545,7 @@ the bandgap):
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| analog power, both supplies (the row power, judged at tt: at most 90 mW) | <!-- [CI final] tt --> | <!-- slow --> | <!-- fast --> | extracted, [CI final], bench loop |
+| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 54.77 mW | 44.71 mW | 65.98 mW | extracted, [CI 2362894], bench loop |
 | the same, the ring before the cascodes | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI 3e4ef7a], bench loop |
 | the same, the cascoded ring | 54.77 mW | | 65.98 mW | extracted: tt [CI a1a2420]; fast `signoff sim signoff/emilc.toml loop --corner fast` on d16c154, 2026-12-21 |
 
@@ -510,11 +594,8 @@ estimate that a drawn fabric replaces.
 
 ## 12 Plots
 
-None of these pictures is yet of [CI final]: each caption names its own run. `tune_tt.png` and
-`lock_tt.png` show the ring of [CI f4af145] (before the local-domain DAC and the cascodes; band 0
-from 1.73 GHz, where the cascoded ring's band 0 starts at 1.96 GHz at tt, [CI a1a2420]), and
-`docs/img/spur_pattern_tt.png` the spur split at tt on the uncascoded ring (the loop bench at tt
-on 1c75210, extracted).
+`tune_tt.png`, `lock_tt.png` and `spur_pattern_tt.png` are of [CI 2362894] (extracted ring and
+injector); the other captions name their own runs.
 
 - [docs/img/tune_tt.png](img/tune_tt.png): the main ring's free-running frequency against the
   fine code in each of the eight bands at tt, with 2.4 to 3.2 GHz shaded: the sampled codes of
@@ -603,19 +684,19 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   file sampled each band at four fine codes, and its straight line ran 0.14 to 0.20 % above the
   ring between them; with the code's measured frequency the comparisons give 19.51 % and 0.81 %.
   The bench now adds that code; `make loops` has not run again since (section 5).
-- **The fine-code kick** (code_kick): the fine DAC switches in a local 1.2 V domain inside the
-  ring (lv CMOS line drivers on a follower rail, no level shifter; `analog/ring.sp`). On the ring
-  as first drawn the kick bench gave 0.0479 / 0.0862 / 0.0294 UI at tt / slow / fast (extracted,
-  CI rehearsal of 50d886f): the lines coupled to one another, a step's charge pulled the rail
-  down, and the drawn lines crossed slowly. With the lines shielded, every bit's drivers sized to
-  its drawn line and 108 pF on vdl the kick bench gives 0.0004 / 0.0011 / 0.0012 UI (`make kick`
-  on b9f7ec5, 2026-12-21, extracted ring and injector; bound 0.02 UI), the ring of [CI 946e6a0];
-  the bench stays out of the sign-off's run for the CI's time
-  ([docs/failures/ring-fine-line-coupling.md](failures/ring-fine-line-coupling.md)).
-- **The model's tracking errors** (model-tracking-errors): the kick table, the code table's carry
-  steps and the lock point's drift are built into the model and its bench (`make
-  model-carries`), but not in the sign-off's run; the ramp rows are judged without them
-  ([docs/failures/model-free-kick-transient.md](failures/model-free-kick-transient.md)).
+- **The fine-code kick and the model's tracking errors**: met and in the sign-off's run since
+  [CI 2362894]. The model bench steps, on the injected ring, one carry of each size that its ramp
+  crosses and 63 -> 64 -> 65 -> 64 -> 63 in each band in use, each code held until settled; row
+  code_kick (the largest excursion beyond the settled shift) gave 0.0075 / 0 / 0.0142 UI at tt /
+  slow / fast (at most 0.02; extracted), and the same runs give the model's kick table (the first
+  phase after the step less the ideal step's part) and the carries' frequencies, with the lock
+  point's drift at 0 and 105 C from the curve deck; the ramp rows are judged with them. Before the
+  cascodes the kick bench of then gave 0.0479 / 0.0862 / 0.0294 UI on the ring as first drawn and
+  0.0004 / 0.0011 / 0.0012 UI after the lines were shielded (`make kick` on b9f7ec5, 2026-12-21,
+  extracted; [docs/failures/ring-fine-line-coupling.md](failures/ring-fine-line-coupling.md)).
+  The free ring's reading, which the bench also prints for comparison, misses a slow tail of the
+  7-bit step that the model does not carry
+  ([docs/failures/model-kick-slow-tail.md](failures/model-kick-slow-tail.md)).
 - **The lock range's margin** (lock-range-margin): the lock range at slow is 1.5 % on the drawn
   blocks with the cascoded ring (extracted, [CI a1a2420]; 1.2 % before the cascodes, [CI
   3e4ef7a]), which meets the row's 1.0 %, but not the project's aim of 2.0 %; the schematic gave 1.5 % above
@@ -632,7 +713,7 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
 - **CI time** (ci-time): the customer request aims the CI at 30 minutes, the project at 95
   alone on the 8-core machine and never over 105; [CI 590ff5f] took 102 minutes with about two
-  cores of other work beside it; [CI final] took <!-- WALL --> minutes
+  cores of other work beside it; [CI 2362894] took 84.8 minutes without the DAC-driver fault (some 95 with it, an estimate)
   ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a property of the checks, not
   of the IP.
 - **A planted band-decoder slip that one row no longer sees** (fault ring_band6_decoder): with
