@@ -277,10 +277,14 @@ class InjectedRing:
         self.body = (INJECTED_RING_CIRCUIT + code_sources(band, fine) + "\n"
                      + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", T_REF, EDGE)
                      + "\nrref refs ref 50\n")
+        self._open(title, priority)
+
+    def _open(self, title, priority):
+        """The session on self.body (KLU; run_folder the folder until a sparse rerun moves it)."""
         self.title, self.priority = title, priority or BLOCK_PRIORITY
         self.run_folder = self.folder
         self.solver_note = None
-        self.spice = NgspiceSession(self.folder, with_klu(corner.deck(title, self.body)), priority=self.priority)
+        self.spice = NgspiceSession(self.folder, with_klu(self.corner.deck(title, self.body)), priority=self.priority)
         self.started, self.at = False, -1
 
     def __enter__(self):
@@ -1033,11 +1037,7 @@ class CarryRing(InjectedRing):
         self.body = (INJECTED_RING_CIRCUIT + "\n".join(lines) + "\n"
                      + clock_pwl("vrefs", "refs", "0", self.edges, f"{corner.vdd:g}", self.t_ref, EDGE)
                      + "\nrref refs ref 50\n")
-        self.title, self.priority = title, priority or BLOCK_PRIORITY
-        self.run_folder = self.folder
-        self.solver_note = None
-        self.spice = NgspiceSession(self.folder, with_klu(corner.deck(title, self.body)), priority=self.priority)
-        self.started, self.at = False, -1
+        self._open(title, priority)
 
     def step_code(self, new):
         """The fine code to `new` CARRY_STEP_AFTER after the paused edge (the bits that change, by
