@@ -107,3 +107,17 @@ the rehearsal of 50d886f):
 Together about 1100 CPU minutes against the 8 x 95 = 760 slot minutes that 95 minutes give, the
 fault runs starting only after the spec check: out of reach on this machine while benches share
 no results. They stay `make kick` and `make model-carries`, on `signoff/pending`.
+
+**2026-12-22: 84.8 minutes with the kick in the sign-off.** The CI run of 590ff5f took 102
+minutes (6137 s: spec check 4323 s, fault runs 1803 s) without the code kick, the model's tracking
+errors or the DAC-driver fault. Four causes were removed, none of them an eased figure: slots stood
+idle (the flow held one slot while it waited for its second, chain reservation kept slot indices,
+dacmm's runs came last: `pool-idle-slots.md`); a failed side run of a fault's bench was read only
+after its chain had ended; the model and loop benches each ran the frequency steps and full code
+tables that only one of them reads, and the jitter bench ran curve steps that no row read
+(`jitter-kappa-window-edge.md`). The kick bench and item 6 became one set of injected carry runs in
+the model bench. The CI rehearsal of 2362894 (a clean clone, empty HOME, 2026-12-22) took 84.8
+minutes (5090 s: spec check 3580 s with 356.7 ngspice CPU minutes, fault runs 1493 s with 141.3,
+chain-bound on the band-switch fault's model bench, 24.8 minutes), with every check in but the
+DAC-driver fault, which was added after it (some 118 ngspice CPU minutes more in the fault phase:
+about 95 minutes in all, an estimate; `scripts/ci_cost.py` prints the table of a run).
