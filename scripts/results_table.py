@@ -66,6 +66,9 @@ MODEL_BENCHES = ("model", "logic")
 LAYOUT_BENCHES = {"flow": "routed layout"}
 # figures that compare the model with the transistors
 MODEL_AGAINST = ("model.model_freq_error_pct", "loop.model_error_pct")
+# figures of the model bench that come from its transistor runs, not from the model: the code kick
+# is read on the injected ring's carry runs (benches/model.py item 6)
+MODEL_BENCH_TRANSISTORS = ("model.code_kick_ui",)
 STATUS = {"pass": "met", "fail": "missed", "error": "not measured"}
 WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
 
@@ -215,6 +218,8 @@ def row_view(folder, row, corners):
     blocks = bench_views(folder, bench, corners)
     if row["figure"] in MODEL_AGAINST:
         return f"model against {blocks}"
+    if row["figure"] in MODEL_BENCH_TRANSISTORS:
+        return blocks
     if bench in MODEL_BENCHES:
         return f"model (parameters measured on {blocks})"
     return blocks

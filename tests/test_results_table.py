@@ -150,3 +150,13 @@ def test_sample_folders_give_the_view_where_no_plain_run_is(case):
 def test_missing_configuration_fails(case):
     (case / "signoff" / "small.limits.toml").unlink()
     fails(case, "small.limits.toml")
+
+
+def test_model_bench_transistor_figure_has_the_blocks_view(case):
+    # the code kick is read on the model bench's injected transistor runs: its view is the blocks',
+    # where the bench's model figures are "model (parameters measured on ...)"
+    folder = case / "runs" / "small"
+    kick = rt.row_view(folder, {"figure": "model.code_kick_ui"}, ["tt"])
+    ramp = rt.row_view(folder, {"figure": "model.ramp_peak_phase_ui"}, ["tt"])
+    assert ramp == f"model (parameters measured on {kick})"
+    assert not kick.startswith("model")
