@@ -770,12 +770,21 @@ def stop_ngspice():
 
 
 def _say_failed(name, error):
-    """What bench_main prints for a bench that ends without its figures."""
-    for note in solver_notes():
-        print(f"* {name}: {note}", file=sys.stderr)
+    """What bench_main prints for a bench that ends without its figures. The text goes to stderr in
+    one write under the progress lines' lock: print() writes a line and its newline apart, and a
+    run's progress line from another thread once landed between them (the CI run of 7fc73fe, the
+    fail-fast test: "failfast: side run failed* ngspice run ended: ..."), so the error's line was
+    not whole."""
+    text = "".join(f"* {name}: {note}\n" for note in solver_notes())
     if not isinstance(error, (BenchError, meas.MeasureError)):
-        traceback.print_exception(type(error), error, error.__traceback__, file=sys.stderr)
-    print(f"{name}: {error}", file=sys.stderr)
+        text += "".join(traceback.format_exception(type(error), error, error.__traceback__))
+    text += f"{name}: {error}\n"
+    with _progress_guard:
+        try:
+            sys.stderr.write(text)
+            sys.stderr.flush()
+        except (OSError, ValueError):
+            pass
     progress(f"bench {name} ended without its figures after {time.monotonic() - _state['began']:.0f} s "
              "(the line above says why)")
 

@@ -81,3 +81,35 @@ def test_outside_a_bench_a_jobs_error_comes_at_its_result():
     assert other.result() == 7
     with pytest.raises(benchlib.BenchError, match="side run failed"):
         benchlib.run_many([1, 2], lambda item: fail() if item == 2 else item)
+
+
+
+CHATTER = """
+import sys, threading, time
+sys.path.insert(0, sys.argv[1])
+import benchlib
+stop = threading.Event()
+def chatter():
+    while not stop.is_set():
+        benchlib.progress("ngspice run ended: long, exit -9, CPU 0.0 s, 0 s in its slot")
+threads = [threading.Thread(target=chatter) for _ in range(3)]
+for thread in threads:
+    thread.start()
+benchlib._state["began"] = time.monotonic()
+for _ in range(2000):
+    benchlib._say_failed("failfast", benchlib.BenchError("side run failed"))
+stop.set()
+for thread in threads:
+    thread.join()
+"""
+
+
+def test_the_error_line_stays_whole_while_other_threads_write_progress_lines():
+    """_say_failed's text is one write to stderr (a pipe, as under signoff): a progress line of
+    another thread never lands inside it."""
+    done = subprocess.run([sys.executable, "-c", CHATTER, str(HERE.parent / "benches")], capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stderr[-2000:]
+    lines = done.stderr.splitlines()
+    assert lines.count("failfast: side run failed") == 2000
+    assert all(line.startswith("* ") or line == "failfast: side run failed" for line in lines)
