@@ -23,14 +23,14 @@ the drift. Pins, modes, registers, start-up and power by block: the datasheet (`
 
 <!-- results table: scripts/results_table.py -->
 
-The CI rehearsal of 2362894 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-22, on this
-8-core machine: 84.8 minutes, its first 40 and its last 10 minutes beside development runs of the model bench;
-SIGNOFF OPEN on `signoff/emilc.toml`, 58 of 58 spec items passed, the two listed fault misses
-open; SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`). The commits after it add
-the DAC-driver fault (below), two fixes of the run-folder scripts and documents; they were not
-run through a whole CI.
+The CI rehearsal of dba02b6 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-22, on this
+8-core machine with no other simulation beside it: 79.2 minutes, every check of the sign-off in,
+the DAC-driver fault too; SIGNOFF OPEN on `signoff/emilc.toml`, 58 of 58 spec items passed, faults
+3 of 5 caught and the two listed misses open; SIGNOFF PASS on `signoff/ring.toml` and
+`signoff/injector.toml`, whose layout fault LVS caught; the own tests 916 passed, rtl-test 530
+checks, 0 failed). The commits after it change documents alone.
 
-Sign-off run of 2362894 (`signoff run`, report.json of 2026-12-22 06:54 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
+Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
 
 | Row (figure) | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -112,14 +112,13 @@ that rehearsal: the logic fault (a read-data register left out of reset) gave 8 
 bits (row logic_reset); the band-decoder slip (band 6 runs as band 7) turned band_step (least step
 0.0027 / 0.0005 / 0.0022 % at tt / slow / fast) but not band_overlap (58.84 / 59.07 / 58.06 %,
 a listed miss); the band switches drawn at l = 1 um gave no figure at tt and fast (the lock point
-at 0 C, resp. 105 C, still alternating by 0.004 to 0.006 UI a period after its 12 edges, so the
-model bench ended without figures: a crash is no catch) and no lost lock at slow, a listed miss;
-the layout fault of the injector (a Via1 row left out) was caught by LVS. The DAC-driver slip (bit
-6's line drivers at one unit in place of eight, schematic and layout script alike) is a `[[fault]]`
-on row code_kick since that rehearsal: on patched copies the model bench gave code_kick_ui 0.0966 /
-0.1792 / 0.0473 UI at tt / slow / fast against 0.0075 / 0 / 0.0142 without it (`signoff sim
-signoff/emilc.toml model` on patched copies of 2362894, 2026-12-22, extracted ring and injector;
-ramp_phase does not move: no corner's ramp crosses 63/64), not yet through a whole CI.
+at 0 C, resp. 105 C, still moving by 0.0033 to 0.0062 UI a period after its 12 edges, against
+the 0.004 UI of a settled lock, so the model bench ended without figures: a crash is no catch)
+and no lost lock at slow, a listed miss; the DAC-driver slip (bit 6's line drivers at one unit in
+place of eight, schematic and layout script alike) turned code_kick at every corner (code_kick_ui
+0.0966 / 0.1792 / 0.0473 UI at tt / slow / fast against 0.0075 / 0 / 0.0142 without it; ramp_phase
+does not move: no corner's ramp crosses 63/64); the layout fault of the injector (a Via1 row left
+out) was caught by LVS.
 
 
 The table above is made by `python3 scripts/results_table.py` from one sign-off run's folders
@@ -145,7 +144,7 @@ exists, and the top level is not drawn.
 
 Pictures (`docs/img/`): `tune_tt.png` (the tuning curves at tt, sampled codes), `lock_tt.png` (the
 whole transistor loop at tt) and `spur_pattern_tt.png` (the spur split at tt) are of the CI
-rehearsal of 2362894 (extracted ring and injector; made from its run folders by
+rehearsal of dba02b6 (extracted ring and injector; made from its run folders by
 `benches/plot_tune.py`, `benches/plot_loop.py` and `scripts/plot_spur_pattern.py`);
 `realign_tt.png` (a phase-transfer curve) and `phase_noise_tt.png` are of earlier runs, each named
 in the datasheet's caption; `ring_layout.png` and `injector_layout.png` come from `make layout`, of
@@ -297,30 +296,32 @@ ci-time; `docs/failures/ci-time-aim.md`).
 
 <!-- CI time: the run named above the results table -->
 
-The CI rehearsal of 2362894 (2026-12-22; above), without the DAC-driver fault, which it did not yet
-hold: each of the faults' model benches costs some 28 / 54 / 35 ngspice CPU minutes at tt / slow / fast,
-so that fault adds some 118 CPU minutes to a fault phase that ran 141 in 24.9 minutes of the 8 slots
-(an estimate: some 10 minutes more, about 95 minutes in all).
+The CI rehearsal of dba02b6 (2026-12-22; above), with no other simulation beside it: 79.2 minutes
+(4752 s: the spec check 2601 s, the fault runs 2135 s), with every check in. The fault phase ends
+on its longest chain, the DAC-driver fault's model bench at slow (35.5 minutes from its patch).
+The rehearsal of 2362894 (84.8 minutes, without the DAC-driver fault) shared its first 40 and
+last 10 minutes with development runs, the likely cause of its spec check's 3580 s against
+2601 s here on the same benches.
 
 | bench | runs | ngspice CPU minutes | its longest chain (minutes) |
 |---|---|---|---|
-| loop | 45 | 118.8 | 35.4 (slow) |
-| model | 83 | 114.4 | 53.9 (fast) |
-| match | 31 | 39.9 | 59.3 (fast_sample_9) |
-| jitter | 18 | 17.9 | 34.6 (slow) |
-| spine | 68 | 23.4 | 57.5 (fast_sample_7) |
-| lockrange | 11 | 17.4 | 41.6 (slow) |
-| tune | 24 | 15.6 | 57.1 (slow) |
-| dacmm | 4 | 2.9 | 26.7 (tt) |
-| flow (OpenROAD on two pool slots; its CPU) | 1 flow run | 26.4 | 17.9 (tt) |
-| logic (Verilator, Icarus; no ngspice) | no ngspice | 0.8 | 1.6 (tt) |
-| ringx, injx (the drawn blocks' configurations) | 9 | 6.6 | 21.6 (injx slow) |
-| the spec check in all (wall) | 293 | 356.7 | 59.7 (emilc) |
-| the fault phase (wall; its longest fault run) | 121 | 141.3 | 24.9 (emilc); longest fault run 24.8 (emilc ring_band_switch_length) |
-| the whole run (wall) | 414 | 498.1 | 84.8 (bash .ci/run, its own line) |
+| loop | 45 | 91.5 | 27.6 (slow) |
+| model | 83 | 94.9 | 36.0 (slow) |
+| match | 31 | 38.1 | 43.1 (fast_sample_9) |
+| jitter | 18 | 14.8 | 18.7 (fast) |
+| spine | 68 | 22.5 | 41.3 (fast_sample_7) |
+| lockrange | 11 | 14.5 | 27.1 (slow) |
+| tune | 24 | 14.9 | 41.0 (tt) |
+| dacmm | 4 | 2.1 | 14.9 (tt) |
+| flow (OpenROAD on two pool slots; its CPU) | 1 flow run | 20.3 | 12.8 (tt) |
+| logic (Verilator, Icarus; no ngspice) | no ngspice | 0.6 | 1.2 (tt) |
+| ringx, injx (the drawn blocks' configurations) | 9 | 5.4 | 9.8 (injx tt) |
+| the spec check in all (wall) | 293 | 298.8 | 43.3 (emilc) |
+| the fault phase (wall; its longest fault run) | 205 | 237.1 | 35.6 (emilc); longest fault run 35.5 (emilc ring_dac_bit6_driver) |
+| the whole run (wall) | 498 | 535.9 | 79.2 (bash .ci/run, its own line) |
 
 - runs: ngspice runs and sessions ended (benchlib's progress lines in each run folder's command.log), CPU their CPU summed; a chain: one bench at one corner point, from signoff's command.log.cmd (its start) to its command.log's last line; the spec check: the runs of every folder's spec check, its wall the longest folder's (report.json); a fault run: from its patch to its run's end (the project's copy before the patch is not recorded)
-- the spec check's and the whole run's CPU are ngspice's alone; the flow's and the logic's own CPU (27.2 minutes in all) stand in their rows
+- the spec check's and the whole run's CPU are ngspice's alone; the flow's and the logic's own CPU (20.9 minutes in all) stand in their rows
 - build/signoff/emilc/faults/ring_band_switch_length/run/spec/model/fast/command.log: 1 ngspice runs started and did not end (their CPU is not counted)
 - build/signoff/emilc/faults/ring_band_switch_length/run/spec/model/tt/command.log: 2 ngspice runs started and did not end (their CPU is not counted)
 
@@ -436,3 +437,8 @@ otherwise); the bench totals of the CI run are in the table above.
   pool taking several slots at once and counting free slots, and benches ending at their first
   failed run. The CI rehearsal: 84.8 minutes (99 to 115 before), SIGNOFF OPEN. The DAC-driver slip
   then became a `[[fault]]` on row code_kick.
+- **dba02b6** (2026-12-22): a failed bench's error text written whole, in one write under the
+  progress lines' lock (a run's progress line from another thread had cut it, and the landing
+  CI of 7fc73fe failed its fail-fast test on that: `docs/failures/bench-error-line-split.md`).
+  The CI rehearsal: 79.2 minutes with every check in, the DAC-driver fault caught at every
+  corner, SIGNOFF OPEN.

@@ -1,4 +1,4 @@
-# CI: the 45-minute aim is not reached on this 8-core machine (the 80-minute aim is, since 2026-12-20)
+# CI: the specification's 30-minute aim is not reached on this 8-core machine (the project's 95 minutes is, since 2026-12-22)
 
 **What failed.** The whole `.ci/run` is to take at most 45 minutes on 8 cores with every bench of
 the configuration and its faults. The CI rehearsal of c98431d took 115 minutes, the landing CI of
@@ -121,3 +121,13 @@ minutes (5090 s: spec check 3580 s with 356.7 ngspice CPU minutes, fault runs 14
 chain-bound on the band-switch fault's model bench, 24.8 minutes), with every check in but the
 DAC-driver fault, which was added after it (some 118 ngspice CPU minutes more in the fault phase:
 about 95 minutes in all, an estimate; `scripts/ci_cost.py` prints the table of a run).
+
+**2026-12-22: 79.2 minutes with every check in.** The CI rehearsal of dba02b6 (a clean clone,
+empty HOME, no other simulation beside it) took 4752 s: the spec check 2601 s (298.8 ngspice CPU
+minutes, 58 of 58 items passed), the fault runs 2135 s (237.1 CPU minutes, the DAC-driver fault
+caught at every corner). The fault phase ends on the DAC-driver fault's model bench at slow, 35.5
+minutes from its patch; the spec check on the same benches took 3580 s in the rehearsal of
+2362894, whose first 40 and last 10 minutes shared the machine with development runs. What stands
+between this and 30 minutes: the spec check's some 320 CPU minutes of ngspice and flow are 40
+minutes of the 8 slots at the least, the fault runs start only after it, and their longest chain is
+one model bench at slow (`scripts/ci_cost.py` prints the table of a run; the README's CI time).
