@@ -10,11 +10,13 @@ main ring's codes, so that the main ring stays inside its lock range while the d
 cools. A SystemVerilog controller calibrates both rings, turns injection on, judges lock and
 loss of lock, and tracks the drift.
 
-**State of this IP.** The IP is not signed off. The figures of section 8 are those of one CI
-run, [CI 2362894] (section 1), made into a table by `scripts/results_table.py` as in the README;
-every item that run did not meet is on `signoff/pending` and in section 14 (only SIGNOFF PASS is
-a sign-off). Every transistor figure on this page comes from ngspice simulations, of schematics
-or of extracted layouts as each figure says. No silicon exists, and the top level is not drawn.
+**State of this IP.** The IP is not signed off. Every figure on this page that the CI makes is
+that of one CI run, [CI dba02b6] (section 1); section 8 is its table, made by
+`scripts/results_table.py` from that run's folders; every item that it did not meet is on
+`signoff/pending` and in section 14, and the stretch row that it missed (which gates nothing) in
+section 14 (only SIGNOFF PASS is a sign-off). Figures that the CI does not make name their own
+runs. Every transistor figure on this page comes from ngspice simulations, of schematics or of
+extracted layouts as each figure says. No silicon exists, and the top level is not drawn.
 
 Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 [2 Pins and supplies](#2-pins-and-supplies) · [3 Operating conditions](#3-operating-conditions)
@@ -69,70 +71,25 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 
 **Runs.** The tables name their runs by these tags:
 
-- **[CI 2362894]**: the CI rehearsal of 2362894: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, 2026-12-22, on the project's 8-core machine (its first 40 and its last 10
-  minutes beside development runs of the model bench), 84.8 minutes (5090 s: the spec check
-  3580 s, 58 of 58 items passed; the fault runs 1493 s, the two listed misses open): SIGNOFF OPEN
-  on `signoff/emilc.toml`, SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`. The
-  README's table of results and section 8 are this run's. The commits after it add the
-  DAC-driver fault as a `[[fault]]` (on patched copies it turned row code_kick at every corner:
-  0.0966 / 0.1792 / 0.0473 UI), two fixes of the run-folder scripts and documents.
-- **[CI 590ff5f]**: `bash .ci/run` on a clean clone of 590ff5f with an empty HOME, 2026-12-22,
-  with about two cores of other work beside it: 6137 s, the spec check 4323 s with 56 of 56 items
-  passed, the fault runs 1803 s, SIGNOFF OPEN.
-- **[flow e4efde3]**: `signoff sim signoff/emilc.toml flow --out build/dev/flow` on e4efde3,
-  2026-12-22 (the stock OpenROAD flow on ihp-sg13g2, then OpenSTA on the routed layout with the
-  flow's OpenRCX extraction, one session per corner with that corner's Liberty alone and the 5 %
-  early and late derate), with ckm and ckr timed at 6.3 ns (read back: ckm 6.3, ckr 6.3, clk 10
-  ns). Worst setup slack 0.3934 / 0.7024 ns and hold 0.1615 / 0.0414 ns at slow / fast, the
-  synchroniser pairs the worst group at both, as at 7.0 ns on 0ad20d1; 957 s wall, 28.2 CPU
-  minutes on two pool slots. (The SDC's comments were edited during the run; its commands were
-  e4efde3's.)
-- **[ring 590ff5f]**: `signoff run signoff/ring.toml -j 8` on 590ff5f, 2026-12-22 (DRC, LVS,
-  extraction, bench ringx on the extracted ring): SIGNOFF PASS.
-- **[injector ca6e9a5]**: `signoff run signoff/injector.toml -j 8` on ca6e9a5 (the injector's
-  files as in 590ff5f), 2026-12-22: SIGNOFF PASS; inj_charge_extracted 181.09 / 164.98 / 166.23 fC
-  at tt / slow / fast (extracted), the layout fault injector_dummy_base_via caught by LVS.
-- **[CI a1a2420]**: the CI rehearsal of a1a2420: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, 2026-12-21, the ring with its tails cascoded (the README, "History", gives
-  some of its figures: ref_spur -48.89 / -64.23 dBc at tt / slow, lock range 1.5 % at slow, tune,
-  dacmm, model, jitter and flow figures). Sections 9 to 13 still give figures of [CI 946e6a0]
-  and earlier, on the ring before its tails were cascoded, where a table names that run. In it the
-  jitter bench at slow and the loop bench at fast gave no figure (both benches were repaired
-  after it: docs/failures/ngspice-stderr-inside-a-value.md, loop-whole-op-replica-codes.md).
-- **[CI 946e6a0]**: the CI rehearsal of 946e6a0: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, alone on the project's 8-core machine, 2026-12-21, 99.0 minutes; the drawn ring
-  with the retrimmed fine DAC, the curve run read as one map. Its models configuration ended
-  SIGNOFF FAIL on two pending rows that it met (ramp_phase, model_freq), since taken off, and
-  SIGNOFF OPEN otherwise; SIGNOFF PASS on `signoff/ring.toml` and `signoff/injector.toml`. The
-  commits after it change the pending list, documents, tests, the loop bench's parameter file's
-  `source` word and the jitter bench's L to S_phi step (the same value).
-- **[CI 3e4ef7a]**: the CI rehearsal of 3e4ef7a: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, on the project's 8-core machine, 2026-12-20, with the flow bench in the
-  sign-off. It ended SIGNOFF OPEN on `signoff/emilc.toml` and SIGNOFF PASS on `signoff/ring.toml`
-  and `signoff/injector.toml`. Every bench printed the same figures as in [CI f4af145] but two:
-  the loop bench's model comparison (its model file now holds the preset code at its measured
-  frequency) and the flow, which is new. The commits after 3e4ef7a change documents alone.
-- **[CI f4af145]**: the CI rehearsal of f4af145: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, on the project's 8-core machine, 2026-12-20. It ended SIGNOFF OPEN on
-  `signoff/emilc.toml` (every failed item on `signoff/pending`) and SIGNOFF PASS on
-  `signoff/ring.toml` and `signoff/injector.toml` (README, "Results"). The plots of section 12 and the
-  model's parameter files in `tests/cases/` come from its runs.
-- **[ringx 99248ac]**: `signoff sim signoff/ring.toml ringx --corner C` at tt, slow and fast with
-  the bench ringx of 99248ac, which loads stage 1 with the injector-to-ring wire as the top level
-  does, 2026-12-20 (extracted).
-- **[make tune 12-19]**: `make tune`, every code of every band, on the schematic before the ring
-  was drawn, 2026-12-19 ([docs/sweeps/tune_tt.md](sweeps/tune_tt.md),
-  [docs/sweeps/tune_slow.md](sweeps/tune_slow.md)).
-- **[make synth]**, **[make rtl-test]**, **[make reset-test]**, **[make logic-bench]**: those
-  targets, 2026-12-20 ([docs/registers.md](registers.md), "Implementation figures").
-- **[flow 7b41871]**: `signoff sim signoff/emilc.toml flow` (flow/run.py: the stock OpenROAD
-  flow on ihp-sg13g2, then OpenSTA on the routed layout with the flow's OpenRCX extraction, one
-  session per corner with that corner's Liberty alone and the 5 % early and late derate), at
-  7b41871, 2026-12-20; `make flow` at two threads and a run at four threads gave the same
-  figures.
+- **[CI dba02b6]**: the CI rehearsal of dba02b6: `bash .ci/run` on a clean clone of that commit
+  with an empty HOME, 2026-12-22, started 08:44 UTC, alone on the project's 8-core machine but for
+  light reading: 79.2 minutes (4752 s of wall time, the log's last line; the spec check 2601 s,
+  58 of 58 items passed; the fault runs 2135 s, 3 of 5 caught and the two misses listed in
+  `signoff/pending`); SIGNOFF OPEN on `signoff/emilc.toml` (open: faults), SIGNOFF PASS on
+  `signoff/ring.toml` and `signoff/injector.toml`; the project's own tests (`make unit`,
+  `rtl-test`, `model-test`) passed in it. Section 8, and every figure on this page tagged so, is
+  this run's, read from its run folders (each bench's `command.log`, `report.json`,
+  `spec/values.csv`) and its log.
+- **[make tune 12-19]**: `make tune`, every code of every band, on the ring's schematic before the
+  ring was drawn and before its tails were cascoded, 2026-12-19
+  ([docs/sweeps/tune_tt.md](sweeps/tune_tt.md), [docs/sweeps/tune_slow.md](sweeps/tune_slow.md)):
+  a record of an earlier design, cited only where it is the only full sweep.
 - **[make loops 12-20]**: `make loops`, the whole transistor loop at tt at N = 12 and 14 and at
-  N = 16 at 0 C and 105 C, 2026-12-20 ([docs/sweeps/loops_tt.md](sweeps/loops_tt.md), extracted).
+  N = 16 at 0 C and 105 C, 2026-12-20 ([docs/sweeps/loops_tt.md](sweeps/loops_tt.md), extracted),
+  on the ring before its tails were cascoded: a record of an earlier design (sections 5 and 14).
+- **[make synth]**: that target on the controller's RTL, 2026-12-21
+  ([docs/registers.md](registers.md), "Implementation figures"); the CI does not synthesise
+  apart from the flow.
 - **[devsim DECK]**: `scripts/devsim benches/blocks/DECK CORNER`, a block's development deck on its
   schematic, with the date that the block's header gives.
 
@@ -203,7 +160,8 @@ the read-back on pages 1 and 2 are in [docs/registers.md](registers.md), "Regist
 
 In reset every output holds its reset value: `reg_rdata` 0, `cm` = `cr` = 4, `fm` = `fr` = 64,
 `inj_en`, `locked`, `lol`, `cal_fail` and `ready` 0 (the Icarus reset test checks each of them:
-[make reset-test], 0 unknown and 0 wrong outputs; RTL).
+0 unknown outputs and 0 output bits off their reset values, [CI dba02b6], bench logic's reset
+test, `reset_unknown_outputs = 0` and its log's `reset_wrong_values = 0`; RTL).
 
 ## 3 Operating conditions
 
@@ -246,45 +204,40 @@ detection (for bring-up).
 
 | what | N | source, run |
 |---|---|---|
-| the whole transistor loop (lock, power, spur, model agreement, safe area) | 16 only | extracted, [CI f4af145] |
-| lock range | 16 | extracted, [CI f4af145] |
-| replica match | the codes for 3.2 GHz (16) | extracted, [CI f4af145] |
-| jitter estimate | 16 (800 MHz tap) | extracted, [CI f4af145] |
-| duty and skew at the taps | ring inputs of 3.2 and 2.4 GHz (16 and 12) | schematic, [CI f4af145] |
-| tuning range, band overlap, fine step | every N: the free-running ring over its bands and codes | extracted (sampled codes), [CI f4af145] |
-| ramp, cold start (model) | 16 | model, [CI f4af145] |
-| cold start of the controller around the model | 12 to 16 | RTL, [make logic-bench] |
+| the whole transistor loop (lock, power, spur, model agreement, safe area) | 16 only | extracted, [CI dba02b6], bench loop |
+| lock range | 16 | extracted, [CI dba02b6], bench lockrange (slow) |
+| replica match | the codes for 3.2 GHz (16) | extracted, [CI dba02b6], bench match |
+| jitter estimate | 16 (800 MHz tap) | extracted, [CI dba02b6], bench jitter |
+| duty and skew at the taps | ring inputs of 3.2 and 2.4 GHz (16 and 12) | schematic, [CI dba02b6], bench spine |
+| tuning range, band overlap, fine step | every N: the free-running ring over its bands and codes | extracted (sampled codes), [CI dba02b6], bench tune |
+| ramp, cold start (model) | 16 | model (parameters measured on the extracted ring and injector), [CI dba02b6], bench model |
+| cold start of the controller around the model | 12 to 16 | RTL around the model on the committed parameter files, which are of the ring before its tails were cascoded (section 8, "Logic rows"), [CI dba02b6], bench logic |
 
-The sign-off runs the whole transistor loop at N = 16; `make loops` runs it at N = 12 and 14 and at
-0 C and 105 C (section 5). N = 13 and 15 are not simulated on transistors.
+The sign-off runs the whole transistor loop at N = 16 only. On the present design the loop has run
+at N = 12 only outside the CI (section 5); N = 13, 14 and 15, and temperatures other than each
+corner's own, are not simulated on the present design's transistors.
 
 ## 5 Every N and temperature on transistors
 
-The whole transistor loop (every analog block, the drawn ring and injector extracted) at tt,
-outside the sign-off's N = 16 at the corner's own temperature: N = 12 and N = 14 from the bench's
-own preset search, and N = 16 at 0 C and 105 C on the codes that the loop model's tracking holds
-there after a trim at 27 C (the model on the committed tt parameter file: band 6 fine 66 trimmed,
-fine 72 held at 0 C, fine 53 at 105 C). All five runs locked. [make loops 12-20], from
-[docs/sweeps/loops_tt.md](sweeps/loops_tt.md); static phase in ring UI against the reference,
-as the loop bench reads it.
+**The present design.** The CI runs the whole transistor loop (every analog block, the drawn ring
+and injector extracted) at N = 16 only, each corner at its own temperature (sections 8 and 9,
+[CI dba02b6]). Outside the CI the loop bench has run at N = 12 on the present ring and injector
+(`EMILC_LOOP_N=12 signoff sim signoff/emilc.toml loop` on 590ff5f, 2026-12-22, extracted, as
+`signoff/pending` records it): the spur at t0 was **-37.42 dBc at fast** (band 0 fine 8, the
+injected cycle's shape its largest part), over the project's -40 dBc of row tap_spur, which the
+sign-off judges at N = 16 only, and -52.09 dBc at slow; its other figures are not given here. N = 13,
+14 and 15, N = 12 at tt, and 0 C or 105 C away from each corner's own temperature have not been run
+on the present design's transistors.
 
-| N | temperature | codes | free-running | locked | power | spur at t0 | static phase, transistors / model | model_error_pct | source, run |
-|---|---|---|---|---|---|---|---|---|---|
-| 12 | 27 C | 2, 76 | 2.4005 GHz | yes | 54.43 mW | -42.07 dBc | +0.496 / +0.385 UI | not measured: the phase still moved 0.034 UI a period at the step | extracted / model, [make loops 12-20] |
-| 12 (14 periods before the step) | 27 C | 2, 76 | 2.4005 GHz | yes | 54.43 mW | -42.05 dBc | +0.496 / +0.385 UI | **43.42 %** (0.81 % with the code's own frequency in the model's table) | extracted / model, [make loops 12-20] |
-| 14 | 27 C | 4, 74 | 2.7989 GHz | yes | 54.95 mW | -35.32 dBc | +0.401 / +0.454 UI | 9.14 % | extracted / model, [make loops 12-20] |
-| 16 | 0 C | 6, 72 | 3.1941 GHz | yes | 56.24 mW | **-32.12 dBc** | +0.466 / -0.454 UI | 11.14 % | extracted / model, [make loops 12-20] |
-| 16 | 105 C | 6, 53 | 3.1915 GHz | yes | 53.45 mW | -36.92 dBc | -0.469 / -0.408 UI | **23.65 %** (19.51 % with the code's own frequency) | extracted / model, [make loops 12-20] |
-
-The absolute static phases of model and transistors differ by an offset: the model puts the
-ring's edge at the injection instant when nothing is detuned, the transistors' pulse lands away
-from it; the record compares the part that the detuning adds as well. Two runs miss the model
-agreement row's 20 %: the loop bench's model file sampled each band at four fine codes only, and
-its straight line ran 0.14 to 0.20 % above the ring at the codes between; with the preset code's
-measured frequency added, the comparison gives the figures in brackets. The loop bench now adds
-that code to its file (after these runs; `make loops` has not run since). The spur at 0 C misses
-the stretch row's -35 dBc; its cause there is not established
-([docs/failures/loop-temperature-rows.md](failures/loop-temperature-rows.md)).
+**History (an earlier design).** [make loops 12-20] ran the whole loop at tt at N = 12 and 14 and
+at N = 16 at 0 C and 105 C on the ring before its tails were cascoded ([docs/sweeps/loops_tt.md](sweeps/loops_tt.md)):
+all five runs locked, but the model's step response missed row model_agreement's 20 % at N = 12
+(43.42 %, with 14 periods before the step) and at N = 16, 105 C (23.65 %), because the loop
+bench's model file sampled each band at four fine codes only and its straight line ran 0.14 to
+0.20 % above the ring between them (0.81 % and 19.51 % with the preset code's measured
+frequency added); the loop bench has added that code to its file since. The spur at 0 C was -32.12 dBc
+([docs/failures/loop-temperature-rows.md](failures/loop-temperature-rows.md)). These figures do not
+describe the present ring; `make loops` has not run on it.
 
 ## 6 Register map
 
@@ -350,9 +303,9 @@ not reached; a new start is the only way out.
 | figure | value | source, run |
 |---|---|---|
 | the RTL's own count (reset synchroniser 0.04, Wait 1.28, Band 7.98, Fine 36.54, Verify 20.61, LockDet 20.58 us) | 8703 cycles, 87.03 us | arithmetic on the RTL ([docs/registers.md](registers.md), "Cold-start time budget") |
-| the specification's row cold_start | 87.0 us at tt, slow and fast (limit 100 us) | model, [CI f4af145] |
-| the RTL around behavioural rings, N = 16 (from CTRL.start at N = 12: 8701 cycles) | 8702 cycles, 87.01 us | RTL, [make rtl-test] |
-| the RTL around the loop model, three parameter files | 87.02 us at N = 16, 87.10 us at N = 12 to 15 | RTL, [make logic-bench] |
+| the specification's row cold_start | 87.0187 us at tt, slow and fast (limit 100 us) | model on each corner's parameters, [CI dba02b6], bench model |
+| the RTL around behavioural rings, N = 16 (from CTRL.start at N = 12: 8701 cycles) | 8702 cycles, 87.01 us | RTL, `make rtl-test` in [CI dba02b6] (seq_tb's lines in its log) |
+| the RTL around the loop model, the three committed parameter files (of the ring before its tails were cascoded) | 87.02 us at N = 16, 87.10 us at N = 12 to 15, on each file | RTL and model, [CI dba02b6], bench logic |
 
 The lock is judged by counting, so these times do not hold a transistor ring's pull-in: the 13 us
 left under the 100 us limit is what a real ring's pull-in and start must fit in. No cold start
@@ -362,16 +315,16 @@ has been simulated on transistors; the whole transistor loop starts from preset 
 
 One row per locked row of `signoff/emilc.limits.toml`, `signoff/emilc_ring.limits.toml` and
 `signoff/emilc_injector.limits.toml`, per row of the project's own in `signoff/emilc.toml`, and the
-goal that relates two of them, all from [CI 2362894]: the README's table, made by
-`scripts/results_table.py` from that run's report.json and spec/values.csv (its line above the
-table names the run; its View column says how each row's view is decided). Rows of the project's
+goal that relates two of them, all from [CI dba02b6]: made by `scripts/results_table.py` from
+that run's report.json and spec/values.csv (its line above the table names the run; its View
+column says how each row's view is decided). Rows of the project's
 own are bounds that the project set itself; the others are the specification's (the customer
 request, "Binding rows" and "Stretch rows", and the rows for lock, model agreement, logic and
 slack that go with it). "-" marks a corner at which the row is not judged.
 
 <!-- results table: scripts/results_table.py -->
 
-Sign-off run of 2362894 (`signoff run`, report.json of 2026-12-22 06:54 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
+Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
 
 | Row (figure) | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -451,83 +404,99 @@ Sign-off run of 2362894 (`signoff run`, report.json of 2026-12-22 06:54 UTC): em
 
 Notes on the rows:
 
-- **Tuning rows.** In CI the tune bench runs sampled codes (the band ends and the DAC's major
-  carries) and checks that each band is monotonic at them. Every code of every band has been
-  swept only on the schematic, before the ring was drawn, at tt and slow: monotonic over all 128
-  codes of every band, one LSB 0.191 to 0.244 % at tt and 0.186 to 0.279 % at slow (schematic,
-  [make tune 12-19]); the drawn ring and the fast corner have not been swept code by code.
-- **ring_reach_extracted.** On the cascoded ring, with the injector-to-ring wire: 4.2406 /
-  3.6834 / 4.8833 GHz at tt / slow / fast ([ring 590ff5f], extracted). In [CI 3e4ef7a] bench ringx
-  left the wire out and gave 4.077 / 3.621 / 4.654 GHz on the ring of then (extracted). On the schematic with its 8.4 fF wire estimates, both without
-  that wire, the same bench gave 4.770 / 4.163 / 5.515 GHz, so the drawn ring keeps 0.855 / 0.870 /
-  0.844 of its schematic's speed (`signoff sim` with `--schematic`, 2026-12-20).
-- **lock_range.** On the schematic the same bench gave 1.5 % above and 1.6 % below (the CI
-  rehearsal of 2fb326b, schematic); on the drawn blocks 1.2 % at slow ([CI 3e4ef7a]) and 1.5 % with
-  the cascoded ring ([CI a1a2420]). The row (1.0 %) is met; the
-  project's aim of 2.0 % is not (section 14).
+- **Tuning rows.** In CI the tune bench runs 40 sampled codes (the band ends and the DAC's major
+  carries) and checks that each band is monotonic at them: monotonic at every code run, in every
+  band; the largest step between adjacent codes run 0.248 / 0.275 / 0.240 % at tt / slow / fast,
+  at band 3 fine 95 each time ([CI dba02b6], extracted). Every code of every band has been swept
+  only on the ring's schematic of 2026-12-19, before the ring was drawn and its tails cascoded, at
+  tt and slow: monotonic over all 128 codes of every band, one LSB 0.191 to 0.244 % at tt and
+  0.186 to 0.279 % at slow (schematic, [make tune 12-19]); the present ring and the fast corner
+  have not been swept code by code.
+- **ring_reach_extracted.** Bench ringx of `signoff/ring.toml`: the drawn ring alone at band 7
+  fine 127, its ib pin fed by an ideal 50 uA bench source, stage 1 loaded by an idle injector and
+  the injector-to-ring wire as the top level does: 4.2406 / 3.6834 / 4.8833 GHz at tt / slow /
+  fast ([CI dba02b6], extracted).
+- **lock_range.** Bench lockrange at slow, lock runs on a 0.1 % grid at the presets band 7 fine 57
+  (free-running 3.19757 GHz): the ring locked with the reference up to 1.5 % above its
+  free-running frequency / 16 (not at 1.6 %) and up to 2.4 % below it, where the grid ends; the
+  row reads the smaller side, 1.5 % ([CI dba02b6], extracted). The row (1.0 %) is met; the
+  project's aim of 2.0 % on each side is not (section 14).
 - **power** is judged at tt only; the slow and fast figures are the same bench's, printed beside.
 - **flow_ring_period and the goal ring_clock_period_margin_ns.** The controller's constraints
-  time ckm and ckr at 6.3 ns: the tune bench's highest frequency at fast, 4.8258 GHz (extracted,
-  `signoff sim signoff/emilc.toml tune --corner fast` on 8eb280a, 2026-12-21; 4.8253 GHz in
-  [CI a1a2420]), raised by a 5 % margin whose basis `flow/constraint.sdc` states (the bias
-  reference's spread, 1.2 % between the ring alone on an ideal bias and on the bandgap, [ring
-  590ff5f]; mismatch of a top code that is never trimmed, not measured). The goal fails the
-  sign-off when the period that the flow bench read back from the timer exceeds 32 / (1.05 x the
-  tune bench's greatest fmax) of the same run.
-- **Lock rows.** The whole loop starts 0.35 UI early (aimed), runs 8 injected periods, takes a
-  0.1 UI reference phase step, runs 6 more and is judged on its last 20 periods: locked means a
+  time ckm and ckr at 6.3 ns: the tune bench's highest frequency at fast, 4.8258 GHz as
+  `flow/constraint.sdc` records it (`signoff sim signoff/emilc.toml tune --corner fast` on
+  8eb280a, 2026-12-21, extracted; 4.8253 GHz in [CI dba02b6]), raised by a 5 % margin whose basis
+  that file states (the bias reference's spread: bench ringx's ring on an ideal bias runs
+  4.8833 GHz at fast, 1.2 % above bench tune's 4.8253 GHz on the bandgap's mirrors, both
+  [CI dba02b6], extracted, the ratio arithmetic; mismatch of a top code that is never trimmed, not
+  measured). The goal fails the sign-off when the period that the flow bench read back from the
+  timer exceeds 32 / (1.05 x the tune bench's greatest fmax) of the same run: 6.3 ns against
+  6.3159 ns in [CI dba02b6], a margin of 0.0159 ns.
+- **Lock rows.** The whole loop starts 0.35 UI early (aimed), takes a 0.1 UI reference phase step
+  at its 8th injected edge and is judged on the last 20 of its 35 injected periods: locked means a
   start error of at least 0.25 UI, exactly 16 ring cycles in each of the last 20 periods, and a
   phase that moves by at most 0.01 UI from one of them to the next (README, "How the loop is
-  started in the bench"). Start error, cycles and largest phase step in [CI 3e4ef7a]: tt 0.365 UI,
-  16, 0.0005 UI; slow 0.352 UI, 16, 0.0011 UI; fast 0.376 UI, 16, 0.0002 UI (extracted).
+  started in the bench"). Start error, cycles and largest phase step there in [CI dba02b6]: tt
+  0.352 UI, 16, 0.0002 UI; slow 0.342 UI, 16, 0.0003 UI; fast 0.352 UI, 16, 0.0001 UI
+  (extracted). At fast the whole deck's operating point was found only with the replica at the
+  controller's reset codes (band 4 fine 64), not at the main's band 2 fine 56; the bench fell back
+  to that and says so (section 14).
 - **jitter** is an estimate: ngspice has no periodic noise analysis and its devices are silent in
   transient, so the figure is assembled from .noise at the cycle's bias points, the ring's
   impulse sensitivity from charge kicks, and the realignment transfer.
 - **Logic rows.** The logic bench runs the Verilated RTL around the loop model on the committed
   parameter files `tests/cases/model_params_{tt,slow,fast}.txt`, written by the model bench of the
   CI rehearsal of 946e6a0 (2026-12-21, extracted injector and ring, schematic otherwise, as their
-  headers and source lines say); it has no corner of its own.
+  headers and source lines say), on the ring before its tails were cascoded: not yet the present
+  ring's parameters (section 14); it has no corner of its own.
 - **Model rows.** The model's figures at each corner use the parameters that the model bench
   measured in the same run on the transistors (ring and injector extracted). The frequency-step
-  comparison at slow sits 3.7 points under its bound: after the +0.3 % step the transistors'
-  phase creeps back by about 0.0005 UI a period, which the model does not have
-  ([docs/failures/model-freq-step-fast.md](failures/model-freq-step-fast.md)).
+  comparison (row model_freq) gives 7.51 / 2.64 / 2.34 % at tt / slow / fast; at tt its worst is
+  the first period after the +0.3 % step (transistors -0.0346 UI, model -0.0374 UI, of a settled
+  shift of -0.0377 UI; [CI dba02b6], bench loop).
 
 ## 9 Further figures
 
 Figures that no row judges, each with its source and run.
 
-**The loop at N = 16** (extracted, benches loop and model). [CI 2362894]'s figures: preset codes band 4 fine 66
-(3.1969 GHz), band 7 fine 57 (3.1988 GHz), band 2 fine 56 (3.2021 GHz) at tt / slow / fast, the loop
-bench's search on the free ring; the model bench's kappa 1.2089 / 0.7387 / 1.2090 and the lock range
-that its curve predicts, above / below, 1.64 / 2.83 %, 1.97 / 2.78 %, 1.49 / 2.70 % (extracted). The ring before the cascodes, [CI 3e4ef7a]:
+**The loop at N = 16** (extracted, benches loop, model and jitter, [CI dba02b6]):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| preset codes (band, fine) found by the logic's search rule, and the ring there | 6, 66: 3.1969 GHz | 7, 85: 3.2023 GHz | 4, 82: 3.1974 GHz |
-| kappa, the phase-transfer curve's slope at the lock point (bench model) | 0.698 | 0.651 | 0.732 |
-| lock range that the curve predicts, above / below (bench model) | 2.13 / 1.81 % | 2.18 / 2.00 % | 2.03 / 1.50 % |
+| preset codes (band, fine) that the loop bench's search finds on the free ring, and the ring there | 4, 66: 3.1969 GHz | 7, 57: 3.1988 GHz | 2, 56: 3.2021 GHz |
+| kappa, the phase-transfer curve's slope at the lock point (bench model) | 1.2089 | 0.7387 | 1.2090 |
+| lock range that the curve predicts, above / below (bench model) | 1.64 / 2.83 % | 1.97 / 2.78 % | 1.49 / 2.70 % |
+| the whole loop's settled phase against the reference (bench loop) | -0.278 UI | -0.064 UI | -0.441 UI |
+| the free ring's frequency at 0 / 27 / 105 C at the preset code, the corner's supplies (bench model; the code is found at the corner's own 27 / 105 / 0 C) | 3.19581 / 3.19693 / 3.18669 GHz | 3.26702 / 3.25600 / 3.19878 GHz | 3.20210 / 3.19533 / 3.16127 GHz |
+| injection delay, reference to `pp` at half swing, at the corner's temperature (bench model; bench loop's own run reads 172.9 / 238.7 / 132.5 ps) | 172.8 ps | 238.6 ps | 132.3 ps |
+| kappa at the jitter bench's lock point (bench jitter, the same codes) | 0.9952 | 0.7460 | 1.3102 |
 
-On that extracted ring 3.2 GHz lay higher in the band plan than on the schematic (bands 6, 7 and
-4 at tt, slow and fast, against 4, 5 and 3): at slow the loop ran in the top band at fine 85 of
-127, and the model's 0 to 105 C ramp held there. On the cascoded ring the loop's 3.2 GHz lies in
-bands 4, 7 and 2 at tt / slow / fast ([CI a1a2420]: band 4 fine 66, band 7 fine 57, band 2 fine
-56).
+The lock range that the curve predicts is the model's reading of the curve; the lock range
+measured by lock runs is section 8's, 1.5 % at slow.
 
-**Injector and pulse path** (schematic, the blocks' development decks, 2026-12-20):
+**Injector and pulse path** (the drawn injector extracted in bench injx of `signoff/injector.toml`,
+one pulse of the pulse generator's schematic into the ring's stage-1 load; the other rows on the
+schematics, the blocks' development decks, 2026-12-20):
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
+| charge per reference pulse, the drawn injector extracted (row inj_charge_extracted) | 181.09 fC | 164.98 fC | 166.23 fC | [CI dba02b6], bench injx |
+| `pp` width and its share of a 3.2 GHz ring period, into the drawn injector | 125.7 ps, 0.402 | 146.7 ps, 0.469 | 100.8 ps, 0.323 | [CI dba02b6], bench injx |
+| charge per reference edge and `pp` width in the locked loop of bench lockrange (slow, band 7 fine 57) | | 192.4 to 204.4 fC, 146.5 to 146.6 ps | | [CI dba02b6], bench lockrange (extracted) |
 | charge per reference pulse, the injector's schematic | 208.9 fC | 206.1 fC | 200.4 fC | [devsim injector_charge.sp] |
 | the pulse, share of a ring period (3.2 GHz) | 0.39 | 0.46 | 0.33 | [devsim injector_charge.sp] |
 | reference to `pp` delay | 174 ps | 241 ps | 133 ps | [devsim pulsegen_tb.sp] |
 | drift of that delay over 0 to 105 C with a 1 % vdd step (the block table's limit: 12 ps at slow) | 9.4 ps | 11.2 ps | 9.1 ps | [devsim pulsegen_coef.sp] |
 | `pp` width over the seven corner and cross combinations | 99.8 to 143.3 ps | | | [devsim pulsegen_tb.sp] |
 
-No HBT of the injector sees more than about 1.1 V of VCE, pulsing or idle (README, "The
-design in brief"). With the reference 2 % under the free-running ring at slow the ring held; 2 % over
-it, its phase alternated from period to period ([devsim injector_pull.sp], slow, schematic,
-2026-12-20).
+The development decks drive their own loads: with the drawn injector, benches injx and lockrange
+read a wider `pp` at slow (146.5 to 146.7 ps) than the deck's widest combination (143.3 ps), and
+the model bench's reference-to-`pp` delay into the drawn injector is 172.8 / 238.6 / 132.3 ps
+at tt / slow / fast (the table above, [CI dba02b6], extracted). No HBT of the injector sees
+more than about 1.1 V of VCE, pulsing or idle (README, "The design in brief"; the loop bench's
+largest VCE over every HBT of the top level is 1.279 / 1.192 / 1.333 V, row hbt_vce, [CI dba02b6]).
+With the reference 2 % under the free-running ring at slow the ring held; 2 % over it, its phase
+alternated from period to period ([devsim injector_pull.sp], slow, schematic, 2026-12-20).
 
 **Output path** (schematic, [devsim spine_tb.sp], [devsim cmldiv2_tb.sp], 2026-12-19 and
 2026-12-20; [docs/interfaces.md](interfaces.md), "Output path"): insertion delay from the spine's
@@ -545,9 +514,11 @@ the bandgap):
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 54.77 mW | 44.71 mW | 65.98 mW | extracted, [CI 2362894], bench loop |
-| the same, the ring before the cascodes | 55.4 mW | 44.6 mW | 67.1 mW | extracted, [CI 3e4ef7a], bench loop |
-| the same, the cascoded ring | 54.77 mW | | 65.98 mW | extracted: tt [CI a1a2420]; fast `signoff sim signoff/emilc.toml loop --corner fast` on d16c154, 2026-12-21 |
+| analog power, both supplies (the row power, judged at tt: at most 90 mW) | 54.769 mW | 44.710 mW | 65.975 mW | extracted, [CI dba02b6], bench loop |
+
+At fast the loop ran with the replica at the controller's reset codes (band 4 fine 64), not at the
+main's band 2 fine 56, where the whole deck's operating point was not found (section 8, "Lock
+rows"): its power is that of those codes.
 
 No bench of the sign-off measures the power of one block in the loop. The blocks' development
 decks give each block's own figure on its schematic, as its header in `analog/` records it; they
@@ -556,8 +527,8 @@ typical":
 
 | block | copies | its own figure, tt / slow / fast | budget (each, tt) | source, run |
 |---|---|---|---|---|
-| ring | 2 | about 9 mW at tt (3.5 to 3.6 mA from vddh, band 7, with 50 uA into ib) | 12 mW | schematic before it was drawn, operating point (`analog/ring.sp` header) |
-| injector | 2 (the replica's idle) | 6.7 mW at tt (2.69 / 2.48 / 2.93 mA from vddh, ib's 50 uA included) | 5 mW | schematic, [devsim injector_charge.sp], 2026-12-20 |
+| ring | 2 | not measured on the present ring alone (the figure in `analog/ring.sp`'s header, about 9 mW, is of its schematic of 2026-12-19, before its tails were cascoded) | 12 mW | none |
+| injector | 2 (the replica's idle) | 6.7 mW at tt (2.69 / 2.48 / 2.93 mA from vddh, ib's 50 uA included); the drawn injector in bench injx draws 2.70 / 2.49 / 2.94 mA from that bench's vddh source ([CI dba02b6], extracted) | 5 mW | schematic, [devsim injector_charge.sp], 2026-12-20 |
 | cmldiv2 | 4 | 4.44 / 3.38 / 5.37 mW from vddh (ib not included) | 5 mW | schematic, [devsim cmldiv2_tb.sp], 2026-12-20 |
 | cml2cmos | 2 | 1.11 / 0.94 / 1.36 mW at 800 MHz (ib not counted; the fast figure is a run's plus 50 uA, arithmetic) | 4 mW | schematic, [devsim cml2cmos_tb.sp], 2026-12-19 |
 | spine with its tap loads | 1 | 2.27 / 2.00 / 2.57 mW from vdd at 800 MHz (1.70 / 1.50 / 1.92 at 600 MHz) | 8 mW | schematic, [devsim spine_tb.sp], 2026-12-19 |
@@ -565,26 +536,24 @@ typical":
 | pulsegen | 1 | 158 / 140 / 178 uW from vdd with `en` = 1 (79 / 70 / 92 uW with `en` = 0), loaded by the earlier injector's HBT bases | 1 mW | schematic, [devsim pulsegen_tb.sp], 2026-12-20 |
 | bgr with its twelve outputs | 1 | 1.90 / 1.62 / 2.23 mW | 3 mW | schematic, [devsim bgr_tb.sp] (no date in the header) |
 
-These block figures come from separate decks with their own loads and codes; added up at tt
-(the TSPC dividers at their first stage's figure) they make about 56 mW, near the loop's 55.4 mW,
-but that sum is arithmetic, not a run. Each injector's 6.7 mW is over its 5 mW budget; the whole
-stays under the 90 mW limit.
+These block figures come from separate decks with their own loads and codes, and no figure of
+the present ring alone exists, so they are not added up here. Each injector's 6.7 mW is over its
+5 mW budget; the whole stays under the 90 mW limit (54.769 mW at tt, [CI dba02b6]).
 
-**The logic's power**: 12.66 mW at the typical library (1.20 V, 25 C), clk at 100 MHz, ckm and ckr
-at the constraints' 6.3 ns, input activity 0.1: OpenSTA on the routed layout, [flow e4efde3]
-(9.71 mW with ckm and ckr at 7.0 ns on the smaller controller of [flow 7b41871]). The loop
-bench's figure holds no logic: in the transistor loop the codes are held by bench sources.
-Analog and logic together: about 67 mW at tt (54.77 mW of [CI a1a2420] + 12.66 mW of [flow
-e4efde3], a sum of two runs).
+**The logic's power**: 12.6583 mW at the typical library (1.20 V, 25 C), clk at 100 MHz, ckm and
+ckr at the constraints' 6.3 ns, input activity 0.1: OpenSTA on the routed layout, [CI dba02b6],
+bench flow (routed layout). The loop bench's figure holds no logic: in the transistor loop the
+codes are held by bench sources. Analog and logic together: about 67.4 mW at tt (54.769 mW of
+bench loop + 12.658 mW of bench flow, both [CI dba02b6]; the sum is arithmetic).
 
 ## 11 Area
 
 | part | area | source, run |
 |---|---|---|
-| main ring, drawn (`layout/ring.py`) | 180953 um2 with its tails cascoded ([ring 590ff5f]: ring.area_um2, DRC clean, LVS 342 devices and 17 ports match, SIGNOFF PASS); 168010 um2 with the fine lines shielded, the larger line drivers and 108 pF on vdl (b9f7ec5, the bounding box of `layout/ring.py`'s GDS, 2026-12-21); 111677 um2 as the local-domain DAC was first drawn (4ca2f60); 64129 um2 (228 x 281 um) before it | ring.area_um2 of the layout script's GDS, [CI 3e4ef7a] (`signoff/ring.toml`: DRC clean, LVS match, SIGNOFF PASS) |
-| injector, drawn (`layout/injector.py`) | 2059 um2 (56.2 x 36.7 um), with its substrate ties and mirror-row dummies as in [CI 3e4ef7a] before them | injector.area_um2 of the layout script's GDS, [injector ca6e9a5] (`signoff/injector.toml`: DRC clean, LVS 16 devices and 7 ports match, SIGNOFF PASS) |
-| controller `emilc_ctrl`, synthesised | 65455 um2 of cell area, no wiring: 4166 cells, 605 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
-| controller, placed and routed | 109887 um2 of cell area (OpenROAD's design area, the core at 40 % utilisation), 7763 cells, 733 flops: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted (83704 um2 and 5697 cells in [flow 7b41871], before the register pages) | the stock OpenROAD flow, [flow e4efde3] |
+| main ring, drawn (`layout/ring.py`) | 180953 um2 (392.25 x 461.32 um, the GDS's bounding box), its tails cascoded; DRC no violation, LVS 342 devices and 17 ports match | ring.area_um2 of `signoff/ring.toml`, [CI dba02b6] (SIGNOFF PASS); the box from `make layout`'s line in the same run's log |
+| injector, drawn (`layout/injector.py`) | 2059 um2 (56.15 x 36.67 um), with its substrate ties and mirror-row dummies; DRC no violation, LVS 16 devices and 7 ports match | injector.area_um2 of `signoff/injector.toml`, [CI dba02b6] (SIGNOFF PASS) |
+| controller `emilc_ctrl`, synthesised | 84502 um2 of cell area, no wiring: 5611 cells, 733 flip-flops, no latch | Yosys (read_slang, synth, sg13g2_stdcell typical), [make synth] |
+| controller, placed and routed | 109887 um2 of cell area (OpenROAD's design area, the core at the 40 % utilisation that `flow/config.mk` sets), 7763 cells: the resizer's buffers and the reset and clock trees included, fill and tap cells not counted; 733 flops in the flow's synthesised netlist, none without its reset | the stock OpenROAD flow, [CI dba02b6], bench flow (its reset check of 1_2_yosys.v) |
 | pulse generator, dividers, converters, spine, TSPC dividers, bandgap, top level | not drawn: no area | |
 
 The top level holds two rings and two injectors (main and replica); the replica's ring and idle
@@ -594,150 +563,194 @@ estimate that a drawn fabric replaces.
 
 ## 12 Plots
 
-`tune_tt.png`, `lock_tt.png` and `spur_pattern_tt.png` are of [CI 2362894] (extracted ring and
-injector); the other captions name their own runs.
+`tune_tt.png`, `lock_tt.png` and `spur_pattern_tt.png` are of [CI dba02b6] (extracted ring and
+injector), drawn from its run folders; the other captions name their own runs.
 
 - [docs/img/tune_tt.png](img/tune_tt.png): the main ring's free-running frequency against the
   fine code in each of the eight bands at tt, with 2.4 to 3.2 GHz shaded: the sampled codes of
-  bench tune in [CI f4af145] (the band ends and the DAC's major carries, 40 codes), the drawn ring
-  extracted, 1.733 to 3.957 GHz (`benches/plot_tune.py` on that run's tune.csv; its title names
+  bench tune in [CI dba02b6] (the band ends and the DAC's major carries, 40 codes), the drawn ring
+  extracted, 1.9579 to 4.2284 GHz (`benches/plot_tune.py` on that run's tune.csv; its title names
   the views from the run's netlist).
 - [docs/img/lock_tt.png](img/lock_tt.png): the whole transistor loop at N = 16 at tt in
-  [CI f4af145] (extracted ring and injector): the phase error at each reference edge from the
-  start error of -0.365 UI to lock, the 0.1 UI reference phase step at about 51 ns with the
-  transistors' and the model's response to it, and the ring's frequency settling at 3.2 GHz
-  (`benches/plot_loop.py` on that run's loop.csv).
+  [CI dba02b6] (extracted ring and injector): the phase error at each reference edge from the
+  start error of -0.352 UI to lock, the 0.1 UI reference phase step at about 51 ns (the edge at
+  50.66 ns) with the transistors' and the model's response to it, and the ring's frequency
+  settling at 3.2 GHz (`benches/plot_loop.py` on that run's loop.csv).
+- [docs/img/spur_pattern_tt.png](img/spur_pattern_tt.png): the spur split at tt in [CI dba02b6]
+  (extracted ring and injector, bench loop): the time error of each rising edge within a
+  reference period at the ring, the two dividers, the converter and tap t0, with each point's
+  sideband (ring -36.85, div1 -31.80, div2 -48.40, conv -48.54, tap -48.51 dBc) and the ring's
+  detuning sawtooth alone (-37.14 dBc at the ring); the tap's split: detune -48.32, inject -72.75,
+  relax -78.85, path -75.58 dBc (`scripts/plot_spur_pattern.py` on that run's loop folder).
 - [docs/img/realign_tt.png](img/realign_tt.png): the phase-transfer curve, the pull g(e) of one
   injection against the phase error e, from the decays of -0.42, +0.42 and +0.1 UI steps, beside
   the line of full realignment g = e. Schematic, at tt, band 4 fine 79: the curve session of bench
-  model (`kappa_run`) run by a development driver on the sign-off's tt header, 2026-12-20.
+  model (`kappa_run`) run by a development driver on the sign-off's tt header, 2026-12-20, on the
+  ring's schematic of that day, before its tails were cascoded: a picture of the method on an
+  earlier design; the present ring's curve points are in the model bench's log of [CI dba02b6]
+  (kappa 1.2089 at tt, section 9).
 - [docs/img/phase_noise_tt.png](img/phase_noise_tt.png): the phase noise at a spine tap by
   source, 10 kHz to 100 MHz: the free-running ring, the injection-locked ring, the reference (an
   assumed floor times N squared, low-passed), the output path, and the locked total. An estimate
   on the schematic, from `signoff sim signoff/emilc.toml jitter --corner tt` with the bench of
-  3c5ff76, 2026-12-19 (rms 1.877 ps, as its caption says; the extracted estimate of
-  [CI f4af145] is 1.98 ps).
+  3c5ff76, 2026-12-19 (rms 1.877 ps, as its caption says), on the ring's schematic of that day,
+  before its tails were cascoded: an earlier design. The present design's estimate is 1.665 ps rms
+  at tt ([CI dba02b6], bench jitter, extracted: ring locked 1.281 ps, reference 0.355 ps, output
+  path 1.002 ps).
 - [docs/img/ring_layout.png](img/ring_layout.png): the drawn main ring as `make layout` draws it
   (`layout/ring.py`): the four stage tiles around the centre, mirrored, with the HBT rows at the
   centre line, the band banks and the DAC rows above and below, and the strip of fine-bit
-  drivers, band decoder and vertical bit lines on the left. The layout of the rehearsal's commit
-  (the script has changed in its comments only since the picture).
+  drivers, band decoder and vertical bit lines on the left. The picture is of 8eb280a (the
+  cascoded tails); `layout/ring.py` has changed in its comments only since.
 - [docs/img/injector_layout.png](img/injector_layout.png): the drawn injector (`layout/injector.py`):
   the three HBTs in one row with xp and xn on the edge that faces the ring's stage 1, the tail
   and mirror in one row below, the predriver beside with its supply capacitor over it.
 
 ## 13 The recorded sweeps: temperature (model) and mismatch (transistors)
 
-**Temperature.** `make sweep` runs the loop model, with the Verilated controller, through 1 ms
-sweeps of 0 to 105 C and of 105 to 0 C (ten times the rate of the specification's 10 ms ramp) on
-each corner's parameter file in `tests/cases/` (the model bench of [CI f4af145], the drawn ring
-and injector extracted), each with 1 % steps of vdd at 0.3 ms and of vddh at 0.6 ms, both down and
-both up. Record: [docs/sweeps/temp_sweep.md](sweeps/temp_sweep.md) (model, 2026-12-20).
+**Temperature.** The record of `make sweep` ([docs/sweeps/temp_sweep.md](sweeps/temp_sweep.md),
+model, 2026-12-20: 1 ms sweeps of 0 to 105 C and back, ten times the specification's rate) ran on
+parameter files of the ring before its tails were cascoded and no longer describes the product;
+`make sweep` has not run on the present ring's parameters. On the present ring the CI's model
+bench runs the specification's 10 ms ramps (0 to 105 C and 105 to 0 C, 1 % supply steps) on the
+parameters that it measured at each corner: no lock lost, peak phase error 0.0367 / 0.0430 /
+0.0382 UI at tt / slow / fast (rows ramp_lock, ramp_phase), and with the replica drifting 0.5 %
+apart from the main ring over 0 to 105 C, no lock lost, peak 0.170 / 0.164 / 0.104 UI (rows
+drift_lost_lock, drift_peak_phase_ui; the stretch bound of 0.1 UI missed at every corner) (model,
+parameters measured on the extracted ring and injector, [CI dba02b6], bench model).
 
-| corner | direction | lock | peak phase error, steps down / up | main band; fine range | tracking steps |
-|---|---|---|---|---|---|
-| tt | 0 to 105 C | held in both | 0.127 / 0.128 UI | 6; 55 to 72 | 16 / 17 |
-| tt | 105 to 0 C | held in both | 0.154 / 0.138 UI | 6; 53 to 70 | 17 / 17 |
-| slow | 0 to 105 C | held in both | 0.120 / 0.134 UI | 7; 84 to 95 | 11 / 11 |
-| slow | 105 to 0 C | held in both | 0.093 / 0.067 UI | 7; 84 to 93 | 9 / 9 |
-| fast | 0 to 105 C | held in both | 0.140 / 0.140 UI | 4; 57 to 82 | 25 / 25 |
-| fast | 105 to 0 C | held in both | 0.258 / 0.234 UI | 4; 55 to 80 | 25 / 24 |
+**Mismatch.** In the CI each mismatch row runs 10 fixed-seed samples a corner (section 8). The
+replica residual after trim (bench match, extracted) is 0.0288 to 0.266 % over the 30 samples
+([CI dba02b6]). The tap skew of row tap_skew is the nominal run's, 0 ps; with mismatch the
+spine bench's samples give 2.40 to 7.39 ps at tt, 3.99 to 10.31 ps at slow and 1.35 to 5.32 ps at
+fast ([CI dba02b6], bench spine, schematic), under the stretch row's 15 ps.
 
-The lock holds at every corner at ten times the specification's rate. The row ramp_phase (at most
-0.1 UI) judges the 10 ms ramp (0.046 to 0.060 UI, section 8), not these sweeps. The model's ramp
-does not print the replica's codes, nor the time of a lost lock (none was lost).
-
-**Mismatch.** `make mismatch`: 30 fixed-seed samples (seeds 1 to 30) of the match bench
-(extracted) and of the spine bench (schematic) at tt. Record:
-[docs/sweeps/mismatch_tt.md](sweeps/mismatch_tt.md) (2026-12-20).
+`make mismatch` ran 30 fixed-seed samples (seeds 1 to 30) of the spine bench at tt (schematic,
+2026-12-20; [docs/sweeps/mismatch_tt.md](sweeps/mismatch_tt.md)); the output path's netlists
+have not changed since, and its nominal run gives the same duties as the CI's (49.9234 /
+50.0167 %). Its match samples were of the ring before its tails were cascoded and no longer
+describe the product; `make mismatch` has not run on the present ring.
 
 | figure | row's limit | min | max | mean | sigma |
 |---|---|---|---|---|---|
-| replica residual after trim, 0 C and 105 C | at most 0.5 % | 0.040 % | 0.471 % | 0.180 % | 0.116 % |
 | lowest tap duty | at least 47 % | 49.02 % | 50.33 % | 49.75 % | 0.31 % |
 | highest tap duty | at most 53 % | 49.59 % | 50.95 % | 50.25 % | 0.36 % |
 | tap skew (stretch) | at most 15 ps | 2.4 ps | 8.4 ps | 4.9 ps | 1.7 ps |
 
-No sample misses a row. The replica's residual has the thinnest margin: its worst sample (seed 22)
-leaves 0.03 points, and the mean plus three sigma is 0.53 %, over the limit. Which devices'
-mismatch sets it has not been analysed.
+No sample misses a row.
 
 ## 14 What is not met or not simulated
 
 Every open item of the sign-off (`signoff/pending`), in plain words:
 
 - **The full tuning sweep on the drawn ring** (tune-full-sweep-record): every code of every band
-  has been swept, and found monotonic, only on the schematic at tt and slow; the drawn ring's
-  extraction and the fast corner have not been swept code by code (each corner takes some 45
+  has been swept, and found monotonic, only on the ring's schematic of 2026-12-19 (before its
+  tails were cascoded) at tt and slow ([make tune 12-19]); the drawn ring's extraction and the
+  fast corner have not been swept code by code (each corner takes some 45
   minutes of the whole 8-core machine). CI checks sampled codes, where the largest steps lie.
 - **The spur aim** (spine-spur-aim): the project's row tap_spur holds the spur at a tap at
-  -40 dBc at every corner, and aims at -45 dBc. On the cascoded ring: -48.89 / -64.23 dBc at tt /
-  slow ([CI a1a2420], extracted) and -51.83 dBc at fast (`signoff sim signoff/emilc.toml loop
-  --corner fast` on d16c154, 2026-12-21, through the bench's fallback to the replica's reset
-  codes); the ring before the cascodes gave -31.7 / -30.1 / -31.0 dBc ([CI 3e4ef7a]). The split by
-  mechanism still puts the detuning's sawtooth first
-  ([docs/failures/injector-spur.md](failures/injector-spur.md)).
+  -40 dBc at every corner, and aims at -45 dBc. At N = 16: -48.89 / -64.23 / -51.83 dBc at tt /
+  slow / fast ([CI dba02b6], extracted), fast through the loop bench's fallback of the replica to
+  its reset codes (loop-whole-op, below); the split by mechanism still puts the detuning's
+  sawtooth first (-48.32 / -60.75 / -51.80 dBc at the tap; [docs/failures/injector-spur.md](failures/injector-spur.md)).
+  At N = 12, outside the sign-off, the loop bench gave **-37.42 dBc at fast**, over the row's
+  -40 dBc, and -52.09 dBc at slow (on 590ff5f, 2026-12-22, extracted; section 5).
 - **The model against the transistors away from N = 16 and 27 C** (loops-model-agreement): in
-  the recorded runs of `make loops` every loop locked, but the model's step response missed the
-  model-agreement row's 20 % at N = 16 and 105 C (23.65 %) and at N = 12 (43.42 %, with 14
-  periods before the step; with the standard 8 the phase had not settled). The loop bench's model
-  file sampled each band at four fine codes, and its straight line ran 0.14 to 0.20 % above the
-  ring between them; with the code's measured frequency the comparisons give 19.51 % and 0.81 %.
-  The bench now adds that code; `make loops` has not run again since (section 5).
-- **The fine-code kick and the model's tracking errors**: met and in the sign-off's run since
-  [CI 2362894]. The model bench steps, on the injected ring, one carry of each size that its ramp
-  crosses and 63 -> 64 -> 65 -> 64 -> 63 in each band in use, each code held until settled; row
-  code_kick (the largest excursion beyond the settled shift) gave 0.0075 / 0 / 0.0142 UI at tt /
-  slow / fast (at most 0.02; extracted), and the same runs give the model's kick table (the first
-  phase after the step less the ideal step's part) and the carries' frequencies, with the lock
-  point's drift at 0 and 105 C from the curve deck; the ramp rows are judged with them. Before the
-  cascodes the kick bench of then gave 0.0479 / 0.0862 / 0.0294 UI on the ring as first drawn and
-  0.0004 / 0.0011 / 0.0012 UI after the lines were shielded (`make kick` on b9f7ec5, 2026-12-21,
-  extracted; [docs/failures/ring-fine-line-coupling.md](failures/ring-fine-line-coupling.md)).
-  The free ring's reading, which the bench also prints for comparison, misses a slow tail of the
-  7-bit step that the model does not carry
+  the recorded runs of `make loops` ([make loops 12-20], on the ring before its tails were
+  cascoded) every loop locked, but the model's step response missed the model-agreement row's
+  20 % at N = 16 and 105 C (23.65 %) and at N = 12 (43.42 %, with 14 periods before the step; with
+  the standard 8 the phase had not settled). The loop bench's model file sampled each band at four
+  fine codes, and its straight line ran 0.14 to 0.20 % above the ring between them; with the
+  code's measured frequency the comparisons give 19.51 % and 0.81 %. The bench now adds that
+  code; `make loops` has not run since, and not on the present ring (section 5).
+- **The fine-code kick and the model's tracking errors**: met in the sign-off's run. The model
+  bench steps, on the injected ring, one carry of each size that its ramp crosses and
+  63 -> 64 -> 65 -> 64 -> 63 in each band in use, each code held until settled; row code_kick
+  (the largest excursion beyond the settled shift) gave 0.00753 / 0 / 0.01416 UI at tt / slow /
+  fast (at most 0.02; [CI dba02b6], extracted), and the same runs give the model's kick table (the
+  first phase after the step less the ideal step's part; its largest |kick| 0.0239 / 0.0169 /
+  0.0303 UI) and the carries' frequencies, with the lock point's drift at 0 and 105 C from the
+  curve deck; the ramp rows are judged with them. History: before the cascodes the kick bench of
+  then gave 0.0479 / 0.0862 / 0.0294 UI on the ring as first drawn and 0.0004 / 0.0011 /
+  0.0012 UI after its fine lines were shielded (`make kick` on b9f7ec5, 2026-12-21, extracted;
+  [docs/failures/ring-fine-line-coupling.md](failures/ring-fine-line-coupling.md)), which is why
+  the lines are shielded. The free ring's reading, which the bench also prints for comparison,
+  misses a slow tail of the 7-bit step that the model does not carry
   ([docs/failures/model-kick-slow-tail.md](failures/model-kick-slow-tail.md)).
 - **The lock range's margin** (lock-range-margin): the lock range at slow is 1.5 % on the drawn
-  blocks with the cascoded ring (extracted, [CI a1a2420]; 1.2 % before the cascodes, [CI
-  3e4ef7a]), which meets the row's 1.0 %, but not the project's aim of 2.0 %; the schematic gave 1.5 % above
-  and 1.6 % below. Three attempts are recorded
+  blocks (the reference up to 1.5 % above the free-running ring's frequency / 16 and up to 2.4 %
+  below, the grid's end; [CI dba02b6], extracted), which meets the row's 1.0 %, but not the
+  project's aim of 2.0 % on each side. Three attempts are recorded
   ([docs/failures/injector-lock-range.md](failures/injector-lock-range.md)); the side above the
   free-running frequency is bounded by the shortest half-cycle that stage 2 passes, not by the
   injector's strength.
 - **The injection pulse's width** (pulse-width-window): the pulse is to be 30 to 50 % of a ring
   period (93.75 to 156.25 ps) at every corner and cross combination (the customer request's block
   table, pulse generator); `pn` at fast is 92.8 ps, 1.2 ps under ([devsim pulsegen_tb.sp], fast,
-  schematic, 2026-12-20). A wider width resistor put every corner inside but cut the lock range
-  above the free-running frequency at slow to 1.4 % (bench lockrange, the CI rehearsal of
-  f78a8ef, schematic), so it was not kept
+  schematic, 2026-12-20); no CI bench reads `pn`, and `pp` into the drawn injector is 125.7 /
+  146.7 / 100.8 ps at tt / slow / fast, inside ([CI dba02b6], bench injx, the pulse generator's
+  schematic at the corners alone, not at the cross combinations). History: a wider width resistor
+  put every corner inside but cut the lock range above the free-running frequency at slow to
+  1.4 % (bench lockrange, the CI rehearsal of f78a8ef, schematic), so it was not kept
   ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
 - **CI time** (ci-time): the customer request aims the CI at 30 minutes, the project at 95
-  alone on the 8-core machine and never over 105; [CI 590ff5f] took 102 minutes with about two
-  cores of other work beside it; [CI 2362894] took 84.8 minutes without the DAC-driver fault (some 95 with it, an estimate)
-  ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a property of the checks, not
-  of the IP.
-- **A planted band-decoder slip that one row no longer sees** (fault ring_band6_decoder): with
+  alone on the 8-core machine and never over 105. [CI dba02b6] took 79.2 minutes (4752 s) alone
+  on the machine but for light reading, every check and fault of the sign-off in: the spec check
+  2601 s with 298.8 ngspice CPU minutes (the drawn blocks' configurations' 5.4 included), the fault
+  phase 2135 s with 237.1 (its longest fault run, the DAC-driver
+  fault's, 35.5 minutes), 535.9 ngspice CPU minutes in all, besides the flow's 20.3 and the logic's
+  0.6 CPU minutes (`scripts/ci_cost.py` on that run's folders and log). The 30-minute aim is out of
+  reach on this machine ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a
+  property of the checks, not of the IP.
+- **Planted faults.** Of the sign-off's five faults on `signoff/emilc.toml`, [CI dba02b6] caught
+  three: logic_rdata_no_reset (row logic_reset: 8 unknown outputs after reset, and 1 failure of the
+  logic bench), ring_band6_decoder_step (row band_step: least band step 0.0027 / 0.0005 / 0.0022 %
+  at tt / slow / fast, at least 5 % needed) and ring_dac_bit6_driver (row code_kick: 0.09663 /
+  0.17922 / 0.04733 UI, at most 0.02); the injector's layout fault injector_dummy_base_via was
+  caught by LVS. The two below are listed misses.
+- **A planted band-decoder slip that one row does not see** (fault ring_band6_decoder): with
   band 6 made to run as band 7, the least overlap stays 58.84 / 59.07 / 58.06 % at tt / slow /
-  fast on the cascoded ring (the fault run of [CI a1a2420], extracted; 51.5 / 54.0 / 51.1 % on the
-  ring of [CI 3e4ef7a]), so the row band_overlap (at least 50 %) does not fail, as the extracted
-  bands overlap more than the schematic's. The same slip is caught by the project's row band_step
-  (least band step 0.0027 / 0.0005 / 0.0022 %, [CI a1a2420]).
-- **A planted band-switch slip that the ramp no longer sees** (fault ring_band_switch_length):
-  band switches drawn at l = 1 um give 0 lost locks at every corner in the model's ramp (tc1
-  9.83e-4 / 3.77e-5 / 1.33e-3 per K at tt / slow / fast against the design's 4.45e-4 / 6.94e-5 /
-  7.01e-4), so the row ramp_lock does not fail: on the drawn ring the loop's 3.2 GHz lies in
-  bands 6, 7 and 4, with one, none and three switched units in, fewer than the schematic's
-  bands 4, 5 and 3 (three, two and four units); at fast, with three units behind the slipped
-  switches, the ramp still lost no lock (peak phase error 0.049 UI) (the fault and spec runs of
-  [CI 3e4ef7a]). On the cascoded ring the loop's 3.2 GHz lies in bands 4, 7 and 2, and the slip
-  again lost no lock at tt and slow (peak 0.0608 / 0.0561 UI); at fast its model bench gave no
-  figure (the fault run of [CI a1a2420]).
+  fast ([CI dba02b6], the fault run, extracted), so the row band_overlap (at least 50 %) does not
+  fail, as the extracted bands overlap more than the schematic's. The same slip is caught by the
+  project's row band_step (fault ring_band6_decoder_step, above).
+- **A planted band-switch slip that the ramp does not see** (fault ring_band_switch_length):
+  with the band switches drawn at l = 1 um, the model bench gave ramp_lost_lock 0 at slow (ramp
+  peak 0.0530 UI, under row ramp_phase's 0.1 UI too) and no figure at tt and fast: its lock point
+  at 0 C (tt) and at 105 C (fast) was not locked by the bench's rule at the end of its run (the
+  last two moves 0.0042 / 0.0033 UI at tt and 0.0062 / 0.0050 UI at fast, against at most
+  0.004 UI), so the bench ended there, and a bench that ends without figures is no catch ([CI dba02b6], the fault run, extracted). The loop's 3.2 GHz
+  lies in bands 4, 7 and 2 at tt / slow / fast, and the free ring's drift over 0 to 105 C at the
+  preset code is -0.29 / -2.09 / -1.28 % (bench model, [CI dba02b6]): the slipped switches' share
+  of the drift is small beside it at the bands in use.
+- **A stretch row missed** (drift_peak_phase_ui, gates nothing): with the replica drifting 0.5 %
+  apart from the main ring over 0 to 105 C, the model's peak phase error is 0.170 / 0.164 /
+  0.104 UI at tt / slow / fast, over the stretch bound of 0.1 UI at every corner; no lock is lost
+  (row drift_lost_lock; model, parameters measured on the extracted ring and injector,
+  [CI dba02b6], bench model).
+- **The whole top level's operating point at fast** (loop-whole-op): with both rings at the same
+  codes (band 2 fine 56, the preset at fast) ngspice finds no operating point of the whole top
+  level on either solver; the loop bench falls back to the replica at the controller's reset codes
+  (band 4 fine 64), where it does, and says so in its log ([CI dba02b6], bench loop at fast;
+  [docs/failures/loop-whole-op-replica-codes.md](failures/loop-whole-op-replica-codes.md)). The
+  fast figures of the loop's rows are of that fallback.
+- **The logic bench's parameter files** (logic-params-cascoded): the files that the logic bench
+  runs the RTL on are the model bench's of the CI rehearsal of 946e6a0, the ring before its tails
+  were cascoded; the present ring's frequency falls with temperature where that ring's rose, so
+  the logic bench's case of a fine code driven to its end needs its other direction before the
+  files are taken from the present ring.
+- **Layout in Magic** (cell-layout-magic): the ring and the injector are drawn by scripts on
+  KLayout's Python module with the kit's PCells, not in Magic from the kit's device generators as
+  the customer request asks (Magic's npn13G2 generator gives GDS that the kit's DRC deck refuses);
+  their extraction and LVS are Magic's.
+- **The pulse generator and the first CML divider are not drawn** (cell-pulsegen-layout,
+  cell-cmldiv2-layout): their analog configurations (rows pulse_width_extracted and
+  div_reach_extracted) are not built.
 
 **Not simulated**, besides the items above:
 
-- the lock itself at N = 13 and 15, at N = 12 and 14 away from tt, and at temperatures other than
-  each corner's own away from tt (section 5), and any cold start, calibration or long run on
-  transistors: those use the model;
+- the lock itself on the present design at N = 13, 14 and 15, at N = 12 at tt (N = 12 ran at
+  slow and fast outside the sign-off), and at temperatures other than each corner's own
+  (section 5), and any cold start, calibration or long run on transistors: those use the model;
 - the top level as a layout: only the ring and the injector are drawn, their extraction holds
   capacitance only, and the other blocks are schematics with estimated wire loads;
 - the fabric's own load on the taps beyond the spine's estimated receivers, and any reference
