@@ -72,8 +72,8 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
 **Runs.** The tables name their runs by these tags:
 
 - **[CI dba02b6]**: the CI rehearsal of dba02b6: `bash .ci/run` on a clean clone of that commit
-  with an empty HOME, 2026-12-22, started 08:44 UTC, alone on the project's 8-core machine but for
-  light reading: 79.2 minutes (4752 s of wall time, the log's last line; the spec check 2601 s,
+  with an empty HOME, 2026-12-22, started 08:44 UTC, on the project's 8-core machine with no
+  other simulation beside it: 79.2 minutes (4752 s of wall time, the log's last line; the spec check 2601 s,
   58 of 58 items passed; the fault runs 2135 s, 3 of 5 caught and the two misses listed in
   `signoff/pending`); SIGNOFF OPEN on `signoff/emilc.toml` (open: faults), SIGNOFF PASS on
   `signoff/ring.toml` and `signoff/injector.toml`; the project's own tests (`make unit`,
@@ -493,7 +493,7 @@ The development decks drive their own loads: with the drawn injector, benches in
 read a wider `pp` at slow (146.5 to 146.7 ps) than the deck's widest combination (143.3 ps), and
 the model bench's reference-to-`pp` delay into the drawn injector is 172.8 / 238.6 / 132.3 ps
 at tt / slow / fast (the table above, [CI dba02b6], extracted). No HBT of the injector sees
-more than about 1.1 V of VCE, pulsing or idle (README, "The design in brief"; the loop bench's
+more than about 1.1 V of VCE, pulsing or idle ([devsim injector_charge.sp], schematic, 2026-12-20; the loop bench's
 largest VCE over every HBT of the top level is 1.279 / 1.192 / 1.333 V, row hbt_vce, [CI dba02b6]).
 With the reference 2 % under the free-running ring at slow the ring held; 2 % over it, its phase
 alternated from period to period ([devsim injector_pull.sp], slow, schematic, 2026-12-20).
