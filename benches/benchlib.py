@@ -521,15 +521,19 @@ class HangGuard:
 _progress_guard = threading.Lock()
 
 
-def progress(text):
-    """Writes the line `* text` to stderr at once (one write, flushed)."""
-    line = "* " + " ".join(str(text).split()) + "\n"
+def _write_stderr(text):
+    """Writes text to stderr in one write, flushed, under the progress lines' lock."""
     with _progress_guard:
         try:
-            sys.stderr.write(line)
+            sys.stderr.write(text)
             sys.stderr.flush()
         except (OSError, ValueError):
             pass
+
+
+def progress(text):
+    """Writes the line `* text` to stderr at once (one write, flushed)."""
+    _write_stderr("* " + " ".join(str(text).split()) + "\n")
 
 
 def _where(folder):
@@ -778,13 +782,7 @@ def _say_failed(name, error):
     text = "".join(f"* {name}: {note}\n" for note in solver_notes())
     if not isinstance(error, (BenchError, meas.MeasureError)):
         text += "".join(traceback.format_exception(type(error), error, error.__traceback__))
-    text += f"{name}: {error}\n"
-    with _progress_guard:
-        try:
-            sys.stderr.write(text)
-            sys.stderr.flush()
-        except (OSError, ValueError):
-            pass
+    _write_stderr(text + f"{name}: {error}\n")
     progress(f"bench {name} ended without its figures after {time.monotonic() - _state['began']:.0f} s "
              "(the line above says why)")
 
