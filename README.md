@@ -28,7 +28,8 @@ The CI rehearsal of dba02b6 (`bash .ci/run` on a clean clone with an empty HOME,
 the DAC-driver fault too; SIGNOFF OPEN on `signoff/emilc.toml`, 58 of 58 spec items passed, faults
 3 of 5 caught and the two listed misses open; SIGNOFF PASS on `signoff/ring.toml` and
 `signoff/injector.toml`, whose layout fault LVS caught; the own tests 916 passed, rtl-test 530
-checks, 0 failed). The commits after it change documents alone.
+checks, 0 failed). The commits after it change documents and move the two stderr writes of
+`benches/benchlib.py` into one writer (the same output; the unit tests pass).
 
 Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
 
@@ -302,6 +303,13 @@ on its longest chain, the DAC-driver fault's model bench at slow (35.5 minutes f
 The rehearsal of 2362894 (84.8 minutes, without the DAC-driver fault) shared its first 40 and
 last 10 minutes with development runs, the likely cause of its spec check's 3580 s against
 2601 s here on the same benches.
+
+Under load, the rehearsal of 9f611a3 (the same benches; 2026-12-22, a clean clone, empty HOME)
+ran with two single-thread ngspice jobs beside it the whole time (a free-running ring deck of 30
+ns, run again and again outside the pool: 100 runs each): 99.8 minutes (5987 s: the spec check
+3382 s, the fault runs 2589 s, the DAC-driver fault's model bench at slow the longest chain at
+43.1 minutes), SIGNOFF OPEN with the same 58 of 58 items, the same fault verdicts and the same
+figures in every row of the table above; only slower.
 
 | bench | runs | ngspice CPU minutes | its longest chain (minutes) |
 |---|---|---|---|

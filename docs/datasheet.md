@@ -694,13 +694,15 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   1.4 % (bench lockrange, the CI rehearsal of f78a8ef, schematic), so it was not kept
   ([docs/failures/pulsegen-width-lock-range.md](failures/pulsegen-width-lock-range.md)).
 - **CI time** (ci-time): the customer request aims the CI at 30 minutes, the project at 95
-  alone on the 8-core machine and never over 105. [CI dba02b6] took 79.2 minutes (4752 s) alone
-  on the machine but for light reading, every check and fault of the sign-off in: the spec check
+  alone on the 8-core machine and never over 105. [CI dba02b6] took 79.2 minutes (4752 s) with
+  no other simulation beside it, every check and fault of the sign-off in: the spec check
   2601 s with 298.8 ngspice CPU minutes (the drawn blocks' configurations' 5.4 included), the fault
   phase 2135 s with 237.1 (its longest fault run, the DAC-driver
   fault's, 35.5 minutes), 535.9 ngspice CPU minutes in all, besides the flow's 20.3 and the logic's
   0.6 CPU minutes (`scripts/ci_cost.py` on that run's folders and log). The 30-minute aim is out of
-  reach on this machine ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). This is a
+  reach on this machine ([docs/failures/ci-time-aim.md](failures/ci-time-aim.md)). With two
+  single-thread ngspice jobs beside it, the CI rehearsal of 9f611a3 (the same benches) took 99.8
+  minutes and ended SIGNOFF OPEN with the same figures. This is a
   property of the checks, not of the IP.
 - **Planted faults.** Of the sign-off's five faults on `signoff/emilc.toml`, [CI dba02b6] caught
   three: logic_rdata_no_reset (row logic_reset: 8 unknown outputs after reset, and 1 failure of the

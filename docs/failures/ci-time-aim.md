@@ -131,3 +131,7 @@ minutes from its patch; the spec check on the same benches took 3580 s in the re
 between this and 30 minutes: the spec check's some 320 CPU minutes of ngspice and flow are 40
 minutes of the 8 slots at the least, the fault runs start only after it, and their longest chain is
 one model bench at slow (`scripts/ci_cost.py` prints the table of a run; the README's CI time).
+With two single-thread ngspice jobs beside it the whole time (a free-running ring deck run again
+and again outside the pool), the rehearsal of 9f611a3 (the same benches) took 99.8 minutes
+(spec check 3382 s, fault runs 2589 s) and ended SIGNOFF OPEN with the same figures: a busier
+machine makes the CI slower and does not fail it.
