@@ -83,7 +83,6 @@ def test_outside_a_bench_a_jobs_error_comes_at_its_result():
         benchlib.run_many([1, 2], lambda item: fail() if item == 2 else item)
 
 
-
 CHATTER = """
 import sys, threading, time
 sys.path.insert(0, sys.argv[1])

@@ -28,8 +28,9 @@ The CI rehearsal of dba02b6 (`bash .ci/run` on a clean clone with an empty HOME,
 the DAC-driver fault too; SIGNOFF OPEN on `signoff/emilc.toml`, 58 of 58 spec items passed, faults
 3 of 5 caught and the two listed misses open; SIGNOFF PASS on `signoff/ring.toml` and
 `signoff/injector.toml`, whose layout fault LVS caught; the own tests 916 passed, rtl-test 530
-checks, 0 failed). The commits after it change documents and move the two stderr writes of
-`benches/benchlib.py` into one writer (the same output; the unit tests pass).
+checks, 0 failed). The commits after it change documents, and code in form only (the two
+stderr writes of `benches/benchlib.py` in one writer, a blank line of a test; the same output, the
+unit tests pass).
 
 Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
 
