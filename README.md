@@ -109,6 +109,12 @@ Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): em
 | DRC of `injector` | no violation | no violation |  |  | layout | met |
 | LVS of `injector` | matches the schematic | 16 devices and 7 ports match |  |  | layout | met |
 
+The spur rows (ref_spur, tap_spur) are of one start state of the CML dividers at each corner,
+which is chance at power-up: in the state in which the injected cycle reaches the taps, row
+tap_spur fails at fast (-38.8 dBc at t0 at N = 16; development decks of the whole top level on
+the circuits of dba02b6, 2026-12-22, extracted ring and injector:
+`docs/failures/spur-divider-start-state.md`, and the datasheet's section 14, "The spur aim").
+
 Faults (each a slip planted in a copy of the project; the sign-off must see it turn its row), in
 that rehearsal: the logic fault (a read-data register left out of reset) gave 8 unknown output
 bits (row logic_reset); the band-decoder slip (band 6 runs as band 7) turned band_step (least step

@@ -92,6 +92,11 @@ Contents: [1 Figures, sources and runs](#1-figures-sources-and-runs) ·
   apart from the flow.
 - **[devsim DECK]**: `scripts/devsim benches/blocks/DECK CORNER`, a block's development deck on its
   schematic, with the date that the block's header gives.
+- **[top fast 12-22]**: development decks of the whole top level at fast, N = 16, 2026-12-22, on
+  the circuits of dba02b6 (the drawn ring and injector extracted, the other blocks schematics),
+  in both start states of the CML dividers; not a bench of the sign-off, and not kept
+  ([docs/failures/spur-divider-start-state.md](failures/spur-divider-start-state.md) gives their
+  set-up and figures).
 
 ## 2 Pins and supplies
 
@@ -401,6 +406,10 @@ Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): em
 | DRC of `injector` | no violation | no violation |  |  | layout | met |
 | LVS of `injector` | matches the schematic | 16 devices and 7 ports match |  |  | layout | met |
 
+The spur rows (ref_spur, tap_spur) are of one start state of the CML dividers at each corner,
+which is chance at power-up: in the state in which the injected cycle reaches the taps, row
+tap_spur fails at fast (-38.8 dBc at t0 at N = 16, [top fast 12-22], extracted; section 14, "The
+spur aim").
 
 Notes on the rows:
 
@@ -648,13 +657,23 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   tails were cascoded) at tt and slow ([make tune 12-19]); the drawn ring's extraction and the
   fast corner have not been swept code by code (each corner takes some 45
   minutes of the whole 8-core machine). CI checks sampled codes, where the largest steps lie.
-- **The spur aim** (spine-spur-aim): the project's row tap_spur holds the spur at a tap at
-  -40 dBc at every corner, and aims at -45 dBc. At N = 16: -48.89 / -64.23 / -51.83 dBc at tt /
-  slow / fast ([CI dba02b6], extracted), fast through the loop bench's fallback of the replica to
-  its reset codes (loop-whole-op, below); the split by mechanism still puts the detuning's
-  sawtooth first (-48.32 / -60.75 / -51.80 dBc at the tap; [docs/failures/injector-spur.md](failures/injector-spur.md)).
-  At N = 12, outside the sign-off, the loop bench gave **-37.42 dBc at fast**, over the row's
-  -40 dBc, and -52.09 dBc at slow (on 590ff5f, 2026-12-22, extracted; section 5).
+- **The spur aim** (spine-spur-aim): the project's row tap_spur bounds the spur at a tap at -40 dBc
+  at every corner, and the project aims at -45 dBc. At N = 16 the row fails at fast in one start
+  state of the CML dividers: -38.8 dBc at t0 ([top fast 12-22], extracted). The injected ring
+  cycle's falling crossing comes some 15 ps early at fast; a CML divider has no reset, and in the
+  start state in which the second divider takes the first divider's early transition, t0 carries a
+  -12 ps edge once a reference period. In the other state the taps see the detuning's sawtooth
+  alone (-45.4 dBc at fast in the same deck with the second divider's inputs swapped, which is the
+  first divider's other start state). The sign-off's -48.89 / -64.23 / -51.83 dBc at tt / slow /
+  fast ([CI dba02b6], extracted; fast through the loop bench's fallback of the replica to its reset
+  codes, loop-whole-op, below) are of that other state, where the split by mechanism puts the
+  sawtooth first (-48.32 / -60.75 / -51.80 dBc at the tap;
+  [docs/failures/injector-spur.md](failures/injector-spur.md)); the state that passes the injected
+  cycle has not been run at tt and slow
+  ([docs/failures/spur-divider-start-state.md](failures/spur-divider-start-state.md)). The stretch
+  row ref_spur (-35 dBc) holds in every state run. At N = 12, outside the sign-off, the loop bench
+  gave **-37.42 dBc at fast** (the injected cycle the split's largest part), over the row's -40
+  dBc, and -52.09 dBc at slow (on 590ff5f, 2026-12-22, extracted; section 5).
 - **The model against the transistors away from N = 16 and 27 C** (loops-model-agreement): in
   the recorded runs of `make loops` ([make loops 12-20], on the ring before its tails were
   cascoded) every loop locked, but the model's step response missed the model-agreement row's
@@ -730,9 +749,11 @@ Every open item of the sign-off (`signoff/pending`), in plain words:
   (row drift_lost_lock; model, parameters measured on the extracted ring and injector,
   [CI dba02b6], bench model).
 - **The whole top level's operating point at fast** (loop-whole-op): with both rings at the same
-  codes (band 2 fine 56, the preset at fast) ngspice finds no operating point of the whole top
-  level on either solver; the loop bench falls back to the replica at the controller's reset codes
-  (band 4 fine 64), where it does, and says so in its log ([CI dba02b6], bench loop at fast;
+  codes (band 2 fine 56, the preset at fast) ngspice finds no operating point of the loop bench's
+  whole deck on either solver (development decks with `inj_en` low from 50 ps to 20 ns found one
+  there, [top fast 12-22]; what made the difference has not been separated); the loop bench
+  falls back to the replica at the controller's reset codes (band 4 fine 64), where it does, and
+  says so in its log ([CI dba02b6], bench loop at fast;
   [docs/failures/loop-whole-op-replica-codes.md](failures/loop-whole-op-replica-codes.md)). The
   fast figures of the loop's rows are of that fallback.
 - **The logic bench's parameter files** (logic-params-cascoded): the files that the logic bench
