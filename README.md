@@ -30,7 +30,10 @@ the DAC-driver fault too; SIGNOFF OPEN on `signoff/emilc.toml`, 58 of 58 spec it
 `signoff/injector.toml`, whose layout fault LVS caught; the own tests 916 passed, rtl-test 530
 checks, 0 failed). The commits after it change documents, and code in form only (the two
 stderr writes of `benches/benchlib.py` in one writer, a blank line of a test; the same output, the
-unit tests pass).
+unit tests pass). The CI of cc21afd, which holds those commits (`bash .ci/run` on a clean clone
+with an empty HOME, 2026-12-22 from 22:56 UTC, no other simulation beside it), ended SIGNOFF
+OPEN with the same verdicts in 78.4 minutes, and `scripts/results_table.py` on its folders gives
+the table below row for row.
 
 Sign-off run of dba02b6 (`signoff run`, report.json of 2026-12-22 10:03 UTC): emilc SIGNOFF OPEN, emilc_ring SIGNOFF PASS, injector SIGNOFF PASS. Made by scripts/results_table.py; views as that script decides them.
 
@@ -310,6 +313,8 @@ on its longest chain, the DAC-driver fault's model bench at slow (35.5 minutes f
 The rehearsal of 2362894 (84.8 minutes, without the DAC-driver fault) shared its first 40 and
 last 10 minutes with development runs, the likely cause of its spec check's 3580 s against
 2601 s here on the same benches.
+The CI of cc21afd (the same benches; 2026-12-22, a clean clone, empty HOME, alone): 78.4 minutes
+(4704 s: the spec check 2720 s, the fault runs 1967 s, the log's lines).
 
 Under load, the rehearsal of 9f611a3 (the same benches; 2026-12-22, a clean clone, empty HOME)
 ran with two single-thread ngspice jobs beside it the whole time (a free-running ring deck of 30

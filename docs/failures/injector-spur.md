@@ -97,7 +97,7 @@ band 7 fine 49 (tt, 3.2013 GHz in its 4.7 ns window), band 7 fine 104 (slow, 3.1
   dividers follow a ring edge inside the injected cycles. Which ring edges they follow is set by
   the dividers' state at the start; in these runs it kept them outside. With the other divider
   phases this part would reach the tap at some 12 dB under its ring figure (the two divisions),
-  up to about -49 dBc at slow at the held codes: an estimate of then, since the bench has no
+  up to about -49 dBc at slow at the held codes: an estimate made then, since the bench has no
   control of the dividers' start. That state was later run on the cascoded ring at fast, where
   it gives -38.8 dBc at t0, over row tap_spur's -40 dBc
   ([spur-divider-start-state.md](spur-divider-start-state.md)).

@@ -36,10 +36,10 @@ divider passes it on as one early transition of its output a reference period (-
 the second divider toggles on one sense of the first divider's transitions. A CML divider has no
 reset (`analog/cmldiv2.sp`), so the sense of that early transition is the first divider's start
 state, chance at each power-up:
-- in one state the second divider takes it, and t0 carries a -12 ps edge once a reference period
+- in the first state the second divider takes it, and t0 carries a -12 ps edge once a reference period
   (on its rising or its falling edges, as the second divider's own start state has it): -38.8 dBc
   at fast, the first two runs above;
-- in the other the taps see the sawtooth alone: the third run, whose swapped inputs are the first
+- in the second state the taps see the sawtooth alone: the third run, whose swapped inputs are the first
   divider's other start state, gives -45.4 dBc with t0's edges on the sawtooth within 2.2 ps. The
   loop bench's run at fast in the CI rehearsal of dba02b6 sat in this state: its split by
   mechanism (`meas/spur_split.py`) puts the sawtooth first (-51.80 dBc at the tap) and the
